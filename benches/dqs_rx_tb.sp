@@ -1,0 +1,65 @@
+* dqs_rx_tb: DQS receiver with an attenuated differential 8 GHz strobe.
+* Source: per line, a kit BUFx4 (8 GHz pulse, 15 ps edges, the two lines complementary) into a resistor
+* network (4 kohm from the buffer, 1089 ohm to vdd, 3267 ohm to vss: about 700 ohm Thevenin) and 20 fF
+* to vss at the receiver input: each line swings about 0.45-0.55 V (100 mV peak-to-peak single-ended,
+* +/-100 mV differential) around 0.5 V, rounded by the 14 ps source time constant (a near-sinusoid, as
+* after the long channel's loss). The network is the bench's channel/ODT stand-in, not IP, and does not scale.
+* Load: each output drives the first two cells of its delay chain as in dqs_path (dly_cell w=1, w=2).
+* dqs_rx has its own supply vdut (bias and switching current).
+* Figures: input crossing to strobe rising edge delay for each output, ck_r duty cycle, skew of the
+* ck_f edge from its ideal place (one UI after ck_r), supply current and energy per bit at 16 Gb/s.
+* .tran uses uic (start from zero, no operating point).
+.include build/xschem/dqs_rx.spice
+.include build/xschem/dly_cell.spice
+vdd vdd 0 {vdd}
+vdut vddd 0 {vdd}
+vp ip 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
+vn in 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
+xbp 0 vdd ip bp BUFx4_ASAP7_75t_R
+xbn 0 vdd in bn BUFx4_ASAP7_75t_R
+rbt bp dqs_t 4k
+rat vdd dqs_t 1089
+rct dqs_t 0 3267
+cpt dqs_t 0 20f
+rbc bn dqs_c 4k
+rac vdd dqs_c 1089
+rcc dqs_c 0 3267
+cpc dqs_c 0 20f
+xdut dqs_t dqs_c ck_r ck_f vddd 0 dqs_rx
+xlr1 ck_r lr1 0 vdd 0 dly_cell w=1
+xlr2 lr1 lr2 0 vdd 0 dly_cell w=2
+xlf1 ck_f lf1 0 vdd 0 dly_cell w=1
+xlf2 lf1 lf2 0 vdd 0 dly_cell w=2
+.tran 0.5p 1100p uic
+.control
+run
+let vh = 0.5*v(vdd)[0]
+meas tran tx when v(dqs_t)=v(dqs_c) rise=4
+meas tran ty when v(dqs_c)=v(dqs_t) rise=4
+meas tran tr1 when v(ck_r)=$&vh rise=1 td=$&tx
+meas tran tf1 when v(ck_f)=$&vh rise=1 td=$&ty
+meas tran tr0 when v(ck_r)=$&vh fall=1 td=$&tr1
+meas tran tr2 when v(ck_r)=$&vh rise=1 td=$&tr0
+meas tran tf0 when v(ck_f)=$&vh fall=1 td=$&tf1
+meas tran tf2 when v(ck_f)=$&vh rise=1 td=$&tf0
+meas tran vtmax max v(dqs_t) from=400p to=1100p
+meas tran vtmin min v(dqs_t) from=400p to=1100p
+meas tran idut avg i(vdut) from=$&tr1 to=$&tf2
+let delay_r_ps = (tr1 - tx)*1e12
+let delay_f_ps = (tf1 - ty)*1e12
+let duty_r_pct = (tr0 - tr1)/(tr2 - tr1)*100
+let duty_f_pct = (tf0 - tf1)/(tf2 - tf1)*100
+let skew_ps = (tf1 - tr1)*1e12 - (ty - tx)*1e12
+let input_pp_mv = (vtmax - vtmin)*1e3
+let current_ua = -idut*1e6
+let energy_fj_bit = -idut*v(vdd)[0]/16e9*1e15
+echo "delay_r_ps = $&delay_r_ps"
+echo "delay_f_ps = $&delay_f_ps"
+echo "duty_r_pct = $&duty_r_pct"
+echo "duty_f_pct = $&duty_f_pct"
+echo "skew_ps = $&skew_ps"
+echo "input_pp_mv = $&input_pp_mv"
+echo "current_ua = $&current_ua"
+echo "energy_fj_bit = $&energy_fj_bit"
+.endc
+.end

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""The lane bench: PRBS7 at 16 Gb/s through the transistor slice and the long channel.
+
+Run by signoff as the command of [[bench]] lane (and by `make lane` through `signoff sim`). It
+writes the lane deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner, parameters),
+$SIGNOFF_NETLIST (the leaf cells and the kit cells the bench uses), the hand-written levels in
+spice/, the channel subcircuits and the lane's top benches/lane.sp, adds the bench's sources,
+runs ngspice with one thread, and prints
+
+    errors         bit errors over the compared bits (read at the rx_demux outputs)
+    bits           bits compared, after the settling preamble
+    eye_mv         slicer-input eye height at the sampling strobes, mV: the least (pad - vref) at a
+                   strobe of a one minus the greatest at a strobe of a zero
+    energy_pj_bit  charge from vdd and vddq (TX, RX, ODT, the whole DQS path) over the compared
+                   bits' window times the supply, per bit
+
+and a few figures that explain them (latency, match share, strobe phase). It exits non-zero when
+ngspice fails, the run ends early, or a waveform it needs is missing.
+
+Stimulus (bench, not IP; its kit cells run from their own supply `vbench`, so they are not in the
+energy): the PRBS7 serial stream is split into the eight 2 Gb/s streams d0..d7 that ser16to8 gives
+(slot order from ser8to1), each a seeded PWL behind a kit BUFx4; the 8, 4 and 2 GHz clocks and their
+complements the same way; every code bit from its own kit tie cell (a register output stand-in);
+the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
+60 ohm to a bench VDDQ. DQS is a differential pair, each line a copy of the TX driver fed by a
+ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel, with ODT on both lines.
+"""
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import lanemeas as lm  # noqa: E402
+
+UI = 62.5e-12                      # 16 Gb/s
+WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
+PREAMBLE_BITS = 48                 # settling: ODT, Vref, DQS receiver, dividers
+COMPARED_BITS = 264                # at least 254 compared after the preamble
+TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, RX demux)
+MAX_LATENCY_BITS = 64
+DQ_SEED = 0x7F
+NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
+EDGE = 12e-12                      # 20-80 % like edge of the bench PWL sources (before the kit buffer)
+T_EDGE_CLK = 10e-12
+
+# Bench timing, from the ser8to1 and rx_demux benches (see those decks):
+# slot[i] = the UI within each 500 ps word in which d_i leaves the tree.
+D_SLOT = [0, 4, 2, 6, 1, 5, 3, 7]
+# Phases of the bench clocks (rising edge of the true phase), in seconds after t = 0.
+CK_PHASE = {"ck2": 0.0, "ck4": 0.0, "ck8": 0.0}
+D_PHASE = 0.0                      # d0..d7 change this long after a ck2 rising edge
+# The rx_demux outputs: read b0..b7 at each ck2_rx edge of this kind, and the order in time of
+# the bits they hold (b_k holds the bit of time slot RX_ORDER[k] within the word).
+RX_READ_EDGE = "fall"
+RX_ORDER = list(range(8))
+# The dividers' power-up state: .ic on these nodes (the reference state of the RX order).
+DIV_IC = {}
+# Nets probed inside the slice.
+VREF_NET = "xrx.vref"
+
+SAVED = ["pad_tx", "pad_rx", VREF_NET, "ck_r", "ck_f", "ck2_rx", "dqs_t_rx", "dqs_c_rx"] + \
+        [f"b{k}" for k in range(8)]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"lane: ${name} is not set (run through signoff)")
+    return v
+
+
+def codes():
+    """The fixed settings of the lane, from benches/lane_codes.toml (one file)."""
+    return tomllib.loads((HERE / "lane_codes.toml").read_text())
+
+
+def side_code(c7):
+    """The 18-bit hybrid side code of a 7-bit ZQ code: bits 0..2 binary (quarter, half, one full
+    slice), bits 3..17 a thermometer of c7 >> 3 (two full slices each); units = c7 / 4."""
+    if not 0 <= c7 <= 127:
+        raise ValueError(f"7-bit code out of range: {c7}")
+    bits = [c7 & 1, (c7 >> 1) & 1, (c7 >> 2) & 1]
+    bits += [1 if k < (c7 >> 3) else 0 for k in range(15)]
+    return bits
+
+
+def code_bits(c):
+    """Every static code net of the lane and its level (0/1)."""
+    pu, pd, odt = side_code(c["pu_code"]), side_code(c["pd_code"]), side_code(c["odt_code"])
+    post = set(c["sel_post_bits"])
+    pre = set(c["sel_pre_bits"])
+    if post & pre:
+        raise ValueError("a code bit cannot be on both taps")
+    for b in post | pre:
+        if not (pu[b] and pd[b]):
+            raise ValueError(f"tap bit {b} is not an enabled slice group")
+    nets = {}
+    for i in range(18):
+        nets[f"pu_en{i}"] = pu[i]
+        nets[f"pd_en{i}"] = pd[i]
+        nets[f"sel_pre{i}"] = int(i in pre)
+        nets[f"sel_post{i}"] = int(i in post)
+        nets[f"odt_en{i}"] = odt[i]
+    for name, width in (("vref_code", 6), ("dly", 6)):
+        val = c[name]
+        if not 0 <= val < 2 ** width:
+            raise ValueError(f"{name} out of range: {val}")
+        for i in range(width):
+            nets[f"{name}{i}"] = (val >> i) & 1
+    for side in ("r", "f"):
+        t = c[f"trim_{side}"]
+        if not -31 <= t <= 31:
+            raise ValueError(f"trim_{side} out of range: {t}")
+        for i in range(5):
+            nets[f"trim_{side}{i}"] = (abs(t) >> i) & 1
+        nets[f"trim_{side}5"] = int(t < 0)
+    nets["dqs_tap_off"] = 0
+    return nets
+
+
+def stimulus(nbits):
+    """Bench sources: data streams, clocks, neighbours and the code tie cells."""
+    vdd = float(env("SIGNOFF_VDD"))
+    bits = lm.prbs7(nbits, DQ_SEED)
+    words = nbits // 8
+    lines = ["* ---- bench stimulus (written by benches/lane.py)"]
+    for i in range(8):
+        stream = bits[D_SLOT[i]::8][:words]
+        pwl = lm.pwl_text(stream, WORD, D_PHASE, 0.0, vdd, EDGE)
+        lines.append(f"Vd{i} d{i}_src 0 {pwl}")
+        lines.append(f"xbd{i} 0 vbench d{i}_src d{i} BUFx4_ASAP7_75t_R")
+    tstop = (nbits + 1) * UI
+    for ck, period in (("ck2", 500e-12), ("ck4", 250e-12), ("ck8", 125e-12)):
+        ph = CK_PHASE[ck] % period
+        for name, delay in ((ck, ph), (ck + "b", ph + period / 2)):
+            lines.append(f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:.4e} {T_EDGE_CLK:.3e} "
+                         f"{T_EDGE_CLK:.3e} {period / 2 - T_EDGE_CLK:.4e} {period:.4e})")
+            lines.append(f"xb{name} 0 vbench {name}_src {name} BUFx4_ASAP7_75t_R")
+    for k, (net, seed) in enumerate(zip(("n1", "n2", "n3"), NEIGHBOUR_SEEDS)):
+        agg = lm.prbs7(nbits + 16, seed)
+        pwl = lm.pwl_text(agg, UI, D_PHASE, 0.0, vdd, EDGE)
+        lines.append(f"V{net} {net}_src 0 {pwl}")
+        lines.append(f"R{net}s {net}_src {net}_near 40")
+        lines.append(f"R{net}t {net}_far vtt 60")
+    for net, lvl in code_bits(codes()).items():
+        cell = "TIEHIx1_ASAP7_75t_R" if lvl else "TIELOx1_ASAP7_75t_R"
+        lines.append(f"xtie_{net} 0 vbench {net} {cell}")
+    return bits, tstop, "\n".join(lines)
+
+
+def deck(header, netlist, stim, tstop):
+    inc = [header, netlist] + [str(ROOT / "spice" / f) for f in
+                               ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")]
+    inc += [str(ROOT / "channels" / "chan_long.sp"), str(HERE / "lane.sp")]
+    ic = " ".join(f"v({n})={v}" for n, v in DIV_IC.items())
+    saves = " ".join(f"v({n})" for n in SAVED) + " i(vvdd) i(vvddq)"
+    return "\n".join(
+        ["* bytepodslice lane: PRBS7 at 16 Gb/s through the long channel (written by benches/lane.py)"]
+        + [f'.include "{p}"' for p in inc]
+        + [stim,
+           f".ic {ic}" if ic else "",
+           ".option method=gear maxord=2",
+           f".tran 0.5p {tstop:.4e} 0 1p",
+           ".control",
+           "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+           f"save {saves}",
+           "run",
+           f"wrdata lane.dat {saves}",
+           "echo lane_run_complete",
+           "quit",
+           ".endc",
+           ".end", ""])
+
+
+def run_ngspice(run_dir):
+    """ngspice in batch with one thread. ngspice prints no progress in batch mode, so a line every
+    minute says the run is alive; the run's length is set by its bit count alone."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    with open(run_dir / "lane.log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        minutes = 0
+        while True:
+            try:
+                rc = p.wait(timeout=60)
+                break
+            except subprocess.TimeoutExpired:
+                minutes += 1
+                print(f"lane: ngspice running, {minutes} min", flush=True)
+    text = (run_dir / "lane.log").read_text(errors="replace")
+    if rc != 0 or "lane_run_complete" not in text:
+        sys.exit(f"lane: ngspice failed (exit {rc}); see {run_dir / 'lane.log'}")
+    for bad in ("Error:", "imestep too small", "singular matrix"):
+        if bad in text:
+            sys.exit(f"lane: ngspice reported '{bad}'; see {run_dir / 'lane.log'}")
+    print(f"lane: ngspice done after about {minutes + 1} min; measuring", flush=True)
+
+
+def measure(run_dir, sent, tstop):
+    vdd = float(env("SIGNOFF_VDD"))
+    names = ["v(%s)" % n for n in SAVED] + ["i(vvdd)", "i(vvddq)"]
+    w = lm.read_wrdata(run_dir / "lane.dat", names)
+    t = w["time"]
+    if t[-1] < 0.999 * tstop:
+        sys.exit(f"lane: the run ended early at {t[-1]:.4e} s of {tstop:.4e} s")
+    # Received bits: b0..b7 at each ck2_rx read edge, in the RX's time order.
+    reads = lm.crossings(t, w["v(ck2_rx)"], vdd / 2, RX_READ_EDGE)
+    reads = reads[reads > PREAMBLE_BITS * UI / 2]
+    reads = reads[reads < t[-1] - 2e-12]
+    word = np.array([lm.sample(t, w[f"v(b{k})"], reads) > vdd / 2 for k in range(8)], dtype=np.uint8)
+    received = np.zeros(8 * len(reads), dtype=np.uint8)
+    for k in range(8):
+        received[RX_ORDER[k]::8] = word[k]
+    shift, errors, nbits = lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], received,
+                                    MAX_LATENCY_BITS + len(received) - COMPARED_BITS)
+    match = lm.best_match_fraction(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], received,
+                                   MAX_LATENCY_BITS + len(received) - COMPARED_BITS)
+    # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers).
+    vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]
+    strobes = np.sort(np.concatenate([lm.crossings(t, w["v(ck_r)"], vdd / 2, "rise"),
+                                      lm.crossings(t, w["v(ck_f)"], vdd / 2, "rise")]))
+    strobes = strobes[(strobes > PREAMBLE_BITS * UI) & (strobes < t[-1] - UI)]
+    at = lm.sample(t, vin, strobes)
+    decided = (at > 0).astype(np.uint8)
+    sshift, _, _ = lm.align(sent[PREAMBLE_BITS:], decided, MAX_LATENCY_BITS)
+    # strobe j samples sent bit PREAMBLE_BITS + j - sshift; keep the compared bits' strobes
+    idx = np.arange(len(strobes)) - sshift + PREAMBLE_BITS
+    keep = (idx >= PREAMBLE_BITS) & (idx < PREAMBLE_BITS + COMPARED_BITS)
+    eye = lm.eye_height(at[keep], sent[idx[keep]])
+    # Energy over the compared bits' window, timed at the serializer's input.
+    t0 = PREAMBLE_BITS * UI
+    t1 = t0 + COMPARED_BITS * UI
+    epb = lm.energy_per_bit(t, [w["i(vvdd)"], w["i(vvddq)"]], [vdd, vdd], t0, t1, COMPARED_BITS)
+    np.savez_compressed(run_dir / "eye.npz", t=t, vin=vin, strobes=strobes[keep],
+                        bits=sent[idx[keep]], vref=w[f"v({VREF_NET})"], ui=UI)
+    return {
+        "errors": errors, "bits": nbits, "eye_mv": 1e3 * eye, "energy_pj_bit": epb,
+        "latency_bits": shift, "match_fraction": match,
+        "strobes_compared": int(keep.sum()),
+    }
+
+
+def main():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    run_dir = pathlib.Path(env("SIGNOFF_DIR"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
+    nbits += (-nbits) % 8
+    sent, tstop, stim = stimulus(nbits)
+    (run_dir / "lane.sp").write_text(deck(header, netlist, stim, tstop))
+    print(f"lane: corner {env('SIGNOFF_CORNER')}, {nbits} bits, {tstop * 1e9:.2f} ns", flush=True)
+    run_ngspice(run_dir)
+    figs = measure(run_dir, sent, tstop)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+* bytepodslice lane top: one DQ bit and its DQS pair, TX through the long channel to RX.
+* Included by benches/lane.py after the header, the cells, the levels in spice/ and the channel; the
+* bench's sources (data, clocks, neighbours, code tie cells) come after it, from lane.py.
+*
+* Supplies: vdd (core) and vddq (driver, ODT) of the IP, whose charge is the lane's energy; vbench
+* for the bench's kit cells (sources and tie cells) and vtt, the neighbours' far-end termination
+* rail, so that neither is counted. All are the chip's supplies: ideal sources.
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vdd}
+Vbench vbench 0 {vdd}
+Vtt vtt 0 {vdd}
+*
+* ---- TX: 8:1 tree, pre-drivers and the POD driver (its FFE a share of the slices)
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd 0 ser8to1
+xtx dpre dm dpost pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 sel_pre0 sel_pre1 sel_pre2 sel_pre3 sel_pre4 sel_pre5 sel_pre6 sel_pre7 sel_pre8 sel_pre9 sel_pre10 sel_pre11 sel_pre12 sel_pre13 sel_pre14 sel_pre15 sel_pre16 sel_pre17 sel_post0 sel_post1 sel_post2 sel_post3 sel_post4 sel_post5 sel_post6 sel_post7 sel_post8 sel_post9 sel_post10 sel_post11 sel_post12 sel_post13 sel_post14 sel_post15 sel_post16 sel_post17 pad_tx vdd vddq 0 tx_drv
+*
+* ---- the long channel, with the DQ's two neighbours
+xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_long
+*
+* ---- RX: ODT, Vref DAC, the two slicers, and the 1:8 demux (its outputs load the RTL's flops)
+xrx pad_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 ck_r ck_f q_r q_f vdd vddq 0 rx_dq
+xdmx q_r q_f ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
+xff0 0 vbench ck2_rx b0 ff_qn0 DFFHQNx1_ASAP7_75t_R
+xff1 0 vbench ck2_rx b1 ff_qn1 DFFHQNx1_ASAP7_75t_R
+xff2 0 vbench ck2_rx b2 ff_qn2 DFFHQNx1_ASAP7_75t_R
+xff3 0 vbench ck2_rx b3 ff_qn3 DFFHQNx1_ASAP7_75t_R
+xff4 0 vbench ck2_rx b4 ff_qn4 DFFHQNx1_ASAP7_75t_R
+xff5 0 vbench ck2_rx b5 ff_qn5 DFFHQNx1_ASAP7_75t_R
+xff6 0 vbench ck2_rx b6 ff_qn6 DFFHQNx1_ASAP7_75t_R
+xff7 0 vbench ck2_rx b7 ff_qn7 DFFHQNx1_ASAP7_75t_R
+*
+* ---- DQS: a differential pair. Each line is a copy of the TX driver fed by a ser_mux2 on ck8
+* (a = 1, b = 0 gives ck8 itself: 1010 at 16 Gb/s, with the same last-stage delay as the data), its
+* taps off; the pair rides one long channel as victim and neighbour 1 (coupled like a routed pair),
+* with neighbour 2 an aggressor; ODT on both lines; then the receiver and the delay lines.
+xckd ck8 ck8_dqs vdd 0 ck_buf
+xckdb ck8b ck8b_dqs vdd 0 ck_buf
+xmdt vdd 0 ck8_dqs ck8b_dqs dqs_d_t vdd 0 ser_mux2
+xmdc 0 vdd ck8_dqs ck8b_dqs dqs_d_c vdd 0 ser_mux2
+xtxt dqs_d_t dqs_d_t dqs_d_t pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_t_tx vdd vddq 0 tx_drv
+xtxc dqs_d_c dqs_d_c dqs_d_c pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_c_tx vdd vddq 0 tx_drv
+xchd dqs_t_tx dqs_t_rx dqs_c_tx dqs_c_rx n3_near n3_far 0 chan_long
+xodtt dqs_t_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq 0 odt
+xodtc dqs_c_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq 0 odt
+xdqs dqs_t_rx dqs_c_rx dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd 0 dqs_path

@@ -1,0 +1,546 @@
+"""Stimulus and measurement for the bytepodslice lane bench (NumPy only).
+
+What the lane bench needs around one ngspice transient run of the DQ slice:
+
+- ``prbs7``               the PRBS7 test pattern (x^7 + x^6 + 1);
+- ``pwl_text``            an NRZ bit stream as an ngspice PWL source value;
+- ``read_wrdata``         the vectors of an ngspice ``wrdata`` file;
+- ``crossings``           threshold crossing times of a waveform (rise or fall);
+- ``sample``              a waveform's value at given times;
+- ``align``               latency, bit errors and bits compared, received against sent;
+- ``match_fractions``     the share of matching bits at every candidate latency;
+- ``best_match_fraction`` that share at the chosen latency;
+- ``eye_height``          the slicer-input eye height from sampled values;
+- ``energy_per_bit``      supply energy per bit in pJ from ngspice source currents.
+
+Every function checks its inputs and raises ``ValueError`` on one that breaks an
+assumption stated in its docstring; none warns or falls back to a default.
+
+Conventions used throughout:
+
+- Times are in seconds, voltages in volts, currents in amperes (ngspice's units).
+- A time axis is one-dimensional, finite and strictly increasing.
+- Waveforms are piecewise linear between samples (ngspice's own interpolation
+  of a transient vector), so every interpolation here is linear.
+- Bits are 0 or 1; bit k of a stream is its k-th element, sent first.
+"""
+
+import math
+import os
+
+import numpy as np
+
+__all__ = [
+    "MIN_ALIGN_BITS",
+    "prbs7",
+    "pwl_text",
+    "read_wrdata",
+    "crossings",
+    "sample",
+    "match_fractions",
+    "align",
+    "best_match_fraction",
+    "eye_height",
+    "energy_per_bit",
+]
+
+#: Fewest bits ``align`` will compare at any candidate latency. Any 7-bit window
+#: of PRBS7 is unique; 16 bits make a chance match of unrelated data at the best
+#: of a few tens of latencies unlikely, yet let a short run be checked.
+MIN_ALIGN_BITS = 16
+
+
+# --------------------------------------------------------------------------
+# input checks shared by the functions below
+# --------------------------------------------------------------------------
+
+def _real_scalar(x, name):
+    """Return x as a finite float, or raise ValueError."""
+    if isinstance(x, (bool, np.bool_)):
+        raise ValueError(f"{name} must be a real number, got a bool")
+    try:
+        value = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a real number, got {x!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return value
+
+
+def _integer(x, name):
+    """Return x as a Python int if it is an integer value (not a bool), else raise."""
+    if isinstance(x, (bool, np.bool_)):
+        raise ValueError(f"{name} must be an integer, got a bool")
+    if isinstance(x, (int, np.integer)):
+        return int(x)
+    raise ValueError(f"{name} must be an integer, got {x!r}")
+
+
+def _bits(x, name):
+    """Return x as a 1-D uint8 array of 0/1 values, or raise ValueError.
+
+    Accepts any sequence of numbers or bools whose every value is exactly 0 or 1.
+    """
+    try:
+        arr = np.asarray(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a sequence of 0/1 bits") from None
+    if arr.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {arr.shape}")
+    if arr.dtype.kind not in "biuf":
+        raise ValueError(f"{name} must hold numbers 0 or 1, got dtype {arr.dtype}")
+    bad = ~((arr == 0) | (arr == 1))
+    if bad.any():
+        k = int(np.flatnonzero(bad)[0])
+        raise ValueError(f"{name} must hold only 0 and 1: element {k} is {arr[k]!r}")
+    return arr.astype(np.uint8)
+
+
+def _real_array(x, name):
+    """Return x as a 1-D finite float array, or raise ValueError."""
+    try:
+        arr = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be an array of real numbers") from None
+    if arr.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {arr.shape}")
+    if not np.all(np.isfinite(arr)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return arr
+
+
+def _time_axis(t, name="t"):
+    """Return t as a 1-D float array of at least two finite, strictly increasing times."""
+    arr = _real_array(t, name)
+    if arr.size < 2:
+        raise ValueError(f"{name} needs at least two points, got {arr.size}")
+    steps = np.diff(arr)
+    if np.any(steps <= 0):
+        k = int(np.flatnonzero(steps <= 0)[0])
+        raise ValueError(
+            f"{name} is not strictly increasing: point {k + 1} ({arr[k + 1]!r}) "
+            f"does not follow point {k} ({arr[k]!r})")
+    return arr
+
+
+def _waveform(t, v):
+    """Check a (time, value) pair: a valid time axis and a finite value per time point."""
+    t = _time_axis(t)
+    v = _real_array(v, "v")
+    if v.size != t.size:
+        raise ValueError(f"t has {t.size} points but v has {v.size}")
+    return t, v
+
+
+# --------------------------------------------------------------------------
+# stimulus
+# --------------------------------------------------------------------------
+
+def prbs7(nbits, seed=0x7F):
+    """PRBS7 from the polynomial x^7 + x^6 + 1, as a uint8 array of ``nbits`` bits.
+
+    Fibonacci LFSR with a 7-bit state ``s``. Each step computes the feedback
+    ``f = s[6] XOR s[5]`` (the register stages 7 and 6, the polynomial's exponents),
+    shifts the state left by one with ``f`` entering at bit 0, and outputs ``f``.
+    Equivalently, the output sequence a obeys
+
+        a[n] = a[n-7] XOR a[n-6],
+
+    with the seed holding the seven bits before the first output: bit 0 of the
+    seed is a[-1] and bit 6 is a[-7]. The sequence repeats every 127 bits and
+    holds 64 ones and 63 zeros per period (the longest run: seven ones).
+
+    Raises ValueError unless ``nbits`` is an integer >= 1 and ``seed`` an integer
+    in 1..127 (the all-zero state never leaves zero).
+    """
+    nbits = _integer(nbits, "nbits")
+    seed = _integer(seed, "seed")
+    if nbits < 1:
+        raise ValueError(f"nbits must be at least 1, got {nbits}")
+    if not 1 <= seed <= 0x7F:
+        raise ValueError(f"seed must be a nonzero 7-bit state (1..127), got {seed}")
+    out = np.empty(nbits, dtype=np.uint8)
+    state = seed
+    for n in range(nbits):
+        fb = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | fb) & 0x7F
+        out[n] = fb
+    return out
+
+
+def _fmt(x):
+    """A number for a SPICE card: 12 significant digits, no trailing zeros."""
+    return f"{x:.12g}"
+
+
+def pwl_text(bits, ui, t0, v_low, v_high, t_edge):
+    """An ngspice PWL source value, ``PWL(t1 v1 t2 v2 ...)``, for an NRZ stream.
+
+    Bit k occupies t0 + k*ui .. t0 + (k+1)*ui; a 1 is ``v_high`` and a 0 ``v_low``.
+    Each transition is a straight edge of duration ``t_edge`` CENTRED on the bit
+    boundary: the edge between bit k-1 and bit k runs from
+    t0 + k*ui - t_edge/2 to t0 + k*ui + t_edge/2, so the waveform crosses the
+    mid level (v_low + v_high)/2 exactly at the boundary, and every bit holds its
+    full level for ui - t_edge about its centre.
+
+    Only the corner points of the waveform are written: a start and an end point
+    for each edge, nothing on a flat stretch between equal bits. ngspice holds a
+    PWL's first value before its first point and its last value after its last,
+    so the stream's first bit level is held from time 0 and its last bit level
+    to the end of the run. A stream with no transition is the single point
+    ``PWL(t0 v)``. Numbers carry 12 significant digits; the whole value is one line.
+
+    Raises ValueError on empty or non-0/1 bits, ui <= 0, t0 < 0,
+    v_low >= v_high, or t_edge outside 0 < t_edge < ui (a zero edge is no
+    real edge, and t_edge >= ui would leave a bit no flat level).
+    """
+    b = _bits(bits, "bits")
+    if b.size == 0:
+        raise ValueError("bits is empty")
+    ui = _real_scalar(ui, "ui")
+    t0 = _real_scalar(t0, "t0")
+    v_low = _real_scalar(v_low, "v_low")
+    v_high = _real_scalar(v_high, "v_high")
+    t_edge = _real_scalar(t_edge, "t_edge")
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    if t0 < 0:
+        raise ValueError(f"t0 must not be negative, got {t0!r}")
+    if not v_low < v_high:
+        raise ValueError(f"v_low ({v_low!r}) must be below v_high ({v_high!r})")
+    if not 0 < t_edge < ui:
+        raise ValueError(f"t_edge must satisfy 0 < t_edge < ui, got {t_edge!r} (ui {ui!r})")
+
+    level = np.where(b == 1, v_high, v_low)
+    edges = np.flatnonzero(b[1:] != b[:-1]) + 1          # bit k starts after an edge
+    if edges.size == 0:
+        return f"PWL({_fmt(t0)} {_fmt(level[0])})"
+    half = 0.5 * t_edge
+    parts = []
+    for k in edges:
+        tb = t0 + k * ui
+        parts.append(f"{_fmt(tb - half)} {_fmt(level[k - 1])}")
+        parts.append(f"{_fmt(tb + half)} {_fmt(level[k])}")
+    return "PWL(" + " ".join(parts) + ")"
+
+
+# --------------------------------------------------------------------------
+# reading ngspice output
+# --------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read vectors from an ngspice ``wrdata`` file; return {name: array} plus 'time'.
+
+    The file must have been written with ``set wr_singlescale`` and
+    ``set wr_vecnames``: a first line of column names starting with ``time``,
+    then one row per time point holding the time and one value per vector
+    (``set numdgt=12`` keeps 12 significant digits; the default 8 can print two
+    close time points alike, which is refused below). Blank lines are skipped.
+
+    ``names`` are matched to the header case-insensitively (ngspice writes
+    vector names in lower case, e.g. ``v(dq_pad)``, ``i(vvdd)``); each returned
+    key is the name as given in ``names``, and ``'time'`` is always returned.
+
+    Raises ValueError on: a missing file, a file that is not ASCII text, an
+    empty file, a file with fewer than two data rows, a header whose first column is not ``time`` or
+    that repeats a name, a requested name not in the header, a value that is not
+    a finite number, a row with a different number of columns than the header,
+    or a time axis that is not strictly increasing.
+    """
+    if isinstance(names, str):
+        raise ValueError("names must be a sequence of vector names, not one string")
+    names = list(names)
+    for n in names:
+        if not isinstance(n, str) or not n.strip():
+            raise ValueError(f"vector name must be a non-empty string, got {n!r}")
+    if not os.path.isfile(path):
+        raise ValueError(f"wrdata file not found: {path}")
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            lines = [(i + 1, ln.split()) for i, ln in enumerate(fh)]
+    except UnicodeDecodeError as exc:
+        raise ValueError(f"{path}: not an ASCII wrdata file ({exc})") from None
+    lines = [(i, tok) for i, tok in lines if tok]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header_line, header = lines[0]
+    header = [h.lower() for h in header]
+    if header[0] != "time":
+        raise ValueError(
+            f"{path}:{header_line}: first column is {header[0]!r}, not 'time' "
+            "(write with 'set wr_singlescale' and 'set wr_vecnames')")
+    if len(set(header)) != len(header):
+        dup = sorted({h for h in header if header.count(h) > 1})
+        raise ValueError(f"{path}:{header_line}: repeated column name(s) {dup} "
+                         "(was 'set wr_singlescale' given?)")
+    col = {h: j for j, h in enumerate(header)}
+    missing = [n for n in names if n.strip().lower() not in col]
+    if missing:
+        raise ValueError(f"{path}: vector(s) {missing} not in the header {header[1:]}")
+
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path}: needs at least two data rows, found {len(rows)}")
+    data = np.empty((len(rows), len(header)))
+    for r, (lineno, tok) in enumerate(rows):
+        if len(tok) != len(header):
+            raise ValueError(f"{path}:{lineno}: {len(tok)} columns, the header has {len(header)}")
+        for j, s in enumerate(tok):
+            try:
+                x = float(s)
+            except ValueError:
+                raise ValueError(f"{path}:{lineno}: {header[j]} is not a number: {s!r}") from None
+            if not math.isfinite(x):
+                raise ValueError(f"{path}:{lineno}: {header[j]} is not finite: {s!r}")
+            data[r, j] = x
+
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        k = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise ValueError(f"{path}:{rows[k][0]}: time {time[k]!r} does not increase "
+                         f"from {time[k - 1]!r}")
+    out = {"time": time.copy()}
+    for n in names:
+        out[n] = data[:, col[n.strip().lower()]].copy()
+    return out
+
+
+# --------------------------------------------------------------------------
+# waveform measurements
+# --------------------------------------------------------------------------
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses ``level`` on a rising or a falling edge.
+
+    ``edge`` is ``'rise'`` (v going from below level to at-or-above it) or
+    ``'fall'`` (from at-or-above level to below it). A sample exactly at level
+    counts as above, so rises and falls alternate and a waveform that only
+    touches level from below gives one rise and one fall at the same time.
+    Each crossing time is found by linear interpolation between the two
+    samples that bracket it. Returns a float array in increasing order,
+    empty when there is no such crossing.
+
+    Raises ValueError on a bad time axis (see module conventions), lengths that
+    differ, a non-finite level, or an edge other than 'rise'/'fall'.
+    """
+    t, v = _waveform(t, v)
+    level = _real_scalar(level, "level")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        k = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        k = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = v[k], v[k + 1]
+    frac = (level - v0) / (v1 - v0)      # v1 != v0 at a crossing by construction
+    return t[k] + frac * (t[k + 1] - t[k])
+
+
+def sample(t, v, times):
+    """Values of the piecewise-linear waveform (t, v) at ``times``.
+
+    Returns an array of the shape of ``times`` (a 0-d array for a scalar).
+    Raises ValueError on a bad waveform or any requested time outside
+    t[0] .. t[-1] (no extrapolation) or not finite.
+    """
+    t, v = _waveform(t, v)
+    try:
+        q = np.asarray(times, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("times must be real numbers") from None
+    if not np.all(np.isfinite(q)):
+        raise ValueError("times holds a non-finite value")
+    if q.size and (q.min() < t[0] or q.max() > t[-1]):
+        raise ValueError(f"times span {q.min()!r} .. {q.max()!r}, outside the "
+                         f"waveform's {t[0]!r} .. {t[-1]!r}")
+    return np.interp(q, t, v)
+
+
+# --------------------------------------------------------------------------
+# bit comparison
+# --------------------------------------------------------------------------
+
+def _align_inputs(sent, received, max_shift):
+    s = _bits(sent, "sent")
+    r = _bits(received, "received")
+    max_shift = _integer(max_shift, "max_shift")
+    if max_shift < 0:
+        raise ValueError(f"max_shift must not be negative, got {max_shift}")
+    if r.size == 0:
+        raise ValueError("received is empty")
+    if s.size == 0:
+        raise ValueError("sent is empty")
+    shortest = min(s.size, r.size - max_shift)
+    if shortest < MIN_ALIGN_BITS:
+        raise ValueError(
+            f"too few bits to align: at latency {max_shift} only {max(shortest, 0)} "
+            f"would be compared (sent {s.size}, received {r.size}); "
+            f"at least {MIN_ALIGN_BITS} are needed")
+    return s, r, max_shift
+
+
+def _compare(s, r, shift):
+    """Mismatches and bits compared when received[k + shift] is sent[k]."""
+    n = min(s.size, r.size - shift)
+    errors = int(np.count_nonzero(s[:n] != r[shift:shift + n]))
+    return errors, n
+
+
+def match_fractions(sent, received, max_shift):
+    """Share of matching bits at each latency 0..max_shift, as a float array.
+
+    Latency convention: at latency ``shift`` received bit ``k + shift`` is the
+    copy of sent bit ``k``; the first ``shift`` received bits (the pipeline
+    filling) have no sent partner and are not compared, nor are received bits
+    after the last sent one. Element ``shift`` of the result is the number of
+    equal bits over the number compared at that latency (1.0 for a perfect
+    copy, near 0.5 for unrelated data). Input checks as ``align``.
+    """
+    s, r, max_shift = _align_inputs(sent, received, max_shift)
+    out = np.empty(max_shift + 1)
+    for shift in range(max_shift + 1):
+        errors, n = _compare(s, r, shift)
+        out[shift] = (n - errors) / n
+    return out
+
+
+def align(sent, received, max_shift):
+    """Latency, bit errors and bits compared of ``received`` against ``sent``.
+
+    Tries every latency 0..max_shift (received bit k + shift against sent bit k,
+    see ``match_fractions``) and keeps the one with the largest share of matching
+    bits, the smallest latency on a tie (PRBS7 repeats every 127 bits, so keep
+    max_shift below 127 for a unique answer). At that single latency every
+    compared bit is checked and the mismatches counted.
+
+    Returns ``(shift, errors, bits)``: the latency in bits, the number of
+    mismatching bits and the number compared, min(len(sent), len(received) - shift).
+
+    One latency holds for the whole record, so a slip is not absorbed: after a
+    dropped or a repeated bit, the rest of the record is offset by one bit and
+    PRBS7 against itself offset by one bit disagrees in 64 of every 127 bits.
+    The latency chosen is that of the longer side of the slip, so the errors are
+    about half the bits on its shorter side; a slip within the first or last few
+    compared bits thus shows as few errors (and at bit 0 it is only a different
+    latency). Compare the latency with the one expected where it is known.
+
+    Raises ValueError when either sequence is empty or holds a value other than
+    0 or 1, when max_shift is not an integer >= 0, or when fewer than
+    MIN_ALIGN_BITS bits would be compared at the largest latency.
+    """
+    s, r, max_shift = _align_inputs(sent, received, max_shift)
+    best_shift, best_frac = 0, -1.0
+    for shift in range(max_shift + 1):
+        errors, n = _compare(s, r, shift)
+        frac = (n - errors) / n
+        if frac > best_frac:                  # strict: the smallest latency wins a tie
+            best_shift, best_frac = shift, frac
+    errors, n = _compare(s, r, best_shift)
+    return best_shift, errors, n
+
+
+def best_match_fraction(sent, received, max_shift):
+    """Share of matching bits at the latency ``align`` chooses (1 - errors/bits).
+
+    A clean link gives 1.0; a received record that matches no latency (a dead
+    slicer, a wrong clock edge, unrelated data) stays near 0.5-0.6, which a bit
+    error count alone does not make obvious. Input checks as ``align``.
+    """
+    _, errors, n = align(sent, received, max_shift)
+    return (n - errors) / n
+
+
+# --------------------------------------------------------------------------
+# eye and energy
+# --------------------------------------------------------------------------
+
+def eye_height(values, bits):
+    """Slicer-input eye height: min(values where bit = 1) - max(values where bit = 0).
+
+    ``values`` are the slicer's differential input (or the pad voltage) sampled
+    once per bit at the sampling instant, and ``bits`` the bit each sample
+    carries, with 1 the high level. The result is in the unit of ``values``;
+    it is negative when the eye is closed (the lowest 1 lies below the highest 0).
+
+    Raises ValueError when the lengths differ, a value is not finite, a bit is
+    not 0/1, or either class (ones or zeros) is empty.
+    """
+    x = _real_array(values, "values")
+    b = _bits(bits, "bits")
+    if x.size != b.size:
+        raise ValueError(f"values has {x.size} entries but bits has {b.size}")
+    ones, zeros = x[b == 1], x[b == 0]
+    if ones.size == 0:
+        raise ValueError("no sample carries a 1: the eye height is undefined")
+    if zeros.size == 0:
+        raise ValueError("no sample carries a 0: the eye height is undefined")
+    return float(ones.min() - zeros.max())
+
+
+def _integral(t, y, t0, t1):
+    """Integral of the piecewise-linear (t, y) over [t0, t1] (exact trapezoid)."""
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def energy_per_bit(t, currents, volts, t0, t1, nbits):
+    """Supply energy per bit in pJ over the window [t0, t1].
+
+    ``currents`` is a sequence of current waveforms on the time axis ``t``, one
+    per supply, each as ngspice reports a voltage source's current: ``i(vsrc)``
+    flows into the source's + node through the source, so it is NEGATIVE while
+    the source delivers power. ``volts`` holds each supply's voltage (> 0), in
+    the same order. The charge a supply gives in the window is
+    Q = -integral(i dt) over [t0, t1] (currents interpolated linearly, also at
+    t0 and t1), its energy V * Q, and the result is
+
+        1e12 * sum_k(V_k * Q_k) / nbits    [pJ/bit].
+
+    Example: 1 mA drawn (i = -1e-3 A) from 0.7 V for 10 ns over 160 bits gives
+    0.7 * 1e-3 * 10e-9 / 160 = 0.04375 pJ/bit.
+
+    Raises ValueError on a bad time axis, a current of another length than t or
+    not finite, a count of voltages other than of currents, a voltage <= 0,
+    t0 >= t1, a window not inside t[0] .. t[-1], nbits not an integer >= 1,
+    or a total energy <= 0: the supplies of this IP deliver net power over any
+    window of operation, so a negative figure means a source whose current was
+    taken with the wrong sign (it would otherwise pass a "less than" limit).
+    """
+    t = _time_axis(t)
+    if isinstance(currents, np.ndarray) and currents.ndim == 1:
+        raise ValueError("currents must be a sequence of waveforms (one per supply), "
+                         "not a single 1-D array: pass [i]")
+    currents = [_real_array(i, f"currents[{k}]") for k, i in enumerate(currents)]
+    if not currents:
+        raise ValueError("currents is empty")
+    for k, i in enumerate(currents):
+        if i.size != t.size:
+            raise ValueError(f"currents[{k}] has {i.size} points but t has {t.size}")
+    if np.ndim(volts) != 1:
+        raise ValueError("volts must be a sequence of supply voltages, one per current")
+    volts = [_real_scalar(v, f"volts[{k}]") for k, v in enumerate(volts)]
+    if len(volts) != len(currents):
+        raise ValueError(f"{len(currents)} currents but {len(volts)} voltages")
+    for k, v in enumerate(volts):
+        if v <= 0:
+            raise ValueError(f"volts[{k}] must be positive, got {v!r}")
+    t0 = _real_scalar(t0, "t0")
+    t1 = _real_scalar(t1, "t1")
+    if not t0 < t1:
+        raise ValueError(f"t0 ({t0!r}) must be before t1 ({t1!r})")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window {t0!r} .. {t1!r} is not inside the data's {t[0]!r} .. {t[-1]!r}")
+    nbits = _integer(nbits, "nbits")
+    if nbits < 1:
+        raise ValueError(f"nbits must be at least 1, got {nbits}")
+
+    energy = sum(v * -_integral(t, i, t0, t1) for i, v in zip(currents, volts))
+    if energy <= 0:
+        raise ValueError(f"net supply energy over the window is {energy!r} J (<= 0): "
+                         "a supply current has the wrong sign (ngspice's i(vsrc) is "
+                         "negative while the source delivers power)")
+    return 1e12 * energy / nbits

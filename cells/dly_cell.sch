@@ -1,0 +1,96 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {template="w=1 c=1"}
+V {}
+S {}
+E {}
+T {dly_cell: switched-load delay cell} -400 -400 0 0 0.3 0.3 {}
+T {dly_cell: switched-load delay cell, a non-inverting buffer a -> n1 -> y.
+Topology: inverter a->n1, inverter n1->y; each of n1 and y carries a load capacitor of
+c*0.12 fF (cap_scale) through a transmission gate (NMOS gate sel, PMOS gate selb, nfin=w each) that
+closes when sel = 1. One load on the internal node and one on the output: n1 and y move in opposite
+directions, so the cell adds the same delay to both edges and a chain of cells keeps its duty cycle.
+The transmission gate (not a lone NMOS) passes both edges fully, for the same reason.
+w is the load weight (switch fins, 1, 2 or 4) and c the capacitor weight (c = w for w copies of the unit
+load). Each enabled cell also adds a fixed part (the wire load of its two switched nodes), so dqs_path
+trims c below w on the two smallest bits (c = 0.6 at w = 1, c = 1.4 at w = 2) to keep every carry positive.
+Sizing: both inverters nfin=4: strong enough that a unit load (0.12 fF plus the switch diffusion)
+is about one ps, weak enough that the step does not need a larger unit. The sel inverter nfin=1 is static.
+With sel = 0 the capacitor node nc is left floating behind the off switch (it holds its charge).
+Every internal and output net carries the wire load wire_ff to vss.} -400 -340 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -100 0 0 {name=p1 lab=a}
+C {opin.sym} -400 -70 0 0 {name=p2 lab=y}
+C {ipin.sym} -400 -40 0 0 {name=p3 lab=sel}
+C {iopin.sym} -400 -10 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 20 0 0 {name=p5 lab=vss}
+C {asap7/pfet.sym} 0 300 0 0 {name=Map model=pmos_rvt l=20n nfin=4 m=1}
+C {lab_pin.sym} -20 300 0 0 {name=l1 lab=a}
+C {lab_pin.sym} 20 300 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 270 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 330 0 0 {name=l4 lab=n1}
+C {asap7/nfet.sym} 200 300 0 0 {name=Man model=nmos_rvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 180 300 0 0 {name=l5 lab=a}
+C {lab_pin.sym} 220 300 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 220 270 0 0 {name=l7 lab=n1}
+C {lab_pin.sym} 220 330 0 0 {name=l8 lab=vss}
+C {asap7/pfet.sym} 400 300 0 0 {name=Msp model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 380 300 0 0 {name=l9 lab=sel}
+C {lab_pin.sym} 420 300 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 420 270 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 330 0 0 {name=l12 lab=selb}
+C {asap7/nfet.sym} 600 300 0 0 {name=Msn model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 580 300 0 0 {name=l13 lab=sel}
+C {lab_pin.sym} 620 300 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l15 lab=selb}
+C {lab_pin.sym} 620 330 0 0 {name=l16 lab=vss}
+C {asap7/nfet.sym} 800 300 0 0 {name=Mt1n model=nmos_rvt l=20n nfin=\{w\} m=1}
+C {lab_pin.sym} 780 300 0 0 {name=l17 lab=sel}
+C {lab_pin.sym} 820 300 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 820 270 0 0 {name=l19 lab=n1}
+C {lab_pin.sym} 820 330 0 0 {name=l20 lab=nc1}
+C {asap7/pfet.sym} 1000 300 0 0 {name=Mt1p model=pmos_rvt l=20n nfin=\{w\} m=1}
+C {lab_pin.sym} 980 300 0 0 {name=l21 lab=selb}
+C {lab_pin.sym} 1020 300 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 1020 270 0 0 {name=l23 lab=n1}
+C {lab_pin.sym} 1020 330 0 0 {name=l24 lab=nc1}
+C {asap7/cap.sym} 1200 300 0 0 {name=Cl1 value="\{c*0.12*cap_scale*1f\}"}
+C {lab_pin.sym} 1200 270 0 0 {name=l25 lab=nc1}
+C {lab_pin.sym} 1200 330 0 0 {name=l26 lab=vss}
+C {asap7/pfet.sym} 1400 300 0 0 {name=Myp model=pmos_rvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 1380 300 0 0 {name=l27 lab=n1}
+C {lab_pin.sym} 1420 300 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 1420 270 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1420 330 0 0 {name=l30 lab=y}
+C {asap7/nfet.sym} 1600 300 0 0 {name=Myn model=nmos_rvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 1580 300 0 0 {name=l31 lab=n1}
+C {lab_pin.sym} 1620 300 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 1620 270 0 0 {name=l33 lab=y}
+C {lab_pin.sym} 1620 330 0 0 {name=l34 lab=vss}
+C {asap7/nfet.sym} 1800 300 0 0 {name=Mt2n model=nmos_rvt l=20n nfin=\{w\} m=1}
+C {lab_pin.sym} 1780 300 0 0 {name=l35 lab=sel}
+C {lab_pin.sym} 1820 300 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1820 270 0 0 {name=l37 lab=y}
+C {lab_pin.sym} 1820 330 0 0 {name=l38 lab=nc2}
+C {asap7/pfet.sym} 0 500 0 0 {name=Mt2p model=pmos_rvt l=20n nfin=\{w\} m=1}
+C {lab_pin.sym} -20 500 0 0 {name=l39 lab=selb}
+C {lab_pin.sym} 20 500 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 20 470 0 0 {name=l41 lab=y}
+C {lab_pin.sym} 20 530 0 0 {name=l42 lab=nc2}
+C {asap7/cap.sym} 200 500 0 0 {name=Cl2 value="\{c*0.12*cap_scale*1f\}"}
+C {lab_pin.sym} 200 470 0 0 {name=l43 lab=nc2}
+C {lab_pin.sym} 200 530 0 0 {name=l44 lab=vss}
+C {asap7/cap.sym} 400 500 0 0 {name=Cn1 value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 400 470 0 0 {name=l45 lab=n1}
+C {lab_pin.sym} 400 530 0 0 {name=l46 lab=vss}
+C {asap7/cap.sym} 600 500 0 0 {name=Cnc1 value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 600 470 0 0 {name=l47 lab=nc1}
+C {lab_pin.sym} 600 530 0 0 {name=l48 lab=vss}
+C {asap7/cap.sym} 800 500 0 0 {name=Cselb value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 800 470 0 0 {name=l49 lab=selb}
+C {lab_pin.sym} 800 530 0 0 {name=l50 lab=vss}
+C {asap7/cap.sym} 1000 500 0 0 {name=Cy value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 1000 470 0 0 {name=l51 lab=y}
+C {lab_pin.sym} 1000 530 0 0 {name=l52 lab=vss}
+C {asap7/cap.sym} 1200 500 0 0 {name=Cnc2 value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 1200 470 0 0 {name=l53 lab=nc2}
+C {lab_pin.sym} 1200 530 0 0 {name=l54 lab=vss}

@@ -1,0 +1,5 @@
+* deliberate test input: a leaf with one element a leaf may not hold (W1 y vss vx sw)
+.subckt leaf a y vdd vss
+NM1 y a vdd vdd pmos_rvt l=20n nfin=2 m=1
+W1 y vss vx sw
+.ends

@@ -1,0 +1,459 @@
+"""Tests of model/channel.py and of the subcircuits it generates (channels/chan_long.sp,
+channels/chan_short.sp).
+
+The measurements (loss at a frequency, main cursor, cursors) are checked on signals with known
+answers, tight enough to catch a factor of 2, a sign or a swapped pre/post cursor. The generated
+netlists are simulated in ngspice (one thread, no kit models): through loss at 8 GHz, each section's
+impedance sqrt(Z/Y), a 62.5 ps pulse against the inverse FFT of the analytic S21, and the sign of
+near- and far-end crosstalk for a rising aggressor. Regeneration must give byte-equal files, and a
+missing or garbled parameter must fail.
+"""
+import filecmp
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import channel as chm  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "channel"
+CHANNELS = ROOT / "channels"
+PY = sys.executable
+UI = 62.5e-12
+TARGET_DB = {"chan_long": 10.0, "chan_short": 3.0}
+
+
+@pytest.fixture(scope="module")
+def chans():
+    return chm.design_channels()
+
+
+def ngspice(tmp, deck, out):
+    """Run one ngspice deck in tmp (one thread) and return the wrdata table `out` as an array.
+    Fails on a non-zero exit, a missing table or a table without rows."""
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH"
+    (tmp / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp / "deck.sp").write_text(deck)
+    r = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    path = tmp / out
+    assert path.exists(), r.stdout[-2000:] + r.stderr[-2000:]
+    d = np.loadtxt(path, skiprows=1, ndmin=2)
+    assert d.shape[0] > 1 and np.all(np.isfinite(d))
+    return d
+
+
+WRDATA = "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+TERM = """Rt1 n1_near 0 40
+Rt2 n1_far 0 40
+Rt3 n2_near 0 40
+Rt4 n2_far 0 40
+"""
+
+
+# ------------------------------------------------------------------ measurements, known answers
+
+def test_loss_db_at_known_answer():
+    f = np.linspace(0.0, 20e9, 81)                         # 0.25 GHz steps
+    s21 = 10 ** (-1.25e-9 * f / 20) * np.exp(-2j * np.pi * f * 1e-9)   # 1.25 dB/GHz, any phase
+    assert chm.loss_db_at(f, s21, 8e9) == pytest.approx(10.0, abs=1e-9)
+    assert chm.loss_db_at(f, s21, 8.1e9) == pytest.approx(10.125, abs=1e-9)   # between points
+    assert chm.loss_db_at(f, 0.5 * np.ones_like(f), 3e9) == pytest.approx(6.0206, abs=1e-4)
+    assert chm.loss_db_at(f, 2.0 * np.ones_like(f), 3e9) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda f, s: (f[:-1], s, 8e9),                          # lengths differ
+    lambda f, s: (f, np.where(f == 8e9, np.nan, s), 8e9),   # not finite
+    lambda f, s: (f, s, 25e9),                              # outside the record
+    lambda f, s: (f[::-1], s, 8e9),                         # decreasing f
+    lambda f, s: (f, np.zeros_like(s), 8e9),                # |S21| = 0
+    lambda f, s: (np.array([]), np.array([]), 8e9),         # empty
+])
+def test_loss_db_at_bad_input(bad):
+    f = np.linspace(0.0, 20e9, 81)
+    s = 10 ** (-1.25e-9 * f / 20) + 0j
+    with pytest.raises(ValueError):
+        chm.loss_db_at(*bad(f, s))
+
+
+def _bump(t, t0, a, w=15e-12):
+    return a * np.exp(-((t - t0) / w) ** 2)
+
+
+def test_main_cursor_known_answer_and_sign():
+    t = np.arange(4000) * 0.25e-12
+    # unequal lobes in both orders: the larger magnitude wins, with its sign
+    tm, vm = chm.main_cursor(t, _bump(t, 300e-12, 0.30) + _bump(t, 500e-12, -0.20))
+    assert (tm, vm) == (pytest.approx(300e-12, abs=1e-15), pytest.approx(0.30, abs=1e-9))
+    tm, vm = chm.main_cursor(t, _bump(t, 300e-12, 0.20) + _bump(t, 500e-12, -0.30))
+    assert (tm, vm) == (pytest.approx(500e-12, abs=1e-15), pytest.approx(-0.30, abs=1e-9))
+    tm, vm = chm.main_cursor(t, -_bump(t, 300e-12, 0.30))
+    assert vm == pytest.approx(-0.30, abs=1e-9)
+
+
+def test_cursors_known_answer_both_orders():
+    t = np.arange(4000) * 0.25e-12
+    t0 = 400e-12
+    pts = [t0 - 2 * UI, t0 - UI, t0, t0 + UI, t0 + 2 * UI]
+    v = np.interp(t, pts, [0.0, 0.10, 0.60, 0.25, 0.0])
+    c = chm.cursors(t, v, UI, 1, 1)
+    assert c == {-1: pytest.approx(0.10, abs=1e-9), 0: pytest.approx(0.60, abs=1e-9),
+                 1: pytest.approx(0.25, abs=1e-9)}
+    v = np.interp(t, pts, [0.0, 0.25, 0.60, 0.10, 0.0])
+    c = chm.cursors(t, v, UI, 1, 1)
+    assert (c[-1], c[1]) == (pytest.approx(0.25, abs=1e-9), pytest.approx(0.10, abs=1e-9))
+    with pytest.raises(ValueError):
+        chm.cursors(t, v, UI, 10, 1)                        # pre-cursor 10 is before the record
+    with pytest.raises(ValueError):
+        chm.cursors(t, v, 0.0)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda t, v: (t, v[:-1]),                               # lengths differ
+    lambda t, v: (np.concatenate([t[:10], t[10:] + 0.1e-12]), v),   # non-uniform step
+    lambda t, v: (t, np.where(t > 60e-12, np.nan, v)),      # not finite
+    lambda t, v: (t[::-1], v),                              # decreasing time
+    lambda t, v: (t[:1], v[:1]),                            # one point
+])
+def test_main_cursor_bad_input(bad):
+    t = np.arange(400) * 0.25e-12
+    v = _bump(t, 50e-12, 0.3)
+    with pytest.raises(ValueError):
+        chm.main_cursor(*bad(t, v))
+
+
+# ------------------------------------------------------------------ analytic model
+
+def test_abcd_to_s_series_and_shunt():
+    """One conductor pair through a series R, then a shunt C: S21 = 2 / (2 + z) and
+    2 / (2 + y) in normalised units, S11 = z / (2 + z) and -y / (2 + y)."""
+    f = np.array([1e9, 8e9])
+    z0, r, c = 40.0, 20.0, 1e-12
+    t = np.zeros((2, 2, 2), dtype=complex)
+    t[:, 0, 0] = t[:, 1, 1] = 1.0
+    t[:, 0, 1] = r
+    s = chm.abcd_to_s(t, z0)
+    assert np.allclose(s[:, 1, 0], 2 / (2 + r / z0))
+    assert np.allclose(s[:, 0, 0], (r / z0) / (2 + r / z0))
+    t[:, 0, 1] = 0.0
+    t[:, 1, 0] = y = 2j * np.pi * f * c
+    s = chm.abcd_to_s(t, z0)
+    assert np.allclose(s[:, 1, 0], 2 / (2 + y * z0))
+    assert np.allclose(s[:, 0, 0], -(y * z0) / (2 + y * z0))
+
+
+def test_star_cascade_equals_abcd_cascade(chans):
+    """Below 10 GHz, where the ABCD product still keeps its digits, the star-product cascade of
+    channel_sparams equals the direct ABCD cascade; the S-matrix is symmetric (reciprocal) and
+    passive up to 100 GHz."""
+    for ch in chans.values():
+        f = np.linspace(0.0, 10e9, 11)
+        s_abcd = chm.abcd_to_s(chm.channel_abcd(ch, f), ch.z0)[:, chm._IDX][:, :, chm._IDX]
+        assert np.max(np.abs(chm.channel_sparams(ch, f, network=False) - s_abcd)) < 1e-9
+        f = np.linspace(0.0, 100e9, 201)
+        s = chm.channel_sparams(ch, f, network=False)
+        assert np.max(np.abs(s - np.swapaxes(s, 1, 2))) < 1e-9
+        assert np.linalg.svd(s, compute_uv=False).max() < 1.0 + 1e-9
+
+
+def test_pulse_response_sums_to_dc_gain(chans):
+    """The samples of a one-UI pulse response at whole UIs sum to the step's final value
+    rt / (rs + R_dc + rt): catches a scale or sign error of the inverse FFT."""
+    for ch in chans.values():
+        t, v = chm.pulse_response(ch, UI, 40.0, 60.0)
+        tm, vm = chm.main_cursor(t, v)
+        assert vm > 0
+        k = np.arange(-int(tm // UI), int((t[-1] - tm) // UI))
+        total = np.sum(np.interp(tm + k * UI, t, v))
+        assert total == pytest.approx(chm.dc_gain(ch, 40.0, 60.0), rel=2e-3)
+        # the peak arrives one ladder delay after the pulse centre (t0 = UI), within 20 ps
+        assert tm - UI == pytest.approx(ch.delay, abs=20e-12)
+
+
+# ------------------------------------------------------------------ generated files
+
+def test_regenerate_byte_equal(tmp_path):
+    for run in ("a", "b"):
+        r = subprocess.run([PY, str(ROOT / "model" / "channel.py"), "--out", str(tmp_path / run)],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+    for name in ("chan_long.sp", "chan_short.sp"):
+        assert filecmp.cmp(tmp_path / "a" / name, tmp_path / "b" / name, shallow=False)
+        assert filecmp.cmp(tmp_path / "a" / name, CHANNELS / name, shallow=False), \
+            f"channels/{name} differs from what model/channel.py generates: run `make channels`"
+
+
+def test_generated_header_and_elements():
+    for name in ("chan_long", "chan_short"):
+        text = (CHANNELS / f"{name}.sp").read_text()
+        head = text.splitlines()[:2]
+        assert "GENERATED" in head[0] and "`make channels`" in head[0]
+        assert ".venv/bin/python model/channel.py --out channels" in head[0]
+        assert "Do not edit by hand" in head[1]
+        assert f".subckt {name} near far n1_near n1_far n2_near n2_far gnd\n" in text
+        body = [l for l in text.splitlines() if l and not l.startswith("*")]
+        for line in body:
+            if line.startswith("."):
+                assert line.split()[0] in (".subckt", ".ends"), line
+                continue
+            assert line[0] in "RLCKX", line              # plain R, L, C, K and instances only
+            assert "eq" not in line.lower().split()[1:-1], line
+        for word in ("res_scale", "cap_scale", "wire_ff", "ltra", "txl", "cpl"):
+            assert word not in text.lower().replace("no value scales with res_scale or cap_scale",
+                                                    "")
+        assert text.count("Cpad_") == 6 and "200f" in text
+
+
+def test_cell_delay_small(chans):
+    """Every LC cell is 4 ps or less (cutoff 80 GHz, ten times 8 GHz) and a section holds
+    cells_per_section of them; a cell's phase delay from its section's Z_sc and Z_oc stays between
+    3 and 5 ps over 1..8 GHz."""
+    p = chm.load_params()
+    for ch in chans.values():
+        for sec in ch.sections:
+            assert sec.td <= p["cell_ps_max"] * 1e-12 + 1e-18 and p["cell_ps_max"] == 4.0
+            assert sec.cells == p["cells_per_section"]
+            f = np.linspace(1e9, 8e9, 8)
+            td = chm.section_cell_delay(sec, f)
+            assert np.all(td < 5e-12) and np.all(td > 3e-12)
+
+
+def test_equation_count(chans):
+    """chan_long holds at most 4000 circuit equations (nodes plus inductor currents) per the
+    structure of _section_text: per line, a section's first cell holds 1 + 2 n_skin + n_diel
+    nodes and currents beyond the 2 of each LC cell; ngspice's own count is checked in test_ngspice_equation_count."""
+    for name, limit in (("chan_long", 4000), ("chan_short", 800)):
+        n = sum(sec.count * 3 * (1 + 2 * len(sec.skin) + len(sec.diel) + 2 * sec.cells)
+                for sec in chans[name].sections)
+        assert n <= limit, (name, n)
+
+
+def test_fits_follow_sqrt_f_and_f(chans):
+    """The fitted skin blocks' resistance follows sqrt(f) and the dielectric branches' conductance
+    omega C tan(delta) within 10 % over 0.5..20 GHz (within 25 % at 0.1 GHz, the band's edge);
+    corners that the band cannot use (a fitted element not positive) fail."""
+    sec = chans["chan_long"].sections[1]
+    f = np.geomspace(0.5e9, 20e9, 50)
+    r = np.real(chm.skin_impedance(sec.skin, f))
+    r8 = np.real(chm.skin_impedance(sec.skin, 8e9))
+    assert np.all(np.abs(r / (r8 * np.sqrt(f / 8e9)) - 1) < 0.10)
+    g = np.real(chm.dielectric_admittance(sec.diel, f))
+    assert np.all(np.abs(g / (2 * np.pi * f * sec.cells * sec.ct * sec.tand) - 1) < 0.10)
+    f = np.array([0.1e9])
+    assert abs(np.real(chm.skin_impedance(sec.skin, f))[0] / (r8 * np.sqrt(f[0] / 8e9)) - 1) < 0.25
+    g = np.real(chm.dielectric_admittance(sec.diel, f))[0]
+    assert abs(g / (2 * np.pi * f[0] * sec.cells * sec.ct * sec.tand) - 1) < 0.25
+    with pytest.raises(ValueError, match="skin_corners_ghz"):
+        chm.skin_blocks(1.0, 8e9, [0.125e9, 1.25e9, 12.5e9, 125e9, 1250e9])
+
+
+# ------------------------------------------------------------------ parameters
+
+@pytest.mark.parametrize("mutate", [
+    lambda p: p.pop("k_cap"),
+    lambda p: p.update(k_ind="0.O8"),
+    lambda p: p.update(k_ind=True),
+    lambda p: p.update(z0_ohm=float("nan")),
+    lambda p: p.update(c_pad_ff=-200.0),
+    lambda p: p.update(k_cap=0.8),
+    lambda p: p.update(kcap=0.08),
+    lambda p: p["brd"].pop("tand"),
+    lambda p: p["pkg"].update(length_mm="15"),
+    lambda p: p.update(skin_corners_ghz=[0.125, 1.25, 61.0]),
+    lambda p: p.update(cells_per_section=2.5),
+    lambda p: p.update(cells_per_section=0),
+    lambda p: p.update(diel_corners_ghz=[1.0]),
+])
+def test_check_params_rejects(mutate):
+    import copy
+    p = copy.deepcopy(chm.DEFAULTS)
+    mutate(p)
+    with pytest.raises(ValueError):
+        chm.check_params(p)
+
+
+def test_params_file_default_equals_builtin(tmp_path):
+    assert chm.load_params(CASES / "params_default.toml") == chm.load_params()
+    r = subprocess.run([PY, str(ROOT / "model" / "channel.py"), "--params",
+                        str(CASES / "params_default.toml"), "--out", str(tmp_path)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    for name in ("chan_long.sp", "chan_short.sp"):
+        assert filecmp.cmp(tmp_path / name, CHANNELS / name, shallow=False)
+
+
+@pytest.mark.parametrize("case,word", [
+    ("params_missing.toml", "k_cap"),
+    ("params_garbled.toml", "k_ind"),
+    ("params_misspelled.toml", "lenght_mm"),
+    ("params_not_toml.toml", "params_not_toml"),
+    ("params_corners.toml", "diel_corners_ghz"),
+    ("params_negative.toml", "short_loss_db"),
+])
+def test_params_file_bad_fails(tmp_path, case, word):
+    r = subprocess.run([PY, str(ROOT / "model" / "channel.py"), "--params", str(CASES / case),
+                        "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert word in r.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------ ngspice on the generated files
+
+@pytest.mark.parametrize("name", ["chan_long", "chan_short"])
+def test_ngspice_through_loss(tmp_path, chans, name):
+    """.ac of the generated subcircuit, 2 V behind 40 ohm so that S21 = V(far), neighbours
+    terminated in 40 ohm at both ends: the loss at 8 GHz is within 0.5 dB of its target, and
+    |S21| follows the analytic model within 0.01 dB to 20 GHz."""
+    deck = f"""ac of {name}
+.include {CHANNELS / (name + '.sp')}
+Vs src 0 dc 0 ac 2
+Rs src near 40
+Rl far 0 40
+{TERM}X1 near far n1_near n1_far n2_near n2_far 0 {name}
+.control
+ac lin 81 0 20g
+{WRDATA}wrdata ac.txt v(far)
+quit
+.endc
+.end
+"""
+    d = ngspice(tmp_path, deck, "ac.txt")
+    f, s21 = d[:, 0], d[:, 1] + 1j * d[:, 2]
+    loss = chm.loss_db_at(f, s21, 8e9)
+    assert abs(loss - TARGET_DB[name]) < 0.5, loss
+    ref = chm.channel_sparams(chans[name], f, network=False)[:, 1, 0]
+    assert np.max(np.abs(20 * np.log10(np.abs(s21) / np.abs(ref)))) < 0.01
+
+
+def test_ngspice_section_impedance(tmp_path, chans):
+    """Each generated section subcircuit's impedance sqrt(Z/Y) with its neighbours quiet, from
+    two ngspice .ac runs of one section: Z = V(vi) for 1 A into vi with vo at gnd and the
+    neighbours carrying no current (their ends on 1 Gohm); 1/Y = V(vo) for 1 A into vo with vi
+    open and the neighbours' output nodes at gnd. |sqrt(Z/Y)| = |sqrt(Z_sc Z_oc)| is 40 ohm within
+    5 % over 1..8 GHz, and agrees with section_z0 within 0.1 %; the phase delay of one of its cells,
+    Im(atanh(sqrt(Z Y))) / (omega cells), stays below 5 ps and agrees with section_cell_delay."""
+    for name in ("chan_long", "chan_short"):
+        for sec in {s.name: s for s in chans[name].sections}.values():
+            sub = f"{name}_{sec.name}"
+            deck = f"""section impedance of {sub}
+.include {CHANNELS / (name + '.sp')}
+Iz 0 zi dc 0 ac 1
+Xz zi 0 za1 za2 zb1 zb2 0 {sub}
+Rz1 za1 0 1g
+Rz2 za2 0 1g
+Rz3 zb1 0 1g
+Rz4 zb2 0 1g
+Iy 0 yo dc 0 ac 1
+Xy yi yo ya1 0 yb1 0 0 {sub}
+Ry1 yi 0 1g
+Ry2 ya1 0 1g
+Ry3 yb1 0 1g
+.control
+ac lin 29 1g 8g
+{WRDATA}wrdata z.txt v(zi) v(yo)
+quit
+.endc
+.end
+"""
+            d = ngspice(tmp_path, deck, "z.txt")
+            f = d[:, 0]
+            z = d[:, 1] + 1j * d[:, 2]
+            y = 1.0 / (d[:, 3] + 1j * d[:, 4])
+            z0 = np.abs(np.sqrt(z / y))
+            assert np.all(np.abs(z0 / 40.0 - 1.0) < 0.05), (sub, z0)
+            assert np.allclose(z0, np.abs(chm.section_z0(sec, f)), rtol=1e-3), sub
+            td = np.imag(np.arctanh(np.sqrt(z * y))) / (2 * np.pi * f * sec.cells)
+            assert np.all(td < 5e-12), (sub, td)
+            assert np.allclose(td, chm.section_cell_delay(sec, f), rtol=1e-3), sub
+
+
+def test_ngspice_equation_count(tmp_path):
+    """ngspice's own count of circuit equations (`rusage equations`) for chan_long with its
+    ports terminated: at most 4000 for the channel (the deck adds one source node and one
+    branch). The channel held 13,446 before its loss networks were lumped once a section."""
+    deck = f"""equations of chan_long
+.include {CHANNELS / 'chan_long.sp'}
+Vs src 0 dc 0
+Rs src near 40
+Rl far 0 40
+{TERM}X1 near far n1_near n1_far n2_near n2_far 0 chan_long
+.control
+op
+rusage equations
+quit
+.endc
+.end
+"""
+    exe = shutil.which("ngspice")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "deck.sp").write_text(deck)
+    r = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    counts = [int(l.split("=")[1]) for l in r.stdout.splitlines() if "Circuit Equations" in l]
+    assert counts and counts[-1] - 2 <= 4000, counts
+
+
+def _tran_deck(name, sources, probes, t_stop):
+    return f"""transient of {name}
+.include {CHANNELS / (name + '.sp')}
+{sources}X1 near far n1_near n1_far n2_near n2_far 0 {name}
+.control
+tran 1p {t_stop} 0 1p
+linearize {probes}
+{WRDATA}wrdata tr.txt {probes}
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", ["chan_long", "chan_short"])
+def test_ngspice_pulse_matches_fft(tmp_path, chans, name):
+    """One 62.5 ps pulse (1 V, 5 ps edges) through 40 ohm into `near`, `far` on 40 ohm: the ngspice
+    transient of the generated file agrees with the inverse FFT of the analytic S21 within 5 % of
+    the main cursor at every time point, and the main cursors fall within 2.5 ps (a flat top) of each other."""
+    ch = chans[name]
+    t_stop = f"{(ch.delay + 0.6e-9) * 1e12:.0f}p"
+    src = f"Vs src 0 pulse(0 1 20p 5p 5p {UI * 1e12 - 5:g}p 100n)\nRs src near 40\nRl far 0 40\n"
+    d = ngspice(tmp_path, _tran_deck(name, src + TERM, "v(far)", t_stop), "tr.txt")
+    t, v = d[:, 0], d[:, 1]
+    tf, vf = chm.pulse_response(ch, UI, 40.0, 40.0, edge=5e-12, t0=20e-12 + 2.5e-12 + UI / 2)
+    tm, vm = chm.main_cursor(t, v)
+    tmf, vmf = chm.main_cursor(tf, vf)
+    assert vm > 0.1
+    assert abs(tm - tmf) <= 2.5e-12
+    assert np.max(np.abs(v - np.interp(t, tf, vf))) < 0.05 * vm
+
+
+@pytest.mark.parametrize("name", ["chan_long", "chan_short"])
+def test_ngspice_crosstalk_sign(tmp_path, chans, name):
+    """A rising 1 V step (20 ps edge) behind 40 ohm on neighbour 1's near end, every other port on
+    40 ohm: near-end crosstalk on the victim is positive, far-end crosstalk negative (K = 0.08
+    exceeds C_m / C_t = 0.069), each larger than 5 mV and than three times its opposite excursion,
+    and each within 10 % of its peak of the inverse FFT of the analytic model."""
+    ch = chans[name]
+    t_stop = f"{(ch.delay + 0.4e-9) * 1e12:.0f}p"
+    src = ("Va src 0 pulse(0 1 20p 20p 20p 100n 200n)\nRa src n1_near 40\nRt1 n1_far 0 40\n"
+           "Rt3 n2_near 0 40\nRt4 n2_far 0 40\nRv1 near 0 40\nRv2 far 0 40\n")
+    d = ngspice(tmp_path, _tran_deck(name, src, "v(near) v(far)", t_stop), "tr.txt")
+    t, nxt, fxt = d[:, 0], d[:, 1], d[:, 2]
+    assert nxt.max() > 5e-3 and nxt.max() > 3 * max(0.0, -nxt.min())      # NEXT positive
+    assert fxt.min() < -5e-3 and -fxt.min() > 3 * max(0.0, fxt.max())     # FEXT negative
+    terms = {p: ch.z0 for p in chm.PORTS}
+    # a pulse of 6 ns is a step over the record; its centre t0 puts the rising edge at 20..40 ps
+    for out, meas in (("near", nxt), ("far", fxt)):
+        tf, vf = chm.port_response(ch, "n1_near", out, 40.0, terms, ui=6e-9, edge=20e-12,
+                                   t0=30e-12 + 3e-9)
+        ref = np.interp(t, tf, vf)
+        peak = np.max(np.abs(ref))
+        assert np.max(np.abs(meas - ref)) < 0.10 * peak, out
