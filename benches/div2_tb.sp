@@ -4,7 +4,6 @@
 * Power-up state by .ic on the slave node s (s = 0: q starts high). .tran uses uic.
 * Figures: q period and duty cycle, ck rising edge to q edge delay, q/qb crossing skew, and the time of
 * eight q periods and four periods of the next divider (2000 ps each when both divide by two).
-.include build/xschem/div2.spice
 vdd vdd 0 {vdd}
 vck ick 0 pulse(0 {vdd} 100p 10p 10p 52.5p 125p)
 xs 0 vdd ick ck BUFx4_ASAP7_75t_R

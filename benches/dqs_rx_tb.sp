@@ -1,35 +1,33 @@
-* dqs_rx_tb: DQS receiver with an attenuated differential 8 GHz strobe.
-* Source: per line, a kit BUFx4 (8 GHz pulse, 15 ps edges, the two lines complementary) into a resistor
-* network (4 kohm from the buffer, 1089 ohm to vdd, 3267 ohm to vss: about 700 ohm Thevenin) and 20 fF
-* to vss at the receiver input: each line swings about 0.45-0.55 V (100 mV peak-to-peak single-ended,
-* +/-100 mV differential) around 0.5 V, rounded by the 14 ps source time constant (a near-sinusoid, as
-* after the long channel's loss). The network is the bench's channel/ODT stand-in, not IP, and does not scale.
-* Load: each output drives the first two cells of its delay chain as in dqs_path (dly_cell w=1, w=2).
+* dqs_rx_tb: DQS receiver with a POD-like differential 8 GHz strobe.
+* Source (bench side, outside the IP, does not scale): per line a kit BUFx4 (8 GHz pulse 0..vdd, 15 ps
+* edges, the two lines complementary) into 4 kohm (the 40 ohm driver, scaled x100), 6 kohm to vdd (the
+* 60 ohm ODT, scaled x100) and CPIN to vss at the receiver pin: DC levels 0.28 V and 0.70 V as a POD line,
+* and a single pole (about 2.4 kohm x CPIN) that shrinks the 8 GHz toggle to about 0.40..0.62 V, as after
+* the long channel (the same source as benches/dqs_path_tb.sp).
+* Load: each output drives the first two cells of its delay chain as in dqs_path (dly_cell w=1 c=0.6, w=2 c=1.4).
 * dqs_rx has its own supply vdut (bias and switching current).
-* Figures: input crossing to strobe rising edge delay for each output, ck_r duty cycle, skew of the
-* ck_f edge from its ideal place (one UI after ck_r), supply current and energy per bit at 16 Gb/s.
+* Figures: input crossing to strobe rising edge delay for each output, duty cycles, skew of the
+* ck_f edge from its ideal place (one UI after ck_r), input swing while toggling, supply current and
+* energy per bit at 16 Gb/s.
 * .tran uses uic (start from zero, no operating point).
-.include build/xschem/dqs_rx.spice
-.include build/xschem/dly_cell.spice
 vdd vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vp ip 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
 vn in 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
 xbp 0 vdd ip bp BUFx4_ASAP7_75t_R
 xbn 0 vdd in bn BUFx4_ASAP7_75t_R
+.param cpin=16f
 rbt bp dqs_t 4k
-rat vdd dqs_t 1089
-rct dqs_t 0 3267
-cpt dqs_t 0 20f
+rat vdd dqs_t 6k
+cpt dqs_t 0 {cpin}
 rbc bn dqs_c 4k
-rac vdd dqs_c 1089
-rcc dqs_c 0 3267
-cpc dqs_c 0 20f
+rac vdd dqs_c 6k
+cpc dqs_c 0 {cpin}
 xdut dqs_t dqs_c ck_r ck_f vddd 0 dqs_rx
-xlr1 ck_r lr1 0 vdd 0 dly_cell w=1
-xlr2 lr1 lr2 0 vdd 0 dly_cell w=2
-xlf1 ck_f lf1 0 vdd 0 dly_cell w=1
-xlf2 lf1 lf2 0 vdd 0 dly_cell w=2
+xlr1 ck_r lr1 0 vdd 0 dly_cell w=1 c=0.6
+xlr2 lr1 lr2 0 vdd 0 dly_cell w=2 c=1.4
+xlf1 ck_f lf1 0 vdd 0 dly_cell w=1 c=0.6
+xlf2 lf1 lf2 0 vdd 0 dly_cell w=2 c=1.4
 .tran 0.5p 1100p uic
 .control
 run
@@ -58,7 +56,11 @@ echo "delay_f_ps = $&delay_f_ps"
 echo "duty_r_pct = $&duty_r_pct"
 echo "duty_f_pct = $&duty_f_pct"
 echo "skew_ps = $&skew_ps"
+let input_hi_mv = vtmax*1e3
+let input_lo_mv = vtmin*1e3
 echo "input_pp_mv = $&input_pp_mv"
+echo "input_hi_mv = $&input_hi_mv"
+echo "input_lo_mv = $&input_lo_mv"
 echo "current_ua = $&current_ua"
 echo "energy_fj_bit = $&energy_fj_bit"
 .endc

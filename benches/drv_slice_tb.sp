@@ -6,7 +6,6 @@ drv_slice bench: pull-up and pull-down leg impedance of the full, half and quart
 * Figures (ohm): pu_full, pd_full, pu_half, pd_half, pu_quarter, pd_quarter at VDDQ/2; the ratios half/full and
 * quarter/full (2 and 4 for an exactly scaled code); and the linearity of the full leg: R at 0.25 VDDQ and 0.75 VDDQ
 * over R at VDDQ/2 (pu_lin_lo, pu_lin_hi, pd_lin_lo, pd_lin_hi).
-.include build/xschem/drv_slice.spice
 vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 vlo inlo 0 0

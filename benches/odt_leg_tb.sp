@@ -4,8 +4,6 @@ odt_leg bench: impedance of the ODT pull-up leg (full, half, quarter), its match
 * en_b comes from kit BUFx4_ASAP7_75t_R cells (one at each level). R = (VDDQ - Vpad) / I.
 * Figures: odt_full, odt_half, odt_quarter (ohm); odt_vs_pu = odt_full / drv_slice pull-up (1 for an exact copy);
 * odt_60_units = the units (full legs) that make 60 ohm at this corner, 800/60 ... = R_full / 60; odt_off_na (nA).
-.include build/xschem/odt_leg.spice
-.include build/xschem/drv_slice.spice
 vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 vlo inlo 0 0

@@ -11,9 +11,6 @@ predrv bench: delay, cursor-path matching and break-before-make of the dual-func
 * paths; match_* the worst spread of one edge between the three paths; gap50 the least time between the
 * turning-off gate and the turning-on gate passing vdd/2 (gp low and gn high never together if > 0); gapvt the same
 * with 0.2 V from the rail as the conduction point.
-.include build/xschem/predrv.spice
-.include build/xschem/drv_slice.spice
-.include build/xschem/ctl_inv.spice
 * supplies ramp up in 20 ps and the run starts from zero (uic): the operating-point solve does not converge
 * with several extracted kit-cell netlists in one deck, a transient from power-up does
 vdd vdd 0 pwl(0 0 20p {vdd})

@@ -1,5 +1,7 @@
 rx_dq bench: ODT impedance at the 60 ohm code, both slicers on a 16 Gb/s pattern at the pad
+.include spice/odt.sp
 .include spice/rx_dq.sp
+* rx_dq.sp instantiates odt (spice/odt.sp) without including it: a deck includes both, odt.sp first.
 * xa: pad driven by a PWL source (0 / vdd, 8 ps edges) behind 40 ohm with the 200 fF pad cap: with the 60 ohm ODT
 *   the pad swings between vddq and about 0.28 V, as a 40 ohm POD driver gives at DC. Bits are 62.5 ps long;
 *   ck_r (rising) samples the even bits, ck_f (its complement) the odd ones; the pattern starts 20 ps late so

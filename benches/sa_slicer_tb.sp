@@ -1,7 +1,7 @@
 sa_slicer bench: 5 mV alternating input at 8 GHz, resolution, clock to q, vref kickback, energy, ck pin charge
 * Topology: pulse -> BUFx4 (kit) -> 0 V ammeter -> ck pin. inp: PWL source behind 40 ohm with the 200 fF pad
 * cap (the channel end), alternating vref +/- 5 mV every clock period (the hardest pattern for decision memory).
-* inn: the real vref_dac at code 32 (vdd*112/160 = 0.49 V at 0.7 V), its 500 fF decap on vref. Codes and trims
+* inn: the real vref_dac at code 32 (vdd*112/160 = 0.49 V at 0.7 V), its 2 pF decap (inside vref_dac) on vref. Codes and trims
 * are tied by kit TIEHI/TIELO cells. q and qb are each loaded by two INVx2 inputs (the rx demux latch inputs).
 * The slicer runs from its own supply source vsl, so its energy per decision is measured alone.
 * Decisions: ck rising edges 2..8 (the first edge after t=0 is left out). Threshold vdd/2 everywhere.

@@ -1,4 +1,11 @@
-vref_dac bench: DC transfer over the 64 codes: range, step, INL and DNL (endpoint line), ladder current
+vref_dac bench: DC transfer at 12 of the 64 codes: range, step, INL and DNL (endpoint line), ladder current
+* Codes run (one operating point each; the 12 took 32 s at tt here, all 64 took about 4 minutes):
+*   0 1 15 16 31 32 33 34 47 48 62 63: both ends (range, the endpoint line), the bit-0 step at the bottom and
+*   top, the three carries of the upper bits (15-16, 31-32, 47-48: where a tree or ladder error shows), and
+*   32..34 around the receive eye centre (0.49 V and 0.50 V at 0.7 V).
+* step_mv = (v(63) - v(0)) / 63. INL: the worst |deviation from the endpoint line| over the 12 codes run.
+* DNL: the worst |step / lsb - 1| over the adjacent pairs run (0-1, 15-16, 31-32, 32-33, 33-34, 47-48, 62-63),
+*   not over all 63 steps. code_0v49 / code_0v50: the nearest code on the measured endpoint line.
 * Each code pin is driven by a kit BUFx4 from a DC source (0 or vdd, set per code by alterparam). vref is loaded
 * by the input devices of the two slicers it feeds (NMOS nfin=10 each, gate on vref, the slicer M2, biased
 * from vdd through 20 kohm so that the device conducts as in the slicer); the
@@ -27,12 +34,14 @@ rl1 t1 0 {20k*res_scale}
 rl2 t2 0 {20k*res_scale}
 .control
 setplot const
-let v=vector(64)
+compose codes values 0 1 15 16 31 32 33 34 47 48 62 63
+let n=length(codes)
+let v=vector(n)
 let iq=0
-let c=0
-while c < 64
+let i=0
+while i < n
   setplot const
-  let bb=c
+  let bb=codes[i]
   let j=0
   while j < 6
     let bit=bb-2*floor(bb/2)
@@ -42,43 +51,54 @@ while c < 64
   end
   reset
   op
-  let const.v[const.c]=v(vref)
+  let const.v[const.i]=v(vref)
   let const.iq=-i(vddq)
   setplot const
-  let c=c+1
+  let i=i+1
 end
-let lsb=(v[63]-v[0])/63
+let lsb=(v[n-1]-v[0])/(codes[n-1]-codes[0])
 let inl=0
 let dnl=0
 let k=0
-while k < 64
-  let e=abs((v[k]-v[0])/lsb-k)
+while k < n
+  let e=abs((v[k]-v[0])/lsb-(codes[k]-codes[0]))
   if e > inl
     let inl=e
   end
   if k > 0
-    let d=abs((v[k]-v[k-1])/lsb-1)
-    if d > dnl
-      let dnl=d
+    if codes[k]-codes[k-1] = 1
+      let d=abs((v[k]-v[k-1])/lsb-1)
+      if d > dnl
+        let dnl=d
+      end
     end
   end
   let k=k+1
 end
 let vmin_v=v[0]
-let vmax_v=v[63]
+let vmax_v=v[n-1]
 let step_mv=lsb*1000
 let lo_frac=v[0]/vdd_c
-let hi_frac=v[63]/vdd_c
-let code32_v=v[32]
+let hi_frac=v[n-1]/vdd_c
+let code32_v=v[5]
+let code33_v=v[6]
+let code34_v=v[7]
+let c049=floor((0.49-v[0])/lsb+0.5)
+let c050=floor((0.50-v[0])/lsb+0.5)
 let iladder_ua=iq*1e6
 echo "vref_min_v = $&vmin_v"
 echo "vref_max_v = $&vmax_v"
 echo "vref_code32_v = $&code32_v"
+echo "vref_code33_v = $&code33_v"
+echo "vref_code34_v = $&code34_v"
+echo "code_0v49 = $&c049"
+echo "code_0v50 = $&c050"
 echo "range_lo_frac = $&lo_frac"
 echo "range_hi_frac = $&hi_frac"
 echo "step_mv = $&step_mv"
 echo "inl_lsb = $&inl"
 echo "dnl_lsb = $&dnl"
+echo "codes_run = $&n"
 echo "ladder_ua = $&iladder_ua"
 .endc
 .end

@@ -16,6 +16,12 @@ nfin=2 precharge of o1/o2 and of x1/x2: both restored within the 62.5 ps low pha
 Buffers Mb1..Mb4 (inverters, nfin=2 N / 3 P) isolate o1/o2 from the SR latch: a gate tied directly to the
 latch state loads o1/o2 unequally and gave a decision memory (hysteresis) larger than 20 mV.
 NOR SR latch Mr1..Mr8 (nfin=3 N, nfin=8 series P: q drives the demux latch inputs): both inputs low in precharge, so q/qb hold.
+Direct pull-ups Mu1/Mu2 (nfin=8, one device): t1 = inverted s1 (Mc1/Mc2, nfin=2 N / 3 P, the Mb buffer size), t2 = inverted s2
+(Mc3/Mc4); Mu1 pulls q up as soon as s1 rises (at the same time as Mr7 pulls qb down), Mu2 pulls qb up on s2. Without them
+the rising output waited for the falling one and then charged through the two series PMOS of the NOR: the slow edge was
+19 ps (tt) / 29 ps (ss) behind the fast one (t_cq 63.9 / 89.3 ps). Both t1, t2 are high in precharge (Mu off), so the NOR
+alone holds the state; only the side that resolves turns its Mu on, and its opposite NMOS (Mr3 or Mr7) stays off: no fight
+but with Mr4/Mr8 until the falling output has fallen. Mc* sit on s1/s2 (not on o1/o2), so o1/o2 keep their equal loading.
 Trim: binary NMOS varactors Mvp0..4 on x1 and Mvn0..4 on x2 (gate on x, source and drain tied to a control
 node vpk/vnk; nfin=2,4,8,16,32). A varactor adds its gate capacitance while its control is low (channel
 inverted while x is above a threshold, the integration phase) and little while it is high. Control low when
@@ -772,3 +778,39 @@ C {lab_pin.sym} 2700 2630 0 0 {name=l562 lab=vss}
 C {asap7/cap.sym} 3000 2600 0 0 {name=Cw51 value="\{wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 3000 2570 0 0 {name=l563 lab=vn4}
 C {lab_pin.sym} 3000 2630 0 0 {name=l564 lab=vss}
+C {asap7/nfet.sym} 0 3000 0 0 {name=Mc1 model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} -20 3000 0 0 {name=l601 lab=s1}
+C {lab_pin.sym} 20 2970 0 0 {name=l602 lab=t1}
+C {lab_pin.sym} 20 3030 0 0 {name=l603 lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l604 lab=vss}
+C {asap7/pfet.sym} 300 3000 0 0 {name=Mc2 model=pmos_rvt l=20n nfin=3 m=1}
+C {lab_pin.sym} 280 3000 0 0 {name=l605 lab=s1}
+C {lab_pin.sym} 320 3030 0 0 {name=l606 lab=t1}
+C {lab_pin.sym} 320 2970 0 0 {name=l607 lab=vdd}
+C {lab_pin.sym} 320 3000 0 0 {name=l608 lab=vdd}
+C {asap7/pfet.sym} 600 3000 0 0 {name=Mu1 model=pmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 580 3000 0 0 {name=l609 lab=t1}
+C {lab_pin.sym} 620 3030 0 0 {name=l610 lab=q}
+C {lab_pin.sym} 620 2970 0 0 {name=l611 lab=vdd}
+C {lab_pin.sym} 620 3000 0 0 {name=l612 lab=vdd}
+C {asap7/nfet.sym} 900 3000 0 0 {name=Mc3 model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 880 3000 0 0 {name=l613 lab=s2}
+C {lab_pin.sym} 920 2970 0 0 {name=l614 lab=t2}
+C {lab_pin.sym} 920 3030 0 0 {name=l615 lab=vss}
+C {lab_pin.sym} 920 3000 0 0 {name=l616 lab=vss}
+C {asap7/pfet.sym} 1200 3000 0 0 {name=Mc4 model=pmos_rvt l=20n nfin=3 m=1}
+C {lab_pin.sym} 1180 3000 0 0 {name=l617 lab=s2}
+C {lab_pin.sym} 1220 3030 0 0 {name=l618 lab=t2}
+C {lab_pin.sym} 1220 2970 0 0 {name=l619 lab=vdd}
+C {lab_pin.sym} 1220 3000 0 0 {name=l620 lab=vdd}
+C {asap7/pfet.sym} 1500 3000 0 0 {name=Mu2 model=pmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 1480 3000 0 0 {name=l621 lab=t2}
+C {lab_pin.sym} 1520 3030 0 0 {name=l622 lab=qb}
+C {lab_pin.sym} 1520 2970 0 0 {name=l623 lab=vdd}
+C {lab_pin.sym} 1520 3000 0 0 {name=l624 lab=vdd}
+C {asap7/cap.sym} 0 3200 0 0 {name=Cw52 value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 0 3170 0 0 {name=l625 lab=t1}
+C {lab_pin.sym} 0 3230 0 0 {name=l626 lab=vss}
+C {asap7/cap.sym} 300 3200 0 0 {name=Cw53 value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 300 3170 0 0 {name=l627 lab=t2}
+C {lab_pin.sym} 300 3230 0 0 {name=l628 lab=vss}

@@ -6,27 +6,31 @@
 * units are code / 4 and the pull-up ZQ code of the driver serves the termination (60 ohm = two thirds
 * of the 40 ohm units). odt_en is active high, as the logic gives it; a ctl_inv per bit makes the legs'
 * active-low en_b. The enables are static (register outputs): the inverters are minimum size.
-* Used for the DQ pad inside rx_dq and for each DQS line at the lane's top.
+* The ctl_inv run from vddq, so en_b high reaches vddq and parks each leg's PMOS (source on vddq) fully
+* off whatever vdd is; the vdd port is kept for the port list of blocks.md and is not used inside.
+* Wire loads: each en_b, the net made here, carries one wire_ff (as in the other levels); the pad wire is
+* the one level above (rx_dq, the lane).
+* Used for the DQ pad inside rx_dq (instance xodt) and for each DQS line at the lane's top.
 * Hand-written hierarchy: leaf instances only.
 .subckt odt pad odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq vss
-xinv0 odt_en0 en_b0 vdd vss ctl_inv
-xinv1 odt_en1 en_b1 vdd vss ctl_inv
-xinv2 odt_en2 en_b2 vdd vss ctl_inv
-xinv3 odt_en3 en_b3 vdd vss ctl_inv
-xinv4 odt_en4 en_b4 vdd vss ctl_inv
-xinv5 odt_en5 en_b5 vdd vss ctl_inv
-xinv6 odt_en6 en_b6 vdd vss ctl_inv
-xinv7 odt_en7 en_b7 vdd vss ctl_inv
-xinv8 odt_en8 en_b8 vdd vss ctl_inv
-xinv9 odt_en9 en_b9 vdd vss ctl_inv
-xinv10 odt_en10 en_b10 vdd vss ctl_inv
-xinv11 odt_en11 en_b11 vdd vss ctl_inv
-xinv12 odt_en12 en_b12 vdd vss ctl_inv
-xinv13 odt_en13 en_b13 vdd vss ctl_inv
-xinv14 odt_en14 en_b14 vdd vss ctl_inv
-xinv15 odt_en15 en_b15 vdd vss ctl_inv
-xinv16 odt_en16 en_b16 vdd vss ctl_inv
-xinv17 odt_en17 en_b17 vdd vss ctl_inv
+xinv0 odt_en0 en_b0 vddq vss ctl_inv
+xinv1 odt_en1 en_b1 vddq vss ctl_inv
+xinv2 odt_en2 en_b2 vddq vss ctl_inv
+xinv3 odt_en3 en_b3 vddq vss ctl_inv
+xinv4 odt_en4 en_b4 vddq vss ctl_inv
+xinv5 odt_en5 en_b5 vddq vss ctl_inv
+xinv6 odt_en6 en_b6 vddq vss ctl_inv
+xinv7 odt_en7 en_b7 vddq vss ctl_inv
+xinv8 odt_en8 en_b8 vddq vss ctl_inv
+xinv9 odt_en9 en_b9 vddq vss ctl_inv
+xinv10 odt_en10 en_b10 vddq vss ctl_inv
+xinv11 odt_en11 en_b11 vddq vss ctl_inv
+xinv12 odt_en12 en_b12 vddq vss ctl_inv
+xinv13 odt_en13 en_b13 vddq vss ctl_inv
+xinv14 odt_en14 en_b14 vddq vss ctl_inv
+xinv15 odt_en15 en_b15 vddq vss ctl_inv
+xinv16 odt_en16 en_b16 vddq vss ctl_inv
+xinv17 odt_en17 en_b17 vddq vss ctl_inv
 xleg0 en_b0 pad vddq vss odt_leg size=1
 xleg1 en_b1 pad vddq vss odt_leg size=2
 xleg2 en_b2 pad vddq vss odt_leg size=4
@@ -60,4 +64,23 @@ xleg16a en_b16 pad vddq vss odt_leg size=4
 xleg16b en_b16 pad vddq vss odt_leg size=4
 xleg17a en_b17 pad vddq vss odt_leg size=4
 xleg17b en_b17 pad vddq vss odt_leg size=4
+* wire loads of the nets made at this level
+cw_en_b0 en_b0 vss {wire_ff*cap_scale*1f}
+cw_en_b1 en_b1 vss {wire_ff*cap_scale*1f}
+cw_en_b2 en_b2 vss {wire_ff*cap_scale*1f}
+cw_en_b3 en_b3 vss {wire_ff*cap_scale*1f}
+cw_en_b4 en_b4 vss {wire_ff*cap_scale*1f}
+cw_en_b5 en_b5 vss {wire_ff*cap_scale*1f}
+cw_en_b6 en_b6 vss {wire_ff*cap_scale*1f}
+cw_en_b7 en_b7 vss {wire_ff*cap_scale*1f}
+cw_en_b8 en_b8 vss {wire_ff*cap_scale*1f}
+cw_en_b9 en_b9 vss {wire_ff*cap_scale*1f}
+cw_en_b10 en_b10 vss {wire_ff*cap_scale*1f}
+cw_en_b11 en_b11 vss {wire_ff*cap_scale*1f}
+cw_en_b12 en_b12 vss {wire_ff*cap_scale*1f}
+cw_en_b13 en_b13 vss {wire_ff*cap_scale*1f}
+cw_en_b14 en_b14 vss {wire_ff*cap_scale*1f}
+cw_en_b15 en_b15 vss {wire_ff*cap_scale*1f}
+cw_en_b16 en_b16 vss {wire_ff*cap_scale*1f}
+cw_en_b17 en_b17 vss {wire_ff*cap_scale*1f}
 .ends odt
