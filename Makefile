@@ -15,7 +15,7 @@ SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := channels/chan_long.sp channels/chan_short.sp
 CORNER     ?= tt
 
-.PHONY: all cells channels venv lane check test signoff clean
+.PHONY: all cells channels venv lane eye check test signoff clean
 
 all: cells channels
 
@@ -38,8 +38,18 @@ channels: $(CHANNELS)
 $(CHANNELS) &: model/channel.py $(VENV)/.done
 	$(PY) model/channel.py --out channels
 
+# The typical lane alone (--at wire_ff=0.15 keeps signoff from adding the doubled-wire run); the
+# bench's progress line is shown each minute, then signoff's figures and rows.
+LANELOG    := build/signoff/bytepodslice.sim.lane/spec/lane/$(CORNER)_wire_ff_0.15/command.log
 lane: venv all
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	@rm -f $(LANELOG); signoff sim $(CONFIG) lane --corner $(CORNER) --at wire_ff=0.15 & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do sleep 60; [ -f $(LANELOG) ] && tail -n 1 $(LANELOG); done; \
+	wait $$pid
+
+# The eye plot of the last typical lane run of `make check` (docs/img/eye_long_tt.png).
+EYERUN     := build/signoff/bytepodslice/spec/lane/tt
+eye:
+	$(PY) benches/eye_plot.py $(EYERUN)/eye.npz docs/img/eye_long_tt.png "$(EYENOTE)"
 
 test: venv all
 	$(PY) -m pytest -q tests

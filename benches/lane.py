@@ -20,7 +20,8 @@ ngspice fails, the run ends early, or a waveform it needs is missing.
 Stimulus (bench, not IP; its kit cells run from their own supply `vbench`, so they are not in the
 energy): the PRBS7 serial stream is split into the eight 2 Gb/s streams d0..d7 that ser16to8 gives
 (slot order from ser8to1), each a seeded PWL behind a kit BUFx4; the 8, 4 and 2 GHz clocks and their
-complements the same way; every code bit from its own kit tie cell (a register output stand-in);
+complements the same way; each block's code bits from a kit tie-high and a tie-low cell of its own
+(the register outputs' stand-in), each bit over its own 1 ohm route;
 the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
 60 ohm to a bench VDDQ. DQS is a differential pair, each line a copy of the TX driver fed by a
 ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel, with ODT on both lines.
@@ -40,8 +41,9 @@ import lanemeas as lm  # noqa: E402
 
 UI = 62.5e-12                      # 16 Gb/s
 WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
-PREAMBLE_BITS = 48                 # settling: ODT, Vref, DQS receiver, dividers
-COMPARED_BITS = 264                # at least 254 compared after the preamble
+# The run's length is set by these counts alone (each bit costs about 13 CPU seconds at tt here).
+PREAMBLE_BITS = 24                 # settling: the line's first round trip, DQS receiver, dividers
+COMPARED_BITS = 256                # at least 254 compared after the preamble
 TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, RX demux)
 MAX_LATENCY_BITS = 64
 DQ_SEED = 0x7F
@@ -49,18 +51,21 @@ NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
 EDGE = 12e-12                      # 20-80 % like edge of the bench PWL sources (before the kit buffer)
 T_EDGE_CLK = 10e-12
 
-# Bench timing, from the ser8to1 and rx_demux benches (see those decks):
-# slot[i] = the UI within each 500 ps word in which d_i leaves the tree.
-D_SLOT = [0, 4, 2, 6, 1, 5, 3, 7]
-# Phases of the bench clocks (rising edge of the true phase), in seconds after t = 0.
-CK_PHASE = {"ck2": 0.0, "ck4": 0.0, "ck8": 0.0}
-D_PHASE = 0.0                      # d0..d7 change this long after a ck2 rising edge
+# Bench timing, from the ser8to1 deck (benches/ser8to1_tb.sp, the same source forms):
+# slot[i] = the UI within each 500 ps word in which d_i leaves the tree (spice/ser8to1.sp: slot i is d_i).
+D_SLOT = [0, 1, 2, 3, 4, 5, 6, 7]
+# Phases of the bench clocks (start of the rising ramp of the true phase), in seconds after t = 0:
+# each stage's input streams must change while its clock is high (spice/ser8to1.sp).
+CK_PHASE = {"ck2": 0.0, "ck4": 200e-12, "ck8": 70e-12}
+D_PHASE = 120e-12                  # d0..d7 words change (edge centre) this long after t = 0, then every 500 ps
 # The rx_demux outputs: read b0..b7 at each ck2_rx edge of this kind, and the order in time of
 # the bits they hold (b_k holds the bit of time slot RX_ORDER[k] within the word).
 RX_READ_EDGE = "fall"
 RX_ORDER = list(range(8))
-# The dividers' power-up state: .ic on these nodes (the reference state of the RX order).
-DIV_IC = {}
+# The run starts from zero (uic: the kit's extracted cells make the operating point fail). Initial
+# conditions: the dividers' power-up state (the reference state of the RX order, spice/rx_demux.sp)
+# and the Vref node at its code's level (its 2 pF decoupling would take about 17 ns to charge).
+DIV_IC = {"xdmx.xd4.s": 0.0, "xdmx.xd2.s": 0.0}
 # Nets probed inside the slice.
 VREF_NET = "xrx.vref"
 
@@ -124,6 +129,17 @@ def code_bits(c):
     return nets
 
 
+def code_block(net):
+    """The block whose register a code net comes from: tx (driver codes and taps, the DQS driver's
+    tap selects), rx (ODT, Vref, trims) or dqs (delay code)."""
+    for prefix, blk in (("pu_en", "tx"), ("pd_en", "tx"), ("sel_pre", "tx"), ("sel_post", "tx"),
+                        ("dqs_tap_off", "tx"), ("odt_en", "rx"), ("vref_code", "rx"),
+                        ("trim_", "rx"), ("dly", "dqs")):
+        if net.startswith(prefix):
+            return blk
+    raise ValueError(f"no block for code net {net}")
+
+
 def stimulus(nbits):
     """Bench sources: data streams, clocks, neighbours and the code tie cells."""
     vdd = float(env("SIGNOFF_VDD"))
@@ -148,9 +164,13 @@ def stimulus(nbits):
         lines.append(f"V{net} {net}_src 0 {pwl}")
         lines.append(f"R{net}s {net}_src {net}_near 40")
         lines.append(f"R{net}t {net}_far vtt 60")
+    # One tie-high and one tie-low cell per block (TX driver codes, RX codes, DQS delay code): a
+    # kit cell per bit would add 115 extracted cells to a deck whose cost is its device count.
+    for blk in ("tx", "rx", "dqs"):
+        lines.append(f"xtiehi_{blk} 0 vbench {blk}_hi TIEHIx1_ASAP7_75t_R")
+        lines.append(f"xtielo_{blk} 0 vbench {blk}_lo TIELOx1_ASAP7_75t_R")
     for net, lvl in code_bits(codes()).items():
-        cell = "TIEHIx1_ASAP7_75t_R" if lvl else "TIELOx1_ASAP7_75t_R"
-        lines.append(f"xtie_{net} 0 vbench {net} {cell}")
+        lines.append(f"Rroute_{net} {net} {code_block(net)}_{'hi' if lvl else 'lo'} 1")
     return bits, tstop, "\n".join(lines)
 
 
@@ -158,15 +178,22 @@ def deck(header, netlist, stim, tstop):
     inc = [header, netlist] + [str(ROOT / "spice" / f) for f in
                                ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")]
     inc += [str(ROOT / "channels" / "chan_long.sp"), str(HERE / "lane.sp")]
-    ic = " ".join(f"v({n})={v}" for n, v in DIV_IC.items())
+    vdd = float(env("SIGNOFF_VDD"))
+    ics = dict(DIV_IC)
+    ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
+    ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
     saves = " ".join(f"v({n})" for n in SAVED) + " i(vvdd) i(vvddq)"
     return "\n".join(
         ["* bytepodslice lane: PRBS7 at 16 Gb/s through the long channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]
         + [stim,
-           f".ic {ic}" if ic else "",
-           ".option method=gear maxord=2",
-           f".tran 0.5p {tstop:.4e} 0 1p",
+           f".ic {ic}",
+           # abstol 10 pA: at the default 1 pA the extracted kit cells' quiescent nodes (aF, sub-uV)
+           # hold the step near 1 fs once a cell sits static (docs/failures.md); 10 pA is far below
+           # every current this deck measures. KLU: the sparse solver took a third of the run.
+           # Trapezoidal integration (the default): 8 % fewer iterations than gear here, no rejected steps.
+           ".option abstol=1e-11 klu",
+           f".tran 0.5p {tstop:.4e} 0 1p uic",
            ".control",
            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
            f"save {saves}",

@@ -17,17 +17,27 @@ xtx dpre dm dpost pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8
 * ---- the long channel, with the DQ's two neighbours
 xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_long
 *
-* ---- RX: ODT, Vref DAC, the two slicers, and the 1:8 demux (its outputs load the RTL's flops)
+* ---- RX: ODT, Vref DAC, the two slicers, and the 1:8 demux. Its outputs load the des8to16 flops:
+* each flop's D pin and clock pin stands as one kit INVx1 input (the flop's first gate), as in the
+* rx_demux bench; the extracted flop itself would cost 24 devices and 786 parasitics each.
 xrx pad_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 ck_r ck_f q_r q_f vdd vddq 0 rx_dq
 xdmx q_r q_f ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
-xff0 0 vbench ck2_rx b0 ff_qn0 DFFHQNx1_ASAP7_75t_R
-xff1 0 vbench ck2_rx b1 ff_qn1 DFFHQNx1_ASAP7_75t_R
-xff2 0 vbench ck2_rx b2 ff_qn2 DFFHQNx1_ASAP7_75t_R
-xff3 0 vbench ck2_rx b3 ff_qn3 DFFHQNx1_ASAP7_75t_R
-xff4 0 vbench ck2_rx b4 ff_qn4 DFFHQNx1_ASAP7_75t_R
-xff5 0 vbench ck2_rx b5 ff_qn5 DFFHQNx1_ASAP7_75t_R
-xff6 0 vbench ck2_rx b6 ff_qn6 DFFHQNx1_ASAP7_75t_R
-xff7 0 vbench ck2_rx b7 ff_qn7 DFFHQNx1_ASAP7_75t_R
+xfl0 0 vbench b0 ff_d0 INVx1_ASAP7_75t_R
+xfl1 0 vbench b1 ff_d1 INVx1_ASAP7_75t_R
+xfl2 0 vbench b2 ff_d2 INVx1_ASAP7_75t_R
+xfl3 0 vbench b3 ff_d3 INVx1_ASAP7_75t_R
+xfl4 0 vbench b4 ff_d4 INVx1_ASAP7_75t_R
+xfl5 0 vbench b5 ff_d5 INVx1_ASAP7_75t_R
+xfl6 0 vbench b6 ff_d6 INVx1_ASAP7_75t_R
+xfl7 0 vbench b7 ff_d7 INVx1_ASAP7_75t_R
+xfc0 0 vbench ck2_rx ff_c0 INVx1_ASAP7_75t_R
+xfc1 0 vbench ck2_rx ff_c1 INVx1_ASAP7_75t_R
+xfc2 0 vbench ck2_rx ff_c2 INVx1_ASAP7_75t_R
+xfc3 0 vbench ck2_rx ff_c3 INVx1_ASAP7_75t_R
+xfc4 0 vbench ck2_rx ff_c4 INVx1_ASAP7_75t_R
+xfc5 0 vbench ck2_rx ff_c5 INVx1_ASAP7_75t_R
+xfc6 0 vbench ck2_rx ff_c6 INVx1_ASAP7_75t_R
+xfc7 0 vbench ck2_rx ff_c7 INVx1_ASAP7_75t_R
 *
 * ---- DQS: a differential pair. Each line is a copy of the TX driver fed by a ser_mux2 on ck8
 * (a = 1, b = 0 gives ck8 itself: 1010 at 16 Gb/s, with the same last-stage delay as the data), its

@@ -7,8 +7,14 @@ predrv bench: delay, cursor-path matching and break-before-make of the dual-func
 * static register bits, held by ctl_inv cells. Each predrv drives its real load, two full drv_slice legs (size=4 each), whose pad
 * sits on the two-slice share of the lane: 600 ohm to vddq (a tenth of the 60 ohm ODT, as the group is a tenth
 * of the 40 ohm driver) and 20 fF (a tenth of the 200 fF pad and ESD).
-* Figures (ps): tpd_* from the cursor input crossing to gp/gn crossing, worst over the edges of P1 and the three
-* paths; match_* the worst spread of one edge between the three paths; gap50 the least time between the
+* Delay reference: every delay runs from the path's own selected cursor input pin at its predrv crossing vdd/2
+* (net d1 at xa's dm; net d1b at xb's dpre and at xc's dpost) to that predrv's gp or gn crossing vdd/2 (dp_* and dn_*,
+* with ti_* the input crossing). The kit buffers that make d1 and d1b are outside every delay: their arrival skew (the
+* printed ti_a* minus ti_b*) drops out, and what stays is each path's delay at the edge it gets at its own pin.
+* Figures (ps): tpd_gp_*, tpd_gn_* the worst (tpd_min the least) of those delays over the edges of P1 and the
+* three paths; match_ps: for each of the eight P1 edges (four rising, four falling) and for gp and gn apart, the
+* largest minus the smallest of the three paths' delays (the same gp or gn edge on all three, the taps getting the
+* complementary input edge), and match_ps is the worst of these 16 spreads; gap50 the least time between the
 * turning-off gate and the turning-on gate passing vdd/2 (gp low and gn high never together if > 0); gapvt the same
 * with 0.2 V from the rail as the conduction point.
 * supplies ramp up in 20 ps and the run starts from zero (uic): the operating-point solve does not converge

@@ -10,7 +10,9 @@ Topology: ck -> cki -> ckd (local clock pair). Master: transmission gate qb -> m
 m -> mb inverter; weak feedback mb -> mf -> m through a transmission gate open while ck is high.
 Slave: transmission gate mb -> s, open while ck is high; s -> sb; weak feedback sb -> sf -> s open
 while ck is low. Outputs q = not s and qb = not sb, one inverter each from the two slave nodes, so
-q and qb are one inverter each from s and sb (sb lags s by one inverter: simulated q/qb crossing skew about 3.5 ps at tt). q toggles after every rising edge of ck.
+q and qb are one inverter each from s and sb. sb is one inverter after s, yet qb does not lag q: benches/div2_tb.sp at tt
+measures q_qb_skew_ps = -3.48 at a rising q edge (qb falls 3.5 ps before q rises, so s -> q is slower than s -> sb -> qb);
+the falling q edge is not measured there. q toggles after every rising edge of ck.
 No reset: the power-up state is set by .ic on the slave node s (s = 0 gives q high; reference state).
 Sizing: clock inverters and data transmission gates nfin=2, latch feedback nfin=1 (weak keeper,
 overwritten by the nfin=2 gates), output inverters nfin=4: each output drives the rx_demux latch

@@ -15,7 +15,8 @@ w is the load weight (switch fins, 1, 2 or 4) and c the capacitor weight (c = w 
 load). Each enabled cell also adds a fixed part (the wire load of its two switched nodes), so dqs_path
 trims c below w on the two smallest bits (c = 0.6 at w = 1, c = 1.4 at w = 2) to keep every carry positive.
 Sizing: both inverters nfin=4: strong enough that a unit load (0.12 fF plus the switch diffusion)
-is about one ps, weak enough that the step does not need a larger unit. The sel inverter nfin=1 is static.
+is about one ps a node, weak enough that the step does not need a larger unit (simulated at tt,
+benches/dly_cell_tb.sp: bit 0 (w=1, c=0.6) adds 2.0 ps, one w=4 cell 7.1 ps; the 17-cell chain spans 121 ps in 1.93 ps mean steps). The sel inverter nfin=1 is static.
 With sel = 0 the capacitor node nc is left floating behind the off switch (it holds its charge).
 Every internal and output net carries the wire load wire_ff to vss.} -400 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=a}

@@ -13,6 +13,11 @@ nfin=4 first inverter: fan-out of about mo*4/4 into the output stage, one stage 
 nfin=4, m=mo output inverter: mo=4 (default) for the last stage, which drives 18 pre-driver inputs
 (18 INVx1 gates plus about 38 wire loads, some 12 fF) with 20-80 % edges near 10 ps at tt;
 the tree's first and second stages use mo=1 (their load is two ser_latch d inputs).
+Measured in benches/ser_mux2_tb.sp at tt (dm of the ser8to1 stage 3, select from ck_buf mo=3 behind a BUFx4 at 8 GHz,
+PRBS7 at 16 Gb/s, y loaded by 18 INVx1 inputs and 19 wire loads): 0 errors in 57 bits at mid-UI; s -> y 30.3 ps rising,
+25.2 ps falling, 23.4 to 31.2 ps over every edge (the a path is about 4 ps the slower: at the s rising edge sb falls
+3.8 ps late, both clock phases running near 53 % duty); y 20-80 % 20.4 ps rise, 15.8 ps fall (xb 8.4 / 7.4 ps),
+slower than the 10 ps estimate above; 22 mV glitch where a = b; 1.90 fJ per bit from its own supply (0.46 transitions per bit).
 Wire load: x, xb and y carry wire_ff to vss.} -400 -600 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=b}

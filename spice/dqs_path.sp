@@ -8,8 +8,11 @@
 * constant part a (the wire load of its two switched nodes): with equal cells every carry compares
 * 2^k identical cells against the lower bits; the two smallest cells carry less capacitor than their
 * switch weight (c < w) so that each carry, where one cell fewer is enabled, still steps up (simulated at
-* tt/ss/ff by benches/dly_cell_tb.sp). The last cell of each chain drives the strobe output (one
-* sa_slicer clock input plus the rx_demux clock pins).
+* tt by benches/dly_cell_tb.sp: every carry 1->2, 3->4, 7->8, 15->16, 31->32 steps up, the smallest 0.46 ps
+* at 31->32 against a 1.93 ps mean step; ss and ff carries not simulated). The last cell of each chain
+* drives the strobe output (one sa_slicer clock input plus the rx_demux clock pins).
+* Simulated (benches/dqs_path_tb.sp, POD-like 0.40..0.62 V strobe): DQS crossing to ck_r rising
+* 181 ps at code 0 to 302 ps at code 63 at tt (range 121 ps), 129 to 205 ps at ff (range 76 ps >= 1 UI).
 * Nets made here (dqs_rx outputs and the links between cells) carry the wire load wire_ff.
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx

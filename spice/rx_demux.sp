@@ -3,7 +3,7 @@
 * Ports: q_r q_f ck_r ck_f b0..b7 ck2_rx vdd vss (blocks.md). Leaf instances only: 31 ser_latch, 2 div2.
 *
 * Clocks: div2 xd4 on ck_r gives c4/c4b (4 GHz); div2 xd2 on c4 gives c2/c2b (2 GHz); ck2_rx = c2.
-* c4 edges follow ck_r rising edges by one divider delay (about 20 ps), where q_r itself changes
+* c4 edges follow ck_r rising edges by one divider delay (about 37 ps at tt, benches/div2_tb.sp), near where q_r changes
 * (20-40 ps after ck_r): so q_r is first moved by half a period in latch xl0, transparent while ck_f
 * is high (ck = ck_f, ckb = ck_r; ck_f is the complement of ck_r). xl0 closes at the ck_r rising edge,
 * 20-40 ps before q_r changes (its hold margin is the slicer's clock-to-q). Its output r0 is then valid

@@ -6,7 +6,16 @@
 * pu_en<i> enables the pull-up legs of group i (predrv en_p), pd_en<i> the pull-down legs (en_n); sel_pre<i> / sel_post<i>
 * give group i the inverted pre- or post-cursor instead of the main cursor, so the FFE taps are a share of the calibrated
 * units and the output impedance stays that of the enabled units whatever the data (the tap weight is the share of units).
-* A full leg is about 800 ohm at tt with the pad at VDDQ/2: code 80 (20 units) is 40 ohm at tt.
+* A full leg is about 800 ohm at tt with the pad at VDDQ/2: code 80 (20 units) is 40 ohm at tt. Measured
+* (benches/tx_drv_tb.sp, tt, pad held at VDDQ/2): code 80 gives 39.97 ohm pull-up and 39.95 ohm pull-down, code 53
+* 60.33 and 60.31 ohm (the codes nearest 40 and 60 ohm); R * code is constant within 0.01 % from code 40 to 82.
+* sel_post<i> = 1 gives group i the inverted post cursor, not dpost, where dpost = bit n-1 while dm = bit n. With f the
+* post units' share of the enabled units the pad carries the taps (1 - f) : -f (the steady high and low levels move
+* toward each other, the eye centre stays), and the peak-to-peak de-emphasis is 20 log10(1 / (1 - 2 f)). Measured
+* (benches/deemph_tb.sp, tt, code 80 into 60 ohm to VDDQ, no channel): bit 3 (f = 10 %) 1.88 dB, bits 3, 4 (20 %)
+* 4.34 dB, bits 3, 4, 5 (30 %) 7.83 dB, against 1.94, 4.44 and 7.96 dB nominal.
+* The enables are register paths, slower than the data path: a two-slice group's pull-up had not turned on 40 ps after
+* its pu_en bit changed and was settled before 92 ps (benches/tx_drv_tb.sp, tt).
 * Group sizes (predrv size, in quarter-slice units): 1, 2, 4, then 8 for bits 3..17.
 * Wire load: one {wire_ff*cap_scale*1f} on each gp/gn route made here and on the pad net; the cursor inputs are loaded
 * by their driver (18 predrv inputs of 2x3 fins each on each cursor net).

@@ -58,3 +58,17 @@ def test_code_nets_refuse_a_tap_on_a_disabled_group():
 def test_code_nets_out_of_range_fail(key, val):
     with pytest.raises(ValueError):
         lane.code_bits(base_codes(**{key: val}))
+
+
+def test_every_code_net_has_a_block():
+    nets = lane.code_bits(base_codes())
+    blocks = {n: lane.code_block(n) for n in nets}
+    assert blocks["pu_en3"] == "tx" and blocks["sel_post17"] == "tx" and blocks["dqs_tap_off"] == "tx"
+    assert blocks["odt_en0"] == "rx" and blocks["vref_code5"] == "rx" and blocks["trim_f5"] == "rx"
+    assert blocks["dly0"] == "dqs" and blocks["dly5"] == "dqs"
+    assert set(blocks.values()) == {"tx", "rx", "dqs"}
+
+
+def test_an_unknown_code_net_fails():
+    with pytest.raises(ValueError):
+        lane.code_block("zq_code0")

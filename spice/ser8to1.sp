@@ -1,0 +1,112 @@
+* ser8to1: TX 8:1 serializer tree, eight 2 Gb/s inputs to 16 Gb/s (hand-written level, leaf instances only).
+* Ports: d0..d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd vss (blocks.md).
+* Leaves: 6 ck_buf, 18 ser_latch, 9 ser_mux2. Measured in benches/ser8to1_tb.sp (whole tree),
+* benches/ser_mux2_tb.sp (last stage) and benches/ck_buf_tb.sp (ck8 clock buffer).
+*
+* Conventions. ser_latch d ck ckb q is transparent while its ck pin is high. "L_hi" below is a latch
+* with ck pin = the stage clock (transparent while the clock is high), "L_lo" one with ck pin = the
+* complement (transparent while the clock is low). ser_mux2 a b s sb y gives y = a while s is high,
+* y = b while s is low; every mux has s = the stage clock, sb = its complement.
+* Every mux input comes from a latch of the mux's own stage and clock buffer: input a from an L_lo
+* (it changes only while the clock is low, and is held while the clock is high, when a is passed),
+* input b from an L_hi (changes only while the clock is high, held while it is low, when b is passed).
+* The stage's input streams must therefore change while its clock is HIGH (after the L_lo latches
+* close on the rising edge, early enough for the L_hi latches to pass the new bit before the falling
+* edge): the bench clock phases are chosen so (benches/ser8to1_tb.sp gives them and their windows).
+* With the inputs changing in the high phase, each mux puts out its b bit first (low phase), then
+* its a bit (next high phase).
+*
+* Clocks: one ck_buf per bench clock phase, sized for the stage (each phase loads 4 fins per latch
+* and 6 per mux): c2/c2b (8 latches + 4 muxes, 56 fins, mo=4), c4/c4b (4 + 2, 28 fins, mo=2),
+* c8/c8b (6 + 3, 42 fins, mo=3).
+*
+* Stage 1 (ck2, 2 Gb/s -> 4 Gb/s, mux mo=1): p04 = (d0, d4), p26 = (d2, d6), p15 = (d1, d5),
+*   p37 = (d3, d7), the first bit of each pair in the ck2 low phase, the second in the high phase.
+* Stage 2 (ck4, 4 -> 8 Gb/s, mux mo=1): e = (p04, p26 interleaved) = d0 d2 d4 d6,
+*   o = (p15, p37 interleaved) = d1 d3 d5 d7; e and o change together, at each ck4 edge.
+* Stage 3 (ck8, 8 -> 16 Gb/s, three muxes mo=4 on the same c8/c8b, one for each output):
+*   eh = L_hi(e), el = L_lo(e), el2 = L_hi(el), ol = L_lo(o), ol2 = L_hi(ol), ol3 = L_lo(ol2).
+*   dpre  = mux(a = ol,  b = eh)   the earliest stream
+*   dm    = mux(a = el,  b = ol2)  one UI after dpre
+*   dpost = mux(a = ol3, b = el2)  one UI after dm
+*   While dm carries bit n, dpre carries bit n+1 and dpost bit n-1; all three switch on the same ck8
+*   edges, so they line up in time. Each L_hi/L_lo pair after the first latch adds the half period
+*   (one UI) of delay that moves the stream by one bit.
+* Order on dm: d0 d1 d2 d3 d4 d5 d6 d7 in consecutive UIs (slot i carries d_i); the e bits (d0 d2 d4 d6)
+* leave dm in ck8 high phases (launched by ck8 rising edges), the o bits in low phases (falling edges).
+* No initial condition is needed: the tree holds no state beyond the pipeline, which flushes in
+* about two 500 ps words.
+* Nets made here carry the wire load wire_ff (clock buffer outputs, latch and mux outputs).
+.subckt ser8to1 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd vss
+* ---- clock buffers
+xbc2  ck2  c2  vdd vss ck_buf mo=4
+xbc2b ck2b c2b vdd vss ck_buf mo=4
+xbc4  ck4  c4  vdd vss ck_buf mo=2
+xbc4b ck4b c4b vdd vss ck_buf mo=2
+xbc8  ck8  c8  vdd vss ck_buf mo=3
+xbc8b ck8b c8b vdd vss ck_buf mo=3
+* ---- stage 1: ck2. Second bit of a pair (a input) through L_lo, first bit (b input) through L_hi.
+xl0 d0 c2  c2b q0 vdd vss ser_latch
+xl4 d4 c2b c2  q4 vdd vss ser_latch
+xl2 d2 c2  c2b q2 vdd vss ser_latch
+xl6 d6 c2b c2  q6 vdd vss ser_latch
+xl1 d1 c2  c2b q1 vdd vss ser_latch
+xl5 d5 c2b c2  q5 vdd vss ser_latch
+xl3 d3 c2  c2b q3 vdd vss ser_latch
+xl7 d7 c2b c2  q7 vdd vss ser_latch
+xm04 q4 q0 c2 c2b p04 vdd vss ser_mux2 mo=1
+xm26 q6 q2 c2 c2b p26 vdd vss ser_mux2 mo=1
+xm15 q5 q1 c2 c2b p15 vdd vss ser_mux2 mo=1
+xm37 q7 q3 c2 c2b p37 vdd vss ser_mux2 mo=1
+* ---- stage 2: ck4. p04 and p15 first (b input, L_hi), p26 and p37 second (a input, L_lo).
+xr04 p04 c4  c4b r04 vdd vss ser_latch
+xr26 p26 c4b c4  r26 vdd vss ser_latch
+xr15 p15 c4  c4b r15 vdd vss ser_latch
+xr37 p37 c4b c4  r37 vdd vss ser_latch
+xme r26 r04 c4 c4b e vdd vss ser_mux2 mo=1
+xmo r37 r15 c4 c4b o vdd vss ser_mux2 mo=1
+* ---- stage 3: ck8, the one-UI shifts and the three output muxes
+xeh  e   c8  c8b eh  vdd vss ser_latch
+xel  e   c8b c8  el  vdd vss ser_latch
+xel2 el  c8  c8b el2 vdd vss ser_latch
+xol  o   c8b c8  ol  vdd vss ser_latch
+xol2 ol  c8  c8b ol2 vdd vss ser_latch
+xol3 ol2 c8b c8  ol3 vdd vss ser_latch
+xmpre  ol  eh  c8 c8b dpre  vdd vss ser_mux2 mo=4
+xmm    el  ol2 c8 c8b dm    vdd vss ser_mux2 mo=4
+xmpost ol3 el2 c8 c8b dpost vdd vss ser_mux2 mo=4
+* ---- wire load on every net made here
+cwc2 c2 vss {wire_ff*cap_scale*1f}
+cwc2b c2b vss {wire_ff*cap_scale*1f}
+cwc4 c4 vss {wire_ff*cap_scale*1f}
+cwc4b c4b vss {wire_ff*cap_scale*1f}
+cwc8 c8 vss {wire_ff*cap_scale*1f}
+cwc8b c8b vss {wire_ff*cap_scale*1f}
+cwq0 q0 vss {wire_ff*cap_scale*1f}
+cwq1 q1 vss {wire_ff*cap_scale*1f}
+cwq2 q2 vss {wire_ff*cap_scale*1f}
+cwq3 q3 vss {wire_ff*cap_scale*1f}
+cwq4 q4 vss {wire_ff*cap_scale*1f}
+cwq5 q5 vss {wire_ff*cap_scale*1f}
+cwq6 q6 vss {wire_ff*cap_scale*1f}
+cwq7 q7 vss {wire_ff*cap_scale*1f}
+cwp04 p04 vss {wire_ff*cap_scale*1f}
+cwp26 p26 vss {wire_ff*cap_scale*1f}
+cwp15 p15 vss {wire_ff*cap_scale*1f}
+cwp37 p37 vss {wire_ff*cap_scale*1f}
+cwr04 r04 vss {wire_ff*cap_scale*1f}
+cwr26 r26 vss {wire_ff*cap_scale*1f}
+cwr15 r15 vss {wire_ff*cap_scale*1f}
+cwr37 r37 vss {wire_ff*cap_scale*1f}
+cwe e vss {wire_ff*cap_scale*1f}
+cwo o vss {wire_ff*cap_scale*1f}
+cweh eh vss {wire_ff*cap_scale*1f}
+cwel el vss {wire_ff*cap_scale*1f}
+cwel2 el2 vss {wire_ff*cap_scale*1f}
+cwol ol vss {wire_ff*cap_scale*1f}
+cwol2 ol2 vss {wire_ff*cap_scale*1f}
+cwol3 ol3 vss {wire_ff*cap_scale*1f}
+cwdpre dpre vss {wire_ff*cap_scale*1f}
+cwdm dm vss {wire_ff*cap_scale*1f}
+cwdpost dpost vss {wire_ff*cap_scale*1f}
+.ends ser8to1

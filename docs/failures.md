@@ -39,3 +39,36 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom: the slicer's clock-to-q on its slow edge was 89 ps at ss, 29 ps behind its fast edge. Cause: in the
   NOR SR latch the rising output waited for the falling one, then charged through two series PMOS. Fix: a direct
   single-PMOS pull-up on each output, gated by an inverted copy of the opposite set signal (48.6 ps tt, 69.0 ps ss).
+
+## Serializer tree and the lane deck
+- Symptom: the ser8to1 bench stopped at its operating point (gmin and source stepping failed), and so did the
+  first lane deck. Cause: the kit's extracted standard cells (sources, ties) with the latch tree give the op solver
+  no start it can follow. Fix: both start from zero (`uic`), the lane with `.ic` on the Vref node and on the
+  RX dividers' state nodes.
+- Symptom: the ser_latch bench printed no figures (the 30 minute time-out). Cause: its transient crawled from the
+  operating point, and each `tran` of its search loops made a new plot, which lost the loop's vectors. Fix:
+  `uic`, edge counts that skip the power-up glitches (`td`), and the loop's vectors made in the const plot.
+- Symptom: the ser8to1 bench found no latency (errors 1e5, bits 0). Cause: a 3 ns transient holds about 46 UIs,
+  fewer than the 64 bits its latency search asks for. Fix: 7.6 ns (the whole 112-bit pattern).
+- Symptom: with `uic`, the ser8to1 bench and the lane crawled at steps near 1 fs (the tree's bench ran 30
+  minutes for 0.14 ns). Cause: a kit cell whose input sits still settles to sub-microvolt node voltages on aF
+  parasitics, and at the default current tolerance (abstol 1 pA) the step control never accepts a normal step
+  there; a lone BUFx4 with a static input took 2819 steps for 400 ps. Fix: abstol 10 pA (`.option
+  abstol=1e-11`): the same BUFx4 takes 412 steps, the tree's 3 ns bench 90 s.
+- Symptom: the lane cost about 14 CPU seconds a bit (84 minutes for 352 bits at tt). Cause: about 5000
+  FinFETs at 8 to 10 us per device evaluation (BSIM-CMG through OSDI), 3.4 iterations a step, steps near 1 ps;
+  and the sparse solver took a third of the run. Fix: KLU (a third less time), trapezoidal integration (8 %
+  fewer iterations), one tie-high and one tie-low cell per block instead of one per code bit, one kit INVx1
+  input for each des8to16 flop pin instead of the extracted flop, and 320 bits in all (24 preamble, 256
+  compared, 40 of pipeline).
+
+## Driver (tx_drv)
+- Symptom: the tx_drv bench read the pull-up 7 % high (code 78: 43.9 ohm against 41.0 ohm) with the code stepped
+  every 60 ps. Cause: a two-slice group's pull-up had not begun to turn on 40 ps after its enable bit changed
+  (the pull-down was settled by 58 ps); the enable goes through predrv's 1-fin inverter and a NOR whose pull-up is
+  two PMOS in series (not probed further). Fix: the bench steps the code every 120 ps and reads it settled; the
+  cell is unchanged, as the codes are static while data runs.
+- Symptom: the first de-emphasis figure read about half the dB of its nominal. Cause: measured on the low side
+  against VDDQ, while the post-cursor units also pull the steady high level down by f of the swing; that
+  measure is 20 log10(1/(1-f)). Fix: de-emphasis as the transition's peak-to-peak swing over the steady one,
+  whose nominal is 20 log10(1/(1-2f)).
