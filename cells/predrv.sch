@@ -13,7 +13,10 @@ Data path, four stages from each cursor input to gp and gn:
     the tri-state inverters R and Q (stacks of PMOS nfin=5 and NMOS nfin=5; enable devices next to db so that a parked path shares no
     charge onto db). The gate is non-inverting and the tri-state inverting, which gives the tap cursors their inversion; gate and
     tri-state were sized in the predrv bench so that the three paths' delays to gp and gn
-    agree within about 1.5 ps.
+    agree within 3.5 ps at tt (benches/predrv_tb.sp, match_ps: worst of 8 edges on gp and gn, each from
+    its own cursor pin). The worst edge is gp falling (main 35.7 ps, pre 32.2, post 32.7): the main cursor's db
+    falls through TM's 1-fin NMOS, whose slow tail delays the NOR's series PMOS by about 5 ps; a wider TM NMOS
+    is the next step (not yet run). 3.5 ps is 6 % of a UI and the same on every slice group.
  3. NOR2 GP (db, enpb) -> gpi = d and en_p, NAND2 GN (db, en_n) -> gni = not(not d and en_n), m = max(1, size/4) so that size 8 has
     the fan-out of size 4. NOR: series PMOS nfin=4, NMOS nfin=4; NAND: series NMOS nfin=3, PMOS nfin=3.
  4. final inverters FP -> gp and FN -> gn, m = size, driving size x 11 PMOS (gp) or size x 8 NMOS (gn) fins of drv_slice:

@@ -4,9 +4,13 @@
 *
 * Clocks: div2 xd4 on ck_r gives c4/c4b (4 GHz); div2 xd2 on c4 gives c2/c2b (2 GHz); ck2_rx = c2.
 * c4 edges follow ck_r rising edges by one divider delay (about 37 ps at tt, benches/div2_tb.sp), near where q_r changes
-* (20-40 ps after ck_r): so q_r is first moved by half a period in latch xl0, transparent while ck_f
+* (46.1-48.6 ps after ck_r: the slicer's clock-to-q, t_cq_min_ps to t_cq_ps of benches/sa_slicer_tb.sp at tt):
+* so q_r is first moved by half a period in latch xl0, transparent while ck_f
 * is high (ck = ck_f, ckb = ck_r; ck_f is the complement of ck_r). xl0 closes at the ck_r rising edge,
-* 20-40 ps before q_r changes (its hold margin is the slicer's clock-to-q). Its output r0 is then valid
+* one slicer clock-to-q before q_r changes: that is its hold margin.
+* benches/rx_demux_tb.sp at tt read every bit (errors = 0 of 56 bits in each run) with launch delays
+* (launch_r_ps, launch_f_ps) from 7.9 ps to 69.2 ps, runs with --at tq=8p, 40p, 48p and 68p; the
+* slicer's 46.1-48.6 ps lies inside that range. Its output r0 is then valid
 * around the c4 edges, like q_f, and both streams go through the same latch tree on the same clocks.
 * Stage 1 (each stream s): xa (transparent c4 high) -> xa2 (c4 low) = X, captured at the c4 falling edge;
 * xb (c4 low) -> xb2 (c4 high) -> xb3 (c4 low) = Y, captured at the c4 rising edge and re-timed so

@@ -48,6 +48,10 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom: the ser_latch bench printed no figures (the 30 minute time-out). Cause: its transient crawled from the
   operating point, and each `tran` of its search loops made a new plot, which lost the loop's vectors. Fix:
   `uic`, edge counts that skip the power-up glitches (`td`), and the loop's vectors made in the const plot.
+- Symptom: the ser_latch bench printed hold_ps = 1000 (its start value) and passed setup with q at 0.47 V.
+  Cause: q was read at fixed times, the second after the next opening edge, and judged at half the supply.
+  Fix: q read 25 ps and 50 ps after the measured closing edge, both before the next opening edge, and judged
+  at 0.9 VDD (setup 13.9 ps, hold -19.1 ps at tt).
 - Symptom: the ser8to1 bench found no latency (errors 1e5, bits 0). Cause: a 3 ns transient holds about 46 UIs,
   fewer than the 64 bits its latency search asks for. Fix: 7.6 ns (the whole 112-bit pattern).
 - Symptom: with `uic`, the ser8to1 bench and the lane crawled at steps near 1 fs (the tree's bench ran 30
@@ -68,6 +72,12 @@ One note each: symptom; cause; fix. Newest last within each block.
   (the pull-down was settled by 58 ps); the enable goes through predrv's 1-fin inverter and a NOR whose pull-up is
   two PMOS in series (not probed further). Fix: the bench steps the code every 120 ps and reads it settled; the
   cell is unchanged, as the codes are static while data runs.
+- Symptom: the predrv bench's three cursor paths agree within 3.5 ps at tt, not the 1.5 ps the cell was sized
+  for. Cause: the main cursor reaches db through a transmission gate whose 1-fin NMOS gives db a slow falling
+  tail, which delays the NOR's series PMOS (db to gpi 16.6 ps on the main path, 11.8 ps on the tap paths).
+  Fix: open; the cell's text now gives the measured 3.5 ps, and a wider NMOS in the gate is the next step.
+- Symptom: odt_leg's off-state leakage printed negative. Cause: the deck negated a current whose sign was already
+  that of current into the pad. Fix: the sign of `odt_off_na` follows the source's convention (+0.51 nA at tt).
 - Symptom: the first de-emphasis figure read about half the dB of its nominal. Cause: measured on the low side
   against VDDQ, while the post-cursor units also pull the steady high level down by f of the swing; that
   measure is 20 log10(1/(1-f)). Fix: de-emphasis as the transition's peak-to-peak swing over the steady one,
