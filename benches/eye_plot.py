@@ -22,7 +22,7 @@ def main(path, out, caption):
         sys.exit("eye_plot: no strobes in " + path)
     pad = vin + vref
     grid = np.linspace(-ui, ui, 201)
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=110)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for ts, b in zip(strobes, bits):
         ax.plot(grid * 1e12, 1e3 * np.interp(ts + grid, t, pad), lw=0.5,
                 color="tab:blue" if b else "tab:red", alpha=0.35)

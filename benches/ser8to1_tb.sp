@@ -26,7 +26,8 @@ ser8to1 bench: the whole TX serializer tree, PRBS7 at 16 Gb/s on dm, dpre and dp
 *   skew_pre_ps / skew_post_ps  mean crossing delay of dpre / dpost minus that of dm (same edges)
 *   skew_max_ps         largest |mean delay difference| between any two outputs, rise and fall apart
 *   spread_ps           largest minus smallest crossing delay over every edge of all three outputs
-*   off2_ps             d0 at the port minus the last c2 rising edge at the latch pins (window 0..250 ps)
+*   off2_ps             d0 at the port minus the last c2 rising edge at the latch pins (window 0..250 ps);
+*                       its edges are counted from 200 ps (d0) and 300 ps (c2), past the power-up glitches of uic
 *   off4_ps             p04 change minus the last c4 rising edge at the pins (window 0..125 ps)
 *   off8_ps             e change minus the last c8 rising edge at the pins (window 0..62.5 ps)
 *   eh_margin_ps        c8 falling edge minus the eh (dpre's b input) crossing: the critical race
@@ -416,8 +417,8 @@ let tdw0 = tdsrc - 1500e-12
 let lat_d0_ps = 1e12*(tel + mr[1]*(1 - par) + mf[1]*par - tdw0)
 let d0_launch_src_ps = 1e12*(tsl - tdw0)
 * timing inside the tree (phase windows)
-meas tran tdd when v(d0)=$&vh cross=1
-meas tran tr2 when v(xdut.c2)=$&vh rise=1
+meas tran tdd when v(d0)=$&vh cross=1 td=200p
+meas tran tr2 when v(xdut.c2)=$&vh rise=1 td=300p
 let off2_ps = 1e12*(tdd - tr2 - 500e-12*floor((tdd - tr2)/500e-12))
 meas tran tr4 when v(xdut.c4)=$&vh rise=2
 meas tran tpa when v(xdut.p04)=$&vh cross=1 from=2n

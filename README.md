@@ -59,7 +59,50 @@ subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a simulation of the schematic netlists (no layout is drawn on this kit; the
+wire load `wire_ff` = 0.15 fF on every local net stands in for extraction). ngspice's devices are
+noiseless in transient: a run of N bits with no error shows those N bits, not an error rate.
+
+### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed tt codes)
+
+Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`), LANE_COMMIT; each corner is one
+ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline).
+
+LANE_TABLE
+
+### Leaf cells and levels at their next stage's load (schematic, tt)
+
+Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at LEAF_COMMIT.
+
+| bench | figure | value | limit or aim |
+|---|---|---|---|
+| `ck_buf` | ck8 buffer (mo=3) into the tree's ck8 stage: delay rise / fall | 13.3 / 14.4 ps | |
+| | 20-80 % edges at its output, rise / fall; duty (source 52.2 %) | 4.7 / 4.1 ps; 53.1 % | |
+| `ser_latch` | clock to q rise / fall; setup; hold | 12.5 / 18.2 ps; 13.9 ps; -19.1 ps | |
+| `ser_mux2` | last stage at 8 GHz into 18 pre-driver inputs: errors / bits | 0 / 57 | 0 |
+| | select to output rise / fall; 20-80 % edges rise / fall | 30.4 / 25.2 ps; 20.4 / 15.8 ps | |
+| `ser8to1` | PRBS7 on dm: errors / bits; dpre and dpost one UI either side: errors | 0 / 96; 0 and 0 | 0 |
+| | ck8 port to dm, mean / worst; crossing spread over all three outputs | 41.2 / 45.5 ps; 7.9 ps | |
+| `predrv` | delay to gp / gn (26 to 36 ps); three cursor paths' match | 3.5 ps | |
+| | break-before-make gap at VDD/2 / 0.2 V from the rails | 4.9 / 2.3 ps | > 0 |
+| `drv_slice` | full leg pull-up / pull-down at VDDQ/2 | 799.4 / 799.1 ohm | |
+| | half / full and quarter / full | 2.000 and 4.000 | 2 and 4 |
+| | full leg at 0.25 and 0.75 VDDQ over VDDQ/2 | 0.986 to 1.024 | |
+| `tx_drv` | code 80: pull-up / pull-down | 39.97 / 39.95 ohm | 40 ohm ±10 % (after ZQ: open) |
+| | code 53: pull-up / pull-down | 60.33 / 60.31 ohm | 60 ohm ±10 % (after ZQ: open) |
+| | code linearity R(80) x 80 / (R(40) x 40), pull-up and pull-down | 1.000 and 1.000 | 1 |
+| `deemph` | code 80, post tap on bits 3 / 3,4 / 3,4,5 | 1.88 / 4.34 / 7.83 dB | nominal 1.94 / 4.44 / 7.96 dB |
+| `odt_leg` | leg = driver's pull-up leg; off-state leakage | 799.4 ohm; 0.51 nA | |
+| `vref_dac` | range; step; INL; ladder current | 0.350 to 0.626 V (0.5 to 0.894 VDDQ); 4.375 mV; 0.00016 LSB; 17.5 uA | |
+| `sa_slicer` | 5 mV input at 8 GHz: errors / decisions; resolution; clock to q | 0 / 7; 22.6 ps; 48.6 ps | within 62.5 ps |
+| | energy a decision; Vref kickback | 5.34 fJ; 0.39 mV | |
+| `rx_dq` | ODT, Vref DAC and both slicers: errors / decisions; ODT at code 53 | 0 / 14; 60.33 ohm | 0 |
+| `dqs_rx` | delay; duty; current | 24.3 ps; 50.6 %; 109.5 uA | |
+| `dly_cell` | 17-cell chain: range; mean step; worst step; monotonic | 121.5 ps; 1.93 ps; 0.46 ps; yes | >= 62.5 ps (1 UI) |
+| `dqs_path` | DQS crossing to ck_r, code 0 / 63; ck_r to ck_f skew | 181.1 / 302.4 ps; -0.5 ps | |
+| `div2` | clock to q; duty | 37.3 ps; 49.9 % | |
+| `rx_demux` | errors / bits; slicer launch delays read without error | 0 / 56; 7.9 to 69.2 ps | 0 |
+
 
 ## Fixed, not trained
 
