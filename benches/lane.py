@@ -41,7 +41,7 @@ import lanemeas as lm  # noqa: E402
 
 UI = 62.5e-12                      # 16 Gb/s
 WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
-# The run's length is set by these counts alone (each bit costs about 13 CPU seconds at tt here).
+# The run's length is set by these counts alone (each bit costs about 18 CPU seconds at tt here: 92 to 96 minutes for 320).
 PREAMBLE_BITS = 24                 # settling: the line's first round trip, DQS receiver, dividers
 COMPARED_BITS = 256                # at least 254 compared after the preamble
 TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, RX demux)

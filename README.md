@@ -8,9 +8,10 @@ POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice whose
 of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a resistor-ladder Vref DAC, two
 trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load delay line and a 1:8
 demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This release
-carries PRBS7 through the long channel at the typical corner, every data-path block as transistors,
-on fixed codes; the logic (ZQ, ALU, trim, training), the statistical model and the other corners'
-tuning come next (`signoff/pending`).
+carries PRBS7 at 16 Gb/s through the long channel with every data-path block as transistors, on fixed
+codes set at tt: no error in 256 compared bits at tt, ss and ff. The eye at ss, the runs with doubled
+wire loads, the logic (ZQ, ALU, trim, training), the statistical model and the short channel's lane
+are open (`signoff/pending`).
 
 ## Block diagram
 
@@ -49,7 +50,8 @@ copy in the lane (about 900 FinFETs, a fifth of the deck).
 ## Set-up on a fresh machine
 
 ```
-make lane      # venv, cell netlists, channels, then the typical lane (a progress line each minute, figures at the end)
+make lane      # venv, cell netlists, channels, then the typical lane: about 90 minutes of one core,
+               # a progress line each minute, its figures and rows at the end
 make check     # the project's tests, then `signoff run` whole
 ```
 
@@ -65,14 +67,56 @@ noiseless in transient: a run of N bits with no error shows those N bits, not an
 
 ### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed tt codes)
 
-Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`), LANE_COMMIT; each corner is one
+Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`), commit 9e5c11a (figures identical to the first run at a1952af, whose tt eye is plotted); each corner is one
 ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline).
 
-LANE_TABLE
+| corner | errors / bits compared | eye height at the strobe | energy | latency | limit (row) |
+|---|---|---|---|---|---|
+| tt | 0 / 256 | 103.3 mV | 0.769 pJ/bit | 37 bits | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) |
+| ss | 0 / 256 | 33.7 mV | 0.635 pJ/bit | 25 bits | eye >= 80 mV at ss (eye_height: **open**) |
+| ff | 0 / 256 | 75.9 mV | 0.987 pJ/bit | 36 bits | |
+| tt, wire loads doubled | 0 / 256 | 37.6 mV | 0.789 pJ/bit | 36 bits | energy <= 1.5 pJ/bit (energy_wire2x: **met**) |
+| ss, wire loads doubled | 64 / 256 | -316 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) |
+| ff, wire loads doubled | 57 / 256 | -10.3 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) |
+
+Errors and bits at tt, ss and ff also meet prbs_corners and prbs_bits (0 errors in 256 bits at each
+corner), on the tt codes: these are fixed, not trained codes, so the rows on trained codes will be
+judged again once the logic trains them. The eye is the least slicer input (pad - Vref) at a strobe of
+a one minus the greatest at a strobe of a zero, over the 256 compared strobes; the energy is the charge
+from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux, both DQS driver copies,
+their ODT and the DQS path) over the compared bits, times the supply. The latency is the shift, in bits, between the
+sent stream and the stream read at the rx_demux outputs (found once by correlation). Each run took 81 to 100 minutes of one core, and
+`.ci/run` 101 minutes on 8 cores (open: `ci_time`, against the 30 minutes CI aims at).
+
+Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
+open: `lane_mismatch`, `slicer_bench`). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
+PWL sources, crossings, the bit compare and alignment, eye height, energy) has short tests with known
+answers in `tests/test_lanemeas.py`.
+
+![slicer-input eye at tt](docs/img/eye_long_tt.png)
+
+The eye of the tt run: pad voltage at the slicer input folded on two UI around each compared strobe,
+ones blue and zeros red, with the strobe and Vref marked.
+
+### Channels (model/channel.py, the project's own RLGC ladders)
+
+| channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance 1 / 2 / 8 GHz |
+|---|---|---|---|
+| chan_long (package, 120 mm board, package) | 10.000 dB (target 10) | -25.5 / -19.9 dB | board 40.14 / 40.01 / 40.01 ohm; package 41.00 / 40.10 / 39.27 ohm |
+| chan_short (package to package) | 3.000 dB (target 3) | -37.0 / -29.2 dB | package 41.00 / 40.10 / 39.27 ohm |
+
+From the generator's own analysis (the headers of `channels/*.sp`, written by `make channels`);
+`tests/test_channel.py` holds each generated ladder to it in ngspice (`.ac` through loss within 0.5 dB,
+section impedance 40 ohm within 5 % over 1 to 8 GHz, the transient pulse against an FFT of S21 within
+5 % of the main cursor, crosstalk present with its sign). Long-channel cursors of a 62.5 ps pulse with
+15 ps edges (`.venv/bin/python model/channel.py --report`):
+pre 0.049, main 0.552, post 0.148 and 0.057.
+
+![channel loss](docs/img/channel_loss.png)
 
 ### Leaf cells and levels at their next stage's load (schematic, tt)
 
-Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at LEAF_COMMIT.
+Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at commit 9e5c11a.
 
 | bench | figure | value | limit or aim |
 |---|---|---|---|
@@ -83,7 +127,7 @@ Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at LEAF_COMM
 | | select to output rise / fall; 20-80 % edges rise / fall | 30.4 / 25.2 ps; 20.4 / 15.8 ps | |
 | `ser8to1` | PRBS7 on dm: errors / bits; dpre and dpost one UI either side: errors | 0 / 96; 0 and 0 | 0 |
 | | ck8 port to dm, mean / worst; crossing spread over all three outputs | 41.2 / 45.5 ps; 7.9 ps | |
-| `predrv` | delay to gp / gn (26 to 36 ps); three cursor paths' match | 3.5 ps | |
+| `predrv` | delay to gp and gn; the three cursor paths' match | 26 to 36 ps; 3.5 ps | |
 | | break-before-make gap at VDD/2 / 0.2 V from the rails | 4.9 / 2.3 ps | > 0 |
 | `drv_slice` | full leg pull-up / pull-down at VDDQ/2 | 799.4 / 799.1 ohm | |
 | | half / full and quarter / full | 2.000 and 4.000 | 2 and 4 |
@@ -98,7 +142,7 @@ Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at LEAF_COMM
 | | energy a decision; Vref kickback | 5.34 fJ; 0.39 mV | |
 | `rx_dq` | ODT, Vref DAC and both slicers: errors / decisions; ODT at code 53 | 0 / 14; 60.33 ohm | 0 |
 | `dqs_rx` | delay; duty; current | 24.3 ps; 50.6 %; 109.5 uA | |
-| `dly_cell` | 17-cell chain: range; mean step; worst step; monotonic | 121.5 ps; 1.93 ps; 0.46 ps; yes | >= 62.5 ps (1 UI) |
+| `dly_cell` | 17-cell chain: range; mean step; worst step; monotonic | 121.5 ps; 1.93 ps; 0.46 ps; yes | >= 62.5 ps (1 UI; ff not run here) |
 | `dqs_path` | DQS crossing to ck_r, code 0 / 63; ck_r to ck_f skew | 181.1 / 302.4 ps; -0.5 ps | |
 | `div2` | clock to q; duty | 37.3 ps; 49.9 % | |
 | `rx_demux` | errors / bits; slicer launch delays read without error | 0 / 56; 7.9 to 69.2 ps | 0 |
@@ -109,8 +153,8 @@ Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at LEAF_COMM
 Until the logic exists the lane runs on fixed settings, kept in `benches/lane_codes.toml` with the
 analysis or sweep at tt behind each: ZQ codes 80/80 (40 ohm), ODT code 53 (60 ohm), the post-cursor
 tap on slice-code bits 3 and 4 (4 of 20 full units, 4.3 dB), Vref code 32 (0.49 V), DQS delay code 20,
-trims 0. They are fixed, not trained: the same codes run at ss and ff, where the rows on trained codes
-stay open.
+trims 0. They are fixed, not trained: the same codes run at ss and ff, where the eye at ss and the
+runs with doubled wire loads stay open until the logic trains them.
 
 ## Layout of the repository
 

@@ -47,3 +47,7 @@ lists are the contract; this page fixes what they leave open.
   never straight from an ideal source, and each block is loaded by its real next stage.
 - Supplies are ideal sources on `vdd` and `vddq` (the chip's supply, outside the IP).
 - One ngspice thread a run; fixed seeds; a bench's length is set in bits or steps.
+- Transients start from zero (`uic`, with `.ic` where a state or a slow node needs it): the kit's
+  extracted standard cells make the operating point fail. A deck with static kit cells sets
+  `.option abstol=1e-11` (10 pA), without which the step collapses to about 1 fs once those cells sit
+  still (docs/failures.md); the lane also uses KLU.

@@ -82,3 +82,15 @@ One note each: symptom; cause; fix. Newest last within each block.
   against VDDQ, while the post-cursor units also pull the steady high level down by f of the swing; that
   measure is 20 log10(1/(1-f)). Fix: de-emphasis as the transition's peak-to-peak swing over the steady one,
   whose nominal is 20 log10(1/(1-2f)).
+
+## The lane at the corners (open; read off the `.ci/run` lane runs at commit a1952af)
+- Symptom: at ss the eye at the strobe is 33.7 mV (103.3 mV at tt). Cause: on the tt DQS delay code the
+  strobe sits about 12 ps before the eye centre (72.8 mV there). The DQS crossing at the pad also varies by
+  about 8 ps a period (117 to 133 ps at ss, 116 to 134 ps at tt: crosstalk onto the pair), and ck_r follows
+  it. Fix: open (the delay code from training; the pair's crosstalk).
+- Symptom: with doubled wire loads, 64 of 256 bits wrong at ss. Cause: the DQS path drops strobe edges (ck_r
+  periods from 106 to 260 ps, while the DQS pad crossings stay within 120 to 130 ps), and the slicer input
+  is right (0 errors sampled on a regular 62.5 ps grid).
+  Fix: open (the DQS receiver and delay chain at ss with doubled wire loads).
+- Symptom: with doubled wire loads, 57 of 256 bits wrong at ff. Cause: the strobe sits about 20 ps after the
+  eye centre on the tt delay code (no error and a 75 mV eye 18 ps earlier). Fix: the trained delay code.
