@@ -55,6 +55,11 @@ make lane      # venv, cell netlists, channels, then the typical lane: about 90 
 make check     # the project's tests, then `signoff run` whole
 ```
 
+`make lane` (run here at tt, commit 3258906) prints the lane's figures (0 errors of 256, eye 103.25 mV,
+0.769 pJ/bit) and each row's verdict at tt, then ends with exit status 1: `signoff sim` fails the run
+because the row model_agreement gets no `model_error_pct` from the lane until the statistical model is
+built (open in `signoff/pending`).
+
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
 subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
 `signoff/pending` and fails on SIGNOFF FAIL or ERROR.
