@@ -48,6 +48,7 @@ lane: venv all
 
 # The eye plot of the last typical lane run of `make check` (docs/img/eye_long_tt.png).
 EYERUN     := build/signoff/bytepodslice/spec/lane/tt
+EYENOTE    ?= make check (signoff run), lane at tt, commit $(shell git rev-parse --short HEAD)
 eye:
 	$(PY) benches/eye_plot.py $(EYERUN)/eye.npz docs/img/eye_long_tt.png "$(EYENOTE)"
 
