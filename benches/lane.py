@@ -14,20 +14,34 @@ runs ngspice with one thread, and prints
     energy_pj_bit  charge from vdd and vddq (TX, RX, ODT, the whole DQS path) over the compared
                    bits' window times the supply, per bit
 
-and a few figures that explain them (latency, match share, strobe phase). It exits non-zero when
-ngspice fails, the run ends early, or a waveform it needs is missing.
+and a few figures that explain them (latency, match share, strobe phase), and the run's cost:
+
+    finfets, finfets_drawn   FinFETs the deck evaluates, after merging and as the schematics give them
+    newton_iterations        Newton iterations of the transient (ngspice `rusage`)
+    work                     finfets x newton_iterations: the run's cost, whatever the machine's load
+    cpu_s_bit                ngspice's CPU seconds a simulated bit
+
+It exits non-zero when ngspice fails, the run ends early, or a waveform it needs is missing.
+
+The deck is the slice as drawn with three exact reductions of its cost (README, "What a lane
+costs"): instances that are identical and in parallel once the static code nets are tied are
+one instance with m (benches/lanemerge.py, on copies of the levels in the run's deck; the
+product's netlists are not changed); the bench's sources are B sources without breakpoints; and
+the solver's step is held to TMAX.
 
 Stimulus (bench, not IP; its kit cells run from their own supply `vbench`, so they are not in the
 energy): the PRBS7 serial stream is split into the eight 2 Gb/s streams d0..d7 that ser16to8 gives
-(slot order from ser8to1), each a seeded PWL behind a kit BUFx4; the 8, 4 and 2 GHz clocks and their
-complements the same way; each block's code bits from a kit tie-high and a tie-low cell of its own
-(the register outputs' stand-in), each bit over its own 1 ohm route;
+(slot order from ser8to1), each a seeded piecewise-linear B source behind a kit BUFx4; the 8, 4
+and 2 GHz clocks and their complements the same way; each block's code bits from a kit tie-high
+and a tie-low cell of its own (the register outputs' stand-in), each bit over its own 1 ohm route;
 the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
 60 ohm to a bench VDDQ. DQS is a differential pair, each line a copy of the TX driver fed by a
 ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel, with ODT on both lines.
 """
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -38,10 +52,11 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import lanemeas as lm  # noqa: E402
+import lanemerge as lmg  # noqa: E402
 
 UI = 62.5e-12                      # 16 Gb/s
 WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
-# The run's length is set by these counts alone (each bit costs about 18 CPU seconds at tt here: 92 to 96 minutes for 320).
+# The run's length is set by these counts alone (the run prints its CPU seconds a bit, cpu_s_bit).
 PREAMBLE_BITS = 24                 # settling: the line's first round trip, DQS receiver, dividers
 COMPARED_BITS = 256                # at least 254 compared after the preamble
 TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, RX demux)
@@ -141,27 +156,32 @@ def code_block(net):
 
 
 def stimulus(nbits):
-    """Bench sources: data streams, clocks, neighbours and the code tie cells."""
+    """Bench sources: data streams, clocks, neighbours and the code tie cells.
+
+    Every waveform is a behavioural source `B ... V=pwl(time*1e12, ...)` with the corner points
+    that a PWL or PULSE source would have (benches/lanemeas.py, tested against both in ngspice
+    to 1 uV): a B source sets no breakpoints, so the solver's step is not cut at each of its
+    corners (5.1 a UI here)."""
     vdd = float(env("SIGNOFF_VDD"))
     bits = lm.prbs7(nbits, DQ_SEED)
     words = nbits // 8
     lines = ["* ---- bench stimulus (written by benches/lane.py)"]
     for i in range(8):
         stream = bits[D_SLOT[i]::8][:words]
-        pwl = lm.pwl_text(stream, WORD, D_PHASE, 0.0, vdd, EDGE)
-        lines.append(f"Vd{i} d{i}_src 0 {pwl}")
+        t, v = lm.pwl_points(stream, WORD, D_PHASE, 0.0, vdd, EDGE)
+        lines.append(lm.bsource_pwl(f"d{i}", f"d{i}_src", "0", t, v))
         lines.append(f"xbd{i} 0 vbench d{i}_src d{i} BUFx4_ASAP7_75t_R")
     tstop = (nbits + 1) * UI
     for ck, period in (("ck2", 500e-12), ("ck4", 250e-12), ("ck8", 125e-12)):
         ph = CK_PHASE[ck] % period
         for name, delay in ((ck, ph), (ck + "b", ph + period / 2)):
-            lines.append(f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:.4e} {T_EDGE_CLK:.3e} "
-                         f"{T_EDGE_CLK:.3e} {period / 2 - T_EDGE_CLK:.4e} {period:.4e})")
+            t, v = lm.clock_points(period, delay, T_EDGE_CLK, 0.0, vdd, tstop)
+            lines.append(lm.bsource_pwl(name, f"{name}_src", "0", t, v))
             lines.append(f"xb{name} 0 vbench {name}_src {name} BUFx4_ASAP7_75t_R")
     for k, (net, seed) in enumerate(zip(("n1", "n2", "n3"), NEIGHBOUR_SEEDS)):
         agg = lm.prbs7(nbits + 16, seed)
-        pwl = lm.pwl_text(agg, UI, D_PHASE, 0.0, vdd, EDGE)
-        lines.append(f"V{net} {net}_src 0 {pwl}")
+        t, v = lm.pwl_points(agg, UI, D_PHASE, 0.0, vdd, EDGE)
+        lines.append(lm.bsource_pwl(net, f"{net}_src", "0", t, v))
         lines.append(f"R{net}s {net}_src {net}_near 40")
         lines.append(f"R{net}t {net}_far vtt 60")
     # One tie-high and one tie-low cell per block (TX driver codes, RX codes, DQS delay code): a
@@ -174,35 +194,85 @@ def stimulus(nbits):
     return bits, tstop, "\n".join(lines)
 
 
+def static_nets():
+    """{net: level} of every static net at the lane's top: the code bits and the tie outputs."""
+    nets = dict(code_bits(codes()))
+    for blk in ("tx", "rx", "dqs"):
+        nets[f"{blk}_hi"], nets[f"{blk}_lo"] = 1, 0
+    return nets
+
+
+def reduce_top(top_text, definitions_text, probes, static, stim_text=""):
+    """The lane's top with identical parallel instances merged (benches/lanemerge.py).
+
+    top_text: the top's cards (benches/lane.sp); definitions_text: every subcircuit the deck
+    includes; probes: hierarchical nets that are saved or given an initial condition (kept by
+    name, and checked to exist in the reduced deck); static: {net: level} at the top;
+    stim_text: the bench's sources, not reduced but counted.
+    Returns (reduced top text, the reduced copies' definitions, FinFETs of the whole deck
+    before and after)."""
+    subs = lmg.parse(definitions_text)
+    top = lmg.parse_elements(top_text)
+    bench = lmg.count_devices(subs, lmg.parse_elements(stim_text))
+    before = lmg.count_devices(subs, top) + bench
+    red = lmg.Reducer(subs, keep=lmg.keep_for(subs, top, probes))
+    new_top = red.reduce_top(top, static)
+    missing = [p for p in probes if not lmg.net_exists(red.subckts, new_top, p)]
+    if missing:
+        raise ValueError(f"the reduced deck lost the probed nets {missing}")
+    after = lmg.count_devices(red.subckts, new_top) + bench
+    return lmg.rewrite_top(top_text, new_top), red.definitions(), before, after
+
+
+# The solver's largest step: 1.25 ps. Against the deck as drawn at 1 ps with PWL and PULSE sources,
+# on the same 320 bits (README, "What a lane costs"), the reduced deck moved the eye at ss by
+# +0.15 mV at 1 ps, +1.23 mV at 1.25 ps and +2.84 mV at 1.5 ps (the ss strobe sits on the eye's
+# flank, where the eye grows 6.6 mV a ps), and the ff strobe (ck_r) by 1.58 ps at 1.5 ps: 1.25 ps
+# is the longest step tried that keeps the eye within 2 mV and the crossings within 1.5 ps.
+TMAX = 1.25e-12
+LEVELS = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")
+
+
 def deck(header, netlist, stim, tstop):
-    inc = [header, netlist] + [str(ROOT / "spice" / f) for f in
-                               ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")]
-    inc += [str(ROOT / "channels" / "chan_long.sp"), str(HERE / "lane.sp")]
+    """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
+    the schematics give it, FinFETs after merging)."""
+    levels = [ROOT / "spice" / f for f in LEVELS]
+    chan = ROOT / "channels" / "chan_long.sp"
+    inc = [header, netlist] + [str(p) for p in levels] + [str(chan)]
     vdd = float(env("SIGNOFF_VDD"))
     ics = dict(DIV_IC)
     ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
+    defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in levels] + [str(chan)])
+    top, reduced, before, after = reduce_top((HERE / "lane.sp").read_text(), defs,
+                                             list(SAVED) + list(ics), static_nets(), stim)
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
     saves = " ".join(f"v({n})" for n in SAVED) + " i(vvdd) i(vvddq)"
-    return "\n".join(
+    text = "\n".join(
         ["* bytepodslice lane: PRBS7 at 16 Gb/s through the long channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]
-        + [stim,
+        + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
+           reduced,
+           "* ---- the lane's top (benches/lane.sp), its calls pointing at the merged copies",
+           top,
+           stim,
            f".ic {ic}",
            # abstol 10 pA: at the default 1 pA the extracted kit cells' quiescent nodes (aF, sub-uV)
            # hold the step near 1 fs once a cell sits static (docs/failures.md); 10 pA is far below
            # every current this deck measures. KLU: the sparse solver took a third of the run.
            # Trapezoidal integration (the default): 8 % fewer iterations than gear here, no rejected steps.
            ".option abstol=1e-11 klu",
-           f".tran 0.5p {tstop:.4e} 0 1p uic",
+           f".tran 0.5p {tstop:.4e} 0 {TMAX:.3g} uic",
            ".control",
            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
            f"save {saves}",
            "run",
            f"wrdata lane.dat {saves}",
+           "rusage all",
            "echo lane_run_complete",
            "quit",
            ".endc",
            ".end", ""])
+    return text, before, after
 
 
 def run_ngspice(run_dir):
@@ -210,6 +280,7 @@ def run_ngspice(run_dir):
     minute says the run is alive; the run's length is set by its bit count alone."""
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "lane.log", "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log,
                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -227,7 +298,18 @@ def run_ngspice(run_dir):
     for bad in ("Error:", "imestep too small", "singular matrix"):
         if bad in text:
             sys.exit(f"lane: ngspice reported '{bad}'; see {run_dir / 'lane.log'}")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
     print(f"lane: ngspice done after about {minutes + 1} min; measuring", flush=True)
+    return cpu, transient_iterations(text)
+
+
+def transient_iterations(log_text):
+    """Newton iterations of the transient, from ngspice's `rusage all` print."""
+    found = re.findall(r"^Transient iterations\s*=\s*(\d+)\s*$", log_text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one 'Transient iterations' line in the ngspice log, found {len(found)}")
+    return int(found[0])
 
 
 def measure(run_dir, sent, tstop):
@@ -281,10 +363,16 @@ def main():
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
-    (run_dir / "lane.sp").write_text(deck(header, netlist, stim, tstop))
-    print(f"lane: corner {env('SIGNOFF_CORNER')}, {nbits} bits, {tstop * 1e9:.2f} ns", flush=True)
-    run_ngspice(run_dir)
+    text, before, after = deck(header, netlist, stim, tstop)
+    (run_dir / "lane.sp").write_text(text)
+    print(f"lane: corner {env('SIGNOFF_CORNER')}, {nbits} bits, {tstop * 1e9:.2f} ns, "
+          f"{after} FinFETs after merging ({before} as drawn)", flush=True)
+    cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop)
+    # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
+    # evaluated times Newton iterations, which does not depend on the machine's load.
+    figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
+                 "work": after * iters, "cpu_s_bit": cpu / nbits})
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 

@@ -3,7 +3,11 @@
 What the lane bench needs around one ngspice transient run of the DQ slice:
 
 - ``prbs7``               the PRBS7 test pattern (x^7 + x^6 + 1);
+- ``pwl_points``          the corner points (t, v) of an NRZ bit stream;
 - ``pwl_text``            an NRZ bit stream as an ngspice PWL source value;
+- ``clock_points``        the corner points (t, v) of an ngspice PULSE clock;
+- ``bsource_pwl``         a waveform (t, v) as an ngspice B source ``V=pwl(time*1e12, ...)``,
+                          which, unlike a PWL or PULSE source, sets no breakpoints;
 - ``read_wrdata``         the vectors of an ngspice ``wrdata`` file;
 - ``crossings``           threshold crossing times of a waveform (rise or fall);
 - ``sample``              a waveform's value at given times;
@@ -32,8 +36,12 @@ import numpy as np
 
 __all__ = [
     "MIN_ALIGN_BITS",
+    "BSOURCE_LINE_CHARS",
     "prbs7",
+    "pwl_points",
     "pwl_text",
+    "clock_points",
+    "bsource_pwl",
     "read_wrdata",
     "crossings",
     "sample",
@@ -109,11 +117,11 @@ def _real_array(x, name):
     return arr
 
 
-def _time_axis(t, name="t"):
-    """Return t as a 1-D float array of at least two finite, strictly increasing times."""
+def _time_axis(t, name="t", min_points=2):
+    """Return t as a 1-D float array of at least min_points finite, strictly increasing times."""
     arr = _real_array(t, name)
-    if arr.size < 2:
-        raise ValueError(f"{name} needs at least two points, got {arr.size}")
+    if arr.size < min_points:
+        raise ValueError(f"{name} needs at least {min_points} points, got {arr.size}")
     steps = np.diff(arr)
     if np.any(steps <= 0):
         k = int(np.flatnonzero(steps <= 0)[0])
@@ -173,22 +181,33 @@ def _fmt(x):
     return f"{x:.12g}"
 
 
-def pwl_text(bits, ui, t0, v_low, v_high, t_edge):
-    """An ngspice PWL source value, ``PWL(t1 v1 t2 v2 ...)``, for an NRZ stream.
+def _levels(v_low, v_high):
+    """Return the two levels as floats, or raise ValueError unless v_low < v_high."""
+    v_low = _real_scalar(v_low, "v_low")
+    v_high = _real_scalar(v_high, "v_high")
+    if not v_low < v_high:
+        raise ValueError(f"v_low ({v_low!r}) must be below v_high ({v_high!r})")
+    return v_low, v_high
+
+
+def pwl_points(bits, ui, t0, v_low, v_high, t_edge):
+    """The corner points ``(t, v)`` of an NRZ stream, as two float arrays.
 
     Bit k occupies t0 + k*ui .. t0 + (k+1)*ui; a 1 is ``v_high`` and a 0 ``v_low``.
     Each transition is a straight edge of duration ``t_edge`` CENTRED on the bit
     boundary: the edge between bit k-1 and bit k runs from
-    t0 + k*ui - t_edge/2 to t0 + k*ui + t_edge/2, so the waveform crosses the
-    mid level (v_low + v_high)/2 exactly at the boundary, and every bit holds its
-    full level for ui - t_edge about its centre.
+    t0 + k*ui - t_edge/2 (at bit k-1's level) to t0 + k*ui + t_edge/2 (at bit
+    k's level), so the waveform crosses the mid level (v_low + v_high)/2 exactly
+    at the boundary, and every bit holds its full level for ui - t_edge about its
+    centre.
 
-    Only the corner points of the waveform are written: a start and an end point
-    for each edge, nothing on a flat stretch between equal bits. ngspice holds a
-    PWL's first value before its first point and its last value after its last,
-    so the stream's first bit level is held from time 0 and its last bit level
-    to the end of the run. A stream with no transition is the single point
-    ``PWL(t0 v)``. Numbers carry 12 significant digits; the whole value is one line.
+    Only the corner points are returned, in time order: a start and an end point
+    for each edge, nothing on a flat stretch between equal bits, so ``t`` and
+    ``v`` hold 2 points per transition. The waveform is meant to hold its first
+    value before t[0] (the stream's first bit level from time 0) and its last
+    value after t[-1] (the last bit level to the end of the run), as an ngspice
+    PWL source does. A stream with no transition is the single point (t0, level
+    of bit 0).
 
     Raises ValueError on empty or non-0/1 bits, ui <= 0, t0 < 0,
     v_low >= v_high, or t_edge outside 0 < t_edge < ui (a zero edge is no
@@ -199,29 +218,180 @@ def pwl_text(bits, ui, t0, v_low, v_high, t_edge):
         raise ValueError("bits is empty")
     ui = _real_scalar(ui, "ui")
     t0 = _real_scalar(t0, "t0")
-    v_low = _real_scalar(v_low, "v_low")
-    v_high = _real_scalar(v_high, "v_high")
+    v_low, v_high = _levels(v_low, v_high)
     t_edge = _real_scalar(t_edge, "t_edge")
     if ui <= 0:
         raise ValueError(f"ui must be positive, got {ui!r}")
     if t0 < 0:
         raise ValueError(f"t0 must not be negative, got {t0!r}")
-    if not v_low < v_high:
-        raise ValueError(f"v_low ({v_low!r}) must be below v_high ({v_high!r})")
     if not 0 < t_edge < ui:
         raise ValueError(f"t_edge must satisfy 0 < t_edge < ui, got {t_edge!r} (ui {ui!r})")
 
     level = np.where(b == 1, v_high, v_low)
     edges = np.flatnonzero(b[1:] != b[:-1]) + 1          # bit k starts after an edge
     if edges.size == 0:
-        return f"PWL({_fmt(t0)} {_fmt(level[0])})"
+        return np.array([t0]), np.array([level[0]])
     half = 0.5 * t_edge
-    parts = []
-    for k in edges:
-        tb = t0 + k * ui
-        parts.append(f"{_fmt(tb - half)} {_fmt(level[k - 1])}")
-        parts.append(f"{_fmt(tb + half)} {_fmt(level[k])}")
+    tb = t0 + edges * ui                                  # the bit boundaries
+    t = np.column_stack((tb - half, tb + half)).ravel()
+    v = np.column_stack((level[edges - 1], level[edges])).ravel()
+    return t, v
+
+
+def pwl_text(bits, ui, t0, v_low, v_high, t_edge):
+    """An ngspice PWL source value, ``PWL(t1 v1 t2 v2 ...)``, for an NRZ stream.
+
+    The points are exactly those of ``pwl_points`` with the same arguments (see
+    there for the waveform and the input checks): a start and an end point for
+    each edge centred on a bit boundary, nothing on a flat stretch. ngspice holds
+    a PWL's first value before its first point and its last value after its last,
+    so the stream's first bit level is held from time 0 and its last bit level
+    to the end of the run. A stream with no transition is the single point
+    ``PWL(t0 v)``. Numbers carry 12 significant digits; the whole value is one line.
+
+    Raises ValueError on the inputs ``pwl_points`` refuses.
+    """
+    t, v = pwl_points(bits, ui, t0, v_low, v_high, t_edge)
+    parts = [f"{_fmt(float(tk))} {_fmt(float(vk))}" for tk, vk in zip(t, v)]
     return "PWL(" + " ".join(parts) + ")"
+
+
+def clock_points(period, delay, t_edge, v_low, v_high, tstop):
+    """The corner points ``(t, v)`` of an ngspice PULSE clock, from time 0 to tstop.
+
+    The waveform is exactly that of the ngspice source value
+    ``PULSE(v_low v_high delay t_edge t_edge period/2-t_edge period)``: ``v_low``
+    before ``delay``; then in every period k = 0, 1, 2, ..., with
+    s = delay + k*period,
+
+    - a straight rise from v_low at s to v_high at s + t_edge,
+    - v_high until s + period/2,
+    - a straight fall from v_high at s + period/2 to v_low at s + period/2 + t_edge,
+    - v_low until the next rise at s + period.
+
+    The mid level is thus crossed upwards at delay + t_edge/2 + k*period and
+    downwards half a period later. The complement clock is the same call with
+    delay + period/2; from delay + t_edge on, the two sum to v_low + v_high.
+
+    Only the corner points are returned, in time order, four per period:
+    (s, v_low), (s + t_edge, v_high), (s + period/2, v_high),
+    (s + period/2 + t_edge, v_low). They run up to and including the first
+    corner at or after ``tstop``, so the waveform they describe, holding v_low
+    before t[0] = delay (as a PWL holds its first value), is the PULSE from time
+    0 to at least tstop. A clock whose delay is at or after tstop is the single
+    point (delay, v_low).
+
+    Raises ValueError unless period > 0, 0 < t_edge < period/2 (a zero edge is no
+    real edge; a longer one leaves no flat level), delay >= 0, tstop > 0 and
+    v_low < v_high, all finite; or if the corners cannot be told apart in
+    floating point (t_edge within rounding of period/2).
+    """
+    period = _real_scalar(period, "period")
+    delay = _real_scalar(delay, "delay")
+    t_edge = _real_scalar(t_edge, "t_edge")
+    v_low, v_high = _levels(v_low, v_high)
+    tstop = _real_scalar(tstop, "tstop")
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period!r}")
+    if not 0 < t_edge < 0.5 * period:
+        raise ValueError(
+            f"t_edge must satisfy 0 < t_edge < period/2, got {t_edge!r} (period {period!r})")
+    if delay < 0:
+        raise ValueError(f"delay must not be negative, got {delay!r}")
+    if tstop <= 0:
+        raise ValueError(f"tstop must be positive, got {tstop!r}")
+
+    # one period more than tstop needs, then cut after the first corner at or after tstop
+    nper = max(0, math.ceil((tstop - delay) / period)) + 1
+    s = delay + np.arange(nper) * period                  # the start of each rise
+    half = 0.5 * period
+    t = np.column_stack((s, s + t_edge, s + half, s + half + t_edge)).ravel()
+    v = np.tile([v_low, v_high, v_high, v_low], nper)
+    last = int(np.searchsorted(t, tstop, side="left"))    # first corner at or after tstop
+    t, v = t[:last + 1], v[:last + 1]
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(
+            f"clock corners coincide in floating point (period {period!r}, t_edge {t_edge!r})")
+    return t, v
+
+
+#: Longest line ``bsource_pwl`` writes (a longer one only for a header that alone is longer).
+BSOURCE_LINE_CHARS = 200
+
+
+def _card_word(x, name):
+    """Return x if it is a non-empty string with no white space, else raise ValueError."""
+    if not isinstance(x, str):
+        raise ValueError(f"{name} must be a string, got {x!r}")
+    if not x:
+        raise ValueError(f"{name} is empty")
+    if any(c.isspace() for c in x):
+        raise ValueError(f"{name} must hold no white space, got {x!r}")
+    return x
+
+
+def bsource_pwl(name, node_p, node_n, t, v):
+    """The text of one ngspice B source that drives the waveform (t, v).
+
+    Writes ``B<name> <node_p> <node_n> V=pwl(time*1e12, t0, v0, t1, v1, ...)``:
+    the voltage from node_p to node_n follows the straight segments between the
+    points (t[k], v[k]), with the times written in picoseconds (t*1e12) and all
+    numbers with 12 significant digits. Unlike a PWL or PULSE source, a B source
+    sets no breakpoints, so its corners do not shorten ngspice's time steps.
+
+    The waveform is that of an ngspice PWL source with the same points: v[0]
+    before t[0] and v[-1] after t[-1]. ngspice's pwl() function instead
+    continues its first and last segments in a straight line beyond the table,
+    so the text flattens both ends: a point at time 0 holding v[0] comes first
+    when t[0] > 0, and a point at time 2*t[-1] (1 ps if t[-1] is 0) holding v[-1]
+    comes last when the last two values differ or there is a single point
+    (pwl() also needs two points). Nothing else is added.
+
+    The text ends without a newline. The argument list is broken between points
+    over ``+`` continuation lines of at most ``BSOURCE_LINE_CHARS`` characters
+    (only a header ``B<name> <node_p> <node_n> V=pwl(time*1e12,`` that alone is
+    longer makes a longer line); each line but the last ends in a comma.
+
+    Raises ValueError on: a name or node that is not a non-empty string without
+    white space; t or v not one-dimensional arrays of finite numbers, of
+    different lengths, or empty; t not strictly increasing or t[0] < 0; or two
+    times that print alike in picoseconds at 12 significant digits.
+    """
+    name = _card_word(name, "name")
+    node_p = _card_word(node_p, "node_p")
+    node_n = _card_word(node_n, "node_n")
+    t = _time_axis(t, "t", min_points=1)
+    v = _real_array(v, "v")
+    if v.size != t.size:
+        raise ValueError(f"t has {t.size} points but v has {v.size}")
+    if t[0] < 0:
+        raise ValueError(f"t must not be negative, t[0] is {t[0]!r}")
+
+    t_ps = [_fmt(float(x) * 1e12) for x in t]
+    vals = [_fmt(float(x)) for x in v]
+    if t[0] > 0:
+        t_ps.insert(0, "0")
+        vals.insert(0, vals[0])
+    if len(vals) < 2 or float(vals[-1]) != float(vals[-2]):
+        t_ps.append(_fmt(2 * float(t[-1]) * 1e12) if t[-1] > 0 else "1")
+        vals.append(vals[-1])
+    printed = np.array([float(x) for x in t_ps])
+    alike = np.flatnonzero(np.diff(printed) <= 0)
+    if alike.size:
+        k = int(alike[0])
+        raise ValueError(f"two times print alike in ps at 12 significant digits: "
+                         f"{t_ps[k]} and {t_ps[k + 1]}")
+
+    lines = []
+    line = f"B{name} {node_p} {node_n} V=pwl(time*1e12,"
+    for k, (tk, vk) in enumerate(zip(t_ps, vals)):
+        piece = f" {tk}, {vk}" + (")" if k == len(vals) - 1 else ",")
+        if len(line) + len(piece) > BSOURCE_LINE_CHARS and line != "+":
+            lines.append(line)
+            line = "+"
+        line += piece
+    lines.append(line)
+    return "\n".join(lines)
 
 
 # --------------------------------------------------------------------------

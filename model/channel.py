@@ -635,7 +635,13 @@ def step_delay(ch, rs, rt):
     terms = {p: ch.z0 for p in PORTS}
     terms["far"] = rt
     t, v = port_response(ch, "near", "far", rs, terms, ui=6e-9, t0=3e-9)
-    return float(t[np.argmax(v > 0.5 * dc_gain(ch, rs, rt))])
+    final = dc_gain(ch, rs, rt)
+    if not (np.isfinite(final) and final > 0):
+        raise ValueError(f"step_delay: no finite final value (rs {rs}, rt {rt})")
+    above = v > 0.5 * final
+    if not above.any():
+        raise ValueError("step_delay: the far end never reaches half its final value")
+    return float(t[np.argmax(above)])
 
 
 def dc_gain(ch, rs, rt):

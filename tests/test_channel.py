@@ -179,6 +179,295 @@ def test_pulse_response_sums_to_dc_gain(chans):
         assert tm - UI == pytest.approx(ch.delay, abs=20e-12)
 
 
+# ------------------------------------------------------------------ transfer, known answers
+
+Z0 = 40.0
+INF = math.inf
+F_AXIS = np.array([0.0, 0.4e9, 1.3e9, 5.1e9, 8.0e9, 19.7e9])   # several frequencies at once
+PORT = {p: i for i, p in enumerate(chm.PORTS)}
+
+
+def _s_pairs(f, pairs):
+    """A 6-port S (F, 6, 6) in PORTS order made of matched two-ports between pairs of ports:
+    `pairs` maps (port_a, port_b) to S21 = S12 of that pair (a scalar or an (F,) array), with
+    S11 = S22 = 0; a port in no pair is matched and isolated (its row and column are zero)."""
+    s = np.zeros((f.size, 6, 6), dtype=complex)
+    for (pa, pb), t in pairs.items():
+        s[:, PORT[pa], PORT[pb]] = t
+        s[:, PORT[pb], PORT[pa]] = t
+    return s
+
+
+def _divider(rs, r):
+    """R / (rs + R) of a source behind rs into R (R = inf: an open end, 1)."""
+    return 1.0 if math.isinf(r) else r / (rs + r)
+
+
+def _assert_transfer(s, src, rs, terms, expected):
+    """transfer() at every port equals `expected` (port -> value or (F,) array; a port not given
+    must be 0) within 1e-9 relative and 1e-12 absolute."""
+    for out in chm.PORTS:
+        v = chm.transfer(s, Z0, src, out, rs, terms)
+        assert v.shape == (s.shape[0],)
+        want = np.broadcast_to(np.asarray(expected.get(out, 0.0), dtype=complex), v.shape)
+        np.testing.assert_allclose(v, want, rtol=1e-9, atol=1e-12, err_msg=f"{src} -> {out}")
+
+
+# Terminations other than z0 = 40 ohm, each port a different one (an open, shorts, 60, 100, 25).
+TERMS_THROUGH = {"near": 100.0, "far": 60.0, "n1_near": 0.0, "n1_far": INF, "n2_near": 60.0,
+                 "n2_far": 25.0}
+
+
+@pytest.mark.parametrize("rs", [25.0, 60.0])
+@pytest.mark.parametrize("src", chm.PORTS)
+def test_transfer_through_connections_every_port(src, rs):
+    """Ideal through connections (a lossless matched line of zero length, S21 = S12 = 1) between
+    near and far, an ideal 1:-1 transformer (S21 = S12 = -1) between n1_near and n1_far, and
+    n2_near, n2_far matched and isolated (S = 0), at z0 = 40 ohm, driven from each port in turn
+    behind rs = 25 or 60 ohm. By Kirchhoff: a through pair is one node, so both of its ports are
+    at V_s R / (rs + R), R the partner's termination (V_s for an open, 0 for a short), the far
+    port with the pair's sign; an isolated matched port is a 40 ohm load, V_s 40 / (40 + rs);
+    every other port is at 0 (no transfer to an uncoupled neighbour). The source port's own
+    entry in terms (not rs) must not count."""
+    s = _s_pairs(F_AXIS, {("near", "far"): 1.0, ("n1_near", "n1_far"): -1.0})
+    partner = {"near": ("far", 1.0), "far": ("near", 1.0),
+               "n1_near": ("n1_far", -1.0), "n1_far": ("n1_near", -1.0)}
+    if src in partner:
+        other, sign = partner[src]
+        d = _divider(rs, TERMS_THROUGH[other])
+        expected = {src: d, other: sign * d}
+    else:
+        expected = {src: Z0 / (Z0 + rs)}
+    _assert_transfer(s, src, rs, TERMS_THROUGH, expected)
+
+
+def _line_ends(rs, r_load, theta):
+    """Near (driven) and far voltage of a lossless z0 line of electrical length theta, driven by
+    1 V behind rs, its far end on r_load (inf: open), from the line's ABCD matrix
+    [[cos, j z0 sin], [j sin / z0, cos]] (telegrapher's equations, no waves):
+    V_near = N / (rs D + N), V_far = M / (rs D + N), with Z_in = N / D and V_far = V_near R / (R cos
+    + j z0 sin); for an open end N, D and M are divided by R."""
+    c, s = np.cos(theta), np.sin(theta)
+    if math.isinf(r_load):
+        n, d, m = Z0 * c, 1j * s, Z0 + 0.0 * c
+    else:
+        n, d, m = Z0 * (r_load * c + 1j * Z0 * s), Z0 * c + 1j * r_load * s, Z0 * r_load + 0.0 * c
+    return n / (rs * d + n), m / (rs * d + n)
+
+
+# Delay of each matched lossless line (s), one of them crossed: n1_near to n2_far.
+LINES_TAU = {("near", "far"): 101e-12, ("n1_near", "n2_far"): 37e-12,
+             ("n1_far", "n2_near"): 64e-12}
+TERMS_LINES = {"near": 100.0, "far": 60.0, "n1_near": INF, "n1_far": 25.0, "n2_near": 0.0,
+               "n2_far": 60.0}
+
+
+@pytest.mark.parametrize("rs", [25.0, 60.0])
+@pytest.mark.parametrize("pair,reverse", [(p, r) for p in LINES_TAU for r in (False, True)])
+def test_transfer_delay_lines_telegrapher(pair, reverse, rs):
+    """Three uncoupled matched lossless lines of 101, 37 and 64 ps (S21 = S12 = exp(-j omega tau),
+    S11 = S22 = 0), one between the neighbours' opposite ends (n1_near to n2_far, n1_far to
+    n2_near), driven behind rs = 25 or 60 ohm from either end, the other end on 60, 100, 25 ohm,
+    an open or a short: the driven and the far voltage equal those of the line's ABCD matrix at
+    0..19.7 GHz (multiple reflections, phase and sign), and the four ports of the other lines
+    stay at 0."""
+    src, out = pair[::-1] if reverse else pair
+    tau = LINES_TAU[pair]
+    s = _s_pairs(F_AXIS, {p: np.exp(-2j * np.pi * F_AXIS * t) for p, t in LINES_TAU.items()})
+    v_src, v_out = _line_ends(rs, TERMS_LINES[out], 2 * np.pi * F_AXIS * tau)
+    # the answer does vary over the F axis (not a DC check repeated)
+    assert max(np.max(np.abs(v - v[0])) for v in (v_src, v_out)) > 0.05
+    _assert_transfer(s, src, rs, TERMS_LINES, {src: v_src, out: v_out})
+
+
+@pytest.mark.parametrize("rs", [25.0, 60.0])
+@pytest.mark.parametrize("r_load", [60.0, 25.0, INF, 0.0])
+@pytest.mark.parametrize("src,out", [("near", "far"), ("far", "near")])
+def test_transfer_ideal_attenuator_tee(src, out, r_load, rs):
+    """An ideal matched 6 dB attenuator between near and far (S21 = S12 = 1/2, S11 = S22 = 0) is
+    the resistive tee of series arms R1 = z0 (1 - k) / (1 + k) = 13.33 ohm and shunt arm
+    R2 = 2 z0 k / (1 - k^2) = 53.33 ohm (k = 1/2): with rs and r_load other than z0 (an open and a
+    short among them) the port voltages equal the tee's, by series and parallel resistances, in
+    both directions; the neighbours stay at 0."""
+    k = 0.5
+    r1, r2 = Z0 * (1 - k) / (1 + k), 2 * Z0 * k / (1 - k * k)
+    assert r1 + r2 * (r1 + Z0) / (r2 + r1 + Z0) == pytest.approx(Z0, rel=1e-12)   # matched
+    z_right = r2 if math.isinf(r_load) else r2 * (r1 + r_load) / (r2 + r1 + r_load)
+    v_src = (r1 + z_right) / (rs + r1 + z_right)
+    v_mid = z_right / (rs + r1 + z_right)
+    v_out = v_mid * (1.0 if math.isinf(r_load) else r_load / (r1 + r_load))
+    terms = {p: Z0 for p in chm.PORTS}
+    terms[out] = r_load
+    s = _s_pairs(F_AXIS, {("near", "far"): k})
+    _assert_transfer(s, src, rs, terms, {src: v_src, out: v_out})
+
+
+@pytest.mark.parametrize("rs,change", [
+    (25.0, lambda t: t.pop("n2_far")),                      # a termination missing
+    (25.0, lambda t: t.update(n3_far=40.0)),                # a port that does not exist
+    (25.0, lambda t: t.update(n1_far=float("nan"))),        # NaN termination
+    (25.0, lambda t: t.update(far=-60.0)),                  # negative termination
+    (-25.0, lambda t: None),                                # negative source resistance
+    (float("nan"), lambda t: None),                         # NaN source resistance
+    (INF, lambda t: None),                                  # a source behind an open
+])
+def test_transfer_bad_terminations(rs, change):
+    s = _s_pairs(F_AXIS, {("near", "far"): 1.0})
+    terms = dict(TERMS_THROUGH)
+    change(terms)
+    with pytest.raises(ValueError):
+        chm.transfer(s, Z0, "near", "far", rs, terms)
+
+
+# ------------------------------------------------------------------ step_delay, known answers
+
+DT = 0.25e-12         # port_response's default time step: step_delay reports a sample time
+F_MAX = 100e9         # port_response's default band
+
+
+def _lossless_section(name, length_mm, ps_mm, count, cells=8, r_series=0.0):
+    """A Section of model/channel.py with no loss and no coupling: a 40 ohm line of per-unit
+    L' = z0 ps_mm (ps/mm) and C' = ps_mm / z0, so sqrt(L'C') = ps_mm and sqrt(L'/C') = z0, cut into
+    count x cells LC cells of L_0 = L' dl, C_t = C' dl (dl = length / (count cells)). With the
+    cells about 0.05 ps the ladder's cutoff 1 / (pi t_d) is some 6 THz, far above port_response's
+    100 GHz, so the ladder is an ideal line of delay length sqrt(L'C') there. r_series > 0 with
+    length 0 gives a lumped series resistor (its R_dc) instead."""
+    lp, cp = Z0 * ps_mm * 1e-12, ps_mm * 1e-12 / Z0
+    dl = length_mm / (count * cells)
+    l0, ct = lp * dl, cp * dl
+    return chm.Section(name=name, count=count, cells=cells, td=math.sqrt(l0 * ct), rdc=r_series,
+                       skin=(), l0=l0, ct=ct, cg=ct, cm=0.0, k_ind=0.0, diel=(), scale=1.0,
+                       length_mm=length_mm, rac_mm=0.0, tand=0.0, skin_corners=(),
+                       diel_corners=())
+
+
+def _ideal_channel(c_pad=0.0, r_series=0.0):
+    """Two lossless 40 ohm segments, 10 mm at 6.3 ps/mm and 5 mm at 8.025 ps/mm: 103.125 ps in all
+    (halfway between two samples of 0.25 ps); optionally a series resistor at the near port and
+    pads of c_pad at every port."""
+    secs = (_lossless_section("a", 10.0, 6.3, 128), _lossless_section("b", 5.0, 8.025, 64))
+    if r_series:
+        secs = (_lossless_section("r", 0.0, 0.0, 1, cells=1, r_series=r_series),) + secs
+    return chm.Channel(name="ideal", sections=secs, c_pad=c_pad, z0=Z0, loss_target_db=0.0,
+                       f_loss=8e9)
+
+
+TAU = 103.125e-12
+
+
+def _si(x):
+    """Sine integral Si(x) = int_0^x sin(u) / u du, by its power series (|x| < 4 here)."""
+    term, total, n = x, 0.0, 0
+    while abs(term) > 1e-18:
+        total += term / (2 * n + 1)
+        n += 1
+        term *= -x * x / ((2 * n) * (2 * n + 1))
+    return total
+
+
+def _si_inverse(y):
+    """x in (-pi, pi), where Si rises monotonically, with Si(x) = y (bisection)."""
+    lo, hi = -math.pi, math.pi
+    assert _si(lo) < y < _si(hi)
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if _si(mid) < y else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def _ideal_line_crossing(tau, rs, rt):
+    """Half-final crossing at the far end of an ideal 40 ohm line of delay tau (no pads) after a
+    1 V step at t = 0 behind rs, far end on rt, by hand. Arrival k (k = 0, 1, ...) comes at
+    (2k + 1) tau and adds A_k = z0 / (z0 + rs) (1 + G_t) (G_s G_t)^k (G = (R - z0) / (R + z0));
+    the levels tend to the final value rt / (rs + rt). The inverse FFT of port_response keeps only
+    f <= 100 GHz, so each arrival is seen as A_k (1/2 + Si(2 pi f_max (t - t_k)) / pi). The first
+    arrival whose top passes half the final value crosses it at t_k + x / (2 pi f_max),
+    Si(x) / pi = frac - 1/2, frac the share of A_k at which the half-final value lies. Earlier
+    arrivals must stay below it by more than their 9 % Gibbs overshoot (checked)."""
+    gs, gt = (rs - Z0) / (rs + Z0), (rt - Z0) / (rt + Z0)
+    half = 0.5 * rt / (rs + rt)
+    level = 0.0
+    for k in range(40):
+        a = Z0 / (Z0 + rs) * (1 + gt) * (gs * gt) ** k
+        if a > 0 and level + a > half:
+            frac = (half - level) / a
+            assert 0.05 < frac < 0.95, frac
+            return (2 * k + 1) * tau + _si_inverse(math.pi * (frac - 0.5)) / (2 * math.pi * F_MAX)
+        assert level + 0.09 * abs(a) < half
+        level += a
+    raise AssertionError("no crossing")
+
+
+@pytest.mark.parametrize("rs,r_series,rt,arrival", [
+    (40.0, 0.0, 60.0, 1),      # matched source: one clean step at tau, crossed at its middle
+    (25.0, 0.0, 60.0, 1),      # sources other than 40 ohm: first arrival above half the final
+    (60.0, 0.0, 25.0, 1),
+    (200.0, 0.0, 1000.0, 3),   # first arrival 0.32 V below half the final 0.417 V: crossed at 3 tau
+    (300.0, 0.0, 2000.0, 5),   # crossed at the third arrival, 5 tau
+    (2.0, 0.0, 2000.0, 1),     # 1.87 V at tau, 0.24 V at 3 tau: the first crossing counts
+    (60.0, 100.0, 100.0, 1),   # 100 ohm R_dc: final 100/260; with 100/160 it would be at 3 tau
+])
+def test_step_delay_ideal_line_known_answer(rs, r_series, rt, arrival):
+    """step_delay of a channel built from the project's Section and Channel classes, lossless and
+    uncoupled, two segments of known length and per-unit L and C (103.125 ps = sum of length x
+    sqrt(L'C')), no pads: it is the first 0.25 ps sample after the hand-computed crossing of half
+    the final value (multiple reflections between rs and rt, each arrival seen through
+    port_response's 100 GHz band; see _ideal_line_crossing), within 0.05 ps for the ladder's
+    residual dispersion. Covers sources other than 40 ohm, a crossing at the 3rd and 5th arrival,
+    a response that crosses and falls back (the first crossing is reported), and the final value
+    from dc_gain with a section's R_dc (a series resistor: the line sees rs + R_dc)."""
+    ch = _ideal_channel(r_series=r_series)
+    assert ch.delay == pytest.approx(TAU, rel=1e-12)
+    assert chm.dc_gain(ch, rs, rt) == pytest.approx(rt / (rs + r_series + rt), rel=1e-12)
+    want = _ideal_line_crossing(TAU, rs + r_series, rt)
+    assert abs(want - arrival * TAU) < 1.5e-12           # the arrival the case names
+    d = chm.step_delay(ch, rs, rt)
+    assert want - 0.05e-12 <= d <= want + DT + 0.05e-12, (d, want)
+
+
+def _two_pole_half_time(t1, t2):
+    """Time at which the step response of two real poles, 1 - (t1 e^(-t/t1) - t2 e^(-t/t2)) /
+    (t1 - t2), reaches one half (bisection)."""
+    step = lambda t: 1 - (t1 * math.exp(-t / t1) - t2 * math.exp(-t / t2)) / (t1 - t2)
+    lo, hi = 0.0, 10 * (t1 + t2)
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if step(mid) < 0.5 else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+@pytest.mark.parametrize("rt", [25.0, 60.0, 100.0])
+def test_step_delay_ideal_line_with_pads(rt):
+    """The same lossless 103.125 ps line with 200 fF pads at every port, 40 ohm source: the near
+    pad sees rs || z0 = 20 ohm (the launched wave rises with T1 = 4 ps), the far pad z0 || rt
+    (T2 = C z0 rt / (z0 + rt)), and the source is matched at DC, so until 3 tau the far end is the
+    final value times the two-pole step delayed by tau. step_delay is the first sample after
+    tau + t_50 of that step (6 to 8 ps here), within 0.15 ps: the 100 GHz band of port_response
+    cuts the two-pole spectrum where it is still 0.1 to 0.2 of its DC value. A missing pad or a
+    doubled C would move it by 3 ps or more."""
+    c = 200e-15
+    ch = _ideal_channel(c_pad=c)
+    want = TAU + _two_pole_half_time(c * Z0 / 2, c * Z0 * rt / (Z0 + rt))
+    d = chm.step_delay(ch, 40.0, rt)
+    assert want - 0.15e-12 <= d <= want + DT + 0.15e-12, (d, want)
+
+
+def test_step_delay_generated_channels(chans):
+    """On the generated channels (40 ohm source, 60 ohm far end): step_delay is later than the
+    ladder's high-frequency time of flight, the sum of count x cells x sqrt(L_0 C_t) over the
+    sections (nothing arrives before it), and within 4 % of the design delay ch.delay, the sum of
+    the sections' cells x t_d with t_d = sqrt(L_eff C_eff) at f_z0. The 4 % is the room for the
+    pads' RC at both ends (200 fF on 20 and 24 ohm: about 7 ps at 50 %, 3.7 % of chan_short's
+    189 ps) and for the lossy line's dispersion (its high-frequency time of flight is 4 to 5 %
+    below ch.delay, its skin-effect tail slows the top of the edge); today chan_short is 2.5 %
+    and chan_long 0.5 % late."""
+    for ch in chans.values():
+        flight = sum(s.count * s.cells * math.sqrt(s.l0 * s.ct) for s in ch.sections)
+        d = chm.step_delay(ch, 40.0, 60.0)
+        assert flight < d, (ch.name, d, flight)
+        assert abs(d / ch.delay - 1.0) < 0.04, (ch.name, d, ch.delay)
+
+
 # ------------------------------------------------------------------ generated files
 
 def test_regenerate_byte_equal(tmp_path):
@@ -457,3 +746,15 @@ def test_ngspice_crosstalk_sign(tmp_path, chans, name):
         ref = np.interp(t, tf, vf)
         peak = np.max(np.abs(ref))
         assert np.max(np.abs(meas - ref)) < 0.10 * peak, out
+
+
+def test_step_delay_fails_without_a_final_value_or_a_crossing(monkeypatch):
+    """An open far end has no finite final value, and a response that never reaches half of it
+    has no delay: both fail instead of reading 0."""
+    ch = _ideal_channel()
+    with pytest.raises(ValueError):
+        chm.step_delay(ch, 40.0, math.inf)
+    t = np.arange(0, 1e-9, 0.25e-12)
+    monkeypatch.setattr(chm, "port_response", lambda *a, **k: (t, np.zeros_like(t)))
+    with pytest.raises(ValueError):
+        chm.step_delay(ch, 40.0, 40.0)

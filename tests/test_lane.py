@@ -1,4 +1,6 @@
 """Short tests of the lane bench's own code: the hybrid side code and the code nets it ties."""
+import pathlib
+
 import pytest
 
 import lane
@@ -72,3 +74,71 @@ def test_every_code_net_has_a_block():
 def test_an_unknown_code_net_fails():
     with pytest.raises(ValueError):
         lane.code_block("zq_code0")
+
+
+# ---------------------------------------------------------------- the run's cost and its reduction
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+RUSAGE = """Total iterations = 15300
+Transient iterations = 15288
+Transient timepoints = 3867
+"""
+
+
+def test_transient_iterations_read_from_rusage():
+    assert lane.transient_iterations("noise\n" + RUSAGE) == 15288
+
+
+@pytest.mark.parametrize("bad", ["", "Total iterations = 15300\n", RUSAGE + RUSAGE,
+                                 "Transient iterations = many\n"])
+def test_transient_iterations_missing_or_garbled_fails(bad):
+    with pytest.raises(ValueError):
+        lane.transient_iterations(bad)
+
+
+def test_static_nets_are_the_code_bits_and_the_tie_outputs():
+    nets = lane.static_nets()
+    codes = lane.code_bits(lane.codes())
+    assert {k: nets[k] for k in codes} == codes
+    assert nets["tx_hi"] == 1 and nets["rx_lo"] == 0 and nets["dqs_hi"] == 1
+
+
+# INVx1 stands in for the kit's extracted cell here (two FinFETs): only the levels and leaf cells
+# of the project are reduced, and the kit cells sit at the top, where nothing is merged.
+INVX1 = """.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+NM0 Y A VSS VSS nmos_rvt l=20n nfin=2
+NM1 Y A VDD VDD pmos_rvt l=20n nfin=2
+.ends
+"""
+
+
+def lane_definitions():
+    cells = [ROOT / "build" / "xschem" / f"{c}.spice" for c in
+             ("ck_buf", "ser_latch", "ser_mux2", "predrv", "ctl_inv", "drv_slice", "odt_leg",
+              "vref_dac", "sa_slicer", "dqs_rx", "dly_cell", "div2")]
+    files = cells + [ROOT / "spice" / f for f in lane.LEVELS] + [ROOT / "channels" / "chan_long.sp"]
+    return INVX1 + "\n".join(p.read_text() for p in files)
+
+
+def test_reduce_top_of_the_lane_keeps_the_probes_and_halves_the_finfets():
+    top = (ROOT / "benches" / "lane.sp").read_text()
+    probes = list(lane.SAVED) + list(lane.DIV_IC) + [lane.VREF_NET]
+    text, defs, before, after = lane.reduce_top(top, lane_definitions(), probes, lane.static_nets())
+    # as drawn: 4459 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each)
+    assert before == 4459
+    assert after < before / 1.7
+    # the calls of the driver, the ODT copies, the receiver and the DQS path point at copies
+    calls = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("x")}
+    for inst in ("xtx", "xtxt", "xtxc", "xrx", "xodtt", "xodtc", "xdqs"):
+        assert "__r" in calls[inst], inst
+    assert calls["xch"] == "chan_long" and calls["xser"] == "ser8to1"
+    # the DQS driver copies take one copy: the same codes and one net on their three cursor inputs
+    assert calls["xtxt"] == calls["xtxc"] != calls["xtx"]
+    assert ".subckt " + calls["xtx"] in defs
+
+
+def test_reduce_top_fails_on_a_lost_probe():
+    top = (ROOT / "benches" / "lane.sp").read_text()
+    with pytest.raises(ValueError):
+        lane.reduce_top(top, lane_definitions(), ["xrx.nothere"], lane.static_nets())

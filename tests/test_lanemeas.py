@@ -1,9 +1,13 @@
 """Tests of benches/lanemeas.py: each measurement on an input with a known answer,
 tight enough to catch a factor of 2, a swapped edge, sign or min/max, and each
-broken input raising ValueError. No simulator is needed."""
+broken input raising ValueError. One test runs ngspice (on PATH, no kit models)
+to check that the B sources written by ``bsource_pwl`` give the same waveforms as
+the PULSE and PWL sources they replace; all others need no simulator."""
 
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -122,6 +126,258 @@ def test_pwl_bad_arguments_raise(kw):
     args.update(kw)
     with pytest.raises(ValueError):
         lm.pwl_text(**args)
+    with pytest.raises(ValueError):
+        lm.pwl_points(**args)
+
+
+# ---------------------------------------------------------------- pwl_points
+
+def test_pwl_points_by_hand():
+    # bits 0 1 1 0 from 50 ps, 100 ps bits, 20 ps edges centred on 150 ps and 350 ps
+    t, v = lm.pwl_points([0, 1, 1, 0], 100e-12, 50e-12, 0.1, 0.7, 20e-12)
+    assert np.allclose(t, [140e-12, 160e-12, 340e-12, 360e-12], rtol=0, atol=1e-24)
+    assert v.tolist() == [0.1, 0.7, 0.7, 0.1]
+    t, v = lm.pwl_points([1, 1], 100e-12, 50e-12, 0.1, 0.7, 20e-12)
+    assert t.tolist() == [50e-12] and v.tolist() == [0.7]
+
+
+@pytest.mark.parametrize("bits, ui, t0, lo, hi, te", [
+    (lm.prbs7(40, seed=0x11), 500e-12, 1.3e-9, 0.28, 0.70, 30e-12),
+    (lm.prbs7(127), 62.5e-12, 0.0, 0.0, 0.7, 10e-12),
+    (lm.prbs7(64, seed=0x5A), 1 / 16e9 * 8, 1.234567e-11, -0.1, 0.75, 7.3e-12),
+    ([0, 0, 0], 62.5e-12, 2e-9, 0.28, 0.7, 10e-12),
+])
+def test_pwl_points_are_what_pwl_text_prints(bits, ui, t0, lo, hi, te):
+    t, v = lm.pwl_points(bits, ui, t0, lo, hi, te)
+    tp, vp = _parse_pwl(lm.pwl_text(bits, ui, t0, lo, hi, te))
+    assert t.shape == tp.shape == v.shape == vp.shape
+    assert np.allclose(t, tp, rtol=1e-11, atol=0)
+    assert np.array_equal(v, vp)
+
+
+# ---------------------------------------------------------------- clock_points
+
+def _pulse(tq, v1, v2, td, tr, tf, pw, per):
+    """ngspice's PULSE(v1 v2 td tr tf pw per) at times tq, written out independently."""
+    x = np.asarray(tq, dtype=float) - td
+    xm = np.mod(x, per)
+    out = np.full(x.shape, v1)
+    rise = (x > 0) & (xm < tr)
+    high = (x > 0) & (xm >= tr) & (xm <= tr + pw)
+    fall = (x > 0) & (xm > tr + pw) & (xm < tr + pw + tf)
+    out[rise] = v1 + (v2 - v1) * xm[rise] / tr
+    out[high] = v2
+    out[fall] = v2 + (v1 - v2) * (xm[fall] - tr - pw) / tf
+    return out
+
+
+def _from_zero(t, v):
+    """The waveform from time 0: the first value held before the first point."""
+    if t[0] > 0:
+        return np.concatenate(([0.0], t)), np.concatenate(([v[0]], v))
+    return t, v
+
+
+def test_clock_points_by_hand():
+    # 100 ps period, 30 ps delay, 10 ps edges, 0.1 V .. 0.9 V, to 250 ps
+    t, v = lm.clock_points(100e-12, 30e-12, 10e-12, 0.1, 0.9, 250e-12)
+    assert np.allclose(t * 1e12, [30, 40, 80, 90, 130, 140, 180, 190, 230, 240, 280],
+                       rtol=0, atol=1e-9)
+    lo, hi = 0.1, 0.9
+    assert v.tolist() == [lo, hi, hi, lo, lo, hi, hi, lo, lo, hi, hi]
+    # the first edge is a rise that starts at the delay (not half a period later)
+    assert t[0] == pytest.approx(30e-12, abs=1e-21) and v[0] == lo and v[1] == hi
+    assert t[-1] >= 250e-12 > t[-2]                      # up to the first corner past tstop
+
+
+def test_clock_points_zero_delay_and_delay_past_tstop():
+    t, v = lm.clock_points(100e-12, 0.0, 10e-12, 0.0, 0.7, 100e-12)
+    assert np.allclose(t * 1e12, [0, 10, 50, 60, 100], rtol=0, atol=1e-9)
+    assert v.tolist() == [0.0, 0.7, 0.7, 0.0, 0.0]
+    t, v = lm.clock_points(100e-12, 300e-12, 10e-12, 0.0, 0.7, 200e-12)
+    assert t.tolist() == [300e-12] and v.tolist() == [0.0]
+
+
+@pytest.mark.parametrize("period, delay, te, tstop", [
+    (125e-12, 20e-12, 10e-12, 1e-9),
+    (500e-12, 437.5e-12, 12e-12, 3.1e-9),
+    (250e-12, 0.0, 100e-12, 2e-9),
+    (125e-12, 190e-12, 10e-12, 1e-9),               # the complement of a phase past half a period
+])
+def test_clock_points_match_pulse(period, delay, te, tstop):
+    lo, hi = 0.05, 0.7
+    t, v = _from_zero(*lm.clock_points(period, delay, te, lo, hi, tstop))
+    tq = np.random.default_rng(5).uniform(0.0, tstop, 4000)
+    want = _pulse(tq, lo, hi, delay, te, te, period / 2 - te, period)
+    assert np.max(np.abs(lm.sample(t, v, tq) - want)) < 1e-9
+    # mid-level rises at delay + te/2 + k*period, falls half a period later
+    mid = 0.5 * (lo + hi)
+    r = lm.crossings(t, v, mid, "rise")
+    f = lm.crossings(t, v, mid, "fall")
+    k = np.arange(r.size)
+    assert np.allclose(r, delay + te / 2 + k * period, rtol=0, atol=1e-18)
+    assert np.allclose(f, delay + te / 2 + period / 2 + np.arange(f.size) * period,
+                       rtol=0, atol=1e-18)
+
+
+def test_clock_points_complement_is_the_inverse():
+    period, delay, te, lo, hi, tstop = 125e-12, 20e-12, 10e-12, 0.0, 0.7, 1e-9
+    t, v = _from_zero(*lm.clock_points(period, delay, te, lo, hi, tstop))
+    tb, vb = _from_zero(*lm.clock_points(period, delay + period / 2, te, lo, hi, tstop))
+    tq = np.linspace(delay + te, tstop, 5001)
+    ck, ckb = lm.sample(t, v, tq), lm.sample(tb, vb, tq)
+    assert np.max(np.abs(ck + ckb - (lo + hi))) < 1e-12
+    assert np.ptp(ck) == pytest.approx(hi - lo)     # a real clock, not two constants
+    # before the first rise both are low; during it the complement is still low
+    assert lm.sample(t, v, [0.0, delay]).tolist() == [lo, lo]
+    assert lm.sample(tb, vb, [0.0, delay + te / 2]).tolist() == [lo, lo]
+
+
+@pytest.mark.parametrize("kw", [
+    dict(period=0.0), dict(period=-125e-12), dict(t_edge=0.0), dict(t_edge=-1e-12),
+    dict(t_edge=62.5e-12), dict(t_edge=70e-12), dict(delay=-1e-12), dict(tstop=0.0),
+    dict(tstop=-1e-9), dict(v_low=0.7, v_high=0.0), dict(v_low=0.3, v_high=0.3),
+    dict(delay=float("nan")), dict(tstop=float("inf")), dict(period="125p"), dict(v_high=True),
+])
+def test_clock_points_bad_arguments_raise(kw):
+    args = dict(period=125e-12, delay=20e-12, t_edge=10e-12, v_low=0.0, v_high=0.7, tstop=1e-9)
+    args.update(kw)
+    with pytest.raises(ValueError):
+        lm.clock_points(**args)
+
+
+# ---------------------------------------------------------------- bsource_pwl
+
+def _parse_bsource(text):
+    """(name, node_p, node_n, times in ps, values) of a bsource_pwl text."""
+    lines = text.split("\n")
+    assert all(ln.startswith("+ ") for ln in lines[1:]), text
+    joined = lines[0] + "".join(ln[1:] for ln in lines[1:])
+    m = re.fullmatch(r"B(\S+) (\S+) (\S+) V=pwl\(time\*1e12,([^()]*)\)", joined)
+    assert m, joined
+    nums = [float(x) for x in m.group(4).split(",")]
+    assert len(nums) % 2 == 0
+    return m.group(1), m.group(2), m.group(3), np.array(nums[0::2]), np.array(nums[1::2])
+
+
+def test_bsource_pwl_by_hand():
+    text = lm.bsource_pwl("d0", "d0_src", "0", [140e-12, 160e-12, 340e-12, 360e-12],
+                          [0.1, 0.7, 0.7, 0.1])
+    # a point at 0 holds the first level; a last point at twice the last time holds the last
+    assert text == "Bd0 d0_src 0 V=pwl(time*1e12, 0, 0.1, 140, 0.1, 160, 0.7, 340, 0.7, " \
+                   "360, 0.1, 720, 0.1)"
+    # starting at 0 and ending flat: nothing added
+    assert lm.bsource_pwl("x", "a", "b", [0.0, 1e-12, 2e-12], [0.2, 0.5, 0.5]) == \
+        "Bx a b V=pwl(time*1e12, 0, 0.2, 1, 0.5, 2, 0.5)"
+    # a single point at time 0 gets a second one (ngspice's pwl needs two)
+    assert lm.bsource_pwl("c", "a", "0", [0.0], [0.3]) == "Bc a 0 V=pwl(time*1e12, 0, 0.3, 1, 0.3)"
+    assert lm.bsource_pwl("c", "a", "0", [2e-9], [0.3]) == \
+        "Bc a 0 V=pwl(time*1e12, 0, 0.3, 2000, 0.3)"
+
+
+def test_bsource_pwl_round_trip_of_a_clock():
+    t, v = lm.clock_points(125e-12, 20e-12, 10e-12, 0.0, 0.7, 1e-9)
+    text = lm.bsource_pwl("ck8", "ck8_src", "0", t, v)
+    name, p, n, tp, vp = _parse_bsource(text)
+    assert (name, p, n) == ("ck8", "ck8_src", "0")
+    # times in ps: 0 added before the delay; the clock ends flat so nothing is added after
+    assert tp[0] == 0.0 and vp[0] == 0.0
+    assert np.allclose(tp[1:], t * 1e12, rtol=1e-11, atol=0)
+    assert np.array_equal(vp[1:], v)
+    assert tp[1] == pytest.approx(20.0, abs=1e-9) and tp[2] == pytest.approx(30.0, abs=1e-9)
+
+
+def test_bsource_pwl_long_list_uses_continuation_lines():
+    bits = lm.prbs7(400, seed=0x2B)
+    t, v = lm.pwl_points(bits, 62.5e-12, 31.25e-12, 0.0, 0.7, 10e-12)
+    text = lm.bsource_pwl("n1", "n1_src", "0", t, v)
+    lines = text.split("\n")
+    assert len(lines) > 10
+    assert all(len(ln) <= lm.BSOURCE_LINE_CHARS for ln in lines)
+    assert all(ln.startswith("+ ") for ln in lines[1:])
+    assert all(ln.endswith(",") for ln in lines[:-1]) and lines[-1].endswith(")")
+    _, _, _, tp, vp = _parse_bsource(text)
+    # 0 added before, twice the last time added after (the stream ends on an edge)
+    assert tp.size == t.size + 2
+    assert np.allclose(tp[1:-1], t * 1e12, rtol=1e-11, atol=0)
+    assert np.array_equal(vp[1:-1], v)
+    assert (tp[0], vp[0]) == (0.0, v[0])
+    assert tp[-1] == pytest.approx(2 * t[-1] * 1e12, rel=1e-11) and vp[-1] == v[-1]
+
+
+@pytest.mark.parametrize("kw", [
+    dict(t=[0.0, 1e-12, 1e-12]),                     # repeated time
+    dict(t=[0.0, 2e-12, 1e-12]),                     # time going back
+    dict(t=[-1e-12, 1e-12, 2e-12]),                  # negative time
+    dict(t=[0.0, np.nan, 2e-12]),                    # garbled time
+    dict(v=[0.0, np.inf, 0.7]),                      # garbled value
+    dict(v=[0.0, 0.7]),                              # lengths differ
+    dict(t=[], v=[]),                                # no point
+    dict(t=[[0.0, 1e-12, 2e-12]]),                   # not one-dimensional
+    dict(t=["a", "b", "c"]),                         # not numbers
+    dict(t=[1e-9, 1e-9 + 1e-22, 2e-9]),              # times that print alike
+    dict(name=""), dict(name="ck 8"), dict(name=None), dict(name="ck\t8"),
+    dict(node_p=""), dict(node_p="a b"), dict(node_n=""), dict(node_n="0\n"), dict(node_n=0),
+])
+def test_bsource_pwl_bad_inputs_raise(kw):
+    args = dict(name="ck", node_p="a", node_n="0", t=[0.0, 1e-12, 2e-12], v=[0.0, 0.7, 0.7])
+    args.update(kw)
+    with pytest.raises(ValueError):
+        lm.bsource_pwl(**args)
+
+
+# ---------------------------------------------------------------- B sources in ngspice
+
+def test_bsources_match_pulse_and_pwl_in_ngspice(tmp_path):
+    """A PULSE clock, its complement and a 20-bit PWL stream against their B twins."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    vdd, period, te, delay, tstop = 0.7, 125e-12, 10e-12, 20e-12, 1e-9
+    ui, t0, te_d = 40e-12, 30e-12, 8e-12
+    bits = lm.prbs7(20, seed=0x5A)
+    f = "{:.12g}".format
+    cards = ["* PULSE and PWL sources against their B-source twins"]
+    for name, d in (("ck", delay), ("ckb", delay + period / 2)):
+        cards.append(f"V{name} {name}_v 0 PULSE(0 {f(vdd)} {f(d)} {f(te)} {f(te)} "
+                     f"{f(period / 2 - te)} {f(period)})")
+        cards.append(lm.bsource_pwl(name, f"{name}_b", "0",
+                                    *lm.clock_points(period, d, te, 0.0, vdd, tstop)))
+    cards.append("Vd d_v 0 " + lm.pwl_text(bits, ui, t0, 0.0, vdd, te_d))
+    cards.append(lm.bsource_pwl("d", "d_b", "0", *lm.pwl_points(bits, ui, t0, 0.0, vdd, te_d)))
+    nodes = ["ck_v", "ck_b", "ckb_v", "ckb_b", "d_v", "d_b"]
+    cards += [f"R{n} {n} 0 1k" for n in nodes]
+    cards += [f".tran 0.1p {f(tstop)}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=12", "run",
+              "wrdata out.txt " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end"]
+    (tmp_path / "twins.cir").write_text("\n".join(cards) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        run = subprocess.run([ngspice, "-b", "twins.cir"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=8)
+    except subprocess.TimeoutExpired:
+        pytest.fail("ngspice did not finish within 8 s")
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert (tmp_path / "out.txt").is_file(), log
+    d = lm.read_wrdata(tmp_path / "out.txt", [f"v({n})" for n in nodes])
+    time = d["time"]
+    assert time[-1] == pytest.approx(tstop, rel=1e-9)
+    for a, b in (("ck_v", "ck_b"), ("ckb_v", "ckb_b"), ("d_v", "d_b")):
+        diff = np.max(np.abs(d[f"v({a})"] - d[f"v({b})"]))
+        assert diff < 1e-6, f"{a} and {b} differ by up to {diff} V"
+    # the deck holds the waveforms meant: clock rises at delay + te/2 + k*period ...
+    ck = d["v(ck_v)"]
+    rises = lm.crossings(time, ck, vdd / 2, "rise")
+    assert np.allclose(rises, delay + te / 2 + np.arange(rises.size) * period, rtol=0, atol=1e-15)
+    assert rises.size == 8
+    # ... its complement is the inverse once the first rise is over ...
+    after = time >= delay + te
+    assert np.max(np.abs(d["v(ckb_v)"][after] + ck[after] - vdd)) < 1e-9
+    # ... and the stream's bits at the bit centres, its last level held to the end
+    centres = t0 + (np.arange(bits.size) + 0.5) * ui
+    assert np.allclose(lm.sample(time, d["v(d_b)"], centres), vdd * bits, rtol=0, atol=1e-9)
+    assert d["v(d_b)"][-1] == pytest.approx(vdd * bits[-1], abs=1e-9)
+    assert d["v(d_b)"][0] == pytest.approx(vdd * bits[0], abs=1e-9)
 
 
 # ---------------------------------------------------------------- read_wrdata

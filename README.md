@@ -7,7 +7,7 @@ CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers and a hybrid-co
 POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice whose 3-tap FFE is a share
 of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a resistor-ladder Vref DAC, two
 trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load delay line and a 1:8
-demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This release
+demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This version
 carries PRBS7 at 16 Gb/s through the long channel with every data-path block as transistors, on fixed
 codes set at tt: no error in 256 compared bits at tt, ss and ff. The eye at ss, the runs with doubled
 wire loads, the logic (ZQ, ALU, trim, training), the statistical model and the short channel's lane

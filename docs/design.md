@@ -35,9 +35,10 @@ lists are the contract; this page fixes what they leave open.
   to `vss` (the cap symbol's default). Inputs are loaded by their driver's output cap. The hand-written
   levels above the leaves (`spice/*.sp`) hold no devices: only leaf instances and, where a net is
   made at that level, its wire cap.
-- Ideal resistors are `{R*res_scale}` and ideal capacitors `{C*cap_scale}`; the channels are outside
-  the IP and do not scale.
-- Only the kit's FinFETs, resistors and capacitors stand in a leaf: no B, E, F, G, H, S, W or A
+- The kit has FinFET models only: no resistor or capacitor device. A leaf's resistors and capacitors
+  are SPICE R and C elements, `{R*res_scale}` and `{C*cap_scale}`, scaled by the corner; the channels
+  are outside the IP and do not scale.
+- Only the kit's FinFETs and those R and C elements stand in a leaf: no B, E, F, G, H, S, W or A
   element and no behavioural model.
 
 ## Benches

@@ -65,6 +65,18 @@ One note each: symptom; cause; fix. Newest last within each block.
   fewer iterations), one tie-high and one tie-low cell per block instead of one per code bit, one kit INVx1
   input for each des8to16 flop pin instead of the extracted flop, and 320 bits in all (24 preamble, 256
   compared, 40 of pipeline).
+- Symptom: before the lane's identical parallel instances were merged, a check pair of inverters called
+  once with m=2 crossed mid-swing at 41.3 ps against 29.0 ps for the same two inverters called twice.
+  Cause: ngspice does not pass an m on a subcircuit call to the OSDI devices inside it (BSIM-CMG), so the
+  call drove as one inverter. Fix: benches/lanemerge.py pushes the multiplicity down: a subcircuit called
+  with m = K gets a copy whose every element's m is K times its own, and no X card of the reduced deck
+  carries an m.
+- Symptom: the reduced driver and ODT differed from the drawn ones at the pad by 8.4 mV 50 to 100 ps into
+  the run and 0.8 mV from 300 ps on (tests/test_lanemerge.py, first form). Cause: the test tied each code bit to its rail through its own
+  1 kohm, so a merged code net carried all its groups' gate-coupling current through one resistor, where the
+  drawn deck split it over several. The lane ties every code bit of a block to one tie cell over 1 ohm routes.
+  Fix: the test does the same (1 ohm routes from a tie node 1 kohm from its rail); the difference is then
+  0.09 mV from 150 ps on, the solver's tolerance.
 
 ## Driver (tx_drv)
 - Symptom: the tx_drv bench read the pull-up 7 % high (code 78: 43.9 ohm against 41.0 ohm) with the code stepped
