@@ -50,15 +50,16 @@ copy in the lane (about 900 FinFETs, a fifth of the deck).
 ## Set-up on a fresh machine
 
 ```
-make lane      # venv, cell netlists, channels, then the typical lane: about 90 minutes of one core,
+make lane      # venv, cell netlists, channels, then the typical lane: about 35 minutes of one core,
                # a progress line each minute, its figures and rows at the end
 make check     # the project's tests, then `signoff run` whole
 ```
 
-`make lane` (run here at tt, commit 3258906) prints the lane's figures (0 errors of 256, eye 103.25 mV,
-0.769 pJ/bit) and each row's verdict at tt, then ends with exit status 1: `signoff sim` fails the run
-because the row model_agreement gets no `model_error_pct` from the lane until the statistical model is
-built (open in `signoff/pending`).
+`make lane` runs the same bench as CI's typical lane and prints its figures (at commit ee6f2f5, CI's
+tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.8 CPU seconds a bit) and each row's verdict at
+tt, then ends with exit status 1: `signoff sim` fails the run because the row model_agreement gets no
+`model_error_pct` from the lane until the statistical model is built (open in `signoff/pending`; seen
+when `make lane` was run at commit 3258906).
 
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
 subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
@@ -72,17 +73,19 @@ noiseless in transient: a run of N bits with no error shows those N bits, not an
 
 ### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed tt codes)
 
-Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`), commit 9e5c11a (figures identical to the first run at a1952af, whose tt eye is plotted); each corner is one
-ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline).
+Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`) on a clean clone of commit
+ee6f2f5; each corner is one ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the
+reduced deck of "What a lane costs" below. The last column gives the first lane's figure (commit
+9e5c11a: every instance as drawn, PWL and PULSE sources, 1 ps step) where it differs.
 
-| corner | errors / bits compared | eye height at the strobe | energy | latency | limit (row) |
-|---|---|---|---|---|---|
-| tt | 0 / 256 | 103.3 mV | 0.769 pJ/bit | 37 bits | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) |
-| ss | 0 / 256 | 33.7 mV | 0.635 pJ/bit | 25 bits | eye >= 80 mV at ss (eye_height: **open**) |
-| ff | 0 / 256 | 75.9 mV | 0.987 pJ/bit | 36 bits | |
-| tt, wire loads doubled | 0 / 256 | 37.6 mV | 0.789 pJ/bit | 36 bits | energy <= 1.5 pJ/bit (energy_wire2x: **met**) |
-| ss, wire loads doubled | 64 / 256 | -316 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) |
-| ff, wire loads doubled | 57 / 256 | -10.3 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) |
+| corner | errors / bits compared | eye height at the strobe | energy | latency | limit (row) | at 9e5c11a |
+|---|---|---|---|---|---|---|
+| tt | 0 / 256 | 103.6 mV | 0.769 pJ/bit | 37 bits | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) | eye 103.3 mV |
+| ss | 0 / 256 | 35.0 mV | 0.635 pJ/bit | 25 bits | eye >= 80 mV at ss (eye_height: **open**) | eye 33.7 mV |
+| ff | 0 / 256 | 76.5 mV | 0.988 pJ/bit | 36 bits | | eye 75.9 mV |
+| tt, wire loads doubled | 0 / 256 | 40.0 mV | 0.789 pJ/bit | 36 bits | energy <= 1.5 pJ/bit (energy_wire2x: **met**) | eye 37.6 mV |
+| ss, wire loads doubled | 64 / 256 | -317.6 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) | eye -316 mV |
+| ff, wire loads doubled | 61 / 256 | -11.6 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) | 57 errors, eye -10.3 mV |
 
 Errors and bits at tt, ss and ff also meet prbs_corners and prbs_bits (0 errors in 256 bits at each
 corner), on the tt codes: these are fixed, not trained codes, so the rows on trained codes will be
@@ -90,8 +93,14 @@ judged again once the logic trains them. The eye is the least slicer input (pad 
 a one minus the greatest at a strobe of a zero, over the 256 compared strobes; the energy is the charge
 from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux, both DQS driver copies,
 their ODT and the DQS path) over the compared bits, times the supply. The latency is the shift, in bits, between the
-sent stream and the stream read at the rx_demux outputs (found once by correlation). Each run took 81 to 100 minutes of one core, and
-`.ci/run` 101 minutes on 8 cores (open: `ci_time`, against the 30 minutes CI aims at).
+sent stream and the stream read at the rx_demux outputs (found once by correlation). Each run took 30 to
+38 minutes of one core (5.6 to 7.1 CPU seconds a bit, six runs side by side on 8 cores), and `.ci/run`
+40 minutes on 8 cores, 212 CPU-minutes in all (open: `ci_time`, against the 30 minutes CI aims at).
+On 2 cores it was not run; from those CPU-minutes it would take about 95 to 110 minutes, close to
+CI's hard limit of 120. With doubled wire loads, which the comparison in "What a lane costs" does not
+cover, the reduced deck moved the figures by more than at the normal load: ff 61 errors against 57
+at 9e5c11a (its strobe sits on the eye's edge: -11.6 against -10.3 mV), the tt eye 40.0 against
+37.6 mV; ss is unchanged at 64 errors. Both rows there are open.
 
 Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
 open: `lane_mismatch`, `slicer_bench`). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
@@ -100,8 +109,78 @@ answers in `tests/test_lanemeas.py`.
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the tt run: pad voltage at the slicer input folded on two UI around each compared strobe,
-ones blue and zeros red, with the strobe and Vref marked.
+The eye of the tt run at commit a1952af (the deck as drawn): pad voltage at the slicer input folded on
+two UI around each compared strobe, ones blue and zeros red, with the strobe and Vref marked.
+
+### What a lane costs: three exact reductions of the deck
+
+ngspice evaluates every FinFET at every Newton iteration, static or not, so a run's work is its
+FinFETs times its iterations, a count that does not depend on the machine's load (the lane prints
+both, with `work` and `cpu_s_bit`). The lane bench reduces that work in three ways that leave the
+circuit as drawn:
+
+1. **Identical parallel instances merged into one with m** (`benches/lanemerge.py`, on copies of the
+   levels written into the run's deck; `cells/` and `spice/` are not changed). Two ports are tied
+   when they meet the same net or two static code nets at the same level; two instances of the same
+   cell with the same parameters are merged when swapping the internal nets they differ in maps the
+   whole body onto itself (checked element by element, never assumed), and parallel elements become
+   one with the sum of their m. ngspice does not pass an m on a subcircuit call to the OSDI devices
+   inside it, so the multiplicity is pushed down into a copy of each cell. FinFETs: 4611 to 2501 in
+   the whole deck; the data driver 894 to 283, each DQS driver copy 894 to 235, each ODT 69 to 12,
+   the receiver 587 to 520 (its ODT, and a few trim-decoder devices of each slicer that are parallel
+   with the trims at 0); the DQS path, the serializer and the demux have no identical parallel
+   instances.
+   The binary slice groups (the quarter, the half and the one full slice, each with a pre-driver of
+   its own size) are not merged with the two-slice thermometer groups: their sizes, wire loads and
+   pre-drivers differ, so they are not identical. `tests/test_lanemerge.py` checks the reduction on
+   small netlists with known answers (and where it must refuse: unequal loads, a port, a kept net,
+   an element across the pair) and in ngspice: the driver and ODT reduced against the same blocks as
+   drawn, 12 bits, the pad within 0.09 mV and its crossings within 0.07 ps when it was run here (the
+   test holds them to 0.3 mV and 0.5 ps; halving one merged group's m moves the pad by 60 mV).
+2. **Sources without breakpoints**: every bench waveform is a B source `V=pwl(time*1e12, ...)` with
+   the same corners as the PWL or PULSE it replaces (`lanemeas.pwl_points`, `clock_points`,
+   `bsource_pwl`, tested against both in ngspice to 1 uV), so the step is no longer cut at each of
+   their corners.
+3. **The step**: at most 1.25 ps (1 ps before).
+
+Against the deck as it was (commit b11b542: PWL and PULSE sources, 1 ps step, every instance as
+drawn) on the same 320 bits at wire_ff 0.15, each compared by `.venv/bin/python benches/lanecompare.py
+OLD_RUN NEW_RUN`:
+
+| corner | step | errors | eye at the strobe | energy | ck_r / pad_rx crossings | work (FinFETs x iterations) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | **1.25 ps** | 0 / 0 | 103.25 / 103.56 mV (+0.31) | -0.015 % | 0.61 / 0.41 ps | **2.59x** | 2.49x |
+| ss | **1.25 ps** | 0 / 0 | 33.75 / 34.98 mV (+1.23) | +0.011 % | 0.44 / 0.53 ps | **2.50x** | 2.44x |
+| ff | **1.25 ps** | 0 / 0 | 75.86 / 76.53 mV (+0.68) | +0.017 % | 0.79 / 0.46 ps | **2.60x** | 2.51x |
+| tt | 1.0 ps | 0 / 0 | 103.25 / 103.33 mV (+0.08) | -0.010 % | 0.09 / 0.09 ps | 2.15x | 2.18x |
+| ss | 1.0 ps | 0 / 0 | 33.75 / 33.90 mV (+0.15) | +0.008 % | 0.12 / 0.12 ps | 2.25x | 2.29x |
+| ff | 1.0 ps | 0 / 0 | 75.86 / 75.81 mV (-0.04) | +0.010 % | 0.16 / 0.13 ps | 2.16x | 2.17x |
+| tt | 1.5 ps | 0 / 0 | 103.25 / 102.14 mV (-1.11) | -0.017 % | 1.20 / 0.72 ps | 2.95x | 2.85x |
+| ss | 1.5 ps | 0 / 0 | 33.75 / 36.59 mV (**+2.84**) | +0.011 % | 0.95 / 1.22 ps | 2.76x | 2.67x |
+| ff | 1.5 ps | 0 / 0 | 75.86 / 76.92 mV (+1.07) | +0.003 % | **1.58** / 0.79 ps | 2.75x | 2.65x |
+
+Runs: the old deck by `signoff sim signoff/bytepodslice.toml lane --corner C --at wire_ff=0.15` at
+commit b11b542 with `rusage all` added to its control block (to read its iteration count; nothing
+else changed), three runs side by side; the 1.25 ps rows from `.ci/run` on a clean clone of commit
+ee6f2f5; the 1.0 and 1.5 ps rows from the same `signoff sim` command on working trees whose decks
+differ from that commit's only in TMAX (`benches/lane.py`); up to seven runs side by side on 8 cores,
+so the CPU ratios carry the load's spread. Each cell reads old / new, then new - old.
+
+With the step held at 1 ps the merge and the sources move nothing beyond 0.16 ps and 0.15 mV: they are exact to the solver's tolerance. The step is what moves the figures: at ss the
+strobe sits on the eye's flank (the eye grows 6.6 mV for each ps the strobe is later, read off the ss
+waveforms), so 1.5 ps moves the ss eye by 2.84 mV and the ff strobe by 1.58 ps, beyond the 2 mV and
+1.5 ps that the step's own error allows; 1.25 ps keeps both inside. A 2 ps step gave no less work
+on 88 bits at tt (748 of 4048 steps rejected, 15644 iterations against 15288 at 1.5 ps) and moved
+ck_r by 2.3 ps; that short run and its 1.5 ps and old-deck twins were made by calling
+`benches/lane.py`'s `main` with COMPARED_BITS set to 24 (a driver script that is not committed).
+
+**Not met: a lane at least 3.5 times cheaper (aim 5).** With exact reductions only, the lane is about
+2.5 times cheaper in work (2.50 to 2.60 at the three corners). Merging the binary groups into the
+thermometer groups as well would take the data driver to 144 FinFETs and each DQS copy to 96, but
+those groups are not identical instances (their sizes, wire loads and
+pre-drivers differ), so that merge would not be exact; the exact one gives 283 and 235. Most of the
+rest (the receiver's Vref DAC and slicers, the DQS path 362, the demux 358, the serializer 276, the
+bench's kit cells 152) has no identical parallel instances to merge.
 
 ### Channels (model/channel.py, the project's own RLGC ladders)
 
@@ -168,7 +247,7 @@ runs with doubled wire loads stay open until the logic trains them.
 | `cells/*.sch` | transistor leaf cells (xschem), on the project's ASAP7 FinFET symbols `cells/asap7/` |
 | `spice/*.sp` | the hand-written levels above them: ser8to1, tx_drv, odt, rx_dq, dqs_path, rx_demux |
 | `channels/*.sp` | chan_long and chan_short, generated by `model/channel.py` |
-| `benches/` | ngspice decks (`*_tb.sp`), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lane_codes.toml`), `eye_plot.py` |
+| `benches/` | ngspice decks (`*_tb.sp`), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py` |
 | `signoff/` | sign-off configuration, the locked limits, `pending` |
-| `tests/` | pytest: cell contents, channels, the lane's measurement code; inputs in `tests/cases/` |
+| `tests/` | pytest: cell contents, channels, the lane's measurement code, its reduction and comparison; inputs in `tests/cases/` |
 | `docs/` | `design.md` (conventions), `failures.md` (design failures: symptom, cause, fix), `img/` |
