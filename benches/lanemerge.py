@@ -62,11 +62,13 @@ class Element:
     mult: str = "1"
 
     def key(self):
-        """What must match for two elements to be the same but for their nets."""
+        """What must match for two elements to be the same but for their nets and their m:
+        kind, model, value and parameters."""
         return (self.kind, self.model, self.value, self.params)
 
     def sig(self):
-        """What must match for two elements to be parallel (R and C are symmetric)."""
+        """key() and the nets (R and C are symmetric): what must match for two elements to be
+        parallel, whatever their m, and what a net swap must map onto itself."""
         nodes = tuple(sorted(self.nodes)) if self.kind in ("r", "c") else self.nodes
         return (self.key(), nodes)
 
@@ -237,6 +239,23 @@ def _mult_scale(a, k):
     return a if k == 1 else f"{_fmt_num(k)}*({a})"
 
 
+def _mult_ratio(a, b):
+    """m_a / m_b when both are a number times the same expression (or plain numbers), else None."""
+    def parts(x):
+        n = _num(x)
+        if n is not None:
+            return n, ""
+        m = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)\*\((.*)\)", x)
+        if m and _num(m.group(1)) is not None:
+            return float(m.group(1)), m.group(2)
+        return 1.0, x
+    fa, ba = parts(a)
+    fb, bb = parts(b)
+    if ba != bb or fb == 0:
+        return None
+    return fa / fb
+
+
 def parallel_merge(body):
     """Elements with the same signature as one, m summed. Returns (new body, merged count)."""
     seen, out, merged = {}, [], 0
@@ -270,10 +289,16 @@ class _Index:
 
 def _automorphism(ix, a, b, fixed):
     """Grow the net swap that takes element a to element b and check it on the whole body.
-    Returns {net: image} (an involution on the moved nets), or None if no such swap exists."""
+    Returns {net: image} (an involution on the moved nets), or None if no such swap exists.
+
+    The m of matched elements may differ by one ratio r, the same for every pair (m on a's
+    side over m on b's side): then every node equation on a's side is r times its image on
+    b's side, so the swapped nets still carry the same voltages. With r other than 1 no
+    element may touch nets of both sides."""
     body = ix.body
     sigma = {}
     pinned = set()
+    side = {}
 
     def bind(x, y, trial):
         """Record x <-> y in trial (a dict layered over sigma); False on a conflict."""
@@ -305,13 +330,14 @@ def _automorphism(ix, a, b, fixed):
                 return None
         return trial
 
-    def commit(trial, queue):
+    def commit(trial, queue, e_side, e_nodes):
         for k, v in trial.items():
             if isinstance(k, tuple):
                 pinned.add(k[1])
             elif k not in sigma:
                 sigma[k] = v
                 queue.append(k)
+                side[k] = e_side if k in e_nodes else 1 - e_side
 
     if len(a.nodes) != len(b.nodes) or a.key() != b.key():
         return None
@@ -319,14 +345,16 @@ def _automorphism(ix, a, b, fixed):
     if first is None:
         return None
     queue = []
-    commit(first, queue)
+    commit(first, queue, 0, set(a.nodes))
     matched = {id(a): b, id(b): a}
+    pairs = [(a, b)]                    # (element on side 0, its image on side 1)
     while queue:
         n = queue.pop()
         for i, p in ix.by_net.get(n, ()):
             e = body[i]
             if id(e) in matched:
                 continue
+            e_side = side[n]
             best = None
             for j in ix.by_kpn.get((e.key(), p, sigma[n]), ()):
                 f = body[j]
@@ -345,8 +373,9 @@ def _automorphism(ix, a, b, fixed):
             if best is None:
                 return None
             f, trial = best
-            commit(trial, queue)
+            commit(trial, queue, e_side, set(e.nodes))
             matched[id(e)], matched[id(f)] = f, e
+            pairs.append((e, f) if e_side == 0 else (f, e))
     moved = {k: v for k, v in sigma.items() if k != v}
     if not moved:
         return None
@@ -355,11 +384,20 @@ def _automorphism(ix, a, b, fixed):
         for i, _ in ix.by_net.get(n, ()):
             if img in body[i].nodes:
                 return None
-    # The whole body, mapped, must be the body again.
+    # The whole body, mapped, must be the body again (m aside) ...
     from collections import Counter
     image = Counter(replace(e, nodes=tuple(moved.get(n, n) for n in e.nodes)).sig() for e in body)
     if image != ix.sigs:
         return None
+    # ... and every matched pair's m in one ratio.
+    ratios = {_mult_ratio(e.mult, f.mult) for e, f in pairs}
+    if len(ratios) != 1 or None in ratios:
+        return None
+    if ratios != {1.0}:
+        for e in body:
+            sides = {side[n] for n in e.nodes if n in moved}
+            if len(sides) > 1:
+                return None
     return moved
 
 

@@ -127,6 +127,58 @@ def test_kept_nets_keep_their_names():
     assert len([e for e in body_of(red, name) if e.kind == "x"]) == 4
 
 
+LEGS = INV + """
+.subckt legs a1 a2 out vdd vss
+x1 a1 y1 vdd vss inv
+x2 a2 y2 vdd vss inv
+x3 y1 out vdd vss inv size=4
+x4 y2 out vdd vss inv size=4
+x5 y2 out vdd vss inv size=4
+.ends
+"""
+
+
+def test_a_driver_with_twice_the_load_is_not_merged():
+    """Two equal drivers, one into one leg and one into two (as the ODT's single-leg group
+    beside a two-leg group): the two legs become one with m=2, so the pair matches in shape
+    but not in m, and the nets are not equal."""
+    red = lmg.Reducer(lmg.parse(LEGS))
+    name = red.specialise("legs", [("static", 1), ("static", 1), "out", "vdd", "0"])
+    xs = [e for e in red.subckts[name].body if e.kind == "x"]
+    assert len(xs) == 4                     # x1, x2, x3 and x4 with m=2 (x5 joined x4)
+
+
+def test_groups_in_one_ratio_are_merged():
+    """Drivers of m 2 and 1 with their loads in the same ratio carry the same voltages."""
+    text = INV + """
+.subckt grp a out vdd vss
+x1 a y1 vdd vss inv m=2
+c1 y1 vss 1f m=2
+x3 y1 out vdd vss inv m=2
+x2 a y2 vdd vss inv
+c2 y2 vss 1f
+x4 y2 out vdd vss inv
+.ends
+"""
+    red = lmg.Reducer(lmg.parse(text))
+    name = red.specialise("grp", ["a", "out", "vdd", "0"])
+    body = red.subckts[name].body
+    assert len([e for e in body if e.kind == "x"]) == 2
+    assert [e.mult for e in body if e.kind == "c"] == ["3"]
+    bad = text.replace("c2 y2 vss 1f", "c2 y2 vss 1f m=2")
+    red = lmg.Reducer(lmg.parse(bad))
+    name = red.specialise("grp", ["a", "out", "vdd", "0"])      # a copy: the m=2 calls push down
+    assert len([e for e in red.subckts[name].body if e.kind == "x"]) == 4
+
+
+def test_mult_ratio():
+    assert lmg._mult_ratio("4", "2") == 2
+    assert lmg._mult_ratio("6*(size)", "2*(size)") == 3
+    assert lmg._mult_ratio("size", "size") == 1
+    assert lmg._mult_ratio("2*(size)", "2") is None
+    assert lmg._mult_ratio("size", "max(1,size/4)") is None
+
+
 def test_parallel_resistors_and_symmetric_capacitors():
     body = [lmg.Element("r1", "r", ("a", "b"), "", "1k", ()),
             lmg.Element("r2", "r", ("b", "a"), "", "1k", ()),

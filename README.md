@@ -125,9 +125,9 @@ circuit as drawn:
    cell with the same parameters are merged when swapping the internal nets they differ in maps the
    whole body onto itself (checked element by element, never assumed), and parallel elements become
    one with the sum of their m. ngspice does not pass an m on a subcircuit call to the OSDI devices
-   inside it, so the multiplicity is pushed down into a copy of each cell. FinFETs: 4611 to 2501 in
-   the whole deck; the data driver 894 to 283, each DQS driver copy 894 to 235, each ODT 69 to 12,
-   the receiver 587 to 520 (its ODT, and a few trim-decoder devices of each slicer that are parallel
+   inside it, so the multiplicity is pushed down into a copy of each cell. FinFETs: 4611 to 2510 in
+   the whole deck; the data driver 894 to 283, each DQS driver copy 894 to 235, each ODT 69 to 15,
+   the receiver 587 to 523 (its ODT, and a few trim-decoder devices of each slicer that are parallel
    with the trims at 0); the DQS path, the serializer and the demux have no identical parallel
    instances.
    The binary slice groups (the quarter, the half and the one full slice, each with a pre-driver of

@@ -71,6 +71,13 @@ One note each: symptom; cause; fix. Newest last within each block.
   call drove as one inverter. Fix: benches/lanemerge.py pushes the multiplicity down: a subcircuit called
   with m = K gets a copy whose every element's m is K times its own, and no X card of the reduced deck
   carries an m.
+- Symptom: reading the reduced deck written at commit ee6f2f5, its ODT copy drove the single leg of
+  enable bit 2 and the twelve legs of bits 3 to 8 from one merged inverter (m=7 on 13 legs), though
+  bit 2's inverter drives one leg and each of the others two. Cause: the net-swap check of
+  benches/lanemerge.py compared elements without their m, so once bit 3's two legs were one with m=2
+  the pair (bit 2, bit 3) looked symmetric. Fix: matched elements must have their m in one ratio,
+  the same for every pair (a group of m=2 beside one of m=1 with loads in the same ratio still merges);
+  tests/test_lanemerge.py holds the case. The ODT copies keep 15 FinFETs, not 12 (2510 in the deck).
 - Symptom: the reduced driver and ODT differed from the drawn ones at the pad by 8.4 mV 50 to 100 ps into
   the run and 0.8 mV from 300 ps on (tests/test_lanemerge.py, first form). Cause: the test tied each code bit to its rail through its own
   1 kohm, so a merged code net carried all its groups' gate-coupling current through one resistor, where the
