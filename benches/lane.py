@@ -226,7 +226,7 @@ def reduce_top(top_text, definitions_text, probes, static, stim_text=""):
 
 # The solver's largest step: 1.25 ps. Against the deck as drawn at 1 ps with PWL and PULSE sources,
 # on the same 320 bits (README, "What a lane costs"), the reduced deck moved the eye at ss by
-# +0.15 mV at 1 ps, +1.23 mV at 1.25 ps and +2.84 mV at 1.5 ps (the ss strobe sits on the eye's
+# +0.15 mV at 1 ps, +1.22 mV at 1.25 ps and +2.84 mV at 1.5 ps (the ss strobe sits on the eye's
 # flank, where the eye grows 6.6 mV a ps), and the ff strobe (ck_r) by 1.58 ps at 1.5 ps: 1.25 ps
 # is the longest step tried that keeps the eye within 2 mV and the crossings within 1.5 ps.
 TMAX = 1.25e-12

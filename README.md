@@ -55,8 +55,8 @@ make lane      # venv, cell netlists, channels, then the typical lane: about 35 
 make check     # the project's tests, then `signoff run` whole
 ```
 
-`make lane` runs the same bench as CI's typical lane and prints its figures (at commit ee6f2f5, CI's
-tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.8 CPU seconds a bit) and each row's verdict at
+`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 425ea5a, CI's
+tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.7 CPU seconds a bit) and each row's verdict at
 tt, then ends with exit status 1: `signoff sim` fails the run because the row model_agreement gets no
 `model_error_pct` from the lane until the statistical model is built (open in `signoff/pending`; seen
 when `make lane` was run at commit 3258906).
@@ -74,7 +74,7 @@ noiseless in transient: a run of N bits with no error shows those N bits, not an
 ### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed tt codes)
 
 Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`) on a clean clone of commit
-ee6f2f5; each corner is one ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the
+425ea5a; each corner is one ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the
 reduced deck of "What a lane costs" below. The last column gives the first lane's figure (commit
 9e5c11a: every instance as drawn, PWL and PULSE sources, 1 ps step) where it differs.
 
@@ -82,10 +82,10 @@ reduced deck of "What a lane costs" below. The last column gives the first lane'
 |---|---|---|---|---|---|---|
 | tt | 0 / 256 | 103.6 mV | 0.769 pJ/bit | 37 bits | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) | eye 103.3 mV |
 | ss | 0 / 256 | 35.0 mV | 0.635 pJ/bit | 25 bits | eye >= 80 mV at ss (eye_height: **open**) | eye 33.7 mV |
-| ff | 0 / 256 | 76.5 mV | 0.988 pJ/bit | 36 bits | | eye 75.9 mV |
+| ff | 0 / 256 | 76.6 mV | 0.988 pJ/bit | 36 bits | | eye 75.9 mV |
 | tt, wire loads doubled | 0 / 256 | 40.0 mV | 0.789 pJ/bit | 36 bits | energy <= 1.5 pJ/bit (energy_wire2x: **met**) | eye 37.6 mV |
-| ss, wire loads doubled | 64 / 256 | -317.6 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) | eye -316 mV |
-| ff, wire loads doubled | 61 / 256 | -11.6 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) | 57 errors, eye -10.3 mV |
+| ss, wire loads doubled | 64 / 256 | -317.5 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) | eye -316 mV |
+| ff, wire loads doubled | 61 / 256 | -11.7 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) | 57 errors, eye -10.3 mV |
 
 Errors and bits at tt, ss and ff also meet prbs_corners and prbs_bits (0 errors in 256 bits at each
 corner), on the tt codes: these are fixed, not trained codes, so the rows on trained codes will be
@@ -94,12 +94,12 @@ a one minus the greatest at a strobe of a zero, over the 256 compared strobes; t
 from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux, both DQS driver copies,
 their ODT and the DQS path) over the compared bits, times the supply. The latency is the shift, in bits, between the
 sent stream and the stream read at the rx_demux outputs (found once by correlation). Each run took 30 to
-38 minutes of one core (5.6 to 7.1 CPU seconds a bit, six runs side by side on 8 cores), and `.ci/run`
-40 minutes on 8 cores, 212 CPU-minutes in all (open: `ci_time`, against the 30 minutes CI aims at).
+38 minutes of one core (5.7 to 7.0 CPU seconds a bit, six runs side by side on 8 cores), and `.ci/run`
+40 minutes on 8 cores, 211 CPU-minutes in all (open: `ci_time`, against the 30 minutes CI aims at).
 On 2 cores it was not run; from those CPU-minutes it would take about 95 to 110 minutes, close to
 CI's hard limit of 120. With doubled wire loads, which the comparison in "What a lane costs" does not
 cover, the reduced deck moved the figures by more than at the normal load: ff 61 errors against 57
-at 9e5c11a (its strobe sits on the eye's edge: -11.6 against -10.3 mV), the tt eye 40.0 against
+at 9e5c11a (its strobe sits on the eye's edge: -11.7 against -10.3 mV), the tt eye 40.0 against
 37.6 mV; ss is unchanged at 64 errors. Both rows there are open.
 
 Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
@@ -149,9 +149,9 @@ OLD_RUN NEW_RUN`:
 
 | corner | step | errors | eye at the strobe | energy | ck_r / pad_rx crossings | work (FinFETs x iterations) | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | **1.25 ps** | 0 / 0 | 103.25 / 103.56 mV (+0.31) | -0.015 % | 0.61 / 0.41 ps | **2.59x** | 2.49x |
-| ss | **1.25 ps** | 0 / 0 | 33.75 / 34.98 mV (+1.23) | +0.011 % | 0.44 / 0.53 ps | **2.50x** | 2.44x |
-| ff | **1.25 ps** | 0 / 0 | 75.86 / 76.53 mV (+0.68) | +0.017 % | 0.79 / 0.46 ps | **2.60x** | 2.51x |
+| tt | **1.25 ps** | 0 / 0 | 103.25 / 103.56 mV (+0.31) | -0.014 % | 0.61 / 0.41 ps | **2.58x** | 2.50x |
+| ss | **1.25 ps** | 0 / 0 | 33.75 / 34.96 mV (+1.22) | +0.012 % | 0.44 / 0.53 ps | **2.49x** | 2.39x |
+| ff | **1.25 ps** | 0 / 0 | 75.86 / 76.61 mV (+0.76) | +0.020 % | 0.79 / 0.46 ps | **2.59x** | 2.51x |
 | tt | 1.0 ps | 0 / 0 | 103.25 / 103.33 mV (+0.08) | -0.010 % | 0.09 / 0.09 ps | 2.15x | 2.18x |
 | ss | 1.0 ps | 0 / 0 | 33.75 / 33.90 mV (+0.15) | +0.008 % | 0.12 / 0.12 ps | 2.25x | 2.29x |
 | ff | 1.0 ps | 0 / 0 | 75.86 / 75.81 mV (-0.04) | +0.010 % | 0.16 / 0.13 ps | 2.16x | 2.17x |
@@ -162,8 +162,10 @@ OLD_RUN NEW_RUN`:
 Runs: the old deck by `signoff sim signoff/bytepodslice.toml lane --corner C --at wire_ff=0.15` at
 commit b11b542 with `rusage all` added to its control block (to read its iteration count; nothing
 else changed), three runs side by side; the 1.25 ps rows from `.ci/run` on a clean clone of commit
-ee6f2f5; the 1.0 and 1.5 ps rows from the same `signoff sim` command on working trees whose decks
-differ from that commit's only in TMAX (`benches/lane.py`); up to seven runs side by side on 8 cores,
+425ea5a; the 1.0 and 1.5 ps rows from the same `signoff sim` command on working trees whose decks
+differ from that of commit ee6f2f5 only in TMAX (`benches/lane.py`), that is before the merge was
+made to match m (docs/failures.md): their ODT copies joined one enable net that is not identical
+(12 FinFETs an ODT, not 15), and they were not run again; up to seven runs side by side on 8 cores,
 so the CPU ratios carry the load's spread. Each cell reads old / new, then new - old.
 
 With the step held at 1 ps the merge and the sources move nothing beyond 0.16 ps and 0.15 mV: they are exact to the solver's tolerance. The step is what moves the figures: at ss the
@@ -175,7 +177,7 @@ ck_r by 2.3 ps; that short run and its 1.5 ps and old-deck twins were made by ca
 `benches/lane.py`'s `main` with COMPARED_BITS set to 24 (a driver script that is not committed).
 
 **Not met: a lane at least 3.5 times cheaper (aim 5).** With exact reductions only, the lane is about
-2.5 times cheaper in work (2.50 to 2.60 at the three corners). Merging the binary groups into the
+2.5 times cheaper in work (2.49 to 2.59 at the three corners). Merging the binary groups into the
 thermometer groups as well would take the data driver to 144 FinFETs and each DQS copy to 96, but
 those groups are not identical instances (their sizes, wire loads and
 pre-drivers differ), so that merge would not be exact; the exact one gives 283 and 235. Most of the

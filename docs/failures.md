@@ -71,9 +71,9 @@ One note each: symptom; cause; fix. Newest last within each block.
   call drove as one inverter. Fix: benches/lanemerge.py pushes the multiplicity down: a subcircuit called
   with m = K gets a copy whose every element's m is K times its own, and no X card of the reduced deck
   carries an m.
-- Symptom: reading the reduced deck written at commit ee6f2f5, its ODT copy drove the single leg of
-  enable bit 2 and the twelve legs of bits 3 to 8 from one merged inverter (m=7 on 13 legs), though
-  bit 2's inverter drives one leg and each of the others two. Cause: the net-swap check of
+- Symptom: the reduced deck of commit ee6f2f5, set beside the output of a stricter swap check, drove
+  the ODT's single leg of enable bit 2 and the twelve legs of bits 3 to 8 from one merged inverter
+  (m=7 on 13 legs), though bit 2's inverter drives one leg and each of the others two. Cause: the net-swap check of
   benches/lanemerge.py compared elements without their m, so once bit 3's two legs were one with m=2
   the pair (bit 2, bit 3) looked symmetric. Fix: matched elements must have their m in one ratio,
   the same for every pair (a group of m=2 beside one of m=1 with loads in the same ratio still merges);

@@ -7,11 +7,12 @@ which `signoff run` runs side by side.
 | attempt | commit | what changed | `.ci/run` on 8 cores | a lane run |
 |---|---|---|---|---|
 | 1 | 9e5c11a | the first lane: every instance as drawn, PWL and PULSE sources, 1 ps step | 101 minutes | 81 to 100 CPU-minutes |
-| 2 | ee6f2f5 | identical parallel instances merged into one with m (4611 to 2501 FinFETs), B sources without breakpoints, 1.25 ps step: 2.50 to 2.60 times less work a lane, every figure within the step's own error (README, "What a lane costs") | 40 minutes (real 40 min 6 s, 212 CPU-minutes) | 30 to 38 CPU-minutes |
+| 2 | ee6f2f5 | identical parallel instances merged into one with m (4611 to 2501 FinFETs), B sources without breakpoints, 1.25 ps step: 2.50 to 2.60 times less work a lane | 40 minutes (real 40 min 6 s, 212 CPU-minutes) | 30 to 38 CPU-minutes |
+| 3 | 425ea5a | the same with the merge made to match m (one ODT enable net had been joined that is not identical; 2510 FinFETs): 2.49 to 2.59 times less work a lane, every figure at 0.15 fF within the step's own error (README, "What a lane costs") | 40 minutes (real 40 min 18 s, 211 CPU-minutes) | 30 to 38 CPU-minutes |
 
-Runs: attempt 1 as its closing figures give it; attempt 2 by `time bash .ci/run` on a clean clone of
-ee6f2f5 with an empty HOME and CI=true; two other lane runs of this machine were still going for its
-first few minutes.
+Runs: attempt 1 as its closing figures give it; attempts 2 and 3 by `time bash .ci/run` on a clean
+clone of the commit with an empty HOME and CI=true (attempt 2 with two other lane runs of this
+machine still going for its first few minutes, attempt 3 alone).
 
 Best figure: 40 minutes. What is left, with exact reductions only: the deck's FinFETs are now spread over
 blocks with no identical parallel instances (receiver, DQS path, demux, serializer) and the binary
