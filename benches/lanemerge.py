@@ -18,9 +18,10 @@ of the subcircuit (and of those below it):
 2. Symmetric nets. Two instances of the same subcircuit or model with the same parameters that
    differ only in internal nets (not ports, not ground) are merged when swapping those nets is
    an automorphism of the whole body: every element maps onto an element of the same kind,
-   model, value and parameters. The swap is grown from the pair outward (a net bound in the
-   pair drags in each element on it) and then checked on the whole body, so what is merged is
-   proved symmetric, never assumed. Symmetric nets start at the same voltage (the run starts
+   model, value and parameters, and every matched pair's m stands in one ratio (a group already
+   merged to m=2 beside one of m=1 merges only if all its loads are doubled too). The swap is
+   grown from the pair outward (a net bound in the pair drags in each element on it) and then
+   checked on the whole body, so what is merged is proved symmetric, never assumed. Symmetric nets start at the same voltage (the run starts
    from zero with `uic`; a net with an initial condition is kept by name) and follow the same
    equations, so they are one net.
 3. Parallel merge. Elements of the same kind, model, value, parameters and nets become one

@@ -123,8 +123,8 @@ circuit as drawn:
    levels written into the run's deck; `cells/` and `spice/` are not changed). Two ports are tied
    when they meet the same net or two static code nets at the same level; two instances of the same
    cell with the same parameters are merged when swapping the internal nets they differ in maps the
-   whole body onto itself (checked element by element, never assumed), and parallel elements become
-   one with the sum of their m. ngspice does not pass an m on a subcircuit call to the OSDI devices
+   whole body onto itself with every matched pair's m in one ratio (checked element by element,
+   never assumed), and parallel elements become one with the sum of their m. ngspice does not pass an m on a subcircuit call to the OSDI devices
    inside it, so the multiplicity is pushed down into a copy of each cell. FinFETs: 4611 to 2510 in
    the whole deck; the data driver 894 to 283, each DQS driver copy 894 to 235, each ODT 69 to 15,
    the receiver 587 to 523 (its ODT, and a few trim-decoder devices of each slicer that are parallel
@@ -135,8 +135,9 @@ circuit as drawn:
    pre-drivers differ, so they are not identical. `tests/test_lanemerge.py` checks the reduction on
    small netlists with known answers (and where it must refuse: unequal loads, a port, a kept net,
    an element across the pair) and in ngspice: the driver and ODT reduced against the same blocks as
-   drawn, 12 bits, the pad within 0.09 mV and its crossings within 0.07 ps when it was run here (the
-   test holds them to 0.3 mV and 0.5 ps; halving one merged group's m moves the pad by 60 mV).
+   drawn, 12 bits, the pad within 0.12 mV and its crossings within 0.003 ps when it was run here at
+   commit 425ea5a (the test holds them to 0.3 mV and 0.5 ps; halving one merged group's m moves the
+   pad by 60 mV).
 2. **Sources without breakpoints**: every bench waveform is a B source `V=pwl(time*1e12, ...)` with
    the same corners as the PWL or PULSE it replaces (`lanemeas.pwl_points`, `clock_points`,
    `bsource_pwl`, tested against both in ngspice to 1 uV), so the step is no longer cut at each of

@@ -82,8 +82,8 @@ One note each: symptom; cause; fix. Newest last within each block.
   the run and 0.8 mV from 300 ps on (tests/test_lanemerge.py, first form). Cause: the test tied each code bit to its rail through its own
   1 kohm, so a merged code net carried all its groups' gate-coupling current through one resistor, where the
   drawn deck split it over several. The lane ties every code bit of a block to one tie cell over 1 ohm routes.
-  Fix: the test does the same (1 ohm routes from a tie node 1 kohm from its rail); the difference is then
-  0.09 mV from 150 ps on, the solver's tolerance.
+  Fix: the test does the same (1 ohm routes from a tie node 1 kohm from its rail); the difference was
+  then 0.09 mV from 150 ps on, and 0.12 mV (crossings within 0.003 ps) once the merge matched m.
 
 ## Driver (tx_drv)
 - Symptom: the tx_drv bench read the pull-up 7 % high (code 78: 43.9 ohm against 41.0 ohm) with the code stepped
