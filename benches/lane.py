@@ -40,7 +40,6 @@ ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel,
 """
 import os
 import pathlib
-import re
 import resource
 import subprocess
 import sys
@@ -305,11 +304,11 @@ def run_ngspice(run_dir):
 
 
 def transient_iterations(log_text):
-    """Newton iterations of the transient, from ngspice's `rusage all` print."""
-    found = re.findall(r"^Transient iterations\s*=\s*(\d+)\s*$", log_text, flags=re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one 'Transient iterations' line in the ngspice log, found {len(found)}")
-    return int(found[0])
+    """Newton iterations of the transient, from ngspice's `rusage all` print (a whole number)."""
+    n = lm.rusage_value(log_text, "Transient iterations")
+    if n != int(n) or n < 0:
+        raise ValueError(f"Transient iterations is not a whole number: {n!r}")
+    return int(n)
 
 
 def measure(run_dir, sent, tstop):

@@ -79,14 +79,6 @@ def printed_figures(text):
     return out
 
 
-def rusage_value(log_text, key):
-    """One `key = number` line of ngspice's `rusage all` print."""
-    found = re.findall(r"^%s\s*=\s*(\S+)\s*$" % re.escape(key), log_text, flags=re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one '{key}' line in the ngspice log, found {len(found)}")
-    return float(found[0])
-
-
 def deck_finfets(deck_path):
     """FinFETs reached from a deck's top, reading the files it includes (one level: a file's own
     includes, such as the model cards, hold no instances): the top is the deck's cards and the
@@ -120,8 +112,8 @@ def run_figures(run):
             raise ValueError(f"{run}/command.log prints no {k}")
     log = (run / "lane.log").read_text(errors="replace")
     w = lm.read_wrdata(run / "lane.dat", ["v(ck_r)", "v(pad_rx)"])
-    return figs, w, rusage_value(log, "Transient iterations"), \
-        rusage_value(log, "Total analysis time (seconds)"), deck_finfets(run / "lane.sp")
+    return figs, w, lm.rusage_value(log, "Transient iterations"), \
+        lm.rusage_value(log, "Total analysis time (seconds)"), deck_finfets(run / "lane.sp")
 
 
 def compare(run_a, run_b, vdd=0.7):

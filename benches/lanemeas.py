@@ -9,6 +9,7 @@ What the lane bench needs around one ngspice transient run of the DQ slice:
 - ``bsource_pwl``         a waveform (t, v) as an ngspice B source ``V=pwl(time*1e12, ...)``,
                           which, unlike a PWL or PULSE source, sets no breakpoints;
 - ``read_wrdata``         the vectors of an ngspice ``wrdata`` file;
+- ``rusage_value``        one figure of ngspice's ``rusage all`` print;
 - ``crossings``           threshold crossing times of a waveform (rise or fall);
 - ``sample``              a waveform's value at given times;
 - ``align``               latency, bit errors and bits compared, received against sent;
@@ -31,6 +32,7 @@ Conventions used throughout:
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -43,6 +45,7 @@ __all__ = [
     "clock_points",
     "bsource_pwl",
     "read_wrdata",
+    "rusage_value",
     "crossings",
     "sample",
     "match_fractions",
@@ -397,6 +400,23 @@ def bsource_pwl(name, node_p, node_n, t, v):
 # --------------------------------------------------------------------------
 # reading ngspice output
 # --------------------------------------------------------------------------
+
+def rusage_value(log_text, key):
+    """The number of the one ``key = number`` line of ngspice's ``rusage all`` print.
+
+    Raises ValueError when the line is missing, appears more than once, or holds no
+    finite number."""
+    found = re.findall(r"^%s\s*=\s*(\S+)\s*$" % re.escape(key), log_text, flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{key}' line in the ngspice log, found {len(found)}")
+    try:
+        x = float(found[0])
+    except ValueError:
+        raise ValueError(f"'{key}' is not a number: {found[0]!r}") from None
+    if not math.isfinite(x):
+        raise ValueError(f"'{key}' is not finite: {found[0]!r}")
+    return x
+
 
 def read_wrdata(path, names):
     """Read vectors from an ngspice ``wrdata`` file; return {name: array} plus 'time'.

@@ -38,6 +38,7 @@ its ports or scale it raises ValueError.
 """
 
 import re
+from collections import Counter
 from dataclasses import dataclass, replace
 
 __all__ = ["Element", "Subckt", "parse", "parse_elements", "Reducer", "count_devices", "net_exists",
@@ -79,8 +80,9 @@ class Subckt:
     name: str
     ports: tuple
     defaults: tuple        # 'key=value' strings of the .subckt line
-    body: list             # Element objects, or None when an element is not of a reducible kind
+    body: list             # its X, N, R and C elements
     text: str              # the definition as read
+    reducible: bool = True  # False when it holds any other element or a control card
 
 
 def _tokens(line):
@@ -193,22 +195,20 @@ def parse(text):
                 raise ValueError(f"a .subckt with no name: {card}")
             ports = tuple(t for t in toks[2:] if "=" not in t and t != "params:")
             defaults = tuple(t for t in toks[2:] if "=" in t)
-            cur, lines, body = (toks[1], ports, defaults), [card], []
+            cur, lines, body, reducible = (toks[1], ports, defaults), [card], [], True
         elif low.startswith(".ends"):
             if cur is None:
                 raise ValueError(".ends with no .subckt")
             lines.append(card)
-            subs[cur[0]] = Subckt(cur[0], cur[1], cur[2], body, "\n".join(lines))
+            subs[cur[0]] = Subckt(cur[0], cur[1], cur[2], body, "\n".join(lines), reducible)
             cur = None
         elif cur is not None:
             lines.append(card)
-            if body is None:
-                continue
-            if low.startswith("."):
-                body = None          # a control card inside: not reduced
-                continue
-            e = _element(card)
-            body = None if e is None else body + [e]
+            e = None if low.startswith(".") else _element(card)
+            if e is None:
+                reducible = False    # a control card or an element of another kind: not reduced
+            else:
+                body.append(e)
     if cur is not None:
         raise ValueError(f".subckt {cur[0]} has no .ends")
     return subs
@@ -284,7 +284,6 @@ class _Index:
             for p, n in enumerate(e.nodes):
                 self.by_net.setdefault(n, []).append((i, p))
                 self.by_kpn.setdefault((k, p, n), []).append(i)
-        from collections import Counter
         self.sigs = Counter(e.sig() for e in body)
 
 
@@ -386,7 +385,6 @@ def _automorphism(ix, a, b, fixed):
             if img in body[i].nodes:
                 return None
     # The whole body, mapped, must be the body again (m aside) ...
-    from collections import Counter
     image = Counter(replace(e, nodes=tuple(moved.get(n, n) for n in e.nodes)).sig() for e in body)
     if image != ix.sigs:
         return None
@@ -456,7 +454,7 @@ def _renaming(sigma, keep, order):
     nets of a pair must keep their names."""
     ren = {}
     for x, y in sigma.items():
-        if x in ren or y in ren or ren.get(y) == x:
+        if x in ren or y in ren:
             continue
         if x in keep and y in keep:
             return None
@@ -500,7 +498,7 @@ class Reducer:
         tied = any(r != i for i, r in enumerate(rep))
         static = {sub.ports[i]: pk[1] for i, pk in enumerate(port_keys)
                   if isinstance(pk, tuple) and rep[i] == i}
-        if sub.body is None:
+        if not sub.reducible:
             if tied or k != 1:
                 raise ValueError(f"{cell} holds elements that cannot be reduced")
             self.memo[memo_key] = cell
@@ -585,18 +583,8 @@ def count_devices(subckts, elements):
         sub = subckts.get(cell)
         if sub is None:
             raise ValueError(f"no subcircuit {cell}")
-        if sub.body is None:
-            # count the N cards of a definition that is not reduced, and its calls
-            total = 0
-            for card in _cards(sub.text)[1:-1]:
-                e = _element(card) if card[0].lower() in "xn" else None
-                if e is not None and e.kind == "n":
-                    total += 1
-                elif e is not None and e.kind == "x":
-                    total += count(e.model)
-        else:
-            total = sum(1 if e.kind == "n" else count(e.model) if e.kind == "x" else 0
-                        for e in sub.body)
+        total = sum(1 if e.kind == "n" else count(e.model) if e.kind == "x" else 0
+                    for e in sub.body)
         memo[cell] = total
         return total
 
@@ -612,7 +600,7 @@ def net_exists(subckts, elements, path):
         if e is None:
             return False
         sub = subckts.get(e.model)
-        if sub is None or sub.body is None:
+        if sub is None:
             return False
         scope = sub.body
         if parts[-1] in sub.ports:
@@ -632,7 +620,7 @@ def keep_for(subckts, elements, paths):
             if e is None or e.model not in subckts:
                 raise ValueError(f"no instance {inst} on the path {path}")
             cell = e.model
-            scope = subckts[cell].body or []
+            scope = subckts[cell].body
         if cell is not None:
             keep.setdefault(cell, set()).add(parts[-1])
     return keep

@@ -28,12 +28,9 @@ def test_paired_shift_refuses_unlike_lists(a, b):
         lc.paired_shift(a, b)
 
 
-def test_printed_figures_and_rusage():
+def test_printed_figures():
     figs = lc.printed_figures("lane: corner tt\nerrors = 0\neye_mv = 103.3\nnote = n/a\n")
     assert figs == {"errors": 0.0, "eye_mv": 103.3}
-    assert lc.rusage_value("Transient iterations = 12\n", "Transient iterations") == 12
-    with pytest.raises(ValueError):
-        lc.rusage_value("Total iterations = 12\n", "Transient iterations")
 
 
 def fake_run(path, shift_ck, shift_pad, eye, energy, iters, seconds, n_inst):

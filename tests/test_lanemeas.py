@@ -647,3 +647,19 @@ def test_energy_per_bit_bad_input_raises(kw):
     args.update(kw)
     with pytest.raises(ValueError):
         lm.energy_per_bit(**args)
+
+
+# ---------------------------------------------------------------- rusage_value
+
+def test_rusage_value_known_answer():
+    log = "noise\nTotal iterations = 15300\nTotal analysis time (seconds) = 584.506\n"
+    assert lm.rusage_value(log, "Total iterations") == 15300
+    assert lm.rusage_value(log, "Total analysis time (seconds)") == pytest.approx(584.506)
+
+
+@pytest.mark.parametrize("log", ["", "Transient iterations = 12\nTransient iterations = 12\n",
+                                 "Transient iterations = many\n", "Transient iterations = inf\n",
+                                 "Total iterations = 12\n"])
+def test_rusage_value_missing_repeated_or_garbled_fails(log):
+    with pytest.raises(ValueError):
+        lm.rusage_value(log, "Transient iterations")
