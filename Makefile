@@ -1,5 +1,6 @@
 # bytepodslice: one DQ slice of a POD data byte at 16 Gb/s on ASAP7.
 #   make          build everything from source: cell netlists from xschem, channel subcircuits
+#                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the project's tests, then `signoff run` whole
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -12,7 +13,7 @@ CONFIG     := signoff/bytepodslice.toml
 SCH        := $(wildcard cells/*.sch)
 CELLNET    := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCH))
 SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
-CHANNELS   := channels/chan_long.sp channels/chan_short.sp
+CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
 
 .PHONY: all cells channels venv lane eye check test signoff clean
@@ -36,7 +37,7 @@ build/xschem/%.spice: cells/%.sch $(SYMS) cells/xschemrc scripts/subckt_params.p
 
 channels: $(CHANNELS)
 $(CHANNELS) &: model/channel.py $(VENV)/.done
-	$(PY) model/channel.py --out channels
+	$(PY) model/channel.py --out build/channels
 
 # The typical lane alone (--at wire_ff=0.15 keeps signoff from adding the doubled-wire run); the
 # bench's progress line is shown each minute, then signoff's figures and rows.

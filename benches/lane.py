@@ -14,7 +14,16 @@ runs ngspice with one thread, and prints
     energy_pj_bit  charge from vdd and vddq (TX, RX, ODT, the whole DQS path) over the compared
                    bits' window times the supply, per bit
 
-and a few figures that explain them (latency, match share, strobe phase), and the run's cost:
+and a few figures that explain them, and the run's cost:
+
+    align_shift_bits   the shift, in bits, at which the received stream matches the sent one
+                       best (the pipeline's bit offset from the bench's d0..d7 slots to b0..b7;
+                       not a latency in time)
+    match_fraction     the share of matching bits at that shift (near 0.5 for unrelated data)
+    strobes_compared   strobes that carry the compared bits (the run fails unless every compared
+                       bit has its own, one UI after the one before)
+    strobe_gap_min_ui, strobe_gap_max_ui   the least and greatest spacing of those strobes
+
 
     finfets, finfets_drawn   FinFETs the deck evaluates, after merging and as the schematics give them
     newton_iterations        Newton iterations of the transient (ngspice `rusage`)
@@ -312,46 +321,43 @@ def transient_iterations(log_text):
 
 
 def measure(run_dir, sent, tstop):
+    """The lane's figures from its waveforms (benches/lanemeas.py does each measurement)."""
     vdd = float(env("SIGNOFF_VDD"))
     names = ["v(%s)" % n for n in SAVED] + ["i(vvdd)", "i(vvddq)"]
     w = lm.read_wrdata(run_dir / "lane.dat", names)
     t = w["time"]
     if t[-1] < 0.999 * tstop:
         sys.exit(f"lane: the run ended early at {t[-1]:.4e} s of {tstop:.4e} s")
-    # Received bits: b0..b7 at each ck2_rx read edge, in the RX's time order.
-    reads = lm.crossings(t, w["v(ck2_rx)"], vdd / 2, RX_READ_EDGE)
-    reads = reads[reads > PREAMBLE_BITS * UI / 2]
-    reads = reads[reads < t[-1] - 2e-12]
-    word = np.array([lm.sample(t, w[f"v(b{k})"], reads) > vdd / 2 for k in range(8)], dtype=np.uint8)
-    received = np.zeros(8 * len(reads), dtype=np.uint8)
-    for k in range(8):
-        received[RX_ORDER[k]::8] = word[k]
-    shift, errors, nbits = lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], received,
-                                    MAX_LATENCY_BITS + len(received) - COMPARED_BITS)
-    match = lm.best_match_fraction(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], received,
-                                   MAX_LATENCY_BITS + len(received) - COMPARED_BITS)
-    # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers).
+    compared = sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS]
+    # Received bits: b0..b7 at each ck2_rx read edge after the preamble's first half, in the RX's
+    # time order; aligned with the compared bits at the shift that matches best.
+    received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
+                                   RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
+    window = MAX_LATENCY_BITS + len(received) - COMPARED_BITS
+    shift, errors, nbits = lm.align(compared, received, window)
+    match = lm.best_match_fraction(compared, received, window)
+    # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers),
+    # every compared bit at a strobe of its own (lanemeas.strobe_eye refuses dropped strobes).
     vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]
     strobes = np.sort(np.concatenate([lm.crossings(t, w["v(ck_r)"], vdd / 2, "rise"),
                                       lm.crossings(t, w["v(ck_f)"], vdd / 2, "rise")]))
     strobes = strobes[(strobes > PREAMBLE_BITS * UI) & (strobes < t[-1] - UI)]
-    at = lm.sample(t, vin, strobes)
-    decided = (at > 0).astype(np.uint8)
-    sshift, _, _ = lm.align(sent[PREAMBLE_BITS:], decided, MAX_LATENCY_BITS)
-    # strobe j samples sent bit PREAMBLE_BITS + j - sshift; keep the compared bits' strobes
-    idx = np.arange(len(strobes)) - sshift + PREAMBLE_BITS
-    keep = (idx >= PREAMBLE_BITS) & (idx < PREAMBLE_BITS + COMPARED_BITS)
-    eye = lm.eye_height(at[keep], sent[idx[keep]])
+    try:
+        eye = lm.strobe_eye(t, vin, strobes, sent, PREAMBLE_BITS, COMPARED_BITS,
+                            MAX_LATENCY_BITS, UI)
+    except ValueError as e:
+        sys.exit(f"lane: no eye at the strobes: {e}")
     # Energy over the compared bits' window, timed at the serializer's input.
     t0 = PREAMBLE_BITS * UI
     t1 = t0 + COMPARED_BITS * UI
     epb = lm.energy_per_bit(t, [w["i(vvdd)"], w["i(vvddq)"]], [vdd, vdd], t0, t1, COMPARED_BITS)
-    np.savez_compressed(run_dir / "eye.npz", t=t, vin=vin, strobes=strobes[keep],
-                        bits=sent[idx[keep]], vref=w[f"v({VREF_NET})"], ui=UI)
+    np.savez_compressed(run_dir / "eye.npz", t=t, vin=vin, strobes=eye["strobes"],
+                        bits=eye["bits"], vref=w[f"v({VREF_NET})"], ui=UI)
     return {
-        "errors": errors, "bits": nbits, "eye_mv": 1e3 * eye, "energy_pj_bit": epb,
-        "latency_bits": shift, "match_fraction": match,
-        "strobes_compared": int(keep.sum()),
+        "errors": errors, "bits": nbits, "eye_mv": 1e3 * eye["eye"], "energy_pj_bit": epb,
+        "align_shift_bits": shift, "match_fraction": match,
+        "strobes_compared": len(eye["strobes"]),
+        "strobe_gap_min_ui": eye["gap_min_ui"], "strobe_gap_max_ui": eye["gap_max_ui"],
     }
 
 

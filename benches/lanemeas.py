@@ -16,6 +16,9 @@ What the lane bench needs around one ngspice transient run of the DQ slice:
 - ``match_fractions``     the share of matching bits at every candidate latency;
 - ``best_match_fraction`` that share at the chosen latency;
 - ``eye_height``          the slicer-input eye height from sampled values;
+- ``received_bits``       the bit stream a 1:N demux delivers, read at its word clock;
+- ``strobe_eye``          the eye height at the sampling strobes over the compared bits,
+                          refusing strobes that do not give one a bit;
 - ``energy_per_bit``      supply energy per bit in pJ from ngspice source currents.
 
 Every function checks its inputs and raises ``ValueError`` on one that breaks an
@@ -52,6 +55,8 @@ __all__ = [
     "align",
     "best_match_fraction",
     "eye_height",
+    "received_bits",
+    "strobe_eye",
     "energy_per_bit",
 ]
 
@@ -667,6 +672,106 @@ def eye_height(values, bits):
     if zeros.size == 0:
         raise ValueError("no sample carries a 0: the eye height is undefined")
     return float(ones.min() - zeros.max())
+
+
+# --------------------------------------------------------------------------
+# the lane's received bits and its eye at the strobes
+# --------------------------------------------------------------------------
+
+def received_bits(t, read_clock, outputs, level, edge, order, t_first, t_last):
+    """The serial bit stream that a 1:N demux delivers, read at its word clock.
+
+    ``outputs`` are the N output waveforms b_0 .. b_{N-1} on the time axis ``t``
+    and ``read_clock`` the word clock; each output is read at every crossing of
+    ``level`` on ``edge`` ('rise' or 'fall') of the read clock that lies strictly
+    between ``t_first`` and ``t_last``, as a 1 when it is above ``level``.
+    ``order[k]`` is the time slot of output k within each word (a permutation of
+    0 .. N-1), so word w's bit at slot order[k] is b_k at read w, and the stream
+    is word 0's N bits in slot order, then word 1's, and so on.
+
+    Returns ``(bits, reads)``: a uint8 array of N * len(reads) bits and the read
+    times. Raises ValueError on a bad waveform, an order that is not a
+    permutation of 0 .. N-1, t_first >= t_last, or no read edge in the window.
+    """
+    t, ck = _waveform(t, read_clock)
+    outs = [_waveform(t, b)[1] for b in outputs]
+    n = len(outs)
+    if n == 0:
+        raise ValueError("outputs is empty")
+    order = [_integer(k, "order entry") for k in order]
+    if sorted(order) != list(range(n)):
+        raise ValueError(f"order {order!r} is not a permutation of 0 .. {n - 1}")
+    t_first = _real_scalar(t_first, "t_first")
+    t_last = _real_scalar(t_last, "t_last")
+    if not t_first < t_last:
+        raise ValueError(f"t_first ({t_first!r}) must be before t_last ({t_last!r})")
+    reads = crossings(t, ck, level, edge)
+    reads = reads[(reads > t_first) & (reads < t_last)]
+    if reads.size == 0:
+        raise ValueError(f"no {edge} edge of the read clock between {t_first!r} and {t_last!r}")
+    bits = np.zeros(n * reads.size, dtype=np.uint8)
+    for k in range(n):
+        bits[order[k]::n] = sample(t, outs[k], reads) > level
+    return bits, reads
+
+
+def strobe_eye(t, vin, strobes, sent, first, count, max_shift, ui):
+    """Eye height at the sampling strobes over ``count`` compared bits of ``sent``.
+
+    ``vin`` is the slicer's differential input (pad minus Vref) on the time axis
+    ``t`` and ``strobes`` the sampling instants in time order (both slicers'
+    strobes merged), each of which decides one bit: 1 where vin > 0. The
+    decisions are aligned with ``sent[first:]`` by ``align`` (latency 0 ..
+    max_shift), so strobe j carries sent bit first + j - shift; the strobes that
+    carry bits first .. first + count - 1 are kept and the eye is
+    ``eye_height`` of vin there against those bits.
+
+    Every compared bit must have its own strobe, one UI after the one before:
+    a strobe dropped or added in the compared window would pair every later
+    strobe with the wrong bit, and the "eye" of that pairing is a misalignment,
+    not an eye. So this raises ValueError when fewer than ``count`` strobes carry
+    compared bits, or when two consecutive kept strobes are not between 0.5 and
+    1.5 UI apart. It also raises on a bad waveform, a strobe outside t, sent not
+    0/1, first or count or max_shift not whole numbers (count >= 2), ui <= 0,
+    and as ``align`` and ``eye_height`` do.
+
+    Returns a dict: ``eye`` (in vin's unit), ``shift`` (the alignment latency in
+    strobes), ``strobes`` and ``bits`` (the kept strobes and the bits they carry),
+    ``gap_min_ui`` and ``gap_max_ui`` (the least and greatest spacing of
+    consecutive kept strobes, in UI).
+    """
+    t, v = _waveform(t, vin)
+    s_times = _real_array(strobes, "strobes")
+    if s_times.size > 1 and np.any(np.diff(s_times) <= 0):
+        raise ValueError("strobes must be in increasing time order")
+    sent = _bits(sent, "sent")
+    first = _integer(first, "first")
+    count = _integer(count, "count")
+    ui = _real_scalar(ui, "ui")
+    if first < 0 or count < 2:
+        raise ValueError(f"need first >= 0 and count >= 2, got first={first}, count={count}")
+    if first + count > sent.size:
+        raise ValueError(f"sent has {sent.size} bits, fewer than first + count = {first + count}")
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    at = sample(t, v, s_times)
+    decided = (at > 0).astype(np.uint8)
+    shift, _, _ = align(sent[first:], decided, max_shift)
+    idx = np.arange(s_times.size) - shift + first
+    keep = (idx >= first) & (idx < first + count)
+    kept = int(keep.sum())
+    if kept != count:
+        raise ValueError(f"{kept} strobes carry the {count} compared bits: the strobe "
+                         "record is too short for the compared window")
+    gaps = np.diff(s_times[keep]) / ui
+    if gaps.min() < 0.5 or gaps.max() > 1.5:
+        raise ValueError(f"consecutive strobes are {gaps.min():.3f} to {gaps.max():.3f} UI apart "
+                         "(0.5 to 1.5 needed): a strobe was dropped or added, so the strobes "
+                         "do not pair with the bits")
+    bits = sent[idx[keep]]
+    return {"eye": eye_height(at[keep], bits), "shift": int(shift),
+            "strobes": s_times[keep], "bits": bits,
+            "gap_min_ui": float(gaps.min()), "gap_max_ui": float(gaps.max())}
 
 
 def _integral(t, y, t0, t1):

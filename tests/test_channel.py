@@ -477,8 +477,7 @@ def test_regenerate_byte_equal(tmp_path):
         assert r.returncode == 0, r.stderr
     for name in ("chan_long.sp", "chan_short.sp"):
         assert filecmp.cmp(tmp_path / "a" / name, tmp_path / "b" / name, shallow=False)
-        assert filecmp.cmp(tmp_path / "a" / name, CHANNELS / name, shallow=False), \
-            f"channels/{name} differs from what model/channel.py generates: run `make channels`"
+    # the committed copies in channels/ are compared with build/channels by signoff ([[rebuilt]])
 
 
 def test_generated_header_and_elements():
@@ -486,7 +485,7 @@ def test_generated_header_and_elements():
         text = (CHANNELS / f"{name}.sp").read_text()
         head = text.splitlines()[:2]
         assert "GENERATED" in head[0] and "`make channels`" in head[0]
-        assert ".venv/bin/python model/channel.py --out channels" in head[0]
+        assert ".venv/bin/python model/channel.py --out build/channels" in head[0]
         assert "Do not edit by hand" in head[1]
         assert f".subckt {name} near far n1_near n1_far n2_near n2_far gnd\n" in text
         body = [l for l in text.splitlines() if l and not l.startswith("*")]
@@ -576,8 +575,11 @@ def test_params_file_default_equals_builtin(tmp_path):
                         str(CASES / "params_default.toml"), "--out", str(tmp_path)],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+    r = subprocess.run([PY, str(ROOT / "model" / "channel.py"), "--out", str(tmp_path / "builtin")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
     for name in ("chan_long.sp", "chan_short.sp"):
-        assert filecmp.cmp(tmp_path / name, CHANNELS / name, shallow=False)
+        assert filecmp.cmp(tmp_path / name, tmp_path / "builtin" / name, shallow=False)
 
 
 @pytest.mark.parametrize("case,word", [

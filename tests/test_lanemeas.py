@@ -663,3 +663,159 @@ def test_rusage_value_known_answer():
 def test_rusage_value_missing_repeated_or_garbled_fails(log):
     with pytest.raises(ValueError):
         lm.rusage_value(log, "Transient iterations")
+
+
+# ---------------------------------------------------------------- received_bits
+
+def _demux_waves(words, order, word_t, t_read0):
+    """Piecewise-linear outputs b_k that hold word w's bit at slot order[k] from
+    t_read0 + (w - 0.5) * word_t on, and a read clock falling at t_read0 + w * word_t."""
+    n = len(order)
+    t = np.arange(0, t_read0 + (len(words) + 1) * word_t, word_t / 50)
+    outs = []
+    for k in range(n):
+        level = np.zeros_like(t)
+        for w, word in enumerate(words):
+            level[t >= t_read0 + (w - 0.5) * word_t] = word[order[k]]
+        outs.append(level)
+    phase = ((t - t_read0) / word_t) % 1.0
+    ck = np.where(phase < 0.5, 0.0, 1.0)       # falls at every read time, rises half-way
+    return t, ck, outs
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [2, 0, 3, 1]])
+def test_received_bits_reads_every_word_in_slot_order(order):
+    words = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    t, ck, outs = _demux_waves(words, order, 1.0, 2.0)
+    bits, reads = lm.received_bits(t, ck, outs, 0.5, "fall", order, 1.75, 4.75)
+    assert np.allclose(reads, [2.0, 3.0, 4.0], atol=0.03)
+    assert bits.tolist() == [b for word in words for b in word]
+
+
+def test_received_bits_wrong_edge_reads_elsewhere():
+    words = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    t, ck, outs = _demux_waves(words, [0, 1, 2, 3], 1.0, 2.0)
+    _, reads = lm.received_bits(t, ck, outs, 0.5, "rise", [0, 1, 2, 3], 1.75, 4.75)
+    assert np.allclose(reads, [2.5, 3.5, 4.5], atol=0.03)
+
+
+@pytest.mark.parametrize("kw", [
+    {"order": [0, 1, 1, 3]},          # not a permutation
+    {"order": [0, 1, 2]},             # too short for four outputs
+    {"order": [0.0, 1.5, 2, 3]},      # not whole numbers
+    {"t_first": 5.0, "t_last": 4.0},  # empty window
+    {"t_first": 10.0, "t_last": 11.0},  # no read edge inside
+    {"outputs": []},
+])
+def test_received_bits_bad_inputs_raise(kw):
+    words = [[1, 0, 0, 1], [0, 1, 1, 0]]
+    t, ck, outs = _demux_waves(words, [0, 1, 2, 3], 1.0, 2.0)
+    args = {"t": t, "read_clock": ck, "outputs": outs, "level": 0.5, "edge": "fall",
+            "order": [0, 1, 2, 3], "t_first": 1.0, "t_last": t[-1] - 0.01}
+    args.update(kw)
+    with pytest.raises(ValueError):
+        lm.received_bits(**args)
+
+
+def test_received_bits_garbled_waveform_raises():
+    t, ck, outs = _demux_waves([[1, 0]], [0, 1], 1.0, 2.0)
+    outs[1] = outs[1][:-3]
+    with pytest.raises(ValueError):
+        lm.received_bits(t, ck, outs, 0.5, "fall", [0, 1], 1.0, t[-1])
+
+
+# ---------------------------------------------------------------- strobe_eye
+
+UI_T = 62.5e-12
+
+
+def _nrz(bits, hi, lo, ui=UI_T):
+    """An NRZ waveform, bit k flat from k*ui to (k+1)*ui (tiny edges), high level
+    per bit from ``hi`` and low from ``lo`` (arrays, so the eye is known)."""
+    t, v = [], []
+    for k, b in enumerate(bits):
+        level = hi[k] if b else lo[k]
+        t += [k * ui + 1e-15, (k + 1) * ui - 1e-15]
+        v += [level, level]
+    return np.array(t), np.array(v)
+
+
+def _strobe_case(n=160, first=24, seed=0x21):
+    sent = lm.prbs7(n, seed)
+    hi = np.full(n, 0.10)
+    lo = np.full(n, -0.08)
+    hi[first + 40] = 0.03               # the lowest one inside the compared bits
+    lo[first + 71] = -0.01              # the highest zero inside them
+    hi[first - 3] = -0.5                # outside the compared bits: must not count
+    lo[n - 2] = 0.5
+    t, v = _nrz(sent, hi, lo)
+    return sent, t, v
+
+
+@pytest.mark.parametrize("delay", [0, 3])
+def test_strobe_eye_known_opening_and_shift(delay):
+    first, count = 24, 100
+    sent, t, v = _strobe_case()
+    # strobes at mid-UI, the bit stream arriving `delay` bits late: strobe j sees bit j - delay
+    t_late = t + delay * UI_T
+    t_late = np.concatenate([[0.0], t_late])
+    v_late = np.concatenate([[v[0]], v])
+    strobes = (np.arange(first + delay - 2, first + delay + count + 10) + 0.5) * UI_T
+    r = lm.strobe_eye(t_late, v_late, strobes, sent, first, count, 16, UI_T)
+    assert r["eye"] == pytest.approx(0.03 - (-0.01), abs=1e-9)
+    assert len(r["strobes"]) == count
+    assert np.array_equal(r["bits"], sent[first:first + count])
+    assert r["gap_min_ui"] == pytest.approx(1.0) and r["gap_max_ui"] == pytest.approx(1.0)
+    assert r["shift"] == 2                # two strobes before bit `first` arrives
+
+
+def test_strobe_eye_closed_is_negative():
+    first, count = 24, 100
+    sent, t, v = _strobe_case()
+    v = v.copy()
+    k = first + 50 + int(np.flatnonzero(sent[first + 50:] == 1)[0])
+    v[(t > k * UI_T) & (t < (k + 1) * UI_T)] = -0.02   # one 1 below the highest 0 (-0.01)
+    strobes = (np.arange(first, first + count) + 0.5) * UI_T
+    r = lm.strobe_eye(t, v, strobes, sent, first, count, 16, UI_T)
+    assert r["eye"] == pytest.approx(-0.02 - (-0.01), abs=1e-9)
+
+
+def test_strobe_eye_dropped_strobe_raises():
+    first, count = 24, 100
+    sent, t, v = _strobe_case()
+    strobes = (np.arange(first, first + count + 8) + 0.5) * UI_T
+    strobes = np.delete(strobes, 60)      # one strobe lost in the middle of the window
+    with pytest.raises(ValueError, match="dropped or added"):
+        lm.strobe_eye(t, v, strobes, sent, first, count, 16, UI_T)
+
+
+def test_strobe_eye_added_strobe_raises():
+    first, count = 24, 100
+    sent, t, v = _strobe_case()
+    strobes = (np.arange(first, first + count + 8) + 0.5) * UI_T
+    strobes = np.sort(np.append(strobes, (first + 60.8) * UI_T))
+    with pytest.raises(ValueError, match="dropped or added"):
+        lm.strobe_eye(t, v, strobes, sent, first, count, 16, UI_T)
+
+
+def test_strobe_eye_short_record_raises():
+    first, count = 24, 100
+    sent, t, v = _strobe_case()
+    strobes = (np.arange(first, first + count - 5) + 0.5) * UI_T
+    with pytest.raises(ValueError, match="strobes carry"):
+        lm.strobe_eye(t, v, strobes, sent, first, count, 16, UI_T)
+
+
+@pytest.mark.parametrize("kw", [
+    {"strobes": [3e-9, 2e-9, 4e-9]},       # out of order
+    {"strobes": [1e-6]},                    # outside the waveform
+    {"first": -1}, {"count": 1}, {"count": 2.5}, {"first": 150, "count": 100},
+    {"ui": 0.0}, {"sent": [0, 1, 2] * 60},
+])
+def test_strobe_eye_bad_inputs_raise(kw):
+    sent, t, v = _strobe_case()
+    args = {"t": t, "vin": v, "strobes": (np.arange(24, 130) + 0.5) * UI_T, "sent": sent,
+            "first": 24, "count": 100, "max_shift": 16, "ui": UI_T}
+    args.update(kw)
+    with pytest.raises(ValueError):
+        lm.strobe_eye(**args)
