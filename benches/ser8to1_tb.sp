@@ -1,15 +1,23 @@
 ser8to1 bench: the whole TX serializer tree, PRBS7 at 16 Gb/s on dm, dpre and dpost
-* The tree (spice/ser8to1.sp) with bench clocks and data from pulse/PWL sources behind kit
-* BUFx4_ASAP7_75t_R cells, each output loaded by 18 pre-driver cursor inputs.
+* The tree (spice/ser8to1.sp) with bench clocks from pulse sources through 100 ohm and data from PWL
+* sources behind kit BUFx4_ASAP7_75t_R cells, each output loaded by 18 pre-driver cursor inputs. The tree
+* runs from its own supply vddt (its energy); the bench cells and the loads from vdd.
 * Data: PRBS7 (x^7 + x^6 + 1, seed 0x7f, as benches/lanemeas.py prbs7 and the lane's DQ_SEED), 112 bits
 *   = 14 words of 500 ps; bit n of the 16 Gb/s stream is d_(n mod 8) of word n div 8 (slot i = d_i).
 *   Each d_i is a PWL with 12 ps straight edges centred on td + 500 ps * w (the form of lane.py's
 *   pwl_text: word w is held from td + 500 w to td + 500 (w+1); word 0 from t = 0).
-* Clocks: pulse sources with 10 ps ramps, 50 % duty (pulse width = half period - 10 ps), the true
-*   phase starting to rise at t2, t4, t8 (the 50 % point 5 ps later), the complement half a period
-*   later (the form of lane.py's clock sources), each behind its own BUFx4.
-*   Phases (see the figures below): t2 = 0, t4 = t2 + 200 ps (mod 250), t8 = t4 - 5 ps (mod 125),
-*   td = t2 + 120 ps. Checked windows are given in the report and the lane bench comment.
+* Clocks: pulse sources with 10 ps 0-100 % ramps, 50 % duty (pulse width = half period - 10 ps), the
+*   true phase starting to rise at t2, t4, t8 (the 50 % point 5 ps later), the complement exactly half a
+*   period later, each through rck = 100 ohm (a clock distribution buffer's output impedance; the tree's
+*   clock input is one 3 + 3 fin inverter, so the RC is well under 1 ps and the edge is the source's)
+*   into the tree's clock port, which carries one wire load. No kit buffer: a BUFx4 moved the duty by
+*   6 points at ss (its rise and fall delays differ), which is not a property of the tree.
+*   Phases (see the figures below): t2 = 0, t4 = t2 + 200 ps (mod 250), t8 = t4 + 5 ps (mod 125),
+*   td = t2 + 120 ps. Checked windows are given in the report and the lane bench comment. t8 was
+*   t4 - 5 ps while c8 ran at 58 % duty: its long high phase hid a race (e changes in the c8 high phase
+*   and must pass the eh latch before c8 falls). At 50 % duty that left 22 ps for the race at ss with
+*   doubled wires and dpre failed (10 errors, eh late); t8 10 ps later gives e 10 ps more: off8_ps
+*   is then 15 ps at ss (22.5 with doubled wires) and eh_margin_ps 4.8 ps at ss with doubled wires.
 * Load on each of dpre, dm, dpost: 18 kit INVx1_ASAP7_75t_R inputs. Each predrv cursor input
 *   (cells/predrv.sch, inverters IM, IR, IQ) is one inverter of nfin=3 PMOS + nfin=3 NMOS, which is
 *   exactly the INVx1's devices; each INVx1 output carries one wire load (the predrv's internal net)
@@ -31,21 +39,44 @@ ser8to1 bench: the whole TX serializer tree, PRBS7 at 16 Gb/s on dm, dpre and dp
 *   off4_ps             p04 change minus the last c4 rising edge at the pins (window 0..125 ps)
 *   off8_ps             e change minus the last c8 rising edge at the pins (window 0..62.5 ps)
 *   eh_margin_ps        c8 falling edge minus the eh (dpre's b input) crossing: the critical race
+*   cN_duty_pct, cNb_duty_pct   duty of each clock at the latch and mux pins (N = 8, 4, 2), mean over whole
+*                       cycles from 2 ns to the end of the run less two cycles (42 of c8, 20 of c4, 9 of c2)
+*   cN_dduty_pct        duty read at the crossings of the pair (middle of the true and complement edges)
+*   cN_skew_r_ps / cN_skew_f_ps  true minus complement crossing at the true rising / falling edge (mean),
+*   cN_skew_max_ps      and the largest |skew| over every edge of the window
+*   cN_tr_ps / cN_tf_ps 20-80 % rise and fall time of the true clock at the pins
+*   ui_even_ps / ui_odd_ps  mean width of the single-bit UIs on dm between two 50 % crossings, started by a
+*                       rising (even) or falling (odd) c8 edge; ui_even_n / ui_odd_n how many
+*   alt_ps, alt_clk_ps, alt_mux_ps  the alternation ui_even - ui_odd, the clock's share and the mux's
+*   tc8re_dm_ps / tc8fe_dm_ps  mean delay from the rising / falling c8 edge to the dm crossings it launches
+*   e_bit_fj            the tree's energy per bit from vddt, over 12 words (96 UIs) from 1 ns
+* Each figure rests on its measures (a failed one voids the run: every measured name is used again), and
+* the checks at the end print an ngspice error when a figure is nonsense (no latency found, an output
+* without edges, a delay outside 0..100 ps, a duty outside 35..65 %, an edge or skew outside 0..40 ps,
+* a UI outside 20..105 ps, too few single-bit UIs, an energy outside 0..2000 fJ a bit).
 .include spice/ser8to1.sp
-.param t2=0p t4=200p t8=70p td=120p
+.param t2=0p t4=200p t8=80p td=120p rck=100
 vdd vdd 0 {vdd}
-vck2 ck2_src 0 pulse(0 {vdd} {t2} 10p 10p 240p 500p)
-vck2b ck2b_src 0 pulse(0 {vdd} {t2+250p} 10p 10p 240p 500p)
-vck4 ck4_src 0 pulse(0 {vdd} {t4} 10p 10p 115p 250p)
-vck4b ck4b_src 0 pulse(0 {vdd} {t4+125p} 10p 10p 115p 250p)
-vck8 ck8_src 0 pulse(0 {vdd} {t8} 10p 10p 52.5p 125p)
-vck8b ck8b_src 0 pulse(0 {vdd} {t8+62.5p} 10p 10p 52.5p 125p)
-xbck2 0 vdd ck2_src ck2 BUFx4_ASAP7_75t_R
-xbck2b 0 vdd ck2b_src ck2b BUFx4_ASAP7_75t_R
-xbck4 0 vdd ck4_src ck4 BUFx4_ASAP7_75t_R
-xbck4b 0 vdd ck4b_src ck4b BUFx4_ASAP7_75t_R
-xbck8 0 vdd ck8_src ck8 BUFx4_ASAP7_75t_R
-xbck8b 0 vdd ck8b_src ck8b BUFx4_ASAP7_75t_R
+* the tree's own supply, for its energy
+vddt vddt 0 {vdd}
+vck2 ck2_src 0 pulse(0 {vdd} {t2} 10p 10p {250p-10p} 500p)
+vck2b ck2b_src 0 pulse(0 {vdd} {t2+250p} 10p 10p {250p-10p} 500p)
+vck4 ck4_src 0 pulse(0 {vdd} {t4} 10p 10p {125p-10p} 250p)
+vck4b ck4b_src 0 pulse(0 {vdd} {t4+125p} 10p 10p {125p-10p} 250p)
+vck8 ck8_src 0 pulse(0 {vdd} {t8} 10p 10p {62.5p-10p} 125p)
+vck8b ck8b_src 0 pulse(0 {vdd} {t8+62.5p} 10p 10p {62.5p-10p} 125p)
+rck2 ck2_src ck2 {rck}
+rck2b ck2b_src ck2b {rck}
+rck4 ck4_src ck4 {rck}
+rck4b ck4b_src ck4b {rck}
+rck8 ck8_src ck8 {rck}
+rck8b ck8b_src ck8b {rck}
+cwck2 ck2 0 {wire_ff*cap_scale*1f}
+cwck2b ck2b 0 {wire_ff*cap_scale*1f}
+cwck4 ck4 0 {wire_ff*cap_scale*1f}
+cwck4b ck4b 0 {wire_ff*cap_scale*1f}
+cwck8 ck8 0 {wire_ff*cap_scale*1f}
+cwck8b ck8b 0 {wire_ff*cap_scale*1f}
 vd0 d0_src 0 pwl(0 {0*vdd} {td+1494p} {0*vdd} {td+1506p} {1*vdd} {td+1994p} {1*vdd} {td+2006p} {0*vdd} {td+2494p} {0*vdd} {td+2506p} {1*vdd} {td+2994p} {1*vdd} {td+3006p} {0*vdd} {td+4494p} {0*vdd} {td+4506p} {1*vdd} {td+6494p} {1*vdd} {td+6506p} {0*vdd})
 vd1 d1_src 0 pwl(0 {0*vdd} {td+1494p} {0*vdd} {td+1506p} {1*vdd} {td+1994p} {1*vdd} {td+2006p} {0*vdd} {td+2494p} {0*vdd} {td+2506p} {1*vdd} {td+3494p} {1*vdd} {td+3506p} {0*vdd} {td+4494p} {0*vdd} {td+4506p} {1*vdd} {td+5994p} {1*vdd} {td+6006p} {0*vdd} {td+6494p} {0*vdd} {td+6506p} {1*vdd})
 vd2 d2_src 0 pwl(0 {0*vdd} {td+994p} {0*vdd} {td+1006p} {1*vdd} {td+3494p} {1*vdd} {td+3506p} {0*vdd} {td+3994p} {0*vdd} {td+4006p} {1*vdd} {td+4494p} {1*vdd} {td+4506p} {0*vdd} {td+6494p} {0*vdd} {td+6506p} {1*vdd})
@@ -62,7 +93,7 @@ xbd4 0 vdd d4_src d4 BUFx4_ASAP7_75t_R
 xbd5 0 vdd d5_src d5 BUFx4_ASAP7_75t_R
 xbd6 0 vdd d6_src d6 BUFx4_ASAP7_75t_R
 xbd7 0 vdd d7_src d7 BUFx4_ASAP7_75t_R
-xdut d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd 0 ser8to1
+xdut d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vddt 0 ser8to1
 * ---- load: 18 pre-driver cursor inputs (INVx1) and their wire on each output
 xidpre0 0 vdd dpre ndpre0 INVx1_ASAP7_75t_R
 xidpre1 0 vdd dpre ndpre1 INVx1_ASAP7_75t_R
@@ -229,9 +260,11 @@ cndpost17 ndpost17 0 {wire_ff*cap_scale*1f}
 .option method=gear maxord=2 abstol=1e-11
 .tran 0.5p 7.6n 0 1p uic
 .control
-save v(vdd) v(dm) v(dpre) v(dpost) v(ck8) v(ck8_src) v(d0) v(d0_src) v(xdut.c8) v(xdut.c2) v(xdut.c4) v(xdut.e) v(xdut.p04) v(xdut.eh)
+save v(vdd) v(dm) v(dpre) v(dpost) v(ck8) v(ck8_src) v(d0) v(d0_src) v(xdut.c8) v(xdut.c8b) v(xdut.c2) v(xdut.c2b) v(xdut.c4) v(xdut.c4b) v(xdut.e) v(xdut.p04) v(xdut.eh) i(vddt)
 run
 let vh = 0.5*v(vdd)[0]
+let v20 = 0.2*v(vdd)[0]
+let v80 = 0.8*v(vdd)[0]
 let ui = 62.5e-12
 let tend = time[length(time)-1]
 compose pat values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1
@@ -311,7 +344,11 @@ while j lt nj
   end
   let j = j + 1
 end
-* crossing delays from the launching c8 edge (pins) at every transition of each output
+* crossing delays from the launching c8 edge (pins) at every transition of each output, each looked for
+* from 5 ps before that edge to 60 ps after it (the next edge is 62.5 ps later)
+let txv = 0*jv
+let sde = vector(2)*0
+let nde = vector(2)*0
 let sr = vector(3)*0
 let nr = vector(3)*0
 let sf = vector(3)*0
@@ -341,7 +378,7 @@ while k lt 3
         let te = tf8 + ((j-1)/2)*125e-12
       end
       let w0 = te - 5e-12
-      let w1 = te + 55e-12
+      let w1 = te + 60e-12
       if k eq 0
         meas tran tx when v(dpre)=$&vh cross=1 from=$&w0 to=$&w1
       end
@@ -368,6 +405,12 @@ while k lt 3
       end
       if (k eq 1) & (dl gt dmmax)
         let dmmax = dl
+      end
+      if k eq 1
+        let txv = txv + (jv eq j)*tx
+        let pm = (vector(2) eq par)
+        let sde = sde + pm*dl
+        let nde = nde + pm
       end
     end
     let j = j + 1
@@ -431,6 +474,217 @@ let off8a_ps = 1e12*(tea - tr8 - 125e-12*floor((tea - tr8)/125e-12))
 let off8b_ps = 1e12*(teb - tr8 - 125e-12*floor((teb - tr8)/125e-12))
 meas tran teh when v(xdut.eh)=$&vh cross=1 from=2n
 let eh_margin_ps = 1e12*(tf8 + 125e-12*ceil((teh - tf8)/125e-12) - teh)
+* c8/c8b at the latch and mux pins: c8 high time, c8b high time, the true/complement crossing
+* skew at the c8 rising and falling edges (c8 minus c8b), 20-80 % edges of c8; over whole cycles from 2 ns
+let per = 125e-12
+let ncyc = floor((tend - 2e-9)/per) - 2
+if ncyc lt 8
+  echo "Error: ser8to1_tb: only $&ncyc cycles of c8 in the run"
+end
+let shp = 0
+let shn = 0
+let skr = 0
+let skf = 0
+let skm = 0
+let shd = 0
+let str = 0
+let stf = 0
+let c = 0
+while c lt ncyc
+  let t0 = 2e-9 + c*per
+  meas tran tpr when v(xdut.c8)=$&vh rise=1 from=$&t0
+  meas tran tpf when v(xdut.c8)=$&vh fall=1 from=$&tpr
+  let tw = tpr - per/4
+  meas tran tnf when v(xdut.c8b)=$&vh fall=1 from=$&tw
+  let tw = tpf - per/4
+  meas tran tnr when v(xdut.c8b)=$&vh rise=1 from=$&tw
+  meas tran tnf2 when v(xdut.c8b)=$&vh fall=1 from=$&tnr
+  let tw = tpr - per/8
+  meas tran t20 when v(xdut.c8)=$&v20 rise=1 from=$&tw
+  meas tran t80 when v(xdut.c8)=$&v80 rise=1 from=$&t20
+  let tw = tpf - per/8
+  meas tran tf80 when v(xdut.c8)=$&v80 fall=1 from=$&tw
+  meas tran tf20 when v(xdut.c8)=$&v20 fall=1 from=$&tf80
+  let shp = shp + tpf - tpr
+  let shn = shn + tnf2 - tnr
+  let skr = skr + tpr - tnf
+  let skf = skf + tpf - tnr
+  let shd = shd + (tpf + tnr - tpr - tnf)/2
+  let a1 = abs(tpr - tnf)
+  let a2 = abs(tpf - tnr)
+  if a1 gt skm
+    let skm = a1
+  end
+  if a2 gt skm
+    let skm = a2
+  end
+  let str = str + t80 - t20
+  let stf = stf + tf20 - tf80
+  let c = c + 1
+end
+let c8_duty_pct = 100*shp/(ncyc*per)
+let c8b_duty_pct = 100*shn/(ncyc*per)
+let c8_skew_r_ps = 1e12*skr/ncyc
+let c8_skew_f_ps = 1e12*skf/ncyc
+let c8_skew_max_ps = 1e12*skm
+let c8_tr_ps = 1e12*str/ncyc
+let c8_tf_ps = 1e12*stf/ncyc
+let c8_dduty_pct = 100*shd/(ncyc*per)
+
+* c4/c4b at the latch and mux pins: c4 high time, c4b high time, the true/complement crossing
+* skew at the c4 rising and falling edges (c4 minus c4b), 20-80 % edges of c4; over whole cycles from 2 ns
+let per = 250e-12
+let ncyc = floor((tend - 2e-9)/per) - 2
+if ncyc lt 8
+  echo "Error: ser8to1_tb: only $&ncyc cycles of c4 in the run"
+end
+let shp = 0
+let shn = 0
+let skr = 0
+let skf = 0
+let skm = 0
+let shd = 0
+let str = 0
+let stf = 0
+let c = 0
+while c lt ncyc
+  let t0 = 2e-9 + c*per
+  meas tran tpr when v(xdut.c4)=$&vh rise=1 from=$&t0
+  meas tran tpf when v(xdut.c4)=$&vh fall=1 from=$&tpr
+  let tw = tpr - per/4
+  meas tran tnf when v(xdut.c4b)=$&vh fall=1 from=$&tw
+  let tw = tpf - per/4
+  meas tran tnr when v(xdut.c4b)=$&vh rise=1 from=$&tw
+  meas tran tnf2 when v(xdut.c4b)=$&vh fall=1 from=$&tnr
+  let tw = tpr - per/8
+  meas tran t20 when v(xdut.c4)=$&v20 rise=1 from=$&tw
+  meas tran t80 when v(xdut.c4)=$&v80 rise=1 from=$&t20
+  let tw = tpf - per/8
+  meas tran tf80 when v(xdut.c4)=$&v80 fall=1 from=$&tw
+  meas tran tf20 when v(xdut.c4)=$&v20 fall=1 from=$&tf80
+  let shp = shp + tpf - tpr
+  let shn = shn + tnf2 - tnr
+  let skr = skr + tpr - tnf
+  let skf = skf + tpf - tnr
+  let shd = shd + (tpf + tnr - tpr - tnf)/2
+  let a1 = abs(tpr - tnf)
+  let a2 = abs(tpf - tnr)
+  if a1 gt skm
+    let skm = a1
+  end
+  if a2 gt skm
+    let skm = a2
+  end
+  let str = str + t80 - t20
+  let stf = stf + tf20 - tf80
+  let c = c + 1
+end
+let c4_duty_pct = 100*shp/(ncyc*per)
+let c4b_duty_pct = 100*shn/(ncyc*per)
+let c4_skew_r_ps = 1e12*skr/ncyc
+let c4_skew_f_ps = 1e12*skf/ncyc
+let c4_skew_max_ps = 1e12*skm
+let c4_tr_ps = 1e12*str/ncyc
+let c4_tf_ps = 1e12*stf/ncyc
+let c4_dduty_pct = 100*shd/(ncyc*per)
+
+* c2/c2b at the latch and mux pins: c2 high time, c2b high time, the true/complement crossing
+* skew at the c2 rising and falling edges (c2 minus c2b), 20-80 % edges of c2; over whole cycles from 2 ns
+let per = 500e-12
+let ncyc = floor((tend - 2e-9)/per) - 2
+if ncyc lt 8
+  echo "Error: ser8to1_tb: only $&ncyc cycles of c2 in the run"
+end
+let shp = 0
+let shn = 0
+let skr = 0
+let skf = 0
+let skm = 0
+let shd = 0
+let str = 0
+let stf = 0
+let c = 0
+while c lt ncyc
+  let t0 = 2e-9 + c*per
+  meas tran tpr when v(xdut.c2)=$&vh rise=1 from=$&t0
+  meas tran tpf when v(xdut.c2)=$&vh fall=1 from=$&tpr
+  let tw = tpr - per/4
+  meas tran tnf when v(xdut.c2b)=$&vh fall=1 from=$&tw
+  let tw = tpf - per/4
+  meas tran tnr when v(xdut.c2b)=$&vh rise=1 from=$&tw
+  meas tran tnf2 when v(xdut.c2b)=$&vh fall=1 from=$&tnr
+  let tw = tpr - per/8
+  meas tran t20 when v(xdut.c2)=$&v20 rise=1 from=$&tw
+  meas tran t80 when v(xdut.c2)=$&v80 rise=1 from=$&t20
+  let tw = tpf - per/8
+  meas tran tf80 when v(xdut.c2)=$&v80 fall=1 from=$&tw
+  meas tran tf20 when v(xdut.c2)=$&v20 fall=1 from=$&tf80
+  let shp = shp + tpf - tpr
+  let shn = shn + tnf2 - tnr
+  let skr = skr + tpr - tnf
+  let skf = skf + tpf - tnr
+  let shd = shd + (tpf + tnr - tpr - tnf)/2
+  let a1 = abs(tpr - tnf)
+  let a2 = abs(tpf - tnr)
+  if a1 gt skm
+    let skm = a1
+  end
+  if a2 gt skm
+    let skm = a2
+  end
+  let str = str + t80 - t20
+  let stf = stf + tf20 - tf80
+  let c = c + 1
+end
+let c2_duty_pct = 100*shp/(ncyc*per)
+let c2b_duty_pct = 100*shn/(ncyc*per)
+let c2_skew_r_ps = 1e12*skr/ncyc
+let c2_skew_f_ps = 1e12*skf/ncyc
+let c2_skew_max_ps = 1e12*skm
+let c2_tr_ps = 1e12*str/ncyc
+let c2_tf_ps = 1e12*stf/ncyc
+let c2_dduty_pct = 100*shd/(ncyc*per)
+* alternate UIs on dm: the width of each single-bit UI between two dm crossings, split by the c8 edge
+* that starts it (even UI: rising, odd UI: falling). ui_even_ps - ui_odd_ps is the alternation:
+* alt_clk_ps = 2 * (high time) - 125 ps is the part of the clock, its duty at the mux pins read at the
+* crossings of the pair (the middle of the c8 rising and c8b falling edge, and of c8 falling, c8b rising:
+* c8_dduty_pct), alt_mux_ps = the rest, from the mux's unequal delays after the rising and the falling
+* select edge and its answer to any skew between s and sb
+* (tc8re_dm_ps / tc8fe_dm_ps: mean delay from the rising / falling c8 edge to every dm crossing it launches).
+let sue = 0
+let nue = 0
+let suo = 0
+let nuo = 0
+let j = 1
+while j lt nj - 1
+  let jp1 = j + 1
+  if (txv[j] gt 0) & (txv[jp1] gt 0)
+    let w = txv[jp1] - txv[j]
+    if j - 2*floor(j/2) eq 0
+      let sue = sue + w
+      let nue = nue + 1
+    else
+      let suo = suo + w
+      let nuo = nuo + 1
+    end
+  end
+  let j = j + 1
+end
+if (nue lt 4) | (nuo lt 4) | (nde[0] lt 4) | (nde[1] lt 4)
+  echo "Error: ser8to1_tb: too few single-bit UIs ($&nue even, $&nuo odd) or dm edges"
+end
+let ui_even_ps = 1e12*sue/nue
+let ui_odd_ps = 1e12*suo/nuo
+let ui_even_n = nue
+let ui_odd_n = nuo
+let alt_ps = ui_even_ps - ui_odd_ps
+let alt_clk_ps = 1.25*(2*c8_dduty_pct - 100)
+let alt_mux_ps = alt_ps - alt_clk_ps
+let tc8re_dm_ps = 1e12*sde[0]/nde[0]
+let tc8fe_dm_ps = 1e12*sde[1]/nde[1]
+* the tree's energy per bit: charge from its own supply over 12 whole words (96 UIs) from 1 ns
+meas tran qtree integ i(vddt) from=1e-9 to=7e-9
+let e_bit_fj = -1e15*v(vdd)[0]*qtree/96
 echo "errors = $&errors"
 echo "bits = $&bits"
 echo "pre_errors = $&pre_errors"
@@ -457,5 +711,78 @@ echo "off4b_ps = $&off4b_ps"
 echo "off8a_ps = $&off8a_ps"
 echo "off8b_ps = $&off8b_ps"
 echo "eh_margin_ps = $&eh_margin_ps"
+echo "c8_duty_pct = $&c8_duty_pct"
+echo "c8_dduty_pct = $&c8_dduty_pct"
+echo "c8b_duty_pct = $&c8b_duty_pct"
+echo "c8_skew_r_ps = $&c8_skew_r_ps"
+echo "c8_skew_f_ps = $&c8_skew_f_ps"
+echo "c8_skew_max_ps = $&c8_skew_max_ps"
+echo "c8_tr_ps = $&c8_tr_ps"
+echo "c8_tf_ps = $&c8_tf_ps"
+echo "c4_duty_pct = $&c4_duty_pct"
+echo "c4_dduty_pct = $&c4_dduty_pct"
+echo "c4b_duty_pct = $&c4b_duty_pct"
+echo "c4_skew_r_ps = $&c4_skew_r_ps"
+echo "c4_skew_f_ps = $&c4_skew_f_ps"
+echo "c4_skew_max_ps = $&c4_skew_max_ps"
+echo "c4_tr_ps = $&c4_tr_ps"
+echo "c4_tf_ps = $&c4_tf_ps"
+echo "c2_duty_pct = $&c2_duty_pct"
+echo "c2_dduty_pct = $&c2_dduty_pct"
+echo "c2b_duty_pct = $&c2b_duty_pct"
+echo "c2_skew_r_ps = $&c2_skew_r_ps"
+echo "c2_skew_f_ps = $&c2_skew_f_ps"
+echo "c2_skew_max_ps = $&c2_skew_max_ps"
+echo "c2_tr_ps = $&c2_tr_ps"
+echo "c2_tf_ps = $&c2_tf_ps"
+echo "ui_even_ps = $&ui_even_ps"
+echo "ui_odd_ps = $&ui_odd_ps"
+echo "ui_even_n = $&ui_even_n"
+echo "ui_odd_n = $&ui_odd_n"
+echo "alt_ps = $&alt_ps"
+echo "alt_clk_ps = $&alt_clk_ps"
+echo "alt_mux_ps = $&alt_mux_ps"
+echo "tc8re_dm_ps = $&tc8re_dm_ps"
+echo "tc8fe_dm_ps = $&tc8fe_dm_ps"
+echo "e_bit_fj = $&e_bit_fj"
+* nonsense checks: a figure outside these bounds is a measure that caught the wrong edge, not a result
+if (bits lt 64) | (errors gt bits) | (lat_ui lt -8) | (lat_ui gt 39)
+  echo "Error: ser8to1_tb: no latency gives a comparison (errors $&errors, bits $&bits)"
+end
+if (vecmin(nr) lt 1) | (vecmin(nf) lt 1)
+  echo "Error: ser8to1_tb: an output has no rising or no falling crossing"
+end
+if (dmin lt 0) | (dmax gt 100e-12)
+  echo "Error: ser8to1_tb: a crossing delay outside 0..100 ps ($&dmin, $&dmax)"
+end
+let dset = vector(6)
+let dset[0] = c8_duty_pct
+let dset[1] = c8b_duty_pct
+let dset[2] = c4_duty_pct
+let dset[3] = c4b_duty_pct
+let dset[4] = c2_duty_pct
+let dset[5] = c2b_duty_pct
+if (vecmin(dset) lt 35) | (vecmax(dset) gt 65)
+  echo "Error: ser8to1_tb: a clock duty outside 35..65 %"
+end
+let eset = vector(9)
+let eset[0] = c8_tr_ps
+let eset[1] = c8_tf_ps
+let eset[2] = c4_tr_ps
+let eset[3] = c4_tf_ps
+let eset[4] = c2_tr_ps
+let eset[5] = c2_tf_ps
+let eset[6] = abs(c8_skew_max_ps)
+let eset[7] = abs(c4_skew_max_ps)
+let eset[8] = abs(c2_skew_max_ps)
+if (vecmin(eset) lt 0) | (vecmax(eset) gt 40)
+  echo "Error: ser8to1_tb: a clock edge or skew outside 0..40 ps"
+end
+if (ui_even_ps lt 20) | (ui_even_ps gt 105) | (ui_odd_ps lt 20) | (ui_odd_ps gt 105)
+  echo "Error: ser8to1_tb: a UI width outside 20..105 ps ($&ui_even_ps, $&ui_odd_ps)"
+end
+if (e_bit_fj le 0) | (e_bit_fj gt 2000)
+  echo "Error: ser8to1_tb: tree energy per bit outside 0..2000 fJ ($&e_bit_fj)"
+end
 .endc
 .end

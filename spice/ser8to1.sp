@@ -1,7 +1,7 @@
 * ser8to1: TX 8:1 serializer tree, eight 2 Gb/s inputs to 16 Gb/s (hand-written level, leaf instances only).
 * Ports: d0..d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd vss (blocks.md).
-* Leaves: 6 ck_buf, 18 ser_latch, 9 ser_mux2. Measured in benches/ser8to1_tb.sp (whole tree),
-* benches/ser_mux2_tb.sp (last stage) and benches/ck_buf_tb.sp (ck8 clock buffer).
+* Leaves: 12 ck_buf, 6 ck_xc, 18 ser_latch, 9 ser_mux2. Measured in benches/ser8to1_tb.sp (whole tree),
+* benches/ser_mux2_tb.sp (last stage) and benches/ck_buf_tb.sp (the ck8 and ck2 clock stages).
 *
 * Conventions. ser_latch d ck ckb q is transparent while its ck pin is high. "L_hi" below is a latch
 * with ck pin = the stage clock (transparent while the clock is high), "L_lo" one with ck pin = the
@@ -16,9 +16,20 @@
 * With the inputs changing in the high phase, each mux puts out its b bit first (low phase), then
 * its a bit (next high phase).
 *
-* Clocks: one ck_buf per bench clock phase, sized for the stage (each phase loads 4 fins per latch
-* and 6 per mux): c2/c2b (8 latches + 4 muxes, 56 fins, mo=4), c4/c4b (4 + 2, 28 fins, mo=2),
-* c8/c8b (6 + 3, 42 fins, mo=3).
+* Clocks: each bench clock pair goes through one clock stage. On each phase a ck_buf mo=1 (ck8 -> k8,
+* ck8b -> k8b), a ck_xc nf=4 across k8/k8b, then on each phase the stage's ck_buf (k8 -> c8, k8b -> c8b),
+* sized for the stage (each phase loads 4 fins per latch and 6 per mux): c2/c2b (8 latches + 4 muxes,
+* 56 fins, mo=4), c4/c4b (4 + 2, 28 fins, mo=2), c8/c8b (6 + 3, 42 fins, mo=3), and a ck_xc across the
+* pins with nf = 4 mo / 3 (5, 3, 4). The two coupled nets put each pair's crossings at the middle of the
+* true and complement edges, so a duty error that both phases share (the source's, each buffer's unequal
+* rise and fall) cancels, and the latches and muxes see one crossing for s and sb (cells/ck_xc.sch).
+* The first coupled net takes out most of a source error; the second the stage buffer's own.
+* Measured in benches/ser8to1_tb.sp at ss (signoff sim signoff/bytepodslice.toml ser8to1 --corner ss), 50 %
+* sources through 100 ohm: duty c8 50.18 %, c8b 50.22 %, largest c8/c8b skew 0.52 ps, c8 20-80 % 7.9 ps rise,
+* 6.9 ps fall; c4 49.87 %, 0.95 ps; c2 50.14 %, 1.20 ps; single-bit UIs on dm 60.4 ps (started by a rising
+* c8 edge) and 63.2 ps (falling): of the 2.7 ps alternation the clock's share is 0.04 ps, the rest is the
+* mux (39.7 ps from a rising select edge, 38.4 ps from a falling one); the tree takes 13.5 fJ a bit.
+* Before (one ck_buf a phase, BUFx4 sources), at ss: c8 58.2 % duty, c8/c8b skew 10.9 ps, 10.3 fJ a bit.
 *
 * Stage 1 (ck2, 2 Gb/s -> 4 Gb/s, mux mo=1): p04 = (d0, d4), p26 = (d2, d6), p15 = (d1, d5),
 *   p37 = (d3, d7), the first bit of each pair in the ck2 low phase, the second in the high phase.
@@ -38,13 +49,25 @@
 * about two 500 ps words.
 * Nets made here carry the wire load wire_ff (clock buffer outputs, latch and mux outputs).
 .subckt ser8to1 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd vss
-* ---- clock buffers
-xbc2  ck2  c2  vdd vss ck_buf mo=4
-xbc2b ck2b c2b vdd vss ck_buf mo=4
-xbc4  ck4  c4  vdd vss ck_buf mo=2
-xbc4b ck4b c4b vdd vss ck_buf mo=2
-xbc8  ck8  c8  vdd vss ck_buf mo=3
-xbc8b ck8b c8b vdd vss ck_buf mo=3
+* ---- clock stages: pre-buffers coupled at k/kb, stage buffers coupled at the pins c/cb
+xpc2  ck2  k2  vdd vss ck_buf mo=1
+xpc2b ck2b k2b vdd vss ck_buf mo=1
+xxk2  k2   k2b vdd vss ck_xc nf=4
+xbc2  k2   c2  vdd vss ck_buf mo=4
+xbc2b k2b  c2b vdd vss ck_buf mo=4
+xxc2  c2   c2b vdd vss ck_xc nf=5
+xpc4  ck4  k4  vdd vss ck_buf mo=1
+xpc4b ck4b k4b vdd vss ck_buf mo=1
+xxk4  k4   k4b vdd vss ck_xc nf=4
+xbc4  k4   c4  vdd vss ck_buf mo=2
+xbc4b k4b  c4b vdd vss ck_buf mo=2
+xxc4  c4   c4b vdd vss ck_xc nf=3
+xpc8  ck8  k8  vdd vss ck_buf mo=1
+xpc8b ck8b k8b vdd vss ck_buf mo=1
+xxk8  k8   k8b vdd vss ck_xc nf=4
+xbc8  k8   c8  vdd vss ck_buf mo=3
+xbc8b k8b  c8b vdd vss ck_buf mo=3
+xxc8  c8   c8b vdd vss ck_xc nf=4
 * ---- stage 1: ck2. Second bit of a pair (a input) through L_lo, first bit (b input) through L_hi.
 xl0 d0 c2  c2b q0 vdd vss ser_latch
 xl4 d4 c2b c2  q4 vdd vss ser_latch
@@ -76,6 +99,12 @@ xmpre  ol  eh  c8 c8b dpre  vdd vss ser_mux2 mo=4
 xmm    el  ol2 c8 c8b dm    vdd vss ser_mux2 mo=4
 xmpost ol3 el2 c8 c8b dpost vdd vss ser_mux2 mo=4
 * ---- wire load on every net made here
+cwk2 k2 vss {wire_ff*cap_scale*1f}
+cwk2b k2b vss {wire_ff*cap_scale*1f}
+cwk4 k4 vss {wire_ff*cap_scale*1f}
+cwk4b k4b vss {wire_ff*cap_scale*1f}
+cwk8 k8 vss {wire_ff*cap_scale*1f}
+cwk8b k8b vss {wire_ff*cap_scale*1f}
 cwc2 c2 vss {wire_ff*cap_scale*1f}
 cwc2b c2b vss {wire_ff*cap_scale*1f}
 cwc4 c4 vss {wire_ff*cap_scale*1f}
