@@ -40,8 +40,9 @@ the solver's step is held to TMAX.
 
 Stimulus (bench, not IP; its kit cells run from their own supply `vbench`, so they are not in the
 energy): the PRBS7 serial stream is split into the eight 2 Gb/s streams d0..d7 that ser16to8 gives
-(slot order from ser8to1), each a seeded piecewise-linear B source behind a kit BUFx4; the 8, 4
-and 2 GHz clocks and their complements the same way; each block's code bits from a kit tie-high
+(slot order from ser8to1), each a seeded piecewise-linear B source behind a kit BUFx4 (the RTL
+flops' stand-in); the 8, 4 and 2 GHz clocks and their complements at 50 % duty with 10 ps ramps,
+each through a 100 ohm source resistance with the wire load on its net; each block's code bits from a kit tie-high
 and a tie-low cell of its own (the register outputs' stand-in), each bit over its own 1 ohm route;
 the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
 60 ohm to a bench VDDQ. DQS is a differential pair, each line a copy of the TX driver fed by a
@@ -72,14 +73,20 @@ MAX_LATENCY_BITS = 64
 DQ_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
 EDGE = 12e-12                      # 20-80 % like edge of the bench PWL sources (before the kit buffer)
+# Bench clocks: 50 % duty, 10 ps ramps (0-100 %), each through the output impedance of a clock
+# distribution buffer into the tree's ck_buf; a kit BUFx4 in their place bent ck8 to 56.4 % at ss
+# (its rise and fall delays differ), which made the data UIs alternate.
 T_EDGE_CLK = 10e-12
+CLOCK_SOURCE_OHM = 100.0
 
 # Bench timing, from the ser8to1 deck (benches/ser8to1_tb.sp, the same source forms):
 # slot[i] = the UI within each 500 ps word in which d_i leaves the tree (spice/ser8to1.sp: slot i is d_i).
 D_SLOT = [0, 1, 2, 3, 4, 5, 6, 7]
 # Phases of the bench clocks (start of the rising ramp of the true phase), in seconds after t = 0:
 # each stage's input streams must change while its clock is high (spice/ser8to1.sp).
-CK_PHASE = {"ck2": 0.0, "ck4": 200e-12, "ck8": 70e-12}
+# ck8 at 80 ps: with the clocks at 50 % duty the e stream changes 32 ps into the 62.5 ps c8 high
+# phase at ss, and the eh latch must pass it before c8 falls (benches/ser8to1_tb.sp, same phases).
+CK_PHASE = {"ck2": 0.0, "ck4": 200e-12, "ck8": 80e-12}
 D_PHASE = 120e-12                  # d0..d7 words change (edge centre) this long after t = 0, then every 500 ps
 # The rx_demux outputs: read b0..b7 at each ck2_rx edge of this kind, and the order in time of
 # the bits they hold (b_k holds the bit of time slot RX_ORDER[k] within the word).
@@ -185,7 +192,8 @@ def stimulus(nbits):
         for name, delay in ((ck, ph), (ck + "b", ph + period / 2)):
             t, v = lm.clock_points(period, delay, T_EDGE_CLK, 0.0, vdd, tstop)
             lines.append(lm.bsource_pwl(name, f"{name}_src", "0", t, v))
-            lines.append(f"xb{name} 0 vbench {name}_src {name} BUFx4_ASAP7_75t_R")
+            lines.append(f"R{name}s {name}_src {name} {CLOCK_SOURCE_OHM:g}")
+            lines.append(f"C{name}w {name} 0 {{wire_ff*cap_scale*1f}}")
     for k, (net, seed) in enumerate(zip(("n1", "n2", "n3"), NEIGHBOUR_SEEDS)):
         agg = lm.prbs7(nbits + 16, seed)
         t, v = lm.pwl_points(agg, UI, D_PHASE, 0.0, vdd, EDGE)

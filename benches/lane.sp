@@ -43,8 +43,21 @@ xfc7 0 vbench ck2_rx ff_c7 INVx1_ASAP7_75t_R
 * (a = 1, b = 0 gives ck8 itself: 1010 at 16 Gb/s, with the same last-stage delay as the data), its
 * taps off; the pair rides one long channel as victim and neighbour 1 (coupled like a routed pair),
 * with neighbour 2 an aggressor; ODT on both lines; then the receiver and the delay lines.
-xckd ck8 ck8_dqs vdd 0 ck_buf
-xckdb ck8b ck8b_dqs vdd 0 ck_buf
+* The DQS muxes' clock stage is the tree's ck8 stage (spice/ser8to1.sp): a ck_buf mo=1 on each phase,
+* a ck_xc across them, the stage ck_buf mo=3 and a ck_xc at the mux pins, so the strobe's duty is
+* held to the pair's crossing as the data's is. Wire load on every net made here.
+xpkd ck8 k8_dqs vdd 0 ck_buf mo=1
+xpkdb ck8b k8b_dqs vdd 0 ck_buf mo=1
+xxkd k8_dqs k8b_dqs vdd 0 ck_xc nf=4
+xckd k8_dqs ck8_dqs vdd 0 ck_buf mo=3
+xckdb k8b_dqs ck8b_dqs vdd 0 ck_buf mo=3
+xxcd ck8_dqs ck8b_dqs vdd 0 ck_xc nf=4
+cwk8d k8_dqs 0 {wire_ff*cap_scale*1f}
+cwk8bd k8b_dqs 0 {wire_ff*cap_scale*1f}
+cwc8d ck8_dqs 0 {wire_ff*cap_scale*1f}
+cwc8bd ck8b_dqs 0 {wire_ff*cap_scale*1f}
+cwdt dqs_d_t 0 {wire_ff*cap_scale*1f}
+cwdc dqs_d_c 0 {wire_ff*cap_scale*1f}
 xmdt vdd 0 ck8_dqs ck8b_dqs dqs_d_t vdd 0 ser_mux2
 xmdc 0 vdd ck8_dqs ck8b_dqs dqs_d_c vdd 0 ser_mux2
 xtxt dqs_d_t dqs_d_t dqs_d_t pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_t_tx vdd vddq 0 tx_drv
