@@ -69,7 +69,7 @@ WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
 PREAMBLE_BITS = 24                 # settling: the line's first round trip, DQS receiver, dividers
 COMPARED_BITS = 256                # at least 254 compared after the preamble
 TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, RX demux)
-MAX_LATENCY_BITS = 64
+MAX_LATENCY_BITS = 64               # largest alignment shift tried (below PRBS7's period, 127: one answer)
 DQ_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
 EDGE = 12e-12                      # 20-80 % like edge of the bench PWL sources (before the kit buffer)
@@ -341,9 +341,8 @@ def measure(run_dir, sent, tstop):
     # time order; aligned with the compared bits at the shift that matches best.
     received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
                                    RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
-    window = MAX_LATENCY_BITS + len(received) - COMPARED_BITS
-    shift, errors, nbits = lm.align(compared, received, window)
-    match = lm.best_match_fraction(compared, received, window)
+    shift, errors, nbits = lm.align(compared, received, MAX_LATENCY_BITS)
+    match = lm.best_match_fraction(compared, received, MAX_LATENCY_BITS)
     # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers),
     # every compared bit at a strobe of its own (lanemeas.strobe_eye refuses dropped strobes).
     vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]

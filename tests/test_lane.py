@@ -2,6 +2,7 @@
 import pathlib
 
 import pytest
+import tomllib
 
 import lane
 
@@ -113,10 +114,15 @@ NM1 Y A VDD VDD pmos_rvt l=20n nfin=2
 """
 
 
+def lane_cells():
+    """The project's leaf cells in the lane bench's cell list (signoff/bytepodslice.toml)."""
+    cfg = tomllib.loads((ROOT / "signoff" / "bytepodslice.toml").read_text())
+    bench = [b for b in cfg["bench"] if b["name"] == "lane"][0]
+    return [c for c in bench["cell"] if c in cfg["library"]["cells"]]
+
+
 def lane_definitions():
-    cells = [ROOT / "build" / "xschem" / f"{c}.spice" for c in
-             ("ck_buf", "ser_latch", "ser_mux2", "predrv", "ctl_inv", "drv_slice", "odt_leg",
-              "vref_dac", "sa_slicer", "dqs_rx", "dly_cell", "div2")]
+    cells = [ROOT / "build" / "xschem" / f"{c}.spice" for c in lane_cells()]
     files = cells + [ROOT / "spice" / f for f in lane.LEVELS] + [ROOT / "channels" / "chan_long.sp"]
     return INVX1 + "\n".join(p.read_text() for p in files)
 
