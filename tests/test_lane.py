@@ -116,7 +116,7 @@ NM1 Y A VDD VDD pmos_rvt l=20n nfin=2
 def lane_definitions():
     cells = [ROOT / "build" / "xschem" / f"{c}.spice" for c in
              ("ck_buf", "ser_latch", "ser_mux2", "predrv", "ctl_inv", "drv_slice", "odt_leg",
-              "vref_dac", "sa_slicer", "dqs_rx", "dly_cell", "div2")]
+              "vref_dac", "sa_slicer", "dqs_rx", "dly_cell", "div2", "strobe_inv")]
     files = cells + [ROOT / "spice" / f for f in lane.LEVELS] + [ROOT / "channels" / "chan_long.sp"]
     return INVX1 + "\n".join(p.read_text() for p in files)
 
@@ -125,8 +125,8 @@ def test_reduce_top_of_the_lane_keeps_the_probes_and_halves_the_finfets():
     top = (ROOT / "benches" / "lane.sp").read_text()
     probes = list(lane.SAVED) + list(lane.DIV_IC) + [lane.VREF_NET]
     text, defs, before, after = lane.reduce_top(top, lane_definitions(), probes, lane.static_nets())
-    # as drawn: 4459 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each)
-    assert before == 4459
+    # as drawn: 4483 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each)
+    assert before == 4483
     assert after < before / 1.7
     # the calls of the driver, the ODT copies, the receiver and the DQS path point at copies
     calls = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("x")}
