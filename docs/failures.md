@@ -40,6 +40,21 @@ One note each: symptom; cause; fix. Newest last within each block.
   NOR SR latch the rising output waited for the falling one, then charged through two series PMOS. Fix: a direct
   single-PMOS pull-up on each output, gated by an inverted copy of the opposite set signal (48.6 ps tt, 69.0 ps ss).
 
+- Symptom: at trim code 31 the threshold moved +45/-40 mV at tt but only +15/-20 mV at ss, the steps
+  compressing toward the top. Cause: a varactor's effect depends on the integrating nodes' trajectory, which
+  the corner changes. Fix: the trim adds input-pair width to one side (binary groups of 1-fin fingers, each
+  under two switches), so it scales with the pair's own gm over corners.
+- Symptom: a trim finger whose source floated when off gave more than 5 mV of decision memory at code 0.
+  Cause: the floating source followed the integrating node from one decision to the next. Fix: two PMOS
+  clamps hold an off finger's source at vdd.
+- Symptom: with the switches on the drain side, decisions alternated near the threshold at code 31. Cause:
+  the NMOS switches cannot recharge the inner nodes above vdd - Vt. Fix: the same clamps.
+- Symptom: gating every trim finger from one input made one sign up to 1.4 times the other. Cause: the drain
+  current grows faster than linearly with the gate voltage against a fixed inn. Fix: side 1's fingers take
+  three quarters of their gates from inp and one quarter from inn.
+- Symptom: in the slicer bench the first decision after a trim code change was wrong. Cause: a newly enabled
+  unit needs one evaluation to settle. Fix: each test has a settling decision with the code already set.
+
 ## Serializer tree and the lane deck
 - Symptom: the ser8to1 bench stopped at its operating point (gmin and source stepping failed), and so did the
   first lane deck. Cause: the kit's extracted standard cells (sources, ties) with the latch tree give the op solver
@@ -85,6 +100,22 @@ One note each: symptom; cause; fix. Newest last within each block.
   Fix: the test does the same (1 ohm routes from a tie node 1 kohm from its rail); the difference was
   then 0.09 mV from 150 ps on, and 0.12 mV (crossings within 0.003 ps) once the merge matched m.
 
+- Symptom: at ss ck8 reached the last muxes at 58.2 % duty with 10.9 ps between the c8 and c8b crossings,
+  and the data UIs alternated. Cause: the bench's BUFx4 clock sources (56.4 %) and ck_buf's unequal rise and
+  fall (1.8 points) bend both phases alike, and nothing tied the two phases together. Fix: 50 % bench
+  clocks through 100 ohm, and two cross-coupled inverter pairs (ck_xc) in each clock stage.
+- Symptom: one weak ck_xc at the clock pins alone left 5.2 ps of c2/c2b skew from a 52 % source and
+  stretched c2's rise to 16 ps. Cause: a 10 ps common skew is longer than an edge, so a weak pair pulls the
+  late net only part of the way. Fix: a first coupled net after a ck_buf mo=1, with a ck_xc as strong as
+  that buffer, then the weaker ck_xc at the pins.
+- Symptom: at ss with doubled wire loads, once c8 ran at 50 %, dpre had 10 errors. Cause: the e stream
+  changes 32 ps into the 62.5 ps c8 high phase, and the eh latch must pass it before c8 falls; the old
+  72.9 ps high phase (58 % duty) had hidden the race. Fix: the ck8 bench phase 10 ps later (70 to 80 ps,
+  in the ser8to1 bench and the lane); the eh margin is 4.8 ps there.
+- Symptom: after the clock path changed, the ser_latch bench's setup search never passed and its hold search
+  ended at its interval's end. Cause: fixed source-time intervals assumed the old 18 ps clock path. Fix:
+  search intervals placed relative to the measured closing edge.
+
 ## Driver (tx_drv)
 - Symptom: the tx_drv bench read the pull-up 7 % high (code 78: 43.9 ohm against 41.0 ohm) with the code stepped
   every 60 ps. Cause: a two-slice group's pull-up had not begun to turn on 40 ps after its enable bit changed
@@ -113,3 +144,20 @@ One note each: symptom; cause; fix. Newest last within each block.
   Fix: open (the DQS receiver and delay chain at ss with doubled wire loads).
 - Symptom: with doubled wire loads, 57 of 256 bits wrong at ff. Cause: the strobe sits about 20 ps after the
   eye centre on the tt delay code (no error and a 75 mV eye 18 ps earlier). Fix: the trained delay code.
+
+## RX demux and DQS path
+- Symptom: at ss a slicer launch delay of 69.8 ps gave an error in the rx_demux. Cause: q_f went straight
+  into the c4 latches and changed only 32 ps before a c4 edge, less than the latch's setup time at ss. Fix:
+  q_f is retimed by a flip-flop on ck_f, so both retimed streams change in the second half of the ck_r period.
+- Symptom: the demux's first latch used ck_f as ck_r's complement. Cause: the two strobes come from separate
+  delay chains; their phase moved from 51 to 74 ps at ss over DQS duties of 0.465 to 0.535. Fix: each strobe
+  gets its own local inverter (strobe_inv).
+- Symptom: in the rx_demux bench a DQS duty of 0.44 lost ck_r pulses at ss with doubled wire loads. Cause:
+  the delay chain shrinks a short high phase until the pulse disappears. Fix: open in the DQS path (the
+  demux bench keeps its duties within 0.465 to 0.535).
+- Symptom: with 8 LSB loads on each delay cell's two nodes, code 63 took 843 ps at ss against 152 ps at ff.
+  Cause: slow edges compound from one loaded node to the next, and the transmission gate passes poorly at
+  mid-rail at 0.665 V. Fix: lighter nodes, switch fins equal to the capacitor weight, 10 cells a chain.
+- Symptom: the delay chain's 31 to 32 step was -1.4 mean steps at ss and 7 to 8 was 0.2. Cause: each cell's
+  switched net had one fixed wire load whatever its weight, and loaded cells side by side interact. Fix:
+  every weight built from copies of one unit load, each bit's cells spread along the chain.
