@@ -8,8 +8,8 @@ deemph bench: post-cursor de-emphasis of the whole driver (tx_drv) at code 80, f
 * lane bench), so each UI's level is the driver's divider level and can be read at the UI's middle.
 * Stimulus: dpre, dm and dpost as the ser8to1 outputs give them (dpre = bit n+1, dm = bit n, dpost = bit n-1 during
 * UI n; 62.5 ps UI, 12 ps edges), each from one PWL source behind a kit BUFx4_ASAP7_75t_R per instance (the stand-in
-* for the serializer's output stage), so that each buffer carries its real load, the 18 predrv inputs of one
-* tx_drv, and a {wire_ff*cap_scale*1f} wire. The four instances see the same stimulus. Pattern from 200 ps: a
+* for the serializer's output stage), so that each buffer carries its real load, the cursor input of one tx_drv (its
+* 5 um stub route and first cursor buffer, spice/tx_drv.sp), and a {wire_ff*cap_scale*1f} wire. The four instances see the same stimulus. Pattern from 200 ps: a
 * preamble of zeros, then 1111 0000 1 (the long runs give a transition UI and a steady UI on each level).
 * Register bits (pu_en, pd_en bits 3..12 high, the rest low; sel_post as above) are static levels behind kit
 * BUFx4_ASAP7_75t_R cells. Supplies ramp in 20 ps and the run starts from zero (uic: the operating point of the
@@ -104,9 +104,9 @@ xd3 dpre3 dm3 dpost3
 + pad3 vdd vddq 0 tx_drv
 rt3 vddq pad3 {60*res_scale}
 .control
-tran 1p 760p 0 1p uic
+tran 1p 900p 0 1p uic
 let tlast = time[length(time) - 1]
-if tlast lt 760e-12 * 0.999
+if tlast lt 900e-12 * 0.999
   echo "deemph: the transient stopped early; no figures"
   quit
 end

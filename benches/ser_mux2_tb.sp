@@ -1,8 +1,8 @@
-ser_mux2 bench: the last-stage mux (mo=4) at 8 GHz select, 16 Gb/s PRBS7 out, at its ser8to1 load
+ser_mux2 bench: the last-stage mux (mo=5 nt=5 ntp=6) at 8 GHz select, 16 Gb/s PRBS7 out, at its ser8to1 load
 * The device under test is xmm, the dm mux of ser8to1's stage 3 (spice/ser8to1.sp), on its own supply vddm.
 * Stage 3 is built here as it is in the tree: c8/c8b from ck_buf mo=3 (xbc8, xbc8b) behind kit
 * BUFx4_ASAP7_75t_R cells fed by pulse sources (10 ps ramps, 50 % duty, ck8b half a period after ck8), the six
-* ser_latch eh el el2 ol ol2 ol3 and the three ser_mux2 mo=4 dpre dm dpost on c8/c8b, so the select edges
+* ser_latch eh el el2 ol ol2 ol3 and the three ser_mux2 mo=5 nt=5 ntp=8 dpre dm dpost on c8/c8b, so the select edges
 * at the mux pins have the tree's load and rate. The stage inputs e and o are 8 Gb/s PWL sources (10 ps
 * edges) behind BUFx4 cells, changing together in the middle of the c8 high phase (edge centres at
 * td + 125 ps * j, the phase window of benches/ser8to1_tb.sp).
@@ -10,9 +10,9 @@ ser_mux2 bench: the last-stage mux (mo=4) at 8 GHz select, 16 Gb/s PRBS7 out, at
 * while c8 is high, fed by ol); each changes while the mux passes the other input.
 * Data: PRBS7 (x^7 + x^6 + 1, seed 0x7f, as benches/lanemeas.py prbs7), 72 bits P[n]; e carries P[2j] and
 * o P[2j+1] in c8 cycle j, so dm UI 2j+2 (from the c8 rising edge of cycle j+1) = P[2j], UI 2j+3 = P[2j+1].
-* Load on each of dpre, dm, dpost: 18 pre-driver cursor inputs as in benches/ser8to1_tb.sp (18 kit
-* INVx1_ASAP7_75t_R, which have the predrv input inverter's 3 + 3 fins, rvt where the predrv's are lvt, one wire
-* load on each INVx1 output), 18 route-stub wire loads and the tree's own wire load on the net.
+* Load on each of dpre, dm, dpost: its cursor input of tx_drv as spice/tx_drv.sp builds it (the 5 um stub route, the
+* first cursor buffer ctl_inv mo=32, its 33 um trunk and the three second buffers ctl_inv mo=20 with their 16.5 um
+* branches, route loads at 0.2 fF/um scaled with wire_ff) and the tree's own wire load on the net.
 * Every net made here carries the wire load {wire_ff*cap_scale*1f}.
 * Figures (from one run; the UI grid starts at the first c8 rising edge after 0.3 ns at the mux s pin):
 *   errors / bits     dm sampled at mid-UI against P at the best latency, UIs compared
@@ -27,6 +27,8 @@ ser_mux2 bench: the last-stage mux (mo=4) at 8 GHz select, 16 Gb/s PRBS7 out, at
 *   tr_y / tf_y       mean 20-80 % rise and fall time (ps) of dm
 *   tr_xb / tf_xb     mean 20-80 % rise and fall time (ps) of the DUT's inner net xb (its output stage's input)
 *   glitch_mv         largest excursion of dm from its rail at an s edge where dm does not change (a = b)
+*   rail_mv           largest distance of dm from the rail of the bit it holds, read at each compared s edge (the
+*                     moment the next bit is selected): how far the last UI's swing was from complete
 *   e_bit_fj          energy per UI from the DUT's own supply, fJ; tog_per_bit the transitions per UI
 *                     in the same window (about one half for PRBS7)
 .param t8=50p td={t8+50p}
@@ -49,174 +51,39 @@ xel2 el  c8  c8b el2 vdd 0 ser_latch
 xol  o   c8b c8  ol  vdd 0 ser_latch
 xol2 ol  c8  c8b ol2 vdd 0 ser_latch
 xol3 ol2 c8b c8  ol3 vdd 0 ser_latch
-xmpre  ol  eh  c8 c8b dpre  vdd  0 ser_mux2 mo=4
-xmm    el  ol2 c8 c8b dm    vddm 0 ser_mux2 mo=4
-xmpost ol3 el2 c8 c8b dpost vdd  0 ser_mux2 mo=4
-* 18 pre-driver cursor inputs on dpre
-xidpre0 0 vdd dpre ndpre0 INVx1_ASAP7_75t_R
-xidpre1 0 vdd dpre ndpre1 INVx1_ASAP7_75t_R
-xidpre2 0 vdd dpre ndpre2 INVx1_ASAP7_75t_R
-xidpre3 0 vdd dpre ndpre3 INVx1_ASAP7_75t_R
-xidpre4 0 vdd dpre ndpre4 INVx1_ASAP7_75t_R
-xidpre5 0 vdd dpre ndpre5 INVx1_ASAP7_75t_R
-xidpre6 0 vdd dpre ndpre6 INVx1_ASAP7_75t_R
-xidpre7 0 vdd dpre ndpre7 INVx1_ASAP7_75t_R
-xidpre8 0 vdd dpre ndpre8 INVx1_ASAP7_75t_R
-xidpre9 0 vdd dpre ndpre9 INVx1_ASAP7_75t_R
-xidpre10 0 vdd dpre ndpre10 INVx1_ASAP7_75t_R
-xidpre11 0 vdd dpre ndpre11 INVx1_ASAP7_75t_R
-xidpre12 0 vdd dpre ndpre12 INVx1_ASAP7_75t_R
-xidpre13 0 vdd dpre ndpre13 INVx1_ASAP7_75t_R
-xidpre14 0 vdd dpre ndpre14 INVx1_ASAP7_75t_R
-xidpre15 0 vdd dpre ndpre15 INVx1_ASAP7_75t_R
-xidpre16 0 vdd dpre ndpre16 INVx1_ASAP7_75t_R
-xidpre17 0 vdd dpre ndpre17 INVx1_ASAP7_75t_R
-crdpre0 dpre 0 {wire_ff*cap_scale*1f}
-crdpre1 dpre 0 {wire_ff*cap_scale*1f}
-crdpre2 dpre 0 {wire_ff*cap_scale*1f}
-crdpre3 dpre 0 {wire_ff*cap_scale*1f}
-crdpre4 dpre 0 {wire_ff*cap_scale*1f}
-crdpre5 dpre 0 {wire_ff*cap_scale*1f}
-crdpre6 dpre 0 {wire_ff*cap_scale*1f}
-crdpre7 dpre 0 {wire_ff*cap_scale*1f}
-crdpre8 dpre 0 {wire_ff*cap_scale*1f}
-crdpre9 dpre 0 {wire_ff*cap_scale*1f}
-crdpre10 dpre 0 {wire_ff*cap_scale*1f}
-crdpre11 dpre 0 {wire_ff*cap_scale*1f}
-crdpre12 dpre 0 {wire_ff*cap_scale*1f}
-crdpre13 dpre 0 {wire_ff*cap_scale*1f}
-crdpre14 dpre 0 {wire_ff*cap_scale*1f}
-crdpre15 dpre 0 {wire_ff*cap_scale*1f}
-crdpre16 dpre 0 {wire_ff*cap_scale*1f}
-crdpre17 dpre 0 {wire_ff*cap_scale*1f}
-cndpre0 ndpre0 0 {wire_ff*cap_scale*1f}
-cndpre1 ndpre1 0 {wire_ff*cap_scale*1f}
-cndpre2 ndpre2 0 {wire_ff*cap_scale*1f}
-cndpre3 ndpre3 0 {wire_ff*cap_scale*1f}
-cndpre4 ndpre4 0 {wire_ff*cap_scale*1f}
-cndpre5 ndpre5 0 {wire_ff*cap_scale*1f}
-cndpre6 ndpre6 0 {wire_ff*cap_scale*1f}
-cndpre7 ndpre7 0 {wire_ff*cap_scale*1f}
-cndpre8 ndpre8 0 {wire_ff*cap_scale*1f}
-cndpre9 ndpre9 0 {wire_ff*cap_scale*1f}
-cndpre10 ndpre10 0 {wire_ff*cap_scale*1f}
-cndpre11 ndpre11 0 {wire_ff*cap_scale*1f}
-cndpre12 ndpre12 0 {wire_ff*cap_scale*1f}
-cndpre13 ndpre13 0 {wire_ff*cap_scale*1f}
-cndpre14 ndpre14 0 {wire_ff*cap_scale*1f}
-cndpre15 ndpre15 0 {wire_ff*cap_scale*1f}
-cndpre16 ndpre16 0 {wire_ff*cap_scale*1f}
-cndpre17 ndpre17 0 {wire_ff*cap_scale*1f}
-* 18 pre-driver cursor inputs on dm
-xidm0 0 vdd dm ndm0 INVx1_ASAP7_75t_R
-xidm1 0 vdd dm ndm1 INVx1_ASAP7_75t_R
-xidm2 0 vdd dm ndm2 INVx1_ASAP7_75t_R
-xidm3 0 vdd dm ndm3 INVx1_ASAP7_75t_R
-xidm4 0 vdd dm ndm4 INVx1_ASAP7_75t_R
-xidm5 0 vdd dm ndm5 INVx1_ASAP7_75t_R
-xidm6 0 vdd dm ndm6 INVx1_ASAP7_75t_R
-xidm7 0 vdd dm ndm7 INVx1_ASAP7_75t_R
-xidm8 0 vdd dm ndm8 INVx1_ASAP7_75t_R
-xidm9 0 vdd dm ndm9 INVx1_ASAP7_75t_R
-xidm10 0 vdd dm ndm10 INVx1_ASAP7_75t_R
-xidm11 0 vdd dm ndm11 INVx1_ASAP7_75t_R
-xidm12 0 vdd dm ndm12 INVx1_ASAP7_75t_R
-xidm13 0 vdd dm ndm13 INVx1_ASAP7_75t_R
-xidm14 0 vdd dm ndm14 INVx1_ASAP7_75t_R
-xidm15 0 vdd dm ndm15 INVx1_ASAP7_75t_R
-xidm16 0 vdd dm ndm16 INVx1_ASAP7_75t_R
-xidm17 0 vdd dm ndm17 INVx1_ASAP7_75t_R
-crdm0 dm 0 {wire_ff*cap_scale*1f}
-crdm1 dm 0 {wire_ff*cap_scale*1f}
-crdm2 dm 0 {wire_ff*cap_scale*1f}
-crdm3 dm 0 {wire_ff*cap_scale*1f}
-crdm4 dm 0 {wire_ff*cap_scale*1f}
-crdm5 dm 0 {wire_ff*cap_scale*1f}
-crdm6 dm 0 {wire_ff*cap_scale*1f}
-crdm7 dm 0 {wire_ff*cap_scale*1f}
-crdm8 dm 0 {wire_ff*cap_scale*1f}
-crdm9 dm 0 {wire_ff*cap_scale*1f}
-crdm10 dm 0 {wire_ff*cap_scale*1f}
-crdm11 dm 0 {wire_ff*cap_scale*1f}
-crdm12 dm 0 {wire_ff*cap_scale*1f}
-crdm13 dm 0 {wire_ff*cap_scale*1f}
-crdm14 dm 0 {wire_ff*cap_scale*1f}
-crdm15 dm 0 {wire_ff*cap_scale*1f}
-crdm16 dm 0 {wire_ff*cap_scale*1f}
-crdm17 dm 0 {wire_ff*cap_scale*1f}
-cndm0 ndm0 0 {wire_ff*cap_scale*1f}
-cndm1 ndm1 0 {wire_ff*cap_scale*1f}
-cndm2 ndm2 0 {wire_ff*cap_scale*1f}
-cndm3 ndm3 0 {wire_ff*cap_scale*1f}
-cndm4 ndm4 0 {wire_ff*cap_scale*1f}
-cndm5 ndm5 0 {wire_ff*cap_scale*1f}
-cndm6 ndm6 0 {wire_ff*cap_scale*1f}
-cndm7 ndm7 0 {wire_ff*cap_scale*1f}
-cndm8 ndm8 0 {wire_ff*cap_scale*1f}
-cndm9 ndm9 0 {wire_ff*cap_scale*1f}
-cndm10 ndm10 0 {wire_ff*cap_scale*1f}
-cndm11 ndm11 0 {wire_ff*cap_scale*1f}
-cndm12 ndm12 0 {wire_ff*cap_scale*1f}
-cndm13 ndm13 0 {wire_ff*cap_scale*1f}
-cndm14 ndm14 0 {wire_ff*cap_scale*1f}
-cndm15 ndm15 0 {wire_ff*cap_scale*1f}
-cndm16 ndm16 0 {wire_ff*cap_scale*1f}
-cndm17 ndm17 0 {wire_ff*cap_scale*1f}
-* 18 pre-driver cursor inputs on dpost
-xidpost0 0 vdd dpost ndpost0 INVx1_ASAP7_75t_R
-xidpost1 0 vdd dpost ndpost1 INVx1_ASAP7_75t_R
-xidpost2 0 vdd dpost ndpost2 INVx1_ASAP7_75t_R
-xidpost3 0 vdd dpost ndpost3 INVx1_ASAP7_75t_R
-xidpost4 0 vdd dpost ndpost4 INVx1_ASAP7_75t_R
-xidpost5 0 vdd dpost ndpost5 INVx1_ASAP7_75t_R
-xidpost6 0 vdd dpost ndpost6 INVx1_ASAP7_75t_R
-xidpost7 0 vdd dpost ndpost7 INVx1_ASAP7_75t_R
-xidpost8 0 vdd dpost ndpost8 INVx1_ASAP7_75t_R
-xidpost9 0 vdd dpost ndpost9 INVx1_ASAP7_75t_R
-xidpost10 0 vdd dpost ndpost10 INVx1_ASAP7_75t_R
-xidpost11 0 vdd dpost ndpost11 INVx1_ASAP7_75t_R
-xidpost12 0 vdd dpost ndpost12 INVx1_ASAP7_75t_R
-xidpost13 0 vdd dpost ndpost13 INVx1_ASAP7_75t_R
-xidpost14 0 vdd dpost ndpost14 INVx1_ASAP7_75t_R
-xidpost15 0 vdd dpost ndpost15 INVx1_ASAP7_75t_R
-xidpost16 0 vdd dpost ndpost16 INVx1_ASAP7_75t_R
-xidpost17 0 vdd dpost ndpost17 INVx1_ASAP7_75t_R
-crdpost0 dpost 0 {wire_ff*cap_scale*1f}
-crdpost1 dpost 0 {wire_ff*cap_scale*1f}
-crdpost2 dpost 0 {wire_ff*cap_scale*1f}
-crdpost3 dpost 0 {wire_ff*cap_scale*1f}
-crdpost4 dpost 0 {wire_ff*cap_scale*1f}
-crdpost5 dpost 0 {wire_ff*cap_scale*1f}
-crdpost6 dpost 0 {wire_ff*cap_scale*1f}
-crdpost7 dpost 0 {wire_ff*cap_scale*1f}
-crdpost8 dpost 0 {wire_ff*cap_scale*1f}
-crdpost9 dpost 0 {wire_ff*cap_scale*1f}
-crdpost10 dpost 0 {wire_ff*cap_scale*1f}
-crdpost11 dpost 0 {wire_ff*cap_scale*1f}
-crdpost12 dpost 0 {wire_ff*cap_scale*1f}
-crdpost13 dpost 0 {wire_ff*cap_scale*1f}
-crdpost14 dpost 0 {wire_ff*cap_scale*1f}
-crdpost15 dpost 0 {wire_ff*cap_scale*1f}
-crdpost16 dpost 0 {wire_ff*cap_scale*1f}
-crdpost17 dpost 0 {wire_ff*cap_scale*1f}
-cndpost0 ndpost0 0 {wire_ff*cap_scale*1f}
-cndpost1 ndpost1 0 {wire_ff*cap_scale*1f}
-cndpost2 ndpost2 0 {wire_ff*cap_scale*1f}
-cndpost3 ndpost3 0 {wire_ff*cap_scale*1f}
-cndpost4 ndpost4 0 {wire_ff*cap_scale*1f}
-cndpost5 ndpost5 0 {wire_ff*cap_scale*1f}
-cndpost6 ndpost6 0 {wire_ff*cap_scale*1f}
-cndpost7 ndpost7 0 {wire_ff*cap_scale*1f}
-cndpost8 ndpost8 0 {wire_ff*cap_scale*1f}
-cndpost9 ndpost9 0 {wire_ff*cap_scale*1f}
-cndpost10 ndpost10 0 {wire_ff*cap_scale*1f}
-cndpost11 ndpost11 0 {wire_ff*cap_scale*1f}
-cndpost12 ndpost12 0 {wire_ff*cap_scale*1f}
-cndpost13 ndpost13 0 {wire_ff*cap_scale*1f}
-cndpost14 ndpost14 0 {wire_ff*cap_scale*1f}
-cndpost15 ndpost15 0 {wire_ff*cap_scale*1f}
-cndpost16 ndpost16 0 {wire_ff*cap_scale*1f}
-cndpost17 ndpost17 0 {wire_ff*cap_scale*1f}
+xmpre  ol  eh  c8 c8b dpre  vdd  0 ser_mux2 mo=5 nt=5 ntp=8
+xmm    el  ol2 c8 c8b dm    vddm 0 ser_mux2 mo=5 nt=5 ntp=8
+xmpost ol3 el2 c8 c8b dpost vdd  0 ser_mux2 mo=5 nt=5 ntp=8
+* the load of each of dpre, dm, dpost: its tx_drv cursor input (spice/tx_drv.sp): the 5 um stub, the first cursor
+* buffer b1 (ctl_inv mo=32) with its 33 um trunk, the three b2 (ctl_inv mo=20) with their 16.5 um branches; the
+* predrv pins beyond are left out (two inverters away from the mux, they do not move its output)
+crsdpre dpre 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dpre dpre dpre_t vdd 0 ctl_inv mo=32
+crtdpre dpre_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dprea dpre_t dpre_a vdd 0 ctl_inv mo=20
+crbdprea dpre_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpreb dpre_t dpre_b vdd 0 ctl_inv mo=20
+crbdpreb dpre_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dprec dpre_t dpre_c vdd 0 ctl_inv mo=20
+crbdprec dpre_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+crsdm dm 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dm dm dm_t vdd 0 ctl_inv mo=32
+crtdm dm_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dma dm_t dm_a vdd 0 ctl_inv mo=20
+crbdma dm_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dmb dm_t dm_b vdd 0 ctl_inv mo=20
+crbdmb dm_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dmc dm_t dm_c vdd 0 ctl_inv mo=20
+crbdmc dm_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+crsdpost dpost 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dpost dpost dpost_t vdd 0 ctl_inv mo=32
+crtdpost dpost_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dposta dpost_t dpost_a vdd 0 ctl_inv mo=20
+crbdposta dpost_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpostb dpost_t dpost_b vdd 0 ctl_inv mo=20
+crbdpostb dpost_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpostc dpost_t dpost_c vdd 0 ctl_inv mo=20
+crbdpostc dpost_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
 * ---- wire load on every net made here
 cwck8 ck8 0 {wire_ff*cap_scale*1f}
 cwck8b ck8b 0 {wire_ff*cap_scale*1f}
@@ -236,7 +103,7 @@ cwdpost dpost 0 {wire_ff*cap_scale*1f}
 .option method=gear maxord=2
 .tran 0.5p 4n 0 1p uic
 .control
-save v(vdd) v(dm) v(c8) v(c8b) v(ck8) v(el) v(ol2) v(xmm.xb) v(xmm.x) i(vddm)
+save v(vdd) v(dm) v(c8) v(c8b) v(ck8) v(el) v(ol2) v(xmm.xb) i(vddm)
 run
 compose pat values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0
 meas tran vddv find v(vdd) at=1n
@@ -317,6 +184,7 @@ let npf = 0
 let dmax = -1
 let dmin = 1
 let glmax = 0
+let rlmax = 0
 let j = 1
 while j lt nj
   let n = j - bestm
@@ -329,6 +197,14 @@ while j lt nj
     end
     let w0 = te - 5e-12
     let w1 = te + 55e-12
+    meas tran vat find v(dm) at=$&te
+    let rl = vat
+    if sdm[jm1] gt 0.5
+      let rl = vddv - vat
+    end
+    if rl gt rlmax
+      let rlmax = rl
+    end
     if sdm[j] ne sdm[jm1]
       meas tran tx when v(dm)=$&vh cross=1 from=$&w0 to=$&w1
       let dl = tx - te
@@ -383,6 +259,7 @@ let tpd_min = 1e12*dmin
 let tr_y = 1e12*srt/nr
 let tf_y = 1e12*sft/nf
 let glitch_mv = 1e3*glmax
+let rail_mv = 1e3*rlmax
 let tr_xb = 1e12*sxr/nf
 let tf_xb = 1e12*sxf/nr
 let tpd_ra = 1e12*spr/npr
@@ -413,6 +290,7 @@ echo "tf_y = $&tf_y"
 echo "tr_xb = $&tr_xb"
 echo "tf_xb = $&tf_xb"
 echo "glitch_mv = $&glitch_mv"
+echo "rail_mv = $&rail_mv"
 echo "e_bit_fj = $&e_bit_fj"
 echo "tog_per_bit = $&tog_per_bit"
 .endc

@@ -72,9 +72,9 @@ xel2 el  c8  c8b el2 vdd vss ser_latch
 xol  o   c8b c8  ol  vdd vss ser_latch
 xol2 ol  c8  c8b ol2 vdd vss ser_latch
 xol3 ol2 c8b c8  ol3 vdd vss ser_latch
-xmpre  ol  eh  c8 c8b dpre  vdd vss ser_mux2 mo=4
-xmm    el  ol2 c8 c8b dm    vdd vss ser_mux2 mo=4
-xmpost ol3 el2 c8 c8b dpost vdd vss ser_mux2 mo=4
+xmpre  ol  eh  c8 c8b dpre  vdd vss ser_mux2 mo=5 nt=5 ntp=8
+xmm    el  ol2 c8 c8b dm    vdd vss ser_mux2 mo=5 nt=5 ntp=8
+xmpost ol3 el2 c8 c8b dpost vdd vss ser_mux2 mo=5 nt=5 ntp=8
 * ---- wire load on every net made here
 cwc2 c2 vss {wire_ff*cap_scale*1f}
 cwc2b c2b vss {wire_ff*cap_scale*1f}
