@@ -18,10 +18,10 @@ ser8to1 bench: the whole TX serializer tree, PRBS7 at 16 Gb/s on dm, dpre and dp
 *   and must pass the eh latch before c8 falls). At 50 % duty that left 22 ps for the race at ss with
 *   doubled wires and dpre failed (10 errors, eh late); t8 10 ps later gives e 10 ps more: off8_ps
 *   is then 15 ps at ss (22.5 with doubled wires) and eh_margin_ps 4.8 ps at ss with doubled wires.
-* Load on each of dpre, dm, dpost: 18 kit INVx1_ASAP7_75t_R inputs. Each predrv cursor input
-*   (cells/predrv.sch, inverters IM, IR, IQ) is one inverter of nfin=3 PMOS + nfin=3 NMOS, which is
-*   exactly the INVx1's devices; each INVx1 output carries one wire load (the predrv's internal net)
-*   and each output net 18 wire loads (one route stub per pre-driver) besides the one in ser8to1.
+* Load on each of dpre, dm, dpost: its next stage as spice/tx_drv.sp draws it: the 5 um route to the
+*   row's middle, the b1 buffer (ctl_inv mo=32), b1's 33 um trunk and the three b2 buffers (ctl_inv
+*   mo=20) with their 16.5 um branches (route capacitance 0.2 fF/um, scaled with wire_ff as in tx_drv);
+*   the b2 outputs drive no pre-driver here (benches/tx_tb.sp has the whole driver).
 * Figures (all from one run, printed at the end):
 *   errors / bits       dm sampled at mid-UI against the pattern at the best latency, bits compared
 *   pre_errors          dpre at UI j against dm at UI j+1 (dpre one UI earlier), over the same UIs
@@ -94,169 +94,35 @@ xbd5 0 vdd d5_src d5 BUFx4_ASAP7_75t_R
 xbd6 0 vdd d6_src d6 BUFx4_ASAP7_75t_R
 xbd7 0 vdd d7_src d7 BUFx4_ASAP7_75t_R
 xdut d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vddt 0 ser8to1
-* ---- load: 18 pre-driver cursor inputs (INVx1) and their wire on each output
-xidpre0 0 vdd dpre ndpre0 INVx1_ASAP7_75t_R
-xidpre1 0 vdd dpre ndpre1 INVx1_ASAP7_75t_R
-xidpre2 0 vdd dpre ndpre2 INVx1_ASAP7_75t_R
-xidpre3 0 vdd dpre ndpre3 INVx1_ASAP7_75t_R
-xidpre4 0 vdd dpre ndpre4 INVx1_ASAP7_75t_R
-xidpre5 0 vdd dpre ndpre5 INVx1_ASAP7_75t_R
-xidpre6 0 vdd dpre ndpre6 INVx1_ASAP7_75t_R
-xidpre7 0 vdd dpre ndpre7 INVx1_ASAP7_75t_R
-xidpre8 0 vdd dpre ndpre8 INVx1_ASAP7_75t_R
-xidpre9 0 vdd dpre ndpre9 INVx1_ASAP7_75t_R
-xidpre10 0 vdd dpre ndpre10 INVx1_ASAP7_75t_R
-xidpre11 0 vdd dpre ndpre11 INVx1_ASAP7_75t_R
-xidpre12 0 vdd dpre ndpre12 INVx1_ASAP7_75t_R
-xidpre13 0 vdd dpre ndpre13 INVx1_ASAP7_75t_R
-xidpre14 0 vdd dpre ndpre14 INVx1_ASAP7_75t_R
-xidpre15 0 vdd dpre ndpre15 INVx1_ASAP7_75t_R
-xidpre16 0 vdd dpre ndpre16 INVx1_ASAP7_75t_R
-xidpre17 0 vdd dpre ndpre17 INVx1_ASAP7_75t_R
-crdpre0 dpre 0 {wire_ff*cap_scale*1f}
-crdpre1 dpre 0 {wire_ff*cap_scale*1f}
-crdpre2 dpre 0 {wire_ff*cap_scale*1f}
-crdpre3 dpre 0 {wire_ff*cap_scale*1f}
-crdpre4 dpre 0 {wire_ff*cap_scale*1f}
-crdpre5 dpre 0 {wire_ff*cap_scale*1f}
-crdpre6 dpre 0 {wire_ff*cap_scale*1f}
-crdpre7 dpre 0 {wire_ff*cap_scale*1f}
-crdpre8 dpre 0 {wire_ff*cap_scale*1f}
-crdpre9 dpre 0 {wire_ff*cap_scale*1f}
-crdpre10 dpre 0 {wire_ff*cap_scale*1f}
-crdpre11 dpre 0 {wire_ff*cap_scale*1f}
-crdpre12 dpre 0 {wire_ff*cap_scale*1f}
-crdpre13 dpre 0 {wire_ff*cap_scale*1f}
-crdpre14 dpre 0 {wire_ff*cap_scale*1f}
-crdpre15 dpre 0 {wire_ff*cap_scale*1f}
-crdpre16 dpre 0 {wire_ff*cap_scale*1f}
-crdpre17 dpre 0 {wire_ff*cap_scale*1f}
-cndpre0 ndpre0 0 {wire_ff*cap_scale*1f}
-cndpre1 ndpre1 0 {wire_ff*cap_scale*1f}
-cndpre2 ndpre2 0 {wire_ff*cap_scale*1f}
-cndpre3 ndpre3 0 {wire_ff*cap_scale*1f}
-cndpre4 ndpre4 0 {wire_ff*cap_scale*1f}
-cndpre5 ndpre5 0 {wire_ff*cap_scale*1f}
-cndpre6 ndpre6 0 {wire_ff*cap_scale*1f}
-cndpre7 ndpre7 0 {wire_ff*cap_scale*1f}
-cndpre8 ndpre8 0 {wire_ff*cap_scale*1f}
-cndpre9 ndpre9 0 {wire_ff*cap_scale*1f}
-cndpre10 ndpre10 0 {wire_ff*cap_scale*1f}
-cndpre11 ndpre11 0 {wire_ff*cap_scale*1f}
-cndpre12 ndpre12 0 {wire_ff*cap_scale*1f}
-cndpre13 ndpre13 0 {wire_ff*cap_scale*1f}
-cndpre14 ndpre14 0 {wire_ff*cap_scale*1f}
-cndpre15 ndpre15 0 {wire_ff*cap_scale*1f}
-cndpre16 ndpre16 0 {wire_ff*cap_scale*1f}
-cndpre17 ndpre17 0 {wire_ff*cap_scale*1f}
-xidm0 0 vdd dm ndm0 INVx1_ASAP7_75t_R
-xidm1 0 vdd dm ndm1 INVx1_ASAP7_75t_R
-xidm2 0 vdd dm ndm2 INVx1_ASAP7_75t_R
-xidm3 0 vdd dm ndm3 INVx1_ASAP7_75t_R
-xidm4 0 vdd dm ndm4 INVx1_ASAP7_75t_R
-xidm5 0 vdd dm ndm5 INVx1_ASAP7_75t_R
-xidm6 0 vdd dm ndm6 INVx1_ASAP7_75t_R
-xidm7 0 vdd dm ndm7 INVx1_ASAP7_75t_R
-xidm8 0 vdd dm ndm8 INVx1_ASAP7_75t_R
-xidm9 0 vdd dm ndm9 INVx1_ASAP7_75t_R
-xidm10 0 vdd dm ndm10 INVx1_ASAP7_75t_R
-xidm11 0 vdd dm ndm11 INVx1_ASAP7_75t_R
-xidm12 0 vdd dm ndm12 INVx1_ASAP7_75t_R
-xidm13 0 vdd dm ndm13 INVx1_ASAP7_75t_R
-xidm14 0 vdd dm ndm14 INVx1_ASAP7_75t_R
-xidm15 0 vdd dm ndm15 INVx1_ASAP7_75t_R
-xidm16 0 vdd dm ndm16 INVx1_ASAP7_75t_R
-xidm17 0 vdd dm ndm17 INVx1_ASAP7_75t_R
-crdm0 dm 0 {wire_ff*cap_scale*1f}
-crdm1 dm 0 {wire_ff*cap_scale*1f}
-crdm2 dm 0 {wire_ff*cap_scale*1f}
-crdm3 dm 0 {wire_ff*cap_scale*1f}
-crdm4 dm 0 {wire_ff*cap_scale*1f}
-crdm5 dm 0 {wire_ff*cap_scale*1f}
-crdm6 dm 0 {wire_ff*cap_scale*1f}
-crdm7 dm 0 {wire_ff*cap_scale*1f}
-crdm8 dm 0 {wire_ff*cap_scale*1f}
-crdm9 dm 0 {wire_ff*cap_scale*1f}
-crdm10 dm 0 {wire_ff*cap_scale*1f}
-crdm11 dm 0 {wire_ff*cap_scale*1f}
-crdm12 dm 0 {wire_ff*cap_scale*1f}
-crdm13 dm 0 {wire_ff*cap_scale*1f}
-crdm14 dm 0 {wire_ff*cap_scale*1f}
-crdm15 dm 0 {wire_ff*cap_scale*1f}
-crdm16 dm 0 {wire_ff*cap_scale*1f}
-crdm17 dm 0 {wire_ff*cap_scale*1f}
-cndm0 ndm0 0 {wire_ff*cap_scale*1f}
-cndm1 ndm1 0 {wire_ff*cap_scale*1f}
-cndm2 ndm2 0 {wire_ff*cap_scale*1f}
-cndm3 ndm3 0 {wire_ff*cap_scale*1f}
-cndm4 ndm4 0 {wire_ff*cap_scale*1f}
-cndm5 ndm5 0 {wire_ff*cap_scale*1f}
-cndm6 ndm6 0 {wire_ff*cap_scale*1f}
-cndm7 ndm7 0 {wire_ff*cap_scale*1f}
-cndm8 ndm8 0 {wire_ff*cap_scale*1f}
-cndm9 ndm9 0 {wire_ff*cap_scale*1f}
-cndm10 ndm10 0 {wire_ff*cap_scale*1f}
-cndm11 ndm11 0 {wire_ff*cap_scale*1f}
-cndm12 ndm12 0 {wire_ff*cap_scale*1f}
-cndm13 ndm13 0 {wire_ff*cap_scale*1f}
-cndm14 ndm14 0 {wire_ff*cap_scale*1f}
-cndm15 ndm15 0 {wire_ff*cap_scale*1f}
-cndm16 ndm16 0 {wire_ff*cap_scale*1f}
-cndm17 ndm17 0 {wire_ff*cap_scale*1f}
-xidpost0 0 vdd dpost ndpost0 INVx1_ASAP7_75t_R
-xidpost1 0 vdd dpost ndpost1 INVx1_ASAP7_75t_R
-xidpost2 0 vdd dpost ndpost2 INVx1_ASAP7_75t_R
-xidpost3 0 vdd dpost ndpost3 INVx1_ASAP7_75t_R
-xidpost4 0 vdd dpost ndpost4 INVx1_ASAP7_75t_R
-xidpost5 0 vdd dpost ndpost5 INVx1_ASAP7_75t_R
-xidpost6 0 vdd dpost ndpost6 INVx1_ASAP7_75t_R
-xidpost7 0 vdd dpost ndpost7 INVx1_ASAP7_75t_R
-xidpost8 0 vdd dpost ndpost8 INVx1_ASAP7_75t_R
-xidpost9 0 vdd dpost ndpost9 INVx1_ASAP7_75t_R
-xidpost10 0 vdd dpost ndpost10 INVx1_ASAP7_75t_R
-xidpost11 0 vdd dpost ndpost11 INVx1_ASAP7_75t_R
-xidpost12 0 vdd dpost ndpost12 INVx1_ASAP7_75t_R
-xidpost13 0 vdd dpost ndpost13 INVx1_ASAP7_75t_R
-xidpost14 0 vdd dpost ndpost14 INVx1_ASAP7_75t_R
-xidpost15 0 vdd dpost ndpost15 INVx1_ASAP7_75t_R
-xidpost16 0 vdd dpost ndpost16 INVx1_ASAP7_75t_R
-xidpost17 0 vdd dpost ndpost17 INVx1_ASAP7_75t_R
-crdpost0 dpost 0 {wire_ff*cap_scale*1f}
-crdpost1 dpost 0 {wire_ff*cap_scale*1f}
-crdpost2 dpost 0 {wire_ff*cap_scale*1f}
-crdpost3 dpost 0 {wire_ff*cap_scale*1f}
-crdpost4 dpost 0 {wire_ff*cap_scale*1f}
-crdpost5 dpost 0 {wire_ff*cap_scale*1f}
-crdpost6 dpost 0 {wire_ff*cap_scale*1f}
-crdpost7 dpost 0 {wire_ff*cap_scale*1f}
-crdpost8 dpost 0 {wire_ff*cap_scale*1f}
-crdpost9 dpost 0 {wire_ff*cap_scale*1f}
-crdpost10 dpost 0 {wire_ff*cap_scale*1f}
-crdpost11 dpost 0 {wire_ff*cap_scale*1f}
-crdpost12 dpost 0 {wire_ff*cap_scale*1f}
-crdpost13 dpost 0 {wire_ff*cap_scale*1f}
-crdpost14 dpost 0 {wire_ff*cap_scale*1f}
-crdpost15 dpost 0 {wire_ff*cap_scale*1f}
-crdpost16 dpost 0 {wire_ff*cap_scale*1f}
-crdpost17 dpost 0 {wire_ff*cap_scale*1f}
-cndpost0 ndpost0 0 {wire_ff*cap_scale*1f}
-cndpost1 ndpost1 0 {wire_ff*cap_scale*1f}
-cndpost2 ndpost2 0 {wire_ff*cap_scale*1f}
-cndpost3 ndpost3 0 {wire_ff*cap_scale*1f}
-cndpost4 ndpost4 0 {wire_ff*cap_scale*1f}
-cndpost5 ndpost5 0 {wire_ff*cap_scale*1f}
-cndpost6 ndpost6 0 {wire_ff*cap_scale*1f}
-cndpost7 ndpost7 0 {wire_ff*cap_scale*1f}
-cndpost8 ndpost8 0 {wire_ff*cap_scale*1f}
-cndpost9 ndpost9 0 {wire_ff*cap_scale*1f}
-cndpost10 ndpost10 0 {wire_ff*cap_scale*1f}
-cndpost11 ndpost11 0 {wire_ff*cap_scale*1f}
-cndpost12 ndpost12 0 {wire_ff*cap_scale*1f}
-cndpost13 ndpost13 0 {wire_ff*cap_scale*1f}
-cndpost14 ndpost14 0 {wire_ff*cap_scale*1f}
-cndpost15 ndpost15 0 {wire_ff*cap_scale*1f}
-cndpost16 ndpost16 0 {wire_ff*cap_scale*1f}
-cndpost17 ndpost17 0 {wire_ff*cap_scale*1f}
+* ---- load: each output's next stage in tx_drv (spice/tx_drv.sp): its route to the row's middle,
+* the b1 buffer (ctl_inv mo=32), b1's trunk and the three b2 buffers (ctl_inv mo=20) with their branches
+crsdpre dpre 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dpre dpre dpre_t vdd 0 ctl_inv mo=32
+crtdpre dpre_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dprea dpre_t dpre_a vdd 0 ctl_inv mo=20
+crbdprea dpre_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpreb dpre_t dpre_b vdd 0 ctl_inv mo=20
+crbdpreb dpre_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dprec dpre_t dpre_c vdd 0 ctl_inv mo=20
+crbdprec dpre_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+crsdm dm 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dm dm dm_t vdd 0 ctl_inv mo=32
+crtdm dm_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dma dm_t dm_a vdd 0 ctl_inv mo=20
+crbdma dm_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dmb dm_t dm_b vdd 0 ctl_inv mo=20
+crbdmb dm_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dmc dm_t dm_c vdd 0 ctl_inv mo=20
+crbdmc dm_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+crsdpost dpost 0 {5*0.2/0.15*wire_ff*cap_scale*1f}
+xb1dpost dpost dpost_t vdd 0 ctl_inv mo=32
+crtdpost dpost_t 0 {33*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dposta dpost_t dpost_a vdd 0 ctl_inv mo=20
+crbdposta dpost_a 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpostb dpost_t dpost_b vdd 0 ctl_inv mo=20
+crbdpostb dpost_b 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
+xb2dpostc dpost_t dpost_c vdd 0 ctl_inv mo=20
+crbdpostc dpost_c 0 {16.5*0.2/0.15*wire_ff*cap_scale*1f}
 .option method=gear maxord=2 abstol=1e-11
 .tran 0.5p 7.6n 0 1p uic
 .control
