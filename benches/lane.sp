@@ -40,10 +40,11 @@ xfc6 0 vbench ck2_rx ff_c6 INVx1_ASAP7_75t_R
 xfc7 0 vbench ck2_rx ff_c7 INVx1_ASAP7_75t_R
 *
 * ---- DQS: a differential pair. Each line is a copy of the TX driver fed by a ser_mux2 on ck8
-* (a = 1, b = 0 gives ck8 itself: 1010 at 16 Gb/s; the data's stage-3 mux, mo=5 nt=5 ntp=8, so the
-* same last-stage delay as the data), its
-* taps off; the pair rides one long channel as victim and neighbour 1 (coupled like a routed pair),
-* with neighbour 2 an aggressor; ODT on both lines; then the receiver and the delay lines.
+* (a = 1, b = 0 gives ck8 itself: 1010 at 16 Gb/s), the data's stage-3 mux (mo=5 nt=5 ntp=8), so
+* the strobe has the data's last-stage delay. The copies' taps are off: sel_pre and sel_post low,
+* and their dpre and dpost inputs held low, so each mux carries one cursor input's load, as the
+* data's dm mux does. The pair rides one long channel as victim and neighbour 1 (coupled like a
+* routed pair), with neighbour 2 an aggressor; ODT on both lines; then the receiver and the delay lines.
 * The DQS muxes' clock stage is the tree's ck8 stage (spice/ser8to1.sp): a ck_buf mo=1 on each phase,
 * a ck_xc across them, the stage ck_buf mo=3 and a ck_xc at the mux pins, so the strobe's duty is
 * held to the pair's crossing as the data's is. Wire load on every net made here.
@@ -61,8 +62,8 @@ cwdt dqs_d_t 0 {wire_ff*cap_scale*1f}
 cwdc dqs_d_c 0 {wire_ff*cap_scale*1f}
 xmdt vdd 0 ck8_dqs ck8b_dqs dqs_d_t vdd 0 ser_mux2 mo=5 nt=5 ntp=8
 xmdc 0 vdd ck8_dqs ck8b_dqs dqs_d_c vdd 0 ser_mux2 mo=5 nt=5 ntp=8
-xtxt dqs_d_t dqs_d_t dqs_d_t pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_t_tx vdd vddq 0 tx_drv
-xtxc dqs_d_c dqs_d_c dqs_d_c pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_c_tx vdd vddq 0 tx_drv
+xtxt dqs_tap_off dqs_d_t dqs_tap_off pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_t_tx vdd vddq 0 tx_drv
+xtxc dqs_tap_off dqs_d_c dqs_tap_off pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17 dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_tap_off dqs_c_tx vdd vddq 0 tx_drv
 xchd dqs_t_tx dqs_t_rx dqs_c_tx dqs_c_rx n3_near n3_far 0 chan_long
 xodtt dqs_t_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq 0 odt
 xodtc dqs_c_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq 0 odt
