@@ -1,20 +1,29 @@
-* dly_cell_tb: the dqs_dly chain of dqs_path (17 dly_cell: dly0 w=1 c=0.6, dly1 w=2 c=1.4, dly2 w=4, dly3 2 x w=4,
-* dly4 4 x w=4, dly5 8 x w=4), its 8 GHz strobe from a kit BUFx4, its static code bits from a kit TIEHI /
-* TIELO pair (each code pin joined by 1 ohm to the tie cell its bit selects, by 1 Tohm to the other, so
-* alterparam sets the code), loaded by one sa_slicer clock input (its clock devices as a stand-in: tail
-* NMOS nfin=16 and four reset PMOS nfin=2, about 1 fF) plus wire.
-* Runs the chain at code 0, at each single bit (1, 2, 4, 8, 16, 32) and at codes 3, 7, 15, 31 and 63 (one
-* .tran each, uic). Figures: insertion delay at code 0, range (code 63 - code 0), mean step (range/63),
-* each bit's added delay, the smallest carry margin min_k (D_k - sum_{j<k} D_j) (the code is monotonic
-* over all 64 codes when this is positive and bits add: add_err_ps = D(63) - D(0) - sum D_k checks it),
-* the steps at the five carries 1->2, 3->4, 7->8, 15->16, 31->32, simulated directly (monotonic = 1 when all
-* of these and the carry margin are positive), and the rise-minus-fall delay difference at code 63 (duty-cycle change of the chain).
+* dly_cell_tb: the two delay chains of dqs_path without the receiver (per rail 10 dly_cell, in the
+* order and sizes of spice/dqs_path.sp, with the dqs_xc pairs between the rails), each rail fed by
+* a kit BUFx4 from an 8 GHz pulse (the two complementary), its static code bits from a kit TIEHI /
+* TIELO pair (each code pin joined by 1 ohm to the tie cell its bit selects, by 1 Tohm to the other,
+* so alterparam sets the code), each output loaded by one sa_slicer clock input (its clock devices
+* as a stand-in: tail NMOS nfin=16 and four reset PMOS nfin=2) plus wire.
+* Runs the chain at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 48, 62, 63 (one .tran each, uic).
+* Windows by edge count: the input toggles from 300 ps; edges are counted from 250 ps, so the 3rd
+* rising edge of the output belongs to the 3rd rising edge of the input whatever the delay. Each
+* measure is cleared before it runs: a failed one leaves its name undefined and the figure that
+* uses it is an ngspice error (the run is void).
+* Figures: delay_ps_cC (rail r, rising edges) for each code, insertion_ps (code 0), range_ps (63 - 0),
+* step_ps (range / 63), the steps at code 0->1 and at the five carries 1->2, 3->4, 7->8, 15->16,
+* 31->32 and 62->63 in mean steps (step_C_lsb, C the upper code), add_err_lsb: the largest
+* difference between the measured delay of codes 3, 7, 15, 31, 48, 62, 63 and the sum of their bits'
+* delays (when the bits add, every other step is one of the measured ones), step_min_lsb and
+* step_max_lsb over the measured steps (the target is 0.5 to 1.5), monotonic (1 when every measured
+* step is positive), high_ps_c0 / high_ps_c63 (output high time, of 125 ps).
 .param code=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 vdd vdd 0 {vdd}
 vin ick 0 pulse(0 {vdd} 300p 10p 10p 52.5p 125p)
-xs 0 vdd ick a0 BUFx4_ASAP7_75t_R
+vinb ickb 0 pulse({vdd} 0 300p 10p 10p 52.5p 125p)
+xs 0 vdd ick r0 BUFx4_ASAP7_75t_R
+xsb 0 vdd ickb f0 BUFx4_ASAP7_75t_R
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
 xtl 0 vdd lo TIELOx1_ASAP7_75t_R
 rh0 hi s0 {1+1e12*(1-b0)}
@@ -29,131 +38,202 @@ rh4 hi s4 {1+1e12*(1-b4)}
 rl4 lo s4 {1+1e12*b4}
 rh5 hi s5 {1+1e12*(1-b5)}
 rl5 lo s5 {1+1e12*b5}
-x0 a0 a1 s0 vdd 0 dly_cell w=1 c=0.6
-x1 a1 a2 s1 vdd 0 dly_cell w=2 c=1.4
-x2 a2 a3 s2 vdd 0 dly_cell w=4 c=4
-x3 a3 a4 s3 vdd 0 dly_cell w=4 c=4
-x4 a4 a5 s3 vdd 0 dly_cell w=4 c=4
-x5 a5 a6 s4 vdd 0 dly_cell w=4 c=4
-x6 a6 a7 s4 vdd 0 dly_cell w=4 c=4
-x7 a7 a8 s4 vdd 0 dly_cell w=4 c=4
-x8 a8 a9 s4 vdd 0 dly_cell w=4 c=4
-x9 a9 a10 s5 vdd 0 dly_cell w=4 c=4
-x10 a10 a11 s5 vdd 0 dly_cell w=4 c=4
-x11 a11 a12 s5 vdd 0 dly_cell w=4 c=4
-x12 a12 a13 s5 vdd 0 dly_cell w=4 c=4
-x13 a13 a14 s5 vdd 0 dly_cell w=4 c=4
-x14 a14 a15 s5 vdd 0 dly_cell w=4 c=4
-x15 a15 a16 s5 vdd 0 dly_cell w=4 c=4
-x16 a16 out s5 vdd 0 dly_cell w=4 c=4
-cw0 a0 0 {wire_ff*cap_scale*1f}
-cw1 a1 0 {wire_ff*cap_scale*1f}
-cw2 a2 0 {wire_ff*cap_scale*1f}
-cw3 a3 0 {wire_ff*cap_scale*1f}
-cw4 a4 0 {wire_ff*cap_scale*1f}
-cw5 a5 0 {wire_ff*cap_scale*1f}
-cw6 a6 0 {wire_ff*cap_scale*1f}
-cw7 a7 0 {wire_ff*cap_scale*1f}
-cw8 a8 0 {wire_ff*cap_scale*1f}
-cw9 a9 0 {wire_ff*cap_scale*1f}
-cw10 a10 0 {wire_ff*cap_scale*1f}
-cw11 a11 0 {wire_ff*cap_scale*1f}
-cw12 a12 0 {wire_ff*cap_scale*1f}
-cw13 a13 0 {wire_ff*cap_scale*1f}
-cw14 a14 0 {wire_ff*cap_scale*1f}
-cw15 a15 0 {wire_ff*cap_scale*1f}
-cw16 a16 0 {wire_ff*cap_scale*1f}
+xr0 r0 r1 s3 vdd 0 dly_cell w=8 c=8 k=2
+xr1 r1 r2 s5 vdd 0 dly_cell w=8 c=8 k=2
+xr2 r2 r3 s4 vdd 0 dly_cell w=8 c=8 k=2
+xr3 r3 r4 s5 vdd 0 dly_cell w=8 c=8 k=2
+xr4 r4 r5 s2 vdd 0 dly_cell w=4 c=4 k=1
+xr5 r5 r6 s5 vdd 0 dly_cell w=8 c=8 k=2
+xr6 r6 r7 s4 vdd 0 dly_cell w=8 c=8 k=2
+xr7 r7 r8 s5 vdd 0 dly_cell w=8 c=8 k=2
+xr8 r8 r9 s1 vdd 0 dly_cell w=2 c=1.4 k=1
+xr9 r9 outr s0 vdd 0 dly_cell w=1 c=0.5 k=1
+cwr0 r0 0 {wire_ff*cap_scale*1f}
+cwr1 r1 0 {wire_ff*cap_scale*1f}
+cwr2 r2 0 {wire_ff*cap_scale*1f}
+cwr3 r3 0 {wire_ff*cap_scale*1f}
+cwr4 r4 0 {wire_ff*cap_scale*1f}
+cwr5 r5 0 {wire_ff*cap_scale*1f}
+cwr6 r6 0 {wire_ff*cap_scale*1f}
+cwr7 r7 0 {wire_ff*cap_scale*1f}
+cwr8 r8 0 {wire_ff*cap_scale*1f}
+cwr9 r9 0 {wire_ff*cap_scale*1f}
+xf0 f0 f1 s3 vdd 0 dly_cell w=8 c=8 k=2
+xf1 f1 f2 s5 vdd 0 dly_cell w=8 c=8 k=2
+xf2 f2 f3 s4 vdd 0 dly_cell w=8 c=8 k=2
+xf3 f3 f4 s5 vdd 0 dly_cell w=8 c=8 k=2
+xf4 f4 f5 s2 vdd 0 dly_cell w=4 c=4 k=1
+xf5 f5 f6 s5 vdd 0 dly_cell w=8 c=8 k=2
+xf6 f6 f7 s4 vdd 0 dly_cell w=8 c=8 k=2
+xf7 f7 f8 s5 vdd 0 dly_cell w=8 c=8 k=2
+xf8 f8 f9 s1 vdd 0 dly_cell w=2 c=1.4 k=1
+xf9 f9 outf s0 vdd 0 dly_cell w=1 c=0.5 k=1
+cwf0 f0 0 {wire_ff*cap_scale*1f}
+cwf1 f1 0 {wire_ff*cap_scale*1f}
+cwf2 f2 0 {wire_ff*cap_scale*1f}
+cwf3 f3 0 {wire_ff*cap_scale*1f}
+cwf4 f4 0 {wire_ff*cap_scale*1f}
+cwf5 f5 0 {wire_ff*cap_scale*1f}
+cwf6 f6 0 {wire_ff*cap_scale*1f}
+cwf7 f7 0 {wire_ff*cap_scale*1f}
+cwf8 f8 0 {wire_ff*cap_scale*1f}
+cwf9 f9 0 {wire_ff*cap_scale*1f}
+xx1 r1 f1 vdd 0 dqs_xc
+xx2 r2 f2 vdd 0 dqs_xc
+xx3 r3 f3 vdd 0 dqs_xc
+xx4 r4 f4 vdd 0 dqs_xc
+xx5 r5 f5 vdd 0 dqs_xc
+xx6 r6 f6 vdd 0 dqs_xc
+xx7 r7 f7 vdd 0 dqs_xc
+xx8 r8 f8 vdd 0 dqs_xc
+xx9 r9 f9 vdd 0 dqs_xc
+xx10 outr outf vdd 0 dqs_xc
 * sa_slicer clock input stand-in (the slicer's own clock devices)
-nlt 0 out 0 0 nmos_rvt l=20n nfin=16
-nlp1 vdd out vdd vdd pmos_rvt l=20n nfin=2
-nlp2 vdd out vdd vdd pmos_rvt l=20n nfin=2
-nlp3 vdd out vdd vdd pmos_rvt l=20n nfin=2
-nlp4 vdd out vdd vdd pmos_rvt l=20n nfin=2
-cwo out 0 {wire_ff*cap_scale*1f}
-.tran 0.5p 1000p uic
+nltoutr 0 outr 0 0 nmos_rvt l=20n nfin=16
+nlp0outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
+nlp1outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
+nlp2outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
+nlp3outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
+cwooutr outr 0 {wire_ff*cap_scale*1f}
+* sa_slicer clock input stand-in (the slicer's own clock devices)
+nltoutf 0 outf 0 0 nmos_rvt l=20n nfin=16
+nlp0outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
+nlp1outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
+nlp2outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
+nlp3outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
+cwooutf outf 0 {wire_ff*cap_scale*1f}
+.option abstol=1e-11
+* the run: 3 strobe periods after the start, then 600 ps for the longest chain (ss, doubled wires, code 63)
+.tran 0.5p 1300p uic
 .control
-set codes = ( 0 1 2 4 8 16 32 31 63 7 15 3 )
-compose dr values 0 0 0 0 0 0 0 0 0 0 0 0
-compose df values 0 0 0 0 0 0 0 0 0 0 0 0
+set codes = ( 0 1 2 3 4 7 8 15 16 31 32 48 62 63 )
+compose dr values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let n = 0
 foreach c $codes
   alterparam code=$c
   reset
-  tran 0.5p 1000p uic
+  tran 0.5p 1300p uic
   let vh = 0.5*v(vdd)[0]
-  meas tran tr trig v(a0) val=$&vh rise=3 td=250p targ v(out) val=$&vh rise=3 td=250p
-  meas tran tf trig v(a0) val=$&vh fall=3 td=250p targ v(out) val=$&vh fall=3 td=250p
-  let dr[n] = tr
-  let df[n] = tf
-  echo "code $c: rise $&tr fall $&tf"
+  unlet ti to tof to4
+  meas tran ti when v(r0)=$&vh rise=3 td=250p
+  meas tran to when v(outr)=$&vh rise=3 td=250p
+  meas tran tof when v(outr)=$&vh fall=3 td=250p
+  meas tran to4 when v(outr)=$&vh rise=4 td=250p
+  let d = (to - ti)*1e12
+  let dr[n] = d
+  echo "delay_ps_c$c = $&d"
+  let h = (tof - to)*1e12
+  if $c eq 0
+    set h_c0 = "$&h"
+  end
+  if $c eq 63
+    set h_c63 = "$&h"
+  end
   let n = n + 1
 end
-let d0_ps = dr[0]*1e12
-let range_ps = (dr[8] - dr[0])*1e12
+let d0 = dr[0]
+let insertion_ps = d0
+let range_ps = dr[13] - d0
 let step_ps = range_ps/63
-let sum = 0
-let marg = 1
-let k = 1
-while k < 7
-  let dk = dr[k] - dr[0]
-  let m = (dk - sum)*1e12
-  if k eq 1
-    let marg = m
-  end
-  if m lt marg
-    let marg = m
-  end
-  let sum = sum + dk
-  let k = k + 1
+let bit0 = dr[1] - d0
+let bit1 = dr[2] - d0
+let bit2 = dr[4] - d0
+let bit3 = dr[6] - d0
+let bit4 = dr[8] - d0
+let bit5 = dr[10] - d0
+let step_1_lsb = (dr[1] - dr[0])/step_ps
+let step_2_lsb = (dr[2] - dr[1])/step_ps
+let step_4_lsb = (dr[4] - dr[3])/step_ps
+let step_8_lsb = (dr[6] - dr[5])/step_ps
+let step_16_lsb = (dr[8] - dr[7])/step_ps
+let step_32_lsb = (dr[10] - dr[9])/step_ps
+let step_63_lsb = (dr[13] - dr[12])/step_ps
+let smin = step_1_lsb
+let smax = step_1_lsb
+if step_2_lsb lt smin
+  let smin = step_2_lsb
 end
-let add_err_ps = range_ps - sum*1e12
-let d31_32_ps = (dr[6] - dr[7])*1e12
-let bit0_ps = (dr[1]-dr[0])*1e12
-let bit1_ps = (dr[2]-dr[0])*1e12
-let bit2_ps = (dr[3]-dr[0])*1e12
-let bit3_ps = (dr[4]-dr[0])*1e12
-let bit4_ps = (dr[5]-dr[0])*1e12
-let bit5_ps = (dr[6]-dr[0])*1e12
-let rf63_ps = (dr[8]-df[8])*1e12
-let d7_8_ps = (dr[4] - dr[9])*1e12
-let d15_16_ps = (dr[5] - dr[10])*1e12
-let d1_2_ps = (dr[2] - dr[1])*1e12
-let d3_4_ps = (dr[3] - dr[11])*1e12
-let worst = marg
-if d7_8_ps lt worst
-  let worst = d7_8_ps
+if step_2_lsb gt smax
+  let smax = step_2_lsb
 end
-if d1_2_ps lt worst
-  let worst = d1_2_ps
+if step_4_lsb lt smin
+  let smin = step_4_lsb
 end
-if d3_4_ps lt worst
-  let worst = d3_4_ps
+if step_4_lsb gt smax
+  let smax = step_4_lsb
 end
-if d15_16_ps lt worst
-  let worst = d15_16_ps
+if step_8_lsb lt smin
+  let smin = step_8_lsb
 end
-if d31_32_ps lt worst
-  let worst = d31_32_ps
+if step_8_lsb gt smax
+  let smax = step_8_lsb
 end
-let monotonic = worst gt 0
-echo "insertion_ps = $&d0_ps"
+if step_16_lsb lt smin
+  let smin = step_16_lsb
+end
+if step_16_lsb gt smax
+  let smax = step_16_lsb
+end
+if step_32_lsb lt smin
+  let smin = step_32_lsb
+end
+if step_32_lsb gt smax
+  let smax = step_32_lsb
+end
+if step_63_lsb lt smin
+  let smin = step_63_lsb
+end
+if step_63_lsb gt smax
+  let smax = step_63_lsb
+end
+let aerr = 0
+let e = abs(dr[3] - d0 - (bit0 + bit1))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[5] - d0 - (bit0 + bit1 + bit2))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[7] - d0 - (bit0 + bit1 + bit2 + bit3))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[9] - d0 - (bit0 + bit1 + bit2 + bit3 + bit4))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[11] - d0 - (bit4 + bit5))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[12] - d0 - (bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let e = abs(dr[13] - d0 - (bit0 + bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
+if e gt aerr
+  let aerr = e
+end
+let monotonic = smin gt 0
+* shell variables carry these across the runs' plots
+let high_ps_c0 = $h_c0
+let high_ps_c63 = $h_c63
+echo "insertion_ps = $&insertion_ps"
 echo "range_ps = $&range_ps"
 echo "step_ps = $&step_ps"
-echo "bit0_ps = $&bit0_ps"
-echo "bit1_ps = $&bit1_ps"
-echo "bit2_ps = $&bit2_ps"
-echo "bit3_ps = $&bit3_ps"
-echo "bit4_ps = $&bit4_ps"
-echo "bit5_ps = $&bit5_ps"
-echo "carry_margin_ps = $&marg"
-echo "add_err_ps = $&add_err_ps"
-echo "step_1_2_ps = $&d1_2_ps"
-echo "step_3_4_ps = $&d3_4_ps"
-echo "step_7_8_ps = $&d7_8_ps"
-echo "step_15_16_ps = $&d15_16_ps"
-echo "step_31_32_ps = $&d31_32_ps"
-echo "worst_step_ps = $&worst"
-echo "rise_fall_63_ps = $&rf63_ps"
+echo "step_1_lsb = $&step_1_lsb"
+echo "step_2_lsb = $&step_2_lsb"
+echo "step_4_lsb = $&step_4_lsb"
+echo "step_8_lsb = $&step_8_lsb"
+echo "step_16_lsb = $&step_16_lsb"
+echo "step_32_lsb = $&step_32_lsb"
+echo "step_63_lsb = $&step_63_lsb"
+echo "add_err_lsb = $&aerr"
+echo "step_min_lsb = $&smin"
+echo "step_max_lsb = $&smax"
 echo "monotonic = $&monotonic"
+echo "high_ps_c0 = $&high_ps_c0"
+echo "high_ps_c63 = $&high_ps_c63"
 .endc
 .end

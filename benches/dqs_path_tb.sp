@@ -1,44 +1,49 @@
-* dqs_path_tb: DQS receiver plus the two matched delay chains: insertion delay at codes 0, 16, 32, 48, 63.
-* Source (bench side, outside the IP, does not scale): per line a kit BUFx4 (pulse 0..vdd, 15 ps edges)
-* into 4 kohm (the 40 ohm driver, scaled x100), 6 kohm to vdd (the 60 ohm ODT, scaled x100) and 16 fF to
-* vss at the receiver pin: DC levels 0.28 V (low) and 0.70 V (high) as a POD line, and the 16 fF
-* pole (with the buffer's own output resistance) that shrinks the 8 GHz toggle to about 0.40..0.62 V, as after the long channel.
-* Pattern: a 450 ps preamble (dqs_t low, dqs_c high: the chains settle after the uic start), then
-* dqs_t an 8 GHz square wave and dqs_c its complement.
-* Code: dly0..dly5 from a kit TIEHI / TIELO pair; each code pin is joined to the tie cell its bit selects
-* by 1 ohm (the other by 1 Tohm), so alterparam can set the code.
+* dqs_path_tb: the whole DQS path (dqs_rx, two dly_cell chains, dqs_xc pairs) from the pad to the
+* slicer and demux clock pins, at codes 0, 32, 63: insertion delay, range, duty cycle of ck_r and
+* ck_f, edge counts of a burst that starts after a static level, energy per strobe period.
+* Source (bench side, outside the IP, does not scale): per line the driver's pull-up/pull-down as a
+* PWL source between 0 and vdd with 15 ps edges behind 40 ohm (the 40 ohm driver), the 60 ohm ODT to
+* vdd, and 2.5 pF to vss at the pad: DC levels 0.4*vdd (0.28 V) and vdd as a POD line, and a single
+* pole of 24 ohm x 2.5 pF = 60 ps, whose loss at 8 GHz is the long channel's 10 dB, so the 8 GHz
+* toggle reaches the receiver at about 0.20 V peak to peak around 0.49 V. The pads start at their DC
+* levels (.ic); the run starts from zero otherwise (uic).
+* Pattern: static preamble (dqs_t low, dqs_c high) to 400 ps, then a burst of 8 periods of 8 GHz
+* (dqs_t rises 8 times), then static again. The first pulse after the preamble is the narrowest
+* (the line starts from its DC level): it is the one a lossy line and a slow chain lose.
+* Code: dly0..dly5 from a kit TIEHI / TIELO pair; each code pin is joined to the tie cell its bit
+* selects by 1 ohm (the other by 1 Tohm), so alterparam can set the code.
 * Loads on each strobe, as in the lane: one real sa_slicer (clock pin ck; inputs at 0.50 / 0.49 V from a
 * bench divider, trims tied low) and the rx_demux clock pins (ck_r: the div2 clock input and the xl0
 * ser_latch ckb; ck_f: the xl0 ck), rx_demux's own cells (div2 xd4 and latch xl0) standing in for it.
-* dqs_path has its own supply vdut. .tran uses uic.
-* Figures per code C (edge counts from the end of the preamble, so the whole delay is measured, not its
-* remainder modulo the DQS period):
-*   delay_r_ps_cC  3rd rising differential crossing (dqs_t above dqs_c) to the 3rd ck_r rising edge
-*   delay_f_ps_cC  3rd crossing of dqs_c above dqs_t to the 3rd ck_f rising edge
-*   skew_ps_cC     delay_f - delay_r (ideal 0: ck_f rises one UI after ck_r)
-*   duty_r_pct_cC, duty_f_pct_cC  high time over period of each strobe
-*   energy_fj_bit_cC  dqs_path supply energy per 16 Gb/s bit while toggling
-*   quiet_cC       1 when ck_r is low and ck_f high at the end of the preamble and no strobe edge
-*                  comes before the first input crossing (the edge count is then exact)
-* Summary: range_r_ps = delay_r(63) - delay_r(0), step_ps = range/63,
-* input_hi_mv / input_lo_mv (dqs_t maximum and minimum from the 2nd crossing on, code 63 run).
+* dqs_path has its own supply vdut.
+* Windows by edge count: every edge is counted from 300 ps (after the uic start has settled and
+* before the burst); the k-th rising crossing of the pad pair is matched with the k-th ck_r rising edge.
+* Each measure is cleared before it runs, so a measure that fails leaves its name undefined and the
+* figure that uses it is an ngspice error (the run is void), never a stale value.
+* Figures per code C:
+*   delay_r_ps_cC    pad crossing (dqs_t above dqs_c) to ck_r rising, edge 6 of 8 (settled)
+*   delay_f_ps_cC    pad crossing (dqs_c above dqs_t) to ck_f rising, edge 6
+*   first_r_ps_cC    the same for edge 1, the first after the preamble
+*   high_r_ps_cC, high_f_ps_cC   high time of ck_r (rise 6 to fall 6) and of ck_f (rise 6 to fall 7), of 125 ps
+*   edges_r_cC, edges_f_cC   rising edges of ck_r and ck_f after 300 ps (8 expected; the measure of the
+*                   8th edge fails if one is lost, and the count is 8+1 if any edge follows it)
+*   energy_fj_cC     dqs_path supply energy over one strobe period (125 ps, two bits) while toggling
+* Summary: range_ps = delay_r(63) - delay_r(0); input_pp_mv, the pad pair's swing while toggling (code 0).
 .include spice/dqs_path.sp
 .param code=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 vdd vdd 0 {vdd}
 vdut vddd 0 {vdd}
-* preamble to 450 ps, then toggling (dqs_t rises first at 450 ps)
-vp ip 0 pulse(0 {vdd} 450p 15p 15p 47.5p 125p)
-vn in 0 pulse({vdd} 0 450p 15p 15p 47.5p 125p)
-xbp 0 vdd ip bp BUFx4_ASAP7_75t_R
-xbn 0 vdd in bn BUFx4_ASAP7_75t_R
-rbt bp dqs_t 4k
-rat vdd dqs_t 6k
-cpt dqs_t 0 16f
-rbc bn dqs_c 4k
-rac vdd dqs_c 6k
-cpc dqs_c 0 16f
+vdt dt 0 pwl(0p 0 400p 0 415p {vdd} 462.5p {vdd} 477.5p 0 525p 0 540p {vdd} 587.5p {vdd} 602.5p 0 650p 0 665p {vdd} 712.5p {vdd} 727.5p 0 775p 0 790p {vdd} 837.5p {vdd} 852.5p 0 900p 0 915p {vdd} 962.5p {vdd} 977.5p 0 1025p 0 1040p {vdd} 1087.5p {vdd} 1102.5p 0 1150p 0 1165p {vdd} 1212.5p {vdd} 1227.5p 0 1275p 0 1290p {vdd} 1337.5p {vdd} 1352.5p 0 1400p 0)
+vdc dc 0 pwl(0p {vdd} 400p {vdd} 415p 0 462.5p 0 477.5p {vdd} 525p {vdd} 540p 0 587.5p 0 602.5p {vdd} 650p {vdd} 665p 0 712.5p 0 727.5p {vdd} 775p {vdd} 790p 0 837.5p 0 852.5p {vdd} 900p {vdd} 915p 0 962.5p 0 977.5p {vdd} 1025p {vdd} 1040p 0 1087.5p 0 1102.5p {vdd} 1150p {vdd} 1165p 0 1212.5p 0 1227.5p {vdd} 1275p {vdd} 1290p 0 1337.5p 0 1352.5p {vdd} 1400p {vdd})
+rdt dt dqs_t 40
+rot dqs_t vdd 60
+cct dqs_t 0 2.5p
+rdc dc dqs_c 40
+roc dqs_c vdd 60
+ccc dqs_c 0 2.5p
+.ic v(dqs_t)={0.4*vdd} v(dqs_c)={vdd}
 * code from tie cells
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
 xtl 0 vdd lo TIELOx1_ASAP7_75t_R
@@ -65,57 +70,63 @@ xsf sp sn ck_f lo lo lo lo lo lo qf qfb vdd 0 sa_slicer
 xdv ck_r c4 c4b vdd 0 div2
 xl0 qr ck_f ck_r l0 vdd 0 ser_latch
 .ic v(xdv.s)=0
-.tran 1p 1300p uic
+.option abstol=1e-11
+* the run's length: the burst, then 700 ps for the longest path (ss, doubled wires, code 63, about
+* 520 ps) to deliver its last edge
+.tran 0.5p 2100p uic
 .control
-set codes = ( 0 16 32 48 63 )
-compose dr values 0 0 0 0 0
-let n = 0
+set codes = ( 0 32 63 )
 foreach c $codes
   alterparam code=$c
   reset
-  tran 1p 1300p uic
+  tran 0.5p 2100p uic
   let vh = 0.5*v(vdd)[0]
-  meas tran tx when v(dqs_t)=v(dqs_c) rise=3 td=420p
-  meas tran ty when v(dqs_c)=v(dqs_t) rise=3 td=420p
-  meas tran tx1 when v(dqs_t)=v(dqs_c) rise=1 td=420p
-  meas tran tr1 when v(ck_r)=$&vh rise=3 td=420p
-  meas tran tf1 when v(ck_f)=$&vh rise=3 td=420p
-  meas tran tra when v(ck_r)=$&vh cross=1 td=420p
-  meas tran tfa when v(ck_f)=$&vh cross=1 td=420p
-  meas tran vr0 find v(ck_r) at=420p
-  meas tran vf0 find v(ck_f) at=420p
-  meas tran tr0 when v(ck_r)=$&vh fall=1 td=$&tr1
-  meas tran tr2 when v(ck_r)=$&vh rise=1 td=$&tr0
-  meas tran tf0 when v(ck_f)=$&vh fall=1 td=$&tf1
-  meas tran tf2 when v(ck_f)=$&vh rise=1 td=$&tf0
-  meas tran idut avg i(vdut) from=$&tr1 to=$&tr2
-  meas tran tx2 when v(dqs_t)=v(dqs_c) rise=2 td=420p
-  meas tran vtmax max v(dqs_t) from=$&tx2 to=1300p
-  meas tran vtmin min v(dqs_t) from=$&tx2 to=1300p
-  let dly = (tr1 - tx)*1e12
-  let dlf = (tf1 - ty)*1e12
-  let skew = dlf - dly
-  let dutr = (tr0 - tr1)/(tr2 - tr1)*100
-  let dutf = (tf0 - tf1)/(tf2 - tf1)*100
-  let efj = -idut*v(vdd)[0]/16e9*1e15
-  let quiet = (vr0 lt vh) and (vf0 gt vh) and (tra gt tx1) and (tfa gt tx1)
-  let dr[n] = dly
-  let n = n + 1
+  unlet tx1 tx6 ty6 tr1 tr6 tf6 trf6 tff7 tr5 trl tfl trn tfn idut vtmax vtmin
+  meas tran tx1 when v(dqs_t)=v(dqs_c) rise=1 td=300p
+  meas tran tx6 when v(dqs_t)=v(dqs_c) rise=6 td=300p
+  meas tran ty6 when v(dqs_c)=v(dqs_t) rise=6 td=300p
+  meas tran tr1 when v(ck_r)=$&vh rise=1 td=300p
+  meas tran tr5 when v(ck_r)=$&vh rise=5 td=300p
+  meas tran tr6 when v(ck_r)=$&vh rise=6 td=300p
+  meas tran trf6 when v(ck_r)=$&vh fall=6 td=300p
+  meas tran tf6 when v(ck_f)=$&vh rise=6 td=300p
+  meas tran tff7 when v(ck_f)=$&vh fall=7 td=300p
+  meas tran trn when v(ck_r)=$&vh rise=8 td=300p
+  meas tran tfn when v(ck_f)=$&vh rise=8 td=300p
+  meas tran trl when v(ck_r)=$&vh rise=last td=300p
+  meas tran tfl when v(ck_f)=$&vh rise=last td=300p
+  meas tran idut avg i(vdut) from=$&tr5 to=$&tr6
+  meas tran vtmax max v(dqs_t) from=775p to=1400p
+  meas tran vtmin min v(dqs_t) from=775p to=1400p
+  let dly = (tr6 - tx6)*1e12
+  let dlf = (tf6 - ty6)*1e12
+  let first = (tr1 - tx1)*1e12
+  let hr = (trf6 - tr6)*1e12
+  let hf = (tff7 - tf6)*1e12
+  let er = 8 + (trl gt trn)
+  let ef = 8 + (tfl gt tfn)
+  let efj = -idut*v(vdd)[0]*(tr6 - tr5)*1e15
+  let ipp = (vtmax - vtmin)*1e3
   echo "delay_r_ps_c$c = $&dly"
   echo "delay_f_ps_c$c = $&dlf"
-  echo "skew_ps_c$c = $&skew"
-  echo "duty_r_pct_c$c = $&dutr"
-  echo "duty_f_pct_c$c = $&dutf"
-  echo "energy_fj_bit_c$c = $&efj"
-  echo "quiet_c$c = $&quiet"
+  echo "first_r_ps_c$c = $&first"
+  echo "high_r_ps_c$c = $&hr"
+  echo "high_f_ps_c$c = $&hf"
+  echo "edges_r_c$c = $&er"
+  echo "edges_f_c$c = $&ef"
+  echo "energy_fj_c$c = $&efj"
+  if $c eq 0
+    set dly_c0 = "$&dly"
+    set pp_c0 = "$&ipp"
+  end
+  if $c eq 63
+    set dly_c63 = "$&dly"
+  end
 end
-let range_r_ps = dr[4] - dr[0]
-let step_ps = range_r_ps/63
-let input_hi_mv = vtmax*1e3
-let input_lo_mv = vtmin*1e3
-echo "range_r_ps = $&range_r_ps"
-echo "step_ps = $&step_ps"
-echo "input_hi_mv = $&input_hi_mv"
-echo "input_lo_mv = $&input_lo_mv"
+* shell variables carry the figures across the runs' plots (a let vector stays in its own plot)
+let range_ps = $dly_c63 - $dly_c0
+let input_pp_mv = $pp_c0
+echo "range_ps = $&range_ps"
+echo "input_pp_mv = $&input_pp_mv"
 .endc
 .end

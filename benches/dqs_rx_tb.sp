@@ -1,36 +1,37 @@
 * dqs_rx_tb: DQS receiver with a POD-like differential 8 GHz strobe.
-* Source (bench side, outside the IP, does not scale): per line a kit BUFx4 (8 GHz pulse 0..vdd, 15 ps
-* edges, the two lines complementary) into 4 kohm (the 40 ohm driver, scaled x100), 6 kohm to vdd (the
-* 60 ohm ODT, scaled x100) and CPIN to vss at the receiver pin: DC levels 0.28 V and 0.70 V as a POD line,
-* and a single pole (about 2.4 kohm x CPIN) that shrinks the 8 GHz toggle to about 0.40..0.62 V, as after
-* the long channel (the same source as benches/dqs_path_tb.sp).
-* Load: each output drives the first two cells of its delay chain as in dqs_path (dly_cell w=1 c=0.6, w=2 c=1.4).
+* Source (bench side, outside the IP, does not scale): per line the driver's pull-up/pull-down as a
+* pulse source between 0 and vdd with 15 ps edges behind 40 ohm (the 40 ohm driver), the 60 ohm ODT
+* to vdd and 2.5 pF to vss at the pad: DC levels 0.28 V and 0.70 V as a POD line, and a single pole of
+* 24 ohm x 2.5 pF = 60 ps whose loss at 8 GHz is the long channel's 10 dB (the same source as
+* benches/dqs_path_tb.sp); the pads start at their DC levels (.ic).
+* Load: each output drives the first cell of its delay chain as in dqs_path (dly_cell w=8 c=8 k=2) and
+* the dqs_xc pair between the two outputs, as in dqs_path.
 * dqs_rx has its own supply vdut (bias and switching current).
 * Figures: input crossing to strobe rising edge delay for each output, duty cycles, skew of the
-* ck_f edge from its ideal place (one UI after ck_r), input swing while toggling, supply current and
-* energy per bit at 16 Gb/s.
+* ck_f edge from its ideal place (one UI after ck_r), input swing while toggling, supply current (bias
+* branch included) and energy per bit at 16 Gb/s.
 * .tran uses uic (start from zero, no operating point).
 vdd vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vp ip 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
 vn in 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
-xbp 0 vdd ip bp BUFx4_ASAP7_75t_R
-xbn 0 vdd in bn BUFx4_ASAP7_75t_R
-.param cpin=16f
-rbt bp dqs_t 4k
-rat vdd dqs_t 6k
-cpt dqs_t 0 {cpin}
-rbc bn dqs_c 4k
-rac vdd dqs_c 6k
-cpc dqs_c 0 {cpin}
+rbt ip dqs_t 40
+rat vdd dqs_t 60
+cpt dqs_t 0 2.5p
+rbc in dqs_c 40
+rac vdd dqs_c 60
+cpc dqs_c 0 2.5p
+.ic v(dqs_t)={0.4*vdd} v(dqs_c)={vdd}
 xdut dqs_t dqs_c ck_r ck_f vddd 0 dqs_rx
-xlr1 ck_r lr1 0 vdd 0 dly_cell w=1 c=0.6
-xlr2 lr1 lr2 0 vdd 0 dly_cell w=2 c=1.4
-xlf1 ck_f lf1 0 vdd 0 dly_cell w=1 c=0.6
-xlf2 lf1 lf2 0 vdd 0 dly_cell w=2 c=1.4
+xlr1 ck_r lr1 0 vdd 0 dly_cell w=8 c=8 k=2
+xlf1 ck_f lf1 0 vdd 0 dly_cell w=8 c=8 k=2
+xxl ck_r ck_f vdd 0 dqs_xc
+cwl1 lr1 0 {wire_ff*cap_scale*1f}
+cwl2 lf1 0 {wire_ff*cap_scale*1f}
 .tran 0.5p 1100p uic
 .control
 run
+unlet tx ty tr1 tf1 tr0 tr2 tf0 tf2 vtmax vtmin idut
 let vh = 0.5*v(vdd)[0]
 meas tran tx when v(dqs_t)=v(dqs_c) rise=4
 meas tran ty when v(dqs_c)=v(dqs_t) rise=4

@@ -1,24 +1,30 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {template="w=1 c=1"}
+K {template="w=1 c=1 k=1"}
 V {}
 S {}
 E {}
 T {dly_cell: switched-load delay cell} -400 -400 0 0 0.3 0.3 {}
 T {dly_cell: switched-load delay cell, a non-inverting buffer a -> n1 -> y.
-Topology: inverter a->n1, inverter n1->y; each of n1 and y carries a load capacitor of
-c*0.12 fF (cap_scale) through a transmission gate (NMOS gate sel, PMOS gate selb, nfin=w each) that
-closes when sel = 1. One load on the internal node and one on the output: n1 and y move in opposite
-directions, so the cell adds the same delay to both edges and a chain of cells keeps its duty cycle.
-The transmission gate (not a lone NMOS) passes both edges fully, for the same reason.
-w is the load weight (switch fins, 1, 2 or 4) and c the capacitor weight (c = w for w copies of the unit
-load). Each enabled cell also adds a fixed part (the wire load of its two switched nodes), so dqs_path
-trims c below w on the two smallest bits (c = 0.6 at w = 1, c = 1.4 at w = 2) to keep every carry positive.
-Sizing: both inverters nfin=4: strong enough that a unit load (0.12 fF plus the switch diffusion)
-is about one ps a node, weak enough that the step does not need a larger unit (simulated at tt,
-benches/dly_cell_tb.sp: bit 0 (w=1, c=0.6) adds 2.0 ps, one w=4 cell 7.1 ps; the 17-cell chain spans 121 ps in 1.93 ps mean steps). The sel inverter nfin=1 is static.
+Topology: inverter a->n1, inverter n1->y; each of n1 and y carries a load capacitor of c*0.12 fF
+(cap_scale) through a transmission gate (NMOS gate sel, PMOS gate selb, nfin=w each) that closes
+when sel = 1. One load on the internal node and one on the output: n1 and y move in opposite
+directions, so each input edge meets one rising and one falling loaded node and the cell adds the
+same delay to both edges. The transmission gate (not a lone NMOS) passes both edges fully.
+Parameters: w switch fins, c capacitor weight, k unit count of the switched net. A cell of weight k
+stands for k unit loads in parallel (w = 4k, c = 4k: the 4-LSB unit of dqs_path), each unit with
+its own short net behind its own switch, so its switched net nc carries k unit wire loads
+(k*wire_ff): the k = 2 cell is then exactly twice the k = 1 cell at any wire load, which keeps the
+binary carries of dqs_path even when the wire loads double. The two smallest cells (w = 1 and 2,
+k = 1) keep one unit wire load and trim their c below w instead (c = 0.5 at w = 1, c = 1.4 at w = 2).
+Sizing: both inverters nfin=4: the switched load of a k = 2 cell (about 1 fF a node) adds about
+4.8 ps at ff and 12 ps at ss a cell, small enough that a node's edge stays well inside the 62.5 ps
+half period at ss (heavier nodes made the ss delay grow several times faster than at ff and broke
+the strobe). Switch fins w = c: the switch's on resistance times its load stays the same for
+every cell. The sel inverter nfin=1 is static.
+Simulated (benches/dly_cell_tb.sp, the dqs_path chain; the figures are in spice/dqs_path.sp).
 With sel = 0 the capacitor node nc is left floating behind the off switch (it holds its charge).
-Every internal and output net carries the wire load wire_ff to vss.} -400 -340 0 0 0.2 0.2 {}
+Every internal and output net carries the wire load wire_ff to vss} -400 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -70 0 0 {name=p2 lab=y}
 C {ipin.sym} -400 -40 0 0 {name=p3 lab=sel}
@@ -83,7 +89,7 @@ C {lab_pin.sym} 200 530 0 0 {name=l44 lab=vss}
 C {asap7/cap.sym} 400 500 0 0 {name=Cn1 value="\{wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 400 470 0 0 {name=l45 lab=n1}
 C {lab_pin.sym} 400 530 0 0 {name=l46 lab=vss}
-C {asap7/cap.sym} 600 500 0 0 {name=Cnc1 value="\{wire_ff*cap_scale*1f\}"}
+C {asap7/cap.sym} 600 500 0 0 {name=Cnc1 value="\{k*wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 600 470 0 0 {name=l47 lab=nc1}
 C {lab_pin.sym} 600 530 0 0 {name=l48 lab=vss}
 C {asap7/cap.sym} 800 500 0 0 {name=Cselb value="\{wire_ff*cap_scale*1f\}"}
@@ -92,6 +98,6 @@ C {lab_pin.sym} 800 530 0 0 {name=l50 lab=vss}
 C {asap7/cap.sym} 1000 500 0 0 {name=Cy value="\{wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 1000 470 0 0 {name=l51 lab=y}
 C {lab_pin.sym} 1000 530 0 0 {name=l52 lab=vss}
-C {asap7/cap.sym} 1200 500 0 0 {name=Cnc2 value="\{wire_ff*cap_scale*1f\}"}
+C {asap7/cap.sym} 1200 500 0 0 {name=Cnc2 value="\{k*wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 1200 470 0 0 {name=l53 lab=nc2}
 C {lab_pin.sym} 1200 530 0 0 {name=l54 lab=vss}

@@ -12,9 +12,11 @@ inverter (ia, ib) and an output inverter. ck_r = not ia rises when dqs_t crosses
 not ib when dqs_c crosses above dqs_t. The two halves are the same circuit with swapped inputs, so
 the two rising edges sit half a DQS period apart whatever the rise/fall asymmetry of one half.
 Sizing: input pair nfin=4: gm for a 100 mV differential input at 8 GHz, gate load small for the
-channel (8 fins a line). Tail nfin=4 with its gate on vdd: no bias generator; the input common mode
-(about 0.5 V, set by the 60 ohm ODT to VDDQ) puts the tail node near 0.1 V, in triode; the whole
-receiver draws about 110 uA at tt (simulated, benches/dqs_rx_tb.sp). PMOS mirror nfin=4: mirror pole well above 8 GHz, output quiescent level near
+channel (8 fins a line). Tail bias: a kit NMOS diode Mbias (nfin=1) fed from vdd by Rb = 30 kohm
+(res_scale) sets nb; each tail (nfin=4) mirrors it about four times (the tail's drain sits near
+0.1 V, at the edge of saturation, so the mirror is not exact): the whole receiver draws 79 uA at tt
+with the bias branch (benches/dqs_rx_tb.sp); with its gate on nb, not on vdd, the tail current no
+longer follows the input common mode. PMOS mirror nfin=4: mirror pole well above 8 GHz, output quiescent level near
 the inverter trip point so the inverter sees a centred swing. ia/ib inverters nfin=2; the nfin=1
 cross-coupled inverter pair between ia and ib keeps the two paths complementary (duty cycle near
 50 %). Output inverters nfin=4: each drives the first dly_cell of its delay chain (8 fins) plus wire.
@@ -36,7 +38,7 @@ C {lab_pin.sym} 220 300 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 220 270 0 0 {name=l7 lab=oa}
 C {lab_pin.sym} 220 330 0 0 {name=l8 lab=ta}
 C {asap7/nfet.sym} 400 300 0 0 {name=Mat model=nmos_rvt l=20n nfin=4 m=1}
-C {lab_pin.sym} 380 300 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 300 0 0 {name=l9 lab=nb}
 C {lab_pin.sym} 420 300 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 420 270 0 0 {name=l11 lab=ta}
 C {lab_pin.sym} 420 330 0 0 {name=l12 lab=vss}
@@ -61,7 +63,7 @@ C {lab_pin.sym} 1220 300 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l27 lab=ob}
 C {lab_pin.sym} 1220 330 0 0 {name=l28 lab=tb}
 C {asap7/nfet.sym} 1400 300 0 0 {name=Mbt model=nmos_rvt l=20n nfin=4 m=1}
-C {lab_pin.sym} 1380 300 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1380 300 0 0 {name=l29 lab=nb}
 C {lab_pin.sym} 1420 300 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1420 270 0 0 {name=l31 lab=tb}
 C {lab_pin.sym} 1420 330 0 0 {name=l32 lab=vss}
@@ -165,3 +167,14 @@ C {lab_pin.sym} 0 930 0 0 {name=l106 lab=vss}
 C {asap7/cap.sym} 200 900 0 0 {name=Cck_f value="\{wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 200 870 0 0 {name=l107 lab=ck_f}
 C {lab_pin.sym} 200 930 0 0 {name=l108 lab=vss}
+C {asap7/res.sym} 400 900 0 0 {name=Rb value="\{30000*res_scale\}"}
+C {lab_pin.sym} 400 870 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 400 930 0 0 {name=l110 lab=nb}
+C {asap7/nfet.sym} 600 900 0 0 {name=Mbias model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 580 900 0 0 {name=l111 lab=nb}
+C {lab_pin.sym} 620 900 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 620 870 0 0 {name=l113 lab=nb}
+C {lab_pin.sym} 620 930 0 0 {name=l114 lab=vss}
+C {asap7/cap.sym} 800 900 0 0 {name=Cnb value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 800 870 0 0 {name=l115 lab=nb}
+C {lab_pin.sym} 800 930 0 0 {name=l116 lab=vss}

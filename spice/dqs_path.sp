@@ -1,38 +1,54 @@
-* dqs_path: DQS receiver plus two matched switched-load delay chains (one for ck_r, one for ck_f).
+* dqs_path: DQS receiver plus two matched switched-load delay chains (ck_r and ck_f rails), held
+* complementary by cross-coupled pairs.
 * Ports: dqs_t dqs_c dly0..dly5 ck_r ck_f vdd vss (blocks.md).
-* Leaf instances only: one dqs_rx, 2 x 17 dly_cell. Both chains take the same 6-bit code, so ck_r and
-* ck_f keep their half-period (1 UI) spacing at every code.
-* Chain (per strobe), in signal order: dly0 -> one cell w=1 c=0.6; dly1 -> one cell w=2 c=1.4; dly2 -> one cell w=4;
-* dly3 -> two cells w=4; dly4 -> four cells w=4; dly5 -> eight cells w=4. The bits above dly2 are built
-* from identical w=4 cells (not from w=8/16 cells) because a cell's added delay is a + b*w with a
-* constant part a (the wire load of its two switched nodes): with equal cells every carry compares
-* 2^k identical cells against the lower bits; the two smallest cells carry less capacitor than their
-* switch weight (c < w) so that each carry, where one cell fewer is enabled, still steps up (simulated at
-* tt by benches/dly_cell_tb.sp: every carry 1->2, 3->4, 7->8, 15->16, 31->32 steps up, the smallest 0.46 ps
-* at 31->32 against a 1.93 ps mean step; ss and ff carries not simulated). The last cell of each chain
-* drives the strobe output (one sa_slicer clock input plus the rx_demux clock pins).
-* Simulated (benches/dqs_path_tb.sp, POD-like 0.40..0.62 V strobe): DQS crossing to ck_r rising
-* 181 ps at code 0 to 302 ps at code 63 at tt (range 121 ps), 129 to 205 ps at ff (range 76 ps >= 1 UI).
+* Leaf instances only: one dqs_rx, 2 x 10 dly_cell, 10 dqs_xc. Both chains take the same 6-bit code, so
+* ck_r and ck_f keep their half-period (1 UI) spacing at every code.
+*
+* Phase against DQ: a delay range that training places, not a replica in DQ. The DQS insertion has no
+* match on the DQ side (rx_dq samples the pad directly), so the strobe's phase against the data moves
+* with the corner by more than a UI. The RX deserializer's word alignment absorbs whole UIs (the
+* rising- and falling-edge slicers swap roles on a one-UI shift), so a range of one UI at every corner,
+* in even steps, lets training put the strobe anywhere in the bit; a replica of this insertion in DQ
+* would cost a second receiver and chain on every DQ bit and still need training for the channel's
+* skew. The insertion is kept short where that is cheap (10 cells, not 17): less of it drifts with
+* temperature after training.
+*
+* Chain (per rail), in signal order: dly3 (k=2), dly5, dly4, dly5, dly2 (k=1), dly5, dly4, dly5, dly1, dly0.
+* The unit is the 4-LSB load (dly_cell w=4 c=4 k=1); a k = 2 cell (w=8 c=8) is two units in parallel,
+* each with its own switched net and wire (dly_cell's text), so bit 2 = 1 unit, bit 3 = 2, bit 4 = two
+* k = 2 cells, bit 5 = four: the binary weights are replicas of one unit at every wire load. The two
+* smallest cells (w=1 c=0.5, w=2 c=1.4) carry their own wire load and were trimmed for even carries.
+* The cells of each bit are spread along the chain (no two bit-5 cells side by side): two loaded cells
+* in a row interact (the second sees the first's slow edge), and spreading them gives each carry the
+* same amount of that interaction; with the bits in order (0, 1, 2, 3, 4, 4, 5, 5, 5, 5) the 31->32
+* step was negative at ss. The last cell is the lightest (bit 0): the strobe outputs drive the
+* slicer and demux clock pins with the sharpest edge.
+* Cross-coupled pairs (dqs_xc) between rail nodes r_i / f_i after every cell and at ck_r / ck_f: the
+* rails stay complementary, each differential edge has one rising and one falling rail, so the duty
+* cycle does not drift along the chain (dqs_xc's text).
+* Simulated (pre-layout):
+*   chain alone, ff (`signoff sim signoff/bytepodslice.toml dly_cell --corner ff`): insertion 76.3 ps,
+*   range 79.5 ps (>= 1 UI), mean step 1.26 ps, measured steps 0.78 to 1.12 mean steps (0->1, 1->2,
+*   3->4, 7->8, 15->16, 31->32, 62->63), monotonic; the bits do not add exactly (code 63 is 3.2 steps
+*   longer than the sum of its bits), so steps between the measured codes are not yet known to be even.
+*   whole path, tt (`signoff sim signoff/bytepodslice.toml dqs_path --corner tt`): pad crossing to
+*   ck_r 135.1 ps at code 0, 196.1 ps at code 32, 387.9 ps at code 63; ck_r / ck_f high 62.3 / 62.6 ps
+*   (code 0), 62.8 / 63.1 (32), 62.6 / 62.8 (63); 8 of 8 strobe edges after a static preamble at codes
+*   0 and 32, but only 7 of 8 at code 63 (open: the last edge of the burst is lost); 29.3 fJ a strobe
+*   period at code 0, 43.8 at 32, 57.7 at 63.
 * Nets made here (dqs_rx outputs and the links between cells) carry the wire load wire_ff.
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
-xr0 r0 r1 dly0 vdd vss dly_cell w=1 c=0.6
-xr1 r1 r2 dly1 vdd vss dly_cell w=2 c=1.4
-xr2 r2 r3 dly2 vdd vss dly_cell w=4 c=4
-xr3 r3 r4 dly3 vdd vss dly_cell w=4 c=4
-xr4 r4 r5 dly3 vdd vss dly_cell w=4 c=4
-xr5 r5 r6 dly4 vdd vss dly_cell w=4 c=4
-xr6 r6 r7 dly4 vdd vss dly_cell w=4 c=4
-xr7 r7 r8 dly4 vdd vss dly_cell w=4 c=4
-xr8 r8 r9 dly4 vdd vss dly_cell w=4 c=4
-xr9 r9 r10 dly5 vdd vss dly_cell w=4 c=4
-xr10 r10 r11 dly5 vdd vss dly_cell w=4 c=4
-xr11 r11 r12 dly5 vdd vss dly_cell w=4 c=4
-xr12 r12 r13 dly5 vdd vss dly_cell w=4 c=4
-xr13 r13 r14 dly5 vdd vss dly_cell w=4 c=4
-xr14 r14 r15 dly5 vdd vss dly_cell w=4 c=4
-xr15 r15 r16 dly5 vdd vss dly_cell w=4 c=4
-xr16 r16 ck_r dly5 vdd vss dly_cell w=4 c=4
+xr0 r0 r1 dly3 vdd vss dly_cell w=8 c=8 k=2
+xr1 r1 r2 dly5 vdd vss dly_cell w=8 c=8 k=2
+xr2 r2 r3 dly4 vdd vss dly_cell w=8 c=8 k=2
+xr3 r3 r4 dly5 vdd vss dly_cell w=8 c=8 k=2
+xr4 r4 r5 dly2 vdd vss dly_cell w=4 c=4 k=1
+xr5 r5 r6 dly5 vdd vss dly_cell w=8 c=8 k=2
+xr6 r6 r7 dly4 vdd vss dly_cell w=8 c=8 k=2
+xr7 r7 r8 dly5 vdd vss dly_cell w=8 c=8 k=2
+xr8 r8 r9 dly1 vdd vss dly_cell w=2 c=1.4 k=1
+xr9 r9 ck_r dly0 vdd vss dly_cell w=1 c=0.5 k=1
 cwr0 r0 vss {wire_ff*cap_scale*1f}
 cwr1 r1 vss {wire_ff*cap_scale*1f}
 cwr2 r2 vss {wire_ff*cap_scale*1f}
@@ -43,30 +59,16 @@ cwr6 r6 vss {wire_ff*cap_scale*1f}
 cwr7 r7 vss {wire_ff*cap_scale*1f}
 cwr8 r8 vss {wire_ff*cap_scale*1f}
 cwr9 r9 vss {wire_ff*cap_scale*1f}
-cwr10 r10 vss {wire_ff*cap_scale*1f}
-cwr11 r11 vss {wire_ff*cap_scale*1f}
-cwr12 r12 vss {wire_ff*cap_scale*1f}
-cwr13 r13 vss {wire_ff*cap_scale*1f}
-cwr14 r14 vss {wire_ff*cap_scale*1f}
-cwr15 r15 vss {wire_ff*cap_scale*1f}
-cwr16 r16 vss {wire_ff*cap_scale*1f}
-xf0 f0 f1 dly0 vdd vss dly_cell w=1 c=0.6
-xf1 f1 f2 dly1 vdd vss dly_cell w=2 c=1.4
-xf2 f2 f3 dly2 vdd vss dly_cell w=4 c=4
-xf3 f3 f4 dly3 vdd vss dly_cell w=4 c=4
-xf4 f4 f5 dly3 vdd vss dly_cell w=4 c=4
-xf5 f5 f6 dly4 vdd vss dly_cell w=4 c=4
-xf6 f6 f7 dly4 vdd vss dly_cell w=4 c=4
-xf7 f7 f8 dly4 vdd vss dly_cell w=4 c=4
-xf8 f8 f9 dly4 vdd vss dly_cell w=4 c=4
-xf9 f9 f10 dly5 vdd vss dly_cell w=4 c=4
-xf10 f10 f11 dly5 vdd vss dly_cell w=4 c=4
-xf11 f11 f12 dly5 vdd vss dly_cell w=4 c=4
-xf12 f12 f13 dly5 vdd vss dly_cell w=4 c=4
-xf13 f13 f14 dly5 vdd vss dly_cell w=4 c=4
-xf14 f14 f15 dly5 vdd vss dly_cell w=4 c=4
-xf15 f15 f16 dly5 vdd vss dly_cell w=4 c=4
-xf16 f16 ck_f dly5 vdd vss dly_cell w=4 c=4
+xf0 f0 f1 dly3 vdd vss dly_cell w=8 c=8 k=2
+xf1 f1 f2 dly5 vdd vss dly_cell w=8 c=8 k=2
+xf2 f2 f3 dly4 vdd vss dly_cell w=8 c=8 k=2
+xf3 f3 f4 dly5 vdd vss dly_cell w=8 c=8 k=2
+xf4 f4 f5 dly2 vdd vss dly_cell w=4 c=4 k=1
+xf5 f5 f6 dly5 vdd vss dly_cell w=8 c=8 k=2
+xf6 f6 f7 dly4 vdd vss dly_cell w=8 c=8 k=2
+xf7 f7 f8 dly5 vdd vss dly_cell w=8 c=8 k=2
+xf8 f8 f9 dly1 vdd vss dly_cell w=2 c=1.4 k=1
+xf9 f9 ck_f dly0 vdd vss dly_cell w=1 c=0.5 k=1
 cwf0 f0 vss {wire_ff*cap_scale*1f}
 cwf1 f1 vss {wire_ff*cap_scale*1f}
 cwf2 f2 vss {wire_ff*cap_scale*1f}
@@ -77,11 +79,14 @@ cwf6 f6 vss {wire_ff*cap_scale*1f}
 cwf7 f7 vss {wire_ff*cap_scale*1f}
 cwf8 f8 vss {wire_ff*cap_scale*1f}
 cwf9 f9 vss {wire_ff*cap_scale*1f}
-cwf10 f10 vss {wire_ff*cap_scale*1f}
-cwf11 f11 vss {wire_ff*cap_scale*1f}
-cwf12 f12 vss {wire_ff*cap_scale*1f}
-cwf13 f13 vss {wire_ff*cap_scale*1f}
-cwf14 f14 vss {wire_ff*cap_scale*1f}
-cwf15 f15 vss {wire_ff*cap_scale*1f}
-cwf16 f16 vss {wire_ff*cap_scale*1f}
+xx1 r1 f1 vdd vss dqs_xc
+xx2 r2 f2 vdd vss dqs_xc
+xx3 r3 f3 vdd vss dqs_xc
+xx4 r4 f4 vdd vss dqs_xc
+xx5 r5 f5 vdd vss dqs_xc
+xx6 r6 f6 vdd vss dqs_xc
+xx7 r7 f7 vdd vss dqs_xc
+xx8 r8 f8 vdd vss dqs_xc
+xx9 r9 f9 vdd vss dqs_xc
+xx10 ck_r ck_f vdd vss dqs_xc
 .ends dqs_path
