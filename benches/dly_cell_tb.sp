@@ -1,14 +1,18 @@
 * dly_cell_tb: the two delay chains of dqs_path without the receiver (per rail 10 dly_cell, in the
 * order and sizes of spice/dqs_path.sp, with the dqs_xc pairs between the rails), each rail fed by
-* a kit BUFx4 from an 8 GHz pulse (the two complementary), its static code bits from a kit TIEHI /
+* a kit BUFx4 from a burst of 4 periods of 8 GHz from 300 ps (the two complementary), its static code bits from a kit TIEHI /
 * TIELO pair (each code pin joined by 1 ohm to the tie cell its bit selects, by 1 Tohm to the other,
 * so alterparam sets the code), each output loaded by one sa_slicer clock input (its clock devices
 * as a stand-in: tail NMOS nfin=16 and four reset PMOS nfin=2) plus wire.
-* Runs the chain at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 48, 62, 63 (one .tran each, uic).
-* Windows by edge count: the input toggles from 300 ps; edges are counted from 250 ps, so the 3rd
-* rising edge of the output belongs to the 3rd rising edge of the input whatever the delay. Each
-* measure is cleared before it runs: a failed one leaves its name undefined and the figure that
-* uses it is an ngspice error (the run is void).
+* Runs the chain at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 48, 62, 63 (one .tran each, uic from
+* the static levels, see the .ic lines, so no settling edge is counted).
+* Windows by edge count: the input makes 4 rising edges from 300 ps and stays low; edges are counted
+* from 100 ps, so the 3rd rising edge of the output belongs to the 3rd of the input whatever the
+* delay; the output must give exactly 4 rising edges (edges_cC; the 4th-edge measure fails if one is
+* lost, and the count is 5 if one is added; counted from 100 ps, after the local settling of the
+* code nets), and the run lasts the burst plus 700 ps, more than the
+* longest chain (ss, doubled wires, code 63). Each measure is cleared before it runs: a failed one
+* leaves its name undefined and the figure that uses it is an ngspice error (the run is void).
 * Figures: delay_ps_cC (rail r, rising edges) for each code, insertion_ps (code 0), range_ps (63 - 0),
 * step_ps (range / 63), the steps at code 0->1 and at the five carries 1->2, 3->4, 7->8, 15->16,
 * 31->32 and 62->63 in mean steps (step_C_lsb, C the upper code), add_err_lsb: the largest
@@ -20,8 +24,8 @@
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 vdd vdd 0 {vdd}
-vin ick 0 pulse(0 {vdd} 300p 10p 10p 52.5p 125p)
-vinb ickb 0 pulse({vdd} 0 300p 10p 10p 52.5p 125p)
+vin ick 0 pwl(0p 0 300p 0 310p {vdd} 362.5p {vdd} 372.5p 0 425p 0 435p {vdd} 487.5p {vdd} 497.5p 0 550p 0 560p {vdd} 612.5p {vdd} 622.5p 0 675p 0 685p {vdd} 737.5p {vdd} 747.5p 0 1500p 0)
+vinb ickb 0 pwl(0p {vdd} 300p {vdd} 310p 0 362.5p 0 372.5p {vdd} 425p {vdd} 435p 0 487.5p 0 497.5p {vdd} 550p {vdd} 560p 0 612.5p 0 622.5p {vdd} 675p {vdd} 685p 0 737.5p 0 747.5p {vdd} 1500p {vdd})
 xs 0 vdd ick r0 BUFx4_ASAP7_75t_R
 xsb 0 vdd ickb f0 BUFx4_ASAP7_75t_R
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
@@ -102,52 +106,81 @@ nlp1outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
 nlp2outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
 nlp3outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
 cwooutf outf 0 {wire_ff*cap_scale*1f}
+* the run starts at the input's static level (uic with .ic on every rail node and on each cell's
+* inner and switched nets: r rail low, f rail high), so no wave of settling runs down the chain;
+* the operating point is not used (the stand-in clock loads, drain tied to source, make it singular)
+.ic v(r0)=0 v(xr0.n1)={vdd} v(xr0.nc1)={vdd} v(xr0.nc2)=0
+.ic v(r1)=0 v(xr1.n1)={vdd} v(xr1.nc1)={vdd} v(xr1.nc2)=0
+.ic v(r2)=0 v(xr2.n1)={vdd} v(xr2.nc1)={vdd} v(xr2.nc2)=0
+.ic v(r3)=0 v(xr3.n1)={vdd} v(xr3.nc1)={vdd} v(xr3.nc2)=0
+.ic v(r4)=0 v(xr4.n1)={vdd} v(xr4.nc1)={vdd} v(xr4.nc2)=0
+.ic v(r5)=0 v(xr5.n1)={vdd} v(xr5.nc1)={vdd} v(xr5.nc2)=0
+.ic v(r6)=0 v(xr6.n1)={vdd} v(xr6.nc1)={vdd} v(xr6.nc2)=0
+.ic v(r7)=0 v(xr7.n1)={vdd} v(xr7.nc1)={vdd} v(xr7.nc2)=0
+.ic v(r8)=0 v(xr8.n1)={vdd} v(xr8.nc1)={vdd} v(xr8.nc2)=0
+.ic v(r9)=0 v(xr9.n1)={vdd} v(xr9.nc1)={vdd} v(xr9.nc2)=0
+.ic v(outr)=0
+.ic v(f0)={vdd} v(xf0.n1)=0 v(xf0.nc1)=0 v(xf0.nc2)={vdd}
+.ic v(f1)={vdd} v(xf1.n1)=0 v(xf1.nc1)=0 v(xf1.nc2)={vdd}
+.ic v(f2)={vdd} v(xf2.n1)=0 v(xf2.nc1)=0 v(xf2.nc2)={vdd}
+.ic v(f3)={vdd} v(xf3.n1)=0 v(xf3.nc1)=0 v(xf3.nc2)={vdd}
+.ic v(f4)={vdd} v(xf4.n1)=0 v(xf4.nc1)=0 v(xf4.nc2)={vdd}
+.ic v(f5)={vdd} v(xf5.n1)=0 v(xf5.nc1)=0 v(xf5.nc2)={vdd}
+.ic v(f6)={vdd} v(xf6.n1)=0 v(xf6.nc1)=0 v(xf6.nc2)={vdd}
+.ic v(f7)={vdd} v(xf7.n1)=0 v(xf7.nc1)=0 v(xf7.nc2)={vdd}
+.ic v(f8)={vdd} v(xf8.n1)=0 v(xf8.nc1)=0 v(xf8.nc2)={vdd}
+.ic v(f9)={vdd} v(xf9.n1)=0 v(xf9.nc1)=0 v(xf9.nc2)={vdd}
+.ic v(outf)={vdd}
 .option abstol=1e-11
-* the run: 3 strobe periods after the start, then 600 ps for the longest chain (ss, doubled wires, code 63)
-.tran 0.5p 1300p uic
+* the run: the burst (4 periods from 300 ps), then 700 ps for the longest chain
+.tran 0.5p 1500p uic
 .control
 set codes = ( 0 1 2 3 4 7 8 15 16 31 32 48 62 63 )
-compose dr values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-let n = 0
 foreach c $codes
   alterparam code=$c
   reset
-  tran 0.5p 1300p uic
+  let tstop = 300e-12 + 4*125e-12 + 700e-12
+  tran 0.5p $&tstop uic
   let vh = 0.5*v(vdd)[0]
-  unlet ti to tof to4
-  meas tran ti when v(r0)=$&vh rise=3 td=250p
-  meas tran to when v(outr)=$&vh rise=3 td=250p
-  meas tran tof when v(outr)=$&vh fall=3 td=250p
-  meas tran to4 when v(outr)=$&vh rise=4 td=250p
-  let d = (to - ti)*1e12
-  let dr[n] = d
+  unlet ti to tof to4 tol
+  meas tran ti when v(r0)=$&vh rise=3 td=100p
+  meas tran to when v(outr)=$&vh rise=3 td=100p
+  meas tran tof when v(outr)=$&vh fall=3 td=100p
+  meas tran to4 when v(outr)=$&vh rise=4 td=100p
+  meas tran tol when v(outr)=$&vh rise=last td=100p
+  let got4 = to4 gt 0
+  let ne = 4 + (tol gt to4)
+  let d = (to - ti)*1e12*got4
+  set dc$c = "$&d"
   echo "delay_ps_c$c = $&d"
-  let h = (tof - to)*1e12
+  echo "edges_c$c = $&ne"
+  let h = (tof - to)*1e12*got4
   if $c eq 0
     set h_c0 = "$&h"
   end
   if $c eq 63
     set h_c63 = "$&h"
   end
-  let n = n + 1
 end
-let d0 = dr[0]
+* shell variables carry each code's delay across the runs' plots; the brackets make an unset one (its
+* code failed) an ngspice error, so no summary figure rests on a missing delay (none is prefilled)
+let d0 = ($dc0)
 let insertion_ps = d0
-let range_ps = dr[13] - d0
+let range_ps = ($dc63) - d0
 let step_ps = range_ps/63
-let bit0 = dr[1] - d0
-let bit1 = dr[2] - d0
-let bit2 = dr[4] - d0
-let bit3 = dr[6] - d0
-let bit4 = dr[8] - d0
-let bit5 = dr[10] - d0
-let step_1_lsb = (dr[1] - dr[0])/step_ps
-let step_2_lsb = (dr[2] - dr[1])/step_ps
-let step_4_lsb = (dr[4] - dr[3])/step_ps
-let step_8_lsb = (dr[6] - dr[5])/step_ps
-let step_16_lsb = (dr[8] - dr[7])/step_ps
-let step_32_lsb = (dr[10] - dr[9])/step_ps
-let step_63_lsb = (dr[13] - dr[12])/step_ps
+let bit0 = ($dc1) - d0
+let bit1 = ($dc2) - d0
+let bit2 = ($dc4) - d0
+let bit3 = ($dc8) - d0
+let bit4 = ($dc16) - d0
+let bit5 = ($dc32) - d0
+let step_1_lsb = (($dc1) - ($dc0))/step_ps
+let step_2_lsb = (($dc2) - ($dc1))/step_ps
+let step_4_lsb = (($dc4) - ($dc3))/step_ps
+let step_8_lsb = (($dc8) - ($dc7))/step_ps
+let step_16_lsb = (($dc16) - ($dc15))/step_ps
+let step_32_lsb = (($dc32) - ($dc31))/step_ps
+let step_63_lsb = (($dc63) - ($dc62))/step_ps
 let smin = step_1_lsb
 let smax = step_1_lsb
 if step_2_lsb lt smin
@@ -187,38 +220,45 @@ if step_63_lsb gt smax
   let smax = step_63_lsb
 end
 let aerr = 0
-let e = abs(dr[3] - d0 - (bit0 + bit1))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc3) - d0 - (bit0 + bit1))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[5] - d0 - (bit0 + bit1 + bit2))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc7) - d0 - (bit0 + bit1 + bit2))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[7] - d0 - (bit0 + bit1 + bit2 + bit3))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc15) - d0 - (bit0 + bit1 + bit2 + bit3))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[9] - d0 - (bit0 + bit1 + bit2 + bit3 + bit4))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc31) - d0 - (bit0 + bit1 + bit2 + bit3 + bit4))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[11] - d0 - (bit4 + bit5))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc48) - d0 - (bit4 + bit5))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[12] - d0 - (bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc62) - d0 - (bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let e = abs(dr[13] - d0 - (bit0 + bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
-if e gt aerr
-  let aerr = e
+let ae = abs(($dc63) - d0 - (bit0 + bit1 + bit2 + bit3 + bit4 + bit5))/step_ps
+if ae gt aerr
+  let aerr = ae
 end
-let monotonic = smin gt 0
-* shell variables carry these across the runs' plots
-let high_ps_c0 = $h_c0
-let high_ps_c63 = $h_c63
+* every measured code enters the extremes, so a failed one leaves them undefined too
+let every = 0*(step_1_lsb + step_2_lsb + step_4_lsb + step_8_lsb + step_16_lsb + step_32_lsb + step_63_lsb)
+let every = every + 0*(($dc3) + ($dc7) + ($dc15) + ($dc31) + ($dc48) + ($dc62))
+* new names: a failed let leaves its target's old value, so the printed figures are fresh vectors
+let step_min_lsb = smin + every
+let step_max_lsb = smax + every
+let add_err_lsb = aerr + every
+let monotonic = step_min_lsb gt 0
+* shell variables carry these across the runs' plots; the brackets make an unset one an error
+let high_ps_c0 = ($h_c0)
+let high_ps_c63 = ($h_c63)
 echo "insertion_ps = $&insertion_ps"
 echo "range_ps = $&range_ps"
 echo "step_ps = $&step_ps"
@@ -229,9 +269,9 @@ echo "step_8_lsb = $&step_8_lsb"
 echo "step_16_lsb = $&step_16_lsb"
 echo "step_32_lsb = $&step_32_lsb"
 echo "step_63_lsb = $&step_63_lsb"
-echo "add_err_lsb = $&aerr"
-echo "step_min_lsb = $&smin"
-echo "step_max_lsb = $&smax"
+echo "add_err_lsb = $&add_err_lsb"
+echo "step_min_lsb = $&step_min_lsb"
+echo "step_max_lsb = $&step_max_lsb"
 echo "monotonic = $&monotonic"
 echo "high_ps_c0 = $&high_ps_c0"
 echo "high_ps_c63 = $&high_ps_c63"

@@ -18,9 +18,10 @@ its own short net behind its own switch, so its switched net nc carries k unit w
 binary carries of dqs_path even when the wire loads double. The two smallest cells (w = 1 and 2,
 k = 1) keep one unit wire load and trim their c below w instead (c = 0.5 at w = 1, c = 1.4 at w = 2).
 Sizing: both inverters nfin=4: the switched load of a k = 2 cell (about 1 fF a node) adds about
-4.8 ps at ff and 12 ps at ss a cell, small enough that a node's edge stays well inside the 62.5 ps
-half period at ss (heavier nodes made the ss delay grow several times faster than at ff and broke
-the strobe). Switch fins w = c: the switch's on resistance times its load stays the same for
+4.8 ps at ff and 12 ps at ss a cell (heavier nodes made the ss delay grow several times faster than
+at ff and broke the strobe). Still too slow at ss for an isolated pulse: with every load on (codes
+62, 63) the dqs_path chain loses the first 62.5 ps pulse after a static level at ss
+(`signoff sim signoff/bytepodslice.toml dly_cell --corner ss`; open, see spice/dqs_path.sp). Switch fins w = c: the switch's on resistance times its load stays the same for
 every cell. The sel inverter nfin=1 is static.
 Simulated (benches/dly_cell_tb.sp, the dqs_path chain; the figures are in spice/dqs_path.sp).
 With sel = 0 the capacitor node nc is left floating behind the off switch (it holds its charge).

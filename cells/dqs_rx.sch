@@ -14,8 +14,9 @@ the two rising edges sit half a DQS period apart whatever the rise/fall asymmetr
 Sizing: input pair nfin=4: gm for a 100 mV differential input at 8 GHz, gate load small for the
 channel (8 fins a line). Tail bias: a kit NMOS diode Mbias (nfin=1) fed from vdd by Rb = 30 kohm
 (res_scale) sets nb; each tail (nfin=4) mirrors it about four times (the tail's drain sits near
-0.1 V, at the edge of saturation, so the mirror is not exact): the whole receiver draws 79 uA at tt
-with the bias branch (benches/dqs_rx_tb.sp); with its gate on nb, not on vdd, the tail current no
+0.1 V, at the edge of saturation, so the mirror is not exact): the whole receiver draws 77.7 uA at
+tt, 61.8 uA at ss and 104.7 uA at ff with the bias branch, toggling at 8 GHz (current_ua of
+`signoff sim signoff/bytepodslice.toml dqs_rx --corner tt`, ss, ff); with its gate on nb, not on vdd, the tail current no
 longer follows the input common mode. PMOS mirror nfin=4: mirror pole well above 8 GHz, output quiescent level near
 the inverter trip point so the inverter sees a centred swing. ia/ib inverters nfin=2; the nfin=1
 cross-coupled inverter pair between ia and ib keeps the two paths complementary (duty cycle near

@@ -26,16 +26,26 @@
 * Cross-coupled pairs (dqs_xc) between rail nodes r_i / f_i after every cell and at ck_r / ck_f: the
 * rails stay complementary, each differential edge has one rising and one falling rail, so the duty
 * cycle does not drift along the chain (dqs_xc's text).
-* Simulated (pre-layout):
-*   chain alone, ff (`signoff sim signoff/bytepodslice.toml dly_cell --corner ff`): insertion 76.3 ps,
-*   range 79.5 ps (>= 1 UI), mean step 1.26 ps, measured steps 0.78 to 1.12 mean steps (0->1, 1->2,
-*   3->4, 7->8, 15->16, 31->32, 62->63), monotonic; the bits do not add exactly (code 63 is 3.2 steps
-*   longer than the sum of its bits), so steps between the measured codes are not yet known to be even.
-*   whole path, tt (`signoff sim signoff/bytepodslice.toml dqs_path --corner tt`): pad crossing to
-*   ck_r 135.1 ps at code 0, 196.1 ps at code 32, 387.9 ps at code 63; ck_r / ck_f high 62.3 / 62.6 ps
-*   (code 0), 62.8 / 63.1 (32), 62.6 / 62.8 (63); 8 of 8 strobe edges after a static preamble at codes
-*   0 and 32, but only 7 of 8 at code 63 (open: the last edge of the burst is lost); 29.3 fJ a strobe
-*   period at code 0, 43.8 at 32, 57.7 at 63.
+* Simulated (pre-layout; `signoff sim signoff/bytepodslice.toml dly_cell --corner C` and
+* `... dqs_path --corner C`):
+*   chain alone, ff: insertion 76.3 ps, range 79.5 ps (>= 1 UI), mean step 1.26 ps, measured steps
+*   0.78 to 1.12 mean steps (0->1, 1->2, 3->4, 7->8, 15->16, 31->32, 62->63), monotonic, 4 of 4 edges
+*   at every code; the bits do not add exactly (code 63 is 3.2 steps longer than the sum of its bits),
+*   so steps between the measured codes are not known to be even. tt: insertion 108.2 ps, range
+*   127.9 ps, steps 0.86 to 1.18 mean steps. ss: codes 62 and 63 lose the first pulse after the
+*   static level (run void).
+*   whole path, pad crossing to ck_r at code 0 / 32 / 63: ff 97.6 / 135.8 / 177.0 ps (range 79.4 ps,
+*   high time 62.8 to 63.4 ps, 8 of 8 edges, 36.2 / 50.9 / 65.2 fJ a strobe period); tt 135.1 /
+*   196.1 ps at codes 0 / 32 (high 62.3 to 63.1 ps, 29.3 / 43.8 fJ), code 63 loses the first strobe
+*   after the preamble (7 of 8 edges); ss 192.3 ps at code 0 (high 61.5 / 61.9 ps), code 32 loses the
+*   first strobe, code 63 the first two. With --at wire_ff=0.30: ff 113.2 / 157.0 / 205.0 ps (range
+*   91.9 ps, high 62.7 to 63.3 ps, 8 of 8 edges); ss loses strobes at every code (7, 6 and 1 of 8).
+* Open: the first strobe after a static level is 35 ps wide at ck_r (the line starts from its DC
+* level), and at high codes every chain node is loaded (12 ps a node at tt, 18 ps at ss at code 63):
+* an isolated pulse shorter than about three node delays does not reach full swing, shrinks from node
+* to node and vanishes. The range this chain needs at ff (79.5 ps) makes the ss nodes that slow; the
+* cure is a chain that carries wider pulses (half-rate toggles, one rail per strobe edge) or a
+* receiver that restores the first pulse's width, not lighter loads.
 * Nets made here (dqs_rx outputs and the links between cells) carry the wire load wire_ff.
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
