@@ -25,6 +25,7 @@ sa_slicer bench: offset-trim transfer, clock to q, decision memory and energy, c
 * Any failed measure or check (an edge, a reading, a window, a decision, monotonicity) prints no figure.
 * .tran uses uic (the kit's extracted cells make the operating point fail); .option abstol=1e-11 against the
 *   1 fs steps that static kit cells cause (docs/failures.md).
+* Phase 0 runs 1500 ps: six strobe edges must fit after the chain delay (about 300 ps at ss with doubled wires).
 * Figures at tt (signoff sim signoff/bytepodslice.toml sa_slicer --corner tt, about 12 CPU minutes on a
 *   loaded machine): offset0_mv 0.34, trim_pos_mv 77.9, trim_neg_mv 84.9, step_min_ratio 0.25 (30-31),
 *   step_max_ratio 2.93 (15-16), tcq_ps 36.8, hysteresis_mv 0.75, energy_fj 7.08, vref_kick_mv 0.25,
@@ -116,7 +117,7 @@ xlb q k4b k4 lb vdd 0 ser_latch
 cwla la 0 {wire_ff*cap_scale*1f}
 cwlb lb 0 {wire_ff*cap_scale*1f}
 .ic v(vref)={vdd*112/160} v(inp)={vdd*112/160-0.1} v(xd.s)=0
-.tran 2p 900p uic
+.tran 2p 1500p uic
 .control
 * Every vector that must outlive a run lives in the const plot (name P...): each reset and tran
 * makes a new plot, and only const stays visible from it.
@@ -144,7 +145,7 @@ compose Pcdel values 0 (-150) 10 (-10) 150 (-150) (-150) 10 (-10) 150 (-150) (-1
 compose Pcmeas values 0 0 1 1 1 1 0 1 1 1 1 0 1 1 1 1 0
 compose Psfixlv values (-100) 100 0 (-100) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0 (-150) 0
 * ---- phase 0: where the strobe chain puts the first ck edge at the slicer, and that it passes every pulse
-tran 2p 900p uic
+tran 2p 1500p uic
 let tf1 = -1
 meas tran tf1 when v(ck)=$&Pvh rise=1
 let k = 1
