@@ -53,8 +53,15 @@ off the straight line); its log gives trim +92.0 / -104.7 mV, clock to q 52.0 ps
 49.7 ps at code 0), decision memory 3.0 mV (a decision repeats more easily), 4.7 fJ.
 Not met: even steps. Each bit's two inner nodes carry one wire load and the clamp diffusion whatever
 its m, so small bits are weaker a unit and bit 4 stronger: the 15-16 step is 2.9 (tt) and 2.7 (ss)
-times the mean step and the 30-31 step 0.3 times; monotonic at every measured code. The fix to try is
-31 identical units a side, each with its own nodes (bit j drives 2^j of them).
+times the mean step and the 30-31 step 0.3 times; monotonic at every measured code. Identical units
+(clamps m = 2^j and one wire load on each unit's two inner nets) were tried and even out the bits, but
+a unit is then weaker: signoff sim signoff/bytepodslice.toml sa_slicer --corner tt gave +56 / -58.5 mV
+(code +31 at the bottom of its window, so the run is void) against the +-75 mV needed. A stronger unit
+(switches or finger nfin=2) restores the range but the transfer compresses, because the trim only widens
+one side of a pair that shares one tail: in a scratch threshold sweep at tt the 30-31 step is 0.16 (finger
+and switches nfin=2), 0.32 (switches nfin=2) and 0.45 (nfin=1) of the 0-1 step, while steps within
+0.5..1.5 of the mean need about 0.47 or more (for a logarithmic transfer).
+Even steps with this range need a trim whose transfer is linear, not only identical units.
 sgnb inverter nfin=4: it drives the side-1 switch gates (31 fins) and clamps.
 Mismatch: instance parameters dv_* (volts) set delvtrand of the matched devices M1..M10 (bench use).
 Wire load on every internal net and on q, qb.} -400 -400 0 0 0.2 0.2 {}
