@@ -319,7 +319,8 @@ def test_reduced_driver_and_odt_match_the_drawn_ones_in_ngspice(tmp_path):
     0.003 ps and 0.002 %; a merged set with a wrong m moves the pad's levels by tens of mV."""
     deck0, n0, osdi = _driver_deck(False)
     deck1, n1, _ = _driver_deck(True)
-    assert n0 == 18 * 46 + 33 * 2 + 18 * 2 + 33       # predrv, slices, ctl_inv, legs as drawn
+    # predrv, slices, the cursor buffers (12 ctl_inv), the ODT's ctl_inv, its legs, as drawn
+    assert n0 == 18 * 38 + 33 * 2 + 12 * 2 + 18 * 2 + 33
     assert n1 < n0 / 2
     w0 = _run(tmp_path / "drawn", deck0, osdi)
     w1 = _run(tmp_path / "reduced", deck1, osdi)

@@ -133,6 +133,25 @@ One note each: symptom; cause; fix. Newest last within each block.
   measure is 20 log10(1/(1-f)). Fix: de-emphasis as the transition's peak-to-peak swing over the steady one,
   whose nominal is 20 log10(1/(1-2f)).
 
+- Symptom: TX latency at ss about 100 ps (last mux select to dm 47 ps, predrv 46.9 ps, then the pad RC)
+  against 90. Cause: three stages in the mux from its select edge, an inverter ahead of the cursor select in
+  predrv, and each cursor driving 18 predrv inputs and their routes straight from the mux. Fix: a two-stage
+  mux (two tri-state inverters onto its inner net, then the output inverter), no inverter ahead of predrv's
+  select, and a buffer at the row's middle driving three local buffers per cursor; 76.8 ps at ss.
+- Symptom: the first buffered cursor tree was slower than the unbuffered one (100.7 against 84.4 ps at ss).
+  Cause: the routes' load behind rvt buffers and an overloaded tri-state. Fix: lvt mux and buffers, stages
+  resized.
+- Symptom: break-before-make lost in predrv once its turn-on devices matched the turn-off ones (gap -4.7 ps
+  at the 50 % points at ss). Fix: turn-off devices one or two fins wider, for about 2.8 ps of latency.
+- Symptom: the last mux fell slower than it rose (22.0 / 29.5 ps at ss). Cause: a weak PMOS stack. Fix:
+  ntp=8 (from 6): 22.5 / 25.5 ps.
+- Symptom: a quick FO4 deck gave 3.9 ps at ss. Cause: the m on its X lines reached no OSDI device (the
+  same trap as the lane's merge), so it measured FO1. Fix: the multiplier on the devices: 11.4 ps rvt,
+  9.0 ps lvt at ss.
+- Symptom: the tx bench's slice and pad split read 193 ps on one edge. Cause: after an isolated bit a leg's
+  drain node need not cross the midpoint, and the pad can cross before the turning-on gate does. Fix: the
+  split runs to the turning-off gate, with slices and pad together.
+
 ## The lane at the corners (open; read off the `.ci/run` lane runs at commit a1952af)
 - Symptom: at ss the eye at the strobe is 33.7 mV (103.3 mV at tt). Cause: on the tt DQS delay code the
   strobe sits about 12 ps before the eye centre (72.8 mV there). The DQS crossing at the pad also varies by
@@ -161,3 +180,23 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom: the delay chain's 31 to 32 step was -1.4 mean steps at ss and 7 to 8 was 0.2. Cause: each cell's
   switched net had one fixed wire load whatever its weight, and loaded cells side by side interact. Fix:
   every weight built from copies of one unit load, each bit's cells spread along the chain.
+- Symptom: at tt, code 63, ck_r gave 7 rising edges for 8 strobe periods, and the old bench read that code's
+  delay as 388 ps. Cause: the first pulse after a static level is 37 ps wide at the pad (the line starts
+  from its DC level); every chain node at code 63 takes about 12 ps at tt (18 at ss), and a lone pulse
+  shorter than about three node delays shrinks from node to node and vanishes (38 ps at the first node,
+  15 ps at the sixth, gone at the eighth). The bench paired output edge k with input edge k, so the lost
+  edge read as a period of extra delay (263 ps from the waveforms). Fix: the bench voids a run whose edge
+  count is short; the circuit is open (half-rate chains, a toggle per strobe edge, would carry one-period
+  levels). At ss codes 32 and 63 and at ss with doubled wire loads at every code the same loss stands.
+- Symptom: the DQS benches printed range_ps = -135.078 and -159.119 and add_err_lsb = 2.71828 after a failed
+  code. Cause: an empty shell variable in an expression, a vector prefilled with zeros, and ngspice's
+  built-in constant e left by a failed let. Fix: bracketed variables and fresh vectors that depend on every
+  code, so a failed measure voids the run.
+- Symptom: a settling edge from the zero-volt start could be counted as a strobe at ss. Cause: with uic a
+  settling wave runs down the delay chain. Fix: .ic on every rail, inner and switched net of the chain.
+- Symptom: the slicer's trim built from identical units gave even steps but only +56 / -58.5 mV at tt.
+  Cause: the binary trim widens one side of an input pair that shares one tail, so its transfer compresses
+  as units are added (the 30 to 31 step 0.16 to 0.45 of the 0 to 1 step), and the unequal loads per unit of
+  the first binary groups had hidden that by making the large groups stronger. Fix: open (the committed
+  trim has the range, +77.9 / -84.9 mV at tt, with its 15 to 16 step 2.9 times the mean; a linear trim,
+  such as a fixed pool of units steered between the two sides, is the next design).
