@@ -110,9 +110,21 @@ def env(name):
     return v
 
 
-def codes():
-    """The fixed settings of the lane, from benches/lane_codes.toml (one file)."""
-    return tomllib.loads((HERE / "lane_codes.toml").read_text())
+def codes(corner=None):
+    """The fixed settings of the lane, from benches/lane_codes.toml (one file), at a corner
+    (default: $SIGNOFF_CORNER). A setting given as a table by corner ([dly] tt = ..., ss = ...)
+    takes that corner's value; a corner the table does not name is an error."""
+    raw = tomllib.loads((HERE / "lane_codes.toml").read_text())
+    if corner is None:
+        corner = env("SIGNOFF_CORNER")
+    out = {}
+    for key, val in raw.items():
+        if isinstance(val, dict):
+            if corner not in val:
+                raise ValueError(f"lane_codes.toml: {key} has no value for corner {corner!r}")
+            val = val[corner]
+        out[key] = val
+    return out
 
 
 def side_code(c7):
@@ -210,9 +222,10 @@ def stimulus(nbits):
     return bits, tstop, "\n".join(lines)
 
 
-def static_nets():
-    """{net: level} of every static net at the lane's top: the code bits and the tie outputs."""
-    nets = dict(code_bits(codes()))
+def static_nets(corner=None):
+    """{net: level} of every static net at the lane's top at a corner (default $SIGNOFF_CORNER):
+    the code bits and the tie outputs."""
+    nets = dict(code_bits(codes(corner)))
     for blk in ("tx", "rx", "dqs"):
         nets[f"{blk}_hi"], nets[f"{blk}_lo"] = 1, 0
     return nets

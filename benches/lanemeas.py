@@ -19,6 +19,7 @@ What the lane bench needs around one ngspice transient run of the DQ slice:
 - ``received_bits``       the bit stream a 1:N demux delivers, read at its word clock;
 - ``strobe_eye``          the eye height at the sampling strobes over the compared bits,
                           refusing strobes that do not give one a bit;
+- ``eye_scan``            the eye height with every strobe moved by each of a set of shifts;
 - ``energy_per_bit``      supply energy per bit in pJ from ngspice source currents.
 
 Every function checks its inputs and raises ``ValueError`` on one that breaks an
@@ -57,6 +58,7 @@ __all__ = [
     "eye_height",
     "received_bits",
     "strobe_eye",
+    "eye_scan",
     "energy_per_bit",
 ]
 
@@ -772,6 +774,27 @@ def strobe_eye(t, vin, strobes, sent, first, count, max_shift, ui):
     return {"eye": eye_height(at[keep], bits), "shift": int(shift),
             "strobes": s_times[keep], "bits": bits,
             "gap_min_ui": float(gaps.min()), "gap_max_ui": float(gaps.max())}
+
+
+def eye_scan(t, vin, strobes, bits, shifts):
+    """Eye height with every strobe moved by each of ``shifts`` (seconds; later when positive).
+
+    ``strobes`` and ``bits`` are the kept strobes and the bits they carry (as ``strobe_eye``
+    returns them) and ``vin`` the slicer input on the time axis ``t``. For each shift s the eye
+    is ``eye_height`` of vin at strobes + s against bits: the margin a common move of both
+    slicers' strobes (one delay code for both chains) would give. Returns a float array, one
+    eye a shift. Raises ValueError on a bad waveform, strobes and bits of different lengths, an
+    empty or non-finite shift list, or a shifted strobe outside t.
+    """
+    t, v = _waveform(t, vin)
+    s_times = _real_array(strobes, "strobes")
+    b = _bits(bits, "bits")
+    if s_times.size != b.size:
+        raise ValueError(f"{s_times.size} strobes but {b.size} bits")
+    sh = _real_array(shifts, "shifts")
+    if sh.size == 0:
+        raise ValueError("shifts is empty")
+    return np.array([eye_height(sample(t, v, s_times + x), b) for x in sh])
 
 
 def _integral(t, y, t0, t1):

@@ -99,10 +99,19 @@ def test_transient_iterations_missing_or_garbled_fails(bad):
 
 
 def test_static_nets_are_the_code_bits_and_the_tie_outputs():
-    nets = lane.static_nets()
-    codes = lane.code_bits(lane.codes())
+    nets = lane.static_nets("tt")
+    codes = lane.code_bits(lane.codes("tt"))
     assert {k: nets[k] for k in codes} == codes
     assert nets["tx_hi"] == 1 and nets["rx_lo"] == 0 and nets["dqs_hi"] == 1
+
+
+def test_codes_take_each_corners_delay_code_and_refuse_an_unknown_corner():
+    tt, ss, ff = (lane.codes(c) for c in ("tt", "ss", "ff"))
+    assert isinstance(tt["dly"], int) and tt["vref_code"] == ss["vref_code"] == ff["vref_code"]
+    assert len({tt["dly"], ss["dly"], ff["dly"]}) == 3     # one code a corner, all different
+    assert sum(lane.static_nets("ss")[f"dly{i}"] << i for i in range(6)) == ss["dly"]
+    with pytest.raises(ValueError, match="nokit"):
+        lane.codes("nokit")
 
 
 # INVx1 stands in for the kit's extracted cell here (two FinFETs): only the levels and leaf cells
@@ -130,7 +139,7 @@ def lane_definitions():
 def test_reduce_top_of_the_lane_keeps_the_probes_and_halves_the_finfets():
     top = (ROOT / "benches" / "lane.sp").read_text()
     probes = list(lane.SAVED) + list(lane.DIV_IC) + [lane.VREF_NET]
-    text, defs, before, after = lane.reduce_top(top, lane_definitions(), probes, lane.static_nets())
+    text, defs, before, after = lane.reduce_top(top, lane_definitions(), probes, lane.static_nets("tt"))
     # as drawn: 4034 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each); 2354 after
     # merging (the DQS driver copies' buffered cursors and the receiver's trim devices merge least)
     assert before == 4034
@@ -148,4 +157,4 @@ def test_reduce_top_of_the_lane_keeps_the_probes_and_halves_the_finfets():
 def test_reduce_top_fails_on_a_lost_probe():
     top = (ROOT / "benches" / "lane.sp").read_text()
     with pytest.raises(ValueError):
-        lane.reduce_top(top, lane_definitions(), ["xrx.nothere"], lane.static_nets())
+        lane.reduce_top(top, lane_definitions(), ["xrx.nothere"], lane.static_nets("tt"))

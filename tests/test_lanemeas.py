@@ -819,3 +819,36 @@ def test_strobe_eye_bad_inputs_raise(kw):
     args.update(kw)
     with pytest.raises(ValueError):
         lm.strobe_eye(**args)
+
+
+# ---------------------------------------------------------------- eye_scan
+
+def test_eye_scan_finds_the_known_centre_and_both_flanks():
+    # a triangle eye: +-(1 - |x - 10 ps| / 30 ps) around each strobe, ones up and zeros down, so the
+    # eye is 2 (1 - |s - 10 ps| / 30 ps) at a shift s: widest 10 ps LATER, zero at -20 and +40 ps
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 4, dtype=np.uint8)
+    strobes = (np.arange(bits.size) + 0.5) * UI_T + 5e-9
+    t = np.linspace(0, strobes[-1] + 5e-9, 400001)
+    v = np.zeros_like(t)
+    for s_k, b in zip(strobes, bits):
+        m = np.abs(t - s_k - 10e-12) < 30e-12
+        v[m] = (1 if b else -1) * (1 - np.abs(t[m] - s_k - 10e-12) / 30e-12)
+    shifts = np.array([-20e-12, 0.0, 10e-12, 25e-12])
+    eyes = lm.eye_scan(t, v, strobes, bits, shifts)
+    assert eyes == pytest.approx([0.0, 2 * (1 - 10 / 30), 2.0, 2 * (1 - 15 / 30)], abs=2e-3)
+    assert int(np.argmax(eyes)) == 2
+
+
+@pytest.mark.parametrize("kw", [
+    {"bits": [1, 0, 1]},              # one bit fewer than strobes
+    {"shifts": []},
+    {"shifts": [np.nan]},
+    {"shifts": [1e-6]},               # moves the strobes past the waveform
+])
+def test_eye_scan_bad_inputs_raise(kw):
+    t = np.linspace(0, 1e-9, 101)
+    args = {"t": t, "vin": np.sin(t * 1e10), "strobes": [1e-10, 2e-10, 3e-10, 4e-10],
+            "bits": [1, 0, 1, 0], "shifts": [0.0]}
+    args.update(kw)
+    with pytest.raises(ValueError):
+        lm.eye_scan(**args)
