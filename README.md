@@ -16,18 +16,18 @@ are open (`signoff/pending`).
 ## Block diagram
 
 ```
- d0..d7 (2 Gb/s, bench stand-ins for ser16to8)        ck8/ck4/ck2 bench clocks
+ d0..d7 (2 Gb/s, bench stand-ins for ser16to8)        ck8/ck4/ck2 bench clocks (50 %, 100 ohm)
    │                                                          │
- ser8to1 (ck_buf ×6, ser_latch ×18, ser_mux2 ×9) ── dpre/dm/dpost ──► tx_drv ─► pad_tx
-                                                                  (predrv ×18 → drv_slice ×33:
-                                                                   31 full, ½, ¼; taps = a share of the units)
+ ser8to1 (ck_buf ×12, ck_xc ×6, ser_latch ×18, ser_mux2 ×9) ── dpre/dm/dpost ──► tx_drv ─► pad_tx
+                                                  (cursor buffers ctl_inv ×12 → predrv ×18 → drv_slice ×33:
+                                                   31 full, ½, ¼; taps = a share of the units)
                                                                         │
                                                   chan_long (victim + 2 coupled neighbours, 10 dB at 8 GHz)
                                                                         │
- b0..b7, ck2_rx ◄── rx_demux (ser_latch ×31, div2 ×2) ◄── q_r/q_f ◄── rx_dq ◄── pad_rx
+ b0..b7, ck2_rx ◄── rx_demux (ser_latch ×33, strobe_inv ×2, div2 ×2) ◄── q_r/q_f ◄── rx_dq ◄── pad_rx
                           ▲                                  (odt, vref_dac, sa_slicer ×2)
                           │ ck_r / ck_f                                 ▲
-                      dqs_path (dqs_rx, dly_cell ×2×17) ◄── chan_long pair ◄── tx_drv ×2 (DQS copies)
+                      dqs_path (dqs_rx, dly_cell ×2×10, dqs_xc ×10) ◄── chan_long pair ◄── tx_drv ×2 (DQS copies)
 ```
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
@@ -35,7 +35,7 @@ pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as
 neighbour, with ODT on both lines. A pair was chosen over one line against Vref because its crossing
 does not move with the Vref code or with the swing's midpoint at each corner, so the strobe's duty
 cycle and its place in the eye do not depend on the receive threshold; the cost is a second driver
-copy in the lane (about 900 FinFETs, a fifth of the deck).
+copy in the lane (774 FinFETs as drawn, a fifth of the deck).
 
 ## Tools this project needs
 
