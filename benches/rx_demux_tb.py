@@ -213,6 +213,8 @@ def launch(w, q, sck, strobe, bits, vdd):
     """Per bit: the launch delay at the demux pins, and whether the slicer's q held the bit."""
     t = w["time"]
     n = len(strobe)
+    if len(bits) != n:
+        fail(f"{q}: {len(bits)} bits for {n} strobe edges")
     ck = lm.crossings(t, w[f"v({sck})"], vdd / 2, "rise")
     ck = ck[ck > T0 - T_PER]
     if len(ck) < n:
@@ -275,6 +277,10 @@ def calibrate(run_dir, vdd):
 
 def window(idx, lval, ok, hold_s, setup_s, name):
     """Low and high end of the run of correct bits (in time order idx) around LAUNCH_REQ."""
+    if not len(lval) == len(ok) == len(hold_s) == len(setup_s):
+        fail(f"ramp {name}: launch delays, results and sensitivities differ in length")
+    if not np.all(np.isfinite(lval[idx])):
+        fail(f"ramp {name}: a launch delay is not a number")
     mid = 0.5 * (LAUNCH_REQ[0] + LAUNCH_REQ[1])
     c = int(np.argmin(np.abs(lval[idx] - mid)))
     if not ok[idx[c]]:
@@ -295,6 +301,8 @@ def window(idx, lval, ok, hold_s, setup_s, name):
     hi = [lval[g] for g in run_ if setup_s[g]]
     if not lo or not hi:
         fail(f"ramp {name}: no bit in the window can show a failure")
+    if not np.all(np.isfinite(lo)):
+        fail(f"ramp {name}: a launch delay past the window is not a number")
     return min(lo), max(hi)
 
 
