@@ -37,34 +37,6 @@ does not move with the Vref code or with the swing's midpoint at each corner, so
 cycle and its place in the eye do not depend on the receive threshold; the cost is a second driver
 copy in the lane (774 FinFETs as drawn, a fifth of the deck).
 
-## Tools this project needs
-
-- `signoff` (installed on the machine, `signoff help`): the project's sign-off. `signoff run
-  signoff/bytepodslice.toml` runs every bench the rows use at every corner and judges each figure
-  against `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits). Only a last
-  line of **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means every failure is listed in
-  `signoff/pending` with its reason.
-- ngspice 45 with the kit's BSIM-CMG OSDI models, xschem, Python 3 (a venv with NumPy, SciPy,
-  scikit-rf, matplotlib and pytest, made by `make venv`).
-
-## Set-up on a fresh machine
-
-```
-make lane      # venv, cell netlists, channels, then the typical lane: about 35 minutes of one core,
-               # a progress line each minute, its figures and rows at the end
-make check     # the project's tests, then `signoff run` whole
-```
-
-`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 425ea5a, CI's
-tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.7 CPU seconds a bit) and each row's verdict at
-tt, then ends with exit status 1: `signoff sim` fails the run because the row model_agreement gets no
-`model_error_pct` from the lane until the statistical model is built (open in `signoff/pending`; seen
-when `make lane` was run at commit 3258906).
-
-`make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
-subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
-`signoff/pending` and fails on SIGNOFF FAIL or ERROR.
-
 ## Results
 
 Every figure below is from a simulation of the schematic netlists (no layout is drawn on this kit; the
@@ -111,6 +83,36 @@ answers in `tests/test_lanemeas.py`.
 
 The eye of the tt run at commit a1952af (the deck as drawn): pad voltage at the slicer input folded on
 two UI around each compared strobe, ones blue and zeros red, with the strobe and Vref marked.
+
+## Tools this project needs
+
+- `signoff` (installed on the machine, `signoff help`): the project's sign-off. `signoff run
+  signoff/bytepodslice.toml` runs every bench the rows use at every corner and judges each figure
+  against `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits). Only a last
+  line of **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means every failure is listed in
+  `signoff/pending` with its reason.
+- ngspice 45 with the kit's BSIM-CMG OSDI models, xschem, Python 3 (a venv with NumPy, SciPy,
+  scikit-rf, matplotlib and pytest, made by `make venv`).
+
+## Set-up on a fresh machine
+
+```
+make lane      # venv, cell netlists, channels, then the typical lane: about 35 minutes of one core,
+               # a progress line each minute, its figures and rows at the end
+make check     # the project's tests, then `signoff run` whole
+```
+
+`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 425ea5a, CI's
+tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.7 CPU seconds a bit) and each row's verdict at
+tt, then ends with exit status 1: `signoff sim` fails the run because the row model_agreement gets no
+`model_error_pct` from the lane until the statistical model is built (open in `signoff/pending`; seen
+when `make lane` was run at commit 3258906).
+
+`make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
+subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
+`signoff/pending` and fails on SIGNOFF FAIL or ERROR.
+
+## More results
 
 ### What a lane costs: three exact reductions of the deck
 
@@ -185,6 +187,11 @@ pre-drivers differ), so that merge would not be exact; the exact one gives 283 a
 rest (the receiver's Vref DAC and slicers, the DQS path 362, the demux 358, the serializer 276, the
 bench's kit cells 152) has no identical parallel instances to merge.
 
+The figures of this section were made on the blocks of commit 425ea5a and not repeated since. The
+blocks as they are now (coupled clock stages, buffered cursors, the trimmed input pair, the ten-cell
+delay chains, the demux's strobe inverters) give the lane 4126 FinFETs as drawn and 2446 after merging,
+with the bench's kit cells (the lane's own print at commit 743fde0).
+
 ### Channels (model/channel.py, the project's own RLGC ladders)
 
 | channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance 1 / 2 / 8 GHz |
@@ -202,47 +209,50 @@ pre 0.049, main 0.552, post 0.148 and 0.057.
 
 ![channel loss](docs/img/channel_loss.png)
 
-### Leaf cells and levels at their next stage's load (schematic, tt)
+### Leaf cells and levels at their next stage's load (schematic)
 
-Each from `signoff sim signoff/bytepodslice.toml BENCH --corner tt` at commit 9e5c11a.
+CI does not run these benches: `signoff run` runs only the benches that the specification's rows
+use (`lane` and `tx`), so each figure below is from the run named in its row, `signoff sim
+signoff/bytepodslice.toml BENCH --corner C` (with `--at wire_ff=0.30` for doubled wire loads) at the
+commit given, each a commit of this history. Every one of these benches voids its run when a measure
+fails or an edge count is short, so a figure that is not in the table did not print.
 
-| bench | figure | value | limit or aim |
-|---|---|---|---|
-| `ck_buf` | ck8 buffer (mo=3) into the tree's ck8 stage: delay rise / fall | 13.3 / 14.4 ps | |
-| | 20-80 % edges at its output, rise / fall; duty (source 52.2 %) | 4.7 / 4.1 ps; 53.1 % | |
-| `ser_latch` | clock to q rise / fall; setup; hold | 12.5 / 18.2 ps; 13.9 ps; -19.1 ps | |
-| `ser_mux2` | last stage at 8 GHz into 18 pre-driver inputs: errors / bits | 0 / 57 | 0 |
-| | select to output rise / fall; 20-80 % edges rise / fall | 30.4 / 25.2 ps; 20.4 / 15.8 ps | |
-| `ser8to1` | PRBS7 on dm: errors / bits; dpre and dpost one UI either side: errors | 0 / 96; 0 and 0 | 0 |
-| | ck8 port to dm, mean / worst; crossing spread over all three outputs | 41.2 / 45.5 ps; 7.9 ps | |
-| `predrv` | delay to gp and gn; the three cursor paths' match | 26 to 36 ps; 3.5 ps | |
-| | break-before-make gap at VDD/2 / 0.2 V from the rails | 4.9 / 2.3 ps | > 0 |
-| `drv_slice` | full leg pull-up / pull-down at VDDQ/2 | 799.4 / 799.1 ohm | |
-| | half / full and quarter / full | 2.000 and 4.000 | 2 and 4 |
-| | full leg at 0.25 and 0.75 VDDQ over VDDQ/2 | 0.986 to 1.024 | |
-| `tx_drv` | code 80: pull-up / pull-down | 39.97 / 39.95 ohm | 40 ohm ±10 % (after ZQ: open) |
-| | code 53: pull-up / pull-down | 60.33 / 60.31 ohm | 60 ohm ±10 % (after ZQ: open) |
-| | code linearity R(80) x 80 / (R(40) x 40), pull-up and pull-down | 1.000 and 1.000 | 1 |
-| `deemph` | code 80, post tap on bits 3 / 3,4 / 3,4,5 | 1.88 / 4.34 / 7.83 dB | nominal 1.94 / 4.44 / 7.96 dB |
-| `odt_leg` | leg = driver's pull-up leg; off-state leakage | 799.4 ohm; 0.51 nA | |
-| `vref_dac` | range; step; INL; ladder current | 0.350 to 0.626 V (0.5 to 0.894 VDDQ); 4.375 mV; 0.00016 LSB; 17.5 uA | |
-| `sa_slicer` | 5 mV input at 8 GHz: errors / decisions; resolution; clock to q | 0 / 7; 22.6 ps; 48.6 ps | within 62.5 ps |
-| | energy a decision; Vref kickback | 5.34 fJ; 0.39 mV | |
-| `rx_dq` | ODT, Vref DAC and both slicers: errors / decisions; ODT at code 53 | 0 / 14; 60.33 ohm | 0 |
-| `dqs_rx` | delay; duty; current | 24.3 ps; 50.6 %; 109.5 uA | |
-| `dly_cell` | 17-cell chain: range; mean step; worst step; monotonic | 121.5 ps; 1.93 ps; 0.46 ps; yes | >= 62.5 ps (1 UI; ff not run here) |
-| `dqs_path` | DQS crossing to ck_r, code 0 / 63; ck_r to ck_f skew | 181.1 / 302.4 ps; -0.5 ps | |
-| `div2` | clock to q; duty | 37.3 ps; 49.9 % | |
-| `rx_demux` | errors / bits; slicer launch delays read without error | 0 / 56; 7.9 to 69.2 ps | 0 |
+| bench (commit) | figure | tt | ss | ff |
+|---|---|---|---|---|
+| `ck_buf` (2e6efe5) | ck8 stage (two ck_buf and two ck_xc a phase), 50 % source: c8 / c8b duty; skew | 49.96 / 50.00 %; 0.20 ps | 50.19 / 50.20 %; 0.46 ps | 49.89 / 49.91 %; 0.28 ps |
+| | the same from a 52 % source | 50.03 / 50.08 %; 0.25 ps | 50.27 / 50.28 %; 0.55 ps | 49.98 / 49.98 %; 0.19 ps |
+| | ck8 stage delay rise / fall; c8 20-80 % rise / fall | 28.2 / 28.1 ps; 5.35 / 4.84 ps | 39.0 / 39.2 ps; 7.98 / 6.93 ps | 21.3 / 21.2 ps; 3.84 / 3.60 ps |
+| `ser8to1` (2e6efe5, the former stage-3 mux) | PRBS7 on dm / dpre / dpost: errors of 95 or 96 bits | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| | c8 duty at the mux pins; c8/c8b skew | 49.96 %; 0.27 ps | 50.18 %; 0.52 ps | 49.87 %; 0.35 ps |
+| | dm single-bit UI, even / odd | 61.96 / 62.85 ps | 60.41 / 63.16 ps | 62.29 / 62.63 ps |
+| `ser8to1` (0efff12, ss with doubled wire loads) | errors dm / dpre / dpost; c8 duty; skew; UI even / odd | | 0 / 0 / 0; 49.97 %; 0.90 ps; 59.67 / 62.81 ps | |
+| `ser_latch` (2e6efe5, ss) | clock to q rise / fall; setup; hold | | 20.4 / 22.7 ps; 24.9 ps; -24.0 ps | |
+| `ser_mux2` (f864f67, ss) | stage-3 mux (mo=5 nt=5 ntp=8) into tx_drv's cursor buffer: select to dm rise / fall; 20-80 % rise / fall; dm from its rail at the next select edge | | 22.5 / 25.5 ps; 13.6 / 10.1 ps; 2.4 mV | |
+| `predrv` (f864f67) | worst cursor to gp/gn delay; break-before-make at VDD/2 / at Vt; the three paths' match | 23.8 ps; 3.1 / 1.0 ps; 4.3 ps | 31.7 ps; 4.7 / 1.6 ps; 5.9 ps | 18.7 ps; 2.2 / 0.6 ps; 3.3 ps |
+| `tx_drv` (f864f67) | code 80: pull-up / pull-down; code 53: pull-up / pull-down | 39.97 / 39.95 ohm; 60.33 / 60.31 ohm | 52.47 / 50.86 ohm; 79.19 / 76.78 ohm | |
+| `deemph` (f864f67) | code 80, post tap on bits 3 / 3,4 / 3,4,5 (nominal 1.94 / 4.44 / 7.96 dB) | 1.88 / 4.34 / 7.83 dB | 1.86 / 4.30 / 7.78 dB | |
+| `sa_slicer` (4eb5f1b) | trim at code +31 / -31; worst step over the mean step, least / greatest; clock to q, worst; decision memory; energy a decision | +77.9 / -84.9 mV; 0.25 / 2.93; 36.8 ps; 0.75 mV; 7.08 fJ | void: steps uneven (from the log: +92.0 / -104.7 mV, 0.22 / 2.74, 52.0 ps, 3.0 mV) | void: steps uneven (from the log: +69.7 / -70.8 mV, 0.20 / 2.95, 26.1 ps) |
+| `dqs_rx` (39f7770) | delay rise / fall; duty; supply current with its bias | 28.96 ps; 50.9 %; 77.7 uA | 38.86 ps; 51.4 %; 61.8 uA | 21.99 ps; 50.6 %; 104.7 uA |
+| `dly_cell` (39f7770) | 10-cell chain: delay at code 0; range to code 63; mean step; least / greatest step over the mean | 108.2 ps; 127.9 ps; 2.03 ps; 0.86 / 1.18 | void: codes 62 and 63 lose the first pulse after a static level | 76.3 ps; 79.5 ps (1 UI: 62.5); 1.26 ps; 0.78 / 1.12 |
+| `dqs_path` (39f7770) | pad crossing to ck_r, code 0 / 32; ck_r high time at code 0 | 135.1 / 196.1 ps; 62.3 ps (void: code 63 loses the first strobe) | 192.3 ps / void (codes 32 and 63 lose the first strobes) | 97.6 / 135.8 ps, code 63 177.0 ps; 62.8 ps (doubled wires: passes, range 91.9 ps) |
+| `div2` (e2d7807) | clock to q; q2 duty | 37.3 ps; 49.4 % | 51.7 ps; 49.1 % | 27.8 ps; 49.7 % |
+| `rx_demux` (e2d7807) | errors of the bits launched 20 to 80 ps after their strobe; slicer launch delays read without error (worse of ck_f at 56 and 69 ps) | 0 / 23; 1.7 to 106.8 ps | 0 / 23; 1.5 to 84.8 ps | 0 / 23 (scratch run of the bench script); 2.7 to 111.3 ps |
+| `tx` (0efff12, ss) | last mux select edge to the pad crossing, worst edge (rows tx_latency, tx_latency_wire2x) | | 76.4 ps (doubled wires: 88.3 ps) | |
+
+Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq` (their cells did not
+change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
+former 17-cell delay chain, not of today's dqs_path: it is to be rebuilt on the dqs_path level.
 
 
 ## Fixed, not trained
 
 Until the logic exists the lane runs on fixed settings, kept in `benches/lane_codes.toml` with the
-analysis or sweep at tt behind each: ZQ codes 80/80 (40 ohm), ODT code 53 (60 ohm), the post-cursor
-tap on slice-code bits 3 and 4 (4 of 20 full units, 4.3 dB), Vref code 32 (0.49 V), DQS delay code 20,
-trims 0. They are fixed, not trained: the same codes run at ss and ff, where the eye at ss and the
-runs with doubled wire loads stay open until the logic trains them.
+analysis or sweep behind each: ZQ codes 80/80 (40 ohm at tt), ODT code 53 (60 ohm at tt), the
+post-cursor tap on slice-code bits 3 and 4 (4 of 20 full units, 4.3 dB), Vref code 32 (0.49 V), trims
+0, the same at every corner; and the DQS delay code, one a corner (tt 48, ss 51, ff 46), each set from
+an eye scan of a short lane run at that corner (`benches/eye_scan.py`: the eye with the strobes moved
+by -40 to +40 ps) and used for the doubled-wire run at that corner too. None of them was found by the
+logic (ZQ search, ALU, trim, DQS training), which is not built: `trained_codes` in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -251,7 +261,7 @@ runs with doubled wire loads stay open until the logic trains them.
 | `cells/*.sch` | transistor leaf cells (xschem), on the project's ASAP7 FinFET symbols `cells/asap7/` |
 | `spice/*.sp` | the hand-written levels above them: ser8to1, tx_drv, odt, rx_dq, dqs_path, rx_demux |
 | `channels/*.sp` | chan_long and chan_short, generated by `model/channel.py` (committed; `rebuilt` compares them with `build/channels`) |
-| `benches/` | ngspice decks (`*_tb.sp`), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py` |
+| `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py` |
 | `signoff/` | sign-off configuration, the locked limits, `pending` |
-| `tests/` | pytest: cell contents, channels, the lane's measurement code, its reduction and comparison; inputs in `tests/cases/` |
+| `tests/` | pytest: cell contents, channels, the lane's measurement code, its reduction and comparison, the rx_demux bench's measurement code; inputs in `tests/cases/` |
 | `docs/` | `design.md` (conventions), `failures.md` (design failures: symptom, cause, fix), `img/` |
