@@ -9,9 +9,11 @@ of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a resistor-ladd
 trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load delay line and a 1:8
 demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This version
 carries PRBS7 at 16 Gb/s through the long channel with every data-path block as transistors, on fixed
-codes set at tt: no error in 256 compared bits at tt, ss and ff. The eye at ss, the runs with doubled
-wire loads, the logic (ZQ, ALU, trim, training), the statistical model and the short channel's lane
-are open (`signoff/pending`).
+codes (the DQS delay code set per corner from an eye scan): no error in 256 compared bits at tt, ss and
+ff, and at tt and ff with doubled wire loads; the TX latency at ss is 76.4 ps (88.3 ps with doubled
+wire loads) against 90. The eye at ss (66.1 mV against 80), the DQS delay chain at ss with doubled wire
+loads (it loses strobes), even trim steps in the slicer, the logic (ZQ, ALU, trim, training), the
+statistical model and the short channel's lane are open (`signoff/pending`).
 
 ## Block diagram
 
@@ -43,45 +45,52 @@ Every figure below is from a simulation of the schematic netlists (no layout is 
 wire load `wire_ff` = 0.15 fF on every local net stands in for extraction). ngspice's devices are
 noiseless in transient: a run of N bits with no error shows those N bits, not an error rate.
 
-### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed tt codes)
+### The lane: PRBS7 at 16 Gb/s through the long channel (schematic, fixed codes)
 
-Run: `.ci/run` (`signoff run signoff/bytepodslice.toml`, bench `lane`) on a clean clone of commit
-425ea5a; each corner is one ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the
-reduced deck of "What a lane costs" below. The last column gives the first lane's figure (commit
-9e5c11a: every instance as drawn, PWL and PULSE sources, 1 ps step) where it differs.
+Runs: `signoff run signoff/bytepodslice.toml` (bench `lane`) on a clean clone of commit 743fde0 for tt,
+ff and tt and ff with doubled wire loads; the ss rows by `signoff sim signoff/bytepodslice.toml lane
+--corner ss --at wire_ff=W` on a copy of that commit whose only change is the ss DQS delay code of
+`benches/lane_codes.toml` (31 for 51, as committed since: at 51 the ss run lost strobes). Each run is
+one ngspice run of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the reduced deck of "What a
+lane costs" (2446 FinFETs). The codes are fixed, not trained ("Fixed, not trained" below).
 
-| corner | errors / bits compared | eye height at the strobe | energy | latency | limit (row) | at 9e5c11a |
-|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 103.6 mV | 0.769 pJ/bit | 37 bits | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) | eye 103.3 mV |
-| ss | 0 / 256 | 35.0 mV | 0.635 pJ/bit | 25 bits | eye >= 80 mV at ss (eye_height: **open**) | eye 33.7 mV |
-| ff | 0 / 256 | 76.6 mV | 0.988 pJ/bit | 36 bits | | eye 75.9 mV |
-| tt, wire loads doubled | 0 / 256 | 40.0 mV | 0.789 pJ/bit | 36 bits | energy <= 1.5 pJ/bit (energy_wire2x: **met**) | eye 37.6 mV |
-| ss, wire loads doubled | 64 / 256 | -317.5 mV | 0.654 pJ/bit | 14 bits | errors 0 (prbs_wire2x: **open**); eye >= 80 mV (eye_height_wire2x: **open**) | eye -316 mV |
-| ff, wire loads doubled | 61 / 256 | -11.7 mV | 1.006 pJ/bit | 36 bits | errors 0 (prbs_wire2x: **open**) | 57 errors, eye -10.3 mV |
+| corner | errors / bits compared | eye height at the strobe | widest eye a common strobe shift gives | energy | limit (row) |
+|---|---|---|---|---|---|
+| tt | 0 / 256 | 89.3 mV | 98.7 mV, 4 ps earlier | 0.828 pJ/bit | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**) |
+| ss | 0 / 256 | 66.1 mV | 85.3 mV, 6 ps earlier | 0.640 pJ/bit | eye >= 80 mV at ss (eye_height: **open**) |
+| ff | 0 / 256 | 93.7 mV | 100.8 mV, 3 ps earlier | 1.082 pJ/bit | |
+| tt, wire loads doubled | 0 / 256 | 55.8 mV | 114.8 mV, 9 ps later | 0.863 pJ/bit | energy <= 1.5 pJ/bit (energy_wire2x: **met**) |
+| ss, wire loads doubled | run void: strobes lost | none | none | not printed | errors 0 (prbs_wire2x: **open at ss**); eye >= 80 mV (eye_height_wire2x: **open**) |
+| ff, wire loads doubled | 0 / 256 | 48.8 mV | 81.3 mV, 9 ps earlier | 1.114 pJ/bit | errors 0 (prbs_wire2x at ff: met) |
 
-Errors and bits at tt, ss and ff also meet prbs_corners and prbs_bits (0 errors in 256 bits at each
-corner), on the tt codes: these are fixed, not trained codes, so the rows on trained codes will be
-judged again once the logic trains them. The eye is the least slicer input (pad - Vref) at a strobe of
-a one minus the greatest at a strobe of a zero, over the 256 compared strobes; the energy is the charge
-from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux, both DQS driver copies,
-their ODT and the DQS path) over the compared bits, times the supply. The latency is the shift, in bits, between the
-sent stream and the stream read at the rx_demux outputs (found once by correlation). Each run took 30 to
-38 minutes of one core (5.7 to 7.0 CPU seconds a bit, six runs side by side on 8 cores), and `.ci/run`
-40 minutes on 8 cores, 211 CPU-minutes in all (open: `ci_time`, against the 30 minutes CI aims at).
-On 2 cores it was not run; from those CPU-minutes it would take about 95 to 110 minutes, close to
-CI's hard limit of 120. With doubled wire loads, which the comparison in "What a lane costs" does not
-cover, the reduced deck moved the figures by more than at the normal load: ff 61 errors against 57
-at 9e5c11a (its strobe sits on the eye's edge: -11.7 against -10.3 mV), the tt eye 40.0 against
-37.6 mV; ss is unchanged at 64 errors. Both rows there are open.
+Errors and bits at tt, ss and ff also meet prbs_corners and prbs_bits (0 errors in 256 bits at each corner) on the fixed codes; those rows are judged again once the logic trains the codes (`trained_codes`). At ss with doubled wire loads the DQS delay chain loses strobes (consecutive strobes 0.38 to 9.2 UI apart), so the run ends without figures: the loaded chain kills the narrower pulses there (docs/failures.md; open). The ss eye is 66.1 mV at its strobe and 85.3 mV with both strobes 6 ps earlier, about two delay codes at ss.
+The eye is the least slicer input (pad - Vref) at a strobe of a one minus the greatest at a strobe of a
+zero, over the 256 compared strobes, each compared bit at a strobe of its own (the lane fails its run
+when a strobe is dropped or added: `lanemeas.strobe_eye`); the widest eye is `benches/eye_scan.py` on
+the run's eye.npz in 1 ps steps over +-40 ps, the strobes of both slicers moved together, as one
+delay code would move them. The
+energy is the charge from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux,
+both DQS driver copies with their clock stage, their ODT and the DQS path) over the compared bits,
+times the supply. Each run took 35 to 38 minutes of one core (6.3 to 7.2 CPU seconds a bit, six lane
+runs and two tx runs side by side on 8 cores); the spec check of that signoff run took 39 minutes.
+
+TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the same signoff run): 76.4 ps at ss and
+88.3 ps at ss with doubled wire loads, from the stage-3 select edge at the dm mux to the pad crossing,
+worst of 21 PRBS7 edges (limit 90 ps: **met** both).
 
 Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
 open: `lane_mismatch`, `slicer_bench`). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
-PWL sources, crossings, the bit compare and alignment, eye height, energy) has short tests with known
-answers in `tests/test_lanemeas.py`.
+sources, crossings, received bits, bit compare and alignment, eye at the strobes, eye scan, energy) has
+short tests with known answers in `tests/test_lanemeas.py`.
+
+![eye against a common strobe shift](docs/img/eye_scan_corners.png)
+
+The eye height at the strobes against a shift of both slicers' strobes, from each run above (the
+plot's note names the runs).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the tt run at commit a1952af (the deck as drawn): pad voltage at the slicer input folded on
+The eye of the tt run above (signoff run at commit 743fde0): pad voltage at the slicer input folded on
 two UI around each compared strobe, ones blue and zeros red, with the strobe and Vref marked.
 
 ## Tools this project needs
@@ -102,11 +111,11 @@ make lane      # venv, cell netlists, channels, then the typical lane: about 35 
 make check     # the project's tests, then `signoff run` whole
 ```
 
-`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 425ea5a, CI's
-tt run: 0 errors of 256, eye 103.56 mV, 0.769 pJ/bit, 6.7 CPU seconds a bit) and each row's verdict at
-tt, then ends with exit status 1: `signoff sim` fails the run because the row model_agreement gets no
-`model_error_pct` from the lane until the statistical model is built (open in `signoff/pending`; seen
-when `make lane` was run at commit 3258906).
+`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 743fde0, the
+signoff run's tt lane: 0 errors of 256, eye 89.3 mV, 0.828 pJ/bit, 6.6 CPU seconds a bit) and each
+row's verdict at tt, then ends with exit status 1: `signoff sim` fails the run because the row
+model_agreement gets no `model_error_pct` from the lane until the statistical model is built (open in
+`signoff/pending`; seen when `make lane` was run at commit 3258906).
 
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
 subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints

@@ -156,13 +156,16 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom: at ss the eye at the strobe is 33.7 mV (103.3 mV at tt). Cause: on the tt DQS delay code the
   strobe sits about 12 ps before the eye centre (72.8 mV there). The DQS crossing at the pad also varies by
   about 8 ps a period (117 to 133 ps at ss, 116 to 134 ps at tt: crosstalk onto the pair), and ck_r follows
-  it. Fix: open (the delay code from training; the pair's crosstalk).
+  it. Fix: the clocks at 50 % and the repaired blocks, and a DQS delay code a corner from an eye scan
+  (benches/lane_codes.toml): 66.1 mV at ss on code 31, 85.3 mV 6 ps earlier; open until training.
 - Symptom: with doubled wire loads, 64 of 256 bits wrong at ss. Cause: the DQS path drops strobe edges (ck_r
   periods from 106 to 260 ps, while the DQS pad crossings stay within 120 to 130 ps), and the slicer input
   is right (0 errors sampled on a regular 62.5 ps grid).
-  Fix: open (the DQS receiver and delay chain at ss with doubled wire loads).
+  Fix: open (the DQS receiver and delay chain at ss with doubled wire loads; see the delay chain's
+  pulse loss below).
 - Symptom: with doubled wire loads, 57 of 256 bits wrong at ff. Cause: the strobe sits about 20 ps after the
-  eye centre on the tt delay code (no error and a 75 mV eye 18 ps earlier). Fix: the trained delay code.
+  eye centre on the tt delay code (no error and a 75 mV eye 18 ps earlier). Fix: a delay code a corner
+  (ff 46, from an eye scan): 0 errors in 256 bits at ff with doubled wire loads (signoff run at 743fde0).
 
 ## RX demux and DQS path
 - Symptom: at ss a slicer launch delay of 69.8 ps gave an error in the rx_demux. Cause: q_f went straight
@@ -200,3 +203,9 @@ One note each: symptom; cause; fix. Newest last within each block.
   the first binary groups had hidden that by making the large groups stronger. Fix: open (the committed
   trim has the range, +77.9 / -84.9 mV at tt, with its 15 to 16 step 2.9 times the mean; a linear trim,
   such as a fixed pool of units steered between the two sides, is the next design).
+- Symptom: the lane at ss on DQS delay code 51 stopped with its strobes 0.3 to 3.1 UI apart (signoff run
+  at commit 743fde0), though code 42 had run a short lane at ss with every strobe. Cause: the same loss of
+  narrow pulses in the loaded delay chain: at ss a code with bit 5 set loads most nodes, and the DQS pad's
+  crossings move by several ps a period (crosstalk onto the pair), so the narrower pulses die. Fix: the ss
+  code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
+  3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
