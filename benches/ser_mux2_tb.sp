@@ -1,7 +1,7 @@
 ser_mux2 bench: the last-stage mux (mo=5 nt=5 ntp=6) at 8 GHz select, 16 Gb/s PRBS7 out, at its ser8to1 load
 * The device under test is xmm, the dm mux of ser8to1's stage 3 (spice/ser8to1.sp), on its own supply vddm.
-* Stage 3 is built here as it is in the tree: c8/c8b from ck_buf mo=3 (xbc8, xbc8b) behind kit
-* BUFx4_ASAP7_75t_R cells fed by pulse sources (10 ps ramps, 50 % duty, ck8b half a period after ck8), the six
+* Stage 3 is built here as it is in the tree: c8/c8b from the tree's ck8 clock stage (ck_buf mo=1, ck_xc,
+* ck_buf mo=3, ck_xc) fed through 100 ohm by pulse sources (10 ps ramps, 50 % duty, ck8b half a period after ck8), the six
 * ser_latch eh el el2 ol ol2 ol3 and the three ser_mux2 mo=5 nt=5 ntp=8 dpre dm dpost on c8/c8b, so the select edges
 * at the mux pins have the tree's load and rate. The stage inputs e and o are 8 Gb/s PWL sources (10 ps
 * edges) behind BUFx4 cells, changing together in the middle of the c8 high phase (edge centres at
@@ -22,8 +22,7 @@ ser_mux2 bench: the last-stage mux (mo=5 nt=5 ntp=6) at 8 GHz select, 16 Gb/s PR
 *   tpd_ra / tpd_rb   tpd_r split by the path: dm rising to a (at s rising) or to b (at s falling);
 *   tpd_fa / tpd_fb   the same for tpd_f
 *   sb_lag_r          sb (c8b) falling edge minus the s (c8) rising edge at the mux pins, ps; sb_lag_f: sb rising
-*                     minus s falling. Both phases run near 53 % duty (the BUFx4 source buffers' rise and fall
-*                     delays differ), so sb falls late and rises early, which makes the a path the slower one
+*                     minus s falling (near zero: the ck_xc pairs hold s and sb to one crossing)
 *   tr_y / tf_y       mean 20-80 % rise and fall time (ps) of dm
 *   tr_xb / tf_xb     mean 20-80 % rise and fall time (ps) of the DUT's inner net xb (its output stage's input)
 *   glitch_mv         largest excursion of dm from its rail at an s edge where dm does not change (a = b)
@@ -36,10 +35,17 @@ vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}
 vck8 ck8_src 0 pulse(0 {vdd} {t8} 10p 10p 52.5p 125p)
 vck8b ck8b_src 0 pulse(0 {vdd} {t8+62.5p} 10p 10p 52.5p 125p)
-xbck8 0 vdd ck8_src ck8 BUFx4_ASAP7_75t_R
-xbck8b 0 vdd ck8b_src ck8b BUFx4_ASAP7_75t_R
-xbc8 ck8 c8 vdd 0 ck_buf mo=3
-xbc8b ck8b c8b vdd 0 ck_buf mo=3
+* the tree's ck8 stage (spice/ser8to1.sp): 100 ohm from each source, ck_buf mo=1, ck_xc, ck_buf mo=3, ck_xc
+rck8 ck8_src ck8 100
+rck8b ck8b_src ck8b 100
+xpc8 ck8 k8 vdd 0 ck_buf mo=1
+xpc8b ck8b k8b vdd 0 ck_buf mo=1
+xxk8 k8 k8b vdd 0 ck_xc nf=4
+cwk8 k8 0 {wire_ff*cap_scale*1f}
+cwk8b k8b 0 {wire_ff*cap_scale*1f}
+xbc8 k8 c8 vdd 0 ck_buf mo=3
+xbc8b k8b c8b vdd 0 ck_buf mo=3
+xxc8 c8 c8b vdd 0 ck_xc nf=4
 ve e_src 0 pwl(0 {0*vdd} {td+370p} {0*vdd} {td+380p} {1*vdd} {td+495p} {1*vdd} {td+505p} {0*vdd} {td+745p} {0*vdd} {td+755p} {1*vdd} {td+870p} {1*vdd} {td+880p} {0*vdd} {td+1120p} {0*vdd} {td+1130p} {1*vdd} {td+1370p} {1*vdd} {td+1380p} {0*vdd} {td+1495p} {0*vdd} {td+1505p} {1*vdd} {td+1745p} {1*vdd} {td+1755p} {0*vdd} {td+1870p} {0*vdd} {td+1880p} {1*vdd} {td+1995p} {1*vdd} {td+2005p} {0*vdd} {td+2120p} {0*vdd} {td+2130p} {1*vdd} {td+2370p} {1*vdd} {td+2380p} {0*vdd} {td+2495p} {0*vdd} {td+2505p} {1*vdd} {td+2995p} {1*vdd} {td+3005p} {0*vdd} {td+3120p} {0*vdd} {td+3130p} {1*vdd} {td+3370p} {1*vdd} {td+3380p} {0*vdd} {td+3745p} {0*vdd} {td+3755p} {1*vdd} {td+3995p} {1*vdd} {td+4005p} {0*vdd} {td+4120p} {0*vdd} {td+4130p} {1*vdd} {td+4245p} {1*vdd} {td+4255p} {0*vdd})
 vo o_src 0 pwl(0 {0*vdd} {td+745p} {0*vdd} {td+755p} {1*vdd} {td+870p} {1*vdd} {td+880p} {0*vdd} {td+1495p} {0*vdd} {td+1505p} {1*vdd} {td+1745p} {1*vdd} {td+1755p} {0*vdd} {td+2245p} {0*vdd} {td+2255p} {1*vdd} {td+2370p} {1*vdd} {td+2380p} {0*vdd} {td+2495p} {0*vdd} {td+2505p} {1*vdd} {td+2620p} {1*vdd} {td+2630p} {0*vdd} {td+2995p} {0*vdd} {td+3005p} {1*vdd} {td+3495p} {1*vdd} {td+3505p} {0*vdd} {td+3745p} {0*vdd} {td+3755p} {1*vdd} {td+3870p} {1*vdd} {td+3880p} {0*vdd} {td+4245p} {0*vdd} {td+4255p} {1*vdd} {td+4370p} {1*vdd} {td+4380p} {0*vdd})
 xbe 0 vdd e_src e BUFx4_ASAP7_75t_R
