@@ -236,7 +236,7 @@ fails or an edge count is short, so a figure that is not in the table did not pr
 | | dm single-bit UI, even / odd | 61.96 / 62.85 ps | 60.41 / 63.16 ps | 62.29 / 62.63 ps |
 | `ser8to1` (0efff12, ss with doubled wire loads) | errors dm / dpre / dpost; c8 duty; skew; UI even / odd | | 0 / 0 / 0; 49.97 %; 0.90 ps; 59.67 / 62.81 ps | |
 | `ser_latch` (2e6efe5, ss) | clock to q rise / fall; setup; hold | | 20.4 / 22.7 ps; 24.9 ps; -24.0 ps | |
-| `ser_mux2` (f864f67, ss) | stage-3 mux (mo=5 nt=5 ntp=8) into tx_drv's cursor buffer: select to dm rise / fall; 20-80 % rise / fall; dm from its rail at the next select edge | | 22.5 / 25.5 ps; 13.6 / 10.1 ps; 2.4 mV | |
+| `ser_mux2` (33acb94, ss) | stage-3 mux (mo=5 nt=5 ntp=8) into tx_drv's cursor buffer, clocked by the tree's ck8 stage: errors / bits; select to dm rise / fall; 20-80 % rise / fall; dm from its rail at the next select edge; s/sb lag | | 0 / 57; 24.1 / 20.5 ps; 13.9 / 10.0 ps; 1.1 mV; 0.7 ps | |
 | `predrv` (f864f67) | worst cursor to gp/gn delay; break-before-make at VDD/2 / at Vt; the three paths' match | 23.8 ps; 3.1 / 1.0 ps; 4.3 ps | 31.7 ps; 4.7 / 1.6 ps; 5.9 ps | 18.7 ps; 2.2 / 0.6 ps; 3.3 ps |
 | `tx_drv` (f864f67) | code 80: pull-up / pull-down; code 53: pull-up / pull-down | 39.97 / 39.95 ohm; 60.33 / 60.31 ohm | 52.47 / 50.86 ohm; 79.19 / 76.78 ohm | |
 | `deemph` (f864f67) | code 80, post tap on bits 3 / 3,4 / 3,4,5 (nominal 1.94 / 4.44 / 7.96 dB) | 1.88 / 4.34 / 7.83 dB | 1.86 / 4.30 / 7.78 dB | |
