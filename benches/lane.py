@@ -355,7 +355,7 @@ def measure(run_dir, sent, tstop):
     received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
                                    RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
     shift, errors, nbits = lm.align(compared, received, MAX_LATENCY_BITS)
-    match = lm.best_match_fraction(compared, received, MAX_LATENCY_BITS)
+    match = (nbits - errors) / nbits     # the share of matching bits at that shift
     # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers),
     # every compared bit at a strobe of its own (lanemeas.strobe_eye refuses dropped strobes).
     vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]

@@ -46,13 +46,13 @@ import pathlib
 import resource
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import lane  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 T_PER = 125e-12          # DQS period (8 GHz strobes, 16 Gb/s)
@@ -148,7 +148,7 @@ def stimulus(duties, sck_r, sck_f, bits_r, bits_f, vdd):
     for name, edges, bits in (("dr", sck_r, bits_r), ("df", sck_f, bits_f)):
         t, v = data_pwl(bits, np.asarray(edges) - UI, T_EDGE, vdd)
         lines.append(lm.bsource_pwl(name, f"{name}_src", "0", t, v))
-    dly = tomllib.loads((HERE / "lane_codes.toml").read_text())["dly"]
+    dly = lane.codes()["dly"]           # the lane's delay code at this corner ($SIGNOFF_CORNER)
     for i in range(6):
         lines.append(f"rdly{i} dly{i} {'hi' if (dly >> i) & 1 else 'lo'} 1")
     return "\n".join(lines)

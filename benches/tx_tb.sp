@@ -55,7 +55,9 @@ tx bench: TX latency, last 2:1 mux select edge to the pad crossing, ser8to1 + tx
 .include spice/tx_drv.sp
 .include spice/odt.sp
 .include channels/chan_long.sp
-.param t2=0p t4=200p t8=70p td=120p
+* Clock phases as in benches/ser8to1_tb.sp and the lane (ck8 at 80 ps: at 50 % duty the tree's eh latch
+* needs the e stream to change 10 ps later than at 70 ps, docs/failures.md).
+.param t2=0p t4=200p t8=80p td=120p
 .option method=gear maxord=2
 * abstol 10 pA and KLU as in the lane deck: at the default 1 pA the static tie cells hold the step near 1 fs
 * (docs/failures.md); 10 pA is far below every current here

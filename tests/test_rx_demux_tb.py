@@ -341,3 +341,14 @@ def test_window_empty_ramp_raises():
     with pytest.raises(ValueError):
         rx.window(np.array([], dtype=int), RISING, passing(RISING), flags(n, range(n)),
                   flags(n, range(n)), "A")
+
+
+def test_stimulus_takes_the_lanes_delay_code_of_the_corner(monkeypatch):
+    # the delay code is one a corner in benches/lane_codes.toml; the bench ties dly0..dly5 to it
+    import lane
+    for corner in ("tt", "ss", "ff"):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        code = lane.codes()["dly"]
+        text = rx.stimulus([0.5, 0.5], [1e-9, 1.125e-9], [1.06e-9, 1.185e-9], [0, 1], [1, 0], 0.7)
+        ties = {ln.split()[1]: ln.split()[2] for ln in text.splitlines() if ln.startswith("rdly")}
+        assert sum((ties[f"dly{i}"] == "hi") << i for i in range(6)) == code, corner
