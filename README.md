@@ -76,7 +76,9 @@ runs and two tx runs side by side on 8 cores); the spec check of that signoff ru
 
 TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the same signoff run): 76.4 ps at ss and
 88.3 ps at ss with doubled wire loads, from the stage-3 select edge at the dm mux to the pad crossing,
-worst of 21 PRBS7 edges (limit 90 ps: **met** both).
+worst of 21 PRBS7 edges (limit 90 ps: **met** both). With the bench's ck8 phase at 80 ps, as in the ser8to1
+bench and the lane (commit 9c41c30, `signoff sim signoff/bytepodslice.toml tx --corner ss --at wire_ff=W`):
+76.37 and 88.21 ps.
 
 Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
 open: `lane_mismatch`, `slicer_bench`). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
