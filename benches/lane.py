@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""The lane bench: PRBS7 at 16 Gb/s through the transistor slice and the long channel.
+"""The lane bench: PRBS7 at 16 Gb/s through the transistor slice and the long or short channel.
 
-Run by signoff as the command of [[bench]] lane (and by `make lane` through `signoff sim`). It
+Run by signoff as the command of [[bench]] lane (long channel, and by `make lane` through
+`signoff sim`) and of [[bench]] lane_short (`--channel short`: the same slice, its DQS pair and
+the DQ's neighbours over the short channel, on the short channel's own codes). It
 writes the lane deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner, parameters),
 $SIGNOFF_NETLIST (the leaf cells and the kit cells the bench uses), the hand-written levels in
 spice/, the channel subcircuits and the lane's top benches/lane.sp, adds the bench's sources,
@@ -50,6 +52,7 @@ ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel,
 """
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -110,13 +113,25 @@ def env(name):
     return v
 
 
-def codes(corner=None):
+CHANNELS = ("long", "short")
+CHANNEL = "long"                   # set by main() from --channel
+
+
+def codes(corner=None, channel=None):
     """The fixed settings of the lane, from benches/lane_codes.toml (one file), at a corner
-    (default: $SIGNOFF_CORNER). A setting given as a table by corner ([dly] tt = ..., ss = ...)
-    takes that corner's value; a corner the table does not name is an error."""
+    (default: $SIGNOFF_CORNER) and channel (default: the run's, CHANNEL). The file's top level
+    holds the long channel's settings; its table [short] holds the settings in which the short
+    channel differs. A setting given as a table by corner ([dly] tt = ..., ss = ...) takes that
+    corner's value; a corner the table does not name, or an unknown channel, is an error."""
     raw = tomllib.loads((HERE / "lane_codes.toml").read_text())
     if corner is None:
         corner = env("SIGNOFF_CORNER")
+    channel = CHANNEL if channel is None else channel
+    if channel not in CHANNELS:
+        raise ValueError(f"unknown channel {channel!r} (one of {CHANNELS})")
+    short = raw.pop("short", {})
+    if channel == "short":
+        raw.update(short)
     out = {}
     for key, val in raw.items():
         if isinstance(val, dict):
@@ -125,6 +140,19 @@ def codes(corner=None):
             val = val[corner]
         out[key] = val
     return out
+
+
+def top_text(channel=None):
+    """The lane's top (benches/lane.sp) with its two channel instances (DQ and DQS) on the run's
+    channel subcircuit."""
+    channel = CHANNEL if channel is None else channel
+    if channel not in CHANNELS:
+        raise ValueError(f"unknown channel {channel!r} (one of {CHANNELS})")
+    text = (HERE / "lane.sp").read_text()
+    new, n = re.subn(r"(?m)^(xchd? .* 0 )chan_long$", rf"\1chan_{channel}", text)
+    if n != 2:
+        raise ValueError(f"benches/lane.sp: expected the DQ and DQS channel instances, found {n}")
+    return new
 
 
 def side_code(c7):
@@ -266,18 +294,18 @@ def deck(header, netlist, stim, tstop):
     """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
     the schematics give it, FinFETs after merging)."""
     levels = [ROOT / "spice" / f for f in LEVELS]
-    chan = ROOT / "channels" / "chan_long.sp"
+    chan = ROOT / "channels" / f"chan_{CHANNEL}.sp"
     inc = [header, netlist] + [str(p) for p in levels] + [str(chan)]
     vdd = float(env("SIGNOFF_VDD"))
     ics = dict(DIV_IC)
     ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
     defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in levels] + [str(chan)])
-    top, reduced, before, after = reduce_top((HERE / "lane.sp").read_text(), defs,
+    top, reduced, before, after = reduce_top(top_text(), defs,
                                              list(SAVED) + list(ics), static_nets(), stim)
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
     saves = " ".join(f"v({n})" for n in SAVED) + " i(vvdd) i(vvddq)"
     text = "\n".join(
-        ["* bytepodslice lane: PRBS7 at 16 Gb/s through the long channel (written by benches/lane.py)"]
+        [f"* bytepodslice lane: PRBS7 at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]
         + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
            reduced,
@@ -381,7 +409,13 @@ def measure(run_dir, sent, tstop):
     }
 
 
-def main():
+def main(argv):
+    global CHANNEL
+    args = argv[1:]
+    if args[:1] == ["--channel"] and len(args) == 2 and args[1] in CHANNELS:
+        CHANNEL = args[1]
+    elif args:
+        sys.exit(f"lane: usage: lane.py [--channel {'|'.join(CHANNELS)}], got {' '.join(args)}")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -390,7 +424,7 @@ def main():
     sent, tstop, stim = stimulus(nbits)
     text, before, after = deck(header, netlist, stim, tstop)
     (run_dir / "lane.sp").write_text(text)
-    print(f"lane: corner {env('SIGNOFF_CORNER')}, {nbits} bits, {tstop * 1e9:.2f} ns, "
+    print(f"lane: corner {env('SIGNOFF_CORNER')}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
     cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop)
@@ -403,4 +437,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

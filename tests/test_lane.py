@@ -158,3 +158,27 @@ def test_reduce_top_fails_on_a_lost_probe():
     top = (ROOT / "benches" / "lane.sp").read_text()
     with pytest.raises(ValueError):
         lane.reduce_top(top, lane_definitions(), ["xrx.nothere"], lane.static_nets("tt"))
+
+
+def test_codes_of_the_short_channel_differ_only_where_its_table_says():
+    long_, short = lane.codes("tt", "long"), lane.codes("tt", "short")
+    assert long_["sel_post_bits"] == [3, 4] and short["sel_post_bits"] == []
+    assert {k: v for k, v in short.items() if k != "sel_post_bits"} == \
+        {k: v for k, v in long_.items() if k != "sel_post_bits"}
+    with pytest.raises(ValueError, match="nochannel"):
+        lane.codes("tt", "nochannel")
+
+
+def test_top_text_puts_both_channel_instances_on_the_run_channel():
+    for ch in ("long", "short"):
+        calls = [ln.split()[-1] for ln in lane.top_text(ch).splitlines() if ln.startswith("xch")]
+        assert calls == [f"chan_{ch}", f"chan_{ch}"]
+    with pytest.raises(ValueError):
+        lane.top_text("medium")
+
+
+@pytest.mark.parametrize("argv", [["lane.py", "--channel"], ["lane.py", "--channel", "medium"],
+                                  ["lane.py", "short"]])
+def test_main_refuses_a_bad_channel_argument(argv):
+    with pytest.raises(SystemExit):
+        lane.main(argv)
