@@ -16,7 +16,7 @@ SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
 
-.PHONY: all cells channels venv lane eye check test signoff clean
+.PHONY: all cells channels venv lane eye check test signoff clean logic
 
 all: cells channels
 
@@ -52,6 +52,11 @@ EYERUN     := build/signoff/bytepodslice/spec/lane/tt
 EYENOTE    ?= make check (signoff run), lane at tt, commit $(shell git rev-parse --short HEAD)
 eye:
 	$(PY) benches/eye_plot.py $(EYERUN)/eye.npz docs/img/eye_long_tt.png "$(EYENOTE)"
+
+# ---- The logic (rtl/): the trainer's Verilator build of seq + alu into build/logic/train
+# (logic/run.py builds it on first use too; this target builds it ahead).
+logic: venv
+	$(PY) -c 'import sys; sys.path.insert(0, "$(ROOT)"); from logic import run; print(run.build())'
 
 test: venv all
 	$(PY) -m pytest -q tests

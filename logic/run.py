@@ -1,0 +1,222 @@
+"""The trainer: the sequencer RTL (rtl/seq.sv with its rtl/alu.sv) closed around a plant given as tables.
+
+``train(plant, workdir=None)`` builds the Verilator model of ``seq`` once into ``build/logic/train/``
+(rebuilt when a source changes), runs it with the C++ harness ``logic/train_harness.cpp`` answering
+zq_hi and q_r / q_f from the plant, and returns the codes that the logic finds:
+
+    {"pu_code", "pd_code", "trim_r", "trim_f", "done" (bool), "error" (int, 0 = none; codes in rtl/seq.sv),
+     "cycles": {"zq_pu", "zq_pd", "trim", "total"}, "clk_hz",
+     "alu": {"pu_en", "pd_en", "sel_pre", "sel_post", "odt_en"} (18-bit integers, bit k = slice group k)}
+
+The plant (every list indexed by code):
+
+    {"zq": {"ref_ohm": 240.0, "pu_rep_ohm": [128], "pd_rep_ohm": [128], "cmp_offset_mv": 0.0},
+     "vddq": 0.7,
+     "slicer": {"r_offset_mv": [63], "f_offset_mv": [63]},    # offset at trim t = -31..31, index t + 31
+     "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": 0}}   # optional, for the ALU step
+
+Plant semantics (the harness's text gives the formulas): in the pull-up search the replica at the
+code under test pulls the ZQ pad up against ref_ohm to ground, and zq_hi = 1 when the pad is above
+VDDQ/2 + cmp_offset; in the pull-down search the pull-down replica at the code under test pulls down
+a copy of the pull-up replica at the pull-up code found, and zq_hi = 1 when that node is above
+VDDQ/2 + cmp_offset; each slicer's q = 1 when its offset at the present trim is below zero.
+
+It raises ValueError on a plant it cannot use (a missing key, a list of the wrong length, a value that
+is not finite or a resistance that is not positive) and RuntimeError when the build fails or the RTL
+does not finish within its own time-outs plus a margin. A result with an error code is returned, not
+raised: the caller judges it (the unreachable reference is a case of the logic bench).
+
+As a command: ``python logic/run.py PLANT.json`` prints the result as JSON.
+"""
+import fcntl
+import hashlib
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "logic" / "train"
+HARNESS = ROOT / "logic" / "train_harness.cpp"
+SEQ_SV = ROOT / "rtl" / "seq.sv"
+#: The ALU's source: rtl/alu.sv, or the file that $BYTEPOD_ALU_SV names (a build against another copy).
+ALU_SV = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", ROOT / "rtl" / "alu.sv"))
+
+#: The seq's clock: the 1 GHz word clock (rtl/seq.sv, SETTLE_CYCLES).
+CLK_HZ = 1.0e9
+
+#: The parameters the trainer builds ``seq`` with: the defaults of rtl/seq.sv, given explicitly so that
+#: the run's limit below follows them (tests/test_logic_run.py holds them equal to the RTL's defaults).
+SETTLE_CYCLES = 128
+VOTES = 15
+TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4)
+#: Phases with a watchdog (ZQ pull-up, pull-down, ALU step, two trims); the run may take each phase's
+#: full time-out and a few clocks between them before the trainer calls it hung.
+PHASES = 5
+MAX_CYCLES = PHASES * (TIMEOUT_CYCLES + 8) + 64
+
+RESULT_KEYS = ("finished", "pu_code", "pd_code", "trim_r", "trim_f", "done", "error", "cycles_zq_pu",
+               "cycles_zq_pd", "cycles_alu", "cycles_trim", "cycles_total", "pu_en", "pd_en", "sel_pre",
+               "sel_post", "odt_en")
+
+
+def _sources():
+    """The files the model is built from; each must exist."""
+    srcs = [SEQ_SV, ALU_SV, HARNESS]
+    for p in srcs:
+        if not p.is_file():
+            raise RuntimeError(f"trainer: {p} is missing")
+    return srcs
+
+
+def _digest(srcs, flags):
+    h = hashlib.sha256()
+    for p in srcs:
+        h.update(p.name.encode())
+        h.update(p.read_bytes())
+    h.update(" ".join(flags).encode())
+    return h.hexdigest()
+
+
+def build():
+    """Build the harness once into build/logic/train/ (under a lock: benches run side by side) and
+    return the executable's path. A stamp of the sources' hash decides whether to rebuild."""
+    srcs = _sources()
+    flags = [f"-GSETTLE_CYCLES={SETTLE_CYCLES}", f"-GVOTES={VOTES}", f"-GTIMEOUT_CYCLES={TIMEOUT_CYCLES}"]
+    digest = _digest(srcs, flags)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    exe = BUILD / "obj" / "train_sim"
+    stamp = BUILD / "stamp"
+    with open(BUILD / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if exe.is_file() and stamp.is_file() and stamp.read_text() == digest:
+            return exe
+        if shutil.which("verilator") is None:
+            raise RuntimeError("trainer: verilator is not on PATH")
+        shutil.rmtree(BUILD / "obj", ignore_errors=True)
+        cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "-Wno-fatal", "--top-module", "seq",
+               "-Mdir", str(BUILD / "obj"), "-o", "train_sim", "-CFLAGS", "-O1"] + flags + \
+              [str(SEQ_SV), str(ALU_SV), str(HARNESS)]
+        r = subprocess.run(cmd, cwd=BUILD, capture_output=True, text=True)
+        (BUILD / "build.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0 or not exe.is_file():
+            raise RuntimeError(f"trainer: the Verilator build failed (build/logic/train/build.log):\n"
+                               f"{(r.stdout + r.stderr)[-3000:]}")
+        stamp.write_text(digest)
+        return exe
+
+
+def _table(name, values, n, positive=False):
+    if not isinstance(values, (list, tuple)) or len(values) != n:
+        raise ValueError(f"plant: {name} must be a list of {n} numbers")
+    out = []
+    for i, v in enumerate(values):
+        try:
+            x = float(v)
+        except (TypeError, ValueError):
+            raise ValueError(f"plant: {name}[{i}] is not a number: {v!r}") from None
+        if not math.isfinite(x):
+            raise ValueError(f"plant: {name}[{i}] is not finite: {v!r}")
+        if positive and x <= 0:
+            raise ValueError(f"plant: {name}[{i}] must be positive: {v!r}")
+        out.append(x)
+    return out
+
+
+def _get(d, key, where):
+    if not isinstance(d, dict) or key not in d:
+        raise ValueError(f"plant: {where}{key} is missing")
+    return d[key]
+
+
+def plant_text(plant):
+    """The harness's plant file for a plant dict (checked: see the module's text)."""
+    zq = _get(plant, "zq", "")
+    sl = _get(plant, "slicer", "")
+    ref = _table("zq.ref_ohm", [_get(zq, "ref_ohm", "zq.")], 1, positive=True)[0]
+    vddq = _table("vddq", [_get(plant, "vddq", "")], 1, positive=True)[0]
+    off = _table("zq.cmp_offset_mv", [zq.get("cmp_offset_mv", 0.0)], 1)[0]
+    pu = _table("zq.pu_rep_ohm", _get(zq, "pu_rep_ohm", "zq."), 128, positive=True)
+    pd = _table("zq.pd_rep_ohm", _get(zq, "pd_rep_ohm", "zq."), 128, positive=True)
+    ro = _table("slicer.r_offset_mv", _get(sl, "r_offset_mv", "slicer."), 63)
+    fo = _table("slicer.f_offset_mv", _get(sl, "f_offset_mv", "slicer."), 63)
+    st = plant.get("settings", {})
+    sets = {}
+    for key, hi in (("drive_sel", 1), ("odt_sel", 1), ("tap_pre", 6), ("tap_post", 6)):
+        v = st.get(key, 0)
+        if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= hi:
+            raise ValueError(f"plant: settings.{key} must be an integer 0..{hi}: {v!r}")
+        sets[key] = int(v)
+    fmt = lambda xs: " ".join(repr(x) for x in xs)  # noqa: E731
+    lines = [f"ref_ohm {ref!r}", f"vddq {vddq!r}", f"cmp_offset_mv {off!r}",
+             f"pu_rep_ohm {fmt(pu)}", f"pd_rep_ohm {fmt(pd)}",
+             f"r_offset_mv {fmt(ro)}", f"f_offset_mv {fmt(fo)}"]
+    lines += [f"{k} {v}" for k, v in sets.items()]
+    lines.append(f"max_cycles {MAX_CYCLES}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_result(text):
+    """The harness's "name = value" lines to a dict of ints; every key of RESULT_KEYS must be there once."""
+    vals = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*(\w+) = (-?\d+)\s*", line)
+        if not m:
+            raise RuntimeError(f"trainer: unparsed harness line: {line!r}")
+        if m.group(1) in vals:
+            raise RuntimeError(f"trainer: harness printed {m.group(1)} twice")
+        vals[m.group(1)] = int(m.group(2))
+    missing = [k for k in RESULT_KEYS if k not in vals]
+    if missing:
+        raise RuntimeError(f"trainer: harness printed no {', '.join(missing)}")
+    return vals
+
+
+def train(plant, workdir=None):
+    """Run the sequencer RTL around ``plant`` and return its codes (see the module's text)."""
+    text = plant_text(plant)
+    exe = build()
+    own = workdir is None
+    wd = pathlib.Path(tempfile.mkdtemp(prefix="train_")) if own else pathlib.Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    try:
+        pf = wd / "plant.txt"
+        pf.write_text(text)
+        r = subprocess.run([str(exe), str(pf)], capture_output=True, text=True, timeout=600)
+        (wd / "train.log").write_text(r.stdout + r.stderr)
+        if r.returncode == 3:
+            raise RuntimeError(f"trainer: the seq did not finish within {MAX_CYCLES} clocks "
+                               f"(its time-outs plus margin)")
+        if r.returncode != 0:
+            raise RuntimeError(f"trainer: the harness failed (exit {r.returncode}): {r.stderr[-2000:]}")
+        v = parse_result(r.stdout)
+        if v["finished"] != 1:
+            raise RuntimeError("trainer: the harness says the seq did not finish")
+        for k, lo, hi in (("pu_code", 0, 127), ("pd_code", 0, 127), ("trim_r", -31, 31), ("trim_f", -31, 31)):
+            if not lo <= v[k] <= hi:
+                raise RuntimeError(f"trainer: {k} = {v[k]} is outside {lo}..{hi}")
+        if v["done"] not in (0, 1) or (v["done"] == 1) == (v["error"] != 0):
+            raise RuntimeError(f"trainer: inconsistent status done = {v['done']}, error = {v['error']}")
+        return {
+            "pu_code": v["pu_code"], "pd_code": v["pd_code"],
+            "trim_r": v["trim_r"], "trim_f": v["trim_f"],
+            "done": bool(v["done"]), "error": v["error"],
+            "cycles": {"zq_pu": v["cycles_zq_pu"], "zq_pd": v["cycles_zq_pd"], "trim": v["cycles_trim"],
+                       "total": v["cycles_total"]},
+            "clk_hz": CLK_HZ,
+            "alu": {k: v[k] for k in ("pu_en", "pd_en", "sel_pre", "sel_post", "odt_en")},
+        }
+    finally:
+        if own:
+            shutil.rmtree(wd, ignore_errors=True)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python logic/run.py PLANT.json")
+    print(json.dumps(train(json.loads(pathlib.Path(sys.argv[1]).read_text())), indent=1))

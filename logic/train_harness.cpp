@@ -1,0 +1,145 @@
+// Harness of the trainer (logic/run.py): the Verilator model of `seq` (with its `alu`) closed around
+// a plant given as tables. It reads the plant file named by its one argument and prints its results
+// as "name = value" lines on stdout.
+//
+// Plant file: whitespace-separated, a key followed by its values:
+//   ref_ohm R   vddq V   cmp_offset_mv MV
+//   pu_rep_ohm R0 .. R127    pd_rep_ohm R0 .. R127     (replica resistance at each 7-bit code)
+//   r_offset_mv O0 .. O62    f_offset_mv O0 .. O62      (slicer offset at trim t = -31..31, index t + 31)
+//   drive_sel B  odt_sel B  tap_pre N  tap_post N       (the settings the ALU step reads)
+//   max_cycles N                                        (the run fails past this many clocks)
+//
+// The plant, evaluated from the seq's outputs before each rising clock edge:
+//   zq_sel = 0: pad = VDDQ * ref / (R_pu[zq_code] + ref); zq_hi = pad > VDDQ/2 + offset
+//   zq_sel = 1: node = VDDQ * R_pd[zq_code] / (R_pu[pu_code] + R_pd[zq_code]); zq_hi = node > VDDQ/2 + offset
+//   q_r = r_offset_mv[t_r + 31] < 0, q_f = f_offset_mv[t_f + 31] < 0, t from the signed-magnitude trims.
+// It exits 2 on a plant file it cannot read, and 3 when the seq does not finish within max_cycles.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "Vseq.h"
+#include "verilated.h"
+
+static std::map<std::string, std::vector<double>> read_plant(const char* path) {
+  static const std::map<std::string, size_t> sizes = {
+      {"ref_ohm", 1},       {"vddq", 1},          {"cmp_offset_mv", 1}, {"pu_rep_ohm", 128},
+      {"pd_rep_ohm", 128},  {"r_offset_mv", 63},  {"f_offset_mv", 63},  {"drive_sel", 1},
+      {"odt_sel", 1},       {"tap_pre", 1},       {"tap_post", 1},      {"max_cycles", 1}};
+  std::ifstream in(path);
+  if (!in) {
+    std::fprintf(stderr, "train_harness: cannot open %s\n", path);
+    std::exit(2);
+  }
+  std::map<std::string, std::vector<double>> plant;
+  std::string key;
+  while (in >> key) {
+    auto it = sizes.find(key);
+    if (it == sizes.end() || plant.count(key)) {
+      std::fprintf(stderr, "train_harness: unknown or repeated key '%s'\n", key.c_str());
+      std::exit(2);
+    }
+    std::vector<double> v(it->second);
+    for (auto& x : v) {
+      if (!(in >> x) || !std::isfinite(x)) {
+        std::fprintf(stderr, "train_harness: key '%s' needs %zu finite numbers\n", key.c_str(), it->second);
+        std::exit(2);
+      }
+    }
+    plant[key] = v;
+  }
+  for (const auto& kv : sizes) {
+    if (!plant.count(kv.first)) {
+      std::fprintf(stderr, "train_harness: key '%s' is missing\n", kv.first.c_str());
+      std::exit(2);
+    }
+  }
+  return plant;
+}
+
+static int trim_value(unsigned code) { return (code & 0x20) ? -int(code & 0x1f) : int(code & 0x1f); }
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: train_harness PLANT_FILE\n");
+    return 2;
+  }
+  auto plant = read_plant(argv[1]);
+  const double ref = plant["ref_ohm"][0], vddq = plant["vddq"][0];
+  const double thr = vddq / 2 + plant["cmp_offset_mv"][0] * 1e-3;
+  const auto& pu = plant["pu_rep_ohm"];
+  const auto& pd = plant["pd_rep_ohm"];
+  const auto& ro = plant["r_offset_mv"];
+  const auto& fo = plant["f_offset_mv"];
+  const long max_cycles = long(plant["max_cycles"][0]);
+
+  auto ctx = std::make_unique<VerilatedContext>();
+  auto top = std::make_unique<Vseq>(ctx.get());
+  top->drive_sel = plant["drive_sel"][0] != 0;
+  top->odt_sel = plant["odt_sel"][0] != 0;
+  top->tap_pre = unsigned(plant["tap_pre"][0]) & 7;
+  top->tap_post = unsigned(plant["tap_post"][0]) & 7;
+  top->start = 0;
+  top->zq_hi = 0;
+  top->q_r = 0;
+  top->q_f = 0;
+  top->clk = 0;
+  top->rst_n = 0;
+  top->eval();
+
+  auto plant_eval = [&]() {
+    if (top->zq_sel == 0) {
+      double r = pu[top->zq_code];
+      top->zq_hi = (vddq * ref / (r + ref)) > thr;
+    } else {
+      double rpu = pu[top->pu_code], rpd = pd[top->zq_code];
+      top->zq_hi = (vddq * rpd / (rpu + rpd)) > thr;
+    }
+    top->q_r = ro[trim_value(top->trim_r) + 31] < 0;
+    top->q_f = fo[trim_value(top->trim_f) + 31] < 0;
+  };
+  long cycles = 0;
+  long per_phase[8] = {0};
+  auto tick = [&]() {
+    plant_eval();
+    top->clk = 0;
+    top->eval();
+    plant_eval();
+    per_phase[top->phase & 7]++;
+    top->clk = 1;
+    top->eval();
+    cycles++;
+  };
+
+  for (int i = 0; i < 4; i++) tick();
+  top->rst_n = 1;
+  for (int i = 0; i < 2; i++) tick();
+  for (auto& n : per_phase) n = 0;
+  cycles = 0;
+  top->start = 1;
+  tick();  // the start edge is seen on this clock
+  top->start = 0;
+  bool seen_busy = false;
+  while (cycles < max_cycles) {
+    tick();
+    if (top->busy) seen_busy = true;
+    if (seen_busy && !top->busy) break;
+  }
+  bool finished = seen_busy && !top->busy;
+  std::printf("finished = %d\n", finished ? 1 : 0);
+  std::printf("pu_code = %u\npd_code = %u\n", unsigned(top->pu_code), unsigned(top->pd_code));
+  std::printf("trim_r = %d\ntrim_f = %d\n", trim_value(top->trim_r), trim_value(top->trim_f));
+  std::printf("done = %u\nerror = %u\n", unsigned(top->done), unsigned(top->error));
+  std::printf("cycles_zq_pu = %ld\ncycles_zq_pd = %ld\ncycles_alu = %ld\n", per_phase[1], per_phase[2],
+              per_phase[3]);
+  std::printf("cycles_trim = %ld\ncycles_total = %ld\n", per_phase[4] + per_phase[5], cycles);
+  std::printf("pu_en = %u\npd_en = %u\nsel_pre = %u\nsel_post = %u\nodt_en = %u\n", unsigned(top->pu_en),
+              unsigned(top->pd_en), unsigned(top->sel_pre), unsigned(top->sel_post), unsigned(top->odt_en));
+  top->final();
+  return finished ? 0 : 3;
+}

@@ -1,0 +1,353 @@
+// seq: the training sequencer of the byte. From `start` it runs, in this order:
+//   1. ZQ pull-up search: the pull-up replica against the external 240 ohm reference (zq_sel = 0);
+//   2. ZQ pull-down search: the pull-down replica against a copy of the pull-up replica set to the
+//      pull-up code just found (zq_sel = 1);
+//   3. the ALU step: the slice enables of the driver and the ODT (module alu, combinational, inside
+//      this module) are loaded from the new codes and the tap and drive settings;
+//   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer (trim_cal = 1: the
+//      receiver puts both slicer inputs at the same level).
+//
+// Every search is one bisection on a decision that is monotone in the code, with its direction read
+// from the two ends of the range: the decision is sampled at index 0 and at the top index (127 for a
+// ZQ code, 62 for a trim, whose index is t + 31), the two must differ, and then the interval
+// [lo, hi] with dec(lo) = dec(0) and dec(hi) /= dec(0) is halved until hi = lo + 1. The crossing is
+// then always between two adjacent codes, whatever the plant's polarity; a table that is not
+// monotone still ends on an adjacent pair whose decisions differ.
+//   - pull-up:   dec = zq_hi, 1 when the replica is too strong (R_pu below the reference). It must read
+//                0 at code 0 (all legs off) and 1 at code 127. Result: lo, the strongest code that is
+//                not too strong (R_pu just above the reference; within one code of the crossing).
+//   - pull-down: dec = zq_hi, 1 when the pull-down replica is too weak (R_pd above R_pu). It must read
+//                1 at code 0 and 0 at code 127. Result: lo, the strongest code that is still too weak.
+//   - trim:      dec = q (1 when the slicer's offset is below zero). Either polarity: the ends must
+//                differ. Result: hi, the first trim past the crossing counted from t = -31, so the
+//                offset left is at most one trim step. Trim code: [4:0] = |t|, [5] = 1 for t < 0.
+// Each decision is the majority of VOTES samples of the comparator (zq_hi, q_r or q_f) taken on
+// consecutive clocks after a settle wait of SETTLE_CYCLES clocks from the code change.
+//
+// SETTLE_CYCLES default 128: the seq runs on the 1 GHz word clock, and 128 ns are seven time
+// constants (a settling error under 1/1000 of a step, well under half a code of 1/128) of the 240 ohm
+// reference with 76 pF on the ZQ pad, ten times a pad and package of a few pF; the slicer's trim DAC
+// settles far faster. The whole training is then about 34 decisions of 145 clocks, about 5 us.
+//
+// Error codes (error[3:0], held until the next start; 0 = none):
+//   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
+//   2  ZQ pull-up: zq_hi is 1 at code 0, or the crossing is at code 0 (code 1 already too strong: the
+//      reference is above the replica's range, or the comparator is stuck high)
+//   3  ZQ pull-down: zq_hi is still 1 at code 127 (the pull-down cannot match the pull-up)
+//   4  ZQ pull-down: zq_hi is 0 at code 0, or the crossing is at code 0
+//   5  ZQ pull-up time-out         6  ZQ pull-down time-out         7  ALU step time-out
+//   8  trim, rising slicer: q is the same at t = -31 and t = +31 (its offset is beyond the trim range)
+//   9  trim, falling slicer: the same
+//   10 trim, rising slicer time-out 11 trim, falling slicer time-out
+//   15 the state register held a value outside its states
+// A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
+// the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
+// timing is broken (the default allows 16 decisions where a phase takes at most 9).
+//
+// Codes stay safe on a failure: pu_code, pd_code, trim_r and trim_f always show the last good result
+// of their search (reset: PU_SAFE, PD_SAFE, trim 0), and take a new one only when its search ends
+// without error. While a ZQ search runs, its codes under test go to the replica on zq_code, not to
+// the driver; while a trim search runs, its trim under test is on that slicer's trim output (the
+// slicer is out of service during training). No code is ever outside its range.
+//
+// Status: busy = 1 from start to the end; done = 1 when the sequence ended without error, error /= 0
+// when it ended on a failure (busy = 0 and done = 0). A start (rising edge) while busy is ignored.
+//
+// Ports added to the table of blocks.md, and why:
+//   zq_sel, zq_code  the ZQ level has its own replica legs: zq_code is the code under test, zq_sel picks
+//                    the comparator's input (0: the ZQ pad, pull-up search; 1: the internal node of the
+//                    pull-down search), so the driver keeps its good codes during a calibration;
+//   drive_sel, odt_sel, tap_pre, tap_post, pu_en, pd_en, sel_pre, sel_post, odt_en  the ALU step: the
+//                    alu sits in this module, and its outputs are registered here (held during training,
+//                    loaded at the ALU step, and following the settings while idle);
+//   trim_cal         puts the receiver in its offset calibration (slicer inputs at the same level);
+//   phase            the phase running, for the status register and the benches (0 idle, 1 ZQ pull-up,
+//                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling).
+module seq #(
+    parameter int unsigned SETTLE_CYCLES  = 128,
+    parameter int unsigned VOTES          = 15,
+    parameter int unsigned TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4),
+    parameter int unsigned ALU_CYCLES     = 2,
+    parameter logic [6:0]  PU_SAFE        = 7'd80,
+    parameter logic [6:0]  PD_SAFE        = 7'd80
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    // ZQ
+    input  logic        zq_hi,
+    output logic        zq_sel,
+    output logic [6:0]  zq_code,
+    output logic [6:0]  pu_code,
+    output logic [6:0]  pd_code,
+    // ALU step
+    input  logic        drive_sel,
+    input  logic        odt_sel,
+    input  logic [2:0]  tap_pre,
+    input  logic [2:0]  tap_post,
+    output logic [17:0] pu_en,
+    output logic [17:0] pd_en,
+    output logic [17:0] sel_pre,
+    output logic [17:0] sel_post,
+    output logic [17:0] odt_en,
+    // slicer offset trim
+    input  logic        q_r,
+    input  logic        q_f,
+    output logic        trim_cal,
+    output logic [5:0]  trim_r,
+    output logic [5:0]  trim_f,
+    // status
+    output logic        busy,
+    output logic        done,
+    output logic [3:0]  error,
+    output logic [2:0]  phase
+);
+  localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5;
+
+  // Engine states.
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU} state_t;
+  // Steps of one search.
+  typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
+
+  localparam int unsigned CW = $clog2(SETTLE_CYCLES + VOTES + ALU_CYCLES + 2);
+  localparam int unsigned WW = $clog2(TIMEOUT_CYCLES + 2);
+  localparam int unsigned VW = $clog2(VOTES + 1);
+
+  state_t          state;
+  step_t           step;
+  logic [CW-1:0]   cnt;      // settle and vote counter
+  logic [VW-1:0]   ones;     // samples at 1 among the votes
+  logic [WW-1:0]   wd;       // the phase's watchdog
+  logic [6:0]      lo, hi, probe;
+  logic            d0;       // decision at index 0
+  logic            start_d;
+  logic [6:0]      pu_good, pd_good;
+  logic [5:0]      tr_good, tf_good;
+
+  logic            zq_phase, trim_phase, sample, dec;
+  logic [6:0]      top;
+  logic [6:0]      nlo, nhi;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0]      nsum;  // bit 0 is dropped by the halving
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [6:0]      mid;
+  logic            more;
+
+  assign zq_phase   = (phase == P_PU) || (phase == P_PD);
+  assign trim_phase = (phase == P_TR) || (phase == P_TF);
+  assign top        = zq_phase ? 7'd127 : 7'd62;
+  assign sample     = zq_phase ? zq_hi : ((phase == P_TR) ? q_r : q_f);
+  assign dec        = (32'(ones) > (VOTES / 2));
+
+  // The interval after a decision at `probe` (used in step K_MID).
+  always_comb begin
+    nlo = lo;
+    nhi = hi;
+    if (dec == d0) nlo = probe;
+    else nhi = probe;
+  end
+  assign nsum = {1'b0, nlo} + {1'b0, nhi};
+  assign mid  = nsum[7:1];
+  assign more = (nhi - nlo) > 7'd1;
+
+  // Trim index u = t + 31 (0..62) to the signed-magnitude trim code.
+  function automatic logic [5:0] trim_code(input logic [6:0] u);
+    logic [4:0] m;
+    if (u < 7'd31) begin
+      m = 5'(7'd31 - u);
+      return {1'b1, m};
+    end
+    m = 5'(u - 7'd31);
+    return {1'b0, m};
+  endfunction
+
+  // Outputs: the code under test during its own search, the last good one otherwise.
+  assign zq_sel   = (phase == P_PD);
+  assign zq_code  = zq_phase ? probe : 7'd0;
+  assign pu_code  = pu_good;
+  assign pd_code  = pd_good;
+  assign trim_cal = trim_phase;
+  assign trim_r   = (phase == P_TR) ? trim_code(probe) : tr_good;
+  assign trim_f   = (phase == P_TF) ? trim_code(probe) : tf_good;
+  assign busy     = (phase != P_IDLE);
+
+  // The ALU and its registered outputs.
+  logic [17:0] a_pu_en, a_pd_en, a_sel_pre, a_sel_post, a_odt_en;
+  alu u_alu (
+      .pu_code (pu_good),
+      .pd_code (pd_good),
+      .drive_sel(drive_sel),
+      .tap_pre (tap_pre),
+      .tap_post(tap_post),
+      .odt_sel (odt_sel),
+      .pu_en   (a_pu_en),
+      .pd_en   (a_pd_en),
+      .sel_pre (a_sel_pre),
+      .sel_post(a_sel_post),
+      .odt_en  (a_odt_en)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pu_en    <= '0;
+      pd_en    <= '0;
+      sel_pre  <= '0;
+      sel_post <= '0;
+      odt_en   <= '0;
+    end else if (phase == P_IDLE || phase == P_ALU) begin
+      pu_en    <= a_pu_en;
+      pd_en    <= a_pd_en;
+      sel_pre  <= a_sel_pre;
+      sel_post <= a_sel_post;
+      odt_en   <= a_odt_en;
+    end
+  end
+
+  // Start a search at index 0 of the given phase.
+  task automatic begin_phase(input logic [2:0] p);
+    phase <= p;
+    state <= (p == P_ALU) ? S_ALU : S_SETTLE;
+    step  <= K_END0;
+    probe <= 7'd0;
+    cnt   <= '0;
+    ones  <= '0;
+    wd    <= '0;
+  endtask
+
+  task automatic fail(input logic [3:0] code);
+    error <= code;
+    phase <= P_IDLE;
+    state <= S_IDLE;
+    probe <= 7'd0;
+  endtask
+
+  // Probe a new index: restart the settle wait.
+  task automatic probe_at(input logic [6:0] idx);
+    probe <= idx;
+    state <= S_SETTLE;
+    cnt   <= '0;
+    ones  <= '0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state   <= S_IDLE;
+      step    <= K_END0;
+      phase   <= P_IDLE;
+      cnt     <= '0;
+      ones    <= '0;
+      wd      <= '0;
+      lo      <= 7'd0;
+      hi      <= 7'd0;
+      probe   <= 7'd0;
+      d0      <= 1'b0;
+      start_d <= 1'b0;
+      pu_good <= PU_SAFE;
+      pd_good <= PD_SAFE;
+      tr_good <= 6'd0;
+      tf_good <= 6'd0;
+      done    <= 1'b0;
+      error   <= 4'd0;
+    end else begin
+      start_d <= start;
+      if (phase != P_IDLE) wd <= wd + 1'b1;
+
+      if (phase == P_IDLE) begin
+        if (start && !start_d) begin
+          done  <= 1'b0;
+          error <= 4'd0;
+          begin_phase(P_PU);
+        end
+      end else if (32'(wd) >= TIMEOUT_CYCLES) begin
+        case (phase)
+          P_PU:    fail(4'd5);
+          P_PD:    fail(4'd6);
+          P_ALU:   fail(4'd7);
+          P_TR:    fail(4'd10);
+          default: fail(4'd11);
+        endcase
+      end else begin
+        case (state)
+          S_SETTLE: begin
+            cnt <= cnt + 1'b1;
+            if (32'(cnt) + 1 >= SETTLE_CYCLES) begin
+              cnt   <= '0;
+              state <= S_VOTE;
+            end
+          end
+
+          S_VOTE: begin
+            cnt  <= cnt + 1'b1;
+            ones <= ones + VW'(sample);
+            if (32'(cnt) + 1 >= VOTES) state <= S_DECIDE;
+          end
+
+          S_DECIDE: begin
+            case (step)
+              K_END0: begin
+                d0   <= dec;
+                step <= K_END1;
+                probe_at(top);
+              end
+              K_END1: begin
+                if (phase == P_PU && d0) fail(4'd2);
+                else if (phase == P_PU && !dec) fail(4'd1);
+                else if (phase == P_PD && !d0) fail(4'd4);
+                else if (phase == P_PD && dec) fail(4'd3);
+                else if (phase == P_TR && dec == d0) fail(4'd8);
+                else if (phase == P_TF && dec == d0) fail(4'd9);
+                else begin
+                  lo   <= 7'd0;
+                  hi   <= top;
+                  step <= K_MID;
+                  probe_at(7'((8'(top)) >> 1));
+                end
+              end
+              default: begin  // K_MID
+                lo <= nlo;
+                hi <= nhi;
+                if (more) begin
+                  probe_at(mid);
+                end else begin
+                  // The search has ended on an adjacent pair.
+                  case (phase)
+                    P_PU:
+                    if (nlo == 7'd0) fail(4'd2);
+                    else begin
+                      pu_good <= nlo;
+                      begin_phase(P_PD);
+                    end
+                    P_PD:
+                    if (nlo == 7'd0) fail(4'd4);
+                    else begin
+                      pd_good <= nlo;
+                      begin_phase(P_ALU);
+                    end
+                    P_TR: begin
+                      tr_good <= trim_code(nhi);
+                      begin_phase(P_TF);
+                    end
+                    default: begin
+                      tf_good <= trim_code(nhi);
+                      phase   <= P_IDLE;
+                      state   <= S_IDLE;
+                      probe   <= 7'd0;
+                      done    <= 1'b1;
+                    end
+                  endcase
+                end
+              end
+            endcase
+          end
+
+          S_ALU: begin
+            cnt <= cnt + 1'b1;
+            if (32'(cnt) + 1 >= ALU_CYCLES) begin_phase(P_TR);
+          end
+
+          default: fail(4'd15);
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,141 @@
+"""Known-answer tests of the trainer (logic/run.py): the sequencer RTL in Verilator around plants whose
+answers are worked out here by hand, the unreachable references, a slicer offset beyond the trim's
+range, both trim polarities, and plants that must be refused."""
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from logic import run  # noqa: E402
+
+# A replica of 1/k: R(k) = 19200 / k ohm, exactly 240 ohm at code 80 (the lane's 40 ohm code, a sixth
+# of the replica's conductance); code 0 has every leg off.
+K240 = 19200.0
+
+
+def replica(scale=1.0, num=K240):
+    return [1e9] + [scale * num / k for k in range(1, 128)]
+
+
+def slicer(raw_mv, step_mv):
+    """Offset at trim t = -31..31: raw + step * t (step < 0: the opposite polarity)."""
+    return [raw_mv + step_mv * t for t in range(-31, 32)]
+
+
+def plant(pu, pd, r, f, ref=240.0, off=0.0):
+    return {"zq": {"ref_ohm": ref, "pu_rep_ohm": pu, "pd_rep_ohm": pd, "cmp_offset_mv": off},
+            "vddq": 0.7, "slicer": {"r_offset_mv": r, "f_offset_mv": f}}
+
+
+def test_known_answer():
+    # Pull-up: R(80) = 240 exactly is not too strong (the comparator needs the pad above VDDQ/2),
+    # R(81) = 237.0 is: the strongest code not too strong is 80. Pull-down of 1.02 x the pull-up:
+    # R_pd(81) = 241.8 > 240 (too weak), R_pd(82) = 238.8: the result is 81.
+    # Rising slicer: 5 + 2.5 t, q = 1 below zero up to t = -3; the first trim past the crossing from
+    # t = -31 is -2 (offset 0). Falling slicer, opposite polarity: -40 - 2.5 t, q = 0 up to t = -16
+    # (offset 0), q = 1 from t = -15 (offset -2.5): -15.
+    res = run.train(plant(replica(), replica(1.02), slicer(5.0, 2.5), slicer(-40.0, -2.5)))
+    assert res["done"] is True and res["error"] == 0
+    assert (res["pu_code"], res["pd_code"], res["trim_r"], res["trim_f"]) == (80, 81, -2, -15)
+    c = res["cycles"]
+    assert c["zq_pu"] > 0 and c["zq_pd"] > 0 and c["trim"] > 0
+    assert c["total"] >= c["zq_pu"] + c["zq_pd"] + c["trim"]
+    # 9 decisions in each ZQ search, 8 in each trim, each settle + votes + 1 clocks.
+    per = run.SETTLE_CYCLES + run.VOTES + 1
+    assert c["zq_pu"] == 9 * per and c["zq_pd"] == 9 * per and c["trim"] == 16 * per
+    assert res["clk_hz"] == 1e9
+
+
+def test_crossing_between_codes_and_offset():
+    # Crossing between codes 63 and 64 (R(63) = 241.3, R(64) = 237.5 for num = 15200); a +20 mV
+    # comparator offset moves the threshold up: zq_hi needs 240 / (R + 240) > 0.5 + 0.02 / 0.7, i.e.
+    # R < 212.0 ohm: R(71) = 214.1, R(72) = 211.1: the result is 71.
+    pu = replica(num=15200.0)
+    r = slicer(0.0, 2.5)
+    assert run.train(plant(pu, replica(num=15200.0), r, r))["pu_code"] == 63
+    res = run.train(plant(pu, replica(num=15200.0), r, r, off=20.0))
+    assert res["pu_code"] == 71 and res["error"] == 0
+
+
+def test_pull_down_follows_pull_up():
+    # The pull-down is matched to the pull-up at the code found, not to the reference: with the
+    # pull-up at 80 (240 ohm) and R_pd(k) = 28800 / k, R_pd > 240 up to k = 119, 240 at 120 (not above).
+    res = run.train(plant(replica(), replica(num=28800.0), slicer(0, 2.5), slicer(0, 2.5)))
+    assert res["error"] == 0 and (res["pu_code"], res["pd_code"]) == (80, 119)
+
+
+def test_trim_ends_of_range_and_polarities():
+    # Offsets of +75 mV and -75 mV with 2.5 mV steps: crossings at t = -30 and t = +30.
+    # Rising, +2.5 / t from +75: q = 1 (below zero) for t < -30, 0 at -30 (offset 0): -30.
+    # Falling, -2.5 / t from +75: q = 0 up to t = 30 (offset 0), 1 at 31: 31.
+    res = run.train(plant(replica(), replica(), slicer(75.0, 2.5), slicer(75.0, -2.5)))
+    assert res["error"] == 0 and (res["trim_r"], res["trim_f"]) == (-30, 31)
+
+
+@pytest.mark.parametrize("ref, err", [(20.0, 1), (10000.0, 2)])
+def test_unreachable_reference(ref, err):
+    # 20 ohm: R(127) = 151 ohm is still weaker (zq_hi stays 0): error 1. 10 kohm against a replica of
+    # R(k) = 1920 / k: code 1 (1920 ohm) is already too strong, the crossing is at code 0: error 2.
+    pu = replica() if ref < 240 else replica(num=1920.0)
+    res = run.train(plant(pu, replica(), slicer(0, 2.5), slicer(0, 2.5), ref=ref))
+    assert res["done"] is False and res["error"] == err
+    # The codes stay at their safe reset values and the trims at 0.
+    assert (res["pu_code"], res["pd_code"], res["trim_r"], res["trim_f"]) == (80, 80, 0, 0)
+    assert res["cycles"]["zq_pd"] == 0 and res["cycles"]["trim"] == 0
+
+
+def test_pull_down_unreachable_keeps_pull_up():
+    # The pull-down is too weak at every code (R_pd(127) = 302 ohm > 240): error 3; the pull-up is
+    # good (80) and stays, the pull-down keeps its safe value.
+    res = run.train(plant(replica(), replica(num=38400.0), slicer(0, 2.5), slicer(0, 2.5)))
+    assert res["error"] == 3 and res["done"] is False
+    assert (res["pu_code"], res["pd_code"]) == (80, 80)
+
+
+def test_trim_out_of_range():
+    # +100 mV with 2.5 mV steps: q = 0 at both ends (offset +22.5 at t = -31): error 8, trims stay 0.
+    res = run.train(plant(replica(), replica(), slicer(100.0, 2.5), slicer(0.0, 2.5)))
+    assert res["error"] == 8 and res["done"] is False
+    assert (res["trim_r"], res["trim_f"]) == (0, 0)
+    # The ZQ codes were found before the trim and are kept: a pull-down equal to the pull-up is above
+    # R_pu(80) = 240 ohm up to code 79.
+    assert (res["pu_code"], res["pd_code"]) == (80, 79)
+    # The falling slicer beyond range the other way (-100 mV, opposite polarity: q = 1 at both ends):
+    # error 9, and the rising slicer's trim found before it is kept: 3 + 2.5 t is below zero up to
+    # t = -2 and +0.5 mV at t = -1, the result.
+    res = run.train(plant(replica(), replica(), slicer(3.0, 2.5), slicer(-100.0, -2.5)))
+    assert res["error"] == 9 and (res["trim_r"], res["trim_f"]) == (-1, 0)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda p: p["zq"].pop("pu_rep_ohm"),
+    lambda p: p["zq"].__setitem__("pd_rep_ohm", replica()[:127]),
+    lambda p: p["slicer"]["r_offset_mv"].__setitem__(3, float("nan")),
+    lambda p: p["zq"]["pu_rep_ohm"].__setitem__(5, -1.0),
+    lambda p: p.__setitem__("vddq", "0.7 V"),
+    lambda p: p.__setitem__("settings", {"tap_post": 7}),
+])
+def test_garbled_plant_raises(edit):
+    p = plant(replica(), replica(), slicer(0, 2.5), slicer(0, 2.5))
+    edit(p)
+    with pytest.raises(ValueError):
+        run.train(p)
+
+
+def test_parse_result_refuses_garbage():
+    with pytest.raises(RuntimeError):
+        run.parse_result("finished = 1\npu_code = x\n")
+    with pytest.raises(RuntimeError):
+        run.parse_result("finished = 1\n")
+
+
+def test_parameters_are_the_rtl_defaults():
+    text = (ROOT / "rtl" / "seq.sv").read_text()
+    for name in ("SETTLE_CYCLES", "VOTES"):
+        m = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", text)
+        assert m and int(m.group(1)) == getattr(run, name)
+    m = re.search(r"parameter int unsigned TIMEOUT_CYCLES\s*=\s*16 \* \(SETTLE_CYCLES \+ VOTES \+ 4\)", text)
+    assert m and run.TIMEOUT_CYCLES == 16 * (run.SETTLE_CYCLES + run.VOTES + 4)
