@@ -4,8 +4,8 @@
 //      pull-up code just found (zq_sel = 1);
 //   3. the ALU step: the slice enables of the driver and the ODT (module alu, combinational, inside
 //      this module) are loaded from the new codes and the tap and drive settings;
-//   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer (trim_cal = 1: the
-//      receiver puts both slicer inputs at the same level).
+//   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer, of each lane in turn
+//      (trim_cal = 1: the receivers put both inputs of their slicers at the same level).
 //
 // Every search is one bisection on a decision that is monotone in the code, with its direction read
 // from the two ends of the range: the decision is sampled at index 0 and at the top index (127 for a
@@ -36,9 +36,10 @@
 //   3  ZQ pull-down: zq_hi is still 1 at code 127 (the pull-down cannot match the pull-up)
 //   4  ZQ pull-down: zq_hi is 0 at code 0, or the crossing is at code 0
 //   5  ZQ pull-up time-out         6  ZQ pull-down time-out         7  ALU step time-out
-//   8  trim, rising slicer: q is the same at t = -31 and t = +31 (its offset is beyond the trim range)
-//   9  trim, falling slicer: the same
-//   10 trim, rising slicer time-out 11 trim, falling slicer time-out
+//   8  trim, rising slicer of lane `lane`: q is the same at t = -31 and t = +31 (its offset is beyond
+//      the trim range)
+//   9  trim, falling slicer of lane `lane`: the same
+//   10 trim, rising slicer time-out 11 trim, falling slicer time-out (lane `lane`)
 //   15 the state register held a value outside its states
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
@@ -62,45 +63,52 @@
 //                    loaded at the ALU step, and following the settings while idle);
 //   trim_cal         puts the receiver in its offset calibration (slicer inputs at the same level);
 //   phase            the phase running, for the status register and the benches (0 idle, 1 ZQ pull-up,
-//                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling).
+//                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling);
+//   lane             the slicer pair being trimmed (or the one that failed), for the status register.
+// With NCH = 1 and LANES = 1 (the defaults) the settings, enables, decisions and trims are the single
+// ports of blocks.md; byte_top sets NCH = 9 (8 DQ and DQS, each channel its own drive and tap
+// settings through its own alu) and LANES = 8 (the DQS receiver has no trimmed slicer).
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,
     parameter int unsigned VOTES          = 15,
     parameter int unsigned TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4),
     parameter int unsigned ALU_CYCLES     = 2,
     parameter logic [6:0]  PU_SAFE        = 7'd80,
-    parameter logic [6:0]  PD_SAFE        = 7'd80
+    parameter logic [6:0]  PD_SAFE        = 7'd80,
+    parameter int unsigned NCH            = 1,    // channels whose slice enables the ALU step sets
+    parameter int unsigned LANES          = 1     // slicer pairs trimmed, one after the other (1..8)
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        start,
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 start,
     // ZQ
-    input  logic        zq_hi,
-    output logic        zq_sel,
-    output logic [6:0]  zq_code,
-    output logic [6:0]  pu_code,
-    output logic [6:0]  pd_code,
-    // ALU step
-    input  logic        drive_sel,
-    input  logic        odt_sel,
-    input  logic [2:0]  tap_pre,
-    input  logic [2:0]  tap_post,
-    output logic [17:0] pu_en,
-    output logic [17:0] pd_en,
-    output logic [17:0] sel_pre,
-    output logic [17:0] sel_post,
-    output logic [17:0] odt_en,
-    // slicer offset trim
-    input  logic        q_r,
-    input  logic        q_f,
-    output logic        trim_cal,
-    output logic [5:0]  trim_r,
-    output logic [5:0]  trim_f,
+    input  logic                 zq_hi,
+    output logic                 zq_sel,
+    output logic [6:0]           zq_code,
+    output logic [6:0]           pu_code,
+    output logic [6:0]           pd_code,
+    // ALU step: channel c's settings and enables at [c], [3c+2:3c] and [18c+17:18c]
+    input  logic [NCH-1:0]       drive_sel,
+    input  logic [NCH-1:0]       odt_sel,
+    input  logic [3*NCH-1:0]     tap_pre,
+    input  logic [3*NCH-1:0]     tap_post,
+    output logic [18*NCH-1:0]    pu_en,
+    output logic [18*NCH-1:0]    pd_en,
+    output logic [18*NCH-1:0]    sel_pre,
+    output logic [18*NCH-1:0]    sel_post,
+    output logic [18*NCH-1:0]    odt_en,
+    // slicer offset trim: lane l's decisions at [l], its trims at [6l+5:6l]
+    input  logic [LANES-1:0]     q_r,
+    input  logic [LANES-1:0]     q_f,
+    output logic                 trim_cal,
+    output logic [6*LANES-1:0]   trim_r,
+    output logic [6*LANES-1:0]   trim_f,
     // status
-    output logic        busy,
-    output logic        done,
-    output logic [3:0]  error,
-    output logic [2:0]  phase
+    output logic                 busy,
+    output logic                 done,
+    output logic [3:0]           error,
+    output logic [2:0]           phase,
+    output logic [2:0]           lane
 );
   localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5;
 
@@ -122,7 +130,8 @@ module seq #(
   logic            d0;       // decision at index 0
   logic            start_d;
   logic [6:0]      pu_good, pd_good;
-  logic [5:0]      tr_good, tf_good;
+  logic [6*LANES-1:0] tr_good, tf_good;
+  logic [2:0]      ln;       // the lane being trimmed
 
   logic            zq_phase, trim_phase, sample, dec;
   logic [6:0]      top;
@@ -136,7 +145,10 @@ module seq #(
   assign zq_phase   = (phase == P_PU) || (phase == P_PD);
   assign trim_phase = (phase == P_TR) || (phase == P_TF);
   assign top        = zq_phase ? 7'd127 : 7'd62;
-  assign sample     = zq_phase ? zq_hi : ((phase == P_TR) ? q_r : q_f);
+  logic [7:0]      qr8, qf8;  // the decisions padded to the lane counter's range
+  assign qr8        = 8'(q_r);
+  assign qf8        = 8'(q_f);
+  assign sample     = zq_phase ? zq_hi : ((phase == P_TR) ? qr8[ln] : qf8[ln]);
   assign dec        = (32'(ones) > (VOTES / 2));
 
   // The interval after a decision at `probe` (used in step K_MID).
@@ -167,25 +179,30 @@ module seq #(
   assign pu_code  = pu_good;
   assign pd_code  = pd_good;
   assign trim_cal = trim_phase;
-  assign trim_r   = (phase == P_TR) ? trim_code(probe) : tr_good;
-  assign trim_f   = (phase == P_TF) ? trim_code(probe) : tf_good;
   assign busy     = (phase != P_IDLE);
+  assign lane     = ln;
+  for (genvar l = 0; l < int'(LANES); l++) begin : g_trim
+    assign trim_r[6*l+:6] = (phase == P_TR && ln == 3'(l)) ? trim_code(probe) : tr_good[6*l+:6];
+    assign trim_f[6*l+:6] = (phase == P_TF && ln == 3'(l)) ? trim_code(probe) : tf_good[6*l+:6];
+  end
 
-  // The ALU and its registered outputs.
-  logic [17:0] a_pu_en, a_pd_en, a_sel_pre, a_sel_post, a_odt_en;
-  alu u_alu (
-      .pu_code (pu_good),
-      .pd_code (pd_good),
-      .drive_sel(drive_sel),
-      .tap_pre (tap_pre),
-      .tap_post(tap_post),
-      .odt_sel (odt_sel),
-      .pu_en   (a_pu_en),
-      .pd_en   (a_pd_en),
-      .sel_pre (a_sel_pre),
-      .sel_post(a_sel_post),
-      .odt_en  (a_odt_en)
-  );
+  // The ALU of each channel and the registered enables.
+  logic [18*NCH-1:0] a_pu_en, a_pd_en, a_sel_pre, a_sel_post, a_odt_en;
+  for (genvar c = 0; c < int'(NCH); c++) begin : g_alu
+    alu u_alu (
+        .pu_code  (pu_good),
+        .pd_code  (pd_good),
+        .drive_sel(drive_sel[c]),
+        .tap_pre  (tap_pre[3*c+:3]),
+        .tap_post (tap_post[3*c+:3]),
+        .odt_sel  (odt_sel[c]),
+        .pu_en    (a_pu_en[18*c+:18]),
+        .pd_en    (a_pd_en[18*c+:18]),
+        .sel_pre  (a_sel_pre[18*c+:18]),
+        .sel_post (a_sel_post[18*c+:18]),
+        .odt_en   (a_odt_en[18*c+:18])
+    );
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -206,7 +223,8 @@ module seq #(
   // Start a search at index 0 of the given phase.
   task automatic begin_phase(input logic [2:0] p);
     phase <= p;
-    state <= (p == P_ALU) ? S_ALU : S_SETTLE;
+    if (p == P_ALU) state <= S_ALU;
+    else state <= S_SETTLE;
     step  <= K_END0;
     probe <= 7'd0;
     cnt   <= '0;
@@ -244,8 +262,9 @@ module seq #(
       start_d <= 1'b0;
       pu_good <= PU_SAFE;
       pd_good <= PD_SAFE;
-      tr_good <= 6'd0;
-      tf_good <= 6'd0;
+      tr_good <= '0;
+      tf_good <= '0;
+      ln      <= 3'd0;
       done    <= 1'b0;
       error   <= 4'd0;
     end else begin
@@ -256,6 +275,7 @@ module seq #(
         if (start && !start_d) begin
           done  <= 1'b0;
           error <= 4'd0;
+          ln    <= 3'd0;
           begin_phase(P_PU);
         end
       end else if (32'(wd) >= TIMEOUT_CYCLES) begin
@@ -324,15 +344,20 @@ module seq #(
                       begin_phase(P_ALU);
                     end
                     P_TR: begin
-                      tr_good <= trim_code(nhi);
+                      tr_good[6*ln+:6] <= trim_code(nhi);
                       begin_phase(P_TF);
                     end
                     default: begin
-                      tf_good <= trim_code(nhi);
-                      phase   <= P_IDLE;
-                      state   <= S_IDLE;
-                      probe   <= 7'd0;
-                      done    <= 1'b1;
+                      tf_good[6*ln+:6] <= trim_code(nhi);
+                      if (32'(ln) + 1 < LANES) begin
+                        ln <= ln + 3'd1;
+                        begin_phase(P_TR);
+                      end else begin
+                        phase <= P_IDLE;
+                        state <= S_IDLE;
+                        probe <= 7'd0;
+                        done  <= 1'b1;
+                      end
                     end
                   endcase
                 end

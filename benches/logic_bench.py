@@ -1,0 +1,167 @@
+"""The logic bench: the self-checking cocotb cases of the byte's logic (rtl/), on Verilator.
+
+Each build is one top level with the cases of one test module (tb/):
+
+    seq          tb/test_seq.py          ZQ, ALU step and trim at the plant of each corner (tb/plant.py),
+                                         both trim polarities; references that ZQ cannot reach (20 ohm,
+                                         50 kohm), a pull-down that cannot match, an offset beyond the trim
+    seq_timeout  tb/test_seq_timeout.py  the watchdog (seq built with TIMEOUT_CYCLES = 600)
+    prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted
+    ser16to8     tb/test_ser.py          word order and TX latency
+    des8to16     tb/test_des.py          alignment at the 16 word offsets and RX latency
+    byte_top     tb/test_byte.py         registers, training through the registers, PRBS through the lanes
+
+It prints, as "name = number":
+    failures            checks that failed, plus cases that ended without recording a failed check
+                        (a crash) and cases that did not run at all
+    cases               cases that ran
+    tx_latency_words    word clocks from a word at ser16to8's input to its first half on d (rounded up)
+    rx_latency_words    word clocks from a word's first b word at des8to16's input to the edge at which
+                        rx_word carries it (rounded up; the worst of the 16 word offsets; the word
+                        clock reads rx_word half a word clock after that edge)
+
+No process corner bears on the RTL (the signoff entry says no_corners); it reads $SIGNOFF_NETLIST as a
+command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a simulation does not run
+or a figure is missing. The ALU is rtl/alu.sv, or the file that $BYTEPOD_ALU_SV names.
+"""
+import json
+import os
+import pathlib
+import shutil
+import sys
+import xml.etree.ElementTree as ET
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+RTL = ROOT / "rtl"
+
+#: seq's default watchdog, 16 (SETTLE_CYCLES + VOTES + 4), and the short one of the watchdog case.
+TIMEOUT_DEFAULT = 16 * (128 + 15 + 4)
+TIMEOUT_SHORT = 600
+
+BUILDS = [
+    # name, top level, test module, parameters, the cases it must run
+    ("seq", "seq", "test_seq", {},
+     ["seq_tt", "seq_ss_r08", "seq_ss_r12", "seq_ff_r08", "seq_ff_r12", "seq_unreachable_20ohm",
+      "seq_unreachable_50kohm", "seq_pulldown_unreachable", "seq_trim_out_of_range"]),
+    ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
+    ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31"]),
+    ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),
+    ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency"]),
+    ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback"]),
+]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"logic_bench: ${name} is not set (run through signoff)")
+    return v
+
+
+def sources():
+    alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
+    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "byte_top")] + [alu]
+    missing = [str(p) for p in srcs if not p.is_file()]
+    if missing:
+        sys.exit(f"logic_bench: missing sources: {', '.join(missing)}")
+    return srcs
+
+
+def results_of(xml_path):
+    """(test name, passed) for every test case in a cocotb results file."""
+    out = []
+    for tc in ET.parse(xml_path).getroot().iter("testcase"):
+        failed = tc.find("failure") is not None or tc.find("error") is not None
+        skipped = tc.find("skipped") is not None
+        out.append((tc.get("name"), not failed and not skipped))
+    return out
+
+
+def main():
+    netlist = pathlib.Path(env("SIGNOFF_NETLIST"))
+    netlist.read_text()     # the RTL takes no transistor netlist; reading it shows it was handed over
+    work = pathlib.Path(env("SIGNOFF_DIR"))
+    work.mkdir(parents=True, exist_ok=True)
+    srcs = sources()
+
+    # The runner hands its own sys.path to the simulation as PYTHONPATH: the cases and the project first.
+    sys.path[:0] = [str(TB), str(ROOT)]
+    from cocotb_tools import runner as cr
+    cr._get_max_parallel_build_jobs = lambda: 2      # the machine's cores are shared
+
+    record = work / "logic_record.jsonl"
+    record.unlink(missing_ok=True)
+    ran = []            # (build, case, passed)
+    broken = []         # builds or runs that did not give results
+    for name, top, module, params, cases in BUILDS:
+        bdir = work / f"sim_{name}"
+        shutil.rmtree(bdir, ignore_errors=True)
+        run = cr.get_runner("verilator")
+        try:
+            run.build(sources=srcs, hdl_toplevel=top, build_dir=bdir, parameters=params,
+                      build_args=["-Wno-fatal", "-Wno-WIDTH"], timescale=("1ps", "1ps"),
+                      log_file=bdir / "build.log")
+        except Exception as exc:  # noqa: BLE001  (any build failure is reported and voids the bench)
+            broken.append(f"{name}: build failed ({exc}); see {bdir / 'build.log'}")
+            continue
+        xml = bdir / "results.xml"
+        extra = {"LOGIC_RECORD": str(record),
+                 "LOGIC_TIMEOUT_CYCLES": str(params.get("TIMEOUT_CYCLES", TIMEOUT_DEFAULT))}
+        try:
+            run.test(test_module=module, hdl_toplevel=top, build_dir=bdir, test_dir=bdir,
+                     results_xml=str(xml), extra_env=extra, log_file=bdir / "sim.log")
+        except Exception as exc:  # noqa: BLE001
+            broken.append(f"{name}: simulation failed to run ({exc}); see {bdir / 'sim.log'}")
+        if not xml.is_file():
+            broken.append(f"{name}: no results file")
+            continue
+        got = dict(results_of(xml))
+        for case in cases:
+            if case in got:
+                ran.append((name, case, got[case]))
+            else:
+                broken.append(f"{name}: case {case} did not run")
+        for case in got:
+            if case not in cases:
+                ran.append((name, case, got[case]))
+
+    # Checks and figures recorded by the cases.
+    checks, figures = [], {}
+    if record.is_file():
+        for line in record.read_text().splitlines():
+            rec = json.loads(line)
+            if "check" in rec:
+                checks.append(rec)
+            else:
+                figures.setdefault(rec["figure"], []).append(rec["value"])
+    failed_checks = [r for r in checks if not r["ok"]]
+    failed_cases = {r["case"] for r in failed_checks}
+    crashed = [case for _, case, ok in ran if not ok and case not in failed_cases]
+
+    for r in failed_checks:
+        print(f"FAILED {r['case']}: {r['check']}: {r['detail']}")
+    for case in crashed:
+        print(f"FAILED {case}: the case ended without a failed check (an exception or a time-out)")
+    for b in broken:
+        print(f"BROKEN {b}")
+    print(f"logic bench: {len(checks)} checks in {len(ran)} cases; " +
+          ", ".join(f"{case} {'passed' if ok else 'FAILED'}" for _, case, ok in ran))
+
+    failures = len(failed_checks) + len(crashed) + len(broken)
+    print(f"failures = {failures}")
+    print(f"cases = {len(ran)}")
+    missing = False
+    for fig in ("tx_latency_words", "rx_latency_words"):
+        vals = figures.get(fig)
+        if not vals:
+            print(f"logic bench: no {fig} was measured")
+            missing = True
+        else:
+            print(f"{fig} = {max(vals)}")
+    if broken or missing:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,183 @@
+"""cocotb cases of the sequencer (rtl/seq.sv with rtl/alu.sv), closed around the corner plants of
+tb/plant.py: ZQ, ALU step and trim at each corner, both trim polarities, the references that ZQ
+cannot reach, a pull-down that cannot match and a slicer offset beyond the trim's range."""
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, RisingEdge
+
+import plant as P
+from record import Case
+from seqplant import SeqPlant, expected, trim_value
+
+CLK_PS = 1000
+#: Clocks the seq may take before the bench calls it hung: its five phases' time-outs and a margin
+#: (the TIMEOUT_CYCLES the bench builds it with, from $LOGIC_TIMEOUT_CYCLES).
+TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
+MAX_CYCLES = 5 * (TIMEOUT + 8) + 64
+SAFE = (80, 80)
+
+
+async def run_training(dut, plant, settings=None):
+    """Reset, set the ALU settings, start, and wait for the end; returns the status and the codes, and
+    the set of values pu_code and pd_code showed while it ran."""
+    st = {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": 0}
+    st.update(settings or {})
+    Clock(dut.clk, CLK_PS, unit="ps").start()
+    for k, v in st.items():
+        getattr(dut, k).value = v
+    dut.start.value = 0
+    dut.zq_hi.value = 0
+    dut.q_r.value = 0
+    dut.q_f.value = 0
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, 3)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 2)
+    h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_code", "pu_code", "q_r", "q_f", "trim_r", "trim_f")}
+    pl = SeqPlant(dut.clk, h, [plant])
+    cocotb.start_soon(pl.run())
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    dut.start.value = 0
+    shown = set()
+    cycles = 0
+    seen_busy = False
+    while cycles < MAX_CYCLES:
+        await RisingEdge(dut.clk)
+        cycles += 1
+        shown.add((int(dut.pu_code.value), int(dut.pd_code.value)))
+        busy = int(dut.busy.value)
+        seen_busy |= bool(busy)
+        if seen_busy and not busy:
+            break
+    await ClockCycles(dut.clk, 4)
+    pl.running = False
+    return {
+        "finished": seen_busy and not int(dut.busy.value), "cycles": cycles,
+        "done": int(dut.done.value), "error": int(dut.error.value),
+        "pu": int(dut.pu_code.value), "pd": int(dut.pd_code.value),
+        "tr": trim_value(int(dut.trim_r.value)), "tf": trim_value(int(dut.trim_f.value)),
+        "pu_en": int(dut.pu_en.value), "pd_en": int(dut.pd_en.value), "odt_en": int(dut.odt_en.value),
+        "sel_pre": int(dut.sel_pre.value), "sel_post": int(dut.sel_post.value), "shown": shown,
+    }
+
+
+def check_alu(c, r, settings):
+    """The registered slice enables against the ALU's rules (tb/plant.py alu_problems)."""
+    st = {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": 0}
+    st.update(settings)
+    bad = P.alu_problems(r["pu"], r["pd"], st["drive_sel"], st["odt_sel"], st["tap_pre"], st["tap_post"], r)
+    c.check("alu step: enables by the ALU's rules", not bad, "; ".join(bad) or st)
+
+
+async def corner_case(dut, case, name, settings):
+    spec = next(x for x in P.CORNERS if x[0] == name)
+    _, proc, rs, raw_r, raw_f, pol_r, pol_f, co = spec
+    plant = P.corner_plant(proc, rs, raw_r, raw_f, pol_r, pol_f, cmp_offset_mv=co)
+    c = Case(case)
+    r = await run_training(dut, plant, settings)
+    pu, pd, tr, tf = expected(plant)
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("done, no error", r["done"] == 1 and r["error"] == 0, f"done {r['done']} error {r['error']}")
+    c.check("pu_code", r["pu"] == pu, f"{r['pu']} (expected {pu})")
+    c.check("pd_code", r["pd"] == pd, f"{r['pd']} (expected {pd})")
+    c.check("trim_r", r["tr"] == tr, f"{r['tr']} (expected {tr})")
+    c.check("trim_f", r["tf"] == tf, f"{r['tf']} (expected {tf})")
+    # Physical bounds: each replica within 3 % of the resistance at which the comparator turns (the
+    # reference, or the pull-up copy, moved by the comparator's offset); a code is 1.3 to 2.5 % there.
+    z = plant["zq"]
+    vddq = plant["vddq"]
+    thr = vddq / 2 + z["cmp_offset_mv"] * 1e-3
+    rpu, rpd = z["pu_rep_ohm"][r["pu"]], z["pd_rep_ohm"][r["pd"]]
+    t_pu = z["ref_ohm"] * (vddq / thr - 1)
+    t_pd = rpu * thr / (vddq - thr)
+    c.check("pull-up replica within 3 % of its crossing", abs(rpu / t_pu - 1) < 0.03, f"{rpu:.1f} / {t_pu:.1f} ohm")
+    c.check("pull-down replica within 3 % of its crossing", abs(rpd / t_pd - 1) < 0.03, f"{rpd:.1f} / {t_pd:.1f} ohm")
+    for side, t in (("r", r["tr"]), ("f", r["tf"])):
+        off = plant["slicer"][f"{side}_offset_mv"][t + 31]
+        c.check(f"offset left on slicer {side} within the largest step (8 mV)", abs(off) <= 8.0, f"{off:.2f} mV")
+    c.check("driver codes only safe or final", r["shown"] <= {SAFE, (r["pu"], SAFE[1]), (r["pu"], r["pd"])},
+            sorted(r["shown"]))
+    check_alu(c, r, settings)
+    c.figure("train_cycles", r["cycles"])
+    c.end()
+
+
+@cocotb.test()
+async def seq_tt(dut):
+    """tt plant, post tap 4 dB, rising trim of positive and falling trim of negative polarity."""
+    await corner_case(dut, "seq_tt", "tt", {"tap_post": 4})
+
+
+@cocotb.test()
+async def seq_ss_r08(dut):
+    await corner_case(dut, "seq_ss_r08", "ss_r0.8", {"tap_post": 2, "tap_pre": 1})
+
+
+@cocotb.test()
+async def seq_ss_r12(dut):
+    """The weakest replica (ss, res_scale 1.2): the pull-up code near the top of the range."""
+    await corner_case(dut, "seq_ss_r12", "ss_r1.2", {})
+
+
+@cocotb.test()
+async def seq_ff_r08(dut):
+    """The strongest replica (ff, res_scale 0.8), at the 60 ohm drive and 40 ohm ODT settings."""
+    await corner_case(dut, "seq_ff_r08", "ff_r0.8", {"drive_sel": 1, "odt_sel": 1, "tap_post": 6})
+
+
+@cocotb.test()
+async def seq_ff_r12(dut):
+    await corner_case(dut, "seq_ff_r12", "ff_r1.2", {"tap_post": 3})
+
+
+async def failure_case(dut, name, plant, err, pu_stays, pd_stays, trims_stay=True):
+    c = Case(name)
+    r = await run_training(dut, plant)
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("error code", r["error"] == err, f"error {r['error']} (expected {err})")
+    c.check("done low", r["done"] == 0, f"done {r['done']}")
+    if pu_stays:
+        c.check("pu_code safe", r["pu"] == SAFE[0], r["pu"])
+    if pd_stays:
+        c.check("pd_code safe", r["pd"] == SAFE[1], r["pd"])
+    if trims_stay:
+        c.check("trims at 0", (r["tr"], r["tf"]) == (0, 0), (r["tr"], r["tf"]))
+    c.check("codes in range", 0 <= r["pu"] <= 127 and 0 <= r["pd"] <= 127 and
+            abs(r["tr"]) <= 31 and abs(r["tf"]) <= 31, r)
+    c.end()
+    return r
+
+
+@cocotb.test()
+async def seq_unreachable_20ohm(dut):
+    """A 20 ohm reference: the replica at code 127 is still weaker; error 1, codes safe."""
+    p = P.corner_plant("tt", 1.0, 0.0, 0.0, 1, 1, ref_ohm=20.0)
+    await failure_case(dut, "seq_unreachable_20ohm", p, 1, True, True)
+
+
+@cocotb.test()
+async def seq_unreachable_50kohm(dut):
+    """A 50 kohm reference: the quarter leg alone (19.2 kohm at tt) is already stronger; error 2."""
+    p = P.corner_plant("tt", 1.0, 0.0, 0.0, 1, 1, ref_ohm=50000.0)
+    await failure_case(dut, "seq_unreachable_50kohm", p, 2, True, True)
+
+
+@cocotb.test()
+async def seq_pulldown_unreachable(dut):
+    """A pull-down replica twice too weak (302 ohm at code 127 against 243): error 3; the pull-up found stays."""
+    p = P.corner_plant("tt", 1.0, 0.0, 0.0, 1, 1)
+    p["zq"]["pd_rep_ohm"] = [2.0 * x for x in p["zq"]["pd_rep_ohm"]]
+    r = await failure_case(dut, "seq_pulldown_unreachable", p, 3, False, True)
+    c = Case("seq_pulldown_unreachable")
+    c.check("pu_code kept", r["pu"] == P.expect_pu(p), f"{r['pu']} (expected {P.expect_pu(p)})")
+    c.end()
+
+
+@cocotb.test()
+async def seq_trim_out_of_range(dut):
+    """A rising slicer offset of +100 mV, beyond the trim's reach at either polarity: error 8, trims 0."""
+    p = P.corner_plant("tt", 1.0, 100.0, 0.0, 1, 1)
+    await failure_case(dut, "seq_trim_out_of_range", p, 8, False, False)
