@@ -53,10 +53,18 @@ EYENOTE    ?= make check (signoff run), lane at tt, commit $(shell git rev-parse
 eye:
 	$(PY) benches/eye_plot.py $(EYERUN)/eye.npz docs/img/eye_long_tt.png "$(EYENOTE)"
 
-# ---- The logic (rtl/): the trainer's Verilator build of seq + alu into build/logic/train
-# (logic/run.py builds it on first use too; this target builds it ahead).
+# ---- The logic (rtl/): Verilator's lint of byte_top (every module under it), yosys read_slang of
+# every file (synthesisable), and the trainer's Verilator build of seq + alu into build/logic/train
+# (logic/run.py builds it on first use too). ALU picks the ALU's source (a build against another copy).
+# The logic benches: signoff sim signoff/bytepodslice.toml logic (and reset) --corner tt.
+ALU        ?= rtl/alu.sv
+LOGIC_SV   := rtl/regs.sv rtl/prbs.sv rtl/seq.sv rtl/ser16to8.sv rtl/des8to16.sv rtl/byte_top.sv $(ALU)
 logic: venv
-	$(PY) -c 'import sys; sys.path.insert(0, "$(ROOT)"); from logic import run; print(run.build())'
+	@mkdir -p build/logic
+	verilator --lint-only -Wall --top-module byte_top $(LOGIC_SV)
+	verilator --lint-only -Wall --top-module seq $(LOGIC_SV)
+	TMPDIR=/tmp yosys -q -l build/logic/read_slang.log -p 'read_slang $(LOGIC_SV) --top byte_top; hierarchy -check -top byte_top; proc; check -assert'
+	BYTEPOD_ALU_SV=$(abspath $(ALU)) $(PY) -c 'import sys; sys.path.insert(0, "$(ROOT)"); from logic import run; print(run.build())'
 
 test: venv all
 	$(PY) -m pytest -q tests

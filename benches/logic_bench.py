@@ -78,6 +78,26 @@ def results_of(xml_path):
     return out
 
 
+def tally(ran, records):
+    """From the cases that ran ((build, case, passed)) and the records of their checks and figures:
+    the failed checks, the cases that failed without a failed check (a crash or a time-out) or recorded
+    no check at all, the figures
+    (name -> list of values) and the number of checks. A record that is neither is an error."""
+    checks, figures = [], {}
+    for rec in records:
+        if "check" in rec and "ok" in rec and "case" in rec:
+            checks.append(rec)
+        elif "figure" in rec and "value" in rec:
+            figures.setdefault(rec["figure"], []).append(rec["value"])
+        else:
+            raise ValueError(f"logic_bench: record not understood: {rec!r}")
+    failed_checks = [r for r in checks if not r["ok"]]
+    failed_cases = {r["case"] for r in failed_checks}
+    checked = {r["case"] for r in checks}
+    crashed = [case for _, case, ok in ran if (not ok and case not in failed_cases) or case not in checked]
+    return failed_checks, crashed, figures, len(checks)
+
+
 def main():
     netlist = pathlib.Path(env("SIGNOFF_NETLIST"))
     netlist.read_text()     # the RTL takes no transistor netlist; reading it shows it was handed over
@@ -126,26 +146,17 @@ def main():
             if case not in cases:
                 ran.append((name, case, got[case]))
 
-    # Checks and figures recorded by the cases.
-    checks, figures = [], {}
-    if record.is_file():
-        for line in record.read_text().splitlines():
-            rec = json.loads(line)
-            if "check" in rec:
-                checks.append(rec)
-            else:
-                figures.setdefault(rec["figure"], []).append(rec["value"])
-    failed_checks = [r for r in checks if not r["ok"]]
-    failed_cases = {r["case"] for r in failed_checks}
-    crashed = [case for _, case, ok in ran if not ok and case not in failed_cases]
+    records = [json.loads(line) for line in record.read_text().splitlines()] if record.is_file() else []
+    failed_checks, crashed, figures, nchecks = tally(ran, records)
 
     for r in failed_checks:
         print(f"FAILED {r['case']}: {r['check']}: {r['detail']}")
     for case in crashed:
-        print(f"FAILED {case}: the case ended without a failed check (an exception or a time-out)")
+        print(f"FAILED {case}: the case failed without a failed check (an exception or a time-out), "
+              f"or recorded no check")
     for b in broken:
         print(f"BROKEN {b}")
-    print(f"logic bench: {len(checks)} checks in {len(ran)} cases; " +
+    print(f"logic bench: {nchecks} checks in {len(ran)} cases; " +
           ", ".join(f"{case} {'passed' if ok else 'FAILED'}" for _, case, ok in ran))
 
     failures = len(failed_checks) + len(crashed) + len(broken)
