@@ -103,7 +103,9 @@ two UI around each compared strobe, ones blue and zeros red, with the strobe and
   line of **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means every failure is listed in
   `signoff/pending` with its reason.
 - ngspice 45 with the kit's BSIM-CMG OSDI models, xschem, Python 3 (a venv with NumPy, SciPy,
-  scikit-rf, matplotlib and pytest, made by `make venv`).
+  scikit-rf, matplotlib, pytest and cocotb, made by `make venv`).
+- For the logic: Verilator 5.046 (the logic bench, the trainer), Icarus Verilog 13 (the reset test),
+  yosys with read_slang (`make logic`), a C++ compiler.
 
 ## Set-up on a fresh machine
 
@@ -255,6 +257,64 @@ change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain
 former 17-cell delay chain, not of today's dqs_path: it is to be rebuilt on the dqs_path level.
 
 
+## The logic (rtl/, SystemVerilog)
+
+One module a file, each synthesisable (Verilator lints every file with -Wall, yosys `read_slang` reads
+them all: `make logic`); the header of each file gives its ports, conventions and, where it adds a port
+to the table of blocks, why.
+
+| module | what |
+|---|---|
+| `regs` | register block on an 8-bit address bus; the map (address, field, width, reset) is the file's first comment. Per channel (DQ 0..7, DQS 8): vref_code (reset 32), dly_code (0), tap_pre, tap_post (0 dB), drive_sel (40 ohm), odt_sel (60 ohm); start, PRBS mode, seed and pattern selects; status (busy, done, error, phase, lane), the trained codes, PRBS lock and errors, alignment |
+| `prbs` | PRBS7 (x^7 + x^6 + 1, the lane bench's pattern), PRBS15 (x^15 + x^14 + 1), PRBS31 (x^31 + x^28 + 1), 16 bits a word clock, bit 0 first in time; checker with lock after 8 error-free words, then a free-running reference so that one bit in error counts once; saturating count |
+| `seq` | the training: ZQ pull-up search against the 240 ohm reference, pull-down search against a copy of the pull-up, the ALU step (the `alu` of each channel inside it, outputs registered), the trims of both slicers of each lane. Every search is a bisection whose direction is read from the two ends of the range, so a trim of either polarity converges; a settle wait of 128 clocks after each code change (seven time constants of 240 ohm with 76 pF) and a majority of 15 comparator samples a decision; a watchdog on each phase; error codes listed in the file; the codes stay at their last good values (reset: ZQ 80/80, trims 0) on a failure |
+| `ser16to8` | a 1 GHz word to two 2 GHz d words: the low half first, d0 first in time through the 8:1 tree, so bit 0 of the word leaves first |
+| `des8to16` | two or three 2 GHz b words to a 1 GHz word: a search on the training word 16'hE4B1 (all 16 rotations differ) picks the bit shift and the half-word phase (one of 16 shifts) and holds it |
+| `byte_top` | 8 DQ lanes (generator or user words -> ser16to8 -> d; b -> des8to16 -> rx_word -> checker), DQS's settings, the clock divider (the word clock is clk2 halved), two-flop synchronizers on the comparator outputs |
+
+`rtl/alu.sv` (the ZQ codes and tap settings to the slice enables) belongs with the ZQ calibration;
+the logic builds take it from `rtl/alu.sv`, or from the file that `$BYTEPOD_ALU_SV` (the `ALU` variable
+of `make logic`) names.
+
+**The trainer** `logic/run.py`: `train(plant)` runs `seq` with its `alu` (Verilator, built once into
+`build/logic/train/`) around a plant given as tables (the ZQ replicas' resistance at each code, the
+reference and the comparator's offset, each slicer's offset at each trim) and returns the codes, the
+trims, the status and the clocks each phase took (`tests/test_logic_run.py`: known answers, the
+unreachable references, a trim beyond range, refused plants). The benches of the driver, the slicer,
+the model and the lane take their codes from it.
+
+**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 18 cocotb cases on Verilator, each
+recording its checks (`tb/`): the sequencer at the plant of each corner (`tb/plant.py`: the replica from
+the driver bench's leg at tt and ss with res_scale 0.8 and 1.2, an ff leg estimated from the clock
+stage's speed, leg errors of 1 to 3 %, a comparator offset of up to 4 mV, a settling lag of 12 clocks;
+slicer offsets up to +-75 mV with the trim's uneven steps, both polarities), where each code and trim
+must be the one the search rule gives on that table and the enables the ALU's; a 20 ohm and a 50 kohm
+reference (errors 1 and 2, codes kept safe), a pull-down that cannot match (error 3), an offset beyond
+the trim (error 8), the watchdog (a build with a 600-clock time-out: error 5); PRBS7, 15 and 31 against
+their recurrences and the lane's prbs7, lock, planted errors counted once each; the serializer's order
+and latency; the deserializer's alignment and latency at each of the 16 word offsets, twice each; the
+byte's registers, a training through them with eight lanes of slicers, PRBS7 through the eight lanes
+with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
+bench `reset`) runs byte_top in Icarus and reads each of its 1255 output bits in reset and 99 ns after it.
+
+| run (commit 7e78cba, ALU: rtl/alu.sv of the ZQ calibration's commit 80c8180, through `$BYTEPOD_ALU_SV`) | figures (row) |
+|---|---|
+| `signoff sim signoff/bytepodslice.toml logic --corner tt` | failures = 0 (logic_bench: **met**), cases = 18 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
+| `signoff sim signoff/bytepodslice.toml reset --corner tt` | unknown_outputs = 0 of output_bits = 1255 (reset_known: **met**) |
+
+The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
+word clock, counted as 1); from the first b word of a word to the edge at which rx_word carries it is 2
+to 4 cycles of 2 GHz with the word offset (2 word clocks at worst; the word clock reads rx_word half a
+word clock after that edge). Training at the corners' plants takes 4899 clocks of the 1 GHz word clock
+with one lane (9 + 9 ZQ decisions, 16 trim decisions, 144 clocks each, and the ALU step) and at most
+20.7 thousand with eight lanes (the bench reads the status every 64 clocks; about 21 us at 1 GHz, under
+the 25 us of the stretch row training_time, which the model's bench judges).
+
+The logic `[[fault]]` (`tests/faults/logic_zq_off_by_one.patch`) makes the pull-up search keep the first
+code past the crossing; on a patched copy the logic bench reports 22 failed checks (the pull-up and the
+pull-down codes at every corner, the byte's training; run by `signoff run signoff/bytepodslice.toml
+--only faults` at 7e78cba, whose clean half, the whole spec, was stopped here for its cost).
+
 ## Fixed, not trained
 
 Until the logic exists the lane runs on fixed settings, kept in `benches/lane_codes.toml` with the
@@ -273,6 +333,9 @@ logic (ZQ search, ALU, trim, DQS training), which is not built: `trained_codes` 
 | `spice/*.sp` | the hand-written levels above them: ser8to1, tx_drv, odt, rx_dq, dqs_path, rx_demux |
 | `channels/*.sp` | chan_long and chan_short, generated by `model/channel.py` (committed; `rebuilt` compares them with `build/channels`) |
 | `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py` |
+| `rtl/` | the byte's logic, SystemVerilog, one module a file |
+| `logic/` | the trainer (`run.py`, `train_harness.cpp`): the sequencer RTL around a plant |
+| `tb/` | the logic bench's cocotb cases and plant models (run by `benches/logic_bench.py`) |
 | `signoff/` | sign-off configuration, the locked limits, `pending` |
 | `tests/` | pytest: cell contents, channels, the lane's measurement code, its reduction and comparison, the rx_demux bench's measurement code; inputs in `tests/cases/` |
 | `docs/` | `design.md` (conventions), `failures.md` (design failures: symptom, cause, fix), `img/` |

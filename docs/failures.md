@@ -209,3 +209,19 @@ One note each: symptom; cause; fix. Newest last within each block.
   crossings move by several ps a period (crosstalk onto the pair), so the narrower pulses die. Fix: the ss
   code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
   3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
+
+## Logic (rtl/, the logic bench)
+
+- Symptom: in the first byte_top case every register read 0 instead of its reset value (pu_code 0, Vref
+  code 0, seed 0), while the training case read its trained codes. Cause: the bench held rst_n low from
+  t = 0; Verilator and Icarus act on the asynchronous reset at its falling edge, and the word clock (the
+  divider's output, which the reset holds) never ticked, so no word-clock flip-flop was ever reset in the
+  simulation. Fix: the byte benches and the reset test raise rst_n at t = 0 and then drop it.
+- Symptom: the deserializer's latency differed between two alignment searches at word offsets 8 to 15
+  (4 and 3 cycles of 2 GHz, shifts 8 and 0). Cause: the bench, not the RTL: each search sent an odd
+  number of b words, so the second search met the other half-word phase, a different link. Fix: a whole
+  number of words a search; the shift and latency then repeat at every offset.
+- Symptom: the RX latency read 3 word clocks (limit 2). Cause: the bench counted to the word clock's edge
+  after rx_word took the word, and one edge more by a record read a cycle late. Fix: the bench measures
+  to the edge at which rx_word carries the word, as the row names it (the RX word output); 2 word clocks
+  at the worst offset.
