@@ -323,7 +323,8 @@ post-cursor tap on slice-code bits 3 and 4 (4 of 20 full units, 4.3 dB), Vref co
 0, the same at every corner; and the DQS delay code, one a corner (tt 48, ss 51, ff 46), each set from
 an eye scan of a short lane run at that corner (`benches/eye_scan.py`: the eye with the strobes moved
 by -40 to +40 ps) and used for the doubled-wire run at that corner too. None of them was found by the
-logic (ZQ search, ALU, trim, DQS training), which is not built: `trained_codes` in `signoff/pending`.
+logic: its trainer (`logic/run.py`, ZQ search, ALU and trim) is built, the lane does not take its codes
+yet, and DQS delay training is not built: `trained_codes` in `signoff/pending`.
 
 ## Layout of the repository
 
