@@ -95,6 +95,8 @@ async def des8to16_align_latency(dut):
             shifts.add(res[0][2])
     c.check("one shift a word offset (16 shifts)", len(shifts) == 16, sorted(shifts))
     c.check("a latency at every offset", len(lats) == 16, lats)
+    c.check("every latency positive and under a 16-bit word plus its alignment (8 cycles)",
+            all(0 < x <= 8 for x in lats), lats)
     if lats:
         edges = max(lats)
         c.figure("rx_latency_ps", edges * CLK2_PS)
