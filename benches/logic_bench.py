@@ -4,7 +4,8 @@ Each build is one top level with the cases of one test module (tb/):
 
     seq          tb/test_seq.py          ZQ, ALU step and trim at the plant of each corner (tb/plant.py),
                                          both trim polarities; references that ZQ cannot reach (20 ohm,
-                                         50 kohm), a pull-down that cannot match, an offset beyond the trim
+                                         50 kohm), a pull-down that cannot match, an offset beyond the trim,
+                                         decisions with 1 mV rms of noise
     seq_timeout  tb/test_seq_timeout.py  the watchdog (seq built with TIMEOUT_CYCLES = 600)
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted
     ser16to8     tb/test_ser.py          word order and TX latency
@@ -43,7 +44,7 @@ BUILDS = [
     # name, top level, test module, parameters, the cases it must run
     ("seq", "seq", "test_seq", {},
      ["seq_tt", "seq_ss_r08", "seq_ss_r12", "seq_ff_r08", "seq_ff_r12", "seq_unreachable_20ohm",
-      "seq_unreachable_50kohm", "seq_pulldown_unreachable", "seq_trim_out_of_range"]),
+      "seq_unreachable_50kohm", "seq_pulldown_unreachable", "seq_trim_out_of_range", "seq_tt_noisy"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31"]),
     ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),

@@ -3,9 +3,12 @@
 
 The comparator's input moves towards its new level with a time constant of TAU_CYCLES clocks after each
 code change (the ZQ pad's RC: the seq's settle wait must cover it), and zq_hi compares the settled
-part with VDDQ/2 + the comparator offset. The slicer decisions follow their trim at once.
+part with VDDQ/2 + the comparator offset. The slicer decisions follow their trim at once. With
+noise_mv > 0 each decision adds a Gaussian input noise of that rms (a seeded generator), which the
+seq's majority of votes must ride out.
 """
 import math
+import random
 
 from cocotb.triggers import FallingEdge
 
@@ -26,7 +29,9 @@ class SeqPlant:
     ``get`` maps a port name to the handle (seq's own names by default). ``sync`` is the number of
     flip-flops the decisions pass on their way (byte_top's synchronizers: none in the plant itself)."""
 
-    def __init__(self, clk, handles, plants, tau=TAU_CYCLES):
+    def __init__(self, clk, handles, plants, tau=TAU_CYCLES, noise_mv=0.0, seed=1):
+        self.noise = noise_mv * 1e-3
+        self.rng = random.Random(seed)
         self.clk = clk
         self.h = handles
         self.plants = plants
@@ -56,7 +61,7 @@ class SeqPlant:
         while self.running:
             await FallingEdge(self.clk)
             self.v += (self.target() - self.v) * self.alpha
-            self.h["zq_hi"].value = int(self.v > thr)
+            self.h["zq_hi"].value = int(self.v + self.rng.gauss(0.0, 1.0) * self.noise > thr)
             tr = int(tr_w.value)
             tf = int(tf_w.value)
             qr = qf = 0
@@ -64,8 +69,10 @@ class SeqPlant:
                 s = self.plants[lane]["slicer"]
                 cr = (tr >> (6 * lane)) & 63
                 cf = (tf >> (6 * lane)) & 63
-                qr |= int(s["r_offset_mv"][trim_value(cr) + 31] < 0) << lane
-                qf |= int(s["f_offset_mv"][trim_value(cf) + 31] < 0) << lane
+                nr = self.rng.gauss(0.0, 1.0) * self.noise * 1e3 if self.noise else 0.0
+                nf = self.rng.gauss(0.0, 1.0) * self.noise * 1e3 if self.noise else 0.0
+                qr |= int(s["r_offset_mv"][trim_value(cr) + 31] + nr < 0) << lane
+                qf |= int(s["f_offset_mv"][trim_value(cf) + 31] + nf < 0) << lane
             self.h["q_r"].value = qr
             self.h["q_f"].value = qf
 

@@ -19,7 +19,7 @@ MAX_CYCLES = 5 * (TIMEOUT + 8) + 64
 SAFE = (80, 80)
 
 
-async def run_training(dut, plant, settings=None):
+async def run_training(dut, plant, settings=None, noise_mv=0.0):
     """Reset, set the ALU settings, start, and wait for the end; returns the status and the codes, and
     the set of values pu_code and pd_code showed while it ran."""
     st = {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": 0}
@@ -36,7 +36,7 @@ async def run_training(dut, plant, settings=None):
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 2)
     h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_code", "pu_code", "q_r", "q_f", "trim_r", "trim_f")}
-    pl = SeqPlant(dut.clk, h, [plant])
+    pl = SeqPlant(dut.clk, h, [plant], noise_mv=noise_mv)
     cocotb.start_soon(pl.run())
     dut.start.value = 1
     await RisingEdge(dut.clk)
@@ -181,3 +181,24 @@ async def seq_trim_out_of_range(dut):
     """A rising slicer offset of +100 mV, beyond the trim's reach at either polarity: error 8, trims 0."""
     p = P.corner_plant("tt", 1.0, 100.0, 0.0, 1, 1)
     await failure_case(dut, "seq_trim_out_of_range", p, 8, False, False)
+
+
+@cocotb.test()
+async def seq_tt_noisy(dut):
+    """The tt plant with 1 mV rms of noise on every comparator and slicer sample: near the crossing a
+    single sample can go either way (a ZQ code moves the pad by about 2 mV, a trim step the offset by
+    2.5 mV); each result must stay within one code or trim step of the noiseless answer."""
+    spec = next(x for x in P.CORNERS if x[0] == "tt")
+    _, proc, rs, raw_r, raw_f, pol_r, pol_f, co = spec
+    plant = P.corner_plant(proc, rs, raw_r, raw_f, pol_r, pol_f, cmp_offset_mv=co)
+    c = Case("seq_tt_noisy")
+    r = await run_training(dut, plant, noise_mv=1.0)
+    pu, _, tr, tf = expected(plant)
+    pd = P.expect_pd(plant, r["pu"])
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("done, no error", r["done"] == 1 and r["error"] == 0, f"done {r['done']} error {r['error']}")
+    c.check("pu_code within one code", abs(r["pu"] - pu) <= 1, f"{r['pu']} (noiseless {pu})")
+    c.check("pd_code within one code of the answer at that pull-up", abs(r["pd"] - pd) <= 1, f"{r['pd']} ({pd})")
+    c.check("trim_r within one step", abs(r["tr"] - tr) <= 1, f"{r['tr']} (noiseless {tr})")
+    c.check("trim_f within one step", abs(r["tf"] - tf) <= 1, f"{r['tf']} (noiseless {tf})")
+    c.end()

@@ -283,14 +283,14 @@ trims, the status and the clocks each phase took (`tests/test_logic_run.py`: kno
 unreachable references, a trim beyond range, refused plants). The benches of the driver, the slicer,
 the model and the lane take their codes from it.
 
-**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 18 cocotb cases on Verilator, each
+**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 19 cocotb cases on Verilator, each
 recording its checks (`tb/`): the sequencer at the plant of each corner (`tb/plant.py`: the replica from
 the driver bench's leg at tt and ss with res_scale 0.8 and 1.2, an ff leg estimated from the clock
 stage's speed, leg errors of 1 to 3 %, a comparator offset of up to 4 mV, a settling lag of 12 clocks;
 slicer offsets up to +-75 mV with the trim's uneven steps, both polarities), where each code and trim
 must be the one the search rule gives on that table and the enables the ALU's; a 20 ohm and a 50 kohm
 reference (errors 1 and 2, codes kept safe), a pull-down that cannot match (error 3), an offset beyond
-the trim (error 8), the watchdog (a build with a 600-clock time-out: error 5); PRBS7, 15 and 31 against
+the trim (error 8), 1 mV rms of noise on each comparator sample (results within one step), the watchdog (a build with a 600-clock time-out: error 5); PRBS7, 15 and 31 against
 their recurrences and the lane's prbs7, lock, planted errors counted once each; the serializer's order
 and latency; the deserializer's alignment and latency at each of the 16 word offsets, twice each; the
 byte's registers, a training through them with eight lanes of slicers, PRBS7 through the eight lanes
@@ -299,7 +299,7 @@ bench `reset`) runs byte_top in Icarus and reads each of its 1255 output bits in
 
 | run (commit 4920b73, ALU: rtl/alu.sv of the ZQ calibration's commit 6eb727a, through `$BYTEPOD_ALU_SV`; the same figures with its commit 80c8180) | figures (row) |
 |---|---|
-| `signoff sim signoff/bytepodslice.toml logic --corner tt` | failures = 0 (logic_bench: **met**), cases = 18 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
+| `signoff sim signoff/bytepodslice.toml logic --corner tt` | failures = 0 (logic_bench: **met**), cases = 19 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
 | `signoff sim signoff/bytepodslice.toml reset --corner tt` | unknown_outputs = 0 of output_bits = 1255 (reset_known: **met**) |
 
 The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
