@@ -5,7 +5,7 @@ zq_cmp bench: input offset and one-clock resolution of the ZQ comparator at its 
 * Load and sources (as the zq level gives them, spice/zq.sp): inn from a resistor divider of two {5k*res_scale} from
 * VDDQ with its {200f*cap_scale} decoupling capacitor, inp from a stimulus source behind 120 ohm (the ZQ pad at its
 * crossing: the 240 ohm reference in parallel with the replica's 240 ohm); ck from a 1 GHz source (20 ps edges)
-* through a kit BUFx4_ASAP7_75t_R; q into the D pin of a kit DFFHQNx1_ASAP7_75t_R clocked by the same ck (the
+* through 100 ohm (a kit buffer there stalled the ff run's time step at a clock edge); q into the D pin of a kit DFFHQNx1_ASAP7_75t_R clocked by the same ck (the
 * logic's synchronizer flop). Every driven net carries {wire_ff*cap_scale*1f}.
 * Run 1 (offset): inp = VDDQ/2 - 4 mV rising at 0.1 mV a clock to VDDQ/2 + 4 mV (80 clocks), then falling back
 * (80 clocks). Decisions are taken at each rising ck edge k (k ns) and read 0.8 ns after it; the input difference
@@ -25,7 +25,7 @@ zq_cmp bench: input offset and one-clock resolution of the ZQ comparator at its 
 vdd vdd 0 pwl(0 0 50p {vdd})
 vddq vddq 0 pwl(0 0 50p {vdd})
 vck ckin 0 pulse(0 {vdd} 1n 20p 20p 480p 1n)
-xbck 0 vdd ckin ck BUFx4_ASAP7_75t_R
+rck ckin ck 100
 cck ck 0 {wire_ff*cap_scale*1f}
 * reference divider (as in spice/zq.sp)
 rr1 vddq vref {5k*res_scale}

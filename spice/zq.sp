@@ -1,0 +1,116 @@
+* zq: ZQ calibration level (hand-written, leaf instances only): the pull-up replica against the external 240 ohm on
+* zq_pad, the pull-down replica against a copy of the pull-up replica on the internal node nd, the VDDQ/2 reference, the
+* input select and the comparator.
+*
+* Ports: zq_pad (the 240 ohm reference to vss is outside, on the board), pu_code0..6 and pd_code0..6 (the 7-bit codes
+* under test, binary), zq_sel, ck (the sequencer's clock), zq_hi (the comparator's decision), vdd, vddq, vss.
+* Port added to blocks.md's row, and why: zq_sel picks the compared node (0: zq_pad, the pull-up search; 1: nd, the
+* pull-down search). The sequencer reads the decision at both ends of each search's range, code 0 included, so a select
+* decoded from the codes (pd_code = 0 for the pad) would read the pad at the pull-down search's first end; the
+* sequencer (rtl/seq.sv) drives zq_sel.
+*
+* zq_rep: the replica legs, one zq_leg group per code bit b (size s = 2^b quarter-slice units: bit b carries
+* 2^b / 4 driver slices, the driver's hybrid code with its thermometer groups of two full slices written in binary; the
+* static legs of equal parallel groups are the same circuit). Each group is the driver's group of the same size scaled
+* to six times its resistance (cells/zq_leg.sch): resistors 14400 / s ohm and round(11 s / 6) PMOS, round(8 s / 6) NMOS
+* fins. So at any code C the replica's resistance is six times the driver's at the same code (the driver being C / 4
+* full legs of drv_slice), and the pull-up crossing of 240 ohm gives the driver its 40 ohm; the pull-down replica,
+* matched to a copy of that pull-up replica, gives the pull-down 40 ohm at its code.
+*   pad side: xpu<b> pull-up legs (gp<b> = not pu_code<b>) on zq_pad, their pull-down FinFETs held off (gn at vss);
+*   node side: xnd<b> on nd, pull-up legs from the same gp<b> (the copy at the pull-up code), pull-down legs on
+*   gn<b> = pd_code<b> (buffered).
+* Gate drive: pu_code<b> -> ctl_inv -> gp<b> (drives the pad and node copies' PMOS gates: up to 2 x 117 fins),
+* pd_code<b> -> ctl_inv -> ctl_inv -> gn<b> (up to 85 fins). Static code lines; the sequencer waits 128 clocks after a
+* code change before it reads the comparator.
+*
+* zq: zq_rep; the reference vref = VDDQ / 2 from two equal resistors of {5k*res_scale} (70 uA at 0.7 V; their ratio
+* does not move with res_scale) with {200f*cap_scale} of decoupling (2.5 kohm x 200 fF = 0.5 ns, the comparator's
+* kickback on it is filtered and settled within a clock); zq_mux selects zq_pad (zq_sel = 0) or nd (zq_sel = 1) onto
+* the comparator's inp and takes vref through its matched always-on gate onto inn; zq_cmp (inp = selected node,
+* inn = vref) gives zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up replica is stronger than
+* 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy.
+* Figures: benches/zq_bench.py (replica resistance against code, the crossing codes, the level's decisions through the
+* mux and comparator), benches/zq_cmp_tb.sp (the comparator).
+* Wire load: one {wire_ff*cap_scale*1f} on each gate line, on nd, vref and the comparator inputs; the legs and cells
+* carry their own.
+
+.subckt zq_rep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
++ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss
+* bit 0: 1 quarter units (0.25 driver slices): pf 2 (11 s / 6 = 1.83), nf 1 (8 s / 6 = 1.33)
+xgp0 pu_code0 gp0 vdd vss ctl_inv mo=1
+xgna0 pd_code0 gnb0 vdd vss ctl_inv mo=1
+xgn0 gnb0 gn0 vdd vss ctl_inv mo=1
+cgp0 gp0 vss {wire_ff*cap_scale*1f}
+cgnb0 gnb0 vss {wire_ff*cap_scale*1f}
+cgn0 gn0 vss {wire_ff*cap_scale*1f}
+xpu0 gp0 vss zq_pad vddq vss zq_leg size=1 pf=2 nf=1
+xnd0 gp0 gn0 nd vddq vss zq_leg size=1 pf=2 nf=1
+* bit 1: 2 quarter units (0.5 driver slices): pf 4 (11 s / 6 = 3.67), nf 3 (8 s / 6 = 2.67)
+xgp1 pu_code1 gp1 vdd vss ctl_inv mo=1
+xgna1 pd_code1 gnb1 vdd vss ctl_inv mo=1
+xgn1 gnb1 gn1 vdd vss ctl_inv mo=1
+cgp1 gp1 vss {wire_ff*cap_scale*1f}
+cgnb1 gnb1 vss {wire_ff*cap_scale*1f}
+cgn1 gn1 vss {wire_ff*cap_scale*1f}
+xpu1 gp1 vss zq_pad vddq vss zq_leg size=2 pf=4 nf=3
+xnd1 gp1 gn1 nd vddq vss zq_leg size=2 pf=4 nf=3
+* bit 2: 4 quarter units (1 driver slices): pf 7 (11 s / 6 = 7.33), nf 5 (8 s / 6 = 5.33)
+xgp2 pu_code2 gp2 vdd vss ctl_inv mo=1
+xgna2 pd_code2 gnb2 vdd vss ctl_inv mo=1
+xgn2 gnb2 gn2 vdd vss ctl_inv mo=1
+cgp2 gp2 vss {wire_ff*cap_scale*1f}
+cgnb2 gnb2 vss {wire_ff*cap_scale*1f}
+cgn2 gn2 vss {wire_ff*cap_scale*1f}
+xpu2 gp2 vss zq_pad vddq vss zq_leg size=4 pf=7 nf=5
+xnd2 gp2 gn2 nd vddq vss zq_leg size=4 pf=7 nf=5
+* bit 3: 8 quarter units (2 driver slices): pf 15 (11 s / 6 = 14.67), nf 11 (8 s / 6 = 10.67)
+xgp3 pu_code3 gp3 vdd vss ctl_inv mo=1
+xgna3 pd_code3 gnb3 vdd vss ctl_inv mo=1
+xgn3 gnb3 gn3 vdd vss ctl_inv mo=1
+cgp3 gp3 vss {wire_ff*cap_scale*1f}
+cgnb3 gnb3 vss {wire_ff*cap_scale*1f}
+cgn3 gn3 vss {wire_ff*cap_scale*1f}
+xpu3 gp3 vss zq_pad vddq vss zq_leg size=8 pf=15 nf=11
+xnd3 gp3 gn3 nd vddq vss zq_leg size=8 pf=15 nf=11
+* bit 4: 16 quarter units (4 driver slices): pf 29 (11 s / 6 = 29.33), nf 21 (8 s / 6 = 21.33)
+xgp4 pu_code4 gp4 vdd vss ctl_inv mo=1
+xgna4 pd_code4 gnb4 vdd vss ctl_inv mo=1
+xgn4 gnb4 gn4 vdd vss ctl_inv mo=1
+cgp4 gp4 vss {wire_ff*cap_scale*1f}
+cgnb4 gnb4 vss {wire_ff*cap_scale*1f}
+cgn4 gn4 vss {wire_ff*cap_scale*1f}
+xpu4 gp4 vss zq_pad vddq vss zq_leg size=16 pf=29 nf=21
+xnd4 gp4 gn4 nd vddq vss zq_leg size=16 pf=29 nf=21
+* bit 5: 32 quarter units (8 driver slices): pf 59 (11 s / 6 = 58.67), nf 43 (8 s / 6 = 42.67)
+xgp5 pu_code5 gp5 vdd vss ctl_inv mo=1
+xgna5 pd_code5 gnb5 vdd vss ctl_inv mo=1
+xgn5 gnb5 gn5 vdd vss ctl_inv mo=1
+cgp5 gp5 vss {wire_ff*cap_scale*1f}
+cgnb5 gnb5 vss {wire_ff*cap_scale*1f}
+cgn5 gn5 vss {wire_ff*cap_scale*1f}
+xpu5 gp5 vss zq_pad vddq vss zq_leg size=32 pf=59 nf=43
+xnd5 gp5 gn5 nd vddq vss zq_leg size=32 pf=59 nf=43
+* bit 6: 64 quarter units (16 driver slices): pf 117 (11 s / 6 = 117.33), nf 85 (8 s / 6 = 85.33)
+xgp6 pu_code6 gp6 vdd vss ctl_inv mo=1
+xgna6 pd_code6 gnb6 vdd vss ctl_inv mo=1
+xgn6 gnb6 gn6 vdd vss ctl_inv mo=1
+cgp6 gp6 vss {wire_ff*cap_scale*1f}
+cgnb6 gnb6 vss {wire_ff*cap_scale*1f}
+cgn6 gn6 vss {wire_ff*cap_scale*1f}
+xpu6 gp6 vss zq_pad vddq vss zq_leg size=64 pf=117 nf=85
+xnd6 gp6 gn6 nd vddq vss zq_leg size=64 pf=117 nf=85
+cnd nd vss {wire_ff*cap_scale*1f}
+cpad zq_pad vss {wire_ff*cap_scale*1f}
+.ends zq_rep
+
+.subckt zq zq_pad pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
++ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 zq_sel ck zq_hi vdd vddq vss
+xrep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
++ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss zq_rep
+rr1 vddq vref {5k*res_scale}
+rr2 vref vss {5k*res_scale}
+crf vref vss {200f*cap_scale}
+cwr vref vss {wire_ff*cap_scale*1f}
+xmux zq_pad nd zq_sel vref cin cref vdd vss zq_mux
+xcmp cin cref ck zq_hi vdd vss zq_cmp
+.ends zq
