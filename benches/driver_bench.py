@@ -1,0 +1,258 @@
+"""driver bench (command bench, run through signoff): the driver's impedance and de-emphasis after ZQ at a corner.
+
+Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice with one thread.
+(a) The ZQ replica table on transistors (benches/zq_bench.py replica_table: spice/zq.sp's zq_rep with its nodes at
+    VDDQ/2, the one-bit codes' currents summed to all 128 codes, checked against whole codes 85, 106 and 127).
+(b) The logic's ZQ search on that table: logic/run.py train(plant) runs the sequencer RTL (with rtl/alu.sv) around
+    the plant {zq: ref_ohm 240, the pull-up and pull-down tables, cmp_offset_mv 0}. The comparator's offset is left
+    at 0: benches/zq_cmp_tb.sp measures it under 0.3 mV, a seventh of the 2.2 mV a code moves the pad at code 80.
+    The plant's slicer tables are a stand-in that this bench does not judge (offset t - 0.5 mV at trim t: a crossing
+    inside the range); only the ZQ codes are used. The bench fails when the search does not end done with error 0.
+(c) The ALU's enables (logic/alu_run.py) at the codes found for the 40 and 60 ohm settings, taps off, and tx_drv's
+    pull-up and pull-down impedance on transistors with the pad held at VDDQ/2 by a source: four tx_drv instances
+    (pull-up: data high and pd_en low; pull-down: data low and pu_en low), R = (VDDQ/2) / I at 880 ps; a settling
+    check compares R at 700 ps (over 0.5 % apart fails the bench).
+(d) De-emphasis at the 40 ohm setting: one tx_drv instance a setting N = 0..6 dB with the ALU's enables for
+    tap_post = N, into 60 ohm to VDDQ ({60*res_scale}, the far end's ODT, as benches/deemph_tb.sp), the same three
+    cursors (dpre = bit n+1, dm = bit n, dpost = bit n-1, 62.5 ps UI, 12 ps edges, the pattern 0..0 1111 0000 1)
+    each behind a kit BUFx4_ASAP7_75t_R; measured as benches/deemph_tb.sp does it (measure_deemph below): peak to
+    peak, 20 log10((vhi_tr - vlo_tr) / (vhi_st - vlo_st)), the transition UI's middle against the 4th UI of the run.
+    The ALU puts the pull-up and pull-down sides' post shares within 0.5 dB of N each (tests/test_alu.py), and the
+    peak-to-peak swing at the pad carries both sides (the high levels the pull-up side's share, the low levels the
+    pull-down side's); the bench prints each side's share from the enables beside the measured figure.
+One transient of 900 ps holds (c) and (d): 11 tx_drv instances.
+Prints: zq_pu_code, zq_pd_code, zq_pu_rep_ohm, zq_pd_rep_ohm, zq_cycles; pu40_ohm, pd40_ohm, pu60_ohm, pd60_ohm;
+deemph_db_N, deemph_nom_db_N, deemph_pu_share_db_N, deemph_pd_share_db_N (N = 0..6); deemph_err_db (worst |measured -
+nominal| over N = 0..6), deemph_top_db (measured at N = 6). Exits non-zero when ngspice fails, ZQ does not converge,
+a crossing or level is missing, or a figure is not finite.
+"""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "logic"))
+import zq_bench  # noqa: E402
+import zqmeas  # noqa: E402
+
+UI = 62.5e-12
+TSTOP = 900e-12
+SETTINGS = list(range(7))
+SIZES = [1, 2, 4] + [8] * 15
+IMP = [("pu40", 0, "pu"), ("pd40", 0, "pd"), ("pu60", 1, "pu"), ("pd60", 1, "pd")]
+
+
+def fail(msg):
+    sys.exit(f"driver: {msg}")
+
+
+def nominal_db(f):
+    return 20 * math.log10(1 / (1 - 2 * f))
+
+
+def share_db(en, post):
+    """De-emphasis 20 log10(1 / (1 - 2 f)) of one side from its enables: f = post units / enabled units."""
+    units = sum(s for s, e in zip(SIZES, en) if e)
+    if units == 0:
+        raise ValueError("share_db: no enabled units")
+    f = sum(s for s, e, p in zip(SIZES, en, post) if e and p) / units
+    return nominal_db(f)
+
+
+def crossing_after(t, v, level, t0, rising):
+    """First time after t0 at which v crosses level in the given direction (linear between samples); None if none."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    i0 = int(np.searchsorted(t, t0))
+    d = v[i0:] - level
+    idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0) if rising else (d[:-1] > 0) & (d[1:] <= 0))[0]
+    if len(idx) == 0:
+        return None
+    k = i0 + idx[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def measure_deemph(t, v, vddq, ui=UI):
+    """Peak-to-peak de-emphasis of one pad: the 1111 run's rising crossing of 0.7 VDDQ after 180 ps (between 200 and
+    300 ps), the 0000 run's falling crossing after it (3.5 to 4.5 UI later); levels half a UI after each crossing
+    (transition) and 3.5 UI after it (steady). Returns (db, levels dict); raises ValueError when a crossing is missing
+    or out of its window, the time base is not increasing, or the swing is not positive."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or np.any(np.diff(t) <= 0):
+        raise ValueError("measure_deemph: time must increase and match the waveform")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("measure_deemph: samples that are not finite")
+    vth = 0.7 * vddq
+    tr = crossing_after(t, v, vth, 180e-12, True)
+    if tr is None or not 200e-12 < tr < 300e-12:
+        raise ValueError(f"measure_deemph: rising crossing not found in 200..300 ps ({tr})")
+    tf = crossing_after(t, v, vth, tr, False)
+    if tf is None or not tr + 3.5 * ui < tf < tr + 4.5 * ui:
+        raise ValueError(f"measure_deemph: falling crossing not found 3.5..4.5 UI after the rising one ({tf})")
+    if tf + 3.5 * ui > t[-1]:
+        raise ValueError("measure_deemph: the waveform ends before the last steady level")
+    at = lambda x: float(np.interp(x, t, v))  # noqa: E731
+    lv = {"vhi_tr": at(tr + 0.5 * ui), "vhi_st": at(tr + 3.5 * ui), "vlo_tr": at(tf + 0.5 * ui),
+          "vlo_st": at(tf + 3.5 * ui)}
+    num, den = lv["vhi_tr"] - lv["vlo_tr"], lv["vhi_st"] - lv["vlo_st"]
+    if num <= 0 or den <= 0:
+        raise ValueError(f"measure_deemph: a swing that is not positive ({num}, {den})")
+    return 20 * math.log10(num / den), lv
+
+
+def impedance(i, vddq, side):
+    """R with the pad at VDDQ/2: pull-up current into the pad source is positive, pull-down negative."""
+    if side == "pu":
+        if not i > 0:
+            raise ValueError(f"impedance: pull-up current {i} is not positive")
+        return (vddq / 2) / i
+    if not i < 0:
+        raise ValueError(f"impedance: pull-down current {i} is not negative")
+    return (vddq / 2) / -i
+
+
+def bits_line(bits):
+    return " ".join("hi" if b else "lo" for b in bits)
+
+
+CURSORS = {
+    "pre": "pwl(0 0 20p 0 137.5p 0 149.5p {vdd} 387.5p {vdd} 399.5p 0 637.5p 0 649.5p {vdd} 700p {vdd} 712p 0)",
+    "m": "pwl(0 0 20p 0 200p 0 212p {vdd} 450p {vdd} 462p 0 700p 0 712p {vdd} 762.5p {vdd} 774.5p 0)",
+    "post": "pwl(0 0 20p 0 262.5p 0 274.5p {vdd} 512.5p {vdd} 524.5p 0 762.5p 0 774.5p {vdd} 825p {vdd} 837p 0)",
+}
+
+
+def driver_deck(header, netlist, imp_en, de_en):
+    """imp_en: {name: (pu_en, pd_en)} for the impedance instances; de_en: {N: alu output dict} for the deemph ones."""
+    out = ["* driver bench after ZQ (written by benches/driver_bench.py)",
+           f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice" / "tx_drv.sp"}"',
+           ".option method=gear maxord=2", ".option abstol=1e-11 klu",
+           "vdd vdd 0 pwl(0 0 20p {vdd})", "vddq vddq 0 pwl(0 0 20p {vdd})",
+           "vshi shi 0 pwl(0 0 20p {vdd})", "vslo slo 0 0",
+           "xbhi 0 vdd shi hi BUFx4_ASAP7_75t_R", "xblo 0 vdd slo lo BUFx4_ASAP7_75t_R",
+           "chi hi 0 {wire_ff*cap_scale*1f}", "clo lo 0 {wire_ff*cap_scale*1f}",
+           "* static data for the impedance instances: a high and a low level behind kit buffers",
+           "vdhi sdhi 0 pwl(0 0 20p {vdd})", "vdlo sdlo 0 0",
+           "xbdhi 0 vdd sdhi dhi BUFx4_ASAP7_75t_R", "xbdlo 0 vdd sdlo dlo BUFx4_ASAP7_75t_R",
+           "cdhi dhi 0 {wire_ff*cap_scale*1f}", "cdlo dlo 0 {wire_ff*cap_scale*1f}"]
+    for name, (pu_en, pd_en) in imp_en.items():
+        d = "dhi" if name.startswith("pu") else "dlo"
+        out += [f"xz{name} {d} {d} {d}", f"+ {bits_line(pu_en)}", f"+ {bits_line(pd_en)}",
+                f"+ {bits_line([0] * 18)}", f"+ {bits_line([0] * 18)}", f"+ pz{name} vdd vddq 0 tx_drv",
+                f"vz{name} pz{name} 0 {{vdd/2}}"]
+    for c, w in CURSORS.items():
+        out.append(f"vs{c} s{c} 0 {w}")
+    for n, en in de_en.items():
+        out += [f"xb{c}{n} 0 vdd s{c} d{c}{n} BUFx4_ASAP7_75t_R" for c in CURSORS]
+        out += [f"cw{c}{n} d{c}{n} 0 {{wire_ff*cap_scale*1f}}" for c in CURSORS]
+        out += [f"xd{n} dpre{n} dm{n} dpost{n}", f"+ {bits_line(en['pu_en'])}", f"+ {bits_line(en['pd_en'])}",
+                f"+ {bits_line(en['sel_pre'])}", f"+ {bits_line(en['sel_post'])}", f"+ pad{n} vdd vddq 0 tx_drv",
+                f"rt{n} vddq pad{n} {{60*res_scale}}"]
+    saves = ["v(vddq)"] + [f"i(vz{name})" for name in imp_en] + [f"v(pad{n})" for n in de_en]
+    out += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save " + " ".join(saves),
+            f"tran 1p {TSTOP * 1e12:.0f}p 0 1p uic", "wrdata driver.dat " + " ".join(saves),
+            'echo "DRIVER_RUN_DONE"', "quit", ".endc", ".end", ""]
+    return "\n".join(out), saves
+
+
+def read_wrdata(path, names):
+    """wrdata with wr_singlescale and wr_vecnames: a header of names, then rows; {name: array} with 'time'."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    head = lines[0].split()
+    missing = [n for n in ["time"] + names if n not in head]
+    if missing:
+        raise ValueError(f"{path}: columns missing: {missing}")
+    data = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
+    if data.ndim != 2 or data.shape[1] != len(head) or len(data) < 10:
+        raise ValueError(f"{path}: rows that do not match the header")
+    return {n: data[:, head.index(n)] for n in ["time"] + names}
+
+
+def main():
+    header, netlist = zq_bench.env("SIGNOFF_HEADER"), zq_bench.env("SIGNOFF_NETLIST")
+    run_dir = pathlib.Path(zq_bench.env("SIGNOFF_DIR"))
+    vdd = float(zq_bench.env("SIGNOFF_VDD"))
+    # (a) replica table
+    tab, err = zq_bench.replica_table(run_dir, header, netlist, vdd)
+    print(f"zq_sum_check_pct = {100 * err:.4f}")
+    # (b) the logic's ZQ search on it
+    try:
+        import run as logic_run
+    except ImportError as e:
+        fail(f"logic/run.py (the sequencer's trainer) cannot be imported: {e}")
+    plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
+             "vddq": vdd,
+             "slicer": {"r_offset_mv": [t - 0.5 for t in range(-31, 32)],
+                        "f_offset_mv": [t - 0.5 for t in range(-31, 32)]}}
+    res = logic_run.train(plant, workdir=str(run_dir / "train"))
+    if not res.get("done") or res.get("error", 1) != 0:
+        fail(f"ZQ did not converge: done {res.get('done')}, error {res.get('error')}")
+    pu, pd = int(res["pu_code"]), int(res["pd_code"])
+    print(f"zq_pu_code = {pu}")
+    print(f"zq_pd_code = {pd}")
+    print(f"zq_pu_rep_ohm = {tab['pu'][pu]:.4f}")
+    print(f"zq_pd_rep_ohm = {tab['pd'][pd]:.4f}")
+    print(f"zq_cycles = {res['cycles']['zq_pu'] + res['cycles']['zq_pd']}")
+    # (c), (d) the ALU's enables
+    import alu_run
+    cases = [{"pu_code": pu, "pd_code": pd, "drive_sel": ds} for _, ds, _ in IMP[::2]]
+    cases += [{"pu_code": pu, "pd_code": pd, "tap_post": n} for n in SETTINGS]
+    outs = alu_run.alu_many(cases)
+    by_sel = {0: outs[0], 1: outs[1]}
+    imp_en = {}
+    for name, ds, side in IMP:
+        e = by_sel[ds]
+        imp_en[name] = (e["pu_en"], [0] * 18) if side == "pu" else ([0] * 18, e["pd_en"])
+    de_en = {n: outs[2 + n] for n in SETTINGS}
+    for n, e in de_en.items():
+        if any(e["sel_pre"]):
+            fail(f"the ALU set a pre tap at setting {n} with tap_pre 0")
+    text, saves = driver_deck(header, netlist, imp_en, de_en)
+    zq_bench.run_ngspice(run_dir, "driver", text, "DRIVER_RUN_DONE")
+    try:
+        w = read_wrdata(run_dir / "driver.dat", saves)
+    except ValueError as e:
+        fail(str(e))
+    t = w["time"]
+    if t[-1] < 0.999 * TSTOP:
+        fail(f"the transient ended early at {t[-1]:.4e} s")
+    vq = float(np.interp(880e-12, t, w["v(vddq)"]))
+    for name, _, side in IMP:
+        i_end = float(np.interp(880e-12, t, w[f"i(vz{name})"]))
+        i_mid = float(np.interp(700e-12, t, w[f"i(vz{name})"]))
+        try:
+            r_end, r_mid = impedance(i_end, vq, side), impedance(i_mid, vq, side)
+        except ValueError as e:
+            fail(f"{name}: {e}")
+        if abs(r_mid / r_end - 1) > 5e-3:
+            fail(f"{name}: not settled ({r_mid:.3f} ohm at 700 ps, {r_end:.3f} at 880 ps)")
+        print(f"{name}_ohm = {r_end:.4f}")
+    worst, top = 0.0, None
+    for n in SETTINGS:
+        try:
+            db, lv = measure_deemph(t, w[f"v(pad{n})"], vq)
+        except ValueError as e:
+            fail(f"setting {n}: {e}")
+        e = de_en[n]
+        print(f"deemph_db_{n} = {db:.4f}")
+        print(f"deemph_nom_db_{n} = {n}")
+        print(f"deemph_pu_share_db_{n} = {share_db(e['pu_en'], e['sel_post']):.4f}")
+        print(f"deemph_pd_share_db_{n} = {share_db(e['pd_en'], e['sel_post']):.4f}")
+        print(f"driver: setting {n}: " + ", ".join(f"{k} {v:.4f}" for k, v in lv.items()))
+        worst = max(worst, abs(db - n))
+        if n == 6:
+            top = db
+    print(f"deemph_err_db = {worst:.4f}")
+    print(f"deemph_top_db = {top:.4f}")
+
+
+if __name__ == "__main__":
+    main()
