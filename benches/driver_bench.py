@@ -10,8 +10,8 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
     inside the range); only the ZQ codes are used. The bench fails when the search does not end done with error 0.
 (c) The ALU's enables (logic/alu_run.py) at the codes found for the 40 and 60 ohm settings, taps off, and tx_drv's
     pull-up and pull-down impedance on transistors with the pad held at VDDQ/2 by a source: four tx_drv instances
-    (pull-up: data high and pd_en low; pull-down: data low and pu_en low), R = (VDDQ/2) / I at 880 ps; a settling
-    check compares R at 700 ps (over 0.5 % apart fails the bench).
+    (pull-up: data high and pd_en low; pull-down: data low and pu_en low), R = (VDDQ/2) / I at 760 ps; a settling
+    check compares R at 600 ps (over 0.5 % apart fails the bench).
 (d) De-emphasis at the 40 ohm setting: one tx_drv instance a setting N = 0..6 dB with the ALU's enables for
     tap_post = N, into 60 ohm to VDDQ ({60*res_scale}, the far end's ODT, as benches/deemph_tb.sp), the same three
     cursors (dpre = bit n+1, dm = bit n, dpost = bit n-1, 62.5 ps UI, 12 ps edges, the pattern 0..0 1111 0000 1)
@@ -20,7 +20,7 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
     The ALU puts the pull-up and pull-down sides' post shares within 0.5 dB of N each (tests/test_alu.py), and the
     peak-to-peak swing at the pad carries both sides (the high levels the pull-up side's share, the low levels the
     pull-down side's); the bench prints each side's share from the enables beside the measured figure.
-One transient of 900 ps holds (c) and (d): 11 tx_drv instances.
+One transient of 780 ps holds (c) and (d): 11 tx_drv instances (the last level read is at about 750 ps).
 Prints: zq_pu_code, zq_pd_code, zq_pu_rep_ohm, zq_pd_rep_ohm, zq_cycles; pu40_ohm, pd40_ohm, pu60_ohm, pd60_ohm;
 deemph_db_N, deemph_nom_db_N, deemph_pu_share_db_N, deemph_pd_share_db_N (N = 0..6); deemph_err_db (worst |measured -
 nominal| over N = 0..6), deemph_top_db (measured at N = 6). Exits non-zero when ngspice fails, ZQ does not converge,
@@ -41,7 +41,8 @@ import zq_bench  # noqa: E402
 import zqmeas  # noqa: E402
 
 UI = 62.5e-12
-TSTOP = 900e-12
+TSTOP = 780e-12
+T_READ, T_SETTLE = 760e-12, 600e-12
 SETTINGS = list(range(7))
 SIZES = [1, 2, 4] + [8] * 15
 IMP = [("pu40", 0, "pu"), ("pd40", 0, "pd"), ("pu60", 1, "pu"), ("pd60", 1, "pd")]
@@ -224,16 +225,16 @@ def main():
     t = w["time"]
     if t[-1] < 0.999 * TSTOP:
         fail(f"the transient ended early at {t[-1]:.4e} s")
-    vq = float(np.interp(880e-12, t, w["v(vddq)"]))
+    vq = float(np.interp(T_READ, t, w["v(vddq)"]))
     for name, _, side in IMP:
-        i_end = float(np.interp(880e-12, t, w[f"i(vz{name})"]))
-        i_mid = float(np.interp(700e-12, t, w[f"i(vz{name})"]))
+        i_end = float(np.interp(T_READ, t, w[f"i(vz{name})"]))
+        i_mid = float(np.interp(T_SETTLE, t, w[f"i(vz{name})"]))
         try:
             r_end, r_mid = impedance(i_end, vq, side), impedance(i_mid, vq, side)
         except ValueError as e:
             fail(f"{name}: {e}")
         if abs(r_mid / r_end - 1) > 5e-3:
-            fail(f"{name}: not settled ({r_mid:.3f} ohm at 700 ps, {r_end:.3f} at 880 ps)")
+            fail(f"{name}: not settled ({r_mid:.3f} ohm at 600 ps, {r_end:.3f} at 760 ps)")
         print(f"{name}_ohm = {r_end:.4f}")
     worst, top = 0.0, None
     for n in SETTINGS:

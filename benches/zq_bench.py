@@ -7,7 +7,7 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    (sum_check_pct, the worst difference; over 0.1 % fails the bench).
 2. The level's decisions on transistors: the whole zq level (replica, reference, zq_mux, zq_cmp) with the external
    240 ohm (not spread by res_scale) and 2 pF of pad and package on zq_pad, clocked at 1 GHz through 100 ohm,
-   zq_hi into a kit DFFHQNx1_ASAP7_75t_R; four 12 ns phases: zq_sel = 0 with the pull-up code at the table's crossing
+   zq_hi into a kit INVx1_ASAP7_75t_R (the synchronizer's input; a kit flop there stalled the ff run); four 12 ns phases: zq_sel = 0 with the pull-up code at the table's crossing
    code lo and lo + 1 (pd code 0), then zq_sel = 1 with the pull-up code at the nearest code to 240 ohm and the
    pull-down code at its crossing lo and lo + 1 against that pull-up copy. zq_hi is read 0.8 ns after each of the
    last four clock edges of a phase; every read must agree with the table (pull-up: 0 at lo, 1 at lo + 1; pull-down:
@@ -119,7 +119,7 @@ def level_deck(header, netlist, phases):
                 f"cw_{n} {n} 0 {{wire_ff*cap_scale*1f}}"]
     out += ["xzq zq_pad " + " ".join(zqmeas.code_lines("pu_code")) + " " + " ".join(zqmeas.code_lines("pd_code"))
             + " zq_sel ck zq_hi vdd vddq 0 zq",
-            "xff 0 vdd ck zq_hi qn DFFHQNx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
+            "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
             "cwqn qn 0 {wire_ff*cap_scale*1f}",
             ".control", f"tran 1p {tstop:.1f}n 0 4p uic",
             "let tlast = time[length(time) - 1]",

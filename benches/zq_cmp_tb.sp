@@ -5,8 +5,9 @@ zq_cmp bench: input offset and one-clock resolution of the ZQ comparator at its 
 * Load and sources (as the zq level gives them, spice/zq.sp): inn from a resistor divider of two {5k*res_scale} from
 * VDDQ with its {200f*cap_scale} decoupling capacitor, inp from a stimulus source behind 120 ohm (the ZQ pad at its
 * crossing: the 240 ohm reference in parallel with the replica's 240 ohm); ck from a 1 GHz source (20 ps edges)
-* through 100 ohm (a kit buffer there stalled the ff run's time step at a clock edge); q into the D pin of a kit DFFHQNx1_ASAP7_75t_R clocked by the same ck (the
-* logic's synchronizer flop). Every driven net carries {wire_ff*cap_scale*1f}.
+* through 100 ohm; q into a kit INVx1_ASAP7_75t_R, the stand-in for the input of the logic's synchronizer flop (a kit
+* buffer on ck and a kit DFFHQNx1_ASAP7_75t_R on q, clocked by ck, each stalled the ff run's time step at a clock
+* edge). Every driven net carries {wire_ff*cap_scale*1f}.
 * Run 1 (offset): inp = VDDQ/2 - 4 mV rising at 0.1 mV a clock to VDDQ/2 + 4 mV (80 clocks), then falling back
 * (80 clocks). Decisions are taken at each rising ck edge k (k ns) and read 0.8 ns after it; the input difference
 * v(inp) - v(inn) is read 10 ps before the edge. offset_up_mv: the difference at the first edge of the rising ramp
@@ -40,7 +41,7 @@ rin1 inr inp {120*(mode)+1e9*(1-mode)}
 rin2 ins inp {120*(1-mode)+1e9*(mode)}
 cwi inp 0 {wire_ff*cap_scale*1f}
 xc inp vref ck q vdd 0 zq_cmp
-xff 0 vdd ck q qn DFFHQNx1_ASAP7_75t_R
+xld 0 vdd q qn INVx1_ASAP7_75t_R
 cwq q 0 {wire_ff*cap_scale*1f}
 cwqn qn 0 {wire_ff*cap_scale*1f}
 .control

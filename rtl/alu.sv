@@ -34,12 +34,15 @@
 //      being (1 - f_N) w_N and f_N w_N with w_N = 3.474 / (1 - 2 f_N): the de-emphasis slope
 //      (20 / ln 10) 2 / (1 - 2 f) dB per unit of f, over a 0.5 dB aim, against a 10 % aim on the
 //      impedance; both errors are then in the same measure, a share of their aim times C.
-//   4. Over the 8 values of m and the 4 x 4 candidate pairs, the pair with the least
-//      max(cost_pu Cd, cost_pd Cp) (each side's cost over its own C, times Cp Cd) is taken, the
-//      first one in the order m = 0..7, then pull-up P low/high, M low/high, then pull-down P, M,
-//      among pairs that fit in the 15 full groups: max(k_pu, k_pd) + g + max(j_pu, j_pd) <= 15.
-//      If none fits (not met for any code pair and setting, tests/test_alu.py), the plain hybrid code
-//      of each side is given with no tap.
+//   4. Each side's cost is weighted by the other side's code (w_pu = cost_pu Cd, w_pd = cost_pd Cp: each
+//      side's cost over its own C, times Cp Cd). For each m, each side takes its pair with the least w among
+//      those whose own groups fit (k + g + j <= 15), the first in the order P low/high, M low/high on a tie;
+//      the m taken is the one with the least max(w_pu, w_pd), the lower m on a tie, among those whose two
+//      pairs fit together in the 15 full groups: max(k_pu, k_pd) + g + max(j_pu, j_pd) <= 15. Since the two
+//      sides' choices are independent but for that fit, this is the least max over all 16 pairs of an m
+//      wherever the fit does not bind. If no m fits (not met for any code pair and setting 4 or 6 from 0 to
+//      127, tests/test_alu.py and the same rule in Python), the plain hybrid code of each side is given with
+//      no tap.
 //   5. Layout of groups 3..17: first max(k_pu, k_pd) post groups (sel_post; pu_en on the first k_pu,
 //      pd_en on the first k_pd), then the g pre groups (sel_pre, both sides), then max(j_pu, j_pd)
 //      main groups (pu_en on the first j_pu, pd_en on the first j_pd); a group enabled on one side
@@ -49,7 +52,8 @@
 // setting and the 40 ohm drive setting, the rule's de-emphasis (from its enables) is within 0.43 dB
 // of its setting and its enabled units within 8.5 % of the code on each side (tests/test_alu.py, which
 // checks the RTL bit for bit against a Python statement of the same rule and those bounds).
-// Combinational; the sequencer registers its outputs.
+// Combinational; the sequencer registers its outputs. Each side's cost and weight are computed once for each m
+// and pair (32 a side), then a least of four a side and a least of eight over m.
 module alu (
     input  logic [6:0]  pu_code,
     input  logic [6:0]  pd_code,
@@ -169,112 +173,124 @@ module alu (
     cost = (cd > cz) ? cd : cz;
   endfunction
 
-  logic [2:0] npost, npre;
-  logic [6:0] cp, cd, codt;
-  logic [3:0] g;
+  logic [2:0]  npost, npre;
+  logic [6:0]  cp, cd, codt;
+  logic [3:0]  g;
+  logic [17:0] tp_pu, tq_pu, tp_pd, tq_pd;
 
+  // 1, 2: settings, pre groups and the per-side targets (1/1024 quarter units; main clamped at zero)
   always_comb begin
-    logic [17:0] tp_pu, tq_pu, tp_pd, tq_pd;
     logic [19:0] pre_u;
     logic [16:0] main_pu, main_pd;
-    logic [7:0]  pv_pu[2], mv_pu[2], pv_pd[2], mv_pd[2];
-    logic signed [12:0] ep_pu[2], em_pu[2], ep_pd[2], em_pd[2];
-    logic [13:0] c_pu, c_pd;
-    logic [20:0] jc, jpu, jpd, best_c;
-    logic        found;
-    logic [2:0]  best_m;
-    logic [7:0]  b_p_pu, b_m_pu, b_p_pd, b_m_pd;
-    logic [4:0]  kmax, jmax, k_pu, k_pd, j_pu, j_pd;
-    logic [4:0]  tot;
-    logic [4:0]  idx;
-
-    pu_en    = '0;
-    pd_en    = '0;
-    sel_pre  = '0;
-    sel_post = '0;
-    idx      = '0;
-    k_pu = '0;
-    k_pd = '0;
-    j_pu = '0;
-    j_pd = '0;
-    kmax = '0;
-    jmax = '0;
     npost = (tap_post == 3'd7) ? 3'd6 : tap_post;
     npre  = (tap_pre == 3'd7) ? 3'd6 : tap_pre;
     cp    = drive_sel ? two_thirds(pu_code) : pu_code;
     cd    = drive_sel ? two_thirds(pd_code) : pd_code;
     codt  = odt_sel ? pu_code : two_thirds(pu_code);
-
-    // 1. pre groups: round(f_pre Cp / 8) = (f10 Cp + 4096) >> 13
-    pre_u = {12'b0, f10(npre)} * {13'b0, cp} + 20'd4096;
+    pre_u = {12'b0, f10(npre)} * {13'b0, cp} + 20'd4096;   // round(f_pre Cp / 8) = (f10 Cp + 4096) >> 13
     g     = 4'(pre_u >> 13);
-
-    // 2. post and main targets, 1/1024 quarter units (main clamped at zero)
     tp_pu   = {10'b0, f10(npost)} * {11'b0, cp};
     tp_pd   = {10'b0, f10(npost)} * {11'b0, cd};
     main_pu = 17'({cp, 10'b0}) - 17'(tp_pu) - 17'({g, 13'b0});
     main_pd = 17'({cd, 10'b0}) - 17'(tp_pd) - 17'({g, 13'b0});
     tq_pu   = ({1'b0, cp, 10'b0} < 18'(tp_pu) + 18'({g, 13'b0})) ? 18'd0 : {1'b0, main_pu};
     tq_pd   = ({1'b0, cd, 10'b0} < 18'(tp_pd) + 18'({g, 13'b0})) ? 18'd0 : {1'b0, main_pd};
+  end
 
-    // 3, 4. search
-    found  = 1'b0;
-    best_c = '1;
-    best_m = 3'd0;
-    b_p_pu = 8'd0;
-    b_m_pu = 8'd0;
-    b_p_pd = 8'd0;
-    b_m_pd = 8'd0;
+  // 3: per binary select m and side, the lattice values below and above the targets, and each (P, M) pair's
+  // cost weighted by the other side's code (cost_pu Cd, cost_pd Cp). Index [m][i] of a value: i = 0 below, 1 above.
+  logic [7:0]  pv_pu[8][2], mv_pu[8][2], pv_pd[8][2], mv_pd[8][2];
+  logic [18:0] w_pu[8][2][2], w_pd[8][2][2];
+
+  always_comb begin
+    logic signed [12:0] ep_pu[2], em_pu[2], ep_pd[2], em_pd[2];
     for (int m = 0; m < 8; m++) begin
-      pv_pu[0] = lat_lo(tp_pu[16:0], 3'(m));
-      pv_pu[1] = lat_hi(tp_pu[16:0], 3'(m));
-      mv_pu[0] = lat_lo(tq_pu[16:0], ~3'(m));
-      mv_pu[1] = lat_hi(tq_pu[16:0], ~3'(m));
-      pv_pd[0] = lat_lo(tp_pd[16:0], 3'(m));
-      pv_pd[1] = lat_hi(tp_pd[16:0], 3'(m));
-      mv_pd[0] = lat_lo(tq_pd[16:0], ~3'(m));
-      mv_pd[1] = lat_hi(tq_pd[16:0], ~3'(m));
+      pv_pu[m][0] = lat_lo(tp_pu[16:0], 3'(m));
+      pv_pu[m][1] = lat_hi(tp_pu[16:0], 3'(m));
+      mv_pu[m][0] = lat_lo(tq_pu[16:0], ~3'(m));
+      mv_pu[m][1] = lat_hi(tq_pu[16:0], ~3'(m));
+      pv_pd[m][0] = lat_lo(tp_pd[16:0], 3'(m));
+      pv_pd[m][1] = lat_hi(tp_pd[16:0], 3'(m));
+      mv_pd[m][0] = lat_lo(tq_pd[16:0], ~3'(m));
+      mv_pd[m][1] = lat_hi(tq_pd[16:0], ~3'(m));
       for (int i = 0; i < 2; i++) begin
-        ep_pu[i] = err16(pv_pu[i], tp_pu);
-        em_pu[i] = err16(mv_pu[i], tq_pu);
-        ep_pd[i] = err16(pv_pd[i], tp_pd);
-        em_pd[i] = err16(mv_pd[i], tq_pd);
+        ep_pu[i] = err16(pv_pu[m][i], tp_pu);
+        em_pu[i] = err16(mv_pu[m][i], tq_pu);
+        ep_pd[i] = err16(pv_pd[m][i], tp_pd);
+        em_pd[i] = err16(mv_pd[m][i], tq_pd);
       end
       for (int a = 0; a < 2; a++)
-        for (int b = 0; b < 2; b++)
-          for (int c = 0; c < 2; c++)
-            for (int d = 0; d < 2; d++) begin
-              c_pu = cost(ep_pu[a], em_pu[b], npost);
-              c_pd = cost(ep_pd[c], em_pd[d], npost);
-              k_pu = 5'(pv_pu[a] >> 3);
-              j_pu = 5'(mv_pu[b] >> 3);
-              k_pd = 5'(pv_pd[c] >> 3);
-              j_pd = 5'(mv_pd[d] >> 3);
-              kmax = (k_pu > k_pd) ? k_pu : k_pd;
-              jmax = (j_pu > j_pd) ? j_pu : j_pd;
-              tot  = kmax + 5'(g) + jmax;
-              jpu  = {7'b0, c_pu} * {14'b0, cd};
-              jpd  = {7'b0, c_pd} * {14'b0, cp};
-              jc   = (jpu > jpd) ? jpu : jpd;
-              if (tot <= 5'd15 && (!found || jc < best_c)) begin
-                found  = 1'b1;
-                best_c = jc;
-                best_m = 3'(m);
-                b_p_pu = pv_pu[a];
-                b_m_pu = mv_pu[b];
-                b_p_pd = pv_pd[c];
-                b_m_pd = mv_pd[d];
-              end
-            end
+        for (int b = 0; b < 2; b++) begin
+          w_pu[m][a][b] = {5'b0, cost(ep_pu[a], em_pu[b], npost)} * {12'b0, cd};
+          w_pd[m][a][b] = {5'b0, cost(ep_pd[a], em_pd[b], npost)} * {12'b0, cp};
+        end
     end
+  end
 
-    // 5. layout
-    if (found) begin
-      k_pu = 5'(b_p_pu >> 3);
-      j_pu = 5'(b_m_pu >> 3);
-      k_pd = 5'(b_p_pd >> 3);
-      j_pd = 5'(b_m_pd >> 3);
+  // 4: per m and side the least of the four pairs, key {pair does not fit in 15 full groups, weighted cost}, the
+  // lower pair index winning a tie (index 2 a + b: P below / above, M below / above); then per m the joint key
+  // {the two sides' pairs do not fit together, max(w_pu, w_pd)}, and the least over m, the lower m winning a tie.
+  logic [1:0]  ps_pu[8], ps_pd[8];
+  logic [2:0]  best_m;
+  logic        found;
+
+  always_comb begin
+    logic [19:0] kb_pu, kb_pd, kx, jk, best_k;
+    logic [4:0]  k_pu, k_pd, j_pu, j_pd, kmax, jmax;
+    best_k = '1;
+    best_m = 3'd0;
+    for (int m = 0; m < 8; m++) begin
+      kb_pu = '1;
+      kb_pd = '1;
+      ps_pu[m] = 2'd0;
+      ps_pd[m] = 2'd0;
+      for (int x = 0; x < 4; x++) begin
+        kx = {(5'(pv_pu[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pu[m][x & 1] >> 3) > 5'd15), w_pu[m][x >> 1][x & 1]};
+        if (x == 0 || kx < kb_pu) begin
+          kb_pu = kx;
+          ps_pu[m] = 2'(x);
+        end
+        kx = {(5'(pv_pd[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pd[m][x & 1] >> 3) > 5'd15), w_pd[m][x >> 1][x & 1]};
+        if (x == 0 || kx < kb_pd) begin
+          kb_pd = kx;
+          ps_pd[m] = 2'(x);
+        end
+      end
+      k_pu = 5'(pv_pu[m][ps_pu[m][1]] >> 3);
+      j_pu = 5'(mv_pu[m][ps_pu[m][0]] >> 3);
+      k_pd = 5'(pv_pd[m][ps_pd[m][1]] >> 3);
+      j_pd = 5'(mv_pd[m][ps_pd[m][0]] >> 3);
       kmax = (k_pu > k_pd) ? k_pu : k_pd;
+      jmax = (j_pu > j_pd) ? j_pu : j_pd;
+      jk = {(kb_pu[19] | kb_pd[19] | (kmax + 5'(g) + jmax > 5'd15)),
+            ((kb_pu[18:0] > kb_pd[18:0]) ? kb_pu[18:0] : kb_pd[18:0])};
+      if (m == 0 || jk < best_k) begin
+        best_k = jk;
+        best_m = 3'(m);
+      end
+    end
+    found = !best_k[19];
+  end
+
+  // 5: layout
+  always_comb begin
+    logic [7:0] b_p_pu, b_m_pu, b_p_pd, b_m_pd;
+    logic [4:0] kmax, k_pu, k_pd, j_pu, j_pd, idx;
+    idx    = '0;
+    b_p_pu = pv_pu[best_m][ps_pu[best_m][1]];
+    b_m_pu = mv_pu[best_m][ps_pu[best_m][0]];
+    b_p_pd = pv_pd[best_m][ps_pd[best_m][1]];
+    b_m_pd = mv_pd[best_m][ps_pd[best_m][0]];
+    k_pu = 5'(b_p_pu >> 3);
+    j_pu = 5'(b_m_pu >> 3);
+    k_pd = 5'(b_p_pd >> 3);
+    j_pd = 5'(b_m_pd >> 3);
+    kmax = (k_pu > k_pd) ? k_pu : k_pd;
+    pu_en    = '0;
+    pd_en    = '0;
+    sel_pre  = '0;
+    sel_post = '0;
+    if (found) begin
       pu_en[2:0] = b_p_pu[2:0] | b_m_pu[2:0];
       pd_en[2:0] = b_p_pd[2:0] | b_m_pd[2:0];
       sel_post[2:0] = best_m & (pu_en[2:0] | pd_en[2:0]);
@@ -294,8 +310,8 @@ module alu (
         end
       end
     end else begin
-      pu_en    = hybrid(cp);
-      pd_en    = hybrid(cd);
+      pu_en = hybrid(cp);
+      pd_en = hybrid(cd);
     end
     odt_en = hybrid(codt);
   end

@@ -3,8 +3,8 @@
 The rule (rtl/alu.sv's text): per side C (the code at the drive setting), post target p = f_N C and main
 target q = C - p - 8 g in quarter units, g whole pre groups; for each binary-group select m the nearest
 post sets 8 k + (subset of m) and main sets 8 j + (subset of not m) below and above the targets; cost
-max(|A eP - B eM|, 4 |eP + eM|) per side, the pair with the least max(cost_pu Cd, cost_pd Cp) among
-those that fit in the 15 full groups. The bounds: at the 40 ohm setting, every pull-up / pull-down
+max(|A eP - B eM|, 4 |eP + eM|), weighted by the other side's code; per m each side's least pair among
+those that fit in the 15 full groups, and the m with the least max of the two that fit together. The bounds: at the 40 ohm setting, every pull-up / pull-down
 code pair from 40 to 127 with the other side within 5 codes, every post setting 0..6: de-emphasis
 20 log10(1 / (1 - 2 f)) from the enables within 0.5 dB of the setting on each side and the enabled
 units within 10 % of the code.
@@ -52,6 +52,11 @@ def lattice(t, mask):
 
 
 def ref_alu(pu_code, pd_code, drive_sel=0, odt_sel=0, tap_pre=0, tap_post=0):
+    return ref_search(pu_code, pd_code, drive_sel, odt_sel, tap_pre, tap_post)[0]
+
+
+def ref_search(pu_code, pd_code, drive_sel=0, odt_sel=0, tap_pre=0, tap_post=0):
+    """(outputs, fits): fits is False where the rule falls back to the plain code."""
     npost, npre = min(tap_post, 6), min(tap_pre, 6)
     cp = two_thirds(pu_code) if drive_sel else pu_code
     cd = two_thirds(pd_code) if drive_sel else pd_code
@@ -63,28 +68,30 @@ def ref_alu(pu_code, pd_code, drive_sel=0, odt_sel=0, tap_pre=0, tap_post=0):
         targets[side] = (p, max(0, 1024 * c - p - 8192 * g))
     best = None
     for m in range(8):
-        cands = {}
-        for side in ("pu", "pd"):
+        pick = {}
+        for side, other in (("pu", cd), ("pd", cp)):
             p, q = targets[side]
-            lst = []
-            for pv in lattice(p, m):
+            least = None
+            for pv in lattice(p, m):                     # pair order: P below, above; M below, above
                 for mv in lattice(q, 7 & ~m):
                     ep = (1024 * pv - p) >> 6
                     em = (1024 * mv - q) >> 6
                     cost = max(abs(WA[npost] * ep - WB[npost] * em), 4 * abs(ep + em))
-                    lst.append((cost, pv, mv))
-            cands[side] = lst
-        for cpu, pp, mp in cands["pu"]:
-            for cpd, ppd, mpd in cands["pd"]:
-                if max(pp >> 3, ppd >> 3) + g + max(mp >> 3, mpd >> 3) > 15:
-                    continue
-                jc = max(cpu * cd, cpd * cp)
-                if best is None or jc < best[0]:
-                    best = (jc, m, pp, mp, ppd, mpd)
+                    key = (int((pv >> 3) + g + (mv >> 3) > 15), cost * other)
+                    if least is None or key < least[0]:
+                        least = (key, pv, mv)
+            pick[side] = least
+        (ku, pp, mp), (kd, ppd, mpd) = pick["pu"], pick["pd"]
+        misfit = ku[0] or kd[0] or max(pp >> 3, ppd >> 3) + g + max(mp >> 3, mpd >> 3) > 15
+        key = (int(misfit), max(ku[1], kd[1]))
+        if best is None or key < best[0]:
+            best = (key, m, pp, mp, ppd, mpd)
+    if best[0][0]:
+        best = None
     out = {"odt_en": hybrid(codt)}
     if best is None:
         out.update(pu_en=hybrid(cp), pd_en=hybrid(cd), sel_pre=[0] * 18, sel_post=[0] * 18)
-        return out
+        return out, False
     _, m, pp, mp, ppd, mpd = best
     kp, jp, kd, jd = pp >> 3, mp >> 3, ppd >> 3, mpd >> 3
     kmax = max(kp, kd)
@@ -101,7 +108,7 @@ def ref_alu(pu_code, pd_code, drive_sel=0, odt_sel=0, tap_pre=0, tap_post=0):
             post.append(0); pre.append(0)
             pu.append(int(i - kmax - g < jp)); pd.append(int(i - kmax - g < jd))
     out.update(pu_en=pu, pd_en=pd, sel_pre=pre, sel_post=post)
-    return out
+    return out, True
 
 
 def side_figures(en, post, code):
@@ -182,3 +189,11 @@ def test_bad_arguments_raise():
                 {"pu_code": 1, "pd_code": 1, "mode": 3}):
         with pytest.raises(ValueError):
             alu_run.alu_many([bad])
+
+
+def test_rule_always_fits_at_the_top_settings():
+    """The fallback (plain code, no tap) is not reached for any code pair 0..127 at settings 4 and 6."""
+    for a in range(128):
+        for b in range(128):
+            for n in (4, 6):
+                assert ref_search(a, b, tap_post=n)[1], (a, b, n)

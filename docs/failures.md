@@ -209,3 +209,30 @@ One note each: symptom; cause; fix. Newest last within each block.
   crossings move by several ps a period (crosstalk onto the pair), so the narrower pulses die. Fix: the ss
   code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
   3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
+
+## ZQ calibration, ALU and the driver bench
+
+- Symptom: the zq_cmp bench read an offset of +1.43 mV with 3.39 mV of hysteresis at tt, and every
+  alternating step under 4 mV failed. Cause: the first decisions of each run fall in the reference
+  divider's settling from the zero-volt start (vref 0.343 V at 2 ns, 0.9 mV low at 3 ns), and the rising
+  ramp's "first decision 1" was one of them. Fix: the rising ramp's crossing counts only after a decision
+  0, and the alternating runs are judged from edge 6 ns on; the comparator then reads -0.27 mV of offset
+  and 0.002 mV of hysteresis at tt.
+- Symptom: in the same bench a test `qk gt vdd / 2` passed for every decision. Cause: inside `.control`
+  `vdd` is the node vector v(vdd) of the transient (0 at its first point), not the corner's parameter.
+  Fix: the threshold from a measure of v(vdd) after the supplies settle.
+- Symptom: at ff the zq_cmp and zq transients stopped ("timestep too small", node ck) with a kit
+  BUFx4_ASAP7_75t_R driving ck and then with a kit DFFHQNx1_ASAP7_75t_R clocked by ck as the load on q.
+  Cause: the kit cells' internal clock nodes at the fast corner's edges (not resolved). Fix: the clock
+  through 100 ohm from its source and a kit INVx1_ASAP7_75t_R (the synchronizer's input) as q's load.
+- Symptom: the replica table at every code took 6.5 minutes at tt (256 operating points, each starting
+  from gmin stepping) and lost its loop variables after the first point. Cause: each `op` makes a new
+  plot, and vectors live in the plot that made them. Fix: with the pad and the node held at VDDQ/2 by
+  sources, each bit's legs carry their own current whatever the other bits, so seven one-bit codes a side
+  give every code exactly (checked against codes 85, 106 and 127 in the same run: 0.002 % at tt); the
+  script writes every level as a number.
+- Symptom: yosys's abc ran for more than 10 minutes on the first ALU. Cause: the search was written as one
+  chain of 128 compare-and-replace steps, with each side's cost and weight recomputed in each of the 16
+  pairs of each select (256 multipliers). Fix: the costs and weights once for each select and pair (64
+  each) and the least key by a tournament of depth 7, the same rule and the same outputs bit for bit
+  (tests/test_alu.py).
