@@ -34,13 +34,13 @@
 //      being (1 - f_N) w_N and f_N w_N with w_N = 3.474 / (1 - 2 f_N): the de-emphasis slope
 //      (20 / ln 10) 2 / (1 - 2 f) dB per unit of f, over a 0.5 dB aim, against a 10 % aim on the
 //      impedance; both errors are then in the same measure, a share of their aim times C.
-//   4. Each side's cost is weighted by the other side's code (w_pu = cost_pu Cd, w_pd = cost_pd Cp: each
-//      side's cost over its own C, times Cp Cd). For each m, each side takes its pair with the least w among
-//      those whose own groups fit (k + g + j <= 15), the first in the order P low/high, M low/high on a tie;
-//      the m taken is the one with the least max(w_pu, w_pd), the lower m on a tie, among those whose two
-//      pairs fit together in the 15 full groups: max(k_pu, k_pd) + g + max(j_pu, j_pd) <= 15. Since the two
-//      sides' choices are independent but for that fit, this is the least max over all 16 pairs of an m
-//      wherever the fit does not bind. If no m fits (not met for any code pair and setting 4 or 6 from 0 to
+//   4. For each m, each side takes its pair with the least cost among those whose own groups fit
+//      (k + g + j <= 15), the first in the order P low/high, M low/high on a tie. The sides' costs are then
+//      weighted by the other side's code (w_pu = cost_pu Cd, w_pd = cost_pd Cp: each side's cost over its
+//      own C, times Cp Cd), and the m taken is the one with the least max(w_pu, w_pd), the lower m on a tie,
+//      among those whose two pairs fit together in the 15 full groups: max(k_pu, k_pd) + g + max(j_pu, j_pd)
+//      <= 15. The two sides' choices are independent but for that fit, so this is the least max over all 16
+//      pairs of an m wherever the fit does not bind. If no m fits (not met for any code pair and setting 4 or 6 from 0 to
 //      127, tests/test_alu.py and the same rule in Python), the plain hybrid code of each side is given with
 //      no tap.
 //   5. Layout of groups 3..17: first max(k_pu, k_pd) post groups (sel_post; pu_en on the first k_pu,
@@ -52,8 +52,9 @@
 // setting and the 40 ohm drive setting, the rule's de-emphasis (from its enables) is within 0.43 dB
 // of its setting and its enabled units within 8.5 % of the code on each side (tests/test_alu.py, which
 // checks the RTL bit for bit against a Python statement of the same rule and those bounds).
-// Combinational; the sequencer registers its outputs. Each side's cost and weight are computed once for each m
-// and pair (32 a side), then a least of four a side and a least of eight over m.
+// Combinational; the sequencer registers its outputs. Each side's cost is computed once for each m and pair (32 a
+// side, from 16 products of a tap weight and an error), then a least of four a side, 16 weights and a least of
+// eight over m.
 module alu (
     input  logic [6:0]  pu_code,
     input  logic [6:0]  pd_code,
@@ -157,22 +158,6 @@ module alu (
     err16 = 13'(d >>> 6);
   endfunction
 
-  function automatic logic [13:0] absd(input logic signed [14:0] v);
-    absd = (v < 0) ? 14'(-v) : 14'(v);
-  endfunction
-
-  // A side's cost: max(|A eP - B eM|, 4 |eP + eM|).
-  function automatic logic [13:0] cost(input logic signed [12:0] ep, input logic signed [12:0] em,
-                                       input logic [2:0] n);
-    logic signed [14:0] d, z;
-    logic [13:0] cd, cz;
-    d = 15'(ep) * $signed({10'b0, wa(n)}) - 15'(em) * $signed({10'b0, wb(n)});
-    z = (15'(ep) + 15'(em)) <<< 2;
-    cd = absd(d);
-    cz = absd(z);
-    cost = (cd > cz) ? cd : cz;
-  endfunction
-
   logic [2:0]  npost, npre;
   logic [6:0]  cp, cd, codt;
   logic [3:0]  g;
@@ -197,13 +182,23 @@ module alu (
     tq_pd   = ({1'b0, cd, 10'b0} < 18'(tp_pd) + 18'({g, 13'b0})) ? 18'd0 : {1'b0, main_pd};
   end
 
-  // 3: per binary select m and side, the lattice values below and above the targets, and each (P, M) pair's
-  // cost weighted by the other side's code (cost_pu Cd, cost_pd Cp). Index [m][i] of a value: i = 0 below, 1 above.
+  // 3, 4: per binary select m and side, the lattice values below and above the targets (index [m][i]: i = 0 below,
+  // 1 above), each of the four pairs' cost (pair index 2 a + b: P below / above, M below / above), and the least
+  // pair by the key {pair does not fit in 15 full groups, cost}, the lower index winning a tie.
   logic [7:0]  pv_pu[8][2], mv_pu[8][2], pv_pd[8][2], mv_pd[8][2];
-  logic [18:0] w_pu[8][2][2], w_pd[8][2][2];
+  logic [1:0]  ps_pu[8], ps_pd[8];
+  logic [12:0] cb_pu[8], cb_pd[8];
+  logic        mf_pu[8], mf_pd[8];
+
+  function automatic logic [12:0] absv(input logic signed [12:0] v);
+    absv = (v < 0) ? 13'(-v) : 13'(v);
+  endfunction
 
   always_comb begin
-    logic signed [12:0] ep_pu[2], em_pu[2], ep_pd[2], em_pd[2];
+    logic signed [8:0]  ep[2], em[2];
+    logic signed [12:0] ae[2], be[2], d, z;
+    logic [12:0] cd_, cz_;
+    logic [13:0] kx, kb;
     for (int m = 0; m < 8; m++) begin
       pv_pu[m][0] = lat_lo(tp_pu[16:0], 3'(m));
       pv_pu[m][1] = lat_hi(tp_pu[16:0], 3'(m));
@@ -213,57 +208,74 @@ module alu (
       pv_pd[m][1] = lat_hi(tp_pd[16:0], 3'(m));
       mv_pd[m][0] = lat_lo(tq_pd[16:0], ~3'(m));
       mv_pd[m][1] = lat_hi(tq_pd[16:0], ~3'(m));
+      // pull-up side
       for (int i = 0; i < 2; i++) begin
-        ep_pu[i] = err16(pv_pu[m][i], tp_pu);
-        em_pu[i] = err16(mv_pu[m][i], tq_pu);
-        ep_pd[i] = err16(pv_pd[m][i], tp_pd);
-        em_pd[i] = err16(mv_pd[m][i], tq_pd);
+        ep[i] = 9'(err16(pv_pu[m][i], tp_pu));     // within +-8 quarter units: 9 bits in 1/16
+        em[i] = 9'(err16(mv_pu[m][i], tq_pu));
+        ae[i] = ep[i] * $signed({1'b0, wa(npost)});
+        be[i] = em[i] * $signed({1'b0, wb(npost)});
       end
-      for (int a = 0; a < 2; a++)
-        for (int b = 0; b < 2; b++) begin
-          w_pu[m][a][b] = {5'b0, cost(ep_pu[a], em_pu[b], npost)} * {12'b0, cd};
-          w_pd[m][a][b] = {5'b0, cost(ep_pd[a], em_pd[b], npost)} * {12'b0, cp};
+      kb = '1;
+      ps_pu[m] = 2'd0;
+      for (int x = 0; x < 4; x++) begin
+        d   = ae[x >> 1] - be[x & 1];
+        z   = (13'(ep[x >> 1]) + 13'(em[x & 1])) <<< 2;
+        cd_ = absv(d);
+        cz_ = absv(z);
+        kx  = {(5'(pv_pu[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pu[m][x & 1] >> 3) > 5'd15), ((cd_ > cz_) ? cd_ : cz_)};
+        if (x == 0 || kx < kb) begin
+          kb = kx;
+          ps_pu[m] = 2'(x);
         end
+      end
+      mf_pu[m] = kb[13];
+      cb_pu[m] = kb[12:0];
+      // pull-down side
+      for (int i = 0; i < 2; i++) begin
+        ep[i] = 9'(err16(pv_pd[m][i], tp_pd));
+        em[i] = 9'(err16(mv_pd[m][i], tq_pd));
+        ae[i] = ep[i] * $signed({1'b0, wa(npost)});
+        be[i] = em[i] * $signed({1'b0, wb(npost)});
+      end
+      kb = '1;
+      ps_pd[m] = 2'd0;
+      for (int x = 0; x < 4; x++) begin
+        d   = ae[x >> 1] - be[x & 1];
+        z   = (13'(ep[x >> 1]) + 13'(em[x & 1])) <<< 2;
+        cd_ = absv(d);
+        cz_ = absv(z);
+        kx  = {(5'(pv_pd[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pd[m][x & 1] >> 3) > 5'd15), ((cd_ > cz_) ? cd_ : cz_)};
+        if (x == 0 || kx < kb) begin
+          kb = kx;
+          ps_pd[m] = 2'(x);
+        end
+      end
+      mf_pd[m] = kb[13];
+      cb_pd[m] = kb[12:0];
     end
   end
 
-  // 4: per m and side the least of the four pairs, key {pair does not fit in 15 full groups, weighted cost}, the
-  // lower pair index winning a tie (index 2 a + b: P below / above, M below / above); then per m the joint key
-  // {the two sides' pairs do not fit together, max(w_pu, w_pd)}, and the least over m, the lower m winning a tie.
-  logic [1:0]  ps_pu[8], ps_pd[8];
+  // 4 (continued): per m the joint key {the sides' pairs do not fit together, max(cost_pu Cd, cost_pd Cp)}, and
+  // the least over m, the lower m winning a tie.
   logic [2:0]  best_m;
   logic        found;
 
   always_comb begin
-    logic [19:0] kb_pu, kb_pd, kx, jk, best_k;
+    logic [19:0] jk, best_k;
+    logic [18:0] wu, wd;
     logic [4:0]  k_pu, k_pd, j_pu, j_pd, kmax, jmax;
     best_k = '1;
     best_m = 3'd0;
     for (int m = 0; m < 8; m++) begin
-      kb_pu = '1;
-      kb_pd = '1;
-      ps_pu[m] = 2'd0;
-      ps_pd[m] = 2'd0;
-      for (int x = 0; x < 4; x++) begin
-        kx = {(5'(pv_pu[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pu[m][x & 1] >> 3) > 5'd15), w_pu[m][x >> 1][x & 1]};
-        if (x == 0 || kx < kb_pu) begin
-          kb_pu = kx;
-          ps_pu[m] = 2'(x);
-        end
-        kx = {(5'(pv_pd[m][x >> 1] >> 3) + 5'(g) + 5'(mv_pd[m][x & 1] >> 3) > 5'd15), w_pd[m][x >> 1][x & 1]};
-        if (x == 0 || kx < kb_pd) begin
-          kb_pd = kx;
-          ps_pd[m] = 2'(x);
-        end
-      end
+      wu   = {6'b0, cb_pu[m]} * {12'b0, cd};
+      wd   = {6'b0, cb_pd[m]} * {12'b0, cp};
       k_pu = 5'(pv_pu[m][ps_pu[m][1]] >> 3);
       j_pu = 5'(mv_pu[m][ps_pu[m][0]] >> 3);
       k_pd = 5'(pv_pd[m][ps_pd[m][1]] >> 3);
       j_pd = 5'(mv_pd[m][ps_pd[m][0]] >> 3);
       kmax = (k_pu > k_pd) ? k_pu : k_pd;
       jmax = (j_pu > j_pd) ? j_pu : j_pd;
-      jk = {(kb_pu[19] | kb_pd[19] | (kmax + 5'(g) + jmax > 5'd15)),
-            ((kb_pu[18:0] > kb_pd[18:0]) ? kb_pu[18:0] : kb_pd[18:0])};
+      jk = {(mf_pu[m] | mf_pd[m] | (kmax + 5'(g) + jmax > 5'd15)), ((wu > wd) ? wu : wd)};
       if (m == 0 || jk < best_k) begin
         best_k = jk;
         best_m = 3'(m);

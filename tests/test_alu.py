@@ -3,8 +3,9 @@
 The rule (rtl/alu.sv's text): per side C (the code at the drive setting), post target p = f_N C and main
 target q = C - p - 8 g in quarter units, g whole pre groups; for each binary-group select m the nearest
 post sets 8 k + (subset of m) and main sets 8 j + (subset of not m) below and above the targets; cost
-max(|A eP - B eM|, 4 |eP + eM|), weighted by the other side's code; per m each side's least pair among
-those that fit in the 15 full groups, and the m with the least max of the two that fit together. The bounds: at the 40 ohm setting, every pull-up / pull-down
+max(|A eP - B eM|, 4 |eP + eM|); per m each side's least pair among those that fit in the 15 full
+groups, its cost weighted by the other side's code, and the m with the least max of the two weighted
+costs whose pairs fit together. The bounds: at the 40 ohm setting, every pull-up / pull-down
 code pair from 40 to 127 with the other side within 5 codes, every post setting 0..6: de-emphasis
 20 log10(1 / (1 - 2 f)) from the enables within 0.5 dB of the setting on each side and the enabled
 units within 10 % of the code.
@@ -77,13 +78,13 @@ def ref_search(pu_code, pd_code, drive_sel=0, odt_sel=0, tap_pre=0, tap_post=0):
                     ep = (1024 * pv - p) >> 6
                     em = (1024 * mv - q) >> 6
                     cost = max(abs(WA[npost] * ep - WB[npost] * em), 4 * abs(ep + em))
-                    key = (int((pv >> 3) + g + (mv >> 3) > 15), cost * other)
+                    key = (int((pv >> 3) + g + (mv >> 3) > 15), cost)
                     if least is None or key < least[0]:
                         least = (key, pv, mv)
-            pick[side] = least
-        (ku, pp, mp), (kd, ppd, mpd) = pick["pu"], pick["pd"]
-        misfit = ku[0] or kd[0] or max(pp >> 3, ppd >> 3) + g + max(mp >> 3, mpd >> 3) > 15
-        key = (int(misfit), max(ku[1], kd[1]))
+            pick[side] = (least[0][0], least[0][1] * other, least[1], least[2])
+        (fu, wu, pp, mp), (fd, wd, ppd, mpd) = pick["pu"], pick["pd"]
+        misfit = fu or fd or max(pp >> 3, ppd >> 3) + g + max(mp >> 3, mpd >> 3) > 15
+        key = (int(misfit), max(wu, wd))
         if best is None or key < best[0]:
             best = (key, m, pp, mp, ppd, mpd)
     if best[0][0]:
