@@ -7,7 +7,8 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    (sum_check_pct, the worst difference; over 0.1 % fails the bench).
 2. The level's decisions on transistors: the whole zq level (replica, reference, zq_mux, zq_cmp) with the external
    240 ohm (not spread by res_scale) and 2 pF of pad and package on zq_pad, clocked at 1 GHz through 100 ohm,
-   zq_hi into a kit INVx1_ASAP7_75t_R (the synchronizer's input; a kit flop there stalled the ff run); four 12 ns phases: zq_sel = 0 with the pull-up code at the table's crossing
+   zq_hi into a kit INVx1_ASAP7_75t_R (the synchronizer's input; a kit flop there stalled the ff run), at most 2 ps
+   a time step (at 4 ps the ff run stalled at a clock edge on ck); four 12 ns phases: zq_sel = 0 with the pull-up code at the table's crossing
    code lo and lo + 1 (pd code 0), then zq_sel = 1 with the pull-up code at the nearest code to 240 ohm and the
    pull-down code at its crossing lo and lo + 1 against that pull-up copy. zq_hi is read 0.8 ns after each of the
    last four clock edges of a phase; every read must agree with the table (pull-up: 0 at lo, 1 at lo + 1; pull-down:
@@ -121,7 +122,7 @@ def level_deck(header, netlist, phases):
             + " zq_sel ck zq_hi vdd vddq 0 zq",
             "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
             "cwqn qn 0 {wire_ff*cap_scale*1f}",
-            ".control", f"tran 1p {tstop:.1f}n 0 4p uic",
+            ".control", f"tran 1p {tstop:.1f}n 0 2p uic",
             "let tlast = time[length(time) - 1]",
             f"if tlast lt {tstop * 0.999:.4f}e-9", 'echo "zq: the transient stopped early"', "quit", "end"]
     for i in range(len(phases)):

@@ -23,16 +23,15 @@
 * pd_code<b> -> ctl_inv -> ctl_inv -> gn<b> (up to 85 fins). Static code lines; the sequencer waits 128 clocks after a
 * code change before it reads the comparator.
 *
-* zq: zq_rep; the reference vref = VDDQ / 2 from two equal resistors of {5k*res_scale} (70 uA at 0.7 V; their ratio
-* does not move with res_scale) with {200f*cap_scale} of decoupling (2.5 kohm x 200 fF = 0.5 ns, the comparator's
-* kickback on it is filtered and settled within a clock); zq_mux selects zq_pad (zq_sel = 0) or nd (zq_sel = 1) onto
-* the comparator's inp and takes vref through its matched always-on gate onto inn; zq_cmp (inp = selected node,
-* inn = vref) gives zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up replica is stronger than
+* zq: zq_rep; zq_mux, which makes the reference VDDQ / 2 (two equal resistors of {5k*res_scale} and {200f*cap_scale}
+* of decoupling, its text gives the sizes), selects zq_pad (zq_sel = 0) or nd (zq_sel = 1) onto the comparator's inp
+* and takes the reference through its matched always-on gate onto inn; zq_cmp (inp = the selected node,
+* inn = the reference) gives zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up replica is stronger than
 * 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy.
 * Figures: benches/zq_bench.py (replica resistance against code, the crossing codes, the level's decisions through the
 * mux and comparator), benches/zq_cmp_tb.sp (the comparator).
-* Wire load: one {wire_ff*cap_scale*1f} on each gate line, on nd, vref and the comparator inputs; the legs and cells
-* carry their own.
+* Wire load: one {wire_ff*cap_scale*1f} on each gate line made here and on nd and zq_pad; the leaves carry their own
+* (the reference, the comparator inputs).
 
 .subckt zq_rep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss
@@ -107,10 +106,6 @@ cpad zq_pad vss {wire_ff*cap_scale*1f}
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 zq_sel ck zq_hi vdd vddq vss
 xrep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss zq_rep
-rr1 vddq vref {5k*res_scale}
-rr2 vref vss {5k*res_scale}
-crf vref vss {200f*cap_scale}
-cwr vref vss {wire_ff*cap_scale*1f}
-xmux zq_pad nd zq_sel vref cin cref vdd vss zq_mux
+xmux zq_pad nd zq_sel cin cref vdd vddq vss zq_mux
 xcmp cin cref ck zq_hi vdd vss zq_cmp
 .ends zq

@@ -236,3 +236,7 @@ One note each: symptom; cause; fix. Newest last within each block.
   pairs of each select (256 multipliers). Fix: the costs and weights once for each select and pair (64
   each) and the least key by a tournament of depth 7, the same rule and the same outputs bit for bit
   (tests/test_alu.py).
+- Symptom: the zq level's transient at ff stopped at 3.05 ns ("timestep too small", node ck) with a 4 ps
+  maximum step, where the comparator alone had run. Cause: the comparator's regeneration at the fast
+  corner's clock edge within one 4 ps step (not resolved further). Fix: a 2 ps maximum step in the zq
+  bench's level run (the ff run then completes with every decision right).
