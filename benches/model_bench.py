@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""The model bench: the statistical model of the lane at one corner, from block runs of that corner.
+
+Run by signoff as the command of [[bench]] model, at each corner. It makes the block runs of
+model/blocks.py on transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (three ngspice runs,
+one thread each: data_long, data_short, timing), builds each channel's edge responses
+(model/stateye.py), chooses the codes on the statistical eye (model/choose.py) and prints
+
+    eye_width_long_ui, eye_width_short_ui   eye width at an estimated BER of 1e-12 with 0.6 ps rms
+                                            jitter and 2 mV rms noise, on the chosen codes (model)
+    eye_height_long_mv, eye_height_short_mv the vertical eye at 1e-12 at the eye's centre
+    tap_post_db_C, vref_code_C, dly_code_C  the chosen codes of channel C (long, short)
+    strobe_r_ps_C, strobe_f_ps_C            where those codes put ck_r and ck_f: ps after the eye's
+                                            centre (negative: earlier)
+    cpu_s_data_long, cpu_s_data_short, cpu_s_timing, cpu_s_blocks, block_runs
+                                            each block run's CPU seconds, their sum and their count
+    pulse_fft_err_C                         the check of the dm path's pulse at the slicer input
+                                            against an FFT of the channel's S21 (model/channel.py)
+                                            driven by a trapezoid of the driver's measured edge:
+                                            the largest difference of the cursors (pre 1, main,
+                                            post 1..3), each as a share of its pulse's DC swing
+    pulse_fft_dt_ps_C                       the main cursor's time, transistors minus FFT
+    pda_err_uv_C                            the check of the statistical eye's peak distortion: the
+                                            worst one and worst zero from the chain against the
+                                            same patterns summed as waveforms, largest |difference|
+    support_err_mv_C                        the chain's distribution of a one (no noise or
+                                            crosstalk): its least level against the worst one
+
+The run fails (exit non-zero) when a block run fails, a response is not settled, a check exceeds
+its bound (PULSE_FFT_MAX, PDA_MAX_V, the support within two bins), or a figure is not finite.
+The training time (row training_time, model.train_us) is not printed: the logic's trainer is not
+built yet.
+
+    .venv/bin/python benches/model_bench.py --plot RUN_DIR OUT.png NOTE
+        draws both channels' bathtubs from RUN_DIR/model.json (a run of this bench).
+"""
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import channel  # noqa: E402
+import choose  # noqa: E402
+import stateye as se  # noqa: E402
+
+UI = se.UI
+# Bounds of the checks. The FFT's source and termination are the nominal 40 and 60 ohm, while the
+# corner's driver and ODT run on the fixed tt codes (52 and 79 ohm at ss, spice/tx_drv.sp), and the
+# driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off,
+# of the wrong sign or half its size.
+PULSE_FFT_MAX = 0.08
+PDA_MAX_V = 1e-6
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def pulse_fft_check(d, chan):
+    """(largest cursor difference as a share of the DC swing, main cursor time difference s)."""
+    ch = channel.design_channels()[f"chan_{chan}"]
+    dt, pre = d["dt"], d["pre"]
+    rise, fall = np.asarray(d["dm_rise"]), np.asarray(d["dm_fall"])
+    tau = -pre + np.arange(rise.size) * dt
+    p = rise + np.interp(tau - UI, tau, fall, left=0.0, right=fall[-1])
+    a_tr = rise[-1]
+    tx = np.asarray(d["tx_rise"])
+    d_tx = float(np.interp(0.5 * tx[-1], tx[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1],
+                           tau[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1]))
+    edge = d["tx_edge_2080"] / 0.6
+    t, v = channel.pulse_response(ch, UI, 40.0, 60.0, edge=edge, dt=dt)
+    g = channel.dc_gain(ch, 40.0, 60.0)
+    tf = t - UI / 2 + d_tx                       # the FFT pulse's rising 50 % at the driver's delay
+    im = int(np.argmax(p))
+    tm = tau[im]
+    tm_fft = tf[int(np.argmax(v))]
+    errs = []
+    for k in (-1, 0, 1, 2, 3):
+        x = tm + k * UI
+        errs.append(abs(np.interp(x, tau, p) / a_tr - np.interp(x, tf, v) / g))
+    return max(errs), tm - tm_fft
+
+
+def pda_check(r, u):
+    """(largest |chain - waveform sum| over the worst one and zero, V; the worst one, V)."""
+    pd = se.peak_distortion(r, u)
+    e1 = abs(pd["one"] - se.pattern_value(r, pd["one_bits"], u, pd["j0"]))
+    e0 = abs(pd["zero"] - se.pattern_value(r, pd["zero_bits"], u, pd["j0"]))
+    return max(e1, e0), pd
+
+
+def support_check(r, u, dv=0.25e-3):
+    """|least level of the chain's distribution of a one - the worst one|, V (no crosstalk)."""
+    v, P1, _, _, _ = se.distributions(r, np.array([u]), dv, crosstalk=False)
+    lo = v[np.flatnonzero(P1[0] > 0).min()]
+    return abs(lo - se.peak_distortion(r, u)["one"])
+
+
+def plot(run_dir, out, note):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    m = json.loads((pathlib.Path(run_dir) / "model.json").read_text())
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=80)
+    for chan, col in (("long", "C0"), ("short", "C1")):
+        c = m["chosen"][chan]
+        u = (np.asarray(c["u"]) - c["centre"]) / UI
+        ax.semilogy(u, np.maximum(c["ber_j"], 1e-30), col,
+                    label=f"{chan}: {c['eye_width_ui']:.3f} UI at 1e-12 (tap {c['tap_post_db']} dB, "
+                          f"Vref code {c['vref_code']}, DQS code {c['dly']})")
+        for s in c["strobe_u"]:
+            ax.axvline((s - c["centre"]) / UI, color=col, ls=":", lw=1)
+    ax.axhline(1e-12, color="k", lw=0.8)
+    ax.set_ylim(1e-30, 1)
+    ax.set_xlabel("sampling time from the eye centre (UI)")
+    ax.set_ylabel("BER (estimate)")
+    ax.set_title(f"Statistical eye (model): bathtubs, 0.6 ps rms jitter, 2 mV rms noise\n{note}",
+                 fontsize=8)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--plot":
+        if len(sys.argv) != 5:
+            sys.exit("usage: model_bench.py --plot RUN_DIR OUT.png NOTE")
+        plot(*sys.argv[2:5])
+        return
+    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR"):
+        fail("$SIGNOFF_DIR is not set (run through signoff)")
+    try:
+        res = blocks.run_blocks(run_dir, log=lambda s: print(s, flush=True))
+    except (RuntimeError, ValueError) as e:
+        fail(str(e))
+    (run_dir / "blocks.json").write_text(json.dumps(res))
+    figs = {}
+    for tag, c in res["cost"].items():
+        figs[f"cpu_s_{tag}"] = c["cpu_s"]
+    figs["cpu_s_blocks"] = sum(c["cpu_s"] for c in res["cost"].values())
+    figs["block_runs"] = len(res["cost"])
+    chosen = {}
+    try:
+        for chan in blocks.CHANNELS:
+            c = choose.choose(res, chan)
+            e = c.pop("eye")
+            c["u"], c["ber_j"] = e["u"].tolist(), e["ber_j"].tolist()
+            chosen[chan] = c
+            figs[f"eye_width_{chan}_ui"] = c["eye_width_ui"]
+            figs[f"eye_height_{chan}_mv"] = 1e3 * c["eye_height_v"]
+            figs[f"tap_post_db_{chan}"] = c["tap_post_db"]
+            figs[f"vref_code_{chan}"] = c["vref_code"]
+            figs[f"dly_code_{chan}"] = c["dly"]
+            figs[f"strobe_r_ps_{chan}"] = 1e12 * (c["strobe_u"][0] - c["centre"])
+            figs[f"strobe_f_ps_{chan}"] = 1e12 * (c["strobe_u"][1] - c["centre"])
+            err, dtm = pulse_fft_check(res["data"][chan], chan)
+            figs[f"pulse_fft_err_{chan}"] = err
+            figs[f"pulse_fft_dt_ps_{chan}"] = 1e12 * dtm
+            r = se.from_blocks(res, chan, post_units=c["taps"][c["tap_post_db"]]["units"])
+            pe, _ = pda_check(r, c["centre"])
+            figs[f"pda_err_uv_{chan}"] = 1e6 * pe
+            figs[f"support_err_mv_{chan}"] = 1e3 * support_check(r, c["centre"])
+            if err > PULSE_FFT_MAX:
+                fail(f"{chan}: the pulse differs from the FFT's by {err:.3f} of the swing "
+                     f"(> {PULSE_FFT_MAX})")
+            if pe > PDA_MAX_V:
+                fail(f"{chan}: peak distortion and the waveform sum differ by {pe:.3g} V")
+            if figs[f"support_err_mv_{chan}"] > 0.5:
+                fail(f"{chan}: the chain's least one is {figs[f'support_err_mv_{chan}']:.3f} mV "
+                     "from the worst case")
+    except ValueError as e:
+        fail(str(e))
+    (run_dir / "model.json").write_text(json.dumps({"figures": figs, "chosen": chosen}))
+    for k, v in figs.items():
+        if not math.isfinite(float(v)):
+            fail(f"{k} is not finite")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    main()

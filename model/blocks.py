@@ -1,0 +1,498 @@
+#!/usr/bin/env python3
+"""Block runs of the statistical model: transistor simulations at the bench's own corner.
+
+Each run is an ngspice deck written here from $SIGNOFF_HEADER (models, corner, parameters) and
+$SIGNOFF_NETLIST (the leaf cells the bench lists), the hand-written levels in spice/ and the
+channel subcircuits, with identical parallel instances merged exactly as the lane does
+(benches/lanemerge.py through lane.reduce_top). The codes are the lane's (benches/lane_codes.toml
+at the corner), so the model describes the circuit that the lane simulates.
+
+Three kinds of run, three runs a corner:
+
+``data_long``, ``data_short``  (`data_run`)
+    tx_drv on the lane's codes, driven on each cursor input (dpre, dm, dpost) by a stand-in of the
+    serializer's last stage: the stage's own cell, ser_mux2 mo=5 nt=5 ntp=8, with its select held
+    (s high) so that its a input passes, fed by a kit BUFx4 from a PWL source (12 ps edges). The
+    mux's output stage is the lane's, so the edge at the cursor input and the source impedance are
+    the lane's; only the timing origin differs, and every response is taken from the 50 % crossing
+    of the cursor input itself. tx_drv drives the channel (long or short, its two neighbours driven
+    by PWL sources behind 40 ohm and terminated by 60 ohm at the far end, as in the lane) into rx_dq
+    with its ODT, Vref DAC and both slicers as the load (their clocks held low: the slicers sit in
+    their precharge state and load the pad with their input pair). Events, each given a window long
+    enough for the channel's response to die out (WINDOW):
+
+        dm    rising step, then falling step       (the main cursor's rising and falling edges)
+        dpost rising step, then falling step       (the post-cursor tap's share of the slices)
+        dpre  one-UI pulse                         (no slice group carries it on the lane's codes)
+        n1    one-UI pulse of neighbour 1 (0 -> VDD -> 0, 12 ps edges, behind 40 ohm)
+        n2    one-UI pulse of neighbour 2
+
+    The run is void when the pad has not settled before an event (it must move less than
+    SETTLE_TOL_V over the 200 ps before it).
+
+``timing``  (`timing_run`)
+    The lane's own clocking with no data channel: the real ser8to1 tree fed by the lane's
+    stimulus (benches/lane.py `stimulus`: PRBS7 words, bench clocks through 100 ohm), its outputs
+    loaded by tx_drv's cursor buffers (the 5 um stub, b1 ctl_inv mo=32, its trunk, the three b2
+    ctl_inv mo=20 and their branches, as spice/tx_drv.sp draws them); and the lane's whole DQS
+    path: the ck8 clock stage, the two DQS driver copies, the long channel pair, ODT on both lines,
+    dqs_path, and as the strobes' load the two slicers of rx_dq (their inputs held apart) and
+    rx_demux with the des8to16 input stand-ins. The DQS delay code steps through DLY_POINTS, one window of DLY_WINDOW each, from PWL sources behind kit BUFx4 cells (the register's stand-in). Figures:
+    every cursor-input crossing of the PRBS7 stream (the bit timing of the lane, on the lane's
+    bench-clock reference) and the ck_r / ck_f rising crossings at each code.
+
+Everything is in absolute time from the lane's t = 0 (the bench clocks' reference): the timing run
+uses the lane's sources unchanged, so a cursor-input crossing here is one in the lane.
+
+`run_blocks` returns a plain dict (lists and floats, see its docstring) that model/stateye.py and
+model/choose.py read; each run's CPU seconds are in it.
+"""
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+import lanemeas as lm  # noqa: E402
+
+UI = lane.UI
+CHANNELS = ("long", "short")
+# Response window of one event: the pulse's main cursor plus its tail, from the channel's own
+# response (model/channel.py, pulse_response at 40 / 60 ohm: the long channel's main cursor is
+# 1.04 ns after launch and its tail falls below 0.2 % of the main cursor 2.2 ns later; the short
+# channel's 0.26 ns and 1.0 ns). The first event waits one window more for the line to charge.
+WINDOW = {"long": 5.0e-9, "short": 2.0e-9}
+SETTLE = {"long": 5.5e-9, "short": 2.5e-9}
+SETTLE_TOL_V = 1.5e-3
+EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "n1_pulse", "n2_pulse")
+EDGE = lane.EDGE
+# The data runs' largest step: the cursor inputs are quiet between events, so the solver's own
+# error control sets the step; 4 ps bounds it on the channel's slow tails.
+TMAX_DATA = 4e-12
+# Timing run: the tree flushes in about two words and the DQS path's first strobes come about
+# 1.4 ns after t = 0 (long channel 1.04 ns); the delay codes follow in rising order, each held for
+# DLY_WINDOW and read over its second half: after a code step of 16 the strobes took about
+# 300 ps to settle (a 0.4 ns window at tt, read here first). A code between two measured codes is
+# read by linear interpolation (the chain's steps lie within 0.78 to 1.18 of its mean step at tt
+# and ff, benches/dly_cell_tb.sp). 31 rather than 32: the codes with bit 5 set lose strobes at ss
+# (docs/failures.md), and 31 keeps the range below them measured.
+TIMING_START = 1.6e-9
+DLY_WINDOW = 0.6e-9
+DLY_POINTS = (0, 15, 31, 47, 63)
+STROBE_PERIOD = 2 * UI
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise RuntimeError(f"model: ${name} is not set (run through signoff)")
+    return v
+
+
+def _lane_line(prefix):
+    """The one card of benches/lane.sp that starts with `prefix ` (its calls are the lane's)."""
+    rows = [ln for ln in (ROOT / "benches" / "lane.sp").read_text().splitlines()
+            if ln.startswith(prefix + " ")]
+    if len(rows) != 1:
+        raise ValueError(f"benches/lane.sp has {len(rows)} cards named {prefix}")
+    return rows[0]
+
+
+def _lane_block(first, last):
+    """The cards of benches/lane.sp from the one named `first` to the one named `last`."""
+    lines = (ROOT / "benches" / "lane.sp").read_text().splitlines()
+    names = [ln.split()[0] if ln.strip() and not ln.startswith("*") else "" for ln in lines]
+    i, j = names.index(first), names.index(last)
+    return [ln for ln in lines[i:j + 1] if ln.strip() and not ln.startswith("*")]
+
+
+def _pwl(points):
+    """An ngspice PWL value from (t, v) pairs (plain PWL: its breakpoints guide the solver, which
+    takes long steps between the events of these runs)."""
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def _step_points(t_on, t_off, vdd, edge=EDGE):
+    """0 until t_on, VDD until t_off, 0 after: straight edges of `edge` centred on t_on, t_off."""
+    h = edge / 2
+    return [(0.0, 0.0), (t_on - h, 0.0), (t_on + h, vdd), (t_off - h, vdd), (t_off + h, 0.0)]
+
+
+def _supplies():
+    return ["Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vdd}", "Vbench vbench 0 {vdd}", "Vtt vtt 0 {vdd}"]
+
+
+def _ties(static_codes):
+    """The tie cells (one pair per block, as in the lane) and a 1 ohm route per static code net."""
+    out = []
+    for blk in ("tx", "rx", "dqs"):
+        out.append(f"xtiehi_{blk} 0 vbench {blk}_hi TIEHIx1_ASAP7_75t_R")
+        out.append(f"xtielo_{blk} 0 vbench {blk}_lo TIELOx1_ASAP7_75t_R")
+    for net, (blk, lvl) in static_codes.items():
+        out.append(f"Rroute_{net} {net} {blk}_{'hi' if lvl else 'lo'} 1")
+    return out
+
+
+def event_times(chan):
+    """{event: source time} of the data run on channel `chan`, and the run's stop time."""
+    t = SETTLE[chan]
+    out = {}
+    for ev in EVENTS:
+        out[ev] = t
+        t += WINDOW[chan]
+    return out, t
+
+
+def data_deck(chan, corner, header, netlist, vdd):
+    """Text of the data run's deck on channel `chan` ('long' or 'short'), and its stop time."""
+    if chan not in CHANNELS:
+        raise ValueError(f"no channel {chan!r}")
+    codes = lane.codes(corner)
+    bits = lane.code_bits(codes)
+    times, tstop = event_times(chan)
+    static = {n: (lane.code_block(n), lv) for n, lv in bits.items() if not n.startswith("dly")}
+    static["mux_s"] = ("tx", 1)
+    static["mux_sb"] = ("tx", 0)
+    static["ck_r"] = ("rx", 0)
+    static["ck_f"] = ("rx", 0)
+    top = _supplies()
+    top.append("* cursor inputs: the serializer's last-stage cell with its select held, a passing")
+    for c in ("dpre", "dm", "dpost"):
+        top.append(f"xbuf_{c} 0 vbench {c}_src {c}_in BUFx4_ASAP7_75t_R")
+        top.append(f"cw_{c}_in {c}_in 0 {{wire_ff*cap_scale*1f}}")
+        top.append(f"xmux_{c} {c}_in mux_sb mux_s mux_sb {c} vdd 0 ser_mux2 mo=5 nt=5 ntp=8")
+    top.append(_lane_line("xtx"))
+    top.append(f"xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_{chan}")
+    top.append(_lane_line("xrx"))
+    top.append("cw_q_r q_r 0 {wire_ff*cap_scale*1f}")
+    top.append("cw_q_f q_f 0 {wire_ff*cap_scale*1f}")
+    stim = ["* ---- events (written by model/blocks.py)"]
+    src = {
+        "dm": _step_points(times["dm_rise"], times["dm_fall"], vdd),
+        "dpost": _step_points(times["dpost_rise"], times["dpost_fall"], vdd),
+        "dpre": _step_points(times["dpre_pulse"], times["dpre_pulse"] + UI, vdd),
+        "n1": _step_points(times["n1_pulse"], times["n1_pulse"] + UI, vdd),
+        "n2": _step_points(times["n2_pulse"], times["n2_pulse"] + UI, vdd),
+    }
+    for c in ("dpre", "dm", "dpost"):
+        stim.append(f"V{c}_src {c}_src 0 {_pwl(src[c])}")
+    for n in ("n1", "n2"):
+        stim.append(f"V{n}_src {n}_src 0 {_pwl(src[n])}")
+        stim.append(f"R{n}s {n}_src {n}_near 40")
+        stim.append(f"R{n}t {n}_far vtt 60")
+    stim += _ties(static)
+    levels = ("tx_drv.sp", "odt.sp", "rx_dq.sp")
+    saved = ["dpre", "dm", "dpost", "pad_tx", "pad_rx", lane.VREF_NET]
+    ics = {lane.VREF_NET: vdd * (80 + codes["vref_code"]) / 160}
+    text, info = _assemble(f"data_{chan}", header, netlist, levels, [f"chan_{chan}.sp"], top, stim,
+                           {n: lv for n, (_, lv) in static.items()}, saved, ics, tstop, TMAX_DATA)
+    return text, tstop, saved, info
+
+
+def timing_codes(corner):
+    """The delay codes of the timing run in order (DLY_POINTS)."""
+    return list(DLY_POINTS)
+
+
+def timing_deck(corner, header, netlist, vdd):
+    """Text of the timing run's deck (see the module text), its stop time and the code windows."""
+    codes = lane.codes(corner)
+    dly_list = timing_codes(corner)
+    tstop = TIMING_START + (len(dly_list) - 0.5) * DLY_WINDOW + 20e-12
+    nbits = int(np.ceil(tstop / UI)) + 8
+    nbits += (-nbits) % 8
+    os.environ.setdefault("SIGNOFF_CORNER", corner)
+    sent, _, stim_text = lane.stimulus(nbits)
+    keep, skipping = [], False
+    for ln in stim_text.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].startswith("+"):          # a continuation line goes with its card
+            if not skipping:
+                keep.append(ln)
+            continue
+        # the data channel's neighbours are not in this deck; the delay code is driven below
+        skipping = (w[0] in ("Bn1", "Bn2", "Rn1s", "Rn1t", "Rn2s", "Rn2t", "Bn3")
+                    or w[0].startswith("Rroute_dly"))
+        if not skipping:
+            keep.append(ln)
+    stim = keep
+    # the DQS channel's aggressor is held low: its crosstalk moves single strobes by a few ps
+    # either way and leaves their mean, which is what this run reads, where it is
+    stim.append("Vn3_src n3_src 0 0")
+    # the delay code: each bit a PWL source behind a kit BUFx4, stepping through the windows
+    h = EDGE / 2
+    for b in range(6):
+        pts = [(0.0, vdd * ((dly_list[0] >> b) & 1))]
+        for k in range(1, len(dly_list)):
+            tk = TIMING_START + k * DLY_WINDOW - 0.5 * DLY_WINDOW
+            old, new = (dly_list[k - 1] >> b) & 1, (dly_list[k] >> b) & 1
+            if old != new:
+                pts += [(tk - h, vdd * old), (tk + h, vdd * new)]
+        stim.append(f"Vdly{b}_src dly{b}_src 0 {_pwl(pts)}")
+        stim.append(f"xbdly{b} 0 vbench dly{b}_src dly{b} BUFx4_ASAP7_75t_R")
+    top = _supplies()
+    top.append(_lane_line("xser"))
+    top.append("* the serializer's load: tx_drv's cursor buffers and routes (spice/tx_drv.sp)")
+    for c in ("dpre", "dm", "dpost"):
+        top += [f"crs{c} {c} 0 {{5*0.2/0.15*wire_ff*cap_scale*1f}}",
+                f"xb1{c} {c} {c}_t vdd 0 ctl_inv mo=32",
+                f"crt{c} {c}_t 0 {{33*0.2/0.15*wire_ff*cap_scale*1f}}"]
+        for r in "abc":
+            top += [f"xb2{c}{r} {c}_t {c}_{r} vdd 0 ctl_inv mo=20",
+                    f"crb{c}{r} {c}_{r} 0 {{16.5*0.2/0.15*wire_ff*cap_scale*1f}}"]
+    top.append("* the strobes' load: the two slicers of rx_dq (inputs held apart, so each decides a one at")
+    top.append("* every strobe) and the demux with the des8to16 input stand-ins, as in the lane")
+    top.append("xsr rx_hi rx_lo ck_r trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 q_r qb_r vdd 0 sa_slicer")
+    top.append("xsf rx_hi rx_lo ck_f trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 q_f qb_f vdd 0 sa_slicer")
+    top.append("cw_qb_r qb_r 0 {wire_ff*cap_scale*1f}")
+    top.append("cw_qb_f qb_f 0 {wire_ff*cap_scale*1f}")
+    top += _lane_block("xdmx", "xfc7")
+    top += _lane_block("xpkd", "xdqs")
+    static = {n: lv for n, lv in lane.code_bits(codes).items() if not n.startswith("dly")}
+    for blk in ("tx", "rx", "dqs"):
+        static[f"{blk}_hi"], static[f"{blk}_lo"] = 1, 0
+    levels = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "dqs_path.sp", "rx_demux.sp")
+    saved = ["dpre", "dm", "dpost", "ck_r", "ck_f", "dly0"]
+    ics = dict(lane.DIV_IC)
+    text, info = _assemble("timing", header, netlist, levels, ["chan_long.sp"], top, stim, static,
+                           saved, ics, tstop, lane.TMAX)
+    windows = [(TIMING_START + k * DLY_WINDOW - 0.5 * DLY_WINDOW, TIMING_START + (k + 0.5) * DLY_WINDOW)
+               for k in range(len(dly_list))]
+    return text, tstop, saved, info, dly_list, windows, sent
+
+
+def _assemble(tag, header, netlist, levels, chans, top, stim, static, saved, ics, tstop, tmax):
+    lv = [ROOT / "spice" / f for f in levels]
+    ch = [ROOT / "channels" / f for f in chans]
+    inc = [header, netlist] + [str(p) for p in lv + ch]
+    defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in lv + ch])
+    top_text = "\n".join(top)
+    stim_text = "\n".join(stim)
+    red_top, reduced, before, after = lane.reduce_top(top_text, defs, list(saved) + list(ics),
+                                                      static, stim_text)
+    ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
+    saves = " ".join(f"v({n})" for n in saved)
+    text = "\n".join(
+        [f"* bytepodslice model block run {tag} (written by model/blocks.py)"]
+        + [f'.include "{p}"' for p in inc]
+        + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
+           reduced, "* ---- top", red_top, stim_text,
+           f".ic {ic}",
+           ".option abstol=1e-11 klu",
+           f".tran 0.5p {tstop:.4e} 0 {tmax:.3g} uic",
+           ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+           f"save {saves}", "run", f"wrdata {tag}.dat {saves}", "rusage all",
+           f"echo {tag}_run_complete", "quit", ".endc", ".end", ""])
+    return text, {"finfets": after, "finfets_drawn": before}
+
+
+def run_ngspice(run_dir, tag, text, saved, tstop):
+    """Run one deck with one thread; return (waveforms, CPU seconds, Newton iterations).
+    Raises RuntimeError when ngspice fails, stops early or reports an error."""
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / f"{tag}.sp").write_text(text)
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(run_dir / f"{tag}.log", "w") as log:
+        rc = subprocess.call(["ngspice", "-b", f"{tag}.sp"], cwd=run_dir, stdout=log,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    log_text = (run_dir / f"{tag}.log").read_text(errors="replace")
+    if rc != 0 or f"{tag}_run_complete" not in log_text:
+        raise RuntimeError(f"ngspice failed in block run {tag} (exit {rc}); see {run_dir / (tag + '.log')}")
+    for bad in ("Error:", "imestep too small", "singular matrix"):
+        if bad in log_text:
+            raise RuntimeError(f"ngspice reported '{bad}' in block run {tag}")
+    w = lm.read_wrdata(run_dir / f"{tag}.dat", [f"v({n})" for n in saved])
+    if w["time"][-1] < 0.999 * tstop:
+        raise RuntimeError(f"block run {tag} ended early at {w['time'][-1]:.4e} s")
+    iters = int(lm.rusage_value(log_text, "Transient iterations"))
+    return w, cpu, iters
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading the runs (product code: tests/test_model.py checks them on synthetic waveforms)
+
+RESP_DT = 0.5e-12        # the responses' uniform time step
+RESP_PRE = 0.2e-9        # each response starts this long before its input crossing
+
+
+def _one_crossing(t, v, level, edge, lo, hi, what):
+    """The single crossing of `level` on `edge` between lo and hi; raises unless there is one."""
+    c = lm.crossings(t, v, level, edge)
+    c = c[(c > lo) & (c < hi)]
+    if c.size != 1:
+        raise ValueError(f"{what}: {c.size} {edge} crossings between {lo:.4g} and {hi:.4g} s (one needed)")
+    return float(c[0])
+
+
+def event_response(t, vin, vout, vdd, t_src, edge, length, what):
+    """The response of `vout` to one edge of `vin` near source time t_src.
+
+    The time origin is vin's 50 % crossing on `edge` within 100 ps of t_src; the response is
+    vout(t0 + tau) - vout(t0 - RESP_PRE) for tau from -RESP_PRE to length - RESP_PRE on a uniform
+    grid of RESP_DT. Raises when vout moved more than SETTLE_TOL_V over the 200 ps before that
+    (not settled), or the window leaves the record. Returns (t0, baseline, response array)."""
+    t0 = _one_crossing(t, vin, vdd / 2, edge, t_src - 100e-12, t_src + 100e-12, what)
+    tb = t0 - RESP_PRE
+    if tb - 200e-12 < t[0] or t0 + length - RESP_PRE > t[-1]:
+        raise ValueError(f"{what}: its window leaves the record")
+    base = float(lm.sample(t, vout, tb))
+    drift = abs(base - float(lm.sample(t, vout, tb - 200e-12)))
+    if drift > SETTLE_TOL_V:
+        raise ValueError(f"{what}: the output moved {drift * 1e3:.2f} mV in the 200 ps before the "
+                         "event (not settled)")
+    tau = np.arange(int(round(length / RESP_DT))) * RESP_DT - RESP_PRE
+    return t0, base, lm.sample(t, vout, t0 + tau) - base
+
+
+def read_data_run(w, chan, vdd):
+    """The data run's responses at the slicer input (pad_rx), its levels and its Vref.
+
+    Returns a dict: 'dt', 'pre' (RESP_PRE), and per event 'dm_rise', 'dm_fall', 'dpost_rise',
+    'dpost_fall' (step responses), 'dpre_pulse', 'n1_pulse', 'n2_pulse' (one-UI pulse responses),
+    each a list of floats from -RESP_PRE after its input's 50 % crossing (the source's for n1 and
+    n2, whose sources are the lane's form: straight 12 ps edges); 'base' (pad_rx before the first
+    event: every cursor input low), 'vref' (the DAC's output at the end) and 'tx_rise' (pad_tx's
+    rising step at the driver, for the FFT check), 'tx_edge_2080' (its 20-80 % rise time)."""
+    t = w["time"]
+    times, _ = event_times(chan)
+    L = WINDOW[chan]
+    out = {"dt": RESP_DT, "pre": RESP_PRE}
+    spec = {"dm_rise": ("v(dm)", "rise"), "dm_fall": ("v(dm)", "fall"),
+            "dpost_rise": ("v(dpost)", "rise"), "dpost_fall": ("v(dpost)", "fall"),
+            "dpre_pulse": ("v(dpre)", "rise")}
+    for ev, (net, edge) in spec.items():
+        _, base, r = event_response(t, w[net], w["v(pad_rx)"], vdd, times[ev], edge, L, f"{chan} {ev}")
+        out[ev] = r.tolist()
+        if ev == "dm_rise":
+            out["base"] = base
+    for n in ("n1", "n2"):
+        # the neighbour's source is a bench PWL, not saved: its crossing is the source time itself
+        t0 = times[f"{n}_pulse"]
+        tb = t0 - RESP_PRE
+        base = float(lm.sample(t, w["v(pad_rx)"], tb))
+        drift = abs(base - float(lm.sample(t, w["v(pad_rx)"], tb - 200e-12)))
+        if drift > SETTLE_TOL_V:
+            raise ValueError(f"{chan} {n}_pulse: not settled ({drift * 1e3:.2f} mV)")
+        tau = np.arange(int(round(L / RESP_DT))) * RESP_DT - RESP_PRE
+        out[f"{n}_pulse"] = (lm.sample(t, w["v(pad_rx)"], t0 + tau) - base).tolist()
+    _, _, tx = event_response(t, w["v(dm)"], w["v(pad_tx)"], vdd, times["dm_rise"], "rise", L,
+                              f"{chan} pad_tx")
+    out["tx_rise"] = tx.tolist()
+    final = tx[-1]
+    tau = np.arange(tx.size) * RESP_DT - RESP_PRE
+    t20 = lm.crossings(tau, tx, 0.2 * final, "rise")
+    t80 = lm.crossings(tau, tx, 0.8 * final, "rise")
+    if final <= 0 or t20.size == 0 or t80.size == 0:
+        raise ValueError(f"{chan}: pad_tx's rising step has no 20-80 % edge")
+    out["tx_edge_2080"] = float(t80[0] - t20[0])
+    out["vref"] = float(w[f"v({lane.VREF_NET})"][-1])
+    return out
+
+
+def read_timing_run(w, vdd, sent, dly_list, windows):
+    """Bit timing on the cursor inputs and the strobe phase at each delay code.
+
+    Cursor inputs: every 50 % crossing of dm, dpre and dpost after TIMING_START / 2 is paired with
+    the bit boundary it carries: dm's UI j carries bit j - shift (shift found by sampling dm at
+    mid-UI and finding the one place of that record in the sent bits), dpre one bit later, dpost one bit earlier. Each
+    crossing is then t0 + j UI + offset, and the offsets are averaged by path, by the parity of j
+    (even UIs are launched by rising ck8 edges) and by direction.
+    Strobes: the ck_r and ck_f rising crossings in the second half of each code's window (the
+    first half lets the chain settle after the code changes); each must be 0.6 to 1.4 strobe
+    periods after the one before (a lost strobe leaves a gap of two), else the code is marked lost. The phase is their circular
+    mean modulo the strobe period.
+
+    Returns {'t0': s, 'shift': int, 'offsets': {path: {'even_rise', ...}}, 'codes': [..],
+    'ck_r': [phase or None], 'ck_f': [...], 'period': s}."""
+    t = w["time"]
+    vm = w["v(dm)"]
+    t_first = 0.5 * TIMING_START
+    cr = lm.crossings(t, vm, vdd / 2, "rise")
+    cf = lm.crossings(t, vm, vdd / 2, "fall")
+    allc = np.sort(np.concatenate([cr, cf]))
+    allc = allc[allc > t_first]
+    if allc.size < 8:
+        raise ValueError(f"timing: only {allc.size} dm crossings")
+    ph = np.angle(np.mean(np.exp(2j * np.pi * allc / UI))) / (2 * np.pi) * UI % UI
+    j0 = int(np.ceil((t_first - ph) / UI))
+    jn = int(np.floor((t[-1] - ph) / UI)) - 1
+    js = np.arange(j0, jn)
+    mids = ph + (js + 0.5) * UI
+    levels = (lm.sample(t, vm, mids) > vdd / 2).astype(np.uint8)
+    # dm's UI j0 + i carries sent bit m + i for the one m that matches every bit
+    hits = [m for m in range(0, len(sent) - levels.size + 1)
+            if np.array_equal(sent[m:m + levels.size], levels)]
+    if len(hits) != 1 or levels.size < 24:
+        raise ValueError(f"timing: dm matches the sent bits at {len(hits)} offsets over "
+                         f"{levels.size} UIs (one needed, over at least 24)")
+    shift = int(j0 - hits[0])
+    # bit k starts on dm at ph + (k + shift) UI
+    t0 = ph + shift * UI
+    offsets = {}
+    for path, lag in (("dm", 0), ("dpre", -1), ("dpost", 1)):
+        v = w[f"v({path})"]
+        acc = {}
+        for edge in ("rise", "fall"):
+            for c in lm.crossings(t, v, vdd / 2, edge):
+                if c < t_first:
+                    continue
+                j = int(round((c - t0) / UI))       # the boundary: dm's bit j - lag starts here
+                k = j - lag
+                if not 1 <= k < len(sent) or sent[k] == sent[k - 1]:
+                    raise ValueError(f"timing: a {path} crossing at {c:.4e} s meets no bit change")
+                key = f"{'even' if j % 2 == 0 else 'odd'}_{edge}"
+                acc.setdefault(key, []).append(c - (t0 + j * UI))
+        if len(acc) != 4:
+            raise ValueError(f"timing: {path} lacks crossings of some kind: {sorted(acc)}")
+        offsets[path] = {key: float(np.mean(x)) for key, x in acc.items()}
+        spread = max(abs(x - np.mean(vals)) for vals in acc.values() for x in vals)
+        offsets[path]["spread"] = float(spread)
+    out = {"t0": float(t0), "shift": int(shift), "offsets": offsets, "codes": list(dly_list),
+           "period": STROBE_PERIOD, "ck_r": [], "ck_f": []}
+    for name in ("ck_r", "ck_f"):
+        c = lm.crossings(t, w[f"v({name})"], vdd / 2, "rise")
+        for lo, hi in windows:
+            s = c[(c > lo + 0.5 * (hi - lo)) & (c < hi)]
+            gaps = np.diff(s) / STROBE_PERIOD if s.size > 1 else np.array([])
+            if s.size < 2 or gaps.min() < 0.6 or gaps.max() > 1.4:
+                out[name].append(None)
+                continue
+            p = np.angle(np.mean(np.exp(2j * np.pi * s / STROBE_PERIOD))) / (2 * np.pi)
+            out[name].append(float(p * STROBE_PERIOD % STROBE_PERIOD))
+    return out
+
+
+def run_blocks(run_dir, corner=None, log=print):
+    """Every block run of a corner; returns the results as a dict of plain values:
+    {'corner', 'vdd', 'data': {'long': read_data_run(...), 'short': ...}, 'timing': read_timing_run(...),
+     'cost': {tag: {'cpu_s', 'newton_iterations', 'finfets'}}}."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner = corner or env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    run_dir = pathlib.Path(run_dir)
+    res = {"corner": corner, "vdd": vdd, "data": {}, "cost": {}, "codes": lane.codes(corner)}
+    for chan in CHANNELS:
+        text, tstop, saved, info = data_deck(chan, corner, header, netlist, vdd)
+        w, cpu, iters = run_ngspice(run_dir, f"data_{chan}", text, saved, tstop)
+        res["data"][chan] = read_data_run(w, chan, vdd)
+        res["cost"][f"data_{chan}"] = {"cpu_s": cpu, "newton_iterations": iters, **info}
+        log(f"model: block run data_{chan} done, {cpu:.1f} CPU s, {info['finfets']} FinFETs")
+    text, tstop, saved, info, dly_list, windows, sent = timing_deck(corner, header, netlist, vdd)
+    w, cpu, iters = run_ngspice(run_dir, "timing", text, saved, tstop)
+    res["timing"] = read_timing_run(w, vdd, sent, dly_list, windows)
+    res["cost"]["timing"] = {"cpu_s": cpu, "newton_iterations": iters, **info}
+    log(f"model: block run timing done, {cpu:.1f} CPU s, {info['finfets']} FinFETs")
+    return res

@@ -1,0 +1,601 @@
+#!/usr/bin/env python3
+"""The lane's eye from its block runs: deterministic (a given pattern at given strobes) and
+statistical (random data, Gaussian noise and jitter, to an estimated BER).
+
+Superposition with edge responses. A POD driver is not linear: its pull-up and pull-down legs
+differ, so a rising and a falling edge at the pad differ in shape, and the sum of one-UI pulses
+of a linear model misses that. The model therefore adds one response per bit change: the pad's
+measured response to a rising step of the cursor input (``rise``) where the bit goes 0 -> 1, to a
+falling step (``fall``) where it goes 1 -> 0, and nothing where the bit repeats:
+
+    v(t) = base + sum_k [b_k > b_(k-1)] rise_p(t - T_k,p) + [b_k < b_(k-1)] fall_p(t - T_k,p)
+
+summed over the cursor paths p (dm, dpost, dpre: the change of bit k reaches the pad through dm
+at boundary k, through dpost one UI later and dpre one UI earlier, model/blocks.py), with T_k,p
+the time of that change at the path's input. ``base`` is the pad with every cursor input low.
+A step that is not followed by another holds its final value. Where a path has only a measured
+one-UI pulse p(t) (dpre), its step is the sum sum_n p(t - n UI) and its falling step the negative
+of it (that path is treated as linear). The neighbours' coupling is linear in their source (the
+channel is linear and the victim's terminations hold still): each neighbour adds sum_m a_m x(t -
+t_m) over its bits a_m with its measured one-UI coupling pulse x.
+
+Statistical eye (`ber_curve`, `stat_eye`). At a sampling time u after the boundary of bit 0, the
+sample is v = base + sum_j g_j(b_j, b_(j-1)) + crosstalk, where g_j is the change of bit j's
+response at u - j UI. The bits are independent and equally likely, so the distribution of v given
+b_0 follows from a chain over j that keeps, for each value of the latest bit, the distribution of
+the partial sum (a Markov chain on one bit of state: exact for this model, no pattern is left out
+and none is counted twice). Each neighbour's crosstalk is the sum of independent two-point terms
+and is convolved in. Gaussian noise (sigma_v) enters through Q: the error probability of a sample
+of a one at level x is Q((x - v_th) / sigma_v), of a zero Q((v_th - x) / sigma_v), and the BER at u
+is half their sum. Random jitter (sigma_t) moves the sampling instant: BER_j(u) = integral
+BER(u - x) phi(x / sigma_t) dx / sigma_t, the bathtub convolved with the jitter's density. The eye
+width at a target BER is the width of the region around the eye centre where BER_j <= target.
+Peak distortion (`peak_distortion`) is the same chain in (min, +) algebra: the least one and the
+greatest zero over every pattern, with the pattern that gives each, which the deterministic
+superposition (`pattern_value`) must reproduce: the check of the chain against the waveform sum.
+
+Units: seconds, volts. A response is an array on a uniform grid of step dt, its first sample at
+tau = -pre (before the input's 50 % crossing).
+"""
+import math
+import sys
+import pathlib
+from dataclasses import dataclass, field
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import lanemeas as lm  # noqa: E402
+
+UI = 62.5e-12
+SIGMA_V = 2e-3          # rms noise at the slicer input (the specification's assumption)
+SIGMA_T = 0.6e-12       # rms random jitter of the sampling instant
+BER_TARGET = 1e-12
+
+
+def q_inv(p):
+    """x with Q(x) = p (Q the Gaussian tail), by bisection on erfc (0 < p < 0.5)."""
+    if not 0 < p < 0.5:
+        raise ValueError(f"q_inv: p must lie in (0, 0.5), got {p!r}")
+    lo, hi = 0.0, 40.0
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if 0.5 * math.erfc(mid / math.sqrt(2)) > p:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def q_func(x):
+    """Q(x) = P(N(0,1) > x), elementwise."""
+    from scipy.special import erfc
+    return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2))
+
+
+@dataclass
+class Path:
+    """One cursor path's edge responses at the slicer input.
+
+    rise, fall: the responses to a rising and a falling step of the path's input (fall is None
+    for a path given by its one-UI pulse, see `from_pulse`); lag: the boundary, in UIs after bit
+    k's own, at which bit k's change reaches this path (dm 0, dpost +1, dpre -1); offsets: the
+    change's time at the path's input after t0 + boundary * UI, keyed 'even_rise', 'even_fall',
+    'odd_rise', 'odd_fall' (parity of the boundary), or empty for none."""
+    rise: np.ndarray
+    fall: np.ndarray
+    lag: int
+    offsets: dict = field(default_factory=dict)
+
+    def offset(self, boundary, rising):
+        if not self.offsets:
+            return 0.0
+        key = f"{'even' if boundary % 2 == 0 else 'odd'}_{'rise' if rising else 'fall'}"
+        return self.offsets[key]
+
+    def mean_offset(self, rising):
+        if not self.offsets:
+            return 0.0
+        d = "rise" if rising else "fall"
+        return 0.5 * (self.offsets[f"even_{d}"] + self.offsets[f"odd_{d}"])
+
+
+@dataclass
+class Responses:
+    """Everything the eye needs: the paths, the level with every input low, the neighbours.
+
+    dt, pre: the response grid (tau = -pre + i dt); base: the slicer-input level with every
+    cursor input low (pad minus Vref, or the pad: the caller's choice, kept throughout);
+    t0: the time at which bit 0 starts on dm (the lane's frame); xt: the neighbours as a list of
+    (one-UI pulse array, the time its bit 0 starts in the same frame)."""
+    dt: float
+    pre: float
+    base: float
+    paths: list
+    t0: float = 0.0
+    xt: list = field(default_factory=list)
+
+    def __post_init__(self):
+        check_responses(self)
+
+
+def _array(x, what):
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < 4 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{what}: needs a finite 1-D array of at least 4 samples")
+    return a
+
+
+def from_pulse(pulse, dt):
+    """The rising step of a linear path from its one-UI pulse: s(tau) = sum_n p(tau - n UI); the
+    falling step is -s. Returns (rise, fall) on the pulse's grid, extended by nothing: the step
+    holds its last value after the record."""
+    p = _array(pulse, "pulse")
+    n = int(round(UI / dt))
+    if abs(n * dt - UI) > 1e-3 * dt:
+        raise ValueError("from_pulse: dt must divide the UI")
+    s = p.copy()
+    k = n
+    while k < p.size:
+        s[k:] += p[:p.size - k]
+        k += n
+    return s, -s
+
+
+def check_responses(r):
+    """Raise ValueError unless the responses are usable: a positive grid, finite arrays of equal
+    length, at least one path, every path's rising step ending above zero and its falling step
+    below zero for the main path (lag 0), and offsets, where given, for all four kinds."""
+    if not (r.dt > 0 and r.pre >= 0 and math.isfinite(r.base)):
+        raise ValueError("responses: dt must be positive, pre not negative, base finite")
+    if not r.paths:
+        raise ValueError("responses: no cursor path")
+    n = None
+    for p in r.paths:
+        p.rise = _array(p.rise, "rise")
+        p.fall = _array(p.fall, "fall")
+        if p.rise.size != p.fall.size or (n is not None and p.rise.size != n):
+            raise ValueError("responses: every response must have the same length")
+        n = p.rise.size
+        if p.offsets and set(p.offsets) - {"spread"} != {"even_rise", "even_fall", "odd_rise", "odd_fall"}:
+            raise ValueError(f"responses: offsets need even/odd rise/fall, got {sorted(p.offsets)}")
+    main = [p for p in r.paths if p.lag == 0]
+    if len(main) != 1:
+        raise ValueError("responses: exactly one path must have lag 0 (the main cursor)")
+    m = main[0]
+    if not (m.rise[-1] > 0 and m.fall[-1] < 0):
+        raise ValueError("responses: the main path's rising step must end above zero and its "
+                         "falling step below (a swapped sign or edge)")
+    for x, _ in r.xt:
+        if _array(x, "crosstalk pulse").size != n:
+            raise ValueError("responses: a crosstalk pulse differs in length")
+
+
+def _resp_at(r, a, tau):
+    """A response a (on r's grid) at times tau: 0 before its record, its last value after."""
+    grid = -r.pre + np.arange(a.size) * r.dt
+    return np.interp(tau, grid, a, left=0.0, right=a[-1])
+
+
+def _pulse_at(r, a, tau):
+    """A pulse (on r's grid) at times tau: 0 outside its record."""
+    grid = -r.pre + np.arange(a.size) * r.dt
+    return np.interp(tau, grid, a, left=0.0, right=0.0)
+
+
+def span(r):
+    """Length of the responses' record, s."""
+    return r.paths[0].rise.size * r.dt
+
+
+def high_level(r):
+    """The settled level after a long run of ones: base plus every path's rising step's end."""
+    return r.base + sum(p.rise[-1] for p in r.paths)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deterministic: a pattern's waveform
+
+def waveform(r, bits, t, neighbour_bits=()):
+    """The slicer-input waveform at times t (an array) for the bit stream `bits` (bit k starts on
+    dm at r.t0 + k UI): base, plus each bit change's edge response through every path at its own
+    time (the path's lag and offsets), plus each neighbour's bits (neighbour_bits[i] the bits of
+    r.xt[i]) times its coupling pulse. The stream's first bit is taken as held before it."""
+    b = lm._bits(bits, "bits")
+    t = np.asarray(t, dtype=float)
+    v = np.full(t.shape, r.base, dtype=float)
+    if b[0] == 1:
+        v += sum(p.rise[-1] for p in r.paths)
+    for k in np.flatnonzero(b[1:] != b[:-1]) + 1:
+        rising = bool(b[k] > b[k - 1])
+        for p in r.paths:
+            j = k + p.lag
+            tk = r.t0 + j * UI + p.offset(j, rising)
+            a = p.rise if rising else p.fall
+            tau = t - tk
+            sel = tau > -r.pre
+            v[sel] += _resp_at(r, a, tau[sel])
+    if len(neighbour_bits) != len(r.xt) and len(neighbour_bits) != 0:
+        raise ValueError("waveform: give bits for every neighbour or none")
+    for (x, tn), nb in zip(r.xt, neighbour_bits):
+        nb = lm._bits(nb, "neighbour bits")
+        for m in np.flatnonzero(nb == 1):
+            tau = t - (tn + m * UI)
+            sel = (tau > -r.pre) & (tau < span(r) - r.pre)
+            v[sel] += _pulse_at(r, x, tau[sel])
+    return v
+
+
+def lane_eye(r, sent, strobes, first, count, max_shift, neighbour_bits=(), t_step=0.5e-12):
+    """The model's eye height at the lane's own pattern and strobes.
+
+    `sent` are the lane's sent bits (bit k starts on dm at r.t0 + k UI, the lane's frame),
+    `strobes` the lane's measured sampling instants (both slicers' merged, in time order),
+    first / count / max_shift as the lane passes them to lanemeas.strobe_eye; neighbour_bits the
+    neighbours' bits (the lane's own, in r.xt's order) or () to leave crosstalk out. The model's
+    waveform is built on a grid of t_step and measured by lanemeas.strobe_eye itself, so model
+    and lane are read by the same code. Returns strobe_eye's dict."""
+    s = np.asarray(strobes, dtype=float)
+    if s.size < 2:
+        raise ValueError("lane_eye: needs the strobes")
+    t = np.arange(0.0, float(s.max()) + 2 * UI, t_step)
+    v = waveform(r, sent, t, neighbour_bits)
+    return lm.strobe_eye(t, v, s, sent, first, count, max_shift, UI)
+
+
+def pattern_value(r, bits, u, j0):
+    """The sample at u after the start of bit j0 of `bits` (no neighbours), by direct
+    superposition in the stat eye's timing (each path at its mean offset of the direction, no
+    parity): used to check the chain's extremes against the waveform sum."""
+    b = lm._bits(bits, "bits")
+    v = r.base + (sum(p.rise[-1] for p in r.paths) if b[0] == 1 else 0.0)
+    for k in np.flatnonzero(b[1:] != b[:-1]) + 1:
+        rising = bool(b[k] > b[k - 1])
+        for p in r.paths:
+            tau = u - ((k - j0) + p.lag) * UI - p.mean_offset(rising)
+            v += float(_resp_at(r, p.rise if rising else p.fall, np.array([tau]))[0])
+    return v
+
+
+# ---------------------------------------------------------------------------------------------
+# Statistical
+
+def _edge_tables(r, u):
+    """For sampling times u (after bit 0's start), the bit indices j that matter and the rise and
+    fall contributions R[j], F[j] (arrays over u): the change of bit j seen at u."""
+    u = np.asarray(u, dtype=float)
+    L = span(r) - r.pre
+    lag_lo = min(p.lag for p in r.paths)
+    lag_hi = max(p.lag for p in r.paths)
+    j_max = int(math.floor((u.max() + r.pre) / UI)) - lag_lo + 1
+    j_min = int(math.floor((u.min() - L) / UI)) - lag_hi - 1
+    js = np.arange(j_min, j_max + 1)
+    R = np.zeros((js.size, u.size))
+    F = np.zeros((js.size, u.size))
+    for i, j in enumerate(js):
+        for p in r.paths:
+            R[i] += _resp_at(r, p.rise, u - (j + p.lag) * UI - p.mean_offset(True))
+            F[i] += _resp_at(r, p.fall, u - (j + p.lag) * UI - p.mean_offset(False))
+    return js, R, F
+
+
+def _shift_add(out, P, s, dv, w):
+    """out += w * P with row i moved up by s[i] / dv bins (linear between bins; mass moved past
+    either end of the grid is dropped, which `distributions` detects)."""
+    x = np.asarray(s, dtype=float) / dv
+    if not np.any(x):
+        out += w * P
+        return
+    k = np.floor(x).astype(int)
+    f = x - k
+    n = P.shape[1]
+    for i in range(P.shape[0]):
+        for kk, ff in ((k[i], w * (1.0 - f[i])), (k[i] + 1, w * f[i])):
+            if ff == 0.0 or abs(kk) >= n:
+                continue
+            if kk >= 0:
+                out[i, kk:] += ff * P[i, :n - kk]
+            else:
+                out[i, :n + kk] += ff * P[i, -kk:]
+
+
+def extremes(r, u):
+    """The least and the greatest sample over every pattern at each u (arrays; no noise or
+    crosstalk): the chain of `distributions` in (min, +) and (max, +) over both values of bit 0."""
+    u = np.atleast_1d(np.asarray(u, dtype=float))
+    js, R, F = _edge_tables(r, u)
+    hi = high_level(r)
+    lo_best = [np.full(u.size, r.base), np.full(u.size, hi)]
+    hi_best = [np.full(u.size, r.base), np.full(u.size, hi)]
+    for jj in range(js.size):
+        g = {(0, 0): 0.0, (1, 1): 0.0, (1, 0): R[jj], (0, 1): F[jj]}
+        lo_best = [np.minimum(lo_best[0] + g[(b, 0)], lo_best[1] + g[(b, 1)]) for b in (0, 1)]
+        hi_best = [np.maximum(hi_best[0] + g[(b, 0)], hi_best[1] + g[(b, 1)]) for b in (0, 1)]
+    return np.minimum(*lo_best), np.maximum(*hi_best)
+
+
+# A neighbour's coupling term below this (V, at any u) joins the noise as a Gaussian of its own
+# variance (a two-point term of +-g/2 about its mean g/2); larger terms are convolved exactly.
+XT_EXACT_V = 1e-3
+
+
+def distributions(r, u, dv=0.25e-3, crosstalk=True):
+    """The distribution of the sample at each u given b_0 = 1 and given b_0 = 0.
+
+    Returns (v grid, P1, P0, xt_mean, xt_var): P arrays of shape (len(u), len(v)) summing to 1 a
+    row, the ISI chain of the module text with each neighbour's coupling terms above XT_EXACT_V
+    convolved in; the smaller coupling terms' mean and variance at each u (arrays), which the
+    caller adds to the noise. The grid spans the extremes of `extremes` and the large terms."""
+    u = np.atleast_1d(np.asarray(u, dtype=float))
+    js, R, F = _edge_tables(r, u)
+    hi = high_level(r)
+    vmin, vmax = extremes(r, u)
+    terms, xt_mean, xt_var = [], np.zeros(u.size), np.zeros(u.size)
+    if crosstalk:
+        for x, tn in r.xt:
+            phase = tn - r.t0
+            m_lo = int(math.floor((u.min() - phase - span(r)) / UI)) - 1
+            m_hi = int(math.ceil((u.max() - phase + r.pre) / UI)) + 1
+            for m in range(m_lo, m_hi + 1):
+                g = _pulse_at(r, x, u - phase - m * UI)
+                if np.abs(g).max() >= XT_EXACT_V:
+                    terms.append(g)
+                else:
+                    xt_mean += 0.5 * g
+                    xt_var += 0.25 * g * g
+    lo_v = float(vmin.min()) - sum(np.abs(g).max() for g in terms) - 4 * dv
+    hi_v = float(vmax.max()) + sum(np.abs(g).max() for g in terms) + 4 * dv
+    v = lo_v + np.arange(int((hi_v - lo_v) / dv) + 2) * dv
+    out = {}
+    for c in (0, 1):
+        P = [np.zeros((u.size, v.size)), np.zeros((u.size, v.size))]
+        for b, lev in ((0, r.base), (1, hi)):
+            P[b][:, int(round((lev - lo_v) / dv))] = 0.5
+        for jj, j in enumerate(js):
+            N = [np.zeros_like(P[0]), np.zeros_like(P[0])]
+            for b in (0, 1):
+                w = (1.0 if b == c else 0.0) if j == 0 else 0.5
+                if w == 0:
+                    continue
+                for bp in (0, 1):
+                    g = np.zeros(u.size) if b == bp else (R[jj] if b > bp else F[jj])
+                    _shift_add(N[b], P[bp], g, dv, w)
+            P = N
+        tot = P[0] + P[1]
+        for g in terms:
+            N = 0.5 * tot
+            _shift_add(N, tot, g, dv, 0.5)
+            tot = N
+        mass = tot.sum(axis=1)
+        if np.any(np.abs(mass - 1.0) > 1e-9):
+            raise ValueError(f"distributions: probability mass {mass.min():.12f} left the grid")
+        out[c] = tot
+    return v, out[1], out[0], xt_mean, xt_var
+
+
+def ber_curve(r, u, v_th, sigma_v=SIGMA_V, sigma_t=SIGMA_T, dv=0.25e-3, crosstalk=True,
+              fine=0.1e-12):
+    """BER against the sampling time u (a uniform grid) at threshold v_th.
+
+    At each u the error probability of each level (`distributions`) through Q with the noise's
+    sigma_v and the small coupling terms' spread; then, on a grid of `fine` (log10 BER linear
+    between the points of u), the jitter's Gaussian density convolved along u, the bathtub
+    returned on u again. The grid must reach 9 sigma_t past the region of interest.
+    Returns (ber before jitter, ber with jitter), arrays on u."""
+    u = np.asarray(u, dtype=float)
+    if u.size < 3:
+        raise ValueError("ber_curve: needs a grid of u")
+    du = u[1] - u[0]
+    if du <= 0 or np.any(np.abs(np.diff(u) - du) > 1e-6 * du):
+        raise ValueError("ber_curve: u must be a uniform increasing grid")
+    if not sigma_v > 0 or sigma_t < 0:
+        raise ValueError("ber_curve: sigma_v must be positive, sigma_t not negative")
+    v, P1, P0, xm, xv = distributions(r, u, dv, crosstalk)
+    sig = np.sqrt(sigma_v ** 2 + xv)[:, None]
+    e1 = q_func((v[None, :] + xm[:, None] - v_th) / sig)       # a one at level v read as a zero
+    e0 = q_func((v_th - v[None, :] - xm[:, None]) / sig)
+    ber = 0.5 * ((P1 * e1).sum(axis=1) + (P0 * e0).sum(axis=1))
+    if sigma_t == 0:
+        return ber, ber.copy()
+    uf = np.arange(u[0], u[-1] + fine / 2, fine)
+    lf = np.interp(uf, u, np.log10(np.maximum(ber, 1e-300)))
+    bf = 10.0 ** lf
+    n = int(math.ceil(9 * sigma_t / fine))       # Q(9) ~ 1e-19: the kernel reaches past 1e-12
+    x = np.arange(-n, n + 1) * fine
+    k = np.exp(-0.5 * (x / sigma_t) ** 2)
+    k /= k.sum()
+    pad = np.concatenate([np.full(n, bf[0]), bf, np.full(n, bf[-1])])
+    bj = np.convolve(pad, k, mode="valid")
+    return ber, 10.0 ** np.interp(u, uf, np.log10(np.maximum(bj, 1e-300)))
+
+
+def eye_width(u, ber, target=BER_TARGET):
+    """Width of the region around the least BER where ber <= target, with its edges placed by
+    linear interpolation of log10(ber) between grid points. 0 when no point meets the target.
+    Raises when the open region reaches the grid's end (the grid is too short to see the edge).
+    Returns (width, left edge, right edge, centre)."""
+    u = np.asarray(u, dtype=float)
+    b = np.asarray(ber, dtype=float)
+    if u.shape != b.shape or u.size < 3:
+        raise ValueError("eye_width: u and ber must be arrays of one length")
+    ok = b <= target
+    if not ok.any():
+        return 0.0, None, None, float(u[int(np.argmin(b))])
+    i = int(np.argmin(b))
+    lo = i
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    hi = i
+    while hi < u.size - 1 and ok[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == u.size - 1:
+        raise ValueError("eye_width: the open region reaches the end of the grid")
+    lg = np.log10(np.maximum(b, 1e-300))
+    lt = math.log10(target)
+
+    def edge(a, c):
+        return u[a] + (lt - lg[a]) / (lg[c] - lg[a]) * (u[c] - u[a])
+    left = edge(lo - 1, lo)
+    right = edge(hi, hi + 1)
+    return float(right - left), float(left), float(right), float(0.5 * (left + right))
+
+
+def vertical(r, u0, target=BER_TARGET, sigma_v=SIGMA_V, dv=0.25e-3, crosstalk=True):
+    """The vertical eye at sampling time u0: (least one, greatest zero) at which each level's
+    error probability reaches `target`: the one side's lowest threshold g with P(V1 + n < g) <=
+    target, the zero side's highest with P(V0 + n > g) <= target. Their mean is the threshold at
+    the eye's vertical centre and their difference the eye height at that BER (negative: closed)."""
+    v, P1, P0, xm, xv = distributions(r, np.array([float(u0)]), dv, crosstalk)
+    sig = math.sqrt(sigma_v ** 2 + xv[0])
+    grid = np.arange(v[0] - 10 * sig, v[-1] + 10 * sig, dv / 2)
+    vv = v + xm[0]
+    f1 = q_func((vv[None, :] - grid[:, None]) / sig) @ P1[0]     # a one read below g
+    f0 = q_func((grid[:, None] - vv[None, :]) / sig) @ P0[0]     # a zero read above g
+    i1 = np.flatnonzero(f1 <= target)
+    i0 = np.flatnonzero(f0 <= target)
+    top = grid[i1.max()] if i1.size else grid[0]
+    bottom = grid[i0.min()] if i0.size else grid[-1]
+    return float(top), float(bottom)
+
+
+def pulse_middle(r):
+    """The middle of the span over which the main path's one-UI pulse (its rising step plus its
+    falling step one UI later) stands above half its peak: the first guess of the eye's centre."""
+    m = [p for p in r.paths if p.lag == 0][0]
+    grid = -r.pre + np.arange(m.rise.size) * r.dt
+    pulse = m.rise + _resp_at(r, m.fall, grid - UI)
+    above = np.flatnonzero(pulse >= 0.5 * pulse.max())
+    return float(0.5 * (grid[above[0]] + grid[above[-1]]))
+
+
+def stat_eye(r, v_th=None, sigma_v=SIGMA_V, sigma_t=SIGMA_T, target=BER_TARGET, du=1e-12,
+             crosstalk=True, half_span=0.75 * UI):
+    """The statistical eye: its width at `target` (s) at threshold v_th, or, with v_th None, at
+    the threshold of its vertical centre (a first pass at the mid level of the settled levels
+    finds the centre in time, the vertical eye there gives the threshold, a second pass the
+    width). The grid of u spans the main path's pulse peak +- half_span.
+
+    Returns a dict: width_s, width_ui, left, right, centre (u, s), v_th, top, bottom, height
+    (vertical eye at the centre at `target`), u and ber_j (the bathtub)."""
+    u_mid = pulse_middle(r)
+    u = np.arange(u_mid - half_span, u_mid + half_span + du / 2, du)
+    th = 0.5 * (r.base + high_level(r)) if v_th is None else float(v_th)
+    passes = 2 if v_th is None else 1
+    for k in range(passes):
+        ber, berj = ber_curve(r, u, th, sigma_v, sigma_t, crosstalk=crosstalk)
+        w, left, right, centre = eye_width(u, berj, target)
+        top, bottom = vertical(r, centre, target, sigma_v, crosstalk=crosstalk)
+        if k < passes - 1:
+            th = 0.5 * (top + bottom)
+    return {"width_s": w, "width_ui": w / UI, "left": left, "right": right, "centre": centre,
+            "v_th": th, "top": top, "bottom": bottom, "height": top - bottom, "u": u, "ber_j": berj,
+            "ber": ber}
+
+
+def peak_distortion(r, u):
+    """Worst case over every pattern at sampling time u (no noise, jitter or crosstalk), by the
+    chain in (min, +): returns {'one': least sample of a one, 'zero': greatest sample of a zero,
+    'one_bits', 'zero_bits' (the patterns, bit 0 at index j0), 'j0'}."""
+    js, R, F = _edge_tables(r, np.array([float(u)]))
+    hi = high_level(r)
+    res = {}
+    for c, sign in ((1, 1.0), (0, -1.0)):
+        # minimise sign * v: for a one the least value, for a zero the greatest
+        best = {0: sign * r.base, 1: sign * hi}
+        path = {0: [0], 1: [1]}
+        for jj, j in enumerate(js):
+            nb, npth = {}, {}
+            for b in ((c,) if j == 0 else (0, 1)):
+                cands = []
+                for bp in best:
+                    g = 0.0 if b == bp else (R[jj, 0] if b > bp else F[jj, 0])
+                    cands.append((best[bp] + sign * g, bp))
+                val, bp = min(cands)
+                nb[b], npth[b] = val, path[bp] + [b]
+            best, path = nb, npth
+        b_end = min(best, key=lambda k: best[k])
+        res["one" if c else "zero"] = sign * best[b_end]
+        res["one_bits" if c else "zero_bits"] = path[b_end]
+    res["j0"] = int(1 - js[0])      # index of bit 0 in the patterns (the start bit, then js)
+    return res
+
+
+def ui_to_s(x):
+    return x * UI
+
+
+# ---------------------------------------------------------------------------------------------
+# From the block runs (model/blocks.py run_blocks) to responses
+
+def unit_of_bit(b):
+    """Full-slice units of one bit of the 18-bit side code: bits 0, 1, 2 a quarter, a half and
+    one slice, bits 3..17 two slices each."""
+    if not 0 <= b <= 17:
+        raise ValueError(f"side-code bit {b} out of range")
+    return (0.25, 0.5, 1.0)[b] if b < 3 else 2.0
+
+
+def from_blocks(res, chan, post_units=None, vin=False):
+    """Responses of channel `chan` from a corner's block runs, on the lane's codes or with
+    `post_units` full units on the post-cursor tap instead of the lane's.
+
+    The block runs are on the lane's codes: n_l units of the code's U = pu_code / 4 on the post
+    tap, U - n_l on the main cursor. With the driver's constant impedance each unit adds the same
+    share to the pad, so another tap moves units between the paths: the main path's steps scale
+    by (U - n) / (U - n_l), the post path's by n / n_l, and the level with every input low (post
+    units then pull up) moves by (n - n_l) u, with u = -(the post path's rising step's end) / n_l.
+    vin=True gives the slicer input (pad minus the run's Vref) as the lane measures it; False the
+    pad voltage. Times are the lane's (the timing run's t0 and each path's offsets); the
+    neighbours' bit 0 starts at the lane's D_PHASE (its sources' form)."""
+    import lane  # benches/lane.py: the lane's constants
+    if chan not in res.get("data", {}):
+        raise ValueError(f"from_blocks: no block run for channel {chan!r}")
+    d, tm, codes = res["data"][chan], res["timing"], res["codes"]
+    for key in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "n1_pulse",
+                "n2_pulse", "base", "vref", "dt", "pre"):
+        if key not in d:
+            raise ValueError(f"from_blocks: the {chan} run lacks {key!r}")
+    if codes["pu_code"] != codes["pd_code"]:
+        raise ValueError("from_blocks: the unit count needs equal pull-up and pull-down codes")
+    total = codes["pu_code"] / 4.0
+    n_l = sum(unit_of_bit(b) for b in codes["sel_post_bits"])
+    if n_l <= 0 or n_l >= total:
+        raise ValueError("from_blocks: the block runs need a post tap on the lane's codes")
+    n = n_l if post_units is None else float(post_units)
+    if not 0 <= n < total / 2:
+        raise ValueError(f"from_blocks: {n} post units of {total} is no de-emphasis")
+    km, kp = (total - n) / (total - n_l), n / n_l
+    rise_post = np.asarray(d["dpost_rise"])
+    u = -rise_post[-1] / n_l
+    base = d["base"] + (n - n_l) * u - (d["vref"] if vin else 0.0)
+    off = {p: {k: v for k, v in tm["offsets"][p].items() if k != "spread"}
+           for p in ("dm", "dpost", "dpre")}
+    pre_r, pre_f = from_pulse(d["dpre_pulse"], d["dt"])
+    paths = [Path(km * np.asarray(d["dm_rise"]), km * np.asarray(d["dm_fall"]), 0, off["dm"]),
+             Path(kp * rise_post, kp * np.asarray(d["dpost_fall"]), 1, off["dpost"]),
+             Path(pre_r, pre_f, -1, off["dpre"])]
+    xt = [(np.asarray(d["n1_pulse"]), lane.D_PHASE), (np.asarray(d["n2_pulse"]), lane.D_PHASE)]
+    return Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
+
+
+def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None):
+    """The model's eye height (V) at the lane's pattern and measured strobes, long channel, on
+    the lane's codes, with the lane's neighbours (benches/lane.py: their seeds, the stream's
+    length). `sent` is the lane's sent stream, `strobes` its strobe times (lane.measure's, both
+    slicers merged); first / count / max_shift default to the lane's PREAMBLE_BITS,
+    COMPARED_BITS and MAX_LATENCY_BITS. Returns lanemeas.strobe_eye's dict for the model."""
+    import lane
+    r = from_blocks(res, "long", vin=True)
+    nb = [lm.prbs7(len(sent) + 16, seed) for seed in lane.NEIGHBOUR_SEEDS[:2]]
+    return lane_eye(r, sent, strobes,
+                    lane.PREAMBLE_BITS if first is None else first,
+                    lane.COMPARED_BITS if count is None else count,
+                    lane.MAX_LATENCY_BITS if max_shift is None else max_shift, nb)
+
+
+def model_error_pct(model_eye, lane_eye_v):
+    """|model eye - transistor eye| / transistor eye, in % (the transistor eye must be > 0)."""
+    if not (math.isfinite(model_eye) and math.isfinite(lane_eye_v)) or lane_eye_v <= 0:
+        raise ValueError("model_error_pct: needs finite eyes and an open transistor eye")
+    return 100.0 * abs(model_eye - lane_eye_v) / lane_eye_v
