@@ -7,8 +7,12 @@ one thread each: data_long, data_short, timing), builds each channel's edge resp
 (model/stateye.py), chooses the codes on the statistical eye (model/choose.py) and prints
 
     eye_width_long_ui, eye_width_short_ui   eye width at an estimated BER of 1e-12 with 0.6 ps rms
-                                            jitter and 2 mV rms noise, on the chosen codes (model)
+                                            jitter and 2 mV rms noise (the specification's
+                                            conditions: intersymbol interference, noise, jitter),
+                                            on the chosen codes (model)
     eye_height_long_mv, eye_height_short_mv the vertical eye at 1e-12 at the eye's centre
+    eye_width_C_xt_ui, eye_height_C_xt_mv   the same with both neighbours' crosstalk added (their
+                                            measured coupling pulses, random data on each)
     tap_post_db_C, vref_code_C, dly_code_C  the chosen codes of channel C (long, short)
     strobe_r_ps_C, strobe_f_ps_C            where those codes put ck_r and ck_f: ps after the eye's
                                             centre (negative: earlier)
@@ -23,11 +27,15 @@ one thread each: data_long, data_short, timing), builds each channel's edge resp
     pda_err_uv_C                            the check of the statistical eye's peak distortion: the
                                             worst one and worst zero from the chain against the
                                             same patterns summed as waveforms, largest |difference|
-    support_err_mv_C                        the chain's distribution of a one (no noise or
-                                            crosstalk): its least level against the worst one
+    support_lo_mv_C                         the chain's least level of a one (every bit in the chain,
+                                            no noise or crosstalk) minus the worst one: between the
+                                            linear split's spread (a bin a step) below and a bin above
+    chain_mean_err_uv_C                     the chain's mean of a one minus the sum of its terms' means
 
-The run fails (exit non-zero) when a block run fails, a response is not settled, a check exceeds
-its bound (PULSE_FFT_MAX, PDA_MAX_V, the support within two bins), or a figure is not finite.
+The run fails (exit non-zero) when a block run fails, a response is not settled, the model's own
+consistency checks fail (PDA_MAX_V, the chain inside the peak distortion's bounds), or a figure is not finite. The
+FFT check is a figure that a [[goal]] of signoff/bytepodslice.toml bounds (PULSE_FFT_MAX): a
+circuit that departs from the channel's nominal terminations still gets its eye printed.
 The training time (row training_time, model.train_us) is not printed: the logic's trainer is not
 built yet.
 
@@ -51,7 +59,7 @@ import choose  # noqa: E402
 import stateye as se  # noqa: E402
 
 UI = se.UI
-# Bounds of the checks. The FFT's source and termination are the nominal 40 and 60 ohm, while the
+# Bounds of the checks (PULSE_FFT_MAX is the [[goal]] of signoff/bytepodslice.toml). The FFT's source and termination are the nominal 40 and 60 ohm, while the
 # corner's driver and ODT run on the fixed tt codes (52 and 79 ohm at ss, spice/tx_drv.sp), and the
 # driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off,
 # of the wrong sign or half its size.
@@ -98,10 +106,21 @@ def pda_check(r, u):
 
 
 def support_check(r, u, dv=0.25e-3):
-    """|least level of the chain's distribution of a one - the worst one|, V (no crosstalk)."""
-    v, P1, _, _, _ = se.distributions(r, np.array([u]), dv, crosstalk=False)
+    """The chain against the peak distortion, with every bit in the chain (no Gaussian part) and
+    no noise or crosstalk: (least level of a one with any probability minus the worst one, the
+    band it may lie in, the chain's mean of a one minus the mean summed term by term). The linear
+    split between bins spreads a pattern's mass by at most a bin a step, so the least level lies
+    from steps * dv below the worst one to one bin above it; the mean is exact."""
+    u = float(u)
+    v, P1, _, gm, _ = se.distributions(r, np.array([u]), dv, crosstalk=False, isi_exact_v=0.0)
+    pd = se.peak_distortion(r, u)
+    js, R, F = se._edge_tables(r, np.array([u]))
+    Pc, A = se._pulse_tables(js, R, F)
+    i0 = int(np.flatnonzero(js == 0)[0])
+    mean = r.base + Pc[i0, 0] + 0.5 * A[i0, 0] + sum(0.5 * (Pc[k, 0] + A[k, 0])
+                                                     for k in range(js.size) if k != i0)
     lo = v[np.flatnonzero(P1[0] > 0).min()]
-    return abs(lo - se.peak_distortion(r, u)["one"])
+    return lo - pd["one"], (-(js.size + 4) * dv, dv), float(P1[0] @ v + gm[0] - mean)
 
 
 def plot(run_dir, out, note):
@@ -116,6 +135,9 @@ def plot(run_dir, out, note):
         ax.semilogy(u, np.maximum(c["ber_j"], 1e-30), col,
                     label=f"{chan}: {c['eye_width_ui']:.3f} UI at 1e-12 (tap {c['tap_post_db']} dB, "
                           f"Vref code {c['vref_code']}, DQS code {c['dly']})")
+        ux = (np.asarray(c["u_xt"]) - c["centre"]) / UI
+        ax.semilogy(ux, np.maximum(c["ber_j_xt"], 1e-30), col, ls="--", lw=0.9,
+                    label=f"{chan} with both neighbours' crosstalk")
         for s in c["strobe_u"]:
             ax.axvline((s - c["centre"]) / UI, color=col, ls=":", lw=1)
     ax.axhline(1e-12, color="k", lw=0.8)
@@ -153,8 +175,14 @@ def main():
     chosen = {}
     try:
         for chan in blocks.CHANNELS:
-            c = choose.choose(res, chan)
+            c = choose.choose(res, chan, crosstalk=False)
             e = c.pop("eye")
+            rx = se.from_blocks(res, chan, post_units=c["taps"][c["tap_post_db"]]["units"])
+            ex = se.stat_eye(rx, v_th=choose.vref_of_code(c["vref_code"], res["vdd"],
+                                                          c["dac_error_v"]), crosstalk=True)
+            figs[f"eye_width_{chan}_xt_ui"] = ex["width_ui"]
+            figs[f"eye_height_{chan}_xt_mv"] = 1e3 * ex["height"]
+            c["u_xt"], c["ber_j_xt"] = ex["u"].tolist(), ex["ber_j"].tolist()
             c["u"], c["ber_j"] = e["u"].tolist(), e["ber_j"].tolist()
             chosen[chan] = c
             figs[f"eye_width_{chan}_ui"] = c["eye_width_ui"]
@@ -170,15 +198,15 @@ def main():
             r = se.from_blocks(res, chan, post_units=c["taps"][c["tap_post_db"]]["units"])
             pe, _ = pda_check(r, c["centre"])
             figs[f"pda_err_uv_{chan}"] = 1e6 * pe
-            figs[f"support_err_mv_{chan}"] = 1e3 * support_check(r, c["centre"])
-            if err > PULSE_FFT_MAX:
-                fail(f"{chan}: the pulse differs from the FFT's by {err:.3f} of the swing "
-                     f"(> {PULSE_FFT_MAX})")
+            d_lo, band, d_mean = support_check(r, c["centre"])
+            figs[f"support_lo_mv_{chan}"] = 1e3 * d_lo
+            figs[f"chain_mean_err_uv_{chan}"] = 1e6 * d_mean
             if pe > PDA_MAX_V:
                 fail(f"{chan}: peak distortion and the waveform sum differ by {pe:.3g} V")
-            if figs[f"support_err_mv_{chan}"] > 0.5:
-                fail(f"{chan}: the chain's least one is {figs[f'support_err_mv_{chan}']:.3f} mV "
-                     "from the worst case")
+            if not band[0] <= d_lo <= band[1] or abs(d_mean) > 1e-6:
+                fail(f"{chan}: the chain's least one lies {1e3 * d_lo:.3f} mV from the worst case "
+                     f"(band {1e3 * band[0]:.2f} .. {1e3 * band[1]:.2f} mV), its mean "
+                     f"{1e6 * d_mean:.3f} uV from the sum of the terms")
     except ValueError as e:
         fail(str(e))
     (run_dir / "model.json").write_text(json.dumps({"figures": figs, "chosen": chosen}))

@@ -7,7 +7,8 @@ runs of that corner (model/blocks.py, model/stateye.py):
                setting)
     vref_code  the Vref DAC code nearest the vertical centre of that eye at its centre in time
     dly        the DQS delay code whose strobes (ck_r and ck_f) lie nearest the eye's centre in
-               time: the least of the larger of the two distances
+               time: the least of the larger of the two distances (codes about one UI apart
+               place the strobes alike: within DLY_TIE of the least, the latest code)
 
 and the eye width at the target BER on those codes (the rows eye_width_long, eye_width_short).
 
@@ -38,6 +39,7 @@ import stateye as se  # noqa: E402
 
 UI = se.UI
 TAP_SETTINGS_DB = tuple(range(7))
+DLY_TIE = 1e-12
 
 
 def deemph_db(post_units, total_units):
@@ -176,7 +178,10 @@ def choose(res, chan, crosstalk=True):
     for c, (pr, pf) in table.items():
         ur, uf = sample_offset(pr, t0, centre), sample_offset(pf, t0, centre)
         cost[c] = (max(abs(ur - centre), abs(uf - centre)), ur, uf)
-    dly = min(cost, key=lambda c: (cost[c][0], c))
+    # strobes one UI apart sample alike: among the codes within DLY_TIE of the least distance
+    # take the latest (the lane's own convention, benches/lane_codes.toml: tt 48, ff 46)
+    least = min(v[0] for v in cost.values())
+    dly = max(c for c in cost if cost[c][0] <= least + DLY_TIE)
     return {"tap_post_db": best, "sel_post_bits": t["bits"], "vref_code": vcode, "dly": dly,
             "eye_width_ui": e["width_ui"], "eye_height_v": e["height"],
             "strobe_u": (cost[dly][1], cost[dly][2]), "centre": centre, "left": e["left"],

@@ -320,18 +320,46 @@ def extremes(r, u):
 XT_EXACT_V = 1e-3
 
 
-def distributions(r, u, dv=0.25e-3, crosstalk=True):
+# A far bit whose pulse cursor and edge asymmetry stay below this (V, at every u) joins the
+# noise as a Gaussian of its own variance (see `distributions`); nearer bits are in the chain.
+ISI_EXACT_V = 0.25e-3
+
+
+def _pulse_tables(js, R, F):
+    """The chain's terms in pulse form. With s = (R - F) / 2 and a = (R + F) / 2 (the symmetric
+    step and the edges' asymmetry) a bit change adds (b_j - b_(j-1)) s_j + |b_j - b_(j-1)| a_j,
+    and summing by parts, sum_j (b_j - b_(j-1)) s_j = sum_j b_j (s_j - s_(j+1)) (the first state's
+    level cancels the first step's end, the last step has not started). So bit j adds b_j p_j +
+    |b_j - b_(j-1)| a_j, p_j = s_j - s_(j+1) its pulse cursor: small terms for the far bits,
+    where the steps themselves are not. Returns (p, a), arrays like R."""
+    S = 0.5 * (R - F)
+    A = 0.5 * (R + F)
+    Pc = S - np.vstack([S[1:], np.zeros((1, S.shape[1]))])
+    return Pc, A
+
+
+def distributions(r, u, dv=0.25e-3, crosstalk=True, isi_exact_v=ISI_EXACT_V):
     """The distribution of the sample at each u given b_0 = 1 and given b_0 = 0.
 
-    Returns (v grid, P1, P0, xt_mean, xt_var): P arrays of shape (len(u), len(v)) summing to 1 a
-    row, the ISI chain of the module text with each neighbour's coupling terms above XT_EXACT_V
-    convolved in; the smaller coupling terms' mean and variance at each u (arrays), which the
-    caller adds to the noise. The grid spans the extremes of `extremes` and the large terms."""
+    The chain runs in pulse form (`_pulse_tables`): the state is the latest bit, and bit j adds
+    b_j p_j + |b_j - b_(j-1)| a_j. The far bits before the first one whose terms reach
+    isi_exact_v enter as a Gaussian: their terms are uncorrelated for independent fair bits
+    (b_j, |b_j - b_(j-1)| and |b_(j+1) - b_j| are pairwise independent), so their sum has mean
+    sum (p_j + a_j) / 2 and variance sum (p_j^2 + a_j^2) / 4. Each neighbour's coupling terms
+    above XT_EXACT_V are convolved in, the smaller ones join the Gaussian likewise.
+    Returns (v grid, P1, P0, g_mean, g_var): P arrays of shape (len(u), len(v)) summing to 1 a
+    row, and the Gaussian part's mean and variance at each u, which the caller adds to the noise.
+    The grid spans `extremes` and the large terms with a bin a step of margin for the linear
+    split's spread; mass that leaves it raises."""
     u = np.atleast_1d(np.asarray(u, dtype=float))
     js, R, F = _edge_tables(r, u)
-    hi = high_level(r)
-    vmin, vmax = extremes(r, u)
-    terms, xt_mean, xt_var = [], np.zeros(u.size), np.zeros(u.size)
+    Pc, A = _pulse_tables(js, R, F)
+    big = np.flatnonzero((np.abs(Pc).max(axis=1) >= isi_exact_v) | (np.abs(A).max(axis=1) >= isi_exact_v))
+    k0 = int(big[0]) if big.size else int(np.flatnonzero(js == 0)[0])
+    k0 = min(k0, int(np.flatnonzero(js == 0)[0]))
+    g_mean = 0.5 * (Pc[:k0] + A[:k0]).sum(axis=0)
+    g_var = 0.25 * (Pc[:k0] ** 2 + A[:k0] ** 2).sum(axis=0)
+    terms = []
     if crosstalk:
         for x, tn in r.xt:
             phase = tn - r.t0
@@ -342,24 +370,37 @@ def distributions(r, u, dv=0.25e-3, crosstalk=True):
                 if np.abs(g).max() >= XT_EXACT_V:
                     terms.append(g)
                 else:
-                    xt_mean += 0.5 * g
-                    xt_var += 0.25 * g * g
-    lo_v = float(vmin.min()) - sum(np.abs(g).max() for g in terms) - 4 * dv
-    hi_v = float(vmax.max()) + sum(np.abs(g).max() for g in terms) + 4 * dv
+                    g_mean += 0.5 * g
+                    g_var += 0.25 * g * g
+    # the chain's range: its own terms' extremes (both bit values at every step)
+    lo_c = np.full(u.size, r.base)
+    hi_c = np.full(u.size, r.base)
+    for k in range(k0, js.size):
+        inc = np.stack([np.zeros(u.size), A[k], Pc[k], Pc[k] + A[k]])    # the four bit pairs
+        lo_c += inc.min(axis=0)
+        hi_c += inc.max(axis=0)
+    steps = js.size - k0 + len(terms) + 4
+    lo_v = float(lo_c.min()) - sum(np.abs(g).max() for g in terms) - steps * dv
+    hi_v = float(hi_c.max()) + sum(np.abs(g).max() for g in terms) + steps * dv
     v = lo_v + np.arange(int((hi_v - lo_v) / dv) + 2) * dv
+    xb = (r.base - lo_v) / dv                  # the start level, split between its two bins
+    i_base = int(math.floor(xb))
+    f_base = xb - i_base
     out = {}
     for c in (0, 1):
         P = [np.zeros((u.size, v.size)), np.zeros((u.size, v.size))]
-        for b, lev in ((0, r.base), (1, hi)):
-            P[b][:, int(round((lev - lo_v) / dv))] = 0.5
-        for jj, j in enumerate(js):
+        for b in (0, 1):
+            P[b][:, i_base] = 0.5 * (1.0 - f_base)
+            P[b][:, i_base + 1] = 0.5 * f_base
+        for k in range(k0, js.size):
+            j = js[k]
             N = [np.zeros_like(P[0]), np.zeros_like(P[0])]
             for b in (0, 1):
                 w = (1.0 if b == c else 0.0) if j == 0 else 0.5
                 if w == 0:
                     continue
                 for bp in (0, 1):
-                    g = np.zeros(u.size) if b == bp else (R[jj] if b > bp else F[jj])
+                    g = b * Pc[k] + (A[k] if b != bp else 0.0)
                     _shift_add(N[b], P[bp], g, dv, w)
             P = N
         tot = P[0] + P[1]
@@ -371,7 +412,7 @@ def distributions(r, u, dv=0.25e-3, crosstalk=True):
         if np.any(np.abs(mass - 1.0) > 1e-9):
             raise ValueError(f"distributions: probability mass {mass.min():.12f} left the grid")
         out[c] = tot
-    return v, out[1], out[0], xt_mean, xt_var
+    return v, out[1], out[0], g_mean, g_var
 
 
 def ber_curve(r, u, v_th, sigma_v=SIGMA_V, sigma_t=SIGMA_T, dv=0.25e-3, crosstalk=True,
@@ -536,6 +577,32 @@ def unit_of_bit(b):
     return (0.25, 0.5, 1.0)[b] if b < 3 else 2.0
 
 
+# A rising and a falling step of one path must end at opposite values (the input returns to the
+# same state); read at the end of their windows they differ by the channel's slow skin-effect
+# tail that the window cut (1.8 mV of 86 mV on the long channel's post path at tt). The falling
+# step is scaled to end at minus the rising step's end; a larger difference than this share is
+# refused as a run that did not settle.
+STEP_MISMATCH_MAX = 0.1
+
+
+def step_mismatch(rise, fall):
+    """(rise end + fall end) / rise end: the share by which a path's two steps fail to cancel."""
+    r, f = float(np.asarray(rise)[-1]), float(np.asarray(fall)[-1])
+    if r == 0:
+        raise ValueError("step_mismatch: the rising step ends at zero")
+    return (r + f) / r
+
+
+def matched_fall(rise, fall):
+    """The falling step scaled to end at minus the rising step's end (see STEP_MISMATCH_MAX)."""
+    m = step_mismatch(rise, fall)
+    if abs(m) > STEP_MISMATCH_MAX:
+        raise ValueError(f"a path's rising and falling steps end {100 * m:.1f} % apart "
+                         f"(more than {100 * STEP_MISMATCH_MAX:.0f} %: not settled)")
+    f = np.asarray(fall, dtype=float)
+    return f * (-float(np.asarray(rise)[-1]) / f[-1])
+
+
 def from_blocks(res, chan, post_units=None, vin=False):
     """Responses of channel `chan` from a corner's block runs, on the lane's codes or with
     `post_units` full units on the post-cursor tap instead of the lane's.
@@ -544,10 +611,12 @@ def from_blocks(res, chan, post_units=None, vin=False):
     tap, U - n_l on the main cursor. With the driver's constant impedance each unit adds the same
     share to the pad, so another tap moves units between the paths: the main path's steps scale
     by (U - n) / (U - n_l), the post path's by n / n_l, and the level with every input low (post
-    units then pull up) moves by (n - n_l) u, with u = -(the post path's rising step's end) / n_l.
+    units then pull up) moves by (n - n_l) u, with u = -(the post path's rising step's end) / n_l
+    (0 when that step rises: the post units then pull down with every input low).
     vin=True gives the slicer input (pad minus the run's Vref) as the lane measures it; False the
     pad voltage. Times are the lane's (the timing run's t0 and each path's offsets); the
-    neighbours' bit 0 starts at the lane's D_PHASE (its sources' form)."""
+    neighbours' bit 0 starts at the lane's D_PHASE (its sources' form). Each path's falling
+    step is matched to its rising step (`matched_fall`)."""
     import lane  # benches/lane.py: the lane's constants
     if chan not in res.get("data", {}):
         raise ValueError(f"from_blocks: no block run for channel {chan!r}")
@@ -567,13 +636,17 @@ def from_blocks(res, chan, post_units=None, vin=False):
         raise ValueError(f"from_blocks: {n} post units of {total} is no de-emphasis")
     km, kp = (total - n) / (total - n_l), n / n_l
     rise_post = np.asarray(d["dpost_rise"])
-    u = -rise_post[-1] / n_l
+    # a post unit pulls up while its cursor is low when its rising step pulls the pad down (the
+    # tap's sign as drawn); with the other sign it pulls down, as a main unit does, and moving it
+    # leaves the all-low level where it is
+    u = max(0.0, -rise_post[-1] / n_l)
     base = d["base"] + (n - n_l) * u - (d["vref"] if vin else 0.0)
     off = {p: {k: v for k, v in tm["offsets"][p].items() if k != "spread"}
            for p in ("dm", "dpost", "dpre")}
     pre_r, pre_f = from_pulse(d["dpre_pulse"], d["dt"])
-    paths = [Path(km * np.asarray(d["dm_rise"]), km * np.asarray(d["dm_fall"]), 0, off["dm"]),
-             Path(kp * rise_post, kp * np.asarray(d["dpost_fall"]), 1, off["dpost"]),
+    paths = [Path(km * np.asarray(d["dm_rise"]), km * matched_fall(d["dm_rise"], d["dm_fall"]), 0,
+                  off["dm"]),
+             Path(kp * rise_post, kp * matched_fall(d["dpost_rise"], d["dpost_fall"]), 1, off["dpost"]),
              Path(pre_r, pre_f, -1, off["dpre"])]
     xt = [(np.asarray(d["n1_pulse"]), lane.D_PHASE), (np.asarray(d["n2_pulse"]), lane.D_PHASE)]
     return Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
