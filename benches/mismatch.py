@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Fixed-seed device mismatch for the transistor benches: a renamed copy of a cell with a threshold
+offset on every matched device.
+
+The kit has no mismatch models, so the benches draw the specification's mismatch themselves: a
+threshold offset of 12 mV sigma on each matched device, set through BSIM-CMG's instance parameter
+``delvtrand`` (volts).
+
+``apply(netlist_text, cell, instance_tag, seed, sigma_v=0.012)`` finds ``.subckt CELL`` in
+``netlist_text`` (a cell netlist as the build or signoff writes it) and returns ``(text, draws)``:
+
+- ``text``: SPICE text of one subcircuit ``CELL_INSTANCETAG``, a copy of CELL in which every matched
+  device (MATCHED[CELL] below) carries ``delvtrand=<draw>`` (an existing delvtrand on the line is
+  replaced); every other line is unchanged;
+- ``draws``: ``[(device, delvtrand_volts), ...]`` in the order of MATCHED[CELL].
+
+Each draw is one normal sample of sigma ``sigma_v`` from a numpy Generator seeded from
+(seed, instance_tag, device name) alone (SeedSequence over the integer seed and SHA-256 digests of
+the two names), so the same three give the same draw in any run, in any order and on any machine,
+and two instances of a cell in one deck get independent draws.
+
+It raises ValueError when the cell is not in the text (or defined twice), when a listed device is
+missing from it, when a device line has no kit model, when MATCHED has no list for the cell, or on a
+tag that is not a plain name.
+"""
+import hashlib
+import re
+
+import numpy as np
+
+#: The matched devices of each cell, with the reason each is matched: devices whose threshold
+#: difference from a partner moves the cell's decision. Names as in the cell's netlist.
+MATCHED = {
+    "sa_slicer": {
+        # the input pair: its threshold difference is input-referred one to one
+        "NM1": "input pair, inp side (partner NM2)",
+        "NM2": "input pair, inn side (partner NM1)",
+        # the cross-coupled latch: the pair that regenerates the difference of o1 and o2
+        "NM3": "NMOS latch pair, o1 side (partner NM4)",
+        "NM4": "NMOS latch pair, o2 side (partner NM3)",
+        "NM5": "PMOS latch pair, o1 side (partner NM6)",
+        "NM6": "PMOS latch pair, o2 side (partner NM5)",
+        # the precharge devices: they release o1/o2 and x1/x2 at the clock edge, and a threshold
+        # difference releases one side first
+        "NM7": "o1 precharge (partner NM8)",
+        "NM8": "o2 precharge (partner NM7)",
+        "NM9": "x1 precharge (partner NM10)",
+        "NM10": "x2 precharge (partner NM9)",
+        # the trim units of the two sides: side 1 (x1) against side 2 (x2); a unit's fingers set its
+        # current and its two series switches limit it, so all three carry the unit's strength
+        **{f"NM{k}1{j}": f"trim side 1 bit {j}, {what} (partner NM{k}2{j} on side 2)"
+           for j in range(5) for k, what in (("f", "finger"), ("w", "bit switch"), ("s", "sign switch"))},
+        **{f"NMg1{j}": f"trim side 1 bit {j}, inn-gated finger (matched to side 2's fingers NMf2{j})"
+           for j in range(1, 5)},
+        **{f"NM{k}2{j}": f"trim side 2 bit {j}, {what} (partner NM{k}1{j} on side 1)"
+           for j in range(5) for k, what in (("f", "finger"), ("w", "bit switch"), ("s", "sign switch"))},
+    },
+}
+
+KIT_MODEL = re.compile(r"^[np]mos_(rvt|lvt|slvt|sram)$", re.I)
+
+
+def _digest(name):
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little")
+
+
+def draw(seed, instance_tag, device, sigma_v=0.012):
+    """The delvtrand (volts) of one device of one instance: a normal sample of sigma sigma_v from a
+    Generator seeded from (seed, instance_tag, device) only."""
+    ss = np.random.SeedSequence([int(seed) & 0xFFFFFFFF, _digest(instance_tag), _digest(device)])
+    return float(np.random.default_rng(ss).normal(0.0, sigma_v))
+
+
+def _cell_lines(text, cell):
+    """The lines of .subckt CELL .. .ends CELL (continuation lines joined), start and end included."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    starts = [i for i, l in enumerate(lines)
+              if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", l, re.I)]
+    if len(starts) != 1:
+        raise ValueError(f"mismatch: {len(starts)} definitions of .subckt {cell}")
+    for k in range(starts[0] + 1, len(lines)):
+        if re.match(r"\s*\.ends\b", lines[k], re.I):
+            return lines[starts[0]:k + 1]
+        if re.match(r"\s*\.subckt\b", lines[k], re.I):
+            break
+    raise ValueError(f"mismatch: .subckt {cell} has no .ends")
+
+
+def apply(netlist_text, cell, instance_tag, seed, sigma_v=0.012):
+    """A renamed copy of subckt `cell` with delvtrand on every matched device, and the draws."""
+    if cell not in MATCHED:
+        raise ValueError(f"mismatch: no list of matched devices for cell {cell}")
+    tag = str(instance_tag)
+    if not re.fullmatch(r"[A-Za-z0-9_]+", tag):
+        raise ValueError(f"mismatch: instance tag {tag!r} is not a plain name")
+    body = _cell_lines(netlist_text, cell)
+    new_name = f"{cell}_{tag}"
+    out = [re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}", rf"\g<1>{new_name}", body[0], flags=re.I)]
+    wanted = MATCHED[cell]
+    seen = {}
+    for line in body[1:-1]:
+        f = line.split()
+        if f and f[0] in wanted:
+            if f[0] in seen:
+                raise ValueError(f"mismatch: device {f[0]} appears twice in {cell}")
+            if len(f) < 6 or not KIT_MODEL.match(f[5]):
+                raise ValueError(f"mismatch: {f[0]} in {cell} has no kit model: {line}")
+            dv = draw(seed, tag, f[0], sigma_v)
+            seen[f[0]] = dv
+            rest = [x for x in f[6:] if not x.lower().startswith("delvtrand=")]
+            line = " ".join(f[:6] + [f"delvtrand={dv:.6e}"] + rest)
+        out.append(line)
+    out.append(re.sub(r"^(\s*\.ends).*$", rf"\g<1> {new_name}", body[-1], flags=re.I))
+    missing = [d for d in wanted if d not in seen]
+    if missing:
+        raise ValueError(f"mismatch: matched devices missing from {cell}: {', '.join(missing)}")
+    return "\n".join(out) + "\n", [(d, seen[d]) for d in wanted]

@@ -1,0 +1,98 @@
+"""benches/mismatch.py: deterministic draws, their spread, the renamed copy and its refusals."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import mismatch  # noqa: E402
+
+CASE = (ROOT / "tests" / "cases" / "mismatch" / "pair.sp").read_text()
+PAIR = {"NM1": "input pair", "NM2": "input pair"}
+
+
+@pytest.fixture
+def pair_cell(monkeypatch):
+    monkeypatch.setitem(mismatch.MATCHED, "pair", dict(PAIR))
+
+
+def _dv(text, dev):
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0] == dev:
+            vals = [x for x in f if x.startswith("delvtrand=")]
+            assert len(vals) == 1, line
+            return float(vals[0].split("=")[1])
+    raise AssertionError(f"{dev} not in the copy")
+
+
+def test_same_seed_same_draws(pair_cell):
+    a, da = mismatch.apply(CASE, "pair", "s1", 7)
+    b, db = mismatch.apply(CASE, "pair", "s1", 7)
+    assert a == b and da == db
+    # the draw of a device does not depend on the other devices listed or their order
+    assert mismatch.draw(7, "s1", "NM2") == dict(da)["NM2"]
+
+
+def test_other_seed_or_tag_other_draws(pair_cell):
+    _, d7 = mismatch.apply(CASE, "pair", "s1", 7)
+    _, d8 = mismatch.apply(CASE, "pair", "s1", 8)
+    _, dt = mismatch.apply(CASE, "pair", "s2", 7)
+    for dev in PAIR:
+        assert dict(d7)[dev] != dict(d8)[dev]
+        assert dict(d7)[dev] != dict(dt)[dev]
+    # the two devices of one instance differ too
+    assert dict(d7)["NM1"] != dict(d7)["NM2"]
+
+
+def test_sigma_of_many_draws():
+    x = np.array([mismatch.draw(s, "t", "NM1") for s in range(4000)])
+    assert abs(np.std(x) - 0.012) < 0.0006          # 12 mV within 5 % (4000 draws: 1.1 % rms)
+    assert abs(np.mean(x)) < 0.0006
+    y = np.array([mismatch.draw(s, "t", "NM1", sigma_v=0.024) for s in range(4000)])
+    assert abs(np.std(y) - 0.024) < 0.0012           # sigma_v is used, not a fixed 12 mV
+
+
+def test_copy_is_renamed_and_carries_every_draw(pair_cell):
+    text, draws = mismatch.apply(CASE, "pair", "s1", 3)
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "pair_s1"]
+    assert lines[-1].split() == [".ends", "pair_s1"]
+    assert [d for d, _ in draws] == ["NM1", "NM2"]
+    for dev, dv in draws:
+        assert _dv(text, dev) == pytest.approx(dv, rel=1e-6)
+    # the old delvtrand expression is gone, the continuation line was joined, the rest is unchanged
+    assert "dv_in1" not in text
+    assert "NM2 x2 inn tail vss nmos_rvt delvtrand=" in text and "nfin=10 m=1" in text
+    assert "NMt tail inp vss vss nmos_rvt l=20n nfin=24 m=1" in lines
+    assert not any(l.split()[0] == "NMt" and "delvtrand" in l for l in lines if l.split())
+    # only the asked-for cell is copied
+    assert ".subckt other" not in text
+
+
+def test_missing_device_fails(pair_cell, monkeypatch):
+    monkeypatch.setitem(mismatch.MATCHED, "pair", {**PAIR, "NM9": "not in the cell"})
+    with pytest.raises(ValueError, match="NM9"):
+        mismatch.apply(CASE, "pair", "s1", 1)
+
+
+def test_missing_cell_or_list_or_bad_tag_fails(pair_cell):
+    with pytest.raises(ValueError):
+        mismatch.apply(CASE, "absent", "s1", 1)
+    with pytest.raises(ValueError):
+        mismatch.apply(CASE, "other", "s1", 1)       # no list of matched devices for it
+    with pytest.raises(ValueError):
+        mismatch.apply(CASE, "pair", "s 1", 1)
+    with pytest.raises(ValueError):
+        mismatch.apply(CASE.replace(".ends pair", ""), "pair", "s1", 1)
+
+
+def test_sa_slicer_list_matches_the_cell():
+    net = ROOT / "build" / "xschem" / "sa_slicer.spice"
+    text, draws = mismatch.apply(net.read_text(), "sa_slicer", "x", 1)
+    assert len(draws) == len(mismatch.MATCHED["sa_slicer"])
+    for pair in (("NM1", "NM2"), ("NM3", "NM4"), ("NM5", "NM6"), ("NM9", "NM10")):
+        for d in pair:
+            assert d in dict(draws)
