@@ -115,20 +115,26 @@ def env(name):
 
 CHANNELS = ("long", "short")
 CHANNEL = "long"                   # set by main() from --channel
+# The codes that the run trained (benches/lanetrain.py), by (corner, channel): once set, codes()
+# gives them in place of the fixed file's, to the deck and to the model's block runs alike.
+TRAINED = {}
 
 
 def codes(corner=None, channel=None):
-    """The fixed settings of the lane, from benches/lane_codes.toml (one file), at a corner
-    (default: $SIGNOFF_CORNER) and channel (default: the run's, CHANNEL). The file's top level
+    """The settings of the lane at a corner (default: $SIGNOFF_CORNER) and channel (default: the
+    run's, CHANNEL): the ones the run trained once benches/lanetrain.py has set them in TRAINED,
+    else the fixed ones of benches/lane_codes.toml (one file). The file's top level
     holds the long channel's settings; its table [short] holds the settings in which the short
     channel differs. A setting given as a table by corner ([dly] tt = ..., ss = ...) takes that
     corner's value; a corner the table does not name, or an unknown channel, is an error."""
-    raw = tomllib.loads((HERE / "lane_codes.toml").read_text())
     if corner is None:
         corner = env("SIGNOFF_CORNER")
     channel = CHANNEL if channel is None else channel
     if channel not in CHANNELS:
         raise ValueError(f"unknown channel {channel!r} (one of {CHANNELS})")
+    if (corner, channel) in TRAINED:
+        return dict(TRAINED[(corner, channel)])
+    raw = tomllib.loads((HERE / "lane_codes.toml").read_text())
     short = raw.pop("short", {})
     if channel == "short":
         raw.update(short)
@@ -165,15 +171,31 @@ def side_code(c7):
     return bits
 
 
+ENABLES = ("pu_en", "pd_en", "sel_pre", "sel_post", "odt_en")
+
+
 def code_bits(c):
-    """Every static code net of the lane and its level (0/1)."""
-    pu, pd, odt = side_code(c["pu_code"]), side_code(c["pd_code"]), side_code(c["odt_code"])
-    post = set(c["sel_post_bits"])
-    pre = set(c["sel_pre_bits"])
+    """Every static code net of the lane and its level (0/1).
+
+    The driver's and ODT's 18-bit enables come from c["enables"] when the codes carry them (the
+    ALU's outputs at trained codes: {"pu_en": [18 bits], ...}, bit k = slice group k), else from
+    the fixed codes' pu_code, pd_code, odt_code (side_code) and tap bits."""
+    if "enables" in c:
+        en = c["enables"]
+        for k in ENABLES:
+            if k not in en or len(en[k]) != 18 or any(b not in (0, 1) for b in en[k]):
+                raise ValueError(f"enables: {k} must be 18 bits of 0/1")
+        pu, pd, odt = list(en["pu_en"]), list(en["pd_en"]), list(en["odt_en"])
+        post = {i for i in range(18) if en["sel_post"][i]}
+        pre = {i for i in range(18) if en["sel_pre"][i]}
+    else:
+        pu, pd, odt = side_code(c["pu_code"]), side_code(c["pd_code"]), side_code(c["odt_code"])
+        post = set(c["sel_post_bits"])
+        pre = set(c["sel_pre_bits"])
     if post & pre:
         raise ValueError("a code bit cannot be on both taps")
     for b in post | pre:
-        if not (pu[b] and pd[b]):
+        if not (pu[b] or pd[b]):
             raise ValueError(f"tap bit {b} is not an enabled slice group")
     nets = {}
     for i in range(18):
@@ -290,16 +312,32 @@ TMAX = 1.25e-12
 LEVELS = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")
 
 
-def deck(header, netlist, stim, tstop):
+def deck(header, netlist, stim, tstop, run_dir=None, slicers=None):
     """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
-    the schematics give it, FinFETs after merging)."""
+    the schematics give it, FinFETs after merging).
+
+    slicers: the SPICE text of the two mismatched slicer copies sa_slicer_r and sa_slicer_f
+    (benches/lanetrain.py slicer_copies), or None for the slicers as drawn. With it the deck
+    includes that text (slicers.sp) and a copy of spice/rx_dq.sp whose two slicers call the copies
+    (rx_dq.sp), both written into run_dir."""
     levels = [ROOT / "spice" / f for f in LEVELS]
+    extra = []
+    if slicers is not None:
+        import lanetrain
+        run_dir = pathlib.Path(run_dir)
+        (run_dir / "slicers.sp").write_text(
+            "* the lane's slicers with their fixed-seed mismatch (written by benches/lane.py)\n" + slicers)
+        (run_dir / "rx_dq.sp").write_text(
+            "* spice/rx_dq.sp with its slicers on the mismatched copies (written by benches/lane.py)\n"
+            + lanetrain.rx_dq_with_copies((ROOT / "spice" / "rx_dq.sp").read_text()))
+        levels = [run_dir / "rx_dq.sp" if p.name == "rx_dq.sp" else p for p in levels]
+        extra = [run_dir / "slicers.sp"]
     chan = ROOT / "channels" / f"chan_{CHANNEL}.sp"
-    inc = [header, netlist] + [str(p) for p in levels] + [str(chan)]
+    inc = [header, netlist] + [str(p) for p in extra + levels] + [str(chan)]
     vdd = float(env("SIGNOFF_VDD"))
     ics = dict(DIV_IC)
     ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
-    defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in levels] + [str(chan)])
+    defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in extra + levels] + [str(chan)])
     top, reduced, before, after = reduce_top(top_text(), defs,
                                              list(SAVED) + list(ics), static_nets(), stim)
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
@@ -419,10 +457,18 @@ def main(argv):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
+    # Training at this corner (benches/lanetrain.py): the codes that the logic finds on the model
+    # made of this corner's block runs, and the slicers' fixed-seed mismatch.
+    import lanetrain
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    trained, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd,
+                                           log=lambda m: print(m, flush=True))
+    slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
-    text, before, after = deck(header, netlist, stim, tstop)
+    text, before, after = deck(header, netlist, stim, tstop, run_dir, slicers)
     (run_dir / "lane.sp").write_text(text)
     print(f"lane: corner {env('SIGNOFF_CORNER')}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
@@ -432,6 +478,14 @@ def main(argv):
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
                  "work": after * iters, "cpu_s_bit": cpu / nbits})
+    # The trained codes and what they were trained on (figures, not gates).
+    figs.update({"pu_code": record["pu_code"], "pd_code": record["pd_code"],
+                 "trim_r": record["trim_r"], "trim_f": record["trim_f"],
+                 "raw_offset_r_mv": record["raw_offset_r_mv"], "raw_offset_f_mv": record["raw_offset_f_mv"],
+                 "train_cycles": record["train_cycles"], "vref_code": trained["vref_code"],
+                 "dly_code": trained["dly"], "tap_post_db": trained["tap_post_db"]})
+    print("lane: trained " + ", ".join(record["trained"]) + "; fixed (benches/lane_codes.toml) "
+          + ", ".join(record["fixed"]))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 

@@ -1,0 +1,136 @@
+"""The lane's training: the codes that the real logic finds on this corner's model, for the lane bench.
+
+benches/lane.py calls `train_lane` before it writes its deck. Every block run is made here, at the
+bench's own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the run's folder (benches share
+no results and write no cache):
+
+1. ZQ: the zq level's replica resistance against code on transistors (benches/zq_bench.py
+   replica_table), the plant's ZQ tables.
+2. The slicers: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched
+   device (benches/mismatch.py, instance tags "r" and "f", seed MISMATCH_SEED). The slicer bench's
+   offset search (benches/slicer_bench.py run_pass) measures the trim's transfer on a slicer without
+   mismatch at slicer_bench.NOM_CODES and each lane slicer's raw offset at trim 0; each slicer's
+   plant table is its raw offset plus that transfer (slicer_bench.transfer).
+3. The sequencer RTL (logic/run.py train, Verilator) runs ZQ, the ALU step and both trims on that
+   plant, with the ALU settings of the lane: the 40 ohm drive, the 60 ohm ODT, no pre tap and the
+   channel's post tap in dB (TAP_POST_DB until the model chooses it). The ALU's outputs at the end
+   (the 18-bit pull-up, pull-down, tap-select and ODT enables) are the lane's driver and ODT codes;
+   the trims the slicers'.
+4. Vref and the DQS delay code stay the fixed file's (benches/lane_codes.toml) until the model's
+   choice is wired in; the returned record says which settings were trained and which were not.
+
+The deck then uses the trained codes (lane.TRAINED) and the two mismatched slicer copies
+(`slicer_copies`, `rx_dq_with_copies`).
+"""
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+
+import lane  # noqa: E402
+import mismatch  # noqa: E402
+
+#: the seed of the lane's slicer mismatch (both slicers; their draws differ by instance tag)
+MISMATCH_SEED = 7
+SLICER_TAGS = ("r", "f")
+#: the post tap in dB that the ALU is given per channel: the long channel's fixed code had 4 of its 20
+#: full units on the post tap (4.34 dB at tt, benches/lane_codes.toml), the short channel none
+TAP_POST_DB = {"long": 4, "short": 0}
+
+
+def enables_of(alu_out):
+    """The ALU's outputs (18-bit integers, bit k = slice group k, as logic/run.py returns them) as
+    18-element 0/1 lists in lane.ENABLES order."""
+    out = {}
+    for k in lane.ENABLES:
+        v = alu_out[k]
+        if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v < 1 << 18:
+            raise ValueError(f"ALU output {k} = {v!r} is not an 18-bit integer")
+        out[k] = [(v >> i) & 1 for i in range(18)]
+    return out
+
+
+def slicer_copies(netlist_text, seed=MISMATCH_SEED):
+    """The lane's two mismatched slicer copies: (SPICE text of sa_slicer_r and sa_slicer_f, their draws)."""
+    texts, draws = [], {}
+    for tag in SLICER_TAGS:
+        text, d = mismatch.apply(netlist_text, "sa_slicer", tag, seed)
+        texts.append(text)
+        draws[tag] = d
+    return "\n".join(texts), draws
+
+
+def rx_dq_with_copies(rx_dq_text):
+    """spice/rx_dq.sp's text with its rising- and falling-edge slicers (xsr, xsf) calling the
+    mismatched copies sa_slicer_r and sa_slicer_f; raises unless each call is found once."""
+    out = rx_dq_text
+    for inst, tag in (("xsr", "r"), ("xsf", "f")):
+        out, n = re.subn(rf"(?m)^({inst} .*) sa_slicer$", rf"\1 sa_slicer_{tag}", out)
+        if n != 1:
+            raise ValueError(f"rx_dq: expected one slicer call {inst}, found {n}")
+    return out
+
+
+def slicer_plant(nominal, raw_r, raw_f):
+    """The plant's slicer tables (mV, index t + 31): each slicer's raw offset plus the trim transfer
+    measured at slicer_bench.NOM_CODES without mismatch (interpolated between the measured codes)."""
+    import slicer_bench
+    tr = slicer_bench.transfer(slicer_bench.NOM_CODES, nominal)
+    return {"r_offset_mv": [float(raw_r + x) for x in tr], "f_offset_mv": [float(raw_f + x) for x in tr]}
+
+
+def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
+    """Train the lane at its corner (module text); sets lane.TRAINED[(corner, channel)] and returns
+    (codes, record): codes as lane.codes gives them, with the ALU's enables; record the plant's
+    figures, the logic's result and which settings were trained."""
+    import slicer_bench
+    import zq_bench
+    import zqmeas
+    from logic.run import train
+
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    fixed = lane.codes(corner, channel)
+    # 1. ZQ replica table
+    zq_dir = run_dir / "zq"
+    zq_dir.mkdir(exist_ok=True)
+    tab, zq_err = zq_bench.replica_table(zq_dir, header, netlist, vdd)
+    log(f"lane: training: ZQ replica table done (bit-sum check {100 * zq_err:.4f} %)")
+    # 2. the slicers' raw offsets and the trim transfer
+    sl_dir = run_dir / "slicers"
+    sl_dir.mkdir(exist_ok=True)
+    copies, draws = slicer_copies(pathlib.Path(netlist).read_text())
+    insts = [(f"nominal{c}", "sa_slicer", c) for c in slicer_bench.NOM_CODES] + \
+            [(f"lane_{t}", f"sa_slicer_{t}", 0) for t in SLICER_TAGS]
+    lo0 = [-slicer_bench.WIN1_MV] * len(insts)
+    hi0 = [slicer_bench.WIN1_MV] * len(insts)
+    thr = slicer_bench.run_pass(sl_dir, "pass1", insts, lo0, hi0, slicer_bench.N_IT1, header, netlist, copies)
+    nominal = thr[:len(slicer_bench.NOM_CODES)]
+    raw_r, raw_f = thr[len(slicer_bench.NOM_CODES):]
+    log(f"lane: training: slicer raw offsets {raw_r:.2f} mV (r), {raw_f:.2f} mV (f)")
+    # 3. the sequencer RTL on the plant
+    plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
+             "vddq": vdd,
+             "slicer": slicer_plant(nominal, raw_r, raw_f),
+             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": TAP_POST_DB[channel]}}
+    res = train(plant, workdir=str(run_dir / "logic"))
+    if not res["done"] or res["error"] != 0:
+        raise RuntimeError(f"lane: the logic's training did not converge (done {res['done']}, "
+                           f"error {res['error']})")
+    codes = dict(fixed)
+    codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
+                  "trim_f": res["trim_f"], "enables": enables_of(res["alu"]),
+                  "tap_post_db": TAP_POST_DB[channel]})
+    codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
+    codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
+    lane.TRAINED[(corner, channel)] = codes
+    record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
+              "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
+              "train_cycles": res["cycles"]["total"], "draws": draws,
+              "trained": ["pu_code", "pd_code", "enables", "trim_r", "trim_f"],
+              "fixed": ["vref_code", "dly", "tap_post_db"]}
+    return codes, record
