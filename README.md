@@ -297,7 +297,7 @@ byte's registers, a training through them with eight lanes of slicers, PRBS7 thr
 with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
 bench `reset`) runs byte_top in Icarus and reads each of its 1255 output bits in reset and 99 ns after it.
 
-| run (commit 4920b73, ALU: rtl/alu.sv of the ZQ calibration's commit 6eb727a, through `$BYTEPOD_ALU_SV`; the same figures with its commit 80c8180) | figures (row) |
+| run (commit fc84ba8, ALU: rtl/alu.sv of the ZQ calibration's commit 6eb727a, through `$BYTEPOD_ALU_SV`; the same figures with its commit 80c8180) | figures (row) |
 |---|---|
 | `signoff sim signoff/bytepodslice.toml logic --corner tt` | failures = 0 (logic_bench: **met**), cases = 19 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
 | `signoff sim signoff/bytepodslice.toml reset --corner tt` | unknown_outputs = 0 of output_bits = 1255 (reset_known: **met**) |
