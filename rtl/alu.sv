@@ -50,8 +50,9 @@
 //      sel_post on the bits of m that some side enables.
 // Over every code pair from 40 to 127 on one side with the other within 5 codes, at every post
 // setting and the 40 ohm drive setting, the rule's de-emphasis (from its enables) is within 0.43 dB
-// of its setting and its enabled units within 8.5 % of the code on each side (tests/test_alu.py, which
-// checks the RTL bit for bit against a Python statement of the same rule and those bounds).
+// of its setting and its enabled units within 8.5 % of the code on each side (worst at pull-down code 47 with
+// pull-up 42: 3 dB and 6 dB; a scratch loop over tests/test_alu.py's Python statement of the rule at commit
+// 6eb727a). tests/test_alu.py checks the RTL bit for bit against that statement and the bounds 0.5 dB and 10 %.
 // Combinational; the sequencer registers its outputs. Each side's cost is computed once for each m and pair (32 a
 // side, from 16 products of a tap weight and an error), then a least of four a side, 16 weights and a least of
 // eight over m. Size: 23358 generic gates after yosys (read_slang, synth -top alu -flatten; 226 s, 130 of them in
