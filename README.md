@@ -254,6 +254,38 @@ Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq`
 change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
 former 17-cell delay chain, not of today's dqs_path: it is to be rebuilt on the dqs_path level.
 
+### ZQ calibration, the ALU and the driver after ZQ (schematic)
+
+ZQ (`spice/zq.sp`): a binary replica of the driver's code, one `zq_leg` group a code bit, each the
+driver's group of the same size at six times its resistance (resistors 6 x, FinFETs a sixth of the
+fins, rounded), so that the code whose pull-up replica meets the external 240 ohm gives the driver 40
+ohm; the pull-down replica is matched on an internal node against a copy of the pull-up replica at
+that code. `zq_mux` makes the VDDQ/2 reference (a resistor divider) and selects the pad or the
+internal node on a `zq_sel` port, a port added to blocks.md's row because the sequencer reads the
+comparator at code 0 of each search (a select decoded from the codes would read the wrong node
+there); `zq_cmp` is a PMOS-input StrongARM with a NAND set-reset latch. The ALU (`rtl/alu.sv`, run by
+`logic/alu_run.py`) fills the post-tap steps with the binary groups so that every setting 0..6 dB is
+within 0.43 dB on both sides and the enabled units within 8.5 % of each code, over every code pair from
+40 to 127 with the other side within 5 codes (`tests/test_alu.py`, the RTL against a Python statement
+of its rule). The driver bench (`benches/driver_bench.py`) measures the replica on transistors, runs
+the logic's ZQ search on it (`logic/run.py` train), takes the ALU's enables and measures tx_drv.
+
+| bench (commit) | figure | tt | ss | ff |
+|---|---|---|---|---|
+| `zq_cmp` (83b9e6c) | offset; hysteresis; one-clock resolution (the least passing step of 4 to 0.1 mV: 0.1 mV fails, the offset being read in 0.1 mV ramp steps); clock to q | -0.277 mV; -0.002 mV; 0.25 mV; 64.0 ps | -0.223 mV; 0.099 mV; 0.25 mV; 87.0 ps | -0.398 mV; -0.002 mV; 0.25 mV; 47.2 ps |
+| `zq` (83b9e6c) | replica pull-up / pull-down at code 80; at code 127 | 240.13 / 240.14 ohm; 151.05 / 151.12 ohm | 315.26 / 305.84 ohm; 198.17 / 192.50 ohm | 183.57 / 187.14 ohm; 115.50 / 117.79 ohm |
+| | codes nearest 240 ohm, pull-up / pull-down; the level's decisions through mux and comparator at the crossing codes | 80 / 80; right | 105 / 102; right | 61 / 62; right |
+| `driver` (db12cac) | ZQ codes from the logic's search, pull-up / pull-down | 80 / 80 | 104 / 101 | 61 / 62 |
+| | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 40.36 / 40.28 ohm | 40.08 / 40.18 ohm |
+| | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 60.83 / 60.73 ohm | 59.63 / 60.76 ohm |
+| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB; 6.02 dB | 0.27 dB; 5.73 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
+
+Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C`; the driver bench on a scratch merge of
+db12cac with the logic's branch at 700823a (it needs `logic/run.py`, the sequencer's trainer). The
+logic's search ends on the strongest code that is not too strong (at ss 104 / 101, one code below the
+nearest), as `rtl/seq.sv` states. Each driver run took 6 to 7 minutes on the shared machine (one
+ngspice run of 11 tx_drv instances, 780 ps). The replica at code 127 stays under 240 ohm at ss (198 ohm) and code
+40 over it at ff (366 ohm): the range holds at both ends.
 
 ## Fixed, not trained
 
