@@ -107,6 +107,16 @@ def measure_deemph(t, v, vddq, ui=UI):
     return 20 * math.log10(num / den), lv
 
 
+def deemph_summary(measured):
+    """(deemph_err_db, deemph_top_db) from {setting N: measured dB} over N = 0..6: the worst |measured - N| and
+    the measured value at 6. Raises ValueError when a setting is missing or a value is not finite."""
+    if sorted(measured) != SETTINGS:
+        raise ValueError(f"deemph_summary: settings {sorted(measured)}, not 0..6")
+    if any(not math.isfinite(v) for v in measured.values()):
+        raise ValueError("deemph_summary: a value that is not finite")
+    return max(abs(v - n) for n, v in measured.items()), measured[6]
+
+
 def impedance(i, vddq, side):
     """R with the pad at VDDQ/2: pull-up current into the pad source is positive, pull-down negative."""
     if side == "pu":
@@ -236,7 +246,7 @@ def main():
         if abs(r_mid / r_end - 1) > 5e-3:
             fail(f"{name}: not settled ({r_mid:.3f} ohm at 600 ps, {r_end:.3f} at 760 ps)")
         print(f"{name}_ohm = {r_end:.4f}")
-    worst, top = 0.0, None
+    measured = {}
     for n in SETTINGS:
         try:
             db, lv = measure_deemph(t, w[f"v(pad{n})"], vq)
@@ -248,9 +258,11 @@ def main():
         print(f"deemph_pu_share_db_{n} = {share_db(e['pu_en'], e['sel_post']):.4f}")
         print(f"deemph_pd_share_db_{n} = {share_db(e['pd_en'], e['sel_post']):.4f}")
         print(f"driver: setting {n}: " + ", ".join(f"{k} {v:.4f}" for k, v in lv.items()))
-        worst = max(worst, abs(db - n))
-        if n == 6:
-            top = db
+        measured[n] = db
+    try:
+        worst, top = deemph_summary(measured)
+    except ValueError as e:
+        fail(str(e))
     print(f"deemph_err_db = {worst:.4f}")
     print(f"deemph_top_db = {top:.4f}")
 

@@ -72,6 +72,7 @@ def test_crossing_known_and_failing():
     r = {c: 240.0 * 80 / c for c in range(1, 128)}       # 240 ohm exactly at code 80
     assert zqmeas.crossing(r, 240.0) == (79, 80)
     assert zqmeas.crossing(r, 239.0) == (80, 80)          # R(80) = 240 > 239 >= R(81) = 237.0; 80 is nearer
+    assert zqmeas.crossing(r, 237.5) == (80, 81)          # the same pair, 81 nearer
     lst = [1e9] + [r[c] for c in range(1, 128)]
     assert zqmeas.crossing(lst, 300.0) == (63, 64)           # R(64) = 300 exactly
     with pytest.raises(ValueError):
@@ -164,3 +165,16 @@ def test_read_wrdata(tmp_path):
     p.write_text("time v(a) i(vb)\n" + rows + "\n1e-9 0.5\n")
     with pytest.raises(ValueError):
         db.read_wrdata(p, ["v(a)"])
+
+
+def test_deemph_summary_worst_either_order():
+    base = {n: float(n) for n in range(7)}
+    a = {**base, 2: 2.4, 5: 4.3}                     # worst at 5 (0.7 low)
+    b = {**base, 2: 1.3, 5: 5.4}                     # worst at 2 (0.7 low), the other order
+    assert db.deemph_summary(a) == (pytest.approx(0.7), 6.0)
+    assert db.deemph_summary(b) == (pytest.approx(0.7), 6.0)
+    assert db.deemph_summary({**base, 6: 5.2})[1] == 5.2
+    with pytest.raises(ValueError):
+        db.deemph_summary({n: float(n) for n in range(6)})
+    with pytest.raises(ValueError):
+        db.deemph_summary({**base, 3: float("nan")})
