@@ -22,8 +22,12 @@ nmos_rvt nfin=2: reset of x and o within the low half period; MB inverters nfin=
 driving the next stage's input (the logic's synchronizer flop, a kit cell in the bench). MCI nfin=3 / 3: ckb drives
 the tail and the four reset gates (about 16 fins).
 The comparator draws no static current: the ZQ search may clock it on every cycle of the sequencer.
-Measured: benches/zq_cmp_tb.sp (figures in the README).
-Wire load on every internal net and on q.} -400 -248 0 0 0.2 0.2 {}
+Measured (benches/zq_cmp_tb.sp; signoff sim signoff/bytepodslice.toml zq_cmp --corner tt, ss, ff at commit 83b9e6c):
+offset -0.277 / -0.223 / -0.398 mV, hysteresis -0.002 / 0.099 / -0.002 mV (within the ramp's 0.1 mV step), every
+alternating step down to 0.25 mV resolved in one clock against the opposite decision (0.1 mV fails: the offset is read
+in 0.1 mV steps), clock to q 64.0 / 87.0 / 47.2 ps at tt / ss / ff. The offset is a seventh of the 2.2 mV that one
+code moves the ZQ pad at code 80.
+Wire load on every internal net and on q.} -400 -296 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 30 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=ck}

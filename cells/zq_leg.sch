@@ -12,11 +12,12 @@ has the replica group of the same s with resistors 6 x 2400 / s = 14400 / s ohm 
 rounded: pf = round(11 s / 6), nf = round(8 s / 6) (nfin = pf, nf). Resistor and FinFET each carry six
 times the driver's voltage share at the same code, so the replica at the code that meets 240 ohm puts the driver at
 40 ohm, and both follow res_scale and the FinFET corner alike. The rounding moves the FinFET part of a group by at most
-2.3 % for s >= 8 (and 9 to 25 % for the three smallest groups, 1.3 % of the code's units at most), while the FinFET
-is about a quarter of the leg: the replica's resistance a unit differs from six driver units by under 0.6 % at the
-codes used (the zq bench measures it against tx_drv).
+2.3 % (PMOS) and 3.1 % (NMOS) for s >= 8, and by 4.5 to 25 % in the three smallest groups, which carry at most 7 of
+the code's quarter units, while the FinFET is about a quarter of the leg. Measured at code 80: the replica reads 240.13 / 240.14 ohm (pull-up / pull-down) at tt
+and 315.26 / 305.84 ohm at ss (zq bench, signoff sim signoff/bytepodslice.toml zq, commit 83b9e6c) against six times
+tx_drv's 39.97 / 39.95 and 52.47 / 50.86 ohm (tx_drv bench, commit f864f67): 0.13 to 0.22 % above.
 Parameters: size (s), pf, nf; spice/zq.sp sets them per code bit.
-FinFETs on the supply side, resistors on the pad side, as in drv_slice. Wire load on xp, xn and pad.} -400 -164 0 0 0.2 0.2 {}
+FinFETs on the supply side, resistors on the pad side, as in drv_slice. Wire load on xp, xn and pad.} -400 -176 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=gp}
 C {ipin.sym} -400 30 0 0 {name=p2 lab=gn}
 C {iopin.sym} -400 60 0 0 {name=p3 lab=pad}
