@@ -12,7 +12,7 @@ transmission gate that is always on (TR, NMOS gate at vdd, PMOS gate at vss) bes
 vref), so that the comparator's reference input sees the same series gate and the same two gates of diffusion as the
 selected input: the charge that its decisions and the select put on its two inputs meets like impedances.
 Reference sizes: 5 kohm each, 70 uA from VDDQ at 0.7 V and a 2.5 kohm source, whose drop from the comparator's gate
-current is under 0.2 mV (0.18 mV at tt in benches/zq_cmp_tb.sp, the same divider); 200 fF, a 0.5 ns time constant with
+current is under 0.2 mV (0.18 mV at tt, read in a scratch run of benches/zq_cmp_tb.sp's deck, the same divider); 200 fF, a 0.5 ns time constant with
 the 2.5 kohm, so the comparator's kickback meets 200 fF and has settled within the clock's half period.
 Sizes: every gate NMOS and PMOS nfin=4 (a few kilohm on: the comparator input is a FinFET gate and draws no DC current,
 so only settling matters, well under a nanosecond against the sequencer's settle wait); MI nfin=2 / 2 (static select).

@@ -29,7 +29,11 @@
 * inn = the reference) gives zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up replica is stronger than
 * 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy.
 * Figures: benches/zq_bench.py (replica resistance against code, the crossing codes, the level's decisions through the
-* mux and comparator), benches/zq_cmp_tb.sp (the comparator).
+* mux and comparator), benches/zq_cmp_tb.sp (the comparator). Measured (signoff sim signoff/bytepodslice.toml zq
+* --corner tt, ss, ff at commit 83b9e6c): the pull-up replica meets 240 ohm nearest at code 80 / 105 / 61 and the
+* pull-down against it at 80 / 102 / 62 (tt / ss / ff); code 127 reads 198.17 ohm at ss and code 40 365.99 ohm at ff,
+* so the range holds at both ends; at the codes on either side of each crossing the level's decisions through zq_mux
+* and zq_cmp are right wherever the table puts the node 0.5 mV or more from VDDQ/2.
 * Wire load: one {wire_ff*cap_scale*1f} on each gate line made here and on nd and zq_pad; the leaves carry their own
 * (the reference, the comparator inputs).
 
