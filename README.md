@@ -275,13 +275,13 @@ the logic's ZQ search on it (`logic/run.py` train), takes the ALU's enables and 
 | `zq_cmp` (83b9e6c) | offset; hysteresis; one-clock resolution (the least passing step of 4 to 0.1 mV: 0.1 mV fails, the offset being read in 0.1 mV ramp steps); clock to q | -0.277 mV; -0.002 mV; 0.25 mV; 64.0 ps | -0.223 mV; 0.099 mV; 0.25 mV; 87.0 ps | -0.398 mV; -0.002 mV; 0.25 mV; 47.2 ps |
 | `zq` (83b9e6c) | replica pull-up / pull-down at code 80; at code 127 | 240.13 / 240.14 ohm; 151.05 / 151.12 ohm | 315.26 / 305.84 ohm; 198.17 / 192.50 ohm | 183.57 / 187.14 ohm; 115.50 / 117.79 ohm |
 | | codes nearest 240 ohm, pull-up / pull-down; the level's decisions through mux and comparator at the crossing codes | 80 / 80; right | 105 / 102; right | 61 / 62; right |
-| `driver` (db12cac) | ZQ codes from the logic's search, pull-up / pull-down | 80 / 80 | 104 / 101 | 61 / 62 |
+| `driver` (e48595e) | ZQ codes from the logic's search, pull-up / pull-down | 80 / 80 | 104 / 101 | 61 / 62 |
 | | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 40.36 / 40.28 ohm | 40.08 / 40.18 ohm |
 | | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 60.83 / 60.73 ohm | 59.63 / 60.76 ohm |
-| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB; 6.02 dB | 0.27 dB; 5.73 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
+| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.27 dB (at 6); 5.73 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
 
 Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C`; the driver bench on a scratch merge of
-db12cac with the logic's branch at 700823a (it needs `logic/run.py`, the sequencer's trainer). The
+e48595e with the logic's branch at 700823a (it needs `logic/run.py`, the sequencer's trainer). The
 logic's search ends on the strongest code that is not too strong (at ss 104 / 101, one code below the
 nearest), as `rtl/seq.sv` states. Each driver run took 6 to 7 minutes on the shared machine (one
 ngspice run of 11 tx_drv instances, 780 ps). The replica at code 127 stays under 240 ohm at ss (198 ohm) and code
