@@ -464,6 +464,8 @@ def main(argv):
     vdd = float(env("SIGNOFF_VDD"))
     trained, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd,
                                            log=lambda m: print(m, flush=True))
+    if codes() != trained:
+        sys.exit("lane: the trained codes did not reach the deck's code table")
     slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
@@ -491,4 +493,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    # one module for the run: benches/lanetrain.py and the model import `lane`, and must see the
+    # codes this run trains (TRAINED) and its channel, not a second copy of this file's state
+    sys.modules["lane"] = sys.modules["__main__"]
     main(sys.argv)
