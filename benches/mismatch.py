@@ -14,7 +14,12 @@ threshold offset of 12 mV sigma on each matched device, set through BSIM-CMG's i
   replaced); every other line is unchanged;
 - ``draws``: ``[(device, delvtrand_volts), ...]`` in the order of MATCHED[CELL].
 
-Each draw is one normal sample of sigma ``sigma_v`` from a numpy Generator seeded from
+A device line with ``m=M`` stands for M devices in parallel, each with its own offset of sigma
+``sigma_v``; they act as one device whose offset is their mean, so its draw has sigma
+``sigma_v / sqrt(M)`` (a binary trim group of 16 one-fin fingers: 3 mV). A device without m (or m=1)
+is one device, whatever its fin count, and gets ``sigma_v``.
+
+Each draw is one normal sample of that sigma from a numpy Generator seeded from
 (seed, instance_tag, device name) alone (SeedSequence over the integer seed and SHA-256 digests of
 the two names), so the same three give the same draw in any run, in any order and on any machine,
 and two instances of a cell in one deck get independent draws.
@@ -105,7 +110,14 @@ def apply(netlist_text, cell, instance_tag, seed, sigma_v=0.012):
                 raise ValueError(f"mismatch: device {f[0]} appears twice in {cell}")
             if len(f) < 6 or not KIT_MODEL.match(f[5]):
                 raise ValueError(f"mismatch: {f[0]} in {cell} has no kit model: {line}")
-            dv = draw(seed, tag, f[0], sigma_v)
+            mult = [x for x in f[6:] if x.lower().startswith("m=")]
+            try:
+                m_par = float(mult[-1].split("=", 1)[1]) if mult else 1.0
+            except ValueError:
+                raise ValueError(f"mismatch: {f[0]} in {cell} has an m that is not a number: {line}")
+            if not m_par >= 1:
+                raise ValueError(f"mismatch: {f[0]} in {cell} has m = {m_par}")
+            dv = draw(seed, tag, f[0], sigma_v / m_par ** 0.5)
             seen[f[0]] = dv
             rest = [x for x in f[6:] if not x.lower().startswith("delvtrand=")]
             line = " ".join(f[:6] + [f"delvtrand={dv:.6e}"] + rest)

@@ -72,6 +72,19 @@ def test_copy_is_renamed_and_carries_every_draw(pair_cell):
     assert ".subckt other" not in text
 
 
+def test_parallel_devices_share_one_mean_offset(monkeypatch):
+    # m=4: four devices in parallel, their mean offset has half the sigma; the draw is the unit
+    # draw of that device scaled by 1/2 (same seed, tag and name)
+    case = CASE.replace("NMt tail inp vss vss nmos_rvt l=20n nfin=24 m=1",
+                        "NMt tail inp vss vss nmos_rvt l=20n nfin=1 m=4")
+    monkeypatch.setitem(mismatch.MATCHED, "pair", {"NMt": "m=4", "NM1": "m=1"})
+    _, d = mismatch.apply(case, "pair", "s1", 5)
+    assert dict(d)["NMt"] == pytest.approx(mismatch.draw(5, "s1", "NMt") / 2)
+    assert dict(d)["NM1"] == pytest.approx(mismatch.draw(5, "s1", "NM1"))
+    with pytest.raises(ValueError):
+        mismatch.apply(case.replace("m=4", "m=x"), "pair", "s1", 5)
+
+
 def test_missing_device_fails(pair_cell, monkeypatch):
     monkeypatch.setitem(mismatch.MATCHED, "pair", {**PAIR, "NM9": "not in the cell"})
     with pytest.raises(ValueError, match="NM9"):

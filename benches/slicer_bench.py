@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+"""The slicer bench: the sa_slicer's input-referred offset over fixed-seed mismatch runs, before and
+after the trim that the logic's search finds.
+
+Run by signoff as the command of [[bench]] slicer, once a corner; it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and works in $SIGNOFF_DIR. The kit has no mismatch models, so the bench makes its
+own runs: seed s (SEEDS) is a copy of the sa_slicer with a threshold offset drawn from 12 mV sigma on
+every matched device (benches/mismatch.py, instance tag "sS", seed S). Steps:
+
+(a) the trim transfer: the offset of a slicer without mismatch at the codes NOM_CODES, interpolated
+    linearly between the measured codes, minus its value at code 0;
+(b) each seed's raw offset at trim code 0;
+(c) the trims found by the logic: logic/run.py train(plant) runs the sequencer RTL around a plant
+    whose r_offset_mv and f_offset_mv are the tables of two seeds (seeds 2i+1 and 2i+2 as the rising
+    and falling slicer); its ZQ tables are an ideal replica (240 ohm x 64 / code), which this bench
+    does not judge. A seed's table is first its raw offset plus the transfer (a); the offset at the
+    trim found is then measured, and the seed's own table is the transfer scaled through its two
+    measured points (code 0 and that trim): the logic searches that table again;
+(d) each seed's offset at the trim of the second search, on the transistors (measured again where
+    the second search moved the trim, else the first measurement at that same trim).
+
+The offset is the threshold of inp - inn at which q turns to 1, after a decision 0: in each
+transient the slicer decides three times, at its clock's rising edges 1 (from the initial state), 2
+(input 300 mV below inn) and 3 (input at the level under test), and q is read 100 ps after edge 3.
+A bisection on the level (alterparam, reset, tran in one ngspice run; all slicers of a pass side by
+side, each with its own input) brackets each threshold: (a) and (b) in +-WIN1_MV with N_IT1 steps,
+(d) in +-WIN2_MV around the offset the model predicts with N_IT2 steps. A bracket that reaches
+its window's end voids the run.
+
+Each slicer sits as in rx_dq: inp from a source through 40 ohm with the 200 fF pad; inn from the
+Vref DAC's Thevenin stand-in (its 8.4 kohm at code 32 and its 2 pF, both spread by res_scale and
+cap_scale), one each so that the slicers' kickback does not couple them; its clock from a pulse
+source (10 ps edges) through 100 ohm and a dly_cell of the strobe chain (w=4 c=4, code 0) of its
+own; q loaded by the two rx_demux latch inputs (ser_latch d), one transparent and one holding, as a
+running demux has them at any time (their clocks tied); trim pins tied to the kit's tie cells; the
+wire load on every net made here.
+
+Prints (every figure of a run, or none: a failed measure, edge, window or search voids the run):
+    offset_mv        worst |offset after trim| over the seeds           (rows offset_trimmed, offset_wire2x)
+    runs             seeds measured                                     (row offset_runs)
+    raw_sigma_mv     standard deviation of the raw offsets (ddof 1)     (row mismatch_acts)
+    raw_worst_mv, raw_mean_mv, trim_pos_mv, trim_neg_mv (transfer at +31 / -31 from code 0),
+    trim_polarity (+1 when a positive trim raises the offset), nominal_offset_mv (code 0, no
+    mismatch), first_search_offset_mv (worst |offset| at the first search's trims),
+    remeasured_runs, model_err_max_mv (worst |offset after trim - the seed table's|), cpu_s.
+"""
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import mismatch  # noqa: E402
+
+SEEDS = list(range(1, 21))
+NOM_CODES = [-31, -24, -16, -15, -8, -1, 0, 1, 8, 15, 16, 24, 31]
+SIGMA_V = 0.012
+WIN1_MV = 160.0
+N_IT1 = 9          # 320 mV / 2^9: 0.63 mV brackets
+WIN2_MV = 30.0
+N_IT2 = 8          # 60 mV / 2^8: 0.23 mV brackets
+SETTLE_MV = -300.0
+T_PER = 125e-12
+T_READ = 100e-12   # q is read this long after the slicer's clock edge 3
+VREF_CODE = 32
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"slicer_bench: ${name} is not set (run through signoff)")
+    return v
+
+
+def fail(msg):
+    sys.exit(f"slicer_bench: {msg}")
+
+
+def trim_nets(t):
+    """Tie nets of trim0..trim4, trim_sign for signed code t (-31..31): |t| binary, sign 1 for t < 0."""
+    if not -31 <= t <= 31:
+        raise ValueError(f"trim code {t} outside -31..31")
+    mag = abs(t)
+    return ["hi" if (mag >> j) & 1 else "lo" for j in range(5)] + ["hi" if t < 0 else "lo"]
+
+
+def transfer(codes, offsets):
+    """The trim model: 63 offsets (index t + 31) interpolated linearly between the measured codes,
+    minus the value at code 0. Raises unless code 0 and both ends are measured."""
+    codes = np.asarray(codes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if not np.all(np.diff(codes) > 0):
+        raise ValueError("codes must rise")
+    for c in (-31, 0, 31):
+        if c not in codes:
+            raise ValueError(f"code {c} is not measured")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("an offset is not finite")
+    table = np.interp(np.arange(-31, 32), codes, offsets)
+    return table - offsets[list(codes).index(0)]
+
+
+def bisect_window(lo, hi, lo0, hi0, tol=1e-9):
+    """The threshold of a finished bracket [lo, hi] (its middle); raises when the bracket reached
+    an end of its window [lo0, hi0] (the threshold may lie outside)."""
+    if not (lo0 <= lo < hi <= hi0):
+        raise ValueError(f"bracket {lo}..{hi} is not inside its window {lo0}..{hi0}")
+    if lo <= lo0 + tol or hi >= hi0 - tol:
+        raise ValueError(f"the threshold lies at the end of its window {lo0}..{hi0} mV")
+    return 0.5 * (lo + hi)
+
+
+def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies):
+    """An ngspice deck for one pass. insts: [(name, subckt, code)], lo0/hi0: per-instance windows (mV)."""
+    n = len(insts)
+    L = [f"* slicer bench, {tag} pass (written by benches/slicer_bench.py)",
+         f'.include "{header}"', f'.include "{netlist}"', copies,
+         f".param vcm={{vdd*{80 + VREF_CODE}/160}} tsw=300e-12",
+         ".param " + " ".join(f"lv{k}={SETTLE_MV}" for k in range(n)),
+         ".csparam vdd_c={vdd}",
+         "vdd vdd 0 {vdd}",
+         "xth 0 vdd hi TIEHIx1_ASAP7_75t_R", "xtl 0 vdd lo TIELOx1_ASAP7_75t_R",
+         "cwhi hi 0 {wire_ff*cap_scale*1f}", "cwlo lo 0 {wire_ff*cap_scale*1f}",
+         "* clock: one pulse source through 100 ohm to every slicer's own dly_cell",
+         "vck cksrc 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)", "rck cksrc cks 100",
+         "cwcks cks 0 {wire_ff*cap_scale*1f}"]
+    ic = []
+    for k, (name, sub, code) in enumerate(insts):
+        tn = " ".join(trim_nets(code))
+        L += [f"* {name}: {sub}, trim code {code}",
+              f"vi{k} si{k} 0 pwl(0 {{vcm+{SETTLE_MV}*1e-3}} {{tsw}} {{vcm+{SETTLE_MV}*1e-3}} "
+              f"{{tsw+10e-12}} {{vcm+lv{k}*1e-3}})",
+              f"ri{k} si{k} inp{k} 40", f"cpad{k} inp{k} 0 200f",
+              f"vr{k} sr{k} 0 {{vcm}}", f"rr{k} sr{k} inn{k} {{8.4k*res_scale}}",
+              f"cr{k} inn{k} 0 {{2p*cap_scale}}",
+              f"xck{k} cks ck{k} lo vdd 0 dly_cell w=4 c=4",
+              f"xs{k} inp{k} inn{k} ck{k} {tn} q{k} qb{k} vdd 0 {sub}",
+              f"xla{k} q{k} hi lo la{k} vdd 0 ser_latch", f"xlb{k} q{k} lo hi lb{k} vdd 0 ser_latch"]
+        for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}"):
+            L.append(f"cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{SETTLE_MV}*1e-3}}"]
+    L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
+          ".tran 1p 700p 0 2p uic", ".control", "set num_threads=1",
+          "* every vector that outlives a tran is made here, in the const plot, and set by index",
+          "let Pvh = vdd_c/2", "let Pnerr = vector(2)*0",
+          f"let Plo = vector({n})", f"let Phi = vector({n})",
+          "let Ptk = vector(4)", "let Ptread = vector(2)*0", "let Ptstop = vector(2)*0",
+          "let Pit = vector(2)*0"]
+    for k in range(n):
+        L += [f"let Plo[{k}] = {lo0[k]:.6f}", f"let Phi[{k}] = {hi0[k]:.6f}"]
+    # phase 0: the clock edges at the slicers (one instance: every slicer has the same clock path)
+    L += ["tran 1p 700p 0 2p uic"]
+    for e in range(1, 5):
+        L += [f"let tk = -1", f"meas tran tk when v(ck0)=$&Pvh rise={e}",
+              f"let Ptk[{e - 1}] = tk"]
+    L += ["let ta = Ptk[0]", "let tb = Ptk[3]",
+          "let tkf = -1", "meas tran tkf when v(ck0)=$&Pvh fall=1 td=$&ta",
+          "let hi_ps = (tkf - ta)*1e12",
+          "let per = (tb - ta)/3*1e12",
+          "if (ta < 0) | (tb < 0) | (tkf < 0) | (abs(per - 125) > 2) | (hi_ps < 45) | (hi_ps > 80)",
+          '  echo "ERROR: clock at the slicers: first edge $&ta s, period $&per ps, high $&hi_ps ps"',
+          "  let Pnerr[0] = Pnerr[0] + 1",
+          "end",
+          "let t2 = Ptk[1]", "let t3 = Ptk[2]",
+          "let tsw_v = t2 + 40e-12", f"let Ptread[0] = t3 + {T_READ}",
+          "let Ptstop[0] = Ptread[0] + 10e-12",
+          'echo "clock: edges at $&ta, $&t2, $&t3 s; high $&hi_ps ps"',
+          "alterparam tsw = $&tsw_v",
+          f"while Pit[0] < {n_it}"]
+    for k in range(n):
+        L += [f"let v = (Plo[{k}]+Phi[{k}])/2", f"alterparam lv{k} = $&v"]
+    L += ["reset", "let tsp = Ptstop[0]", "tran 1p $&tsp 0 2p uic", "let tr = Ptread[0]"]
+    for k in range(n):
+        L += ["let qv = -10", f"meas tran qv find v(q{k}) at=$&tr",
+              "if qv < -1", f'  echo "ERROR: no q reading of slicer {k}"', "  let Pnerr[0] = Pnerr[0] + 1", "end",
+              f"let v = (Plo[{k}]+Phi[{k}])/2",
+              "if qv > Pvh", f"  let Phi[{k}] = v", "else", f"  let Plo[{k}] = v", "end"]
+    L += ["let Pit[0] = Pit[0] + 1", "end",
+          "let ne = Pnerr[0]", 'echo "errors: $&ne"']
+    for k in range(n):
+        L += [f"let a = Plo[{k}]", f"let b = Phi[{k}]", f'echo "RESULT {k} $&a $&b"']
+    L += ['echo "bench_complete"', "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
+    text = deck(tag, insts, lo0, hi0, n_it, header, netlist, copies)
+    sp = run_dir / f"{tag}.sp"
+    sp.write_text(text)
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    logp = run_dir / f"{tag}.log"
+    with open(logp, "w") as log:
+        rc = subprocess.call(["ngspice", "-b", sp.name], cwd=run_dir, stdout=log,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    out = logp.read_text(errors="replace")
+    if rc != 0 or "bench_complete" not in out:
+        fail(f"ngspice failed in the {tag} pass (exit {rc}); see {logp}")
+    for bad in ("Error:", "ERROR", "imestep too small", "singular matrix", "Formula() error"):
+        if bad in out:
+            fail(f"ngspice reported '{bad}' in the {tag} pass; see {logp}")
+    m = re.search(r"^errors: (\S+)", out, re.M)
+    if not m or float(m.group(1)) != 0:
+        fail(f"the {tag} pass counted failed measures; see {logp}")
+    res = {}
+    for k, a, b in re.findall(r"^RESULT (\d+) (\S+) (\S+)", out, re.M):
+        res[int(k)] = (float(a), float(b))
+    if sorted(res) != list(range(len(insts))):
+        fail(f"the {tag} pass printed {len(res)} results for {len(insts)} slicers")
+    thr = []
+    for k, (name, _, code) in enumerate(insts):
+        try:
+            thr.append(bisect_window(res[k][0], res[k][1], lo0[k], hi0[k]))
+        except ValueError as e:
+            fail(f"{tag} pass, {name} at code {code}: {e}")
+    return thr
+
+
+def zq_plant():
+    rep = [1e9] + [240.0 * 64 / c for c in range(1, 128)]
+    return {"ref_ohm": 240.0, "pu_rep_ohm": rep, "pd_rep_ohm": list(rep), "cmp_offset_mv": 0.0}
+
+
+def get_train():
+    try:
+        sys.path.insert(0, str(ROOT))
+        from logic.run import train  # noqa: E402
+    except ImportError as e:
+        fail(f"the logic's trainer logic/run.py cannot be imported ({e})")
+    return train
+
+
+def main():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    run_dir = pathlib.Path(env("SIGNOFF_DIR"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    train = get_train()
+    net_text = pathlib.Path(netlist).read_text()
+    copies, draws = [], {}
+    for s in SEEDS:
+        text, d = mismatch.apply(net_text, "sa_slicer", f"s{s}", s, SIGMA_V)
+        copies.append(text)
+        draws[s] = d
+    copies = "\n".join(copies)
+    (run_dir / "draws.json").write_text(json.dumps({f"s{s}": d for s, d in draws.items()}, indent=1))
+
+    # pass 1: (a) the transfer without mismatch, (b) every seed's raw offset at code 0
+    insts = [(f"nominal{c}", "sa_slicer", c) for c in NOM_CODES] + \
+            [(f"s{s}", f"sa_slicer_s{s}", 0) for s in SEEDS]
+    lo0 = [-WIN1_MV] * len(insts)
+    hi0 = [WIN1_MV] * len(insts)
+    thr1 = run_pass(run_dir, "pass1", insts, lo0, hi0, N_IT1, header, netlist, copies)
+    nom = thr1[:len(NOM_CODES)]
+    raw = np.array(thr1[len(NOM_CODES):])
+    tr = transfer(NOM_CODES, nom)
+    if not np.all(np.diff(nom) != 0):
+        fail("the trim transfer has two equal measured codes")
+    pol = 1 if nom[-1] > nom[0] else -1
+    if not np.all(np.sign(np.diff(nom)) == pol):
+        fail(f"the trim transfer is not monotonic over the measured codes: {nom}")
+
+    # (c) the logic's search on each pair of seeds, on the model tables
+    def search(tables, tag):
+        found = {}
+        for i in range(0, len(SEEDS), 2):
+            sr, sf = SEEDS[i], SEEDS[i + 1]
+            plant = {"zq": zq_plant(), "vddq": float(os.environ.get("SIGNOFF_VDD", "0.7")),
+                     "slicer": {"r_offset_mv": [float(x) for x in tables[sr]],
+                                "f_offset_mv": [float(x) for x in tables[sf]]}}
+            r = train(plant, workdir=run_dir / f"train_{tag}_{sr}_{sf}")
+            if not r["done"] or r["error"] != 0:
+                print(f"note: the logic's search on seeds {sr}/{sf} ({tag}) ended with error {r['error']}; "
+                      f"its trims stay at the last good ones ({r['trim_r']}, {r['trim_f']})")
+            found[sr], found[sf] = int(r["trim_r"]), int(r["trim_f"])
+        return found
+
+    tab1 = {s: raw[i] + tr for i, s in enumerate(SEEDS)}
+    t1 = search(tab1, "a")
+    # (d) the offset at the trim found, on transistors
+    pred1 = np.array([tab1[s][t1[s] + 31] for s in SEEDS])
+    insts2 = [(f"s{s}", f"sa_slicer_s{s}", t1[s]) for s in SEEDS]
+    meas1 = np.array(run_pass(run_dir, "pass2", insts2, list(pred1 - WIN2_MV), list(pred1 + WIN2_MV), N_IT2,
+                              header, netlist, copies))
+    # each seed's own table: the nominal transfer scaled through the seed's two measured points (code 0
+    # and the first trim found), then the logic's search again, and the trims that moved measured again
+    tab2, gain = {}, {}
+    for i, s in enumerate(SEEDS):
+        g = 1.0
+        if abs(tr[t1[s] + 31]) >= 2 * abs(tr[32] - tr[31]):
+            g = (meas1[i] - raw[i]) / tr[t1[s] + 31]
+            if not 0.25 <= g <= 4:
+                fail(f"seed {s}: the trim moved its offset {g:.2f} times the nominal transfer at code {t1[s]}")
+        gain[s] = g
+        tab2[s] = raw[i] + g * tr
+    t2 = search(tab2, "b")
+    final = dict(zip(SEEDS, meas1))
+    moved = [s for s in SEEDS if t2[s] != t1[s]]
+    pred2 = {s: tab2[s][t2[s] + 31] for s in SEEDS}
+    if moved:
+        insts3 = [(f"s{s}", f"sa_slicer_s{s}", t2[s]) for s in moved]
+        p2 = np.array([pred2[s] for s in moved])
+        meas2 = run_pass(run_dir, "pass3", insts3, list(p2 - WIN2_MV), list(p2 + WIN2_MV), N_IT2,
+                         header, netlist, copies)
+        final.update(zip(moved, meas2))
+    after = np.array([final[s] for s in SEEDS])
+
+    print("seed  raw_mV  trim1  model1_mV  at_trim1_mV  gain  trim  model_mV  after_mV")
+    for i, s in enumerate(SEEDS):
+        print(f"{s:4d} {raw[i]:8.2f} {t1[s]:6d} {pred1[i]:10.2f} {meas1[i]:12.2f} {gain[s]:5.2f} {t2[s]:5d} "
+              f"{pred2[s]:9.2f} {final[s]:9.2f}")
+    print("nominal transfer (code: offset mV): " +
+          ", ".join(f"{c}: {v:.2f}" for c, v in zip(NOM_CODES, nom)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "offset_mv": float(np.max(np.abs(after))),
+        "runs": len(SEEDS),
+        "raw_sigma_mv": float(np.std(raw, ddof=1)),
+        "raw_worst_mv": float(np.max(np.abs(raw))),
+        "raw_mean_mv": float(np.mean(raw)),
+        "trim_pos_mv": float(tr[62]),
+        "trim_neg_mv": float(-tr[0]),
+        "trim_polarity": pol,
+        "nominal_offset_mv": float(nom[NOM_CODES.index(0)]),
+        "model_err_max_mv": float(np.max(np.abs(after - np.array([pred2[s] for s in SEEDS])))),
+        "first_search_offset_mv": float(np.max(np.abs(meas1))),
+        "remeasured_runs": len(moved),
+        "cpu_s": cpu.ru_utime + cpu.ru_stime,
+    }
+    for k, v in figures.items():
+        if not np.isfinite(v):
+            fail(f"{k} is not finite")
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    main()
