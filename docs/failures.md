@@ -209,3 +209,37 @@ One note each: symptom; cause; fix. Newest last within each block.
   crossings move by several ps a period (crosstalk onto the pair), so the narrower pulses die. Fix: the ss
   code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
   3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
+
+## Slicer trim linearity and the slicer mismatch bench
+Three linear trims were tried on scratch decks (the sa_slicer's core as committed with a new trim, an
+ideal-source clock through two inverters, inputs from ideal sources, thresholds by a bisection or a slow
+input ramp with several slicers side by side, ngspice at tt and ss; not committed). None was kept: the
+committed binary trim stands (its uneven 15 to 16 step is the open item).
+- Symptom: a pool of 31 one-fin fingers steered to x1, x2 or a dump to vdd (so that 31 fins always
+  conduct), gates at vdd, on a clocked 3-fin auxiliary tail, moved the threshold the wrong way and not
+  monotonically (tt ramp: code 0 at +2.3 mV, +1 at -3.6, +15 at -35.2, +16 at -19.2, +31 at -7.6 mV).
+  Cause: a finger with its gate at vdd is a closed switch, so the selected integrating node takes on the
+  auxiliary tail node's capacitance and falls later, against the added current. Fix: none kept; the pool
+  needs current sources, not switches.
+- Symptom: the same pool with its finger gates driven to the inn level (each select net from a 1-fin gate
+  on an inn supply) gave +-6 mV on the 3-fin auxiliary tail and, on the main tail, +42.7 / -89.3 mV at
+  tt with code 15 at +30.3 and 16 at +15.4 mV (not monotonic). Cause: a select net's 1-fin driver holds
+  one finger's gate as well as sixteen, so the large groups' gates follow the integrating node's swing
+  through their gate-drain capacitance and lose strength. Fix: none kept.
+- Symptom: a current trim (a 3-fin auxiliary pair on x1 / x2, gates from two 5-bit R-2R ladders of 100
+  kohm, differential vdd t / 32 scaled by 0.35 to the vdd side, common mode constant) was even at the
+  x nodes but not at the input: steps of 4 mV near code 0 and 2.8 mV near +31, 5.8 mV from -1 to -8 and
+  13 to 19 mV from -8 to -15; code -15 at -177 mV (tt bisection, 0.25 mV brackets). With a super-low-Vt
+  input and auxiliary pair: -137 mV at -15, the same shape. Cause: a trim current that does not depend
+  on inp is referred to the input through the input device's own current-voltage curve: a positive
+  offset needs inp higher (more gm, smaller steps), a negative one needs inp towards the device's
+  cut-off (the steps grow without bound). Fix: open. A trim that is linear at the input needs its current
+  to follow that curve: an auxiliary copy of the input device on each side, x1's gated by inn and x2's by
+  a DAC level around inn, puts the threshold at inp = that level for any code.
+- Symptom: in the first slicer mismatch bench, three seeds with raw offsets of +25 to +42 mV ended 12 to
+  15 mV off after trim while the model predicted 0 to 3 mV (tt, 20 seeds; worst 14.7 mV, 16.0 mV with
+  doubled wire loads). Cause: the plant table was the seed's raw offset plus the mismatch-free transfer,
+  but the input-gated trim fingers are stronger when the threshold sits at a higher inp, and a trim group
+  of m fingers carried one 12 mV draw as if it were one device. Fix: a group of m parallel fingers draws
+  sigma / sqrt(m) (the mean of m devices); each seed's table is the transfer scaled through its own two
+  measured points (code 0 and the first trim found) and the logic searches it again.
