@@ -80,8 +80,8 @@ worst of 21 PRBS7 edges (limit 90 ps: **met** both). With the bench's ck8 phase 
 bench and the lane (commit 9c41c30, `signoff sim signoff/bytepodslice.toml tx --corner ss --at wire_ff=W`):
 76.37 and 88.21 ps.
 
-Device mismatch is not applied in the lane yet (the fixed-seed 12 mV offsets and the trim search are
-open: `lane_mismatch`, `slicer_bench`). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
+Device mismatch is not applied in the lane yet (`lane_mismatch`); the slicer bench applies the
+fixed-seed 12 mV offsets and the logic's trim search to the slicer alone (below). The lane's measurement code (`benches/lanemeas.py`: PRBS7,
 sources, crossings, received bits, bit compare and alignment, eye at the strobes, eye scan, energy) has
 short tests with known answers in `tests/test_lanemeas.py`.
 
@@ -254,6 +254,48 @@ Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq`
 change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
 former 17-cell delay chain, not of today's dqs_path: it is to be rebuilt on the dqs_path level.
 
+
+### The slicer's offset over fixed-seed mismatch runs (`slicer` bench)
+
+`benches/slicer_bench.py` (rows offset_trimmed, offset_runs, mismatch_acts, offset_wire2x) makes 20
+copies of the sa_slicer, each with a threshold offset drawn from 12 mV sigma on every matched device
+(`benches/mismatch.py`, which lists them with their reasons: the input pair, both latch pairs, both
+precharge pairs and the trim units of the two sides; a device line with m parallel copies draws
+sigma / sqrt(m)), seeded by the seed number, the copy's tag and the device name. Each slicer is
+clocked from a pulse source through 100 ohm and a dly_cell of the strobe chain of its own, has its inp
+behind 40 ohm with the 200 fF pad and its inn behind the Vref DAC's 8.4 kohm and 2 pF, and drives two
+demux latch inputs. Its offset (inp - inn at which q turns to 1, after a decision 0) is found by a
+bisection on the input level, all slicers of a pass side by side in one ngspice run (alterparam,
+reset, tran; three decisions a transient). The bench measures the transfer of a slicer without
+mismatch at 13 codes and every seed's raw offset, hands each pair of seeds' tables (raw offset plus
+that transfer) to the logic's trim search (`logic/run.py` `train`, the sequencer RTL), measures each
+seed at the trim found, scales the transfer through the seed's two measured points, lets the logic
+search that table again and measures the seeds whose trim moved. The offset after trim is that last
+measurement on transistors.
+
+| corner | raw offset: sigma / worst | worst offset after trim | trim at +31 / -31 from code 0 | first search's worst | CPU |
+|---|---|---|---|---|---|
+| tt | 20.32 / 40.31 mV | **3.83 mV** | -91.3 / +86.9 mV | 13.40 mV | 542 s |
+| ss | 20.50 / 40.31 mV | **5.20 mV** | -102.5 / +94.4 mV | 11.99 mV | 527 s |
+| ff | 20.56 / 40.31 mV | **4.30 mV** | -88.8 / +85.6 mV | 11.02 mV | 476 s |
+| tt, wire loads doubled | 20.09 / 39.69 mV | **4.70 mV** | -85.0 / +76.3 mV | 11.30 mV | 546 s |
+| ss, wire loads doubled | 20.34 / 40.94 mV | **6.78 mV** | -96.9 / +81.3 mV | 10.90 mV | 500 s |
+| ff, wire loads doubled | 19.97 / 39.06 mV | **5.57 mV** | -81.3 / +74.4 mV | 13.05 mV | 468 s |
+
+Limits: worst offset after trim at most 15 mV at every corner and with doubled wire loads
+(offset_trimmed, offset_wire2x: **met**), 20 runs (offset_runs: **met**), raw sigma at least 5 mV
+(mismatch_acts: **met**). Runs: `signoff sim signoff/bytepodslice.toml slicer --corner C` (it runs
+wire_ff 0.15 and 0.30), tt at commit 0e78afe, ss and ff at 43eb7da (the same bench and cells), two
+runs side by side, with `logic/run.py` and `rtl/seq.sv` of the logic branch
+(commit c24f347) and `rtl/alu.sv` of the zq branch (commit 2c17f55) on the Python path and in
+`BYTEPOD_ALU_SV`, as those were not merged yet; the bench needs them merged to run.
+The committed binary trim moves the offset down for a positive code (trim_sign = 1 raises it), the
+opposite of "a positive trim raises the offset": the bench prints trim_polarity = -1 and its tables
+carry it; the logic's search reads the direction from the table's ends. The first search, on the raw
+offset plus the mismatch-free transfer, left up to 13.4 mV: the input-gated trim fingers are stronger
+for a seed whose threshold sits at a higher inp, so each seed needs its own table (docs/failures.md).
+The trim's steps stay uneven (its 15 to 16 step about 2.6 times the mean in this bench's transfer at
+tt): the three linear trims tried are in docs/failures.md.
 
 ## Fixed, not trained
 
