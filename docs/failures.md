@@ -235,7 +235,11 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   offset needs inp higher (more gm, smaller steps), a negative one needs inp towards the device's
   cut-off (the steps grow without bound). Fix: open. A trim that is linear at the input needs its current
   to follow that curve: an auxiliary copy of the input device on each side, x1's gated by inn and x2's by
-  a DAC level around inn, puts the threshold at inp = that level for any code.
+  a level V2 around inn, puts the threshold at inp = V2 for any code. A scratch check at tt with V2 from
+  ideal sources (two 10-fin copies on the main tail, bisection of 0.25 mV): V2 - inn of -90, -60, -30,
+  0, 30, 60, 90 mV gave thresholds of -87.3, -58.2, -28.9, +0.9, +30.9, +60.9, +91.2 mV; copies of half
+  the input's size gave -28.0 ... +58.5 mV (not linear). The next design: that pair with V2 from a
+  resistor DAC around inn, inside the cell.
 - Symptom: in the first slicer mismatch bench, three seeds with raw offsets of +25 to +42 mV ended 12 to
   15 mV off after trim while the model predicted 0 to 3 mV (tt, 20 seeds; worst 14.7 mV, 16.0 mV with
   doubled wire loads). Cause: the plant table was the seed's raw offset plus the mismatch-free transfer,
