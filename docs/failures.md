@@ -238,8 +238,15 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   a level V2 around inn, puts the threshold at inp = V2 for any code. A scratch check at tt with V2 from
   ideal sources (two 10-fin copies on the main tail, bisection of 0.25 mV): V2 - inn of -90, -60, -30,
   0, 30, 60, 90 mV gave thresholds of -87.3, -58.2, -28.9, +0.9, +30.9, +60.9, +91.2 mV; copies of half
-  the input's size gave -28.0 ... +58.5 mV (not linear). The next design: that pair with V2 from a
-  resistor DAC around inn, inside the cell.
+  the input's size gave -28.0 ... +58.5 mV (not linear). With V2 from a resistor DAC inside the cell
+  (one 5-bit R-2R ladder driven by NOR / NAND sign-magnitude decoding to vdd / 2 + vdd t / 64, summed with
+  inn and vdd so that V2 = inn at code 0 for Vref code 32, 3.0 mV a code) the scratch transfer at tt was
+  -95.8 mV at -31, -4.5 at 0, +89.5 at +31, every measured step 0.90 to 1.14 times the mean (ss: -90.0,
+  -4.0, +84.6 mV): even. Without a capacitor on V2 (55 kohm Thevenin) code 0 sat at -63.9 mV and the range
+  shrank to +70 / -35 mV: x2's swing kicks V2 through the copy's gate-drain capacitance. With 5 fF on V2
+  (the even case) V2 settles in 0.3 to 0.6 ns, so every deck that starts from uic or changes the code a
+  clock (benches/sa_slicer_tb.sp, the lane, the demux and DQS benches) needs V2's initial condition or a
+  settling time: not done here, so that cell is not committed (open).
 - Symptom: in the first slicer mismatch bench, three seeds with raw offsets of +25 to +42 mV ended 12 to
   15 mV off after trim while the model predicted 0 to 3 mV (tt, 20 seeds; worst 14.7 mV, 16.0 mV with
   doubled wire loads). Cause: the plant table was the seed's raw offset plus the mismatch-free transfer,
