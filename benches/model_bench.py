@@ -80,10 +80,8 @@ def pulse_fft_check(d, chan):
     tau = -pre + np.arange(rise.size) * dt
     p = rise + np.interp(tau - UI, tau, fall, left=0.0, right=fall[-1])
     a_tr = rise[-1]
-    tx = np.asarray(d["tx_rise"])
-    d_tx = float(np.interp(0.5 * tx[-1], tx[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1],
-                           tau[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1]))
-    edge = d["tx_edge_2080"] / 0.6
+    e2080, d_tx = blocks.driver_edge(d["tx_rise"], dt, pre)
+    edge = e2080 / 0.6
     t, v = channel.pulse_response(ch, UI, 40.0, 60.0, edge=edge, dt=dt)
     g = channel.dc_gain(ch, 40.0, 60.0)
     tf = t - UI / 2 + d_tx                       # the FFT pulse's rising 50 % at the driver's delay

@@ -219,14 +219,14 @@ def timing_deck(corner, header, netlist, vdd):
                 keep.append(ln)
             continue
         # the data channel's neighbours are not in this deck; the delay code is driven below
-        skipping = (w[0] in ("Bn1", "Bn2", "Rn1s", "Rn1t", "Rn2s", "Rn2t", "Bn3")
+        skipping = (w[0] in ("Bn1", "Bn2", "Rn1s", "Rn1t", "Rn2s", "Rn2t")
                     or w[0].startswith("Rroute_dly"))
         if not skipping:
             keep.append(ln)
     stim = keep
-    # the DQS channel's aggressor is held low: its crosstalk moves single strobes by a few ps
-    # either way and leaves their mean, which is what this run reads, where it is
-    stim.append("Vn3_src n3_src 0 0")
+    # the DQS channel's aggressor runs as in the lane: its crosstalk moves single strobes by a few
+    # ps (the mean of a window's strobes carries that), and it is what narrows the pulses that the
+    # loaded chain loses at ss (docs/failures.md), which a code's window must be able to show
     # the delay code: each bit a PWL source behind a kit BUFx4, stepping through the windows
     h = EDGE / 2
     for b in range(6):
@@ -357,6 +357,28 @@ def event_response(t, vin, vout, vdd, t_src, edge, length, what):
     return t0, base, lm.sample(t, vout, t0 + tau) - base
 
 
+DRIVER_EDGE_REF = 150e-12
+
+
+def driver_edge(tx, dt, pre):
+    """The driver's own edge at the pad from pad_tx's rising step (on the grid dt, first sample at
+    -pre): its 20-80 % time and its 50 % time, of the level DRIVER_EDGE_REF after the input's
+    crossing: the step the driver launches into the line, before the far end's reflection returns
+    (at least twice the channel's delay, 0.38 ns on the short channel) moves the pad again."""
+    tx = np.asarray(tx, dtype=float)
+    tau = np.arange(tx.size) * dt - pre
+    ref = float(np.interp(DRIVER_EDGE_REF, tau, tx))
+    if not ref > 0:
+        raise ValueError("driver_edge: pad_tx's step does not rise")
+    c = {}
+    for x in (0.2, 0.5, 0.8):
+        k = lm.crossings(tau[tau <= DRIVER_EDGE_REF], tx[tau <= DRIVER_EDGE_REF], x * ref, "rise")
+        if k.size == 0:
+            raise ValueError(f"driver_edge: pad_tx's step never reaches {100 * x:.0f} % of its launch")
+        c[x] = float(k[0])
+    return c[0.8] - c[0.2], c[0.5]
+
+
 def read_data_run(w, chan, vdd):
     """The data run's responses at the slicer input (pad_rx), its levels and its Vref.
 
@@ -365,7 +387,8 @@ def read_data_run(w, chan, vdd):
     each a list of floats from -RESP_PRE after its input's 50 % crossing (the source's for n1 and
     n2, whose sources are the lane's form: straight 12 ps edges); 'base' (pad_rx before the first
     event: every cursor input low), 'vref' (the DAC's output at the end) and 'tx_rise' (pad_tx's
-    rising step at the driver, for the FFT check), 'tx_edge_2080' (its 20-80 % rise time)."""
+    rising step at the driver, for the FFT check), 'tx_edge_2080' and 'tx_delay' (its launched
+    edge's 20-80 % time and 50 % time, `driver_edge`)."""
     t = w["time"]
     times, _ = event_times(chan)
     L = WINDOW[chan]
@@ -391,13 +414,7 @@ def read_data_run(w, chan, vdd):
     _, _, tx = event_response(t, w["v(dm)"], w["v(pad_tx)"], vdd, times["dm_rise"], "rise", L,
                               f"{chan} pad_tx")
     out["tx_rise"] = tx.tolist()
-    final = tx[-1]
-    tau = np.arange(tx.size) * RESP_DT - RESP_PRE
-    t20 = lm.crossings(tau, tx, 0.2 * final, "rise")
-    t80 = lm.crossings(tau, tx, 0.8 * final, "rise")
-    if final <= 0 or t20.size == 0 or t80.size == 0:
-        raise ValueError(f"{chan}: pad_tx's rising step has no 20-80 % edge")
-    out["tx_edge_2080"] = float(t80[0] - t20[0])
+    out["tx_edge_2080"], out["tx_delay"] = driver_edge(tx, RESP_DT, RESP_PRE)
     out["vref"] = float(w[f"v({lane.VREF_NET})"][-1])
     return out
 
