@@ -61,8 +61,9 @@ import stateye as se  # noqa: E402
 UI = se.UI
 # Bounds of the checks (PULSE_FFT_MAX is the [[goal]] of signoff/bytepodslice.toml). The FFT's source and termination are the nominal 40 and 60 ohm, while the
 # corner's driver and ODT run on the fixed tt codes (52 and 79 ohm at ss, spice/tx_drv.sp), and the
-# driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off,
-# of the wrong sign or half its size.
+# driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off
+# (each pulse is read as a share of its own DC swing, so the check is of shape and time; a dm
+# step that does not rise is refused outright).
 PULSE_FFT_MAX = 0.08
 PDA_MAX_V = 1e-6
 
@@ -80,6 +81,8 @@ def pulse_fft_check(d, chan):
     tau = -pre + np.arange(rise.size) * dt
     p = rise + np.interp(tau - UI, tau, fall, left=0.0, right=fall[-1])
     a_tr = rise[-1]
+    if not a_tr > 0:
+        raise ValueError(f"{chan}: the dm path's rising step ends at {a_tr:.4g} V (it must rise)")
     e2080, d_tx = blocks.driver_edge(d["tx_rise"], dt, pre)
     edge = e2080 / 0.6
     t, v = channel.pulse_response(ch, UI, 40.0, 60.0, edge=edge, dt=dt)

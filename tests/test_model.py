@@ -307,3 +307,44 @@ def test_timing_reader_finds_bit_start_and_strobes():
     lost["v(ck_r)"] = ck2
     out2 = blocks.read_timing_run(lost, 0.7, sent, [0, 15], [(1.0e-9, 2.0e-9), (2.0e-9, 3.0e-9)])
     assert out2["ck_r"][0] is None and out2["ck_r"][1] is not None
+
+
+def test_driver_edge_reads_the_launched_step():
+    """A 10 ps ramp to 0.3 V launched at 20 ps, then a reflection 0.4 ns later: 20-80 % = 6 ps,
+    50 % at 25 ps; the reflection does not count. A step that never rises fails."""
+    tau = -PRE + np.arange(N * 2) * DT
+    tx = 0.3 * np.clip((tau - 20e-12) / 10e-12, 0, 1) + 0.05 * (tau > 420e-12)
+    e, d = blocks.driver_edge(tx, DT, PRE)
+    assert e == pytest.approx(6e-12, abs=0.05e-12)
+    assert d == pytest.approx(25e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        blocks.driver_edge(-tx, DT, PRE)
+
+
+def _fft_data(shift=0.0, scale=1.0):
+    """A data run's dm steps made from the channel's own FFT response (40 ohm source, 60 ohm
+    termination), a 10 ps driver edge and a 30 ps driver delay: the FFT check must read ~0."""
+    import channel
+    ch = channel.design_channels()["chan_short"]
+    dt, pre, n = 0.5e-12, 0.2e-9, 4000
+    tau = -pre + np.arange(n) * dt
+    terms = {p: ch.z0 for p in channel.PORTS}
+    terms["far"] = 60.0
+    edge = 10e-12 / 0.6
+    t, v = channel.port_response(ch, "near", "far", 40.0, terms, ui=6e-9, t0=3e-9, edge=edge, dt=dt)
+    step = np.interp(tau - 30e-12 - shift, t, v, left=0.0) * 0.56 * scale
+    tx = 0.28 * np.clip((tau - 30e-12 + edge / 2) / edge, 0, 1)
+    return {"dt": dt, "pre": pre, "dm_rise": step.tolist(), "dm_fall": (-step).tolist(),
+            "tx_rise": tx.tolist()}
+
+
+def test_pulse_fft_check_known_and_shifted():
+    import model_bench as mb
+    err, dtm = mb.pulse_fft_check(_fft_data(), "short")
+    assert err < 0.01 and abs(dtm) < 1e-12
+    err, _ = mb.pulse_fft_check(_fft_data(shift=UI), "short")     # a UI late
+    assert err > mb.PULSE_FFT_MAX
+    err, _ = mb.pulse_fft_check(_fft_data(scale=0.5), "short")    # half the swing at the pad
+    assert err < 0.01                                             # (shares of its own swing)
+    with pytest.raises(ValueError):                               # the wrong sign
+        mb.pulse_fft_check(_fft_data(scale=-1.0), "short")
