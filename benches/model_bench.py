@@ -22,8 +22,10 @@ one thread each: data_long, data_short, timing), builds each channel's edge resp
                                             against an FFT of the channel's S21 (model/channel.py)
                                             driven by a trapezoid of the driver's measured edge:
                                             the largest difference of the cursors (pre 1, main,
-                                            post 1..3), each as a share of its pulse's DC swing
-    pulse_fft_dt_ps_C                       the main cursor's time, transistors minus FFT
+                                            post 1..3, read from each pulse's middle), each as a
+                                            share of its pulse's DC swing
+    pulse_fft_dt_ps_C                       the pulse's middle (over half its peak), transistors
+                                            minus FFT
     pda_err_uv_C                            the check of the statistical eye's peak distortion: the
                                             worst one and worst zero from the chain against the
                                             same patterns summed as waveforms, largest |difference|
@@ -73,8 +75,17 @@ def fail(msg):
     sys.exit(1)
 
 
+def _middle(t, p):
+    """The middle of the span over which a pulse stands above half its peak (a flat or twin-peaked
+    top leaves its argmax ill defined; this point is not)."""
+    above = np.flatnonzero(p >= 0.5 * p.max())
+    return 0.5 * (t[above[0]] + t[above[-1]])
+
+
 def pulse_fft_check(d, chan):
-    """(largest cursor difference as a share of the DC swing, main cursor time difference s)."""
+    """(largest cursor difference as a share of the DC swing, main cursor time difference s).
+    The cursors are read at the pulse's middle (`_middle`) and whole UIs from it, each pulse at its
+    own middle; the time difference is that of the middles."""
     ch = channel.design_channels()[f"chan_{chan}"]
     dt, pre = d["dt"], d["pre"]
     rise, fall = np.asarray(d["dm_rise"]), np.asarray(d["dm_fall"])
@@ -88,9 +99,7 @@ def pulse_fft_check(d, chan):
     t, v = channel.pulse_response(ch, UI, 40.0, 60.0, edge=edge, dt=dt)
     g = channel.dc_gain(ch, 40.0, 60.0)
     tf = t - UI / 2 + d_tx                       # the FFT pulse's rising 50 % at the driver's delay
-    im = int(np.argmax(p))
-    tm = tau[im]
-    tm_fft = tf[int(np.argmax(v))]
+    tm, tm_fft = _middle(tau, p), _middle(tf, v)
     errs = []
     for k in (-1, 0, 1, 2, 3):
         x = tm + k * UI

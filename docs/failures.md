@@ -209,3 +209,31 @@ One note each: symptom; cause; fix. Newest last within each block.
   crossings move by several ps a period (crosstalk onto the pair), so the narrower pulses die. Fix: the ss
   code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
   3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
+
+## The statistical model (model/, bench model)
+
+- Symptom: the first timing run read ck_f as having lost its strobes at four of six delay codes, its
+  gaps 0.86 to 1.26 periods. Cause: each code was held 0.4 ns, and after a step of 16 codes the strobes
+  took about 300 ps to settle (the switched loads recharge), so a window's strobes were still moving.
+  Fix: 0.6 ns a code, read over the second half, codes in rising order.
+- Symptom: the long channel's statistical eye was closed with a post-cursor tail summing to 170 mV. Cause:
+  the post path's rising and falling steps, each read at the end of its 5 ns window, ended 1.8 mV (of
+  86 mV) apart, the part of the skin-effect tail that the window cuts; the chain added that difference
+  at every bit change as a constant cursor. Fix: each falling step scaled to end at minus its rising
+  step's end (a larger mismatch than 10 % voids the run).
+- Symptom: the jitter-alone known-answer test read 55.7 ps for 54.2 ps. Cause: the jitter kernel stopped
+  at 6 sigma, where Q is still 1e-9, above the 1e-12 target. Fix: 9 sigma.
+- Symptom: the chain's mean of a one sat 102 uV off the sum of its terms, and the support check failed at
+  2.7 mV. Cause: the start level rounded to a bin (up to half a bin, 125 uV); and the linear split
+  between bins spreads each pattern's mass by a bin a step, so the least level is not the worst case
+  to a bin. Fix: the start level split between its two bins; the support held to a band of one bin a
+  step below the worst case.
+- Symptom: at ss the FFT check read 0.55 of the swing and the pulses 1.5 ns apart. Cause: the driver's
+  20-80 % edge was read on the whole pad step, whose 80 % point at ss comes only with the far end's
+  reflection (1.95 ns); and at ff the short channel's pulse has a twin-peaked top, whose argmax jumped
+  19 ps. Fix: the edge read on the launched step (150 ps after the input's crossing), and each pulse's
+  cursors read from the middle of its span above half its peak.
+- Design finding, open: with both neighbours' crosstalk (their measured far-end coupling pulses of about
+  -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
+  1e-12 is closed at every corner (BER near 1e-5 at its centre at tt); with intersymbol interference,
+  2 mV and 0.6 ps alone it is 0.51 UI at tt and 0.28 UI at ss on the fixed codes (row eye_width_long).
