@@ -13,7 +13,8 @@ codes (the DQS delay code set per corner from an eye scan): no error in 256 comp
 ff, and at tt and ff with doubled wire loads; the TX latency at ss is 76.4 ps (88.3 ps with doubled
 wire loads) against 90. The eye at ss (66.1 mV against 80), the DQS delay chain at ss with doubled wire
 loads (it loses strobes), even trim steps in the slicer, the logic (ZQ, ALU, trim, training), the
-statistical model and the short channel's lane are open (`signoff/pending`).
+statistical model's long-channel eye width at ss (0.283 UI against 0.35, on the fixed codes) and its
+agreement with the lane, and the short channel's lane are open (`signoff/pending`).
 
 ## Block diagram
 
@@ -116,7 +117,7 @@ make check     # the project's tests, then `signoff run` whole
 `make lane` runs the same bench as CI's typical lane and prints its figures (at commit 743fde0, the
 signoff run's tt lane: 0 errors of 256, eye 89.3 mV, 0.828 pJ/bit, 6.6 CPU seconds a bit) and each
 row's verdict at tt, then ends with exit status 1: `signoff sim` fails the run because the row
-model_agreement gets no `model_error_pct` from the lane until the statistical model is built (open in
+model_agreement gets no `model_error_pct` from the lane until the lane calls the model (open in
 `signoff/pending`; seen when `make lane` was run at commit 3258906).
 
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
@@ -220,6 +221,77 @@ pre 0.049, main 0.552, post 0.148 and 0.057.
 
 ![channel loss](docs/img/channel_loss.png)
 
+### The statistical model (model/, bench `model`)
+
+The model is fed at each corner by three transistor runs of that corner (`model/blocks.py`, through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, merged as the lane's deck is, on the lane's codes):
+
+- `data_long`, `data_short`: tx_drv driven on each cursor input by the serializer's last-stage cell
+  (ser_mux2 mo=5 nt=5 ntp=8, its select held, fed by a kit BUFx4 from a 12 ps PWL edge), through
+  the channel into rx_dq with its ODT, Vref DAC and both slicers as the load (their clocks held low),
+  the neighbours driven behind 40 ohm and terminated in 60 ohm as in the lane. Events, each given
+  5 ns on the long channel and 2 ns on the short: a rising and a falling step of dm, the same of
+  dpost, a one-UI pulse of dpre, a one-UI pulse of each neighbour; each response is read at the
+  slicer input from its own input's 50 % crossing, and a run whose pad moved more than 1.5 mV in
+  the 200 ps before an event is void.
+- `timing`: the lane's own stimulus and clocks into the real ser8to1 (loaded by tx_drv's cursor
+  buffers) and the lane's whole DQS path (clock stage, both driver copies, the long channel pair,
+  both ODTs, dqs_path, the slicers and rx_demux as the strobes' load, the DQS aggressor running),
+  with the delay code stepped through 0, 15, 31, 47 and 63 (0.6 ns each, read over the second
+  half). It gives the bit timing on dm, dpre and dpost in the lane's frame (bit k starts on dm at
+  t0 + k UI plus an offset by parity and direction) and each code's ck_r and ck_f phase; a code
+  between two measured ones is read by linear interpolation, and a code whose window lost a strobe
+  is not offered.
+
+`model/stateye.py` adds one measured edge response per bit change (the rising step where the bit
+goes 0 to 1, the falling step where it goes 1 to 0, through each cursor path at its own time), which
+keeps the POD driver's unequal rising and falling edges; the statistical eye is a Markov chain on
+the latest bit (exact for random data, in pulse form so the far bits are small terms; those below
+0.25 mV join the noise as a Gaussian), with each neighbour's coupling pulse convolved in, 2 mV rms
+noise through Q, 0.6 ps rms jitter convolved along the bathtub, and the eye width where the BER
+estimate is at most 1e-12. `model/choose.py` picks the post tap (0..6 dB, widest eye; mapped to
+sel_post bits by a marked stand-in until `rtl/alu.sv` is merged), the Vref code at the eye's
+vertical centre and the DQS delay code that puts both strobes nearest its centre in time. Checks
+printed by the bench: the dm path's pulse against an FFT of the channel's S21 driven by the
+driver's measured edge (`pulse_fft_err_*`, a `[[goal]]` at 0.08 of the swing), the chain's worst
+case against the same patterns summed as waveforms, its least level and its mean (the run fails
+when they disagree). Known-answer tests: `tests/test_model.py`.
+
+Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b; three
+block runs a corner, one ngspice thread each; the rows' figures are the widths under the
+specification's conditions, intersymbol interference with 2 mV and 0.6 ps; the crosstalk columns add
+both neighbours' measured coupling pulses with random data on each):
+
+| corner | eye width at 1e-12, long / short (rows eye_width_long, eye_width_short) | vertical eye at 1e-12 | with crosstalk: width; vertical | codes chosen, long / short: tap, Vref, DQS delay | CPU s: data_long, data_short, timing |
+|---|---|---|---|---|---|
+| tt | **0.507** / **0.796 UI** | 67.6 / 241.5 mV | 0 / 0.746 UI; -24.6 / 222.0 mV | 4 dB, 37, 47 / 1 dB, 34, 55 | 142.7, 50.0, 187.3 |
+| ss | **0.283** (open: 0.35) / **0.731 UI** | 21.9 / 208.0 mV | 0 / 0.656 UI; -44.1 / 171.3 mV | 4 dB, 41, 33 / 1 dB, 34, 38 | 150.0, 42.8, 168.6 |
+| ff | FF_ROW |
+
+The long channel's eye is decided by its neighbours: with their crosstalk (a far-end coupling pulse of
+about -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm) its 1e-12 eye is closed at every corner,
+the BER estimate at its centre near 1e-5 at tt. At ss the codes are the lane's fixed tt codes (the
+driver is then 52 ohm and the ODT 79 ohm), so the ss row waits for ZQ. The tap settings map to the
+lane's sel_post bits by the stand-in of `model/choose.py` (1 to 3 dB give bit 3, 1.94 dB; 4 to 6 dB
+bits 3 and 4, 4.44 dB). The DQS code chosen at ss on the long channel, 33, has bit 5 set: the
+timing run kept every strobe there over its window, but the lane lost strobes at ss on code 51
+(docs/failures.md), and a window of a few strobes cannot show that loss.
+
+Against the lane (`signoff sim signoff/bytepodslice.toml lane --corner tt --at wire_ff=0.15` on the
+files of commit ecbfa5c: 0 errors of 256, eye 89.3 mV), the model of the tt block runs at the lane's
+own pattern, neighbours and strobes (`stateye.lane_model_eye`) gives 46.4 mV with the crosstalk and
+107.4 mV without (read by a scratch script on that run's eye.npz): the waveforms agree to a constant
+(lane = model - 22.5 mV, 10.4 mV rms left, the crosstalk's fitted scale 0.93, its best shift 0 to 3 ps),
+so the model's eye misses by 48 % at its worst samples, where the two differ by up to 25 mV. The
+offset does not move an eye height; its source is not found yet (the pad's level with every input
+low is 0.373 V in the data run, settled to 0.2 mV over 10 ns). Step: the data runs let the solver
+choose its step up to 4 ps (the cursor inputs are quiet between events); at ff against 1.25 ps the
+short channel's steps differ by 3 to 4 mV rms (up to 42 mV on an edge, about 1 ps of its timing)
+and its 1e-12 eye by 0.017 UI and 8.1 mV (0.816 / 0.834 UI, 255.4 / 263.5 mV), at a quarter of
+the cost (scratch runs of `model/blocks.py`'s data run).
+
+![statistical eye](docs/img/model_bathtub_tt.png)
+
 ### Leaf cells and levels at their next stage's load (schematic)
 
 CI does not run these benches: `signoff run` runs only the benches that the specification's rows
@@ -272,7 +344,8 @@ logic (ZQ search, ALU, trim, DQS training), which is not built: `trained_codes` 
 | `cells/*.sch` | transistor leaf cells (xschem), on the project's ASAP7 FinFET symbols `cells/asap7/` |
 | `spice/*.sp` | the hand-written levels above them: ser8to1, tx_drv, odt, rx_dq, dqs_path, rx_demux |
 | `channels/*.sp` | chan_long and chan_short, generated by `model/channel.py` (committed; `rebuilt` compares them with `build/channels`) |
-| `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py` |
+| `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py`, the model bench `model_bench.py` |
+| `model/` | `channel.py` (the channels), `blocks.py` (the model's block runs), `stateye.py` (deterministic and statistical eye), `choose.py` (the codes chosen on the model) |
 | `signoff/` | sign-off configuration, the locked limits, `pending` |
 | `tests/` | pytest: cell contents, channels, the lane's measurement code, its reduction and comparison, the rx_demux bench's measurement code; inputs in `tests/cases/` |
 | `docs/` | `design.md` (conventions), `failures.md` (design failures: symptom, cause, fix), `img/` |
