@@ -63,10 +63,13 @@ import lanemeas as lm  # noqa: E402
 
 UI = lane.UI
 CHANNELS = ("long", "short")
-# Response window of one event: the pulse's main cursor plus its tail, from the channel's own
-# response (model/channel.py, pulse_response at 40 / 60 ohm: the long channel's main cursor is
-# 1.04 ns after launch and its tail falls below 0.2 % of the main cursor 2.2 ns later; the short
-# channel's 0.26 ns and 1.0 ns). The first event waits one window more for the line to charge.
+# Response window of one event: the pulse's main cursor plus its tail. From the channel's own
+# response (model/channel.py, pulse_response at 40 / 60 ohm) the long channel's main cursor comes
+# 1.04 ns after launch and its tail falls below 0.2 % of the main cursor 2.2 ns later (the short
+# channel's 0.26 ns and 1.0 ns); but a step keeps creeping on the skin effect's slow tail, and with
+# 3.3 ns windows the long run's pad still moved 1.7 mV in the 200 ps before an event (the run's
+# own settle check, SETTLE_TOL_V). 5 ns and 2 ns pass it at tt, ss and ff. The first event waits
+# a little longer, for the line to charge from the zero-volt start.
 WINDOW = {"long": 5.0e-9, "short": 2.0e-9}
 SETTLE = {"long": 5.5e-9, "short": 2.5e-9}
 SETTLE_TOL_V = 1.5e-3
