@@ -22,8 +22,10 @@ one thread each: data_long, data_short, timing), builds each channel's edge resp
                                             against an FFT of the channel's S21 (model/channel.py)
                                             driven by a trapezoid of the driver's measured edge:
                                             the largest difference of the cursors (pre 1, main,
-                                            post 1..3), each as a share of its pulse's DC swing
-    pulse_fft_dt_ps_C                       the main cursor's time, transistors minus FFT
+                                            post 1..3, read from each pulse's middle), each as a
+                                            share of its pulse's DC swing
+    pulse_fft_dt_ps_C                       the pulse's middle (over half its peak), transistors
+                                            minus FFT
     pda_err_uv_C                            the check of the statistical eye's peak distortion: the
                                             worst one and worst zero from the chain against the
                                             same patterns summed as waveforms, largest |difference|
@@ -61,8 +63,9 @@ import stateye as se  # noqa: E402
 UI = se.UI
 # Bounds of the checks (PULSE_FFT_MAX is the [[goal]] of signoff/bytepodslice.toml). The FFT's source and termination are the nominal 40 and 60 ohm, while the
 # corner's driver and ODT run on the fixed tt codes (52 and 79 ohm at ss, spice/tx_drv.sp), and the
-# driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off,
-# of the wrong sign or half its size.
+# driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off
+# (each pulse is read as a share of its own DC swing, so the check is of shape and time; a dm
+# step that does not rise is refused outright).
 PULSE_FFT_MAX = 0.08
 PDA_MAX_V = 1e-6
 
@@ -72,24 +75,31 @@ def fail(msg):
     sys.exit(1)
 
 
+def _middle(t, p):
+    """The middle of the span over which a pulse stands above half its peak (a flat or twin-peaked
+    top leaves its argmax ill defined; this point is not)."""
+    above = np.flatnonzero(p >= 0.5 * p.max())
+    return 0.5 * (t[above[0]] + t[above[-1]])
+
+
 def pulse_fft_check(d, chan):
-    """(largest cursor difference as a share of the DC swing, main cursor time difference s)."""
+    """(largest cursor difference as a share of the DC swing, main cursor time difference s).
+    The cursors are read at the pulse's middle (`_middle`) and whole UIs from it, each pulse at its
+    own middle; the time difference is that of the middles."""
     ch = channel.design_channels()[f"chan_{chan}"]
     dt, pre = d["dt"], d["pre"]
     rise, fall = np.asarray(d["dm_rise"]), np.asarray(d["dm_fall"])
     tau = -pre + np.arange(rise.size) * dt
     p = rise + np.interp(tau - UI, tau, fall, left=0.0, right=fall[-1])
     a_tr = rise[-1]
-    tx = np.asarray(d["tx_rise"])
-    d_tx = float(np.interp(0.5 * tx[-1], tx[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1],
-                           tau[:int(np.argmax(tx >= 0.5 * tx[-1])) + 1]))
-    edge = d["tx_edge_2080"] / 0.6
+    if not a_tr > 0:
+        raise ValueError(f"{chan}: the dm path's rising step ends at {a_tr:.4g} V (it must rise)")
+    e2080, d_tx = blocks.driver_edge(d["tx_rise"], dt, pre)
+    edge = e2080 / 0.6
     t, v = channel.pulse_response(ch, UI, 40.0, 60.0, edge=edge, dt=dt)
     g = channel.dc_gain(ch, 40.0, 60.0)
     tf = t - UI / 2 + d_tx                       # the FFT pulse's rising 50 % at the driver's delay
-    im = int(np.argmax(p))
-    tm = tau[im]
-    tm_fft = tf[int(np.argmax(v))]
+    tm, tm_fft = _middle(tau, p), _middle(tf, v)
     errs = []
     for k in (-1, 0, 1, 2, 3):
         x = tm + k * UI
