@@ -439,6 +439,7 @@ def measure(run_dir, sent, tstop):
     epb = lm.energy_per_bit(t, [w["i(vvdd)"], w["i(vvddq)"]], [vdd, vdd], t0, t1, COMPARED_BITS)
     np.savez_compressed(run_dir / "eye.npz", t=t, vin=vin, strobes=eye["strobes"],
                         bits=eye["bits"], vref=w[f"v({VREF_NET})"], ui=UI)
+    measure.strobes = strobes           # every strobe of the run, for the model's eye at the same strobes
     return {
         "errors": errors, "bits": nbits, "eye_mv": 1e3 * eye["eye"], "energy_pj_bit": epb,
         "align_shift_bits": shift, "match_fraction": match,
@@ -467,6 +468,13 @@ def main(argv):
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
     slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
+    # The model's block runs at this corner on the trained codes (model/blocks.py: this channel's data
+    # run and the timing run), for the model's eye at the lane's own pattern and strobes.
+    sys.path.insert(0, str(ROOT / "model"))
+    import blocks
+    import stateye
+    model_res = blocks.run_blocks(run_dir / "model", corner, log=lambda m: print(m, flush=True),
+                                  channels=(CHANNEL,))
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
@@ -476,6 +484,11 @@ def main(argv):
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
     cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop)
+    # The model's eye at the same pattern and strobes, and how far it is from the transistors' eye.
+    model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL)
+    figs["model_eye_mv"] = 1e3 * model_eye["eye"]
+    figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
+    figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,

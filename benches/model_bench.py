@@ -38,8 +38,11 @@ The run fails (exit non-zero) when a block run fails, a response is not settled,
 consistency checks fail (PDA_MAX_V, the chain inside the peak distortion's bounds), or a figure is not finite. The
 FFT check is a figure that a [[goal]] of signoff/bytepodslice.toml bounds (PULSE_FFT_MAX): a
 circuit that departs from the channel's nominal terminations still gets its eye printed.
-The training time (row training_time, model.train_us) is not printed: the logic's trainer is not
-built yet.
+The block runs are made on the codes that the lane trains at the same corner (benches/lanetrain.py:
+ZQ, the ALU's enables at the long channel's tap, the slicer trims), and the bench prints
+
+    train_us, pu_code, pd_code              training from reset (row training_time): the sequencer's
+                                            cycle count at its 1 GHz clock; the ZQ codes found
 
     .venv/bin/python benches/model_bench.py --plot RUN_DIR OUT.png NOTE
         draws both channels' bathtubs from RUN_DIR/model.json (a run of this bench).
@@ -172,6 +175,19 @@ def main():
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         fail("$SIGNOFF_DIR is not set (run through signoff)")
+    # The codes the block runs are made on: trained at this corner as the lane trains them
+    # (benches/lanetrain.py: the zq level's replica table, the slicers' offsets, the sequencer RTL's
+    # ZQ search, ALU step and trims), so the model sees the driver that ZQ set at this corner.
+    import lanetrain
+    try:
+        trained, record = lanetrain.train_lane(
+            run_dir / "train", os.environ["SIGNOFF_CORNER"], "long", os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+            log=lambda s: print(s, flush=True))
+    except KeyError as e:
+        fail(f"${e.args[0]} is not set (run through signoff)")
+    except (RuntimeError, ValueError) as e:
+        fail(str(e))
     try:
         res = blocks.run_blocks(run_dir, log=lambda s: print(s, flush=True))
     except (RuntimeError, ValueError) as e:
@@ -182,6 +198,10 @@ def main():
         figs[f"cpu_s_{tag}"] = c["cpu_s"]
     figs["cpu_s_blocks"] = sum(c["cpu_s"] for c in res["cost"].values())
     figs["block_runs"] = len(res["cost"])
+    # training from reset in the logic closed around this corner's model: the sequencer's own cycle
+    # count (ZQ pull-up and pull-down, ALU step, both trims) at its 1 GHz word clock
+    figs["train_us"] = record["train_cycles"] / 1e9 * 1e6
+    figs["pu_code"], figs["pd_code"] = record["pu_code"], record["pd_code"]
     chosen = {}
     try:
         for chan in blocks.CHANNELS:

@@ -495,16 +495,19 @@ def read_timing_run(w, vdd, sent, dly_list, windows):
     return out
 
 
-def run_blocks(run_dir, corner=None, log=print):
-    """Every block run of a corner; returns the results as a dict of plain values:
+def run_blocks(run_dir, corner=None, log=print, channels=CHANNELS):
+    """Every block run of a corner (the data runs of `channels`, default both, and the timing run);
+    returns the results as a dict of plain values:
     {'corner', 'vdd', 'data': {'long': read_data_run(...), 'short': ...}, 'timing': read_timing_run(...),
      'cost': {tag: {'cpu_s', 'newton_iterations', 'finfets'}}}."""
+    if not channels or any(c not in CHANNELS for c in channels):
+        raise ValueError(f"run_blocks: channels must be some of {CHANNELS}, got {channels!r}")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     corner = corner or env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     run_dir = pathlib.Path(run_dir)
     res = {"corner": corner, "vdd": vdd, "data": {}, "cost": {}, "codes": lane.codes(corner)}
-    for chan in CHANNELS:
+    for chan in channels:
         text, tstop, saved, info = data_deck(chan, corner, header, netlist, vdd)
         w, cpu, iters = run_ngspice(run_dir, f"data_{chan}", text, saved, tstop)
         res["data"][chan] = read_data_run(w, chan, vdd)

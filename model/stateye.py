@@ -625,10 +625,7 @@ def from_blocks(res, chan, post_units=None, vin=False):
                 "n2_pulse", "base", "vref", "dt", "pre"):
         if key not in d:
             raise ValueError(f"from_blocks: the {chan} run lacks {key!r}")
-    if codes["pu_code"] != codes["pd_code"]:
-        raise ValueError("from_blocks: the unit count needs equal pull-up and pull-down codes")
-    total = codes["pu_code"] / 4.0
-    n_l = sum(unit_of_bit(b) for b in codes["sel_post_bits"])
+    total, n_l = code_units(codes)
     if n_l <= 0 or n_l >= total:
         raise ValueError("from_blocks: the block runs need a post tap on the lane's codes")
     n = n_l if post_units is None else float(post_units)
@@ -652,14 +649,34 @@ def from_blocks(res, chan, post_units=None, vin=False):
     return Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
 
 
-def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None):
-    """The model's eye height (V) at the lane's pattern and measured strobes, long channel, on
-    the lane's codes, with the lane's neighbours (benches/lane.py: their seeds, the stream's
+def code_units(codes):
+    """(U, n_l): the driver's enabled units and those on the post tap, in full-slice units, of the
+    codes the block runs were made on. Fixed codes: U = pu_code / 4 (pu_code = pd_code) and n_l the
+    units of the sel_post bits. Trained codes carry the ALU's enables, whose two sides may differ
+    (the ZQ codes of the two sides differ by a few codes at ss): each side's units are counted from
+    its own enables, and U and n_l are the two sides' means, so that a tap moved to n units scales
+    each path by the mean share (the sides differ by the codes' difference, a few per cent)."""
+    if "enables" in codes:
+        en = codes["enables"]
+        sides = []
+        for side in ("pu_en", "pd_en"):
+            u = sum(unit_of_bit(b) for b in range(18) if en[side][b])
+            n = sum(unit_of_bit(b) for b in range(18) if en[side][b] and en["sel_post"][b])
+            sides.append((u, n))
+        return (sides[0][0] + sides[1][0]) / 2.0, (sides[0][1] + sides[1][1]) / 2.0
+    if codes["pu_code"] != codes["pd_code"]:
+        raise ValueError("from_blocks: fixed codes need equal pull-up and pull-down codes")
+    return codes["pu_code"] / 4.0, float(sum(unit_of_bit(b) for b in codes["sel_post_bits"]))
+
+
+def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None, chan="long"):
+    """The model's eye height (V) at the lane's pattern and measured strobes, on channel `chan`
+    (default the long one) and the lane's codes, with the lane's neighbours (benches/lane.py: their seeds, the stream's
     length). `sent` is the lane's sent stream, `strobes` its strobe times (lane.measure's, both
     slicers merged); first / count / max_shift default to the lane's PREAMBLE_BITS,
     COMPARED_BITS and MAX_LATENCY_BITS. Returns lanemeas.strobe_eye's dict for the model."""
     import lane
-    r = from_blocks(res, "long", vin=True)
+    r = from_blocks(res, chan, vin=True)
     nb = [lm.prbs7(len(sent) + 16, seed) for seed in lane.NEIGHBOUR_SEEDS[:2]]
     return lane_eye(r, sent, strobes,
                     lane.PREAMBLE_BITS if first is None else first,
