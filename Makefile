@@ -2,7 +2,7 @@
 #   make          build everything from source: cell netlists from xschem, channel subcircuits
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
-#   make check    the project's tests, then `signoff run` whole
+#   make check    the logic's lint and builds, the project's tests, then `signoff run` whole
 # Every ngspice run uses one thread; benches run through `signoff sim`.
 
 SHELL      := /bin/bash
@@ -72,7 +72,7 @@ test: venv all
 signoff: venv all
 	signoff run $(CONFIG)
 
-check: test signoff
+check: logic test signoff
 
 clean:
 	rm -rf build

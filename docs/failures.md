@@ -329,3 +329,12 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
   1e-12 is closed at every corner (BER near 1e-5 at its centre at tt); with intersymbol interference,
   2 mV and 0.6 ps alone it is 0.51 UI at tt and 0.28 UI at ss on the fixed codes (row eye_width_long).
+
+## The lane on trained codes (benches/lane.py, benches/lanetrain.py)
+
+- Symptom: the first trained lane runs at tt, ss and ff printed the trained ZQ codes (ss: 104 / 101)
+  and trims, but the deck's code ties were those of the fixed file (code 80, trims 0), and the ss eye
+  equalled the fixed-code run's to 0.1 mV. Cause: lane.py runs as `__main__`, so the training module's
+  `import lane` loaded a second copy of the file, and the trained codes went into that copy's table.
+  Fix: lane.py enters itself as the module `lane` before it runs, and the run fails unless the deck's
+  code table equals the trained codes.
