@@ -32,6 +32,17 @@ and a few figures that explain them, and the run's cost:
     work                     finfets x newton_iterations: the run's cost, whatever the machine's load
     cpu_s_bit                ngspice's CPU seconds a simulated bit
 
+Before the deck it trains its codes at its corner (benches/lanetrain.py: ZQ on the zq level's replica
+table, the ALU's enables, the slicer trims on the slicers' measured offsets with their fixed-seed
+mismatch, all by the sequencer RTL) and prints what it trained on and found (pu_code, pd_code,
+trim_r, trim_f, raw_offset_r_mv, raw_offset_f_mv, train_cycles; vref_code, dly_code and tap_post_db,
+which are still fixed). The long channel's lane also makes the model's block runs (model/blocks.py)
+on those codes and prints
+
+    model_eye_mv       the model's eye at the lane's own pattern and strobes (model/stateye.py)
+    model_error_pct    |model_eye - eye| / eye, in %  (row model_agreement)
+    model_cpu_s        the CPU seconds of the model's block runs
+
 It exits non-zero when ngspice fails, the run ends early, or a waveform it needs is missing.
 
 The deck is the slice as drawn with three exact reductions of its cost (README, "What a lane
@@ -468,13 +479,16 @@ def main(argv):
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
     slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
-    # The model's block runs at this corner on the trained codes (model/blocks.py: this channel's data
-    # run and the timing run), for the model's eye at the lane's own pattern and strobes.
-    sys.path.insert(0, str(ROOT / "model"))
-    import blocks
-    import stateye
-    model_res = blocks.run_blocks(run_dir / "model", corner, log=lambda m: print(m, flush=True),
-                                  channels=(CHANNEL,))
+    # The model's block runs at this corner on the trained codes (model/blocks.py: the long channel's
+    # data run and the timing run), for the model's eye at the lane's own pattern and strobes (row
+    # model_agreement, long channel). The short channel's lane runs no model: the model's timing run
+    # is on the long channel, and no row compares the short lane with the model.
+    model_res = None
+    if CHANNEL == "long":
+        sys.path.insert(0, str(ROOT / "model"))
+        import blocks
+        model_res = blocks.run_blocks(run_dir / "model", corner, log=lambda m: print(m, flush=True),
+                                      channels=("long",))
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
@@ -485,10 +499,12 @@ def main(argv):
     cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop)
     # The model's eye at the same pattern and strobes, and how far it is from the transistors' eye.
-    model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL)
-    figs["model_eye_mv"] = 1e3 * model_eye["eye"]
-    figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
-    figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
+    if model_res is not None:
+        import stateye
+        model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes)
+        figs["model_eye_mv"] = 1e3 * model_eye["eye"]
+        figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
+        figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
