@@ -61,7 +61,6 @@ the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminate
 60 ohm to a bench VDDQ. DQS is a differential pair, each line a copy of the TX driver fed by a
 ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel, with ODT on both lines.
 """
-import os
 import pathlib
 import re
 import resource
@@ -76,6 +75,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import lanemeas as lm  # noqa: E402
 import lanemerge as lmg  # noqa: E402
+import ngbatch  # noqa: E402
 
 UI = 62.5e-12                      # 16 Gb/s
 WORD = 8 * UI                      # one 2 GHz cycle of d0..d7 (and of b0..b7)
@@ -118,10 +118,7 @@ SAVED = ["pad_tx", "pad_rx", VREF_NET, "ck_r", "ck_f", "ck2_rx", "dqs_t_rx", "dq
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"lane: ${name} is not set (run through signoff)")
-    return v
+    return ngbatch.env(name, "lane")
 
 
 CHANNELS = ("long", "short")
@@ -384,8 +381,7 @@ def deck(header, netlist, stim, tstop, run_dir=None, slicers=None):
 def run_ngspice(run_dir):
     """ngspice in batch with one thread. ngspice prints no progress in batch mode, so a line every
     minute says the run is alive; the run's length is set by its bit count alone."""
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    ngbatch.spiceinit(run_dir)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "lane.log", "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log,

@@ -41,10 +41,8 @@ The run is void (exit non-zero) when ngspice fails, an edge count is short, a sl
 wrong (a bench fault, not the demux's), a ramp's window reaches the ramp's end (the end is then not
 measured), or the phases do not bracket 62.5 +- 5 ps.
 """
-import os
 import pathlib
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -54,6 +52,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import lane  # noqa: E402
 import lanemeas as lm  # noqa: E402
+import ngbatch  # noqa: E402
 
 T_PER = 125e-12          # DQS period (8 GHz strobes, 16 Gb/s)
 UI = T_PER / 2
@@ -88,10 +87,7 @@ K_GUESS = 60e-12         # calibration slicer clock: this long after the DQS sou
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"rx_demux_tb: ${name} is not set (run through signoff)")
-    return v
+    return ngbatch.env(name, "rx_demux_tb")
 
 
 def fail(msg):
@@ -175,12 +171,7 @@ def run(run_dir, tag, stim, tstop):
            f"save {saves}", "run", f"wrdata {tag}.dat {saves}", "echo run_complete", "quit",
            ".endc", ".end", ""])
     (run_dir / f"{tag}.sp").write_text(text)
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    with open(run_dir / f"{tag}.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", f"{tag}.sp"], cwd=run_dir, stdout=log,
-                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    log_text = (run_dir / f"{tag}.log").read_text(errors="replace")
+    rc, log_text = ngbatch.run(run_dir, f"{tag}.sp", f"{tag}.log")
     if rc != 0 or "run_complete" not in log_text:
         fail(f"ngspice failed in the {tag} run (exit {rc}); see {run_dir / (tag + '.log')}")
     for bad in ("Error:", "imestep too small", "singular matrix"):

@@ -49,7 +49,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -58,6 +57,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import mismatch  # noqa: E402
+import ngbatch  # noqa: E402
 
 SEEDS = list(range(1, 21))
 NOM_CODES = [-31, -24, -16, -15, -8, -1, 0, 1, 8, 15, 16, 24, 31]
@@ -73,10 +73,7 @@ VREF_CODE = 32
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"slicer_bench: ${name} is not set (run through signoff)")
-    return v
+    return ngbatch.env(name, "slicer_bench")
 
 
 def fail(msg):
@@ -194,13 +191,8 @@ def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
     text = deck(tag, insts, lo0, hi0, n_it, header, netlist, copies)
     sp = run_dir / f"{tag}.sp"
     sp.write_text(text)
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     logp = run_dir / f"{tag}.log"
-    with open(logp, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", sp.name], cwd=run_dir, stdout=log,
-                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    out = logp.read_text(errors="replace")
+    rc, out = ngbatch.run(run_dir, sp.name, logp.name)
     if rc != 0 or "bench_complete" not in out:
         fail(f"ngspice failed in the {tag} pass (exit {rc}); see {logp}")
     for bad in ("Error:", "ERROR", "imestep too small", "singular matrix", "Formula() error"):

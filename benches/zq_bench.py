@@ -21,23 +21,19 @@ pu_margin_mv / pd_margin_mv (the smaller |V - VDDQ/2| of the crossing pair, from
 every judged read agreed). Exits non-zero when ngspice fails, a row is missing, no crossing is found or a read is
 wrong.
 """
-import os
 import pathlib
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import zqmeas  # noqa: E402
+import ngbatch  # noqa: E402
 
 REF = 240.0
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"zq: ${name} is not set (run through signoff)")
-    return v
+    return ngbatch.env(name, "zq")
 
 
 def run_ngspice(run_dir, tag, text, marker, op_table=False):
@@ -46,12 +42,7 @@ def run_ngspice(run_dir, tag, text, marker, op_table=False):
     converges; it is counted and printed, and the table's own checks (every row, the bit sum against whole codes)
     judge the run. Everywhere else it fails the run."""
     (run_dir / f"{tag}.sp").write_text(text)
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    with open(run_dir / f"{tag}.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", f"{tag}.sp"], cwd=run_dir, stdout=log,
-                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    out = (run_dir / f"{tag}.log").read_text(errors="replace")
+    rc, out = ngbatch.run(run_dir, f"{tag}.sp", f"{tag}.log")
     if rc != 0 or marker not in out:
         sys.exit(f"zq: ngspice failed in the {tag} run (exit {rc}); see {run_dir / (tag + '.log')}")
     bad_marks = ("Error:", "imestep too small", "no convergence", "failed to converge") if op_table else \
