@@ -257,7 +257,8 @@ driver's measured edge (`pulse_fft_err_*`, a `[[goal]]` at 0.08 of the swing), t
 case against the same patterns summed as waveforms, its least level and its mean (the run fails
 when they disagree). Known-answer tests: `tests/test_model.py`.
 
-Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b; three
+Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b, ff on a clean
+clone of it; three
 block runs a corner, one ngspice thread each; the rows' figures are the widths under the
 specification's conditions, intersymbol interference with 2 mV and 0.6 ps; the crosstalk columns add
 both neighbours' measured coupling pulses with random data on each):
@@ -266,7 +267,7 @@ both neighbours' measured coupling pulses with random data on each):
 |---|---|---|---|---|---|
 | tt | **0.507** / **0.796 UI** | 67.6 / 241.5 mV | 0 / 0.746 UI; -24.6 / 222.0 mV | 4 dB, 37, 47 / 1 dB, 34, 55 | 142.7, 50.0, 187.3 |
 | ss | **0.283** (open: 0.35) / **0.731 UI** | 21.9 / 208.0 mV | 0 / 0.656 UI; -44.1 / 171.3 mV | 4 dB, 41, 33 / 1 dB, 34, 38 | 150.0, 42.8, 168.6 |
-| ff | FF_ROW |
+| ff | **0.568** / **0.816 UI** | 78.6 / 255.4 mV | 0 / 0.789 UI; -7.3 / 193.3 mV | 4 dB, 37, 54 / 1 dB, 34, 16 | 166.5, 59.8, 254.4 |
 
 The long channel's eye is decided by its neighbours: with their crosstalk (a far-end coupling pulse of
 about -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm) its 1e-12 eye is closed at every corner,
