@@ -257,8 +257,8 @@ driver's measured edge (`pulse_fft_err_*`, a `[[goal]]` at 0.08 of the swing), t
 case against the same patterns summed as waveforms, its least level and its mean (the run fails
 when they disagree). Known-answer tests: `tests/test_model.py`.
 
-Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b, ff on a clean
-clone of it; three
+Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b: ss in the
+working clone, tt and ff in a clean copy of that commit; three
 block runs a corner, one ngspice thread each; the rows' figures are the widths under the
 specification's conditions, intersymbol interference with 2 mV and 0.6 ps; the crosstalk columns add
 both neighbours' measured coupling pulses with random data on each):
