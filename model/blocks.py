@@ -75,9 +75,12 @@ SETTLE = {"long": 5.5e-9, "short": 2.5e-9}
 SETTLE_TOL_V = 1.5e-3
 EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "n1_pulse", "n2_pulse")
 EDGE = lane.EDGE
-# The data runs' largest step: the cursor inputs are quiet between events, so the solver's own
-# error control sets the step; 4 ps bounds it on the channel's slow tails.
-TMAX_DATA = 4e-12
+# The data runs' largest step: the lane's own (benches/lane.py TMAX). A 4 ps bound, which lets the
+# solver stride over the quiet time between events at a quarter of the cost, moved the tt long
+# channel's edge responses by up to 13.5 mV and the neighbours' coupling pulses by up to 9.9 mV (of
+# about 26), and the model's eye at the tt lane's pattern and strobes from 73.4 to 46.4 mV
+# (scratch runs of this data run at both steps against one tt lane run, README).
+TMAX_DATA = 1.25e-12
 # Timing run: the tree flushes in about two words and the DQS path's first strobes come about
 # 1.4 ns after t = 0 (long channel 1.04 ns); the delay codes follow in rising order, each held for
 # DLY_WINDOW and read over its second half: after a code step of 16 the strobes took about
