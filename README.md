@@ -13,7 +13,7 @@ codes (the DQS delay code set per corner from an eye scan): no error in 256 comp
 ff, and at tt and ff with doubled wire loads; the TX latency at ss is 76.4 ps (88.3 ps with doubled
 wire loads) against 90. The eye at ss (66.1 mV against 80), the DQS delay chain at ss with doubled wire
 loads (it loses strobes), even trim steps in the slicer, the logic (ZQ, ALU, trim, training), the
-statistical model's long-channel eye width at ss (0.283 UI against 0.35, on the fixed codes) and its
+statistical model's long-channel eye width at ss (0.346 UI against 0.35, on the fixed codes) and its
 agreement with the lane, and the short channel's lane are open (`signoff/pending`).
 
 ## Block diagram
@@ -257,39 +257,41 @@ driver's measured edge (`pulse_fft_err_*`, a `[[goal]]` at 0.08 of the swing), t
 case against the same patterns summed as waveforms, its least level and its mean (the run fails
 when they disagree). Known-answer tests: `tests/test_model.py`.
 
-Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit ea7214b: ss in the
-working clone, tt and ff in a clean copy of that commit; three
-block runs a corner, one ngspice thread each; the rows' figures are the widths under the
-specification's conditions, intersymbol interference with 2 mV and 0.6 ps; the crosstalk columns add
-both neighbours' measured coupling pulses with random data on each):
+Results (model; `signoff sim signoff/bytepodslice.toml model --corner C` at commit 47871bb: ss in the
+working clone, tt and ff in a clean copy of that commit; three block runs a corner, one ngspice
+thread each; the rows' figures are the widths under the specification's conditions, intersymbol
+interference with 2 mV and 0.6 ps; the crosstalk columns add both neighbours' measured coupling
+pulses with random data on each):
 
 | corner | eye width at 1e-12, long / short (rows eye_width_long, eye_width_short) | vertical eye at 1e-12 | with crosstalk: width; vertical | codes chosen, long / short: tap, Vref, DQS delay | CPU s: data_long, data_short, timing |
 |---|---|---|---|---|---|
-| tt | **0.507** / **0.796 UI** | 67.6 / 241.5 mV | 0 / 0.746 UI; -24.6 / 222.0 mV | 4 dB, 37, 47 / 1 dB, 34, 55 | 142.7, 50.0, 187.3 |
-| ss | **0.283** (open: 0.35) / **0.731 UI** | 21.9 / 208.0 mV | 0 / 0.656 UI; -44.1 / 171.3 mV | 4 dB, 41, 33 / 1 dB, 34, 38 | 150.0, 42.8, 168.6 |
-| ff | **0.568** / **0.816 UI** | 78.6 / 255.4 mV | 0 / 0.789 UI; -7.3 / 193.3 mV | 4 dB, 37, 54 / 1 dB, 34, 16 | 166.5, 59.8, 254.4 |
+| tt | **0.597** / **0.804 UI** | 68.5 / 247.0 mV | 0.173 / 0.768 UI; 16.0 / 231.4 mV | 4 dB, 38, 46 / 1 dB, 33, 54 | 534.2, 201.8, 250.2 |
+| ss | **0.346** (open: 0.35) / **0.733 UI** | 22.1 / 212.5 mV | 0 / 0.677 UI; -38.3 / 176.8 mV | 4 dB, 42, 32 / 1 dB, 33, 38 | 537.8, 202.4, 224.1 |
+| ff | FF_ROW |
 
 The long channel's eye is decided by its neighbours: with their crosstalk (a far-end coupling pulse of
-about -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm) its 1e-12 eye is closed at every corner,
-the BER estimate at its centre near 1e-5 at tt. At ss the codes are the lane's fixed tt codes (the
-driver is then 52 ohm and the ODT 79 ohm), so the ss row waits for ZQ. The tap settings map to the
-lane's sel_post bits by the stand-in of `model/choose.py` (1 to 3 dB give bit 3, 1.94 dB; 4 to 6 dB
-bits 3 and 4, 4.44 dB). The DQS code chosen at ss on the long channel, 33, has bit 5 set: the
-timing run kept every strobe there over its window, but the lane lost strobes at ss on code 51
-(docs/failures.md), and a window of a few strobes cannot show that loss.
+about -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm) its 1e-12 eye is 0.173 UI at tt and
+closed at ss. At ss the codes are the lane's fixed tt codes (the driver is then 52 ohm and the ODT
+79 ohm), so the ss row waits for ZQ. The tap settings map to the lane's sel_post bits by the
+stand-in of `model/choose.py` (1 to 3 dB give bit 3, 1.94 dB; 4 to 6 dB bits 3 and 4, 4.44 dB). The
+DQS code chosen at ss on the long channel, 32, has bit 5 set: the timing run kept every strobe
+there over its window, but the lane lost strobes at ss on code 51 (docs/failures.md), and a window
+of a few strobes cannot show that loss. A run costs about 16 CPU minutes at tt, over the 10 that
+were aimed at: the data runs hold the lane's 1.25 ps step (below).
 
 Against the lane (`signoff sim signoff/bytepodslice.toml lane --corner tt --at wire_ff=0.15` on the
 files of commit ecbfa5c: 0 errors of 256, eye 89.3 mV), the model of the tt block runs at the lane's
-own pattern, neighbours and strobes (`stateye.lane_model_eye`) gives 46.4 mV with the crosstalk and
-107.4 mV without (read by a scratch script on that run's eye.npz): the waveforms agree to a constant
-(lane = model - 22.5 mV, 10.4 mV rms left, the crosstalk's fitted scale 0.93, its best shift 0 to 3 ps),
-so the model's eye misses by 48 % at its worst samples, where the two differ by up to 25 mV. The
-offset does not move an eye height; its source is not found yet (the pad's level with every input
-low is 0.373 V in the data run, settled to 0.2 mV over 10 ns). Step: the data runs let the solver
-choose its step up to 4 ps (the cursor inputs are quiet between events); at ff against 1.25 ps the
-short channel's steps differ by 3 to 4 mV rms (up to 42 mV on an edge, about 1 ps of its timing)
-and its 1e-12 eye by 0.017 UI and 8.1 mV (0.816 / 0.834 UI, 255.4 / 263.5 mV), at a quarter of
-the cost (scratch runs of `model/blocks.py`'s data run).
+own pattern, neighbours and strobes (`stateye.lane_model_eye`, which pairs strobes and bits as the
+lane does: both at shift 24) gives **73.4 mV, 17.8 %** from the lane (row model_agreement: at most
+20 %), and 108.9 mV without the crosstalk (read by a scratch script on that run's eye.npz and lane.dat).
+The waveforms agree to a constant, lane = 1.006 model - 22.3 mV, with 5.7 mV rms left and the
+crosstalk's fitted scale 0.97 at no time shift. The offset does not move an eye height; its source is
+not found yet (the pad's level with every input low is 0.373 V in the data run, settled to 0.2 mV over
+10 ns). Step: with the data runs' step bounded at 4 ps instead (a quarter of the cost, the solver
+striding over the quiet time between events) the tt long channel's edge responses moved by up to
+13.5 mV, the coupling pulses by up to 9.9 mV, the model's eye at the lane's pattern fell to 46.4 mV
+(48 %) and the long row's width to 0.507 UI (runs of commit ea7214b and a scratch run of the data
+deck at 1.25 ps).
 
 ![statistical eye](docs/img/model_bathtub_tt.png)
 

@@ -233,7 +233,12 @@ One note each: symptom; cause; fix. Newest last within each block.
   reflection (1.95 ns); and at ff the short channel's pulse has a twin-peaked top, whose argmax jumped
   19 ps. Fix: the edge read on the launched step (150 ps after the input's crossing), and each pulse's
   cursors read from the middle of its span above half its peak.
+- Symptom: the model's eye at the tt lane's own pattern and strobes read 46.4 mV against the lane's
+  89.3 mV (48 %), with 10.5 mV rms of waveform left after the constant offset. Cause: the data runs let
+  the solver stride up to 4 ps between events; that cut the neighbours' short coupling pulses by up to
+  9.9 mV (of 26) and moved the edge responses by up to 13.5 mV. Fix: the lane's 1.25 ps step (73.4 mV,
+  17.8 %, 5.7 mV rms left), at four times the data runs' cost.
 - Design finding, open: with both neighbours' crosstalk (their measured far-end coupling pulses of about
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
-  1e-12 is closed at every corner (BER near 1e-5 at its centre at tt); with intersymbol interference,
-  2 mV and 0.6 ps alone it is 0.51 UI at tt and 0.28 UI at ss on the fixed codes (row eye_width_long).
+  1e-12 is 0.173 UI at tt and closed at ss; with intersymbol interference, 2 mV and 0.6 ps alone it is
+  0.597 UI at tt and 0.346 UI at ss on the fixed codes (row eye_width_long).
