@@ -136,11 +136,9 @@ make lane      # venv, cell netlists, channels, then the typical lane: about 35 
 make check     # the project's tests, then `signoff run` whole
 ```
 
-`make lane` runs the same bench as CI's typical lane and prints its figures (at commit 743fde0, the
-signoff run's tt lane: 0 errors of 256, eye 89.3 mV, 0.828 pJ/bit, 6.6 CPU seconds a bit) and each
-row's verdict at tt, then ends with exit status 1: `signoff sim` fails the run because the row
-model_agreement gets no `model_error_pct` from the lane until the lane calls the model (open in
-`signoff/pending`; seen when `make lane` was run at commit 3258906).
+`make lane` runs the same bench as CI's typical lane (training first, then the deck) and prints its
+figures and each row's verdict at tt; `signoff sim` exits 1 when a row it judges there is not met
+(model_agreement is open: `signoff/pending`).
 
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
 subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
