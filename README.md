@@ -267,11 +267,11 @@ pulses with random data on each):
 |---|---|---|---|---|---|
 | tt | **0.597** / **0.804 UI** | 68.5 / 247.0 mV | 0.173 / 0.768 UI; 16.0 / 231.4 mV | 4 dB, 38, 46 / 1 dB, 33, 54 | 534.2, 201.8, 250.2 |
 | ss | **0.346** (open: 0.35) / **0.733 UI** | 22.1 / 212.5 mV | 0 / 0.677 UI; -38.3 / 176.8 mV | 4 dB, 42, 32 / 1 dB, 33, 38 | 537.8, 202.4, 224.1 |
-| ff | FF_ROW |
+| ff | **0.613** / **0.834 UI** | 84.4 / 263.5 mV | 0 / 0.825 UI; -16.5 / 190.6 mV | 4 dB, 37, 52 / 1 dB, 34, 63 | 581.2, 177.0, 274.2 |
 
 The long channel's eye is decided by its neighbours: with their crosstalk (a far-end coupling pulse of
 about -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm) its 1e-12 eye is 0.173 UI at tt and
-closed at ss. At ss the codes are the lane's fixed tt codes (the driver is then 52 ohm and the ODT
+closed at ss and ff. At ss the codes are the lane's fixed tt codes (the driver is then 52 ohm and the ODT
 79 ohm), so the ss row waits for ZQ. The tap settings map to the lane's sel_post bits by the
 stand-in of `model/choose.py` (1 to 3 dB give bit 3, 1.94 dB; 4 to 6 dB bits 3 and 4, 4.44 dB). The
 DQS code chosen at ss on the long channel, 32, has bit 5 set: the timing run kept every strobe

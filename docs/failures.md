@@ -240,5 +240,5 @@ One note each: symptom; cause; fix. Newest last within each block.
   17.8 %, 5.7 mV rms left), at four times the data runs' cost.
 - Design finding, open: with both neighbours' crosstalk (their measured far-end coupling pulses of about
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
-  1e-12 is 0.173 UI at tt and closed at ss; with intersymbol interference, 2 mV and 0.6 ps alone it is
+  1e-12 is 0.173 UI at tt and closed at ss and ff; with intersymbol interference, 2 mV and 0.6 ps alone it is
   0.597 UI at tt and 0.346 UI at ss on the fixed codes (row eye_width_long).
