@@ -293,6 +293,13 @@ striding over the quiet time between events) the tt long channel's edge response
 (48 %) and the long row's width to 0.507 UI (runs of commit ea7214b and a scratch run of the data
 deck at 1.25 ps).
 
+The model's `[[fault]]` (`tests/faults/vref_dac_supplies.patch`: the Vref DAC's supply pins swapped on
+its instance in rx_dq) was run with `signoff sim signoff/bytepodslice.toml model --corner C` on a copy
+of commit 5d76d57 with the patch applied (data runs then at 4 ps; at ff with the model bench of
+ea7214b): the DAC read 1.01 V at code 32, no Vref code lies inside the eye, and eye_width_short was
+0 UI at tt, ss and ff (0.804 / 0.733 / 0.834 UI without the patch). `signoff run` itself has not
+run the fault here.
+
 ![statistical eye](docs/img/model_bathtub_tt.png)
 
 ### Leaf cells and levels at their next stage's load (schematic)
