@@ -332,8 +332,8 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   17.8 %, 5.7 mV rms left), at four times the data runs' cost.
 - Design finding, open: with both neighbours' crosstalk (their measured far-end coupling pulses of about
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
-  1e-12 is closed at every corner (BER near 1e-5 at its centre at tt); with intersymbol interference,
-  2 mV and 0.6 ps alone it is 0.51 UI at tt and 0.28 UI at ss on the fixed codes (row eye_width_long).
+  1e-12 is 0.173 UI at tt and closed at ss and ff; with intersymbol interference, 2 mV and 0.6 ps alone it is
+  0.597 UI at tt and 0.346 UI at ss on the fixed codes (row eye_width_long).
 
 ## The lane on trained codes (benches/lane.py, benches/lanetrain.py)
 
@@ -343,5 +343,3 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   `import lane` loaded a second copy of the file, and the trained codes went into that copy's table.
   Fix: lane.py enters itself as the module `lane` before it runs, and the run fails unless the deck's
   code table equals the trained codes.
-  1e-12 is 0.173 UI at tt and closed at ss; with intersymbol interference, 2 mV and 0.6 ps alone it is
-  0.597 UI at tt and 0.346 UI at ss on the fixed codes (row eye_width_long).
