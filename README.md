@@ -320,6 +320,17 @@ ea7214b): the DAC read 1.01 V at code 32, no Vref code lies inside the eye, and 
 0 UI at tt, ss and ff (0.804 / 0.733 / 0.834 UI without the patch). `signoff run` itself has not
 run the fault here.
 
+On the codes that the lane trains (ZQ, the ALU's enables, the trims: the model bench trains them
+first since 5de7ef1), `signoff sim signoff/bytepodslice.toml model --corner tt,ss,ff` at commit
+df7636a gives, long / short channel, eye widths at 1e-12 of **0.592 / 0.811 UI** at tt (ZQ codes
+80 / 80), **0.550 / 0.774 UI** at ss (104 / 101) and **0.605 / 0.824 UI** at ff (61 / 62): rows
+eye_width_long and eye_width_short **met**; training from reset 4.9 us (4899 cycles of the 1 GHz
+word clock; the stretch row training_time, at most 25 us). Against the trained lane runs at 0cd1f90
+(a scratch read of their waveforms with `stateye.lane_model_eye`), the model's eye at the lane's
+pattern and strobes is 16.5 % below the lane's at tt, 30.0 % at ss and 31.3 % at ff (row
+model_agreement, at most 20 %: **open**). The model's codes at ss and ff take the DQS delay code 51,
+the code at which the ss lane lost strobes; the lane keeps its fixed codes.
+
 ![statistical eye](docs/img/model_bathtub_tt.png)
 
 ### Leaf cells and levels at their next stage's load (schematic)
