@@ -16,7 +16,7 @@ The driver meets 40 and 60 ohm within 10 % and every de-emphasis setting from 0 
 after ZQ at every corner; the slicer's offset after the logic's trim is at most 6.8 mV over 20
 mismatch runs; the statistical model's eye width at 1e-12 is at least 0.35 UI on both channels; the
 logic bench, its latencies and the reset test pass. Open (`signoff/pending`): the model's agreement
-with the lane (25 % at ss against 20), the DQS delay chain at ss with doubled wire loads (it loses
+with the lane (16.5 % at tt, 30 and 31 % at ss and ff, against 20), the DQS delay chain at ss with doubled wire loads (it loses
 strobes), Vref, DQS delay and tap taken from the model rather than fixed, even trim steps in the
 slicer, the OpenROAD flow, the channel-mode registers and the datasheet.
 
