@@ -36,8 +36,9 @@ one thread each: data_long, data_short, timing), builds each channel's edge resp
 
 The run fails (exit non-zero) when a block run fails, a response is not settled, the model's own
 consistency checks fail (PDA_MAX_V, the chain inside the peak distortion's bounds), or a figure is not finite. The
-FFT check is a figure that a [[goal]] of signoff/bytepodslice.toml bounds (PULSE_FFT_MAX): a
-circuit that departs from the channel's nominal terminations still gets its eye printed.
+FFT check is a printed figure (PULSE_FFT_MAX is its bound, which nothing gates yet: `model_fft_check`
+in signoff/pending): a circuit that departs from the channel's nominal terminations still gets its
+eye printed.
 The block runs are made on the codes that the lane trains at the same corner (benches/lanetrain.py:
 ZQ, the ALU's enables at the long channel's tap, the slicer trims), and the bench prints
 
@@ -64,7 +65,7 @@ import choose  # noqa: E402
 import stateye as se  # noqa: E402
 
 UI = se.UI
-# Bounds of the checks (PULSE_FFT_MAX is the [[goal]] of signoff/bytepodslice.toml). The FFT's source and termination are the nominal 40 and 60 ohm, while the
+# Bounds of the checks (PULSE_FFT_MAX bounds the printed FFT check, which nothing gates yet). The FFT's source and termination are the nominal 40 and 60 ohm, while the
 # corner's driver and ODT run on the fixed tt codes (52 and 79 ohm at ss, spice/tx_drv.sp), and the
 # driver's edge is a trapezoid there: 0.08 of the swing admits that and fails a pulse a UI off
 # (each pulse is read as a share of its own DC swing, so the check is of shape and time; a dm
