@@ -27,7 +27,6 @@ nominal| over N = 0..6), deemph_top_db (measured at N = 6). Exits non-zero when 
 a crossing or level is missing, or a figure is not finite.
 """
 import math
-import os
 import pathlib
 import sys
 
@@ -39,6 +38,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "logic"))
 import zq_bench  # noqa: E402
 import zqmeas  # noqa: E402
+import lanemeas as lm  # noqa: E402
 
 UI = 62.5e-12
 TSTOP = 780e-12
@@ -172,21 +172,6 @@ def driver_deck(header, netlist, imp_en, de_en):
     return "\n".join(out), saves
 
 
-def read_wrdata(path, names):
-    """wrdata with wr_singlescale and wr_vecnames: a header of names, then rows; {name: array} with 'time'."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    head = lines[0].split()
-    missing = [n for n in ["time"] + names if n not in head]
-    if missing:
-        raise ValueError(f"{path}: columns missing: {missing}")
-    data = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
-    if data.ndim != 2 or data.shape[1] != len(head) or len(data) < 10:
-        raise ValueError(f"{path}: rows that do not match the header")
-    return {n: data[:, head.index(n)] for n in ["time"] + names}
-
-
 def main():
     header, netlist = zq_bench.env("SIGNOFF_HEADER"), zq_bench.env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(zq_bench.env("SIGNOFF_DIR"))
@@ -229,7 +214,7 @@ def main():
     text, saves = driver_deck(header, netlist, imp_en, de_en)
     zq_bench.run_ngspice(run_dir, "driver", text, "DRIVER_RUN_DONE")
     try:
-        w = read_wrdata(run_dir / "driver.dat", saves)
+        w = lm.read_wrdata(run_dir / "driver.dat", saves)
     except ValueError as e:
         fail(str(e))
     t = w["time"]

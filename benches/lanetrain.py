@@ -13,7 +13,7 @@ no results and write no cache):
    plant table is its raw offset plus that transfer (slicer_bench.transfer).
 3. The sequencer RTL (logic/run.py train, Verilator) runs ZQ, the ALU step and both trims on that
    plant, with the ALU settings of the lane: the 40 ohm drive, the 60 ohm ODT, no pre tap and the
-   channel's post tap in dB (TAP_POST_DB until the model chooses it). The ALU's outputs at the end
+   channel's post tap in dB (tap_post_db of benches/lane_codes.toml until the model chooses it). The ALU's outputs at the end
    (the 18-bit pull-up, pull-down, tap-select and ODT enables) are the lane's driver and ODT codes;
    the trims the slicers'.
 4. Vref and the DQS delay code stay the fixed file's (benches/lane_codes.toml) until the model's
@@ -37,9 +37,6 @@ import mismatch  # noqa: E402
 #: the seed of the lane's slicer mismatch (both slicers; their draws differ by instance tag)
 MISMATCH_SEED = 7
 SLICER_TAGS = ("r", "f")
-#: the post tap in dB that the ALU is given per channel: the long channel's fixed code had 4 of its 20
-#: full units on the post tap (4.34 dB at tt, benches/lane_codes.toml), the short channel none
-TAP_POST_DB = {"long": 4, "short": 0}
 
 
 def enables_of(alu_out):
@@ -116,7 +113,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
              "vddq": vdd,
              "slicer": slicer_plant(nominal, raw_r, raw_f),
-             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": TAP_POST_DB[channel]}}
+             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": fixed["tap_post_db"]}}
     res = train(plant, workdir=str(run_dir / "logic"))
     if not res["done"] or res["error"] != 0:
         raise RuntimeError(f"lane: the logic's training did not converge (done {res['done']}, "
@@ -124,7 +121,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     codes = dict(fixed)
     codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
                   "trim_f": res["trim_f"], "enables": enables_of(res["alu"]),
-                  "tap_post_db": TAP_POST_DB[channel]})
+                  "tap_post_db": fixed["tap_post_db"]})
     codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
     codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
     lane.TRAINED[(corner, channel)] = codes

@@ -50,7 +50,6 @@ model/choose.py read; each run's CPU seconds are in it.
 import os
 import pathlib
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -59,6 +58,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
+import ngbatch  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 UI = lane.UI
@@ -306,15 +306,10 @@ def run_ngspice(run_dir, tag, text, saved, tstop):
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / f"{tag}.sp").write_text(text)
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run_dir / f"{tag}.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", f"{tag}.sp"], cwd=run_dir, stdout=log,
-                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    rc, log_text = ngbatch.run(run_dir, f"{tag}.sp", f"{tag}.log")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
-    log_text = (run_dir / f"{tag}.log").read_text(errors="replace")
     if rc != 0 or f"{tag}_run_complete" not in log_text:
         raise RuntimeError(f"ngspice failed in block run {tag} (exit {rc}); see {run_dir / (tag + '.log')}")
     for bad in ("Error:", "imestep too small", "singular matrix"):

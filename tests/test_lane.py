@@ -163,8 +163,10 @@ def test_reduce_top_fails_on_a_lost_probe():
 def test_codes_of_the_short_channel_differ_only_where_its_table_says():
     long_, short = lane.codes("tt", "long"), lane.codes("tt", "short")
     assert long_["sel_post_bits"] == [3, 4] and short["sel_post_bits"] == []
-    assert {k: v for k, v in short.items() if k != "sel_post_bits"} == \
-        {k: v for k, v in long_.items() if k != "sel_post_bits"}
+    assert long_["tap_post_db"] == 4 and short["tap_post_db"] == 0
+    tap = ("sel_post_bits", "tap_post_db")
+    assert {k: v for k, v in short.items() if k not in tap} == \
+        {k: v for k, v in long_.items() if k not in tap}
     with pytest.raises(ValueError, match="nochannel"):
         lane.codes("tt", "nochannel")
 

@@ -154,17 +154,17 @@ def test_impedance_and_share():
         db.share_db([0] * 18, post)
 
 
-def test_read_wrdata(tmp_path):
+def test_the_driver_bench_reads_wrdata_with_lanemeas(tmp_path):
     p = tmp_path / "w.dat"
     rows = "\n".join(f"{k * 1e-12:.6e} {0.1 * k:.6e} {0.2 * k:.6e}" for k in range(20))
     p.write_text("time v(a) i(vb)\n" + rows + "\n")
-    w = db.read_wrdata(p, ["v(a)", "i(vb)"])
+    w = db.lm.read_wrdata(p, ["v(a)", "i(vb)"])
     assert w["i(vb)"][10] == pytest.approx(2.0)
     with pytest.raises(ValueError):
-        db.read_wrdata(p, ["v(c)"])
+        db.lm.read_wrdata(p, ["v(c)"])
     p.write_text("time v(a) i(vb)\n" + rows + "\n1e-9 0.5\n")
     with pytest.raises(ValueError):
-        db.read_wrdata(p, ["v(a)"])
+        db.lm.read_wrdata(p, ["v(a)"])
 
 
 def test_deemph_summary_worst_either_order():

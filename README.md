@@ -515,8 +515,8 @@ The lane and lane_short benches train their codes at their own corner before the
   each trim on that table.
 
 Still fixed, in `benches/lane_codes.toml` with the analysis or sweep behind each: Vref code 32 (0.49 V),
-the post tap in dB that the ALU is given (4 dB on the long channel, none on the short:
-`benches/lanetrain.py` TAP_POST_DB), and the DQS delay code, one a corner (tt 48, ss 31, ff 46), each set
+the post tap in dB that the ALU is given (tap_post_db: 4 dB on the long channel, none on the
+short), and the DQS delay code, one a corner (tt 48, ss 31, ff 46), each set
 from an eye scan of a short lane run at that corner (`benches/eye_scan.py`). The model chooses Vref, the
 DQS delay code and the tap for each channel (`model/choose.py`, printed by the model bench), but the
 lane does not take its choice yet: `trained_codes` in `signoff/pending`. The tx bench runs on the fixed
