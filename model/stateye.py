@@ -548,16 +548,47 @@ def vertical(r, u0, target=BER_TARGET, sigma_v=SIGMA_V, dv=0.25e-3, crosstalk=Tr
 
 def vertical_of(v, p1, p0, xm, xv, target=BER_TARGET, sigma_v=SIGMA_V, dv=0.25e-3):
     """`vertical` from one row of `distributions`' output (p1, p0 on the grid v, the Gaussian
-    part's mean xm and variance xv)."""
+    part's mean xm and variance xv).
+
+    On the threshold grid g_k = v[0] - 10 sig + k dv / 2 (up to v[-1] + 10 sig), a one is read
+    below g with probability f1(g) = sum_j p1_j Q((v_j + xm - g) / sig), which rises with g, and a
+    zero above g with f0(g) = sum_j p0_j Q((g - v_j - xm) / sig), which falls with g. The top is
+    the last g_k with f1 <= target and the bottom the first with f0 <= target (the grid's first
+    and last point when there is none); each is found by bisection on k, f evaluated at O(log K)
+    thresholds rather than at every one of the K."""
     sig = math.sqrt(sigma_v ** 2 + xv)
     grid = np.arange(v[0] - 10 * sig, v[-1] + 10 * sig, dv / 2)
     vv = v + xm
-    f1 = q_func((vv[None, :] - grid[:, None]) / sig) @ p1     # a one read below g
-    f0 = q_func((grid[:, None] - vv[None, :]) / sig) @ p0     # a zero read above g
-    i1 = np.flatnonzero(f1 <= target)
-    i0 = np.flatnonzero(f0 <= target)
-    top = grid[i1.max()] if i1.size else grid[0]
-    bottom = grid[i0.min()] if i0.size else grid[-1]
+    p1 = np.asarray(p1, dtype=float)
+    p0 = np.asarray(p0, dtype=float)
+
+    def f1(k):
+        return float(q_func((vv - grid[k]) / sig) @ p1)      # a one read below g_k
+
+    def f0(k):
+        return float(q_func((grid[k] - vv) / sig) @ p0)      # a zero read above g_k
+
+    def last_true(ok, n):
+        """The last k in 0..n-1 with ok(k), ok true on a prefix; -1 when ok(0) is false."""
+        if not ok(0):
+            return -1
+        lo, hi = 0, n - 1
+        if ok(hi):
+            return hi
+        while hi - lo > 1:             # ok(lo), not ok(hi)
+            mid = (lo + hi) // 2
+            if ok(mid):
+                lo = mid
+            else:
+                hi = mid
+        return lo
+
+    n = grid.size
+    k1 = last_true(lambda k: f1(k) <= target, n)
+    # f0 <= target on a suffix: the first such k is one past the last k where it fails
+    k0 = last_true(lambda k: f0(k) > target, n) + 1
+    top = grid[k1] if k1 >= 0 else grid[0]
+    bottom = grid[k0] if k0 < n else grid[-1]
     return float(top), float(bottom)
 
 

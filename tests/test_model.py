@@ -130,6 +130,57 @@ def test_vertical_eye_and_threshold():
     assert bottom2 == pytest.approx(sig * q12 - 0.0, abs=0.2e-3) or bottom2 < top2
 
 
+def _vertical_dense(v, p1, p0, xm, xv, target, sigma_v, dv):
+    """vertical_of's definition evaluated at every threshold of its grid."""
+    sig = math.sqrt(sigma_v ** 2 + xv)
+    grid = np.arange(v[0] - 10 * sig, v[-1] + 10 * sig, dv / 2)
+    vv = v + xm
+    f1 = se.q_func((vv[None, :] - grid[:, None]) / sig) @ p1
+    f0 = se.q_func((grid[:, None] - vv[None, :]) / sig) @ p0
+    i1 = np.flatnonzero(f1 <= target)
+    i0 = np.flatnonzero(f0 <= target)
+    return (float(grid[i1.max()]) if i1.size else float(grid[0]),
+            float(grid[i0.min()]) if i0.size else float(grid[-1]))
+
+
+def test_vertical_of_bisection_equals_every_threshold():
+    """The bisection finds the same grid point as the threshold grid read whole: levels spread
+    over a few mV with uneven weights, an eye closed by overlap, and a one side with no threshold
+    below target (the grid's first point) and a zero side with none (its last)."""
+    dv = 0.25e-3
+    v = np.arange(-0.05, 0.25 + dv / 2, dv)
+    rng = np.random.default_rng(3)
+    cases = []
+    p1 = np.zeros(v.size)
+    p0 = np.zeros(v.size)
+    i1 = rng.integers(600, 900, 40)
+    i0 = rng.integers(250, 500, 40)
+    np.add.at(p1, i1, rng.random(40))
+    np.add.at(p0, i0, rng.random(40))
+    cases.append((p1 / p1.sum(), p0 / p0.sum(), 0.0, 0.0))
+    cases.append((p1 / p1.sum(), p0 / p0.sum(), 3e-3, 2e-6))
+    q1, q0 = np.zeros(v.size), np.zeros(v.size)
+    q1[[300, 700]], q0[[350, 650]] = 0.5, 0.5                          # overlapping: closed
+    cases.append((q1, q0, 0.0, 0.0))
+    for k in range(12):                                               # more spreads, more edges
+        a, b = np.zeros(v.size), np.zeros(v.size)
+        np.add.at(a, rng.integers(500, 1000, 8), rng.random(8))
+        np.add.at(b, rng.integers(100, 600, 8), rng.random(8))
+        cases.append((a / a.sum(), b / b.sum(), float(rng.normal(0, 2e-3)), float(rng.random() * 4e-6)))
+    for a, b, xm, xv in cases:
+        want = _vertical_dense(v, a, b, xm, xv, 1e-12, 2e-3, dv)
+        assert se.vertical_of(v, a, b, xm, xv, 1e-12, 2e-3, dv) == want
+    # target above every f: the top is the grid's last point with f1 <= target, the bottom its first
+    want = _vertical_dense(v, p1 / p1.sum(), p0 / p0.sum(), 0.0, 0.0, 2.0, 2e-3, dv)
+    assert se.vertical_of(v, p1 / p1.sum(), p0 / p0.sum(), 0.0, 0.0, 2.0, 2e-3, dv) == want
+    # target below every f (negative): no threshold on either side
+    got = se.vertical_of(v, p1 / p1.sum(), p0 / p0.sum(), 0.0, 0.0, -1.0, 2e-3, dv)
+    assert got == _vertical_dense(v, p1 / p1.sum(), p0 / p0.sum(), 0.0, 0.0, -1.0, 2e-3, dv)
+    sig = 2e-3
+    assert got == (pytest.approx(v[0] - 10 * sig), pytest.approx(v[0] - 10 * sig + dv / 2 *
+                   (np.arange(v[0] - 10 * sig, v[-1] + 10 * sig, dv / 2).size - 1)))
+
+
 def test_crosstalk_pulse_closes_eye_by_its_size():
     """A neighbour whose one-UI pulse is 20 mV at the sample takes 20 mV off the worst-case eye
     (it is convolved exactly: above XT_EXACT_V)."""
