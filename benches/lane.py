@@ -325,8 +325,18 @@ def neighbour_table(corner):
     return out
 
 
-def neighbour_skews(corner):
-    """The skews (s) of the DQ neighbours n1, n2 at a corner (benches/lane_neighbours.toml)."""
+# The neighbours' skews (s, n1 and n2) that the run's model chose, by (corner, channel): the worst
+# pair of the byte's budget on the chosen codes (model/choose.py worst_skews_ps).
+CHOSEN_SKEWS = {}
+
+
+def neighbour_skews(corner, channel=None):
+    """The skews (s) of the DQ neighbours n1, n2 at a corner and channel (default the run's): the
+    ones the run's model chose once set in CHOSEN_SKEWS, else the table's
+    (benches/lane_neighbours.toml; the timing run's DQS aggressor, made before the choice)."""
+    channel = CHANNEL if channel is None else channel
+    if (corner, channel) in CHOSEN_SKEWS:
+        return CHOSEN_SKEWS[(corner, channel)]
     return neighbour_table(corner)["skews"]
 
 
@@ -369,7 +379,11 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12):
     bit low the source stands at VDD n / U (the post units pull up). `which` names the shapes
     (n1 or n2). The first bit is held before the stream; thinned to NEIGHBOUR_TOL_V."""
     tab = neighbour_table(corner)
-    total, n_post = code_units_of(codes(corner))
+    c = codes(corner)
+    if c.get("sel_pre_bits") or ("enables" in c and any(c["enables"]["sel_pre"])):
+        raise ValueError("neighbour_source: the lane's codes carry a pre tap, for which the "
+                         "neighbours' table holds no launch timing")
+    total, n_post = code_units_of(c)
     sys.path.insert(0, str(ROOT / "model"))
     import stateye
     tau = tab["tau"]
@@ -558,7 +572,6 @@ def measure(run_dir, sent, tstop):
 
 
 LIMITS = ROOT / "signoff" / "bytepodslice.limits.toml"
-MODEL_FIGURES = ("model_eye_mv", "model_error_pct", "model_cpu_s")
 
 
 def rows_served(bench, corner, wire_ff, limits_text=None):
@@ -587,42 +600,20 @@ def rows_served(bench, corner, wire_ff, limits_text=None):
     return out
 
 
-def model_served(rows):
-    """Whether any of the rows (rows_served's list) reads one of the model's figures of the lane."""
-    return any(name in MODEL_FIGURES for _, name in rows)
-
-
-def start_model(model_dir, corner):
-    """Start the model's block runs (model/blocks.py run_blocks, long channel: its data run and the
-    timing run) in a thread of their own; returns the job that finish_model waits for, whose
-    'status' gives a short line of how far they are (for the deck's progress line)."""
-    import threading
+def run_model(model_dir, corner, channel, log=print):
+    """The block runs of this lane (model/blocks.py run_blocks: the data run of its channel and the
+    timing run with the DQS pair on that channel, side by side, one ngspice thread each) on the
+    codes set in TRAINED, and the model's choice on them (model/choose.py, both neighbours'
+    crosstalk, pre and post taps offered). Returns (block runs, choice); exits naming a failure."""
     sys.path.insert(0, str(ROOT / "model"))
     import blocks
-    job = {"state": "model: block runs starting", "res": None, "err": None}
-
-    def note(msg):
-        job["state"] = msg
-        print(msg, flush=True)
-
-    def work():
-        try:
-            job["res"] = blocks.run_blocks(model_dir, corner, log=note, channels=("long",))
-        except BaseException as e:          # re-raised in the bench's own thread by finish_model
-            job["err"] = e
-
-    job["thread"] = threading.Thread(target=work, name="model-blocks")
-    job["status"] = lambda: job["state"]
-    job["thread"].start()
-    return job
-
-
-def finish_model(job):
-    """Wait for start_model's block runs; their results, or exit naming the failure."""
-    job["thread"].join()
-    if job["err"] is not None:
-        sys.exit(f"lane: the model's block runs failed: {job['err']}")
-    return job["res"]
+    import choose
+    try:
+        res = blocks.run_blocks(model_dir, corner, log=log, channels=(channel,), timing=channel)
+        c = choose.choose(res, channel, crosstalk=True, pre_tap=True)
+    except (RuntimeError, ValueError) as e:
+        sys.exit(f"lane: the model's block runs or its choice failed: {e}")
+    return res, c
 
 
 def main(argv):
@@ -635,47 +626,53 @@ def main(argv):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
-    # Training at this corner (benches/lanetrain.py): the codes that the logic finds on the model
-    # made of this corner's block runs, and the slicers' fixed-seed mismatch.
-    import lanetrain
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
-    trained, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd,
-                                           log=lambda m: print(m, flush=True))
-    if codes() != trained:
-        sys.exit("lane: the trained codes did not reach the deck's code table")
-    slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
-    # What this run serves (the rows that judge a figure of this bench at this corner and load), and
-    # so whether it makes the model's block runs: the long channel's data run and the timing run, on
-    # the trained codes, for the model's eye at the lane's own pattern and strobes (row
-    # model_agreement, judged at the corners' own wire load). A run that no such row reads (the short
-    # channel, every wire load doubled) makes none. The block runs go side by side with the deck,
-    # one ngspice thread each, and the model's eye is read once the deck's strobes are known.
     bench = "lane" if CHANNEL == "long" else "lane_short"
     rows = rows_served(bench, corner, float(env("SIGNOFF_WIRE_FF")))
     print(f"lane: this run serves the rows {', '.join(r for r, _ in rows) or '(none)'}", flush=True)
-    model_job = None
-    if model_served(rows):
-        if CHANNEL != "long":
-            sys.exit("lane: a row reads the model's figures of a lane that is not on the long channel")
-        model_job = start_model(run_dir / "model", corner)
+    # Training at this corner and load (benches/lanetrain.py): 1-3, the ZQ codes, the ALU's enables
+    # and the slicer trims that the sequencer RTL finds on this corner's replica and slicer runs;
+    # then the model's block runs on those codes (this lane's channel, its DQS pair on it) and the
+    # model's choice of taps, Vref and DQS delay code on them (model/choose.py, with both
+    # neighbours' crosstalk); 4, that choice written through the channel's register and the
+    # sequencer's ALU step again on the register's taps. The neighbours run at the worst skews of
+    # the byte's budget that the choice found (CHOSEN_SKEWS).
+    import lanetrain
+    say = lambda m: print(m, flush=True)  # noqa: E731
+    first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
+    model_res, choice = run_model(run_dir / "model", corner, CHANNEL, log=say)
+    say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
+        f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
+        f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
+    try:
+        trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
+    except (RuntimeError, ValueError) as e:
+        sys.exit(f"lane: {e}")
+    CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
+    if codes() != trained:
+        sys.exit("lane: the trained codes did not reach the deck's code table")
+    slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
     text, before, after = deck(header, netlist, stim, tstop, run_dir, slicers)
     (run_dir / "lane.sp").write_text(text)
-    print(f"lane: corner {env('SIGNOFF_CORNER')}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
+    print(f"lane: corner {corner}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
-    cpu, iters = run_ngspice(run_dir, model_job["status"] if model_job else None)
+    cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop)
-    # The model's eye at the same pattern and strobes, and how far it is from the transistors' eye.
-    if model_job is not None:
-        import stateye
-        model_res = finish_model(model_job)
-        model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes)
-        figs["model_eye_mv"] = 1e3 * model_eye["eye"]
-        figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
-        figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
+    # The model's eye at the same pattern, strobes, tap and neighbours' skews (from this run's own
+    # block runs), and how far it is from the transistors' eye (row model_agreement on the long
+    # channel at the corners' own wire load; a figure elsewhere).
+    import stateye
+    model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL,
+                                       post_units=choice["post_units"], pre_units=choice["pre_units"],
+                                       skews=CHOSEN_SKEWS[(corner, CHANNEL)])
+    figs["model_eye_mv"] = 1e3 * model_eye["eye"]
+    figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
+    figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
+    figs["model_eye_width_ui"] = choice["eye_width_ui"]
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
@@ -685,9 +682,11 @@ def main(argv):
                  "trim_r": record["trim_r"], "trim_f": record["trim_f"],
                  "raw_offset_r_mv": record["raw_offset_r_mv"], "raw_offset_f_mv": record["raw_offset_f_mv"],
                  "train_cycles": record["train_cycles"], "vref_code": trained["vref_code"],
-                 "dly_code": trained["dly"], "tap_post_db": trained["tap_post_db"]})
-    print("lane: trained " + ", ".join(record["trained"]) + "; fixed (benches/lane_codes.toml) "
-          + ", ".join(record["fixed"]))
+                 "dly_code": trained["dly"], "tap_pre_db": trained["tap_pre_db"],
+                 "tap_post_db": trained["tap_post_db"],
+                 "skew_n1_ps": choice["worst_skews_ps"][0], "skew_n2_ps": choice["worst_skews_ps"][1]})
+    print("lane: trained " + ", ".join(record["trained"])
+          + (("; fixed " + ", ".join(record["fixed"])) if record["fixed"] else ""))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 

@@ -12,12 +12,17 @@ no results and write no cache):
    mismatch at slicer_bench.NOM_CODES and each lane slicer's raw offset at trim 0; each slicer's
    plant table is its raw offset plus that transfer (slicer_bench.transfer).
 3. The sequencer RTL (logic/run.py train, Verilator) runs ZQ, the ALU step and both trims on that
-   plant, with the ALU settings of the lane: the 40 ohm drive, the 60 ohm ODT, no pre tap and the
-   channel's post tap in dB (tap_post_db of benches/lane_codes.toml until the model chooses it). The ALU's outputs at the end
-   (the 18-bit pull-up, pull-down, tap-select and ODT enables) are the lane's driver and ODT codes;
-   the trims the slicers'.
-4. Vref and the DQS delay code stay the fixed file's (benches/lane_codes.toml) until the model's
-   choice is wired in; the returned record says which settings were trained and which were not.
+   plant, with the ALU settings the block runs are made on: the 40 ohm drive, the 60 ohm ODT, no pre
+   tap and the long channel's provisional post tap (tap_post_db of benches/lane_codes.toml; the
+   block runs need a post tap to read its path, on either channel). The ALU's outputs at the end
+   (the 18-bit pull-up, pull-down, tap-select and ODT enables) are the block runs' driver and ODT
+   codes; the trims the slicers'.
+4. `take_choice`, once the bench's block runs on those codes and the model's choice on them
+   (model/choose.py: taps, Vref code, DQS delay code) are made: the choice is written into the
+   channel's register of the register block (rtl/regs.sv through logic/regs_run.py, Verilator), and
+   the sequencer runs again on the same plant with the taps that the register gives; its ALU
+   enables, the register's Vref and DQS delay codes, and the ZQ codes and trims (the same as in 3:
+   the same plant) are the lane's codes.
 
 The deck then uses the trained codes (lane.TRAINED) and the two mismatched slicer copies
 (`slicer_copies`, `rx_dq_with_copies`).
@@ -81,9 +86,10 @@ def slicer_plant(nominal, raw_r, raw_f):
 
 
 def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
-    """Train the lane at its corner (module text); sets lane.TRAINED[(corner, channel)] and returns
-    (codes, record): codes as lane.codes gives them, with the ALU's enables; record the plant's
-    figures, the logic's result and which settings were trained."""
+    """Steps 1 to 3 of the training (module text); sets lane.TRAINED[(corner, channel)] to the codes
+    the block runs are made on and returns (codes, record): codes as lane.codes gives them, with the
+    ALU's enables; record the plant's figures, the plant itself, the logic's result and which
+    settings were trained."""
     import slicer_bench
     import zq_bench
     import zqmeas
@@ -92,6 +98,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     fixed = lane.codes(corner, channel)
+    provisional_tap = lane.codes(corner, "long")["tap_post_db"]
     # 1. ZQ replica table and 2. the slicers' raw offsets with the trim transfer: two ngspice runs
     # of one thread each, side by side (neither reads the other)
     import ngbatch
@@ -116,7 +123,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
              "vddq": vdd,
              "slicer": slicer_plant(nominal, raw_r, raw_f),
-             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": fixed["tap_post_db"]}}
+             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": provisional_tap}}
     res = train(plant, workdir=str(run_dir / "logic"))
     if not res["done"] or res["error"] != 0:
         raise RuntimeError(f"lane: the logic's training did not converge (done {res['done']}, "
@@ -124,13 +131,51 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     codes = dict(fixed)
     codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
                   "trim_f": res["trim_f"], "enables": enables_of(res["alu"]),
-                  "tap_post_db": fixed["tap_post_db"]})
+                  "tap_post_db": provisional_tap, "tap_pre_db": 0})
     codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
     codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
     lane.TRAINED[(corner, channel)] = codes
     record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
               "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
-              "train_cycles": res["cycles"]["total"], "draws": draws,
+              "train_cycles": res["cycles"]["total"], "draws": draws, "plant": plant,
               "trained": ["pu_code", "pd_code", "enables", "trim_r", "trim_f"],
-              "fixed": ["vref_code", "dly", "tap_post_db"]}
+              "fixed": ["vref_code", "dly", "tap_pre_db", "tap_post_db"]}
     return codes, record
+
+
+def take_choice(run_dir, corner, channel, choice, record):
+    """Step 4 of the training (module text): the model's `choice` (model/choose.py: tap_pre_db,
+    tap_post_db, vref_code, dly) written into the channel's register (logic/regs_run.py), the
+    sequencer run again on record's plant with the register's taps, and lane.TRAINED[(corner,
+    channel)] set to the lane's codes, which are returned. The record gains what the register gave
+    and says every setting is trained. Raises when the logic does not converge, the register does
+    not give back what was written, or the second run's ZQ codes or trims differ from the first's."""
+    from logic import regs_run
+    from logic.run import train
+    want = {"vref_code": int(choice["vref_code"]), "dly_code": int(choice["dly"]),
+            "tap_pre": int(choice["tap_pre_db"]), "tap_post": int(choice["tap_post_db"]),
+            "drive_sel": 0, "odt_sel": 0}
+    reg = regs_run.write_one(**want)
+    if any(reg[k] != v for k, v in want.items()):
+        raise RuntimeError(f"lane: the channel register gave {reg} for {want}")
+    plant = dict(record["plant"])
+    plant["settings"] = {"drive_sel": reg["drive_sel"], "odt_sel": reg["odt_sel"],
+                         "tap_pre": reg["tap_pre"], "tap_post": reg["tap_post"]}
+    res = train(plant, workdir=str(pathlib.Path(run_dir) / "logic_chosen"))
+    if not res["done"] or res["error"] != 0:
+        raise RuntimeError(f"lane: the logic's training on the chosen taps did not converge (done "
+                           f"{res['done']}, error {res['error']})")
+    for k in ("pu_code", "pd_code", "trim_r", "trim_f"):
+        if res[k] != record[k]:
+            raise RuntimeError(f"lane: the second training found {k} = {res[k]} on the plant of the "
+                               f"first, which found {record[k]}")
+    codes = dict(lane.TRAINED[(corner, channel)])
+    codes.update({"enables": enables_of(res["alu"]), "vref_code": reg["vref_code"],
+                  "dly": reg["dly_code"], "tap_pre_db": reg["tap_pre"], "tap_post_db": reg["tap_post"]})
+    codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
+    codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
+    lane.TRAINED[(corner, channel)] = codes
+    record["register"] = reg
+    record["trained"] = record["trained"] + ["vref_code", "dly", "tap_pre_db", "tap_post_db"]
+    record["fixed"] = []
+    return codes

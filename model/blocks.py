@@ -24,7 +24,6 @@ thread each):
 
         dm    rising step, then falling step       (the main cursor's rising and falling edges)
         dpost rising step, then falling step       (the post-cursor tap's share of the slices)
-        dpre  one-UI pulse                         (no slice group carries it on the lane's codes)
         n1    a fast rising step of neighbour 1's source (0 -> VDD, NB_STEP_EDGE, behind 40 ohm)
         n2    the same of neighbour 2
 
@@ -42,7 +41,8 @@ thread each):
     stimulus (benches/lane.py `stimulus`: PRBS7 words, bench clocks through 100 ohm), its outputs
     loaded by tx_drv's cursor buffers (the 5 um stub, b1 ctl_inv mo=32, its trunk, the three b2
     ctl_inv mo=20 and their branches, as spice/tx_drv.sp draws them); and the lane's whole DQS
-    path: the ck8 clock stage, the two DQS driver copies, the long channel pair, ODT on both lines,
+    path: the ck8 clock stage, the two DQS driver copies, the channel pair (the long channel's in the
+    model bench, the lane's own channel in a lane run), ODT on both lines,
     dqs_path, and as the strobes' load the two slicers of rx_dq (their inputs held apart) and
     rx_demux with the des8to16 input stand-ins. The DQS delay code steps through DLY_POINTS, one window of DLY_WINDOW each, from PWL sources behind kit BUFx4 cells (the register's stand-in). Figures:
     every cursor-input crossing of the PRBS7 stream (the bit timing of the lane, on the lane's
@@ -79,7 +79,12 @@ CHANNELS = ("long", "short")
 WINDOW = {"long": 5.0e-9, "short": 2.0e-9}
 SETTLE = {"long": 5.5e-9, "short": 2.5e-9}
 SETTLE_TOL_V = 1.5e-3
-EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "n1_step", "n2_step")
+# No event drives dpre: no slice group carries the pre tap on the codes the block runs are made on
+# (the lane's provisional codes, before the model's choice), so the path adds nothing there; a one-UI
+# pulse on it read back only the pad still settling after the dpost events (0.3 mV held over 5 ns),
+# which the pulse's step sum turned into a ramp of about 20 mV. A pre tap chosen on the model is
+# carried by the dpost path's measured steps at the dpre input's timing (model/choose.py).
+EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "n1_step", "n2_step")
 # The neighbours' source step in the data run: fast against every edge the model launches them with
 # (the driver's pad edges, 20-80 % of 10 ps and more), so that its response stands for the step
 # response that those edges are convolved with (model/xtalk.py `launch_responses`); the 2 ps ramp
@@ -197,7 +202,7 @@ def data_deck(chan, corner, header, netlist, vdd):
     src = {
         "dm": _step_points(times["dm_rise"], times["dm_fall"], vdd),
         "dpost": _step_points(times["dpost_rise"], times["dpost_fall"], vdd),
-        "dpre": _step_points(times["dpre_pulse"], times["dpre_pulse"] + UI, vdd),
+        "dpre": [(0.0, 0.0), (tstop, 0.0)],          # held low: no slice group on the pre tap
     }
     for n in NEIGHBOURS:
         h = NB_STEP_EDGE / 2
@@ -223,8 +228,11 @@ def timing_codes(corner):
     return list(DLY_POINTS)
 
 
-def timing_deck(corner, header, netlist, vdd):
-    """Text of the timing run's deck (see the module text), its stop time and the code windows."""
+def timing_deck(corner, header, netlist, vdd, chan="long"):
+    """Text of the timing run's deck (see the module text) with the DQS pair on channel `chan`, its
+    stop time and the code windows."""
+    if chan not in CHANNELS:
+        raise ValueError(f"no channel {chan!r}")
     codes = lane.codes(corner)
     dly_list = timing_codes(corner)
     tstop = TIMING_START + (len(dly_list) - 0.5) * DLY_WINDOW + 20e-12
@@ -278,14 +286,18 @@ def timing_deck(corner, header, netlist, vdd):
     top.append("cw_qb_r qb_r 0 {wire_ff*cap_scale*1f}")
     top.append("cw_qb_f qb_f 0 {wire_ff*cap_scale*1f}")
     top += _lane_block("xdmx", "xfc7")
-    top += _lane_block("xpkd", "xdqs")
+    dqs = _lane_block("xpkd", "xdqs")
+    n = sum(1 for ln in dqs if ln.startswith("xchd ") and ln.endswith(" chan_long"))
+    if n != 1:
+        raise ValueError(f"benches/lane.sp: expected one DQS channel instance xchd, found {n}")
+    top += [ln[:-len("chan_long")] + f"chan_{chan}" if ln.startswith("xchd ") else ln for ln in dqs]
     static = {n: lv for n, lv in lane.code_bits(codes).items() if not n.startswith("dly")}
     for blk in ("tx", "rx", "dqs"):
         static[f"{blk}_hi"], static[f"{blk}_lo"] = 1, 0
     levels = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "dqs_path.sp", "rx_demux.sp")
     saved = ["dpre", "dm", "dpost", "ck_r", "ck_f", "dly0"]
     ics = dict(lane.DIV_IC)
-    text, info = _assemble("timing", header, netlist, levels, ["chan_long.sp"], top, stim, static,
+    text, info = _assemble("timing", header, netlist, levels, [f"chan_{chan}.sp"], top, stim, static,
                            saved, ics, tstop, lane.TMAX)
     windows = [(TIMING_START + k * DLY_WINDOW - 0.5 * DLY_WINDOW, TIMING_START + (k + 0.5) * DLY_WINDOW)
                for k in range(len(dly_list))]
@@ -433,7 +445,7 @@ def read_data_run(w, chan, vdd):
     """The data run's responses at the slicer input (pad_rx), its levels and its Vref.
 
     Returns a dict: 'dt', 'pre' (RESP_PRE), and per event 'dm_rise', 'dm_fall', 'dpost_rise',
-    'dpost_fall' (step responses), 'dpre_pulse' (a one-UI pulse response), each a list of floats
+    'dpost_fall' (step responses), each a list of floats
     from -RESP_PRE after its input's 50 % crossing; for each neighbour n1, n2 'nK_step' and
     'nK_near_step' (its source's fast step, at pad_rx and at its own near end, from the source's
     50 % time) and 'tx_dm_rise', 'tx_dm_fall', 'tx_dpost_rise', 'tx_dpost_fall' (pad_tx from each
@@ -446,8 +458,7 @@ def read_data_run(w, chan, vdd):
     L = WINDOW[chan]
     out = {"dt": RESP_DT, "pre": RESP_PRE}
     spec = {"dm_rise": ("v(dm)", "rise"), "dm_fall": ("v(dm)", "fall"),
-            "dpost_rise": ("v(dpost)", "rise"), "dpost_fall": ("v(dpost)", "fall"),
-            "dpre_pulse": ("v(dpre)", "rise")}
+            "dpost_rise": ("v(dpost)", "rise"), "dpost_fall": ("v(dpost)", "fall")}
     for ev, (net, edge) in spec.items():
         _, base, r = event_response(t, w[net], w["v(pad_rx)"], vdd, times[ev], edge, L, f"{chan} {ev}")
         out[ev] = r.tolist()
@@ -555,14 +566,17 @@ def read_timing_run(w, vdd, sent, dly_list, windows):
     return out
 
 
-def run_blocks(run_dir, corner=None, log=print, channels=CHANNELS):
-    """Every block run of a corner (the data runs of `channels`, default both, and the timing run),
-    side by side, one ngspice thread each (`run_side_by_side`); returns the results as a dict of
-    plain values:
-    {'corner', 'vdd', 'data': {'long': read_data_run(...), 'short': ...}, 'timing': read_timing_run(...),
+def run_blocks(run_dir, corner=None, log=print, channels=CHANNELS, timing="long"):
+    """The block runs of a corner: the data runs of `channels` (default both) and the timing run with
+    the DQS pair on channel `timing` (None: no timing run), side by side, one ngspice thread each
+    (`run_side_by_side`); returns the results as a dict of plain values:
+    {'corner', 'vdd', 'codes', 'data': {'long': read_data_run(...), 'short': ...},
+     'timing': read_timing_run(...) with 'channel' (when made),
      'cost': {tag: {'cpu_s', 'newton_iterations', 'finfets'}}}."""
-    if not channels or any(c not in CHANNELS for c in channels):
+    if any(c not in CHANNELS for c in channels) or not (channels or timing):
         raise ValueError(f"run_blocks: channels must be some of {CHANNELS}, got {channels!r}")
+    if timing is not None and timing not in CHANNELS:
+        raise ValueError(f"run_blocks: the timing run's channel must be one of {CHANNELS}, got {timing!r}")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     corner = corner or env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
@@ -573,14 +587,17 @@ def run_blocks(run_dir, corner=None, log=print, channels=CHANNELS):
         text, tstop, saved, info = data_deck(chan, corner, header, netlist, vdd)
         jobs.append((f"data_{chan}", text, saved, tstop))
         infos[f"data_{chan}"] = info
-    text, tstop, saved, info, dly_list, windows, sent = timing_deck(corner, header, netlist, vdd)
-    jobs.append(("timing", text, saved, tstop))
-    infos["timing"] = info
+    if timing is not None:
+        text, tstop, saved, info, dly_list, windows, sent = timing_deck(corner, header, netlist, vdd,
+                                                                         timing)
+        jobs.append(("timing", text, saved, tstop))
+        infos["timing"] = info
     log("model: block runs " + ", ".join(j[0] for j in jobs) + " side by side, one ngspice thread each")
     out = run_side_by_side(run_dir, jobs, log)
     for tag, (w, cpu, iters) in out.items():
         if tag == "timing":
             res["timing"] = read_timing_run(w, vdd, sent, dly_list, windows)
+            res["timing"]["channel"] = timing
         else:
             chan = tag[len("data_"):]
             res["data"][chan] = read_data_run(w, chan, vdd)

@@ -33,11 +33,13 @@ Vref DAC: vref = VDDQ (80 + code) / 160 (spice/rx_dq.sp), corrected by the DAC's
 in the data run at the lane's code (its measured output minus that formula).
 
 DQS delay: the timing run gives each measured code's strobe phase (modulo the 125 ps strobe
-period) on the long channel; a code between two measured ones takes the linear interpolation of
-the unwrapped phases, and a code is offered only between two measured codes that kept every
-strobe. The DQS pair rides the data's channel; for the short channel its strobes are moved by
-the difference of the two data runs' pad delays (the 50 % point of dm's rising step at the pad),
-which is the difference of the channels' delays seen through the same driver and termination.
+period) with the DQS pair on its channel (res["timing"]["channel"]: the long one in the model
+bench, the lane's own in a lane run); a code between two measured ones takes the linear
+interpolation of the unwrapped phases, and a code is offered only between two measured codes that
+kept every strobe. The DQS pair rides the data's channel; for a channel other than the timing
+run's its strobes are moved by the difference of the two data runs' pad delays (the 50 % point of
+dm's rising step at the pad), which is the difference of the channels' delays seen through the
+same driver and termination.
 """
 import math
 import sys
@@ -131,8 +133,16 @@ def vref_of_code(code, vddq, dac_error=0.0):
 
 
 def vref_code_for(v, vddq, dac_error=0.0):
-    """The DAC code whose output is nearest v (clipped to 0..63)."""
-    return int(min(63, max(0, round((v - dac_error) * 160 / vddq - 80))))
+    """The DAC code whose output is nearest v. A level that lies more than half a step beyond the
+    DAC's range (codes 0..63, its error included) is a training failure, as the sequencer flags a
+    ZQ reference it cannot reach: ValueError naming the level and the range."""
+    x = (v - dac_error) * 160 / vddq - 80
+    if not (math.isfinite(x) and -0.5 <= x <= 63.5):
+        lo, hi = vref_of_code(0, vddq, dac_error), vref_of_code(63, vddq, dac_error)
+        raise ValueError(f"the Vref DAC cannot reach the eye's centre: {1e3 * v:.1f} mV wanted, "
+                         f"{1e3 * lo:.1f} to {1e3 * hi:.1f} mV reachable (its output at the run's "
+                         f"code is {1e3 * dac_error:+.1f} mV off its code's level)")
+    return int(min(63, max(0, round(x))))
 
 
 def strobe_phase_table(timing, shift=0.0):
@@ -181,9 +191,14 @@ def _victim(res, chan, post_units, pre_units):
 
 def _strobes(res, chan, d, centre):
     """The DQS delay code nearest the eye's centre (module text) and its sampling times."""
+    # the strobes ride the timing run's channel (its DQS pair); another channel's data arrive
+    # later or earlier by the difference of the two data runs' pad delays
+    tch = res["timing"].get("channel", "long")
     shift = 0.0
-    if chan != "long":
-        shift = pad_delay(d) - pad_delay(res["data"]["long"])
+    if chan != tch:
+        if tch not in res["data"]:
+            raise ValueError(f"choose: the strobes ride the {tch} channel, whose data run is missing")
+        shift = pad_delay(d) - pad_delay(res["data"][tch])
     table = strobe_phase_table(res["timing"], shift)
     t0 = res["timing"]["t0"]
     cost = {}

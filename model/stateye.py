@@ -10,12 +10,12 @@ falling step (``fall``) where it goes 1 -> 0, and nothing where the bit repeats:
 
     v(t) = base + sum_k [b_k > b_(k-1)] rise_p(t - T_k,p) + [b_k < b_(k-1)] fall_p(t - T_k,p)
 
-summed over the cursor paths p (dm, dpost, dpre: the change of bit k reaches the pad through dm
-at boundary k, through dpost one UI later and dpre one UI earlier, model/blocks.py), with T_k,p
-the time of that change at the path's input. ``base`` is the pad with every cursor input low.
-A step that is not followed by another holds its final value. Where a path has only a measured
-one-UI pulse p(t) (dpre), its step is the sum sum_n p(t - n UI) and its falling step the negative
-of it (that path is treated as linear). The neighbours' coupling is linear in their source (the
+summed over the cursor paths p (dm, dpost, and dpre where a pre tap is set: the change of bit k
+reaches the pad through dm at boundary k, through dpost one UI later and dpre one UI earlier,
+model/blocks.py), with T_k,p the time of that change at the path's input. ``base`` is the pad with
+every cursor input low. A step that is not followed by another holds its final value. The block
+runs carry no slice on the pre tap, so their responses hold the dm and dpost paths; a pre tap is
+the dpost path's steps on the dpre input's timing (model/choose.py `with_pre_tap`). The neighbours' coupling is linear in their source (the
 channel is linear and the victim's terminations hold still): each neighbour adds sum_m a_m x(t -
 t_m) over its bits a_m with its measured one-UI coupling pulse x.
 
@@ -78,8 +78,7 @@ def q_func(x):
 class Path:
     """One cursor path's edge responses at the slicer input.
 
-    rise, fall: the responses to a rising and a falling step of the path's input (fall is None
-    for a path given by its one-UI pulse, see `from_pulse`); lag: the boundary, in UIs after bit
+    rise, fall: the responses to a rising and a falling step of the path's input; lag: the boundary, in UIs after bit
     k's own, at which bit k's change reaches this path (dm 0, dpost +1, dpre -1); offsets: the
     change's time at the path's input after t0 + boundary * UI, keyed 'even_rise', 'even_fall',
     'odd_rise', 'odd_fall' (parity of the boundary), or empty for none."""
@@ -127,22 +126,6 @@ def _array(x, what):
     if a.ndim != 1 or a.size < 4 or not np.all(np.isfinite(a)):
         raise ValueError(f"{what}: needs a finite 1-D array of at least 4 samples")
     return a
-
-
-def from_pulse(pulse, dt):
-    """The rising step of a linear path from its one-UI pulse: s(tau) = sum_n p(tau - n UI); the
-    falling step is -s. Returns (rise, fall) on the pulse's grid, extended by nothing: the step
-    holds its last value after the record."""
-    p = _array(pulse, "pulse")
-    n = int(round(UI / dt))
-    if abs(n * dt - UI) > 1e-3 * dt:
-        raise ValueError("from_pulse: dt must divide the UI")
-    s = p.copy()
-    k = n
-    while k < p.size:
-        s[k:] += p[:p.size - k]
-        k += n
-    return s, -s
 
 
 def check_responses(r):
@@ -691,7 +674,7 @@ def matched_fall(rise, fall):
     return f * (-float(np.asarray(rise)[-1]) / f[-1])
 
 
-def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0)):
+def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0), pre_units=0.0):
     """Responses of channel `chan` from a corner's block runs, on the lane's codes or with
     `post_units` full units on the post-cursor tap instead of the lane's.
 
@@ -704,13 +687,13 @@ def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0)):
     vin=True gives the slicer input (pad minus the run's Vref) as the lane measures it; False the
     pad voltage. Times are the lane's (the timing run's t0 and each path's offsets); the
     neighbours are launched as the victim on the same tap (model/xtalk.py `neighbours`) at
-    `skews` (s, n1 and n2), or None when the run has no neighbours' steps. Each path's falling step is matched to its rising step (`matched_fall`)."""
+    `skews` (s, n1 and n2), or None when the run has no neighbours' steps. Each path's falling step is matched to its rising step (`matched_fall`).
+    pre_units: units on the pre tap (model/choose.py `with_pre_tap`, the neighbours likewise)."""
     import lane  # benches/lane.py: the lane's constants
     if chan not in res.get("data", {}):
         raise ValueError(f"from_blocks: no block run for channel {chan!r}")
     d, tm, codes = res["data"][chan], res["timing"], res["codes"]
-    for key in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "base", "vref",
-                "dt", "pre"):
+    for key in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "base", "vref", "dt", "pre"):
         if key not in d:
             raise ValueError(f"from_blocks: the {chan} run lacks {key!r}")
     total, n_l = code_units(codes)
@@ -727,17 +710,27 @@ def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0)):
     u = max(0.0, -rise_post[-1] / n_l)
     base = d["base"] + (n - n_l) * u - (d["vref"] if vin else 0.0)
     off = {p: {k: v for k, v in tm["offsets"][p].items() if k != "spread"}
-           for p in ("dm", "dpost", "dpre")}
-    pre_r, pre_f = from_pulse(d["dpre_pulse"], d["dt"])
+           for p in ("dm", "dpost")}
+    # the block runs carry no slice on the pre tap (model/blocks.py EVENTS): the dpre path adds
+    # nothing on their codes, and a pre tap is added by model/choose.py `with_pre_tap`
+    if "enables" in codes and any(codes["enables"]["sel_pre"]):
+        raise ValueError("from_blocks: the block runs' codes carry a pre tap, which their data runs "
+                         "do not read")
+    if codes.get("sel_pre_bits"):
+        raise ValueError("from_blocks: the block runs' codes carry a pre tap, which their data runs "
+                         "do not read")
     paths = [Path(km * np.asarray(d["dm_rise"]), km * matched_fall(d["dm_rise"], d["dm_fall"]), 0,
                   off["dm"]),
-             Path(kp * rise_post, kp * matched_fall(d["dpost_rise"], d["dpost_fall"]), 1, off["dpost"]),
-             Path(pre_r, pre_f, -1, off["dpre"])]
+             Path(kp * rise_post, kp * matched_fall(d["dpost_rise"], d["dpost_fall"]), 1, off["dpost"])]
     xt = None
     if all(f"{nb}_step" in d for nb in ("n1", "n2")):
         import xtalk
-        xt = xtalk.neighbours(res, chan, skews, post_units=n)
-    return Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
+        xt = xtalk.neighbours(res, chan, skews, post_units=n, pre_units=pre_units)
+    r = Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
+    if pre_units > 0:
+        import choose
+        r = choose.with_pre_tap(r, res, chan, n, pre_units)
+    return r
 
 
 def code_units(codes):
@@ -760,15 +753,20 @@ def code_units(codes):
     return codes["pu_code"] / 4.0, float(sum(unit_of_bit(b) for b in codes["sel_post_bits"]))
 
 
-def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None, chan="long"):
+def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None, chan="long",
+                   post_units=None, pre_units=0.0, skews=None):
     """The model's eye height (V) at the lane's pattern and measured strobes, on channel `chan`
-    (default the long one) and the lane's codes, with the lane's neighbours (benches/lane.py: their seeds, the stream's
-    length: bit m of each starts at the victim's bit m plus the lane's skew, launched as the
-    victim, model/xtalk.py). `sent` is the lane's sent stream, `strobes` its strobe times (lane.measure's, both
-    slicers merged); first / count / max_shift default to the lane's PREAMBLE_BITS,
-    COMPARED_BITS and MAX_LATENCY_BITS. Returns lanemeas.strobe_eye's dict for the model."""
+    (default the long one) and the tap of post_units and pre_units (default the block runs' codes'),
+    with the lane's neighbours (benches/lane.py: their seeds, the stream's length: bit m of each
+    starts at the victim's bit m plus the lane's skews, `skews` or by default lane.neighbour_skews at
+    the runs' corner, launched as the victim, model/xtalk.py). `sent` is the lane's sent stream,
+    `strobes` its strobe times (lane.measure's, both slicers merged); first / count / max_shift
+    default to the lane's PREAMBLE_BITS, COMPARED_BITS and MAX_LATENCY_BITS. Returns
+    lanemeas.strobe_eye's dict for the model."""
     import lane
-    r = from_blocks(res, chan, vin=True, skews=lane.neighbour_skews(res["corner"]))
+    if skews is None:
+        skews = lane.neighbour_skews(res["corner"])
+    r = from_blocks(res, chan, post_units=post_units, vin=True, skews=skews, pre_units=pre_units)
     nb = [lm.prbs7(len(sent) + 16, seed) for seed in lane.NEIGHBOUR_SEEDS[:2]]
     return lane_eye(r, sent, strobes,
                     lane.PREAMBLE_BITS if first is None else first,

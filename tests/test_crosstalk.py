@@ -88,7 +88,6 @@ def _fake_run(vdd=0.7, far=0.02, skew_t=1.1e-9):
     d = {"dt": DT, "pre": PRE, "base": 0.3, "vref": 0.49,
          "dm_rise": (0.8 * steps(0.3, 0.0)).tolist(), "dm_fall": (-0.8 * steps(0.3, 0.0)).tolist(),
          "dpost_rise": (-0.2 * steps(0.3, 0.0)).tolist(), "dpost_fall": (0.2 * steps(0.3, 0.0)).tolist(),
-         "dpre_pulse": np.zeros(N).tolist(),
          "tx_dm_rise": (0.8 * 0.35 * edge).tolist(), "tx_dm_fall": (-0.8 * 0.35 * edge).tolist(),
          "tx_dpost_rise": (-0.2 * 0.35 * edge).tolist(), "tx_dpost_fall": (0.2 * 0.35 * edge).tolist()}
     for n in ("n1", "n2"):
@@ -358,7 +357,7 @@ def test_data_run_reads_the_neighbours_steps():
     w = {"time": t}
     w["v(dm)"] = ramp(times["dm_rise"]) - ramp(times["dm_fall"])
     w["v(dpost)"] = ramp(times["dpost_rise"]) - ramp(times["dpost_fall"])
-    w["v(dpre)"] = ramp(times["dpre_pulse"]) - ramp(times["dpre_pulse"] + UI)
+    w["v(dpre)"] = np.zeros(t.size)
     pad_tx = 0.3 * (w["v(dm)"] - 0.25 * w["v(dpost)"]) / vdd
     w["v(pad_tx)"] = np.interp(t - 20e-12, t, pad_tx)               # 20 ps later than the inputs
     pad_rx = 0.25 * (w["v(dm)"] - 0.25 * w["v(dpost)"]) / vdd

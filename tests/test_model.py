@@ -205,13 +205,6 @@ def test_eye_width_edges_and_failures():
         se.eye_width(u, ber[:5])
 
 
-def test_from_pulse_step():
-    p = np.where((TAU >= 0) & (TAU < UI), 1.0, 0.0)
-    rise, fall = se.from_pulse(p, DT)
-    assert rise[-1] == pytest.approx(1.0) and fall[-1] == pytest.approx(-1.0)
-    assert rise[np.searchsorted(TAU, 3 * UI)] == pytest.approx(1.0)
-
-
 # ---- inputs that must fail
 
 def test_swapped_sign_fails():
@@ -239,7 +232,7 @@ def _fake_blocks():
     d = {"dt": DT, "pre": PRE, "base": 0.3, "vref": 0.49,
          "dm_rise": (0.8 * steps(0.3, 0.0)).tolist(), "dm_fall": (-0.8 * steps(0.3, 0.0)).tolist(),
          "dpost_rise": (-0.2 * steps(0.3, 0.0)).tolist(), "dpost_fall": (0.2 * steps(0.3, 0.0)).tolist(),
-         "dpre_pulse": np.zeros(N).tolist(), "n1_pulse": np.zeros(N).tolist(),
+         "n1_pulse": np.zeros(N).tolist(),
          "n2_pulse": np.zeros(N).tolist()}
     codes = {"pu_code": 80, "pd_code": 80, "sel_post_bits": [3, 4], "vref_code": 32}
     return {"data": {"long": d}, "codes": codes, "vdd": 0.7,
@@ -274,7 +267,32 @@ def test_vref_codes():
     assert choose.vref_of_code(32, 0.7) == pytest.approx(0.49)
     assert choose.vref_code_for(0.49, 0.7) == 32
     assert choose.vref_code_for(0.49 + 0.002, 0.7, dac_error=0.002) == 32
-    assert choose.vref_code_for(2.0, 0.7) == 63 and choose.vref_code_for(0.0, 0.7) == 0
+    step = 0.7 / 160
+    assert choose.vref_code_for(0.7 * 143 / 160 + 0.4 * step, 0.7) == 63       # within half a step
+    assert choose.vref_code_for(0.7 * 80 / 160 - 0.4 * step, 0.7) == 0
+    for v, err in ((0.7 * 143 / 160 + 0.6 * step, 0.0), (0.7 * 80 / 160 - 0.6 * step, 0.0),
+                   (2.0, 0.0), (0.0, 0.0), (0.49, -0.45), (float("nan"), 0.0)):
+        with pytest.raises(ValueError, match="cannot reach"):
+            choose.vref_code_for(v, 0.7, dac_error=err)
+
+
+def test_from_blocks_refuses_a_pre_tap_on_the_block_runs_codes():
+    """The data runs read no dpre path: block runs made on codes with a pre tap are refused (fixed
+    codes' sel_pre_bits, or the ALU's sel_pre enables)."""
+    res = _fake_blocks()
+    res["codes"]["sel_pre_bits"] = [5]
+    with pytest.raises(ValueError, match="pre tap"):
+        se.from_blocks(res, "long")
+    res = _fake_blocks()
+    en = {k: [0] * 18 for k in ("pu_en", "pd_en", "sel_pre", "sel_post", "odt_en")}
+    for b in range(3, 18):
+        en["pu_en"][b] = en["pd_en"][b] = 1
+    en["sel_post"][3] = en["sel_post"][4] = 1
+    res["codes"]["enables"] = en
+    se.from_blocks(res, "long")                  # no pre tap: accepted
+    en["sel_pre"][6] = 1
+    with pytest.raises(ValueError, match="pre tap"):
+        se.from_blocks(res, "long")
 
 
 def test_strobe_table_interpolates_and_skips_lost_codes():

@@ -70,7 +70,6 @@ def fake_blocks():
     d = {"dt": DT, "pre": PRE, "base": BASE, "vref": VREF,
          "dm_rise": step(A).tolist(), "dm_fall": step(-A).tolist(),
          "dpost_rise": step(-C).tolist(), "dpost_fall": step(C).tolist(),
-         "dpre_pulse": np.zeros(N).tolist(),
          "tx_dm_rise": ramp_at(0.5).tolist(), "tx_dm_fall": ramp_at(-0.5).tolist(),
          "tx_dpost_rise": ramp_at(-0.5 * P).tolist(), "tx_dpost_fall": ramp_at(0.5 * P).tolist()}
     for n, x in (("n1", X1), ("n2", X2)):
@@ -122,13 +121,12 @@ def test_lane_model_eye_carries_the_lanes_neighbours_in_order():
 
 
 def test_lane_model_eye_refuses_missing_runs_or_strobes():
-    """A data run without a neighbour's far or near step, a launched edge of the victim, the pre
-    tap's pulse or its Vref; blocks without a corner (the neighbours' skews); too few strobes or
+    """A data run without a neighbour's far or near step, a launched edge of the victim or its
+    Vref; blocks without a corner (the neighbours' skews); too few strobes or
     one dropped."""
     sent = lm.prbs7(320, 0x7F)
     strobes = lane.D_PHASE + (np.arange(320) + 0.5) * UI
-    for key in ("n2_step", "n1_near_step", "n2_near_step", "tx_dm_rise", "tx_dpost_fall", "dpre_pulse",
-                "vref"):
+    for key in ("n2_step", "n1_near_step", "n2_near_step", "tx_dm_rise", "tx_dpost_fall", "vref"):
         res = fake_blocks()
         del res["data"]["long"][key]
         with pytest.raises(ValueError):
@@ -152,7 +150,7 @@ def ramp(x, width=20e-12):
 
 def data_run(chan="short", vdd=0.7):
     """Waveforms of a data run with known responses at pad_rx (each after its input's 50 % crossing):
-    dm +-0.1 V at 50 ps, dpost -+0.02 V at 40 ps, dpre a 0.03 V pulse at 30 ps (a UI long);
+    dm +-0.1 V at 50 ps, dpost -+0.02 V at 40 ps (dpre held low, as the run holds it);
     neighbour 1's source step a 5 mV lobe at 60 ps and neighbour 2's a 3 mV lobe at 70 ps at pad_rx
     (each a UI long) and steps of 0.35 and 0.3 V at their near ends (2 ps ramps centred on the
     source time); 20 ps ramps at pad_rx, all on a 0.25 V base. pad_tx: dm +-0.3 V and dpost -+0.06 V,
@@ -167,12 +165,12 @@ def data_run(chan="short", vdd=0.7):
     w = {"time": t,
          "v(dm)": src(times["dm_rise"], times["dm_fall"]),
          "v(dpost)": src(times["dpost_rise"], times["dpost_fall"]),
-         "v(dpre)": src(times["dpre_pulse"], times["dpre_pulse"] + UI)}
+         "v(dpre)": np.zeros(t.size)}
     pad = np.full(t.size, 0.25)
     for ev, a, d in (("dm_rise", 0.1, 50e-12), ("dm_fall", -0.1, 50e-12), ("dpost_rise", -0.02, 40e-12),
                      ("dpost_fall", 0.02, 40e-12)):
         pad += a * ramp(t - times[ev] - d)
-    for ev, a, d in (("dpre_pulse", 0.03, 30e-12), ("n1_step", 0.005, 60e-12), ("n2_step", 0.003, 70e-12)):
+    for ev, a, d in (("n1_step", 0.005, 60e-12), ("n2_step", 0.003, 70e-12)):
         pad += a * (ramp(t - times[ev] - d) - ramp(t - times[ev] - d - UI))
     w["v(pad_rx)"] = pad
     for n, a in (("n1", 0.35), ("n2", 0.3)):
@@ -194,7 +192,7 @@ def test_read_data_run_known_responses():
     out = blocks.read_data_run(data_run(), "short", 0.7)
     assert out["dt"] == blocks.RESP_DT and out["pre"] == blocks.RESP_PRE
     n = int(round(blocks.WINDOW["short"] / blocks.RESP_DT))
-    for key in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "dpre_pulse", "n1_step", "n2_step",
+    for key in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "n1_step", "n2_step",
                 "n1_near_step", "n2_near_step", "tx_rise"):
         assert len(out[key]) == n, key
         assert at(out[key], -10e-12) == pytest.approx(0.0, abs=1e-12), key
@@ -202,7 +200,7 @@ def test_read_data_run_known_responses():
     assert out["dm_fall"][-1] == pytest.approx(-0.1) and at(out["dm_fall"], 60e-12) == pytest.approx(-0.05)
     assert out["dpost_rise"][-1] == pytest.approx(-0.02) and at(out["dpost_rise"], 50e-12) == pytest.approx(-0.01)
     assert out["dpost_fall"][-1] == pytest.approx(0.02)
-    assert at(out["dpre_pulse"], 70e-12) == pytest.approx(0.03) and out["dpre_pulse"][-1] == pytest.approx(0.0)
+    assert "dpre_pulse" not in out
     # each neighbour's steps from its source time: far end (pad_rx) and its own near end
     assert max(out["n1_step"]) == pytest.approx(0.005) and at(out["n1_step"], 70e-12) == pytest.approx(0.0025)
     assert max(out["n2_step"]) == pytest.approx(0.003) and at(out["n2_step"], 80e-12) == pytest.approx(0.0015)

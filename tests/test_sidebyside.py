@@ -1,5 +1,5 @@
 """Runs side by side inside a bench (benches/ngbatch.py run_timed and wait_child, model/blocks.py
-run_side_by_side) and what a lane run serves (benches/lane.py rows_served, model_served).
+run_side_by_side) and what a lane run serves (benches/lane.py rows_served).
 
 The ngspice of these tests is a stand-in on PATH (tests/fake_ngspice.py install_deck_driven): it burns the
 CPU seconds its deck names, writes the deck's waveform and log, and exits with the code the deck
@@ -117,14 +117,6 @@ def test_rows_served_long_lane_at_each_load():
     assert names(lane.rows_served("lane", "ff", 0.30)) == ["prbs_wire2x"]
     assert names(lane.rows_served("lane_short", "ff", 0.15)) == ["prbs_short", "prbs_short_bits"]
     assert lane.rows_served("lane_short", "tt", 0.30) == []
-
-
-def test_model_served_only_where_a_row_reads_it():
-    assert lane.model_served(lane.rows_served("lane", "ff", 0.15))
-    assert not lane.model_served(lane.rows_served("lane", "ff", 0.30))
-    assert not lane.model_served(lane.rows_served("lane_short", "tt", 0.15))
-    assert lane.model_served([("x", "model_error_pct")])
-    assert not lane.model_served([("x", "eye_mv")])
 
 
 LIMITS = """
