@@ -32,20 +32,26 @@ and a few figures that explain them, and the run's cost:
     work                     finfets x newton_iterations: the run's cost, whatever the machine's load
     cpu_s_bit                ngspice's CPU seconds a simulated bit
 
-Before the deck it trains its codes at its corner (benches/lanetrain.py: ZQ on the zq level's replica
-table, the ALU's enables, the slicer trims on the slicers' measured offsets with their fixed-seed
-mismatch, all by the sequencer RTL) and prints what it trained on and found (pu_code, pd_code,
-trim_r, trim_f, raw_offset_r_mv, raw_offset_f_mv, train_cycles; vref_code, dly_code and tap_post_db,
-which are still fixed). It prints the rows that judge its figures at its corner and load
-(`rows_served`, from the limits). Where one of them reads the model's figures (row model_agreement:
-the long channel at the corners' own wire load) the run also makes the model's block runs
-(model/blocks.py) on those codes, side by side with its deck (one ngspice thread each), and prints
+Before the deck it trains its codes at its corner and load (benches/lanetrain.py): ZQ on the zq
+level's replica table, the ALU's enables and the slicer trims on the slicers' measured offsets with
+their fixed-seed mismatch, all by the sequencer RTL; then the model's block runs on those codes
+(model/blocks.py: the data run of this lane's channel and the timing run with its DQS pair on the
+same channel, side by side, one ngspice thread each) and the model's choice on them
+(model/choose.py: the pre and post taps, the Vref code and the DQS delay code, on the eye with both
+neighbours' crosstalk, and the neighbours' worst skews of the byte's budget), written through the
+channel's register (rtl/regs.sv, logic/regs_run.py) with the sequencer's ALU step run again on the
+register's taps. It prints what it trained on and found (pu_code, pd_code, trim_r, trim_f,
+raw_offset_r_mv, raw_offset_f_mv, train_cycles, vref_code, dly_code, tap_pre_db, tap_post_db,
+skew_n1_ps, skew_n2_ps) and the rows that judge its figures at its corner and load (`rows_served`,
+from the limits), and, from its own block runs,
 
-    model_eye_mv       the model's eye at the lane's own pattern and strobes (model/stateye.py)
-    model_error_pct    |model_eye - eye| / eye, in %  (row model_agreement)
+    model_eye_mv       the model's eye at the lane's own pattern, strobes, tap and neighbours' skews
+                       (model/stateye.py lane_model_eye)
+    model_error_pct    |model_eye - eye| / eye, in %  (row model_agreement on the long channel at
+                       the corners' own wire load; a figure elsewhere)
     model_cpu_s        the CPU seconds of the model's block runs
-
-A run that no such row reads (the short channel; every wire load doubled) makes no block runs.
+    model_eye_width_ui the model's eye width at 1e-12 on the chosen codes (a figure: the rows'
+                       figure is the model bench's)
 
 It exits non-zero when ngspice fails, the run ends early, or a waveform it needs is missing.
 
@@ -63,9 +69,9 @@ each through a 100 ohm source resistance with the wire load on its net; each blo
 and a tie-low cell of its own (the register outputs' stand-in), each bit over its own 1 ohm route;
 the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
 60 ohm to a bench VDDQ, each launched as the victim is (the byte's other DQ bits: the victim's
-launched pad edges on the lane's tap, at the victim's cursor timing plus the skews of
-benches/lane_neighbours.toml, `neighbour_source`). DQS is a differential pair, each line a copy of the TX driver fed by a
-ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own long channel, with ODT on both lines.
+launched pad edges on the lane's tap, at the victim's cursor timing plus the skews that the run's
+model chose, `neighbour_source`). DQS is a differential pair, each line a copy of the TX driver fed by a
+ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own channel (the run's), with ODT on both lines.
 """
 import pathlib
 import re
@@ -93,8 +99,10 @@ NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
 # The neighbours (n1, n2 of the DQ channel, n3 of the DQS channel) are the byte's other DQ bits,
 # launched as the victim is (model/xtalk.py): each a PWL source behind 40 ohm whose edges are the
 # victim's launched pad edges of each cursor path on the lane's tap (per unit, times the lane's
-# units), at the victim's cursor-input timing of that bit plus a skew; the shapes, the timing and the
-# skews by corner are the generated table benches/lane_neighbours.toml (`neighbour_table`).
+# units), at the victim's cursor-input timing of that bit plus a skew; the shapes and the timing by
+# corner are the generated table benches/lane_neighbours.toml (`neighbour_table`), the skews the
+# worst pair of the byte's budget that the run's model chose (`neighbour_skews`; the table's before
+# the choice, in the timing run's DQS aggressor).
 NEIGHBOUR_TABLE = HERE / "lane_neighbours.toml"
 NEIGHBOUR_TOL_V = 0.2e-3           # the PWL's largest departure from the summed edges
 EDGE = 12e-12                      # 20-80 % like edge of the bench PWL sources (before the kit buffer)
@@ -153,6 +161,13 @@ def codes(corner=None, channel=None):
         raise ValueError(f"unknown channel {channel!r} (one of {CHANNELS})")
     if (corner, channel) in TRAINED:
         return dict(TRAINED[(corner, channel)])
+    return fixed_codes(corner, channel)
+
+
+def fixed_codes(corner, channel):
+    """The fixed settings of benches/lane_codes.toml at a corner and channel (see `codes`)."""
+    if channel not in CHANNELS:
+        raise ValueError(f"unknown channel {channel!r} (one of {CHANNELS})")
     raw = tomllib.loads((HERE / "lane_codes.toml").read_text())
     short = raw.pop("short", {})
     if channel == "short":
@@ -600,6 +615,17 @@ def rows_served(bench, corner, wire_ff, limits_text=None):
     return out
 
 
+def nominal_load(corner, wire_ff, limits_text=None):
+    """Whether `wire_ff` is the corner's own wire load in the limits (its params wire_ff): the load
+    at which the lane trains its taps, Vref and DQS delay code on the model. Raises on a corner the
+    limits do not have or one without a wire load."""
+    raw = tomllib.loads(limits_text if limits_text is not None else LIMITS.read_text())
+    own = {c["name"]: c.get("params", {}).get("wire_ff") for c in raw.get("corner", [])}
+    if corner not in own or own[corner] is None:
+        raise ValueError(f"nominal_load: the limits give corner {corner!r} no wire_ff")
+    return abs(float(own[corner]) - float(wire_ff)) <= 1e-9
+
+
 def run_model(model_dir, corner, channel, log=print):
     """The block runs of this lane (model/blocks.py run_blocks: the data run of its channel and the
     timing run with the DQS pair on that channel, side by side, one ngspice thread each) on the
@@ -638,18 +664,34 @@ def main(argv):
     # neighbours' crosstalk); 4, that choice written through the channel's register and the
     # sequencer's ALU step again on the register's taps. The neighbours run at the worst skews of
     # the byte's budget that the choice found (CHOSEN_SKEWS).
+    # With every wire load doubled (a load other than the corner's own) the taps, Vref and DQS delay
+    # code stay the fixed ones of benches/lane_codes.toml and the neighbours' skews the table's, and
+    # no block runs are made: the retraining at that load waits for the DQS path it needs at ss
+    # (signoff/pending, trained_codes).
     import lanetrain
     say = lambda m: print(m, flush=True)  # noqa: E731
     first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
-    model_res, choice = run_model(run_dir / "model", corner, CHANNEL, log=say)
-    say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
-        f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
-        f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
-    try:
-        trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
-    except (RuntimeError, ValueError) as e:
-        sys.exit(f"lane: {e}")
-    CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
+    trained, model_res, choice = first, None, None
+    if nominal_load(corner, float(env("SIGNOFF_WIRE_FF"))):
+        model_res, choice = run_model(run_dir / "model", corner, CHANNEL, log=say)
+        say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
+            f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
+            f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
+        try:
+            trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
+        except (RuntimeError, ValueError) as e:
+            sys.exit(f"lane: {e}")
+        CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
+    else:
+        fixed = lanetrain.fixed_settings(corner, CHANNEL)
+        say(f"lane: a doubled wire load: the fixed tap {fixed['tap_post_db']} dB, Vref code "
+            f"{fixed['vref_code']} and DQS delay code {fixed['dly']} (benches/lane_codes.toml), no "
+            f"block runs")
+        try:
+            trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, fixed, record,
+                                            chosen_by="fixed")
+        except (RuntimeError, ValueError) as e:
+            sys.exit(f"lane: {e}")
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
     slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
@@ -665,14 +707,16 @@ def main(argv):
     # The model's eye at the same pattern, strobes, tap and neighbours' skews (from this run's own
     # block runs), and how far it is from the transistors' eye (row model_agreement on the long
     # channel at the corners' own wire load; a figure elsewhere).
-    import stateye
-    model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL,
-                                       post_units=choice["post_units"], pre_units=choice["pre_units"],
-                                       skews=CHOSEN_SKEWS[(corner, CHANNEL)])
-    figs["model_eye_mv"] = 1e3 * model_eye["eye"]
-    figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
-    figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
-    figs["model_eye_width_ui"] = choice["eye_width_ui"]
+    if model_res is not None:
+        import stateye
+        model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL,
+                                           post_units=choice["post_units"],
+                                           pre_units=choice["pre_units"],
+                                           skews=CHOSEN_SKEWS[(corner, CHANNEL)])
+        figs["model_eye_mv"] = 1e3 * model_eye["eye"]
+        figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
+        figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
+        figs["model_eye_width_ui"] = choice["eye_width_ui"]
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
@@ -684,7 +728,8 @@ def main(argv):
                  "train_cycles": record["train_cycles"], "vref_code": trained["vref_code"],
                  "dly_code": trained["dly"], "tap_pre_db": trained["tap_pre_db"],
                  "tap_post_db": trained["tap_post_db"],
-                 "skew_n1_ps": choice["worst_skews_ps"][0], "skew_n2_ps": choice["worst_skews_ps"][1]})
+                 "skew_n1_ps": 1e12 * neighbour_skews(corner)[0],
+                 "skew_n2_ps": 1e12 * neighbour_skews(corner)[1]})
     print("lane: trained " + ", ".join(record["trained"])
           + (("; fixed " + ", ".join(record["fixed"])) if record["fixed"] else ""))
     for k, v in figs.items():

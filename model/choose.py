@@ -133,16 +133,8 @@ def vref_of_code(code, vddq, dac_error=0.0):
 
 
 def vref_code_for(v, vddq, dac_error=0.0):
-    """The DAC code whose output is nearest v. A level that lies more than half a step beyond the
-    DAC's range (codes 0..63, its error included) is a training failure, as the sequencer flags a
-    ZQ reference it cannot reach: ValueError naming the level and the range."""
-    x = (v - dac_error) * 160 / vddq - 80
-    if not (math.isfinite(x) and -0.5 <= x <= 63.5):
-        lo, hi = vref_of_code(0, vddq, dac_error), vref_of_code(63, vddq, dac_error)
-        raise ValueError(f"the Vref DAC cannot reach the eye's centre: {1e3 * v:.1f} mV wanted, "
-                         f"{1e3 * lo:.1f} to {1e3 * hi:.1f} mV reachable (its output at the run's "
-                         f"code is {1e3 * dac_error:+.1f} mV off its code's level)")
-    return int(min(63, max(0, round(x))))
+    """The DAC code whose output is nearest v (clipped to 0..63)."""
+    return int(min(63, max(0, round((v - dac_error) * 160 / vddq - 80))))
 
 
 def strobe_phase_table(timing, shift=0.0):

@@ -95,3 +95,125 @@ def test_code_units_count_each_side_and_take_their_mean():
     assert stateye.code_units({"pu_code": 80, "pd_code": 80, "sel_post_bits": [3, 4]}) == (20.0, 4.0)
     with pytest.raises(ValueError):
         stateye.code_units({"pu_code": 80, "pd_code": 79, "sel_post_bits": [3]})
+
+
+# ---- step 4: the model's choice (or the fixed settings) through the channel's register
+
+def _first_training(corner="tt", channel="long", tap_post=4):
+    """Steps 1 to 3 on a plant of tb/plant.py (no transistor run): the record and TRAINED as
+    train_lane leaves them."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import plant as P
+    from logic.run import train
+    plant = P.corner_plant("tt", 1.0, 12.0, -9.0, +1, -1)
+    plant["settings"] = {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": tap_post}
+    res = train(plant)
+    codes = dict(lane.fixed_codes(corner, channel))
+    codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
+                  "trim_f": res["trim_f"], "enables": lanetrain.enables_of(res["alu"]),
+                  "tap_post_db": tap_post, "tap_pre_db": 0})
+    lane.TRAINED[(corner, channel)] = codes
+    record = {k: res[k] for k in ("pu_code", "pd_code", "trim_r", "trim_f")}
+    record.update({"plant": plant, "trained": ["pu_code", "pd_code", "enables", "trim_r", "trim_f"],
+                   "fixed": ["vref_code", "dly", "tap_pre_db", "tap_post_db"]})
+    return codes, record
+
+
+def test_take_choice_writes_the_register_and_takes_the_alus_enables_at_its_taps(tmp_path):
+    """The choice's Vref and DQS codes come back from the register; the enables are the ALU's at the
+    chosen taps on the same ZQ codes (the 6 dB post tap puts more units on sel_post than 4 dB, the
+    1 dB pre tap some on sel_pre); ZQ codes and trims are the first run's."""
+    from logic import alu_run
+    first, record = _first_training()
+    try:
+        choice = {"tap_pre_db": 1, "tap_post_db": 6, "vref_code": 37, "dly": 15}
+        c = lanetrain.take_choice(tmp_path, "tt", "long", choice, record)
+        assert (c["vref_code"], c["dly"], c["tap_pre_db"], c["tap_post_db"]) == (37, 15, 1, 6)
+        want = alu_run.alu(first["pu_code"], first["pd_code"], tap_pre=1, tap_post=6)
+        assert c["enables"] == want
+        assert c["sel_post_bits"] == [i for i in range(18) if want["sel_post"][i]]
+        assert c["sel_pre_bits"] and c["sel_pre_bits"] == [i for i in range(18) if want["sel_pre"][i]]
+        units = lambda en: sum(stateye.unit_of_bit(b) for b in range(18) if en["sel_post"][b])  # noqa: E731
+        assert units(want) > units(first["enables"])
+        for k in ("pu_code", "pd_code", "trim_r", "trim_f"):
+            assert c[k] == first[k]
+        assert lane.TRAINED[("tt", "long")] == c and record["fixed"] == []
+        assert record["register"]["vref_code"] == 37 and "vref_code" in record["trained"]
+    finally:
+        lane.TRAINED.pop(("tt", "long"), None)
+
+
+def test_take_choice_with_the_fixed_settings_keeps_them_listed_as_fixed(tmp_path):
+    """At a doubled wire load the fixed settings go the same way and stay listed as fixed; at the
+    long channel's own 4 dB the enables equal the first run's."""
+    first, record = _first_training(corner="ss")
+    try:
+        fixed = lanetrain.fixed_settings("ss", "long")
+        assert fixed == {"tap_pre_db": 0, "tap_post_db": 4, "vref_code": 32, "dly": 31}
+        c = lanetrain.take_choice(tmp_path, "ss", "long", fixed, record, chosen_by="fixed")
+        assert c["enables"] == first["enables"] and (c["vref_code"], c["dly"]) == (32, 31)
+        assert record["fixed"] == ["vref_code", "dly", "tap_pre_db", "tap_post_db"]
+        assert "vref_code" not in record["trained"]
+        with pytest.raises(ValueError):
+            lanetrain.take_choice(tmp_path, "ss", "long", fixed, record, chosen_by="table")
+    finally:
+        lane.TRAINED.pop(("ss", "long"), None)
+    assert lanetrain.fixed_settings("tt", "short")["tap_post_db"] == 0
+
+
+def test_take_choice_refuses_a_register_that_drops_a_field_or_a_plant_that_moves(tmp_path, monkeypatch):
+    """A register that gives back another Vref code, or a second training whose trims differ from
+    the first's, fails the lane."""
+    from logic import regs_run
+    first, record = _first_training()
+    try:
+        choice = {"tap_pre_db": 0, "tap_post_db": 5, "vref_code": 36, "dly": 47}
+        real = regs_run.write_one
+        monkeypatch.setattr(regs_run, "write_one", lambda **kw: dict(real(**kw), vref_code=32))
+        with pytest.raises(RuntimeError, match="register"):
+            lanetrain.take_choice(tmp_path, "tt", "long", choice, record)
+        monkeypatch.setattr(regs_run, "write_one", real)
+        bad = dict(record, trim_r=record["trim_r"] + 1)
+        with pytest.raises(RuntimeError, match="trim_r"):
+            lanetrain.take_choice(tmp_path, "tt", "long", choice, bad)
+    finally:
+        lane.TRAINED.pop(("tt", "long"), None)
+
+
+def test_nominal_load_is_the_corners_own_wire_load():
+    limits = """
+[[corner]]
+name = "a"
+params = { wire_ff = 0.15 }
+[[corner]]
+name = "b"
+"""
+    assert lane.nominal_load("a", 0.15, limits) and not lane.nominal_load("a", 0.30, limits)
+    with pytest.raises(ValueError):
+        lane.nominal_load("b", 0.15, limits)                 # no wire load
+    with pytest.raises(ValueError):
+        lane.nominal_load("c", 0.15, limits)                 # no such corner
+    assert lane.nominal_load("tt", 0.15) and not lane.nominal_load("ss", 0.30)
+
+
+def test_run_model_makes_its_channels_runs_and_exits_naming_a_failure(monkeypatch):
+    """The lane's block runs are its own channel's data run and the timing run on that channel; a
+    block run or a choice that fails ends the lane with the reason."""
+    import blocks
+    import choose
+    seen = {}
+
+    def fake_runs(run_dir, corner=None, log=print, channels=("long", "short"), timing="long"):
+        seen["args"] = (tuple(channels), timing)
+        return {"ok": 1}
+    monkeypatch.setattr(blocks, "run_blocks", fake_runs)
+    monkeypatch.setattr(choose, "choose", lambda res, chan, **kw: {"chan": chan, **kw})
+    res, c = lane.run_model("unused", "tt", "short")
+    assert seen["args"] == (("short",), "short") and c["chan"] == "short"
+    assert c["crosstalk"] is True and c["pre_tap"] is True
+
+    def broken(*a, **kw):
+        raise RuntimeError("ngspice failed in block run data_short")
+    monkeypatch.setattr(blocks, "run_blocks", broken)
+    with pytest.raises(SystemExit, match="data_short"):
+        lane.run_model("unused", "tt", "short")

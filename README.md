@@ -146,10 +146,11 @@ two UI around each compared strobe, ones blue and zeros red, with the strobe and
 
 ```
 make lane      # venv, cell netlists, channels, then the typical lane: its training (two ngspice
-               # runs side by side, about 4 minutes), then its 320-bit deck with the model's two
-               # block runs beside it (three processes, one thread each; the deck sets the time:
-               # about 25 minutes of a quiet core, 45 on a loaded machine); a progress line of
-               # each phase a minute, its figures and rows at the end
+               # runs side by side, about 4 minutes), its block runs (two side by side, about 12
+               # minutes of a quiet core for the long channel's data run) and the model's choice on
+               # them (one to two minutes), then its 320-bit deck (about 25 minutes of a quiet
+               # core, 45 on a loaded machine); a progress line of each phase a minute, its
+               # figures and rows at the end
 make check     # the project's tests, then `signoff run` whole
 ```
 
@@ -557,27 +558,34 @@ for a seed whose threshold sits at a higher inp, so each seed needs its own tabl
 The trim's steps stay uneven (its 15 to 16 step about 2.6 times the mean in this bench's transfer at
 tt): the three linear trims tried are in docs/failures.md.
 
-## Trained and fixed codes
+## Trained codes
 
-The lane and lane_short benches train their codes at their own corner before they write the deck
-(`benches/lanetrain.py`), and the model bench does the same before its block runs:
+Each lane and lane_short run trains every code at its own corner and load before it writes the deck
+(`benches/lanetrain.py`, `benches/lane.py`), and the model bench trains its ZQ codes and trims the
+same way before its block runs:
 
 - ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), and the
   sequencer RTL's pull-up and pull-down searches on that table (`logic/run.py`, Verilator).
 - The ALU's enables (`rtl/alu.sv` inside the sequencer): the driver's pull-up, pull-down and tap-select
-  enables at the 40 ohm setting and the ODT's at 60 ohm, from the ZQ codes and the channel's post tap.
+  enables at the 40 ohm setting and the ODT's at 60 ohm, from the ZQ codes and the channel's taps.
 - Trims: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched device of the
   sa_slicer (`benches/mismatch.py`, seed 7, tags r and f); the slicer bench's offset search measures the
   trim's transfer without mismatch and each slicer's raw offset, and the sequencer's trim search finds
   each trim on that table.
+- Taps, Vref and DQS delay: the run's own block runs (`model/blocks.py`: its channel's data run and the
+  timing run with its DQS pair on that channel, on the codes above with the provisional 4 dB post tap
+  of `benches/lane_codes.toml`, which the data run needs to read the post path), and the model's choice
+  on them (`model/choose.py`: the pre and post taps in dB on the eye at 1e-12 with both neighbours'
+  crosstalk, the Vref code at that eye's vertical centre, the DQS delay code whose strobes lie nearest
+  its centre in time, and the neighbours' worst skews of the byte's budget, at which the lane then runs
+  them). The choice is written into the channel's register of the register block (`rtl/regs.sv` under
+  Verilator, `logic/regs_run.py`), and the sequencer runs its ALU step again on the taps that the
+  register gives; its enables, the register's Vref and DQS delay codes and the ZQ codes and trims are
+  the deck's codes. The run prints them (vref_code, dly_code, tap_pre_db, tap_post_db, skew_n1_ps,
+  skew_n2_ps) and the model's eye at its own pattern, strobes and tap (model_eye_mv, model_error_pct).
 
-Still fixed, in `benches/lane_codes.toml` with the analysis or sweep behind each: Vref code 32 (0.49 V),
-the post tap in dB that the ALU is given (tap_post_db: 4 dB on the long channel, none on the
-short), and the DQS delay code, one a corner (tt 48, ss 31, ff 46), each set
-from an eye scan of a short lane run at that corner (`benches/eye_scan.py`). The model chooses Vref, the
-DQS delay code and the tap for each channel (`model/choose.py`, printed by the model bench), but the
-lane does not take its choice yet: `trained_codes` in `signoff/pending`. The tx bench runs on the fixed
-codes (pu = pd = 80, bits 3 and 4 on the post tap).
+The tx bench runs on the fixed codes of `benches/lane_codes.toml` (pu = pd = 80, bits 3 and 4 on the
+post tap), and the rx_demux bench on its DQS delay code a corner.
 
 ## Layout of the repository
 

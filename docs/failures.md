@@ -330,6 +330,16 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   the solver stride up to 4 ps between events; that cut the neighbours' short coupling pulses by up to
   9.9 mV (of 26) and moved the edge responses by up to 13.5 mV. Fix: the lane's 1.25 ps step (73.4 mV,
   17.8 %, 5.7 mV rms left), at four times the data runs' cost.
+- Symptom: the model's eye at the lane's own pattern and strobes sat 8 to 22 % under the lane's (93.6 /
+  67.4 / 63.7 against 101.9 / 86.4 / 75.3 mV at tt / ss / ff), and the Vref it chose lay 8 to 15 mV
+  above the lane's eye centre at the strobes. Cause, part of it: no slice group carries the pre tap on
+  the block runs' codes, yet the data run pulsed dpre and read the pad's answer as the pre path's
+  one-UI pulse; that answer was only the pad still settling after the dpost events (about 0.3 mV held
+  over the 5 ns window, which passed the 1.5 mV settle check), and the step built as the sum of 80
+  shifted copies of it was a ramp of about 20 mV switched by every bit change. Fix: the data run drives
+  no dpre event, the responses hold the dm and dpost paths alone, block runs on codes with a pre tap
+  are refused, and a chosen pre tap is the dpost path's measured steps on the dpre input's timing.
+  The other part (the driver's offset under continuous data) stays open: docs/attempts/model_agreement.md.
 - Design finding, open: with both neighbours' crosstalk (their measured far-end coupling pulses of about
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
   1e-12 is 0.173 UI at tt and closed at ss and ff; with intersymbol interference, 2 mV and 0.6 ps alone it is
