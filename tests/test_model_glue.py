@@ -372,3 +372,28 @@ def test_pad_delay_refuses_a_step_that_starts_high_or_falls_or_is_missing():
         choose.pad_delay({"dm_rise": (-0.2 * np.clip(TAU / 20e-12, 0, 1)).tolist(), "pre": PRE, "dt": DT})
     with pytest.raises(KeyError):
         choose.pad_delay({"pre": PRE, "dt": DT})
+
+
+def test_strobes_move_by_the_pad_delays_only_off_the_timing_runs_channel():
+    """choose._strobes: with the timing run on the short channel (a lane_short run) the short
+    channel's strobes are the table's; with it on the long channel (the model bench) they move by
+    the two data runs' pad delay difference (here 40 ps: the short pad 40 ps later), which picks
+    another code; without the timing channel's data run it fails."""
+    per = 125e-12
+    tm = {"period": per, "codes": [0, 63], "ck_r": [0.0, 94.5e-12], "ck_f": [62.5e-12, 32e-12],
+          "t0": 0.0}                                   # 1.5 ps a code; ck_f wraps past the period
+
+    def run(t_on):
+        return {"dm_rise": (0.2 * np.clip((TAU - t_on) / 20e-12, 0, 1)).tolist(), "pre": PRE, "dt": DT}
+    centre = 30e-12
+    own = {"timing": dict(tm, channel="short"), "data": {"short": run(70e-12)}}
+    dly_own, _ = choose._strobes(own, "short", own["data"]["short"], centre)
+    # code 20 puts both strobes on the centre (30 ps), code 62 half a ps after it a UI later: of codes
+    # that place the strobes alike (within DLY_TIE), the latest
+    assert dly_own == 62
+    other = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12), "long": run(30e-12)}}
+    dly_other, _ = choose._strobes(other, "short", other["data"]["short"], centre)
+    assert dly_other == 35                      # 40 ps later: 1.5 c + 40 = 30 + 62.5 (a UI on)
+    missing = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12)}}
+    with pytest.raises(ValueError, match="long channel"):
+        choose._strobes(missing, "short", missing["data"]["short"], centre)

@@ -9,22 +9,22 @@ of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a resistor-ladd
 trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load delay line and a 1:8
 demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This version
 carries PRBS7 at 16 Gb/s through the long and the short channel with every data-path block as
-transistors, on ZQ codes, driver and ODT enables and slicer trims that the sequencer RTL trained at each
-corner on that corner's block runs, with fixed-seed mismatch on the slicers, and with both channel
-neighbours driven as the byte's other DQ bits (launched as the victim is: the driver's measured pad
-edges, the same tap, the victim's pad timing plus the worst skew of the byte's budget): no error in
-256 compared bits at tt, ss and ff on either channel, and an eye of 86.4 mV at ss on the long channel
-(80 needed). The driver meets 40 and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB
-within 1 dB after ZQ at every corner; the slicer's offset after the logic's trim is at most 6.8 mV over
-20 mismatch runs; the short channel's statistical eye width at 1e-12 with both neighbours' crosstalk is
-well above 0.35 UI; the logic bench, its latencies and the reset test pass. Open (`signoff/pending`):
-the long channel's eye width at 1e-12 with both neighbours' crosstalk (0.278 UI at tt, against 0.35),
-the model's agreement with the lane at ss (22.0 %, against 20; 8.2 % at tt and 15.5 % at ff), the long
-lane with doubled wire loads at ss and ff (1 and 9 errors of 256 with the neighbours launched as the
-victim; the ss eye at the strobes, 88.7 mV, meets its row), Vref, DQS delay and tap taken from the model rather than fixed,
-the OpenROAD flow, the channel-mode registers and the datasheet. The model's correction under dense
-data, which meets the agreement row, is built but not carried: its block runs would take CI past its
-time (docs/attempts/model_agreement.md).
+transistors, on codes that the lane trained at each corner: ZQ codes, driver and ODT enables and slicer
+trims found by the sequencer RTL on that corner's replica and slicer runs (with fixed-seed mismatch on
+the slicers), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
+runs, written through the channel's register; both channel neighbours are driven as the byte's other
+DQ bits (launched as the victim is: the driver's measured pad edges, the same tap, the victim's pad
+timing plus the worst skew of the byte's budget): no error in 256 compared bits at tt, ss and ff on
+either channel, an eye of 99.2 mV at ss on the long channel (80 needed), and the model's eye at the
+lane's own pattern and strobes within 6.4 % of the transistors' at every corner. The driver meets 40
+and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB within 1 dB after ZQ at every
+corner; the slicer's offset after the logic's trim is at most 6.8 mV over 20 mismatch runs; the short
+channel's statistical eye width at 1e-12 with both neighbours' crosstalk is well above 0.35 UI; the
+logic bench, its latencies and the reset test pass. Open (`signoff/pending`): the long channel's eye
+width at 1e-12 with both neighbours' crosstalk (0.299 UI at tt, against 0.35), the long lane with
+doubled wire loads at ss and ff (1 and 9 errors of 256 on the fixed codes; the ss eye at the strobes,
+88.7 mV, meets its row), the retraining at that load, the OpenROAD flow, the channel-mode registers and
+the datasheet.
 
 ## Block diagram
 
@@ -58,44 +58,60 @@ noiseless in transient: a run of N bits with no error shows those N bits, not an
 
 ### The lane: PRBS7 at 16 Gb/s through the long and the short channel (schematic, trained codes)
 
-Long channel, trained, neighbours launched as the victim: `signoff sim signoff/bytepodslice.toml lane
---corner C --at wire_ff=0.15` on a clean clone of commit 1614841 (its lane deck is this version's).
-Each run trains first (benches/lanetrain.py: ZQ on the zq level's replica table, the ALU's enables at
-the 40 ohm drive, 60 ohm ODT and a 4 dB post tap, both slicers' trims on their measured offsets, with
-the slicers' fixed-seed mismatch), then runs one ngspice deck of 320 bits (24 preamble, 256 compared,
-40 of pipeline) on the reduced deck of "What a lane costs" (2569 FinFETs: the mismatched slicers' trim
-devices no longer merge). The two neighbours are the byte's other DQ bits: each is driven by a source
+Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 0662020 (this
+version), equal figure for figure to `signoff sim signoff/bytepodslice.toml lane --corner C --at
+wire_ff=0.15` on a clean clone of b1a3f05 (tt, ss and ff side by side), whose lane at this load is the
+same. Each run trains first ("Trained codes" below: ZQ, the
+ALU's enables and both slicers' trims by the sequencer RTL, with the slicers' fixed-seed mismatch),
+makes its own block runs on those codes (the long channel's data run and the timing run, side by side)
+and takes the model's choice of taps, Vref and DQS delay code through the channel's register, then runs
+one ngspice deck of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the reduced deck of "What a
+lane costs" (2567 FinFETs). The two neighbours are the byte's other DQ bits: each is driven by a source
 that puts the victim's own measured pad edge of each cursor path on its near end, with the victim's tap,
-at the victim's pad timing plus a skew: +10 ps for both at every corner, the long channel's worst pair of
-the byte's +-10 ps budget that the model found at tt and ss (`benches/lane_neighbours.toml`, generated
-from the model bench's block runs by `benches/model_bench.py --launch-table`). Vref and the DQS delay code are the fixed ones ("Trained and fixed codes" below).
+at the victim's pad timing plus a skew: the worst pair of the byte's +-10 ps budget that the run's model
+found on its chosen codes (the shapes from `benches/lane_neighbours.toml`, generated from the model
+bench's block runs by `benches/model_bench.py --launch-table`).
 
-| corner | ZQ codes pu / pd | trims r / f (raw offsets) | errors / bits compared | eye height at the strobe | energy | model's eye at the lane's pattern (model_error_pct) | limit (row) |
-|---|---|---|---|---|---|---|---|
-| tt | 80 / 80 | 5 / 4 (13.4 / 12.2 mV) | 0 / 256 | 101.9 mV | 0.822 pJ/bit | 93.6 mV (8.2 %) | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**); model within 20 % (model_agreement: **met** at tt and ff, **open** at ss) |
-| ss | 104 / 101 | 4 / 4 (14.1 / 12.2 mV) | 0 / 256 | 86.4 mV | 0.751 pJ/bit | 67.4 mV (22.0 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: not met) |
-| ff | 61 / 62 | 5 / 4 (13.4 / 12.2 mV) | 0 / 256 | 75.3 mV | 0.927 pJ/bit | 63.7 mV (15.5 %) | |
+| corner | ZQ codes pu / pd | trims r / f (raw offsets) | chosen: post tap, Vref code, DQS code, skews n1 / n2 | errors / bits compared | eye height at the strobe | energy | model's eye at the lane's pattern (model_error_pct) | limit (row) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 80 / 80 | 5 / 4 (13.4 / 12.2 mV) | 5 dB, 36, 47, +10 / +10 ps | 0 / 256 | 113.7 mV | 0.825 pJ/bit | 108.7 mV (4.4 %) | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**); model within 20 % (model_agreement: **met** at every corner) |
+| ss | 104 / 101 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 33, +10 / +10 ps | 0 / 256 | 99.2 mV | 0.750 pJ/bit | 92.8 mV (6.4 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: not met, by 0.8 mV) |
+| ff | 61 / 62 | 5 / 4 (13.4 / 12.2 mV) | 5 dB, 35, 50, +10 / -10 ps | 0 / 256 | 107.2 mV | 0.917 pJ/bit | 107.7 mV (0.4 %) | |
 
-With the neighbours as ideal 12 ps steps behind 40 ohm at the data words' bench phase (the lane
-before this version, commit 0cd1f90) the eyes were 92.5 / 95.7 / 85.6 mV: the neighbours' coupling
-now lands where the byte's own edges land, and takes 9 to 10 mV from the eye at ss and ff. At ss the
-ZQ codes set the driver to 40 ohm (52 ohm on the fixed code 80), and the ODT to 60 ohm.
+No pre tap is chosen at any corner. On the fixed codes of the version before (4 dB post tap, Vref code
+32, DQS codes 48 / 31 / 46, neighbours at +10 / +10 ps; a clean clone of 1614841) the eyes were 101.9 /
+86.4 / 75.3 mV and the model's 93.6 / 67.4 / 63.7 mV (8.2 / 22.0 / 15.5 %): the trained Vref sits at
+the eye's vertical centre (8 to 18 mV above code 32 on those runs' strobes), the DQS code
+moves the strobes toward the eye's widest point, and the model no longer reads a pre-tap ramp that is
+not there (docs/failures.md). At ss the ZQ codes set the driver to 40 ohm (52 ohm on the fixed code
+80), and the ODT to 60 ohm.
 
 Short channel (bench `lane_short`, `benches/lane.py --channel short`, the same slice, DQS pair and
-neighbours over chan_short, trained as the long lane, 0 dB post tap): `signoff sim
-signoff/bytepodslice.toml lane_short --corner C` on a clean clone of commit 1614841: 0 / 256 at tt, ss
-and ff, eye 304.9, 241.9 and 256.9 mV, 0.789, 0.713 and 0.878 pJ/bit (rows prbs_short,
-prbs_short_bits: **met**).
+neighbours over chan_short, trained as the long lane, its block runs on the short channel), the runs
+of the same `.ci/run` (ss also by `signoff sim` on the clone of b1a3f05, the same figures):
 
-With every wire load doubled (`--at wire_ff=0.3`; tt and ff on the same clone, ss in `.ci/run` on a
-clean clone of 9e0db86, whose lane runs equal those of 1614841 figure for figure): tt 0 / 256, 62.0 mV,
-0.858 pJ/bit (energy_wire2x: **met**); ss 1 error of 256 with an eye of 88.7 mV at the strobes
-(eye_height_wire2x, at least 80 mV at ss: **met**; prbs_wire2x: **open**); ff 9 errors of 256, 23.7 mV
-(prbs_wire2x: **open**; with the earlier neighbours, at 743fde0 on fixed codes, ff gave 0 / 256 and
-48.8 mV). At ss the DQS delay chain now keeps its strobes (consecutive strobes 0.72 to 1.33 UI apart;
-with the earlier neighbours it lost strobes there, 0.38 to 9.2 UI apart, docs/failures.md), and the
-cause of the one error is not found yet. The lane's DQS delay code at each corner is still the fixed
-one, chosen at the nominal wire load.
+| corner | chosen: post tap, Vref code, DQS code, skews n1 / n2 | errors / bits compared | eye height at the strobe | energy | model's eye (model_error_pct) |
+|---|---|---|---|---|---|
+| tt | 1 dB, 33, 47, +2 / +2 ps | 0 / 256 | 291.3 mV | 0.795 pJ/bit | 296.2 mV (1.7 %) |
+| ss | 1 dB, 33, 51, 0 / 0 ps | 0 / 256 | 265.7 mV | 0.729 pJ/bit | 274.3 mV (3.2 %) |
+| ff | 2 dB, 32, 52, 0 / 0 ps | 0 / 256 | 298.2 mV | 0.898 pJ/bit | 298.4 mV (0.1 %) |
+
+Rows prbs_short and prbs_short_bits: **met** (on the fixed codes of 1614841 the eyes were 304.9 /
+241.9 / 256.9 mV). The DQS codes differ from the model bench's short-channel codes (53 / 37 / 15): the
+lane's timing run carries its DQS pair on the short channel itself, the model bench's on the long one,
+moved by the two data runs' pad delays.
+
+With every wire load doubled (`--at wire_ff=0.3`) the lanes keep the fixed taps, Vref and DQS codes
+(4 dB, 32, and 48 / 31 / 46) and make no block runs: trained at that load at ss the model's choice (5
+dB, Vref 37, DQS code 15) read 1 error in 255 compared bits and an eye of 64.7 mV, against 88.7 mV on
+the fixed codes (same clone), so the retraining at that load waits for the DQS path it needs there
+(`trained_codes`). On the fixed codes (the same `.ci/run` of 0662020, whose runs at this load equal
+those of 9e0db86 figure for figure): tt 0 / 256, 62.0 mV, 0.858 pJ/bit (energy_wire2x: **met**); ss 1 error of 256
+with an eye of 88.7 mV at the strobes (eye_height_wire2x, at least 80 mV at ss: **met**; prbs_wire2x:
+**open**); ff 9 errors of 256, 23.7 mV (prbs_wire2x: **open**; with the earlier neighbours, at 743fde0
+on fixed codes, ff gave 0 / 256 and 48.8 mV). At ss the DQS delay chain keeps its strobes
+(consecutive strobes 0.72 to 1.33 UI apart; with the earlier neighbours it lost strobes there, 0.38 to
+9.2 UI apart, docs/failures.md), and the cause of the one error is not found yet.
 
 The eye is the least slicer input (pad - Vref) at a strobe of a one minus the greatest at a strobe of a
 zero, over the 256 compared strobes, each compared bit at a strobe of its own (the lane fails its run
@@ -104,9 +120,9 @@ the run's eye.npz in 1 ps steps over +-40 ps, the strobes of both slicers moved 
 delay code would move them. The
 energy is the charge from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux,
 both DQS driver copies with their clock stage, their ODT and the DQS path) over the compared bits,
-times the supply. In the runs above each long-channel deck took 5.9 to 6.9 CPU seconds a bit (31 to 37
-minutes of one core for its 320 bits, with up to 15 ngspice processes on 8 cores), the short
-channel's 5.5 to 6.1, and the training before it about 4 minutes.
+times the supply. In the `.ci/run` above each long-channel deck took 5.4 to 7.0 CPU seconds a bit (29
+to 37 minutes of one core for its 320 bits), the short channel's 5.3 to 6.2; before it, at the nominal
+load, the long lane's block runs took 1,041 to 1,122 CPU-s and the short lane's 544 to 604.
 
 TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the same signoff run): 76.4 ps at ss and
 88.3 ps at ss with doubled wire loads, from the stage-3 select edge at the dm mux to the pad crossing,
@@ -122,13 +138,15 @@ short tests with known answers in `tests/test_lanemeas.py`.
 
 ![eye against a common strobe shift](docs/img/eye_scan_corners.png)
 
-The eye height at the strobes against a shift of both slicers' strobes, from the fixed-code runs of
-the signoff run at 743fde0 (the plot's note names the runs; the trained runs above are not plotted).
+The eye height at the strobes against a shift of both slicers' strobes, from the trained runs above
+(the plot's note names them): the widest eye lies 1 ps before, 2 ps before and 1 ps after the trained
+DQS code's strobes at tt, ss and ff (114.1 / 100.6 / 107.7 mV against 113.7 / 99.2 / 107.2 mV at the
+strobes, `benches/eye_scan.py` in 1 ps steps).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the fixed-code tt run (signoff run at commit 743fde0): pad voltage at the slicer input folded on
-two UI around each compared strobe, ones blue and zeros red, with the strobe and Vref marked.
+The eye of the trained tt run above: pad voltage at the slicer input folded on two UI around each
+compared strobe, ones blue and zeros red, with the strobe and the trained Vref marked.
 
 ## Tools this project needs
 
@@ -165,8 +183,10 @@ subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make
 the machine's cores (Makefile, JOBS): signoff starts one bench run a core in the rows' order, and with
 one a core the three lanes at doubled wire loads, whose rows come late, waited some 45 minutes behind
 the first six (20 minutes with twice the cores); every ngspice run is still one thread, and the
-benches' time limits leave room for it. `.ci/run` took 110.7 minutes on 8 cores at 9e0db86, about 100
-of them without a second run that shared the machine for 17 minutes (docs/attempts/ci_time.md).
+benches' time limits leave room for it. `.ci/run` took 108.6 minutes on 8 cores at 0662020, alone on
+the machine (spec check 85.5 minutes, faults 19; docs/attempts/ci_time.md); on 2 cores it would not
+end inside CI's 120 (the runs that print their CPU seconds come to 522 CPU-minutes, besides the training,
+driver, tx and logic runs; estimated, not run).
 
 ## More results
 
@@ -275,12 +295,14 @@ The model is fed at each corner by three transistor runs of that corner (`model/
   the channel into rx_dq with its ODT, Vref DAC and both slicers as the load (their clocks held low),
   the neighbours driven behind 40 ohm and terminated in 60 ohm as in the lane. Events, each given
   5 ns on the long channel and 2 ns on the short: a rising and a falling step of dm, the same of
-  dpost, a one-UI pulse of dpre, and a fast (2 ps) source step of each neighbour, read at the
+  dpost (dpre held low: no slice group carries the pre tap on these codes, and a chosen pre tap is
+  the dpost path's steps at the dpre input's timing), and a fast (2 ps) source step of each neighbour, read at the
   victim's slicer input and at the neighbour's own near end; the victim's launched pad edges of dm
   and dpost are read at pad_tx. Each response is read from its own input's 50 % crossing, and a
   run whose pad moved more than 1.5 mV in the 200 ps before an event is void.
 - `timing`: the lane's own stimulus and clocks into the real ser8to1 (loaded by tx_drv's cursor
-  buffers) and the lane's whole DQS path (clock stage, both driver copies, the long channel pair,
+  buffers) and the lane's whole DQS path (clock stage, both driver copies, the channel pair: the
+  long channel's in the model bench, the lane's own channel in a lane run,
   both ODTs, dqs_path, the slicers and rx_demux as the strobes' load, the DQS aggressor running),
   with the delay code stepped through 0, 15, 31, 47 and 63 (0.6 ns each, read over the second
   half). It gives the bit timing on dm, dpre and dpost in the lane's frame (bit k starts on dm at
@@ -294,9 +316,11 @@ keeps the POD driver's unequal rising and falling edges; the statistical eye is 
 the latest bit (exact for random data, in pulse form so the far bits are small terms; those below
 0.25 mV join the noise as a Gaussian), with each neighbour's coupling pulse convolved in, 2 mV rms
 noise through Q, 0.6 ps rms jitter convolved along the bathtub, and the eye width where the BER
-estimate is at most 1e-12. `model/choose.py` picks the post tap (0..6 dB, widest eye; mapped to
-sel_post bits by a marked stand-in until `rtl/alu.sv` is merged), the Vref code at the eye's
-vertical centre and the DQS delay code that puts both strobes nearest its centre in time. Checks
+estimate is at most 1e-12. `model/choose.py` picks the pre and post taps (0..6 dB each, the widest
+eye with both neighbours' crosstalk; each setting mapped to slice enables by the ALU itself,
+`rtl/alu.sv` under Verilator), the Vref code at the eye's vertical centre and the DQS delay code that
+puts both strobes nearest its centre in time; each lane run makes the same choice on its own block
+runs and writes it through the channel's register ("Trained codes"). Checks
 printed by the bench: the dm path's pulse against an FFT of the channel's S21 driven by the
 driver's measured edge (`pulse_fft_err_*`: the bench fails beyond 0.08 of the swing), the chain's worst
 case against the same patterns summed as waveforms, its least level and its mean (the run fails
@@ -319,19 +343,24 @@ skew over a whole UI and prints the scan; each row's figure is the worst over ev
 neighbours' skews within the budget, and the tap (pre and post, through the ALU's own mapping),
 Vref and the DQS delay code are chosen on that eye (`model/choose.py`).
 
-`signoff sim signoff/bytepodslice.toml model --corner C` on a clean clone of commit 1614841:
+The model bench in `.ci/run` on a clean clone of commit 0662020 (this version: the data runs read no
+pre-tap path):
 
-| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | eye_width_short | CPU s: data_long, data_short, timing |
-|---|---|---|---|
-| tt | 0.278 UI (+10 / +10 ps) | 0.739 UI | 770.6, 280.8, 346.0 |
-| ss | 0.230 UI (+10 / +10 ps) | 0.706 UI | 659.9, 225.5, 267.3 |
-| ff | 0.307 UI (+10 / -10 ps) | 0.755 UI | 699.7, 229.9, 300.5 |
+| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | codes chosen, long / short: pre and post tap, Vref, DQS delay | CPU s: data_long, data_short, timing |
+|---|---|---|---|---|---|
+| tt | 0.299 UI (+10 / +10 ps) | 0.611 UI | 0.739 UI | 0 / 5 dB, 36, 47 / 0 / 1 dB, 33, 53 | 703.6, 258.7, 344.3 |
+| ss | 0.252 UI (+10 / +10 ps) | 0.564 UI | 0.706 UI | 0 / 5 dB, 37, 33 / 0 / 1 dB, 33, 37 | 712.6, 253.7, 319.5 |
+| ff | 0.338 UI (+10 / -10 ps) | 0.665 UI | 0.754 UI | 0 / 5 dB, 35, 50 / 0 / 2 dB, 32, 15 | 737.9, 263.2, 360.3 |
 
 The long channel misses at every corner (row eye_width_long, at least 0.35 UI: **open**; its attempts in
-docs/attempts/eye_width_long.md). With the model's correction under dense data (branch model2, not
-carried: docs/attempts/model_agreement.md) the same row reads 0.366 / 0.342 / 0.366 UI. The short channel meets its row with a wide margin
-(eye_width_short: **met**). The tables that follow are the model before the neighbours were launched
-as the victim, kept for the figures they name.
+docs/attempts/eye_width_long.md; 0.278 / 0.230 / 0.307 UI with the pre-tap ramp, at 1614841). With the
+model's correction under dense data (branch model2, not carried: docs/attempts/model_agreement.md) the
+row read 0.366 / 0.342 / 0.366 UI. The short channel meets its row with a wide margin
+(eye_width_short: **met**). The long lanes at the nominal load choose the same long-channel codes on
+their own block runs (the table in "The lane" above). The pulse-against-FFT check reads 0.026 to 0.053
+of the swing (the bench fails above 0.08); training from reset 4.9 us at every corner (training_time,
+at most 25 us: **met**). The tables that follow are the model before the neighbours were launched as
+the victim, kept for the figures they name.
 
 #### The model before the neighbours were launched as the victim
 
@@ -390,6 +419,9 @@ model_agreement, at most 20 %: **open**). The model's codes at ss and ff take th
 the code at which the ss lane lost strobes; the lane keeps its fixed codes.
 
 ![statistical eye](docs/img/model_bathtub_tt.png)
+
+The bathtubs of both channels at tt, with both neighbours' crosstalk at their worst skews, on the
+chosen codes (`signoff sim signoff/bytepodslice.toml model --corner tt` on a clean clone of b1a3f05).
 
 ### Leaf cells and levels at their next stage's load (schematic)
 
@@ -560,9 +592,11 @@ tt): the three linear trims tried are in docs/failures.md.
 
 ## Trained codes
 
-Each lane and lane_short run trains every code at its own corner and load before it writes the deck
-(`benches/lanetrain.py`, `benches/lane.py`), and the model bench trains its ZQ codes and trims the
-same way before its block runs:
+Each lane and lane_short run at the corners' own wire load trains every code at its corner before it
+writes the deck (`benches/lanetrain.py`, `benches/lane.py`); with every wire load doubled it trains the
+ZQ codes, enables and trims alone and writes the fixed taps, Vref and DQS delay codes of
+`benches/lane_codes.toml` through the register the same way (`trained_codes` in `signoff/pending`); the
+model bench trains its ZQ codes and trims as the lane does before its block runs:
 
 - ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), and the
   sequencer RTL's pull-up and pull-down searches on that table (`logic/run.py`, Verilator).

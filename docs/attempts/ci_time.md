@@ -15,8 +15,10 @@ which `signoff run` runs side by side.
 | 6 | 514dfbb | attempt 5 without the dense-data correction and the longer preamble (the model of attempt 4; block runs side by side, none at 0.30 fF) | not seen to the end inside its session: started on a clean clone at 06:03, tests and builds done by 06:08; the six first lanes (0.15 fF) ended 39 to 49 minutes in, the model bench at tt 51 minutes in; the three 0.30 fF lanes (no block runs) and the model benches at ss and ff started only then, so by its parts the spec check ends near 90 minutes and the faults after it near 110 | lane decks 5.5 to 6.0 CPU-s a bit (long), 5.2 to 5.7 (short); the long lanes' block runs 1,067 to 1,081 CPU-s beside their decks |
 | 6 (landing) | b029d9e | the same benches (CI of the landing) | did not end inside CI's 7200 s: its spec check took 5684 s (26 of 34 items passed), the faults after it did not finish; the model bench at ff failed in its block run data_long (ngspice exit 1: three runs side by side wrote one .spiceinit in place, and one read it empty; docs/failures.md) | |
 | 7 | 9e0db86 | the neighbours launched as the victim (this version's lanes and model); the .spiceinit race fixed; `make check` runs `signoff run -j` with twice the cores, so the 0.30 fF lanes started 20 minutes in instead of some 45 | 110.7 minutes (6642 s; its spec check 4092 s, the faults 2320 s), with a second `.ci/run` of this machine started 74 minutes in and stopped 17 minutes later, inside the faults' block runs; without it the faults' part is about 28 minutes by its runs (training, the three data_long runs of about 700 CPU-s, the model's choice and scans about 10 minutes), about 100 minutes in all. It ended SIGNOFF FAIL on one stale pending row alone (eye_height_wire2x, met at ss once the neighbours were launched as the victim), taken off the list at 2d57efc | long lanes 5.9 to 6.9 CPU-s a bit; each lane's training about 4 minutes |
+| 7 (landing) | ea8b29a | the same benches (CI of the landing) | 117.9 minutes (7072 s), passed | |
+| 8 | 0662020 | every lane at the nominal load makes its own block runs (its channel's data run and a timing run on that channel) before its deck and takes the model's choice (the three short lanes newly; the long lanes' block runs were made beside their decks before); the data runs one window shorter (no dpre event); the vertical eye by bisection (the model's choice a quarter of its CPU) | 108.6 minutes (6517 s; its spec check 5128 s, the faults 1141 s), alone on the machine | long decks 5.4 to 7.0 CPU-s a bit, short 5.3 to 6.2; the long lanes' block runs 1,041 to 1,122 CPU-s and the short lanes' 544 to 604, before their decks; the model bench at tt ended 35 minutes in (51 before) |
 
-Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 by `bash .ci/run` on a clean
+Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7 and 8 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
 machine still going for its first few minutes, attempt 3 alone); 4 (landing) is the CI run of the landing itself.
 
@@ -41,3 +43,17 @@ lane, the short lane and the model bench at one corner would read one another's 
 training runs through a key of every line ngspice reads. Each bench makes its own block runs at its own
 corner, and benches share no results, so this version does not use it; by the runs' CPU it would have
 saved about 70 CPU-minutes of a `.ci/run`.
+
+Attempt 8, where its time went. The spec check (85.5 minutes) is longer than attempt 7's (68) because
+each lane at the nominal load now makes its block runs before its deck: the three long lanes at
+0.15 fF started their decks 35 minutes in and ended 79 minutes in, the last runs of the check; the
+short lanes' block runs are new (about 1,700 CPU-s in all). The faults took half their former time
+(19 minutes against 39): the model bench's choice of codes is a quarter of its former CPU, and its
+data runs a window shorter. In the last 13 minutes of the spec check fewer runs than cores were
+left (the three long lanes and one at 0.30 fF), so the check does not end at its CPU seconds over 8
+cores. The landing of attempt 7 took 117.9 minutes against attempt 7's 110.7 here, so the landing's
+machine may be slower than this one: attempt 8 leaves about 11 minutes of CI's 120 here, less there.
+What would cut it next, untried: the long lanes' training and block runs given the machine first
+(they are the longest chain), the neighbours' step run once for both neighbours (the channel is
+symmetric by construction; the two responses differ by 0.25 mV, the solver's own), and fewer CPU
+seconds in the slicer bench's six runs (about 800 CPU-s each).

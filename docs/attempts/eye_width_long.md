@@ -15,6 +15,7 @@ are chosen on that eye (model/choose.py).
 | 2 | the same runs | the pre and the post tap chosen on the eye with crosstalk (the ALU's pre tap: whole two-slice groups) | 0.278 UI (no pre tap, 5 dB post) | 0.230 UI (no pre tap, 5 dB post) | 0.307 UI (no pre tap, 5 dB post) |
 | 3 | 1614841 | this version: attempt 2's choice, the neighbours' table of every corner, the lane's neighbours from it | 0.278 UI (+10 / +10 ps) | 0.230 UI (+10 / +10 ps) | 0.307 UI (+10 / -10 ps) |
 | 4 | f13aa18 (branch model2, not carried) | attempt 3 with the model's correction under dense data in the victim's dm path (model_agreement attempt 3) | 0.366 UI (6 dB post) | 0.342 UI (5 dB post) | 0.366 UI (6 dB post) |
+| 5 | 0662020 | this version: the data runs drive no dpre event, so the victim carries no pre-tap ramp (model_agreement attempt 4); the choice of attempt 2 | 0.299 UI (5 dB post, +10 / +10 ps) | 0.252 UI (5 dB post, +10 / +10 ps) | 0.338 UI (5 dB post, +10 / -10 ps) |
 
 Runs: `signoff sim signoff/bytepodslice.toml model --corner C` on a clean clone of the commit named
 (tt and ss at fe08f13, side by side; ff at 9d8f55e, which differs from fe08f13 by the lane's
@@ -54,3 +55,9 @@ other with other runs on the machine). Attempt 3 is this version's figure; attem
 the correction of the dm path's steps under continuous data (about -17 mV at tt, -20 at ss and -11 at
 ff, fitted on the PRBS9 run), which is not carried because of its CI cost; with it tt and ff meet the
 row and ss misses by 0.008 UI.
+
+Attempt 5: the model bench in `.ci/run` on a clean clone of 0662020 (tt, ss, ff; the tt figure equals
+that of `signoff sim signoff/bytepodslice.toml model --corner tt` on a clean clone of b1a3f05, whose
+model is the same, and the lane runs of that clone print the same widths at ss and ff from their own
+block runs as `model_eye_width_ui`). Without the neighbours 0.611 / 0.564 / 0.665 UI. The row still
+misses at every corner; ff comes nearest (0.012 UI short).

@@ -4,8 +4,12 @@ The figure is |model eye - transistor eye| / transistor eye, the model's eye tak
 sent pattern, neighbours' bits and measured strobes (model/stateye.py `lane_model_eye`, printed by
 the lane bench as `model_error_pct`). The limit is 20 % at every corner.
 
-Where it stands in this version: attempt 0x (the model as it was, with the neighbours launched as the
-victim) is carried, and misses at ss. Attempt 3 (attempt 2's model on top of 0x, the PRBS9 section a
+Where it stands in this version: attempt 4 is carried, and meets the row at every corner (the lane's
+own block runs and printed figures, `signoff sim signoff/bytepodslice.toml lane --corner C --at
+wire_ff=0.15` on a clean clone of b1a3f05, tt, ss and ff side by side, 0 errors of 256 at each; the
+lane runs of `.ci/run` on a clean clone of 0662020 print the same figures). Before
+it, attempt 0x (the model as it was, with the neighbours launched as the victim) was carried, and
+missed at ss. Attempt 3 (attempt 2's model on top of 0x, the PRBS9 section a
 deck of its own, the lane's 24-bit preamble kept) meets the row at every corner on the same lane runs
 and stands on branch model2 (commit f13aa18 and its docs), not in this version: its five block runs a
 corner take about 2,880 CPU-s against 0x's 1,400, in the model bench, again in each long lane at 0.15 fF
@@ -26,6 +30,7 @@ data runs, with the 0.30 fF lanes, the model benches and the faults not started;
 | 2 | 18bf36e | attempt 1 with one still window after the main cursor's steps | **2.07 %** (90.54 / 92.45 mV) | **2.41 %** (93.40 / 95.70 mV) | **1.43 %** (82.47 / 83.67 mV) |
 | 0x | 1614841 | attempt 0's model with the neighbours launched as the victim (model/xtalk.py; the lane's neighbours from benches/lane_neighbours.toml) | 8.21 % (93.56 / 101.94 mV) | 21.98 % (67.44 / 86.44 mV) | 15.48 % (63.67 / 75.34 mV) |
 | 3 | f13aa18 | attempt 2's model on top of 0x, the lane's deck and 24-bit preamble as in 0x; the PRBS9 section a deck of its own (data_long_prbs9, data_short_prbs9) side by side with the data and timing runs | **1.19 %** (103.15 / 101.94 mV) | **2.71 %** (84.10 / 86.44 mV) | **0.50 %** (74.96 / 75.34 mV) |
+| 4 | b1a3f05 | this version: the data runs drive no dpre event (no slice group carries the pre tap on their codes; the pre path's pulse had read back only the pad settling, which its step sum turned into a ramp of about 20 mV), so the responses hold the dm and dpost paths alone; and the lane trains its taps, Vref and DQS delay code on the model of its own block runs (the eye compared at the chosen 5 dB tap, the model's Vref and DQS codes and the neighbours' chosen skews); no dense-data correction, the 24-bit preamble | **4.38 %** (108.68 / 113.65 mV) | **6.38 %** (92.84 / 99.17 mV) | **0.43 %** (107.67 / 107.21 mV) |
 
 Attempt 0: the lane runs from fresh clones of 1783742 (`signoff sim signoff/bytepodslice.toml lane
 --corner C --at wire_ff=0.15`).
@@ -108,3 +113,13 @@ neighbours), 0.342 UI at ss (5 dB post) and 0.366 UI at ff (6 dB post), eye_widt
 0.721 / 0.768 UI (the ss model bench exits 1 on eye_width_long, below its 0.35 UI). The neighbours are still
 launched from the victim's isolated pad edges (model/xtalk.py): the correction is not carried into
 them.
+
+Attempt 4. Of the two causes that attempts 1 to 3 fixed, this version carries the first (the pre
+tap's path) at no cost: the data runs are one 5 ns window shorter (35.5 ns on the long channel). The
+second, the driver's offset under continuous data (about -13 to -19 mV), is not corrected, and the
+row is met on these runs all the same. The codes differ from attempt 0x's: a 5 dB post tap instead of
+4, the model's Vref and DQS codes (the strobes within 2 ps of the eye's widest point,
+`benches/eye_scan.py`); how much of the change from 0x comes from the codes and how much from the pre
+tap's path was not separated (no run of either alone was made). Each lane run now makes its block
+runs before its deck (their choice sets the deck's codes): 1,067 to 1,157 CPU-s on the long channel
+in these runs.
