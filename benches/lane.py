@@ -518,14 +518,12 @@ def deck(header, netlist, stim, tstop, run_dir=None, slicers=None):
     return text, before, after
 
 
-def run_ngspice(run_dir, status=None):
+def run_ngspice(run_dir):
     """ngspice in batch with one thread. ngspice prints no progress in batch mode, so a line every
-    minute says the run is alive (with status(), when given, appended: what else the bench has
-    running); the run's length is set by its bit count alone. Returns (the CPU seconds of this
-    ngspice process alone, benches/ngbatch.py run_timed, and its Newton iterations)."""
+    minute says the run is alive; the run's length is set by its bit count alone. Returns (the CPU
+    seconds of this ngspice process alone, benches/ngbatch.py run_timed, and its Newton iterations)."""
     def tick(minutes):
-        extra = f"; {status()}" if status is not None else ""
-        print(f"lane: deck running, {minutes} min{extra}", flush=True)
+        print(f"lane: deck running, {minutes} min", flush=True)
 
     rc, text, cpu = ngbatch.run_timed(run_dir, "lane.sp", "lane.log", tick)
     if rc != 0 or "lane_run_complete" not in text:
@@ -589,6 +587,12 @@ def measure(run_dir, sent, tstop):
 LIMITS = ROOT / "signoff" / "bytepodslice.limits.toml"
 
 
+def _limits(limits_text=None):
+    """The limits (LIMITS, or the text given) and each corner's params: (raw, {corner: params})."""
+    raw = tomllib.loads(limits_text if limits_text is not None else LIMITS.read_text())
+    return raw, {c["name"]: c.get("params", {}) for c in raw.get("corner", [])}
+
+
 def rows_served(bench, corner, wire_ff, limits_text=None):
     """The rows of the limits (signoff/bytepodslice.limits.toml, the specification's locked copy) that
     judge a figure of `bench` in a run at `corner` with every wire load `wire_ff`: [(row, figure)].
@@ -596,8 +600,7 @@ def rows_served(bench, corner, wire_ff, limits_text=None):
     A row judges the run when its corners (default: every corner of the file) hold `corner` and its
     `at` wire_ff (default: the corner's own params wire_ff) equals the run's. Stretch rows count:
     they are printed. Raises on a corner the file does not have or a row without a figure."""
-    raw = tomllib.loads(limits_text if limits_text is not None else LIMITS.read_text())
-    own = {c["name"]: c.get("params", {}) for c in raw.get("corner", [])}
+    raw, own = _limits(limits_text)
     if corner not in own:
         raise ValueError(f"rows_served: the limits have no corner {corner!r}")
     out = []
@@ -619,11 +622,10 @@ def nominal_load(corner, wire_ff, limits_text=None):
     """Whether `wire_ff` is the corner's own wire load in the limits (its params wire_ff): the load
     at which the lane trains its taps, Vref and DQS delay code on the model. Raises on a corner the
     limits do not have or one without a wire load."""
-    raw = tomllib.loads(limits_text if limits_text is not None else LIMITS.read_text())
-    own = {c["name"]: c.get("params", {}).get("wire_ff") for c in raw.get("corner", [])}
-    if corner not in own or own[corner] is None:
+    _, own = _limits(limits_text)
+    if corner not in own or own[corner].get("wire_ff") is None:
         raise ValueError(f"nominal_load: the limits give corner {corner!r} no wire_ff")
-    return abs(float(own[corner]) - float(wire_ff)) <= 1e-9
+    return abs(float(own[corner]["wire_ff"]) - float(wire_ff)) <= 1e-9
 
 
 def run_model(model_dir, corner, channel, log=print):

@@ -57,6 +57,16 @@ def enables_of(alu_out):
     return out
 
 
+def with_alu(codes, alu_out):
+    """A copy of `codes` carrying the ALU's outputs (logic/run.py's integers) as its enables, with the
+    tap bits they select (sel_post_bits, sel_pre_bits)."""
+    out = dict(codes)
+    out["enables"] = enables_of(alu_out)
+    out["sel_post_bits"] = [i for i in range(18) if out["enables"]["sel_post"][i]]
+    out["sel_pre_bits"] = [i for i in range(18) if out["enables"]["sel_pre"][i]]
+    return out
+
+
 def slicer_copies(netlist_text, seed=MISMATCH_SEED):
     """The lane's two mismatched slicer copies: (SPICE text of sa_slicer_r and sa_slicer_f, their draws)."""
     texts, draws = [], {}
@@ -129,12 +139,9 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     if not res["done"] or res["error"] != 0:
         raise RuntimeError(f"lane: the logic's training did not converge (done {res['done']}, "
                            f"error {res['error']})")
-    codes = dict(fixed)
+    codes = with_alu(fixed, res["alu"])
     codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
-                  "trim_f": res["trim_f"], "enables": enables_of(res["alu"]),
-                  "tap_post_db": provisional_tap, "tap_pre_db": 0})
-    codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
-    codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
+                  "trim_f": res["trim_f"], "tap_post_db": provisional_tap, "tap_pre_db": 0})
     lane.TRAINED[(corner, channel)] = codes
     record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
               "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
@@ -184,11 +191,9 @@ def take_choice(run_dir, corner, channel, choice, record, chosen_by="model"):
         if res[k] != record[k]:
             raise RuntimeError(f"lane: the second training found {k} = {res[k]} on the plant of the "
                                f"first, which found {record[k]}")
-    codes = dict(lane.TRAINED[(corner, channel)])
-    codes.update({"enables": enables_of(res["alu"]), "vref_code": reg["vref_code"],
-                  "dly": reg["dly_code"], "tap_pre_db": reg["tap_pre"], "tap_post_db": reg["tap_post"]})
-    codes["sel_post_bits"] = [i for i in range(18) if codes["enables"]["sel_post"][i]]
-    codes["sel_pre_bits"] = [i for i in range(18) if codes["enables"]["sel_pre"][i]]
+    codes = with_alu(lane.TRAINED[(corner, channel)], res["alu"])
+    codes.update({"vref_code": reg["vref_code"], "dly": reg["dly_code"], "tap_pre_db": reg["tap_pre"],
+                  "tap_post_db": reg["tap_post"]})
     lane.TRAINED[(corner, channel)] = codes
     record["register"] = reg
     if chosen_by == "model":

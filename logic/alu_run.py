@@ -7,17 +7,16 @@
 List index k is slice group k (bit k of the 18-bit side code). The build is a Verilator model of
 module alu with a small C++ main (written here into the build folder) that reads one line of six
 integers a case from stdin and prints the five outputs as integers; it is rebuilt when rtl/alu.sv or
-this file changes (a digest of both). No network. Every failure raises: a missing verilator, a failed
+this file or logic/verilated.py changes (a digest of the three; logic/verilated.py builds and runs it). No network. Every failure raises: a missing verilator, a failed
 build, an argument out of range, a process that exits non-zero or prints a line that does not parse,
 or a count of output lines that differs from the cases.
 """
-import hashlib
-import os
 import pathlib
-import shutil
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from logic import verilated  # noqa: E402
 ALU_SV = ROOT / "rtl" / "alu.sv"
 BUILD = ROOT / "build" / "logic" / "alu"
 GROUPS = 18
@@ -48,37 +47,9 @@ int main(int argc, char** argv) {
 """
 
 
-def _digest():
-    h = hashlib.sha256()
-    h.update(ALU_SV.read_bytes())
-    h.update(pathlib.Path(__file__).read_bytes())
-    return h.hexdigest()
-
-
 def build():
-    """Build the Verilator model once (again when rtl/alu.sv or this file changed); returns the executable."""
-    exe = BUILD / "obj" / "alu_sim"
-    stamp = BUILD / "digest"
-    digest = _digest()
-    if exe.is_file() and stamp.is_file() and stamp.read_text() == digest:
-        return exe
-    if shutil.which("verilator") is None:
-        raise RuntimeError("alu_run: verilator is not on PATH")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    shutil.rmtree(BUILD / "obj", ignore_errors=True)
-    if stamp.exists():
-        stamp.unlink()
-    harness = BUILD / "alu_main.cpp"
-    harness.write_text(HARNESS)
-    cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "--top-module", "alu",
-           "-Mdir", str(BUILD / "obj"), "-o", "alu_sim", "-CFLAGS", "-O1", str(ALU_SV), str(harness)]
-    r = subprocess.run(cmd, cwd=BUILD, capture_output=True, text=True)
-    (BUILD / "build.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not exe.is_file():
-        raise RuntimeError("alu_run: the Verilator build failed (build/logic/alu/build.log):\n"
-                           + (r.stdout + r.stderr)[-3000:])
-    stamp.write_text(digest)
-    return exe
+    """Build the Verilator model once (again when rtl/alu.sv , this file or logic/verilated.py changed); returns the executable."""
+    return verilated.build_once("alu_run", BUILD, "alu", ALU_SV, HARNESS, __file__)
 
 
 def _check(case):
@@ -106,12 +77,7 @@ def alu_many(cases):
     exe = build()
     text = "".join(f"{c['pu_code']} {c['pd_code']} {c['drive_sel']} {c['odt_sel']} {c['tap_pre']} "
                    f"{c['tap_post']}\n" for c in checked)
-    r = subprocess.run([str(exe)], input=text, capture_output=True, text=True)
-    if r.returncode != 0:
-        raise RuntimeError(f"alu_run: the model exited with {r.returncode}: {r.stderr[-2000:]}")
-    lines = r.stdout.splitlines()
-    if len(lines) != len(checked):
-        raise RuntimeError(f"alu_run: {len(lines)} output lines for {len(checked)} cases")
+    lines = verilated.run_lines("alu_run", exe, text, len(checked))
     out = []
     for line in lines:
         parts = line.split()

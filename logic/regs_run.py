@@ -16,17 +16,17 @@ stdin (the six fields), and for each case resets the block (rst_n low for two cl
 writes the word packed as chan_word() packs it to 0x10 on one rising edge, holds we low for one more
 clock and prints the six channel outputs and rdata at 0x10 (the read-back) as seven integers. Every
 case starts from reset; all cases run in one process. The status inputs are tied to 0. It is rebuilt
-when rtl/regs.sv or this file changes (a digest of both). No network. Every failure raises: a missing
+when rtl/regs.sv or this file or logic/verilated.py changes (a digest of the three; logic/verilated.py builds and runs it). No network. Every failure raises: a missing
 verilator, a failed build, an argument out of range, not an int or an unknown key, a process that exits
 non-zero or prints a line that does not parse, a value wider than its field, or a count of output
 lines that differs from the cases.
 """
-import hashlib
 import pathlib
-import shutil
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from logic import verilated  # noqa: E402
 REGS_SV = ROOT / "rtl" / "regs.sv"
 BUILD = ROOT / "build" / "logic" / "regs"
 CHAN_ADDR = 0x10
@@ -78,38 +78,9 @@ int main(int argc, char** argv) {
 """
 
 
-def _digest():
-    h = hashlib.sha256()
-    h.update(REGS_SV.read_bytes())
-    h.update(pathlib.Path(__file__).read_bytes())
-    return h.hexdigest()
-
-
 def build():
-    """Build the Verilator model once (again when rtl/regs.sv or this file changed); returns the executable."""
-    exe = BUILD / "obj" / "regs_sim"
-    stamp = BUILD / "digest"
-    digest = _digest()
-    if exe.is_file() and stamp.is_file() and stamp.read_text() == digest:
-        return exe
-    if shutil.which("verilator") is None:
-        raise RuntimeError("regs_run: verilator is not on PATH")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    shutil.rmtree(BUILD / "obj", ignore_errors=True)
-    if stamp.exists():
-        stamp.unlink()
-    harness = BUILD / "regs_main.cpp"
-    harness.write_text(HARNESS)
-    cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "--top-module", "regs",
-           "-GNCH=1", "-GLANES=1", "-Mdir", str(BUILD / "obj"), "-o", "regs_sim", "-CFLAGS", "-O1",
-           str(REGS_SV), str(harness)]
-    r = subprocess.run(cmd, cwd=BUILD, capture_output=True, text=True)
-    (BUILD / "build.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not exe.is_file():
-        raise RuntimeError("regs_run: the Verilator build failed (build/logic/regs/build.log):\n"
-                           + (r.stdout + r.stderr)[-3000:])
-    stamp.write_text(digest)
-    return exe
+    """Build the Verilator model once (again when rtl/regs.sv , this file or logic/verilated.py changed); returns the executable."""
+    return verilated.build_once("regs_run", BUILD, "regs", REGS_SV, HARNESS, __file__, extra_args=("-GNCH=1", "-GLANES=1"))
 
 
 def _field(name, v):
@@ -148,12 +119,7 @@ def write_channel(settings_list):
         return []
     exe = build()
     text = "".join(" ".join(str(c[name]) for name in FIELDS) + "\n" for c in checked)
-    r = subprocess.run([str(exe)], input=text, capture_output=True, text=True)
-    if r.returncode != 0:
-        raise RuntimeError(f"regs_run: the model exited with {r.returncode}: {r.stderr[-2000:]}")
-    lines = r.stdout.splitlines()
-    if len(lines) != len(checked):
-        raise RuntimeError(f"regs_run: {len(lines)} output lines for {len(checked)} cases")
+    lines = verilated.run_lines("regs_run", exe, text, len(checked))
     out = []
     for line in lines:
         parts = line.split()

@@ -27,7 +27,7 @@ shares of U_s, times the lane's U, are the units the model moves between the pat
 the main path scales by its share, the post path by n / n_l), so the tap's ratio is the ALU's and
 the impedance the calibrated one. The block runs carry no slice on the pre tap: a pre setting's
 units are taken as the post tap's slices on the dpre input (the dpost path's measured steps scaled
-by n_pre / n_l, at the dpre input's timing and lag), `with_pre_tap`.
+by n_pre / n_l, at the dpre input's timing and lag), stateye `with_pre_tap`.
 
 Vref DAC: vref = VDDQ (80 + code) / 160 (spice/rx_dq.sp), corrected by the DAC's own error read
 in the data run at the lane's code (its measured output minus that formula).
@@ -100,32 +100,6 @@ def tap_units(codes, settings):
     return res
 
 
-def with_pre_tap(r, res, chan, post_units, pre_units):
-    """The victim's responses r (from_blocks at post_units) with pre_units on the pre tap (module
-    text): the main path scaled from U - n to U - n - n_pre units, the dpre path replaced by the
-    dpost path's steps scaled by n_pre / n_l on the dpre path's timing, and the all-low level moved
-    by n_pre units as a post unit moves it."""
-    if pre_units <= 0:
-        return r
-    d = res["data"][chan]
-    total, n_l = se.code_units(res["codes"])
-    n = float(post_units)
-    if not n + pre_units < total / 2:
-        raise ValueError(f"with_pre_tap: {n} post and {pre_units} pre units of {total} is no tap")
-    rise_post = np.asarray(d["dpost_rise"], dtype=float)
-    fall_post = se.matched_fall(d["dpost_rise"], d["dpost_fall"])
-    kq = pre_units / n_l
-    main = [p for p in r.paths if p.lag == 0][0]
-    km = (total - n - pre_units) / (total - n)
-    off = {k: v for k, v in res["timing"]["offsets"]["dpre"].items() if k != "spread"}
-    paths = [se.Path(km * main.rise, km * main.fall, 0, main.offsets)]
-    paths += [p for p in r.paths if p.lag == 1]
-    paths.append(se.Path(kq * rise_post, kq * fall_post, -1, off))
-    unit = max(0.0, -rise_post[-1] / n_l)
-    return se.Responses(dt=r.dt, pre=r.pre, base=r.base + pre_units * unit, paths=paths, t0=r.t0,
-                        xt=r.xt)
-
-
 def vref_of_code(code, vddq, dac_error=0.0):
     if not 0 <= code <= 63:
         raise ValueError(f"vref code {code} out of range")
@@ -178,7 +152,7 @@ def pad_delay(d):
 
 def _victim(res, chan, post_units, pre_units):
     r = se.from_blocks(res, chan, post_units=post_units)
-    return with_pre_tap(r, res, chan, post_units, pre_units)
+    return se.with_pre_tap(r, res, chan, post_units, pre_units)
 
 
 def _strobes(res, chan, d, centre):
@@ -252,7 +226,7 @@ def choose(res, chan, crosstalk=True, pre_tap=True, cache=None):
             seen.add(k)
             pres.append(q)
     # a setting whose taps take half the units or more leaves no de-emphasis to model (from_blocks,
-    # with_pre_tap): it is not offered (at ff's ZQ codes, 15.6 units, the 6 dB pre and post taps)
+    # stateye.with_pre_tap): it is not offered (at ff's ZQ codes, 15.6 units, the 6 dB pre and post taps)
     total, _ = se.code_units(codes)
     settings = [(q, p) for q in pres for p in TAP_SETTINGS_DB
                 if units[(q, p)]["post_units"] + units[(q, p)]["pre_units"] < total / 2]

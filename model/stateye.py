@@ -15,7 +15,7 @@ reaches the pad through dm at boundary k, through dpost one UI later and dpre on
 model/blocks.py), with T_k,p the time of that change at the path's input. ``base`` is the pad with
 every cursor input low. A step that is not followed by another holds its final value. The block
 runs carry no slice on the pre tap, so their responses hold the dm and dpost paths; a pre tap is
-the dpost path's steps on the dpre input's timing (model/choose.py `with_pre_tap`). The neighbours' coupling is linear in their source (the
+the dpost path's steps on the dpre input's timing (`with_pre_tap`). The neighbours' coupling is linear in their source (the
 channel is linear and the victim's terminations hold still): each neighbour adds sum_m a_m x(t -
 t_m) over its bits a_m with its measured one-UI coupling pulse x.
 
@@ -688,7 +688,7 @@ def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0), pre_uni
     pad voltage. Times are the lane's (the timing run's t0 and each path's offsets); the
     neighbours are launched as the victim on the same tap (model/xtalk.py `neighbours`) at
     `skews` (s, n1 and n2), or None when the run has no neighbours' steps. Each path's falling step is matched to its rising step (`matched_fall`).
-    pre_units: units on the pre tap (model/choose.py `with_pre_tap`, the neighbours likewise)."""
+    pre_units: units on the pre tap (`with_pre_tap`, the neighbours likewise)."""
     import lane  # benches/lane.py: the lane's constants
     if chan not in res.get("data", {}):
         raise ValueError(f"from_blocks: no block run for channel {chan!r}")
@@ -712,7 +712,7 @@ def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0), pre_uni
     off = {p: {k: v for k, v in tm["offsets"][p].items() if k != "spread"}
            for p in ("dm", "dpost")}
     # the block runs carry no slice on the pre tap (model/blocks.py EVENTS): the dpre path adds
-    # nothing on their codes, and a pre tap is added by model/choose.py `with_pre_tap`
+    # nothing on their codes, and a pre tap is added by `with_pre_tap`
     if "enables" in codes and any(codes["enables"]["sel_pre"]):
         raise ValueError("from_blocks: the block runs' codes carry a pre tap, which their data runs "
                          "do not read")
@@ -728,9 +728,34 @@ def from_blocks(res, chan, post_units=None, vin=False, skews=(0.0, 0.0), pre_uni
         xt = xtalk.neighbours(res, chan, skews, post_units=n, pre_units=pre_units)
     r = Responses(dt=d["dt"], pre=d["pre"], base=base, paths=paths, t0=tm["t0"], xt=xt)
     if pre_units > 0:
-        import choose
-        r = choose.with_pre_tap(r, res, chan, n, pre_units)
+        r = with_pre_tap(r, res, chan, n, pre_units)
     return r
+
+
+def with_pre_tap(r, res, chan, post_units, pre_units):
+    """The victim's responses r (from_blocks at post_units) with pre_units on the pre tap
+    (model/choose.py's module text): the main path scaled from U - n to U - n - n_pre units, the dpre
+    path replaced by the dpost path's steps scaled by n_pre / n_l on the dpre path's timing, and the
+    all-low level moved by n_pre units as a post unit moves it."""
+    if pre_units <= 0:
+        return r
+    d = res["data"][chan]
+    total, n_l = code_units(res["codes"])
+    n = float(post_units)
+    if not n + pre_units < total / 2:
+        raise ValueError(f"with_pre_tap: {n} post and {pre_units} pre units of {total} is no tap")
+    rise_post = np.asarray(d["dpost_rise"], dtype=float)
+    fall_post = matched_fall(d["dpost_rise"], d["dpost_fall"])
+    kq = pre_units / n_l
+    main = [p for p in r.paths if p.lag == 0][0]
+    km = (total - n - pre_units) / (total - n)
+    off = {k: v for k, v in res["timing"]["offsets"]["dpre"].items() if k != "spread"}
+    paths = [Path(km * main.rise, km * main.fall, 0, main.offsets)]
+    paths += [p for p in r.paths if p.lag == 1]
+    paths.append(Path(kq * rise_post, kq * fall_post, -1, off))
+    unit = max(0.0, -rise_post[-1] / n_l)
+    return Responses(dt=r.dt, pre=r.pre, base=r.base + pre_units * unit, paths=paths, t0=r.t0,
+                        xt=r.xt)
 
 
 def code_units(codes):

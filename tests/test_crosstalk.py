@@ -258,15 +258,15 @@ def test_tap_units_follow_the_alu():
 def test_with_pre_tap_scales_the_paths():
     res = _fake_run()
     r = se.from_blocks(res, "long", post_units=4)
-    rq = choose.with_pre_tap(r, res, "long", 4, 2)
+    rq = se.with_pre_tap(r, res, "long", 4, 2)
     main = [p for p in rq.paths if p.lag == 0][0]
     pre = [p for p in rq.paths if p.lag == -1][0]
     assert main.rise[-1] == pytest.approx(r.paths[0].rise[-1] * 14 / 16)
     assert pre.rise[-1] == pytest.approx(-0.2 * 0.3 / 2)        # half the 4-unit post step
     assert rq.base - r.base == pytest.approx(2 * 0.2 * 0.3 / 4)
-    assert choose.with_pre_tap(r, res, "long", 4, 0) is r
+    assert se.with_pre_tap(r, res, "long", 4, 0) is r
     with pytest.raises(ValueError):
-        choose.with_pre_tap(r, res, "long", 8, 3)                # 11 of 20 units: no tap
+        se.with_pre_tap(r, res, "long", 8, 3)                # 11 of 20 units: no tap
 
 
 # ---- the lane's neighbours: the table and the PWL

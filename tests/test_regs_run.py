@@ -101,31 +101,14 @@ def fake(tmp_path, monkeypatch, body):
 CASE = {"vref_code": 1, "dly_code": 2, "tap_pre": 3, "tap_post": 4}
 
 
-def test_garbled_line_raises(tmp_path, monkeypatch):
-    fake(tmp_path, monkeypatch, "print('1 2 3 x 0 0 197121')")
-    with pytest.raises(RuntimeError, match="does not parse"):
-        regs_run.write_channel([CASE])
-
-
-def test_short_line_raises(tmp_path, monkeypatch):
-    fake(tmp_path, monkeypatch, "print('1 2 3 4 0 0')")
-    with pytest.raises(RuntimeError, match="does not parse"):
-        regs_run.write_channel([CASE])
-
-
-def test_wrong_line_count_raises(tmp_path, monkeypatch):
-    fake(tmp_path, monkeypatch, "print('1 2 3 4 0 0 4391425')\nprint('1 2 3 4 0 0 4391425')")
-    with pytest.raises(RuntimeError, match="output lines"):
-        regs_run.write_channel([CASE])
-
-
-def test_value_wider_than_field_raises(tmp_path, monkeypatch):
-    fake(tmp_path, monkeypatch, "print('64 2 3 4 0 0 4391425')")
-    with pytest.raises(RuntimeError, match="wider"):
-        regs_run.write_channel([CASE])
-
-
-def test_nonzero_exit_raises(tmp_path, monkeypatch):
-    fake(tmp_path, monkeypatch, "sys.exit(3)")
-    with pytest.raises(RuntimeError, match="exited"):
+@pytest.mark.parametrize("body, match", [
+    ("print('1 2 3 x 0 0 197121')", "does not parse"),                                   # garbled
+    ("print('1 2 3 4 0 0')", "does not parse"),                                          # short line
+    ("print('1 2 3 4 0 0 4391425')\nprint('1 2 3 4 0 0 4391425')", "output lines"),     # a line too many
+    ("print('64 2 3 4 0 0 4391425')", "wider"),                                          # 64 in 6 bits
+    ("sys.exit(3)", "exited"),                                                           # non-zero exit
+])
+def test_a_model_output_that_cannot_be_read_raises(tmp_path, monkeypatch, body, match):
+    fake(tmp_path, monkeypatch, body)
+    with pytest.raises(RuntimeError, match=match):
         regs_run.write_channel([CASE])
