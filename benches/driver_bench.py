@@ -4,10 +4,10 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
 (a) The ZQ replica table on transistors (benches/zq_bench.py replica_table: spice/zq.sp's zq_rep with its nodes at
     VDDQ/2, the one-bit codes' currents summed to all 128 codes, checked against whole codes 85, 106 and 127).
 (b) The logic's ZQ search on that table: logic/run.py train(plant) runs the sequencer RTL (with rtl/alu.sv) around
-    the plant {zq: ref_ohm 240, the pull-up and pull-down tables, cmp_offset_mv 0}. The comparator's offset is left
-    at 0: benches/zq_cmp_tb.sp measures it under 0.3 mV, a seventh of the 2.2 mV a code moves the pad at code 80.
-    The plant's slicer tables are a stand-in that this bench does not judge (offset t - 0.5 mV at trim t: a crossing
-    inside the range); only the ZQ codes are used. The bench fails when the search does not end done with error 0.
+    the plant {zq: ref_ohm 240, the pull-up and pull-down tables, cmp_offset_mv}, the offset that of the byte's ZQ
+    comparator with its fixed-seed mismatch, measured on transistors beside the table (benches/zq_bench.py logic_zq
+    and cmp_offset). The plant's slicer tables are a stand-in that this bench does not judge; only the ZQ codes are
+    used. The bench fails when the search does not end done with error 0.
 (c) The ALU's enables (logic/alu_run.py) at the codes found for the 40 and 60 ohm settings, taps off, and tx_drv's
     pull-up and pull-down impedance on transistors with the pad held at VDDQ/2 by a source: four tx_drv instances
     (pull-up: data high and pd_en low; pull-down: data low and pu_en low), R = (VDDQ/2) / I at 760 ps; a settling
@@ -21,7 +21,7 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
     peak-to-peak swing at the pad carries both sides (the high levels the pull-up side's share, the low levels the
     pull-down side's); the bench prints each side's share from the enables beside the measured figure.
 One transient of 780 ps holds (c) and (d): 11 tx_drv instances (the last level read is at about 750 ps).
-Prints: zq_pu_code, zq_pd_code, zq_pu_rep_ohm, zq_pd_rep_ohm, zq_cycles; pu40_ohm, pd40_ohm, pu60_ohm, pd60_ohm;
+Prints: zq_cmp_offset_mv, zq_pu_code, zq_pd_code, zq_pu_rep_ohm, zq_pd_rep_ohm, zq_cycles; pu40_ohm, pd40_ohm, pu60_ohm, pd60_ohm;
 deemph_db_N, deemph_nom_db_N, deemph_pu_share_db_N, deemph_pd_share_db_N (N = 0..6); deemph_err_db (worst |measured -
 nominal| over N = 0..6), deemph_top_db (measured at N = 6). Exits non-zero when ngspice fails, ZQ does not converge,
 a crossing or level is missing, or a figure is not finite.
@@ -192,21 +192,10 @@ def main():
     header, netlist = zq_bench.env("SIGNOFF_HEADER"), zq_bench.env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(zq_bench.env("SIGNOFF_DIR"))
     vdd = float(zq_bench.env("SIGNOFF_VDD"))
-    # (a) replica table
-    tab, err = zq_bench.replica_table(run_dir, header, netlist, vdd)
+    # (a) replica table, (b) the logic's ZQ search on it
+    tab, err, off, res = zq_bench.logic_zq(run_dir, header, netlist, vdd, who="driver")
     print(f"zq_sum_check_pct = {100 * err:.4f}")
-    # (b) the logic's ZQ search on it
-    try:
-        import run as logic_run
-    except ImportError as e:
-        fail(f"logic/run.py (the sequencer's trainer) cannot be imported: {e}")
-    plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
-             "vddq": vdd,
-             "slicer": {"r_offset_mv": [t - 0.5 for t in range(-31, 32)],
-                        "f_offset_mv": [t - 0.5 for t in range(-31, 32)]}}
-    res = logic_run.train(plant, workdir=str(run_dir / "train"))
-    if not res.get("done") or res.get("error", 1) != 0:
-        fail(f"ZQ did not converge: done {res.get('done')}, error {res.get('error')}")
+    print(f"zq_cmp_offset_mv = {off:.4f}")
     pu, pd = int(res["pu_code"]), int(res["pd_code"])
     print(f"zq_pu_code = {pu}")
     print(f"zq_pd_code = {pd}")

@@ -460,26 +460,30 @@ TMAX = 1.25e-12
 LEVELS = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")
 
 
-def deck(header, netlist, stim, tstop, run_dir=None, slicers=None):
+def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
     """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
     the schematics give it, FinFETs after merging).
 
-    slicers: the SPICE text of the two mismatched slicer copies sa_slicer_r and sa_slicer_f
-    (benches/lanetrain.py slicer_copies), or None for the slicers as drawn. With it the deck
-    includes that text (slicers.sp) and a copy of spice/rx_dq.sp whose two slicers call the copies
-    (rx_dq.sp), both written into run_dir."""
+    mism: the SPICE text of the lane's mismatched copies (benches/lanetrain.py copies of
+    MISMATCHED: the two slicers sa_slicer_r and sa_slicer_f), or None for the cells as drawn. With it
+    the deck includes that text (mismatch.sp) and copies of the levels that call those cells
+    (spice/rx_dq.sp) with their calls pointing at the copies (lanetrain.level_with_copies), all
+    written into run_dir."""
     levels = [ROOT / "spice" / f for f in LEVELS]
     extra = []
-    if slicers is not None:
+    if mism is not None:
         import lanetrain
         run_dir = pathlib.Path(run_dir)
-        (run_dir / "slicers.sp").write_text(
-            "* the lane's slicers with their fixed-seed mismatch (written by benches/lane.py)\n" + slicers)
-        (run_dir / "rx_dq.sp").write_text(
-            "* spice/rx_dq.sp with its slicers on the mismatched copies (written by benches/lane.py)\n"
-            + lanetrain.rx_dq_with_copies((ROOT / "spice" / "rx_dq.sp").read_text()))
-        levels = [run_dir / "rx_dq.sp" if p.name == "rx_dq.sp" else p for p in levels]
-        extra = [run_dir / "slicers.sp"]
+        (run_dir / "mismatch.sp").write_text(
+            "* the lane's cells with their fixed-seed mismatch (written by benches/lane.py)\n" + mism)
+        named = {e[2] for e in lanetrain.MISMATCHED}
+        for k, p in enumerate(levels):
+            if p.name in named:
+                (run_dir / p.name).write_text(
+                    f"* spice/{p.name} with its calls on the mismatched copies (written by benches/lane.py)\n"
+                    + lanetrain.level_with_copies(p.name, p.read_text()))
+                levels[k] = run_dir / p.name
+        extra = [run_dir / "mismatch.sp"]
     chan = ROOT / "channels" / f"chan_{CHANNEL}.sp"
     inc = [header, netlist] + [str(p) for p in extra + levels] + [str(chan)]
     vdd = float(env("SIGNOFF_VDD"))
@@ -696,11 +700,11 @@ def main(argv):
             sys.exit(f"lane: {e}")
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
-    slicers, _ = lanetrain.slicer_copies(pathlib.Path(netlist).read_text())
+    mism, _ = lanetrain.copies(pathlib.Path(netlist).read_text())
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8
     sent, tstop, stim = stimulus(nbits)
-    text, before, after = deck(header, netlist, stim, tstop, run_dir, slicers)
+    text, before, after = deck(header, netlist, stim, tstop, run_dir, mism)
     (run_dir / "lane.sp").write_text(text)
     print(f"lane: corner {corner}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
@@ -727,6 +731,7 @@ def main(argv):
     figs.update({"pu_code": record["pu_code"], "pd_code": record["pd_code"],
                  "trim_r": record["trim_r"], "trim_f": record["trim_f"],
                  "raw_offset_r_mv": record["raw_offset_r_mv"], "raw_offset_f_mv": record["raw_offset_f_mv"],
+                 "zq_cmp_offset_mv": record["zq_cmp_offset_mv"],
                  "train_cycles": record["train_cycles"], "vref_code": trained["vref_code"],
                  "dly_code": trained["dly"], "tap_pre_db": trained["tap_pre_db"],
                  "tap_post_db": trained["tap_post_db"],

@@ -5,9 +5,10 @@ bench's own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the run's f
 no results and write no cache):
 
 1. ZQ: the zq level's replica resistance against code on transistors (benches/zq_bench.py
-   replica_table), the plant's ZQ tables.
+   replica_table), the plant's ZQ tables; and the offset of the byte's ZQ comparator, which carries
+   the byte's fixed-seed mismatch (zq_bench.cmp_offset), the plant's comparator offset.
 2. The slicers: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched
-   device (benches/mismatch.py, instance tags "r" and "f", seed MISMATCH_SEED). The slicer bench's
+   device (benches/mismatch.py, instance tags "r" and "f", seed MISMATCH_SEED: MISMATCHED). The slicer bench's
    offset search (benches/slicer_bench.py run_pass) measures the trim's transfer on a slicer without
    mismatch at slicer_bench.NOM_CODES and each lane slicer's raw offset at trim 0; each slicer's
    plant table is its raw offset plus that transfer (slicer_bench.transfer).
@@ -25,8 +26,9 @@ no results and write no cache):
    the same plant) are the lane's codes. With every wire load doubled the lane writes the fixed
    settings of benches/lane_codes.toml the same way (`fixed_settings`; no block runs).
 
-The deck then uses the trained codes (lane.TRAINED) and the two mismatched slicer copies
-(`slicer_copies`, `rx_dq_with_copies`).
+The deck then uses the trained codes (lane.TRAINED) and the mismatched copies of MISMATCHED (the
+two slicers: `copies`, `level_with_copies`); the block runs' timing run carries the copies of the
+MISMATCHED cells that its levels call (model/blocks.py; none of them today).
 """
 import pathlib
 import re
@@ -40,9 +42,15 @@ sys.path.insert(0, str(ROOT))
 import lane  # noqa: E402
 import mismatch  # noqa: E402
 
-#: the seed of the lane's slicer mismatch (both slicers; their draws differ by instance tag)
-MISMATCH_SEED = 7
+#: the seed of the lane's mismatch (every mismatched instance; their draws differ by instance tag)
+MISMATCH_SEED = mismatch.BYTE_SEED
 SLICER_TAGS = ("r", "f")
+#: the lane's mismatched instances: (cell, instance tag, the level that calls it, the call's name).
+#: The two slicers of rx_dq; the ZQ comparator is the byte's one (benches/zq_bench.py ZQ_CMP_TAG),
+#: whose offset the training measures on its own (`train_lane`, step 1). The DQS receiver's list is
+#: drawn (benches/mismatch.py MATCHED, tag "q" in dqs_path's call xrx), but the lane does not carry
+#: it yet: with it the ss lane's DQS delay chain dropped strobes (docs/failures.md, "DQS path").
+MISMATCHED = (("sa_slicer", "r", "rx_dq.sp", "xsr"), ("sa_slicer", "f", "rx_dq.sp", "xsf"))
 
 
 def enables_of(alu_out):
@@ -67,25 +75,40 @@ def with_alu(codes, alu_out):
     return out
 
 
-def slicer_copies(netlist_text, seed=MISMATCH_SEED):
-    """The lane's two mismatched slicer copies: (SPICE text of sa_slicer_r and sa_slicer_f, their draws)."""
+def copies(netlist_text, entries=MISMATCHED, seed=MISMATCH_SEED):
+    """The mismatched copies (mismatch.apply) of the cells in `entries`: (SPICE text of every copy,
+    {tag: its draws})."""
     texts, draws = [], {}
-    for tag in SLICER_TAGS:
-        text, d = mismatch.apply(netlist_text, "sa_slicer", tag, seed)
+    for cell, tag, _, _ in entries:
+        text, d = mismatch.apply(netlist_text, cell, tag, seed)
         texts.append(text)
         draws[tag] = d
     return "\n".join(texts), draws
 
 
+def slicer_copies(netlist_text, seed=MISMATCH_SEED):
+    """The lane's two mismatched slicer copies: (SPICE text of sa_slicer_r and sa_slicer_f, their draws)."""
+    return copies(netlist_text, [e for e in MISMATCHED if e[0] == "sa_slicer"], seed)
+
+
+def level_with_copies(level, text, entries=MISMATCHED):
+    """The text of level file `level` (spice/rx_dq.sp, spice/dqs_path.sp) with each of its calls named
+    in `entries` pointing at that call's mismatched copy (CELL_TAG); raises unless each such call is
+    found once. A level that no entry names comes back unchanged."""
+    out = text
+    for cell, tag, lvl, inst in entries:
+        if lvl != level:
+            continue
+        out, n = re.subn(rf"(?m)^({inst} .*) {cell}$", rf"\1 {cell}_{tag}", out)
+        if n != 1:
+            raise ValueError(f"{level}: expected one call {inst} of {cell}, found {n}")
+    return out
+
+
 def rx_dq_with_copies(rx_dq_text):
     """spice/rx_dq.sp's text with its rising- and falling-edge slicers (xsr, xsf) calling the
     mismatched copies sa_slicer_r and sa_slicer_f; raises unless each call is found once."""
-    out = rx_dq_text
-    for inst, tag in (("xsr", "r"), ("xsf", "f")):
-        out, n = re.subn(rf"(?m)^({inst} .*) sa_slicer$", rf"\1 sa_slicer_{tag}", out)
-        if n != 1:
-            raise ValueError(f"rx_dq: expected one slicer call {inst}, found {n}")
-    return out
+    return level_with_copies("rx_dq.sp", rx_dq_text)
 
 
 def slicer_plant(nominal, raw_r, raw_f):
@@ -122,16 +145,18 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
             [(f"lane_{t}", f"sa_slicer_{t}", 0) for t in SLICER_TAGS]
     lo0 = [-slicer_bench.WIN1_MV] * len(insts)
     hi0 = [slicer_bench.WIN1_MV] * len(insts)
-    (tab, zq_err), thr = ngbatch.side_by_side([
+    (tab, zq_err), (cmp_off, cmp_hyst), thr = ngbatch.side_by_side([
         lambda: zq_bench.replica_table(zq_dir, header, netlist, vdd),
+        lambda: zq_bench.cmp_offset(zq_dir, header, netlist, vdd, "lane"),
         lambda: slicer_bench.run_pass(sl_dir, "pass1", insts, lo0, hi0, slicer_bench.N_IT1,
                                       header, netlist, copies)])
     log(f"lane: training: ZQ replica table done (bit-sum check {100 * zq_err:.4f} %)")
+    log(f"lane: training: ZQ comparator offset {cmp_off:.3f} mV (hysteresis {cmp_hyst:.3f} mV)")
     nominal = thr[:len(slicer_bench.NOM_CODES)]
     raw_r, raw_f = thr[len(slicer_bench.NOM_CODES):]
     log(f"lane: training: slicer raw offsets {raw_r:.2f} mV (r), {raw_f:.2f} mV (f)")
     # 3. the sequencer RTL on the plant
-    plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": 0.0},
+    plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": cmp_off},
              "vddq": vdd,
              "slicer": slicer_plant(nominal, raw_r, raw_f),
              "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": provisional_tap}}
@@ -145,6 +170,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     lane.TRAINED[(corner, channel)] = codes
     record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
               "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
+              "zq_cmp_offset_mv": cmp_off,
               "train_cycles": res["cycles"]["total"], "draws": draws, "plant": plant,
               "trained": ["pu_code", "pd_code", "enables", "trim_r", "trim_f"],
               "fixed": ["vref_code", "dly", "tap_pre_db", "tap_post_db"]}

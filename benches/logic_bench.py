@@ -44,7 +44,8 @@ BUILDS = [
     # name, top level, test module, parameters, the cases it must run
     ("seq", "seq", "test_seq", {},
      ["seq_tt", "seq_ss_r08", "seq_ss_r12", "seq_ff_r08", "seq_ff_r12", "seq_unreachable_20ohm",
-      "seq_unreachable_50kohm", "seq_pulldown_unreachable", "seq_trim_out_of_range", "seq_tt_noisy"]),
+      "seq_unreachable_50kohm", "seq_pulldown_unreachable", "seq_trim_out_of_range", "seq_tt_noisy",
+      "seq_tt_cmp_offset"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31"]),
     ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),

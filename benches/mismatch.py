@@ -60,7 +60,52 @@ MATCHED = {
         **{f"NM{k}2{j}": f"trim side 2 bit {j}, {what} (partner NM{k}1{j} on side 1)"
            for j in range(5) for k, what in (("f", "finger"), ("w", "bit switch"), ("s", "sign switch"))},
     },
+    "dqs_rx": {
+        # two differential stages, a (dqs_t on its left input) and b (the inputs swapped), their outputs
+        # cross-coupled and buffered into ck_r and ck_f: within a stage a difference of its pair or of
+        # its mirror load moves the stage's crossing off dqs_t = dqs_c; between the stages a
+        # difference moves ck_r against ck_f
+        "NMa1": "stage a input pair, dqs_t side (partner NMa2)",
+        "NMa2": "stage a input pair, dqs_c side (partner NMa1)",
+        "NMa3": "stage a mirror load, diode side (partner NMa4)",
+        "NMa4": "stage a mirror load, output side (partner NMa3)",
+        "NMb1": "stage b input pair, dqs_c side (partner NMb2)",
+        "NMb2": "stage b input pair, dqs_t side (partner NMb1)",
+        "NMb3": "stage b mirror load, diode side (partner NMb4)",
+        "NMb4": "stage b mirror load, output side (partner NMb3)",
+        "NMat": "stage a tail (partner NMbt: the two stages' currents, and so their delays)",
+        "NMbt": "stage b tail (partner NMat)",
+        "NMiap": "stage a output inverter, PMOS (partner NMibp on stage b)",
+        "NMian": "stage a output inverter, NMOS (partner NMibn)",
+        "NMibp": "stage b output inverter, PMOS (partner NMiap)",
+        "NMibn": "stage b output inverter, NMOS (partner NMian)",
+        "NMxap": "cross-couple onto ib, PMOS (partner NMxbp onto ia)",
+        "NMxan": "cross-couple onto ib, NMOS (partner NMxbn)",
+        "NMxbp": "cross-couple onto ia, PMOS (partner NMxap)",
+        "NMxbn": "cross-couple onto ia, NMOS (partner NMxan)",
+        "NMorp": "ck_r output buffer, PMOS (partner NMofp on ck_f)",
+        "NMorn": "ck_r output buffer, NMOS (partner NMofn)",
+        "NMofp": "ck_f output buffer, PMOS (partner NMorp)",
+        "NMofn": "ck_f output buffer, NMOS (partner NMorn)",
+    },
+    "zq_cmp": {
+        # a StrongARM as the slicer is, without trim: the input pair is input-referred one to one
+        "NM1": "input pair, inp side (partner NM2)",
+        "NM2": "input pair, inn side (partner NM1)",
+        "NM3": "PMOS latch pair, o1 side (partner NM4)",
+        "NM4": "PMOS latch pair, o2 side (partner NM3)",
+        "NM5": "NMOS latch pair, o1 side (partner NM6)",
+        "NM6": "NMOS latch pair, o2 side (partner NM5)",
+        "NM7": "o1 reset (partner NM8)",
+        "NM8": "o2 reset (partner NM7)",
+        "NM9": "x1 reset (partner NM10)",
+        "NM10": "x2 reset (partner NM9)",
+    },
 }
+
+#: the byte's fixed seed: every mismatched instance of the lane and of the ZQ level draws from it
+#: (benches/lanetrain.py; the instances' tags tell their draws apart)
+BYTE_SEED = 7
 
 KIT_MODEL = re.compile(r"^[np]mos_(rvt|lvt|slvt|sram)$", re.I)
 

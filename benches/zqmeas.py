@@ -163,3 +163,89 @@ def crossing(r, ref):
         if v0 <= ref < v1:
             raise ValueError(f"crossing: the table rises through {ref} between codes {c0} and {c1}")
     raise ValueError(f"crossing: {ref} ohm is not crossed between adjacent codes of the table")
+
+
+# ---- The ZQ comparator's offset, with the byte's fixed-seed mismatch
+
+#: the ramp: inp from VDDQ/2 - CMP_SPAN to VDDQ/2 + CMP_SPAN and back, CMP_STEPS clocks (1 ns each) a way
+CMP_SPAN_MV = 30.0
+CMP_STEPS = 240
+CMP_T0_NS = 1.5
+
+
+def cmp_offset_deck(header, netlist, copies_text, cell):
+    """The deck text of the comparator's offset run: `cell` (zq_cmp or a mismatched copy, whose SPICE
+    text is `copies_text`) at the ZQ level's levels and loads, as benches/zq_cmp_tb.sp's run 1 sets them
+    (inn from the 5k / 5k divider of VDDQ with its 200 fF, inp from the ramp behind 120 ohm, ck at 1 GHz
+    through 100 ohm, q into a kit INVx1_ASAP7_75t_R, the wire load on every net made here), with a
+    ramp of +-CMP_SPAN_MV in CMP_STEPS clocks each way. Each clock k (rising ck at k ns, k = 2 ..
+    2 CMP_STEPS + 1) prints "CMPREAD k q d": q 0.8 ns after the edge, d = v(inp) - v(inn) 10 ps before
+    it; the last line is "CMP_OFFSET_DONE"."""
+    if not isinstance(cell, str) or not cell.startswith("zq_cmp"):
+        raise ValueError(f"cmp_offset_deck: not a zq_cmp cell: {cell!r}")
+    span = CMP_SPAN_MV * 1e-3
+    t_top = CMP_T0_NS + CMP_STEPS
+    t_end = t_top + CMP_STEPS
+    kmax = 2 * CMP_STEPS + 1
+    return "\n".join([
+        "* zq_cmp offset with the fixed-seed mismatch (written by benches/zqmeas.py)",
+        f'.include "{header}"', f'.include "{netlist}"', copies_text,
+        ".option method=gear maxord=2", ".option abstol=1e-11 klu",
+        "vdd vdd 0 pwl(0 0 50p {vdd})", "vddq vddq 0 pwl(0 0 50p {vdd})",
+        "vck ckin 0 pulse(0 {vdd} 1n 20p 20p 480p 1n)", "rck ckin ck 100", "cck ck 0 {wire_ff*cap_scale*1f}",
+        "rr1 vddq vref {5k*res_scale}", "rr2 vref 0 {5k*res_scale}", "crf vref 0 {200f*cap_scale}",
+        "cwr vref 0 {wire_ff*cap_scale*1f}",
+        f"vramp inr 0 pwl(0 0 50p {{vdd/2 - {span:.6g}}} {CMP_T0_NS:g}n {{vdd/2 - {span:.6g}}} "
+        f"{t_top:g}n {{vdd/2 + {span:.6g}}} {t_end:g}n {{vdd/2 - {span:.6g}}})",
+        "rin inr inp 120", "cwi inp 0 {wire_ff*cap_scale*1f}",
+        f"xc inp vref ck q vdd 0 {cell}",
+        "xld 0 vdd q qn INVx1_ASAP7_75t_R", "cwq q 0 {wire_ff*cap_scale*1f}", "cwqn qn 0 {wire_ff*cap_scale*1f}",
+        ".control", f"tran 1p {t_end + 0.5:g}n 0 4p uic",
+        "let tlast = time[length(time) - 1]",
+        f"if tlast lt {(t_end + 0.5) * 0.999:.4f}e-9", 'echo "zq_cmp offset: the transient stopped early"', "quit",
+        "end",
+        "let vd = v(inp) - v(vref)", "let k = 2", f"while k le {kmax}",
+        "let tq = k * 1e-9 + 0.8e-9", "let ts = k * 1e-9 - 10e-12",
+        "meas tran qk find v(q) at=$&tq", "meas tran dk find vd at=$&ts",
+        'echo "CMPREAD $&k $&qk $&dk"', "let k = k + 1", "end",
+        'echo "CMP_OFFSET_DONE"', "quit", ".endc", ".end", ""])
+
+
+def cmp_offset(text, vdd):
+    """(offset_mv, hyst_mv) from the offset run's output: up = d at the first clock of the rising ramp
+    (k <= CMP_STEPS + 1) whose decision is 1 after a decision 0, dn = d at the first clock of the
+    falling ramp whose decision is 0 after a 1; offset = (up + dn) / 2 (positive: q = 1 needs inp that
+    much above inn), hyst = up - dn. Raises ValueError on a missing end line, a missing, doubled or
+    unparsed read, a value that is not finite, or a ramp on which the decision does not change (the
+    offset beyond +-CMP_SPAN_MV, or q stuck)."""
+    if "CMP_OFFSET_DONE" not in text:
+        raise ValueError("cmp_offset: the run did not end (no CMP_OFFSET_DONE)")
+    kmax = 2 * CMP_STEPS + 1
+    reads = {}
+    for line in text.splitlines():
+        f = line.split()
+        if f[:1] != ["CMPREAD"]:
+            continue
+        if len(f) != 4:
+            raise ValueError(f"cmp_offset: a read that does not parse: {line!r}")
+        k, q, d = int(f[1]), _num(f[2]), _num(f[3])
+        if k in reads:
+            raise ValueError(f"cmp_offset: clock {k} read twice")
+        reads[k] = (q, d)
+    if sorted(reads) != list(range(2, kmax + 1)):
+        raise ValueError(f"cmp_offset: {len(reads)} reads of clocks 2..{kmax}")
+    half = float(vdd) / 2
+    up = dn = None
+    prev = None
+    for k in range(2, kmax + 1):
+        q, d = reads[k]
+        b = q > half
+        if k <= CMP_STEPS + 1:
+            if up is None and prev is False and b:
+                up = d
+        elif dn is None and prev is True and not b:
+            dn = d
+        prev = b
+    if up is None or dn is None:
+        raise ValueError(f"cmp_offset: no decision change on a ramp of +-{CMP_SPAN_MV:g} mV (up {up}, dn {dn})")
+    return 1e3 * (up + dn) / 2, 1e3 * (up - dn)

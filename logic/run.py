@@ -19,7 +19,9 @@ Plant semantics (the harness's text gives the formulas): in the pull-up search t
 code under test pulls the ZQ pad up against ref_ohm to ground, and zq_hi = 1 when the pad is above
 VDDQ/2 + cmp_offset; in the pull-down search the pull-down replica at the code under test pulls down
 a copy of the pull-up replica at the pull-up code found, and zq_hi = 1 when that node is above
-VDDQ/2 + cmp_offset; each slicer's q = 1 when its offset at the present trim is below zero.
+VDDQ/2 + cmp_offset; in each search's second pass (zq_swap = 1, the comparator's inputs exchanged)
+zq_hi = 1 when VDDQ/2 is above the pad or node + cmp_offset; each slicer's q = 1 when its offset at
+the present trim is below zero.
 
 It raises ValueError on a plant it cannot use (a missing key, a list of the wrong length, a value that
 is not finite or a resistance that is not positive) and RuntimeError when the build fails or the RTL
@@ -55,9 +57,9 @@ CLK_HZ = 1.0e9
 SETTLE_CYCLES = 128
 VOTES = 15
 TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4)
-#: Phases with a watchdog (ZQ pull-up, pull-down, ALU step, two trims); the run may take each phase's
-#: full time-out and a few clocks between them before the trainer calls it hung.
-PHASES = 5
+#: Watchdog runs (the ZQ pull-up and pull-down searches two passes each, the ALU step, two trims); the
+#: run may take each one's full time-out and a few clocks between them before the trainer calls it hung.
+PHASES = 7
 MAX_CYCLES = PHASES * (TIMEOUT_CYCLES + 8) + 64
 
 RESULT_KEYS = ("finished", "pu_code", "pd_code", "trim_r", "trim_f", "done", "error", "cycles_zq_pu",

@@ -10,8 +10,10 @@
 //   max_cycles N                                        (the run fails past this many clocks)
 //
 // The plant, evaluated from the seq's outputs before each rising clock edge:
-//   zq_sel = 0: pad = VDDQ * ref / (R_pu[zq_code] + ref); zq_hi = pad > VDDQ/2 + offset
-//   zq_sel = 1: node = VDDQ * R_pd[zq_code] / (R_pu[pu_code] + R_pd[zq_code]); zq_hi = node > VDDQ/2 + offset
+//   zq_sel = 0: v = pad = VDDQ * ref / (R_pu[zq_code] + ref)
+//   zq_sel = 1: v = node = VDDQ * R_pd[zq_code] / (R_pu[pu_code] + R_pd[zq_code])
+//   the comparator, q = inp > inn + offset: zq_swap = 0, inp = v and inn = VDDQ/2: zq_hi = v > VDDQ/2 + offset;
+//   zq_swap = 1 (its inputs exchanged), zq_hi = VDDQ/2 > v + offset
 //   q_r = r_offset_mv[t_r + 31] < 0, q_f = f_offset_mv[t_f + 31] < 0, t from the signed-magnitude trims.
 // It exits 2 on a plant file it cannot read, and 3 when the seq does not finish within max_cycles.
 #include <cmath>
@@ -71,7 +73,7 @@ int main(int argc, char** argv) {
   }
   auto plant = read_plant(argv[1]);
   const double ref = plant["ref_ohm"][0], vddq = plant["vddq"][0];
-  const double thr = vddq / 2 + plant["cmp_offset_mv"][0] * 1e-3;
+  const double half = vddq / 2, offset = plant["cmp_offset_mv"][0] * 1e-3;
   const auto& pu = plant["pu_rep_ohm"];
   const auto& pd = plant["pd_rep_ohm"];
   const auto& ro = plant["r_offset_mv"];
@@ -93,13 +95,15 @@ int main(int argc, char** argv) {
   top->eval();
 
   auto plant_eval = [&]() {
+    double v;
     if (top->zq_sel == 0) {
       double r = pu[top->zq_code];
-      top->zq_hi = (vddq * ref / (r + ref)) > thr;
+      v = vddq * ref / (r + ref);
     } else {
       double rpu = pu[top->pu_code], rpd = pd[top->zq_code];
-      top->zq_hi = (vddq * rpd / (rpu + rpd)) > thr;
+      v = vddq * rpd / (rpu + rpd);
     }
+    top->zq_hi = top->zq_swap ? (half > v + offset) : (v > half + offset);
     top->q_r = ro[trim_value(top->trim_r) + 31] < 0;
     top->q_f = fo[trim_value(top->trim_f) + 31] < 0;
   };

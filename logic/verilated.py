@@ -22,8 +22,18 @@ def _digest(paths):
 
 def build_once(who, build_dir, top, sv, harness_text, owner, extra_args=()):
     """Build module `top` of `sv` with the C++ main `harness_text` into build_dir/obj (executable
-    `<top>_sim`), unless the digest of sv, the runner file `owner` and this file is the one built."""
+    `<top>_sim`), unless the digest of sv, the runner file `owner` and this file is the one built.
+    Benches run side by side may ask for the same build at once: the check and the build hold an
+    exclusive lock on build_dir/.lock, so one process builds and the others then find it built."""
+    import fcntl
     build_dir = pathlib.Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    with open(build_dir / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _build_locked(who, build_dir, top, sv, harness_text, owner, extra_args)
+
+
+def _build_locked(who, build_dir, top, sv, harness_text, owner, extra_args):
     exe = build_dir / "obj" / f"{top}_sim"
     stamp = build_dir / "digest"
     digest = _digest([sv, owner, __file__])
@@ -31,7 +41,6 @@ def build_once(who, build_dir, top, sv, harness_text, owner, extra_args=()):
         return exe
     if shutil.which("verilator") is None:
         raise RuntimeError(f"{who}: verilator is not on PATH")
-    build_dir.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(build_dir / "obj", ignore_errors=True)
     if stamp.exists():
         stamp.unlink()

@@ -8,7 +8,7 @@
 //                   RX  b[l] (from the 1:8 demultiplexer) ── des8to16 ── rx_word[l] ── prbs[l] checker
 //   DQS (channel 8): its driver copy's slice enables and its delay code (the strobe pattern is the tree's).
 //
-// The ZQ level takes zq_sel, zq_code (the code under test on its replica) and pu_code (the trained
+// The ZQ level takes zq_sel, zq_swap (its comparator's inputs exchanged, the second pass of each search), zq_code (the code under test on its replica) and pu_code (the trained
 // pull-up code, on the copy of the pull-up replica that the pull-down search is matched against).
 // Buses: lane or channel k of a bus of width W is bits [W*k + W-1 : W*k]. The comparator outputs zq_hi,
 // q_r and q_f come from clocked analog comparators and pass two flip-flops into the clk1 domain before
@@ -33,6 +33,7 @@ module byte_top (
     // ZQ level
     input  logic           zq_hi,
     output logic           zq_sel,
+    output logic           zq_swap,
     output logic [6:0]     zq_code,
     output logic [6:0]     pu_code,
     // slicer offset trim
@@ -107,7 +108,7 @@ module byte_top (
   // ---- training sequencer
   seq #(.NCH(9), .LANES(8)) u_seq (
       .clk(clk1), .rst_n(rst_n), .start(start),
-      .zq_hi(zq_s[1]), .zq_sel(zq_sel), .zq_code(zq_code), .pu_code(pu_code), .pd_code(pd_code),
+      .zq_hi(zq_s[1]), .zq_sel(zq_sel), .zq_swap(zq_swap), .zq_code(zq_code), .pu_code(pu_code), .pd_code(pd_code),
       .drive_sel(drive_sel), .odt_sel(odt_sel), .tap_pre(tap_pre), .tap_post(tap_post),
       .pu_en(pu_en), .pd_en(pd_en), .sel_pre(sel_pre), .sel_post(sel_post), .odt_en(odt_en),
       .q_r(qr_s2), .q_f(qf_s2), .trim_cal(trim_cal), .trim_r(trim_r), .trim_f(trim_f),

@@ -2,6 +2,12 @@
 //   1. ZQ pull-up search: the pull-up replica against the external 240 ohm reference (zq_sel = 0);
 //   2. ZQ pull-down search: the pull-down replica against a copy of the pull-up replica set to the
 //      pull-up code just found (zq_sel = 1);
+//      each ZQ search runs twice: first with the comparator's inputs as drawn (zq_swap = 0), then with
+//      them exchanged (zq_swap = 1: the comparator compares the reference against the node) and its
+//      decision inverted; the result is the mean of the two codes, rounded up. An offset of the
+//      comparator moves the two passes' crossings by the same amount either way, so the mean holds
+//      the crossing without it to within a code (chopping; with the byte's fixed-seed mismatch the
+//      comparator's offset is about 11 mV, five codes at code 80);
 //   3. the ALU step: the slice enables of the driver and the ODT (module alu, combinational, inside
 //      this module) are loaded from the new codes and the tap and drive settings;
 //   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer, of each lane in turn
@@ -13,7 +19,7 @@
 // [lo, hi] with dec(lo) = dec(0) and dec(hi) /= dec(0) is halved until hi = lo + 1. The crossing is
 // then always between two adjacent codes, whatever the plant's polarity; a table that is not
 // monotone still ends on an adjacent pair whose decisions differ.
-//   - pull-up:   dec = zq_hi, 1 when the replica is too strong (R_pu below the reference). It must read
+//   - pull-up:   dec = zq_hi (inverted while zq_swap = 1), 1 when the replica is too strong (R_pu below the reference). It must read
 //                0 at code 0 (all legs off) and 1 at code 127. Result: lo, the strongest code that is
 //                not too strong (R_pu just above the reference; within one code of the crossing).
 //   - pull-down: dec = zq_hi, 1 when the pull-down replica is too weak (R_pd above R_pu). It must read
@@ -27,7 +33,8 @@
 // SETTLE_CYCLES default 128: the seq runs on the 1 GHz word clock, and 128 ns are seven time
 // constants (a settling error under 1/1000 of a step, well under half a code of 1/128) of the 240 ohm
 // reference with 76 pF on the ZQ pad, ten times a pad and package of a few pF; the slicer's trim DAC
-// settles far faster. The whole training is then about 34 decisions of 145 clocks, about 5 us.
+// settles far faster. The whole training is then about 52 decisions of 145 clocks (9 a ZQ search's
+// pass, 8 a trim), about 7.5 us.
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -43,7 +50,8 @@
 //   15 the state register held a value outside its states
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
-// timing is broken (the default allows 16 decisions where a phase takes at most 9).
+// timing is broken (the default allows 16 decisions where a phase takes at most 9; each pass of a ZQ
+// search restarts it).
 //
 // Codes stay safe on a failure: pu_code, pd_code, trim_r and trim_f always show the last good result
 // of their search (reset: PU_SAFE, PD_SAFE, trim 0), and take a new one only when its search ends
@@ -58,6 +66,7 @@
 //   zq_sel, zq_code  the ZQ level has its own replica legs: zq_code is the code under test, zq_sel picks
 //                    the comparator's input (0: the ZQ pad, pull-up search; 1: the internal node of the
 //                    pull-down search), so the driver keeps its good codes during a calibration;
+//   zq_swap          the second pass of each ZQ search: the ZQ level exchanges its comparator's inputs;
 //   drive_sel, odt_sel, tap_pre, tap_post, pu_en, pd_en, sel_pre, sel_post, odt_en  the ALU step: the
 //                    alu sits in this module, and its outputs are registered here (held during training,
 //                    loaded at the ALU step, and following the settings while idle);
@@ -84,6 +93,7 @@ module seq #(
     // ZQ
     input  logic                 zq_hi,
     output logic                 zq_sel,
+    output logic                 zq_swap,
     output logic [6:0]           zq_code,
     output logic [6:0]           pu_code,
     output logic [6:0]           pd_code,
@@ -128,6 +138,8 @@ module seq #(
   logic [WW-1:0]   wd;       // the phase's watchdog
   logic [6:0]      lo, hi, probe;
   logic            d0;       // decision at index 0
+  logic            zsw;      // the ZQ search's second pass: comparator inputs exchanged
+  logic [6:0]      lo_a;     // the first pass's code
   logic            start_d;
   logic [6:0]      pu_good, pd_good;
   logic [6*LANES-1:0] tr_good, tf_good;
@@ -148,7 +160,7 @@ module seq #(
   logic [7:0]      qr8, qf8;  // the decisions padded to the lane counter's range
   assign qr8        = 8'(q_r);
   assign qf8        = 8'(q_f);
-  assign sample     = zq_phase ? zq_hi : ((phase == P_TR) ? qr8[ln] : qf8[ln]);
+  assign sample     = zq_phase ? (zq_hi ^ zsw) : ((phase == P_TR) ? qr8[ln] : qf8[ln]);
   assign dec        = (32'(ones) > (VOTES / 2));
 
   // The interval after a decision at `probe` (used in step K_MID).
@@ -161,6 +173,17 @@ module seq #(
   assign nsum = {1'b0, nlo} + {1'b0, nhi};
   assign mid  = nsum[7:1];
   assign more = (nhi - nlo) > 7'd1;
+
+  // The mean of the two passes' codes, rounded up: where the node sits exactly at VDDQ/2 at a code c
+  // (a tie, no offset) the passes give c and c - 1, and the mean is c, the search rule's strongest
+  // code not too strong.
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic [6:0] mean2(input logic [6:0] c1, input logic [6:0] c2);
+    logic [7:0] sum2;
+    sum2 = {1'b0, c1} + {1'b0, c2} + 8'd1;
+    return sum2[7:1];  // bit 0 is dropped by the halving
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // Trim index u = t + 31 (0..62) to the signed-magnitude trim code.
   function automatic logic [5:0] trim_code(input logic [6:0] u);
@@ -175,6 +198,7 @@ module seq #(
 
   // Outputs: the code under test during its own search, the last good one otherwise.
   assign zq_sel   = (phase == P_PD);
+  assign zq_swap  = zq_phase && zsw;
   assign zq_code  = zq_phase ? probe : 7'd0;
   assign pu_code  = pu_good;
   assign pd_code  = pd_good;
@@ -237,6 +261,7 @@ module seq #(
     phase <= P_IDLE;
     state <= S_IDLE;
     probe <= 7'd0;
+    zsw   <= 1'b0;
   endtask
 
   // Probe a new index: restart the settle wait.
@@ -259,6 +284,8 @@ module seq #(
       hi      <= 7'd0;
       probe   <= 7'd0;
       d0      <= 1'b0;
+      zsw     <= 1'b0;
+      lo_a    <= 7'd0;
       start_d <= 1'b0;
       pu_good <= PU_SAFE;
       pd_good <= PD_SAFE;
@@ -276,6 +303,7 @@ module seq #(
           done  <= 1'b0;
           error <= 4'd0;
           ln    <= 3'd0;
+          zsw   <= 1'b0;
           begin_phase(P_PU);
         end
       end else if (32'(wd) >= TIMEOUT_CYCLES) begin
@@ -331,17 +359,22 @@ module seq #(
                 end else begin
                   // The search has ended on an adjacent pair.
                   case (phase)
-                    P_PU:
-                    if (nlo == 7'd0) fail(4'd2);
-                    else begin
-                      pu_good <= nlo;
-                      begin_phase(P_PD);
-                    end
-                    P_PD:
-                    if (nlo == 7'd0) fail(4'd4);
-                    else begin
-                      pd_good <= nlo;
-                      begin_phase(P_ALU);
+                    P_PU, P_PD:
+                    if (nlo == 7'd0) fail((phase == P_PU) ? 4'd2 : 4'd4);
+                    else if (!zsw) begin
+                      // the first pass: keep its code, run the search again with the inputs swapped
+                      lo_a <= nlo;
+                      zsw  <= 1'b1;
+                      begin_phase(phase);
+                    end else begin
+                      zsw <= 1'b0;
+                      if (phase == P_PU) begin
+                        pu_good <= mean2(lo_a, nlo);
+                        begin_phase(P_PD);
+                      end else begin
+                        pd_good <= mean2(lo_a, nlo);
+                        begin_phase(P_ALU);
+                      end
                     end
                     P_TR: begin
                       tr_good[6*ln+:6] <= trim_code(nhi);

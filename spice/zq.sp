@@ -1,13 +1,18 @@
 * zq: ZQ calibration level (hand-written, leaf instances only): the pull-up replica against the external 240 ohm on
 * zq_pad, the pull-down replica against a copy of the pull-up replica on the internal node nd, the VDDQ/2 reference, the
-* input select and the comparator.
+* input select, the comparator's input swap and the comparator.
 *
 * Ports: zq_pad (the 240 ohm reference to vss is outside, on the board), pu_code0..6 and pd_code0..6 (the 7-bit codes
-* under test, binary), zq_sel, ck (the sequencer's clock), zq_hi (the comparator's decision), vdd, vddq, vss.
+* under test, binary), zq_sel, zq_swap, ck (the sequencer's clock), zq_hi (the comparator's decision), vdd, vddq, vss.
 * Port added to the zq row of "bytepodslice: blocks and ports" (SPICE above them), and why: zq_sel picks the compared
 * node (0: zq_pad, the pull-up search; 1: nd, the pull-down search). The sequencer reads the decision at both ends
 * of each search's range, code 0 included, so a select decoded from the codes (pd_code = 0 for the pad) would read
 * the pad at the pull-down search's first end; the sequencer (rtl/seq.sv) drives zq_sel.
+* zq_swap (after zq_sel) exchanges the comparator's two inputs (cells/zq_swap.sch), offset cancellation by chopping:
+* the comparator carries a fixed-seed mismatch offset (about -11 mV on the byte's copy, 5 codes of the pull-up search),
+* so the sequencer runs each ZQ search twice, once straight (zq_swap = 0) and once with zq_swap = 1, where the comparator
+* compares the reference against the selected node and the sequencer inverts that search's decision; the mean of the two
+* searches' codes cancels the comparator's input-referred offset. The sequencer (rtl/seq.sv) drives zq_swap.
 *
 * zq_rep: the replica legs, one zq_leg group per code bit b (size s = 2^b quarter-slice units: bit b carries
 * 2^b / 4 driver slices, the driver's hybrid code with its thermometer groups of two full slices written in binary; the
@@ -25,17 +30,20 @@
 *
 * zq: zq_rep; zq_mux, which makes the reference VDDQ / 2 (two equal resistors of {5k*res_scale} and {200f*cap_scale}
 * of decoupling, its text gives the sizes), selects zq_pad (zq_sel = 0) or nd (zq_sel = 1) onto the comparator's inp
-* and takes the reference through its matched always-on gate onto inn; zq_cmp (inp = the selected node,
-* inn = the reference) gives zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up replica is stronger than
-* 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy.
+* and takes the reference through its matched always-on gate (its outputs cin, the selected node, and cref, the reference);
+* zq_swap passes them straight (zq_swap = 0: cp = cin, cn = cref) or exchanged (zq_swap = 1: cp = cref, cn = cin), through
+* one transmission gate on either output, so both comparator inputs keep like impedances; zq_cmp (inp = cp, inn = cn)
+* gives zq_hi = 1 when cp is above cn. Straight, zq_hi = 1 when the selected node is above VDDQ/2: on the pad, the pull-up
+* replica is stronger than 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy. Swapped, zq_hi is the
+* inverse (plus the comparator's offset with the opposite sign), which the sequencer inverts back.
 * Figures: benches/zq_bench.py (replica resistance against code, the crossing codes, the level's decisions through the
 * mux and comparator), benches/zq_cmp_tb.sp (the comparator). Measured (signoff sim signoff/bytepodslice.toml zq
 * --corner tt, ss, ff at commit 83b9e6c): the pull-up replica meets 240 ohm nearest at code 80 / 105 / 61 and the
 * pull-down against it at 80 / 102 / 62 (tt / ss / ff); code 127 reads 198.17 ohm at ss and code 40 365.99 ohm at ff,
 * so the range holds at both ends; at the codes on either side of each crossing the level's decisions through zq_mux
 * and zq_cmp are right wherever the table puts the node 0.5 mV or more from VDDQ/2.
-* Wire load: one {wire_ff*cap_scale*1f} on each gate line made here and on nd and zq_pad; the leaves carry their own
-* (the reference, the comparator inputs).
+* Wire load: one {wire_ff*cap_scale*1f} on each gate line made here and on nd and zq_pad; the leaves carry their
+* own (the reference, the mux outputs, the swap's select and outputs).
 
 .subckt zq_rep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss
@@ -107,9 +115,10 @@ cpad zq_pad vss {wire_ff*cap_scale*1f}
 .ends zq_rep
 
 .subckt zq zq_pad pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
-+ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 zq_sel ck zq_hi vdd vddq vss
++ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 zq_sel zq_swap ck zq_hi vdd vddq vss
 xrep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss zq_rep
 xmux zq_pad nd zq_sel cin cref vdd vddq vss zq_mux
-xcmp cin cref ck zq_hi vdd vss zq_cmp
+xswp cin cref zq_swap cp cn vdd vss zq_swap
+xcmp cp cn ck zq_hi vdd vss zq_cmp
 .ends zq

@@ -90,35 +90,54 @@ CORNERS = [
 
 # ---- reference answers (the search rules of rtl/seq.sv, on the plant's own decisions)
 
-def zq_hi_pu(plant, code):
+def comparator(plant, v, swap=0):
+    """zq_hi of the ZQ comparator (q = inp > inn + offset) for the compared node at v volts: its inputs as
+    drawn (swap 0: inp = v, inn = VDDQ/2) or exchanged (swap 1: inp = VDDQ/2, inn = v)."""
+    half, off = plant["vddq"] / 2, plant["zq"]["cmp_offset_mv"] * 1e-3
+    return half > v + off if swap else v > half + off
+
+
+def zq_hi_pu(plant, code, swap=0):
     z = plant["zq"]
-    thr = plant["vddq"] / 2 + z["cmp_offset_mv"] * 1e-3
     r = z["pu_rep_ohm"][code]
-    return plant["vddq"] * z["ref_ohm"] / (r + z["ref_ohm"]) > thr
+    return comparator(plant, plant["vddq"] * z["ref_ohm"] / (r + z["ref_ohm"]), swap)
 
 
-def zq_hi_pd(plant, pu_code, code):
+def zq_hi_pd(plant, pu_code, code, swap=0):
     z = plant["zq"]
-    thr = plant["vddq"] / 2 + z["cmp_offset_mv"] * 1e-3
     rpu, rpd = z["pu_rep_ohm"][pu_code], z["pd_rep_ohm"][code]
-    return plant["vddq"] * rpd / (rpu + rpd) > thr
+    return comparator(plant, plant["vddq"] * rpd / (rpu + rpd), swap)
 
 
-def expect_pu(plant):
-    """The strongest code not too strong, or None when no adjacent pair 0 -> 1 exists above code 0."""
-    d = [zq_hi_pu(plant, c) for c in range(128)]
+def _pass_pu(plant, swap):
+    # the seq's decision: zq_hi, inverted in the swapped pass
+    d = [zq_hi_pu(plant, c, swap) != bool(swap) for c in range(128)]
     if d[0] or not d[127]:
         return None
     c = max(k for k in range(127) if not d[k] and d[k + 1])
     return c if c > 0 else None
 
 
-def expect_pd(plant, pu_code):
-    d = [zq_hi_pd(plant, pu_code, c) for c in range(128)]
+def _pass_pd(plant, pu_code, swap):
+    d = [zq_hi_pd(plant, pu_code, c, swap) != bool(swap) for c in range(128)]
     if not d[0] or d[127]:
         return None
     c = max(k for k in range(127) if d[k] and not d[k + 1])
     return c if c > 0 else None
+
+
+def expect_pu(plant):
+    """The pull-up search's result: in each pass (the comparator's inputs as drawn, then exchanged with
+    the decision inverted) the strongest code not too strong, and the mean of the two rounded up;
+    None when either pass finds no adjacent pair 0 -> 1 above code 0."""
+    a, b = _pass_pu(plant, 0), _pass_pu(plant, 1)
+    return None if a is None or b is None else (a + b + 1) // 2
+
+
+def expect_pd(plant, pu_code):
+    """The pull-down search's result against the pull-up copy at pu_code, as expect_pu's two passes."""
+    a, b = _pass_pd(plant, pu_code, 0), _pass_pd(plant, pu_code, 1)
+    return None if a is None or b is None else (a + b + 1) // 2
 
 
 def expect_trim(table):

@@ -3,7 +3,8 @@
 
 The comparator's input moves towards its new level with a time constant of TAU_CYCLES clocks after each
 code change (the ZQ pad's RC: the seq's settle wait must cover it), and zq_hi compares the settled
-part with VDDQ/2 + the comparator offset. The slicer decisions follow their trim at once. With
+part with VDDQ/2 + the comparator offset (tb/plant.py comparator: with zq_swap high its inputs are
+exchanged, VDDQ/2 against the node). The slicer decisions follow their trim at once. With
 noise_mv > 0 each decision adds a Gaussian input noise of that rms (a seeded generator), which the
 seq's majority of votes must ride out.
 """
@@ -53,15 +54,14 @@ class SeqPlant:
         return vddq * rpd / (rpu + rpd)
 
     async def run(self):
-        z = self.zq["zq"]
-        thr = self.zq["vddq"] / 2 + z["cmp_offset_mv"] * 1e-3
         n = len(self.plants)
         tr_w = self.h["trim_r"]
         tf_w = self.h["trim_f"]
         while self.running:
             await FallingEdge(self.clk)
             self.v += (self.target() - self.v) * self.alpha
-            self.h["zq_hi"].value = int(self.v + self.rng.gauss(0.0, 1.0) * self.noise > thr)
+            v = self.v + self.rng.gauss(0.0, 1.0) * self.noise
+            self.h["zq_hi"].value = int(P.comparator(self.zq, v, int(self.h["zq_swap"].value)))
             tr = int(tr_w.value)
             tf = int(tf_w.value)
             qr = qf = 0

@@ -12,10 +12,11 @@ from record import Case
 from seqplant import SeqPlant, expected, trim_value
 
 CLK_PS = 1000
-#: Clocks the seq may take before the bench calls it hung: its five phases' time-outs and a margin
-#: (the TIMEOUT_CYCLES the bench builds it with, from $LOGIC_TIMEOUT_CYCLES).
+#: Clocks the seq may take before the bench calls it hung: its seven watchdog runs' time-outs (the ZQ
+#: searches' two passes each, the ALU step, two trims) and a margin (the TIMEOUT_CYCLES the bench
+#: builds it with, from $LOGIC_TIMEOUT_CYCLES).
 TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
-MAX_CYCLES = 5 * (TIMEOUT + 8) + 64
+MAX_CYCLES = 7 * (TIMEOUT + 8) + 64
 SAFE = (80, 80)
 
 
@@ -35,7 +36,8 @@ async def run_training(dut, plant, settings=None, noise_mv=0.0):
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 2)
-    h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_code", "pu_code", "q_r", "q_f", "trim_r", "trim_f")}
+    h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_swap", "zq_code", "pu_code", "q_r", "q_f",
+                                      "trim_r", "trim_f")}
     pl = SeqPlant(dut.clk, h, [plant], noise_mv=noise_mv)
     cocotb.start_soon(pl.run())
     dut.start.value = 1
@@ -85,11 +87,12 @@ async def corner_case(dut, case, name, settings):
     c.check("pd_code", r["pd"] == pd, f"{r['pd']} (expected {pd})")
     c.check("trim_r", r["tr"] == tr, f"{r['tr']} (expected {tr})")
     c.check("trim_f", r["tf"] == tf, f"{r['tf']} (expected {tf})")
-    # Physical bounds: each replica within 3 % of the resistance at which the comparator turns (the
-    # reference, or the pull-up copy, moved by the comparator's offset); a code is 1.3 to 2.5 % there.
+    # Physical bounds: each replica within 3 % of the resistance at which a comparator without offset
+    # turns (the reference, or the pull-up copy: the two passes' mean cancels the offset); a code is
+    # 1.3 to 2.5 % there.
     z = plant["zq"]
     vddq = plant["vddq"]
-    thr = vddq / 2 + z["cmp_offset_mv"] * 1e-3
+    thr = vddq / 2
     rpu, rpd = z["pu_rep_ohm"][r["pu"]], z["pd_rep_ohm"][r["pd"]]
     t_pu = z["ref_ohm"] * (vddq / thr - 1)
     t_pd = rpu * thr / (vddq - thr)
@@ -201,4 +204,27 @@ async def seq_tt_noisy(dut):
     c.check("pd_code within one code of the answer at that pull-up", abs(r["pd"] - pd) <= 1, f"{r['pd']} ({pd})")
     c.check("trim_r within one step", abs(r["tr"] - tr) <= 1, f"{r['tr']} (noiseless {tr})")
     c.check("trim_f within one step", abs(r["tf"] - tf) <= 1, f"{r['tf']} (noiseless {tf})")
+    c.end()
+
+
+@cocotb.test()
+async def seq_tt_cmp_offset(dut):
+    """The tt plant with the comparator's offset of the byte's fixed-seed mismatch (-11 mV, five codes of
+    the pull-up at code 80): the two passes of each ZQ search must put both codes within one code of the
+    answer of a comparator without offset, where one pass alone lands five codes off."""
+    spec = next(x for x in P.CORNERS if x[0] == "tt")
+    _, proc, rs, raw_r, raw_f, pol_r, pol_f, _ = spec
+    plant = P.corner_plant(proc, rs, raw_r, raw_f, pol_r, pol_f, cmp_offset_mv=-11.0)
+    clean = P.corner_plant(proc, rs, raw_r, raw_f, pol_r, pol_f, cmp_offset_mv=0.0)
+    c = Case("seq_tt_cmp_offset")
+    r = await run_training(dut, plant)
+    pu0 = P.expect_pu(clean)
+    pd0 = P.expect_pd(clean, r["pu"])
+    one_pass = P._pass_pu(plant, 0)
+    c.check("finished, done, no error", r["finished"] and r["done"] == 1 and r["error"] == 0,
+            f"done {r['done']} error {r['error']}")
+    c.check("pu_code by the two passes' rule", r["pu"] == P.expect_pu(plant), f"{r['pu']} ({P.expect_pu(plant)})")
+    c.check("pu_code within one code of no offset", abs(r["pu"] - pu0) <= 1, f"{r['pu']} (no offset {pu0})")
+    c.check("pd_code within one code of no offset at that pull-up", abs(r["pd"] - pd0) <= 1, f"{r['pd']} ({pd0})")
+    c.check("one pass alone is off by more", abs(one_pass - pu0) >= 3, f"one pass {one_pass}, no offset {pu0}")
     c.end()

@@ -75,9 +75,14 @@ def run_main(tmp_path, monkeypatch, capsys, pu40_mid=40.0):
     monkeypatch.setenv("SIGNOFF_VDD", str(VQ))
     tab = {s: [1e9] + [19200.0 / k for k in range(1, 128)] for s in ("pu", "pd", "pu_copy")}
     monkeypatch.setattr(db.zq_bench, "replica_table", lambda *a: (tab, 1e-5))
+    monkeypatch.setattr(db.zq_bench, "cmp_offset", lambda *a: (-10.8, 0.2))
     train = {"done": True, "error": 0, "pu_code": 80, "pd_code": 81,
              "cycles": {"zq_pu": 10, "zq_pd": 12}}
-    monkeypatch.setitem(sys.modules, "run", types.SimpleNamespace(train=lambda plant, workdir: train))
+
+    def trainer(plant, workdir):
+        assert plant["zq"]["cmp_offset_mv"] == -10.8        # the comparator's measured offset
+        return train
+    monkeypatch.setitem(sys.modules, "run", types.SimpleNamespace(train=trainer))
     outs = [enables(13, 13, 0), enables(9, 9, 0)] + [enables(18, 18, n) for n in db.SETTINGS]
     monkeypatch.setitem(sys.modules, "alu_run", types.SimpleNamespace(alu_many=lambda cases: outs))
     cols = {"v(vddq)": np.full(T.size, VQ), "i(vzpu40)": current(40.0, pu40_mid, "pu"),

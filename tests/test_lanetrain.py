@@ -217,3 +217,50 @@ def test_run_model_makes_its_channels_runs_and_exits_naming_a_failure(monkeypatc
     monkeypatch.setattr(blocks, "run_blocks", broken)
     with pytest.raises(SystemExit, match="data_short"):
         lane.run_model("unused", "tt", "short")
+
+
+def cells_text(*cells):
+    return "\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells)
+
+
+#: the DQS receiver's entry, of the form of lanetrain.MISMATCHED (drawn, not carried by the lane yet)
+DQS_RX = ("dqs_rx", "q", "dqs_path.sp", "xrx")
+
+
+def test_copies_hold_every_mismatched_instance_and_the_dqs_path_calls_its_receivers_copy():
+    text, draws = lanetrain.copies(cells_text("sa_slicer"))
+    subckts = [ln.split()[1] for ln in text.splitlines() if ln.startswith(".subckt")]
+    assert subckts == ["sa_slicer_r", "sa_slicer_f"] and set(draws) == {"r", "f"}
+    entries = lanetrain.MISMATCHED + (DQS_RX,)
+    text, draws = lanetrain.copies(cells_text("sa_slicer", "dqs_rx"), entries)
+    subckts = [ln.split()[1] for ln in text.splitlines() if ln.startswith(".subckt")]
+    assert subckts == ["sa_slicer_r", "sa_slicer_f", "dqs_rx_q"] and draws["q"] != draws["r"]
+    dp = (ROOT / "spice" / "dqs_path.sp").read_text()
+    assert lanetrain.level_with_copies("dqs_path.sp", dp) == dp      # the lane's own entries
+    out = lanetrain.level_with_copies("dqs_path.sp", dp, entries)
+    assert [ln for ln in out.splitlines() if ln.startswith("xrx ")] == \
+        ["xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx_q"]
+    assert [ln for ln in out.splitlines() if not ln.startswith("xrx ")] == \
+        [ln for ln in dp.splitlines() if not ln.startswith("xrx ")]
+    odt = (ROOT / "spice" / "odt.sp").read_text()
+    assert lanetrain.level_with_copies("odt.sp", odt) == odt
+    with pytest.raises(ValueError, match="xrx"):
+        lanetrain.level_with_copies("dqs_path.sp", dp.replace("\nxrx ", "\n* xrx "), entries)
+
+
+def test_block_run_deck_carries_the_receivers_copy_in_place_of_the_level(tmp_path):
+    import blocks
+    net = tmp_path / "cells.spice"
+    net.write_text(cells_text("dqs_rx", "dly_cell", "dqs_xc"))
+    top = ["xdp dqs_t dqs_c d0 d1 d2 d3 d4 d5 ck_r ck_f vdd 0 dqs_path"]
+    entries = [DQS_RX]
+    text, _ = blocks._assemble("timing", "h.sp", str(net), ("dqs_path.sp",), [], top, ["* stim"],
+                               {f"d{i}": 0 for i in range(6)}, ["ck_r"], {}, 1e-9, 1e-12, entries)
+    assert f'.include "{ROOT / "spice" / "dqs_path.sp"}"' not in text
+    assert ".subckt dqs_rx_q " in text and "xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx_q" in text
+    plain, _ = blocks._assemble("timing", "h.sp", str(net), ("dqs_path.sp",), [], top, ["* stim"],
+                                {f"d{i}": 0 for i in range(6)}, ["ck_r"], {}, 1e-9, 1e-12)
+    assert f'.include "{ROOT / "spice" / "dqs_path.sp"}"' in plain and "dqs_rx_q" not in plain
+    with pytest.raises(ValueError, match="no level"):
+        blocks._assemble("timing", "h.sp", str(net), ("odt.sp",), [], top, [], {}, [], {}, 1e-9, 1e-12,
+                         entries)

@@ -43,28 +43,34 @@ def test_known_answer():
     c = res["cycles"]
     assert c["zq_pu"] > 0 and c["zq_pd"] > 0 and c["trim"] > 0
     assert c["total"] >= c["zq_pu"] + c["zq_pd"] + c["trim"]
-    # 9 decisions in each ZQ search, 8 in each trim, each settle + votes + 1 clocks.
+    # 9 decisions in each of a ZQ search's two passes, 8 in each trim, each settle + votes + 1 clocks.
     per = run.SETTLE_CYCLES + run.VOTES + 1
-    assert c["zq_pu"] == 9 * per and c["zq_pd"] == 9 * per and c["trim"] == 16 * per
+    assert c["zq_pu"] == 18 * per and c["zq_pd"] == 18 * per and c["trim"] == 16 * per
     assert res["clk_hz"] == 1e9
 
 
 def test_crossing_between_codes_and_offset():
     # Crossing between codes 63 and 64 (R(63) = 241.3, R(64) = 237.5 for num = 15200); a +20 mV
-    # comparator offset moves the threshold up: zq_hi needs 240 / (R + 240) > 0.5 + 0.02 / 0.7, i.e.
-    # R < 212.0 ohm: R(71) = 214.1, R(72) = 211.1: the result is 71.
+    # comparator offset moves the first pass's threshold up: zq_hi needs 240 / (R + 240) > 0.5 + 0.02
+    # / 0.7, i.e. R < 212.0 ohm: R(71) = 214.1, R(72) = 211.1: that pass ends on 71. The second pass
+    # (inputs exchanged, decision inverted) is too strong where 240 / (R + 240) >= 0.5 - 0.02 / 0.7, R
+    # <= 269.1 ohm: R(56) = 271.4, R(57) = 266.7: it ends on 56. The mean, rounded up: 64, within a
+    # code of 63, the answer without offset; -20 mV gives the two passes the other way round.
     pu = replica(num=15200.0)
     r = slicer(0.0, 2.5)
     assert run.train(plant(pu, replica(num=15200.0), r, r))["pu_code"] == 63
-    res = run.train(plant(pu, replica(num=15200.0), r, r, off=20.0))
-    assert res["pu_code"] == 71 and res["error"] == 0
+    for off in (20.0, -20.0):
+        res = run.train(plant(pu, replica(num=15200.0), r, r, off=off))
+        assert res["pu_code"] == 64 and res["error"] == 0
 
 
 def test_pull_down_follows_pull_up():
     # The pull-down is matched to the pull-up at the code found, not to the reference: with the
-    # pull-up at 80 (240 ohm) and R_pd(k) = 28800 / k, R_pd > 240 up to k = 119, 240 at 120 (not above).
+    # pull-up at 80 (240 ohm) and R_pd(k) = 28800 / k, R_pd > 240 up to k = 119 and 240 at 120, a tie:
+    # the first pass ends on 119 (node at VDDQ/2 is not too weak), the second on 120 (its inverted
+    # decision calls the tie too weak), and the mean rounds up to 120.
     res = run.train(plant(replica(), replica(num=28800.0), slicer(0, 2.5), slicer(0, 2.5)))
-    assert res["error"] == 0 and (res["pu_code"], res["pd_code"]) == (80, 119)
+    assert res["error"] == 0 and (res["pu_code"], res["pd_code"]) == (80, 120)
 
 
 def test_trim_ends_of_range_and_polarities():
@@ -101,8 +107,9 @@ def test_trim_out_of_range():
     assert res["error"] == 8 and res["done"] is False
     assert (res["trim_r"], res["trim_f"]) == (0, 0)
     # The ZQ codes were found before the trim and are kept: a pull-down equal to the pull-up is above
-    # R_pu(80) = 240 ohm up to code 79.
-    assert (res["pu_code"], res["pd_code"]) == (80, 79)
+    # R_pu(80) = 240 ohm up to code 79 and equal at 80, a tie: the passes end on 79 and 80, the mean
+    # rounded up is 80.
+    assert (res["pu_code"], res["pd_code"]) == (80, 80)
     # The falling slicer beyond range the other way (-100 mV, opposite polarity: q = 1 at both ends):
     # error 9, and the rising slicer's trim found before it is kept: 3 + 2.5 t is below zero up to
     # t = -2 and +0.5 mV at t = -1, the result.

@@ -109,3 +109,20 @@ def test_sa_slicer_list_matches_the_cell():
     for pair in (("NM1", "NM2"), ("NM3", "NM4"), ("NM5", "NM6"), ("NM9", "NM10")):
         for d in pair:
             assert d in dict(draws)
+
+
+@pytest.mark.parametrize("cell", ["dqs_rx", "zq_cmp"])
+def test_dqs_rx_and_zq_cmp_lists_match_their_cells(cell):
+    # every listed device is in the drawn cell and gets a draw; every device with a partner in the
+    # cell is listed, and only the bias (dqs_rx) or the clock inverter, tail and output latch
+    # (zq_cmp) are left out
+    text = (ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+    copy, draws = mismatch.apply(text, cell, "x", 7)
+    assert [d for d, _ in draws] == list(mismatch.MATCHED[cell])
+    devices = [ln.split()[0] for ln in text.splitlines() if ln.startswith("NM")]
+    left = sorted(set(devices) - set(mismatch.MATCHED[cell]))
+    if cell == "dqs_rx":
+        assert left == ["NMbias"]
+    else:
+        assert all(d.startswith(("NMC", "NMT", "NMB", "NMS", "NMR")) for d in left) and "NM1" not in left
+    assert copy.splitlines()[0].startswith(f".subckt {cell}_x ")

@@ -178,3 +178,58 @@ def test_deemph_summary_worst_either_order():
         db.deemph_summary({n: float(n) for n in range(6)})
     with pytest.raises(ValueError):
         db.deemph_summary({**base, 3: float("nan")})
+
+
+# ---- the comparator's offset run
+
+def cmp_reads(offset_mv, hyst_mv=0.0, vdd=0.7, drop=None, extra=""):
+    """The offset run's output of a comparator with a known offset and hysteresis on the ramp of
+    cmp_offset_deck: d at clock k on the rising ramp from -span to +span, then falling back."""
+    n, span = zqmeas.CMP_STEPS, zqmeas.CMP_SPAN_MV
+    lines = ["Circuit: zq_cmp offset"]
+    q = 1.0 * vdd                       # the first decision: the latch's power-up state, high
+    for k in range(2, 2 * n + 2):
+        t = k - zqmeas.CMP_T0_NS
+        d = -span + 2 * span * t / n if t <= n else span - 2 * span * (t - n) / n
+        up = k <= n + 1
+        thr = offset_mv + (hyst_mv / 2 if up else -hyst_mv / 2)
+        if k > 3:
+            q = vdd if d > thr else 0.0
+        if k == 3:
+            q = 0.0
+        if k != drop:
+            lines.append(f"CMPREAD {k} {q:.6g} {d * 1e-3:.9g}")
+    return "\n".join(lines) + extra + "\nCMP_OFFSET_DONE\n"
+
+
+@pytest.mark.parametrize("off, hyst", [(-10.8, 0.0), (7.3, 0.5), (0.0, 0.2)])
+def test_cmp_offset_known_answer(off, hyst):
+    o, h = zqmeas.cmp_offset(cmp_reads(off, hyst), 0.7)
+    step = 2 * zqmeas.CMP_SPAN_MV / zqmeas.CMP_STEPS          # the ramp's step a clock
+    assert o == pytest.approx(off, abs=step) and h == pytest.approx(hyst, abs=2 * step)
+    assert abs(o - off) < 0.5 * abs(off) + step        # a factor of two or a sign is caught
+
+
+def test_cmp_offset_refuses_a_ramp_without_a_change_a_missing_or_garbled_read():
+    with pytest.raises(ValueError, match="no decision change"):
+        zqmeas.cmp_offset(cmp_reads(40.0), 0.7)             # beyond the ramp's span
+    with pytest.raises(ValueError, match="reads"):
+        zqmeas.cmp_offset(cmp_reads(1.0, drop=100), 0.7)
+    with pytest.raises(ValueError, match="twice"):
+        zqmeas.cmp_offset(cmp_reads(1.0, extra="\nCMPREAD 100 0.7 0.001"), 0.7)
+    with pytest.raises(ValueError, match="parse"):
+        zqmeas.cmp_offset(cmp_reads(1.0, extra="\nCMPREAD 100 0.7"), 0.7)
+    with pytest.raises(ValueError):
+        zqmeas.cmp_offset(cmp_reads(1.0, extra="\nCMPREAD 500 nan 0.001"), 0.7)
+    with pytest.raises(ValueError, match="did not end"):
+        zqmeas.cmp_offset(cmp_reads(1.0).replace("CMP_OFFSET_DONE", ""), 0.7)
+
+
+def test_cmp_offset_deck_ramp_and_cell():
+    text = zqmeas.cmp_offset_deck("h.sp", "n.sp", ".subckt zq_cmp_z a\n.ends", "zq_cmp_z")
+    assert "xc inp vref ck q vdd 0 zq_cmp_z" in text and ".subckt zq_cmp_z a" in text
+    n = zqmeas.CMP_STEPS
+    assert f"while k le {2 * n + 1}" in text
+    assert "{vdd/2 - 0.03} 1.5n {vdd/2 - 0.03}" in text and f"{1.5 + n:g}n {{vdd/2 + 0.03}}" in text
+    with pytest.raises(ValueError):
+        zqmeas.cmp_offset_deck("h.sp", "n.sp", "", "sa_slicer")

@@ -466,12 +466,18 @@ ohm; the pull-down replica is matched on an internal node against a copy of the 
 that code. `zq_mux` makes the VDDQ/2 reference (a resistor divider) and selects the pad or the
 internal node on a `zq_sel` port, a port added to the zq row of "bytepodslice: blocks and ports" (SPICE above them) because the sequencer reads the
 comparator at code 0 of each search (a select decoded from the codes would read the wrong node
-there); `zq_cmp` is a PMOS-input StrongARM with a NAND set-reset latch. The ALU (`rtl/alu.sv`, run by
+there); `zq_swap` (four transmission gates) passes the compared node and the reference to the
+comparator straight or exchanged, on a `zq_swap` port added to the same row: the sequencer runs each
+ZQ search twice, the second time exchanged with its decision inverted, and keeps the mean of the two
+codes, which cancels the comparator's offset (with the byte's fixed-seed mismatch about -11 mV, five
+codes of the pull-up search; docs/failures.md); `zq_cmp` is a PMOS-input StrongARM with a NAND
+set-reset latch. The ALU (`rtl/alu.sv`, run by
 `logic/alu_run.py`) fills the post-tap steps with the binary groups so that every setting 0..6 dB is
 within 0.43 dB on both sides and the enabled units within 8.5 % of each code, over every code pair from
 40 to 127 with the other side within 5 codes (`tests/test_alu.py`, the RTL against a Python statement
-of its rule). The driver bench (`benches/driver_bench.py`) measures the replica on transistors, runs
-the logic's ZQ search on it (`logic/run.py` train), takes the ALU's enables and measures tx_drv.
+of its rule). The driver bench (`benches/driver_bench.py`) measures the replica and the byte's ZQ comparator offset
+on transistors, runs the logic's ZQ search on them (`logic/run.py` train), takes the ALU's enables and
+measures tx_drv.
 
 | bench (commit) | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -500,7 +506,7 @@ to the table of blocks, why.
 |---|---|
 | `regs` | register block on an 8-bit address bus; the map (address, field, width, reset) is the file's first comment. Per channel (DQ 0..7, DQS 8): vref_code (reset 32), dly_code (0), tap_pre, tap_post (0 dB), drive_sel (40 ohm), odt_sel (60 ohm); start, PRBS mode, seed and pattern selects; status (busy, done, error, phase, lane), the trained codes, PRBS lock and errors, alignment |
 | `prbs` | PRBS7 (x^7 + x^6 + 1, the lane bench's pattern), PRBS15 (x^15 + x^14 + 1), PRBS31 (x^31 + x^28 + 1), 16 bits a word clock, bit 0 first in time; checker with lock after 8 error-free words, then a free-running reference so that one bit in error counts once; saturating count |
-| `seq` | the training: ZQ pull-up search against the 240 ohm reference, pull-down search against a copy of the pull-up, the ALU step (the `alu` of each channel inside it, outputs registered), the trims of both slicers of each lane. Every search is a bisection whose direction is read from the two ends of the range, so a trim of either polarity converges; a settle wait of 128 clocks after each code change (seven time constants of 240 ohm with 76 pF) and a majority of 15 comparator samples a decision; a watchdog on each phase; error codes listed in the file; the codes stay at their last good values (reset: ZQ 80/80, trims 0) on a failure |
+| `seq` | the training: ZQ pull-up search against the 240 ohm reference, pull-down search against a copy of the pull-up, each search twice (the second with the ZQ comparator's inputs exchanged through `zq_swap` and its decision inverted) and the mean of the two codes kept, which cancels the comparator's offset; the ALU step (the `alu` of each channel inside it, outputs registered), the trims of both slicers of each lane. Every search is a bisection whose direction is read from the two ends of the range, so a trim of either polarity converges; a settle wait of 128 clocks after each code change (seven time constants of 240 ohm with 76 pF) and a majority of 15 comparator samples a decision; a watchdog on each phase; error codes listed in the file; the codes stay at their last good values (reset: ZQ 80/80, trims 0) on a failure |
 | `ser16to8` | a 1 GHz word to two 2 GHz d words: the low half first, d0 first in time through the 8:1 tree, so bit 0 of the word leaves first |
 | `des8to16` | two or three 2 GHz b words to a 1 GHz word: a search on the training word 16'hE4B1 (all 16 rotations differ) picks the bit shift and the half-word phase (one of 16 shifts) and holds it |
 | `byte_top` | 8 DQ lanes (generator or user words -> ser16to8 -> d; b -> des8to16 -> rx_word -> checker), DQS's settings, the clock divider (the word clock is clk2 halved), two-flop synchronizers on the comparator outputs |
@@ -543,10 +549,10 @@ with one lane (9 + 9 ZQ decisions, 16 trim decisions, 144 clocks each, and the A
 20.7 thousand with eight lanes (the bench reads the status every 64 clocks; about 21 us at 1 GHz, under
 the 25 us of the stretch row training_time, which the model's bench judges).
 
-The logic `[[fault]]` (`tests/faults/logic_zq_off_by_one.patch`) makes the pull-up search keep the first
-code past the crossing; on a patched copy the logic bench reports 22 failed checks (the pull-up and the
-pull-down codes at every corner, the byte's training; run by `signoff run signoff/bytepodslice.toml
---only faults` at 7e78cba, whose clean half, the whole spec, was stopped here for its cost).
+The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
+pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
+cancelled; on a patched copy the logic bench must fail with the case seq_tt_cmp_offset's pull-up code
+(`signoff run` applies it in its faults check).
 
 ### The slicer's offset over fixed-seed mismatch runs (`slicer` bench)
 
@@ -598,8 +604,11 @@ ZQ codes, enables and trims alone and writes the fixed taps, Vref and DQS delay 
 `benches/lane_codes.toml` through the register the same way (`trained_codes` in `signoff/pending`); the
 model bench trains its ZQ codes and trims as the lane does before its block runs:
 
-- ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), and the
-  sequencer RTL's pull-up and pull-down searches on that table (`logic/run.py`, Verilator).
+- ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), the
+  offset of the byte's ZQ comparator, which carries the byte's fixed-seed mismatch (12 mV sigma on
+  its input pair, both latch pairs and the reset devices, tag z: `zq_bench.cmp_offset`, a 482 ns ramp
+  of +-30 mV in 0.25 mV steps a clock at the level's sources and loads), and the sequencer RTL's
+  pull-up and pull-down searches on that table with that offset (`logic/run.py`, Verilator).
 - The ALU's enables (`rtl/alu.sv` inside the sequencer): the driver's pull-up, pull-down and tap-select
   enables at the 40 ohm setting and the ODT's at 60 ohm, from the ZQ codes and the channel's taps.
 - Trims: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched device of the
@@ -618,8 +627,11 @@ model bench trains its ZQ codes and trims as the lane does before its block runs
   the deck's codes. The run prints them (vref_code, dly_code, tap_pre_db, tap_post_db, skew_n1_ps,
   skew_n2_ps) and the model's eye at its own pattern, strobes and tap (model_eye_mv, model_error_pct).
 
-The tx bench runs on the fixed codes of `benches/lane_codes.toml` (pu = pd = 80, bits 3 and 4 on the
-post tap), and the rx_demux bench on its DQS delay code a corner.
+The driver and tx benches train their ZQ codes as the lane does (the replica table and the byte's
+comparator offset on transistors, the sequencer's searches: `zq_bench.logic_zq`); the tx bench runs
+`benches/tx_tb.sp` on the ALU's enables at those codes, the 40 ohm drive, the 60 ohm ODT and the long
+channel's provisional 4 dB post tap (`benches/tx_bench.py`). The rx_demux bench runs on its DQS delay
+code a corner.
 
 ## Layout of the repository
 
@@ -628,7 +640,7 @@ post tap), and the rx_demux bench on its DQS delay code a corner.
 | `cells/*.sch` | transistor leaf cells (xschem), on the project's ASAP7 FinFET symbols `cells/asap7/` |
 | `spice/*.sp` | the hand-written levels above them: ser8to1, tx_drv, odt, rx_dq, dqs_path, rx_demux |
 | `channels/*.sp` | chan_long and chan_short, generated by `model/channel.py` (committed; `rebuilt` compares them with `build/channels`) |
-| `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py`, the model bench `model_bench.py` |
+| `benches/` | ngspice decks (`*_tb.sp`; the rx_demux bench is `rx_demux_tb.py` around its deck), the lane bench (`lane.py`, `lane.sp`, `lanemeas.py`, `lanemerge.py`, `lane_codes.toml`), `lanecompare.py`, `eye_plot.py`, `eye_scan.py`, the model bench `model_bench.py`, the driver, tx, zq and slicer command benches (`driver_bench.py`, `tx_bench.py`, `zq_bench.py`, `slicer_bench.py`) |
 | `rtl/` | the byte's logic, SystemVerilog, one module a file |
 | `logic/` | the trainer (`run.py`, `train_harness.cpp`): the sequencer RTL around a plant; the ALU runner (`alu_run.py`) and the register runner (`regs_run.py`: a channel register written and read back through `rtl/regs.sv`), both under Verilator through `verilated.py` (build once, run a line a case) |
 | `tb/` | the logic bench's cocotb cases and plant models (run by `benches/logic_bench.py`) |

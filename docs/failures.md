@@ -210,6 +210,17 @@ One note each: symptom; cause; fix. Newest last within each block.
   code one UI earlier, 31 (the eye centre 29 ps after code 42's strobe is, one UI on, 33.5 ps before it, at
   3.15 ps a code; the deserializer's alignment takes the whole UI), which loads no node with bit 5.
 
+- Symptom, open: with the DQS receiver's matched devices carrying the byte's fixed-seed mismatch
+  (benches/mismatch.py lists them: both stages' pairs, mirror loads and tails, the cross-couple and
+  the output buffers), the ss lane's DQS delay chain dropped strobes, at the nominal load on the DQS
+  code the model then chose (52, where the runs without it chose 33) and at the doubled load on the
+  fixed code 31 (scratch runs of `signoff sim ... lane --corner ss` on the change, not a commit; tt
+  kept every strobe). Cause: the receiver's offset moves its crossings and so the strobe's duty, and
+  the loaded chain at ss passes no level much shorter than the strobe's half period (the open item
+  above); the model's timing run kept its strobes at each of its five measured codes, in windows far
+  shorter than the lane's 320 bits, so it did not show the loss. Fix, not built yet: the half-rate strobe path; until then the lane's DQS receiver is
+  drawn without mismatch (signoff/pending, lane_mismatch).
+
 ## Logic (rtl/, the logic bench)
 
 - Symptom: in the first byte_top case every register read 0 instead of its reset value (pu_code 0, Vref
@@ -256,6 +267,24 @@ One note each: symptom; cause; fix. Newest last within each block.
   maximum step, where the comparator alone had run. Cause: the comparator's regeneration at the fast
   corner's clock edge within one 4 ps step (not resolved further). Fix: a 2 ps maximum step in the zq
   bench's level run (the ff run then completes with every decision right).
+
+- Symptom: once the byte's ZQ comparator carried the fixed-seed mismatch on its matched devices (input
+  pair, both latch pairs, the reset devices: benches/mismatch.py), its offset read about -11 mV at every
+  corner (zq_bench.cmp_offset; -0.3 to -0.4 mV without mismatch), and the logic's pull-up search,
+  which ends where the pad crosses VDDQ/2 plus that offset, moved the pull-up code by about five codes
+  (2.2 mV a code at code 80) and the driver's 40 ohm pull-up by about 7 %, most of the row's 10 %
+  (scratch runs of the driver bench on the change before the fix; the pull-down, matched to that
+  pull-up's copy through the same comparator, moved far less). Cause: a StrongARM whose pair halves
+  are one device each has the pair's 17 mV sigma; at three sigma the pull-up would leave its 10 %.
+  Larger pair devices alone do not cure it: a scratch run with the pair, tail and latch at 16 and 4
+  times their fingers read a 15 mV offset without mismatch, the kickback of the larger pair onto the
+  reference divider's node (its 200 fF) against the pad's. Fix: chopping. The zq level exchanges the
+  comparator's inputs on a new port zq_swap (cell zq_swap, four transmission gates), and the sequencer
+  runs each ZQ search twice, the second time swapped with its decision inverted, and keeps the mean of
+  the two codes (rtl/seq.sv); an input-referred offset moves the two passes' crossings opposite ways,
+  so the mean lands within a code of the crossing without it (the logic bench's case
+  seq_tt_cmp_offset: -11 mV on the tt plant, one pass five codes off). The training takes 2.6 us
+  more (two passes of nine decisions a search).
 
 ## Slicer trim linearity and the slicer mismatch bench
 Three linear trims were tried on scratch decks (the sa_slicer's core as committed with a new trim, an
@@ -379,3 +408,11 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   by truncating it and writing it again; an ngspice that read it in between found no OSDI line and no
   FinFET model. Fix: the file is written under another name and moved into place (os.replace), and left
   alone when it already holds the same lines; a test fails on any write to .spiceinit in place.
+- Symptom: the driver and tx benches, started side by side in a fresh tree (`signoff sim` on a copy
+  with no build/logic), exited 1 in the ALU runner's Verilator build: "c++: fatal error: Killed signal
+  terminated program cc1plus" in one, "internal compiler error: Segmentation fault" in the other. Cause:
+  both built rtl/alu.sv into the same folder at once, each removing the other's object folder while it
+  compiled (`.ci/run` builds the runners in its tests before `signoff run`, so CI had not met it; the
+  trainer's build held a lock already). Fix: logic/verilated.py holds an exclusive lock on the build
+  folder over its check and build; a test starts three builds at once on a stand-in verilator and
+  counts one build (it counts three on the code before).
