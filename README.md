@@ -10,21 +10,22 @@ trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load 
 demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This version
 carries PRBS7 at 16 Gb/s through the long and the short channel with every data-path block as
 transistors, on codes that the lane trained at each corner: ZQ codes, driver and ODT enables and slicer
-trims found by the sequencer RTL on that corner's replica and slicer runs (with fixed-seed mismatch on
-the slicers), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
+trims found by the sequencer RTL on that corner's replica, comparator and slicer runs (with fixed-seed
+mismatch on the slicers and on the ZQ comparator, whose offset the chopped ZQ search cancels), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
 runs, written through the channel's register; both channel neighbours are driven as the byte's other
 DQ bits (launched as the victim is: the driver's measured pad edges, the same tap, the victim's pad
 timing plus the worst skew of the byte's budget): no error in 256 compared bits at tt, ss and ff on
-either channel, an eye of 99.2 mV at ss on the long channel (80 needed), and the model's eye at the
-lane's own pattern and strobes within 6.4 % of the transistors' at every corner. The driver meets 40
+either channel, an eye of 98.0 mV at ss on the long channel (80 needed), and the model's eye at the
+lane's own pattern and strobes within 5.9 % of the transistors' at every corner. The driver meets 40
 and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB within 1 dB after ZQ at every
 corner; the slicer's offset after the logic's trim is at most 6.8 mV over 20 mismatch runs; the short
 channel's statistical eye width at 1e-12 with both neighbours' crosstalk is well above 0.35 UI; the
 logic bench, its latencies and the reset test pass. Open (`signoff/pending`): the long channel's eye
 width at 1e-12 with both neighbours' crosstalk (0.299 UI at tt, against 0.35), the long lane with
 doubled wire loads at ss and ff (1 and 9 errors of 256 on the fixed codes; the ss eye at the strobes,
-88.7 mV, meets its row), the retraining at that load, the OpenROAD flow, the channel-mode registers and
-the datasheet.
+88.2 mV, meets its row), the retraining at that load, the DQS receiver's mismatch in the lane (with it
+the ss lane's delay chain dropped strobes), the OpenROAD flow, the channel-mode registers and the
+datasheet.
 
 ## Block diagram
 
@@ -58,11 +59,10 @@ noiseless in transient: a run of N bits with no error shows those N bits, not an
 
 ### The lane: PRBS7 at 16 Gb/s through the long and the short channel (schematic, trained codes)
 
-Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 0662020 (this
-version), equal figure for figure to `signoff sim signoff/bytepodslice.toml lane --corner C --at
-wire_ff=0.15` on a clean clone of b1a3f05 (tt, ss and ff side by side), whose lane at this load is the
-same. Each run trains first ("Trained codes" below: ZQ, the
-ALU's enables and both slicers' trims by the sequencer RTL, with the slicers' fixed-seed mismatch),
+Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 15d2343 (this
+version). Each run trains first ("Trained codes" below: ZQ, the
+ALU's enables and both slicers' trims by the sequencer RTL, with the slicers' and the ZQ comparator's
+fixed-seed mismatch; the chopped ZQ search cancels the comparator's offset),
 makes its own block runs on those codes (the long channel's data run and the timing run, side by side)
 and takes the model's choice of taps, Vref and DQS delay code through the channel's register, then runs
 one ngspice deck of 320 bits (24 preamble, 256 compared, 40 of pipeline) on the reduced deck of "What a
@@ -75,10 +75,13 @@ bench's block runs by `benches/model_bench.py --launch-table`).
 | corner | ZQ codes pu / pd | trims r / f (raw offsets) | chosen: post tap, Vref code, DQS code, skews n1 / n2 | errors / bits compared | eye height at the strobe | energy | model's eye at the lane's pattern (model_error_pct) | limit (row) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 80 / 80 | 5 / 4 (13.4 / 12.2 mV) | 5 dB, 36, 47, +10 / +10 ps | 0 / 256 | 113.7 mV | 0.825 pJ/bit | 108.7 mV (4.4 %) | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**); model within 20 % (model_agreement: **met** at every corner) |
-| ss | 104 / 101 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 33, +10 / +10 ps | 0 / 256 | 99.2 mV | 0.750 pJ/bit | 92.8 mV (6.4 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: not met, by 0.8 mV) |
+| ss | 105 / 102 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 33, +10 / +10 ps | 0 / 256 | 98.0 mV | 0.752 pJ/bit | 92.2 mV (5.9 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: not met, by 2.0 mV) |
 | ff | 61 / 62 | 5 / 4 (13.4 / 12.2 mV) | 5 dB, 35, 50, +10 / -10 ps | 0 / 256 | 107.2 mV | 0.917 pJ/bit | 107.7 mV (0.4 %) | |
 
-No pre tap is chosen at any corner. On the fixed codes of the version before (4 dB post tap, Vref code
+At tt and ff every figure but the CPU equals that of the `.ci/run` of 0662020 (the chopped search
+lands on the codes the single search found there); at ss it ends one code stronger on either side (105 / 102, the
+nearest codes, against 104 / 101), and the eye reads 98.0 mV against 99.2. No pre tap is chosen at any
+corner. On the fixed codes of the version before (4 dB post tap, Vref code
 32, DQS codes 48 / 31 / 46, neighbours at +10 / +10 ps; a clean clone of 1614841) the eyes were 101.9 /
 86.4 / 75.3 mV and the model's 93.6 / 67.4 / 63.7 mV (8.2 / 22.0 / 15.5 %): the trained Vref sits at
 the eye's vertical centre (8 to 18 mV above code 32 on those runs' strobes), the DQS code
@@ -88,12 +91,12 @@ not there (docs/failures.md). At ss the ZQ codes set the driver to 40 ohm (52 oh
 
 Short channel (bench `lane_short`, `benches/lane.py --channel short`, the same slice, DQS pair and
 neighbours over chan_short, trained as the long lane, its block runs on the short channel), the runs
-of the same `.ci/run` (ss also by `signoff sim` on the clone of b1a3f05, the same figures):
+of the same `.ci/run`:
 
 | corner | chosen: post tap, Vref code, DQS code, skews n1 / n2 | errors / bits compared | eye height at the strobe | energy | model's eye (model_error_pct) |
 |---|---|---|---|---|---|
 | tt | 1 dB, 33, 47, +2 / +2 ps | 0 / 256 | 291.3 mV | 0.795 pJ/bit | 296.2 mV (1.7 %) |
-| ss | 1 dB, 33, 51, 0 / 0 ps | 0 / 256 | 265.7 mV | 0.729 pJ/bit | 274.3 mV (3.2 %) |
+| ss | 1 dB, 33, 51, 0 / 0 ps | 0 / 256 | 265.6 mV | 0.734 pJ/bit | 272.6 mV (2.6 %) |
 | ff | 2 dB, 32, 52, 0 / 0 ps | 0 / 256 | 298.2 mV | 0.898 pJ/bit | 298.4 mV (0.1 %) |
 
 Rows prbs_short and prbs_short_bits: **met** (on the fixed codes of 1614841 the eyes were 304.9 /
@@ -105,9 +108,9 @@ With every wire load doubled (`--at wire_ff=0.3`) the lanes keep the fixed taps,
 (4 dB, 32, and 48 / 31 / 46) and make no block runs: trained at that load at ss the model's choice (5
 dB, Vref 37, DQS code 15) read 1 error in 255 compared bits and an eye of 64.7 mV, against 88.7 mV on
 the fixed codes (same clone), so the retraining at that load waits for the DQS path it needs there
-(`trained_codes`). On the fixed codes (the same `.ci/run` of 0662020, whose runs at this load equal
-those of 9e0db86 figure for figure): tt 0 / 256, 62.0 mV, 0.858 pJ/bit (energy_wire2x: **met**); ss 1 error of 256
-with an eye of 88.7 mV at the strobes (eye_height_wire2x, at least 80 mV at ss: **met**; prbs_wire2x:
+(`trained_codes`). On the fixed codes (the same `.ci/run` of 15d2343; at tt and ff equal figure for
+figure to those of 0662020 and 9e0db86): tt 0 / 256, 62.0 mV, 0.858 pJ/bit (energy_wire2x: **met**); ss 1 error of 256
+with an eye of 88.2 mV at the strobes (eye_height_wire2x, at least 80 mV at ss: **met**; prbs_wire2x:
 **open**); ff 9 errors of 256, 23.7 mV (prbs_wire2x: **open**; with the earlier neighbours, at 743fde0
 on fixed codes, ff gave 0 / 256 and 48.8 mV). At ss the DQS delay chain keeps its strobes
 (consecutive strobes 0.72 to 1.33 UI apart; with the earlier neighbours it lost strobes there, 0.38 to
@@ -120,18 +123,25 @@ the run's eye.npz in 1 ps steps over +-40 ps, the strobes of both slicers moved 
 delay code would move them. The
 energy is the charge from vdd and vddq (TX tree and driver, RX with ODT, Vref DAC, slicers and demux,
 both DQS driver copies with their clock stage, their ODT and the DQS path) over the compared bits,
-times the supply. In the `.ci/run` above each long-channel deck took 5.4 to 7.0 CPU seconds a bit (29
-to 37 minutes of one core for its 320 bits), the short channel's 5.3 to 6.2; before it, at the nominal
-load, the long lane's block runs took 1,041 to 1,122 CPU-s and the short lane's 544 to 604.
+times the supply. In the `.ci/run` above each long-channel deck took 5.9 to 8.2 CPU seconds a bit (32
+to 44 minutes of one core for its 320 bits), the short channel's 5.7 to 6.6; before it, at the nominal
+load, the long lane's block runs took 937 to 1,045 CPU-s and the short lane's 510 to 549. The same
+decks at tt and ff took 10 to 20 % more CPU seconds a bit than in the `.ci/run` of 0662020 on the same
+codes (5.4 to 7.0 there); the decks are the same, and the cause of the difference was not measured
+(the runs of a `.ci/run` share the machine).
 
-TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the same signoff run): 76.4 ps at ss and
-88.3 ps at ss with doubled wire loads, from the stage-3 select edge at the dm mux to the pad crossing,
-worst of 21 PRBS7 edges (limit 90 ps: **met** both). With the bench's ck8 phase at 80 ps, as in the ser8to1
-bench and the lane (commit 9c41c30, `signoff sim signoff/bytepodslice.toml tx --corner ss --at wire_ff=W`):
-76.37 and 88.21 ps.
+TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the `.ci/run` of 15d2343 on a clean
+clone): 75.03 ps at ss and 86.73 ps at ss with doubled wire loads, from the stage-3 select edge at the dm
+mux to the pad crossing, worst of 21 PRBS7 edges (limit 90 ps: **met** both), on the codes the bench
+trains (`benches/tx_bench.py`: ZQ 105 / 102 at ss by the logic's search on the replica and the byte's
+comparator offset, the ALU's enables at the long channel's 4 dB post tap). On the fixed codes 80 / 80
+(commit 9c41c30, the deck alone) they were 76.37 and 88.21 ps.
 
 The lane's slicers carry the fixed-seed 12 mV mismatch on every matched device of the sa_slicer and
-the trims the logic found on them; the lane's other matched pairs carry none yet (`lane_mismatch`). The
+the trims the logic found on them, and the byte's ZQ comparator its own (offset -10.8 / -11.8 / -10.6
+mV at tt / ss / ff in the runs above, cancelled by the chopped search); the DQS receiver's matched
+devices are listed (`benches/mismatch.py`) but carry none in the lane yet: with them the ss lane's DQS
+delay chain dropped strobes (docs/failures.md; `lane_mismatch`). The
 lane's measurement code (`benches/lanemeas.py`: PRBS7,
 sources, crossings, received bits, bit compare and alignment, eye at the strobes, eye scan, energy) has
 short tests with known answers in `tests/test_lanemeas.py`.
@@ -183,9 +193,10 @@ subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make
 the machine's cores (Makefile, JOBS): signoff starts one bench run a core in the rows' order, and with
 one a core the three lanes at doubled wire loads, whose rows come late, waited some 45 minutes behind
 the first six (20 minutes with twice the cores); every ngspice run is still one thread, and the
-benches' time limits leave room for it. `.ci/run` took 108.6 minutes on 8 cores at 0662020, alone on
-the machine (spec check 85.5 minutes, faults 19; docs/attempts/ci_time.md); on 2 cores it would not
-end inside CI's 120 (the runs that print their CPU seconds come to 522 CPU-minutes, besides the training,
+benches' time limits leave room for it. `.ci/run` took 117.2 minutes on 8 cores at 15d2343, alone on
+the machine (spec check 92.7 minutes, faults 20.7; docs/attempts/ci_time.md), within 3 minutes of CI's
+hard limit of 120 (the landing of the version before took 86.9 minutes where this machine gave 108.6);
+on 2 cores it would not end inside CI's 120 (the runs that print their CPU seconds come to 522 CPU-minutes, besides the training,
 driver, tx and logic runs; estimated, not run).
 
 ## More results
@@ -343,14 +354,14 @@ skew over a whole UI and prints the scan; each row's figure is the worst over ev
 neighbours' skews within the budget, and the tap (pre and post, through the ALU's own mapping),
 Vref and the DQS delay code are chosen on that eye (`model/choose.py`).
 
-The model bench in `.ci/run` on a clean clone of commit 0662020 (this version: the data runs read no
-pre-tap path):
+The model bench in `.ci/run` on a clean clone of commit 15d2343 (this version; at tt and ff every eye
+width and code equals that of the `.ci/run` of 0662020, on the same ZQ codes):
 
 | corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | codes chosen, long / short: pre and post tap, Vref, DQS delay | CPU s: data_long, data_short, timing |
 |---|---|---|---|---|---|
-| tt | 0.299 UI (+10 / +10 ps) | 0.611 UI | 0.739 UI | 0 / 5 dB, 36, 47 / 0 / 1 dB, 33, 53 | 703.6, 258.7, 344.3 |
-| ss | 0.252 UI (+10 / +10 ps) | 0.564 UI | 0.706 UI | 0 / 5 dB, 37, 33 / 0 / 1 dB, 33, 37 | 712.6, 253.7, 319.5 |
-| ff | 0.338 UI (+10 / -10 ps) | 0.665 UI | 0.754 UI | 0 / 5 dB, 35, 50 / 0 / 2 dB, 32, 15 | 737.9, 263.2, 360.3 |
+| tt | 0.299 UI (+10 / +10 ps) | 0.611 UI | 0.739 UI | 0 / 5 dB, 36, 47 / 0 / 1 dB, 33, 53 | 653.5, 221.9, 313.7 |
+| ss | 0.250 UI (+10 / +10 ps) | 0.558 UI | 0.703 UI | 0 / 5 dB, 37, 33 / 0 / 1 dB, 33, 37 | 654.1, 222.7, 286.4 |
+| ff | 0.338 UI (+10 / -10 ps) | 0.665 UI | 0.754 UI | 0 / 5 dB, 35, 50 / 0 / 2 dB, 32, 15 | 689.0, 230.7, 339.4 |
 
 The long channel misses at every corner (row eye_width_long, at least 0.35 UI: **open**; its attempts in
 docs/attempts/eye_width_long.md; 0.278 / 0.230 / 0.307 UI with the pre-tap ramp, at 1614841). With the
@@ -358,8 +369,8 @@ model's correction under dense data (branch model2, not carried: docs/attempts/m
 row read 0.366 / 0.342 / 0.366 UI. The short channel meets its row with a wide margin
 (eye_width_short: **met**). The long lanes at the nominal load choose the same long-channel codes on
 their own block runs (the table in "The lane" above). The pulse-against-FFT check reads 0.026 to 0.053
-of the swing (the bench fails above 0.08); training from reset 4.9 us at every corner (training_time,
-at most 25 us: **met**). The tables that follow are the model before the neighbours were launched as
+of the swing (the bench fails above 0.08); training from reset 7.5 us at every corner (7491 cycles of
+the 1 GHz word clock, each ZQ search in two passes; training_time, at most 25 us: **met**). The tables that follow are the model before the neighbours were launched as
 the victim, kept for the figures they name.
 
 #### The model before the neighbours were launched as the victim
@@ -451,7 +462,7 @@ fails or an edge count is short, so a figure that is not in the table did not pr
 | `dqs_path` (39f7770) | pad crossing to ck_r, code 0 / 32; ck_r high time at code 0 | 135.1 / 196.1 ps; 62.3 ps (void: code 63 loses the first strobe) | 192.3 ps / void (codes 32 and 63 lose the first strobes) | 97.6 / 135.8 ps, code 63 177.0 ps; 62.8 ps (doubled wires: passes, range 91.9 ps) |
 | `div2` (e2d7807) | clock to q; q2 duty | 37.3 ps; 49.4 % | 51.7 ps; 49.1 % | 27.8 ps; 49.7 % |
 | `rx_demux` (e2d7807) | errors of the bits launched 20 to 80 ps after their strobe; slicer launch delays read without error (worse of ck_f at 56 and 69 ps) | 0 / 23; 1.7 to 106.8 ps | 0 / 23; 1.5 to 84.8 ps | 0 / 23 (scratch run of the bench script); 2.7 to 111.3 ps |
-| `tx` (0efff12, ss) | last mux select edge to the pad crossing, worst edge (rows tx_latency, tx_latency_wire2x) | | 76.4 ps (doubled wires: 88.3 ps) | |
+| `tx` (`.ci/run` of 15d2343, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 75.03 ps (doubled wires: 86.73 ps) | |
 
 Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq` (their cells did not
 change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
@@ -484,15 +495,17 @@ measures tx_drv.
 | `zq_cmp` (83b9e6c) | offset; hysteresis; one-clock resolution (the least passing step of 4 to 0.1 mV: 0.1 mV fails, the offset being read in 0.1 mV ramp steps); clock to q | -0.277 mV; -0.002 mV; 0.25 mV; 64.0 ps | -0.223 mV; 0.099 mV; 0.25 mV; 87.0 ps | -0.398 mV; -0.002 mV; 0.25 mV; 47.2 ps |
 | `zq` (83b9e6c) | replica pull-up / pull-down at code 80; at code 127 | 240.13 / 240.14 ohm; 151.05 / 151.12 ohm | 315.26 / 305.84 ohm; 198.17 / 192.50 ohm | 183.57 / 187.14 ohm; 115.50 / 117.79 ohm |
 | | codes nearest 240 ohm, pull-up / pull-down; the level's decisions through mux and comparator at the crossing codes | 80 / 80; right | 105 / 102; right | 61 / 62; right |
-| `driver` (e48595e) | ZQ codes from the logic's search, pull-up / pull-down | 80 / 80 | 104 / 101 | 61 / 62 |
-| | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 40.36 / 40.28 ohm | 40.08 / 40.18 ohm |
-| | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 60.83 / 60.73 ohm | 59.63 / 60.76 ohm |
-| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.27 dB (at 6); 5.73 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
+| `driver` (`.ci/run` of 15d2343) | the byte's ZQ comparator offset with its fixed-seed mismatch (`zq_bench.cmp_offset`) | -10.82 mV | -11.82 mV | -10.59 mV |
+| | ZQ codes from the logic's chopped search, pull-up / pull-down | 80 / 80 | 105 / 102 | 61 / 62 |
+| | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 39.98 / 39.89 ohm | 40.08 / 40.18 ohm |
+| | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 59.96 / 59.84 ohm | 59.63 / 60.76 ohm |
+| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.19 dB (3.85 dB at 4); 5.81 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
 
-Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C`; the driver bench on a scratch merge of
-e48595e with the logic's branch at 700823a (it needs `logic/run.py`, the sequencer's trainer). The
-logic's search ends on the strongest code that is not too strong (at ss 104 / 101, one code below the
-nearest), as `rtl/seq.sv` states. Each driver run took 6 to 7 minutes on the shared machine (one
+Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C` for zq_cmp and zq (at 83b9e6c, before the
+comparator's swap); the driver rows from the `.ci/run` of 15d2343 on a clean clone. Each of the logic's
+two passes ends on the strongest code that is not too strong, as `rtl/seq.sv` states, and the mean of
+the two is rounded up: at ss 105 / 102, the codes nearest the reference (a single pass on a comparator
+without offset gave 104 / 101, one code below, in the `.ci/run` of 0662020). Each driver run took 6 to 7 minutes on the shared machine (one
 ngspice run of 11 tx_drv instances, 780 ps). The replica at code 127 stays under 240 ohm at ss (198 ohm) and code
 40 over it at ff (366 ohm): the range holds at both ends.
 
@@ -522,24 +535,26 @@ trims, the status and the clocks each phase took (`tests/test_logic_run.py`: kno
 unreachable references, a trim beyond range, refused plants). The benches of the driver, the slicer,
 the model and the lane take their codes from it.
 
-**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 19 cocotb cases on Verilator, each
+**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 20 cocotb cases on Verilator, each
 recording its checks (`tb/`): the sequencer at the plant of each corner (`tb/plant.py`: the replica from
 the driver bench's leg at tt and ss with res_scale 0.8 and 1.2, an ff leg estimated from the clock
 stage's speed, leg errors of 1 to 3 %, a comparator offset of up to 4 mV, a settling lag of 12 clocks;
 slicer offsets up to +-75 mV with the trim's uneven steps, both polarities), where each code and trim
 must be the one the search rule gives on that table and the enables the ALU's; a 20 ohm and a 50 kohm
 reference (errors 1 and 2, codes kept safe), a pull-down that cannot match (error 3), an offset beyond
-the trim (error 8), 1 mV rms of noise on each comparator sample (results within one step), the watchdog (a build with a 600-clock time-out: error 5); PRBS7, 15 and 31 against
+the trim (error 8), 1 mV rms of noise on each comparator sample (results within one step), the
+byte's ZQ comparator offset of -11 mV on the tt plant (both codes within one code of the answer
+without offset, where one pass alone is five codes off), the watchdog (a build with a 600-clock time-out: error 5); PRBS7, 15 and 31 against
 their recurrences and the lane's prbs7, lock, planted errors counted once each; the serializer's order
 and latency; the deserializer's alignment and latency at each of the 16 word offsets, twice each; the
 byte's registers, a training through them with eight lanes of slicers, PRBS7 through the eight lanes
 with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
-bench `reset`) runs byte_top in Icarus and reads each of its 1255 output bits in reset and 99 ns after it.
+bench `reset`) runs byte_top in Icarus and reads each of its 1256 output bits in reset and 99 ns after it.
 
-| run (commit fc84ba8, ALU: rtl/alu.sv of the ZQ calibration's commit 6eb727a, through `$BYTEPOD_ALU_SV`; the same figures with its commit 80c8180) | figures (row) |
+| run (the `.ci/run` of 15d2343 on a clean clone) | figures (row) |
 |---|---|
-| `signoff sim signoff/bytepodslice.toml logic --corner tt` | failures = 0 (logic_bench: **met**), cases = 19 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
-| `signoff sim signoff/bytepodslice.toml reset --corner tt` | unknown_outputs = 0 of output_bits = 1255 (reset_known: **met**) |
+| bench `logic` | failures = 0 (logic_bench: **met**), cases = 20 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
+| bench `reset` | unknown_outputs = 0 of output_bits = 1256 (reset_known: **met**) |
 
 The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
 word clock, counted as 1); from the first b word of a word to the edge at which rx_word carries it is 2

@@ -17,10 +17,12 @@ which `signoff run` runs side by side.
 | 7 | 9e0db86 | the neighbours launched as the victim (this version's lanes and model); the .spiceinit race fixed; `make check` runs `signoff run -j` with twice the cores, so the 0.30 fF lanes started 20 minutes in instead of some 45 | 110.7 minutes (6642 s; its spec check 4092 s, the faults 2320 s), with a second `.ci/run` of this machine started 74 minutes in and stopped 17 minutes later, inside the faults' block runs; without it the faults' part is about 28 minutes by its runs (training, the three data_long runs of about 700 CPU-s, the model's choice and scans about 10 minutes), about 100 minutes in all. It ended SIGNOFF FAIL on one stale pending row alone (eye_height_wire2x, met at ss once the neighbours were launched as the victim), taken off the list at 2d57efc | long lanes 5.9 to 6.9 CPU-s a bit; each lane's training about 4 minutes |
 | 7 (landing) | ea8b29a | the same benches (CI of the landing) | 117.9 minutes (7072 s), passed | |
 | 8 | 0662020 | every lane at the nominal load makes its own block runs (its channel's data run and a timing run on that channel) before its deck and takes the model's choice (the three short lanes newly; the long lanes' block runs were made beside their decks before); the data runs one window shorter (no dpre event); the vertical eye by bisection (the model's choice a quarter of its CPU) | 108.6 minutes (6517 s; its spec check 5128 s, the faults 1141 s), alone on the machine | long decks 5.4 to 7.0 CPU-s a bit, short 5.3 to 6.2; the long lanes' block runs 1,041 to 1,122 CPU-s and the short lanes' 544 to 604, before their decks; the model bench at tt ended 35 minutes in (51 before) |
+| 8 (landing) | c46bf86 | the same benches, with the docs and the folding of repeats after 0662020 (CI of the landing) | 86.9 minutes (5212 s), passed | |
+| 9 | 15d2343 | the byte's ZQ comparator offset measured in every training (the lanes, the model, driver and tx benches: one ngspice run of 482 ns, beside the slicer runs in the lanes' training), the chopped ZQ search (twice the ZQ decisions, in the logic's model only), the tx bench's own ZQ training and ALU run before its deck | 117.2 minutes (7034 s; its spec check 5561 s, the faults 1241 s), alone on the machine | long decks 5.9 to 8.2 CPU-s a bit (at tt and ff 7.7 and 8.2 on the decks and codes that gave 5.4 to 7.0 in attempt 8; why was not measured), short 5.7 to 6.6; the long lanes at the nominal load ended 84 to 92 minutes in, every other run by 79 |
 
-Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7 and 8 by `bash .ci/run` on a clean
+Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7, 8 and 9 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
-machine still going for its first few minutes, attempt 3 alone); 4 (landing) is the CI run of the landing itself.
+machine still going for its first few minutes, attempt 3 alone); the rows marked landing are the CI runs of the landings themselves.
 
 Best figure: 40 minutes. What is left, with exact reductions only: the deck's FinFETs are now spread over
 blocks with no identical parallel instances (receiver, DQS path, demux, serializer) and the binary
@@ -57,3 +59,17 @@ What would cut it next, untried: the long lanes' training and block runs given t
 (they are the longest chain), the neighbours' step run once for both neighbours (the channel is
 symmetric by construction; the two responses differ by 0.25 mV, the solver's own), and fewer CPU
 seconds in the slicer bench's six runs (about 800 CPU-s each).
+
+Attempt 9, where its time went. The benches and their order are attempt 8's, with one short ngspice
+run more in each training and the tx bench's training; the spec check took 92.7 minutes against
+85.5. The three long lanes at the nominal load were again its last runs (84 to 92 minutes from its
+start; every other run had ended by 79, the 0.30 fF lanes, which waited 13 to 14 minutes for a slot,
+among the last), and their decks took 10 to 20 % more CPU seconds a bit than
+the same decks on the same codes in attempt 8, which by itself accounts for most of the difference;
+the cause of that was not measured (the machine is 8 cores, one thread each, with sixteen bench runs
+started on it). The check is CPU-bound: more runs than cores from its start to about 70 minutes in,
+so a higher priority for the long lanes would move their end but not the check's by much.
+The landing of attempt 8 took 86.9 minutes where this machine gave 108.6, and that of attempt 7 117.9
+where it gave 110.7: the landing's machine runs either way of this one, and attempt 9 leaves under 3
+minutes of CI's 120 here. What would cut it next, untried: fewer CPU seconds in the slicer bench (six
+runs of 740 to 810 CPU-s) and the neighbours' step run once for both neighbours in the data runs.
