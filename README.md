@@ -495,6 +495,7 @@ measures tx_drv.
 | `zq_cmp` (83b9e6c) | offset; hysteresis; one-clock resolution (the least passing step of 4 to 0.1 mV: 0.1 mV fails, the offset being read in 0.1 mV ramp steps); clock to q | -0.277 mV; -0.002 mV; 0.25 mV; 64.0 ps | -0.223 mV; 0.099 mV; 0.25 mV; 87.0 ps | -0.398 mV; -0.002 mV; 0.25 mV; 47.2 ps |
 | `zq` (83b9e6c) | replica pull-up / pull-down at code 80; at code 127 | 240.13 / 240.14 ohm; 151.05 / 151.12 ohm | 315.26 / 305.84 ohm; 198.17 / 192.50 ohm | 183.57 / 187.14 ohm; 115.50 / 117.79 ohm |
 | | codes nearest 240 ohm, pull-up / pull-down; the level's decisions through mux and comparator at the crossing codes | 80 / 80; right | 105 / 102; right | 61 / 62; right |
+| `zq` (d003f87, with `zq_swap`) | the same codes; the level's decisions at the crossing codes straight and with the comparator's inputs exchanged (eight phases) | 80 / 80; right in every judged phase, the swapped ones the inverse | 105 / 102; the same | 61 / 62; the same |
 | `driver` (`.ci/run` of 15d2343) | the byte's ZQ comparator offset with its fixed-seed mismatch (`zq_bench.cmp_offset`) | -10.82 mV | -11.82 mV | -10.59 mV |
 | | ZQ codes from the logic's chopped search, pull-up / pull-down | 80 / 80 | 105 / 102 | 61 / 62 |
 | | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 39.98 / 39.89 ohm | 40.08 / 40.18 ohm |
@@ -502,7 +503,9 @@ measures tx_drv.
 | | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.19 dB (3.85 dB at 4); 5.81 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
 
 Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C` for zq_cmp and zq (at 83b9e6c, before the
-comparator's swap); the driver rows from the `.ci/run` of 15d2343 on a clean clone. Each of the logic's
+comparator's swap; the zq rows with the swap by `signoff sim signoff/bytepodslice.toml zq --corner
+tt,ss,ff` on a clean clone of d003f87, where a phase within 0.5 mV of VDDQ/2 by the table is printed
+and not judged); the driver rows from the `.ci/run` of 15d2343 on a clean clone. Each of the logic's
 two passes ends on the strongest code that is not too strong, as `rtl/seq.sv` states, and the mean of
 the two is rounded up: at ss 105 / 102, the codes nearest the reference (a single pass on a comparator
 without offset gave 104 / 101, one code below, in the `.ci/run` of 0662020). Each driver run took 6 to 7 minutes on the shared machine (one
