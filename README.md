@@ -500,7 +500,7 @@ measures tx_drv.
 | | ZQ codes from the logic's chopped search, pull-up / pull-down | 80 / 80 | 105 / 102 | 61 / 62 |
 | | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 39.98 / 39.89 ohm | 40.08 / 40.18 ohm |
 | | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 59.96 / 59.84 ohm | 59.63 / 60.76 ohm |
-| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.19 dB (3.85 dB at 4); 5.81 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
+| | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.19 dB (at 6); 5.81 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
 
 Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C` for zq_cmp and zq (at 83b9e6c, before the
 comparator's swap; the zq rows with the swap by `signoff sim signoff/bytepodslice.toml zq --corner
