@@ -37,7 +37,6 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "logic"))
 import zq_bench  # noqa: E402
-import zqmeas  # noqa: E402
 import lanemeas as lm  # noqa: E402
 
 UI = 62.5e-12

@@ -27,8 +27,7 @@ no results and write no cache):
    settings of benches/lane_codes.toml the same way (`fixed_settings`; no block runs).
 
 The deck then uses the trained codes (lane.TRAINED) and the mismatched copies of MISMATCHED (the
-two slicers: `copies`, `level_with_copies`); the block runs' timing run carries the copies of the
-MISMATCHED cells that its levels call (model/blocks.py; none of them today).
+two slicers: `copies`, `level_with_copies`).
 """
 import pathlib
 import re
@@ -86,11 +85,6 @@ def copies(netlist_text, entries=MISMATCHED, seed=MISMATCH_SEED):
     return "\n".join(texts), draws
 
 
-def slicer_copies(netlist_text, seed=MISMATCH_SEED):
-    """The lane's two mismatched slicer copies: (SPICE text of sa_slicer_r and sa_slicer_f, their draws)."""
-    return copies(netlist_text, [e for e in MISMATCHED if e[0] == "sa_slicer"], seed)
-
-
 def level_with_copies(level, text, entries=MISMATCHED):
     """The text of level file `level` (spice/rx_dq.sp, spice/dqs_path.sp) with each of its calls named
     in `entries` pointing at that call's mismatched copy (CELL_TAG); raises unless each such call is
@@ -103,12 +97,6 @@ def level_with_copies(level, text, entries=MISMATCHED):
         if n != 1:
             raise ValueError(f"{level}: expected one call {inst} of {cell}, found {n}")
     return out
-
-
-def rx_dq_with_copies(rx_dq_text):
-    """spice/rx_dq.sp's text with its rising- and falling-edge slicers (xsr, xsf) calling the
-    mismatched copies sa_slicer_r and sa_slicer_f; raises unless each call is found once."""
-    return level_with_copies("rx_dq.sp", rx_dq_text)
 
 
 def slicer_plant(nominal, raw_r, raw_f):
@@ -140,7 +128,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     zq_dir.mkdir(exist_ok=True)
     sl_dir = run_dir / "slicers"
     sl_dir.mkdir(exist_ok=True)
-    copies, draws = slicer_copies(pathlib.Path(netlist).read_text())
+    mism, draws = copies(pathlib.Path(netlist).read_text())
     insts = [(f"nominal{c}", "sa_slicer", c) for c in slicer_bench.NOM_CODES] + \
             [(f"lane_{t}", f"sa_slicer_{t}", 0) for t in SLICER_TAGS]
     lo0 = [-slicer_bench.WIN1_MV] * len(insts)
@@ -149,7 +137,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
         lambda: zq_bench.replica_table(zq_dir, header, netlist, vdd),
         lambda: zq_bench.cmp_offset(zq_dir, header, netlist, vdd, "lane"),
         lambda: slicer_bench.run_pass(sl_dir, "pass1", insts, lo0, hi0, slicer_bench.N_IT1,
-                                      header, netlist, copies)])
+                                      header, netlist, mism)])
     log(f"lane: training: ZQ replica table done (bit-sum check {100 * zq_err:.4f} %)")
     log(f"lane: training: ZQ comparator offset {cmp_off:.3f} mV (hysteresis {cmp_hyst:.3f} mV)")
     nominal = thr[:len(slicer_bench.NOM_CODES)]

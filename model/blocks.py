@@ -43,8 +43,7 @@ thread each):
     ctl_inv mo=20 and their branches, as spice/tx_drv.sp draws them); and the lane's whole DQS
     path: the ck8 clock stage, the two DQS driver copies, the channel pair (the long channel's in the
     model bench, the lane's own channel in a lane run), ODT on both lines,
-    dqs_path (with the lane's fixed-seed mismatch on any cell of benches/lanetrain.py MISMATCHED
-    that it calls, so that the strobes measured here are the lane's: none today), and as the strobes' load the two slicers of rx_dq (their inputs held apart) and
+    dqs_path, and as the strobes' load the two slicers of rx_dq (their inputs held apart) and
     rx_demux with the des8to16 input stand-ins. The DQS delay code steps through DLY_POINTS, one window of DLY_WINDOW each, from PWL sources behind kit BUFx4 cells (the register's stand-in). Figures:
     every cursor-input crossing of the PRBS7 stream (the bit timing of the lane, on the lane's
     bench-clock reference) and the ck_r / ck_f rising crossings at each code.
@@ -298,38 +297,18 @@ def timing_deck(corner, header, netlist, vdd, chan="long"):
     levels = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "dqs_path.sp", "rx_demux.sp")
     saved = ["dpre", "dm", "dpost", "ck_r", "ck_f", "dly0"]
     ics = dict(lane.DIV_IC)
-    import lanetrain
     text, info = _assemble("timing", header, netlist, levels, [f"chan_{chan}.sp"], top, stim, static,
-                           saved, ics, tstop, lane.TMAX,
-                           [e for e in lanetrain.MISMATCHED if e[2] == "dqs_path.sp"])
+                           saved, ics, tstop, lane.TMAX)
     windows = [(TIMING_START + k * DLY_WINDOW - 0.5 * DLY_WINDOW, TIMING_START + (k + 0.5) * DLY_WINDOW)
                for k in range(len(dly_list))]
     return text, tstop, saved, info, dly_list, windows, sent
 
 
-def _assemble(tag, header, netlist, levels, chans, top, stim, static, saved, ics, tstop, tmax,
-              mismatched=()):
-    """The block run's deck text. mismatched: entries of benches/lanetrain.py MISMATCHED whose cells
-    carry the lane's fixed-seed mismatch here: their copies (lanetrain.copies) and the levels that
-    call them (lanetrain.level_with_copies) are written into the deck in place of the levels'
-    includes."""
+def _assemble(tag, header, netlist, levels, chans, top, stim, static, saved, ics, tstop, tmax):
     lv = [ROOT / "spice" / f for f in levels]
     ch = [ROOT / "channels" / f for f in chans]
     inc = [header, netlist] + [str(p) for p in lv + ch]
-    body = []
-    if mismatched:
-        import lanetrain
-        mism, _ = lanetrain.copies(pathlib.Path(netlist).read_text(), mismatched)
-        named = {e[2] for e in mismatched}
-        missing = named - set(levels)
-        if missing:
-            raise ValueError(f"block run {tag}: no level {sorted(missing)} to carry the mismatch")
-        body = ["* ---- the cells with the lane's fixed-seed mismatch (benches/lanetrain.py)", mism]
-        for f in sorted(named):
-            inc.remove(str(ROOT / "spice" / f))
-            body += [f"* ---- spice/{f} with its calls on the mismatched copies",
-                     lanetrain.level_with_copies(f, (ROOT / "spice" / f).read_text(), mismatched)]
-    defs = "\n".join([pathlib.Path(p).read_text() for p in inc[1:]] + body)
+    defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in lv + ch])
     top_text = "\n".join(top)
     stim_text = "\n".join(stim)
     red_top, reduced, before, after = lane.reduce_top(top_text, defs, list(saved) + list(ics),
@@ -338,7 +317,7 @@ def _assemble(tag, header, netlist, levels, chans, top, stim, static, saved, ics
     saves = " ".join(f"v({n})" for n in saved)
     text = "\n".join(
         [f"* bytepodslice model block run {tag} (written by model/blocks.py)"]
-        + [f'.include "{p}"' for p in inc] + body
+        + [f'.include "{p}"' for p in inc]
         + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
            reduced, "* ---- top", red_top, stim_text,
            f".ic {ic}",

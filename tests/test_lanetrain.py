@@ -34,9 +34,9 @@ def test_enables_of_refuses_a_missing_output():
         lanetrain.enables_of({"pu_en": 1})
 
 
-def test_rx_dq_with_copies_points_each_slicer_at_its_own_copy():
+def test_rx_dq_level_points_each_slicer_at_its_own_copy():
     text = (ROOT / "spice" / "rx_dq.sp").read_text()
-    out = lanetrain.rx_dq_with_copies(text)
+    out = lanetrain.level_with_copies("rx_dq.sp", text)
     calls = {ln.split()[0]: ln.split()[-1] for ln in out.splitlines() if ln.startswith(("xsr ", "xsf "))}
     assert calls == {"xsr": "sa_slicer_r", "xsf": "sa_slicer_f"}
     # nothing else changed
@@ -44,11 +44,11 @@ def test_rx_dq_with_copies_points_each_slicer_at_its_own_copy():
         [ln for ln in text.splitlines() if not ln.startswith(("xsr ", "xsf "))]
 
 
-def test_rx_dq_with_copies_fails_when_a_slicer_call_is_missing():
+def test_rx_dq_level_fails_when_a_slicer_call_is_missing():
     text = "\n".join(ln for ln in (ROOT / "spice" / "rx_dq.sp").read_text().splitlines()
                      if not ln.startswith("xsf "))
     with pytest.raises(ValueError):
-        lanetrain.rx_dq_with_copies(text)
+        lanetrain.level_with_copies("rx_dq.sp", text)
 
 
 def test_slicer_plant_adds_each_raw_offset_to_the_transfer():
@@ -246,21 +246,3 @@ def test_copies_hold_every_mismatched_instance_and_the_dqs_path_calls_its_receiv
     assert lanetrain.level_with_copies("odt.sp", odt) == odt
     with pytest.raises(ValueError, match="xrx"):
         lanetrain.level_with_copies("dqs_path.sp", dp.replace("\nxrx ", "\n* xrx "), entries)
-
-
-def test_block_run_deck_carries_the_receivers_copy_in_place_of_the_level(tmp_path):
-    import blocks
-    net = tmp_path / "cells.spice"
-    net.write_text(cells_text("dqs_rx", "dly_cell", "dqs_xc"))
-    top = ["xdp dqs_t dqs_c d0 d1 d2 d3 d4 d5 ck_r ck_f vdd 0 dqs_path"]
-    entries = [DQS_RX]
-    text, _ = blocks._assemble("timing", "h.sp", str(net), ("dqs_path.sp",), [], top, ["* stim"],
-                               {f"d{i}": 0 for i in range(6)}, ["ck_r"], {}, 1e-9, 1e-12, entries)
-    assert f'.include "{ROOT / "spice" / "dqs_path.sp"}"' not in text
-    assert ".subckt dqs_rx_q " in text and "xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx_q" in text
-    plain, _ = blocks._assemble("timing", "h.sp", str(net), ("dqs_path.sp",), [], top, ["* stim"],
-                                {f"d{i}": 0 for i in range(6)}, ["ck_r"], {}, 1e-9, 1e-12)
-    assert f'.include "{ROOT / "spice" / "dqs_path.sp"}"' in plain and "dqs_rx_q" not in plain
-    with pytest.raises(ValueError, match="no level"):
-        blocks._assemble("timing", "h.sp", str(net), ("odt.sp",), [], top, [], {}, [], {}, 1e-9, 1e-12,
-                         entries)
