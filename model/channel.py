@@ -40,13 +40,22 @@ and C_m to each adjacent line. The first cell of a section also carries the whol
   The 1/R_dj are fitted (`dielectric_branches`) so that the shunt conductance grows as
   omega C tan(delta) over the same band; the capacitance then falls slowly with frequency, as a
   causal dielectric's does.
-* Coupling. Inductive: K = L_m / L_0 = 0.08 between the victim's L_0 and each neighbour's (the two
-  neighbours are a pitch further apart and not coupled to each other). Capacitive: k_C = C_m / C_g
-  = 0.08, mutual over ground capacitance, per neighbour. The victim's total capacitance is then
-  C_t = C_g + 2 C_m = 1.16 C_g. Each neighbour has the same total: C_g + C_m to gnd (its own ground
-  capacitance plus the mutual to its own outer neighbour, which is not modelled and taken as quiet)
-  and C_m to the victim. All three lines are therefore 40 ohm lines of the same delay. As a share of
-  the total, C_m / C_t = 0.069 < K = 0.08, so far-end crosstalk of a rising aggressor is negative.
+* Coupling, normalised as the field's crosstalk coefficients are: to the self terms of the
+  lines' inductance and capacitance matrices (Hall and Heck, "Advanced Signal Integrity for
+  High-Speed Digital Designs", the chapter on crosstalk; Bogatin, "Signal and Power Integrity -
+  Simplified", the chapter on crosstalk). Inductive: k_L = L_12 / sqrt(L_11 L_22) = L_m / L_0 =
+  0.08 between the victim's L_0 and each neighbour's (the two neighbours are a pitch further apart
+  and not coupled to each other). Capacitive: k_C = C_12 / sqrt(C_11 C_22) = C_m / C_t = 0.08 per
+  neighbour, with C_t = C_g + 2 C_m the whole self capacitance of a line (to ground plus every
+  mutual), so C_m = k_C C_t and C_g = (1 - 2 k_C) C_t. Each neighbour has the same self
+  capacitance: C_g + C_m to gnd (its own ground capacitance plus the mutual to its own outer
+  neighbour, which is not modelled and taken as quiet) and C_m to the victim. All three lines are
+  therefore 40 ohm lines of the same delay. Near-end crosstalk goes with (k_C + k_L) / 4 and
+  far-end crosstalk with (k_C - k_L) / 2: with k_C = k_L the line is homogeneous, as a stripline
+  is (both segments below are striplines), and its far-end crosstalk is the small residue of the
+  loss and the pads. Until this normalisation the model set C_m = 0.08 C_g, i.e. k_C = 0.069,
+  k_C - k_L = -0.011: a microstrip's far-end crosstalk (chan_long at 8 GHz: -19.9 dB against
+  about -39 dB now; docs/failures.md).
 * Impedance and delay. At f_z0 each section's effective inductance M L_0 + X_skin / omega equals
   M Z0 t_d and its effective capacitance M C_t + B_diel / omega equals M t_d / Z0 (see
   `design_section`), so each line is a Z0 = 40 ohm line of delay M t_d a section with its
@@ -106,7 +115,7 @@ LINES = ("v", "a", "b")          # victim, neighbour 1, neighbour 2 (node and el
 DEFAULTS = {
     "z0_ohm": 40.0,              # line impedance, and the S-parameter reference
     "k_ind": 0.08,               # L_m / L_0 to each neighbour
-    "k_cap": 0.08,               # C_m / C_g to each neighbour
+    "k_cap": 0.08,               # C_m / C_t to each neighbour (C_t = C_g + 2 C_m)
     "c_pad_ff": 200.0,           # pad plus ESD, each end of each line
     "cell_ps_max": 4.0,          # longest delay of one LC cell (cutoff 1 / (pi t_d) = 80 GHz)
     "cells_per_section": 4,      # LC cells a section; its loss networks sit in its first cell
@@ -348,7 +357,7 @@ def design_section(name, seg, p, scale):
     Each cell has L_0 = Z0 t_d - Im(Z_skin(f_z0)) / (M omega_z0) and
     C_t = (t_d / Z0) / (1 + Im(y_diel(f_z0)) / omega_z0) (y_diel the dielectric admittance per
     farad), so that at f_z0 the section's effective inductance is M Z0 t_d and its effective
-    capacitance M t_d / Z0. C_g = C_t / (1 + 2 k_C), C_m = k_C C_g.
+    capacitance M t_d / Z0. C_m = k_C C_t, C_g = C_t - 2 C_m (the module text).
     """
     z0 = p["z0_ohm"]
     m = p["cells_per_section"]
@@ -370,8 +379,8 @@ def design_section(name, seg, p, scale):
     ct = (td / z0) / (1.0 + b_unit)
     diel = tuple((_r6(r), _r6(c)) for r, c in
                  dielectric_branches(m * ct, seg["tand"], [c * 1e9 for c in p["diel_corners_ghz"]]))
-    cg = ct / (1.0 + 2.0 * p["k_cap"])
-    cm = p["k_cap"] * cg
+    cm = p["k_cap"] * ct
+    cg = ct - 2.0 * cm
     return Section(name=name, count=n, cells=m, td=td, rdc=_r6(seg["rdc_ohm_mm"] * dl), skin=skin,
                    l0=_r6(l0), ct=_r6(ct), cg=_r6(cg), cm=_r6(cm), k_ind=p["k_ind"], diel=diel,
                    scale=scale, length_mm=seg["length_mm"],
@@ -765,7 +774,7 @@ def _section_text(ch, sec, sub):
         f"*   C = {m} C_t (the section's), tan(delta) = {sec.tand:g}.",
         f"* L_0 = Z0 t_d - X_skin(f_z0)/({m} omega) = {_eng(sec.l0)}H and C_t = C_g + 2 C_m ="
         f" {_eng(sec.ct)}F set 40 ohm and t_d at f_z0;",
-        f"*   C_g = C_t / (1 + 2 x {sec.cm / sec.cg:.4g}), C_m = {sec.cm / sec.cg:.4g} C_g.",
+        f"*   C_m = {sec.cm / sec.ct:.4g} C_t (k_C, the mutual over the self capacitance), C_g = C_t - 2 C_m.",
         f".subckt {sub} vi vo ai ao bi bo gnd",
     ]
     out = lambda x, c: f"{x}o" if c == m else f"{x}c{c}"
@@ -868,10 +877,10 @@ def netlist(ch):
         "* Segments: " + ", ".join(f"{s.name} {s.length_mm:g} mm ({s.count} x {s.cells} cells of"
                                    f" {s.td * 1e12:.4g} ps)" for s in ch.sections) + ".",
     ] + [f"*   {seg}: {SEGMENT_NOTES[seg]}." for seg in dict.fromkeys(s.name for s in ch.sections)] + [
-        f"* Coupling per neighbour: K = L_m / L_0 = {ch.sections[0].k_ind:g}; C_m / C_g = "
-        f"{ch.sections[0].cm / ch.sections[0].cg:.4g} (mutual over ground",
-        "* capacitance), so the victim's total capacitance is C_g + 2 C_m; each neighbour has the",
-        "* same total (C_g + C_m to gnd, C_m to the victim).",
+        f"* Coupling per neighbour: k_L = L_m / L_0 = {ch.sections[0].k_ind:g}; k_C = C_m / C_t = "
+        f"{ch.sections[0].cm / ch.sections[0].ct:.4g} (the mutual over the",
+        "* line's self capacitance C_t = C_g + 2 C_m); each neighbour has the same self capacitance",
+        "* (C_g + C_m to gnd, C_m to the victim).",
         "* Analytic figures (model/channel.py: ABCD of each section, S-matrices cascaded; 40 ohm",
         "* reference, neighbours terminated in 40 ohm at both ends):",
         f"*   through loss -20 log10 |S21| at {ch.f_loss / 1e9:g} GHz = {summ['loss_db']:.3f} dB "

@@ -8,6 +8,7 @@ impedance sqrt(Z/Y), a 62.5 ps pulse against the inverse FFT of the analytic S21
 near- and far-end crosstalk for a rising aggressor. Regeneration must give byte-equal files, and a
 missing or garbled parameter must fail.
 """
+import copy
 import filecmp
 import math
 import pathlib
@@ -729,9 +730,11 @@ def test_ngspice_pulse_matches_fft(tmp_path, chans, name):
 @pytest.mark.parametrize("name", ["chan_long", "chan_short"])
 def test_ngspice_crosstalk_sign(tmp_path, chans, name):
     """A rising 1 V step (20 ps edge) behind 40 ohm on neighbour 1's near end, every other port on
-    40 ohm: near-end crosstalk on the victim is positive, far-end crosstalk negative (K = 0.08
-    exceeds C_m / C_t = 0.069), each larger than 5 mV and than three times its opposite excursion,
-    and each within 10 % of its peak of the inverse FFT of the analytic model."""
+    40 ohm: near-end crosstalk on the victim is positive, larger than 5 mV and than three times its
+    opposite excursion; with k_C = k_L (a homogeneous line) the far-end crosstalk is under a third
+    of the near end's peak (the residue of the loss and the pads; about 36 mV with the old
+    C_m / C_g normalisation against 19 mV of near end); both ends lie within 10 % of the near end's peak of the inverse FFT of
+    the analytic model."""
     ch = chans[name]
     t_stop = f"{(ch.delay + 0.4e-9) * 1e12:.0f}p"
     src = ("Va src 0 pulse(0 1 20p 20p 20p 100n 200n)\nRa src n1_near 40\nRt1 n1_far 0 40\n"
@@ -739,15 +742,50 @@ def test_ngspice_crosstalk_sign(tmp_path, chans, name):
     d = ngspice(tmp_path, _tran_deck(name, src, "v(near) v(far)", t_stop), "tr.txt")
     t, nxt, fxt = d[:, 0], d[:, 1], d[:, 2]
     assert nxt.max() > 5e-3 and nxt.max() > 3 * max(0.0, -nxt.min())      # NEXT positive
-    assert fxt.min() < -5e-3 and -fxt.min() > 3 * max(0.0, fxt.max())     # FEXT negative
+    assert np.max(np.abs(fxt)) < nxt.max() / 3                            # FEXT small
     terms = {p: ch.z0 for p in chm.PORTS}
     # a pulse of 6 ns is a step over the record; its centre t0 puts the rising edge at 20..40 ps
     for out, meas in (("near", nxt), ("far", fxt)):
         tf, vf = chm.port_response(ch, "n1_near", out, 40.0, terms, ui=6e-9, edge=20e-12,
                                    t0=30e-12 + 3e-9)
         ref = np.interp(t, tf, vf)
-        peak = np.max(np.abs(ref))
-        assert np.max(np.abs(meas - ref)) < 0.10 * peak, out
+        assert np.max(np.abs(meas - ref)) < 0.10 * nxt.max(), out
+
+
+def test_coupling_is_normalised_to_the_self_capacitance():
+    """k_cap is C_m over the line's self capacitance C_t = C_g + 2 C_m (the field's
+    C_12 / sqrt(C_11 C_22)), not over C_g: every section of both channels has C_m = k_cap C_t and
+    C_g + 2 C_m = C_t; with k_cap = 0.06 the mutual is 0.06 C_t, not 0.06 C_g."""
+    for ch in chm.design_channels().values():
+        for sec in ch.sections:
+            assert sec.cm / sec.ct == pytest.approx(0.08, rel=1e-4)
+            assert (sec.cg + 2 * sec.cm) / sec.ct == pytest.approx(1.0, rel=1e-4)
+    p = copy.deepcopy(chm.DEFAULTS)
+    p["k_cap"] = 0.06
+    for ch in chm.design_channels(p).values():
+        sec = ch.sections[0]
+        assert sec.cm / sec.ct == pytest.approx(0.06, rel=1e-4)
+        assert sec.cm / sec.cg == pytest.approx(0.06 / 0.88, rel=1e-4)
+
+
+def test_far_end_crosstalk_follows_the_imbalance():
+    """Far-end crosstalk goes with k_C - k_L: on chan_long (analytic model, a 20 ps rising step of
+    1 V behind 40 ohm on neighbour 1, its first 3 ns) k_C = k_L gives under 7 mV at the victim's
+    far end, k_C = 0.069 (the old C_m / C_g = 0.08) a negative lobe beyond 30 mV, and k_C = 0.09
+    a positive one beyond 20 mV, each over three times its opposite excursion."""
+    terms = {p: 40.0 for p in chm.PORTS}
+    peaks = {}
+    for k in (0.08, 0.069, 0.09):
+        p = copy.deepcopy(chm.DEFAULTS)
+        p["k_cap"] = k
+        ch = chm.design_channels(p)["chan_long"]
+        t, v = chm.port_response(ch, "n1_near", "far", 40.0, terms, ui=6e-9, edge=20e-12,
+                                 t0=30e-12 + 3e-9)
+        v = v[t < 3e-9]             # the rising edge's response; the falling edge comes at 6 ns
+        peaks[k] = (v.min(), v.max())
+    assert max(-peaks[0.08][0], peaks[0.08][1]) < 7e-3
+    assert peaks[0.069][0] < -30e-3 and -peaks[0.069][0] > 3 * max(0.0, peaks[0.069][1])
+    assert peaks[0.09][1] > 20e-3 and peaks[0.09][1] > 3 * max(0.0, -peaks[0.09][0])
 
 
 def test_step_delay_fails_without_a_final_value_or_a_crossing(monkeypatch):

@@ -18,6 +18,18 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom: the ladder's transient pulse had almost twice the pre-cursor of the FFT of its S21 (0.085 against
   0.047 of the DC swing). Cause: 8 ps L-sections delay 8 GHz by 2 % (20 ps over chan_long). Fix: 4 ps LC
   cells, with the loss networks once every 16 ps of line (3402 equations for chan_long).
+- Symptom: the long channel's statistical eye width at 1e-12 with both neighbours' crosstalk stayed
+  below 0.35 UI at every corner (0.299 / 0.250 / 0.338 UI at tt / ss / ff in the `.ci/run` of 15d2343,
+  0.611 UI at tt without the neighbours), through six attempts at the taps, the neighbours' launch and the
+  model (docs/attempts/eye_width_long.md). Cause: the capacitive coupling was set as C_m = 0.08 C_g,
+  mutual over ground capacitance, while the inductive one was L_m / L_0 = 0.08. The field's crosstalk
+  coefficients normalise both to the self terms of the line's matrices (k_C = C_12 / sqrt(C_11 C_22),
+  C_11 the whole self capacitance C_g + 2 C_m), so the channel had k_C = 0.069 against k_L = 0.08: a
+  far-end imbalance of -0.011, a microstrip's far-end crosstalk on what its notes describe as striplines
+  (chan_long at 8 GHz: FEXT -19.9 dB; a 20 ps step on a neighbour gave -36 mV at the victim's far end).
+  Fix: k_cap is C_m over C_t (C_m = k_C C_t, C_g = C_t - 2 C_m), both segments homogeneous as the
+  specification's "0.08 capacitive and inductive coupling" reads: FEXT -39.4 dB at 8 GHz, the step's
+  far-end residue +5.0 / -1.0 mV; NEXT -25.5 to -27.5 dB; S21 unchanged (10.00 dB by the loss fit).
 
 ## Receiver (sa_slicer, vref_dac, rx_dq)
 - Symptom: both slicers' offsets moved together. Cause: one trim bus shared by the rising and falling slicers.
