@@ -11,8 +11,11 @@ runs ngspice with one thread, and prints
 
     errors         bit errors over the compared bits (read at the rx_demux outputs)
     bits           bits compared, after the settling preamble
-    eye_mv         slicer-input eye height at the sampling strobes, mV: the least (pad - vref) at a
-                   strobe of a one minus the greatest at a strobe of a zero
+    eye_mv         slicer-input eye height at the slicers' decision instants, mV: the least
+                   (pad - vref) at the decision of a one minus the greatest at the decision of a
+                   zero; a decision instant is its strobe's 50 % crossing (ck_r or ck_f rising
+                   at vdd/2) plus the slicer's aperture delay that the training measured at this
+                   corner and load (benches/aperture.py)
     energy_pj_bit  charge from vdd and vddq (TX, RX, ODT, the whole DQS path) over the compared
                    bits' window times the supply, per bit
 
@@ -25,6 +28,8 @@ and a few figures that explain them, and the run's cost:
     strobes_compared   strobes that carry the compared bits (the run fails unless every compared
                        bit has its own, one UI after the one before)
     strobe_gap_min_ui, strobe_gap_max_ui   the least and greatest spacing of those strobes
+    aperture_ps        the slicer's aperture delay the decision instants add to the crossings
+    eye_crossing_mv    the same eye at the strobes' crossings (a reference: not the slicer's instant)
 
 
     finfets, finfets_drawn   FinFETs the deck evaluates, after merging and as the schematics give them
@@ -45,8 +50,8 @@ raw_offset_r_mv, raw_offset_f_mv, train_cycles, vref_code, dly_code, tap_pre_db,
 skew_n1_ps, skew_n2_ps) and the rows that judge its figures at its corner and load (`rows_served`,
 from the limits), and, from its own block runs,
 
-    model_eye_mv       the model's eye at the lane's own pattern, strobes, tap and neighbours' skews
-                       (model/stateye.py lane_model_eye)
+    model_eye_mv       the model's eye at the lane's own pattern, decision instants, tap and
+                       neighbours' skews (model/stateye.py lane_model_eye)
     model_error_pct    |model_eye - eye| / eye, in %  (row model_agreement on the long channel at
                        the corners' own wire load; a figure elsewhere)
     model_cpu_s        the CPU seconds of the model's block runs
@@ -547,8 +552,20 @@ def transient_iterations(log_text):
     return int(n)
 
 
-def measure(run_dir, sent, tstop):
-    """The lane's figures from its waveforms (benches/lanemeas.py does each measurement)."""
+def decision_instants(t, ck_r, ck_f, vdd, aperture):
+    """Both slicers' decision instants, in time order: each rising crossing of ck_r and ck_f at
+    vdd/2 (lanemeas.crossings) plus the slicer's aperture delay `aperture` (s; positive: after the
+    crossing). Raises on an aperture that is not a finite delay inside half a UI."""
+    if isinstance(aperture, bool) or not isinstance(aperture, (int, float)) \
+            or not np.isfinite(aperture) or abs(aperture) >= UI / 2:
+        raise ValueError(f"decision_instants: aperture {aperture!r} s is not a delay inside half a UI")
+    cross = np.concatenate([lm.crossings(t, ck_r, vdd / 2, "rise"), lm.crossings(t, ck_f, vdd / 2, "rise")])
+    return np.sort(cross) + aperture
+
+
+def measure(run_dir, sent, tstop, aperture):
+    """The lane's figures from its waveforms (benches/lanemeas.py does each measurement), the eye
+    at the slicers' decision instants (`decision_instants`, the crossings plus `aperture`)."""
     vdd = float(env("SIGNOFF_VDD"))
     names = ["v(%s)" % n for n in SAVED] + ["i(vvdd)", "i(vvddq)"]
     w = lm.read_wrdata(run_dir / "lane.dat", names)
@@ -562,15 +579,20 @@ def measure(run_dir, sent, tstop):
                                    RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
     shift, errors, nbits = lm.align(compared, received, MAX_LATENCY_BITS)
     match = (nbits - errors) / nbits     # the share of matching bits at that shift
-    # Eye at the slicer input: (pad - vref) at each strobe (ck_r and ck_f rising at the slicers),
-    # every compared bit at a strobe of its own (lanemeas.strobe_eye refuses dropped strobes).
+    # Eye at the slicer input: (pad - vref) at each decision instant (ck_r and ck_f rising at the
+    # slicers, plus the aperture delay), every compared bit at a decision of its own
+    # (lanemeas.strobe_eye refuses dropped strobes); the same at the crossings as a reference.
     vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]
-    strobes = np.sort(np.concatenate([lm.crossings(t, w["v(ck_r)"], vdd / 2, "rise"),
-                                      lm.crossings(t, w["v(ck_f)"], vdd / 2, "rise")]))
+    try:
+        strobes = decision_instants(t, w["v(ck_r)"], w["v(ck_f)"], vdd, aperture)
+    except ValueError as e:
+        sys.exit(f"lane: {e}")
     strobes = strobes[(strobes > PREAMBLE_BITS * UI) & (strobes < t[-1] - UI)]
     try:
         eye = lm.strobe_eye(t, vin, strobes, sent, PREAMBLE_BITS, COMPARED_BITS,
                             MAX_LATENCY_BITS, UI)
+        eye_x = lm.strobe_eye(t, vin, strobes - aperture, sent, PREAMBLE_BITS, COMPARED_BITS,
+                              MAX_LATENCY_BITS, UI)
     except ValueError as e:
         sys.exit(f"lane: no eye at the strobes: {e}")
     # Energy over the compared bits' window, timed at the serializer's input.
@@ -579,12 +601,13 @@ def measure(run_dir, sent, tstop):
     epb = lm.energy_per_bit(t, [w["i(vvdd)"], w["i(vvddq)"]], [vdd, vdd], t0, t1, COMPARED_BITS)
     np.savez_compressed(run_dir / "eye.npz", t=t, vin=vin, strobes=eye["strobes"],
                         bits=eye["bits"], vref=w[f"v({VREF_NET})"], ui=UI)
-    measure.strobes = strobes           # every strobe of the run, for the model's eye at the same strobes
+    measure.strobes = strobes           # every decision instant of the run, for the model's eye at the same instants
     return {
         "errors": errors, "bits": nbits, "eye_mv": 1e3 * eye["eye"], "energy_pj_bit": epb,
         "align_shift_bits": shift, "match_fraction": match,
         "strobes_compared": len(eye["strobes"]),
         "strobe_gap_min_ui": eye["gap_min_ui"], "strobe_gap_max_ui": eye["gap_max_ui"],
+        "aperture_ps": 1e12 * aperture, "eye_crossing_mv": 1e3 * eye_x["eye"],
     }
 
 
@@ -632,16 +655,19 @@ def nominal_load(corner, wire_ff, limits_text=None):
     return abs(float(own[corner]["wire_ff"]) - float(wire_ff)) <= 1e-9
 
 
-def run_model(model_dir, corner, channel, log=print):
+def run_model(model_dir, corner, channel, aperture, log=print):
     """The block runs of this lane (model/blocks.py run_blocks: the data run of its channel and the
     timing run with the DQS pair on that channel, side by side, one ngspice thread each) on the
-    codes set in TRAINED, and the model's choice on them (model/choose.py, both neighbours'
-    crosstalk, pre and post taps offered). Returns (block runs, choice); exits naming a failure."""
+    codes set in TRAINED, with the slicer's aperture delay `aperture` (s) that the training
+    measured, and the model's choice on them (model/choose.py, both neighbours' crosstalk, pre and
+    post taps offered, the DQS code on the decision instants). Returns (block runs, choice); exits
+    naming a failure."""
     sys.path.insert(0, str(ROOT / "model"))
     import blocks
     import choose
     try:
         res = blocks.run_blocks(model_dir, corner, log=log, channels=(channel,), timing=channel)
+        res["aperture"] = aperture
         c = choose.choose(res, channel, crosstalk=True, pre_tap=True)
     except (RuntimeError, ValueError) as e:
         sys.exit(f"lane: the model's block runs or its choice failed: {e}")
@@ -679,7 +705,7 @@ def main(argv):
     first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
     trained, model_res, choice = first, None, None
     if nominal_load(corner, float(env("SIGNOFF_WIRE_FF"))):
-        model_res, choice = run_model(run_dir / "model", corner, CHANNEL, log=say)
+        model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
         say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
             f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
             f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
@@ -709,8 +735,8 @@ def main(argv):
     print(f"lane: corner {corner}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
     cpu, iters = run_ngspice(run_dir)
-    figs = measure(run_dir, sent, tstop)
-    # The model's eye at the same pattern, strobes, tap and neighbours' skews (from this run's own
+    figs = measure(run_dir, sent, tstop, record["aperture_s"])
+    # The model's eye at the same pattern, decision instants, tap and neighbours' skews (from this run's own
     # block runs), and how far it is from the transistors' eye (row model_agreement on the long
     # channel at the corners' own wire load; a figure elsewhere).
     if model_res is not None:

@@ -12,6 +12,10 @@ no results and write no cache):
    offset search (benches/slicer_bench.py run_pass) measures the trim's transfer on a slicer without
    mismatch at slicer_bench.NOM_CODES and each lane slicer's raw offset at trim 0; each slicer's
    plant table is its raw offset plus that transfer (slicer_bench.transfer).
+   And the slicer's decision instant: the aperture delay of a slicer without mismatch (the instant
+   after its clock's 50 % crossing at which an input step moved across the clock edge flips its
+   decision; benches/aperture.py measure), which the model's choice of the DQS delay code, the
+   model's eye and the lane's eye add to every strobe's crossing.
 3. The sequencer RTL (logic/run.py train, Verilator) runs ZQ, the ALU step and both trims on that
    plant, with the ALU settings the block runs are made on: the 40 ohm drive, the 60 ohm ODT, no pre
    tap and the long channel's provisional post tap (tap_post_db of benches/lane_codes.toml; the
@@ -121,8 +125,10 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     run_dir.mkdir(parents=True, exist_ok=True)
     fixed = lane.fixed_codes(corner, channel)
     provisional_tap = lane.fixed_codes(corner, "long")["tap_post_db"]
-    # 1. ZQ replica table and 2. the slicers' raw offsets with the trim transfer: two ngspice runs
-    # of one thread each, side by side (neither reads the other)
+    # 1. ZQ replica table and comparator offset and 2. the slicers' raw offsets with the trim
+    # transfer and the slicer's aperture delay: ngspice runs of one thread each, side by side
+    # (none reads another)
+    import aperture
     import ngbatch
     zq_dir = run_dir / "zq"
     zq_dir.mkdir(exist_ok=True)
@@ -133,16 +139,19 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
             [(f"lane_{t}", f"sa_slicer_{t}", 0) for t in SLICER_TAGS]
     lo0 = [-slicer_bench.WIN1_MV] * len(insts)
     hi0 = [slicer_bench.WIN1_MV] * len(insts)
-    (tab, zq_err), (cmp_off, cmp_hyst), thr = ngbatch.side_by_side([
+    (tab, zq_err), (cmp_off, cmp_hyst), thr, ap = ngbatch.side_by_side([
         lambda: zq_bench.replica_table(zq_dir, header, netlist, vdd),
         lambda: zq_bench.cmp_offset(zq_dir, header, netlist, vdd, "lane"),
         lambda: slicer_bench.run_pass(sl_dir, "pass1", insts, lo0, hi0, slicer_bench.N_IT1,
-                                      header, netlist, mism)])
+                                      header, netlist, mism),
+        lambda: aperture.measure(run_dir / "aperture", header, netlist, vdd)])
     log(f"lane: training: ZQ replica table done (bit-sum check {100 * zq_err:.4f} %)")
     log(f"lane: training: ZQ comparator offset {cmp_off:.3f} mV (hysteresis {cmp_hyst:.3f} mV)")
     nominal = thr[:len(slicer_bench.NOM_CODES)]
     raw_r, raw_f = thr[len(slicer_bench.NOM_CODES):]
     log(f"lane: training: slicer raw offsets {raw_r:.2f} mV (r), {raw_f:.2f} mV (f)")
+    log(f"lane: training: slicer aperture delay {1e12 * ap['aperture_s']:.2f} ps (rising step "
+        f"{1e12 * ap['aperture_rise_s']:.2f}, falling {1e12 * ap['aperture_fall_s']:.2f})")
     # 3. the sequencer RTL on the plant
     plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": cmp_off},
              "vddq": vdd,
@@ -159,6 +168,8 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
     record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
               "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
               "zq_cmp_offset_mv": cmp_off,
+              "aperture_s": ap["aperture_s"], "aperture_rise_s": ap["aperture_rise_s"],
+              "aperture_fall_s": ap["aperture_fall_s"],
               "train_cycles": res["cycles"]["total"], "draws": draws, "plant": plant,
               "trained": ["pu_code", "pd_code", "enables", "trim_r", "trim_f"],
               "fixed": ["vref_code", "dly", "tap_pre_db", "tap_post_db"]}

@@ -23,8 +23,11 @@ side by side, one thread each: data_long, data_short, timing), builds each chann
                                             the row's figure when only the post tap is offered
     tap_pre_db_C, tap_post_db_C, vref_code_C, dly_code_C   the chosen codes of channel C (long,
                                             short); the taps are the ALU's settings in dB
-    strobe_r_ps_C, strobe_f_ps_C            where those codes put ck_r and ck_f: ps after the eye's
-                                            centre (negative: earlier)
+    strobe_r_ps_C, strobe_f_ps_C            where those codes put ck_r's and ck_f's decision
+                                            instants (each crossing plus the slicer's aperture
+                                            delay): ps after the eye's centre (negative: earlier)
+    aperture_ps                             the slicer's aperture delay at this corner (the
+                                            training's, benches/aperture.py)
     nb_launch_err_C, nb_gain_C              the neighbours' launch: the largest difference of a
                                             neighbour's near end from the victim's pad edge (a
                                             share of its swing; the run fails above
@@ -285,8 +288,10 @@ def main():
         res = blocks.run_blocks(run_dir, log=lambda s: print(s, flush=True))
     except (RuntimeError, ValueError) as e:
         fail(str(e))
+    # the slicer's decision instant: its aperture delay, measured by the training at this corner
+    res["aperture"] = record["aperture_s"]
     (run_dir / "blocks.json").write_text(json.dumps(res))
-    figs = {}
+    figs = {"aperture_ps": 1e12 * record["aperture_s"]}
     for tag, c in res["cost"].items():
         figs[f"cpu_s_{tag}"] = c["cpu_s"]
     figs["cpu_s_blocks"] = sum(c["cpu_s"] for c in res["cost"].values())

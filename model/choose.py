@@ -13,9 +13,11 @@ byte's budget):
                codes, the 40 ohm drive and the 60 ohm ODT, so a setting here is the lane's.
     vref_code  the Vref DAC code nearest the vertical centre of that eye at its centre in time,
                at the neighbours' worst skews
-    dly        the DQS delay code whose strobes (ck_r and ck_f) lie nearest the eye's centre in
-               time: the least of the larger of the two distances (codes about one UI apart
-               place the strobes alike: within DLY_TIE of the least, the latest code)
+    dly        the DQS delay code whose decision instants (each of ck_r and ck_f: the strobe's
+               50 % crossing at the slicer plus the slicer's aperture delay res["aperture"],
+               measured at the same corner and load by benches/aperture.py) lie nearest the
+               eye's centre in time: the least of the larger of the two distances (codes about
+               one UI apart place them alike: within DLY_TIE of the least, the latest code)
 
 and the eye width at the target BER on those codes, the worst over every pair of the two
 neighbours' skews of xtalk.BUDGET_PS (the rows eye_width_long, eye_width_short), with the scan of
@@ -36,7 +38,10 @@ DQS delay: the timing run gives each measured code's strobe phase (modulo the 12
 period) with the DQS pair on its channel (res["timing"]["channel"]: the long one in the model
 bench, the lane's own in a lane run); a code between two measured ones takes the linear
 interpolation of the unwrapped phases, and a code is offered only between two measured codes that
-kept every strobe. The DQS pair rides the data's channel; for a channel other than the timing
+kept every strobe. The StrongARM decides after its clock's crossing: its decision instant is the
+crossing plus the aperture delay (the instant, after the crossing, at which an input step moved
+across the clock edge flips the decision), so every strobe phase of the table is moved by that
+delay before the code is chosen, and strobe_u are decision instants. The DQS pair rides the data's channel; for a channel other than the timing
 run's its strobes are moved by the difference of the two data runs' pad delays (the 50 % point of
 dm's rising step at the pad), which is the difference of the channels' delays seen through the
 same driver and termination.
@@ -155,8 +160,22 @@ def _victim(res, chan, post_units, pre_units):
     return se.with_pre_tap(r, res, chan, post_units, pre_units)
 
 
+def decision_delay(res):
+    """The slicer's aperture delay res["aperture"] (s after its clock's 50 % crossing; module
+    text). Raises when it is missing, not a finite number, or half a UI or more either way (no
+    StrongARM decides before its clock edge by that much, or that late inside its phase)."""
+    if "aperture" not in res:
+        raise ValueError("choose: the block runs carry no slicer aperture delay (res['aperture'])")
+    a = res["aperture"]
+    if isinstance(a, bool) or not isinstance(a, (int, float)) or not math.isfinite(a) \
+            or abs(a) >= UI / 2:
+        raise ValueError(f"choose: the slicer aperture delay {a!r} s is not a delay inside half a UI")
+    return float(a)
+
+
 def _strobes(res, chan, d, centre):
-    """The DQS delay code nearest the eye's centre (module text) and its sampling times."""
+    """The DQS delay code whose decision instants lie nearest the eye's centre (module text) and
+    those instants (ck_r, ck_f) as sampling times after the bit's start."""
     # the strobes ride the timing run's channel (its DQS pair); another channel's data arrive
     # later or earlier by the difference of the two data runs' pad delays
     tch = res["timing"].get("channel", "long")
@@ -165,7 +184,8 @@ def _strobes(res, chan, d, centre):
         if tch not in res["data"]:
             raise ValueError(f"choose: the strobes ride the {tch} channel, whose data run is missing")
         shift = pad_delay(d) - pad_delay(res["data"][tch])
-    table = strobe_phase_table(res["timing"], shift)
+    # each strobe decides its aperture delay after its crossing
+    table = strobe_phase_table(res["timing"], shift + decision_delay(res))
     t0 = res["timing"]["t0"]
     cost = {}
     for c, (pr, pf) in table.items():
@@ -206,9 +226,10 @@ def choose(res, chan, crosstalk=True, pre_tap=True, cache=None):
     take half the driver's units or more is not offered.
     Returns a dict: tap_post_db, tap_pre_db, post_units, pre_units, enables (the ALU's at that
     setting), vref_code, dly, eye_width_ui, eye_height_v (at the target BER at the eye's centre, at
-    the chosen Vref), worst_skews_ps (the neighbours' skews of that eye), strobe_u (ck_r, ck_f
-    sampling times after the bit's start), centre, left, right, taps (every setting's ranking eye),
-    eye (its bathtub), scan (the common skew over a whole UI: {skew ps: width UI}), dac_error_v."""
+    the chosen Vref), worst_skews_ps (the neighbours' skews of that eye), strobe_u (ck_r's and
+    ck_f's decision instants, crossing plus aperture delay, after the bit's start), centre, left,
+    right, taps (every setting's ranking eye), eye (its bathtub), scan (the common skew over a
+    whole UI: {skew ps: width UI}), dac_error_v."""
     cache = {} if cache is None else cache
     codes = res["codes"]
     vddq = res["vdd"]

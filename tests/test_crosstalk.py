@@ -94,7 +94,7 @@ def _fake_run(vdd=0.7, far=0.02, skew_t=1.1e-9):
         d[f"{n}_step"] = hf.tolist()
         d[f"{n}_near_step"] = hn.tolist()
     codes = {"pu_code": 80, "pd_code": 80, "sel_post_bits": [3, 4], "vref_code": 32}
-    return {"data": {"long": d}, "codes": codes, "vdd": vdd,
+    return {"data": {"long": d}, "codes": codes, "vdd": vdd, "aperture": 0.0,
             "timing": {"t0": 0.0, "offsets": {"dm": z, "dpost": z, "dpre": z}}}
 
 

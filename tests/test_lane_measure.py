@@ -17,6 +17,7 @@ WORD_LATENCY = 16          # word w sits on b0..b7 from (8 w + 16) UI for 8 UI
 FLIPPED = (40, 100, 250)   # received bits read wrong (all inside the compared window)
 LOW_ONE, HIGH_ZERO = 150, 151     # compared bits whose level is nearer Vref
 I_VDD, I_VDDQ = -1.0e-3, -2.0e-3  # drawn inside the compared window (ngspice's sign: delivering)
+LATE_ONE = 200             # a one after it may be made low late in its bit (lane_dat late_one)
 
 
 def first_one_zero(sent, lo):
@@ -25,7 +26,7 @@ def first_one_zero(sent, lo):
     return k1, k0
 
 
-def lane_dat(path, sent, t_end=TSTOP, drop=None, dt=2.5e-12):
+def lane_dat(path, sent, t_end=TSTOP, drop=None, dt=2.5e-12, late_one=None):
     """A wrdata file of the lane's saved vectors (benches/lane.py SAVED, i(vvdd), i(vvddq)).
 
     pad_rx - vref is +50 mV for a one and -30 mV for a zero, except the first one at or after bit
@@ -34,7 +35,8 @@ def lane_dat(path, sent, t_end=TSTOP, drop=None, dt=2.5e-12):
     of alternate bits. b0..b7 carry the sent words, with FLIPPED bits inverted, read at ck2_rx's
     falling edge in each word's middle. The supplies draw I_VDD and I_VDDQ in the compared window
     (from bit PREAMBLE_BITS to the end of the compared bits, at the serializer's input) and five
-    times as much outside it."""
+    times as much outside it. late_one = (delay, level): the first one at or after bit LATE_ONE
+    sits at `level` from `delay` after its bit's middle (where the strobes cross) to its end."""
     t = np.arange(0.0, t_end + dt / 2, dt)
     ui = t / UI
     vref = 0.49
@@ -46,6 +48,10 @@ def lane_dat(path, sent, t_end=TSTOP, drop=None, dt=2.5e-12):
     lvl = np.where(slot == k0, -0.01, lvl)
     lvl = np.where(slot == k1b, 0.001, lvl)
     lvl = np.where(slot < 0, -0.03, lvl)
+    if late_one is not None:
+        kl = next(k for k in range(LATE_ONE, NBITS) if sent[k] == 1)
+        frac = ui - PAD_LATENCY - slot
+        lvl = np.where((slot == kl) & (frac >= 0.5 + late_one[0] / UI), late_one[1], lvl)
     cols = {"v(pad_tx)": np.zeros(t.size), "v(pad_rx)": vref + lvl, f"v({lane.VREF_NET})": np.full(t.size, vref)}
     ph = (ui - PAD_LATENCY - 0.5) % 2.0
     cols["v(ck_r)"] = np.where(ph < 1.0, VDD, 0.0)
@@ -77,7 +83,7 @@ def sent():
 def test_measure_known_errors_eye_and_energy(tmp_path, monkeypatch, sent):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     lane_dat(tmp_path / "lane.dat", sent)
-    f = lane.measure(tmp_path, sent, TSTOP)
+    f = lane.measure(tmp_path, sent, TSTOP, 0.0)
     assert f["errors"] == len(FLIPPED) and f["bits"] == lane.COMPARED_BITS
     assert f["align_shift_bits"] == lane.PREAMBLE_BITS          # word 0 is the first read
     assert f["match_fraction"] == pytest.approx(1 - len(FLIPPED) / lane.COMPARED_BITS)
@@ -91,25 +97,61 @@ def test_measure_known_errors_eye_and_energy(tmp_path, monkeypatch, sent):
     eye = np.load(tmp_path / "eye.npz")
     assert eye["strobes"].size == lane.COMPARED_BITS and float(eye["ui"]) == UI
     assert lane.measure.strobes.size > lane.COMPARED_BITS
+    assert f["aperture_ps"] == 0.0 and f["eye_crossing_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_measure_reads_the_eye_at_the_decision_instant(tmp_path, monkeypatch, sent):
+    """The eye is read at each strobe's crossing plus the aperture delay: one compared one drops to
+    +5 mV from 10 ps after its crossing, so with a 12 ps aperture the eye is 5 - (-10) = 15 mV
+    while the eye at the crossings stays 30 mV; with -12 ps (a sign slip) and with 8 ps the
+    decision is before the drop (30 mV); the decision instants are the crossings + 12 ps; an
+    aperture of half a UI or a non-number fails."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    lane_dat(tmp_path / "lane.dat", sent, late_one=(10e-12, 0.005))
+    f = lane.measure(tmp_path, sent, TSTOP, 12e-12)
+    assert f["eye_mv"] == pytest.approx(15.0, abs=1e-6)
+    assert f["eye_crossing_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert f["aperture_ps"] == pytest.approx(12.0)
+    mid = (np.arange(NBITS) + PAD_LATENCY + 0.5) * UI
+    got = lane.measure.strobes
+    assert np.min(np.abs(got[:, None] - (mid[None, :] + 12e-12)), axis=1).max() < 1e-15
+    for ap in (-12e-12, 8e-12):
+        assert lane.measure(tmp_path, sent, TSTOP, ap)["eye_mv"] == pytest.approx(30.0, abs=1e-6)
+    for bad in (UI / 2, float("nan"), "12p"):
+        with pytest.raises(SystemExit):
+            lane.measure(tmp_path, sent, TSTOP, bad)
+
+
+def test_decision_instants_are_both_clocks_crossings_plus_the_delay():
+    """lane.decision_instants: ck_r rising at 10 and 110 ps, ck_f at 60 ps (vdd/2 crossings of
+    ramps), 7 ps of aperture: 17, 67, 117 ps in time order; ck_f's falling edges do not count."""
+    t = np.arange(0, 200e-12, 0.5e-12)
+    ramp = lambda c: np.clip((t - c) / 4e-12 + 0.5, 0, 1) * VDD  # noqa: E731
+    ck_r = ramp(10e-12) - ramp(50e-12) + ramp(110e-12) - ramp(150e-12)
+    ck_f = ramp(60e-12) - ramp(100e-12)
+    got = lane.decision_instants(t, ck_r, ck_f, VDD, 7e-12)
+    assert got == pytest.approx([17e-12, 67e-12, 117e-12], abs=1e-15)
+    with pytest.raises(ValueError):
+        lane.decision_instants(t, ck_r, ck_f, VDD, -40e-12)
 
 
 def test_measure_energy_scales_with_the_current(tmp_path, monkeypatch, sent):
     """Twice the current in the window, twice the energy a bit: the window is the compared bits'."""
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     lane_dat(tmp_path / "lane.dat", sent)
-    e1 = lane.measure(tmp_path, sent, TSTOP)["energy_pj_bit"]
+    e1 = lane.measure(tmp_path, sent, TSTOP, 0.0)["energy_pj_bit"]
     w = np.loadtxt(tmp_path / "lane.dat", skiprows=1)
     head = (tmp_path / "lane.dat").read_text().splitlines()[0]
     w[:, -2:] *= 2
     np.savetxt(tmp_path / "lane.dat", w, fmt="%.12e", header=head, comments="")
-    assert lane.measure(tmp_path, sent, TSTOP)["energy_pj_bit"] == pytest.approx(2 * e1, rel=1e-9)
+    assert lane.measure(tmp_path, sent, TSTOP, 0.0)["energy_pj_bit"] == pytest.approx(2 * e1, rel=1e-9)
 
 
 def test_measure_fails_on_a_short_run(tmp_path, monkeypatch, sent):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     lane_dat(tmp_path / "lane.dat", sent, t_end=0.9 * TSTOP)
     with pytest.raises(SystemExit, match="ended early"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
 
 
 @pytest.mark.parametrize("drop", ["i(vvddq)", "v(ck_f)", "v(b3)"])
@@ -117,17 +159,17 @@ def test_measure_fails_on_a_missing_vector(tmp_path, monkeypatch, sent, drop):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     lane_dat(tmp_path / "lane.dat", sent, drop=drop)
     with pytest.raises(ValueError, match="not in the header"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
 
 
 def test_measure_fails_without_its_file_or_its_supply(tmp_path, monkeypatch, sent):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(ValueError, match="not found"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
     lane_dat(tmp_path / "lane.dat", sent)
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(SystemExit, match="SIGNOFF_VDD"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
 
 
 def test_measure_fails_on_a_garbled_file(tmp_path, monkeypatch, sent):
@@ -137,7 +179,7 @@ def test_measure_fails_on_a_garbled_file(tmp_path, monkeypatch, sent):
     lines[500] = lines[500].replace("e", "x", 1)
     (tmp_path / "lane.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="not a number"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
 
 
 def test_measure_fails_on_a_lost_strobe(tmp_path, monkeypatch, sent):
@@ -150,7 +192,7 @@ def test_measure_fails_on_a_lost_strobe(tmp_path, monkeypatch, sent):
     w[(t > 120.2 * UI) & (t < 121.8 * UI), c] = 0.0             # one ck_r strobe in the window lost
     np.savetxt(tmp_path / "lane.dat", w, fmt="%.12e", header=" ".join(head), comments="")
     with pytest.raises(SystemExit, match="no eye at the strobes"):
-        lane.measure(tmp_path, sent, TSTOP)
+        lane.measure(tmp_path, sent, TSTOP, 0.0)
 
 
 # ---- run_ngspice

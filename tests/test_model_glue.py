@@ -386,14 +386,41 @@ def test_strobes_move_by_the_pad_delays_only_off_the_timing_runs_channel():
     def run(t_on):
         return {"dm_rise": (0.2 * np.clip((TAU - t_on) / 20e-12, 0, 1)).tolist(), "pre": PRE, "dt": DT}
     centre = 30e-12
-    own = {"timing": dict(tm, channel="short"), "data": {"short": run(70e-12)}}
+    own = {"timing": dict(tm, channel="short"), "data": {"short": run(70e-12)}, "aperture": 0.0}
     dly_own, _ = choose._strobes(own, "short", own["data"]["short"], centre)
     # code 20 puts both strobes on the centre (30 ps), code 62 half a ps after it a UI later: of codes
     # that place the strobes alike (within DLY_TIE), the latest
     assert dly_own == 62
-    other = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12), "long": run(30e-12)}}
+    other = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12), "long": run(30e-12)},
+             "aperture": 0.0}
     dly_other, _ = choose._strobes(other, "short", other["data"]["short"], centre)
     assert dly_other == 35                      # 40 ps later: 1.5 c + 40 = 30 + 62.5 (a UI on)
-    missing = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12)}}
+    missing = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12)}, "aperture": 0.0}
     with pytest.raises(ValueError, match="long channel"):
         choose._strobes(missing, "short", missing["data"]["short"], centre)
+
+
+def test_strobes_centre_the_decision_instant_not_the_crossing():
+    """choose._strobes with the slicer's aperture delay: a decision 9 ps after each crossing moves
+    the chosen code 6 codes earlier (1.5 ps a code) than with none (62 to 56: 56 x 1.5 + 9 ps
+    = 30.5 ps a UI on), and the returned sampling times are the decision instants (crossing
+    + 9 ps), half a ps after the centre as with none; a delay of -9 ps (a sign slip) picks code 26
+    (26 x 1.5 - 9 = 30 ps); a missing, non-finite or half-UI delay fails."""
+    per = 125e-12
+    tm = {"period": per, "codes": [0, 63], "ck_r": [0.0, 94.5e-12], "ck_f": [62.5e-12, 157e-12 - per],
+          "t0": 0.0, "channel": "short"}
+    d = {"dm_rise": (0.2 * np.clip((TAU - 70e-12) / 20e-12, 0, 1)).tolist(), "pre": PRE, "dt": DT}
+    centre = 30e-12
+
+    def pick(ap):
+        return choose._strobes({"timing": tm, "data": {"short": d}, "aperture": ap}, "short", d, centre)
+    d0, u0 = pick(0.0)
+    d9, u9 = pick(9e-12)
+    dm9, _ = pick(-9e-12)
+    assert (d0, d9, dm9) == (62, 56, 26)
+    for u in (u0, u9):
+        assert u[0] == pytest.approx(centre + 0.5e-12, abs=1e-15)
+        assert u[1] == pytest.approx(centre + 0.5e-12, abs=1e-15)
+    for bad in ({}, {"aperture": float("nan")}, {"aperture": 40e-12}, {"aperture": "9p"}):
+        with pytest.raises(ValueError, match="aperture"):
+            choose._strobes(dict({"timing": tm, "data": {"short": d}}, **bad), "short", d, centre)
