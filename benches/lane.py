@@ -36,6 +36,9 @@ and a few figures that explain them, and the run's cost:
     newton_iterations        Newton iterations of the transient (ngspice `rusage`)
     work                     finfets x newton_iterations: the run's cost, whatever the machine's load
     cpu_s_bit                ngspice's CPU seconds a simulated bit
+    cpu_s_deck, cpu_s_train  the deck's CPU seconds, and the training's (every run of
+                             benches/lanetrain.py train_lane and the logic's); model_cpu_s the
+                             block runs'; wall_s_run and cpu_s_run the whole run's (benches/runcost.py)
 
 Before the deck it trains its codes at its corner and load (benches/lanetrain.py): ZQ on the zq
 level's replica table, the ALU's enables and the slicer trims on the slicers' measured offsets with
@@ -681,6 +684,8 @@ def main(argv):
         CHANNEL = args[1]
     elif args:
         sys.exit(f"lane: usage: lane.py [--channel {'|'.join(CHANNELS)}], got {' '.join(args)}")
+    import runcost
+    runcost.at_exit()      # wall_s_run and cpu_s_run, the run's own cost, when it ends
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -702,7 +707,9 @@ def main(argv):
     # (signoff/pending, trained_codes).
     import lanetrain
     say = lambda m: print(m, flush=True)  # noqa: E731
+    cpu0 = runcost.cpu_s()
     first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
+    cpu_train = runcost.cpu_s() - cpu0
     trained, model_res, choice = first, None, None
     if nominal_load(corner, float(env("SIGNOFF_WIRE_FF"))):
         model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
@@ -752,7 +759,8 @@ def main(argv):
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
-                 "work": after * iters, "cpu_s_bit": cpu / nbits})
+                 "work": after * iters, "cpu_s_bit": cpu / nbits, "cpu_s_deck": cpu,
+                 "cpu_s_train": cpu_train})
     # The trained codes and what they were trained on (figures, not gates).
     figs.update({"pu_code": record["pu_code"], "pd_code": record["pd_code"],
                  "trim_r": record["trim_r"], "trim_f": record["trim_f"],

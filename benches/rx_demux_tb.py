@@ -298,6 +298,8 @@ def window(idx, lval, ok, hold_s, setup_s, name):
 
 
 def main():
+    import runcost
+    runcost.at_exit()      # wall_s_run and cpu_s_run, the run's own cost, when it ends
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,57 @@
+"""A bench run's own cost, printed as its last two figures when the run ends (pass or fail):
+
+    wall_s_run   seconds from the bench process's start (its start time in /proc/self/stat,
+                 against the machine's uptime) to its end
+    cpu_s_run    CPU seconds, user and system, of the bench process and of every child process
+                 it waited for (each ngspice run, Verilator build and logic run: getrusage's
+                 RUSAGE_SELF plus RUSAGE_CHILDREN)
+
+These are the figures of the CI time table (docs/attempts/ci_time.md): each bench run's wall and
+CPU time read from its own log. A child that is still running when the bench ends is not counted
+(the benches wait for every ngspice run they start).
+"""
+import atexit
+import os
+import resource
+import sys
+
+
+def process_age_s(stat_text=None, uptime_text=None, ticks=None):
+    """Seconds since this process started: uptime minus the start time (field 22 of
+    /proc/self/stat, in clock ticks since boot). Raises on a text it cannot read."""
+    stat_text = open("/proc/self/stat").read() if stat_text is None else stat_text
+    uptime_text = open("/proc/uptime").read() if uptime_text is None else uptime_text
+    ticks = os.sysconf("SC_CLK_TCK") if ticks is None else ticks
+    # the command name (field 2) is in parentheses and may hold spaces: split after its last ')'
+    rest = stat_text[stat_text.rindex(")") + 2:].split()
+    start = int(rest[19]) / ticks           # field 22 is the 20th after the name
+    age = float(uptime_text.split()[0]) - start
+    if age < 0:
+        raise ValueError(f"process_age_s: uptime before the process's start ({age:.3f} s)")
+    return age
+
+
+def cpu_s():
+    """CPU seconds (user + system) of this process and of its waited-for children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def lines():
+    """The two figure lines, 'wall_s_run = ...' and 'cpu_s_run = ...'."""
+    return [f"wall_s_run = {process_age_s():.1f}", f"cpu_s_run = {cpu_s():.1f}"]
+
+
+def at_exit():
+    """Print the run's cost when the process ends, whether it passes or fails."""
+    def report():
+        for line in lines():
+            print(line, flush=True)
+    atexit.register(report)
+    return report
+
+
+if __name__ == "__main__":
+    print("\n".join(lines()))
+    sys.exit(0)

@@ -1,0 +1,46 @@
+"""benches/runcost.py: a bench run's wall and CPU seconds (the CI time table's figures)."""
+import pathlib
+import subprocess
+import sys
+import time
+
+import pytest
+
+import runcost
+
+STAT = "4242 (py thon (x)) S 1 4242 4242 0 -1 4194560 1 0 0 0 5 2 0 0 20 0 1 0 {start} 1 1 1"
+
+
+def test_process_age_reads_the_start_field_after_the_name():
+    """Start at 1500 ticks of 100 a second (15 s after boot), uptime 40.25 s: 25.25 s old, with a
+    command name holding spaces and parentheses; a start after the uptime fails."""
+    assert runcost.process_age_s(STAT.format(start=1500), "40.25 100.0", 100) == pytest.approx(25.25)
+    assert runcost.process_age_s(STAT.format(start=3000), "40.25 100.0", 100) == pytest.approx(10.25)
+    with pytest.raises(ValueError):
+        runcost.process_age_s(STAT.format(start=5000), "40.25 100.0", 100)
+    with pytest.raises((ValueError, IndexError)):
+        runcost.process_age_s("4242 (python) S 1", "40.25", 100)
+
+
+def test_cpu_counts_a_waited_child_and_wall_counts_the_sleep():
+    """A child that spins for about 0.6 CPU-s adds at least 0.5 s to cpu_s; the process's age
+    grows by at least the 0.3 s slept; both lines are figures."""
+    before, age0 = runcost.cpu_s(), runcost.process_age_s()
+    subprocess.run([sys.executable, "-c",
+                    "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.6: pass"],
+                   check=True)
+    time.sleep(0.3)
+    assert runcost.cpu_s() - before >= 0.5
+    assert runcost.process_age_s() - age0 >= 0.3
+    names = [ln.split(" = ")[0] for ln in runcost.lines()]
+    assert names == ["wall_s_run", "cpu_s_run"]
+
+
+def test_at_exit_prints_on_a_failing_run():
+    """A bench that exits non-zero still prints both figures."""
+    here = str(pathlib.Path(runcost.__file__).resolve().parent)
+    out = subprocess.run([sys.executable, "-c",
+                          f"import sys; sys.path.insert(0, {here!r}); import runcost; runcost.at_exit(); "
+                          "sys.exit('failed')"], capture_output=True, text=True)
+    assert out.returncode == 1
+    assert "wall_s_run = " in out.stdout and "cpu_s_run = " in out.stdout
