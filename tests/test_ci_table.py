@@ -1,0 +1,49 @@
+"""scripts/ci_table.py: the CI time table from each bench run's own printed cost."""
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import ci_table  # noqa: E402
+
+
+def _log(path, text):
+    path.mkdir(parents=True)
+    (path / "command.log").write_text(text)
+
+
+def test_rows_parts_and_sums_in_minutes(tmp_path):
+    """A lane run (wall 3000 s, CPU 6000 s: deck 3600, block runs 1200, training 240), a model run
+    (1200 / 2400 s, blocks 1800) and a fault's run (60 / 90 s): minutes per column, the spec check's
+    sums 70 / 140 min apart from the faults' 1.0 / 1.5."""
+    _log(tmp_path / "spec/lane/tt", "lane: x\nerrors = 0\ncpu_s_deck = 3600\nmodel_cpu_s = 1200\n"
+         "cpu_s_train = 240\nwall_s_run = 3000\ncpu_s_run = 6000\n")
+    _log(tmp_path / "spec/model/ss", "cpu_s_blocks = 1800\nwall_s_run = 1200.0\ncpu_s_run = 2400.0\n")
+    _log(tmp_path / "faults/vref_dac_supplies/model/tt", "wall_s_run = 60\ncpu_s_run = 90\n")
+    rows = ci_table.runs(tmp_path)
+    assert [r[0] for r in rows] == ["faults/vref_dac_supplies/model/tt", "spec/lane/tt", "spec/model/ss"]
+    t = ci_table.table(rows)
+    assert "| spec/lane/tt | 50.0 | 100.0 | 60.0 | 20.0 | 4.0 |" in t
+    assert "| spec/model/ss | 20.0 | 40.0 |  | 30.0 |  |" in t
+    assert "| sum of the spec check's runs | 70.0 | 140.0 | | | |" in t
+    assert "| sum of the faults' runs | 1.0 | 1.5 | | | |" in t
+
+
+@pytest.mark.parametrize("text,why", [
+    ("wall_s_run = 10\n", "cpu_s_run"),                          # the run did not end
+    ("cpu_s_run = 5\n", "wall_s_run"),
+    ("wall_s_run = 10\ncpu_s_run = 5\ncpu_s_run = 6\n", "twice"),
+    ("wall_s_run = ten\ncpu_s_run = 5\n", "not a number"),
+    ("wall_s_run = nan\ncpu_s_run = 5\n", "finite"),
+    ("wall_s_run = -3\ncpu_s_run = 5\n", "finite"),
+])
+def test_a_run_without_a_whole_cost_fails(tmp_path, text, why):
+    _log(tmp_path / "spec/slicer/tt", text)
+    with pytest.raises(ValueError, match=why):
+        ci_table.runs(tmp_path)
+
+
+def test_no_logs_fails(tmp_path):
+    with pytest.raises(ValueError, match="no command.log"):
+        ci_table.runs(tmp_path)
