@@ -18,14 +18,16 @@
 *
 * Clocks: each bench clock pair goes through one clock stage. On each phase a ck_buf mo=1 (ck8 -> k8,
 * ck8b -> k8b), a ck_xc nf=4 across k8/k8b, then on each phase the stage's ck_buf (k8 -> c8, k8b -> c8b),
-* sized for the stage (each phase loads 4 fins per latch and 6 per mux): c2/c2b (8 latches + 4 muxes,
-* 56 fins, mo=4), c4/c4b (4 + 2, 28 fins, mo=2), c8/c8b (6 + 3, 42 fins, mo=3), and a ck_xc across the
-* pins with nf = 4 mo / 3 (5, 3, 4). The two coupled nets put each pair's crossings at the middle of the
+* sized for the stage (each phase loads 4 fins per latch, 6 per mux of stages 1 and 2 and 13 per
+* stage-3 mux, nt + ntp): c2/c2b (8 latches + 4 muxes, 56 fins, mo=4), c4/c4b (4 + 2, 28 fins, mo=2),
+* c8/c8b (6 + 3, 63 fins, mo=3; mo=3 was sized when the stage-3 muxes loaded 6 fins a pin, 42 in all),
+* and a ck_xc across the pins with nf = 4 mo / 3 (5, 3, 4). The two coupled nets put each pair's crossings at the middle of the
 * true and complement edges, so a duty error that both phases share (the source's, each buffer's unequal
 * rise and fall) cancels, and the latches and muxes see one crossing for s and sb (cells/ck_xc.sch).
 * The first coupled net takes out most of a source error; the second the stage buffer's own.
-* Measured in benches/ser8to1_tb.sp at ss (signoff sim signoff/bytepodslice.toml ser8to1 --corner ss), 50 %
-* sources through 100 ohm: duty c8 50.18 %, c8b 50.22 %, largest c8/c8b skew 0.52 ps, c8 20-80 % 7.9 ps rise,
+* Measured in benches/ser8to1_tb.sp at ss (signoff sim signoff/bytepodslice.toml ser8to1 --corner ss at
+* commit 2e6efe5, with the former stage-3 mux, a transmission-gate ser_mux2 at mo=4; not run since on
+* today's tri-state muxes, whose own bench is benches/ser_mux2_tb.sp), 50 % sources through 100 ohm: duty c8 50.18 %, c8b 50.22 %, largest c8/c8b skew 0.52 ps, c8 20-80 % 7.9 ps rise,
 * 6.9 ps fall; c4 49.87 %, 0.95 ps; c2 50.14 %, 1.20 ps; single-bit UIs on dm 60.4 ps (started by a rising
 * c8 edge) and 63.2 ps (falling): of the 2.7 ps alternation the clock's share is 0.04 ps, the rest is the
 * mux (39.7 ps from a rising select edge, 38.4 ps from a falling one); the tree takes 13.5 fJ a bit.
@@ -35,7 +37,9 @@
 *   p37 = (d3, d7), the first bit of each pair in the ck2 low phase, the second in the high phase.
 * Stage 2 (ck4, 4 -> 8 Gb/s, mux mo=1): e = (p04, p26 interleaved) = d0 d2 d4 d6,
 *   o = (p15, p37 interleaved) = d1 d3 d5 d7; e and o change together, at each ck4 edge.
-* Stage 3 (ck8, 8 -> 16 Gb/s, three muxes mo=4 on the same c8/c8b, one for each output):
+* Stage 3 (ck8, 8 -> 16 Gb/s, three muxes mo=5 nt=5 ntp=8 on the same c8/c8b, one for each output: a
+*   5 x 4-fin output inverter into tx_drv's cursor buffer, 5 NMOS and 8 PMOS fins in each tri-state
+*   stack, cells/ser_mux2.sch):
 *   eh = L_hi(e), el = L_lo(e), el2 = L_hi(el), ol = L_lo(o), ol2 = L_hi(ol), ol3 = L_lo(ol2).
 *   dpre  = mux(a = ol,  b = eh)   the earliest stream
 *   dm    = mux(a = el,  b = ol2)  one UI after dpre
