@@ -11,7 +11,9 @@ rx_dq bench: ODT impedance at the 60 ohm code, both slicers on a 16 Gb/s pattern
 * xz: a second rx_dq with its pad held at vdd/2 by an ideal source (the impedance measurement), clocks low:
 *   ODT impedance = (vddq - vdd/2) / I, at the same 60 ohm code (ZQ code 53: bits 0, 2 and 3..8 on).
 * The first ck_r/ck_f crossing at t = 0 (buffers leaving their initial condition) is skipped: rise = 2 onward.
-* The slicers' trim varactors make ngspice's operating point singular: the run starts from initial conditions.
+* The run starts from initial conditions (uic): with the slicers' former trim varactors ngspice's operating
+* point was singular (docs/failures.md, Receiver). The trim is now switched fingers of the input pair
+* (cells/sa_slicer.sch); this bench has not been run since that change, nor its operating point tried.
 .csparam vdd_c={vdd}
 vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}

@@ -9,7 +9,10 @@ vref_dac bench: DC transfer at 12 of the 64 codes: range, step, INL and DNL (end
 * Each code pin is driven by a kit BUFx4 from a DC source (0 or vdd, set per code by alterparam). vref is loaded
 * by the input devices of the two slicers it feeds (NMOS nfin=10 each, gate on vref, the slicer M2, biased
 * from vdd through 20 kohm so that the device conducts as in the slicer); the
-* slicer itself is not used here because its trim varactors make ngspice's operating point singular.
+* slicer itself is not used here because with its former trim varactors ngspice's operating point was
+* singular (docs/failures.md, Receiver). The slicer's trim is now switched fingers of the input pair
+* (cells/sa_slicer.sch), and its fingers gated by inn add to vref's load beyond M2's; this bench has not been
+* changed or run since, nor the operating point tried with the slicer itself.
 * vddq comes from its own source so the ladder current is measured alone. Settling is not measured.
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 .csparam vdd_c={vdd}
