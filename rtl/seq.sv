@@ -19,11 +19,13 @@
 // [lo, hi] with dec(lo) = dec(0) and dec(hi) /= dec(0) is halved until hi = lo + 1. The crossing is
 // then always between two adjacent codes, whatever the plant's polarity; a table that is not
 // monotone still ends on an adjacent pair whose decisions differ.
-//   - pull-up:   dec = zq_hi (inverted while zq_swap = 1), 1 when the replica is too strong (R_pu below the reference). It must read
-//                0 at code 0 (all legs off) and 1 at code 127. Result: lo, the strongest code that is
-//                not too strong (R_pu just above the reference; within one code of the crossing).
-//   - pull-down: dec = zq_hi, 1 when the pull-down replica is too weak (R_pd above R_pu). It must read
-//                1 at code 0 and 0 at code 127. Result: lo, the strongest code that is still too weak.
+//   - pull-up:   dec = zq_hi (inverted while zq_swap = 1), 1 when the replica is too strong (R_pu
+//                below the reference). It must read 0 at code 0 (all legs off) and 1 at code 127.
+//                Result: lo, the strongest code that is not too strong (R_pu just above the reference;
+//                within one code of the crossing).
+//   - pull-down: dec = zq_hi (inverted while zq_swap = 1), 1 when the pull-down replica is too weak
+//                (R_pd above R_pu). It must read 1 at code 0 and 0 at code 127. Result: lo, the
+//                strongest code that is still too weak.
 //   - trim:      dec = q (1 when the slicer's offset is below zero). Either polarity: the ends must
 //                differ. Result: hi, the first trim past the crossing counted from t = -31, so the
 //                offset left is at most one trim step. Trim code: [4:0] = |t|, [5] = 1 for t < 0.
@@ -33,8 +35,9 @@
 // SETTLE_CYCLES default 128: the seq runs on the 1 GHz word clock, and 128 ns are seven time
 // constants (a settling error under 1/1000 of a step, well under half a code of 1/128) of the 240 ohm
 // reference with 76 pF on the ZQ pad, ten times a pad and package of a few pF; the slicer's trim DAC
-// settles far faster. The whole training is then about 52 decisions of 145 clocks (9 a ZQ search's
-// pass, 8 a trim), about 7.5 us.
+// settles far faster. The whole training is then at most 52 decisions of 144 clocks (SETTLE_CYCLES,
+// VOTES and one clock to decide; at most 9 a ZQ search's pass, four passes, and 8 a trim) and the ALU
+// step, about 7.5 us with one lane.
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
