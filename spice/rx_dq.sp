@@ -17,8 +17,8 @@
 *   inp = pad, inn = vref; trim_r0..4 / trim_f0..4 magnitude (binary), trim_r5 / trim_f5 sign
 *   (sign 1 moves the input-referred offset up). q_r/q_f change at their clock rising edge + clock-to-q and
 *   hold until the next rising edge of the same clock + clock-to-q (sa_slicer bench with the former
-*   output latch and trim: 46.1..48.6 ps at tt, 63.0..69.0 ps at ss; on today's cell cells/sa_slicer.sch
-*   gives 36.8 ps worst at tt and 52.0 ps at ss from its bench). qb outputs stay inside.
+*   output latch and trim: 46.1..48.6 ps at tt, 63.0..69.0 ps at ss; for today's cell cells/sa_slicer.sch
+*   gives 36.8 ps worst at tt and 52.0 ps at ss, the latter from the log of a voided run). qb outputs stay inside.
 .subckt rx_dq pad odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 ck_r ck_f q_r q_f vdd vddq vss
 xodt pad odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vdd vddq vss odt
 xvref vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 vref vddq vss vref_dac
