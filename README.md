@@ -1,31 +1,10 @@
 # bytepodslice
 
 bytepodslice is one DQ slice of a GDDR5X-style pseudo-open-drain (POD) data byte at 16 Gb/s per pin,
-for the DRAM interface of an accelerator SoC's memory controller, pre-layout on the ASAP7 predictive
-FinFET kit at 0.7 V (VDD = VDDQ, ±5 %), -40 to 125 °C, tt/ss/ff. The transmitter is an 8:1 tree of
-CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers and a hybrid-coded, constant-impedance
-POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice whose 3-tap FFE is a share
-of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a resistor-ladder Vref DAC, two
-trimmed StrongARM slicers on the DQS edges, a DQS receiver with a switched-load delay line and a 1:8
-demultiplexer. One design serves a short (3 dB) and a long (10 dB at 8 GHz) channel. This version
-carries PRBS7 at 16 Gb/s through the long and the short channel with every data-path block as
-transistors, on codes that the lane trained at each corner: ZQ codes, driver and ODT enables and slicer
-trims found by the sequencer RTL on that corner's replica, comparator and slicer runs (with fixed-seed
-mismatch on the slicers and on the ZQ comparator, whose offset the chopped ZQ search cancels), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
-runs, written through the channel's register; both channel neighbours are driven as the byte's other
-DQ bits (launched as the victim is: the driver's measured pad edges, the same tap, the victim's pad
-timing plus the worst skew of the byte's budget): no error in 256 compared bits at tt, ss and ff on
-either channel, an eye of 98.0 mV at ss on the long channel (80 needed), and the model's eye at the
-lane's own pattern and strobes within 5.9 % of the transistors' at every corner. The driver meets 40
-and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB within 1 dB after ZQ at every
-corner; the slicer's offset after the logic's trim is at most 6.8 mV over 20 mismatch runs; the short
-channel's statistical eye width at 1e-12 with both neighbours' crosstalk is well above 0.35 UI; the
-logic bench, its latencies and the reset test pass. Open (`signoff/pending`): the long channel's eye
-width at 1e-12 with both neighbours' crosstalk (0.299 UI at tt, against 0.35), the long lane with
-doubled wire loads at ss and ff (1 and 9 errors of 256 on the fixed codes; the ss eye at the strobes,
-88.2 mV, meets its row), the retraining at that load, the DQS receiver's mismatch in the lane (with it
-the ss lane's delay chain dropped strobes), the OpenROAD flow, the channel-mode registers and the
-datasheet.
+pre-layout on the ASAP7 predictive FinFET kit at 0.7 V (VDD = VDDQ, ±5 %), -40 to 125 °C, tt/ss/ff:
+a transmitter and a receiver with their DQS strobe pair, one design for a short (3 dB) and a long
+(10 dB at 8 GHz) channel, and logic that trains the slice itself (ZQ codes, slice enables, slicer
+trims, taps, Vref and DQS delay).
 
 ## Block diagram
 
@@ -50,6 +29,93 @@ neighbour, with ODT on both lines. A pair was chosen over one line against Vref 
 does not move with the Vref code or with the swing's midpoint at each corner, so the strobe's duty
 cycle and its place in the eye do not depend on the receive threshold; the cost is a second driver
 copy in the lane (774 FinFETs as drawn, a fifth of the deck).
+
+## The specification's rows
+
+Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits),
+the stretch and flow rows included, with its figure at each corner the row runs at ('-': the row does
+not run at that corner). A row is **pending** when `signoff/pending` lists it (key
+`bytepodslice:spec:ROW`); every other row was met in the run named, except the stretch row
+eye_height_stretch, which gates nothing. "CI 15d2343" is the `.ci/run` of commit 15d2343 on a clean
+clone (117.2 minutes on 8 cores, SIGNOFF OPEN). Rows marked "0.30 fF" run with every wire load
+doubled (`wire_ff` = 0.30, the stand-in for extraction). The sections below give each figure with its
+bench and run; "not cited" marks a figure that no clean run gives in this README.
+
+| row | limit | tt | ss | ff | met or pending | run |
+|---|---|---|---|---|---|---|
+| prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 15d2343 |
+| prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI 15d2343 |
+| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 15d2343 |
+| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 15d2343 |
+| prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 15d2343 |
+| prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 15d2343 |
+| eye_height | slicer-input eye height at the strobe at least 80 mV | - | 98.0 mV | - | met | CI 15d2343 |
+| energy | TX plus RX energy at most 1.5 pJ/bit | 0.825 pJ/bit | - | - | met | CI 15d2343 |
+| model_agreement | model against transistor eye height at most 20 % | 4.4 % | 5.9 % | 0.4 % | met | CI 15d2343 |
+| tx_latency | last mux clock edge to pad at most 90 ps | - | 75.03 ps | - | met | CI 15d2343 |
+| pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI 15d2343 |
+| pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI 15d2343 |
+| pu_60 | pull-up at the 60 ohm setting 54 to 66 ohm | 60.33 ohm | 59.96 ohm | 59.63 ohm | met | CI 15d2343 |
+| pd_60 | pull-down at the 60 ohm setting 54 to 66 ohm | 60.31 ohm | 59.84 ohm | 60.76 ohm | met | CI 15d2343 |
+| deemph_accuracy | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.21 dB | 0.19 dB | 0.23 dB | met | CI 15d2343 |
+| deemph_range | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 15d2343 |
+| offset_trimmed | worst slicer offset after trim at most 15 mV | not cited | not cited | not cited | met | CI 15d2343 (its figures to be taken from the next `.ci/run`) |
+| offset_runs | mismatch runs at least 20 runs | not cited | not cited | not cited | met | CI 15d2343 (its figures to be taken from the next `.ci/run`) |
+| mismatch_acts | untrimmed offset sigma at least 5 mV | not cited | not cited | not cited | met | CI 15d2343 (its figures to be taken from the next `.ci/run`) |
+| eye_width_long | long-channel eye width at 1e-12 at least 0.35 UI | 0.299 UI | 0.250 UI | 0.338 UI | **pending** | CI 15d2343 |
+| eye_width_short | short-channel eye width at 1e-12 at least 0.35 UI | 0.739 UI | 0.703 UI | 0.754 UI | met | CI 15d2343 |
+| prbs_wire2x | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 1 | 9 | **pending** | CI 15d2343 |
+| eye_height_wire2x | 0.30 fF: slicer-input eye height at least 80 mV | - | 88.2 mV | - | met | CI 15d2343 |
+| energy_wire2x | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.858 pJ/bit | - | - | met | CI 15d2343 |
+| tx_latency_wire2x | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.73 ps | - | met | CI 15d2343 |
+| offset_wire2x | 0.30 fF: worst slicer offset after trim at most 15 mV | not cited | not cited | not cited | met | CI 15d2343 (its figures to be taken from the next `.ci/run`) |
+| logic_bench | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 15d2343 |
+| logic_cases | logic bench cases at least 4 cases | 20 | - | - | met | CI 15d2343 |
+| logic_tx_latency | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 15d2343 |
+| logic_rx_latency | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 15d2343 |
+| reset_known | outputs unknown after reset at most 0 outputs | 0 (of 1256 output bits) | - | - | met | CI 15d2343 |
+| flow_violations | routing violations at most 0 markers | none: the flow script is not built | - | - | **pending** | none |
+| flow_setup_slack | worst setup slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
+| flow_hold_slack | worst hold slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
+| training_time (stretch) | training from reset at most 25 us | 7.5 us | 7.5 us | 7.5 us | met | CI 15d2343 |
+| eye_height_stretch (stretch) | slicer-input eye height at least 100 mV | - | 98.0 mV | - | not met, by 2.0 mV (a stretch row: it gates nothing and is not in `signoff/pending`) | CI 15d2343 |
+
+<!-- decision-instant -->
+Every lane eye figure in this README (the eye at the strobe, the eye scan, the eye plot and the model's eye at the lane's pattern and strobes) is read at the strobes' 50 % crossings: the rising crossings of ck_r and ck_f through VDD/2 at the slicers' clock pins (`benches/lane.py`), the crossings on which the trained DQS delay code also centres the strobes (the timing run of `model/blocks.py`), not at the slicer's decision instant, which follows the crossing.
+
+## Summary
+
+The slice is for the DRAM interface of an accelerator SoC's memory controller. The transmitter is an
+8:1 tree of CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers and a hybrid-coded,
+constant-impedance POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice whose
+3-tap FFE is a share of the calibrated slices. The receiver has ZQ-coded ODT to VDDQ, a
+resistor-ladder Vref DAC, two trimmed StrongARM slicers on the DQS edges, a DQS receiver with a
+switched-load delay line and a 1:8 demultiplexer.
+
+This version carries PRBS7 at 16 Gb/s through the long and the short channel with every data-path
+block as transistors, on codes that the lane trained at each corner: ZQ codes, driver and ODT enables
+and slicer trims found by the sequencer RTL on that corner's replica, comparator and slicer runs (with
+fixed-seed mismatch on the slicers and on the ZQ comparator, whose offset the chopped ZQ search
+cancels), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
+runs, written through the channel's register. Both channel neighbours are driven as the byte's other
+DQ bits (launched as the victim is: the driver's measured pad edges, the same tap, the victim's pad
+timing plus the worst skew of the byte's budget). In the `.ci/run` of 15d2343 on a clean clone: no
+error in 256 compared bits at tt, ss and ff on either channel, an eye of 98.0 mV at ss on the long
+channel (80 needed), and the model's eye at the lane's own pattern and strobes within 5.9 % of the
+transistors' at every corner; the driver meets 40 and 60 ohm within 10 % and every de-emphasis
+setting from 0 to 6 dB within 1 dB after ZQ at every corner; the short channel's statistical eye
+width at 1e-12 with both neighbours' crosstalk is well above 0.35 UI; the logic bench, its latencies
+and the reset test pass. The slicer's offset after the logic's trim over 20 mismatch runs met its
+rows in that run, but its figures are not yet cited from a clean run (to be taken from the next
+`.ci/run`; the table of "The slicer's offset over fixed-seed mismatch runs" below is from runs on a
+merge of branches not yet merged then, not from a clean clone).
+
+Open (`signoff/pending`): the long channel's eye width at 1e-12 with both neighbours' crosstalk
+(0.299 UI at tt, against 0.35), the long lane with doubled wire loads at ss and ff (1 and 9 errors of
+256 on the fixed codes; the ss eye at the strobes, 88.2 mV, meets its row), the retraining at that
+load, the DQS receiver's mismatch in the lane (with it the ss lane's delay chain dropped strobes), the
+OpenROAD flow, the channel-mode registers, the datasheet, two faults not built yet, and CI's time
+(117.2 minutes against the 30 aimed at).
 
 ## Results
 
@@ -148,15 +214,17 @@ short tests with known answers in `tests/test_lanemeas.py`.
 
 ![eye against a common strobe shift](docs/img/eye_scan_corners.png)
 
-The eye height at the strobes against a shift of both slicers' strobes, from the trained runs above
-(the plot's note names them): the widest eye lies 1 ps before, 2 ps before and 1 ps after the trained
-DQS code's strobes at tt, ss and ff (114.1 / 100.6 / 107.7 mV against 113.7 / 99.2 / 107.2 mV at the
-strobes, `benches/eye_scan.py` in 1 ps steps).
+The eye height at the strobes against a shift of both slicers' strobes, from the trained lane runs of
+`signoff sim` on a clean clone of b1a3f05 (the plot's note names them; not the `.ci/run` of 15d2343
+above, whose ss eye at the strobes is 98.0 mV): the widest eye lies 1 ps before, 2 ps before and 1
+ps after the trained DQS code's strobes at tt, ss and ff (114.1 / 100.6 / 107.7 mV against 113.7 /
+99.2 / 107.2 mV at the strobes, `benches/eye_scan.py` in 1 ps steps).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the trained tt run above: pad voltage at the slicer input folded on two UI around each
-compared strobe, ones blue and zeros red, with the strobe and the trained Vref marked.
+The eye of the trained tt lane run of `signoff sim` on a clean clone of b1a3f05 (the plot's note):
+pad voltage at the slicer input folded on two UI around each compared strobe, ones blue and zeros
+red, with the strobe and the trained Vref marked.
 
 ## Tools this project needs
 
@@ -562,10 +630,17 @@ bench `reset`) runs byte_top in Icarus and reads each of its 1256 output bits in
 The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
 word clock, counted as 1); from the first b word of a word to the edge at which rx_word carries it is 2
 to 4 cycles of 2 GHz with the word offset (2 word clocks at worst; the word clock reads rx_word half a
-word clock after that edge). Training at the corners' plants takes 4899 clocks of the 1 GHz word clock
-with one lane (9 + 9 ZQ decisions, 16 trim decisions, 144 clocks each, and the ALU step) and at most
-20.7 thousand with eight lanes (the bench reads the status every 64 clocks; about 21 us at 1 GHz, under
-the 25 us of the stretch row training_time, which the model's bench judges).
+word clock after that edge). Training from reset with one lane takes 7491 clocks of the 1 GHz word
+clock at every corner (7.5 us, the model bench's train_us in the `.ci/run` of 15d2343; the stretch row
+training_time, at most 25 us, which the model's bench judges). By the counts of `rtl/seq.sv` a decision
+is 144 clocks (128 to settle, 15 votes, one to decide) and 7491 clocks are 52 decisions (7488 clocks)
+and 3 for the start and the ALU step: 36 ZQ decisions, 9 in each of the two passes (straight and
+swapped) of the pull-up and of the pull-down search, and 16 trim decisions, 8 for each slicer, the
+most that each search takes. Before the chopped ZQ search (one pass a search, 9 + 9 ZQ decisions) it
+was 4899 clocks, and at most 20.7 thousand with eight lanes (the byte case `tb/test_byte.py`, which
+reads the status every 64 clocks); the eight-lane figure with the chopped search is to be taken from
+the next `.ci/run` (by the same counts at most 36 + 8 x 16 = 164 decisions, about 23.6 thousand
+clocks).
 
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
@@ -605,7 +680,9 @@ Limits: worst offset after trim at most 15 mV at every corner and with doubled w
 wire_ff 0.15 and 0.30), tt at commit 0e78afe, ss and ff at 43eb7da (the same bench and cells), two
 runs side by side, with `logic/run.py` and `rtl/seq.sv` of the logic branch
 (commit c24f347) and `rtl/alu.sv` of the zq branch (commit 2c17f55) on the Python path and in
-`BYTEPOD_ALU_SV`, as those were not merged yet; the bench needs them merged to run.
+`BYTEPOD_ALU_SV`, as those were not merged yet; the bench needs them merged to run. These runs are
+not of a clean clone: the `.ci/run` of 15d2343 judged offset_trimmed, offset_runs, mismatch_acts and
+offset_wire2x met, and their figures from a clean run are to be taken from the next `.ci/run`.
 The committed binary trim moves the offset down for a positive code (trim_sign = 1 raises it), the
 opposite of "a positive trim raises the offset": the bench prints trim_polarity = -1 and its tables
 carry it; the logic's search reads the direction from the table's ends. The first search, on the raw
