@@ -171,9 +171,10 @@ lane's timing run carries its DQS pair on the short channel itself, the model be
 moved by the two data runs' pad delays.
 
 With every wire load doubled (`--at wire_ff=0.3`) the lanes keep the fixed taps, Vref and DQS codes
-(4 dB, 32, and 48 / 31 / 46) and make no block runs: trained at that load at ss the model's choice (5
-dB, Vref 37, DQS code 15) read 1 error in 255 compared bits and an eye of 64.7 mV, against 88.7 mV on
-the fixed codes (same clone), so the retraining at that load waits for the DQS path it needs there
+(4 dB, 32, and 48 / 31 / 46), run the neighbours at the fixed skews of `benches/lane_neighbours.toml`
+(+10 / +10 ps) and make no block runs: trained at that load at ss the model's choice (5 dB, Vref 37,
+DQS code 15) read 1 error in 255 compared bits and an eye of 64.7 mV, against 88.7 mV on the fixed
+codes (`signoff sim` on a clean clone of b1a3f05, before the chopped ZQ search), so the retraining at that load waits for the DQS path it needs there
 (`trained_codes`). On the fixed codes (the same `.ci/run` of 15d2343; at tt and ff equal figure for
 figure to those of 0662020 and 9e0db86): tt 0 / 256, 62.0 mV, 0.858 pJ/bit (energy_wire2x: **met**); ss 1 error of 256
 with an eye of 88.2 mV at the strobes (eye_height_wire2x, at least 80 mV at ss: **met**; prbs_wire2x:
