@@ -648,6 +648,19 @@ def run_model(model_dir, corner, channel, log=print):
     return res, c
 
 
+def model_figures(model_eye_v, lane_eye_mv, model_res, choice):
+    """The model's figures of a lane run: its eye (model_eye_v, V) at the lane's pattern and strobes,
+    how far it lies from the transistors' eye (lane_eye_mv, mV) as a share of the transistors' eye
+    (stateye.model_error_pct, row model_agreement), the block runs' CPU seconds and the choice's
+    eye width."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import stateye
+    return {"model_eye_mv": 1e3 * model_eye_v,
+            "model_error_pct": stateye.model_error_pct(model_eye_v, 1e-3 * lane_eye_mv),
+            "model_cpu_s": sum(c["cpu_s"] for c in model_res["cost"].values()),
+            "model_eye_width_ui": choice["eye_width_ui"]}
+
+
 def main(argv):
     global CHANNEL
     args = argv[1:]
@@ -719,10 +732,7 @@ def main(argv):
                                            post_units=choice["post_units"],
                                            pre_units=choice["pre_units"],
                                            skews=CHOSEN_SKEWS[(corner, CHANNEL)])
-        figs["model_eye_mv"] = 1e3 * model_eye["eye"]
-        figs["model_error_pct"] = stateye.model_error_pct(model_eye["eye"], 1e-3 * figs["eye_mv"])
-        figs["model_cpu_s"] = sum(c["cpu_s"] for c in model_res["cost"].values())
-        figs["model_eye_width_ui"] = choice["eye_width_ui"]
+        figs.update(model_figures(model_eye["eye"], figs["eye_mv"], model_res, choice))
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,
