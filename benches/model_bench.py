@@ -79,6 +79,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT))          # logic/run.py, the sequencer's clock (train_us)
 import blocks  # noqa: E402
 import channel  # noqa: E402
 import choose  # noqa: E402
@@ -98,6 +99,15 @@ PDA_MAX_V = 1e-6
 def fail(msg):
     print(f"model: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def train_us(cycles):
+    """Training from reset in us (row training_time): the sequencer's cycle count at its word clock
+    (logic/run.py CLK_HZ, 1 GHz). Raises ValueError unless cycles is a positive whole number."""
+    from logic.run import CLK_HZ
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0:
+        raise ValueError(f"train_us: the training's cycle count {cycles!r} is not a positive integer")
+    return cycles / CLK_HZ * 1e6
 
 
 def _middle(t, p):
@@ -293,7 +303,10 @@ def main():
     figs["block_runs"] = len(res["cost"])
     # training from reset in the logic closed around this corner's model: the sequencer's own cycle
     # count (ZQ pull-up and pull-down, ALU step, both trims) at its 1 GHz word clock
-    figs["train_us"] = record["train_cycles"] / 1e9 * 1e6
+    try:
+        figs["train_us"] = train_us(record["train_cycles"])
+    except ValueError as e:
+        fail(str(e))
     figs["pu_code"], figs["pd_code"] = record["pu_code"], record["pd_code"]
     chosen = {}
     try:
