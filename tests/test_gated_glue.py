@@ -206,7 +206,7 @@ def _choose_on_given_bathtubs(monkeypatch, taps):
         [[], []], {"n1": (0.5, 0.01), "n2": (0.5, 0.02)}))
     monkeypatch.setattr(xtalk, "CrosstalkEye", FakeCrosstalkEye)
     monkeypatch.setattr(se, "stat_eye", lambda r, **k: {"width_ui": 0.5, "height": 0.1})
-    monkeypatch.setattr(choose, "_strobes", lambda res, chan, d, centre: (40, (centre, centre)))
+    monkeypatch.setattr(choose, "_strobes", lambda *a, **k: (40, (30e-12, 32e-12)))
     res = {"codes": {"pu_code": 80, "pd_code": 80, "sel_post_bits": [3, 4], "vref_code": 32},
            "vdd": 0.7, "data": {"long": {"vref": 0.49}}}
     return choose.choose(res, "long", crosstalk=True, pre_tap=True)
