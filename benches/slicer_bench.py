@@ -114,34 +114,56 @@ def bisect_window(lo, hi, lo0, hi0, tol=1e-9):
     return 0.5 * (lo + hi)
 
 
+def fixture_lines(header, netlist, copies):
+    """The deck lines every slicer deck shares (this bench's passes, benches/aperture.py): the corner's
+    header and netlist, the mismatched copies, vcm (the Vref DAC's level at VREF_CODE), vdd, the kit's
+    tie cells (nets hi, lo), and the clock: one pulse source (10 ps edges, 125 ps period, first rising
+    edge at 20 ps) through 100 ohm to net cks, which feeds every slicer's own dly_cell; each net
+    carries its wire load."""
+    return [f'.include "{header}"', f'.include "{netlist}"', copies,
+            f".param vcm={{vdd*{80 + VREF_CODE}/160}}",
+            ".csparam vdd_c={vdd}",
+            "vdd vdd 0 {vdd}",
+            "xth 0 vdd hi TIEHIx1_ASAP7_75t_R", "xtl 0 vdd lo TIELOx1_ASAP7_75t_R",
+            "cwhi hi 0 {wire_ff*cap_scale*1f}", "cwlo lo 0 {wire_ff*cap_scale*1f}",
+            "* clock: one pulse source through 100 ohm to every slicer's own dly_cell",
+            "vck cksrc 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)", "rck cksrc cks 100",
+            "cwcks cks 0 {wire_ff*cap_scale*1f}"]
+
+
+def slicer_lines(k, sub, code, source):
+    """Slicer k as rx_dq has it (module text): its input source vi{k} (`source` is what follows
+    "vi{k} si{k} 0 ", e.g. a pwl) through 40 ohm with the 200 fF pad on inp{k}; inn{k} from the Vref
+    DAC's Thevenin stand-in; its clock ck{k} from cks through a dly_cell of its own; subcircuit `sub`
+    with trim code `code` on the tie nets; q{k} loaded by the two rx_demux latch inputs; the wire
+    load on each net made here. Returns the lines; the .ic entries of inp{k} and inn{k} are the
+    caller's (they depend on its stimulus)."""
+    tn = " ".join(trim_nets(code))
+    L = [f"vi{k} si{k} 0 {source}",
+         f"ri{k} si{k} inp{k} 40", f"cpad{k} inp{k} 0 200f",
+         f"vr{k} sr{k} 0 {{vcm}}", f"rr{k} sr{k} inn{k} {{8.4k*res_scale}}",
+         f"cr{k} inn{k} 0 {{2p*cap_scale}}",
+         f"xck{k} cks ck{k} lo vdd 0 dly_cell w=4 c=4",
+         f"xs{k} inp{k} inn{k} ck{k} {tn} q{k} qb{k} vdd 0 {sub}",
+         f"xla{k} q{k} hi lo la{k} vdd 0 ser_latch", f"xlb{k} q{k} lo hi lb{k} vdd 0 ser_latch"]
+    for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}"):
+        L.append(f"cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
+    return L
+
+
 def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies):
     """An ngspice deck for one pass. insts: [(name, subckt, code)], lo0/hi0: per-instance windows (mV)."""
     n = len(insts)
-    L = [f"* slicer bench, {tag} pass (written by benches/slicer_bench.py)",
-         f'.include "{header}"', f'.include "{netlist}"', copies,
-         f".param vcm={{vdd*{80 + VREF_CODE}/160}} tsw=300e-12",
-         ".param " + " ".join(f"lv{k}={SETTLE_MV}" for k in range(n)),
-         ".csparam vdd_c={vdd}",
-         "vdd vdd 0 {vdd}",
-         "xth 0 vdd hi TIEHIx1_ASAP7_75t_R", "xtl 0 vdd lo TIELOx1_ASAP7_75t_R",
-         "cwhi hi 0 {wire_ff*cap_scale*1f}", "cwlo lo 0 {wire_ff*cap_scale*1f}",
-         "* clock: one pulse source through 100 ohm to every slicer's own dly_cell",
-         "vck cksrc 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)", "rck cksrc cks 100",
-         "cwcks cks 0 {wire_ff*cap_scale*1f}"]
+    L = [f"* slicer bench, {tag} pass (written by benches/slicer_bench.py)"] + \
+        fixture_lines(header, netlist, copies) + \
+        [".param tsw=300e-12",
+         ".param " + " ".join(f"lv{k}={SETTLE_MV}" for k in range(n))]
     ic = []
     for k, (name, sub, code) in enumerate(insts):
-        tn = " ".join(trim_nets(code))
-        L += [f"* {name}: {sub}, trim code {code}",
-              f"vi{k} si{k} 0 pwl(0 {{vcm+{SETTLE_MV}*1e-3}} {{tsw}} {{vcm+{SETTLE_MV}*1e-3}} "
-              f"{{tsw+10e-12}} {{vcm+lv{k}*1e-3}})",
-              f"ri{k} si{k} inp{k} 40", f"cpad{k} inp{k} 0 200f",
-              f"vr{k} sr{k} 0 {{vcm}}", f"rr{k} sr{k} inn{k} {{8.4k*res_scale}}",
-              f"cr{k} inn{k} 0 {{2p*cap_scale}}",
-              f"xck{k} cks ck{k} lo vdd 0 dly_cell w=4 c=4",
-              f"xs{k} inp{k} inn{k} ck{k} {tn} q{k} qb{k} vdd 0 {sub}",
-              f"xla{k} q{k} hi lo la{k} vdd 0 ser_latch", f"xlb{k} q{k} lo hi lb{k} vdd 0 ser_latch"]
-        for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}"):
-            L.append(f"cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
+        L += [f"* {name}: {sub}, trim code {code}"]
+        L += slicer_lines(k, sub, code,
+                          f"pwl(0 {{vcm+{SETTLE_MV}*1e-3}} {{tsw}} {{vcm+{SETTLE_MV}*1e-3}} "
+                          f"{{tsw+10e-12}} {{vcm+lv{k}*1e-3}})")
         ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{SETTLE_MV}*1e-3}}"]
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
           ".tran 1p 700p 0 2p uic", ".control", "set num_threads=1",
