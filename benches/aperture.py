@@ -1,0 +1,401 @@
+"""The sa_slicer's aperture delay: the instant at which it decides, relative to its clock's crossing.
+
+Definition. An input step (inp - inn from -A to +A, or from +A to -A) is moved across the clock's
+rising edge. The aperture delay is the instant of the step's 50 % crossing at the slicer's inp pin
+(v(inp) through the middle of its two levels, vcm) at which the slicer's decision flips, relative to
+the clock's 50 % rising crossing (vdd/2) at the slicer's clock pin. Positive: the slicer decides
+after its clock's crossing. It is measured for a rising step (aperture_rise_s) and a falling one
+(aperture_fall_s); their mean (aperture_s) is the decision instant: the slicer's own offset moves the
+two in opposite directions (it shifts the level at which a decision flips, and the two steps pass
+through that level at opposite ends of their ramps), so it cancels from the mean to first order.
+A = A_MV: 40 mV, about half the long channel's eye, the size of the input that the lane's slicer
+decides on.
+
+Circuit, as the slicer bench has it (benches/slicer_bench.py fixture_lines and slicer_lines, called
+here): two sa_slicers without mismatch at trim code 0, one for each step direction, each with inp
+from its source through 40 ohm with the 200 fF pad, inn from the Vref DAC's Thevenin stand-in, its
+clock from the shared pulse source (10 ps edges) through 100 ohm and a dly_cell of its own, q loaded
+by the two rx_demux latch inputs, trims tied by the kit's tie cells and the wire load on every net.
+Each input source holds its old level and steps to the new one with a T_EDGE_S linear ramp.
+
+Method: one ngspice run of one thread (alterparam, reset, tran in its .control block). The slicer
+decides at its clock's rising edges 1 (from the initial state), 2 (old level: the old decision) and
+3 (the edge under test). A first transient without a step gives each slicer's clock edges (the 20-80
+% time of edge 3 too) and its decisions at edges 2 and 3 (both must be the old decision). Then
+transients bisect the step's time, each slicer its own: the step's source is placed so that its 50 %
+point lies d after that slicer's edge 3, with d the middle of a bracket that starts as WIN_PS; a
+decision that flipped (the step came early enough) moves the bracket's early end to d, else its late
+end; N_IT decisions (100 ps / 2^9 = 0.195 ps). q and qb are read T_READ_S after edge 3; a decision
+has regenerated when they lie on opposite sides of vdd/2 and at least REGEN_FRAC * vdd apart, not at
+full rails (at ss a run 0.2 ps from the flip read q 0.11 V and qb 0.61 V, the keeper still resolving
+after the evaluation phase; the criterion is not the rx_demux latch's own trip point). The last runs
+of a bisection lie within its bracket of the flip, where the latch may not regenerate in time: such
+a run decides nothing and is tried again NUDGE_PS later (u * NUDGE_PS after u such runs in a row),
+with at most N_RETRY such runs for each slicer (a bracket then up to 0.195 + 3 x 0.015 = 0.24 ps
+wide at the source). At ss with every wire load doubled the 40 mV step needed no such run; a 10 mV
+step's rising slicer did not regenerate in its last run and three retries (the measurement fails:
+tests/cases/aperture holds that log). Every transient measures, for each slicer, its clock's third
+crossing and the step's 50 % crossing at the pin and prints them with q and qb; `read` replays the
+bisection from those lines (the steps of `bisect`) and takes each aperture as the mean of the
+pin-referred step times of the final bracket's two runs, the last flipped and the last unflipped.
+
+Fails (ApertureError) when: ngspice exits non-zero, reports an error or does not reach its end; the
+corner's vdd is not the one given; a clock edge is missing, its period is not 125 ps (within 2 ps),
+its high time is outside 45 to 80 ps or its 20-80 % time is not around its 50 % point; a decision
+before the step is not the old one or did not regenerate; a slicer's runs end with fewer than N_IT
+decisions (the decision did not regenerate in N_RETRY runs); a measure is missing; a bisection line
+is missing, doubled, out of order, garbled or disagrees with the replay (its step time, its count of
+decisions and retries, the bracket ngspice ends with); the step's pin crossing does not follow its
+source by 0 to 20 ps; or a bracket reaches an end of its window (the flip may lie outside).
+
+Measured with this module (measure() on the header and netlist that signoff writes for the slicer
+bench, the module's constants changed one at a time): the aperture depends on the step's size A (at
+ss with every wire load doubled, the mean is 5.57 ps for A = 40 mV, 6.15 ps for 80 mV, and 3.15 ps
+for 10 mV in a run whose retries were 0.02 ps apart, its brackets up to 0.26 ps wide) and
+hardly on the clock source's edge (a 35 ps source edge instead of 10 ps: within 0.03 ps, the
+dly_cell sets the edge at the slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt:
+within 0.01 ps).
+
+Interface: measure(run_dir, header, netlist, vdd) -> dict with aperture_s, aperture_rise_s,
+aperture_fall_s, resolution_s, cpu_s (the ngspice run's own CPU seconds), and per edge (`read`) its
+final bracket and runs.
+"""
+import math
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import ngbatch  # noqa: E402
+import slicer_bench  # noqa: E402
+
+A_MV = 40.0
+T_EDGE_S = 10e-12      # the step source's linear ramp, 0 to 100 %
+WIN_PS = (-40.0, 60.0)  # the bisection's window: the step's source 50 % point after the clock's edge 3
+N_IT = 9               # 100 ps / 2^9 = 0.195 ps
+N_RETRY = 3            # runs that did not regenerate, each tried again NUDGE_PS later, at most
+NUDGE_PS = 0.015
+T_READ_S = 100e-12     # q and qb are read this long after the clock's edge 3 (the next edge is at 125 ps)
+REGEN_FRAC = 0.5       # a regenerated decision: q and qb on opposite sides of vdd/2, this many vdd apart
+T_STOP0_S = 480e-12    # the first transient: three clock edges at the slowest corner and the read after edge 3
+MAX_STEP_S = 2e-12
+PER_PS = 125.0
+EDGES = ("rise", "fall")   # instance k = 0 steps up, k = 1 steps down
+BAD = ("Error:", "ERROR", "imestep too small", "singular matrix", "Formula() error")
+
+
+class ApertureError(RuntimeError):
+    pass
+
+
+def bisect(decide, lo, hi, n, n_retry=N_RETRY, nudge=NUDGE_PS):
+    """The deck's bisection (module text), in Python: n decided halvings of the bracket [lo, hi].
+    decide(d) is True when the decision flips for a step at d (the step came early enough), which
+    moves the early end lo to d, False when it does not (the late end hi moves), None when it did
+    not regenerate: d is then tried again `nudge` later (u nudges after u such runs in a row), with
+    at most n + n_retry runs in all. Returns (lo, hi, [(d, outcome)] in the order tried); raises
+    ApertureError when the runs end with fewer than n decisions."""
+    tried = []
+    done = u = 0
+    while len(tried) < n + n_retry and done < n:
+        d = 0.5 * (lo + hi) + u * nudge
+        f = decide(d)
+        tried.append((d, f))
+        if f is None:
+            u += 1
+            continue
+        u = 0
+        done += 1
+        if f:
+            lo = d
+        else:
+            hi = d
+    if done < n:
+        raise ApertureError(f"{u} runs in a row did not regenerate, {done} of {n} decisions made")
+    return lo, hi, tried
+
+
+def deck(header, netlist, vdd):
+    """The deck text of the measurement (module text)."""
+    vdd = float(vdd)
+    if not 0.5 < vdd < 1.0:
+        raise ValueError(f"aperture: vdd out of range: {vdd}")
+    a = A_MV * 1e-3
+    L = ["* sa_slicer aperture delay (written by benches/aperture.py)"]
+    L += slicer_bench.fixture_lines(header, netlist, "* no mismatch: the slicers are sa_slicer itself")
+    L += [".csparam vcm_c={vcm}",
+          ".param " + " ".join(f"ts{k}=1e-9" for k in range(len(EDGES)))]
+    ic = []
+    for k, edge in enumerate(EDGES):
+        v0, v1 = (-a, a) if edge == "rise" else (a, -a)
+        L.append(f"* slicer {k}: the {edge} step, {v0 * 1e3:+.1f} to {v1 * 1e3:+.1f} mV")
+        L += slicer_bench.slicer_lines(
+            k, "sa_slicer", 0,
+            f"pwl(0 {{vcm+{v0:.6g}}} {{ts{k}}} {{vcm+{v0:.6g}}} {{ts{k}+{T_EDGE_S:.6g}}} {{vcm+{v1:.6g}}})")
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"]
+    n = len(EDGES)
+    tr = f"tran 1p {{stop}} 0 {MAX_STEP_S:.6g} uic"
+    L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
+          f".tran 1p {T_STOP0_S:.6g} 0 {MAX_STEP_S:.6g} uic", ".control", "set num_threads=1",
+          "* every vector that outlives a tran is made here, in the const plot, and set by index",
+          "let Pvh = vdd_c/2", "let Pvm = vcm_c",
+          f"let Plo = vector({n})", f"let Phi = vector({n})", f"let Pt3 = vector({n})",
+          f"let Pn = vector({n})*0", f"let Pu = vector({n})*0",
+          "let Pit = vector(2)*0", "let Ptstop = vector(2)*0",
+          'echo "VDD $&vdd_c"']
+    for k in range(n):
+        L += [f"let Plo[{k}] = {WIN_PS[0]:.6f}", f"let Phi[{k}] = {WIN_PS[1]:.6f}"]
+    L += [tr.format(stop=f"{T_STOP0_S:.6g}")]
+    for k in range(n):
+        L += ["let t1 = -1", "let t2 = -1", "let t3 = -1", "let tf = -1",
+              f"meas tran t1 when v(ck{k})=$&Pvh rise=1",
+              f"meas tran t2 when v(ck{k})=$&Pvh rise=2",
+              f"meas tran t3 when v(ck{k})=$&Pvh rise=3",
+              f"meas tran tf when v(ck{k})=$&Pvh fall=1 td=$&t1",
+              f"let Pt3[{k}] = t3",
+              'echo "CLOCK ' + str(k) + ' $&t1 $&t2 $&t3 $&tf"',
+              f"let tr2 = t2 + {T_READ_S:.6g}", f"let tr3 = t3 + {T_READ_S:.6g}",
+              "let q2 = -10", "let qb2 = -10", "let q3 = -10", "let qb3 = -10",
+              f"meas tran q2 find v(q{k}) at=$&tr2", f"meas tran qb2 find v(qb{k}) at=$&tr2",
+              f"meas tran q3 find v(q{k}) at=$&tr3", f"meas tran qb3 find v(qb{k}) at=$&tr3",
+              'echo "SETTLE ' + str(k) + ' $&q2 $&qb2 $&q3 $&qb3"',
+              # edge 3's 20-80 % time: its first crossings after 30 ps before its 50 % point (the
+              # clock is low there; counting from 0 would count the dly_cell's start from uic)
+              "let t20 = -1", "let t80 = -1", "let v20 = vdd_c*0.2", "let v80 = vdd_c*0.8",
+              "let tdk = t3 - 30e-12",
+              f"meas tran t20 when v(ck{k})=$&v20 rise=1 td=$&tdk",
+              f"meas tran t80 when v(ck{k})=$&v80 rise=1 td=$&tdk",
+              'echo "EDGE ' + str(k) + ' $&t20 $&t80"']
+    L += ["let Ptstop[0] = Pt3[0]"]
+    for k in range(1, n):
+        L += [f"if Pt3[{k}] > Ptstop[0]", f"  let Ptstop[0] = Pt3[{k}]", "end"]
+    L += [f"let Ptstop[0] = Ptstop[0] + {T_READ_S + 10e-12:.6g}",
+          f"while Pit[0] < {N_IT + N_RETRY}"]
+    for k in range(n):
+        L += [f"if Pn[{k}] < {N_IT}",
+              f"  let d = (Plo[{k}]+Phi[{k}])/2 + Pu[{k}]*{NUDGE_PS:.6g}",
+              f"  let tsv = Pt3[{k}] + d*1e-12 - {T_EDGE_S / 2:.6g}",
+              f"  alterparam ts{k} = $&tsv", "end"]
+    L += ["reset", "let tsp = Ptstop[0]", tr.format(stop="$&tsp"), "let it = Pit[0]"]
+    for k, edge in enumerate(EDGES):
+        cross = "rise" if edge == "rise" else "fall"
+        L += [f"if Pn[{k}] < {N_IT}",
+              "let tk = -1", "let tin = -1", "let qv = -10", "let qbv = -10",
+              f"meas tran tk when v(ck{k})=$&Pvh rise=3",
+              f"meas tran tin when v(inp{k})=$&Pvm {cross}=1",
+              f"let trd = Pt3[{k}] + {T_READ_S:.6g}",
+              f"meas tran qv find v(q{k}) at=$&trd", f"meas tran qbv find v(qb{k}) at=$&trd",
+              f"let d = (Plo[{k}]+Phi[{k}])/2 + Pu[{k}]*{NUDGE_PS:.6g}",
+              "let dpin = (tin - tk)*1e12", f"let nk = Pn[{k}]", f"let uk = Pu[{k}]",
+              'echo "STEP ' + str(k) + ' $&it $&nk $&uk $&d $&tk $&tin $&dpin $&qv $&qbv"',
+              # in a let, < and > would redirect: lt and ge compare
+              f"let res = ((qv - Pvh)*(qbv - Pvh) lt 0) & (abs(qv - qbv) ge vdd_c*{REGEN_FRAC})",
+              "if res",
+              # the flip: a rising step decides 1 (q high), a falling one 0
+              ("  if qv > Pvh" if edge == "rise" else "  if qv < Pvh"),
+              f"    let Plo[{k}] = d", "  else", f"    let Phi[{k}] = d", "  end",
+              f"  let Pn[{k}] = Pn[{k}] + 1", f"  let Pu[{k}] = 0",
+              "else", f"  let Pu[{k}] = Pu[{k}] + 1", "end",
+              "end"]
+    L += ["let Pit[0] = Pit[0] + 1",
+          "if " + " & ".join(f"(Pn[{k}] >= {N_IT})" for k in range(n)), "  break", "end",
+          "end"]
+    for k in range(n):
+        L += [f"let a = Plo[{k}]", f"let b = Phi[{k}]", f'echo "RESULT {k} $&a $&b"']
+    L += ['echo "aperture_complete"', "quit", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def _num(s, what):
+    try:
+        v = float(s)
+    except ValueError:
+        raise ApertureError(f"{what}: not a number: {s!r}") from None
+    if not math.isfinite(v):
+        raise ApertureError(f"{what}: not finite: {s!r}")
+    return v
+
+
+def _lines(text, tag, nfields):
+    """The lines 'TAG f1 .. fn' of text, as lists of floats; raises on a line of another length."""
+    out = []
+    for ln in text.splitlines():
+        f = ln.split()
+        if f[:1] != [tag]:
+            continue
+        if len(f) != nfields + 1:
+            raise ApertureError(f"garbled {tag} line: {ln!r}")
+        out.append([_num(x, f"{tag} line {ln!r}") for x in f[1:]])
+    return out
+
+
+def decision(q, qb, vdd):
+    """The decision (1: q high, 0: q low) of a read q, qb, or None when it did not regenerate: they
+    must lie on opposite sides of vdd/2 and at least REGEN_FRAC * vdd apart."""
+    if (q - vdd / 2) * (qb - vdd / 2) < 0 and abs(q - qb) >= REGEN_FRAC * vdd:
+        return 1 if q > qb else 0
+    return None
+
+
+def _rail(q, qb, vdd, what):
+    """decision(q, qb, vdd), raising when it did not regenerate."""
+    dec = decision(q, qb, vdd)
+    if dec is not None:
+        return dec
+    raise ApertureError(f"{what}: the decision did not regenerate (q {q:.4g} V, qb {qb:.4g} V at "
+                        f"{T_READ_S * 1e12:.0f} ps after the clock edge; vdd {vdd:.4g} V)")
+
+
+def read(text, vdd):
+    """The apertures from an ngspice log of `deck` (module text): {edge: {"aperture_s", "lo_ps" and
+    "hi_ps" (the pin-referred step times of the final bracket's ends), "src_ps" (the bracket's
+    middle at the source), "t3_s" (the clock's edge 3), "ck_2080_s" (its 20-80 % rise time),
+    "regen_min_frac" (the least |q - qb| / vdd of a decision), "retries" (runs that decided nothing),
+    "steps" ([(source, pin) step times, ps])}}. Raises ApertureError on any failure listed there."""
+    vdd = float(vdd)
+    if "aperture_complete" not in text:
+        raise ApertureError("the run did not reach its end")
+    for bad in BAD:
+        if bad in text:
+            raise ApertureError(f"ngspice reported '{bad}'")
+    v = _lines(text, "VDD", 1)
+    if len(v) != 1 or abs(v[0][0] - vdd) > 1e-6 * vdd:
+        raise ApertureError(f"the corner's vdd {v} is not the {vdd} V given")
+    clocks = {int(r[0]): r[1:] for r in _lines(text, "CLOCK", 5)}
+    settles = {int(r[0]): r[1:] for r in _lines(text, "SETTLE", 5)}
+    ck_edges = {int(r[0]): r[1:] for r in _lines(text, "EDGE", 3)}
+    steps = _lines(text, "STEP", 10)
+    results = {int(r[0]): r[1:] for r in _lines(text, "RESULT", 3)}
+    n = len(EDGES)
+    for name, got, nf in (("CLOCK", clocks, 5), ("SETTLE", settles, 5), ("EDGE", ck_edges, 3),
+                          ("RESULT", results, 3)):
+        if sorted(got) != list(range(n)) or len(_lines(text, name, nf)) != n:
+            raise ApertureError(f"expected one {name} line for each of slicers 0..{n - 1}")
+    out = {}
+    for k, edge in enumerate(EDGES):
+        old = 0 if edge == "rise" else 1
+        t1, t2, t3, tf = clocks[k]
+        per = (t3 - t1) / 2 * 1e12
+        high = (tf - t1) * 1e12
+        if min(t1, t2, t3, tf) <= 0 or not t1 < t2 < t3 or abs(per - PER_PS) > 2 or not 45 <= high <= 80:
+            raise ApertureError(f"slicer {k} ({edge}): clock edges {t1:.4g}, {t2:.4g}, {t3:.4g} s, "
+                                f"period {per:.2f} ps, high {high:.1f} ps")
+        t20, t80 = ck_edges[k]
+        if not t3 - 30e-12 < t20 < t3 < t80 or t80 - t20 > 60e-12:
+            raise ApertureError(f"slicer {k} ({edge}): clock edge 3 at {t3:.6g} s, its 20 % at "
+                                f"{t20:.6g} s and 80 % at {t80:.6g} s")
+        q2, qb2, q3, qb3 = settles[k]
+        for e, (q, qb) in ((2, (q2, qb2)), (3, (q3, qb3))):
+            if _rail(q, qb, vdd, f"slicer {k} ({edge}), edge {e} before the step") != old:
+                raise ApertureError(f"slicer {k} ({edge}): the decision at edge {e} before the step is "
+                                    f"not the old level's {old}: is the step's direction swapped?")
+        mine = [s for s in steps if int(s[0]) == k]
+        its = [int(s[1]) for s in mine]
+        if not mine or its != sorted(set(its)) or its[0] != 0 or its[-1] >= N_IT + N_RETRY:
+            raise ApertureError(f"slicer {k} ({edge}): bisection lines for runs {its}, expected "
+                                f"runs 0, 1, ... (at most {N_IT + N_RETRY})")
+        lo, hi = WIN_PS
+        last = {}
+        margin = math.inf
+        done = u = 0
+        for s in mine:
+            it, nk, uk, d, tk, tin, dpin, q, qb = s[1:]
+            what = f"slicer {k} ({edge}), run {int(it)}"
+            if done >= N_IT:
+                raise ApertureError(f"{what}: a run after the bisection's {N_IT} decisions")
+            if (nk, uk) != (done, u):
+                raise ApertureError(f"{what}: decision {nk:g} after {uk:g} unregenerated runs, the "
+                                    f"replay has {done} after {u}")
+            want = 0.5 * (lo + hi) + u * NUDGE_PS
+            if abs(d - want) > 1e-3:
+                raise ApertureError(f"{what}: step at {d} ps, the bisection's is {want} ps")
+            if tk <= 0 or tin <= 0:
+                raise ApertureError(f"{what}: a measure is missing (clock {tk}, step {tin})")
+            if abs(tk - t3) > 1e-12:
+                raise ApertureError(f"{what}: its clock's edge 3 at {tk:.6g} s moved from {t3:.6g} s")
+            if abs(dpin - (tin - tk) * 1e12) > 2e-3:
+                raise ApertureError(f"{what}: pin step time {dpin} ps is not its crossing less its clock's")
+            # the step's pin crossing follows its source's 50 % point by the 40 ohm / pad delay
+            if not 0 <= dpin - d <= 20:
+                raise ApertureError(f"{what}: the step crosses at the pin {dpin:.3f} ps after the "
+                                    f"clock, its source at {d:.3f} ps")
+            dec = decision(q, qb, vdd)
+            if dec is None:
+                u += 1
+                continue
+            margin = min(margin, abs(q - qb) / vdd)
+            flipped = dec != old
+            last[flipped] = (d, dpin)
+            if flipped:
+                lo = d
+            else:
+                hi = d
+            done += 1
+            u = 0
+        if done < N_IT:
+            raise ApertureError(f"slicer {k} ({edge}): the decision did not regenerate ({u} runs in "
+                                f"a row, the last q {q:.4g} V, qb {qb:.4g} V at {T_READ_S * 1e12:.0f} ps "
+                                f"after the clock edge; vdd {vdd:.4g} V); {done} of {N_IT} decisions made")
+        rlo, rhi = results[k]
+        if abs(rlo - lo) > 1e-3 or abs(rhi - hi) > 1e-3:
+            raise ApertureError(f"slicer {k} ({edge}): ngspice ended with the bracket {rlo}..{rhi} ps, "
+                                f"the replay with {lo}..{hi} ps")
+        try:
+            src = slicer_bench.bisect_window(lo, hi, *WIN_PS)
+        except ValueError:
+            raise ApertureError(f"slicer {k} ({edge}): the bracket {lo}..{hi} ps reached an end of "
+                                f"its window {WIN_PS[0]}..{WIN_PS[1]} ps") from None
+        if set(last) != {True, False} or last[True][0] != lo or last[False][0] != hi:
+            raise ApertureError(f"slicer {k} ({edge}): the final bracket has no run at each end")
+        plo, phi = last[True][1], last[False][1]
+        if not plo < phi:
+            raise ApertureError(f"slicer {k} ({edge}): the early end's step crossed the pin at "
+                                f"{plo} ps, not before the late end's {phi} ps")
+        out[edge] = {"aperture_s": 0.5 * (plo + phi) * 1e-12, "lo_ps": plo, "hi_ps": phi,
+                     "src_ps": src, "t3_s": t3, "ck_2080_s": t80 - t20, "regen_min_frac": margin,
+                     "retries": len(mine) - N_IT, "steps": [(s[4], s[7]) for s in mine]}
+    return out
+
+
+def measure(run_dir, header, netlist, vdd):
+    """The aperture delays of the sa_slicer at the corner of `header` and `netlist`, in one ngspice
+    run (one thread) in run_dir: {"aperture_s" (the mean of the two), "aperture_rise_s",
+    "aperture_fall_s", "resolution_s" (the widest final bracket, pin-referred), "cpu_s", "edges"
+    (read's result)}. Raises ApertureError when the measurement fails (module text)."""
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sp = run_dir / "aperture.sp"
+    sp.write_text(deck(header, netlist, vdd))
+    rc, text, cpu = ngbatch.run_timed(run_dir, sp.name, "aperture.log")
+    if rc != 0:
+        raise ApertureError(f"ngspice exited with {rc}; see {run_dir / 'aperture.log'}")
+    try:
+        edges = read(text, vdd)
+    except ApertureError as e:
+        raise ApertureError(f"{e}; see {run_dir / 'aperture.log'}") from None
+    rise, fall = edges["rise"]["aperture_s"], edges["fall"]["aperture_s"]
+    return {"aperture_s": 0.5 * (rise + fall), "aperture_rise_s": rise, "aperture_fall_s": fall,
+            "resolution_s": max(e["hi_ps"] - e["lo_ps"] for e in edges.values()) * 1e-12,
+            "cpu_s": cpu, "edges": edges}
+
+
+def main(argv):
+    """python benches/aperture.py RUN_DIR HEADER NETLIST VDD: measure() and its figures, a line each
+    (exit 1 with the reason when the measurement fails)."""
+    if len(argv) != 4:
+        sys.exit("usage: aperture.py RUN_DIR HEADER NETLIST VDD")
+    try:
+        r = measure(argv[0], argv[1], argv[2], float(argv[3]))
+    except ApertureError as e:
+        sys.exit(f"aperture: {e}")
+    for k in ("aperture", "aperture_rise", "aperture_fall", "resolution"):
+        print(f"{k}_ps = {r[k + '_s'] * 1e12:.4f}")
+    for edge, e in r["edges"].items():
+        print(f"{edge}: pin bracket {e['lo_ps']:.4f} .. {e['hi_ps']:.4f} ps, source {e['src_ps']:.4f} ps, "
+              f"clock 20-80 % {e['ck_2080_s'] * 1e12:.2f} ps, least |q - qb| {e['regen_min_frac']:.3f} vdd, "
+              f"retries {e['retries']}")
+    print(f"cpu_s = {r['cpu_s']:.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
