@@ -42,7 +42,10 @@ Prints (every figure of a run, or none: a failed measure, edge, window or search
     raw_worst_mv, raw_mean_mv, trim_pos_mv, trim_neg_mv (transfer at +31 / -31 from code 0),
     trim_polarity (+1 when a positive trim raises the offset), nominal_offset_mv (code 0, no
     mismatch), first_search_offset_mv (worst |offset| at the first search's trims),
-    remeasured_runs, model_err_max_mv (worst |offset after trim - the seed table's|), cpu_s.
+    remeasured_runs, model_err_max_mv (worst |offset after trim - the seed table's|), cpu_s,
+    aperture_ps, aperture_rise_ps, aperture_fall_ps: the slicer's decision instant after its clock's
+    50 % crossing, the mean of a rising and a falling step's, and each (benches/aperture.py: a
+    slicer without mismatch at trim 0, set up as here; its own ngspice run, in $SIGNOFF_DIR/aperture).
 """
 import json
 import os
@@ -348,6 +351,11 @@ def main():
               f"{pred2[s]:9.2f} {final[s]:9.2f}")
     print("nominal transfer (code: offset mV): " +
           ", ".join(f"{c}: {v:.2f}" for c, v in zip(NOM_CODES, nom)))
+    import aperture
+    try:
+        ap = aperture.measure(run_dir / "aperture", header, netlist, float(env("SIGNOFF_VDD")))
+    except aperture.ApertureError as e:
+        fail(f"the aperture delay: {e}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         worst = worst_offset(after)
@@ -367,6 +375,9 @@ def main():
         "first_search_offset_mv": float(np.max(np.abs(meas1))),
         "remeasured_runs": len(moved),
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
+        "aperture_ps": ap["aperture_s"] * 1e12,
+        "aperture_rise_ps": ap["aperture_rise_s"] * 1e12,
+        "aperture_fall_ps": ap["aperture_fall_s"] * 1e12,
     }
     for k, v in figures.items():
         if not np.isfinite(v):

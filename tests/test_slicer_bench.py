@@ -163,6 +163,10 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(sb.mismatch, "apply", lambda text, cell, tag, seed, sigma: (f"* {tag}", {"seed": seed}))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    import aperture
+    monkeypatch.setattr(aperture, "measure", lambda run_dir, header, netlist, vdd: {
+        "aperture_s": 5e-12, "aperture_rise_s": 4e-12, "aperture_fall_s": 6e-12, "cpu_s": 1.0})
     first = {}
 
     def train(plant, workdir):
@@ -198,6 +202,7 @@ def test_main_reports_the_worst_magnitude_after_trim(tmp_path, monkeypatch, caps
     # the second table runs through the measured point at the first trim, which the search kept
     assert f["model_err_max_mv"] == pytest.approx(0.0, abs=1e-9)
     assert f["runs"] == len(sb.SEEDS) and f["remeasured_runs"] == 0
+    assert (f["aperture_ps"], f["aperture_rise_ps"], f["aperture_fall_ps"]) == pytest.approx((5, 4, 6))
     raw = np.array([RAW[s] for s in sb.SEEDS])
     assert f["raw_sigma_mv"] == pytest.approx(np.std(raw, ddof=1), rel=1e-5)
     assert f["raw_worst_mv"] == pytest.approx(50.0) and f["raw_mean_mv"] == pytest.approx(raw.mean())
