@@ -51,10 +51,10 @@ source by 0 to 20 ps; or a bracket reaches an end of its window (the flip may li
 Measured with this module (measure() on the header and netlist that signoff writes for the slicer
 bench, the module's constants changed one at a time): the aperture depends on the step's size A (at
 ss with every wire load doubled, the mean is 5.57 ps for A = 40 mV, 6.15 ps for 80 mV, and 3.15 ps
-for 10 mV in a run whose retries were 0.02 ps apart, its brackets up to 0.26 ps wide) and
-hardly on the clock source's edge (a 35 ps source edge instead of 10 ps: within 0.03 ps, the
-dly_cell sets the edge at the slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt:
-within 0.01 ps).
+for 10 mV in a run whose retries were 0.02 ps apart, its brackets up to 0.26 ps wide), on the step's
+ramp by about 1 ps (4.68 ps with a 40 ps ramp instead of 10 ps) and hardly on the clock source's
+edge (a 35 ps source edge instead of 10 ps: within 0.03 ps, the dly_cell sets the edge at the
+slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt: within 0.01 ps).
 
 Interface: measure(run_dir, header, netlist, vdd) -> dict with aperture_s, aperture_rise_s,
 aperture_fall_s, resolution_s, cpu_s (the ngspice run's own CPU seconds), and per edge (`read`) its
