@@ -698,7 +698,7 @@ def main(argv):
     elif args:
         sys.exit(f"lane: usage: lane.py [--channel {'|'.join(CHANNELS)}], got {' '.join(args)}")
     import runcost
-    runcost.at_exit()      # wall_s_run and cpu_s_run, the run's own cost, when it ends
+    runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)

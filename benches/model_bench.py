@@ -279,7 +279,7 @@ def main():
         plot(*sys.argv[2:5])
         return
     import runcost
-    runcost.at_exit()      # wall_s_run and cpu_s_run, the run's own cost, when it ends
+    runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         fail("$SIGNOFF_DIR is not set (run through signoff)")

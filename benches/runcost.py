@@ -43,13 +43,21 @@ def lines():
     return [f"wall_s_run = {process_age_s():.1f}", f"cpu_s_run = {cpu_s():.1f}"]
 
 
-def at_exit():
-    """Print the run's cost when the process ends, whether it passes or fails."""
+def at_exit(bench_file):
+    """Print the run's cost when the process ends, whether it passes or fails, when `bench_file`
+    (the calling bench's __file__) is the script this process runs; a test that calls a bench's
+    main() in its own process registers nothing. Returns the report function, or None."""
     def report():
         for line in lines():
             print(line, flush=True)
-    atexit.register(report)
-    return report
+    try:
+        ours = os.path.samefile(sys.argv[0], bench_file)
+    except (OSError, IndexError, TypeError):
+        ours = False
+    if ours:
+        atexit.register(report)
+        return report
+    return None
 
 
 if __name__ == "__main__":

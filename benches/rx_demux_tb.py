@@ -299,7 +299,7 @@ def window(idx, lval, ok, hold_s, setup_s, name):
 
 def main():
     import runcost
-    runcost.at_exit()      # wall_s_run and cpu_s_run, the run's own cost, when it ends
+    runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -97,6 +97,9 @@ def _train_stand_ins(monkeypatch, raw_r, raw_f, seen):
                 "alu": {k: (1 << 18) - 1 if k != "sel_pre" else 0 for k in lane.ENABLES}}
 
     tab = {"pu": [200.0 + i for i in range(128)], "pd": [210.0 + i for i in range(128)]}
+    import aperture
+    monkeypatch.setattr(aperture, "measure", lambda *a, **k: {
+        "aperture_s": 9e-12, "aperture_rise_s": 8e-12, "aperture_fall_s": 10e-12, "cpu_s": 1.0})
     monkeypatch.setattr(slicer_bench, "run_pass", run_pass)
     monkeypatch.setattr(zq_bench, "replica_table", lambda *a, **k: (tab, 1e-5))
     monkeypatch.setattr(zq_bench, "cmp_offset", lambda *a, **k: (-10.8, 0.4))
@@ -124,6 +127,8 @@ def test_train_lane_keeps_each_slicer_on_its_own_side(tmp_path, monkeypatch, raw
         assert (codes["trim_r"], codes["trim_f"]) == (trim_r, trim_f)
         assert (record["trim_r"], record["trim_f"]) == (trim_r, trim_f)
         assert (record["raw_offset_r_mv"], record["raw_offset_f_mv"]) == (raw_r, raw_f)
+        assert (record["aperture_s"], record["aperture_rise_s"], record["aperture_fall_s"]) == \
+            (9e-12, 8e-12, 10e-12)
         assert record["plant"] is seen["plant"] and record["train_cycles"] == 7491
         assert (codes["pu_code"], codes["pd_code"]) == (81, 79)
         assert lane.TRAINED[("tt", "long")] is codes

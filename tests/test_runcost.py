@@ -36,11 +36,14 @@ def test_cpu_counts_a_waited_child_and_wall_counts_the_sleep():
     assert names == ["wall_s_run", "cpu_s_run"]
 
 
-def test_at_exit_prints_on_a_failing_run():
-    """A bench that exits non-zero still prints both figures."""
+def test_at_exit_prints_on_a_failing_run_of_the_bench_only(tmp_path):
+    """A bench script that exits non-zero still prints both figures; a process that runs another
+    script (a test calling the bench's main) registers nothing."""
     here = str(pathlib.Path(runcost.__file__).resolve().parent)
-    out = subprocess.run([sys.executable, "-c",
-                          f"import sys; sys.path.insert(0, {here!r}); import runcost; runcost.at_exit(); "
-                          "sys.exit('failed')"], capture_output=True, text=True)
+    bench = tmp_path / "bench.py"
+    bench.write_text(f"import sys\nsys.path.insert(0, {here!r})\nimport runcost\n"
+                     "runcost.at_exit(__file__)\nsys.exit('failed')\n")
+    out = subprocess.run([sys.executable, str(bench)], capture_output=True, text=True)
     assert out.returncode == 1
     assert "wall_s_run = " in out.stdout and "cpu_s_run = " in out.stdout
+    assert runcost.at_exit(str(bench)) is None
