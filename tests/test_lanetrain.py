@@ -197,8 +197,9 @@ name = "b"
 
 
 def test_run_model_makes_its_channels_runs_and_exits_naming_a_failure(monkeypatch):
-    """The lane's block runs are its own channel's data run and the timing run on that channel; a
-    block run or a choice that fails ends the lane with the reason."""
+    """The lane's block runs are its own channel's data run and the timing run on that channel, and
+    the choice sees the training's aperture delay; a block run or a choice that fails ends the lane
+    with the reason."""
     import blocks
     import choose
     seen = {}
@@ -207,16 +208,16 @@ def test_run_model_makes_its_channels_runs_and_exits_naming_a_failure(monkeypatc
         seen["args"] = (tuple(channels), timing)
         return {"ok": 1}
     monkeypatch.setattr(blocks, "run_blocks", fake_runs)
-    monkeypatch.setattr(choose, "choose", lambda res, chan, **kw: {"chan": chan, **kw})
-    res, c = lane.run_model("unused", "tt", "short")
-    assert seen["args"] == (("short",), "short") and c["chan"] == "short"
+    monkeypatch.setattr(choose, "choose", lambda res, chan, **kw: {"chan": chan, "ap": res["aperture"], **kw})
+    res, c = lane.run_model("unused", "tt", "short", 4.5e-12)
+    assert seen["args"] == (("short",), "short") and c["chan"] == "short" and c["ap"] == 4.5e-12
     assert c["crosstalk"] is True and c["pre_tap"] is True
 
     def broken(*a, **kw):
         raise RuntimeError("ngspice failed in block run data_short")
     monkeypatch.setattr(blocks, "run_blocks", broken)
     with pytest.raises(SystemExit, match="data_short"):
-        lane.run_model("unused", "tt", "short")
+        lane.run_model("unused", "tt", "short", 4.5e-12)
 
 
 def cells_text(*cells):

@@ -81,7 +81,7 @@ bench and run; "not cited" marks a figure that no clean run gives in this README
 | eye_height_stretch (stretch) | slicer-input eye height at least 100 mV | - | 98.0 mV | - | not met, by 2.0 mV (a stretch row: it gates nothing and is not in `signoff/pending`) | CI 15d2343 |
 
 <!-- decision-instant -->
-Every lane eye figure in this README (the eye at the strobe, the eye scan, the eye plot and the model's eye at the lane's pattern and strobes) is read at the strobes' 50 % crossings: the rising crossings of ck_r and ck_f through VDD/2 at the slicers' clock pins (`benches/lane.py`), the crossings on which the trained DQS delay code also centres the strobes (the timing run of `model/blocks.py`), not at the slicer's decision instant, which follows the crossing.
+Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
 
 ## Summary
 
