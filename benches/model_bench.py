@@ -48,7 +48,17 @@ side by side, one thread each: data_long, data_short, timing), builds each chann
                                             linear split's spread (a bin a step) below and a bin above
     chain_mean_err_uv_C                     the chain's mean of a one minus the sum of its terms' means
 
-The run fails (exit non-zero) when a block run fails, a response is not settled, the model's own
+Before its training and block runs the bench checks the Vref DAC against the receive swing
+(`check_vref_dac`, on one short ngspice run of the rx_dq level, model/blocks.py vref_check_deck)
+and prints
+
+    vref_dac_lo_v, vref_dac_hi_v            v(vref) at codes 0 and 63
+    swing_lo_v, swing_hi_v                  the receive pad's low and high levels
+    cpu_s_vref_check                        that run's CPU seconds
+
+The run fails (exit non-zero) as a training failure, saying why, when the DAC cannot place Vref
+over the swing's middle band (`vref_band`) or its output is not monotonic in the code; and it
+fails when a block run fails, a response is not settled, the model's own
 consistency checks fail (PDA_MAX_V, the chain inside the peak distortion's bounds), the dm path's
 pulse departs from the FFT of the channel's S21 by more than PULSE_FFT_MAX of its swing on either
 channel (`check_fft`), or a figure is not finite.
@@ -93,6 +103,76 @@ UI = se.UI
 # the check is of shape and time; a dm step that does not rise is refused outright).
 PULSE_FFT_MAX = 0.08
 PDA_MAX_V = 1e-6
+
+
+# The Vref DAC against the receive swing: the band of the swing that the DAC must be able to reach,
+# a share of the swing either side of its middle (`vref_band`)
+VREF_BAND_HALF = 0.25
+
+
+def vref_band(swing_lo, swing_hi):
+    """The band (lo, hi) of Vref that the DAC must be able to reach, from the receive pad's measured
+    low and high levels (V).
+
+    The physics: the slicer decides the pad against Vref, and the place for Vref is the eye's
+    vertical centre. With POD signalling into ODT to VDDQ a run of ones holds the pad at
+    V_hi = VDDQ (driver and ODT both pull up: no current) and a run of zeros at
+    V_lo = VDDQ R_d / (R_d + R_t), the driver's pull-down against the ODT: 0.4 VDDQ for 40 ohm
+    against 60 ohm. Through a linear channel every received level is V_lo + S sum_k b_k h_k
+    (S = V_hi - V_lo, h_k the pulse's cursors as shares of the swing, summing to 1), so the worst
+    one, V_lo + S (h_0 + sum_{k!=0} min(0, h_k)), and the worst zero, V_lo + S sum_{k!=0}
+    max(0, h_k), lie symmetric about V_lo + S / 2: the eye's centre is the swing's middle whatever
+    the ISI, and a post tap of the driver moves both steady levels toward each other about the
+    same middle (spice/tx_drv.sp). What moves the centre off the middle is what is not linear or
+    not symmetric: the FinFET legs of the driver and the ODT (their levels depart from the
+    resistor ratio), the channel's DC drop, the slicers' offsets after trim, and the register's
+    other drive setting (drive_sel 60 ohm against 60 ohm: low level 0.5 VDDQ, the middle at
+    0.75 VDDQ, 58 % of the 40 ohm swing). The DAC must therefore reach a quarter of the swing
+    either side of its middle (VREF_BAND_HALF): from V_lo + S / 4 to V_hi - S / 4, 0.55 to
+    0.85 VDDQ on the nominal swing, against the DAC's nominal range of 0.5 to 0.894 VDDQ
+    (spice/rx_dq.sp). Raises ValueError unless both levels are finite and V_hi > V_lo."""
+    lo, hi = float(swing_lo), float(swing_hi)
+    if not (math.isfinite(lo) and math.isfinite(hi)) or not hi > lo:
+        raise ValueError(f"the receive swing's levels are not a swing: low {lo:.4g} V, high {hi:.4g} V")
+    s = hi - lo
+    return lo + VREF_BAND_HALF * s, hi - VREF_BAND_HALF * s
+
+
+def check_vref_dac(r):
+    """Decide on the Vref check's readings (model/blocks.py read_vref_run: 'codes' in rising order,
+    'vref_v' at each, 'swing_lo_v', 'swing_hi_v'). Returns the figures vref_dac_lo_v (the reading
+    at the lowest code), vref_dac_hi_v (at the highest), swing_lo_v and swing_hi_v. Raises
+    ValueError, saying why, when a reading is missing (None: no operating point at that code) or
+    not finite, the codes are not 0 .. 63 in rising order, the output does not rise at every code step read (not monotonic), or its range
+    does not cover the band of `vref_band` at both ends."""
+    codes = [int(c) for c in r["codes"]]
+    raw = list(r["vref_v"])
+    if len(codes) != len(raw) or len(codes) < 2:
+        raise ValueError(f"Vref check: {len(raw)} readings for {len(codes)} codes")
+    if codes[0] != 0 or codes[-1] != 63 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"Vref check: codes {codes} are not 0 .. 63 in rising order")
+    band = vref_band(r["swing_lo_v"], r["swing_hi_v"])
+    if any(x is None for x in raw):
+        got = ", ".join(f"{x:.4f} V at {c}" for c, x in zip(codes, raw) if x is not None)
+        raise ValueError(f"the Vref DAC's output has no operating point at code(s) "
+                         f"{', '.join(str(c) for c, x in zip(codes, raw) if x is None)}"
+                         f" (read: {got or 'none'}; the receive swing's middle band "
+                         f"{band[0]:.4f} .. {band[1]:.4f} V)")
+    v = [float(x) for x in raw]
+    if not all(math.isfinite(x) for x in v):
+        raise ValueError(f"Vref check: a reading is not finite: {v}")
+    for (c0, a), (c1, b) in zip(zip(codes, v), zip(codes[1:], v[1:])):
+        if not b > a:
+            raise ValueError(f"the Vref DAC is not monotonic: {b:.4f} V at code {c1} against "
+                             f"{a:.4f} V at code {c0}")
+    figs = {"vref_dac_lo_v": v[0], "vref_dac_hi_v": v[-1], "swing_lo_v": float(r["swing_lo_v"]),
+            "swing_hi_v": float(r["swing_hi_v"])}
+    if v[0] > band[0] or v[-1] < band[1]:
+        raise ValueError(
+            f"the Vref DAC's range {v[0]:.4f} .. {v[-1]:.4f} V (codes 0 .. 63) does not cover the "
+            f"receive swing's middle band {band[0]:.4f} .. {band[1]:.4f} V (swing "
+            f"{figs['swing_lo_v']:.4f} .. {figs['swing_hi_v']:.4f} V)")
+    return figs
 
 
 def fail(msg):
@@ -268,6 +348,26 @@ def main():
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         fail("$SIGNOFF_DIR is not set (run through signoff)")
+    # The Vref DAC against the receive swing, first: a DAC that cannot reach the swing's middle
+    # fails the training here, before the training's and the block runs' time. It runs on the
+    # fixed ZQ and ODT codes of benches/lane_codes.toml (model/blocks.py vref_check_codes), not
+    # the trained ones, so that it needs no training: the swing's low level is set by the ratio of
+    # the driver's pull-down to the ODT, and the fixed codes keep that ratio at every corner (the
+    # ODT's legs are copies of the driver's pull-up leg and move with the corner as the driver's
+    # legs do: at ss the driver gives 50.86 ohm pull-down at code 80 and 79.19 ohm pull-up at code
+    # 53, a low level of 0.391 VDDQ against 0.398 at tt, spice/tx_drv.sp), so the band lies within
+    # a few mV of the trained codes' one.
+    try:
+        vr, vr_cost = blocks.run_vref_check(run_dir / "vref_check", os.environ["SIGNOFF_CORNER"],
+                                            log=lambda s: print(s, flush=True))
+        vfigs = check_vref_dac(vr)
+    except KeyError as e:
+        fail(f"${e.args[0]} is not set (run through signoff)")
+    except (RuntimeError, ValueError) as e:
+        fail(f"training failure: {e}")
+    print("model: Vref check passed: " + ", ".join(f"{k} {v:.4f}" for k, v in vfigs.items())
+          + f" (band {', '.join(f'{x:.4f}' for x in vref_band(vfigs['swing_lo_v'], vfigs['swing_hi_v']))}), "
+          f"{vr_cost['cpu_s']:.1f} CPU s", flush=True)
     # The codes the block runs are made on: trained at this corner as the lane trains them
     # (benches/lanetrain.py: the zq level's replica table, the slicers' offsets, the sequencer RTL's
     # ZQ search, ALU step and trims), so the model sees the driver that ZQ set at this corner.
@@ -286,7 +386,8 @@ def main():
     except (RuntimeError, ValueError) as e:
         fail(str(e))
     (run_dir / "blocks.json").write_text(json.dumps(res))
-    figs = {}
+    figs = dict(vfigs)
+    figs["cpu_s_vref_check"] = vr_cost["cpu_s"]
     for tag, c in res["cost"].items():
         figs[f"cpu_s_{tag}"] = c["cpu_s"]
     figs["cpu_s_blocks"] = sum(c["cpu_s"] for c in res["cost"].values())

@@ -25,13 +25,21 @@ thread each):
         dm    rising step, then falling step       (the main cursor's rising and falling edges)
         dpost rising step, then falling step       (the post-cursor tap's share of the slices)
         n1    a fast rising step of neighbour 1's source (0 -> VDD, NB_STEP_EDGE, behind 40 ohm)
-        n2    the same of neighbour 2
 
-    The neighbours' steps give each neighbour's step responses at the victim's far end (pad_rx)
-    and at its own near end; model/xtalk.py launches each neighbour from them as the victim is
-    launched (the victim's measured pad edges of each cursor path, its tap, its pad timing plus a
-    skew), the coupling being linear in the neighbour's source. pad_tx's response to each cursor
-    event is read for those edges.
+    Neighbour 1's step gives its step responses at the victim's far end (pad_rx) and at its own
+    near end; model/xtalk.py launches each neighbour from them as the victim is launched (the
+    victim's measured pad edges of each cursor path, its tap, its pad timing plus a skew), the
+    coupling being linear in the neighbour's source. Neighbour 2 is not stepped (its source stays
+    low, behind 40 ohm and into 60 ohm as neighbour 1's): its responses are neighbour 1's
+    (STEPPED_NEIGHBOUR, `read_data_run`). That is exact by the circuit's symmetry: the channel
+    couples each neighbour to the victim alone, with the same C_m and K on the same line
+    (model/channel.py; in the committed chan_long.sp and chan_short.sp, exchanging neighbour 1's
+    and neighbour 2's elements and ports maps every element onto one of the same value), each
+    neighbour has the same source and termination here, and the neighbours are not coupled to each
+    other, so exchanging them maps the deck onto itself; the held neighbour's DC level does not
+    reach the victim (no conductance between the lines). With both stepped in windows of their own
+    the two responses differed by about 0.25 mV, the solver's own. pad_tx's response to each
+    cursor event is read for the victim's edges.
 
     The run is void when the pad has not settled before an event (it must move less than
     SETTLE_TOL_V over the 200 ps before it).
@@ -54,8 +62,10 @@ uses the lane's sources unchanged, so a cursor-input crossing here is one in the
 `run_blocks` returns a plain dict (lists and floats, see its docstring) that model/stateye.py and
 model/choose.py read; each run's CPU seconds are in it.
 """
+import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -84,13 +94,16 @@ SETTLE_TOL_V = 1.5e-3
 # pulse on it read back only the pad still settling after the dpost events (0.3 mV held over 5 ns),
 # which the pulse's step sum turned into a ramp of about 20 mV. A pre tap chosen on the model is
 # carried by the dpost path's measured steps at the dpre input's timing (model/choose.py).
-EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "n1_step", "n2_step")
+EVENTS = ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall", "n1_step")
 # The neighbours' source step in the data run: fast against every edge the model launches them with
 # (the driver's pad edges, 20-80 % of 10 ps and more), so that its response stands for the step
 # response that those edges are convolved with (model/xtalk.py `launch_responses`); the 2 ps ramp
 # smooths it by 0.6 ps rms, centred on the source time.
 NB_STEP_EDGE = 2e-12
 NEIGHBOURS = ("n1", "n2")
+# The one neighbour whose source the data run steps; the other's responses are its own (the
+# channel's symmetry, module text).
+STEPPED_NEIGHBOUR = "n1"
 # pad_tx's launched edges are read over this span from -RESP_PRE (the launch ends by
 # DRIVER_EDGE_REF, 150 ps after the input's crossing)
 TX_EDGE_SPAN = 0.5e-9
@@ -205,6 +218,9 @@ def data_deck(chan, corner, header, netlist, vdd):
         "dpre": [(0.0, 0.0), (tstop, 0.0)],          # held low: no slice group on the pre tap
     }
     for n in NEIGHBOURS:
+        if n != STEPPED_NEIGHBOUR:
+            src[n] = [(0.0, 0.0), (tstop, 0.0)]       # held low: its responses are the stepped one's
+            continue
         h = NB_STEP_EDGE / 2
         t_on = times[f"{n}_step"]
         src[n] = [(0.0, 0.0), (t_on - h, 0.0), (t_on + h, vdd)]
@@ -216,11 +232,272 @@ def data_deck(chan, corner, header, netlist, vdd):
         stim.append(f"R{n}t {n}_far vtt 60")
     stim += _ties(static)
     levels = ("tx_drv.sp", "odt.sp", "rx_dq.sp")
-    saved = ["dpre", "dm", "dpost", "pad_tx", "pad_rx", lane.VREF_NET] + [f"{n}_near" for n in NEIGHBOURS]
+    saved = ["dpre", "dm", "dpost", "pad_tx", "pad_rx", lane.VREF_NET, f"{STEPPED_NEIGHBOUR}_near"]
     ics = {lane.VREF_NET: vdd * (80 + codes["vref_code"]) / 160}
     text, info = _assemble(f"data_{chan}", header, netlist, levels, [f"chan_{chan}.sp"], top, stim,
                            {n: lv for n, (_, lv) in static.items()}, saved, ics, tstop, TMAX_DATA)
     return text, tstop, saved, info
+
+
+# ---- The Vref DAC against the receive swing: two short runs before the training
+# (benches/model_bench.py check_vref_dac decides on what `read_swing_run` and `read_dac_log` read)
+#
+# ``vref_swing``: the rx_dq level as the data runs include it (the lane's call xrx, its ODT on the
+#     fixed ODT code, its slicers' clocks held low, the Vref code at the fixed code) at the far end
+#     of the long channel, whose neighbours' sources are held low behind 40 ohm into 60 ohm;
+#     tx_drv on the fixed ZQ codes with no tap (every enabled slice on the main cursor: the 40 ohm
+#     drive) drives the channel through the cursor-input stand-ins of the data runs. dm is low
+#     until SWING_DM_RISE and high after it: the pad's low level (the driver's pull-down against
+#     the ODT) is read at SWING_PAD_LO, its high level (driver and ODT both pulling up to VDDQ) at
+#     SWING_PAD_HI; each must have settled (moved at most VREF_SETTLE_TOL_V over the
+#     VREF_SETTLE_SPAN before it). Between its events the solver's step grows to TMAX_VREF; at an
+#     edge after such long steps the run stopped on a too small step (at tt, with a 10 ps and a
+#     250 ps largest step alike; and dm high from the start and falling later stopped it at the
+#     edge as well), so the dm edge carries breakpoints every FINE_STEP from FINE_BEFORE before it
+#     to FINE_AFTER after it (`_fine_edge`), which hold the step there to the data runs' TMAX_DATA.
+# ``vref_dac``: the DAC's output at each code of VREF_CHECK_CODES, one operating point each
+#     (`dac_deck`): the rx_dq level's own call of vref_dac (its xvref card, read from
+#     spice/rx_dq.sp, its nets as the level names them, vss the ground) with the level's wire load
+#     on vref, each code pin driven by a kit BUFx4 from a DC source (the register's stand-in), as
+#     benches/vref_dac_tb.sp drives the cell. A transient cannot read it in a short run: behind
+#     its transmission-gate tree the DAC's 2 pF settled with a time constant of about 200 ns at tt
+#     (a step from code 0 to 15 rose 10.7 mV of its 65 mV in the first 40 ns: a scratch run of
+#     this check), so each code would need about a microsecond; and the whole level's operating
+#     point is singular (the slicers' trim varactors, spice/rx_dq.sp), so the slicers, which draw
+#     no DC current from vref, are not in this run.
+#: Codes read: both ends, the carries of the upper bits (15-16, 31-32, 47-48), where a tree or
+#: ladder error shows, as in benches/vref_dac_tb.sp.
+VREF_CHECK_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+# the pad's low level moved 0.06 mV over the 5 ns before 15 ns, its high level 0.2 mV over the
+# 5 ns before 12.5 ns after the edge (and 1.4 mV before 10 ns after it): a scratch run at tt
+# dm's crossings are counted after SWING_START_SKIP: from the zero-volt start (uic) the stand-in's
+# output crossed its middle and came back within the first 20 ps (tt)
+SWING_START_SKIP = 1e-9
+SWING_PAD_LO = 15e-9
+SWING_DM_RISE = 16e-9
+SWING_PAD_HI = 30e-9
+SWING_STOP = 31e-9
+VREF_SETTLE_SPAN = 5e-9
+VREF_SETTLE_TOL_V = 0.5e-3
+#: largest step of the check's runs: their sources change only at their few edges, and between
+#: them the solver's own error control sets the step
+TMAX_VREF = 250e-12
+FINE_STEP = TMAX_DATA
+FINE_BEFORE = 50e-12
+FINE_AFTER = 300e-12
+SWING_SAVED = ("dm", "pad_rx")
+
+
+def vref_check_codes(corner):
+    """The codes the check runs on: the fixed ZQ, ODT and Vref codes of benches/lane_codes.toml at
+    the corner (the long channel's), with no tap."""
+    codes = lane.fixed_codes(corner, "long")
+    codes["sel_post_bits"], codes["sel_pre_bits"] = [], []
+    return codes
+
+
+def _fine_edge(t_edge, v0, v1, edge=EDGE):
+    """PWL points of one straight edge from v0 to v1 centred on t_edge, with breakpoints every
+    FINE_STEP from FINE_BEFORE before it to FINE_AFTER after it."""
+    h = edge / 2
+    n0 = int(np.floor((FINE_BEFORE - h) / FINE_STEP))
+    n1 = int(np.floor((FINE_AFTER - h) / FINE_STEP))
+    pts = [(t_edge - h - k * FINE_STEP, v0) for k in range(n0, 0, -1)]
+    pts += [(t_edge - h, v0), (t_edge + h, v1)]
+    pts += [(t_edge + h + k * FINE_STEP, v1) for k in range(1, n1 + 1)]
+    return pts
+
+
+def _check_top():
+    top = _supplies()
+    top.append("* cursor inputs: the serializer's last-stage cell with its select held, a passing")
+    for c in ("dpre", "dm", "dpost"):
+        top.append(f"xbuf_{c} 0 vbench {c}_src {c}_in BUFx4_ASAP7_75t_R")
+        top.append(f"cw_{c}_in {c}_in 0 {{wire_ff*cap_scale*1f}}")
+        top.append(f"xmux_{c} {c}_in mux_sb mux_s mux_sb {c} vdd 0 ser_mux2 mo=5 nt=5 ntp=8")
+    top.append(_lane_line("xtx"))
+    top.append("xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_long")
+    top.append(_lane_line("xrx"))
+    top.append("cw_q_r q_r 0 {wire_ff*cap_scale*1f}")
+    top.append("cw_q_f q_f 0 {wire_ff*cap_scale*1f}")
+    return top
+
+
+def _check_stim(tstop):
+    stim = ["* ---- the Vref check's sources (written by model/blocks.py)",
+            "* Gear integration: with the trapezoidal rule the quiet pad rang +-0.3 mV from step to",
+            "* step at the long steps between the events (a scratch run at tt)",
+            ".option method=gear"]
+    for n in NEIGHBOURS:
+        stim.append(f"V{n}_src {n}_src 0 {_pwl([(0.0, 0.0), (tstop, 0.0)])}")
+        stim.append(f"R{n}s {n}_src {n}_near 40")
+        stim.append(f"R{n}t {n}_far vtt 60")
+    return stim
+
+
+def swing_deck(corner, header, netlist, vdd):
+    """Text of the vref_swing run (see above), its stop time, its saved nets and its FinFET counts."""
+    codes = vref_check_codes(corner)
+    bits = lane.code_bits(codes)
+    static = {n: (lane.code_block(n), lv) for n, lv in bits.items() if not n.startswith("dly")}
+    static["mux_s"] = ("tx", 1)
+    static["mux_sb"] = ("tx", 0)
+    static["ck_r"] = ("rx", 0)
+    static["ck_f"] = ("rx", 0)
+    tstop = SWING_STOP
+    stim = _check_stim(tstop)
+    src = {"dm": [(0.0, 0.0)] + _fine_edge(SWING_DM_RISE, 0.0, vdd),
+           "dpre": [(0.0, 0.0), (tstop, 0.0)], "dpost": [(0.0, 0.0), (tstop, 0.0)]}
+    for c in ("dpre", "dm", "dpost"):
+        stim.append(f"V{c}_src {c}_src 0 {_pwl(src[c])}")
+    stim += _ties(static)
+    saved = list(SWING_SAVED)
+    ics = {lane.VREF_NET: vdd * (80 + codes["vref_code"]) / 160}
+    text, info = _assemble("vref_swing", header, netlist, ("tx_drv.sp", "odt.sp", "rx_dq.sp"),
+                           ["chan_long.sp"], _check_top(), stim,
+                           {n: lv for n, (_, lv) in static.items()}, saved, ics, tstop, TMAX_VREF)
+    return text, tstop, saved, info
+
+
+def _level_card(level, name):
+    """The one card of spice/LEVEL named `name` (its nets as the level names them)."""
+    rows = [ln for ln in (ROOT / "spice" / level).read_text().splitlines() if ln.startswith(name + " ")]
+    if len(rows) != 1:
+        raise ValueError(f"spice/{level} has {len(rows)} cards named {name}")
+    return rows[0]
+
+
+DAC_TAG = "vref_dac"
+
+
+def dac_deck(header, netlist, vdd):
+    """Text of the vref_dac run (see above): one operating point a code of VREF_CHECK_CODES, each
+    echoed as `vref_dac code C vref V` after a `destroy all`, so that a code whose operating point
+    fails leaves no value to echo (`read_dac_log` reads it as none)."""
+    card = _level_card("rx_dq.sp", "xvref").split()
+    wire = _level_card("rx_dq.sp", "cw_vref").split()
+    if card[-1] != "vref_dac" or len(card) != 11 or wire[1:3] != ["vref", "vss"]:
+        raise ValueError("spice/rx_dq.sp: xvref is not a vref_dac call of ten nets, or cw_vref not "
+                         "vref's wire load")
+    card = [("0" if x == "vss" else x) for x in card[:-1]] + [card[-1]]
+    lines = [f"* bytepodslice model Vref check {DAC_TAG} (written by model/blocks.py)",
+             f'.include "{header}"', f'.include "{netlist}"',
+             ".param " + " ".join(f"b{b}=0" for b in range(6)),
+             "Vvddq vddq 0 {vdd}", "Vbench vbench 0 {vdd}",
+             "* the DAC call of spice/rx_dq.sp (vss as the ground) and its wire load there",
+             " ".join(card), " ".join(["cw_vref", "vref", "0"] + wire[3:])]
+    for b in range(6):
+        lines += [f"Vvc{b}_src vc{b}_src 0 {{b{b}*vdd}}",
+                  f"xbvc{b} 0 vbench vc{b}_src vref_code{b} BUFx4_ASAP7_75t_R",
+                  f"cw_vref_code{b} vref_code{b} 0 {{wire_ff*cap_scale*1f}}"]
+    lines += [".option abstol=1e-11 klu", ".control", "set numdgt=12"]
+    for c in VREF_CHECK_CODES:
+        lines += [f"alterparam b{b} = {(c >> b) & 1}" for b in range(6)]
+        lines += ["reset", "destroy all", "op", f"echo {DAC_TAG} code {c} vref $&v(vref)"]
+    lines += ["rusage all", f"echo {DAC_TAG}_run_complete", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_dac_log(log_text):
+    """The DAC's readings from the vref_dac run's log: {'codes': VREF_CHECK_CODES, 'vref_v': [V, or
+    None for a code whose operating point ngspice could not find (its echo carries no value)]}.
+    Raises ValueError unless the run completed and echoed each code once, in order, each with a
+    number or nothing."""
+    if f"{DAC_TAG}_run_complete" not in log_text:
+        raise ValueError(f"vref check ({DAC_TAG}): the run did not complete")
+    rows = re.findall(rf"^{DAC_TAG} code (\S+) vref[ \t]*(\S*)[ \t]*$", log_text, re.M)
+    codes = [r[0] for r in rows]
+    if codes != [str(c) for c in VREF_CHECK_CODES]:
+        raise ValueError(f"vref check ({DAC_TAG}): echoed codes {codes}, not {list(VREF_CHECK_CODES)}")
+    vals = []
+    for c, v in rows:
+        if v == "":
+            vals.append(None)
+            continue
+        try:
+            x = float(v)
+        except ValueError:
+            raise ValueError(f"vref check ({DAC_TAG}): code {c} gave {v!r}, not a number") from None
+        if not math.isfinite(x):
+            raise ValueError(f"vref check ({DAC_TAG}): code {c} gave {v!r}")
+        vals.append(x)
+    return {"codes": list(VREF_CHECK_CODES), "vref_v": vals}
+
+
+def _vectors(w, nets, tstop, what):
+    t = np.asarray(w["time"], dtype=float)
+    vecs = {}
+    for net in nets:
+        key = f"v({net})"
+        if key not in w:
+            raise ValueError(f"{what}: no vector {key}")
+        v = np.asarray(w[key], dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise ValueError(f"{what}: {key} is not a finite record on the time axis")
+        vecs[net] = v
+    if t.size < 2 or t[0] > 1e-12 or t[-1] < 0.999 * tstop:
+        raise ValueError(f"{what}: the record spans {t[0] if t.size else 0:.4g} to "
+                         f"{t[-1] if t.size else 0:.4g} s (0 to {tstop:.4g} s needed)")
+    return t, vecs
+
+
+def _settled(t, v, tr, what):
+    a, b = float(lm.sample(t, v, tr - VREF_SETTLE_SPAN)), float(lm.sample(t, v, tr))
+    if abs(b - a) > VREF_SETTLE_TOL_V:
+        raise ValueError(f"{what} moved {1e3 * abs(b - a):.2f} mV over the "
+                         f"{1e9 * VREF_SETTLE_SPAN:g} ns before its reading (not settled)")
+    return b
+
+
+def read_swing_run(w, vdd):
+    """The receive pad's two levels from the vref_swing run's waveforms: {'swing_lo_v',
+    'swing_hi_v'} (pad_rx at SWING_PAD_LO, dm low, and at SWING_PAD_HI, dm high). Raises
+    ValueError when a vector is missing or not finite, the record ends before the last reading, dm
+    does not rise once, where the run drives it, and never fall (after SWING_START_SKIP), or a
+    level had not settled."""
+    t, vecs = _vectors(w, SWING_SAVED, SWING_STOP, "vref check (swing)")
+    _one_crossing(t, vecs["dm"], vdd / 2, "rise", SWING_DM_RISE - 100e-12, SWING_DM_RISE + 100e-12,
+                  "vref check (swing) dm")
+    late = t >= SWING_START_SKIP                 # the zero-volt start's own transient aside
+    if lm.crossings(t[late], vecs["dm"][late], vdd / 2, "rise").size != 1 or lm.crossings(
+            t[late], vecs["dm"][late], vdd / 2, "fall").size != 0:
+        raise ValueError("vref check (swing): dm crosses its middle more than once")
+    return {"swing_lo_v": _settled(t, vecs["pad_rx"], SWING_PAD_LO, "the pad's low level"),
+            "swing_hi_v": _settled(t, vecs["pad_rx"], SWING_PAD_HI, "the pad's high level")}
+
+
+def read_swing_file(path, vdd):
+    """`read_swing_run` on the vref_swing run's wrdata file (benches/lanemeas.py read_wrdata,
+    which refuses a missing, garbled or ragged file)."""
+    return read_swing_run(lm.read_wrdata(path, [f"v({n})" for n in SWING_SAVED]), vdd)
+
+
+def run_vref_check(run_dir, corner=None, log=print):
+    """The Vref check's two runs at the bench's corner, side by side (one ngspice thread each):
+    (the readings of both, {'cpu_s': the two runs' CPU seconds, 'runs': each run's cost})."""
+    import ngbatch
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner = corner or env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text, tstop, saved, info = swing_deck(corner, header, netlist, vdd)
+    (run_dir / f"{DAC_TAG}.sp").write_text(dac_deck(header, netlist, vdd))
+    log(f"model: Vref check runs vref_swing ({info['finfets']} FinFETs) and {DAC_TAG} (codes "
+        f"{', '.join(str(c) for c in VREF_CHECK_CODES)}, one operating point each) side by side")
+
+    def dac():
+        rc, log_text, cpu = ngbatch.run_timed(run_dir, f"{DAC_TAG}.sp", f"{DAC_TAG}.log")
+        if rc != 0:
+            raise RuntimeError(f"ngspice failed in the Vref check's run {DAC_TAG} (exit {rc}); see "
+                               f"{run_dir / (DAC_TAG + '.log')}")
+        return read_dac_log(log_text), cpu
+    (w, cpu_s, iters), (r_dac, cpu_d) = ngbatch.side_by_side(
+        [lambda: run_ngspice(run_dir, "vref_swing", text, saved, tstop), dac])
+    r = {**read_swing_run(w, vdd), **r_dac}
+    cost = {"vref_swing": {"cpu_s": cpu_s, "newton_iterations": iters, **info},
+            DAC_TAG: {"cpu_s": cpu_d}}
+    return r, {"cpu_s": cpu_s + cpu_d, "runs": cost}
 
 
 def timing_codes(corner):
@@ -448,7 +725,8 @@ def read_data_run(w, chan, vdd):
     'dpost_fall' (step responses), each a list of floats
     from -RESP_PRE after its input's 50 % crossing; for each neighbour n1, n2 'nK_step' and
     'nK_near_step' (its source's fast step, at pad_rx and at its own near end, from the source's
-    50 % time) and 'tx_dm_rise', 'tx_dm_fall', 'tx_dpost_rise', 'tx_dpost_fall' (pad_tx from each
+    50 % time: read on STEPPED_NEIGHBOUR, the other neighbour's entries copies of those by the
+    channel's symmetry, module text) and 'tx_dm_rise', 'tx_dm_fall', 'tx_dpost_rise', 'tx_dpost_fall' (pad_tx from each
     cursor event's input crossing over TX_EDGE_SPAN: the victim's launched edges); 'base' (pad_rx before the first
     event: every cursor input low), 'vref' (the DAC's output at the end) and 'tx_rise' (pad_tx's
     rising step at the driver, for the FFT check), 'tx_edge_2080' and 'tx_delay' (its launched
@@ -469,15 +747,19 @@ def read_data_run(w, chan, vdd):
     # not saved: its 50 % point is the source time itself), and pad_tx's launched edge of each
     # cursor event from that input's 50 % crossing (the victim's own edges, which the neighbours copy)
     tau = np.arange(int(round(L / RESP_DT))) * RESP_DT - RESP_PRE
-    for n in NEIGHBOURS:
-        t0 = times[f"{n}_step"]
-        for net, key in (("v(pad_rx)", f"{n}_step"), (f"v({n}_near)", f"{n}_near_step")):
-            tb = t0 - RESP_PRE
-            base = float(lm.sample(t, w[net], tb))
-            drift = abs(base - float(lm.sample(t, w[net], tb - 200e-12)))
-            if drift > SETTLE_TOL_V:
-                raise ValueError(f"{chan} {key}: not settled ({drift * 1e3:.2f} mV)")
-            out[key] = (lm.sample(t, w[net], t0 + tau) - base).tolist()
+    n = STEPPED_NEIGHBOUR
+    t0 = times[f"{n}_step"]
+    for net, key in (("v(pad_rx)", f"{n}_step"), (f"v({n}_near)", f"{n}_near_step")):
+        tb = t0 - RESP_PRE
+        base = float(lm.sample(t, w[net], tb))
+        drift = abs(base - float(lm.sample(t, w[net], tb - 200e-12)))
+        if drift > SETTLE_TOL_V:
+            raise ValueError(f"{chan} {key}: not settled ({drift * 1e3:.2f} mV)")
+        out[key] = (lm.sample(t, w[net], t0 + tau) - base).tolist()
+    for m in NEIGHBOURS:
+        if m != n:
+            out[f"{m}_step"] = list(out[f"{n}_step"])
+            out[f"{m}_near_step"] = list(out[f"{n}_near_step"])
     tau_e = np.arange(int(round(TX_EDGE_SPAN / RESP_DT))) * RESP_DT - RESP_PRE
     for ev in ("dm_rise", "dm_fall", "dpost_rise", "dpost_fall"):
         net, edge = spec[ev]

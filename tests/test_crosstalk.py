@@ -344,9 +344,10 @@ def test_deemph_db():
 
 
 def test_data_run_reads_the_neighbours_steps():
-    """The data run's reader on synthetic waveforms of the short channel's events: each
-    neighbour's step at pad_rx and at its near end from its source time, and pad_tx's launched
-    edges from each input's crossing; a near end still moving before its step is refused."""
+    """The data run's reader on synthetic waveforms of the short channel's events: the stepped
+    neighbour's step at pad_rx and at its near end from its source time (the other neighbour's
+    entries the same), and pad_tx's launched edges from each input's crossing; a near end still
+    moving before its step is refused."""
     import blocks
     times, tstop = blocks.event_times("short")
     t = np.arange(0.0, tstop, 0.5e-12)
@@ -362,15 +363,14 @@ def test_data_run_reads_the_neighbours_steps():
     w["v(pad_tx)"] = np.interp(t - 20e-12, t, pad_tx)               # 20 ps later than the inputs
     pad_rx = 0.25 * (w["v(dm)"] - 0.25 * w["v(dpost)"]) / vdd
     pad_rx = np.interp(t - 300e-12, t, pad_rx)
-    for n, a in (("n1", 0.010), ("n2", -0.020)):
-        tn = times[f"{n}_step"]
-        pad_rx = pad_rx + a * np.exp(-0.5 * ((t - tn - 280e-12) / 15e-12) ** 2)
-        w[f"v({n}_near)"] = 0.36 * np.clip((t - tn) / 2e-12 + 0.5, 0, 1)
+    tn = times["n1_step"]
+    pad_rx = pad_rx + 0.010 * np.exp(-0.5 * ((t - tn - 280e-12) / 15e-12) ** 2)
+    w["v(n1_near)"] = 0.36 * np.clip((t - tn) / 2e-12 + 0.5, 0, 1)
     w["v(pad_rx)"] = pad_rx
     w[f"v({__import__('lane').VREF_NET})"] = np.full(t.size, 0.49)
     d = blocks.read_data_run(w, "short", vdd)
     tau = -d["pre"] + np.arange(len(d["n1_step"])) * d["dt"]
-    for n, a in (("n1", 0.010), ("n2", -0.020)):
+    for n, a in (("n1", 0.010), ("n2", 0.010)):
         x = np.asarray(d[f"{n}_step"])
         assert tau[int(np.argmax(np.abs(x)))] == pytest.approx(280e-12, abs=1e-12)
         assert x[int(np.argmax(np.abs(x)))] == pytest.approx(a, rel=1e-3)
@@ -380,7 +380,7 @@ def test_data_run_reads_the_neighbours_steps():
     assert te[int(np.argmax(e > 0.15))] == pytest.approx(20e-12, abs=1e-12)
     assert d["tx_dm_fall"][-1] == pytest.approx(-0.3, rel=1e-6)
     assert d["tx_dpost_rise"][-1] == pytest.approx(-0.075, rel=1e-6)
-    w["v(n2_near)"] = w["v(n2_near)"] + 0.01 * (t > times["n2_step"] - 0.3e-9)   # still moving
+    w["v(n1_near)"] = w["v(n1_near)"] + 0.01 * (t > times["n1_step"] - 0.3e-9)   # still moving
     with pytest.raises(ValueError):
         blocks.read_data_run(w, "short", vdd)
 

@@ -1,10 +1,12 @@
 """Known-answer tests of the glue between the model's block runs and its gated figures: the model's
 error against the lane (stateye.model_error_pct, row model_agreement), the model's eye at the lane's
 pattern with the lane's neighbours (stateye.lane_model_eye), the data run's reader
-(blocks.read_data_run), the model bench's consistency checks (model_bench.pda_check, support_check)
+(blocks.read_data_run), the channel's symmetry in its two neighbours (on which the data runs step
+one neighbour for both), the model bench's consistency checks (model_bench.pda_check, support_check)
 and the pad delay that moves the short channel's strobes (choose.pad_delay). Every input is written
 here; missing or garbled inputs must fail."""
 import itertools
+import pathlib
 
 import numpy as np
 import pytest
@@ -17,6 +19,7 @@ import model_bench as mb
 import stateye as se
 
 UI = se.UI
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 DT = 0.25e-12
 PRE = 20e-12
 N = 1600                       # 400 ps of response
@@ -151,9 +154,10 @@ def ramp(x, width=20e-12):
 def data_run(chan="short", vdd=0.7):
     """Waveforms of a data run with known responses at pad_rx (each after its input's 50 % crossing):
     dm +-0.1 V at 50 ps, dpost -+0.02 V at 40 ps (dpre held low, as the run holds it);
-    neighbour 1's source step a 5 mV lobe at 60 ps and neighbour 2's a 3 mV lobe at 70 ps at pad_rx
-    (each a UI long) and steps of 0.35 and 0.3 V at their near ends (2 ps ramps centred on the
-    source time); 20 ps ramps at pad_rx, all on a 0.25 V base. pad_tx: dm +-0.3 V and dpost -+0.06 V,
+    neighbour 1's source step (the one neighbour the run steps) a 5 mV lobe at 60 ps at pad_rx (a
+    UI long) and a step of 0.35 V at its near end (a 2 ps ramp centred on the source time), while
+    neighbour 2's near end holds 0.3 V throughout (it is not read); 20 ps ramps at pad_rx, all on a
+    0.25 V base. pad_tx: dm +-0.3 V and dpost -+0.06 V,
     10 ps ramps 20 ps after their inputs' crossings; Vref 0.49 V at the end."""
     times, tstop = blocks.event_times(chan)
     t = np.arange(0.0, tstop + 1e-12, 0.5e-12)
@@ -170,11 +174,10 @@ def data_run(chan="short", vdd=0.7):
     for ev, a, d in (("dm_rise", 0.1, 50e-12), ("dm_fall", -0.1, 50e-12), ("dpost_rise", -0.02, 40e-12),
                      ("dpost_fall", 0.02, 40e-12)):
         pad += a * ramp(t - times[ev] - d)
-    for ev, a, d in (("n1_step", 0.005, 60e-12), ("n2_step", 0.003, 70e-12)):
-        pad += a * (ramp(t - times[ev] - d) - ramp(t - times[ev] - d - UI))
+    pad += 0.005 * (ramp(t - times["n1_step"] - 60e-12) - ramp(t - times["n1_step"] - 60e-12 - UI))
     w["v(pad_rx)"] = pad
-    for n, a in (("n1", 0.35), ("n2", 0.3)):
-        w[f"v({n}_near)"] = a * ramp(t - times[f"{n}_step"] + 1e-12, 2e-12)
+    w["v(n1_near)"] = 0.35 * ramp(t - times["n1_step"] + 1e-12, 2e-12)
+    w["v(n2_near)"] = np.full(t.size, 0.3)
     tx = np.zeros(t.size)
     for ev, a in (("dm_rise", 0.3), ("dm_fall", -0.3), ("dpost_rise", -0.06), ("dpost_fall", 0.06)):
         tx += a * ramp(t - times[ev] - 20e-12, 10e-12)
@@ -201,12 +204,15 @@ def test_read_data_run_known_responses():
     assert out["dpost_rise"][-1] == pytest.approx(-0.02) and at(out["dpost_rise"], 50e-12) == pytest.approx(-0.01)
     assert out["dpost_fall"][-1] == pytest.approx(0.02)
     assert "dpre_pulse" not in out
-    # each neighbour's steps from its source time: far end (pad_rx) and its own near end
+    # neighbour 1's steps from its source time: far end (pad_rx) and its own near end; neighbour
+    # 2's entries are copies of them (the channel's symmetry), not its own near end's level
+    assert blocks.EVENTS[-1] == "n1_step" and "n2_step" not in blocks.EVENTS
+    assert blocks.STEPPED_NEIGHBOUR == "n1"
     assert max(out["n1_step"]) == pytest.approx(0.005) and at(out["n1_step"], 70e-12) == pytest.approx(0.0025)
-    assert max(out["n2_step"]) == pytest.approx(0.003) and at(out["n2_step"], 80e-12) == pytest.approx(0.0015)
     assert out["n1_step"][-1] == pytest.approx(0.0, abs=1e-12)
     assert out["n1_near_step"][-1] == pytest.approx(0.35) and at(out["n1_near_step"], 0.0) == pytest.approx(0.175)
-    assert out["n2_near_step"][-1] == pytest.approx(0.3) and at(out["n2_near_step"], 0.0) == pytest.approx(0.15)
+    assert out["n2_step"] == out["n1_step"] and out["n2_near_step"] == out["n1_near_step"]
+    assert out["n2_step"] is not out["n1_step"]                    # a copy: editing one keeps the other
     # the victim's launched pad edges, each from its own input's crossing, over TX_EDGE_SPAN
     m = int(round(blocks.TX_EDGE_SPAN / blocks.RESP_DT))
     for ev, a in (("dm_rise", 0.3), ("dm_fall", -0.3), ("dpost_rise", -0.06), ("dpost_fall", 0.06)):
@@ -236,8 +242,8 @@ def test_read_data_run_refuses_an_unsettled_pad():
     times, _ = blocks.event_times("short")
     w = data_run()
     t = w["time"]
-    w["v(pad_rx)"] = w["v(pad_rx)"] + 0.002 * ramp(t - times["n2_step"] + 0.35e-9, 50e-12)
-    with pytest.raises(ValueError, match="n2_step"):               # moving before neighbour 2's step
+    w["v(pad_rx)"] = w["v(pad_rx)"] + 0.002 * ramp(t - times["n1_step"] + 0.35e-9, 50e-12)
+    with pytest.raises(ValueError, match="n1_step"):               # moving before neighbour 1's step
         blocks.read_data_run(w, "short", 0.7)
     w = data_run()
     w["v(n1_near)"] = w["v(n1_near)"] + 0.002 * ramp(t - times["n1_step"] + 0.35e-9, 50e-12)
@@ -249,13 +255,13 @@ def test_read_data_run_refuses_an_unsettled_pad():
 
 
 def test_read_data_run_refuses_a_missing_vector_a_short_record_or_a_glitch():
-    for net in ("v(dpost)", "v(pad_rx)", "v(n1_near)", "v(n2_near)", "v(pad_tx)", f"v({lane.VREF_NET})"):
+    for net in ("v(dpost)", "v(pad_rx)", "v(n1_near)", "v(pad_tx)", f"v({lane.VREF_NET})"):
         w = data_run()
         del w[net]
         with pytest.raises(KeyError):
             blocks.read_data_run(w, "short", 0.7)
     w = data_run()
-    keep = w["time"] < w["time"][-1] - 1e-9                        # the last window (n2) cut short
+    keep = w["time"] < w["time"][-1] - 1e-9                        # the last window (n1) cut short
     with pytest.raises(ValueError):
         blocks.read_data_run({k: v[keep] for k, v in w.items()}, "short", 0.7)
     w = data_run()
@@ -397,3 +403,63 @@ def test_strobes_move_by_the_pad_delays_only_off_the_timing_runs_channel():
     missing = {"timing": dict(tm, channel="long"), "data": {"short": run(70e-12)}}
     with pytest.raises(ValueError, match="long channel"):
         choose._strobes(missing, "short", missing["data"]["short"], centre)
+
+
+# ---- the channel's symmetry, which lets the data runs step one neighbour for both
+
+def _mirrored(text):
+    """The set of a channel netlist's cards (comments dropped) and the set of the same cards with
+    neighbour 1 and neighbour 2 exchanged: ports n1_* <-> n2_*, the lines' node and element letters
+    a <-> b (model/channel.py LINES), and the subcircuit calls' neighbour port pairs."""
+    import re
+    swap = str.maketrans("ab", "ba")
+
+    def node(x):
+        if x.startswith("n1_"):
+            return "n2_" + x[3:]
+        if x.startswith("n2_"):
+            return "n1_" + x[3:]
+        if re.fullmatch(r"[ab](i|o|\d+|c\d+|d\d+)", x):
+            return x.translate(swap)
+        return x
+
+    def element(n):
+        if n.startswith("Cpad_"):
+            return "Cpad_" + node(n[5:])
+        if n[0] == "K" or re.match(r"C[vab][vab]m", n):
+            return n[0] + n[1:3].translate(swap) + n[3:]
+        return n[0] + n[1].translate(swap) + n[2:]
+    cards = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    orig, mirr = set(), set()
+    for c in cards:
+        orig.add(" ".join(c))
+        if c[0].startswith("."):
+            mirr.add(" ".join(c))
+        elif c[0][0] == "X":
+            p = [node(x) for x in c[1:-1]]
+            mirr.add(" ".join([c[0]] + p[:2] + p[4:6] + p[2:4] + p[6:] + [c[-1]]))
+        elif c[0][0] == "K":
+            mirr.add(" ".join([element(c[0])] + [element(x) for x in c[1:3]] + c[3:]))
+        else:
+            assert c[0][0] in "RLC", c
+            mirr.add(" ".join([element(c[0])] + [node(x) for x in c[1:3]] + c[3:]))
+    return orig, mirr
+
+
+@pytest.mark.parametrize("chan", ["long", "short"])
+def test_channel_is_symmetric_in_its_neighbours(chan):
+    """Exchanging neighbour 1 and neighbour 2 maps the committed channel onto itself, element by
+    element and value by value (model/blocks.py steps neighbour 1 alone on this)."""
+    text = (ROOT / "channels" / f"chan_{chan}.sp").read_text()
+    orig, mirr = _mirrored(text)
+    assert len(orig) > 100
+    assert orig == mirr
+    # the comparison sees a value of either neighbour changed, and a coupling to one neighbour only
+    for old, new in (("Kva1 Lv1 La1 0.08", "Kva1 Lv1 La1 0.081"),
+                     ("Kvb1 Lv1 Lb1 0.08", "Kvb1 Lv1 Lb1 0.079")):
+        assert old in text
+        o, m = _mirrored(text.replace(old, new, 1))
+        assert o != m
+    first_b = next(ln for ln in text.splitlines() if ln.startswith("Cbg"))
+    o, m = _mirrored(text.replace(first_b, first_b + "1", 1))
+    assert o != m
