@@ -49,12 +49,13 @@ side by side, one thread each: data_long, data_short, timing), builds each chann
     chain_mean_err_uv_C                     the chain's mean of a one minus the sum of its terms' means
 
 Before its training and block runs the bench checks the Vref DAC against the receive swing
-(`check_vref_dac`, on one short ngspice run of the rx_dq level, model/blocks.py vref_check_deck)
-and prints
+(`check_vref_dac`, on two short ngspice runs side by side, model/blocks.py run_vref_check: the
+pad's two levels through the long channel into the rx_dq level, and an operating point of the
+level's own DAC call at each of eight codes) and prints
 
     vref_dac_lo_v, vref_dac_hi_v            v(vref) at codes 0 and 63
     swing_lo_v, swing_hi_v                  the receive pad's low and high levels
-    cpu_s_vref_check                        that run's CPU seconds
+    cpu_s_vref_check                        the two runs' CPU seconds
 
 The run fails (exit non-zero) as a training failure, saying why, when the DAC cannot place Vref
 over the swing's middle band (`vref_band`) or its output is not monotonic in the code; and it
@@ -139,12 +140,13 @@ def vref_band(swing_lo, swing_hi):
 
 
 def check_vref_dac(r):
-    """Decide on the Vref check's readings (model/blocks.py read_vref_run: 'codes' in rising order,
-    'vref_v' at each, 'swing_lo_v', 'swing_hi_v'). Returns the figures vref_dac_lo_v (the reading
-    at the lowest code), vref_dac_hi_v (at the highest), swing_lo_v and swing_hi_v. Raises
-    ValueError, saying why, when a reading is missing (None: no operating point at that code) or
-    not finite, the codes are not 0 .. 63 in rising order, the output does not rise at every code step read (not monotonic), or its range
-    does not cover the band of `vref_band` at both ends."""
+    """Decide on the Vref check's readings (model/blocks.py read_swing_run and read_dac_log:
+    'codes' in rising order, 'vref_v' at each, 'swing_lo_v', 'swing_hi_v'). Returns the figures
+    vref_dac_lo_v (the reading at the lowest code), vref_dac_hi_v (at the highest), swing_lo_v and
+    swing_hi_v. Raises ValueError, saying why, when a reading is missing (None: no operating point
+    at that code) or not finite, the codes are not 0 .. 63 in rising order, the output does not
+    rise at every code step read (not monotonic), or its range does not cover the band of
+    `vref_band` at both ends."""
     codes = [int(c) for c in r["codes"]]
     raw = list(r["vref_v"])
     if len(codes) != len(raw) or len(codes) < 2:
@@ -355,8 +357,13 @@ def main():
     # the driver's pull-down to the ODT, and the fixed codes keep that ratio at every corner (the
     # ODT's legs are copies of the driver's pull-up leg and move with the corner as the driver's
     # legs do: at ss the driver gives 50.86 ohm pull-down at code 80 and 79.19 ohm pull-up at code
-    # 53, a low level of 0.391 VDDQ against 0.398 at tt, spice/tx_drv.sp), so the band lies within
-    # a few mV of the trained codes' one.
+    # 53, a low level of 0.391 VDDQ against 0.398 at tt, spice/tx_drv.sp), so by those figures the
+    # band lies within a few mV of the trained codes' one (not run on trained codes). Measured (signoff sim ... model, each corner): the DAC
+    # 0.3500 .. 0.6256 V against the band 0.3895 .. 0.5965 V at tt (39.5 and 29.1 mV to spare),
+    # 0.3325 .. 0.5943 against 0.3638 .. 0.5646 V at ss (31.3, 29.7 mV), 0.3675 .. 0.6569 against
+    # 0.4142 .. 0.6281 V at ff (46.7, 28.8 mV); 72 to 75 CPU s for the two runs. With the DAC's
+    # supply pins swapped on its call in spice/rx_dq.sp the bench ends here at tt, 115 s after its
+    # start: no operating point at code 0, and 0.19 to 0.28 V at the other codes.
     try:
         vr, vr_cost = blocks.run_vref_check(run_dir / "vref_check", os.environ["SIGNOFF_CORNER"],
                                             log=lambda s: print(s, flush=True))

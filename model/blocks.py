@@ -38,8 +38,12 @@ thread each):
     neighbour has the same source and termination here, and the neighbours are not coupled to each
     other, so exchanging them maps the deck onto itself; the held neighbour's DC level does not
     reach the victim (no conductance between the lines). With both stepped in windows of their own
-    the two responses differed by about 0.25 mV, the solver's own. pad_tx's response to each
-    cursor event is read for the victim's edges.
+    (a tt run of the model bench before this change) the two neighbours' responses at pad_rx
+    differed by at most 0.245 mV (long) and 0.293 mV (short) of peaks of 31.1 and 16.7 mV, their
+    near ends by 0.04 and 1.1 mV of 427 and 429 mV: the solver's own. One window less took the
+    data runs' Newton iterations at tt from 57,881 to 49,667 (long) and from 24,154 to 20,876
+    (short), and moved no chosen code or worst skew (eye widths by at most 0.0006 UI, heights by
+    0.125 mV). pad_tx's response to each cursor event is read for the victim's edges.
 
     The run is void when the pad has not settled before an event (it must move less than
     SETTLE_TOL_V over the 200 ps before it).
@@ -260,9 +264,9 @@ def data_deck(chan, corner, header, netlist, vdd):
 #     spice/rx_dq.sp, its nets as the level names them, vss the ground) with the level's wire load
 #     on vref, each code pin driven by a kit BUFx4 from a DC source (the register's stand-in), as
 #     benches/vref_dac_tb.sp drives the cell. A transient cannot read it in a short run: behind
-#     its transmission-gate tree the DAC's 2 pF settled with a time constant of about 200 ns at tt
-#     (a step from code 0 to 15 rose 10.7 mV of its 65 mV in the first 40 ns: a scratch run of
-#     this check), so each code would need about a microsecond; and the whole level's operating
+#     its transmission-gate tree the DAC's 2 pF settled with a time constant of about 230 ns at tt
+#     (a step from code 0 to 15 rose 10.4 mV of its 65.3 mV in the first 40 ns: a scratch run of
+#     this check), so each code would need over a microsecond; and the whole level's operating
 #     point is singular (the slicers' trim varactors, spice/rx_dq.sp), so the slicers, which draw
 #     no DC current from vref, are not in this run.
 #: Codes read: both ends, the carries of the upper bits (15-16, 31-32, 47-48), where a tree or
