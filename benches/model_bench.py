@@ -362,8 +362,11 @@ def main():
     # 0.3500 .. 0.6256 V against the band 0.3895 .. 0.5965 V at tt (39.5 and 29.1 mV to spare),
     # 0.3325 .. 0.5943 against 0.3638 .. 0.5646 V at ss (31.3, 29.7 mV), 0.3675 .. 0.6569 against
     # 0.4142 .. 0.6281 V at ff (46.7, 28.8 mV); 72 to 75 CPU s for the two runs. With the DAC's
-    # supply pins swapped on its call in spice/rx_dq.sp the bench ends here at tt, 115 s after its
-    # start: no operating point at code 0, and 0.19 to 0.28 V at the other codes.
+    # supply pins swapped on its call in spice/rx_dq.sp the bench ends here: at tt 115 s after its
+    # start (no operating point at code 0, 0.19 to 0.28 V at the other codes), at ss after 70 s
+    # (not monotonic: 0.2312 V at code 15 against 0.2417 V at code 0), at ff after 358 s (no
+    # operating point at any code; ngspice's transient fallback for the operating point took most
+    # of that time).
     try:
         vr, vr_cost = blocks.run_vref_check(run_dir / "vref_check", os.environ["SIGNOFF_CORNER"],
                                             log=lambda s: print(s, flush=True))
