@@ -123,3 +123,206 @@ def test_level_deck_drives_zq_swap_after_zq_sel_only_in_the_swapped_phases():
     assert [level[i] for i in range(len(phases))] == ["{0}"] * 4 + ["{vdd}"] * 4
     assert "xb_zq_swap 0 vdd s_zq_swap zq_swap BUFx4_ASAP7_75t_R" in deck
     assert deck.count("ZQREAD") == 4 * len(phases) and "v(xzq.cin)" in deck and "v(xzq.cref)" in deck
+
+
+# ---- the chopped search: seq.sv's bisection, straight and swapped, their mean rounded up
+
+def comparator(node, vm, offset, calls=None):
+    """A fake level: zq_hi of a comparator with input offset `offset` (zq_hi = 1 when its inp is above
+    inn + offset), inp the node and inn the reference vm when straight, the two exchanged when swapped.
+    node(sel, pu, pd) is the selected node's level in the same units."""
+    def decide(sel, swap, pu, pd):
+        if calls is not None:
+            calls.append((sel, swap, pu, pd))
+        v = node(sel, pu, pd)
+        inp, inn = (vm, v) if swap else (v, vm)
+        return int(inp > inn + offset)
+    return decide
+
+
+#: the reference at 0; the pad rises one unit a pull-up code and crosses at code x; nd falls one unit a
+#: pull-down code and crosses 0.3 units above pd = pu (the pull-down matched to the copy at the pull-up code)
+def node_at(x):
+    return lambda sel, pu, pd: (pu - x) if sel == 0 else (pu - pd + 0.3)
+
+
+def test_search_pass_known_threshold_and_seq_sv_probe_order():
+    # straight pull-up, zq_hi = 1 above code 80.5: the strongest code not too strong is 80
+    code, trace = zq_bench.search_pass(lambda c: int(c > 80.5), "pu", 0)
+    assert code == 80
+    assert [c for c, _, _ in trace] == [0, 127, 63, 95, 79, 87, 83, 81, 80]
+    assert [d for _, _, d in trace] == [0, 1, 0, 1, 0, 1, 1, 1, 0]
+    # threshold just above 37: code 37
+    assert zq_bench.search_pass(lambda c: int(c > 37.2), "pu", 0)[0] == 37
+    # pull-down: zq_hi = 1 (too weak) up to code 52
+    code, trace = zq_bench.search_pass(lambda c: int(c < 52.5), "pd", 0)
+    assert code == 52 and len(trace) == 9
+
+
+def test_search_pass_inverts_zq_hi_only_when_swapped():
+    # swapped: zq_hi is the inverse of the straight decision; the pass inverts it back
+    code, trace = zq_bench.search_pass(lambda c: int(not c > 80.5), "pu", 1)
+    assert code == 80 and [(q, d) for _, q, d in trace][:2] == [(1, 0), (0, 1)]
+    # the same zq_hi taken as straight fails at the ends (error code 2 of seq.sv)
+    with pytest.raises(zq_bench.SearchError, match="decides 1 at code 0"):
+        zq_bench.search_pass(lambda c: int(not c > 80.5), "pu", 0)
+    with pytest.raises(zq_bench.SearchError, match="decides 0 at code 0"):
+        zq_bench.search_pass(lambda c: int(c < 52.5), "pd", 1)
+
+
+@pytest.mark.parametrize("x, offset, pu_want, pd_want", [
+    (80.9, -5.5, (75, 86, 81), (86, 75, 81)),    # an odd sum: 80.5 rounded up
+    (80.5, 4.7, (85, 75, 80), (75, 85, 80)),
+    (80.5, 0.0, (80, 80, 80), (80, 80, 80)),
+])
+def test_chopped_search_codes_either_side_of_the_offset_and_the_mean_rounded_up(x, offset, pu_want, pd_want):
+    # offset -5.5, pad crossing at 80.9: straight zq_hi = 1 above 75.4 (code 75), swapped zq_hi = 0
+    # (decision 1) above 86.4 (code 86); their mean 80.5, rounded up to 81
+    calls = []
+    res = zq_bench.chopped_search(comparator(node_at(x), 0.0, offset, calls))
+    assert res["pu"] == pu_want and res["pd"] == pd_want
+    assert all(c[0] == 0 and c[3] == 0 for c in calls[:18])
+    assert all(c[0] == 1 and c[2] == res["pu"][2] for c in calls[18:])
+    assert [c[1] for c in calls] == [0] * 9 + [1] * 9 + [0] * 9 + [1] * 9
+
+
+def test_mean_rounded_up_as_seq_sv():
+    assert zq_bench.mean_up(79, 80) == 80 and zq_bench.mean_up(80, 79) == 80
+    assert zq_bench.mean_up(75, 85) == 80 and zq_bench.mean_up(75, 86) == 81
+    assert zq_bench.mean_up(127, 127) == 127 and zq_bench.mean_up(1, 2) == 2
+
+
+def test_a_level_whose_swap_does_not_exchange_is_caught():
+    # the comparator ignores zq_swap: the swapped pass inverts a straight zq_hi and fails at code 0
+    fake = comparator(node_at(80.5), 0.0, -5.2)
+    with pytest.raises(zq_bench.SearchError, match=r"pu pass \(zq_swap 1\) decides 1 at code 0"):
+        zq_bench.chopped_search(lambda sel, swap, pu, pd: fake(sel, 0, pu, pd))
+
+
+def test_a_search_that_does_not_end_or_reads_no_decision_fails():
+    with pytest.raises(zq_bench.SearchError, match="has not ended after 5 decisions"):
+        zq_bench.search_pass(lambda c: int(c > 80.5), "pu", 0, max_decisions=5)
+    for bad in (None, 2, True, "1", 0.5):
+        with pytest.raises(zq_bench.SearchError, match="is not 0 or 1"):
+            zq_bench.search_pass(lambda c, b=bad: b if c == 63 else int(c > 80.5), "pu", 0)
+    with pytest.raises(zq_bench.SearchError, match="decides 0 at code 127"):
+        zq_bench.search_pass(lambda c: 0, "pu", 0)
+    with pytest.raises(zq_bench.SearchError, match="crosses at code 0"):
+        zq_bench.search_pass(lambda c: int(c > 0.5), "pu", 0)
+
+
+# ---- one decision run: its deck, its reads, its log
+
+def dec_text(levels=(0.7, 0.7, 0.0), vp=0.3499, vr=0.3500, end=True):
+    out = [f"ZQDEC {k} {z} {vp} {vr}" for k, z in enumerate(levels)]
+    return "Initial Transient Solution\n" + "\n".join(out) + ("\nZQ_DEC_DONE\n" if end else "\n")
+
+
+def test_parse_decision_majority_and_difference():
+    q, reads = zq_bench.parse_decision(dec_text(), 0.7)
+    assert q == 1 and [r for r, _ in reads] == [1, 1, 0]
+    assert reads[0][1] == pytest.approx(-0.1, abs=1e-9)
+    assert zq_bench.parse_decision(dec_text((0.0, 0.69, 0.01)), 0.7)[0] == 0
+
+
+@pytest.mark.parametrize("text, says", [
+    (dec_text(end=False), "end line"),
+    (dec_text((0.7, 0.7)), "were due"),
+    (dec_text((0.7, 0.7, 0.35)), "not a logic level"),
+    (dec_text().replace("ZQDEC 1 0.7", "ZQDEC 1 $&zr1"), "does not parse"),
+    (dec_text().replace("ZQDEC 2 0.0", "ZQDEC 2 nan"), "does not parse"),
+    (dec_text().replace("ZQDEC 2 0.0 0.3499 0.35", "ZQDEC 2 0.0 0.3499"), "does not parse"),
+    (dec_text() + "ZQDEC 1 0.7 0.3 0.3\n", "twice"),
+])
+def test_parse_decision_refuses_a_bad_read(text, says):
+    with pytest.raises(zq_bench.SearchError, match=says):
+        zq_bench.parse_decision(text, 0.7)
+
+
+def test_run_faults():
+    ok = "Warning: singular matrix\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\nx\n"
+    assert zq_bench.run_faults(ok) is None
+    assert "did not end" in zq_bench.run_faults("no transient\n")
+    assert "in the transient" in zq_bench.run_faults(ok + "Warning: singular matrix\n")
+    assert "no stepping" in zq_bench.run_faults("singular matrix\nInitial Transient Solution\n")
+    assert "imestep too small" in zq_bench.run_faults(ok + "doAnalyses: timestep too small\n")
+    assert "Error:" in zq_bench.run_faults(ok + "Error: no such vector\n")
+
+
+def cmp_netlist(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text((zq_bench.HERE.parent / "build" / "xschem" / "zq_cmp.spice").read_text())
+    return net
+
+
+def test_mismatched_level_and_decision_deck(tmp_path):
+    import mismatch
+    net = cmp_netlist(tmp_path)
+    path, copy, draws = zq_bench.mismatched_level(tmp_path, net)
+    level = path.read_text()
+    assert f"xcmp cp cn ck zq_hi vdd vss zq_cmp_{zq_bench.ZQ_CMP_TAG}\n" in level
+    body = "\n".join(ln for ln in level.splitlines() if not ln.startswith("*"))
+    assert body.count("zq_cmp") == body.count(f"zq_cmp_{zq_bench.ZQ_CMP_TAG}") == 1
+    want, want_draws = mismatch.apply(net.read_text(), "zq_cmp", zq_bench.ZQ_CMP_TAG, mismatch.BYTE_SEED)
+    assert copy.strip() == want.strip() and draws == want_draws
+    deck = zq_bench.decision_deck("h.sp", "n.sp", path, copy, 1, 1, 80, 5)
+    assert want.strip() in deck and f'.include "{path}"' in deck
+    (inst,) = [ln for ln in deck.splitlines() if ln.startswith("xzq ")]
+    ports = inst.split()[1:]
+    assert ports[15:19] == ["zq_sel", "zq_swap", "ck", "zq_hi"] and ports[-1] == "zq"
+    src = {ln.split()[0]: ln.split()[3] for ln in deck.splitlines() if ln.startswith("vs_")}
+    # ctl_inv inverts: a line at 1 has its driver's input at 0
+    assert src["vs_zq_sel"] == src["vs_zq_swap"] == "{0}"
+    assert [src[f"vs_pu_code{b}"] for b in range(7)] == ["{vdd}"] * 4 + ["{0}", "{vdd}", "{0}"]      # 80
+    assert [src[f"vs_pd_code{b}"] for b in range(7)] == ["{0}", "{vdd}", "{0}"] + ["{vdd}"] * 4      # 5
+    assert "xb_pu_code0 s_pu_code0 pu_code0 vdd 0 ctl_inv mo=1" in deck
+    assert " uic" not in deck and f"0 {zq_bench.DEC_STEP_PS}p" in deck
+    assert deck.count('echo "ZQDEC') == zq_bench.DEC_READS
+    assert len({ln.split()[2] for ln in deck.splitlines() if ln.startswith("meas ")}) == 3 * zq_bench.DEC_READS
+    for bad in ((2, 0, 80, 0), (0, 0, 128, 0), (0, 0, 80, -1), (0, True, 80, 0)):
+        with pytest.raises(ValueError):
+            zq_bench.decision_deck("h.sp", "n.sp", path, copy, *bad)
+
+
+def test_level_decider_reads_a_run_and_fails_on_a_bad_one(tmp_path, monkeypatch):
+    net = cmp_netlist(tmp_path)
+    path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
+    fake_ngspice.install(tmp_path, monkeypatch, dec_text((0.0, 0.7, 0.0)))
+    dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
+    assert dec(0, 1, 80, 0) == 0 and dec.n == 1 and dec.split == 1
+    assert (tmp_path / "chop" / "d00_s0w1_pu80_pd0.sp").is_file()
+    (call,) = fake_ngspice.calls(tmp_path)
+    assert call["argv"] == ["-b", "d00_s0w1_pu80_pd0.sp"]
+    fake_ngspice.install(tmp_path, monkeypatch, dec_text(), rc=1)
+    with pytest.raises(zq_bench.SearchError, match="ngspice failed"):
+        dec(0, 0, 81, 0)
+    fake_ngspice.install(tmp_path, monkeypatch, dec_text() + "Warning: singular matrix\n")
+    with pytest.raises(zq_bench.SearchError, match="in the transient"):
+        dec(0, 0, 82, 0)
+    fake_ngspice.install(tmp_path, monkeypatch, dec_text(end=False))
+    with pytest.raises(zq_bench.SearchError, match="end line"):
+        dec(0, 0, 83, 0)
+
+
+def chop_table():
+    """pu: 240 ohm between codes 80 (241) and 81 (238.5), 80 nearest; the copy equal to pu; pd
+    crossing the copy's 241 ohm at code 80 between codes 60 (242) and 61 (238.0), 60 nearest."""
+    pu = [1e9] + [241.0 * 80 / c for c in range(1, 128)]
+    pd = [1e9] + [242.0 * 60 / c for c in range(1, 128)]
+    return {"pu": pu, "pu_copy": list(pu), "pd": pd}
+
+
+@pytest.mark.parametrize("pu_mean, pd_delta, bad", [
+    (80, 0, []), (81, 1, []), (79, -1, []), (81, -1, []),
+    (82, 0, ["pull-up"]), (80, 2, ["pull-down"]), (80, -2, ["pull-down"]), (78, 2, ["pull-up", "pull-down"]),
+])
+def test_chop_errors_one_code_either_way(pu_mean, pd_delta, bad):
+    tab = chop_table()
+    pd_t_want = zqmeas.crossing(tab["pd"], tab["pu_copy"][pu_mean])[1]
+    assert zqmeas.crossing(tab["pd"], tab["pu_copy"][80])[1] == 60
+    assert zqmeas.crossing(tab["pd"], tab["pu_copy"][82])[1] == 62       # the copy at the mean, not at 80
+    res = {"pu": (0, 0, pu_mean), "pd": (0, 0, pd_t_want + pd_delta)}
+    pu_t, pd_t, e_pu, e_pd, faults = zq_bench.chop_errors(tab, res)
+    assert pu_t == 80 and e_pu == pu_mean - 80
+    assert pd_t == pd_t_want and e_pd == pd_delta
+    assert [f.split()[1] for f in faults] == bad
