@@ -51,8 +51,9 @@ Prints (ohm unless named): pu_ohm_cNN and pd_ohm_cNN at codes 40, 60, 80, 100, 1
 pd_code and pd_rep_ohm (the pull-down code nearest the pull-up replica at pu_code); the codes' margins
 pu_margin_mv / pd_margin_mv (the smaller |V - VDDQ/2| of the crossing pair, from the table); zq_decisions_ok (1 when
 every judged read agreed); from 3: the draws of zq_cmp_z, a line per decision run (its codes, the reads, cin -
-cref, its CPU seconds), zq_chop_decisions (runs), zq_chop_split_decisions (runs whose reads did not all agree),
-zq_chop_cpu_s (the CPU seconds of those runs), zq_pu_code_straight, zq_pu_code_swapped, zq_pu_code_mean,
+cref, its CPU seconds), zq_chop_decisions (decisions), zq_chop_split_decisions (decisions whose reads did not all agree),
+zq_chop_reruns (decision runs made again at 2 ps),
+zq_chop_cpu_s (the CPU seconds of every decision run), zq_pu_code_straight, zq_pu_code_swapped, zq_pu_code_mean,
 zq_pd_code_straight, zq_pd_code_swapped, zq_pd_code_mean, zq_pd_code_table, zq_pu_chop_err_codes and
 zq_pd_chop_err_codes (each mean less its table code). Exits non-zero when ngspice fails, a row is missing, no
 crossing is found, a read is wrong, a decision cannot be read, a search does not end as seq.sv's would, or a
@@ -309,7 +310,9 @@ def chopped_search(decide, pu_fixed=None):
 DEC_READS = 3
 DEC_SKIP = 1
 DEC_T0_NS = 0.3
-DEC_STEP_PS = 5
+#: the largest time step of a decision run; a run that ngspice stops on a time step too small (at ff, at a
+#: clock edge on ck with 5 ps) is run again at the next, and fails when the last stops too
+DEC_STEPS_PS = (5, 2)
 #: a read of zq_hi between these fractions of VDD is not a logic level: the decision cannot be read
 READ_LO, READ_HI = 0.3, 0.7
 
@@ -330,14 +333,14 @@ def mismatched_level(run_dir, netlist):
     return path, text, draws[ZQ_CMP_TAG]
 
 
-def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd):
+def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, step_ps=DEC_STEPS_PS[0]):
     """One decision of the search: the zq level of level_path (its comparator the mismatched copy
     whose text is copy_text) with the external 240 ohm and 2 pF on zq_pad, the clock at 1 GHz
     through 100 ohm and zq_hi into a kit INVx1_ASAP7_75t_R as level_deck has them; the code lines,
     zq_sel and zq_swap static, each driven by a ctl_inv from a DC level (the replica table's drive:
     a kit BUFx4 on each of the 16 lines would be 160 of the deck's FinFETs), the wire load on each
     net made here. The transient starts from the operating point at these codes (the nodes settled,
-    as seq.sv's settle wait of 128 clocks leaves them) with at most DEC_STEP_PS a time step, the
+    as seq.sv's settle wait of 128 clocks leaves them) with at most step_ps a time step, the
     clock's first rising edge at DEC_T0_NS; after DEC_SKIP clocks, zq_hi is read 0.8 ns after each
     of DEC_READS rising edges, and v(xzq.cin) - v(xzq.cref) 10 ps before each. Each
     read prints "ZQDEC k zq_hi cin cref" (k = 0 .. DEC_READS - 1, its own measure names), the last
@@ -365,7 +368,7 @@ def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd):
             + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
             "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
             "cwqn qn 0 {wire_ff*cap_scale*1f}",
-            ".control", f"tran 1p {tstop:.1f}n 0 {DEC_STEP_PS}p",
+            ".control", f"tran 1p {tstop:.1f}n 0 {step_ps:g}p",
             "let tlast = time[length(time) - 1]",
             f"if tlast lt {tstop * 0.999:.4f}e-9", 'echo "zq: the transient stopped early"', "quit", "end"]
     for k in range(DEC_READS):
@@ -422,7 +425,7 @@ def run_faults(out):
     if mark not in out:
         return f"no '{mark}' (the operating point did not end)"
     op, tran = out.split(mark, 1)
-    for bad in ("Error:", "imestep too small", "no convergence", "failed to converge"):
+    for bad in ("imestep too small", "Error:", "no convergence", "failed to converge"):
         if bad in out:
             return f"ngspice reported '{bad}'"
     if "singular matrix" in tran:
@@ -444,19 +447,29 @@ class LevelDecider:
         self.n = 0
         self.cpu_s = 0.0
         self.split = 0
+        self.reruns = 0
         self.lines = []
 
     def __call__(self, sel, swap, pu, pd):
         tag = f"d{self.n:02d}_s{sel}w{swap}_pu{pu}_pd{pd}"
         self.n += 1
-        (self.dir / f"{tag}.sp").write_text(decision_deck(*self.args, sel, swap, pu, pd))
-        rc, out, cpu = ngbatch.run_timed(self.dir, f"{tag}.sp", f"{tag}.log")
-        self.cpu_s += cpu
-        if rc != 0:
-            raise SearchError(f"decision: ngspice failed in {tag} (exit {rc}); see {self.dir / (tag + '.log')}")
-        bad = run_faults(out)
-        if bad:
-            raise SearchError(f"decision: {bad} in {tag}")
+        for i, step in enumerate(DEC_STEPS_PS):
+            name = tag if i == 0 else f"{tag}_{step:g}ps"
+            (self.dir / f"{name}.sp").write_text(decision_deck(*self.args, sel, swap, pu, pd, step))
+            rc, out, cpu = ngbatch.run_timed(self.dir, f"{name}.sp", f"{name}.log")
+            self.cpu_s += cpu
+            bad = run_faults(out)
+            if bad and "imestep too small" in bad and i + 1 < len(DEC_STEPS_PS):
+                self.reruns += 1
+                self.lines.append(f"zq: chop {name}: time step too small at {step:g} ps, run again at "
+                                  f"{DEC_STEPS_PS[i + 1]:g} ps ({cpu:.1f} CPU s)")
+                continue
+            if rc != 0:
+                raise SearchError(f"decision: ngspice failed in {name} (exit {rc}); see {self.dir / (name + '.log')}")
+            if bad:
+                raise SearchError(f"decision: {bad} in {name}")
+            tag = name
+            break
         try:
             q, reads = parse_decision(out, self.vdd)
         except SearchError as e:
@@ -575,6 +588,7 @@ def main():
         print(line)
     print(f"zq_chop_decisions = {decider.n}")
     print(f"zq_chop_split_decisions = {decider.split}")
+    print(f"zq_chop_reruns = {decider.reruns}")
     print(f"zq_chop_cpu_s = {decider.cpu_s:.1f}")
     if not ok:
         sys.exit("zq: the level's decisions disagree with the replica table")

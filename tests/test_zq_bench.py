@@ -1,6 +1,13 @@
 """benches/zq_bench.py replica_table: the replica's table from a stand-in ngspice that prints known
 operating-point rows (bit b carries 2^b units of current), and the runs it must refuse: a failed or
-unfinished run, an error in the log, a garbled or missing row, a whole code off the bit sum."""
+unfinished run, an error in the log, a garbled or missing row, a whole code off the bit sum. The chopped
+search: rtl/seq.sv's bisection against fake comparators of known threshold and offset (the probe order, the
+straight and swapped codes on either side of the offset, their mean rounded up, the pull-down against the copy
+at the pull-up mean), a decision taken in the wrong pass or a level whose swap does not exchange, a pass that
+does not end; the decision runs' deck, reads and log (a missing, garbled or mid-level read, a stalled run run
+again at the finer step and failing when that stalls too); the one-code judgment in both directions."""
+import pathlib
+
 import pytest
 
 import fake_ngspice
@@ -276,7 +283,8 @@ def test_mismatched_level_and_decision_deck(tmp_path):
     assert [src[f"vs_pu_code{b}"] for b in range(7)] == ["{vdd}"] * 4 + ["{0}", "{vdd}", "{0}"]      # 80
     assert [src[f"vs_pd_code{b}"] for b in range(7)] == ["{0}", "{vdd}", "{0}"] + ["{vdd}"] * 4      # 5
     assert "xb_pu_code0 s_pu_code0 pu_code0 vdd 0 ctl_inv mo=1" in deck
-    assert " uic" not in deck and f"0 {zq_bench.DEC_STEP_PS}p" in deck
+    assert " uic" not in deck and "tran 1p 4.2n 0 5p" in deck
+    assert "tran 1p 4.2n 0 2p" in zq_bench.decision_deck("h.sp", "n.sp", path, copy, 1, 1, 80, 5, step_ps=2)
     assert deck.count('echo "ZQDEC') == zq_bench.DEC_READS
     assert len({ln.split()[2] for ln in deck.splitlines() if ln.startswith("meas ")}) == 3 * zq_bench.DEC_READS
     for bad in ((2, 0, 80, 0), (0, 0, 128, 0), (0, 0, 80, -1), (0, True, 80, 0)):
@@ -326,3 +334,32 @@ def test_chop_errors_one_code_either_way(pu_mean, pd_delta, bad):
     assert pu_t == 80 and e_pu == pu_mean - 80
     assert pd_t == pd_t_want and e_pd == pd_delta
     assert [f.split()[1] for f in faults] == bad
+
+
+STALL = "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 3.375e-10: trouble with node \"ck\"\n"
+
+
+def test_level_decider_runs_a_stalled_decision_again_at_the_finer_step(tmp_path, monkeypatch):
+    net = cmp_netlist(tmp_path)
+    path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
+    runs = []
+
+    def fake_run(run_dir, deck, log):
+        text = (pathlib.Path(run_dir) / deck).read_text()
+        runs.append(deck)
+        return (0, STALL, 4.0) if " 0 5p" in text else (0, dec_text((0.0, 0.0, 0.7)), 9.0)
+    monkeypatch.setattr(zq_bench.ngbatch, "run_timed", fake_run)
+    dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
+    assert dec(0, 0, 58, 0) == 0
+    assert runs == ["d00_s0w0_pu58_pd0.sp", "d00_s0w0_pu58_pd0_2ps.sp"]
+    assert dec.reruns == 1 and dec.cpu_s == pytest.approx(13.0) and dec.n == 1
+
+
+def test_level_decider_fails_when_the_finer_step_stalls_too(tmp_path, monkeypatch):
+    net = cmp_netlist(tmp_path)
+    path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
+    fake_ngspice.install(tmp_path, monkeypatch, STALL + "zq: the transient stopped early\n")
+    dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
+    with pytest.raises(zq_bench.SearchError, match="imestep too small.*_2ps"):
+        dec(0, 0, 58, 0)
+    assert dec.reruns == 1 and len(fake_ngspice.calls(tmp_path)) == 2
