@@ -52,7 +52,7 @@ pd_code and pd_rep_ohm (the pull-down code nearest the pull-up replica at pu_cod
 pu_margin_mv / pd_margin_mv (the smaller |V - VDDQ/2| of the crossing pair, from the table); zq_decisions_ok (1 when
 every judged read agreed); from 3: the draws of zq_cmp_z, a line per decision run (its codes, the reads, cin -
 cref, its CPU seconds), zq_chop_decisions (decisions), zq_chop_split_decisions (decisions whose reads did not all agree),
-zq_chop_reruns (decision runs made again at 2 ps),
+zq_chop_reruns (decision runs made again, at 2 ps or from the ramp),
 zq_chop_cpu_s (the CPU seconds of every decision run), zq_pu_code_straight, zq_pu_code_swapped, zq_pu_code_mean,
 zq_pd_code_straight, zq_pd_code_swapped, zq_pd_code_mean, zq_pd_code_table, zq_pu_chop_err_codes and
 zq_pd_chop_err_codes (each mean less its table code). Exits non-zero when ngspice fails, a row is missing, no
@@ -311,8 +311,16 @@ DEC_READS = 3
 DEC_SKIP = 1
 DEC_T0_NS = 0.3
 #: the largest time step of a decision run; a run that ngspice stops on a time step too small (at ff, at a
-#: clock edge on ck with 5 ps) is run again at the next, and fails when the last stops too
+#: clock edge on ck with 5 ps) is run again at the next
 DEC_STEPS_PS = (5, 2)
+#: the last resort of a decision (ATTEMPTS): where the operating point does not converge (at ff, on a
+#: swapped pull-up code) the run starts from zero with the supplies ramped in 50 ps (uic) and the clock's
+#: first edge DEC_RAMP_SETTLE_NS later: ten time constants of the 240 ohm with its 2 pF, more than ten
+#: of the reference's 2.5 kohm with 200 fF at every corner
+DEC_RAMP_SETTLE_NS = 5.0
+DEC_RAMP_STEP_PS = 2
+#: the attempts of a decision, in order: (start, largest time step in ps)
+ATTEMPTS = (("op", DEC_STEPS_PS[0]), ("op", DEC_STEPS_PS[1]), ("ramp", DEC_RAMP_STEP_PS))
 #: a read of zq_hi between these fractions of VDD is not a logic level: the decision cannot be read
 READ_LO, READ_HI = 0.3, 0.7
 
@@ -333,7 +341,7 @@ def mismatched_level(run_dir, netlist):
     return path, text, draws[ZQ_CMP_TAG]
 
 
-def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, step_ps=DEC_STEPS_PS[0]):
+def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, step_ps=DEC_STEPS_PS[0], start="op"):
     """One decision of the search: the zq level of level_path (its comparator the mismatched copy
     whose text is copy_text) with the external 240 ohm and 2 pF on zq_pad, the clock at 1 GHz
     through 100 ohm and zq_hi into a kit INVx1_ASAP7_75t_R as level_deck has them; the code lines,
@@ -348,12 +356,16 @@ def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, ste
     for name, v, top in (("zq_sel", sel, 1), ("zq_swap", swap, 1), ("pu", pu, TOP), ("pd", pd, TOP)):
         if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
             raise ValueError(f"decision_deck: {name} = {v!r} out of 0..{top}")
-    tstop = DEC_T0_NS + DEC_SKIP + DEC_READS - 1 + 0.9
+    if start not in ("op", "ramp"):
+        raise ValueError(f"decision_deck: start must be 'op' or 'ramp', got {start!r}")
+    t0 = DEC_T0_NS + (DEC_RAMP_SETTLE_NS if start == "ramp" else 0.0)
+    tstop = t0 + DEC_SKIP + DEC_READS - 1 + 0.9
+    sup = "pwl(0 0 50p {vdd})" if start == "ramp" else "{vdd}"
     out = [f"* zq level: one decision, zq_sel {sel}, zq_swap {swap}, pu {pu}, pd {pd} (written by benches/zq_bench.py)",
            f'.include "{header}"', f'.include "{netlist}"', copy_text, f'.include "{level_path}"',
            ".option method=gear maxord=2", ".option abstol=1e-11 klu",
-           "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}",
-           f"vck ckin 0 pulse(0 {{vdd}} {DEC_T0_NS:g}n 20p 20p 480p 1n)", "rck ckin ck 100",
+           f"vdd vdd 0 {sup}", f"vddq vddq 0 {sup}",
+           f"vck ckin 0 pulse(0 {{vdd}} {t0:g}n 20p 20p 480p 1n)", "rck ckin ck 100",
            "cck ck 0 {wire_ff*cap_scale*1f}",
            "rzq zq_pad 0 240", "czq zq_pad 0 2p"]
     nets = {"zq_sel": sel, "zq_swap": swap}
@@ -368,11 +380,11 @@ def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, ste
             + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
             "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
             "cwqn qn 0 {wire_ff*cap_scale*1f}",
-            ".control", f"tran 1p {tstop:.1f}n 0 {step_ps:g}p",
+            ".control", f"tran 1p {tstop:.1f}n 0 {step_ps:g}p" + (" uic" if start == "ramp" else ""),
             "let tlast = time[length(time) - 1]",
             f"if tlast lt {tstop * 0.999:.4f}e-9", 'echo "zq: the transient stopped early"', "quit", "end"]
     for k in range(DEC_READS):
-        edge = DEC_T0_NS + DEC_SKIP + k
+        edge = t0 + DEC_SKIP + k
         out += [f"meas tran zr{k} find v(zq_hi) at={edge + 0.8:.3f}n",
                 f"meas tran vp{k} find v(xzq.cin) at={edge - 0.01:.3f}n",
                 f"meas tran vr{k} find v(xzq.cref) at={edge - 0.01:.3f}n",
@@ -415,16 +427,16 @@ def parse_decision(text, vdd):
     return int(ones > DEC_READS // 2), qs
 
 
-def run_faults(out):
-    """What is wrong with a decision run's log, or None. The operating point before the transient may
-    begin ngspice's gmin stepping on a 'singular matrix' (the static gate-only lines, as in the
+def run_faults(out, start="op"):
+    """What is wrong with a decision run's log, or None. From the operating point (start "op") the run
+    may begin ngspice's gmin stepping on a 'singular matrix' (the static gate-only lines, as in the
     replica table's points); it must then say the stepping completed before 'Initial Transient
-    Solution'. Any other 'singular matrix', an error, a time step too small or a failed
-    convergence is a fault."""
+    Solution'. Any other 'singular matrix' (any at all from a ramp, start "ramp"), an error, a time
+    step too small or a failed convergence is a fault; an operating point that does not end is one."""
     mark = "Initial Transient Solution"
-    if mark not in out:
+    if start == "op" and mark not in out:
         return f"no '{mark}' (the operating point did not end)"
-    op, tran = out.split(mark, 1)
+    op, tran = out.split(mark, 1) if start == "op" else ("", out)
     for bad in ("imestep too small", "Error:", "no convergence", "failed to converge"):
         if bad in out:
             return f"ngspice reported '{bad}'"
@@ -453,16 +465,25 @@ class LevelDecider:
     def __call__(self, sel, swap, pu, pd):
         tag = f"d{self.n:02d}_s{sel}w{swap}_pu{pu}_pd{pd}"
         self.n += 1
-        for i, step in enumerate(DEC_STEPS_PS):
-            name = tag if i == 0 else f"{tag}_{step:g}ps"
-            (self.dir / f"{name}.sp").write_text(decision_deck(*self.args, sel, swap, pu, pd, step))
+        i = 0
+        while True:
+            start, step = ATTEMPTS[i]
+            name = tag if i == 0 else f"{tag}_{start}{step:g}ps"
+            (self.dir / f"{name}.sp").write_text(decision_deck(*self.args, sel, swap, pu, pd, step, start))
             rc, out, cpu = ngbatch.run_timed(self.dir, f"{name}.sp", f"{name}.log")
             self.cpu_s += cpu
-            bad = run_faults(out)
-            if bad and "imestep too small" in bad and i + 1 < len(DEC_STEPS_PS):
+            bad = run_faults(out, start)
+            # a stalled run goes on to the next attempt; an operating point that does not end, to the ramp
+            nxt = None
+            if bad and "imestep too small" in bad:
+                nxt = i + 1
+            elif bad and "operating point did not end" in bad:
+                nxt = next(k for k, a in enumerate(ATTEMPTS) if a[0] == "ramp")
+            if nxt is not None and nxt < len(ATTEMPTS) and nxt > i:
                 self.reruns += 1
-                self.lines.append(f"zq: chop {name}: time step too small at {step:g} ps, run again at "
-                                  f"{DEC_STEPS_PS[i + 1]:g} ps ({cpu:.1f} CPU s)")
+                self.lines.append(f"zq: chop {name}: {bad}; run again from the {ATTEMPTS[nxt][0]} at "
+                                  f"{ATTEMPTS[nxt][1]:g} ps ({cpu:.1f} CPU s)")
+                i = nxt
                 continue
             if rc != 0:
                 raise SearchError(f"decision: ngspice failed in {name} (exit {rc}); see {self.dir / (name + '.log')}")

@@ -351,7 +351,7 @@ def test_level_decider_runs_a_stalled_decision_again_at_the_finer_step(tmp_path,
     monkeypatch.setattr(zq_bench.ngbatch, "run_timed", fake_run)
     dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
     assert dec(0, 0, 58, 0) == 0
-    assert runs == ["d00_s0w0_pu58_pd0.sp", "d00_s0w0_pu58_pd0_2ps.sp"]
+    assert runs == ["d00_s0w0_pu58_pd0.sp", "d00_s0w0_pu58_pd0_op2ps.sp"]
     assert dec.reruns == 1 and dec.cpu_s == pytest.approx(13.0) and dec.n == 1
 
 
@@ -360,6 +360,37 @@ def test_level_decider_fails_when_the_finer_step_stalls_too(tmp_path, monkeypatc
     path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
     fake_ngspice.install(tmp_path, monkeypatch, STALL + "zq: the transient stopped early\n")
     dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
-    with pytest.raises(zq_bench.SearchError, match="imestep too small.*_2ps"):
+    with pytest.raises(zq_bench.SearchError, match="imestep too small.*_ramp2ps"):
         dec(0, 0, 58, 0)
-    assert dec.reruns == 1 and len(fake_ngspice.calls(tmp_path)) == 2
+    assert dec.reruns == 2 and [c["argv"][1] for c in fake_ngspice.calls(tmp_path)] == [
+        "d00_s0w0_pu58_pd0.sp", "d00_s0w0_pu58_pd0_op2ps.sp", "d00_s0w0_pu58_pd0_ramp2ps.sp"]
+
+
+OP_FAILED = ("Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep "
+             "too small\nError: The operating point could not be simulated successfully.\n")
+
+
+def test_level_decider_starts_from_the_ramp_where_the_operating_point_fails(tmp_path, monkeypatch):
+    net = cmp_netlist(tmp_path)
+    path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
+    runs = []
+
+    def fake_run(run_dir, deck, log):
+        text = (pathlib.Path(run_dir) / deck).read_text()
+        runs.append(deck)
+        if " uic" in text:       # a ramp run prints no operating point
+            return 0, dec_text((0.7, 0.7, 0.7)).replace("Initial Transient Solution\n", ""), 20.0
+        return 0, OP_FAILED, 3.0
+    monkeypatch.setattr(zq_bench.ngbatch, "run_timed", fake_run)
+    dec = zq_bench.LevelDecider(tmp_path, "h.sp", str(net), path, copy, 0.7)
+    assert dec(0, 1, 95, 0) == 1
+    assert runs == ["d00_s0w1_pu95_pd0.sp", "d00_s0w1_pu95_pd0_ramp2ps.sp"] and dec.reruns == 1
+    ramp = (tmp_path / "chop" / "d00_s0w1_pu95_pd0_ramp2ps.sp").read_text()
+    assert "vdd vdd 0 pwl(0 0 50p {vdd})" in ramp and "tran 1p 9.2n 0 2p uic" in ramp
+    assert "pulse(0 {vdd} 5.3n" in ramp and "at=9.100n" in ramp
+
+
+def test_run_faults_from_the_ramp():
+    assert zq_bench.run_faults("ZQ_DEC_DONE\n", "ramp") is None
+    assert "singular" in zq_bench.run_faults("Warning: singular matrix\nstepping completed\n", "ramp")
+    assert "did not end" in zq_bench.run_faults(OP_FAILED)
