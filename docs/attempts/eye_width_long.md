@@ -16,6 +16,7 @@ are chosen on that eye (model/choose.py).
 | 3 | 1614841 | this version: attempt 2's choice, the neighbours' table of every corner, the lane's neighbours from it | 0.278 UI (+10 / +10 ps) | 0.230 UI (+10 / +10 ps) | 0.307 UI (+10 / -10 ps) |
 | 4 | f13aa18 (branch model2, not carried) | attempt 3 with the model's correction under dense data in the victim's dm path (model_agreement attempt 3) | 0.366 UI (6 dB post) | 0.342 UI (5 dB post) | 0.366 UI (6 dB post) |
 | 5 | 0662020 | this version: the data runs drive no dpre event, so the victim carries no pre-tap ramp (model_agreement attempt 4); the choice of attempt 2 | 0.299 UI (5 dB post, +10 / +10 ps) | 0.252 UI (5 dB post, +10 / +10 ps) | 0.338 UI (5 dB post, +10 / -10 ps) |
+| 6 | e41794e | the channels' capacitive coupling normalised as the field's crosstalk coefficients are (k_C = C_m / C_t = 0.08 with C_t the line's whole self capacitance, against C_m = 0.08 C_g before: k_C - k_L from -0.011 to 0, a homogeneous line); the choice of attempt 5 | **0.582 UI** (5 dB post, +10 / +10 ps) | **0.525 UI** (5 dB post, +10 / +10 ps) | **0.615 UI** (5 dB post, +10 / +10 ps) |
 
 Runs: `signoff sim signoff/bytepodslice.toml model --corner C` on a clean clone of the commit named
 (tt and ss at fe08f13, side by side; ff at 9d8f55e, which differs from fe08f13 by the lane's
@@ -61,3 +62,20 @@ that of `signoff sim signoff/bytepodslice.toml model --corner tt` on a clean clo
 model is the same, and the lane runs of that clone print the same widths at ss and ff from their own
 block runs as `model_eye_width_ui`). Without the neighbours 0.611 / 0.564 / 0.665 UI. The row still
 misses at every corner; ff comes nearest (0.012 UI short).
+
+Attempt 6: `signoff sim -j 3 signoff/bytepodslice.toml model --corner tt,ss,ff` on a clean clone of
+e41794e (the three corners side by side, with other runs on the machine). The row is **met** at every
+corner. Until then the channel had C_m = 0.08 C_g, mutual over ground capacitance, which is
+k_C = C_m / (C_g + 2 C_m) = 0.069 against k_L = 0.08 when the coupling is normalised to the self
+terms of the line's matrices as the field's crosstalk formulas normalise it (Hall and Heck,
+"Advanced Signal Integrity for High-Speed Digital Designs", and Bogatin, "Signal and Power
+Integrity - Simplified", each in its chapter on crosstalk): a far-end imbalance of -0.011 and a
+microstrip's far-end crosstalk (FEXT -19.9 dB at 8 GHz on chan_long) on what the channel's notes
+describe as two striplines. With the specification's "0.08 capacitive and inductive coupling" read
+so, both segments are homogeneous (FEXT -39.4 dB at 8 GHz) and the far-end coupling that closed the
+eye from the side is gone: without the neighbours the widths are 0.630 / 0.573 / 0.662 UI, so the
+neighbours now cost 0.05 UI where they cost about 0.3. Vertical eye at 1e-12: 62.1 / 52.5 / 74.5 mV
+(50.0 / 35.6 / 53.4 mV before at 15d2343). Chosen on the same runs: Vref codes 36 / 37 / 34, DQS
+codes 43 / 49 / 47 (on the strobes' crossings: that commit chose before the slicer's decision
+instant). The short channel: 0.793 / 0.763 / 0.814 UI. How far the row's margin reaches when a board
+departs from a homogeneous line (`make fext_sweep`) is in the README's channel section.
