@@ -350,18 +350,32 @@ with the bench's kit cells (the lane's own print at commit 743fde0).
 
 ### Channels (model/channel.py, the project's own RLGC ladders)
 
-| channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance 1 / 2 / 8 GHz |
+| channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance at 1 / 8 GHz |
 |---|---|---|---|
-| chan_long (package, 120 mm board, package) | 10.000 dB (target 10) | -25.5 / -19.9 dB | board 40.14 / 40.01 / 40.01 ohm; package 41.00 / 40.10 / 39.27 ohm |
-| chan_short (package to package) | 3.000 dB (target 3) | -37.0 / -29.2 dB | package 41.00 / 40.10 / 39.27 ohm |
+| chan_long (package, 120 mm board, package) | 10.000 dB (target 10) | -27.5 / -39.4 dB | board 40.25 / 39.91 ohm; package 41.00 / 39.26 ohm |
+| chan_short (package to package) | 3.000 dB (target 3) | -33.0 / -42.8 dB | package 41.00 / 39.26 ohm |
+
+Coupling. Each line is coupled to each neighbour with k_L = L_m / L_0 = 0.08 and k_C = C_m / C_t =
+0.08, C_t = C_g + 2 C_m being the line's whole self capacitance: the specification's "0.08
+capacitive and inductive coupling" read as the field's crosstalk coefficients are normalised, to the
+self terms of the lines' matrices (k_C = C_12 / sqrt(C_11 C_22); Hall and Heck, "Advanced Signal
+Integrity for High-Speed Digital Designs", and Bogatin, "Signal and Power Integrity - Simplified",
+each in its chapter on crosstalk). Near-end crosstalk goes with (k_C + k_L) / 4 and far-end with
+(k_C - k_L) / 2, so with k_C = k_L both channels are homogeneous lines, as the striplines their notes
+describe are, and their far-end crosstalk is the small residue of the loss and the pads. Until commit
+9908439 the model set C_m = 0.08 C_g (k_C = 0.069, k_C - k_L = -0.011): chan_long's FEXT was -19.9
+dB at 8 GHz, a microstrip's, and that alone kept eye_width_long unmet at every corner
+(docs/failures.md, "Channels"; docs/attempts/eye_width_long.md, attempt 6).
 
 From the generator's own analysis (the headers of `channels/*.sp`; `make channels` writes them to
 `build/channels`, and signoff's `rebuilt` check fails unless the committed copies equal those);
 `tests/test_channel.py` holds each generated ladder to it in ngspice (`.ac` through loss within 0.5 dB,
 section impedance 40 ohm within 5 % over 1 to 8 GHz, the transient pulse against an FFT of S21 within
-5 % of the main cursor, crosstalk present with its sign). Long-channel cursors of a 62.5 ps pulse with
-15 ps edges (`.venv/bin/python model/channel.py --report`):
-pre 0.049, main 0.552, post 0.148 and 0.057.
+5 % of the main cursor, near-end crosstalk present with its sign and the far-end crosstalk under a
+third of it, both within 10 % of the analytic model; the far-end crosstalk's sign against k_C - k_L
+on the analytic model). Long-channel cursors of a 62.5 ps pulse with 15 ps edges
+(`.venv/bin/python model/channel.py --report` at commit 9908439): pre 0.050, main 0.531, post 0.143
+and 0.059.
 
 ![channel loss](docs/img/channel_loss.png)
 
