@@ -30,8 +30,11 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    seven halvings from probe 63, the result lo of the last adjacent pair, a crossing at code 0 a failure; more
    than 16 decisions in a pass (seq.sv's watchdog) ends the bench. Every decision is its own ngspice run of the
    level (decision_deck: the codes, zq_sel and zq_swap static, each line driven by a ctl_inv; the transient from the
-   operating point at that code, at most 5 ps a time step; zq_hi read 0.8 ns after each of 3 clock edges after a
-   first one, their majority the decision, as seq.sv takes the majority of its votes); the search in Python
+   operating point at that code, at most 5 ps a time step; a run that ngspice stops on a time step too small is
+   run again at 2 ps, and one whose operating point does not converge, or that stops at 2 ps too, from zero with
+   the supplies ramped and 5 ns to settle (uic, 2 ps), the last attempt's fault ending the bench; zq_hi read
+   0.8 ns after each of 3 clock edges after a first one, their majority the decision, as seq.sv takes the
+   majority of its votes); the search in Python
    (chopped_search) sets the next run's code from the decisions read, so 36 short runs make the search, one at a
    time, beside the eight-phase run. A decision that cannot be read (no end line, a read missing, doubled,
    unparsed or not finite, zq_hi between 0.3 and 0.7 VDD, an ngspice fault) ends the bench. Then, from the
@@ -45,7 +48,11 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    offset, and the rounding up and the table's nearest code (within half a code of that crossing) keep the two
    within one code of each other. An offset that the chopping does not cancel moves the mean by the offset's
    whole size in codes (about five at tt), and a decision inverted in the wrong pass ends its pass at code 0's end
-   check.
+   check. Measured (signoff sim signoff/bytepodslice.toml zq --corner tt, ss at 2b40d98, ff at 9c94638; tt and ss
+   needed no second attempt, ff five: three stalls at 5 ps, two operating points that did not converge):
+   pull-up straight / swapped / mean 75 / 84 / 80, 98 / 111 / 105, 58 / 64 / 61; pull-down 84 / 75 / 80,
+   108 / 96 / 102, 65 / 59 / 62 (tt / ss / ff); each mean on its table code (error 0); 161, 165 and 211 CPU
+   seconds of decision runs.
 Prints (ohm unless named): pu_ohm_cNN and pd_ohm_cNN at codes 40, 60, 80, 100, 120, 127; pu_copy_err_pct (worst
 |copy / pad replica - 1| over the codes 16..127); pu_code (the code nearest 240 ohm), pu_rep_ohm (its resistance),
 pd_code and pd_rep_ohm (the pull-down code nearest the pull-up replica at pu_code); the codes' margins
