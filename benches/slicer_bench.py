@@ -20,12 +20,30 @@ every matched device (benches/mismatch.py, instance tag "sS", seed S). Steps:
     the second search moved the trim, else the first measurement at that same trim).
 
 The offset is the threshold of inp - inn at which q turns to 1, after a decision 0: in each
-transient the slicer decides three times, at its clock's rising edges 1 (from the initial state), 2
-(input 300 mV below inn) and 3 (input at the level under test), and q is read 100 ps after edge 3.
-A bisection on the level (alterparam, reset, tran in one ngspice run; all slicers of a pass side by
-side, each with its own input) brackets each threshold: (a) and (b) in +-WIN1_MV with N_IT1 steps,
-(d) in +-WIN2_MV around the offset the model predicts with N_IT2 steps. A bracket that reaches
-its window's end voids the run.
+transient the slicer decides DECIDE_EDGE (3) times, at its clock's rising edges 1 (from the initial
+state), 2 (input 300 mV below inn; q must be below 20 % of vdd just before edge 3) and 3 (input at
+the level under test, switched 40 ps after edge 2), and q is read T_READ (100 ps) after edge 3, the
+transient stopping just after. A bisection on the level (each input's pwl set with alter, then tran
+from the same initial conditions, in one ngspice run; all slicers of a pass side by side, each with
+its own input) brackets each threshold: (a) and (b) in +-WIN1_MV with N_IT1 steps (0.63 mV
+brackets), (d) in +-WIN2_MV around the offset the model predicts with N_IT2 steps (0.23 mV
+brackets). A bracket that reaches its window's end voids the run. The first pass measures the
+clock's edges at the slicers in a transient of its own, up to 50 ps after edge 3; the later passes
+are placed by those edges, and every transient checks its own edges 1 and 3 against them
+(T_EDGE_TOL) and reads q at its own edge 3. A reading of q between 20 and 80 % of vdd (a level
+inside the latch's metastable window, where either side keeps the bracket) is counted and printed
+as a note.
+
+Runs of seven slicers at tt (codes -31, 0 and 31 without mismatch, seeds 1 to 4 at code 0; 12
+steps, 0.08 mV brackets): this deck's alter gave the same brackets as alterparam with reset; a 3 ps
+maximum step moved the thresholds by up to 8.5 mV (code -31) and a 1 ps step by up to 2.2 mV
+(code -31; 0.1 to 0.3 mV at code 0 and the seeds) against 2 ps, so the step stays 2 ps and the
+figures carry its error as before. Every slicer's trim pins and demux latch clocks hang on one
+TIEHI and one TIELO: in the first pass's deck (33 slicers) the hi net started at 0 V, read 0.39 /
+0.60 / 0.70 V at edges 1 / 2 / 3 and 0.62 to 0.75 V after them (vdd 0.7 V), and the same seven
+slicers alone read code -31 at 93.8 mV where the 33 read 87.8 mV (0.4 to 0.7 mV apart at code 0):
+a threshold depends on its pass's slicer count and on when its decision falls, which is why the
+decision stays at edge 3 (at edge 2 the first pass read code -31 at 54.7 mV).
 
 Each slicer sits as in rx_dq: inp from a source through 40 ohm with the 200 fF pad; inn from the
 Vref DAC's Thevenin stand-in (its 8.4 kohm at code 32 and its 2 pF, both spread by res_scale and
@@ -68,7 +86,12 @@ WIN2_MV = 30.0
 N_IT2 = 8          # 60 mV / 2^8: 0.23 mV brackets
 SETTLE_MV = -300.0
 T_PER = 125e-12
-T_READ = 100e-12   # q is read this long after the slicer's clock edge 3
+T_READ = 100e-12   # q is read this long after the slicer's clock edge DECIDE_EDGE
+DECIDE_EDGE = 3    # the decision under test is at the clock's rising edge 3 (the earlier ones decide 0)
+T_PRE = 2e-12      # q of the decision before it is read this long before that edge
+T_STEP = "1p"      # the transients' print step and maximum step
+T_MAX = "2p"
+T_EDGE_TOL = 3e-12 # every transient's own clock edges against the ones its input and its stop were placed by
 VREF_CODE = 32
 
 
@@ -114,14 +137,16 @@ def bisect_window(lo, hi, lo0, hi0, tol=1e-9):
     return 0.5 * (lo + hi)
 
 
-def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies):
-    """An ngspice deck for one pass. insts: [(name, subckt, code)], lo0/hi0: per-instance windows (mV)."""
+def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
+    """An ngspice deck for one pass. insts: [(name, subckt, code)], lo0/hi0: per-instance windows (mV).
+    edges: the clock's rising edges 1 to DECIDE_EDGE at the slicers (s) from an earlier pass of the
+    same corner, or None for a first transient that measures them (every pass has the same clock path)."""
     n = len(insts)
+    ne = DECIDE_EDGE
     L = [f"* slicer bench, {tag} pass (written by benches/slicer_bench.py)",
          f'.include "{header}"', f'.include "{netlist}"', copies,
          f".param vcm={{vdd*{80 + VREF_CODE}/160}} tsw=300e-12",
-         ".param " + " ".join(f"lv{k}={SETTLE_MV}" for k in range(n)),
-         ".csparam vdd_c={vdd}",
+         ".csparam vdd_c={vdd}", ".csparam vcm_c={vcm}",
          "vdd vdd 0 {vdd}",
          "xth 0 vdd hi TIEHIx1_ASAP7_75t_R", "xtl 0 vdd lo TIELOx1_ASAP7_75t_R",
          "cwhi hi 0 {wire_ff*cap_scale*1f}", "cwlo lo 0 {wire_ff*cap_scale*1f}",
@@ -133,7 +158,7 @@ def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies):
         tn = " ".join(trim_nets(code))
         L += [f"* {name}: {sub}, trim code {code}",
               f"vi{k} si{k} 0 pwl(0 {{vcm+{SETTLE_MV}*1e-3}} {{tsw}} {{vcm+{SETTLE_MV}*1e-3}} "
-              f"{{tsw+10e-12}} {{vcm+lv{k}*1e-3}})",
+              f"{{tsw+10e-12}} {{vcm+{SETTLE_MV}*1e-3}})",
               f"ri{k} si{k} inp{k} 40", f"cpad{k} inp{k} 0 200f",
               f"vr{k} sr{k} 0 {{vcm}}", f"rr{k} sr{k} inn{k} {{8.4k*res_scale}}",
               f"cr{k} inn{k} 0 {{2p*cap_scale}}",
@@ -143,52 +168,81 @@ def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies):
         for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}"):
             L.append(f"cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
         ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{SETTLE_MV}*1e-3}}"]
+    t_clock = f"{(ne - 1) * 125 + 90}p"   # rising edge DECIDE_EDGE at the slicers and 50 ps more
+    tran0 = f"tran {T_STEP} {t_clock} 0 {T_MAX} uic"
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
-          ".tran 1p 700p 0 2p uic", ".control", "set num_threads=1",
+          "." + tran0, ".control", "set num_threads=1",
           "* every vector that outlives a tran is made here, in the const plot, and set by index",
-          "let Pvh = vdd_c/2", "let Pnerr = vector(2)*0",
+          "let Pvh = vdd_c/2", "let Pqlo = vdd_c*0.2", "let Pqhi = vdd_c*0.8", "let Pnerr = vector(2)*0",
           f"let Plo = vector({n})", f"let Phi = vector({n})",
-          "let Ptk = vector(4)", "let Ptread = vector(2)*0", "let Ptstop = vector(2)*0",
-          "let Pit = vector(2)*0"]
+          f"let Ptk = vector({ne})", "let Ptstop = vector(2)*0", "let Pit = vector(2)*0",
+          "let Ppwl = vector(3)*0"]
     for k in range(n):
         L += [f"let Plo[{k}] = {lo0[k]:.6f}", f"let Phi[{k}] = {hi0[k]:.6f}"]
-    # phase 0: the clock edges at the slicers (one instance: every slicer has the same clock path)
-    L += ["tran 1p 700p 0 2p uic"]
-    for e in range(1, 5):
-        L += [f"let tk = -1", f"meas tran tk when v(ck0)=$&Pvh rise={e}",
-              f"let Ptk[{e - 1}] = tk"]
-    L += ["let ta = Ptk[0]", "let tb = Ptk[3]",
-          "let tkf = -1", "meas tran tkf when v(ck0)=$&Pvh fall=1 td=$&ta",
-          "let hi_ps = (tkf - ta)*1e12",
-          "let per = (tb - ta)/3*1e12",
-          "if (ta < 0) | (tb < 0) | (tkf < 0) | (abs(per - 125) > 2) | (hi_ps < 45) | (hi_ps > 80)",
-          '  echo "ERROR: clock at the slicers: first edge $&ta s, period $&per ps, high $&hi_ps ps"',
-          "  let Pnerr[0] = Pnerr[0] + 1",
-          "end",
-          "let t2 = Ptk[1]", "let t3 = Ptk[2]",
-          "let tsw_v = t2 + 40e-12", f"let Ptread[0] = t3 + {T_READ}",
-          "let Ptstop[0] = Ptread[0] + 10e-12",
-          'echo "clock: edges at $&ta, $&t2, $&t3 s; high $&hi_ps ps"',
-          "alterparam tsw = $&tsw_v",
-          f"while Pit[0] < {n_it}"]
+    if edges is None:
+        # phase 0: the clock edges at the slicers (one instance: every slicer has the same clock path)
+        L += [tran0]
+        for e in range(1, ne + 1):
+            L += ["let tk = -1", f"meas tran tk when v(ck0)=$&Pvh rise={e}", f"let Ptk[{e - 1}] = tk"]
+        L += ["let ta = Ptk[0]", f"let tl = Ptk[{ne - 1}]",
+              "let tkf = -1", "meas tran tkf when v(ck0)=$&Pvh fall=1 td=$&ta",
+              "let hi_ps = (tkf - ta)*1e12",
+              f"let per = (tl - ta)/{ne - 1}*1e12",
+              "if (ta < 0) | (tl < 0) | (tkf < 0) | (abs(per - 125) > 2) | (hi_ps < 45) | (hi_ps > 80)",
+              '  echo "ERROR: clock at the slicers: first edge $&ta s, period $&per ps, high $&hi_ps ps"',
+              "  let Pnerr[0] = Pnerr[0] + 1",
+              "end"]
+    else:
+        edges = tuple(edges)
+        if not (len(edges) == ne and edges[0] > 0 and all(a < b for a, b in zip(edges, edges[1:]))):
+            raise ValueError(f"deck: clock edges {edges} are not {ne} rising times")
+        L += [f"let Ptk[{e}] = {t:.6e}" for e, t in enumerate(edges)]
+    L += ["let ta = Ptk[0]", f"let tl = Ptk[{ne - 1}]", f"let tp = Ptk[{ne - 2}]",
+          "let tsw_v = tp + 40e-12",
+          f"let Ptstop[0] = tl + {T_READ} + {T_EDGE_TOL} + 1e-12",
+          *[f"let ce{e} = Ptk[{e}]" for e in range(ne)],
+          'echo "CLOCK ' + " ".join(f"$&ce{e}" for e in range(ne)) + '"',
+          f"let Ppwl[0] = vcm_c + ({SETTLE_MV * 1e-3:.6f})", "let Ppwl[1] = tsw_v", "let Ppwl[2] = tsw_v + 10e-12",
+          f"while Pit[0] < {n_it}",
+          "let vs = Ppwl[0]", "let ts1 = Ppwl[1]", "let ts2 = Ppwl[2]"]
+    # each input's level set on its source's pwl (alter): the circuit is loaded once, and every
+    # transient starts from the same initial conditions (uic, .ic)
     for k in range(n):
-        L += [f"let v = (Plo[{k}]+Phi[{k}])/2", f"alterparam lv{k} = $&v"]
-    L += ["reset", "let tsp = Ptstop[0]", "tran 1p $&tsp 0 2p uic", "let tr = Ptread[0]"]
+        L += [f"let v = vcm_c + (Plo[{k}]+Phi[{k}])/2*1e-3",
+              f"alter @vi{k}[pwl] = [ 0 $&vs $&ts1 $&vs $&ts2 $&v ]"]
+    L += ["let tsp = Ptstop[0]", f"tran {T_STEP} $&tsp 0 {T_MAX} uic",
+          # this transient's own clock edges: near the ones its input and its stop were placed by
+          # (an earlier pass's, whose clock drove another count of slicers), and q read at its own
+          "let tk1 = -1", "meas tran tk1 when v(ck0)=$&Pvh rise=1",
+          "let tkl = -1", f"meas tran tkl when v(ck0)=$&Pvh rise={ne}",
+          "let ta = Ptk[0]", f"let tl = Ptk[{ne - 1}]",
+          f"if (tk1 < 0) | (tkl < 0) | (abs(tk1 - ta) > {T_EDGE_TOL}) | (abs(tkl - tl) > {T_EDGE_TOL})",
+          '  echo "ERROR: clock edges at $&tk1, $&tkl s, the deck placed them at $&ta, $&tl s"',
+          "  let Pnerr[0] = Pnerr[0] + 1", "end",
+          f"let tr = tkl + {T_READ}", f"let tq0 = tkl - {T_PRE}"]
     for k in range(n):
-        L += ["let qv = -10", f"meas tran qv find v(q{k}) at=$&tr",
+        L += ["let qe1 = -10", f"meas tran qe1 find v(q{k}) at=$&tq0",
+              "if (qe1 < -1) | (qe1 > Pqlo)", f'  echo "ERROR: slicer {k} did not decide 0 before edge {ne} (q $&qe1 V)"',
+              "  let Pnerr[0] = Pnerr[0] + 1", "end",
+              "let qv = -10", f"meas tran qv find v(q{k}) at=$&tr",
               "if qv < -1", f'  echo "ERROR: no q reading of slicer {k}"', "  let Pnerr[0] = Pnerr[0] + 1", "end",
+              # q between 20 and 80 % of vdd at the reading: the level sat inside the latch's
+              # metastable window, so either side keeps the bracket; counted and printed
+              "if (qv > Pqlo) & (qv < Pqhi)", "  let Pnerr[1] = Pnerr[1] + 1",
+              f'  echo "note: q of slicer {k} at $&qv V at the reading"', "end",
               f"let v = (Plo[{k}]+Phi[{k}])/2",
               "if qv > Pvh", f"  let Phi[{k}] = v", "else", f"  let Plo[{k}] = v", "end"]
     L += ["let Pit[0] = Pit[0] + 1", "end",
-          "let ne = Pnerr[0]", 'echo "errors: $&ne"']
+          "let ne = Pnerr[0]", 'echo "errors: $&ne"', "let nu = Pnerr[1]", 'echo "unsettled: $&nu"']
     for k in range(n):
         L += [f"let a = Plo[{k}]", f"let b = Phi[{k}]", f'echo "RESULT {k} $&a $&b"']
     L += ['echo "bench_complete"', "quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
-def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
-    text = deck(tag, insts, lo0, hi0, n_it, header, netlist, copies)
+def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
+    """One pass (deck): returns (thresholds in mV, the clock's rising edges 1 and 2 at the slicers in s)."""
+    text = deck(tag, insts, lo0, hi0, n_it, header, netlist, copies, edges)
     sp = run_dir / f"{tag}.sp"
     sp.write_text(text)
     logp = run_dir / f"{tag}.log"
@@ -201,6 +255,19 @@ def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
     m = re.search(r"^errors: (\S+)", out, re.M)
     if not m or float(m.group(1)) != 0:
         fail(f"the {tag} pass counted failed measures; see {logp}")
+    m = re.search(r"^unsettled: (\S+)", out, re.M)
+    if not m:
+        fail(f"the {tag} pass printed no count of unsettled readings; see {logp}")
+    if float(m.group(1)) != 0:
+        print(f"note: the {tag} pass read q between 20 and 80 % of vdd {int(float(m.group(1)))} times "
+              f"(a level inside the latch's metastable window; see {logp})")
+    m = re.search(r"^CLOCK (.*)$", out, re.M)
+    try:
+        got = tuple(float(x) for x in m.group(1).split())
+    except (AttributeError, ValueError):
+        got = ()
+    if len(got) != DECIDE_EDGE:
+        fail(f"the {tag} pass printed no {DECIDE_EDGE} clock edges; see {logp}")
     res = {}
     for k, a, b in re.findall(r"^RESULT (\d+) (\S+) (\S+)", out, re.M):
         res[int(k)] = (float(a), float(b))
@@ -212,7 +279,12 @@ def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
             thr.append(bisect_window(res[k][0], res[k][1], lo0[k], hi0[k]))
         except ValueError as e:
             fail(f"{tag} pass, {name} at code {code}: {e}")
-    return thr
+    return thr, got
+
+
+def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
+    """One pass: the thresholds (mV) of insts, each bracketed in its window by n_it bisection steps."""
+    return run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges)[0]
 
 
 def zq_plant():
@@ -279,7 +351,7 @@ def main():
             [(f"s{s}", f"sa_slicer_s{s}", 0) for s in SEEDS]
     lo0 = [-WIN1_MV] * len(insts)
     hi0 = [WIN1_MV] * len(insts)
-    thr1 = run_pass(run_dir, "pass1", insts, lo0, hi0, N_IT1, header, netlist, copies)
+    thr1, edges = run_pass_edges(run_dir, "pass1", insts, lo0, hi0, N_IT1, header, netlist, copies)
     nom = thr1[:len(NOM_CODES)]
     raw = np.array(thr1[len(NOM_CODES):])
     tr = transfer(NOM_CODES, nom)
@@ -295,8 +367,8 @@ def main():
     # (d) the offset at the trim found, on transistors
     pred1 = np.array([tab1[s][t1[s] + 31] for s in SEEDS])
     insts2 = [(f"s{s}", f"sa_slicer_s{s}", t1[s]) for s in SEEDS]
-    meas1 = np.array(run_pass(run_dir, "pass2", insts2, list(pred1 - WIN2_MV), list(pred1 + WIN2_MV), N_IT2,
-                              header, netlist, copies))
+    meas1 = np.array(run_pass_edges(run_dir, "pass2", insts2, list(pred1 - WIN2_MV), list(pred1 + WIN2_MV),
+                                    N_IT2, header, netlist, copies, edges)[0])
     # each seed's own table: the nominal transfer scaled through the seed's two measured points (code 0
     # and the first trim found), then the logic's search again, and the trims that moved measured again
     tab2, gain = {}, {}
@@ -315,8 +387,8 @@ def main():
     if moved:
         insts3 = [(f"s{s}", f"sa_slicer_s{s}", t2[s]) for s in moved]
         p2 = np.array([pred2[s] for s in moved])
-        meas2 = run_pass(run_dir, "pass3", insts3, list(p2 - WIN2_MV), list(p2 + WIN2_MV), N_IT2,
-                         header, netlist, copies)
+        meas2 = run_pass_edges(run_dir, "pass3", insts3, list(p2 - WIN2_MV), list(p2 + WIN2_MV), N_IT2,
+                               header, netlist, copies, edges)[0]
         final.update(zip(moved, meas2))
     after = np.array([final[s] for s in SEEDS])
 

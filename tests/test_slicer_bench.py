@@ -70,8 +70,90 @@ def test_deck_has_one_slicer_input_clock_and_load_each():
         assert sum(l.startswith(f"xck{k} cks ck{k} ") for l in lines) == 1
         assert sum(l.startswith(f"xla{k} q{k} ") or l.startswith(f"xlb{k} q{k} ") for l in lines) == 2
         assert f"ri{k} si{k} inp{k} 40" in lines
+        # the level of each iteration is set on the slicer's own source, from its own bracket
+        assert f"let v = vcm_c + (Plo[{k}]+Phi[{k}])/2*1e-3" in lines
+        assert sum(l.startswith(f"alter @vi{k}[pwl] = [ 0 $&vs $&ts1 $&vs $&ts2 $&v ]") for l in lines) == 1
+        # every transient checks the decision 0 before edge 2 and a settled q at the reading
+        assert sum(f"find v(q{k}) at=$&tq0" in l for l in lines) == 1
+        assert sum(f"find v(q{k}) at=$&tr" in l for l in lines) == 1
     assert "let Plo[1] = -20.000000" in lines and "let Phi[1] = 20.000000" in lines
     assert any(l.startswith("while Pit[0] < 3") for l in lines)
+    assert "reset" not in lines and not any("alterparam lv" in l for l in lines)
+
+
+@pytest.mark.parametrize("edge", [2, 3])
+def test_deck_measures_its_clock_or_takes_the_given_edges(monkeypatch, edge):
+    monkeypatch.setattr(sb, "DECIDE_EDGE", edge)
+    insts = [("a", "sa_slicer", 0)]
+    first = sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*").splitlines()
+    trans = [l for l in first if l.startswith("tran ")]
+    # the clock transient up to edge DECIDE_EDGE, then one transient a bisection step, stopped just
+    # after the reading, T_READ after that edge
+    assert trans[0] == f"tran {sb.T_STEP} {(edge - 1) * 125 + 90}p 0 {sb.T_MAX} uic" and len(trans) == 2
+    assert trans[1] == f"tran {sb.T_STEP} $&tsp 0 {sb.T_MAX} uic"
+    assert f"let Ptstop[0] = tl + {sb.T_READ} + {sb.T_EDGE_TOL} + 1e-12" in first
+    assert f"let tl = Ptk[{edge - 1}]" in first and f"let tp = Ptk[{edge - 2}]" in first
+    assert "let tsw_v = tp + 40e-12" in first      # the input moves 40 ps after the edge before
+    assert sum("meas tran tk when v(ck0)" in l for l in first) == edge
+    given_edges = tuple(3.85e-11 + 125e-12 * e for e in range(edge))
+    given = sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*", edges=given_edges).splitlines()
+    assert [l for l in given if l.startswith("tran ")] == [trans[1]]
+    assert "let Ptk[0] = 3.850000e-11" in given and f"let Ptk[{edge - 1}] = {given_edges[-1]:.6e}" in given
+    assert not any("meas tran tk when" in l for l in given)
+    for lines in (first, given):
+        # each transient's own edges are compared with the ones its input and stop were placed by,
+        # and q is read at its own edge, the decision 0 just before it
+        assert f"meas tran tkl when v(ck0)=$&Pvh rise={edge}" in lines
+        assert any(l.startswith("if (tk1 < 0) | (tkl < 0) | (abs(tk1 - ta) >") for l in lines)
+        assert f"let tr = tkl + {sb.T_READ}" in lines and f"let tq0 = tkl - {sb.T_PRE}" in lines
+    for bad in (given_edges[::-1], given_edges[:-1], given_edges + (1e-9,), (0.0,) + given_edges[1:]):
+        with pytest.raises(ValueError):
+            sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*", edges=bad)
+
+
+def fake_log(results, errors=0, clock="3.85437E-11 1.6346E-10 2.88434E-10", end=True, unsettled=0):
+    lines = ["Circuit: * slicer bench", f"CLOCK {clock}" if clock else "", f"errors: {errors}",
+             f"unsettled: {unsettled}" if unsettled is not None else ""]
+    lines += [f"RESULT {k} {a} {b}" for k, (a, b) in enumerate(results)]
+    return "\n".join(lines + (["bench_complete"] if end else [])) + "\n"
+
+
+@pytest.mark.parametrize("results, want", [([(2.5, 3.0), (-41.0, -40.5)], [2.75, -40.75]),
+                                           ([(-41.0, -40.5), (2.5, 3.0)], [-40.75, 2.75])])
+def test_run_pass_reads_every_bracket_and_the_edges(tmp_path, monkeypatch, results, want):
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (0, fake_log(results)))
+    insts = [("a", "sa_slicer", 0), ("b", "sa_slicer_s1", 3)]
+    thr, edges = sb.run_pass_edges(tmp_path, "p", insts, [-60, -60], [60, 60], 7, "h", "n", "*")
+    assert thr == pytest.approx(want) and edges == pytest.approx((3.85437e-11, 1.6346e-10, 2.88434e-10))
+    assert sb.run_pass(tmp_path, "p", insts, [-60, -60], [60, 60], 7, "h", "n", "*") == pytest.approx(want)
+    assert (tmp_path / "p.sp").is_file()
+
+
+def test_run_pass_notes_unsettled_readings(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (0, fake_log([(2.5, 3.0)], unsettled=2)))
+    assert sb.run_pass(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*") == [2.75]
+    assert "read q between 20 and 80 % of vdd 2 times" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", [fake_log([(2.5, 3.0)], errors=1),             # a failed measure
+                                 fake_log([(2.5, 3.0)], clock=None),           # no clock edges
+                                 fake_log([(2.5, 3.0)], clock="3.8E-11 1.6E-10"),  # too few edges
+                                 fake_log([(2.5, 3.0)], clock="3.8E-11 x 2.9E-10"),  # garbled
+                                 fake_log([(2.5, 3.0)], end=False),            # the run ended early
+                                 fake_log([]),                                 # a slicer's result missing
+                                 fake_log([(59.5, 60.0)]),                     # at its window's end
+                                 fake_log([(2.5, 3.0)], unsettled=None),      # no count of unsettled q
+                                 fake_log([(2.5, 3.0)]) + "ERROR: no q reading of slicer 0\n"])
+def test_run_pass_fails_on_a_bad_log(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log_name: (0, log))
+    with pytest.raises(SystemExit):
+        sb.run_pass_edges(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*")
+
+
+def test_run_pass_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (1, fake_log([(2.5, 3.0)])))
+    with pytest.raises(SystemExit):
+        sb.run_pass_edges(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*")
 
 
 # ---- the worst offset after trim (rows offset_trimmed, offset_wire2x)
@@ -174,7 +256,9 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
         return {"done": True, "error": 0, "trim_r": t[0], "trim_f": t[1]}
     monkeypatch.setattr(sb, "get_train", lambda: train)
 
-    def run_pass(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies):
+    def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
+        # the first pass measures the clock, the later ones are handed its edges
+        assert (edges is None) == (tag == "pass1") and (edges is None or edges == (4e-11, 1.65e-10, 2.9e-10))
         out = []
         for (name, sub, code), lo, hi in zip(insts, lo0, hi0):
             if name.startswith("nominal"):
@@ -183,8 +267,8 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
                 out.append(RAW[int(name[1:])])
             else:
                 out.append(0.5 * (lo + hi) + residual.get(int(name[1:]), 0.0))
-        return out
-    monkeypatch.setattr(sb, "run_pass", run_pass)
+        return out, (4e-11, 1.65e-10, 2.9e-10)
+    monkeypatch.setattr(sb, "run_pass_edges", run_pass_edges)
     sb.main()
     return printed.figures(capsys.readouterr().out)
 
