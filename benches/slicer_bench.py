@@ -20,38 +20,39 @@ every matched device (benches/mismatch.py, instance tag "sS", seed S). Steps:
     the second search moved the trim, else the first measurement at that same trim).
 
 The offset is the threshold of inp - inn at which q turns to 1, after a decision 0: in each
-transient the slicer decides DECIDE_EDGE (3) times, at its clock's rising edges 1 (from the initial
-state), 2 (input 300 mV below inn; q must be below 20 % of vdd just before edge 3) and 3 (input at
-the level under test, switched 40 ps after edge 2), and q is read T_READ (100 ps) after edge 3, the
-transient stopping just after. A bisection on the level (each input's pwl set with alter, then tran
-from the same initial conditions, in one ngspice run; all slicers of a pass side by side, each with
-its own input) brackets each threshold: (a) and (b) in +-WIN1_MV with N_IT1 steps (0.63 mV
-brackets), (d) in +-WIN2_MV around the offset the model predicts with N_IT2 steps (0.23 mV
+transient the slicer decides DECIDE_EDGE (2) times, at its clock's rising edges 1 (from the initial
+state, input 300 mV below inn; q must be below 20 % of vdd just before edge 2) and 2 (input at the
+level under test, switched 40 ps after edge 1), and q is read T_READ (100 ps) after edge 2, the
+transient stopping just after. A bisection on the level (each input's pwl set with alter, then
+tran from the same initial conditions, in one ngspice run; all slicers of a pass side by side, each
+with its own input) brackets each threshold: (a) and (b) in +-WIN1_MV with N_IT1 steps (0.63 mV
+brackets), (d) in +-WIN2_MV around the offset the model predicts with N_IT2 steps (0.47 mV
 brackets). A bracket that reaches its window's end voids the run. The first pass measures the
-clock's edges at the slicers in a transient of its own, up to 50 ps after edge 3; the later passes
-are placed by those edges, and every transient checks its own edges 1 and 3 against them
-(T_EDGE_TOL) and reads q at its own edge 3. A reading of q between 20 and 80 % of vdd (a level
+clock's edges at the slicers in a transient of its own, up to 50 ps after edge 2; the later passes
+are placed by those edges, and every transient checks its own edges 1 and 2 against them
+(T_EDGE_TOL) and reads q at its own edge 2. A reading of q between 20 and 80 % of vdd (a level
 inside the latch's metastable window, where either side keeps the bracket) is counted and printed
 as a note.
 
 Runs of seven slicers at tt (codes -31, 0 and 31 without mismatch, seeds 1 to 4 at code 0; 12
-steps, 0.08 mV brackets): this deck's alter gave the same brackets as alterparam with reset; a 3 ps
-maximum step moved the thresholds by up to 8.5 mV (code -31) and a 1 ps step by up to 2.2 mV
-(code -31; 0.1 to 0.3 mV at code 0 and the seeds) against 2 ps, so the step stays 2 ps and the
-figures carry its error as before. Every slicer's trim pins and demux latch clocks hang on one
-TIEHI and one TIELO: in the first pass's deck (33 slicers) the hi net started at 0 V, read 0.39 /
-0.60 / 0.70 V at edges 1 / 2 / 3 and 0.62 to 0.75 V after them (vdd 0.7 V), and the same seven
-slicers alone read code -31 at 93.8 mV where the 33 read 87.8 mV (0.4 to 0.7 mV apart at code 0):
-a threshold depends on its pass's slicer count and on when its decision falls, which is why the
-decision stays at edge 3 (at edge 2 the first pass read code -31 at 54.7 mV).
+steps, 0.08 mV brackets; one tie pair for all, as the bench had it): alter gave the same brackets
+as alterparam with reset; a 3 ps maximum step moved the thresholds by up to 8.5 mV (code -31) and a
+1 ps step by up to 2.2 mV (code -31; 0.1 to 0.3 mV at code 0 and the seeds) against 2 ps, so the
+step stays 2 ps and the figures carry its error as before. With one TIEHI and one TIELO for every
+slicer's trim pins and latch clocks, the first pass's deck (33 slicers) had its hi net start at 0 V
+and read 0.39 / 0.60 / 0.70 V at edges 1 / 2 / 3 and 0.62 to 0.75 V after them (vdd 0.7 V): a
+threshold depended on its pass's slicer count (code -31: 93.8 mV with seven slicers, 87.8 mV with
+33) and on when its decision fell (54.7 mV at edge 2). So each slicer has its own tie cells, started
+at their rails, as a slicer of rx_dq has its own trim bits.
 
 Each slicer sits as in rx_dq: inp from a source through 40 ohm with the 200 fF pad; inn from the
 Vref DAC's Thevenin stand-in (its 8.4 kohm at code 32 and its 2 pF, both spread by res_scale and
 cap_scale), one each so that the slicers' kickback does not couple them; its clock from a pulse
 source (10 ps edges) through 100 ohm and a dly_cell of the strobe chain (w=4 c=4, code 0) of its
 own; q loaded by the two rx_demux latch inputs (ser_latch d), one transparent and one holding, as a
-running demux has them at any time (their clocks tied); trim pins tied to the kit's tie cells; the
-wire load on every net made here.
+running demux has them at any time (their clocks tied); its trim pins, its dly_cell's select and
+its latches' clocks tied to a pair of the kit's tie cells of its own; the wire load on every net
+made here.
 
 Prints (every figure of a run, or none: a failed measure, edge, window or search voids the run):
     offset_mv        worst |offset after trim| over the seeds           (rows offset_trimmed, offset_wire2x)
@@ -83,11 +84,11 @@ SIGMA_V = 0.012
 WIN1_MV = 160.0
 N_IT1 = 9          # 320 mV / 2^9: 0.63 mV brackets
 WIN2_MV = 30.0
-N_IT2 = 8          # 60 mV / 2^8: 0.23 mV brackets
+N_IT2 = 7          # 60 mV / 2^7: 0.47 mV brackets
 SETTLE_MV = -300.0
 T_PER = 125e-12
 T_READ = 100e-12   # q is read this long after the slicer's clock edge DECIDE_EDGE
-DECIDE_EDGE = 3    # the decision under test is at the clock's rising edge 3 (the earlier ones decide 0)
+DECIDE_EDGE = 2    # the decision under test is at the clock's rising edge 3 (the earlier ones decide 0)
 T_PRE = 2e-12      # q of the decision before it is read this long before that edge
 T_STEP = "1p"      # the transients' print step and maximum step
 T_MAX = "2p"
@@ -148,26 +149,27 @@ def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
          f".param vcm={{vdd*{80 + VREF_CODE}/160}} tsw=300e-12",
          ".csparam vdd_c={vdd}", ".csparam vcm_c={vcm}",
          "vdd vdd 0 {vdd}",
-         "xth 0 vdd hi TIEHIx1_ASAP7_75t_R", "xtl 0 vdd lo TIELOx1_ASAP7_75t_R",
-         "cwhi hi 0 {wire_ff*cap_scale*1f}", "cwlo lo 0 {wire_ff*cap_scale*1f}",
          "* clock: one pulse source through 100 ohm to every slicer's own dly_cell",
          "vck cksrc 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)", "rck cksrc cks 100",
          "cwcks cks 0 {wire_ff*cap_scale*1f}"]
     ic = []
     for k, (name, sub, code) in enumerate(insts):
-        tn = " ".join(trim_nets(code))
+        tn = " ".join(f"{x}{k}" for x in trim_nets(code))
         L += [f"* {name}: {sub}, trim code {code}",
               f"vi{k} si{k} 0 pwl(0 {{vcm+{SETTLE_MV}*1e-3}} {{tsw}} {{vcm+{SETTLE_MV}*1e-3}} "
               f"{{tsw+10e-12}} {{vcm+{SETTLE_MV}*1e-3}})",
               f"ri{k} si{k} inp{k} 40", f"cpad{k} inp{k} 0 200f",
               f"vr{k} sr{k} 0 {{vcm}}", f"rr{k} sr{k} inn{k} {{8.4k*res_scale}}",
               f"cr{k} inn{k} 0 {{2p*cap_scale}}",
-              f"xck{k} cks ck{k} lo vdd 0 dly_cell w=4 c=4",
+              # its own tie cells (trim pins, the dly_cell's select, the latches' clocks), started at
+              # their rails: no slicer's decisions move another's trim
+              f"xth{k} 0 vdd hi{k} TIEHIx1_ASAP7_75t_R", f"xtl{k} 0 vdd lo{k} TIELOx1_ASAP7_75t_R",
+              f"xck{k} cks ck{k} lo{k} vdd 0 dly_cell w=4 c=4",
               f"xs{k} inp{k} inn{k} ck{k} {tn} q{k} qb{k} vdd 0 {sub}",
-              f"xla{k} q{k} hi lo la{k} vdd 0 ser_latch", f"xlb{k} q{k} lo hi lb{k} vdd 0 ser_latch"]
-        for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}"):
+              f"xla{k} q{k} hi{k} lo{k} la{k} vdd 0 ser_latch", f"xlb{k} q{k} lo{k} hi{k} lb{k} vdd 0 ser_latch"]
+        for net in (f"inp{k}", f"inn{k}", f"ck{k}", f"la{k}", f"lb{k}", f"hi{k}", f"lo{k}"):
             L.append(f"cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
-        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{SETTLE_MV}*1e-3}}"]
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{SETTLE_MV}*1e-3}}", f"v(hi{k})={{vdd}}", f"v(lo{k})=0"]
     t_clock = f"{(ne - 1) * 125 + 90}p"   # rising edge DECIDE_EDGE at the slicers and 50 ps more
     tran0 = f"tran {T_STEP} {t_clock} 0 {T_MAX} uic"
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",

@@ -66,7 +66,13 @@ def test_deck_has_one_slicer_input_clock_and_load_each():
     for k, (_, sub, code) in enumerate(insts):
         xs = [l for l in lines if l.startswith(f"xs{k} ")]
         assert len(xs) == 1 and xs[0].split()[-1] == sub
-        assert xs[0].split()[4:10] == sb.trim_nets(code)
+        assert xs[0].split()[4:10] == [f"{x}{k}" for x in sb.trim_nets(code)]
+        # its own tie cells, started at their rails, for its trims, dly_cell select and latch clocks
+        assert f"xth{k} 0 vdd hi{k} TIEHIx1_ASAP7_75t_R" in lines and f"xtl{k} 0 vdd lo{k} TIELOx1_ASAP7_75t_R" in lines
+        assert f"v(hi{k})={{vdd}}" in d and f"v(lo{k})=0" in d
+        assert f"xck{k} cks ck{k} lo{k} vdd 0 dly_cell w=4 c=4" in lines
+        assert f"xla{k} q{k} hi{k} lo{k} la{k} vdd 0 ser_latch" in lines
+        assert f"xlb{k} q{k} lo{k} hi{k} lb{k} vdd 0 ser_latch" in lines
         assert sum(l.startswith(f"xck{k} cks ck{k} ") for l in lines) == 1
         assert sum(l.startswith(f"xla{k} q{k} ") or l.startswith(f"xlb{k} q{k} ") for l in lines) == 2
         assert f"ri{k} si{k} inp{k} 40" in lines
@@ -79,6 +85,7 @@ def test_deck_has_one_slicer_input_clock_and_load_each():
     assert "let Plo[1] = -20.000000" in lines and "let Phi[1] = 20.000000" in lines
     assert any(l.startswith("while Pit[0] < 3") for l in lines)
     assert "reset" not in lines and not any("alterparam lv" in l for l in lines)
+    assert not any(l.startswith("xth ") or l.startswith("xtl ") for l in lines)   # no shared tie cell
 
 
 @pytest.mark.parametrize("edge", [2, 3])
@@ -111,7 +118,11 @@ def test_deck_measures_its_clock_or_takes_the_given_edges(monkeypatch, edge):
             sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*", edges=bad)
 
 
-def fake_log(results, errors=0, clock="3.85437E-11 1.6346E-10 2.88434E-10", end=True, unsettled=0):
+EDGES = (3.85437e-11, 1.6346e-10, 2.88434e-10)
+
+
+def fake_log(results, errors=0, clock="", end=True, unsettled=0):
+    clock = " ".join(f"{t:.6E}" for t in EDGES[:sb.DECIDE_EDGE]) if clock == "" else clock
     lines = ["Circuit: * slicer bench", f"CLOCK {clock}" if clock else "", f"errors: {errors}",
              f"unsettled: {unsettled}" if unsettled is not None else ""]
     lines += [f"RESULT {k} {a} {b}" for k, (a, b) in enumerate(results)]
@@ -124,7 +135,7 @@ def test_run_pass_reads_every_bracket_and_the_edges(tmp_path, monkeypatch, resul
     monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (0, fake_log(results)))
     insts = [("a", "sa_slicer", 0), ("b", "sa_slicer_s1", 3)]
     thr, edges = sb.run_pass_edges(tmp_path, "p", insts, [-60, -60], [60, 60], 7, "h", "n", "*")
-    assert thr == pytest.approx(want) and edges == pytest.approx((3.85437e-11, 1.6346e-10, 2.88434e-10))
+    assert thr == pytest.approx(want) and edges == pytest.approx(EDGES[:sb.DECIDE_EDGE])
     assert sb.run_pass(tmp_path, "p", insts, [-60, -60], [60, 60], 7, "h", "n", "*") == pytest.approx(want)
     assert (tmp_path / "p.sp").is_file()
 
@@ -137,8 +148,9 @@ def test_run_pass_notes_unsettled_readings(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("log", [fake_log([(2.5, 3.0)], errors=1),             # a failed measure
                                  fake_log([(2.5, 3.0)], clock=None),           # no clock edges
-                                 fake_log([(2.5, 3.0)], clock="3.8E-11 1.6E-10"),  # too few edges
-                                 fake_log([(2.5, 3.0)], clock="3.8E-11 x 2.9E-10"),  # garbled
+                                 fake_log([(2.5, 3.0)], clock="3.8E-11"),      # too few edges
+                                 fake_log([(2.5, 3.0)], clock="3.8E-11 1.6E-10 2.9E-10 4.1E-10"),  # too many
+                                 fake_log([(2.5, 3.0)], clock="3.8E-11 x"),    # garbled
                                  fake_log([(2.5, 3.0)], end=False),            # the run ended early
                                  fake_log([]),                                 # a slicer's result missing
                                  fake_log([(59.5, 60.0)]),                     # at its window's end
@@ -258,7 +270,7 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
 
     def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
         # the first pass measures the clock, the later ones are handed its edges
-        assert (edges is None) == (tag == "pass1") and (edges is None or edges == (4e-11, 1.65e-10, 2.9e-10))
+        assert (edges is None) == (tag == "pass1") and (edges is None or edges == EDGES[:sb.DECIDE_EDGE])
         out = []
         for (name, sub, code), lo, hi in zip(insts, lo0, hi0):
             if name.startswith("nominal"):
@@ -267,7 +279,7 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
                 out.append(RAW[int(name[1:])])
             else:
                 out.append(0.5 * (lo + hi) + residual.get(int(name[1:]), 0.0))
-        return out, (4e-11, 1.65e-10, 2.9e-10)
+        return out, EDGES[:sb.DECIDE_EDGE]
     monkeypatch.setattr(sb, "run_pass_edges", run_pass_edges)
     sb.main()
     return printed.figures(capsys.readouterr().out)
