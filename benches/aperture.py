@@ -11,11 +11,12 @@ through that level at opposite ends of their ramps), so it cancels from the mean
 A = A_MV: 40 mV, about half the long channel's eye, the size of the input that the lane's slicer
 decides on.
 
-Circuit, as the slicer bench has it (benches/slicer_bench.py fixture_lines and slicer_lines, called
-here): two sa_slicers without mismatch at trim code 0, one for each step direction, each with inp
-from its source through 40 ohm with the 200 fF pad, inn from the Vref DAC's Thevenin stand-in, its
-clock from the shared pulse source (10 ps edges) through 100 ohm and a dly_cell of its own, q loaded
-by the two rx_demux latch inputs, trims tied by the kit's tie cells and the wire load on every net.
+Circuit, as the slicer bench has it (benches/slicer_bench.py fixture_lines, slicer_lines and
+slicer_ics, called here): two sa_slicers without mismatch at trim code 0, one for each step
+direction, each with inp from its source through 40 ohm with the 200 fF pad, inn from the Vref DAC's
+Thevenin stand-in, its clock from the shared pulse source (10 ps edges) through 100 ohm and a
+dly_cell of its own, q loaded by the two rx_demux latch inputs, trims tied by kit tie cells of its
+own (started at their rails) and the wire load on every net.
 Each input source holds its old level and steps to the new one with a T_EDGE_S linear ramp.
 
 Method: one ngspice run of one thread (alterparam, reset, tran in its .control block). The slicer
@@ -123,8 +124,7 @@ def deck(header, netlist, vdd):
     a = A_MV * 1e-3
     L = ["* sa_slicer aperture delay (written by benches/aperture.py)"]
     L += slicer_bench.fixture_lines(header, netlist, "* no mismatch: the slicers are sa_slicer itself")
-    L += [".csparam vcm_c={vcm}",
-          ".param " + " ".join(f"ts{k}=1e-9" for k in range(len(EDGES)))]
+    L += [".param " + " ".join(f"ts{k}=1e-9" for k in range(len(EDGES)))]
     ic = []
     for k, edge in enumerate(EDGES):
         v0, v1 = (-a, a) if edge == "rise" else (a, -a)
@@ -132,7 +132,7 @@ def deck(header, netlist, vdd):
         L += slicer_bench.slicer_lines(
             k, "sa_slicer", 0,
             f"pwl(0 {{vcm+{v0:.6g}}} {{ts{k}}} {{vcm+{v0:.6g}}} {{ts{k}+{T_EDGE_S:.6g}}} {{vcm+{v1:.6g}}})")
-        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"]
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"] + slicer_bench.slicer_ics(k)
     n = len(EDGES)
     tr = f"tran 1p {{stop}} 0 {MAX_STEP_S:.6g} uic"
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",

@@ -281,7 +281,8 @@ def test_deck_steps_each_slicer_its_own_way_on_the_slicer_bench_fixture():
     fall = sb.slicer_lines(1, "sa_slicer", 0, "pwl(0 {vcm+0.04} {ts1} {vcm+0.04} {ts1+1e-11} {vcm+-0.04})")
     for ln in rise + fall:
         assert ln in lines
-    assert ".ic v(inn0)={vcm} v(inp0)={vcm+-0.04} v(inn1)={vcm} v(inp1)={vcm+0.04}" in lines
+    assert (".ic v(inn0)={vcm} v(inp0)={vcm+-0.04} v(hi0)={vdd} v(lo0)=0 "
+            "v(inn1)={vcm} v(inp1)={vcm+0.04} v(hi1)={vdd} v(lo1)=0") in lines
     assert f"while Pit[0] < {ap.N_IT + ap.N_RETRY}" in lines
     assert sum(ln.startswith("if Pn[") for ln in lines) == 4       # each slicer stops at N_IT decisions
     assert "meas tran tin when v(inp0)=$&Pvm rise=1" in lines
