@@ -60,9 +60,14 @@ level's own DAC call at each of eight codes) and prints
     swing_lo_v, swing_hi_v                  the receive pad's low and high levels
     cpu_s_vref_check                        the two runs' CPU seconds
 
-The run fails (exit non-zero) as a training failure, saying why, when the DAC cannot place Vref
-over the swing's middle band (`vref_band`) or its output is not monotonic in the code; and it
-fails when a block run fails, a response is not settled, the model's own
+    vref_dac_ok                             1 when the check passed
+
+When the DAC cannot place Vref over the swing's middle band (`vref_band`), its output is not
+monotonic in the code or it has no operating point at a code read, the lane cannot train its Vref:
+a training failure, and a lane that does not train has no eye. The bench then says why, prints
+vref_dac_ok = 0, the check's readings and the rows' eye widths and heights as 0 (`untrained`), which
+fail the rows eye_width_long and eye_width_short, and ends there (exit 0: the run ran and decided).
+The run fails (exit non-zero) when the check's own ngspice runs fail, when a block run fails, a response is not settled, the model's own
 consistency checks fail (PDA_MAX_V, the chain inside the peak distortion's bounds), the dm path's
 pulse departs from the FFT of the channel's S21 by more than PULSE_FFT_MAX of its swing on either
 channel (`check_fft`), or a figure is not finite.
@@ -184,6 +189,28 @@ def check_vref_dac(r):
 def fail(msg):
     print(f"model: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def untrained(reason, readings, cost):
+    """The bench's end when the Vref check decided that the DAC cannot serve (check_vref_dac
+    raised): a training failure. No Vref code places the slicers' threshold in the receive swing's
+    middle band, so the lane cannot train its Vref, and a lane that does not train carries no data:
+    its eye is none. Prints the reason, the check's readings, vref_dac_ok = 0 and the rows' eye
+    figures as 0 (no trained eye), which fail their rows, and exits 0: the run ran and decided. A
+    check that could not run (its ngspice run failed) is not this: `fail`."""
+    print(f"model: training failure: {reason}; the lane cannot train its Vref, so it has no "
+          f"trained eye: the eye widths and heights are 0", file=sys.stderr, flush=True)
+    figs = {"vref_dac_ok": 0, "cpu_s_vref_check": float(cost["cpu_s"])}
+    for k in ("swing_lo_v", "swing_hi_v"):
+        v = readings.get(k)
+        if isinstance(v, (int, float)) and math.isfinite(v):
+            figs[k] = float(v)
+    for chan in blocks.CHANNELS:
+        figs[f"eye_width_{chan}_ui"] = 0.0
+        figs[f"eye_height_{chan}_mv"] = 0.0
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    sys.exit(0)
 
 
 def train_us(cycles):
@@ -385,11 +412,14 @@ def main():
     try:
         vr, vr_cost = blocks.run_vref_check(run_dir / "vref_check", os.environ["SIGNOFF_CORNER"],
                                             log=lambda s: print(s, flush=True))
-        vfigs = check_vref_dac(vr)
     except KeyError as e:
         fail(f"${e.args[0]} is not set (run through signoff)")
     except (RuntimeError, ValueError) as e:
-        fail(f"training failure: {e}")
+        fail(f"the Vref check did not run: {e}")
+    try:
+        vfigs = check_vref_dac(vr)
+    except ValueError as e:
+        untrained(str(e), vr, vr_cost)
     print("model: Vref check passed: " + ", ".join(f"{k} {v:.4f}" for k, v in vfigs.items())
           + f" (band {', '.join(f'{x:.4f}' for x in vref_band(vfigs['swing_lo_v'], vfigs['swing_hi_v']))}), "
           f"{vr_cost['cpu_s']:.1f} CPU s", flush=True)
@@ -413,7 +443,7 @@ def main():
     # the slicer's decision instant: its aperture delay, measured by the training at this corner
     res["aperture"] = record["aperture_s"]
     (run_dir / "blocks.json").write_text(json.dumps(res))
-    figs = dict(vfigs)
+    figs = dict(vfigs, vref_dac_ok=1)
     figs["cpu_s_vref_check"] = vr_cost["cpu_s"]
     figs["aperture_ps"] = 1e12 * record["aperture_s"]
     for tag, c in res["cost"].items():

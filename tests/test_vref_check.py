@@ -251,9 +251,10 @@ def test_check_codes_have_no_tap():
         assert [bits[f"odt_en{i}"] for i in range(18)] == lane.side_code(c["odt_code"])
 
 
-def test_bench_fails_on_the_check_before_its_training(tmp_path, monkeypatch, capsys):
-    """The bench runs the check first: a DAC above the swing ends it (exit 1, a training failure
-    with the reason) before the training is called; a check run that fails ends it the same way."""
+def test_bench_ends_untrained_on_the_check_before_its_training(tmp_path, monkeypatch, capsys):
+    """The bench runs the check first: a DAC above the swing is a training failure decided before
+    the training is called: the reason, vref_dac_ok 0 and every row's eye figure 0 (no trained eye),
+    exit 0; a check run that fails (its ngspice run) ends the bench with exit 1, no figures."""
     import lanetrain
     for k, v in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", "h"),
                  ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "0.7")):
@@ -267,9 +268,14 @@ def test_bench_fails_on_the_check_before_its_training(tmp_path, monkeypatch, cap
     monkeypatch.setattr(blocks, "run_vref_check", lambda *a, **k: (bad, {"cpu_s": 1.0}))
     with pytest.raises(SystemExit) as e:
         model_bench.main()
-    assert e.value.code == 1
-    err = capsys.readouterr().err
-    assert "training failure" in err and "does not cover" in err
+    assert e.value.code == 0
+    out = capsys.readouterr()
+    assert "training failure" in out.err and "does not cover" in out.err
+    figs = dict(ln.split(" = ") for ln in out.out.splitlines() if " = " in ln)
+    assert figs["vref_dac_ok"] == "0"
+    for k in ("eye_width_long_ui", "eye_width_short_ui", "eye_height_long_mv", "eye_height_short_mv"):
+        assert float(figs[k]) == 0.0
+    assert float(figs["swing_hi_v"]) == pytest.approx(bad["swing_hi_v"])
 
     def crashed(*a, **k):
         raise RuntimeError("ngspice failed in block run vref_check (exit 1)")
@@ -277,4 +283,6 @@ def test_bench_fails_on_the_check_before_its_training(tmp_path, monkeypatch, cap
     with pytest.raises(SystemExit) as e:
         model_bench.main()
     assert e.value.code == 1
-    assert "training failure: ngspice failed" in capsys.readouterr().err
+    out = capsys.readouterr()
+    assert "the Vref check did not run: ngspice failed" in out.err
+    assert "eye_width_short_ui" not in out.out
