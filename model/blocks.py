@@ -204,17 +204,7 @@ def data_deck(chan, corner, header, netlist, vdd):
     static["mux_sb"] = ("tx", 0)
     static["ck_r"] = ("rx", 0)
     static["ck_f"] = ("rx", 0)
-    top = _supplies()
-    top.append("* cursor inputs: the serializer's last-stage cell with its select held, a passing")
-    for c in ("dpre", "dm", "dpost"):
-        top.append(f"xbuf_{c} 0 vbench {c}_src {c}_in BUFx4_ASAP7_75t_R")
-        top.append(f"cw_{c}_in {c}_in 0 {{wire_ff*cap_scale*1f}}")
-        top.append(f"xmux_{c} {c}_in mux_sb mux_s mux_sb {c} vdd 0 ser_mux2 mo=5 nt=5 ntp=8")
-    top.append(_lane_line("xtx"))
-    top.append(f"xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_{chan}")
-    top.append(_lane_line("xrx"))
-    top.append("cw_q_r q_r 0 {wire_ff*cap_scale*1f}")
-    top.append("cw_q_f q_f 0 {wire_ff*cap_scale*1f}")
+    top = _slice_top(chan)
     stim = ["* ---- events (written by model/blocks.py)"]
     src = {
         "dm": _step_points(times["dm_rise"], times["dm_fall"], vdd),
@@ -312,7 +302,10 @@ def _fine_edge(t_edge, v0, v1, edge=EDGE):
     return pts
 
 
-def _check_top():
+def _slice_top(chan):
+    """The top of a data run and of the Vref check's swing run: the supplies, each cursor input
+    through the serializer's last-stage cell with its select held, the lane's TX level, channel
+    `chan` and the lane's RX level, q_r and q_f with their wire loads."""
     top = _supplies()
     top.append("* cursor inputs: the serializer's last-stage cell with its select held, a passing")
     for c in ("dpre", "dm", "dpost"):
@@ -320,7 +313,7 @@ def _check_top():
         top.append(f"cw_{c}_in {c}_in 0 {{wire_ff*cap_scale*1f}}")
         top.append(f"xmux_{c} {c}_in mux_sb mux_s mux_sb {c} vdd 0 ser_mux2 mo=5 nt=5 ntp=8")
     top.append(_lane_line("xtx"))
-    top.append("xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_long")
+    top.append(f"xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_{chan}")
     top.append(_lane_line("xrx"))
     top.append("cw_q_r q_r 0 {wire_ff*cap_scale*1f}")
     top.append("cw_q_f q_f 0 {wire_ff*cap_scale*1f}")
@@ -358,7 +351,7 @@ def swing_deck(corner, header, netlist, vdd):
     saved = list(SWING_SAVED)
     ics = {lane.VREF_NET: vdd * (80 + codes["vref_code"]) / 160}
     text, info = _assemble("vref_swing", header, netlist, ("tx_drv.sp", "odt.sp", "rx_dq.sp"),
-                           ["chan_long.sp"], _check_top(), stim,
+                           ["chan_long.sp"], _slice_top("long"), stim,
                            {n: lv for n, (_, lv) in static.items()}, saved, ics, tstop, TMAX_VREF)
     return text, tstop, saved, info
 
