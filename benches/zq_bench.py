@@ -177,6 +177,15 @@ def node_margin_mv(r_up, r_dn, vddq):
 PHASE_NS = 12.0
 
 
+def level_lines():
+    """The zq level on its code, select and swap lines, zq_hi into a kit INVx1 (the synchronizer's
+    input), with the wire load on zq_hi and on the inverter's output."""
+    return ["xzq zq_pad " + " ".join(zqmeas.code_lines("pu_code")) + " " + " ".join(zqmeas.code_lines("pd_code"))
+            + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
+            "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
+            "cwqn qn 0 {wire_ff*cap_scale*1f}"]
+
+
 def level_deck(header, netlist, phases):
     """The zq level with its reference and clock; phases = [(zq_sel, zq_swap, pu, pd)] of PHASE_NS each."""
     tstop = PHASE_NS * len(phases)
@@ -202,10 +211,7 @@ def level_deck(header, netlist, phases):
     for n, levels in nets.items():
         out += [f"vs_{n} s_{n} 0 {pwl(levels)}", f"xb_{n} 0 vdd s_{n} {n} BUFx4_ASAP7_75t_R",
                 f"cw_{n} {n} 0 {{wire_ff*cap_scale*1f}}"]
-    out += ["xzq zq_pad " + " ".join(zqmeas.code_lines("pu_code")) + " " + " ".join(zqmeas.code_lines("pd_code"))
-            + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
-            "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
-            "cwqn qn 0 {wire_ff*cap_scale*1f}",
+    out += level_lines() + [
             ".control", f"tran 1p {tstop:.1f}n 0 2p uic",
             "let tlast = time[length(time) - 1]",
             f"if tlast lt {tstop * 0.999:.4f}e-9", 'echo "zq: the transient stopped early"', "quit", "end"]
@@ -383,10 +389,7 @@ def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, ste
         # ctl_inv inverts: its input at 0 puts the line at vdd
         out += [f"vs_{n} s_{n} 0 {{{'0' if lev else 'vdd'}}}", f"xb_{n} s_{n} {n} vdd 0 ctl_inv mo=1",
                 f"cw_{n} {n} 0 {{wire_ff*cap_scale*1f}}"]
-    out += ["xzq zq_pad " + " ".join(zqmeas.code_lines("pu_code")) + " " + " ".join(zqmeas.code_lines("pd_code"))
-            + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
-            "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
-            "cwqn qn 0 {wire_ff*cap_scale*1f}",
+    out += level_lines() + [
             ".control", f"tran 1p {tstop:.1f}n 0 {step_ps:g}p" + (" uic" if start == "ramp" else ""),
             "let tlast = time[length(time) - 1]",
             f"if tlast lt {tstop * 0.999:.4f}e-9", 'echo "zq: the transient stopped early"', "quit", "end"]
