@@ -3,6 +3,8 @@
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the logic's lint and builds, the project's tests, then `signoff run` whole
+#   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
+#                 plot docs/img/fext_margin.png
 # Every ngspice run uses one thread; benches run through `signoff sim`.
 
 SHELL      := /bin/bash
@@ -16,7 +18,7 @@ SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
 
-.PHONY: all cells channels venv lane eye check test signoff clean logic
+.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep
 
 all: cells channels
 
@@ -52,6 +54,19 @@ EYERUN     := build/signoff/bytepodslice/spec/lane/tt
 EYENOTE    ?= make check (signoff run), lane at tt, commit $(shell git rev-parse --short HEAD)
 eye:
 	$(PY) benches/eye_plot.py $(EYERUN)/eye.npz docs/img/eye_long_tt.png "$(EYENOTE)"
+
+# The routing margin (beyond the specification, not in CI): the long channel's eye width at 1e-12
+# against its far-end imbalance k_C - k_L (benches/fext_sweep.py), at tt and ss. -j 1 runs the two
+# corners one after the other (each runs two ngspice processes at a time); signoff sim empties its out
+# folder first, hence one call for both. Then the plot, whose title names the command, the corners and
+# the commit (with -dirty when the working tree differs from it).
+FEXTRUN    := build/signoff/bytepodslice.sim.fext_sweep/spec/fext_sweep
+FEXTCMD    := signoff sim $(CONFIG) fext_sweep --corner tt,ss -j 1
+fext_sweep: venv all
+	$(FEXTCMD)
+	$(PY) benches/fext_sweep.py --plot docs/img/fext_margin.png \
+	  "$(FEXTCMD), corners tt and ss, commit $(shell git describe --always --dirty --abbrev=7)" \
+	  $(FEXTRUN)/tt $(FEXTRUN)/ss
 
 # ---- The logic (rtl/): Verilator's lint of byte_top (every module under it), yosys read_slang of
 # every file (synthesisable), and the trainer's Verilator build of seq + alu into build/logic/train

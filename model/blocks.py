@@ -175,10 +175,15 @@ def event_times(chan):
     return out, t
 
 
-def data_deck(chan, corner, header, netlist, vdd):
-    """Text of the data run's deck on channel `chan` ('long' or 'short'), and its stop time."""
+def data_deck(chan, corner, header, netlist, vdd, channel_file=None):
+    """Text of the data run's deck on channel `chan` ('long' or 'short'), and its stop time.
+    channel_file: the file that defines the subcircuit chan_{chan} (default: the committed
+    channels/chan_{chan}.sp); another file, e.g. a variant of model/channel.py's parameters, is
+    included in its place."""
     if chan not in CHANNELS:
         raise ValueError(f"no channel {chan!r}")
+    # an absolute path, which _assemble's ROOT / "channels" / name leaves as it is
+    chan_file = f"chan_{chan}.sp" if channel_file is None else str(pathlib.Path(channel_file).resolve())
     codes = lane.codes(corner)
     bits = lane.code_bits(codes)
     times, tstop = event_times(chan)
@@ -218,7 +223,7 @@ def data_deck(chan, corner, header, netlist, vdd):
     levels = ("tx_drv.sp", "odt.sp", "rx_dq.sp")
     saved = ["dpre", "dm", "dpost", "pad_tx", "pad_rx", lane.VREF_NET] + [f"{n}_near" for n in NEIGHBOURS]
     ics = {lane.VREF_NET: vdd * (80 + codes["vref_code"]) / 160}
-    text, info = _assemble(f"data_{chan}", header, netlist, levels, [f"chan_{chan}.sp"], top, stim,
+    text, info = _assemble(f"data_{chan}", header, netlist, levels, [chan_file], top, stim,
                            {n: lv for n, (_, lv) in static.items()}, saved, ics, tstop, TMAX_DATA)
     return text, tstop, saved, info
 
