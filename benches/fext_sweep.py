@@ -302,11 +302,17 @@ def main():
     try:
         timing = blocks.read_timing_run(out["timing"][0], vdd, sent, dly_list, windows)
         timing["channel"] = CHAN
+        data = {tag(d): blocks.read_data_run(out[tag(d)][0], CHAN, vdd) for d in IMBALANCES}
+        # what the block runs gave, as the model bench keeps it (blocks.json), one data run a d
+        (run_dir / "blocks.json").write_text(json.dumps(
+            {"corner": corner, "vdd": vdd, "codes": lane.codes(corner), "timing": timing,
+             "data": data, "cost": {k: {"cpu_s": o[1], "newton_iterations": o[2]}
+                                    for k, o in out.items()}}))
         alu = None
         for d in IMBALANCES:
-            w, cpu, _ = out[tag(d)]
+            cpu = out[tag(d)][1]
             res = {"corner": corner, "vdd": vdd, "codes": lane.codes(corner),
-                   "data": {CHAN: blocks.read_data_run(w, CHAN, vdd)}, "timing": timing}
+                   "data": {CHAN: data[tag(d)]}, "timing": timing}
             cache = {} if alu is None else {"alu": alu}
             c = choose.choose(res, CHAN, crosstalk=True, pre_tap=True, cache=cache)
             alu = cache["alu"]
@@ -318,7 +324,8 @@ def main():
             chosen[tag(d)] = {"d": d, "eye_width_ui": c["eye_width_ui"],
                               "eye_height_v": c["eye_height_v"], "tap_pre_db": c["tap_pre_db"],
                               "tap_post_db": c["tap_post_db"], "vref_code": c["vref_code"],
-                              "worst_skews_ps": list(c["worst_skews_ps"]), **infos[d]}
+                              "worst_skews_ps": [float(x) for x in c["worst_skews_ps"]],
+                              **infos[d]}
             log(f"fext_sweep: {tag(d)}: eye width {c['eye_width_ui']:.3f} UI, "
                 f"{1e3 * c['eye_height_v']:.1f} mV")
         check_figures(figs)
