@@ -52,6 +52,7 @@ import math
 import os
 import pathlib
 import sys
+import textwrap
 import threading
 import tomllib
 
@@ -370,8 +371,11 @@ def plot(out, note, run_dirs):
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=80)
     for (corner, ds, ws), col in zip(runs, ("C0", "C3", "C2", "C1")):
         ax.plot([1e3 * d for d in ds], ws, "o-", color=col, lw=1.4, ms=4, label=f"{corner}")
+        for d, w in zip(ds, ws):
+            ax.annotate(f"{w:.3f}", (1e3 * d, w), textcoords="offset points", xytext=(0, 5),
+                        ha="center", fontsize=6, color=col)
     ax.axhline(lim, color="k", lw=0.9, ls="--")
-    ax.text(-19.8, lim + 0.005, f"{lim:g} UI (row eye_width_long)", fontsize=7, va="bottom")
+    ax.text(-20.8, lim + 0.005, f"{lim:g} UI (row eye_width_long)", fontsize=7, va="bottom")
     for d, lab in ((COMMITTED_D, "committed channel\n(k_C = k_L = 0.08)"),
                    (OLD_D, "old normalisation\n(C_m = 0.08 C_g)")):
         ax.axvline(1e3 * d, color="0.5", lw=0.8, ls=":")
@@ -380,8 +384,9 @@ def plot(out, note, run_dirs):
     ax.set_xlim(-21, 1)
     ax.set_xlabel("far-end imbalance k_C - k_L (thousandths)")
     ax.set_ylabel("eye width at 1e-12 (UI)")
+    ax.set_ylim(0.0, max(0.5, max(max(r[2]) for r in runs) + 0.05))
     ax.set_title("Long channel, both neighbours, model: eye width at 1e-12 against k_C - k_L\n"
-                 f"{note}", fontsize=8)
+                 + textwrap.fill(note, 100), fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
