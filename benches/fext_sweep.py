@@ -313,7 +313,8 @@ def main():
         for d in IMBALANCES:
             cpu = out[tag(d)][1]
             res = {"corner": corner, "vdd": vdd, "codes": lane.codes(corner),
-                   "data": {CHAN: data[tag(d)]}, "timing": timing}
+                   "data": {CHAN: data[tag(d)]}, "timing": timing,
+                   "aperture": record["aperture_s"]}     # the slicer's decision instant (training)
             cache = {} if alu is None else {"alu": alu}
             c = choose.choose(res, CHAN, crosstalk=True, pre_tap=True, cache=cache)
             alu = cache["alu"]
