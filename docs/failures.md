@@ -342,6 +342,15 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   of m fingers carried one 12 mV draw as if it were one device. Fix: a group of m parallel fingers draws
   sigma / sqrt(m) (the mean of m devices); each seed's table is the transfer scaled through its own two
   measured points (code 0 and the first trim found) and the logic searches it again.
+- Symptom: the slicer bench's trim transfer depended on how many slicers shared its deck (code -31
+  read 87.8 mV with the first pass's 33 slicers, 93.8 mV with 7), and deciding at an earlier clock edge
+  moved it again (54.7 mV). Cause: one kit TIEHI and one TIELO drove the trim pins, the dly_cells'
+  selects and the latches' clocks of every slicer in the deck; at tt the tie-high net read 0.39 / 0.60 /
+  0.70 V at the first three clock edges (vdd 0.7 V) and 0.62 to 0.75 V after them, so each slicer's trim
+  was still charging when it decided. Fix: a tie pair of its own for each slicer, started at its rails
+  (benches/slicer_bench.py slicer_lines, slicer_ics; the aperture deck and the lane's training passes
+  share it); the decision under test then comes at the second clock edge, and the bench's CPU fell by a
+  third (654 against 944 CPU-s at tt).
 
 ## The statistical model (model/, bench model)
 
@@ -385,6 +394,14 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   -25 / +26 mV for a one-UI pulse of VDD behind 40 ohm, on the long channel) the long channel's eye at
   1e-12 is 0.173 UI at tt and closed at ss and ff; with intersymbol interference, 2 mV and 0.6 ps alone it is
   0.597 UI at tt and 0.346 UI at ss on the fixed codes (row eye_width_long).
+- Symptom: with the model bench's Vref check failing the bench on the planted Vref DAC slip, signoff
+  reported the row eye_width_short as "gave no value" (the bench exited 1), which it counts as a crash,
+  not a catch. Cause: a training failure that the check decides was reported like a run that could not
+  be made. Fix: a DAC that the check finds cannot serve ends the bench with the reason, vref_dac_ok = 0
+  and the rows' eye widths 0 (no trained eye) and exit 0 (`untrained`); a check whose own ngspice run
+  fails still exits 1. With the slip: eye_width_short 0 UI at tt and ff, the row missed (`signoff sim
+  signoff/bytepodslice.toml model --corner tt,ff` on a clean clone of df28ceb with the patch applied; 107 s
+  and 423 s of wall time, the Vref check's ngspice runs 146 and 453 CPU-s).
 
 ## The lane on trained codes (benches/lane.py, benches/lanetrain.py)
 
@@ -394,6 +411,15 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   `import lane` loaded a second copy of the file, and the trained codes went into that copy's table.
   Fix: lane.py enters itself as the module `lane` before it runs, and the run fails unless the deck's
   code table equals the trained codes.
+- Symptom: with every wire load doubled at ss the lane erred on one bit of 256 while its eye at the
+  strobes was 88.2 mV (the `.ci/run` of 15d2343). Cause: the eye was read, and the DQS code trained, at
+  each strobe's 50 % crossing, but the StrongARM decides later: the failing bit's slicer input was
+  -24.6 mV at the crossing and -0.6 mV 9 ps later. Fix: the slicer's aperture delay (an input step moved
+  across the clock edge; benches/aperture.py) is measured in every training, and the lane's eye, the
+  model's eye at the lane's pattern and the DQS code's choice are all at the decision instants (crossing
+  plus that delay). The lanes at doubled wire loads keep the fixed DQS code chosen at the nominal load,
+  so at ss their eye at the decision instants is 74.9 mV against 90.7 mV at the crossings (pending
+  eye_height_wire2x) until they are retrained at that load.
 
 ## The neighbours launched as the victim (model/xtalk.py, benches/lane.py)
 
