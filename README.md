@@ -379,6 +379,29 @@ and 0.059.
 
 ![channel loss](docs/img/channel_loss.png)
 
+The routing margin (beyond the specification; `make fext_sweep`, not run in CI): the long channel's
+eye width at 1e-12 with both neighbours' crosstalk (model, worst over the byte's skew budget, on the
+taps, Vref and codes chosen on each eye) against the channel's far-end imbalance k_C - k_L, with k_L
+= 0.08 and k_C = 0.08 + d (the through loss refitted to 10.000 dB for each). Each point is a data
+run of the long channel on that variant (benches/fext_sweep.py, the model bench's training and
+choice); the tt corner ran on a clean tree of d510e75 and the ss corner on 95870c5, which differ
+only in the plot's code and the tests (`signoff sim signoff/bytepodslice.toml fext_sweep --corner
+tt,ss -j 1`, 112 minutes of wall time on a loaded machine).
+
+| d = k_C - k_L | 0 (these channels) | -0.005 | -0.011 (the earlier C_m = 0.08 C_g) | -0.015 | -0.02 |
+|---|---|---|---|---|---|
+| chan_long FEXT at 8 GHz | -39.4 dB | -26.3 dB | -19.9 dB | -17.0 dB | -13.6 dB |
+| eye width at tt / ss | 0.582 / 0.525 UI | 0.454 / 0.404 UI | 0.299 / 0.251 UI | 0.199 / 0.146 UI | 0 / 0 UI |
+| vertical eye at tt / ss | 62.1 / 52.5 mV | 60.9 / 49.6 mV | 50.1 / 37.6 mV | 22.6 / 11.5 mV | closed |
+
+The row's 0.35 UI holds down to an imbalance of about -0.009 at tt and -0.007 at ss (read by straight
+lines between the measured points): a board that routes the byte as microstrip, or a stripline whose
+dielectric is inhomogeneous enough to part k_C from k_L by more than that, needs more spacing than
+the 0.08 coupling assumes. At d = -0.011 the sweep gives the model bench's figures of the earlier
+channel again (0.299 / 0.250 UI in the `.ci/run` of 15d2343).
+
+![eye width against the far-end imbalance](docs/img/fext_margin.png)
+
 ### The statistical model (model/, bench `model`)
 
 The model is fed at each corner by three transistor runs of that corner (`model/blocks.py`, through
