@@ -602,11 +602,25 @@ measures tx_drv.
 | `zq` (83b9e6c) | replica pull-up / pull-down at code 80; at code 127 | 240.13 / 240.14 ohm; 151.05 / 151.12 ohm | 315.26 / 305.84 ohm; 198.17 / 192.50 ohm | 183.57 / 187.14 ohm; 115.50 / 117.79 ohm |
 | | codes nearest 240 ohm, pull-up / pull-down; the level's decisions through mux and comparator at the crossing codes | 80 / 80; right | 105 / 102; right | 61 / 62; right |
 | `zq` (d003f87, with `zq_swap`) | the same codes; the level's decisions at the crossing codes straight and with the comparator's inputs exchanged (eight phases) | 80 / 80; right in every judged phase, the swapped ones the inverse | 105 / 102; the same | 61 / 62; the same |
+| `zq` (2b40d98 at tt and ss, 9c94638 at ff; the comparator with its fixed-seed mismatch) | the chopped search on the level's transistors, every decision a run of the whole level: pull-up straight / swapped / mean (rounded up) | 75 / 84 / 80 | 98 / 111 / 105 | 58 / 64 / 61 |
+| | pull-down straight / swapped / mean, against the pull-up copy at that mean | 84 / 75 / 80 | 108 / 96 / 102 | 65 / 59 / 62 |
+| | means from the table's nearest codes (zq_pu_chop_err_codes, zq_pd_chop_err_codes); the search's CPU | 0 / 0 codes; 161 CPU-s | 0 / 0 codes; 165 CPU-s | 0 / 0 codes; 211 CPU-s |
 | `driver` (`.ci/run` of 15d2343) | the byte's ZQ comparator offset with its fixed-seed mismatch (`zq_bench.cmp_offset`) | -10.82 mV | -11.82 mV | -10.59 mV |
 | | ZQ codes from the logic's chopped search, pull-up / pull-down | 80 / 80 | 105 / 102 | 61 / 62 |
 | | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 39.98 / 39.89 ohm | 40.08 / 40.18 ohm |
 | | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 59.96 / 59.84 ohm | 59.63 / 60.76 ohm |
 | | de-emphasis: worst error over 0..6 dB; at the 6 dB setting (rows deemph_accuracy, deemph_range) | 0.21 dB (4.79 dB at 5); 6.02 dB | 0.19 dB (at 6); 5.81 dB | 0.23 dB (4.77 dB at 5); 5.95 dB |
+
+The chopped search on transistors: each pass is `rtl/seq.sv`'s bisection (codes 0 and 127 first,
+then from 63 down, the decision zq_hi inverted while swapped) with each decision read from a short
+ngspice run of the whole zq level (replica, reference, zq_mux, zq_swap and the mismatched zq_cmp, its
+code, select and swap lines static behind ctl_inv cells), three clock edges read a decision
+(`benches/zq_bench.py` search_pass, chopped_search). Straight and swapped passes land about nine codes
+either side of the table's code, the comparator's offset of about -11 mV, and their means land on
+it at every corner; the bench fails when a mean lies more than one code from it. Those rows are
+`signoff sim signoff/bytepodslice.toml zq --corner C` in a clone at the commits named (the branch that
+brought the search, before its merge), not rerun on a clean clone of this version; the zq bench has
+no row, so `.ci/run` does not run it.
 
 Runs: `signoff sim signoff/bytepodslice.toml BENCH --corner C` for zq_cmp and zq (at 83b9e6c, before the
 comparator's swap; the zq rows with the swap by `signoff sim signoff/bytepodslice.toml zq --corner
