@@ -2,7 +2,7 @@
 #   make          build everything from source: cell netlists from xschem, channel subcircuits
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
-#   make check    the logic's lint and builds, the project's tests, then `signoff run` whole
+#   make check    the logic's lint and builds, then the project's tests beside `signoff run` whole
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -90,10 +90,21 @@ test: venv all
 # for a slot. With twice the cores they started 20 minutes in (the .ci/run of 9e0db86), once the
 # driver and tx runs ahead of them had ended; the work is the same, and each ngspice run stays one thread.
 JOBS       ?= $(shell echo $$(( 2 * $$(nproc) )))
+SIGNOFF_RUN ?= signoff run -j $(JOBS) $(CONFIG)
 signoff: venv all
-	signoff run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF_RUN)
 
-check: logic test signoff
+# The project's tests run beside the sign-off (they take about 4 minutes of one core, which CI's
+# time could not spare in front of it); their output follows the sign-off's, and the target fails
+# when either fails.
+check: logic venv all
+	@mkdir -p build
+	@$(MAKE) --no-print-directory test > build/pytest.log 2>&1 & tp=$$!; \
+	$(MAKE) --no-print-directory signoff; rs=$$?; \
+	wait $$tp; rt=$$?; \
+	echo "== the project's tests (run beside the sign-off; build/pytest.log)"; cat build/pytest.log; \
+	echo "make check: tests exit $$rt, sign-off exit $$rs"; \
+	test $$rs -eq 0 && test $$rt -eq 0
 
 clean:
 	rm -rf build

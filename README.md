@@ -460,24 +460,31 @@ skew over a whole UI and prints the scan; each row's figure is the worst over ev
 neighbours' skews within the budget, and the tap (pre and post, through the ALU's own mapping),
 Vref and the DQS delay code are chosen on that eye (`model/choose.py`).
 
-The model bench in `.ci/run` on a clean clone of commit 15d2343 (this version; at tt and ff every eye
-width and code equals that of the `.ci/run` of 0662020, on the same ZQ codes):
+The model bench in `.ci/run` on a clean clone of commit c77180e (this version: the re-normalised
+channels, the decision instants, one neighbour step for both neighbours in the data runs):
 
-| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | codes chosen, long / short: pre and post tap, Vref, DQS delay | CPU s: data_long, data_short, timing |
-|---|---|---|---|---|---|
-| tt | 0.299 UI (+10 / +10 ps) | 0.611 UI | 0.739 UI | 0 / 5 dB, 36, 47 / 0 / 1 dB, 33, 53 | 653.5, 221.9, 313.7 |
-| ss | 0.250 UI (+10 / +10 ps) | 0.558 UI | 0.703 UI | 0 / 5 dB, 37, 33 / 0 / 1 dB, 33, 37 | 654.1, 222.7, 286.4 |
-| ff | 0.338 UI (+10 / -10 ps) | 0.665 UI | 0.754 UI | 0 / 5 dB, 35, 50 / 0 / 2 dB, 32, 15 | 689.0, 230.7, 339.4 |
+| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | vertical eye at 1e-12, long / short | codes chosen, long / short: pre and post tap, Vref, DQS delay | slicer aperture delay | CPU s: data_long, data_short, timing |
+|---|---|---|---|---|---|---|---|
+| tt | 0.581 UI (+10 / +10 ps) | 0.630 UI | 0.792 UI | 62.1 / 249.3 mV | 0 / 5 dB, 36, 41 / 0 / 1 dB, 33, 50 | 3.97 ps | 718.8, 259.7, 415.5 |
+| ss | 0.524 UI (+10 / +10 ps) | 0.573 UI | 0.763 UI | 52.5 / 236.0 mV | 0 / 5 dB, 37, 28 / 0 / 1 dB, 34, 53 | 4.83 ps | 755.0, 270.8, 383.9 |
+| ff | 0.614 UI (+10 / +10 ps) | 0.662 UI | 0.813 UI | 74.6 / 250.5 mV | 0 / 5 dB, 34, 45 / 0 / 2 dB, 32, 59 | 2.52 ps | 737.0, 264.7, 443.6 |
 
-The long channel misses at every corner (row eye_width_long, at least 0.35 UI: **open**; its attempts in
-docs/attempts/eye_width_long.md; 0.278 / 0.230 / 0.307 UI with the pre-tap ramp, at 1614841). With the
-model's correction under dense data (branch model2, not carried: docs/attempts/model_agreement.md) the
-row read 0.366 / 0.342 / 0.366 UI. The short channel meets its row with a wide margin
-(eye_width_short: **met**). The long lanes at the nominal load choose the same long-channel codes on
-their own block runs (the table in "The lane" above). The pulse-against-FFT check reads 0.026 to 0.053
-of the swing (the bench fails above 0.08); training from reset 7.5 us at every corner (7491 cycles of
-the 1 GHz word clock, each ZQ search in two passes; training_time, at most 25 us: **met**). The tables that follow are the model before the neighbours were launched as
-the victim, kept for the figures they name.
+Both rows are **met** at every corner (eye_width_long, eye_width_short: at least 0.35 UI). On the
+channels as built until commit 9908439 (C_m = 0.08 C_g, k_C - k_L = -0.011) the long channel read
+0.299 / 0.250 / 0.338 UI in the `.ci/run` of 15d2343 (docs/attempts/eye_width_long.md, six attempts);
+the neighbours now cost about 0.05 UI where they cost about 0.3 ("Channels" above, and the routing
+margin there). The DQS codes are chosen on the decision instants (each strobe's crossing plus the
+slicer's aperture delay, which each model bench run measures in its training): at ss 28 against
+33 on the crossings at 15d2343, the strobes' decision instants then -0.1 and +2.0 ps from the eye's
+centre. Before its training the bench checks the Vref DAC against the receive swing on transistors
+(DAC 0.350 to 0.626 V at codes 0 and 63 against a swing of 0.286 to 0.700 V at tt; 0.332 to 0.594
+against 0.263 to 0.665 V at ss; 0.367 to 0.657 against 0.307 to 0.735 V at ff: the middle half of the
+swing is within the DAC's range with 29 to 47 mV to spare). The pulse-against-FFT check reads 0.023
+to 0.055 of the swing (the bench fails above 0.08); training from reset 7.5 us at every corner (7491
+cycles of the 1 GHz word clock, each ZQ search in two passes; training_time, at most 25 us:
+**met**). Each model bench run took 53 to 56 minutes of wall time and 33 CPU-minutes in that `.ci/run`.
+The tables that follow are the model before the neighbours were launched as the victim, kept for the
+figures they name.
 
 #### The model before the neighbours were launched as the victim
 
