@@ -705,6 +705,8 @@ def main(argv):
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     bench = "lane" if CHANNEL == "long" else "lane_short"
+    if not (CHANNEL == "long" and nominal_load(corner, float(env("SIGNOFF_WIRE_FF")))):
+        runcost.behind_the_long_lanes()   # the long lanes at the nominal load first (benches/runcost.py)
     rows = rows_served(bench, corner, float(env("SIGNOFF_WIRE_FF")))
     print(f"lane: this run serves the rows {', '.join(r for r, _ in rows) or '(none)'}", flush=True)
     # Training at this corner and load (benches/lanetrain.py): 1-3, the ZQ codes, the ALU's enables

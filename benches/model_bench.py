@@ -389,6 +389,7 @@ def main():
         return
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
+    runcost.behind_the_long_lanes()   # the long lanes first (benches/runcost.py)
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         fail("$SIGNOFF_DIR is not set (run through signoff)")

@@ -19,6 +19,7 @@ which `signoff run` runs side by side.
 | 8 | 0662020 | every lane at the nominal load makes its own block runs (its channel's data run and a timing run on that channel) before its deck and takes the model's choice (the three short lanes newly; the long lanes' block runs were made beside their decks before); the data runs one window shorter (no dpre event); the vertical eye by bisection (the model's choice a quarter of its CPU) | 108.6 minutes (6517 s; its spec check 5128 s, the faults 1141 s), alone on the machine | long decks 5.4 to 7.0 CPU-s a bit, short 5.3 to 6.2; the long lanes' block runs 1,041 to 1,122 CPU-s and the short lanes' 544 to 604, before their decks; the model bench at tt ended 35 minutes in (51 before) |
 | 8 (landing) | c46bf86 | the same benches, with the docs and the folding of repeats after 0662020 (CI of the landing) | 86.9 minutes (5212 s), passed | |
 | 9 | 15d2343 | the byte's ZQ comparator offset measured in every training (the lanes, the model, driver and tx benches: one ngspice run of 482 ns, beside the slicer runs in the lanes' training), the chopped ZQ search (twice the ZQ decisions, in the logic's model only), the tx bench's own ZQ training and ALU run before its deck | 117.2 minutes (7034 s; its spec check 5561 s, the faults 1241 s), alone on the machine | long decks 5.9 to 8.2 CPU-s a bit (at tt and ff 7.7 and 8.2 on the decks and codes that gave 5.4 to 7.0 in attempt 8; why was not measured), short 5.7 to 6.6; the long lanes at the nominal load ended 84 to 92 minutes in, every other run by 79 |
+| 10 | c77180e | the renormalised channels, the slicer's aperture delay measured in every training and in the slicer bench (one ngspice run of about 27 CPU-s quiet, 18 runs), the model bench's Vref check before its training (about 75 CPU-s quiet) and, on the fault, its end there instead of the whole model; one neighbour step for both neighbours in every data run (Newton iterations -14 %); the slicer bench's passes reworked (each slicer its own tie cells; 654 against 944 CPU-s at tt on a quieter machine); every bench printing its own wall and CPU time (scripts/ci_table.py) | TOTAL_PLACEHOLDER | long nominal-load lanes 108 to 112 minutes of wall time, 66 CPU-minutes each (deck 2,420 to 2,600 CPU-s, 7.6 to 8.1 CPU-s a bit); every other run by 102 minutes |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7, 8 and 9 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
