@@ -45,13 +45,13 @@ eye_width_short and training_time are the model's.
 |---|---|---|---|---|---|---|
 | prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI c77180e |
 | prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI c77180e |
-| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | FF_ERR | met | CI c77180e |
-| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | FF_BITS | met | CI c77180e |
+| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI c77180e |
+| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI c77180e |
 | prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI c77180e |
 | prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI c77180e |
 | eye_height | slicer-input eye height at the decision instants at least 80 mV | - | 111.6 mV | - | met | CI c77180e |
 | energy | TX plus RX energy at most 1.5 pJ/bit | 0.821 pJ/bit | - | - | met | CI c77180e |
-| model_agreement | model against transistor eye height at most 20 % | 4.0 % | 5.6 % | FF_MOD | met | CI c77180e |
+| model_agreement | model against transistor eye height at most 20 % | 4.0 % | 5.6 % | 0.3 % | met | CI c77180e |
 | tx_latency | last mux clock edge to pad at most 90 ps | - | 74.92 ps | - | met | CI c77180e |
 | pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI c77180e |
 | pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI c77180e |
@@ -96,26 +96,26 @@ This version carries PRBS7 at 16 Gb/s through the long and the short channel wit
 block as transistors, on codes that the lane trained at each corner: ZQ codes, driver and ODT enables
 and slicer trims found by the sequencer RTL on that corner's replica, comparator and slicer runs (with
 fixed-seed mismatch on the slicers and on the ZQ comparator, whose offset the chopped ZQ search
-cancels), and the taps, Vref code and DQS delay code that the model chose on the lane's own block
-runs, written through the channel's register. Both channel neighbours are driven as the byte's other
-DQ bits (launched as the victim is: the driver's measured pad edges, the same tap, the victim's pad
-timing plus the worst skew of the byte's budget). In the `.ci/run` of 15d2343 on a clean clone: no
-error in 256 compared bits at tt, ss and ff on either channel, an eye of 98.0 mV at ss on the long
-channel (80 needed), and the model's eye at the lane's own pattern and strobes within 5.9 % of the
-transistors' at every corner; the driver meets 40 and 60 ohm within 10 % and every de-emphasis
-setting from 0 to 6 dB within 1 dB after ZQ at every corner; the short channel's statistical eye
-width at 1e-12 with both neighbours' crosstalk is well above 0.35 UI; the logic bench, its latencies
-and the reset test pass. The slicer's offset after the logic's trim over 20 mismatch runs met its
-rows in that run, but its figures are not yet cited from a clean run (to be taken from the next
-`.ci/run`; the table of "The slicer's offset over fixed-seed mismatch runs" below is from runs on a
-merge of branches not yet merged then, not from a clean clone).
+cancels), the slicer's aperture delay, and the taps, Vref code and DQS delay code that the model chose
+on the lane's own block runs, written through the channel's register. Both channel neighbours are
+driven as the byte's other DQ bits (launched as the victim is: the driver's measured pad edges, the
+same tap, the victim's pad timing plus the worst skew of the byte's budget). The channels' coupling is
+normalised as the field's crosstalk coefficients are (k_C = C_m / C_t = k_L = 0.08: homogeneous
+lines). Every eye is read at the slicers' decision instants. In the `.ci/run` of c77180e on a clean
+clone: no error in 256 compared bits at tt, ss and ff on either channel, an eye of 111.6 mV at ss on
+the long channel (80 needed, the stretch 100 met), and the model's eye at the lane's own pattern and
+decision instants within 5.6 % of the transistors' at every corner; the long and the short channel's
+statistical eye width at 1e-12 with both neighbours' crosstalk is at least 0.524 UI at every corner
+(0.35 needed); the driver meets 40 and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB
+within 1 dB after ZQ at every corner; the slicer's offset after the logic's trim over 20 mismatch runs
+is at most 6.9 mV; the logic bench, its latencies and the reset test pass, and both faults are caught.
 
-Open (`signoff/pending`): the long channel's eye width at 1e-12 with both neighbours' crosstalk
-(0.299 UI at tt, against 0.35), the long lane with doubled wire loads at ss and ff (1 and 9 errors of
-256 on the fixed codes; the ss eye at the strobes, 88.2 mV, meets its row), the retraining at that
-load, the DQS receiver's mismatch in the lane (with it the ss lane's delay chain dropped strobes), the
-OpenROAD flow, the channel-mode registers, the datasheet, two faults not built yet, and CI's time
-(117.2 minutes against the 30 aimed at).
+Open (`signoff/pending`): the long lane with doubled wire loads on the fixed codes chosen at the
+nominal load (1 and 14 errors of 256 at ss and ff; the ss eye at the decision instants 74.9 mV,
+against 80, though 90.7 mV at the crossings), the retraining at that load, the DQS receiver's
+mismatch in the lane (with it the ss lane's delay chain dropped strobes), both waiting for a
+half-rate strobe path; the OpenROAD flow, the channel-mode registers, the datasheet, two faults not
+built yet, and CI's time (see `ci_time`).
 
 ## Results
 
@@ -144,7 +144,7 @@ crossings is given beside it.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 80 / 80 | 5 / 5 (13.4 / 12.2 mV) | 5 dB, 36, 41, +10 / +10 ps | 3.97 ps | 0 / 256 | 119.2 mV (117.5) | 0.821 pJ/bit | 114.5 mV (4.0 %) | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**); model within 20 % (model_agreement: **met** at every corner) |
 | ss | 105 / 102 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 28, +10 / +10 ps | 4.83 ps | 0 / 256 | 111.6 mV (109.4) | 0.749 pJ/bit | 105.4 mV (5.6 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: **met**) |
-| ff | FF_ROW |
+| ff | 61 / 62 | 6 / 5 (13.4 / 12.2 mV) | 5 dB, 34, 45, +10 / +10 ps | 2.52 ps | 0 / 256 | 126.7 mV (125.8) | 0.913 pJ/bit | 126.4 mV (0.3 %) | |
 
 No pre tap is chosen at any corner. Against the `.ci/run` of 15d2343 (the channels with C_m = 0.08
 C_g, the eye at the crossings, DQS codes 47 / 33 / 50): 113.7 / 98.0 / 107.2 mV, the model within 4.4
