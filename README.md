@@ -36,7 +36,7 @@ Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of
 the stretch and flow rows included, with its figure at each corner the row runs at ('-': the row does
 not run at that corner). A row is **pending** when `signoff/pending` lists it (key
 `bytepodslice:spec:ROW`); every other row was met in the run named. "CI c77180e" is the `.ci/run` of
-commit c77180e on a clean clone (CI_MIN minutes on 8 cores, SIGNOFF_VERDICT). Rows marked "0.30 fF" run
+commit c77180e on a clean clone (126.3 minutes on 8 cores, past CI's 120; SIGNOFF OPEN, both faults caught). Rows marked "0.30 fF" run
 with every wire load doubled (`wire_ff` = 0.30, the stand-in for extraction). The sections below give
 each figure with its bench and run. Transistor rows are schematic simulations; eye_width_long,
 eye_width_short and training_time are the model's.
@@ -260,11 +260,16 @@ subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make
 the machine's cores (Makefile, JOBS): signoff starts one bench run a core in the rows' order, and with
 one a core the three lanes at doubled wire loads, whose rows come late, waited some 45 minutes behind
 the first six (20 minutes with twice the cores); every ngspice run is still one thread, and the
-benches' time limits leave room for it. `.ci/run` took 117.2 minutes on 8 cores at 15d2343, alone on
-the machine (spec check 92.7 minutes, faults 20.7; docs/attempts/ci_time.md), within 3 minutes of CI's
-hard limit of 120 (the landing of the version before took 86.9 minutes where this machine gave 108.6);
-on 2 cores it would not end inside CI's 120 (the runs that print their CPU seconds come to 522 CPU-minutes, besides the training,
-driver, tx and logic runs; estimated, not run).
+benches' time limits leave room for it. The project's tests run beside the sign-off, and every bench
+run but the three long-channel lanes at the nominal load lowers its own priority, so that those
+lanes' training, block runs and decks, the chain the sign-off ends on, take the cores first
+(benches/runcost.py). `.ci/run` took 126.3 minutes on 8 cores on a clean clone of c77180e (spec
+check 113.6 minutes, faults 7.2; 736 CPU-minutes of bench runs, each run's time in
+docs/attempts/ci_time.md), past CI's hard limit of 120 on that machine, which lost about 9 % of its
+time to its host and shared it with a lane run for the first 16 minutes; the tests beside the sign-off
+and the priorities came after that run and are not yet timed in a whole one (the landing of the
+version before took 103 minutes where this machine gave 117.2). On 2 cores it would not end inside
+CI's 120 (736 CPU-minutes; estimated, not run).
 
 ## More results
 
@@ -573,7 +578,7 @@ fails or an edge count is short, so a figure that is not in the table did not pr
 | `dqs_path` (39f7770) | pad crossing to ck_r, code 0 / 32; ck_r high time at code 0 | 135.1 / 196.1 ps; 62.3 ps (void: code 63 loses the first strobe) | 192.3 ps / void (codes 32 and 63 lose the first strobes) | 97.6 / 135.8 ps, code 63 177.0 ps; 62.8 ps (doubled wires: passes, range 91.9 ps) |
 | `div2` (e2d7807) | clock to q; q2 duty | 37.3 ps; 49.4 % | 51.7 ps; 49.1 % | 27.8 ps; 49.7 % |
 | `rx_demux` (e2d7807) | errors of the bits launched 20 to 80 ps after their strobe; slicer launch delays read without error (worse of ck_f at 56 and 69 ps) | 0 / 23; 1.7 to 106.8 ps | 0 / 23; 1.5 to 84.8 ps | 0 / 23 (scratch run of the bench script); 2.7 to 111.3 ps |
-| `tx` (`.ci/run` of 15d2343, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 75.03 ps (doubled wires: 86.73 ps) | |
+| `tx` (`.ci/run` of c77180e, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 74.92 ps (doubled wires: 86.59 ps) | |
 
 Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq` (their cells did not
 change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
@@ -610,7 +615,7 @@ measures tx_drv.
 | `zq` (2b40d98 at tt and ss, 9c94638 at ff; the comparator with its fixed-seed mismatch) | the chopped search on the level's transistors, every decision a run of the whole level: pull-up straight / swapped / mean (rounded up) | 75 / 84 / 80 | 98 / 111 / 105 | 58 / 64 / 61 |
 | | pull-down straight / swapped / mean, against the pull-up copy at that mean | 84 / 75 / 80 | 108 / 96 / 102 | 65 / 59 / 62 |
 | | means from the table's nearest codes (zq_pu_chop_err_codes, zq_pd_chop_err_codes); the search's CPU | 0 / 0 codes; 161 CPU-s | 0 / 0 codes; 165 CPU-s | 0 / 0 codes; 211 CPU-s |
-| `driver` (`.ci/run` of 15d2343) | the byte's ZQ comparator offset with its fixed-seed mismatch (`zq_bench.cmp_offset`) | -10.82 mV | -11.82 mV | -10.59 mV |
+| `driver` (`.ci/run` of 15d2343; the `.ci/run` of c77180e gave every impedance and de-emphasis figure below to the last digit printed) | the byte's ZQ comparator offset with its fixed-seed mismatch (`zq_bench.cmp_offset`) | -10.82 mV | -11.82 mV | -10.59 mV |
 | | ZQ codes from the logic's chopped search, pull-up / pull-down | 80 / 80 | 105 / 102 | 61 / 62 |
 | | 40 ohm setting pull-up / pull-down (rows pu_40, pd_40) | 39.97 / 39.95 ohm | 39.98 / 39.89 ohm | 40.08 / 40.18 ohm |
 | | 60 ohm setting pull-up / pull-down (rows pu_60, pd_60) | 60.33 / 60.31 ohm | 59.96 / 59.84 ohm | 59.63 / 60.76 ohm |
@@ -679,7 +684,7 @@ byte's registers, a training through them with eight lanes of slicers, PRBS7 thr
 with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
 bench `reset`) runs byte_top in Icarus and reads each of its 1256 output bits in reset and 99 ns after it.
 
-| run (the `.ci/run` of 15d2343 on a clean clone) | figures (row) |
+| run (the `.ci/run` of c77180e on a clean clone) | figures (row) |
 |---|---|
 | bench `logic` | failures = 0 (logic_bench: **met**), cases = 20 (logic_cases: **met**, at least 4), tx_latency_words = 1 (logic_tx_latency: **met**, at most 2), rx_latency_words = 2 (logic_rx_latency: **met**, at most 2) |
 | bench `reset` | unknown_outputs = 0 of output_bits = 1256 (reset_known: **met**) |
@@ -688,7 +693,7 @@ The latencies: from a word launched on the word clock to its first half on d is 
 word clock, counted as 1); from the first b word of a word to the edge at which rx_word carries it is 2
 to 4 cycles of 2 GHz with the word offset (2 word clocks at worst; the word clock reads rx_word half a
 word clock after that edge). Training from reset with one lane takes 7491 clocks of the 1 GHz word
-clock at every corner (7.5 us, the model bench's train_us in the `.ci/run` of 15d2343; the stretch row
+clock at every corner (7.5 us, the model bench's train_us in the `.ci/run` of c77180e; the stretch row
 training_time, at most 25 us, which the model's bench judges). By the counts of `rtl/seq.sv` a decision
 is 144 clocks (128 to settle, 15 votes, one to decide) and 7491 clocks are 52 decisions (7488 clocks)
 and 3 for the start and the ALU step: 36 ZQ decisions, 9 in each of the two passes (straight and

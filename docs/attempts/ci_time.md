@@ -19,7 +19,7 @@ which `signoff run` runs side by side.
 | 8 | 0662020 | every lane at the nominal load makes its own block runs (its channel's data run and a timing run on that channel) before its deck and takes the model's choice (the three short lanes newly; the long lanes' block runs were made beside their decks before); the data runs one window shorter (no dpre event); the vertical eye by bisection (the model's choice a quarter of its CPU) | 108.6 minutes (6517 s; its spec check 5128 s, the faults 1141 s), alone on the machine | long decks 5.4 to 7.0 CPU-s a bit, short 5.3 to 6.2; the long lanes' block runs 1,041 to 1,122 CPU-s and the short lanes' 544 to 604, before their decks; the model bench at tt ended 35 minutes in (51 before) |
 | 8 (landing) | c46bf86 | the same benches, with the docs and the folding of repeats after 0662020 (CI of the landing) | 86.9 minutes (5212 s), passed | |
 | 9 | 15d2343 | the byte's ZQ comparator offset measured in every training (the lanes, the model, driver and tx benches: one ngspice run of 482 ns, beside the slicer runs in the lanes' training), the chopped ZQ search (twice the ZQ decisions, in the logic's model only), the tx bench's own ZQ training and ALU run before its deck | 117.2 minutes (7034 s; its spec check 5561 s, the faults 1241 s), alone on the machine | long decks 5.9 to 8.2 CPU-s a bit (at tt and ff 7.7 and 8.2 on the decks and codes that gave 5.4 to 7.0 in attempt 8; why was not measured), short 5.7 to 6.6; the long lanes at the nominal load ended 84 to 92 minutes in, every other run by 79 |
-| 10 | c77180e | the renormalised channels, the slicer's aperture delay measured in every training and in the slicer bench (one ngspice run of about 27 CPU-s quiet, 18 runs), the model bench's Vref check before its training (about 75 CPU-s quiet) and, on the fault, its end there instead of the whole model; one neighbour step for both neighbours in every data run (Newton iterations -14 %); the slicer bench's passes reworked (each slicer its own tie cells; 654 against 944 CPU-s at tt on a quieter machine); every bench printing its own wall and CPU time (scripts/ci_table.py) | TOTAL_PLACEHOLDER | long nominal-load lanes 108 to 112 minutes of wall time, 66 CPU-minutes each (deck 2,420 to 2,600 CPU-s, 7.6 to 8.1 CPU-s a bit); every other run by 102 minutes |
+| 10 | c77180e | the renormalised channels, the slicer's aperture delay measured in every training and in the slicer bench (one ngspice run of about 27 CPU-s quiet, 18 runs), the model bench's Vref check before its training (about 75 CPU-s quiet) and, on the fault, its end there instead of the whole model; one neighbour step for both neighbours in every data run (Newton iterations -14 %); the slicer bench's passes reworked (each slicer its own tie cells; 654 against 944 CPU-s at tt on a quieter machine); every bench printing its own wall and CPU time (scripts/ci_table.py) | 126.3 minutes (7576 s by the shell: its spec check 6817 s, the faults 429 s, 5.5 minutes before the sign-off), SIGNOFF OPEN with both faults caught, past CI's 120; a lane run of this work shared the machine for the spec check's first 16 minutes and a test run for 7, and the machine's host took about 9 % of its time (top's steal) | the nominal-load long lanes 108.4 to 113.6 minutes of wall time and 66 to 73 CPU-minutes each (deck 40 to 46, block runs 19 to 20, training 5.3 to 5.5), the last to end; every other run by 102 minutes |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7, 8 and 9 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
@@ -74,3 +74,61 @@ The landing of attempt 8 took 86.9 minutes where this machine gave 108.6, and th
 where it gave 110.7: the landing's machine runs either way of this one, and attempt 9 leaves under 3
 minutes of CI's 120 here. What would cut it next, untried: fewer CPU seconds in the slicer bench (six
 runs of 740 to 810 CPU-s) and the neighbours' step run once for both neighbours in the data runs.
+
+Attempt 10, every bench run of the `.ci/run` of c77180e (`scripts/ci_table.py build/signoff/bytepodslice`,
+which `.ci/run` now prints: each run's wall and CPU minutes from its own log, `wall_s_run` and
+`cpu_s_run` of benches/runcost.py, and the parts the lanes and the model bench print; a fault's run is
+named by its folder):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 3.4 | 4.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 7.0 | 7.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 1.5 | 1.3 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 1.9 | 2.6 |  |  |  |
+| spec/driver/ff | 24.1 | 7.2 |  |  |  |
+| spec/driver/ss | 24.2 | 7.3 |  |  |  |
+| spec/driver/tt | 23.8 | 7.2 |  |  |  |
+| spec/lane/ff | 113.6 | 72.5 | 45.9 | 19.7 | 5.5 |
+| spec/lane/ff_wire_ff_0.3 | 81.5 | 50.1 | 44.5 |  | 5.4 |
+| spec/lane/ss | 108.4 | 66.2 | 40.3 | 18.7 | 5.3 |
+| spec/lane/ss_wire_ff_0.3 | 70.6 | 41.3 | 36.0 |  | 5.1 |
+| spec/lane/tt | 110.6 | 69.3 | 43.5 | 18.9 | 5.4 |
+| spec/lane/tt_wire_ff_0.3 | 78.7 | 47.5 | 42.2 |  | 5.1 |
+| spec/lane_short/ff | 102.0 | 58.7 | 40.8 | 11.4 | 5.4 |
+| spec/lane_short/ss | 94.0 | 52.4 | 35.4 | 10.4 | 5.4 |
+| spec/lane_short/tt | 99.2 | 56.4 | 38.9 | 11.0 | 5.5 |
+| spec/logic/tt | 7.2 | 5.2 |  |  |  |
+| spec/model/ff | 54.2 | 33.5 |  | 24.1 |  |
+| spec/model/ss | 55.7 | 33.4 |  | 23.5 |  |
+| spec/model/tt | 53.4 | 32.7 |  | 23.2 |  |
+| spec/reset/tt | 0.0 | 0.0 |  |  |  |
+| spec/slicer/ff | 41.1 | 13.1 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 26.8 | 13.6 |  |  |  |
+| spec/slicer/ss | 41.2 | 13.1 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 26.7 | 13.2 |  |  |  |
+| spec/slicer/tt | 41.7 | 13.4 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 27.3 | 13.6 |  |  |  |
+| spec/tx/ss | 26.6 | 7.7 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 18.3 | 7.4 |  |  |  |
+| sum of the spec check's runs | 1350.7 | 736.0 | | | |
+| sum of the faults' runs | 13.8 | 16.3 | | | |
+
+Where its time went. 736 CPU-minutes of bench runs over a spec check of 113.6 minutes: 6.5 of the 8
+cores busy on average, with about 9 % of the machine's time taken by its host. The CPU a FinFET
+iteration costs is about 1.7 times a quiet core's (15 us against 8.8 at review), so the runs' CPU
+seconds are the loaded machine's. The lanes are 510 of the 736 CPU-minutes (their decks 367, their
+block runs 90, their trainings 48), the model benches 100, the slicer benches 80. The spec check ends
+on the three long-channel lanes at the nominal load, whose training, block runs and deck run one
+after the other (66 to 73 CPU-minutes each, their decks starting 46 minutes in). The faults took 7.2
+minutes against 20.7 in attempt 9: the model bench ends at its Vref check on the planted slip (1.5 to
+7.0 minutes; at ff ngspice's transient fallback for the DAC's operating points at all eight codes).
+
+Changed after this run, not yet timed in a whole `.ci/run`: `make check` runs the tests beside the
+sign-off (3.8 minutes of this run came before the sign-off for them), and every bench run but the
+three long lanes at the nominal load lowers its own priority (benches/runcost.py
+behind_the_long_lanes), so that their chain takes the cores first. By this run's figures the two are
+worth about 4 and up to 10 minutes; the landing of attempt 9 took 103 minutes where this machine gave
+117. What would cut it next, untried: the DAC's operating points under the fault stopped at the first
+that fails, and the timing run's five delay codes (about 7 CPU-minutes of a quiet core in every
+nominal-load lane and model bench).
