@@ -213,17 +213,14 @@ short tests with known answers in `tests/test_lanemeas.py`.
 
 ![eye against a common strobe shift](docs/img/eye_scan_corners.png)
 
-The eye height at the strobes against a shift of both slicers' strobes, from the trained lane runs of
-`signoff sim` on a clean clone of b1a3f05 (the plot's note names them; not the `.ci/run` of 15d2343
-above, whose ss eye at the strobes is 98.0 mV): the widest eye lies 1 ps before, 2 ps before and 1
-ps after the trained DQS code's strobes at tt, ss and ff (114.1 / 100.6 / 107.7 mV against 113.7 /
-99.2 / 107.2 mV at the strobes, `benches/eye_scan.py` in 1 ps steps).
+The eye height at the decision instants against a shift of both slicers' instants, from the lane runs
+of the `.ci/run` of c77180e (the plot's note): the trained DQS codes put the decision instants at the
+widest eye, or within 1 ps of it, at tt, ss and ff (119.2 / 111.6 / 126.7 mV, `benches/eye_scan.py`
+in 1 ps steps).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the trained tt lane run of `signoff sim` on a clean clone of b1a3f05 (the plot's note):
-pad voltage at the slicer input folded on two UI around each compared strobe, ones blue and zeros
-red, with the strobe and the trained Vref marked.
+The eye of the tt lane run of the `.ci/run` of c77180e (the plot's note), at the slicers' decision instants.
 
 ## Tools this project needs
 
@@ -548,7 +545,9 @@ the code at which the ss lane lost strobes; the lane keeps its fixed codes.
 ![statistical eye](docs/img/model_bathtub_tt.png)
 
 The bathtubs of both channels at tt, with both neighbours' crosstalk at their worst skews, on the
-chosen codes (`signoff sim signoff/bytepodslice.toml model --corner tt` on a clean clone of b1a3f05).
+chosen codes, on the re-normalised channels: the model bench of the `.ci/run` of c77180e (the plot's
+note), whose figures are in the table at the head of this section (the plot sits here, after the
+older tables).
 
 ### Leaf cells and levels at their next stage's load (schematic)
 
