@@ -18,7 +18,7 @@ corner:
 3. The block runs of model/blocks.py: one data run of the long channel per d, on that folder's
    chan_long.sp (data_deck's channel_file), and one timing run (the serializer's bit timing on the
    cursor inputs and the DQS strobes, with the DQS pair on the committed chan_long). The six runs
-   go two at a time (`in_turns` over benches/ngbatch.py side_by_side), one ngspice thread each.
+   go two at a time (benches/ngbatch.py side_by_side with two workers), one ngspice thread each.
 4. The model's choice on each d's data run with the timing run (model/choose.py choose(res,
    'long', crosstalk=True, pre_tap=True)): the taps ranked on the eye with both neighbours.
 
@@ -46,14 +46,12 @@ its d, the d = 0 variant differs from the committed channel, a neighbour's launc
     .venv/bin/python benches/fext_sweep.py --plot OUT.png NOTE RUN_DIR [RUN_DIR ...]
         draws the width against d from RUN_DIR/sweep.json (one run of this bench a corner).
 """
-import contextlib
 import json
 import math
 import os
 import pathlib
 import sys
 import textwrap
-import threading
 import tomllib
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -144,56 +142,6 @@ def write_variant(folder, d):
     return path, info
 
 
-def in_turns(calls, workers=WORKERS):
-    """Run the callables `calls` (each one ngspice run, one thread) `workers` at a time: as many
-    threads of benches/ngbatch.py side_by_side, each taking the next call as its last one ends.
-    Returns the results in order. After a failure no further call starts; the first failure in
-    the order of `calls` is raised once every started call has ended."""
-    if workers < 1:
-        raise ValueError(f"in_turns: {workers} workers")
-    calls = list(calls)
-    results = [None] * len(calls)
-    errors = [None] * len(calls)
-    state = {"next": 0, "failed": False}
-    lock = threading.Lock()
-
-    def worker():
-        while True:
-            with lock:
-                if state["failed"] or state["next"] >= len(calls):
-                    return
-                i = state["next"]
-                state["next"] += 1
-            try:
-                results[i] = calls[i]()
-            except BaseException as e:  # noqa: BLE001 - raised below, after every run has ended
-                errors[i] = e
-                with lock:
-                    state["failed"] = True
-
-    _SIDE_BY_SIDE([worker] * min(workers, max(1, len(calls))))
-    for e in errors:
-        if e is not None:
-            raise e
-    if state["next"] < len(calls):
-        raise RuntimeError("in_turns: some calls did not run")
-    return results
-
-
-_SIDE_BY_SIDE = ngbatch.side_by_side
-
-
-@contextlib.contextmanager
-def runs_in_turns(workers=WORKERS):
-    """Within the block, benches/ngbatch.py side_by_side runs its calls `workers` at a time
-    (`in_turns`): the training's runs (benches/lanetrain.py) then keep to the bench's budget."""
-    ngbatch.side_by_side = lambda calls: in_turns(calls, workers)
-    try:
-        yield
-    finally:
-        ngbatch.side_by_side = _SIDE_BY_SIDE
-
-
 def run_jobs(jobs, log=print, workers=WORKERS):
     """jobs: [(key, folder, tag, deck text, saved nets, stop time)]; each deck is written to its own
     folder and run there (model/blocks.py run_ngspice), `workers` at a time. Returns {key:
@@ -213,7 +161,7 @@ def run_jobs(jobs, log=print, workers=WORKERS):
             return out
         return go
 
-    return dict(zip(keys, in_turns([call(j) for j in jobs], workers)))
+    return dict(zip(keys, ngbatch.side_by_side([call(j) for j in jobs], workers)))
 
 
 def figures_of(d, choice, info, cpu_s):
@@ -271,9 +219,8 @@ def main():
     import xtalk
     log = lambda s: print(s, flush=True)  # noqa: E731
     try:
-        with runs_in_turns():
-            _, record = lanetrain.train_lane(run_dir / "train", corner, CHAN, header, netlist, vdd,
-                                             log=log)
+        _, record = lanetrain.train_lane(run_dir / "train", corner, CHAN, header, netlist, vdd,
+                                         log=log, workers=WORKERS)
     except (RuntimeError, ValueError) as e:
         fail(str(e))
     infos = {}

@@ -559,9 +559,7 @@ def decision_instants(t, ck_r, ck_f, vdd, aperture):
     """Both slicers' decision instants, in time order: each rising crossing of ck_r and ck_f at
     vdd/2 (lanemeas.crossings) plus the slicer's aperture delay `aperture` (s; positive: after the
     crossing). Raises on an aperture that is not a finite delay inside half a UI."""
-    if isinstance(aperture, bool) or not isinstance(aperture, (int, float)) \
-            or not np.isfinite(aperture) or abs(aperture) >= UI / 2:
-        raise ValueError(f"decision_instants: aperture {aperture!r} s is not a delay inside half a UI")
+    aperture = lm.aperture_delay(aperture, UI, "decision_instants")
     cross = np.concatenate([lm.crossings(t, ck_r, vdd / 2, "rise"), lm.crossings(t, ck_f, vdd / 2, "rise")])
     return np.sort(cross) + aperture
 

@@ -680,6 +680,15 @@ def eye_height(values, bits):
 # the lane's received bits and its eye at the strobes
 # --------------------------------------------------------------------------
 
+def aperture_delay(a, ui, who="aperture_delay"):
+    """The slicer's aperture delay `a` (s after its clock's 50 % crossing, at which it decides) as a
+    float. Raises ValueError when it is not a finite number or is half a UI `ui` or more either way
+    (no StrongARM decides before its clock edge by that much, or that late inside its phase)."""
+    if isinstance(a, bool) or not isinstance(a, (int, float)) or not math.isfinite(a) or abs(a) >= ui / 2:
+        raise ValueError(f"{who}: aperture {a!r} s is not a delay inside half a UI")
+    return float(a)
+
+
 def received_bits(t, read_clock, outputs, level, edge, order, t_first, t_last):
     """The serial bit stream that a 1:N demux delivers, read at its word clock.
 

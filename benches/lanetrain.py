@@ -111,11 +111,12 @@ def slicer_plant(nominal, raw_r, raw_f):
     return {"r_offset_mv": [float(raw_r + x) for x in tr], "f_offset_mv": [float(raw_f + x) for x in tr]}
 
 
-def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
+def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print, workers=None):
     """Steps 1 to 3 of the training (module text); sets lane.TRAINED[(corner, channel)] to the codes
     the block runs are made on and returns (codes, record): codes as lane.codes gives them, with the
     ALU's enables; record the plant's figures, the plant itself, the logic's result and which
-    settings were trained."""
+    settings were trained. workers: at most that many of the training's ngspice runs at a time
+    (default: all side by side)."""
     import slicer_bench
     import zq_bench
     import zqmeas
@@ -144,7 +145,7 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print):
         lambda: zq_bench.cmp_offset(zq_dir, header, netlist, vdd, "lane"),
         lambda: slicer_bench.run_pass(sl_dir, "pass1", insts, lo0, hi0, slicer_bench.N_IT1,
                                       header, netlist, mism),
-        lambda: aperture.measure(run_dir / "aperture", header, netlist, vdd)])
+        lambda: aperture.measure(run_dir / "aperture", header, netlist, vdd)], workers)
     log(f"lane: training: ZQ replica table done (bit-sum check {100 * zq_err:.4f} %)")
     log(f"lane: training: ZQ comparator offset {cmp_off:.3f} mV (hysteresis {cmp_hyst:.3f} mV)")
     nominal = thr[:len(slicer_bench.NOM_CODES)]

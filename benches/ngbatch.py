@@ -77,13 +77,41 @@ def wait_child(p, progress=None, poll_s=1.0):
     return rc, ru.ru_utime + ru.ru_stime
 
 
-def side_by_side(calls):
-    """Run the callables `calls` (each making its own ngspice run, one thread) at once, each in a
-    thread of its own, and wait for every one to end; returns their results in order. The first
-    failure in that order is raised only after all have ended, so that no ngspice is left running
-    behind the bench."""
+def side_by_side(calls, workers=None):
+    """Run the callables `calls` (each making its own ngspice run, one thread), at most `workers` at
+    a time (default: all at once), each in a thread of its own, and wait for every started one to
+    end; returns their results in order. With fewer workers than calls, no further call starts
+    after a failure (with all at once, every call has started). The first failure
+    in the order of `calls` is raised only after every started call has ended, so that no ngspice is
+    left running behind the bench."""
     import concurrent.futures as cf
-    with cf.ThreadPoolExecutor(max_workers=max(1, len(calls))) as ex:
-        futs = [ex.submit(c) for c in calls]
+    import threading
+    calls = list(calls)
+    if workers is None:
+        workers = len(calls)
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"side_by_side: {workers!r} workers")
+    failed = threading.Event()
+    skipped = object()
+    bounded = workers < len(calls)
+
+    def guarded(c):
+        def go():
+            if bounded and failed.is_set():
+                return skipped
+            try:
+                return c()
+            except BaseException:
+                failed.set()
+                raise
+        return go
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(workers, len(calls)))) as ex:
+        futs = [ex.submit(guarded(c)) for c in calls]
         cf.wait(futs)
-    return [f.result() for f in futs]
+    for f in futs:
+        if f.exception() is not None:
+            raise f.exception()
+    out = [f.result() for f in futs]
+    if any(r is skipped for r in out):
+        raise RuntimeError("side_by_side: a call did not run, and no failure was raised")
+    return out

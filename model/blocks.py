@@ -261,8 +261,9 @@ def data_deck(chan, corner, header, netlist, vdd, channel_file=None):
 #     benches/vref_dac_tb.sp drives the cell. A transient cannot read it in a short run: behind
 #     its transmission-gate tree the DAC's 2 pF settled with a time constant of about 230 ns at tt
 #     (a step from code 0 to 15 rose 10.4 mV of its 65.3 mV in the first 40 ns: a scratch run of
-#     this check), so each code would need over a microsecond; and the whole level's operating
-#     point is singular (the slicers' trim varactors, spice/rx_dq.sp), so the slicers, which draw
+#     this check), so each code would need over a microsecond; and the whole level runs from a
+#     zero-volt start in its decks (spice/rx_dq.sp: its operating point was singular with the
+#     slicers' former trim varactors and has not been run again since), so the slicers, which draw
 #     no DC current from vref, are not in this run.
 #: Codes read: both ends, the carries of the upper bits (15-16, 31-32, 47-48), where a tree or
 #: ladder error shows, as in benches/vref_dac_tb.sp.

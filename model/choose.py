@@ -162,15 +162,11 @@ def _victim(res, chan, post_units, pre_units):
 
 def decision_delay(res):
     """The slicer's aperture delay res["aperture"] (s after its clock's 50 % crossing; module
-    text). Raises when it is missing, not a finite number, or half a UI or more either way (no
-    StrongARM decides before its clock edge by that much, or that late inside its phase)."""
+    text), checked by lanemeas.aperture_delay. Raises when it is missing or not a delay inside half
+    a UI."""
     if "aperture" not in res:
         raise ValueError("choose: the block runs carry no slicer aperture delay (res['aperture'])")
-    a = res["aperture"]
-    if isinstance(a, bool) or not isinstance(a, (int, float)) or not math.isfinite(a) \
-            or abs(a) >= UI / 2:
-        raise ValueError(f"choose: the slicer aperture delay {a!r} s is not a delay inside half a UI")
-    return float(a)
+    return se.lm.aperture_delay(res["aperture"], UI, "choose")
 
 
 def _strobes(res, chan, d, centre):

@@ -852,3 +852,14 @@ def test_eye_scan_bad_inputs_raise(kw):
     args.update(kw)
     with pytest.raises(ValueError):
         lm.eye_scan(**args)
+
+
+def test_aperture_delay_takes_a_delay_inside_half_a_ui():
+    """4.8 ps and -3 ps pass as themselves; half a UI either way, a non-finite value, a bool or a
+    string fail."""
+    ui = 62.5e-12
+    assert lm.aperture_delay(4.8e-12, ui) == 4.8e-12
+    assert lm.aperture_delay(-3e-12, ui) == -3e-12
+    for bad in (ui / 2, -ui / 2, float("nan"), float("inf"), True, "4.8p", None):
+        with pytest.raises(ValueError, match="aperture"):
+            lm.aperture_delay(bad, ui)

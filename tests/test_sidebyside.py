@@ -7,6 +7,7 @@ names, so each run's own CPU time and failure are known answers."""
 import pathlib
 import subprocess
 import sys
+import threading
 import time
 
 import pytest
@@ -163,3 +164,56 @@ def test_side_by_side_calls_in_order_and_failure_after_all():
     with pytest.raises(RuntimeError, match="first"):
         ngbatch.side_by_side([bad, slow])
     assert done == ["slow", "slow"]        # the slow call ran to its end before the failure rose
+
+
+
+def test_side_by_side_at_most_its_workers_at_a_time_in_order():
+    """Six calls, two workers: never more than two at once, the results in the calls' order; no
+    worker fails."""
+    lock = threading.Lock()
+    now = {"n": 0, "most": 0}
+
+    def call(i):
+        def go():
+            with lock:
+                now["n"] += 1
+                now["most"] = max(now["most"], now["n"])
+            time.sleep(0.05 * (1 + i % 3))
+            with lock:
+                now["n"] -= 1
+            return i * i
+        return go
+
+    assert ngbatch.side_by_side([call(i) for i in range(6)], 2) == [0, 1, 4, 9, 16, 25]
+    assert now["most"] == 2
+    for bad_workers in (0, -1, True, 1.5):
+        with pytest.raises(ValueError):
+            ngbatch.side_by_side([call(0)], bad_workers)
+    assert ngbatch.side_by_side([call(i) for i in range(3)]) == [0, 1, 4]     # all at once
+
+
+def test_side_by_side_starts_nothing_after_a_failure_and_raises_the_first():
+    """With two workers a failure stops the calls not yet started; of two failures the first in
+    order is raised, after both ended."""
+    started = []
+
+    def ok(i, s):
+        def go():
+            started.append(i)
+            time.sleep(s)
+            return i
+        return go
+
+    def bad(i, msg):
+        def go():
+            started.append(i)
+            raise RuntimeError(msg)
+        return go
+
+    calls = [ok(0, 0.3), bad(1, "run 1 failed"), ok(2, 0.0), ok(3, 0.0)]
+    with pytest.raises(RuntimeError, match="run 1 failed"):
+        ngbatch.side_by_side(calls, 2)
+    assert 2 not in started and 3 not in started and sorted(started) == [0, 1]
+    # of two failures the first in order is raised, after both ended
+    with pytest.raises(RuntimeError, match="first"):
+        ngbatch.side_by_side([ok(9, 0.2), bad(1, "first"), bad(2, "second")], 3)
