@@ -87,6 +87,8 @@ def side_by_side(calls, workers=None):
     import concurrent.futures as cf
     import threading
     calls = list(calls)
+    if not calls:
+        return []
     if workers is None:
         workers = len(calls)
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:

@@ -190,6 +190,7 @@ def test_side_by_side_at_most_its_workers_at_a_time_in_order():
         with pytest.raises(ValueError):
             ngbatch.side_by_side([call(0)], bad_workers)
     assert ngbatch.side_by_side([call(i) for i in range(3)]) == [0, 1, 4]     # all at once
+    assert ngbatch.side_by_side([]) == [] and ngbatch.side_by_side([], 2) == []
 
 
 def test_side_by_side_starts_nothing_after_a_failure_and_raises_the_first():
