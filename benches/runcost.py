@@ -9,8 +9,10 @@
 `behind_the_long_lanes()` lowers a bench run's priority (and its children's): every bench but the
 long-channel lane at the corners' own wire load calls it, since those three lanes (training, block
 runs, then the longest deck, one after the other) are the chain that `signoff run` ends on; with the
-machine's cores shared by every run, the others then take what those leave. It changes what runs
-when, never what a run computes.
+machine's cores shared by every run, the others then take what those leave. The short lane and the
+model bench at the corners' own wire load call it only once their training and block runs are made:
+the long lane at their corner may be waiting to read those runs from the store of runs
+(benches/runstore.py). It changes what runs when, never what a run computes.
 
 These are the figures of the CI time table (docs/attempts/ci_time.md): each bench run's wall and
 CPU time read from its own log. A child that is still running when the bench ends is not counted

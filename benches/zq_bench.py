@@ -85,9 +85,11 @@ def run_ngspice(run_dir, tag, text, marker, op_table=False):
     """ngspice in batch, one thread; exits on a failure. In the operating-point table (op_table) a 'singular matrix'
     warning is the start of ngspice's gmin or source stepping at a gate-only code line, after which the point
     converges; it is counted and printed, and the table's own checks (every row, the bit sum against whole codes)
-    judge the run. Everywhere else it fails the run."""
+    judge the run. Everywhere else it fails the run. The run goes through the store of runs
+    (benches/ngbatch.py run_stored): a deck another bench has made is read, not run again."""
     (run_dir / f"{tag}.sp").write_text(text)
-    rc, out = ngbatch.run(run_dir, f"{tag}.sp", f"{tag}.log")
+    rc, out, _, _ = ngbatch.run_stored(run_dir, f"{tag}.sp", f"{tag}.log",
+                                       note=lambda m: print(f"zq: {m}", flush=True))
     if rc != 0 or marker not in out:
         sys.exit(f"zq: ngspice failed in the {tag} run (exit {rc}); see {run_dir / (tag + '.log')}")
     bad_marks = ("Error:", "imestep too small", "no convergence", "failed to converge") if op_table else \
