@@ -28,6 +28,13 @@ is not finite or a resistance that is not positive) and RuntimeError when the bu
 does not finish within its own time-outs plus a margin. A result with an error code is returned, not
 raised: the caller judges it (the unreachable reference is a case of the logic bench).
 
+``train(plant, workdir, trace=True)`` adds the training's trace to the result, "trace": a list of
+{"cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f"} at the start and at
+every clock after which one of them changed (the harness's text; `parse_trace`).
+``rerun(plant_file, workdir)`` runs the harness again, with the trace, on a plant file that a
+training wrote (its plant.txt), and returns the same result with its trace: the logic is a
+deterministic RTL, so this is the trace of that training.
+
 As a command: ``python logic/run.py PLANT.json`` prints the result as JSON.
 """
 import fcntl
@@ -179,43 +186,100 @@ def parse_result(text):
     return vals
 
 
-def train(plant, workdir=None):
-    """Run the sequencer RTL around ``plant`` and return its codes (see the module's text)."""
+TRACE_KEYS = ("cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f")
+
+
+def parse_trace(text):
+    """The harness's trace file to a list of dicts of TRACE_KEYS (module text). Raises RuntimeError on a
+    missing or wrong header, a line that is not eight integers, cycles that do not rise, an empty
+    trace or a phase outside 0..7."""
+    lines = text.splitlines()
+    if not lines or lines[0].split() != ["#"] + list(TRACE_KEYS):
+        raise RuntimeError("trainer: the trace has no header line of its columns")
+    out = []
+    for line in lines[1:]:
+        f = line.split()
+        if len(f) != len(TRACE_KEYS) or not all(re.fullmatch(r"-?\d+", x) for x in f):
+            raise RuntimeError(f"trainer: unparsed trace line: {line!r}")
+        row = dict(zip(TRACE_KEYS, (int(x) for x in f)))
+        if out and row["cycle"] <= out[-1]["cycle"]:
+            raise RuntimeError(f"trainer: the trace's cycles do not rise at {line!r}")
+        if not 0 <= row["phase"] <= 7:
+            raise RuntimeError(f"trainer: a trace line's phase is outside 0..7: {line!r}")
+        out.append(row)
+    if not out:
+        raise RuntimeError("trainer: the trace has no line")
+    return out
+
+
+def train(plant, workdir=None, trace=False):
+    """Run the sequencer RTL around ``plant`` and return its codes (see the module's text); with
+    ``trace`` its trace as well."""
     text = plant_text(plant)
-    exe = build()
     own = workdir is None
     wd = pathlib.Path(tempfile.mkdtemp(prefix="train_")) if own else pathlib.Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     try:
         pf = wd / "plant.txt"
         pf.write_text(text)
-        r = subprocess.run([str(exe), str(pf)], capture_output=True, text=True, timeout=600)
-        (wd / "train.log").write_text(r.stdout + r.stderr)
-        if r.returncode == 3:
-            raise RuntimeError(f"trainer: the seq did not finish within {MAX_CYCLES} clocks "
-                               f"(its time-outs plus margin)")
-        if r.returncode != 0:
-            raise RuntimeError(f"trainer: the harness failed (exit {r.returncode}): {r.stderr[-2000:]}")
-        v = parse_result(r.stdout)
-        if v["finished"] != 1:
-            raise RuntimeError("trainer: the harness says the seq did not finish")
-        for k, lo, hi in (("pu_code", 0, 127), ("pd_code", 0, 127), ("trim_r", -31, 31), ("trim_f", -31, 31)):
-            if not lo <= v[k] <= hi:
-                raise RuntimeError(f"trainer: {k} = {v[k]} is outside {lo}..{hi}")
-        if v["done"] not in (0, 1) or (v["done"] == 1) == (v["error"] != 0):
-            raise RuntimeError(f"trainer: inconsistent status done = {v['done']}, error = {v['error']}")
-        return {
-            "pu_code": v["pu_code"], "pd_code": v["pd_code"],
-            "trim_r": v["trim_r"], "trim_f": v["trim_f"],
-            "done": bool(v["done"]), "error": v["error"],
-            "cycles": {"zq_pu": v["cycles_zq_pu"], "zq_pd": v["cycles_zq_pd"], "trim": v["cycles_trim"],
-                       "total": v["cycles_total"]},
-            "clk_hz": CLK_HZ,
-            "alu": {k: v[k] for k in ("pu_en", "pd_en", "sel_pre", "sel_post", "odt_en")},
-        }
+        return _run(pf, wd, trace)
     finally:
         if own:
             shutil.rmtree(wd, ignore_errors=True)
+
+
+def rerun(plant_file, workdir):
+    """The harness again on the plant file `plant_file` that a training wrote, with its trace, in
+    `workdir` (module text). Raises as `train` does, and ValueError when the file is missing."""
+    plant_file = pathlib.Path(plant_file)
+    if not plant_file.is_file():
+        raise ValueError(f"trainer: no plant file {plant_file}")
+    wd = pathlib.Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    return _run(plant_file, wd, True)
+
+
+def _run(pf, wd, trace):
+    """The harness on plant file `pf` in folder `wd` (its train.log there; with `trace`, its trace.txt),
+    read and checked: the result of `train`."""
+    exe = build()
+    tf = wd / "trace.txt"
+    if trace and tf.exists():
+        tf.unlink()
+    r = subprocess.run([str(exe), str(pf)] + ([str(tf)] if trace else []), capture_output=True,
+                       text=True, timeout=600)
+    (wd / "train.log").write_text(r.stdout + r.stderr)
+    if r.returncode == 3:
+        raise RuntimeError(f"trainer: the seq did not finish within {MAX_CYCLES} clocks "
+                           f"(its time-outs plus margin)")
+    if r.returncode != 0:
+        raise RuntimeError(f"trainer: the harness failed (exit {r.returncode}): {r.stderr[-2000:]}")
+    v = parse_result(r.stdout)
+    if v["finished"] != 1:
+        raise RuntimeError("trainer: the harness says the seq did not finish")
+    for k, lo, hi in (("pu_code", 0, 127), ("pd_code", 0, 127), ("trim_r", -31, 31), ("trim_f", -31, 31)):
+        if not lo <= v[k] <= hi:
+            raise RuntimeError(f"trainer: {k} = {v[k]} is outside {lo}..{hi}")
+    if v["done"] not in (0, 1) or (v["done"] == 1) == (v["error"] != 0):
+        raise RuntimeError(f"trainer: inconsistent status done = {v['done']}, error = {v['error']}")
+    res = {
+        "pu_code": v["pu_code"], "pd_code": v["pd_code"],
+        "trim_r": v["trim_r"], "trim_f": v["trim_f"],
+        "done": bool(v["done"]), "error": v["error"],
+        "cycles": {"zq_pu": v["cycles_zq_pu"], "zq_pd": v["cycles_zq_pd"], "trim": v["cycles_trim"],
+                   "total": v["cycles_total"]},
+        "clk_hz": CLK_HZ,
+        "alu": {k: v[k] for k in ("pu_en", "pd_en", "sel_pre", "sel_post", "odt_en")},
+    }
+    if trace:
+        if not tf.is_file():
+            raise RuntimeError("trainer: the harness wrote no trace")
+        res["trace"] = parse_trace(tf.read_text())
+        last = res["trace"][-1]
+        if any(last[k] != res[k] for k in ("pu_code", "pd_code", "trim_r", "trim_f")) or \
+                last["cycle"] > v["cycles_total"]:
+            raise RuntimeError("trainer: the trace does not end on the result's codes")
+    return res
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 // Harness of the trainer (logic/run.py): the Verilator model of `seq` (with its `alu`) closed around
-// a plant given as tables. It reads the plant file named by its one argument and prints its results
-// as "name = value" lines on stdout.
+// a plant given as tables. It reads the plant file named by its first argument and prints its results
+// as "name = value" lines on stdout. With a second argument it also writes the training's trace to
+// that file: a header line, then one line at the start and one at every clock after which a traced
+// output changed, "cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f" (cycle counted from the
+// start edge as cycles_total counts it; trims as signed values).
 //
 // Plant file: whitespace-separated, a key followed by its values:
 //   ref_ohm R   vddq V   cmp_offset_mv MV
@@ -67,9 +70,18 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
 static int trim_value(unsigned code) { return (code & 0x20) ? -int(code & 0x1f) : int(code & 0x1f); }
 
 int main(int argc, char** argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: train_harness PLANT_FILE\n");
+  if (argc != 2 && argc != 3) {
+    std::fprintf(stderr, "usage: train_harness PLANT_FILE [TRACE_FILE]\n");
     return 2;
+  }
+  FILE* trace = nullptr;
+  if (argc == 3) {
+    trace = std::fopen(argv[2], "w");
+    if (!trace) {
+      std::fprintf(stderr, "train_harness: cannot write %s\n", argv[2]);
+      return 2;
+    }
+    std::fprintf(trace, "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f\n");
   }
   auto plant = read_plant(argv[1]);
   const double ref = plant["ref_ohm"][0], vddq = plant["vddq"][0];
@@ -109,6 +121,17 @@ int main(int argc, char** argv) {
   };
   long cycles = 0;
   long per_phase[8] = {0};
+  bool tracing = false;
+  std::vector<long> last;
+  auto trace_line = [&]() {
+    std::vector<long> now = {long(top->phase), long(top->zq_swap), long(top->zq_code), long(top->pu_code),
+                             long(top->pd_code), long(trim_value(top->trim_r)), long(trim_value(top->trim_f))};
+    if (now == last) return;
+    last = now;
+    std::fprintf(trace, "%ld", cycles);
+    for (long x : now) std::fprintf(trace, " %ld", x);
+    std::fprintf(trace, "\n");
+  };
   auto tick = [&]() {
     plant_eval();
     top->clk = 0;
@@ -118,6 +141,7 @@ int main(int argc, char** argv) {
     top->clk = 1;
     top->eval();
     cycles++;
+    if (tracing) trace_line();
   };
 
   for (int i = 0; i < 4; i++) tick();
@@ -125,6 +149,10 @@ int main(int argc, char** argv) {
   for (int i = 0; i < 2; i++) tick();
   for (auto& n : per_phase) n = 0;
   cycles = 0;
+  if (trace) {
+    tracing = true;
+    trace_line();  // the state before the start edge, at cycle 0
+  }
   top->start = 1;
   tick();  // the start edge is seen on this clock
   top->start = 0;
@@ -145,5 +173,9 @@ int main(int argc, char** argv) {
   std::printf("pu_en = %u\npd_en = %u\nsel_pre = %u\nsel_post = %u\nodt_en = %u\n", unsigned(top->pu_en),
               unsigned(top->pd_en), unsigned(top->sel_pre), unsigned(top->sel_post), unsigned(top->odt_en));
   top->final();
+  if (trace && std::fclose(trace) != 0) {
+    std::fprintf(stderr, "train_harness: cannot write the trace\n");
+    return 2;
+  }
   return finished ? 0 : 3;
 }
