@@ -84,12 +84,14 @@ logic: venv
 test: venv all
 	$(PY) -m pytest -q tests
 
-# signoff hands each bench run one of its -j cores and starts the runs in the limits' row order, so
-# with -j equal to the cores the nine lane runs (the longest, 25 to 45 minutes each) fill the slots
-# and the three lanes at doubled wire loads, whose rows come late in that order, wait some 45 minutes
-# for a slot. With twice the cores they started 20 minutes in (the .ci/run of 9e0db86), once the
-# driver and tx runs ahead of them had ended; the work is the same, and each ngspice run stays one thread.
-JOBS       ?= $(shell echo $$(( 2 * $$(nproc) )))
+# signoff hands each bench run one of its -j slots and starts the runs in the limits' row order, so
+# with fewer slots than runs the three lanes at doubled wire loads, whose rows come late in that
+# order, wait for a slot: some 45 minutes with -j equal to the cores, 20 to 30 with twice the cores
+# (the .ci/runs of 9e0db86 and 568d190), and then end last although they were ready from the start.
+# The spec check has 25 bench runs: with 32 slots every one starts at once and they share the cores
+# alike (no run is given a priority: a lane given the cores first starved the others, docs/attempts/
+# ci_time.md attempt 11). The work is the same, and each ngspice run stays one thread.
+JOBS       ?= 32
 SIGNOFF_RUN ?= signoff run -j $(JOBS) $(CONFIG)
 signoff: venv all
 	$(SIGNOFF_RUN)

@@ -190,7 +190,6 @@ def driver_deck(header, netlist, imp_en, de_en):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    runcost.behind_the_long_lanes()   # the long lanes first (benches/runcost.py)
     header, netlist = zq_bench.env("SIGNOFF_HEADER"), zq_bench.env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(zq_bench.env("SIGNOFF_DIR"))
     vdd = float(zq_bench.env("SIGNOFF_VDD"))

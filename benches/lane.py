@@ -703,12 +703,6 @@ def main(argv):
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     bench = "lane" if CHANNEL == "long" else "lane_short"
-    # the long lanes at the nominal load first (benches/runcost.py); the short lane at that load
-    # only after its training and block runs, which the long lane and the model bench at its corner
-    # may be waiting to read from the store of runs (benches/runstore.py)
-    at_nominal = nominal_load(corner, float(env("SIGNOFF_WIRE_FF")))
-    if not at_nominal:
-        runcost.behind_the_long_lanes()
     rows = rows_served(bench, corner, float(env("SIGNOFF_WIRE_FF")))
     print(f"lane: this run serves the rows {', '.join(r for r, _ in rows) or '(none)'}", flush=True)
     # Training at this corner and load (benches/lanetrain.py): 1-3, the ZQ codes, the ALU's enables
@@ -738,8 +732,6 @@ def main(argv):
         except (RuntimeError, ValueError) as e:
             sys.exit(f"lane: {e}")
         CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
-        if CHANNEL != "long":
-            runcost.behind_the_long_lanes()
     else:
         fixed = lanetrain.fixed_settings(corner, CHANNEL)
         say(f"lane: a doubled wire load: the fixed tap {fixed['tap_post_db']} dB, Vref code "

@@ -103,7 +103,6 @@ def tally(ran, records):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    runcost.behind_the_long_lanes()   # the long lanes first (benches/runcost.py)
     netlist = pathlib.Path(env("SIGNOFF_NETLIST"))
     netlist.read_text()     # the RTL takes no transistor netlist; reading it shows it was handed over
     work = pathlib.Path(env("SIGNOFF_DIR"))

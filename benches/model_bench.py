@@ -440,10 +440,6 @@ def main():
         res = blocks.run_blocks(run_dir, log=lambda s: print(s, flush=True))
     except (RuntimeError, ValueError) as e:
         fail(str(e))
-    # the long lanes first (benches/runcost.py), once the training and the block runs are made:
-    # the lanes at this corner may be waiting to read them from the store of runs
-    # (benches/runstore.py), and would wait on a run made behind them
-    runcost.behind_the_long_lanes()
     # the slicer's decision instant: its aperture delay, measured by the training at this corner
     res["aperture"] = record["aperture_s"]
     (run_dir / "blocks.json").write_text(json.dumps(res))

@@ -115,7 +115,6 @@ def bench_text(plist):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    runcost.behind_the_long_lanes()   # the long lanes first (benches/runcost.py)
     pathlib.Path(env("SIGNOFF_NETLIST")).read_text()   # the RTL takes no netlist; read as a command bench must
     work = pathlib.Path(env("SIGNOFF_DIR"))
     work.mkdir(parents=True, exist_ok=True)

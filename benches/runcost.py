@@ -6,14 +6,6 @@
                  it waited for (each ngspice run, Verilator build and logic run: getrusage's
                  RUSAGE_SELF plus RUSAGE_CHILDREN)
 
-`behind_the_long_lanes()` lowers a bench run's priority (and its children's): every bench but the
-long-channel lane at the corners' own wire load calls it, since those three lanes (training, block
-runs, then the longest deck, one after the other) are the chain that `signoff run` ends on; with the
-machine's cores shared by every run, the others then take what those leave. The short lane and the
-model bench at the corners' own wire load call it only once their training and block runs are made:
-the long lane at their corner may be waiting to read those runs from the store of runs
-(benches/runstore.py). It changes what runs when, never what a run computes.
-
 These are the figures of the CI time table (docs/attempts/ci_time.md): each bench run's wall and
 CPU time read from its own log. A child that is still running when the bench ends is not counted
 (the benches wait for every ngspice run they start).
@@ -49,16 +41,6 @@ def cpu_s():
 def lines():
     """The two figure lines, 'wall_s_run = ...' and 'cpu_s_run = ...'."""
     return [f"wall_s_run = {process_age_s():.1f}", f"cpu_s_run = {cpu_s():.1f}"]
-
-
-#: the niceness of a bench run that yields to the long lanes (os.nice: 0 is the default, 19 the lowest)
-BEHIND = 10
-
-
-def behind_the_long_lanes():
-    """Lower this process's priority by BEHIND (its ngspice runs inherit it); returns the new
-    niceness. Raising one's own niceness needs no privilege."""
-    return os.nice(BEHIND)
 
 
 def at_exit(bench_file):

@@ -370,7 +370,6 @@ def worst_offset(after):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    runcost.behind_the_long_lanes()   # the long lanes first (benches/runcost.py)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)

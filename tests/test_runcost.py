@@ -48,14 +48,3 @@ def test_at_exit_prints_on_a_failing_run_of_the_bench_only(tmp_path):
     assert "wall_s_run = " in out.stdout and "cpu_s_run = " in out.stdout
     assert runcost.at_exit(str(bench)) is None
 
-
-def test_behind_the_long_lanes_lowers_the_priority_by_ten():
-    """In a process of its own: niceness n before, n + 10 after (capped at 19), its child the same."""
-    here = str(pathlib.Path(runcost.__file__).resolve().parent)
-    code = (f"import os, subprocess, sys; sys.path.insert(0, {here!r}); import runcost; n = os.nice(0); "
-            "m = runcost.behind_the_long_lanes(); "
-            "c = int(subprocess.run([sys.executable, '-c', 'import os; print(os.nice(0))'], "
-            "capture_output=True, text=True).stdout); print(n, m, c)")
-    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
-    n, m, c = (int(x) for x in out.stdout.split())
-    assert m == min(19, n + 10) and c == m
