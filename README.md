@@ -35,50 +35,53 @@ copy in the lane (774 FinFETs as drawn, a fifth of the deck).
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits),
 the stretch and flow rows included, with its figure at each corner the row runs at ('-': the row does
 not run at that corner). A row is **pending** when `signoff/pending` lists it (key
-`bytepodslice:spec:ROW`); every other row was met in the run named. "CI c77180e" is the `.ci/run` of
-commit c77180e on a clean clone (126.3 minutes on 8 cores, past CI's 120; SIGNOFF OPEN, both faults caught). Rows marked "0.30 fF" run
+`bytepodslice:spec:ROW`); every other row was met in the run named. "CI 58472f2" is the `.ci/run` of
+commit 58472f2 on a clean clone (86.4 minutes on 8 cores; SIGNOFF OPEN, both faults caught); every
+figure of its bench runs equals, to the last digit printed, that of the `.ci/run` of c77180e, which
+these rows cited before (the store of runs and the runs' order changed what each run costs, not what
+it computes). Rows marked "0.30 fF" run
 with every wire load doubled (`wire_ff` = 0.30, the stand-in for extraction). The sections below give
 each figure with its bench and run. Transistor rows are schematic simulations; eye_width_long,
 eye_width_short and training_time are the model's.
 
 | row | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|
-| prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI c77180e |
-| prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI c77180e |
-| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI c77180e |
-| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI c77180e |
-| prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI c77180e |
-| prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI c77180e |
-| eye_height | slicer-input eye height at the decision instants at least 80 mV | - | 111.6 mV | - | met | CI c77180e |
-| energy | TX plus RX energy at most 1.5 pJ/bit | 0.821 pJ/bit | - | - | met | CI c77180e |
-| model_agreement | model against transistor eye height at most 20 % | 4.0 % | 5.6 % | 0.3 % | met | CI c77180e |
-| tx_latency | last mux clock edge to pad at most 90 ps | - | 74.92 ps | - | met | CI c77180e |
-| pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI c77180e |
-| pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI c77180e |
-| pu_60 | pull-up at the 60 ohm setting 54 to 66 ohm | 60.33 ohm | 59.96 ohm | 59.63 ohm | met | CI c77180e |
-| pd_60 | pull-down at the 60 ohm setting 54 to 66 ohm | 60.31 ohm | 59.84 ohm | 60.76 ohm | met | CI c77180e |
-| deemph_accuracy | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.21 dB | 0.19 dB | 0.23 dB | met | CI c77180e |
-| deemph_range | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI c77180e |
-| offset_trimmed | worst slicer offset after trim at most 15 mV | 4.96 mV | 6.87 mV | 6.61 mV | met | CI c77180e |
-| offset_runs | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI c77180e |
-| mismatch_acts | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI c77180e |
-| eye_width_long | long-channel eye width at 1e-12 at least 0.35 UI | 0.581 UI | 0.524 UI | 0.614 UI | met | CI c77180e |
-| eye_width_short | short-channel eye width at 1e-12 at least 0.35 UI | 0.792 UI | 0.763 UI | 0.813 UI | met | CI c77180e |
-| prbs_wire2x | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 1 | 14 | **pending** | CI c77180e |
-| eye_height_wire2x | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 74.9 mV | - | **pending** | CI c77180e |
-| energy_wire2x | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.856 pJ/bit | - | - | met | CI c77180e |
-| tx_latency_wire2x | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.59 ps | - | met | CI c77180e |
-| offset_wire2x | 0.30 fF: worst slicer offset after trim at most 15 mV | 3.44 mV | 3.84 mV | 4.84 mV | met | CI c77180e |
-| logic_bench | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI c77180e |
-| logic_cases | logic bench cases at least 4 cases | 20 | - | - | met | CI c77180e |
-| logic_tx_latency | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI c77180e |
-| logic_rx_latency | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI c77180e |
-| reset_known | outputs unknown after reset at most 0 outputs | 0 (of 1256 output bits) | - | - | met | CI c77180e |
+| prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 58472f2 |
+| prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI 58472f2 |
+| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 58472f2 |
+| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 58472f2 |
+| prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 58472f2 |
+| prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 58472f2 |
+| eye_height | slicer-input eye height at the decision instants at least 80 mV | - | 111.6 mV | - | met | CI 58472f2 |
+| energy | TX plus RX energy at most 1.5 pJ/bit | 0.821 pJ/bit | - | - | met | CI 58472f2 |
+| model_agreement | model against transistor eye height at most 20 % | 4.0 % | 5.6 % | 0.3 % | met | CI 58472f2 |
+| tx_latency | last mux clock edge to pad at most 90 ps | - | 74.92 ps | - | met | CI 58472f2 |
+| pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI 58472f2 |
+| pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI 58472f2 |
+| pu_60 | pull-up at the 60 ohm setting 54 to 66 ohm | 60.33 ohm | 59.96 ohm | 59.63 ohm | met | CI 58472f2 |
+| pd_60 | pull-down at the 60 ohm setting 54 to 66 ohm | 60.31 ohm | 59.84 ohm | 60.76 ohm | met | CI 58472f2 |
+| deemph_accuracy | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.21 dB | 0.19 dB | 0.23 dB | met | CI 58472f2 |
+| deemph_range | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 58472f2 |
+| offset_trimmed | worst slicer offset after trim at most 15 mV | 4.96 mV | 6.87 mV | 6.61 mV | met | CI 58472f2 |
+| offset_runs | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 58472f2 |
+| mismatch_acts | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 58472f2 |
+| eye_width_long | long-channel eye width at 1e-12 at least 0.35 UI | 0.581 UI | 0.524 UI | 0.614 UI | met | CI 58472f2 |
+| eye_width_short | short-channel eye width at 1e-12 at least 0.35 UI | 0.792 UI | 0.763 UI | 0.813 UI | met | CI 58472f2 |
+| prbs_wire2x | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 1 | 14 | **pending** | CI 58472f2 |
+| eye_height_wire2x | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 74.9 mV | - | **pending** | CI 58472f2 |
+| energy_wire2x | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.856 pJ/bit | - | - | met | CI 58472f2 |
+| tx_latency_wire2x | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.59 ps | - | met | CI 58472f2 |
+| offset_wire2x | 0.30 fF: worst slicer offset after trim at most 15 mV | 3.44 mV | 3.84 mV | 4.84 mV | met | CI 58472f2 |
+| logic_bench | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 58472f2 |
+| logic_cases | logic bench cases at least 4 cases | 20 | - | - | met | CI 58472f2 |
+| logic_tx_latency | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 58472f2 |
+| logic_rx_latency | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 58472f2 |
+| reset_known | outputs unknown after reset at most 0 outputs | 0 (of 1256 output bits) | - | - | met | CI 58472f2 |
 | flow_violations | routing violations at most 0 markers | none: the flow script is not built | - | - | **pending** | none |
 | flow_setup_slack | worst setup slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
 | flow_hold_slack | worst hold slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
-| training_time (stretch) | training from reset at most 25 us | 7.5 us | 7.5 us | 7.5 us | met | CI c77180e |
-| eye_height_stretch (stretch) | long-channel eye height at ss at least 100 mV | - | 111.6 mV | - | met (stretch row, gates nothing) | CI c77180e |
+| training_time (stretch) | training from reset at most 25 us | 7.5 us | 7.5 us | 7.5 us | met | CI 58472f2 |
+| eye_height_stretch (stretch) | long-channel eye height at ss at least 100 mV | - | 111.6 mV | - | met (stretch row, gates nothing) | CI 58472f2 |
 
 <!-- decision-instant -->
 Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
@@ -101,8 +104,8 @@ on the lane's own block runs, written through the channel's register. Both chann
 driven as the byte's other DQ bits (launched as the victim is: the driver's measured pad edges, the
 same tap, the victim's pad timing plus the worst skew of the byte's budget). The channels' coupling is
 normalised as the field's crosstalk coefficients are (k_C = C_m / C_t = k_L = 0.08: homogeneous
-lines). Every eye is read at the slicers' decision instants. In the `.ci/run` of c77180e on a clean
-clone: no error in 256 compared bits at tt, ss and ff on either channel, an eye of 111.6 mV at ss on
+lines). Every eye is read at the slicers' decision instants. In the `.ci/run` of 58472f2 on a clean
+clone (the same figures as that of c77180e): no error in 256 compared bits at tt, ss and ff on either channel, an eye of 111.6 mV at ss on
 the long channel (80 needed, the stretch 100 met), and the model's eye at the lane's own pattern and
 decision instants within 5.6 % of the transistors' at every corner; the long and the short channel's
 statistical eye width at 1e-12 with both neighbours' crosstalk is at least 0.524 UI at every corner
@@ -115,7 +118,7 @@ nominal load (1 and 14 errors of 256 at ss and ff; the ss eye at the decision in
 against 80, though 90.7 mV at the crossings), the retraining at that load, the DQS receiver's
 mismatch in the lane (with it the ss lane's delay chain dropped strobes), both waiting for a
 half-rate strobe path; the OpenROAD flow, the channel-mode registers, the datasheet, two faults not
-built yet, and CI's time (see `ci_time`).
+built yet, and CI's time (86.4 minutes on 8 cores against the 30 it aims at; see `ci_time`).
 
 ## Results
 
@@ -253,20 +256,30 @@ there is not met.
 
 `make` alone builds everything from source: the cell netlists from `cells/*.sch` and the channel
 subcircuits from `model/channel.py`. `.ci/run` installs what it uses, runs `make check`, prints
-`signoff/pending` and fails on SIGNOFF FAIL or ERROR. `make check` runs `signoff run -j N` with N twice
-the machine's cores (Makefile, JOBS): signoff starts one bench run a core in the rows' order, and with
-one a core the three lanes at doubled wire loads, whose rows come late, waited some 45 minutes behind
-the first six (20 minutes with twice the cores); every ngspice run is still one thread, and the
-benches' time limits leave room for it. The project's tests run beside the sign-off, and every bench
-run but the three long-channel lanes at the nominal load lowers its own priority, so that those
-lanes' training, block runs and decks, the chain the sign-off ends on, take the cores first
-(benches/runcost.py). `.ci/run` took 126.3 minutes on 8 cores on a clean clone of c77180e (spec
-check 113.6 minutes, faults 7.2; 736 CPU-minutes of bench runs, each run's time in
-docs/attempts/ci_time.md), past CI's hard limit of 120 on that machine, which lost about 9 % of its
-time to its host and shared it with a lane run for the first 16 minutes; the tests beside the sign-off
-and the priorities came after that run and are not yet timed in a whole one (the landing of the
-version before took 103 minutes where this machine gave 117.2). On 2 cores it would not end inside
-CI's 120 (736 CPU-minutes; estimated, not run).
+`signoff/pending` and fails on SIGNOFF FAIL or ERROR. `make check` runs the project's tests beside
+`signoff run -j 32`: the spec check's 25 bench runs all start at once and share the cores alike
+(every ngspice run one thread); with fewer slots than runs the lanes at doubled wire loads, whose rows
+come late, waited 20 to 45 minutes for one, and a priority for the long lanes starved them
+(docs/attempts/ci_time.md, attempts 7 and 11).
+
+The store of runs (`benches/runstore.py`). At one corner and load the long lane, the short lane and
+the model bench train alike (the ZQ replica table and comparator offset, the slicers' offsets, the
+aperture delay), and on the codes they train the long lane and the model bench need the same
+long-channel data and timing runs, the short lane and the model bench the same short-channel data
+run. Each such run is deterministic (one thread, fixed seeds), so it goes through a store keyed by
+everything ngspice reads for it: the deck's lines with each included file replaced by its own key
+(comments aside: they carry the bench's name), the `.spiceinit` with the SHA-256 of its OSDI model,
+the ngspice executable and the names of the files read back. The first bench to need a run makes it
+under a lock; a bench that needs it meanwhile waits and then reads its log and output files, and
+prints so; a failed run is not kept. Each bench's figures are those of the very decks it wrote, and a
+run read costs its reader nothing (its CPU is counted once, where it was made). In the `.ci/run` of
+568d190 this took 120 of 736 CPU-minutes off, and every figure stayed the same to the last digit.
+
+`.ci/run` took 86.4 minutes on 8 cores on a clean clone of 58472f2 (the spec check 78.8 minutes, the
+faults 5.2; 534 CPU-minutes of bench runs, each run's time in docs/attempts/ci_time.md), alone on the
+machine; the spec check ends on the three long-channel lanes at the nominal load (73 to 79 minutes
+each: training, block runs and deck one after the other). On 2 cores it would take about 3.5 to 4.5
+hours by its CPU minutes, past CI's 120 (estimated, not run).
 
 ## More results
 
@@ -482,7 +495,10 @@ against 0.263 to 0.665 V at ss; 0.367 to 0.657 against 0.307 to 0.735 V at ff: t
 swing is within the DAC's range with 29 to 47 mV to spare). The pulse-against-FFT check reads 0.023
 to 0.055 of the swing (the bench fails above 0.08); training from reset 7.5 us at every corner (7491
 cycles of the 1 GHz word clock, each ZQ search in two passes; training_time, at most 25 us:
-**met**). Each model bench run took 53 to 56 minutes of wall time and 33 CPU-minutes in that `.ci/run`.
+**met**). Each model bench run took 53 to 56 minutes of wall time and 33 CPU-minutes in that `.ci/run`;
+since the store of runs (below, "Set-up on a fresh machine") it reads its training and block runs
+where a lane at its corner has made them, and costs 4.0 to 4.6 CPU-minutes of its own (the `.ci/run`
+of 568d190).
 The tables that follow are the model before the neighbours were launched as the victim, kept for the
 figures they name.
 
@@ -782,6 +798,14 @@ model bench trains its ZQ codes and trims as the lane does before its block runs
   register gives; its enables, the register's Vref and DQS delay codes and the ZQ codes and trims are
   the deck's codes. The run prints them (vref_code, dly_code, tap_pre_db, tap_post_db, skew_n1_ps,
   skew_n2_ps) and the model's eye at its own pattern, strobes and tap (model_eye_mv, model_error_pct).
+
+The training from reset, as the sequencer RTL runs it on one run's plant (the replica table, the
+comparator offset and the slicers' offsets that the model bench's training measured at tt in the
+`.ci/run` of 568d190, rerun with the trace by `benches/training_trace.py`, which fails unless the
+rerun ends on that run's codes and clock count): both passes of each ZQ search, the ALU step, then
+the two trims, 7491 clocks of the 1 GHz word clock.
+
+![training trace](docs/img/training_trace_tt.png)
 
 The driver and tx benches train their ZQ codes as the lane does (the replica table and the byte's
 comparator offset on transistors, the sequencer's searches: `zq_bench.logic_zq`); the tx bench runs

@@ -20,8 +20,10 @@ which `signoff run` runs side by side.
 | 8 (landing) | c46bf86 | the same benches, with the docs and the folding of repeats after 0662020 (CI of the landing) | 86.9 minutes (5212 s), passed | |
 | 9 | 15d2343 | the byte's ZQ comparator offset measured in every training (the lanes, the model, driver and tx benches: one ngspice run of 482 ns, beside the slicer runs in the lanes' training), the chopped ZQ search (twice the ZQ decisions, in the logic's model only), the tx bench's own ZQ training and ALU run before its deck | 117.2 minutes (7034 s; its spec check 5561 s, the faults 1241 s), alone on the machine | long decks 5.9 to 8.2 CPU-s a bit (at tt and ff 7.7 and 8.2 on the decks and codes that gave 5.4 to 7.0 in attempt 8; why was not measured), short 5.7 to 6.6; the long lanes at the nominal load ended 84 to 92 minutes in, every other run by 79 |
 | 10 | c77180e | the renormalised channels, the slicer's aperture delay measured in every training and in the slicer bench (one ngspice run of about 27 CPU-s quiet, 18 runs), the model bench's Vref check before its training (about 75 CPU-s quiet) and, on the fault, its end there instead of the whole model; one neighbour step for both neighbours in every data run (Newton iterations -14 %); the slicer bench's passes reworked (each slicer its own tie cells; 654 against 944 CPU-s at tt on a quieter machine); every bench printing its own wall and CPU time (scripts/ci_table.py) | 126.3 minutes (7576 s by the shell: its spec check 6817 s, the faults 429 s, 5.5 minutes before the sign-off), SIGNOFF OPEN with both faults caught, past CI's 120; a lane run of this work shared the machine for the spec check's first 16 minutes and a test run for 7, and the machine's host took about 9 % of its time (top's steal) | the nominal-load long lanes 108.4 to 113.6 minutes of wall time and 66 to 73 CPU-minutes each (deck 40 to 46, block runs 19 to 20, training 5.3 to 5.5), the last to end; every other run by 102 minutes |
+| 11 | 568d190 | the store of runs (benches/runstore.py) carried: at each corner the long lane, the short lane and the model bench make each identical training run (ZQ replica table and comparator offset, slicer pass, aperture) once and read it, the long lane and the model bench the long channel's data and timing runs, the short lane and the model bench the short channel's data run; the short lane and the model bench kept at the normal priority until their shared runs were made | 111.2 minutes (real 111 min 13 s by the shell; its spec check 6197 s, the faults about 5.6 minutes, 2 minutes before the sign-off), SIGNOFF OPEN with both faults caught, every figure the same as attempt 10's; nothing else ran on the machine | 616 CPU-minutes of bench runs against 736: the model benches 4.0 to 4.6 CPU-minutes each (33 before), the lanes' trainings made once a corner; the three lanes at doubled wire loads started about 30 minutes in (16 slots for 25 runs), at niceness 10 behind the long lanes, and ended last, 64 to 71 minutes later |
+| 12 | 58472f2 | attempt 11 with every bench run started at once (`signoff run -j 32` for its 25 runs) and no run's priority changed (benches/runcost.py no longer lowers any), and the training trace's harness option (unused in CI) | 86.4 minutes (real 86 min 24 s by the shell; its spec check 4725 s, the faults 311 s, about 2 minutes before the sign-off), SIGNOFF OPEN with both faults caught, every figure equal to attempts 10 and 11; nothing else ran on the machine | 534 CPU-minutes of bench runs (less contention than attempt 11's 616 for the same work); the nominal-load long lanes 73 to 79 minutes of wall time, the last to end, their decks starting about 36 minutes in |
 
-Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4, 7, 8 and 9 by `bash .ci/run` on a clean
+Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 12 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
 machine still going for its first few minutes, attempt 3 alone); the rows marked landing are the CI runs of the landings themselves.
 
@@ -132,3 +134,113 @@ worth about 4 and up to 10 minutes; the landing of attempt 9 took 103 minutes wh
 117. What would cut it next, untried: the DAC's operating points under the fault stopped at the first
 that fails, and the timing run's five delay codes (about 7 CPU-minutes of a quiet core in every
 nominal-load lane and model bench).
+
+The landing of attempt 10's version (290cc60, with the tests beside the sign-off and the long lanes'
+priority) did not end inside CI's 7200 s: its spec check took 6704 s, and the faults after it did not
+finish in time.
+
+Attempt 11, every bench run of the `.ci/run` of 568d190 (`scripts/ci_table.py`, as `.ci/run` prints it;
+a run that read its training or block runs from the store of runs shows 0.0 there, since their CPU is
+counted once, in the run that made them):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 2.8 | 4.6 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 5.6 | 6.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 1.3 | 1.4 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 1.7 | 2.7 |  |  |  |
+| spec/driver/ff | 33.6 | 7.5 |  |  |  |
+| spec/driver/ss | 33.7 | 7.5 |  |  |  |
+| spec/driver/tt | 33.7 | 7.6 |  |  |  |
+| spec/lane/ff | 75.0 | 66.0 | 45.1 | 19.6 | 0.0 |
+| spec/lane/ff_wire_ff_0.3 | 70.5 | 48.0 | 42.1 |  | 5.8 |
+| spec/lane/ss | 68.6 | 63.7 | 38.5 | 18.2 | 5.4 |
+| spec/lane/ss_wire_ff_0.3 | 63.9 | 39.8 | 34.0 |  | 5.6 |
+| spec/lane/tt | 71.7 | 65.7 | 42.3 | 18.8 | 3.1 |
+| spec/lane/tt_wire_ff_0.3 | 70.0 | 45.4 | 39.3 |  | 5.9 |
+| spec/lane_short/ff | 90.7 | 56.2 | 38.0 | 11.6 | 5.6 |
+| spec/lane_short/ss | 85.1 | 45.3 | 33.2 | 10.5 | 0.0 |
+| spec/lane_short/tt | 89.1 | 50.8 | 36.4 | 11.0 | 2.4 |
+| spec/logic/tt | 6.7 | 4.8 |  |  |  |
+| spec/model/ff | 30.7 | 4.0 |  | 0.0 |  |
+| spec/model/ss | 32.7 | 4.6 |  | 0.0 |  |
+| spec/model/tt | 29.6 | 4.0 |  | 0.0 |  |
+| spec/reset/tt | 0.0 | 0.0 |  |  |  |
+| spec/slicer/ff | 54.3 | 13.6 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 33.1 | 12.7 |  |  |  |
+| spec/slicer/ss | 54.1 | 13.5 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 33.7 | 12.6 |  |  |  |
+| spec/slicer/tt | 55.0 | 13.8 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 34.2 | 12.9 |  |  |  |
+| spec/tx/ss | 35.2 | 8.1 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 23.8 | 7.6 |  |  |  |
+| sum of the spec check's runs | 1208.8 | 615.9 | | | |
+| sum of the faults' runs | 11.4 | 15.4 | | | |
+
+Where its time went. The store took 120 CPU-minutes off (616 against 736): at each corner one training
+instead of three, one long-channel data and timing run instead of two, one short-channel data run
+instead of two; the model benches now cost 4.0 to 4.6 CPU-minutes of their own (the Vref check, the
+choice and the scans). Every figure each bench run printed, its cost figures aside (CPU and wall
+seconds, Newton iterations, work), equals attempt 10's to the last digit printed (the `name = value`
+lines of all 25 runs' logs compared): the same decks, read instead of run again. The spec check still took 103.3 minutes, because of the order the runs got the machine in:
+`signoff run -j 16` started 16 of the 25 runs, and the three lanes at doubled wire loads, whose rows come
+late, started 30 to 35 minutes in, once the driver and model runs had ended; at niceness 10
+(benches/runcost.py then lowered every run but the nominal-load long lanes) they got about 30 % of a
+core while the other lanes ran (about 12 CPU-minutes in their decks' first 26 to 29 minutes), and ended
+last, 64 to 71 minutes after their start, with fewer runs than cores for the spec check's last 30 minutes. The
+nominal-load long lanes, given the cores first, ended 69 to 75 minutes in. So the priorities moved the
+end later, not earlier: with runs of 40 to 66 CPU-minutes each and 616 in all, the check ends soonest
+when every run starts at once and all share the cores alike (the longest run is under the total over 8
+cores). From 58472f2 `make check` passes `-j 32` (every run at once) and no bench run changes its
+priority.
+
+Attempt 12, every bench run of the `.ci/run` of 58472f2 (as attempt 11's table):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 2.6 | 4.1 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 5.1 | 6.0 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 1.0 | 1.1 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 1.4 | 2.2 |  |  |  |
+| spec/driver/ff | 22.1 | 6.7 |  |  |  |
+| spec/driver/ss | 22.2 | 6.7 |  |  |  |
+| spec/driver/tt | 21.9 | 6.7 |  |  |  |
+| spec/lane/ff | 78.7 | 57.4 | 39.0 | 17.2 | 0.0 |
+| spec/lane/ff_wire_ff_0.3 | 63.3 | 40.4 | 35.3 |  | 4.9 |
+| spec/lane/ss | 73.1 | 50.8 | 32.9 | 16.3 | 0.0 |
+| spec/lane/ss_wire_ff_0.3 | 57.5 | 35.0 | 29.6 |  | 4.9 |
+| spec/lane/tt | 76.2 | 58.9 | 36.7 | 16.6 | 4.5 |
+| spec/lane/tt_wire_ff_0.3 | 60.7 | 37.8 | 32.8 |  | 4.9 |
+| spec/lane_short/ff | 68.5 | 49.9 | 33.2 | 10.6 | 5.2 |
+| spec/lane_short/ss | 62.3 | 43.6 | 27.9 | 9.6 | 4.9 |
+| spec/lane_short/tt | 64.6 | 41.6 | 29.7 | 10.4 | 0.6 |
+| spec/logic/tt | 9.4 | 4.8 |  |  |  |
+| spec/model/ff | 37.8 | 3.4 |  | 0.0 |  |
+| spec/model/ss | 38.4 | 4.0 |  | 0.0 |  |
+| spec/model/tt | 37.3 | 3.5 |  | 0.0 |  |
+| spec/reset/tt | 0.0 | 0.0 |  |  |  |
+| spec/slicer/ff | 32.5 | 11.6 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 32.4 | 11.5 |  |  |  |
+| spec/slicer/ss | 32.3 | 11.5 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 32.1 | 11.3 |  |  |  |
+| spec/slicer/tt | 32.6 | 11.6 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 31.9 | 11.6 |  |  |  |
+| spec/tx/ss | 23.1 | 7.1 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 22.4 | 6.9 |  |  |  |
+| sum of the spec check's runs | 1033.3 | 534.3 | | | |
+| sum of the faults' runs | 10.0 | 13.4 | | | |
+
+Where its time went. With every run started at once and all sharing the cores alike, the machine
+stayed busy to the end: 534 CPU-minutes over a spec check of 78.8 minutes is 6.8 of the 8 cores on
+average, against 6.0 in attempt 11, and the same work took 13 % fewer CPU-seconds (fewer runs
+waiting on one another's caches at once: the per-run CPU of the same decks fell, e.g. the long ff
+deck 45.1 to 39.0 CPU-minutes). The spec check now ends on the three nominal-load long lanes again
+(73 to 79 minutes): sharing the cores alike with 24 other runs, their training and block runs (16 to
+17 CPU-minutes of their own, the rest read from the store) took about 36 minutes, and only then did
+their decks start. By the runs'
+CPU the check cannot end before about 67 minutes (534 over 8 cores); what is left between that and
+78.8 is that chain. What would cut it next, untried: the long lanes' chain given a moderate share
+more than the rest in its first half hour only, or their deck split in two runs side by side (not an
+exact reduction: each half needs its own settling preamble and tail). On 2 cores it would take about
+3.5 to 4.5 hours by its CPU minutes (534 on this loaded machine, fewer on a quieter one; estimated,
+not run).
