@@ -1,7 +1,6 @@
 """What the project's command benches do alike: read signoff's environment, and run ngspice in batch
 with one thread on the kit's BSIM-CMG models ("Known on these machines", section "ngspice 45 on ASAP7":
 one ngspice thread a run, `osdi` in .spiceinit)."""
-import hashlib
 import os
 import pathlib
 import subprocess
@@ -76,9 +75,7 @@ def run_stored(run_dir, deck, log, outputs=(), progress=None, note=None):
     def waiting():
         if note:
             note(f"{deck}: being made by another bench; waiting to read it")
-    # the files' names are part of the key: an entry always holds the files its reader asks for
-    k = runstore.key(text, run_dir) + " " + " ".join(files)
-    with runstore.claim(hashlib.sha256(k.encode()).hexdigest(), on_wait=waiting) as entry:
+    with runstore.claim(runstore.key(text, run_dir, files), on_wait=waiting) as entry:
         meta = runstore.fetch(entry, run_dir, files)
         if meta is None:
             rc, log_text, cpu = run_timed(run_dir, deck, log, progress)

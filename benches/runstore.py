@@ -12,7 +12,8 @@ deck it wrote. The key is exact, not a guess:
     key = SHA-256( the deck's lines, with each .include / .lib line replaced by the key of the file
                    it names (recursively), comment and blank lines left out;
                    the .spiceinit that ngspice reads, with its OSDI file's own SHA-256;
-                   the SHA-256 of the ngspice executable that PATH gives )
+                   the SHA-256 of the ngspice executable that PATH gives;
+                   the names of the files the reader reads back )
 
 so a changed cell, level, channel, model card, parameter, seed, temperature or code is another key and
 another run. Comments are left out because they carry the bench's name and corner label (the header
@@ -101,10 +102,12 @@ def ngspice_key():
     return _file_sha(pathlib.Path(exe).resolve())
 
 
-def key(deck_text, run_dir):
-    """The store's key of a deck run in run_dir (after ngbatch.spiceinit has written its .spiceinit)."""
+def key(deck_text, run_dir, files=()):
+    """The store's key of a deck run in run_dir (after ngbatch.spiceinit has written its .spiceinit),
+    whose reader reads back `files` (their names are part of the key: an entry always holds the files
+    its reader asks for)."""
     return hashlib.sha256(f"{text_key(deck_text, run_dir)} {spiceinit_key(run_dir)} "
-                          f"{ngspice_key()}".encode()).hexdigest()
+                          f"{ngspice_key()} {' '.join(files)}".encode()).hexdigest()
 
 
 @contextlib.contextmanager

@@ -158,3 +158,12 @@ def test_run_stored_log_only(tmp_path, monkeypatch, rc, calls_after_two):
     assert rc1 == rc2 == rc and "bench_complete" in t1 and t1 == t2
     assert (s1, s2) == ((False, True) if rc == 0 else (False, False))
     assert any("read from the store" in n for n in notes) == (rc == 0)
+
+
+def test_key_follows_the_files_read_back(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    fake_ngspice.install(tmp_path, monkeypatch, "")
+    k = runstore.key("x1 n inv\n", tmp_path, ["a.log", "a.dat"])
+    assert k == runstore.key("x1 n inv\n", tmp_path, ["a.log", "a.dat"])
+    assert k != runstore.key("x1 n inv\n", tmp_path, ["a.log"])
+    assert k != runstore.key("x1 n inv\n", tmp_path, ["b.log", "a.dat"])
