@@ -21,23 +21,29 @@
 * (ck_r rail low, ck_f rail high), so no wave of settling runs down the chain and no settling edge is
 * counted; what is left settles locally within tens of ps, and every edge is counted from 100 ps. (An
 * operating point is not used: it does not converge at ff with the slicer and demux loads.)
-* Windows by edge count: the k-th rising crossing of the pad pair is matched with the k-th ck_r rising
-* edge; the run lasts the burst (nburst = 8 periods from 400 ps) plus 800 ps, more than the longest
-* path (ss, doubled wires, code 63), and a path longer than that fails the 8th-edge measure (void).
+* Edges: the burst gives 8 rising crossings of the pad pair each way. A strobe path may lose the first
+* strobes after the static preamble (the line's first pulse is as narrow as 20 to 36 ps at the pad
+* and at the strobes), never one in the middle: each output's rising edges after 100 ps are counted as
+* n = (last - first) / 125 ps + 1, and the n-th edge must be the last one (else a strobe was lost in the
+* middle, and the run is void, an ngspice error from a measure made to fail). With n of 8 edges the
+* lost ones are the first 8 - n, and the edge that carries the pad's crossing k is edge k - (8 - n).
+* Fewer than 7 edges on either output, or more than 8, voids the run the same way. The run lasts the
+* burst (nburst = 8 periods from 400 ps) plus 800 ps, more than the longest path (ss, doubled wires,
+* code 63).
 * Each measure is cleared before it runs, so a measure that fails leaves its name undefined and the
-* figure that uses it is an ngspice error (the run is void), never a stale value. Every figure of a
-* code depends on the 8th-edge measures of both outputs, so a lost edge voids the run.
+* figure that uses it is an ngspice error (the run is void), never a stale value.
 * Figures per code C:
-*   delay_r_ps_cC    pad crossing (dqs_t above dqs_c) to ck_r rising, edge 6 of 8 (settled)
-*   delay_f_ps_cC    pad crossing (dqs_c above dqs_t) to ck_f rising, edge 6
-*   first_r_ps_cC    the same for edge 1, the first after the preamble
-*   first_high_r_ps_cC  high time of the first ck_r pulse (the narrowest: the line starts from its DC level)
-*   high_r_ps_cC, high_f_ps_cC   high time of ck_r (rise 6 to fall 6) and of ck_f (rise 6 to fall 7), of 125 ps
-*   edges_r_cC, edges_f_cC   rising edges of ck_r and ck_f after 100 ps (8 expected; the measure of the
-*                   8th edge fails if one is lost, and the count is 8+1 if any edge follows it)
+*   delay_r_ps_cC    pad crossing 6 (dqs_t above dqs_c, settled) to the ck_r rising edge that carries it
+*   delay_f_ps_cC    pad crossing 6 the other way (dqs_c above dqs_t) to its ck_f rising edge
+*   first_r_ps_cC    the same as delay_r for the first ck_r edge (after the preamble)
+*   first_high_r_ps_cC  high time of that first ck_r pulse (the narrowest: the line starts from its DC level)
+*   high_r_ps_cC, high_f_ps_cC   high time of ck_r and of ck_f after the edges of delay_r and delay_f, of 125 ps
+*   edges_r_cC, edges_f_cC   rising edges of ck_r and ck_f after 100 ps (8 expected)
+*   lost_r_cC        strobes that ck_r did not give after the static preamble (8 - edges_r)
 *   energy_fj_cC     dqs_path supply energy over one strobe period (125 ps, two bits) while toggling
 * Summary: range_ps = delay_r(63) - delay_r(0); input_pp_mv, the pad pair's swing while toggling (code 0).
 .include spice/dqs_path.sp
+.include spice/rx_demux.sp
 .param code=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
@@ -68,39 +74,68 @@ rl4 lo d4 {1+1e12*b4}
 rh5 hi d5 {1+1e12*(1-b5)}
 rl5 lo d5 {1+1e12*b5}
 xdut dqs_t dqs_c d0 d1 d2 d3 d4 d5 ck_r ck_f vddd 0 dqs_path
-* the two sa_slicer clock loads (real cells; slicer inputs from a bench divider, trims low)
+* the strobes' loads, as in the lane: the DQ bit's two real sa_slicers (inputs from a bench divider,
+* trims low) and the whole rx_demux on their outputs (its divider, strobe inverters and latches are
+* every clock pin the strobes meet); the demux's b outputs carry their cells' own wire loads
 rs1 vdd sp 1.37k
 rs2 sp sn 68
 rs3 sn 0 3.36k
 xsr sp sn ck_r lo lo lo lo lo lo qr qrb vdd 0 sa_slicer
 xsf sp sn ck_f lo lo lo lo lo lo qf qfb vdd 0 sa_slicer
-* rx_demux clock pins: div2 xd4 (ck = ck_r) and latch xl0 (ck = ck_f, ckb = ck_r)
-xdv ck_r c4 c4b vdd 0 div2
-xl0 qr ck_f ck_r l0 vdd 0 ser_latch
-.ic v(xdv.s)=0
+xdmx qr qf ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
+.ic v(xdmx.xd4.s)=0 v(xdmx.xd2.s)=0
 .ic v(hi)={vdd} v(lo)=0 v(d0)={vdd*b0} v(d1)={vdd*b1} v(d2)={vdd*b2} v(d3)={vdd*b3} v(d4)={vdd*b4} v(d5)={vdd*b5}
 .ic v(xdut.xrx.ma)={0.62*vdd} v(xdut.xrx.ta)=0 v(xdut.xrx.oa)=0 v(xdut.xrx.nb)={0.64*vdd} v(xdut.xrx.mb)={0.35*vdd}
 .ic v(xdut.xrx.tb)={0.25*vdd} v(xdut.xrx.ob)={vdd} v(xdut.xrx.ia)={vdd} v(xdut.xrx.ib)=0
-.ic v(xdut.r0)=0 v(xdut.xr0.n1)={vdd} v(xdut.xr0.nc1)={vdd} v(xdut.xr0.nc2)=0
-.ic v(xdut.r1)=0 v(xdut.xr1.n1)={vdd} v(xdut.xr1.nc1)={vdd} v(xdut.xr1.nc2)=0
-.ic v(xdut.r2)=0 v(xdut.xr2.n1)={vdd} v(xdut.xr2.nc1)={vdd} v(xdut.xr2.nc2)=0
-.ic v(xdut.r3)=0 v(xdut.xr3.n1)={vdd} v(xdut.xr3.nc1)={vdd} v(xdut.xr3.nc2)=0
-.ic v(xdut.r4)=0 v(xdut.xr4.n1)={vdd} v(xdut.xr4.nc1)={vdd} v(xdut.xr4.nc2)=0
-.ic v(xdut.r5)=0 v(xdut.xr5.n1)={vdd} v(xdut.xr5.nc1)={vdd} v(xdut.xr5.nc2)=0
-.ic v(xdut.r6)=0 v(xdut.xr6.n1)={vdd} v(xdut.xr6.nc1)={vdd} v(xdut.xr6.nc2)=0
-.ic v(xdut.r7)=0 v(xdut.xr7.n1)={vdd} v(xdut.xr7.nc1)={vdd} v(xdut.xr7.nc2)=0
-.ic v(xdut.r8)=0 v(xdut.xr8.n1)={vdd} v(xdut.xr8.nc1)={vdd} v(xdut.xr8.nc2)=0
-.ic v(xdut.r9)=0 v(xdut.xr9.n1)={vdd} v(xdut.xr9.nc1)={vdd} v(xdut.xr9.nc2)=0
-.ic v(xdut.f0)={vdd} v(xdut.xf0.n1)=0 v(xdut.xf0.nc1)=0 v(xdut.xf0.nc2)={vdd}
-.ic v(xdut.f1)={vdd} v(xdut.xf1.n1)=0 v(xdut.xf1.nc1)=0 v(xdut.xf1.nc2)={vdd}
-.ic v(xdut.f2)={vdd} v(xdut.xf2.n1)=0 v(xdut.xf2.nc1)=0 v(xdut.xf2.nc2)={vdd}
-.ic v(xdut.f3)={vdd} v(xdut.xf3.n1)=0 v(xdut.xf3.nc1)=0 v(xdut.xf3.nc2)={vdd}
-.ic v(xdut.f4)={vdd} v(xdut.xf4.n1)=0 v(xdut.xf4.nc1)=0 v(xdut.xf4.nc2)={vdd}
-.ic v(xdut.f5)={vdd} v(xdut.xf5.n1)=0 v(xdut.xf5.nc1)=0 v(xdut.xf5.nc2)={vdd}
-.ic v(xdut.f6)={vdd} v(xdut.xf6.n1)=0 v(xdut.xf6.nc1)=0 v(xdut.xf6.nc2)={vdd}
-.ic v(xdut.f7)={vdd} v(xdut.xf7.n1)=0 v(xdut.xf7.nc1)=0 v(xdut.xf7.nc2)={vdd}
-.ic v(xdut.f8)={vdd} v(xdut.xf8.n1)=0 v(xdut.xf8.nc1)=0 v(xdut.xf8.nc2)={vdd}
-.ic v(xdut.f9)={vdd} v(xdut.xf9.n1)=0 v(xdut.xf9.nc1)=0 v(xdut.xf9.nc2)={vdd}
+.ic v(xdut.r0)=0 v(xdut.f0)={vdd}
+.ic v(xdut.xda.cki)={vdd} v(xdut.xda.ckd)=0 v(xdut.xda.m)={vdd} v(xdut.xda.mb)=0 v(xdut.xda.mk)=0 v(xdut.xda.mbk)={vdd}
+.ic v(xdut.xda.s)={vdd} v(xdut.xda.sb)=0 v(xdut.xda.sk)=0 v(xdut.xda.sbk)={vdd}
+.ic v(xdut.xlb.cki)=0 v(xdut.xlb.ckd)={vdd} v(xdut.xlb.s)={vdd} v(xdut.xlb.sb)=0 v(xdut.xlb.sk)=0 v(xdut.xlb.sbk)={vdd}
+.ic v(xdut.a0)=0 v(xdut.xa0.n1)={vdd} v(xdut.xa0.nc1)={vdd} v(xdut.xa0.nc2)=0
+.ic v(xdut.a1)=0 v(xdut.xa1.n1)={vdd} v(xdut.xa1.nc1)={vdd} v(xdut.xa1.nc2)=0
+.ic v(xdut.a2)=0 v(xdut.xa2.n1)={vdd} v(xdut.xa2.nc1)={vdd} v(xdut.xa2.nc2)=0
+.ic v(xdut.a3)=0 v(xdut.xa3.n1)={vdd} v(xdut.xa3.nc1)={vdd} v(xdut.xa3.nc2)=0
+.ic v(xdut.a4)=0 v(xdut.xa4.n1)={vdd} v(xdut.xa4.nc1)={vdd} v(xdut.xa4.nc2)=0
+.ic v(xdut.a5)=0 v(xdut.xa5.n1)={vdd} v(xdut.xa5.nc1)={vdd} v(xdut.xa5.nc2)=0
+.ic v(xdut.a6)=0 v(xdut.xa6.n1)={vdd} v(xdut.xa6.nc1)={vdd} v(xdut.xa6.nc2)=0
+.ic v(xdut.a7)=0 v(xdut.xa7.n1)={vdd} v(xdut.xa7.nc1)={vdd} v(xdut.xa7.nc2)=0
+.ic v(xdut.a8)=0 v(xdut.xa8.n1)={vdd} v(xdut.xa8.nc1)={vdd} v(xdut.xa8.nc2)=0
+.ic v(xdut.a9)=0 v(xdut.xa9.n1)={vdd} v(xdut.xa9.nc1)={vdd} v(xdut.xa9.nc2)=0
+.ic v(xdut.a_o)=0
+.ic v(xdut.ab0)={vdd} v(xdut.xab0.n1)=0 v(xdut.xab0.nc1)=0 v(xdut.xab0.nc2)={vdd}
+.ic v(xdut.ab1)={vdd} v(xdut.xab1.n1)=0 v(xdut.xab1.nc1)=0 v(xdut.xab1.nc2)={vdd}
+.ic v(xdut.ab2)={vdd} v(xdut.xab2.n1)=0 v(xdut.xab2.nc1)=0 v(xdut.xab2.nc2)={vdd}
+.ic v(xdut.ab3)={vdd} v(xdut.xab3.n1)=0 v(xdut.xab3.nc1)=0 v(xdut.xab3.nc2)={vdd}
+.ic v(xdut.ab4)={vdd} v(xdut.xab4.n1)=0 v(xdut.xab4.nc1)=0 v(xdut.xab4.nc2)={vdd}
+.ic v(xdut.ab5)={vdd} v(xdut.xab5.n1)=0 v(xdut.xab5.nc1)=0 v(xdut.xab5.nc2)={vdd}
+.ic v(xdut.ab6)={vdd} v(xdut.xab6.n1)=0 v(xdut.xab6.nc1)=0 v(xdut.xab6.nc2)={vdd}
+.ic v(xdut.ab7)={vdd} v(xdut.xab7.n1)=0 v(xdut.xab7.nc1)=0 v(xdut.xab7.nc2)={vdd}
+.ic v(xdut.ab8)={vdd} v(xdut.xab8.n1)=0 v(xdut.xab8.nc1)=0 v(xdut.xab8.nc2)={vdd}
+.ic v(xdut.ab9)={vdd} v(xdut.xab9.n1)=0 v(xdut.xab9.nc1)=0 v(xdut.xab9.nc2)={vdd}
+.ic v(xdut.ab_o)={vdd}
+.ic v(xdut.b0)=0 v(xdut.xb0.n1)={vdd} v(xdut.xb0.nc1)={vdd} v(xdut.xb0.nc2)=0
+.ic v(xdut.b1)=0 v(xdut.xb1.n1)={vdd} v(xdut.xb1.nc1)={vdd} v(xdut.xb1.nc2)=0
+.ic v(xdut.b2)=0 v(xdut.xb2.n1)={vdd} v(xdut.xb2.nc1)={vdd} v(xdut.xb2.nc2)=0
+.ic v(xdut.b3)=0 v(xdut.xb3.n1)={vdd} v(xdut.xb3.nc1)={vdd} v(xdut.xb3.nc2)=0
+.ic v(xdut.b4)=0 v(xdut.xb4.n1)={vdd} v(xdut.xb4.nc1)={vdd} v(xdut.xb4.nc2)=0
+.ic v(xdut.b5)=0 v(xdut.xb5.n1)={vdd} v(xdut.xb5.nc1)={vdd} v(xdut.xb5.nc2)=0
+.ic v(xdut.b6)=0 v(xdut.xb6.n1)={vdd} v(xdut.xb6.nc1)={vdd} v(xdut.xb6.nc2)=0
+.ic v(xdut.b7)=0 v(xdut.xb7.n1)={vdd} v(xdut.xb7.nc1)={vdd} v(xdut.xb7.nc2)=0
+.ic v(xdut.b8)=0 v(xdut.xb8.n1)={vdd} v(xdut.xb8.nc1)={vdd} v(xdut.xb8.nc2)=0
+.ic v(xdut.b9)=0 v(xdut.xb9.n1)={vdd} v(xdut.xb9.nc1)={vdd} v(xdut.xb9.nc2)=0
+.ic v(xdut.b_o)=0
+.ic v(xdut.bb0)={vdd} v(xdut.xbb0.n1)=0 v(xdut.xbb0.nc1)=0 v(xdut.xbb0.nc2)={vdd}
+.ic v(xdut.bb1)={vdd} v(xdut.xbb1.n1)=0 v(xdut.xbb1.nc1)=0 v(xdut.xbb1.nc2)={vdd}
+.ic v(xdut.bb2)={vdd} v(xdut.xbb2.n1)=0 v(xdut.xbb2.nc1)=0 v(xdut.xbb2.nc2)={vdd}
+.ic v(xdut.bb3)={vdd} v(xdut.xbb3.n1)=0 v(xdut.xbb3.nc1)=0 v(xdut.xbb3.nc2)={vdd}
+.ic v(xdut.bb4)={vdd} v(xdut.xbb4.n1)=0 v(xdut.xbb4.nc1)=0 v(xdut.xbb4.nc2)={vdd}
+.ic v(xdut.bb5)={vdd} v(xdut.xbb5.n1)=0 v(xdut.xbb5.nc1)=0 v(xdut.xbb5.nc2)={vdd}
+.ic v(xdut.bb6)={vdd} v(xdut.xbb6.n1)=0 v(xdut.xbb6.nc1)=0 v(xdut.xbb6.nc2)={vdd}
+.ic v(xdut.bb7)={vdd} v(xdut.xbb7.n1)=0 v(xdut.xbb7.nc1)=0 v(xdut.xbb7.nc2)={vdd}
+.ic v(xdut.bb8)={vdd} v(xdut.xbb8.n1)=0 v(xdut.xbb8.nc1)=0 v(xdut.xbb8.nc2)={vdd}
+.ic v(xdut.bb9)={vdd} v(xdut.xbb9.n1)=0 v(xdut.xbb9.nc1)=0 v(xdut.xbb9.nc2)={vdd}
+.ic v(xdut.bb_o)={vdd}
+.ic v(xdut.xor_r.x)={vdd} v(xdut.xor_f.x)=0
 .ic v(ck_r)=0 v(ck_f)={vdd}
 .option abstol=1e-11
 * the run's length: the burst (8 periods from 400 ps), then 800 ps for the longest path
@@ -113,34 +148,44 @@ foreach c $codes
   let tstop = 400e-12 + 8*125e-12 + 800e-12
   tran 0.5p $&tstop uic
   let vh = 0.5*v(vdd)[0]
-  unlet tx1 tx6 ty6 tr1 trf1 tr6 tf6 trf6 tff7 tr5 trl tfl trn tfn idut vtmax vtmin
-  meas tran tx1 when v(dqs_t)=v(dqs_c) rise=1 td=100p
+  unlet tx1 tx6 ty6 tr1 trl tf1 tfl nr nf valid kchk trk tfk kr5 kr6 kf6 kx1 tr5 tr6 trf6 tf6 tff7 tx1k trf1 idut vtmax vtmin
   meas tran tx6 when v(dqs_t)=v(dqs_c) rise=6 td=100p
   meas tran ty6 when v(dqs_c)=v(dqs_t) rise=6 td=100p
   meas tran tr1 when v(ck_r)=$&vh rise=1 td=100p
-  meas tran trf1 when v(ck_r)=$&vh fall=1 td=100p
-  meas tran tr5 when v(ck_r)=$&vh rise=5 td=100p
-  meas tran tr6 when v(ck_r)=$&vh rise=6 td=100p
-  meas tran trf6 when v(ck_r)=$&vh fall=6 td=100p
-  meas tran tf6 when v(ck_f)=$&vh rise=6 td=100p
-  meas tran tff7 when v(ck_f)=$&vh fall=7 td=100p
-  meas tran trn when v(ck_r)=$&vh rise=8 td=100p
-  meas tran tfn when v(ck_f)=$&vh rise=8 td=100p
   meas tran trl when v(ck_r)=$&vh rise=last td=100p
+  meas tran tf1 when v(ck_f)=$&vh rise=1 td=100p
   meas tran tfl when v(ck_f)=$&vh rise=last td=100p
+  let nr = floor((trl - tr1)/125e-12 + 0.5) + 1
+  let nf = floor((tfl - tf1)/125e-12 + 0.5) + 1
+  let valid = (nr le 8)*(nf le 8)*(nr ge 7)*(nf ge 7)
+  let kchk = nr + 100*(1 - valid)
+  meas tran trk when v(ck_r)=$&vh rise=$&kchk td=100p
+  meas tran tfk when v(ck_f)=$&vh rise=$&nf td=100p
+  let nogap = (abs(trk - trl) lt 1e-12)*(abs(tfk - tfl) lt 1e-12)
+  let kr6 = nr - 2 + 100*(1 - nogap)
+  let kr5 = kr6 - 1
+  let kf6 = nf - 2
+  let kx1 = 9 - nr
+  meas tran tr6 when v(ck_r)=$&vh rise=$&kr6 td=100p
+  meas tran tr5 when v(ck_r)=$&vh rise=$&kr5 td=100p
+  meas tran trf6 when v(ck_r)=$&vh fall=1 td=$&tr6
+  meas tran tf6 when v(ck_f)=$&vh rise=$&kf6 td=100p
+  meas tran tff7 when v(ck_f)=$&vh fall=1 td=$&tf6
+  meas tran tx1k when v(dqs_t)=v(dqs_c) rise=$&kx1 td=100p
+  meas tran trf1 when v(ck_r)=$&vh fall=1 td=$&tr1
   meas tran idut avg i(vdut) from=$&tr5 to=$&tr6
   meas tran vtmax max v(dqs_t) from=775p to=1400p
   meas tran vtmin min v(dqs_t) from=775p to=1400p
-  let got8 = (trn gt 0)*(tfn gt 0)
-  let dly = (tr6 - tx6)*1e12*got8
-  let dlf = (tf6 - ty6)*1e12*got8
-  let first = (tr1 - tx1)*1e12*got8
-  let fhr = (trf1 - tr1)*1e12*got8
-  let hr = (trf6 - tr6)*1e12*got8
-  let hf = (tff7 - tf6)*1e12*got8
-  let er = 8 + (trl gt trn)
-  let ef = 8 + (tfl gt tfn)
-  let efj = -idut*v(vdd)[0]*(tr6 - tr5)*1e15*got8
+  let dly = (tr6 - tx6)*1e12
+  let dlf = (tf6 - ty6)*1e12
+  let first = (tr1 - tx1k)*1e12
+  let fhr = (trf1 - tr1)*1e12
+  let hr = (trf6 - tr6)*1e12
+  let hf = (tff7 - tf6)*1e12
+  let er = nr
+  let ef = nf
+  let lost = 8 - nr
+  let efj = -idut*v(vdd)[0]*(tr6 - tr5)*1e15
   let ipp = (vtmax - vtmin)*1e3
   echo "delay_r_ps_c$c = $&dly"
   echo "delay_f_ps_c$c = $&dlf"
@@ -150,6 +195,7 @@ foreach c $codes
   echo "high_f_ps_c$c = $&hf"
   echo "edges_r_c$c = $&er"
   echo "edges_f_c$c = $&ef"
+  echo "lost_r_c$c = $&lost"
   echo "energy_fj_c$c = $&efj"
   if $c eq 0
     set dly_c0 = "$&dly"

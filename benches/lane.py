@@ -646,16 +646,6 @@ def rows_served(bench, corner, wire_ff, limits_text=None):
     return out
 
 
-def nominal_load(corner, wire_ff, limits_text=None):
-    """Whether `wire_ff` is the corner's own wire load in the limits (its params wire_ff): the load
-    at which the lane trains its taps, Vref and DQS delay code on the model. Raises on a corner the
-    limits do not have or one without a wire load."""
-    _, own = _limits(limits_text)
-    if corner not in own or own[corner].get("wire_ff") is None:
-        raise ValueError(f"nominal_load: the limits give corner {corner!r} no wire_ff")
-    return abs(float(own[corner]["wire_ff"]) - float(wire_ff)) <= 1e-9
-
-
 def run_model(model_dir, corner, channel, aperture, log=print):
     """The block runs of this lane (model/blocks.py run_blocks: the data run of its channel and the
     timing run with the DQS pair on that channel, side by side, one ngspice thread each) on the
@@ -712,36 +702,23 @@ def main(argv):
     # neighbours' crosstalk); 4, that choice written through the channel's register and the
     # sequencer's ALU step again on the register's taps. The neighbours run at the worst skews of
     # the byte's budget that the choice found (CHOSEN_SKEWS).
-    # With every wire load doubled (a load other than the corner's own) the taps, Vref and DQS delay
-    # code stay the fixed ones of benches/lane_codes.toml and the neighbours' skews the table's, and
-    # no block runs are made: the retraining at that load waits for the DQS path it needs at ss
-    # (signoff/pending, trained_codes).
+    # At every load, the corner's own and the doubled one alike: the block runs are made at the run's
+    # own wire load (its header's wire_ff), so the codes are trained at the load the deck runs at.
     import lanetrain
     say = lambda m: print(m, flush=True)  # noqa: E731
     cpu0 = runcost.cpu_s()
     first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
     cpu_train = runcost.cpu_s() - cpu0
     trained, model_res, choice = first, None, None
-    if nominal_load(corner, float(env("SIGNOFF_WIRE_FF"))):
-        model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
-        say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
-            f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
-            f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
-        try:
-            trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
-        except (RuntimeError, ValueError) as e:
-            sys.exit(f"lane: {e}")
-        CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
-    else:
-        fixed = lanetrain.fixed_settings(corner, CHANNEL)
-        say(f"lane: a doubled wire load: the fixed tap {fixed['tap_post_db']} dB, Vref code "
-            f"{fixed['vref_code']} and DQS delay code {fixed['dly']} (benches/lane_codes.toml), no "
-            f"block runs")
-        try:
-            trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, fixed, record,
-                                            chosen_by="fixed")
-        except (RuntimeError, ValueError) as e:
-            sys.exit(f"lane: {e}")
+    model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
+    say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
+        f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
+        f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
+    try:
+        trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
+    except (RuntimeError, ValueError) as e:
+        sys.exit(f"lane: {e}")
+    CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
     mism, _ = lanetrain.copies(pathlib.Path(netlist).read_text())

@@ -27,8 +27,7 @@ no results and write no cache):
    channel's register of the register block (rtl/regs.sv through logic/regs_run.py, Verilator), and
    the sequencer runs again on the same plant with the taps that the register gives; its ALU
    enables, the register's Vref and DQS delay codes, and the ZQ codes and trims (the same as in 3:
-   the same plant) are the lane's codes. With every wire load doubled the lane writes the fixed
-   settings of benches/lane_codes.toml the same way (`fixed_settings`; no block runs).
+   the same plant) are the lane's codes, at every wire load (the block runs are made at the run's own).
 
 The deck then uses the trained codes (lane.TRAINED) and the mismatched copies of MISMATCHED (the
 two slicers: `copies`, `level_with_copies`).
@@ -177,27 +176,14 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print, worker
     return codes, record
 
 
-def fixed_settings(corner, channel):
-    """The fixed taps, Vref code and DQS delay code of benches/lane_codes.toml for a corner and
-    channel, in the form of model/choose.py's choice (tap_pre_db, tap_post_db, vref_code, dly)."""
-    f = lane.fixed_codes(corner, channel)
-    if f.get("sel_pre_bits"):
-        raise ValueError("lane_codes.toml: a fixed pre tap is given only as slice bits")
-    return {"tap_pre_db": 0, "tap_post_db": int(f["tap_post_db"]), "vref_code": int(f["vref_code"]),
-            "dly": int(f["dly"])}
-
-
-def take_choice(run_dir, corner, channel, choice, record, chosen_by="model"):
+def take_choice(run_dir, corner, channel, choice, record):
     """Step 4 of the training (module text): the model's `choice` (model/choose.py: tap_pre_db,
     tap_post_db, vref_code, dly) written into the channel's register (logic/regs_run.py), the
     sequencer run again on record's plant with the register's taps, and lane.TRAINED[(corner,
     channel)] set to the lane's codes, which are returned. The record gains what the register gave
-    and, with chosen_by "model", says every setting is trained ("fixed": the settings of
-    `fixed_settings`, which stay listed as fixed). Raises when the logic does not converge, the
+    and says every setting is trained. Raises when the logic does not converge, the
     register does not give back what was written, or the second run's ZQ codes or trims differ from
     the first's."""
-    if chosen_by not in ("model", "fixed"):
-        raise ValueError(f"take_choice: chosen_by must be 'model' or 'fixed', got {chosen_by!r}")
     from logic import regs_run
     from logic.run import train
     want = {"vref_code": int(choice["vref_code"]), "dly_code": int(choice["dly"]),
@@ -222,7 +208,6 @@ def take_choice(run_dir, corner, channel, choice, record, chosen_by="model"):
                   "tap_post_db": reg["tap_post"]})
     lane.TRAINED[(corner, channel)] = codes
     record["register"] = reg
-    if chosen_by == "model":
-        record["trained"] = record["trained"] + ["vref_code", "dly", "tap_pre_db", "tap_post_db"]
-        record["fixed"] = []
+    record["trained"] = record["trained"] + ["vref_code", "dly", "tap_pre_db", "tap_post_db"]
+    record["fixed"] = []
     return codes

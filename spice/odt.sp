@@ -9,7 +9,8 @@
 * The ctl_inv run from vddq, so en_b high reaches vddq and parks each leg's PMOS (source on vddq) fully
 * off whatever vdd is; the vdd port is kept for the port list of
 * "bytepodslice: blocks and ports" and is not used inside.
-* Wire loads: each en_b, the net made here, carries one wire_ff (as in the other levels); the pad wire is
+* Wire loads: each en_b, the net made here, carries one unit wire load (wire_ff): its ctl_inv's own,
+* inside the cell, and none again here; the pad wire is
 * the one level above (rx_dq, the lane).
 * Used for the DQ pad inside rx_dq (instance xodt) and for each DQS line at the lane's top.
 * Hand-written hierarchy: leaf instances only.
@@ -65,23 +66,5 @@ xleg16a en_b16 pad vddq vss odt_leg size=4
 xleg16b en_b16 pad vddq vss odt_leg size=4
 xleg17a en_b17 pad vddq vss odt_leg size=4
 xleg17b en_b17 pad vddq vss odt_leg size=4
-* wire loads of the nets made at this level
-cw_en_b0 en_b0 vss {wire_ff*cap_scale*1f}
-cw_en_b1 en_b1 vss {wire_ff*cap_scale*1f}
-cw_en_b2 en_b2 vss {wire_ff*cap_scale*1f}
-cw_en_b3 en_b3 vss {wire_ff*cap_scale*1f}
-cw_en_b4 en_b4 vss {wire_ff*cap_scale*1f}
-cw_en_b5 en_b5 vss {wire_ff*cap_scale*1f}
-cw_en_b6 en_b6 vss {wire_ff*cap_scale*1f}
-cw_en_b7 en_b7 vss {wire_ff*cap_scale*1f}
-cw_en_b8 en_b8 vss {wire_ff*cap_scale*1f}
-cw_en_b9 en_b9 vss {wire_ff*cap_scale*1f}
-cw_en_b10 en_b10 vss {wire_ff*cap_scale*1f}
-cw_en_b11 en_b11 vss {wire_ff*cap_scale*1f}
-cw_en_b12 en_b12 vss {wire_ff*cap_scale*1f}
-cw_en_b13 en_b13 vss {wire_ff*cap_scale*1f}
-cw_en_b14 en_b14 vss {wire_ff*cap_scale*1f}
-cw_en_b15 en_b15 vss {wire_ff*cap_scale*1f}
-cw_en_b16 en_b16 vss {wire_ff*cap_scale*1f}
-cw_en_b17 en_b17 vss {wire_ff*cap_scale*1f}
+* (no wire load here: every en_b is a ctl_inv output and carries its own)
 .ends odt

@@ -49,7 +49,8 @@
 * 1.6 to 81.8 ps at ss with doubled wires, 2.7 to 111.3 ps at ff. The high end at ss is read in the
 * 69 ps phase ramp on its coarse 10 ps steps; the 56 ps ramp (5 ps steps) reads 100.0 ps there.
 * ck2_rx duty 50.1 % (tt); energy 4.75 fJ a bit at tt, 4.25 at ss, 5.50 at ff.
-* Nets made here carry the wire load wire_ff.
+* Nets made here carry one unit wire load (wire_ff) each: the driving leaf cell's own, inside the cell
+* (every leaf's outputs carry one), and none again here.
 .subckt rx_demux q_r q_f ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd vss
 xd4 ck_r c4 c4b vdd vss div2
 xd2 c4 ck2_rx c2b vdd vss div2
@@ -93,35 +94,4 @@ xfxq2 fxq  c2b    ck2_rx fxq2 vdd vss ser_latch
 xfxq3 fxq2 ck2_rx c2b    b2   vdd vss ser_latch
 xfxp  fx   c2b    ck2_rx fxp  vdd vss ser_latch
 xfxp2 fxp  ck2_rx c2b    b6   vdd vss ser_latch
-cwckrb ckrb vss {wire_ff*cap_scale*1f}
-cwckfb ckfb vss {wire_ff*cap_scale*1f}
-cwc4 c4 vss {wire_ff*cap_scale*1f}
-cwc4b c4b vss {wire_ff*cap_scale*1f}
-cwc2 ck2_rx vss {wire_ff*cap_scale*1f}
-cwc2b c2b vss {wire_ff*cap_scale*1f}
-cwr0 r0 vss {wire_ff*cap_scale*1f}
-cwfm fm vss {wire_ff*cap_scale*1f}
-cwf0 f0 vss {wire_ff*cap_scale*1f}
-cwry ry vss {wire_ff*cap_scale*1f}
-cwryq ryq vss {wire_ff*cap_scale*1f}
-cwryq2 ryq2 vss {wire_ff*cap_scale*1f}
-cwryp ryp vss {wire_ff*cap_scale*1f}
-cwfy fy vss {wire_ff*cap_scale*1f}
-cwfyq fyq vss {wire_ff*cap_scale*1f}
-cwfyq2 fyq2 vss {wire_ff*cap_scale*1f}
-cwfyp fyp vss {wire_ff*cap_scale*1f}
-cwrx rx vss {wire_ff*cap_scale*1f}
-cwrxq rxq vss {wire_ff*cap_scale*1f}
-cwrxq2 rxq2 vss {wire_ff*cap_scale*1f}
-cwrxp rxp vss {wire_ff*cap_scale*1f}
-cwfx fx vss {wire_ff*cap_scale*1f}
-cwfxq fxq vss {wire_ff*cap_scale*1f}
-cwfxq2 fxq2 vss {wire_ff*cap_scale*1f}
-cwfxp fxp vss {wire_ff*cap_scale*1f}
-cwra ra vss {wire_ff*cap_scale*1f}
-cwrb rb vss {wire_ff*cap_scale*1f}
-cwrb2 rb2 vss {wire_ff*cap_scale*1f}
-cwfa fa vss {wire_ff*cap_scale*1f}
-cwfb fb vss {wire_ff*cap_scale*1f}
-cwfb2 fb2 vss {wire_ff*cap_scale*1f}
 .ends rx_demux

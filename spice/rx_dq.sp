@@ -1,5 +1,6 @@
 * rx_dq: one DQ receiver: ZQ-coded ODT to VDDQ, Vref DAC and two StrongARM slicers (rising and falling strobe).
-* Instances of leaves (vref_dac, sa_slicer from cells/) and of the odt level; wire loads on the nets made here.
+* Instances of leaves (vref_dac, sa_slicer from cells/) and of the odt level; each net made here carries one unit wire load,
+* the driving cell's own where a leaf drives it (the Vref DAC's output, the slicers' outputs), else one here.
 * Needs spice/odt.sp: this file does not .include it. A deck (bench or lane) includes spice/odt.sp and then
 *   spice/rx_dq.sp, as benches/lane.py does, so odt is defined once for the DQ pad and the DQS lines.
 * ODT: xodt, the odt subcircuit of spice/odt.sp (33 odt_leg in the driver's hybrid code, 31.75 full units;
@@ -24,9 +25,6 @@ xodt pad odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8
 xvref vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 vref vddq vss vref_dac
 xsr pad vref ck_r trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 q_r qb_r vdd vss sa_slicer
 xsf pad vref ck_f trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 q_f qb_f vdd vss sa_slicer
-* wire loads of the nets made at this level (pad: the pad wire; the 200 fF pad and ESD belong to the channel)
+* the one net made here that no leaf drives: the pad wire (the 200 fF pad and ESD belong to the channel)
 cw_pad pad vss {wire_ff*cap_scale*1f}
-cw_vref vref vss {wire_ff*cap_scale*1f}
-cw_qb_r qb_r vss {wire_ff*cap_scale*1f}
-cw_qb_f qb_f vss {wire_ff*cap_scale*1f}
 .ends rx_dq

@@ -51,7 +51,8 @@
 * leave dm in ck8 high phases (launched by ck8 rising edges), the o bits in low phases (falling edges).
 * No initial condition is needed: the tree holds no state beyond the pipeline, which flushes in
 * about two 500 ps words.
-* Nets made here carry the wire load wire_ff (clock buffer outputs, latch and mux outputs).
+* Nets made here (clock buffer outputs, latch and mux outputs) carry one unit wire load (wire_ff) each: the
+* driving leaf cell's own, inside the cell (every leaf's outputs carry one), and none again here.
 .subckt ser8to1 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b ck8 ck8b dpre dm dpost vdd vss
 * ---- clock stages: pre-buffers coupled at k/kb, stage buffers coupled at the pins c/cb
 xpc2  ck2  k2  vdd vss ck_buf mo=1
@@ -102,44 +103,5 @@ xol3 ol2 c8b c8  ol3 vdd vss ser_latch
 xmpre  ol  eh  c8 c8b dpre  vdd vss ser_mux2 mo=5 nt=5 ntp=8
 xmm    el  ol2 c8 c8b dm    vdd vss ser_mux2 mo=5 nt=5 ntp=8
 xmpost ol3 el2 c8 c8b dpost vdd vss ser_mux2 mo=5 nt=5 ntp=8
-* ---- wire load on every net made here
-cwk2 k2 vss {wire_ff*cap_scale*1f}
-cwk2b k2b vss {wire_ff*cap_scale*1f}
-cwk4 k4 vss {wire_ff*cap_scale*1f}
-cwk4b k4b vss {wire_ff*cap_scale*1f}
-cwk8 k8 vss {wire_ff*cap_scale*1f}
-cwk8b k8b vss {wire_ff*cap_scale*1f}
-cwc2 c2 vss {wire_ff*cap_scale*1f}
-cwc2b c2b vss {wire_ff*cap_scale*1f}
-cwc4 c4 vss {wire_ff*cap_scale*1f}
-cwc4b c4b vss {wire_ff*cap_scale*1f}
-cwc8 c8 vss {wire_ff*cap_scale*1f}
-cwc8b c8b vss {wire_ff*cap_scale*1f}
-cwq0 q0 vss {wire_ff*cap_scale*1f}
-cwq1 q1 vss {wire_ff*cap_scale*1f}
-cwq2 q2 vss {wire_ff*cap_scale*1f}
-cwq3 q3 vss {wire_ff*cap_scale*1f}
-cwq4 q4 vss {wire_ff*cap_scale*1f}
-cwq5 q5 vss {wire_ff*cap_scale*1f}
-cwq6 q6 vss {wire_ff*cap_scale*1f}
-cwq7 q7 vss {wire_ff*cap_scale*1f}
-cwp04 p04 vss {wire_ff*cap_scale*1f}
-cwp26 p26 vss {wire_ff*cap_scale*1f}
-cwp15 p15 vss {wire_ff*cap_scale*1f}
-cwp37 p37 vss {wire_ff*cap_scale*1f}
-cwr04 r04 vss {wire_ff*cap_scale*1f}
-cwr26 r26 vss {wire_ff*cap_scale*1f}
-cwr15 r15 vss {wire_ff*cap_scale*1f}
-cwr37 r37 vss {wire_ff*cap_scale*1f}
-cwe e vss {wire_ff*cap_scale*1f}
-cwo o vss {wire_ff*cap_scale*1f}
-cweh eh vss {wire_ff*cap_scale*1f}
-cwel el vss {wire_ff*cap_scale*1f}
-cwel2 el2 vss {wire_ff*cap_scale*1f}
-cwol ol vss {wire_ff*cap_scale*1f}
-cwol2 ol2 vss {wire_ff*cap_scale*1f}
-cwol3 ol3 vss {wire_ff*cap_scale*1f}
-cwdpre dpre vss {wire_ff*cap_scale*1f}
-cwdm dm vss {wire_ff*cap_scale*1f}
-cwdpost dpost vss {wire_ff*cap_scale*1f}
+* (no wire load here: every net above is a leaf's output and carries the leaf's own)
 .ends ser8to1

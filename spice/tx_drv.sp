@@ -41,8 +41,12 @@
 * in its own polarity. Sizes: b1 drives 6.6 fF and three b2 inputs (about 11 fF), b2 its 3.3 fF branch and up to 132 pin
 * fins (about 7 fF): a stage effort near 3 each with the mux's mo=5 output stage ahead (sizing deck at ss: b1 8.7 /
 * 8.9 ps and b2 7.4 / 7.1 ps rising / falling). ctl_inv's text gives the reason for its lvt.
-* Wire load: one {wire_ff*cap_scale*1f} on each gp/gn route made here and on the pad net (each ctl_inv carries its
-* output's), the route loads above on the cursor nets.
+* Long nets, by length at the same 0.2 fF/um (scaled with wire_ff): the pad row, 49.5 um, 9.9 fF at wire_ff = 0.15, of
+* which each of the 33 drv_slice cells carries one unit wire load on its pad pin and cpad the rest (66 - 33 units);
+* the gp / gn route of a two-slice group (groups 3..17) spans two slice pitches, 3 um, 0.6 fF, of which the predrv
+* carries one unit on its output and cgp / cgn the other three; a one-slice group (0..2) sits in one pitch, 1.5 um,
+* 0.3 fF: the predrv's unit and one here. Each ctl_inv carries its output's own unit; the route loads above are
+* on the cursor nets.
 .subckt tx_drv dpre dm dpost
 + pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pu_en6 pu_en7 pu_en8 pu_en9 pu_en10 pu_en11 pu_en12 pu_en13 pu_en14 pu_en15 pu_en16 pu_en17
 + pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 pd_en6 pd_en7 pd_en8 pd_en9 pd_en10 pd_en11 pd_en12 pd_en13 pd_en14 pd_en15 pd_en16 pd_en17
@@ -82,90 +86,90 @@ crbdpostc dpost_c vss {16.5*0.2/0.15*wire_ff*cap_scale*1f}
 * ---- the 18 slice groups: region a = groups 0..6, b = 7..12, c = 13..17
 xpd0 dm_a dpre_a dpost_a pu_en0 pd_en0 sel_pre0 sel_post0 gp0 gn0 vdd vss predrv size=1
 xsl0 gp0 gn0 pad vddq vss drv_slice size=1
-cgp0 gp0 vss {wire_ff*cap_scale*1f}
-cgn0 gn0 vss {wire_ff*cap_scale*1f}
+cgp0 gp0 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn0 gn0 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd1 dm_a dpre_a dpost_a pu_en1 pd_en1 sel_pre1 sel_post1 gp1 gn1 vdd vss predrv size=2
 xsl1 gp1 gn1 pad vddq vss drv_slice size=2
-cgp1 gp1 vss {wire_ff*cap_scale*1f}
-cgn1 gn1 vss {wire_ff*cap_scale*1f}
+cgp1 gp1 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn1 gn1 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd2 dm_a dpre_a dpost_a pu_en2 pd_en2 sel_pre2 sel_post2 gp2 gn2 vdd vss predrv size=4
 xsl2 gp2 gn2 pad vddq vss drv_slice size=4
-cgp2 gp2 vss {wire_ff*cap_scale*1f}
-cgn2 gn2 vss {wire_ff*cap_scale*1f}
+cgp2 gp2 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn2 gn2 vss {(1.5*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd3 dm_a dpre_a dpost_a pu_en3 pd_en3 sel_pre3 sel_post3 gp3 gn3 vdd vss predrv size=8
 xsl3a gp3 gn3 pad vddq vss drv_slice size=4
 xsl3b gp3 gn3 pad vddq vss drv_slice size=4
-cgp3 gp3 vss {wire_ff*cap_scale*1f}
-cgn3 gn3 vss {wire_ff*cap_scale*1f}
+cgp3 gp3 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn3 gn3 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd4 dm_a dpre_a dpost_a pu_en4 pd_en4 sel_pre4 sel_post4 gp4 gn4 vdd vss predrv size=8
 xsl4a gp4 gn4 pad vddq vss drv_slice size=4
 xsl4b gp4 gn4 pad vddq vss drv_slice size=4
-cgp4 gp4 vss {wire_ff*cap_scale*1f}
-cgn4 gn4 vss {wire_ff*cap_scale*1f}
+cgp4 gp4 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn4 gn4 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd5 dm_a dpre_a dpost_a pu_en5 pd_en5 sel_pre5 sel_post5 gp5 gn5 vdd vss predrv size=8
 xsl5a gp5 gn5 pad vddq vss drv_slice size=4
 xsl5b gp5 gn5 pad vddq vss drv_slice size=4
-cgp5 gp5 vss {wire_ff*cap_scale*1f}
-cgn5 gn5 vss {wire_ff*cap_scale*1f}
+cgp5 gp5 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn5 gn5 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd6 dm_a dpre_a dpost_a pu_en6 pd_en6 sel_pre6 sel_post6 gp6 gn6 vdd vss predrv size=8
 xsl6a gp6 gn6 pad vddq vss drv_slice size=4
 xsl6b gp6 gn6 pad vddq vss drv_slice size=4
-cgp6 gp6 vss {wire_ff*cap_scale*1f}
-cgn6 gn6 vss {wire_ff*cap_scale*1f}
+cgp6 gp6 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn6 gn6 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd7 dm_b dpre_b dpost_b pu_en7 pd_en7 sel_pre7 sel_post7 gp7 gn7 vdd vss predrv size=8
 xsl7a gp7 gn7 pad vddq vss drv_slice size=4
 xsl7b gp7 gn7 pad vddq vss drv_slice size=4
-cgp7 gp7 vss {wire_ff*cap_scale*1f}
-cgn7 gn7 vss {wire_ff*cap_scale*1f}
+cgp7 gp7 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn7 gn7 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd8 dm_b dpre_b dpost_b pu_en8 pd_en8 sel_pre8 sel_post8 gp8 gn8 vdd vss predrv size=8
 xsl8a gp8 gn8 pad vddq vss drv_slice size=4
 xsl8b gp8 gn8 pad vddq vss drv_slice size=4
-cgp8 gp8 vss {wire_ff*cap_scale*1f}
-cgn8 gn8 vss {wire_ff*cap_scale*1f}
+cgp8 gp8 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn8 gn8 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd9 dm_b dpre_b dpost_b pu_en9 pd_en9 sel_pre9 sel_post9 gp9 gn9 vdd vss predrv size=8
 xsl9a gp9 gn9 pad vddq vss drv_slice size=4
 xsl9b gp9 gn9 pad vddq vss drv_slice size=4
-cgp9 gp9 vss {wire_ff*cap_scale*1f}
-cgn9 gn9 vss {wire_ff*cap_scale*1f}
+cgp9 gp9 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn9 gn9 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd10 dm_b dpre_b dpost_b pu_en10 pd_en10 sel_pre10 sel_post10 gp10 gn10 vdd vss predrv size=8
 xsl10a gp10 gn10 pad vddq vss drv_slice size=4
 xsl10b gp10 gn10 pad vddq vss drv_slice size=4
-cgp10 gp10 vss {wire_ff*cap_scale*1f}
-cgn10 gn10 vss {wire_ff*cap_scale*1f}
+cgp10 gp10 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn10 gn10 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd11 dm_b dpre_b dpost_b pu_en11 pd_en11 sel_pre11 sel_post11 gp11 gn11 vdd vss predrv size=8
 xsl11a gp11 gn11 pad vddq vss drv_slice size=4
 xsl11b gp11 gn11 pad vddq vss drv_slice size=4
-cgp11 gp11 vss {wire_ff*cap_scale*1f}
-cgn11 gn11 vss {wire_ff*cap_scale*1f}
+cgp11 gp11 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn11 gn11 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd12 dm_b dpre_b dpost_b pu_en12 pd_en12 sel_pre12 sel_post12 gp12 gn12 vdd vss predrv size=8
 xsl12a gp12 gn12 pad vddq vss drv_slice size=4
 xsl12b gp12 gn12 pad vddq vss drv_slice size=4
-cgp12 gp12 vss {wire_ff*cap_scale*1f}
-cgn12 gn12 vss {wire_ff*cap_scale*1f}
+cgp12 gp12 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn12 gn12 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd13 dm_c dpre_c dpost_c pu_en13 pd_en13 sel_pre13 sel_post13 gp13 gn13 vdd vss predrv size=8
 xsl13a gp13 gn13 pad vddq vss drv_slice size=4
 xsl13b gp13 gn13 pad vddq vss drv_slice size=4
-cgp13 gp13 vss {wire_ff*cap_scale*1f}
-cgn13 gn13 vss {wire_ff*cap_scale*1f}
+cgp13 gp13 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn13 gn13 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd14 dm_c dpre_c dpost_c pu_en14 pd_en14 sel_pre14 sel_post14 gp14 gn14 vdd vss predrv size=8
 xsl14a gp14 gn14 pad vddq vss drv_slice size=4
 xsl14b gp14 gn14 pad vddq vss drv_slice size=4
-cgp14 gp14 vss {wire_ff*cap_scale*1f}
-cgn14 gn14 vss {wire_ff*cap_scale*1f}
+cgp14 gp14 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn14 gn14 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd15 dm_c dpre_c dpost_c pu_en15 pd_en15 sel_pre15 sel_post15 gp15 gn15 vdd vss predrv size=8
 xsl15a gp15 gn15 pad vddq vss drv_slice size=4
 xsl15b gp15 gn15 pad vddq vss drv_slice size=4
-cgp15 gp15 vss {wire_ff*cap_scale*1f}
-cgn15 gn15 vss {wire_ff*cap_scale*1f}
+cgp15 gp15 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn15 gn15 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd16 dm_c dpre_c dpost_c pu_en16 pd_en16 sel_pre16 sel_post16 gp16 gn16 vdd vss predrv size=8
 xsl16a gp16 gn16 pad vddq vss drv_slice size=4
 xsl16b gp16 gn16 pad vddq vss drv_slice size=4
-cgp16 gp16 vss {wire_ff*cap_scale*1f}
-cgn16 gn16 vss {wire_ff*cap_scale*1f}
+cgp16 gp16 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn16 gn16 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 xpd17 dm_c dpre_c dpost_c pu_en17 pd_en17 sel_pre17 sel_post17 gp17 gn17 vdd vss predrv size=8
 xsl17a gp17 gn17 pad vddq vss drv_slice size=4
 xsl17b gp17 gn17 pad vddq vss drv_slice size=4
-cgp17 gp17 vss {wire_ff*cap_scale*1f}
-cgn17 gn17 vss {wire_ff*cap_scale*1f}
-cpad pad vss {wire_ff*cap_scale*1f}
+cgp17 gp17 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cgn17 gn17 vss {(3*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cpad pad vss {(49.5*0.2/0.15 - 33)*wire_ff*cap_scale*1f}
 .ends tx_drv

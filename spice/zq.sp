@@ -42,8 +42,8 @@
 * pull-down against it at 80 / 102 / 62 (tt / ss / ff); code 127 reads 198.17 ohm at ss and code 40 365.99 ohm at ff,
 * so the range holds at both ends; at the codes on either side of each crossing the level's decisions through zq_mux
 * and zq_cmp are right wherever the table puts the node 0.5 mV or more from VDDQ/2.
-* Wire load: one {wire_ff*cap_scale*1f} on each gate line made here and on nd and zq_pad; the leaves carry their
-* own (the reference, the mux outputs, the swap's select and outputs).
+* Wire load: one {wire_ff*cap_scale*1f} on each net made here: the driving leaf's own where a leaf drives it (the
+* gate lines, the reference, the mux outputs, the swap's select and outputs), else one here (nd, zq_pad).
 
 .subckt zq_rep zq_pad nd pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code6
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 pd_code6 vdd vddq vss
@@ -51,63 +51,42 @@
 xgp0 pu_code0 gp0 vdd vss ctl_inv mo=1
 xgna0 pd_code0 gnb0 vdd vss ctl_inv mo=1
 xgn0 gnb0 gn0 vdd vss ctl_inv mo=1
-cgp0 gp0 vss {wire_ff*cap_scale*1f}
-cgnb0 gnb0 vss {wire_ff*cap_scale*1f}
-cgn0 gn0 vss {wire_ff*cap_scale*1f}
 xpu0 gp0 vss zq_pad vddq vss zq_leg size=1 pf=2 nf=1
 xnd0 gp0 gn0 nd vddq vss zq_leg size=1 pf=2 nf=1
 * bit 1: 2 quarter units (0.5 driver slices): pf 4 (11 s / 6 = 3.67), nf 3 (8 s / 6 = 2.67)
 xgp1 pu_code1 gp1 vdd vss ctl_inv mo=1
 xgna1 pd_code1 gnb1 vdd vss ctl_inv mo=1
 xgn1 gnb1 gn1 vdd vss ctl_inv mo=1
-cgp1 gp1 vss {wire_ff*cap_scale*1f}
-cgnb1 gnb1 vss {wire_ff*cap_scale*1f}
-cgn1 gn1 vss {wire_ff*cap_scale*1f}
 xpu1 gp1 vss zq_pad vddq vss zq_leg size=2 pf=4 nf=3
 xnd1 gp1 gn1 nd vddq vss zq_leg size=2 pf=4 nf=3
 * bit 2: 4 quarter units (1 driver slices): pf 7 (11 s / 6 = 7.33), nf 5 (8 s / 6 = 5.33)
 xgp2 pu_code2 gp2 vdd vss ctl_inv mo=1
 xgna2 pd_code2 gnb2 vdd vss ctl_inv mo=1
 xgn2 gnb2 gn2 vdd vss ctl_inv mo=1
-cgp2 gp2 vss {wire_ff*cap_scale*1f}
-cgnb2 gnb2 vss {wire_ff*cap_scale*1f}
-cgn2 gn2 vss {wire_ff*cap_scale*1f}
 xpu2 gp2 vss zq_pad vddq vss zq_leg size=4 pf=7 nf=5
 xnd2 gp2 gn2 nd vddq vss zq_leg size=4 pf=7 nf=5
 * bit 3: 8 quarter units (2 driver slices): pf 15 (11 s / 6 = 14.67), nf 11 (8 s / 6 = 10.67)
 xgp3 pu_code3 gp3 vdd vss ctl_inv mo=1
 xgna3 pd_code3 gnb3 vdd vss ctl_inv mo=1
 xgn3 gnb3 gn3 vdd vss ctl_inv mo=1
-cgp3 gp3 vss {wire_ff*cap_scale*1f}
-cgnb3 gnb3 vss {wire_ff*cap_scale*1f}
-cgn3 gn3 vss {wire_ff*cap_scale*1f}
 xpu3 gp3 vss zq_pad vddq vss zq_leg size=8 pf=15 nf=11
 xnd3 gp3 gn3 nd vddq vss zq_leg size=8 pf=15 nf=11
 * bit 4: 16 quarter units (4 driver slices): pf 29 (11 s / 6 = 29.33), nf 21 (8 s / 6 = 21.33)
 xgp4 pu_code4 gp4 vdd vss ctl_inv mo=1
 xgna4 pd_code4 gnb4 vdd vss ctl_inv mo=1
 xgn4 gnb4 gn4 vdd vss ctl_inv mo=1
-cgp4 gp4 vss {wire_ff*cap_scale*1f}
-cgnb4 gnb4 vss {wire_ff*cap_scale*1f}
-cgn4 gn4 vss {wire_ff*cap_scale*1f}
 xpu4 gp4 vss zq_pad vddq vss zq_leg size=16 pf=29 nf=21
 xnd4 gp4 gn4 nd vddq vss zq_leg size=16 pf=29 nf=21
 * bit 5: 32 quarter units (8 driver slices): pf 59 (11 s / 6 = 58.67), nf 43 (8 s / 6 = 42.67)
 xgp5 pu_code5 gp5 vdd vss ctl_inv mo=1
 xgna5 pd_code5 gnb5 vdd vss ctl_inv mo=1
 xgn5 gnb5 gn5 vdd vss ctl_inv mo=1
-cgp5 gp5 vss {wire_ff*cap_scale*1f}
-cgnb5 gnb5 vss {wire_ff*cap_scale*1f}
-cgn5 gn5 vss {wire_ff*cap_scale*1f}
 xpu5 gp5 vss zq_pad vddq vss zq_leg size=32 pf=59 nf=43
 xnd5 gp5 gn5 nd vddq vss zq_leg size=32 pf=59 nf=43
 * bit 6: 64 quarter units (16 driver slices): pf 117 (11 s / 6 = 117.33), nf 85 (8 s / 6 = 85.33)
 xgp6 pu_code6 gp6 vdd vss ctl_inv mo=1
 xgna6 pd_code6 gnb6 vdd vss ctl_inv mo=1
 xgn6 gnb6 gn6 vdd vss ctl_inv mo=1
-cgp6 gp6 vss {wire_ff*cap_scale*1f}
-cgnb6 gnb6 vss {wire_ff*cap_scale*1f}
-cgn6 gn6 vss {wire_ff*cap_scale*1f}
 xpu6 gp6 vss zq_pad vddq vss zq_leg size=64 pf=117 nf=85
 xnd6 gp6 gn6 nd vddq vss zq_leg size=64 pf=117 nf=85
 cnd nd vss {wire_ff*cap_scale*1f}

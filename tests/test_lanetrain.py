@@ -143,24 +143,6 @@ def test_take_choice_writes_the_register_and_takes_the_alus_enables_at_its_taps(
         lane.TRAINED.pop(("tt", "long"), None)
 
 
-def test_take_choice_with_the_fixed_settings_keeps_them_listed_as_fixed(tmp_path):
-    """At a doubled wire load the fixed settings go the same way and stay listed as fixed; at the
-    long channel's own 4 dB the enables equal the first run's."""
-    first, record = _first_training(corner="ss")
-    try:
-        fixed = lanetrain.fixed_settings("ss", "long")
-        assert fixed == {"tap_pre_db": 0, "tap_post_db": 4, "vref_code": 32, "dly": 31}
-        c = lanetrain.take_choice(tmp_path, "ss", "long", fixed, record, chosen_by="fixed")
-        assert c["enables"] == first["enables"] and (c["vref_code"], c["dly"]) == (32, 31)
-        assert record["fixed"] == ["vref_code", "dly", "tap_pre_db", "tap_post_db"]
-        assert "vref_code" not in record["trained"]
-        with pytest.raises(ValueError):
-            lanetrain.take_choice(tmp_path, "ss", "long", fixed, record, chosen_by="table")
-    finally:
-        lane.TRAINED.pop(("ss", "long"), None)
-    assert lanetrain.fixed_settings("tt", "short")["tap_post_db"] == 0
-
-
 def test_take_choice_refuses_a_register_that_drops_a_field_or_a_plant_that_moves(tmp_path, monkeypatch):
     """A register that gives back another Vref code, or a second training whose trims differ from
     the first's, fails the lane."""
@@ -178,22 +160,6 @@ def test_take_choice_refuses_a_register_that_drops_a_field_or_a_plant_that_moves
             lanetrain.take_choice(tmp_path, "tt", "long", choice, bad)
     finally:
         lane.TRAINED.pop(("tt", "long"), None)
-
-
-def test_nominal_load_is_the_corners_own_wire_load():
-    limits = """
-[[corner]]
-name = "a"
-params = { wire_ff = 0.15 }
-[[corner]]
-name = "b"
-"""
-    assert lane.nominal_load("a", 0.15, limits) and not lane.nominal_load("a", 0.30, limits)
-    with pytest.raises(ValueError):
-        lane.nominal_load("b", 0.15, limits)                 # no wire load
-    with pytest.raises(ValueError):
-        lane.nominal_load("c", 0.15, limits)                 # no such corner
-    assert lane.nominal_load("tt", 0.15) and not lane.nominal_load("ss", 0.30)
 
 
 def test_run_model_makes_its_channels_runs_and_exits_naming_a_failure(monkeypatch):
