@@ -378,17 +378,15 @@ def dac_deck(header, netlist, vdd):
     echoed as `vref_dac code C vref V` after a `destroy all`, so that a code whose operating point
     fails leaves no value to echo (`read_dac_log` reads it as none)."""
     card = _level_card("rx_dq.sp", "xvref").split()
-    wire = _level_card("rx_dq.sp", "cw_vref").split()
-    if card[-1] != "vref_dac" or len(card) != 11 or wire[1:3] != ["vref", "vss"]:
-        raise ValueError("spice/rx_dq.sp: xvref is not a vref_dac call of ten nets, or cw_vref not "
-                         "vref's wire load")
+    if card[-1] != "vref_dac" or len(card) != 11:
+        raise ValueError("spice/rx_dq.sp: xvref is not a vref_dac call of ten nets")
     card = [("0" if x == "vss" else x) for x in card[:-1]] + [card[-1]]
     lines = [f"* bytepodslice model Vref check {DAC_TAG} (written by model/blocks.py)",
              f'.include "{header}"', f'.include "{netlist}"',
              ".param " + " ".join(f"b{b}=0" for b in range(6)),
              "Vvddq vddq 0 {vdd}", "Vbench vbench 0 {vdd}",
-             "* the DAC call of spice/rx_dq.sp (vss as the ground) and its wire load there",
-             " ".join(card), " ".join(["cw_vref", "vref", "0"] + wire[3:])]
+             "* the DAC call of spice/rx_dq.sp (vss as the ground); vref's wire load is the DAC's own",
+             " ".join(card)]
     for b in range(6):
         lines += [f"Vvc{b}_src vc{b}_src 0 {{b{b}*vdd}}",
                   f"xbvc{b} 0 vbench vc{b}_src vref_code{b} BUFx4_ASAP7_75t_R",
@@ -563,8 +561,6 @@ def timing_deck(corner, header, netlist, vdd, chan="long"):
     top.append("* every strobe) and the demux with the des8to16 input stand-ins, as in the lane")
     top.append("xsr rx_hi rx_lo ck_r trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 q_r qb_r vdd 0 sa_slicer")
     top.append("xsf rx_hi rx_lo ck_f trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 q_f qb_f vdd 0 sa_slicer")
-    top.append("cw_qb_r qb_r 0 {wire_ff*cap_scale*1f}")
-    top.append("cw_qb_f qb_f 0 {wire_ff*cap_scale*1f}")
     top += _lane_block("xdmx", "xfc7")
     dqs = _lane_block("xpkd", "xdqs")
     n = sum(1 for ln in dqs if ln.startswith("xchd ") and ln.endswith(" chan_long"))

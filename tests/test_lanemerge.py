@@ -295,7 +295,7 @@ def _driver_deck(reduce):
         ".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_ff=0.15",
         cells, levels, defs, top_text, *src,
         ".option abstol=1e-11 klu",
-        f".tran 0.5p {(NBITS + 1) * UI:.4e} 0 1p uic",
+        f".tran 0.25p {(NBITS + 1) * UI:.4e} 0 0.25p uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save v(pad) i(vvddq)", "run", "wrdata out.dat v(pad) i(vvddq)", "echo run_complete",
         "quit", ".endc", ".end", ""])
@@ -317,8 +317,10 @@ def test_reduced_driver_and_odt_match_the_drawn_ones_in_ngspice(tmp_path):
     """The same 12 bits through the driver and ODT as drawn and as reduced. The reduction must
     cut the FinFETs by more than half and move nothing beyond the solver's tolerance after the
     first 150 ps (the run starts from zero with uic and the code nets charge then): pad within
-    0.3 mV, pad crossings within 0.5 ps, VDDQ charge within 0.1 %. Measured here: 0.12 mV,
-    0.003 ps and 0.002 %; a merged set with a wrong m moves the pad's levels by tens of mV."""
+    0.3 mV, pad crossings within 0.5 ps, VDDQ charge within 0.1 %, on a 0.25 ps step: at the
+    lane's own 1 ps bound the two runs' steps differ enough to move the pad by 0.40 mV (with the pad
+    row's route load), which is the solver's step, not the merge; a merged set with a wrong m moves
+    the pad's levels by tens of mV."""
     deck0, n0, osdi = _driver_deck(False)
     deck1, n1, _ = _driver_deck(True)
     # predrv, slices, the cursor buffers (12 ctl_inv), the ODT's ctl_inv, its legs, as drawn
