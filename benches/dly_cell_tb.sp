@@ -1,9 +1,10 @@
-* dly_cell_tb: the two delay chains of dqs_path without the receiver (per rail 10 dly_cell, in the
-* order and sizes of spice/dqs_path.sp, with the dqs_xc pairs between the rails), each rail fed by
-* a kit BUFx4 from a burst of 4 periods of 8 GHz from 300 ps (the two complementary), its static code bits from a kit TIEHI /
-* TIELO pair (each code pin joined by 1 ohm to the tie cell its bit selects, by 1 Tohm to the other,
-* so alterparam sets the code), each output loaded by one sa_slicer clock input (its clock devices
-* as a stand-in: tail NMOS nfin=16 and four reset PMOS nfin=2) plus wire.
+* dly_cell_tb: one phase's two delay rails of dqs_path without the receiver and the divider (per rail 10
+* dly_cell, in the order and sizes of spice/dqs_path.sp, with the dqs_xc pairs between the rails), each
+* rail fed through 100 ohm from a 50 % source, a burst of 4 periods of 4 GHz from 300 ps (the half-rate
+* level that the rails carry: 125 ps high, 125 ps low, 10 ps edges; the two complementary), its
+* static code bits from a kit TIEHI / TIELO pair (each code pin joined by 1 ohm to the tie cell its bit
+* selects, by 1 Tohm to the other, so alterparam sets the code), the rails loaded by their next stage,
+* the two strobe_xor cells of dqs_path with the strobes' route loads.
 * Runs the chain at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 48, 62, 63 (one .tran each, uic from
 * the static levels, see the .ic lines, so no settling edge is counted).
 * Windows by edge count: the input makes 4 rising edges from 300 ps and stays low; edges are counted
@@ -24,10 +25,11 @@
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 vdd vdd 0 {vdd}
-vin ick 0 pwl(0p 0 300p 0 310p {vdd} 362.5p {vdd} 372.5p 0 425p 0 435p {vdd} 487.5p {vdd} 497.5p 0 550p 0 560p {vdd} 612.5p {vdd} 622.5p 0 675p 0 685p {vdd} 737.5p {vdd} 747.5p 0 1500p 0)
-vinb ickb 0 pwl(0p {vdd} 300p {vdd} 310p 0 362.5p 0 372.5p {vdd} 425p {vdd} 435p 0 487.5p 0 497.5p {vdd} 550p {vdd} 560p 0 612.5p 0 622.5p {vdd} 675p {vdd} 685p 0 737.5p 0 747.5p {vdd} 1500p {vdd})
-xs 0 vdd ick r0 BUFx4_ASAP7_75t_R
-xsb 0 vdd ickb f0 BUFx4_ASAP7_75t_R
+vin ick 0 pwl(0p 0 300p 0 310p {vdd} 425p {vdd} 435p 0 550p 0 560p {vdd} 675p {vdd} 685p 0 800p 0 810p {vdd} 925p {vdd} 935p 0 1050p 0 1060p {vdd} 1175p {vdd} 1185p 0 1300p 0 2000p 0)
+vinb ickb 0 pwl(0p {vdd} 300p {vdd} 310p 0 425p 0 435p {vdd} 550p {vdd} 560p 0 675p 0 685p {vdd} 800p {vdd} 810p 0 925p 0 935p {vdd} 1050p {vdd} 1060p 0 1175p 0 1185p {vdd} 1300p {vdd} 2000p {vdd})
+* each rail from its source through 100 ohm (the lane's clock sources' impedance)
+rs ick r0 100
+rsb ickb f0 100
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
 xtl 0 vdd lo TIELOx1_ASAP7_75t_R
 rh0 hi s0 {1+1e12*(1-b0)}
@@ -53,15 +55,6 @@ xr7 r7 r8 s5 vdd 0 dly_cell w=8 c=8 k=2
 xr8 r8 r9 s1 vdd 0 dly_cell w=2 c=1.4 k=1
 xr9 r9 outr s0 vdd 0 dly_cell w=1 c=0.5 k=1
 cwr0 r0 0 {wire_ff*cap_scale*1f}
-cwr1 r1 0 {wire_ff*cap_scale*1f}
-cwr2 r2 0 {wire_ff*cap_scale*1f}
-cwr3 r3 0 {wire_ff*cap_scale*1f}
-cwr4 r4 0 {wire_ff*cap_scale*1f}
-cwr5 r5 0 {wire_ff*cap_scale*1f}
-cwr6 r6 0 {wire_ff*cap_scale*1f}
-cwr7 r7 0 {wire_ff*cap_scale*1f}
-cwr8 r8 0 {wire_ff*cap_scale*1f}
-cwr9 r9 0 {wire_ff*cap_scale*1f}
 xf0 f0 f1 s3 vdd 0 dly_cell w=8 c=8 k=2
 xf1 f1 f2 s5 vdd 0 dly_cell w=8 c=8 k=2
 xf2 f2 f3 s4 vdd 0 dly_cell w=8 c=8 k=2
@@ -73,15 +66,6 @@ xf7 f7 f8 s5 vdd 0 dly_cell w=8 c=8 k=2
 xf8 f8 f9 s1 vdd 0 dly_cell w=2 c=1.4 k=1
 xf9 f9 outf s0 vdd 0 dly_cell w=1 c=0.5 k=1
 cwf0 f0 0 {wire_ff*cap_scale*1f}
-cwf1 f1 0 {wire_ff*cap_scale*1f}
-cwf2 f2 0 {wire_ff*cap_scale*1f}
-cwf3 f3 0 {wire_ff*cap_scale*1f}
-cwf4 f4 0 {wire_ff*cap_scale*1f}
-cwf5 f5 0 {wire_ff*cap_scale*1f}
-cwf6 f6 0 {wire_ff*cap_scale*1f}
-cwf7 f7 0 {wire_ff*cap_scale*1f}
-cwf8 f8 0 {wire_ff*cap_scale*1f}
-cwf9 f9 0 {wire_ff*cap_scale*1f}
 xx1 r1 f1 vdd 0 dqs_xc
 xx2 r2 f2 vdd 0 dqs_xc
 xx3 r3 f3 vdd 0 dqs_xc
@@ -92,23 +76,16 @@ xx7 r7 f7 vdd 0 dqs_xc
 xx8 r8 f8 vdd 0 dqs_xc
 xx9 r9 f9 vdd 0 dqs_xc
 xx10 outr outf vdd 0 dqs_xc
-* sa_slicer clock input stand-in (the slicer's own clock devices)
-nltoutr 0 outr 0 0 nmos_rvt l=20n nfin=16
-nlp0outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
-nlp1outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
-nlp2outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
-nlp3outr vdd outr vdd vdd pmos_rvt l=20n nfin=2
-cwooutr outr 0 {wire_ff*cap_scale*1f}
-* sa_slicer clock input stand-in (the slicer's own clock devices)
-nltoutf 0 outf 0 0 nmos_rvt l=20n nfin=16
-nlp0outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
-nlp1outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
-nlp2outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
-nlp3outf vdd outf vdd vdd pmos_rvt l=20n nfin=2
-cwooutf outf 0 {wire_ff*cap_scale*1f}
+* the rails' next stage, as in dqs_path: the two strobe_xor cells, the rail pair on the top inputs of
+* one and the bottom inputs of the other, the other phase's inputs tied (so each cell passes its rail),
+* their outputs on the strobes' route loads
+xor_r outr outf lo hi ckr vdd 0 strobe_xor
+xor_f lo hi outf outr ckf vdd 0 strobe_xor
+cckr ckr 0 {(10*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
+cckf ckf 0 {(10*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 * the run starts at the input's static level (uic with .ic on every rail node and on each cell's
 * inner and switched nets: r rail low, f rail high), so no wave of settling runs down the chain;
-* the operating point is not used (the stand-in clock loads, drain tied to source, make it singular)
+* the operating point is not used (it does not converge with the kit's tie cells and the loaded rails)
 .ic v(r0)=0 v(xr0.n1)={vdd} v(xr0.nc1)={vdd} v(xr0.nc2)=0
 .ic v(r1)=0 v(xr1.n1)={vdd} v(xr1.nc1)={vdd} v(xr1.nc2)=0
 .ic v(r2)=0 v(xr2.n1)={vdd} v(xr2.nc1)={vdd} v(xr2.nc2)=0
@@ -132,14 +109,14 @@ cwooutf outf 0 {wire_ff*cap_scale*1f}
 .ic v(f9)={vdd} v(xf9.n1)=0 v(xf9.nc1)=0 v(xf9.nc2)={vdd}
 .ic v(outf)={vdd}
 .option abstol=1e-11
-* the run: the burst (4 periods from 300 ps), then 700 ps for the longest chain
-.tran 0.5p 1500p uic
+* the run: the burst (4 periods of 250 ps from 300 ps), then 700 ps for the longest chain
+.tran 0.5p 2000p uic
 .control
 set codes = ( 0 1 2 3 4 7 8 15 16 31 32 48 62 63 )
 foreach c $codes
   alterparam code=$c
   reset
-  let tstop = 300e-12 + 4*125e-12 + 700e-12
+  let tstop = 300e-12 + 4*250e-12 + 700e-12
   tran 0.5p $&tstop uic
   let vh = 0.5*v(vdd)[0]
   unlet ti to tof to4 tol

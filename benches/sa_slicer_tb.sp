@@ -1,7 +1,7 @@
-sa_slicer bench: offset-trim transfer, clock to q, decision memory and energy, clocked from the strobe chain
-* Clock: a 50 % duty pulse source (10 ps edges) through 100 ohm into the dly_cell chain of spice/dqs_path.sp
-*   (w=1 c=0.6, w=2 c=1.4, then 15 cells w=4 c=4), code 0 (sel from a TIELO); its last cell drives ck through a
-*   0 V ammeter, with the rx_demux divider (div2) on the same strobe net as in the lane.
+sa_slicer bench: offset-trim transfer, clock to q, decision memory and energy, clocked as the lane's slicers are
+* Clock: a 50 % duty pulse source (10 ps edges) through 100 ohm into the strobe's last stage of spice/dqs_path.sp,
+*   a strobe_xor with the other phase's inputs tied (so it passes the clock) and the strobe's 10 um route load;
+*   it drives ck through a 0 V ammeter, with the rx_demux divider (div2) on the same strobe net as in the lane.
 * inp: pad side, a PWL source behind 40 ohm with the 200 fF pad; inn: the real vref_dac at code 32
 *   (vdd*112/160), its 2 pF decap inside. q: the two rx_demux latch inputs a slicer output drives (ser_latch
 *   d, on the divider's clocks). trim0..4 and trim_sign: PWL sources behind kit BUFx4 cells.
@@ -44,44 +44,12 @@ vsl vsl 0 {vdd}
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
 xtl 0 vdd lo TIELOx1_ASAP7_75t_R
 xv lo lo lo lo lo hi vref vdd 0 vref_dac
-* clock: 50 % duty source, 10 ps edges, 100 ohm, then the strobe chain of spice/dqs_path.sp at code 0
+* clock: 50 % duty source, 10 ps edges, 100 ohm, then the strobe's last stage and route as in spice/dqs_path.sp
 vck ck0 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)
 rck ck0 c0 100
 cwc0 c0 0 {wire_ff*cap_scale*1f}
-xc0 c0 c1 lo vdd 0 dly_cell w=1 c=0.6
-xc1 c1 c2 lo vdd 0 dly_cell w=2 c=1.4
-xc2 c2 c3 lo vdd 0 dly_cell w=4 c=4
-xc3 c3 c4 lo vdd 0 dly_cell w=4 c=4
-xc4 c4 c5 lo vdd 0 dly_cell w=4 c=4
-xc5 c5 c6 lo vdd 0 dly_cell w=4 c=4
-xc6 c6 c7 lo vdd 0 dly_cell w=4 c=4
-xc7 c7 c8 lo vdd 0 dly_cell w=4 c=4
-xc8 c8 c9 lo vdd 0 dly_cell w=4 c=4
-xc9 c9 c10 lo vdd 0 dly_cell w=4 c=4
-xc10 c10 c11 lo vdd 0 dly_cell w=4 c=4
-xc11 c11 c12 lo vdd 0 dly_cell w=4 c=4
-xc12 c12 c13 lo vdd 0 dly_cell w=4 c=4
-xc13 c13 c14 lo vdd 0 dly_cell w=4 c=4
-xc14 c14 c15 lo vdd 0 dly_cell w=4 c=4
-xc15 c15 c16 lo vdd 0 dly_cell w=4 c=4
-xc16 c16 ckc lo vdd 0 dly_cell w=4 c=4
-cwc1 c1 0 {wire_ff*cap_scale*1f}
-cwc2 c2 0 {wire_ff*cap_scale*1f}
-cwc3 c3 0 {wire_ff*cap_scale*1f}
-cwc4 c4 0 {wire_ff*cap_scale*1f}
-cwc5 c5 0 {wire_ff*cap_scale*1f}
-cwc6 c6 0 {wire_ff*cap_scale*1f}
-cwc7 c7 0 {wire_ff*cap_scale*1f}
-cwc8 c8 0 {wire_ff*cap_scale*1f}
-cwc9 c9 0 {wire_ff*cap_scale*1f}
-cwc10 c10 0 {wire_ff*cap_scale*1f}
-cwc11 c11 0 {wire_ff*cap_scale*1f}
-cwc12 c12 0 {wire_ff*cap_scale*1f}
-cwc13 c13 0 {wire_ff*cap_scale*1f}
-cwc14 c14 0 {wire_ff*cap_scale*1f}
-cwc15 c15 0 {wire_ff*cap_scale*1f}
-cwc16 c16 0 {wire_ff*cap_scale*1f}
-cwckc ckc 0 {wire_ff*cap_scale*1f}
+xckx c0 lo lo hi ckc vdd 0 strobe_xor
+cckc ckc 0 {(10*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 * the rx_demux clock load on the strobe (its divider), and the 0 V ammeter into the slicer's ck pin
 xd ckc k4 k4b vdd 0 div2
 cwk4 k4 0 {wire_ff*cap_scale*1f}

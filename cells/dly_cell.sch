@@ -19,12 +19,18 @@ binary carries of dqs_path even when the wire loads double. The two smallest cel
 k = 1) keep one unit wire load and trim their c below w instead (c = 0.5 at w = 1, c = 1.4 at w = 2).
 Sizing: both inverters nfin=4: the switched load of a k = 2 cell (about 1 fF a node) adds about
 4.8 ps at ff and 12 ps at ss a cell (heavier nodes made the ss delay grow several times faster than
-at ff and broke the strobe). Still too slow at ss for an isolated pulse: with every load on (codes
-62, 63) the dqs_path chain loses the first 62.5 ps pulse after a static level at ss
-(`signoff sim signoff/bytepodslice.toml dly_cell --corner ss`; open, see spice/dqs_path.sp). Switch fins w = c: the switch's on resistance times its load stays the same for
+at ff and broke the strobe). Too slow at ss for a full-rate strobe: with every load on, a rail of
+ten loaded cells loses any level shorter than about 85 ps at ss with doubled wire loads, so dqs_path
+carries the strobe at half rate through these cells (levels of one 125 ps strobe period) and makes the
+full-rate strobes again after them (spice/dqs_path.sp). Switch fins w = c: the switch's on resistance times its load stays the same for
 every cell. The sel inverter nfin=1 is static.
 Simulated (benches/dly_cell_tb.sp, the dqs_path chain; the figures are in spice/dqs_path.sp).
-With sel = 0 the capacitor node nc is left floating behind the off switch (it holds its charge).
+With sel = 0 the capacitor node nc is left floating behind the off switch, and it may: no delay
+depends on its level while the switch is open, and when the code closes the switch the node's charge,
+whatever leakage left, shares with the rail node once, on the first edge after the change, and the
+node then follows the rail. Codes change only while training (the model's timing run reads each code
+after its rails settle, model/blocks.py), never while data are read. A defined level (a pull-down while
+sel = 0) would cost a device a load and the same one-edge disturbance at the change.
 Every internal and output net carries the wire load wire_ff to vss} -400 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -70 0 0 {name=p2 lab=y}

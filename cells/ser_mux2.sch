@@ -17,8 +17,8 @@ Sizes (parameters mo, nt, ntp; defaults mo=4 nt=3 ntp=3):
    stack is wider so that xb rises about as fast as it falls (with ntp=6 the rising xb, which makes y fall, was the
    slow edge: xb 23.3 ps rising against 15.1 ps falling, y's delay 22.0 / 29.5 ps rising / falling at ss in the
    ser_mux2 bench; ntp=8 moved y's falling delay in the sizing deck from 23.4 to 20.1 ps at ss).
- - nfin=4 output inverter, m = mo: mo=5 for the last stage (ser8to1's stage-3 lines; the default 4 serves the lane's
-   DQS copies), which drives the cursor input of tx_drv (its first cursor
+ - nfin=4 output inverter, m = mo: mo=5 for the last stage (ser8to1's stage-3 lines; also the lane's
+   DQS copies, which take the data's last-stage delay), which drives the cursor input of tx_drv (its first cursor
    buffer, ctl_inv mo=32, 64 + 64 fins, and the 5 um stub route), P and N equal since the kit's P and N fins are
    about equally strong in saturation; the tree's first and second stages use mo=1.
 lvt: every device is lvt for the TX latency row (at most 90 ps at ss from this mux's select edge to the pad): lvt cuts

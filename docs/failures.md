@@ -187,8 +187,9 @@ One note each: symptom; cause; fix. Newest last within each block.
   delay chains; their phase moved from 51 to 74 ps at ss over DQS duties of 0.465 to 0.535. Fix: each strobe
   gets its own local inverter (strobe_inv).
 - Symptom: in the rx_demux bench a DQS duty of 0.44 lost ck_r pulses at ss with doubled wire loads. Cause:
-  the delay chain shrinks a short high phase until the pulse disappears. Fix: open in the DQS path (the
-  demux bench keeps its duties within 0.465 to 0.535).
+  the delay chain shrinks a short high phase until the pulse disappears. Fix: the half-rate strobe path
+  (below), whose rails carry levels of a whole strobe period at any duty; the demux bench keeps its
+  duties within 0.465 to 0.535 and has not been run at 0.44 since.
 - Symptom: with 8 LSB loads on each delay cell's two nodes, code 63 took 843 ps at ss against 152 ps at ff.
   Cause: slow edges compound from one loaded node to the next, and the transmission gate passes poorly at
   mid-rail at 0.665 V. Fix: lighter nodes, switch fins equal to the capacitor weight, 10 cells a chain.
@@ -201,8 +202,7 @@ One note each: symptom; cause; fix. Newest last within each block.
   shorter than about three node delays shrinks from node to node and vanishes (38 ps at the first node,
   15 ps at the sixth, gone at the eighth). The bench paired output edge k with input edge k, so the lost
   edge read as a period of extra delay (263 ps from the waveforms). Fix: the bench voids a run whose edge
-  count is short; the circuit is open (half-rate chains, a toggle per strobe edge, would carry one-period
-  levels). At ss codes 32 and 63 and at ss with doubled wire loads at every code the same loss stands.
+  count is short, and the strobe now crosses the rails at half rate (below).
 - Symptom: the DQS benches printed range_ps = -135.078 and -159.119 and add_err_lsb = 2.71828 after a failed
   code. Cause: an empty shell variable in an expression, a vector prefilled with zeros, and ngspice's
   built-in constant e left by a failed let. Fix: bracketed variables and fresh vectors that depend on every
@@ -230,8 +230,57 @@ One note each: symptom; cause; fix. Newest last within each block.
   kept every strobe). Cause: the receiver's offset moves its crossings and so the strobe's duty, and
   the loaded chain at ss passes no level much shorter than the strobe's half period (the open item
   above); the model's timing run kept its strobes at each of its five measured codes, in windows far
-  shorter than the lane's 320 bits, so it did not show the loss. Fix, not built yet: the half-rate strobe path; until then the lane's DQS receiver is
-  drawn without mismatch (signoff/pending, lane_mismatch).
+  shorter than the lane's 320 bits, so it did not show the loss. Fix: the half-rate strobe path (below);
+  the lane's DQS receiver is still drawn without mismatch (signoff/pending, lane_mismatch).
+- Symptom: with every wire load doubled, the dqs_path chain at ss lost any lone level narrower than about
+  70 ps at code 31 and 85 ps at code 63, and an 8 GHz burst at code 63 by the third cell; the lanes at
+  that load lost strobes at ss. Cause: each loaded node is a 20 to 26 ps RC stage with a ~45 ps
+  transition, so a 62.5 ps level (less the pair's crosstalk and the narrow first pulse) never reaches
+  full swing and shrinks from node to node; lighter loads would not give the one-UI range at ff. Fix:
+  the strobe crosses the rails at half rate (spice/dqs_path.sp): a divider on the rising-strobe clock
+  and a latch on the falling one make two phases whose levels last one 125 ps strobe period, each true
+  and complement through its own rails, and two XOR gates after the rails give ck_r and ck_f back.
+  All 8 strobes of the bench's burst then pass at codes 0, 32 and 63 at tt and ff and at codes 0 and 32
+  at ss (`signoff sim ... dqs_path` on a working tree of the change, not a commit; a lone first strobe
+  at ss is the item below).
+- Symptom: the first half-rate design, a Johnson ring of two flip-flops (a on the rising strobe from bb,
+  b on the falling strobe from a), missed divider edges at ss with doubled wire loads: a toggled 55 to
+  70 ps after its clock, and at some edges not at all. Cause: each flop had one UI from the other's
+  change to its own clock edge, and its clock-to-q was about 47 ps there with the setup on top. Fix: a
+  divider on the rising strobe, which has a whole strobe period to toggle, and a latch on the falling
+  one that copies the divider's phase while the falling strobe is high; the latch's input settles
+  before it opens, and the pair cannot start in a wrong phase.
+- Symptom: with div2 as the divider and div2's slave as the latch, the ck_r strobes came alternately
+  117 and 131 ps apart at ss with doubled wire loads. Cause: div2 makes sb from s with an inverter, so
+  its qb came 10 ps after q; the two rails of a phase carried that skew, and the strobe rose on the
+  leading rail at one edge and the lagging rail at the next. Fix: dqs_div and dqs_lat, whose two
+  outputs are driven from a pair of nodes written at the same instant by two transmission gates.
+- Symptom: dqs_div's clock-to-q was 55 to 71 ps at ss with doubled wire loads, a different figure at
+  each edge. Cause: its slave read the master's nodes m and mb directly, held only by the nfin=1 keeper,
+  and the slave's gates shared charge with them. Fix: the slave reads the master through its two
+  nfin=2 inverters (mk, mbk), which then also close the master's keeper: 42 to 45 ps.
+- Symptom: the recombined ck_r still alternated by about 4 ps (its rises came 40.6 and 36.5 ps after
+  the two rails' edges at ss with doubled wire loads). Cause: the XOR's AOI22 pull-up put a on the vdd
+  side and ab on the output side, so the two directions of a phase turned off different PMOS. Fix:
+  strobe_xor's pull-up as two series branches (a over b, ab over bb), the complement of the pull-down
+  because the inputs come in pairs: a and ab sit in the same places. ck_r then settles at 125.0 ps
+  periods.
+- Symptom, open: at ss with every wire load doubled the dqs_path bench's first strobe after the static
+  preamble is lost at every code (7 of 8 strobes; the other seven pass). Cause: the line's first pulse
+  is 36 ps wide between crossings and about 95 mV at its peak at the pad, and dqs_rx's output does not
+  reach the inverter's threshold (r0 peaks at 0.24 V). Tried on scratch copies of that run: the tails
+  at nfin=8 (twice the current) let dqs_rx pass a 23 ps pulse, which the divider then missed; without
+  dqs_rx's cross-coupled pair the rising-strobe output passed it and the falling one did not. At the
+  nominal load at ss the first strobe passes at codes 0 and 32 (as a 19 to 20 ps ck_r pulse, which
+  is the first pulse's own width at the pad) and is lost at code 63. A burst after a static preamble
+  needs a toggling preamble of at least one strobe period at ss; the lanes' strobes toggle from the
+  start and lose none.
+- Symptom: a review of the levels' wire loads found 118 nets with two unit wire loads, the driving leaf
+  cell's own on its output pin and the level's again (spice/ser8to1.sp, rx_demux.sp, odt.sp, zq.sp,
+  rx_dq.sp, tx_drv.sp). Cause: the levels were written to put a load on every net they make, before the
+  leaves carried their own. Fix: one unit a net, the leaf's own where a leaf drives it;
+  tests/test_wire_loads.py fails on a second one. Long routes are loads of their own, by length (the
+  pad row, the gp / gn routes, the strobes).
 
 ## Logic (rtl/, the logic bench)
 
