@@ -20,7 +20,9 @@ trims, taps, Vref and DQS delay).
  b0..b7, ck2_rx ◄── rx_demux (ser_latch ×33, strobe_inv ×2, div2 ×2) ◄── q_r/q_f ◄── rx_dq ◄── pad_rx
                           ▲                                  (odt, vref_dac, sa_slicer ×2)
                           │ ck_r / ck_f                                 ▲
-                      dqs_path (dqs_rx, dly_cell ×2×10, dqs_xc ×10) ◄── chan_long pair ◄── tx_drv ×2 (DQS copies)
+                      dqs_path ◄── chan_long pair ◄── tx_drv ×2 (DQS copies)
+                        dqs_rx ─► dqs_div (a, ab on the rising strobe) + dqs_lat (b, bb on the falling one)
+                        ─► four rails of dly_cell ×10 with dqs_xc ─► strobe_xor ×2 ─► ck_r = a⊕b, ck_f = b⊕ā
 ```
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
@@ -29,6 +31,15 @@ neighbour, with ODT on both lines. A pair was chosen over one line against Vref 
 does not move with the Vref code or with the swing's midpoint at each corner, so the strobe's duty
 cycle and its place in the eye do not depend on the receive threshold; the cost is a second driver
 copy in the lane (774 FinFETs as drawn, a fifth of the deck).
+
+The strobe crosses its delay line at half rate (spice/dqs_path.sp). A divider on the receiver's
+rising-strobe output gives a phase a that changes at every DQS rising edge; a latch on the falling-strobe
+output copies it into b from each falling edge to the next rising one. Each phase, true and complement,
+runs through its own ten switched-load cells on the one delay code, and two XOR gates after the rails
+give the full-rate strobes back: ck_r rises with a, ck_f with b. Every level in the rails lasts a whole
+strobe period (125 ps): the loaded rails at ss with every wire load doubled lose any level shorter than
+about 85 ps, which the former full-rate chain's 62.5 ps levels were (docs/failures.md). The pair of
+phases cannot start in a wrong order, so it needs no reset.
 
 ## The specification's rows
 
@@ -125,6 +136,24 @@ built yet, and CI's time (86.4 minutes on 8 cores against the 30 it aims at; see
 Every figure below is from a simulation of the schematic netlists (no layout is drawn on this kit; the
 wire load `wire_ff` = 0.15 fF on every local net stands in for extraction). ngspice's devices are
 noiseless in transient: a run of N bits with no error shows those N bits, not an error rate.
+
+Wire loads. Every net carries one unit wire load, `wire_ff`: a leaf cell carries it on each of its
+outputs and internal nets, and a level adds one only on a net that no leaf drives
+(`tests/test_wire_loads.py` fails on a net with two). Nets long by construction carry a load from
+their estimated length on top, at 0.2 fF/um (an assumption: the kit's documents give widths and
+pitches, not capacitance), scaled with `wire_ff`, so the doubled-load runs double them too:
+
+| net | level | length | load at 0.15 fF |
+|---|---|---|---|
+| each cursor (dpre, dm, dpost): stub, trunk, three branches | spice/tx_drv.sp | 5 + 33 + 3 x 16.5 um | 1.0 + 6.6 + 3 x 3.3 fF |
+| the pad row (33 slices at a 1.5 um pitch) | spice/tx_drv.sp | 49.5 um | 9.9 fF (a unit in each slice, the rest here) |
+| gp / gn of a two-slice group (groups 3..17) | spice/tx_drv.sp | 3 um | 0.6 fF (the pre-driver's unit and 0.45 fF here) |
+| gp / gn of a one-slice group (0..2) | spice/tx_drv.sp | 1.5 um | 0.3 fF |
+| ck_r, ck_f from the XOR gates to the DQ bit's slicers and demux | spice/dqs_path.sp | 10 um | 2.0 fF |
+
+The ck8 spine is not in this slice: ck8, ck4 and ck2 come from the byte's clock tree, which the
+lane's 100 ohm bench sources stand in for at each block's clock pins; no route load is estimated on
+them.
 
 ### The lane: PRBS7 at 16 Gb/s through the long and the short channel (schematic, trained codes)
 
