@@ -1,7 +1,8 @@
 sa_slicer bench: offset-trim transfer, clock to q, decision memory and energy, clocked as the lane's slicers are
-* Clock: a 50 % duty pulse source (10 ps edges) through 100 ohm into the strobe's last stage of spice/dqs_path.sp,
-*   a strobe_xor with the other phase's inputs tied (so it passes the clock) and the strobe's 10 um route load;
-*   it drives ck through a 0 V ammeter, with the rx_demux divider (div2) on the same strobe net as in the lane.
+* Clock: the strobe's last stage of spice/dqs_path.sp, a strobe_xor fed with the two half-rate phases (true and
+*   complement, 4 GHz pulse sources with 10 ps edges through 100 ohm, b a quarter period after a), and the
+*   strobe's 10 um route load; it drives ck through a 0 V ammeter, with the rx_demux divider (div2) on the same
+*   strobe net as in the lane.
 * inp: pad side, a PWL source behind 40 ohm with the 200 fF pad; inn: the real vref_dac at code 32
 *   (vdd*112/160), its 2 pF decap inside. q: the two rx_demux latch inputs a slicer output drives (ser_latch
 *   d, on the divider's clocks). trim0..4 and trim_sign: PWL sources behind kit BUFx4 cells.
@@ -25,7 +26,7 @@ sa_slicer bench: offset-trim transfer, clock to q, decision memory and energy, c
 * Any failed measure or check (an edge, a reading, a window, a decision, monotonicity) prints no figure.
 * .tran uses uic (the kit's extracted cells make the operating point fail); .option abstol=1e-11 against the
 *   1 fs steps that static kit cells cause (docs/failures.md).
-* Phase 0 runs 1500 ps: six strobe edges must fit after the chain delay (about 300 ps at ss with doubled wires).
+* Phase 0 runs 1500 ps: six strobe edges must fit after the first, which comes about 230 ps in.
 * Figures at tt (signoff sim signoff/bytepodslice.toml sa_slicer --corner tt, about 12 CPU minutes on a
 *   loaded machine): offset0_mv 0.34, trim_pos_mv 77.9, trim_neg_mv 84.9, step_min_ratio 0.25 (30-31),
 *   step_max_ratio 2.93 (15-16), tcq_ps 36.8, hysteresis_mv 0.75, energy_fj 7.08, vref_kick_mv 0.25,
@@ -44,11 +45,24 @@ vsl vsl 0 {vdd}
 xth 0 vdd hi TIEHIx1_ASAP7_75t_R
 xtl 0 vdd lo TIELOx1_ASAP7_75t_R
 xv lo lo lo lo lo hi vref vdd 0 vref_dac
-* clock: 50 % duty source, 10 ps edges, 100 ohm, then the strobe's last stage and route as in spice/dqs_path.sp
-vck ck0 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)
-rck ck0 c0 100
-cwc0 c0 0 {wire_ff*cap_scale*1f}
-xckx c0 lo lo hi ckc vdd 0 strobe_xor
+* clock: the strobe's last stage and route as in spice/dqs_path.sp
+* the two half-rate phases a / ab and b / bb as the delay rails give them (4 GHz, b a quarter period after
+* a), each from its source through 100 ohm, into the XOR gate that makes the strobe from them: ck rises
+* at each a edge and falls at each b edge, as ck_r does in the lane (the first edge 230 ps in, after the
+* uic start has settled)
+vcka cka 0 pulse(0 {vdd} 220p 10p 10p 115p 250p)
+vckab ckab 0 pulse({vdd} 0 220p 10p 10p 115p 250p)
+vckb ckb 0 pulse(0 {vdd} 282.5p 10p 10p 115p 250p)
+vckbb ckbb 0 pulse({vdd} 0 282.5p 10p 10p 115p 250p)
+rcka cka c_a 100
+rckab ckab c_ab 100
+rckb ckb c_b 100
+rckbb ckbb c_bb 100
+cwca c_a 0 {wire_ff*cap_scale*1f}
+cwcab c_ab 0 {wire_ff*cap_scale*1f}
+cwcb c_b 0 {wire_ff*cap_scale*1f}
+cwcbb c_bb 0 {wire_ff*cap_scale*1f}
+xckx c_a c_ab c_b c_bb ckc vdd 0 strobe_xor
 cckc ckc 0 {(10*0.2/0.15 - 1)*wire_ff*cap_scale*1f}
 * the rx_demux clock load on the strobe (its divider), and the 0 V ammeter into the slicer's ck pin
 xd ckc k4 k4b vdd 0 div2

@@ -123,8 +123,9 @@ TMAX_DATA = 1.25e-12
 # DLY_WINDOW and read over its second half: after a code step of 16 the strobes took about
 # 300 ps to settle (a 0.4 ns window at tt, read here first). A code between two measured codes is
 # read by linear interpolation (the chain's steps lie within 0.78 to 1.18 of its mean step at tt
-# and ff, benches/dly_cell_tb.sp). 31 rather than 32: the codes with bit 5 set lose strobes at ss
-# (docs/failures.md), and 31 keeps the range below them measured.
+# and ff, benches/dly_cell_tb.sp). 31 rather than 32: the full-rate chain that these points were
+# chosen for lost strobes at ss at the codes with bit 5 set (docs/failures.md), and 31 kept the range
+# below them measured; the half-rate path keeps its strobes there, and the points are the same.
 TIMING_START = 1.6e-9
 DLY_WINDOW = 0.6e-9
 DLY_POINTS = (0, 15, 31, 47, 63)

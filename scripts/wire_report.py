@@ -53,7 +53,11 @@ def collect(signoff_dir, dqs_dir):
             r = run_name(c, w)
             lane_log = sd / "spec" / "lane" / r / "command.log"
             sl_log = sd / "spec" / "slicer" / r / "command.log"
-            dq_log = dd / "spec" / "dqs_path" / r / "run.log"
+            # a `signoff sim --at wire_ff=0.15,0.3` folder names the nominal run CORNER_wire_ff_0.15
+            names = [r] if r != c else [f"{c}_wire_ff_0.15", c]
+            found = [dd / "spec" / "dqs_path" / n / "run.log" for n in names
+                     if (dd / "spec" / "dqs_path" / n / "run.log").exists()]
+            dq_log = found[0] if found else dd / "spec" / "dqs_path" / names[-1] / "run.log"
             lane, sl, dq = figures(lane_log), figures(sl_log), figures(dq_log)
             tx_log = sd / "spec" / "tx" / r / "command.log"
             tx = figures(tx_log) if tx_log.exists() else None

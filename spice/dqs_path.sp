@@ -60,8 +60,21 @@
 * strobes ck_r and ck_f run from the two XOR gates to the DQ bit's slicers and demux: a route of about
 * 10 um each, at 0.2 fF/um as the cursor routes of spice/tx_drv.sp, scaled with wire_ff; strobe_xor's
 * own wire load stands for the first 0.75 um of it, and cck_r / cck_f carry the rest.
-* Simulated (pre-layout; `signoff sim signoff/bytepodslice.toml dqs_path --corner C`, figures in the
-* README): SIMULATED_FIGURES
+* Simulated (pre-layout; `signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at
+* wire_ff=0.15,0.3` on a clean clone of f4bd5a6), pad crossing to ck_r rising at code 0 / 32 / 63, the
+* range 0 -> 63, ck_r's high time, strobes of the burst of 8 after the static preamble, energy a strobe
+* period at code 0 / 63:
+*   tt        169.7 / 230.7 / 297.9 ps, 128.2 ps, 60.1 to 60.5 ps, 8 of 8, 36.8 / 65.4 fJ
+*   tt 0.30   201.0 / 272.5 / 351.9 ps, 150.9 ps, 60.0 to 60.4 ps, 8 of 8, 43.5 / 77.5 fJ
+*   ss        239.0 / 338.4 / 449.0 ps, 210.0 ps, 59.1 to 59.8 ps, 8 of 8 (code 63: 7, the first lost)
+*   ss 0.30   293.4 / 411.2 / 543.6 ps, 250.2 ps, 56.7 to 58.4 ps, 7 of 8 at every code (the first lost in dqs_rx)
+*   ff        124.1 / 162.3 / 203.7 ps, 79.6 ps (>= 1 UI), 60.6 to 60.9 ps, 8 of 8, 44.9 / 73.9 fJ
+*   ff 0.30   141.2 / 184.9 / 233.1 ps, 91.9 ps, 60.7 to 61.0 ps, 8 of 8, 50.9 / 84.5 fJ
+* ck_f rises 3.3 to 7.3 ps earlier against its own pad crossing than ck_r does (delay_f), so ck_f's
+* rising edge comes 57 to 61 ps after ck_r's, not 62.5: the latch's path is a few ps faster than the
+* divider's; a code a rail pair would train it out (not built). The first strobe after the static
+* preamble is as narrow as the pad's first pulse (19 to 34 ps at ck_r at the nominal load; at ss with
+* doubled wire loads dqs_rx does not pass it: docs/failures.md).
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
 * the two half-rate phases

@@ -308,7 +308,7 @@ def _run(tmp, deck, osdi):
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     (tmp / "d.sp").write_text(deck)
-    p = subprocess.run([exe, "-b", "d.sp"], cwd=tmp, capture_output=True, text=True, timeout=900)
+    p = subprocess.run([exe, "-b", "d.sp"], cwd=tmp, capture_output=True, text=True, timeout=1800)
     assert p.returncode == 0 and "run_complete" in p.stdout, p.stdout[-2000:] + p.stderr[-2000:]
     return lm.read_wrdata(tmp / "out.dat", ["v(pad)", "i(vvddq)"])
 

@@ -10,7 +10,7 @@ wr = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(wr)
 
 
-def _tree(tmp, skip=None, bad=None):
+def _tree(tmp, skip=None, bad=None, sim_names=False):
     sd, dd = tmp / "signoff", tmp / "dqs"
     for k, c in enumerate(wr.CORNERS):
         for j, w in enumerate(wr.LOADS):
@@ -27,7 +27,8 @@ def _tree(tmp, skip=None, bad=None):
             for (bench, name), figs in files.items():
                 if skip == (bench, r):
                     continue
-                base = (dd if bench == "dqs_path" else sd) / "spec" / bench / r
+                rr = f"{c}_wire_ff_0.15" if sim_names and bench == "dqs_path" and r == c else r
+                base = (dd if bench == "dqs_path" else sd) / "spec" / bench / rr
                 base.mkdir(parents=True, exist_ok=True)
                 lines = ["ngspice chatter", "Error: nothing"] + [f"{n} = {v}" for n, v in figs.items()]
                 if bad == (bench, r):
@@ -57,3 +58,8 @@ def test_a_missing_run_a_missing_figure_or_an_empty_value_fails(tmp_path):
     log.write_text(log.read_text().replace("eye_mv = 100", "eye_crossing_mv = 100"))
     with pytest.raises(KeyError):
         wr.collect(sd, dd)
+
+
+def test_the_dqs_runs_of_a_sim_at_both_loads_are_found_by_their_folder_names(tmp_path):
+    rows = wr.collect(*_tree(tmp_path, sim_names=True))
+    assert rows[("ss", 0.15)]["dqs_insertion_ps"] == 200 and rows[("ss", 0.3)]["dqs_insertion_ps"] == 220

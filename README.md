@@ -46,53 +46,53 @@ phases cannot start in a wrong order, so it needs no reset.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits),
 the stretch and flow rows included, with its figure at each corner the row runs at ('-': the row does
 not run at that corner). A row is **pending** when `signoff/pending` lists it (key
-`bytepodslice:spec:ROW`); every other row was met in the run named. "CI 58472f2" is the `.ci/run` of
-commit 58472f2 on a clean clone (86.4 minutes on 8 cores; SIGNOFF OPEN, both faults caught); every
-figure of its bench runs equals, to the last digit printed, that of the `.ci/run` of c77180e, which
-these rows cited before (the store of runs and the runs' order changed what each run costs, not what
-it computes). Rows marked "0.30 fF" run
+`bytepodslice:spec:ROW`); every other row was met in the run named. "CI 469ae78" is the `.ci/run` of
+commit 469ae78 on a clean clone (SIGNOFF FAIL, and only because two rows that it met, prbs_wire2x and
+eye_height_wire2x, were still listed in `signoff/pending`: signoff fails a pending row under which
+nothing fails; the next commit takes them out, and no whole `.ci/run` has run on it; see CI's time
+below). Rows marked "0.30 fF" run
 with every wire load doubled (`wire_ff` = 0.30, the stand-in for extraction). The sections below give
 each figure with its bench and run. Transistor rows are schematic simulations; eye_width_long,
 eye_width_short and training_time are the model's.
 
 | row | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|
-| prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 58472f2 |
-| prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI 58472f2 |
-| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 58472f2 |
-| prbs_bits | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 58472f2 |
-| prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 58472f2 |
-| prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 58472f2 |
-| eye_height | slicer-input eye height at the decision instants at least 80 mV | - | 111.6 mV | - | met | CI 58472f2 |
-| energy | TX plus RX energy at most 1.5 pJ/bit | 0.821 pJ/bit | - | - | met | CI 58472f2 |
-| model_agreement | model against transistor eye height at most 20 % | 4.0 % | 5.6 % | 0.3 % | met | CI 58472f2 |
-| tx_latency | last mux clock edge to pad at most 90 ps | - | 74.92 ps | - | met | CI 58472f2 |
-| pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI 58472f2 |
-| pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI 58472f2 |
-| pu_60 | pull-up at the 60 ohm setting 54 to 66 ohm | 60.33 ohm | 59.96 ohm | 59.63 ohm | met | CI 58472f2 |
-| pd_60 | pull-down at the 60 ohm setting 54 to 66 ohm | 60.31 ohm | 59.84 ohm | 60.76 ohm | met | CI 58472f2 |
-| deemph_accuracy | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.21 dB | 0.19 dB | 0.23 dB | met | CI 58472f2 |
-| deemph_range | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 58472f2 |
-| offset_trimmed | worst slicer offset after trim at most 15 mV | 4.96 mV | 6.87 mV | 6.61 mV | met | CI 58472f2 |
-| offset_runs | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 58472f2 |
-| mismatch_acts | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 58472f2 |
-| eye_width_long | long-channel eye width at 1e-12 at least 0.35 UI | 0.581 UI | 0.524 UI | 0.614 UI | met | CI 58472f2 |
-| eye_width_short | short-channel eye width at 1e-12 at least 0.35 UI | 0.792 UI | 0.763 UI | 0.813 UI | met | CI 58472f2 |
-| prbs_wire2x | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 1 | 14 | **pending** | CI 58472f2 |
-| eye_height_wire2x | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 74.9 mV | - | **pending** | CI 58472f2 |
-| energy_wire2x | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.856 pJ/bit | - | - | met | CI 58472f2 |
-| tx_latency_wire2x | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.59 ps | - | met | CI 58472f2 |
-| offset_wire2x | 0.30 fF: worst slicer offset after trim at most 15 mV | 3.44 mV | 3.84 mV | 4.84 mV | met | CI 58472f2 |
-| logic_bench | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 58472f2 |
-| logic_cases | logic bench cases at least 4 cases | 20 | - | - | met | CI 58472f2 |
-| logic_tx_latency | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 58472f2 |
-| logic_rx_latency | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 58472f2 |
-| reset_known | outputs unknown after reset at most 0 outputs | 0 (of 1256 output bits) | - | - | met | CI 58472f2 |
+| prbs_typical | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 469ae78 |
+| prbs_typical_bits | long-channel bits compared at least 254 | 256 | - | - | met | CI 469ae78 |
+| prbs_corners | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 469ae78 |
+| prbs_bits | long-channel bits compared at least 254 | 256 | 255 | 256 | met | CI 469ae78 |
+| prbs_short | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 469ae78 |
+| prbs_short_bits | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 469ae78 |
+| eye_height | slicer-input eye height at the decision instants at least 80 mV | - | 95.1 mV | - | met | CI 469ae78 |
+| energy | TX plus RX energy at most 1.5 pJ/bit | 0.830 pJ/bit | - | - | met | CI 469ae78 |
+| model_agreement | model against transistor eye height at most 20 % | 2.2 % | 5.2 % | 0.7 % | met | CI 469ae78 |
+| tx_latency | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 469ae78 |
+| pu_40 | pull-up at the 40 ohm setting 36 to 44 ohm | 39.97 ohm | 39.98 ohm | 40.08 ohm | met | CI 469ae78 |
+| pd_40 | pull-down at the 40 ohm setting 36 to 44 ohm | 39.95 ohm | 39.89 ohm | 40.18 ohm | met | CI 469ae78 |
+| pu_60 | pull-up at the 60 ohm setting 54 to 66 ohm | 60.33 ohm | 59.96 ohm | 59.63 ohm | met | CI 469ae78 |
+| pd_60 | pull-down at the 60 ohm setting 54 to 66 ohm | 60.31 ohm | 59.84 ohm | 60.76 ohm | met | CI 469ae78 |
+| deemph_accuracy | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.21 dB | 0.19 dB | 0.23 dB | met | CI 469ae78 |
+| deemph_range | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 469ae78 |
+| offset_trimmed | worst slicer offset after trim at most 15 mV | 4.96 mV | 6.87 mV | 6.61 mV | met | CI 469ae78 |
+| offset_runs | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 469ae78 |
+| mismatch_acts | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 469ae78 |
+| eye_width_long | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 469ae78 |
+| eye_width_short | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 469ae78 |
+| prbs_wire2x | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 469ae78 |
+| eye_height_wire2x | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 103.5 mV | - | met | CI 469ae78 |
+| energy_wire2x | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.857 pJ/bit | - | - | met | CI 469ae78 |
+| tx_latency_wire2x | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 469ae78 |
+| offset_wire2x | 0.30 fF: worst slicer offset after trim at most 15 mV | 3.44 mV | 3.84 mV | 4.84 mV | met | CI 469ae78 |
+| logic_bench | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 469ae78 |
+| logic_cases | logic bench cases at least 4 cases | 20 | - | - | met | CI 469ae78 |
+| logic_tx_latency | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 469ae78 |
+| logic_rx_latency | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 469ae78 |
+| reset_known | outputs unknown after reset at most 0 outputs | 0 (of 1256 output bits) | - | - | met | CI 469ae78 |
 | flow_violations | routing violations at most 0 markers | none: the flow script is not built | - | - | **pending** | none |
 | flow_setup_slack | worst setup slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
 | flow_hold_slack | worst hold slack at least 0 ns | none: the flow script is not built | - | - | **pending** | none |
-| training_time (stretch) | training from reset at most 25 us | 7.5 us | 7.5 us | 7.5 us | met | CI 58472f2 |
-| eye_height_stretch (stretch) | long-channel eye height at ss at least 100 mV | - | 111.6 mV | - | met (stretch row, gates nothing) | CI 58472f2 |
+| training_time (stretch) | training from reset at most 25 us | 7.5 us | 7.5 us | 7.5 us | met | CI 469ae78 |
+| eye_height_stretch (stretch) | long-channel eye height at ss at least 100 mV | - | 95.1 mV | - | **missed** (stretch row, gates nothing; 111.6 mV in CI 58472f2, on the full-rate delay chain) | CI 469ae78 |
 
 <!-- decision-instant -->
 Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
@@ -115,21 +115,27 @@ on the lane's own block runs, written through the channel's register. Both chann
 driven as the byte's other DQ bits (launched as the victim is: the driver's measured pad edges, the
 same tap, the victim's pad timing plus the worst skew of the byte's budget). The channels' coupling is
 normalised as the field's crosstalk coefficients are (k_C = C_m / C_t = k_L = 0.08: homogeneous
-lines). Every eye is read at the slicers' decision instants. In the `.ci/run` of 58472f2 on a clean
-clone (the same figures as that of c77180e): no error in 256 compared bits at tt, ss and ff on either channel, an eye of 111.6 mV at ss on
-the long channel (80 needed, the stretch 100 met), and the model's eye at the lane's own pattern and
-decision instants within 5.6 % of the transistors' at every corner; the long and the short channel's
-statistical eye width at 1e-12 with both neighbours' crosstalk is at least 0.524 UI at every corner
-(0.35 needed); the driver meets 40 and 60 ohm within 10 % and every de-emphasis setting from 0 to 6 dB
-within 1 dB after ZQ at every corner; the slicer's offset after the logic's trim over 20 mismatch runs
-is at most 6.9 mV; the logic bench, its latencies and the reset test pass, and both faults are caught.
+lines). Every eye is read at the slicers' decision instants. In the `.ci/run` of 469ae78 on a clean
+clone: no error in the compared bits at tt, ss and ff on either channel, at the nominal wire load and
+with every wire load doubled (trained at that load); an eye of 95.1 mV at ss on the long channel (80
+needed; the stretch 100 missed) and 103.5 mV at ss with doubled wire loads; the model's eye at the
+lane's own pattern and decision instants within 5.2 % of the transistors' at every corner; the long
+and the short channel's statistical eye width at 1e-12 with both neighbours' crosstalk at least 0.512
+UI at every corner (0.35 needed); the driver meets 40 and 60 ohm within 10 % and every de-emphasis
+setting from 0 to 6 dB within 1 dB after ZQ at every corner; the slicer's offset after the logic's
+trim over 20 mismatch runs is at most 6.9 mV; the logic bench, its latencies and the reset test pass.
+Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed the two doubled-load rows that
+it met (the next commit takes them out). The three faults were run by that `.ci/run`'s faults step
+(CI's time, below); the post-tap fault's own runs are in the configuration's text.
 
-Open (`signoff/pending`): the long lane with doubled wire loads on the fixed codes chosen at the
-nominal load (1 and 14 errors of 256 at ss and ff; the ss eye at the decision instants 74.9 mV,
-against 80, though 90.7 mV at the crossings), the retraining at that load, the DQS receiver's
-mismatch in the lane (with it the ss lane's delay chain dropped strobes), both waiting for a
-half-rate strobe path; the OpenROAD flow, the channel-mode registers, the datasheet, two faults not
-built yet, and CI's time (86.4 minutes on 8 cores against the 30 it aims at; see `ci_time`).
+The DQS strobe crosses its delay line at half rate (the Block diagram): the former full-rate chain lost
+strobes at ss with doubled wire loads, and lanes on it read 1 and 14 errors of 256 at ss and ff.
+
+Open (`signoff/pending`): the OpenROAD flow, the channel-mode registers, the datasheet, the layout
+fault; the DQS receiver's mismatch in the lane on the half-rate path; a delay code of its own for each
+strobe phase's two least bits (ck_f rises 4 to 6 ps early against ck_r, which one code cannot train
+out); the first strobe after a static preamble, lost at ss with doubled wire loads; the slicer trim's
+uneven steps; and CI's time (see `ci_time`).
 
 ## Results
 
@@ -157,32 +163,37 @@ them.
 
 ### The lane: PRBS7 at 16 Gb/s through the long and the short channel (schematic, trained codes)
 
-Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit c77180e (this
+Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 469ae78 (this
 version). Each run trains first ("Trained codes" below: ZQ, the ALU's enables and both slicers' trims
 by the sequencer RTL, with the slicers' and the ZQ comparator's fixed-seed mismatch, the chopped ZQ
 search cancelling the comparator's offset; and the slicer's aperture delay), makes its own block runs
 on those codes (the long channel's data run and the timing run, side by side) and takes the model's
 choice of taps, Vref and DQS delay code through the channel's register, then runs one ngspice deck of
-320 bits (24 preamble, 256 compared, 40 of pipeline) on the reduced deck of "What a lane costs" (2568
-FinFETs). The two neighbours are the byte's other DQ bits: each is driven by a source that puts the
-victim's own measured pad edge of each cursor path on its near end, with the victim's tap, at the
-victim's pad timing plus a skew: the worst pair of the byte's +-10 ps budget that the run's model found
-on its chosen codes (the shapes from `benches/lane_neighbours.toml`, generated from the block runs of
-the model bench on a clean clone of e41794e by `benches/model_bench.py --launch-table`). Every eye is
-at the slicers' decision instants (each strobe's crossing plus the aperture delay); the eye at the
-crossings is given beside it.
+320 bits (24 preamble, 256 compared, 40 of pipeline) on the reduced deck of "What a lane costs". Every
+run does so at its own wire load: the doubled-load runs train and choose at that load. The two
+neighbours are the byte's other DQ bits: each is driven by a source that puts the victim's own measured
+pad edge of each cursor path on its near end, with the victim's tap, at the victim's pad timing plus a
+skew: the worst pair of the byte's +-10 ps budget that the run's model found on its chosen codes (the
+shapes from `benches/lane_neighbours.toml`, generated from the block runs of the model bench on a clean
+clone of e41794e by `benches/model_bench.py --launch-table`). Every eye is at the slicers' decision
+instants (each strobe's crossing plus the aperture delay); the eye at the crossings is given beside it.
 
-| corner | ZQ codes pu / pd | trims r / f (raw offsets) | chosen: post tap, Vref code, DQS code, skews n1 / n2 | aperture delay | errors / bits compared | eye height at the decision instants (at the crossings) | energy | model's eye at the lane's pattern (model_error_pct) | limit (row) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 80 / 80 | 5 / 5 (13.4 / 12.2 mV) | 5 dB, 36, 41, +10 / +10 ps | 3.97 ps | 0 / 256 | 119.2 mV (117.5) | 0.821 pJ/bit | 114.5 mV (4.0 %) | errors 0 and >= 254 bits (prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits: **met**); energy <= 1.5 pJ/bit (energy: **met**); model within 20 % (model_agreement: **met** at every corner) |
-| ss | 105 / 102 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 28, +10 / +10 ps | 4.83 ps | 0 / 256 | 111.6 mV (109.4) | 0.749 pJ/bit | 105.4 mV (5.6 %) | eye >= 80 mV at ss (eye_height: **met**; the stretch 100 mV: **met**) |
-| ff | 61 / 62 | 6 / 5 (13.4 / 12.2 mV) | 5 dB, 34, 45, +10 / +10 ps | 2.52 ps | 0 / 256 | 126.7 mV (125.8) | 0.913 pJ/bit | 126.4 mV (0.3 %) | |
+| corner, wire load | ZQ codes pu / pd | trims r / f (raw offsets) | chosen: post tap, Vref code, DQS code, skews n1 / n2 | aperture delay | errors / bits compared | eye height at the decision instants (at the crossings) | energy | model's eye at the lane's pattern (model_error_pct) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 80 / 80 | 5 / 5 (13.4 / 12.2 mV) | 5 dB, 36, 55, +10 / +10 ps | 3.97 ps | 0 / 256 | 117.2 mV (117.0) | 0.830 pJ/bit | 114.6 mV (2.2 %) |
+| ss, 0.15 fF | 105 / 102 | 4 / 4 (14.1 / 12.2 mV) | 5 dB, 37, 52, +10 / +10 ps | 4.83 ps | 0 / 255 | 95.1 mV (106.3) | 0.760 pJ/bit | 90.2 mV (5.2 %) |
+| ff, 0.15 fF | 61 / 62 | 6 / 5 (13.4 / 12.2 mV) | 5 dB, 34, 26, +10 / +10 ps | 2.52 ps | 0 / 256 | 125.8 mV (124.4) | 0.915 pJ/bit | 126.6 mV (0.7 %) |
+| tt, 0.30 fF | 80 / 80 | 5 / 5 (14.1 / 12.2 mV) | 5 dB, 36, 7, +10 / +10 ps | 4.69 ps | 0 / 256 | 113.7 mV (113.4) | 0.857 pJ/bit | 110.4 mV (2.9 %) |
+| ss, 0.30 fF | 105 / 102 | 5 / 4 (15.9 / 12.8 mV) | 5 dB, 38, 13, +10 / +10 ps | 5.57 ps | 0 / 256 | 103.5 mV (100.5) | 0.793 pJ/bit | 101.8 mV (1.6 %) |
+| ff, 0.30 fF | 61 / 62 | 6 / 5 (14.1 / 12.2 mV) | 5 dB, 34, 10, +10 / +10 ps | 3.06 ps | 0 / 256 | 124.6 mV (123.2) | 0.942 pJ/bit | 125.2 mV (0.6 %) |
 
-No pre tap is chosen at any corner. Against the `.ci/run` of 15d2343 (the channels with C_m = 0.08
-C_g, the eye at the crossings, DQS codes 47 / 33 / 50): 113.7 / 98.0 / 107.2 mV, the model within 4.4
-/ 5.9 / 0.4 %. The re-normalised channel's smaller far-end crosstalk and the decision instants each
-add to the eye; at ss the DQS code moved 5 codes earlier, the aperture delay's worth at that corner.
-At ss the ZQ codes set the driver to 40 ohm (52 ohm on the fixed code 80), and the ODT to 60 ohm.
+Rows prbs_typical, prbs_typical_bits, prbs_corners, prbs_bits, eye_height (at least 80 mV at ss),
+energy (at most 1.5 pJ/bit at tt), model_agreement (within 20 % at every corner at 0.15 fF),
+prbs_wire2x, eye_height_wire2x and energy_wire2x: **met**. The stretch eye height, 100 mV at ss, is
+missed at 95.1 mV: on the full-rate delay chain (CI 58472f2, DQS code 28) it was 111.6 mV. The ss run
+at the nominal load compared 255 bits, not 256 (its word alignment left one of the compared strobes'
+bits out; the rows ask for 254). No pre tap is chosen at any corner. At ss the ZQ codes set the driver
+to 40 ohm (52 ohm on the fixed code 80), and the ODT to 60 ohm.
 
 Short channel (bench `lane_short`, `benches/lane.py --channel short`, the same slice, DQS pair and
 neighbours over chan_short, trained as the long lane, its block runs on the short channel), the runs
@@ -190,27 +201,44 @@ of the same `.ci/run`:
 
 | corner | chosen: post tap, Vref code, DQS code, skews n1 / n2 | errors / bits compared | eye height at the decision instants (at the crossings) | energy | model's eye (model_error_pct) |
 |---|---|---|---|---|---|
-| tt | 1 dB, 33, 44, +8 / +8 ps | 0 / 256 | 283.4 mV (261.9) | 0.797 pJ/bit | 282.4 mV (0.4 %) |
-| ss | 1 dB, 34, 50, +10 / +10 ps | 0 / 256 | 277.5 mV (255.1) | 0.736 pJ/bit | 277.0 mV (0.2 %) |
-| ff | 2 dB, 32, 50, +8 / +8 ps | 0 / 256 | 290.3 mV (292.7) | 0.901 pJ/bit | 287.0 mV (1.1 %) |
+| tt | 1 dB, 33, 58, +8 / +8 ps | 0 / 256 | 273.6 mV (254.5) | 0.806 pJ/bit | 275.1 mV (0.5 %) |
+| ss | 1 dB, 34, 16, +10 / +10 ps | 0 / 256 | 260.9 mV (244.7) | 0.735 pJ/bit | 267.0 mV (2.3 %) |
+| ff | 2 dB, 32, 31, +8 / +8 ps | 0 / 256 | 290.2 mV (285.9) | 0.902 pJ/bit | 286.9 mV (1.1 %) |
 
-Rows prbs_short and prbs_short_bits: **met**. The DQS codes differ from the model bench's
-short-channel codes (50 / 53 / 59): the lane's timing run carries its DQS pair on the short channel
-itself, the model bench's on the long one, moved by the two data runs' pad delays.
+Rows prbs_short and prbs_short_bits: **met**.
 
-With every wire load doubled (`--at wire_ff=0.3`) the lanes keep the fixed taps, Vref and DQS codes
-of `benches/lane_codes.toml` (4 dB, 32, and 48 / 31 / 46), run the neighbours at the fixed skews of
-`benches/lane_neighbours.toml` (+10 / +10 ps) and make no block runs; they train ZQ, the ALU's enables,
-the trims and the aperture delay at that load. In the same `.ci/run`: tt 0 / 256, 111.7 mV at the
-decision instants (107.2 at the crossings), 0.856 pJ/bit (energy_wire2x: **met**); ss 1 error of 256,
-74.9 mV at the decision instants and 90.7 mV at the crossings (aperture 5.57 ps; eye_height_wire2x,
-at least 80 mV at ss: **pending**, met until this version read the eye at the crossings; prbs_wire2x:
-**pending**); ff 14 errors of 256, 9.0 mV (36.7 at the crossings; prbs_wire2x: **pending**). The DQS
-codes at that load were chosen at the nominal load on the crossings, so their decision instants sit off
-the eye's centre; the retraining at that load (`trained_codes`) waits for the half-rate strobe path.
-Trained at that load at ss (a `signoff sim` on a clean clone of b1a3f05, before the chopped ZQ search,
-the decision instants and these channels) the model's choice (5 dB, Vref 37, DQS code 15) read 1 error
-in 255 compared bits and 64.7 mV.
+With every wire load doubled the lanes lost strobes and sampled off the eye's centre until this version:
+on the full-rate delay chain and the nominal load's codes, 1 and 14 errors of 256 at ss and ff and a
+74.9 mV eye at ss (CI 58472f2); trained at that load on the same chain, 1 error in 255 and 64.7 mV at
+ss (a `signoff sim` on a clean clone of b1a3f05). The half-rate strobe path keeps every strobe, and the
+codes trained at that load put the decision instants in the eye (docs/attempts/prbs_wire2x.md).
+
+Every wire load doubled, against the nominal load, at each corner (`scripts/wire_report.py` on the
+`.ci/run` of 469ae78 and on `signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at
+wire_ff=0.15,0.3` on a clean clone of f4bd5a6, whose circuits are those of 469ae78): the eye at the
+decision instants and the errors over the compared bits from the long lane; the eye width at 1e-12
+from the model on that lane's own block runs; TX latency from the tx bench, which runs at ss only (the
+rows' corner); the slicer's untrimmed sigma and worst trimmed offset over 20 mismatch runs from the
+slicer bench; the DQS path's insertion (pad crossing to ck_r at code 0) from the dqs_path bench; the
+DQS code the lane trained; the lane's energy.
+
+| corner | wire load | eye at the strobe (mV) | model eye width (UI) | TX latency (ps) | slicer raw sigma / trimmed worst (mV) | DQS insertion at code 0 (ps) | trained DQS code | energy (pJ/bit) | errors / bits |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 fF | 117.2 | 0.577 | not run | 20.4 / 4.96 | 169.7 | 55 | 0.830 | 0 / 256 |
+| tt | 0.30 fF | 113.7 | 0.560 | not run | 20.3 / 3.44 | 201.0 | 7 | 0.857 | 0 / 256 |
+| ss | 0.15 fF | 95.1 | 0.512 | 74.69 | 20.9 / 6.87 | 239.0 | 52 | 0.760 | 0 / 255 |
+| ss | 0.30 fF | 103.5 | 0.521 | 86.34 | 20.8 / 3.84 | 293.4 | 13 | 0.793 | 0 / 256 |
+| ff | 0.15 fF | 125.8 | 0.612 | not run | 20.9 / 6.61 | 124.1 | 26 | 0.915 | 0 / 256 |
+| ff | 0.30 fF | 124.6 | 0.603 | not run | 20.1 / 4.84 | 141.2 | 10 | 0.942 | 0 / 256 |
+
+Doubling every wire load costs the eye 3.5 mV at tt and 1.2 mV at ff, adds 11.7 ps of TX latency at
+ss, 17 to 54 ps of DQS insertion at code 0 and 3 to 4 % of energy, and leaves the slicer's untrimmed
+offsets where they were (its worst trimmed offset is lower at the doubled load at every corner). The
+trained DQS codes fall by 16 to 48 codes: the training places the strobe in the bit modulo one UI, and
+the word alignment takes the whole UIs. At ss the doubled-load eye is the wider one: the nominal-load
+run's trained code sits 7 ps off its widest eye (the eye scan below).
+
+![eye height against wire load](docs/img/wire_margin.png)
 
 The eye is the least slicer input (pad - Vref) at the decision instant of a one minus the greatest at
 the decision instant of a zero, over the 256 compared bits, each at a decision of its own (the lane
@@ -220,14 +248,16 @@ run's training measured (`benches/lane.py` decision_instants). The widest eye is
 on the run's eye.npz in 1 ps steps over +-40 ps, both slicers' instants moved together, as one delay
 code would move them. The energy is the charge from vdd and vddq (TX tree and driver, RX with ODT,
 Vref DAC, slicers and demux, both DQS driver copies with their clock stage, their ODT and the DQS
-path) over the compared bits, times the supply. In the `.ci/run` above each long-channel deck took
-6.8 to 8.4 CPU seconds a bit (2,160 to 2,670 CPU-s for its 320 bits, with sixteen bench runs on the
-machine), the short channel's 6.6 to 7.7; at the nominal load the long lane's block runs took 1,124
-to 1,132 CPU-s before its deck and each lane's training 305 to 326 CPU-s (`cpu_s_deck`,
-`model_cpu_s`, `cpu_s_train`; every run's wall and CPU time in docs/attempts/ci_time.md).
+path) over the compared bits, times the supply. In the `.ci/run` above each long-channel deck (2892
+FinFETs after merging) took 6.5 to 8.4 CPU seconds a bit (2,090 to 2,694 CPU-s for its 320 bits, with
+up to 25 bench runs on the machine), the short channel's 6.7 to 7.6; each long lane's model (block runs
+and choice) 926 to 1,060 CPU-s, at either load, and its training 184 to 256 CPU-s (`cpu_s_deck`,
+`model_cpu_s`, `cpu_s_train`; a run that read a stored run counts none of its CPU; every run's wall
+and CPU time in docs/attempts/ci_time.md).
 
-TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the `.ci/run` of c77180e on a clean
-clone): 74.92 ps at ss and 86.59 ps at ss with doubled wire loads, from the stage-3 select edge at the dm
+TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the `.ci/run` of 469ae78 on a clean
+clone): 74.69 ps at ss and 86.34 ps at ss with doubled wire loads (74.92 and 86.59 ps in CI 58472f2,
+before the levels' second wire loads on leaf outputs were taken out), from the stage-3 select edge at the dm
 mux to the pad crossing, worst of 21 PRBS7 edges (limit 90 ps: **met** both), on the codes the bench
 trains (`benches/tx_bench.py`: ZQ 105 / 102 at ss by the logic's search on the replica and the byte's
 comparator offset, the ALU's enables at the long channel's 4 dB post tap). On the fixed codes 80 / 80
@@ -237,8 +267,9 @@ measures them, is run on a synthetic deck of known edges by `tests/test_tx_contr
 The lane's slicers carry the fixed-seed 12 mV mismatch on every matched device of the sa_slicer and
 the trims the logic found on them, and the byte's ZQ comparator its own (offset -10.8 / -11.8 / -10.6
 mV at tt / ss / ff in the runs above, cancelled by the chopped search); the DQS receiver's matched
-devices are listed (`benches/mismatch.py`) but carry none in the lane yet: with them the ss lane's DQS
-delay chain dropped strobes (docs/failures.md; `lane_mismatch`). The
+devices are listed (`benches/mismatch.py`) but carry none in the lane yet: with them the former
+full-rate delay chain dropped strobes at ss (docs/failures.md), and the lane has not been run with them
+on the half-rate path (`lane_mismatch`). The
 lane's measurement code (`benches/lanemeas.py`: PRBS7,
 sources, crossings, received bits, bit compare and alignment, eye at the strobes, eye scan, energy) has
 short tests with known answers in `tests/test_lanemeas.py`.
@@ -246,9 +277,13 @@ short tests with known answers in `tests/test_lanemeas.py`.
 ![eye against a common strobe shift](docs/img/eye_scan_corners.png)
 
 The eye height at the decision instants against a shift of both slicers' instants, from the lane runs
-of the `.ci/run` of c77180e (the plot's note): the trained DQS codes put the decision instants at the
-widest eye, or within 1 ps of it, at tt, ss and ff (119.2 / 111.6 / 126.7 mV, `benches/eye_scan.py`
-in 1 ps steps).
+of the `.ci/run` of 469ae78 (the plot's note; `benches/eye_scan.py` in 1 ps steps): the trained DQS
+codes put the decision instants within 2 ps of the widest eye at tt and ff and at ss with doubled wire
+loads (3 ps at tt with doubled loads), and 7 ps late at ss at the nominal load, whose widest eye is
+107.7 mV against the 95.1 mV the lane read: about two codes at that corner's 3.3 ps a code. The model
+chose that code on its own eye (90.2 mV there); why its centre sits late at that one corner and load
+has not been looked into (ck_f rises 4 to 6 ps early against ck_r at ss in the dqs_path bench, which one
+code for both rails cannot take out: `dqs_rail_codes`).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
@@ -618,15 +653,19 @@ fails or an edge count is short, so a figure that is not in the table did not pr
 | `deemph` (f864f67) | code 80, post tap on bits 3 / 3,4 / 3,4,5 (nominal 1.94 / 4.44 / 7.96 dB) | 1.88 / 4.34 / 7.83 dB | 1.86 / 4.30 / 7.78 dB | |
 | `sa_slicer` (4eb5f1b) | trim at code +31 / -31; worst step over the mean step, least / greatest; clock to q, worst; decision memory; energy a decision | +77.9 / -84.9 mV; 0.25 / 2.93; 36.8 ps; 0.75 mV; 7.08 fJ | void: steps uneven (from the log: +92.0 / -104.7 mV, 0.22 / 2.74, 52.0 ps, 3.0 mV) | void: steps uneven (from the log: +69.7 / -70.8 mV, 0.20 / 2.95, 26.1 ps) |
 | `dqs_rx` (39f7770) | delay rise / fall; duty; supply current with its bias | 28.96 ps; 50.9 %; 77.7 uA | 38.86 ps; 51.4 %; 61.8 uA | 21.99 ps; 50.6 %; 104.7 uA |
-| `dly_cell` (39f7770) | 10-cell chain: delay at code 0; range to code 63; mean step; least / greatest step over the mean | 108.2 ps; 127.9 ps; 2.03 ps; 0.86 / 1.18 | void: codes 62 and 63 lose the first pulse after a static level | 76.3 ps; 79.5 ps (1 UI: 62.5); 1.26 ps; 0.78 / 1.12 |
-| `dqs_path` (39f7770) | pad crossing to ck_r, code 0 / 32; ck_r high time at code 0 | 135.1 / 196.1 ps; 62.3 ps (void: code 63 loses the first strobe) | 192.3 ps / void (codes 32 and 63 lose the first strobes) | 97.6 / 135.8 ps, code 63 177.0 ps; 62.8 ps (doubled wires: passes, range 91.9 ps) |
+| `dly_cell` (f4bd5a6) | one phase's two rails of 10 cells, 4 GHz levels from 100 ohm into the XOR gates: delay at code 0; range to code 63; mean step; least / greatest step over the mean; high time at code 63 (of 125 ps) | 97.4 ps; 127.3 ps; 2.02 ps; 0.77 / 1.34; 125.3 ps | 137.3 ps; 208.4 ps; 3.31 ps; 0.73 / 1.41; 124.9 ps (doubled wires: 164.4 ps; 247.8 ps; 3.93 ps; 0.81 / 1.15; 124.7 ps) | 71.4 ps; 78.9 ps (1 UI: 62.5); 1.25 ps; 0.82 / 1.21; 125.6 ps |
+| `dqs_path` (f4bd5a6, `--at wire_ff=0.15,0.3`) | pad crossing to ck_r, code 0 / 32 / 63; ck_r high time; strobes of 8 after a static preamble | 169.7 / 230.7 / 297.9 ps; 60.1 to 60.5 ps; 8 (doubled wires: 201.0 / 272.5 / 351.9 ps, 8) | 239.0 / 338.4 / 449.0 ps; 59.1 to 59.8 ps; 8, at code 63 7 (doubled wires: 293.4 / 411.2 / 543.6 ps, 7 at every code: the first strobe is lost in dqs_rx) | 124.1 / 162.3 / 203.7 ps; 60.6 to 60.9 ps; 8 (doubled wires: 141.2 / 184.9 / 233.1 ps, 8) |
 | `div2` (e2d7807) | clock to q; q2 duty | 37.3 ps; 49.4 % | 51.7 ps; 49.1 % | 27.8 ps; 49.7 % |
 | `rx_demux` (e2d7807) | errors of the bits launched 20 to 80 ps after their strobe; slicer launch delays read without error (worse of ck_f at 56 and 69 ps) | 0 / 23; 1.7 to 106.8 ps | 0 / 23; 1.5 to 84.8 ps | 0 / 23 (scratch run of the bench script); 2.7 to 111.3 ps |
 | `tx` (`.ci/run` of c77180e, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 74.92 ps (doubled wires: 86.59 ps) | |
 
 Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq` (their cells did not
-change; rx_dq's slicer and ODT inverters did). The sa_slicer bench's clock chain is a copy of the
-former 17-cell delay chain, not of today's dqs_path: it is to be rebuilt on the dqs_path level.
+change; rx_dq's slicer and ODT inverters did). The rows above `dly_cell` and `dqs_path`, and `rx_demux`,
+are from before the levels' second wire loads on leaf outputs were taken out (one unit a net, see Wire
+loads above: each of those nets is 0.15 fF lighter) and, for `rx_demux`, before the half-rate strobe
+path; they have not been run since. The sa_slicer row is from its bench's former clock, a copy of the
+former 17-cell delay chain; the bench now clocks the slicer through the strobe's own XOR gate and
+route (benches/sa_slicer_tb.sp) and has not been run on a commit since.
 
 ### ZQ calibration, the ALU and the driver after ZQ (schematic)
 
