@@ -125,8 +125,8 @@ UI at every corner (0.35 needed); the driver meets 40 and 60 ohm within 10 % and
 setting from 0 to 6 dB within 1 dB after ZQ at every corner; the slicer's offset after the logic's
 trim over 20 mismatch runs is at most 6.9 mV; the logic bench, its latencies and the reset test pass.
 Its verdict was SIGNOFF FAIL only because `signoff/pending` still listed the two doubled-load rows that
-it met (the next commit takes them out). The three faults were run by that `.ci/run`'s faults step
-(CI's time, below); the post-tap fault's own runs are in the configuration's text.
+it met (the next commit takes them out). All three faults were caught (a slip in the sequencer's ZQ
+search, the Vref DAC's supplies swapped, and every pre-driver's post-cursor pin on the main cursor).
 
 The DQS strobe crosses its delay line at half rate (the Block diagram): the former full-rate chain lost
 strobes at ss with doubled wire loads, and lanes on it read 1 and 14 errors of 256 at ss and ff.
@@ -287,7 +287,7 @@ code for both rails cannot take out: `dqs_rail_codes`).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
 
-The eye of the tt lane run of the `.ci/run` of c77180e (the plot's note), at the slicers' decision instants.
+The eye of the tt lane run of the `.ci/run` of 469ae78 (the plot's note), at the slicers' decision instants.
 
 ## Tools this project needs
 
@@ -339,10 +339,11 @@ prints so; a failed run is not kept. Each bench's figures are those of the very 
 run read costs its reader nothing (its CPU is counted once, where it was made). In the `.ci/run` of
 568d190 this took 120 of 736 CPU-minutes off, and every figure stayed the same to the last digit.
 
-`.ci/run` took 86.4 minutes on 8 cores on a clean clone of 58472f2 (the spec check 78.8 minutes, the
-faults 5.2; 534 CPU-minutes of bench runs, each run's time in docs/attempts/ci_time.md), alone on the
-machine; the spec check ends on the three long-channel lanes at the nominal load (73 to 79 minutes
-each: training, block runs and deck one after the other). On 2 cores it would take about 3.5 to 4.5
+`.ci/run` took 97.6 minutes on 8 cores on a clean clone of 469ae78 (the spec check 88.8 minutes, the
+faults 6.1; 633 CPU-minutes of the spec check's bench runs, each run's time in
+docs/attempts/ci_time.md), with this version's documentation runs of the DQS benches beside it for its
+first 25 minutes; the spec check ends on the six long-channel lanes (79 to 89 minutes each: training,
+block runs and deck one after the other, at either load). On 2 cores it would take about 4.5 to 5.5
 hours by its CPU minutes, past CI's 120 (estimated, not run).
 
 ## More results
@@ -537,23 +538,28 @@ skew over a whole UI and prints the scan; each row's figure is the worst over ev
 neighbours' skews within the budget, and the tap (pre and post, through the ALU's own mapping),
 Vref and the DQS delay code are chosen on that eye (`model/choose.py`).
 
-The model bench in `.ci/run` on a clean clone of commit c77180e (this version: the re-normalised
-channels, the decision instants, one neighbour step for both neighbours in the data runs):
+The model bench in `.ci/run` on a clean clone of commit 469ae78 (this version: the half-rate DQS path,
+the re-normalised channels, the decision instants, one neighbour step for both neighbours in the data
+runs; its training and block runs read from the store of runs, where the lanes at that corner made them,
+so it prints 0 CPU-s for them):
 
-| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | vertical eye at 1e-12, long / short | codes chosen, long / short: pre and post tap, Vref, DQS delay | slicer aperture delay | CPU s: data_long, data_short, timing |
-|---|---|---|---|---|---|---|---|
-| tt | 0.581 UI (+10 / +10 ps) | 0.630 UI | 0.792 UI | 62.1 / 249.3 mV | 0 / 5 dB, 36, 41 / 0 / 1 dB, 33, 50 | 3.97 ps | 718.8, 259.7, 415.5 |
-| ss | 0.524 UI (+10 / +10 ps) | 0.573 UI | 0.763 UI | 52.5 / 236.0 mV | 0 / 5 dB, 37, 28 / 0 / 1 dB, 34, 53 | 4.83 ps | 755.0, 270.8, 383.9 |
-| ff | 0.614 UI (+10 / +10 ps) | 0.662 UI | 0.813 UI | 74.6 / 250.5 mV | 0 / 5 dB, 34, 45 / 0 / 2 dB, 32, 59 | 2.52 ps | 737.0, 264.7, 443.6 |
+| corner | eye_width_long (with both neighbours, worst skews n1 / n2) | without the neighbours | eye_width_short | vertical eye at 1e-12, long / short | codes chosen, long / short: pre and post tap, Vref, DQS delay | slicer aperture delay |
+|---|---|---|---|---|---|---|
+| tt | 0.577 UI (+10 / +10 ps) | 0.626 UI | 0.790 UI | 61.9 / 247.5 mV | 0 / 5 dB, 36, 55 / 0 / 1 dB, 33, 3 | 3.97 ps |
+| ss | 0.512 UI (+10 / +10 ps) | 0.563 UI | 0.756 UI | 52.1 / 234.9 mV | 0 / 5 dB, 37, 52 / 0 / 1 dB, 34, 39 | 4.83 ps |
+| ff | 0.612 UI (+10 / +10 ps) | 0.660 UI | 0.812 UI | 74.5 / 250.5 mV | 0 / 5 dB, 34, 26 / 0 / 2 dB, 32, 40 | 2.52 ps |
+
+On the full-rate delay chain (CI 58472f2) the long channel read 0.581 / 0.524 / 0.614 UI and the short
+0.792 / 0.763 / 0.813 UI.
 
 Both rows are **met** at every corner (eye_width_long, eye_width_short: at least 0.35 UI). On the
 channels as built until commit 9908439 (C_m = 0.08 C_g, k_C - k_L = -0.011) the long channel read
 0.299 / 0.250 / 0.338 UI in the `.ci/run` of 15d2343 (docs/attempts/eye_width_long.md, six attempts);
 the neighbours now cost about 0.05 UI where they cost about 0.3 ("Channels" above, and the routing
 margin there). The DQS codes are chosen on the decision instants (each strobe's crossing plus the
-slicer's aperture delay, which each model bench run measures in its training): at ss 28 against
-33 on the crossings at 15d2343, the strobes' decision instants then -0.1 and +2.0 ps from the eye's
-centre. Before its training the bench checks the Vref DAC against the receive swing on transistors
+slicer's aperture delay, which each model bench run measures in its training): the strobes' decision
+instants at the chosen long-channel codes are +2.7 / -1.9 ps (ck_r / ck_f) from the model's eye centre
+at tt, +1.7 / +0.9 at ss and +1.3 / -0.6 at ff (strobe_r_ps_long, strobe_f_ps_long). Before its training the bench checks the Vref DAC against the receive swing on transistors
 (DAC 0.350 to 0.626 V at codes 0 and 63 against a swing of 0.286 to 0.700 V at tt; 0.332 to 0.594
 against 0.263 to 0.665 V at ss; 0.367 to 0.657 against 0.307 to 0.735 V at ff: the middle half of the
 swing is within the DAC's range with 29 to 47 mV to spare). The pulse-against-FFT check reads 0.023
@@ -657,7 +663,7 @@ fails or an edge count is short, so a figure that is not in the table did not pr
 | `dqs_path` (f4bd5a6, `--at wire_ff=0.15,0.3`) | pad crossing to ck_r, code 0 / 32 / 63; ck_r high time; strobes of 8 after a static preamble | 169.7 / 230.7 / 297.9 ps; 60.1 to 60.5 ps; 8 (doubled wires: 201.0 / 272.5 / 351.9 ps, 8) | 239.0 / 338.4 / 449.0 ps; 59.1 to 59.8 ps; 8, at code 63 7 (doubled wires: 293.4 / 411.2 / 543.6 ps, 7 at every code: the first strobe is lost in dqs_rx) | 124.1 / 162.3 / 203.7 ps; 60.6 to 60.9 ps; 8 (doubled wires: 141.2 / 184.9 / 233.1 ps, 8) |
 | `div2` (e2d7807) | clock to q; q2 duty | 37.3 ps; 49.4 % | 51.7 ps; 49.1 % | 27.8 ps; 49.7 % |
 | `rx_demux` (e2d7807) | errors of the bits launched 20 to 80 ps after their strobe; slicer launch delays read without error (worse of ck_f at 56 and 69 ps) | 0 / 23; 1.7 to 106.8 ps | 0 / 23; 1.5 to 84.8 ps | 0 / 23 (scratch run of the bench script); 2.7 to 111.3 ps |
-| `tx` (`.ci/run` of c77180e, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 74.92 ps (doubled wires: 86.59 ps) | |
+| `tx` (`.ci/run` of 469ae78, ss) | last mux select edge to the pad crossing, worst edge, on the ZQ codes the bench trains (rows tx_latency, tx_latency_wire2x) | | 74.69 ps (doubled wires: 86.34 ps) | |
 
 Not run since the blocks changed: `vref_dac`, `odt_leg`, `drv_slice` and `rx_dq` (their cells did not
 change; rx_dq's slicer and ODT inverters did). The rows above `dly_cell` and `dqs_path`, and `rx_demux`,
@@ -838,11 +844,10 @@ tt): the three linear trims tried are in docs/failures.md.
 
 ## Trained codes
 
-Each lane and lane_short run at the corners' own wire load trains every code at its corner before it
-writes the deck (`benches/lanetrain.py`, `benches/lane.py`); with every wire load doubled it trains the
-ZQ codes, enables and trims alone and writes the fixed taps, Vref and DQS delay codes of
-`benches/lane_codes.toml` through the register the same way (`trained_codes` in `signoff/pending`); the
-model bench trains its ZQ codes and trims as the lane does before its block runs:
+Each lane and lane_short run trains every code at its corner before it
+writes the deck (`benches/lanetrain.py`, `benches/lane.py`), at its own wire load: with every wire load
+doubled it trains every code at that load, its block runs made at that load; the model bench trains its
+ZQ codes and trims as the lane does before its block runs:
 
 - ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), the
   offset of the byte's ZQ comparator, which carries the byte's fixed-seed mismatch (12 mV sigma on

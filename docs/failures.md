@@ -241,8 +241,9 @@ One note each: symptom; cause; fix. Newest last within each block.
   and a latch on the falling one make two phases whose levels last one 125 ps strobe period, each true
   and complement through its own rails, and two XOR gates after the rails give ck_r and ck_f back.
   All 8 strobes of the bench's burst then pass at codes 0, 32 and 63 at tt and ff and at codes 0 and 32
-  at ss (`signoff sim ... dqs_path` on a working tree of the change, not a commit; a lone first strobe
-  at ss is the item below).
+  at ss (`signoff sim ... dqs_path --corner tt,ss,ff --at wire_ff=0.15,0.3` on a clean clone of
+  f4bd5a6; a lone first strobe at ss is the item below), and the lanes at every corner and both loads
+  read no error on it (the `.ci/run` of 469ae78).
 - Symptom: the first half-rate design, a Johnson ring of two flip-flops (a on the rising strobe from bb,
   b on the falling strobe from a), missed divider edges at ss with doubled wire loads: a toggled 55 to
   70 ps after its clock, and at some edges not at all. Cause: each flop had one UI from the other's
@@ -268,7 +269,8 @@ One note each: symptom; cause; fix. Newest last within each block.
 - Symptom, open: at ss with every wire load doubled the dqs_path bench's first strobe after the static
   preamble is lost at every code (7 of 8 strobes; the other seven pass). Cause: the line's first pulse
   is 36 ps wide between crossings and about 95 mV at its peak at the pad, and dqs_rx's output does not
-  reach the inverter's threshold (r0 peaks at 0.24 V). Tried on scratch copies of that run: the tails
+  reach the inverter's threshold (r0 peaks at 0.24 V; waveforms of a scratch copy of the bench's run at
+  that corner and load). Tried on scratch copies of that run: the tails
   at nfin=8 (twice the current) let dqs_rx pass a 23 ps pulse, which the divider then missed; without
   dqs_rx's cross-coupled pair the rising-strobe output passed it and the falling one did not. At the
   nominal load at ss the first strobe passes at codes 0 and 32 (as a 19 to 20 ps ck_r pulse, which

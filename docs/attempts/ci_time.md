@@ -22,8 +22,9 @@ which `signoff run` runs side by side.
 | 10 | c77180e | the renormalised channels, the slicer's aperture delay measured in every training and in the slicer bench (one ngspice run of about 27 CPU-s quiet, 18 runs), the model bench's Vref check before its training (about 75 CPU-s quiet) and, on the fault, its end there instead of the whole model; one neighbour step for both neighbours in every data run (Newton iterations -14 %); the slicer bench's passes reworked (each slicer its own tie cells; 654 against 944 CPU-s at tt on a quieter machine); every bench printing its own wall and CPU time (scripts/ci_table.py) | 126.3 minutes (7576 s by the shell: its spec check 6817 s, the faults 429 s, 5.5 minutes before the sign-off), SIGNOFF OPEN with both faults caught, past CI's 120; a lane run of this work shared the machine for the spec check's first 16 minutes and a test run for 7, and the machine's host took about 9 % of its time (top's steal) | the nominal-load long lanes 108.4 to 113.6 minutes of wall time and 66 to 73 CPU-minutes each (deck 40 to 46, block runs 19 to 20, training 5.3 to 5.5), the last to end; every other run by 102 minutes |
 | 11 | 568d190 | the store of runs (benches/runstore.py) carried: at each corner the long lane, the short lane and the model bench make each identical training run (ZQ replica table and comparator offset, slicer pass, aperture) once and read it, the long lane and the model bench the long channel's data and timing runs, the short lane and the model bench the short channel's data run; the short lane and the model bench kept at the normal priority until their shared runs were made | 111.2 minutes (real 111 min 13 s by the shell; its spec check 6197 s, the faults about 5.6 minutes, 2 minutes before the sign-off), SIGNOFF OPEN with both faults caught, every figure the same as attempt 10's; nothing else ran on the machine | 616 CPU-minutes of bench runs against 736: the model benches 4.0 to 4.6 CPU-minutes each (33 before), the lanes' trainings made once a corner; the three lanes at doubled wire loads started about 30 minutes in (16 slots for 25 runs), at niceness 10 behind the long lanes, and ended last, 64 to 71 minutes later |
 | 12 | 58472f2 | attempt 11 with every bench run started at once (`signoff run -j 32` for its 25 runs) and no run's priority changed (benches/runcost.py no longer lowers any), and the training trace's harness option (unused in CI) | 86.4 minutes (real 86 min 24 s by the shell; its spec check 4725 s, the faults 311 s, about 2 minutes before the sign-off), SIGNOFF OPEN with both faults caught, every figure equal to attempts 10 and 11; nothing else ran on the machine | 534 CPU-minutes of bench runs (less contention than attempt 11's 616 for the same work); the nominal-load long lanes 73 to 79 minutes of wall time, the last to end, their decks starting about 36 minutes in |
+| 13 | 469ae78 | the half-rate DQS path (the lane deck 2892 FinFETs after merging, 2568 before), the lanes at doubled wire loads training and making block runs at that load as the nominal ones do (three block-run pairs more, about 17 CPU-minutes each), one wire load a net, and a third fault (the driver bench at three corners) | 97.6 minutes (real 97 min 39 s by the shell; its spec check 5327 s, the faults 364 s, about 2 minutes before the sign-off), SIGNOFF FAIL only on two stale pending rows (rows it met), all three faults caught; 12 bench runs of this version's docs (dqs_path, dly_cell, sa_slicer) shared the machine for its first 25 minutes and a test run for 30 | 633 CPU-minutes of the spec check's runs; the long lanes 78.7 to 88.8 minutes of wall time and 56 to 68 CPU-minutes each (deck 35 to 45, block runs 15 to 18, training 3 to 4), at either load, the last to end |
 
-Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 12 by `bash .ci/run` on a clean
+Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
 machine still going for its first few minutes, attempt 3 alone); the rows marked landing are the CI runs of the landings themselves.
 
@@ -244,3 +245,55 @@ more than the rest in its first half hour only, or their deck split in two runs 
 exact reduction: each half needs its own settling preamble and tail). On 2 cores it would take about
 3.5 to 4.5 hours by its CPU minutes (534 on this loaded machine, fewer on a quieter one; estimated,
 not run).
+
+Attempt 13, every bench run of the `.ci/run` of 469ae78 (as `.ci/run` prints it, `scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 2.6 | 4.0 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 4.5 | 4.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 4.6 | 4.4 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 4.6 | 4.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 5.9 | 6.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 1.2 | 1.1 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 1.1 | 1.5 |  |  |  |
+| spec/driver/ff | 22.7 | 5.9 |  |  |  |
+| spec/driver/ss | 22.4 | 5.8 |  |  |  |
+| spec/driver/tt | 22.6 | 6.0 |  |  |  |
+| spec/lane/ff | 88.8 | 67.5 | 44.9 | 17.1 | 4.3 |
+| spec/lane/ff_wire_ff_0.3 | 88.1 | 66.8 | 43.7 | 17.7 | 4.2 |
+| spec/lane/ss | 82.2 | 60.0 | 37.7 | 16.6 | 4.2 |
+| spec/lane/ss_wire_ff_0.3 | 78.7 | 55.9 | 34.8 | 15.4 | 4.2 |
+| spec/lane/tt | 85.7 | 62.8 | 41.9 | 16.6 | 3.1 |
+| spec/lane/tt_wire_ff_0.3 | 84.4 | 63.0 | 40.8 | 16.7 | 4.3 |
+| spec/lane_short/ff | 80.6 | 51.7 | 40.6 | 10.3 | 0.0 |
+| spec/lane_short/ss | 75.4 | 46.4 | 35.8 | 9.7 | 0.0 |
+| spec/lane_short/tt | 78.4 | 50.3 | 38.1 | 10.0 | 1.3 |
+| spec/logic/tt | 10.1 | 4.2 |  |  |  |
+| spec/model/ff | 40.3 | 3.2 |  | 0.0 |  |
+| spec/model/ss | 41.3 | 3.6 |  | 0.0 |  |
+| spec/model/tt | 40.3 | 3.4 |  | 0.0 |  |
+| spec/reset/tt | 0.0 | 0.0 |  |  |  |
+| spec/slicer/ff | 35.0 | 10.7 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 35.2 | 10.8 |  |  |  |
+| spec/slicer/ss | 34.8 | 10.7 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 34.9 | 10.4 |  |  |  |
+| spec/slicer/tt | 35.3 | 10.9 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 35.1 | 10.7 |  |  |  |
+| spec/tx/ss | 23.8 | 6.2 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 23.6 | 6.1 |  |  |  |
+| sum of the spec check's runs | 1199.7 | 632.9 | | | |
+| sum of the faults' runs | 24.6 | 26.6 | | | |
+
+Where its time went. The spec check (88.8 minutes) again ends on the long lanes, now all six of them:
+the doubled-load lanes train and make their block runs at that load (15 to 18 CPU-minutes each that
+attempt 12 did not spend), so each of the six has the chain of training, block runs and deck, and the
+deck is about 12 % larger (the half-rate DQS path's four rails; 35 to 45 CPU-minutes against 30 to 39).
+The faults took 6.1 minutes (the third fault's three driver runs beside the other two). 633
+CPU-minutes over 8 cores is 79 minutes, so by its CPU alone the check cannot end much before 80
+minutes; the first 25 minutes shared the machine with this version's 12 documentation runs of the DQS
+benches and a 30-minute test run (not part of CI), which the figure includes. Nothing was cut in this
+attempt; against CI's 120 it leaves about 22 minutes on this machine, and a landing machine has run up
+to 15 % slower or faster than this one. On 2 cores it would take about 4.5 to 5.5 hours (633
+CPU-minutes; estimated, not run).
+
