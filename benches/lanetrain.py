@@ -51,7 +51,8 @@ SLICER_TAGS = ("r", "f")
 #: The two slicers of rx_dq; the ZQ comparator is the byte's one (benches/zq_bench.py ZQ_CMP_TAG),
 #: whose offset the training measures on its own (`train_lane`, step 1). The DQS receiver's list is
 #: drawn (benches/mismatch.py MATCHED, tag "q" in dqs_path's call xrx), but the lane does not carry
-#: it yet: with it the ss lane's DQS delay chain dropped strobes (docs/failures.md, "DQS path").
+#: it yet: with it the former full-rate delay chain dropped strobes in the ss lane (docs/failures.md,
+#: "RX demux and DQS path"), and the lane has not been run with it on the half-rate path.
 MISMATCHED = (("sa_slicer", "r", "rx_dq.sp", "xsr"), ("sa_slicer", "f", "rx_dq.sp", "xsf"))
 
 

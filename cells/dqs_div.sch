@@ -17,8 +17,9 @@ only by the weak keeper, its gates shared charge with s and sb and the clock-to-
 ss with doubled wire loads, a different figure at each edge. Outputs q = not s and qb = not sb: one inverter each from two nodes that the slave's gates drive at
 the same instant, so q and qb change together. q toggles after every rising edge of ck.
 Why not div2: div2 makes sb from s with an inverter, so its qb comes one inverter after q; through the
-delay rails of dqs_path that skew (10 ps at ss with doubled wire loads) made the strobes of the two
-directions of a phase alternate by about 7 ps (docs/failures.md, "DQS path"). Each output here also
+delay rails of dqs_path that skew (10 ps at ss with doubled wire loads, scratch copies of the dqs_path
+bench's run) made the strobes of the two
+directions of a phase alternate by about 7 ps (docs/failures.md, "RX demux and DQS path"). Each output here also
 meets one master transmission gate, so the two carry the same load.
 No reset: the two states are the same cycle shifted by one strobe; dqs_path needs no given state.
 Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; keeper

@@ -12,7 +12,8 @@ complement of the pull-down only because ab = not a and bb = not b. With the bra
 and ab sit in the same place of both networks, and so do b and bb: the change of a phase turns off the
 top PMOS of one branch and turns on the top NMOS of the other whichever way it goes. (An AOI22 pull-up,
 a || bb in series with ab || b, put a on the vdd side and ab on the output side: the strobes of the two
-directions of a phase then came 40.6 and 36.5 ps after their rails at ss with doubled wire loads.) With complementary rails every change
+directions of a phase then came 40.6 and 36.5 ps after their rails at ss with doubled wire loads, on a
+scratch copy of the dqs_path bench's run.) With complementary rails every change
 of y is one NMOS branch turning on or off: y rises when the top input of a branch (a or ab) rises
 with the bottom one on, and falls when a bottom input (b or bb) turns its branch off. dqs_path uses two
 cells: ck_r = a XOR b with the rising-edge phase on the top inputs, ck_f = b XOR (not a) with the

@@ -9,7 +9,7 @@
 * about three node delays never reaches full swing and shrinks from node to node, so the rails lost
 * any pulse narrower than about 70 ps at code 31 and 85 ps at code 63 at ss with doubled wire loads,
 * and the DQS half period, 62.5 ps less the pair's crosstalk and the first pulse after a static
-* preamble, sits below that (docs/failures.md, "DQS path"). Lighter loads are not the cure: the
+* preamble, sits below that (docs/failures.md, "RX demux and DQS path"). Lighter loads are not the cure: the
 * loads are set by the range needed at ff (one UI). Here every rail carries levels one whole strobe
 * period long (125 ps less jitter), and the full-rate strobes are made again after the rails by one
 * gate that no long chain follows.
@@ -28,7 +28,7 @@
 * on f0 from a), in which each flop has one UI for the other's clock-to-q and its own setup; at ss with
 * doubled wire loads (clock-to-q about 47 ps) the flops missed edges. Then div2 and a latch made from
 * div2's slave: their qb lagged q by 10 ps, and the strobes alternated by about 7 ps
-* (docs/failures.md, "DQS path").
+* (docs/failures.md, "RX demux and DQS path").
 * Rails, in signal order: dly3 (k=2), dly5, dly4, dly5, dly2 (k=1), dly5, dly4, dly5, dly1, dly0,
 * the same cells and code on the four rails a, ab, b, bb. The unit is the 4-LSB load (dly_cell w=4 c=4
 * k=1); a k = 2 cell (w=8 c=8) is two units in parallel, each with its own switched net and wire

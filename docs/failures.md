@@ -256,7 +256,8 @@ One note each: symptom; cause; fix. Newest last within each block.
   its qb came 10 ps after q; the two rails of a phase carried that skew, and the strobe rose on the
   leading rail at one edge and the lagging rail at the next. Fix: dqs_div and dqs_lat, whose two
   outputs are driven from a pair of nodes written at the same instant by two transmission gates.
-- Symptom: dqs_div's clock-to-q was 55 to 71 ps at ss with doubled wire loads, a different figure at
+- Symptom: dqs_div's clock-to-q was 55 to 71 ps at ss with doubled wire loads (scratch copies of the
+  dqs_path bench's run, as the two items above and the one below), a different figure at
   each edge. Cause: its slave read the master's nodes m and mb directly, held only by the nfin=1 keeper,
   and the slave's gates shared charge with them. Fix: the slave reads the master through its two
   nfin=2 inverters (mk, mbk), which then also close the master's keeper: 42 to 45 ps.
