@@ -218,7 +218,7 @@ def main():
         if any(e["sel_pre"]):
             fail(f"the ALU set a pre tap at setting {n} with tap_pre 0")
     text, saves = driver_deck(header, netlist, imp_en, de_en)
-    zq_bench.run_ngspice(run_dir, "driver", text, "DRIVER_RUN_DONE")
+    zq_bench.run_ngspice(run_dir, "driver", text, "DRIVER_RUN_DONE", outputs=("driver.dat",))
     try:
         w = lm.read_wrdata(run_dir / "driver.dat", saves)
     except ValueError as e:

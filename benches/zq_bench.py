@@ -81,14 +81,15 @@ def env(name):
     return ngbatch.env(name, "zq")
 
 
-def run_ngspice(run_dir, tag, text, marker, op_table=False):
+def run_ngspice(run_dir, tag, text, marker, op_table=False, outputs=()):
     """ngspice in batch, one thread; exits on a failure. In the operating-point table (op_table) a 'singular matrix'
     warning is the start of ngspice's gmin or source stepping at a gate-only code line, after which the point
     converges; it is counted and printed, and the table's own checks (every row, the bit sum against whole codes)
     judge the run. Everywhere else it fails the run. The run goes through the store of runs
-    (benches/ngbatch.py run_stored): a deck another bench has made is read, not run again."""
+    (benches/ngbatch.py run_stored): a deck another bench has made is read, not run again, with its log and
+    `outputs`, the files the deck writes in run_dir that the caller reads back (a wrdata file)."""
     (run_dir / f"{tag}.sp").write_text(text)
-    rc, out, _, _ = ngbatch.run_stored(run_dir, f"{tag}.sp", f"{tag}.log",
+    rc, out, _, _ = ngbatch.run_stored(run_dir, f"{tag}.sp", f"{tag}.log", outputs=outputs,
                                        note=lambda m: print(f"zq: {m}", flush=True))
     if rc != 0 or marker not in out:
         sys.exit(f"zq: ngspice failed in the {tag} run (exit {rc}); see {run_dir / (tag + '.log')}")

@@ -90,8 +90,10 @@ def run_main(tmp_path, monkeypatch, capsys, pu40_mid=40.0):
             "i(vzpd60)": current(60.0, side="pd")}
     cols.update({f"v(pad{n})": pad(n) for n in db.SETTINGS})
 
-    def fake_run(run_dir, tag, text, marker):
+    def fake_run(run_dir, tag, text, marker, outputs=()):
+        # the bench names its wrdata file, so that a run read from the store brings it back
         assert tag == "driver" and "wrdata driver.dat" in text and marker in text
+        assert tuple(outputs) == ("driver.dat",)
         names = list(cols)
         rows = np.column_stack([T] + [cols[k] for k in names])
         np.savetxt(run_dir / "driver.dat", rows, fmt="%.12e", header=" ".join(["time"] + names),

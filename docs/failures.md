@@ -506,3 +506,13 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   trainer's build held a lock already). Fix: logic/verilated.py holds an exclusive lock on the build
   folder over its check and build; a test starts three builds at once on a stand-in verilator and
   counts one build (it counts three on the code before).
+
+## The store of runs and a bench's own output files
+- Symptom: a `.ci/run` of 16b0643 on a clean clone into which the store of runs of the `.ci/run` of
+  469ae78 had been copied stopped the driver bench at every corner: "wrdata file not found:
+  .../driver.dat". Cause: the driver bench runs its deck through the store (benches/zq_bench.py
+  run_ngspice) without naming the wrdata file it reads back, so a run read from the store came back
+  with its log alone; from an empty store (every CI so far) each driver deck is made in place and
+  never read, which hid it. Fix: run_ngspice takes the files the caller reads back (`outputs`), the
+  driver bench names driver.dat, and the store's key and copy then carry it
+  (tests/test_zq_bench.py).
