@@ -49,8 +49,12 @@ not run at that corner). A row is **pending** when `signoff/pending` lists it (k
 `bytepodslice:spec:ROW`); every other row was met in the run named. "CI 469ae78" is the `.ci/run` of
 commit 469ae78 on a clean clone (SIGNOFF FAIL, and only because two rows that it met, prbs_wire2x and
 eye_height_wire2x, were still listed in `signoff/pending`: signoff fails a pending row under which
-nothing fails; the next commit takes them out, and no whole `.ci/run` has run on it; see CI's time
-below). Rows marked "0.30 fF" run
+nothing fails; the next commit, 16b0643, takes them out). A `.ci/run` of 16b0643 on a clean clone into
+which the store of runs of 469ae78's `.ci/run` had been copied gave all 748 of its other figures again,
+equal to the last digit, and stopped the driver bench at every corner: a driver run read from the store
+came back without its wrdata file, a fault of the store's use that an empty store (every CI so far)
+never shows, so the post-tap fault, whose row then failed without it, could not be judged; 36eeca1
+mends it (docs/failures.md). No whole `.ci/run` has run on the final commit. Rows marked "0.30 fF" run
 with every wire load doubled (`wire_ff` = 0.30, the stand-in for extraction). The sections below give
 each figure with its bench and run. Transistor rows are schematic simulations; eye_width_long,
 eye_width_short and training_time are the model's.
