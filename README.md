@@ -137,7 +137,7 @@ strobes at ss with doubled wire loads, and lanes on it read 1 and 14 errors of 2
 
 Open (`signoff/pending`): the OpenROAD flow, the channel-mode registers, the datasheet, the layout
 fault; the DQS receiver's mismatch in the lane on the half-rate path; a delay code of its own for each
-strobe phase's two least bits (ck_f rises 4 to 6 ps early against ck_r, which one code cannot train
+strobe phase's two least bits (ck_f rises 3 to 7 ps early against ck_r, which one code cannot train
 out); the first strobe after a static preamble, lost at ss with doubled wire loads; the slicer trim's
 uneven steps; and CI's time (see `ci_time`).
 
@@ -286,7 +286,7 @@ codes put the decision instants within 2 ps of the widest eye at tt and ff and a
 loads (3 ps at tt with doubled loads), and 7 ps late at ss at the nominal load, whose widest eye is
 107.7 mV against the 95.1 mV the lane read: about two codes at that corner's 3.3 ps a code. The model
 chose that code on its own eye (90.2 mV there); why its centre sits late at that one corner and load
-has not been looked into (ck_f rises 4 to 6 ps early against ck_r at ss in the dqs_path bench, which one
+has not been looked into (ck_f rises about 6 ps early against ck_r at ss in the dqs_path bench, which one
 code for both rails cannot take out: `dqs_rail_codes`).
 
 ![slicer-input eye at tt](docs/img/eye_long_tt.png)
