@@ -707,9 +707,8 @@ def main(argv):
     import lanetrain
     say = lambda m: print(m, flush=True)  # noqa: E731
     cpu0 = runcost.cpu_s()
-    first, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
+    _, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
     cpu_train = runcost.cpu_s() - cpu0
-    trained, model_res, choice = first, None, None
     model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
     say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
         f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
@@ -734,13 +733,12 @@ def main(argv):
     # The model's eye at the same pattern, decision instants, tap and neighbours' skews (from this run's own
     # block runs), and how far it is from the transistors' eye (row model_agreement on the long
     # channel at the corners' own wire load; a figure elsewhere).
-    if model_res is not None:
-        import stateye
-        model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL,
-                                           post_units=choice["post_units"],
-                                           pre_units=choice["pre_units"],
-                                           skews=CHOSEN_SKEWS[(corner, CHANNEL)])
-        figs.update(model_figures(model_eye["eye"], figs["eye_mv"], model_res, choice))
+    import stateye
+    model_eye = stateye.lane_model_eye(model_res, sent, measure.strobes, chan=CHANNEL,
+                                       post_units=choice["post_units"],
+                                       pre_units=choice["pre_units"],
+                                       skews=CHOSEN_SKEWS[(corner, CHANNEL)])
+    figs.update(model_figures(model_eye["eye"], figs["eye_mv"], model_res, choice))
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,

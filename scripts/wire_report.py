@@ -7,31 +7,23 @@ margin plot (eye height against wire load at the three corners, transistors and 
 SIGNOFF_DIR is a `signoff run` folder (build/signoff/bytepodslice: spec/BENCH/RUN/command.log, RUN =
 CORNER or CORNER_wire_ff_0.3); DQS_DIR a `signoff sim ... dqs_path --corner tt,ss,ff --at
 wire_ff=0.15,0.3` folder (spec/dqs_path/RUN/run.log). Every figure is read from a `name = value` line
-of its run's log; a run or figure that is missing, or a value that is not a number, stops the script.
+of its run's log; a run or a figure that is missing (a failed measure prints no number) stops the script.
 Prints the table (markdown) on standard output and writes the plot.
 """
 import pathlib
-import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from lanecompare import printed_figures  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 LOADS = (0.15, 0.3)
-LINE = re.compile(r"^([a-z_0-9]+) = (\S*)\s*$")
 
 
 def figures(path):
-    """{name: float} from the `name = value` lines of a log; raises on a value that is no number or an
-    empty one (a failed ngspice measure prints `name = `)."""
-    out = {}
-    for ln in pathlib.Path(path).read_text().splitlines():
-        m = LINE.match(ln)
-        if not m:
-            continue
-        try:
-            out[m.group(1)] = float(m.group(2))
-        except ValueError:
-            raise ValueError(f"{path}: {m.group(1)} = {m.group(2)!r} is not a number") from None
-    return out
+    """{name: float} of the `name = value` lines of a run's log (benches/lanecompare.py
+    printed_figures); a figure whose measure failed prints `name = ` and is missing here."""
+    return printed_figures(pathlib.Path(path).read_text())
 
 
 def run_name(corner, load):

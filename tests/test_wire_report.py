@@ -31,8 +31,8 @@ def _tree(tmp, skip=None, bad=None, sim_names=False):
                 base = (dd if bench == "dqs_path" else sd) / "spec" / bench / rr
                 base.mkdir(parents=True, exist_ok=True)
                 lines = ["ngspice chatter", "Error: nothing"] + [f"{n} = {v}" for n, v in figs.items()]
-                if bad == (bench, r):
-                    lines.append("delay_r_ps_c0 = ")
+                if bad == (bench, r):            # the measure failed: ngspice printed no number
+                    lines = [ln if not ln.startswith("delay_r_ps_c0") else "delay_r_ps_c0 = " for ln in lines]
                 (base / name).write_text("\n".join(lines) + "\n")
     return sd, dd
 
@@ -51,7 +51,7 @@ def test_known_tree_gives_each_figure_in_its_row(tmp_path):
 def test_a_missing_run_a_missing_figure_or_an_empty_value_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         wr.collect(*_tree(tmp_path / "a", skip=("slicer", "ff_wire_ff_0.3")))
-    with pytest.raises(ValueError):
+    with pytest.raises(KeyError):
         wr.collect(*_tree(tmp_path / "b", bad=("dqs_path", "tt")))
     sd, dd = _tree(tmp_path / "c")
     log = sd / "spec" / "lane" / "tt" / "command.log"
