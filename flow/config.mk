@@ -30,6 +30,8 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
+# Global routing's layer capacities (flow/fastroute.tcl gives the reason).
+export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
 # No buffers on the ports: a port buffer on the word clock's output (clk1 is a port and the clock of
 # most registers) made the tree builder skip the whole clk1 net (CTS-0105, "already has clock buffer"),
