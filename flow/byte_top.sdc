@@ -31,7 +31,8 @@
 #   Analog settings out (the slice enables, codes and trims) on clk1: 50 %: they change only in
 #           training and the analog blocks they drive settle over many words, yet stay timed.
 #   The comparator inputs (zq_hi, q_r, q_f) pass two flops before use and rst_n is released through
-#   synchronisers: no path from these ports is timed.
+#   synchronisers: no clock times them, a maximum delay bounds them (below).
+#   Each budget is the -max; every -min is 0 (below).
 #   Each output drives one analog input or a kit cell and a short wire (2 fF); each input is driven by
 #   a kit BUFx2.
 
@@ -69,12 +70,14 @@ proc bytepod_flops {pattern} {
 
 # The crossing between ck2_rx and the byte's clocks (u_rx_cdc, the only one): the Gray pointer into
 # its first synchroniser stage and the ring's entries into the clk2 registers, each within one clk2
-# period (the entry is used at least a period after its write; the pointer's bits stay within a period
-# of each other), no hold check across.
-set_max_delay $bytepod_clk2_period -ignore_clock_latency -from [get_clocks ck2_rx] -to [get_clocks {clk2 clk1}]
-set_max_delay $bytepod_clk2_period -ignore_clock_latency -from [get_clocks {clk2 clk1}] -to [get_clocks ck2_rx]
+# period less the clocks' uncertainty (the entry is used at least a period after its write; the
+# pointer's bits stay within a period of each other; -ignore_clock_latency drops the clocks' own terms,
+# so the jitter and skew budget is taken off the bound here), no hold check across. Nothing on
+# clk2 or clk1 reaches a ck2_rx register (the write side's reset comes through its own synchroniser
+# from rst_n), so the crossing is bounded in the one direction.
+set bytepod_cross_max [expr {$bytepod_clk2_period - (25 + $bytepod_skew)}]
+set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks ck2_rx] -to [get_clocks {clk2 clk1}]
 set_false_path -hold -from [get_clocks ck2_rx] -to [get_clocks {clk2 clk1}]
-set_false_path -hold -from [get_clocks {clk2 clk1}] -to [get_clocks ck2_rx]
 
 # The shared ALU's multicycle path (rtl/seq.sv's header): every register of u_seq.u_alu but its step
 # counter cc and done loads only on a step's last clock or the start clock, and a step lasts 5 clk1
@@ -107,7 +110,8 @@ set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks clk1]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Ports
+# Ports. Drivers and loads first: the mean clock arrival that the port budgets count from is timed
+# with them.
 set bytepod_async_in [get_ports {rst_n zq_hi q_r[*] q_f[*]}]
 set bytepod_rx_in    [get_ports {b[*]}]
 set bytepod_clk2_out [get_ports {d[*] rx_slip}]
@@ -115,11 +119,30 @@ set bytepod_clk1_in  [get_ports {addr[*] wdata[*] we tx_word[*]}]
 set bytepod_clk1_out [get_ports {rdata[*] rx_word[*] zq_sel zq_swap zq_code[*] pu_code[*] trim_cal \
     trim_r[*] trim_f[*] pu_en[*] pd_en[*] sel_pre[*] sel_post[*] odt_en[*] vref_code[*] dly_code[*]}]
 
-set_input_delay  [expr {0.5 * $bytepod_clk1_period}] -clock clk1 $bytepod_clk1_in
-set_output_delay [expr {0.5 * $bytepod_clk1_period}] -clock clk1 $bytepod_clk1_out
-set_input_delay  [expr {0.4 * $bytepod_rx_period}]   -clock ck2_rx $bytepod_rx_in
-set_output_delay [expr {0.4 * $bytepod_clk2_period}] -clock clk2 $bytepod_clk2_out
-set_false_path -from $bytepod_async_in
-
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $bytepod_async_in $bytepod_rx_in $bytepod_clk1_in]
 set_load 2 [all_outputs]
+
+# The asynchronous inputs (the comparators' outputs zq_hi, q_r and q_f into two flip-flops each, rst_n
+# into the three reset synchronisers' asynchronous pins): no clock times them, yet the wire and buffers
+# to the first stage stay bounded, within one clk2 period (the fastest clock they enter), and they take
+# no hold check.
+set_max_delay $bytepod_clk2_period -ignore_clock_latency -from $bytepod_async_in
+set_false_path -hold -from $bytepod_async_in
+
+# Port budgets count from the mean clock arrival at the registers of the port's clock
+# (/opt/signoff/sdc.tcl: '-clock CLOCK' before the tree, a reference pin at the register nearest the
+# mean once it is built), so that a port's budget follows the tree. The maximum is the budget above;
+# the minimum is 0 at every port: the far side may change its inputs right at the mean clock edge and
+# may sample the outputs right at it, which the hold checks then cover.
+source /opt/signoff/sdc.tcl
+set bytepod_at_clk1   [at_mean_arrival clk1]
+set bytepod_at_clk2   [at_mean_arrival clk2]
+set bytepod_at_ck2_rx [at_mean_arrival ck2_rx]
+set_input_delay  {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
+set_input_delay  {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_in
+set_output_delay {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_out
+set_output_delay {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_out
+set_input_delay  {*}$bytepod_at_ck2_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx_in
+set_input_delay  {*}$bytepod_at_ck2_rx -min 0 $bytepod_rx_in
+set_output_delay {*}$bytepod_at_clk2 -max [expr {0.4 * $bytepod_clk2_period}] $bytepod_clk2_out
+set_output_delay {*}$bytepod_at_clk2 -min 0 $bytepod_clk2_out

@@ -33,10 +33,11 @@ export PLACE_DENSITY     = 0.50
 # Global routing's layer capacities (flow/fastroute.tcl gives the reason).
 export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
-# No buffers on the ports: a port buffer on the word clock's output (clk1 is a port and the clock of
-# most registers) made the tree builder skip the whole clk1 net (CTS-0105, "already has clock buffer"),
-# and the ports' drivers and loads are in the SDC for the repairs to size against.
-export DONT_BUFFER_PORTS = 1
+# Port buffers: one at every port that switches, none on the word clock's output clk1 (a port buffer
+# there made the tree builder skip the whole clk1 net, CTS-0105, "already has clock buffer"): the stock
+# step's buffering is off and flow/port_buffers.tcl buffers the ports before global placement.
+export DONT_BUFFER_PORTS   = 1
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/port_buffers.tcl
 
 # Timing repair after the tree: the stock step repairs one corner, so it is skipped and flow/post_cts.tcl
 # repairs with the SDC read again (propagated clocks) at both corners. Hold is repaired 10 ps past zero

@@ -6,10 +6,13 @@
 # it reads $SIGNOFF_NETLIST as a command bench must (the logic takes no transistor netlist) and works in
 # $SIGNOFF_DIR (the flow's WORK_HOME is $SIGNOFF_DIR/orfs, never inside $FLOW_HOME). It prints, as
 # "name = number":
-#   violations       routing DRC markers (the detailed router's last report) plus antenna nets
+#   violations       routing DRC markers (the detailed router's last report) plus antenna nets plus
+#                    the routed block's electrical violations (pins over the Liberty's and the SDC's
+#                    max slew, max capacitance and max fanout) at the slow and the fast corner
 #   setup_slack_ns   worst setup slack over the slow and fast corners
 #   hold_slack_ns    worst hold slack over the slow and fast corners
-#   drc_markers, antenna_nets, setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
+#   drc_markers, antenna_nets, electrical_violations, max_slew_slow, max_cap_slow, max_fanout_slow,
+#   max_slew_fast, max_cap_fast, max_fanout_fast, setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
 #   hold_slack_fast_ns, cells, flow_wall_min, flow_cpu_min   the parts and the run's cost
 # A flow that fails, a report that is missing or a line it cannot read ends the bench with a non-zero
 # exit and no figure. BYTEPOD_RTL names another folder of the logic's sources (default: rtl/);
@@ -96,13 +99,27 @@ proc figure_lines {drc sta} {
     fail "antenna nets differ between the corners' runs ($antenna, [dict get $sta fast antenna_nets])"
   }
   set lines [list "drc_markers = $drc" "antenna_nets = $antenna"]
+  # The electrical checks, each corner's own (a slew the slow corner breaks, the fast may keep).
+  set electrical 0
+  foreach corner {slow fast} {
+    foreach {name key} {max_slew max_slew_violations max_cap max_capacitance_violations
+        max_fanout max_fanout_violations} {
+      set n [dict get $sta $corner $key]
+      if {$n < 0 || $n != int($n)} {
+        fail "timing at $corner: '$key = $n' is not a count"
+      }
+      lappend lines "${name}_${corner} = [expr {int($n)}]"
+      incr electrical [expr {int($n)}]
+    }
+  }
+  lappend lines "electrical_violations = $electrical"
   foreach kind {setup hold} {
     foreach corner {slow fast} {
       lappend lines "${kind}_slack_${corner}_ns = [format %.4f [dict get $ns $kind $corner]]"
     }
   }
   lappend lines "cells = [dict get $sta slow cells]"
-  lappend lines "violations = [expr {$drc + $antenna}]"
+  lappend lines "violations = [expr {$drc + $antenna + $electrical}]"
   foreach kind {setup hold} {
     set worst [expr {min([dict get $ns $kind slow], [dict get $ns $kind fast])}]
     lappend lines "${kind}_slack_ns = [format %.4f $worst]"
@@ -176,7 +193,8 @@ proc read_figures {root work make_args cores} {
       fail "the timing run at $corner failed (log: $sta_log)"
     }
     set text [read_text $sta_log]
-    foreach name {setup_slack_ps hold_slack_ps setup_endpoints clocks antenna_nets cells} {
+    foreach name {setup_slack_ps hold_slack_ps setup_endpoints clocks antenna_nets cells
+        max_slew_violations max_capacitance_violations max_fanout_violations} {
       dict set sta $corner $name [figure_of $text $name "timing at $corner"]
     }
     if {[dict get $sta $corner clocks] != 3} {

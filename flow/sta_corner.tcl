@@ -6,6 +6,9 @@
 #   setup_endpoints                 endpoints with a setup check (a block that lost its clocks has few)
 #   clocks                          clocks defined
 #   antenna_nets                    nets that break the kit's antenna rules (check_antennas)
+#   max_slew_violations, max_capacitance_violations, max_fanout_violations
+#                                   pins over the Liberty's and the SDC's slew, capacitance and fanout
+#                                   limits at this corner (report_check_types lists them in the log)
 #   cells                           instances other than fill, tap and end caps
 foreach lib $::env(BYTEPOD_LIBS) {
   read_liberty $lib
@@ -32,6 +35,10 @@ foreach vertex [sta::endpoints] {
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 1
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 1
 set antenna [check_antennas]
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 1
+set slew_violations [sta::max_slew_violation_count]
+set cap_violations [sta::max_capacitance_violation_count]
+set fanout_violations [sta::max_fanout_violation_count]
 
 puts "setup_slack_ps = $setup"
 puts "hold_slack_ps = $hold"
@@ -39,3 +46,6 @@ puts "setup_endpoints = $endpoints"
 puts "clocks = [llength [all_clocks]]"
 puts "antenna_nets = $antenna"
 puts "cells = $cells"
+puts "max_slew_violations = $slew_violations"
+puts "max_capacitance_violations = $cap_violations"
+puts "max_fanout_violations = $fanout_violations"

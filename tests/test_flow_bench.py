@@ -71,9 +71,12 @@ def figures(slow, fast, drc=0):
     return dict(line.split(" = ") for line in out.strip().splitlines())
 
 
+CLEAN = {"max_slew_violations": 0, "max_capacitance_violations": 0, "max_fanout_violations": 0}
+
+
 def test_worst_of_the_corners_in_both_orders():
-    a = {"setup_slack_ps": -20, "hold_slack_ps": 15, "antenna_nets": 1, "cells": 10}
-    b = {"setup_slack_ps": 40, "hold_slack_ps": -5, "antenna_nets": 1, "cells": 10}
+    a = {"setup_slack_ps": -20, "hold_slack_ps": 15, "antenna_nets": 1, "cells": 10, **CLEAN}
+    b = {"setup_slack_ps": 40, "hold_slack_ps": -5, "antenna_nets": 1, "cells": 10, **CLEAN}
     for slow, fast in ((a, b), (b, a)):
         f = figures(slow, fast, drc=3)
         assert float(f["setup_slack_ns"]) == pytest.approx(-0.020)
@@ -84,9 +87,34 @@ def test_worst_of_the_corners_in_both_orders():
     assert float(f["hold_slack_fast_ns"]) == pytest.approx(-0.005)
 
 
+def test_electrical_violations_of_each_corner_count_in_both_orders():
+    a = {"setup_slack_ps": 5, "hold_slack_ps": 5, "antenna_nets": 0, "cells": 10,
+         "max_slew_violations": 3, "max_capacitance_violations": 0, "max_fanout_violations": 0}
+    b = {"setup_slack_ps": 5, "hold_slack_ps": 5, "antenna_nets": 0, "cells": 10,
+         "max_slew_violations": 0, "max_capacitance_violations": 2, "max_fanout_violations": 7}
+    for slow, fast in ((a, b), (b, a)):
+        f = figures(slow, fast, drc=1)
+        assert int(f["electrical_violations"]) == 12
+        assert int(f["violations"]) == 13
+    f = figures(a, b)
+    assert (f["max_slew_slow"], f["max_cap_fast"], f["max_fanout_fast"], f["max_slew_fast"]) == ("3", "2", "7", "0")
+    f = figures({**a, **CLEAN}, {**b, **CLEAN})
+    assert int(f["violations"]) == 0
+
+
+@pytest.mark.parametrize("bad", ["-1", "2.5"])
+def test_an_electrical_count_that_is_no_count_fails(bad):
+    a = {"setup_slack_ps": 5, "hold_slack_ps": 5, "antenna_nets": 0, "cells": 10, **CLEAN}
+    rc, out, err = tcl("figure_lines 0 [dict create slow {" + " ".join(f"{k} {v}" for k, v in a.items()) +
+                       f" max_fanout_violations {bad}" + "} fast {" +
+                       " ".join(f"{k} {v}" for k, v in a.items()) + "}]")
+    assert rc != 0 and "not a count" in err
+
+
 def test_corners_that_disagree_on_antennas_fail():
-    rc, out, err = tcl("figure_lines 0 [dict create slow {setup_slack_ps 1 hold_slack_ps 1 antenna_nets 0 cells 1} "
-                       "fast {setup_slack_ps 1 hold_slack_ps 1 antenna_nets 2 cells 1}]")
+    clean = " ".join(f"{k} {v}" for k, v in CLEAN.items())
+    rc, out, err = tcl(f"figure_lines 0 [dict create slow {{setup_slack_ps 1 hold_slack_ps 1 antenna_nets 0 cells 1 {clean}}} "
+                       f"fast {{setup_slack_ps 1 hold_slack_ps 1 antenna_nets 2 cells 1 {clean}}}]")
     assert rc != 0 and "antenna" in err
 
 
