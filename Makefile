@@ -3,7 +3,7 @@
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the logic's lint and builds, then the project's tests beside `signoff run` whole
-#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; not in CI)
+#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; CI runs it as the bench flow)
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -113,9 +113,10 @@ check: logic venv all
 clean:
 	rm -rf build
 
-# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl; not a bench of the configuration
-# yet, so not in CI: signoff/pending). It runs as signoff runs a command bench: its folder in
-# SIGNOFF_DIR, and SIGNOFF_NETLIST a file it reads (the logic takes no transistor netlist).
+# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl, the configuration's bench flow;
+# `signoff sim signoff/bytepodslice.toml flow` runs it as CI does). This target runs it as signoff runs a
+# command bench: its folder in SIGNOFF_DIR, and SIGNOFF_NETLIST a file it reads (the logic takes no
+# transistor netlist).
 FLOWDIR    := build/flow
 flow:
 	@mkdir -p $(FLOWDIR)
