@@ -12,7 +12,8 @@ The plant (every list indexed by code):
 
     {"zq": {"ref_ohm": 240.0, "pu_rep_ohm": [128], "pd_rep_ohm": [128], "cmp_offset_mv": 0.0},
      "vddq": 0.7,
-     "slicer": {"r_offset_mv": [63], "f_offset_mv": [63]},    # offset at trim t = -31..31, index t + 31
+     "slicer": {"r_offset_mv": [63], "f_offset_mv": [63],     # offset at trim t = -31..31, index t + 31
+                "noise_mv": 0.0, "seed": 1},                   # optional: input noise (rms) and its seed
      "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": 0}}   # optional, for the ALU step
 
 Plant semantics (the harness's text gives the formulas): in the pull-up search the replica at the
@@ -21,7 +22,11 @@ VDDQ/2 + cmp_offset; in the pull-down search the pull-down replica at the code u
 a copy of the pull-up replica at the pull-up code found, and zq_hi = 1 when that node is above
 VDDQ/2 + cmp_offset; in each search's second pass (zq_swap = 1, the comparator's inputs exchanged)
 zq_hi = 1 when VDDQ/2 is above the pad or node + cmp_offset; each slicer's q = 1 when its offset at
-the present trim is below zero.
+the present trim plus a noise sample is below zero: a Gaussian sample of rms slicer.noise_mv (0, no
+noise, unless given), drawn at every clock for every slicer from a generator seeded with slicer.seed
+(1 unless given), so that a plant gives the same decisions on every run. With noise, the vote counts
+at the trim search's last pair tell which of its two codes lies nearer zero (rtl/seq.sv); without it
+the search keeps the first code past the crossing.
 
 It raises ValueError on a plant it cannot use (a missing key, a list of the wrong length, a value that
 is not finite or a resistance that is not positive) and RuntimeError when the build fails or the RTL
@@ -41,7 +46,6 @@ import fcntl
 import hashlib
 import json
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -53,8 +57,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic" / "train"
 HARNESS = ROOT / "logic" / "train_harness.cpp"
 SEQ_SV = ROOT / "rtl" / "seq.sv"
-#: The ALU's source: rtl/alu.sv, or the file that $BYTEPOD_ALU_SV names (a build against another copy).
-ALU_SV = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", ROOT / "rtl" / "alu.sv"))
+#: The ALU's source (a test that builds another ALU patches a copy of rtl/, as the faults do).
+ALU_SV = ROOT / "rtl" / "alu.sv"
 
 #: The seq's clock: the 1 GHz word clock (rtl/seq.sv, SETTLE_CYCLES).
 CLK_HZ = 1.0e9
@@ -62,6 +66,7 @@ CLK_HZ = 1.0e9
 #: The parameters the trainer builds ``seq`` with: the defaults of rtl/seq.sv, given explicitly so that
 #: the run's limit below follows them (tests/test_logic_run.py holds them equal to the RTL's defaults).
 SETTLE_CYCLES = 128
+TRIM_SETTLE_CYCLES = 32
 VOTES = 15
 TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4)
 #: Watchdog runs (the ZQ pull-up and pull-down searches two passes each, the ALU step, two trims a lane);
@@ -107,7 +112,8 @@ def build(lanes=1):
     build/logic/train_lN/; under a lock: benches run side by side) and return the executable's path.
     A stamp of the sources' hash decides whether to rebuild."""
     srcs = _sources()
-    flags = [f"-GSETTLE_CYCLES={SETTLE_CYCLES}", f"-GVOTES={VOTES}", f"-GTIMEOUT_CYCLES={TIMEOUT_CYCLES}"]
+    flags = [f"-GSETTLE_CYCLES={SETTLE_CYCLES}", f"-GTRIM_SETTLE_CYCLES={TRIM_SETTLE_CYCLES}", f"-GVOTES={VOTES}",
+             f"-GTIMEOUT_CYCLES={TIMEOUT_CYCLES}"]
     bdir = BUILD
     if lanes != 1:
         flags += [f"-GLANES={int(lanes)}", "-CFLAGS", f"-DLANES={int(lanes)}"]
@@ -172,6 +178,12 @@ def plant_text(plant, lanes=1):
     pd = _table("zq.pd_rep_ohm", _get(zq, "pd_rep_ohm", "zq."), 128, positive=True)
     ro = _table("slicer.r_offset_mv", _get(sl, "r_offset_mv", "slicer."), 63)
     fo = _table("slicer.f_offset_mv", _get(sl, "f_offset_mv", "slicer."), 63)
+    noise = _table("slicer.noise_mv", [sl.get("noise_mv", 0.0)], 1)[0]
+    if noise < 0:
+        raise ValueError(f"plant: slicer.noise_mv must not be negative: {noise!r}")
+    seed = sl.get("seed", 1)
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 <= seed < 2 ** 32:
+        raise ValueError(f"plant: slicer.seed must be an integer 0..2^32-1: {seed!r}")
     st = plant.get("settings", {})
     sets = {}
     for key, hi in (("drive_sel", 1), ("odt_sel", 1), ("tap_pre", 6), ("tap_post", 6)):
@@ -184,6 +196,7 @@ def plant_text(plant, lanes=1):
              f"pu_rep_ohm {fmt(pu)}", f"pd_rep_ohm {fmt(pd)}",
              f"r_offset_mv {fmt(ro)}", f"f_offset_mv {fmt(fo)}"]
     lines += [f"{k} {v}" for k, v in sets.items()]
+    lines += [f"slicer_noise_mv {noise!r}", f"noise_seed {seed}"]
     lines.append(f"max_cycles {max_cycles(lanes)}")
     return "\n".join(lines) + "\n"
 

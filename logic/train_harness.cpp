@@ -10,6 +10,8 @@
 //   pu_rep_ohm R0 .. R127    pd_rep_ohm R0 .. R127     (replica resistance at each 7-bit code)
 //   r_offset_mv O0 .. O62    f_offset_mv O0 .. O62      (slicer offset at trim t = -31..31, index t + 31)
 //   drive_sel B  odt_sel B  tap_pre N  tap_post N       (the settings the ALU step reads)
+//   slicer_noise_mv S  noise_seed N                      (the slicers' input noise, rms, and its seed;
+//                                                        optional: 0 and 1 when a file has none)
 //   max_cycles N                                        (the run fails past this many clocks)
 //
 // The plant, evaluated from the seq's outputs before each rising clock edge:
@@ -17,7 +19,10 @@
 //   zq_sel = 1: v = node = VDDQ * R_pd[zq_code] / (R_pu[pu_code] + R_pd[zq_code])
 //   the comparator, q = inp > inn + offset: zq_swap = 0, inp = v and inn = VDDQ/2: zq_hi = v > VDDQ/2 + offset;
 //   zq_swap = 1 (its inputs exchanged), zq_hi = VDDQ/2 > v + offset
-//   q_r = r_offset_mv[t_r + 31] < 0, q_f = f_offset_mv[t_f + 31] < 0, t from the signed-magnitude trims.
+//   q_r = r_offset_mv[t_r + 31] + n_r < 0, q_f = f_offset_mv[t_f + 31] + n_f < 0, t from the signed-magnitude
+//   trims, n_r and n_f Gaussian samples of rms slicer_noise_mv, drawn anew at each clock for each slicer
+//   of each lane (a 64-bit Mersenne twister seeded with noise_seed, Box-Muller: the same samples on every
+//   run of a plant file); slicer_noise_mv 0 gives the noiseless decisions.
 // Built with -DLANES=N (seq built with LANES = N, the byte's 8), lane l's decisions q_r[l], q_f[l] come
 // from its own trims trim_r[6l+5:6l], trim_f[6l+5:6l] on the same two tables (every lane's slicers as the
 // plant's); the trims printed and traced are lane 0's.
@@ -28,6 +33,7 @@
 #include <fstream>
 #include <map>
 #include <memory>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -52,7 +58,8 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
   static const std::map<std::string, size_t> sizes = {
       {"ref_ohm", 1},       {"vddq", 1},          {"cmp_offset_mv", 1}, {"pu_rep_ohm", 128},
       {"pd_rep_ohm", 128},  {"r_offset_mv", 63},  {"f_offset_mv", 63},  {"drive_sel", 1},
-      {"odt_sel", 1},       {"tap_pre", 1},       {"tap_post", 1},      {"max_cycles", 1}};
+      {"odt_sel", 1},       {"tap_pre", 1},       {"tap_post", 1},      {"max_cycles", 1},
+      {"slicer_noise_mv", 1}, {"noise_seed", 1}};
   std::ifstream in(path);
   if (!in) {
     std::fprintf(stderr, "train_harness: cannot open %s\n", path);
@@ -75,6 +82,8 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
     }
     plant[key] = v;
   }
+  if (!plant.count("slicer_noise_mv")) plant["slicer_noise_mv"] = {0.0};
+  if (!plant.count("noise_seed")) plant["noise_seed"] = {1.0};
   for (const auto& kv : sizes) {
     if (!plant.count(kv.first)) {
       std::fprintf(stderr, "train_harness: key '%s' is missing\n", kv.first.c_str());
@@ -109,6 +118,19 @@ int main(int argc, char** argv) {
   const auto& ro = plant["r_offset_mv"];
   const auto& fo = plant["f_offset_mv"];
   const long max_cycles = long(plant["max_cycles"][0]);
+  const double noise_mv = plant["slicer_noise_mv"][0];
+  if (noise_mv < 0) {
+    std::fprintf(stderr, "train_harness: slicer_noise_mv must not be negative\n");
+    return 2;
+  }
+  std::mt19937_64 rng(static_cast<unsigned long long>(plant["noise_seed"][0]));
+  // one standard normal sample (Box-Muller on two uniform samples in (0, 1])
+  auto gauss = [&]() {
+    const double k = 1.0 / 18446744073709551616.0;  // 2^-64
+    double u1 = (double(rng()) + 1.0) * k, u2 = double(rng()) * k;
+    return std::sqrt(-2.0 * std::log(u1)) * std::cos(6.283185307179586 * u2);
+  };
+  double n_r[LANES] = {0}, n_f[LANES] = {0};  // this clock's noise samples, mV
 
   auto ctx = std::make_unique<VerilatedContext>();
   auto top = std::make_unique<Vseq>(ctx.get());
@@ -137,8 +159,8 @@ int main(int argc, char** argv) {
     const unsigned long long tr = top->trim_r, tf = top->trim_f;
     unsigned qr = 0, qf = 0;
     for (int l = 0; l < LANES; l++) {
-      qr |= unsigned(ro[trim_value(unsigned(tr >> (6 * l)) & 63) + 31] < 0) << l;
-      qf |= unsigned(fo[trim_value(unsigned(tf >> (6 * l)) & 63) + 31] < 0) << l;
+      qr |= unsigned(ro[trim_value(unsigned(tr >> (6 * l)) & 63) + 31] + n_r[l] < 0) << l;
+      qf |= unsigned(fo[trim_value(unsigned(tf >> (6 * l)) & 63) + 31] + n_f[l] < 0) << l;
     }
     top->q_r = qr;
     top->q_f = qf;
@@ -157,6 +179,12 @@ int main(int argc, char** argv) {
     std::fprintf(trace, "\n");
   };
   auto tick = [&]() {
+    if (noise_mv > 0) {
+      for (int l = 0; l < LANES; l++) {
+        n_r[l] = noise_mv * gauss();
+        n_f[l] = noise_mv * gauss();
+      }
+    }
     plant_eval();
     top->clk = 0;
     top->eval();

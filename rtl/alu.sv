@@ -398,6 +398,13 @@ module alu #(
   assign busy  = (stage != S_IDLE);
   assign taken = {i_pu, i_pd, i_ds, i_os, i_pre, i_post};
 
+  // Control state (the stage, the step's clock, m, ph and done) takes the asynchronous reset; the data
+  // registers (the input, run, side and best registers and the outputs) take none: each is loaded
+  // before it is read (the input registers on start, the run registers at S_PRE's tick before S_SIDE,
+  // the side registers at ph 0 and 1 before ph 2 reads them, the best ones at m = 0's ph 2 before any
+  // comparison with them and before S_LAY, the outputs at S_LAY before done), and the sequencer takes
+  // the outputs and `taken` only on a done (rtl/seq.sv: the mission registers load on a_load, which
+  // follows a done).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stage <= S_IDLE;
@@ -405,74 +412,85 @@ module alu #(
       m     <= 3'd0;
       ph    <= 2'd0;
       done  <= 1'b0;
-      {i_pu, i_pd, i_ds, i_os, i_pre, i_post} <= '0;
-      {r_cp, r_cd, r_codt, r_npost, r_g_pu, r_g_pd} <= '0;
-      {r_tp_pu, r_tq_pu, r_tp_pd, r_tq_pd} <= '0;
-      {s_bad_pu, s_bad_pd, s_cost_pu, s_cost_pd, s_p_pu, s_m_pu, s_p_pd, s_m_pd} <= '0;
-      {b_key, b_m, b_p_pu, b_m_pu, b_p_pd, b_m_pd} <= '0;
-      {pu_en, pd_en, sel_pre, sel_post, odt_en} <= '0;
     end else begin
       done <= 1'b0;
       cc   <= tick ? '0 : ((stage != S_IDLE) ? cc + 1'b1 : '0);
       if (start) begin
-        i_pu   <= pu_code;
-        i_pd   <= pd_code;
-        i_ds   <= drive_sel;
-        i_os   <= odt_sel;
-        i_pre  <= tap_pre;
-        i_post <= tap_post;
         stage  <= S_PRE;
         cc     <= '0;
       end else if (tick) begin
         case (stage)
           S_PRE: begin
-            r_cp    <= n_cp;
-            r_cd    <= n_cd;
-            r_codt  <= n_codt;
-            r_npost <= n_post;
-            r_g_pu  <= n_g_pu;
-            r_g_pd  <= n_g_pd;
-            r_tp_pu <= n_tp_pu;
-            r_tq_pu <= n_tq_pu;
-            r_tp_pd <= n_tp_pd;
-            r_tq_pd <= n_tq_pd;
             m       <= 3'd0;
             ph      <= 2'd0;
             stage   <= S_SIDE;
           end
           S_SIDE: begin
             if (ph == 2'd0) begin
-              {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, e_cost, e_p, e_m};
               ph <= 2'd1;
             end else if (ph == 2'd1) begin
-              {s_bad_pd, s_cost_pd, s_p_pd, s_m_pd} <= {e_bad, e_cost, e_p, e_m};
               ph <= 2'd2;
             end else begin
-              if (m == 3'd0 || j_key < b_key) begin
-                b_key  <= j_key;
-                b_m    <= m;
-                b_p_pu <= s_p_pu;
-                b_m_pu <= s_m_pu;
-                b_p_pd <= s_p_pd;
-                b_m_pd <= s_m_pd;
-              end
               ph <= 2'd0;
               m  <= m + 3'd1;
               if (m == 3'd7) stage <= S_LAY;
             end
           end
           S_LAY: begin
-            pu_en    <= l_pu;
-            pd_en    <= l_pd;
-            sel_pre  <= l_pre;
-            sel_post <= l_post;
-            odt_en   <= hybrid(r_codt);
             done     <= 1'b1;
             stage    <= S_IDLE;
           end
           default: stage <= S_IDLE;
         endcase
       end
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (start) begin
+      i_pu   <= pu_code;
+      i_pd   <= pd_code;
+      i_ds   <= drive_sel;
+      i_os   <= odt_sel;
+      i_pre  <= tap_pre;
+      i_post <= tap_post;
+    end else if (tick) begin
+      case (stage)
+        S_PRE: begin
+          r_cp    <= n_cp;
+          r_cd    <= n_cd;
+          r_codt  <= n_codt;
+          r_npost <= n_post;
+          r_g_pu  <= n_g_pu;
+          r_g_pd  <= n_g_pd;
+          r_tp_pu <= n_tp_pu;
+          r_tq_pu <= n_tq_pu;
+          r_tp_pd <= n_tp_pd;
+          r_tq_pd <= n_tq_pd;
+        end
+        S_SIDE: begin
+          if (ph == 2'd0) begin
+            {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, e_cost, e_p, e_m};
+          end else if (ph == 2'd1) begin
+            {s_bad_pd, s_cost_pd, s_p_pd, s_m_pd} <= {e_bad, e_cost, e_p, e_m};
+          end else if (m == 3'd0 || j_key < b_key) begin
+            b_key  <= j_key;
+            b_m    <= m;
+            b_p_pu <= s_p_pu;
+            b_m_pu <= s_m_pu;
+            b_p_pd <= s_p_pd;
+            b_m_pd <= s_m_pd;
+          end
+        end
+        S_LAY: begin
+          pu_en    <= l_pu;
+          pd_en    <= l_pd;
+          sel_pre  <= l_pre;
+          sel_post <= l_post;
+          odt_en   <= hybrid(r_codt);
+        end
+        default: ;
+      endcase
     end
   end
 

@@ -46,17 +46,40 @@
 //                (R_pd above R_pu). It must read 1 at code 0 and 0 at code 127. Result: lo, the
 //                strongest code that is still too weak.
 //   - trim:      dec = q (1 when the slicer's offset is below zero). Either polarity: the ends must
-//                differ. Result: hi, the first trim past the crossing counted from t = -31, so the
-//                offset left is at most one trim step. Trim code: [4:0] = |t|, [5] = 1 for t < 0.
+//                differ. Result: the nearer of the final pair (lo, hi) to zero offset, as far as the
+//                decisions tell: each decision's count of ones among its VOTES samples is kept for lo
+//                and for hi (ones_lo, ones_hi), and the slicer's own input noise makes the count at a
+//                code whose offset lies within about two noise sigmas of zero fall short of 0 or
+//                VOTES, the nearer the offset the closer to VOTES / 2. The code whose count lies
+//                nearer VOTES / 2 (|2 ones - VOTES| the smaller) is kept; where the two are equal
+//                (both counts 0 or VOTES: an offset beyond the noise on both sides, which the
+//                decisions cannot rank) the first trim past the crossing counted from t = -31 (hi).
+//                The offset left is then within the nearer code's whenever the noise reaches the
+//                decisions at one of the pair, and at most one trim step otherwise (with 2 mV rms, the
+//                specification's noise at the slicer input, an offset 0.3 mV from zero gives 7 or 8
+//                ones of 15 and one 2.7 mV from zero 1 or 14: tests/test_logic_run.py
+//                test_trim_keeps_the_nearer_code, both orders). Trim code: [4:0] = |t|, [5] = 1 for
+//                t < 0.
 // Each decision is the majority of VOTES samples of the comparator (zq_hi, q_r or q_f) taken on
-// consecutive clocks after a settle wait of SETTLE_CYCLES clocks from the code change.
+// consecutive clocks after a settle wait from the code change: SETTLE_CYCLES clocks for a ZQ code,
+// TRIM_SETTLE_CYCLES for a trim.
 //
 // SETTLE_CYCLES default 128: the seq runs on the 1 GHz word clock, and 128 ns are seven time
 // constants (a settling error under 1/1000 of a step, well under half a code of 1/128) of the 240 ohm
-// reference with 76 pF on the ZQ pad, ten times a pad and package of a few pF; the slicer's trim DAC
-// settles far faster. The whole training is then at most 52 decisions of 144 clocks (SETTLE_CYCLES,
-// VOTES and one clock to decide; at most 9 a ZQ search's pass, four passes, and 8 a trim) and the ALU
-// step, about 7.5 us with one lane.
+// reference with 76 pF on the ZQ pad, ten times a pad and package of a few pF.
+// TRIM_SETTLE_CYCLES default 32 (32 ns), from the sa_slicer bench (benches/sa_slicer_tb.sp): there a
+// new trim code reaches the slicer's trim pins through a kit BUFx4 40 ps after a clock edge and the
+// decision 85 ps later already takes that code's threshold (the bench's transfer and steps are read
+// that way), so the trim's switched fingers settle within 85 ps: 32 ns is 376 times that. The slower
+// part is the input after a code change: the fingers' gates hang on inp and inn, so a code change
+// moves their charge, and inn is the Vref DAC's node (8.4 kohm at code 32 with its 2 pF decap: 16.8 ns
+// at tt, up to 24.2 ns with both spread by 20 %). The bench's Vref node moves by 0.25 mV peak to peak
+// over twelve decisions through codes +31, -31 and 0 (vref_kick_mv at tt, its header's run), a tenth of
+// the mean trim step (about 2.7 mV); 32 ns is 1.3 of the slowest time constant, which leaves at most
+// 0.07 mV of it (a fortieth of a step) at the first vote, 0.04 mV at tt. The whole training with one
+// lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
+// search's pass, four passes), 16 trim decisions of 48 (8 a trim) and the ALU step: 6087 clocks,
+// 6.1 us (tests/test_logic_run.py).
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -83,6 +106,19 @@
 //
 // Status: busy = 1 from start to the end; done = 1 when the sequence ended without error, error /= 0
 // when it ended on a failure (busy = 0 and done = 0). A start (rising edge) while busy is ignored.
+//
+// Reset. rst_n (asynchronous) resets the control state alone: the engine's state and phase, start_d,
+// the status (done, error), the last good codes (PU_SAFE, PD_SAFE, trims 0) and the lane counter,
+// which the outputs show from reset on; the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
+// phase_d); and the mission registers pu_en, pd_en, sel_pre, sel_post and odt_en (810 flip-flops with
+// NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
+// clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
+// known from reset (the reset test, benches/reset_test.py). The search's data (step, cnt, ones, the
+// counts kept, the watchdog wd, lo, hi, probe, d0, zsw, lo_a, pu_tie: 65 flip-flops) and u_alu's data
+// registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
+// is loaded before it is read (the text above the engine's next-state logic and rtl/alu.sv's say by
+// what), and each asynchronous reset costs the flow an inverter and a tie cell (the kit's one
+// flip-flop with an asynchronous reset has only an inverted output and a set pin to tie).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why:
 //   zq_sel, zq_code  the ZQ level has its own replica legs: zq_code is the code under test, zq_sel picks
@@ -115,10 +151,17 @@
 // clock); with NCH = 9 and ALU_MC = 5 a sweep over the channels is 9 x 132 = 1188 clocks, and the ALU
 // step (from the restart at its entry to the last channel's load) NCH (2 + 26 ALU_MC) + 3 clocks, 1191
 // (135 with NCH = 1: the trainer's one-lane build, logic/run.py), within the phase's watchdog of
-// TIMEOUT_CYCLES (2352 by default). A setting written while idle reaches its enables within two sweeps
-// (2.4 us). ALU_MC = 5 keeps the byte's training from reset under the specification's 25 us (24.8 us,
-// logic/run.py byte_train_cycles; with 8 it took 25.5 us) and leaves the longest multicycle path, 3.26 ns
-// unbuffered at the slow corner (rtl/alu.sv's header), 1.7 ns of its 5 ns.
+// TIMEOUT_CYCLES (2352 by default). A setting written while idle reaches its channel's enables at the
+// end of that channel's first run that starts after the write (a run in progress is dropped at its
+// done): 133 to 1320 clocks later. A change of every channel's settings on one edge (a MODE write,
+// rtl/regs.sv) therefore reaches the enables channel by channel, one channel every 132 clocks in the
+// sweep's order, the first channel's 133 to 264 clocks after the edge and the last's 1189 to 1320
+// (tests/test_seq_sweep.py, the write at every clock of a sweep); the register outputs themselves
+// (vref_code, dly_code and the settings the alu reads) move on the edge. The byte's training from reset is 12,519 clocks, 12.5 us (logic/run.py byte_train_cycles:
+// 36 ZQ decisions of 144 clocks, 128 trim decisions of 48, the ALU step of 1191 and the start edge;
+// before the trim had its own settle, 24,807 with every trim decision 144 clocks), of which the ALU
+// step at ALU_MC = 5 is 1191; ALU_MC = 5 leaves the longest multicycle path, 3.26 ns unbuffered at the
+// slow corner (rtl/alu.sv's header), 1.7 ns of its 5 ns.
 // Multicycle path (clock clk; clk1 in byte_top, whose instance of this module is u_seq): every register
 // of u_alu but its step counter cc and done loads only on the last clock of a step (u_alu.tick) or,
 // the input registers, on the start clock, and every step lasts ALU_MC = 5 clocks, so the flow's SDC
@@ -137,7 +180,8 @@
 // cells (2821 of them flip-flops, 2358 um2); seq alone (NCH = 9, LANES = 8) 8818 (1221); alu alone
 // 4802 (309).
 module seq #(
-    parameter int unsigned SETTLE_CYCLES  = 128,
+    parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
+    parameter int unsigned TRIM_SETTLE_CYCLES = 32,  // a trim decision's settle wait (module text)
     parameter int unsigned VOTES          = 15,
     parameter int unsigned TIMEOUT_CYCLES = 16 * (SETTLE_CYCLES + VOTES + 4),
     parameter int unsigned ALU_MC         = 5,    // clocks a step of the alu (its multicycle factor)
@@ -186,7 +230,8 @@ module seq #(
   // Steps of one search.
   typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
 
-  localparam int unsigned CW = $clog2(SETTLE_CYCLES + VOTES + 2);
+  localparam int unsigned SW = (SETTLE_CYCLES > TRIM_SETTLE_CYCLES) ? SETTLE_CYCLES : TRIM_SETTLE_CYCLES;
+  localparam int unsigned CW = $clog2(SW + VOTES + 2);
   localparam int unsigned WW = $clog2(TIMEOUT_CYCLES + 2);
   localparam int unsigned VW = $clog2(VOTES + 1);
 
@@ -194,6 +239,7 @@ module seq #(
   step_t           step;
   logic [CW-1:0]   cnt;      // settle and vote counter
   logic [VW-1:0]   ones;     // samples at 1 among the votes
+  logic [VW-1:0]   ones_lo, ones_hi;  // the vote counts at lo and at hi (the trim's nearer code)
   logic [WW-1:0]   wd;       // the phase's watchdog
   logic [6:0]      lo, hi, probe;
   logic            d0;       // decision at index 0
@@ -371,49 +417,214 @@ module seq #(
     end
   end
 
-  // Start a search at index 0 of the given phase.
-  task automatic begin_phase(input logic [2:0] p);
-    phase <= p;
-    if (p == P_ALU) state <= S_ALU;
-    else state <= S_SETTLE;
-    step  <= K_END0;
-    probe <= 7'd0;
-    cnt   <= '0;
-    ones  <= '0;
-    wd    <= '0;
-  endtask
+  // The search engine, as next-state logic (always_comb) and two register blocks: the control state
+  // (state, phase, the status, the last good codes and the lane counter, whose values the outputs show
+  // or the sequence steers on) takes the asynchronous reset; the search's data (the settle and vote
+  // counter, the watchdog, the interval, the probe, the decisions and counts kept) takes none, since
+  // every one of them is loaded before it is read: SEQ_BEGIN_PHASE loads cnt, ones, wd, step and probe at
+  // each phase's entry (and the reset state is idle, in which none is read; zq_code and zq_swap show 0
+  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi and the counts kept
+  // before K_MID reads them, the first ZQ pass loads lo_a and the pull-up's end pu_tie before they are
+  // read, and zsw is cleared at each start.
+  state_t          state_n;
+  step_t           step_n;
+  logic [2:0]      phase_n;
+  logic [CW-1:0]   cnt_n;
+  logic [VW-1:0]   ones_n, ones_lo_n, ones_hi_n;
+  logic [WW-1:0]   wd_n;
+  logic [6:0]      lo_n, hi_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
+  logic            d0_n, zsw_n, pu_tie_n, done_n;
+  logic [3:0]      error_n;
+  logic [6*LANES-1:0] tr_good_n, tf_good_n;
+  logic [2:0]      ln_n;
 
-  task automatic fail(input logic [3:0] code);
-    error <= code;
-    phase <= P_IDLE;
-    state <= S_IDLE;
-    probe <= 7'd0;
-    zsw   <= 1'b0;
-  endtask
+  // The three actions of the search, as macros of the next-state logic below (a task called from
+  // always_comb would write its variables from another process): begin a search at index 0 of phase
+  // P; fail with error code C; probe a new index I (restart the settle wait).
+`define SEQ_BEGIN_PHASE(P) begin \
+    phase_n = (P); \
+    if ((P) == P_ALU) state_n = S_ALU; \
+    else state_n = S_SETTLE; \
+    step_n  = K_END0; \
+    probe_n = 7'd0; \
+    cnt_n   = '0; \
+    ones_n  = '0; \
+    wd_n    = '0; \
+  end
+`define SEQ_FAIL(C) begin \
+    error_n = (C); \
+    phase_n = P_IDLE; \
+    state_n = S_IDLE; \
+    probe_n = 7'd0; \
+    zsw_n   = 1'b0; \
+  end
+`define SEQ_PROBE_AT(I) begin \
+    probe_n = (I); \
+    state_n = S_SETTLE; \
+    cnt_n   = '0; \
+    ones_n  = '0; \
+  end
 
-  // Probe a new index: restart the settle wait.
-  task automatic probe_at(input logic [6:0] idx);
-    probe <= idx;
-    state <= S_SETTLE;
-    cnt   <= '0;
-    ones  <= '0;
-  endtask
+  // The trim's result (module text): of the final pair, the code whose vote count lay farther from a
+  // tie (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
+  // offset lies nearer zero against the slicer's noise), the first code past the crossing (hi) when
+  // the two distances are equal (no noise reaches the decisions: 0 and VOTES ones).
+  localparam logic [VW+1:0] VV = (VW + 2)'(VOTES);
+  logic [VW-1:0]   fin_lo, fin_hi;   // the final pair's counts (the one just taken among them)
+  logic [VW+1:0]   two_lo, two_hi, dist_lo, dist_hi;
+  logic [6:0]      trim_pick;
+  assign fin_lo    = (dec == d0) ? ones : ones_lo;
+  assign fin_hi    = (dec == d0) ? ones_hi : ones;
+  assign two_lo    = {1'b0, fin_lo, 1'b0};
+  assign two_hi    = {1'b0, fin_hi, 1'b0};
+  assign dist_lo   = (two_lo >= VV) ? (two_lo - VV) : (VV - two_lo);
+  assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
+  assign trim_pick = (dist_lo < dist_hi) ? nlo : nhi;
 
+  always_comb begin
+    state_n   = state;
+    step_n    = step;
+    phase_n   = phase;
+    cnt_n     = cnt;
+    ones_n    = ones;
+    ones_lo_n = ones_lo;
+    ones_hi_n = ones_hi;
+    wd_n      = wd;
+    lo_n      = lo;
+    hi_n      = hi;
+    probe_n   = probe;
+    d0_n      = d0;
+    zsw_n     = zsw;
+    lo_a_n    = lo_a;
+    pu_tie_n  = pu_tie;
+    pu_good_n = pu_good;
+    pd_good_n = pd_good;
+    tr_good_n = tr_good;
+    tf_good_n = tf_good;
+    ln_n      = ln;
+    done_n    = done;
+    error_n   = error;
+    if (phase != P_IDLE) wd_n = wd + 1'b1;
+
+    if (phase == P_IDLE) begin
+      if (start && !start_d) begin
+        done_n  = 1'b0;
+        error_n = 4'd0;
+        ln_n    = 3'd0;
+        zsw_n   = 1'b0;
+        `SEQ_BEGIN_PHASE(P_PU)
+      end
+    end else if (32'(wd) >= TIMEOUT_CYCLES) begin
+      case (phase)
+        P_PU:    `SEQ_FAIL(4'd5)
+        P_PD:    `SEQ_FAIL(4'd6)
+        P_ALU:   `SEQ_FAIL(4'd7)
+        P_TR:    `SEQ_FAIL(4'd10)
+        default: `SEQ_FAIL(4'd11)
+      endcase
+    end else begin
+      case (state)
+        S_SETTLE: begin
+          cnt_n = cnt + 1'b1;
+          if (32'(cnt) + 1 >= (trim_phase ? TRIM_SETTLE_CYCLES : SETTLE_CYCLES)) begin
+            cnt_n   = '0;
+            state_n = S_VOTE;
+          end
+        end
+
+        S_VOTE: begin
+          cnt_n  = cnt + 1'b1;
+          ones_n = ones + VW'(sample);
+          if (32'(cnt) + 1 >= VOTES) state_n = S_DECIDE;
+        end
+
+        S_DECIDE: begin
+          case (step)
+            K_END0: begin
+              d0_n      = dec;
+              ones_lo_n = ones;
+              step_n    = K_END1;
+              `SEQ_PROBE_AT(top)
+            end
+            K_END1: begin
+              if (phase == P_PU && d0) `SEQ_FAIL(4'd2)
+              else if (phase == P_PU && !dec) `SEQ_FAIL(4'd1)
+              else if (phase == P_PD && !d0) `SEQ_FAIL(4'd4)
+              else if (phase == P_PD && dec) `SEQ_FAIL(4'd3)
+              else if (phase == P_TR && dec == d0) `SEQ_FAIL(4'd8)
+              else if (phase == P_TF && dec == d0) `SEQ_FAIL(4'd9)
+              else begin
+                lo_n      = 7'd0;
+                hi_n      = top;
+                ones_hi_n = ones;
+                step_n    = K_MID;
+                `SEQ_PROBE_AT(7'((8'(top)) >> 1))
+              end
+            end
+            default: begin  // K_MID
+              lo_n = nlo;
+              hi_n = nhi;
+              if (dec == d0) ones_lo_n = ones;
+              else ones_hi_n = ones;
+              if (more) begin
+                `SEQ_PROBE_AT(mid)
+              end else begin
+                // The search has ended on an adjacent pair.
+                case (phase)
+                  P_PU, P_PD:
+                  if (nlo == 7'd0) `SEQ_FAIL((phase == P_PU) ? 4'd2 : 4'd4)
+                  else if (!zsw) begin
+                    // the first pass: keep its code, run the search again with the inputs swapped
+                    lo_a_n = nlo;
+                    zsw_n  = 1'b1;
+                    `SEQ_BEGIN_PHASE(phase)
+                  end else begin
+                    zsw_n = 1'b0;
+                    if (phase == P_PU) begin
+                      pu_good_n = nearest(lo_a, nlo, 1'b0);
+                      pu_tie_n  = (lo_a[0] == nlo[0]);  // an even sum: x half way between codes
+                      `SEQ_BEGIN_PHASE(P_PD)
+                    end else begin
+                      pd_good_n = nearest(lo_a, nlo, pu_tie);
+                      `SEQ_BEGIN_PHASE(P_ALU)
+                    end
+                  end
+                  P_TR: begin
+                    tr_good_n[6*ln+:6] = trim_code(trim_pick);
+                    `SEQ_BEGIN_PHASE(P_TF)
+                  end
+                  default: begin
+                    tf_good_n[6*ln+:6] = trim_code(trim_pick);
+                    if (32'(ln) + 1 < LANES) begin
+                      ln_n = ln + 3'd1;
+                      `SEQ_BEGIN_PHASE(P_TR)
+                    end else begin
+                      phase_n = P_IDLE;
+                      state_n = S_IDLE;
+                      probe_n = 7'd0;
+                      done_n  = 1'b1;
+                    end
+                  end
+                endcase
+              end
+            end
+          endcase
+        end
+
+        S_ALU: begin
+          if (a_fresh) `SEQ_BEGIN_PHASE(P_TR)
+        end
+
+        default: `SEQ_FAIL(4'd15)
+      endcase
+    end
+  end
+
+  // control state: reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= S_IDLE;
-      step    <= K_END0;
       phase   <= P_IDLE;
-      cnt     <= '0;
-      ones    <= '0;
-      wd      <= '0;
-      lo      <= 7'd0;
-      hi      <= 7'd0;
-      probe   <= 7'd0;
-      d0      <= 1'b0;
-      zsw     <= 1'b0;
-      lo_a    <= 7'd0;
-      pu_tie  <= 1'b0;
       start_d <= 1'b0;
       pu_good <= PU_SAFE;
       pd_good <= PD_SAFE;
@@ -423,117 +634,36 @@ module seq #(
       done    <= 1'b0;
       error   <= 4'd0;
     end else begin
+      state   <= state_n;
+      phase   <= phase_n;
       start_d <= start;
-      if (phase != P_IDLE) wd <= wd + 1'b1;
-
-      if (phase == P_IDLE) begin
-        if (start && !start_d) begin
-          done  <= 1'b0;
-          error <= 4'd0;
-          ln    <= 3'd0;
-          zsw   <= 1'b0;
-          begin_phase(P_PU);
-        end
-      end else if (32'(wd) >= TIMEOUT_CYCLES) begin
-        case (phase)
-          P_PU:    fail(4'd5);
-          P_PD:    fail(4'd6);
-          P_ALU:   fail(4'd7);
-          P_TR:    fail(4'd10);
-          default: fail(4'd11);
-        endcase
-      end else begin
-        case (state)
-          S_SETTLE: begin
-            cnt <= cnt + 1'b1;
-            if (32'(cnt) + 1 >= SETTLE_CYCLES) begin
-              cnt   <= '0;
-              state <= S_VOTE;
-            end
-          end
-
-          S_VOTE: begin
-            cnt  <= cnt + 1'b1;
-            ones <= ones + VW'(sample);
-            if (32'(cnt) + 1 >= VOTES) state <= S_DECIDE;
-          end
-
-          S_DECIDE: begin
-            case (step)
-              K_END0: begin
-                d0   <= dec;
-                step <= K_END1;
-                probe_at(top);
-              end
-              K_END1: begin
-                if (phase == P_PU && d0) fail(4'd2);
-                else if (phase == P_PU && !dec) fail(4'd1);
-                else if (phase == P_PD && !d0) fail(4'd4);
-                else if (phase == P_PD && dec) fail(4'd3);
-                else if (phase == P_TR && dec == d0) fail(4'd8);
-                else if (phase == P_TF && dec == d0) fail(4'd9);
-                else begin
-                  lo   <= 7'd0;
-                  hi   <= top;
-                  step <= K_MID;
-                  probe_at(7'((8'(top)) >> 1));
-                end
-              end
-              default: begin  // K_MID
-                lo <= nlo;
-                hi <= nhi;
-                if (more) begin
-                  probe_at(mid);
-                end else begin
-                  // The search has ended on an adjacent pair.
-                  case (phase)
-                    P_PU, P_PD:
-                    if (nlo == 7'd0) fail((phase == P_PU) ? 4'd2 : 4'd4);
-                    else if (!zsw) begin
-                      // the first pass: keep its code, run the search again with the inputs swapped
-                      lo_a <= nlo;
-                      zsw  <= 1'b1;
-                      begin_phase(phase);
-                    end else begin
-                      zsw <= 1'b0;
-                      if (phase == P_PU) begin
-                        pu_good <= nearest(lo_a, nlo, 1'b0);
-                        pu_tie  <= (lo_a[0] == nlo[0]);  // an even sum: x half way between codes
-                        begin_phase(P_PD);
-                      end else begin
-                        pd_good <= nearest(lo_a, nlo, pu_tie);
-                        begin_phase(P_ALU);
-                      end
-                    end
-                    P_TR: begin
-                      tr_good[6*ln+:6] <= trim_code(nhi);
-                      begin_phase(P_TF);
-                    end
-                    default: begin
-                      tf_good[6*ln+:6] <= trim_code(nhi);
-                      if (32'(ln) + 1 < LANES) begin
-                        ln <= ln + 3'd1;
-                        begin_phase(P_TR);
-                      end else begin
-                        phase <= P_IDLE;
-                        state <= S_IDLE;
-                        probe <= 7'd0;
-                        done  <= 1'b1;
-                      end
-                    end
-                  endcase
-                end
-              end
-            endcase
-          end
-
-          S_ALU: begin
-            if (a_fresh) begin_phase(P_TR);
-          end
-
-          default: fail(4'd15);
-        endcase
-      end
+      pu_good <= pu_good_n;
+      pd_good <= pd_good_n;
+      tr_good <= tr_good_n;
+      tf_good <= tf_good_n;
+      ln      <= ln_n;
+      done    <= done_n;
+      error   <= error_n;
     end
   end
+
+  // the search's data: no reset (each loaded before it is read; see above)
+  always_ff @(posedge clk) begin
+    step    <= step_n;
+    cnt     <= cnt_n;
+    ones    <= ones_n;
+    ones_lo <= ones_lo_n;
+    ones_hi <= ones_hi_n;
+    wd      <= wd_n;
+    lo      <= lo_n;
+    hi      <= hi_n;
+    probe   <= probe_n;
+    d0      <= d0_n;
+    zsw     <= zsw_n;
+    lo_a    <= lo_a_n;
+    pu_tie  <= pu_tie_n;
+  end
+`undef SEQ_BEGIN_PHASE
+`undef SEQ_FAIL
+`undef SEQ_PROBE_AT
 endmodule

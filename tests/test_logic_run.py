@@ -43,9 +43,12 @@ def test_known_answer():
     c = res["cycles"]
     assert c["zq_pu"] > 0 and c["zq_pd"] > 0 and c["trim"] > 0
     assert c["total"] >= c["zq_pu"] + c["zq_pd"] + c["trim"]
-    # 9 decisions in each of a ZQ search's two passes, 8 in each trim, each settle + votes + 1 clocks.
+    # 9 decisions in each of a ZQ search's two passes, 8 in each trim, each settle + votes + 1 clocks
+    # (a ZQ decision's settle 128 clocks, a trim decision's 32).
     per = run.SETTLE_CYCLES + run.VOTES + 1
-    assert c["zq_pu"] == 18 * per and c["zq_pd"] == 18 * per and c["trim"] == 16 * per
+    per_trim = run.TRIM_SETTLE_CYCLES + run.VOTES + 1
+    assert (per, per_trim) == (144, 48)
+    assert c["zq_pu"] == 18 * per and c["zq_pd"] == 18 * per and c["trim"] == 16 * per_trim
     assert res["clk_hz"] == 1e9
 
 
@@ -141,7 +144,7 @@ def test_parse_result_refuses_garbage():
 
 def test_parameters_are_the_rtl_defaults():
     text = (ROOT / "rtl" / "seq.sv").read_text()
-    for name in ("SETTLE_CYCLES", "VOTES"):
+    for name in ("SETTLE_CYCLES", "TRIM_SETTLE_CYCLES", "VOTES"):
         m = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", text)
         assert m and int(m.group(1)) == getattr(run, name)
     m = re.search(r"parameter int unsigned TIMEOUT_CYCLES\s*=\s*16 \* \(SETTLE_CYCLES \+ VOTES \+ 4\)", text)
@@ -150,24 +153,70 @@ def test_parameters_are_the_rtl_defaults():
 
 def test_byte_training_cycles():
     # The byte's seq (LANES = 8, NCH = 9) on the known-answer plant: the ZQ searches (4 passes of 9
-    # decisions) as the one lane's, the ALU step over 9 channels where the one lane's build has 1 (a
-    # channel's run: 1 + 26 ALU_MC clocks of the alu and its load), then 8 lanes' two trims of 8 decisions
-    # each, every decision SETTLE_CYCLES + VOTES + 1 clocks, and the start edge: 36 + 128 decisions of
-    # 144 clocks, 9 channels of 132 and 3 clocks: 24807 clocks (24.8 us at 1 GHz); the one lane's
-    # 36 + 16 decisions and one channel: 7623.
+    # decisions of SETTLE_CYCLES + VOTES + 1 = 144 clocks) as the one lane's, the ALU step over 9
+    # channels where the one lane's build has 1 (a channel's run: 1 + 26 ALU_MC clocks of the alu and
+    # its load), then 8 lanes' two trims of 8 decisions of TRIM_SETTLE_CYCLES + VOTES + 1 = 48 clocks,
+    # and the start edge: 36 decisions of 144 clocks, 128 of 48, 9 channels of 132 and 3 clocks: 12519
+    # clocks (12.5 us at 1 GHz); the one lane's 36 and 16 decisions and one channel: 6087.
     p = plant(replica(), replica(1.02), slicer(5.0, 2.5), slicer(-40.0, -2.5))
     per = run.SETTLE_CYCLES + run.VOTES + 1
+    per_trim = run.TRIM_SETTLE_CYCLES + run.VOTES + 1
     lane = run.train(p)
-    channel = lane["cycles"]["total"] - (36 + 16) * per - 3
+    channel = lane["cycles"]["total"] - 36 * per - 16 * per_trim - 3
     assert channel == 1 + 26 * 5 + 1 == 132
-    assert lane["cycles"]["total"] == (36 + 16) * per + 3 + channel == 7623
+    assert lane["cycles"]["total"] == 36 * per + 16 * per_trim + 3 + channel == 6087
     byte = run.byte_train_cycles(p)
-    assert byte == (36 + 8 * 16) * per + 3 + run.BYTE_CHANNELS * channel == 24807
+    assert byte == 36 * per + 8 * 16 * per_trim + 3 + run.BYTE_CHANNELS * channel == 12519
     assert byte - lane["cycles"]["total"] == 7 * lane["cycles"]["trim"] + 8 * channel
     # the byte's lane 0 ends on the one lane's codes
     res8 = run.train(p, lanes=run.BYTE_LANES)
     assert (res8["pu_code"], res8["pd_code"], res8["trim_r"], res8["trim_f"]) == \
         (lane["pu_code"], lane["pd_code"], lane["trim_r"], lane["trim_f"])
+
+
+def noisy(p, noise_mv, seed=1):
+    p["slicer"]["noise_mv"] = noise_mv
+    p["slicer"]["seed"] = seed
+    return p
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_trim_keeps_the_nearer_code(seed):
+    # 3 mV steps with the crossing between t = -2 and t = -1. Rising slicer (q = 1 below zero from
+    # t = -31): 5.7 + 3 t is -0.3 mV at -2 and +2.7 at -1, the nearer below the crossing; 3.3 + 3 t is
+    # -2.7 at -2 and +0.3 at -1, the nearer above it. Falling slicer, the opposite polarity (q = 0 from
+    # t = -31): -5.7 - 3 t is +0.3 at -2 and -2.7 at -1 (nearer below), -3.3 - 3 t is +2.7 and -0.3
+    # (nearer above). With 2 mV rms of noise on every decision the vote counts at the last pair put
+    # 0.3 mV from zero at 7 to 8 of 15 ones and 2.7 mV at 1 of 15 (or 14): the nearer code is kept,
+    # below or above. Without noise both counts are 0 and 15, which cannot tell: the first code past
+    # the crossing, -1, in both cases.
+    below = plant(replica(), replica(), slicer(5.7, 3.0), slicer(-5.7, -3.0))
+    above = plant(replica(), replica(), slicer(3.3, 3.0), slicer(-3.3, -3.0))
+    rb = run.train(noisy(below, 2.0, seed))
+    ra = run.train(noisy(above, 2.0, seed))
+    assert rb["error"] == 0 and ra["error"] == 0
+    assert (rb["trim_r"], rb["trim_f"]) == (-2, -2)
+    assert (ra["trim_r"], ra["trim_f"]) == (-1, -1)
+    if seed == 1:
+        r0 = run.train(plant(replica(), replica(), slicer(5.7, 3.0), slicer(-5.7, -3.0)))
+        r1 = run.train(plant(replica(), replica(), slicer(3.3, 3.0), slicer(-3.3, -3.0)))
+        assert (r0["trim_r"], r0["trim_f"], r1["trim_r"], r1["trim_f"]) == (-1, -1, -1, -1)
+
+
+def test_noise_is_seeded_and_checked(tmp_path):
+    # the same plant and seed give the same trims (and the same plant file); a negative noise or a
+    # seed that is not an integer is refused
+    p = noisy(plant(replica(), replica(), slicer(4.5, 3.0), slicer(-4.5, -3.0)), 2.0, 7)
+    a = run.train(p, workdir=tmp_path / "a")
+    b = run.train(p, workdir=tmp_path / "b")
+    assert (a["trim_r"], a["trim_f"]) == (b["trim_r"], b["trim_f"])
+    assert (tmp_path / "a" / "plant.txt").read_text() == (tmp_path / "b" / "plant.txt").read_text()
+    assert "slicer_noise_mv 2.0\nnoise_seed 7\n" in (tmp_path / "a" / "plant.txt").read_text()
+    for bad in ({"noise_mv": -1.0}, {"noise_mv": float("nan")}, {"seed": 1.5}, {"seed": -1}):
+        q = plant(replica(), replica(), slicer(0, 2.5), slicer(0, 2.5))
+        q["slicer"].update(bad)
+        with pytest.raises(ValueError):
+            run.train(q)
 
 
 def test_byte_training_cycles_fails_on_a_failed_training_or_a_garbled_plant():
