@@ -71,17 +71,17 @@ fext_sweep: venv all
 
 # ---- The logic (rtl/): Verilator's lint of byte_top (every module under it), yosys read_slang of
 # every file (synthesisable), and the trainer's Verilator build of seq + alu into build/logic/train
-# (logic/run.py builds it on first use too). ALU picks the ALU's source (a build against another copy).
-# The logic benches: signoff sim signoff/bytepodslice.toml logic (and reset) --corner tt.
-ALU        ?= rtl/alu.sv
+# (logic/run.py builds it on first use too). Every build takes rtl/alu.sv; a build of another ALU is a
+# test's, on a patched copy of rtl/. The logic benches: signoff sim signoff/bytepodslice.toml logic (and
+# reset) --corner tt.
 LOGIC_SV   := rtl/regs.sv rtl/prbs.sv rtl/seq.sv rtl/ser16to8.sv rtl/des8to16.sv rtl/clk_buf.sv rtl/rst_sync.sv \
-              rtl/rx_cdc.sv rtl/byte_top.sv $(ALU)
+              rtl/rx_cdc.sv rtl/byte_top.sv rtl/alu.sv
 logic: venv
 	@mkdir -p build/logic
 	verilator --lint-only -Wall --top-module byte_top $(LOGIC_SV)
 	verilator --lint-only -Wall --top-module seq $(LOGIC_SV)
 	TMPDIR=/tmp yosys -q -l build/logic/read_slang.log -p 'read_slang $(LOGIC_SV) --top byte_top; hierarchy -check -top byte_top; proc; check -assert'
-	BYTEPOD_ALU_SV=$(abspath $(ALU)) $(PY) -c 'import sys; sys.path.insert(0, "$(ROOT)"); from logic import run; print(run.build())'
+	$(PY) -c 'import sys; sys.path.insert(0, "$(ROOT)"); from logic import run; print(run.build())'
 
 test: venv all
 	$(PY) -m pytest -q tests

@@ -31,7 +31,7 @@ It prints, as "name = number":
 
 No process corner bears on the RTL (the signoff entry says no_corners); it reads $SIGNOFF_NETLIST as a
 command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a simulation does not run
-or a figure is missing. The ALU is rtl/alu.sv, or the file that $BYTEPOD_ALU_SV names.
+or a figure is missing. Every build takes the sources of rtl/ (the ALU is rtl/alu.sv).
 """
 import json
 import os
@@ -72,9 +72,8 @@ def env(name):
 
 
 def sources():
-    alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
     srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rx_cdc",
-                                         "byte_top")] + [alu]
+                                         "byte_top", "alu")]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:
         sys.exit(f"logic_bench: missing sources: {', '.join(missing)}")

@@ -17,8 +17,8 @@ rtl/regs.sv's header; the walk does not depend on that list). It prints
 with a line "unknown: NAME bit K at T ps" for each such bit at its first unknown read, and exits non-zero
 when Icarus does not compile or run the bench, the run does not reach its end, or the bench made fewer
 reads than its timeline sets. No process corner bears on it (the signoff entry says no_corners); it
-reads $SIGNOFF_NETLIST as a command bench must and works in $SIGNOFF_DIR. The ALU is rtl/alu.sv, or
-the file $BYTEPOD_ALU_SV names.
+reads $SIGNOFF_NETLIST as a command bench must and works in $SIGNOFF_DIR. Its sources are those of
+rtl/ (the ALU is rtl/alu.sv).
 """
 import os
 import pathlib
@@ -28,7 +28,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-MODULES = ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rx_cdc", "byte_top")
+MODULES = ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rx_cdc", "byte_top", "alu")
 
 PORT_RE = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)\s*,?\s*(?://.*)?$")
 
@@ -157,8 +157,7 @@ def main():
     pathlib.Path(env("SIGNOFF_NETLIST")).read_text()   # the RTL takes no netlist; read as a command bench must
     work = pathlib.Path(env("SIGNOFF_DIR"))
     work.mkdir(parents=True, exist_ok=True)
-    alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
-    srcs = [RTL / f"{m}.sv" for m in MODULES] + [alu]
+    srcs = [RTL / f"{m}.sv" for m in MODULES]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:
         sys.exit(f"reset_test: missing sources: {', '.join(missing)}")

@@ -30,7 +30,6 @@ def run_copy(tmp_path, patch=None):
     netlist = tmp_path / "none.sp"
     netlist.write_text("* the RTL takes no netlist\n")
     env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
-    env.pop("BYTEPOD_ALU_SV", None)
     r = subprocess.run([sys.executable, str(tmp_path / "benches" / "reset_test.py")], capture_output=True,
                        text=True, env=env, timeout=600)
     return r.returncode, r.stdout + r.stderr
