@@ -11,7 +11,8 @@ Each build is one top level with the cases of one test module (tb/):
                                          ends on that phase's time-out error (5, 6, 7, 10, 11)
     seq_timeout  tb/test_seq_timeout.py  the watchdog shorter than a search (seq built with TIMEOUT_CYCLES =
                                          600): a search that runs as it should still ends on error 5
-    prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted
+    prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
+                                         (no load) at a PRBS31 state whose low 7 bits are 0: PRBS7 from the seed
     ser16to8     tb/test_ser.py          word order and TX latency
     des8to16     tb/test_des.py          alignment at the 16 word offsets and RX latency
     byte_top     tb/test_byte.py         registers, training through the registers, PRBS through the lanes,
@@ -56,7 +57,7 @@ BUILDS = [
       "seq_tt_cmp_offset", "seq_stuck_pu", "seq_stuck_pd", "seq_stuck_alu", "seq_stuck_trim_r",
       "seq_stuck_trim_f"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
-    ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31"]),
+    ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change"]),
     ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),
     ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency"]),
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
@@ -73,7 +74,7 @@ def env(name):
 
 def sources():
     alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
-    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rx_cdc",
+    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "rx_cdc",
                                          "byte_top")] + [alu]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:

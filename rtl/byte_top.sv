@@ -5,14 +5,15 @@
 //                   divider copy ph_d (the same state, its own register) ── ser16to8 / des8to16 `ph`
 //   regs ── per-channel settings (vref_code, dly_code, taps, drive, ODT) and control, status read-back
 //   seq (NCH = 9, LANES = 8, one alu for the channels in turn) ── ZQ searches, ALU step, trims of the 16 slicers
-//   lane l (0..7):  TX  tx_word[l] | prbs[l].out | training word ── ser16to8 ── d[l] (to the 8:1 tree)
+//   prbs: one generator for the eight lanes (lane l its sequence l bits late), a checker a lane
+//   lane l (0..7):  TX  tx_word[l] | the generator's lane l | training word ── ser16to8 ── d[l] (to the 8:1 tree)
 //                   RX  b[l] (from the 1:8 demultiplexer, on ck2_rx) ── rx_cdc (ck2_rx to clk2, all lanes)
-//                       ── des8to16 ── rx_word[l] ── prbs[l] checker
+//                       ── des8to16 ── rx_word[l] ── lane l's checker
 //   DQS (channel 8): its driver copy's slice enables and its delay code (the strobe pattern is the tree's).
 //
 // Clocks. clk1 is clk2 halved: the divider register ph toggles on clk2 and drives clk1 through the kept
 // buffer u_clk1_buf only (the generated clock's source is that buffer's output, not the register's).
-// The 223 data loads that need the word clock's phase in the clk2 domain (ser16to8, des8to16) take ph_d,
+// The data loads that need the word clock's phase in the clk2 domain (ser16to8, des8to16) take ph_d,
 // a second register that toggles with ph from the same reset. ck2_rx is the RX demultiplexers' 2 GHz
 // clock, derived from DQS: the same frequency as clk2 at a phase that moves with the channel, the
 // corner and the temperature. b[63:0] is launched on ck2_rx and crosses into clk2 in rx_cdc (a ring
@@ -21,16 +22,23 @@
 //
 // Timing for the flow: clk2 and ck2_rx are primary clocks (2 GHz each, no fixed phase between them);
 // clk1 is a generated clock, clk2 divided by 2, on the output pin of the one buffer cell inside
-// u_clk1_buf. Between ck2_rx and clk2 only u_rx_cdc crosses: its Gray write pointer into its first
+// u_clk1_buf. The TX words (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and
+// high: two clk2 periods (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1
+// rises), the hold on the launch's own edge. Between ck2_rx and clk2 only u_rx_cdc crosses: its Gray write pointer into its first
 // synchroniser stage, and its ring's entries into the clk2 registers of des8to16 (a maximum delay of one
 // clk2 period, no hold check; rtl/rx_cdc.sv). rst_n reaches only the reset synchronisers' asynchronous
 // pins; the synchronised resets are timed in their own domains.
 //
 // Resets. rst_n is asynchronous; each domain takes it through its own rst_sync (asserted at once,
-// released on the domain's second clock edge after rst_n rises): u_rst2 for clk2 (the divider, the
-// serializers, the deserializers, the crossing's read side), u_rst1 for clk1 (regs, seq, prbs, the
-// comparator synchronizers) and u_rst_rx for ck2_rx (the crossing's write side). clk1 stands still while
-// the clk2 domain is in reset, and u_rst1 releases on its second edge after that.
+// released on the domain's second clock edge after rst_n rises): u_rst2 for clk2, u_rst1 for clk1
+// (regs, seq, prbs, the comparator synchronizers) and u_rst_rx for ck2_rx (the crossing's write side).
+// In the clk2 domain u_rst2's release rel2_n drives no register itself: one more stage a region
+// (rtl/rst_stage.sv, asserted with rst_n, released one clk2 edge after rel2_n, on the same edge in every
+// copy) resets the divider (u_rst2_div), the crossing's read side (u_rst2_cdc) and each lane's ser16to8
+// and des8to16 (g_lane[l].u_rst). clk1 stands still while the clk2 domain
+// is in reset, and u_rst1 releases on its second edge after that. Only control state is reset: the
+// data-path registers (the PRBS state and words, ser16to8's held half, des8to16's window, comparisons and
+// candidate shift, the crossing's ring) take no reset and are loaded or flushed before use.
 //
 // The ZQ level takes zq_sel, zq_swap (its comparator's inputs exchanged, the second pass of each search), zq_code (the code under test on its replica) and pu_code (the trained
 // pull-up code, on the copy of the pull-up replica that the pull-down search is matched against).
@@ -40,9 +48,9 @@
 // Every output is 0 or a register's reset value from rst_n low until the first clock after its domain's
 // release (the reset test in Icarus checks that none is unknown, every half clk2 period).
 //
-// PRBS seeds. Lane l's generator takes the SEED register stepped l times through the mode's nonzero
-// states (seed masked to the mode's N bits, 0 taken as all ones, plus l, wrapping from 2^N - 1 to 1),
-// so the eight lanes start from eight distinct nonzero states in every mode.
+// PRBS. One generator (u_prbs, LANES = 8) serves the eight lanes: lane l sends its sequence l bits
+// late (rtl/prbs.sv), so the eight lanes send eight distinct streams in every mode, each the mode's
+// sequence; the SEED register is the generator's seed. Each lane has its own checker.
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: ck2_rx (the clock that
 // b comes on) and rx_slip (sticky: the crossing's read point came within one period of its write point,
@@ -87,15 +95,18 @@ module byte_top (
 );
   localparam logic [15:0] TRAIN = 16'hE4B1;
 
-  // ---- resets of the clk2 and ck2_rx domains
-  logic rst2_n, rst1_n, rst_rx_n;
-  rst_sync u_rst2 (.clk(clk2), .rst_n(rst_n), .rst_out_n(rst2_n));
+  // ---- resets of the clk2 and ck2_rx domains: clk2's synchroniser releases rel2_n, and one more stage
+  // a region (rst_stage) releases the divider, the crossing's read side and each lane on one edge
+  logic rel2_n, rst2_div_n, rst2_cdc_n, rst1_n, rst_rx_n;
+  rst_sync u_rst2 (.clk(clk2), .rst_n(rst_n), .rst_out_n(rel2_n));
+  rst_stage u_rst2_div (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_div_n));
+  rst_stage u_rst2_cdc (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_cdc_n));
   rst_sync u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rst_out_n(rst_rx_n));
 
   // ---- clocks: the word clock is clk2 halved, through a kept buffer; the data take their own copy.
   logic ph, ph_d;
-  always_ff @(posedge clk2 or negedge rst2_n) begin
-    if (!rst2_n) begin
+  always_ff @(posedge clk2 or negedge rst2_div_n) begin
+    if (!rst2_div_n) begin
       ph   <= 1'b0;
       ph_d <= 1'b0;
     end else begin
@@ -168,41 +179,32 @@ module byte_top (
   /* verilator lint_off UNUSEDSIGNAL */
   logic        rx_valid;  // the read point is trained: the benches read it, no register holds it
   /* verilator lint_on UNUSEDSIGNAL */
-  always_ff @(posedge clk2 or negedge rst2_n) begin
-    if (!rst2_n) align_q <= 1'b0;
+  always_ff @(posedge clk2 or negedge rst2_cdc_n) begin
+    if (!rst2_cdc_n) align_q <= 1'b0;
     else align_q <= align;
   end
   rx_cdc #(.W(64), .AW(3)) u_rx_cdc (
-      .ck_w(ck2_rx), .rst_w_n(rst_rx_n), .din(b), .ck_r(clk2), .rst_r_n(rst2_n),
+      .ck_w(ck2_rx), .rst_w_n(rst_rx_n), .din(b), .ck_r(clk2), .rst_r_n(rst2_cdc_n),
       .retrain(align && !align_q), .dout(b_x), .valid(rx_valid), .slip(rx_slip)
   );
 
-  // ---- lane seeds: the SEED register stepped l times through the mode's nonzero states
-  function automatic logic [30:0] lane_seed(input logic [30:0] sd, input logic [1:0] m, input logic [2:0] l);
-    logic [31:0] mask, v;
-    case (m)
-      2'd0:    mask = 32'h0000_007F;
-      2'd1:    mask = 32'h0000_7FFF;
-      default: mask = 32'h7FFF_FFFF;
-    endcase
-    v = {1'b0, sd} & mask;
-    if (v == 32'd0) v = mask;
-    v = v + 32'(l);
-    if (v > mask) v = v - mask;
-    return v[30:0];
-  endfunction
+  // ---- the PRBS: one generator for the eight lanes (lane l its sequence l bits late), a checker a lane
+  logic [127:0] gen_word;
+  prbs #(.LANES(8)) u_prbs (
+      .clk(clk1), .rst_n(rst1_n), .mode(prbs_mode), .seed(prbs_seed), .load(prbs_load), .out(gen_word),
+      .ck_chk(clk1), .rst_chk_n(rst1_n), .chk_mode(prbs_mode), .chk_load(prbs_load), .in(rx_word),
+      .lock(lock), .errors(errors)
+  );
 
-  // ---- the eight DQ lanes
+  // ---- the eight DQ lanes, each with its own last stage of the clk2 reset
   for (genvar l = 0; l < 8; l++) begin : g_lane
-    logic [15:0] gen_word, tx_sel;
-    prbs u_prbs (
-        .clk(clk1), .rst_n(rst1_n), .mode(prbs_mode), .seed(lane_seed(prbs_seed, prbs_mode, 3'(l))),
-        .load(prbs_load), .out(gen_word), .in(rx_word[16*l+:16]), .lock(lock[l]), .errors(errors[16*l+:16])
-    );
-    assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word : tx_word[16*l+:16]);
-    ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
+    logic [15:0] tx_sel;
+    logic        rst_lane_n;
+    rst_stage u_rst (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst_lane_n));
+    assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
+    ser16to8 u_ser (.clk2(clk2), .rst_n(rst_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
-        .clk2(clk2), .rst_n(rst2_n), .ph(ph_d), .b(b_x[8*l+:8]), .align(align),
+        .clk2(clk2), .rst_n(rst_lane_n), .ph(ph_d), .b(b_x[8*l+:8]), .align(align),
         .rx_word(rx_word[16*l+:16]), .aligned(aligned[l]), .shift(shifts[4*l+:4])
     );
   end

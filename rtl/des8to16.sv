@@ -75,26 +75,27 @@ module des8to16 #(
   logic [3:0]    cand;
   logic [HW-1:0] hits;
 
+  // data: the window, the registered comparisons and the candidate shift (read only once `hits` is
+  // nonzero, which sets it) take no reset
+  always_ff @(posedge clk2) begin
+    hit_q <= hit;
+    w0    <= b;
+    w1    <= w0;
+    w2    <= w1;
+    if (hit_ph && hunting && align && any_hit && !(hit_k == cand && hits != '0)) cand <= hit_k;
+  end
+
   always_ff @(posedge clk2 or negedge rst_n) begin
     if (!rst_n) begin
-      w0      <= 8'd0;
-      w1      <= 8'd0;
-      w2      <= 8'd0;
       rx_word <= 16'd0;
       aligned <= 1'b0;
       shift   <= 4'd0;
       align_d <= 1'b0;
       hunting <= 1'b0;
-      cand    <= 4'd0;
       hits    <= '0;
-      hit_q   <= 16'd0;
       hit_ph  <= 1'b0;
     end else begin
-      hit_q   <= hit;
       hit_ph  <= ph;
-      w0      <= b;
-      w1      <= w0;
-      w2      <= w1;
       align_d <= align;
       if (ph) rx_word <= word_at_shift;
       if (align && !align_d) begin
@@ -111,7 +112,6 @@ module des8to16 #(
             end
             hits <= hits + 1'b1;
           end else if (any_hit) begin
-            cand <= hit_k;
             hits <= HW'(1);
             if (ALIGN_HITS <= 1) begin
               shift   <= hit_k;

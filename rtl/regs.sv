@@ -1,6 +1,8 @@
-// regs: the byte's register block. A write takes effect on the clock edge with `we` high; rdata is the
-// register at `addr`, combinational (the bus samples it on the next edge). Unmapped addresses read 0 and
-// ignore writes. Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
+// regs: the byte's register block. A write takes effect on the clock edge with `we` high; rdata is
+// registered: each clock edge takes the register at `addr` into it, so a read sets `addr` before an edge
+// and samples rdata after it (the bus's read waits a clock). Unmapped addresses read 0 and ignore writes.
+// rdata's register gives the port a whole clock from addr to the edge and from the edge to the reader.
+// Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
 //
 // Channel modes: one design serves a long and a short channel, so the per-channel settings are held in
 // two banks, CHAN_LONG[c] (bank 0) and CHAN_SHORT[c] (bank 1), each with every field of every channel,
@@ -43,7 +45,7 @@
 //                         [24]       drive_sel  1   RW  0     long channel: 0 40 ohm driver, 1 60 ohm
 //                         [25]       odt_sel    1   RW  0     long channel: 0 60 ohm ODT, 1 40 ohm
 //   0x20+l ERR[l]         [15:0]     errors     16  R   0     PRBS bit errors of lane l since lock (saturating)
-//   0x28   SEED           [30:0]     prbs_seed  31  RW  0x7F  seed of the PRBS generators (lane l: byte_top steps it l times)
+//   0x28   SEED           [30:0]     prbs_seed  31  RW  0x7F  seed of the shared PRBS generator (lane l sends its sequence l bits late)
 //   0x29   SHIFT          [4l+3:4l]  shift      4   R   0     word alignment of lane l's deserializer (rtl/des8to16.sv)
 //   0x40+c CHAN_SHORT[c]  [5:0]      vref_code  6   RW  32    short channel: channel c's Vref DAC code
 //                         [13:8]     dly_code   6   RW  0     short channel: channel c's DQS delay code
@@ -170,24 +172,30 @@ module regs #(
     end
   end
 
+  logic [31:0] rd;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rdata <= 32'd0;
+    else rdata <= rd;
+  end
+
   always_comb begin
-    rdata = 32'd0;
+    rd = 32'd0;
     case (addr)
-      A_CTRL:   rdata = {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0};
-      A_STATUS: rdata = {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy};
-      A_ZQ:     rdata = {17'd0, pd_code, 1'b0, pu_code};
-      A_LINK:   rdata = {16'd0, 8'(aligned), 8'(lock)};
-      A_MODE:   rdata = {31'd0, chan_mode};
-      A_SEED:   rdata = {1'b0, prbs_seed};
-      A_SHIFT:  rdata = 32'(shifts);
+      A_CTRL:   rd = {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0};
+      A_STATUS: rd = {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy};
+      A_ZQ:     rd = {17'd0, pd_code, 1'b0, pu_code};
+      A_LINK:   rd = {16'd0, 8'(aligned), 8'(lock)};
+      A_MODE:   rd = {31'd0, chan_mode};
+      A_SEED:   rd = {1'b0, prbs_seed};
+      A_SHIFT:  rd = 32'(shifts);
       default: begin
         for (int l = 0; l < int'(LANES); l++) begin
-          if (addr == A_TRIM + 8'(l)) rdata = {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]};
-          if (addr == A_ERR + 8'(l))  rdata = {16'd0, errors[16*l+:16]};
+          if (addr == A_TRIM + 8'(l)) rd = {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]};
+          if (addr == A_ERR + 8'(l))  rd = {16'd0, errors[16*l+:16]};
         end
         for (int c = 0; c < int'(NCH); c++) begin
-          if (addr == A_CHAN_LONG + 8'(c))  rdata = word_of(bank_long[EW*c+:EW]);
-          if (addr == A_CHAN_SHORT + 8'(c)) rdata = word_of(bank_short[EW*c+:EW]);
+          if (addr == A_CHAN_LONG + 8'(c))  rd = word_of(bank_long[EW*c+:EW]);
+          if (addr == A_CHAN_SHORT + 8'(c)) rd = word_of(bank_short[EW*c+:EW]);
         end
       end
     endcase

@@ -254,13 +254,18 @@ async def byte_prbs_loopback(dut):
 TAPS = {0: (7, 6), 1: (15, 14), 2: (31, 28)}
 
 
-def lane_seed(seed, mode, lane):
-    """Lane `lane`'s start state as rtl/byte_top.sv gives it: the seed masked to the mode's N bits
-    (0 taken as all ones), plus `lane`, wrapping from 2^N - 1 to 1."""
+def gen_seed(seed, mode):
+    """The shared generator's start state as rtl/prbs.sv loads it: the seed masked to the mode's N bits,
+    0 taken as all ones."""
     mask = (1 << TAPS[mode][0]) - 1
-    v = (seed & mask) or mask
-    v += lane
-    return v - mask if v > mask else v
+    return (seed & mask) or mask
+
+
+def lane_start(seed, mode, lane):
+    """Lane `lane`'s first bits after a load (rtl/prbs.sv): the shared sequence `lane` bits late, so the
+    seed's bits a[-lane] .. a[-1] (state bits lane-1 .. 0), then the sequence from the seed."""
+    s = gen_seed(seed, mode)
+    return [(s >> (lane - 1 - i)) & 1 for i in range(lane)]
 
 
 def prbs_bits(mode, state, nbits):
@@ -286,11 +291,13 @@ def find(seq, sub):
 @cocotb.test()
 async def byte_prbs_seeds(dut):
     """In each mode and at seeds that wrap (the default 0x7F, 0, all ones) and one that does not: lane l
-    sends the pattern from its own seed (found in its d stream), each lane's stream obeys its mode's
-    recurrence, and no two lanes send the same bits."""
+    sends the shared sequence l bits late (its first bits the seed's own, then the sequence from the
+    seed: found in its d stream), each lane's stream obeys its mode's recurrence, and no two lanes send
+    the same bits."""
     c = Case("byte_prbs_seeds")
     await reset(dut)
-    assert lane_seed(0x7F, 0, 1) == 1 and lane_seed(0x7F, 1, 1) == 0x80 and lane_seed(0, 2, 0) == (1 << 31) - 1
+    assert lane_start(0x7F, 0, 3) == [1, 1, 1] and lane_start(0x5, 0, 3) == [1, 0, 1]
+    assert gen_seed(0, 2) == (1 << 31) - 1 and gen_seed(0x2A5B, 0) == 0x5B
     for mode in (0, 1, 2):
         n, m = TAPS[mode]
         for seed in (0x7F, 0x0, 0x7FFF_FFFF, 0x2A5B):
@@ -312,9 +319,9 @@ async def byte_prbs_seeds(dut):
                 await ClockCycles(dut.clk2, 1)
             tag = f"mode {mode} seed {seed:#x}"
             for l in range(LANES):
-                want = prbs_bits(mode, lane_seed(seed, mode, l), 64)
+                want = lane_start(seed, mode, l) + prbs_bits(mode, gen_seed(seed, mode), 64)
                 at = find(streams[l], want)
-                c.check(f"{tag}: lane {l} sends the pattern from its seed {lane_seed(seed, mode, l):#x}",
+                c.check(f"{tag}: lane {l} sends the sequence from the seed {gen_seed(seed, mode):#x}, {l} bits late",
                         at is not None, "")
                 if at is not None:
                     tail = streams[l][at:]

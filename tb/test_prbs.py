@@ -1,13 +1,15 @@
-"""cocotb cases of rtl/prbs.sv: for PRBS7, PRBS15 and PRBS31, the generator's words against the
-recurrence a[n] = a[n-N] XOR a[n-M] computed here (and PRBS7 against the lane bench's prbs7), the
-checker's lock on the generator's words looped back, bits planted in error counted once each, and the
-count's saturation held by a long burst."""
+"""cocotb cases of rtl/prbs.sv (one lane, LANES = 1; generator and checker on one clock): for PRBS7,
+PRBS15 and PRBS31, the generator's words against the recurrence a[n] = a[n-N] XOR a[n-M] computed here
+(and PRBS7 against the lane bench's prbs7), the checker's lock on the generator's words looped back, bits
+planted in error counted once each; and a change of mode with no load, from PRBS31 to PRBS7 at a state
+whose low 7 bits are zero (a state that, cut to PRBS7's 7 bits and kept, sends zeros for ever): the
+generator reloads its seed and sends PRBS7 from it."""
 import pathlib
 import sys
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, Edge, FallingEdge, RisingEdge
 
 from record import Case
 
@@ -34,22 +36,41 @@ def word_bits(w):
     return [(w >> k) & 1 for k in range(16)]
 
 
+async def start(dut, mode, seed):
+    """Both clocks from one clock (the generator's clk and the checker's ck_chk), reset, and the inputs."""
+    Clock(dut.clk, 1000, unit="ps").start()
+    cocotb.start_soon(follow(dut))
+    dut.rst_n.value = 0
+    dut.rst_chk_n.value = 0
+    dut.mode.value = mode
+    dut.chk_mode.value = mode
+    dut.seed.value = seed
+    dut.load.value = 0
+    dut.chk_load.value = 0
+    getattr(dut, "in").value = 0
+    await ClockCycles(dut.clk, 2)
+    dut.rst_n.value = 1
+    dut.rst_chk_n.value = 1
+
+
+async def follow(dut):
+    """ck_chk as a copy of clk (the same edges)."""
+    while True:
+        await Edge(dut.clk)
+        dut.ck_chk.value = dut.clk.value
+
+
 async def one_mode(dut, mode, seed, planted):
     name = {0: "prbs7", 1: "prbs15", 2: "prbs31"}[mode]
     c = Case(f"prbs_{name}")
-    Clock(dut.clk, 1000, unit="ps").start()
-    dut.rst_n.value = 0
-    dut.mode.value = mode
-    dut.seed.value = seed
-    dut.load.value = 0
+    await start(dut, mode, seed)
     din = getattr(dut, "in")   # `in` is a Python keyword
-    din.value = 0
-    await ClockCycles(dut.clk, 2)
-    dut.rst_n.value = 1
     await RisingEdge(dut.clk)
     dut.load.value = 1
+    dut.chk_load.value = 1
     await RisingEdge(dut.clk)
     dut.load.value = 0
+    dut.chk_load.value = 0
     # Collect the generator's words and loop each back on the next clock, flipping the planted bits.
     words = []
     lock_at = None
@@ -96,3 +117,55 @@ async def prbs_prbs15(dut):
 @cocotb.test()
 async def prbs_prbs31(dut):
     await one_mode(dut, 2, 0x2468ACE, [(40, [1]), (55, [2, 9]), (70, [14])])
+
+
+def state_after(mode, seed, nwords):
+    """The generator's state (rtl/prbs.sv's convention) after nwords words from `seed`."""
+    n, m = TAPS[mode]
+    mask = (1 << n) - 1
+    s = seed & mask
+    for _ in range(16 * nwords):
+        f = ((s >> (n - 1)) ^ (s >> (m - 1))) & 1
+        s = ((s << 1) | f) & mask
+    return s
+
+
+@cocotb.test()
+async def prbs_mode_change(dut):
+    """PRBS31 from a seed; the mode is written to PRBS7 (no load) at the edge after K words, with K chosen
+    so that the state the PRBS7 network would first take, K + 1 words from the seed (the network follows
+    the generator's copy of the mode, a clock after the write), has its low 7 bits 0. The words after
+    the change must be PRBS7 from the seed's 7 bits (0x2468ACE & 0x7F = 0x4E), never zeros."""
+    c = Case("prbs_mode_change")
+    seed = 0x2468ACE
+    k = next(w for w in range(1, 4000) if state_after(2, seed, w + 1) & 0x7F == 0)
+    c.check("a PRBS31 state with its low 7 bits zero found", state_after(2, seed, k + 1) & 0x7F == 0 and
+            state_after(2, seed, k + 1) != 0, f"after {k + 1} words: {state_after(2, seed, k + 1):#x}")
+    await start(dut, 2, seed)
+    await RisingEdge(dut.clk)
+    dut.load.value = 1
+    await RisingEdge(dut.clk)
+    dut.load.value = 0
+    # the state after the load's edge is the seed; after k more edges it is state_after(2, seed, k).
+    words31 = []
+    for _ in range(k):
+        await FallingEdge(dut.clk)
+        words31.append(int(dut.out.value))
+        await RisingEdge(dut.clk)
+    # now the state is state_after(2, seed, k): change the mode for the next edge
+    await FallingEdge(dut.clk)
+    dut.mode.value = 0
+    dut.chk_mode.value = 0
+    words7 = []
+    for _ in range(40):
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        words7.append(int(dut.out.value))
+    bits31 = [b for w in words31[1:] for b in word_bits(w)]
+    c.check("PRBS31 before the change", bits31 == reference(2, seed, len(bits31)), "")
+    # the change's edge reloads (out 0 on it); the words after it are PRBS7 from the seed
+    bits7 = [b for w in words7[1:] for b in word_bits(w)]
+    c.check("the word on the change's edge is the reload's 0", words7[0] == 0, f"{words7[0]:#06x}")
+    c.check("PRBS7 from the seed after the change, not zeros", bits7 == reference(0, seed, len(bits7)) and
+            any(bits7), f"first words {[hex(w) for w in words7[:4]]}")
+    c.end()

@@ -1,5 +1,5 @@
-"""Known answers for the helpers of the byte's cocotb cases (tb/test_byte.py): the lanes' PRBS seeds as
-rtl/byte_top.sv gives them, the generator's bits, the search of a word list; and the reset test's
+"""Known answers for the helpers of the byte's cocotb cases (tb/test_byte.py): the lanes' PRBS starts as
+rtl/prbs.sv gives them, the generator's bits, the search of a word list; and the reset test's
 timeline (benches/reset_test.py). No simulator is run."""
 import pathlib
 import random
@@ -13,21 +13,31 @@ import reset_test as rt  # noqa: E402
 import test_byte as tbyte  # noqa: E402
 
 
-def test_lane_seeds_default_and_wraps():
-    # the default seed 0x7F: PRBS7 wraps at once (lane 1 is 1, not 0x80 masked to 0 and taken as 0x7F)
-    assert [tbyte.lane_seed(0x7F, 0, l) for l in range(8)] == [0x7F, 1, 2, 3, 4, 5, 6, 7]
-    assert [tbyte.lane_seed(0x7F, 1, l) for l in range(8)] == list(range(0x7F, 0x87))
-    assert tbyte.lane_seed(0, 2, 0) == (1 << 31) - 1 and tbyte.lane_seed(0, 2, 1) == 1
-    assert tbyte.lane_seed(0x7FFE, 1, 1) == 0x7FFF and tbyte.lane_seed(0x7FFE, 1, 2) == 1
+def test_gen_seed_masks_and_takes_zero_as_all_ones():
+    assert tbyte.gen_seed(0x7F, 0) == 0x7F and tbyte.gen_seed(0x80, 0) == 0x7F     # 0x80 masked to 0
+    assert tbyte.gen_seed(0x1_2345, 1) == 0x2345 and tbyte.gen_seed(0, 2) == (1 << 31) - 1
 
 
-def test_lane_seeds_distinct_nonzero_in_every_mode():
+def test_lane_start_is_the_seed_bits_newest_last():
+    # seed 0b0000101 in PRBS7: a[-1] = 1, a[-2] = 0, a[-3] = 1, a[-4] = 0; lane 4 starts a[-4] .. a[-1]
+    assert tbyte.lane_start(0x05, 0, 4) == [0, 1, 0, 1]
+    assert tbyte.lane_start(0x06, 0, 2) == [1, 0] and tbyte.lane_start(0x06, 0, 0) == []
+
+
+def test_lane_streams_are_the_shared_one_late_and_distinct():
     rng = random.Random(4)
     for mode, (n, _) in tbyte.TAPS.items():
-        mask = (1 << n) - 1
-        for seed in [0, 0x7F, mask, (1 << 31) - 1] + [rng.randrange(1 << 31) for _ in range(50)]:
-            s = [tbyte.lane_seed(seed, mode, l) for l in range(8)]
-            assert len(set(s)) == 8 and all(0 < v <= mask for v in s), (mode, hex(seed), s)
+        for seed in [0, 0x7F, (1 << n) - 1, (1 << 31) - 1] + [rng.randrange(1 << 31) for _ in range(20)]:
+            s = tbyte.gen_seed(seed, mode)
+            base = tbyte.prbs_bits(mode, s, 300)
+            streams = [tbyte.lane_start(seed, mode, l) + base for l in range(8)]
+            for l in range(1, 8):
+                assert streams[l][l:l + 200] == base[:200]
+            # the recurrence holds across the seed's bits: each lane is the sequence from its own start
+            for st in streams:
+                m = tbyte.TAPS[mode][1]
+                assert all(st[k] == st[k - n] ^ st[k - m] for k in range(n, 250)), (mode, hex(seed))
+            assert len({tuple(st[7:7 + 128]) for st in streams}) == 8
 
 
 def test_prbs_bits_against_the_lane_bench():

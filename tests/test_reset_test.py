@@ -1,7 +1,8 @@
 """The reset test (benches/reset_test.py) run in Icarus on copies of rtl/: the RTL as it stands reads no
-unknown output, and the planted fault tests/faults/reset_ser_high_unreset.patch (the reset of
-ser16to8's held high half removed: d unknown for one clk2 period after the clk2 domain's release) makes
-it report the 64 bits of d, at a read after the release, and nothing else."""
+unknown output, and the planted fault tests/faults/reset_rdata_unreset.patch (the reset of the register
+block's read-back register rdata removed: rdata unknown through reset, since the word clock stands still
+then, until the first word-clock edge after the release) makes it report the 32 bits of rdata, first at
+the read in reset, and nothing else."""
 import os
 import pathlib
 import re
@@ -12,7 +13,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PATCH = ROOT / "tests" / "faults" / "reset_ser_high_unreset.patch"
+PATCH = ROOT / "tests" / "faults" / "reset_rdata_unreset.patch"
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus (iverilog)")
 
@@ -53,11 +54,11 @@ def test_reset_test_catches_planted_unknown(tmp_path):
     assert PATCH.read_text().startswith("Deliberate test bug")
     rc, out = run_copy(tmp_path, PATCH)
     assert rc == 0, out[-2000:]
-    assert unknown_outputs(out) == 64, out[-3000:]
+    assert unknown_outputs(out) == 32, out[-3000:]
     hits = re.findall(r"^unknown: (\w+) bit (\d+) at (\d+) ps$", out, re.M)
-    assert {n for n, _, _ in hits} == {"d"} and {int(b) for _, b, _ in hits} == set(range(64))
-    # first seen after the release (21 ns), within the clk2 domain's first periods out of reset
-    assert all(21000 < int(t) < 24000 for _, _, t in hits), hits[:4]
+    assert {n for n, _, _ in hits} == {"rdata"} and {int(b) for _, b, _ in hits} == set(range(32))
+    # first seen at the read in reset (18 ns)
+    assert all(int(t) == 18000 for _, _, t in hits), hits[:4]
 
 
 def test_reset_test_fails_without_its_sources(tmp_path):
