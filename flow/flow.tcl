@@ -16,7 +16,8 @@
 #   hold_slack_fast_ns, cells, flow_wall_min, flow_cpu_min   the parts and the run's cost
 # A flow that fails, a report that is missing or a line it cannot read ends the bench with a non-zero
 # exit and no figure. BYTEPOD_RTL names another folder of the logic's sources (default: rtl/);
-# BYTEPOD_FLOW_CORES the threads the flow may take (default 4: CI runs it beside the other benches).
+# BYTEPOD_FLOW_CORES the threads the flow may take (default 2: CI runs it beside some 30 other bench runs
+# on 8 cores, where its CPU time counts more than its wall time; 4 at most).
 
 set ::flow_root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -134,7 +135,7 @@ proc main {} {
   set flow_home [need_env FLOW_HOME]
   set work [file join [file normalize [need_env SIGNOFF_DIR]] orfs]
   set rtl [file normalize [expr {[info exists ::env(BYTEPOD_RTL)] ? $::env(BYTEPOD_RTL) : "$root/rtl"}]]
-  set cores [expr {[info exists ::env(BYTEPOD_FLOW_CORES)] ? $::env(BYTEPOD_FLOW_CORES) : 4}]
+  set cores [expr {[info exists ::env(BYTEPOD_FLOW_CORES)] ? $::env(BYTEPOD_FLOW_CORES) : 2}]
   foreach tool {make openroad yosys /usr/bin/time} {
     if {[auto_execok $tool] eq ""} {
       fail "$tool is not on this machine"
