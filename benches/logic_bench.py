@@ -14,21 +14,33 @@ Each build is one top level with the cases of one test module (tb/):
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
                                          (no load) at a PRBS31 state whose low 7 bits are 0: PRBS7 from the seed
     ser16to8     tb/test_ser.py          word order and TX latency
-    des8to16     tb/test_des.py          alignment at the 16 word offsets and RX latency
+    des8to16     tb/test_des.py          alignment at the 16 word offsets and the latency; the alignment's
+                                         time-out on words with no training word
     byte_top     tb/test_byte.py         registers, training through the registers, PRBS through the lanes,
-                                         the lanes' PRBS seeds, the RX crossing with ck2_rx 400 ppm off clk2
+                                         the lanes' PRBS streams, the RX path at eight static phases of
+                                         ck2_rx against clk2 over a whole word (0 to 875 ps) and with a
+                                         bounded drift (250 ps either way, a sine of 1000 RX word clocks,
+                                         no frequency offset: the strobe is mesochronous), the alignment and
+                                         lock time-outs, and a strobe that never runs (rx_slip)
 
 It prints, as "name = number":
     failures            checks that failed, plus cases that ended without recording a failed check
                         (a crash) and cases that did not run at all
     cases               cases that ran
-    tx_latency_words    word clocks from a word at ser16to8's input to its first half on d (rounded up)
-    rx_latency_words    word clocks (rounded up) from the rising edge of ck2_rx that launches the b word
-                        carrying a word's first bit to the clk2 edge at which byte_top's rx_word takes the
-                        word (a falling edge of clk1; the word clock reads it half a word clock later):
-                        through the RX crossing (rtl/rx_cdc.sv) and des8to16, the
-                        worst over every word of the eight lanes (bit offsets 0, 3, 5, 7, 8, 11, 13, 15) while ck2_rx runs
-                        400 ppm fast and 400 ppm slow of clk2 (tb/test_byte.py, byte_rx_sweep_*)
+    tx_latency_words    word clocks from a word at ser16to8's input to its first half on d (rounded up):
+                        from the clk2 edge that launches the word (a rising edge of clk1) to the clk2 edge
+                        at which d takes its low half
+    rx_latency_words    word clocks (rounded up) that the logic adds from the b word that completes a word
+                        at des8to16's input to rx_word, timed as TX is: from the rising edge of ck2_rx that
+                        launches the b word holding the word's last bit to the ck2_rx edge at which rx_word
+                        takes the word (a falling edge of the RX word clock ck1_rx, which the controller's
+                        read FIFO reads half a word clock later); counted in ck2_rx edges of 500 ps, the
+                        worst over every word of the eight lanes (bit offsets 0, 3, 5, 7, 8, 11, 13, 15)
+                        at every static phase and in the drift case (tb/test_byte.py, byte_rx_phases and
+                        byte_rx_drift)
+    rx_latency_ps       the same, in ps (edges x 500 ps)
+    rx_latency_first_ps the same from the rising edge of ck2_rx that launches the b word holding the word's
+                        first bit
 
 No process corner bears on the RTL (the signoff entry says no_corners); it reads $SIGNOFF_NETLIST as a
 command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a simulation does not run
@@ -59,9 +71,10 @@ BUILDS = [
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change"]),
     ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),
-    ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency"]),
+    ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency", "des8to16_align_timeout"]),
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
-                                           "byte_prbs_seeds", "byte_rx_sweep_fast", "byte_rx_sweep_slow"]),
+                                           "byte_prbs_seeds", "byte_rx_phases", "byte_rx_drift",
+                                           "byte_watchdogs", "byte_strobe_stopped"]),
 ]
 
 
@@ -74,7 +87,7 @@ def env(name):
 
 def sources():
     alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
-    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "rx_cdc",
+    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "snap_cdc",
                                          "byte_top")] + [alu]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:
@@ -179,7 +192,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(ran)}")
     missing = False
-    for fig in ("tx_latency_words", "rx_latency_words"):
+    for fig in ("tx_latency_words", "rx_latency_words", "rx_latency_ps", "rx_latency_first_ps"):
         vals = figures.get(fig)
         if not vals:
             print(f"logic bench: no {fig} was measured")

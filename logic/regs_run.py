@@ -80,6 +80,7 @@ int main(int argc, char** argv) {
     top->busy = 0; top->done = 0; top->error = 0; top->phase = 0; top->lane = 0;
     top->pu_code = 0; top->pd_code = 0; top->trim_r = 0; top->trim_f = 0;
     top->lock = 0; top->aligned = 0; top->errors = 0; top->shifts = 0;
+    top->align_tmo = 0; top->lock_tmo = 0; top->rx_slip = 0;
     top->clk = 0; top->we = 0; top->addr = 0; top->wdata = 0; top->rst_n = 1; top->eval();
     char line[256];
     while (std::fgets(line, sizeof line, stdin)) {

@@ -2,43 +2,57 @@
 // benches, not in rtl/).
 //
 //   clk2 (2 GHz) ── divider ph ── u_clk1_buf (clk_buf) ── clk1, the 1 GHz word clock
-//                   divider copy ph_d (the same state, its own register) ── ser16to8 / des8to16 `ph`
+//                   divider copy ph_d (the same state, its own register) ── ser16to8 `ph`
+//   ck2_rx (2 GHz, from DQS) ── divider rph ── u_ck1_rx_buf (clk_buf) ── ck1_rx, the RX word clock (a port)
+//                   divider copy rph_d ── des8to16 `ph`
 //   regs ── per-channel settings (vref_code, dly_code, taps, drive, ODT) and control, status read-back
 //   seq (NCH = 9, LANES = 8, one alu for the channels in turn) ── ZQ searches, ALU step, trims of the 16 slicers
-//   prbs: one generator for the eight lanes (lane l its sequence l bits late), a checker a lane
+//   prbs: one generator (clk1) for the eight lanes (lane l its sequence l bits late), a checker a lane (ck1_rx)
 //   lane l (0..7):  TX  tx_word[l] | the generator's lane l | training word ── ser16to8 ── d[l] (to the 8:1 tree)
-//                   RX  b[l] (from the 1:8 demultiplexer, on ck2_rx) ── rx_cdc (ck2_rx to clk2, all lanes)
-//                       ── des8to16 ── rx_word[l] ── lane l's checker
+//                   RX  b[l] (from the 1:8 demultiplexer, on ck2_rx) ── des8to16 ── rx_word[l] (on ck1_rx)
+//                       ── lane l's checker
+//   u_rx_stat (snap_cdc): the RX word domain's status (lock, errors, alignment, shifts, time-outs) into clk1
 //   DQS (channel 8): its driver copy's slice enables and its delay code (the strobe pattern is the tree's).
 //
 // Clocks. clk1 is clk2 halved: the divider register ph toggles on clk2 and drives clk1 through the kept
 // buffer u_clk1_buf only (the generated clock's source is that buffer's output, not the register's).
-// The data loads that need the word clock's phase in the clk2 domain (ser16to8, des8to16) take ph_d,
-// a second register that toggles with ph from the same reset. ck2_rx is the RX demultiplexers' 2 GHz
-// clock, derived from DQS: the same frequency as clk2 at a phase that moves with the channel, the
-// corner and the temperature. b[63:0] is launched on ck2_rx and crosses into clk2 in rx_cdc (a ring
-// written on ck2_rx, read on clk2 at a trained read point; rtl/rx_cdc.sv gives its margin). A rising
-// edge of `align` trains the read point again (and clears rx_slip) before the deserializers' search.
+// The data loads that need the word clock's phase in the clk2 domain (ser16to8) take ph_d, a second
+// register that toggles with ph from the same reset. ck2_rx is the RX demultiplexers' 2 GHz clock,
+// derived from DQS: the same frequency as clk2 (mesochronous: a phase that drifts, bounded, with the
+// channel, the corner and the temperature, and no frequency offset). The RX side has a word clock of its
+// own, ck1_rx, ck2_rx halved in the same way (rph, the kept buffer u_ck1_rx_buf, the data copy rph_d),
+// given out as a port beside rx_word: the controller's read FIFO takes the words on it, as a memory PHY's
+// read data is handed over. b is taken on ck2_rx, rx_word is launched on the ck2_rx edges where ck1_rx
+// falls (rtl/des8to16.sv) and read on ck1_rx's rising edges, half a word clock later; the PRBS checkers
+// and the alignment search are on ck1_rx. Nothing crosses between the RX clocks and clk2 / clk1 but:
+// the RX status into clk1 (u_rx_stat, a handshake of whole words, rtl/snap_cdc.sv), and align,
+// prbs_mode and a toggle of prbs_load into ck1_rx through two flip-flops each (align_s, mode_s, load_s).
 //
 // Timing for the flow: clk2 and ck2_rx are primary clocks (2 GHz each, no fixed phase between them);
 // clk1 is a generated clock, clk2 divided by 2, on the output pin of the one buffer cell inside
-// u_clk1_buf. The TX words (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and
-// high: two clk2 periods (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1
-// rises), the hold on the launch's own edge. Between ck2_rx and clk2 only u_rx_cdc crosses: its Gray write pointer into its first
-// synchroniser stage, and its ring's entries into the clk2 registers of des8to16 (a maximum delay of one
-// clk2 period, no hold check; rtl/rx_cdc.sv). rst_n reaches only the reset synchronisers' asynchronous
-// pins; the synchronised resets are timed in their own domains.
+// u_clk1_buf; ck1_rx likewise, ck2_rx divided by 2, on the buffer cell inside u_ck1_rx_buf. The TX words
+// (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and high: two clk2 periods
+// (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1 rises), the hold on the
+// launch's own edge. g_lane[*].u_des's rx_word and hit_q (ck2_rx, loaded only on the edges with
+// rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
+// (half a word clock), the hold against the next load, one ck2_rx period later than the clocks alone
+// give. Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1
+// and ack_s1, align_s[0], mode_s1, load_s[0]) and u_rx_stat's hold into dout: a maximum delay of one
+// clk2 period, no hold check. rst_n reaches only the reset synchronisers' and the reset stages'
+// asynchronous pins; the synchronised resets are timed in their own domains.
 //
 // Resets. rst_n is asynchronous; each domain takes it through its own rst_sync (asserted at once,
 // released on the domain's second clock edge after rst_n rises): u_rst2 for clk2, u_rst1 for clk1
-// (regs, seq, prbs, the comparator synchronizers) and u_rst_rx for ck2_rx (the crossing's write side).
-// In the clk2 domain u_rst2's release rel2_n drives no register itself: one more stage a region
-// (rtl/rst_stage.sv, asserted with rst_n, released one clk2 edge after rel2_n, on the same edge in every
-// copy) resets the divider (u_rst2_div), the crossing's read side (u_rst2_cdc) and each lane's ser16to8
-// and des8to16 (g_lane[l].u_rst). clk1 stands still while the clk2 domain
-// is in reset, and u_rst1 releases on its second edge after that. Only control state is reset: the
-// data-path registers (the PRBS state and words, ser16to8's held half, des8to16's window, comparisons and
-// candidate shift, the crossing's ring) take no reset and are loaded or flushed before use.
+// (regs, seq, the PRBS generator, the comparator synchronizers, u_rx_stat's destination), u_rst_rx for
+// ck2_rx and u_rst_w for ck1_rx (the alignment search, the PRBS checkers, the control synchronisers,
+// u_rx_stat's source). In the clk2 and ck2_rx domains the synchroniser's release drives no register
+// itself: one more stage a region (rtl/rst_stage.sv, asserted with rst_n, released one edge after the
+// synchroniser, on the same edge in every copy) resets the divider (u_rst2_div, u_rst_rx_div) and each
+// lane's ser16to8 (g_lane[l].u_rst2) or rx_word (g_lane[l].u_rst_rx). clk1 stands still while the clk2
+// domain is in reset, and ck1_rx while the ck2_rx domain is; u_rst1 and u_rst_w release on their second
+// edge after that. Only control state is reset: the data-path registers (the PRBS state and words,
+// ser16to8's held half, des8to16's window, pre, comparisons and candidate shift, the checkers' state,
+// input and error bits, u_rx_stat's hold) take no reset and are loaded or flushed before use.
 //
 // The ZQ level takes zq_sel, zq_swap (its comparator's inputs exchanged, the second pass of each search), zq_code (the code under test on its replica) and pu_code (the trained
 // pull-up code, on the copy of the pull-up replica that the pull-down search is matched against).
@@ -52,9 +66,14 @@
 // late (rtl/prbs.sv), so the eight lanes send eight distinct streams in every mode, each the mode's
 // sequence; the SEED register is the generator's seed. Each lane has its own checker.
 //
+// Watchdogs: each lane's alignment search (align_timeout, rtl/des8to16.sv) and PRBS lock after a load
+// (lock_timeout, rtl/prbs.sv) have a time-out, read in RXSTAT; a strobe that stops or never runs (ck2_rx
+// still, or the RX domain held in reset) stalls u_rx_stat's handshake: after RX_STALL clk1 clocks with no
+// answer rx_slip goes high (sticky; cleared by reset or a rising edge of align), read in RXSTAT too.
+//
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: ck2_rx (the clock that
-// b comes on) and rx_slip (sticky: the crossing's read point came within one period of its write point,
-// or the strobe stopped; cleared by reset or a rising edge of align).
+// b comes on), ck1_rx (the RX word clock that rx_word is read on) and rx_slip (sticky, on clk1: the RX
+// word clock stopped or never ran).
 module byte_top (
     input  logic           clk2,
     input  logic           rst_n,
@@ -67,9 +86,10 @@ module byte_top (
     // TX: user words (clk1) and the 8:1 trees' inputs (clk2)
     input  logic [127:0]   tx_word,
     output logic [63:0]    d,
-    // RX: the demultiplexers' clock and outputs (ck2_rx) and the received words (read on clk1)
+    // RX: the demultiplexers' clock and outputs (ck2_rx), the RX word clock and the received words (read on ck1_rx)
     input  logic           ck2_rx,
     input  logic [63:0]    b,
+    output logic           ck1_rx,
     output logic [127:0]   rx_word,
     output logic           rx_slip,
     // ZQ level
@@ -94,17 +114,19 @@ module byte_top (
     output logic [53:0]    dly_code
 );
   localparam logic [15:0] TRAIN = 16'hE4B1;
+  localparam int unsigned RX_STALL = 64;   // clk1 clocks with no RX status before rx_slip
 
-  // ---- resets of the clk2 and ck2_rx domains: clk2's synchroniser releases rel2_n, and one more stage
-  // a region (rst_stage) releases the divider, the crossing's read side and each lane on one edge
-  logic rel2_n, rst2_div_n, rst2_cdc_n, rst1_n, rst_rx_n;
+  // ---- resets of the clk2 and ck2_rx domains: each synchroniser's release drives one more stage a
+  // region (rst_stage): the divider and each lane, all released on one edge
+  logic rel2_n, rst2_div_n, rst1_n, rel_rx_n, rst_rx_div_n, rst_w_n;
   rst_sync u_rst2 (.clk(clk2), .rst_n(rst_n), .rst_out_n(rel2_n));
   rst_stage u_rst2_div (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_div_n));
-  rst_stage u_rst2_cdc (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_cdc_n));
-  rst_sync u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rst_out_n(rst_rx_n));
+  rst_sync u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rst_out_n(rel_rx_n));
+  rst_stage u_rst_rx_div (.clk(ck2_rx), .rst_n(rst_n), .rel_n(rel_rx_n), .rst_out_n(rst_rx_div_n));
 
-  // ---- clocks: the word clock is clk2 halved, through a kept buffer; the data take their own copy.
-  logic ph, ph_d;
+  // ---- clocks: each word clock is its 2 GHz clock halved, through a kept buffer; the data take their
+  // own copy of the divider
+  logic ph, ph_d, rph, rph_d;
   always_ff @(posedge clk2 or negedge rst2_div_n) begin
     if (!rst2_div_n) begin
       ph   <= 1'b0;
@@ -115,9 +137,20 @@ module byte_top (
     end
   end
   clk_buf u_clk1_buf (.a(ph), .z(clk1));
+  always_ff @(posedge ck2_rx or negedge rst_rx_div_n) begin
+    if (!rst_rx_div_n) begin
+      rph   <= 1'b0;
+      rph_d <= 1'b0;
+    end else begin
+      rph   <= ~rph;
+      rph_d <= ~rph_d;
+    end
+  end
+  clk_buf u_ck1_rx_buf (.a(rph), .z(ck1_rx));
 
-  // ---- reset of the clk1 domain
+  // ---- resets of the word clocks' domains
   rst_sync u_rst1 (.clk(clk1), .rst_n(rst_n), .rst_out_n(rst1_n));
+  rst_sync u_rst_w (.clk(ck1_rx), .rst_n(rst_n), .rst_out_n(rst_w_n));
 
   // ---- comparator synchronizers (clk1)
   logic [1:0] zq_s;
@@ -151,6 +184,7 @@ module byte_top (
   logic [7:0]   lock, aligned;
   logic [127:0] errors;
   logic [31:0]  shifts;
+  logic [7:0]   align_tmo, lock_tmo;
 
   regs #(.NCH(9), .LANES(8)) u_regs (
       .clk(clk1), .rst_n(rst1_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
@@ -160,7 +194,7 @@ module byte_top (
       .align(align), .prbs_seed(prbs_seed),
       .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane), .pu_code(pu_code),
       .pd_code(pd_code), .trim_r(trim_r), .trim_f(trim_f), .lock(lock), .aligned(aligned), .errors(errors),
-      .shifts(shifts)
+      .shifts(shifts), .align_tmo(align_tmo), .lock_tmo(lock_tmo), .rx_slip(rx_slip)
   );
 
   // ---- training sequencer
@@ -173,39 +207,72 @@ module byte_top (
       .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane)
   );
 
-  // ---- the RX crossing, all eight lanes in one ring; retrained at each rising edge of align
-  logic [63:0] b_x;
-  logic        align_q;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic        rx_valid;  // the read point is trained: the benches read it, no register holds it
-  /* verilator lint_on UNUSEDSIGNAL */
-  always_ff @(posedge clk2 or negedge rst2_cdc_n) begin
-    if (!rst2_cdc_n) align_q <= 1'b0;
-    else align_q <= align;
+  // ---- control into the RX word domain (ck1_rx): align and prbs_mode through two flip-flops each, and
+  // prbs_load as a toggle (load_t, clk1) through two flip-flops and an edge detector (one ck1_rx pulse)
+  logic       load_t, chk_load;
+  logic [1:0] align_s, mode_s1, mode_s2;
+  logic [2:0] load_s;
+  always_ff @(posedge clk1 or negedge rst1_n) begin
+    if (!rst1_n) load_t <= 1'b0;
+    else if (prbs_load) load_t <= ~load_t;
   end
-  rx_cdc #(.W(64), .AW(3)) u_rx_cdc (
-      .ck_w(ck2_rx), .rst_w_n(rst_rx_n), .din(b), .ck_r(clk2), .rst_r_n(rst2_cdc_n),
-      .retrain(align && !align_q), .dout(b_x), .valid(rx_valid), .slip(rx_slip)
-  );
+  always_ff @(posedge ck1_rx or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      align_s <= 2'b00;
+      mode_s1 <= 2'd0;
+      mode_s2 <= 2'd0;
+      load_s  <= 3'b000;
+    end else begin
+      align_s <= {align_s[0], align};
+      mode_s1 <= prbs_mode;
+      mode_s2 <= mode_s1;
+      load_s  <= {load_s[1:0], load_t};
+    end
+  end
+  assign chk_load = load_s[2] ^ load_s[1];
 
-  // ---- the PRBS: one generator for the eight lanes (lane l its sequence l bits late), a checker a lane
-  logic [127:0] gen_word;
+  // ---- the PRBS: one generator for the eight lanes (clk1; lane l its sequence l bits late), a checker a
+  // lane on the RX word clock
+  logic [127:0] gen_word, errors_rx;
+  logic [7:0]   lock_rx, aligned_rx, align_tmo_rx, lock_tmo_rx;
+  logic [31:0]  shifts_rx;
   prbs #(.LANES(8)) u_prbs (
       .clk(clk1), .rst_n(rst1_n), .mode(prbs_mode), .seed(prbs_seed), .load(prbs_load), .out(gen_word),
-      .ck_chk(clk1), .rst_chk_n(rst1_n), .chk_mode(prbs_mode), .chk_load(prbs_load), .in(rx_word),
-      .lock(lock), .errors(errors)
+      .ck_chk(ck1_rx), .rst_chk_n(rst_w_n), .chk_mode(mode_s2), .chk_load(chk_load), .in(rx_word),
+      .lock(lock_rx), .errors(errors_rx), .lock_timeout(lock_tmo_rx)
   );
 
-  // ---- the eight DQ lanes, each with its own last stage of the clk2 reset
+  // ---- the eight DQ lanes, each with its own last stage of the clk2 and the ck2_rx resets
   for (genvar l = 0; l < 8; l++) begin : g_lane
     logic [15:0] tx_sel;
-    logic        rst_lane_n;
-    rst_stage u_rst (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst_lane_n));
+    logic        rst2_lane_n, rst_rx_lane_n;
+    rst_stage u_rst2 (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_lane_n));
+    rst_stage u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rel_n(rel_rx_n), .rst_out_n(rst_rx_lane_n));
     assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
-    ser16to8 u_ser (.clk2(clk2), .rst_n(rst_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
+    ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
-        .clk2(clk2), .rst_n(rst_lane_n), .ph(ph_d), .b(b_x[8*l+:8]), .align(align),
-        .rx_word(rx_word[16*l+:16]), .aligned(aligned[l]), .shift(shifts[4*l+:4])
+        .ck2_rx(ck2_rx), .rst2_n(rst_rx_lane_n), .ph(rph_d), .ck1_rx(ck1_rx), .rst1_n(rst_w_n),
+        .b(b[8*l+:8]), .align(align_s[1]), .rx_word(rx_word[16*l+:16]), .aligned(aligned_rx[l]),
+        .shift(shifts_rx[4*l+:4]), .align_timeout(align_tmo_rx[l])
     );
+  end
+
+  // ---- the RX word domain's status into clk1, whole words at a time; its stall is rx_slip
+  logic stalled, align_c;
+  snap_cdc #(.W(192), .STALL(RX_STALL)) u_rx_stat (
+      .ck_s(ck1_rx), .rst_s_n(rst_w_n),
+      .din({lock_tmo_rx, align_tmo_rx, shifts_rx, errors_rx, aligned_rx, lock_rx}),
+      .ck_d(clk1), .rst_d_n(rst1_n),
+      .dout({lock_tmo, align_tmo, shifts, errors, aligned, lock}), .stalled(stalled)
+  );
+  always_ff @(posedge clk1 or negedge rst1_n) begin
+    if (!rst1_n) begin
+      align_c <= 1'b0;
+      rx_slip <= 1'b0;
+    end else begin
+      align_c <= align;
+      if (align && !align_c) rx_slip <= 1'b0;
+      else if (stalled) rx_slip <= 1'b1;
+    end
   end
 endmodule

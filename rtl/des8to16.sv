@@ -1,62 +1,102 @@
-// des8to16: the RX demultiplexer's b[7:0] (8 bits at 2 GHz) to rx_word[15:0] at the 1 GHz word clock,
-// with a word alignment that makes the RX latency deterministic.
+// des8to16: the RX demultiplexer's b[7:0] (8 bits at 2 GHz, on ck2_rx) to rx_word[15:0] on the RX word
+// clock ck1_rx (ck2_rx / 2), with a word alignment that makes the RX latency deterministic.
 //
 // Order: b[k] holds the bit of time slot k of its 2 GHz cycle (benches/lane.py, RX_ORDER: b0 first), and
 // rx_word[0] is the first bit in time of the word, as prbs and ser16to8 number a word's bits.
 //
-// The stream: on each clk2 edge the last three b words and the one on the input form 32 bits in time
-// order, s = {b, b(-1), b(-2), b(-3)} (s[0] the oldest). The word at shift k (0..15) is s[16-k +: 16]:
-// shift 0 is the input and the word before it, shift 15 ends 15 bits earlier. On each clk2 edge with
-// ph = 1 (the word clock high, about to fall) rx_word takes the word at the held shift, so the word
-// clock's next rising edge reads it half a word clock later.
+// Clocks. ck2_rx is the demultiplexers' 2 GHz clock; ck1_rx is its divider's clock, ck2_rx halved (in
+// byte_top, rtl/byte_top.sv); `ph` is the divider's data copy: ph = 1 at the ck2_rx edges where ck1_rx
+// falls, ph = 0 where it rises. The shift window and rx_word are on ck2_rx; the alignment search is on
+// ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
+// and the comparisons (hit_q) load only on the edges with ph = 1, so ck1_rx's registers read them half a
+// word clock after they change (and the simulation's order of a derived clock's edges cannot matter).
 //
-// Alignment: while `align` is high, the word at every shift of each ph = 1 edge is compared with the training
-// word TRAIN, sent back to back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three,
-// and all sixteen of its rotations differ, so one shift matches). The shift that matches on ALIGN_HITS
-// ph = 1 edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it falls;
-// a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
-// 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency,
-// from a word's first b word to rx_word, is the same on every link once aligned: the logic bench reads
-// it at every shift (rx_latency_words).
+// The stream: on each ck2_rx edge the last three b words and the one on the input form 32 bits in time
+// order, s = {b, w0, w1, w2} (s[0] the oldest). The word at shift k (0..15) is s[16-k +: 16]: shift 0 is
+// the input and the word before it, shift 15 ends 15 bits earlier. On each ck2_rx edge with ph = 1 rx_word
+// takes the word at the held shift. Its bits come from three places: bit j takes b[j-k-8] (j >= k + 8), w0
+// [j-k] (k <= j < k + 8), or, for j < k, `pre`, the part of the word that lies in w1 and w2 by then,
+// chosen on the edge before (ph = 0) from w0 and w1 (at index (j - k) mod 16 = 16 - k + j of {w0, w1}). So b reaches rx_word through one 8:1 choice and the
+// register-only part of the window a clock earlier.
 //
-// In byte_top, b comes from the RX crossing (rtl/rx_cdc.sv), launched on clk2 like every input here.
+// Latency: the b word that completes a word is the input itself (k <= 7), taken on the edge after its
+// launch (500 ps), or w0 (k >= 8), one edge later (1000 ps); from the word's first b word, 1000 to 2000 ps.
 //
-// Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the word clock's phase in the
-// clk2 domain, as in ser16to8), `align` (starts the search, from the training sequence), `aligned` and
-// `shift` (status, and the bench's check of the shift found).
+// Alignment: on a rising edge of `align` (in the ck1_rx domain) the search starts: on each ck1_rx edge
+// while `align` is high, the word at every shift is compared with the training word TRAIN, sent back to
+// back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
+// rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
+// window {w0, w1, w2, w3} holds, at position q(k) = 8 - k (k <= 7) or 24 - k (k >= 8), the training word
+// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); they are registered
+// in hit_q on that edge and read by the search on ck1_rx's next rising edge. The shift that matches on
+// ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
+// falls; a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
+// 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency
+// is the same on every link once aligned: the logic bench reads it at every shift (rx_latency_words).
+// `align_timeout` goes high (sticky until the next search) when a search has run ALIGN_TIMEOUT ck1_rx
+// clocks without a match (the far end sends no training word, or the strobe's data are wrong); the
+// search goes on.
+//
+// Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
+// The window (w0..w3), pre, hit_q and the candidate shift (read only once `hits` is nonzero, which sets
+// it) take no reset.
+//
+// Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
+// phase in the ck2_rx domain), the two resets, `align` (starts the search, from the training sequence),
+// `aligned`, `shift` and `align_timeout` (status, and the bench's check of the shift found).
 module des8to16 #(
-    parameter logic [15:0] TRAIN      = 16'hE4B1,
-    parameter int unsigned ALIGN_HITS = 4
+    parameter logic [15:0] TRAIN         = 16'hE4B1,
+    parameter int unsigned ALIGN_HITS    = 4,
+    parameter int unsigned ALIGN_TIMEOUT = 64
 ) (
-    input  logic        clk2,
-    input  logic        rst_n,
+    input  logic        ck2_rx,
+    input  logic        rst2_n,
     input  logic        ph,
+    input  logic        ck1_rx,
+    input  logic        rst1_n,
     input  logic [7:0]  b,
     input  logic        align,
     output logic [15:0] rx_word,
     output logic        aligned,
-    output logic [3:0]  shift
+    output logic [3:0]  shift,
+    output logic        align_timeout
 );
   localparam int unsigned HW = $clog2(ALIGN_HITS + 1);
+  localparam int unsigned TW = $clog2(ALIGN_TIMEOUT + 1);
 
-  logic [7:0]  w0, w1, w2;
-  logic [31:0] s;
-  assign s = {b, w0, w1, w2};
+  // ---- ck2_rx: the window, pre, rx_word and the comparisons
+  logic [7:0]  w0, w1, w2, w3;
+  logic [15:0] pre, word_next, bw, ww, hit, hit_q;
+  logic [31:0] win;
+  assign bw  = {b, w0};
+  assign ww  = {w0, w1};
+  assign win = {w0, w1, w2, w3};
 
-  // The word at each shift compared with TRAIN on every edge, registered (hit_q, with the edge's ph in
-  // hit_ph): the comparisons start at the crossing's read multiplexer, and with the choice of shift
-  // behind them they did not fit one 500 ps clk2 period at the slow corner (docs/failures.md). The
-  // search then decides one clk2 edge later on the registered hits of a ph = 1 edge: the same shift
-  // index, since hit_q[k] is the word at shift k of that edge's window.
-  logic [15:0] hit, hit_q;
-  logic        hit_ph;
   always_comb begin
-    for (int k = 15; k >= 0; k--) hit[k] = (s[16-k +: 16] == TRAIN);
+    for (int j = 0; j < 16; j++) word_next[j] = (4'(j) < shift) ? pre[j] : bw[4'(j) - shift];
+    for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
   end
 
+  always_ff @(posedge ck2_rx) begin
+    w0 <= b;
+    w1 <= w0;
+    w2 <= w1;
+    w3 <= w2;
+    if (!ph) begin
+      for (int j = 0; j < 16; j++) pre[j] <= (4'(j) < shift) ? ww[4'(j) - shift] : 1'b0;
+    end
+    if (ph) hit_q <= hit;
+  end
+
+  always_ff @(posedge ck2_rx or negedge rst2_n) begin
+    if (!rst2_n) rx_word <= 16'd0;
+    else if (ph) rx_word <= word_next;
+  end
+
+  // ---- ck1_rx: the search
   // the shift whose registered hit is set (the lowest, if a line held several)
-  logic [3:0]  hit_k;
-  logic        any_hit;
+  logic [3:0] hit_k;
+  logic       any_hit;
   always_comb begin
     hit_k   = 4'd0;
     any_hit = 1'b0;
@@ -68,59 +108,52 @@ module des8to16 #(
     end
   end
 
-  logic [15:0] word_at_shift;
-  assign word_at_shift = s[5'd16 - {1'b0, shift} +: 16];
-
-  logic          align_d, hunting;
+  logic          align_d, hunting, same;
   logic [3:0]    cand;
   logic [HW-1:0] hits;
+  logic [TW-1:0] age;
+  assign same = any_hit && hit_k == cand && hits != '0;
 
-  // data: the window, the registered comparisons and the candidate shift (read only once `hits` is
-  // nonzero, which sets it) take no reset
-  always_ff @(posedge clk2) begin
-    hit_q <= hit;
-    w0    <= b;
-    w1    <= w0;
-    w2    <= w1;
-    if (hit_ph && hunting && align && any_hit && !(hit_k == cand && hits != '0)) cand <= hit_k;
+  always_ff @(posedge ck1_rx) begin
+    if (hunting && align && any_hit && !same) cand <= hit_k;
   end
 
-  always_ff @(posedge clk2 or negedge rst_n) begin
-    if (!rst_n) begin
-      rx_word <= 16'd0;
-      aligned <= 1'b0;
-      shift   <= 4'd0;
-      align_d <= 1'b0;
-      hunting <= 1'b0;
-      hits    <= '0;
-      hit_ph  <= 1'b0;
+  always_ff @(posedge ck1_rx or negedge rst1_n) begin
+    if (!rst1_n) begin
+      aligned       <= 1'b0;
+      shift         <= 4'd0;
+      align_d       <= 1'b0;
+      hunting       <= 1'b0;
+      hits          <= '0;
+      age           <= '0;
+      align_timeout <= 1'b0;
     end else begin
-      hit_ph  <= ph;
       align_d <= align;
-      if (ph) rx_word <= word_at_shift;
       if (align && !align_d) begin
-        hunting <= 1'b1;
-        aligned <= 1'b0;
-        hits    <= '0;
-      end else if (hit_ph) begin
-        if (hunting && align) begin
-          if (any_hit && hit_k == cand && hits != '0) begin
-            if (32'(hits) + 1 >= ALIGN_HITS) begin
-              shift   <= hit_k;
-              aligned <= 1'b1;
-              hunting <= 1'b0;
-            end
-            hits <= hits + 1'b1;
-          end else if (any_hit) begin
-            hits <= HW'(1);
-            if (ALIGN_HITS <= 1) begin
-              shift   <= hit_k;
-              aligned <= 1'b1;
-              hunting <= 1'b0;
-            end
-          end else begin
-            hits <= '0;
+        hunting       <= 1'b1;
+        aligned       <= 1'b0;
+        hits          <= '0;
+        age           <= '0;
+        align_timeout <= 1'b0;
+      end else if (hunting && align) begin
+        if (32'(age) + 1 >= ALIGN_TIMEOUT) align_timeout <= 1'b1;
+        else age <= age + 1'b1;
+        if (same) begin
+          if (32'(hits) + 1 >= ALIGN_HITS) begin
+            shift   <= hit_k;
+            aligned <= 1'b1;
+            hunting <= 1'b0;
           end
+          hits <= hits + 1'b1;
+        end else if (any_hit) begin
+          hits <= HW'(1);
+          if (ALIGN_HITS <= 1) begin
+            shift   <= hit_k;
+            aligned <= 1'b1;
+            hunting <= 1'b0;
+          end
+        end else begin
+          hits <= '0;
         end
       end
     end

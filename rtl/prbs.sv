@@ -37,7 +37,11 @@
 // After LOCK_WORDS such words in a row, `lock` goes high and the checker's state runs on its own from then
 // on (it shifts in its own prediction, not the received bit), so that one bit in error counts once, not
 // once at each tap. `errors` counts the bits in error of each word after lock, saturating at 16'hFFFF.
-// `chk_load` or a change of `chk_mode` restarts the hunt and clears the count. In the hunt the prediction
+// `chk_load` or a change of `chk_mode` restarts the hunt and clears the count. Watchdog: after a
+// `chk_load`, `lock_timeout` goes high once LOCK_TIMEOUT words have passed without lock (no pattern, or one
+// of another mode or polynomial), and stays high until the next chk_load; the hunt goes on. A hunt from
+// reset or from a change of mode alone has no time-out (the checker may wait for a pattern that was never
+// asked for). In the hunt the prediction
 // is an XOR of received bits; after lock it is the generator's network on the checker's state: two fixed
 // networks a mode, chosen by lock and by c_mode.
 //
@@ -47,7 +51,7 @@
 // `errors` follows the received words by three word clocks; the hunt and `lock` by one.
 // Registers with no reset (data, loaded or flushed before use): g_state, out_w, tail, c_state, in_q,
 // err_q, nerr_q. With reset (control): g_fresh, g_mode, c_mode, run, lock_q (lock), count (errors),
-// cnt_q, add_q.
+// cnt_q, add_q, and the watchdog's armed, age and tmo (lock_timeout).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `load`, to start a pattern
 // from its seed and restart the checker's hunt at a test's start without a reset of the whole logic; the
@@ -55,7 +59,8 @@
 // reads the received words on their own word clock.
 module prbs #(
     parameter int unsigned LANES      = 1,
-    parameter int unsigned LOCK_WORDS = 8
+    parameter int unsigned LOCK_WORDS   = 8,
+    parameter int unsigned LOCK_TIMEOUT = 64
 ) (
     // generator (clk)
     input  logic                clk,
@@ -71,9 +76,11 @@ module prbs #(
     input  logic                chk_load,
     input  logic [16*LANES-1:0] in,
     output logic [LANES-1:0]    lock,
-    output logic [16*LANES-1:0] errors
+    output logic [16*LANES-1:0] errors,
+    output logic [LANES-1:0]    lock_timeout
 );
   localparam int unsigned RW = $clog2(LOCK_WORDS + 1);
+  localparam int unsigned TW = $clog2(LOCK_TIMEOUT + 1);
   if (LANES < 1 || LANES > 8) begin : g_bad_lanes
     $error("prbs: LANES must be 1 to 8 (a lane's delay is at most the tail's 7 bits)");
   end
@@ -182,10 +189,29 @@ module prbs #(
     logic [4:0]    nerr_q, nerr;
     logic [RW-1:0] run;
     logic [46:0]   h7, h15, h31, o7, o15, o31, pick;
-    logic          lock_q;
+    logic          lock_q, armed, tmo;
     logic [15:0]   count;
+    logic [TW-1:0] age;
     assign lock[l]          = lock_q;
     assign errors[16*l+:16] = count;
+    assign lock_timeout[l]  = tmo;
+
+    // the lock's watchdog: armed by chk_load (a test's start), it counts the words without lock; at
+    // LOCK_TIMEOUT of them `lock_timeout` goes high, until the next chk_load (the hunt goes on)
+    always_ff @(posedge ck_chk or negedge rst_chk_n) begin
+      if (!rst_chk_n) begin
+        armed <= 1'b0;
+        tmo   <= 1'b0;
+        age   <= '0;
+      end else if (chk_load) begin
+        armed <= 1'b1;
+        tmo   <= 1'b0;
+        age   <= '0;
+      end else if (armed && !lock_q) begin
+        if (32'(age) + 1 >= LOCK_TIMEOUT) tmo <= 1'b1;
+        else age <= age + 1'b1;
+      end
+    end
 
     always_comb begin
       h7  = steps(7, 6, 1'b0, c_state, in_q);

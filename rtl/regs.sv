@@ -13,7 +13,7 @@
 // Both banks are always readable and writable; a write to the selected bank reaches the outputs on its
 // edge, a write to the other bank waits for the MODE write. Bank 0 keeps the single bank's addresses
 // (0x10 + c) and the reset MODE selects it, so software that knows one bank runs unchanged. Bank 1 sits at
-// 0x40 + c, away from ERR and SEED (0x20..0x29); MODE at 0x0F, the free address just below bank 0.
+// 0x40 + c, away from ERR, SEED, SHIFT and RXSTAT (0x20..0x2A); MODE at 0x0F, the free address just below bank 0.
 // Cost: a second bank of 20 flip-flops a channel (180), one MODE flip-flop and 180 multiplexers; the
 // outputs of the single bank were its flip-flops, these are one multiplexer after them.
 //
@@ -47,6 +47,9 @@
 //   0x20+l ERR[l]         [15:0]     errors     16  R   0     PRBS bit errors of lane l since lock (saturating)
 //   0x28   SEED           [30:0]     prbs_seed  31  RW  0x7F  seed of the shared PRBS generator (lane l sends its sequence l bits late)
 //   0x29   SHIFT          [4l+3:4l]  shift      4   R   0     word alignment of lane l's deserializer (rtl/des8to16.sv)
+//   0x2A   RXSTAT         [7:0]      align_tmo  8   R   0     the alignment search found no training word in its time-out, a bit a lane
+//                         [15:8]     lock_tmo   8   R   0     the PRBS checker did not lock in its time-out after a load, a bit a lane
+//                         [16]       rx_slip    1   R   0     the RX word clock stopped or never ran (sticky; cleared by a rising edge of align)
 //   0x40+c CHAN_SHORT[c]  [5:0]      vref_code  6   RW  32    short channel: channel c's Vref DAC code
 //                         [13:8]     dly_code   6   RW  0     short channel: channel c's DQS delay code
 //                         [18:16]    tap_pre    3   RW  0     short channel: pre-cursor de-emphasis, dB
@@ -97,7 +100,10 @@ module regs #(
     input  logic [LANES-1:0]     lock,
     input  logic [LANES-1:0]     aligned,
     input  logic [16*LANES-1:0]  errors,
-    input  logic [4*LANES-1:0]   shifts
+    input  logic [4*LANES-1:0]   shifts,
+    input  logic [LANES-1:0]     align_tmo,
+    input  logic [LANES-1:0]     lock_tmo,
+    input  logic                 rx_slip
 );
   // addresses (the map above); an indexed register's is the base plus its lane or channel
   localparam logic [7:0] A_CTRL       = 8'h00;
@@ -110,6 +116,7 @@ module regs #(
   localparam logic [7:0] A_ERR        = 8'h20;
   localparam logic [7:0] A_SEED       = 8'h28;
   localparam logic [7:0] A_SHIFT      = 8'h29;
+  localparam logic [7:0] A_RXSTAT     = 8'h2A;
   localparam logic [7:0] A_CHAN_SHORT = 8'h40;
   localparam logic [5:0] VREF_MID = 6'd32;
   // a bank entry, channel c at bits [20c+19:20c]: {odt_sel, drive_sel, tap_post, tap_pre, dly_code, vref_code}
@@ -188,6 +195,7 @@ module regs #(
       A_MODE:   rd = {31'd0, chan_mode};
       A_SEED:   rd = {1'b0, prbs_seed};
       A_SHIFT:  rd = 32'(shifts);
+      A_RXSTAT: rd = {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)};
       default: begin
         for (int l = 0; l < int'(LANES); l++) begin
           if (addr == A_TRIM + 8'(l)) rd = {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]};

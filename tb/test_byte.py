@@ -1,15 +1,17 @@
 """cocotb cases of rtl/byte_top.sv: the register map's reset values and read-back, the settings reaching
 the slice enables, a training started through the registers with a plant a lane (tb/plant.py), PRBS7
 through the eight lanes: ser16to8 -> a serial loop with a different bit offset a lane, launched on
-ck2_rx -> the RX crossing -> des8to16, aligned on the training word, the checkers locked, and errors
-planted in one lane counted there alone; the lanes' PRBS seeds in every mode; and the RX crossing with
-ck2_rx off clk2's frequency by +400 and -400 ppm, so that its phase sweeps more than a whole clk2 period
-over the run: every word of every lane in order, no slip, and the RX latency (to the clk2 edge at which
-rx_word takes the word, as des8to16's own case measures its share).
+ck2_rx -> des8to16 on the RX word clock ck1_rx, aligned on the training word, the checkers locked, and
+errors planted in one lane counted there alone; the lanes' PRBS streams in every mode; the RX path at
+static phases of ck2_rx against clk2 over a whole word (0 to 875 ps in steps of 125 ps) and with a
+bounded phase drift (a read strobe returned from the DRAM is mesochronous with the controller's clock:
+no frequency offset, a phase that wanders; here 250 ps either way, a sine of 1000 RX word clocks): every
+word of every lane in order, the alignment and the status through the registers, and the RX latency; and
+the watchdogs: the alignment and the PRBS lock time-outs, and a strobe that never runs (rx_slip).
 
 ck2_rx is the demultiplexers' clock: the bench launches each b word on a rising edge of ck2_rx (b set
-just after the edge, so the crossing's ring takes it on the next one). Its edges come from a coroutine
-at whole picoseconds, with a fixed-seed jitter of up to 3 ps an edge.
+just after the edge, so des8to16 takes it on the next one). Its edges come from a coroutine at whole
+picoseconds, with a fixed-seed jitter of up to 3 ps an edge.
 """
 import math
 import random
@@ -36,24 +38,31 @@ ALU_SWEEP = NCH * (1 + 26 * 5 + 2)
 
 
 class RxClock:
-    """ck2_rx: rising edges at start + k x period (period = CLK2_PS (1 + ppm 1e-6)), each moved by a
-    fixed-seed jitter of up to `jitter` ps, at whole picoseconds; the times of its rising edges."""
+    """ck2_rx: rising edges at start + k x CLK2_PS + drift(k), each moved by a fixed-seed jitter of up to
+    `jitter` ps, at whole picoseconds, where drift(k) = drift_ps x sin(2 pi k / drift_words / 2) (k in
+    ck2_rx periods, drift_words in RX word clocks): the same frequency as clk2 and a phase bounded by
+    drift_ps either way. `rises` holds the times of its rising edges."""
 
-    def __init__(self, dut, ppm=0.0, phase_ps=173.0, jitter=3, seed=1):
+    def __init__(self, dut, phase_ps=173.0, drift_ps=0.0, drift_words=1000, jitter=3, seed=1):
         self.sig = dut.ck2_rx
-        self.period = CLK2_PS * (1.0 + ppm * 1e-6)
         self.phase = phase_ps
+        self.drift = drift_ps
+        self.drift_words = drift_words
         self.jitter = jitter
         self.rng = random.Random(seed)
         self.rises = []
         self.running = True
+
+    def offset(self, k):
+        """The drift at half period k, ps."""
+        return self.drift * math.sin(2 * math.pi * (k / 2) / (2 * self.drift_words))
 
     async def run(self):
         self.sig.value = 0
         t0 = get_sim_time("ps") + self.phase
         k = 0
         while self.running:
-            t = round(t0 + k * self.period / 2) + self.rng.randint(-self.jitter, self.jitter)
+            t = round(t0 + k * CLK2_PS / 2 + self.offset(k)) + self.rng.randint(-self.jitter, self.jitter)
             now = get_sim_time("ps")
             await Timer(max(1, t - now), unit="ps")
             self.sig.value = 1 if k % 2 == 0 else 0
@@ -62,12 +71,16 @@ class RxClock:
             k += 1
 
 
-async def reset(dut, rxclk=None):
-    """clk2 and ck2_rx running, rst_n low for 6 clk2 periods, then each domain's synchroniser released
-    and a margin (clk1 starts 2 clk2 edges after rst_n rises, its registers 2 clk1 edges later)."""
+async def reset(dut, rxclk=None, strobe=True):
+    """clk2 and ck2_rx running (ck2_rx held low with strobe=False), rst_n low for 6 clk2 periods, then
+    each domain's synchroniser released and a margin (clk1 starts 2 clk2 edges after rst_n rises, its
+    registers 2 clk1 edges later)."""
     Clock(dut.clk2, CLK2_PS, unit="ps").start()
     rxclk = rxclk or RxClock(dut)
-    cocotb.start_soon(rxclk.run())
+    if strobe:
+        cocotb.start_soon(rxclk.run())
+    else:
+        dut.ck2_rx.value = 0
     for name in ("addr", "wdata", "we", "tx_word", "b", "zq_hi", "q_r", "q_f"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 1
@@ -105,14 +118,14 @@ def chan_word(vref=32, dly=0, pre=0, post=0, drive=0, odt=0):
 async def byte_reset_registers(dut):
     c = Case("byte_reset_registers")
     await reset(dut)
-    want = {0x00: 0, 0x01: 0, 0x02: 80 | 80 << 8, 0x03: 0, 0x28: 0x7F, 0x29: 0}
+    want = {0x00: 0, 0x01: 0, 0x02: 80 | 80 << 8, 0x03: 0, 0x28: 0x7F, 0x29: 0, 0x2A: 0}
     want.update({0x04 + l: 0 for l in range(LANES)})
     want.update({0x20 + l: 0 for l in range(LANES)})
     want.update({0x10 + ch: chan_word() for ch in range(NCH)})
     for a, v in want.items():
         got = await read(dut, a)
         c.check(f"reset value at {a:#04x}", got == v, f"{got:#x} (expected {v:#x})")
-    for a in (0x19, 0x30, 0xFF):
+    for a in (0x19, 0x2B, 0x30, 0xFF):
         got = await read(dut, a)
         c.check(f"unmapped {a:#04x} reads 0", got == 0, f"{got:#x}")
     # Settings of each channel: write distinct values, read back, and see them on the outputs.
@@ -244,7 +257,9 @@ async def byte_prbs_loopback(dut):
         e = await read(dut, 0x20 + l)
         want = 3 if l == 2 else 0
         c.check(f"lane {l} errors counted", e == want, f"{e} (expected {want})")
-    c.check("no slip of the RX crossing", int(dut.rx_slip.value) == 0, int(dut.rx_slip.value))
+    c.check("rx_slip low (the RX word clock ran)", int(dut.rx_slip.value) == 0, int(dut.rx_slip.value))
+    st = await read(dut, 0x2A)
+    c.check("RXSTAT: no time-out, no stop", st == 0, f"{st:#x}")
     loop.running = False
     c.end()
 
@@ -333,9 +348,9 @@ async def byte_prbs_seeds(dut):
     c.end()
 
 
-# ---- the RX crossing with ck2_rx drifting against clk2
+# ---- the RX path at static phases and with a bounded drift of ck2_rx against clk2
 
-NTRAIN, NDATA = 120, 1400
+NTRAIN = 100
 RX_OFFS = [0, 3, 7, 8, 11, 13, 5, 15]
 
 
@@ -343,31 +358,35 @@ def serial_of(words):
     return [(w >> k) & 1 for w in words for k in range(16)]
 
 
-async def rx_sweep(dut, name, ppm, seed):
-    """ck2_rx at `ppm` off clk2 from a start phase of the seed's choosing; per lane, a bit offset, the
-    training word, then NDATA random words; align through the registers during the training words.
+async def rx_case(dut, name, phase_ps, drift_ps, ndata, seed):
+    """ck2_rx at clk2's frequency from a start phase `phase_ps`, with a drift of drift_ps either way; per
+    lane, a bit offset, the training word, then `ndata` random words; align through the registers
+    during the training words.
 
-    Latency (the figure rx_latency_words): from the rising edge of ck2_rx that launches the b word
-    carrying a word's first bit to the clk2 edge at which rx_word takes the word (the RX word output;
-    it is a falling edge of clk1, and the word clock's logic reads rx_word on the rising edge after it,
-    half a word clock later); the worst over every data word of every lane over the sweep, in ps and in
-    word clocks (rounded up). The monitor reads rx_word at each falling edge of clk2 with clk1 low, a
-    quarter word clock after the edge that set it."""
+    Latency (the figures rx_latency_ps and rx_latency_words): from the rising edge of ck2_rx that launches
+    the b word completing a word (the one holding its last bit) to the ck2_rx edge at which rx_word takes
+    the word, as TX is timed (from the load to the first half out); rx_latency_first_ps from the edge that
+    launches the b word holding its first bit. Counted in ck2_rx edges, 500 ps each (the case checks the
+    times against them: jitter and drift move them by a few ps), words rounded up; the worst over every
+    data word of every lane. The RX word clock's next rising edge reads rx_word half a word clock after
+    the edge that sets it. The monitor reads
+    rx_word at each rising edge of ck1_rx (the edge that the controller's read FIFO takes it on); the
+    edge that set it is the ck2_rx edge before."""
     c = Case(name)
     rng = random.Random(seed)
-    rx = RxClock(dut, ppm=ppm, phase_ps=rng.uniform(0, CLK2_PS), jitter=3, seed=seed)
-    data = [[rng.randrange(1 << 16) for _ in range(NDATA)] for _ in range(LANES)]
+    rx = RxClock(dut, phase_ps=phase_ps, drift_ps=drift_ps, jitter=3, seed=seed)
+    data = [[rng.randrange(1 << 16) for _ in range(ndata)] for _ in range(LANES)]
     bits = [[rng.randrange(2) for _ in range(RX_OFFS[l])] + serial_of([TRAIN_WORD] * NTRAIN + data[l])
             for l in range(LANES)]
     nb = max(len(x) for x in bits) // 8 + 4
-    launch = []          # launch[j]: the time of the ck2_rx edge that launched b word j
-    mon = []             # (time of the clk2 edge that set rx_word, rx_word, rx_slip), one a word clock
+    launch = []          # launch[j]: (time, index) of the ck2_rx edge that launched b word j
+    mon = []             # (time, index of the ck2_rx edge that set rx_word, rx_word), one a word clock
     state = {"run": True, "mon": True}
 
     async def drive():
         for j in range(nb):
             await RisingEdge(dut.ck2_rx)
-            launch.append(get_sim_time("ps"))
+            launch.append((get_sim_time("ps"), len(rx.rises) - 1))
             v = 0
             for l in range(LANES):
                 chunk = bits[l][8 * j:8 * j + 8]
@@ -378,61 +397,144 @@ async def rx_sweep(dut, name, ppm, seed):
 
     async def monitor():
         while state["mon"]:
-            await FallingEdge(dut.clk2)
-            if int(dut.clk1.value) == 0:
-                mon.append((get_sim_time("ps") - CLK2_PS // 2, int(dut.rx_word.value), int(dut.rx_slip.value)))
+            await RisingEdge(dut.ck1_rx)
+            if len(rx.rises) >= 2:
+                mon.append((rx.rises[-2], len(rx.rises) - 2, int(dut.rx_word.value)))
 
     await reset(dut, rx)
     cocotb.start_soon(drive())
     cocotb.start_soon(monitor())
     await ClockCycles(dut.clk1, 20)
     await write(dut, 0x00, 1 << 6)
-    await ClockCycles(dut.clk1, 30)
+    await ClockCycles(dut.clk1, 40)
     link = await read(dut, 0x03)
     c.check("every lane aligned on the training words", (link >> 8) & 0xFF == 0xFF, f"link {link:#x}")
-    t_aligned = get_sim_time("ps")
     while state["run"]:
         await ClockCycles(dut.clk1, 64)
     await ClockCycles(dut.clk1, 16)
     state["mon"] = False
+    st = await read(dut, 0x2A)
+    c.check("RXSTAT: no time-out, no stop", st == 0, f"{st:#x}")
+    c.check("rx_slip low", int(dut.rx_slip.value) == 0, "")
     rx.running = False
 
-    # The sweep: ck2_rx's phase against clk2 moved by more than one whole period over the data words.
+    # The phase against clk2: the drift seen over the data words, against the bound stated.
     j0 = RX_OFFS[0] // 8 + 2 * NTRAIN
-    j1 = min(len(launch) - 1, j0 + 2 * NDATA - 1)
-    drift = (launch[j1] - launch[j0]) - (j1 - j0) * CLK2_PS
-    c.check("ck2_rx's phase swept more than a whole clk2 period over the data", abs(drift) > CLK2_PS,
-            f"{drift} ps")
-    steps = {mon[i + 1][0] - mon[i][0] for i in range(len(mon) - 1)}
-    c.check("the monitor read rx_word once a word clock", steps == {WORD_PS}, sorted(steps)[:4])
-    slips = [t for t, _, sl in mon if sl and t > t_aligned]
-    c.check("no slip of the RX crossing after alignment", not slips, slips[:3])
-    worst = 0
+    j1 = min(len(launch) - 1, j0 + 2 * ndata - 1)
+    phases = [launch[j][0] - launch[j0][0] - (j - j0) * CLK2_PS for j in range(j0, j1 + 1)]
+    swing = max(phases) - min(phases)
+    bound = 2 * drift_ps + 2 * rx.jitter + 2
+    c.check("ck2_rx's phase within the drift stated", swing <= bound, f"{swing} ps (bound {bound})")
+    if drift_ps:
+        c.check("the drift swept its whole range", swing >= 1.8 * drift_ps, f"{swing} ps")
+    steps = {mon[i + 1][1] - mon[i][1] for i in range(len(mon) - 1)}
+    c.check("the monitor read rx_word once a word clock (every second ck2_rx edge)", steps == {2}, sorted(steps)[:4])
+    worst, worst_first = 0, 0
     for l in range(LANES):
-        vals = [(w >> (16 * l)) & 0xFFFF for _, w, _ in mon]
+        vals = [(w >> (16 * l)) & 0xFFFF for _, _, w in mon]
         at = find(vals, data[l])
         c.check(f"lane {l}: every data word received, in order, one a word clock", at is not None, "")
         if at is None:
             continue
-        lats = []
-        for k in range(NDATA):
+        lats, firsts, times = [], [], []
+        for k in range(ndata):
             first_bit = RX_OFFS[l] + 16 * (NTRAIN + k)
-            lats.append(mon[at + k][0] - launch[first_bit // 8])
-        # No entry lost or read twice: the latency follows the drift of the launches, and nothing else.
-        c.check(f"lane {l}: the latency moves by the drift alone", max(lats) - min(lats) <= abs(drift) + 8,
-                (min(lats), max(lats), drift))
+            lats.append(mon[at + k][1] - launch[(first_bit + 15) // 8][1])
+            firsts.append(mon[at + k][1] - launch[first_bit // 8][1])
+            times.append(mon[at + k][0] - launch[(first_bit + 15) // 8][0])
+        # one latency for the lane, in ck2_rx edges; in time within the edges' jitter and drift
+        c.check(f"lane {l}: one latency over the words", len(set(lats)) == 1 and len(set(firsts)) == 1,
+                (sorted(set(lats)), sorted(set(firsts))))
+        c.check(f"lane {l}: the latency in time is its edges' ({lats[0]} x {CLK2_PS} ps)",
+                all(abs(t - lats[0] * CLK2_PS) <= 2 * rx.jitter + 4 for t in times), (min(times), max(times)))
         worst = max(worst, max(lats))
+        worst_first = max(worst_first, max(firsts))
     if worst:
-        c.figure("rx_latency_ps", worst)
-        c.figure("rx_latency_words", math.ceil(worst / WORD_PS))
+        c.figure("rx_latency_ps", worst * CLK2_PS)
+        c.figure("rx_latency_first_ps", worst_first * CLK2_PS)
+        c.figure("rx_latency_words", math.ceil(worst * CLK2_PS / WORD_PS))
+    c.end()
+
+
+#: Static phases of ck2_rx against clk2 over a whole word, and the drift case.
+RX_PHASES = [0, 125, 250, 375, 500, 625, 750, 875]
+NDATA_STATIC, NDATA_DRIFT, DRIFT_PS = 150, 1000, 250.0
+
+
+@cocotb.test()
+async def byte_rx_phases(dut):
+    """One case over the eight static phases, each from its own reset."""
+    for i, ph in enumerate(RX_PHASES):
+        await rx_case(dut, "byte_rx_phases", float(ph), 0.0, NDATA_STATIC, seed=30 + i)
+
+
+@cocotb.test()
+async def byte_rx_drift(dut):
+    await rx_case(dut, "byte_rx_drift", 173.0, DRIFT_PS, NDATA_DRIFT, seed=21)
+
+
+# ---- the watchdogs
+
+@cocotb.test()
+async def byte_watchdogs(dut):
+    """The alignment and the PRBS lock time-outs in the build as shipped: with the user's words at 0 (no
+    training word, no pattern) looped back, a search raises every lane's align_tmo within 64 + a few RX
+    word clocks, and a PRBS load every lane's lock_tmo; the training word and the pattern then clear them
+    at a new search and a new load, and RXSTAT reads 0 again."""
+    c = Case("byte_watchdogs")
+    await reset(dut)
+    loop = Loop(dut, [0, 3, 7, 8, 11, 13, 5, 15])
+    cocotb.start_soon(loop.run())
+    await ClockCycles(dut.clk1, 10)
+    st = await read(dut, 0x2A)
+    c.check("RXSTAT 0 after reset", st == 0, f"{st:#x}")
+    await write(dut, 0x00, 1 << 6)                  # align, on zeros
+    await ClockCycles(dut.clk1, 40)
+    st = await read(dut, 0x2A)
+    c.check("no alignment time-out 40 word clocks into the search", st & 0xFF == 0, f"{st:#x}")
+    await ClockCycles(dut.clk1, 40)
+    st = await read(dut, 0x2A)
+    c.check("every lane's alignment timed out", st & 0xFF == 0xFF, f"{st:#x}")
+    await write(dut, 0x00, 1 << 6 | 1 << 1)         # a PRBS load with the user's zeros sent
+    await ClockCycles(dut.clk1, 40)
+    st = await read(dut, 0x2A)
+    c.check("no lock time-out 40 word clocks after the load", (st >> 8) & 0xFF == 0, f"{st:#x}")
+    await ClockCycles(dut.clk1, 40)
+    st = await read(dut, 0x2A)
+    c.check("every lane's lock timed out", (st >> 8) & 0xFF == 0xFF, f"{st:#x}")
+    await write(dut, 0x00, 1 << 5)                  # the training word out, align low
+    await ClockCycles(dut.clk1, 16)
+    await write(dut, 0x00, 1 << 5 | 1 << 6)         # a new search
+    await ClockCycles(dut.clk1, 30)
+    await write(dut, 0x00, 1 << 4 | 1 << 6 | 1 << 1)   # PRBS7 from the generator, a new load
+    await ClockCycles(dut.clk1, 40)
+    link = await read(dut, 0x03)
+    c.check("aligned and locked after the time-outs", link & 0xFFFF == 0xFFFF, f"link {link:#x}")
+    st = await read(dut, 0x2A)
+    c.check("the new search and load cleared the time-outs", st == 0, f"{st:#x}")
+    loop.running = False
     c.end()
 
 
 @cocotb.test()
-async def byte_rx_sweep_fast(dut):
-    await rx_sweep(dut, "byte_rx_sweep_fast", +400.0, seed=21)
-
-
-@cocotb.test()
-async def byte_rx_sweep_slow(dut):
-    await rx_sweep(dut, "byte_rx_sweep_slow", -400.0, seed=22)
+async def byte_strobe_stopped(dut):
+    """A strobe that never runs (ck2_rx still from the start, so the RX domain never leaves reset):
+    rx_slip and RXSTAT's rx_slip go high within RX_STALL (64) + a few clk1 clocks of reset; the strobe
+    then starts, and a rising edge of align clears it for good."""
+    c = Case("byte_strobe_stopped")
+    rx = RxClock(dut)
+    await reset(dut, rx, strobe=False)
+    c.check("rx_slip low just after reset", int(dut.rx_slip.value) == 0, "")
+    await ClockCycles(dut.clk1, 80)
+    c.check("rx_slip high with the strobe still", int(dut.rx_slip.value) == 1, "")
+    st = await read(dut, 0x2A)
+    c.check("RXSTAT's rx_slip set", st == 1 << 16, f"{st:#x}")
+    cocotb.start_soon(rx.run())
+    await ClockCycles(dut.clk1, 20)
+    await write(dut, 0x00, 1 << 6)
+    await ClockCycles(dut.clk1, 100)
+    c.check("rx_slip cleared by align once the strobe runs", int(dut.rx_slip.value) == 0, "")
+    st = await read(dut, 0x2A)
+    c.check("RXSTAT's rx_slip clear", (st >> 16) & 1 == 0, f"{st:#x}")
+    rx.running = False
+    c.end()

@@ -66,7 +66,7 @@ def test_reset_test_fails_without_its_sources(tmp_path):
     for f in ("reset_test.py", "runcost.py"):
         shutil.copy(ROOT / "benches" / f, tmp_path / "benches" / f)
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    (tmp_path / "rtl" / "rx_cdc.sv").unlink()
+    (tmp_path / "rtl" / "snap_cdc.sv").unlink()
     env = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "rtl" / "byte_top.sv"), SIGNOFF_DIR=str(tmp_path / "run"))
     r = subprocess.run([sys.executable, str(tmp_path / "benches" / "reset_test.py")], capture_output=True,
                        text=True, env=env, timeout=600)
