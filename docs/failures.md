@@ -637,3 +637,25 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   des8to16 registers its sixteen comparisons with TRAIN and decides on them one clk2 edge later (the
   same shift index; the data path and its latency are unchanged: the logic bench reads 4 word clocks
   as before).
+
+## The byte's logic: fixed PRBS networks, resets and the RX word clock (rtl/)
+
+- Symptom: writing the PRBS mode from PRBS31 to PRBS7 without a load could leave the generator sending
+  zeros for ever. Cause: the generator kept its state across the change and cut it to the new mode's N
+  bits; a PRBS31 state whose low 7 bits are zero (1 in 128) becomes the all-zero PRBS7 state, which never
+  leaves zero. Fix: a change of mode reloads the seed, as a load does (rtl/prbs.sv); the logic bench's
+  case prbs_mode_change switches at such a state, and fails (zeros after the change) with the reload left
+  out of a copy of the RTL.
+- Symptom: the reset test's planted fault (the reset of ser16to8's held half removed) stopped making any
+  output unknown once ser16to8 loads on the clk2 edge where clk1 rises. Cause: while the clk2 domain is
+  in reset the divider holds ph at 0, so the unreset half loads on every clk2 edge in reset and is known
+  before d reads it; the fault no longer was one. Fix: the held half takes no reset in the design, and
+  the reset test's planted fault is now tests/faults/reset_rdata_unreset.patch (rdata's reset removed:
+  unknown through reset, since clk1 stands still then).
+- Symptom: rx_word and its checker on a word clock divided from ck2_rx would read, in a zero-delay RTL
+  simulation, the ck2_rx registers' new values on the edges where the divided clock rises (the derived
+  edge comes a delta later), where the routed block, with its hold repaired, reads the old ones.
+  Cause: a ck2_rx register that a ck1_rx register reads changing on a rising edge of ck1_rx. Fix: none
+  does (rtl/des8to16.sv): rx_word and the comparisons hit_q load only on the ck2_rx edges where ck1_rx
+  falls, and ck1_rx's registers read them half a word clock later; the SDC's hold check on them is
+  against their next load.

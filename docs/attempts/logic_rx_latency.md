@@ -55,3 +55,23 @@ crossing of a ck2_rx of unknown phase, that tolerates the bench's drift, fits be
 needs a change outside the crossing: rx_word (and the checker that reads it) on a word clock divided
 from ck2_rx, so that the crossing falls after the RX word output (a port of byte_top and the Logic table
 of "bytepodslice: blocks and ports"), or the specification's limit itself.
+
+## Attempt 4: rx_word on a word clock of its own, ck2_rx halved
+
+The change that the analysis above asks for, a port change: des8to16, rx_word and the PRBS checkers on
+the RX word clock ck1_rx (ck2_rx divided by two in byte_top, given out beside rx_word for the
+controller's read FIFO), the ring rtl/rx_cdc.sv removed, the RX status into clk1 through a handshake of
+whole words (rtl/snap_cdc.sv). rx_word loads on the ck2_rx edges where ck1_rx falls: b through one 8:1
+choice, the register-only part of the window chosen a clock earlier. The bench changed with it: a read
+strobe returned from the DRAM is mesochronous with the controller's clock (no frequency offset), so the
+400 ppm sweeps gave way to eight static phases of ck2_rx against clk2 over a whole word (0 to 875 ps in
+steps of 125 ps) and a bounded drift (250 ps either way, a sine of 1000 word clocks), each over every word
+of the eight lanes at their eight bit offsets (byte_rx_phases, byte_rx_drift). The figure is now the
+latency the logic adds, timed as TX is: from the ck2_rx edge that launches the b word completing a word
+to the ck2_rx edge at which rx_word takes it; rx_latency_first_ps times it from the word's first b word.
+
+| attempt | run | what changed | rx_latency_ps (words) | rx_latency_first_ps | cases |
+|---|---|---|---|---|---|
+| 4 | `signoff sim signoff/bytepodslice.toml logic --corner tt` on a clean clone of 58bf127 | rx_word on ck1_rx (ck2_rx / 2), no crossing before it | 1000 (1) at every phase and in the drift | 2000 | all 34 pass |
+
+The row is met: 1 word clock against the specification's two (the same run: logic_tx_latency 1).
