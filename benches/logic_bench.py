@@ -6,7 +6,8 @@ Each build is one top level with the cases of one test module (tb/):
                                          the enables compared word for word with logic/alu_model.py),
                                          both trim polarities; references that ZQ cannot reach (20 ohm,
                                          50 kohm), a pull-down that cannot match, an offset beyond the trim,
-                                         decisions with 1 mV rms of noise; the watchdog of the build as
+                                         decisions with 1 mV rms of noise; the nearer trim of the last
+                                         pair with 2 mV rms, both orders; the watchdog of the build as
                                          shipped: each phase's settle counter held at 0 (a stuck wait)
                                          ends on that phase's time-out error (5, 6, 7, 10, 11)
     seq_timeout  tb/test_seq_timeout.py  the watchdog shorter than a search (seq built with TIMEOUT_CYCLES =
@@ -53,6 +54,7 @@ BUILDS = [
     ("seq", "seq", "test_seq", {},
      ["seq_tt", "seq_ss", "seq_ss_b", "seq_ff", "seq_ff_b", "seq_unreachable_20ohm",
       "seq_unreachable_50kohm", "seq_unreachable_just_below", "seq_reachable_top_code", "seq_pulldown_unreachable", "seq_trim_out_of_range", "seq_tt_noisy",
+      "seq_trim_nearer",
       "seq_tt_cmp_offset", "seq_stuck_pu", "seq_stuck_pd", "seq_stuck_alu", "seq_stuck_trim_r",
       "seq_stuck_trim_f"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),

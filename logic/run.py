@@ -34,8 +34,10 @@ does not finish within its own time-outs plus a margin. A result with an error c
 raised: the caller judges it (the unreachable reference is a case of the logic bench).
 
 ``train(plant, workdir, trace=True)`` adds the training's trace to the result, "trace": a list of
-{"cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f"} at the start and at
-every clock after which one of them changed (the harness's text; `parse_trace`).
+{"cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f" (lane 0's), "lane",
+"trim_r_lane", "trim_f_lane" (the trims of lane `lane`, the seq's lane output), "loaded" (the channels
+whose enables differ from their values at the start edge)} at the start and at every clock after which
+one of them changed (the harness's text; `parse_trace`).
 ``rerun(plant_file, workdir)`` runs the harness again, with the trace, on a plant file that a
 training wrote (its plant.txt), and returns the same result with its trace: the logic is a
 deterministic RTL, so this is the trace of that training.
@@ -198,6 +200,7 @@ def plant_text(plant, lanes=1):
     lines += [f"{k} {v}" for k, v in sets.items()]
     lines += [f"slicer_noise_mv {noise!r}", f"noise_seed {seed}"]
     lines.append(f"max_cycles {max_cycles(lanes)}")
+    lines.append(f"lanes {int(lanes)}")
     return "\n".join(lines) + "\n"
 
 
@@ -217,13 +220,14 @@ def parse_result(text):
     return vals
 
 
-TRACE_KEYS = ("cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f")
+TRACE_KEYS = ("cycle", "phase", "zq_swap", "zq_code", "pu_code", "pd_code", "trim_r", "trim_f", "lane",
+              "trim_r_lane", "trim_f_lane", "loaded")
 
 
 def parse_trace(text):
     """The harness's trace file to a list of dicts of TRACE_KEYS (module text). Raises RuntimeError on a
-    missing or wrong header, a line that is not eight integers, cycles that do not rise, an empty
-    trace or a phase outside 0..7."""
+    missing or wrong header, a line that is not len(TRACE_KEYS) integers, cycles that do not rise, an
+    empty trace or a phase outside 0..7."""
     lines = text.splitlines()
     if not lines or lines[0].split() != ["#"] + list(TRACE_KEYS):
         raise RuntimeError("trainer: the trace has no header line of its columns")
@@ -262,13 +266,19 @@ def train(plant, workdir=None, trace=False, lanes=1):
 
 def rerun(plant_file, workdir):
     """The harness again on the plant file `plant_file` that a training wrote, with its trace, in
-    `workdir` (module text). Raises as `train` does, and ValueError when the file is missing."""
+    `workdir` (module text), on the build of the seq that the file names (its `lanes` line; a file
+    without one is a one-lane training's). Raises as `train` does, and ValueError when the file is
+    missing or its lanes line is not one whole number of 1 to 8."""
     plant_file = pathlib.Path(plant_file)
     if not plant_file.is_file():
         raise ValueError(f"trainer: no plant file {plant_file}")
+    found = re.findall(r"^lanes\s+(\S+)\s*$", plant_file.read_text(), re.M)
+    if len(found) > 1 or (found and not re.fullmatch(r"[1-8]", found[0])):
+        raise ValueError(f"trainer: {plant_file} has a lanes line that is not one whole number of 1 to 8")
+    lanes = int(found[0]) if found else 1
     wd = pathlib.Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    return _run(plant_file, wd, True)
+    return _run(plant_file, wd, True, lanes)
 
 
 def _run(pf, wd, trace, lanes=1):

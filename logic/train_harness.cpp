@@ -2,8 +2,10 @@
 // a plant given as tables. It reads the plant file named by its first argument and prints its results
 // as "name = value" lines on stdout. With a second argument it also writes the training's trace to
 // that file: a header line, then one line at the start and one at every clock after which a traced
-// output changed, "cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f" (cycle counted from the
-// start edge as cycles_total counts it; trims as signed values).
+// value changed, "cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f lane trim_r_lane
+// trim_f_lane loaded" (cycle counted from the start edge as cycles_total counts it; trims as signed
+// values; trim_r and trim_f lane 0's, trim_r_lane and trim_f_lane those of lane `lane`, the seq's lane
+// output; loaded the channels whose five enable words differ from their values at the start edge).
 //
 // Plant file: whitespace-separated, a key followed by its values:
 //   ref_ohm R   vddq V   cmp_offset_mv MV
@@ -13,6 +15,8 @@
 //   slicer_noise_mv S  noise_seed N                      (the slicers' input noise, rms, and its seed;
 //                                                        optional: 0 and 1 when a file has none)
 //   max_cycles N                                        (the run fails past this many clocks)
+//   lanes N                                             (optional: the seq's LANES the file was written
+//                                                        for; a file for another build is refused)
 //
 // The plant, evaluated from the seq's outputs before each rising clock edge:
 //   zq_sel = 0: v = pad = VDDQ * ref / (R_pu[zq_code] + ref)
@@ -59,7 +63,7 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
       {"ref_ohm", 1},       {"vddq", 1},          {"cmp_offset_mv", 1}, {"pu_rep_ohm", 128},
       {"pd_rep_ohm", 128},  {"r_offset_mv", 63},  {"f_offset_mv", 63},  {"drive_sel", 1},
       {"odt_sel", 1},       {"tap_pre", 1},       {"tap_post", 1},      {"max_cycles", 1},
-      {"slicer_noise_mv", 1}, {"noise_seed", 1}};
+      {"slicer_noise_mv", 1}, {"noise_seed", 1}, {"lanes", 1}};
   std::ifstream in(path);
   if (!in) {
     std::fprintf(stderr, "train_harness: cannot open %s\n", path);
@@ -84,6 +88,7 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
   }
   if (!plant.count("slicer_noise_mv")) plant["slicer_noise_mv"] = {0.0};
   if (!plant.count("noise_seed")) plant["noise_seed"] = {1.0};
+  if (!plant.count("lanes")) plant["lanes"] = {double(LANES)};
   for (const auto& kv : sizes) {
     if (!plant.count(kv.first)) {
       std::fprintf(stderr, "train_harness: key '%s' is missing\n", kv.first.c_str());
@@ -95,6 +100,11 @@ static std::map<std::string, std::vector<double>> read_plant(const char* path) {
 
 static int trim_value(unsigned code) { return (code & 0x20) ? -int(code & 0x1f) : int(code & 0x1f); }
 static int lane0(unsigned long long trims) { return trim_value(unsigned(trims) & 63); }
+static int lane_of(unsigned long long trims, unsigned l) { return trim_value(unsigned(trims >> (6 * l)) & 63); }
+
+// Bit k of an output port (a plain integer up to 64 bits, a VlWide above).
+template <class T> static unsigned bit_of(const T& x, int k) { return unsigned((x >> k) & 1u); }
+template <std::size_t N> static unsigned bit_of(const VlWide<N>& x, int k) { return (x[k / 32] >> (k % 32)) & 1u; }
 
 int main(int argc, char** argv) {
   if (argc != 2 && argc != 3) {
@@ -108,7 +118,8 @@ int main(int argc, char** argv) {
       std::fprintf(stderr, "train_harness: cannot write %s\n", argv[2]);
       return 2;
     }
-    std::fprintf(trace, "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f\n");
+    std::fprintf(trace, "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f lane trim_r_lane "
+                        "trim_f_lane loaded\n");
   }
   auto plant = read_plant(argv[1]);
   const double ref = plant["ref_ohm"][0], vddq = plant["vddq"][0];
@@ -118,6 +129,11 @@ int main(int argc, char** argv) {
   const auto& ro = plant["r_offset_mv"];
   const auto& fo = plant["f_offset_mv"];
   const long max_cycles = long(plant["max_cycles"][0]);
+  if (long(plant["lanes"][0]) != LANES) {
+    std::fprintf(stderr, "train_harness: the plant file is for a seq of %ld lanes, this build has %d\n",
+                 long(plant["lanes"][0]), LANES);
+    return 2;
+  }
   const double noise_mv = plant["slicer_noise_mv"][0];
   if (noise_mv < 0) {
     std::fprintf(stderr, "train_harness: slicer_noise_mv must not be negative\n");
@@ -169,9 +185,30 @@ int main(int argc, char** argv) {
   long per_phase[8] = {0};
   bool tracing = false;
   std::vector<long> last;
+  // the channels' five enable words, bit for bit, and their values at the start edge
+  auto enables = [&]() {
+    std::vector<unsigned> v;
+    for (int k = 0; k < 18 * NCH; k++)
+      v.push_back(bit_of(top->pu_en, k) | bit_of(top->pd_en, k) << 1 | bit_of(top->sel_pre, k) << 2 |
+                  bit_of(top->sel_post, k) << 3 | bit_of(top->odt_en, k) << 4);
+    return v;
+  };
+  std::vector<unsigned> en_start;
+  auto loaded = [&]() {
+    std::vector<unsigned> en = enables();
+    long n = 0;
+    for (int c = 0; c < NCH; c++) {
+      bool diff = false;
+      for (int k = 18 * c; k < 18 * c + 18; k++) diff |= en[k] != en_start[k];
+      n += diff;
+    }
+    return n;
+  };
   auto trace_line = [&]() {
+    const unsigned ln = unsigned(top->lane);
     std::vector<long> now = {long(top->phase), long(top->zq_swap), long(top->zq_code), long(top->pu_code),
-                             long(top->pd_code), long(lane0(top->trim_r)), long(lane0(top->trim_f))};
+                             long(top->pd_code), long(lane0(top->trim_r)), long(lane0(top->trim_f)), long(ln),
+                             long(lane_of(top->trim_r, ln)), long(lane_of(top->trim_f, ln)), loaded()};
     if (now == last) return;
     last = now;
     std::fprintf(trace, "%ld", cycles);
@@ -202,6 +239,7 @@ int main(int argc, char** argv) {
   for (auto& n : per_phase) n = 0;
   cycles = 0;
   if (trace) {
+    en_start = enables();
     tracing = true;
     trace_line();  // the state before the start edge, at cycle 0
   }

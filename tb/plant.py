@@ -189,7 +189,10 @@ def expect_pd(plant, pu_code, tie=None):
 
 
 def expect_trim(table):
-    """The first trim past the crossing from t = -31 (q = offset < 0), or None when q is the same at both ends."""
+    """The trim search's result on a noiseless table (q = offset < 0): the first trim past the crossing
+    from t = -31, or None when q is the same at both ends. rtl/seq.sv keeps the nearer code of its last
+    pair where the vote counts tell it; without noise its two counts are 0 and VOTES, which cannot, and it
+    keeps this code."""
     q = [v < 0 for v in table]
     if q[0] == q[62]:
         return None

@@ -259,6 +259,29 @@ async def seq_tt_noisy(dut):
 
 
 @cocotb.test()
+async def seq_trim_nearer(dut):
+    """The nearer trim of the last pair, both orders: 3 mV steps with the crossing between t = -2 and
+    t = -1, the rising slicer 5.7 + 3 t (-0.3 mV at -2, +2.7 at -1: the nearer below the crossing) and
+    the falling slicer, of the other polarity, -3.3 - 3 t (+2.7 at -2, -0.3 at -1: the nearer above).
+    With 2 mV rms of noise on every sample (the specification's noise at the slicer input) the vote
+    counts at the pair tell the nearer: -2 and -1; the noiseless rule (tb/plant.py expect_trim, the first
+    code past the crossing) gives -1 for both, so the rising result shows the counts at work."""
+    plant = case_plant("tt")
+    plant["slicer"] = {"r_offset_mv": [5.7 + 3.0 * t for t in range(-31, 32)],
+                       "f_offset_mv": [-3.3 - 3.0 * t for t in range(-31, 32)]}
+    c = Case("seq_trim_nearer")
+    r = await run_training(dut, plant, noise_mv=2.0)
+    c.check("finished, done, no error", r["finished"] and r["done"] == 1 and r["error"] == 0,
+            f"done {r['done']} error {r['error']}")
+    c.check("trim_r the nearer, below the crossing", r["tr"] == -2, f"{r['tr']} (expected -2)")
+    c.check("trim_f the nearer, above the crossing", r["tf"] == -1, f"{r['tf']} (expected -1)")
+    c.check("the noiseless rule differs on the rising slicer",
+            (P.expect_trim(plant["slicer"]["r_offset_mv"]), P.expect_trim(plant["slicer"]["f_offset_mv"])) == (-1, -1),
+            "expect_trim")
+    c.end()
+
+
+@cocotb.test()
 async def seq_tt_cmp_offset(dut):
     """The tt plant with the comparator's offset of the byte's fixed-seed mismatch (-11 mV, five codes of
     the pull-up at code 80): the two passes of each ZQ search must put both codes within one code of the

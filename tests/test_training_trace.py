@@ -14,7 +14,7 @@ from logic import run  # noqa: E402
 import training_trace as tt  # noqa: E402
 from test_logic_run import plant, replica, slicer  # noqa: E402
 
-HEAD = "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f\n"
+HEAD = "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f lane trim_r_lane trim_f_lane loaded\n"
 
 
 def known_plant():
@@ -22,22 +22,78 @@ def known_plant():
 
 
 def test_parse_trace_known_lines():
-    tr = run.parse_trace(HEAD + "0 0 0 0 80 80 0 0\n5 1 0 64 80 80 0 0\n9 4 0 0 80 81 -31 0\n")
+    tr = run.parse_trace(HEAD + "0 0 0 0 80 80 0 0 0 0 0 0\n5 1 0 64 80 80 0 0 0 0 0 0\n"
+                                "9 4 0 0 80 81 -31 0 3 -5 7 9\n")
     assert [r["cycle"] for r in tr] == [0, 5, 9]
     assert tr[1]["zq_code"] == 64 and tr[2]["trim_r"] == -31 and tr[2]["pd_code"] == 81
+    assert (tr[2]["lane"], tr[2]["trim_r_lane"], tr[2]["trim_f_lane"], tr[2]["loaded"]) == (3, -5, 7, 9)
 
 
 @pytest.mark.parametrize("text", [
-    "0 0 0 0 80 80 0 0\n",                                   # no header
+    "0 0 0 0 80 80 0 0 0 0 0 0\n",                           # no header
+    "# cycle phase zq_swap zq_code pu_code pd_code trim_r trim_f\n0 0 0 0 80 80 0 0\n",  # the old header
     HEAD,                                                    # no line
-    HEAD + "0 0 0 0 80 80 0\n",                              # seven columns
-    HEAD + "0 0 0 0 80 80 0 x\n",                            # not a number
-    HEAD + "0 0 0 0 80 80 0 0\n0 1 0 64 80 80 0 0\n",        # cycles that do not rise
-    HEAD + "0 9 0 0 80 80 0 0\n",                            # no such phase
+    HEAD + "0 0 0 0 80 80 0 0 0 0 0\n",                      # eleven columns
+    HEAD + "0 0 0 0 80 80 0 0 0 0 0 x\n",                    # not a number
+    HEAD + "0 0 0 0 80 80 0 0 0 0 0 0\n0 1 0 64 80 80 0 0 0 0 0 0\n",        # cycles that do not rise
+    HEAD + "0 9 0 0 80 80 0 0 0 0 0 0\n",                    # no such phase
 ])
 def test_parse_trace_refuses_garbled(text):
     with pytest.raises(RuntimeError, match="trace"):
         run.parse_trace(text)
+
+
+def test_byte_trace_from_a_plant_file(tmp_path):
+    # the byte's training (LANES = 8, NCH = 9) written by byte_train_cycles, rerun from its own plant
+    # file on the 8-lane build: the ALU step loads the 9 channels one at a time, 132 clocks apart, and
+    # the trims run lane 0 to 7, rising then falling, each lane's trim under test ending on the result
+    d = tmp_path / "logic_byte"
+    total = run.byte_train_cycles(known_plant(), workdir=d)
+    assert "lanes 8\n" in (d / "plant.txt").read_text()
+    res = tt.reproduce(d, tmp_path / "w")
+    tr = res["trace"]
+    assert res["cycles"]["total"] == total == 12519
+    steps = [(a["cycle"], b["loaded"]) for a, b in zip(tr, tr[1:]) if b["loaded"] != a["loaded"]]
+    loads = [b["cycle"] for a, b in zip(tr, tr[1:]) if b["loaded"] == a["loaded"] + 1]
+    assert [n for _, n in steps] == list(range(1, 10))
+    assert [b - a for a, b in zip(loads, loads[1:])] == [132] * 8
+    # every load in the ALU step, the last on the clock at which the step ends (the first trim begins)
+    at = {r["cycle"]: r["phase"] for r in tr}
+    assert [at[c] for c in loads[:-1]] == [3] * 8 and at[loads[-1]] in (3, 4)
+    order = [(r["phase"], r["lane"]) for r in tr if r["phase"] in (4, 5)]
+    runs = [order[0]] + [b for a, b in zip(order, order[1:]) if b != a]
+    assert runs == [(ph, ln) for ln in range(8) for ph in (4, 5)]
+    ends = {}
+    for r in tr:
+        if r["phase"] in (4, 5):
+            ends[(r["phase"], r["lane"])] = r["trim_r_lane" if r["phase"] == 4 else "trim_f_lane"]
+    assert set(ends.values()) <= {-3, -2, -1, -16, -15, -14}
+    assert tr[-1]["trim_r"] == res["trim_r"] == -2 and tr[-1]["trim_f"] == res["trim_f"] == -15
+    assert spans(tr)[0][0] == 0 and [p for p, _, _ in tt.spans(tr)][-1] == 0
+
+
+def spans(tr):
+    return tt.spans(tr)
+
+
+def test_spans_known_answer():
+    tr = [{"cycle": 0, "phase": 0}, {"cycle": 3, "phase": 1}, {"cycle": 5, "phase": 1},
+          {"cycle": 9, "phase": 4}, {"cycle": 12, "phase": 0}]
+    assert tt.spans(tr) == [(0, 0, 3), (1, 3, 9), (4, 9, 12), (0, 12, 13)]
+
+
+def test_rerun_refuses_a_bad_lanes_line(tmp_path):
+    d = tmp_path / "logic"
+    run.train(known_plant(), workdir=d)
+    pf = d / "plant.txt"
+    pf.write_text(pf.read_text().replace("lanes 1\n", "lanes 9\n"))
+    with pytest.raises(ValueError, match="lanes"):
+        run.rerun(pf, tmp_path / "w")
+    # a plant file written for 8 lanes handed to the one-lane build is refused by the harness
+    pf.write_text(pf.read_text().replace("lanes 9\n", "lanes 8\n"))
+    (tmp_path / "w2").mkdir()
+    with pytest.raises(RuntimeError, match="lanes"):
+        run._run(pf, tmp_path / "w2", True, 1)
 
 
 def test_trace_of_a_known_answer_plant(tmp_path):
