@@ -12,8 +12,10 @@ every matched device (benches/mismatch.py, instance tag "sS", seed S). Steps:
 (b) each seed's raw offset at trim code 0;
 (c) the trims found by the logic: logic/run.py train(plant) runs the sequencer RTL around a plant
     whose r_offset_mv and f_offset_mv are the tables of two seeds (seeds 2i+1 and 2i+2 as the rising
-    and falling slicer); its ZQ tables are an ideal replica (240 ohm x 64 / code), which this bench
-    does not judge. A seed's table is first its raw offset plus the transfer (a); the offset at the
+    and falling slicer), each decision with NOISE_MV (2 mV) rms of Gaussian noise at the slicer input
+    (the specification's noise assumption; the trainer's generator seeded with the rising seed's
+    number), by which the search's vote counts tell the nearer code of its last pair (rtl/seq.sv);
+    its ZQ tables are an ideal replica (240 ohm x 64 / code), which this bench does not judge. A seed's table is first its raw offset plus the transfer (a); the offset at the
     trim found is then measured, and the seed's own table is the transfer scaled through its two
     measured points (code 0 and that trim): the logic searches that table again;
 (d) each seed's offset at the trim of the second search, on the transistors (measured again where
@@ -97,6 +99,7 @@ T_STEP = "1p"      # the transients' print step and maximum step
 T_MAX = "2p"
 T_EDGE_TOL = 3e-12 # every transient's own clock edges against the ones its input and its stop were placed by
 VREF_CODE = 32
+NOISE_MV = 2.0     # rms noise at the slicer input on each decision of the logic's search (the specification's)
 
 
 def env(name):
@@ -339,7 +342,8 @@ def get_train():
 def search(train, tables, tag, run_dir, seeds=None):
     """The logic's trim search on each pair of seeds (seeds 2i+1 and 2i+2 of SEEDS as the rising and
     the falling slicer): train (logic/run.py's) runs the sequencer around a plant whose slicer tables
-    are tables[seed] (63 offsets, mV, at trims -31..31). Returns {seed: trim}. A search that does not
+    are tables[seed] (63 offsets, mV, at trims -31..31), with NOISE_MV rms on every decision from the
+    trainer's generator seeded with the pair's rising seed. Returns {seed: trim}. A search that does not
     end done with error 0 is noted, and its trims are the last good ones the trainer returns."""
     seeds = SEEDS if seeds is None else list(seeds)
     if len(seeds) % 2:
@@ -349,7 +353,8 @@ def search(train, tables, tag, run_dir, seeds=None):
         sr, sf = seeds[i], seeds[i + 1]
         plant = {"zq": zq_plant(), "vddq": float(os.environ.get("SIGNOFF_VDD", "0.7")),
                  "slicer": {"r_offset_mv": [float(x) for x in tables[sr]],
-                            "f_offset_mv": [float(x) for x in tables[sf]]}}
+                            "f_offset_mv": [float(x) for x in tables[sf]],
+                            "noise_mv": NOISE_MV, "seed": int(sr)}}
         r = train(plant, workdir=run_dir / f"train_{tag}_{sr}_{sf}")
         if not r["done"] or r["error"] != 0:
             print(f"note: the logic's search on seeds {sr}/{sf} ({tag}) ended with error {r['error']}; "

@@ -192,15 +192,19 @@ def slicer_table(raw_mv, step_mv):
 
 
 def test_search_with_the_trainer_known_trims(tmp_path):
-    """The sequencer RTL's answers worked out by hand (tests/test_logic_run.py, test_known_answer):
-    5 + 2.5 t gives trim -2, -40 - 2.5 t gives -15, whichever slicer of the pair carries it."""
+    """The sequencer RTL's answers with the bench's noise (tests/test_logic_run.py,
+    test_trim_keeps_the_nearer_code): 3 mV steps with the crossing between t = -2 and t = -1, 5.7 + 3 t
+    (-0.3 mV at -2) gives the nearer -2 and -3.3 - 3 t (-0.3 mV at -1) the nearer -1, whichever slicer
+    of the pair carries it; without the noise both would give -1 (the first code past the crossing)."""
     train = sb.get_train()
-    tables = {1: slicer_table(5.0, 2.5), 2: slicer_table(-40.0, -2.5),
-              3: slicer_table(-40.0, -2.5), 4: slicer_table(5.0, 2.5)}
+    tables = {1: slicer_table(5.7, 3.0), 2: slicer_table(-3.3, -3.0),
+              3: slicer_table(-3.3, -3.0), 4: slicer_table(5.7, 3.0)}
     found = sb.search(train, tables, "t", tmp_path, seeds=[1, 2, 3, 4])
-    assert found == {1: -2, 2: -15, 3: -15, 4: -2}
+    assert found == {1: -2, 2: -1, 3: -1, 4: -2}
     assert (tmp_path / "train_t_1_2" / "plant.txt").is_file()
     assert (tmp_path / "train_t_3_4" / "plant.txt").is_file()
+    text = (tmp_path / "train_t_3_4" / "plant.txt").read_text()
+    assert "slicer_noise_mv 2.0\n" in text and "noise_seed 3\n" in text
 
 
 def fake_train(calls, result=None):
@@ -224,6 +228,7 @@ def test_search_pairs_the_seeds_rising_then_falling(tmp_path, monkeypatch):
     plant = calls[0][0]
     assert plant["slicer"]["r_offset_mv"] == tables[7] and plant["slicer"]["f_offset_mv"] == tables[8]
     assert plant["vddq"] == 0.665 and plant["zq"]["ref_ohm"] == 240.0
+    assert plant["slicer"]["noise_mv"] == sb.NOISE_MV == 2.0 and plant["slicer"]["seed"] == 7
     assert len(sb.search(fake_train([]), {s: slicer_table(0.0, 1.0) for s in sb.SEEDS}, "b",
                          tmp_path)) == len(sb.SEEDS)
 
