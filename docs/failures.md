@@ -637,3 +637,22 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   des8to16 registers its sixteen comparisons with TRAIN and decides on them one clk2 edge later (the
   same shift index; the data path and its latency are unchanged: the logic bench reads 4 word clocks
   as before).
+
+## The sequencer's trim, settle and reset (rtl/seq.sv, rtl/alu.sv)
+
+- Symptom: the trim left up to a whole step on one side of zero (at the slicer bench's tt run, a seed
+  at -6.87 mV at trim -3 where -4 gave +1.04 mV). Cause: the search kept the first code past the
+  crossing; a sign decision cannot say which code of the last pair is nearer. Fix: the vote counts at
+  both codes of the last pair are kept and the one nearer half the votes wins (the slicer's noise makes
+  the count fall short of 0 or 15 near zero); where both counts are 0 and 15 the rule is the old one.
+- Symptom: the next-state logic with the search's old tasks (begin_phase, fail, probe_at) called from
+  always_comb drew Verilator's MULTIDRIVEN on every variable they wrote. Cause: a task's writes count as
+  another process. Fix: the three actions are macros inside the always_comb.
+- Symptom: Icarus refused "state_n = (P == P_ALU) ? S_ALU : S_SETTLE" ("requires an explicit cast")
+  where Verilator and yosys's read_slang took it. Cause: Icarus types the conditional of two enum
+  constants as its base type. Fix: an if/else.
+- Symptom: `signoff sim signoff/bytepodslice.toml sa_slicer --corner tt` on the working tree at ab02a30
+  printed no figure ("phase 2 slot 22: the threshold lies outside its window"; its log: trim +79.7 /
+  -84.2 mV, the 15 to 16 step 2.91 times the mean). Cause: not looked into (the bench's windows against
+  the uneven binary steps; the same kind of void as its ss run). Fix: none here; the trim's settle
+  takes the figures of the bench's header instead.
