@@ -640,8 +640,8 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
 
 ## The sequencer's trim, settle and reset (rtl/seq.sv, rtl/alu.sv)
 
-- Symptom: the trim left up to a whole step on one side of zero (at the slicer bench's tt run, a seed
-  at -6.87 mV at trim -3 where -4 gave +1.04 mV). Cause: the search kept the first code past the
+- Symptom: the trim left up to a whole step on one side of zero, also where the code on the other side
+  of the crossing lay within a fraction of a step of it. Cause: the search kept the first code past the
   crossing; a sign decision cannot say which code of the last pair is nearer. Fix: the vote counts at
   both codes of the last pair are kept and the one nearer half the votes wins (the slicer's noise makes
   the count fall short of 0 or 15 near zero); where both counts are 0 and 15 the rule is the old one.
