@@ -54,12 +54,12 @@
 //                nearer VOTES / 2 (|2 ones - VOTES| the smaller) is kept; where the two are equal
 //                (both counts 0 or VOTES: an offset beyond the noise on both sides, which the
 //                decisions cannot rank) the first trim past the crossing counted from t = -31 (hi).
-//                The offset left is then within the nearer code's whenever the noise reaches the
-//                decisions at one of the pair, and at most one trim step otherwise (with 2 mV rms, the
-//                specification's noise at the slicer input, an offset 0.3 mV from zero gives 7 or 8
-//                ones of 15 and one 2.7 mV from zero 1 or 14: tests/test_logic_run.py
-//                test_trim_keeps_the_nearer_code, both orders). Trim code: [4:0] = |t|, [5] = 1 for
-//                t < 0.
+//                Where the noise reaches the decisions at one code of the pair, that code is kept
+//                unless the counts' own spread reverses their order; otherwise the offset left is at
+//                most one trim step, as before (with 2 mV rms, the specification's noise at the slicer
+//                input, an offset 0.3 mV from zero gives on average 8.4 ones of 15 and one 2.7 mV from
+//                zero 1.3 (or 13.7): tests/test_logic_run.py test_trim_keeps_the_nearer_code keeps the
+//                nearer in both orders at three seeds). Trim code: [4:0] = |t|, [5] = 1 for t < 0.
 // Each decision is the majority of VOTES samples of the comparator (zq_hi, q_r or q_f) taken on
 // consecutive clocks after a settle wait from the code change: SETTLE_CYCLES clocks for a ZQ code,
 // TRIM_SETTLE_CYCLES for a trim.
