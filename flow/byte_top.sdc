@@ -8,13 +8,17 @@
 #           one buffer cell inside the kept buffer u_clk1_buf after it (a generated clock on the
 #           register's own output crashes the tree builder; sign-off reads the layout flat, so the
 #           SDC names that leaf pin, not the module's).
-#   ck2_rx  2 GHz from DQS (the receive strobe), asynchronous to clk2: b comes on it and crosses into
-#           clk2 only in u_rx_cdc (a ring read at a trained point, its write pointer in Gray code
-#           through two flops: rtl/rx_cdc.sv gives its margin).
+#   ck2_rx  2 GHz from DQS (the receive strobe), mesochronous with clk2 (a phase that drifts, no fixed
+#           relation): b comes on it.
+#   ck1_rx  the RX word clock: ck2_rx halved by its divider register, generated on the output of the one
+#           buffer cell inside the kept buffer u_ck1_rx_buf (as clk1), and a port: rx_word is read on it.
+#           Between {ck2_rx, ck1_rx} and {clk2, clk1} only synchronisers and a handshake cross
+#           (rtl/byte_top.sv's header gives them).
 #
 # Uncertainty (the budget assumed)
 #   jitter  clk2: 10 ps peak cycle to cycle (a 2 GHz PLL of about 1.4 ps rms, at 7 sigma for 1e-12).
-#           ck2_rx: 25 ps (the received strobe carries the channel's and the DQS receiver's jitter).
+#           ck2_rx and ck1_rx: 25 ps (the received strobe carries the channel's and the DQS receiver's
+#           jitter).
 #           It costs setup only: a hold check launches and captures on one edge.
 #   skew    before the tree: 40 ps for the tree not yet built (about 10 % of clk2's period, what a
 #           tree of a few thousand sinks on this kit spans); after it the tree's own skew is timed
@@ -24,9 +28,10 @@
 # Port budgets (shares of the period of the clock that times the port)
 #   register bus in (addr, wdata, we), user words in (tx_word), status out (rdata) on clk1: 50 %, the
 #           controller's flops and the wire across the PHY's edge take the other half.
-#   rx_word on clk1: 50 %: the user reads it half a word clock after the edge that sets it.
-#   d to the 8:1 trees and the crossing's status rx_slip on clk2: 40 % (the tree's first latch's setup
-#           and the wire to the block's edge);
+#   rx_word on ck1_rx: 40 % of the half word clock it has (it is launched on the ck2_rx edges where
+#           ck1_rx falls and read on ck1_rx's next rising edge): the controller's read FIFO's setup and
+#           the wire (ck1_rx's half period is one ck2_rx period); the RX status rx_slip on clk1: 50 %.
+#   d to the 8:1 trees on clk2: 40 % (the tree's first latch's setup and the wire to the block's edge);
 #   b from the 1:8 demultiplexers on ck2_rx: 40 % (their clock to output and the wire).
 #   Analog settings out (the slice enables, codes and trims) on clk1: 50 %: they change only in
 #           training and the analog blocks they drive settle over many words, yet stay timed.
@@ -46,12 +51,14 @@ create_clock -name clk2 -period $bytepod_clk2_period [get_ports clk2]
 create_generated_clock -name clk1 -source [get_ports clk2] -divide_by $bytepod_clk1_div \
     [get_pins u_clk1_buf/*/Y]
 create_clock -name ck2_rx -period $bytepod_rx_period [get_ports ck2_rx]
+create_generated_clock -name ck1_rx -source [get_ports ck2_rx] -divide_by 2 \
+    [get_pins u_ck1_rx_buf/*/Y]
 
 set bytepod_skew [expr {$bytepod_tree_built ? 10 : 40}]
 set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks {clk2 clk1}]
 set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {clk2 clk1}]
-set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks ck2_rx]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks ck2_rx]
+set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks {ck2_rx ck1_rx}]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {ck2_rx ck1_rx}]
 if {$bytepod_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -68,16 +75,17 @@ proc bytepod_flops {pattern} {
   return $flops
 }
 
-# The crossing between ck2_rx and the byte's clocks (u_rx_cdc, the only one): the Gray pointer into
-# its first synchroniser stage and the ring's entries into the clk2 registers, each within one clk2
-# period less the clocks' uncertainty (the entry is used at least a period after its write; the
-# pointer's bits stay within a period of each other; -ignore_clock_latency drops the clocks' own terms,
-# so the jitter and skew budget is taken off the bound here), no hold check across. Nothing on
-# clk2 or clk1 reaches a ck2_rx register (the write side's reset comes through its own synchroniser
-# from rst_n), so the crossing is bounded in the one direction.
+# The crossings between the RX clocks {ck2_rx, ck1_rx} and the byte's clocks {clk2, clk1}, both ways
+# (rtl/byte_top.sv's header): into the synchronisers' first stages (u_rx_stat's req_s1 and ack_s1,
+# align_s[0], mode_s1, load_s[0]) and u_rx_stat's held word into its dout, which the handshake keeps
+# still for two clocks at least. Each within one clk2 period less the clocks' uncertainty
+# (-ignore_clock_latency drops the clocks' own terms, so the jitter and skew budget is taken off the
+# bound here), no hold check across.
 set bytepod_cross_max [expr {$bytepod_clk2_period - (25 + $bytepod_skew)}]
-set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks ck2_rx] -to [get_clocks {clk2 clk1}]
-set_false_path -hold -from [get_clocks ck2_rx] -to [get_clocks {clk2 clk1}]
+set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {ck2_rx ck1_rx}] -to [get_clocks {clk2 clk1}]
+set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {clk2 clk1}] -to [get_clocks {ck2_rx ck1_rx}]
+set_false_path -hold -from [get_clocks {ck2_rx ck1_rx}] -to [get_clocks {clk2 clk1}]
+set_false_path -hold -from [get_clocks {clk2 clk1}] -to [get_clocks {ck2_rx ck1_rx}]
 
 # The shared ALU's multicycle path (rtl/seq.sv's header): every register of u_seq.u_alu but its step
 # counter cc and done loads only on a step's last clock or the start clock, and a step lasts 5 clk1
@@ -97,15 +105,17 @@ foreach reg $bytepod_alu_mc_regs {
 set_multicycle_path -setup 5 -from $bytepod_alu_mc -to $bytepod_alu_mc
 set_multicycle_path -hold 4 -from $bytepod_alu_mc -to $bytepod_alu_mc
 
-# The received words into the word clock (rtl/des8to16.sv's header): rx_word loads only on the clk2
-# edges with ph = 1, where clk1 falls, and clk1's next rising edge reads it half a word clock later
-# (the setup check the clocks give). The next load comes half a word clock after that rising edge, never
-# on it, so the hold check is against that next load (one clk2 period later than the clocks alone give).
-set bytepod_rx_word [bytepod_flops {g_lane[*].u_des.rx_word[*}]
-if {[llength $bytepod_rx_word] != 128} {
-  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word registers of des8to16 found (128 expected)"
+# The received words into the RX word clock (rtl/des8to16.sv's header): rx_word and the comparisons
+# hit_q load only on the ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge
+# (its registers and the rx_word port) reads them half a word clock later (the setup check the clocks
+# give). The next load comes half a word clock after that rising edge, never on it, so the hold check is
+# against that next load (one ck2_rx period later than the clocks alone give). Every one of the 128 + 128
+# flip-flops must be found.
+set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod_flops {g_lane[*].u_des.hit_q[*}]]
+if {[llength $bytepod_rx_word] != 256} {
+  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
 }
-set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks clk1]
+set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx]
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
@@ -125,9 +135,10 @@ set_timing_derate -late 1.05
 # with them.
 set bytepod_async_in [get_ports {rst_n zq_hi q_r[*] q_f[*]}]
 set bytepod_rx_in    [get_ports {b[*]}]
-set bytepod_clk2_out [get_ports {d[*] rx_slip}]
+set bytepod_clk2_out [get_ports {d[*]}]
+set bytepod_rx1_out  [get_ports {rx_word[*]}]
 set bytepod_clk1_in  [get_ports {addr[*] wdata[*] we tx_word[*]}]
-set bytepod_clk1_out [get_ports {rdata[*] rx_word[*] zq_sel zq_swap zq_code[*] pu_code[*] trim_cal \
+set bytepod_clk1_out [get_ports {rdata[*] rx_slip zq_sel zq_swap zq_code[*] pu_code[*] trim_cal \
     trim_r[*] trim_f[*] pu_en[*] pd_en[*] sel_pre[*] sel_post[*] odt_en[*] vref_code[*] dly_code[*]}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $bytepod_async_in $bytepod_rx_in $bytepod_clk1_in]
@@ -149,11 +160,14 @@ source /opt/signoff/sdc.tcl
 set bytepod_at_clk1   [at_mean_arrival clk1]
 set bytepod_at_clk2   [at_mean_arrival clk2]
 set bytepod_at_ck2_rx [at_mean_arrival ck2_rx]
+set bytepod_at_ck1_rx [at_mean_arrival ck1_rx]
 set_input_delay  {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
 set_input_delay  {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_in
 set_output_delay {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_out
 set_output_delay {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_out
 set_input_delay  {*}$bytepod_at_ck2_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx_in
 set_input_delay  {*}$bytepod_at_ck2_rx -min 0 $bytepod_rx_in
+set_output_delay {*}$bytepod_at_ck1_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
+set_output_delay {*}$bytepod_at_ck1_rx -min 0 $bytepod_rx1_out
 set_output_delay {*}$bytepod_at_clk2 -max [expr {0.4 * $bytepod_clk2_period}] $bytepod_clk2_out
 set_output_delay {*}$bytepod_at_clk2 -min 0 $bytepod_clk2_out

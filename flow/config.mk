@@ -33,9 +33,10 @@ export PLACE_DENSITY     = 0.50
 # Global routing's layer capacities (flow/fastroute.tcl gives the reason).
 export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
-# Port buffers: one at every port that switches, none on the word clock's output clk1 (a port buffer
-# there made the tree builder skip the whole clk1 net, CTS-0105, "already has clock buffer"): the stock
-# step's buffering is off and flow/port_buffers.tcl buffers the ports before global placement.
+# Port buffers: one at every port that switches, none on the word clocks' outputs clk1 and ck1_rx (a
+# port buffer on clk1 made the tree builder skip the whole clk1 net, CTS-0105, "already has clock
+# buffer"): the stock step's buffering is off and flow/port_buffers.tcl buffers the ports before global
+# placement.
 export DONT_BUFFER_PORTS   = 1
 export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/port_buffers.tcl
 

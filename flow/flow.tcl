@@ -198,8 +198,8 @@ proc read_figures {root work make_args cores} {
         max_slew_violations max_capacitance_violations max_fanout_violations} {
       dict set sta $corner $name [figure_of $text $name "timing at $corner"]
     }
-    if {[dict get $sta $corner clocks] != 3} {
-      fail "timing at $corner: [dict get $sta $corner clocks] clocks defined (clk2, clk1, ck2_rx expected)"
+    if {[dict get $sta $corner clocks] != 4} {
+      fail "timing at $corner: [dict get $sta $corner clocks] clocks defined (clk2, clk1, ck2_rx, ck1_rx expected)"
     }
     if {[dict get $sta $corner setup_endpoints] < 100} {
       fail "timing at $corner: only [dict get $sta $corner setup_endpoints] timed endpoints"
