@@ -14,6 +14,8 @@ Each build is one top level with the cases of one test module (tb/):
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
                                          (no load) at a PRBS31 state whose low 7 bits are 0: PRBS7 from the seed
     ser16to8     tb/test_ser.py          word order and TX latency
+    snap_cdc     tb/test_snap.py         the RX status crossing (W = 16) between clocks of 1013 and 1000 ps: every
+                                         word shown one source word, in order, fresh; the stall watchdog
     des8to16     tb/test_des.py          alignment at the 16 word offsets and the latency; the alignment's
                                          time-out on words with no training word
     byte_top     tb/test_byte.py         registers, training through the registers, PRBS through the lanes,
@@ -71,6 +73,7 @@ BUILDS = [
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change"]),
     ("ser16to8", "ser16to8", "test_ser", {}, ["ser16to8_order_latency"]),
+    ("snap_cdc", "snap_cdc", "test_snap", {"W": 16}, ["snap_words_and_stall"]),
     ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency", "des8to16_align_timeout"]),
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
                                            "byte_prbs_seeds", "byte_rx_phases", "byte_rx_drift",
