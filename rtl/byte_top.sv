@@ -37,7 +37,7 @@
 // rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
 // (half a word clock), the hold against the next load, one ck2_rx period later than the clocks alone
 // give. Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1
-// and ack_s1, align_s[0], mode_s1, load_s[0]) and u_rx_stat's hold into word: a maximum delay of one
+// and ack_s1, align_s[0], mode_s1, load_s[0]) and u_rx_stat's hold into dout: a maximum delay of one
 // clk2 period, no hold check. rst_n reaches only the reset synchronisers' and the reset stages'
 // asynchronous pins; the synchronised resets are timed in their own domains.
 //
@@ -52,7 +52,7 @@
 // domain is in reset, and ck1_rx while the ck2_rx domain is; u_rst1 and u_rst_w release on their second
 // edge after that. Only control state is reset: the data-path registers (the PRBS state and words,
 // ser16to8's held half, des8to16's window, pre, comparisons and candidate shift, the checkers' state,
-// input and error bits, u_rx_stat's hold and word) take no reset and are loaded or flushed before use.
+// input and error bits, u_rx_stat's hold) take no reset and are loaded or flushed before use.
 //
 // The ZQ level takes zq_sel, zq_swap (its comparator's inputs exchanged, the second pass of each search), zq_code (the code under test on its replica) and pu_code (the trained
 // pull-up code, on the copy of the pull-up replica that the pull-down search is matched against).

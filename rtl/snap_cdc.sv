@@ -5,23 +5,23 @@
 // Topology. Destination (ck_d): the request toggle req; the source's acknowledge toggle ack through two
 // flip-flops (ack_s1, ack_s2). Source (ck_s): req through two flip-flops (req_s1, req_s2); when req_s2
 // differs from ack, the source copies din into `hold` and sets ack to req_s2 on the same edge. When
-// ack_s2 equals req (the request answered), the destination copies `hold` into `word` and toggles req,
-// which asks for the next word. req resets to 1 and ack to 0, so the first word is asked for at once.
-// dout is `word` once the first answer has come (`valid`, reset 0) and 0 before it: word and hold take
-// no reset (an AND gate a bit of dout in place of a reset).
+// ack_s2 equals req (the request answered), the destination copies `hold` into dout and toggles req, which
+// asks for the next word. req resets to 1 and ack to 0, so the first word is asked for at once and dout
+// (reset 0) takes no word before its first answer.
 //
-// Why `hold` is stable when word takes it: hold and ack change on one source edge; the destination sees
+// Why `hold` is stable when dout takes it: hold and ack change on one source edge; the destination sees
 // the new ack two or three of its clocks later, and hold does not change again until the source has
 // seen the next request (two or three source clocks after the destination toggles req on the edge that
-// takes hold). A word is taken every 4 to 6 clocks of each side; no bit of word is ever a mixture of two
+// takes hold). A word is taken every 4 to 6 clocks of each side; no bit of dout is ever a mixture of two
 // source words.
 //
 // Watchdog: `stalled` (ck_d) is high while the destination has waited STALL of its clocks or more for an
 // answer: the source's clock stopped or never ran, or the source is held in reset.
 //
-// Timing for the flow: req into req_s1 and ack into ack_s1 are synchronisers; hold into word is a data
+// Timing for the flow: req into req_s1 and ack into ack_s1 are synchronisers; hold into dout is a data
 // path between asynchronous clocks, stable by construction for at least one destination clock before it
-// is used: a maximum delay of one destination clock period (less is fine), no hold check.
+// is used: a maximum delay of one destination clock period (less is fine), no hold check. hold takes no
+// reset (dout never takes it before it was loaded).
 module snap_cdc #(
     parameter int unsigned W     = 8,
     parameter int unsigned STALL = 64
@@ -36,8 +36,7 @@ module snap_cdc #(
 );
   localparam int unsigned AW = $clog2(STALL + 1);
 
-  logic          req, ack_s1, ack_s2, valid;    // destination
-  logic [W-1:0]  word;
+  logic          req, ack_s1, ack_s2;    // destination
   logic          req_s1, req_s2, ack;    // source
   logic [W-1:0]  hold;
   logic [AW-1:0] age;
@@ -64,14 +63,14 @@ module snap_cdc #(
       req     <= 1'b1;
       ack_s1  <= 1'b0;
       ack_s2  <= 1'b0;
-      valid   <= 1'b0;
+      dout    <= '0;
       age     <= '0;
       stalled <= 1'b0;
     end else begin
       ack_s1 <= ack;
       ack_s2 <= ack_s1;
       if (ack_s2 == req) begin
-        valid   <= 1'b1;
+        dout    <= hold;
         req     <= ~req;
         age     <= '0;
         stalled <= 1'b0;
@@ -82,8 +81,4 @@ module snap_cdc #(
       end
     end
   end
-  always_ff @(posedge ck_d) begin
-    if (ack_s2 == req) word <= hold;
-  end
-  assign dout = valid ? word : '0;
 endmodule
