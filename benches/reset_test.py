@@ -3,7 +3,7 @@ in reset and at every half clk2 period from the release of reset on, while addr 
 register bus.
 
 The test bench is written here from byte_top's own port list (rtl/byte_top.sv), so that every output
-is in it. Inputs: clk2 at 2 GHz; ck2_rx (the RX crossing's clock) at 1992 MHz, a period of 502 ps, so
+is in it. Inputs: clk2 at 2 GHz; ck2_rx (the RX demultiplexers' clock) at 1992 MHz, a period of 502 ps, so
 that its phase against clk2 walks; the other buses a fixed pattern (5s), single lines 0, we 0. rst_n
 is high at t = 0, low at 1 ns (the asynchronous reset's edge) for 20 ns, then high. Each output bit is
 read at 18 ns (in reset) and then every 250 ps (half a clk2 period) from 125 ps after the release to
