@@ -341,7 +341,7 @@ def test_reset_ports_and_bench():
     plist = rt.ports((ROOT / "rtl" / "byte_top.sv").read_text())
     outs = {n: w for d, w, n in plist if d == "output"}
     assert outs["rdata"] == 32 and outs["pu_en"] == 162 and outs["clk1"] == 1
-    assert sum(outs.values()) == 1257 and outs["zq_swap"] == 1 and outs["rx_slip"] == 1
+    assert sum(outs.values()) == 1258 and outs["zq_swap"] == 1 and outs["rx_slip"] == 1 and outs["ck1_rx"] == 1
     text, nreads = rt.bench_text([("input", 1, "clk2"), ("input", 1, "rst_n"), ("input", 4, "a"),
                                   ("output", 1, "y"), ("output", 3, "z")])
     assert "byte_top dut (.clk2(clk2), .rst_n(rst_n), .a(a), .y(y), .z(z));" in text
