@@ -678,3 +678,20 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   -84.2 mV, the 15 to 16 step 2.91 times the mean). Cause: not looked into (the bench's windows against
   the uneven binary steps; the same kind of void as its ss run). Fix: none here; the trim's settle
   takes the figures of the bench's header instead.
+
+## The flow as a bench (flow/)
+
+- Symptom: after the tree, the flow's hold repair could not mend rdata (-0.371 ns at rdata[26], the
+  repair's own view with both corners loaded; `signoff sim signoff/bytepodslice.toml flow --corner tt`
+  on a clean clone of b6edc4f, stopped after global routing). Cause: rdata read the clk2 domain's status
+  through the register read's multiplexer straight to the port, whose hold check counts from the word
+  clock's mean arrival; the word clock reaches its registers through clk2's tree, the divider and a tree
+  of its own, so a clk2 register launches well before it, and no delay fits in the setup budget of the
+  same path. Fix: rdata registered on clk1 (rtl/regs.sv); the hold repair then pads the internal paths.
+- Symptom: the flow took far more than its CPU budget in two steps that route nothing: pin access took
+  21 minutes 47 seconds of CPU in global routing and 22 minutes 25 seconds again in detailed routing
+  (29,544 instances, 275 unique, 19,295 groups; clean clone of 2e28e52). Cause: the stock flow runs the
+  detailed router's pin access before global routing and the detailed router runs it again. Fix: not in
+  the committed flow yet: `detailed_route -no_pin_access` on that run's global-routing database went
+  straight to track assignment (the access points are kept in the database), which would take the second
+  pass out; the first is the cost of the cells themselves.

@@ -3,8 +3,9 @@
 `flow/flow.tcl` runs the stock OpenROAD flow on rtl/ (top byte_top, asap7; flow/config.mk,
 flow/byte_top.sdc, flow/post_cts.tcl), then counts the detailed router's DRC markers and the antenna
 nets and times the routed block with its extracted parasitics at the slow and the fast corner, one
-corner's Liberty loaded at a time (`flow/sta_corner.tcl`). It is not a bench of the configuration yet:
-its run does not fit beside the lanes in CI's 120 minutes.
+corner's Liberty loaded at a time (`flow/sta_corner.tcl`), with the routed block's slew, capacitance
+and fanout violations at both corners counted into violations. It is the configuration's bench `flow`
+(`signoff sim signoff/bytepodslice.toml flow --corner tt`), on 2 threads.
 
 | attempt | run | logic | violations | setup slack (slow / fast) | hold slack (slow / fast) | time |
 |---|---|---|---|---|---|---|
