@@ -687,7 +687,8 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   through the register read's multiplexer straight to the port, whose hold check counts from the word
   clock's mean arrival; the word clock reaches its registers through clk2's tree, the divider and a tree
   of its own, so a clk2 register launches well before it, and no delay fits in the setup budget of the
-  same path. Fix: rdata registered on clk1 (rtl/regs.sv); the hold repair then pads the internal paths.
+  same path. Fix: rdata registered on clk1 (rtl/regs.sv); on a clean clone of 2e28e52 the hold repair
+  after the tree then ended at +0.0086 ns in its own view (262 buffers).
 - Symptom: the flow took far more than its CPU budget in two steps that route nothing: pin access took
   21 minutes 47 seconds of CPU in global routing and 22 minutes 25 seconds again in detailed routing
   (29,544 instances, 275 unique, 19,295 groups; clean clone of 2e28e52). Cause: the stock flow runs the
