@@ -1,7 +1,9 @@
 # bytepodslice: design conventions
 
 The rules every cell, bench and script of the slice keeps. The specification and the port lists of
-"bytepodslice: blocks and ports" are the contract; this page fixes what they leave open.
+"bytepodslice: blocks and ports" are the contract; this page fixes what they leave open. The sections
+after "Benches" say how each bench measures, how the model is built and how the lane trains its codes;
+the figures of earlier runs that they once carried are in "bytepodslice: figures of earlier runs".
 
 ## Signalling
 - Pseudo-open-drain: the receiver terminates to VDDQ through ZQ-coded ODT; the driver pulls up and
@@ -52,3 +54,299 @@ The rules every cell, bench and script of the slice keeps. The specification and
   extracted standard cells make the operating point fail. A deck with static kit cells sets
   `.option abstol=1e-11` (10 pA), without which the step collapses to about 1 fs once those cells sit
   still (docs/failures.md); the lane also uses KLU.
+
+## The lane's measures
+
+Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
+
+The eye is the least slicer input (pad - Vref) at the decision instant of a one minus the greatest at
+the decision instant of a zero, over the 256 compared bits, each at a decision of its own (the lane
+fails its run when a strobe is dropped or added: `lanemeas.strobe_eye`); a decision instant is a
+rising crossing of ck_r or ck_f through VDD/2 at the slicer's clock pin plus the aperture delay the
+run's training measured (`benches/lane.py` decision_instants). The widest eye is `benches/eye_scan.py`
+on the run's eye.npz in 1 ps steps over +-40 ps, both slicers' instants moved together, as one delay
+code would move them. The energy is the charge from vdd and vddq (TX tree and driver, RX with ODT,
+Vref DAC, slicers and demux, both DQS driver copies with their clock stage, their ODT and the DQS
+path) over the compared bits, times the supply; the lane prints each block's share from its own
+supply source (one a block in the deck), and the datasheet gives them.
+
+## Wire loads
+
+Wire loads. Every net carries one unit wire load, `wire_ff`: a leaf cell carries it on each of its
+outputs and internal nets, and a level adds one only on a net that no leaf drives
+(`tests/test_wire_loads.py` fails on a net with two). Nets long by construction carry a load from
+their estimated length on top, at 0.2 fF/um (an assumption: the kit's documents give widths and
+pitches, not capacitance), scaled with `wire_ff`, so the doubled-load runs double them too:
+
+| net | level | length | load at 0.15 fF |
+|---|---|---|---|
+| each cursor (dpre, dm, dpost): stub, trunk, three branches | spice/tx_drv.sp | 5 + 33 + 3 x 16.5 um | 1.0 + 6.6 + 3 x 3.3 fF |
+| the pad row (33 slices at a 1.5 um pitch) | spice/tx_drv.sp | 49.5 um | 9.9 fF (a unit in each slice, the rest here) |
+| gp / gn of a two-slice group (groups 3..17) | spice/tx_drv.sp | 3 um | 0.6 fF (the pre-driver's unit and 0.45 fF here) |
+| gp / gn of a one-slice group (0..2) | spice/tx_drv.sp | 1.5 um | 0.3 fF |
+| ck_r, ck_f from the XOR gates to the DQ bit's slicers and demux | spice/dqs_path.sp | 10 um | 2.0 fF |
+
+The ck8 spine is not in this slice: ck8, ck4 and ck2 come from the byte's clock tree, which the
+lane's 100 ohm bench sources stand in for at each block's clock pins; no route load is estimated on
+them.
+
+## Channels: coupling and checks
+
+Coupling. Each line is coupled to each neighbour with k_L = L_m / L_0 = 0.08 and k_C = C_m / C_t =
+0.08, C_t = C_g + 2 C_m being the line's whole self capacitance: the specification's "0.08
+capacitive and inductive coupling" read as the field's crosstalk coefficients are normalised, to the
+self terms of the lines' matrices (k_C = C_12 / sqrt(C_11 C_22); Hall and Heck, "Advanced Signal
+Integrity for High-Speed Digital Designs", and Bogatin, "Signal and Power Integrity - Simplified",
+each in its chapter on crosstalk). Near-end crosstalk goes with (k_C + k_L) / 4 and far-end with
+(k_C - k_L) / 2, so with k_C = k_L both channels are homogeneous lines, as the striplines their notes
+describe are, and their far-end crosstalk is the small residue of the loss and the pads. Until commit
+9908439 the model set C_m = 0.08 C_g (k_C = 0.069, k_C - k_L = -0.011): chan_long's FEXT was -19.9
+dB at 8 GHz, a microstrip's, and that alone kept eye_width_long unmet at every corner
+(docs/failures.md, "Channels"; docs/attempts/eye_width_long.md, attempt 6).
+
+From the generator's own analysis (the headers of `channels/*.sp`; `make channels` writes them to
+`build/channels`, and signoff's `rebuilt` check fails unless the committed copies equal those);
+`tests/test_channel.py` holds each generated ladder to it in ngspice (`.ac` through loss within 0.5 dB,
+section impedance 40 ohm within 5 % over 1 to 8 GHz, the transient pulse against an FFT of S21 within
+5 % of the main cursor, near-end crosstalk present with its sign and the far-end crosstalk under a
+third of it, both within 10 % of the analytic model; the far-end crosstalk's sign against k_C - k_L
+on the analytic model). Long-channel cursors of a 62.5 ps pulse with 15 ps edges
+(`.venv/bin/python model/channel.py --report` at commit 9908439): pre 0.050, main 0.531, post 0.143
+and 0.059.
+
+![channel loss](docs/img/channel_loss.png)
+
+## The statistical model (model/, bench `model`)
+
+The model is fed at each corner by three transistor runs of that corner (`model/blocks.py`, through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, merged as the lane's deck is, on the lane's codes):
+
+- `data_long`, `data_short`: tx_drv driven on each cursor input by the serializer's last-stage cell
+  (ser_mux2 mo=5 nt=5 ntp=8, its select held, fed by a kit BUFx4 from a 12 ps PWL edge), through
+  the channel into rx_dq with its ODT, Vref DAC and both slicers as the load (their clocks held low),
+  the neighbours driven behind 40 ohm and terminated in 60 ohm as in the lane. Events, each given
+  5 ns on the long channel and 2 ns on the short: a rising and a falling step of dm, the same of
+  dpost (dpre held low: no slice group carries the pre tap on these codes, and a chosen pre tap is
+  the dpost path's steps at the dpre input's timing), and a fast (2 ps) source step of each neighbour, read at the
+  victim's slicer input and at the neighbour's own near end; the victim's launched pad edges of dm
+  and dpost are read at pad_tx. Each response is read from its own input's 50 % crossing, and a
+  run whose pad moved more than 1.5 mV in the 200 ps before an event is void.
+- `timing`: the lane's own stimulus and clocks into the real ser8to1 (loaded by tx_drv's cursor
+  buffers) and the lane's whole DQS path (clock stage, both driver copies, the channel pair: the
+  long channel's in the model bench, the lane's own channel in a lane run,
+  both ODTs, dqs_path, the slicers and rx_demux as the strobes' load, the DQS aggressor running),
+  with the delay code stepped through 0, 15, 31, 47 and 63 (0.6 ns each, read over the second
+  half). It gives the bit timing on dm, dpre and dpost in the lane's frame (bit k starts on dm at
+  t0 + k UI plus an offset by parity and direction) and each code's ck_r and ck_f phase; a code
+  between two measured ones is read by linear interpolation, and a code whose window lost a strobe
+  is not offered.
+
+`model/stateye.py` adds one measured edge response per bit change (the rising step where the bit
+goes 0 to 1, the falling step where it goes 1 to 0, through each cursor path at its own time), which
+keeps the POD driver's unequal rising and falling edges; the statistical eye is a Markov chain on
+the latest bit (exact for random data, in pulse form so the far bits are small terms; those below
+0.25 mV join the noise as a Gaussian), with each neighbour's coupling pulse convolved in, 2 mV rms
+noise through Q, 0.6 ps rms jitter convolved along the bathtub, and the eye width where the BER
+estimate is at most 1e-12. `model/choose.py` picks the pre and post taps (0..6 dB each, the widest
+eye with both neighbours' crosstalk; each setting mapped to slice enables by the ALU itself,
+`rtl/alu.sv` under Verilator), the Vref code at the eye's vertical centre and the DQS delay code that
+puts both strobes nearest its centre in time; each lane run makes the same choice on its own block
+runs and writes it through the channel's register ("Trained codes"). Checks
+printed by the bench: the dm path's pulse against an FFT of the channel's S21 driven by the
+driver's measured edge (`pulse_fft_err_*`: the bench fails beyond 0.08 of the swing), the chain's worst
+case against the same patterns summed as waveforms, its least level and its mean (the run fails
+when they disagree). Known-answer tests: `tests/test_model.py`.
+
+The neighbours. The specification's channels are coupled to two neighbours, and the rows' eye widths are the eye with
+both neighbours' crosstalk. The neighbours are the byte's other DQ bits, which leave the same TX on
+the same clocks, so the model launches each as the victim is launched (`model/xtalk.py`): its source
+puts the victim's own measured pad edge of each cursor path on the neighbour's near end (the source
+solved by least squares against the near end's step response), with the victim's tap, at the
+victim's pad timing plus a skew; its far-end coupling is the measured source step's response
+convolved with that source. The byte's bit-to-bit skew budget is +-10 ps at the receiver (+-0.16 UI):
+the ISSCC paper "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM
+Interface" (its Figure 7.4.1 and the measurements of its TX quad-deskew) takes +-10 ps as a typical
+skew of a parallel DRAM transmitter's clock phases and measured -20 to +15 ps before its deskew; this
+byte has no per-bit deskew and its bits leave one clock tree. The bench scans the neighbours' common
+skew over a whole UI and prints the scan; each row's figure is the worst over every pair of the two
+neighbours' skews within the budget, and the tap (pre and post, through the ALU's own mapping),
+Vref and the DQS delay code are chosen on that eye (`model/choose.py`).
+
+## ZQ calibration, the ALU and the driver after ZQ (schematic)
+
+ZQ (`spice/zq.sp`): a binary replica of the driver's code, one `zq_leg` group a code bit, each the
+driver's group of the same size at six times its resistance (resistors 6 x, FinFETs a sixth of the
+fins, rounded), so that the code whose pull-up replica meets the external 240 ohm gives the driver 40
+ohm; the pull-down replica is matched on an internal node against a copy of the pull-up replica at
+that code. `zq_mux` makes the VDDQ/2 reference (a resistor divider) and selects the pad or the
+internal node on a `zq_sel` port, a port added to the zq row of "bytepodslice: blocks and ports" (section "SPICE above them") because the sequencer reads the
+comparator at code 0 of each search (a select decoded from the codes would read the wrong node
+there); `zq_swap` (four transmission gates) passes the compared node and the reference to the
+comparator straight or exchanged, on a `zq_swap` port added to the same row: the sequencer runs each
+ZQ search twice, the second time exchanged with its decision inverted, and keeps the mean of the two
+codes, which cancels the comparator's offset (with the byte's fixed-seed mismatch about -11 mV, five
+codes of the pull-up search; docs/failures.md); `zq_cmp` is a PMOS-input StrongARM with a NAND
+set-reset latch. The ALU (`rtl/alu.sv`, run by
+`logic/alu_run.py`) fills the post-tap steps with the binary groups so that every setting 0..6 dB is
+within 0.43 dB on both sides and the enabled units within 8.5 % of each code, over every code pair from
+40 to 127 with the other side within 5 codes (`tests/test_alu.py`, the RTL against a Python statement
+of its rule). The driver bench (`benches/driver_bench.py`) measures the replica and the byte's ZQ comparator offset
+on transistors, runs the logic's ZQ search on them (`logic/run.py` train), takes the ALU's enables and
+measures tx_drv.
+
+
+## The logic's trainer, bench and latencies
+
+
+**The trainer** `logic/run.py`: `train(plant)` runs `seq` with its `alu` (Verilator, built once into
+`build/logic/train/`) around a plant given as tables (the ZQ replicas' resistance at each code, the
+reference and the comparator's offset, each slicer's offset at each trim) and returns the codes, the
+trims, the status and the clocks each phase took (`tests/test_logic_run.py`: known answers, the
+unreachable references, a trim beyond range, refused plants). The benches of the driver, the slicer,
+the model and the lane take their codes from it.
+
+**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 27 cocotb cases on Verilator, each
+recording its checks (`tb/`): the sequencer at the plant of each corner (`tb/plant.py`: the replica
+tables of the zq bench's runs on transistors at tt, ss and ff, recorded in
+`tests/cases/logic_plant/zq_tables.txt` by `scripts/zq_plant_tables.py`, whose first lines name the run;
+a comparator offset of up to 4 mV, a settling lag of 12 clocks; slicer offsets up to +-75 mV with the
+trim's uneven steps, both polarities), where each code and trim must be the one the search rule gives on
+that table and every enable word the ALU's rule's (`logic/alu_model.py`), compared exactly; a 20 ohm and
+a 50 kohm reference (errors 1 and 2, codes kept safe), a reference 1 % beyond the replica's strongest
+code (error 1) and one between its two strongest codes (found), a pull-down that cannot match (error 3),
+an offset beyond the trim (error 8), 1 mV rms of noise on each comparator sample (results within one
+step), the byte's ZQ comparator offset of -11 mV on the tt plant (both codes within one code of the
+answer without offset, where one pass alone is five codes off), the watchdog of the build as shipped
+(each phase's settle counter held at 0: that phase's time-out error, 5, 6, 7, 10 or 11, at its watchdog,
+the codes before it kept) and of a build with a 600-clock time-out (error 5); PRBS7, 15 and 31 against
+their recurrences and the lane's prbs7, lock, planted errors counted once each; the serializer's order
+and latency; the deserializer's alignment and latency at each of the 16 word offsets, twice each; the
+byte's registers, a training through them with eight lanes of slicers, PRBS7 through the eight lanes
+with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
+bench `reset`) runs byte_top in Icarus and reads each of its 1256 output bits in reset and 99 ns after it.
+
+The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
+word clock, counted as 1). RX: rx_latency_words runs from the ck2_rx edge that launches the b word
+carrying a word's first bit to the clk2 edge at which rx_word takes the word (the word clock reads it half
+a word clock later), the worst over the 8 lanes, 8 bit offsets and ck2_rx 400 ppm fast and slow of clk2
+with jitter (tb/test_byte.py byte_rx_sweep_fast and _slow); through the RX crossing (`rtl/rx_cdc.sv`) it
+is 4 word clocks against the specification's 2 (pending, with three attempts in
+`docs/attempts/logic_rx_latency.md`); des8to16 alone is 2. Training from reset: the model bench's
+train_us (stretch row training_time, at most 25 us) is the whole byte's, 8 DQ lanes and DQS, in us at
+the 1 GHz word clock: `logic/run.py` byte_train_cycles runs the sequencer as `rtl/byte_top.sv` builds it
+(LANES = 8 slicer pairs, NCH = 9 channels of enables) around the lane's plant, every lane's slicers
+answering from the lane's tables, and counts its clocks from the start edge after reset (the sequencer
+leaves reset idle; the register write that starts it is the host's) to the end of the last trim. By the
+counts of `rtl/seq.sv` a decision is 144 clocks (128 to settle, 15 votes, one to decide); the byte takes
+36 ZQ decisions (9 in each of the two passes, straight and swapped, of the pull-up and of the pull-down
+search), the ALU step (the shared ALU over the 9 channels, 132 clocks each at ALU_MC = 5), and 8 lanes of
+16 trim decisions (8 for each slicer, the most a trim takes), with the start edge 164 x 144 + 9 x 132 + 3
+= 24807 clocks, 24.8 us; one lane 52 decisions and one channel, 7623 clocks, 7.6 us (printed beside it
+as train_us_lane). Those counts are the known answers of `tests/test_logic_run.py`
+(test_byte_training_cycles). Before the chopped ZQ search (one pass a search) the one lane took 4899 clocks.
+
+The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
+pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
+cancelled; on a patched copy the logic bench must fail with the case seq_tt_cmp_offset's pull-up code
+(`signoff run` applies it in its faults check).
+
+## The logic through the kit's stock OpenROAD flow (`make flow`)
+
+`flow/flow.tcl` (`make flow`, into build/flow) runs the kit's stock OpenROAD flow
+(`make -C $FLOW_HOME`, platform asap7) on every file of rtl/ (top byte_top) with `flow/config.mk` and
+`flow/byte_top.sdc`, its work in `$SIGNOFF_DIR/orfs` (never inside the flow's own folder). Synthesis maps
+at the slow corner (CORNER = WC); placement, the clock tree and routing carry the slow and fast Liberty
+(CORNERS = slow fast). The floorplan is loose (40 % utilisation, a 2 um margin) for the block's 1,510
+port bits and a quick route; no port buffers (one on the clk1 output made the tree builder skip the word
+clock), placement by wire length and routability, no repair at the floorplan or after global routing.
+The repair after the tree is `flow/post_cts.tcl`: the SDC read again with the tree built (propagated
+clocks), setup repair on the worst endpoint for at most 60 passes, then hold repair to its end, 10 ps
+past zero. The bench then counts the detailed router's DRC markers and the antenna nets
+(check_antennas) and times the routed block with the flow's extracted parasitics at each corner alone
+(`flow/sta_corner.tcl`, one corner's Liberty loaded at a time, as sign-off reads a divided clock), and
+prints `violations` (markers plus antenna nets), `setup_slack_ns` and `hold_slack_ns` (the worse of the
+slow and fast corners), each corner's slacks, the cell count and the flow's wall and CPU minutes. A
+flow that fails, a report that is missing or a line it cannot read fails the bench with no figure.
+
+The SDC (ps and fF; its header gives each reason) names the clocks and registers of the logic with the
+shared ALU, the reset synchronisers and the RX crossing (u_clk1_buf, ck2_rx, u_rx_cdc, u_seq.u_alu): clk2 at 500 ps on its port; clk1 generated on the
+leaf buffer inside u_clk1_buf, clk2 divided by 2; ck2_rx at 500 ps, asynchronous to clk2, with a
+maximum delay of one clk2 period and no hold check across u_rx_cdc (the only crossing); the shared
+ALU's multicycle path of rtl/seq.sv's header (5 clocks setup, 4 hold); rx_word's hold against its next
+load, a clk2 period after the word clock's edge (rtl/des8to16.sv's header); a 5 % derate (0.95 early, 1.05
+late); setup uncertainty of 10 ps of clock jitter (25 ps on ck2_rx) plus 40 ps of skew before the tree
+and 10 ps after it, hold uncertainty of the skew alone; inputs and outputs of clk1 at half its period,
+d and rx_slip at 40 % of clk2's, b at 40 % of ck2_rx's; no timed path from rst_n (released through
+synchronisers) or from the comparators' outputs (two flip-flops each). `make lvs` of the stock flow
+fails as installed on this kit: the bench does not run it, and no LVS of the routed block is claimed.
+
+![The routed logic](docs/img/flow_routed.png)
+
+A picture of the routed block on the kit's layers:
+`$PYTHON_EXE flow/layout_png.py $SIGNOFF_DIR/orfs/results/asap7/bytepodslice/base/6_final.gds flow.png
+--label "RUN"` (a DEF with `--lyt` and the flow's klayout.lyt, whose LEF paths count from the DEF's
+folder).
+
+## The slicer's offset over fixed-seed mismatch runs (`slicer` bench)
+
+`benches/slicer_bench.py` (rows offset_trimmed, offset_runs, mismatch_acts, offset_wire2x) makes 20
+copies of the sa_slicer, each with a threshold offset drawn from 12 mV sigma on every matched device
+(`benches/mismatch.py`, which lists them with their reasons: the input pair, both latch pairs, both
+precharge pairs and the trim units of the two sides; a device line with m parallel copies draws
+sigma / sqrt(m)), seeded by the seed number, the copy's tag and the device name. Each slicer is
+clocked from a pulse source through 100 ohm and a dly_cell of the strobe chain of its own, has its inp
+behind 40 ohm with the 200 fF pad and its inn behind the Vref DAC's 8.4 kohm and 2 pF, and drives two
+demux latch inputs. Its offset (inp - inn at which q turns to 1, after a decision 0) is found by a
+bisection on the input level, all slicers of a pass side by side in one ngspice run (alterparam,
+alter, tran; the decision under test at the second clock edge). The bench measures the transfer of a slicer without
+mismatch at 13 codes and every seed's raw offset, hands each pair of seeds' tables (raw offset plus
+that transfer) to the logic's trim search (`logic/run.py` `train`, the sequencer RTL), measures each
+seed at the trim found, scales the transfer through the seed's two measured points, lets the logic
+search that table again and measures the seeds whose trim moved. The offset after trim is that last
+measurement on transistors.
+
+## Trained codes
+
+Each lane and lane_short run trains every code at its corner before it
+writes the deck (`benches/lanetrain.py`, `benches/lane.py`), at its own wire load: with every wire load
+doubled it trains every code at that load, its block runs made at that load; the model bench trains its
+ZQ codes and trims as the lane does before its block runs:
+
+- ZQ: the zq level's replica resistance against code on transistors (`benches/zq_bench.py`), the
+  offset of the byte's ZQ comparator, which carries the byte's fixed-seed mismatch (12 mV sigma on
+  its input pair, both latch pairs and the reset devices, tag z: `zq_bench.cmp_offset`, a 482 ns ramp
+  of +-30 mV in 0.25 mV steps a clock at the level's sources and loads), and the sequencer RTL's
+  pull-up and pull-down searches on that table with that offset (`logic/run.py`, Verilator).
+- The ALU's enables (`rtl/alu.sv` inside the sequencer): the driver's pull-up, pull-down and tap-select
+  enables at the 40 ohm setting and the ODT's at 60 ohm, from the ZQ codes and the channel's taps.
+- Trims: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched device of the
+  sa_slicer (`benches/mismatch.py`, seed 7, tags r and f); the slicer bench's offset search measures the
+  trim's transfer without mismatch and each slicer's raw offset, and the sequencer's trim search finds
+  each trim on that table.
+- Taps, Vref and DQS delay: the run's own block runs (`model/blocks.py`: its channel's data run and the
+  timing run with its DQS pair on that channel, on the codes above with the provisional 4 dB post tap
+  of `benches/lane_codes.toml`, which the data run needs to read the post path), and the model's choice
+  on them (`model/choose.py`: the pre and post taps in dB on the eye at 1e-12 with both neighbours'
+  crosstalk, the Vref code at that eye's vertical centre, the DQS delay code whose strobes lie nearest
+  its centre in time, and the neighbours' worst skews of the byte's budget, at which the lane then runs
+  them). The choice is written into every channel of the lane's channel's bank of the register block
+  (`rtl/regs.sv` under Verilator, `logic/regs_run.py`: CHAN_LONG for the long lane, CHAN_SHORT for the
+  short), a decoy that differs in every field into the other bank, MODE selects the lane's channel,
+  and the codes are the register's outputs at DQ 0 (every channel must give the choice, else the lane
+  fails); the sequencer runs its ALU step again on the taps that the register gives; its enables, the
+  register's Vref and DQS delay codes and the ZQ codes and trims are the deck's codes. The run prints them (vref_code, dly_code, tap_pre_db, tap_post_db, skew_n1_ps,
+  skew_n2_ps) and the model's eye at its own pattern, strobes and tap (model_eye_mv, model_error_pct).
+
+The training from reset, as the sequencer RTL runs it on one run's plant (the replica table, the
+comparator offset and the slicers' offsets that the model bench's training measured at tt in the
+`.ci/run` of 568d190, rerun with the trace by `benches/training_trace.py`, which fails unless the
+rerun ends on that run's codes and clock count): both passes of each ZQ search, the ALU step, then
+the two trims, 7491 clocks of the 1 GHz word clock.
+
+![training trace](docs/img/training_trace_tt.png)
+
+The driver and tx benches train their ZQ codes as the lane does (the replica table and the byte's
+comparator offset on transistors, the sequencer's searches: `zq_bench.logic_zq`); the tx bench runs
+`benches/tx_tb.sp` on the ALU's enables at those codes, the 40 ohm drive, the 60 ohm ODT and the long
+channel's provisional 4 dB post tap (`benches/tx_bench.py`). The rx_demux bench runs on its DQS delay
+code a corner.
