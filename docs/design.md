@@ -53,7 +53,7 @@ the figures of earlier runs that they once carried are in "bytepodslice: figures
 - Transients start from zero (`uic`, with `.ic` where a state or a slow node needs it): the kit's
   extracted standard cells make the operating point fail. A deck with static kit cells sets
   `.option abstol=1e-11` (10 pA), without which the step collapses to about 1 fs once those cells sit
-  still (docs/failures.md); the lane also uses KLU.
+  still ("Design failures met on the way"); the lane also uses KLU.
 
 ## The lane's measures
 
@@ -102,7 +102,7 @@ each in its chapter on crosstalk). Near-end crosstalk goes with (k_C + k_L) / 4 
 describe are, and their far-end crosstalk is the small residue of the loss and the pads. Until commit
 9908439 the model set C_m = 0.08 C_g (k_C = 0.069, k_C - k_L = -0.011): chan_long's FEXT was -19.9
 dB at 8 GHz, a microstrip's, and that alone kept eye_width_long unmet at every corner
-(docs/failures.md, "Channels"; docs/attempts/eye_width_long.md, attempt 6).
+("Design failures met on the way", section "Channels (model/channel.py)"; "eye_width_long: the long channel's eye width at 1e-12, with both neighbours' crosstalk", attempt 6).
 
 From the generator's own analysis (the headers of `channels/*.sp`; `make channels` writes them to
 `build/channels`, and signoff's `rebuilt` check fails unless the committed copies equal those);
@@ -114,7 +114,7 @@ on the analytic model). Long-channel cursors of a 62.5 ps pulse with 15 ps edges
 (`.venv/bin/python model/channel.py --report` at commit 9908439): pre 0.050, main 0.531, post 0.143
 and 0.059.
 
-![channel loss](docs/img/channel_loss.png)
+![channel loss](img/channel_loss.png)
 
 ## The statistical model (model/, bench `model`)
 
@@ -185,7 +185,7 @@ there); `zq_swap` (four transmission gates) passes the compared node and the ref
 comparator straight or exchanged, on a `zq_swap` port added to the same row: the sequencer runs each
 ZQ search twice, the second time exchanged with its decision inverted, and keeps the mean of the two
 codes, which cancels the comparator's offset (with the byte's fixed-seed mismatch about -11 mV, five
-codes of the pull-up search; docs/failures.md); `zq_cmp` is a PMOS-input StrongARM with a NAND
+codes of the pull-up search; "Design failures met on the way"); `zq_cmp` is a PMOS-input StrongARM with a NAND
 set-reset latch. The ALU (`rtl/alu.sv`, run by
 `logic/alu_run.py`) fills the post-tap steps with the binary groups so that every setting 0..6 dB is
 within 0.43 dB on both sides and the enabled units within 8.5 % of each code, over every code pair from
@@ -194,9 +194,7 @@ of its rule). The driver bench (`benches/driver_bench.py`) measures the replica 
 on transistors, runs the logic's ZQ search on them (`logic/run.py` train), takes the ALU's enables and
 measures tx_drv.
 
-
 ## The logic's trainer, bench and latencies
-
 
 **The trainer** `logic/run.py`: `train(plant)` runs `seq` with its `alu` (Verilator, built once into
 `build/logic/train/`) around a plant given as tables (the ZQ replicas' resistance at each code, the
@@ -205,7 +203,7 @@ trims, the status and the clocks each phase took (`tests/test_logic_run.py`: kno
 unreachable references, a trim beyond range, refused plants). The benches of the driver, the slicer,
 the model and the lane take their codes from it.
 
-**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs 27 cocotb cases on Verilator, each
+**The logic bench** (`benches/logic_bench.py`, bench `logic`) runs its cocotb cases on Verilator (their count is the logic_cases figure), each
 recording its checks (`tb/`): the sequencer at the plant of each corner (`tb/plant.py`: the replica
 tables of the zq bench's runs on transistors at tt, ss and ff, recorded in
 `tests/cases/logic_plant/zq_tables.txt` by `scripts/zq_plant_tables.py`, whose first lines name the run;
@@ -223,15 +221,15 @@ their recurrences and the lane's prbs7, lock, planted errors counted once each; 
 and latency; the deserializer's alignment and latency at each of the 16 word offsets, twice each; the
 byte's registers, a training through them with eight lanes of slicers, PRBS7 through the eight lanes
 with a different bit offset each and errors planted in one lane. The reset test (`benches/reset_test.py`,
-bench `reset`) runs byte_top in Icarus and reads each of its 1256 output bits in reset and 99 ns after it.
+bench `reset`) runs byte_top in Icarus and reads each of its output bits in reset and 99 ns after it.
 
 The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
 word clock, counted as 1). RX: rx_latency_words runs from the ck2_rx edge that launches the b word
 carrying a word's first bit to the clk2 edge at which rx_word takes the word (the word clock reads it half
 a word clock later), the worst over the 8 lanes, 8 bit offsets and ck2_rx 400 ppm fast and slow of clk2
 with jitter (tb/test_byte.py byte_rx_sweep_fast and _slow); through the RX crossing (`rtl/rx_cdc.sv`) it
-is 4 word clocks against the specification's 2 (pending, with three attempts in
-`docs/attempts/logic_rx_latency.md`); des8to16 alone is 2. Training from reset: the model bench's
+is 4 word clocks TODO(CI) against the specification's 2 (pending, with three attempts in
+"logic_rx_latency: the RX latency with the crossing from ck2_rx"); des8to16 alone is 2. Training from reset: the model bench's
 train_us (stretch row training_time, at most 25 us) is the whole byte's, 8 DQ lanes and DQS, in us at
 the 1 GHz word clock: `logic/run.py` byte_train_cycles runs the sequencer as `rtl/byte_top.sv` builds it
 (LANES = 8 slicer pairs, NCH = 9 channels of enables) around the lane's plant, every lane's slicers
@@ -241,7 +239,7 @@ counts of `rtl/seq.sv` a decision is 144 clocks (128 to settle, 15 votes, one to
 36 ZQ decisions (9 in each of the two passes, straight and swapped, of the pull-up and of the pull-down
 search), the ALU step (the shared ALU over the 9 channels, 132 clocks each at ALU_MC = 5), and 8 lanes of
 16 trim decisions (8 for each slicer, the most a trim takes), with the start edge 164 x 144 + 9 x 132 + 3
-= 24807 clocks, 24.8 us; one lane 52 decisions and one channel, 7623 clocks, 7.6 us (printed beside it
+= 24807 clocks, 24.8 us TODO(CI); one lane 52 decisions and one channel, 7623 clocks, 7.6 us TODO(CI) (printed beside it
 as train_us_lane). Those counts are the known answers of `tests/test_logic_run.py`
 (test_byte_training_cycles). Before the chopped ZQ search (one pass a search) the one lane took 4899 clocks.
 
@@ -280,7 +278,7 @@ d and rx_slip at 40 % of clk2's, b at 40 % of ck2_rx's; no timed path from rst_n
 synchronisers) or from the comparators' outputs (two flip-flops each). `make lvs` of the stock flow
 fails as installed on this kit: the bench does not run it, and no LVS of the routed block is claimed.
 
-![The routed logic](docs/img/flow_routed.png)
+![The routed logic](img/flow_routed.png)
 
 A picture of the routed block on the kit's layers:
 `$PYTHON_EXE flow/layout_png.py $SIGNOFF_DIR/orfs/results/asap7/bytepodslice/base/6_final.gds flow.png
@@ -343,7 +341,7 @@ comparator offset and the slicers' offsets that the model bench's training measu
 rerun ends on that run's codes and clock count): both passes of each ZQ search, the ALU step, then
 the two trims, 7491 clocks of the 1 GHz word clock.
 
-![training trace](docs/img/training_trace_tt.png)
+![training trace](img/training_trace_tt.png)
 
 The driver and tx benches train their ZQ codes as the lane does (the replica table and the byte's
 comparator offset on transistors, the sequencer's searches: `zq_bench.logic_zq`); the tx bench runs

@@ -8,8 +8,8 @@ run names.
 
 ## The lanes in the `.ci/run` of 469ae78
 
-Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 469ae78 (this
-version). Each run trains first ("bytepodslice: design conventions", section "Trained codes": ZQ, the ALU's enables and both slicers' trims
+Long channel, every code trained: the lane runs of `.ci/run` on a clean clone of commit 469ae78 (then the
+latest). Each run trains first ("bytepodslice: design conventions", section "Trained codes": ZQ, the ALU's enables and both slicers' trims
 by the sequencer RTL, with the slicers' and the ZQ comparator's fixed-seed mismatch, the chopped ZQ
 search cancelling the comparator's offset; and the slicer's aperture delay), makes its own block runs
 on those codes (the long channel's data run and the timing run, side by side) and takes the model's
@@ -56,7 +56,7 @@ With every wire load doubled the lanes lost strobes and sampled off the eye's ce
 on the full-rate delay chain and the nominal load's codes, 1 and 14 errors of 256 at ss and ff and a
 74.9 mV eye at ss (CI 58472f2); trained at that load on the same chain, 1 error in 255 and 64.7 mV at
 ss (a `signoff sim` on a clean clone of b1a3f05). The half-rate strobe path keeps every strobe, and the
-codes trained at that load put the decision instants in the eye (docs/attempts/prbs_wire2x.md).
+codes trained at that load put the decision instants in the eye ("prbs_wire2x and eye_height_wire2x: the long lane with every wire load doubled").
 
 Every wire load doubled, against the nominal load, at each corner (`scripts/wire_report.py` on the
 `.ci/run` of 469ae78 and on `signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at
@@ -83,7 +83,7 @@ trained DQS codes fall by 16 to 48 codes: the training places the strobe in the 
 the word alignment takes the whole UIs. At ss the doubled-load eye is the wider one: the nominal-load
 run's trained code sits 7 ps off its widest eye (the eye scan further on).
 
-![eye height against wire load](docs/img/wire_margin.png)
+![eye height against wire load](img/wire_margin.png)
 
 The eye is the least slicer input (pad - Vref) at the decision instant of a one minus the greatest at
 the decision instant of a zero, over the 256 compared bits, each at a decision of its own (the lane
@@ -100,7 +100,7 @@ FinFETs after merging) took 6.5 to 8.4 CPU seconds a bit (2,090 to 2,694 CPU-s f
 up to 25 bench runs on the machine), the short channel's 6.7 to 7.6; each long lane's model (block runs
 and choice) 926 to 1,060 CPU-s, at either load, and its training 184 to 256 CPU-s (`cpu_s_deck`,
 `model_cpu_s`, `cpu_s_train`; a run whose inputs another bench had already simulated counts none of their CPU; every run's wall
-and CPU time in docs/attempts/ci_time.md).
+and CPU time in "ci_time: `.ci/run` within 30 minutes on 8 cores").
 
 TX latency (`tx` bench, rows tx_latency and tx_latency_wire2x, the `.ci/run` of 469ae78 on a clean
 clone): 74.69 ps at ss and 86.34 ps at ss with doubled wire loads (74.92 and 86.59 ps in CI 58472f2,
@@ -116,13 +116,13 @@ the trims the logic found on them, and the byte's ZQ comparator its own (offset 
 mV at tt / ss / ff in those runs, cancelled by the chopped search); the DQS receiver carries its
 own on every matched device (`benches/mismatch.py`, tag q), which no code trains out: the block runs
 that the model chooses the DQS code on are drawn without it. With it the former full-rate delay chain
-dropped strobes at ss (docs/failures.md); on the half-rate path the lane at ss with every wire load
+dropped strobes at ss ("Design failures met on the way"); on the half-rate path the lane at ss with every wire load
 doubled keeps every strobe (that CI's figures are in the first table of this section). The
 lane's measurement code (`benches/lanemeas.py`: PRBS7,
 sources, crossings, received bits, bit compare and alignment, eye at the strobes, eye scan, energy) has
 short tests with known answers in `tests/test_lanemeas.py`.
 
-![eye against a common strobe shift](docs/img/eye_scan_corners.png)
+![eye against a common strobe shift](img/eye_scan_corners.png)
 
 The eye height at the decision instants against a shift of both slicers' instants, from the lane runs
 of the `.ci/run` of 469ae78 (the plot's note; `benches/eye_scan.py` in 1 ps steps): the trained DQS
@@ -133,7 +133,7 @@ chose that code on its own eye (90.2 mV there); why its centre sits late at that
 has not been looked into (ck_f rises about 6 ps early against ck_r at ss in the dqs_path bench, which one
 code for both rails cannot take out: `dqs_rail_codes`).
 
-![slicer-input eye at tt](docs/img/eye_long_tt.png)
+![slicer-input eye at tt](img/eye_long_tt.png)
 
 The eye of the tt lane run of the `.ci/run` of 469ae78 (the plot's note), at the slicers' decision instants.
 
@@ -141,7 +141,7 @@ The eye of the tt lane run of the `.ci/run` of 469ae78 (the plot's note), at the
 
 `.ci/run` took 97.6 minutes on 8 cores on a clean clone of 469ae78 (the spec check 88.8 minutes, the
 faults 6.1; 633 CPU-minutes of the spec check's bench runs, each run's time in
-docs/attempts/ci_time.md), with that commit's documentation runs of the DQS benches beside it for its
+"ci_time: `.ci/run` within 30 minutes on 8 cores"), with that commit's documentation runs of the DQS benches beside it for its
 first 25 minutes; the spec check ends on the six long-channel lanes (79 to 89 minutes each: training,
 block runs and deck one after the other, at either load). On 2 cores it would take about 4.5 to 5.5
 hours by its CPU minutes, past CI's 120 (estimated, not run).
@@ -199,7 +199,7 @@ commit b11b542 with `rusage all` added to its control block (to read its iterati
 else changed), three runs side by side; the 1.25 ps rows from `.ci/run` on a clean clone of commit
 425ea5a; the 1.0 and 1.5 ps rows from the same `signoff sim` command on working trees whose decks
 differ from that of commit ee6f2f5 only in TMAX (`benches/lane.py`), that is before the merge was
-made to match m (docs/failures.md): their ODT copies joined one enable net that is not identical
+made to match m ("Design failures met on the way"): their ODT copies joined one enable net that is not identical
 (12 FinFETs an ODT, not 15), and they were not run again; up to seven runs side by side on 8 cores,
 so the CPU ratios carry the load's spread. Each cell reads old / new, then new - old.
 
@@ -247,7 +247,7 @@ dielectric is inhomogeneous enough to part k_C from k_L by more than that, needs
 the 0.08 coupling assumes. At d = -0.011 the sweep gives the model bench's figures of the earlier
 channel again (0.299 / 0.250 UI in the `.ci/run` of 15d2343).
 
-![eye width against the far-end imbalance](docs/img/fext_margin.png)
+![eye width against the far-end imbalance](img/fext_margin.png)
 
 ## The model bench in the `.ci/run` of 469ae78 and before
 
@@ -267,7 +267,7 @@ On the full-rate delay chain (CI 58472f2) the long channel read 0.581 / 0.524 / 
 
 Both rows are **met** at every corner (eye_width_long, eye_width_short: at least 0.35 UI). On the
 channels as built until commit 9908439 (C_m = 0.08 C_g, k_C - k_L = -0.011) the long channel read
-0.299 / 0.250 / 0.338 UI in the `.ci/run` of 15d2343 (docs/attempts/eye_width_long.md, six attempts);
+0.299 / 0.250 / 0.338 UI in the `.ci/run` of 15d2343 ("eye_width_long: the long channel's eye width at 1e-12, with both neighbours' crosstalk", six attempts);
 the neighbours now cost about 0.05 UI where they cost about 0.3 ("bytepodslice: design conventions", section "Channels: coupling and checks",
 and the routing margin above). The DQS codes are chosen on the decision instants (each strobe's crossing plus the
 slicer's aperture delay, which each model bench run measures in its training): the strobes' decision
@@ -304,7 +304,7 @@ closed at ss and ff. At ss the codes are the lane's fixed tt codes (the driver i
 79 ohm), so the ss row waits for ZQ. The tap settings map to the lane's sel_post bits by the
 stand-in of `model/choose.py` (1 to 3 dB give bit 3, 1.94 dB; 4 to 6 dB bits 3 and 4, 4.44 dB). The
 DQS code chosen at ss on the long channel, 32, has bit 5 set: the timing run kept every strobe
-there over its window, but the lane lost strobes at ss on code 51 (docs/failures.md), and a window
+there over its window, but the lane lost strobes at ss on code 51 ("Design failures met on the way"), and a window
 of a few strobes cannot show that loss. A run costs about 16 CPU minutes at tt, over the 10 that
 were aimed at: the data runs hold the lane's 1.25 ps step (further on).
 
@@ -340,7 +340,7 @@ pattern and strobes is 16.5 % below the lane's at tt, 30.0 % at ss and 31.3 % at
 model_agreement, at most 20 %: **open**). The model's codes at ss and ff take the DQS delay code 51,
 the code at which the ss lane lost strobes; the lane keeps its fixed codes.
 
-![statistical eye](docs/img/model_bathtub_tt.png)
+![statistical eye](img/model_bathtub_tt.png)
 
 The bathtubs of both channels at tt, with both neighbours' crosstalk at their worst skews, on the
 chosen codes, on the re-normalised channels: the model bench of the `.ci/run` of c77180e (the plot's
@@ -433,7 +433,6 @@ ngspice run of 11 tx_drv instances, 780 ps). The replica at code 127 stays under
 
 ## The slicer bench in the `.ci/run` of c77180e
 
-
 | corner | raw offset: sigma / worst | worst offset after trim | trim at +31 / -31 from code 0 | first search's worst | aperture delay (rising / falling step) | CPU |
 |---|---|---|---|---|---|---|
 | tt | 20.45 / 40.94 mV | **4.96 mV** | -88.8 / -91.3 mV | 13.54 mV | 3.97 ps (3.51 / 4.42) | 805 s |
@@ -447,7 +446,7 @@ Limits: worst offset after trim at most 15 mV at every corner and with doubled w
 (offset_trimmed, offset_wire2x: **met**), 20 runs (offset_runs: **met**), raw sigma at least 5 mV
 (mismatch_acts: **met**). Runs: the slicer bench in the `.ci/run` of c77180e on a clean clone (it runs
 wire_ff 0.15 and 0.30; CPU with sixteen bench runs on the machine). Each slicer has its own tie cells
-(one shared tie cell let the trims move with the count of slicers in a pass, docs/failures.md), the
+(one shared tie cell let the trims move with the count of slicers in a pass, "Design failures met on the way"), the
 passes load their deck once and set each input with alter, and the decision under test comes at the
 second clock edge. The aperture delay is `benches/aperture.py`: a 40 mV step, rising and falling,
 bisected across the clock edge to 0.2 ps on a slicer without mismatch at trim 0; the same
@@ -456,20 +455,20 @@ The committed binary trim moves the offset down for a positive code (trim_sign =
 opposite of "a positive trim raises the offset": the bench prints trim_polarity = -1 and its tables
 carry it; the logic's search reads the direction from the table's ends. The first search, on the raw
 offset plus the mismatch-free transfer, left up to 13.4 mV: the input-gated trim fingers are stronger
-for a seed whose threshold sits at a higher inp, so each seed needs its own table (docs/failures.md).
+for a seed whose threshold sits at a higher inp, so each seed needs its own table ("Design failures met on the way").
 The trim's steps stay uneven (its 15 to 16 step about 2.6 times the mean in this bench's transfer at
-tt): the three linear trims tried are in docs/failures.md.
+tt): the three linear trims tried are in "Design failures met on the way".
 
 ## The flow's first whole run (`make flow` on a clean clone of 6ec4e48)
 
 The script is a command bench as signoff runs them (it reads `$SIGNOFF_NETLIST` and works in
-`$SIGNOFF_DIR`), but it is not in `signoff/bytepodslice.toml` yet, so `signoff run` does not run it and
-the three flow rows stay pending: a first run, on the logic before the PRBS checker's and des8to16's
+`$SIGNOFF_DIR`), but up to commit ab02a30 it was not in `signoff/bytepodslice.toml`, so `signoff run` did
+not run it and the three flow rows stayed pending: a first run, on the logic before the PRBS checker's and des8to16's
 pipelining, had not finished the detailed router after 55 minutes on 3 threads, and the first whole run
 took 137; beside the lanes that would take CI past its 120 minutes. A planted slip for it (the hold repair after the tree
-left out, `tests/faults/flow_hold_repair_left_out.patch`) is written but not listed as a `[[fault]]`: no
-run has shown the hold row failing on it (`signoff/pending`, fault_layout). Its first whole run, `make flow` on a clean clone
+left out, `tests/faults/flow_hold_repair_left_out.patch`) was written but not listed as a `[[fault]]`: no
+run had shown the hold row failing on it (`signoff/pending`, fault_layout). Its first whole run, `make flow` on a clean clone
 of 6ec4e48, routed 29,586 cells with 0 DRC markers and 0 antenna nets and held +0.0081 ns of hold slack
 (fast; +0.034 ns at slow), and missed setup by 1.09 ns at slow (0.42 ns at fast), worst on the PRBS
 generators' 16 unrolled steps from the PRBS mode register; it took 136.7 minutes of wall time on 3
-threads, its first 95 beside a `.ci/run` at niceness 19 (`docs/attempts/flow.md` lists every miss).
+threads, its first 95 beside a `.ci/run` at niceness 19 ("flow_violations, flow_setup_slack, flow_hold_slack: the logic through the kit's stock OpenROAD flow" lists every miss).
