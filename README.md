@@ -107,11 +107,13 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   minutes on 3 threads) routed clean and met hold, and missed setup by 1.09 ns at slow TODO(CI).
 - **fault_layout**: no layout `[[fault]]` is listed: the slip written for it (the hold repair after the
   clock tree left out) has not been shown to fail a flow row.
-- **logic_rx_latency**: the crossing from ck2_rx into clk2 makes the RX side 4 word clocks against the
-  specification's 2 TODO(CI) (three attempts); no crossing of a ck2_rx of unknown phase that holds the
+- **logic_rx_latency**: the crossing from ck2_rx into clk2 makes the RX side 4 word clocks TODO(CI) against
+  the specification's 2 (three attempts); no crossing of a ck2_rx of unknown phase that holds the
   bench's drift fits in 2: it needs the RX word on a word clock derived from ck2_rx.
-- **ci_time**: `.ci/run` took 94.5 minutes on 8 cores (CI 3158e3a) TODO(CI), against the 30 it aims at
-  (CI's hard limit is 120).
+- **ci_time**: `.ci/run` took 94.5 minutes TODO(CI) on 8 cores (CI 3158e3a; 595.7 CPU-minutes TODO(CI)
+  of bench runs, so about 4.5 to 5 hours TODO(CI) on 2 cores, estimated, not run), against the 30 it
+  aims at (CI's hard limit is 120); every run's time in [ci_time: `.ci/run` within 30 minutes on 8
+  cores](docs/attempts/ci_time.md).
 - **dqs_rail_codes**: the four DQS rails share one delay code, and ck_f rises 3 to 7 ps early against
   ck_r (`signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at wire_ff=0.15,0.3` on a
   clean clone of f4bd5a6); a second code for each phase's two least bits is not built.
@@ -120,8 +122,8 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
 
-Each row's attempts are in `docs/attempts/` ("ROW: ..." a file), the design failures with cause and
-fix in [Design failures met on the way](docs/failures.md).
+Each row's attempts are recorded under its name in [the attempts](docs/attempts/) (titled "ROW: ..."),
+and the design failures, each with its cause and fix, in [Design failures met on the way](docs/failures.md).
 
 ## Tools this project needs
 
@@ -153,11 +155,8 @@ signoff sim signoff/bytepodslice.toml BENCH --corner tt --at wire_ff=0.15   # on
 
 `make` builds the cell netlists and the channels; `make fext_sweep` runs the channels' routing margin
 (beyond the specification, not in CI). `signoff sim` exits 1 when a row it judges is not met. Every
-ngspice run is one thread; the spec check's 25 bench runs all start at once. `make lvs` of the stock
-flow fails as installed on this kit: it is not run, and no LVS of the routed logic is claimed. CI
-3158e3a took 94.5 minutes TODO(CI) on 8 cores, 595.7 CPU-minutes TODO(CI) of bench runs; on 2 cores
-about 4.5 to 5 hours TODO(CI) (estimated from its CPU minutes, not run); every run's time is in
-[ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
+ngspice run is one thread. `make lvs` of the stock flow fails as installed on this kit: it is not run,
+and no LVS of the routed logic is claimed.
 
 ## The blocks
 
@@ -167,25 +166,24 @@ figures, the leaf and level benches' among them: [bytepodslice: figures of earli
 
 ### Transmitter (spice/ser8to1.sp, spice/tx_drv.sp)
 
-An 8:1 tree of CMOS 2:1 muxes on half-rate clocks (its last stage on 8 GHz), 18 dual-function
-pre-drivers and a hybrid-coded, constant-impedance POD driver of 31 full, one half and one quarter
-resistor-plus-FinFET slice a side, each side's 18-bit code decoded from the 7-bit ZQ code; the 3-tap
-FFE is a share of the calibrated slices, so the taps keep their ratio to the impedance. TX latency
-(`tx` bench, on the codes the logic trains at the corner): 74.69 ps at ss, 86.34 ps with doubled wire
-loads (CI 3158e3a), from the stage-3 select edge at the dm mux to the pad crossing, worst of 21 PRBS7
-edges. The `driver` bench measures the ZQ replica and the byte's ZQ comparator, runs the logic's ZQ
-search on them and measures tx_drv on the ALU's enables at every tap setting (the rows above).
+An 8:1 tree of CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers and a hybrid-coded,
+constant-impedance POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice a side
+(each side's 18-bit code from the 7-bit ZQ code); the 3-tap FFE is a share of the calibrated slices.
+TX latency (`tx` bench, on the codes trained at the corner; the stage-3 select edge at the dm mux to the
+pad crossing, worst of 21 PRBS7 edges): 74.69 ps at ss, 86.34 ps with doubled wire loads (CI 3158e3a).
+The `driver` bench runs the logic's ZQ search on the transistor replica and comparator and measures
+tx_drv on the ALU's enables at every tap setting (the driver rows above).
 
 ### ZQ calibration and the ALU (spice/zq.sp, rtl/alu.sv)
 
-A binary replica of the driver's code at six times its resistance against the external 240 ohm, the
-pull-down replica against a copy of the pull-up; `zq_mux`, `zq_swap` (the comparator's inputs
-exchanged) and the StrongARM `zq_cmp`. Each search runs twice, the second swapped with its decision
-inverted, and keeps the code nearest the two passes' crossing, which cancels the comparator's offset.
-Codes nearest 240 ohm, pull-up / pull-down: 80 / 80 at tt, 105 / 102 at ss, 61 / 62 at ff (`signoff sim
-signoff/bytepodslice.toml zq --corner tt,ss,ff` on a clean clone of d003f87; not in CI). The ALU keeps
-every tap setting 0..6 dB within 0.43 dB and the enabled units within 8.5 % of each code, over every
-code pair from 40 to 127 with the other side within 5 codes (`tests/test_alu.py`).
+A binary replica of the driver's code at six times its resistance against the external 240 ohm (the
+pull-down against a copy of the pull-up), `zq_mux`, `zq_swap` and a StrongARM `zq_cmp`. Each search runs
+twice, the second with the comparator's inputs exchanged, and keeps the code nearest the passes'
+crossing, which cancels the comparator's offset. Codes nearest 240 ohm, pull-up / pull-down: 80 / 80,
+105 / 102, 61 / 62 at tt, ss, ff (`signoff sim signoff/bytepodslice.toml zq --corner tt,ss,ff` on a
+clean clone of d003f87; not in CI). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
+enabled units within 8.5 % of each code, for code pairs from 40 to 127 within 5 codes of each other
+(`tests/test_alu.py`).
 
 ### Receiver (spice/rx_dq.sp)
 
@@ -221,29 +219,27 @@ crosstalk), so both are homogeneous lines. The generator's own analysis (the hea
 ### The lane (benches/lane.py, benches `lane` and `lane_short`)
 
 One ngspice deck of the whole slice a corner and load: ser8to1, tx_drv, the channel with both
-neighbours driven as the byte's other DQ bits (the victim's measured pad edges and tap, its timing plus
-the worst skew of the byte's +-10 ps budget), rx_dq, the DQS pair (two driver copies, its channel pair,
-both ODTs, dqs_path) and rx_demux; 320 bits of PRBS7 (256 compared). Each run first trains every code
-at its corner and load: ZQ codes, enables and trims by the sequencer RTL on transistor runs with
-fixed-seed mismatch, the slicer's aperture delay, then the taps, Vref and DQS codes that the model
-chooses on the run's own block runs, written into the channel's register bank and read back from its
-outputs. The eye is read at the slicers' decision instants (each strobe's crossing plus the aperture
-delay). Energy at tt: 0.845 pJ/bit TODO(CI) for the DQ with the whole DQS pair, 0.352 pJ/bit TODO(CI)
-for a DQ of the byte (CI 3158e3a; each block's share in the [datasheet](docs/datasheet.md)). The deck
-has three exact reductions of its cost: identical parallel instances merged with m, sources without
-breakpoints, a 1.25 ps maximum step ("What a lane costs" in the figures of earlier runs).
+neighbours driven as the byte's other DQ bits (the victim's pad edges and tap, its timing plus the
+worst skew of the byte's +-10 ps budget), rx_dq, the DQS pair (two driver copies, channel pair, ODTs,
+dqs_path) and rx_demux; 320 bits of PRBS7, 256 compared. Each run first trains at its corner and load:
+ZQ codes, enables and trims by the sequencer RTL on transistor runs with fixed-seed mismatch, the
+aperture delay, then the taps, Vref and DQS codes that the model chooses on the run's own block runs, through
+the channel's register bank. The eye is read at the slicers' decision instants (strobe crossing plus
+aperture delay); its rows are in the table above. Energy at tt: 0.845 pJ/bit TODO(CI) with the whole DQS pair, 0.352 pJ/bit TODO(CI)
+for a DQ of the byte (CI 3158e3a; the blocks' shares in the [datasheet](docs/datasheet.md)). Three exact
+reductions keep the deck as drawn: identical parallel instances merged with m, sources without
+breakpoints, a 1.25 ps maximum step.
 
 ### The statistical model (model/, bench `model`)
 
-Fed at each corner by that corner's transistor block runs (the driver through each channel into the
-receiver; the serializer and the whole DQS path over its delay codes), `model/stateye.py` builds the
-statistical eye from one measured edge response per bit change, with both neighbours launched as the
-victim is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes.
-The +-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC
-paper "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface"
-(its Figure 7.4.1). Training from reset is the whole byte's (8 DQ lanes and DQS): 24.8 us TODO(CI),
-24,807 clocks TODO(CI) of the 1 GHz word clock (CI 3158e3a; `tests/test_logic_run.py`
-test_byte_training_cycles holds that count).
+Fed at each corner by that corner's block runs on transistors (the driver through each channel into
+the receiver; the serializer and the DQS path over its delay codes), `model/stateye.py` builds the
+statistical eye from one measured edge response per bit change, both neighbours launched as the victim
+is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes. The
++-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC paper
+"An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface" (its
+Figure 7.4.1). Training from reset, the whole byte's: 24.8 us TODO(CI), 24,807 word clocks TODO(CI)
+(CI 3158e3a; the known answer of `tests/test_logic_run.py` test_byte_training_cycles).
 
 ### The logic (rtl/, SystemVerilog; `make logic` lints and reads every file)
 
@@ -251,21 +247,18 @@ test_byte_training_cycles holds that count).
 |---|---|
 | `regs` | register block on an 8-bit address bus (the map below): two channel-mode banks, CHAN_LONG and CHAN_SHORT, each with every channel's (DQ 0..7, DQS 8) Vref code, DQS delay code, taps, drive and ODT select; MODE picks the bank that drives the outputs |
 | `prbs` | PRBS7, PRBS15 and PRBS31 generators and checkers, 16 bits a word clock; lock after 8 error-free words, one bit in error counted once |
-| `seq` | the training from reset: ZQ pull-up and pull-down searches (each twice, swapped), the ALU step over the 9 channels (one shared `alu`), both slicers' trims of each lane; a settle wait and a majority of samples a decision, a watchdog on each phase, error codes, last good codes kept on a failure |
-| `alu` | the ZQ codes and tap settings to the slice enables |
+| `seq`, `alu` | the training from reset: ZQ pull-up and pull-down searches (each twice, swapped), the ALU step over the 9 channels (one shared `alu`: ZQ codes and taps to slice enables), both slicers' trims of each lane; a settle wait and a majority of samples a decision, a watchdog on each phase, error codes, last good codes kept on a failure |
 | `ser16to8`, `des8to16` | a 1 GHz word to two 2 GHz d words; 2 GHz b words to a 1 GHz word, aligned on the training word 16'hE4B1 |
 | `byte_top` | 8 DQ lanes and DQS: words to ser16to8; b on ck2_rx through the RX crossing (`rx_cdc`) to des8to16, rx_word and the checker; the clock divider (`clk_buf`), reset synchronisers (`rst_sync`) |
 
 The logic bench (`benches/logic_bench.py`, cocotb on Verilator) runs the sequencer at each corner's
-plant (the zq bench's replica tables), a ZQ reference that calibration cannot reach, a pull-down that
-cannot match, a trim beyond range, noisy comparators, each watchdog, the PRBS, serializer and
-deserializer, the registers and a training and PRBS7 through eight lanes: 30 cases TODO(CI), no failed
-check. The reset test (`benches/reset_test.py`, Icarus) finds no output bit unknown after reset. TX
-adds 1 word clock; RX, from the ck2_rx edge launching a word's first b word to rx_word, 4 TODO(CI)
-through the crossing (des8to16 alone 2). The logic `[[fault]]` (the pull-up search keeping its first
-pass) fails the case seq_tt_cmp_offset; the circuits' faults (the Vref DAC's supplies swapped; every
-pre-driver's post-cursor pin on the main cursor) fail eye_width_short and deemph_accuracy. All in CI
-3158e3a.
+plant, a ZQ reference that calibration cannot reach, a pull-down that cannot match, a trim beyond range,
+noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and a training and PRBS7
+through eight lanes: 30 cases TODO(CI), no failed check. The reset test (Icarus) finds no output bit
+unknown after reset. TX adds 1 word clock; RX (from the ck2_rx edge launching a word's first b word to
+rx_word) 4 TODO(CI) through the crossing. The three faults (the pull-up ZQ search keeping its first
+pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
+logic_bench, eye_width_short and deemph_accuracy. All in CI 3158e3a.
 
 #### Register map (`rtl/regs.sv`)
 
@@ -318,29 +311,25 @@ Lane l = DQ l (l = 0..7); channel c = DQ c for c = 0..7 and DQS for c = 8. Acces
 
 ### The logic through the kit's stock OpenROAD flow (flow/, `make flow`)
 
-`flow/flow.tcl` runs the stock flow (asap7) on rtl/ (top byte_top) with `flow/config.mk` and
-`flow/byte_top.sdc` (ps and fF; the clocks, the RX crossing, the shared ALU's multicycle path, a 5 %
-derate), then counts the router's DRC markers and antenna nets and times the routed block with its
-extracted parasitics at slow and at fast, each alone; a failed flow or an unread report fails it with
-no figure. Figures in the table above (29,586 cells TODO(CI)). `make lvs` fails as installed.
+`flow/flow.tcl` runs the stock flow (asap7) on rtl/ with `flow/config.mk` and `flow/byte_top.sdc` (ps
+and fF; the clocks, the RX crossing, the shared ALU's multicycle path, a 5 % derate), counts the
+router's DRC markers and antenna nets, and times the routed block with its parasitics at slow and at
+fast, each alone; a failed flow or an unread report gives no figure. Figures in the table above (`make
+flow` on a clean clone of 6ec4e48: 29,586 cells TODO(CI)). `make lvs` fails as installed.
 
 ## Datasheet
 
-[bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map and every row's
-figure over corners with its limit, its run and its source (model, schematic, RTL or the logic's layout
-flow; none from an extracted layout), generated from a whole sign-off run's report (CI 3158e3a
-TODO(CI)), which its first lines name:
+[bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map, every row's
+figure over corners with its limit, run and source (model, schematic, RTL or layout flow; none from an
+extracted layout), generated from a whole sign-off run's report (CI 3158e3a TODO(CI)):
 
     .venv/bin/python scripts/datasheet.py build/signoff/bytepodslice/report.json --run "LABEL" --out docs/datasheet.md
 
 ## Layout of the repository
 
-| path | what |
-|---|---|
-| `cells/`, `spice/`, `channels/` | transistor leaf cells (xschem), the hand-written levels above them, the generated channels |
-| `benches/` | the leaf and level decks (`*_tb.sp`) and the command benches (lane, model, driver, tx, zq, slicer, logic, reset) |
-| `rtl/`, `logic/`, `tb/` | the byte's logic; the trainer and the ALU and register runners (Verilator); the cocotb cases |
-| `model/`, `flow/`, `scripts/` | channels, block runs, statistical eye and choice; the OpenROAD flow; generators |
-| `signoff/` | the sign-off configuration, the locked limits' copy, `pending` |
-| `tests/` | pytest with a stand-in ngspice; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `docs/` | design conventions and benches, datasheet, design failures, attempts, earlier runs' figures, `img/` |
+`cells/` the transistor leaf cells (xschem), `spice/` the hand-written levels above them, `channels/`
+the generated channels; `benches/` the leaf and level decks and the command benches; `rtl/` the logic,
+`logic/` its trainer and runners under Verilator, `tb/` its cocotb cases; `model/` the channels, block
+runs, statistical eye and choice; `flow/` the OpenROAD flow; `signoff/` the configuration, the locked
+limits' copy and `pending`; `scripts/` the generators; `tests/` pytest (inputs in `tests/cases/`,
+planted faults in `tests/faults/`); `docs/` the design notes, datasheet, failures, attempts, history.
