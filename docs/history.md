@@ -85,17 +85,8 @@ run's trained code sits 7 ps off its widest eye (the eye scan further on).
 
 ![eye height against wire load](img/wire_margin.png)
 
-The eye is the least slicer input (pad - Vref) at the decision instant of a one minus the greatest at
-the decision instant of a zero, over the 256 compared bits, each at a decision of its own (the lane
-fails its run when a strobe is dropped or added: `lanemeas.strobe_eye`); a decision instant is a
-rising crossing of ck_r or ck_f through VDD/2 at the slicer's clock pin plus the aperture delay the
-run's training measured (`benches/lane.py` decision_instants). The widest eye is `benches/eye_scan.py`
-on the run's eye.npz in 1 ps steps over +-40 ps, both slicers' instants moved together, as one delay
-code would move them. The energy is the charge from vdd and vddq (TX tree and driver, RX with ODT,
-Vref DAC, slicers and demux, both DQS driver copies with their clock stage, their ODT and the DQS
-path) over the compared bits, times the supply. In that `.ci/run` each long-channel deck (2892
-over the compared bits, times the supply (the definitions: "bytepodslice: design conventions", section
-"The lane's measures"). In the `.ci/run` of 469ae78 each long-channel deck (2892
+The eye, the decision instants and the energy are defined in "bytepodslice: design conventions",
+section "The lane's measures". In the `.ci/run` of 469ae78 each long-channel deck (2892
 FinFETs after merging) took 6.5 to 8.4 CPU seconds a bit (2,090 to 2,694 CPU-s for its 320 bits, with
 up to 25 bench runs on the machine), the short channel's 6.7 to 7.6; each long lane's model (block runs
 and choice) 926 to 1,060 CPU-s, at either load, and its training 184 to 256 CPU-s (`cpu_s_deck`,
