@@ -72,7 +72,7 @@ supply source (one a block in the deck), and the datasheet gives them.
 
 ## Wire loads
 
-Wire loads. Every net carries one unit wire load, `wire_ff`: a leaf cell carries it on each of its
+Every net carries one unit wire load, `wire_ff`: a leaf cell carries it on each of its
 outputs and internal nets, and a level adds one only on a net that no leaf drives
 (`tests/test_wire_loads.py` fails on a net with two). Nets long by construction carry a load from
 their estimated length on top, at 0.2 fF/um (an assumption: the kit's documents give widths and
