@@ -237,3 +237,62 @@ def test_worst_impedance_known_in_both_orders():
     for bad in ([], [(float("nan"), 1)], [(40.0, 1), (-3.0, 2)], [(40.0, 1), ("40", 2)]):
         with pytest.raises(ValueError):
             db.worst_impedance(bad, 40.0)
+
+
+def deck_cards(text, prefix):
+    """The deck's tx_drv instances whose names start with `prefix`, continuation lines joined, as
+    {name: {"cursors": [dpre, dm, dpost], "pu_en", "pd_en", "sel_pre", "sel_post": 18 levels each}}."""
+    out = {}
+    for c in text.replace("\n+ ", " ").splitlines():
+        tok = c.split()
+        if not tok or not tok[0].startswith(prefix) or tok[-1] != "tx_drv":
+            continue
+        assert len(tok) == 1 + 3 + 4 * 18 + 4 + 1, c
+        bits = [[1 if w == "hi" else 0 for w in tok[4 + 18 * k:22 + 18 * k]] for k in range(4)]
+        out[tok[0]] = dict(zip(("pu_en", "pd_en", "sel_pre", "sel_post"), bits), cursors=tok[1:4])
+    return out
+
+
+def test_driver_deck_gives_each_side_its_own_enables():
+    """Known answer for the deck text: one ALU output whose pull-up and pull-down enables differ (13 against 9
+    groups; the tap selects differ from both), used by a pull-up instance, a pull-down one and a de-emphasis one.
+    The pull-up instance carries pu_en and an all-low pd_en; the pull-down one an all-low pu_en and pd_en (not
+    pu_en); the de-emphasis instance both sides' own; each the ALU's selects. Then the two sides swapped (9
+    against 13), so that a deck taking one side's enables for both shows in either order."""
+    for n_pu, n_pd in ((13, 9), (9, 13)):
+        e = enables(n_pu, n_pd, 2)
+        e["sel_pre"] = [1 if b == 17 else 0 for b in range(18)]
+        assert e["pu_en"] != e["pd_en"]
+        text, saves = db.driver_deck("h.sp", "n.sp", {"pu40_0": ("pu", e), "pd40_0": ("pd", e)}, {3: e})
+        cards = deck_cards(text, "x")
+        assert set(cards) == {"xzpu40_0", "xzpd40_0", "xd3"}
+        pu, pd, de = cards["xzpu40_0"], cards["xzpd40_0"], cards["xd3"]
+        assert pu["pu_en"] == e["pu_en"] and pu["pd_en"] == [0] * 18
+        assert pd["pu_en"] == [0] * 18 and pd["pd_en"] == e["pd_en"]
+        assert sum(pd["pd_en"]) == n_pd and sum(pu["pu_en"]) == n_pu
+        assert de["pu_en"] == e["pu_en"] and de["pd_en"] == e["pd_en"]
+        for c in cards.values():
+            assert c["sel_pre"] == e["sel_pre"] and c["sel_post"] == e["sel_post"]
+        assert pu["cursors"] == ["dlo", "dhi", "dlo"] and pd["cursors"] == ["dhi", "dlo", "dhi"]
+        assert de["cursors"] == ["dpre3", "dm3", "dpost3"]
+        assert saves == ["v(vddq)", "i(vzpu40_0)", "i(vzpd40_0)", "v(pad3)"]
+
+
+def test_main_deck_carries_each_instance_its_sets_enables(tmp_path, monkeypatch, capsys):
+    """Through main: each impedance instance's enables in the deck are those of its set's first setting as the
+    stand-in ALU gives them (pd40's 2/0 set: 12 pull-down groups against 13 pull-up ones; pd60's: 8 against 9), the
+    other side all low."""
+    run_main(tmp_path, monkeypatch, capsys)
+    cards = deck_cards(run_main.decks["driver_z"], "xz")
+    first = {"pu40": [(0, 0), (0, 4), (5, 0)], "pd40": [(0, 0), (2, 0)],
+             "pu60": [(0, 0), (0, 4), (5, 0)], "pd60": [(0, 0), (2, 0)]}
+    ds = {"40": 0, "60": 1}
+    assert len(cards) == 10
+    for name, taps in first.items():
+        side, other = name[:2], "pd" if name[:2] == "pu" else "pu"
+        for k, (q, n) in enumerate(taps):
+            e = fake_alu({"drive_sel": ds[name[2:]], "tap_pre": q, "tap_post": n})
+            c = cards[f"xz{name}_{k}"]
+            assert c[f"{side}_en"] == e[f"{side}_en"], (name, k)
+            assert c[f"{other}_en"] == [0] * 18, (name, k)
+            assert c["sel_post"] == e["sel_post"] and c["sel_pre"] == e["sel_pre"], (name, k)
