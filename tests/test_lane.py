@@ -1,6 +1,7 @@
 """Short tests of the lane bench's own code: the hybrid side code and the code nets it ties."""
 import pathlib
 
+import numpy as np
 import pytest
 import tomllib
 
@@ -185,3 +186,61 @@ def test_top_text_puts_both_channel_instances_on_the_run_channel():
 def test_main_refuses_a_bad_channel_argument(argv):
     with pytest.raises(SystemExit):
         lane.main(argv)
+
+
+# ---------------------------------------------------------------- main's decision instant, on stand-ins
+
+def test_main_measures_at_the_mean_of_the_rise_and_fall_apertures(tmp_path, monkeypatch, capsys):
+    """main on stand-ins (the training, the model's block runs and choice, the deck and ngspice and the
+    measurement replaced; main's own code between them runs): the training's record carries a rising-step
+    aperture of 4.0 ps and a falling one of 7.0 ps, whose mean 5.5 ps is the decision instant
+    (benches/aperture.py: aperture_s); the model's block runs and the lane's measurement both get 5.5 ps,
+    neither of the two edges' own. The model's eye is read at the measurement's own instants."""
+    import lanetrain
+    import stateye
+    for k, v in (("SIGNOFF_HEADER", str(tmp_path / "h.sp")), ("SIGNOFF_NETLIST", str(tmp_path / "n.sp")),
+                 ("SIGNOFF_DIR", str(tmp_path / "run")), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"),
+                 ("SIGNOFF_WIRE_FF", "0.15")):
+        monkeypatch.setenv(k, v)
+    monkeypatch.setattr(lane, "CHOSEN_SKEWS", {})
+    record = {"aperture_s": 5.5e-12, "aperture_rise_s": 4.0e-12, "aperture_fall_s": 7.0e-12,
+              "pu_code": 80, "pd_code": 81, "trim_r": -3, "trim_f": 4, "raw_offset_r_mv": 20.0,
+              "raw_offset_f_mv": -25.0, "zq_cmp_offset_mv": -10.8, "train_cycles": 3119,
+              "trained": ["zq"], "fixed": []}
+    choice = {"tap_pre_db": 0, "tap_post_db": 4, "vref_code": 33, "dly": 41, "worst_skews_ps": (-10, 10),
+              "post_units": 4, "pre_units": 0, "eye_width_ui": 0.577}
+    trained = dict(lane.codes("tt"), vref_code=33, dly=41, tap_pre_db=0, tap_post_db=4)
+    seen = {}
+    monkeypatch.setattr(lanetrain, "train_lane", lambda *a, **k: ({}, record))
+    monkeypatch.setattr(lanetrain, "take_choice", lambda *a, **k: trained)
+    monkeypatch.setattr(lanetrain, "copies", lambda text: ({}, None))
+    (tmp_path / "n.sp").write_text("* netlist\n")
+
+    def run_model(model_dir, corner, channel, aperture, log=print):
+        seen["model"] = aperture
+        return {"cost": {"data_long": {"cpu_s": 1.0}}}, choice
+    monkeypatch.setattr(lane, "run_model", run_model)
+    monkeypatch.setattr(lane, "codes", lambda corner=None, channel=None: trained)
+    sent = np.zeros(320, dtype=np.uint8)
+    monkeypatch.setattr(lane, "stimulus", lambda n: (sent, 2e-8, "* stim"))
+    monkeypatch.setattr(lane, "deck", lambda *a: ("* deck", 4358, 2678))
+    monkeypatch.setattr(lane, "run_ngspice", lambda run_dir: (100.0, 5000))
+    instants = np.array([1e-9, 2e-9])
+
+    def measure(run_dir, sent_, tstop, aperture):
+        seen["measure"] = aperture
+        measure.strobes = instants
+        return {"errors": 0, "bits": 256, "eye_mv": 100.0}
+    monkeypatch.setattr(lane, "measure", measure)
+
+    def lane_model_eye(res, sent_, strobes, **kw):
+        seen["strobes"] = strobes
+        return {"eye": 0.095}
+    monkeypatch.setattr(stateye, "lane_model_eye", lane_model_eye)
+    lane.main(["lane.py"])
+    assert seen["model"] == pytest.approx(5.5e-12, abs=1e-18)
+    assert seen["measure"] == pytest.approx(5.5e-12, abs=1e-18)
+    assert seen["strobes"] is instants
+    out = capsys.readouterr().out
+    assert "model_error_pct = 5" in out and "dly_code = 41" in out
+
