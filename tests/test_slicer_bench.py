@@ -248,11 +248,13 @@ def test_search_refuses_an_odd_seed_count_or_a_missing_table(tmp_path):
 RAW = {s: 2.0 * (-1) ** s * (5 + s) for s in sb.SEEDS}     # even mV: trim -raw / 2 zeroes the table
 
 
-def run_main(tmp_path, monkeypatch, capsys, residual):
+def run_main(tmp_path, monkeypatch, capsys, residual, residual3=None):
     """main with the passes, the mismatch copies and the trainer replaced: the transfer is 2 mV a
     code with no systematic offset, seed s's raw offset RAW[s], and every after-trim pass measures
     its prediction (its window's middle) plus residual[s]; the trainer takes the least |offset| and
-    keeps its first trims in the second search."""
+    keeps its first trims in the second search. With residual3 given, the second search also takes
+    the least |offset| of its own table (so a seed whose first remeasure moved its gain moves its
+    trim), and the remeasure pass (pass3) measures its prediction plus residual3[s] instead."""
     (tmp_path / "n.sp").write_text("* netlist\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.sp"))
@@ -266,10 +268,10 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
 
     def train(plant, workdir):
         tag, sr, sf = pathlib.Path(workdir).name.split("_")[1:]
+        least = [int(np.argmin(np.abs(plant["slicer"][k]))) - 31 for k in ("r_offset_mv", "f_offset_mv")]
         if tag == "a":
-            first[(sr, sf)] = [int(np.argmin(np.abs(plant["slicer"][k]))) - 31
-                               for k in ("r_offset_mv", "f_offset_mv")]
-        t = first[(sr, sf)]
+            first[(sr, sf)] = least
+        t = least if residual3 is not None else first[(sr, sf)]
         return {"done": True, "error": 0, "trim_r": t[0], "trim_f": t[1]}
     monkeypatch.setattr(sb, "get_train", lambda: train)
 
@@ -282,7 +284,10 @@ def run_main(tmp_path, monkeypatch, capsys, residual):
                 out.append(2.0 * code)
             elif tag == "pass1":
                 out.append(RAW[int(name[1:])])
+            elif tag == "pass3" and residual3 is not None:
+                out.append(0.5 * (lo + hi) + residual3.get(int(name[1:]), 0.0))
             else:
+                assert tag == "pass2", tag
                 out.append(0.5 * (lo + hi) + residual.get(int(name[1:]), 0.0))
         return out, EDGES[:sb.DECIDE_EDGE]
     monkeypatch.setattr(sb, "run_pass_edges", run_pass_edges)
@@ -305,3 +310,20 @@ def test_main_reports_the_worst_magnitude_after_trim(tmp_path, monkeypatch, caps
     assert f["raw_worst_mv"] == pytest.approx(50.0) and f["raw_mean_mv"] == pytest.approx(raw.mean())
     assert f["trim_pos_mv"] == pytest.approx(62.0) and f["trim_neg_mv"] == pytest.approx(62.0)
     assert f["trim_polarity"] == 1 and f["nominal_offset_mv"] == 0.0
+
+
+@pytest.mark.parametrize("r3, worst", [(2.0, 1.5), (-9.0, 9.5)])
+def test_main_reports_the_remeasured_offset_where_the_second_search_moved_a_trim(
+        tmp_path, monkeypatch, capsys, r3, worst):
+    """The remeasure path, by hand: seed 5 (raw -20 mV) takes trim 10 in the first search, where it
+    measures -7 mV (residual -7) against the table's 0: its own gain is (-7 + 20) / 20 = 0.65, its
+    second table -20 + 1.3 t, whose least |offset| is -0.5 mV at trim 15, so the second search moves
+    it (every other seed measured its table's 0 and stays). The remeasure at trim 15 reads -0.5 + r3:
+    1.5 mV (r3 = 2, below the first search's 7) or -9.5 mV (r3 = -9, above it), and that is the
+    row's offset_mv in either order; first_search_offset_mv stays the first search's 7 mV."""
+    f = run_main(tmp_path, monkeypatch, capsys, {5: -7.0}, residual3={5: r3})
+    assert f["remeasured_runs"] == 1
+    assert f["offset_mv"] == pytest.approx(worst, abs=1e-9)
+    assert f["first_search_offset_mv"] == pytest.approx(7.0, abs=1e-9)
+    assert f["model_err_max_mv"] == pytest.approx(abs(r3), abs=1e-9)
+    assert f["runs"] == len(sb.SEEDS)
