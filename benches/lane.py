@@ -32,12 +32,29 @@ and the same energy by block (pJ/bit, each block's own supply source over the sa
     energy_dqs_txpre_pj_bit  DQS: the pair's clock stages, muxes and pre-drivers (vdd)
     energy_dqs_txdrv_pj_bit  DQS: the two drivers' slices (vddq)
     energy_dqs_odt_pj_bit    DQS: the pair's ODT legs (vddq)
-    energy_dqs_rx_pj_bit     DQS: the receiver, dividers and delay lines (vdd)
+    energy_dqs_rx_pj_bit     DQS: the DQ's own dqs_path: receiver, divider and latch, delay
+                             rails, XORs (vdd)
     energy_dq_pj_bit         the five DQ blocks: one DQ's own share
     energy_dqs_pj_bit        the four DQS blocks: the whole pair, charged to this one DQ as
                              energy_pj_bit does (energy_pj_bit = energy_dq + energy_dqs)
-    energy_byte_dq_pj_bit    a DQ of the byte, whose one DQS pair serves 8 DQ:
-                             energy_dq + energy_dqs / 8
+    energy_dqs_own_pj_bit    the DQS blocks that each DQ of the byte has of its own
+                             (BYTE_OWN: dqs_rx)
+    energy_dqs_shared_pj_bit the DQS blocks that the byte has once for its 8 DQ (BYTE_SHARED:
+                             dqs_txpre, dqs_txdrv, dqs_odt); energy_dqs = own + shared
+    energy_byte_dq_pj_bit    a DQ of the byte: energy_dq + energy_dqs_own + energy_dqs_shared / 8
+
+Which blocks are a DQ's own and which the byte shares. The registers (rtl/regs.sv) give every DQ
+channel a DQS delay code of its own, so each DQ has its own delay rails: its own dqs_path (spice/
+dqs_path.sp: the DQS receiver dqs_rx, the divider dqs_div and the latch dqs_lat that make the
+half-rate phases, the four rails of dly_cell with their dqs_xc, and the two strobe_xor that give its
+slicers ck_r and ck_f), on the one source vvdd_dqsrx of the lane's deck. As drawn, the receiver is
+inside dqs_path, so each DQ has its own receiver too; that source's one other load is the vdd pin of
+the pair's two ODT levels, which spice/odt.sp does not use inside (no current). So the block dqs_rx
+is the DQ's own whole, and nothing in it is split. What the byte truly shares over its 8 DQ is the
+DQS pair itself: its clock stages, muxes and pre-drivers (dqs_txpre), its two drivers' slices
+(dqs_txdrv) and the ODT on its two lines (dqs_odt). The DQ's five blocks (ser, txpre, txdrv, rx,
+odt_vref) are its own. (The lane's pair drives one dqs_path; in the byte it drives eight, whose
+input load this deck does not carry.)
 
 and a few figures that explain them, and the run's cost:
 
@@ -166,22 +183,34 @@ ENERGY_BLOCKS = [("ser", "vvdd_ser", "dq"), ("txpre", "vvdd_txpre", "dq"),
                  ("dqs_rx", "vvdd_dqsrx", "dqs")]
 SUPPLY_VECTORS = [f"i({src})" for _, src, _ in ENERGY_BLOCKS]
 DQ_PER_DQS = 8                     # the byte: 8 DQ on one DQS pair
+# The DQS blocks in the byte (the module's docstring, "Which blocks are a DQ's own"): BYTE_OWN each
+# DQ has of its own (its dqs_path, for its own DQS delay code), BYTE_SHARED the byte has once for
+# its DQ_PER_DQS DQ (the pair's transmitter, drivers and ODT). Together they are the "dqs" side.
+BYTE_OWN = ("dqs_rx",)
+BYTE_SHARED = ("dqs_txpre", "dqs_txdrv", "dqs_odt")
+if sorted(BYTE_OWN + BYTE_SHARED) != sorted(b for b, _, side in ENERGY_BLOCKS if side == "dqs"):
+    raise SystemExit("lane: BYTE_OWN and BYTE_SHARED are not the DQS blocks of ENERGY_BLOCKS")
 
 
 def energy_figures(parts, total):
     """The lane's energy figures (pJ/bit) from lanemeas.energy_by_block's ({block: pJ/bit}, total)
     on ENERGY_BLOCKS: energy_pj_bit (the total), energy_<block>_pj_bit, energy_dq_pj_bit and
-    energy_dqs_pj_bit (the DQ's and the DQS pair's blocks), and energy_byte_dq_pj_bit (a DQ with
-    the pair shared over DQ_PER_DQS DQ). Raises ValueError unless parts holds exactly the blocks."""
+    energy_dqs_pj_bit (the DQ's and the DQS pair's blocks), energy_dqs_own_pj_bit and
+    energy_dqs_shared_pj_bit (the DQS blocks of BYTE_OWN and of BYTE_SHARED), and
+    energy_byte_dq_pj_bit, a DQ of the byte: E_dq + E_dqs_own + E_dqs_shared / DQ_PER_DQS. Raises
+    ValueError unless parts holds exactly the blocks."""
     want = [b for b, _, _ in ENERGY_BLOCKS]
     if sorted(parts) != sorted(want):
         raise ValueError(f"energy blocks {sorted(parts)}, expected {sorted(want)}")
     dq = sum(parts[b] for b, _, side in ENERGY_BLOCKS if side == "dq")
     dqs = sum(parts[b] for b, _, side in ENERGY_BLOCKS if side == "dqs")
+    own = sum(parts[b] for b in BYTE_OWN)
+    shared = sum(parts[b] for b in BYTE_SHARED)
     out = {"energy_pj_bit": total}
     out.update({f"energy_{b}_pj_bit": parts[b] for b in want})
-    out.update({"energy_dq_pj_bit": dq, "energy_dqs_pj_bit": dqs,
-                "energy_byte_dq_pj_bit": dq + dqs / DQ_PER_DQS})
+    out.update({"energy_dq_pj_bit": dq, "energy_dqs_pj_bit": dqs, "energy_dqs_own_pj_bit": own,
+                "energy_dqs_shared_pj_bit": shared,
+                "energy_byte_dq_pj_bit": dq + own + shared / DQ_PER_DQS})
     return out
 
 

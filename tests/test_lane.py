@@ -244,3 +244,55 @@ def test_main_measures_at_the_mean_of_the_rise_and_fall_apertures(tmp_path, monk
     out = capsys.readouterr().out
     assert "model_error_pct = 5" in out and "dly_code = 41" in out
 
+
+
+# ---------------------------------------------------------------- the energy split of a DQ of the byte
+
+# one block a power of two (pJ/bit), so that every sum names the blocks in it
+POW2 = {b: 2.0 ** -(k + 1) for k, (b, _, _) in enumerate(lane.ENERGY_BLOCKS)}
+
+
+def test_energy_figures_charge_the_dqs_path_to_its_dq_and_share_the_pair():
+    """Known answer with unequal blocks: the DQ's five blocks and its own DQS path (dqs_rx) whole, and the
+    pair's clock stages and pre-drivers, drivers and ODT over 8 DQ. ser 1/2, txpre 1/4, txdrv 1/8, rx 1/16,
+    odt_vref 1/32 (DQ 31/32); dqs_txpre 1/64, dqs_txdrv 1/128, dqs_odt 1/256 (shared 7/256); dqs_rx 1/512."""
+    f = lane.energy_figures(POW2, sum(POW2.values()))
+    assert [b for b, _, _ in lane.ENERGY_BLOCKS] == ["ser", "txpre", "txdrv", "rx", "odt_vref", "dqs_txpre",
+                                                     "dqs_txdrv", "dqs_odt", "dqs_rx"]
+    assert f["energy_dq_pj_bit"] == 31 / 32
+    assert f["energy_dqs_own_pj_bit"] == 1 / 512
+    assert f["energy_dqs_shared_pj_bit"] == 7 / 256
+    assert f["energy_dqs_pj_bit"] == 15 / 512
+    assert f["energy_byte_dq_pj_bit"] == pytest.approx(31 / 32 + 1 / 512 + 7 / 256 / 8, rel=1e-15)
+    assert f["energy_pj_bit"] == pytest.approx(511 / 512, rel=1e-15)
+    # the whole pair over 8 (dqs_rx shared too) and the whole pair on the DQ are both other figures
+    assert abs(f["energy_byte_dq_pj_bit"] - (31 / 32 + 15 / 512 / 8)) > 1e-4
+    assert abs(f["energy_byte_dq_pj_bit"] - (31 / 32 + 15 / 512)) > 1e-2
+
+
+def test_energy_figures_at_the_ci_runs_tt_blocks():
+    """The lane's tt blocks at the nominal load, as the .ci/run of 3158e3a printed them (docs/datasheet.md):
+    DQ 0.2821, the DQ's own DQS path 0.030894, the pair's shared blocks 0.17837 + 0.063748 + 0.28998: a DQ
+    of the byte 0.37951 pJ/bit, against 0.35247 with the whole pair over 8."""
+    parts = {"ser": 0.013324, "txpre": 0.051899, "txdrv": 0.058936, "rx": 0.011845, "odt_vref": 0.1461,
+             "dqs_txpre": 0.17837, "dqs_txdrv": 0.063748, "dqs_odt": 0.28998, "dqs_rx": 0.030894}
+    f = lane.energy_figures(parts, sum(parts.values()))
+    assert f["energy_dq_pj_bit"] == pytest.approx(0.282104, abs=1e-9)
+    assert f["energy_byte_dq_pj_bit"] == pytest.approx(0.379511, abs=1e-6)
+    assert f["energy_dq_pj_bit"] + f["energy_dqs_pj_bit"] / 8 == pytest.approx(0.35247, abs=1e-5)
+
+
+def test_byte_own_and_shared_are_the_dqs_blocks():
+    dqs = {b for b, _, side in lane.ENERGY_BLOCKS if side == "dqs"}
+    assert set(lane.BYTE_OWN) | set(lane.BYTE_SHARED) == dqs
+    assert not set(lane.BYTE_OWN) & set(lane.BYTE_SHARED)
+    assert lane.BYTE_OWN == ("dqs_rx",)
+    src = dict((b, s) for b, s, _ in lane.ENERGY_BLOCKS)
+    assert src["dqs_rx"] == "vvdd_dqsrx"
+    # that source feeds the DQ's dqs_path and the pair's ODT levels' vdd pins, which odt does not use
+    top = (lane.HERE / "lane.sp").read_text()
+    users = [ln.split()[0] for ln in top.splitlines() if ln[:1] == "x" and "vdd_dqsrx" in ln.split()]
+    assert sorted(users) == ["xdqs", "xodtc", "xodtt"]
+    odt = (ROOT / "spice" / "odt.sp").read_text()
+    body = odt[odt.index(".subckt odt "):odt.index(".ends")].splitlines()[1:]
+    assert body and not any("vdd" in ln.split()[1:] for ln in body if ln and ln[0] != "*")

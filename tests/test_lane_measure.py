@@ -100,10 +100,11 @@ def test_measure_known_errors_eye_and_energy(tmp_path, monkeypatch, sent):
     per_ma = 0.04375
     for (blk, _, _), ma in zip(lane.ENERGY_BLOCKS, BLOCK_MA):
         assert f[f"energy_{blk}_pj_bit"] == pytest.approx(per_ma * ma, rel=1e-6), blk
-    # the DQ's own five blocks 2.1 mA, the DQS pair's four 0.9 mA; a byte's DQ carries 1/8 of the pair
+    # the DQ's own five blocks 2.1 mA, the DQS pair's four 0.9 mA; a byte's DQ carries its own DQS
+    # path (dqs_rx, 0.1 mA) and 1/8 of the pair's shared blocks (0.8 mA)
     assert f["energy_dq_pj_bit"] == pytest.approx(per_ma * 2.1, rel=1e-6)
     assert f["energy_dqs_pj_bit"] == pytest.approx(per_ma * 0.9, rel=1e-6)
-    assert f["energy_byte_dq_pj_bit"] == pytest.approx(per_ma * (2.1 + 0.9 / 8), rel=1e-6)
+    assert f["energy_byte_dq_pj_bit"] == pytest.approx(per_ma * (2.1 + 0.1 + 0.8 / 8), rel=1e-6)
     eye = np.load(tmp_path / "eye.npz")
     assert eye["strobes"].size == lane.COMPARED_BITS and float(eye["ui"]) == UI
     assert lane.measure.strobes.size > lane.COMPARED_BITS
@@ -258,7 +259,7 @@ def test_energy_figures_refuse_a_missing_or_extra_block():
     parts = {b: 0.01 for b, _, _ in lane.ENERGY_BLOCKS}
     f = lane.energy_figures(parts, 0.09)
     assert f["energy_dq_pj_bit"] == pytest.approx(0.05) and f["energy_dqs_pj_bit"] == pytest.approx(0.04)
-    assert f["energy_byte_dq_pj_bit"] == pytest.approx(0.055)
+    assert f["energy_byte_dq_pj_bit"] == pytest.approx(0.05 + 0.01 + 0.03 / 8)
     assert f["energy_pj_bit"] == 0.09
     with pytest.raises(ValueError):
         lane.energy_figures({k: v for k, v in parts.items() if k != "dqs_odt"}, 0.08)
