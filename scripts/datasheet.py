@@ -22,7 +22,8 @@ Exits 1 with a message naming the file on: a missing or garbled report or values
 key missing, a value that is not a finite number, a report figure that no value of its row in the
 values file equals, a row with no item), a row whose figure is absent from the run and which is not
 pending (signoff/pending, or the item's own pending reason; a pending one is printed as "not in this
-run"), or a figure whose bench is not in BENCH_SOURCE.
+run"), a figure whose bench is not in BENCH_SOURCE, or a lane run's log beside the report whose energy
+lines lack a figure of LANE_ENERGY or whose sums are not the lane's split of its blocks (`check_sums`).
 """
 import argparse
 import csv
@@ -268,17 +269,45 @@ if sorted(BLOCK_WORDS) != sorted(b for b, _, _ in LANE.ENERGY_BLOCKS):
     raise SystemExit("datasheet: BLOCK_WORDS does not name benches/lane.py's ENERGY_BLOCKS")
 LANE_ENERGY = tuple((f"energy_{b}_pj_bit", BLOCK_WORDS[b]) for b, _, _ in LANE.ENERGY_BLOCKS) + (
     ("energy_dq_pj_bit", "the DQ's blocks"), ("energy_dqs_pj_bit", "the DQS pair"),
+    ("energy_dqs_own_pj_bit", "the DQS blocks each DQ has of its own: "
+     + ", ".join(BLOCK_WORDS[b] for b in LANE.BYTE_OWN)),
+    ("energy_dqs_shared_pj_bit", f"the DQS blocks the byte shares over {LANE.DQ_PER_DQS} DQ: "
+     + ", ".join(BLOCK_WORDS[b] for b in LANE.BYTE_SHARED)),
     ("energy_pj_bit", "total: the DQ with the whole DQS pair (the rows' figure)"),
-    ("energy_byte_dq_pj_bit", f"a DQ of the byte: the DQ's blocks plus a pair over {LANE.DQ_PER_DQS} DQ"))
+    ("energy_byte_dq_pj_bit", f"a DQ of the byte: the DQ's blocks and its own DQS blocks, plus the shared "
+     f"ones over {LANE.DQ_PER_DQS} DQ"))
+#: the sums of LANE_ENERGY, which lane_energy checks against benches/lane.py energy_figures of the blocks
+LANE_SUMS = ("energy_dq_pj_bit", "energy_dqs_pj_bit", "energy_dqs_own_pj_bit", "energy_dqs_shared_pj_bit",
+             "energy_byte_dq_pj_bit")
+#: a printed figure's tolerance against the sum of printed blocks (the lane prints 6 significant digits)
+SUM_REL_TOL = 2e-5
 _FIG_LINE = re.compile(r"^(energy_(?:\w+_)?pj_bit)\s*=\s*(\S+)\s*$")
+
+
+def check_sums(figs, run):
+    """Check a lane run's printed sums (LANE_SUMS) and its total against benches/lane.py energy_figures
+    of its printed blocks: the split of a DQ of the byte as the lane makes it (the DQ's blocks and its
+    own DQS blocks whole, the shared DQS blocks over DQ_PER_DQS DQ). Raises DatasheetError naming the
+    figure when one departs by more than SUM_REL_TOL (a log of another split, or garbled), or the
+    blocks do not sum to the total."""
+    parts = {b: figs[f"energy_{b}_pj_bit"] for b, _, _ in LANE.ENERGY_BLOCKS}
+    total = figs["energy_pj_bit"]
+    if not math.isclose(sum(parts.values()), total, rel_tol=SUM_REL_TOL, abs_tol=1e-9):
+        raise DatasheetError(f"{run}: the blocks sum to {sum(parts.values()):.6g} pJ/bit, "
+                             f"energy_pj_bit is {total:.6g}")
+    want = LANE.energy_figures(parts, total)
+    for k in LANE_SUMS:
+        if not math.isclose(figs[k], want[k], rel_tol=SUM_REL_TOL, abs_tol=1e-9):
+            raise DatasheetError(f"{run}: {k} = {figs[k]:.6g} is not the lane's split of its blocks "
+                                 f"({want[k]:.6g}): a log of another split?")
 
 
 def lane_energy(report_path):
     """{run folder (lane/tt, lane/tt_wire_ff_0.3, ...): {figure: value}} of the energy figures that the
     lane benches printed in their own logs (spec/lane*/*/command.log beside the report: the report keeps
     the rows' figures only). {} where no lane run folder is there. Raises DatasheetError on an energy line
-    whose value is not a finite number, a figure printed twice, or a run folder with a log that lacks
-    any figure of LANE_ENERGY."""
+    whose value is not a finite number, a figure printed twice, a run folder with a log that lacks
+    any figure of LANE_ENERGY, or sums that are not the lane's split of its blocks (`check_sums`)."""
     spec = pathlib.Path(report_path).parent / "spec"
     out = {}
     for log in sorted(spec.glob("lane*/*/command.log")):
@@ -297,6 +326,7 @@ def lane_energy(report_path):
         missing = [k for k, _ in LANE_ENERGY if k not in figs]
         if missing:
             raise DatasheetError(f"{run}: no {', '.join(missing)} in its log")
+        check_sums(figs, run)
         out[run] = figs
     return out
 
@@ -687,8 +717,15 @@ def render(data, label, root=ROOT, readme=None):
     o.append(" ".join(para) + "\n")
     if le:
         runs = sorted(le)
+        own = ", ".join(BLOCK_WORDS[b] for b in LANE.BYTE_OWN)
+        shared = ", ".join(BLOCK_WORDS[b] for b in LANE.BYTE_SHARED)
         o.append("Energy by block, as each lane run of this run printed it in its own log (pJ/bit; the "
-                 "lane's deck has one supply source a block, and the total is their sum):\n")
+                 "lane's deck has one supply source a block, and the total is their sum). A DQ of the byte: "
+                 "every DQ has a DQS delay code of its own (the register map), so its own DQS path, "
+                 f"receiver included ({own}: the receiver, the divider and latch of the half-rate phases, "
+                 "the four delay rails and the two XOR gates, on one supply source), is charged to it "
+                 f"whole, and only the DQS pair's transmitter, drivers and ODT ({shared}) are shared over "
+                 f"the byte's {LANE.DQ_PER_DQS} DQ:\n")
         o.append("| block | " + " | ".join(f"`{r}`" for r in runs) + " |")
         o.append("|---|" + "---|" * len(runs))
         for k, what in LANE_ENERGY:

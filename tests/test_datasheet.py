@@ -229,32 +229,94 @@ def test_report_without_a_key_fails(tmp_path, key, why):
     assert p.returncode == 1 and why in p.stderr
 
 
+LANE_LOGS = CASES / "lane_logs"
+
+
 def _lane_log(d, run, lines):
     f = d / "spec" / run / "command.log"
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text("lane: deck done\n" + "".join(f"{ln}\n" for ln in lines))
 
 
-def _energy_lines(scale=1.0):
-    return [f"{k} = {scale * (i + 1) / 100}" for i, (k, _) in enumerate(datasheet.LANE_ENERGY)]
+def _case_lines(run="lane/tt"):
+    """The energy lines of a case log (tests/cases/datasheet/lane_logs, its README gives the sums)."""
+    return [ln for ln in (LANE_LOGS / run / "command.log").read_text().splitlines() if ln.startswith("energy_")]
+
+
+def _edit(lines, key, value):
+    out = [f"{key} = {value}" if ln.startswith(f"{key} ") else ln for ln in lines]
+    assert out != lines
+    return out
+
+
+def _with_lane_logs(tmp_path):
+    d = _copy_good(tmp_path)
+    shutil.copytree(LANE_LOGS, d / "spec", dirs_exist_ok=True)
+    return d
 
 
 def test_lane_energy_read_from_each_lane_run_and_tabled(tmp_path):
     """The lane runs' own energy lines (the report keeps rows only) come into the datasheet's table,
-    each under its run, with known values in both runs' orders."""
-    d = _copy_good(tmp_path)
-    _lane_log(d, "lane/tt", _energy_lines(1.0))
-    _lane_log(d, "lane/ss", list(reversed(_energy_lines(2.0))))
+    each under its run (the two case logs, the ss one in the reverse order of lines), with the split of a
+    DQ of the byte worked out by hand (the cases' README): its own DQS path whole, the shared DQS blocks
+    over 8 DQ."""
+    d = _with_lane_logs(tmp_path)
     got = datasheet.lane_energy(d / "report.json")
     assert sorted(got) == ["lane/ss", "lane/tt"]
-    assert got["lane/tt"]["energy_ser_pj_bit"] == 0.01 and got["lane/ss"]["energy_ser_pj_bit"] == 0.02
-    assert got["lane/tt"]["energy_byte_dq_pj_bit"] == 0.13 and got["lane/ss"]["energy_pj_bit"] == 0.24
+    tt, ss = got["lane/tt"], got["lane/ss"]
+    assert tt["energy_ser_pj_bit"] == 0.01 and ss["energy_ser_pj_bit"] == 0.02
+    assert (tt["energy_dqs_own_pj_bit"], tt["energy_dqs_shared_pj_bit"]) == (0.03, 0.52)
+    assert tt["energy_byte_dq_pj_bit"] == 0.375 and ss["energy_byte_dq_pj_bit"] == 0.3725
+    assert tt["energy_pj_bit"] == 0.83 and ss["energy_pj_bit"] == 0.81
     p, out = _run(d / "report.json", tmp_path)
     assert p.returncode == 0, p.stderr
     text = out.read_text()
-    row = next(ln for ln in text.splitlines() if ln.startswith("| DQ serializer"))
-    assert row.endswith("| 0.02 | 0.01 |")       # runs in name order: lane/ss, lane/tt
+    lines = text.splitlines()
+
+    def row(start):
+        return next(ln for ln in lines if ln.startswith(start))
+    assert row("| DQ serializer").endswith("| 0.02 | 0.01 |")       # runs in name order: lane/ss, lane/tt
+    assert row("| DQS receiver and delay lines").endswith("| 0.04 | 0.03 |")
+    assert row("| the DQS blocks each DQ has of its own: DQS receiver and delay lines "
+               "(`energy_dqs_own_pj_bit`)").endswith("| 0.04 | 0.03 |")
+    assert row("| the DQS blocks the byte shares over 8 DQ: DQS clock stages and pre-drivers, DQS driver "
+               "slices, DQS ODT (`energy_dqs_shared_pj_bit`)").endswith("| 0.5 | 0.52 |")
+    assert row("| a DQ of the byte").endswith("| 0.3725 | 0.375 |")
+    assert "its own DQS path, receiver included (DQS receiver and delay lines:" in text
+    assert "(DQS clock stages and pre-drivers, DQS driver slices, DQS ODT) are shared over the byte's 8 DQ" \
+        in text
     assert "Energy by block: **absent**" not in text
+
+
+def test_lane_energy_refuses_a_log_of_the_former_split(tmp_path):
+    """A log whose DQ of the byte is the DQ's blocks plus the whole pair over 8 (0.34875 at tt), or that has
+    no own and shared DQS lines (as the lane printed before the split), is refused, naming the figure; so
+    is one whose own and shared blocks are swapped (0.52 own, 0.03 shared)."""
+    d = _copy_good(tmp_path)
+    _lane_log(d, "lane/tt", _edit(_case_lines(), "energy_byte_dq_pj_bit", 0.34875))
+    with pytest.raises(datasheet.DatasheetError, match="energy_byte_dq_pj_bit = 0.34875 is not the lane's split"):
+        datasheet.lane_energy(d / "report.json")
+    former = [ln for ln in _edit(_case_lines(), "energy_byte_dq_pj_bit", 0.34875) if "_own_" not in ln
+              and "_shared_" not in ln]
+    _lane_log(d, "lane/tt", former)
+    with pytest.raises(datasheet.DatasheetError, match="no energy_dqs_own_pj_bit, energy_dqs_shared_pj_bit"):
+        datasheet.lane_energy(d / "report.json")
+    swapped = _edit(_edit(_case_lines(), "energy_dqs_own_pj_bit", 0.52), "energy_dqs_shared_pj_bit", 0.03)
+    _lane_log(d, "lane/tt", swapped)
+    with pytest.raises(datasheet.DatasheetError, match="energy_dqs_own_pj_bit = 0.52"):
+        datasheet.lane_energy(d / "report.json")
+    p, _ = _run(d / "report.json", tmp_path)
+    assert p.returncode == 1 and "energy_dqs_own_pj_bit" in p.stderr
+
+
+def test_lane_energy_refuses_blocks_that_do_not_sum_to_the_total(tmp_path):
+    d = _copy_good(tmp_path)
+    _lane_log(d, "lane/tt", _edit(_case_lines(), "energy_pj_bit", 0.84))
+    with pytest.raises(datasheet.DatasheetError, match="the blocks sum to 0.83"):
+        datasheet.lane_energy(d / "report.json")
+    # the lane's own rounding (6 significant digits) passes
+    _lane_log(d, "lane/tt", _edit(_case_lines(), "energy_byte_dq_pj_bit", 0.375001))
+    assert datasheet.lane_energy(d / "report.json")["lane/tt"]["energy_byte_dq_pj_bit"] == 0.375001
 
 
 def test_lane_energy_absent_folder_is_empty(tmp_path):
@@ -269,7 +331,7 @@ def test_lane_energy_absent_folder_is_empty(tmp_path):
 ])
 def test_lane_energy_garbled_or_missing_fails(tmp_path, bad, why):
     d = _copy_good(tmp_path)
-    lines = [ln for ln in _energy_lines() if not ln.startswith("energy_ser_pj_bit ")]
+    lines = [ln for ln in _case_lines() if not ln.startswith("energy_ser_pj_bit ")]
     if bad is not None:
         lines.append(bad)
     _lane_log(d, "lane/tt", lines)
@@ -279,6 +341,6 @@ def test_lane_energy_garbled_or_missing_fails(tmp_path, bad, why):
 
 def test_lane_energy_printed_twice_fails(tmp_path):
     d = _copy_good(tmp_path)
-    _lane_log(d, "lane/tt", _energy_lines() + ["energy_rx_pj_bit = 0.5"])
+    _lane_log(d, "lane/tt", _case_lines() + ["energy_rx_pj_bit = 0.5"])
     with pytest.raises(datasheet.DatasheetError, match="twice"):
         datasheet.lane_energy(d / "report.json")
