@@ -366,9 +366,7 @@ def measure(run_dir, header, netlist, vdd):
     run_dir.mkdir(parents=True, exist_ok=True)
     sp = run_dir / "aperture.sp"
     sp.write_text(deck(header, netlist, vdd))
-    # through the store of runs: the lanes and the model bench at a corner measure the same deck
-    rc, text, cpu, _ = ngbatch.run_stored(run_dir, sp.name, "aperture.log",
-                                          note=lambda m: print(f"aperture: {m}", flush=True))
+    rc, text, cpu = ngbatch.run_timed(run_dir, sp.name, "aperture.log")
     if rc != 0:
         raise ApertureError(f"ngspice exited with {rc}; see {run_dir / 'aperture.log'}")
     try:

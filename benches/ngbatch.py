@@ -58,36 +58,6 @@ def run_timed(run_dir, deck, log, progress=None):
     return rc, (run_dir / log).read_text(errors="replace"), cpu
 
 
-def run_stored(run_dir, deck, log, outputs=(), progress=None, note=None):
-    """As run_timed, through the store of runs (benches/runstore.py): when another bench has made this
-    very deck (the same key), its log and `outputs` (files the deck writes in run_dir) are copied into
-    run_dir instead of running ngspice. Returns (exit code, log text, CPU s, stored) where CPU s is this
-    bench's own (0 for a run read: its cost is counted once, by the bench that made it; note() gives
-    it) and stored says whether it was read. A run is kept in the store only when
-    ngspice exits 0; what the caller then checks in the log, it checks the same way in both cases.
-    note(line) is told when the claim waits for another bench and when a run is read."""
-    import runstore
-    run_dir = pathlib.Path(run_dir)
-    spiceinit(run_dir)
-    text = (run_dir / deck).read_text()
-    files = [log] + list(outputs)
-
-    def waiting():
-        if note:
-            note(f"{deck}: being made by another bench; waiting to read it")
-    with runstore.claim(runstore.key(text, run_dir, files), on_wait=waiting) as entry:
-        meta = runstore.fetch(entry, run_dir, files)
-        if meta is None:
-            rc, log_text, cpu = run_timed(run_dir, deck, log, progress)
-            if rc == 0:
-                runstore.keep(entry, run_dir, files, cpu)
-            return rc, log_text, cpu, False
-    if note:
-        note(f"{deck}: read from the store ({entry.name[:12]}, made in {meta['made_in']}, "
-             f"{float(meta['cpu_s']):.1f} CPU s there)")
-    return 0, (run_dir / log).read_text(errors="replace"), 0.0, True
-
-
 def wait_child(p, progress=None, poll_s=1.0):
     """Wait for the subprocess.Popen p; returns (exit code, its CPU seconds, user plus system).
     A child killed by a signal gives the negative signal number, as subprocess does."""

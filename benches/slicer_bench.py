@@ -279,9 +279,7 @@ def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies,
     sp = run_dir / f"{tag}.sp"
     sp.write_text(text)
     logp = run_dir / f"{tag}.log"
-    # through the store of runs: the lanes and the model bench train on the same pass at a corner
-    rc, out, _, _ = ngbatch.run_stored(run_dir, sp.name, logp.name,
-                                       note=lambda m: print(f"slicer: {m}", flush=True))
+    rc, out = ngbatch.run(run_dir, sp.name, logp.name)
     if rc != 0 or "bench_complete" not in out:
         fail(f"ngspice failed in the {tag} pass (exit {rc}); see {logp}")
     for bad in ("Error:", "ERROR", "imestep too small", "singular matrix", "Formula() error"):

@@ -88,14 +88,17 @@ def run_ngspice(run_dir, tag, text, marker, op_table=False, outputs=()):
     """ngspice in batch, one thread; exits on a failure. In the operating-point table (op_table) a 'singular matrix'
     warning is the start of ngspice's gmin or source stepping at a gate-only code line, after which the point
     converges; it is counted and printed, and the table's own checks (every row, the bit sum against whole codes)
-    judge the run. Everywhere else it fails the run. The run goes through the store of runs
-    (benches/ngbatch.py run_stored): a deck another bench has made is read, not run again, with its log and
-    `outputs`, the files the deck writes in run_dir that the caller reads back (a wrdata file)."""
+    judge the run. Everywhere else it fails the run. `outputs` names the files the deck writes in run_dir that
+    the caller reads back (a wrdata file): each must be there after the run, else the run fails."""
     (run_dir / f"{tag}.sp").write_text(text)
-    rc, out, _, _ = ngbatch.run_stored(run_dir, f"{tag}.sp", f"{tag}.log", outputs=outputs,
-                                       note=lambda m: print(f"zq: {m}", flush=True))
+    for name in outputs:
+        (run_dir / name).unlink(missing_ok=True)     # a file of an earlier run in this folder is no output of this one
+    rc, out = ngbatch.run(run_dir, f"{tag}.sp", f"{tag}.log")
     if rc != 0 or marker not in out:
         sys.exit(f"zq: ngspice failed in the {tag} run (exit {rc}); see {run_dir / (tag + '.log')}")
+    missing = [name for name in outputs if not (run_dir / name).is_file()]
+    if missing:
+        sys.exit(f"zq: the {tag} run wrote no {', '.join(missing)}; see {run_dir / (tag + '.log')}")
     bad_marks = ("Error:", "imestep too small", "no convergence", "failed to converge") if op_table else \
         ("Error:", "imestep too small", "singular matrix")
     for bad in bad_marks:

@@ -613,21 +613,14 @@ def _assemble(tag, header, netlist, levels, chans, top, stim, static, saved, ics
     return text, {"finfets": after, "finfets_drawn": before}
 
 
-def run_ngspice(run_dir, tag, text, saved, tstop, progress=None, log=None):
+def run_ngspice(run_dir, tag, text, saved, tstop, progress=None):
     """Run one deck with one thread; return (waveforms, CPU seconds of that ngspice process,
     Newton iterations). Raises RuntimeError when ngspice fails, stops early or reports an error.
-    progress(minutes) is called once a minute while it runs (benches/ngbatch.py run_timed).
-
-    The run goes through the store of runs (benches/ngbatch.py run_stored): when another bench has
-    already made this very deck, its waveform and log are read instead, and the CPU seconds returned
-    are 0 (this bench's own: the run's cost is counted by the bench that made it); log(line) says
-    so, with the CPU seconds it took there. The log is checked alike in both cases."""
+    progress(minutes) is called once a minute while it runs (benches/ngbatch.py run_timed)."""
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / f"{tag}.sp").write_text(text)
-    rc, log_text, cpu, _ = ngbatch.run_stored(
-        run_dir, f"{tag}.sp", f"{tag}.log", [f"{tag}.dat"], progress,
-        note=(lambda m: log(f"model: block run {m}")) if log else None)
+    rc, log_text, cpu = ngbatch.run_timed(run_dir, f"{tag}.sp", f"{tag}.log", progress)
     if rc != 0 or f"{tag}_run_complete" not in log_text:
         raise RuntimeError(f"ngspice failed in block run {tag} (exit {rc}); see {run_dir / (tag + '.log')}")
     for bad in ("Error:", "imestep too small", "singular matrix"):
@@ -666,7 +659,7 @@ def run_side_by_side(run_dir, jobs, log=print):
     def one(job):
         tag, text, saved, tstop = job
         try:
-            return run_ngspice(run_dir, tag, text, saved, tstop, progress(tag), log)
+            return run_ngspice(run_dir, tag, text, saved, tstop, progress(tag))
         finally:
             with lock:
                 state[tag] = "done"

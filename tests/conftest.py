@@ -10,12 +10,3 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'benches'))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'model'))
-
-import pytest  # noqa: E402
-
-
-@pytest.fixture(autouse=True)
-def _run_store_in_tmp(tmp_path_factory, monkeypatch):
-    """Every test's stored runs go to a store of its own (benches/runstore.py), never build/runstore."""
-    import runstore
-    monkeypatch.setattr(runstore, "STORE", tmp_path_factory.mktemp("runstore"))

@@ -9,8 +9,7 @@ its arguments, its working folder and the .spiceinit it found there (None when t
 `install_deck_driven(tmp_path, monkeypatch)` writes another stand-in, for runs made side by side:
 it does what the deck's first line says, `* tag=T cpu=S rc=R complete=C`: burns S CPU seconds,
 writes T.dat (columns time and v(x), two rows), T.span (its start and end, wall clock) and a log
-with a `Transient iterations = 111` line, prints `T_run_complete` when C is 1, and exits with R.
-Both write a stand-in OSDI file where .spiceinit names it (benches/runstore.py reads it for its key)."""
+with a `Transient iterations = 111` line, prints `T_run_complete` when C is 1, and exits with R."""
 import json
 import os
 import pathlib
@@ -37,14 +36,7 @@ def install(tmp_path, monkeypatch, stdout, rc=0):
     exe.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setenv("PDK_ROOT", str(pathlib.Path(tmp_path) / "pdk"))
-    _osdi(tmp_path)
     return exe
-
-def _osdi(tmp_path):
-    """A stand-in OSDI file where .spiceinit names it (benches/runstore.py reads it for its key)."""
-    osdi = pathlib.Path(tmp_path) / "pdk" / "asap7/models/osdi/bsimcmg.osdi"
-    osdi.parent.mkdir(parents=True, exist_ok=True)
-    osdi.write_bytes(b"stand-in OSDI model\n")
 
 
 def calls(tmp_path):
@@ -83,5 +75,4 @@ def install_deck_driven(tmp_path, monkeypatch):
     exe.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setenv("PDK_ROOT", str(pathlib.Path(tmp_path) / "pdk"))
-    _osdi(tmp_path)
     return exe

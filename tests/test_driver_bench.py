@@ -124,7 +124,7 @@ def run_main(tmp_path, monkeypatch, capsys, unsettled=None, r_sets=R_SETS):
     decks = {}
 
     def fake_run(run_dir, tag, text, marker, outputs=()):
-        # the bench names its wrdata files, so that a run read from the store brings them back
+        # the bench names its wrdata files, which each run must write (zq_bench.run_ngspice outputs)
         want = {"driver_z": (cols_z, "driver_z.dat"), "driver": (cols, "driver.dat")}
         assert tag in want and marker in text
         c, dat = want[tag]

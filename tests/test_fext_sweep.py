@@ -111,16 +111,14 @@ def test_write_variant_names_itself(tmp_path):
 
 
 def deck(tag, cpu_s, rc=0, complete=True):
-    """The stand-in's deck (its first line), and the same as a line that ngspice would read, so that
-    decks that differ have different keys in the store of runs (benches/runstore.py)."""
-    return (f"* tag={tag} cpu={cpu_s} rc={rc} complete={int(complete)}\n"
-            f".param tag_{tag}_cpu={cpu_s} rc={rc} complete={int(complete)}\n")
+    """The stand-in's deck: its tag, the CPU seconds to burn, the exit code, the end marker."""
+    return f"* tag={tag} cpu={cpu_s} rc={rc} complete={int(complete)}\n"
 
 
 def test_run_jobs_each_in_its_own_folder(tmp_path, monkeypatch):
     fake_ngspice.install_deck_driven(tmp_path, monkeypatch)
     jobs = [(k, tmp_path / k, "data_long", deck("data_long", c), ["x"], 1e-9)
-            for k, c in (("d000", 0.6), ("dm005", 0.2), ("dm011", 0.21))]
+            for k, c in (("d000", 0.6), ("dm005", 0.2), ("dm011", 0.2))]
     out = fs.run_jobs(jobs, log=lambda s: None)
     assert list(out) == ["d000", "dm005", "dm011"]
     assert 0.55 < out["d000"][1] < 1.3 and out["dm005"][1] < 0.55      # each run's own CPU

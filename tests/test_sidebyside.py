@@ -28,11 +28,8 @@ def stand_in(tmp_path, monkeypatch):
 
 
 def deck(tag, cpu_s, rc=0, complete=True):
-    """A deck for the stand-in: its tag, the CPU seconds to burn, the exit code, the end marker (on
-    its first line, which the stand-in reads), and the same as a line that ngspice would read, so that
-    decks that differ have different keys in the store of runs (benches/runstore.py)."""
-    return (f"* tag={tag} cpu={cpu_s} rc={rc} complete={int(complete)}\n"
-            f".param tag_{tag}_cpu={cpu_s} rc={rc} complete={int(complete)}\n")
+    """A deck for the stand-in: its tag, the CPU seconds to burn, the exit code, the end marker."""
+    return f"* tag={tag} cpu={cpu_s} rc={rc} complete={int(complete)}\n"
 
 
 # ---- wait_child: the child's own CPU time and exit code

@@ -132,7 +132,7 @@ def fake_log(results, errors=0, clock="", end=True, unsettled=0):
 @pytest.mark.parametrize("results, want", [([(2.5, 3.0), (-41.0, -40.5)], [2.75, -40.75]),
                                            ([(-41.0, -40.5), (2.5, 3.0)], [-40.75, 2.75])])
 def test_run_pass_reads_every_bracket_and_the_edges(tmp_path, monkeypatch, results, want):
-    monkeypatch.setattr(sb.ngbatch, "run_stored", lambda d, deck, log, **kw: (0, fake_log(results), 0.0, False))
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (0, fake_log(results)))
     insts = [("a", "sa_slicer", 0), ("b", "sa_slicer_s1", 3)]
     thr, edges = sb.run_pass_edges(tmp_path, "p", insts, [-60, -60], [60, 60], 7, "h", "n", "*")
     assert thr == pytest.approx(want) and edges == pytest.approx(EDGES[:sb.DECIDE_EDGE])
@@ -141,8 +141,7 @@ def test_run_pass_reads_every_bracket_and_the_edges(tmp_path, monkeypatch, resul
 
 
 def test_run_pass_notes_unsettled_readings(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sb.ngbatch, "run_stored",
-                        lambda d, deck, log, **kw: (0, fake_log([(2.5, 3.0)], unsettled=2), 0.0, False))
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (0, fake_log([(2.5, 3.0)], unsettled=2)))
     assert sb.run_pass(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*") == [2.75]
     assert "read q between 20 and 80 % of vdd 2 times" in capsys.readouterr().out
 
@@ -158,13 +157,13 @@ def test_run_pass_notes_unsettled_readings(tmp_path, monkeypatch, capsys):
                                  fake_log([(2.5, 3.0)], unsettled=None),      # no count of unsettled q
                                  fake_log([(2.5, 3.0)]) + "ERROR: no q reading of slicer 0\n"])
 def test_run_pass_fails_on_a_bad_log(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(sb.ngbatch, "run_stored", lambda d, deck, log_name, **kw: (0, log, 0.0, False))
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log_name: (0, log))
     with pytest.raises(SystemExit):
         sb.run_pass_edges(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*")
 
 
 def test_run_pass_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
-    monkeypatch.setattr(sb.ngbatch, "run_stored", lambda d, deck, log, **kw: (1, fake_log([(2.5, 3.0)]), 0.0, False))
+    monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log: (1, fake_log([(2.5, 3.0)])))
     with pytest.raises(SystemExit):
         sb.run_pass_edges(tmp_path, "p", [("a", "sa_slicer", 0)], [-60], [60], 7, "h", "n", "*")
 

@@ -405,24 +405,15 @@ def test_run_faults_from_the_ramp():
     assert "did not end" in zq_bench.run_faults(OP_FAILED)
 
 
-def test_a_stored_run_gives_back_the_files_it_wrote_that_the_caller_names(tmp_path, monkeypatch):
-    """The driver bench reads its deck's wrdata file back: a run read from the store must bring that
-    file too (outputs), and one read without naming it leaves the run folder without it."""
+def test_a_run_must_write_the_files_that_the_caller_names(tmp_path, monkeypatch):
+    """The driver bench reads its deck's wrdata file back (outputs): a run that wrote it passes with
+    the file its own; one that did not (here the stand-in writes driver.dat, the caller names
+    other.dat) fails, and a file of that name left from an earlier run in the folder is no output."""
     fake_ngspice.install_deck_driven(tmp_path, monkeypatch)
     text = "* tag=driver cpu=0 rc=0 complete=1\n.end\n"
-    first, second, third = (tmp_path / n for n in ("a", "b", "c"))
-    for d in (first, second, third):
-        d.mkdir()
-    zq_bench.run_ngspice(first, "driver", text, "driver_run_complete", outputs=("driver.dat",))
-    made = (first / "driver.dat").read_text()
-    out = zq_bench.run_ngspice(second, "driver", text, "driver_run_complete", outputs=("driver.dat",))
-    assert "driver_run_complete" in out
-    assert (second / "driver.dat").read_text() == made
-    assert not (second / "driver.span").exists()          # read, not run: the stand-in wrote no span
-    # named nowhere, the file is not kept: a second reader of that run gets its log alone
-    fourth = tmp_path / "d"
-    fourth.mkdir()
-    other = "* tag=driver cpu=0 rc=0 complete=1\n.param p=1\n.end\n"
-    zq_bench.run_ngspice(third, "driver", other, "driver_run_complete")
-    zq_bench.run_ngspice(fourth, "driver", other, "driver_run_complete")
-    assert (third / "driver.dat").exists() and not (fourth / "driver.dat").exists()
+    out = zq_bench.run_ngspice(tmp_path, "driver", text, "driver_run_complete", outputs=("driver.dat",))
+    assert "driver_run_complete" in out and (tmp_path / "driver.dat").read_text().startswith("time v(x)")
+    (tmp_path / "other.dat").write_text("left from an earlier run\n")
+    with pytest.raises(SystemExit, match="wrote no other.dat"):
+        zq_bench.run_ngspice(tmp_path, "driver", text, "driver_run_complete", outputs=("other.dat",))
+    assert not (tmp_path / "other.dat").exists()
