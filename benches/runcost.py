@@ -9,6 +9,15 @@
 These are the figures of the CI time table (docs/attempts/ci_time.md): each bench run's wall and
 CPU time read from its own log. A child that is still running when the bench ends is not counted
 (the benches wait for every ngspice run they start).
+
+A bench that is not a Python script (the flow's Tcl) runs under this file as its command:
+
+    python benches/runcost.py tclsh flow/flow.tcl
+
+runs the command with this process's standard streams, waits for it, prints the two figures (its
+CPU is the command's and its waited-for children's, its wall time this process's age) and exits
+with the command's exit code (128 + N for a command killed by signal N; 127 when it cannot start,
+after saying why). Without a command it prints its own two figures.
 """
 import atexit
 import os
@@ -60,6 +69,24 @@ def at_exit(bench_file):
     return None
 
 
+def wrap(cmd):
+    """Run `cmd` (a list), print lines() after it ends, whether it passes or fails; returns the exit
+    code for this process (module text)."""
+    import subprocess
+    sys.stdout.flush()
+    try:
+        rc = subprocess.call(cmd)
+    except OSError as e:
+        print(f"runcost: cannot run {cmd[0]!r}: {e}", flush=True)
+        rc = 127
+    if rc < 0:
+        rc = 128 - rc
+    print("\n".join(lines()), flush=True)
+    return rc
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit(wrap(sys.argv[1:]))
     print("\n".join(lines()))
     sys.exit(0)

@@ -8,8 +8,11 @@ spec/BENCH/CORNER_wire_ff_W for the spec check, and the faults' folders beside i
 figures each command bench prints at its end (benches/runcost.py: wall_s_run, cpu_s_run) and the
 parts that the lanes and the model bench print (cpu_s_deck, cpu_s_train, model_cpu_s for a lane;
 cpu_s_blocks for the model bench), and writes a Markdown table to standard output: run, wall and CPU
-minutes, the deck's, the block runs' and the training's CPU minutes where the run prints them, and
-the sums of the spec check's runs and of the faults' runs apart.
+minutes, the deck's, the block runs' and the training's CPU minutes where the run prints them, the
+sums of the spec check's runs and of the faults' runs apart, and the spec check's longest run by
+wall time (the chain the check ends on when every run starts at once). Every part is the run's own
+CPU: each bench simulates every run its figures come from. A bench that is not a Python script (the
+flow's Tcl) prints the two cost figures by running under benches/runcost.py.
 
 Fails (exit 1, naming the file) when a run folder's log lacks wall_s_run or cpu_s_run, prints one
 of them twice, or prints a value that is not a finite number: a run that did not end or a bench
@@ -89,6 +92,11 @@ def table(rows, title=""):
         label = "spec check's" if k == "spec" else "faults'"
         out.append(f"| sum of the {label} runs | {w / 60:.1f} | "
                    f"{c / 60:.1f} | | | |")
+    spec = [(name, f) for name, f in rows if name.startswith("spec/")]
+    if spec:
+        name, f = max(spec, key=lambda r: r[1]["wall_s_run"])
+        out.append(f"| the spec check's longest run: {name} | {fmt(f['wall_s_run'])} | "
+                   f"{fmt(f['cpu_s_run'])} | | | |")
     return "\n".join(out) + "\n"
 
 

@@ -28,6 +28,21 @@ def test_rows_parts_and_sums_in_minutes(tmp_path):
     assert "| spec/model/ss | 20.0 | 40.0 |  | 30.0 |  |" in t
     assert "| sum of the spec check's runs | 70.0 | 140.0 | | | |" in t
     assert "| sum of the faults' runs | 1.0 | 1.5 | | | |" in t
+    assert t.rstrip().endswith("| the spec check's longest run: spec/lane/tt | 50.0 | 100.0 | | | |")
+
+
+def test_the_longest_run_is_the_spec_checks_in_either_order(tmp_path):
+    """The longest by wall time among the spec check's runs, whichever comes first in path order; a
+    fault's longer run is not the spec check's; a flow run printed by runcost.py's wrapper is a row."""
+    for a, b in ((4000, 3000), (3000, 4000)):
+        root = tmp_path / f"{a}_{b}"
+        _log(root / "spec/flow/tt", f"flow: x\nviolations = 0\nwall_s_run = {a}\ncpu_s_run = 2400\n")
+        _log(root / "spec/lane/tt", f"wall_s_run = {b}\ncpu_s_run = 6000\n")
+        _log(root / "faults/x/run/spec/lane/tt", "wall_s_run = 9000\ncpu_s_run = 9000\n")
+        t = ci_table.table(ci_table.runs(root))
+        want = "spec/flow/tt" if a > b else "spec/lane/tt"
+        assert f"| the spec check's longest run: {want} | {max(a, b) / 60:.1f} |" in t
+        assert "| spec/flow/tt | " in t
 
 
 @pytest.mark.parametrize("text,why", [

@@ -48,3 +48,23 @@ def test_at_exit_prints_on_a_failing_run_of_the_bench_only(tmp_path):
     assert "wall_s_run = " in out.stdout and "cpu_s_run = " in out.stdout
     assert runcost.at_exit(str(bench)) is None
 
+
+
+def test_a_command_run_under_it_gets_its_cost_and_keeps_its_exit_code(tmp_path):
+    """`runcost.py CMD`: the command's own output first, then both figures, the CPU counting the
+    command's 0.6 CPU-s spin; its exit code 3 passes through; a command that cannot start exits
+    127 with its figures and a line naming it."""
+    spin = ("import time\nt = time.process_time()\nwhile time.process_time() - t < 0.6: pass\n"
+            "print('child done', flush=True)\nraise SystemExit(3)")
+    out = subprocess.run([sys.executable, runcost.__file__, sys.executable, "-c", spin],
+                         capture_output=True, text=True)
+    assert out.returncode == 3
+    lines = out.stdout.splitlines()
+    assert lines[0] == "child done"
+    assert [ln.split(" = ")[0] for ln in lines[1:]] == ["wall_s_run", "cpu_s_run"]
+    assert float(lines[2].split(" = ")[1]) >= 0.5
+    assert float(lines[1].split(" = ")[1]) >= 0.5
+    gone = subprocess.run([sys.executable, runcost.__file__, str(tmp_path / "no_such_tool")],
+                          capture_output=True, text=True)
+    assert gone.returncode == 127
+    assert "cannot run" in gone.stdout and "cpu_s_run = " in gone.stdout
