@@ -90,17 +90,20 @@ test: venv all
 # with fewer slots than runs the three lanes at doubled wire loads, whose rows come late in that
 # order, wait for a slot: some 45 minutes with -j equal to the cores, 20 to 30 with twice the cores
 # (the .ci/runs of 9e0db86 and 568d190), and then end last although they were ready from the start.
-# The spec check has 25 bench runs: with 32 slots every one starts at once and they share the cores
-# alike (no run is given a priority: a lane given the cores first starved the others, docs/attempts/
-# ci_time.md attempt 11). The work is the same, and each ngspice run stays one thread.
+# The spec check has 25 bench runs (26 with the flow bench): with 32 slots every one starts at once
+# and they share the cores alike (no run is given a priority: a lane given the cores first starved
+# the others, docs/attempts/ci_time.md attempt 11; the check is bound by its CPU, its longest chain
+# being well under its CPU over the cores, attempt 16). The work is the same, and each ngspice run
+# stays one thread.
 JOBS       ?= 32
 SIGNOFF_RUN ?= signoff run -j $(JOBS) $(CONFIG)
 signoff: venv all
 	$(SIGNOFF_RUN)
 
-# The project's tests run beside the sign-off (they take about 4 minutes of one core, which CI's
-# time could not spare in front of it); their output follows the sign-off's, and the target fails
-# when either fails.
+# The project's tests run beside the sign-off, at its priority (1134 tests took 17.7 minutes of one
+# core in the .ci/run of ab02a30, which CI's time could not spare in front of it; at a lower priority
+# they would get a core only once the sign-off's runs are fewer than the cores, near its end); their
+# output follows the sign-off's, and the target fails when either fails.
 check: logic venv all
 	@mkdir -p build
 	@$(MAKE) --no-print-directory test > build/pytest.log 2>&1 & tp=$$!; \
