@@ -24,6 +24,8 @@ which `signoff run` runs side by side.
 | 12 | 58472f2 | attempt 11 with every bench run started at once (`signoff run -j 32` for its 25 runs) and no run's priority changed (benches/runcost.py no longer lowers any), and the training trace's harness option (unused in CI) | 86.4 minutes (real 86 min 24 s by the shell; its spec check 4725 s, the faults 311 s, about 2 minutes before the sign-off), SIGNOFF OPEN with both faults caught, every figure equal to attempts 10 and 11; nothing else ran on the machine | 534 CPU-minutes of bench runs (less contention than attempt 11's 616 for the same work); the nominal-load long lanes 73 to 79 minutes of wall time, the last to end, their decks starting about 36 minutes in |
 | 13 | 469ae78 | the half-rate DQS path (the lane deck 2892 FinFETs after merging, 2568 before), the lanes at doubled wire loads training and making block runs at that load as the nominal ones do (three block-run pairs more, about 17 CPU-minutes each), one wire load a net, and a third fault (the driver bench at three corners) | 97.6 minutes (real 97 min 39 s by the shell; its spec check 5327 s, the faults 364 s, about 2 minutes before the sign-off), SIGNOFF FAIL only on two stale pending rows (rows it met), all three faults caught; 12 bench runs of this version's docs (dqs_path, dly_cell, sa_slicer) shared the machine for its first 25 minutes and a test run for 30 | 633 CPU-minutes of the spec check's runs; the long lanes 78.7 to 88.8 minutes of wall time and 56 to 68 CPU-minutes each (deck 35 to 45, block runs 15 to 18, training 3 to 4), at either load, the last to end |
 | 14 | 3158e3a | attempt 13 with the lane's DQS receiver mismatched, one supply source a block in the lane deck, the driver bench at every tap setting (about 8 CPU-minutes a corner), the shared clocked ALU, the RX crossing and the register banks in the logic; a run of the OpenROAD flow (`make flow`, 3 threads) beside it at niceness 19, not part of CI | 94.5 minutes (real 94 min 27 s by the shell; its spec check 5153 s, 85.9 minutes; the faults 457 s, 7.6 minutes, the vref fault's ff model run 7.5 of them); 595.7 CPU-minutes of the spec check's bench runs and 36.5 of the faults' (scripts/ci_table.py); the long lanes 77.8 to 85.9 minutes each |
+| 15 | ab02a30 | attempt 14's benches as they stood at ab02a30, the training and block runs at a corner still read from one bench by another; no flow bench | 63.1 minutes (its spec check 59.7 minutes, the faults 3.1; 1134 tests in 17.7 minutes beside the sign-off), nothing else on the machine | 399.5 CPU-minutes of the spec check's bench runs, 17.9 of the faults'; a long lane's block runs 11.2 to 11.9 CPU-minutes, a short lane's 6.6 to 7.2, a lane deck 20.5 to 26.2 |
+| 16 | 8e58d33 | every bench makes every run its figures come from (no bench reads another's runs, nothing is kept between runs); the flow bench (at most 40 CPU-minutes) counted in, not yet a bench of this configuration | estimated, not run as a whole: about 77 minutes (spec check about 74, faults 3.1), about 518 CPU-minutes on the machine during the spec check | the model bench at tt alone: 22.9 minutes, 31.6 CPU-minutes on a shared machine, about 20 in the terms of attempt 15's CI |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
@@ -298,3 +300,80 @@ attempt; against CI's 120 it leaves about 22 minutes on this machine, and a land
 to 15 % slower or faster than this one. On 2 cores it would take about 4.5 to 5.5 hours (633
 CPU-minutes; estimated, not run).
 
+Attempt 15, the `.ci/run` of ab02a30 on a clean clone with nothing else on the machine (its figures
+as that run gave them; no per-run table of it is kept here): 63.1 minutes, of which the spec check
+59.7 and the faults 3.1; 399.5 CPU-minutes of the spec check's bench runs and 17.9 of the faults';
+1134 tests in 17.7 minutes of one core beside the sign-off. A long lane's block runs took 11.2 to 11.9
+CPU-minutes, a short lane's 6.6 to 7.2, each slicer run 7.2 to 7.6, each driver run 5.5 to 6.3, each
+lane deck 20.5 to 26.2; the model benches and one of the two lanes at each corner's own load read
+their training and block runs from the lane that made them, and counted 0 CPU for them. The machine
+was busy 417.2 CPU-minutes (the bench runs and the tests) over the 59.7 minutes: 6.99 cores on average.
+
+Attempt 16, every bench making every run its figures come from (8e58d33), estimated, not run as a
+whole `.ci/run`.
+
+Measured: `signoff sim signoff/bytepodslice.toml model --corner tt` on a clean clone of 8e58d33 (niceness
+5, a machine shared with other work at a load of 9 to 14 on its 8 cores): 22.9 minutes of wall time
+(`wall_s_run` 1371.1), 1895.7 CPU-s (`cpu_s_run`): the Vref check 79.6, the block runs 1324.7
+(data_long 629.7, data_short 254.4, timing 440.6; `cpu_s_blocks`), the rest 491.4 (the training's four
+ngspice runs, the logic's runs, the choice). Its figures are those it printed when it read its runs from
+the lanes: eye_width_long 0.57708 UI, eye_width_short 0.79014 UI, aperture 3.97 ps (the README's table
+of 469ae78: 0.577, 0.790 UI, 3.97 ps). Every deck of that run folder is made once (nine decks, nine
+different contents). The whole choice, run again on that run's blocks.json in the same clean clone,
+took 60.3 (long) and 37.3 (short) CPU-s, of which the post-tap-only choice 8.3 and 9.0.
+
+The same block runs (data_long and timing, 1070.3 CPU-s) took 11.2 to 11.9 CPU-minutes (672 to 714 s)
+in each long lane of attempt 15's CI, so this machine gave 1.50 to 1.59 times CI's CPU-s for the same
+decks; by that ratio the model bench costs about 20 CPU-minutes (19.9 to 21.1) in CI's terms.
+
+| part | attempt 15 (measured) | attempt 16 (estimated) | how |
+|---|---|---|---|
+| the spec check's bench runs | 399.5 CPU-min | about 460 | attempt 15 plus, at each of the three corners, the model bench's own Vref check, training and block runs (about 20 CPU-min against about 3.4 of its own when it read them, as in attempt 13: +51) and the training of the lane that read it (about 3.2: the model bench's training above, about 300 CPU-s by its four runs' wall times, in CI's terms: +9.6) |
+| the flow bench | none | at most 40 CPU-min | its target; up to 3 threads |
+| the tests beside the sign-off | 17.7 CPU-min | 17.7 | the same suite |
+| the machine's CPU during the spec check | 417.2 CPU-min | about 518 | |
+| the spec check | 59.7 min | about 74 | at attempt 15's 6.99 cores busy on average |
+| the faults | 3.1 min (17.9 CPU-min) | 3.1 | the same benches |
+| `.ci/run` on 8 cores | 63.1 min | about 77 | 0.3 minutes of builds and set-up besides |
+| `.ci/run` on 2 cores | | about 4.5 hours | 460 + 40 + 17.7 + 17.9 CPU-min over 2 cores; estimated, not run |
+
+The critical path. A long lane's chain is its training (four runs side by side, the longest the slicer
+pass: 3.0 of the training's 3.0 minutes of wall time in the model bench's run above, about 2
+CPU-minutes in CI's terms), its block runs (data_long, about 6.8 CPU-minutes in CI's terms, beside the timing
+run) and its deck (20.5 to 26.2): about 29 to 35 CPU-minutes on one process. The flow's is at most its
+40 CPU-minutes, less where its threads share the work (synthesis to detailed placement under 4
+CPU-minutes, then the repair after the tree and detailed routing). The check's 518 CPU-minutes over 8
+cores take at least 64.7 minutes at full use, 74 at attempt 15's use; over that time a chain of 35
+CPU-minutes needs under half a core on average, which it gets when all runs share the cores alike. So
+the check ends at its CPU, with the long lanes last (as in attempts 12 and 13), not on a chain; a flow
+that ran 40 CPU-minutes on one thread would be the longest chain and end a few minutes after them.
+
+What was looked at, with the numbers:
+- Order in `make check`: `signoff run -j 32` starts all 25 runs (26 with the flow bench) at once, so the
+  order of starting is moot. A priority for the longest chains (the flow and the long lanes) cannot end
+  a CPU-bound check sooner than its CPU allows; it moves which run ends last (attempt 11 measured it
+  ending later). Not changed.
+- The tests beside the sign-off: 17.7 CPU-minutes, about 2.5 minutes of the check at 6.99 cores. At a
+  lower priority they would get cores only once fewer runs than cores are left, near the check's end
+  (its last runs are the nine lane decks, one process each, ending within minutes of one another), and
+  would then need most of their 17.7 minutes after it. Kept beside it at its priority.
+- A run made twice within one bench: none. The model bench's nine decks are each made once (above);
+  the lane makes its training's four runs, its two block runs and its deck; the driver bench its
+  replica table, comparator offset and two driver runs; the tx bench its replica table, comparator
+  offset and deck; the slicer bench its passes, a seed measured again only where the second search
+  moved its trim.
+- Runs whose figures no row or bench check reads: every bench run of the spec check serves rows
+  (lane and lane_short at every corner, the lanes at doubled loads at every corner for prbs_wire2x,
+  the model at every corner for the eye widths, driver, slicer at both loads, tx at ss at both loads,
+  logic, reset). Within the model bench the post-tap-only choice and the skew scan are figures no row
+  reads; the post-only choice is 17 CPU-s of a run's 1,896 here (under 0.2 CPU-minutes of CI a corner),
+  too little to be worth its figures.
+- Not exact, so not taken: the Vref DAC is 276 of a lane deck's ~3,900 FinFETs, static in every run
+  (about 7 % of a deck's device evaluation, which is 87 % of its CPU: about 6 %, some 13 of the nine
+  decks' roughly 210 CPU-minutes); a source in its place would be an ideal source inside the IP.
+
+Against CI's limits: about 77 minutes leaves about 13 under the 90 aimed at and 43 under the hard 120
+on the machine of attempt 15; a landing machine has run up to 15 % slower or faster than this one
+(attempt 13), which would give about 89 at worst. Every figure of attempt 16 but the model bench's
+run is estimated from attempt 15's CPU-minutes; the `.ci/run` of the version with the flow bench gives
+the figure.
