@@ -109,10 +109,14 @@ def level_with_copies(level, text, entries=MISMATCHED):
 
 def slicer_plant(nominal, raw_r, raw_f):
     """The plant's slicer tables (mV, index t + 31): each slicer's raw offset plus the trim transfer
-    measured at slicer_bench.NOM_CODES without mismatch (interpolated between the measured codes)."""
+    measured at slicer_bench.NOM_CODES without mismatch (interpolated between the measured codes), and
+    the same input noise as the slicer bench's search (slicer_bench.NOISE_MV rms on every decision, the
+    trainer's generator seeded with the lane's mismatch seed), so that the sequencer keeps the nearer
+    code of its last pair in the lane as it does in the slicer bench."""
     import slicer_bench
     tr = slicer_bench.transfer(slicer_bench.NOM_CODES, nominal)
-    return {"r_offset_mv": [float(raw_r + x) for x in tr], "f_offset_mv": [float(raw_f + x) for x in tr]}
+    return {"r_offset_mv": [float(raw_r + x) for x in tr], "f_offset_mv": [float(raw_f + x) for x in tr],
+            "noise_mv": float(slicer_bench.NOISE_MV), "seed": int(MISMATCH_SEED)}
 
 
 def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print, workers=None):

@@ -62,6 +62,13 @@ def test_slicer_plant_adds_each_raw_offset_to_the_transfer():
     assert r[31 + 5] == pytest.approx(10.0 - 15.0) and f[31 - 7] == pytest.approx(-20.0 + 21.0)
 
 
+def test_slicer_plant_carries_the_slicer_benchs_noise_and_the_lanes_seed():
+    import slicer_bench
+    plant = lanetrain.slicer_plant([0.0] * len(slicer_bench.NOM_CODES), 0.0, 0.0)
+    assert plant["noise_mv"] == pytest.approx(slicer_bench.NOISE_MV) and plant["noise_mv"] > 0
+    assert plant["seed"] == lanetrain.MISMATCH_SEED
+
+
 def test_code_bits_take_the_alu_enables_when_the_codes_carry_them():
     c = dict(lane.codes("tt"))
     en = {k: [0] * 18 for k in lane.ENABLES}
