@@ -2,9 +2,9 @@
 // benches, not in rtl/).
 //
 //   clk2 (2 GHz) ── divider ph ── u_clk1_buf (clk_buf) ── clk1, the 1 GHz word clock
-//                   divider copy ph_d (the same state, its own register) ── ser16to8 `ph`
+//                   a copy a lane, g_lane[l].ph_d (the same state, its own register) ── ser16to8 `ph`
 //   ck2_rx (2 GHz, from DQS) ── divider rph ── u_ck1_rx_buf (clk_buf) ── ck1_rx, the RX word clock (a port)
-//                   divider copy rph_d ── des8to16 `ph`
+//                   a copy a lane, g_lane[l].rph_d ── des8to16 `ph`
 //   regs ── per-channel settings (vref_code, dly_code, taps, drive, ODT) and control, status read-back
 //   seq (NCH = 9, LANES = 8, one alu for the channels in turn) ── ZQ searches, ALU step, trims of the 16 slicers
 //   prbs: one generator (clk1) for the eight lanes (lane l its sequence l bits late), a checker a lane (ck1_rx)
@@ -16,11 +16,12 @@
 //
 // Clocks. clk1 is clk2 halved: the divider register ph toggles on clk2 and drives clk1 through the kept
 // buffer u_clk1_buf only (the generated clock's source is that buffer's output, not the register's).
-// The data loads that need the word clock's phase in the clk2 domain (ser16to8) take ph_d, a second
-// register that toggles with ph from the same reset. ck2_rx is the RX demultiplexers' 2 GHz clock,
+// The data loads that need the word clock's phase in the clk2 domain (ser16to8) take ph_d, a register a
+// lane that toggles with ph, released by the lane's reset stage on the edge that releases ph (so each
+// copy drives 16 loads of its own lane, not 128 through a chain of buffers). ck2_rx is the RX demultiplexers' 2 GHz clock,
 // derived from DQS: the same frequency as clk2 (mesochronous: a phase that drifts, bounded, with the
 // channel, the corner and the temperature, and no frequency offset). The RX side has a word clock of its
-// own, ck1_rx, ck2_rx halved in the same way (rph, the kept buffer u_ck1_rx_buf, the data copy rph_d),
+// own, ck1_rx, ck2_rx halved in the same way (rph, the kept buffer u_ck1_rx_buf, a data copy rph_d a lane),
 // given out as a port beside rx_word: the controller's read FIFO takes the words on it, as a memory PHY's
 // read data is handed over. b is taken on ck2_rx, rx_word is launched on the ck2_rx edges where ck1_rx
 // falls (rtl/des8to16.sv) and read on ck1_rx's rising edges, half a word clock later; the PRBS checkers
@@ -33,7 +34,7 @@
 // u_clk1_buf; ck1_rx likewise, ck2_rx divided by 2, on the buffer cell inside u_ck1_rx_buf. The TX words
 // (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and high: two clk2 periods
 // (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1 rises), the hold on the
-// launch's own edge. g_lane[*].u_des's rx_word and hit_q (ck2_rx, loaded only on the edges with
+// launch's own edge. g_lane[*].u_des's rx_word, hit_k and any_hit (ck2_rx, loaded only on the edges with
 // rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
 // (half a word clock), the hold against the next load, one ck2_rx period later than the clocks alone
 // give. Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1
@@ -126,25 +127,15 @@ module byte_top (
 
   // ---- clocks: each word clock is its 2 GHz clock halved, through a kept buffer; the data take their
   // own copy of the divider
-  logic ph, ph_d, rph, rph_d;
+  logic ph, rph;
   always_ff @(posedge clk2 or negedge rst2_div_n) begin
-    if (!rst2_div_n) begin
-      ph   <= 1'b0;
-      ph_d <= 1'b0;
-    end else begin
-      ph   <= ~ph;
-      ph_d <= ~ph_d;
-    end
+    if (!rst2_div_n) ph <= 1'b0;
+    else ph <= ~ph;
   end
   clk_buf u_clk1_buf (.a(ph), .z(clk1));
   always_ff @(posedge ck2_rx or negedge rst_rx_div_n) begin
-    if (!rst_rx_div_n) begin
-      rph   <= 1'b0;
-      rph_d <= 1'b0;
-    end else begin
-      rph   <= ~rph;
-      rph_d <= ~rph_d;
-    end
+    if (!rst_rx_div_n) rph <= 1'b0;
+    else rph <= ~rph;
   end
   clk_buf u_ck1_rx_buf (.a(rph), .z(ck1_rx));
 
@@ -246,8 +237,17 @@ module byte_top (
   for (genvar l = 0; l < 8; l++) begin : g_lane
     logic [15:0] tx_sel;
     logic        rst2_lane_n, rst_rx_lane_n;
+    (* keep *) logic ph_d, rph_d;   // the lane's copies of the dividers' state (kept apart in synthesis)
     rst_stage u_rst2 (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_lane_n));
     rst_stage u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rel_n(rel_rx_n), .rst_out_n(rst_rx_lane_n));
+    always_ff @(posedge clk2 or negedge rst2_lane_n) begin
+      if (!rst2_lane_n) ph_d <= 1'b0;
+      else ph_d <= ~ph_d;
+    end
+    always_ff @(posedge ck2_rx or negedge rst_rx_lane_n) begin
+      if (!rst_rx_lane_n) rph_d <= 1'b0;
+      else rph_d <= ~rph_d;
+    end
     assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (

@@ -8,8 +8,10 @@
 // byte_top, rtl/byte_top.sv); `ph` is the divider's data copy: ph = 1 at the ck2_rx edges where ck1_rx
 // falls, ph = 0 where it rises. The shift window and rx_word are on ck2_rx; the alignment search is on
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
-// and the comparisons (hit_q) load only on the edges with ph = 1, so ck1_rx's registers read them half a
-// word clock after they change (and the simulation's order of a derived clock's edges cannot matter).
+// and the registered match (hit_k, any_hit) load only on the edges with ph = 1, so ck1_rx's registers
+// read them half a word clock after they change (and the simulation's order of a derived clock's edges
+// cannot matter). The held shift reaches the ck2_rx side as one-hot selects (sel, loaded on every ck2_rx
+// edge from `shift`), so the choices below are AND-OR gates with no arithmetic on the shift.
 //
 // The stream: on each ck2_rx edge the last three b words and the one on the input form 32 bits in time
 // order, s = {b, w0, w1, w2} (s[0] the oldest). The word at shift k (0..15) is s[16-k +: 16]: shift 0 is
@@ -27,8 +29,9 @@
 // back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
 // rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
 // window {w0, w1, w2, w3} holds, at position q(k) = 8 - k (k <= 7) or 24 - k (k >= 8), the training word
-// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); they are registered
-// in hit_q on that edge and read by the search on ck1_rx's next rising edge. The shift that matches on
+// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); the lowest shift
+// that matches and whether any did are registered (hit_k, any_hit) on that edge and read by the search on
+// ck1_rx's next rising edge. The shift that matches on
 // ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
 // falls; a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
 // 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency
@@ -38,8 +41,8 @@
 // search goes on.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
-// The window (w0..w3), pre, hit_q and the candidate shift (read only once `hits` is nonzero, which sets
-// it) take no reset.
+// The window (w0..w3), sel, pre, hit_k, any_hit and the candidate shift (read only once `hits` is
+// nonzero, which sets it) take no reset.
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
 // phase in the ck2_rx domain), the two resets, `align` (starts the search, from the training sequence),
@@ -64,28 +67,54 @@ module des8to16 #(
   localparam int unsigned HW = $clog2(ALIGN_HITS + 1);
   localparam int unsigned TW = $clog2(ALIGN_TIMEOUT + 1);
 
-  // ---- ck2_rx: the window, pre, rx_word and the comparisons
+  // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
   logic [7:0]  w0, w1, w2, w3;
-  logic [15:0] pre, word_next, bw, ww, hit, hit_q;
+  logic [15:0] sel, pre, pre_next, word_next, bw, ww, hit;
   logic [31:0] win;
+  logic [3:0]  hit_k, enc_k;
+  logic        any_hit, enc_any;
   assign bw  = {b, w0};
   assign ww  = {w0, w1};
   assign win = {w0, w1, w2, w3};
 
+  // word bit j at shift k: pre[j] (j < k), w0[j-k] (k <= j < k + 8), b[j-k-8] (j >= k + 8); pre[j] is
+  // {w0, w1}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
   always_comb begin
-    for (int j = 0; j < 16; j++) word_next[j] = (4'(j) < shift) ? pre[j] : bw[4'(j) - shift];
+    for (int j = 0; j < 16; j++) begin
+      word_next[j] = 1'b0;
+      pre_next[j]  = 1'b0;
+      for (int k = 0; k < 16; k++) begin
+        if (j < k) begin
+          word_next[j] = word_next[j] | (sel[k] & pre[j]);
+          pre_next[j]  = pre_next[j] | (sel[k] & ww[16-k+j]);
+        end else begin
+          word_next[j] = word_next[j] | (sel[k] & bw[j-k]);
+        end
+      end
+    end
     for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
+    // the shift whose comparison matched (the lowest, if a line held several)
+    enc_k   = 4'd0;
+    enc_any = 1'b0;
+    for (int k = 15; k >= 0; k--) begin
+      if (hit[k]) begin
+        enc_k   = 4'(k);
+        enc_any = 1'b1;
+      end
+    end
   end
 
   always_ff @(posedge ck2_rx) begin
-    w0 <= b;
-    w1 <= w0;
-    w2 <= w1;
-    w3 <= w2;
-    if (!ph) begin
-      for (int j = 0; j < 16; j++) pre[j] <= (4'(j) < shift) ? ww[4'(j) - shift] : 1'b0;
+    w0  <= b;
+    w1  <= w0;
+    w2  <= w1;
+    w3  <= w2;
+    sel <= 16'd1 << shift;
+    if (!ph) pre <= pre_next;
+    if (ph) begin
+      hit_k   <= enc_k;
+      any_hit <= enc_any;
     end
-    if (ph) hit_q <= hit;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin
@@ -93,21 +122,7 @@ module des8to16 #(
     else if (ph) rx_word <= word_next;
   end
 
-  // ---- ck1_rx: the search
-  // the shift whose registered hit is set (the lowest, if a line held several)
-  logic [3:0] hit_k;
-  logic       any_hit;
-  always_comb begin
-    hit_k   = 4'd0;
-    any_hit = 1'b0;
-    for (int k = 15; k >= 0; k--) begin
-      if (hit_q[k]) begin
-        hit_k   = 4'(k);
-        any_hit = 1'b1;
-      end
-    end
-  end
-
+  // ---- ck1_rx: the search, on the registered match (hit_k, any_hit)
   logic          align_d, hunting, same;
   logic [3:0]    cand;
   logic [HW-1:0] hits;

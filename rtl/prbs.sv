@@ -14,7 +14,8 @@
 // Networks. Each mode's 16 steps are a fixed XOR network of its own (PRBS31's is one XOR a bit, since
 // 16 < M; PRBS15's two levels, PRBS7's a few); the mode register chooses among the three results once, at
 // the state's and the word's inputs (a 3:1 choice a bit), in place of taps and a mask chosen at every step.
-// The generator's choice is steered by its own copy of the mode (g_mode), the checker's by its own (c_mode).
+// The generator's choice is steered by its own copy of the mode (g_mode), each checker's by its own
+// (g_chk[l].c_mode).
 //
 // Generator (clock clk): `load`, a change of `mode` (mode differs from g_mode) and the first clock after
 // reset (g_fresh) set the state from `seed` (its low N bits of the new mode; an all-zero seed, which would
@@ -174,15 +175,15 @@ module prbs #(
   end
 
   // ---- checkers
-  logic [1:0] c_mode;
-  logic       c_restart;
-  assign c_restart = chk_load || chk_mode != c_mode;
-  always_ff @(posedge ck_chk or negedge rst_chk_n) begin
-    if (!rst_chk_n) c_mode <= 2'd0;
-    else c_mode <= chk_mode;
-  end
-
   for (genvar l = 0; l < int'(LANES); l++) begin : g_chk
+    // the lane's own copy of the mode (kept apart in synthesis: it steers 47 choices of its lane alone)
+    (* keep *) logic [1:0] c_mode;
+    logic        c_restart;
+    assign c_restart = chk_load || chk_mode != c_mode;
+    always_ff @(posedge ck_chk or negedge rst_chk_n) begin
+      if (!rst_chk_n) c_mode <= 2'd0;
+      else c_mode <= chk_mode;
+    end
     logic [30:0]   c_state, c_next;
     logic [15:0]   c_err, in_q, err_q;
     logic          cnt_q, add_q;

@@ -185,27 +185,27 @@ module regs #(
     else rdata <= rd;
   end
 
+  // The read: every mapped register's word ANDed with its address's decode, all ORed (the addresses are
+  // distinct, so at most one term is nonzero): a flat AND-OR from addr, not a chain of choices.
+  function automatic logic [31:0] at(input logic [7:0] a, input logic [7:0] here, input logic [31:0] w);
+    return (a == here) ? w : 32'd0;
+  endfunction
   always_comb begin
-    rd = 32'd0;
-    case (addr)
-      A_CTRL:   rd = {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0};
-      A_STATUS: rd = {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy};
-      A_ZQ:     rd = {17'd0, pd_code, 1'b0, pu_code};
-      A_LINK:   rd = {16'd0, 8'(aligned), 8'(lock)};
-      A_MODE:   rd = {31'd0, chan_mode};
-      A_SEED:   rd = {1'b0, prbs_seed};
-      A_SHIFT:  rd = 32'(shifts);
-      A_RXSTAT: rd = {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)};
-      default: begin
-        for (int l = 0; l < int'(LANES); l++) begin
-          if (addr == A_TRIM + 8'(l)) rd = {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]};
-          if (addr == A_ERR + 8'(l))  rd = {16'd0, errors[16*l+:16]};
-        end
-        for (int c = 0; c < int'(NCH); c++) begin
-          if (addr == A_CHAN_LONG + 8'(c))  rd = word_of(bank_long[EW*c+:EW]);
-          if (addr == A_CHAN_SHORT + 8'(c)) rd = word_of(bank_short[EW*c+:EW]);
-        end
-      end
-    endcase
+    rd = at(addr, A_CTRL, {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0})
+       | at(addr, A_STATUS, {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy})
+       | at(addr, A_ZQ, {17'd0, pd_code, 1'b0, pu_code})
+       | at(addr, A_LINK, {16'd0, 8'(aligned), 8'(lock)})
+       | at(addr, A_MODE, {31'd0, chan_mode})
+       | at(addr, A_SEED, {1'b0, prbs_seed})
+       | at(addr, A_SHIFT, 32'(shifts))
+       | at(addr, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)});
+    for (int l = 0; l < int'(LANES); l++) begin
+      rd = rd | at(addr, A_TRIM + 8'(l), {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]})
+              | at(addr, A_ERR + 8'(l), {16'd0, errors[16*l+:16]});
+    end
+    for (int c = 0; c < int'(NCH); c++) begin
+      rd = rd | at(addr, A_CHAN_LONG + 8'(c), word_of(bank_long[EW*c+:EW]))
+              | at(addr, A_CHAN_SHORT + 8'(c), word_of(bank_short[EW*c+:EW]));
+    end
   end
 endmodule
