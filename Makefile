@@ -75,7 +75,7 @@ fext_sweep: venv all
 # The logic benches: signoff sim signoff/bytepodslice.toml logic (and reset) --corner tt.
 ALU        ?= rtl/alu.sv
 LOGIC_SV   := rtl/regs.sv rtl/prbs.sv rtl/seq.sv rtl/ser16to8.sv rtl/des8to16.sv rtl/clk_buf.sv rtl/rst_sync.sv \
-              rtl/rst_stage.sv rtl/snap_cdc.sv rtl/byte_top.sv $(ALU)
+              rtl/rst_stage.sv rtl/keep_reg.sv rtl/snap_cdc.sv rtl/byte_top.sv $(ALU)
 logic: venv
 	@mkdir -p build/logic
 	verilator --lint-only -Wall --top-module byte_top $(LOGIC_SV)

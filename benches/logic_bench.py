@@ -90,7 +90,7 @@ def env(name):
 
 def sources():
     alu = pathlib.Path(os.environ.get("BYTEPOD_ALU_SV", RTL / "alu.sv"))
-    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "snap_cdc",
+    srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "keep_reg", "snap_cdc",
                                          "byte_top")] + [alu]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:

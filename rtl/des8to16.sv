@@ -81,16 +81,13 @@ module des8to16 #(
   // {w0, w1}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
   always_comb begin
     for (int j = 0; j < 16; j++) begin
-      word_next[j] = 1'b0;
-      pre_next[j]  = 1'b0;
+      logic [15:0] tw, tp;   // the terms of bit j, one a shift, ORed as one reduction (a balanced tree)
       for (int k = 0; k < 16; k++) begin
-        if (j < k) begin
-          word_next[j] = word_next[j] | (sel[k] & pre[j]);
-          pre_next[j]  = pre_next[j] | (sel[k] & ww[16-k+j]);
-        end else begin
-          word_next[j] = word_next[j] | (sel[k] & bw[j-k]);
-        end
+        tw[k] = sel[k] & ((j < k) ? pre[j] : bw[(j >= k) ? j - k : 0]);
+        tp[k] = sel[k] & ((j < k) ? ww[(j < k) ? 16 - k + j : 0] : 1'b0);
       end
+      word_next[j] = |tw;
+      pre_next[j]  = |tp;
     end
     for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
     // the shift whose comparison matched (the lowest, if a line held several)

@@ -15,7 +15,7 @@
 // 16 < M; PRBS15's two levels, PRBS7's a few); the mode register chooses among the three results once, at
 // the state's and the word's inputs (a 3:1 choice a bit), in place of taps and a mask chosen at every step.
 // The generator's choice is steered by its own copy of the mode (g_mode), each checker's by its own
-// (g_chk[l].c_mode).
+// (g_chk[l].c_mode, from its keep_reg g_chk[l].u_mode).
 //
 // Generator (clock clk): `load`, a change of `mode` (mode differs from g_mode) and the first clock after
 // reset (g_fresh) set the state from `seed` (its low N bits of the new mode; an all-zero seed, which would
@@ -176,14 +176,12 @@ module prbs #(
 
   // ---- checkers
   for (genvar l = 0; l < int'(LANES); l++) begin : g_chk
-    // the lane's own copy of the mode (kept apart in synthesis: it steers 47 choices of its lane alone)
-    (* keep *) logic [1:0] c_mode;
-    logic        c_restart;
+    // the lane's own copy of the mode (rtl/keep_reg.sv: kept apart in synthesis, it steers the 47
+    // choices of its lane alone)
+    logic [1:0] c_mode;
+    logic       c_restart;
+    keep_reg #(.W(2)) u_mode (.clk(ck_chk), .rst_n(rst_chk_n), .d(chk_mode), .q(c_mode));
     assign c_restart = chk_load || chk_mode != c_mode;
-    always_ff @(posedge ck_chk or negedge rst_chk_n) begin
-      if (!rst_chk_n) c_mode <= 2'd0;
-      else c_mode <= chk_mode;
-    end
     logic [30:0]   c_state, c_next;
     logic [15:0]   c_err, in_q, err_q;
     logic          cnt_q, add_q;
