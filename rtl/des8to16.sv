@@ -10,7 +10,8 @@
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
 // and the registered match (hit_k, any_hit) load only on the edges with ph = 1, so ck1_rx's registers
 // read them half a word clock after they change (and the simulation's order of a derived clock's edges
-// cannot matter). The held shift reaches the ck2_rx side as kq, loaded on every ck2_rx edge from `shift`.
+// cannot matter). The held shift reaches the ck2_rx side as one-hot selects (sel, loaded on every ck2_rx
+// edge from `shift`), so the choices below are AND-OR gates with no arithmetic on the shift.
 //
 // The stream: on each ck2_rx edge the last three b words and the one on the input form 32 bits in time
 // order, s = {b, w0, w1, w2} (s[0] the oldest). The word at shift k (0..15) is s[16-k +: 16]: shift 0 is
@@ -28,11 +29,9 @@
 // back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
 // rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
 // window {w0, w1, w2, w3} holds, at position q(k) = 8 - k (k <= 7) or 24 - k (k >= 8), the training word
-// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); at the ph = 0 edge
-// before it the window is one b word (8 bits) older, so that word lies at q(k) + 8 = 16 - k (k <= 7) or
-// q(k) + 8 - 16 = 16 - k (k >= 8). The sixteen comparisons are registered there (hit_e); the lowest shift
-// that matches and whether any did are registered on the ph = 1 edge after (hit_k, any_hit) and read by
-// the search on ck1_rx's next rising edge. The shift that matches on
+// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); the lowest shift
+// that matches and whether any did are registered (hit_k, any_hit) on that edge and read by the search on
+// ck1_rx's next rising edge. The shift that matches on
 // ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
 // falls; a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
 // 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency
@@ -42,7 +41,7 @@
 // search goes on.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
-// The window (w0..w3), kq, pre, hit_e, hit_k, any_hit and the candidate shift (read only once `hits` is
+// The window (w0..w3), sel, pre, hit_k, any_hit and the candidate shift (read only once `hits` is
 // nonzero, which sets it) take no reset.
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
@@ -68,38 +67,34 @@ module des8to16 #(
   localparam int unsigned HW = $clog2(ALIGN_HITS + 1);
   localparam int unsigned TW = $clog2(ALIGN_TIMEOUT + 1);
 
-  // ---- ck2_rx: the window, the held shift, pre, rx_word and the comparisons
-  logic [7:0]  w0, w1, w2, w3, rot_b, rot_w0;
-  logic [15:0] pre, pre_next, word_next, ww, rot_ww, hit, hit_e;
+  // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
+  logic [7:0]  w0, w1, w2, w3;
+  logic [15:0] sel, pre, pre_next, word_next, bw, ww, hit;
   logic [31:0] win;
-  logic [3:0]  kq, hit_k, enc_k;
+  logic [3:0]  hit_k, enc_k;
   logic        any_hit, enc_any;
+  assign bw  = {b, w0};
   assign ww  = {w0, w1};
   assign win = {w0, w1, w2, w3};
 
-  // Word bit j at shift k: pre[j] (j < k), w0[j-k] (k <= j < k + 8), b[j-k-8] (j >= k + 8), and pre[j]
-  // is {w0, w1}[16-k+j] one edge earlier. j - k and j - k - 8 agree mod 8, so the w0 and b parts are
-  // w0 and b rotated by k mod 8 (an 8:1 choice a bit, three levels of 2:1), and pre is {w0, w1} rotated
-  // by k (four levels); which of the three a bit takes depends on k alone (kq, a register).
+  // word bit j at shift k: pre[j] (j < k), w0[j-k] (k <= j < k + 8), b[j-k-8] (j >= k + 8); pre[j] is
+  // {w0, w1}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
   always_comb begin
-    rot_b  = 8'(({b, b} << kq[2:0]) >> 8);
-    rot_w0 = 8'(({w0, w0} << kq[2:0]) >> 8);
-    rot_ww = 16'(({ww, ww} << kq) >> 16);
-    pre_next = rot_ww;
     for (int j = 0; j < 16; j++) begin
-      if (5'(j) < 5'(kq)) word_next[j] = pre[j];
-      else if (5'(j) >= 5'(kq) + 5'd8) word_next[j] = rot_b[j % 8];
-      else word_next[j] = rot_w0[j % 8];
+      logic [15:0] tw, tp;   // the terms of bit j, one a shift, ORed as one reduction (a balanced tree)
+      for (int k = 0; k < 16; k++) begin
+        tw[k] = sel[k] & ((j < k) ? pre[j] : bw[(j >= k) ? j - k : 0]);
+        tp[k] = sel[k] & ((j < k) ? ww[(j < k) ? 16 - k + j : 0] : 1'b0);
+      end
+      word_next[j] = |tw;
+      pre_next[j]  = |tp;
     end
-    // The comparisons, on the ph = 0 edge before the ph = 1 edge that uses them: the window then is one
-    // b word older, and the training word of shift k lies at position 16 - k of it (rtl/des8to16.sv's
-    // header: q(k) then, moved 8 bits, or 16 when beyond the window; TRAIN repeats every 16 bits).
-    for (int k = 0; k < 16; k++) hit[k] = (win[16 - k +: 16] == TRAIN);
+    for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
     // the shift whose comparison matched (the lowest, if a line held several)
     enc_k   = 4'd0;
     enc_any = 1'b0;
     for (int k = 15; k >= 0; k--) begin
-      if (hit_e[k]) begin
+      if (hit[k]) begin
         enc_k   = 4'(k);
         enc_any = 1'b1;
       end
@@ -107,15 +102,12 @@ module des8to16 #(
   end
 
   always_ff @(posedge ck2_rx) begin
-    w0 <= b;
-    w1 <= w0;
-    w2 <= w1;
-    w3 <= w2;
-    kq <= shift;
-    if (!ph) begin
-      pre   <= pre_next;
-      hit_e <= hit;
-    end
+    w0  <= b;
+    w1  <= w0;
+    w2  <= w1;
+    w3  <= w2;
+    sel <= 16'd1 << shift;
+    if (!ph) pre <= pre_next;
     if (ph) begin
       hit_k   <= enc_k;
       any_hit <= enc_any;

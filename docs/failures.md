@@ -656,15 +656,6 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   simulation, the ck2_rx registers' new values on the edges where the divided clock rises (the derived
   edge comes a delta later), where the routed block, with its hold repaired, reads the old ones.
   Cause: a ck2_rx register that a ck1_rx register reads changing on a rising edge of ck1_rx. Fix: none
-  does (rtl/des8to16.sv): rx_word and the encoded match (hit_k, any_hit) load only on the ck2_rx edges
-  where ck1_rx falls, and ck1_rx's registers read them half a word clock later; the SDC's hold check on
-  them is against their next load.
-- Symptom: in a scratch run of the stock flow to detailed placement (OpenSTA at slow, placement
-  parasitics, before any timing repair) des8to16's rx_word missed its 500 ps by 574 ps, the search 356
-  ps, ser16to8's d 175 ps, the checkers' hunt 341 ps. Causes: the held shift reached rx_word through
-  index subtractors and, as one-hot selects, through chains of ORs (the flow maps at a 1000 ps target,
-  so abc leaves any path under 1000 ps as small as it can, 2 GHz ones too); one copy of each divider's
-  state drove 128 and 384 loads through chains of up to 7 buffers; synthesis merged the checkers' mode
-  copies back into one driver of all eight. Fix: rx_word's bits are rotations of b and w0 by the shift
-  (three levels of 2:1) and pre a rotation of {w0, w1}; the comparisons registered on the edge before
-  the match is encoded; a divider copy a lane; the mode copies in keep_reg (keep_hierarchy).
+  does (rtl/des8to16.sv): rx_word and the comparisons hit_q load only on the ck2_rx edges where ck1_rx
+  falls, and ck1_rx's registers read them half a word clock later; the SDC's hold check on them is
+  against their next load.
