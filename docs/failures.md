@@ -656,6 +656,18 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   simulation, the ck2_rx registers' new values on the edges where the divided clock rises (the derived
   edge comes a delta later), where the routed block, with its hold repaired, reads the old ones.
   Cause: a ck2_rx register that a ck1_rx register reads changing on a rising edge of ck1_rx. Fix: none
-  does (rtl/des8to16.sv): rx_word and the comparisons hit_q load only on the ck2_rx edges where ck1_rx
-  falls, and ck1_rx's registers read them half a word clock later; the SDC's hold check on them is
-  against their next load.
+  does (rtl/des8to16.sv): rx_word and the encoded match (hit_k, any_hit) load only on the ck2_rx edges
+  where ck1_rx falls, and ck1_rx's registers read them half a word clock later; the SDC's hold check on
+  them is against their next load.
+- Symptom: in scratch runs of the stock flow to detailed placement (OpenSTA at slow, placement
+  parasitics, before any timing repair; working trees, not clean clones) des8to16's rx_word missed its
+  500 ps by 574 ps, the search by 356 ps, ser16to8's d by 175 ps, the checkers' hunt by 341 ps. Causes:
+  the held shift reached rx_word through index subtractors; one copy of each divider's state drove 128
+  and 384 loads through chains of up to 7 buffers; synthesis merged the checkers' mode copies back into
+  one driver of all eight; and the flow maps at a 1000 ps target, so abc leaves any path under 1000 ps
+  as small as it can, 2 GHz ones too (a one-hot AND-OR came out as a chain of ORs). Fix, in part: one-hot
+  selects of the shift (sel), the match encoded on ck2_rx before the search, a divider copy a lane, the
+  mode copies in keep_reg (keep_hierarchy): rx_word -221 ps, the search -132 ps, ser16to8 met, the hunt
+  -91 ps before repair. rx_word written as rotations of b and w0 (a barrel of 2:1 levels) read worse
+  (-317 ps, from the held shift's fanout of 61) and was not kept. Left open: abc's target for the 2 GHz
+  logic (the flow's ABC_CLOCK_PERIOD_IN_PS) or a repair that restructures.
