@@ -75,7 +75,7 @@ fext_sweep: venv all
 # test's, on a patched copy of rtl/. The logic benches: signoff sim signoff/bytepodslice.toml logic (and
 # reset) --corner tt.
 LOGIC_SV   := rtl/regs.sv rtl/prbs.sv rtl/seq.sv rtl/ser16to8.sv rtl/des8to16.sv rtl/clk_buf.sv rtl/rst_sync.sv \
-              rtl/rx_cdc.sv rtl/byte_top.sv rtl/alu.sv
+              rtl/rst_stage.sv rtl/keep_reg.sv rtl/snap_cdc.sv rtl/byte_top.sv rtl/alu.sv
 logic: venv
 	@mkdir -p build/logic
 	verilator --lint-only -Wall --top-module byte_top $(LOGIC_SV)

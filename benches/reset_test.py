@@ -3,7 +3,7 @@ in reset and at every half clk2 period from the release of reset on, while addr 
 register bus.
 
 The test bench is written here from byte_top's own port list (rtl/byte_top.sv), so that every output
-is in it. Inputs: clk2 at 2 GHz; ck2_rx (the RX crossing's clock) at 1992 MHz, a period of 502 ps, so
+is in it. Inputs: clk2 at 2 GHz; ck2_rx (the RX demultiplexers' clock) at 1992 MHz, a period of 502 ps, so
 that its phase against clk2 walks; the other buses a fixed pattern (5s), single lines 0, we 0. rst_n
 is high at t = 0, low at 1 ns (the asynchronous reset's edge) for 20 ns, then high. Each output bit is
 read at 18 ns (in reset) and then every 250 ps (half a clk2 period) from 125 ps after the release to
@@ -28,7 +28,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-MODULES = ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rx_cdc", "byte_top", "alu")
+MODULES = ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage", "keep_reg", "snap_cdc", "byte_top", "alu")
 
 PORT_RE = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)\s*,?\s*(?://.*)?$")
 

@@ -27,7 +27,7 @@ the build folder) that reads one operation a line from stdin:
     R          reset (rst_n low for two clocks, then high; bus idle)
     W a d      write d at address a: we high over one rising edge, then low
     E a d      the same write, printing the outputs ("O" line) before the edge and after it
-    Q a        prints "Q rdata" with addr = a
+    Q a        prints "Q rdata" after one clock edge with addr = a (rdata is registered)
     O          prints "O vref dly pre post drive odt", the six outputs as packed integers
 The status inputs are tied to 0. All operations of a call run in one process. It is rebuilt when
 rtl/regs.sv or this file or logic/verilated.py changes (a digest of the three; logic/verilated.py
@@ -80,6 +80,7 @@ int main(int argc, char** argv) {
     top->busy = 0; top->done = 0; top->error = 0; top->phase = 0; top->lane = 0;
     top->pu_code = 0; top->pd_code = 0; top->trim_r = 0; top->trim_f = 0;
     top->lock = 0; top->aligned = 0; top->errors = 0; top->shifts = 0;
+    top->align_tmo = 0; top->lock_tmo = 0; top->rx_slip = 0;
     top->clk = 0; top->we = 0; top->addr = 0; top->wdata = 0; top->rst_n = 1; top->eval();
     char line[256];
     while (std::fgets(line, sizeof line, stdin)) {
@@ -101,6 +102,7 @@ int main(int argc, char** argv) {
             top->we = 0; top->wdata = 0; top->eval();
         } else if (op == 'Q' && n == 2) {
             top->we = 0; top->addr = a; top->eval();
+            tick(top);  // rdata is registered: the edge takes the register at addr
             std::printf("Q %u\n", (unsigned)top->rdata);
         } else if (op == 'O' && n == 1) {
             outputs(top);

@@ -1,6 +1,8 @@
-// regs: the byte's register block. A write takes effect on the clock edge with `we` high; rdata is the
-// register at `addr`, combinational (the bus samples it on the next edge). Unmapped addresses read 0 and
-// ignore writes. Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
+// regs: the byte's register block. A write takes effect on the clock edge with `we` high; rdata is
+// registered: each clock edge takes the register at `addr` into it, so a read sets `addr` before an edge
+// and samples rdata after it (the bus's read waits a clock). Unmapped addresses read 0 and ignore writes.
+// rdata's register gives the port a whole clock from addr to the edge and from the edge to the reader.
+// Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
 //
 // Channel modes: one design serves a long and a short channel, so the per-channel settings are held in
 // two banks, CHAN_LONG[c] (bank 0) and CHAN_SHORT[c] (bank 1), each with every field of every channel,
@@ -11,7 +13,7 @@
 // Both banks are always readable and writable; a write to the selected bank reaches the outputs on its
 // edge, a write to the other bank waits for the MODE write. Bank 0 keeps the single bank's addresses
 // (0x10 + c) and the reset MODE selects it, so software that knows one bank runs unchanged. Bank 1 sits at
-// 0x40 + c, away from ERR and SEED (0x20..0x29); MODE at 0x0F, the free address just below bank 0.
+// 0x40 + c, away from ERR, SEED, SHIFT and RXSTAT (0x20..0x2A); MODE at 0x0F, the free address just below bank 0.
 // Cost: a second bank of 20 flip-flops a channel (180), one MODE flip-flop and 180 multiplexers; the
 // outputs of the single bank were its flip-flops, these are one multiplexer after them.
 //
@@ -43,8 +45,11 @@
 //                         [24]       drive_sel  1   RW  0     long channel: 0 40 ohm driver, 1 60 ohm
 //                         [25]       odt_sel    1   RW  0     long channel: 0 60 ohm ODT, 1 40 ohm
 //   0x20+l ERR[l]         [15:0]     errors     16  R   0     PRBS bit errors of lane l since lock (saturating)
-//   0x28   SEED           [30:0]     prbs_seed  31  RW  0x7F  seed of the PRBS generators (lane l: byte_top steps it l times)
+//   0x28   SEED           [30:0]     prbs_seed  31  RW  0x7F  seed of the shared PRBS generator (lane l sends its sequence l bits late)
 //   0x29   SHIFT          [4l+3:4l]  shift      4   R   0     word alignment of lane l's deserializer (rtl/des8to16.sv)
+//   0x2A   RXSTAT         [7:0]      align_tmo  8   R   0     the alignment search found no training word in its time-out, a bit a lane
+//                         [15:8]     lock_tmo   8   R   0     the PRBS checker did not lock in its time-out after a load, a bit a lane
+//                         [16]       rx_slip    1   R   0     the RX word clock stopped or never ran (sticky; cleared by a rising edge of align)
 //   0x40+c CHAN_SHORT[c]  [5:0]      vref_code  6   RW  32    short channel: channel c's Vref DAC code
 //                         [13:8]     dly_code   6   RW  0     short channel: channel c's DQS delay code
 //                         [18:16]    tap_pre    3   RW  0     short channel: pre-cursor de-emphasis, dB
@@ -95,7 +100,10 @@ module regs #(
     input  logic [LANES-1:0]     lock,
     input  logic [LANES-1:0]     aligned,
     input  logic [16*LANES-1:0]  errors,
-    input  logic [4*LANES-1:0]   shifts
+    input  logic [4*LANES-1:0]   shifts,
+    input  logic [LANES-1:0]     align_tmo,
+    input  logic [LANES-1:0]     lock_tmo,
+    input  logic                 rx_slip
 );
   // addresses (the map above); an indexed register's is the base plus its lane or channel
   localparam logic [7:0] A_CTRL       = 8'h00;
@@ -108,6 +116,7 @@ module regs #(
   localparam logic [7:0] A_ERR        = 8'h20;
   localparam logic [7:0] A_SEED       = 8'h28;
   localparam logic [7:0] A_SHIFT      = 8'h29;
+  localparam logic [7:0] A_RXSTAT     = 8'h2A;
   localparam logic [7:0] A_CHAN_SHORT = 8'h40;
   localparam logic [5:0] VREF_MID = 6'd32;
   // a bank entry, channel c at bits [20c+19:20c]: {odt_sel, drive_sel, tap_post, tap_pre, dly_code, vref_code}
@@ -170,26 +179,33 @@ module regs #(
     end
   end
 
+  logic [31:0] rd;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rdata <= 32'd0;
+    else rdata <= rd;
+  end
+
+  // The read: every mapped register's word ANDed with its address's decode, all ORed (the addresses are
+  // distinct, so at most one term is nonzero): a flat AND-OR from addr, not a chain of choices.
+  function automatic logic [31:0] at(input logic [7:0] a, input logic [7:0] here, input logic [31:0] w);
+    return (a == here) ? w : 32'd0;
+  endfunction
   always_comb begin
-    rdata = 32'd0;
-    case (addr)
-      A_CTRL:   rdata = {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0};
-      A_STATUS: rdata = {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy};
-      A_ZQ:     rdata = {17'd0, pd_code, 1'b0, pu_code};
-      A_LINK:   rdata = {16'd0, 8'(aligned), 8'(lock)};
-      A_MODE:   rdata = {31'd0, chan_mode};
-      A_SEED:   rdata = {1'b0, prbs_seed};
-      A_SHIFT:  rdata = 32'(shifts);
-      default: begin
-        for (int l = 0; l < int'(LANES); l++) begin
-          if (addr == A_TRIM + 8'(l)) rdata = {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]};
-          if (addr == A_ERR + 8'(l))  rdata = {16'd0, errors[16*l+:16]};
-        end
-        for (int c = 0; c < int'(NCH); c++) begin
-          if (addr == A_CHAN_LONG + 8'(c))  rdata = word_of(bank_long[EW*c+:EW]);
-          if (addr == A_CHAN_SHORT + 8'(c)) rdata = word_of(bank_short[EW*c+:EW]);
-        end
-      end
-    endcase
+    rd = at(addr, A_CTRL, {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0})
+       | at(addr, A_STATUS, {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy})
+       | at(addr, A_ZQ, {17'd0, pd_code, 1'b0, pu_code})
+       | at(addr, A_LINK, {16'd0, 8'(aligned), 8'(lock)})
+       | at(addr, A_MODE, {31'd0, chan_mode})
+       | at(addr, A_SEED, {1'b0, prbs_seed})
+       | at(addr, A_SHIFT, 32'(shifts))
+       | at(addr, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)});
+    for (int l = 0; l < int'(LANES); l++) begin
+      rd = rd | at(addr, A_TRIM + 8'(l), {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]})
+              | at(addr, A_ERR + 8'(l), {16'd0, errors[16*l+:16]});
+    end
+    for (int c = 0; c < int'(NCH); c++) begin
+      rd = rd | at(addr, A_CHAN_LONG + 8'(c), word_of(bank_long[EW*c+:EW]))
+              | at(addr, A_CHAN_SHORT + 8'(c), word_of(bank_short[EW*c+:EW]));
+    end
   end
 endmodule
