@@ -42,8 +42,8 @@
 *   lost_r_cC        strobes that ck_r did not give after the static preamble (8 - edges_r)
 *   energy_fj_cC     dqs_path supply energy over one strobe period (125 ps, two bits) while toggling
 * Summary: range_ps = delay_r(63) - delay_r(0); input_pp_mv, the pad pair's swing while toggling (code 0).
-.include spice/dqs_path.sp
-.include spice/rx_demux.sp
+* (included before this text by benches/dqs_path_tb.py: the header, the cells, their mismatched copies, the
+* copy of spice/dqs_path.sp that calls them, spice/rx_demux.sp)
 .param code=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
@@ -91,6 +91,8 @@ xdmx qr qf ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
 .ic v(xdut.xda.cki)={vdd} v(xdut.xda.ckd)=0 v(xdut.xda.m)={vdd} v(xdut.xda.mb)=0 v(xdut.xda.mk)=0 v(xdut.xda.mbk)={vdd}
 .ic v(xdut.xda.s)={vdd} v(xdut.xda.sb)=0 v(xdut.xda.sk)=0 v(xdut.xda.sbk)={vdd}
 .ic v(xdut.xlb.cki)=0 v(xdut.xlb.ckd)={vdd} v(xdut.xlb.s)={vdd} v(xdut.xlb.sb)=0 v(xdut.xlb.sk)=0 v(xdut.xlb.sbk)={vdd}
+.ic v(xdut.xlb.mk)={vdd} v(xdut.xlb.mbk)=0 v(xdut.xlb.m)=0 v(xdut.xlb.mb)={vdd} v(xdut.xlb.mr)={vdd} v(xdut.xlb.mbr)=0
+.ic v(xdut.xlb.qr)={vdd} v(xdut.xlb.qbr)=0
 .ic v(xdut.a0)=0 v(xdut.xa0.n1)={vdd} v(xdut.xa0.nc1)={vdd} v(xdut.xa0.nc2)=0
 .ic v(xdut.a1)=0 v(xdut.xa1.n1)={vdd} v(xdut.xa1.nc1)={vdd} v(xdut.xa1.nc2)=0
 .ic v(xdut.a2)=0 v(xdut.xa2.n1)={vdd} v(xdut.xa2.nc1)={vdd} v(xdut.xa2.nc2)=0
@@ -149,6 +151,8 @@ foreach c $codes
   tran 0.5p $&tstop uic
   let vh = 0.5*v(vdd)[0]
   unlet tx1 tx6 ty6 tr1 trl tf1 tfl nr nf valid kchk trk tfk kr5 kr6 kf6 kx1 tr5 tr6 trf6 tf6 tff7 tx1k trf1 idut vtmax vtmin
+  unlet tx3 tpa0 tpa1 tpa2 tpa3 tpb0 tpb1 tpb2 tpb3 pvalid pchk tpchk tca0 tda0 toa1 tda0n tca1 tda1 toa2 tda1n
+  unlet tcb0 tdb0 tob1 tdb0n tcb1 tdb1 tob2 tdb1n svalid schk tschk tr0a tqa1 tr0b tqa2 tf0a tqb1 tf0b tqb2
   meas tran tx6 when v(dqs_t)=v(dqs_c) rise=6 td=100p
   meas tran ty6 when v(dqs_c)=v(dqs_t) rise=6 td=100p
   meas tran tr1 when v(ck_r)=$&vh rise=1 td=100p
@@ -174,6 +178,62 @@ foreach c $codes
   meas tran tx1k when v(dqs_t)=v(dqs_c) rise=$&kx1 td=100p
   meas tran trf1 when v(ck_r)=$&vh fall=1 td=$&tr1
   meas tran idut avg i(vdut) from=$&tr5 to=$&tr6
+* even and odd strobe periods: ck_r rises at each change of a (a_o), ck_f at each change of b (b_o);
+* the even period starts at the strobe edge made by a rising a_o (b_o), the odd one at the next edge
+* (made by a falling a_o, b_o). Read from the first a_o (b_o) rise two strobes after the first edge,
+* both periods inside the burst (the third edge no later than the last one), else the run is void.
+  let tpr0 = tr1 + 125e-12
+  let tpf0 = tf1 + 125e-12
+  meas tran tpa0 when v(xdut.a_o)=$&vh rise=1 td=$&tpr0
+  meas tran tpa1 when v(ck_r)=$&vh rise=1 td=$&tpa0
+  meas tran tpa2 when v(ck_r)=$&vh rise=2 td=$&tpa0
+  meas tran tpa3 when v(ck_r)=$&vh rise=3 td=$&tpa0
+  meas tran tpb0 when v(xdut.b_o)=$&vh rise=1 td=$&tpf0
+  meas tran tpb1 when v(ck_f)=$&vh rise=1 td=$&tpb0
+  meas tran tpb2 when v(ck_f)=$&vh rise=2 td=$&tpb0
+  meas tran tpb3 when v(ck_f)=$&vh rise=3 td=$&tpb0
+  let pvalid = (tpa3 lt trl + 1e-12)*(tpb3 lt tfl + 1e-12)
+  let pchk = 1 + 100*(1 - pvalid)
+  meas tran tpchk when v(ck_r)=$&vh rise=$&pchk td=100p
+* setup and hold of both slaves (50 % crossings): phase a, dqs_div's slave (gates on ckd, data mk),
+* phase b, dqs_lat's (the same nodes of xlb). A slave opens at its ckd rising and closes at ckd falling;
+* its data mk changes once between a close and the next opening: hold = that change less the close,
+* setup = the next opening less the change. Two cycles each from the third rising pad crossing (mk
+* rising and falling); the next change of mk must come after the next opening (else the run is void);
+* the figures are the smaller of the two cycles. Clock-to-q: r0 rising to a0's change (phase a), f0
+* rising to b0's change (phase b), the mean of the two cycles.
+  meas tran tx3 when v(dqs_t)=v(dqs_c) rise=3 td=100p
+  meas tran tca0 when v(xdut.xda.ckd)=$&vh fall=1 td=$&tx3
+  meas tran tda0 when v(xdut.xda.mk)=$&vh cross=1 td=$&tca0
+  meas tran toa1 when v(xdut.xda.ckd)=$&vh rise=1 td=$&tca0
+  let tda0p = tda0 + 1e-12
+  meas tran tda0n when v(xdut.xda.mk)=$&vh cross=1 td=$&tda0p
+  meas tran tca1 when v(xdut.xda.ckd)=$&vh fall=1 td=$&toa1
+  meas tran tda1 when v(xdut.xda.mk)=$&vh cross=1 td=$&tca1
+  meas tran toa2 when v(xdut.xda.ckd)=$&vh rise=1 td=$&tca1
+  let tda1p = tda1 + 1e-12
+  meas tran tda1n when v(xdut.xda.mk)=$&vh cross=1 td=$&tda1p
+  meas tran tcb0 when v(xdut.xlb.ckd)=$&vh fall=1 td=$&tx3
+  meas tran tdb0 when v(xdut.xlb.mk)=$&vh cross=1 td=$&tcb0
+  meas tran tob1 when v(xdut.xlb.ckd)=$&vh rise=1 td=$&tcb0
+  let tdb0p = tdb0 + 1e-12
+  meas tran tdb0n when v(xdut.xlb.mk)=$&vh cross=1 td=$&tdb0p
+  meas tran tcb1 when v(xdut.xlb.ckd)=$&vh fall=1 td=$&tob1
+  meas tran tdb1 when v(xdut.xlb.mk)=$&vh cross=1 td=$&tcb1
+  meas tran tob2 when v(xdut.xlb.ckd)=$&vh rise=1 td=$&tcb1
+  let tdb1p = tdb1 + 1e-12
+  meas tran tdb1n when v(xdut.xlb.mk)=$&vh cross=1 td=$&tdb1p
+  let svalid = (tda0n gt toa1)*(tda1n gt toa2)*(tdb0n gt tob1)*(tdb1n gt tob2)
+  let schk = 1 + 100*(1 - svalid)
+  meas tran tschk when v(ck_r)=$&vh rise=$&schk td=100p
+  meas tran tr0a when v(xdut.r0)=$&vh rise=1 td=$&tx3
+  meas tran tqa1 when v(xdut.a0)=$&vh cross=1 td=$&tr0a
+  meas tran tr0b when v(xdut.r0)=$&vh rise=1 td=$&tqa1
+  meas tran tqa2 when v(xdut.a0)=$&vh cross=1 td=$&tr0b
+  meas tran tf0a when v(xdut.f0)=$&vh rise=1 td=$&tx3
+  meas tran tqb1 when v(xdut.b0)=$&vh cross=1 td=$&tf0a
+  meas tran tf0b when v(xdut.f0)=$&vh rise=1 td=$&tqb1
+  meas tran tqb2 when v(xdut.b0)=$&vh cross=1 td=$&tf0b
   meas tran vtmax max v(dqs_t) from=775p to=1400p
   meas tran vtmin min v(dqs_t) from=775p to=1400p
   let dly = (tr6 - tx6)*1e12
@@ -196,7 +256,29 @@ foreach c $codes
   echo "edges_r_c$c = $&er"
   echo "edges_f_c$c = $&ef"
   echo "lost_r_c$c = $&lost"
+  let lead = dly - dlf
+  let pre = (tpa2 - tpa1)*1e12
+  let pro = (tpa3 - tpa2)*1e12
+  let pfe = (tpb2 - tpb1)*1e12
+  let pfo = (tpb3 - tpb2)*1e12
+  let sua = 0.5*((toa1 - tda0) + (toa2 - tda1) - abs((toa1 - tda0) - (toa2 - tda1)))*1e12
+  let hoa = 0.5*((tda0 - tca0) + (tda1 - tca1) - abs((tda0 - tca0) - (tda1 - tca1)))*1e12
+  let sub = 0.5*((tob1 - tdb0) + (tob2 - tdb1) - abs((tob1 - tdb0) - (tob2 - tdb1)))*1e12
+  let hob = 0.5*((tdb0 - tcb0) + (tdb1 - tcb1) - abs((tdb0 - tcb0) - (tdb1 - tcb1)))*1e12
+  let cqa = 0.5*(tqa1 - tr0a + tqa2 - tr0b)*1e12
+  let cqb = 0.5*(tqb1 - tf0a + tqb2 - tf0b)*1e12
   echo "energy_fj_c$c = $&efj"
+  echo "lead_f_ps_c$c = $&lead"
+  echo "period_r_even_ps_c$c = $&pre"
+  echo "period_r_odd_ps_c$c = $&pro"
+  echo "period_f_even_ps_c$c = $&pfe"
+  echo "period_f_odd_ps_c$c = $&pfo"
+  echo "setup_a_ps_c$c = $&sua"
+  echo "hold_a_ps_c$c = $&hoa"
+  echo "setup_b_ps_c$c = $&sub"
+  echo "hold_b_ps_c$c = $&hob"
+  echo "cq_a_ps_c$c = $&cqa"
+  echo "cq_b_ps_c$c = $&cqb"
   if $c eq 0
     set dly_c0 = "$&dly"
     set pp_c0 = "$&ipp"

@@ -538,10 +538,10 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
     the schematics give it, FinFETs after merging).
 
     mism: the SPICE text of the lane's mismatched copies (benches/lanetrain.py copies of
-    MISMATCHED: the two slicers sa_slicer_r and sa_slicer_f), or None for the cells as drawn. With it
-    the deck includes that text (mismatch.sp) and copies of the levels that call those cells
-    (spice/rx_dq.sp) with their calls pointing at the copies (lanetrain.level_with_copies), all
-    written into run_dir."""
+    MISMATCHED: the two slicers sa_slicer_r and sa_slicer_f, and every leaf of the DQS path), or
+    None for the cells as drawn. With it the deck includes that text (mismatch.sp) and copies of the
+    levels that call those cells (spice/rx_dq.sp, spice/dqs_path.sp) with their calls pointing at the
+    copies (lanetrain.level_with_copies), all written into run_dir."""
     levels = [ROOT / "spice" / f for f in LEVELS]
     extra = []
     if mism is not None:

@@ -36,7 +36,6 @@ The deck then uses the trained codes (lane.TRAINED) and the mismatched copies of
 two slicers: `copies`, `level_with_copies`).
 """
 import pathlib
-import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -51,13 +50,14 @@ import mismatch  # noqa: E402
 MISMATCH_SEED = mismatch.BYTE_SEED
 SLICER_TAGS = ("r", "f")
 #: the lane's mismatched instances: (cell, instance tag, the level that calls it, the call's name).
-#: The two slicers of rx_dq and the DQS receiver of dqs_path (its matched devices: benches/mismatch.py
-#: MATCHED "dqs_rx", tag "q"); the ZQ comparator is the byte's one (benches/zq_bench.py ZQ_CMP_TAG),
-#: whose offset the training measures on its own (`train_lane`, step 1). The block runs that the model
-#: chooses the DQS delay code on carry no mismatch, so the receiver's offset reaches the lane's strobes
-#: untrained (the rails' own codes that would train it out are not built: signoff/pending).
+#: The two slicers of rx_dq and every leaf of dqs_path (benches/mismatch.py dqs_path_entries: the
+#: receiver, tag "q", the divider, the latch, the four rails' dly_cells and dqs_xc pairs and the two
+#: XOR gates, each tagged with its call's name); the ZQ comparator is the byte's one
+#: (benches/zq_bench.py ZQ_CMP_TAG), whose offset the training measures on its own (`train_lane`,
+#: step 1). The block runs that the model chooses the DQS delay code on carry no mismatch, so the DQS
+#: path's mismatch reaches the lane's strobes untrained.
 MISMATCHED = (("sa_slicer", "r", "rx_dq.sp", "xsr"), ("sa_slicer", "f", "rx_dq.sp", "xsf"),
-              ("dqs_rx", "q", "dqs_path.sp", "xrx"))
+              *mismatch.dqs_path_entries((ROOT / "spice" / mismatch.DQS_PATH_LEVEL).read_text()))
 
 
 def enables_of(alu_out):
@@ -85,26 +85,14 @@ def with_alu(codes, alu_out):
 def copies(netlist_text, entries=MISMATCHED, seed=MISMATCH_SEED):
     """The mismatched copies (mismatch.apply) of the cells in `entries`: (SPICE text of every copy,
     {tag: its draws})."""
-    texts, draws = [], {}
-    for cell, tag, _, _ in entries:
-        text, d = mismatch.apply(netlist_text, cell, tag, seed)
-        texts.append(text)
-        draws[tag] = d
-    return "\n".join(texts), draws
+    return mismatch.copies(netlist_text, entries, seed)
 
 
 def level_with_copies(level, text, entries=MISMATCHED):
     """The text of level file `level` (spice/rx_dq.sp, spice/dqs_path.sp) with each of its calls named
     in `entries` pointing at that call's mismatched copy (CELL_TAG); raises unless each such call is
     found once. A level that no entry names comes back unchanged."""
-    out = text
-    for cell, tag, lvl, inst in entries:
-        if lvl != level:
-            continue
-        out, n = re.subn(rf"(?m)^({inst} .*) {cell}$", rf"\1 {cell}_{tag}", out)
-        if n != 1:
-            raise ValueError(f"{level}: expected one call {inst} of {cell}, found {n}")
-    return out
+    return mismatch.level_with_copies(level, text, entries)
 
 
 def slicer_plant(nominal, raw_r, raw_f):

@@ -103,6 +103,133 @@ MATCHED = {
     },
 }
 
+# ---- The DQS path's cells (spice/dqs_path.sp). The strobes' timing is a race of matched paths: the
+# divider's slave (phase a, on r0) against the latch's (phase b, on f0), each of the four rails (a,
+# ab, b, bb) against the others, the two XOR gates against each other, and the cross-couples that
+# hold each pair together. Every FinFET of these cells sits on one of those paths, so each is
+# matched to the same device of its counterpart: in dqs_div and dqs_lat the same device of the
+# other cell (dqs_lat's devices carry dqs_div's names) and of the cell's other output side; in a
+# dly_cell the same device of the cells at the same place on the other three rails; in a dqs_xc the
+# other inverter of the pair; in strobe_xor the same device of the other gate.
+
+def _roles(roles, partner):
+    return {d: f"{what} (partner: {partner})" for d, what in roles.items()}
+
+
+_DIV_SLAVE = {
+    "NMc1p": "clock inverter ck -> cki, PMOS", "NMc1n": "clock inverter ck -> cki, NMOS",
+    "NMc2p": "clock inverter cki -> ckd, PMOS", "NMc2n": "clock inverter cki -> ckd, NMOS",
+    "NMtm1n": "master gate qb -> m, NMOS", "NMtm1p": "master gate qb -> m, PMOS",
+    "NMtm2n": "master gate q -> mb, NMOS", "NMtm2p": "master gate q -> mb, PMOS",
+    "NMkm1p": "master inverter -> mk, PMOS", "NMkm1n": "master inverter -> mk, NMOS",
+    "NMkm2p": "master inverter -> mbk, PMOS", "NMkm2n": "master inverter -> mbk, NMOS",
+    "NMfm1n": "master keeper gate mk -> mb, NMOS", "NMfm1p": "master keeper gate mk -> mb, PMOS",
+    "NMfm2n": "master keeper gate mbk -> m, NMOS", "NMfm2p": "master keeper gate mbk -> m, PMOS",
+    "NMts1n": "slave gate mk -> s, NMOS", "NMts1p": "slave gate mk -> s, PMOS",
+    "NMts2n": "slave gate mbk -> sb, NMOS", "NMts2p": "slave gate mbk -> sb, PMOS",
+    "NMks1p": "slave keeper inverter s -> sk, PMOS", "NMks1n": "slave keeper inverter s -> sk, NMOS",
+    "NMfs1n": "slave keeper gate sk -> sb, NMOS", "NMfs1p": "slave keeper gate sk -> sb, PMOS",
+    "NMks2p": "slave keeper inverter sb -> sbk, PMOS", "NMks2n": "slave keeper inverter sb -> sbk, NMOS",
+    "NMfs2n": "slave keeper gate sbk -> s, NMOS", "NMfs2p": "slave keeper gate sbk -> s, PMOS",
+    "NMqp": "output inverter -> q, PMOS", "NMqn": "output inverter -> q, NMOS",
+    "NMqbp": "output inverter -> qb, PMOS", "NMqbn": "output inverter -> qb, NMOS",
+}
+_LAT_EXTRA = {
+    "NMrm1p": "replica master inverter on m, PMOS", "NMrm1n": "replica master inverter on m, NMOS",
+    "NMrm2p": "replica master inverter on mb, PMOS", "NMrm2n": "replica master inverter on mb, NMOS",
+    "NMrqp": "load inverter on q, PMOS", "NMrqn": "load inverter on q, NMOS",
+    "NMrqbp": "load inverter on qb, PMOS", "NMrqbn": "load inverter on qb, NMOS",
+}
+MATCHED["dqs_div"] = _roles(_DIV_SLAVE, "the same device of dqs_lat and of this cell's other output side")
+MATCHED["dqs_lat"] = {
+    **_roles({d: w.replace("master inverter", "input inverter") for d, w in _DIV_SLAVE.items()},
+             "the same device of dqs_div and of this cell's other output side"),
+    **_roles(_LAT_EXTRA, "dqs_div's master inverters and dqs_lat's input inverters, whose loads these copy"),
+}
+MATCHED["dly_cell"] = _roles({
+    "NMap": "input inverter a -> n1, PMOS", "NMan": "input inverter a -> n1, NMOS",
+    "NMsp": "select inverter sel -> selb, PMOS", "NMsn": "select inverter sel -> selb, NMOS",
+    "NMt1n": "switched load on n1, NMOS", "NMt1p": "switched load on n1, PMOS",
+    "NMyp": "output inverter n1 -> y, PMOS", "NMyn": "output inverter n1 -> y, NMOS",
+    "NMt2n": "switched load on y, NMOS", "NMt2p": "switched load on y, PMOS",
+}, "the same device of the cells at this place on the other three rails")
+MATCHED["dqs_xc"] = _roles({
+    "NMabp": "inverter a -> b, PMOS", "NMabn": "inverter a -> b, NMOS",
+    "NMbap": "inverter b -> a, PMOS", "NMban": "inverter b -> a, NMOS",
+}, "the same device of the pair's other inverter")
+MATCHED["strobe_xor"] = _roles({
+    "NMn1": "pull-down a, NMOS", "NMn2": "pull-down bb (in series with a)",
+    "NMn3": "pull-down ab, NMOS", "NMn4": "pull-down b (in series with ab)",
+    "NMp1": "pull-up a, PMOS", "NMp2": "pull-up b (in series with a)",
+    "NMp3": "pull-up ab, PMOS", "NMp4": "pull-up bb (in series with ab)",
+    "NMyp": "output inverter x -> y, PMOS", "NMyn": "output inverter x -> y, NMOS",
+}, "the same device of the other strobe's gate")
+
+#: the DQS path's level and its one call whose tag is not the call's name: the receiver keeps the tag
+#: "q" that its draws have had since the lane first carried them
+DQS_PATH_LEVEL = "dqs_path.sp"
+DQS_PATH_TAGS = {"xrx": "q"}
+
+
+def level_calls(level_text, subckt):
+    """The calls inside `.subckt SUBCKT` of a level's text: [(instance, cell)], the cell the last
+    token that is not a parameter (name=value). Raises ValueError when the subckt is missing or has
+    no call."""
+    body = _cell_lines(level_text, subckt)
+    calls = []
+    for line in body[1:-1]:
+        f = line.split()
+        if not f or not f[0].lower().startswith("x"):
+            continue
+        names = [x for x in f[1:] if "=" not in x]
+        if not names:
+            raise ValueError(f"mismatch: call {f[0]} in {subckt} names no cell: {line}")
+        calls.append((f[0], names[-1]))
+    if not calls:
+        raise ValueError(f"mismatch: .subckt {subckt} has no calls")
+    return calls
+
+
+def dqs_path_entries(level_text):
+    """Every leaf call of spice/dqs_path.sp as a mismatched instance: [(cell, tag, level, call)], the
+    tag the call's name (DQS_PATH_TAGS for the receiver). Raises ValueError on a call of a cell
+    that MATCHED has no list for: every cell of the path is matched."""
+    out = []
+    for inst, cell in level_calls(level_text, "dqs_path"):
+        if cell not in MATCHED:
+            raise ValueError(f"mismatch: dqs_path calls {cell} ({inst}), which has no list of matched devices")
+        out.append((cell, DQS_PATH_TAGS.get(inst, inst), DQS_PATH_LEVEL, inst))
+    return out
+
+
+def level_with_copies(level, text, entries):
+    """The text of level file `level` with each of its calls named in `entries` ((cell, tag, level,
+    call)) pointing at that call's mismatched copy CELL_TAG, its parameters kept; raises ValueError
+    unless each such call is found once. A level that no entry names comes back unchanged."""
+    out = text
+    for cell, tag, lvl, inst in entries:
+        if lvl != level:
+            continue
+        out, n = re.subn(rf"(?m)^({re.escape(inst)} .*?) {re.escape(cell)}((?: +[A-Za-z_]\w*=\S+)*) *$",
+                         rf"\1 {cell}_{tag}\2", out)
+        if n != 1:
+            raise ValueError(f"{level}: expected one call {inst} of {cell}, found {n}")
+    return out
+
+
+def copies(netlist_text, entries, seed):
+    """The mismatched copies (apply) of the cells in `entries`: (SPICE text of every copy,
+    {tag: its draws}); raises ValueError on a tag used twice."""
+    texts, draws = [], {}
+    for cell, tag, _, _ in entries:
+        if tag in draws:
+            raise ValueError(f"mismatch: instance tag {tag} used twice")
+        text, d = apply(netlist_text, cell, tag, seed)
+        texts.append(text)
+        draws[tag] = d
+    return "\n".join(texts), draws
+
+
 #: the byte's fixed seed: every mismatched instance of the lane and of the ZQ level draws from it
 #: (benches/lanetrain.py; the instances' tags tell their draws apart)
 BYTE_SEED = 7

@@ -25,7 +25,9 @@ No reset: the two states are the same cycle shifted by one strobe; dqs_path need
 Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; keeper
 gates and the slave's keeper inverters nfin=1 (weak, and off while their gates write); output inverters nfin=4: each output drives
 the first dly_cell of a delay rail (two nfin=4 gates, 8 fins), a master gate of its own and one input
-gate of dqs_lat plus wire.
+inverter of dqs_lat (nfin=2) plus wire. dqs_lat, which makes the other half-rate phase, copies this
+cell device for device along the slave's path, so that both phases' edges come through the same
+drive and load (dqs_lat's text).
 Every internal and output net carries the wire load wire_ff to vss.} -400 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -130 0 0 {name=p1 lab=ck}
 C {opin.sym} -400 -100 0 0 {name=p2 lab=q}

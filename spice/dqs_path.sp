@@ -16,19 +16,24 @@
 *
 * Phases: dqs_rx gives r0 (rises at each DQS rising crossing) and f0 (at each falling crossing), a
 * complementary pair. The divider xda (dqs_div) on r0 gives a / ab, which change at every DQS rising
-* edge. The latch xlb (dqs_lat, transparent while f0 is high) on the pair ab / a gives b / bb: b = a
+* edge. The latch xlb (dqs_lat, transparent while f0 is high) on the pair a / ab gives b / bb: b = a
 * from each DQS falling edge until the next rising edge, held while f0 is low. So a XOR b is 1 from
 * each rising edge to the next falling one, whatever state the divider starts in: the phase of the two
 * cannot come out wrong, no reset is needed, and if the divider misses an edge (the first narrow
 * strobe after a static preamble) the cycle is one strobe late but each rail still carries its own
 * strobe edge. The latch's inputs have settled before it opens (the divider's clock-to-q against one
-* UI from r0 to f0), so b's edges are set by f0, through the same slave path that sets a's edges on r0
-* (dqs_lat is dqs_div's slave). Both cells drive their two outputs from a pair of nodes written at
-* the same instant (dqs_div's text). Tried first: a Johnson ring of two flip-flops (a on r0 from bb, b
+* UI from r0 to f0), so b's edges are set by f0, through a copy of the slave path that sets a's edges
+* on r0: dqs_lat copies dqs_div device for device along it (nfin=2 inverters, loaded as dqs_div's
+* master inverters, drive its slave; its clock pair drives dqs_div's gates; its outputs carry
+* dqs_div's output loads: dqs_lat's text). Both cells drive their two outputs from a pair of nodes
+* written at the same instant (dqs_div's text). Tried first: a Johnson ring of two flip-flops (a on r0 from bb, b
 * on f0 from a), in which each flop has one UI for the other's clock-to-q and its own setup; at ss with
 * doubled wire loads (clock-to-q about 47 ps) the flops missed edges. Then div2 and a latch made from
 * div2's slave: their qb lagged q by 10 ps, and the strobes alternated by about 7 ps
-* (docs/failures.md, "RX demux and DQS path").
+* (docs/failures.md, "RX demux and DQS path"). Then dqs_div and a latch that was dqs_div's slave alone,
+* fed by dqs_div's nfin=4 outputs: with that stronger drive and half the clock pair's load, the latch
+* was the faster (r0 to a0 43.4 ps, f0 to b0 38.3 ps at ss with doubled wire loads) and ck_f rose 3.3 to
+* 7.3 ps early against ck_r (docs/failures.md, "DQS path: matched phases").
 * Rails, in signal order: dly3 (k=2), dly5, dly4, dly5, dly2 (k=1), dly5, dly4, dly5, dly1, dly0,
 * the same cells and code on the four rails a, ab, b, bb. The unit is the 4-LSB load (dly_cell w=4 c=4
 * k=1); a k = 2 cell (w=8 c=8) is two units in parallel, each with its own switched net and wire
@@ -79,7 +84,7 @@
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
 * the two half-rate phases
 xda r0 a0 ab0 vdd vss dqs_div
-xlb ab0 a0 f0 b0 bb0 vdd vss dqs_lat
+xlb a0 ab0 f0 b0 bb0 vdd vss dqs_lat
 * the four rails and their cross-couples
 xa0 a0 a1 dly3 vdd vss dly_cell w=8 c=8 k=2
 xa1 a1 a2 dly5 vdd vss dly_cell w=8 c=8 k=2

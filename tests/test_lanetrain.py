@@ -248,17 +248,23 @@ def cells_text(*cells):
     return "\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells)
 
 
-def test_copies_hold_every_mismatched_instance_and_the_dqs_path_calls_its_receivers_copy():
-    text, draws = lanetrain.copies(cells_text("sa_slicer", "dqs_rx"))
+def test_copies_hold_every_mismatched_instance_and_the_dqs_path_calls_its_copies():
+    text, draws = lanetrain.copies(cells_text("sa_slicer", "dqs_rx", "dqs_div", "dqs_lat", "dly_cell",
+                                              "dqs_xc", "strobe_xor"))
     subckts = [ln.split()[1] for ln in text.splitlines() if ln.startswith(".subckt")]
-    assert subckts == ["sa_slicer_r", "sa_slicer_f", "dqs_rx_q"] and set(draws) == {"r", "f", "q"}
-    assert draws["q"] != draws["r"]
     dp = (ROOT / "spice" / "dqs_path.sp").read_text()
+    calls = [ln.split()[0] for ln in dp.splitlines() if ln.startswith("x")]
+    assert len(calls) == 68 and subckts[:4] == ["sa_slicer_r", "sa_slicer_f", "dqs_rx_q", "dqs_div_xda"]
+    assert len(subckts) == 2 + 68 and set(draws) == {"r", "f", "q"} | set(calls[1:])
+    assert draws["q"] != draws["r"] and dict(draws["xa0"]) != dict(draws["xab0"])
     out = lanetrain.level_with_copies("dqs_path.sp", dp)
     assert [ln for ln in out.splitlines() if ln.startswith("xrx ")] == \
         ["xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx_q"]
-    assert [ln for ln in out.splitlines() if not ln.startswith("xrx ")] == \
-        [ln for ln in dp.splitlines() if not ln.startswith("xrx ")]
+    # a rail cell's call keeps its parameters after the copy's name
+    assert [ln for ln in out.splitlines() if ln.startswith("xab4 ")] == \
+        ["xab4 ab4 ab5 dly2 vdd vss dly_cell_xab4 w=4 c=4 k=1"]
+    assert [ln for ln in out.splitlines() if not ln.startswith("x")] == \
+        [ln for ln in dp.splitlines() if not ln.startswith("x")]
     only_slicers = lanetrain.MISMATCHED[:2]
     assert lanetrain.level_with_copies("dqs_path.sp", dp, only_slicers) == dp
     odt = (ROOT / "spice" / "odt.sp").read_text()

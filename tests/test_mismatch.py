@@ -126,3 +126,84 @@ def test_dqs_rx_and_zq_cmp_lists_match_their_cells(cell):
     else:
         assert all(d.startswith(("NMC", "NMT", "NMB", "NMS", "NMR")) for d in left) and "NM1" not in left
     assert copy.splitlines()[0].startswith(f".subckt {cell}_x ")
+
+
+# ---- the DQS path's cells and calls
+
+DQS_CELLS = ["dqs_div", "dqs_lat", "dly_cell", "dqs_xc", "strobe_xor"]
+LEVEL = (ROOT / "tests" / "cases" / "mismatch" / "level.sp").read_text()
+
+
+@pytest.mark.parametrize("cell", DQS_CELLS)
+def test_dqs_path_lists_hold_every_finfet_of_their_cells(cell):
+    # every FinFET of these cells sits on one of the path's matched races, so each is listed, and
+    # the list names no device the cell lacks
+    text = (ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+    devices = [ln.split()[0] for ln in text.splitlines() if ln.startswith("NM")]
+    assert sorted(devices) == sorted(mismatch.MATCHED[cell])
+    copy, draws = mismatch.apply(text, cell, "x", 7)
+    assert [d for d, _ in draws] == list(mismatch.MATCHED[cell])
+    assert sum("delvtrand=" in ln for ln in copy.splitlines()) == len(devices)
+
+
+def test_dqs_lat_carries_dqs_div_names_for_its_counterparts():
+    # the latch's devices that stand for the divider's carry the divider's names (the pairing the
+    # lists' reasons state), and the latch's extra devices are the replica and load inverters
+    div, lat = set(mismatch.MATCHED["dqs_div"]), set(mismatch.MATCHED["dqs_lat"])
+    assert div < lat
+    assert sorted(lat - div) == sorted(["NMrm1p", "NMrm1n", "NMrm2p", "NMrm2n",
+                                        "NMrqp", "NMrqn", "NMrqbp", "NMrqbn"])
+
+
+def test_level_calls_and_dqs_path_entries(monkeypatch):
+    assert mismatch.level_calls(LEVEL, "dqs_path") == [
+        ("xp1", "pair"), ("xd1", "dly_cell"), ("xd2", "dly_cell"), ("xrx", "dqs_xc")]
+    monkeypatch.setitem(mismatch.MATCHED, "pair", dict(PAIR))
+    entries = mismatch.dqs_path_entries(LEVEL)
+    # the receiver's call keeps its tag q; the others are tagged with their call's name
+    assert entries == [("pair", "xp1", "dqs_path.sp", "xp1"), ("dly_cell", "xd1", "dqs_path.sp", "xd1"),
+                       ("dly_cell", "xd2", "dqs_path.sp", "xd2"), ("dqs_xc", "q", "dqs_path.sp", "xrx")]
+    monkeypatch.delitem(mismatch.MATCHED, "pair")
+    with pytest.raises(ValueError, match="pair"):
+        mismatch.dqs_path_entries(LEVEL)          # a call of a cell with no list fails
+    with pytest.raises(ValueError):
+        mismatch.level_calls(LEVEL, "absent")
+
+
+def test_the_real_dqs_path_has_every_leaf_matched():
+    entries = mismatch.dqs_path_entries((ROOT / "spice" / "dqs_path.sp").read_text())
+    cells = [e[0] for e in entries]
+    assert len(entries) == 68 and len({e[1] for e in entries}) == 68
+    assert cells.count("dly_cell") == 40 and cells.count("dqs_xc") == 23
+    assert cells.count("strobe_xor") == 2 and {"dqs_rx", "dqs_div", "dqs_lat"} <= set(cells)
+    assert ("dqs_rx", "q", "dqs_path.sp", "xrx") in entries
+
+
+def test_level_with_copies_keeps_parameters_and_refuses_a_missing_call():
+    entries = [("dly_cell", "xd1", "dqs_path.sp", "xd1"), ("dqs_xc", "q", "dqs_path.sp", "xrx"),
+               ("pair", "xp1", "dqs_path.sp", "xp1"), ("dly_cell", "zz", "other.sp", "xd2")]
+    out = mismatch.level_with_copies("dqs_path.sp", LEVEL, entries)
+    lines = out.splitlines()
+    assert "xd1 a n4 s0 vdd vss dly_cell_xd1 w=8 c=8 k=2" in lines
+    assert "xd2 n4 y s1 vdd vss dly_cell w=1 c=0.5 k=1" in lines     # another level's entry
+    assert "xrx a y vdd vss dqs_xc_q" in lines and "xp1 a y n1 n2 n3 vss pair_xp1" in lines
+    assert "* xp1 a y vss pair" in lines and "xo1 a b vss pair" in lines
+    assert mismatch.level_with_copies("odt.sp", LEVEL, entries) == LEVEL
+    with pytest.raises(ValueError, match="xd3"):
+        mismatch.level_with_copies("dqs_path.sp", LEVEL, [("dly_cell", "xd3", "dqs_path.sp", "xd3")])
+    twice = LEVEL.replace("xrx a y vdd vss dqs_xc", "xrx a y vdd vss dqs_xc\nxrx a y vdd vss dqs_xc")
+    with pytest.raises(ValueError, match="found 2"):
+        mismatch.level_with_copies("dqs_path.sp", twice, entries[1:2])
+
+
+def test_copies_give_each_instance_its_own_draws_and_refuse_a_tag_twice():
+    text = (ROOT / "build" / "xschem" / "dly_cell.spice").read_text()
+    entries = [("dly_cell", "xa0", "dqs_path.sp", "xa0"), ("dly_cell", "xab0", "dqs_path.sp", "xab0")]
+    copy, draws = mismatch.copies(text, entries, 7)
+    assert [ln.split()[1] for ln in copy.splitlines() if ln.startswith(".subckt")] == \
+        ["dly_cell_xa0", "dly_cell_xab0"]
+    # the copies keep the cell's parameters and differ in every draw
+    assert all(ln.split()[-3:] == ["w=1", "c=1", "k=1"] for ln in copy.splitlines() if ln.startswith(".subckt"))
+    assert all(a != b for (_, a), (_, b) in zip(draws["xa0"], draws["xab0"]))
+    with pytest.raises(ValueError, match="twice"):
+        mismatch.copies(text, entries + entries[:1], 7)

@@ -1,0 +1,63 @@
+"""benches/dqs_path_tb.py: the deck it writes and the log it reads (every figure, or the run is void)."""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dqs_path_tb as tb  # noqa: E402
+
+
+def good_log():
+    lines = ["Circuit: * dqs_path bench", "tx6                 =  1.056113e-09"]
+    for k, name in enumerate(tb.expected()):
+        lines.append(f"{name} = {k * 1.5 - 3:.6g}")
+    lines.append(tb.END_MARK)
+    return "\n".join(lines) + "\n"
+
+
+def test_a_whole_log_gives_every_figure():
+    got = tb.parse_log(good_log())
+    names = tb.expected()
+    assert list(got) == names and len(names) == len(tb.CODES) * len(tb.FIGURES) + len(tb.SUMMARY)
+    assert got[names[0]] == -3 and got[names[3]] == pytest.approx(1.5)
+    assert "tx6" not in got                       # a measure's own line is not a figure
+
+
+@pytest.mark.parametrize("garble", ["missing", "twice", "nan", "word", "error", "no_end"])
+def test_a_garbled_log_fails(garble):
+    text = good_log()
+    name = "setup_b_ps_c32"
+    if garble == "missing":
+        text = text.replace(f"{name} = ", "other = ")
+    elif garble == "twice":
+        text = text.replace(tb.END_MARK, f"{name} = 1\n{tb.END_MARK}")
+    elif garble == "nan":
+        text = "\n".join(ln if not ln.startswith(name) else f"{name} = nan" for ln in text.splitlines())
+    elif garble == "word":
+        text = "\n".join(ln if not ln.startswith(name) else f"{name} = $&sub" for ln in text.splitlines())
+    elif garble == "error":
+        text = text.replace(tb.END_MARK, f"Error: no such vector tdb1\n{tb.END_MARK}")
+    else:
+        text = text.replace(tb.END_MARK, "")
+    with pytest.raises(ValueError):
+        tb.parse_log(text)
+
+
+def test_the_deck_calls_the_mismatched_copies(tmp_path):
+    cells = ["dqs_rx", "dqs_div", "dqs_lat", "dly_cell", "dqs_xc", "strobe_xor"]
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells))
+    hdr = tmp_path / "header.sp"
+    hdr.write_text("* header\n")
+    text, draws = tb.deck_text(str(hdr), str(net), tmp_path)
+    assert len(draws) == 68 and sum(len(d) for d in draws.values()) == 606
+    level = (tmp_path / "dqs_path.sp").read_text()
+    assert "xlb a0 ab0 f0 b0 bb0 vdd vss dqs_lat_xlb" in level.splitlines()
+    assert "xa0 a0 a1 dly3 vdd vss dly_cell_xa0 w=8 c=8 k=2" in level.splitlines()
+    # no call is left on a cell as drawn
+    calls = [ln for ln in level.splitlines() if ln.startswith("x")]
+    assert len(calls) == 68 and all("_" in [t for t in ln.split() if "=" not in t][-1] for ln in calls)
+    assert text.index(str(tmp_path / "mismatch.sp")) < text.index(str(tmp_path / "dqs_path.sp"))
+    assert f"echo {tb.END_MARK}\n.endc" in text and ".include spice/dqs_path.sp" not in text
