@@ -1,6 +1,12 @@
-* dqs_path_tb: the whole DQS path (dqs_rx, two dly_cell chains, dqs_xc pairs) from the pad to the
-* slicer and demux clock pins, at codes 0, 32, 63: insertion delay, range, duty cycle of ck_r and
-* ck_f, edge counts of a burst that starts after a static level, energy per strobe period.
+* dqs_path_tb: the whole DQS path (dqs_rx, dqs_div, dqs_lat, the four dly_cell rails with their dqs_xc
+* pairs, the two strobe_xor gates) from the pad to the slicer and demux clock pins, at codes 0, 32, 63:
+* insertion delay, range, duty cycle of ck_r and ck_f, ck_f's lead, the even and odd strobe periods,
+* both half-rate phases' setup, hold and clock-to-q at their slaves, edge counts of a burst that
+* starts after a static level, energy per strobe period.
+* Mismatch: benches/dqs_path_tb.py puts this text behind the header, the cells, the byte's
+* fixed-seed mismatched copies of every leaf of the path (12 mV sigma on every FinFET, the lane's seed
+* and tags: benches/mismatch.py) and a copy of spice/dqs_path.sp that calls them; so the path here is
+* the lane's, draw for draw.
 * Source (bench side, outside the IP, does not scale): per line the driver's pull-up/pull-down as a
 * PWL source between 0 and vdd with 15 ps edges behind 40 ohm (the 40 ohm driver), the 60 ohm ODT to
 * vdd, and 2.5 pF to vss at the pad: DC levels 0.4*vdd (0.28 V) and vdd as a POD line, and a single
@@ -31,7 +37,10 @@
 * burst (nburst = 8 periods from 400 ps) plus 800 ps, more than the longest path (ss, doubled wires,
 * code 63).
 * Each measure is cleared before it runs, so a measure that fails leaves its name undefined and the
-* figure that uses it is an ngspice error (the run is void), never a stale value.
+* figure that uses it is an ngspice error (the run is void), never a stale value. The periods must lie
+* inside the burst and each slave's data must not change again before its next opening, else a
+* measure made to fail voids the run; benches/dqs_path_tb.py fails on any error line and on any
+* figure missing or not a number.
 * Figures per code C:
 *   delay_r_ps_cC    pad crossing 6 (dqs_t above dqs_c, settled) to the ck_r rising edge that carries it
 *   delay_f_ps_cC    pad crossing 6 the other way (dqs_c above dqs_t) to its ck_f rising edge
@@ -41,6 +50,20 @@
 *   edges_r_cC, edges_f_cC   rising edges of ck_r and ck_f after 100 ps (8 expected)
 *   lost_r_cC        strobes that ck_r did not give after the static preamble (8 - edges_r)
 *   energy_fj_cC     dqs_path supply energy over one strobe period (125 ps, two bits) while toggling
+*   lead_f_ps_cC     delay_r - delay_f: how much earlier ck_f rises against its own pad crossing
+*                    than ck_r against its own (one delay code on all four rails keeps it)
+*   period_r_even_ps_cC, period_r_odd_ps_cC   two successive ck_r periods: the even one starts at
+*                    the ck_r edge made by a rising a_o (the a rail's rising edge, ab's falling one),
+*                    the odd one at the next (a_o falling); their difference is the a / ab rails'
+*                    mismatch (the pad's periods are 125 ps each)
+*   period_f_even_ps_cC, period_f_odd_ps_cC   the same for ck_f on b_o (the b / bb rails)
+*   setup_a_ps_cC, hold_a_ps_cC   phase a's slave (dqs_div, xda): its data mk changes once between
+*                    the slave's closing (ckd falling) and its next opening (ckd rising); hold = the
+*                    change less the closing, setup = the opening less the change (50 % crossings),
+*                    the smaller of two cycles (mk rising and falling)
+*   setup_b_ps_cC, hold_b_ps_cC   the same for phase b's slave (dqs_lat, xlb)
+*   cq_a_ps_cC, cq_b_ps_cC   r0 rising to a0's change, f0 rising to b0's change: the two phases'
+*                    clock-to-q (mean of the two cycles)
 * Summary: range_ps = delay_r(63) - delay_r(0); input_pp_mv, the pad pair's swing while toggling (code 0).
 * (included before this text by benches/dqs_path_tb.py: the header, the cells, their mismatched copies, the
 * copy of spice/dqs_path.sp that calls them, spice/rx_demux.sp)

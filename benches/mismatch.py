@@ -24,6 +24,12 @@ Each draw is one normal sample of that sigma from a numpy Generator seeded from
 the two names), so the same three give the same draw in any run, in any order and on any machine,
 and two instances of a cell in one deck get independent draws.
 
+MATCHED lists the matched devices of the slicer, the ZQ comparator and every leaf of the DQS path
+(dqs_rx, dqs_div, dqs_lat, dly_cell, dqs_xc, strobe_xor); ``dqs_path_entries`` names every leaf call of
+spice/dqs_path.sp as a mismatched instance, and ``copies`` and ``level_with_copies`` give the copies and
+the level that calls them (the lane's deck and the dqs_path bench use the same entries and seed, so
+the two carry the same draws).
+
 It raises ValueError when the cell is not in the text (or defined twice), when a listed device is
 missing from it, when a device line has no kit model, when MATCHED has no list for the cell, or on a
 tag that is not a plain name.
@@ -158,10 +164,10 @@ MATCHED["dqs_xc"] = _roles({
     "NMbap": "inverter b -> a, PMOS", "NMban": "inverter b -> a, NMOS",
 }, "the same device of the pair's other inverter")
 MATCHED["strobe_xor"] = _roles({
-    "NMn1": "pull-down a, NMOS", "NMn2": "pull-down bb (in series with a)",
-    "NMn3": "pull-down ab, NMOS", "NMn4": "pull-down b (in series with ab)",
-    "NMp1": "pull-up a, PMOS", "NMp2": "pull-up b (in series with a)",
-    "NMp3": "pull-up ab, PMOS", "NMp4": "pull-up bb (in series with ab)",
+    "NMn1": "pull-down on a, NMOS", "NMn2": "pull-down on bb, NMOS (in series with a's)",
+    "NMn3": "pull-down on ab, NMOS", "NMn4": "pull-down on b, NMOS (in series with ab's)",
+    "NMp1": "pull-up on a, PMOS", "NMp2": "pull-up on b, PMOS (in series with a's)",
+    "NMp3": "pull-up on ab, PMOS", "NMp4": "pull-up on bb, PMOS (in series with ab's)",
     "NMyp": "output inverter x -> y, PMOS", "NMyn": "output inverter x -> y, NMOS",
 }, "the same device of the other strobe's gate")
 

@@ -6,7 +6,7 @@ margin plot (eye height against wire load at the three corners, transistors and 
 
 SIGNOFF_DIR is a `signoff run` folder (build/signoff/bytepodslice: spec/BENCH/RUN/command.log, RUN =
 CORNER or CORNER_wire_ff_0.3); DQS_DIR a `signoff sim ... dqs_path --corner tt,ss,ff --at
-wire_ff=0.15,0.3` folder (spec/dqs_path/RUN/run.log). Every figure is read from a `name = value` line
+wire_ff=0.15,0.3` folder (spec/dqs_path/RUN/command.log, the command bench's output). Every figure is read from a `name = value` line
 of its run's log; a run or a figure that is missing (a failed measure prints no number) stops the script.
 Prints the table (markdown) on standard output and writes the plot.
 """
@@ -47,9 +47,9 @@ def collect(signoff_dir, dqs_dir):
             sl_log = sd / "spec" / "slicer" / r / "command.log"
             # a `signoff sim --at wire_ff=0.15,0.3` folder names the nominal run CORNER_wire_ff_0.15
             names = [r] if r != c else [f"{c}_wire_ff_0.15", c]
-            found = [dd / "spec" / "dqs_path" / n / "run.log" for n in names
-                     if (dd / "spec" / "dqs_path" / n / "run.log").exists()]
-            dq_log = found[0] if found else dd / "spec" / "dqs_path" / names[-1] / "run.log"
+            found = [dd / "spec" / "dqs_path" / n / "command.log" for n in names
+                     if (dd / "spec" / "dqs_path" / n / "command.log").exists()]
+            dq_log = found[0] if found else dd / "spec" / "dqs_path" / names[-1] / "command.log"
             lane, sl, dq = figures(lane_log), figures(sl_log), figures(dq_log)
             tx_log = sd / "spec" / "tx" / r / "command.log"
             tx = figures(tx_log) if tx_log.exists() else None

@@ -21,7 +21,7 @@ def _tree(tmp, skip=None, bad=None, sim_names=False):
                     "energy_pj_bit": 0.8 + 0.01 * j, "errors": j, "bits": 256}
             files = {("lane", "command.log"): lane,
                      ("slicer", "command.log"): {"raw_sigma_mv": 20 + k, "offset_mv": 4 + j},
-                     ("dqs_path", "run.log"): {"delay_r_ps_c0": 150 + 50 * k + 20 * j}}
+                     ("dqs_path", "command.log"): {"delay_r_ps_c0": 150 + 50 * k + 20 * j}}
             if c == "ss":
                 files[("tx", "command.log")] = {"latency_ps": 75 + 10 * j}
             for (bench, name), figs in files.items():

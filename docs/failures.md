@@ -637,3 +637,18 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   des8to16 registers its sixteen comparisons with TRAIN and decides on them one clk2 edge later (the
   same shift index; the data path and its latency are unchanged: the logic bench reads 4 word clocks
   as before).
+
+## DQS path: matched phases (cells/dqs_lat.sch, spice/dqs_path.sp)
+- Symptom: ck_f rose 3.3 to 7.3 ps earlier against its own pad crossing than ck_r against its own
+  (delay_f against delay_r in the dqs_path bench at tt, ss and ff, both loads, on a clean clone of
+  f4bd5a6), so the falling-edge strobe sat 57 to 61 ps after the rising one, not 62.5. Cause: a drive
+  asymmetry between the two half-rate phases' slaves. dqs_lat was dqs_div's slave alone, its
+  transmission gates fed straight from dqs_div's nfin=4 outputs (each with a delay rail's load behind
+  it), where dqs_div's own slave is fed by its nfin=2 master inverters mk / mbk; and its clock pair
+  drove half of dqs_div's gates (no master). At ss with doubled wire loads r0 to a0 took 43.4 ps,
+  f0 to b0 38.3 ps. Fix: dqs_lat copies dqs_div device for device along the slave's path: nfin=2
+  input inverters d -> mk, db -> mbk feed its slave, each loaded with a weak keeper gate into a
+  replica master node as in dqs_div; a replica of dqs_div's master (its gates, keepers and inverters,
+  carrying no signal the latch uses) puts dqs_div's load on the clock pair and on each output; one
+  nfin=2 inverter on each output is the load that dqs_lat's input inverters put on dqs_div's. The
+  latch now takes a / ab on d / db (q = d).
