@@ -58,28 +58,47 @@
 * with the corner by more than a UI. The RX deserializer's word alignment absorbs whole UIs (the
 * rising- and falling-edge slicers swap roles on a one-UI shift), so a range of one UI at every corner,
 * in even steps, lets training put the strobe anywhere in the bit.
-* One code for all four rails: ck_r and ck_f keep their one-UI spacing at every code to within the
-* rails' mismatch. A code a rail pair for the two least bits (to train ck_r and ck_f apart) is not built.
+* One code for all four rails: the two phases' paths are matched device for device (dqs_lat's text),
+* so without mismatch ck_r and ck_f keep their one-UI spacing at every code to within 0.3 ps (ck_f's
+* lead, below); a second code for each phase's two least bits would be trained on the model, whose
+* block runs carry no mismatch, and would find nothing to take out there.
 * Loads: the nets made here between cells are cell outputs that carry their own wire load inside the
 * cell (dqs_rx, dqs_div, dqs_lat, dly_cell, strobe_xor: each cell's text), so this level adds none on them. The
 * strobes ck_r and ck_f run from the two XOR gates to the DQ bit's slicers and demux: a route of about
 * 10 um each, at 0.2 fF/um as the cursor routes of spice/tx_drv.sp, scaled with wire_ff; strobe_xor's
 * own wire load stands for the first 0.75 um of it, and cck_r / cck_f carry the rest.
-* Simulated (pre-layout; `signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at
-* wire_ff=0.15,0.3` on a clean clone of f4bd5a6), pad crossing to ck_r rising at code 0 / 32 / 63, the
-* range 0 -> 63, ck_r's high time, strobes of the burst of 8 after the static preamble, energy a strobe
-* period at code 0 / 63:
-*   tt        169.7 / 230.7 / 297.9 ps, 128.2 ps, 60.1 to 60.5 ps, 8 of 8, 36.8 / 65.4 fJ
-*   tt 0.30   201.0 / 272.5 / 351.9 ps, 150.9 ps, 60.0 to 60.4 ps, 8 of 8, 43.5 / 77.5 fJ
-*   ss        239.0 / 338.4 / 449.0 ps, 210.0 ps, 59.1 to 59.8 ps, 8 of 8 (code 63: 7, the first lost)
-*   ss 0.30   293.4 / 411.2 / 543.6 ps, 250.2 ps, 56.7 to 58.4 ps, 7 of 8 at every code (the first lost in dqs_rx)
-*   ff        124.1 / 162.3 / 203.7 ps, 79.6 ps (>= 1 UI), 60.6 to 60.9 ps, 8 of 8, 44.9 / 73.9 fJ
-*   ff 0.30   141.2 / 184.9 / 233.1 ps, 91.9 ps, 60.7 to 61.0 ps, 8 of 8, 50.9 / 84.5 fJ
-* ck_f rises 3.3 to 7.3 ps earlier against its own pad crossing than ck_r does (delay_f), so ck_f's
-* rising edge comes 57 to 61 ps after ck_r's, not 62.5: the latch's path is a few ps faster than the
-* divider's; a code a rail pair would train it out (not built). The first strobe after the static
-* preamble is as narrow as the pad's first pulse (19 to 34 ps at ck_r at the nominal load; at ss with
-* doubled wire loads dqs_rx does not pass it: docs/failures.md).
+* Simulated (pre-layout, with the byte's fixed-seed mismatch on every leaf, 12 mV sigma on every
+* FinFET, the lane's draws; `signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W`
+* for each corner and load on clean clones of d661de1), pad crossing to ck_r rising at code 0 / 32 / 63,
+* the range 0 -> 63, ck_r's high time, strobes of the burst of 8 on ck_r after the static preamble,
+* energy a strobe period at code 0 / 63:
+*   tt        169.6 / 229.0 / 297.0 ps, 127.4 ps, 65.6 to 68.1 ps, 8 of 8, 37.6 / 64.1 fJ
+*   tt 0.30   201.0 / 270.5 / 351.0 ps, 150.0 ps, 65.5 to 68.5 ps, 8 of 8, 44.7 / 76.2 fJ
+*   ss        239.2 / 335.9 / 447.7 ps, 208.5 ps, 65.8 to 69.9 ps, 8 of 8 (code 63: ck_f 7, the first lost)
+*   ss 0.30   293.4 / 407.8 / 541.8 ps, 248.4 ps, 65.0 to 70.6 ps, 8 of 8 (code 63: 7, the first lost)
+*   ff        123.8 / 160.9 / 202.9 ps, 79.1 ps (>= 1 UI), 65.5 to 67.0 ps, 8 of 8, 45.7 / 73.8 fJ
+*   ff 0.30   140.9 / 183.5 / 232.2 ps, 91.4 ps (>= 1 UI), 65.5 to 67.2 ps, 8 of 8, 52.0 / 84.0 fJ
+* ck_f's lead (delay_r - delay_f: how much earlier ck_f rises against its own pad crossing than ck_r
+* against its own) at code 0 / 32 / 63, with the byte's draws: tt -0.3 / -2.4 / -1.2 ps, tt 0.30 -0.1 /
+* -2.6 / -0.9, ss 0.7 / -2.8 / -0.8, ss 0.30 1.8 / -3.1 / 0.3, ff -0.9 / -2.1 / -1.4, ff 0.30 -0.8 / -2.2
+* / -1.3. Without mismatch (scratch copies of the tt and ss 0.30 runs with every draw zero) -0.1 ps at tt and
+* -0.3 / -0.3 / -0.2 ps at ss 0.30, the two phases' clock-to-q 25.3 / 25.5 ps (tt) and 44.1 / 44.4 ps
+* (ss 0.30), and every strobe period 124.7 to 125.1 ps. Before the match (dqs_lat as dqs_div's slave
+* alone, f4bd5a6) the lead was 3.3 to 7.3 ps. A delay code is 1.26 ps at ff, 2.0 at tt, 3.9 at ss
+* 0.30 (the range over 63).
+* The mismatch spread: with the byte's draws the even and odd ck_r periods (one starting at the edge
+* made by a rising a rail, the next at the one made by a falling a rail: the a rails against the ab
+* rails) are 118.1 / 131.6 ps at ss 0.30 and 120.8 / 128.8 ps at tt 0.30 at code 63 (124.0 / 125.2 and
+* 124.5 / 125.2 at code 0); ck_f's (b against bb) 129.0 / 120.6 ps at ss 0.30 at code 63. They grow
+* with the code, as the rails' delay does, and are set by the seed: a code trained on the model, one
+* per rail pair or one for all, cannot see them.
+* Both phases' slaves (setup and hold of the slave's data mk against its clock's 50 % crossings): phase a
+* (dqs_div) setup 38.6 ps and hold 8.0 ps at ss 0.30, 52.8 / 2.2 ps at ff (the divider's own race: its
+* master opens one inverter before its slave closes; the smallest hold of the six runs); phase b
+* (dqs_lat) setup 34.2 / 51.8 ps and hold 21.0 / 8.7 ps (ss 0.30 / ff). The first strobe after the
+* static preamble is as narrow as the pad's first pulse (16 to 39 ps at ck_r where it passes); at ss
+* with doubled wire loads dqs_rx loses it at every code without mismatch (docs/failures.md;
+* docs/attempts/dqs_first_strobe.md).
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
 * the two half-rate phases

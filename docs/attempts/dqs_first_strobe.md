@@ -17,3 +17,20 @@ runs). Best figure: 7 of 8 at every code, the seven after the first passing. The
 from the start of the run and lose none. What is left is the pulse itself: a line that starts from its
 DC level gives a first crossing pair narrower than any stage here passes at ss with doubled loads; a
 burst needs a toggling preamble of at least one strobe period there.
+
+## After the matched phases and with the byte's mismatch (not an attempt at this row)
+
+The latch was made a copy of the divider's slave path and every leaf of the path now carries the
+byte's fixed-seed mismatch in the bench (spice/dqs_path.sp). `signoff sim signoff/bytepodslice.toml
+dqs_path --corner ss --at wire_ff=0.3` and `--at wire_ff=0.15` on a clean clone of d661de1:
+
+| run | strobes of 8 on ck_r (codes 0 / 32 / 63) | on ck_f | first ck_r pulse's high time |
+|---|---|---|---|
+| ss, 0.30 fF, the byte's draws | 8 / 8 / 7 | 8 / 8 / 7 | 32.4 / 30.8 ps (code 63: the second strobe's) |
+| ss, 0.30 fF, every draw zero (a scratch copy of that run) | 7 / 7 / 7 | 7 / 7 / 7 | the second strobe's |
+| ss, 0.15 fF, the byte's draws | 8 / 8 / 8 | 8 / 8 / 7 | 29.5 / 28.8 / 16.3 ps |
+
+So the pass at codes 0 and 32 with doubled loads comes with the byte's draws (which of the path's
+offsets lets the pulse through was not looked into), not with the cells as drawn: without mismatch the
+first strobe is still lost at every code, as in attempt 1. Best figure as before: 7 of 8 at every code
+without mismatch.
