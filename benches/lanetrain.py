@@ -33,7 +33,8 @@ no results and write no cache):
    the same plant) are the lane's codes, at every wire load (the block runs are made at the run's own).
 
 The deck then uses the trained codes (lane.TRAINED) and the mismatched copies of MISMATCHED (the
-two slicers: `copies`, `level_with_copies`).
+two slicers and every leaf of the DQS path: `copies`, `level_with_copies`). The DQS path's draws are
+the dqs_path bench's (benches/dqs_path_tb.py: the same entries, seed and tags).
 """
 import pathlib
 import sys
