@@ -652,3 +652,7 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   carrying no signal the latch uses) puts dqs_div's load on the clock pair and on each output; one
   nfin=2 inverter on each output is the load that dqs_lat's input inverters put on dqs_div's. The
   latch now takes a / ab on d / db (q = d).
+  After the fix, without mismatch, ck_f's lead reads -0.1 ps at tt and -0.3 ps at ss with doubled wire
+  loads, and the two phases' clock-to-q 44.1 and 44.4 ps there (scratch copies, every draw zero, of the
+  dqs_path bench's runs on a clean clone of d661de1); with the byte's draws -3.1 to 1.8 ps
+  (spice/dqs_path.sp).
