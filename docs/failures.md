@@ -690,3 +690,22 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   -91 ps before repair. rx_word written as rotations of b and w0 (a barrel of 2:1 levels) read worse
   (-317 ps, from the held shift's fanout of 61) and was not kept. Left open: abc's target for the 2 GHz
   logic (the flow's ABC_CLOCK_PERIOD_IN_PS) or a repair that restructures.
+
+## DQS path: matched phases (cells/dqs_lat.sch, spice/dqs_path.sp)
+- Symptom: ck_f rose 3.3 to 7.3 ps earlier against its own pad crossing than ck_r against its own
+  (delay_f against delay_r in the dqs_path bench at tt, ss and ff, both loads, on a clean clone of
+  f4bd5a6), so the falling-edge strobe sat 57 to 61 ps after the rising one, not 62.5. Cause: a drive
+  asymmetry between the two half-rate phases' slaves. dqs_lat was dqs_div's slave alone, its
+  transmission gates fed straight from dqs_div's nfin=4 outputs (each with a delay rail's load behind
+  it), where dqs_div's own slave is fed by its nfin=2 master inverters mk / mbk; and its clock pair
+  drove half of dqs_div's gates (no master). At ss with doubled wire loads r0 to a0 took 43.4 ps,
+  f0 to b0 38.3 ps. Fix: dqs_lat copies dqs_div device for device along the slave's path: nfin=2
+  input inverters d -> mk, db -> mbk feed its slave, each loaded with a weak keeper gate into a
+  replica master node as in dqs_div; a replica of dqs_div's master (its gates, keepers and inverters,
+  carrying no signal the latch uses) puts dqs_div's load on the clock pair and on each output; one
+  nfin=2 inverter on each output is the load that dqs_lat's input inverters put on dqs_div's. The
+  latch now takes a / ab on d / db (q = d).
+  After the fix, without mismatch, ck_f's lead reads -0.1 ps at tt and -0.3 ps at ss with doubled wire
+  loads, and the two phases' clock-to-q 44.1 and 44.4 ps there (scratch copies, every draw zero, of the
+  dqs_path bench's runs on a clean clone of d661de1); with the byte's draws -3.1 to 1.8 ps
+  (spice/dqs_path.sp).
