@@ -100,7 +100,7 @@ from the limits), and, from its own block runs,
 
 It exits non-zero when ngspice fails, the run ends early, or a waveform it needs is missing.
 
-The deck is the slice as drawn with three exact reductions of its cost (README, "What a lane
+The deck is the slice as drawn with three exact reductions of its cost (docs/history.md, "What a lane
 costs"): instances that are identical and in parallel once the static code nets are tied are
 one instance with m (benches/lanemerge.py, on copies of the levels in the run's deck; the
 product's netlists are not changed); the bench's sources are B sources without breakpoints; and
@@ -554,7 +554,7 @@ def reduce_top(top_text, definitions_text, probes, static, stim_text=""):
 
 
 # The solver's largest step: 1.25 ps. Against the deck as drawn at 1 ps with PWL and PULSE sources,
-# on the same 320 bits (README, "What a lane costs"), the reduced deck moved the eye at ss by
+# on the same 320 bits (docs/history.md, "What a lane costs"), the reduced deck moved the eye at ss by
 # +0.15 mV at 1 ps, +1.22 mV at 1.25 ps and +2.84 mV at 1.5 ps (the ss strobe sits on the eye's
 # flank, where the eye grows 6.6 mV a ps), and the ff strobe (ck_r) by 1.58 ps at 1.5 ps: 1.25 ps
 # is the longest step tried that keeps the eye within 2 mV and the crossings within 1.5 ps.

@@ -110,7 +110,7 @@ import xtalk  # noqa: E402
 
 UI = se.UI
 # Bounds of the checks. The FFT's source and termination are the nominal 40 and 60 ohm, while the
-# corner's driver and ODT run on the codes trained at the corner (within 10 % of them, README) and
+# corner's driver and ODT run on the codes trained at the corner (within 10 % of them, docs/history.md, the model section) and
 # are FinFET legs, not resistors, and the driver's edge is a trapezoid there: 0.08 of the swing
 # admits that and fails a pulse a UI off (each pulse is read as a share of its own DC swing, so
 # the check is of shape and time; a dm step that does not rise is refused outright).

@@ -66,7 +66,7 @@ sgnb inverter nfin=4: it drives the side-1 switch gates (31 fins) and clamps.
 Mismatch: instance parameters dv_* (volts) set delvtrand of the matched devices M1..M10 (bench use);
 the slicer bench draws its own on a renamed copy (benches/mismatch.py lists the matched devices:
 M1..M10 and the trim units of both sides). Over its 20 seeds (signoff sim signoff/bytepodslice.toml
-slicer, the README names the commit): raw sigma 20.3 mV at tt and 20.5 mV at ss, worst offset after
+slicer, docs/history.md, the slicer section, names the commit): raw sigma 20.3 mV at tt and 20.5 mV at ss, worst offset after
 the logic trim search 3.8 mV at tt and 5.2 mV at ss. Polarity: a positive code moves the offset down.
 Wire load on every internal net and on q, qb.} -400 -400 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}

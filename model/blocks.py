@@ -116,7 +116,7 @@ EDGE = lane.EDGE
 # solver stride over the quiet time between events at a quarter of the cost, moved the tt long
 # channel's edge responses by up to 13.5 mV and the neighbours' coupling pulses by up to 9.9 mV (of
 # about 26), and the model's eye at the tt lane's pattern and strobes from 73.4 to 46.4 mV
-# (scratch runs of this data run at both steps against one tt lane run, README).
+# (scratch runs of this data run at both steps against one tt lane run, docs/history.md, the model section).
 TMAX_DATA = 1.25e-12
 # Timing run: the tree flushes in about two words and the DQS path's first strobes come about
 # 1.4 ns after t = 0 (long channel 1.04 ns); the delay codes follow in rising order, each held for
