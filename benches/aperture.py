@@ -11,13 +11,41 @@ through that level at opposite ends of their ramps), so it cancels from the mean
 A = A_MV: 40 mV, about half the long channel's eye, the size of the input that the lane's slicer
 decides on.
 
-Circuit, as the slicer bench has it (benches/slicer_bench.py fixture_lines, slicer_lines and
-slicer_ics, called here): two sa_slicers without mismatch at trim code 0, one for each step
-direction, each with inp from its source through 40 ohm with the 200 fF pad, inn from the Vref DAC's
-Thevenin stand-in, its clock from the shared pulse source (10 ps edges) through 100 ohm and a
-dly_cell of its own, q loaded by the two rx_demux latch inputs, trims tied by kit tie cells of its
-own (started at their rails) and the wire load on every net.
-Each input source holds its old level and steps to the new one with a T_EDGE_S linear ramp.
+The probe is the lane's at both of the slicer's inputs: the step at the long channel's slope, and the
+clock edge as the DQS path delivers the strobe. Why: the instant that a step reads depends on the
+step (with the former fixture at ss with every wire load doubled: 3.15 / 4.78 / 5.57 / 6.15 ps for
+10 / 20 / 40 / 80 mV on a 10 ps ramp, 4.68 ps for 40 mV on a 40 ps ramp) and on the clock's edge at
+the slicer's pin, where the StrongARM's tail turns on and its input pair integrates (the former
+fixture's clock, one dly_cell from a pulse source, rose 20-80 % in 16.5 ps there, the lane's strobe
+in about 20 ps). So the step passes through vcm at the slope at which the lane's received data
+does, and the clock rises as the lane's strobe does, through the same cells into the same load.
+Not chosen: the slicer's decisions on the lane's own waveform, which would need the model's block
+runs (made after the training that measures this delay, on the codes it trains) and a reading that
+parts the decision instant from the slicer's offset and the pattern's ISI.
+
+The step's ramp (`channel_ramp`): the time that the long channel's received edge takes from the
+middle of its swing less A to the middle plus A (model/channel.py's design of chan_long, driven by a
+step of vdd behind RS_OHM with a DRIVER_EDGE_S linear edge into RT_OHM: the far end's edge at the
+pad, by FFT of the channel's S21, the check that the model bench makes against the transistors'
+pulse), at the corner's supply (the channel is not scaled by corner; vdd scales the swing and so the
+slope). The slicer's input source ramps linearly from -A to +A in that time: through the 40 ohm
+and 200 fF pad (an 8 ps RC, shorter than the ramp) its slope at the pin is the channel's at vcm.
+
+The clock (`clock_sources`, `clock_lines`): each slicer's clock is ck_r as dqs_path and rx_demux
+have it: four phase sources (a, ab, b, bb; 10 ps edges through 100 ohm, a toggling every 125 ps
+from T_A_S, b 62.5 ps later), four rails of the last three cells of dqs_path's rails (dly_cell w=8
+c=8 k=2, w=2 c=1.4, w=1 c=0.5 at code 0) with a dqs_xc after each cell, strobe_xor (ck_r = a XOR
+b) and its twin for ck_f held by a dqs_xc, each strobe with the rest of its 10 um route, ck_r
+loaded by rx_demux's div2, strobe_inv and latch clock pin besides the slicer, ck_f by the falling
+slicer (inputs held apart) and rx_demux's strobe_inv and two latch clock pins. Edge 3, the edge
+under test, is an a rising edge with b low, as edge 1 is.
+
+Circuit at the data side, as the slicer bench has it (benches/slicer_bench.py slicer_lines and
+slicer_ics, called here without their clock path): two sa_slicers without mismatch at trim code 0,
+one for each step direction, each with inp from its source through 40 ohm with the 200 fF pad, inn
+from the Vref DAC's Thevenin stand-in, q loaded by the two rx_demux latch inputs, trims tied by kit
+tie cells of its own (started at their rails) and the wire load on every net.
+Each input source holds its old level and steps to the new one on that ramp.
 
 Method: one ngspice run of one thread (alterparam, reset, tran in its .control block). The slicer
 decides at its clock's rising edges 1 (from the initial state), 2 (old level: the old decision) and
@@ -49,36 +77,50 @@ is missing, doubled, out of order, garbled or disagrees with the replay (its ste
 decisions and retries, the bracket ngspice ends with); the step's pin crossing does not follow its
 source by 0 to 20 ps; or a bracket reaches an end of its window (the flip may lie outside).
 
-Measured with this module (measure() on the header and netlist that signoff writes for the slicer
-bench, the module's constants changed one at a time): the aperture depends on the step's size A (at
-ss with every wire load doubled, the mean is 5.57 ps for A = 40 mV, 6.15 ps for 80 mV, and 3.15 ps
-for 10 mV in a run whose retries were 0.02 ps apart, its brackets up to 0.26 ps wide), on the step's
-ramp by about 1 ps (4.68 ps with a 40 ps ramp instead of 10 ps) and hardly on the clock source's
-edge (a 35 ps source edge instead of 10 ps: within 0.03 ps, the dly_cell sets the edge at the
-slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt: within 0.01 ps).
+The former fixture's figures above came from measure() on the header and netlist that signoff
+wrote for the slicer bench, the module's constants changed one at a time; with it the aperture
+hardly depended on the clock source's edge (35 ps instead of 10 ps: within 0.03 ps, the dly_cell
+set the edge at the slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt: within
+0.01 ps).
 
 Interface: measure(run_dir, header, netlist, vdd) -> dict with aperture_s, aperture_rise_s,
-aperture_fall_s, resolution_s, cpu_s (the ngspice run's own CPU seconds), and per edge (`read`) its
+aperture_fall_s, resolution_s, ramp_s (the step's ramp), ck_2080_s (the clock's 20-80 % time at the
+slicer, the larger of the two), cpu_s (the ngspice run's own CPU seconds), and per edge (`read`) its
 final bracket and runs.
 """
 import math
 import pathlib
 import sys
 
+import numpy as np
+
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
 import ngbatch  # noqa: E402
 import slicer_bench  # noqa: E402
 
 A_MV = 40.0
-T_EDGE_S = 10e-12      # the step source's linear ramp, 0 to 100 %
+# The step's ramp is the long channel's own (`channel_ramp`): the time that channel's received edge
+# takes from the middle of its swing less A to the middle plus A, at the corner's supply
+CHANNEL = "chan_long"
+RS_OHM = 40.0           # the driver's trained source resistance
+RT_OHM = 60.0           # the receiver's ODT
+DRIVER_EDGE_S = 20e-12  # the driver's edge into the channel, 0 to 100 % (the pad's 20-80 % of 10 ps
+#                         and more); 15 or 25 ps gave ramps 0.13 % longer and 0.14 % shorter at ss
+RAMP_DT_S = 0.25e-12    # the channel response's grid
+# The strobe: each slicer's clock is a copy of the end of dqs_path (`clock_lines`) from four phase
+# sources (10 ps edges through 100 ohm): a and its complement toggle every T_PHASE_S from T_A_S, b
+# and its complement T_PHASE_S / 2 later
+T_A_S = 30e-12
+T_PHASE_S = 125e-12
 WIN_PS = (-40.0, 60.0)  # the bisection's window: the step's source 50 % point after the clock's edge 3
 N_IT = 9               # 100 ps / 2^9 = 0.195 ps
 N_RETRY = 3            # runs that did not regenerate, each tried again NUDGE_PS later, at most
 NUDGE_PS = 0.015
 T_READ_S = 100e-12     # q and qb are read this long after the clock's edge 3 (the next edge is at 125 ps)
 REGEN_FRAC = 0.5       # a regenerated decision: q and qb on opposite sides of vdd/2, this many vdd apart
-T_STOP0_S = 480e-12    # the first transient: three clock edges at the slowest corner and the read after edge 3
+T_STOP0_S = 640e-12    # the first transient: three clock edges at the slowest corner and the read after edge 3
 MAX_STEP_S = 2e-12
 PER_PS = 125.0
 EDGES = ("rise", "fall")   # instance k = 0 steps up, k = 1 steps down
@@ -116,23 +158,156 @@ def bisect(decide, lo, hi, n, n_retry=N_RETRY, nudge=NUDGE_PS):
     return lo, hi, tried
 
 
-def deck(header, netlist, vdd):
-    """The deck text of the measurement (module text)."""
+def ramp_time(t, v, final, a):
+    """The time a rising step v(t) (from 0 to `final`) takes from final/2 - a to final/2 + a: the
+    first crossing of the upper level less the last crossing of the lower level before it (s).
+    Needs a finite, uniform, increasing time grid; raises ValueError when the step does not rise
+    (final <= 0, or it ends below final/2 + a), when a is not inside (0, final/2), or when the
+    step does not start below final/2 - a."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise ValueError("ramp_time: t and v must be 1-D arrays of one length, at least 3 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and math.isfinite(final) and math.isfinite(a)):
+        raise ValueError("ramp_time: a value is not finite")
+    d = np.diff(t)
+    if np.any(d <= 0) or np.max(np.abs(d - d[0])) > 1e-6 * d[0]:
+        raise ValueError("ramp_time: needs a uniform, increasing time grid")
+    if not final > 0:
+        raise ValueError(f"ramp_time: the step must rise (final {final!r})")
+    if not 0 < a < final / 2:
+        raise ValueError(f"ramp_time: a = {a!r} is not inside (0, final/2 = {final / 2!r})")
+    lo, hi = final / 2 - a, final / 2 + a
+    if not v[0] < lo:
+        raise ValueError(f"ramp_time: the step starts at {v[0]!r}, not below {lo!r}")
+    up = np.flatnonzero((v[:-1] < hi) & (v[1:] >= hi))
+    if up.size == 0:
+        raise ValueError(f"ramp_time: the step never reaches {hi!r}")
+    i = int(up[0])
+    t_hi = t[i] + (hi - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+    dn = np.flatnonzero((v[:i + 1] < lo) & (v[1:i + 2] >= lo))
+    j = int(dn[-1])
+    t_lo = t[j] + (lo - v[j]) / (v[j + 1] - v[j]) * (t[j + 1] - t[j])
+    return float(t_hi - t_lo)
+
+
+def channel_ramp(vdd, a=A_MV * 1e-3, edge=DRIVER_EDGE_S):
+    """The step's ramp (s): `ramp_time` on the long channel's received edge at the corner's supply,
+    from its middle less a to its middle plus a. The edge is the far end's response to a step of
+    vdd (the driver's swing: pull-up and ODT both to VDDQ = vdd, pull-down to vss) behind RS_OHM
+    into RT_OHM, with a linear edge of `edge` (model/channel.py pulse_response: a 6 ns pulse, of
+    which the rising half is read; its final value is dc_gain times vdd). The channel is not scaled
+    by the corner (the specification's corners); vdd moves the swing and so the slope."""
+    import channel
+    ch = channel.design_channels()[CHANNEL]
+    t, v = channel.pulse_response(ch, 6e-9, RS_OHM, RT_OHM, edge=edge, t0=3e-9, dt=RAMP_DT_S)
+    keep = t < 3.5e-9
+    final = channel.dc_gain(ch, RS_OHM, RT_OHM) * vdd
+    return ramp_time(t[keep], vdd * v[keep], final, a)
+
+
+PHASES = ("a", "ab", "b", "bb")
+#: the rail end as dqs_path has it: its last three cells at code 0 (their select on the tie low)
+RAIL_CELLS = ("w=8 c=8 k=2", "w=2 c=1.4 k=1", "w=1 c=0.5 k=1")
+
+
+def clock_sources():
+    """The four phase sources (module text), each through 100 ohm to its net p<phase> with its wire
+    load. a rises at T_A_S and toggles every T_PHASE_S; b toggles T_PHASE_S / 2 after each a
+    edge; ab and bb are their complements. So a XOR b rises at each a edge and falls at each b
+    edge: a strobe of period T_PHASE_S, high for T_PHASE_S / 2."""
+    per = 2 * T_PHASE_S
+    wid = T_PHASE_S - 10e-12
+    L = ["* the strobe's four phases: pulse sources (10 ps edges) through 100 ohm"]
+    for ph in PHASES:
+        delay = T_A_S + (T_PHASE_S / 2 if ph.startswith("b") else 0.0)
+        lv = "0 {vdd}" if len(ph) == 1 else "{vdd} 0"
+        L += [f"vp{ph} sp{ph} 0 pulse({lv} {delay:.6g} 10p 10p {wid:.6g} {per:.6g})",
+              f"rp{ph} sp{ph} p{ph} 100", f"cwp{ph} p{ph} 0 {{wire_ff*cap_scale*1f}}"]
+    return L
+
+
+def clock_lines(k):
+    """Slicer k's clock ck{k} as dqs_path delivers ck_r (spice/dqs_path.sp, spice/rx_demux.sp): from
+    the phase nets, four rails of RAIL_CELLS (dly_cell, select on lo{k}) with a dqs_xc cross-couple
+    after every cell between a / ab and b / bb; strobe_xor ck_r = a XOR b (a, ab on its top inputs)
+    and its twin ck_f = b XOR (not a) on ckf{k}, the two held together by a dqs_xc, each with the
+    rest of its 10 um route (the level's cck_r); ck{k} loaded as the lane loads ck_r besides its
+    slicer (rx_demux: the div2 xd4, the strobe_inv xir and the ckb pin of the latch xl0, its d on
+    lo{k}), ckf{k} as the lane loads ck_f (the falling slicer, its inputs held apart on hi{k} /
+    lo{k} and its trims on lo{k}; rx_demux: the strobe_inv xif, the ckb pin of xm0 and the ck pin
+    of xs0). The cells carry their own output wire loads (spice/dqs_path.sp); the other nets made
+    here carry theirs."""
+    L = [f"* slicer {k}'s strobe: the end of dqs_path and ck_r's and ck_f's loads"]
+    route = "{(10*0.2/0.15 - 1)*wire_ff*cap_scale*1f}"
+    n = len(RAIL_CELLS)
+    for ph in PHASES:
+        nodes = [f"p{ph}"] + [f"{ph}{k}_{i}" for i in range(1, n)] + [f"{ph}{k}_o"]
+        for i, par in enumerate(RAIL_CELLS):
+            L.append(f"x{ph}{k}_{i} {nodes[i]} {nodes[i + 1]} lo{k} vdd 0 dly_cell {par}")
+    for i in list(range(1, n)) + ["o"]:
+        L += [f"xxa{k}_{i} a{k}_{i} ab{k}_{i} vdd 0 dqs_xc", f"xxb{k}_{i} b{k}_{i} bb{k}_{i} vdd 0 dqs_xc"]
+    L += [f"xor_r{k} a{k}_o ab{k}_o b{k}_o bb{k}_o ck{k} vdd 0 strobe_xor",
+          f"xor_f{k} b{k}_o bb{k}_o ab{k}_o a{k}_o ckf{k} vdd 0 strobe_xor",
+          f"xxs{k} ck{k} ckf{k} vdd 0 dqs_xc",
+          f"cck{k} ck{k} 0 {route}", f"cckf{k} ckf{k} 0 {route}",
+          f"xd4_{k} ck{k} c4_{k} c4b_{k} vdd 0 div2",
+          f"xir{k} ck{k} ckrb{k} vdd 0 strobe_inv",
+          f"xl0_{k} lo{k} ckrb{k} ck{k} r0_{k} vdd 0 ser_latch",
+          f"xsf{k} hi{k} lo{k} ckf{k} lo{k} lo{k} lo{k} lo{k} lo{k} lo{k} qf{k} qbf{k} vdd 0 sa_slicer",
+          f"xif{k} ckf{k} ckfb{k} vdd 0 strobe_inv",
+          f"xm0_{k} lo{k} ckfb{k} ckf{k} fm{k} vdd 0 ser_latch",
+          f"xs0_{k} fm{k} ckf{k} ckfb{k} f0_{k} vdd 0 ser_latch"]
+    return L
+
+
+def clock_ics(k):
+    """Initial conditions of slicer k's strobe: the rails at their phases' first levels (a and b low,
+    ab and bb high), ck{k} low and ckf{k} high."""
+    n = len(RAIL_CELLS)
+    out = []
+    for ph in PHASES:
+        lv = "0" if len(ph) == 1 else "{vdd}"
+        out += [f"v({ph}{k}_{i})={lv}" for i in range(1, n)] + [f"v({ph}{k}_o)={lv}"]
+    return out + [f"v(ck{k})=0", f"v(ckf{k})={{vdd}}"]
+
+
+def slicer_fixture(k, source):
+    """slicer_bench.slicer_lines for slicer k without its clock path (the fixture's dly_cell xck{k}
+    from cks, and the wire load on ck{k} made there): here `clock_lines` drives ck{k}. Raises unless
+    each of those lines is found once."""
+    L = slicer_bench.slicer_lines(k, "sa_slicer", 0, source)
+    drop = [ln for ln in L if ln.startswith((f"xck{k} ", f"cw_ck{k} "))]
+    if len(drop) != 2:
+        raise ValueError(f"aperture: slicer_bench.slicer_lines gave {len(drop)} clock-path lines, two expected")
+    return [ln for ln in L if ln not in drop]
+
+
+def deck(header, netlist, vdd, t_edge=None):
+    """The deck text of the measurement (module text); t_edge: the step's ramp (s; default
+    `channel_ramp(vdd)`)."""
     vdd = float(vdd)
     if not 0.5 < vdd < 1.0:
         raise ValueError(f"aperture: vdd out of range: {vdd}")
+    t_edge = channel_ramp(vdd) if t_edge is None else float(t_edge)
+    if not 1e-12 <= t_edge <= 200e-12:
+        raise ValueError(f"aperture: the step's ramp {t_edge!r} s is outside 1 to 200 ps")
     a = A_MV * 1e-3
-    L = ["* sa_slicer aperture delay (written by benches/aperture.py)"]
-    L += slicer_bench.fixture_lines(header, netlist, "* no mismatch: the slicers are sa_slicer itself")
-    L += [".param " + " ".join(f"ts{k}=1e-9" for k in range(len(EDGES)))]
+    L = ["* sa_slicer aperture delay (written by benches/aperture.py)",
+         f'.include "{header}"', f'.include "{netlist}"', "* no mismatch: the slicers are sa_slicer itself",
+         f".param vcm={{vdd*{80 + slicer_bench.VREF_CODE}/160}}",
+         ".csparam vdd_c={vdd}", ".csparam vcm_c={vcm}", "vdd vdd 0 {vdd}"]
+    L += clock_sources()
+    L += [f"* the step's ramp: {t_edge * 1e12:.3f} ps (the long channel's from -A to +A)",
+          ".param " + " ".join(f"ts{k}=1e-9" for k in range(len(EDGES)))]
     ic = []
     for k, edge in enumerate(EDGES):
         v0, v1 = (-a, a) if edge == "rise" else (a, -a)
         L.append(f"* slicer {k}: the {edge} step, {v0 * 1e3:+.1f} to {v1 * 1e3:+.1f} mV")
-        L += slicer_bench.slicer_lines(
-            k, "sa_slicer", 0,
-            f"pwl(0 {{vcm+{v0:.6g}}} {{ts{k}}} {{vcm+{v0:.6g}}} {{ts{k}+{T_EDGE_S:.6g}}} {{vcm+{v1:.6g}}})")
-        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"] + slicer_bench.slicer_ics(k)
+        L += slicer_fixture(
+            k, f"pwl(0 {{vcm+{v0:.6g}}} {{ts{k}}} {{vcm+{v0:.6g}}} {{ts{k}+{t_edge:.6g}}} {{vcm+{v1:.6g}}})")
+        L += clock_lines(k)
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"] + slicer_bench.slicer_ics(k) + clock_ics(k)
     n = len(EDGES)
     tr = f"tran 1p {{stop}} 0 {MAX_STEP_S:.6g} uic"
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
@@ -174,7 +349,7 @@ def deck(header, netlist, vdd):
     for k in range(n):
         L += [f"if Pn[{k}] < {N_IT}",
               f"  let d = (Plo[{k}]+Phi[{k}])/2 + Pu[{k}]*{NUDGE_PS:.6g}",
-              f"  let tsv = Pt3[{k}] + d*1e-12 - {T_EDGE_S / 2:.6g}",
+              f"  let tsv = Pt3[{k}] + d*1e-12 - {t_edge / 2:.6g}",
               f"  alterparam ts{k} = $&tsv", "end"]
     L += ["reset", "let tsp = Ptstop[0]", tr.format(stop="$&tsp"), "let it = Pit[0]"]
     for k, edge in enumerate(EDGES):
@@ -365,7 +540,11 @@ def measure(run_dir, header, netlist, vdd):
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     sp = run_dir / "aperture.sp"
-    sp.write_text(deck(header, netlist, vdd))
+    try:
+        ramp = channel_ramp(float(vdd))
+    except ValueError as e:
+        raise ApertureError(f"the long channel's ramp: {e}") from None
+    sp.write_text(deck(header, netlist, vdd, ramp))
     # through the store of runs: the lanes and the model bench at a corner measure the same deck
     rc, text, cpu, _ = ngbatch.run_stored(run_dir, sp.name, "aperture.log",
                                           note=lambda m: print(f"aperture: {m}", flush=True))
@@ -378,6 +557,7 @@ def measure(run_dir, header, netlist, vdd):
     rise, fall = edges["rise"]["aperture_s"], edges["fall"]["aperture_s"]
     return {"aperture_s": 0.5 * (rise + fall), "aperture_rise_s": rise, "aperture_fall_s": fall,
             "resolution_s": max(e["hi_ps"] - e["lo_ps"] for e in edges.values()) * 1e-12,
+            "ramp_s": ramp, "ck_2080_s": max(e["ck_2080_s"] for e in edges.values()),
             "cpu_s": cpu, "edges": edges}
 
 
@@ -390,7 +570,7 @@ def main(argv):
         r = measure(argv[0], argv[1], argv[2], float(argv[3]))
     except ApertureError as e:
         sys.exit(f"aperture: {e}")
-    for k in ("aperture", "aperture_rise", "aperture_fall", "resolution"):
+    for k in ("aperture", "aperture_rise", "aperture_fall", "resolution", "ramp", "ck_2080"):
         print(f"{k}_ps = {r[k + '_s'] * 1e12:.4f}")
     for edge, e in r["edges"].items():
         print(f"{edge}: pin bracket {e['lo_ps']:.4f} .. {e['hi_ps']:.4f} ps, source {e['src_ps']:.4f} ps, "

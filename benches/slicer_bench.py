@@ -64,7 +64,8 @@ Prints (every figure of a run, or none: a failed measure, edge, window or search
     remeasured_runs, model_err_max_mv (worst |offset after trim - the seed table's|), cpu_s,
     aperture_ps, aperture_rise_ps, aperture_fall_ps: the slicer's decision instant after its clock's
     50 % crossing, the mean of a rising and a falling step's, and each (benches/aperture.py: a
-    slicer without mismatch at trim 0, set up as here; its own ngspice run, in $SIGNOFF_DIR/aperture).
+    slicer without mismatch at trim 0, its data side set up as here and its clock through a copy of the
+    DQS path's end; its own ngspice run, in $SIGNOFF_DIR/aperture).
 """
 import json
 import os

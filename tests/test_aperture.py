@@ -8,6 +8,7 @@ that run gave them)."""
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
 import aperture as ap
@@ -272,17 +273,26 @@ def test_a_garbled_or_missing_output_fails(mangle):
 
 # ---- the deck
 
-def test_deck_steps_each_slicer_its_own_way_on_the_slicer_bench_fixture():
-    d = ap.deck("h.sp", "n.sp", VDD)
+def test_deck_steps_each_slicer_its_own_way_at_the_given_ramp():
+    """The data side is the slicer bench's (slicer_lines) without its clock path; the step ramps over
+    the given time and is placed by half of it; an out-of-range vdd or ramp fails."""
+    d = ap.deck("h.sp", "n.sp", VDD, 30e-12)
     lines = d.splitlines()
-    for ln in sb.fixture_lines("h.sp", "n.sp", "* no mismatch: the slicers are sa_slicer itself"):
-        assert ln in lines
-    rise = sb.slicer_lines(0, "sa_slicer", 0, "pwl(0 {vcm+-0.04} {ts0} {vcm+-0.04} {ts0+1e-11} {vcm+0.04})")
-    fall = sb.slicer_lines(1, "sa_slicer", 0, "pwl(0 {vcm+0.04} {ts1} {vcm+0.04} {ts1+1e-11} {vcm+-0.04})")
+    assert '.include "h.sp"' in lines and '.include "n.sp"' in lines
+    rise = sb.slicer_lines(0, "sa_slicer", 0, "pwl(0 {vcm+-0.04} {ts0} {vcm+-0.04} {ts0+3e-11} {vcm+0.04})")
+    fall = sb.slicer_lines(1, "sa_slicer", 0, "pwl(0 {vcm+0.04} {ts1} {vcm+0.04} {ts1+3e-11} {vcm+-0.04})")
     for ln in rise + fall:
-        assert ln in lines
-    assert (".ic v(inn0)={vcm} v(inp0)={vcm+-0.04} v(hi0)={vdd} v(lo0)=0 "
-            "v(inn1)={vcm} v(inp1)={vcm+0.04} v(hi1)={vdd} v(lo1)=0") in lines
+        if ln.startswith(("xck", "cw_ck")):
+            assert ln not in lines              # the bench's clock path is not in this deck
+        else:
+            assert ln in lines
+    assert not any(ln.startswith(("vck ", "rck ", "xck")) for ln in lines)
+    ic = next(ln for ln in lines if ln.startswith(".ic "))
+    for part in ("v(inn0)={vcm} v(inp0)={vcm+-0.04} v(hi0)={vdd} v(lo0)=0",
+                 "v(inn1)={vcm} v(inp1)={vcm+0.04} v(hi1)={vdd} v(lo1)=0",
+                 "v(a0_o)=0", "v(ab0_o)={vdd}", "v(ck1)=0", "v(ckf1)={vdd}"):
+        assert part in ic
+    assert "  let tsv = Pt3[0] + d*1e-12 - 1.5e-11" in lines
     assert f"while Pit[0] < {ap.N_IT + ap.N_RETRY}" in lines
     assert sum(ln.startswith("if Pn[") for ln in lines) == 4       # each slicer stops at N_IT decisions
     assert "meas tran tin when v(inp0)=$&Pvm rise=1" in lines
@@ -290,4 +300,100 @@ def test_deck_steps_each_slicer_its_own_way_on_the_slicer_bench_fixture():
     assert "let Plo[1] = -40.000000" in lines and "let Phi[1] = 60.000000" in lines
     assert lines.count('echo "aperture_complete"') == 1
     with pytest.raises(ValueError):
-        ap.deck("h.sp", "n.sp", 1.8)
+        ap.deck("h.sp", "n.sp", 1.8, 30e-12)
+    for bad in (0.0, 0.5e-12, 300e-12):
+        with pytest.raises(ValueError, match="ramp"):
+            ap.deck("h.sp", "n.sp", VDD, bad)
+
+
+def test_deck_clocks_each_slicer_through_its_own_strobe_path():
+    """Each slicer's clock is strobe_xor's output of its own four rails, with ck_r's loads on it and a
+    ck_f twin held by a dqs_xc; the phases' sources give a 125 ps strobe with b half a period
+    after a."""
+    lines = ap.deck("h.sp", "n.sp", VDD, 30e-12).splitlines()
+    for k in range(2):
+        assert f"xor_r{k} a{k}_o ab{k}_o b{k}_o bb{k}_o ck{k} vdd 0 strobe_xor" in lines
+        assert f"xor_f{k} b{k}_o bb{k}_o ab{k}_o a{k}_o ckf{k} vdd 0 strobe_xor" in lines
+        assert f"xxs{k} ck{k} ckf{k} vdd 0 dqs_xc" in lines
+        on_ck = [ln.split()[0] for ln in lines if f" ck{k} " in f" {ln} " and not ln.startswith("*")]
+        # the strobe's driver, its cross-couple, its route, the slicer and rx_demux's ck_r pins
+        assert sorted(on_ck) == sorted([f"xor_r{k}", f"xxs{k}", f"cck{k}", f"xs{k}", f"xd4_{k}",
+                                        f"xir{k}", f"xl0_{k}"])
+        on_ckf = [ln.split()[0] for ln in lines if f" ckf{k} " in f" {ln} " and not ln.startswith("*")]
+        assert sorted(on_ckf) == sorted([f"xor_f{k}", f"xxs{k}", f"cckf{k}", f"xsf{k}", f"xif{k}",
+                                         f"xm0_{k}", f"xs0_{k}"])
+        for ph in ap.PHASES:
+            cells = [ln for ln in lines if ln.startswith(f"x{ph}{k}_") and ln.endswith(tuple(ap.RAIL_CELLS))]
+            assert len(cells) == len(ap.RAIL_CELLS) and cells[0].split()[1] == f"p{ph}"
+            assert all(ln.split()[3] == f"lo{k}" for ln in cells)     # code 0
+    src = {ln.split()[0]: ln for ln in lines if ln.startswith("vp")}
+    assert src["vpa"] == "vpa spa 0 pulse(0 {vdd} 3e-11 10p 10p 1.15e-10 2.5e-10)"
+    assert src["vpab"] == "vpab spab 0 pulse({vdd} 0 3e-11 10p 10p 1.15e-10 2.5e-10)"
+    assert src["vpb"] == "vpb spb 0 pulse(0 {vdd} 9.25e-11 10p 10p 1.15e-10 2.5e-10)"
+    assert src["vpbb"] == "vpbb spbb 0 pulse({vdd} 0 9.25e-11 10p 10p 1.15e-10 2.5e-10)"
+
+
+def test_slicer_fixture_fails_when_the_bench_lines_change(monkeypatch):
+    """The clock path is taken out of slicer_bench.slicer_lines by name: when those lines are not
+    found once each, the deck is not written."""
+    real = sb.slicer_lines
+    monkeypatch.setattr(sb, "slicer_lines", lambda *a: [ln for ln in real(*a) if not ln.startswith("xck")])
+    with pytest.raises(ValueError, match="clock-path"):
+        ap.deck("h.sp", "n.sp", VDD, 30e-12)
+
+
+# ---- the step's ramp
+
+def _ramp(t0, dur, final, n=4000, dt=0.25e-12):
+    t = np.arange(n) * dt
+    return t, final * np.clip((t - t0) / dur, 0.0, 1.0)
+
+
+def test_ramp_time_of_a_linear_step_is_known():
+    """A linear 0 -> 0.4 V step over 100 ps passes +-40 mV about its middle in 2 * 40 / 400 * 100 ps
+    = 20 ps; twice as fast, in 10 ps; off the grid, by interpolation."""
+    t, v = _ramp(200e-12, 100e-12, 0.4)
+    assert ap.ramp_time(t, v, 0.4, 0.04) == pytest.approx(20e-12, rel=1e-6)
+    t, v = _ramp(200e-12, 50e-12, 0.4)
+    assert ap.ramp_time(t, v, 0.4, 0.04) == pytest.approx(10e-12, rel=1e-6)
+    t, v = _ramp(200.1e-12, 37e-12, 0.3)
+    assert ap.ramp_time(t, v, 0.3, 0.05) == pytest.approx(37e-12 * 0.1 / 0.3, rel=1e-6)
+
+
+def test_ramp_time_reads_the_crossing_pair_around_the_upper_level():
+    """A step that overshoots the lower level, falls back below it and then rises: the time is read
+    from the last lower crossing before the first upper one."""
+    t = np.arange(2000) * 0.25e-12
+    v = np.interp(t, [0, 50e-12, 60e-12, 100e-12, 130e-12, 500e-12], [0, 0.17, 0.1, 0.1, 0.4, 0.4])
+    # from 0.1 V at 100 ps at 10 mV/ps: the lower level 0.16 V at 106 ps, the upper 0.24 V at 114 ps
+    assert ap.ramp_time(t, v, 0.4, 0.04) == pytest.approx(8e-12, rel=1e-6)
+
+
+def test_ramp_time_fails_on_a_swapped_edge_or_missing_input():
+    t, v = _ramp(200e-12, 100e-12, 0.4)
+    bad = [(t, 0.4 - v, 0.4, 0.04),          # a falling step
+           (t, -v, -0.4, 0.04),              # a negative final value
+           (t, v * 0.5, 0.4, 0.04),          # never reaches the upper level
+           (t, v, 0.4, 0.25),                # a beyond half the swing
+           (t, v, 0.4, 0.0),
+           (t, v + 0.2, 0.4, 0.04),          # starts above the lower level
+           (t[:2], v[:2], 0.4, 0.04),        # too short
+           ([], [], 0.4, 0.04),              # missing
+           (t, v[:-1], 0.4, 0.04),           # lengths differ
+           (t, np.where(t > 300e-12, np.nan, v), 0.4, 0.04),
+           (t * np.linspace(1, 1.5, t.size), v, 0.4, 0.04)]   # a non-uniform grid
+    for args in bad:
+        with pytest.raises(ValueError):
+            ap.ramp_time(*args)
+
+
+def test_channel_ramp_is_the_long_channels_and_steepens_with_the_supply():
+    """The long channel's received edge passes +-40 mV about its middle in some tens of ps (its 20-80 %
+    time is about 190 ps, its slope at the middle a few mV/ps at 0.7 V); a higher supply (a larger
+    swing) passes it sooner, in inverse proportion (the response is linear in vdd); the short
+    channel's is faster; a garbled channel name fails."""
+    lo, mid, hi = (ap.channel_ramp(v) for v in (0.665, 0.7, 0.735))
+    assert 15e-12 < mid < 60e-12
+    assert lo > mid > hi
+    assert lo * 0.665 == pytest.approx(mid * 0.7, rel=0.02) == hi * 0.735
+    assert ap.channel_ramp(0.7, a=0.02) == pytest.approx(mid / 2, rel=0.1)
