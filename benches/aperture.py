@@ -83,6 +83,25 @@ hardly depended on the clock source's edge (35 ps instead of 10 ps: within 0.03 
 set the edge at the slicer) or on the maximum time step (0.5 ps instead of 2 ps at tt: within
 0.01 ps).
 
+Measured, the former fixture against this one (`python benches/aperture.py` under `signoff sim` as
+a scratch command bench of these cells, `--corner C --at wire_ff=W`, on clean clones of ab02a30
+and d00dd6b): the mean aperture, the clock's 20-80 % time at the slicer, and the ramp:
+
+    corner, wire_ff   former (10 ps ramp)     this fixture            ramp
+    tt 0.15           3.97 ps  (9.6 ps)       4.04 ps  (11.8 ps)      31.8 ps
+    tt 0.30           4.69 ps (10.9 ps)       5.09 ps  (16.3 ps)      31.8 ps
+    ss 0.15           4.83 ps (14.2 ps)       4.65 ps  (18.9 ps)      33.5 ps
+    ss 0.30           5.57 ps (16.6 ps)       5.06 ps  (27.3 ps)      33.5 ps
+    ff 0.15           2.52 ps  (7.1 ps)       2.69 ps   (8.0 ps)      30.3 ps
+    ff 0.30           3.06 ps  (7.8 ps)       3.45 ps  (10.3 ps)      30.3 ps
+
+Each change alone, at wire_ff 0.30 (the same clean clones, the ramp set in a scratch driver): the
+channel's ramp on the former clock gave 4.60 / 5.09 / 3.07 ps at tt / ss / ff, the new clock on
+the former 10 ps ramp 5.25 / 5.65 / 3.31 ps. So at ss the ramp moves the figure (-0.48 ps) and the
+clock hardly (+0.08 ps); at tt and ff the clock does (+0.56 and +0.24 ps) and the ramp hardly. One
+run costs 102 to 130 CPU s (the former fixture's 20 to 27 s): the strobe's copies are most of the
+deck's FinFETs.
+
 Interface: measure(run_dir, header, netlist, vdd) -> dict with aperture_s, aperture_rise_s,
 aperture_fall_s, resolution_s, ramp_s (the step's ramp), ck_2080_s (the clock's 20-80 % time at the
 slicer, the larger of the two), cpu_s (the ngspice run's own CPU seconds), and per edge (`read`) its

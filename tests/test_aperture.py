@@ -2,9 +2,10 @@
 
 The reader is run on logs made here by a stand-in slicer whose decision flips at a known pin step
 time (the deck's own line formats, six significant digits as ngspice's echo prints them), and on a
-real log of the measurement (tests/cases/aperture/ss_wire_ff_0.3.log: `aperture.measure` at ss with
-every wire load doubled, on the header and netlist signoff wrote for the slicer bench; its figures as
-that run gave them)."""
+real log of the measurement with the former fixture (tests/cases/aperture/ss_wire_ff_0.3.log:
+`aperture.measure` at ss with every wire load doubled, on the header and netlist signoff wrote for the
+slicer bench, its step on a 10 ps ramp and its clock through one dly_cell; its figures as that run
+gave them; the log format is unchanged) and on one of the fixture as it is now (ss_wire_ff_0.3_strobe.log)."""
 import pathlib
 import re
 
@@ -139,6 +140,25 @@ def test_read_on_the_real_log_gives_its_figures():
     assert r["fall"]["aperture_s"] == pytest.approx(6.41435e-12, abs=1e-16)
     assert (r["rise"]["lo_ps"], r["rise"]["hi_ps"]) == (4.6378, 4.8003)
     assert r["rise"]["ck_2080_s"] == pytest.approx(16.552e-12, abs=1e-15)
+
+
+STROBE = CASES / "ss_wire_ff_0.3_strobe.log"
+
+
+def test_read_on_the_real_log_of_the_strobe_fixture_gives_its_figures():
+    """tests/cases/aperture/ss_wire_ff_0.3_strobe.log: `aperture.measure` (through its main) at ss with
+    every wire load doubled on the header and netlist that signoff wrote for a scratch bench of the
+    slicer bench's cells and the strobe's, on a clean clone of d00dd6b: the clock through the copy of
+    dqs_path's end rises 20-80 % in 27.3 ps (the former fixture's in 16.6 ps), and the falling
+    slicer's run 7 did not regenerate and was tried again a nudge later (run 8)."""
+    r = ap.read(STROBE.read_text(), VDD)
+    assert r["rise"]["aperture_s"] == pytest.approx(3.91885e-12, abs=1e-16)
+    assert r["fall"]["aperture_s"] == pytest.approx(6.1912e-12, abs=1e-16)
+    assert (r["rise"]["lo_ps"], r["rise"]["hi_ps"]) == (3.8203, 4.0174)
+    assert r["rise"]["ck_2080_s"] == pytest.approx(27.252e-12, abs=1e-15)
+    assert (r["rise"]["retries"], r["fall"]["retries"]) == (0, 1)
+    with pytest.raises(ap.ApertureError, match="swapped"):
+        ap.read(swap_instances(STROBE.read_text()), VDD)
 
 
 def swap_instances(text):
