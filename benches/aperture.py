@@ -16,9 +16,13 @@ clock edge as the DQS path delivers the strobe. Why: the instant that a step rea
 step (with the former fixture at ss with every wire load doubled: 3.15 / 4.78 / 5.57 / 6.15 ps for
 10 / 20 / 40 / 80 mV on a 10 ps ramp, 4.68 ps for 40 mV on a 40 ps ramp) and on the clock's edge at
 the slicer's pin, where the StrongARM's tail turns on and its input pair integrates (the former
-fixture's clock, one dly_cell from a pulse source, rose 20-80 % in 16.5 ps there, the lane's strobe
-in about 20 ps). So the step passes through vcm at the slope at which the lane's received data
-does, and the clock rises as the lane's strobe does, through the same cells into the same load.
+fixture's clock, one dly_cell from a pulse source, rose 20-80 % in 16.6 ps there, the lane's strobe
+in 27.1 to 27.3 ps: ck_r's rising edges in the model bench's timing block run, the lane's whole DQS
+path and loads, at each of its delay codes 0 to 63; `signoff sim signoff/bytepodslice.toml model
+--corner ss --at wire_ff=0.30` on a clean clone of d00dd6b, read from its timing.dat). So the step
+passes through vcm at the slope at which the lane's received data does, and the clock rises as the
+lane's strobe does, through the same cells into the same load: this fixture's clock rose in 27.3 ps
+there (the table below).
 Not chosen: the slicer's decisions on the lane's own waveform, which would need the model's block
 runs (made after the training that measures this delay, on the codes it trains) and a reading that
 parts the decision instant from the slicer's offset and the pattern's ISI.
