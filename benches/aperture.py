@@ -22,7 +22,8 @@ path and loads, at each of its delay codes 0 to 63; `signoff sim signoff/bytepod
 --corner ss --at wire_ff=0.30` on a clean clone of d00dd6b, read from its timing.dat). So the step
 passes through vcm at the slope at which the lane's received data does, and the clock rises as the
 lane's strobe does, through the same cells into the same load: this fixture's clock rose in 27.3 ps
-there (the table below).
+there (the table below), and in 16.3 / 10.3 ps at tt / ff with doubled wire loads against the
+timing run's 16.27 to 16.34 / 10.27 to 10.32 ps (the same command at those corners).
 Not chosen: the slicer's decisions on the lane's own waveform, which would need the model's block
 runs (made after the training that measures this delay, on the codes it trains) and a reading that
 parts the decision instant from the slicer's offset and the pattern's ISI.
@@ -105,6 +106,16 @@ the former 10 ps ramp 5.25 / 5.65 / 3.31 ps. So at ss the ramp moves the figure 
 clock hardly (+0.08 ps); at tt and ff the clock does (+0.56 and +0.24 ps) and the ramp hardly. One
 run costs 102 to 130 CPU s (the former fixture's 20 to 27 s): the strobe's copies are most of the
 deck's FinFETs.
+
+The DQS delay code that the model chooses (model/choose.py), on the block runs of the model bench
+with doubled wire loads (the runs named above, which print this fixture's figure as aperture_ps),
+choose() made again on them with the former figure in place: at ss and tt the same codes on both
+channels (long 13 and 7, short 18 and 42), the decision instants moved by the difference (0.51 ps
+earlier at ss, 0.40 ps later at tt; one code is about 4 ps at ss with doubled wire loads); at ff the
+short channel's code moved by one (23 to 22, about 1.5 ps there) and the long channel's by a whole
+UI (10 to 52: the rising and falling slicers swap roles, the word alignment takes the UI), by the
+choice's tie rule: both codes place the two instants within 1.5 ps of the eye's centre, and the
+latest code within DLY_TIE (1 ps) of the best is taken; the eye width (0.603 UI) is the same.
 
 Interface: measure(run_dir, header, netlist, vdd) -> dict with aperture_s, aperture_rise_s,
 aperture_fall_s, resolution_s, ramp_s (the step's ramp), ck_2080_s (the clock's 20-80 % time at the
