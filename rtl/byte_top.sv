@@ -34,7 +34,7 @@
 // u_clk1_buf; ck1_rx likewise, ck2_rx divided by 2, on the buffer cell inside u_ck1_rx_buf. The TX words
 // (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and high: two clk2 periods
 // (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1 rises), the hold on the
-// launch's own edge. g_lane[*].u_des's rx_word, hit_k and any_hit (ck2_rx, loaded only on the edges with
+// launch's own edge. g_lane[*].u_des's rx_word and hit_q (ck2_rx, loaded only on the edges with
 // rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
 // (half a word clock), the hold against the next load, one ck2_rx period later than the clocks alone
 // give. Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1

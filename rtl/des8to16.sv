@@ -8,30 +8,31 @@
 // byte_top, rtl/byte_top.sv); `ph` is the divider's data copy: ph = 1 at the ck2_rx edges where ck1_rx
 // falls, ph = 0 where it rises. The shift window and rx_word are on ck2_rx; the alignment search is on
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
-// and the registered match (hit_k, any_hit) load only on the edges with ph = 1, so ck1_rx's registers
-// read them half a word clock after they change (and the simulation's order of a derived clock's edges
+// and the registered comparisons hit_q load only on the edges with ph = 1, so ck1_rx's registers read
+// them half a word clock after they change (and the simulation's order of a derived clock's edges
 // cannot matter). The held shift reaches the ck2_rx side as one-hot selects (sel, loaded on every ck2_rx
 // edge from `shift`), so the choices below are AND-OR gates with no arithmetic on the shift.
 //
-// The stream: on each ck2_rx edge the last three b words and the one on the input form 32 bits in time
-// order, s = {b, w0, w1, w2} (s[0] the oldest). The word at shift k (0..15) is s[16-k +: 16]: shift 0 is
-// the input and the word before it, shift 15 ends 15 bits earlier. On each ck2_rx edge with ph = 1 rx_word
-// takes the word at the held shift. Its bits come from three places: bit j takes b[j-k-8] (j >= k + 8), w0
-// [j-k] (k <= j < k + 8), or, for j < k, `pre`, the part of the word that lies in w1 and w2 by then,
-// chosen on the edge before (ph = 0) from w0 and w1 (at index (j - k) mod 16 = 16 - k + j of {w0, w1}). So b reaches rx_word through one 8:1 choice and the
-// register-only part of the window a clock earlier.
+// The stream: on each ck2_rx edge the last four b words form 32 bits in time order, t = {w0, w1, w2, w3}
+// (t[0] the oldest); b itself is only registered (w0), so that every path into rx_word and the
+// comparisons starts at a register of this clock (b's port budget takes 40 % of the 500 ps). The word at
+// shift k (0..15) is t[16-k +: 16]: shift 0 is w0 and w1, shift 15 ends 15 bits earlier. On each ck2_rx
+// edge with ph = 1 rx_word takes the word at the held shift. Its bits come from three places: bit j takes
+// w0[j-k-8] (j >= k + 8), w1[j-k] (k <= j < k + 8), or, for j < k, `pre`, the part of the word that lies
+// in w2 and w3 by then, chosen on the edge before (ph = 0) from w1 and w2 (at index (j - k) mod 16 =
+// 16 - k + j of {w1, w2}). So each bit of rx_word is one 16:1 AND-OR of registers.
 //
-// Latency: the b word that completes a word is the input itself (k <= 7), taken on the edge after its
-// launch (500 ps), or w0 (k >= 8), one edge later (1000 ps); from the word's first b word, 1000 to 2000 ps.
+// Latency: the b word that completes a word is w0 (k <= 7), taken on the second edge after its launch
+// (1000 ps), or w1 (k >= 8), one edge later (1500 ps); from the word's first b word, 1500 to 2500 ps.
 //
 // Alignment: on a rising edge of `align` (in the ck1_rx domain) the search starts: on each ck1_rx edge
 // while `align` is high, the word at every shift is compared with the training word TRAIN, sent back to
 // back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
 // rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
-// window {w0, w1, w2, w3} holds, at position q(k) = 8 - k (k <= 7) or 24 - k (k >= 8), the training word
-// that shift k takes from s then or 16 bits earlier (TRAIN repeats every 16 bits); the lowest shift
-// that matches and whether any did are registered (hit_k, any_hit) on that edge and read by the search on
-// ck1_rx's next rising edge. The shift that matches on
+// window t holds, at position 16 - k, the word that shift k takes then; the sixteen comparisons with
+// TRAIN are registered on that edge (hit_q), and ck1_rx's next rising edge, half a word clock later,
+// registers the lowest shift that matched and whether any did (hit_k, any_hit: a priority encoder
+// alone in that half clock), which the search reads a whole word clock later. The shift that matches on
 // ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
 // falls; a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
 // 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency
@@ -41,7 +42,7 @@
 // search goes on.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
-// The window (w0..w3), sel, pre, hit_k, any_hit and the candidate shift (read only once `hits` is
+// The window (w0..w3), sel, pre, hit_q, hit_k, any_hit and the candidate shift (read only once `hits` is
 // nonzero, which sets it) take no reset.
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
@@ -69,16 +70,16 @@ module des8to16 #(
 
   // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
   logic [7:0]  w0, w1, w2, w3;
-  logic [15:0] sel, pre, pre_next, word_next, bw, ww, hit;
+  logic [15:0] sel, pre, pre_next, word_next, bw, ww, hit, hit_q;
   logic [31:0] win;
   logic [3:0]  hit_k, enc_k;
   logic        any_hit, enc_any;
-  assign bw  = {b, w0};
-  assign ww  = {w0, w1};
+  assign bw  = {w0, w1};
+  assign ww  = {w1, w2};
   assign win = {w0, w1, w2, w3};
 
-  // word bit j at shift k: pre[j] (j < k), w0[j-k] (k <= j < k + 8), b[j-k-8] (j >= k + 8); pre[j] is
-  // {w0, w1}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
+  // word bit j at shift k: pre[j] (j < k), w1[j-k] (k <= j < k + 8), w0[j-k-8] (j >= k + 8); pre[j] is
+  // {w1, w2}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
   always_comb begin
     for (int j = 0; j < 16; j++) begin
       logic [15:0] tw, tp;   // the terms of bit j, one a shift, ORed as one reduction (a balanced tree)
@@ -89,12 +90,12 @@ module des8to16 #(
       word_next[j] = |tw;
       pre_next[j]  = |tp;
     end
-    for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
-    // the shift whose comparison matched (the lowest, if a line held several)
+    for (int k = 0; k < 16; k++) hit[k] = (win[16 - k +: 16] == TRAIN);
+    // the shift whose registered comparison matched (the lowest, if a line held several)
     enc_k   = 4'd0;
     enc_any = 1'b0;
     for (int k = 15; k >= 0; k--) begin
-      if (hit[k]) begin
+      if (hit_q[k]) begin
         enc_k   = 4'(k);
         enc_any = 1'b1;
       end
@@ -108,10 +109,7 @@ module des8to16 #(
     w3  <= w2;
     sel <= 16'd1 << shift;
     if (!ph) pre <= pre_next;
-    if (ph) begin
-      hit_k   <= enc_k;
-      any_hit <= enc_any;
-    end
+    if (ph) hit_q <= hit;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin
@@ -119,7 +117,12 @@ module des8to16 #(
     else if (ph) rx_word <= word_next;
   end
 
-  // ---- ck1_rx: the search, on the registered match (hit_k, any_hit)
+  // ---- ck1_rx: the match encoded (hit_k, any_hit), and the search on it
+  always_ff @(posedge ck1_rx) begin
+    hit_k   <= enc_k;
+    any_hit <= enc_any;
+  end
+
   logic          align_d, hunting, same;
   logic [3:0]    cand;
   logic [HW-1:0] hits;

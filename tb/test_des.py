@@ -126,8 +126,8 @@ async def des8to16_align_latency(dut):
         c.check(f"offset {off}: no alignment time-out", int(dut.align_timeout.value) == 0, "")
     c.check("one shift a word offset (16 shifts)", len(shifts) == 16, sorted(shifts))
     c.check("a latency at every offset", len(lats) == 16, lats)
-    c.check("from the completing b word: one or two edges (500 or 1000 ps)", set(lats) <= {1, 2}, lats)
-    c.check("from the first b word: two to four edges", all(2 <= x <= 4 for x in firsts), firsts)
+    c.check("from the completing b word: two or three edges (1000 or 1500 ps)", set(lats) <= {2, 3}, lats)
+    c.check("from the first b word: three to five edges", all(3 <= x <= 5 for x in firsts), firsts)
     if lats:
         c.figure("des_latency_ps", max(lats) * CLK2_PS)
         c.figure("des_latency_first_ps", max(firsts) * CLK2_PS)
