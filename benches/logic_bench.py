@@ -92,7 +92,7 @@ def env(name):
 
 def sources():
     srcs = [RTL / f"{m}.sv" for m in ("regs", "prbs", "seq", "ser16to8", "des8to16", "clk_buf", "rst_sync", "rst_stage",
-                                         "snap_cdc", "byte_top", "alu")]
+                                         "keep_reg", "snap_cdc", "byte_top", "alu")]
     missing = [str(p) for p in srcs if not p.is_file()]
     if missing:
         sys.exit(f"logic_bench: missing sources: {', '.join(missing)}")

@@ -66,7 +66,8 @@ Prints (every figure of a run, or none: a failed measure, edge, window or search
     remeasured_runs, model_err_max_mv (worst |offset after trim - the seed table's|), cpu_s,
     aperture_ps, aperture_rise_ps, aperture_fall_ps: the slicer's decision instant after its clock's
     50 % crossing, the mean of a rising and a falling step's, and each (benches/aperture.py: a
-    slicer without mismatch at trim 0, set up as here; its own ngspice run, in $SIGNOFF_DIR/aperture).
+    slicer without mismatch at trim 0, its data side set up as here and its clock through a copy of the
+    DQS path's end; its own ngspice run, in $SIGNOFF_DIR/aperture).
 """
 import json
 import os
@@ -282,9 +283,7 @@ def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies,
     sp = run_dir / f"{tag}.sp"
     sp.write_text(text)
     logp = run_dir / f"{tag}.log"
-    # through the store of runs: the lanes and the model bench train on the same pass at a corner
-    rc, out, _, _ = ngbatch.run_stored(run_dir, sp.name, logp.name,
-                                       note=lambda m: print(f"slicer: {m}", flush=True))
+    rc, out = ngbatch.run(run_dir, sp.name, logp.name)
     if rc != 0 or "bench_complete" not in out:
         fail(f"ngspice failed in the {tag} pass (exit {rc}); see {logp}")
     for bad in ("Error:", "ERROR", "imestep too small", "singular matrix", "Formula() error"):
