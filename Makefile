@@ -3,7 +3,7 @@
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the logic's lint and builds, then the project's tests beside `signoff run` whole
-#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; CI runs it as the bench flow)
+#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; not in CI: signoff/pending)
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -116,8 +116,8 @@ check: logic venv all
 clean:
 	rm -rf build
 
-# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl, the configuration's bench flow;
-# `signoff sim signoff/bytepodslice.toml flow` runs it as CI does). This target runs it as signoff runs a
+# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl; not a bench of the configuration,
+# whose CI it would take past 120 minutes: signoff/pending). This target runs it as signoff runs a
 # command bench: its folder in SIGNOFF_DIR, and SIGNOFF_NETLIST a file it reads (the logic takes no
 # transistor netlist).
 FLOWDIR    := build/flow
