@@ -90,7 +90,7 @@ test: venv all
 # with fewer slots than runs the three lanes at doubled wire loads, whose rows come late in that
 # order, wait for a slot: some 45 minutes with -j equal to the cores, 20 to 30 with twice the cores
 # (the .ci/runs of 9e0db86 and 568d190), and then end last although they were ready from the start.
-# The spec check has 25 bench runs (26 with the flow bench): with 32 slots every one starts at once
+# The spec check has 25 bench runs: with 32 slots every one starts at once
 # and they share the cores alike (no run is given a priority: a lane given the cores first starved
 # the others, docs/attempts/ci_time.md attempt 11; the check is bound by its CPU, its longest chain
 # being well under its CPU over the cores, attempt 16). The work is the same, and each ngspice run
