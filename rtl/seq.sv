@@ -78,8 +78,9 @@
 // the mean trim step (about 2.7 mV); 32 ns is 1.3 of the slowest time constant, which leaves at most
 // 0.07 mV of it (a fortieth of a step) at the first vote, 0.04 mV at tt. The whole training with one
 // lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
-// search's pass, four passes), 16 trim decisions of 48 (8 a trim) and the ALU step: 6087 clocks,
-// 6.1 us (tests/test_logic_run.py).
+// search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
+// inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
+// (tests/test_logic_run.py); the byte's eight lanes 12643.
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -226,7 +227,7 @@ module seq #(
   localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5;
 
   // Engine states.
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU, S_STEP} state_t;
   // Steps of one search.
   typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
 
@@ -269,16 +270,19 @@ module seq #(
   assign sample     = zq_phase ? (zq_hi ^ zsw) : ((phase == P_TR) ? qr8[ln] : qf8[ln]);
   assign dec        = (32'(ones) > (VOTES / 2));
 
-  // The interval after a decision at `probe` (used in step K_MID).
+  // The interval after a decision at `probe` (step K_MID, in S_DECIDE: loaded into lo and hi). The
+  // next probe and whether the search goes on are taken on the next clock (S_STEP) from the registered
+  // interval, so that the vote count, its majority and the new interval are not in one clock with the
+  // interval's width, its middle and the actions that follow.
   always_comb begin
     nlo = lo;
     nhi = hi;
     if (dec == d0) nlo = probe;
     else nhi = probe;
   end
-  assign nsum = {1'b0, nlo} + {1'b0, nhi};
+  assign nsum = {1'b0, lo} + {1'b0, hi};
   assign mid  = nsum[7:1];
-  assign more = (nhi - nlo) > 7'd1;
+  assign more = (hi - lo) > 7'd1;
 
   // The code nearest x = (c1 + c2 + 1) / 2 + half / 2, the crossing that the two passes' codes c1, c2
   // put without the comparator's offset, taken half a code stronger when `half` is set (the pull-down
@@ -465,21 +469,21 @@ module seq #(
     ones_n  = '0; \
   end
 
-  // The trim's result (module text): of the final pair, the code whose vote count lay farther from a
-  // tie (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
+  // The trim's result (module text): of the final pair, the code whose vote count lay nearer half the
+  // votes (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
   // offset lies nearer zero against the slicer's noise), the first code past the crossing (hi) when
-  // the two distances are equal (no noise reaches the decisions: 0 and VOTES ones).
+  // the two distances are equal (no noise reaches the decisions: 0 and VOTES ones). It is taken in
+  // S_STEP, the clock after the search's last decision, from registers only: by then lo and hi hold the
+  // final pair and ones_lo and ones_hi their counts (the last one included); both codes' trim codes are
+  // formed beside the distances' comparison, which then only chooses between them.
   localparam logic [VW+1:0] VV = (VW + 2)'(VOTES);
-  logic [VW-1:0]   fin_lo, fin_hi;   // the final pair's counts (the one just taken among them)
   logic [VW+1:0]   two_lo, two_hi, dist_lo, dist_hi;
-  logic [6:0]      trim_pick;
-  assign fin_lo    = (dec == d0) ? ones : ones_lo;
-  assign fin_hi    = (dec == d0) ? ones_hi : ones;
-  assign two_lo    = {1'b0, fin_lo, 1'b0};
-  assign two_hi    = {1'b0, fin_hi, 1'b0};
+  logic [5:0]      pick_code;
+  assign two_lo    = {1'b0, ones_lo, 1'b0};
+  assign two_hi    = {1'b0, ones_hi, 1'b0};
   assign dist_lo   = (two_lo >= VV) ? (two_lo - VV) : (VV - two_lo);
   assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
-  assign trim_pick = (dist_lo < dist_hi) ? nlo : nhi;
+  assign pick_code = (dist_lo < dist_hi) ? trim_code(lo) : trim_code(hi);
 
   always_comb begin
     state_n   = state;
@@ -561,54 +565,58 @@ module seq #(
                 `SEQ_PROBE_AT(7'((8'(top)) >> 1))
               end
             end
-            default: begin  // K_MID
-              lo_n = nlo;
-              hi_n = nhi;
+            default: begin  // K_MID: the new interval and the pair's counts; S_STEP goes on
+              lo_n    = nlo;
+              hi_n    = nhi;
               if (dec == d0) ones_lo_n = ones;
               else ones_hi_n = ones;
-              if (more) begin
-                `SEQ_PROBE_AT(mid)
-              end else begin
-                // The search has ended on an adjacent pair.
-                case (phase)
-                  P_PU, P_PD:
-                  if (nlo == 7'd0) `SEQ_FAIL((phase == P_PU) ? 4'd2 : 4'd4)
-                  else if (!zsw) begin
-                    // the first pass: keep its code, run the search again with the inputs swapped
-                    lo_a_n = nlo;
-                    zsw_n  = 1'b1;
-                    `SEQ_BEGIN_PHASE(phase)
-                  end else begin
-                    zsw_n = 1'b0;
-                    if (phase == P_PU) begin
-                      pu_good_n = nearest(lo_a, nlo, 1'b0);
-                      pu_tie_n  = (lo_a[0] == nlo[0]);  // an even sum: x half way between codes
-                      `SEQ_BEGIN_PHASE(P_PD)
-                    end else begin
-                      pd_good_n = nearest(lo_a, nlo, pu_tie);
-                      `SEQ_BEGIN_PHASE(P_ALU)
-                    end
-                  end
-                  P_TR: begin
-                    tr_good_n[6*ln+:6] = trim_code(trim_pick);
-                    `SEQ_BEGIN_PHASE(P_TF)
-                  end
-                  default: begin
-                    tf_good_n[6*ln+:6] = trim_code(trim_pick);
-                    if (32'(ln) + 1 < LANES) begin
-                      ln_n = ln + 3'd1;
-                      `SEQ_BEGIN_PHASE(P_TR)
-                    end else begin
-                      phase_n = P_IDLE;
-                      state_n = S_IDLE;
-                      probe_n = 7'd0;
-                      done_n  = 1'b1;
-                    end
-                  end
-                endcase
-              end
+              state_n = S_STEP;
             end
           endcase
+        end
+
+        // the clock after a K_MID decision: the next probe, or the search's end on an adjacent pair
+        S_STEP: begin
+          if (more) begin
+            `SEQ_PROBE_AT(mid)
+          end else begin
+            case (phase)
+              P_PU, P_PD:
+              if (lo == 7'd0) `SEQ_FAIL((phase == P_PU) ? 4'd2 : 4'd4)
+              else if (!zsw) begin
+                // the first pass: keep its code, run the search again with the inputs swapped
+                lo_a_n = lo;
+                zsw_n  = 1'b1;
+                `SEQ_BEGIN_PHASE(phase)
+              end else begin
+                zsw_n = 1'b0;
+                if (phase == P_PU) begin
+                  pu_good_n = nearest(lo_a, lo, 1'b0);
+                  pu_tie_n  = (lo_a[0] == lo[0]);  // an even sum: x half way between codes
+                  `SEQ_BEGIN_PHASE(P_PD)
+                end else begin
+                  pd_good_n = nearest(lo_a, lo, pu_tie);
+                  `SEQ_BEGIN_PHASE(P_ALU)
+                end
+              end
+              P_TR: begin
+                tr_good_n[6*ln+:6] = pick_code;
+                `SEQ_BEGIN_PHASE(P_TF)
+              end
+              default: begin
+                tf_good_n[6*ln+:6] = pick_code;
+                if (32'(ln) + 1 < LANES) begin
+                  ln_n = ln + 3'd1;
+                  `SEQ_BEGIN_PHASE(P_TR)
+                end else begin
+                  phase_n = P_IDLE;
+                  state_n = S_IDLE;
+                  probe_n = 7'd0;
+                  done_n  = 1'b1;
+                end
+              end
+            endcase
+          end
         end
 
         S_ALU: begin

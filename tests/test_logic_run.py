@@ -44,11 +44,12 @@ def test_known_answer():
     assert c["zq_pu"] > 0 and c["zq_pd"] > 0 and c["trim"] > 0
     assert c["total"] >= c["zq_pu"] + c["zq_pd"] + c["trim"]
     # 9 decisions in each of a ZQ search's two passes, 8 in each trim, each settle + votes + 1 clocks
-    # (a ZQ decision's settle 128 clocks, a trim decision's 32).
+    # (a ZQ decision's settle 128 clocks, a trim decision's 32), and one clock more after each decision
+    # inside the interval (rtl/seq.sv's S_STEP: 7 a ZQ pass, 6 a trim).
     per = run.SETTLE_CYCLES + run.VOTES + 1
     per_trim = run.TRIM_SETTLE_CYCLES + run.VOTES + 1
     assert (per, per_trim) == (144, 48)
-    assert c["zq_pu"] == 18 * per and c["zq_pd"] == 18 * per and c["trim"] == 16 * per_trim
+    assert c["zq_pu"] == 18 * per + 14 and c["zq_pd"] == 18 * per + 14 and c["trim"] == 16 * per_trim + 12
     assert res["clk_hz"] == 1e9
 
 
@@ -156,17 +157,19 @@ def test_byte_training_cycles():
     # decisions of SETTLE_CYCLES + VOTES + 1 = 144 clocks) as the one lane's, the ALU step over 9
     # channels where the one lane's build has 1 (a channel's run: 1 + 26 ALU_MC clocks of the alu and
     # its load), then 8 lanes' two trims of 8 decisions of TRIM_SETTLE_CYCLES + VOTES + 1 = 48 clocks,
-    # and the start edge: 36 decisions of 144 clocks, 128 of 48, 9 channels of 132 and 3 clocks: 12519
-    # clocks (12.5 us at 1 GHz); the one lane's 36 and 16 decisions and one channel: 6087.
+    # one clock more after each decision inside the interval (7 a ZQ pass, 6 a trim), and the start
+    # edge: 36 decisions of 144 clocks and 28 more, 128 of 48 and 96 more, 9 channels of 132 and 3
+    # clocks: 12643 clocks (12.6 us at 1 GHz); the one lane's 36 and 16 decisions, 28 and 12 more and
+    # one channel: 6127.
     p = plant(replica(), replica(1.02), slicer(5.0, 2.5), slicer(-40.0, -2.5))
     per = run.SETTLE_CYCLES + run.VOTES + 1
     per_trim = run.TRIM_SETTLE_CYCLES + run.VOTES + 1
     lane = run.train(p)
-    channel = lane["cycles"]["total"] - 36 * per - 16 * per_trim - 3
+    channel = lane["cycles"]["total"] - 36 * per - 28 - 16 * per_trim - 12 - 3
     assert channel == 1 + 26 * 5 + 1 == 132
-    assert lane["cycles"]["total"] == 36 * per + 16 * per_trim + 3 + channel == 6087
+    assert lane["cycles"]["total"] == 36 * per + 28 + 16 * per_trim + 12 + 3 + channel == 6127
     byte = run.byte_train_cycles(p)
-    assert byte == 36 * per + 8 * 16 * per_trim + 3 + run.BYTE_CHANNELS * channel == 12519
+    assert byte == 36 * per + 28 + 8 * (16 * per_trim + 12) + 3 + run.BYTE_CHANNELS * channel == 12643
     assert byte - lane["cycles"]["total"] == 7 * lane["cycles"]["trim"] + 8 * channel
     # the byte's lane 0 ends on the one lane's codes
     res8 = run.train(p, lanes=run.BYTE_LANES)

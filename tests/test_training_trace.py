@@ -52,7 +52,7 @@ def test_byte_trace_from_a_plant_file(tmp_path):
     assert "lanes 8\n" in (d / "plant.txt").read_text()
     res = tt.reproduce(d, tmp_path / "w")
     tr = res["trace"]
-    assert res["cycles"]["total"] == total == 12519
+    assert res["cycles"]["total"] == total == 12643
     steps = [(a["cycle"], b["loaded"]) for a, b in zip(tr, tr[1:]) if b["loaded"] != a["loaded"]]
     loads = [b["cycle"] for a, b in zip(tr, tr[1:]) if b["loaded"] == a["loaded"] + 1]
     assert [n for _, n in steps] == list(range(1, 10))
