@@ -24,19 +24,27 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # 2 GHz serialiser and deserialiser are a few flops deep and are repaired after placement).
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
-# A loose floorplan: the block is small and wide at its edges (about 1,500 ports), so room for pins and
-# routing beats density, and a loose core routes in few detailed-routing iterations.
-export CORE_UTILIZATION  = 40
+# A loose floorplan: the block is small and wide at its edges (1,511 ports on M4 and M5 around a core
+# of about 3,400 um2 of cells), so room for pins and routing beats density. The detailed router's first
+# pass left 5,174 markers at 40 % utilisation and a density of 0.50 (the flow's run on 2e28e52), most
+# of them on M2 beside the cells' pins (end-of-line keep-outs, spacing, shorts): a core at 30 % and one
+# site of padding on each side of every cell in global and detailed placement keep neighbouring cells'
+# pins apart, so that the first pass leaves fewer markers and the later passes have fewer to mend.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.50
+export PLACE_DENSITY     = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Global routing's layer capacities (flow/fastroute.tcl gives the reason).
 export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
-# Port buffers: one at every port that switches, none on the word clocks' outputs clk1 and ck1_rx (a
-# port buffer on clk1 made the tree builder skip the whole clk1 net, CTS-0105, "already has clock
-# buffer"): the stock step's buffering is off and flow/port_buffers.tcl buffers the ports before global
-# placement.
+# Port buffers: one at every port that switches in mission mode, none on the word clocks' outputs clk1
+# and ck1_rx (a port buffer on clk1 made the tree builder skip the whole clk1 net, CTS-0105, "already has
+# clock buffer") and none on the static settings' outputs (pu_en, pd_en, sel_pre, sel_post, odt_en,
+# vref_code, dly_code, trim_cal, trim_r, trim_f: registers that change only in training, about 1,000
+# of the ports; they stay timed and under the electrical checks): the stock step's buffering is off and
+# flow/port_buffers.tcl buffers the ports before global placement.
 export DONT_BUFFER_PORTS   = 1
 export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/port_buffers.tcl
 
@@ -62,3 +70,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP         = 1
 export TNS_END_PERCENT        = 0
 export SKIP_REPORT_METRICS    = 1
+# Detailed routing without its own pin access: global routing's step has already computed the access
+# points of every pin and they stay in the database (a second pass took 22 CPU-minutes in the run on
+# 2e28e52). The other arguments are the stock script's for asap7 (its DETAILED_ROUTE_END_ITERATION of
+# 64 and a DRC report every 5 iterations), which DETAILED_ROUTE_ARGS replaces.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
