@@ -11,7 +11,8 @@ and fanout violations at both corners counted into violations. It is the configu
 |---|---|---|---|---|---|---|
 | 1 | `make flow` on a clean clone of 6ec4e48 | the shared ALU (a step of 5 clocks), the reset synchronisers, the RX crossing, the register banks, the PRBS checker and des8to16's search pipelined | 0 (0 DRC markers, 0 antenna nets; 29,586 cells) | -1.09 / -0.42 ns | +0.034 / +0.0081 ns | 136.7 minutes of wall time, 191.2 CPU-minutes on 3 threads; its first 95 minutes at niceness 19 beside a `.ci/run` |
 | 2 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of b6edc4f, stopped in global routing to take the next logic | attempt 1's logic; the flow on 4 threads, ports buffered but clk1, the port budgets from the mean clock arrival after the tree (-min 0 at every port), global routing keeping less of M2 and M3 | none routed | after the tree, the repair's own view (both corners loaded): 2,787 endpoints failing | -0.371 ns at rdata[26], which the hold repair could not mend (the clk2 status read straight to the port) | stopped after 16 minutes |
-| 3 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 2e28e52 | the PRBS as fixed networks with one generator, ser16to8 loaded on the word clock's edge (a two-cycle path), reset on control state only, rdata registered, the RX words on their own clock ck1_rx (the ring gone); the flow on 2 threads, the SDC for ck1_rx | not finished when this was written: the detailed router's first pass left 5,174 markers (29,544 instances) | after the tree, the repair's own view (both corners loaded): -0.83 ns (1,528 endpoints failing before the repair's 60 passes, -1.08 ns before them) | after the tree, the repair's own view: +0.0086 ns after 262 hold buffers (-0.051 ns at b into des8to16's `w0` before them) | 76 minutes of wall time to the detailed router's second pass; 33.3 CPU-minutes to the end of global routing, and 93 more in the detailed router by then (2 threads, a machine under a load of 12 to 14 on 8 cores) |
+| 3 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 2e28e52 | the PRBS as fixed networks with one generator, ser16to8 loaded on the word clock's edge (a two-cycle path), reset on control state only, rdata registered, the RX words on their own clock ck1_rx (the ring gone); the flow on 2 threads, the SDC for ck1_rx, every port buffered but clk1 and ck1_rx | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,355 cells) | -0.7783 / -0.1384 ns | +0.0313 / +0.0055 ns | 103.1 minutes of wall time, 176.2 CPU-minutes (make's user and system time) on 2 threads, on a machine under a load of 6 to 14 on 8 cores |
+| 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored, `minutes = 240`) | h_logic's 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with detailed routing's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs, a core at 30 % with a site of padding each side of a cell | running when this row was written | after the tree, the repair's own view (both corners loaded): -0.389 ns (1,206 endpoints failing; -0.498 ns before the repair's 60 passes) | after the tree, the repair's own view: -0.0039 ns after 668 hold buffers (-0.097 ns at b into des8to16's w0 before them) | running |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
@@ -32,21 +33,32 @@ pipelined through a synchroniser a region, and the read-back's port budget state
 own clocking.
 
 Attempt 3's cost, step by step (the logs of its run, CPU-minutes of user and system time on 2 threads,
-on a machine under a load of 12 to 14 on 8 cores): synthesis 2.3; floorplan 0.9; placement 3.7; the
-tree with its repair 3.0 (the setup repair's 60 passes on the worst endpoint, then the hold repair's 262
-buffers); global routing 23.3, of which pin access 21.8 and the routing itself 9 seconds of wall time;
-the detailed router's pin access 22.4 again, its first pass 49.0 (5,174 markers left), its second pass
-still running after 21 more. Pin access runs twice, once for global routing and once in the detailed
-router, on 29,544 instances (275 unique, 19,295 groups). `detailed_route -no_pin_access` on that run's
-global-routing database went straight to track assignment (the access points are kept in the
-database): the next attempt's flow is to pass it (DETAILED_ROUTE_ARGS), which takes the second pass
-out; the first is the cost of the cells themselves. The first routing pass is the other half of the
-cost: fewer cells and a floorplan that leaves fewer markers after it are what can bring the flow to
-CI's 40 CPU-minutes, none of it tried yet.
+on a machine under a load of 6 to 14 on 8 cores; 103.1 minutes of wall time): synthesis 2.3; floorplan
+0.9; placement 3.7; the tree with its repair 3.0 (the setup repair's 60 passes on the worst endpoint,
+then the hold repair's 262 buffers); global routing 23.3, of which pin access 21.8 and the routing
+itself 9 seconds of wall time; detailed routing 138.9 (75.2 minutes of wall time): its pin access 22.4
+again, then its passes 49.0 (5,174 markers left), 42.0 (405), 14.9 (156), 4.6 (2), 0.1 (1), 0.0 (1) and
+3.5 (0); the fill, the GDS and the reports after it 3.3. Pin access runs twice, once for global routing
+and once in the detailed router, on 29,544 instances (275 unique, 19,295 groups). The first two passes
+are 91 of the 139.
 
-Attempt 3's setup misses, worst first (the repair's view after the tree, slow corner): des8to16's
-prefix search into `pre` and the word's selection into `rx_word` on ck2_rx (-0.83 ns after 60 repair
-passes, -1.08 ns before them: a search over the comparisons on a 500 ps clock); the trim's vote counts
-`u_seq.ones` into `tr_good` and `tf_good` on clk1 (-0.44 ns on the synthesised netlist with ideal
-clocks); des8to16's comparisons `hit_q` (ck2_rx) into its `shift` on ck1_rx (-0.27 ns there, half a
-word clock). Each is logic depth that the repair's sizing and buffering cannot take out.
+Attempt 3's setup misses, worst first (`sta_slow.log` and `sta_fast.log` of the run, the routed block
+with its extracted parasitics):
+- slow, ck2_rx: des8to16's held shift (`shift`) into the word's selection `rx_word` and the prefix
+  search `pre`, -0.778 ns (fast: -0.138 ns, the worst there): a 500 ps clock;
+- slow, clk1: the trim's vote counts `u_seq.ones` into `tr_good` and `tf_good`, -0.640 ns;
+- slow, ck1_rx: the PRBS checkers' mode (`u_prbs.c_mode`) into their error runs `g_chk[*].run`,
+  -0.620 ns;
+- slow, clk2: the TX words from the `tx_word` port into ser16to8's `d` and `high` on the two-cycle
+  path, -0.178 ns.
+Each is logic depth that the repair's sizing and buffering cannot take out. Hold: +0.0055 ns at fast at
+`b` into des8to16's `w0`; the electrical checks read none at either corner.
+
+The layout fault's run (tests/faults/flow_hold_repair_left_out.patch, the hold repair after the tree
+left out, applied to a clean clone of 2e28e52; `signoff sim signoff/bytepodslice.toml flow --corner
+tt`, 2 threads, beside attempt 3's run): hold -0.0302 ns slow and -0.0389 ns fast (`b[47]` into
+des8to16's `w0[7]` of lane 5), so flow_hold_slack fails with the slip; violations 0 (0 markers, 0
+antenna nets, no electrical violation), setup -0.7781 / -0.1381 ns, 28,093 cells; 100.2 minutes of wall
+time and 171.3 CPU-minutes (global routing 22.7, detailed routing 135.5: passes left 5,156, 379, 199, 8,
+0 markers).
+A fault reruns its bench, so the fault costs CI a whole flow run.
