@@ -12,7 +12,7 @@ and fanout violations at both corners counted into violations. It is the configu
 | 1 | `make flow` on a clean clone of 6ec4e48 | the shared ALU (a step of 5 clocks), the reset synchronisers, the RX crossing, the register banks, the PRBS checker and des8to16's search pipelined | 0 (0 DRC markers, 0 antenna nets; 29,586 cells) | -1.09 / -0.42 ns | +0.034 / +0.0081 ns | 136.7 minutes of wall time, 191.2 CPU-minutes on 3 threads; its first 95 minutes at niceness 19 beside a `.ci/run` |
 | 2 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of b6edc4f, stopped in global routing to take the next logic | attempt 1's logic; the flow on 4 threads, ports buffered but clk1, the port budgets from the mean clock arrival after the tree (-min 0 at every port), global routing keeping less of M2 and M3 | none routed | after the tree, the repair's own view (both corners loaded): 2,787 endpoints failing | -0.371 ns at rdata[26], which the hold repair could not mend (the clk2 status read straight to the port) | stopped after 16 minutes |
 | 3 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 2e28e52 | the PRBS as fixed networks with one generator, ser16to8 loaded on the word clock's edge (a two-cycle path), reset on control state only, rdata registered, the RX words on their own clock ck1_rx (the ring gone); the flow on 2 threads, the SDC for ck1_rx, every port buffered but clk1 and ck1_rx | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,355 cells) | -0.7783 / -0.1384 ns | +0.0313 / +0.0055 ns | 103.1 minutes of wall time, 176.2 CPU-minutes (make's user and system time) on 2 threads, on a machine under a load of 6 to 14 on 8 cores |
-| 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored, `minutes = 240`) | h_logic's 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with detailed routing's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs, a core at 30 % with a site of padding each side of a cell | running when this row was written | after the tree, the repair's own view (both corners loaded): -0.389 ns (1,206 endpoints failing; -0.498 ns before the repair's 60 passes) | after the tree, the repair's own view: -0.0039 ns after 668 hold buffers (-0.097 ns at b into des8to16's w0 before them) | running |
+| 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored, `minutes = 240`) | the logic of 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with detailed routing's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs, a core at 30 % with a site of padding each side of a cell | running when this row was written | after the tree, the repair's own view (both corners loaded): -0.389 ns (1,206 endpoints failing; -0.498 ns before the repair's 60 passes) | after the tree, the repair's own view: -0.0039 ns after 668 hold buffers (-0.097 ns at b into des8to16's w0 before them) | running |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
