@@ -73,12 +73,12 @@ stretch row gates nothing.
 | logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 3158e3a |
 | logic_cases | `logic.cases` | logic bench cases at least 4 cases | 30 TODO(CI) | - | - | met | CI 3158e3a |
 | logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 3158e3a |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 4 TODO(CI) | - | - | **pending** | CI 3158e3a |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1257 output bits TODO(CI)) | - | - | met | CI 3158e3a |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 1 TODO(CI) | - | - | met | `signoff sim ... logic --corner tt`, clean clone of 1b97a42 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) TODO(CI) | - | - | met | `signoff sim ... reset --corner tt`, clean clone of 1b97a42 |
 | flow_violations | `flow.violations` | routing violations at most 0 markers | 0 TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -1.09 ns at slow, -0.42 ns at fast TODO(CI) | - | - | **pending** | `make flow`, clean clone of 6ec4e48 |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0081 ns at fast, +0.034 ns at slow TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 24.8 us TODO(CI) | 24.8 us TODO(CI) | 24.8 us TODO(CI) | met | CI 3158e3a |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.5 us TODO(CI) | 12.5 us TODO(CI) | 12.5 us TODO(CI) | met | `signoff sim ... model --corner tt --at wire_ff=0.15`, clean clone of d790a39 |
 | eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
@@ -95,30 +95,31 @@ runs through its own ten switched-load cells on the one delay code, and two XOR 
 give the full-rate strobes back: ck_r rises with a, ck_f with b. Every level in the rails lasts a whole
 strobe period (125 ps): the former full-rate chain, whose levels lasted one UI (62.5 ps), lost them
 at ss with every wire load doubled ([Design failures met on the way](docs/failures.md), section "RX
-demux and DQS path"). The pair of phases cannot start in a wrong order, so it needs no reset.
+demux and DQS path"). The pair of phases cannot start in a wrong order, so it needs no reset. The
+latch copies the divider's slave path device for device (its slave driven by nfin = 2 inverters loaded
+as the divider's master, a dummy master on the clock pair), so that both phases leave their stage with
+the same drive: without mismatch ck_f's lead on ck_r is -0.3 to +0.3 ps at every corner, inside one
+delay code (the `dqs_path` bench on scratch copies of its clean-clone runs of d661de1 with every draw
+zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps.
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built; `.ci/run` prints it, and `signoff run` ends
 SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 
-- **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`) is not a bench of the
-  configuration yet, so CI gives these rows no figure; its one whole run (clean clone of 6ec4e48, 136.7
-  minutes on 3 threads) routed clean and met hold, and missed setup by 1.09 ns at slow TODO(CI).
-- **fault_layout**: no layout `[[fault]]` is listed: the slip written for it (the hold repair after the
-  clock tree left out) has not been shown to fail a flow row.
-- **logic_rx_latency**: the crossing from ck2_rx into clk2 makes the RX side 4 word clocks TODO(CI) against
-  the specification's 2 (three attempts); no crossing of a ck2_rx of unknown phase that holds the
-  bench's drift fits in 2: it needs the RX word on a word clock derived from ck2_rx.
-- **ci_time**: `.ci/run` took 94.5 minutes TODO(CI) on 8 cores (CI 3158e3a; 595.7 CPU-minutes TODO(CI)
-  of bench runs, so about 4.5 to 5 hours TODO(CI) on 2 cores, estimated, not run), against the 30 it
-  aims at (CI's hard limit is 120); every run's time in [ci_time: `.ci/run` within 30 minutes on 8
-  cores](docs/attempts/ci_time.md).
-- **dqs_rail_codes**: the four DQS rails share one delay code, and ck_f rises 3 to 7 ps early against
-  ck_r (`signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at wire_ff=0.15,0.3` on a
-  clean clone of f4bd5a6); a second code for each phase's two least bits is not built.
+- **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`, `flow/flow.tcl`) is
+  written as a command bench but is not a bench of the configuration: its run on the logic as it now
+  stands costs more CPU than CI's 120 minutes can hold beside the lanes (TODO(FLOW) attempt 3's
+  figures). Its first whole run (clean clone of 6ec4e48, the logic before its timing changes) routed
+  clean and met hold, and missed setup by 1.09 ns at slow; attempts in [the flow's
+  attempts](docs/attempts/flow.md).
+- **fault_layout**: no layout `[[fault]]` is listed, since the flow is not a bench of the
+  configuration; the slip written for it is the hold repair after the clock tree left out.
+- **ci_time**: TODO(CI) against the 30 minutes CI aims at (CI's hard limit is 120); every run's time in
+  [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
-  load doubled (7 of 8 pass, the same run; three attempts); the lanes' strobes toggle from the start.
+  load doubled (7 of 8 pass without mismatch; with the byte's mismatch at code 63 only; three
+  attempts); the lanes' strobes toggle from the start and lose none.
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
 
@@ -191,16 +192,29 @@ ZQ-coded ODT to VDDQ (60 or 40 ohm), a resistor-ladder Vref DAC (6-bit code) and
 with offset-trim DACs (5 bits and a sign) on ck_r and ck_f. The `slicer` bench draws 20 fixed-seed
 copies (12 mV sigma on every matched device, `benches/mismatch.py`), measures each raw offset, trims it
 by the sequencer RTL's search and measures it again: at most 6.9 mV TODO(CI) after trim (4.8 mV TODO(CI)
-with doubled wire loads), raw sigma 20.4 to 20.9 mV (CI 3158e3a).
+with doubled wire loads), raw sigma 20.4 to 20.9 mV (CI 3158e3a). The search keeps the code of its last
+pair whose count of ones among the decision's 15 votes is nearer half the votes (the residual nearer
+zero), or the first code past the crossing when both counts are 0 and 15; the trainer gives every
+decision 2 mV rms of seeded input noise, the specification's noise at the slicer input, in the slicer
+bench and in the lanes' training alike. The slicer's decision instant (the aperture delay) is read with
+the lane's probe: a 40 mV step at the long channel's slope (31.8 / 33.5 / 30.3 ps from -40 to +40 mV
+at tt / ss / ff), the slicer clocked through a copy of the DQS path's end loaded as ck_r and ck_f are,
+whose edge matches the lane's strobe (27.3 ps against 27.1 to 27.3 ps in the model's timing run at ss
+with doubled loads; `benches/aperture.py`, scratch runs of a clean clone of d00dd6b).
 
 ### DQS path and demultiplexer (spice/dqs_path.sp, spice/rx_demux.sp)
 
 dqs_rx, the two half-rate phases (dqs_div, dqs_lat), four rails of ten dly_cell with dqs_xc on one
-6-bit code, two strobe_xor gates. Pad crossing to ck_r at code 0 / 63: 169.7 / 297.9 ps at tt, 239.0 /
-449.0 ps at ss, 124.1 / 203.7 ps at ff; at code 0 with doubled wire loads 201.0 / 293.4 / 141.2 ps
-(`signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at wire_ff=0.15,0.3` on a clean
-clone of f4bd5a6). rx_demux (ser_latch x 33, strobe inverters, div2) takes q_r / q_f on ck_r / ck_f to
-b0..b7 and ck2_rx. In the lane dqs_rx carries fixed-seed mismatch on every matched device.
+6-bit code, two strobe_xor gates. Pad crossing to ck_r at code 0 / 63: 169.6 / 297.0 ps at tt, 239.2 /
+447.7 ps at ss, 123.8 / 202.9 ps at ff; at code 0 with doubled wire loads 201.0 / 293.4 / 140.9 ps
+(`signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W` at tt, ss, ff and both
+loads, clean clones of d661de1, with the byte's mismatch). rx_demux (ser_latch x 33, strobe inverters, div2) takes q_r / q_f on ck_r / ck_f to
+b0..b7 and ck2_rx. In the lane and in the `dqs_path` bench every matched device of the path (dqs_rx,
+dqs_div, dqs_lat, the rails' dly_cell and dqs_xc, strobe_xor: 606 FinFETs) carries the byte's
+fixed-seed 12 mV mismatch; the bench prints each code's strobe periods (even and odd), ck_f's lead,
+and both phases' setup and hold at the latch. With the mismatch at ss and doubled loads the ck_r
+periods at code 63 are 118.1 / 131.6 ps, setup / hold of phase a 38.6 / 8.0 ps (`signoff sim
+signoff/bytepodslice.toml dqs_path --corner ss --at wire_ff=0.3`, clean clone of d661de1).
 
 ### Channels (model/channel.py, channels/*.sp)
 
@@ -225,8 +239,11 @@ dqs_path) and rx_demux; 320 bits of PRBS7, 256 compared. Each run first trains a
 ZQ codes, enables and trims by the sequencer RTL on transistor runs with fixed-seed mismatch, the
 aperture delay, then the taps, Vref and DQS codes that the model chooses on the run's own block runs, through
 the channel's register bank. The eye is read at the slicers' decision instants (strobe crossing plus
-aperture delay); its rows are in the table above. Energy at tt: 0.845 pJ/bit TODO(CI) with the whole DQS pair, 0.352 pJ/bit TODO(CI)
-for a DQ of the byte (CI 3158e3a; the blocks' shares in the [datasheet](docs/datasheet.md)). Three exact
+aperture delay); its rows are in the table above. Energy at tt: 0.845 pJ/bit TODO(CI) with the whole DQS pair charged to the one DQ (the rows' figure),
+and 0.380 pJ/bit TODO(CI) for a DQ of the byte: the DQ's own blocks, its own DQS receiver and delay line
+(every DQ has its own DQS delay code, so its own rails), and an eighth of the pair's transmitter, drivers
+and ODT, which the byte's 8 DQ share (CI 3158e3a's blocks; the blocks' shares in the
+[datasheet](docs/datasheet.md)). Three exact
 reductions keep the deck as drawn: identical parallel instances merged with m, sources without
 breakpoints, a 1.25 ps maximum step.
 
@@ -238,25 +255,33 @@ statistical eye from one measured edge response per bit change, both neighbours 
 is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes. The
 +-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC paper
 "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface" (its
-Figure 7.4.1). Training from reset, the whole byte's: 24.8 us TODO(CI), 24,807 word clocks TODO(CI)
-(CI 3158e3a; the known answer of `tests/test_logic_run.py` test_byte_training_cycles).
+Figure 7.4.1). Training from reset, the whole byte's: 12.5 us TODO(CI), 12,519 word clocks: 36 ZQ decisions of
+144 clocks (a 128-clock settle, 15 votes, one to decide), 128 trim decisions of 48 (a 32-clock settle of
+their own), the ALU step over 9 channels of 132, and 3 (`signoff sim signoff/bytepodslice.toml model
+--corner tt --at wire_ff=0.15`, clean clone of d790a39; the known answer of `tests/test_logic_run.py`
+test_byte_training_cycles). The training trace (`docs/img/training_trace_tt.png`) is that run's.
 
 ### The logic (rtl/, SystemVerilog; `make logic` lints and reads every file)
 
 | module | what |
 |---|---|
 | `regs` | register block on an 8-bit address bus (the map below): two channel-mode banks, CHAN_LONG and CHAN_SHORT, each with every channel's (DQ 0..7, DQS 8) Vref code, DQS delay code, taps, drive and ODT select; MODE picks the bank that drives the outputs |
-| `prbs` | PRBS7, PRBS15 and PRBS31 generators and checkers, 16 bits a word clock; lock after 8 error-free words, one bit in error counted once |
+| `prbs` | PRBS7, PRBS15 and PRBS31: three fixed 16-step networks and one choice at the state; one generator shared by the lanes (lane l sends its sequence l bits late), a change of mode reloads the seed; a checker a lane, on the RX word clock; lock after 8 error-free words, one bit in error counted once |
 | `seq`, `alu` | the training from reset: ZQ pull-up and pull-down searches (each twice, swapped), the ALU step over the 9 channels (one shared `alu`: ZQ codes and taps to slice enables), both slicers' trims of each lane; a settle wait and a majority of samples a decision, a watchdog on each phase, error codes, last good codes kept on a failure |
 | `ser16to8`, `des8to16` | a 1 GHz word to two 2 GHz d words; 2 GHz b words to a 1 GHz word, aligned on the training word 16'hE4B1 |
-| `byte_top` | 8 DQ lanes and DQS: words to ser16to8; b on ck2_rx through the RX crossing (`rx_cdc`) to des8to16, rx_word and the checker; the clock divider (`clk_buf`), reset synchronisers (`rst_sync`) |
+| `byte_top` | 8 DQ lanes and DQS: words to ser16to8 (loaded on the word clock's edge, a two-cycle path); b on ck2_rx into des8to16, rx_word and the checkers on the RX word clock `ck1_rx` (ck2_rx divided by two, an output port beside rx_word: the controller's read FIFO takes the words from there); lock, errors and slip into clk1 through a request / acknowledge handshake (`snap_cdc`); the clock dividers (`clk_buf`), reset synchronisers (`rst_sync`) and a reset stage a region (`rst_stage`); reset on control state only |
 
 The logic bench (`benches/logic_bench.py`, cocotb on Verilator) runs the sequencer at each corner's
 plant, a ZQ reference that calibration cannot reach, a pull-down that cannot match, a trim beyond range,
 noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and a training and PRBS7
-through eight lanes: 30 cases TODO(CI), no failed check. The reset test (Icarus) finds no output bit
-unknown after reset. TX adds 1 word clock; RX (from the ck2_rx edge launching a word's first b word to
-rx_word) 4 TODO(CI) through the crossing. The three faults (the pull-up ZQ search keeping its first
+through eight lanes, ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a
+read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
+word alignment, the PRBS lock and a strobe that stops: 35 cases TODO(CI), no failed check. The reset
+test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
+(from the load to the first half out). RX adds 1 word clock TODO(CI) (`rx_latency_words`: from the
+ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
+rx_word takes it, 1000 ps), and 2000 ps from the b word that holds the word's first bit
+(`rx_latency_first_ps`); both on a clean clone of 1b97a42. The three faults (the pull-up ZQ search keeping its first
 pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
 logic_bench, eye_width_short and deemph_accuracy. All in CI 3158e3a.
 
