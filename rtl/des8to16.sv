@@ -17,10 +17,10 @@
 // (t[0] the oldest); b itself is only registered (w0), so that every path into rx_word and the
 // comparisons starts at a register of this clock (b's port budget takes 40 % of the 500 ps). The word at
 // shift k (0..15) is t[16-k +: 16]: shift 0 is w0 and w1, shift 15 ends 15 bits earlier. On each ck2_rx
-// edge with ph = 1 rx_word takes the word at the held shift. Its bits come from three places: bit j takes
-// w0[j-k-8] (j >= k + 8), w1[j-k] (k <= j < k + 8), or, for j < k, `pre`, the part of the word that lies
-// in w2 and w3 by then, chosen on the edge before (ph = 0) from w1 and w2 (at index (j - k) mod 16 =
-// 16 - k + j of {w1, w2}). So each bit of rx_word is one 16:1 AND-OR of registers.
+// edge with ph = 1 rx_word takes the word at the held shift. Bit j takes w0[j-k-8] (j >= k + 8), or
+// else the bit that lies in w1, w2 or w3 by then, `pre`[j], chosen on the edge before (ph = 0) from
+// {w0, w1, w2}, which become w1, w2 and w3 (x, at index 16 - k + j). So rx_word takes an 8:1 AND-OR of
+// w0 ORed with pre, and pre a 16:1 AND-OR of registers.
 //
 // Latency: the b word that completes a word is w0 (k <= 7), taken on the second edge after its launch
 // (1000 ps), or w1 (k >= 8), one edge later (1500 ps); from the word's first b word, 1500 to 2500 ps.
@@ -29,8 +29,10 @@
 // while `align` is high, the word at every shift is compared with the training word TRAIN, sent back to
 // back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
 // rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
-// window t holds, at position 16 - k, the word that shift k takes then; the sixteen comparisons with
-// TRAIN are registered on that edge (hit_q), and ck1_rx's next rising edge, half a word clock later,
+// window t holds, at position 16 - k, the word that shift k takes then. The sixteen comparisons with
+// TRAIN are registered on every edge (hit_e, of the window one edge older: at position 24 - k, or
+// 8 - k for k <= 7, since TRAIN repeats every 16 bits) and taken into hit_q on the ph = 1 edge (the
+// enable's fanout is not on the comparisons' path); ck1_rx's next rising edge, half a word clock later,
 // registers the lowest shift that matched and whether any did (hit_k, any_hit: a priority encoder
 // alone in that half clock), which the search reads a whole word clock later. The shift that matches on
 // ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
@@ -42,7 +44,7 @@
 // search goes on.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
-// The window (w0..w3), sel, pre, hit_q, hit_k, any_hit and the candidate shift (read only once `hits` is
+// The window (w0..w3), sel, pre, hit_e, hit_q, hit_k, any_hit and the candidate shift (read only once `hits` is
 // nonzero, which sets it) take no reset.
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
@@ -70,27 +72,33 @@ module des8to16 #(
 
   // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
   logic [7:0]  w0, w1, w2, w3;
-  logic [15:0] sel, pre, pre_next, word_next, bw, ww, hit, hit_q;
+  logic [15:0] sel, pre, pre_next, word_next, hit, hit_e, hit_q;
+  logic [23:0] x;
   logic [31:0] win;
   logic [3:0]  hit_k, enc_k;
   logic        any_hit, enc_any;
-  assign bw  = {w0, w1};
-  assign ww  = {w1, w2};
+  assign x   = {w0, w1, w2};
   assign win = {w0, w1, w2, w3};
 
-  // word bit j at shift k: pre[j] (j < k), w1[j-k] (k <= j < k + 8), w0[j-k-8] (j >= k + 8); pre[j] is
-  // {w1, w2}[16-k+j] one edge earlier. Each is an AND-OR of the one-hot selects (no arithmetic on k).
+  // Word bit j at shift k is t[16-k+j] at the ph = 1 edge: w0[j-k-8] there (j >= k + 8), else the
+  // bit of {w1, w2, w3} that was {w0, w1, w2}[16-k+j] (x) on the edge before (ph = 0), taken then into
+  // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot selects
+  // with x, the ph = 1 edge an 8:1 one with w0 ORed with pre: every term has a data bit of its own (no
+  // OR of selects alone that synthesis could share between bits as a chain), no arithmetic on k.
   always_comb begin
     for (int j = 0; j < 16; j++) begin
-      logic [15:0] tw, tp;   // the terms of bit j, one a shift, ORed as one reduction (a balanced tree)
+      logic [15:0] tw, tp;   // the terms of bit j, one a shift
       for (int k = 0; k < 16; k++) begin
-        tw[k] = sel[k] & ((j < k) ? pre[j] : bw[(j >= k) ? j - k : 0]);
-        tp[k] = sel[k] & ((j < k) ? ww[(j < k) ? 16 - k + j : 0] : 1'b0);
+        tw[k] = (j >= k + 8) ? (sel[k] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
+        tp[k] = (j < k + 8) ? (sel[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
       end
-      word_next[j] = |tw;
+      word_next[j] = pre[j] | (|tw);
       pre_next[j]  = |tp;
     end
-    for (int k = 0; k < 16; k++) hit[k] = (win[16 - k +: 16] == TRAIN);
+    // the comparisons on every edge, of the window as it stands one edge before a ph = 1 edge: there
+    // the word that shift k takes at that ph = 1 edge lies at 24 - k (k >= 8), or 16 bits earlier at
+    // 8 - k (k <= 7; TRAIN repeats every 16 bits)
+    for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
     // the shift whose registered comparison matched (the lowest, if a line held several)
     enc_k   = 4'd0;
     enc_any = 1'b0;
@@ -108,8 +116,9 @@ module des8to16 #(
     w2  <= w1;
     w3  <= w2;
     sel <= 16'd1 << shift;
+    hit_e <= hit;
     if (!ph) pre <= pre_next;
-    if (ph) hit_q <= hit;
+    if (ph) hit_q <= hit_e;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin
