@@ -189,7 +189,9 @@ module prbs #(
     logic [RW-1:0] run;
     logic [46:0]   h7, h15, h31, o7, o15, o31, pick;
     logic          lock_q, armed, tmo;
-    logic [15:0]   count;
+    logic [15:0]   count, count_n;
+    logic [8:0]    sum_lo;
+    logic [7:0]    hi_inc;
     logic [TW-1:0] age;
     assign lock[l]          = lock_q;
     assign errors[16*l+:16] = count;
@@ -228,6 +230,13 @@ module prbs #(
       c_err  = pick[15:0] ^ in_q;
       nerr   = 5'd0;
       for (int k = 0; k < 16; k++) nerr = nerr + {4'd0, err_q[k]};
+      // the saturating add count + nerr_q as a carry select: the low byte's add (nerr_q <= 16) beside
+      // the high byte's increment, its carry choosing between them (not one 16-bit carry chain)
+      sum_lo = {1'b0, count[7:0]} + {4'd0, nerr_q};
+      hi_inc = count[15:8] + 8'd1;
+      if (!sum_lo[8]) count_n = {count[15:8], sum_lo[7:0]};
+      else if (count[15:8] == 8'hFF) count_n = 16'hFFFF;
+      else count_n = {hi_inc, sum_lo[7:0]};
     end
 
     always_ff @(posedge ck_chk) begin
@@ -254,7 +263,7 @@ module prbs #(
         // the count's pipeline: a locked word's error bits, their count, the add
         cnt_q <= lock_q;
         add_q <= cnt_q;
-        if (add_q) count <= (32'(count) + 32'(nerr_q) > 32'hFFFF) ? 16'hFFFF : count + {11'd0, nerr_q};
+        if (add_q) count <= count_n;
         // the hunt, until lock
         if (!lock_q) begin
           if (c_err == 16'd0 && c_state != 31'd0) begin

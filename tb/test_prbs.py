@@ -169,3 +169,44 @@ async def prbs_mode_change(dut):
     c.check("PRBS7 from the seed after the change, not zeros", bits7 == reference(0, seed, len(bits7)) and
             any(bits7), f"first words {[hex(w) for w in words7[:4]]}")
     c.end()
+
+
+@cocotb.test()
+async def prbs_count_saturates(dut):
+    """The error count's add across its byte carry and into saturation: after lock on PRBS7, words
+    looped back with a known number of bits flipped (the low bits of the word); the count is read
+    against the sum at 255 -> 258 (a carry out of the low byte with a low byte that is not zero),
+    at 65522 (just below the top) and at 16'hFFFF after the sum passes it, held there."""
+    c = Case("prbs_count_saturates")
+    await start(dut, 0, 0x7F)
+    din = getattr(dut, "in")
+    await RisingEdge(dut.clk)
+    dut.load.value = 1
+    dut.chk_load.value = 1
+    await RisingEdge(dut.clk)
+    dut.load.value = 0
+    dut.chk_load.value = 0
+    # (words, bits flipped a word): 240, 255, 258, then 16 a word to 65522, then past the top
+    plan = [(LOCK_WORDS + 8, 0), (15, 16), (1, 15), (1, 3), (4079, 16), (1, 16), (4, 16)]
+    reads = {}
+    total, i = 0, 0
+    for step, (n, flips) in enumerate(plan):
+        for _ in range(n):
+            await FallingEdge(dut.clk)
+            w = int(dut.out.value)
+            din.value = w ^ ((1 << flips) - 1) if i > 0 else w
+            i += 1
+            total += flips
+        # the count follows the words by three clocks: read it then, with the words clean meanwhile
+        if total in (258, 65522) or step == len(plan) - 1:
+            for _ in range(5):
+                await FallingEdge(dut.clk)
+                din.value = int(dut.out.value)
+                i += 1
+            reads[total] = int(dut.errors.value)
+    c.check("locked before the errors", int(dut.lock.value) == 1, "")
+    c.check("258 after 240 + 15 + 3 (the carry out of the low byte)", reads.get(258) == 258, reads.get(258))
+    c.check("65522 just below the top", reads.get(65522) == 65522, reads.get(65522))
+    c.check("16'hFFFF once the sum passes it, and held", total > 0xFFFF and reads.get(total) == 0xFFFF,
+            f"{reads.get(total)} after a sum of {total}")
+    c.end()
