@@ -80,6 +80,15 @@ module des8to16 #(
   assign x   = {w0, w1, w2};
   assign win = {w0, w1, w2, w3};
 
+  // Three copies of ph, one for each group of 16 loads (pre, rx_word, hit_q), so that no one driver
+  // steers 48 enables through a chain of buffers: each copy takes ~ph on every edge, the value ph takes
+  // on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph on
+  // every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
+  logic ph_pre, ph_word, ph_hit;
+  keep_reg #(.W(1)) u_ph_pre  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_pre));
+  keep_reg #(.W(1)) u_ph_word (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_word));
+  keep_reg #(.W(1)) u_ph_hit  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_hit));
+
   // Word bit j at shift k is t[16-k+j] at the ph = 1 edge: w0[j-k-8] there (j >= k + 8), else the
   // bit of {w1, w2, w3} that was {w0, w1, w2}[16-k+j] (x) on the edge before (ph = 0), taken then into
   // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot selects
@@ -117,13 +126,13 @@ module des8to16 #(
     w3  <= w2;
     sel <= 16'd1 << shift;
     hit_e <= hit;
-    if (!ph) pre <= pre_next;
-    if (ph) hit_q <= hit_e;
+    if (!ph_pre) pre <= pre_next;
+    if (ph_hit) hit_q <= hit_e;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin
     if (!rst2_n) rx_word <= 16'd0;
-    else if (ph) rx_word <= word_next;
+    else if (ph_word) rx_word <= word_next;
   end
 
   // ---- ck1_rx: the match encoded (hit_k, any_hit), and the search on it
