@@ -243,6 +243,7 @@ module seq #(
   logic [VW-1:0]   ones_lo, ones_hi;  // the vote counts at lo and at hi (the trim's nearer code)
   logic [WW-1:0]   wd;       // the phase's watchdog
   logic [6:0]      lo, hi, probe;
+  logic [6:0]      wid;      // the interval's width hi - lo, kept beside it (S_STEP's test)
   logic            d0;       // decision at index 0
   logic            zsw;      // the ZQ search's second pass: comparator inputs exchanged
   logic [6:0]      lo_a;     // the first pass's code
@@ -280,9 +281,12 @@ module seq #(
     if (dec == d0) nlo = probe;
     else nhi = probe;
   end
+  // The width wid = hi - lo is kept as a register of its own (halved with each decision: the middle
+  // is lo + wid / 2, rounded down, so the upper half is wid - wid / 2 wide, the lower wid / 2), so that
+  // S_STEP's test of it, hi - lo > 1, is an OR of its upper bits, not a subtraction.
   assign nsum = {1'b0, lo} + {1'b0, hi};
   assign mid  = nsum[7:1];
-  assign more = (hi - lo) > 7'd1;
+  assign more = |wid[6:1];
 
   // The code nearest x = (c1 + c2 + 1) / 2 + half / 2, the crossing that the two passes' codes c1, c2
   // put without the comparator's offset, taken half a code stronger when `half` is set (the pull-down
@@ -427,7 +431,7 @@ module seq #(
   // counter, the watchdog, the interval, the probe, the decisions and counts kept) takes none, since
   // every one of them is loaded before it is read: SEQ_BEGIN_PHASE loads cnt, ones, wd, step and probe at
   // each phase's entry (and the reset state is idle, in which none is read; zq_code and zq_swap show 0
-  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi and the counts kept
+  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi, wid and the counts kept
   // before K_MID reads them, the first ZQ pass loads lo_a and the pull-up's end pu_tie before they are
   // read, and zsw is cleared at each start.
   state_t          state_n;
@@ -436,7 +440,7 @@ module seq #(
   logic [CW-1:0]   cnt_n;
   logic [VW-1:0]   ones_n, ones_lo_n, ones_hi_n;
   logic [WW-1:0]   wd_n;
-  logic [6:0]      lo_n, hi_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
+  logic [6:0]      lo_n, hi_n, wid_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
   logic            d0_n, zsw_n, pu_tie_n, done_n;
   logic [3:0]      error_n;
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
@@ -496,6 +500,7 @@ module seq #(
     wd_n      = wd;
     lo_n      = lo;
     hi_n      = hi;
+    wid_n     = wid;
     probe_n   = probe;
     d0_n      = d0;
     zsw_n     = zsw;
@@ -560,6 +565,7 @@ module seq #(
               else begin
                 lo_n      = 7'd0;
                 hi_n      = top;
+                wid_n     = top;
                 ones_hi_n = ones;
                 step_n    = K_MID;
                 `SEQ_PROBE_AT(7'((8'(top)) >> 1))
@@ -568,6 +574,7 @@ module seq #(
             default: begin  // K_MID: the new interval and the pair's counts; S_STEP goes on
               lo_n    = nlo;
               hi_n    = nhi;
+              wid_n   = (dec == d0) ? (wid - (wid >> 1)) : (wid >> 1);
               if (dec == d0) ones_lo_n = ones;
               else ones_hi_n = ones;
               state_n = S_STEP;
@@ -665,6 +672,7 @@ module seq #(
     wd      <= wd_n;
     lo      <= lo_n;
     hi      <= hi_n;
+    wid     <= wid_n;
     probe   <= probe_n;
     d0      <= d0_n;
     zsw     <= zsw_n;
