@@ -7,15 +7,17 @@
 // Channel modes: one design serves a long and a short channel, so the per-channel settings are held in
 // two banks, CHAN_LONG[c] (bank 0) and CHAN_SHORT[c] (bank 1), each with every field of every channel,
 // and MODE selects the bank that drives the outputs vref_code, dly_code, tap_pre, tap_post, drive_sel and
-// odt_sel. Each output bit is a 2:1 multiplexer of the two banks' flip-flops steered by the one MODE
-// flip-flop, and depends on nothing else (not on the bus), so a MODE write moves every output of every
-// channel on that one clock edge, with no clock at which some channels show one bank and some the other.
+// odt_sel. Each output bit is a 2:1 multiplexer of the two banks' flip-flops steered by its channel's
+// copy of the MODE flip-flop (every copy loads from the one MODE write on its edge), and depends on
+// nothing else (not on the bus), so a MODE write moves every output of every channel on that one clock
+// edge, with no clock at which some channels show one bank and some the other.
 // Both banks are always readable and writable; a write to the selected bank reaches the outputs on its
 // edge, a write to the other bank waits for the MODE write. Bank 0 keeps the single bank's addresses
 // (0x10 + c) and the reset MODE selects it, so software that knows one bank runs unchanged. Bank 1 sits at
 // 0x40 + c, away from ERR, SEED, SHIFT and RXSTAT (0x20..0x2A); MODE at 0x0F, the free address just below bank 0.
-// Cost: a second bank of 20 flip-flops a channel (180), one MODE flip-flop and 180 multiplexers; the
-// outputs of the single bank were its flip-flops, these are one multiplexer after them.
+// Cost: a second bank of 20 flip-flops a channel (180), the MODE flip-flop and a copy a channel (9), and
+// 180 multiplexers; the outputs of the single bank were its flip-flops, these are one multiplexer
+// after them.
 //
 // Register map (address, name, bits, field, width, access, reset, what it sets); the table is read by
 // scripts/regmap.py, which writes the README's map from it and checks its addresses against the
@@ -166,8 +168,17 @@ module regs #(
     end
   end
 
-  // the selected bank drives every channel's outputs (one multiplexer a bit, one select for all)
-  assign active = chan_mode ? bank_short : bank_long;
+  // the selected bank drives every channel's outputs (one multiplexer a bit), each channel's 20 steered
+  // by a copy of MODE of its own (mode_c[c], a keep_reg each: synthesis would merge copies with one
+  // input), loaded on the same edge as chan_mode from the same write, so that no one flip-flop drives
+  // all 180 selects through a chain of buffers
+  logic [NCH-1:0] mode_c;
+  logic           wr_mode;
+  assign wr_mode = we && addr == A_MODE;
+  for (genvar c = 0; c < int'(NCH); c++) begin : g_mode
+    keep_reg #(.W(1)) u_mode (.clk(clk), .rst_n(rst_n), .d(wr_mode ? wdata[0] : mode_c[c]), .q(mode_c[c]));
+    assign active[EW*c+:EW] = mode_c[c] ? bank_short[EW*c+:EW] : bank_long[EW*c+:EW];
+  end
   always_comb begin
     for (int c = 0; c < int'(NCH); c++) begin
       vref_code[6*c+:6] = active[EW*c+:6];
