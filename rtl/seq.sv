@@ -110,12 +110,12 @@
 //
 // Reset. rst_n (asynchronous) resets the control state alone: the engine's state and phase, start_d,
 // the status (done, error), the last good codes (PU_SAFE, PD_SAFE, trims 0) and the lane counter,
-// which the outputs show from reset on; the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
+// which the outputs show from reset on, and the outputs' registers (zq_swap, zq_code, trim_r, trim_f); the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
 // phase_d); and the mission registers pu_en, pd_en, sel_pre, sel_post and odt_en (810 flip-flops with
 // NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
 // known from reset (the reset test, benches/reset_test.py). The search's data (step, cnt, ones, the
-// counts kept, the watchdog wd, lo, hi, probe, d0, zsw, lo_a, pu_tie: 65 flip-flops) and u_alu's data
+// counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
 // registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
 // is loaded before it is read (the text above the engine's next-state logic and rtl/alu.sv's say by
 // what), and each asynchronous reset costs the flow an inverter and a tie cell (the kit's one
@@ -311,19 +311,16 @@ module seq #(
     return {1'b0, m};
   endfunction
 
-  // Outputs: the code under test during its own search, the last good one otherwise.
+  // Outputs: the code under test during its own search, the last good one otherwise. zq_swap, zq_code,
+  // trim_r and trim_f are registers, loaded from the next state (below, with the control state) with
+  // the value that the state they follow gives: on every clock the same values as the state's own
+  // decode, and no decode of the lane, the phase and the trim code between a register and the ports.
   assign zq_sel   = (phase == P_PD);
-  assign zq_swap  = zq_phase && zsw;
-  assign zq_code  = zq_phase ? probe : 7'd0;
   assign pu_code  = pu_good;
   assign pd_code  = pd_good;
   assign trim_cal = trim_phase;
   assign busy     = (phase != P_IDLE);
   assign lane     = ln;
-  for (genvar l = 0; l < int'(LANES); l++) begin : g_trim
-    assign trim_r[6*l+:6] = (phase == P_TR && ln == 3'(l)) ? trim_code(probe) : tr_good[6*l+:6];
-    assign trim_f[6*l+:6] = (phase == P_TF && ln == 3'(l)) ? trim_code(probe) : tf_good[6*l+:6];
-  end
 
   // The ALU step: one alu shared over the channels, and the registered enables (the mission registers).
   // The alu runs channel after channel (a_ch = 0, 1, .. NCH - 1, 0, ..), always: a run takes the
@@ -632,6 +629,32 @@ module seq #(
 
         default: `SEQ_FAIL(4'd15)
       endcase
+    end
+  end
+
+  // the outputs' registers (module text above): their values for the next state
+  logic [6*LANES-1:0] trim_r_n, trim_f_n;
+  logic [5:0]         probe_code_n;
+  logic               zq_phase_n;
+  assign probe_code_n = trim_code(probe_n);
+  assign zq_phase_n   = (phase_n == P_PU) || (phase_n == P_PD);
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      trim_r_n[6*l+:6] = (phase_n == P_TR && ln_n == 3'(l)) ? probe_code_n : tr_good_n[6*l+:6];
+      trim_f_n[6*l+:6] = (phase_n == P_TF && ln_n == 3'(l)) ? probe_code_n : tf_good_n[6*l+:6];
+    end
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zq_swap <= 1'b0;
+      zq_code <= 7'd0;
+      trim_r  <= '0;
+      trim_f  <= '0;
+    end else begin
+      zq_swap <= zq_phase_n && zsw_n;
+      zq_code <= zq_phase_n ? probe_n : 7'd0;
+      trim_r  <= trim_r_n;
+      trim_f  <= trim_f_n;
     end
   end
 
