@@ -709,3 +709,41 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   loads, and the two phases' clock-to-q 44.1 and 44.4 ps there (scratch copies, every draw zero, of the
   dqs_path bench's runs on a clean clone of d661de1); with the byte's draws -3.1 to 1.8 ps
   (spice/dqs_path.sp).
+
+## The byte's logic: the setup paths left by the placed block (rtl/)
+Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX
+word clock, no timing repair), OpenSTA at the slow corner with placement parasitics, ideal clocks; each
+on the RTL of the commit named (its files as committed).
+- Symptom: the trim's nearer code missed by 610 ps (tr_good, tf_good), and the ZQ codes, the engine's
+  state, its counter and error code by 400 to 505 ps (e1d446d). Cause: one clock held the vote count's
+  majority, the new interval, its width (a subtraction) and middle (an add), and then either the next
+  probe, the ZQ pass's nearest code (an add) or the trim's two distances, their comparison and the trim
+  code: 20 to 25 gates at slow. Fix: the interval is registered on the decision's clock and the rest
+  taken the clock after (rtl/seq.sv, S_STEP), the trim code of both ends formed beside the comparison;
+  the training takes 124 clocks more (12643, was 12519). At 2248a6d the seq's worst is -102 ps (a_load,
+  the ALU's channel count) and -80 ps (step), before any sizing.
+- Symptom: des8to16's rx_word missed its 500 ps by 215 ps and the alignment search (shift, hit_k) by
+  108 to 159 ps (e1d446d). Causes: b came from its port with 40 % of the period gone into a 16:1 choice;
+  synthesis shared the ORs of the selects above bit j (the terms that took pre[j]) between the sixteen
+  bits as one chain of eight OR3s (228 ps short with b registered first); the encoded match reached the
+  search in half a word clock. Fix: b only registered, the word's part in w1..w3 chosen into pre on the
+  edge before, rx_word an 8:1 choice of w0 ORed with pre, the comparisons registered on every edge and
+  held in hit_q at ph = 1, their encoding registered on ck1_rx before the search (RX latency 1500 ps,
+  was 1000: rx_latency_words 2, the specification's limit). At 2248a6d: rx_word -48 ps, pre -144 ps,
+  both behind the ph enable's fanout (one copy of ph for 48 enables of its lane, through four
+  buffers); fixed with three copies of ph (keep_reg). At c12c498 no ck2_rx endpoint fails.
+- Symptom: the PRBS checkers' error count missed its 1000 ps by 223 ps (e1d446d). Cause: synthesis
+  mapped the saturating count + nerr_q as one 16-bit ripple of half adders. Fix: a carry select (the
+  low byte's add beside the high byte's increment); met at c12c498.
+- Symptom: after S_STEP the seq's paths from it missed by up to 167 ps (step, tf_good; c12c498).
+  Cause: the subtraction hi - lo of the test whether the search goes on, ahead of the state's decode.
+  Fix: the width kept as a register (wid); at a3258c3 the seq's interior is met but for a_load
+  (-56 ps, the channel mode's fanout into the ALU's settings compare).
+- Symptom: vref_code and dly_code missed their port budget by 312 ps and a_load by 215 ps (c12c498).
+  Cause: the one chan_mode flip-flop drove the 180 bank selects through a chain of eight buffers.
+  Fix: a copy of MODE a channel (rtl/regs.sv); at 671ec7c both met.
+- Left open at 671ec7c (the same run, before repair): rdata -296 ps and the bank writes -193 ps, the
+  PRBS seed -53 ps and tx_prbs -56 ps, all from addr, we and wdata, which the SDC's budget puts at half
+  the word clock; the seq's registered outputs trim_r and trim_f -377 and -330 ps (their ports met;
+  at a3258c3 the ports read -297 and -285 ps as decodes after the state), the path from the phase
+  register's fanout of 16 through the next state's decode; the checkers' hunt run -55 ps.
