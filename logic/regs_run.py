@@ -43,6 +43,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from logic import verilated  # noqa: E402
 REGS_SV = ROOT / "rtl" / "regs.sv"
+KEEP_SV = ROOT / "rtl" / "keep_reg.sv"   # regs's copies of MODE
 BUILD = ROOT / "build" / "logic" / "regs"
 NCH = 9
 #: bank base addresses (channel c at base + c) and MODE's address, as rtl/regs.sv's localparams
@@ -119,8 +120,9 @@ int main(int argc, char** argv) {
 
 
 def build():
-    """Build the Verilator model once (again when rtl/regs.sv , this file or logic/verilated.py changed); returns the executable."""
-    return verilated.build_once("regs_run", BUILD, "regs", REGS_SV, HARNESS, __file__,
+    """Build the Verilator model once (again when rtl/regs.sv, rtl/keep_reg.sv, this file or
+    logic/verilated.py changed); returns the executable."""
+    return verilated.build_once("regs_run", BUILD, "regs", [REGS_SV, KEEP_SV], HARNESS, __file__,
                                 extra_args=(f"-GNCH={NCH}", "-GLANES=1"))
 
 

@@ -21,8 +21,9 @@ def _digest(paths):
 
 
 def build_once(who, build_dir, top, sv, harness_text, owner, extra_args=()):
-    """Build module `top` of `sv` with the C++ main `harness_text` into build_dir/obj (executable
-    `<top>_sim`), unless the digest of sv, the runner file `owner` and this file is the one built.
+    """Build module `top` of `sv` (a source file, or a list of them: the top's and the modules it
+    instantiates) with the C++ main `harness_text` into build_dir/obj (executable `<top>_sim`), unless
+    the digest of the sources, the runner file `owner` and this file is the one built.
     Benches run side by side may ask for the same build at once: the check and the build hold an
     exclusive lock on build_dir/.lock, so one process builds and the others then find it built."""
     import fcntl
@@ -36,7 +37,8 @@ def build_once(who, build_dir, top, sv, harness_text, owner, extra_args=()):
 def _build_locked(who, build_dir, top, sv, harness_text, owner, extra_args):
     exe = build_dir / "obj" / f"{top}_sim"
     stamp = build_dir / "digest"
-    digest = _digest([sv, owner, __file__])
+    svs = [sv] if isinstance(sv, (str, pathlib.Path)) else list(sv)
+    digest = _digest([*svs, owner, __file__])
     if exe.is_file() and stamp.is_file() and stamp.read_text() == digest:
         return exe
     if shutil.which("verilator") is None:
@@ -48,7 +50,7 @@ def _build_locked(who, build_dir, top, sv, harness_text, owner, extra_args):
     harness.write_text(harness_text)
     cmd = (["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "--top-module", top]
            + list(extra_args)
-           + ["-Mdir", str(build_dir / "obj"), "-o", f"{top}_sim", "-CFLAGS", "-O1", str(sv), str(harness)])
+           + ["-Mdir", str(build_dir / "obj"), "-o", f"{top}_sim", "-CFLAGS", "-O1", *[str(x) for x in svs], str(harness)])
     r = subprocess.run(cmd, cwd=build_dir, capture_output=True, text=True)
     (build_dir / "build.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not exe.is_file():
