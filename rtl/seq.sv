@@ -78,8 +78,9 @@
 // the mean trim step (about 2.7 mV); 32 ns is 1.3 of the slowest time constant, which leaves at most
 // 0.07 mV of it (a fortieth of a step) at the first vote, 0.04 mV at tt. The whole training with one
 // lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
-// search's pass, four passes), 16 trim decisions of 48 (8 a trim) and the ALU step: 6087 clocks,
-// 6.1 us (tests/test_logic_run.py).
+// search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
+// inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
+// (tests/test_logic_run.py); the byte's eight lanes 12643.
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -109,12 +110,12 @@
 //
 // Reset. rst_n (asynchronous) resets the control state alone: the engine's state and phase, start_d,
 // the status (done, error), the last good codes (PU_SAFE, PD_SAFE, trims 0) and the lane counter,
-// which the outputs show from reset on; the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
+// which the outputs show from reset on, and the outputs' registers (zq_swap, zq_code, trim_r, trim_f); the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
 // phase_d); and the mission registers pu_en, pd_en, sel_pre, sel_post and odt_en (810 flip-flops with
 // NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
 // known from reset (the reset test, benches/reset_test.py). The search's data (step, cnt, ones, the
-// counts kept, the watchdog wd, lo, hi, probe, d0, zsw, lo_a, pu_tie: 65 flip-flops) and u_alu's data
+// counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
 // registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
 // is loaded before it is read (the text above the engine's next-state logic and rtl/alu.sv's say by
 // what), and each asynchronous reset costs the flow an inverter and a tie cell (the kit's one
@@ -226,7 +227,7 @@ module seq #(
   localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5;
 
   // Engine states.
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU, S_STEP} state_t;
   // Steps of one search.
   typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
 
@@ -242,6 +243,7 @@ module seq #(
   logic [VW-1:0]   ones_lo, ones_hi;  // the vote counts at lo and at hi (the trim's nearer code)
   logic [WW-1:0]   wd;       // the phase's watchdog
   logic [6:0]      lo, hi, probe;
+  logic [6:0]      wid;      // the interval's width hi - lo, kept beside it (S_STEP's test)
   logic            d0;       // decision at index 0
   logic            zsw;      // the ZQ search's second pass: comparator inputs exchanged
   logic [6:0]      lo_a;     // the first pass's code
@@ -269,16 +271,22 @@ module seq #(
   assign sample     = zq_phase ? (zq_hi ^ zsw) : ((phase == P_TR) ? qr8[ln] : qf8[ln]);
   assign dec        = (32'(ones) > (VOTES / 2));
 
-  // The interval after a decision at `probe` (used in step K_MID).
+  // The interval after a decision at `probe` (step K_MID, in S_DECIDE: loaded into lo and hi). The
+  // next probe and whether the search goes on are taken on the next clock (S_STEP) from the registered
+  // interval, so that the vote count, its majority and the new interval are not in one clock with the
+  // interval's width, its middle and the actions that follow.
   always_comb begin
     nlo = lo;
     nhi = hi;
     if (dec == d0) nlo = probe;
     else nhi = probe;
   end
-  assign nsum = {1'b0, nlo} + {1'b0, nhi};
+  // The width wid = hi - lo is kept as a register of its own (halved with each decision: the middle
+  // is lo + wid / 2, rounded down, so the upper half is wid - wid / 2 wide, the lower wid / 2), so that
+  // S_STEP's test of it, hi - lo > 1, is an OR of its upper bits, not a subtraction.
+  assign nsum = {1'b0, lo} + {1'b0, hi};
   assign mid  = nsum[7:1];
-  assign more = (nhi - nlo) > 7'd1;
+  assign more = |wid[6:1];
 
   // The code nearest x = (c1 + c2 + 1) / 2 + half / 2, the crossing that the two passes' codes c1, c2
   // put without the comparator's offset, taken half a code stronger when `half` is set (the pull-down
@@ -303,19 +311,16 @@ module seq #(
     return {1'b0, m};
   endfunction
 
-  // Outputs: the code under test during its own search, the last good one otherwise.
+  // Outputs: the code under test during its own search, the last good one otherwise. zq_swap, zq_code,
+  // trim_r and trim_f are registers, loaded from the next state (below, with the control state) with
+  // the value that the state they follow gives: on every clock the same values as the state's own
+  // decode, and no decode of the lane, the phase and the trim code between a register and the ports.
   assign zq_sel   = (phase == P_PD);
-  assign zq_swap  = zq_phase && zsw;
-  assign zq_code  = zq_phase ? probe : 7'd0;
   assign pu_code  = pu_good;
   assign pd_code  = pd_good;
   assign trim_cal = trim_phase;
   assign busy     = (phase != P_IDLE);
   assign lane     = ln;
-  for (genvar l = 0; l < int'(LANES); l++) begin : g_trim
-    assign trim_r[6*l+:6] = (phase == P_TR && ln == 3'(l)) ? trim_code(probe) : tr_good[6*l+:6];
-    assign trim_f[6*l+:6] = (phase == P_TF && ln == 3'(l)) ? trim_code(probe) : tf_good[6*l+:6];
-  end
 
   // The ALU step: one alu shared over the channels, and the registered enables (the mission registers).
   // The alu runs channel after channel (a_ch = 0, 1, .. NCH - 1, 0, ..), always: a run takes the
@@ -423,7 +428,7 @@ module seq #(
   // counter, the watchdog, the interval, the probe, the decisions and counts kept) takes none, since
   // every one of them is loaded before it is read: SEQ_BEGIN_PHASE loads cnt, ones, wd, step and probe at
   // each phase's entry (and the reset state is idle, in which none is read; zq_code and zq_swap show 0
-  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi and the counts kept
+  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi, wid and the counts kept
   // before K_MID reads them, the first ZQ pass loads lo_a and the pull-up's end pu_tie before they are
   // read, and zsw is cleared at each start.
   state_t          state_n;
@@ -432,7 +437,7 @@ module seq #(
   logic [CW-1:0]   cnt_n;
   logic [VW-1:0]   ones_n, ones_lo_n, ones_hi_n;
   logic [WW-1:0]   wd_n;
-  logic [6:0]      lo_n, hi_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
+  logic [6:0]      lo_n, hi_n, wid_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
   logic            d0_n, zsw_n, pu_tie_n, done_n;
   logic [3:0]      error_n;
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
@@ -465,21 +470,21 @@ module seq #(
     ones_n  = '0; \
   end
 
-  // The trim's result (module text): of the final pair, the code whose vote count lay farther from a
-  // tie (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
+  // The trim's result (module text): of the final pair, the code whose vote count lay nearer half the
+  // votes (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
   // offset lies nearer zero against the slicer's noise), the first code past the crossing (hi) when
-  // the two distances are equal (no noise reaches the decisions: 0 and VOTES ones).
+  // the two distances are equal (no noise reaches the decisions: 0 and VOTES ones). It is taken in
+  // S_STEP, the clock after the search's last decision, from registers only: by then lo and hi hold the
+  // final pair and ones_lo and ones_hi their counts (the last one included); both codes' trim codes are
+  // formed beside the distances' comparison, which then only chooses between them.
   localparam logic [VW+1:0] VV = (VW + 2)'(VOTES);
-  logic [VW-1:0]   fin_lo, fin_hi;   // the final pair's counts (the one just taken among them)
   logic [VW+1:0]   two_lo, two_hi, dist_lo, dist_hi;
-  logic [6:0]      trim_pick;
-  assign fin_lo    = (dec == d0) ? ones : ones_lo;
-  assign fin_hi    = (dec == d0) ? ones_hi : ones;
-  assign two_lo    = {1'b0, fin_lo, 1'b0};
-  assign two_hi    = {1'b0, fin_hi, 1'b0};
+  logic [5:0]      pick_code;
+  assign two_lo    = {1'b0, ones_lo, 1'b0};
+  assign two_hi    = {1'b0, ones_hi, 1'b0};
   assign dist_lo   = (two_lo >= VV) ? (two_lo - VV) : (VV - two_lo);
   assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
-  assign trim_pick = (dist_lo < dist_hi) ? nlo : nhi;
+  assign pick_code = (dist_lo < dist_hi) ? trim_code(lo) : trim_code(hi);
 
   always_comb begin
     state_n   = state;
@@ -492,6 +497,7 @@ module seq #(
     wd_n      = wd;
     lo_n      = lo;
     hi_n      = hi;
+    wid_n     = wid;
     probe_n   = probe;
     d0_n      = d0;
     zsw_n     = zsw;
@@ -556,59 +562,65 @@ module seq #(
               else begin
                 lo_n      = 7'd0;
                 hi_n      = top;
+                wid_n     = top;
                 ones_hi_n = ones;
                 step_n    = K_MID;
                 `SEQ_PROBE_AT(7'((8'(top)) >> 1))
               end
             end
-            default: begin  // K_MID
-              lo_n = nlo;
-              hi_n = nhi;
+            default: begin  // K_MID: the new interval and the pair's counts; S_STEP goes on
+              lo_n    = nlo;
+              hi_n    = nhi;
+              wid_n   = (dec == d0) ? (wid - (wid >> 1)) : (wid >> 1);
               if (dec == d0) ones_lo_n = ones;
               else ones_hi_n = ones;
-              if (more) begin
-                `SEQ_PROBE_AT(mid)
-              end else begin
-                // The search has ended on an adjacent pair.
-                case (phase)
-                  P_PU, P_PD:
-                  if (nlo == 7'd0) `SEQ_FAIL((phase == P_PU) ? 4'd2 : 4'd4)
-                  else if (!zsw) begin
-                    // the first pass: keep its code, run the search again with the inputs swapped
-                    lo_a_n = nlo;
-                    zsw_n  = 1'b1;
-                    `SEQ_BEGIN_PHASE(phase)
-                  end else begin
-                    zsw_n = 1'b0;
-                    if (phase == P_PU) begin
-                      pu_good_n = nearest(lo_a, nlo, 1'b0);
-                      pu_tie_n  = (lo_a[0] == nlo[0]);  // an even sum: x half way between codes
-                      `SEQ_BEGIN_PHASE(P_PD)
-                    end else begin
-                      pd_good_n = nearest(lo_a, nlo, pu_tie);
-                      `SEQ_BEGIN_PHASE(P_ALU)
-                    end
-                  end
-                  P_TR: begin
-                    tr_good_n[6*ln+:6] = trim_code(trim_pick);
-                    `SEQ_BEGIN_PHASE(P_TF)
-                  end
-                  default: begin
-                    tf_good_n[6*ln+:6] = trim_code(trim_pick);
-                    if (32'(ln) + 1 < LANES) begin
-                      ln_n = ln + 3'd1;
-                      `SEQ_BEGIN_PHASE(P_TR)
-                    end else begin
-                      phase_n = P_IDLE;
-                      state_n = S_IDLE;
-                      probe_n = 7'd0;
-                      done_n  = 1'b1;
-                    end
-                  end
-                endcase
-              end
+              state_n = S_STEP;
             end
           endcase
+        end
+
+        // the clock after a K_MID decision: the next probe, or the search's end on an adjacent pair
+        S_STEP: begin
+          if (more) begin
+            `SEQ_PROBE_AT(mid)
+          end else begin
+            case (phase)
+              P_PU, P_PD:
+              if (lo == 7'd0) `SEQ_FAIL((phase == P_PU) ? 4'd2 : 4'd4)
+              else if (!zsw) begin
+                // the first pass: keep its code, run the search again with the inputs swapped
+                lo_a_n = lo;
+                zsw_n  = 1'b1;
+                `SEQ_BEGIN_PHASE(phase)
+              end else begin
+                zsw_n = 1'b0;
+                if (phase == P_PU) begin
+                  pu_good_n = nearest(lo_a, lo, 1'b0);
+                  pu_tie_n  = (lo_a[0] == lo[0]);  // an even sum: x half way between codes
+                  `SEQ_BEGIN_PHASE(P_PD)
+                end else begin
+                  pd_good_n = nearest(lo_a, lo, pu_tie);
+                  `SEQ_BEGIN_PHASE(P_ALU)
+                end
+              end
+              P_TR: begin
+                tr_good_n[6*ln+:6] = pick_code;
+                `SEQ_BEGIN_PHASE(P_TF)
+              end
+              default: begin
+                tf_good_n[6*ln+:6] = pick_code;
+                if (32'(ln) + 1 < LANES) begin
+                  ln_n = ln + 3'd1;
+                  `SEQ_BEGIN_PHASE(P_TR)
+                end else begin
+                  phase_n = P_IDLE;
+                  state_n = S_IDLE;
+                  probe_n = 7'd0;
+                  done_n  = 1'b1;
+                end
+              end
+            endcase
+          end
         end
 
         S_ALU: begin
@@ -617,6 +629,32 @@ module seq #(
 
         default: `SEQ_FAIL(4'd15)
       endcase
+    end
+  end
+
+  // the outputs' registers (module text above): their values for the next state
+  logic [6*LANES-1:0] trim_r_n, trim_f_n;
+  logic [5:0]         probe_code_n;
+  logic               zq_phase_n;
+  assign probe_code_n = trim_code(probe_n);
+  assign zq_phase_n   = (phase_n == P_PU) || (phase_n == P_PD);
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      trim_r_n[6*l+:6] = (phase_n == P_TR && ln_n == 3'(l)) ? probe_code_n : tr_good_n[6*l+:6];
+      trim_f_n[6*l+:6] = (phase_n == P_TF && ln_n == 3'(l)) ? probe_code_n : tf_good_n[6*l+:6];
+    end
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zq_swap <= 1'b0;
+      zq_code <= 7'd0;
+      trim_r  <= '0;
+      trim_f  <= '0;
+    end else begin
+      zq_swap <= zq_phase_n && zsw_n;
+      zq_code <= zq_phase_n ? probe_n : 7'd0;
+      trim_r  <= trim_r_n;
+      trim_f  <= trim_f_n;
     end
   end
 
@@ -657,6 +695,7 @@ module seq #(
     wd      <= wd_n;
     lo      <= lo_n;
     hi      <= hi_n;
+    wid     <= wid_n;
     probe   <= probe_n;
     d0      <= d0_n;
     zsw     <= zsw_n;
