@@ -73,12 +73,12 @@ stretch row gates nothing.
 | logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 3158e3a |
 | logic_cases | `logic.cases` | logic bench cases at least 4 cases | 30 TODO(CI) | - | - | met | CI 3158e3a |
 | logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 3158e3a |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 1 TODO(CI) | - | - | met | `signoff sim ... logic --corner tt`, clean clone of 1b97a42 |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) TODO(CI) | - | - | met | `signoff sim ... reset --corner tt`, clean clone of 1b97a42 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 TODO(CI) | - | - | met | TODO(CI) |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) TODO(CI) | - | - | met | TODO(CI) |
 | flow_violations | `flow.violations` | routing violations at most 0 markers | 0 TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -1.09 ns at slow, -0.42 ns at fast TODO(CI) | - | - | **pending** | `make flow`, clean clone of 6ec4e48 |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0081 ns at fast, +0.034 ns at slow TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.5 us TODO(CI) | 12.5 us TODO(CI) | 12.5 us TODO(CI) | met | `signoff sim ... model --corner tt --at wire_ff=0.15`, clean clone of d790a39 |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us TODO(CI) | 12.6 us TODO(CI) | 12.6 us TODO(CI) | met | TODO(CI) |
 | eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
@@ -255,11 +255,13 @@ statistical eye from one measured edge response per bit change, both neighbours 
 is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes. The
 +-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC paper
 "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface" (its
-Figure 7.4.1). Training from reset, the whole byte's: 12.5 us TODO(CI), 12,519 word clocks: 36 ZQ decisions of
+Figure 7.4.1). Training from reset, the whole byte's: 12.6 us TODO(CI), 12,643 word clocks: 36 ZQ decisions of
 144 clocks (a 128-clock settle, 15 votes, one to decide), 128 trim decisions of 48 (a 32-clock settle of
-their own), the ALU step over 9 channels of 132, and 3 (`signoff sim signoff/bytepodslice.toml model
---corner tt --at wire_ff=0.15`, clean clone of d790a39; the known answer of `tests/test_logic_run.py`
-test_byte_training_cycles). The training trace (`docs/img/training_trace_tt.png`) is that run's.
+their own), a clock after each decision inside a search's interval (7 a ZQ pass, 6 a trim), the ALU
+step over 9 channels of 132, and 3 (the known answer of `tests/test_logic_run.py`
+test_byte_training_cycles). The training trace (`docs/img/training_trace_tt.png`) is a run of the
+byte's training before that extra clock (`signoff sim signoff/bytepodslice.toml model --corner tt --at
+wire_ff=0.15`, clean clone of d790a39: 12,519 clocks).
 
 ### The logic (rtl/, SystemVerilog; `make logic` lints and reads every file)
 
@@ -278,10 +280,11 @@ through eight lanes, ck2_rx at eight static phases over the word with a bounded 
 read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
 word alignment, the PRBS lock and a strobe that stops: 35 cases TODO(CI), no failed check. The reset
 test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
-(from the load to the first half out). RX adds 1 word clock TODO(CI) (`rx_latency_words`: from the
+(from the load to the first half out). RX adds 2 word clocks TODO(CI) (`rx_latency_words`: from the
 ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
-rx_word takes it, 1000 ps), and 2000 ps from the b word that holds the word's first bit
-(`rx_latency_first_ps`); both on a clean clone of 1b97a42. The three faults (the pull-up ZQ search keeping its first
+rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b word that holds the
+word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
+from registers, which costs the half word clock over the 1000 ps of the design before it. The three faults (the pull-up ZQ search keeping its first
 pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
 logic_bench, eye_width_short and deemph_accuracy. All in CI 3158e3a.
 
