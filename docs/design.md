@@ -224,24 +224,27 @@ with a different bit offset each and errors planted in one lane. The reset test 
 bench `reset`) runs byte_top in Icarus and reads each of its output bits in reset and 99 ns after it.
 
 The latencies: from a word launched on the word clock to its first half on d is one 2 GHz cycle (half a
-word clock, counted as 1). RX: rx_latency_words runs from the ck2_rx edge that launches the b word
-carrying a word's first bit to the clk2 edge at which rx_word takes the word (the word clock reads it half
-a word clock later), the worst over the 8 lanes, 8 bit offsets and ck2_rx 400 ppm fast and slow of clk2
-with jitter (tb/test_byte.py byte_rx_sweep_fast and _slow); through the RX crossing (`rtl/rx_cdc.sv`) it
-is 4 word clocks TODO(CI) against the specification's 2 (pending, with three attempts in
-"logic_rx_latency: the RX latency with the crossing from ck2_rx"); des8to16 alone is 2. Training from reset: the model bench's
+word clock, counted as 1). RX: the RX words are on a word clock of their own, ck1_rx (ck2_rx divided by
+two, given out beside rx_word), so no crossing stands between des8to16 and rx_word. rx_latency_words runs
+from the ck2_rx edge that launches the b word completing a word at des8to16's input to the ck2_rx edge
+at which rx_word takes the word, as TX is timed from the load, the worst over the 8 lanes, the bit
+offsets and ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a read strobe
+returned from the DRAM is mesochronous with the controller's clock: a bounded phase drift, no frequency
+offset); rx_latency_first_ps, printed beside it, runs from the b word that holds the word's first bit.
+Training from reset: the model bench's
 train_us (stretch row training_time, at most 25 us) is the whole byte's, 8 DQ lanes and DQS, in us at
 the 1 GHz word clock: `logic/run.py` byte_train_cycles runs the sequencer as `rtl/byte_top.sv` builds it
 (LANES = 8 slicer pairs, NCH = 9 channels of enables) around the lane's plant, every lane's slicers
 answering from the lane's tables, and counts its clocks from the start edge after reset (the sequencer
 leaves reset idle; the register write that starts it is the host's) to the end of the last trim. By the
-counts of `rtl/seq.sv` a decision is 144 clocks (128 to settle, 15 votes, one to decide); the byte takes
-36 ZQ decisions (9 in each of the two passes, straight and swapped, of the pull-up and of the pull-down
-search), the ALU step (the shared ALU over the 9 channels, 132 clocks each at ALU_MC = 5), and 8 lanes of
-16 trim decisions (8 for each slicer, the most a trim takes), with the start edge 164 x 144 + 9 x 132 + 3
-= 24807 clocks, 24.8 us TODO(CI); one lane 52 decisions and one channel, 7623 clocks, 7.6 us TODO(CI) (printed beside it
-as train_us_lane). Those counts are the known answers of `tests/test_logic_run.py`
-(test_byte_training_cycles). Before the chopped ZQ search (one pass a search) the one lane took 4899 clocks.
+counts of `rtl/seq.sv` a ZQ decision is 144 clocks (128 to settle, 15 votes, one to decide) and a trim
+decision 48 (its own 32-clock settle); a decision inside a search's interval takes one clock more (the
+next probe is set a clock after the decision). The byte takes 36 ZQ decisions (9 in each of the two
+passes, straight and swapped, of the pull-up and of the pull-down search), the ALU step (the shared ALU
+over the 9 channels, 132 clocks each at ALU_MC = 5), and 8 lanes of 16 trim decisions (8 for each
+slicer, the most a trim takes), with the start edge 12,643 clocks, 12.6 us; one lane 6,127 clocks
+(printed beside it as train_us_lane). Those counts are the known answers of `tests/test_logic_run.py`
+(test_byte_training_cycles).
 
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
@@ -266,16 +269,20 @@ prints `violations` (markers plus antenna nets), `setup_slack_ns` and `hold_slac
 slow and fast corners), each corner's slacks, the cell count and the flow's wall and CPU minutes. A
 flow that fails, a report that is missing or a line it cannot read fails the bench with no figure.
 
-The SDC (ps and fF; its header gives each reason) names the clocks and registers of the logic with the
-shared ALU, the reset synchronisers and the RX crossing (u_clk1_buf, ck2_rx, u_rx_cdc, u_seq.u_alu): clk2 at 500 ps on its port; clk1 generated on the
-leaf buffer inside u_clk1_buf, clk2 divided by 2; ck2_rx at 500 ps, asynchronous to clk2, with a
-maximum delay of one clk2 period and no hold check across u_rx_cdc (the only crossing); the shared
-ALU's multicycle path of rtl/seq.sv's header (5 clocks setup, 4 hold); rx_word's hold against its next
-load, a clk2 period after the word clock's edge (rtl/des8to16.sv's header); a 5 % derate (0.95 early, 1.05
-late); setup uncertainty of 10 ps of clock jitter (25 ps on ck2_rx) plus 40 ps of skew before the tree
-and 10 ps after it, hold uncertainty of the skew alone; inputs and outputs of clk1 at half its period,
-d and rx_slip at 40 % of clk2's, b at 40 % of ck2_rx's; no timed path from rst_n (released through
-synchronisers) or from the comparators' outputs (two flip-flops each). `make lvs` of the stock flow
+The SDC (ps and fF; its header gives each reason) names the clocks and registers of the logic:
+clk2 at 500 ps on its port; clk1 generated on the leaf buffer inside u_clk1_buf, clk2 divided by 2;
+ck2_rx at 500 ps, asynchronous to clk2, and the RX word clock ck1_rx generated on u_ck1_rx_buf's leaf
+buffer, ck2_rx divided by 2; between {ck2_rx, ck1_rx} and {clk2, clk1}, both ways, a maximum delay
+(ignoring clock latency, less the clock uncertainty, which OpenSTA does not add to such a bound) and no
+hold check: the only paths across are the status handshake's and the synchronisers' first stages;
+the shared ALU's multicycle path of rtl/seq.sv's header (5 clocks setup, 4 hold); the TX words into
+ser16to8's 128 flip-flops on a two-cycle path from clk1 (rtl/ser16to8.sv's header); rx_word's and the
+comparisons' hold against ck1_rx on the ck2_rx edges where ck1_rx falls (rtl/des8to16.sv's header); a
+5 % derate (0.95 early, 1.05 late); setup uncertainty of clock jitter plus skew before the tree and
+less after it, hold uncertainty of the skew alone; every port's budget counted from the mean clock
+arrival at its registers after the tree (`at_mean_arrival`), -min 0; the asynchronous inputs bounded by
+a maximum delay with no hold check. Every port that switches in mission mode is buffered, the clock
+outputs clk1 and ck1_rx left to the tree. `make lvs` of the stock flow
 fails as installed on this kit: the bench does not run it, and no LVS of the routed block is claimed.
 
 ![The routed logic](img/flow_routed.png)
