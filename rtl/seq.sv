@@ -110,12 +110,12 @@
 //
 // Reset. rst_n (asynchronous) resets the control state alone: the engine's state and phase, start_d,
 // the status (done, error), the last good codes (PU_SAFE, PD_SAFE, trims 0) and the lane counter,
-// which the outputs show from reset on; the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
+// which the outputs show from reset on, and the outputs' registers (zq_swap, zq_code, trim_r, trim_f); the ALU step's sequencing (a_ch, a_start, a_fresh, a_load,
 // phase_d); and the mission registers pu_en, pd_en, sel_pre, sel_post and odt_en (810 flip-flops with
 // NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
 // known from reset (the reset test, benches/reset_test.py). The search's data (step, cnt, ones, the
-// counts kept, the watchdog wd, lo, hi, probe, d0, zsw, lo_a, pu_tie: 65 flip-flops) and u_alu's data
+// counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
 // registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
 // is loaded before it is read (the text above the engine's next-state logic and rtl/alu.sv's say by
 // what), and each asynchronous reset costs the flow an inverter and a tie cell (the kit's one
@@ -243,6 +243,7 @@ module seq #(
   logic [VW-1:0]   ones_lo, ones_hi;  // the vote counts at lo and at hi (the trim's nearer code)
   logic [WW-1:0]   wd;       // the phase's watchdog
   logic [6:0]      lo, hi, probe;
+  logic [6:0]      wid;      // the interval's width hi - lo, kept beside it (S_STEP's test)
   logic            d0;       // decision at index 0
   logic            zsw;      // the ZQ search's second pass: comparator inputs exchanged
   logic [6:0]      lo_a;     // the first pass's code
@@ -280,9 +281,12 @@ module seq #(
     if (dec == d0) nlo = probe;
     else nhi = probe;
   end
+  // The width wid = hi - lo is kept as a register of its own (halved with each decision: the middle
+  // is lo + wid / 2, rounded down, so the upper half is wid - wid / 2 wide, the lower wid / 2), so that
+  // S_STEP's test of it, hi - lo > 1, is an OR of its upper bits, not a subtraction.
   assign nsum = {1'b0, lo} + {1'b0, hi};
   assign mid  = nsum[7:1];
-  assign more = (hi - lo) > 7'd1;
+  assign more = |wid[6:1];
 
   // The code nearest x = (c1 + c2 + 1) / 2 + half / 2, the crossing that the two passes' codes c1, c2
   // put without the comparator's offset, taken half a code stronger when `half` is set (the pull-down
@@ -307,19 +311,16 @@ module seq #(
     return {1'b0, m};
   endfunction
 
-  // Outputs: the code under test during its own search, the last good one otherwise.
+  // Outputs: the code under test during its own search, the last good one otherwise. zq_swap, zq_code,
+  // trim_r and trim_f are registers, loaded from the next state (below, with the control state) with
+  // the value that the state they follow gives: on every clock the same values as the state's own
+  // decode, and no decode of the lane, the phase and the trim code between a register and the ports.
   assign zq_sel   = (phase == P_PD);
-  assign zq_swap  = zq_phase && zsw;
-  assign zq_code  = zq_phase ? probe : 7'd0;
   assign pu_code  = pu_good;
   assign pd_code  = pd_good;
   assign trim_cal = trim_phase;
   assign busy     = (phase != P_IDLE);
   assign lane     = ln;
-  for (genvar l = 0; l < int'(LANES); l++) begin : g_trim
-    assign trim_r[6*l+:6] = (phase == P_TR && ln == 3'(l)) ? trim_code(probe) : tr_good[6*l+:6];
-    assign trim_f[6*l+:6] = (phase == P_TF && ln == 3'(l)) ? trim_code(probe) : tf_good[6*l+:6];
-  end
 
   // The ALU step: one alu shared over the channels, and the registered enables (the mission registers).
   // The alu runs channel after channel (a_ch = 0, 1, .. NCH - 1, 0, ..), always: a run takes the
@@ -427,7 +428,7 @@ module seq #(
   // counter, the watchdog, the interval, the probe, the decisions and counts kept) takes none, since
   // every one of them is loaded before it is read: SEQ_BEGIN_PHASE loads cnt, ones, wd, step and probe at
   // each phase's entry (and the reset state is idle, in which none is read; zq_code and zq_swap show 0
-  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi and the counts kept
+  // while idle whatever probe and zsw hold), K_END0 and K_END1 load d0, lo, hi, wid and the counts kept
   // before K_MID reads them, the first ZQ pass loads lo_a and the pull-up's end pu_tie before they are
   // read, and zsw is cleared at each start.
   state_t          state_n;
@@ -436,7 +437,7 @@ module seq #(
   logic [CW-1:0]   cnt_n;
   logic [VW-1:0]   ones_n, ones_lo_n, ones_hi_n;
   logic [WW-1:0]   wd_n;
-  logic [6:0]      lo_n, hi_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
+  logic [6:0]      lo_n, hi_n, wid_n, probe_n, lo_a_n, pu_good_n, pd_good_n;
   logic            d0_n, zsw_n, pu_tie_n, done_n;
   logic [3:0]      error_n;
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
@@ -496,6 +497,7 @@ module seq #(
     wd_n      = wd;
     lo_n      = lo;
     hi_n      = hi;
+    wid_n     = wid;
     probe_n   = probe;
     d0_n      = d0;
     zsw_n     = zsw;
@@ -560,6 +562,7 @@ module seq #(
               else begin
                 lo_n      = 7'd0;
                 hi_n      = top;
+                wid_n     = top;
                 ones_hi_n = ones;
                 step_n    = K_MID;
                 `SEQ_PROBE_AT(7'((8'(top)) >> 1))
@@ -568,6 +571,7 @@ module seq #(
             default: begin  // K_MID: the new interval and the pair's counts; S_STEP goes on
               lo_n    = nlo;
               hi_n    = nhi;
+              wid_n   = (dec == d0) ? (wid - (wid >> 1)) : (wid >> 1);
               if (dec == d0) ones_lo_n = ones;
               else ones_hi_n = ones;
               state_n = S_STEP;
@@ -628,6 +632,32 @@ module seq #(
     end
   end
 
+  // the outputs' registers (module text above): their values for the next state
+  logic [6*LANES-1:0] trim_r_n, trim_f_n;
+  logic [5:0]         probe_code_n;
+  logic               zq_phase_n;
+  assign probe_code_n = trim_code(probe_n);
+  assign zq_phase_n   = (phase_n == P_PU) || (phase_n == P_PD);
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      trim_r_n[6*l+:6] = (phase_n == P_TR && ln_n == 3'(l)) ? probe_code_n : tr_good_n[6*l+:6];
+      trim_f_n[6*l+:6] = (phase_n == P_TF && ln_n == 3'(l)) ? probe_code_n : tf_good_n[6*l+:6];
+    end
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zq_swap <= 1'b0;
+      zq_code <= 7'd0;
+      trim_r  <= '0;
+      trim_f  <= '0;
+    end else begin
+      zq_swap <= zq_phase_n && zsw_n;
+      zq_code <= zq_phase_n ? probe_n : 7'd0;
+      trim_r  <= trim_r_n;
+      trim_f  <= trim_f_n;
+    end
+  end
+
   // control state: reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -665,6 +695,7 @@ module seq #(
     wd      <= wd_n;
     lo      <= lo_n;
     hi      <= hi_n;
+    wid     <= wid_n;
     probe   <= probe_n;
     d0      <= d0_n;
     zsw     <= zsw_n;
