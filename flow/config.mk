@@ -25,11 +25,13 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # A loose floorplan: the block is small and wide at its edges (1,511 ports on M4 and M5 around a core
-# of about 3,400 um2 of cells), so room for pins and routing beats density. The detailed router's first
-# pass left 5,174 markers at 40 % utilisation and a density of 0.50 (the flow's run on 2e28e52), most
-# of them on M2 beside the cells' pins (end-of-line keep-outs, spacing, shorts): a core at 30 % and one
-# site of padding on each side of every cell in global and detailed placement keep neighbouring cells'
-# pins apart, so that the first pass leaves fewer markers and the later passes have fewer to mend.
+# of about 3,400 um2 of cells), so room for pins and routing beats density: a core at 30 % and one site
+# of padding on each side of every cell in global and detailed placement, so that no two cells abut.
+# Against the dense floorplan (40 %, density 0.50, no padding: the flow's run on 2e28e52) the run on
+# 0523114 (attempt 4 of the flow's attempts) took pin access in global routing from 21.8 CPU-minutes to
+# 0.7, but its detailed router's first pass left as many markers (5,327 against 5,174, most of them M2
+# end-of-line keep-outs beside the cells' pins) and its longer wire (130 against 107 mm) cost its
+# second pass 63 CPU-minutes against 42; its hold repair after the tree ended 3.9 ps short of zero.
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

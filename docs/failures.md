@@ -727,6 +727,12 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   the committed flow yet: `detailed_route -no_pin_access` on that run's global-routing database went
   straight to track assignment (the access points are kept in the database), which would take the second
   pass out; the first is the cost of the cells themselves.
+- Symptom: pin access and the detailed router's second pass (above), measured after the fix. Cause: as
+  above. Fix: the flow passes `-no_pin_access` to the detailed router (DETAILED_ROUTE_ARGS), and with a
+  site of padding on each side of every cell the first pin access took 0.7 CPU-minutes against 21.8
+  (27,314 groups, 282 unique instances; `signoff sim` of the flow on a clean clone of 0523114, attempt 4
+  of the flow's attempts); the looser floorplan's longer wire cost its second routing pass 21 CPU-minutes
+  more, and its first pass left as many markers as the dense one.
 
 ## The byte's logic: the setup paths left by the placed block (rtl/)
 Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX

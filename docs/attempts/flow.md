@@ -4,15 +4,17 @@
 flow/byte_top.sdc, flow/post_cts.tcl), then counts the detailed router's DRC markers and the antenna
 nets and times the routed block with its extracted parasitics at the slow and the fast corner, one
 corner's Liberty loaded at a time (`flow/sta_corner.tcl`), with the routed block's slew, capacitance
-and fanout violations at both corners counted into violations. It is the configuration's bench `flow`
-(`signoff sim signoff/bytepodslice.toml flow --corner tt`), on 2 threads.
+and fanout violations at both corners counted into violations. It is written as a command bench
+(`signoff sim signoff/bytepodslice.toml flow --corner tt` with its entry in the configuration), on 2
+threads, but its entry stays commented out in the configuration: its run costs more CPU than CI's time
+holds beside the other bench runs (attempts 3 and 4 below).
 
 | attempt | run | logic | violations | setup slack (slow / fast) | hold slack (slow / fast) | time |
 |---|---|---|---|---|---|---|
 | 1 | `make flow` on a clean clone of 6ec4e48 | the shared ALU (a step of 5 clocks), the reset synchronisers, the RX crossing, the register banks, the PRBS checker and des8to16's search pipelined | 0 (0 DRC markers, 0 antenna nets; 29,586 cells) | -1.09 / -0.42 ns | +0.034 / +0.0081 ns | 136.7 minutes of wall time, 191.2 CPU-minutes on 3 threads; its first 95 minutes at niceness 19 beside a `.ci/run` |
 | 2 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of b6edc4f, stopped in global routing to take the next logic | attempt 1's logic; the flow on 4 threads, ports buffered but clk1, the port budgets from the mean clock arrival after the tree (-min 0 at every port), global routing keeping less of M2 and M3 | none routed | after the tree, the repair's own view (both corners loaded): 2,787 endpoints failing | -0.371 ns at rdata[26], which the hold repair could not mend (the clk2 status read straight to the port) | stopped after 16 minutes |
 | 3 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 2e28e52 | the PRBS as fixed networks with one generator, ser16to8 loaded on the word clock's edge (a two-cycle path), reset on control state only, rdata registered, the RX words on their own clock ck1_rx (the ring gone); the flow on 2 threads, the SDC for ck1_rx, every port buffered but clk1 and ck1_rx | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,355 cells) | -0.7783 / -0.1384 ns | +0.0313 / +0.0055 ns | 103.1 minutes of wall time, 176.2 CPU-minutes (make's user and system time) on 2 threads, on a machine under a load of 6 to 14 on 8 cores |
-| 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored, `minutes = 240`) | the logic of 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with detailed routing's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs, a core at 30 % with a site of padding each side of a cell | running when this row was written | after the tree, the repair's own view (both corners loaded): -0.389 ns (1,206 endpoints failing; -0.498 ns before the repair's 60 passes) | after the tree, the repair's own view: -0.0039 ns after 668 hold buffers (-0.097 ns at b into des8to16's w0 before them) | running |
+| 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored and `minutes = 240`) | the logic of 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with the detailed router's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs (916 removed), a core at 30 % (a 111 um die) with a site of padding on each side of a cell | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 27,314 cells) | -0.3615 / +0.0780 ns | +0.0113 / -0.0030 ns | 80.5 minutes of wall time, 147.4 CPU-minutes (make's user and system time) on 2 threads, a machine under a load of 3 to 7 on 8 cores; the bench about 83 minutes with its two timing runs |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
@@ -62,3 +64,34 @@ antenna nets, no electrical violation), setup -0.7781 / -0.1381 ns, 28,093 cells
 time and 171.3 CPU-minutes (global routing 22.7, detailed routing 135.5: passes left 5,156, 379, 199, 8,
 0 markers).
 A fault reruns its bench, so the fault costs CI a whole flow run.
+
+Attempt 4's cost, step by step (the logs of its run, CPU-minutes on 2 threads): synthesis 2.0;
+floorplan 0.9; placement 3.2; the tree with its repair 3.0 (setup -0.498 ns before the repair's 60
+passes and -0.389 ns after them, hold -0.097 ns before the hold repair and -0.0039 ns after its 668
+buffers, the repair's own view with both corners loaded; the repair reported that it could not mend
+every hold check within its margin); global routing 2.2, of which pin access 0.7 (28,898 instances, 282
+unique, 27,314 groups; with the padding no two cells abut; in attempt 3 pin access had taken 21.8
+CPU-minutes); detailed routing 131.6 (67.2 minutes of wall time, no pin access of its own):
+track assignment 0.5, then its passes 47.5 (5,327 markers left), 63.2 (386), 14.4 (154), 4.1 (10) and
+0.2 (0); the fill, the GDS and the reports after it 4.1. The floorplan left as many markers after the
+first pass as attempt 3's (5,327 against 5,174, the same kinds: M2 end-of-line keep-outs about 2,000,
+then M2 and M3 rechecks, spacing and shorts), and its wire is longer (129.7 mm after the first pass
+against 106.7 mm), so its second pass cost 63.2 CPU-minutes against 42.0. Against attempt 3 the run
+saved 28.8 CPU-minutes: both pin-access passes (about 44) less the longer routing (about 15).
+
+Attempt 4's misses, worst first (`sta_slow.log` and `sta_fast.log` of the run):
+- slow, clk1: the register read from `addr` into `u_regs.rdata`, -0.362 ns, against the port budget of
+  half the word clock;
+- slow, ck2_rx: des8to16's held shift (`shift`) into its selects `sel`, -0.317 ns;
+- slow, clk2: the TX words from the `tx_word` port into ser16to8's `d` on the two-cycle path, -0.193 ns;
+- slow, ck1_rx: a PRBS checker's error count (`g_chk[6].count`) into itself, -0.160 ns;
+- fast, hold: `b[27]` into des8to16's `w0[3]` of lane 3, -0.0030 ns (and two more bits of `b` into
+  that lane's `w0`): the hold repair after the tree ended 3.9 ps short of zero in its own view.
+The fast corner's setup is met (+0.078 ns), and so is every other hold check.
+
+What the next attempt is to change, none of it tried: the dense floorplan of attempt 3 back (40 %,
+density 0.50, no padding), keeping `-no_pin_access` and the static outputs unbuffered, so that the
+routing passes cost what attempt 3's did (about 114 CPU-minutes) without the detailed router's pin
+access (22.4): about 150 CPU-minutes in all, on the floorplan whose hold was met in attempt 3. At this logic's size (about 28,000
+cells) the detailed router's first two passes alone take about 90 to 110 CPU-minutes on 2 threads, so
+no floorplan brings the flow to 40 CPU-minutes: that takes a logic of about a third of the cells.
