@@ -75,9 +75,9 @@ stretch row gates nothing.
 | logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 3158e3a |
 | logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 TODO(CI) | - | - | met | TODO(CI) |
 | reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) TODO(CI) | - | - | met | TODO(CI) |
-| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
-| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -1.09 ns at slow, -0.42 ns at fast TODO(CI) | - | - | **pending** | `make flow`, clean clone of 6ec4e48 |
-| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0081 ns at fast, +0.034 ns at slow TODO(CI) | - | - | **pending** (not in CI) | `make flow`, clean clone of 6ec4e48 |
+| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempts 3 and 4, `signoff sim ... flow`, clean clones of 2e28e52 and 0523114 |
+| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3615 ns at slow, +0.078 ns at fast | - | - | **pending** (not in CI) | attempt 4, clean clone of 0523114 |
+| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0055 ns at fast, +0.0313 ns at slow (attempt 3); -0.0030 ns at fast (attempt 4) | - | - | **pending** (not in CI) | attempts 3 and 4 |
 | training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us TODO(CI) | 12.6 us TODO(CI) | 12.6 us TODO(CI) | met | TODO(CI) |
 | eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
 
@@ -108,13 +108,19 @@ zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps.
 SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 
 - **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`, `flow/flow.tcl`) is
-  written as a command bench but is not a bench of the configuration: its run on the logic as it now
-  stands costs more CPU than CI's 120 minutes can hold beside the lanes (TODO(FLOW) attempt 3's
-  figures). Its first whole run (clean clone of 6ec4e48, the logic before its timing changes) routed
-  clean and met hold, and missed setup by 1.09 ns at slow; attempts in [the flow's
-  attempts](docs/attempts/flow.md).
+  written as a command bench but is not a bench of the configuration: its cheapest run took 147.4
+  CPU-minutes on 2 threads (attempt 4, 80.5 minutes of wall time; the detailed router's first two
+  passes alone take 90 to 110 CPU-minutes at about 28,000 cells), and its layout fault would rerun it,
+  which CI's 120 minutes cannot hold beside the other bench runs. Routed, it reads 0 violations
+  (attempts 3 and 4), hold met in attempt 3 (+0.0055 ns at fast) and -3.0 ps at fast in attempt 4's
+  looser floorplan, setup -0.3615 ns at slow at best (attempt 4: the register read from addr to rdata
+  against its port budget, then des8to16's held shift, tx_word into ser16to8, a PRBS checker's count);
+  four attempts in [the flow's attempts](docs/attempts/flow.md).
 - **fault_layout**: no layout `[[fault]]` is listed, since the flow is not a bench of the
-  configuration; the slip written for it is the hold repair after the clock tree left out.
+  configuration; its slip (the hold repair after the clock tree left out,
+  `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in a run of its own (-0.0389
+  ns at fast; `signoff sim ... flow` on a clean clone of 2e28e52 with the patch applied, 171.3
+  CPU-minutes).
 - **ci_time**: TODO(CI) against the 30 minutes CI aims at (CI's hard limit is 120); every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
@@ -342,11 +348,18 @@ Lane l = DQ l (l = 0..7); channel c = DQ c for c = 0..7 and DQS for c = 8. Acces
 
 ### The logic through the kit's stock OpenROAD flow (flow/, `make flow`)
 
-`flow/flow.tcl` runs the stock flow (asap7) on rtl/ with `flow/config.mk` and `flow/byte_top.sdc` (ps
-and fF; the clocks, the RX crossing, the shared ALU's multicycle path, a 5 % derate), counts the
-router's DRC markers and antenna nets, and times the routed block with its parasitics at slow and at
-fast, each alone; a failed flow or an unread report gives no figure. Figures in the table above (`make
-flow` on a clean clone of 6ec4e48: 29,586 cells TODO(CI)). `make lvs` fails as installed.
+`flow/flow.tcl` runs the stock flow (asap7, 2 threads) on rtl/ with `flow/config.mk` and
+`flow/byte_top.sdc` (ps and fF; the four clocks clk2, clk1, ck2_rx and ck1_rx, the bounded crossings,
+the shared ALU's multicycle path, the two-cycle TX path, port budgets from the tree's mean clock
+arrival, a 5 % derate), counts the router's DRC markers, the antenna nets and the routed block's slew,
+capacitance and fanout violations at both corners into `violations`, and times the routed block with
+its parasitics at slow and at fast, each alone; a failed flow or an unread report gives no figure. The
+detailed router takes the access points of global routing (no second pin access); every port that
+switches is buffered, the static settings' outputs (slice enables and codes, changed only at
+training) are not. Figures in the table above (attempt 4: 27,314 cells, `signoff sim` of a scratch
+copy of the configuration with the flow's entry restored, on a clean clone of 0523114); a picture of
+attempt 3's routed block is `docs/img/flow_routed.png`. `make lvs` of the stock flow fails as
+installed on this kit: it is not run, and no LVS of the routed logic is claimed.
 
 ## Datasheet
 
