@@ -35,9 +35,9 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-3158e3a" is the `.ci/run` of commit 3158e3a on a clean clone: SIGNOFF OPEN, every row met but the four
-pending ones, the three faults caught. TODO(CI) marks a figure that the next `.ci/run` replaces (its
-bench has changed since); the figure beside it is the named run's. "0.30 fF": every wire load doubled.
+b77d8f1" is the `.ci/run` of commit b77d8f1 on a clean clone (@VERDICT@); the commits after it change
+no circuit, bench or RTL. The flow rows are not in CI (the flow is not a bench of the configuration):
+their figures are its attempts' own runs. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
 stretch row gates nothing.
@@ -53,32 +53,32 @@ stretch row gates nothing.
 | eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
 | energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.845 pJ/bit TODO(CI) | - | - | met | CI 3158e3a |
 | model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 5.2 % TODO(CI) | 5.1 % TODO(CI) | 0.4 % TODO(CI) | met | CI 3158e3a |
-| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 3158e3a |
-| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 3158e3a |
-| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 3158e3a |
-| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 3158e3a |
-| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 3158e3a |
-| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 3158e3a |
-| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 3158e3a |
-| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 5.0 mV TODO(CI) | 6.9 mV TODO(CI) | 6.6 mV TODO(CI) | met | CI 3158e3a |
-| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 3158e3a |
-| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 3158e3a |
-| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 3158e3a |
-| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 3158e3a |
+| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI b77d8f1 |
+| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI b77d8f1 |
+| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI b77d8f1 |
+| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI b77d8f1 |
+| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI b77d8f1 |
+| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI b77d8f1 |
+| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI b77d8f1 |
+| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI b77d8f1 |
+| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI b77d8f1 |
+| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI b77d8f1 |
+| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI b77d8f1 |
+| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI b77d8f1 |
 | prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 TODO(CI) | 0 TODO(CI) | 0 TODO(CI) | met | CI 3158e3a |
 | eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 105.9 mV TODO(CI) | - | met | CI 3158e3a |
 | energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.857 pJ/bit TODO(CI) | - | - | met | CI 3158e3a |
-| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 3158e3a |
-| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 3.4 mV TODO(CI) | 3.8 mV TODO(CI) | 4.8 mV TODO(CI) | met | CI 3158e3a |
-| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 3158e3a |
-| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 30 TODO(CI) | - | - | met | CI 3158e3a |
-| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 3158e3a |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 TODO(CI) | - | - | met | TODO(CI) |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) TODO(CI) | - | - | met | TODO(CI) |
+| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI b77d8f1 |
+| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI b77d8f1 |
+| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI b77d8f1 |
+| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 37 | - | - | met | CI b77d8f1 |
+| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI b77d8f1 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI b77d8f1 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI b77d8f1 |
 | flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempts 3 and 4, `signoff sim ... flow`, clean clones of 2e28e52 and 0523114 |
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3615 ns at slow, +0.078 ns at fast | - | - | **pending** (not in CI) | attempt 4, clean clone of 0523114 |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0055 ns at fast, +0.0313 ns at slow (attempt 3); -0.0030 ns at fast (attempt 4) | - | - | **pending** (not in CI) | attempts 3 and 4 |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us TODO(CI) | 12.6 us TODO(CI) | 12.6 us TODO(CI) | met | TODO(CI) |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI b77d8f1 |
 | eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
@@ -197,8 +197,8 @@ enabled units within 8.5 % of each code, for code pairs from 40 to 127 within 5 
 ZQ-coded ODT to VDDQ (60 or 40 ohm), a resistor-ladder Vref DAC (6-bit code) and two StrongARM slicers
 with offset-trim DACs (5 bits and a sign) on ck_r and ck_f. The `slicer` bench draws 20 fixed-seed
 copies (12 mV sigma on every matched device, `benches/mismatch.py`), measures each raw offset, trims it
-by the sequencer RTL's search and measures it again: at most 6.9 mV TODO(CI) after trim (4.8 mV TODO(CI)
-with doubled wire loads), raw sigma 20.4 to 20.9 mV (CI 3158e3a). The search keeps the code of its last
+by the sequencer RTL's search and measures it again: at most 4.18 mV after trim (4.62 mV with doubled
+wire loads), raw sigma 20.1 to 20.9 mV (CI b77d8f1). The search keeps the code of its last
 pair whose count of ones among the decision's 15 votes is nearer half the votes (the residual nearer
 zero), or the first code past the crossing when both counts are 0 and 15; the trainer gives every
 decision 2 mV rms of seeded input noise, the specification's noise at the slicer input, in the slicer
