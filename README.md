@@ -261,13 +261,13 @@ statistical eye from one measured edge response per bit change, both neighbours 
 is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes. The
 +-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC paper
 "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface" (its
-Figure 7.4.1). Training from reset, the whole byte's: 12.6 us TODO(CI), 12,643 word clocks: 36 ZQ decisions of
+Figure 7.4.1). Training from reset, the whole byte's: 12.6 us (12.643 us at tt, ss and ff, CI b77d8f1), 12,643 word clocks: 36 ZQ decisions of
 144 clocks (a 128-clock settle, 15 votes, one to decide), 128 trim decisions of 48 (a 32-clock settle of
 their own), a clock after each decision inside a search's interval (7 a ZQ pass, 6 a trim), the ALU
 step over 9 channels of 132, and 3 (the known answer of `tests/test_logic_run.py`
-test_byte_training_cycles). The training trace (`docs/img/training_trace_tt.png`) is a run of the
-byte's training before that extra clock (`signoff sim signoff/bytepodslice.toml model --corner tt --at
-wire_ff=0.15`, clean clone of d790a39: 12,519 clocks).
+test_byte_training_cycles). The training trace (`docs/img/training_trace_tt.png`) is the byte's
+training of the model bench at tt in CI b77d8f1, run again with its trace on that run's plant
+(`benches/training_trace.py`, which fails unless the rerun ends on the run's codes and clock count).
 
 ### The logic (rtl/, SystemVerilog; `make logic` lints and reads every file)
 
