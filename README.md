@@ -177,7 +177,7 @@ An 8:1 tree of CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers 
 constant-impedance POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice a side
 (each side's 18-bit code from the 7-bit ZQ code); the 3-tap FFE is a share of the calibrated slices.
 TX latency (`tx` bench, on the codes trained at the corner; the stage-3 select edge at the dm mux to the
-pad crossing, worst of 21 PRBS7 edges): 74.69 ps at ss, 86.34 ps with doubled wire loads (CI 3158e3a).
+pad crossing, worst of 21 PRBS7 edges): 74.69 ps at ss, 86.34 ps with doubled wire loads (CI b77d8f1).
 The `driver` bench runs the logic's ZQ search on the transistor replica and comparator and measures
 tx_drv on the ALU's enables at every tap setting (the driver rows above).
 
@@ -229,7 +229,7 @@ to two neighbours with k_L = L_m / L_0 = 0.08 and k_C = C_m / C_t = 0.08 (C_t th
 capacitance: the field's normalisation, Hall and Heck, "Advanced Signal Integrity for High-Speed
 Digital Designs", and Bogatin, "Signal and Power Integrity - Simplified", each in its chapter on
 crosstalk), so both are homogeneous lines. The generator's own analysis (the headers of
-`channels/*.sp`, `model/channel.py` as of 9908439; CI 3158e3a's `rebuilt` check found them equal):
+`channels/*.sp`, `model/channel.py` as of 9908439; CI b77d8f1's `rebuilt` check found them equal):
 
 | channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance at 1 / 8 GHz |
 |---|---|---|---|
@@ -284,9 +284,9 @@ plant, a ZQ reference that calibration cannot reach, a pull-down that cannot mat
 noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and a training and PRBS7
 through eight lanes, ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a
 read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
-word alignment, the PRBS lock and a strobe that stops: 35 cases TODO(CI), no failed check. The reset
+word alignment, the PRBS lock and a strobe that stops: 37 cases, no failed check (CI b77d8f1). The reset
 test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
-(from the load to the first half out). RX adds 2 word clocks TODO(CI) (`rx_latency_words`: from the
+(from the load to the first half out). RX adds 2 word clocks (`rx_latency_words`: from the
 ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
 rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b word that holds the
 word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
