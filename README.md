@@ -44,15 +44,15 @@ stretch row gates nothing.
 
 | row | figure | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 TODO(CI) | - | - | met | CI 3158e3a |
-| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 TODO(CI) | - | - | met | CI 3158e3a |
-| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 TODO(CI) | 0 TODO(CI) | 0 TODO(CI) | met | CI 3158e3a |
-| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 TODO(CI) | 256 TODO(CI) | 256 TODO(CI) | met | CI 3158e3a |
-| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 TODO(CI) | 0 TODO(CI) | 0 TODO(CI) | met | CI 3158e3a |
-| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 TODO(CI) | 256 TODO(CI) | 256 TODO(CI) | met | CI 3158e3a |
-| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
-| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.845 pJ/bit TODO(CI) | - | - | met | CI 3158e3a |
-| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 5.2 % TODO(CI) | 5.1 % TODO(CI) | 0.4 % TODO(CI) | met | CI 3158e3a |
+| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI b77d8f1 |
+| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI b77d8f1 |
+| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI b77d8f1 |
+| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI b77d8f1 |
+| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI b77d8f1 |
+| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI b77d8f1 |
+| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI b77d8f1 |
+| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI b77d8f1 |
+| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI b77d8f1 |
 | tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI b77d8f1 |
 | pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI b77d8f1 |
 | pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI b77d8f1 |
@@ -65,9 +65,9 @@ stretch row gates nothing.
 | mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI b77d8f1 |
 | eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI b77d8f1 |
 | eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI b77d8f1 |
-| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 TODO(CI) | 0 TODO(CI) | 0 TODO(CI) | met | CI 3158e3a |
-| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 105.9 mV TODO(CI) | - | met | CI 3158e3a |
-| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.857 pJ/bit TODO(CI) | - | - | met | CI 3158e3a |
+| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI b77d8f1 |
+| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI b77d8f1 |
+| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI b77d8f1 |
 | tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI b77d8f1 |
 | offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI b77d8f1 |
 | logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI b77d8f1 |
@@ -79,7 +79,7 @@ stretch row gates nothing.
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3615 ns at slow, +0.078 ns at fast | - | - | **pending** (not in CI) | attempt 4, clean clone of 0523114 |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0055 ns at fast, +0.0313 ns at slow (attempt 3); -0.0030 ns at fast (attempt 4) | - | - | **pending** (not in CI) | attempts 3 and 4 |
 | training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI b77d8f1 |
-| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 100.1 mV TODO(CI) | - | met | CI 3158e3a |
+| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI b77d8f1 |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
 pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as victim and first
@@ -245,10 +245,10 @@ dqs_path) and rx_demux; 320 bits of PRBS7, 256 compared. Each run first trains a
 ZQ codes, enables and trims by the sequencer RTL on transistor runs with fixed-seed mismatch, the
 aperture delay, then the taps, Vref and DQS codes that the model chooses on the run's own block runs, through
 the channel's register bank. The eye is read at the slicers' decision instants (strobe crossing plus
-aperture delay); its rows are in the table above. Energy at tt: 0.845 pJ/bit TODO(CI) with the whole DQS pair charged to the one DQ (the rows' figure),
-and 0.380 pJ/bit TODO(CI) for a DQ of the byte: the DQ's own blocks, its own DQS receiver and delay line
+aperture delay); its rows are in the table above. Energy at tt: 0.846 pJ/bit with the whole DQS pair charged to the one DQ (the rows' figure),
+and 0.380 pJ/bit for a DQ of the byte (0.335 at ss, 0.410 at ff; CI b77d8f1): the DQ's own blocks, its own DQS receiver and delay line
 (every DQ has its own DQS delay code, so its own rails), and an eighth of the pair's transmitter, drivers
-and ODT, which the byte's 8 DQ share (CI 3158e3a's blocks; the blocks' shares in the
+and ODT, which the byte's 8 DQ share (the blocks' shares in the
 [datasheet](docs/datasheet.md)). Three exact
 reductions keep the deck as drawn: identical parallel instances merged with m, sources without
 breakpoints, a 1.25 ps maximum step.
