@@ -35,8 +35,9 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-b77d8f1" is the `.ci/run` of commit b77d8f1 on a clean clone (@VERDICT@); the commits after it change
-no circuit, bench or RTL. The flow rows are not in CI (the flow is not a bench of the configuration):
+b77d8f1" is the `.ci/run` of commit b77d8f1 on a clean clone (SIGNOFF FAIL, on the faults check alone: the
+logic fault's patch no longer applied; every row met but the pending ones); the commits after it change
+no circuit, bench or RTL (the fault's patch regenerated, docs). The flow rows are not in CI (the flow is not a bench of the configuration):
 their figures are its attempts' own runs. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
@@ -121,7 +122,7 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in a run of its own (-0.0389
   ns at fast; `signoff sim ... flow` on a clean clone of 2e28e52 with the patch applied, 171.3
   CPU-minutes).
-- **ci_time**: TODO(CI) against the 30 minutes CI aims at (CI's hard limit is 120); every run's time in
+- **ci_time**: 111.7 minutes (CI b77d8f1, its first 51 minutes beside a flow run; 705 CPU-minutes of bench runs) against the 30 minutes CI aims at (CI's hard limit is 120); every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
   load doubled (7 of 8 pass without mismatch; with the byte's mismatch at code 63 only; three
@@ -292,7 +293,7 @@ rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b wo
 word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
 from registers, which costs the half word clock over the 1000 ps of the design before it. The three faults (the pull-up ZQ search keeping its first
 pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
-logic_bench, eye_width_short and deemph_accuracy. All in CI 3158e3a.
+logic_bench, eye_width_short and deemph_accuracy: in CI b77d8f1 the last two were caught, and the logic fault's patch no longer applied to rtl/seq.sv (regenerated after it, and caught by `signoff sim ... logic --corner tt` on a patched clone of its commit).
 
 #### Register map (`rtl/regs.sv`)
 
@@ -365,7 +366,7 @@ installed on this kit: it is not run, and no LVS of the routed logic is claimed.
 
 [bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map, every row's
 figure over corners with its limit, run and source (model, schematic, RTL or layout flow; none from an
-extracted layout), generated from a whole sign-off run's report (CI 3158e3a TODO(CI)):
+extracted layout), generated from a whole sign-off run's report (CI 3158e3a; not regenerated from CI b77d8f1, whose report ended SIGNOFF FAIL on the logic fault's patch):
 
     .venv/bin/python scripts/datasheet.py build/signoff/bytepodslice/report.json --run "LABEL" --out docs/datasheet.md
 

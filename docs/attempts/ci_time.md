@@ -377,3 +377,44 @@ on the machine of attempt 15; a landing machine has run up to 15 % slower or fas
 (attempt 13), which would give about 89 at worst. Every figure of attempt 16 but the model bench's
 run is estimated from attempt 15's CPU-minutes; the `.ci/run` of the version with the flow bench gives
 the figure.
+
+Attempt 17, the `.ci/run` of b77d8f1 on a clean clone (8 cores, an empty HOME), every bench making every run its figures come from, the lanes with the DQS path's mismatch, the aperture on the lane's probe, no flow bench. It ended in 111.7 minutes, SIGNOFF FAIL on its faults check alone (the logic fault's patch no longer applied to rtl/seq.sv; regenerated after it). Its first 51 minutes shared the machine with a flow run of the same session (2 threads at nice 15; the kernel's autogroup is on, so the nice did not hold it back: it took about 1.8 cores), so the figure is an upper bound. 705 CPU-minutes over 8 cores is 88 minutes: the check is bound by its CPU. Each bench run's wall and CPU minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/post_tap_from_main/run/spec/driver/ff | 4.7 | 6.9 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 4.5 | 6.9 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 3.7 | 5.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 4.5 | 5.4 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.8 | 0.8 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.9 | 1.2 |  |  |  |
+| spec/driver/ff | 42.0 | 8.9 |  |  |  |
+| spec/driver/ss | 42.5 | 9.1 |  |  |  |
+| spec/driver/tt | 36.0 | 8.1 |  |  |  |
+| spec/lane/ff | 105.3 | 60.5 | 35.6 | 17.8 | 5.7 |
+| spec/lane/ff_wire_ff_0.3 | 105.2 | 60.5 | 35.8 | 17.7 | 5.7 |
+| spec/lane/ss | 101.7 | 56.6 | 32.1 | 17.0 | 5.8 |
+| spec/lane/ss_wire_ff_0.3 | 98.8 | 52.7 | 29.1 | 16.2 | 5.7 |
+| spec/lane/tt | 102.6 | 57.3 | 33.5 | 16.8 | 5.6 |
+| spec/lane/tt_wire_ff_0.3 | 103.0 | 57.9 | 34.1 | 16.9 | 5.6 |
+| spec/lane_short/ff | 100.4 | 52.5 | 35.2 | 10.8 | 5.7 |
+| spec/lane_short/ss | 95.6 | 47.3 | 30.6 | 9.9 | 5.7 |
+| spec/lane_short/tt | 97.8 | 49.7 | 32.7 | 10.3 | 5.7 |
+| spec/logic/tt | 25.6 | 5.8 |  |  |  |
+| spec/model/ff | 68.8 | 31.4 |  | 22.2 |  |
+| spec/model/ss | 68.3 | 30.3 |  | 20.6 |  |
+| spec/model/tt | 68.6 | 31.0 |  | 21.8 |  |
+| spec/reset/tt | 0.9 | 0.1 |  |  |  |
+| spec/slicer/ff | 62.4 | 12.5 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 62.3 | 12.3 |  |  |  |
+| spec/slicer/ss | 61.6 | 12.0 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 62.3 | 12.3 |  |  |  |
+| spec/slicer/tt | 62.0 | 12.2 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 62.3 | 12.4 |  |  |  |
+| spec/tx/ss | 41.5 | 6.1 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 40.4 | 5.9 |  |  |  |
+| sum of the spec check's runs | 1717.6 | 705.4 | | | |
+| sum of the faults' runs | 19.1 | 26.9 | | | |
+| the spec check's longest run: spec/lane/ff | 105.3 | 60.5 | | | |
+
+Where the time went: the 21 block runs of the lanes and the model benches (10 to 22 CPU-minutes a bench) all ran at once in the first hour, so the lanes' decks (30 to 38 CPU-minutes each) started 66 to 75 minutes in; the three model benches (30 to 31 CPU-minutes each) are what removing the store added, with the aperture's fixture (about 1.7 CPU-minutes more in each of 18 runs) and the DQS path's mismatch (about 8 % more FinFETs in each deck after merging). What would cut it next, untried: the Vref DAC's static switches in the deck (a two-level tree), fewer side-by-side runs in the first hour so that the lanes' chains reach their decks sooner.
