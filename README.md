@@ -293,7 +293,7 @@ rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b wo
 word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
 from registers, which costs the half word clock over the 1000 ps of the design before it. The three faults (the pull-up ZQ search keeping its first
 pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
-logic_bench, eye_width_short and deemph_accuracy: in CI b77d8f1 the last two were caught, and the logic fault's patch no longer applied to rtl/seq.sv (regenerated after it, and caught by `signoff sim ... logic --corner tt` on a patched clone of its commit).
+logic_bench, eye_width_short and deemph_accuracy: in CI b77d8f1 the last two were caught, and the logic fault's patch no longer applied to rtl/seq.sv (regenerated after it: on a clean clone of its commit with the patch applied, `signoff sim signoff/bytepodslice.toml logic --corner tt` read 10 failed checks, among them "FAILED seq_tt_cmp_offset: pu_code by the two passes' rule: 75 (80)").
 
 #### Register map (`rtl/regs.sv`)
 
