@@ -60,17 +60,22 @@ async def follow(dut):
         dut.ck_chk.value = dut.clk.value
 
 
-async def one_mode(dut, mode, seed, planted):
-    name = {0: "prbs7", 1: "prbs15", 2: "prbs31"}[mode]
-    c = Case(f"prbs_{name}")
-    await start(dut, mode, seed)
-    din = getattr(dut, "in")   # `in` is a Python keyword
+async def load_both(dut):
+    """One clock of load on the generator and the checker together (the seed in, the hunt restarted)."""
     await RisingEdge(dut.clk)
     dut.load.value = 1
     dut.chk_load.value = 1
     await RisingEdge(dut.clk)
     dut.load.value = 0
     dut.chk_load.value = 0
+
+
+async def one_mode(dut, mode, seed, planted):
+    name = {0: "prbs7", 1: "prbs15", 2: "prbs31"}[mode]
+    c = Case(f"prbs_{name}")
+    await start(dut, mode, seed)
+    din = getattr(dut, "in")   # `in` is a Python keyword
+    await load_both(dut)
     # Collect the generator's words and loop each back on the next clock, flipping the planted bits.
     words = []
     lock_at = None
@@ -180,12 +185,7 @@ async def prbs_count_saturates(dut):
     c = Case("prbs_count_saturates")
     await start(dut, 0, 0x7F)
     din = getattr(dut, "in")
-    await RisingEdge(dut.clk)
-    dut.load.value = 1
-    dut.chk_load.value = 1
-    await RisingEdge(dut.clk)
-    dut.load.value = 0
-    dut.chk_load.value = 0
+    await load_both(dut)
     # (words, bits flipped a word): 240, 255, 258, then 16 a word to 65522, then past the top
     plan = [(LOCK_WORDS + 8, 0), (15, 16), (1, 15), (1, 3), (4079, 16), (1, 16), (4, 16)]
     reads = {}
