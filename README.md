@@ -35,9 +35,9 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-b77d8f1" is the `.ci/run` of commit b77d8f1 on a clean clone (SIGNOFF FAIL, on the faults check alone: the
-logic fault's patch no longer applied; every row met but the pending ones); the commits after it change
-no circuit, bench or RTL (the fault's patch regenerated, docs). The flow rows are not in CI (the flow is not a bench of the configuration):
+504d6e7" is the `.ci/run` of commit 504d6e7 on a clean clone with an empty HOME and nothing else on the
+machine (SIGNOFF OPEN, 53.1 minutes; every row met but the flow's, which have no bench; its three
+faults caught); every figure of it equals the run before it, CI b77d8f1's. The flow rows are not in CI (the flow is not a bench of the configuration):
 their figures are its attempts' own runs. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
@@ -45,42 +45,42 @@ stretch row gates nothing.
 
 | row | figure | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI b77d8f1 |
-| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI b77d8f1 |
-| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI b77d8f1 |
-| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI b77d8f1 |
-| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI b77d8f1 |
-| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI b77d8f1 |
-| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI b77d8f1 |
-| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI b77d8f1 |
-| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI b77d8f1 |
-| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI b77d8f1 |
-| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI b77d8f1 |
-| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI b77d8f1 |
-| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI b77d8f1 |
-| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI b77d8f1 |
-| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI b77d8f1 |
-| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI b77d8f1 |
-| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI b77d8f1 |
-| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI b77d8f1 |
-| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI b77d8f1 |
-| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI b77d8f1 |
-| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI b77d8f1 |
-| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI b77d8f1 |
-| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI b77d8f1 |
-| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI b77d8f1 |
-| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI b77d8f1 |
-| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI b77d8f1 |
-| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI b77d8f1 |
-| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 37 | - | - | met | CI b77d8f1 |
-| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI b77d8f1 |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI b77d8f1 |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI b77d8f1 |
+| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 504d6e7 |
+| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 504d6e7 |
+| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 504d6e7 |
+| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 504d6e7 |
+| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 504d6e7 |
+| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 504d6e7 |
+| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI 504d6e7 |
+| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI 504d6e7 |
+| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI 504d6e7 |
+| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 504d6e7 |
+| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 504d6e7 |
+| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 504d6e7 |
+| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 504d6e7 |
+| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 504d6e7 |
+| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 504d6e7 |
+| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 504d6e7 |
+| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 504d6e7 |
+| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 504d6e7 |
+| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 504d6e7 |
+| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 504d6e7 |
+| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 504d6e7 |
+| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI 504d6e7 |
+| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI 504d6e7 |
+| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI 504d6e7 |
+| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 504d6e7 |
+| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 504d6e7 |
+| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 504d6e7 |
+| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 37 | - | - | met | CI 504d6e7 |
+| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 504d6e7 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 504d6e7 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 504d6e7 |
 | flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempts 3 and 4, `signoff sim ... flow`, clean clones of 2e28e52 and 0523114 |
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3615 ns at slow, +0.078 ns at fast | - | - | **pending** (not in CI) | attempt 4, clean clone of 0523114 |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0055 ns at fast, +0.0313 ns at slow (attempt 3); -0.0030 ns at fast (attempt 4) | - | - | **pending** (not in CI) | attempts 3 and 4 |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI b77d8f1 |
-| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI b77d8f1 |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 504d6e7 |
+| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI 504d6e7 |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
 pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as victim and first
@@ -122,8 +122,10 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in a run of its own (-0.0389
   ns at fast; `signoff sim ... flow` on a clean clone of 2e28e52 with the patch applied, 171.3
   CPU-minutes).
-- **ci_time**: 111.7 minutes (CI b77d8f1, its first 51 minutes beside a flow run; 705 CPU-minutes of bench runs) against the 30 minutes CI aims at (CI's hard limit is 120); every run's time in
-  [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
+- **ci_time**: 53.1 minutes (CI 504d6e7, nothing else on the machine; 370.6 CPU-minutes of bench
+  runs, ending on the long lane at ff) against the 30 minutes CI aims at (CI's hard limit is 120);
+  the same benches took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
+  time in [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
   load doubled (7 of 8 pass without mismatch; with the byte's mismatch at code 63 only; three
   attempts); the lanes' strobes toggle from the start and lose none.
@@ -178,7 +180,7 @@ An 8:1 tree of CMOS 2:1 muxes on half-rate clocks, 18 dual-function pre-drivers 
 constant-impedance POD driver of 31 full, one half and one quarter resistor-plus-FinFET slice a side
 (each side's 18-bit code from the 7-bit ZQ code); the 3-tap FFE is a share of the calibrated slices.
 TX latency (`tx` bench, on the codes trained at the corner; the stage-3 select edge at the dm mux to the
-pad crossing, worst of 21 PRBS7 edges): 74.69 ps at ss, 86.34 ps with doubled wire loads (CI b77d8f1).
+pad crossing, worst of 21 PRBS7 edges): 74.69 ps at ss, 86.34 ps with doubled wire loads (CI 504d6e7).
 The `driver` bench runs the logic's ZQ search on the transistor replica and comparator and measures
 tx_drv on the ALU's enables at every tap setting (the driver rows above).
 
@@ -199,7 +201,7 @@ ZQ-coded ODT to VDDQ (60 or 40 ohm), a resistor-ladder Vref DAC (6-bit code) and
 with offset-trim DACs (5 bits and a sign) on ck_r and ck_f. The `slicer` bench draws 20 fixed-seed
 copies (12 mV sigma on every matched device, `benches/mismatch.py`), measures each raw offset, trims it
 by the sequencer RTL's search and measures it again: at most 4.18 mV after trim (4.62 mV with doubled
-wire loads), raw sigma 20.1 to 20.9 mV (CI b77d8f1). The search keeps the code of its last
+wire loads), raw sigma 20.1 to 20.9 mV (CI 504d6e7). The search keeps the code of its last
 pair whose count of ones among the decision's 15 votes is nearer half the votes (the residual nearer
 zero), or the first code past the crossing when both counts are 0 and 15; the trainer gives every
 decision 2 mV rms of seeded input noise, the specification's noise at the slicer input, in the slicer
@@ -230,7 +232,7 @@ to two neighbours with k_L = L_m / L_0 = 0.08 and k_C = C_m / C_t = 0.08 (C_t th
 capacitance: the field's normalisation, Hall and Heck, "Advanced Signal Integrity for High-Speed
 Digital Designs", and Bogatin, "Signal and Power Integrity - Simplified", each in its chapter on
 crosstalk), so both are homogeneous lines. The generator's own analysis (the headers of
-`channels/*.sp`, `model/channel.py` as of 9908439; CI b77d8f1's `rebuilt` check found them equal):
+`channels/*.sp`, `model/channel.py` as of 9908439; CI 504d6e7's `rebuilt` check found them equal):
 
 | channel | through loss at 8 GHz | near / far-end crosstalk to a neighbour at 8 GHz | section impedance at 1 / 8 GHz |
 |---|---|---|---|
@@ -247,7 +249,7 @@ ZQ codes, enables and trims by the sequencer RTL on transistor runs with fixed-s
 aperture delay, then the taps, Vref and DQS codes that the model chooses on the run's own block runs, through
 the channel's register bank. The eye is read at the slicers' decision instants (strobe crossing plus
 aperture delay); its rows are in the table above. Energy at tt: 0.846 pJ/bit with the whole DQS pair charged to the one DQ (the rows' figure),
-and 0.380 pJ/bit for a DQ of the byte (0.335 at ss, 0.410 at ff; CI b77d8f1): the DQ's own blocks, its own DQS receiver and delay line
+and 0.380 pJ/bit for a DQ of the byte (0.335 at ss, 0.410 at ff; CI 504d6e7): the DQ's own blocks, its own DQS receiver and delay line
 (every DQ has its own DQS delay code, so its own rails), and an eighth of the pair's transmitter, drivers
 and ODT, which the byte's 8 DQ share (the blocks' shares in the
 [datasheet](docs/datasheet.md)). Three exact
@@ -262,7 +264,7 @@ statistical eye from one measured edge response per bit change, both neighbours 
 is, 2 mV rms noise and 0.6 ps rms jitter; `model/choose.py` picks the taps, Vref and DQS codes. The
 +-10 ps skew budget is the typical skew of a parallel DRAM transmitter's clock phases in the ISSCC paper
 "An 8GB/s Quad-Skew-Cancelling Parallel Transceiver in 90nm CMOS for High-Speed DRAM Interface" (its
-Figure 7.4.1). Training from reset, the whole byte's: 12.6 us (12.643 us at tt, ss and ff, CI b77d8f1), 12,643 word clocks: 36 ZQ decisions of
+Figure 7.4.1). Training from reset, the whole byte's: 12.6 us (12.643 us at tt, ss and ff, CI 504d6e7), 12,643 word clocks: 36 ZQ decisions of
 144 clocks (a 128-clock settle, 15 votes, one to decide), 128 trim decisions of 48 (a 32-clock settle of
 their own), a clock after each decision inside a search's interval (7 a ZQ pass, 6 a trim), the ALU
 step over 9 channels of 132, and 3 (the known answer of `tests/test_logic_run.py`
@@ -285,7 +287,7 @@ plant, a ZQ reference that calibration cannot reach, a pull-down that cannot mat
 noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and a training and PRBS7
 through eight lanes, ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a
 read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
-word alignment, the PRBS lock and a strobe that stops: 37 cases, no failed check (CI b77d8f1). The reset
+word alignment, the PRBS lock and a strobe that stops: 37 cases, no failed check (CI 504d6e7). The reset
 test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
 (from the load to the first half out). RX adds 2 word clocks (`rx_latency_words`: from the
 ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
@@ -293,7 +295,8 @@ rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b wo
 word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
 from registers, which costs the half word clock over the 1000 ps of the design before it. The three faults (the pull-up ZQ search keeping its first
 pass; the Vref DAC's supplies swapped; every pre-driver's post-cursor pin on the main cursor) fail
-logic_bench, eye_width_short and deemph_accuracy: in CI b77d8f1 the last two were caught, and the logic fault's patch no longer applied to rtl/seq.sv (regenerated after it: on a clean clone of its commit with the patch applied, `signoff sim signoff/bytepodslice.toml logic --corner tt` read 10 failed checks, among them "FAILED seq_tt_cmp_offset: pu_code by the two passes' rule: 75 (80)").
+logic_bench, eye_width_short and deemph_accuracy: CI 504d6e7 caught all three (its faults check: 3 of
+3 items passed, 192 s).
 
 #### Register map (`rtl/regs.sv`)
 

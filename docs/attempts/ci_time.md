@@ -26,6 +26,8 @@ which `signoff run` runs side by side.
 | 14 | 3158e3a | attempt 13 with the lane's DQS receiver mismatched, one supply source a block in the lane deck, the driver bench at every tap setting (about 8 CPU-minutes a corner), the shared clocked ALU, the RX crossing and the register banks in the logic; a run of the OpenROAD flow (`make flow`, 3 threads) beside it at niceness 19, not part of CI | 94.5 minutes (real 94 min 27 s by the shell; its spec check 5153 s, 85.9 minutes; the faults 457 s, 7.6 minutes, the vref fault's ff model run 7.5 of them); 595.7 CPU-minutes of the spec check's bench runs and 36.5 of the faults' (scripts/ci_table.py); the long lanes 77.8 to 85.9 minutes each |
 | 15 | ab02a30 | attempt 14's benches as they stood at ab02a30, the training and block runs at a corner still read from one bench by another; no flow bench | 63.1 minutes (its spec check 59.7 minutes, the faults 3.1; 1134 tests in 17.7 minutes beside the sign-off), nothing else on the machine | 399.5 CPU-minutes of the spec check's bench runs, 17.9 of the faults'; a long lane's block runs 11.2 to 11.9 CPU-minutes, a short lane's 6.6 to 7.2, a lane deck 20.5 to 26.2 |
 | 16 | 8e58d33 | every bench makes every run its figures come from (no bench reads another's runs, nothing is kept between runs); the flow bench (at most 40 CPU-minutes) counted in, not yet a bench of this configuration | estimated, not run as a whole: about 77 minutes (spec check about 74, faults 3.1), about 518 CPU-minutes on the machine during the spec check | the model bench at tt alone: 22.9 minutes, 31.6 CPU-minutes on a shared machine, about 20 in the terms of attempt 15's CI |
+| 17 | b77d8f1 | every bench making every run its figures come from, the lanes with the DQS path's mismatch, the aperture on the lane's probe; no flow bench | 111.7 minutes, SIGNOFF FAIL on its faults check alone (the logic fault's patch no longer applied); its first 51 minutes beside a flow run of the same session | 705.4 CPU-minutes of the spec check's runs; lane decks 29.1 to 35.8 CPU-minutes, a long lane's block runs 16.2 to 17.8 |
+| 18 | 504d6e7 | attempt 17's benches (the commits after it: the logic fault's patch regenerated, a test helper, docs) | 53.1 minutes (12:29 to 13:22 by the clock; its spec check 49.4 minutes, the faults 3.2), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 17's; nothing else on the machine | 370.6 CPU-minutes of the spec check's runs, 18.5 of the faults'; lane decks 17.0 to 21.8 CPU-minutes, a long lane's block runs 7.8 to 8.7, a short lane's 4.7 to 5.1 |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
@@ -418,3 +420,63 @@ Attempt 17, the `.ci/run` of b77d8f1 on a clean clone (8 cores, an empty HOME), 
 | the spec check's longest run: spec/lane/ff | 105.3 | 60.5 | | | |
 
 Where the time went: the 21 block runs of the lanes and the model benches (10 to 22 CPU-minutes a bench) all ran at once in the first hour, so the lanes' decks (30 to 38 CPU-minutes each) started 66 to 75 minutes in; the three model benches (30 to 31 CPU-minutes each) are what removing the store added, with the aperture's fixture (about 1.7 CPU-minutes more in each of 18 runs) and the DQS path's mismatch (about 8 % more FinFETs in each deck after merging). What would cut it next, untried: the Vref DAC's static switches in the deck (a two-level tree), fewer side-by-side runs in the first hour so that the lanes' chains reach their decks sooner.
+
+Attempt 18, the `.ci/run` of 504d6e7 on a clean clone (8 cores, an empty HOME, CI=true), nothing else
+on the machine for its whole run (the session's next heavy job, a flow run, started after it ended).
+It ended in 53.1 minutes (started 12:29, its log's last line written 13:22), SIGNOFF OPEN: the spec
+check 2,962 s (31 of 34 items passed; the flow's three rows have no bench), the faults 192 s (3 of
+3 caught), 1,172 tests passed in 15.6 minutes beside the sign-off. Its benches are attempt 17's, and
+every figure of its values table equals attempt 17's to the digit; its bench runs took 370.6
+CPU-minutes against attempt 17's 705.4, 0.53 times as much for the same work. The machine is not
+the one of attempt 17 (this session's machine was started afresh), and attempt 17 shared its first
+51 minutes with a flow run, so the two figures say how far a machine's speed and load move CI's time
+rather than what a change of the project saved. 370.6 CPU-minutes over 8 cores is 46 minutes at full
+use; the check ended on the long lane at ff, a chain of 49.4 minutes (training 2.7, block runs 8.7,
+deck 21.8 CPU-minutes, at one process, with the block runs side by side in the first half). So the
+check now ends near both its CPU bound and its longest chain. Each bench run's wall and CPU minutes,
+as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 1.6 | 2.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.1 | 4.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.2 | 4.4 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 2.6 | 3.9 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.3 | 2.7 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.5 | 0.4 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.5 | 0.6 |  |  |  |
+| spec/driver/ff | 15.4 | 4.5 |  |  |  |
+| spec/driver/ss | 15.5 | 4.6 |  |  |  |
+| spec/driver/tt | 12.9 | 4.0 |  |  |  |
+| spec/lane/ff | 49.4 | 33.5 | 21.8 | 8.7 | 2.7 |
+| spec/lane/ff_wire_ff_0.3 | 49.0 | 33.3 | 21.6 | 8.7 | 2.6 |
+| spec/lane/ss | 46.7 | 30.7 | 19.3 | 8.2 | 2.7 |
+| spec/lane/ss_wire_ff_0.3 | 45.1 | 28.8 | 17.8 | 7.8 | 2.6 |
+| spec/lane/tt | 48.0 | 32.1 | 20.6 | 8.4 | 2.6 |
+| spec/lane/tt_wire_ff_0.3 | 47.8 | 31.6 | 20.0 | 8.6 | 2.6 |
+| spec/lane_short/ff | 45.6 | 28.2 | 20.2 | 5.1 | 2.7 |
+| spec/lane_short/ss | 42.1 | 24.7 | 17.0 | 4.7 | 2.7 |
+| spec/lane_short/tt | 43.8 | 26.2 | 18.3 | 4.9 | 2.6 |
+| spec/logic/tt | 7.9 | 2.5 |  |  |  |
+| spec/model/ff | 26.6 | 14.7 |  | 10.6 |  |
+| spec/model/ss | 26.5 | 14.4 |  | 10.3 |  |
+| spec/model/tt | 26.0 | 14.0 |  | 10.2 |  |
+| spec/reset/tt | 0.3 | 0.0 |  |  |  |
+| spec/slicer/ff | 24.6 | 6.2 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 24.6 | 6.2 |  |  |  |
+| spec/slicer/ss | 24.4 | 6.0 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 24.3 | 6.1 |  |  |  |
+| spec/slicer/tt | 24.5 | 6.2 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 24.5 | 6.2 |  |  |  |
+| spec/tx/ss | 14.7 | 2.9 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 14.3 | 2.8 |  |  |  |
+| sum of the spec check's runs | 724.4 | 370.6 | | | |
+| sum of the faults' runs | 13.8 | 18.5 | | | |
+| the spec check's longest run: spec/lane/ff | 49.4 | 33.5 | | | |
+
+Against CI's limits on this machine: 53 minutes is under the 90 asked and 67 under the hard 120, and
+23 over the 30 the project aims at. A machine as slow as attempt 17's (0.53 times this one's speed
+by these runs) would take about 100 minutes. The flow is not in it: on attempt 17's machine it took
+147.4 CPU-minutes on 2 threads (docs/attempts/flow.md, attempt 4), its layout fault reruns it, and
+the two would add about 300 CPU-minutes there, past the hard limit.
+
