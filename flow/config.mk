@@ -24,20 +24,19 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # 2 GHz serialiser and deserialiser are a few flops deep and are repaired after placement).
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
-# A loose floorplan: the block is small and wide at its edges (1,511 ports on M4 and M5 around a core
-# of about 3,400 um2 of cells), so room for pins and routing beats density: a core at 30 % and one site
-# of padding on each side of every cell in global and detailed placement, so that no two cells abut.
-# Against the dense floorplan (40 %, density 0.50, no padding: the flow's run on 2e28e52) the run on
-# 0523114 (attempt 4 of the flow's attempts) took pin access in global routing from 21.8 CPU-minutes to
-# 0.7, but its detailed router's first pass left as many markers (5,327 against 5,174, most of them M2
-# end-of-line keep-outs beside the cells' pins) and its longer wire (130 against 107 mm) cost its
-# second pass 63 CPU-minutes against 42; its hold repair after the tree ended 3.9 ps short of zero.
-export CORE_UTILIZATION  = 30
+# The floorplan: a core at 40 % and a placement density of 0.50, with no padding between cells. The
+# block is small and wide at its edges (1,511 ports on M4 and M5 around a core of about 3,400 um2 of
+# cells). A looser core at 30 % with one site of padding on each side of every cell (attempt 4 of the
+# flow's attempts, the run on 0523114) took pin access in global routing from 21.8 CPU-minutes to 0.7,
+# but its detailed router's first pass left as many markers (5,327 against 5,174 at 40 %, most of them
+# M2 end-of-line keep-outs beside the cells' pins), its longer wire (130 against 107 mm) cost its
+# second pass 63 CPU-minutes against 42, and its hold repair after the tree ended 3.9 ps short of zero
+# where the 40 % core's met hold (attempt 3). With the detailed router's own pin access left out (below)
+# the 40 % core keeps attempt 3's shorter wire without its second pin access.
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.45
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY     = 0.50
 # Global routing's layer capacities (flow/fastroute.tcl gives the reason).
 export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
