@@ -37,6 +37,13 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
+# Slew and capacitance repaired with a margin (repair_design after placement, the stock resize step):
+# 20 % past the limit, since that repair sees the placement's wire estimate and the routed block is
+# checked on its extracted parasitics with no repair after routing. Without it, attempt 5 of the flow's
+# attempts (this floorplan) read 12 max-slew violations at slow after routing: one OR3x1 enable
+# driving 14 trim-register inputs at 328 ps against the 320 ps limit.
+export SLEW_MARGIN = 20
+export CAP_MARGIN  = 20
 # Global routing's layer capacities (flow/fastroute.tcl gives the reason).
 export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
 
