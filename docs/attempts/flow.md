@@ -7,7 +7,7 @@ corner's Liberty loaded at a time (`flow/sta_corner.tcl`), with the routed block
 and fanout violations at both corners counted into violations. It is written as a command bench
 (`signoff sim signoff/bytepodslice.toml flow --corner tt` with its entry in the configuration), on 2
 threads, but its entry stays commented out in the configuration: its run costs more CPU than CI's time
-holds beside the other bench runs (attempts 3 and 4 below).
+holds beside the other bench runs (attempts 3, 4 and 6 below).
 
 | attempt | run | logic | violations | setup slack (slow / fast) | hold slack (slow / fast) | time |
 |---|---|---|---|---|---|---|
@@ -15,6 +15,8 @@ holds beside the other bench runs (attempts 3 and 4 below).
 | 2 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of b6edc4f, stopped in global routing to take the next logic | attempt 1's logic; the flow on 4 threads, ports buffered but clk1, the port budgets from the mean clock arrival after the tree (-min 0 at every port), global routing keeping less of M2 and M3 | none routed | after the tree, the repair's own view (both corners loaded): 2,787 endpoints failing | -0.371 ns at rdata[26], which the hold repair could not mend (the clk2 status read straight to the port) | stopped after 16 minutes |
 | 3 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 2e28e52 | the PRBS as fixed networks with one generator, ser16to8 loaded on the word clock's edge (a two-cycle path), reset on control state only, rdata registered, the RX words on their own clock ck1_rx (the ring gone); the flow on 2 threads, the SDC for ck1_rx, every port buffered but clk1 and ck1_rx | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,355 cells) | -0.7783 / -0.1384 ns | +0.0313 / +0.0055 ns | 103.1 minutes of wall time, 176.2 CPU-minutes (make's user and system time) on 2 threads, on a machine under a load of 6 to 14 on 8 cores |
 | 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored and `minutes = 240`) | the logic of 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with the detailed router's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs (916 removed), a core at 30 % (a 111 um die) with a site of padding on each side of a cell | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 27,314 cells) | -0.3615 / +0.0780 ns | +0.0113 / -0.0030 ns | 80.5 minutes of wall time, 147.4 CPU-minutes (make's user and system time) on 2 threads, a machine under a load of 3 to 7 on 8 cores; the bench about 83 minutes with its two timing runs |
+| 5 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 06276a0 (the scratch copy of the configuration as in attempt 4), nothing else on the machine | the logic of 504d6e7 (the registered ZQ and trim outputs, the carry-select counts, des8to16's word chosen on the ph = 0 edge, a copy of MODE a channel); attempt 3's floorplan back (a core at 40 %, density 0.50, no padding) with attempt 4's detailed routing without its own pin access and no buffers on the static outputs | 12 (0 DRC markers, 0 antenna nets; 12 max-slew violations at slow, none at fast; 27,932 cells) | -0.3436 / +0.0919 ns | +0.0348 / +0.0070 ns | 35.6 minutes of wall time, 66.5 CPU-minutes on 2 threads (the bench 36.4 minutes); a machine about twice as fast as attempts 3 and 4's (the `.ci/run` of 504d6e7 on it: the same bench runs as on attempt 4's machine in 0.53 times the CPU) |
+| 6 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 026c2ba (the same scratch copy), nothing else on the machine | attempt 5's logic and floorplan, with slew and capacitance repaired 20 % past their limits after placement (`SLEW_MARGIN`, `CAP_MARGIN`) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,199 cells) | -0.3174 / +0.0951 ns | +0.0003 / +0.0059 ns | 38.0 minutes of wall time, 70.8 CPU-minutes on 2 threads (the bench 38.9 minutes, 72.3 CPU-minutes with its timing runs), attempt 5's machine |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
@@ -95,3 +97,56 @@ routing passes cost what attempt 3's did (about 114 CPU-minutes) without the det
 access (22.4): about 150 CPU-minutes in all, on the floorplan whose hold was met in attempt 3. At this logic's size (about 28,000
 cells) the detailed router's first two passes alone take about 90 to 110 CPU-minutes on 2 threads, so
 no floorplan brings the flow to 40 CPU-minutes: that takes a logic of about a third of the cells.
+
+Attempt 5's cost, step by step (the logs of its run, CPU-minutes of user and system time on 2
+threads, nothing else on the machine): synthesis 0.8; floorplan 0.3; placement 1.4; the tree with its
+repair 1.1 (the hold repair's 618 buffers; the setup repair found 758 endpoints failing and could not
+mend them all); global routing 7.6, nearly all of it pin access (the dense floorplan's, as in attempt
+3); detailed routing 53.5 (27.3 minutes of wall time, no pin access of its own): its passes 20.9
+(5,567 markers left), 22.8 (535), 6.6 (261), 2.2 (10) and 0.05 (0); the fill, the GDS and the
+reports after it 1.3. Against attempt 3 on the same floorplan, the passes cost 0.43 to 0.54 times as
+much: the machine's speed, not the flow's work, since the markers after each pass are of the same
+order (5,567 / 535 / 261 / 10 against 5,174 / 405 / 156 / 2).
+
+Attempt 5's misses, worst first (`sta_slow.log` of the run; the fast corner meets setup and hold):
+- slow, clk1: the sequencer's phase (`u_seq.phase[1]`) into the trim codes `u_seq.trim_r`, -0.344
+  ns: fourteen gates (the phase decode, the trim's next-code choice, its compare and load) in one word
+  clock, after a clk1 tree whose leaves are 586 ps from the clk2 port;
+- slow, ck2_rx: des8to16's held shift (`shift`, on ck1_rx) into its selects `sel` (on ck2_rx), -0.323
+  ns: ck1_rx's leaves are 645 ps from the ck2_rx port (its divider flop, the kept buffer and a
+  four-level tree) against 664 ps for the capturing ck2_rx leaf half a period later, so the half-cycle
+  path keeps about 300 ps for its clock-to-output and three gates;
+- slow, clk2: the TX words from the `tx_word` port (clocked by clk1, its budget from the mean clock
+  arrival) into ser16to8's `d` on the two-cycle path, -0.165 ns; and the PRBS checkers' mode
+  (`u_mode`) into their error runs `run` on ck1_rx, -0.040 ns;
+- slow, max slew: one OR3x1 enable driving 14 trim-register inputs at 328 ps against the 320 ps
+  limit, after routing, with no repair after routing (the 12 violations).
+
+What the next attempt is to change: the slew repaired with a margin at placement (attempt 6); for
+setup, the RTL's own depth (the trim's next-code choice registered a clock ahead of its load, and
+des8to16's `sel` taken from a copy of `shift` in the ck2_rx domain, or the path made a stated
+two-cycle path where the phase register justifies it), none of it tried.
+
+Attempt 6 (the run on 026c2ba): the placement's repair found 212 slew violations with the margin
+(143 without it, in attempt 5) and the routed block reads none; violations and hold are met (hold
+by 0.3 ps at slow and 5.9 ps at fast, after the tree's hold repair of 588 buffers). Its cost: global
+routing 8.0 CPU-minutes, detailed routing 56.9 (29.0 minutes of wall time; passes left 5,485, 542,
+296, 4 and 0 markers). Its setup misses, worst first (`sta_slow.log`):
+- ck2_rx: des8to16's held shift (`shift`, on ck1_rx) into its selects `sel`, -0.317 ns (attempt 5's
+  second path);
+- clk1: the register read from the `addr` port into `u_regs.rdata`, -0.276 ns, against the port
+  budget of half the word clock;
+- clk2: the TX words from the `tx_word` port into ser16to8's `high` on the two-cycle path, -0.173 ns;
+- ck1_rx: the PRBS checkers' mode into their error runs, -0.041 ns.
+The sequencer's trim path of attempt 5 (-0.344 ns there) is not among them: the setup repair's
+passes on the worst endpoint move from run to run with the placement. Every one of these is logic
+depth or a clock-tree offset that the repair cannot take out; the next attempt is the RTL's (attempt
+5's list), not the flow's settings.
+
+What this costs CI (the `.ci/run` of 504d6e7 on this machine: 53.1 minutes, 370.6 CPU-minutes of
+bench runs, attempt 18 of ci_time): the flow bench's 72 CPU-minutes would bring the spec check to
+about 443 CPU-minutes, 55 minutes at full use on 8 cores, and the layout fault reruns the whole flow
+after the spec check, 39 minutes more on 2 threads: about 100 minutes in all, past the 90 asked of
+CI, on a machine that runs the other benches in half the CPU of attempt 4's. On a machine of attempt
+4's speed the same would take about twice as long, past CI's hard 120.
+
