@@ -76,9 +76,9 @@ stretch row gates nothing.
 | logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 504d6e7 |
 | logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 504d6e7 |
 | reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 504d6e7 |
-| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempts 3 and 4, `signoff sim ... flow`, clean clones of 2e28e52 and 0523114 |
-| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3615 ns at slow, +0.078 ns at fast | - | - | **pending** (not in CI) | attempt 4, clean clone of 0523114 |
-| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0055 ns at fast, +0.0313 ns at slow (attempt 3); -0.0030 ns at fast (attempt 4) | - | - | **pending** (not in CI) | attempts 3 and 4 |
+| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempt 6, `signoff sim ... flow`, clean clone of 026c2ba (also 0 in attempts 3 and 4) |
+| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3174 ns at slow, +0.0951 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba |
+| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0003 ns at slow, +0.0059 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba (met in attempt 3 too) |
 | training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 504d6e7 |
 | eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI 504d6e7 |
 
@@ -109,14 +109,15 @@ zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps.
 SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 
 - **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`, `flow/flow.tcl`) is
-  written as a command bench but is not a bench of the configuration: its cheapest run took 147.4
-  CPU-minutes on 2 threads (attempt 4, 80.5 minutes of wall time; the detailed router's first two
-  passes alone take 90 to 110 CPU-minutes at about 28,000 cells), and its layout fault would rerun it,
-  which CI's 120 minutes cannot hold beside the other bench runs. Routed, it reads 0 violations
-  (attempts 3 and 4), hold met in attempt 3 (+0.0055 ns at fast) and -3.0 ps at fast in attempt 4's
-  looser floorplan, setup -0.3615 ns at slow at best (attempt 4: the register read from addr to rdata
-  against its port budget, then des8to16's held shift, tx_word into ser16to8, a PRBS checker's count);
-  four attempts in [the flow's attempts](docs/attempts/flow.md).
+  written as a command bench but is not a bench of the configuration. On the machine of CI 504d6e7 its
+  run takes 38.0 minutes and 70.8 CPU-minutes on 2 threads (attempt 6), and its layout fault would
+  rerun the whole flow after the spec check: about 100 minutes of CI, past the 90 asked of it, and
+  about twice that on a machine of half the speed (attempt 4's: 147.4 CPU-minutes), past CI's hard
+  120. Routed (attempt 6, `signoff sim` of a scratch copy of the configuration with the flow's entry
+  restored, on a clean clone of 026c2ba), it reads 0 violations, hold +0.0003 ns at slow and +0.0059
+  ns at fast, and setup -0.3174 ns at slow (+0.0951 ns at fast): des8to16's held shift on ck1_rx into
+  its selects on ck2_rx, then the register read from addr into rdata against its port budget,
+  tx_word into ser16to8, a PRBS checker's mode; six attempts in [the flow's attempts](docs/attempts/flow.md).
 - **fault_layout**: no layout `[[fault]]` is listed, since the flow is not a bench of the
   configuration; its slip (the hold repair after the clock tree left out,
   `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in a run of its own (-0.0389
@@ -360,16 +361,18 @@ capacitance and fanout violations at both corners into `violations`, and times t
 its parasitics at slow and at fast, each alone; a failed flow or an unread report gives no figure. The
 detailed router takes the access points of global routing (no second pin access); every port that
 switches is buffered, the static settings' outputs (slice enables and codes, changed only at
-training) are not. Figures in the table above (attempt 4: 27,314 cells, `signoff sim` of a scratch
-copy of the configuration with the flow's entry restored, on a clean clone of 0523114); a picture of
-attempt 3's routed block is `docs/img/flow_routed.png`. `make lvs` of the stock flow fails as
+training) are not. The floorplan is a core at 40 % with a density of 0.50, and slew and capacitance are
+repaired 20 % past their limits after placement, since nothing repairs them after routing. Figures in
+the table above (attempt 6: 28,199 cells, `signoff sim` of a scratch copy of the configuration with
+the flow's entry restored, on a clean clone of 026c2ba); a picture of that run's routed block (its
+GDS through `flow/layout_png.py`) is `docs/img/flow_routed.png`. `make lvs` of the stock flow fails as
 installed on this kit: it is not run, and no LVS of the routed logic is claimed.
 
 ## Datasheet
 
 [bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map, every row's
 figure over corners with its limit, run and source (model, schematic, RTL or layout flow; none from an
-extracted layout), generated from a whole sign-off run's report (CI 3158e3a; not regenerated from CI b77d8f1, whose report ended SIGNOFF FAIL on the logic fault's patch):
+extracted layout), generated from a whole sign-off run's report (CI 504d6e7):
 
     .venv/bin/python scripts/datasheet.py build/signoff/bytepodslice/report.json --run "LABEL" --out docs/datasheet.md
 

@@ -476,7 +476,9 @@ as `.ci/run` printed them (`scripts/ci_table.py`):
 
 Against CI's limits on this machine: 53 minutes is under the 90 asked and 67 under the hard 120, and
 23 over the 30 the project aims at. A machine as slow as attempt 17's (0.53 times this one's speed
-by these runs) would take about 100 minutes. The flow is not in it: on attempt 17's machine it took
-147.4 CPU-minutes on 2 threads (docs/attempts/flow.md, attempt 4), its layout fault reruns it, and
-the two would add about 300 CPU-minutes there, past the hard limit.
+by these runs) would take about 100 minutes. The flow is not in it: on this machine its run took
+38.0 minutes and 70.8 CPU-minutes on 2 threads (docs/attempts/flow.md, attempt 6); as a bench it
+would bring the spec check to about 443 CPU-minutes (55 minutes at full use), and its layout fault
+reruns the whole flow after the spec check, 39 minutes more: about 100 minutes of `.ci/run` here,
+and about twice that on attempt 17's machine, past the hard limit.
 
