@@ -108,21 +108,14 @@ zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps.
 `signoff/pending` lists what is not met or not built; `.ci/run` prints it, and `signoff run` ends
 SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 
-- **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`, `flow/flow.tcl`) is
-  written as a command bench but is not a bench of the configuration. On the machine of CI 504d6e7 its
-  run takes 38.0 minutes and 70.8 CPU-minutes on 2 threads (attempt 6), and its layout fault would
-  rerun the whole flow after the spec check: about 100 minutes of CI, past the 90 asked of it, and
-  about twice that on a machine of half the speed (attempt 4's: 147.4 CPU-minutes), past CI's hard
-  120. Routed (attempt 6, `signoff sim` of a scratch copy of the configuration with the flow's entry
-  restored, on a clean clone of 026c2ba), it reads 0 violations, hold +0.0003 ns at slow and +0.0059
-  ns at fast, and setup -0.3174 ns at slow (+0.0951 ns at fast): des8to16's held shift on ck1_rx into
-  its selects on ck2_rx, then the register read from addr into rdata against its port budget,
-  tx_word into ser16to8, a PRBS checker's mode; six attempts in [the flow's attempts](docs/attempts/flow.md).
-- **fault_layout**: no layout `[[fault]]` is listed, since the flow is not a bench of the
-  configuration; its slip (the hold repair after the clock tree left out,
-  `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in a run of its own (-0.0389
-  ns at fast; `signoff sim ... flow` on a clean clone of 2e28e52 with the patch applied, 171.3
-  CPU-minutes).
+- **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`) is written as a
+  command bench but is not one of the configuration: with its layout fault's rerun it would take CI to
+  about 100 minutes on the machine of CI 504d6e7 (38.0 minutes and 70.8 CPU-minutes a run), twice
+  that on one of half the speed. Routed, it meets violations and hold and misses setup by 0.3174 ns
+  (the table above; six attempts in [the flow's attempts](docs/attempts/flow.md)).
+- **fault_layout**: not listed while the flow is no bench; its slip (the hold repair after the tree
+  left out, `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in its own run
+  (-0.0389 ns at fast, a clean clone of 2e28e52 with the patch applied).
 - **ci_time**: 53.1 minutes (CI 504d6e7, nothing else on the machine; 370.6 CPU-minutes of bench
   runs, ending on the long lane at ff) against the 30 minutes CI aims at (CI's hard limit is 120);
   the same benches took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
