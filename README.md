@@ -365,7 +365,7 @@ installed on this kit: it is not run, and no LVS of the routed logic is claimed.
 
 [bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map, every row's
 figure over corners with its limit, run and source (model, schematic, RTL or layout flow; none from an
-extracted layout), generated from a whole sign-off run's report (CI 504d6e7):
+extracted layout), generated from a whole sign-off run's report (CI fb8e436, the `.ci/run` of fb8e436 on a clean clone: SIGNOFF OPEN in 57.9 minutes, every figure equal to CI 504d6e7's):
 
     .venv/bin/python scripts/datasheet.py build/signoff/bytepodslice/report.json --run "LABEL" --out docs/datasheet.md
 

@@ -28,6 +28,7 @@ which `signoff run` runs side by side.
 | 16 | 8e58d33 | every bench makes every run its figures come from (no bench reads another's runs, nothing is kept between runs); the flow bench (at most 40 CPU-minutes) counted in, not yet a bench of this configuration | estimated, not run as a whole: about 77 minutes (spec check about 74, faults 3.1), about 518 CPU-minutes on the machine during the spec check | the model bench at tt alone: 22.9 minutes, 31.6 CPU-minutes on a shared machine, about 20 in the terms of attempt 15's CI |
 | 17 | b77d8f1 | every bench making every run its figures come from, the lanes with the DQS path's mismatch, the aperture on the lane's probe; no flow bench | 111.7 minutes, SIGNOFF FAIL on its faults check alone (the logic fault's patch no longer applied); its first 51 minutes beside a flow run of the same session | 705.4 CPU-minutes of the spec check's runs; lane decks 29.1 to 35.8 CPU-minutes, a long lane's block runs 16.2 to 17.8 |
 | 18 | 504d6e7 | attempt 17's benches (the commits after it: the logic fault's patch regenerated, a test helper, docs) | 53.1 minutes (12:29 to 13:22 by the clock; its spec check 49.4 minutes, the faults 3.2), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 17's; nothing else on the machine | 370.6 CPU-minutes of the spec check's runs, 18.5 of the faults'; lane decks 17.0 to 21.8 CPU-minutes, a long lane's block runs 7.8 to 8.7, a short lane's 4.7 to 5.1 |
+| 19 | fb8e436 | attempt 18's benches (the commits after it: the flow's floorplan and slew margin, which no CI bench runs, and docs) | 57.9 minutes (14:46 to 15:44 by the clock; its spec check 53.3 minutes, the faults 4.0), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 18's; nothing else on the machine | 400.2 CPU-minutes of the spec check's runs, 23.9 of the faults'; the long lane at ff 53.3 minutes of wall time and 36.9 CPU-minutes, the last to end |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
