@@ -733,6 +733,13 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   (27,314 groups, 282 unique instances; `signoff sim` of the flow on a clean clone of 0523114, attempt 4
   of the flow's attempts); the looser floorplan's longer wire cost its second routing pass 21 CPU-minutes
   more, and its first pass left as many markers as the dense one.
+- Symptom: the routed block read 12 max-slew violations at slow, one OR3x1 enable driving 14
+  trim-register inputs at 328 ps against the 320 ps limit (attempt 5 of the flow's attempts, `signoff
+  sim` of the flow on a clean clone of 06276a0; attempts 3 and 4 read none). Cause: slew is repaired
+  only after placement, on the placement's wire estimate; the extracted parasitics after routing put
+  the net a few per cent over, and nothing repairs after routing. Fix: slew and capacitance repaired
+  20 % past their limits after placement (`SLEW_MARGIN`, `CAP_MARGIN` in flow/config.mk); attempt 6
+  (clean clone of 026c2ba) reads 0 violations at both corners.
 
 ## The byte's logic: the setup paths left by the placed block (rtl/)
 Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX
