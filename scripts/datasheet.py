@@ -12,7 +12,8 @@ The rows, their units, limits and texts are the configuration's [[spec]] rows (s
 and the files it includes: the specification's locked limits first); the pins from the SPICE levels
 (spice/*.sp, each file's own subcircuit) and the byte's top level (rtl/byte_top.sv); the modes from the
 register map in rtl/regs.sv's header; the open items from signoff/pending; the register map itself is
-copied from the README's generated section where one is marked, and pointed to otherwise.
+copied from the README's generated section where one is marked, and pointed to otherwise; the runs of
+make targets beyond CI from docs/recorded/*.csv (`load_recorded`), each figure with its own run.
 
 Every figure says where it comes from, by the bench that printed it (BENCH_SOURCE below; a figure of
 a bench that is not in that table stops the script): the statistical model, the schematic netlists
@@ -197,6 +198,58 @@ def load_pending(path):
     return out
 
 
+RECORDED_HEADER = ["figure", "corner", "value", "unit", "run"]
+
+
+def load_recorded(path):
+    """(how, rows) of one file of recorded runs (docs/recorded/*.csv): runs made by a make target
+    beyond CI, each figure with the run that made it. Its first line is a comment ("# ...") saying how
+    the file was made (how, without the "#"); then the header figure,corner,value,unit,run and an
+    optional sixth column note; then one row a figure: figure BENCH.NAME, a corner, a finite number
+    or "void" (a run that did not end or gave no figure, with its reason in note), a unit and the run
+    (command and commit). Raises DatasheetError on a missing file, a first line that is not a comment,
+    another header, a short or long line, an empty field, a value that is neither, a void without a
+    note, or no row at all."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file of recorded runs")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
+        raise DatasheetError(f"{path}: its first line must be a comment saying how it was made")
+    rd = csv.reader(lines[1:])
+    header = next(rd, None)
+    if header not in (RECORDED_HEADER, RECORDED_HEADER + ["note"]):
+        raise DatasheetError(f"{path}: header {header!r} is not figure,corner,value,unit,run[,note]")
+    rows = []
+    for n, line in enumerate(rd, start=3):
+        if len(line) != len(header) or not all(x.strip() for x in line[:5]):
+            raise DatasheetError(f"{path}:{n}: not {len(header)} fields, the first five filled: {line!r}")
+        fig, corner, value, unit, run = (x.strip() for x in line[:5])
+        note = line[5].strip() if len(line) > 5 else ""
+        if not re.fullmatch(r"\w+\.\w+", fig):
+            raise DatasheetError(f"{path}:{n}: figure {fig!r} is not BENCH.NAME")
+        if value == "void":
+            if not note:
+                raise DatasheetError(f"{path}:{n}: a void figure needs its reason in note")
+            v = None
+        else:
+            try:
+                v = _finite(float(value), f"{path}:{n}")
+            except ValueError:
+                raise DatasheetError(f"{path}:{n}: {value!r} is neither a number nor void") from None
+        rows.append({"figure": fig, "corner": corner, "value": v, "unit": unit, "run": run, "note": note})
+    if not rows:
+        raise DatasheetError(f"{path}: no recorded figure")
+    return lines[0].lstrip("# ").strip(), rows
+
+
+def load_recorded_dir(folder):
+    """{file name: (how, rows)} of every docs/recorded/*.csv, in name order ({} when the folder has
+    none or is absent)."""
+    folder = pathlib.Path(folder)
+    return {p.name: load_recorded(p) for p in sorted(folder.glob("*.csv"))} if folder.is_dir() else {}
+
+
 def source_of(figure):
     """(source, reason) of a BENCH.NAME figure. Raises DatasheetError for a bench that the table
     does not hold."""
@@ -331,10 +384,10 @@ def lane_energy(report_path):
     return out
 
 
-def collect(report_path, config, pending_path, root=ROOT):
+def collect(report_path, config, pending_path, root=ROOT, recorded_dir=None):
     """Everything the figures' part of the datasheet needs: a dict with the report, corners, benches,
-    pending list and one entry a row (row, source, status, lines). Raises DatasheetError as the
-    module's docstring says."""
+    pending list, one entry a row (row, source, status, lines) and the recorded runs of recorded_dir
+    (default docs/recorded under root). Raises DatasheetError as the module's docstring says."""
     rep = load_report(report_path)
     values = load_values(pathlib.Path(report_path).parent / "spec" / "values.csv")
     corners, rows, benches = load_config(config, root)
@@ -371,7 +424,8 @@ def collect(report_path, config, pending_path, root=ROOT):
         out.append({"row": row, "source": source, "status": status, "text": text, "pending": reason,
                     "lines": row_lines(row, vals, corners) if vals else []})
     return {"report": rep, "corners": corners, "benches": benches, "pending": pending, "rows": out,
-            "lane_energy": lane_energy(report_path)}
+            "lane_energy": lane_energy(report_path),
+            "recorded": load_recorded_dir(recorded_dir or root / "docs" / "recorded")}
 
 
 # ---------------------------------------------------------------- the design's own files
@@ -741,6 +795,26 @@ def render(data, label, root=ROOT, readme=None):
     o.append("**Training time.** " + ("; ".join(summary(r) for r in tr) if tr else
                                       "**absent**: no row gives it") + ".\n")
 
+    # recorded runs beyond CI
+    rec = data.get("recorded") or {}
+    o.append("## Recorded runs beyond CI\n")
+    if rec:
+        o.append("Figures of make targets that CI does not run (each lane run is about half an hour of "
+                 "CPU), as recorded in `docs/recorded/`, each with the run that made it; they are not "
+                 "judged by the run named at the top. A `void` figure is a run that did not end or gave "
+                 "no figure, with its reason.\n")
+        for name, (how, rrows) in rec.items():
+            o.append(f"`docs/recorded/{name}`: {cell(how)}\n")
+            o.append("| figure | corner | value | unit | run | note |")
+            o.append("|---|---|---|---|---|---|")
+            for r in rrows:
+                val = "void" if r["value"] is None else fmt(r["value"])
+                o.append(f"| `{r['figure']}` | {r['corner']} | {val} | {cell(r['unit'])} | {cell(r['run'])} "
+                         f"| {cell(r['note'])} |")
+            o.append("")
+    else:
+        o.append("None: `docs/recorded/` holds no file of recorded runs.\n")
+
     # unmet and open
     o.append("## Unmet rows and open items\n")
     unmet = [r for r in rows if r["status"] in ("unmet", "missed (stretch)") or (r["pending"] and r["status"] != "met")]
@@ -768,11 +842,13 @@ def main(argv=None):
     ap.add_argument("--config", default=str(ROOT / "signoff" / "bytepodslice.toml"))
     ap.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     ap.add_argument("--readme", default=str(ROOT / "README.md"))
+    ap.add_argument("--recorded", default=str(ROOT / "docs" / "recorded"),
+                    help="the folder of recorded runs beyond CI (*.csv)")
     a = ap.parse_args(argv)
     if not a.run.strip():
         ap.error("--run must name the run")
     try:
-        data = collect(a.report, a.config, a.pending)
+        data = collect(a.report, a.config, a.pending, recorded_dir=pathlib.Path(a.recorded))
         text = render(data, a.run.strip(), readme=pathlib.Path(a.readme))
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)

@@ -344,3 +344,44 @@ def test_lane_energy_printed_twice_fails(tmp_path):
     _lane_log(d, "lane/tt", _case_lines() + ["energy_rx_pj_bit = 0.5"])
     with pytest.raises(datasheet.DatasheetError, match="twice"):
         datasheet.lane_energy(d / "report.json")
+
+
+RECORDED = CASES / "recorded"
+
+
+def test_recorded_runs_read_and_rendered():
+    """modes.csv: 0 at tt, 97.5 at ss, a void with its note; drift.csv: -4.25 (the sign kept), and
+    the files in name order (drift before modes)."""
+    rec = datasheet.load_recorded_dir(RECORDED)
+    assert list(rec) == ["drift.csv", "modes.csv"]
+    how, rows = rec["modes.csv"]
+    assert how.startswith("written for tests/test_datasheet.py")
+    assert [(r["figure"], r["corner"], r["value"]) for r in rows] == [
+        ("lane_prbs15.errors", "tt", 0.0), ("lane_prbs15.eye_mv", "ss", 97.5), ("lane_prbs31.errors", "ff", None)]
+    assert rows[2]["note"] == "not ended in its time"
+    assert rec["drift.csv"][1][0]["value"] == -4.25
+    data = datasheet.collect(CASES / "good" / "report.json", CONFIG, PENDING, recorded_dir=RECORDED)
+    text = datasheet.render(data, "a test run", readme=README)
+    sec = text.split("## Recorded runs beyond CI", 1)[1].split("## ", 1)[0]
+    assert "| `lane_prbs15.eye_mv` | ss | 97.5 | mV |" in sec
+    assert "| `lane_prbs31.errors` | ff | void | bits |" in sec and "not ended in its time" in sec
+    assert "| `dqs_drift.ps_per_pct_vdd_r` | ss | -4.25 |" in sec
+    assert sec.index("drift.csv") < sec.index("modes.csv")
+
+
+def test_no_recorded_runs_said_plainly(tmp_path):
+    data = datasheet.collect(CASES / "good" / "report.json", CONFIG, PENDING, recorded_dir=tmp_path / "none")
+    text = datasheet.render(data, "a test run", readme=README)
+    assert "None: `docs/recorded/` holds no file of recorded runs." in text
+
+
+@pytest.mark.parametrize("name", ["no_comment", "bad_header", "short_line", "bad_value", "void_no_note",
+                                  "empty", "bad_figure", "infinite"])
+def test_garbled_recorded_file_fails(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_recorded(CASES / "recorded_bad" / f"{name}.csv")
+
+
+def test_missing_recorded_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_recorded(tmp_path / "absent.csv")

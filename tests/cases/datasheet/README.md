@@ -16,3 +16,8 @@
   0.28 = 0.52, so a DQ of the byte 0.28 + 0.03 + 0.52 / 8 = 0.375 (0.34875 with the whole pair over 8);
   at ss 0.27, 0.04 and 0.5, so 0.3725 (0.3375 with the whole pair over 8). The ss log lists its lines in
   the reverse order.
+- `recorded/`: two files of recorded runs as `docs/recorded/` holds them (`modes.csv` with a note
+  column, two figures and a void run; `drift.csv` with five columns and a negative figure).
+- `recorded_bad/`: one garbled file of recorded runs a case, each named for its fault (no first-line
+  comment, another header, a short line, a value that is neither a number nor void, a void without its
+  reason, no row, a figure that is not BENCH.NAME, an infinite value).
