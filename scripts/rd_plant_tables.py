@@ -73,6 +73,9 @@ HEAD_FORMAT = """# Format (times in ps on the eye's axis u: after the start of b
 #        the eye repeats every UI: fold an instant into [first u, first u + UI))
 #   choice <corner> <chan> <dly_code> <vref_code> <t_centre_ps> <v_centre_mv>
 #   step <corner> <chan> <ps a code of t_r> <ps a code of t_f>   (at the chosen code)
+# log10 BER is floored at -20 and rounded to 0.01; inside the eye it reads about -16, the floor that the
+# crosstalk convolutions' round-off leaves (model/xtalk.py CrosstalkEye.combined), not a figure. The eye
+# at an instant between two ber lines: log10 BER linear in time between them (tb/rdplant.py).
 """
 
 
@@ -151,7 +154,8 @@ def ber_grid(res, chan, c, vrefs):
     r = choose._victim(res, chan, c["post_units"], c["pre_units"])
     nbp, _ = xtalk.neighbour_paths(res, chan, c["post_units"], c["pre_units"])
     ks = tuple(int(k) for k in c["worst_skews_ps"])
-    xe = xtalk.CrosstalkEye(r, nbp, sorted(set(ks)))
+    # the lattice of skews that choose's eye was made on, so that this eye is that one to the bit
+    xe = xtalk.CrosstalkEye(r, nbp, sorted(set(xtalk.BUDGET_PS) | set(xtalk.SCAN_PS)))
     v, P1, P0, gm, gv = xe.combined(ks)
     u = xe.u
     i0 = int(np.argmin(np.abs(u - (c["centre"] - se.UI / 2))))
@@ -170,7 +174,9 @@ def ber_grid(res, chan, c, vrefs):
     # the model's own eye at the chosen code: its bathtub on this grid is the table's column
     e = xe.eye(ks, vrefs[c["vref_code"]])
     if abs(e["centre"] - c["centre"]) > 1e-15 or abs(e["height"] - c["eye_height_v"]) > 1e-9:
-        raise ValueError(f"{chan}: the eye at the worst skews is not choose's")
+        raise ValueError(f"{chan}: the eye at the worst skews is not choose's: centre "
+                         f"{1e12 * (e['centre'] - c['centre']):.3g} ps, height "
+                         f"{1e3 * (e['height'] - c['eye_height_v']):.3g} mV from it")
     return u[i0:i0 + n], lg, 0.5 * (e["top"] + e["bottom"])
 
 
