@@ -175,3 +175,25 @@ def test_recorded_table_bounds():
         assert R.log10_ber(corner, ch["t_centre_ps"] + UI / 2, ch["vref_code"], tables=t) > -3
         v = c["vref_mv"][ch["vref_code"]]
         assert abs(v - ch["v_centre_mv"]) < 4.375 / 2 + 1e-6
+
+
+def test_generator_refuses_a_missing_run_and_a_changed_clone(tmp_path):
+    import subprocess
+    import rd_plant_tables as G
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "tt" / "blocks.json").write_text("{}")
+    for corner in ("tt", "ss"):              # tt without its model.json (the bench did not finish)
+        with pytest.raises(ValueError, match=f"{corner}: no finished model bench run"):
+            G.corner_block(tmp_path, corner)
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "init", "-q", str(clone)], check=True)
+    (clone / "a").write_text("1")
+    for cmd in (["add", "a"], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "a"]):
+        subprocess.run(["git", "-C", str(clone), *cmd], check=True)
+    assert len(G.clean_commit(clone)) == 7
+    (clone / "a").write_text("2")
+    with pytest.raises(ValueError, match="not a clean clone"):
+        G.clean_commit(clone)
+    with pytest.raises(SystemExit, match="not a clean clone"):
+        G.main([str(tmp_path), str(clone), str(tmp_path / "out.txt")])
+    assert not (tmp_path / "out.txt").exists()
