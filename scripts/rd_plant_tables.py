@@ -32,7 +32,8 @@ bench's, then writes for each channel of CHANNELS:
 * the model's choice: delay code, Vref code, the eye's centre instant (u) and the vertical centre of its
   eye there (the mean of the top and bottom at 1e-12), and the instants' step a code at the chosen code.
 
-The file's format is written into its head (HEAD_FORMAT); tb/rdplant.py reads it. It exits non-zero
+The corners are made side by side, one process each. The file's format is written into its head
+(HEAD_FORMAT); tb/rdplant.py reads it. It exits non-zero
 when a clone is not clean, a corner's run is missing or does not parse, the choice made here is not the
 bench's, or a figure is not finite."""
 import json
@@ -251,8 +252,11 @@ def main(argv):
                  "tests/cases/logic_plant/rd_tables.txt",
                  "# (tests/cases/logic_plant/rd_tables.md names the run: corners, commits, CPU time)."]
         lines += HEAD_FORMAT.rstrip("\n").splitlines()
-        for corner in CORNERS:
-            lines += corner_block(run_dir, corner)
+        # the corners side by side, one process (one thread) each
+        from concurrent.futures import ProcessPoolExecutor
+        with ProcessPoolExecutor(max_workers=len(CORNERS)) as ex:
+            for block in ex.map(corner_block, [run_dir] * len(CORNERS), CORNERS):
+                lines += block
     except (ValueError, KeyError) as e:
         sys.exit(f"rd_plant_tables: {e}")
     pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
