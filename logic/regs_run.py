@@ -82,6 +82,8 @@ int main(int argc, char** argv) {
     top->pu_code = 0; top->pd_code = 0; top->trim_r = 0; top->trim_f = 0;
     top->lock = 0; top->aligned = 0; top->errors = 0; top->shifts = 0;
     top->align_tmo = 0; top->lock_tmo = 0; top->rx_slip = 0;
+    top->rd_we = 0; top->rd_dly = 0; top->rd_vref = 0; top->rd_open = 0; top->rv_open = 0;
+    top->rd_fail = 0; top->rd_wid = 0; top->rv_wid = 0;
     top->clk = 0; top->we = 0; top->addr = 0; top->wdata = 0; top->rst_n = 1; top->eval();
     char line[256];
     while (std::fgets(line, sizeof line, stdin)) {

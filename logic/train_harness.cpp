@@ -155,6 +155,10 @@ int main(int argc, char** argv) {
   top->tap_pre = unsigned(plant["tap_pre"][0]) & 7;
   top->tap_post = unsigned(plant["tap_post"][0]) & 7;
   top->start = 0;
+  // No read training (rtl/seq.sv rd_en = 0): the lane benches that use this trainer take the DQS delay
+  // and Vref codes that the model chooses (model/choose.py) and train ZQ, the ALU step and the trims
+  // only; this plant has no PRBS checker to answer a read training's steps.
+  top->rd_en = 0;
   top->zq_hi = 0;
   top->q_r = 0;
   top->q_f = 0;

@@ -176,16 +176,23 @@ module byte_top (
   logic [127:0] errors;
   logic [31:0]  shifts;
   logic [7:0]   align_tmo, lock_tmo;
+  // the read training (rtl/seq.sv): the registers' codes, the codes under test, the write port, status
+  logic [53:0]  reg_vref, reg_dly;
+  logic         rd_train, rd_on, rd_restart, rd_we;
+  logic [47:0]  rd_dly, rd_vref, rd_wid, rv_wid;
+  logic [7:0]   rd_open, rv_open, rd_fail;
 
   regs #(.NCH(9), .LANES(8)) u_regs (
       .clk(clk1), .rst_n(rst1_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-      .vref_code(vref_code), .dly_code(dly_code), .tap_pre(tap_pre), .tap_post(tap_post),
+      .vref_code(reg_vref), .dly_code(reg_dly), .tap_pre(tap_pre), .tap_post(tap_post),
       .drive_sel(drive_sel), .odt_sel(odt_sel),
       .start(start), .prbs_load(prbs_load), .prbs_mode(prbs_mode), .tx_prbs(tx_prbs), .tx_train(tx_train),
       .align(align), .prbs_seed(prbs_seed),
       .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane), .pu_code(pu_code),
       .pd_code(pd_code), .trim_r(trim_r), .trim_f(trim_f), .lock(lock), .aligned(aligned), .errors(errors),
-      .shifts(shifts), .align_tmo(align_tmo), .lock_tmo(lock_tmo), .rx_slip(rx_slip)
+      .shifts(shifts), .align_tmo(align_tmo), .lock_tmo(lock_tmo), .rx_slip(rx_slip),
+      .rd_train(rd_train), .rd_we(rd_we), .rd_dly(rd_dly), .rd_vref(rd_vref), .rd_open(rd_open),
+      .rv_open(rv_open), .rd_fail(rd_fail), .rd_wid(rd_wid), .rv_wid(rv_wid)
   );
 
   // ---- training sequencer
@@ -195,8 +202,16 @@ module byte_top (
       .drive_sel(drive_sel), .odt_sel(odt_sel), .tap_pre(tap_pre), .tap_post(tap_post),
       .pu_en(pu_en), .pd_en(pd_en), .sel_pre(sel_pre), .sel_post(sel_post), .odt_en(odt_en),
       .q_r(qr_s2), .q_f(qf_s2), .trim_cal(trim_cal), .trim_r(trim_r), .trim_f(trim_f),
-      .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane)
+      .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane),
+      .rd_en(rd_train), .rd_lock(lock), .rd_errs(errors), .vref_in(reg_vref[47:0]),
+      .rd_on(rd_on), .rd_restart(rd_restart), .rd_we(rd_we), .rd_dly(rd_dly), .rd_vref(rd_vref),
+      .rd_open(rd_open), .rv_open(rv_open), .rd_fail(rd_fail), .rd_wid(rd_wid), .rv_wid(rv_wid)
   );
+
+  // the DQ lanes' codes: the read training's codes under test while rd_on, the registers' otherwise;
+  // DQS (channel 8) always the registers'
+  assign vref_code = {reg_vref[53:48], rd_on ? rd_vref : reg_vref[47:0]};
+  assign dly_code  = {reg_dly[53:48], rd_on ? rd_dly : reg_dly[47:0]};
 
   // ---- control into the RX word domain (ck1_rx): align and prbs_mode through two flip-flops each, and
   // prbs_load as a toggle (load_t, clk1) through two flip-flops and an edge detector (one ck1_rx pulse)
@@ -205,7 +220,7 @@ module byte_top (
   logic [2:0] load_s;
   always_ff @(posedge clk1 or negedge rst1_n) begin
     if (!rst1_n) load_t <= 1'b0;
-    else if (prbs_load) load_t <= ~load_t;
+    else if (prbs_load || rd_restart) load_t <= ~load_t;
   end
   always_ff @(posedge ck1_rx or negedge rst_w_n) begin
     if (!rst_w_n) begin

@@ -28,6 +28,7 @@
 //                         [4]        tx_prbs    1   RW  0     1: the TX words come from the PRBS generators
 //                         [5]        tx_train   1   RW  0     1: the TX words are the training word (for the far end's alignment)
 //                         [6]        align      1   RW  0     1: the deserializers search the training word (a new search at each rise)
+//                         [7]        rd_train   1   RW  1     1: a training started includes the read training (rtl/seq.sv); a CTRL write sets it from bit 7
 //   0x01   STATUS         [0]        busy       1   R   0     training running
 //                         [1]        done       1   R   0     the last training ended without error
 //                         [7:4]      error      4   R   0     error code of the last training (rtl/seq.sv lists them)
@@ -52,6 +53,11 @@
 //   0x2A   RXSTAT         [7:0]      align_tmo  8   R   0     the alignment search found no training word in its time-out, a bit a lane
 //                         [15:8]     lock_tmo   8   R   0     the PRBS checker did not lock in its time-out after a load, a bit a lane
 //                         [16]       rx_slip    1   R   0     the RX word clock stopped or never ran (sticky; cleared by a rising edge of align)
+//   0x2C   RDSTAT         [7:0]      rd_open    8   R   0     read training: the lane's delay window touches code 0 or 63 (its true edge lies outside), a bit a lane
+//                         [15:8]     rd_fail    8   R   0     read training: the lane had no window (error 12 delay, 13 Vref), a bit a lane
+//                         [23:16]    rv_open    8   R   0     read training: the lane's Vref window touches code 0 or 63, a bit a lane
+//   0x38+l RDWID[l]       [5:0]      rd_wid     6   R   0     read training: lane l's delay window, last - first passing code
+//                         [13:8]     rv_wid     6   R   0     read training: lane l's Vref window, last - first passing code
 //   0x40+c CHAN_SHORT[c]  [5:0]      vref_code  6   RW  32    short channel: channel c's Vref DAC code
 //                         [13:8]     dly_code   6   RW  0     short channel: channel c's DQS delay code
 //                         [18:16]    tap_pre    3   RW  0     short channel: pre-cursor de-emphasis, dB
@@ -60,7 +66,18 @@
 //                         [25]       odt_sel    1   RW  0     short channel: 0 60 ohm ODT, 1 40 ohm
 // End of the register map. The R fields' reset values are those of the blocks that drive them (ZQ 80 is
 // rtl/seq.sv's safe code). Reset values are safe: the long bank selected, Vref at its mid code in both
-// banks, delay 0, no taps, 40 ohm, 60 ohm ODT, no pattern.
+// banks, delay 0, no taps, 40 ohm, 60 ohm ODT, no pattern. rd_train resets to 1 so that a CTRL word that
+// keeps the reset's value of bit 7 (a read-modify-write, or the word 0x81) trains the receiver too;
+// every CTRL write sets each RW field, so a start written as 0x01 runs the training without it (the
+// sequence before read training).
+//
+// The read training's write port (rd_we, rd_dly, rd_vref; rtl/seq.sv): on a clock with rd_we high the
+// trained Vref and delay codes of lane l go into channel l's vref_code and dly_code (l = 0..LANES-1) of
+// the bank that its copy of MODE selects at that clock, and every other field of those entries stays.
+// A bus write to the same entry on the same clock is taken for its other fields, and the training's
+// codes take precedence on these two: the codes the training reports done for are the ones that stay.
+// RDSTAT at 0x2C and RDWID at 0x38 + l sit on free addresses away from the ones the bench reads as
+// unmapped (0x2B, 0x30).
 module regs #(
     parameter int unsigned NCH   = 9,
     parameter int unsigned LANES = 8
@@ -89,6 +106,16 @@ module regs #(
     output logic                 tx_train,
     output logic                 align,
     output logic [30:0]          prbs_seed,
+    output logic                 rd_train,
+    // the read training's write port and status (rtl/seq.sv), lane l at [6l+5:6l] and [l]
+    input  logic                 rd_we,
+    input  logic [6*LANES-1:0]   rd_dly,
+    input  logic [6*LANES-1:0]   rd_vref,
+    input  logic [LANES-1:0]     rd_open,
+    input  logic [LANES-1:0]     rv_open,
+    input  logic [LANES-1:0]     rd_fail,
+    input  logic [6*LANES-1:0]   rd_wid,
+    input  logic [6*LANES-1:0]   rv_wid,
     // status read-back
     input  logic                 busy,
     input  logic                 done,
@@ -119,6 +146,8 @@ module regs #(
   localparam logic [7:0] A_SEED       = 8'h28;
   localparam logic [7:0] A_SHIFT      = 8'h29;
   localparam logic [7:0] A_RXSTAT     = 8'h2A;
+  localparam logic [7:0] A_RDSTAT     = 8'h2C;
+  localparam logic [7:0] A_RDWID      = 8'h38;
   localparam logic [7:0] A_CHAN_SHORT = 8'h40;
   localparam logic [5:0] VREF_MID = 6'd32;
   // a bank entry, channel c at bits [20c+19:20c]: {odt_sel, drive_sel, tap_post, tap_pre, dly_code, vref_code}
@@ -127,6 +156,7 @@ module regs #(
 
   logic [EW*NCH-1:0] bank_long, bank_short, active;
   logic              chan_mode;
+  logic [NCH-1:0]    mode_c;     // channel c's copy of MODE (below)
 
   // the fields of a CHAN write word as a bank entry, and an entry as the word it reads back
   /* verilator lint_off UNUSEDSIGNAL */
@@ -146,6 +176,7 @@ module regs #(
       tx_prbs    <= 1'b0;
       tx_train   <= 1'b0;
       align      <= 1'b0;
+      rd_train   <= 1'b1;
       prbs_seed  <= 31'h7F;
       chan_mode  <= 1'b0;
       bank_long  <= {NCH{ENTRY_RESET}};
@@ -158,12 +189,24 @@ module regs #(
         tx_prbs   <= wdata[4];
         tx_train  <= wdata[5];
         align     <= wdata[6];
+        rd_train  <= wdata[7];
       end
       if (we && addr == A_SEED) prbs_seed <= wdata[30:0];
       if (we && addr == A_MODE) chan_mode <= wdata[0];
       for (int c = 0; c < int'(NCH); c++) begin
         if (we && addr == A_CHAN_LONG + 8'(c))  bank_long[EW*c+:EW]  <= entry_of(wdata);
         if (we && addr == A_CHAN_SHORT + 8'(c)) bank_short[EW*c+:EW] <= entry_of(wdata);
+      end
+      // the read training's write (after the bus's: its two fields take precedence on the same clock)
+      for (int l = 0; l < int'(LANES); l++) begin
+        if (rd_we && !mode_c[l]) begin
+          bank_long[EW*l+:6]    <= rd_vref[6*l+:6];
+          bank_long[EW*l+6+:6]  <= rd_dly[6*l+:6];
+        end
+        if (rd_we && mode_c[l]) begin
+          bank_short[EW*l+:6]   <= rd_vref[6*l+:6];
+          bank_short[EW*l+6+:6] <= rd_dly[6*l+:6];
+        end
       end
     end
   end
@@ -172,7 +215,6 @@ module regs #(
   // by a copy of MODE of its own (mode_c[c], a keep_reg each: synthesis would merge copies with one
   // input), loaded on the same edge as chan_mode from the same write, so that no one flip-flop drives
   // all 180 selects through a chain of buffers
-  logic [NCH-1:0] mode_c;
   logic           wr_mode;
   assign wr_mode = we && addr == A_MODE;
   for (genvar c = 0; c < int'(NCH); c++) begin : g_mode
@@ -202,17 +244,19 @@ module regs #(
     return (a == here) ? w : 32'd0;
   endfunction
   always_comb begin
-    rd = at(addr, A_CTRL, {25'd0, align, tx_train, tx_prbs, prbs_mode, 2'd0})
+    rd = at(addr, A_CTRL, {24'd0, rd_train, align, tx_train, tx_prbs, prbs_mode, 2'd0})
        | at(addr, A_STATUS, {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy})
        | at(addr, A_ZQ, {17'd0, pd_code, 1'b0, pu_code})
        | at(addr, A_LINK, {16'd0, 8'(aligned), 8'(lock)})
        | at(addr, A_MODE, {31'd0, chan_mode})
        | at(addr, A_SEED, {1'b0, prbs_seed})
        | at(addr, A_SHIFT, 32'(shifts))
-       | at(addr, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)});
+       | at(addr, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)})
+       | at(addr, A_RDSTAT, {8'd0, 8'(rv_open), 8'(rd_fail), 8'(rd_open)});
     for (int l = 0; l < int'(LANES); l++) begin
       rd = rd | at(addr, A_TRIM + 8'(l), {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]})
-              | at(addr, A_ERR + 8'(l), {16'd0, errors[16*l+:16]});
+              | at(addr, A_ERR + 8'(l), {16'd0, errors[16*l+:16]})
+              | at(addr, A_RDWID + 8'(l), {18'd0, rv_wid[6*l+:6], 2'd0, rd_wid[6*l+:6]});
     end
     for (int c = 0; c < int'(NCH); c++) begin
       rd = rd | at(addr, A_CHAN_LONG + 8'(c), word_of(bank_long[EW*c+:EW]))

@@ -30,7 +30,13 @@
 //      new codes and the channel's tap and drive settings (one clocked alu inside this module, run
 //      channel after channel; see "The ALU step" below);
 //   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer, of each lane in turn
-//      (trim_cal = 1: the receivers put both inputs of their slicers at the same level).
+//      (trim_cal = 1: the receivers put both inputs of their slicers at the same level);
+//   5. with rd_en = 1 at the start (byte_top: CTRL rd_train), the read training (see "Read training"
+//      below): the delay search (P_RD), every DQ lane's DQS delay code scanned at once against its own
+//      PRBS checker, each lane's window centred on its own (per-bit deskew across the byte), then the
+//      Vref search (P_RV) at each lane's centred delay, and one write of every lane's trained pair into
+//      the register bank selected (rtl/regs.sv). With rd_en = 0 the sequence ends after step 4, in the
+//      clocks it took before read training (12,643 for the byte).
 //
 // Every search is one bisection on a decision that is monotone in the code, with its direction read
 // from the two ends of the range: the decision is sampled at index 0 and at the top index (127 for a
@@ -82,6 +88,70 @@
 // inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
 // (tests/test_logic_run.py); the byte's eight lanes 12643.
 //
+// Read training. Each step at code k puts k on every lane's code under test at once (rd_dly in P_RD,
+// with each lane's register Vref on rd_vref; rd_vref in P_RV, with each lane's centred delay on rd_dly:
+// byte_top steers the DQ lanes' dly_code and vref_code outputs to them while rd_on), restarts every
+// checker (rd_restart, a pulse: in byte_top the toggle of CTRL prbs_load into ck1_rx), waits RD_SETTLE
+// clocks, takes each lane's lock and error count as the status crossing shows them (rd_lock, rd_errs:
+// u_rx_stat's lock and errors on clk1), waits RD_WORDS clocks (one word a clock), and takes them again:
+// the lane passes at k when it was locked at both takes and its count did not move. In P_RV a settle of
+// the Vref DAC's node comes before the restart: RD_VJUMP clocks before code 0 (the jump from the
+// register's code), RD_VSETTLE before each later code.
+//   RD_SETTLE = 32, from the clock edge E that loads the new code and rd_restart (both from one next
+//     state): byte_top's load_t toggles at E + 1; load_s takes it on ck1_rx and the checker restarts on
+//     its third ck1_rx edge, by E + 5 with the two clocks' phase (rtl/byte_top.sv); the words decided at
+//     the new code reach the checker within 4 clocks of E (the delay line settles within a few hundred ps,
+//     under one word; the demultiplexer's word, rtl/des8to16.sv's two words of the logic bench's
+//     rx_latency_words, the checker's input register), so a good code's hunt sees LOCK_WORDS = 8 clean
+//     words (rtl/prbs.sv) and locks by E + 14; u_rx_stat (rtl/snap_cdc.sv) shows the checkers' status as
+//     it was at most 9 clocks before (a word taken every 4 to 6 clocks, 2 to 3 clocks old): the lock
+//     shows by E + 23, and the first take at E + 32 leaves 9 clocks of margin. The count that the first
+//     take reads includes every word that reached the checker by 32 - 9 - 3 = 20 clocks after E (the
+//     count follows its words by three, rtl/prbs.sv), so every word the two takes compare was decided at
+//     least 16 clocks after the code change: none is an old code's, and the hunt's own words (which may
+//     be) are not compared.
+//   RD_WORDS = 32: the two takes are 32 clocks apart, and the crossing's age at each differs by at most
+//     4 clocks, so 28 to 36 words (448 to 576 bits, 32 words on average: 256 of each slicer) are
+//     compared. A pass is then no error in about 512 bits after a hunt of 128 clean bits: a lane with
+//     a bit error rate p passes with the chance (1 - p)^640, one half at p = 1.1e-3, under 1e-3 at
+//     p = 1.1e-2; a pass bounds p below 3 / 512 = 5.9e-3 with 95 % confidence. The window found is
+//     therefore the span of codes whose BER lies below about 1e-3 (tb/rdtrain.py's pass threshold: the
+//     chance of 40 clean words at least one half), and its centre, not its edges, is what the
+//     training keeps: the specification's BER target (1e-12) is met at the centre of a window whose edges
+//     lie at 1e-3, where the eye's bathtub falls by decades a ps.
+//   RD_VSETTLE = 48: the Vref DAC's node is 8.4 kohm with its 2 pF decap (16.8 ns at tt, up to 24.2 ns
+//     with both spread by 20 %; see the trim's settle below); a one-code step must settle to a tenth of a
+//     step (2.3 time constants, 55.7 ns at 24.2 ns) before the first decision that the takes compare,
+//     which comes at least 16 clocks after the restart (above): 48 + 16 = 64 ns, 2.6 time constants
+//     (7 % of a step left at 24.2 ns, 2 % at tt).
+//   RD_VJUMP = 160: before code 0 the node jumps from the register's code, up to 63 codes: a tenth of a
+//     step needs ln(630) = 6.4 time constants, 156 ns at 24.2 ns; 160 + 16 = 176 ns leaves 0.05 of a code.
+// The delay search is a linear scan of k = 0..63, and so is the Vref search; each lane keeps its pass
+// run (first and last passing code, in_run and cur_first for the run in progress) and the run kept
+// (b_first, b_last, has). A run closes at the first failing code after it, or at k = 63 while passing;
+// it replaces the run kept when none is kept or when its width (last - first) exceeds the kept one's by
+// more than RD_TIE = 2 codes: of two runs within two codes of each other the earlier is kept. The delay
+// line spans several UIs (about 250 ps over the 64 codes at ss, four UIs of 62.5 ps), so its windows
+// repeat about a UI apart, and two such windows give the slicers the same phase: the earlier is the
+// earliest code of equivalent delay, the least insertion delay; two codes of tie absorb the windows'
+// edges at a pass threshold drawn from random bits (a code at the edge passes or not by chance: up to a
+// code each side). A run that touches code 0 or 63 is open (its true edge lies outside the range): kept
+// by the same rule, its lane's bit set in rd_open (P_RD) or rv_open (P_RV). The centre is
+// (first + last) / 2, rounded down. A linear scan, not a bisection: a lane's pass is not monotone in the
+// delay code (windows repeat), and the eight lanes share every step (each lane's own window from the
+// one scan, the cost of a lane's search). The widths (last - first) are kept in rd_wid and rv_wid.
+// At the scan's end (S_REND) a lane with no passing code fails the training: error 12 (P_RD) or 13
+// (P_RV), `lane` the lowest such lane, rd_fail a bit a lane; no code is written. Otherwise P_RD's
+// centres go to every lane's rd_dly for P_RV, and at P_RV's end one clock (S_RWE) puts every lane's
+// trained pair on rd_dly and rd_vref with rd_we high (rd_on still high, so the lanes' outputs do not
+// go back to the old codes for a clock): rtl/regs.sv writes them into the bank that MODE selects, and
+// rd_on falls on the next clock with the bank already holding them.
+// Time: a P_RD step is RD_SETTLE + RD_WORDS + 1 = 65 clocks (S_RHUNT, S_RWIN, S_RSTEP), 64 steps and
+// S_REND: 4161 clocks; a P_RV step RD_VSETTLE + 65 = 113 clocks, the first RD_VJUMP + 65 = 225, and
+// S_REND and S_RWE: 7346; the read training is 11,507 clocks, and the whole training from the start
+// edge 24,150 clocks, 24.15 us at the 1 GHz clock (the logic bench's train_rd_us), under the
+// specification's stretch row of 25 us (12,643 of them the phases before).
+//
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
 //   2  ZQ pull-up: zq_hi is 1 at code 0, or the crossing is at code 0 (code 1 already too strong: the
@@ -93,17 +163,25 @@
 //      the trim range)
 //   9  trim, falling slicer of lane `lane`: the same
 //   10 trim, rising slicer time-out 11 trim, falling slicer time-out (lane `lane`)
+//   12 read training, delay search: no passing delay code on lane `lane` (rd_fail: every such lane)
+//   13 read training, Vref search: no passing Vref code at its centred delay on lane `lane`
+//   14 read-training time-out (either search)
 //   15 the state register held a value outside its states
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
 // timing is broken (the default allows 16 decisions where a phase takes at most 9; each pass of a ZQ
-// search restarts it).
+// search restarts it). In the read training the watchdog restarts at each code step of a scan (its
+// phase entry and S_RSTEP), a step being at most RD_VJUMP + RD_SETTLE + RD_WORDS + 1 = 225 clocks:
+// TIMEOUT_CYCLES is ten times that.
 //
 // Codes stay safe on a failure: pu_code, pd_code, trim_r and trim_f always show the last good result
 // of their search (reset: PU_SAFE, PD_SAFE, trim 0), and take a new one only when its search ends
 // without error. While a ZQ search runs, its codes under test go to the replica on zq_code, not to
 // the driver; while a trim search runs, its trim under test is on that slicer's trim output (the
-// slicer is out of service during training). No code is ever outside its range.
+// slicer is out of service during training). No code is ever outside its range. The read training
+// writes no code until both of its searches have ended on a window on every lane: the lanes' delay and
+// Vref registers (rtl/regs.sv) keep their values on any failure, and byte_top shows them again as soon
+// as rd_on falls (with the failure's clock).
 //
 // Status: busy = 1 from start to the end; done = 1 when the sequence ended without error, error /= 0
 // when it ended on a failure (busy = 0 and done = 0). A start (rising edge) while busy is ignored.
@@ -114,7 +192,17 @@
 // phase_d); and the mission registers pu_en, pd_en, sel_pre, sel_post and odt_en (810 flip-flops with
 // NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
-// known from reset (the reset test, benches/reset_test.py). The search's data (step, cnt, ones, the
+// known from reset (the reset test, benches/reset_test.py). The read training's outputs take the reset
+// too: rd_on, rd_restart and rd_we (which steer byte_top's codes, restart the checkers and write the
+// registers from reset on), rd_dly and rd_vref, and the status the registers read from reset (rd_open,
+// rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start. Its
+// data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded at the
+// first take before the second reads them), rpass (at the second take, before S_RSTEP reads it),
+// in_run and has (cleared at each search's entry), cur_first, b_first and b_last (loaded when a run
+// opens or is kept, read only then or when `has` says one is), and cen_dly (loaded at P_RD's end
+// before P_RV shows it): 1 + 8 x (1 + 10 + 1 + 1 + 1 + 18 + 6) = 305 flip-flops. cnt1 keeps a count's
+// low 10 bits: a count restarts at each step and grows by at most 16 a word, by at most 16 x 36 = 576
+// between the takes, so a count that moved differs in its low 10 bits. The search's data (step, cnt, ones, the
 // counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
 // registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
 // is loaded before it is read (the text above the engine's next-state logic and rtl/alu.sv's say by
@@ -132,8 +220,16 @@
 //                    words at once when its run is complete);
 //   trim_cal         puts the receiver in its offset calibration (slicer inputs at the same level);
 //   phase            the phase running, for the status register and the benches (0 idle, 1 ZQ pull-up,
-//                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling);
-//   lane             the slicer pair being trimmed (or the one that failed), for the status register.
+//                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling, 6 the read training's
+//                    delay search, 7 its Vref search);
+//   lane             the slicer pair being trimmed (or the one that failed), for the status register;
+//   rd_en, rd_lock, rd_errs, vref_in, rd_on, rd_restart, rd_we, rd_dly, rd_vref, rd_open, rv_open,
+//   rd_fail, rd_wid, rv_wid  the read training: rd_en its enable (byte_top: CTRL rd_train); rd_lock and
+//                    rd_errs each lane's checker status through the RX status crossing; vref_in the
+//                    registers' Vref codes (the delay search's level); rd_on, rd_dly, rd_vref the codes
+//                    under test, which byte_top puts on the lanes' dly_code and vref_code while rd_on;
+//                    rd_restart the checkers' restart; rd_we the trained pair's write into rtl/regs.sv;
+//                    the rest the status of RDSTAT and RDWID (rtl/regs.sv).
 // With NCH = 1 and LANES = 1 (the defaults) the settings, enables, decisions and trims are the single
 // ports of "bytepodslice: blocks and ports"; byte_top sets NCH = 9 (8 DQ and DQS, each channel its own
 // drive and tap settings, through the one shared alu) and LANES = 8 (the DQS receiver has no trimmed
@@ -189,7 +285,12 @@ module seq #(
     parameter logic [6:0]  PU_SAFE        = 7'd80,
     parameter logic [6:0]  PD_SAFE        = 7'd80,
     parameter int unsigned NCH            = 1,    // channels whose slice enables the ALU step sets
-    parameter int unsigned LANES          = 1     // slicer pairs trimmed, one after the other (1..8)
+    parameter int unsigned LANES          = 1,    // slicer pairs trimmed, one after the other (1..8)
+    parameter int unsigned RD_SETTLE      = 32,   // read training: restart to the first take (module text)
+    parameter int unsigned RD_WORDS       = 32,   // read training: words between the two takes
+    parameter int unsigned RD_VSETTLE     = 48,   // Vref search: a code step's settle before the restart
+    parameter int unsigned RD_VJUMP       = 160,  // Vref search: the settle before the first code (a jump)
+    parameter int unsigned RD_TIE         = 2     // widths within RD_TIE codes: the earlier run is kept
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -222,16 +323,38 @@ module seq #(
     output logic                 done,
     output logic [3:0]           error,
     output logic [2:0]           phase,
-    output logic [2:0]           lane
+    output logic [2:0]           lane,
+    // read training: lane l's checker status (from the RX status crossing) at [l] and [16l+15:16l], the
+    // register's Vref code of lane l at [6l+5:6l]; the codes under test and the end's write strobe
+    input  logic                 rd_en,
+    input  logic [LANES-1:0]     rd_lock,
+    input  logic [16*LANES-1:0]  rd_errs,
+    input  logic [6*LANES-1:0]   vref_in,
+    output logic                 rd_on,
+    output logic                 rd_restart,
+    output logic                 rd_we,
+    output logic [6*LANES-1:0]   rd_dly,
+    output logic [6*LANES-1:0]   rd_vref,
+    output logic [LANES-1:0]     rd_open,
+    output logic [LANES-1:0]     rv_open,
+    output logic [LANES-1:0]     rd_fail,
+    output logic [6*LANES-1:0]   rd_wid,
+    output logic [6*LANES-1:0]   rv_wid
 );
-  localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5;
+  localparam logic [2:0] P_IDLE = 3'd0, P_PU = 3'd1, P_PD = 3'd2, P_ALU = 3'd3, P_TR = 3'd4, P_TF = 3'd5,
+                         P_RD = 3'd6, P_RV = 3'd7;
 
   // Engine states.
-  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU, S_STEP} state_t;
+  typedef enum logic [3:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU, S_STEP,
+                            S_RVSET, S_RHUNT, S_RWIN, S_RSTEP, S_REND, S_RWE} state_t;
   // Steps of one search.
   typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
 
-  localparam int unsigned SW = (SETTLE_CYCLES > TRIM_SETTLE_CYCLES) ? SETTLE_CYCLES : TRIM_SETTLE_CYCLES;
+  localparam int unsigned SW0 = (SETTLE_CYCLES > TRIM_SETTLE_CYCLES) ? SETTLE_CYCLES : TRIM_SETTLE_CYCLES;
+  localparam int unsigned SW1 = (RD_VJUMP > RD_VSETTLE) ? RD_VJUMP : RD_VSETTLE;
+  localparam int unsigned SW2 = (RD_SETTLE > RD_WORDS) ? RD_SETTLE : RD_WORDS;
+  localparam int unsigned SW3 = (SW1 > SW2) ? SW1 : SW2;
+  localparam int unsigned SW = (SW0 > SW3) ? SW0 : SW3;
   localparam int unsigned CW = $clog2(SW + VOTES + 2);
   localparam int unsigned WW = $clog2(TIMEOUT_CYCLES + 2);
   localparam int unsigned VW = $clog2(VOTES + 1);
@@ -252,6 +375,12 @@ module seq #(
   logic [6:0]      pu_good, pd_good;
   logic [6*LANES-1:0] tr_good, tf_good;
   logic [2:0]      ln;       // the lane being trimmed
+  // read training (module text): the start's rd_en, each lane's first take and pass, its pass run's
+  // bookkeeping and the centred delays
+  logic               rd_go;
+  logic [LANES-1:0]   lock1, rpass, in_run, has;
+  logic [10*LANES-1:0] cnt1;
+  logic [6*LANES-1:0] cur_first, b_first, b_last, cen_dly;
 
   logic            zq_phase, trim_phase, sample, dec;
   logic [6:0]      top;
@@ -442,6 +571,10 @@ module seq #(
   logic [3:0]      error_n;
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
   logic [2:0]      ln_n;
+  logic               rd_go_n, restart_n;
+  logic [LANES-1:0]   lock1_n, rpass_n, in_run_n, has_n, rd_open_n, rv_open_n, rd_fail_n;
+  logic [10*LANES-1:0] cnt1_n;
+  logic [6*LANES-1:0] cur_first_n, b_first_n, b_last_n, cen_dly_n, rd_wid_n, rv_wid_n;
 
   // The three actions of the search, as macros of the next-state logic below (a task called from
   // always_comb would write its variables from another process): begin a search at index 0 of phase
@@ -469,6 +602,24 @@ module seq #(
     cnt_n   = '0; \
     ones_n  = '0; \
   end
+  // begin read-training phase P (P_RD or P_RV) at code 0: no lane in a run, no run kept; P_RD restarts
+  // the checkers at once (the delay line settles within the checkers' crossing), P_RV first waits for
+  // the Vref DAC's node (S_RVSET)
+`define SEQ_RD_BEGIN(P) begin \
+    phase_n  = (P); \
+    probe_n  = 7'd0; \
+    cnt_n    = '0; \
+    wd_n     = '0; \
+    ln_n     = 3'd0; \
+    in_run_n = '0; \
+    has_n    = '0; \
+    if ((P) == P_RD) begin \
+      state_n   = S_RHUNT; \
+      restart_n = 1'b1; \
+    end else begin \
+      state_n = S_RVSET; \
+    end \
+  end
 
   // The trim's result (module text): of the final pair, the code whose vote count lay nearer half the
   // votes (the count's distance from half the votes, |2 ones - VOTES|, is smaller for the code whose
@@ -485,6 +636,43 @@ module seq #(
   assign dist_lo   = (two_lo >= VV) ? (two_lo - VV) : (VV - two_lo);
   assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
   assign pick_code = (dist_lo < dist_hi) ? trim_code(lo) : trim_code(hi);
+
+  // Read training, per lane, from registers only (module text). The step's update at code k = probe
+  // from the lane's pass at k (rpass): a pass opens a run at k (or goes on with it); a run closes at the
+  // first failing code after it (its last code k - 1) or, passing, at k = 63; a closed run of width
+  // last - first replaces the kept one when none is kept or when it is wider by more than RD_TIE codes.
+  // The end's figures from the kept run: its centre (first + last) / 2 rounded down, its width, open
+  // when it touches code 0 or 63.
+  localparam logic [6:0] TIE7 = 7'(RD_TIE);
+  logic [5:0]         kc;
+  logic [6*LANES-1:0] up_first, up_last, centre, kept_w;
+  logic [LANES-1:0]   up_close, up_better, kept_open, nowin;
+  logic [2:0]         fail_ln;
+  assign kc = probe[5:0];
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      logic [5:0] f, la, w, bw;
+      /* verilator lint_off UNUSEDSIGNAL */
+      logic [6:0] csum;  // bit 0 is dropped by the halving
+      /* verilator lint_on UNUSEDSIGNAL */
+      f  = in_run[l] ? cur_first[6*l+:6] : kc;
+      la = rpass[l] ? kc : (kc - 6'd1);
+      w  = la - f;
+      bw = b_last[6*l+:6] - b_first[6*l+:6];
+      up_first[6*l+:6] = f;
+      up_last[6*l+:6]  = la;
+      up_close[l]      = rpass[l] ? (kc == 6'd63) : in_run[l];
+      up_better[l]     = !has[l] || ({1'b0, w} > {1'b0, bw} + TIE7);
+      csum             = {1'b0, b_first[6*l+:6]} + {1'b0, b_last[6*l+:6]};
+      centre[6*l+:6]   = csum[6:1];
+      kept_w[6*l+:6]   = bw;
+      kept_open[l]     = (b_first[6*l+:6] == 6'd0) || (b_last[6*l+:6] == 6'd63);
+      nowin[l]         = !has[l];
+    end
+    fail_ln = 3'd0;
+    for (int l = int'(LANES) - 1; l >= 0; l--)
+      if (nowin[l]) fail_ln = 3'(l);
+  end
 
   always_comb begin
     state_n   = state;
@@ -510,6 +698,22 @@ module seq #(
     ln_n      = ln;
     done_n    = done;
     error_n   = error;
+    rd_go_n     = rd_go;
+    restart_n   = 1'b0;
+    lock1_n     = lock1;
+    cnt1_n      = cnt1;
+    rpass_n     = rpass;
+    in_run_n    = in_run;
+    has_n       = has;
+    cur_first_n = cur_first;
+    b_first_n   = b_first;
+    b_last_n    = b_last;
+    cen_dly_n   = cen_dly;
+    rd_open_n   = rd_open;
+    rv_open_n   = rv_open;
+    rd_fail_n   = rd_fail;
+    rd_wid_n    = rd_wid;
+    rv_wid_n    = rv_wid;
     if (phase != P_IDLE) wd_n = wd + 1'b1;
 
     if (phase == P_IDLE) begin
@@ -518,6 +722,12 @@ module seq #(
         error_n = 4'd0;
         ln_n    = 3'd0;
         zsw_n   = 1'b0;
+        rd_go_n   = rd_en;
+        rd_open_n = '0;
+        rv_open_n = '0;
+        rd_fail_n = '0;
+        rd_wid_n  = '0;
+        rv_wid_n  = '0;
         `SEQ_BEGIN_PHASE(P_PU)
       end
     end else if (32'(wd) >= TIMEOUT_CYCLES) begin
@@ -526,7 +736,8 @@ module seq #(
         P_PD:    `SEQ_FAIL(4'd6)
         P_ALU:   `SEQ_FAIL(4'd7)
         P_TR:    `SEQ_FAIL(4'd10)
-        default: `SEQ_FAIL(4'd11)
+        P_TF:    `SEQ_FAIL(4'd11)
+        default: `SEQ_FAIL(4'd14)
       endcase
     end else begin
       case (state)
@@ -612,6 +823,8 @@ module seq #(
                 if (32'(ln) + 1 < LANES) begin
                   ln_n = ln + 3'd1;
                   `SEQ_BEGIN_PHASE(P_TR)
+                end else if (rd_go) begin
+                  `SEQ_RD_BEGIN(P_RD)
                 end else begin
                   phase_n = P_IDLE;
                   state_n = S_IDLE;
@@ -625,6 +838,93 @@ module seq #(
 
         S_ALU: begin
           if (a_fresh) `SEQ_BEGIN_PHASE(P_TR)
+        end
+
+        // read training (module text): the Vref DAC's settle (RD_VJUMP before code 0, RD_VSETTLE
+        // before each step), then the checkers' restart
+        S_RVSET: begin
+          cnt_n = cnt + 1'b1;
+          if (32'(cnt) + 1 >= ((probe == 7'd0) ? RD_VJUMP : RD_VSETTLE)) begin
+            cnt_n     = '0;
+            state_n   = S_RHUNT;
+            restart_n = 1'b1;
+          end
+        end
+
+        // RD_SETTLE clocks from the restart: the first take of every lane's lock and count
+        S_RHUNT: begin
+          cnt_n = cnt + 1'b1;
+          if (32'(cnt) + 1 >= RD_SETTLE) begin
+            cnt_n   = '0;
+            lock1_n = rd_lock;
+            for (int l = 0; l < int'(LANES); l++) cnt1_n[10*l+:10] = rd_errs[16*l+:10];
+            state_n = S_RWIN;
+          end
+        end
+
+        // RD_WORDS clocks (words) later the second take: the lane passes at k when it was locked at
+        // both takes and its count did not move
+        S_RWIN: begin
+          cnt_n = cnt + 1'b1;
+          if (32'(cnt) + 1 >= RD_WORDS) begin
+            cnt_n = '0;
+            for (int l = 0; l < int'(LANES); l++)
+              rpass_n[l] = lock1[l] && rd_lock[l] && (rd_errs[16*l+:10] == cnt1[10*l+:10]);
+            state_n = S_RSTEP;
+          end
+        end
+
+        // every lane's run bookkeeping at k; the next code (the watchdog restarts), or the scan's end
+        S_RSTEP: begin
+          wd_n = '0;
+          for (int l = 0; l < int'(LANES); l++) begin
+            in_run_n[l] = rpass[l];
+            if (rpass[l]) cur_first_n[6*l+:6] = up_first[6*l+:6];
+            if (up_close[l] && up_better[l]) begin
+              b_first_n[6*l+:6] = up_first[6*l+:6];
+              b_last_n[6*l+:6]  = up_last[6*l+:6];
+              has_n[l]          = 1'b1;
+            end
+          end
+          if (probe == 7'd63) begin
+            state_n = S_REND;
+          end else begin
+            probe_n = probe + 7'd1;
+            cnt_n   = '0;
+            if (phase == P_RV) begin
+              state_n = S_RVSET;
+            end else begin
+              state_n   = S_RHUNT;
+              restart_n = 1'b1;
+            end
+          end
+        end
+
+        // the scan's end: a lane with no run fails the training (error 12 delay, 13 Vref, `lane` the
+        // first such lane, every code as it was); otherwise the centres, widths and open flags
+        S_REND: begin
+          if (|nowin) begin
+            rd_fail_n = nowin;
+            ln_n      = fail_ln;
+            `SEQ_FAIL((phase == P_RD) ? 4'd12 : 4'd13)
+          end else if (phase == P_RD) begin
+            cen_dly_n = centre;
+            rd_wid_n  = kept_w;
+            rd_open_n = kept_open;
+            `SEQ_RD_BEGIN(P_RV)
+          end else begin
+            rv_wid_n  = kept_w;
+            rv_open_n = kept_open;
+            state_n   = S_RWE;   // the output registers take the Vref centres and the write strobe
+          end
+        end
+
+        // the write's clock: rd_we with every lane's trained (delay, Vref) on rd_dly and rd_vref
+        S_RWE: begin
+          phase_n = P_IDLE;
+          state_n = S_IDLE;
+          probe_n = 7'd0;
+          done_n  = 1'b1;
         end
 
         default: `SEQ_FAIL(4'd15)
@@ -655,6 +955,46 @@ module seq #(
       zq_code <= zq_phase_n ? probe_n : 7'd0;
       trim_r  <= trim_r_n;
       trim_f  <= trim_f_n;
+    end
+  end
+
+  // the read training's outputs (module text): the codes under test (P_RD: the delay k on every lane,
+  // the register's Vref; P_RV: each lane's centred delay and the Vref k; the write's clock: the trained
+  // pair), 0 outside; rd_on while P_RD or P_RV (through the write's clock); the restart and write
+  // pulses
+  logic [6*LANES-1:0] rd_dly_n, rd_vref_n;
+  logic               rd_phase_n;
+  assign rd_phase_n = (phase_n == P_RD) || (phase_n == P_RV);
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      rd_dly_n[6*l+:6]  = (phase_n == P_RD) ? probe_n[5:0] : ((phase_n == P_RV) ? cen_dly_n[6*l+:6] : 6'd0);
+      rd_vref_n[6*l+:6] = (phase_n == P_RD) ? vref_in[6*l+:6] :
+                          ((phase_n == P_RV) ? ((state_n == S_RWE) ? centre[6*l+:6] : probe_n[5:0]) : 6'd0);
+    end
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rd_on      <= 1'b0;
+      rd_restart <= 1'b0;
+      rd_we      <= 1'b0;
+      rd_dly     <= '0;
+      rd_vref    <= '0;
+      rd_open    <= '0;
+      rv_open    <= '0;
+      rd_fail    <= '0;
+      rd_wid     <= '0;
+      rv_wid     <= '0;
+    end else begin
+      rd_on      <= rd_phase_n;
+      rd_restart <= restart_n;
+      rd_we      <= (state_n == S_RWE);
+      rd_dly     <= rd_dly_n;
+      rd_vref    <= rd_vref_n;
+      rd_open    <= rd_open_n;
+      rv_open    <= rv_open_n;
+      rd_fail    <= rd_fail_n;
+      rd_wid     <= rd_wid_n;
+      rv_wid     <= rv_wid_n;
     end
   end
 
@@ -701,6 +1041,16 @@ module seq #(
     zsw     <= zsw_n;
     lo_a    <= lo_a_n;
     pu_tie  <= pu_tie_n;
+    rd_go     <= rd_go_n;
+    lock1     <= lock1_n;
+    cnt1      <= cnt1_n;
+    rpass     <= rpass_n;
+    in_run    <= in_run_n;
+    has       <= has_n;
+    cur_first <= cur_first_n;
+    b_first   <= b_first_n;
+    b_last    <= b_last_n;
+    cen_dly   <= cen_dly_n;
   end
 `undef SEQ_BEGIN_PHASE
 `undef SEQ_FAIL

@@ -41,7 +41,7 @@ def test_known_rows_of_the_map():
     assert (m["nch"], m["lanes"]) == (9, 8)
     regs = {r["name"]: r for r in m["registers"]}
     assert list(regs) == ["CTRL", "STATUS", "ZQ", "LINK", "TRIM[l]", "MODE", "CHAN_LONG[c]", "ERR[l]",
-                          "SEED", "SHIFT", "RXSTAT", "CHAN_SHORT[c]"]
+                          "SEED", "SHIFT", "RXSTAT", "RDSTAT", "RDWID[l]", "CHAN_SHORT[c]"]
     assert regs["MODE"]["addr"] == 0x0F and regs["CHAN_SHORT[c]"]["addr"] == 0x40
     assert regs["CHAN_LONG[c]"]["addr"] == 0x10 and regs["ERR[l]"]["addr"] == 0x20
     for bank in ("CHAN_LONG[c]", "CHAN_SHORT[c]"):
@@ -134,7 +134,7 @@ def test_the_map_is_what_the_rtl_does():
             reset[a] = sum(f["reset"] << f["lo"] for f in reg["fields"] if f["access"] == "RW")
             mask[a] = sum(((1 << f["width"]) - 1) << f["lo"] for f in reg["fields"] if f["access"] == "RW")
     unmapped = [a for a in range(256) if a not in mapped]
-    assert len(mapped) == 1 + 1 + 1 + 1 + 1 + 1 + 9 + 1 + 1 + 1 + 1 + 9
+    assert len(mapped) == 1 + 1 + 1 + 1 + 1 + 1 + 9 + 1 + 1 + 1 + 1 + 1 + 1 + 9
     ops = [("reset",)] + [("read", a) for a in range(256)]
     ops += [("write", a, 0xFFFFFFFF) for a in unmapped] + [("read", a) for a in range(256)]
     ops += [("reset",)] + [("write", a, 0xFFFFFFFF) for a in sorted(mapped)] + [("read", a) for a in sorted(mapped)]

@@ -312,6 +312,7 @@ Lane l = DQ l (l = 0..7); channel c = DQ c for c = 0..7 and DQS for c = 8. Acces
 |  |  | [4] | tx_prbs | 1 | RW | 0 | 1: the TX words come from the PRBS generators |
 |  |  | [5] | tx_train | 1 | RW | 0 | 1: the TX words are the training word (for the far end's alignment) |
 |  |  | [6] | align | 1 | RW | 0 | 1: the deserializers search the training word (a new search at each rise) |
+|  |  | [7] | rd_train | 1 | RW | 1 | 1: a training started includes the read training (rtl/seq.sv); a CTRL write sets it from bit 7 |
 | 0x01 | STATUS | [0] | busy | 1 | R | 0 | training running |
 |  |  | [1] | done | 1 | R | 0 | the last training ended without error |
 |  |  | [7:4] | error | 4 | R | 0 | error code of the last training (rtl/seq.sv lists them) |
@@ -336,6 +337,11 @@ Lane l = DQ l (l = 0..7); channel c = DQ c for c = 0..7 and DQS for c = 8. Acces
 | 0x2A | RXSTAT | [7:0] | align_tmo | 8 | R | 0 | the alignment search found no training word in its time-out, a bit a lane |
 |  |  | [15:8] | lock_tmo | 8 | R | 0 | the PRBS checker did not lock in its time-out after a load, a bit a lane |
 |  |  | [16] | rx_slip | 1 | R | 0 | the RX word clock stopped or never ran (sticky; cleared by a rising edge of align) |
+| 0x2C | RDSTAT | [7:0] | rd_open | 8 | R | 0 | read training: the lane's delay window touches code 0 or 63 (its true edge lies outside), a bit a lane |
+|  |  | [15:8] | rd_fail | 8 | R | 0 | read training: the lane had no window (error 12 delay, 13 Vref), a bit a lane |
+|  |  | [23:16] | rv_open | 8 | R | 0 | read training: the lane's Vref window touches code 0 or 63, a bit a lane |
+| 0x38 + l (l = 0..7) | RDWID[l] | [5:0] | rd_wid | 6 | R | 0 | read training: lane l's delay window, last - first passing code |
+|  |  | [13:8] | rv_wid | 6 | R | 0 | read training: lane l's Vref window, last - first passing code |
 | 0x40 + c (c = 0..8) | CHAN_SHORT[c] | [5:0] | vref_code | 6 | RW | 32 | short channel: channel c's Vref DAC code |
 |  |  | [13:8] | dly_code | 6 | RW | 0 | short channel: channel c's DQS delay code |
 |  |  | [18:16] | tap_pre | 3 | RW | 0 | short channel: pre-cursor de-emphasis, dB |
