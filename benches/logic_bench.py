@@ -72,6 +72,9 @@ BUILDS = [
       "seq_trim_nearer",
       "seq_tt_cmp_offset", "seq_stuck_pu", "seq_stuck_pd", "seq_stuck_alu", "seq_stuck_trim_r",
       "seq_stuck_trim_f"]),
+    ("seq_rd", "seq", "test_seq_rd", {"LANES": 8, "NCH": 9},
+     ["rd_tt", "rd_ss", "rd_ff", "rd_deskew_tt", "rd_deskew_ss", "rd_deskew_ff", "rd_two_dq", "rd_no_window",
+      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change",
                                              "prbs_count_saturates"]),
@@ -80,7 +83,7 @@ BUILDS = [
     ("des8to16", "des8to16", "test_des", {}, ["des8to16_align_latency", "des8to16_align_timeout"]),
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
                                            "byte_prbs_seeds", "byte_rx_phases", "byte_rx_drift",
-                                           "byte_watchdogs", "byte_strobe_stopped"]),
+                                           "byte_watchdogs", "byte_strobe_stopped", "byte_read_training"]),
 ]
 
 

@@ -118,9 +118,10 @@ def chan_word(vref=32, dly=0, pre=0, post=0, drive=0, odt=0):
 async def byte_reset_registers(dut):
     c = Case("byte_reset_registers")
     await reset(dut)
-    want = {0x00: 0, 0x01: 0, 0x02: 80 | 80 << 8, 0x03: 0, 0x28: 0x7F, 0x29: 0, 0x2A: 0}
+    want = {0x00: 1 << 7, 0x01: 0, 0x02: 80 | 80 << 8, 0x03: 0, 0x28: 0x7F, 0x29: 0, 0x2A: 0, 0x2C: 0}
     want.update({0x04 + l: 0 for l in range(LANES)})
     want.update({0x20 + l: 0 for l in range(LANES)})
+    want.update({0x38 + l: 0 for l in range(LANES)})
     want.update({0x10 + ch: chan_word() for ch in range(NCH)})
     for a, v in want.items():
         got = await read(dut, a)
@@ -537,4 +538,102 @@ async def byte_strobe_stopped(dut):
     st = await read(dut, 0x2A)
     c.check("RXSTAT's rx_slip clear", (st >> 16) & 1 == 0, f"{st:#x}")
     rx.running = False
+    c.end()
+
+
+# ---- the read training through the real checkers
+
+#: the lanes' skews of the byte's read-training case, in UI (tb/test_seq_rd.py DESKEW_UI, in another order)
+RD_SKEWS_UI = [0.25, -0.25 + 1 * 0.5 / 7, -0.25, 0.25 - 1 * 0.5 / 7, 0.0, -0.25 + 2 * 0.5 / 7, 0.25 - 2 * 0.5 / 7, 0.0]
+
+
+class RdLoop:
+    """The eight lanes' serial loop with the read-training plant (tb/rdtrain.py): d -> b as Loop with no
+    bit offset, each bit flipped with the plant's BER at the lane's codes in force (byte_top's dly_code
+    and vref_code outputs: the delay line's from the next word on, the Vref DAC's node a first-order lag
+    updated once a word), serial bit 2m the rising slicer's and 2m + 1 the falling one's."""
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.running = True
+        self.nword = 0
+
+    async def run(self):
+        dut = self.dut
+        while self.running:
+            await RisingEdge(dut.ck2_rx)
+            d = int(dut.d.value)
+            if self.nword % 2 == 0:       # a word: two b words
+                dl, vr = int(dut.dly_code.value), int(dut.vref_code.value)
+                self.plant.settle([(dl >> 6 * l) & 63 for l in range(LANES)],
+                                  [(vr >> 6 * l) & 63 for l in range(LANES)])
+            self.nword += 1
+            flips = self.plant.bit_flips(0, 8)
+            b = 0
+            for l in range(LANES):
+                m = sum(int(f) << i for i, f in enumerate(flips[l]))
+                b |= (((d >> (8 * l)) & 0xFF) ^ m) << (8 * l)
+            dut.b.value = b
+
+
+@cocotb.test()
+async def byte_read_training(dut):
+    """The whole training through the registers with read training (CTRL 0x91: start, the PRBS7 of the
+    generator on the TX words looped to b, rd_train), the tt ZQ and slicer plants of byte_training, and
+    the read-training plant of the tt corner's table (the long channel) with the lanes at RD_SKEWS_UI:
+    the real checkers and the status crossing. Each lane's CHAN_LONG delay and Vref codes against the
+    plant's windows within one code, DQS's channel and the other fields unchanged, RDSTAT and RDWID."""
+    import rdtrain as R
+    from test_seq_rd import table
+    c = Case("byte_read_training")
+    await reset(dut)
+    tab = table("tt")
+    skews = [s * tab.ui for s in RD_SKEWS_UI]
+    lp = R.LanePlant(tab, skews, "tt", seed=5)
+    loop = RdLoop(dut, lp)
+    cocotb.start_soon(loop.run())
+    plants = [P.corner_plant("tt", 1.0, 40.0, -25.0, 1, -1)] * LANES
+    h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_swap", "zq_code", "pu_code", "q_r", "q_f",
+                                      "trim_r", "trim_f")}
+    pl = SeqPlant(dut.clk1, h, plants)
+    cocotb.start_soon(pl.run())
+    ctrl = await read(dut, 0x00)
+    c.check("CTRL reads rd_train set after reset", ctrl == 1 << 7, f"{ctrl:#x}")
+    await write(dut, 0x00, 1 | 1 << 4 | 1 << 7)
+    status, cycles = 1, 0
+    limit = 40000
+    while status & 1 and cycles < limit:
+        await ClockCycles(dut.clk1, 64)
+        cycles += 64
+        status = await read(dut, 0x01)
+    pl.running = False
+    loop.running = False
+    err = (status >> 4) & 15
+    c.check("training ended", not status & 1, f"status {status:#x} after {cycles} clocks")
+    c.check("done, no error", status & 2 and err == 0, f"status {status:#x}")
+    rdstat = await read(dut, 0x2C)
+    opens, fails = rdstat & 0xFF, (rdstat >> 8) & 0xFF
+    c.check("RDSTAT: no lane failed", fails == 0, f"{rdstat:#x}")
+    for l in range(LANES):
+        w = await read(dut, 0x10 + l)
+        dly, vref = (w >> 8) & 63, w & 63
+        c.check(f"lane {l}: the other fields unchanged", w & ~(63 | 63 << 8) == 0, f"{w:#x}")
+        ed = R.expect_delay(tab, skews[l], 32)
+        c.check(f"lane {l}: the plant has a delay window", ed is not None, "")
+        if ed is None:
+            continue
+        c.check(f"lane {l}: CHAN_LONG delay within one code of the plant's window centre", abs(dly - ed[2]) <= 1,
+                f"{dly} (window {ed[0]}..{ed[1]}, centre {ed[2]})")
+        c.check(f"lane {l}: rd_open as the plant's window", bool(opens >> l & 1) == ed[3], f"{rdstat:#x}")
+        ev = R.expect_vref(tab, skews[l], dly)
+        c.check(f"lane {l}: CHAN_LONG Vref within one code of the plant's window centre",
+                ev is not None and abs(vref - ev[2]) <= 1, f"{vref} (window {ev})")
+        wid = await read(dut, 0x38 + l)
+        c.check(f"lane {l}: RDWID's delay width", abs((wid & 63) - (ed[1] - ed[0])) <= 2, f"{wid:#x} (plant {ed})")
+        c.check(f"lane {l}: the outputs show the trained codes",
+                (int(dut.dly_code.value) >> 6 * l) & 63 == dly and (int(dut.vref_code.value) >> 6 * l) & 63 == vref, "")
+    w8 = await read(dut, 0x18)
+    c.check("DQS's channel unchanged", w8 == chan_word(), f"{w8:#x}")
+    c.figure("byte_train_rd_cycles", cycles)
     c.end()

@@ -37,6 +37,7 @@ async def run_training(dut, plant, settings=None, noise_mv=0.0, stall=None):
     for k, v in st.items():
         getattr(dut, k).value = v
     dut.start.value = 0
+    dut.rd_en.value = 0        # the sequence without read training (tb/test_seq_rd.py has it)
     dut.zq_hi.value = 0
     dut.q_r.value = 0
     dut.q_f.value = 0

@@ -1,0 +1,342 @@
+"""The read training's plant for the logic bench (rtl/seq.sv P_RD and P_RV), on the read-training tables
+of one corner and channel (tb/rdplant.py reads tests/cases/logic_plant/rd_tables.txt: each DQS delay
+code's decision instants of the rising and the falling slicer, the model's log10 BER over one UI of
+decision instant against the Vref codes 0..63, the model's own choice).
+
+The lane's bits. A word of a lane carries 8 bits of the rising slicer and 8 of the falling one (serial
+bits 2m and 2m + 1); at delay code d, Vref code v and the lane's own skew s (ps), each bit of the rising
+slicer is in error with the table's BER at the instant t_r(d) + s, each of the falling slicer's at
+t_f(d) + s, each instant folded into the table's UI (the eye repeats every UI), at Vref v: linear in u
+between the table's 1 ps points and linear in the Vref code between codes (the DAC's node between two
+codes). A code whose instant the table gives as nan (a strobe lost) errs with BER 0.5. Errors are drawn
+with a fixed seed (numpy's default generator), from the first word after the codes change: the delay
+line's new code holds from the next word on (its insertion settles within a few hundred ps of a code
+change, under one word), and the Vref DAC's node follows its code as a first-order lag of the corner's
+time constant (rtl/seq.sv's header: 8.4 kohm with 2 pF, 16.8 ns at tt; both spread by 20 %: 24.2 ns at
+ss, 10.75 ns at ff), sampled once a word.
+
+The status the seq reads (StatusModel, for a seq-level case: the seq alone, its rd_lock and rd_errs fed
+as rtl/byte_top.sv's u_rx_stat would deliver them from the checkers): a word reaches its lane's checker
+DES_WORDS words after its decisions (rtl/des8to16.sv and the checker's input register); the checker
+restarts RESTART_LAT clocks after the seq's rd_restart pulse (the toggle's crossing into ck1_rx, its
+edge detector), hunts LOCK_WORDS clean words in a row (rtl/prbs.sv), then counts each locked word's
+errors COUNT_LAT words later (its count's pipeline); the crossing shows the checkers' lock and count
+as they were SNAP_AGE clocks before, refreshed every SNAP_EVERY clocks (rtl/snap_cdc.sv: a word taken
+every 4 to 6 clocks, 2 to 3 clocks old).
+
+Reference answers: a code passes on the plant when a lane's chance of LOCK_WORDS + RD_WORDS clean
+words in a row is at least one half (the pass threshold: RD_WORDS words tested after a hunt of
+LOCK_WORDS), and the scan's rule of rtl/seq.sv on those passes (scan_rule) gives the window and its
+centre that the trained code must lie within one code of.
+"""
+import math
+import pathlib
+import re
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEQ_SV = ROOT / "rtl" / "seq.sv"
+PRBS_SV = ROOT / "rtl" / "prbs.sv"
+
+
+def _param(text, name):
+    m = re.search(rf"parameter int unsigned {name}\s*=\s*(\d+)", text)
+    if not m:
+        raise ValueError(f"rdtrain: no default of {name} found")
+    return int(m.group(1))
+
+
+_SEQ = SEQ_SV.read_text()
+RD_SETTLE = _param(_SEQ, "RD_SETTLE")
+RD_WORDS = _param(_SEQ, "RD_WORDS")
+RD_VSETTLE = _param(_SEQ, "RD_VSETTLE")
+RD_VJUMP = _param(_SEQ, "RD_VJUMP")
+RD_TIE = _param(_SEQ, "RD_TIE")
+LOCK_WORDS = _param(PRBS_SV.read_text(), "LOCK_WORDS")
+CODES = 64
+#: the status path's timing (module text)
+DES_WORDS, RESTART_LAT, COUNT_LAT, SNAP_AGE, SNAP_EVERY = 3, 4, 3, 3, 5
+#: the Vref DAC node's time constant at each corner, ns (module text)
+TAU_NS = {"tt": 16.8, "ss": 24.2, "ff": 10.75}
+PASS_PROB = 0.5
+
+
+def fold(u, u0, ui):
+    """u folded into [u0, u0 + ui)."""
+    return u0 + (u - u0) % ui
+
+
+def circ_dist(a, b, ui):
+    """The distance of two instants on a circle of one UI."""
+    d = (a - b) % ui
+    return min(d, ui - d)
+
+
+class Table:
+    """One corner's and channel's read-training table: ui_ps, vref_mv[64], inst[64] ((t_r, t_f) ps or
+    None), u_ps (the BER grid, 1 ps steps, under one UI), lg (len(u_ps) x 64 log10 BER), choice
+    {"dly", "vref", "t_c", "v_c"}, step (ps a code of t_r and t_f at the chosen code)."""
+
+    def __init__(self, ui_ps, vref_mv, inst, u_ps, lg, choice, step=None, name=""):
+        self.ui = float(ui_ps)
+        self.vref_mv = [float(x) for x in vref_mv]
+        self.inst = list(inst)
+        self.u = np.asarray(u_ps, float)
+        self.lg = np.asarray(lg, float)
+        self.choice = dict(choice)
+        self.step = step
+        self.name = name
+        if len(self.vref_mv) != CODES or len(self.inst) != CODES or self.lg.shape != (self.u.size, CODES):
+            raise ValueError(f"rdtrain: table {name} has the wrong shape")
+        if self.u.size < 8 or not np.all(np.diff(self.u) > 0) or self.u[-1] - self.u[0] >= self.ui:
+            raise ValueError(f"rdtrain: table {name}: its u grid is not rising within one UI")
+        # the grid closed over the UI: its first point again one UI later
+        self._uu = np.concatenate([self.u, [self.u[0] + self.ui]])
+        self._lgg = np.vstack([self.lg, self.lg[:1]])
+
+    def log10_ber(self, t_ps, vcode):
+        """log10 BER at decision instant t_ps (any, folded) and Vref code vcode (a float 0..63)."""
+        u = fold(t_ps, self.u[0], self.ui)
+        v = min(max(float(vcode), 0.0), CODES - 1.0)
+        v0 = min(int(math.floor(v)), CODES - 2)
+        a = v - v0
+        c0 = np.interp(u, self._uu, self._lgg[:, v0])
+        c1 = np.interp(u, self._uu, self._lgg[:, v0 + 1])
+        return (1 - a) * c0 + a * c1
+
+    def bit_ber(self, dly, vcode, skew_ps):
+        """(BER of a rising slicer's bit, of a falling one's) at delay code dly, Vref vcode, skew."""
+        t = self.inst[int(dly)]
+        if t is None:
+            return 0.5, 0.5
+        return (min(0.5, 10 ** self.log10_ber(t[0] + skew_ps, vcode)),
+                min(0.5, 10 ** self.log10_ber(t[1] + skew_ps, vcode)))
+
+    def instants(self, dly, skew_ps):
+        """The two decision instants at code dly with the lane's skew, folded into the grid's UI."""
+        t = self.inst[int(dly)]
+        return None if t is None else tuple(fold(x + skew_ps, self.u[0], self.ui) for x in t)
+
+
+def pass_prob(pr, pf, words=None):
+    """The chance that LOCK_WORDS + RD_WORDS words in a row are clean (8 bits of each slicer a word)."""
+    words = LOCK_WORDS + RD_WORDS if words is None else words
+    clean = (1 - pr) ** 8 * (1 - pf) ** 8
+    return clean ** words
+
+
+def scan_rule(passes, tie=None):
+    """rtl/seq.sv's rule on one lane's passes at codes 0..63: the pass runs in code order, the widest
+    kept, of two whose widths (last - first) differ by at most RD_TIE the earlier; returns
+    (first, last, centre, open) or None when no code passes. open: the run touches code 0 or 63."""
+    tie = RD_TIE if tie is None else tie
+    if len(passes) != CODES:
+        raise ValueError("scan_rule: needs 64 decisions")
+    best, first = None, None
+    for k, p in enumerate(list(passes) + [False]):
+        if p and first is None:
+            first = k
+        if not p and first is not None:
+            run = (first, k - 1)
+            if best is None or (run[1] - run[0]) > (best[1] - best[0]) + tie:
+                best = run
+            first = None
+    if best is None:
+        return None
+    f, l = best
+    return f, l, (f + l) // 2, f == 0 or l == CODES - 1
+
+
+def expect_delay(tab, skew_ps, vcode):
+    """The delay search's reference answer on the plant: scan_rule over the codes at Vref vcode."""
+    return scan_rule([pass_prob(*tab.bit_ber(d, vcode, skew_ps)) >= PASS_PROB for d in range(CODES)])
+
+
+def expect_vref(tab, skew_ps, dly):
+    """The Vref search's reference answer at delay code dly."""
+    return scan_rule([pass_prob(*tab.bit_ber(dly, v, skew_ps)) >= PASS_PROB for v in range(CODES)])
+
+
+def threshold_lg():
+    """log10 of the per-bit BER (both slicers alike) at which a code passes with PASS_PROB."""
+    return math.log10(1 - PASS_PROB ** (1.0 / (16 * (LOCK_WORDS + RD_WORDS))))
+
+
+def _open_span(xs, ok):
+    """The longest run of True in ok over the points xs: (x first, x last), or None."""
+    best, start = None, None
+    for i, o in enumerate(list(ok) + [False]):
+        if o and start is None:
+            start = i
+        if not o and start is not None:
+            if best is None or i - 1 - start > best[1] - best[0]:
+                best = (start, i - 1)
+            start = None
+    return None if best is None else (xs[best[0]], xs[best[1]])
+
+
+def plant_best(tab):
+    """The plant's own widest-eye instant and level: at the model's Vref code, the centre of the longest
+    span of u (over two UIs, so that an eye across the grid's seam is whole) whose BER is under the pass
+    threshold (threshold_lg); at that instant, the centre in mV of the Vref codes' span under it (each
+    code's threshold, vref_mv). Returns (u_ps, v_mv); raises ValueError when the eye is closed."""
+    thr = threshold_lg()
+    vc = tab.choice["vref"]
+    us = np.arange(tab.u[0], tab.u[0] + 2 * tab.ui, 0.25)
+    span = _open_span(list(us), [tab.log10_ber(u, vc) < thr for u in us])
+    if span is None:
+        raise ValueError(f"rdtrain: table {tab.name}: no open eye at the model's Vref code")
+    u_best = fold(0.5 * (span[0] + span[1]), tab.u[0], tab.ui)
+    vs = np.arange(0.0, CODES - 1 + 1e-9, 0.05)
+    vspan = _open_span(list(vs), [tab.log10_ber(u_best, v) < thr for v in vs])
+    if vspan is None:
+        raise ValueError(f"rdtrain: table {tab.name}: no open level at the eye's centre")
+    mv = np.interp([vspan[0], vspan[1]], np.arange(CODES), tab.vref_mv)
+    return u_best, 0.5 * (mv[0] + mv[1])
+
+
+def distances(tab, skew_ps, dly, vcode, best=None):
+    """(the worse of the two trained instants' distance from the plant's best instant, ps; the trained
+    Vref's distance from the plant's best level, mV; the same two against the model's choice, t_c and
+    v_c)."""
+    u_best, v_best = plant_best(tab) if best is None else best
+    t = tab.instants(dly, skew_ps)
+    if t is None:
+        return math.inf, math.inf, math.inf, math.inf
+    d_plant = max(circ_dist(x, u_best, tab.ui) for x in t)
+    d_model = max(circ_dist(x, tab.choice["t_c"], tab.ui) for x in t)
+    v = tab.vref_mv[int(vcode)]
+    return d_plant, abs(v - v_best), d_model, abs(v - tab.choice["v_c"])
+
+
+class LanePlant:
+    """The bits of the eight lanes (module text): per lane a skew (ps), and optionally `dead_from`, a
+    seq phase from which the lane's bits all err (BER 0.5: its eye closed), and `fail_codes`, delay
+    codes at which its bits all err (a plant with no eye there)."""
+
+    def __init__(self, tab, skews_ps, corner, seed=1, dead=None, fail_codes=None):
+        self.tab = tab
+        self.skews = list(skews_ps)
+        self.n = len(self.skews)
+        self.alpha = 1.0 - math.exp(-1.0 / TAU_NS[corner])
+        self.rng = np.random.default_rng(seed)
+        self.dead = dict(dead or {})          # lane -> phase from which it is dead
+        self.fail_codes = {l: set(c) for l, c in (fail_codes or {}).items()}
+        self.vnode = None                     # each lane's DAC node, in codes
+        self.dly_now = [0] * self.n
+        self.dly_eff = [0] * self.n           # the codes in force: those set a word before
+        self._cache = {}
+
+    def settle(self, dly_codes, vref_codes):
+        """One word: the delay line takes the codes set at the word before, the DAC nodes move."""
+        if self.vnode is None:
+            self.vnode = [float(v) for v in vref_codes]
+        for l in range(self.n):
+            self.vnode[l] += (vref_codes[l] - self.vnode[l]) * self.alpha
+        cur = self.dly_now
+        self.dly_now = list(dly_codes)
+        self.dly_eff = cur
+        return cur
+
+    def ber(self, lane, dly, phase):
+        if lane in self.dead and phase >= self.dead[lane]:
+            return 0.5, 0.5
+        if dly in self.fail_codes.get(lane, ()):
+            return 0.5, 0.5
+        key = (lane, dly, round(self.vnode[lane], 3))
+        if key not in self._cache:
+            self._cache[key] = self.tab.bit_ber(dly, self.vnode[lane], self.skews[lane])
+        return self._cache[key]
+
+    def word_errors(self, dly_codes, vref_codes, phase):
+        """The error count of each lane's word decided now (8 rising and 8 falling bits)."""
+        cur = self.settle(dly_codes, vref_codes)
+        p = np.empty(2 * self.n)
+        for l in range(self.n):
+            p[2 * l], p[2 * l + 1] = self.ber(l, cur[l], phase)
+        e = self.rng.binomial(8, p)
+        return [int(e[2 * l] + e[2 * l + 1]) for l in range(self.n)]
+
+    def bit_flips(self, phase, nbits):
+        """For a loop of serial bits (the byte_top case): per lane, a list of nbits flips (serial bit
+        2m the rising slicer's, 2m + 1 the falling one's) at the codes in force (settle() called once a
+        word by the caller)."""
+        out = []
+        for l in range(self.n):
+            pr, pf = self.ber(l, self.dly_eff[l], phase)
+            r = self.rng.random(nbits)
+            pv = np.where(np.arange(nbits) % 2 == 0, pr, pf)
+            out.append(r < pv)
+        return out
+
+
+class StatusModel:
+    """The checkers and the status crossing for a seq-level case (module text): call step() once a
+    clock with the seq's rd_restart and each lane's error count of the word decided at that clock;
+    lock and errs are what rd_lock and rd_errs show."""
+
+    def __init__(self, n):
+        self.n = n
+        self.des = [[] for _ in range(n)]
+        self.run = [0] * n
+        self.locked = [False] * n
+        self.count = [0] * n
+        self.pipe = [[] for _ in range(n)]
+        self.restart_at = []
+        self.hist = []
+        self.t = 0
+        self.lock = [0] * n
+        self.errs = [0] * n
+
+    def step(self, restart, word_errs):
+        self.t += 1
+        if restart:
+            self.restart_at.append(self.t + RESTART_LAT)
+        do_restart = bool(self.restart_at) and self.restart_at[0] <= self.t
+        if do_restart:
+            self.restart_at.pop(0)
+        for l in range(self.n):
+            self.des[l].append(word_errs[l])
+            e = self.des[l].pop(0) if len(self.des[l]) > DES_WORDS else None
+            if do_restart:
+                self.run[l], self.locked[l], self.count[l], self.pipe[l] = 0, False, 0, []
+                continue
+            # the count's pipeline: a locked word's errors are added COUNT_LAT words later
+            if len(self.pipe[l]) >= COUNT_LAT:
+                self.count[l] = min(0xFFFF, self.count[l] + self.pipe[l].pop(0))
+            if e is None:
+                continue
+            if self.locked[l]:
+                self.pipe[l].append(e)
+            elif e == 0:
+                self.run[l] += 1
+                if self.run[l] >= LOCK_WORDS:
+                    self.locked[l] = True
+            else:
+                self.run[l] = 0
+        self.hist.append((list(self.locked), list(self.count)))
+        if len(self.hist) > SNAP_AGE + 1:
+            self.hist.pop(0)
+        if self.t % SNAP_EVERY == 0 and len(self.hist) > SNAP_AGE:
+            lk, ct = self.hist[0]
+            self.lock = [int(x) for x in lk]
+            self.errs = list(ct)
+
+
+def synthetic_table(corner="tt", name="synthetic"):
+    """A table of the file's form with a diamond eye (for the module's own tests): instants 4 ps a code
+    from 180 ps, the falling slicer 64 ps after the rising one; an eye of +-20 ps and +-40 mV around
+    u = 31.25 ps and 490 mV; log10 BER -30 times the margin inside, -0.3 outside."""
+    ui = 62.5
+    vdd = 700.0
+    vref = [vdd * (80 + c) / 160 for c in range(CODES)]
+    inst = [(180.0 + 4.0 * k, 244.0 + 4.0 * k) for k in range(CODES)]
+    u = np.arange(0.0, 62.0 + 1e-9, 1.0)
+    lg = np.empty((u.size, CODES))
+    for i, x in enumerate(u):
+        for c in range(CODES):
+            m = 1 - abs(x - 31.25) / 20.0 - abs(vref[c] - 490.0) / 40.0
+            lg[i, c] = max(-20.0, -30.0 * m) if m > 0 else -0.3
+    return Table(ui, vref, inst, u, lg, {"dly": 28, "vref": 32, "t_c": 31.25, "v_c": 490.0}, (4.0, 4.0),
+                 name=f"{name} {corner}")

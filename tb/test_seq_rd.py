@@ -1,0 +1,336 @@
+"""cocotb cases of the sequencer's read training (rtl/seq.sv P_RD and P_RV), seq built as rtl/byte_top.sv
+has it (LANES = 8, NCH = 9), the whole training from its start: ZQ, the ALU step and the trims on the
+corner plants of tb/plant.py (tb/seqplant.py), then the delay and the Vref searches on the read-training
+plant of tb/rdtrain.py (the corner's table of tests/cases/logic_plant/rd_tables.txt, the long channel),
+the checkers and the status crossing modelled (tb/rdtrain.py StatusModel) as rtl/byte_top.sv's
+u_rx_stat would deliver them.
+
+Cases: every corner with the eight lanes at zero skew; every corner with the eight lanes at the skews
+DESKEW_UI (-0.25 to +0.25 UI, eight steps of 1/14 UI), each lane centred on its own; one lane with no
+window (error 12, no write); a window at the end of the code range (rd_open); two DQ at different
+skews; a lane whose eye closes once the Vref search begins (error 13, no write); rd_en = 0 (the
+sequence without read training, its clocks unchanged); the settle counter held in each new phase
+(error 14 on its watchdog). Each trained code is checked against the plant's own window (the centre of
+the widest run of passing codes, tb/rdtrain.py scan_rule) within one code, and its distance from the
+plant's widest-eye instant and level and from the model's choice is recorded.
+"""
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+import rdtrain as R
+from record import Case
+from seqplant import SeqPlant
+from test_seq import case_plant
+
+CLK_PS = 1000
+LANES = 8
+TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
+#: the training without read training (tests/test_logic_run.py test_byte_training_cycles: the byte's
+#: seq, ZQ, the ALU step over 9 channels and 16 trims), clocks from the start edge
+OLD_CYCLES = 12643
+#: a run's limit: the old phases' watchdogs (19 runs), each read-training step's (128) and a margin
+MAX_CYCLES = (19 + 2 * 64) * (TIMEOUT + 8) + 512
+P_RD, P_RV = 6, 7
+#: the lanes' skews of the deskew cases, in UI: -0.25 to +0.25 in seven equal steps
+DESKEW_UI = [-0.25 + k * 0.5 / 7 for k in range(LANES)]
+
+
+def table(corner):
+    """The corner's read-training table (the long channel)."""
+    if os.environ.get("RD_SYNTHETIC"):
+        return R.synthetic_table(corner)
+    import rdplant
+    return rdplant.table(corner, "long")
+
+
+def mv(codes):
+    return sum(c << (6 * l) for l, c in enumerate(codes))
+
+
+def lanes_of(v):
+    return [(int(v) >> (6 * l)) & 63 for l in range(LANES)]
+
+
+async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, dead=None, fail_codes=None,
+                 seed=1):
+    """Reset, start, and run the whole training with the read-training plant (module text); returns the
+    status, the write strobes seen (each: the rd_dly and rd_vref codes at it), the clocks from the start
+    edge, those of the read training, and the first clock of each phase. With `stall` a phase, the
+    settle counter `cnt` is written to 0 after every clock edge of that phase."""
+    Clock(dut.clk, CLK_PS, unit="ps").start()
+    for k in ("drive_sel", "odt_sel", "tap_pre", "tap_post", "start", "zq_hi", "q_r", "q_f", "rd_lock",
+              "rd_errs"):
+        getattr(dut, k).value = 0
+    vin = [vref_in] * LANES if isinstance(vref_in, int) else list(vref_in)
+    dut.vref_in.value = mv(vin)
+    dut.rd_en.value = rd_en
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, 3)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 2)
+    h = {n: getattr(dut, n) for n in ("zq_hi", "zq_sel", "zq_swap", "zq_code", "pu_code", "q_r", "q_f",
+                                      "trim_r", "trim_f")}
+    sp = SeqPlant(dut.clk, h, [case_plant("tt")] * LANES)
+    cocotb.start_soon(sp.run())
+    lp = R.LanePlant(tab, skews_ps, corner, seed=seed, dead=dead, fail_codes=fail_codes)
+    st = R.StatusModel(LANES)
+    state = {"run": True}
+
+    async def status():
+        while state["run"]:
+            await FallingEdge(dut.clk)
+            ph = int(dut.phase.value)
+            errs = lp.word_errors(lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value), ph)
+            st.step(int(dut.rd_restart.value), errs)
+            dut.rd_lock.value = sum(b << l for l, b in enumerate(st.lock))
+            dut.rd_errs.value = sum(e << (16 * l) for l, e in enumerate(st.errs))
+
+    cocotb.start_soon(status())
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    dut.start.value = 0
+    cycles, rd_cycles, seen_busy = 0, 0, False
+    entered, writes, rd_on_seen = {}, [], False
+    while cycles < MAX_CYCLES:
+        await RisingEdge(dut.clk)
+        cycles += 1
+        ph = int(dut.phase.value)
+        entered.setdefault(ph, cycles)
+        if ph in (P_RD, P_RV):
+            rd_cycles += 1
+        if stall is not None and ph == stall:
+            dut.cnt.value = 0
+        if int(dut.rd_we.value):
+            writes.append((lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value)))
+        rd_on_seen |= bool(int(dut.rd_on.value))
+        busy = int(dut.busy.value)
+        seen_busy |= bool(busy)
+        if seen_busy and not busy:
+            break
+    await ClockCycles(dut.clk, 4)
+    state["run"] = False
+    sp.running = False
+    return {"finished": seen_busy and not int(dut.busy.value), "cycles": cycles, "rd_cycles": rd_cycles,
+            "done": int(dut.done.value), "error": int(dut.error.value), "lane": int(dut.lane.value),
+            "writes": writes, "entered": entered, "rd_on_seen": rd_on_seen,
+            "rd_on": int(dut.rd_on.value), "rd_open": int(dut.rd_open.value),
+            "rv_open": int(dut.rv_open.value), "rd_fail": int(dut.rd_fail.value),
+            "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value)}
+
+
+def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None):
+    """The one write's codes against the plant's own windows, lane by lane, within one code; the
+    distances recorded as figures. Returns the trained (dly, vref) lists."""
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("done, no error", r["done"] == 1 and r["error"] == 0, f"done {r['done']} error {r['error']}")
+    c.check("one write strobe", len(r["writes"]) == 1, len(r["writes"]))
+    if len(r["writes"]) != 1:
+        return None
+    dly, vref = r["writes"][0]
+    best = R.plant_best(tab)
+    worst = [0.0, 0.0, 0.0, 0.0]
+    opens = 0
+    for l in range(LANES):
+        tab_l = tab if not fail_codes or l not in fail_codes else _masked(tab, fail_codes[l])
+        ed = R.expect_delay(tab_l, skews_ps[l], vref_in)
+        c.check(f"lane {l}: the plant has a delay window", ed is not None, "")
+        if ed is None:
+            continue
+        c.check(f"lane {l}: delay code within one code of the plant's window centre",
+                abs(dly[l] - ed[2]) <= 1, f"{dly[l]} (window {ed[0]}..{ed[1]}, centre {ed[2]})")
+        c.check(f"lane {l}: the window's width", abs(r["rd_wid"][l] - (ed[1] - ed[0])) <= 2,
+                f"{r['rd_wid'][l]} (plant {ed[1] - ed[0]})")
+        c.check(f"lane {l}: rd_open as the plant's window", bool(r["rd_open"] >> l & 1) == ed[3],
+                f"rd_open {r['rd_open']:#04x}, plant's window {ed[0]}..{ed[1]}")
+        opens |= ed[3] << l
+        ev = R.expect_vref(tab_l, skews_ps[l], dly[l])
+        c.check(f"lane {l}: the plant has a Vref window at the trained delay", ev is not None, "")
+        if ev is None:
+            continue
+        c.check(f"lane {l}: Vref code within one code of the plant's window centre",
+                abs(vref[l] - ev[2]) <= 1, f"{vref[l]} (window {ev[0]}..{ev[1]}, centre {ev[2]})")
+        d = R.distances(tab, skews_ps[l], dly[l], vref[l], best)
+        worst = [max(a, b) for a, b in zip(worst, d)]
+    c.check("no lane failed", r["rd_fail"] == 0, f"{r['rd_fail']:#04x}")
+    c.figure("rd_dly_err_ps", round(worst[0], 2))
+    c.figure("rd_vref_err_mv", round(worst[1], 2))
+    c.figure("rd_dly_vs_model_ps", round(worst[2], 2))
+    c.figure("rd_vref_vs_model_mv", round(worst[3], 2))
+    c.figure("rd_train_clocks", r["rd_cycles"])
+    c.figure("train_rd_us", round(r["cycles"] / 1000.0, 3))
+    return dly, vref
+
+
+def _masked(tab, codes):
+    """The table as a lane with fail_codes sees it: those delay codes' instants lost (nan)."""
+    t = R.Table(tab.ui, tab.vref_mv, [None if k in codes else x for k, x in enumerate(tab.inst)], tab.u, tab.lg,
+                tab.choice, tab.step, tab.name)
+    return t
+
+
+async def corner_case(dut, name, corner, skews_ui):
+    tab = table(corner)
+    skews = [s * tab.ui for s in skews_ui]
+    c = Case(name)
+    r = await run_rd(dut, tab, corner, skews)
+    check_trained(c, r, tab, skews)
+    if any(skews_ui):
+        c.figure("deskew_budget_ui", max(abs(s) for s in skews_ui) if not c.failed else 0.0)
+    c.end()
+
+
+@cocotb.test()
+async def rd_tt(dut):
+    await corner_case(dut, "rd_tt", "tt", [0.0] * LANES)
+
+
+@cocotb.test()
+async def rd_ss(dut):
+    await corner_case(dut, "rd_ss", "ss", [0.0] * LANES)
+
+
+@cocotb.test()
+async def rd_ff(dut):
+    await corner_case(dut, "rd_ff", "ff", [0.0] * LANES)
+
+
+@cocotb.test()
+async def rd_deskew_tt(dut):
+    await corner_case(dut, "rd_deskew_tt", "tt", DESKEW_UI)
+
+
+@cocotb.test()
+async def rd_deskew_ss(dut):
+    await corner_case(dut, "rd_deskew_ss", "ss", DESKEW_UI)
+
+
+@cocotb.test()
+async def rd_deskew_ff(dut):
+    await corner_case(dut, "rd_deskew_ff", "ff", DESKEW_UI)
+
+
+@cocotb.test()
+async def rd_two_dq(dut):
+    """Lanes 2 and 5 at -0.2 and +0.2 UI, the others at 0: each centred on its own, the two codes apart
+    by about 0.4 UI of code steps (the table's step at the chosen code)."""
+    tab = table("tt")
+    skews = [0.0] * LANES
+    skews[2], skews[5] = -0.2 * tab.ui, 0.2 * tab.ui
+    c = Case("rd_two_dq")
+    r = await run_rd(dut, tab, "tt", skews)
+    got = check_trained(c, r, tab, skews)
+    if got:
+        dly = got[0]
+        # the two instants differ by 0.4 UI: modulo a UI, the codes' instants must too
+        t2, t5 = tab.instants(dly[2], skews[2]), tab.instants(dly[5], skews[5])
+        d = R.circ_dist(t2[0], t5[0], tab.ui)
+        c.check("lanes 2 and 5 land within 2 code steps of one instant", d <= 2 * abs(tab.step[0]) + 1.0,
+                f"{d:.2f} ps apart (codes {dly[2]}, {dly[5]})")
+        c.check("lanes 2 and 5 on different codes", dly[2] != dly[5], (dly[2], dly[5]))
+    c.end()
+
+
+@cocotb.test()
+async def rd_no_window(dut):
+    """Lane 3's bits all in error at every delay code (no eye): error 12 with lane 3, rd_fail bit 3 alone,
+    no write strobe, rd_on low at the end (the lanes back on the registers' codes)."""
+    tab = table("tt")
+    c = Case("rd_no_window")
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, fail_codes={3: range(64)})
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("error 12", r["error"] == 12, r["error"])
+    c.check("lane 3", r["lane"] == 3, r["lane"])
+    c.check("done low", r["done"] == 0, r["done"])
+    c.check("rd_fail lane 3 alone", r["rd_fail"] == 1 << 3, f"{r['rd_fail']:#04x}")
+    c.check("no write strobe: no lane's codes change", not r["writes"], r["writes"])
+    c.check("rd_on low", r["rd_on"] == 0, r["rd_on"])
+    c.check("no Vref search", P_RV not in r["entered"], sorted(r["entered"]))
+    c.end()
+
+
+@cocotb.test()
+async def rd_open_window(dut):
+    """Lane 6 at the skew that puts its rising slicer's instant at code 63 on the plant's widest-eye
+    instant, and no eye below code 50 (its instants there lost): its widest run is the one cut by the
+    end of the range at 63, kept, centred and flagged in rd_open; the other lanes as at zero skew."""
+    tab = table("tt")
+    c = Case("rd_open_window")
+    u_best, _ = R.plant_best(tab)
+    s6 = (u_best - tab.inst[63][0] + tab.ui / 2) % tab.ui - tab.ui / 2
+    skews = [0.0] * LANES
+    skews[6] = s6
+    fc = {6: range(0, 50)}
+    r = await run_rd(dut, tab, "tt", skews, fail_codes=fc)
+    got = check_trained(c, r, tab, skews, fail_codes=fc)
+    c.check("rd_open set for lane 6", r["rd_open"] >> 6 & 1, f"{r['rd_open']:#04x} (lane 6 at {s6:.2f} ps)")
+    if got:
+        c.check("lane 6's code in the run to 63", got[0][6] >= 50, got[0][6])
+    c.end()
+
+
+@cocotb.test()
+async def rd_vref_missing(dut):
+    """Lane 5's eye closes once the Vref search begins (its far end stops driving it: BER 0.5 from phase
+    P_RV on): the delay search passes, the Vref search finds no window on lane 5: error 13, lane 5,
+    rd_fail bit 5, no write strobe."""
+    tab = table("tt")
+    c = Case("rd_vref_missing")
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, dead={5: P_RV})
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("the Vref search ran", P_RV in r["entered"], sorted(r["entered"]))
+    c.check("error 13", r["error"] == 13, r["error"])
+    c.check("lane 5", r["lane"] == 5, r["lane"])
+    c.check("done low", r["done"] == 0, r["done"])
+    c.check("rd_fail lane 5 alone", r["rd_fail"] == 1 << 5, f"{r['rd_fail']:#04x}")
+    c.check("no write strobe", not r["writes"], r["writes"])
+    c.check("rd_on low", r["rd_on"] == 0, r["rd_on"])
+    c.end()
+
+
+@cocotb.test()
+async def rd_disabled(dut):
+    """rd_en = 0: the sequence ends after the trims, done, in the clocks it took before read training
+    (OLD_CYCLES), with no read-training phase, no rd_on and no write."""
+    tab = table("tt")
+    c = Case("rd_disabled")
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, rd_en=0)
+    c.check("finished, done, no error", r["finished"] and r["done"] == 1 and r["error"] == 0,
+            f"done {r['done']} error {r['error']}")
+    c.check("no read-training phase", P_RD not in r["entered"] and P_RV not in r["entered"], sorted(r["entered"]))
+    c.check("rd_on never high", not r["rd_on_seen"], "")
+    c.check("no write strobe", not r["writes"], r["writes"])
+    c.check("the old sequence's clocks", r["cycles"] == OLD_CYCLES, f"{r['cycles']} (expected {OLD_CYCLES})")
+    c.figure("train_cycles_no_rd", r["cycles"])
+    c.end()
+
+
+async def stuck_case(dut, name, phase):
+    tab = table("tt")
+    c = Case(name)
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, stall=phase)
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("the stuck phase ran", phase in r["entered"], sorted(r["entered"]))
+    if phase in r["entered"]:
+        span = r["cycles"] - r["entered"][phase]
+        c.check("ended on the watchdog of the stuck phase", TIMEOUT <= span <= TIMEOUT + 4,
+                f"{span} clocks from the phase's entry (watchdog {TIMEOUT})")
+    c.check("error 14", r["error"] == 14, r["error"])
+    c.check("done low", r["done"] == 0, r["done"])
+    c.check("no write strobe", not r["writes"], r["writes"])
+    c.check("rd_on low", r["rd_on"] == 0, r["rd_on"])
+    c.end()
+
+
+@cocotb.test()
+async def rd_stuck_delay(dut):
+    """The delay search's settle counter held at 0: error 14 on its watchdog, no write."""
+    await stuck_case(dut, "rd_stuck_delay", P_RD)
+
+
+@cocotb.test()
+async def rd_stuck_vref(dut):
+    """The Vref search's settle counter held at 0: error 14 on its watchdog, no write."""
+    await stuck_case(dut, "rd_stuck_vref", P_RV)
