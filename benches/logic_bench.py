@@ -10,6 +10,16 @@ Each build is one top level with the cases of one test module (tb/):
                                          pair with 2 mV rms, both orders; the watchdog of the build as
                                          shipped: each phase's settle counter held at 0 (a stuck wait)
                                          ends on that phase's time-out error (5, 6, 7, 10, 11)
+    seq_rd       tb/test_seq_rd.py       the read training (seq with LANES = 8, NCH = 9, the whole training
+                                         from its start): the delay and Vref searches on the read-training
+                                         plant of each corner (tb/rdtrain.py on the corner's table of
+                                         tests/cases/logic_plant/rd_tables.txt, the long channel; the
+                                         checkers and the status crossing modelled), the eight lanes at zero
+                                         skew and at skews over +-0.25 UI, each centred on its own; no window
+                                         on a lane (error 12), a window at the end of the range (rd_open),
+                                         two DQ at different skews, no Vref window (error 13), rd_en = 0 (the
+                                         old sequence in its old clocks), each search's settle counter held
+                                         (error 14 on its watchdog)
     seq_timeout  tb/test_seq_timeout.py  the watchdog shorter than a search (seq built with TIMEOUT_CYCLES =
                                          600): a search that runs as it should still ends on error 5
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
@@ -24,7 +34,11 @@ Each build is one top level with the cases of one test module (tb/):
                                          ck2_rx against clk2 over a whole word (0 to 875 ps) and with a
                                          bounded drift (250 ps either way, a sine of 1000 RX word clocks,
                                          no frequency offset: the strobe is mesochronous), the alignment and
-                                         lock time-outs, and a strobe that never runs (rx_slip)
+                                         lock time-outs, and a strobe that never runs (rx_slip); the whole
+                                         training with read training through the registers and the real
+                                         checkers (PRBS7 looped from d to b, bits flipped at the tt plant's
+                                         rate, lanes at different skews): the trained codes in CHAN_LONG
+                                         against the plant's windows, RDSTAT and RDWID
 
 It prints, as "name = number":
     failures            checks that failed, plus cases that ended without recording a failed check
@@ -44,6 +58,18 @@ It prints, as "name = number":
     rx_latency_ps       the same, in ps (edges x 500 ps)
     rx_latency_first_ps the same from the rising edge of ck2_rx that launches the b word holding the word's
                         first bit
+    rd_cases            read-training cases that ran (seq_rd's and byte_top's byte_read_training)
+    rd_dly_err_ps       the worst distance (ps, modulo a UI) of a trained decision instant (either slicer's,
+                        at the lane's trained delay code and skew) from the plant's own widest-eye instant
+                        (the centre of the eye's span under the pass threshold at the model's Vref code),
+                        over corners, lanes and skews (tb/test_seq_rd.py)
+    rd_vref_err_mv      the same for the level: the trained Vref code's threshold against the centre of the
+                        plant's open levels at its widest-eye instant, mV
+    rd_dly_vs_model_ps  the worst distance of a trained instant from the model's own choice (its eye centre)
+    rd_vref_vs_model_mv the same for the level, against the model's eye's vertical centre
+    train_rd_us         the training from its start edge through the read training, us at the 1 GHz clock
+    rd_train_clocks     the read training alone (its two phases), clocks
+    deskew_budget_ui    the largest lane skew (UI) that the deskew cases centred (0 when a deskew case failed)
 
 No process corner bears on the RTL (the signoff entry says no_corners); it reads $SIGNOFF_NETLIST as a
 command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a simulation does not run
@@ -200,13 +226,22 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(ran)}")
     missing = False
-    for fig in ("tx_latency_words", "rx_latency_words", "rx_latency_ps", "rx_latency_first_ps"):
+    print(f"rd_cases = {sum(1 for _, case, _ in ran if case.startswith('rd_') or case == 'byte_read_training')}")
+    for fig in ("tx_latency_words", "rx_latency_words", "rx_latency_ps", "rx_latency_first_ps", "rd_dly_err_ps",
+                "rd_vref_err_mv", "rd_dly_vs_model_ps", "rd_vref_vs_model_mv", "train_rd_us", "rd_train_clocks"):
         vals = figures.get(fig)
         if not vals:
             print(f"logic bench: no {fig} was measured")
             missing = True
         else:
             print(f"{fig} = {max(vals)}")
+    # the deskew: a budget only where every deskew case passed (each records 0 when it failed)
+    vals = figures.get("deskew_budget_ui")
+    if not vals:
+        print("logic bench: no deskew_budget_ui was measured")
+        missing = True
+    else:
+        print(f"deskew_budget_ui = {min(vals)}")
     if broken or missing:
         sys.exit(1)
 

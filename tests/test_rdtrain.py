@@ -1,0 +1,200 @@
+"""tb/rdtrain.py, the read training's plant and reference answers: the scan's rule (widest run, the tie
+to the earlier, open runs) in both orders, the table's interpolation and fold, the pass threshold, the
+plant's best instant and level, the distances, and the checkers' status model, on known answers; a table
+of the wrong shape must fail."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import rdtrain as R  # noqa: E402
+
+
+def runs(*spans):
+    """64 decisions, True on each (first, last) span."""
+    p = [False] * 64
+    for f, l in spans:
+        for k in range(f, l + 1):
+            p[k] = True
+    return p
+
+
+def test_parameters_are_the_rtl_defaults():
+    assert (R.RD_SETTLE, R.RD_WORDS, R.RD_VSETTLE, R.RD_VJUMP, R.RD_TIE, R.LOCK_WORDS) == (32, 32, 48, 160, 2, 8)
+
+
+def test_scan_rule_widest_and_centre():
+    assert R.scan_rule(runs((5, 9), (20, 40))) == (20, 40, 30, False)
+    assert R.scan_rule(runs((20, 40), (50, 55))) == (20, 40, 30, False)
+    # the centre rounds down
+    assert R.scan_rule(runs((10, 13)))[2] == 11
+    assert R.scan_rule([False] * 64) is None
+    with pytest.raises(ValueError):
+        R.scan_rule([True] * 63)
+
+
+def test_scan_rule_tie_keeps_the_earlier_both_orders():
+    # widths 10 and 12: within RD_TIE = 2, the earlier kept whichever is wider
+    assert R.scan_rule(runs((2, 12), (30, 42)))[:2] == (2, 12)
+    assert R.scan_rule(runs((2, 14), (30, 40)))[:2] == (2, 14)
+    # widths 10 and 13: the later is wider by more than 2, kept
+    assert R.scan_rule(runs((2, 12), (30, 43)))[:2] == (30, 43)
+    # and a wider earlier one is kept against a later one within the tie or narrower
+    assert R.scan_rule(runs((2, 15), (30, 43)))[:2] == (2, 15)
+
+
+def test_scan_rule_open_runs():
+    assert R.scan_rule(runs((0, 20)))[3] is True
+    assert R.scan_rule(runs((40, 63))) == (40, 63, 51, True)
+    assert R.scan_rule([True] * 64) == (0, 63, 31, True)
+    assert R.scan_rule(runs((1, 62)))[3] is False
+
+
+def test_fold_and_circular_distance():
+    assert R.fold(70.0, 0.0, 62.5) == pytest.approx(7.5)
+    assert R.fold(-2.5, 0.0, 62.5) == pytest.approx(60.0)
+    assert R.fold(130.0, 5.0, 62.5) == pytest.approx(5.0)
+    assert R.circ_dist(1.0, 61.5, 62.5) == pytest.approx(2.0)
+    assert R.circ_dist(61.5, 1.0, 62.5) == pytest.approx(2.0)
+    assert R.circ_dist(10.0, 40.0, 62.5) == pytest.approx(30.0)
+
+
+def linear_table():
+    """log10 BER = -u / 10 - code / 100 on a grid of 0..61 ps (UI 62.5)."""
+    u = np.arange(0.0, 62.0, 1.0)
+    lg = np.array([[-x / 10 - c / 100 for c in range(64)] for x in u])
+    inst = [(10.0 + k, 40.0 + k) for k in range(64)]
+    inst[7] = None
+    return R.Table(62.5, [400 + 5 * c for c in range(64)], inst, u, lg,
+                   {"dly": 0, "vref": 0, "t_c": 30.0, "v_c": 500.0}, (1.0, 1.0), "linear")
+
+
+def test_table_interpolation_fold_and_lost_strobe():
+    t = linear_table()
+    assert t.log10_ber(20.5, 10) == pytest.approx(-2.05 - 0.1)
+    assert t.log10_ber(20.0, 10.5) == pytest.approx(-2.0 - 0.105)
+    assert t.log10_ber(20.0 + 62.5, 10) == pytest.approx(t.log10_ber(20.0, 10))
+    assert t.log10_ber(20.0 - 62.5, 10) == pytest.approx(t.log10_ber(20.0, 10))
+    # across the seam: between u = 61 (-6.1) and u = 62.5 (the first point again, 0)
+    assert t.log10_ber(61.75, 0) == pytest.approx(-6.1 / 2)
+    pr, pf = t.bit_ber(0, 0, 0.0)
+    assert pr == pytest.approx(10 ** -1.0) and pf == pytest.approx(10 ** -4.0)
+    # the skew moves both instants the same way (sign): +5 ps
+    pr, pf = t.bit_ber(0, 0, 5.0)
+    assert pr == pytest.approx(10 ** -1.5) and pf == pytest.approx(10 ** -4.5)
+    assert t.bit_ber(7, 0, 0.0) == (0.5, 0.5)
+    assert t.instants(7, 0.0) is None
+
+
+def test_table_refuses_a_bad_shape():
+    t = linear_table()
+    with pytest.raises(ValueError):
+        R.Table(62.5, t.vref_mv[:63], t.inst, t.u, t.lg, t.choice)
+    with pytest.raises(ValueError):
+        R.Table(62.5, t.vref_mv, t.inst, t.u, t.lg[:, :63], t.choice)
+    with pytest.raises(ValueError):
+        R.Table(62.5, t.vref_mv, t.inst, t.u[::-1], t.lg, t.choice)
+    with pytest.raises(ValueError):
+        R.Table(30.0, t.vref_mv, t.inst, t.u, t.lg, t.choice)
+
+
+def test_pass_threshold():
+    assert R.pass_prob(0.0, 0.0) == 1.0
+    p = 10 ** R.threshold_lg()
+    assert R.pass_prob(p, p) == pytest.approx(0.5, rel=1e-9)
+    # 640 bits: one half near 1.08e-3, a factor of two either way far from it
+    assert p == pytest.approx(1.083e-3, rel=0.01)
+    assert R.pass_prob(2 * p, 2 * p) < 0.3 and R.pass_prob(p / 2, p / 2) > 0.65
+
+
+def test_plant_best_and_distances_on_the_diamond():
+    t = R.synthetic_table()
+    u, v = R.plant_best(t)
+    assert u == pytest.approx(31.25, abs=0.3)
+    assert v == pytest.approx(490.0, abs=2.0)
+    # code 28's instants: 292 and 356 ps, folded: 42 and 43.5 ps; 10.75 and 12.25 ps from the centre
+    d = R.distances(t, 0.0, 28, 32, (u, v))
+    assert d[0] == pytest.approx(12.25, abs=0.3)
+    assert d[1] == pytest.approx(abs(700 * 112 / 160 - 490.0) + abs(v - 490.0), abs=2.0)
+    # a lane skewed by -11 ps puts them at 31 and 32.5: the distance falls (sign of the skew)
+    assert R.distances(t, -11.0, 28, 32, (u, v))[0] == pytest.approx(1.25, abs=0.3)
+    # the worse of the two instants is taken, whichever slicer it is (both orders)
+    assert R.distances(t, -12.5, 28, 32, (u, v))[0] == pytest.approx(1.75, abs=0.3)   # the rising one
+    assert R.distances(t, -10.0, 28, 32, (u, v))[0] == pytest.approx(2.25, abs=0.3)   # the falling one
+
+
+def test_plant_best_refuses_a_closed_eye():
+    t = R.synthetic_table()
+    shut = R.Table(t.ui, t.vref_mv, t.inst, t.u, np.full_like(t.lg, -0.3), t.choice)
+    with pytest.raises(ValueError):
+        R.plant_best(shut)
+
+
+def test_expected_windows_on_the_diamond():
+    t = R.synthetic_table()
+    ed = R.expect_delay(t, 0.0, 32)
+    # the rising instants 180 + 4 k fold into the eye (31.25 +- 20 ps, narrowed by the threshold and the
+    # falling slicer 1.5 ps later) once a UI: the widest run's codes lie inside it
+    assert ed is not None
+    for k in (ed[0], ed[1]):
+        tr, tf = t.instants(k, 0.0)
+        assert abs(tr - 31.25) < 20 and abs(tf - 31.25) < 20
+    tr, tf = t.instants(ed[0] - 1, 0.0)
+    assert max(abs(tr - 31.25), abs(tf - 31.25)) > 12
+    ev = R.expect_vref(t, 0.0, ed[2])
+    assert ev is not None and abs(t.vref_mv[ev[2]] - 490.0) < 5
+
+
+def test_status_model_locks_and_counts():
+    st = R.StatusModel(2)
+    st.step(1, [0, 0])
+    seen_lock = None
+    for k in range(2, 40):
+        st.step(0, [0, 0])
+        if st.lock[0] and seen_lock is None:
+            seen_lock = k
+    # restart at 1 + RESTART_LAT, the first word after it, LOCK_WORDS clean, the crossing's age and refresh
+    assert seen_lock is not None
+    low = 1 + R.RESTART_LAT + R.LOCK_WORDS + R.SNAP_AGE
+    assert low <= seen_lock <= low + R.SNAP_EVERY + R.DES_WORDS
+    assert st.errs == [0, 0]
+    # errors on lane 1 only after lock: counted there alone
+    for _ in range(3):
+        st.step(0, [0, 2])
+    for _ in range(20):
+        st.step(0, [0, 0])
+    assert st.errs == [0, 6]
+    # a restart clears the count and the lock
+    st.step(1, [0, 0])
+    for _ in range(R.RESTART_LAT + R.SNAP_AGE + R.SNAP_EVERY + 1):
+        st.step(0, [5, 5])
+    assert st.lock == [0, 0] and st.errs == [0, 0]
+
+
+def test_lane_plant_draws_at_the_table_rate():
+    t = linear_table()
+    lp = R.LanePlant(t, [0.0], "tt", seed=3)
+    lp.vnode = [0.0]
+    n = 20000
+    tot = 0
+    for _ in range(n):
+        tot += lp.word_errors([0], [0], 6)[0]
+    # 8 bits at 1e-1 and 8 at 1e-4 a word: 0.8008 errors a word
+    assert tot / n == pytest.approx(0.8008, rel=0.03)
+    dead = R.LanePlant(t, [0.0], "tt", seed=3, dead={0: 7})
+    dead.vnode = [0.0]
+    assert dead.ber(0, 0, 7) == (0.5, 0.5) and dead.ber(0, 0, 6) != (0.5, 0.5)
+
+
+def test_dac_lag_time_constant():
+    t = linear_table()
+    lp = R.LanePlant(t, [0.0], "ss")
+    lp.settle([0], [0])
+    for _ in range(24):
+        lp.settle([0], [10])
+    # 24 words at 24.2 ns: 1 - exp(-24 / 24.2) = 0.629 of the step
+    assert lp.vnode[0] == pytest.approx(10 * (1 - math.exp(-24 / 24.2)), rel=1e-6)
