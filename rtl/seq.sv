@@ -86,7 +86,7 @@
 // lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
 // search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
 // inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
-// (tests/test_logic_run.py); the byte's eight lanes 12643.
+// (tests/test_logic_run.py); the byte's eight lanes 12643, and 24,150 with the read training (below).
 //
 // Read training. Each step at code k puts k on every lane's code under test at once (rd_dly in P_RD,
 // with each lane's register Vref on rd_vref; rd_vref in P_RV, with each lane's centred delay on rd_dly:
@@ -275,7 +275,9 @@
 // and abc with -liberty each of the ASAP7 RVT SS NLDM libraries SEQ, SIMPLE, AO, OA and INVBUF of the
 // flow's platforms/asap7/lib/NLDM; stat with the same; a clean clone of commit 0a23d2c): byte_top 19454
 // cells (2821 of them flip-flops, 2358 um2); seq alone (NCH = 9, LANES = 8) 8818 (1221); alu alone
-// 4802 (309).
+// 4802 (309). Those counts are from before the read training, which adds 525 flip-flops to seq (220
+// with a reset: rd_on, rd_restart, rd_we, rd_dly, rd_vref, the status and a fourth bit of the state
+// register; the 305 without, listed under "Reset" above) and its logic; synthesis was not run again.
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
     parameter int unsigned TRIM_SETTLE_CYCLES = 32,  // a trim decision's settle wait (module text)
