@@ -67,6 +67,17 @@
 // late (rtl/prbs.sv), so the eight lanes send eight distinct streams in every mode, each the mode's
 // sequence; the SEED register is the generator's seed. Each lane has its own checker.
 //
+// Read training (rtl/seq.sv, CTRL rd_train): the seq restarts every checker through the prbs_load path
+// (rd_restart toggles load_t as a prbs_load does; the generator is not reloaded), reads each lane's
+// lock and error count from u_rx_stat's clk1 side (lock, errors), and while rd_on the DQ lanes' dly_code
+// and vref_code outputs are the seq's codes under test (rd_dly, rd_vref) in place of the registers'
+// (one select, rd_on, for the 96 bits: they change only at the read training's start and end); DQS's
+// channel 8 always shows its registers. At its end the seq writes the trained codes into the bank that
+// MODE selects (rtl/regs.sv's write port) on the clock before rd_on falls, so the outputs go from the
+// codes under test to the registers' new values with no clock of the old ones. The checkers' lock
+// watchdog is armed by each of the training's restarts too: after a read training RXSTAT's lock_tmo
+// shows the last step's (a lane whose Vref code 63 fails to lock sets it) until the next PRBS load.
+//
 // Watchdogs: each lane's alignment search (align_timeout, rtl/des8to16.sv) and PRBS lock after a load
 // (lock_timeout, rtl/prbs.sv) have a time-out, read in RXSTAT; a strobe that stops or never runs (ck2_rx
 // still, or the RX domain held in reset) stalls u_rx_stat's handshake: after RX_STALL clk1 clocks with no
