@@ -121,9 +121,10 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value)}
 
 
-def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None):
-    """The one write's codes against the plant's own windows, lane by lane, within one code; the
-    distances recorded as figures. Returns the trained (dly, vref) lists."""
+def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True):
+    """The one write's codes against the plant's own windows, lane by lane, within one code; with
+    `record`, the distances recorded as figures (not for a case whose plant cuts a lane's eye: its
+    centre is not the eye's by construction). Returns the trained (dly, vref) lists."""
     c.check("finished", r["finished"], f"{r['cycles']} clocks")
     c.check("done, no error", r["done"] == 1 and r["error"] == 0, f"done {r['done']} error {r['error']}")
     c.check("one write strobe", len(r["writes"]) == 1, len(r["writes"]))
@@ -155,6 +156,8 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None):
         d = R.distances(tab, skews_ps[l], dly[l], vref[l], best)
         worst = [max(a, b) for a, b in zip(worst, d)]
     c.check("no lane failed", r["rd_fail"] == 0, f"{r['rd_fail']:#04x}")
+    if not record:
+        return dly, vref
     c.figure("rd_dly_err_ps", round(worst[0], 2))
     c.figure("rd_vref_err_mv", round(worst[1], 2))
     c.figure("rd_dly_vs_model_ps", round(worst[2], 2))
@@ -264,7 +267,7 @@ async def rd_open_window(dut):
     skews[6] = s6
     fc = {6: range(0, 50)}
     r = await run_rd(dut, tab, "tt", skews, fail_codes=fc)
-    got = check_trained(c, r, tab, skews, fail_codes=fc)
+    got = check_trained(c, r, tab, skews, fail_codes=fc, record=False)
     c.check("rd_open set for lane 6", r["rd_open"] >> 6 & 1, f"{r['rd_open']:#04x} (lane 6 at {s6:.2f} ps)")
     if got:
         c.check("lane 6's code in the run to 63", got[0][6] >= 50, got[0][6])
