@@ -131,8 +131,9 @@
 // (b_first, b_last, has). A run closes at the first failing code after it, or at k = 63 while passing;
 // it replaces the run kept when none is kept or when its width (last - first) exceeds the kept one's by
 // more than RD_TIE = 2 codes: of two runs within two codes of each other the earlier is kept. The delay
-// line spans several UIs (about 250 ps over the 64 codes at ss, four UIs of 62.5 ps), so its windows
-// repeat about a UI apart, and two such windows give the slicers the same phase: the earlier is the
+// line spans more than a UI (the model's timing runs: about 80 ps over the 64 codes at ff, 130 at tt,
+// 210 at ss, 1.3 to 3.4 UIs of 62.5 ps), so its windows repeat about a UI apart, and two such windows
+// give the slicers the same phase: the earlier is the
 // earliest code of equivalent delay, the least insertion delay; two codes of tie absorb the windows'
 // edges at a pass threshold drawn from random bits (a code at the edge passes or not by chance: up to a
 // code each side). A run that touches code 0 or 63 is open (its true edge lies outside the range): kept

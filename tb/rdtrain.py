@@ -148,6 +148,35 @@ def scan_rule(passes, tie=None):
     return f, l, (f + l) // 2, f == 0 or l == CODES - 1
 
 
+#: a code whose pass chance lies between these is marginal: one draw may go either way
+MARGIN = (0.025, 0.975)
+
+
+def centre_span(probs):
+    """The centres that the scan's rule can give on codes of pass chances `probs` (64): every marginal
+    code (MARGIN) taken as a pass (the widest window) and as a fail (the narrowest), and the centre's
+    range from the earliest first code and latest last code between the two, as
+    (lowest centre, highest centre, the window at the pass threshold PASS_PROB); None when any
+    window is missing; a fourth item, the widths' range (last - first) over the three windows."""
+    opt = scan_rule([p > MARGIN[0] for p in probs])
+    pes = scan_rule([p >= MARGIN[1] for p in probs])
+    mid = scan_rule([p >= PASS_PROB for p in probs])
+    if opt is None or pes is None or mid is None:
+        return None
+    fs = (min(opt[0], pes[0], mid[0]), max(opt[0], pes[0], mid[0]))
+    ls = (min(opt[1], pes[1], mid[1]), max(opt[1], pes[1], mid[1]))
+    ws = [w[1] - w[0] for w in (opt, pes, mid)]
+    return (fs[0] + ls[0]) // 2, (fs[1] + ls[1]) // 2, mid, (min(ws), max(ws))
+
+
+def delay_probs(tab, skew_ps, vcode):
+    return [pass_prob(*tab.bit_ber(d, vcode, skew_ps)) for d in range(CODES)]
+
+
+def vref_probs(tab, skew_ps, dly):
+    return [pass_prob(*tab.bit_ber(dly, v, skew_ps)) for v in range(CODES)]
+
+
 def expect_delay(tab, skew_ps, vcode):
     """The delay search's reference answer on the plant: scan_rule over the codes at Vref vcode."""
     return scan_rule([pass_prob(*tab.bit_ber(d, vcode, skew_ps)) >= PASS_PROB for d in range(CODES)])
@@ -322,6 +351,24 @@ class StatusModel:
             lk, ct = self.hist[0]
             self.lock = [int(x) for x in lk]
             self.errs = list(ct)
+
+
+def corner_table(corner, chan="long", tables=None):
+    """The Table of `corner` and `chan` from the recorded read-training tables (tb/rdplant.py rd_tables,
+    or `tables` in its form): nan instants become None (no strobe). Raises ValueError as the reader does,
+    and on an unknown corner or channel."""
+    import rdplant
+    tabs = rdplant.rd_tables() if tables is None else tables
+    if corner not in tabs or chan not in tabs[corner]["channels"]:
+        raise ValueError(f"rdtrain: no table for corner {corner!r}, channel {chan!r}")
+    cd = tabs[corner]
+    c = cd["channels"][chan]
+    inst = [None if (math.isnan(r) or math.isnan(f)) else (float(r), float(f))
+            for r, f in zip(c["t_r_ps"], c["t_f_ps"])]
+    ch = c["choice"]
+    return Table(cd["ui_ps"], list(c["vref_mv"]), inst, c["u_ps"], c["log10_ber"],
+                 {"dly": ch["dly_code"], "vref": ch["vref_code"], "t_c": ch["t_centre_ps"],
+                  "v_c": ch["v_centre_mv"]}, tuple(c["step_ps"]), name=f"{corner} {chan}")
 
 
 def synthetic_table(corner="tt", name="synthetic"):

@@ -613,24 +613,29 @@ async def byte_read_training(dut):
     c.check("training ended", not status & 1, f"status {status:#x} after {cycles} clocks")
     c.check("done, no error", status & 2 and err == 0, f"status {status:#x}")
     rdstat = await read(dut, 0x2C)
-    opens, fails = rdstat & 0xFF, (rdstat >> 8) & 0xFF
+    opens, fails, vopens = rdstat & 0xFF, (rdstat >> 8) & 0xFF, (rdstat >> 16) & 0xFF
     c.check("RDSTAT: no lane failed", fails == 0, f"{rdstat:#x}")
     for l in range(LANES):
         w = await read(dut, 0x10 + l)
         dly, vref = (w >> 8) & 63, w & 63
         c.check(f"lane {l}: the other fields unchanged", w & ~(63 | 63 << 8) == 0, f"{w:#x}")
-        ed = R.expect_delay(tab, skews[l], 32)
-        c.check(f"lane {l}: the plant has a delay window", ed is not None, "")
-        if ed is None:
-            continue
-        c.check(f"lane {l}: CHAN_LONG delay within one code of the plant's window centre", abs(dly - ed[2]) <= 1,
-                f"{dly} (window {ed[0]}..{ed[1]}, centre {ed[2]})")
-        c.check(f"lane {l}: rd_open as the plant's window", bool(opens >> l & 1) == ed[3], f"{rdstat:#x}")
-        ev = R.expect_vref(tab, skews[l], dly)
-        c.check(f"lane {l}: CHAN_LONG Vref within one code of the plant's window centre",
-                ev is not None and abs(vref - ev[2]) <= 1, f"{vref} (window {ev})")
         wid = await read(dut, 0x38 + l)
-        c.check(f"lane {l}: RDWID's delay width", abs((wid & 63) - (ed[1] - ed[0])) <= 2, f"{wid:#x} (plant {ed})")
+        for what, got, wd, opn, probs in (
+                ("delay", dly, wid & 63, bool(opens >> l & 1), R.delay_probs(tab, skews[l], 32)),
+                ("Vref", vref, (wid >> 8) & 63, bool(vopens >> l & 1), R.vref_probs(tab, skews[l], dly))):
+            sp = R.centre_span(probs)
+            c.check(f"lane {l}: the plant has a {what} window", sp is not None, "")
+            if sp is None:
+                continue
+            c.check(f"lane {l}: CHAN_LONG {what} within one code of a centre the plant allows",
+                    sp[0] - 1 <= got <= sp[1] + 1,
+                    f"{got} (centres {sp[0]}..{sp[1]}; at the pass threshold {sp[2][0]}..{sp[2][1]}, centre {sp[2][2]})")
+            # the run that the code and RDWID's width give: first + last = 2 code (+ 1 for an odd width)
+            first = (2 * got + (wd & 1) - wd) // 2
+            c.check(f"lane {l}: RDSTAT's {what} open flag as the run of its code and width ({first}..{first + wd})",
+                    opn == (first == 0 or first + wd == 63), f"{rdstat:#x}")
+            c.check(f"lane {l}: RDWID's {what} width within the widths the plant allows",
+                    sp[3][0] - 1 <= wd <= sp[3][1] + 1, f"{wd} (plant {sp[3][0]}..{sp[3][1]})")
         c.check(f"lane {l}: the outputs show the trained codes",
                 (int(dut.dly_code.value) >> 6 * l) & 63 == dly and (int(dut.vref_code.value) >> 6 * l) & 63 == vref, "")
     w8 = await read(dut, 0x18)

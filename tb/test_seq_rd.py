@@ -34,16 +34,15 @@ OLD_CYCLES = 12643
 #: a run's limit: the old phases' watchdogs (19 runs), each read-training step's (128) and a margin
 MAX_CYCLES = (19 + 2 * 64) * (TIMEOUT + 8) + 512
 P_RD, P_RV = 6, 7
+#: rtl/seq.sv's state_t: S_RHUNT and S_RWIN (the takes' states)
+S_RHUNT, S_RWIN = 7, 8
 #: the lanes' skews of the deskew cases, in UI: -0.25 to +0.25 in seven equal steps
 DESKEW_UI = [-0.25 + k * 0.5 / 7 for k in range(LANES)]
 
 
 def table(corner):
     """The corner's read-training table (the long channel)."""
-    if os.environ.get("RD_SYNTHETIC"):
-        return R.synthetic_table(corner)
-    import rdplant
-    return rdplant.table(corner, "long")
+    return R.corner_table(corner, "long")
 
 
 def mv(codes):
@@ -78,6 +77,8 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
     lp = R.LanePlant(tab, skews_ps, corner, seed=seed, dead=dead, fail_codes=fail_codes)
     st = R.StatusModel(LANES)
     state = {"run": True}
+    # the outcome at each code as the seq's takes see it: {phase: {code: [pass a lane]}}
+    take1, observed = {}, {P_RD: {}, P_RV: {}}
 
     async def status():
         while state["run"]:
@@ -85,6 +86,13 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             ph = int(dut.phase.value)
             errs = lp.word_errors(lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value), ph)
             st.step(int(dut.rd_restart.value), errs)
+            # the values driven now are what the next rising edge takes (S_RHUNT's and S_RWIN's last clocks)
+            s_, n_, k_ = int(dut.state.value), int(dut.cnt.value), int(dut.probe.value)
+            if ph in (P_RD, P_RV) and s_ == S_RHUNT and n_ == R.RD_SETTLE - 1:
+                take1[(ph, k_)] = (list(st.lock), list(st.errs))
+            if ph in (P_RD, P_RV) and s_ == S_RWIN and n_ == R.RD_WORDS - 1 and (ph, k_) in take1:
+                l1, e1 = take1[(ph, k_)]
+                observed[ph][k_] = [bool(l1[l] and st.lock[l] and st.errs[l] == e1[l]) for l in range(LANES)]
             dut.rd_lock.value = sum(b << l for l, b in enumerate(st.lock))
             dut.rd_errs.value = sum(e << (16 * l) for l, e in enumerate(st.errs))
 
@@ -118,13 +126,44 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             "writes": writes, "entered": entered, "rd_on_seen": rd_on_seen,
             "rd_on": int(dut.rd_on.value), "rd_open": int(dut.rd_open.value),
             "rv_open": int(dut.rv_open.value), "rd_fail": int(dut.rd_fail.value),
-            "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value)}
+            "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value), "observed": observed}
+
+
+def lane_outcomes(r, phase, lane):
+    """The 64 passes of `lane` in `phase` as the seq's takes saw them, or None where a code is missing."""
+    obs = r["observed"][phase]
+    if sorted(obs) != list(range(64)):
+        return None
+    return [obs[k][lane] for k in range(64)]
+
+
+def check_search(c, what, got, wid, opn, outcomes, probs):
+    """One lane's search: exactly the scan's rule on the outcomes the takes saw (centre, width, open),
+    and the code within one code of a window centre that the plant's pass chances allow (rdtrain
+    centre_span: each marginal code either way). Returns whether the code is within one code of the
+    centre at the pass threshold itself (PASS_PROB), or None without a window."""
+    ex = R.scan_rule(outcomes) if outcomes is not None else None
+    c.check(f"{what}: the takes' outcomes at every code", outcomes is not None, "")
+    if ex is not None:
+        c.check(f"{what}: the scan's rule on the takes' outcomes (centre, width, open)",
+                (got, wid, opn) == (ex[2], ex[1] - ex[0], ex[3]),
+                f"{(got, wid, opn)} (rule {(ex[2], ex[1] - ex[0], ex[3])}, run {ex[0]}..{ex[1]})")
+    sp = R.centre_span(probs)
+    c.check(f"{what}: the plant has a window", sp is not None, "")
+    if sp is None:
+        return None
+    c.check(f"{what}: within one code of a centre the plant allows", sp[0] - 1 <= got <= sp[1] + 1,
+            f"{got} (centres {sp[0]}..{sp[1]}; at the pass threshold window {sp[2][0]}..{sp[2][1]}, "
+            f"centre {sp[2][2]})")
+    return abs(got - sp[2][2]) <= 1
 
 
 def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True):
-    """The one write's codes against the plant's own windows, lane by lane, within one code; with
-    `record`, the distances recorded as figures (not for a case whose plant cuts a lane's eye: its
-    centre is not the eye's by construction). Returns the trained (dly, vref) lists."""
+    """The one write's codes, lane by lane (check_search: the rule exactly on the takes' outcomes, and
+    within one code of a centre the plant's table allows); with `record`, the distances recorded as
+    figures (not for a case whose plant cuts a lane's eye: its centre is not the eye's by
+    construction), and the lanes whose code lies more than one code from the window's centre at the
+    pass threshold (rd_centre_miss). Returns the trained (dly, vref) lists."""
     c.check("finished", r["finished"], f"{r['cycles']} clocks")
     c.check("done, no error", r["done"] == 1 and r["error"] == 0, f"done {r['done']} error {r['error']}")
     c.check("one write strobe", len(r["writes"]) == 1, len(r["writes"]))
@@ -133,26 +172,14 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True)
     dly, vref = r["writes"][0]
     best = R.plant_best(tab)
     worst = [0.0, 0.0, 0.0, 0.0]
-    opens = 0
+    miss = 0
     for l in range(LANES):
         tab_l = tab if not fail_codes or l not in fail_codes else _masked(tab, fail_codes[l])
-        ed = R.expect_delay(tab_l, skews_ps[l], vref_in)
-        c.check(f"lane {l}: the plant has a delay window", ed is not None, "")
-        if ed is None:
-            continue
-        c.check(f"lane {l}: delay code within one code of the plant's window centre",
-                abs(dly[l] - ed[2]) <= 1, f"{dly[l]} (window {ed[0]}..{ed[1]}, centre {ed[2]})")
-        c.check(f"lane {l}: the window's width", abs(r["rd_wid"][l] - (ed[1] - ed[0])) <= 2,
-                f"{r['rd_wid'][l]} (plant {ed[1] - ed[0]})")
-        c.check(f"lane {l}: rd_open as the plant's window", bool(r["rd_open"] >> l & 1) == ed[3],
-                f"rd_open {r['rd_open']:#04x}, plant's window {ed[0]}..{ed[1]}")
-        opens |= ed[3] << l
-        ev = R.expect_vref(tab_l, skews_ps[l], dly[l])
-        c.check(f"lane {l}: the plant has a Vref window at the trained delay", ev is not None, "")
-        if ev is None:
-            continue
-        c.check(f"lane {l}: Vref code within one code of the plant's window centre",
-                abs(vref[l] - ev[2]) <= 1, f"{vref[l]} (window {ev[0]}..{ev[1]}, centre {ev[2]})")
+        okd = check_search(c, f"lane {l} delay", dly[l], r["rd_wid"][l], bool(r["rd_open"] >> l & 1),
+                           lane_outcomes(r, P_RD, l), R.delay_probs(tab_l, skews_ps[l], vref_in))
+        okv = check_search(c, f"lane {l} Vref", vref[l], r["rv_wid"][l], bool(r["rv_open"] >> l & 1),
+                           lane_outcomes(r, P_RV, l), R.vref_probs(tab_l, skews_ps[l], dly[l]))
+        miss += (okd is False) + (okv is False)
         d = R.distances(tab, skews_ps[l], dly[l], vref[l], best)
         worst = [max(a, b) for a, b in zip(worst, d)]
     c.check("no lane failed", r["rd_fail"] == 0, f"{r['rd_fail']:#04x}")
@@ -162,6 +189,7 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True)
     c.figure("rd_vref_err_mv", round(worst[1], 2))
     c.figure("rd_dly_vs_model_ps", round(worst[2], 2))
     c.figure("rd_vref_vs_model_mv", round(worst[3], 2))
+    c.figure("rd_centre_miss", miss)
     c.figure("rd_train_clocks", r["rd_cycles"])
     c.figure("train_rd_us", round(r["cycles"] / 1000.0, 3))
     return dly, vref

@@ -198,3 +198,49 @@ def test_dac_lag_time_constant():
         lp.settle([0], [10])
     # 24 words at 24.2 ns: 1 - exp(-24 / 24.2) = 0.629 of the step
     assert lp.vnode[0] == pytest.approx(10 * (1 - math.exp(-24 / 24.2)), rel=1e-6)
+
+
+def test_centre_span_takes_marginal_codes_either_way():
+    probs = [0.0] * 64
+    for k in range(20, 41):
+        probs[k] = 1.0
+    assert R.centre_span(probs) == (30, 30, (20, 40, 30, False), (20, 20))
+    # a marginal code below (0.3: fails at the pass threshold) and one above (0.8: passes)
+    probs[19], probs[41] = 0.3, 0.8
+    lo, hi, mid, ws = R.centre_span(probs)
+    assert mid == (20, 41, 30, False)
+    assert (lo, hi) == ((19 + 40) // 2, (20 + 41) // 2) == (29, 30)
+    assert ws == (20, 22)
+    # an inner code that passes with 0.97 may split the window: the narrowest is the longer part
+    probs[35] = 0.97
+    lo, hi, mid, ws = R.centre_span(probs)
+    assert mid[:2] == (20, 41) and ws[0] == 34 - 20 and lo == (19 + 34) // 2
+    assert R.centre_span([0.0] * 64) is None
+    assert R.centre_span([0.3] * 64) is None
+
+
+def test_corner_table_from_the_reader_form():
+    t = linear_table()
+    tr = np.array([x[0] if x else np.nan for x in t.inst])
+    tf = np.array([x[1] if x else np.nan for x in t.inst])
+    tabs = {"tt": {"ui_ps": 62.5, "vddq_mv": 700.0, "aperture_ps": 5.0, "channels": {"long": {
+        "t_r_ps": tr, "t_f_ps": tf, "u_ps": t.u, "log10_ber": t.lg, "vref_mv": np.array(t.vref_mv),
+        "choice": {"dly_code": 3, "vref_code": 30, "t_centre_ps": 31.0, "v_centre_mv": 550.0},
+        "step_ps": (1.0, 1.0)}}}}
+    ct = R.corner_table("tt", "long", tabs)
+    assert ct.inst[7] is None and ct.inst[8] == (18.0, 48.0)
+    assert ct.choice == {"dly": 3, "vref": 30, "t_c": 31.0, "v_c": 550.0}
+    assert ct.log10_ber(20.5, 10) == pytest.approx(t.log10_ber(20.5, 10))
+    with pytest.raises(ValueError):
+        R.corner_table("ss", "long", tabs)
+    with pytest.raises(ValueError):
+        R.corner_table("tt", "short", tabs)
+
+
+def test_the_recorded_tables_give_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        t = R.corner_table(corner)
+        assert t.ui == pytest.approx(62.5)
+        u, v = R.plant_best(t)
+        assert abs(R.circ_dist(u, t.choice["t_c"], t.ui)) < 5.0
+        assert abs(v - t.choice["v_c"]) < 15.0
