@@ -70,6 +70,11 @@ It prints, as "name = number":
     train_rd_us         the training from its start edge through the read training, us at the 1 GHz clock
     rd_train_clocks     the read training alone (its two phases), clocks
     deskew_budget_ui    the largest lane skew (UI) that the deskew cases centred (0 when a deskew case failed)
+    rd_centre_miss      trained codes (a lane's delay or Vref, over the cases that record distances) more than
+                        one code from the plant's window centre at the pass threshold: a marginal code at a
+                        window's edge passed or failed against its odds (each case checks its codes within
+                        one code of a centre that the plant's pass chances allow, and exactly against the
+                        scan's rule on the outcomes its takes saw)
 
 No process corner bears on the RTL (the signoff entry says no_corners); it reads $SIGNOFF_NETLIST as a
 command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a simulation does not run
@@ -235,6 +240,11 @@ def main():
             missing = True
         else:
             print(f"{fig} = {max(vals)}")
+    if figures.get("rd_centre_miss"):
+        print(f"rd_centre_miss = {sum(figures['rd_centre_miss'])}")
+    else:
+        print("logic bench: no rd_centre_miss was recorded")
+        missing = True
     # the deskew: a budget only where every deskew case passed (each records 0 when it failed)
     vals = figures.get("deskew_budget_ui")
     if not vals:
