@@ -31,6 +31,11 @@ TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
 #: the training without read training (tests/test_logic_run.py test_byte_training_cycles: the byte's
 #: seq, ZQ, the ALU step over 9 channels and 16 trims), clocks from the start edge
 OLD_CYCLES = 12643
+#: the read training's clocks by rtl/seq.sv's counts: P_RD 64 steps of RD_SETTLE + RD_WORDS + 1 and
+#: S_REND; P_RV RD_VJUMP before code 0, RD_VSETTLE before each of the 63 others, 64 steps of
+#: RD_SETTLE + RD_WORDS + 1, S_REND and S_RWE (11,507)
+RD_CLOCKS = (64 * (R.RD_SETTLE + R.RD_WORDS + 1) + 1) + \
+    (R.RD_VJUMP + 63 * R.RD_VSETTLE + 64 * (R.RD_SETTLE + R.RD_WORDS + 1) + 2)
 #: a run's limit: the old phases' watchdogs (19 runs), each read-training step's (128) and a margin
 MAX_CYCLES = (19 + 2 * 64) * (TIMEOUT + 8) + 512
 P_RD, P_RV = 6, 7
@@ -170,6 +175,9 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True)
     if len(r["writes"]) != 1:
         return None
     dly, vref = r["writes"][0]
+    c.check("the read training's clocks", r["rd_cycles"] == RD_CLOCKS, f"{r['rd_cycles']} (expected {RD_CLOCKS})")
+    c.check("the whole training's clocks", r["cycles"] == OLD_CYCLES + RD_CLOCKS,
+            f"{r['cycles']} (expected {OLD_CYCLES + RD_CLOCKS})")
     best = R.plant_best(tab)
     worst = [0.0, 0.0, 0.0, 0.0]
     miss = 0

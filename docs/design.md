@@ -246,6 +246,29 @@ slicer, the most a trim takes), with the start edge 12,643 clocks, 12.6 us; one 
 (printed beside it as train_us_lane). Those counts are the known answers of `tests/test_logic_run.py`
 (test_byte_training_cycles).
 
+**The read training** (`rtl/seq.sv` phases 6 and 7, after the trims, when CTRL rd_train is 1 at the
+start): every DQ lane's DQS delay code, then its Vref code, scanned 0..63 at once against the lane's own
+PRBS checker (a checker restart, RD_SETTLE = 32 clocks, a take of each lane's lock and count through the
+RX status crossing, RD_WORDS = 32 words, a second take: a pass is locked at both and no error between);
+each lane keeps its widest pass run (within RD_TIE = 2 codes the earlier), centres on it, and at the end
+the trained pair of every lane goes into the selected bank in one clock; no code is written on a lane
+without a window (errors 12, 13) or a time-out (14). The sequencer's text argues each number. It adds
+11,507 clocks to the byte's training: 24,150 clocks from the start edge, 24.15 us at 1 GHz, under the
+stretch row's 25 us. That row's figure, the model bench's train_us, is still the training without it
+(`logic/run.py` ties rd_en to 0: the lane benches take the model's DQS and Vref codes, `model/choose.py`);
+the logic bench prints the training with it as train_rd_us. The logic bench's `seq_rd` cases run the
+whole training on `tb/rdtrain.py`'s plant (each bit of a lane in error at the BER of the model's eye,
+`tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus the lane's skew and at its
+Vref code, the Vref DAC's node a first-order lag; the checkers and the crossing modelled), at each corner
+with the lanes at zero skew and at skews over +-0.25 UI; `byte_read_training` runs it through byte_top's
+registers and real checkers. Each search is checked exactly against the scan's rule on the outcomes its
+takes saw, and within one code of a window centre the plant's pass chances allow (a code at a window's
+edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one draw). The pass threshold
+(a BER near 1e-3) puts the window's edges where the eye's bathtub falls by decades a ps, so the centre
+lies within a few ps of the eye's: the figures rd_dly_err_ps and rd_vref_err_mv (against the plant's
+widest-eye instant and level) and rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own
+choice) are the logic bench's.
+
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
 cancelled; on a patched copy the logic bench must fail with the case seq_tt_cmp_offset's pull-up code
