@@ -61,6 +61,8 @@ HARNESS = ROOT / "logic" / "train_harness.cpp"
 SEQ_SV = ROOT / "rtl" / "seq.sv"
 #: The ALU's source (a test that builds another ALU patches a copy of rtl/, as the faults do).
 ALU_SV = ROOT / "rtl" / "alu.sv"
+#: rtl/keep_reg.sv: the seq's copies of rd_on (its read training's lane selects)
+KEEP_SV = ROOT / "rtl" / "keep_reg.sv"
 
 #: The seq's clock: the 1 GHz word clock (rtl/seq.sv, SETTLE_CYCLES).
 CLK_HZ = 1.0e9
@@ -93,7 +95,7 @@ RESULT_KEYS = ("finished", "pu_code", "pd_code", "trim_r", "trim_f", "done", "er
 
 def _sources():
     """The files the model is built from; each must exist."""
-    srcs = [SEQ_SV, ALU_SV, HARNESS]
+    srcs = [SEQ_SV, ALU_SV, KEEP_SV, HARNESS]
     for p in srcs:
         if not p.is_file():
             raise RuntimeError(f"trainer: {p} is missing")
@@ -135,7 +137,7 @@ def build(lanes=1):
         shutil.rmtree(bdir / "obj", ignore_errors=True)
         cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "-Wno-fatal", "--top-module", "seq",
                "-Mdir", str(bdir / "obj"), "-o", "train_sim", "-CFLAGS", "-O1"] + flags + \
-              [str(SEQ_SV), str(ALU_SV), str(HARNESS)]
+              [str(SEQ_SV), str(ALU_SV), str(KEEP_SV), str(HARNESS)]
         r = subprocess.run(cmd, cwd=bdir, capture_output=True, text=True)
         (bdir / "build.log").write_text(r.stdout + r.stderr)
         if r.returncode != 0 or not exe.is_file():

@@ -71,7 +71,7 @@
 // (rd_restart toggles load_t as a prbs_load does; the generator is not reloaded), reads each lane's
 // lock and error count from u_rx_stat's clk1 side (lock, errors), and while rd_on the DQ lanes' dly_code
 // and vref_code outputs are the seq's codes under test (rd_dly, rd_vref) in place of the registers'
-// (one select, rd_on, for the 96 bits: they change only at the read training's start and end); DQS's
+// (each lane's twelve bits steered by its own copy of rd_on, as rtl/regs.sv steers the banks); DQS's
 // channel 8 always shows its registers. At its end the seq writes the trained codes into the bank that
 // MODE selects (rtl/regs.sv's write port) on the clock before rd_on falls, so the outputs go from the
 // codes under test to the registers' new values with no clock of the old ones. The checkers' lock
@@ -189,7 +189,8 @@ module byte_top (
   logic [7:0]   align_tmo, lock_tmo;
   // the read training (rtl/seq.sv): the registers' codes, the codes under test, the write port, status
   logic [53:0]  reg_vref, reg_dly;
-  logic         rd_train, rd_on, rd_restart, rd_we;
+  logic         rd_train, rd_restart, rd_we;
+  logic [7:0]   rd_on;
   logic [47:0]  rd_dly, rd_vref, rd_wid, rv_wid;
   logic [7:0]   rd_open, rv_open, rd_fail;
 
@@ -219,10 +220,14 @@ module byte_top (
       .rd_open(rd_open), .rv_open(rv_open), .rd_fail(rd_fail), .rd_wid(rd_wid), .rv_wid(rv_wid)
   );
 
-  // the DQ lanes' codes: the read training's codes under test while rd_on, the registers' otherwise;
-  // DQS (channel 8) always the registers'
-  assign vref_code = {reg_vref[53:48], rd_on ? rd_vref : reg_vref[47:0]};
-  assign dly_code  = {reg_dly[53:48], rd_on ? rd_dly : reg_dly[47:0]};
+  // the DQ lanes' codes: the read training's codes under test while the lane's rd_on, the registers'
+  // otherwise; DQS (channel 8) always the registers'
+  for (genvar l = 0; l < 8; l++) begin : g_rd_code
+    assign vref_code[6*l+:6] = rd_on[l] ? rd_vref[6*l+:6] : reg_vref[6*l+:6];
+    assign dly_code[6*l+:6]  = rd_on[l] ? rd_dly[6*l+:6] : reg_dly[6*l+:6];
+  end
+  assign vref_code[53:48] = reg_vref[53:48];
+  assign dly_code[53:48]  = reg_dly[53:48];
 
   // ---- control into the RX word domain (ck1_rx): align and prbs_mode through two flip-flops each, and
   // prbs_load as a toggle (load_t, clk1) through two flip-flops and an edge detector (one ck1_rx pulse)

@@ -194,7 +194,7 @@
 // NCH = 9), which drive the driver's and the ODT's legs from reset on and are first loaded about 135
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
 // known from reset (the reset test, benches/reset_test.py). The read training's outputs take the reset
-// too: rd_on, rd_restart and rd_we (which steer byte_top's codes, restart the checkers and write the
+// too: rd_on (a copy a lane, rtl/keep_reg.sv), rd_restart and rd_we (which steer byte_top's codes, restart the checkers and write the
 // registers from reset on), rd_dly and rd_vref, and the status the registers read from reset (rd_open,
 // rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start. Its
 // data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded at the
@@ -276,8 +276,8 @@
 // and abc with -liberty each of the ASAP7 RVT SS NLDM libraries SEQ, SIMPLE, AO, OA and INVBUF of the
 // flow's platforms/asap7/lib/NLDM; stat with the same; a clean clone of commit 0a23d2c): byte_top 19454
 // cells (2821 of them flip-flops, 2358 um2); seq alone (NCH = 9, LANES = 8) 8818 (1221); alu alone
-// 4802 (309). Those counts are from before the read training, which adds 525 flip-flops to seq (220
-// with a reset: rd_on, rd_restart, rd_we, rd_dly, rd_vref, the status and a fourth bit of the state
+// 4802 (309). Those counts are from before the read training, which adds 532 flip-flops to seq (227
+// with a reset: rd_on (8), rd_restart, rd_we, rd_dly, rd_vref, the status and a fourth bit of the state
 // register; the 305 without, listed under "Reset" above) and its logic; synthesis was not run again.
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
@@ -333,7 +333,7 @@ module seq #(
     input  logic [LANES-1:0]     rd_lock,
     input  logic [16*LANES-1:0]  rd_errs,
     input  logic [6*LANES-1:0]   vref_in,
-    output logic                 rd_on,
+    output logic [LANES-1:0]     rd_on,
     output logic                 rd_restart,
     output logic                 rd_we,
     output logic [6*LANES-1:0]   rd_dly,
@@ -963,7 +963,9 @@ module seq #(
 
   // the read training's outputs (module text): the codes under test (P_RD: the delay k on every lane,
   // the register's Vref; P_RV: each lane's centred delay and the Vref k; the write's clock: the trained
-  // pair), 0 outside; rd_on while P_RD or P_RV (through the write's clock); the restart and write
+  // pair), 0 outside; rd_on while P_RD or P_RV (through the write's clock), a copy a lane (keep_reg:
+  // each steers its own lane's twelve code bits in byte_top, as rtl/regs.sv's copies of MODE do, so
+  // that no one flip-flop drives the 96 selects through a chain of buffers); the restart and write
   // pulses
   logic [6*LANES-1:0] rd_dly_n, rd_vref_n;
   logic               rd_phase_n;
@@ -975,9 +977,11 @@ module seq #(
                           ((phase_n == P_RV) ? ((state_n == S_RWE) ? centre[6*l+:6] : probe_n[5:0]) : 6'd0);
     end
   end
+  for (genvar l = 0; l < int'(LANES); l++) begin : g_rd_on
+    keep_reg #(.W(1)) u_on (.clk(clk), .rst_n(rst_n), .d(rd_phase_n), .q(rd_on[l]));
+  end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rd_on      <= 1'b0;
       rd_restart <= 1'b0;
       rd_we      <= 1'b0;
       rd_dly     <= '0;
@@ -988,7 +992,6 @@ module seq #(
       rd_wid     <= '0;
       rv_wid     <= '0;
     end else begin
-      rd_on      <= rd_phase_n;
       rd_restart <= restart_n;
       rd_we      <= (state_n == S_RWE);
       rd_dly     <= rd_dly_n;

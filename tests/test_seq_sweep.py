@@ -62,7 +62,8 @@ def test_sweep_loads_channel_by_channel(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH")
     exe = verilated.build_once("seq_sweep", tmp_path / "build", "seq", ROOT / "rtl" / "seq.sv", HARNESS,
-                               __file__, extra_args=("-GNCH=9", "-GLANES=8", str(ROOT / "rtl" / "alu.sv")))
+                               __file__, extra_args=("-GNCH=9", "-GLANES=8", str(ROOT / "rtl" / "alu.sv"),
+                                           str(ROOT / "rtl" / "keep_reg.sv")))
     lines = verilated.run_lines("seq_sweep", exe, "", 1188)
     firsts, lasts = [], []
     for line in lines:
