@@ -267,7 +267,14 @@ edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one dr
 (a BER near 1e-3) puts the window's edges where the eye's bathtub falls by decades a ps, so the centre
 lies within a few ps of the eye's: the figures rd_dly_err_ps and rd_vref_err_mv (against the plant's
 widest-eye instant and level) and rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own
-choice) are the logic bench's.
+choice) are the logic bench's. On a clean clone of ab61777 (`signoff sim signoff/bytepodslice.toml logic
+--corner tt`): failures 0 in 51 cases, 14 of them the read training's; rd_dly_err_ps 5.8 (rd_deskew_ss;
+1.1, 5.3 and 1.8 ps at zero skew at tt, ss and ff: at ss the window at Vref 32 is 8 codes of 3 ps and
+the two slicers' instants lie 4.2 ps apart, so the plant's own best code is 2.2 ps off and the trained
+one a code further), rd_vref_err_mv 8.75 (two lanes at tt two codes low: docs/failures.md, "The read
+training"), rd_dly_vs_model_ps 5.6, rd_vref_vs_model_mv 7.75, train_rd_us 24.15, rd_train_clocks 11,507,
+deskew_budget_ui 0.25 (the lanes at -0.25 to +0.25 UI in seven steps, each centred on its own at every
+corner), rd_centre_miss 4; the reset bench on the same clone: unknown_outputs 0 of 1258 output bits.
 
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer

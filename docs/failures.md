@@ -778,3 +778,21 @@ on the RTL of the commit named (its files as committed).
   the word clock; the seq's registered outputs trim_r and trim_f -377 and -330 ps (their ports met;
   at a3258c3 the ports read -297 and -285 ps as decodes after the state), the path from the phase
   register's fanout of 16 through the next state's decode; the checkers' hunt run -55 ps.
+
+## The read training (rtl/seq.sv P_RD and P_RV, tb/test_seq_rd.py)
+
+- Symptom: on the tt table two lanes' Vref codes came out two codes below the centre of the window at
+  the pass threshold (35 against 37; rd_tt and rd_two_dq, which share the plant's seed), where the
+  check asked for one. Cause: not the rule (the trained codes equal the scan's rule on the outcomes the
+  takes saw, exactly): a code near the window's upper edge (BER 4e-5 a bit, a 2.8 % chance of an
+  error in a step's 512 bits) drew an error, which split the run, and the widest run kept its lower
+  part; code 24 below (a 23 % chance) passed. The pass at a code is one draw of 512 bits, so a code
+  whose chance lies between a few % and 97 % can go either way. Fix: the bench checks each search
+  against the scan's rule on the takes' outcomes (exact) and within one code of a window centre the
+  plant's pass chances allow, each code between 2.5 and 97.5 % taken either way (tb/rdtrain.py
+  centre_span); the codes more than one code from the threshold's centre are counted as
+  rd_centre_miss (4 at ab61777). The RTL is as decided (no error in a step); a rule that allowed one
+  error a step would make such splits a hundred times rarer.
+- Symptom: the first open-window case (a lane with no eye below code 50) found no open run. Cause: the
+  case, not the logic: the eye at code 63 of that table was closed, so the run above 50 ended before
+  63. Fix: the case sets the lane's skew so that its code 63 lies on the plant's widest-eye instant.
