@@ -267,8 +267,8 @@ edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one dr
 (a BER near 1e-3) puts the window's edges where the eye's bathtub falls by decades a ps, so the centre
 lies within a few ps of the eye's: the figures rd_dly_err_ps and rd_vref_err_mv (against the plant's
 widest-eye instant and level) and rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own
-choice) are the logic bench's. On a clean clone of ab61777 (`signoff sim signoff/bytepodslice.toml logic
---corner tt`): failures 0 in 51 cases, 14 of them the read training's; rd_dly_err_ps 5.8 (rd_deskew_ss;
+choice) are the logic bench's. On clean clones of ab61777 and of a05aa44 (rd_on a copy a lane; the same
+figures), `signoff sim signoff/bytepodslice.toml logic --corner tt`: failures 0 in 51 cases, 14 of them the read training's; rd_dly_err_ps 5.8 (rd_deskew_ss;
 1.1, 5.3 and 1.8 ps at zero skew at tt, ss and ff: at ss the window at Vref 32 is 8 codes of 3 ps and
 the two slicers' instants lie 4.2 ps apart, so the plant's own best code is 2.2 ps off and the trained
 one a code further), rd_vref_err_mv 8.75 (two lanes at tt two codes low: docs/failures.md, "The read

@@ -791,7 +791,7 @@ on the RTL of the commit named (its files as committed).
   against the scan's rule on the takes' outcomes (exact) and within one code of a window centre the
   plant's pass chances allow, each code between 2.5 and 97.5 % taken either way (tb/rdtrain.py
   centre_span); the codes more than one code from the threshold's centre are counted as
-  rd_centre_miss (4 at ab61777). The RTL is as decided (no error in a step); a rule that allowed one
+  rd_centre_miss (4 at ab61777 and a05aa44). The RTL is as decided (no error in a step); a rule that allowed one
   error a step would make such splits a hundred times rarer.
 - Symptom: the first open-window case (a lane with no eye below code 50) found no open run. Cause: the
   case, not the logic: the eye at code 63 of that table was closed, so the run above 50 ended before
