@@ -691,9 +691,13 @@ def render(data, label, root=ROOT, readme=None):
              f"{cell(field('prbs_mode'))}; {cell(field('tx_prbs'))}; {cell(field('prbs_seed'))} |")
     o.append(f"| training | from reset: ZQ pull-up then pull-down search against the 240 ohm reference "
              f"(each twice, the comparator's inputs swapped), the ALU step to slice enables, then each "
-             f"slicer's offset trim (rtl/seq.sv); the word alignment on the training word | "
-             f"{cell(field('start'))}; {cell(field('busy'))}; {cell(field('done'))}; "
-             f"{cell(field('error'))}; {cell(field('tx_train'))}; {cell(field('align'))} |")
+             f"slicer's offset trim, then the read training: each DQ's DQS delay code and then its Vref "
+             f"code scanned against its own PRBS checker and centred in its pass window, every DQ on its "
+             f"own code (per-bit deskew), written into the selected bank (rtl/seq.sv); the word alignment "
+             f"on the training word | "
+             f"{cell(field('start'))}; {cell(field('rd_train'))}; {cell(field('busy'))}; {cell(field('done'))}; "
+             f"{cell(field('error'))}; {cell(field('rd_open'))}; {cell(field('rd_wid'))}; "
+             f"{cell(field('tx_train'))}; {cell(field('align'))} |")
     o.append("")
 
     # register map
