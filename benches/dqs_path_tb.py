@@ -14,15 +14,22 @@ the deck in front of it and runs it:
 - spice/rx_demux.sp, the strobes' load.
 
 It prints every `name = value` line of the run (FIGURES for each code of CODES, then SUMMARY) and the
-seed and the count of draws. The run is void (exit non-zero, saying why) when ngspice fails or does
+seed and the count of draws. `--codes LIST` (commas) runs other codes in place of CODES, in rising
+order, each with the same FIGURES; the word `trained` in LIST stands for the codes that the CI lanes
+trained at this corner and wire load (benches/dqs_trained_codes.toml, `trained_codes`). SUMMARY is
+printed when the codes include 0 and 63, and left out of the deck otherwise. Without `--codes` the
+deck and its figures are the ones of CODES. The run is void (exit non-zero, saying why) when ngspice fails or does
 not reach the end of its control block, when the log holds an ngspice error (a measure that did not
 trigger leaves its vector undefined, and every figure made from it is an error), or when any figure is
 missing or not a finite number.
 """
+import argparse
 import math
+import os
 import pathlib
 import re
 import sys
+import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -36,6 +43,9 @@ FIGURES = ("delay_r_ps", "delay_f_ps", "first_r_ps", "first_high_r_ps", "high_r_
            "period_r_even_ps", "period_r_odd_ps", "period_f_even_ps", "period_f_odd_ps",
            "setup_a_ps", "hold_a_ps", "setup_b_ps", "hold_b_ps", "cq_a_ps", "cq_b_ps")
 SUMMARY = ("range_ps", "input_pp_mv")
+TRAINED = HERE / "dqs_trained_codes.toml"
+CODES_LINE = re.compile(r"(?m)^set codes = \( 0 32 63 \)$")
+SUMMARY_LINES = (r"let range_ps = .*", r"let input_pp_mv = .*", r'echo "range_ps = .*', r'echo "input_pp_mv = .*')
 END_MARK = "dqs_path_tb_complete"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|.*\berror\b:)", re.I)
@@ -49,11 +59,57 @@ def fail(msg):
     sys.exit(f"dqs_path_tb: {msg}")
 
 
-def expected():
-    return [f"{f}_c{c}" for c in CODES for f in FIGURES] + list(SUMMARY)
+def has_summary(codes):
+    return 0 in codes and 63 in codes
 
 
-def parse_log(text):
+def expected(codes=CODES):
+    return [f"{f}_c{c}" for c in codes for f in FIGURES] + (list(SUMMARY) if has_summary(codes) else [])
+
+
+def trained_codes(corner, wire_ff, path=TRAINED):
+    """The DQS delay codes the CI lanes trained at `corner` with every wire load at `wire_ff` fF, one
+    for each lane of the table in `path` at that load ([[lane]] entries with channel, wire_ff and a
+    code for each corner), in rising order without repeats. Raises ValueError when the table has no
+    lane at that load, a lane lacks the corner, or a code is not an integer from 0 to 63."""
+    table = tomllib.loads(pathlib.Path(path).read_text())
+    lanes = [ln for ln in table.get("lane", []) if abs(float(ln["wire_ff"]) - float(wire_ff)) < 1e-9]
+    if not lanes:
+        raise ValueError(f"{path}: no lane trained at wire_ff {wire_ff}")
+    out = []
+    for ln in lanes:
+        if corner not in ln:
+            raise ValueError(f"{path}: lane {ln.get('channel')} at wire_ff {wire_ff} has no code for {corner}")
+        c = ln[corner]
+        if not isinstance(c, int) or isinstance(c, bool) or not 0 <= c <= 63:
+            raise ValueError(f"{path}: lane {ln.get('channel')} code {c!r} at {corner} is not 0 to 63")
+        out.append(c)
+    return sorted(set(out))
+
+
+def parse_codes(spec, corner=None, wire_ff=None, path=TRAINED):
+    """The codes of a `--codes` list ("0,8,trained"): integers 0 to 63 and the word `trained`
+    (`trained_codes` at corner and wire_ff), in rising order without repeats. Raises ValueError on
+    an empty list, a word that is neither, or a code outside 0 to 63."""
+    out = set()
+    for tok in (t.strip() for t in spec.split(",")):
+        if tok == "trained":
+            if corner is None or wire_ff is None:
+                raise ValueError("`trained` needs the corner and its wire load")
+            out.update(trained_codes(corner, wire_ff, path))
+            continue
+        if not re.fullmatch(r"[0-9]+", tok):
+            raise ValueError(f"code {tok!r} is not an integer or `trained`")
+        c = int(tok)
+        if c > 63:
+            raise ValueError(f"code {c} is outside 0 to 63")
+        out.add(c)
+    if not out:
+        raise ValueError("no code given")
+    return tuple(sorted(out))
+
+
+def parse_log(text, codes=CODES):
     """The figures of a run's log: {name: float} for every expected name. Raises ValueError when the
     run did not end (no END_MARK), when a line reads as an ngspice error, or when an expected figure
     is missing, given twice or not a finite number."""
@@ -62,7 +118,7 @@ def parse_log(text):
     errs = [ln for ln in text.splitlines() if ERROR_LINE.match(ln)]
     if errs:
         raise ValueError(f"ngspice error in the run: {errs[0].strip()}")
-    want = set(expected())
+    want = set(expected(codes))
     got = {}
     for ln in text.splitlines():
         m = FIGURE_LINE.match(ln)
@@ -78,15 +134,32 @@ def parse_log(text):
         if not math.isfinite(v):
             raise ValueError(f"figure {name} is not finite: {raw!r}")
         got[name] = v
-    missing = [n for n in expected() if n not in got]
+    missing = [n for n in expected(codes) if n not in got]
     if missing:
         raise ValueError(f"figures missing: {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''}")
     return got
 
 
-def deck_text(header, netlist, run_dir):
-    """Writes the mismatched copies and the level's copy into run_dir and returns the deck's text and
-    the draws ({tag: [(device, volts)]})."""
+def body_for(body, codes=CODES):
+    """benches/dqs_path_tb.sp's text for `codes`: its code list replaced when they are not CODES, and
+    its summary lines left out when they lack code 0 or 63. Raises ValueError when a line to change
+    is not found exactly once."""
+    if tuple(codes) == CODES:
+        return body
+    body, n = CODES_LINE.subn(f"set codes = ( {' '.join(str(c) for c in codes)} )", body)
+    if n != 1:
+        raise ValueError("benches/dqs_path_tb.sp: its code list `set codes = ( 0 32 63 )` is not there once")
+    if not has_summary(codes):
+        for pat in SUMMARY_LINES:
+            body, n = re.subn(rf"(?m)^{pat}\n", "", body)
+            if n != 1:
+                raise ValueError(f"benches/dqs_path_tb.sp: summary line /{pat}/ is not there once")
+    return body
+
+
+def deck_text(header, netlist, run_dir, codes=CODES):
+    """Writes the mismatched copies and the level's copy into run_dir and returns the deck's text (for
+    `codes`) and the draws ({tag: [(device, volts)]})."""
     level = ROOT / "spice" / mismatch.DQS_PATH_LEVEL
     entries = mismatch.dqs_path_entries(level.read_text())
     mism, draws = mismatch.copies(pathlib.Path(netlist).read_text(), entries, mismatch.BYTE_SEED)
@@ -95,7 +168,7 @@ def deck_text(header, netlist, run_dir):
     (run_dir / "dqs_path.sp").write_text(
         "* spice/dqs_path.sp with its calls on the mismatched copies (written by benches/dqs_path_tb.py)\n"
         + mismatch.level_with_copies(mismatch.DQS_PATH_LEVEL, level.read_text(), entries))
-    body = (HERE / "dqs_path_tb.sp").read_text()
+    body = body_for((HERE / "dqs_path_tb.sp").read_text(), codes)
     if not re.search(r"(?m)^\.endc\s*$", body):
         raise ValueError("benches/dqs_path_tb.sp has no .endc")
     body = re.sub(r"(?m)^\.endc\s*$", f"echo {END_MARK}\n.endc", body, count=1)
@@ -105,12 +178,23 @@ def deck_text(header, netlist, run_dir):
     return text, draws
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the dqs_path bench (run by signoff)")
+    ap.add_argument("--codes", help="codes to run, with commas, in place of 0,32,63; `trained` for the "
+                    "CI lanes' codes at this corner and wire load")
+    args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
+    codes = CODES
+    if args.codes is not None:
+        try:
+            codes = parse_codes(args.codes, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_WIRE_FF"))
+        except (ValueError, KeyError, tomllib.TOMLDecodeError) as e:
+            fail(f"--codes {args.codes}: {e}")
+    print(f"codes: {' '.join(str(c) for c in codes)}")
     try:
-        text, draws = deck_text(header, netlist, run_dir)
+        text, draws = deck_text(header, netlist, run_dir, codes)
     except ValueError as e:
         fail(str(e))
     (run_dir / "dqs_path.deck.sp").write_text(text)
@@ -118,12 +202,12 @@ def main():
     if rc != 0:
         fail(f"ngspice exited {rc} (dqs_path.log)")
     try:
-        figs = parse_log(log_text)
+        figs = parse_log(log_text, codes)
     except ValueError as e:
         fail(f"{e} (dqs_path.log)")
     ndev = sum(len(d) for d in draws.values())
     print(f"mismatch: seed {mismatch.BYTE_SEED}, {len(draws)} instances, {ndev} devices at 12 mV sigma")
-    for name in expected():
+    for name in expected(codes):
         print(f"{name} = {figs[name]:.6g}")
     print(f"cpu_s = {cpu:.1f}")
 
