@@ -6,6 +6,8 @@
 #   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; not in CI: signoff/pending)
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
+#   make dqs_drift   the DQS path's deskew range and step, and its drift at the trained codes for 1 % of
+#                 supply and 10 C, at tt, ss and ff (not in CI): build/dqs_drift, docs/retraining.md
 # Every ngspice run uses one thread; benches run through `signoff sim`.
 
 SHELL      := /bin/bash
@@ -19,7 +21,7 @@ SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
 
-.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow
+.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow dqs_drift
 
 all: cells channels
 
@@ -68,6 +70,44 @@ fext_sweep: venv all
 	$(PY) benches/fext_sweep.py --plot docs/img/fext_margin.png \
 	  "$(FEXTCMD), corners tt and ss, commit $(shell git describe --always --dirty --abbrev=7)" \
 	  $(FEXTRUN)/tt $(FEXTRUN)/ss
+
+# The DQS path's deskew and drift (not in CI; docs/retraining.md): nine runs of the dqs_path bench
+# (benches/dqs_path_tb.py) through `signoff sim`, DRIFT_CORES at once, each with one ngspice thread:
+# dqs_deskew at each corner (codes 0, 8, ..., 56, 31, 63 and the CI lanes' trained codes), dqs_drift (the
+# trained codes) at each corner with the supply 1 % below and above, and with the temperature 10 C
+# below and above within -40 to 125 C (benches/dqs_drift.py --at-values gives the settings). Each run
+# has its own out folder; a file NAME.cmd beside it, written once the run succeeded, says its command
+# and commit, and a run whose .cmd exists is not made again. The slicer's aperture delay (bench
+# slicer_aperture, benches/aperture.py) at ss, at the corner's supply and temperature and shifted as the
+# drift runs are: the data side's share of the drift, at the worst corner only (about 2 CPU-minutes a run). Then benches/dqs_drift.py prints the table
+# and writes build/dqs_drift/dqs_drift.csv (docs/recorded/dqs_drift.csv is a copy of one from a clean clone).
+DRIFTDIR   := build/dqs_drift
+DRIFT_CORES ?= 2
+DRIFT_RUNS := deskew_tt deskew_ss deskew_ff drift_tt_vdd drift_tt_temp drift_ss_vdd drift_ss_temp \
+              drift_ff_vdd drift_ff_temp aperture_ss aperture_ss_vdd aperture_ss_temp
+DRIFT_COMMIT = $$(git describe --always --dirty --abbrev=7)
+dqs_drift: venv all
+	@$(MAKE) --no-print-directory -j $(DRIFT_CORES) $(addprefix $(DRIFTDIR)/,$(addsuffix .cmd,$(DRIFT_RUNS)))
+	$(PY) benches/dqs_drift.py $(DRIFTDIR) --aperture ss --csv $(DRIFTDIR)/dqs_drift.csv \
+	  --how "made by make dqs_drift (benches/dqs_drift.py on the runs in $(DRIFTDIR)) at commit $(DRIFT_COMMIT); each row's run column names its runs and their commits"
+$(DRIFTDIR)/deskew_%.cmd:
+	@mkdir -p $(DRIFTDIR)
+	cmd="signoff sim $(CONFIG) dqs_deskew --corner $* -j 1 --out $(DRIFTDIR)/deskew_$*"; echo "$$cmd"; \
+	$$cmd > $(DRIFTDIR)/deskew_$*.log 2>&1 || { tail -n 20 $(DRIFTDIR)/deskew_$*.log; exit 1; }; \
+	printf 'command: %s\ncommit: %s\n' "$$cmd" "$(DRIFT_COMMIT)" > $@
+$(DRIFTDIR)/drift_%.cmd:
+	@mkdir -p $(DRIFTDIR)
+	at=$$($(PY) benches/dqs_drift.py --at-values $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*))) || exit 1; \
+	cmd="signoff sim $(CONFIG) dqs_drift --corner $(word 1,$(subst _, ,$*)) --at $$at -j 1 --out $(DRIFTDIR)/drift_$*"; \
+	echo "$$cmd"; $$cmd > $(DRIFTDIR)/drift_$*.log 2>&1 || { tail -n 20 $(DRIFTDIR)/drift_$*.log; exit 1; }; \
+	printf 'command: %s\ncommit: %s\n' "$$cmd" "$(DRIFT_COMMIT)" > $@
+$(DRIFTDIR)/aperture_%.cmd:
+	@mkdir -p $(DRIFTDIR)
+	set -- $(subst _, ,$*); at=""; \
+	if [ -n "$$2" ]; then at="--at $$($(PY) benches/dqs_drift.py --at-values $$1 $$2)" || exit 1; fi; \
+	cmd="signoff sim $(CONFIG) slicer_aperture --corner $$1$${at:+ $$at} -j 1 --out $(DRIFTDIR)/aperture_$*"; \
+	echo "$$cmd"; $$cmd > $(DRIFTDIR)/aperture_$*.log 2>&1 || { tail -n 20 $(DRIFTDIR)/aperture_$*.log; exit 1; }; \
+	printf 'command: %s\ncommit: %s\n' "$$cmd" "$(DRIFT_COMMIT)" > $@
 
 # ---- The logic (rtl/): Verilator's lint of byte_top (every module under it), yosys read_slang of
 # every file (synthesisable), and the trainer's Verilator build of seq + alu into build/logic/train

@@ -61,3 +61,57 @@ def test_the_deck_calls_the_mismatched_copies(tmp_path):
     assert len(calls) == 68 and all("_" in [t for t in ln.split() if "=" not in t][-1] for ln in calls)
     assert text.index(str(tmp_path / "mismatch.sp")) < text.index(str(tmp_path / "dqs_path.sp"))
     assert f"echo {tb.END_MARK}\n.endc" in text and ".include spice/dqs_path.sp" not in text
+
+
+def test_other_codes_change_only_the_code_list_and_the_summary():
+    body = (ROOT / "benches" / "dqs_path_tb.sp").read_text()
+    assert tb.body_for(body) == body and tb.body_for(body, (0, 32, 63)) == body
+    with_ends = tb.body_for(body, (0, 8, 63))
+    assert "set codes = ( 0 8 63 )" in with_ends and 'echo "range_ps = $&range_ps"' in with_ends
+    assert with_ends.replace("set codes = ( 0 8 63 )", "set codes = ( 0 32 63 )") == body
+    inner = tb.body_for(body, (32, 35))
+    assert "set codes = ( 32 35 )" in inner and "let range_ps" not in inner and "echo \"input_pp_mv" not in inner
+    assert len(body.splitlines()) - len(inner.splitlines()) == 4
+    with pytest.raises(ValueError):
+        tb.body_for(body.replace("set codes = ( 0 32 63 )", "set codes = ( 0 63 )"), (5,))
+
+
+def test_expected_names_for_other_codes():
+    names = tb.expected((32, 35))
+    assert names[0] == "delay_r_ps_c32" and names[-1] == "cq_b_ps_c35"
+    assert len(names) == 2 * len(tb.FIGURES)
+    assert tb.expected((0, 5, 63))[-2:] == list(tb.SUMMARY)
+    # a log of other codes is read against them: a figure of a code not run is missing
+    text = "\n".join(f"{n} = 1.5" for n in names) + f"\n{tb.END_MARK}\n"
+    assert len(tb.parse_log(text, (32, 35))) == len(names)
+    with pytest.raises(ValueError):
+        tb.parse_log(text, (32, 36))
+
+
+def test_the_trained_codes_are_the_ci_lanes():
+    assert tb.trained_codes("tt", 0.15) == [54, 57]
+    assert tb.trained_codes("ss", "0.15") == [32, 35]
+    assert tb.trained_codes("ff", 0.15) == [24, 29]
+    assert tb.trained_codes("ff", 0.3) == [51]
+
+
+def test_code_lists():
+    assert tb.parse_codes("63,0,8,8") == (0, 8, 63)
+    assert tb.parse_codes("0,32,trained", "ss", "0.15") == (0, 32, 35)
+    for bad in ("", "0,,8", "64", "-1", "8.5", "eight"):
+        with pytest.raises(ValueError):
+            tb.parse_codes(bad)
+    with pytest.raises(ValueError):
+        tb.parse_codes("trained")                       # no corner
+    with pytest.raises(ValueError):
+        tb.parse_codes("trained", "ss", "0.2")          # no lane at that load
+
+
+def test_a_bad_trained_table_fails(tmp_path):
+    p = tmp_path / "codes.toml"
+    p.write_text('[[lane]]\nchannel = "long"\nwire_ff = 0.15\ntt = 54\nss = 64\n')
+    assert tb.trained_codes("tt", 0.15, p) == [54]
+    with pytest.raises(ValueError):
+        tb.trained_codes("ss", 0.15, p)                 # outside 0 to 63
+    with pytest.raises(ValueError):
+        tb.trained_codes("ff", 0.15, p)                 # no code for the corner
