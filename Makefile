@@ -79,16 +79,19 @@ fext_sweep: venv all
 # has its own out folder; a file NAME.cmd beside it, written once the run succeeded, says its command
 # and commit, and a run whose .cmd exists is not made again. The slicer's aperture delay (bench
 # slicer_aperture, benches/aperture.py) at ss, at the corner's supply and temperature and shifted as the
-# drift runs are: the data side's share of the drift, at the worst corner only (about 2 CPU-minutes a run). Then benches/dqs_drift.py prints the table
+# drift runs are: the data side's share of the drift, at the worst corner only (about 2 CPU-minutes a
+# run); APERTURE_CORNERS= leaves it out (and the table's data side with it). Then benches/dqs_drift.py prints the table
 # and writes build/dqs_drift/dqs_drift.csv (docs/recorded/dqs_drift.csv is a copy of one from a clean clone).
 DRIFTDIR   := build/dqs_drift
 DRIFT_CORES ?= 2
-DRIFT_RUNS := deskew_tt deskew_ss deskew_ff drift_tt_vdd drift_tt_temp drift_ss_vdd drift_ss_temp \
-              drift_ff_vdd drift_ff_temp aperture_ss aperture_ss_vdd aperture_ss_temp
+APERTURE_CORNERS ?= ss
+DRIFT_RUNS := drift_ss_vdd drift_ss_temp drift_tt_vdd drift_tt_temp drift_ff_vdd drift_ff_temp \
+              deskew_ss deskew_tt deskew_ff \
+              $(foreach c,$(APERTURE_CORNERS),aperture_$(c) aperture_$(c)_vdd aperture_$(c)_temp)
 DRIFT_COMMIT = $$(git describe --always --dirty --abbrev=7)
 dqs_drift: venv all
 	@$(MAKE) --no-print-directory -j $(DRIFT_CORES) $(addprefix $(DRIFTDIR)/,$(addsuffix .cmd,$(DRIFT_RUNS)))
-	$(PY) benches/dqs_drift.py $(DRIFTDIR) --aperture ss --csv $(DRIFTDIR)/dqs_drift.csv \
+	$(PY) benches/dqs_drift.py $(DRIFTDIR) --aperture "$(APERTURE_CORNERS)" --csv $(DRIFTDIR)/dqs_drift.csv \
 	  --how "made by make dqs_drift (benches/dqs_drift.py on the runs in $(DRIFTDIR)) at commit $(DRIFT_COMMIT); each row's run column names its runs and their commits"
 $(DRIFTDIR)/deskew_%.cmd:
 	@mkdir -p $(DRIFTDIR)

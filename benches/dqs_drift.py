@@ -450,7 +450,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("drift_dir", nargs="?", help="the folder of the runs and their .cmd files")
     ap.add_argument("--csv", help="write the figures here too")
-    ap.add_argument("--aperture", default="", help="corners (commas) with the slicer's aperture runs")
+    ap.add_argument("--aperture", default="", help="corners (commas or spaces) with the slicer's aperture runs")
     ap.add_argument("--how", default="written by benches/dqs_drift.py", help="the CSV's first line")
     ap.add_argument("--at-values", nargs=2, metavar=("CORNER", "KIND"),
                     help="print the --at setting of a corner's drift runs (KIND vdd or temp) and stop")
@@ -464,7 +464,7 @@ def main(argv=None):
     if not a.drift_dir:
         ap.error("the folder of the runs is needed")
     try:
-        rows = collect(a.drift_dir, aperture=tuple(c for c in a.aperture.split(",") if c))
+        rows = collect(a.drift_dir, aperture=tuple(c for c in re.split(r"[,\s]+", a.aperture) if c))
     except (DriftError, tomllib.TOMLDecodeError) as e:
         sys.exit(f"dqs_drift: {e}")
     print("\n".join(table(rows)))
