@@ -187,6 +187,45 @@ def deskew(delays):
             "monotonic": 1.0 if all(delays[b] > delays[a] for a, b in zip(codes, codes[1:])) else 0.0}
 
 
+PHASE_FIGS = ("lead_f_ps", "period_r_even_ps", "period_r_odd_ps", "period_f_even_ps", "period_f_odd_ps")
+
+
+def read_phase(text, code):
+    """{name: ps} of the five phase figures (PHASE_FIGS) at `code` in a bench's printed output. Raises
+    DriftError when one is missing, doubled or not a finite number."""
+    want = {f"{n}_c{code}": n for n in PHASE_FIGS}
+    got = {}
+    for ln in text.splitlines():
+        m = FIGURE_LINE.match(ln)
+        if not m or m.group(1) not in want:
+            continue
+        n = want[m.group(1)]
+        if n in got:
+            raise DriftError(f"{m.group(1)} printed twice")
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise DriftError(f"{m.group(1)} is not a number: {m.group(2)!r}") from None
+        if not math.isfinite(v):
+            raise DriftError(f"{m.group(1)} is not finite")
+        got[n] = v
+    missing = [f"{n}_c{code}" for n in PHASE_FIGS if n not in got]
+    if missing:
+        raise DriftError(f"missing {', '.join(missing)}")
+    return got
+
+
+def phase_spread(ph):
+    """An upper bound on the spread (ps) of the four strobe phases that one code sets (ck_r's edges made
+    by a rising and by a falling a_o, ck_f's by b_o): |lead_f| + |even - odd| / 2 of ck_r + the same of
+    ck_f. Each strobe's edges alternate by half its even-odd period difference about their mean, and
+    lead_f (delay_r - delay_f) is read on one edge of each, of a parity the bench does not say, so the
+    means may lie up to those halves further apart. The read training's one code can centre the four
+    phases' middle at best, leaving each up to half this spread off the eye's centre."""
+    return (abs(ph["lead_f_ps"]) + abs(ph["period_r_even_ps"] - ph["period_r_odd_ps"]) / 2
+            + abs(ph["period_f_even_ps"] - ph["period_f_odd_ps"]) / 2)
+
+
 def shift_name(kind, x):
     """vdd_m1pct / vdd_p1pct / temp_m10c / temp_p10c for a shift of x per cent or degrees."""
     sign = "p" if x > 0 else "m"
@@ -312,7 +351,7 @@ def collect(drift_dir, corners=CORNERS, nominals=None, aperture=()):
         runs = read_run(drift_dir / f"deskew_{c}", "dqs_deskew")
         if len(runs) != 1:
             raise DriftError(f"deskew_{c}: {len(runs)} runs, not one")
-        cond, dl, _ = runs[0]
+        cond, dl, nom_dir = runs[0]
         if shift_of(cond, nom)[0] != "nominal":
             raise DriftError(f"deskew_{c}: vdd {cond[0]} / temp {cond[1]}, not the corner's {nom}")
         nom_run = f"{cmd}, commit {commit}"
@@ -333,6 +372,13 @@ def collect(drift_dir, corners=CORNERS, nominals=None, aperture=()):
         for e in EDGES:
             for code in trained:
                 out.append((f"dqs_drift.delay_ps_{e}_c{code}", c, dl[(e, code)], "ps", nom_run))
+        nom_text = (nom_dir / "command.log").read_text()
+        for code in trained:
+            try:
+                ph = read_phase(nom_text, code)
+            except DriftError as e:
+                raise DriftError(f"{nom_dir}: {e}") from None
+            out.append((f"dqs_drift.phase_spread_ps_c{code}", c, phase_spread(ph), "ps", nom_run))
         strobe = []
         for fig, v, unit, used in corner_drift(dl, shifted, trained):
             runs_text = "; ".join([nom_run] + sorted({shifted[i][3] for i in used}))
@@ -434,6 +480,37 @@ def table(rows):
     return [f"{f:<{w}}  {c:<3} {v:>10.4f} {u}" for f, c, v, u, _ in rows]
 
 
+def markdown(rows):
+    """The drift and the deskew as two Markdown tables (lines), from collect's rows."""
+    v = {(f, c): x for f, c, x, _, _ in rows}
+    corners = list(dict.fromkeys(c for _, c, _, _, _ in rows))
+    out = ["| corner | code | insertion r / f (ps) | -1 % VDD | +1 % VDD | -10 C | +10 C | ps per % VDD r / f | ps per 10 C r / f | phase spread (ps) |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        codes = sorted({int(m.group(1)) for f, cc in v if cc == c
+                        for m in [re.match(r"dqs_drift\.delay_ps_r_c([0-9]+)$", f)] if m})
+        for code in codes:
+            def pair(name):
+                r, f = v.get((name.format(e="r"), c)), v.get((name.format(e="f"), c))
+                return "-" if r is None else f"{r:+.2f} / {f:+.2f}"
+            cells = [c, str(code), f"{v[(f'dqs_drift.delay_ps_r_c{code}', c)]:.2f} / {v[(f'dqs_drift.delay_ps_f_c{code}', c)]:.2f}"]
+            for sh in ("vdd_m1pct", "vdd_p1pct", "temp_m10c", "temp_p10c"):
+                cells.append(pair(f"dqs_drift.shift_ps_{{e}}_c{code}_{sh}"))
+            cells.append(pair(f"dqs_drift.ps_per_pct_vdd_{{e}}_c{code}"))
+            cells.append(pair(f"dqs_drift.ps_per_10c_{{e}}_c{code}"))
+            cells.append(f"{v[(f'dqs_drift.phase_spread_ps_c{code}', c)]:.2f}")
+            out.append("| " + " | ".join(cells) + " |")
+    out += ["", "| corner | range 0 to 63 r / f (ps) | mean step r / f (ps) | largest step r / f | smallest step r / f | monotonic r / f |",
+            "|---|---|---|---|---|---|"]
+    for c in corners:
+        def pr(k, fmt="{:.2f}"):
+            return f"{fmt.format(v[(f'dqs_deskew.{k}_r', c)])} / {fmt.format(v[(f'dqs_deskew.{k}_f', c)])}"
+        mono = " / ".join("yes" if v[(f"dqs_deskew.monotonic_{e}", c)] == 1.0 else "no" for e in EDGES)
+        out.append(f"| {c} | {pr('range_ps')} | {pr('step_ps_mean', '{:.3f}')} | {pr('step_ps_max', '{:.3f}')} | "
+                   f"{pr('step_ps_min', '{:.3f}')} | {mono} |")
+    return out
+
+
 def write_csv(rows, path, how):
     """docs/recorded/dqs_drift.csv: a comment line `how`, then figure,corner,value,unit,run."""
     path = pathlib.Path(path)
@@ -468,6 +545,8 @@ def main(argv=None):
     except (DriftError, tomllib.TOMLDecodeError) as e:
         sys.exit(f"dqs_drift: {e}")
     print("\n".join(table(rows)))
+    print()
+    print("\n".join(markdown(rows)))
     if a.csv:
         write_csv(rows, a.csv, a.how)
 

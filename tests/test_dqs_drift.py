@@ -14,6 +14,9 @@ def log(delays):
     lines = ["codes: " + " ".join(str(c) for c in sorted({c for _, c in delays}))]
     for (e, c), v in sorted(delays.items()):
         lines += [f"delay_{e}_ps_c{c} = {v:.6g}", f"high_{e}_ps_c{c} = 66.1"]
+    for c in sorted({c for _, c in delays}):
+        lines += [f"lead_f_ps_c{c} = -2.8", f"period_r_even_ps_c{c} = 120.5", f"period_r_odd_ps_c{c} = 129.5",
+                  f"period_f_even_ps_c{c} = 126", f"period_f_odd_ps_c{c} = 124"]
     return "\n".join(lines + ["range_ps = 127.4", "cpu_s = 12.0"]) + "\n"
 
 
@@ -278,3 +281,35 @@ def test_a_missing_or_garbled_aperture_run_fails(tmp_path, drop):
         shutil.rmtree(p) if p.is_dir() else p.unlink()
     with pytest.raises(dd.DriftError):
         dd.collect(tmp_path, nominals=NOM, aperture=("ss",))
+
+
+def test_the_phase_spread():
+    ph = {"lead_f_ps": -2.8, "period_r_even_ps": 120.5, "period_r_odd_ps": 129.5,
+          "period_f_even_ps": 126.0, "period_f_odd_ps": 124.0}
+    assert dd.phase_spread(ph) == pytest.approx(2.8 + 4.5 + 1.0)
+    # the signs do not matter: the other parity and lead give the same bound
+    ph2 = {"lead_f_ps": 2.8, "period_r_even_ps": 129.5, "period_r_odd_ps": 120.5,
+           "period_f_even_ps": 124.0, "period_f_odd_ps": 126.0}
+    assert dd.phase_spread(ph2) == pytest.approx(8.3)
+    text = log({("r", 32): 1.0, ("f", 32): 1.0})
+    assert dd.read_phase(text, 32) == ph
+    with pytest.raises(dd.DriftError):
+        dd.read_phase(text.replace("period_f_odd_ps_c32 = 124", ""), 32)
+    with pytest.raises(dd.DriftError):
+        dd.read_phase(text.replace("lead_f_ps_c32 = -2.8", "lead_f_ps_c32 = inf"), 32)
+    with pytest.raises(dd.DriftError):
+        dd.read_phase(text, 35)
+
+
+def test_the_tables(tmp_path):
+    fake_tree(tmp_path)
+    rows = dd.collect(tmp_path, nominals=NOM)
+    md = dd.markdown(rows)
+    ss32 = next(ln for ln in md if ln.startswith("| ss | 32 |"))
+    # 192 ps at code 32, 4 ps later at -1 %, 4 earlier at +1 %, 2 ps earlier at -10 C, no +10 C at ss
+    assert "| 192.00 / 192.00 | +4.00 / +4.00 | -4.00 / -4.00 | -2.00 / -2.00 | - |" in ss32
+    assert "| -4.00 / -4.00 | +2.00 / +2.00 | 8.30 |" in ss32
+    desk = next(ln for ln in md if ln.startswith("| tt | 82.00"))
+    assert desk.endswith("| yes / yes |")
+    assert rows and all(len(r) == 5 for r in rows)
+    assert ("dqs_drift.phase_spread_ps_c54", "tt") in {(f, c) for f, c, _, _, _ in rows}
