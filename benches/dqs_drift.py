@@ -511,6 +511,93 @@ def markdown(rows):
     return out
 
 
+UI_PS = 62.5
+
+
+def read_csv_rows(path):
+    """{(figure, corner): value} of a CSV that write_csv wrote (its comment line skipped). Raises
+    DriftError when a row is garbled or a figure is given twice."""
+    out = {}
+    lines = [ln for ln in pathlib.Path(path).read_text().splitlines() if not ln.startswith("#")]
+    for r in csv.DictReader(lines):
+        try:
+            key, v = (r["figure"], r["corner"]), float(r["value"])
+        except (KeyError, TypeError, ValueError):
+            raise DriftError(f"{path}: a garbled row: {r}") from None
+        if key in out or not math.isfinite(v):
+            raise DriftError(f"{path}: {key} twice or not finite")
+        out[key] = v
+    return out
+
+
+def read_eyes(path):
+    """{(channel, corner): UI} of the eye_width_long and eye_width_short rows of a signoff values.csv
+    (spec/values.csv: row,corner,value,unit,...). Raises DriftError when a row is garbled or none is found."""
+    out = {}
+    for ln in pathlib.Path(path).read_text().splitlines():
+        f = ln.split(",")
+        if len(f) >= 3 and f[0] in ("eye_width_long", "eye_width_short"):
+            try:
+                v = float(f[2])
+            except ValueError:
+                raise DriftError(f"{path}: {ln!r} is garbled") from None
+            if not (math.isfinite(v) and 0 < v <= 1):
+                raise DriftError(f"{path}: eye width {v} is not 0 to 1 UI")
+            key = (f[0].removeprefix("eye_width_"), f[1])
+            if key in out:
+                raise DriftError(f"{path}: {key} twice")
+            out[key] = v
+    if not out:
+        raise DriftError(f"{path}: no eye_width row")
+    return out
+
+
+def rule_rows(fig, eyes, lanes, aperture_ps_per_pct, x_pct=1.0, y_c=20.0):
+    """The drift budget and what a retraining rule of x_pct of supply and y_c of temperature keeps, a
+    dict a lane: fig, collect's figures {(figure, corner): value}; eyes, {(channel, corner): UI};
+    lanes, [(channel, corner, code)]; aperture_ps_per_pct, the slicer's shift a % of supply (ps).
+      half_eye = eye width * UI / 2 (the training centres the sampling instant in the eye at 1e-12)
+      step = half the largest step a code at the corner (either strobe): the training's rounding
+      phase = half the phase spread at the code (phase_spread: one code for four strobe phases)
+      budget = half_eye - step - phase
+      vdd = the larger |shift| of the two strobes at -1 % and +1 % of supply, times x_pct, plus
+            |aperture_ps_per_pct| * x_pct (the shifts add: both are later at a lower supply)
+      temp = the larger |shift| at the corner's 10 C shifts, times y_c / 10 (linear beyond 10 C)
+      kept = budget - vdd - temp
+    Raises DriftError on a missing figure or eye width."""
+    out = []
+    for ch, c, k in lanes:
+        try:
+            half = eyes[(ch, c)] * UI_PS / 2
+            step = max(fig[(f"dqs_deskew.step_ps_max_{e}", c)] for e in EDGES) / 2
+            phase = fig[(f"dqs_drift.phase_spread_ps_c{k}", c)] / 2
+            v1 = max(abs(fig[(f"dqs_drift.shift_ps_{e}_c{k}_vdd_{d}", c)]) for e in EDGES for d in ("m1pct", "p1pct"))
+        except KeyError as e:
+            raise DriftError(f"{ch} {c} code {k}: no {e}") from None
+        t10 = [abs(v) for (n, cc), v in fig.items() if cc == c
+               and re.fullmatch(rf"dqs_drift\.shift_ps_[rf]_c{k}_temp_[mp]10c", n)]
+        if not t10:
+            raise DriftError(f"{ch} {c} code {k}: no temperature shift")
+        budget = half - step - phase
+        vdd = (v1 + abs(aperture_ps_per_pct)) * x_pct
+        temp = max(t10) * y_c / TEMP_STEP_C
+        out.append({"channel": ch, "corner": c, "code": k, "eye_ui": eyes[(ch, c)], "half_eye": half,
+                    "step": step, "phase": phase, "budget": budget, "vdd": vdd, "temp": temp,
+                    "kept": budget - vdd - temp})
+    return out
+
+
+def rule_markdown(rr, x_pct, y_c):
+    out = [f"| channel | corner | code | eye width (UI) | half the eye | half the largest step | half the phase spread "
+           f"| drift budget | {x_pct:g} % of VDD, with the slicer | {y_c:g} C | kept (ps) | kept (UI) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rr:
+        out.append(f"| {r['channel']} | {r['corner']} | {r['code']} | {r['eye_ui']:.6g} | {r['half_eye']:.2f} | "
+                   f"{r['step']:.2f} | {r['phase']:.2f} | {r['budget']:.2f} | {r['vdd']:.2f} | {r['temp']:.2f} | "
+                   f"{r['kept']:.2f} | {r['kept'] / UI_PS:.3f} |")
+    return out
+
+
 def write_csv(rows, path, how):
     """docs/recorded/dqs_drift.csv: a comment line `how`, then figure,corner,value,unit,run."""
     path = pathlib.Path(path)
@@ -531,7 +618,23 @@ def main(argv=None):
     ap.add_argument("--how", default="written by benches/dqs_drift.py", help="the CSV's first line")
     ap.add_argument("--at-values", nargs=2, metavar=("CORNER", "KIND"),
                     help="print the --at setting of a corner's drift runs (KIND vdd or temp) and stop")
+    ap.add_argument("--rule", nargs=3, metavar=("CSV", "VALUES", "APERTURE_PS_PER_PCT"),
+                    help="from this script's CSV, a signoff values.csv with the eye widths and the slicer's "
+                    "shift a %% of supply: the retraining rule's table (--x-pct, --y-c), and stop")
+    ap.add_argument("--x-pct", type=float, default=1.0)
+    ap.add_argument("--y-c", type=float, default=20.0)
     a = ap.parse_args(argv)
+    if a.rule:
+        try:
+            fig = read_csv_rows(a.rule[0])
+            eyes = read_eyes(a.rule[1])
+            lanes = [(ln["channel"], c, ln[c]) for ln in tomllib.loads(dqs_path_tb.TRAINED.read_text())["lane"]
+                     if abs(float(ln["wire_ff"]) - 0.15) < 1e-9 for c in CORNERS]
+            rr = rule_rows(fig, eyes, lanes, float(a.rule[2]), a.x_pct, a.y_c)
+        except (DriftError, ValueError, OSError) as e:
+            sys.exit(f"dqs_drift: {e}")
+        print("\n".join(rule_markdown(rr, a.x_pct, a.y_c)))
+        return
     if a.at_values:
         try:
             print(at_values(*a.at_values))

@@ -313,3 +313,49 @@ def test_the_tables(tmp_path):
     assert desk.endswith("| yes / yes |")
     assert rows and all(len(r) == 5 for r in rows)
     assert ("dqs_drift.phase_spread_ps_c54", "tt") in {(f, c) for f, c, _, _, _ in rows}
+
+
+def rule_fig(shift_m=5.1, shift_p=-4.9, t_m=-1.35):
+    return {("dqs_deskew.step_ps_max_r", "ss"): 3.6, ("dqs_deskew.step_ps_max_f", "ss"): 4.0,
+            ("dqs_drift.phase_spread_ps_c32", "ss"): 8.0,
+            ("dqs_drift.shift_ps_r_c32_vdd_m1pct", "ss"): shift_m, ("dqs_drift.shift_ps_f_c32_vdd_m1pct", "ss"): 5.0,
+            ("dqs_drift.shift_ps_r_c32_vdd_p1pct", "ss"): shift_p, ("dqs_drift.shift_ps_f_c32_vdd_p1pct", "ss"): -4.8,
+            ("dqs_drift.shift_ps_r_c32_temp_m10c", "ss"): t_m, ("dqs_drift.shift_ps_f_c32_temp_m10c", "ss"): -1.3}
+
+
+def test_the_rule_arithmetic():
+    eyes = {("long", "ss"): 0.512}
+    (r,) = dd.rule_rows(rule_fig(), eyes, [("long", "ss", 32)], -0.1, 1.0, 20.0)
+    assert r["half_eye"] == pytest.approx(0.512 * 62.5 / 2)          # 16.0 ps
+    assert r["step"] == pytest.approx(2.0) and r["phase"] == pytest.approx(4.0)
+    assert r["budget"] == pytest.approx(16.0 - 2.0 - 4.0)
+    assert r["vdd"] == pytest.approx(5.2)                          # 5.1 and the slicer's 0.1
+    assert r["temp"] == pytest.approx(2.7)                         # 1.35 a 10 C, twice
+    assert r["kept"] == pytest.approx(10.0 - 5.2 - 2.7)
+    # the larger shift counts whichever side or sign it is on
+    (r2,) = dd.rule_rows(rule_fig(shift_m=4.0, shift_p=-6.0, t_m=-1.0), eyes, [("long", "ss", 32)], 0.1, 2.0, 10.0)
+    assert r2["vdd"] == pytest.approx(12.2) and r2["temp"] == pytest.approx(1.3)
+    with pytest.raises(dd.DriftError):
+        dd.rule_rows(rule_fig(), eyes, [("short", "ss", 32)], 0.1)
+    f = rule_fig()
+    del f[("dqs_drift.shift_ps_r_c32_temp_m10c", "ss")], f[("dqs_drift.shift_ps_f_c32_temp_m10c", "ss")]
+    with pytest.raises(dd.DriftError):
+        dd.rule_rows(f, eyes, [("long", "ss", 32)], 0.1)
+
+
+def test_reading_the_eye_widths_and_the_csv(tmp_path):
+    v = tmp_path / "values.csv"
+    v.write_text("eye_width_long,ss,0.512494,UI,schematic\neye_width_short,ss,0.755565,UI,schematic\n"
+                 "eye_height,ss,110.2,mV,schematic\n")
+    assert dd.read_eyes(v) == {("long", "ss"): 0.512494, ("short", "ss"): 0.755565}
+    for bad in ("eye_width_long,ss,abc,UI\n", "eye_width_long,ss,1.5,UI\n", "eye_height,ss,1,mV\n",
+                "eye_width_long,ss,0.5,UI\neye_width_long,ss,0.6,UI\n"):
+        v.write_text(bad)
+        with pytest.raises(dd.DriftError):
+            dd.read_eyes(v)
+    c = tmp_path / "d.csv"
+    dd.write_csv([("dqs_drift.x", "ss", -4.5, "ps", "run a, b")], c, "how")
+    assert dd.read_csv_rows(c) == {("dqs_drift.x", "ss"): -4.5}
+    c.write_text(c.read_text().replace("-4.5000", "nan"))
+    with pytest.raises(dd.DriftError):
+        dd.read_csv_rows(c)
