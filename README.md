@@ -158,7 +158,10 @@ signoff sim signoff/bytepodslice.toml BENCH --corner tt --at wire_ff=0.15   # on
 ```
 
 `make` builds the cell netlists and the channels; `make fext_sweep` runs the channels' routing margin
-(beyond the specification, not in CI). `signoff sim` exits 1 when a row it judges is not met. Every
+(beyond the specification, not in CI); `make dqs_drift` runs the DQS path's deskew and its drift at
+the trained codes for 1 % of supply and 10 C at every corner (not in CI; about 85 CPU-minutes on two
+cores), whose figures and the read retraining rule are in
+[Read retraining](docs/retraining.md) and docs/recorded/dqs_drift.csv. `signoff sim` exits 1 when a row it judges is not met. Every
 ngspice run is one thread. `make lvs` of the stock flow fails as installed on this kit: it is not run,
 and no LVS of the routed logic is claimed.
 

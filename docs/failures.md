@@ -778,3 +778,18 @@ on the RTL of the commit named (its files as committed).
   the word clock; the seq's registered outputs trim_r and trim_f -377 and -330 ps (their ports met;
   at a3258c3 the ports read -297 and -285 ps as decodes after the state), the path from the phase
   register's fanout of 16 through the next state's decode; the checkers' hunt run -55 ps.
+
+## DQS path: the delay code's carry into bit 5 with the byte's mismatch (spice/dqs_path.sp)
+
+- Symptom, open: ck_r is not monotonic in the DQS delay code. From code 31 to 32 it comes 1.10 /
+  1.44 / 0.82 ps earlier at tt / ss / ff, while ck_f goes 2.09 / 4.11 / 1.08 ps later; every other
+  measured step is positive (the dqs_deskew runs of `make dqs_drift`: codes 0, 8, ..., 56, 31, 63 and
+  the trained codes, on clean clones of 45e6eb1 and 99d91bc; docs/retraining.md, section 2). Cause,
+  as far as read: at the same carry ck_r's even and odd periods part (ss: 122.9 / 126.7 ps at code 31,
+  120.5 / 129.2 ps at 32), so on one of the two a rails the four bit-5 cells add less delay than the
+  lower bits' 31 units and one, with the byte's fixed-seed draws; which devices' draws do it was not
+  looked into, nor whether the cells without mismatch carry positively at every corner. Fix: none
+  made. The read training must not assume a monotonic map (a sweep of every code with the middle of
+  the passing ones is not misled; a search for the eye's edge can settle one code off there). A
+  bit-5 weight a little above 32 units would keep the carry positive under mismatch at the cost of a
+  larger step there.

@@ -1,0 +1,196 @@
+# Read retraining: the DQS path's drift at the trained codes, its deskew, and when to retrain
+
+Each DQ of the byte samples with its own copy of the DQS path (spice/dqs_path.sp: dqs_rx, the
+divider and the latch, four switched-load rails of dly_cell with dqs_xc, two strobe_xor), set by
+the DQ's 6-bit DQS delay code (rtl/regs.sv). Read training centres each DQ's delay code and Vref
+once, from its own decisions; nothing tracks after that. The strobe's insertion (124 to 449 ps over
+the codes and corners here) has no match on the DQ side (rx_dq takes the pad straight to the slicers), so whatever moves
+the insertion after training moves the sampling instant in the data eye by as much. This page gives
+how far it moves for 1 % of supply and for 10 C at the codes the CI lanes trained, the deskew
+range and step at each corner, and the rule that follows for a memory controller.
+
+All figures are schematic (pre-layout) transistor runs of the dqs_path bench (benches/dqs_path_tb.py
+around benches/dqs_path_tb.sp) with the byte's fixed-seed mismatch on every leaf of the path (the
+lane's draws), at the corners' wire load of 0.15 fF, through `signoff sim`, one ngspice thread a
+run; or a figure of the CI run named beside it.
+
+## How it was run
+
+`make dqs_drift` (Makefile; benches/dqs_drift.py tables the runs): the bench `dqs_deskew`
+(`benches/dqs_path_tb.py --codes 0,8,16,24,31,32,40,48,56,63,trained`) at each corner's own supply and
+temperature, and the bench `dqs_drift` (`--codes trained`) at each corner with `--at vdd=...` (1 % below
+and above the corner's supply) and `--at temp=...` (10 C below and above, within the specification's
+-40 to 125 C: at ss (125 C) only below, at ff (-40 C) only above). `trained` is the codes that the CI
+lanes trained at that corner and wire load, read from each lane's "DQS delay code" line in the
+`.ci/run` of fb8e436 (benches/dqs_trained_codes.toml):
+
+| corner | long channel | short channel | long channel, 0.30 fF (not run here) |
+|---|---|---|---|
+| tt | 54 | 57 | 58 |
+| ss | 32 | 35 | 29 |
+| ff | 24 | 29 | 51 |
+
+Without `--codes` the bench runs and prints as before (codes 0, 32, 63). The runs, each on a clean
+clone (the commit named in each row of the CSV; the deck, cells and draws are the same at both
+commits):
+- clean clone of 45e6eb1: `signoff sim signoff/bytepodslice.toml dqs_deskew --corner ss -j 1 --out
+  build/dqs_drift/deskew_ss`, the same `--corner ff`, and `signoff sim signoff/bytepodslice.toml
+  dqs_drift --corner ss --at temp=115 -j 1` and `--corner ff --at temp=-30` (those two with `--out
+  build/signoff/drift_ss_temp` and `drift_ff_temp`, moved afterwards into build/dqs_drift);
+- clean clone of 99d91bc: `make dqs_drift APERTURE_CORNERS=`, which ran the rest: `dqs_deskew
+  --corner tt`, `dqs_drift --corner tt --at vdd=0.693,0.707`, `--corner tt --at temp=15,35`,
+  `--corner ss --at vdd=0.65835,0.67165`, `--corner ff --at vdd=0.72765,0.74235` (each `-j 1 --out
+  build/dqs_drift/NAME`);
+- clean clone of ba6244b: `make dqs_drift APERTURE_CORNERS=` on those runs (no simulation left to
+  make), which printed the tables below and wrote docs/recorded/dqs_drift.csv (every figure there
+  with its run's command and commit).
+
+Cost: 84.2 CPU-minutes of ngspice in all (about 95 CPU-s a code, on a machine shared with other
+work), the two slicer runs below included.
+
+## 1. Drift at the trained codes
+
+Insertion: pad crossing to the strobe's rising edge that carries it, r for ck_r (the rising-edge
+slicer's strobe, the bench's delay_r_ps), f for ck_f (delay_f_ps); the shifts are the change from the
+corner's own supply and temperature (later is positive). The slopes are least-squares slopes through
+the nominal point and the shifted ones (with both supply shifts, (d(+1 %) - d(-1 %)) / 2). The phase
+spread is explained under section 3.
+
+| corner | code | insertion r / f (ps) | -1 % VDD | +1 % VDD | -10 C | +10 C | ps per % VDD r / f | ps per 10 C r / f | phase spread (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 54 | 277.00 / 279.27 | +4.15 / +4.18 | -3.96 / -3.99 | -2.71 / -2.67 | +2.57 / +2.53 | -4.05 / -4.08 | +2.64 / +2.60 | 6.23 |
+| tt | 57 | 283.90 / 285.16 | +4.27 / +4.27 | -4.08 / -4.07 | -2.76 / -2.73 | +2.62 / +2.59 | -4.18 / -4.17 | +2.69 / +2.66 | 6.65 |
+| ss | 32 | 335.91 / 338.71 | +5.08 / +5.12 | -4.87 / -4.92 | -1.35 / -1.31 | - | -4.97 / -5.02 | +1.35 / +1.31 | 8.13 |
+| ss | 35 | 346.89 / 348.75 | +5.26 / +5.27 | -5.04 / -5.06 | -1.40 / -1.36 | - | -5.15 / -5.16 | +1.40 / +1.36 | 6.72 |
+| ff | 24 | 153.20 / 153.59 | +1.97 / +1.93 | -1.88 / -1.84 | - | +1.95 / +1.90 | -1.92 / -1.89 | +1.95 / +1.90 | 2.12 |
+| ff | 29 | 159.21 / 159.65 | +2.04 / +2.01 | -1.94 / -1.91 | - | +2.03 / +1.99 | -1.99 / -1.96 | +2.03 / +1.99 | 1.82 |
+
+So at the trained codes the strobe is 1.9 (ff) to 5.2 (ss) ps later for each 1 % the supply falls,
+and 1.3 (ss) to 2.7 (tt) ps later for each 10 C it warms; the two strobes move alike (within 0.05 ps),
+and a code a few steps away moves alike too (54 against 57, 32 against 35). Within 1 % the response
+is nearly linear (at ss code 32: +5.08 for -1 %, -4.87 for +1 %); at tt the two temperature shifts
+agree within 6 % (-2.71 and +2.57 ps). The supply moves the insertion by 1.25 % (ff) to 1.5 % (tt,
+ss) of itself for each 1 %: the path's delay goes with its own supply as a gate chain's does.
+
+The data side. rx_dq has nothing between the pad and the slicers but the pad's wire, so the one DQ
+side term is the slicer's own decision instant after its clock's crossing, its aperture delay
+(benches/aperture.py, the lane training's measure). It was run at ss for the supply alone (bench
+slicer_aperture of signoff/bytepodslice.toml, clean clone of 99d91bc: `signoff sim
+signoff/bytepodslice.toml slicer_aperture --corner ss --at vdd=0.65835 -j 1 --out
+build/aperture_ss_vdd_lo` and the same `--at vdd=0.67165 ... --out build/aperture_ss_vdd_hi`): 4.755 ps
+at -1 % and 4.544 ps at +1 % (48.5 and 44.7 CPU-s), against 4.649 ps at the corner's supply in the
+ss lane's training of the CI run of fb8e436 (the slicer, the fixture and the cells are the same at
+both commits). That is -0.106 ps per % (later at a lower supply, as the strobe), near the
+bisection's resolution (0.196 to 0.198 ps). It is 2 % of the strobe's drift there and has the same
+sign, so the two add. Its temperature shift and its shift at tt and ff were not run (the budget went
+to the strobe's runs); across the three corners the CI lanes' trainings read 2.69 / 4.04 / 4.65 ps
+(ff / tt / ss), 2 ps for the whole spread of process, supply and temperature, so its share of a 10 C
+shift is likely a few hundredths of a ps. Vref follows VDDQ (vref_dac: vddq x (80 + code) / 160), as
+the POD levels do (ODT to VDDQ, VDD = VDDQ), so a supply change moves no threshold against the data
+to first order. `make dqs_drift` with APERTURE_CORNERS=ss (its default) makes the slicer's nominal,
+supply and temperature runs at ss and adds the data side to the table (sample_ps_per_pct_vdd and
+sample_ps_per_10c); that target was not run whole here.
+
+## 2. Deskew range and step
+
+From the same dqs_deskew runs (codes 0, 8, 16, 24, 31, 32, 40, 48, 56, 63 and the trained codes): the
+range is d(63) - d(0), the mean step the range / 63, the largest and smallest steps a code between
+successive measured codes ((d(b) - d(a)) / (b - a)).
+
+| corner | range 0 to 63 r / f (ps) | mean step r / f (ps) | largest step r / f | smallest step r / f | monotonic r / f |
+|---|---|---|---|---|---|
+| tt | 127.37 / 128.17 | 2.022 / 2.035 | 2.327 / 2.299 | -1.101 / 1.875 | no / yes |
+| ss | 208.49 / 210.04 | 3.309 / 3.334 | 3.660 / 4.106 | -1.437 / 2.985 | no / yes |
+| ff | 79.11 / 79.58 | 1.256 / 1.263 | 1.370 / 1.417 | -0.818 / 1.081 | no / yes |
+
+The range covers one UI (62.5 ps) at every corner (79 ps at ff), as the word alignment needs. The
+mean step is 1.26 ps at ff to 3.33 ps at ss; between measured codes the step lies within 0.86 to
+1.23 times the mean, but for one: **ck_r is not monotonic at the carry into bit 5**. From code 31 to
+32 ck_r comes 1.10 / 1.44 / 0.82 ps earlier (tt / ss / ff; 230.12 to 229.02 ps at tt), while ck_f
+goes on later (+2.09 / +4.11 / +1.08 ps). At the same carry the ck_r even and odd periods part (at
+ss: 122.9 / 126.7 ps at code 31, 120.5 / 129.2 ps at 32), so one of the two a rails gains less delay
+there than the other: with the byte's draws, bit 5's four cells on that rail weigh less than the
+lower bits' 31 units and one. ck_f (the b rails) keeps its steps positive. The other measured
+intervals span 1 to 8 codes, so a smaller non-monotonic step inside one of them would not show;
+of the carries only 31 to 32 (the largest) was measured code to code. docs/failures.md has the note.
+
+What it means for training: a code of more delay can be earlier by up to 1.4 ps (0.43 of a mean
+step) at that one carry. A training that sweeps every code and takes the middle of the passing codes
+is not misled by that (it needs no monotonic map); a search that assumes a monotonic map (a binary
+search of the eye's edge) can settle one code off there. The rounding term below takes the largest
+step measured (4.1 ps at ss, between codes 31 and 32 on ck_f).
+
+## 3. The retraining rule
+
+The pass window a DQ keeps is the model's eye width at an estimated 1e-12 BER (0.6 ps rms jitter
+and 2 mV rms noise; rows eye_width_long and eye_width_short of the CI run of fb8e436, report.json
+and spec/values.csv; the lanes' logs print the same as model_eye_width_ui): long channel 0.577 /
+0.512 / 0.612 UI, short channel 0.790 / 0.756 / 0.812 UI at tt / ss / ff; one UI is 62.5 ps.
+Training centres the DQ's sampling instant in that window. After it, the instant may move by the
+drift budget before it reaches the window's edge:
+
+    budget = eye width x 62.5 ps / 2  -  half the largest step  -  half the phase spread
+
+- half the largest step: training rounds the centre to a code.
+- the phase spread: one code sets four strobe phases (ck_r's edges made by a rising and a falling
+  a rail, ck_f's by the b rails), which the byte's mismatch puts apart: ck_r's even and odd periods
+  differ by up to 8.7 ps at ss code 32 (120.5 / 129.2 ps), and ck_f comes 2.8 ps later against its
+  own pad crossing than ck_r (lead_f -2.8 ps). The
+  model's block runs carry no mismatch, so its eye width does not hold this. The bound used is
+  |lead_f| + |even - odd| / 2 of each strobe (benches/dqs_drift.py `phase_spread`: the bench reads
+  lead_f on one edge of each strobe, of a parity it does not say, so the bound takes the worse one);
+  the best one code can do is centre the four phases' middle, leaving each up to half of it off.
+
+The drift since training is the strobe's shift for the change of supply (the larger of the two
+strobes' shifts at -1 % and +1 %, scaled by the change) plus the slicer's (0.106 ps a %, from ss,
+taken at every corner), and the strobe's shift for the change of temperature (the larger measured
+10 C shift, scaled; beyond 10 C linear). `benches/dqs_drift.py --rule docs/recorded/dqs_drift.csv
+VALUES -0.1059 --y-c 20` (VALUES the CI run's spec/values.csv; -0.1059 the slicer's slope above, typed
+in from those two runs), on a clean clone of e00b251:
+
+| channel | corner | code | eye width (UI) | half the eye | half the largest step | half the phase spread | drift budget | 1 % of VDD, with the slicer | 20 C | kept (ps) | kept (UI) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| long | tt | 54 | 0.577091 | 18.03 | 1.16 | 3.11 | 13.76 | 4.28 | 5.41 | 4.06 | 0.065 |
+| long | ss | 32 | 0.512494 | 16.02 | 2.05 | 4.07 | 9.90 | 5.23 | 2.70 | 1.97 | 0.031 |
+| long | ff | 24 | 0.612135 | 19.13 | 0.71 | 1.06 | 17.36 | 2.07 | 3.89 | 11.39 | 0.182 |
+| short | tt | 57 | 0.790213 | 24.69 | 1.16 | 3.32 | 20.21 | 4.38 | 5.53 | 10.30 | 0.165 |
+| short | ss | 35 | 0.755565 | 23.61 | 2.05 | 3.36 | 18.20 | 5.37 | 2.80 | 10.03 | 0.160 |
+| short | ff | 29 | 0.811901 | 25.37 | 0.71 | 0.91 | 23.75 | 2.14 | 4.05 | 17.56 | 0.281 |
+
+(all in ps but the UI columns). The worst corner is ss on the long channel: a budget of 9.90 ps, of
+which 1 % of supply takes 5.23 ps; the supply alone may change by 1.9 % there, the temperature alone
+by about 70 C (by the 10 C slope, extrapolated). At tt the temperature weighs most (2.7 ps a 10 C).
+
+**The rule.** After each read training, the controller stores the supply VDD0 and the temperature
+T0 it read at that training (from its own supply monitor and thermal sensor: the IP has neither), and
+runs the read training again, for every DQ of the byte, as soon as
+
+    |VDD - VDD0| >= 1 % of VDD0,   or   |T - T0| >= 20 C,
+
+whichever comes first. Both changes together, just short of the thresholds, keep 1.97 ps (0.031 UI)
+of the window at the worst corner (ss, long channel), 4.06 ps at tt and 11.4 ps at ff on the long
+channel, 10.0 ps or more on the short one. With 10 C in place of 20 C, every figure lies inside the
+measured points (no extrapolation) and the worst corner keeps 3.32 ps (0.053 UI; the same command with
+`--y-c 10`). A controller that weighs both at once may instead retrain when
+5.4 ps x |dVDD| / 1 % + 2.8 ps x |dT| / 10 C reaches 7.9 ps (the largest supply and temperature
+shifts of any lane, 5.37 and 2.76 ps, against the smallest budget, 9.90 ps, less the same 2 ps kept);
+that allows 1.46 % of supply alone, and 28 C alone by extrapolation.
+
+**Its cost** is one read training of the byte each time, in controller clocks the logic bench's
+figure `rd_train_clocks` (the read training's count; not read here, and not estimated).
+
+**What the margin has to cover, and what it does not.**
+- The read training's own error in finding the centre from its decisions (its count of bits a code):
+  not known here; the 1.97 ps kept at ss is all there is for it and for the terms below.
+- The slicer's temperature shift and its shift at tt and ff: not run (section 1).
+- The lanes at doubled wire loads (0.30 fF, trained codes 58 / 29 / 51): not run. Their insertion is
+  about 1.2 times the nominal load's (spice/dqs_path.sp's table: ss code 63, 447.7 against 541.8 ps),
+  so their drift, step and phase spread are likely about 1.2 times as large; at ss, where that lane's
+  eye is 0.521 UI, scaling the budget's terms and the shifts by 1.2 leaves about -0.6 ps at 1 % and
+  20 C and about 1.0 ps at 1 % and 10 C, so a die whose loads approach the doubled estimate needs the
+  10 C threshold. This is an estimate by scaling, not a run.
+- Supply noise faster than retraining is jitter, not drift: at 5.2 ps a %, the model's 0.6 ps rms of
+  jitter is what 0.12 % rms (0.8 mV rms) of noise on the DQS path's supply alone would give.
+- The DRAM's own strobe-to-data drift and the board's: outside this IP and not modelled.
+- The rule holds each DQ's own window; the byte's DQs drift together (one supply) but each by its own
+  code's slope, so all of them are retrained at once.
