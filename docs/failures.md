@@ -784,7 +784,7 @@ on the RTL of the commit named (its files as committed).
 - Symptom, open: ck_r is not monotonic in the DQS delay code. From code 31 to 32 it comes 1.10 /
   1.44 / 0.82 ps earlier at tt / ss / ff, while ck_f goes 2.09 / 4.11 / 1.08 ps later; every other
   measured step is positive (the dqs_deskew runs of `make dqs_drift`: codes 0, 8, ..., 56, 31, 63 and
-  the trained codes, on clean clones of 45e6eb1 and 99d91bc; docs/retraining.md, section 2). Cause,
+  the trained codes, on clean clones of 45e6eb1 and 99d91bc; "Read retraining", section 2). Cause,
   as far as read: at the same carry ck_r's even and odd periods part (ss: 122.9 / 126.7 ps at code 31,
   120.5 / 129.2 ps at 32), so on one of the two a rails the four bit-5 cells add less delay than the
   lower bits' 31 units and one, with the byte's fixed-seed draws; which devices' draws do it was not

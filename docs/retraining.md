@@ -112,7 +112,9 @@ ss: 122.9 / 126.7 ps at code 31, 120.5 / 129.2 ps at 32), so one of the two a ra
 there than the other: with the byte's draws, bit 5's four cells on that rail weigh less than the
 lower bits' 31 units and one. ck_f (the b rails) keeps its steps positive. The other measured
 intervals span 1 to 8 codes, so a smaller non-monotonic step inside one of them would not show;
-of the carries only 31 to 32 (the largest) was measured code to code. docs/failures.md has the note.
+of the carries only 31 to 32 (the largest) was measured code to code. The note is in "Design
+failures met on the way", section "DQS path: the delay code's carry into bit 5 with the byte's
+mismatch".
 
 What it means for training: a code of more delay can be earlier by up to 1.4 ps (0.43 of a mean
 step) at that one carry. A training that sweeps every code and takes the middle of the passing codes
