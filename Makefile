@@ -71,7 +71,7 @@ fext_sweep: venv all
 	  "$(FEXTCMD), corners tt and ss, commit $(shell git describe --always --dirty --abbrev=7)" \
 	  $(FEXTRUN)/tt $(FEXTRUN)/ss
 
-# The DQS path's deskew and drift (not in CI; docs/retraining.md): nine runs of the dqs_path bench
+# The DQS path's deskew and drift (not in CI; docs/retraining.md): nine calls of the dqs_path bench
 # (benches/dqs_path_tb.py) through `signoff sim`, DRIFT_CORES at once, each with one ngspice thread:
 # dqs_deskew at each corner (codes 0, 8, ..., 56, 31, 63 and the CI lanes' trained codes), dqs_drift (the
 # trained codes) at each corner with the supply 1 % below and above, and with the temperature 10 C
@@ -79,9 +79,11 @@ fext_sweep: venv all
 # has its own out folder; a file NAME.cmd beside it, written once the run succeeded, says its command
 # and commit, and a run whose .cmd exists is not made again. The slicer's aperture delay (bench
 # slicer_aperture, benches/aperture.py) at ss, at the corner's supply and temperature and shifted as the
-# drift runs are: the data side's share of the drift, at the worst corner only (about 2 CPU-minutes a
-# run); APERTURE_CORNERS= leaves it out (and the table's data side with it). Then benches/dqs_drift.py prints the table
-# and writes build/dqs_drift/dqs_drift.csv (docs/recorded/dqs_drift.csv is a copy of one from a clean clone).
+# drift runs are: the data side's share of the drift, at the worst corner only (under a CPU-minute a
+# run at ss); APERTURE_CORNERS= leaves it out (and the table's data side with it). Then
+# benches/dqs_drift.py prints the tables and writes build/dqs_drift/dqs_drift.csv
+# (docs/recorded/dqs_drift.csv is a copy of one from a clean clone). The strobe's runs cost about 85
+# CPU-minutes in all (about 95 CPU-s a code; docs/retraining.md).
 DRIFTDIR   := build/dqs_drift
 DRIFT_CORES ?= 2
 APERTURE_CORNERS ?= ss

@@ -3,11 +3,12 @@
 Each DQ of the byte samples with its own copy of the DQS path (spice/dqs_path.sp: dqs_rx, the
 divider and the latch, four switched-load rails of dly_cell with dqs_xc, two strobe_xor), set by
 the DQ's 6-bit DQS delay code (rtl/regs.sv). Read training centres each DQ's delay code and Vref
-once, from its own decisions; nothing tracks after that. The strobe's insertion (124 to 449 ps over
-the codes and corners here) has no match on the DQ side (rx_dq takes the pad straight to the slicers), so whatever moves
-the insertion after training moves the sampling instant in the data eye by as much. This page gives
-how far it moves for 1 % of supply and for 10 C at the codes the CI lanes trained, the deskew
-range and step at each corner, and the rule that follows for a memory controller.
+once, from its own decisions; nothing tracks after that. The strobe's insertion (124 to 449 ps
+over the codes and corners here) has no match on the DQ side (rx_dq takes the pad straight to the
+slicers), so whatever moves the insertion after training moves the sampling instant in the data eye
+by as much. This page gives how far it moves for 1 % of supply and for 10 C at the codes the CI
+lanes trained, the deskew range and step at each corner, and the rule that follows for a memory
+controller.
 
 All figures are schematic (pre-layout) transistor runs of the dqs_path bench (benches/dqs_path_tb.py
 around benches/dqs_path_tb.sp) with the byte's fixed-seed mismatch on every leaf of the path (the
@@ -20,7 +21,8 @@ run; or a figure of the CI run named beside it.
 (`benches/dqs_path_tb.py --codes 0,8,16,24,31,32,40,48,56,63,trained`) at each corner's own supply and
 temperature, and the bench `dqs_drift` (`--codes trained`) at each corner with `--at vdd=...` (1 % below
 and above the corner's supply) and `--at temp=...` (10 C below and above, within the specification's
--40 to 125 C: at ss (125 C) only below, at ff (-40 C) only above). `trained` is the codes that the CI
+-40 to 125 C: at ss (125 C) only below, at ff (-40 C) only above; the supply shifts are
+sensitivities, and at ss 1 % below lies under the specification's -5 %). `trained` is the codes that the CI
 lanes trained at that corner and wire load, read from each lane's "DQS delay code" line in the
 `.ci/run` of fb8e436 (benches/dqs_trained_codes.toml):
 
@@ -37,10 +39,12 @@ commits):
   build/dqs_drift/deskew_ss`, the same `--corner ff`, and `signoff sim signoff/bytepodslice.toml
   dqs_drift --corner ss --at temp=115 -j 1` and `--corner ff --at temp=-30` (those two with `--out
   build/signoff/drift_ss_temp` and `drift_ff_temp`, moved afterwards into build/dqs_drift);
-- clean clone of 99d91bc: `make dqs_drift APERTURE_CORNERS=`, which ran the rest: `dqs_deskew
-  --corner tt`, `dqs_drift --corner tt --at vdd=0.693,0.707`, `--corner tt --at temp=15,35`,
-  `--corner ss --at vdd=0.65835,0.67165`, `--corner ff --at vdd=0.72765,0.74235` (each `-j 1 --out
-  build/dqs_drift/NAME`);
+- clean clone of 99d91bc, with the runs above copied into its build/dqs_drift: `make dqs_drift`,
+  whose first two runs, `dqs_drift --corner ss --at vdd=0.65835,0.67165` and `--corner tt --at
+  vdd=0.693,0.707`, ran to their end after that make was stopped (to leave out the slicer's runs)
+  and got their .cmd files afterwards with the commands they ran; then `make dqs_drift
+  APERTURE_CORNERS=`, which ran the rest: `dqs_drift --corner tt --at temp=15,35`, `--corner ff --at
+  vdd=0.72765,0.74235` and `dqs_deskew --corner tt` (each `-j 1 --out build/dqs_drift/NAME`);
 - clean clone of ba6244b: `make dqs_drift APERTURE_CORNERS=` on those runs (no simulation left to
   make), which printed the tables below and wrote docs/recorded/dqs_drift.csv (every figure there
   with its run's command and commit).
@@ -137,8 +141,8 @@ drift budget before it reaches the window's edge:
 - the phase spread: one code sets four strobe phases (ck_r's edges made by a rising and a falling
   a rail, ck_f's by the b rails), which the byte's mismatch puts apart: ck_r's even and odd periods
   differ by up to 8.7 ps at ss code 32 (120.5 / 129.2 ps), and ck_f comes 2.8 ps later against its
-  own pad crossing than ck_r (lead_f -2.8 ps). The
-  model's block runs carry no mismatch, so its eye width does not hold this. The bound used is
+  own pad crossing than ck_r (lead_f -2.8 ps). The model's block runs carry no mismatch, so its eye
+  width does not hold this. The bound used is
   |lead_f| + |even - odd| / 2 of each strobe (benches/dqs_drift.py `phase_spread`: the bench reads
   lead_f on one edge of each strobe, of a parity it does not say, so the bound takes the worse one);
   the best one code can do is centre the four phases' middle, leaving each up to half of it off.
