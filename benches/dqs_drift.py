@@ -587,6 +587,20 @@ def rule_rows(fig, eyes, lanes, aperture_ps_per_pct, x_pct=1.0, y_c=20.0):
     return out
 
 
+def aperture_slope(fig, given):
+    """The slicer's shift a % of supply for the rule: `given` as a number (ps), or a corner's name, whose
+    dqs_drift.aperture_ps_per_pct_vdd row of the CSV's figures `fig` it takes. Raises DriftError when
+    that row is missing or `given` is neither."""
+    try:
+        return float(given)
+    except ValueError:
+        pass
+    key = ("dqs_drift.aperture_ps_per_pct_vdd", given)
+    if key not in fig:
+        raise DriftError(f"no {key[0]} at {given!r} (a number or a corner with the slicer's runs)")
+    return fig[key]
+
+
 def rule_markdown(rr, x_pct, y_c):
     out = [f"| channel | corner | code | eye width (UI) | half the eye | half the largest step | half the phase spread "
            f"| drift budget | {x_pct:g} % of VDD, with the slicer | {y_c:g} C | kept (ps) | kept (UI) |",
@@ -618,9 +632,10 @@ def main(argv=None):
     ap.add_argument("--how", default="written by benches/dqs_drift.py", help="the CSV's first line")
     ap.add_argument("--at-values", nargs=2, metavar=("CORNER", "KIND"),
                     help="print the --at setting of a corner's drift runs (KIND vdd or temp) and stop")
-    ap.add_argument("--rule", nargs=3, metavar=("CSV", "VALUES", "APERTURE_PS_PER_PCT"),
+    ap.add_argument("--rule", nargs=3, metavar=("CSV", "VALUES", "APERTURE"),
                     help="from this script's CSV, a signoff values.csv with the eye widths and the slicer's "
-                    "shift a %% of supply: the retraining rule's table (--x-pct, --y-c), and stop")
+                    "shift a %% of supply (ps, or the corner whose aperture_ps_per_pct_vdd row of the CSV "
+                    "to take): the retraining rule's table (--x-pct, --y-c), and stop")
     ap.add_argument("--x-pct", type=float, default=1.0)
     ap.add_argument("--y-c", type=float, default=20.0)
     a = ap.parse_args(argv)
@@ -630,7 +645,7 @@ def main(argv=None):
             eyes = read_eyes(a.rule[1])
             lanes = [(ln["channel"], c, ln[c]) for ln in tomllib.loads(dqs_path_tb.TRAINED.read_text())["lane"]
                      if abs(float(ln["wire_ff"]) - 0.15) < 1e-9 for c in CORNERS]
-            rr = rule_rows(fig, eyes, lanes, float(a.rule[2]), a.x_pct, a.y_c)
+            rr = rule_rows(fig, eyes, lanes, aperture_slope(fig, a.rule[2]), a.x_pct, a.y_c)
         except (DriftError, ValueError, OSError) as e:
             sys.exit(f"dqs_drift: {e}")
         print("\n".join(rule_markdown(rr, a.x_pct, a.y_c)))

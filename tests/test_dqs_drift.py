@@ -359,3 +359,11 @@ def test_reading_the_eye_widths_and_the_csv(tmp_path):
     c.write_text(c.read_text().replace("-4.5000", "nan"))
     with pytest.raises(dd.DriftError):
         dd.read_csv_rows(c)
+
+
+def test_the_rules_aperture_slope():
+    fig = {("dqs_drift.aperture_ps_per_pct_vdd", "ss"): -0.1059}
+    assert dd.aperture_slope(fig, "ss") == -0.1059
+    assert dd.aperture_slope(fig, "-0.2") == -0.2
+    with pytest.raises(dd.DriftError):
+        dd.aperture_slope(fig, "tt")
