@@ -22,9 +22,9 @@ run; or a figure of the CI run named beside it.
 temperature, and the bench `dqs_drift` (`--codes trained`) at each corner with `--at vdd=...` (1 % below
 and above the corner's supply) and `--at temp=...` (10 C below and above, within the specification's
 -40 to 125 C: at ss (125 C) only below, at ff (-40 C) only above; the supply shifts are
-sensitivities, and at ss 1 % below lies under the specification's -5 %). `trained` is the codes that the CI
-lanes trained at that corner and wire load, read from each lane's "DQS delay code" line in the
-`.ci/run` of fb8e436 (benches/dqs_trained_codes.toml):
+sensitivities, and at ss 1 % below lies under the specification's -5 %). `trained` is the codes
+that the CI lanes trained at that corner and wire load, read from each lane's "DQS delay code" line
+in the `.ci/run` of fb8e436 (benches/dqs_trained_codes.toml):
 
 | corner | long channel | short channel | long channel, 0.30 fF (not run here) |
 |---|---|---|---|
@@ -33,8 +33,8 @@ lanes trained at that corner and wire load, read from each lane's "DQS delay cod
 | ff | 24 | 29 | 51 |
 
 Without `--codes` the bench runs and prints as before (codes 0, 32, 63). The runs, each on a clean
-clone (the commit named in each row of the CSV; the deck, cells and draws are the same at both
-commits):
+clone (the commit named in each row of the CSV; the decks, cells and draws are the same at all
+three commits):
 - clean clone of 45e6eb1: `signoff sim signoff/bytepodslice.toml dqs_deskew --corner ss -j 1 --out
   build/dqs_drift/deskew_ss`, the same `--corner ff`, and `signoff sim signoff/bytepodslice.toml
   dqs_drift --corner ss --at temp=115 -j 1` and `--corner ff --at temp=-30` (those two with `--out
@@ -45,12 +45,13 @@ commits):
   and got their .cmd files afterwards with the commands they ran; then `make dqs_drift
   APERTURE_CORNERS=`, which ran the rest: `dqs_drift --corner tt --at temp=15,35`, `--corner ff --at
   vdd=0.72765,0.74235` and `dqs_deskew --corner tt` (each `-j 1 --out build/dqs_drift/NAME`);
-- clean clone of ba6244b: `make dqs_drift APERTURE_CORNERS=` on those runs (no simulation left to
-  make), which printed the tables below and wrote docs/recorded/dqs_drift.csv (every figure there
+- clean clone of e35395d, with those runs copied in: `make dqs_drift`, which ran the slicer's runs
+  (section 1), printed the tables below and wrote docs/recorded/dqs_drift.csv (every figure there
   with its run's command and commit).
 
-Cost: 84.2 CPU-minutes of ngspice in all (about 95 CPU-s a code, on a machine shared with other
-work), the two slicer runs below included.
+Cost: 87.8 CPU-minutes of ngspice in all: 82.6 for the strobe's runs (about 95 CPU-s a code, on a
+machine shared with other work) and 5.2 for six slicer runs (those of section 1 and two earlier ones
+at -1 % and +1 % that gave the same figures, on a clean clone of 99d91bc).
 
 ## 1. Drift at the trained codes
 
@@ -78,22 +79,27 @@ ss) of itself for each 1 %: the path's delay goes with its own supply as a gate 
 
 The data side. rx_dq has nothing between the pad and the slicers but the pad's wire, so the one DQ
 side term is the slicer's own decision instant after its clock's crossing, its aperture delay
-(benches/aperture.py, the lane training's measure). It was run at ss for the supply alone (bench
-slicer_aperture of signoff/bytepodslice.toml, clean clone of 99d91bc: `signoff sim
-signoff/bytepodslice.toml slicer_aperture --corner ss --at vdd=0.65835 -j 1 --out
-build/aperture_ss_vdd_lo` and the same `--at vdd=0.67165 ... --out build/aperture_ss_vdd_hi`): 4.755 ps
-at -1 % and 4.544 ps at +1 % (48.5 and 44.7 CPU-s), against 4.649 ps at the corner's supply in the
-ss lane's training of the CI run of fb8e436 (the slicer, the fixture and the cells are the same at
-both commits). That is -0.106 ps per % (later at a lower supply, as the strobe), near the
-bisection's resolution (0.196 to 0.198 ps). It is 2 % of the strobe's drift there and has the same
-sign, so the two add. Its temperature shift and its shift at tt and ff were not run (the budget went
-to the strobe's runs); across the three corners the CI lanes' trainings read 2.69 / 4.04 / 4.65 ps
-(ff / tt / ss), 2 ps for the whole spread of process, supply and temperature, so its share of a 10 C
-shift is likely a few hundredths of a ps. Vref follows VDDQ (vref_dac: vddq x (80 + code) / 160), as
-the POD levels do (ODT to VDDQ, VDD = VDDQ), so a supply change moves no threshold against the data
-to first order. `make dqs_drift` with APERTURE_CORNERS=ss (its default) makes the slicer's nominal,
-supply and temperature runs at ss and adds the data side to the table (sample_ps_per_pct_vdd and
-sample_ps_per_10c); that target was not run whole here.
+(benches/aperture.py, the lane training's measure, as the bench slicer_aperture of
+signoff/bytepodslice.toml). `make dqs_drift` runs it at ss, the worst corner, at the corner's supply
+and temperature and shifted as the strobe's runs are (clean clone of e35395d: `signoff sim
+signoff/bytepodslice.toml slicer_aperture --corner ss -j 1`, the same with `--at vdd=0.65835,0.67165`
+and with `--at temp=115`, each `--out build/dqs_drift/NAME`; 47.9 to 62.3 CPU-s a run):
+
+| ss | aperture (ps) | shift (ps) | slope | strobe and slicer together (the sampling instant), r / f |
+|---|---|---|---|---|
+| nominal | 4.649 | | | |
+| -1 % VDD | 4.755 | +0.106 | -0.106 ps per % | -5.26 / -5.27 ps per % (code 35, the larger) |
+| +1 % VDD | 4.544 | -0.106 | | |
+| -10 C | 4.840 | +0.191 | -0.191 ps per 10 C | +1.21 / +1.17 ps per 10 C |
+
+The nominal figure is the one the ss lanes' training read in the CI run of fb8e436 (4.649 ps). The
+bisection resolves 0.196 to 0.198 ps, so each shift is about one step of it. For the supply the
+slicer moves as the strobe does (later at a lower supply), 2 % of the strobe's drift, and the two add;
+for the temperature it moves the other way (later when colder) and takes 14 % off the strobe's shift.
+Not run: the slicer at tt and ff (the rule below takes the ss slope for the supply at every corner, and
+the strobe's temperature shift alone, which at ss exceeds the sampling instant's). Vref follows
+VDDQ (vref_dac: vddq x (80 + code) / 160), as the POD levels do (ODT to VDDQ, VDD = VDDQ), so a supply
+change moves no threshold against the data to first order.
 
 ## 2. Deskew range and step
 
@@ -150,9 +156,9 @@ drift budget before it reaches the window's edge:
 The drift since training is the strobe's shift for the change of supply (the larger of the two
 strobes' shifts at -1 % and +1 %, scaled by the change) plus the slicer's (0.106 ps a %, from ss,
 taken at every corner), and the strobe's shift for the change of temperature (the larger measured
-10 C shift, scaled; beyond 10 C linear). `benches/dqs_drift.py --rule docs/recorded/dqs_drift.csv
-VALUES -0.1059 --y-c 20` (VALUES the CI run's spec/values.csv; -0.1059 the slicer's slope above, typed
-in from those two runs), on a clean clone of e00b251:
+10 C shift, scaled; beyond 10 C linear; the slicer's opposite shift at ss left out).
+`benches/dqs_drift.py --rule docs/recorded/dqs_drift.csv VALUES ss --y-c 20` (VALUES the CI run's
+spec/values.csv; ss: the slicer's slope from the CSV's ss row), on a clean clone of e897a21:
 
 | channel | corner | code | eye width (UI) | half the eye | half the largest step | half the phase spread | drift budget | 1 % of VDD, with the slicer | 20 C | kept (ps) | kept (UI) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -188,7 +194,8 @@ figure `rd_train_clocks` (the read training's count; not read here, and not esti
 **What the margin has to cover, and what it does not.**
 - The read training's own error in finding the centre from its decisions (its count of bits a code):
   not known here; the 1.97 ps kept at ss is all there is for it and for the terms below.
-- The slicer's temperature shift and its shift at tt and ff: not run (section 1).
+- The slicer at tt and ff: not run (section 1); if its temperature shift there had the strobe's
+  sign and ss's size, 20 C would take 0.38 ps more at tt, where 4.06 ps is kept.
 - The lanes at doubled wire loads (0.30 fF, trained codes 58 / 29 / 51): not run. Their insertion is
   about 1.2 times the nominal load's (spice/dqs_path.sp's table: ss code 63, 447.7 against 541.8 ps),
   so their drift, step and phase spread are likely about 1.2 times as large; at ss, where that lane's
