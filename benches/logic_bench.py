@@ -105,7 +105,7 @@ BUILDS = [
       "seq_stuck_trim_f"]),
     ("seq_rd", "seq", "test_seq_rd", {"LANES": 8, "NCH": 9},
      ["rd_tt", "rd_ss", "rd_ff", "rd_deskew_tt", "rd_deskew_ss", "rd_deskew_ff", "rd_two_dq", "rd_no_window",
-      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref"]),
+      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref", "rd_stuck_fine"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change",
                                              "prbs_count_saturates"]),

@@ -32,10 +32,11 @@
 //   4. the offset trim of the rising-edge slicer, then of the falling-edge slicer, of each lane in turn
 //      (trim_cal = 1: the receivers put both inputs of their slicers at the same level);
 //   5. with rd_en = 1 at the start (byte_top: CTRL rd_train), the read training (see "Read training"
-//      below): the delay search (P_RD), every DQ lane's DQS delay code scanned at once against its own
-//      PRBS checker, each lane's window centred on its own (per-bit deskew across the byte), then the
-//      Vref search (P_RV) at each lane's centred delay, and one write of every lane's trained pair into
-//      the register bank selected (rtl/regs.sv). With rd_en = 0 the sequence ends after step 4, in the
+//      below): the delay search (P_RD), every DQ lane's DQS delay code scanned coarsely at once against
+//      its own PRBS checker, each lane's window found on its own (per-bit deskew across the byte), then
+//      the Vref search (P_RV) at each lane's coarse centre, a fine scan of each window's edges at the
+//      trained Vref (still P_RV) and the centre from them, and one write of every lane's trained pair
+//      into the register bank selected (rtl/regs.sv). With rd_en = 0 the sequence ends after step 4, in the
 //      clocks it took before read training (12,643 for the byte).
 //
 // Every search is one bisection on a decision that is monotone in the code, with its direction read
@@ -86,17 +87,25 @@
 // lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
 // search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
 // inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
-// (tests/test_logic_run.py); the byte's eight lanes 12643, and 24,150 with the read training (below).
+// (tests/test_logic_run.py); the byte's eight lanes 12643, and 23,401 with the read training (below).
 //
-// Read training. Each step at code k puts k on every lane's code under test at once (rd_dly in P_RD,
-// with each lane's register Vref on rd_vref; rd_vref in P_RV, with each lane's centred delay on rd_dly:
-// byte_top steers the DQ lanes' dly_code and vref_code outputs to them while rd_on), restarts every
-// checker (rd_restart, a pulse: in byte_top the toggle of CTRL prbs_load into ck1_rx), waits RD_SETTLE
-// clocks, takes each lane's lock and error count as the status crossing shows them (rd_lock, rd_errs:
-// u_rx_stat's lock and errors on clk1), waits RD_WORDS clocks (one word a clock), and takes them again:
-// the lane passes at k when it was locked at both takes and its count did not move. In P_RV a settle of
-// the Vref DAC's node comes before the restart: RD_VJUMP clocks before code 0 (the jump from the
-// register's code), RD_VSETTLE before each later code.
+// Read training: three scans, every lane's codes under test set at once (byte_top steers the DQ lanes'
+// dly_code and vref_code outputs to rd_dly and rd_vref while rd_on):
+//   P_RD, the coarse delay scan: every second delay code, k = 0, 2, .. 62 (32 steps), on every lane,
+//     with each lane's register Vref on rd_vref: each lane's window (the pass run kept, below);
+//   P_RV, the Vref scan: Vref k = 0..63 on every lane, each at its coarse window's centre on rd_dly;
+//   then, still in P_RV (`fine` set), the fine delay scan: each lane at its trained Vref, each edge of
+//     its coarse window scanned at every code from RD_FIN codes inside it to RD_FOUT outside (the first
+//     edge from first + RD_FIN down to first - RD_FOUT, then the last from last - RD_FIN up to
+//     last + RD_FOUT; 2 (RD_FIN + RD_FOUT + 1) = 18 steps, each lane at its own code), which gives the
+//     window's first and last code at full resolution and at the trained level, and its centre.
+// Each step restarts every checker (rd_restart, a pulse: in byte_top the toggle of CTRL prbs_load into
+// ck1_rx), waits RD_SETTLE clocks, takes each lane's lock and error count as the status crossing shows
+// them (rd_lock, rd_errs: u_rx_stat's lock and errors on clk1), waits RD_WORDS clocks (one word a
+// clock), and takes them again: the lane passes at its code when it was locked at both takes and its
+// count did not move. A settle of the Vref DAC's node comes before the restart where the Vref moves:
+// RD_VJUMP clocks before the Vref scan's code 0 (the jump from the register's code) and before the fine
+// scan's first step (the jump from code 63 to the trained code), RD_VSETTLE before each later Vref code.
 //   RD_SETTLE = 32, from the clock edge E that loads the new code and rd_restart (both from one next
 //     state): byte_top's load_t toggles at E + 1; load_s takes it on ck1_rx and the checker restarts on
 //     its third ck1_rx edge, by E + 5 with the two clocks' phase (rtl/byte_top.sv); the words decided at
@@ -124,34 +133,64 @@
 //     step (2.3 time constants, 55.7 ns at 24.2 ns) before the first decision that the takes compare,
 //     which comes at least 16 clocks after the restart (above): 48 + 16 = 64 ns, 2.6 time constants
 //     (7 % of a step left at 24.2 ns, 2 % at tt).
-//   RD_VJUMP = 160: before code 0 the node jumps from the register's code, up to 63 codes: a tenth of a
-//     step needs ln(630) = 6.4 time constants, 156 ns at 24.2 ns; 160 + 16 = 176 ns leaves 0.05 of a code.
-// The delay search is a linear scan of k = 0..63, and so is the Vref search; each lane keeps its pass
-// run (first and last passing code, in_run and cur_first for the run in progress) and the run kept
-// (b_first, b_last, has). A run closes at the first failing code after it, or at k = 63 while passing;
-// it replaces the run kept when none is kept or when its width (last - first) exceeds the kept one's by
-// more than RD_TIE = 2 codes: of two runs within two codes of each other the earlier is kept. The delay
-// line spans more than a UI (the model's timing runs: about 80 ps over the 64 codes at ff, 130 at tt,
-// 210 at ss, 1.3 to 3.4 UIs of 62.5 ps), so its windows repeat about a UI apart, and two such windows
-// give the slicers the same phase: the earlier is the
-// earliest code of equivalent delay, the least insertion delay; two codes of tie absorb the windows'
-// edges at a pass threshold drawn from random bits (a code at the edge passes or not by chance: up to a
-// code each side). A run that touches code 0 or 63 is open (its true edge lies outside the range): kept
-// by the same rule, its lane's bit set in rd_open (P_RD) or rv_open (P_RV). The centre is
-// (first + last) / 2, rounded down. A linear scan, not a bisection: a lane's pass is not monotone in the
-// delay code (windows repeat), and the eight lanes share every step (each lane's own window from the
-// one scan, the cost of a lane's search). The widths (last - first) are kept in rd_wid and rv_wid.
-// At the scan's end (S_REND) a lane with no passing code fails the training: error 12 (P_RD) or 13
-// (P_RV), `lane` the lowest such lane, rd_fail a bit a lane; no code is written. Otherwise P_RD's
-// centres go to every lane's rd_dly for P_RV, and at P_RV's end one clock (S_RWE) puts every lane's
-// trained pair on rd_dly and rd_vref with rd_we high (rd_on still high, so the lanes' outputs do not
-// go back to the old codes for a clock): rtl/regs.sv writes them into the bank that MODE selects, and
-// rd_on falls on the next clock with the bank already holding them.
-// Time: a P_RD step is RD_SETTLE + RD_WORDS + 1 = 65 clocks (S_RHUNT, S_RWIN, S_RSTEP), 64 steps and
-// S_REND: 4161 clocks; a P_RV step RD_VSETTLE + 65 = 113 clocks, the first RD_VJUMP + 65 = 225, and
-// S_REND and S_RWE: 7346; the read training is 11,507 clocks, and the whole training from the start
-// edge 24,150 clocks, 24.15 us at the 1 GHz clock (the logic bench's train_rd_us), under the
-// specification's stretch row of 25 us (12,643 of them the phases before).
+//   RD_VJUMP = 160: before code 0 the node jumps from the register's code, and before the fine scan
+//     from code 63 to the trained one, up to 63 codes: a tenth of a step needs ln(630) = 6.4 time
+//     constants, 156 ns at 24.2 ns; 160 + 16 = 176 ns leaves 0.05 of a code.
+// The coarse and the Vref scans are linear scans; each lane keeps its pass run in progress (in_run,
+// cur_first, cur_last, pend) and the run kept (b_first, b_last, has). A lone failing code (or coarse
+// step) between two passing ones is bridged, a glitch filter: a failure in a run with none pending is
+// pending and the run goes on; a pass clears it; a second failure in a row closes the run, its last
+// code the last that passed; at the scan's last code a run that goes on closes. A code at 4e-5 a bit (a
+// decade and a half inside the pass threshold) fails by chance about once in 36 steps (2.8 %:
+// docs/failures.md, "The read training"), which split the run without the filter; two such failures in
+// a row come about once in 1300. The filter cannot join two windows: the closed span
+// between two windows of the delay line is 8 codes at least at Vref 32 (ss; 11 at tt, 14 at ff;
+// scripts/rd_centring.py, closed_min), so no lone coarse step fails between two passes there, and the
+// Vref scan's window is one span of levels. A closed run replaces the run kept when none is kept or
+// when its width (last - first, in codes) exceeds the kept one's by more than RD_TIE = 2 codes: of two
+// runs within two codes of each other the earlier is kept. The delay line spans more than a UI (the
+// model's timing runs: about 80 ps over the 64 codes at ff, 130 at tt, 210 at ss, 1.3 to 3.4 UIs of
+// 62.5 ps), so its windows repeat about a UI apart, and two such windows give the slicers the same
+// phase: the earlier is the earliest code of equivalent delay, the least insertion delay. The coarse
+// widths are even and each coarse edge lies up to a code inside the window's own, so two windows of one
+// width read up to one step (2 codes) apart: the tie absorbs that, and in the Vref scan a code of
+// chance at each edge. A run that touches the scan's first or last code (0; 62 in the coarse scan, 63
+// in the Vref scan) is open (its true edge lies outside the range): kept by the same rule, its lane's
+// bit set in rd_open or rv_open. The centre is (first + last) / 2, rounded down. A linear scan, not a
+// bisection: a lane's pass is not monotone in the delay code (windows repeat), and the eight lanes
+// share every step (each lane's own window from the one scan, the cost of a lane's search).
+// Why three scans: the coarse scan finds each lane's window at the register's Vref, which may lie off
+// the eye's level; the Vref scan at its centre gives the level; and the window's edges are taken again
+// at that level, where the eye is widest, at full resolution. On the plant's tables the fine edges lie
+// up to 4 codes outside the coarse ones at every corner and lane skew (the edges at the trained level 2
+// to 4 codes outside those at Vref 32, the coarse edge up to a code inside its own; scripts/
+// rd_centring.py, move), so each edge is scanned from RD_FIN = 2 codes inside (codes that pass before
+// the edge, so that a failure by chance among them is bridged) to RD_FOUT = 6 outside (4, a code of
+// chance and a code of margin). The fine edge, scanned from the inside outwards (its run alive from the
+// first step), follows each passing code in range while the run lives, a lone failure bridged and the
+// second in a row ending it (a code outside 0..63 counts as a failure: the lane's code is held at the
+// range's end); an edge with no pass before that keeps its coarse code. Where the fine edges touch one
+// end of the range alone (first 0 or last 63, not both), the lane keeps its coarse window (its last
+// code 63 where the coarse one ended at 62 and the fine scan reached 63): at the trained level the
+// closed edge moves outwards while the open one cannot follow, so the fine window's centre would move
+// away from the eye's (on the ff table at +0.18 and +0.25 UI of skew, 1.2 ps further than the coarse
+// window's: docs/attempts/read_training.md). The trained delay is the centre of the window so found,
+// rd_wid its width and rd_open whether it touches code 0 or 63; rv_wid and rv_open the Vref window's.
+// At a scan's end (S_REND) a lane with no passing code fails the training: error 12 (P_RD) or 13 (the
+// Vref scan), `lane` the lowest such lane, rd_fail a bit a lane; no code is written (the fine scan
+// starts from a window on every lane and always ends on one). Otherwise P_RD's centres go to every
+// lane's rd_dly for the Vref scan, the Vref scan's to rd_vref for the fine scan, and at the fine scan's
+// end one clock (S_RWE) puts every lane's trained pair on rd_dly and rd_vref with rd_we high (rd_on
+// still high, so the lanes' outputs do not go back to the old codes for a clock): rtl/regs.sv writes
+// them into the bank that MODE selects, and rd_on falls on the next clock with the bank already
+// holding them.
+// Time: a delay step is RD_SETTLE + RD_WORDS + 1 = 65 clocks (S_RHUNT, S_RWIN, S_RSTEP); P_RD 32 steps
+// and S_REND, 2081 clocks; the Vref scan's steps RD_VSETTLE + 65 = 113 clocks, the first RD_VJUMP + 65
+// = 225, and S_REND: 7345; the fine scan RD_VJUMP, 18 steps of 65 and S_REND, 1331; S_RWE 1: the read
+// training is 10,758 clocks (11,507 with every delay code scanned at the register's Vref and no fine
+// scan), and the whole training from the start edge 23,401 clocks, 23.40 us at the 1 GHz clock (the
+// logic bench's train_rd_us), 1.60 us under the specification's stretch row of 25 us (12,643 of them
+// the phases before).
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -164,15 +203,16 @@
 //      the trim range)
 //   9  trim, falling slicer of lane `lane`: the same
 //   10 trim, rising slicer time-out 11 trim, falling slicer time-out (lane `lane`)
-//   12 read training, delay search: no passing delay code on lane `lane` (rd_fail: every such lane)
-//   13 read training, Vref search: no passing Vref code at its centred delay on lane `lane`
-//   14 read-training time-out (either search)
+//   12 read training, delay search: no passing coarse code on lane `lane` (rd_fail: every such lane)
+//   13 read training, Vref search: no passing Vref code at its coarse centre on lane `lane`
+//   14 read-training time-out (any of its scans)
 //   15 the state register held a value outside its states
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
 // timing is broken (the default allows 16 decisions where a phase takes at most 9; each pass of a ZQ
 // search restarts it). In the read training the watchdog restarts at each code step of a scan (its
-// phase entry and S_RSTEP), a step being at most RD_VJUMP + RD_SETTLE + RD_WORDS + 1 = 225 clocks:
+// phase entry, the fine scan's entry and S_RSTEP), a step being at most RD_VJUMP + RD_SETTLE +
+// RD_WORDS + 1 = 225 clocks:
 // TIMEOUT_CYCLES is ten times that.
 //
 // Codes stay safe on a failure: pu_code, pd_code, trim_r and trim_f always show the last good result
@@ -199,10 +239,13 @@
 // rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start. Its
 // data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded at the
 // first take before the second reads them), rpass (at the second take, before S_RSTEP reads it),
-// in_run and has (cleared at each search's entry), cur_first, b_first and b_last (loaded when a run
-// opens or is kept, read only then or when `has` says one is), and cen_dly (loaded at P_RD's end
-// before P_RV shows it): 1 + 8 x (1 + 10 + 1 + 1 + 1 + 18 + 6) = 305 flip-flops. cnt1 keeps a count's
-// low 10 bits: a count restarts at each step and grows by at most 16 a word, by at most 16 x 36 = 576
+// in_run, pend and has (cleared at each scan's entry; in_run and pend set again at each fine edge's),
+// cur_first, cur_last, b_first and b_last (loaded when a run opens, passes or is kept, read only then
+// or when in_run or `has` says one is; b_first and b_last loaded with the coarse window at the fine
+// scan's entry), cen_dly, c_first and c_last (loaded at P_RD's end before P_RV reads them), cen_vref
+// (at the Vref scan's end, before the fine scan shows it) and fine (cleared at each scan's entry, read
+// only in P_RV): 1 + 1 + 8 x (1 + 10 + 1 + 1 + 1 + 1 + 24 + 18 + 6) = 506 flip-flops. cnt1 keeps a
+// count's low 10 bits: a count restarts at each step and grows by at most 16 a word, by at most 16 x 36 = 576
 // between the takes, so a count that moved differs in its low 10 bits. The search's data (step, cnt, ones, the
 // counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
 // registers (rtl/alu.sv: its input, run, side and best registers and its outputs) take no reset: each
@@ -222,7 +265,7 @@
 //   trim_cal         puts the receiver in its offset calibration (slicer inputs at the same level);
 //   phase            the phase running, for the status register and the benches (0 idle, 1 ZQ pull-up,
 //                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling, 6 the read training's
-//                    delay search, 7 its Vref search);
+//                    coarse delay scan, 7 its Vref scan and fine delay scan);
 //   lane             the slicer pair being trimmed (or the one that failed), for the status register;
 //   rd_en, rd_lock, rd_errs, vref_in, rd_on, rd_restart, rd_we, rd_dly, rd_vref, rd_open, rv_open,
 //   rd_fail, rd_wid, rv_wid  the read training: rd_en its enable (byte_top: CTRL rd_train); rd_lock and
@@ -276,9 +319,9 @@
 // and abc with -liberty each of the ASAP7 RVT SS NLDM libraries SEQ, SIMPLE, AO, OA and INVBUF of the
 // flow's platforms/asap7/lib/NLDM; stat with the same; a clean clone of commit 0a23d2c): byte_top 19454
 // cells (2821 of them flip-flops, 2358 um2); seq alone (NCH = 9, LANES = 8) 8818 (1221); alu alone
-// 4802 (309). Those counts are from before the read training, which adds 532 flip-flops to seq (227
+// 4802 (309). Those counts are from before the read training, which adds 733 flip-flops to seq (227
 // with a reset: rd_on (8), rd_restart, rd_we, rd_dly, rd_vref, the status and a fourth bit of the state
-// register; the 305 without, listed under "Reset" above) and its logic; synthesis was not run again.
+// register; the 506 without, listed under "Reset" above) and its logic; synthesis was not run again.
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
     parameter int unsigned TRIM_SETTLE_CYCLES = 32,  // a trim decision's settle wait (module text)
@@ -293,7 +336,9 @@ module seq #(
     parameter int unsigned RD_WORDS       = 32,   // read training: words between the two takes
     parameter int unsigned RD_VSETTLE     = 48,   // Vref search: a code step's settle before the restart
     parameter int unsigned RD_VJUMP       = 160,  // Vref search: the settle before the first code (a jump)
-    parameter int unsigned RD_TIE         = 2     // widths within RD_TIE codes: the earlier run is kept
+    parameter int unsigned RD_TIE         = 2,    // widths within RD_TIE codes: the earlier run is kept
+    parameter int unsigned RD_FIN         = 2,    // fine delay scan: codes inside each coarse edge
+    parameter int unsigned RD_FOUT        = 6     // fine delay scan: codes outside each coarse edge
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -381,9 +426,10 @@ module seq #(
   // read training (module text): the start's rd_en, each lane's first take and pass, its pass run's
   // bookkeeping and the centred delays
   logic               rd_go;
-  logic [LANES-1:0]   lock1, rpass, in_run, has;
+  logic [LANES-1:0]   lock1, rpass, in_run, pend, has;
   logic [10*LANES-1:0] cnt1;
-  logic [6*LANES-1:0] cur_first, b_first, b_last, cen_dly;
+  logic [6*LANES-1:0] cur_first, cur_last, b_first, b_last, cen_dly, c_first, c_last, cen_vref;
+  logic               fine;     // P_RV's fine delay scan (after its Vref scan) in progress
 
   logic            zq_phase, trim_phase, sample, dec;
   logic [6:0]      top;
@@ -575,9 +621,11 @@ module seq #(
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
   logic [2:0]      ln_n;
   logic               rd_go_n, restart_n;
-  logic [LANES-1:0]   lock1_n, rpass_n, in_run_n, has_n, rd_open_n, rv_open_n, rd_fail_n;
+  logic [LANES-1:0]   lock1_n, rpass_n, in_run_n, pend_n, has_n, rd_open_n, rv_open_n, rd_fail_n;
   logic [10*LANES-1:0] cnt1_n;
-  logic [6*LANES-1:0] cur_first_n, b_first_n, b_last_n, cen_dly_n, rd_wid_n, rv_wid_n;
+  logic [6*LANES-1:0] cur_first_n, cur_last_n, b_first_n, b_last_n, cen_dly_n, rd_wid_n, rv_wid_n;
+  logic [6*LANES-1:0] c_first_n, c_last_n, cen_vref_n;
+  logic               fine_n;
 
   // The three actions of the search, as macros of the next-state logic below (a task called from
   // always_comb would write its variables from another process): begin a search at index 0 of phase
@@ -615,7 +663,9 @@ module seq #(
     wd_n     = '0; \
     ln_n     = 3'd0; \
     in_run_n = '0; \
+    pend_n   = '0; \
     has_n    = '0; \
+    fine_n   = 1'b0; \
     if ((P) == P_RD) begin \
       state_n   = S_RHUNT; \
       restart_n = 1'b1; \
@@ -640,37 +690,77 @@ module seq #(
   assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
   assign pick_code = (dist_lo < dist_hi) ? trim_code(lo) : trim_code(hi);
 
-  // Read training, per lane, from registers only (module text). The step's update at code k = probe
-  // from the lane's pass at k (rpass): a pass opens a run at k (or goes on with it); a run closes at the
-  // first failing code after it (its last code k - 1) or, passing, at k = 63; a closed run of width
-  // last - first replaces the kept one when none is kept or when it is wider by more than RD_TIE codes.
-  // The end's figures from the kept run: its centre (first + last) / 2 rounded down, its width, open
-  // when it touches code 0 or 63.
+  // Read training, per lane, from registers only (module text). The scans' update at code kc (P_RD's
+  // coarse scan: kc = 2 probe; P_RV's Vref scan: kc = probe) from the lane's pass there (rpass): a pass
+  // opens a run at kc or goes on with it (its last code kc); a failure in a run with none pending is
+  // pending (the run goes on: a lone failure is bridged when a pass follows it); a second failure in a
+  // row closes the run (its last code the last pass); at the scan's last code a run that goes on
+  // closes. A closed run of width last - first replaces the kept one when none is kept or when it is
+  // wider by more than RD_TIE codes. The end's figures from the kept run (or, after the fine scan, its
+  // edges): its centre (first + last) / 2 rounded down, its width, open when it touches the scan's
+  // first or last code (0; 62 for the coarse scan, 63 otherwise).
   localparam logic [6:0] TIE7 = 7'(RD_TIE);
+  localparam int unsigned FN = RD_FIN + RD_FOUT + 1;  // the fine scan's codes an edge
   logic [5:0]         kc;
-  logic [6*LANES-1:0] up_first, up_last, centre, kept_w;
-  logic [LANES-1:0]   up_close, up_better, kept_open, nowin;
+  logic               lastk;
+  logic [6*LANES-1:0] up_first, up_last, centre, kept_w, fcode;
+  logic [LANES-1:0]   up_cont, up_close, up_better, kept_open, nowin, fok, fin_open;
+  logic [6*LANES-1:0] fin_centre, fin_w;
   logic [2:0]         fail_ln;
-  assign kc = probe[5:0];
+  assign kc    = (phase == P_RD) ? {probe[4:0], 1'b0} : probe[5:0];
+  assign lastk = (phase == P_RD) ? (probe == 7'd31) : (probe == 7'd63);
+
+  // The fine scan's code of a lane at its step j (0 .. 2 FN - 1): the first edge's from RD_FIN codes
+  // inside the coarse window's first code to RD_FOUT outside (j < FN), then the last edge's; ok when
+  // the code lies in 0..63 (outside it the lane's code is held at the range's end and its outcome
+  // counts as a failure).
+  function automatic logic [6:0] fine_code(input logic [5:0] cf, input logic [5:0] cl, input logic [6:0] j);
+    int x;
+    if (32'(j) < FN) x = int'(cf) + int'(RD_FIN) - int'(j);
+    else x = int'(cl) - int'(RD_FIN) + (int'(j) - int'(FN));
+    if (x < 0) return 7'd0;
+    if (x > 63) return {1'b0, 6'd63};
+    return {1'b1, 6'(x)};
+  endfunction
+
   always_comb begin
     for (int l = 0; l < int'(LANES); l++) begin
       logic [5:0] f, la, w, bw;
+      logic [6:0] fc7;
+      logic       fo1;
+      logic [5:0] ff, fl;
       /* verilator lint_off UNUSEDSIGNAL */
-      logic [6:0] csum;  // bit 0 is dropped by the halving
+      logic [6:0] csum, fsum;  // bit 0 is dropped by the halving
       /* verilator lint_on UNUSEDSIGNAL */
       f  = in_run[l] ? cur_first[6*l+:6] : kc;
-      la = rpass[l] ? kc : (kc - 6'd1);
+      la = rpass[l] ? kc : cur_last[6*l+:6];
       w  = la - f;
       bw = b_last[6*l+:6] - b_first[6*l+:6];
       up_first[6*l+:6] = f;
       up_last[6*l+:6]  = la;
-      up_close[l]      = rpass[l] ? (kc == 6'd63) : in_run[l];
+      up_cont[l]       = rpass[l] || (in_run[l] && !pend[l]);
+      up_close[l]      = (in_run[l] && !rpass[l] && pend[l]) || (lastk && up_cont[l]);
       up_better[l]     = !has[l] || ({1'b0, w} > {1'b0, bw} + TIE7);
       csum             = {1'b0, b_first[6*l+:6]} + {1'b0, b_last[6*l+:6]};
       centre[6*l+:6]   = csum[6:1];
       kept_w[6*l+:6]   = bw;
-      kept_open[l]     = (b_first[6*l+:6] == 6'd0) || (b_last[6*l+:6] == 6'd63);
+      kept_open[l]     = (b_first[6*l+:6] == 6'd0) ||
+                         (b_last[6*l+:6] == ((phase == P_RD) ? 6'd62 : 6'd63));
       nowin[l]         = !has[l];
+      fc7              = fine_code(c_first[6*l+:6], c_last[6*l+:6], probe);
+      fcode[6*l+:6]    = fc7[5:0];
+      fok[l]           = fc7[6];
+      // the trained window after the fine scan (module text): its edges, or the coarse window's where
+      // the fine edges touch one end of the range alone (its last code 63 when it ended at 62 and the
+      // fine scan reached 63)
+      fo1              = (b_first[6*l+:6] == 6'd0) != (b_last[6*l+:6] == 6'd63);
+      ff               = fo1 ? c_first[6*l+:6] : b_first[6*l+:6];
+      fl               = !fo1 ? b_last[6*l+:6] :
+                         ((c_last[6*l+:6] == 6'd62 && b_last[6*l+:6] == 6'd63) ? 6'd63 : c_last[6*l+:6]);
+      fsum             = {1'b0, ff} + {1'b0, fl};
+      fin_centre[6*l+:6] = fsum[6:1];
+      fin_w[6*l+:6]    = fl - ff;
+      fin_open[l]      = (ff == 6'd0) || (fl == 6'd63);
     end
     fail_ln = 3'd0;
     for (int l = int'(LANES) - 1; l >= 0; l--)
@@ -707,6 +797,12 @@ module seq #(
     cnt1_n      = cnt1;
     rpass_n     = rpass;
     in_run_n    = in_run;
+    pend_n      = pend;
+    cur_last_n  = cur_last;
+    c_first_n   = c_first;
+    c_last_n    = c_last;
+    cen_vref_n  = cen_vref;
+    fine_n      = fine;
     has_n       = has;
     cur_first_n = cur_first;
     b_first_n   = b_first;
@@ -877,24 +973,49 @@ module seq #(
           end
         end
 
-        // every lane's run bookkeeping at k; the next code (the watchdog restarts), or the scan's end
+        // every lane's run bookkeeping at kc, or in the fine scan its edge's; the next code (the
+        // watchdog restarts), or the scan's end
         S_RSTEP: begin
           wd_n = '0;
           for (int l = 0; l < int'(LANES); l++) begin
-            in_run_n[l] = rpass[l];
-            if (rpass[l]) cur_first_n[6*l+:6] = up_first[6*l+:6];
-            if (up_close[l] && up_better[l]) begin
-              b_first_n[6*l+:6] = up_first[6*l+:6];
-              b_last_n[6*l+:6]  = up_last[6*l+:6];
-              has_n[l]          = 1'b1;
+            if (!fine) begin
+              in_run_n[l] = up_cont[l];
+              pend_n[l]   = in_run[l] && !rpass[l] && !pend[l];
+              if (rpass[l]) begin
+                cur_first_n[6*l+:6] = up_first[6*l+:6];
+                cur_last_n[6*l+:6]  = kc;
+              end
+              if (up_close[l] && up_better[l]) begin
+                b_first_n[6*l+:6] = up_first[6*l+:6];
+                b_last_n[6*l+:6]  = up_last[6*l+:6];
+                has_n[l]          = 1'b1;
+              end
+            end else begin
+              // the edge follows each passing code in range while the run from the inside lives; a
+              // lone failure is bridged, the second in a row ends the edge's scan
+              if (in_run[l]) begin
+                if (rpass[l] && fok[l]) begin
+                  if (32'(probe) < FN) b_first_n[6*l+:6] = fcode[6*l+:6];
+                  else b_last_n[6*l+:6] = fcode[6*l+:6];
+                  pend_n[l] = 1'b0;
+                end else if (pend[l]) begin
+                  in_run_n[l] = 1'b0;
+                end else begin
+                  pend_n[l] = 1'b1;
+                end
+              end
+              if (32'(probe) + 1 == FN) begin   // the last edge's scan starts afresh
+                in_run_n[l] = 1'b1;
+                pend_n[l]   = 1'b0;
+              end
             end
           end
-          if (probe == 7'd63) begin
+          if (fine ? (32'(probe) + 1 == 2 * FN) : lastk) begin
             state_n = S_REND;
           end else begin
             probe_n = probe + 7'd1;
             cnt_n   = '0;
-            if (phase == P_RV) begin
+            if (phase == P_RV && !fine) begin
               state_n = S_RVSET;
             end else begin
               state_n   = S_RHUNT;
@@ -911,14 +1032,32 @@ module seq #(
             ln_n      = fail_ln;
             `SEQ_FAIL((phase == P_RD) ? 4'd12 : 4'd13)
           end else if (phase == P_RD) begin
+            // the coarse windows: kept for the fine scan, their centres for the Vref scan
+            c_first_n = b_first;
+            c_last_n  = b_last;
             cen_dly_n = centre;
             rd_wid_n  = kept_w;
             rd_open_n = kept_open;
             `SEQ_RD_BEGIN(P_RV)
+          end else if (!fine) begin
+            // the Vref windows: their centres held for the fine scan, which begins with the Vref
+            // DAC's jump (RD_VJUMP, S_RVSET at probe 0), each lane's edges at its coarse ones
+            rv_wid_n   = kept_w;
+            rv_open_n  = kept_open;
+            cen_vref_n = centre;
+            fine_n     = 1'b1;
+            b_first_n  = c_first;
+            b_last_n   = c_last;
+            in_run_n   = '1;
+            pend_n     = '0;
+            probe_n    = 7'd0;
+            cnt_n      = '0;
+            wd_n       = '0;
+            state_n    = S_RVSET;
           end else begin
-            rv_wid_n  = kept_w;
-            rv_open_n = kept_open;
-            state_n   = S_RWE;   // the output registers take the Vref centres and the write strobe
+            rd_wid_n  = fin_w;
+            rd_open_n = fin_open;
+            state_n   = S_RWE;   // the output registers take the trained pairs and the write strobe
           end
         end
 
@@ -972,9 +1111,15 @@ module seq #(
   assign rd_phase_n = (phase_n == P_RD) || (phase_n == P_RV);
   always_comb begin
     for (int l = 0; l < int'(LANES); l++) begin
-      rd_dly_n[6*l+:6]  = (phase_n == P_RD) ? probe_n[5:0] : ((phase_n == P_RV) ? cen_dly_n[6*l+:6] : 6'd0);
+      /* verilator lint_off UNUSEDSIGNAL */
+      logic [6:0] fc7n;  // its range bit is the bookkeeping's (fok), not the output's
+      /* verilator lint_on UNUSEDSIGNAL */
+      fc7n = fine_code(c_first_n[6*l+:6], c_last_n[6*l+:6], probe_n);
+      rd_dly_n[6*l+:6]  = (phase_n == P_RD) ? {probe_n[4:0], 1'b0} :
+                          ((phase_n == P_RV) ? ((state_n == S_RWE) ? fin_centre[6*l+:6] :
+                                                (fine_n ? fc7n[5:0] : cen_dly_n[6*l+:6])) : 6'd0);
       rd_vref_n[6*l+:6] = (phase_n == P_RD) ? vref_in[6*l+:6] :
-                          ((phase_n == P_RV) ? ((state_n == S_RWE) ? centre[6*l+:6] : probe_n[5:0]) : 6'd0);
+                          ((phase_n == P_RV) ? (fine_n ? cen_vref_n[6*l+:6] : probe_n[5:0]) : 6'd0);
     end
   end
   for (genvar l = 0; l < int'(LANES); l++) begin : g_rd_on
@@ -1052,6 +1197,12 @@ module seq #(
     cnt1      <= cnt1_n;
     rpass     <= rpass_n;
     in_run    <= in_run_n;
+    pend      <= pend_n;
+    cur_last  <= cur_last_n;
+    c_first   <= c_first_n;
+    c_last    <= c_last_n;
+    cen_vref  <= cen_vref_n;
+    fine      <= fine_n;
     has       <= has_n;
     cur_first <= cur_first_n;
     b_first   <= b_first_n;

@@ -53,8 +53,13 @@ RD_WORDS = _param(_SEQ, "RD_WORDS")
 RD_VSETTLE = _param(_SEQ, "RD_VSETTLE")
 RD_VJUMP = _param(_SEQ, "RD_VJUMP")
 RD_TIE = _param(_SEQ, "RD_TIE")
+RD_FIN = _param(_SEQ, "RD_FIN")
+RD_FOUT = _param(_SEQ, "RD_FOUT")
 LOCK_WORDS = _param(PRBS_SV.read_text(), "LOCK_WORDS")
 CODES = 64
+#: the coarse delay scan's codes (every second code) and the fine scan's codes an edge
+COARSE_CODES = list(range(0, CODES, 2))
+FINE_N = RD_FIN + RD_FOUT + 1
 #: the status path's timing (module text)
 DES_WORDS, RESTART_LAT, COUNT_LAT, SNAP_AGE, SNAP_EVERY = 3, 4, 3, 3, 5
 #: the Vref DAC node's time constant at each corner, ns (module text)
@@ -126,26 +131,88 @@ def pass_prob(pr, pf, words=None):
     return clean ** words
 
 
-def scan_rule(passes, tie=None):
-    """rtl/seq.sv's rule on one lane's passes at codes 0..63: the pass runs in code order, the widest
-    kept, of two whose widths (last - first) differ by at most RD_TIE the earlier; returns
-    (first, last, centre, open) or None when no code passes. open: the run touches code 0 or 63."""
+def scan_rule(passes, tie=None, codes=None, bridge=True):
+    """rtl/seq.sv's rule on one lane's passes at `codes` (default 0..63; the delay search's coarse scan:
+    COARSE_CODES), in code order: a run of passing codes, with a lone failing code between two passing
+    ones bridged (bridge=True; bridge=False is the rule without the glitch filter), closes at its second
+    failing code in a row or at the scan's last code, its last code the last that passed; the widest
+    (last - first, in codes) kept, of two whose widths differ by at most RD_TIE the earlier. Returns
+    (first, last, centre, open) or None when no code passes. open: the run touches the scan's first or
+    last code."""
     tie = RD_TIE if tie is None else tie
-    if len(passes) != CODES:
-        raise ValueError("scan_rule: needs 64 decisions")
-    best, first = None, None
-    for k, p in enumerate(list(passes) + [False]):
-        if p and first is None:
-            first = k
-        if not p and first is not None:
-            run = (first, k - 1)
-            if best is None or (run[1] - run[0]) > (best[1] - best[0]) + tie:
-                best = run
-            first = None
+    codes = list(range(CODES)) if codes is None else list(codes)
+    if len(passes) != len(codes) or not codes:
+        raise ValueError(f"scan_rule: needs {len(codes)} decisions, has {len(passes)}")
+    best, first, last, pend = None, None, None, False
+    for i, p in enumerate(passes):
+        k = codes[i]
+        if p:
+            first = k if first is None else first
+            last, pend = k, False
+        elif first is not None:
+            if bridge and not pend:
+                pend = True
+            else:
+                if best is None or (last - first) > (best[1] - best[0]) + tie:
+                    best = (first, last)
+                first, pend = None, False
+    if first is not None and (best is None or (last - first) > (best[1] - best[0]) + tie):
+        best = (first, last)
     if best is None:
         return None
     f, l = best
-    return f, l, (f + l) // 2, f == 0 or l == CODES - 1
+    return f, l, (f + l) // 2, f == codes[0] or l == codes[-1]
+
+
+def fine_codes(first, last):
+    """The fine delay scan's 2 FINE_N codes of one lane whose coarse window is first..last: the first
+    edge's from RD_FIN codes inside it to RD_FOUT outside (first + RD_FIN down to first - RD_FOUT), then
+    the last edge's (last - RD_FIN up to last + RD_FOUT); each as (code, in range 0..63)."""
+    out = [first + RD_FIN - j for j in range(FINE_N)] + [last - RD_FIN + j for j in range(FINE_N)]
+    return [(x, 0 <= x < CODES) for x in out]
+
+
+def fine_edge(edge, steps):
+    """One edge of the fine scan, from the inside outwards (rtl/seq.sv): steps is [(code, in range,
+    pass)]; the edge moves to each passing code in range while the run from the inside lives, a lone
+    failure (or code out of range) bridged and the second in a row ending it; `edge` (the coarse edge)
+    when no code passes before that."""
+    pend = False
+    for x, ok, p in steps:
+        if ok and p:
+            edge, pend = x, False
+        elif pend:
+            break
+        else:
+            pend = True
+    return edge
+
+
+def train_rule(coarse, vref, fine):
+    """The read training's result for one lane from the outcomes its takes saw (rtl/seq.sv): coarse, the
+    32 passes of the coarse delay scan (COARSE_CODES, at the register's Vref); vref, the 64 of the Vref
+    scan (at the coarse centre); fine, the 2 FINE_N of the fine delay scan (fine_codes, at the trained
+    Vref). Returns None without a coarse window, {"coarse": scan_rule's, "vref": None} without a Vref
+    window, else also "dly" (the centre of the fine edges), "first", "last", "wid" (last - first) and
+    "open" (first 0 or last 63). Where the fine edges touch one end of the range alone (first 0 or last
+    63, not both), the lane keeps its coarse window, its last code 63 where the coarse one ended at 62
+    and the fine scan reached 63."""
+    c = scan_rule(coarse, codes=COARSE_CODES)
+    if c is None:
+        return None
+    v = scan_rule(vref)
+    out = {"coarse": c, "vref": v}
+    if v is None:
+        return out
+    if len(fine) != 2 * FINE_N:
+        raise ValueError(f"train_rule: needs {2 * FINE_N} fine decisions, has {len(fine)}")
+    fc = fine_codes(c[0], c[1])
+    f = fine_edge(c[0], [(x, ok, p) for (x, ok), p in zip(fc[:FINE_N], fine[:FINE_N])])
+    la = fine_edge(c[1], [(x, ok, p) for (x, ok), p in zip(fc[FINE_N:], fine[FINE_N:])])
+    if (f == 0) != (la == CODES - 1):
+        f, la = c[0], (CODES - 1 if c[1] == COARSE_CODES[-1] and la == CODES - 1 else c[1])
+    out.update({"dly": (f + la) // 2, "first": f, "last": la, "wid": la - f, "open": f == 0 or la == CODES - 1})
+    return out
 
 
 #: a code whose pass chance lies between these is marginal: one draw may go either way
@@ -177,9 +244,33 @@ def vref_probs(tab, skew_ps, dly):
     return [pass_prob(*tab.bit_ber(dly, v, skew_ps)) for v in range(CODES)]
 
 
+def fine_probs(tab, skew_ps, vcode, first, last):
+    """The pass chances that the fine delay scan can see at Vref vcode around the coarse window
+    first..last: every code's at vcode, 0 outside first - RD_FOUT .. last + RD_FOUT (beyond its reach)."""
+    return [pass_prob(*tab.bit_ber(d, vcode, skew_ps)) if first - RD_FOUT <= d <= last + RD_FOUT else 0.0
+            for d in range(CODES)]
+
+
 def expect_delay(tab, skew_ps, vcode):
     """The delay search's reference answer on the plant: scan_rule over the codes at Vref vcode."""
     return scan_rule([pass_prob(*tab.bit_ber(d, vcode, skew_ps)) >= PASS_PROB for d in range(CODES)])
+
+
+def expect_training(tab, skew_ps, vcode):
+    """The whole read training's reference answer on the plant, every code's outcome taken at the pass
+    threshold (PASS_PROB): the coarse scan at Vref vcode, the Vref scan at its centre, the fine scan at
+    the trained Vref (train_rule's dict, with "vcode" the trained Vref), or None without a window."""
+    ok = lambda d, v: pass_prob(*tab.bit_ber(d, v, skew_ps)) >= PASS_PROB  # noqa: E731
+    c = scan_rule([ok(d, vcode) for d in COARSE_CODES], codes=COARSE_CODES)
+    if c is None:
+        return None
+    v = scan_rule([ok(c[2], x) for x in range(CODES)])
+    if v is None:
+        return None
+    fine = [ok_ and ok(x, v[2]) for x, ok_ in fine_codes(c[0], c[1])]
+    out = train_rule([ok(d, vcode) for d in COARSE_CODES], [ok(c[2], x) for x in range(CODES)], fine)
+    out["vcode"] = v[2]
+    return out
 
 
 def expect_vref(tab, skew_ps, dly):
@@ -387,3 +478,77 @@ def synthetic_table(corner="tt", name="synthetic"):
             lg[i, c] = max(-20.0, -30.0 * m) if m > 0 else -0.3
     return Table(ui, vref, inst, u, lg, {"dly": 28, "vref": 32, "t_c": 31.25, "v_c": 490.0}, (4.0, 4.0),
                  name=f"{name} {corner}")
+
+
+# ---- the centring's analysis on the plant (scripts/rd_centring.py)
+
+def continuous_window(tab, skew_ps, vcode, lg_thr, near, step=0.02):
+    """The delay window at Vref vcode taken with the delay code as a continuous variable (each slicer's
+    instant linear in the code between codes): the span of x in 0..63 where both slicers' log10 BER
+    lies below lg_thr, the run that holds code `near` (or the nearest run to it). Returns (x first, x
+    last, x centre) or None; raises ValueError on a threshold that is not negative or finite."""
+    if not (math.isfinite(lg_thr) and lg_thr < 0):
+        raise ValueError(f"continuous_window: threshold {lg_thr!r} is not a negative log10 BER")
+    xs = np.arange(0.0, CODES - 1 + 1e-9, step)
+    ok = []
+    for x in xs:
+        t = _inst_at(tab, x)
+        ok.append(t is not None and all(tab.log10_ber(u + skew_ps, vcode) < lg_thr for u in t))
+    runs, start = [], None
+    for i, o in enumerate(ok + [False]):
+        if o and start is None:
+            start = i
+        if not o and start is not None:
+            runs.append((xs[start], xs[i - 1]))
+            start = None
+    if not runs:
+        return None
+    f, l = min(runs, key=lambda r: 0.0 if r[0] <= near <= r[1] else min(abs(r[0] - near), abs(r[1] - near)))
+    return float(f), float(l), 0.5 * (float(f) + float(l))
+
+
+def _inst_at(tab, x):
+    """Both slicers' instants at a fractional delay code x, linear between codes (None near a lost one)."""
+    k = min(int(math.floor(x)), CODES - 2)
+    a, b = tab.inst[k], tab.inst[k + 1]
+    if a is None or b is None:
+        return None
+    w = x - k
+    return (a[0] + w * (b[0] - a[0]), a[1] + w * (b[1] - a[1]))
+
+
+def distance_at(tab, skew_ps, x, best):
+    """The worse of the two slicers' instants' distance (ps, modulo a UI) from the plant's best instant
+    best[0] at a fractional delay code x."""
+    t = _inst_at(tab, x)
+    if t is None:
+        return math.inf
+    return max(circ_dist(u + skew_ps, best[0], tab.ui) for u in t)
+
+
+def draw_training(tab, skew_ps, vcode, attempt, draw):
+    """One lane's read training on the plant with each step's outcome drawn: draw(p) is True with the
+    pass chance p (a seeded generator's uniform draw below p). attempt 1: the delay scan over every code
+    at Vref vcode, the Vref scan at its centre, no glitch filter (the rule before the fine scan); attempt
+    2: rtl/seq.sv's (train_rule). Returns (delay code, Vref code) or None without a window. The Vref
+    DAC's settle and the checkers' hunt are taken as rtl/seq.sv argues them (no old code's bits)."""
+    pp = lambda d, v: pass_prob(*tab.bit_ber(d, v, skew_ps))  # noqa: E731
+    if attempt == 1:
+        d = scan_rule([draw(pp(k, vcode)) for k in range(CODES)], bridge=False)
+        if d is None:
+            return None
+        v = scan_rule([draw(pp(d[2], x)) for x in range(CODES)], bridge=False)
+        return None if v is None else (d[2], v[2])
+    if attempt != 2:
+        raise ValueError(f"draw_training: no attempt {attempt!r}")
+    coarse = [draw(pp(k, vcode)) for k in COARSE_CODES]
+    c = scan_rule(coarse, codes=COARSE_CODES)
+    if c is None:
+        return None
+    vref = [draw(pp(c[2], x)) for x in range(CODES)]
+    v = scan_rule(vref)
+    if v is None:
+        return None
+    fine = [ok and draw(pp(x, v[2])) for x, ok in fine_codes(c[0], c[1])]
+    r = train_rule(coarse, vref, fine)
+    return r["dly"], v[2]

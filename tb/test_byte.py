@@ -583,7 +583,9 @@ async def byte_read_training(dut):
     generator on the TX words looped to b, rd_train), the tt ZQ and slicer plants of byte_training, and
     the read-training plant of the tt corner's table (the long channel) with the lanes at RD_SKEWS_UI:
     the real checkers and the status crossing. Each lane's CHAN_LONG delay and Vref codes against the
-    plant's windows within one code, DQS's channel and the other fields unchanged, RDSTAT and RDWID."""
+    plant's windows within one code (the delay's at the trained Vref around the lane's coarse window, the
+    Vref's at its coarse centre, both read from the seq), DQS's channel and the other fields unchanged,
+    RDSTAT and RDWID."""
     import rdtrain as R
     from test_seq_rd import table
     c = Case("byte_read_training")
@@ -615,14 +617,18 @@ async def byte_read_training(dut):
     rdstat = await read(dut, 0x2C)
     opens, fails, vopens = rdstat & 0xFF, (rdstat >> 8) & 0xFF, (rdstat >> 16) & 0xFF
     c.check("RDSTAT: no lane failed", fails == 0, f"{rdstat:#x}")
+    # each lane's coarse window and centre, which the seq keeps (the Vref scan ran at that centre, the
+    # fine scan around that window)
+    cfs, cls, ccs = (int(getattr(dut.u_seq, n).value) for n in ("c_first", "c_last", "cen_dly"))
     for l in range(LANES):
         w = await read(dut, 0x10 + l)
         dly, vref = (w >> 8) & 63, w & 63
         c.check(f"lane {l}: the other fields unchanged", w & ~(63 | 63 << 8) == 0, f"{w:#x}")
         wid = await read(dut, 0x38 + l)
+        cf, cl, cc = ((x >> 6 * l) & 63 for x in (cfs, cls, ccs))
         for what, got, wd, opn, probs in (
-                ("delay", dly, wid & 63, bool(opens >> l & 1), R.delay_probs(tab, skews[l], 32)),
-                ("Vref", vref, (wid >> 8) & 63, bool(vopens >> l & 1), R.vref_probs(tab, skews[l], dly))):
+                ("delay", dly, wid & 63, bool(opens >> l & 1), R.fine_probs(tab, skews[l], vref, cf, cl)),
+                ("Vref", vref, (wid >> 8) & 63, bool(vopens >> l & 1), R.vref_probs(tab, skews[l], cc))):
             sp = R.centre_span(probs)
             c.check(f"lane {l}: the plant has a {what} window", sp is not None, "")
             if sp is None:

@@ -5,14 +5,19 @@ plant of tb/rdtrain.py (the corner's table of tests/cases/logic_plant/rd_tables.
 the checkers and the status crossing modelled (tb/rdtrain.py StatusModel) as rtl/byte_top.sv's
 u_rx_stat would deliver them.
 
+The training: a coarse delay scan (every second code) at the register's Vref, the Vref scan at each
+lane's coarse centre, and a fine delay scan of each coarse edge at the trained Vref (rtl/seq.sv).
+
 Cases: every corner with the eight lanes at zero skew; every corner with the eight lanes at the skews
 DESKEW_UI (-0.25 to +0.25 UI, eight steps of 1/14 UI), each lane centred on its own; one lane with no
 window (error 12, no write); a window at the end of the code range (rd_open); two DQ at different
 skews; a lane whose eye closes once the Vref search begins (error 13, no write); rd_en = 0 (the
 sequence without read training, its clocks unchanged); the settle counter held in each new phase
-(error 14 on its watchdog). Each trained code is checked against the plant's own window (the centre of
-the widest run of passing codes, tb/rdtrain.py scan_rule) within one code, and its distance from the
-plant's widest-eye instant and level and from the model's choice is recorded.
+(error 14 on its watchdog), the fine scan's as well. Each lane's trained codes, widths and open flags
+are checked exactly against the rule (tb/rdtrain.py train_rule) on the outcomes the seq's takes saw in
+the three scans, and each code within one code of a window centre that the plant's pass chances allow
+(the delay's at the trained Vref, the Vref's at the coarse centre); its distance from the plant's
+widest-eye instant and level and from the model's choice is recorded.
 """
 import os
 
@@ -31,14 +36,19 @@ TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
 #: the training without read training (tests/test_logic_run.py test_byte_training_cycles: the byte's
 #: seq, ZQ, the ALU step over 9 channels and 16 trims), clocks from the start edge
 OLD_CYCLES = 12643
-#: the read training's clocks by rtl/seq.sv's counts: P_RD 64 steps of RD_SETTLE + RD_WORDS + 1 and
-#: S_REND; P_RV RD_VJUMP before code 0, RD_VSETTLE before each of the 63 others, 64 steps of
-#: RD_SETTLE + RD_WORDS + 1, S_REND and S_RWE (11,507)
-RD_CLOCKS = (64 * (R.RD_SETTLE + R.RD_WORDS + 1) + 1) + \
-    (R.RD_VJUMP + 63 * R.RD_VSETTLE + 64 * (R.RD_SETTLE + R.RD_WORDS + 1) + 2)
+#: the read training's clocks by rtl/seq.sv's counts: P_RD's coarse scan, 32 steps of RD_SETTLE +
+#: RD_WORDS + 1 and S_REND; P_RV's Vref scan, RD_VJUMP before code 0, RD_VSETTLE before each of the 63
+#: others, 64 steps and S_REND; its fine scan, RD_VJUMP, 2 FINE_N steps and S_REND; S_RWE (10,758)
+RD_STEP = R.RD_SETTLE + R.RD_WORDS + 1
+RD_CLOCKS = (32 * RD_STEP + 1) + (R.RD_VJUMP + 63 * R.RD_VSETTLE + 64 * RD_STEP + 1) + \
+    (R.RD_VJUMP + 2 * R.FINE_N * RD_STEP + 1) + 1
 #: a run's limit: the old phases' watchdogs (19 runs), each read-training step's (128) and a margin
 MAX_CYCLES = (19 + 2 * 64) * (TIMEOUT + 8) + 512
 P_RD, P_RV = 6, 7
+#: the key of the fine delay scan's outcomes (phase P_RV with seq's `fine` set)
+FINE = 8
+#: each scan's steps
+STEPS = {P_RD: 32, P_RV: 64, FINE: 2 * R.FINE_N}
 #: rtl/seq.sv's state_t: S_RHUNT and S_RWIN (the takes' states)
 S_RHUNT, S_RWIN = 7, 8
 #: the lanes' skews of the deskew cases, in UI: -0.25 to +0.25 in seven equal steps
@@ -83,7 +93,7 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
     st = R.StatusModel(LANES)
     state = {"run": True}
     # the outcome at each code as the seq's takes see it: {phase: {code: [pass a lane]}}
-    take1, observed = {}, {P_RD: {}, P_RV: {}}
+    take1, observed = {}, {P_RD: {}, P_RV: {}, FINE: {}}
 
     async def status():
         while state["run"]:
@@ -93,11 +103,12 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             st.step(int(dut.rd_restart.value), errs)
             # the values driven now are what the next rising edge takes (S_RHUNT's and S_RWIN's last clocks)
             s_, n_, k_ = int(dut.state.value), int(dut.cnt.value), int(dut.probe.value)
+            key = FINE if ph == P_RV and int(dut.fine.value) else ph
             if ph in (P_RD, P_RV) and s_ == S_RHUNT and n_ == R.RD_SETTLE - 1:
-                take1[(ph, k_)] = (list(st.lock), list(st.errs))
-            if ph in (P_RD, P_RV) and s_ == S_RWIN and n_ == R.RD_WORDS - 1 and (ph, k_) in take1:
-                l1, e1 = take1[(ph, k_)]
-                observed[ph][k_] = [bool(l1[l] and st.lock[l] and st.errs[l] == e1[l]) for l in range(LANES)]
+                take1[(key, k_)] = (list(st.lock), list(st.errs))
+            if ph in (P_RD, P_RV) and s_ == S_RWIN and n_ == R.RD_WORDS - 1 and (key, k_) in take1:
+                l1, e1 = take1[(key, k_)]
+                observed[key][k_] = [bool(l1[l] and st.lock[l] and st.errs[l] == e1[l]) for l in range(LANES)]
             dut.rd_lock.value = sum(b << l for l, b in enumerate(st.lock))
             dut.rd_errs.value = sum(e << (16 * l) for l, e in enumerate(st.errs))
 
@@ -112,9 +123,11 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
         cycles += 1
         ph = int(dut.phase.value)
         entered.setdefault(ph, cycles)
+        if ph == P_RV and int(dut.fine.value):
+            entered.setdefault(FINE, cycles)
         if ph in (P_RD, P_RV):
             rd_cycles += 1
-        if stall is not None and ph == stall:
+        if stall is not None and (ph == stall or (stall == FINE and ph == P_RV and int(dut.fine.value))):
             dut.cnt.value = 0
         if int(dut.rd_we.value):
             writes.append((lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value)))
@@ -134,25 +147,19 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value), "observed": observed}
 
 
-def lane_outcomes(r, phase, lane):
-    """The 64 passes of `lane` in `phase` as the seq's takes saw them, or None where a code is missing."""
-    obs = r["observed"][phase]
-    if sorted(obs) != list(range(64)):
+def lane_outcomes(r, key, lane):
+    """The passes of `lane` in the scan `key` (P_RD, P_RV or FINE) as the seq's takes saw them, or None
+    where a step is missing."""
+    obs = r["observed"][key]
+    if sorted(obs) != list(range(STEPS[key])):
         return None
-    return [obs[k][lane] for k in range(64)]
+    return [obs[k][lane] for k in range(STEPS[key])]
 
 
-def check_search(c, what, got, wid, opn, outcomes, probs):
-    """One lane's search: exactly the scan's rule on the outcomes the takes saw (centre, width, open),
-    and the code within one code of a window centre that the plant's pass chances allow (rdtrain
-    centre_span: each marginal code either way). Returns whether the code is within one code of the
-    centre at the pass threshold itself (PASS_PROB), or None without a window."""
-    ex = R.scan_rule(outcomes) if outcomes is not None else None
-    c.check(f"{what}: the takes' outcomes at every code", outcomes is not None, "")
-    if ex is not None:
-        c.check(f"{what}: the scan's rule on the takes' outcomes (centre, width, open)",
-                (got, wid, opn) == (ex[2], ex[1] - ex[0], ex[3]),
-                f"{(got, wid, opn)} (rule {(ex[2], ex[1] - ex[0], ex[3])}, run {ex[0]}..{ex[1]})")
+def check_plant(c, what, got, probs):
+    """A trained code within one code of a window centre that the plant's pass chances allow (rdtrain
+    centre_span: each marginal code either way). Returns whether it is within one code of the centre at
+    the pass threshold itself (PASS_PROB), or None without a window."""
     sp = R.centre_span(probs)
     c.check(f"{what}: the plant has a window", sp is not None, "")
     if sp is None:
@@ -163,8 +170,38 @@ def check_search(c, what, got, wid, opn, outcomes, probs):
     return abs(got - sp[2][2]) <= 1
 
 
+def check_lane(c, r, l, dly, vref, tab_l, skew_ps):
+    """One lane's training: exactly the rule (tb/rdtrain.py train_rule) on the outcomes its takes saw in
+    the three scans (the trained delay, its width and open flag from the fine edges; the Vref, its width
+    and open flag), and each code within one code of a centre that the plant allows (the delay's at the
+    trained Vref within the fine scan's reach of the coarse window, the Vref's at the coarse centre).
+    Returns the two codes' (within one code of the threshold's centre) or None each."""
+    oc, ov, of = (lane_outcomes(r, k, l) for k in (P_RD, P_RV, FINE))
+    c.check(f"lane {l}: the takes' outcomes at every step of the three scans",
+            None not in (oc, ov, of), "")
+    if None in (oc, ov, of):
+        return None, None
+    ex = R.train_rule(oc, ov, of)
+    c.check(f"lane {l}: a window in each scan's outcomes", ex is not None and ex["vref"] is not None, ex)
+    if ex is None or ex["vref"] is None:
+        return None, None
+    got_d = (dly, r["rd_wid"][l], bool(r["rd_open"] >> l & 1))
+    c.check(f"lane {l} delay: the rule on the takes' outcomes (centre, width, open)",
+            got_d == (ex["dly"], ex["wid"], ex["open"]),
+            f"{got_d} (rule {(ex['dly'], ex['wid'], ex['open'])}, fine edges {ex['first']}..{ex['last']}, "
+            f"coarse {ex['coarse'][0]}..{ex['coarse'][1]})")
+    v = ex["vref"]
+    got_v = (vref, r["rv_wid"][l], bool(r["rv_open"] >> l & 1))
+    c.check(f"lane {l} Vref: the rule on the takes' outcomes (centre, width, open)",
+            got_v == (v[2], v[1] - v[0], v[3]), f"{got_v} (rule {(v[2], v[1] - v[0], v[3])}, run {v[0]}..{v[1]})")
+    cf, cl, cc = ex["coarse"][:3]
+    okd = check_plant(c, f"lane {l} delay", dly, R.fine_probs(tab_l, skew_ps, vref, cf, cl))
+    okv = check_plant(c, f"lane {l} Vref", vref, R.vref_probs(tab_l, skew_ps, cc))
+    return okd, okv
+
+
 def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True):
-    """The one write's codes, lane by lane (check_search: the rule exactly on the takes' outcomes, and
+    """The one write's codes, lane by lane (check_lane: the rule exactly on the takes' outcomes, and
     within one code of a centre the plant's table allows); with `record`, the distances recorded as
     figures (not for a case whose plant cuts a lane's eye: its centre is not the eye's by
     construction), and the lanes whose code lies more than one code from the window's centre at the
@@ -183,10 +220,7 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True)
     miss = 0
     for l in range(LANES):
         tab_l = tab if not fail_codes or l not in fail_codes else _masked(tab, fail_codes[l])
-        okd = check_search(c, f"lane {l} delay", dly[l], r["rd_wid"][l], bool(r["rd_open"] >> l & 1),
-                           lane_outcomes(r, P_RD, l), R.delay_probs(tab_l, skews_ps[l], vref_in))
-        okv = check_search(c, f"lane {l} Vref", vref[l], r["rv_wid"][l], bool(r["rv_open"] >> l & 1),
-                           lane_outcomes(r, P_RV, l), R.vref_probs(tab_l, skews_ps[l], dly[l]))
+        okd, okv = check_lane(c, r, l, dly[l], vref[l], tab_l, skews_ps[l])
         miss += (okd is False) + (okv is False)
         d = R.distances(tab, skews_ps[l], dly[l], vref[l], best)
         worst = [max(a, b) for a, b in zip(worst, d)]
@@ -373,3 +407,10 @@ async def rd_stuck_delay(dut):
 async def rd_stuck_vref(dut):
     """The Vref search's settle counter held at 0: error 14 on its watchdog, no write."""
     await stuck_case(dut, "rd_stuck_vref", P_RV)
+
+
+@cocotb.test()
+async def rd_stuck_fine(dut):
+    """The fine delay scan's settle counter held at 0 (from its first clock, after the Vref scan): error
+    14 on its watchdog, no write."""
+    await stuck_case(dut, "rd_stuck_fine", FINE)

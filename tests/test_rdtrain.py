@@ -25,6 +25,8 @@ def runs(*spans):
 
 def test_parameters_are_the_rtl_defaults():
     assert (R.RD_SETTLE, R.RD_WORDS, R.RD_VSETTLE, R.RD_VJUMP, R.RD_TIE, R.LOCK_WORDS) == (32, 32, 48, 160, 2, 8)
+    assert (R.RD_FIN, R.RD_FOUT, R.FINE_N) == (2, 6, 9)
+    assert R.COARSE_CODES == list(range(0, 64, 2)) and len(R.COARSE_CODES) == 32
 
 
 def test_scan_rule_widest_and_centre():
@@ -211,8 +213,12 @@ def test_centre_span_takes_marginal_codes_either_way():
     assert mid == (20, 41, 30, False)
     assert (lo, hi) == ((19 + 40) // 2, (20 + 41) // 2) == (29, 30)
     assert ws == (20, 22)
-    # an inner code that passes with 0.97 may split the window: the narrowest is the longer part
+    # an inner code that passes with 0.97 may fail: a lone failure is bridged, the window stays whole
     probs[35] = 0.97
+    lo, hi, mid, ws = R.centre_span(probs)
+    assert mid[:2] == (20, 41) and ws == (20, 22) and (lo, hi) == (29, 30)
+    # two such codes in a row may split it: the narrowest is the longer part
+    probs[36] = 0.97
     lo, hi, mid, ws = R.centre_span(probs)
     assert mid[:2] == (20, 41) and ws[0] == 34 - 20 and lo == (19 + 34) // 2
     assert R.centre_span([0.0] * 64) is None
@@ -244,3 +250,153 @@ def test_the_recorded_tables_give_every_corner():
         u, v = R.plant_best(t)
         assert abs(R.circ_dist(u, t.choice["t_c"], t.ui)) < 5.0
         assert abs(v - t.choice["v_c"]) < 15.0
+
+
+def test_scan_rule_bridges_a_lone_failure():
+    p = runs((10, 30))
+    p[20] = False
+    assert R.scan_rule(p) == (10, 30, 20, False)
+    # without the filter the run splits and the earlier part (within the tie) is kept
+    assert R.scan_rule(p, bridge=False) == (10, 19, 14, False)
+    # two failures in a row split it whatever the filter: the later part is wider by more than the tie
+    p[11] = False
+    p[12] = False
+    assert R.scan_rule(p)[:2] == (13, 30)
+    q = runs((10, 30))
+    q[27], q[28] = False, False
+    assert R.scan_rule(q)[:2] == (10, 26)
+    # a lone failure at the last code ends the run one code early (no pass follows it)
+    assert R.scan_rule(runs((40, 62))) == (40, 62, 51, False)
+    # a lone pass between failures is a run of its own; bridging joins runs a lone failure apart
+    assert R.scan_rule(runs((5, 5), (7, 9)))[:2] == (5, 9)
+
+
+def test_scan_rule_on_the_coarse_codes():
+    c = R.COARSE_CODES
+    p = [10 <= k <= 30 for k in c]
+    assert R.scan_rule(p, codes=c) == (10, 30, 20, False)
+    p[c.index(20)] = False
+    assert R.scan_rule(p, codes=c)[:2] == (10, 30)
+    # open at the coarse scan's top code, 62
+    assert R.scan_rule([k >= 40 for k in c], codes=c) == (40, 62, 51, True)
+    with pytest.raises(ValueError):
+        R.scan_rule([True] * 64, codes=c)
+
+
+def test_fine_codes_and_edges():
+    fc = R.fine_codes(10, 30)
+    assert [x for x, _ in fc[:9]] == [12, 11, 10, 9, 8, 7, 6, 5, 4]
+    assert [x for x, _ in fc[9:]] == [28, 29, 30, 31, 32, 33, 34, 35, 36]
+    assert all(ok for _, ok in fc)
+    low = R.fine_codes(2, 60)
+    assert [ok for _, ok in low[:9]] == [True] * 5 + [False] * 4
+    assert [ok for _, ok in low[9:]] == [True] * 6 + [False] * 3
+    st = lambda xs, ps: [(x, True, p) for x, p in zip(xs, ps)]  # noqa: E731
+    xs = [12, 11, 10, 9, 8, 7, 6, 5, 4]
+    assert R.fine_edge(10, st(xs, [1, 1, 1, 1, 1, 0, 0, 1, 1])) == 8
+    # a lone failure bridged, the edge goes on to the last pass before two failures
+    assert R.fine_edge(10, st(xs, [1, 1, 1, 0, 1, 1, 0, 0, 1])) == 7
+    # the window narrower at the trained Vref: the edge moves inwards
+    assert R.fine_edge(10, st(xs, [1, 0, 0, 1, 1, 1, 1, 1, 1])) == 12
+    # no pass before two failures: the coarse edge
+    assert R.fine_edge(10, st(xs, [0, 0, 1, 1, 1, 1, 1, 1, 1])) == 10
+    # a code out of range counts as a failure
+    assert R.fine_edge(2, [(4, True, 1), (3, True, 1), (2, True, 1), (1, True, 1), (0, True, 1),
+                           (-1, False, 1), (-2, False, 1)]) == 0
+
+
+def test_train_rule():
+    c = R.COARSE_CODES
+    coarse = [10 <= k <= 30 for k in c]
+    vref = runs((20, 44))
+    fine = [1, 1, 1, 1, 1, 0, 0, 0, 0] + [1, 1, 1, 1, 1, 1, 0, 0, 0]
+    r = R.train_rule(coarse, vref, fine)
+    assert r["coarse"] == (10, 30, 20, False) and r["vref"] == (20, 44, 32, False)
+    assert (r["first"], r["last"], r["dly"], r["wid"], r["open"]) == (8, 33, 20, 25, False)
+    # edges that move unequally move the centre (sign)
+    r = R.train_rule(coarse, vref, [1] * 5 + [0] * 4 + [1, 1, 1, 1, 1, 1, 1, 1, 0])
+    assert (r["first"], r["last"], r["dly"]) == (8, 35, 21)
+    # the fine edges touch code 0 alone: the coarse window is kept
+    coarse0 = [k <= 20 for k in c]
+    r = R.train_rule(coarse0, vref, [1] * 9 + [1, 1, 1, 1, 1, 0, 0, 0, 0])
+    assert (r["first"], r["last"], r["dly"], r["open"]) == (0, 20, 10, True)
+    # the coarse window ends at 62 and the fine scan reaches 63: kept, its last code 63
+    coarse62 = [k >= 40 for k in c]
+    r = R.train_rule(coarse62, vref, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [1] * 9)
+    assert (r["first"], r["last"], r["dly"], r["open"]) == (40, 63, 51, True)
+    # both ends reached: the fine window, the whole range
+    r = R.train_rule([True] * 32, vref, [1] * 18)
+    assert (r["first"], r["last"], r["dly"]) == (0, 63, 31)
+    assert R.train_rule([False] * 32, vref, fine) is None
+    assert R.train_rule(coarse, [False] * 64, fine)["vref"] is None
+    with pytest.raises(ValueError):
+        R.train_rule(coarse, vref, fine[:-1])
+
+
+def test_expected_training_on_the_diamond():
+    t = R.synthetic_table()
+    # the register's Vref at code 26 (455 mV), 35 mV below the eye's level (490 mV, code 32)
+    e = R.expect_training(t, 0.0, 26)
+    assert e is not None
+    assert abs(t.vref_mv[e["vcode"]] - 490.0) < 5
+    # the fine window at the trained Vref is wider than the coarse one at code 26
+    assert e["first"] < e["coarse"][0] and e["last"] > e["coarse"][1]
+    tr, tf = t.instants(e["dly"], 0.0)
+    assert abs(tr - 31.25) < 4 and abs(tf - 31.25) < 4
+
+
+def test_continuous_window_and_distance_on_the_diamond():
+    t = R.synthetic_table()
+    # instants 4 ps a code from 180 ps (rising) and 244 ps (falling), folded by 62.5 ps: both 0.75 ps
+    # either side of the eye's centre (31.25 ps) at x = 25.125, their window's centre
+    w = R.continuous_window(t, 0.0, 32, R.threshold_lg(), near=25)
+    assert w is not None and w[0] < 25 < w[1]
+    assert w[2] == pytest.approx(25.125, abs=0.05)
+    # a deeper threshold narrows the window about the same centre
+    wd = R.continuous_window(t, 0.0, 32, -12.0, near=25)
+    assert wd[1] - wd[0] < w[1] - w[0] and wd[2] == pytest.approx(w[2], abs=0.05)
+    # a skew of +4 ps moves the window one code earlier (sign)
+    assert R.continuous_window(t, 4.0, 32, R.threshold_lg(), near=24)[2] == pytest.approx(24.125, abs=0.05)
+    # the nearest run to `near` when it lies in none: the one at 21 .. 29 from code 18
+    assert R.continuous_window(t, 0.0, 32, R.threshold_lg(), near=18)[2] == pytest.approx(25.125, abs=0.05)
+    # the distance at a fractional code: the worse slicer, 0.75 ps at the centre, 1 ps more a quarter
+    # code either way (the falling slicer later, the rising one earlier)
+    best = (31.25, 490.0)
+    assert R.distance_at(t, 0.0, 25.125, best) == pytest.approx(0.75, abs=0.01)
+    assert R.distance_at(t, 0.0, 25.375, best) == pytest.approx(1.75, abs=0.01)
+    assert R.distance_at(t, 0.0, 24.875, best) == pytest.approx(1.75, abs=0.01)
+    with pytest.raises(ValueError):
+        R.continuous_window(t, 0.0, 32, 0.5, near=25)
+    shut = R.Table(t.ui, t.vref_mv, t.inst, t.u, np.full_like(t.lg, -0.3), t.choice)
+    assert R.continuous_window(shut, 0.0, 32, R.threshold_lg(), near=25) is None
+
+
+def fail_at(index):
+    """A draw at the pass threshold, but a failure at draw number `index` (counted from 0)."""
+    n = {"k": -1}
+
+    def draw(p):
+        n["k"] += 1
+        return p >= R.PASS_PROB and n["k"] != index
+    return draw
+
+
+def test_draw_training_follows_the_draws():
+    t = R.synthetic_table()
+    at_thr = lambda p: p >= R.PASS_PROB  # noqa: E731
+    # at Vref 32 the diamond's first window is codes 6..13 (coarse 6..12)
+    e = R.expect_training(t, 0.0, 32)
+    assert e["coarse"][:2] == (6, 12) and R.expect_delay(t, 0.0, 32)[:2] == (6, 13)
+    assert R.draw_training(t, 0.0, 32, 2, at_thr) == (e["dly"], e["vcode"])
+    d1 = R.expect_delay(t, 0.0, 32)
+    assert R.draw_training(t, 0.0, 32, 1, at_thr) == (d1[2], R.expect_vref(t, 0.0, d1[2])[2])
+    # one failure drawn inside the window: attempt 1's run splits at code 7 (draw 7) into 6..6 and
+    # 8..13, and the next window, 21..29, wider by more than the tie, is kept; attempt 2's coarse code 8
+    # (draw 4) is bridged
+    r1 = R.draw_training(t, 0.0, 32, 1, fail_at(7))
+    assert R.expect_delay(t, 0.0, 32) == (6, 13, 9, False) and r1[0] == (21 + 29) // 2
+    assert R.draw_training(t, 0.0, 32, 2, fail_at(4)) == (e["dly"], e["vcode"])
+    assert R.draw_training(t, 0.0, 32, 2, lambda p: False) is None
+    assert R.draw_training(t, 0.0, 32, 1, lambda p: False) is None
+    with pytest.raises(ValueError):
+        R.draw_training(t, 0.0, 32, 3, at_thr)
