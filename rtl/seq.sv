@@ -173,8 +173,8 @@
 // end of the range alone (first 0 or last 63, not both), the lane keeps its coarse window (its last
 // code 63 where the coarse one ended at 62 and the fine scan reached 63): at the trained level the
 // closed edge moves outwards while the open one cannot follow, so the fine window's centre would move
-// away from the eye's (on the ff table at +0.18 and +0.25 UI of skew, 1.2 ps further than the coarse
-// window's: docs/attempts/read_training.md). The trained delay is the centre of the window so found,
+// away from the eye's (on the ff table at +0.11 to +0.25 UI of skew, where the window reaches code 0,
+// by a code: 0.25 to 1.24 ps further; scripts/rd_centring.py, attempt2_fine_open). The trained delay is the centre of the window so found,
 // rd_wid its width and rd_open whether it touches code 0 or 63; rv_wid and rv_open the Vref window's.
 // At a scan's end (S_REND) a lane with no passing code fails the training: error 12 (P_RD) or 13 (the
 // Vref scan), `lane` the lowest such lane, rd_fail a bit a lane; no code is written (the fine scan

@@ -12,7 +12,9 @@ instant at each such centre (no code step), the least that a fractional code nea
 that each rule gives with every code's outcome at the pass threshold (attempt 1: every code scanned at
 Vref 32, no glitch filter; attempt 2: rtl/seq.sv's coarse, Vref and fine scans), the least of any code
 of the range at the trained Vref (any window), whether a window reaches the range's end (open), how far the fine edges lie outside the coarse ones
-(move, codes) and the narrowest closed span between two windows at Vref 32 (closed_min, codes).
+(move, codes), the narrowest closed span between two windows at Vref 32 (closed_min, codes), and
+attempt 2's distance and code without its step for a window whose fine edges touch one end of the range
+alone (attempt2_fine_open, code_fine_open: the fine edges taken as they are), beside its code.
 
 Part 2: each rule's training drawn N times a lane (seeds 1..N, each code's outcome a draw with its pass
 chance; rdtrain.draw_training) at every corner and skew: the distance's mean, 95th percentile and
@@ -58,6 +60,9 @@ def analyse(tab, skew_ps, best, vreg=32):
     out["any_code"] = min(R.distances(tab, skew_ps, k, e2["vcode"], best)[0] for k in range(R.CODES))
     out["a1"] = R.distances(tab, skew_ps, d1[2], v1[2], best)[0]
     out["a2"] = R.distances(tab, skew_ps, e2["dly"], e2["vcode"], best)[0]
+    e2f = R.expect_training(tab, skew_ps, vreg, keep_open=False)
+    out["a2_fine_open"] = R.distances(tab, skew_ps, e2f["dly"], e2f["vcode"], best)[0]
+    out["a2_codes"] = (e2["dly"], e2f["dly"])
     t = tab.instants(e2["dly"], skew_ps)
     out["gap"] = abs(t[0] - t[1])
     # the fine edges' move outwards from the coarse ones (codes), and the narrowest closed span between
@@ -94,7 +99,7 @@ def main(argv=None):
         raise SystemExit("rd_centring: --seeds must be at least 1")
     print("# part 1: distances (ps) from the widest-eye instant, each code's outcome at the pass threshold")
     print("corner skew_ui vtrained step_ps gap_ps reg_thr tr_thr tr_deep floor attempt1 attempt2 any_code open "
-          "move closed_min")
+          "move closed_min attempt2_fine_open code code_fine_open")
     worst = {}
     for corner in CORNERS:
         tab = R.corner_table(corner)
@@ -107,7 +112,8 @@ def main(argv=None):
                 raise SystemExit(f"rd_centring: no window at {corner}, skew {s_ui:+.3f} UI")
             print(f"{corner} {s_ui:+.3f} {f['vtrained']} {abs(tab.step[0]):.2f} {f['gap']:.2f} {f['reg_thr']:.2f} "
                   f"{f['tr_thr']:.2f} {f['tr_deep']:.2f} {f['floor']:.2f} {f['a1']:.2f} {f['a2']:.2f} {f['any_code']:.2f} "
-                  f"{int(f['open'])} {f['move']} {f['closed_min']}")
+                  f"{int(f['open'])} {f['move']} {f['closed_min']} {f['a2_fine_open']:.2f} {f['a2_codes'][0]} "
+                  f"{f['a2_codes'][1]}")
             for k in ("reg_thr", "tr_thr", "tr_deep", "floor", "a1", "a2", "move"):
                 worst[(corner, k)] = max(worst.get((corner, k), 0.0), f[k])
             worst[(corner, "closed_min")] = min(worst.get((corner, "closed_min"), math.inf), f["closed_min"])

@@ -188,7 +188,7 @@ def fine_edge(edge, steps):
     return edge
 
 
-def train_rule(coarse, vref, fine):
+def train_rule(coarse, vref, fine, keep_open=True):
     """The read training's result for one lane from the outcomes its takes saw (rtl/seq.sv): coarse, the
     32 passes of the coarse delay scan (COARSE_CODES, at the register's Vref); vref, the 64 of the Vref
     scan (at the coarse centre); fine, the 2 FINE_N of the fine delay scan (fine_codes, at the trained
@@ -196,7 +196,8 @@ def train_rule(coarse, vref, fine):
     window, else also "dly" (the centre of the fine edges), "first", "last", "wid" (last - first) and
     "open" (first 0 or last 63). Where the fine edges touch one end of the range alone (first 0 or last
     63, not both), the lane keeps its coarse window, its last code 63 where the coarse one ended at 62
-    and the fine scan reached 63."""
+    and the fine scan reached 63 (keep_open=False: the fine edges whatever they touch, the rule without
+    that step, for the analysis)."""
     c = scan_rule(coarse, codes=COARSE_CODES)
     if c is None:
         return None
@@ -209,7 +210,7 @@ def train_rule(coarse, vref, fine):
     fc = fine_codes(c[0], c[1])
     f = fine_edge(c[0], [(x, ok, p) for (x, ok), p in zip(fc[:FINE_N], fine[:FINE_N])])
     la = fine_edge(c[1], [(x, ok, p) for (x, ok), p in zip(fc[FINE_N:], fine[FINE_N:])])
-    if (f == 0) != (la == CODES - 1):
+    if keep_open and (f == 0) != (la == CODES - 1):
         f, la = c[0], (CODES - 1 if c[1] == COARSE_CODES[-1] and la == CODES - 1 else c[1])
     out.update({"dly": (f + la) // 2, "first": f, "last": la, "wid": la - f, "open": f == 0 or la == CODES - 1})
     return out
@@ -256,10 +257,11 @@ def expect_delay(tab, skew_ps, vcode):
     return scan_rule([pass_prob(*tab.bit_ber(d, vcode, skew_ps)) >= PASS_PROB for d in range(CODES)])
 
 
-def expect_training(tab, skew_ps, vcode):
+def expect_training(tab, skew_ps, vcode, keep_open=True):
     """The whole read training's reference answer on the plant, every code's outcome taken at the pass
     threshold (PASS_PROB): the coarse scan at Vref vcode, the Vref scan at its centre, the fine scan at
-    the trained Vref (train_rule's dict, with "vcode" the trained Vref), or None without a window."""
+    the trained Vref (train_rule's dict, with "vcode" the trained Vref; keep_open as train_rule's), or
+    None without a window."""
     ok = lambda d, v: pass_prob(*tab.bit_ber(d, v, skew_ps)) >= PASS_PROB  # noqa: E731
     c = scan_rule([ok(d, vcode) for d in COARSE_CODES], codes=COARSE_CODES)
     if c is None:
@@ -268,7 +270,8 @@ def expect_training(tab, skew_ps, vcode):
     if v is None:
         return None
     fine = [ok_ and ok(x, v[2]) for x, ok_ in fine_codes(c[0], c[1])]
-    out = train_rule([ok(d, vcode) for d in COARSE_CODES], [ok(c[2], x) for x in range(CODES)], fine)
+    out = train_rule([ok(d, vcode) for d in COARSE_CODES], [ok(c[2], x) for x in range(CODES)], fine,
+                     keep_open)
     out["vcode"] = v[2]
     return out
 

@@ -324,6 +324,9 @@ def test_train_rule():
     coarse62 = [k >= 40 for k in c]
     r = R.train_rule(coarse62, vref, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [1] * 9)
     assert (r["first"], r["last"], r["dly"], r["open"]) == (40, 63, 51, True)
+    # without that step the fine edges stand: 0 .. 24 (the last edge 4 codes out), centre 12 (sign)
+    r = R.train_rule(coarse0, vref, [1] * 9 + [1, 1, 1, 1, 1, 1, 1, 0, 0], keep_open=False)
+    assert (r["first"], r["last"], r["dly"]) == (0, 24, 12)
     # both ends reached: the fine window, the whole range
     r = R.train_rule([True] * 32, vref, [1] * 18)
     assert (r["first"], r["last"], r["dly"]) == (0, 63, 31)
