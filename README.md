@@ -264,8 +264,8 @@ their own), a clock after each decision inside a search's interval (7 a ZQ pass,
 step over 9 channels of 132, and 3 (the known answer of `tests/test_logic_run.py`
 test_byte_training_cycles). That is the training without the read training (CTRL rd_train, `rtl/seq.sv`
 phases 6 and 7: every DQ lane's DQS delay and Vref code trained against its own PRBS checker), which
-adds 11,507 clocks: 24,150 clocks, 24.15 us, with it (the logic bench's train_rd_us, `signoff sim
-signoff/bytepodslice.toml logic --corner tt` on a clean clone of a05aa44; `docs/design.md`, "The read
+adds 10,758 clocks: 23,401 clocks, 23.40 us, with it (the logic bench's train_rd_us, `signoff sim
+signoff/bytepodslice.toml logic --corner tt` on a clean clone of 9ed8698; `docs/design.md`, "The read
 training"). The training trace (`docs/img/training_trace_tt.png`) is the byte's
 training of the model bench at tt in CI b77d8f1, run again with its trace on that run's plant
 (`benches/training_trace.py`, which fails unless the rerun ends on the run's codes and clock count).

@@ -247,34 +247,43 @@ slicer, the most a trim takes), with the start edge 12,643 clocks, 12.6 us; one 
 (test_byte_training_cycles).
 
 **The read training** (`rtl/seq.sv` phases 6 and 7, after the trims, when CTRL rd_train is 1 at the
-start): every DQ lane's DQS delay code, then its Vref code, scanned 0..63 at once against the lane's own
-PRBS checker (a checker restart, RD_SETTLE = 32 clocks, a take of each lane's lock and count through the
-RX status crossing, RD_WORDS = 32 words, a second take: a pass is locked at both and no error between);
-each lane keeps its widest pass run (within RD_TIE = 2 codes the earlier), centres on it, and at the end
-the trained pair of every lane goes into the selected bank in one clock; no code is written on a lane
-without a window (errors 12, 13) or a time-out (14). The sequencer's text argues each number. It adds
-11,507 clocks to the byte's training: 24,150 clocks from the start edge, 24.15 us at 1 GHz, under the
-stretch row's 25 us. That row's figure, the model bench's train_us, is still the training without it
-(`logic/run.py` ties rd_en to 0: the lane benches take the model's DQS and Vref codes, `model/choose.py`);
-the logic bench prints the training with it as train_rd_us. The logic bench's `seq_rd` cases run the
-whole training on `tb/rdtrain.py`'s plant (each bit of a lane in error at the BER of the model's eye,
-`tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus the lane's skew and at its
-Vref code, the Vref DAC's node a first-order lag; the checkers and the crossing modelled), at each corner
-with the lanes at zero skew and at skews over +-0.25 UI; `byte_read_training` runs it through byte_top's
-registers and real checkers. Each search is checked exactly against the scan's rule on the outcomes its
-takes saw, and within one code of a window centre the plant's pass chances allow (a code at a window's
-edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one draw). The pass threshold
-(a BER near 1e-3) puts the window's edges where the eye's bathtub falls by decades a ps, so the centre
-lies within a few ps of the eye's: the figures rd_dly_err_ps and rd_vref_err_mv (against the plant's
-widest-eye instant and level) and rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own
-choice) are the logic bench's. On clean clones of ab61777 and of a05aa44 (rd_on a copy a lane; the same
-figures), `signoff sim signoff/bytepodslice.toml logic --corner tt`: failures 0 in 51 cases, 14 of them the read training's; rd_dly_err_ps 5.8 (rd_deskew_ss;
-1.1, 5.3 and 1.8 ps at zero skew at tt, ss and ff: at ss the window at Vref 32 is 8 codes of 3 ps and
-the two slicers' instants lie 4.2 ps apart, so the plant's own best code is 2.2 ps off and the trained
-one a code further), rd_vref_err_mv 8.75 (two lanes at tt two codes low: docs/failures.md, "The read
-training"), rd_dly_vs_model_ps 5.6, rd_vref_vs_model_mv 7.75, train_rd_us 24.15, rd_train_clocks 11,507,
-deskew_budget_ui 0.25 (the lanes at -0.25 to +0.25 UI in seven steps, each centred on its own at every
-corner), rd_centre_miss 4; the reset bench on the same clone: unknown_outputs 0 of 1258 output bits.
+start), in three scans against each DQ lane's own PRBS checker (a step: a checker restart, RD_SETTLE =
+32 clocks, a take of each lane's lock and count through the RX status crossing, RD_WORDS = 32 words, a
+second take; a pass is locked at both and no error between): every second DQS delay code (32 steps) at
+the register's Vref, each lane keeping its widest pass run (within RD_TIE = 2 codes the earlier); every
+Vref code at that window's centre; then each coarse edge again at every code from 2 inside to 6 outside
+at the trained Vref, which gives the window's edges at full resolution at the eye's level and the
+trained delay as their centre (a window whose fine edges reach one end of the range alone keeps its
+coarse one). A lone failing code between two passing ones is bridged in every scan. At the end the
+trained pair of every lane goes into the selected bank in one clock; no code is written on a lane
+without a window (errors 12, 13) or a time-out (14). The sequencer's text argues each number, and
+`docs/attempts/read_training.md` says where the distances come from and how this rule compares with
+the one before it (every delay code at the register's Vref, no fine scan, no glitch filter). It adds
+10,758 clocks to the byte's training: 23,401 clocks from the start edge, 23.40 us at 1 GHz, 1.60 us
+under the stretch row's 25 us. That row's figure, the model bench's train_us, is still the training
+without it (`logic/run.py` ties rd_en to 0: the lane benches take the model's DQS and Vref codes,
+`model/choose.py`); the logic bench prints the training with it as train_rd_us. The logic bench's
+`seq_rd` cases run the whole training on `tb/rdtrain.py`'s plant (each bit of a lane in error at the
+BER of the model's eye, `tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus
+the lane's skew and at its Vref code, the Vref DAC's node a first-order lag; the checkers and the
+crossing modelled), at each corner with the lanes at zero skew and at skews over +-0.25 UI;
+`byte_read_training` runs it through byte_top's registers and real checkers. Each lane's result is
+checked exactly against the rule (`tb/rdtrain.py` train_rule) on the outcomes its takes saw in the
+three scans, and each code within one code of a window centre the plant's pass chances allow (a code
+at a window's edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one draw). The
+figures rd_dly_err_ps and rd_vref_err_mv (against the plant's widest-eye instant and level) and
+rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own choice) are the logic bench's. On
+clean clones of 9a4acbd and of 9ed8698 (the same figures), `signoff sim signoff/bytepodslice.toml logic
+--corner tt`: failures 0 in 52 cases, 15 of them the read training's; rd_dly_err_ps 5.3 (rd_ss; 1.12,
+5.3 and 2.36 ps at zero skew at tt, ss and ff: at ss the two slicers' instants lie 4.2 ps apart in the
+earliest window, so the plant's own best code there is 2.2 ps off, and a lane's code one code of 3 ps
+further), rd_vref_err_mv 5.71, rd_dly_vs_model_ps 5.09, rd_vref_vs_model_mv 8.54, train_rd_us 23.401,
+rd_train_clocks 10,758, deskew_budget_ui 0.25 (the lanes at -0.25 to +0.25 UI in seven steps, each
+centred on its own at every corner), rd_centre_miss 0; the reset bench on a clean clone of 9ed8698:
+unknown_outputs 0 of 1258 output bits. The rule before (clean clones of ab61777 and a05aa44) read
+rd_dly_err_ps 5.8, rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15. The transistor target
+(within 2 ps of the widest eye's instant and 3 mV of its level) is not met on this plant by either
+rule: `docs/attempts/read_training.md`.
 
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer

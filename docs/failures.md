@@ -792,7 +792,18 @@ on the RTL of the commit named (its files as committed).
   plant's pass chances allow, each code between 2.5 and 97.5 % taken either way (tb/rdtrain.py
   centre_span); the codes more than one code from the threshold's centre are counted as
   rd_centre_miss (4 at ab61777 and a05aa44). The RTL is as decided (no error in a step); a rule that allowed one
-  error a step would make such splits a hundred times rarer.
+  error a step would make such splits a hundred times rarer. From 9a4acbd every scan bridges a lone
+  failing code instead (docs/attempts/read_training.md): rd_centre_miss 0 in the logic bench on clean
+  clones of 9a4acbd and 9ed8698.
 - Symptom: the first open-window case (a lane with no eye below code 50) found no open run. Cause: the
   case, not the logic: the eye at code 63 of that table was closed, so the run above 50 ended before
   63. Fix: the case sets the lane's skew so that its code 63 lies on the plant's widest-eye instant.
+- Symptom: with the fine delay scan (each coarse edge scanned again at every code at the trained Vref)
+  the first run of the seq_rd cases, on a working tree, read rd_deskew_ff's distance worse than the
+  rule before it. Cause: at ff the lanes at +0.11 to +0.25 UI of skew have a window that reaches code
+  0; at the trained level its closed edge moved 2 to 4 codes outwards while the edge at code 0 could
+  not, so the fine window's centre moved a code later, away from the eye's. Fix: a lane whose fine
+  edges touch one end of the range alone keeps its coarse window (rtl/seq.sv; scripts/rd_centring.py
+  on a clean clone of 9ed8698, attempt2_fine_open: 1.82, 3.86 and 5.91 ps without it against 1.57,
+  2.66 and 4.67 ps with it); rd_deskew_ff 4.67 ps in the logic bench on clean clones of 9a4acbd and
+  9ed8698.
