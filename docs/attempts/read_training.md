@@ -1,4 +1,4 @@
-# read_training: centring the read training's window
+# read_training_instant, read_training_level: centring the read training's window
 
 The read training (`rtl/seq.sv` phases 6 and 7) trains every DQ lane's DQS delay code and Vref code
 against the lane's own PRBS checker. A code passes a step when the checker, after a hunt of 8 clean
