@@ -177,23 +177,36 @@ by about 70 C (by the 10 C slope, extrapolated). At tt the temperature weighs mo
 T0 it read at that training (from its own supply monitor and thermal sensor: the IP has neither), and
 runs the read training again, for every DQ of the byte, as soon as
 
-    |VDD - VDD0| >= 1 % of VDD0,   or   |T - T0| >= 20 C,
+    |VDD - VDD0| >= 1 % of VDD0,   or   |T - T0| >= 10 C,
 
-whichever comes first. Both changes together, just short of the thresholds, keep 1.97 ps (0.031 UI)
-of the window at the worst corner (ss, long channel), 4.06 ps at tt and 11.4 ps at ff on the long
-channel, 10.0 ps or more on the short one. With 10 C in place of 20 C, every figure lies inside the
-measured points (no extrapolation) and the worst corner keeps 3.32 ps (0.053 UI; the same command with
-`--y-c 10`). A controller that weighs both at once may instead retrain when
+whichever comes first. Both changes together, just short of the thresholds, keep 3.32 ps (0.053 UI) of
+the window at the worst corner (ss, long channel; the same command with `--y-c 10`), and every figure
+lies inside the measured points (no extrapolation); that covers the read training's own centring
+error beyond the rounding to a code (about 3.25 ps at ss, below). With 20 C in place of 10 C (the
+table above) the worst corner keeps 1.97 ps (0.031 UI), less than that error: 20 C holds at tt (4.06
+ps kept) and ff (11.4 ps) on the long channel and on the short one (10.0 ps or more), by the 10 C slope
+extrapolated. A controller that weighs both at once may instead retrain when
 5.4 ps x |dVDD| / 1 % + 2.8 ps x |dT| / 10 C reaches 7.9 ps (the largest supply and temperature
 shifts of any lane, 5.37 and 2.76 ps, against the smallest budget, 9.90 ps, less the same 2 ps kept);
 that allows 1.46 % of supply alone, and 28 C alone by extrapolation.
 
 **Its cost** is one read training of the byte each time, in controller clocks the logic bench's
-figure `rd_train_clocks` (the read training's count; not read here, and not estimated).
+figure `rd_train_clocks`: 10,758 clocks of the 1 GHz word clock, 10.8 us, with the read path out of
+service (the logic bench, `signoff sim signoff/bytepodslice.toml logic --corner tt`, on clean clones of
+9a4acbd and 9ed8698; "read_training_instant, read_training_level: centring the read training's
+window", attempt 2).
 
 **What the margin has to cover, and what it does not.**
-- The read training's own error in finding the centre from its decisions (its count of bits a code):
-  not known here; the 1.97 ps kept at ss is all there is for it and for the terms below.
+- The read training's own error in finding the centre from its decisions: the logic bench, closed
+  around the model's plant, reads its trained instants at most 5.3 ps from the plant's widest-eye
+  instant (rd_dly_err_ps, at ss; 1.12 and 2.36 ps at tt and ff with the lanes at zero skew; the runs
+  of the cost above). That distance holds the rounding to a code, which the budget already takes off
+  as half the largest step (2.05 ps at ss), so about 3.25 ps of it is more than the rule's 1.97 ps kept
+  at ss on the long channel: there the rule's thresholds are 1 % of supply and 10 C, which keep 3.32 ps,
+  0.07 ps more than that error. At tt (4.06 ps kept at 20 C against about 1.12 - 1.16 ps) and ff, and on
+  the short channel, 1 % and 20 C hold. The model's plant carries no mismatch; the transistor run that
+  would measure the error on the lane's own decisions is not built (signoff/pending,
+  read_training_transistor).
 - The slicer at tt and ff: not run (section 1); if its temperature shift there had the strobe's
   sign and ss's size, 20 C would take 0.38 ps more at tt, where 4.06 ps is kept.
 - The lanes at doubled wire loads (0.30 fF, trained codes 58 / 29 / 51): not run. Their insertion is
