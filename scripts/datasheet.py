@@ -206,10 +206,10 @@ def load_recorded(path):
     beyond CI, each figure with the run that made it. Its first line is a comment ("# ...") saying how
     the file was made (how, without the "#"); then the header figure,corner,value,unit,run and an
     optional sixth column note; then one row a figure: figure BENCH.NAME, a corner, a finite number
-    or "void" (a run that did not end or gave no figure, with its reason in note), a unit and the run
-    (command and commit). Raises DatasheetError on a missing file, a first line that is not a comment,
-    another header, a short or long line, an empty field, a value that is neither, a void without a
-    note, or no row at all."""
+    or "void" (a run that did not end or gave no figure, with its reason in note), a unit (empty for a
+    count or a flag) and the run (command and commit). Raises DatasheetError on a missing file, a first
+    line that is not a comment, another header, a short or long line, an empty figure, corner, value or
+    run, a value that is neither, a void without a note, or no row at all."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file of recorded runs")
@@ -222,8 +222,9 @@ def load_recorded(path):
         raise DatasheetError(f"{path}: header {header!r} is not figure,corner,value,unit,run[,note]")
     rows = []
     for n, line in enumerate(rd, start=3):
-        if len(line) != len(header) or not all(x.strip() for x in line[:5]):
-            raise DatasheetError(f"{path}:{n}: not {len(header)} fields, the first five filled: {line!r}")
+        if len(line) != len(header) or not all(line[k].strip() for k in (0, 1, 2, 4)):
+            raise DatasheetError(f"{path}:{n}: not {len(header)} fields with a figure, a corner, a value "
+                                 f"and a run: {line!r}")
         fig, corner, value, unit, run = (x.strip() for x in line[:5])
         note = line[5].strip() if len(line) > 5 else ""
         if not re.fullmatch(r"\w+\.\w+", fig):

@@ -19,7 +19,7 @@ README = CASES / "README.md"   # a README with no register-map markers
 
 
 def _collect(report=CASES / "good" / "report.json", config=CONFIG, pending=PENDING):
-    data = datasheet.collect(report, config, pending)
+    data = datasheet.collect(report, config, pending, recorded_dir=CASES / "recorded")
     return data, {r["row"]["name"]: r for r in data["rows"]}
 
 
@@ -27,7 +27,8 @@ def _run(report, tmp_path, config=CONFIG, pending=PENDING):
     out = tmp_path / "datasheet.md"
     p = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet.py"), str(report),
                         "--run", "a test run", "--out", str(out), "--config", str(config),
-                        "--pending", str(pending), "--readme", str(README)],
+                        "--pending", str(pending), "--readme", str(README),
+                        "--recorded", str(CASES / "recorded")],
                        capture_output=True, text=True)
     return p, out
 
@@ -360,6 +361,7 @@ def test_recorded_runs_read_and_rendered():
         ("lane_prbs15.errors", "tt", 0.0), ("lane_prbs15.eye_mv", "ss", 97.5), ("lane_prbs31.errors", "ff", None)]
     assert rows[2]["note"] == "not ended in its time"
     assert rec["drift.csv"][1][0]["value"] == -4.25
+    assert rec["drift.csv"][1][1]["unit"] == "" and rec["drift.csv"][1][1]["value"] == 1.0
     data = datasheet.collect(CASES / "good" / "report.json", CONFIG, PENDING, recorded_dir=RECORDED)
     text = datasheet.render(data, "a test run", readme=README)
     sec = text.split("## Recorded runs beyond CI", 1)[1].split("## ", 1)[0]
@@ -376,7 +378,7 @@ def test_no_recorded_runs_said_plainly(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["no_comment", "bad_header", "short_line", "bad_value", "void_no_note",
-                                  "empty", "bad_figure", "infinite"])
+                                  "empty", "bad_figure", "infinite", "no_run"])
 def test_garbled_recorded_file_fails(name):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.load_recorded(CASES / "recorded_bad" / f"{name}.csv")
@@ -385,3 +387,11 @@ def test_garbled_recorded_file_fails(name):
 def test_missing_recorded_file_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.load_recorded(tmp_path / "absent.csv")
+
+
+def test_project_recorded_runs_parse():
+    """The project's own docs/recorded/*.csv, which the datasheet prints, read without error."""
+    rec = datasheet.load_recorded_dir(ROOT / "docs" / "recorded")
+    assert rec, "docs/recorded holds no file of recorded runs"
+    for name, (how, rows) in rec.items():
+        assert how and rows, name

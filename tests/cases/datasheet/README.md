@@ -17,7 +17,7 @@
   at ss 0.27, 0.04 and 0.5, so 0.3725 (0.3375 with the whole pair over 8). The ss log lists its lines in
   the reverse order.
 - `recorded/`: two files of recorded runs as `docs/recorded/` holds them (`modes.csv` with a note
-  column, two figures and a void run; `drift.csv` with five columns and a negative figure).
+  column, two figures and a void run; `drift.csv` with five columns, a negative figure and a flag with no unit).
 - `recorded_bad/`: one garbled file of recorded runs a case, each named for its fault (no first-line
   comment, another header, a short line, a value that is neither a number nor void, a void without its
-  reason, no row, a figure that is not BENCH.NAME, an infinite value).
+  reason, no row, a figure that is not BENCH.NAME, an infinite value, a row without its run).
