@@ -4,6 +4,9 @@
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the logic's lint and builds, then the project's tests beside `signoff run` whole
 #   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; not in CI: signoff/pending)
+#   make lane_modes  the lane in the modes beyond CI's (PRBS15, PRBS31, 40 ohm ODT on the short
+#                 channel, the pre-cursor tap; signoff/modes.toml; not in CI), one target a mode
+#                 (make lane_prbs15 CORNER=tt,ss,ff); figures in docs/modes.md
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -18,8 +21,9 @@ CELLNET    := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCH))
 SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
+MODES      := lane_prbs15 lane_prbs31
 
-.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow
+.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow lane_modes $(MODES)
 
 all: cells channels
 
@@ -49,6 +53,15 @@ lane: venv all
 	@rm -f $(LANELOG); signoff sim $(CONFIG) lane --corner $(CORNER) --at wire_ff=0.15 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null; do sleep 60; [ -f $(LANELOG) ] && tail -n 1 $(LANELOG); done; \
 	wait $$pid
+
+# The lane's modes beyond CI's (signoff/modes.toml, one bench a mode; not in CI). One `signoff sim` a
+# mode, whose corners (CORNER, e.g. tt,ss,ff) run side by side (MODEJOBS at a time; each run has up to
+# four ngspice processes in its training and two in its block runs): signoff sim empties the mode's
+# out folder (build/signoff/modes.sim.MODE) first, so a mode's corners go in one call.
+MODEJOBS   ?= 3
+lane_modes: $(MODES)
+$(MODES): venv all
+	signoff sim -j $(MODEJOBS) signoff/modes.toml $@ --corner $(CORNER) --at wire_ff=0.15
 
 # The eye plot of the last typical lane run of `make check` (docs/img/eye_long_tt.png).
 EYERUN     := build/signoff/bytepodslice/spec/lane/tt

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """The lane bench: PRBS7 at 16 Gb/s through the transistor slice and the long or short channel.
 
+Options (none in the CI lanes): --prbs 15 or 31 sends PRBS15 or PRBS31 (rtl/prbs.sv's polynomials
+and bit order; `dq_seed`, `neighbour_bits`) in place of PRBS7 on the DQ and its neighbours; such a
+run serves no row and prints the pattern (prbs) and its compared bits' longest runs (run_ones_max,
+run_zeros_max) and share of ones (ones_share).
+
 Run by signoff as the command of [[bench]] lane (long channel, and by `make lane` through
 `signoff sim`) and of [[bench]] lane_short (`--channel short`: the same slice, its DQS pair and
 the DQ's neighbours over the short channel, on the short channel's own codes). It
@@ -141,6 +146,44 @@ TAIL_BITS = 40                     # the pipeline's latency (TX tree, channel, R
 MAX_LATENCY_BITS = 64               # largest alignment shift tried (below PRBS7's period, 127: one answer)
 DQ_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x35, 0x4A, 0x19)   # DQ neighbours 1 and 2, DQS neighbour
+# The pattern (--prbs 7, 15 or 31; PRBS7 unless asked): rtl/prbs.sv's polynomials and bit order
+# (lanemeas.prbs). PRBS7 is the lane's own: DQ_SEED and NEIGHBOUR_SEEDS. For PRBS15 and PRBS31 the
+# DQ's seed places the pattern's longest run of ones (N bits, then M zeros of x^N + x^M + 1: the
+# longest run of zeros of PRBS15, 14, and 28 of PRBS31's 30) from the compared bits' ninth bit on (RUN_START_BIT; lanemeas.prbs_seed_before_run), so the 256
+# compared bits hold both runs; the neighbours' seeds are PRBS7's first N bits from each of
+# NEIGHBOUR_SEEDS (bit i of the seed = bit i of lanemeas.prbs7(N, seed)), states that start
+# balanced streams (a seed of a few low bits would send some 20 zeros first).
+PRBS_ORDERS = (7, 15, 31)
+PRBS = 7                           # set by main() from --prbs
+RUN_START_BIT = PREAMBLE_BITS + 8
+NEIGHBOUR_SEEDS_BY_ORDER = {7: NEIGHBOUR_SEEDS, 15: (0x31BD, 0x01FD, 0x0FEA),
+                            31: (0x6774B1BD, 0x286081FD, 0x43040FEA)}
+
+
+def dq_seed(order=None):
+    """The DQ's seed for the pattern of `order` (default the run's, PRBS): DQ_SEED for PRBS7, else
+    the seed that starts the pattern's longest run of ones at RUN_START_BIT."""
+    order = PRBS if order is None else order
+    if order not in PRBS_ORDERS:
+        raise ValueError(f"unknown pattern PRBS{order} (one of {PRBS_ORDERS})")
+    if order == 7:
+        return DQ_SEED
+    return lm.prbs_seed_before_run(order, RUN_START_BIT + lm.PRBS_POLYS[order][0])
+
+
+def dq_bits(nbits, order=None):
+    """The DQ's sent stream: nbits of the run's pattern (lanemeas.prbs) from dq_seed."""
+    order = PRBS if order is None else order
+    return lm.prbs(order, nbits, dq_seed(order))
+
+
+def neighbour_bits(k, nbits, order=None):
+    """Neighbour k's stream (0, 1: the DQ's n1, n2; 2: the DQS channel's n3): nbits of the run's
+    pattern from its seed of NEIGHBOUR_SEEDS_BY_ORDER."""
+    order = PRBS if order is None else order
+    if order not in PRBS_ORDERS:
+        raise ValueError(f"unknown pattern PRBS{order} (one of {PRBS_ORDERS})")
+    return lm.prbs(order, nbits, NEIGHBOUR_SEEDS_BY_ORDER[order][k])
 # The neighbours (n1, n2 of the DQ channel, n3 of the DQS channel) are the byte's other DQ bits,
 # launched as the victim is (model/xtalk.py): each a PWL source behind 40 ohm whose edges are the
 # victim's launched pad edges of each cursor path on the lane's tap (per unit, times the lane's
@@ -376,7 +419,7 @@ def stimulus(nbits):
     to 1 uV): a B source sets no breakpoints, so the solver's step is not cut at each of its
     corners (5.1 a UI here)."""
     vdd = float(env("SIGNOFF_VDD"))
-    bits = lm.prbs7(nbits, DQ_SEED)
+    bits = dq_bits(nbits)
     words = nbits // 8
     lines = ["* ---- bench stimulus (written by benches/lane.py)"]
     for i in range(8):
@@ -394,8 +437,8 @@ def stimulus(nbits):
             lines.append(f"C{name}w {name} 0 {{wire_ff*cap_scale*1f}}")
     corner = env("SIGNOFF_CORNER")
     skews = neighbour_skews(corner)
-    for k, (net, seed) in enumerate(zip(("n1", "n2", "n3"), NEIGHBOUR_SEEDS)):
-        agg = lm.prbs7(nbits + 16, seed)
+    for k, net in enumerate(("n1", "n2", "n3")):
+        agg = neighbour_bits(k, nbits + 16)
         # n3 rides the DQS channel as its n2 does the DQ channel: n2's shapes and skew
         t, v = neighbour_source(agg, corner, "n1" if net == "n1" else "n2",
                                 skews[0 if net == "n1" else 1], tstop, vdd)
@@ -597,7 +640,7 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
     saves = " ".join([f"v({n})" for n in SAVED] + SUPPLY_VECTORS)
     text = "\n".join(
-        [f"* bytepodslice lane: PRBS7 at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
+        [f"* bytepodslice lane: PRBS{PRBS} at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]
         + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
            reduced,
@@ -777,13 +820,54 @@ def model_figures(model_eye_v, lane_eye_mv, model_res, choice):
             "model_eye_width_ui": choice["eye_width_ui"]}
 
 
+USAGE = f"lane.py [--channel {'|'.join(CHANNELS)}] [--prbs {'|'.join(map(str, PRBS_ORDERS))}]"
+
+
+def parse_args(args):
+    """The run's options: {'channel', 'prbs'} from `args` (each option once, with its value);
+    raises ValueError on anything else. Without options: the long channel and PRBS7 (the CI lanes)."""
+    out = {"channel": "long", "prbs": 7}
+    seen = set()
+    if len(args) % 2:
+        raise ValueError(f"usage: {USAGE}, got {' '.join(args)}")
+    for opt, val in zip(args[::2], args[1::2]):
+        key = opt[2:] if opt.startswith("--") else None
+        if key not in out or key in seen:
+            raise ValueError(f"usage: {USAGE}, got {' '.join(args)}")
+        seen.add(key)
+        if key == "channel":
+            if val not in CHANNELS:
+                raise ValueError(f"--channel must be one of {CHANNELS}, got {val!r}")
+            out[key] = val
+        else:
+            if val not in [str(o) for o in PRBS_ORDERS]:
+                raise ValueError(f"--prbs must be one of {PRBS_ORDERS}, got {val!r}")
+            out[key] = int(val)
+    return out
+
+
+def pattern_figures(compared):
+    """The compared bits' longest runs of ones and of zeros and their share of ones."""
+    b = lm._bits(compared, "compared bits")
+    if b.size < 2:
+        raise ValueError("pattern_figures: fewer than two compared bits")
+    edges = np.flatnonzero(b[1:] != b[:-1]) + 1
+    starts = np.concatenate([[0], edges])
+    lengths = np.diff(np.concatenate([starts, [b.size]]))
+    vals = b[starts]
+    return {"run_ones_max": int(lengths[vals == 1].max(initial=0)),
+            "run_zeros_max": int(lengths[vals == 0].max(initial=0)),
+            "ones_share": float(b.mean())}
+
+
 def main(argv):
-    global CHANNEL
-    args = argv[1:]
-    if args[:1] == ["--channel"] and len(args) == 2 and args[1] in CHANNELS:
-        CHANNEL = args[1]
-    elif args:
-        sys.exit(f"lane: usage: lane.py [--channel {'|'.join(CHANNELS)}], got {' '.join(args)}")
+    global CHANNEL, PRBS
+    try:
+        opts = parse_args(argv[1:])
+    except ValueError as e:
+        sys.exit(f"lane: {e}")
+    CHANNEL, PRBS = opts["channel"], opts["prbs"]
+    mode_run = PRBS != 7
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -792,7 +876,8 @@ def main(argv):
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     bench = "lane" if CHANNEL == "long" else "lane_short"
-    rows = rows_served(bench, corner, float(env("SIGNOFF_WIRE_FF")))
+    # a run in another mode (pattern) serves no row: the rows judge the CI lanes
+    rows = [] if mode_run else rows_served(bench, corner, float(env("SIGNOFF_WIRE_FF")))
     print(f"lane: this run serves the rows {', '.join(r for r, _ in rows) or '(none)'}", flush=True)
     # Training at this corner and load (benches/lanetrain.py): 1-3, the ZQ codes, the ALU's enables
     # and the slicer trims that the sequencer RTL finds on this corner's replica and slicer runs;
@@ -825,10 +910,11 @@ def main(argv):
     sent, tstop, stim = stimulus(nbits)
     text, before, after = deck(header, netlist, stim, tstop, run_dir, mism)
     (run_dir / "lane.sp").write_text(text)
-    print(f"lane: corner {corner}, {CHANNEL} channel, {nbits} bits, {tstop * 1e9:.2f} ns, "
+    print(f"lane: corner {corner}, {CHANNEL} channel, PRBS{PRBS} (DQ seed {dq_seed():#x}), {nbits} bits, {tstop * 1e9:.2f} ns, "
           f"{after} FinFETs after merging ({before} as drawn)", flush=True)
     cpu, iters = run_ngspice(run_dir)
     figs = measure(run_dir, sent, tstop, record["aperture_s"])
+    figs.update({"prbs": PRBS, **pattern_figures(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS])})
     # The model's eye at the same pattern, decision instants, tap and neighbours' skews (from this run's own
     # block runs), and how far it is from the transistors' eye (row model_agreement on the long
     # channel at the corners' own wire load; a figure elsewhere).

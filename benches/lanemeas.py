@@ -3,6 +3,8 @@
 What the lane bench needs around one ngspice transient run of the DQ slice:
 
 - ``prbs7``               the PRBS7 test pattern (x^7 + x^6 + 1);
+- ``prbs``                PRBS7, PRBS15 or PRBS31 (rtl/prbs.sv's polynomials and bit order);
+- ``prbs_seed_before_run`` the seed whose stream sends the pattern's longest run of ones at a bit;
 - ``pwl_points``          the corner points (t, v) of an NRZ bit stream;
 - ``pwl_text``            an NRZ bit stream as an ngspice PWL source value;
 - ``clock_points``        the corner points (t, v) of an ngspice PULSE clock;
@@ -44,6 +46,9 @@ __all__ = [
     "MIN_ALIGN_BITS",
     "BSOURCE_LINE_CHARS",
     "prbs7",
+    "PRBS_POLYS",
+    "prbs",
+    "prbs_seed_before_run",
     "pwl_points",
     "pwl_text",
     "clock_points",
@@ -184,6 +189,60 @@ def prbs7(nbits, seed=0x7F):
         state = ((state << 1) | fb) & 0x7F
         out[n] = fb
     return out
+
+
+#: The polynomials of rtl/prbs.sv by order N: (N, M) for x^N + x^M + 1, that is a[n] = a[n-N] XOR a[n-M].
+PRBS_POLYS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
+
+
+def prbs(order, nbits, seed=None):
+    """PRBS7, PRBS15 or PRBS31 (``order`` 7, 15 or 31) as a uint8 array of ``nbits`` bits, with the
+    polynomials and bit order of rtl/prbs.sv: x^7 + x^6 + 1, x^15 + x^14 + 1, x^31 + x^28 + 1
+    (PRBS_POLYS, (N, M)), so that a[n] = a[n-N] XOR a[n-M]. The N-bit state s holds the last N bits,
+    s bit 0 = a[n-1] and bit k = a[n-1-k]; a step outputs f = s[N-1] XOR s[M-1] and shifts it in at
+    bit 0. ``seed`` is the state before the first output (bit 0 = a[-1]); default all ones, the
+    state that rtl/prbs.sv loads for an all-zero seed. prbs(7, n, s) equals prbs7(n, s). The period
+    is 2^N - 1.
+
+    Raises ValueError unless ``order`` is 7, 15 or 31, ``nbits`` an integer >= 1 and ``seed`` a
+    nonzero N-bit integer (the all-zero state never leaves zero)."""
+    order = _integer(order, "order")
+    if order not in PRBS_POLYS:
+        raise ValueError(f"order must be one of {sorted(PRBS_POLYS)}, got {order}")
+    n_, m_ = PRBS_POLYS[order]
+    mask = (1 << n_) - 1
+    nbits = _integer(nbits, "nbits")
+    seed = mask if seed is None else _integer(seed, "seed")
+    if nbits < 1:
+        raise ValueError(f"nbits must be at least 1, got {nbits}")
+    if not 1 <= seed <= mask:
+        raise ValueError(f"seed must be a nonzero {n_}-bit state (1..{mask}), got {seed}")
+    out = np.empty(nbits, dtype=np.uint8)
+    state = seed
+    for k in range(nbits):
+        fb = ((state >> (n_ - 1)) ^ (state >> (m_ - 1))) & 1
+        state = ((state << 1) | fb) & mask
+        out[k] = fb
+    return out
+
+
+def prbs_seed_before_run(order, k):
+    """The seed (``prbs``'s state convention) whose stream's bits k - N .. k - 1 are all ones, N the
+    order: the pattern's longest run of ones (N ones, a zero before it when k > N), after which the
+    stream is prbs(order, ., all ones) from bit k on (M zeros, then a one: x^N + x^M + 1; for PRBS7
+    and PRBS15 M = N - 1, the longest run of zeros, for PRBS31 28 of the longest 30). The bits before the run follow from the recurrence run backwards,
+    a[j] = a[j + N] XOR a[j + N - M]. Raises ValueError unless order is 7, 15 or 31 and k >= N."""
+    order = _integer(order, "order")
+    if order not in PRBS_POLYS:
+        raise ValueError(f"order must be one of {sorted(PRBS_POLYS)}, got {order}")
+    n_, m_ = PRBS_POLYS[order]
+    k = _integer(k, "k")
+    if k < n_:
+        raise ValueError(f"k must be at least the order {n_}, got {k}")
+    a = {j: 1 for j in range(k - n_, k)}          # a[j], j from -N to k - 1
+    for j in range(k - n_ - 1, -n_ - 1, -1):
+        a[j] = a[j + n_] ^ a[j + n_ - m_]
+    return sum(a[-1 - i] << i for i in range(n_))
 
 
 def _fmt(x):

@@ -782,7 +782,7 @@ def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None, c
                    post_units=None, pre_units=0.0, skews=None):
     """The model's eye height (V) at the lane's pattern and measured strobes, on channel `chan`
     (default the long one) and the tap of post_units and pre_units (default the block runs' codes'),
-    with the lane's neighbours (benches/lane.py: their seeds, the stream's length: bit m of each
+    with the lane's neighbours (benches/lane.py neighbour_bits: the run's pattern and seeds, the stream's length: bit m of each
     starts at the victim's bit m plus the lane's skews, `skews` or by default lane.neighbour_skews at
     the runs' corner, launched as the victim, model/xtalk.py). `sent` is the lane's sent stream,
     `strobes` its strobe times (lane.measure's, both slicers merged); first / count / max_shift
@@ -792,7 +792,7 @@ def lane_model_eye(res, sent, strobes, first=None, count=None, max_shift=None, c
     if skews is None:
         skews = lane.neighbour_skews(res["corner"])
     r = from_blocks(res, chan, post_units=post_units, vin=True, skews=skews, pre_units=pre_units)
-    nb = [lm.prbs7(len(sent) + 16, seed) for seed in lane.NEIGHBOUR_SEEDS[:2]]
+    nb = [lane.neighbour_bits(k, len(sent) + 16) for k in range(2)]
     return lane_eye(r, sent, strobes,
                     lane.PREAMBLE_BITS if first is None else first,
                     lane.COMPARED_BITS if count is None else count,

@@ -1,0 +1,208 @@
+"""The lane's modes beyond CI's (benches/lane.py options): the PRBS15 and PRBS31 generators against
+known answers (rtl/prbs.sv's recurrence, first bits, period), the seed that places the longest run,
+the lane's compare on those patterns, and the options' parsing."""
+import numpy as np
+import pytest
+
+import lane
+import lanemeas as lm
+
+
+def recurrence(n, m, seed, nbits):
+    """a[k] = a[k-n] XOR a[k-m], the seed holding a[-1] (bit 0) .. a[-n] (bit n-1): a list."""
+    a = [(seed >> (n - 1 - i)) & 1 for i in range(n)]      # a[-n] .. a[-1]
+    for _ in range(nbits):
+        a.append(a[-n] ^ a[-m])
+    return a[n:]
+
+
+# rtl/prbs.sv's polynomials, written out here (x^N + x^M + 1)
+POLYS = {7: (7, 6), 15: (15, 14), 31: (31, 28)}
+# the first bits from the all-ones state, worked out by hand from the recurrence: PRBS15 sends 14
+# zeros, a one, 13 zeros, two ones; PRBS31 sends 28 zeros, three ones, 25 zeros, six ones
+FIRST_ONES = {15: "0" * 14 + "1" + "0" * 13 + "11" + "0" * 12 + "101",
+              31: "0" * 28 + "111" + "0" * 25 + "111111"}
+
+
+def test_polynomials_are_rtl_prbs_ones():
+    assert lm.PRBS_POLYS == POLYS
+
+
+@pytest.mark.parametrize("order", [15, 31])
+def test_first_bits_from_all_ones_are_known(order):
+    want = FIRST_ONES[order]
+    got = "".join(map(str, lm.prbs(order, len(want))))
+    assert got == want
+
+
+@pytest.mark.parametrize("order,seed", [(7, 0x7F), (7, 0x35), (15, 0x7FFF), (15, 0x31BD), (15, 1),
+                                        (31, 0x7FFFFFFF), (31, 0x6774B1BD), (31, 0x40000000)])
+def test_generator_is_the_recurrence(order, seed):
+    n, m = POLYS[order]
+    got = lm.prbs(order, 400, seed)
+    assert got.dtype == np.uint8
+    assert list(got) == recurrence(n, m, seed, 400)
+
+
+def test_prbs7_is_unchanged():
+    assert (lm.prbs(7, 300, 0x7F) == lm.prbs7(300, 0x7F)).all()
+    assert (lm.prbs(7, 300, 0x4A) == lm.prbs7(300, 0x4A)).all()
+
+
+def period_holds(b, p, factors):
+    """b (at least 2 p bits) repeats every p bits and at no p / q for the primes q of p."""
+    if not (b[:p] == b[p:2 * p]).all():
+        return False
+    return all(not (b[:p - p // q] == b[p // q:p]).all() for q in factors)
+
+
+def test_prbs15_period_is_32767():
+    b = lm.prbs(15, 2 * 32767)
+    assert period_holds(b, 32767, (7, 31, 151))        # 32767 = 7 * 31 * 151
+    assert int(b[:32767].sum()) == 16384                # 2^14 ones a period
+    # the same check fails a polynomial that is not primitive, x^15 + x^13 + 1
+    bad = np.array(recurrence(15, 13, 0x7FFF, 2 * 32767), dtype=np.uint8)
+    assert not period_holds(bad, 32767, (7, 31, 151))
+
+
+def gf2_step_matrix(order):
+    """The generator's map of its state over `order` steps (then the state is the last `order`
+    outputs: bit k = output order - 1 - k), as a 0/1 matrix, from the generator's output on each
+    one-bit seed (the map is linear over GF(2))."""
+    cols = []
+    for i in range(order):
+        out = lm.prbs(order, order, 1 << i)
+        cols.append([int(out[order - 1 - k]) for k in range(order)])
+    return np.array(cols, dtype=np.int64).T
+
+
+def gf2_power(a, e):
+    r = np.eye(a.shape[0], dtype=np.int64)
+    while e:
+        if e & 1:
+            r = (r @ a) % 2
+        a = (a @ a) % 2
+        e >>= 1
+    return r
+
+
+def test_prbs31_period_is_2_to_31_minus_1():
+    # 2^31 - 1 is prime and 31 does not divide it: the generator's 31-step map A has order 2^31 - 1
+    # exactly when A^(2^31 - 1) = I and A != I, and then a single step has that order too
+    a = gf2_step_matrix(31)
+    eye = np.eye(31, dtype=np.int64)
+    assert not (a == eye).all()
+    assert (gf2_power(a, 2 ** 31 - 1) == eye).all()
+    # the check catches a polynomial whose period is shorter: x^31 + x^27 + 1 (not primitive), on
+    # the 31-step matrix of the recurrence written here
+    n, m = 31, 27
+    cols = []
+    for i in range(31):
+        out = recurrence(n, m, 1 << i, 31)
+        cols.append([out[30 - k] for k in range(31)])
+    b = np.array(cols, dtype=np.int64).T
+    assert not (gf2_power(b, 2 ** 31 - 1) == eye).all()
+
+
+def test_a_wrong_polynomial_or_seed_fails_the_known_answers(monkeypatch):
+    want = FIRST_ONES[15]
+    assert "".join(map(str, lm.prbs(15, len(want), 0x7FFE))) != want     # wrong seed
+    monkeypatch.setitem(lm.PRBS_POLYS, 15, (15, 13))                       # wrong polynomial
+    assert "".join(map(str, lm.prbs(15, len(want)))) != want
+    assert list(lm.prbs(15, 200, 0x31BD)) != recurrence(15, 14, 0x31BD, 200)
+
+
+@pytest.mark.parametrize("bad", [dict(order=8, nbits=4), dict(order=15, nbits=0),
+                                 dict(order=15, nbits=4, seed=0), dict(order=15, nbits=4, seed=1 << 15),
+                                 dict(order=31, nbits=4, seed=-1), dict(order=15.0, nbits=4)])
+def test_generator_refuses_bad_inputs(bad):
+    with pytest.raises(ValueError):
+        lm.prbs(**bad)
+
+
+@pytest.mark.parametrize("order,k", [(7, 40), (15, 47), (31, 63), (31, 31)])
+def test_seed_before_run_places_the_longest_runs(order, k):
+    seed = lm.prbs_seed_before_run(order, k)
+    b = lm.prbs(order, k + order + 2, seed)
+    assert (b[k - order:k] == 1).all()
+    if k > order:
+        assert b[k - order - 1] == 0
+    m = POLYS[order][1]
+    assert (b[k:k + m] == 0).all() and b[k + m] == 1
+    assert (b[k:] == lm.prbs(order, order + 2)).all()        # then the all-ones state's stream
+
+
+def test_seed_before_run_refuses_bad_inputs():
+    with pytest.raises(ValueError):
+        lm.prbs_seed_before_run(15, 14)
+    with pytest.raises(ValueError):
+        lm.prbs_seed_before_run(16, 40)
+
+
+@pytest.mark.parametrize("order", [15, 31])
+def test_lane_streams_of_a_mode(order):
+    n = 320
+    b = lane.dq_bits(n, order)
+    s = lane.RUN_START_BIT
+    assert s == lane.PREAMBLE_BITS + 8
+    assert (b[s:s + order] == 1).all() and b[s - 1] == 0
+    m = POLYS[order][1]
+    assert (b[s + order:s + order + m] == 0).all() and b[s + order + m] == 1
+    assert list(b) == recurrence(*POLYS[order], lane.dq_seed(order), n)
+    for k in range(3):
+        nb = lane.neighbour_bits(k, n, order)
+        seed7 = lane.NEIGHBOUR_SEEDS[k]
+        want = sum(int(x) << i for i, x in enumerate(lm.prbs7(order, seed7)))
+        assert lane.NEIGHBOUR_SEEDS_BY_ORDER[order][k] == want
+        assert list(nb) == recurrence(*POLYS[order], want, n)
+        assert 0.35 < nb[lane.PREAMBLE_BITS:lane.PREAMBLE_BITS + lane.COMPARED_BITS].mean() < 0.65
+
+
+def test_lane_streams_of_prbs7_are_the_ci_lanes():
+    assert (lane.dq_bits(320, 7) == lm.prbs7(320, 0x7F)).all()
+    for k, seed in enumerate((0x35, 0x4A, 0x19)):
+        assert (lane.neighbour_bits(k, 336, 7) == lm.prbs7(336, seed)).all()
+    assert lane.PRBS == 7                           # the default, as the CI lanes run
+    with pytest.raises(ValueError):
+        lane.dq_bits(10, 9)
+    with pytest.raises(ValueError):
+        lane.neighbour_bits(0, 10, 23)
+
+
+@pytest.mark.parametrize("order", [15, 31])
+def test_lane_compare_on_a_mode(order):
+    sent = lane.dq_bits(320, order)
+    compared = sent[lane.PREAMBLE_BITS:lane.PREAMBLE_BITS + lane.COMPARED_BITS]
+    shift = 19
+    rx = np.concatenate([np.zeros(shift, dtype=np.uint8), compared, np.zeros(5, dtype=np.uint8)])
+    rx = rx.copy()
+    for k in (shift + 3, shift + 100, shift + 250):   # three bits in error
+        rx[k] ^= 1
+    got = lm.align(compared, rx, lane.MAX_LATENCY_BITS)
+    assert got[0] == shift and got[1] == 3
+    # the pattern of another polynomial or seed is not matched
+    other = lm.prbs(order, 320, lane.dq_seed(order) ^ 0x5)[lane.PREAMBLE_BITS:][:lane.COMPARED_BITS]
+    _, err, nbits = lm.align(compared, np.concatenate([np.zeros(shift, dtype=np.uint8), other]),
+                             lane.MAX_LATENCY_BITS)
+    assert err > 0.1 * nbits
+
+
+def test_parse_args():
+    assert lane.parse_args([]) == {"channel": "long", "prbs": 7}
+    assert lane.parse_args(["--prbs", "15"]) == {"channel": "long", "prbs": 15}
+    assert lane.parse_args(["--channel", "short", "--prbs", "31"]) == {"channel": "short", "prbs": 31}
+    for bad in (["--prbs"], ["--prbs", "9"], ["--prbs", "15", "--prbs", "31"], ["--seed", "3"],
+                ["--channel", "mid"], ["15"]):
+        with pytest.raises(ValueError):
+            lane.parse_args(bad)
+
+
+def test_pattern_figures():
+    f = lane.pattern_figures([0, 1, 1, 1, 0, 0, 1, 0])
+    assert f == {"run_ones_max": 3, "run_zeros_max": 2, "ones_share": 0.5}
+    f = lane.pattern_figures([1, 1, 0, 0, 0, 0, 1, 1])
+    assert f["run_ones_max"] == 2 and f["run_zeros_max"] == 4
+    with pytest.raises(ValueError):
+        lane.pattern_figures([1])
+    with pytest.raises(ValueError):
+        lane.pattern_figures([0, 2, 1])
