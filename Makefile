@@ -21,7 +21,7 @@ CELLNET    := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCH))
 SYMS       := $(wildcard cells/asap7/*.sym) $(wildcard cells/*.sym)
 CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
-MODES      := lane_prbs15 lane_prbs31
+MODES      := lane_prbs15 lane_prbs31 lane_short_odt40 lane_pre
 
 .PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow lane_modes $(MODES)
 

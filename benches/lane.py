@@ -4,7 +4,13 @@
 Options (none in the CI lanes): --prbs 15 or 31 sends PRBS15 or PRBS31 (rtl/prbs.sv's polynomials
 and bit order; `dq_seed`, `neighbour_bits`) in place of PRBS7 on the DQ and its neighbours; such a
 run serves no row and prints the pattern (prbs) and its compared bits' longest runs (run_ones_max,
-run_zeros_max) and share of ones (ones_share).
+run_zeros_max) and share of ones (ones_share). --odt 40 sets the 40 ohm ODT (rtl/regs.sv odt_sel = 1)
+from the training on, so the model's block runs and its choice are made with it, and terminates the
+neighbours' far ends alike (neighbour_far_ohm). --pre-db best runs the pre-cursor tap above 0 dB
+that the model's eye at the target BER finds the most margin for, the post re-chosen for each
+(`pre_choice`; --pre-db N holds N dB), and prints the model's eye of its own choice (model_pre0_*)
+and of each pre setting tried (model_preQ_*) beside the lane's. A run with any of these options
+serves no row; it prints odt_sel.
 
 Run by signoff as the command of [[bench]] lane (long channel, and by `make lane` through
 `signoff sim`) and of [[bench]] lane_short (`--channel short`: the same slice, its DQS pair and
@@ -158,6 +164,33 @@ PRBS = 7                           # set by main() from --prbs
 RUN_START_BIT = PREAMBLE_BITS + 8
 NEIGHBOUR_SEEDS_BY_ORDER = {7: NEIGHBOUR_SEEDS, 15: (0x31BD, 0x01FD, 0x0FEA),
                             31: (0x6774B1BD, 0x286081FD, 0x43040FEA)}
+
+
+# The ODT setting (--odt 60 or 40): rtl/regs.sv's odt_sel, 0 for 60 ohm, 1 for 40 ohm, trained and
+# written as the CI lanes' 60 ohm is (benches/lanetrain.py), so the model's block runs and choice are
+# made at it; the neighbours' far ends are terminated alike (neighbour_far_ohm).
+ODT_SEL = {60: 0, 40: 1}
+ODT_OHM = 60                       # set by main() from --odt
+# The pre-cursor tap (--pre-db best or 1..6): None, the model's choice (the CI lanes); "best", the
+# pre setting above 0 dB whose eye at the target BER, the post re-chosen for it, keeps the most
+# margin (model/choose.py choose with pre_db, `run_model`); a number, that pre setting with the post
+# re-chosen.
+PRE_DB = None                      # set by main() from --pre-db
+
+
+def odt_sel(ohm=None):
+    """rtl/regs.sv's odt_sel of the ODT setting `ohm` (default the run's, ODT_OHM)."""
+    ohm = ODT_OHM if ohm is None else ohm
+    if ohm not in ODT_SEL:
+        raise ValueError(f"no ODT setting of {ohm!r} ohm (one of {sorted(ODT_SEL)})")
+    return ODT_SEL[ohm]
+
+
+def neighbour_far_ohm():
+    """The neighbours' far-end termination (ohm) in the lane and in the model's data runs: the
+    run's ODT setting, as the byte's other DQ receivers carry it."""
+    odt_sel()
+    return ODT_OHM
 
 
 def dq_seed(order=None):
@@ -444,7 +477,7 @@ def stimulus(nbits):
                                 skews[0 if net == "n1" else 1], tstop, vdd)
         lines.append(lm.bsource_pwl(net, f"{net}_src", "0", t, v))
         lines.append(f"R{net}s {net}_src {net}_near 40")
-        lines.append(f"R{net}t {net}_far vtt 60")
+        lines.append(f"R{net}t {net}_far vtt {neighbour_far_ohm():g}")
     # One tie-high and one tie-low cell per block (TX driver codes, RX codes, DQS delay code): a
     # kit cell per bit would add 115 extracted cells to a deck whose cost is its device count.
     for blk in ("tx", "rx", "dqs"):
@@ -534,27 +567,54 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12):
     """The PWL (t, v) of a neighbour launched as the victim: bit m of `bits` starts on the victim's
     dm at t0 + m UI (the timing run's frame, lane_neighbours.toml), plus `skew`; each bit change
     adds, on each cursor path, that path's per-unit source edge of its direction times the path's
-    units on the lane's codes (main U - n, post n), at the path's own input timing (dm at the
-    bit's boundary, dpost one UI later, each with its offsets by parity and direction). With every
-    bit low the source stands at VDD n / U (the post units pull up). `which` names the shapes
+    units on the lane's codes (main U - n - n_pre, post n, pre n_pre), at the path's own input
+    timing (dm at the bit's boundary, dpost one UI later, dpre one UI earlier, each with its offsets
+    by parity and direction). With every
+    bit low the source stands at VDD (n + n_pre) / U (the post and pre units pull up). `which` names the shapes
     (n1 or n2). The first bit is held before the stream; thinned to NEIGHBOUR_TOL_V."""
     tab = neighbour_table(corner)
     c = codes(corner)
-    if c.get("sel_pre_bits") or ("enables" in c and any(c["enables"]["sel_pre"])):
-        raise ValueError("neighbour_source: the lane's codes carry a pre tap, for which the "
-                         "neighbours' table holds no launch timing")
     total, n_post = code_units_of(c)
+    n_pre = pre_units_of(c)
     sys.path.insert(0, str(ROOT / "model"))
     import stateye
     tau = tab["tau"]
     shapes = tab[which]
     paths = [stateye.Path(shapes[f"{p}_rise"] * u, shapes[f"{p}_fall"] * u, lag, tab["offsets"][p])
-             for p, lag, u in (("dm", 0, total - n_post), ("dpost", 1, n_post))]
+             for p, lag, u in (("dm", 0, total - n_post - n_pre), ("dpost", 1, n_post))]
+    if n_pre > 0:
+        # the pre tap's slices are the post tap's (model/xtalk.py neighbour_paths): the dpost
+        # path's per-unit edges on the dpre input, one bit early, at the dpre input's timing that
+        # this run's timing run measured (PRE_OFFSETS; the table holds none)
+        key = (corner, CHANNEL)
+        if key not in PRE_OFFSETS:
+            raise ValueError("neighbour_source: the lane's codes carry a pre tap, and the run's "
+                             "timing run gave no dpre timing (PRE_OFFSETS)")
+        paths.append(stateye.Path(shapes["dpost_rise"] * n_pre, shapes["dpost_fall"] * n_pre, -1,
+                                  PRE_OFFSETS[key]))
     b = lm._bits(bits, "neighbour bits")
     t = np.arange(0.0, tstop + dt / 2, dt)
-    v = stateye.edge_sum(paths, b, t, tab["t0"], -tau[0], None, v0=vdd * n_post / total, grid=tau,
+    v = stateye.edge_sum(paths, b, t, tab["t0"], -tau[0], None, v0=vdd * (n_post + n_pre) / total, grid=tau,
                          shift=skew)
     return thin_pwl(t, v, NEIGHBOUR_TOL_V)
+
+
+# The dpre input's offsets (s, by parity and direction) of the run's own timing run, by (corner,
+# channel), for the neighbours' pre path (`neighbour_source`); set by main() after the block runs.
+PRE_OFFSETS = {}
+
+
+def pre_units_of(c):
+    """The driver's units (full slices) on the pre tap of the lane's codes: each side's enabled
+    units that sel_pre selects, the two sides' mean (as model/stateye.py code_units counts the post
+    tap), or the sel_pre_bits' units of fixed codes."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import stateye
+    if "enables" in c:
+        en = c["enables"]
+        return sum(stateye.unit_of_bit(b) for side in ("pu_en", "pd_en") for b in range(18)
+                   if en[side][b] and en["sel_pre"][b]) / 2.0
+    return float(sum(stateye.unit_of_bit(b) for b in c.get("sel_pre_bits", [])))
 
 
 def code_units_of(c):
@@ -801,10 +861,75 @@ def run_model(model_dir, corner, channel, aperture, log=print):
     try:
         res = blocks.run_blocks(model_dir, corner, log=log, channels=(channel,), timing=channel)
         res["aperture"] = aperture
-        c = choose.choose(res, channel, crosstalk=True, pre_tap=True)
+        cache = {}
+        c = choose.choose(res, channel, crosstalk=True, pre_tap=True, cache=cache)
+        if PRE_DB is not None:
+            c = pre_choice(res, channel, c, cache, PRE_DB, log)
     except (RuntimeError, ValueError) as e:
         sys.exit(f"lane: the model's block runs or its choice failed: {e}")
     return res, c
+
+
+def pick_pre(rows):
+    """Of {pre dB: choice} (each choose.choose with that pre setting held, its post re-chosen), the
+    pre setting whose eye at the target BER keeps the most margin: the widest (4 digits of a UI),
+    then the tallest (0.01 mV), then the lowest setting. Raises on an empty table or a choice with
+    no eye."""
+    if not rows:
+        raise ValueError("pick_pre: no pre setting to pick from")
+    for q, c in rows.items():
+        for k in ("eye_width_ui", "eye_height_v"):
+            if not isinstance(c.get(k), (int, float)) or not np.isfinite(c[k]):
+                raise ValueError(f"pick_pre: the choice at pre {q} dB has no {k}")
+    return max(rows, key=lambda q: (round(rows[q]["eye_width_ui"], 4),
+                                    round(rows[q]["eye_height_v"], 5), -q))
+
+
+def pre_choice(res, channel, base, cache, pre_db, log=print):
+    """The choice with the pre tap of --pre-db (PRE_DB): `pre_db` "best" tries every pre setting
+    above 0 dB that stands for its units (choose.pre_settings), each with its post re-chosen
+    (choose.choose with pre_db), and keeps `pick_pre`'s; a number holds that setting. The returned
+    choice carries the table (pre_table: {pre dB: (post dB, eye width UI, eye height V)}) and the
+    model's own choice `base` (pre0: its taps and eye)."""
+    import choose
+    units = cache["alu"]
+    if pre_db == "best":
+        qs = [q for q in choose.pre_settings(units) if q > 0]
+    else:
+        qs = [int(pre_db)]
+    rows = {}
+    for q in qs:
+        try:
+            rows[q] = choose.choose(res, channel, crosstalk=True, pre_tap=True, cache=cache, pre_db=q)
+        except ValueError as e:
+            if pre_db != "best":
+                raise
+            log(f"lane: model: pre {q} dB offers no setting ({e})")
+            continue
+        log(f"lane: model: pre {q} dB, post {rows[q]['tap_post_db']} dB: eye {rows[q]['eye_width_ui']:.4f} UI"
+            f" wide, {1e3 * rows[q]['eye_height_v']:.2f} mV tall at the target BER")
+    q = pick_pre(rows)
+    c = dict(rows[q])
+    c["pre_table"] = {k: (v["tap_post_db"], v["eye_width_ui"], v["eye_height_v"]) for k, v in rows.items()}
+    c["pre0"] = base
+    log(f"lane: model: its own choice pre {base['tap_pre_db']} / post {base['tap_post_db']} dB: eye "
+        f"{base['eye_width_ui']:.4f} UI, {1e3 * base['eye_height_v']:.2f} mV; the run takes pre {q} dB")
+    return c
+
+
+def pre_figures(choice):
+    """The pre mode's figures: the model's eye at the target BER (width UI, height mV) and post of
+    the model's own choice (model_pre0_*) and of every pre setting tried (model_preQ_*)."""
+    if "pre0" not in choice:
+        return {}
+    b = choice["pre0"]
+    out = {"model_pre0_tap_pre_db": b["tap_pre_db"], "model_pre0_tap_post_db": b["tap_post_db"],
+           "model_pre0_eye_width_ui": b["eye_width_ui"], "model_pre0_eye_height_mv": 1e3 * b["eye_height_v"],
+           "model_eye_height_mv": 1e3 * choice["eye_height_v"]}
+    for q, (p, w, h) in sorted(choice["pre_table"].items()):
+        out.update({f"model_pre{q}_tap_post_db": p, f"model_pre{q}_eye_width_ui": w,
+                    f"model_pre{q}_eye_height_mv": 1e3 * h})
+    return out
 
 
 def model_figures(model_eye_v, lane_eye_mv, model_res, choice):
@@ -820,18 +945,20 @@ def model_figures(model_eye_v, lane_eye_mv, model_res, choice):
             "model_eye_width_ui": choice["eye_width_ui"]}
 
 
-USAGE = f"lane.py [--channel {'|'.join(CHANNELS)}] [--prbs {'|'.join(map(str, PRBS_ORDERS))}]"
+USAGE = (f"lane.py [--channel {'|'.join(CHANNELS)}] [--prbs {'|'.join(map(str, PRBS_ORDERS))}] "
+         f"[--odt {'|'.join(map(str, sorted(ODT_SEL)))}] [--pre-db best|1..6]")
 
 
 def parse_args(args):
-    """The run's options: {'channel', 'prbs'} from `args` (each option once, with its value);
-    raises ValueError on anything else. Without options: the long channel and PRBS7 (the CI lanes)."""
-    out = {"channel": "long", "prbs": 7}
+    """The run's options: {'channel', 'prbs', 'odt', 'pre_db'} from `args` (each option once, with
+    its value); raises ValueError on anything else. Without options: the long channel, PRBS7, 60 ohm
+    ODT and the model's choice of taps (pre_db None), as the CI lanes run."""
+    out = {"channel": "long", "prbs": 7, "odt": 60, "pre_db": None}
     seen = set()
     if len(args) % 2:
         raise ValueError(f"usage: {USAGE}, got {' '.join(args)}")
     for opt, val in zip(args[::2], args[1::2]):
-        key = opt[2:] if opt.startswith("--") else None
+        key = opt[2:].replace("-", "_") if opt.startswith("--") else None
         if key not in out or key in seen:
             raise ValueError(f"usage: {USAGE}, got {' '.join(args)}")
         seen.add(key)
@@ -839,10 +966,18 @@ def parse_args(args):
             if val not in CHANNELS:
                 raise ValueError(f"--channel must be one of {CHANNELS}, got {val!r}")
             out[key] = val
-        else:
+        elif key == "prbs":
             if val not in [str(o) for o in PRBS_ORDERS]:
                 raise ValueError(f"--prbs must be one of {PRBS_ORDERS}, got {val!r}")
             out[key] = int(val)
+        elif key == "odt":
+            if val not in [str(o) for o in ODT_SEL]:
+                raise ValueError(f"--odt must be one of {sorted(ODT_SEL)}, got {val!r}")
+            out[key] = int(val)
+        else:
+            if val != "best" and val not in [str(q) for q in range(1, 7)]:
+                raise ValueError(f"--pre-db must be best or 1..6, got {val!r}")
+            out[key] = val if val == "best" else int(val)
     return out
 
 
@@ -861,13 +996,15 @@ def pattern_figures(compared):
 
 
 def main(argv):
-    global CHANNEL, PRBS
+    global CHANNEL, PRBS, ODT_OHM, PRE_DB
     try:
         opts = parse_args(argv[1:])
     except ValueError as e:
         sys.exit(f"lane: {e}")
-    CHANNEL, PRBS = opts["channel"], opts["prbs"]
-    mode_run = PRBS != 7
+    CHANNEL, PRBS, ODT_OHM, PRE_DB = opts["channel"], opts["prbs"], opts["odt"], opts["pre_db"]
+    mode_run = (PRBS, ODT_OHM, PRE_DB) != (7, 60, None)
+    print(f"lane: PRBS{PRBS}, {ODT_OHM} ohm ODT (odt_sel {odt_sel()}), pre tap "
+          f"{'the model' + chr(39) + 's choice' if PRE_DB is None else PRE_DB}", flush=True)
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -902,6 +1039,12 @@ def main(argv):
     except (RuntimeError, ValueError) as e:
         sys.exit(f"lane: {e}")
     CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
+    if pre_units_of(trained) > 0:
+        try:
+            PRE_OFFSETS[(corner, CHANNEL)] = {k: float(v) for k, v in
+                                              model_res["timing"]["offsets"]["dpre"].items() if k != "spread"}
+        except (KeyError, TypeError, ValueError) as e:
+            sys.exit(f"lane: a pre tap, and the timing run gave no dpre timing for the neighbours: {e!r}")
     if codes() != trained:
         sys.exit("lane: the trained codes did not reach the deck's code table")
     mism, _ = lanetrain.copies(pathlib.Path(netlist).read_text())
@@ -924,6 +1067,13 @@ def main(argv):
                                        pre_units=choice["pre_units"],
                                        skews=CHOSEN_SKEWS[(corner, CHANNEL)])
     figs.update(model_figures(model_eye["eye"], figs["eye_mv"], model_res, choice))
+    figs.update(pre_figures(choice))
+    # the register's ODT setting (take_choice's codes carry it): a run at another ODT than 60 ohm
+    # fails unless the register gave that setting
+    if "odt_sel" in trained or ODT_OHM != 60:
+        if trained.get("odt_sel") != odt_sel():
+            sys.exit(f"lane: the register gave odt_sel {trained.get('odt_sel')!r} for {ODT_OHM} ohm ODT")
+        figs["odt_sel"] = trained["odt_sel"]
     # The run's cost (figures, not gates): CPU seconds a simulated bit, and the work, FinFETs
     # evaluated times Newton iterations, which does not depend on the machine's load.
     figs.update({"finfets": after, "finfets_drawn": before, "newton_iterations": iters,

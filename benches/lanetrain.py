@@ -17,7 +17,7 @@ no results and write no cache):
    decision; benches/aperture.py measure), which the model's choice of the DQS delay code, the
    model's eye and the lane's eye add to every strobe's crossing.
 3. The sequencer RTL (logic/run.py train, Verilator) runs ZQ, the ALU step and both trims on that
-   plant, with the ALU settings the block runs are made on: the 40 ohm drive, the 60 ohm ODT, no pre
+   plant, with the ALU settings the block runs are made on: the 40 ohm drive, the run's ODT (60 ohm; 40 with lane.py --odt 40, lane.odt_sel), no pre
    tap and the long channel's provisional post tap (tap_post_db of benches/lane_codes.toml; the
    block runs need a post tap to read its path, on either channel). The ALU's outputs at the end
    (the 18-bit pull-up, pull-down, tap-select and ODT enables) are the block runs' driver and ODT
@@ -154,14 +154,16 @@ def train_lane(run_dir, corner, channel, header, netlist, vdd, log=print, worker
     plant = {"zq": {"ref_ohm": 240.0, **zqmeas.plant_tables(tab), "cmp_offset_mv": cmp_off},
              "vddq": vdd,
              "slicer": slicer_plant(nominal, raw_r, raw_f),
-             "settings": {"drive_sel": 0, "odt_sel": 0, "tap_pre": 0, "tap_post": provisional_tap}}
+             "settings": {"drive_sel": 0, "odt_sel": lane.odt_sel(), "tap_pre": 0,
+                          "tap_post": provisional_tap}}
     res = train(plant, workdir=str(run_dir / "logic"))
     if not res["done"] or res["error"] != 0:
         raise RuntimeError(f"lane: the logic's training did not converge (done {res['done']}, "
                            f"error {res['error']})")
     codes = with_alu(fixed, res["alu"])
     codes.update({"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
-                  "trim_f": res["trim_f"], "tap_post_db": provisional_tap, "tap_pre_db": 0})
+                  "trim_f": res["trim_f"], "tap_post_db": provisional_tap, "tap_pre_db": 0,
+                  "odt_sel": plant["settings"]["odt_sel"]})
     lane.TRAINED[(corner, channel)] = codes
     record = {"pu_code": res["pu_code"], "pd_code": res["pd_code"], "trim_r": res["trim_r"],
               "trim_f": res["trim_f"], "raw_offset_r_mv": raw_r, "raw_offset_f_mv": raw_f,
@@ -228,7 +230,7 @@ def take_choice(run_dir, corner, channel, choice, record):
     from logic.run import train
     want = {"vref_code": int(choice["vref_code"]), "dly_code": int(choice["dly"]),
             "tap_pre": int(choice["tap_pre_db"]), "tap_post": int(choice["tap_post_db"]),
-            "drive_sel": 0, "odt_sel": 0}
+            "drive_sel": 0, "odt_sel": int(record["plant"]["settings"]["odt_sel"])}
     reg = through_banks(channel, want)
     plant = dict(record["plant"])
     plant["settings"] = {"drive_sel": reg["drive_sel"], "odt_sel": reg["odt_sel"],
@@ -243,7 +245,7 @@ def take_choice(run_dir, corner, channel, choice, record):
                                f"first, which found {record[k]}")
     codes = with_alu(lane.TRAINED[(corner, channel)], res["alu"])
     codes.update({"vref_code": reg["vref_code"], "dly": reg["dly_code"], "tap_pre_db": reg["tap_pre"],
-                  "tap_post_db": reg["tap_post"]})
+                  "tap_post_db": reg["tap_post"], "odt_sel": reg["odt_sel"]})
     lane.TRAINED[(corner, channel)] = codes
     record["register"] = reg
     record["trained"] = record["trained"] + ["vref_code", "dly", "tap_pre_db", "tap_post_db"]

@@ -17,7 +17,8 @@ thread each):
     mux's output stage is the lane's, so the edge at the cursor input and the source impedance are
     the lane's; only the timing origin differs, and every response is taken from the 50 % crossing
     of the cursor input itself. tx_drv drives the channel (long or short, its two neighbours driven
-    by PWL sources behind 40 ohm and terminated by 60 ohm at the far end, as in the lane) into rx_dq
+    by PWL sources behind 40 ohm and terminated at the far end by the run's ODT, 60 ohm or 40 ohm
+    (lane.neighbour_far_ohm), as in the lane) into rx_dq
     with its ODT, Vref DAC and both slicers as the load (their clocks held low: the slicers sit in
     their precharge state and load the pad with their input pair). Events, each given a window long
     enough for the channel's response to die out (WINDOW):
@@ -236,7 +237,7 @@ def data_deck(chan, corner, header, netlist, vdd, channel_file=None):
     for n in ("n1", "n2"):
         stim.append(f"V{n}_src {n}_src 0 {_pwl(src[n])}")
         stim.append(f"R{n}s {n}_src {n}_near 40")
-        stim.append(f"R{n}t {n}_far vtt 60")
+        stim.append(f"R{n}t {n}_far vtt {lane.neighbour_far_ohm():g}")
     stim += _ties(static)
     levels = ("tx_drv.sp", "odt.sp", "rx_dq.sp")
     saved = ["dpre", "dm", "dpost", "pad_tx", "pad_rx", lane.VREF_NET, f"{STEPPED_NEIGHBOUR}_near"]
@@ -342,7 +343,7 @@ def _check_stim(tstop):
     for n in NEIGHBOURS:
         stim.append(f"V{n}_src {n}_src 0 {_pwl([(0.0, 0.0), (tstop, 0.0)])}")
         stim.append(f"R{n}s {n}_src {n}_near 40")
-        stim.append(f"R{n}t {n}_far vtt 60")
+        stim.append(f"R{n}t {n}_far vtt {lane.neighbour_far_ohm():g}")
     return stim
 
 

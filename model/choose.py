@@ -82,12 +82,16 @@ def side_units(en, side):
 
 def tap_units(codes, settings):
     """The model's (post units, pre units) of each (tap_pre, tap_post) setting in dB: the ALU's
-    enables at the codes' ZQ codes (40 ohm drive, 60 ohm ODT), each side's post and pre shares of
+    enables at the codes' ZQ codes (40 ohm drive; the ODT of the codes' odt_sel, rtl/regs.sv, 60 ohm
+    when they carry none), each side's post and pre shares of
     its enabled units, averaged over the two sides, times the block runs' units U (module text).
     Returns {setting: {"post_units", "pre_units", "post_share", "pre_share", "enables"}}."""
     from logic import alu_run
     total, _ = se.code_units(codes)
-    cases = [{"pu_code": codes["pu_code"], "pd_code": codes["pd_code"], "drive_sel": 0, "odt_sel": 0,
+    odt = int(codes.get("odt_sel", 0))
+    if odt not in (0, 1):
+        raise ValueError(f"tap_units: odt_sel must be 0 or 1, got {odt!r}")
+    cases = [{"pu_code": codes["pu_code"], "pd_code": codes["pd_code"], "drive_sel": 0, "odt_sel": odt,
               "tap_pre": int(q), "tap_post": int(p)} for q, p in settings]
     outs = alu_run.alu_many(cases)
     res = {}
@@ -213,13 +217,27 @@ def _tap_eye(res, chan, units, crosstalk):
             "worst_skews_ps": e["skews_ps"]}
 
 
-def choose(res, chan, crosstalk=True, pre_tap=True, cache=None):
+def pre_settings(units, pre_tap=True):
+    """The pre settings (dB) that stand for the pre tap's distinct units at post 0 (`units`: tap_units'
+    result), the lowest of each, in rising order (only 0 when pre_tap is False)."""
+    pres, seen = [], set()
+    for q in (TAP_SETTINGS_DB if pre_tap else (0,)):
+        k = round(units[(q, 0)]["pre_units"], 6)
+        if k not in seen:
+            seen.add(k)
+            pres.append(q)
+    return pres
+
+
+def choose(res, chan, crosstalk=True, pre_tap=True, cache=None, pre_db=None):
     """The codes of channel `chan` at the corner of `res` (module text) and the eye they give.
 
     crosstalk: rank the taps and take the figures on the eye with both neighbours (False: the
     victim alone, as a reference); pre_tap: offer the pre tap's settings too (False: post only);
     cache: a dict kept between calls of one corner (the taps' eyes by units). A setting whose taps
-    take half the driver's units or more is not offered.
+    take half the driver's units or more is not offered. pre_db: the pre setting (dB) to hold, the
+    post chosen for it as above (None: the pre setting is chosen too); raises when no post setting
+    leaves it a de-emphasis.
     Returns a dict: tap_post_db, tap_pre_db, post_units, pre_units, enables (the ALU's at that
     setting), vref_code, dly, eye_width_ui, eye_height_v (at the target BER at the eye's centre, at
     the chosen Vref), worst_skews_ps (the neighbours' skews of that eye), strobe_u (ck_r's and
@@ -235,18 +253,20 @@ def choose(res, chan, crosstalk=True, pre_tap=True, cache=None):
         cache["alu"] = tap_units(codes, [(q, p) for q in TAP_SETTINGS_DB for p in TAP_SETTINGS_DB])
     units = cache["alu"]
     # the pre tap is whole two-slice groups (rtl/alu.sv): of the pre settings that give the same
-    # pre units at post 0, the lowest stands for them all
-    pres, seen = [], set()
-    for q in (TAP_SETTINGS_DB if pre_tap else (0,)):
-        k = round(units[(q, 0)]["pre_units"], 6)
-        if k not in seen:
-            seen.add(k)
-            pres.append(q)
+    # pre units at post 0, the lowest stands for them all (pre_settings)
+    if pre_db is None:
+        pres = pre_settings(units, pre_tap)
+    elif pre_db in TAP_SETTINGS_DB:
+        pres = [pre_db]
+    else:
+        raise ValueError(f"choose: pre_db must be one of {TAP_SETTINGS_DB}, got {pre_db!r}")
     # a setting whose taps take half the units or more leaves no de-emphasis to model (from_blocks,
     # stateye.with_pre_tap): it is not offered (at ff's ZQ codes, 15.6 units, the 6 dB pre and post taps)
     total, _ = se.code_units(codes)
     settings = [(q, p) for q in pres for p in TAP_SETTINGS_DB
                 if units[(q, p)]["post_units"] + units[(q, p)]["pre_units"] < total / 2]
+    if not settings:
+        raise ValueError(f"choose: no tap setting is offered (pre {pres} dB)")
     taps = {}
     for st in settings:
         key = (chan, crosstalk, round(units[st]["post_units"], 6), round(units[st]["pre_units"], 6))

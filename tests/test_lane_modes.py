@@ -188,9 +188,10 @@ def test_lane_compare_on_a_mode(order):
 
 
 def test_parse_args():
-    assert lane.parse_args([]) == {"channel": "long", "prbs": 7}
-    assert lane.parse_args(["--prbs", "15"]) == {"channel": "long", "prbs": 15}
-    assert lane.parse_args(["--channel", "short", "--prbs", "31"]) == {"channel": "short", "prbs": 31}
+    ci = {"channel": "long", "prbs": 7, "odt": 60, "pre_db": None}
+    assert lane.parse_args([]) == ci
+    assert lane.parse_args(["--prbs", "15"]) == dict(ci, prbs=15)
+    assert lane.parse_args(["--channel", "short", "--prbs", "31"]) == dict(ci, channel="short", prbs=31)
     for bad in (["--prbs"], ["--prbs", "9"], ["--prbs", "15", "--prbs", "31"], ["--seed", "3"],
                 ["--channel", "mid"], ["15"]):
         with pytest.raises(ValueError):
@@ -206,3 +207,174 @@ def test_pattern_figures():
         lane.pattern_figures([1])
     with pytest.raises(ValueError):
         lane.pattern_figures([0, 2, 1])
+
+
+# ---- the ODT setting and the pre-cursor tap (--odt, --pre-db)
+
+def test_parse_args_odt_and_pre():
+    assert lane.parse_args(["--channel", "short", "--odt", "40"]) == \
+        {"channel": "short", "prbs": 7, "odt": 40, "pre_db": None}
+    assert lane.parse_args(["--pre-db", "best"])["pre_db"] == "best"
+    assert lane.parse_args(["--pre-db", "3"])["pre_db"] == 3
+    for bad in (["--odt", "50"], ["--odt", "40", "--odt", "60"], ["--pre-db", "0"],
+                ["--pre-db", "7"], ["--pre-db", "most"], ["--pre_db", "2", "--pre-db", "3"]):
+        with pytest.raises(ValueError):
+            lane.parse_args(bad)
+
+
+def test_odt_sel_and_the_neighbours_far_end(monkeypatch):
+    assert lane.ODT_OHM == 60 and lane.odt_sel() == 0 and lane.neighbour_far_ohm() == 60
+    assert lane.odt_sel(40) == 1
+    with pytest.raises(ValueError):
+        lane.odt_sel(50)
+    monkeypatch.setattr(lane, "ODT_OHM", 40)
+    assert lane.odt_sel() == 1 and lane.neighbour_far_ohm() == 40
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    _, _, text = lane.stimulus(48)
+    for n in ("n1", "n2", "n3"):
+        assert f"R{n}t {n}_far vtt 40\n" in text + "\n" and f"R{n}t {n}_far vtt 60" not in text
+    monkeypatch.setattr(lane, "ODT_OHM", 45)
+    with pytest.raises(ValueError):
+        lane.neighbour_far_ohm()
+
+
+def test_training_and_register_carry_the_odt_setting(tmp_path, monkeypatch):
+    """take_choice writes the record's odt_sel into the register and the codes carry what the
+    register gave; a 40 ohm record gives odt_sel 1 and ODT enables that differ from 60 ohm's."""
+    import lanetrain
+    import test_lanetrain as tl
+    for sel in (1, 0):
+        first, record = tl._first_training()
+        record["plant"] = dict(record["plant"], settings=dict(record["plant"]["settings"], odt_sel=sel))
+        try:
+            c = lanetrain.take_choice(tmp_path / str(sel), "tt", "long",
+                                      {"tap_pre_db": 0, "tap_post_db": 5, "vref_code": 30, "dly": 20}, record)
+            assert c["odt_sel"] == sel and record["register"]["odt_sel"] == sel
+            if sel:
+                odt40 = c["enables"]["odt_en"]
+            else:
+                assert c["enables"]["odt_en"] != odt40
+                assert sum(c["enables"]["odt_en"]) < sum(odt40)      # 40 ohm: more legs on
+        finally:
+            lane.TRAINED.pop(("tt", "long"), None)
+
+
+def test_tap_units_take_the_codes_odt_setting(monkeypatch):
+    import choose
+    from logic import alu_run
+    seen = []
+    monkeypatch.setattr(alu_run, "alu_many", lambda cases: seen.extend(cases) or [None] * len(cases))
+    codes = {"pu_code": 80, "pd_code": 80, "sel_post_bits": [3, 4], "vref_code": 32}
+    with pytest.raises(Exception):
+        choose.tap_units(dict(codes, odt_sel=1), [(0, 0)])     # the stand-in gives no enables
+    assert seen[-1]["odt_sel"] == 1
+    with pytest.raises(Exception):
+        choose.tap_units(codes, [(0, 0)])
+    assert seen[-1]["odt_sel"] == 0
+    with pytest.raises(ValueError):
+        choose.tap_units(dict(codes, odt_sel=2), [(0, 0)])
+
+
+def test_pick_pre_takes_the_widest_then_the_tallest():
+    a = {"eye_width_ui": 0.40, "eye_height_v": 0.050}
+    b = {"eye_width_ui": 0.45, "eye_height_v": 0.040}
+    assert lane.pick_pre({1: a, 3: b}) == 3 and lane.pick_pre({1: b, 3: a}) == 1
+    c = {"eye_width_ui": 0.45, "eye_height_v": 0.045}
+    assert lane.pick_pre({1: b, 3: c}) == 3 and lane.pick_pre({1: c, 3: b}) == 1
+    assert lane.pick_pre({3: dict(b), 1: dict(b)}) == 1           # a tie: the lower setting
+    with pytest.raises(ValueError):
+        lane.pick_pre({})
+    with pytest.raises(ValueError):
+        lane.pick_pre({1: a, 2: {"eye_width_ui": float("nan"), "eye_height_v": 0.01}})
+    with pytest.raises(ValueError):
+        lane.pick_pre({1: {"eye_width_ui": 0.4}})
+
+
+def test_pre_choice_tries_each_pre_setting_and_keeps_the_model_choice(monkeypatch):
+    import choose
+    units = {(q, p): {"pre_units": [0, 0.5, 0.5, 1, 1, 1.5, 2][q], "post_units": p * 0.5}
+             for q in range(7) for p in range(7)}
+    widths = {1: 0.30, 3: 0.36, 5: 0.33, 6: 0.20}
+    calls = []
+
+    def fake_choose(res, chan, crosstalk=True, pre_tap=True, cache=None, pre_db=None):
+        calls.append(pre_db)
+        return {"tap_pre_db": pre_db, "tap_post_db": 4 - (pre_db or 0) // 2, "eye_width_ui": widths[pre_db],
+                "eye_height_v": 0.05, "pre_units": units[(pre_db, 0)]["pre_units"]}
+    monkeypatch.setattr(choose, "choose", fake_choose)
+    base = {"tap_pre_db": 0, "tap_post_db": 5, "eye_width_ui": 0.40, "eye_height_v": 0.06}
+    c = lane.pre_choice({}, "long", base, {"alu": units}, "best", log=lambda m: None)
+    assert calls == [1, 3, 5, 6]                 # 2 and 4 give the units of 1 and 3
+    assert c["tap_pre_db"] == 3 and c["pre0"] is base
+    assert c["pre_table"][5] == (2, 0.33, 0.05)
+    f = lane.pre_figures(c)
+    assert f["model_pre0_eye_width_ui"] == 0.40 and f["model_pre3_eye_width_ui"] == 0.36
+    assert f["model_pre0_tap_post_db"] == 5 and f["model_eye_height_mv"] == pytest.approx(50.0)
+    calls.clear()
+    c = lane.pre_choice({}, "long", base, {"alu": units}, 5, log=lambda m: None)
+    assert calls == [5] and c["tap_pre_db"] == 5
+    assert lane.pre_figures(base) == {}
+
+
+def test_choose_holds_the_asked_pre_setting(monkeypatch):
+    """choose with pre_db offers that pre setting alone, the post ranked for it; an unknown setting
+    fails."""
+    import choose
+    import stateye as se
+    from test_crosstalk import _fake_run
+    res = _fake_run()
+    total, _ = se.code_units(res["codes"])
+    monkeypatch.setattr(choose, "tap_units", lambda codes, settings: {
+        (q, p): {"post_units": 0.5 * p, "pre_units": 0.5 * q, "post_share": 0, "pre_share": 0,
+                 "enables": None} for q, p in settings})
+    seen = []
+
+    def fake_eye(res_, chan, units, crosstalk):
+        seen.append(units)
+        n, q = units
+        return {"width_ui": 0.5 - abs(n - 2.0) * 0.05 - q * 0.02, "height_v": 0.01, "v_th": 0.5}
+    monkeypatch.setattr(choose, "_tap_eye", fake_eye)
+    res["timing"].update({"codes": [0, 15, 31], "ck_r": [10e-12, 40e-12, 70e-12],
+                          "ck_f": [72e-12, 102e-12, 8e-12], "period": 125e-12})
+    c = choose.choose(res, "long", crosstalk=False)
+    assert (c["tap_pre_db"], c["tap_post_db"]) == (0, 4)
+    seen.clear()
+    c = choose.choose(res, "long", crosstalk=False, pre_db=2)
+    assert {q for _, q in seen} == {1.0} and (c["tap_pre_db"], c["tap_post_db"]) == (2, 4)
+    with pytest.raises(ValueError):
+        choose.choose(res, "long", crosstalk=False, pre_db=9)
+
+
+def test_neighbour_source_carries_the_pre_tap(tmp_path, monkeypatch):
+    """With a pre tap the neighbour's source has the pre units' step (the post tap's per-unit edge
+    the other way) one UI before the main edge, the main edge n_pre units smaller, and it starts at
+    VDD (n + n_pre) / U; without the run's dpre timing it fails."""
+    import model_bench as mb
+    from test_crosstalk import _table_run
+    rd = _table_run(tmp_path)
+    out = tmp_path / "lane_neighbours.toml"
+    mb.launch_table(out, "runs: a test", (0, 0), [rd])
+    monkeypatch.setattr(lane, "NEIGHBOUR_TABLE", out)
+    fixed = lane.fixed_codes("tt", "long")
+    codes = dict(fixed, pu_code=80, pd_code=80, sel_post_bits=[3, 4], sel_pre_bits=[5])
+    monkeypatch.setitem(lane.TRAINED, ("tt", "long"), codes)
+    assert lane.pre_units_of(codes) == 2.0
+    bits = np.zeros(40, dtype=np.uint8)
+    bits[10:] = 1
+    vdd = 0.7
+    with pytest.raises(ValueError, match="dpre"):
+        lane.neighbour_source(bits, "tt", "n1", 0.0, 4e-9, vdd)
+    monkeypatch.setitem(lane.PRE_OFFSETS, ("tt", "long"),
+                        {k: 0.0 for k in ("even_rise", "even_fall", "odd_rise", "odd_fall")})
+    t, v = lane.neighbour_source(bits, "tt", "n1", 0.0, 4e-9, vdd)
+    total, n = lane.code_units_of(codes)
+    assert (total, n) == (20.0, 4.0)
+    assert v[0] == pytest.approx(vdd * (4 + 2) / 20, abs=1e-6)
+    t_main = 300e-12 + 10 * lane.UI
+    before = np.interp(t_main - lane.UI + 40e-12, t, v)      # the pre step: 2 units down
+    mid = np.interp(t_main + 40e-12, t, v)                    # then the main edge: 14 units up
+    late = np.interp(t_main + 2 * lane.UI, t, v)              # then the post step: 4 units down
+    assert v[0] - before == pytest.approx(2 * 0.035, rel=0.02)
+    assert mid - before == pytest.approx(14 * 0.035, rel=0.01)
+    assert mid - late == pytest.approx(4 * 0.035, rel=0.02)
