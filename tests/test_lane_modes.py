@@ -378,3 +378,78 @@ def test_neighbour_source_carries_the_pre_tap(tmp_path, monkeypatch):
     assert v[0] - before == pytest.approx(2 * 0.035, rel=0.02)
     assert mid - before == pytest.approx(14 * 0.035, rel=0.01)
     assert mid - late == pytest.approx(4 * 0.035, rel=0.02)
+
+
+# ---- main in a mode, on the stand-ins of tests/test_lane.py's main test
+
+def _main_stand_ins(tmp_path, monkeypatch, trained, choice, model_res):
+    import lanetrain
+    import stateye
+    for k, v in (("SIGNOFF_HEADER", str(tmp_path / "h.sp")), ("SIGNOFF_NETLIST", str(tmp_path / "n.sp")),
+                 ("SIGNOFF_DIR", str(tmp_path / "run")), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"),
+                 ("SIGNOFF_WIRE_FF", "0.15")):
+        monkeypatch.setenv(k, v)
+    for g in ("CHANNEL", "PRBS", "ODT_OHM", "PRE_DB"):
+        monkeypatch.setattr(lane, g, getattr(lane, g))        # restored after the test
+    monkeypatch.setattr(lane, "CHOSEN_SKEWS", {})
+    monkeypatch.setattr(lane, "PRE_OFFSETS", {})
+    record = {"aperture_s": 5.5e-12, "aperture_rise_s": 4.0e-12, "aperture_fall_s": 7.0e-12,
+              "pu_code": 80, "pd_code": 81, "trim_r": -3, "trim_f": 4, "raw_offset_r_mv": 20.0,
+              "raw_offset_f_mv": -25.0, "zq_cmp_offset_mv": -10.8, "train_cycles": 3119,
+              "trained": ["zq"], "fixed": []}
+    monkeypatch.setattr(lanetrain, "train_lane", lambda *a, **k: ({}, record))
+    monkeypatch.setattr(lanetrain, "take_choice", lambda *a, **k: trained)
+    monkeypatch.setattr(lanetrain, "copies", lambda text: ({}, None))
+    (tmp_path / "n.sp").write_text("* netlist\n")
+    monkeypatch.setattr(lane, "run_model", lambda *a, **k: (model_res, choice))
+    monkeypatch.setattr(lane, "codes", lambda corner=None, channel=None: trained)
+    sent = lane.dq_bits(320, 31)
+    monkeypatch.setattr(lane, "stimulus", lambda n: (sent, 2e-8, "* stim"))
+    monkeypatch.setattr(lane, "deck", lambda *a: ("* deck", 4358, 2678))
+    monkeypatch.setattr(lane, "run_ngspice", lambda run_dir: (100.0, 5000))
+
+    def measure(run_dir, sent_, tstop, aperture):
+        measure.strobes = np.array([1e-9, 2e-9])
+        return {"errors": 0, "bits": 256, "eye_mv": 100.0}
+    monkeypatch.setattr(lane, "measure", measure)
+    monkeypatch.setattr(stateye, "lane_model_eye", lambda *a, **kw: {"eye": 0.095})
+
+
+CHOICE = {"tap_pre_db": 0, "tap_post_db": 4, "vref_code": 33, "dly": 41, "worst_skews_ps": (-10, 10),
+          "post_units": 4, "pre_units": 0, "eye_width_ui": 0.577, "eye_height_v": 0.08}
+
+
+def test_main_in_the_odt40_mode_needs_the_registers_setting(tmp_path, monkeypatch, capsys):
+    trained = dict(lane.fixed_codes("tt", "short"), vref_code=33, dly=41, tap_pre_db=0, tap_post_db=4)
+    _main_stand_ins(tmp_path, monkeypatch, trained, CHOICE, {"cost": {"data_short": {"cpu_s": 1.0}}})
+    with pytest.raises(SystemExit, match="odt_sel None"):
+        lane.main(["lane.py", "--channel", "short", "--odt", "40"])
+    trained["odt_sel"] = 0
+    with pytest.raises(SystemExit, match="odt_sel 0 for 40 ohm"):
+        lane.main(["lane.py", "--channel", "short", "--odt", "40"])
+    trained["odt_sel"] = 1
+    capsys.readouterr()
+    lane.main(["lane.py", "--channel", "short", "--odt", "40", "--prbs", "31"])
+    out = capsys.readouterr().out
+    assert "odt_sel = 1" in out and "prbs = 31" in out and "run_ones_max = 31" in out
+    assert "serves the rows (none)" in out and "40 ohm ODT (odt_sel 1)" in out
+
+
+def test_main_in_the_pre_mode_prints_both_eyes_and_times_the_neighbours_pre_path(tmp_path, monkeypatch,
+                                                                                capsys):
+    trained = dict(lane.fixed_codes("tt", "long"), vref_code=33, dly=41, tap_pre_db=3, tap_post_db=4,
+                   sel_pre_bits=[5])
+    base = dict(CHOICE, eye_width_ui=0.60)
+    choice = dict(CHOICE, tap_pre_db=3, pre_units=2.0, eye_width_ui=0.55, eye_height_v=0.07,
+                  pre0=base, pre_table={1: (4, 0.50, 0.06), 3: (4, 0.55, 0.07)})
+    offs = {"even_rise": 1e-12, "even_fall": 2e-12, "odd_rise": 3e-12, "odd_fall": 4e-12, "spread": 9e-12}
+    res = {"cost": {"data_long": {"cpu_s": 1.0}}, "timing": {"offsets": {"dpre": offs}}}
+    _main_stand_ins(tmp_path, monkeypatch, trained, choice, res)
+    lane.main(["lane.py", "--pre-db", "best"])
+    out = capsys.readouterr().out
+    assert "model_pre0_eye_width_ui = 0.6" in out and "model_pre3_eye_width_ui = 0.55" in out
+    assert "model_pre1_eye_height_mv = 60" in out and "tap_pre_db = 3" in out
+    assert lane.PRE_OFFSETS[("tt", "long")] == {k: v for k, v in offs.items() if k != "spread"}
+    del res["timing"]
+    with pytest.raises(SystemExit, match="dpre"):
+        lane.main(["lane.py", "--pre-db", "best"])
