@@ -444,15 +444,18 @@ def code_block(net):
     raise ValueError(f"no block for code net {net}")
 
 
-def stimulus(nbits):
+def stimulus(nbits, order=None):
     """Bench sources: data streams, clocks, neighbours and the code tie cells.
 
     Every waveform is a behavioural source `B ... V=pwl(time*1e12, ...)` with the corner points
     that a PWL or PULSE source would have (benches/lanemeas.py, tested against both in ngspice
     to 1 uV): a B source sets no breakpoints, so the solver's step is not cut at each of its
-    corners (5.1 a UI here)."""
+    corners (5.1 a UI here).
+    order: the pattern (PRBS7, 15 or 31) of the data and the neighbours; default the run's (PRBS).
+    The model's timing run takes PRBS7 whatever the run's pattern (model/blocks.py timing_deck).
+    """
     vdd = float(env("SIGNOFF_VDD"))
-    bits = dq_bits(nbits)
+    bits = dq_bits(nbits, order)
     words = nbits // 8
     lines = ["* ---- bench stimulus (written by benches/lane.py)"]
     for i in range(8):
@@ -471,7 +474,7 @@ def stimulus(nbits):
     corner = env("SIGNOFF_CORNER")
     skews = neighbour_skews(corner)
     for k, net in enumerate(("n1", "n2", "n3")):
-        agg = neighbour_bits(k, nbits + 16)
+        agg = neighbour_bits(k, nbits + 16, order)
         # n3 rides the DQS channel as its n2 does the DQ channel: n2's shapes and skew
         t, v = neighbour_source(agg, corner, "n1" if net == "n1" else "n2",
                                 skews[0 if net == "n1" else 1], tstop, vdd)

@@ -526,7 +526,9 @@ def timing_deck(corner, header, netlist, vdd, chan="long"):
     nbits = int(np.ceil(tstop / UI)) + 8
     nbits += (-nbits) % 8
     os.environ.setdefault("SIGNOFF_CORNER", corner)
-    sent, _, stim_text = lane.stimulus(nbits)
+    # PRBS7 whatever the lane's pattern (lane.py --prbs): every kind of cursor-input crossing (parity
+    # and direction) must come early in the run, and the pattern of the block runs is the CI lanes'
+    sent, _, stim_text = lane.stimulus(nbits, order=7)
     keep, skipping = [], False
     for ln in stim_text.splitlines():
         w = ln.split()

@@ -453,3 +453,28 @@ def test_main_in_the_pre_mode_prints_both_eyes_and_times_the_neighbours_pre_path
     del res["timing"]
     with pytest.raises(SystemExit, match="dpre"):
         lane.main(["lane.py", "--pre-db", "best"])
+
+
+def test_the_timing_run_keeps_prbs7_in_every_mode(monkeypatch):
+    """The model's timing run reads every kind of cursor-input crossing from PRBS7 (a PRBS15 or
+    PRBS31 window from the longest run lacks some early on): its stimulus asks for PRBS7 whatever
+    the run's pattern, and the lane's own stimulus follows the run's."""
+    import blocks
+    monkeypatch.setattr(lane, "PRBS", 31)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    sent31, _, _ = lane.stimulus(48)
+    sent7, _, _ = lane.stimulus(48, order=7)
+    assert (sent31 == lane.dq_bits(48, 31)).all() and (sent7 == lm.prbs7(48, 0x7F)).all()
+    asked = []
+
+    class Stop(Exception):
+        pass
+
+    def recorder(nbits, order=None):
+        asked.append(order)
+        raise Stop
+    monkeypatch.setattr(lane, "stimulus", recorder)
+    with pytest.raises(Stop):
+        blocks.timing_deck("tt", "h.sp", "n.sp", 0.7, "long")
+    assert asked == [7]

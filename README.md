@@ -158,7 +158,9 @@ signoff sim signoff/bytepodslice.toml BENCH --corner tt --at wire_ff=0.15   # on
 ```
 
 `make` builds the cell netlists and the channels; `make fext_sweep` runs the channels' routing margin
-(beyond the specification, not in CI). `signoff sim` exits 1 when a row it judges is not met. Every
+(beyond the specification, not in CI); `make lane_modes CORNER=tt,ss,ff` (or one mode: `lane_prbs15`,
+`lane_prbs31`, `lane_short_odt40`, `lane_pre`) runs the lane in the modes beyond the CI lanes'
+(signoff/modes.toml, not in CI; figures in [the lane's modes](docs/modes.md)). `signoff sim` exits 1 when a row it judges is not met. Every
 ngspice run is one thread. `make lvs` of the stock flow fails as installed on this kit: it is not run,
 and no LVS of the routed logic is claimed.
 
