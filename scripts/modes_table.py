@@ -85,7 +85,8 @@ def mode_rows(mode, run_root, run_text):
             if not ended:
                 note = f"not ended when the table was made; last progress: {last_line(text) if text else 'no log yet'}"
             else:
-                note = f"the run ended without {missing[0]}: {last_line(text)}"
+                said = [ln for ln in text.splitlines() if ln.startswith(("lane: ", "model: "))]
+                note = f"the run ended without {missing[0]}: {said[-1].strip() if said else last_line(text)}"
             rows.append([f"{mode}.errors", c, "void", "bits", run_text, note.replace("\n", " ")])
             continue
         for f, unit in FIGURES + [o for o in OPTIONAL if o[0] in got]:

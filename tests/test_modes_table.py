@@ -30,7 +30,8 @@ def make_run(tmp_path, logs, ended=True):
 def test_rows_of_a_finished_mode_and_a_failed_corner(tmp_path):
     root = make_run(tmp_path, {"tt": full_log(eye_mv=97.25, model_pre3_eye_width_ui=0.41),
                                "ss": full_log(errors=3),
-                               "ff": "lane: deck running, 3 min\nlane: ngspice failed (exit 1)\n"})
+                               "ff": "lane: deck running, 3 min\nlane: ngspice failed (exit 1)\n"
+                                     "wall_s_run = 3\ncpu_s_run = 2\n"})
     rows = mt.mode_rows("lane_x", root, "make lane_x on a clean clone of abc")
     by = {(r[0], r[1]): r for r in rows}
     assert by[("lane_x.eye_mv", "tt")][2:4] == ["97.25", "mV"]

@@ -554,6 +554,15 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   so at ss their eye at the decision instants is 74.9 mV against 90.7 mV at the crossings (pending
   eye_height_wire2x) until they are retrained at that load.
 
+- Symptom: the first PRBS15 and PRBS31 lane runs (`make lane_prbs15` and `make lane_prbs31` at tt, ss
+  and ff on a clean clone of 853f02e) all ended after their block runs, before the deck: "timing: dpost
+  lacks crossings of some kind: ['even_fall', 'odd_fall', 'odd_rise']". Cause: the model's timing run
+  builds its stimulus from the lane's (lane.stimulus), which had taken the run's pattern; the PRBS15 and
+  PRBS31 windows start on the pattern's longest runs and the all-ones state's sparse bits, so some
+  kinds of cursor-input crossing (parity and direction) never came in the timing run's window. Fix: the
+  timing run asks for PRBS7 whatever the lane's pattern (model/blocks.py timing_deck, lane.stimulus
+  `order`); only the lane's deck and the model's eye at the lane's pattern take PRBS15 or PRBS31.
+
 ## The neighbours launched as the victim (model/xtalk.py, benches/lane.py)
 
 - Symptom: the neighbours' near end, driven by the source made to reproduce the victim's pad edge,
