@@ -166,7 +166,10 @@ signoff sim signoff/bytepodslice.toml BENCH --corner tt --at wire_ff=0.15   # on
 (beyond the specification, not in CI); `make dqs_drift` runs the DQS path's deskew and its drift at
 the trained codes for 1 % of supply and 10 C at every corner (not in CI; about 85 CPU-minutes on two
 cores), whose figures and the read retraining rule are in
-[Read retraining](docs/retraining.md) and docs/recorded/dqs_drift.csv. `signoff sim` exits 1 when a row it judges is not met. Every
+[Read retraining](docs/retraining.md) and docs/recorded/dqs_drift.csv; `make lane_modes CORNER=tt,ss,ff`
+(or one mode: `lane_prbs15`, `lane_prbs31`, `lane_short_odt40`, `lane_pre`) runs the lane in the modes
+beyond the CI lanes' (signoff/modes.toml, not in CI; figures in [the lane's modes](docs/modes.md)).
+`signoff sim` exits 1 when a row it judges is not met. Every
 ngspice run is one thread. `make lvs` of the stock flow fails as installed on this kit: it is not run,
 and no LVS of the routed logic is claimed.
 
