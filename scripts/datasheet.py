@@ -594,6 +594,36 @@ def _failed(item, rows):
     return f"{item['name']} ({item.get('text', '')})"
 
 
+def recorded_table(rrows):
+    """Markdown lines of one file of recorded runs: a row a figure (in the file's order, with its
+    unit), a column a corner (in the order they first appear), each cell the figure's values there in
+    the file's order ("void" for a run that gave none); then the runs the figures come from, each once,
+    and every void with its run and reason."""
+    corners, figs, cells, units = [], [], {}, {}
+    for r in rrows:
+        if r["corner"] not in corners:
+            corners.append(r["corner"])
+        if r["figure"] not in figs:
+            figs.append(r["figure"])
+        units.setdefault(r["figure"], r["unit"])
+        cells.setdefault((r["figure"], r["corner"]), []).append(
+            "void" if r["value"] is None else fmt(r["value"]))
+    out = ["| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for f in figs:
+        out.append(f"| `{f}` | {cell(units[f])} | "
+                   + " | ".join(" / ".join(cells.get((f, c), ["—"])) for c in corners) + " |")
+    runs = []
+    for r in rrows:
+        if r["run"] not in runs:
+            runs.append(r["run"])
+    out.append("\nRuns: " + "; ".join(cell(x) for x in runs) + ".")
+    voids = [r for r in rrows if r["value"] is None]
+    if voids:
+        out.append("\nVoid: " + "; ".join(f"`{r['figure']}` at {r['corner']} ({cell(r['run'])}): "
+                                          f"{cell(r['note'])}" for r in voids) + ".")
+    return out
+
+
 def render(data, label, root=ROOT, readme=None):
     """The datasheet's Markdown text."""
     rep, corners, benches = data["report"], data["corners"], data["benches"]
@@ -810,12 +840,7 @@ def render(data, label, root=ROOT, readme=None):
                  "no figure, with its reason.\n")
         for name, (how, rrows) in rec.items():
             o.append(f"`docs/recorded/{name}`: {cell(how)}\n")
-            o.append("| figure | corner | value | unit | run | note |")
-            o.append("|---|---|---|---|---|---|")
-            for r in rrows:
-                val = "void" if r["value"] is None else fmt(r["value"])
-                o.append(f"| `{r['figure']}` | {r['corner']} | {val} | {cell(r['unit'])} | {cell(r['run'])} "
-                         f"| {cell(r['note'])} |")
+            o.extend(recorded_table(rrows))
             o.append("")
     else:
         o.append("None: `docs/recorded/` holds no file of recorded runs.\n")

@@ -365,10 +365,24 @@ def test_recorded_runs_read_and_rendered():
     data = datasheet.collect(CASES / "good" / "report.json", CONFIG, PENDING, recorded_dir=RECORDED)
     text = datasheet.render(data, "a test run", readme=README)
     sec = text.split("## Recorded runs beyond CI", 1)[1].split("## ", 1)[0]
-    assert "| `lane_prbs15.eye_mv` | ss | 97.5 | mV |" in sec
-    assert "| `lane_prbs31.errors` | ff | void | bits |" in sec and "not ended in its time" in sec
-    assert "| `dqs_drift.ps_per_pct_vdd_r` | ss | -4.25 |" in sec
+    # modes.csv's corners in their first order: tt, ss, ff; a figure absent at a corner is a dash
+    assert "| figure | unit | tt | ss | ff |" in sec
+    assert "| `lane_prbs15.errors` | bits | 0 | — | — |" in sec
+    assert "| `lane_prbs15.eye_mv` | mV | — | 97.5 | — |" in sec
+    assert "| `lane_prbs31.errors` | bits | — | — | void |" in sec
+    assert "`lane_prbs31.errors` at ff (make lane_prbs31 CORNER=ff on a clean clone of 0000000): not ended in its time" in sec
+    assert "| `dqs_drift.ps_per_pct_vdd_r` | ps/% | -4.25 |" in sec
     assert sec.index("drift.csv") < sec.index("modes.csv")
+
+
+def test_recorded_table_keeps_every_value_of_a_place():
+    """Two values of one figure at one corner (a void first run, then its rerun) both shown, in the
+    file's order, in either order."""
+    a = {"figure": "m.errors", "corner": "tt", "value": None, "unit": "bits", "run": "r1", "note": "failed"}
+    b = {"figure": "m.errors", "corner": "tt", "value": 0.0, "unit": "bits", "run": "r2", "note": ""}
+    assert "| `m.errors` | bits | void / 0 |" in datasheet.recorded_table([a, b])
+    assert "| `m.errors` | bits | 0 / void |" in datasheet.recorded_table([b, a])
+    assert any(x.startswith("\nRuns: r2; r1.") for x in datasheet.recorded_table([b, a]))
 
 
 def test_no_recorded_runs_said_plainly(tmp_path):
