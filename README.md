@@ -406,7 +406,8 @@ worst corner, ss on the long channel ([Read retraining](docs/retraining.md), `ma
 The lane in the modes a user asks for next, as make targets beyond CI (`make lane_modes`,
 `signoff/modes.toml`; [the lane's modes](docs/modes.md), `docs/recorded/modes.csv`): PRBS15 and PRBS31
 on the long channel, the 40 ohm ODT on the short channel (trained and chosen at 40 ohm) and the best
-pre-cursor setting on the long channel each read 0 errors in 256 bits at tt, ss and ff. Eyes at tt /
+pre-cursor setting on the long channel each read 0 errors in 256 bits at tt, ss and ff (clean clones of
+f5a30a2 for the PRBS runs, ee17c55 for the others). Eyes at tt /
 ss / ff: PRBS15 111.6 / 96.9 / 111.8 mV, PRBS31 115.3 / 96.0 / 114.8 mV (the PRBS7 lanes 123.3 /
 110.2 / 126.1); 40 ohm ODT 239.6 / 216.9 / 258.7 mV at 0.868 / 0.790 / 0.973 pJ/bit (60 ohm: 284.0 /
 265.8 / 290.3 mV, 0.807 / 0.740 / 0.903); with a pre tap (1, 1, 2 dB) 100.8 / 95.1 / 99.4 mV: the
