@@ -53,6 +53,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import dqs_path_tb  # noqa: E402
+import figlines  # noqa: E402  (the one reader of a bench's printed figures)
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -62,7 +63,6 @@ TEMP_MIN_C, TEMP_MAX_C = -40.0, 125.0  # the specification's temperature range
 VDD_STEP_PCT = 1.0
 TEMP_STEP_C = 10.0
 EDGES = ("r", "f")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 DELAY = re.compile(r"^delay_([rf])_ps_c([0-9]+)$")
 
 
@@ -83,24 +83,14 @@ def read_delays(text):
     """{(edge, code): ps} of every delay_r_ps_cC and delay_f_ps_cC line in a bench's printed output.
     Raises DriftError when a delay line is given twice or is not a finite number, or when a code has
     one edge and not the other, or when there is none."""
+    try:
+        got = figlines.figures(text, "the bench's output", want=DELAY.match, line=figlines.LOOSE)
+    except ValueError as e:
+        raise DriftError(str(e)) from None
     out = {}
-    for ln in text.splitlines():
-        m = FIGURE_LINE.match(ln)
-        if not m:
-            continue
-        d = DELAY.match(m.group(1))
-        if not d:
-            continue
-        key = (d.group(1), int(d.group(2)))
-        if key in out:
-            raise DriftError(f"{m.group(1)} printed twice")
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise DriftError(f"{m.group(1)} is not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v):
-            raise DriftError(f"{m.group(1)} is not finite: {m.group(2)!r}")
-        out[key] = v
+    for name, v in got.items():
+        d = DELAY.match(name)
+        out[(d.group(1), int(d.group(2)))] = v
     if not out:
         raise DriftError("no delay_r_ps_cC or delay_f_ps_cC line")
     codes = {c for _, c in out}
@@ -194,21 +184,11 @@ def read_phase(text, code):
     """{name: ps} of the five phase figures (PHASE_FIGS) at `code` in a bench's printed output. Raises
     DriftError when one is missing, doubled or not a finite number."""
     want = {f"{n}_c{code}": n for n in PHASE_FIGS}
-    got = {}
-    for ln in text.splitlines():
-        m = FIGURE_LINE.match(ln)
-        if not m or m.group(1) not in want:
-            continue
-        n = want[m.group(1)]
-        if n in got:
-            raise DriftError(f"{m.group(1)} printed twice")
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise DriftError(f"{m.group(1)} is not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v):
-            raise DriftError(f"{m.group(1)} is not finite")
-        got[n] = v
+    try:
+        printed = figlines.figures(text, "the bench's output", want=want, line=figlines.LOOSE)
+    except ValueError as e:
+        raise DriftError(str(e)) from None
+    got = {want[k]: v for k, v in printed.items()}
     missing = [f"{n}_c{code}" for n in PHASE_FIGS if n not in got]
     if missing:
         raise DriftError(f"missing {', '.join(missing)}")
@@ -393,26 +373,18 @@ def collect(drift_dir, corners=CORNERS, nominals=None, aperture=()):
     return out
 
 
-APERTURE = re.compile(r"^aperture_ps$")
 
 
 def read_aperture(text):
     """The aperture delay (ps) of a slicer_aperture run's output: its one `aperture_ps = X` line.
     Raises DriftError when it is missing, doubled or not a finite number."""
-    vals = []
-    for ln in text.splitlines():
-        m = FIGURE_LINE.match(ln)
-        if m and m.group(1) == "aperture_ps":
-            try:
-                v = float(m.group(2))
-            except ValueError:
-                raise DriftError(f"aperture_ps is not a number: {m.group(2)!r}") from None
-            if not math.isfinite(v):
-                raise DriftError("aperture_ps is not finite")
-            vals.append(v)
-    if len(vals) != 1:
-        raise DriftError(f"{len(vals)} aperture_ps lines, not one")
-    return vals[0]
+    try:
+        got = figlines.figures(text, "the slicer_aperture output", want={"aperture_ps"}, line=figlines.LOOSE)
+    except ValueError as e:
+        raise DriftError(str(e)) from None
+    if "aperture_ps" not in got:
+        raise DriftError("0 aperture_ps lines, not one")
+    return got["aperture_ps"]
 
 
 def aperture_runs(folder):

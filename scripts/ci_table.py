@@ -18,14 +18,14 @@ Fails (exit 1, naming the file) when a run folder's log lacks wall_s_run or cpu_
 of them twice, or prints a value that is not a finite number: a run that did not end or a bench
 that does not report its cost is not a row of zeros.
 """
-import math
 import pathlib
-import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import figlines  # noqa: E402  (the one reader of a bench's printed figures)
 
 COST = ("wall_s_run", "cpu_s_run")
 PARTS = {"deck": ("cpu_s_deck",), "blocks": ("model_cpu_s", "cpu_s_blocks"), "train": ("cpu_s_train",)}
-LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 def cost_figures(text, where="log"):
@@ -33,21 +33,10 @@ def cost_figures(text, where="log"):
     Raises ValueError when a COST figure is missing, any of them is printed twice, or a value is not
     a finite number."""
     want = set(COST) | {n for names in PARTS.values() for n in names}
-    got = {}
-    for line in text.splitlines():
-        m = LINE.match(line.strip())
-        if not m or m.group(1) not in want:
-            continue
-        name = m.group(1)
-        if name in got:
-            raise ValueError(f"{where}: {name} printed twice")
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise ValueError(f"{where}: {name} is not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v) or v < 0:
+    got = figlines.figures(text, where, want)
+    for name, v in got.items():
+        if v < 0:
             raise ValueError(f"{where}: {name} is not a finite, non-negative number: {v}")
-        got[name] = v
     missing = [n for n in COST if n not in got]
     if missing:
         raise ValueError(f"{where}: no {', '.join(missing)} (the run did not end, or its bench "

@@ -17,11 +17,13 @@ clean at its HEAD.
 """
 import csv
 import io
-import math
 import pathlib
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import figlines  # noqa: E402  (the one reader of a bench's printed figures)
 
 CORNERS = ("tt", "ss", "ff")
 LOAD = "wire_ff_0.15"
@@ -37,28 +39,12 @@ FIGURES = [("errors", "bits"), ("bits", "bits"), ("eye_mv", "mV"), ("energy_pj_b
 OPTIONAL = [("odt_sel", "code")]
 PRE = re.compile(r"^model_(pre\d+)_(tap_pre_db|tap_post_db|eye_width_ui|eye_height_mv)$|^model_eye_height_mv$")
 PRE_UNITS = {"tap_pre_db": "dB", "tap_post_db": "dB", "eye_width_ui": "UI", "eye_height_mv": "mV"}
-LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 def figures(text, where="log"):
-    """{name: value} of every `name = number` line of a bench's log; raises ValueError on a name
-    printed twice or a value that is not a finite number."""
-    got = {}
-    for line in text.splitlines():
-        m = LINE.match(line.strip())
-        if not m:
-            continue
-        name = m.group(1)
-        if name in got:
-            raise ValueError(f"{where}: {name} printed twice")
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise ValueError(f"{where}: {name} is not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v):
-            raise ValueError(f"{where}: {name} is not finite: {v}")
-        got[name] = v
-    return got
+    """{name: value} of every `name = number` line of a bench's log (benches/figlines.py); raises
+    ValueError on a name printed twice or a value that is not a finite number."""
+    return figlines.figures(text, where)
 
 
 def last_line(text, prefix=None):
