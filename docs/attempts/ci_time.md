@@ -29,6 +29,7 @@ which `signoff run` runs side by side.
 | 17 | b77d8f1 | every bench making every run its figures come from, the lanes with the DQS path's mismatch, the aperture on the lane's probe; no flow bench | 111.7 minutes, SIGNOFF FAIL on its faults check alone (the logic fault's patch no longer applied); its first 51 minutes beside a flow run of the same session | 705.4 CPU-minutes of the spec check's runs; lane decks 29.1 to 35.8 CPU-minutes, a long lane's block runs 16.2 to 17.8 |
 | 18 | 504d6e7 | attempt 17's benches (the commits after it: the logic fault's patch regenerated, a test helper, docs) | 53.1 minutes (12:29 to 13:22 by the clock; its spec check 49.4 minutes, the faults 3.2), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 17's; nothing else on the machine | 370.6 CPU-minutes of the spec check's runs, 18.5 of the faults'; lane decks 17.0 to 21.8 CPU-minutes, a long lane's block runs 7.8 to 8.7, a short lane's 4.7 to 5.1 |
 | 19 | fb8e436 | attempt 18's benches (the commits after it: the flow's floorplan and slew margin, which no CI bench runs, and docs) | 57.9 minutes (14:46 to 15:44 by the clock; its spec check 53.3 minutes, the faults 4.0), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 18's; nothing else on the machine | 400.2 CPU-minutes of the spec check's runs, 23.9 of the faults'; the long lane at ff 53.3 minutes of wall time and 36.9 CPU-minutes, the last to end |
+| 20 | 1929b23 | attempt 19's benches with the read training in the logic (52 logic bench cases, 15 of them the read training's, 5.4 CPU-minutes against 2.5), the lane's modes beyond CI (make targets, not in CI), and the project's own read-training rows | 59.7 minutes (19:08 to 20:08 by the clock; its spec check 55.4 minutes, the faults 3.5), SIGNOFF OPEN, all three faults caught, every figure of the specification's rows equal to attempt 19's but logic_cases (52); nothing else on the machine | 413.5 CPU-minutes of the spec check's runs, 22.9 of the faults'; the long lane at ff 55.4 minutes of wall time and 37.2 CPU-minutes, the last to end |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
@@ -483,3 +484,57 @@ would bring the spec check to about 443 CPU-minutes (55 minutes at full use), an
 reruns the whole flow after the spec check, 39 minutes more: about 100 minutes of `.ci/run` here,
 and about twice that on attempt 17's machine, past the hard limit.
 
+Attempt 20, the `.ci/run` of 1929b23 on a clean clone (8 cores, an empty HOME, CI=true), nothing
+else heavy on the machine (the session's own work beside it was reading and editing files); the
+machine of attempts 18 and 19, up since 12:27. It ended in 59.7 minutes (started 19:08:00, its log's
+last line written 20:07:39), SIGNOFF OPEN: the spec check 3,326 s (35 of 40 items passed: the flow's
+three rows, which have no bench, and the read training's own rows read_training_instant and
+read_training_level, all pending), the faults 211 s (3 of 3 caught), 1,324 tests passed in 19.1
+minutes beside the sign-off. Its transistor benches and the model are attempt 19's (every figure of
+the specification's rows equals attempt 19's to the digit; logic_cases is 52 where it was 37). The spec
+check's runs took 13.3 CPU-minutes more than attempt 19's (400.2; each run against `.ci/run`'s table of
+fb8e436): the logic bench 2.8 (5.4 against 2.6, the read training's 15 cases), the three model benches
+6.3 (16.6 to 17.6 against 14.6 to 15.3; their figures unchanged), the six slicer runs 4.5 (0.7 to 0.9
+each, benches unchanged, so the spread of CPU time from run to run on one machine), and the lanes
+within a CPU-minute either way each (the long lane at ff 37.2 against 36.9). The logic bench took 19.5
+minutes of wall time beside the lanes: it is not on the longest chain. 413.5 CPU-minutes over 8 cores
+is 52 minutes at full use; the check ended on the long lane at ff, a chain of 55.4 minutes. Each bench
+run's wall and CPU minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 3.5 | 4.5 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.5 | 4.9 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.4 | 4.9 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 2.9 | 4.4 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.6 | 3.0 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.5 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.6 | 0.7 |  |  |  |
+| spec/driver/ff | 17.6 | 5.1 |  |  |  |
+| spec/driver/ss | 17.8 | 5.1 |  |  |  |
+| spec/driver/tt | 14.1 | 4.4 |  |  |  |
+| spec/lane/ff | 55.4 | 37.2 | 23.6 | 10.2 | 3.0 |
+| spec/lane/ff_wire_ff_0.3 | 54.8 | 36.1 | 22.6 | 10.2 | 3.0 |
+| spec/lane/ss | 52.3 | 33.5 | 20.0 | 10.0 | 3.0 |
+| spec/lane/ss_wire_ff_0.3 | 50.4 | 31.3 | 18.7 | 9.2 | 2.9 |
+| spec/lane/tt | 52.8 | 34.1 | 20.8 | 10.0 | 2.9 |
+| spec/lane/tt_wire_ff_0.3 | 53.0 | 34.1 | 21.0 | 9.8 | 2.9 |
+| spec/lane_short/ff | 51.0 | 30.3 | 20.8 | 6.1 | 3.0 |
+| spec/lane_short/ss | 47.6 | 27.0 | 17.7 | 5.9 | 3.0 |
+| spec/lane_short/tt | 49.9 | 29.2 | 19.9 | 6.0 | 2.9 |
+| spec/logic/tt | 19.5 | 5.4 |  |  |  |
+| spec/model/ff | 31.8 | 17.6 |  | 12.9 |  |
+| spec/model/ss | 31.3 | 16.8 |  | 12.1 |  |
+| spec/model/tt | 30.9 | 16.6 |  | 12.1 |  |
+| spec/reset/tt | 0.3 | 0.0 |  |  |  |
+| spec/slicer/ff | 29.0 | 7.2 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 28.6 | 7.1 |  |  |  |
+| spec/slicer/ss | 28.7 | 7.0 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 28.9 | 7.2 |  |  |  |
+| spec/slicer/tt | 28.9 | 7.2 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 29.0 | 7.2 |  |  |  |
+| spec/tx/ss | 17.4 | 3.4 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 16.5 | 3.3 |  |  |  |
+| sum of the spec check's runs | 837.6 | 413.5 | | | |
+| sum of the faults' runs | 16.9 | 22.9 | | | |
+| the spec check's longest run: spec/lane/ff | 55.4 | 37.2 | | | |
