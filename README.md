@@ -35,9 +35,10 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-504d6e7" is the `.ci/run` of commit 504d6e7 on a clean clone with an empty HOME and nothing else on the
-machine (SIGNOFF OPEN, 53.1 minutes; every row met but the flow's, which have no bench; its three
-faults caught); every figure of it equals the run before it, CI b77d8f1's. The flow rows are not in CI (the flow is not a bench of the configuration):
+0db5ba4" is the `.ci/run` of commit 0db5ba4 on a clean clone with an empty HOME and nothing else on the
+machine (SIGNOFF OPEN, 67.1 minutes; every row met but the flow's, which have no bench; its three
+faults caught); every figure of it equals CI 504d6e7's and CI b77d8f1's, but logic_cases (52 with the
+read training's cases, 37 before). The flow rows are not in CI (the flow is not a bench of the configuration):
 their figures are its attempts' own runs. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
@@ -45,42 +46,42 @@ stretch row gates nothing.
 
 | row | figure | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 504d6e7 |
-| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 504d6e7 |
-| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 504d6e7 |
-| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 504d6e7 |
-| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 504d6e7 |
-| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 504d6e7 |
-| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI 504d6e7 |
-| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI 504d6e7 |
-| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI 504d6e7 |
-| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 504d6e7 |
-| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 504d6e7 |
-| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 504d6e7 |
-| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 504d6e7 |
-| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 504d6e7 |
-| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 504d6e7 |
-| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 504d6e7 |
-| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 504d6e7 |
-| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 504d6e7 |
-| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 504d6e7 |
-| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 504d6e7 |
-| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 504d6e7 |
-| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI 504d6e7 |
-| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI 504d6e7 |
-| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI 504d6e7 |
-| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 504d6e7 |
-| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 504d6e7 |
-| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 504d6e7 |
-| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 37 | - | - | met | CI 504d6e7 |
-| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 504d6e7 |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 504d6e7 |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 504d6e7 |
+| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 0db5ba4 |
+| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 0db5ba4 |
+| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 0db5ba4 |
+| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 0db5ba4 |
+| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 0db5ba4 |
+| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 0db5ba4 |
+| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI 0db5ba4 |
+| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI 0db5ba4 |
+| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI 0db5ba4 |
+| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 0db5ba4 |
+| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 0db5ba4 |
+| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 0db5ba4 |
+| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 0db5ba4 |
+| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 0db5ba4 |
+| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 0db5ba4 |
+| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 0db5ba4 |
+| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 0db5ba4 |
+| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 0db5ba4 |
+| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 0db5ba4 |
+| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 0db5ba4 |
+| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 0db5ba4 |
+| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI 0db5ba4 |
+| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI 0db5ba4 |
+| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI 0db5ba4 |
+| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 0db5ba4 |
+| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 0db5ba4 |
+| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 0db5ba4 |
+| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 52 | - | - | met | CI 0db5ba4 |
+| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 0db5ba4 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 0db5ba4 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 0db5ba4 |
 | flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempt 6, `signoff sim ... flow`, clean clone of 026c2ba (also 0 in attempts 3 and 4) |
 | flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3174 ns at slow, +0.0951 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba |
 | flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0003 ns at slow, +0.0059 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba (met in attempt 3 too) |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 504d6e7 |
-| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI 504d6e7 |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 0db5ba4 |
+| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI 0db5ba4 |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
 pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as victim and first
@@ -116,9 +117,10 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 - **fault_layout**: not listed while the flow is no bench; its slip (the hold repair after the tree
   left out, `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in its own run
   (-0.0389 ns at fast, a clean clone of 2e28e52 with the patch applied).
-- **ci_time**: 53.1 minutes (CI 504d6e7, nothing else on the machine; 370.6 CPU-minutes of bench
-  runs, ending on the long lane at ff) against the 30 minutes CI aims at (CI's hard limit is 120);
-  the same benches took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
+- **ci_time**: 67.1 minutes (CI 0db5ba4, nothing else on the machine; 468.4 CPU-minutes of bench
+  runs, ending on the long lane at ff; 59.7 minutes and 413.5 CPU-minutes for the same benches in CI
+  1929b23, on the same machine) against the 30 minutes CI aims at (CI's hard limit is 120); the
+  benches before the read training took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
   time in [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
   load doubled (7 of 8 pass without mismatch; with the byte's mismatch at code 63 only; three
@@ -296,7 +298,7 @@ plant, a ZQ reference that calibration cannot reach, a pull-down that cannot mat
 noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and a training and PRBS7
 through eight lanes, ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a
 read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
-word alignment, the PRBS lock and a strobe that stops: 37 cases, no failed check (CI 504d6e7). The reset
+word alignment, the PRBS lock and a strobe that stops, and the read training's 15 cases: 52 cases, no failed check (CI 0db5ba4). The reset
 test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
 (from the load to the first half out). RX adds 2 word clocks (`rx_latency_words`: from the
 ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
@@ -435,7 +437,7 @@ installed on this kit: it is not run, and no LVS of the routed logic is claimed.
 
 [bytepodslice: datasheet](docs/datasheet.md): pins, supplies, modes, the register map, every row's
 figure over corners with its limit, run and source (model, schematic, RTL or layout flow; none from an
-extracted layout), generated from a whole sign-off run's report (CI fb8e436, the `.ci/run` of fb8e436 on a clean clone: SIGNOFF OPEN in 57.9 minutes, every figure equal to CI 504d6e7's):
+extracted layout), generated from a whole sign-off run's report (CI 0db5ba4, the `.ci/run` of 0db5ba4 on a clean clone: SIGNOFF OPEN in 67.1 minutes, every figure of the specification's rows equal to CI 504d6e7's but logic_cases), with the recorded runs beyond CI (`docs/recorded/`):
 
     .venv/bin/python scripts/datasheet.py build/signoff/bytepodslice/report.json --run "LABEL" --out docs/datasheet.md
 

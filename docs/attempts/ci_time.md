@@ -30,6 +30,7 @@ which `signoff run` runs side by side.
 | 18 | 504d6e7 | attempt 17's benches (the commits after it: the logic fault's patch regenerated, a test helper, docs) | 53.1 minutes (12:29 to 13:22 by the clock; its spec check 49.4 minutes, the faults 3.2), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 17's; nothing else on the machine | 370.6 CPU-minutes of the spec check's runs, 18.5 of the faults'; lane decks 17.0 to 21.8 CPU-minutes, a long lane's block runs 7.8 to 8.7, a short lane's 4.7 to 5.1 |
 | 19 | fb8e436 | attempt 18's benches (the commits after it: the flow's floorplan and slew margin, which no CI bench runs, and docs) | 57.9 minutes (14:46 to 15:44 by the clock; its spec check 53.3 minutes, the faults 4.0), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 18's; nothing else on the machine | 400.2 CPU-minutes of the spec check's runs, 23.9 of the faults'; the long lane at ff 53.3 minutes of wall time and 36.9 CPU-minutes, the last to end |
 | 20 | 1929b23 | attempt 19's benches with the read training in the logic (52 logic bench cases, 15 of them the read training's, 5.4 CPU-minutes against 2.5), the lane's modes beyond CI (make targets, not in CI), and the project's own read-training rows | 59.7 minutes (19:08 to 20:08 by the clock; its spec check 55.4 minutes, the faults 3.5), SIGNOFF OPEN, all three faults caught, every figure of the specification's rows equal to attempt 19's but logic_cases (52); nothing else on the machine | 413.5 CPU-minutes of the spec check's runs, 22.9 of the faults'; the long lane at ff 55.4 minutes of wall time and 37.2 CPU-minutes, the last to end |
+| 21 | 0db5ba4 | attempt 20's benches (the commits after it: one reader of a bench's printed figures for the tables, the datasheet's recorded runs, docs) | 67.1 minutes (20:09:35 to 21:16:43 by the clock; its spec check 62.6 minutes, the faults 3.9), SIGNOFF OPEN, all three faults caught, every figure equal to attempt 20's; nothing else on the machine | 468.4 CPU-minutes of the spec check's runs, 24.6 of the faults'; the long lane at ff 62.6 minutes of wall time and 42.6 CPU-minutes, the last to end |
 
 Runs: attempt 1 as its closing figures give it; attempts 2, 3, 4 and 7 to 13 by `bash .ci/run` on a clean
 clone of the commit with an empty HOME and CI=true, timed by the shell (attempt 2 with two other lane runs of this
@@ -538,3 +539,49 @@ run's wall and CPU minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
 | sum of the spec check's runs | 837.6 | 413.5 | | | |
 | sum of the faults' runs | 16.9 | 22.9 | | | |
 | the spec check's longest run: spec/lane/ff | 55.4 | 37.2 | | | |
+
+Attempt 21, the `.ci/run` of 0db5ba4 on a clean clone (8 cores, an empty HOME, CI=true), right after
+attempt 20 on the same machine, nothing else heavy beside it. It ended in 67.1 minutes, SIGNOFF OPEN
+(the spec check 3,758 s, 35 of 40 items passed, the same five pending; the faults 233 s, 3 of 3), 1,332
+tests passed in 19.6 minutes. Its benches are attempt 20's and every figure equals attempt 20's; its
+runs took 468.4 CPU-minutes against 413.5 (13 % more for the same work, the long lane at ff 42.6
+against 37.2), so one machine's CPU time for the same benches moves by that much from one run to the
+next. Each bench run's wall and CPU minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/logic_zq_one_pass/run/spec/logic/tt | 3.8 | 5.0 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.8 | 5.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.8 | 5.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 3.1 | 4.8 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.7 | 3.1 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.5 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.6 | 0.7 |  |  |  |
+| spec/driver/ff | 18.4 | 5.3 |  |  |  |
+| spec/driver/ss | 18.8 | 5.4 |  |  |  |
+| spec/driver/tt | 15.3 | 4.8 |  |  |  |
+| spec/lane/ff | 62.6 | 42.6 | 28.1 | 11.3 | 2.9 |
+| spec/lane/ff_wire_ff_0.3 | 61.7 | 41.7 | 27.2 | 11.2 | 2.9 |
+| spec/lane/ss | 59.6 | 39.1 | 25.3 | 10.4 | 2.8 |
+| spec/lane/ss_wire_ff_0.3 | 56.7 | 36.2 | 22.3 | 10.5 | 2.8 |
+| spec/lane/tt | 60.3 | 40.0 | 25.9 | 10.8 | 2.8 |
+| spec/lane/tt_wire_ff_0.3 | 60.1 | 39.6 | 25.8 | 10.5 | 2.8 |
+| spec/lane_short/ff | 58.1 | 35.5 | 25.5 | 6.8 | 2.9 |
+| spec/lane_short/ss | 53.3 | 30.8 | 21.4 | 6.0 | 2.9 |
+| spec/lane_short/tt | 55.9 | 33.2 | 23.5 | 6.5 | 2.8 |
+| spec/logic/tt | 19.9 | 5.6 |  |  |  |
+| spec/model/ff | 33.7 | 19.0 |  | 14.3 |  |
+| spec/model/ss | 33.1 | 17.4 |  | 12.7 |  |
+| spec/model/tt | 33.2 | 17.8 |  | 13.3 |  |
+| spec/reset/tt | 0.3 | 0.0 |  |  |  |
+| spec/slicer/ff | 31.1 | 8.0 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 31.1 | 8.0 |  |  |  |
+| spec/slicer/ss | 30.7 | 7.7 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 30.7 | 7.7 |  |  |  |
+| spec/slicer/tt | 31.1 | 8.0 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 31.1 | 7.9 |  |  |  |
+| spec/tx/ss | 17.7 | 3.6 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 17.6 | 3.5 |  |  |  |
+| sum of the spec check's runs | 922.2 | 468.4 | | | |
+| sum of the faults' runs | 18.4 | 24.6 | | | |
+| the spec check's longest run: spec/lane/ff | 62.6 | 42.6 | | | |
