@@ -35,6 +35,8 @@ import re
 
 import numpy as np
 
+import rdplant  # the plant's reader: its tables and fold (one place)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEQ_SV = ROOT / "rtl" / "seq.sv"
 PRBS_SV = ROOT / "rtl" / "prbs.sv"
@@ -67,11 +69,6 @@ TAU_NS = {"tt": 16.8, "ss": 24.2, "ff": 10.75}
 PASS_PROB = 0.5
 
 
-def fold(u, u0, ui):
-    """u folded into [u0, u0 + ui)."""
-    return u0 + (u - u0) % ui
-
-
 def circ_dist(a, b, ui):
     """The distance of two instants on a circle of one UI."""
     d = (a - b) % ui
@@ -102,7 +99,7 @@ class Table:
 
     def log10_ber(self, t_ps, vcode):
         """log10 BER at decision instant t_ps (any, folded) and Vref code vcode (a float 0..63)."""
-        u = fold(t_ps, self.u[0], self.ui)
+        u = rdplant.fold(self.u, self.ui, t_ps)
         v = min(max(float(vcode), 0.0), CODES - 1.0)
         v0 = min(int(math.floor(v)), CODES - 2)
         a = v - v0
@@ -121,7 +118,7 @@ class Table:
     def instants(self, dly, skew_ps):
         """The two decision instants at code dly with the lane's skew, folded into the grid's UI."""
         t = self.inst[int(dly)]
-        return None if t is None else tuple(fold(x + skew_ps, self.u[0], self.ui) for x in t)
+        return None if t is None else tuple(rdplant.fold(self.u, self.ui, x + skew_ps) for x in t)
 
 
 def pass_prob(pr, pf, words=None):
@@ -310,7 +307,7 @@ def plant_best(tab):
     span = _open_span(list(us), [tab.log10_ber(u, vc) < thr for u in us])
     if span is None:
         raise ValueError(f"rdtrain: table {tab.name}: no open eye at the model's Vref code")
-    u_best = fold(0.5 * (span[0] + span[1]), tab.u[0], tab.ui)
+    u_best = rdplant.fold(tab.u, tab.ui, 0.5 * (span[0] + span[1]))
     vs = np.arange(0.0, CODES - 1 + 1e-9, 0.05)
     vspan = _open_span(list(vs), [tab.log10_ber(u_best, v) < thr for v in vs])
     if vspan is None:
@@ -451,7 +448,6 @@ def corner_table(corner, chan="long", tables=None):
     """The Table of `corner` and `chan` from the recorded read-training tables (tb/rdplant.py rd_tables,
     or `tables` in its form): nan instants become None (no strobe). Raises ValueError as the reader does,
     and on an unknown corner or channel."""
-    import rdplant
     tabs = rdplant.rd_tables() if tables is None else tables
     if corner not in tabs or chan not in tabs[corner]["channels"]:
         raise ValueError(f"rdtrain: no table for corner {corner!r}, channel {chan!r}")

@@ -57,9 +57,10 @@ def test_scan_rule_open_runs():
 
 
 def test_fold_and_circular_distance():
-    assert R.fold(70.0, 0.0, 62.5) == pytest.approx(7.5)
-    assert R.fold(-2.5, 0.0, 62.5) == pytest.approx(60.0)
-    assert R.fold(130.0, 5.0, 62.5) == pytest.approx(5.0)
+    # the plant's fold (tb/rdplant.py), which the training's plant folds its instants with
+    assert R.rdplant.fold([0.0], 62.5, 70.0) == pytest.approx(7.5)
+    assert R.rdplant.fold([0.0], 62.5, -2.5) == pytest.approx(60.0)
+    assert R.rdplant.fold([5.0], 62.5, 130.0) == pytest.approx(5.0)
     assert R.circ_dist(1.0, 61.5, 62.5) == pytest.approx(2.0)
     assert R.circ_dist(61.5, 1.0, 62.5) == pytest.approx(2.0)
     assert R.circ_dist(10.0, 40.0, 62.5) == pytest.approx(30.0)
