@@ -612,11 +612,10 @@ def pre_units_of(c):
     units that sel_pre selects, the two sides' mean (as model/stateye.py code_units counts the post
     tap), or the sel_pre_bits' units of fixed codes."""
     sys.path.insert(0, str(ROOT / "model"))
+    import choose
     import stateye
     if "enables" in c:
-        en = c["enables"]
-        return sum(stateye.unit_of_bit(b) for side in ("pu_en", "pd_en") for b in range(18)
-                   if en[side][b] and en["sel_pre"][b]) / 2.0
+        return sum(choose.side_units(c["enables"], side)[2] for side in ("pu_en", "pd_en")) / 2.0
     return float(sum(stateye.unit_of_bit(b) for b in c.get("sel_pre_bits", [])))
 
 
