@@ -9,6 +9,8 @@
 #                 (make lane_prbs15 CORNER=tt,ss,ff); figures in docs/modes.md
 #   make fext_sweep  the routing margin at tt and ss (beyond the specification; not in CI), and its
 #                 plot docs/img/fext_margin.png
+#   make read_lane   the read training's search replayed on the read lane at one corner (CORNER; not in
+#                 CI), and read_lane_rtl the sequencer RTL on its outcomes: docs/read_lane.md
 #   make dqs_drift   the DQS path's deskew range and step, and its drift at the trained codes for 1 % of
 #                 supply and 10 C, at tt, ss and ff (not in CI): build/dqs_drift, docs/retraining.md
 # Every ngspice run uses one thread; benches run through `signoff sim`.
@@ -25,7 +27,7 @@ CHANNELS   := build/channels/chan_long.sp build/channels/chan_short.sp
 CORNER     ?= tt
 MODES      := lane_prbs15 lane_prbs31 lane_short_odt40 lane_pre
 
-.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow dqs_drift lane_modes $(MODES)
+.PHONY: all cells channels venv lane eye check test signoff clean logic fext_sweep flow dqs_drift lane_modes $(MODES) read_lane read_lane_rtl
 
 all: cells channels
 
@@ -97,6 +99,17 @@ fext_sweep: venv all
 # benches/dqs_drift.py prints the tables and writes build/dqs_drift/dqs_drift.csv
 # (docs/recorded/dqs_drift.csv is a copy of one from a clean clone). The strobe's runs cost about 85
 # CPU-minutes in all (about 95 CPU-s a code; docs/retraining.md).
+# The read training's search replayed on the read lane (benches/rdlane.py; signoff/modes.toml read_lane),
+# one corner a call (signoff sim empties the bench's out folder first), RDLANE_WORKERS ngspice runs at
+# a time, at the corners' own load. read_lane_rtl: the sequencer RTL (rtl/seq.sv on Verilator) on the
+# outcomes of that corner's run (benches/rdlane.py --rtl), its write against the pair the run judged.
+RDLANE_WORKERS ?= 8
+RDLANE_DIR  = build/signoff/modes.sim.read_lane
+read_lane: venv all
+	RDLANE_WORKERS=$(RDLANE_WORKERS) signoff sim signoff/modes.toml read_lane --corner $(CORNER) --at wire_ff=0.15
+read_lane_rtl: venv
+	$(PY) benches/rdlane.py --rtl $$(dirname $$(ls -d $(RDLANE_DIR)/*/read_lane/$(CORNER)*/replay.json | head -n 1))
+
 DRIFTDIR   := build/dqs_drift
 DRIFT_CORES ?= 2
 APERTURE_CORNERS ?= ss

@@ -471,8 +471,18 @@ def stimulus(nbits, order=None):
             lines.append(lm.bsource_pwl(name, f"{name}_src", "0", t, v))
             lines.append(f"R{name}s {name}_src {name} {CLOCK_SOURCE_OHM:g}")
             lines.append(f"C{name}w {name} 0 {{wire_ff*cap_scale*1f}}")
+    lines += neighbour_lines(nbits, order, tstop, vdd)
+    lines += code_lines()
+    return bits, tstop, "\n".join(lines)
+
+
+def neighbour_lines(nbits, order, tstop, vdd):
+    """The three neighbours' sources (`stimulus`): n1 and n2 beside the DQ, n3 beside the DQS pair,
+    each PRBS of its own seed behind 40 ohm, launched as the victim is (`neighbour_source`) at the
+    skews of the run's corner, its far end terminated to vtt."""
     corner = env("SIGNOFF_CORNER")
     skews = neighbour_skews(corner)
+    lines = []
     for k, net in enumerate(("n1", "n2", "n3")):
         agg = neighbour_bits(k, nbits + 16, order)
         # n3 rides the DQS channel as its n2 does the DQ channel: n2's shapes and skew
@@ -481,14 +491,21 @@ def stimulus(nbits, order=None):
         lines.append(lm.bsource_pwl(net, f"{net}_src", "0", t, v))
         lines.append(f"R{net}s {net}_src {net}_near 40")
         lines.append(f"R{net}t {net}_far vtt {neighbour_far_ohm():g}")
-    # One tie-high and one tie-low cell per block (TX driver codes, RX codes, DQS delay code): a
-    # kit cell per bit would add 115 extracted cells to a deck whose cost is its device count.
+    return lines
+
+
+def code_lines():
+    """The code nets' sources (`stimulus`): one tie-high and one tie-low kit cell per block (TX driver
+    codes, RX codes, DQS delay code), each code bit of the run's codes on its own 1 ohm route."""
+    # One tie-high and one tie-low cell per block: a kit cell per bit would add 115 extracted cells
+    # to a deck whose cost is its device count.
+    lines = []
     for blk in ("tx", "rx", "dqs"):
         lines.append(f"xtiehi_{blk} 0 vbench {blk}_hi TIEHIx1_ASAP7_75t_R")
         lines.append(f"xtielo_{blk} 0 vbench {blk}_lo TIELOx1_ASAP7_75t_R")
     for net, lvl in code_bits(codes()).items():
         lines.append(f"Rroute_{net} {net} {code_block(net)}_{'hi' if lvl else 'lo'} 1")
-    return bits, tstop, "\n".join(lines)
+    return lines
 
 
 def neighbour_table(corner):
@@ -566,7 +583,7 @@ def thin_pwl(t, v, tol):
     return t[keep], v[keep]
 
 
-def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12):
+def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=None):
     """The PWL (t, v) of a neighbour launched as the victim: bit m of `bits` starts on the victim's
     dm at t0 + m UI (the timing run's frame, lane_neighbours.toml), plus `skew`; each bit change
     adds, on each cursor path, that path's per-unit source edge of its direction times the path's
@@ -574,11 +591,16 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12):
     timing (dm at the bit's boundary, dpost one UI later, dpre one UI earlier, each with its offsets
     by parity and direction). With every
     bit low the source stands at VDD (n + n_pre) / U (the post and pre units pull up). `which` names the shapes
-    (n1 or n2). The first bit is held before the stream; thinned to NEIGHBOUR_TOL_V."""
+    (n1 or n2). The first bit is held before the stream; thinned to NEIGHBOUR_TOL_V. `units`, when
+    given, is (U, n, n_pre) in place of the lane's codes' (a launch with other taps: the read lane's
+    strobe, benches/rdlane.py, all its units on dm)."""
     tab = neighbour_table(corner)
-    c = codes(corner)
-    total, n_post = code_units_of(c)
-    n_pre = pre_units_of(c)
+    if units is None:
+        c = codes(corner)
+        total, n_post = code_units_of(c)
+        n_pre = pre_units_of(c)
+    else:
+        total, n_post, n_pre = units
     sys.path.insert(0, str(ROOT / "model"))
     import stateye
     tau = tab["tau"]
@@ -667,7 +689,7 @@ TMAX = 1.25e-12
 LEVELS = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")
 
 
-def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
+def deck(header, netlist, stim, tstop, run_dir=None, mism=None, top=None, title=None):
     """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
     the schematics give it, FinFETs after merging).
 
@@ -675,7 +697,8 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
     MISMATCHED: the two slicers sa_slicer_r and sa_slicer_f, and every leaf of the DQS path), or
     None for the cells as drawn. With it the deck includes that text (mismatch.sp) and copies of the
     levels that call those cells (spice/rx_dq.sp, spice/dqs_path.sp) with their calls pointing at the
-    copies (lanetrain.level_with_copies), all written into run_dir."""
+    copies (lanetrain.level_with_copies), all written into run_dir. top: the top's cards in place of
+    benches/lane.sp's (`top_text`), and title the deck's first line (benches/rdlane.py's read lane)."""
     levels = [ROOT / "spice" / f for f in LEVELS]
     extra = []
     if mism is not None:
@@ -697,12 +720,12 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None):
     ics = dict(DIV_IC)
     ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
     defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in extra + levels] + [str(chan)])
-    top, reduced, before, after = reduce_top(top_text(), defs,
+    top, reduced, before, after = reduce_top(top_text() if top is None else top, defs,
                                              list(SAVED) + list(ics), static_nets(), stim)
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
     saves = " ".join([f"v({n})" for n in SAVED] + SUPPLY_VECTORS)
     text = "\n".join(
-        [f"* bytepodslice lane: PRBS{PRBS} at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
+        [title or f"* bytepodslice lane: PRBS{PRBS} at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]
         + ["* ---- the levels' copies with identical parallel instances merged (benches/lanemerge.py)",
            reduced,
@@ -763,6 +786,18 @@ def decision_instants(t, ck_r, ck_f, vdd, aperture):
     return np.sort(cross) + aperture
 
 
+def decided_errors(w, sent, vdd):
+    """(shift, errors, bits) of the lane's decisions against the compared bits of `sent`
+    (PREAMBLE_BITS on, COMPARED_BITS of them), from the waveforms `w` (lanemeas.read_wrdata): b0..b7
+    at each ck2_rx read edge after the preamble's first half, in the RX's time order, aligned with the
+    compared bits at the shift that matches best (lanemeas.align, up to MAX_LATENCY_BITS)."""
+    t = w["time"]
+    compared = sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS]
+    received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
+                                   RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
+    return lm.align(compared, received, MAX_LATENCY_BITS)
+
+
 def measure(run_dir, sent, tstop, aperture):
     """The lane's figures from its waveforms (benches/lanemeas.py does each measurement), the eye
     at the slicers' decision instants (`decision_instants`, the crossings plus `aperture`)."""
@@ -772,12 +807,7 @@ def measure(run_dir, sent, tstop, aperture):
     t = w["time"]
     if t[-1] < 0.999 * tstop:
         sys.exit(f"lane: the run ended early at {t[-1]:.4e} s of {tstop:.4e} s")
-    compared = sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS]
-    # Received bits: b0..b7 at each ck2_rx read edge after the preamble's first half, in the RX's
-    # time order; aligned with the compared bits at the shift that matches best.
-    received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
-                                   RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
-    shift, errors, nbits = lm.align(compared, received, MAX_LATENCY_BITS)
+    shift, errors, nbits = decided_errors(w, sent, vdd)
     match = (nbits - errors) / nbits     # the share of matching bits at that shift
     # Eye at the slicer input: (pad - vref) at each decision instant (ck_r and ck_f rising at the
     # slicers, plus the aperture delay), every compared bit at a decision of its own
@@ -997,6 +1027,37 @@ def pattern_figures(compared):
             "ones_share": float(b.mean())}
 
 
+def train_and_choose(run_dir, corner, header, netlist, vdd, say):
+    """The lane's training at its corner and load before its deck (`main`, steps 1 to 4): the ZQ codes,
+    the ALU's enables and the slicer trims (benches/lanetrain.py train_lane), the model's block runs and
+    choice on them (`run_model`), that choice through the channel's register (take_choice), with
+    CHOSEN_SKEWS and PRE_OFFSETS set for the neighbours. Returns (record, block runs, choice, the
+    lane's codes, the training's CPU seconds); exits naming a failure."""
+    import lanetrain
+    import runcost
+    cpu0 = runcost.cpu_s()
+    _, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
+    cpu_train = runcost.cpu_s() - cpu0
+    model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
+    say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
+        f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
+        f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
+    try:
+        trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
+    except (RuntimeError, ValueError) as e:
+        sys.exit(f"lane: {e}")
+    CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
+    if pre_units_of(trained) > 0:
+        try:
+            PRE_OFFSETS[(corner, CHANNEL)] = {k: float(v) for k, v in
+                                              model_res["timing"]["offsets"]["dpre"].items() if k != "spread"}
+        except (KeyError, TypeError, ValueError) as e:
+            sys.exit(f"lane: a pre tap, and the timing run gave no dpre timing for the neighbours: {e!r}")
+    if codes() != trained:
+        sys.exit("lane: the trained codes did not reach the deck's code table")
+    return record, model_res, choice, trained, cpu_train
+
+
 def main(argv):
     global CHANNEL, PRBS, ODT_OHM, PRE_DB
     try:
@@ -1029,26 +1090,7 @@ def main(argv):
     # own wire load (its header's wire_ff), so the codes are trained at the load the deck runs at.
     import lanetrain
     say = lambda m: print(m, flush=True)  # noqa: E731
-    cpu0 = runcost.cpu_s()
-    _, record = lanetrain.train_lane(run_dir / "train", corner, CHANNEL, header, netlist, vdd, log=say)
-    cpu_train = runcost.cpu_s() - cpu0
-    model_res, choice = run_model(run_dir / "model", corner, CHANNEL, record["aperture_s"], log=say)
-    say(f"lane: the model chose tap {choice['tap_pre_db']} / {choice['tap_post_db']} dB (pre / post), "
-        f"Vref code {choice['vref_code']}, DQS delay code {choice['dly']}, neighbours' skews "
-        f"{choice['worst_skews_ps'][0]:g} / {choice['worst_skews_ps'][1]:g} ps")
-    try:
-        trained = lanetrain.take_choice(run_dir / "train", corner, CHANNEL, choice, record)
-    except (RuntimeError, ValueError) as e:
-        sys.exit(f"lane: {e}")
-    CHOSEN_SKEWS[(corner, CHANNEL)] = tuple(1e-12 * float(x) for x in choice["worst_skews_ps"])
-    if pre_units_of(trained) > 0:
-        try:
-            PRE_OFFSETS[(corner, CHANNEL)] = {k: float(v) for k, v in
-                                              model_res["timing"]["offsets"]["dpre"].items() if k != "spread"}
-        except (KeyError, TypeError, ValueError) as e:
-            sys.exit(f"lane: a pre tap, and the timing run gave no dpre timing for the neighbours: {e!r}")
-    if codes() != trained:
-        sys.exit("lane: the trained codes did not reach the deck's code table")
+    record, model_res, choice, trained, cpu_train = train_and_choose(run_dir, corner, header, netlist, vdd, say)
     mism, _ = lanetrain.copies(pathlib.Path(netlist).read_text())
     nbits = PREAMBLE_BITS + COMPARED_BITS + TAIL_BITS
     nbits += (-nbits) % 8

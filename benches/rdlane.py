@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""The read lane, and the read training's search replayed on it at one corner (not in CI).
+
+    .venv/bin/python benches/rdlane.py            (through `signoff sim`: make read_lane)
+
+On a read the DRAM drives DQ and the DQS pair over the channel, and this IP's receive side decides.
+The read lane is the lane's deck (benches/lane.sp through benches/lane.py, the long channel) with the
+transmit side that the lane bench sends with left out (READ_DROPPED: the 8:1 tree, the DQ driver, the
+DQS pair's clock stages, muxes and drivers, and the wire loads of their nets) and the DRAM's drivers
+in its place: the DQ and each DQS line a source behind 40 ohm that launches as the lane's transmitter
+does (lane.py neighbour_source: the transmitter's per-unit launched edges in the lane's bit frame,
+the DQ's on the lane's trained taps, the strobe's with all its units on the cursor, as the lane's DQS
+drivers have their taps off), the pair toggling from the start (1010 at 16 Gb/s on the true line and
+its complement on the other, edge-aligned with the DQ's bits, as the lane's strobe is). The receive
+side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref DAC, the two trimmed slicers,
+the 1:8 demux and its loads, the DQ's own dqs_path with the lane's fixed-seed mismatch, the
+neighbours as the lane has them. The deck costs about half the lane's a simulated bit.
+
+One run (at $SIGNOFF_CORNER and its load):
+  1. the lane's training before its deck (lane.py train_and_choose): ZQ, the ALU's enables, the
+     slicer trims, the model's block runs and choice; its Vref code is the register's Vref on which
+     the delay search runs, its taps the DQ launch's;
+  2. the read training's search of rtl/seq.sv (P_RD, P_RV), the codes it asks from tb/rdtrain.py's
+     mirror of its rule: the coarse delay scan (COARSE_CODES) at the register's Vref, the Vref scan
+     (codes 0..63) at the coarse window's centre, the fine scan of each coarse edge (fine_codes) at
+     the trained Vref. Each code a read-lane run of CODE_BITS compared bits after PREAMBLE_BITS; it
+     passes when they hold no error (the RTL counts RD_WORDS = 32 words, 512 bits, after its hunt: a
+     code passing here bounds a higher error rate). The runs of a stage go side by side, WORKERS at a
+     time ($RDLANE_WORKERS, default 8);
+  3. the rule's pair (tb/rdtrain.py train_rule on the outcomes) is the trained pair; the outcomes
+     go to rtl_in.json, on which `rdlane.py --rtl RUN_DIR` (make read_lane_rtl) runs the sequencer
+     RTL's read training (benches/rdlane_rtl.py, rtl/seq.sv on Verilator) after the run: it fails
+     unless the RTL writes that pair and asks no pair that was not run;
+  4. the read lane at the trained pair over JUDGE_BITS compared bits and its own eye scan
+     (lanemeas.eye_scan: both slicers' decision instants moved together, SCAN_STEP_PS steps over
+     +-SCAN_SPAN_PS): the widest eye and its shift from the trained instants.
+
+  rdlane.py --rtl RUN_DIR   step 3 on a finished run's folder (prints rd_lane_rtl_dly_code,
+                            rd_lane_rtl_vref_code, rd_lane_rtl_error, rd_lane_rtl_unknown and
+                            rd_lane_rtl_agrees)
+
+It prints (figures, `name = value`):
+
+    rd_lane_dly_code, rd_lane_vref_code   the trained pair (the rule's, which the RTL must write)
+    rd_lane_coarse_first, rd_lane_coarse_last, rd_lane_dly_first, rd_lane_dly_last,
+    rd_lane_vref_first, rd_lane_vref_last  the windows found (coarse, fine edges, Vref)
+    rd_lane_codes_run                      read-lane runs of the search (distinct code pairs)
+    rd_lane_errors, rd_lane_bits           errors over the trained pair's JUDGE_BITS compared bits
+    rd_lane_align_shift_bits               the judge run's alignment shift (its read latency in bits)
+    rd_lane_eye_mv                         the eye at the trained instants (lanemeas.eye_scan at 0)
+    rd_lane_best_eye_mv, rd_lane_best_shift_ps   the widest eye of the scan and its shift
+    rd_lane_instant_ps                     |rd_lane_best_shift_ps|: the trained instant's distance
+                                           from the widest eye's (the issue's 2 ps)
+    rd_lane_eye_gap_mv                     rd_lane_best_eye_mv - rd_lane_eye_mv (within 3 mV asked)
+    rd_lane_level_mv                       the trained Vref's distance from the eye's middle at the
+                                           trained instants (the least one minus the greatest zero,
+                                           halved, of pad - vref: 0 when centred)
+    rd_lane_eye_strobes_mv                 the judge run's eye as the lane bench measures it (lane.py
+                                           measure, the same instants)
+    model_dly_code, model_vref_code        the model's choice at this corner (for comparison)
+    cpu_s_search, cpu_s_judge, cpu_s_train the CPU seconds of the search's runs, of the judge run and
+                                           of the training; wall_s_run and cpu_s_run (benches/runcost.py)
+
+and writes replay.json in $SIGNOFF_DIR (every code run: pair, stage, pass, errors, bits, shift, CPU
+seconds; the rule's answer; the judge's figures and scan). It exits non-zero when a run fails
+(ngspice, a run ended early, a missing waveform), when a stage finds no window (the RTL's errors 12
+and 13), or when the judge run has no eye.
+"""
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(1, str(ROOT / "tb"))
+import lane as ln  # noqa: E402  (benches/lanetrain.py and the model import `lane`: one module)
+import lanemeas as lm  # noqa: E402
+import ngbatch  # noqa: E402
+
+CHANNEL = "long"
+PREAMBLE_BITS = ln.PREAMBLE_BITS       # the lane's settling preamble
+CODE_BITS = 64                         # compared bits of a search run (8 words)
+JUDGE_BITS = 256                       # compared bits of the judge run (the lane's)
+TAIL_BITS = 40                         # the read's latency past the compared bits: channel, DQS path, demux
+MAX_LATENCY_BITS = 48                  # the largest alignment shift tried (under PRBS7's 127)
+SCAN_STEP_PS = 0.5
+SCAN_SPAN_PS = 40.0
+DQ_OHM = 40.0                          # the DRAM's driver: the lane's own drive setting (drive_sel 0)
+
+# The lane's transmit side (benches/lane.sp): left out of the read lane, each card exactly once.
+READ_DROPPED = ("xser", "xtx", "xpkd", "xpkdb", "xxkd", "xckd", "xckdb", "xxcd", "xmdt", "xmdc",
+                "xtxt", "xtxc", "cwk8d", "cwk8bd", "cwc8d", "cwc8bd", "cwdt", "cwdc")
+
+
+def read_top(text=None):
+    """The lane's top (lane.py top_text, long channel) without READ_DROPPED's cards. Raises
+    ValueError unless each of them is there exactly once."""
+    text = ln.top_text(CHANNEL) if text is None else text
+    out, seen = [], {}
+    for line in text.splitlines():
+        name = line.split()[0].lower() if line.strip() and line[0] not in "*+" else None
+        if name in READ_DROPPED:
+            seen[name] = seen.get(name, 0) + 1
+            continue
+        out.append(line)
+    bad = [c for c in READ_DROPPED if seen.get(c) != 1]
+    if bad:
+        raise ValueError(f"rdlane: the lane's top lacks or repeats {bad}")
+    return "\n".join(out) + "\n"
+
+
+def strobe_bits(nbits):
+    """The strobe's true line: 1010... (1 in even bits), nbits long."""
+    return (np.arange(nbits) % 2 == 0).astype(np.uint8)
+
+
+def read_stimulus(nbits):
+    """The read lane's sources: the DRAM's DQ and DQS drivers (module text), the neighbours and the
+    code nets as the lane has them (lane.py neighbour_lines, code_lines). Returns (the DQ's bits,
+    tstop, text)."""
+    vdd = float(ln.env("SIGNOFF_VDD"))
+    corner = ln.env("SIGNOFF_CORNER")
+    longer = ln.dq_bits(nbits + 16)
+    bits = longer[:nbits]
+    tstop = (nbits + 1) * ln.UI
+    total, _ = ln.code_units_of(ln.codes(corner))
+    lines = ["* ---- bench stimulus (written by benches/rdlane.py): the DRAM's drivers"]
+    t, v = ln.neighbour_source(longer, corner, "n1", 0.0, tstop, vdd)
+    lines.append(lm.bsource_pwl("dq", "dq_src", "0", t, v))
+    lines.append(f"Rdqs_src dq_src pad_tx {DQ_OHM:g}")
+    sb = strobe_bits(nbits + 16)
+    for line, b in (("dqs_t", sb), ("dqs_c", 1 - sb)):
+        t, v = ln.neighbour_source(b, corner, "n1", 0.0, tstop, vdd, units=(total, 0, 0))
+        lines.append(lm.bsource_pwl(line, f"{line}_src", "0", t, v))
+        lines.append(f"R{line}_src {line}_src {line}_tx {DQ_OHM:g}")
+    lines += ln.neighbour_lines(nbits, None, tstop, vdd)
+    lines += ln.code_lines()
+    return bits, tstop, "\n".join(lines)
+
+
+class Lane:
+    """The read lane at one corner after step 1: its codes, and a run at any (delay, Vref) pair."""
+
+    def __init__(self, run_dir, say=print):
+        self.say = say
+        self.header, self.netlist = ln.env("SIGNOFF_HEADER"), ln.env("SIGNOFF_NETLIST")
+        self.run_dir = pathlib.Path(run_dir)
+        self.corner = ln.env("SIGNOFF_CORNER")
+        self.vdd = float(ln.env("SIGNOFF_VDD"))
+        ln.CHANNEL = CHANNEL
+        import lanetrain
+        record, _, choice, trained, cpu = ln.train_and_choose(self.run_dir, self.corner, self.header,
+                                                              self.netlist, self.vdd, say)
+        self.record, self.choice, self.base = record, choice, dict(trained)
+        self.aperture = record["aperture_s"]
+        self.cpu_train = cpu
+        self.mism, _ = lanetrain.copies(pathlib.Path(self.netlist).read_text())
+        self.top = read_top()
+
+    def write(self, folder, dly, vref, compared):
+        """The deck of one run at (dly, vref) with `compared` compared bits, in its own folder.
+        Returns (the DQ's bits, tstop)."""
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        key = (self.corner, CHANNEL)
+        ln.TRAINED[key] = dict(self.base, dly=int(dly), vref_code=int(vref))
+        try:
+            ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
+            nbits = PREAMBLE_BITS + compared + TAIL_BITS
+            nbits += (-nbits) % 8
+            sent, tstop, stim = read_stimulus(nbits)
+            title = (f"* bytepodslice read lane: PRBS7 at 16 Gb/s from the DRAM's drivers over the {CHANNEL} "
+                     f"channel, DQS delay code {dly}, Vref code {vref} (written by benches/rdlane.py)")
+            text, _, _ = ln.deck(self.header, self.netlist, stim, tstop, folder, self.mism, top=self.top,
+                                 title=title)
+        finally:
+            ln.TRAINED[key] = dict(self.base)
+        (folder / "lane.sp").write_text(text)
+        return sent, tstop
+
+    def run(self, folder):
+        """ngspice on the folder's deck; returns its CPU seconds. Raises RuntimeError on a failed run."""
+        rc, text, cpu = ngbatch.run_timed(folder, "lane.sp", "lane.log")
+        if rc != 0 or "lane_run_complete" not in text:
+            raise RuntimeError(f"rdlane: ngspice failed (exit {rc}); see {folder / 'lane.log'}")
+        for bad in ("Error:", "imestep too small", "singular matrix"):
+            if bad in text:
+                raise RuntimeError(f"rdlane: ngspice reported '{bad}'; see {folder / 'lane.log'}")
+        return cpu
+
+    def waves(self, folder, tstop):
+        names = ["v(%s)" % n for n in ln.SAVED] + ln.SUPPLY_VECTORS
+        w = lm.read_wrdata(pathlib.Path(folder) / "lane.dat", names)
+        if w["time"][-1] < 0.999 * tstop:
+            raise RuntimeError(f"rdlane: the run in {folder} ended early at {w['time'][-1]:.4e} s")
+        return w
+
+
+def code_outcome(w, sent, compared, vdd):
+    """A search run's outcome from its waveforms: (passes, errors, bits, shift). It passes when its
+    `compared` bits were all compared and hold no error."""
+    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
+    shift, errors, bits = ln.decided_errors(w, sent, vdd)
+    return (errors == 0 and bits == compared), int(errors), int(bits), int(shift)
+
+
+def eye_level(vin_at, bits):
+    """The eye's middle (the least one plus the greatest zero, halved) of the samples vin_at of the
+    bits `bits` (pad - vref at the decision instants): 0 where the Vref sits in the eye's middle,
+    positive where it sits below. Raises ValueError without both a one and a zero."""
+    v = np.asarray(vin_at, float)
+    b = np.asarray(bits)
+    if v.shape != b.shape or not (b == 1).any() or not (b == 0).any():
+        raise ValueError("eye_level: needs as many samples as bits, and both a one and a zero")
+    return 0.5 * (v[b == 1].min() + v[b == 0].max())
+
+
+def judge_figures(t, vin, strobes, bits):
+    """The judge run's eye scan (module text, step 4): eye at shift 0, the widest eye and its shift,
+    their distance, and the level's offset at shift 0 (mV and ps). Raises ValueError as
+    lanemeas.eye_scan does."""
+    shifts_ps = np.arange(-SCAN_SPAN_PS, SCAN_SPAN_PS + SCAN_STEP_PS / 2, SCAN_STEP_PS)
+    eyes = lm.eye_scan(t, vin, strobes, bits, shifts_ps * 1e-12)
+    k0 = int(np.argmin(np.abs(shifts_ps)))
+    k = int(np.argmax(eyes))
+    lvl = eye_level(lm.sample(t, vin, np.asarray(strobes)), bits)
+    return {"rd_lane_eye_mv": 1e3 * eyes[k0], "rd_lane_best_eye_mv": 1e3 * eyes[k],
+            "rd_lane_best_shift_ps": float(shifts_ps[k]), "rd_lane_instant_ps": abs(float(shifts_ps[k])),
+            "rd_lane_eye_gap_mv": 1e3 * (eyes[k] - eyes[k0]), "rd_lane_level_mv": 1e3 * lvl,
+            "scan": [[float(x), 1e3 * float(e)] for x, e in zip(shifts_ps, eyes)]}
+
+
+def stage_codes(stage, vref_in=None, coarse=None, vref=None):
+    """The (dly, vref) pairs a stage of the search asks (tb/rdtrain.py's mirror of rtl/seq.sv): 'coarse'
+    COARSE_CODES at vref_in; 'vref' codes 0..63 at the coarse window's centre (coarse: scan_rule's
+    answer); 'fine' the fine scan's codes in range at the trained Vref (vref: scan_rule's answer)."""
+    import rdtrain as R
+    if stage == "coarse":
+        return [(d, int(vref_in)) for d in R.COARSE_CODES]
+    if stage == "vref":
+        return [(coarse[2], v) for v in range(R.CODES)]
+    if stage == "fine":
+        return [(x, vref[2]) for x, ok in R.fine_codes(coarse[0], coarse[1]) if ok]
+    raise ValueError(f"stage_codes: no stage {stage!r}")
+
+
+def mirror(outcomes, vref_in):
+    """tb/rdtrain.py train_rule on the outcomes {(dly, vref): pass} of the three stages, from
+    vref_in. Raises KeyError naming a pair the stages ask that has no outcome."""
+    import rdtrain as R
+    coarse = [outcomes[p] for p in stage_codes("coarse", vref_in)]
+    c = R.scan_rule(coarse, codes=R.COARSE_CODES)
+    if c is None:
+        return None
+    vr = [outcomes[p] for p in stage_codes("vref", coarse=c)]
+    v = R.scan_rule(vr)
+    if v is None:
+        return R.train_rule(coarse, vr, [])
+    fine = []
+    for x, ok in R.fine_codes(c[0], c[1]):
+        fine.append(outcomes[(x, v[2])] if ok else False)
+    return R.train_rule(coarse, vr, fine)
+
+
+def main():
+    import runcost
+    runcost.at_exit(__file__)
+    say = lambda m: print(m, flush=True)  # noqa: E731
+    run_dir = pathlib.Path(ln.env("SIGNOFF_DIR"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    workers = int(os.environ.get("RDLANE_WORKERS", "8"))
+    lane = Lane(run_dir, say)
+    vref_in = int(lane.base["vref_code"])
+    say(f"rdlane: corner {lane.corner}; the register's Vref code {vref_in}, the model's DQS delay code "
+        f"{lane.base['dly']}; search runs of {CODE_BITS} compared bits, {workers} at a time")
+    outcomes, runs, cpu_search = {}, [], 0.0
+
+    def run_stage(name, pairs):
+        nonlocal cpu_search
+        todo = [p for p in dict.fromkeys(pairs) if p not in outcomes]
+        decks = []
+        for d, v in todo:
+            folder = run_dir / "codes" / f"d{d:02d}_v{v:02d}"
+            decks.append((d, v, folder) + lane.write(folder, d, v, CODE_BITS))
+        say(f"rdlane: stage {name}: {len(todo)} runs ({len(pairs) - len(todo)} pairs run before)")
+        cpus = ngbatch.side_by_side([(lambda f=f: lane.run(f)) for _, _, f, _, _ in decks], workers)
+        for (d, v, folder, sent, tstop), cpu in zip(decks, cpus):
+            ok, errors, bits, shift = code_outcome(lane.waves(folder, tstop), sent, CODE_BITS, lane.vdd)
+            outcomes[(d, v)] = ok
+            cpu_search += cpu
+            runs.append({"stage": name, "dly": d, "vref": v, "pass": ok, "errors": errors, "bits": bits,
+                         "shift": shift, "cpu_s": cpu})
+            say(f"rdlane: {name} dly {d:2d} vref {v:2d}: {'pass' if ok else 'fail'} ({errors} errors "
+                f"in {bits} bits, shift {shift}, {cpu:.0f} CPU-s)")
+
+    import rdtrain as R
+    run_stage("coarse", stage_codes("coarse", vref_in))
+    c = R.scan_rule([outcomes[p] for p in stage_codes("coarse", vref_in)], codes=R.COARSE_CODES)
+    if c is None:
+        sys.exit("rdlane: no coarse delay window (the RTL's error 12)")
+    run_stage("vref", stage_codes("vref", coarse=c))
+    v = R.scan_rule([outcomes[p] for p in stage_codes("vref", coarse=c)])
+    if v is None:
+        sys.exit("rdlane: no Vref window (the RTL's error 13)")
+    run_stage("fine", stage_codes("fine", coarse=c, vref=v))
+    rule = mirror(outcomes, vref_in)
+
+    # the outcomes for step 3 (`--rtl RUN_DIR`, the RTL on them, after this run)
+    (run_dir / "rtl_in.json").write_text(json.dumps(
+        {"corner": lane.corner, "vref_in": vref_in,
+         "outcomes": [[d, vv, bool(p)] for (d, vv), p in sorted(outcomes.items())]}))
+    dly, vref = int(rule["dly"]), int(rule["vref"][2])
+    say(f"rdlane: the rule on the outcomes gives DQS delay code {dly}, Vref code {vref}")
+
+    # 4. the judge run at the trained pair
+    folder = run_dir / "judge"
+    sent, tstop = lane.write(folder, dly, vref, JUDGE_BITS)
+    cpu_judge = lane.run(folder)
+    w = lane.waves(folder, tstop)
+    ok, errors, bits, shift = code_outcome(w, sent, JUDGE_BITS, lane.vdd)
+    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, JUDGE_BITS, MAX_LATENCY_BITS
+    figs = ln.measure(folder, sent, tstop, lane.aperture)
+    e = np.load(folder / "eye.npz")
+    try:
+        jf = judge_figures(e["t"], e["vin"], e["strobes"], e["bits"])
+    except ValueError as err:
+        sys.exit(f"rdlane: the judge run's eye scan failed: {err}")
+    out = {"rd_lane_dly_code": dly, "rd_lane_vref_code": vref,
+           "rd_lane_coarse_first": rule["coarse"][0], "rd_lane_coarse_last": rule["coarse"][1],
+           "rd_lane_dly_first": rule["first"], "rd_lane_dly_last": rule["last"],
+           "rd_lane_vref_first": rule["vref"][0], "rd_lane_vref_last": rule["vref"][1],
+           "rd_lane_codes_run": len(outcomes), "rd_lane_errors": errors, "rd_lane_bits": bits,
+           "rd_lane_align_shift_bits": shift,
+           **{k: v for k, v in jf.items() if k != "scan"},
+           "rd_lane_eye_strobes_mv": figs["eye_mv"],
+           "model_dly_code": int(lane.choice["dly"]), "model_vref_code": int(lane.choice["vref_code"]),
+           "cpu_s_search": cpu_search, "cpu_s_judge": cpu_judge,
+           "cpu_s_train": lane.cpu_train}
+    (run_dir / "replay.json").write_text(json.dumps(
+        {"corner": lane.corner, "vref_in": vref_in, "runs": runs, "rule": rule,
+         "figures": out, "scan": jf["scan"]}, indent=1, default=str))
+    for k, val in out.items():
+        print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
+
+
+def rtl_check(run_dir):
+    """Step 3 (module text) on a finished run's folder: the sequencer RTL's read training on its
+    outcomes (rtl_in.json), against the pair its judge ran (replay.json). Prints rd_lane_rtl_dly_code,
+    rd_lane_rtl_vref_code and rd_lane_rtl_agrees (1 when the RTL wrote the judge's pair and asked
+    no pair that was not run); exits non-zero otherwise."""
+    import rdlane_rtl
+    run_dir = pathlib.Path(run_dir)
+    rep = json.loads((run_dir / "replay.json").read_text())
+    rtl = rdlane_rtl.run(run_dir / "rtl_in.json", run_dir / "rtl_out.json", run_dir / "rtl")
+    want = (rep["figures"]["rd_lane_dly_code"], rep["figures"]["rd_lane_vref_code"])
+    got = (rtl.get("dly"), rtl.get("vref"))
+    agrees = bool(rtl["done"] and rtl["error"] == 0 and not rtl["unknown"] and got == want)
+    print(f"rd_lane_rtl_dly_code = {got[0]}")
+    print(f"rd_lane_rtl_vref_code = {got[1]}")
+    print(f"rd_lane_rtl_error = {rtl['error']}")
+    print(f"rd_lane_rtl_unknown = {len(rtl['unknown'])}")
+    print(f"rd_lane_rtl_agrees = {int(agrees)}")
+    if not agrees:
+        sys.exit(f"rdlane: the RTL wrote {got} (error {rtl['error']}, unknown pairs {rtl['unknown']}), "
+                 f"the judge ran {want}")
+
+
+if __name__ == "__main__":
+    sys.modules["rdlane"] = sys.modules["__main__"]
+    if len(sys.argv) == 3 and sys.argv[1] == "--rtl":
+        rtl_check(sys.argv[2])
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        sys.exit(__doc__)

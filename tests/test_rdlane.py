@@ -1,0 +1,126 @@
+"""benches/rdlane.py: the read lane's top, its strobe, the search's stages and rule, and the judge's
+eye scan and level on signals with known answers."""
+import numpy as np
+import pytest
+
+import lane
+import rdlane
+
+UI = lane.UI
+
+
+def test_read_top_drops_the_transmit_side_only():
+    full = lane.top_text("long")
+    top = rdlane.read_top(full)
+    names = {ln.split()[0].lower() for ln in top.splitlines() if ln.strip() and ln[0] not in "*+"}
+    for c in rdlane.READ_DROPPED:
+        assert c not in names
+    # the receive side and the channels stay
+    for c in ("xrx", "xdmx", "xdqs", "xodtt", "xodtc", "xch", "xchd"):
+        assert c in names
+    assert len(top.splitlines()) == len(full.splitlines()) - len(rdlane.READ_DROPPED)
+
+
+def test_read_top_refuses_a_missing_or_repeated_card():
+    full = lane.top_text("long")
+    without = "\n".join(ln for ln in full.splitlines() if not ln.lower().startswith("xtxt "))
+    with pytest.raises(ValueError, match="xtxt"):
+        rdlane.read_top(without)
+    twice = full + "\n" + next(ln for ln in full.splitlines() if ln.lower().startswith("xser "))
+    with pytest.raises(ValueError, match="xser"):
+        rdlane.read_top(twice)
+
+
+def test_strobe_bits_toggle_from_a_one():
+    assert rdlane.strobe_bits(6).tolist() == [1, 0, 1, 0, 1, 0]
+
+
+def test_stage_codes():
+    import rdtrain as R
+    c = rdlane.stage_codes("coarse", vref_in=36)
+    assert c == [(d, 36) for d in range(0, 64, 2)]
+    v = rdlane.stage_codes("vref", coarse=(20, 40, 30, False))
+    assert v == [(30, k) for k in range(64)]
+    f = rdlane.stage_codes("fine", coarse=(20, 40, 30, False), vref=(25, 45, 35, False))
+    assert f[0] == (20 + R.RD_FIN, 35) and f[R.FINE_N - 1] == (20 - R.RD_FOUT, 35)
+    assert f[R.FINE_N] == (40 - R.RD_FIN, 35) and len(f) == 2 * R.FINE_N
+    # codes out of range are not asked
+    f0 = rdlane.stage_codes("fine", coarse=(2, 40, 21, False), vref=(25, 45, 35, False))
+    assert min(d for d, _ in f0) == 0 and len(f0) == 2 * R.FINE_N - (R.RD_FOUT - 2)
+    with pytest.raises(ValueError):
+        rdlane.stage_codes("middle")
+
+
+def _outcomes(dlo, dhi, vlo, vhi, vref_in=36):
+    """Outcomes of a plant whose window is delay dlo..dhi at any Vref vlo..vhi."""
+    return {(d, v): (dlo <= d <= dhi and vlo <= v <= vhi) for d in range(64) for v in range(64)}
+
+
+def test_mirror_centres_a_known_window():
+    r = rdlane.mirror(_outcomes(21, 39, 24, 48), 36)
+    assert (r["first"], r["last"], r["dly"]) == (21, 39, 30)
+    assert r["vref"][:3] == (24, 48, 36)
+    # the window moved by two codes moves the centre by two (a sign or an edge swapped would not)
+    r2 = rdlane.mirror(_outcomes(23, 41, 24, 48), 36)
+    assert r2["dly"] == 32
+
+
+def test_mirror_names_a_missing_pair():
+    o = _outcomes(21, 39, 24, 48)
+    del o[(30, 40)]
+    with pytest.raises(KeyError):
+        rdlane.mirror(o, 36)
+
+
+def test_mirror_without_a_coarse_window():
+    assert rdlane.mirror({(d, v): False for d in range(64) for v in range(64)}, 36) is None
+
+
+def _eye_signal(centre_ps, height=0.1, nbits=64, level=0.0):
+    """pad - vref sampled as a raised cosine eye of `height` peak to peak at its widest, centred at
+    centre_ps within each UI, plus `level` (a Vref below the middle gives a positive level)."""
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, nbits)
+    t = np.arange(0, (nbits + 2) * UI, 0.25e-12)
+    k = np.clip((t // UI).astype(int), 0, nbits - 1)
+    phase = (t % UI) - centre_ps * 1e-12
+    shape = 0.5 * (1 + np.cos(2 * np.pi * phase / UI))       # 1 at the centre, 0 at the edges
+    v = np.where(bits[k] == 1, 1.0, -1.0) * (height / 2) * shape + level
+    strobes = (np.arange(1, nbits - 1) + 0.5) * UI               # the middle of each bit
+    return t, v, strobes, bits[1:nbits - 1]
+
+
+def test_judge_finds_the_widest_eye_and_its_shift_both_ways():
+    for c in (+6.0, -4.0):
+        t, v, s, b = _eye_signal(31.25 + c)   # the eye's centre c ps after the strobes
+        f = rdlane.judge_figures(t, v, s, b)
+        assert f["rd_lane_best_shift_ps"] == pytest.approx(c, abs=0.5)
+        assert f["rd_lane_instant_ps"] == pytest.approx(abs(c), abs=0.5)
+        assert f["rd_lane_best_eye_mv"] == pytest.approx(100.0, abs=0.5)
+        # the eye at the strobes: cos shape at c ps off the centre
+        want = 100.0 * 0.5 * (1 + np.cos(2 * np.pi * c * 1e-12 / UI))
+        assert f["rd_lane_eye_mv"] == pytest.approx(want, abs=0.5)
+        assert f["rd_lane_eye_gap_mv"] == pytest.approx(100.0 - want, abs=0.5)
+
+
+def test_judge_level_sign():
+    t, v, s, b = _eye_signal(31.25, level=+0.010)
+    assert rdlane.judge_figures(t, v, s, b)["rd_lane_level_mv"] == pytest.approx(10.0, abs=0.1)
+    t, v, s, b = _eye_signal(31.25, level=-0.020)
+    assert rdlane.judge_figures(t, v, s, b)["rd_lane_level_mv"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_eye_level_known_answer_and_refusals():
+    assert rdlane.eye_level([0.05, -0.03, 0.07, -0.01], [1, 0, 1, 0]) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        rdlane.eye_level([0.05, 0.07], [1, 1])
+    with pytest.raises(ValueError):
+        rdlane.eye_level([0.05, -0.07, 0.1], [1, 0])
+
+
+def test_judge_refuses_garbled_input():
+    t, v, s, b = _eye_signal(31.25)
+    with pytest.raises(ValueError):
+        rdlane.judge_figures(t, v, s[:-1], b)
+    with pytest.raises(ValueError):
+        rdlane.judge_figures(t, v * np.nan, s, b)
