@@ -24,6 +24,13 @@ errors COUNT_LAT words later (its count's pipeline); the crossing shows the chec
 as they were SNAP_AGE clocks before, refreshed every SNAP_EVERY clocks (rtl/snap_cdc.sv: a word taken
 every 4 to 6 clocks, 2 to 3 clocks old).
 
+The plant on a table of outcomes (OutcomeTable, in place of Table): a pass or a fail given for each
+(delay code, Vref code) pair, for example from a receiver simulated at each pair, with no BER and no
+skew axis. A passing pair's bits are all right (BER 0 on both slicers), a failing pair's all in error
+at random (BER 0.5), so a take at a code passes or fails as the table says; the DAC's node between two
+codes (the lag above) is read at its nearest code (half a code up). A pair the table does not give
+answers as a fail and is remembered (OutcomeTable.unknown), and a lane's skew must be 0.
+
 Reference answers: a code passes on the plant when a lane's chance of LOCK_WORDS + RD_WORDS clean
 words in a row is at least one half (the pass threshold: RD_WORDS words tested after a hunt of
 LOCK_WORDS), and the scan's rule of rtl/seq.sv on those passes (scan_rule) gives the window and its
@@ -119,6 +126,92 @@ class Table:
         """The two decision instants at code dly with the lane's skew, folded into the grid's UI."""
         t = self.inst[int(dly)]
         return None if t is None else tuple(rdplant.fold(self.u, self.ui, x + skew_ps) for x in t)
+
+
+class OutcomeTable:
+    """A table of outcomes (module text) for LanePlant in place of a Table: built from {(dly, vref): pass}
+    with dly and vref integer codes 0..63 and each pass a bool. bit_ber(dly, vcode, skew_ps) gives (0.0,
+    0.0) where the pair passes and (0.5, 0.5) where it fails, vcode (a float: the DAC's node) taken at its
+    nearest code (floor(vcode + 0.5)); a pair with no outcome gives (0.5, 0.5) and is added to `unknown`
+    (the set of integer pairs asked that the table lacks). skew_ps must be 0 (the table has no skew
+    axis): ValueError otherwise, and on a code out of range or a garbled table."""
+
+    def __init__(self, outcomes, name="outcomes"):
+        self.name = name
+        self.outcomes = {}
+        for key, ok in dict(outcomes).items():
+            if not (isinstance(key, tuple) and len(key) == 2 and all(_is_code(x) for x in key)):
+                raise ValueError(f"OutcomeTable: pair {key!r} is not two integer codes 0..{CODES - 1}")
+            if not isinstance(ok, bool):
+                raise ValueError(f"OutcomeTable: the outcome at {key} is {ok!r}, not a bool")
+            self.outcomes[(int(key[0]), int(key[1]))] = ok
+        self.unknown = set()
+
+    def code_of(self, vcode):
+        """The nearest Vref code of the DAC's node vcode (half a code up); ValueError out of range."""
+        v = float(vcode)
+        k = int(math.floor(v + 0.5))
+        if not (math.isfinite(v) and 0 <= k < CODES):
+            raise ValueError(f"OutcomeTable: Vref node {vcode!r} is not within the codes 0..{CODES - 1}")
+        return k
+
+    def bit_ber(self, dly, vcode, skew_ps):
+        """(BER of a rising slicer's bit, of a falling one's): 0 at a passing pair, 0.5 at a failing or
+        unknown one."""
+        if skew_ps != 0:
+            raise ValueError(f"OutcomeTable: skew {skew_ps!r} ps: a table of outcomes has no skew axis")
+        if not _is_code(dly):
+            raise ValueError(f"OutcomeTable: delay code {dly!r} is not an integer code 0..{CODES - 1}")
+        key = (int(dly), self.code_of(vcode))
+        ok = self.outcomes.get(key)
+        if ok is None:
+            self.unknown.add(key)
+            return 0.5, 0.5
+        return (0.0, 0.0) if ok else (0.5, 0.5)
+
+
+def _is_code(x):
+    return isinstance(x, (int, np.integer)) and not isinstance(x, bool) and 0 <= x < CODES
+
+
+def read_outcomes(path):
+    """The read training's input of outcomes (tb/test_rd_lane.py): a JSON file {"corner": one of TAU_NS,
+    "vref_in": the register's Vref code 0..63, "outcomes": [[dly, vref, pass], ...]} with integer codes
+    0..63, pass a bool and no pair twice. Returns (corner, vref_in, OutcomeTable); ValueError with the
+    reason on a missing file, bad JSON or any field out of form."""
+    import json
+    p = pathlib.Path(path)
+    try:
+        text = p.read_text()
+    except OSError as exc:
+        raise ValueError(f"read_outcomes: cannot read {p}: {exc}") from exc
+    try:
+        d = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise ValueError(f"read_outcomes: {p} is not JSON: {exc}") from exc
+    if not isinstance(d, dict) or set(d) != {"corner", "vref_in", "outcomes"}:
+        got = sorted(d) if isinstance(d, dict) else type(d).__name__
+        raise ValueError(f"read_outcomes: {p} needs exactly corner, vref_in and outcomes, has {got}")
+    corner, vin, rows = d["corner"], d["vref_in"], d["outcomes"]
+    if corner not in TAU_NS:
+        raise ValueError(f"read_outcomes: corner {corner!r} is not one of {sorted(TAU_NS)}")
+    if not _is_code(vin):
+        raise ValueError(f"read_outcomes: vref_in {vin!r} is not an integer code 0..{CODES - 1}")
+    if not isinstance(rows, list) or not rows:
+        raise ValueError("read_outcomes: outcomes is not a list of [dly, vref, pass] rows, or is empty")
+    out = {}
+    for i, row in enumerate(rows):
+        if not (isinstance(row, list) and len(row) == 3):
+            raise ValueError(f"read_outcomes: outcome {i} {row!r} is not [dly, vref, pass]")
+        dly, vref, ok = row
+        if not (_is_code(dly) and _is_code(vref)):
+            raise ValueError(f"read_outcomes: outcome {i} {row!r}: codes must be integers 0..{CODES - 1}")
+        if not isinstance(ok, bool):
+            raise ValueError(f"read_outcomes: outcome {i} {row!r}: pass must be true or false")
+        if (dly, vref) in out:
+            raise ValueError(f"read_outcomes: outcome {i}: pair ({dly}, {vref}) given twice")
+        out[(dly, vref)] = ok
+    return corner, vin, OutcomeTable(out, name=p.name)
 
 
 def pass_prob(pr, pf, words=None):
