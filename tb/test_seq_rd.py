@@ -72,7 +72,9 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
                  seed=1):
     """Reset, start, and run the whole training with the read-training plant (module text); returns the
     status, the write strobes seen (each: the rd_dly and rd_vref codes at it), the clocks from the start
-    edge, those of the read training, and the first clock of each phase. With `stall` a phase, the
+    edge, those of the read training, the first clock of each phase, the pass each lane's take saw at
+    each step of the three scans (observed) and the codes on rd_dly and rd_vref at that take
+    (codes_seen: {scan: {step: (dly a lane, vref a lane)}}). With `stall` a phase, the
     settle counter `cnt` is written to 0 after every clock edge of that phase."""
     Clock(dut.clk, CLK_PS, unit="ps").start()
     for k in ("drive_sel", "odt_sel", "tap_pre", "tap_post", "start", "zq_hi", "q_r", "q_f", "rd_lock",
@@ -92,8 +94,10 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
     lp = R.LanePlant(tab, skews_ps, corner, seed=seed, dead=dead, fail_codes=fail_codes)
     st = R.StatusModel(LANES)
     state = {"run": True}
-    # the outcome at each code as the seq's takes see it: {phase: {code: [pass a lane]}}
+    # the outcome at each code as the seq's takes see it: {phase: {code: [pass a lane]}}, and the codes
+    # on rd_dly and rd_vref at that take: {phase: {code: ([dly a lane], [vref a lane])}}
     take1, observed = {}, {P_RD: {}, P_RV: {}, FINE: {}}
+    codes_seen = {P_RD: {}, P_RV: {}, FINE: {}}
 
     async def status():
         while state["run"]:
@@ -109,6 +113,7 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             if ph in (P_RD, P_RV) and s_ == S_RWIN and n_ == R.RD_WORDS - 1 and (key, k_) in take1:
                 l1, e1 = take1[(key, k_)]
                 observed[key][k_] = [bool(l1[l] and st.lock[l] and st.errs[l] == e1[l]) for l in range(LANES)]
+                codes_seen[key][k_] = (lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value))
             dut.rd_lock.value = sum(b << l for l, b in enumerate(st.lock))
             dut.rd_errs.value = sum(e << (16 * l) for l, e in enumerate(st.errs))
 
@@ -144,7 +149,8 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
             "writes": writes, "entered": entered, "rd_on_seen": rd_on_seen,
             "rd_on": int(dut.rd_on.value), "rd_open": int(dut.rd_open.value),
             "rv_open": int(dut.rv_open.value), "rd_fail": int(dut.rd_fail.value),
-            "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value), "observed": observed}
+            "rd_wid": lanes_of(dut.rd_wid.value), "rv_wid": lanes_of(dut.rv_wid.value), "observed": observed,
+            "codes_seen": codes_seen}
 
 
 def lane_outcomes(r, key, lane):
