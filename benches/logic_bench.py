@@ -134,6 +134,39 @@ def sources():
     return srcs
 
 
+#: every build's Verilator arguments and time scale
+BUILD_ARGS = ["-Wno-fatal", "-Wno-WIDTH"]
+TIMESCALE = ("1ps", "1ps")
+
+
+def cocotb_runner():
+    """cocotb_tools' runner module, with the cases and the project first on sys.path (the runner hands
+    its own sys.path to the simulation as PYTHONPATH) and at most 2 build jobs (the machine's cores are
+    shared)."""
+    if sys.path[:2] != [str(TB), str(ROOT)]:
+        sys.path[:0] = [str(TB), str(ROOT)]
+    from cocotb_tools import runner as cr
+    cr._get_max_parallel_build_jobs = lambda: 2
+    return cr
+
+
+def build(run, srcs, top, params, bdir):
+    """One Verilator build of `top` with `params` in bdir (its log bdir/build.log)."""
+    run.build(sources=srcs, hdl_toplevel=top, build_dir=bdir, parameters=params, build_args=BUILD_ARGS,
+              timescale=TIMESCALE, log_file=bdir / "build.log")
+
+
+def case_env(params, record):
+    """The cases' environment: the record file and the seq's watchdog of the build."""
+    return {"LOGIC_RECORD": str(record), "LOGIC_TIMEOUT_CYCLES": str(params.get("TIMEOUT_CYCLES", TIMEOUT_DEFAULT))}
+
+
+def run_test(run, module, top, bdir, xml, extra):
+    """One run of the cocotb module `module` on the build in bdir (its log bdir/sim.log)."""
+    run.test(test_module=module, hdl_toplevel=top, build_dir=bdir, test_dir=bdir, results_xml=str(xml),
+             extra_env=extra, log_file=bdir / "sim.log")
+
+
 def results_of(xml_path):
     """(test name, passed) for every test case in a cocotb results file."""
     out = []
@@ -173,10 +206,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     srcs = sources()
 
-    # The runner hands its own sys.path to the simulation as PYTHONPATH: the cases and the project first.
-    sys.path[:0] = [str(TB), str(ROOT)]
-    from cocotb_tools import runner as cr
-    cr._get_max_parallel_build_jobs = lambda: 2      # the machine's cores are shared
+    cr = cocotb_runner()
 
     record = work / "logic_record.jsonl"
     record.unlink(missing_ok=True)
@@ -187,18 +217,14 @@ def main():
         shutil.rmtree(bdir, ignore_errors=True)
         run = cr.get_runner("verilator")
         try:
-            run.build(sources=srcs, hdl_toplevel=top, build_dir=bdir, parameters=params,
-                      build_args=["-Wno-fatal", "-Wno-WIDTH"], timescale=("1ps", "1ps"),
-                      log_file=bdir / "build.log")
+            build(run, srcs, top, params, bdir)
         except Exception as exc:  # noqa: BLE001  (any build failure is reported and voids the bench)
             broken.append(f"{name}: build failed ({exc}); see {bdir / 'build.log'}")
             continue
         xml = bdir / "results.xml"
-        extra = {"LOGIC_RECORD": str(record),
-                 "LOGIC_TIMEOUT_CYCLES": str(params.get("TIMEOUT_CYCLES", TIMEOUT_DEFAULT))}
+        extra = case_env(params, record)
         try:
-            run.test(test_module=module, hdl_toplevel=top, build_dir=bdir, test_dir=bdir,
-                     results_xml=str(xml), extra_env=extra, log_file=bdir / "sim.log")
+            run_test(run, module, top, bdir, xml, extra)
         except Exception as exc:  # noqa: BLE001
             broken.append(f"{name}: simulation failed to run ({exc}); see {bdir / 'sim.log'}")
         if not xml.is_file():
