@@ -285,6 +285,21 @@ rd_dly_err_ps 5.8, rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15. The
 (within 2 ps of the widest eye's instant and 3 mV of its level) is not met on this plant by either
 rule: `docs/attempts/read_training.md`.
 
+The same RTL runs on a table of plain pass/fail outcomes, one for each (delay code, Vref code) pair, as
+a receiver simulated at each pair would give them: `benches/rdlane_rtl.py IN.json OUT.json WORKDIR`
+builds seq as the logic bench's `seq_rd` build does and runs `tb/test_rd_lane.py` on it. The eight lanes
+read one `tb/rdtrain.py` OutcomeTable at skew 0 (a passing pair's bits all right, a failing pair's
+all at BER 0.5, the Vref DAC's node read at its nearest code). It writes the training's status, lane
+0's trained codes, widths and open flags, its codes and pass at each of the 32 + 64 + 18 takes, the
+pairs asked that the table lacks (answered as fails), and the rule (`tb/rdtrain.py` train_rule) on
+those passes beside the write. `tests/test_rdlane_rtl.py` runs it in every pytest run on a table that
+passes delay codes 20..40 at Vref codes 20..50, where the answer worked out by hand is delay 30
+(width 20) and Vref 35 (width 30). It also runs the same table with the coarse scan's pair (20, 36)
+left out, which is then named as unknown. On a clean clone of 449899a both pass, and the CLI on the
+first table wrote delay 30 and Vref 35, the rule's answer, with no unknown pair, in 23,401 clocks.
+The logic bench's figures on that clone (`signoff sim signoff/bytepodslice.toml logic --corner tt`)
+are those above.
+
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer
 cancelled; on a patched copy the logic bench must fail with the case seq_tt_cmp_offset's pull-up code
