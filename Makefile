@@ -102,13 +102,15 @@ fext_sweep: venv all
 # The read training's search replayed on the read lane (benches/rdlane.py; signoff/modes.toml read_lane),
 # one corner a call (signoff sim empties the bench's out folder first), RDLANE_WORKERS ngspice runs at
 # a time, at the corners' own load. read_lane_rtl: the sequencer RTL (rtl/seq.sv on Verilator) on the
-# outcomes of that corner's run (benches/rdlane.py --rtl), its write against the pair the run judged.
+# outcomes of that corner's run (benches/rdlane.py --rtl; RDLANE_RUN, that run's folder, default this
+# clone's), its write against the pair the run judged, its log rtl_check.log in that folder.
 RDLANE_WORKERS ?= 8
 RDLANE_DIR  = build/signoff/modes.sim.read_lane
 read_lane: venv all
 	RDLANE_WORKERS=$(RDLANE_WORKERS) signoff sim signoff/modes.toml read_lane --corner $(CORNER) --at wire_ff=0.15
+RDLANE_RUN ?= $(RDLANE_DIR)/spec/read_lane/$(CORNER)_wire_ff_0.15
 read_lane_rtl: venv
-	$(PY) benches/rdlane.py --rtl $$(dirname $$(ls -d $(RDLANE_DIR)/*/read_lane/$(CORNER)*/replay.json | head -n 1))
+	set -o pipefail; $(PY) benches/rdlane.py --rtl $(RDLANE_RUN) 2>&1 | tee $(RDLANE_RUN)/rtl_check.log
 
 DRIFTDIR   := build/dqs_drift
 DRIFT_CORES ?= 2

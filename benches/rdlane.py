@@ -35,9 +35,7 @@ One run (at $SIGNOFF_CORNER and its load):
      (lanemeas.eye_scan: both slicers' decision instants moved together, SCAN_STEP_PS steps over
      +-SCAN_SPAN_PS): the widest eye and its shift from the trained instants.
 
-  rdlane.py --rtl RUN_DIR   step 3 on a finished run's folder (prints rd_lane_rtl_dly_code,
-                            rd_lane_rtl_vref_code, rd_lane_rtl_error, rd_lane_rtl_unknown and
-                            rd_lane_rtl_agrees)
+  rdlane.py --rtl RUN_DIR   step 3 on a finished run's folder (`rtl_check`)
 
 It prints (figures, `name = value`):
 
@@ -182,6 +180,20 @@ class Lane:
         (folder / "lane.sp").write_text(text)
         return sent, tstop
 
+    def _write_job(self, job):
+        return self.write(*job)
+
+    def write_all(self, jobs, workers):
+        """`write` for each job (folder, dly, vref, compared), up to `workers` decks at a time, each in
+        a process of its own (forked: the lane's state as trained); returns their (bits, tstop) in
+        order."""
+        import concurrent.futures as cf
+        import multiprocessing as mp
+        if workers <= 1 or len(jobs) <= 1:
+            return [self.write(*j) for j in jobs]
+        with cf.ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=mp.get_context("fork")) as ex:
+            return list(ex.map(self._write_job, jobs))
+
     def run(self, folder):
         """ngspice on the folder's deck; returns its CPU seconds. Raises RuntimeError on a failed run."""
         rc, text, cpu = ngbatch.run_timed(folder, "lane.sp", "lane.log")
@@ -282,10 +294,9 @@ def main():
     def run_stage(name, pairs):
         nonlocal cpu_search
         todo = [p for p in dict.fromkeys(pairs) if p not in outcomes]
-        decks = []
-        for d, v in todo:
-            folder = run_dir / "codes" / f"d{d:02d}_v{v:02d}"
-            decks.append((d, v, folder) + lane.write(folder, d, v, CODE_BITS))
+        folders = [run_dir / "codes" / f"d{d:02d}_v{v:02d}" for d, v in todo]
+        written = lane.write_all([(f, d, v, CODE_BITS) for f, (d, v) in zip(folders, todo)], workers)
+        decks = [(d, v, f) + w for (d, v), f, w in zip(todo, folders, written)]
         say(f"rdlane: stage {name}: {len(todo)} runs ({len(pairs) - len(todo)} pairs run before)")
         cpus = ngbatch.side_by_side([(lambda f=f: lane.run(f)) for _, _, f, _, _ in decks], workers)
         for (d, v, folder, sent, tstop), cpu in zip(decks, cpus):
@@ -347,25 +358,59 @@ def main():
         print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
 
 
+def take_misses(steps, outcomes):
+    """The takes of the RTL's run (benches/rdlane_rtl.py's steps: {stage: [[dly, vref, pass], ...]})
+    whose pair has no outcome or whose pass differs from its outcome ({(dly, vref): pass}), as
+    [(stage, step, dly, vref, pass seen, outcome or None)]. Pairs the Vref DAC's node passes through
+    while the seq waits its settle are asked too (the plant answers them as fails); they fall in words
+    no take compares and are not takes. Raises ValueError on a stage missing or of another length than
+    the search's (32, 64, 2 FINE_N)."""
+    import rdtrain as R
+    want = {"coarse": len(R.COARSE_CODES), "vref": R.CODES, "fine": 2 * R.FINE_N}
+    out = []
+    for stage, n in want.items():
+        got = steps.get(stage) if isinstance(steps, dict) else None
+        if not isinstance(got, list) or len(got) != n:
+            raise ValueError(f"take_misses: stage {stage} has {None if got is None else len(got)} takes, not {n}")
+        for k, (d, v, p) in enumerate(got):
+            o = outcomes.get((int(d), int(v)))
+            if o is None or bool(o) != bool(p):
+                out.append((stage, k, int(d), int(v), bool(p), o))
+    return out
+
+
+def rtl_verdict(rep, outcomes, rtl):
+    """The RTL run `rtl` (benches/rdlane_rtl.py's output) against the read-lane run `rep` (replay.json)
+    and its outcomes {(dly, vref): pass}: the figures rtl_check prints, with `misses` (take_misses)
+    and `want` (the judge's pair)."""
+    misses = take_misses(rtl["steps"], outcomes)
+    want = (rep["figures"]["rd_lane_dly_code"], rep["figures"]["rd_lane_vref_code"])
+    got = (rtl.get("dly"), rtl.get("vref"))
+    agrees = bool(rtl["done"] and rtl["error"] == 0 and not misses and got == want)
+    return {"rd_lane_rtl_dly_code": got[0], "rd_lane_rtl_vref_code": got[1], "rd_lane_rtl_error": rtl["error"],
+            "rd_lane_rtl_take_misses": len(misses), "rd_lane_rtl_clocks": rtl["rd_cycles"],
+            "rd_lane_rtl_agrees": int(agrees), "misses": misses, "want": want}
+
+
 def rtl_check(run_dir):
     """Step 3 (module text) on a finished run's folder: the sequencer RTL's read training on its
-    outcomes (rtl_in.json), against the pair its judge ran (replay.json). Prints rd_lane_rtl_dly_code,
-    rd_lane_rtl_vref_code and rd_lane_rtl_agrees (1 when the RTL wrote the judge's pair and asked
-    no pair that was not run); exits non-zero otherwise."""
+    outcomes (rtl_in.json), against the pair its judge ran (replay.json). Prints
+    rd_lane_rtl_dly_code, rd_lane_rtl_vref_code, rd_lane_rtl_error, rd_lane_rtl_take_misses (takes at
+    a pair not run, or whose pass is not the run's; `take_misses`) and rd_lane_rtl_agrees (1 when the
+    RTL wrote the judge's pair with no error and no take missed); exits non-zero otherwise."""
     import rdlane_rtl
     run_dir = pathlib.Path(run_dir)
     rep = json.loads((run_dir / "replay.json").read_text())
+    rin = json.loads((run_dir / "rtl_in.json").read_text())
+    outcomes = {(int(d), int(v)): bool(p) for d, v, p in rin["outcomes"]}
     rtl = rdlane_rtl.run(run_dir / "rtl_in.json", run_dir / "rtl_out.json", run_dir / "rtl")
-    want = (rep["figures"]["rd_lane_dly_code"], rep["figures"]["rd_lane_vref_code"])
-    got = (rtl.get("dly"), rtl.get("vref"))
-    agrees = bool(rtl["done"] and rtl["error"] == 0 and not rtl["unknown"] and got == want)
-    print(f"rd_lane_rtl_dly_code = {got[0]}")
-    print(f"rd_lane_rtl_vref_code = {got[1]}")
-    print(f"rd_lane_rtl_error = {rtl['error']}")
-    print(f"rd_lane_rtl_unknown = {len(rtl['unknown'])}")
-    print(f"rd_lane_rtl_agrees = {int(agrees)}")
-    if not agrees:
-        sys.exit(f"rdlane: the RTL wrote {got} (error {rtl['error']}, unknown pairs {rtl['unknown']}), "
+    v = rtl_verdict(rep, outcomes, rtl)
+    for k in ("rd_lane_rtl_dly_code", "rd_lane_rtl_vref_code", "rd_lane_rtl_error", "rd_lane_rtl_take_misses",
+              "rd_lane_rtl_clocks", "rd_lane_rtl_agrees"):
+        print(f"{k} = {v[k]}")
+    if not v["rd_lane_rtl_agrees"]:
+        got, misses, want = (v["rd_lane_rtl_dly_code"], v["rd_lane_rtl_vref_code"]), v["misses"], v["want"]
+        sys.exit(f"rdlane: the RTL wrote {got} (error {rtl['error']}, takes missed {misses}), "
                  f"the judge ran {want}")
 
 

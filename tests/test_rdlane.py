@@ -124,3 +124,71 @@ def test_judge_refuses_garbled_input():
         rdlane.judge_figures(t, v, s[:-1], b)
     with pytest.raises(ValueError):
         rdlane.judge_figures(t, v * np.nan, s, b)
+
+
+def _steps(outcomes, vref_in=36):
+    """The takes a correct RTL run would report on `outcomes` (the mirror's asks)."""
+    import rdtrain as R
+    c = R.scan_rule([outcomes[p] for p in rdlane.stage_codes("coarse", vref_in)], codes=R.COARSE_CODES)
+    v = R.scan_rule([outcomes[p] for p in rdlane.stage_codes("vref", coarse=c)])
+    fine = [[x, v[2], outcomes[(x, v[2])] if ok else False] for x, ok in R.fine_codes(c[0], c[1])]
+    return {"coarse": [[d, vv, outcomes[(d, vv)]] for d, vv in rdlane.stage_codes("coarse", vref_in)],
+            "vref": [[d, vv, outcomes[(d, vv)]] for d, vv in rdlane.stage_codes("vref", coarse=c)],
+            "fine": fine}
+
+
+def test_take_misses_none_on_a_faithful_run():
+    o = _outcomes(21, 39, 24, 48)
+    assert rdlane.take_misses(_steps(o), o) == []
+
+
+def test_take_misses_names_a_flipped_pass_and_a_pair_not_run():
+    o = _outcomes(21, 39, 24, 48)
+    st = _steps(o)
+    st["vref"][30][2] = not st["vref"][30][2]
+    m = rdlane.take_misses(st, o)
+    assert m == [("vref", 30, st["vref"][30][0], 30, st["vref"][30][2], o[(st["vref"][30][0], 30)])]
+    o2 = dict(o)
+    del o2[(10, 36)]
+    m2 = rdlane.take_misses(_steps(o), o2)
+    assert m2 == [("coarse", 5, 10, 36, False, None)]
+
+
+def test_take_misses_refuses_a_short_stage():
+    o = _outcomes(21, 39, 24, 48)
+    st = _steps(o)
+    st["fine"] = st["fine"][:-1]
+    with pytest.raises(ValueError, match="fine"):
+        rdlane.take_misses(st, o)
+    with pytest.raises(ValueError, match="coarse"):
+        rdlane.take_misses({}, o)
+
+
+def _rep(dly, vref):
+    return {"figures": {"rd_lane_dly_code": dly, "rd_lane_vref_code": vref}}
+
+
+def test_rtl_verdict_agrees_only_on_the_judged_pair_without_misses():
+    o = _outcomes(21, 39, 24, 48)
+    rtl = {"done": 1, "error": 0, "dly": 30, "vref": 36, "rd_cycles": 10758, "steps": _steps(o)}
+    assert rdlane.rtl_verdict(_rep(30, 36), o, rtl)["rd_lane_rtl_agrees"] == 1
+    assert rdlane.rtl_verdict(_rep(31, 36), o, rtl)["rd_lane_rtl_agrees"] == 0
+    assert rdlane.rtl_verdict(_rep(30, 35), o, rtl)["rd_lane_rtl_agrees"] == 0
+    assert rdlane.rtl_verdict(_rep(30, 36), o, dict(rtl, error=12))["rd_lane_rtl_agrees"] == 0
+    st = _steps(o)
+    st["coarse"][3][2] = not st["coarse"][3][2]
+    v = rdlane.rtl_verdict(_rep(30, 36), o, dict(rtl, steps=st))
+    assert (v["rd_lane_rtl_agrees"], v["rd_lane_rtl_take_misses"]) == (0, 1)
+
+
+def test_rtl_check_on_the_rtl(tmp_path, capsys):
+    """The sequencer RTL (Verilator) on a run folder whose outcomes have a known window."""
+    import json
+    o = _outcomes(21, 39, 24, 48)
+    (tmp_path / "rtl_in.json").write_text(json.dumps(
+        {"corner": "tt", "vref_in": 36, "outcomes": [[d, v, p] for (d, v), p in sorted(o.items())]}))
+    (tmp_path / "replay.json").write_text(json.dumps(_rep(30, 36)))
+    rdlane.rtl_check(tmp_path)
+    out = capsys.readouterr().out
+    assert "rd_lane_rtl_agrees = 1" in out and "rd_lane_rtl_dly_code = 30" in out
+    assert "rd_lane_rtl_take_misses = 0" in out

@@ -293,7 +293,7 @@ all at BER 0.5, the Vref DAC's node read at its nearest code). It writes the tra
 0's trained codes, widths and open flags, its codes and pass at each of the 32 + 64 + 18 takes, the
 pairs asked that the table lacks (answered as fails), and the rule (`tb/rdtrain.py` train_rule) on
 those passes beside the write. `tests/test_rdlane_rtl.py` runs it in every pytest run on a table that
-passes delay codes 20..40 at Vref codes 20..50, where the answer worked out by hand is delay 30
+passes delay codes 20..40 at Vref codes 20..50, where the rule gives delay 30
 (width 20) and Vref 35 (width 30). It also runs the same table with the coarse scan's pair (20, 36)
 left out, which is then named as unknown. On a clean clone of 449899a both pass, and the CLI on the
 first table wrote delay 30 and Vref 35, the rule's answer, with no unknown pair, in 23,401 clocks.

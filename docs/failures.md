@@ -831,3 +831,13 @@ on the RTL of the commit named (its files as committed).
   the passing ones is not misled; a search for the eye's edge can settle one code off there). A
   bit-5 weight a little above 32 units would keep the carry positive under mismatch at the cost of a
   larger step there.
+
+## The read lane (benches/rdlane.py)
+
+- Symptom: the first read-lane run (scratch, tt, the fixed codes of benches/lane_codes.toml, 64
+  compared bits and 32 bits after them) compared 61 bits, not 64, with no error, so a code that
+  decided every bit right would not have passed. Cause: the read's latency from the DRAM's launch to
+  the rx_demux outputs is about 15 bits (alignment shift 27, counting the 12 bits before the first
+  read), and 32 bits after the compared ones did not bring the last three out of the demux before the
+  run ended. Fix: 40 bits after them (TAIL_BITS), and alignment shifts tried up to 48
+  (MAX_LATENCY_BITS), for the longer DQS insertion at ss.
