@@ -43,6 +43,8 @@ It prints (figures, `name = value`):
     rd_lane_coarse_first, rd_lane_coarse_last, rd_lane_dly_first, rd_lane_dly_last,
     rd_lane_vref_first, rd_lane_vref_last  the windows found (coarse, fine edges, Vref)
     rd_lane_codes_run                      read-lane runs of the search (distinct code pairs)
+    rd_lane_short_runs                     of them, runs that compared fewer than CODE_BITS bits (their
+                                           last bits not out of the demux at the run's end: fails)
     rd_lane_errors, rd_lane_bits           errors over the trained pair's JUDGE_BITS compared bits
     rd_lane_align_shift_bits               the judge run's alignment shift (its read latency in bits)
     rd_lane_eye_mv                         the eye at the trained instants (lanemeas.eye_scan at 0)
@@ -83,7 +85,7 @@ CHANNEL = "long"
 PREAMBLE_BITS = ln.PREAMBLE_BITS       # the lane's settling preamble
 CODE_BITS = 64                         # compared bits of a search run (8 words)
 JUDGE_BITS = 256                       # compared bits of the judge run (the lane's)
-TAIL_BITS = 40                         # the read's latency past the compared bits: channel, DQS path, demux
+TAIL_BITS = 48                         # the read's latency past the compared bits: channel, DQS path, demux
 MAX_LATENCY_BITS = 48                  # the largest alignment shift tried (under PRBS7's 127)
 SCAN_STEP_PS = 0.5
 SCAN_SPAN_PS = 40.0
@@ -214,7 +216,9 @@ class Lane:
 
 def code_outcome(w, sent, compared, vdd):
     """A search run's outcome from its waveforms: (passes, errors, bits, shift). It passes when its
-    `compared` bits were all compared and hold no error."""
+    `compared` bits were all compared and hold no error: a run whose last bits had not left the demux
+    when it ended (bits < compared, a short run) fails, as a checker that has not counted its words
+    has not passed them."""
     ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
     shift, errors, bits = ln.decided_errors(w, sent, vdd)
     return (errors == 0 and bits == compared), int(errors), int(bits), int(shift)
@@ -319,6 +323,10 @@ def main():
         sys.exit("rdlane: no Vref window (the RTL's error 13)")
     run_stage("fine", stage_codes("fine", coarse=c, vref=v))
     rule = mirror(outcomes, vref_in)
+    short = [r for r in runs if r["bits"] < CODE_BITS]
+    if short:
+        say(f"rdlane: {len(short)} runs compared fewer than {CODE_BITS} bits (counted as fails): "
+            + ", ".join(f"{r['stage']} ({r['dly']}, {r['vref']}) {r['bits']} bits, {r['errors']} errors" for r in short))
 
     # the outcomes for step 3 (`--rtl RUN_DIR`, the RTL on them, after this run)
     (run_dir / "rtl_in.json").write_text(json.dumps(
@@ -344,7 +352,8 @@ def main():
            "rd_lane_coarse_first": rule["coarse"][0], "rd_lane_coarse_last": rule["coarse"][1],
            "rd_lane_dly_first": rule["first"], "rd_lane_dly_last": rule["last"],
            "rd_lane_vref_first": rule["vref"][0], "rd_lane_vref_last": rule["vref"][1],
-           "rd_lane_codes_run": len(outcomes), "rd_lane_errors": errors, "rd_lane_bits": bits,
+           "rd_lane_codes_run": len(outcomes), "rd_lane_short_runs": len(short),
+           "rd_lane_errors": errors, "rd_lane_bits": bits,
            "rd_lane_align_shift_bits": shift,
            **{k: v for k, v in jf.items() if k != "scan"},
            "rd_lane_eye_strobes_mv": figs["eye_mv"],

@@ -37,6 +37,8 @@ FIGURES = [("rd_lane_dly_code", "code"), ("rd_lane_vref_code", "code"),
            ("model_dly_code", "code"), ("model_vref_code", "code"),
            ("cpu_s_search", "s"), ("cpu_s_judge", "s"), ("cpu_s_train", "s"),
            ("wall_s_run", "s"), ("cpu_s_run", "s")]
+# printed by the runs of later commits (benches/rdlane.py); a row where the log has it
+OPTIONAL = [("rd_lane_short_runs", "runs")]
 RTL_FIGURES = [("rd_lane_rtl_dly_code", "code"), ("rd_lane_rtl_vref_code", "code"),
                ("rd_lane_rtl_error", "code"), ("rd_lane_rtl_take_misses", "takes"),
                ("rd_lane_rtl_clocks", "clocks"), ("rd_lane_rtl_agrees", "bool")]
@@ -57,6 +59,7 @@ def log_rows(log, want, corner, run_text, ended, void_name):
         else:
             note = f"the run ended without {missing[0]}: {mt.last_line(text, 'rdlane: ') if text else 'no log'}"
         return [[f"{MODE}.{void_name}", corner, "void", dict(want)[void_name], run_text, note.replace("\n", " ")]]
+    want = want + [o for o in OPTIONAL if o[0] in got and o not in want]
     return [[f"{MODE}.{f}", corner, mt.fmt(got[f]), unit, run_text, ""] for f, unit in want]
 
 

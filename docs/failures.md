@@ -841,3 +841,9 @@ on the RTL of the commit named (its files as committed).
   read), and 32 bits after the compared ones did not bring the last three out of the demux before the
   run ended. Fix: 40 bits after them (TAIL_BITS), and alignment shifts tried up to 48
   (MAX_LATENCY_BITS), for the longer DQS insertion at ss.
+- Symptom: in the search at ss (`make read_lane CORNER=ss` on a clean clone of 7307685) the coarse
+  codes 50 to 56 compared 63 bits, not 64 (code 50 with no error), and were counted as fails. Cause:
+  at those codes the strobe's insertion put the demux's last word read past the run's end, so 40 bits
+  after the compared ones were still one bit short there. It left the search's answer as it was: the
+  window kept (28 to 34) is the widest whether code 50 passes or fails. Fix: 48 bits after them, and
+  the runs that compare fewer bits counted and printed (rd_lane_short_runs).
