@@ -845,5 +845,6 @@ on the RTL of the commit named (its files as committed).
   codes 50 to 56 compared 63 bits, not 64 (code 50 with no error), and were counted as fails. Cause:
   at those codes the strobe's insertion put the demux's last word read past the run's end, so 40 bits
   after the compared ones were still one bit short there. It left the search's answer as it was: the
-  window kept (28 to 34) is the widest whether code 50 passes or fails. Fix: 48 bits after them, and
+  window kept is 8 to 12 whether code 50 passes or fails (of it and 28 to 34, widths within RD_TIE of
+  each other, the earlier; 48 to 50 would be 2 codes wide). Fix: 48 bits after them, and
   the runs that compare fewer bits counted and printed (rd_lane_short_runs).
