@@ -583,7 +583,7 @@ def thin_pwl(t, v, tol):
     return t[keep], v[keep]
 
 
-def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=None):
+def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=None, balanced=False):
     """The PWL (t, v) of a neighbour launched as the victim: bit m of `bits` starts on the victim's
     dm at t0 + m UI (the timing run's frame, lane_neighbours.toml), plus `skew`; each bit change
     adds, on each cursor path, that path's per-unit source edge of its direction times the path's
@@ -593,7 +593,11 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=No
     bit low the source stands at VDD (n + n_pre) / U (the post and pre units pull up). `which` names the shapes
     (n1 or n2). The first bit is held before the stream; thinned to NEIGHBOUR_TOL_V. `units`, when
     given, is (U, n, n_pre) in place of the lane's codes' (a launch with other taps: the read lane's
-    strobe, benches/rdlane.py, all its units on dm)."""
+    strobe, benches/rdlane.py, all its units on dm). With `balanced`, each path's rising and falling
+    edge are scaled to the mean of their final steps (`balanced_shapes`), so that a rise and a fall
+    return the source to its level: the table's shapes end within a few tenths of a mV a unit of
+    each other (their record ends at +150 ps), which over the 1010 of a strobe, or a DQ, adds up to
+    a drift of the source's levels (docs/failures.md, "The read lane")."""
     tab = neighbour_table(corner)
     if units is None:
         c = codes(corner)
@@ -604,7 +608,7 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=No
     sys.path.insert(0, str(ROOT / "model"))
     import stateye
     tau = tab["tau"]
-    shapes = tab[which]
+    shapes = balanced_shapes(tab[which]) if balanced else tab[which]
     paths = [stateye.Path(shapes[f"{p}_rise"] * u, shapes[f"{p}_fall"] * u, lag, tab["offsets"][p])
              for p, lag, u in (("dm", 0, total - n_post - n_pre), ("dpost", 1, n_post))]
     if n_pre > 0:
@@ -622,6 +626,22 @@ def neighbour_source(bits, corner, which, skew, tstop, vdd, dt=0.5e-12, units=No
     v = stateye.edge_sum(paths, b, t, tab["t0"], -tau[0], None, v0=vdd * (n_post + n_pre) / total, grid=tau,
                          shift=skew)
     return thin_pwl(t, v, NEIGHBOUR_TOL_V)
+
+
+def balanced_shapes(shapes):
+    """{edge: array} of a neighbour's per-unit shapes (neighbour_table's n1 or n2) with each path's
+    rising and falling edge scaled so that their final values are +m and -m, m the mean of the two
+    final steps' sizes: a rise then a fall sum to 0 after their records. Raises ValueError on a path
+    whose two final steps are not of opposite signs."""
+    out = dict(shapes)
+    for p in ("dm", "dpost"):
+        r, f = shapes[f"{p}_rise"], shapes[f"{p}_fall"]
+        if not (r[-1] * f[-1] < 0):
+            raise ValueError(f"balanced_shapes: {p}'s final steps {r[-1]:.3g} and {f[-1]:.3g} are not of opposite signs")
+        m = 0.5 * (abs(r[-1]) + abs(f[-1]))
+        out[f"{p}_rise"] = r * (m / abs(r[-1]))
+        out[f"{p}_fall"] = f * (m / abs(f[-1]))
+    return out
 
 
 # The dpre input's offsets (s, by parity and direction) of the run's own timing run, by (corner,

@@ -8,7 +8,8 @@ The read lane is the lane's deck (benches/lane.sp through benches/lane.py, the l
 transmit side that the lane bench sends with left out (READ_DROPPED: the 8:1 tree, the DQ driver, the
 DQS pair's clock stages, muxes and drivers, and the wire loads of their nets) and the DRAM's drivers
 in its place: the DQ and each DQS line a source behind 40 ohm that launches as the lane's transmitter
-does (lane.py neighbour_source: the transmitter's per-unit launched edges in the lane's bit frame,
+does (lane.py neighbour_source, balanced: the transmitter's per-unit launched edges in the lane's bit frame,
+each path's rise and fall scaled to equal final steps so that the levels hold over any pattern,
 the DQ's on the lane's trained taps, the strobe's with all its units on the cursor, as the lane's DQS
 drivers have their taps off), the pair toggling from the start (1010 at 16 Gb/s on the true line and
 its complement on the other, edge-aligned with the DQ's bits, as the lane's strobe is). The receive
@@ -129,12 +130,12 @@ def read_stimulus(nbits):
     tstop = (nbits + 1) * ln.UI
     total, _ = ln.code_units_of(ln.codes(corner))
     lines = ["* ---- bench stimulus (written by benches/rdlane.py): the DRAM's drivers"]
-    t, v = ln.neighbour_source(longer, corner, "n1", 0.0, tstop, vdd)
+    t, v = ln.neighbour_source(longer, corner, "n1", 0.0, tstop, vdd, balanced=True)
     lines.append(lm.bsource_pwl("dq", "dq_src", "0", t, v))
     lines.append(f"Rdqs_src dq_src pad_tx {DQ_OHM:g}")
     sb = strobe_bits(nbits + 16)
     for line, b in (("dqs_t", sb), ("dqs_c", 1 - sb)):
-        t, v = ln.neighbour_source(b, corner, "n1", 0.0, tstop, vdd, units=(total, 0, 0))
+        t, v = ln.neighbour_source(b, corner, "n1", 0.0, tstop, vdd, units=(total, 0, 0), balanced=True)
         lines.append(lm.bsource_pwl(line, f"{line}_src", "0", t, v))
         lines.append(f"R{line}_src {line}_src {line}_tx {DQ_OHM:g}")
     lines += ln.neighbour_lines(nbits, None, tstop, vdd)

@@ -192,3 +192,43 @@ def test_rtl_check_on_the_rtl(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "rd_lane_rtl_agrees = 1" in out and "rd_lane_rtl_dly_code = 30" in out
     assert "rd_lane_rtl_take_misses = 0" in out
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_strobe_source_holds_its_levels_only_when_balanced(corner):
+    """A 1010 strobe over 400 bits with all its units on the cursor: with the balanced shapes its highs
+    and lows at the end are within 1 mV of those at the start; the table's own shapes drift by more
+    than 20 mV over the same bits (what voided the first read-lane runs)."""
+    n, units = 400, (20.0, 0, 0)
+    tab = lane.neighbour_table(corner)
+    bits = rdlane.strobe_bits(n)
+    tstop = tab["t0"] + n * UI
+
+    def swing(balanced):
+        t, v = lane.neighbour_source(bits, corner, "n1", 0.0, tstop, 0.7, units=units, balanced=balanced)
+        mid = tab["t0"] + (np.arange(n) + 0.9) * UI       # late in each bit: its settled level
+        s = np.interp(mid, t, v)
+        hi0, lo0 = s[20:60:2].mean(), s[21:61:2].mean()
+        hi1, lo1 = s[340:380:2].mean(), s[341:381:2].mean()
+        return hi1 - hi0, lo1 - lo0, hi0 - lo0
+
+    dh, dl, sw = swing(True)
+    assert abs(dh) < 1e-3 and abs(dl) < 1e-3 and sw > 0.2
+    dh0, dl0, _ = swing(False)
+    assert abs(dh0) > 0.02 and abs(dl0) > 0.02
+
+
+def test_balanced_shapes_sum_to_zero_and_keep_their_size():
+    tab = lane.neighbour_table("tt")
+    b = lane.balanced_shapes(tab["n1"])
+    for p in ("dm", "dpost"):
+        r, f = tab["n1"][f"{p}_rise"], tab["n1"][f"{p}_fall"]
+        assert b[f"{p}_rise"][-1] + b[f"{p}_fall"][-1] == pytest.approx(0.0, abs=1e-12)
+        assert abs(b[f"{p}_rise"][-1]) == pytest.approx(0.5 * (abs(r[-1]) + abs(f[-1])), rel=1e-12)
+        # the shape's form is kept: a scaled copy
+        k = int(np.argmax(np.abs(r)))
+        assert b[f"{p}_rise"][k] / r[k] == pytest.approx(b[f"{p}_rise"][-1] / r[-1], rel=1e-12)
+    bad = dict(tab["n1"])
+    bad["dm_fall"] = -bad["dm_fall"]
+    with pytest.raises(ValueError, match="dm"):
+        lane.balanced_shapes(bad)

@@ -848,3 +848,23 @@ on the RTL of the commit named (its files as committed).
   window kept is 8 to 12 whether code 50 passes or fails (of it and 28 to 34, widths within RD_TIE of
   each other, the earlier; 48 to 50 would be 2 codes wide). Fix: 48 bits after them, and
   the runs that compare fewer bits counted and printed (rd_lane_short_runs).
+- Symptom: the first two corners' searches (`make read_lane CORNER=tt` and `CORNER=ss`, each on a
+  clean clone of 7307685, side by side on the 8 cores) ran their 114 and 113 pairs, and then both
+  judge runs failed: "no eye at the strobes: 124 (tt) / 120 (ss) strobes carry the 256 compared
+  bits". Cause: the DRAM's sources drifted. Read from the ss judge run's waveforms: dqs_t at the
+  receiver swung 0.45 to 0.62 V in its second nanosecond and 0.80 to 0.98 V in its last (above the
+  0.7 V supply), so the DQS receiver stopped toggling after about 10 ns, and the DQ pad's highs rose
+  from 0.58 to 0.72 V. The per-unit edges of `benches/lane_neighbours.toml` end (at +150 ps) with
+  rising and falling steps that differ by 0.26 mV a unit at tt (0.035344 against -0.035089 V; 0.20 mV
+  at ss, 0.18 mV at ff), and each rise and fall pair leaves that much behind, times the path's units:
+  on the ss strobe's 1010 its lows rose 0.36 V over 16 ns (2 to 4 ns against 18 to 20 ns), about
+  2.8 mV a strobe period. So the searches' outcomes were made on levels that moved through each run
+  (about 0.1 V on the strobe lines over a search run's 8 ns): they are void, and no figure of theirs
+  is kept. Fix: the read lane's sources take each
+  path's rise and fall scaled to the mean of their final steps (lane.py balanced_shapes,
+  neighbour_source balanced=True), so that a rise and a fall cancel; `tests/test_rdlane.py` holds a
+  400-bit strobe's levels within 1 mV at every corner with it, and finds them 20 mV or more off
+  without it. Open: the lane bench's own neighbour sources (n1, n2, n3 in the CI lanes) are made from
+  the same shapes unbalanced; their PRBS7 has fewer edges than the strobe and they are aggressors
+  only, so their levels drift more slowly, and what that does to the CI lanes' crosstalk was not
+  measured; balancing them changes every CI lane's deck, which was not done in this stop.
