@@ -72,7 +72,7 @@ strobe toggles every bit), so the strobe lines' levels rose about 0.1 V over a s
 over the judge run, whose DQS receiver then stopped toggling, and both judge runs ended without an eye
 (`docs/failures.md`, "The read lane"). Their searches had run to the end (tt: coarse windows 12 to 24
 and 46 to 58 at Vref 36, the earlier kept; ss: 8 to 12, 28 to 34 and 48 at Vref 37), but on moving
-levels, so none of their outcomes is kept or used. From 2c66d13 on the sources' rise and fall are
-balanced. Runs at tt, ss and ff on a commit with the balanced sources are still to be made: some 500 to
+levels, so none of their outcomes is kept or used. The sources' rise and fall are now
+balanced (benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are still to be made: some 500 to
 570 CPU-minutes a corner, about 3.5 hours of the 8 cores for the three (`signoff/pending`,
 read_training_transistor).
