@@ -130,8 +130,10 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 - **read_training_instant, read_training_level** (the project's own rows): the read training's
   trained instant lies 5.3 ps from the plant's widest-eye instant at ss (against 2 ps) and its Vref
   5.71 mV from the widest-eye level (against one code, 4.4 mV); two attempts.
-- **read_training_transistor**: the read training closed around the transistor lane is not built (a
-  replay at 512 bits a code costs about 36 CPU-minutes a code on the lane's deck).
+- **read_training_transistor**: the read training's search replayed on the transistor receive side
+  (`make read_lane`, [the read lane](docs/read_lane.md)) is built, with no figure yet: its first runs
+  at tt and ss are void (the DRAM sources' levels drifted; fixed since), and the three corners' runs
+  (about 3.5 hours of the 8 cores) were not made again.
 
 Each row's attempts are recorded under its name in [the attempts](docs/attempts/) (titled "ROW: ..."),
 and the design failures, each with its cause and fix, in [Design failures met on the way](docs/failures.md).
@@ -170,7 +172,9 @@ the trained codes for 1 % of supply and 10 C at every corner (not in CI; about 8
 cores), whose figures and the read retraining rule are in
 [Read retraining](docs/retraining.md) and docs/recorded/dqs_drift.csv; `make lane_modes CORNER=tt,ss,ff`
 (or one mode: `lane_prbs15`, `lane_prbs31`, `lane_short_odt40`, `lane_pre`) runs the lane in the modes
-beyond the CI lanes' (signoff/modes.toml, not in CI; figures in [the lane's modes](docs/modes.md)).
+beyond the CI lanes' (signoff/modes.toml, not in CI; figures in [the lane's modes](docs/modes.md));
+`make read_lane CORNER=C` replays the read training's search on the read lane at one corner and `make
+read_lane_rtl CORNER=C` runs the sequencer RTL on its outcomes (not in CI; [the read lane](docs/read_lane.md)).
 `signoff sim` exits 1 when a row it judges is not met. Every
 ngspice run is one thread. `make lvs` of the stock flow fails as installed on this kit: it is not run,
 and no LVS of the routed logic is claimed.
@@ -402,8 +406,11 @@ the carry from code 31 to 32, so nothing assumes a monotonic code); after traini
 with nothing matching it on the DQ side. The rule: retrain every DQ of the byte once the supply has
 moved 1 % or the temperature 10 C since the last training (10.8 us each time); it keeps 3.32 ps at the
 worst corner, ss on the long channel ([Read retraining](docs/retraining.md), `make dqs_drift`,
-`docs/recorded/dqs_drift.csv`). Not built: the read training closed around the transistor lane
-(`signoff/pending`, read_training_transistor).
+`docs/recorded/dqs_drift.csv`). The search replayed on the transistor receive side, a run at each
+code pair it asks (the read lane: the lane's receive side driven by DRAM-side sources; `make
+read_lane CORNER=C`, then `make read_lane_rtl`, which runs the sequencer RTL on the run's outcomes;
+[the read lane](docs/read_lane.md)) has no figure yet: its first runs at tt and ss are void, and the
+three corners' runs are still to be made (`signoff/pending`, read_training_transistor).
 
 The lane in the modes a user asks for next, as make targets beyond CI (`make lane_modes`,
 `signoff/modes.toml`; [the lane's modes](docs/modes.md), `docs/recorded/modes.csv`): PRBS15 and PRBS31

@@ -69,10 +69,10 @@ CORNER=ss`, each on a clean clone of 7307685 (RDLANE_WORKERS 8 and 6, side by si
 2026-12-22 22:50 to 2026-12-23 01:23 UTC), are void: the DRAM's sources of that commit drifted
 through every run (the per-unit edges' rise and fall do not cancel, by 0.2 to 0.26 mV a unit, and a
 strobe toggles every bit), so the strobe lines' levels rose about 0.1 V over a search run and 0.36 V
-over the judge run, whose DQS receiver then stopped toggling, and both judge runs ended without an eye
+over the ss judge run's 20 ns, whose DQS receiver then stopped toggling, and both judge runs ended without an eye
 (`docs/failures.md`, "The read lane"). Their searches had run to the end (tt: coarse windows 12 to 24
 and 46 to 58 at Vref 36, the earlier kept; ss: 8 to 12, 28 to 34 and 48 at Vref 37), but on moving
-levels, so none of their outcomes is kept or used. The sources' rise and fall are now
-balanced (benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are still to be made: some 500 to
-570 CPU-minutes a corner, about 3.5 hours of the 8 cores for the three (`signoff/pending`,
-read_training_transistor).
+levels, so none of their outcomes is kept or used. The sources' rise and fall are now balanced
+(benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are
+still to be made: some 500 to 570 CPU-minutes a corner, about 3.5 hours of the 8 cores for the three
+(`signoff/pending`, read_training_transistor).
