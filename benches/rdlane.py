@@ -24,8 +24,10 @@ One run (at $SIGNOFF_CORNER and its load):
   2. the read training's search of rtl/seq.sv (P_RD, P_RV), the codes it asks from tb/rdtrain.py's
      mirror of its rule: the coarse delay scan (COARSE_CODES) at the register's Vref, the Vref scan
      (codes 0..63) at the coarse window's centre, the fine scan of each coarse edge (fine_codes) at
-     the trained Vref. Each code a read-lane run of CODE_BITS compared bits after PREAMBLE_BITS; it
-     passes when they hold no error (the RTL counts RD_WORDS = 32 words, 512 bits, after its hunt: a
+     the trained Vref. Each code a read-lane run of CODE_BITS compared bits after PREAMBLE_BITS, its
+     decisions read at the two slicers' outputs (`slicer_bits`; the rx_demux after them is in the deck
+     as their load, and the judge run reads both and requires them to agree); it passes when they
+     hold no error (the RTL counts RD_WORDS = 32 words, 512 bits, after its hunt: a
      code passing here bounds a higher error rate). The runs of a stage go side by side, WORKERS at a
      time ($RDLANE_WORKERS, default 8);
   3. the rule's pair (tb/rdtrain.py train_rule on the outcomes) is the trained pair; the outcomes
@@ -48,6 +50,8 @@ It prints (figures, `name = value`):
                                            last bits not out of the demux at the run's end: fails)
     rd_lane_errors, rd_lane_bits           errors over the trained pair's JUDGE_BITS compared bits
     rd_lane_align_shift_bits               the judge run's alignment shift (its read latency in bits)
+    rd_lane_errors_demux                   the same run's errors read at the rx_demux outputs (the run
+                                           fails unless both reads decide every compared bit alike)
     rd_lane_eye_mv                         the eye at the trained instants (lanemeas.eye_scan at 0)
     rd_lane_best_eye_mv, rd_lane_best_shift_ps   the widest eye of the scan and its shift
     rd_lane_instant_ps                     |rd_lane_best_shift_ps|: the trained instant's distance
@@ -86,8 +90,14 @@ CHANNEL = "long"
 PREAMBLE_BITS = ln.PREAMBLE_BITS       # the lane's settling preamble
 CODE_BITS = 64                         # compared bits of a search run (8 words)
 JUDGE_BITS = 256                       # compared bits of the judge run (the lane's)
-TAIL_BITS = 48                         # the read's latency past the compared bits: channel, DQS path, demux
+TAIL_BITS = 48                         # the judge run's bits after the compared ones: channel, DQS path, demux
+CODE_TAIL_BITS = 32                    # a search run's: channel and DQS path to the slicers' decisions (about 15 at tt)
 MAX_LATENCY_BITS = 48                  # the largest alignment shift tried (under PRBS7's 127)
+HOLD_UI = 1.5                          # a slicer's output read this long after its strobe's crossing
+# The slicers' outputs, saved besides the lane's nets (a search run reads its decisions there)
+Q_NETS = ("q_r", "q_f")
+if not set(Q_NETS) <= set(ln.SAVED):
+    ln.SAVED = list(ln.SAVED) + list(Q_NETS)
 SCAN_STEP_PS = 0.5
 SCAN_SPAN_PS = 40.0
 DQ_OHM = 40.0                          # the DRAM's driver: the lane's own drive setting (drive_sel 0)
@@ -171,7 +181,7 @@ class Lane:
         ln.TRAINED[key] = dict(self.base, dly=int(dly), vref_code=int(vref))
         try:
             ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
-            nbits = PREAMBLE_BITS + compared + TAIL_BITS
+            nbits = PREAMBLE_BITS + compared + (TAIL_BITS if compared == JUDGE_BITS else CODE_TAIL_BITS)
             nbits += (-nbits) % 8
             sent, tstop, stim = read_stimulus(nbits)
             title = (f"* bytepodslice read lane: PRBS7 at 16 Gb/s from the DRAM's drivers over the {CHANNEL} "
@@ -215,14 +225,63 @@ class Lane:
         return w
 
 
+def slicer_bits(t, ck_r, ck_f, q_r, q_f, vdd, t_first, t_last):
+    """The two slicers' decisions in time order: at each rising crossing c of ck_r (ck_f) at vdd/2
+    within t_first .. t_last, q_r (q_f) read HOLD_UI after it, as a 1 above vdd/2. A slicer's output
+    changes at its strobe's rising edge plus its clock-to-q (under a UI: 36.8 ps at tt, 52.0 ps at ss,
+    spice/rx_dq.sp) and holds until the next rising edge of that strobe, two UI later, plus its
+    clock-to-q: 1.5 UI is inside that hold. Returns (bits, crossings). Raises ValueError on a bad
+    waveform, no crossing, or a read past the record's end."""
+    out = []
+    for ck, q in ((ck_r, q_r), (ck_f, q_f)):
+        c = lm.crossings(t, ck, vdd / 2, "rise")
+        c = c[(c > t_first) & (c < t_last)]
+        if c.size == 0:
+            raise ValueError("slicer_bits: a strobe has no rising crossing in the window")
+        if c[-1] + HOLD_UI * ln.UI > t[-1]:
+            raise ValueError("slicer_bits: a decision is read past the record's end")
+        out.append((c, (lm.sample(t, q, c + HOLD_UI * ln.UI) > vdd / 2).astype(np.uint8)))
+    cs = np.concatenate([out[0][0], out[1][0]])
+    bs = np.concatenate([out[0][1], out[1][1]])
+    k = np.argsort(cs, kind="stable")
+    return bs[k], cs[k]
+
+
+def slicer_errors(w, sent, compared, vdd):
+    """(shift, errors, bits) of the slicers' decisions (`slicer_bits`, from the preamble's first half to
+    the record's end less HOLD_UI) against sent's compared bits (PREAMBLE_BITS on, `compared` of them),
+    aligned as lanemeas.align does (shifts up to MAX_LATENCY_BITS)."""
+    t = w["time"]
+    bits, _ = slicer_bits(t, w["v(ck_r)"], w["v(ck_f)"], w["v(q_r)"], w["v(q_f)"], vdd,
+                          PREAMBLE_BITS * ln.UI / 2, t[-1] - HOLD_UI * ln.UI - 1e-12)
+    return lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + compared], bits, MAX_LATENCY_BITS)
+
+
 def code_outcome(w, sent, compared, vdd):
-    """A search run's outcome from its waveforms: (passes, errors, bits, shift). It passes when its
-    `compared` bits were all compared and hold no error: a run whose last bits had not left the demux
-    when it ended (bits < compared, a short run) fails, as a checker that has not counted its words
-    has not passed them."""
-    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
-    shift, errors, bits = ln.decided_errors(w, sent, vdd)
+    """A search run's outcome from its waveforms: (passes, errors, bits, shift), read at the slicers'
+    outputs (`slicer_errors`). It passes when its `compared` bits were all compared and hold no error:
+    a run whose last decisions fell past its end (bits < compared, a short run) fails, as a checker
+    that has not counted its words has not passed them."""
+    shift, errors, bits = slicer_errors(w, sent, compared, vdd)
     return (errors == 0 and bits == compared), int(errors), int(bits), int(shift)
+
+
+def read_agreement(w, sent, compared, vdd):
+    """The judge run's decisions read both ways, at the slicers' outputs (`slicer_errors`) and at the
+    rx_demux outputs (lane.py decided_errors): (errors at the slicers, errors at the demux, compared
+    bits on which the two disagree, bits compared)."""
+    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
+    t = w["time"]
+    sb, _ = slicer_bits(t, w["v(ck_r)"], w["v(ck_f)"], w["v(q_r)"], w["v(q_f)"], vdd,
+                        PREAMBLE_BITS * ln.UI / 2, t[-1] - HOLD_UI * ln.UI - 1e-12)
+    cmp_ = sent[PREAMBLE_BITS:PREAMBLE_BITS + compared]
+    s1, e1, n1 = lm.align(cmp_, sb, MAX_LATENCY_BITS)
+    db, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2, ln.RX_READ_EDGE,
+                             ln.RX_ORDER, PREAMBLE_BITS * ln.UI / 2, t[-1] - 2e-12)
+    s2, e2, n2 = lm.align(cmp_, db, MAX_LATENCY_BITS)
+    n = min(n1, n2)
+    diff = int(np.sum(sb[s1:s1 + n] != db[s2:s2 + n]))
+    return int(e1), int(e2), diff, int(n)
 
 
 def eye_level(vin_at, bits):
@@ -342,6 +401,10 @@ def main():
     cpu_judge = lane.run(folder)
     w = lane.waves(folder, tstop)
     ok, errors, bits, shift = code_outcome(w, sent, JUDGE_BITS, lane.vdd)
+    e_s, e_d, disagree, n_both = read_agreement(w, sent, JUDGE_BITS, lane.vdd)
+    if disagree or n_both != JUDGE_BITS:
+        sys.exit(f"rdlane: the judge run's decisions read at the slicers and at the demux disagree on "
+                 f"{disagree} of {n_both} bits ({e_s} and {e_d} errors)")
     ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, JUDGE_BITS, MAX_LATENCY_BITS
     figs = ln.measure(folder, sent, tstop, lane.aperture)
     e = np.load(folder / "eye.npz")
@@ -354,7 +417,7 @@ def main():
            "rd_lane_dly_first": rule["first"], "rd_lane_dly_last": rule["last"],
            "rd_lane_vref_first": rule["vref"][0], "rd_lane_vref_last": rule["vref"][1],
            "rd_lane_codes_run": len(outcomes), "rd_lane_short_runs": len(short),
-           "rd_lane_errors": errors, "rd_lane_bits": bits,
+           "rd_lane_errors": errors, "rd_lane_bits": bits, "rd_lane_errors_demux": e_d,
            "rd_lane_align_shift_bits": shift,
            **{k: v for k, v in jf.items() if k != "scan"},
            "rd_lane_eye_strobes_mv": figs["eye_mv"],

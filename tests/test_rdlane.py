@@ -232,3 +232,54 @@ def test_balanced_shapes_sum_to_zero_and_keep_their_size():
     bad["dm_fall"] = -bad["dm_fall"]
     with pytest.raises(ValueError, match="dm"):
         lane.balanced_shapes(bad)
+
+
+def _slicers(bits, ctq=40e-12, t0=100e-12):
+    """ck_r rising at t0 + 2k UI, ck_f at t0 + (2k + 1) UI (10 ps edges, 50 % duty); bit j decided by
+    ck_r (even j) or ck_f (odd j) at t0 + j UI, its slicer's output taking it ctq later and holding it
+    until its next decision plus ctq."""
+    n = len(bits)
+    t = np.arange(0.0, t0 + (n + 3) * UI, 0.25e-12)
+    ph_r = ((t - t0) / UI) % 2.0
+    ck_r = np.where(ph_r < 1.0, 0.7, 0.0)
+    ck_f = np.where(ph_r < 1.0, 0.0, 0.7)
+    ck_r[t < t0] = 0.0
+    ck_f[t < t0 + UI] = 0.0
+    q_r = np.zeros_like(t)
+    q_f = np.zeros_like(t)
+    for j, b in enumerate(bits):
+        q = q_r if j % 2 == 0 else q_f
+        q[t >= t0 + j * UI + ctq] = 0.7 * b
+    return t, ck_r, ck_f, q_r, q_f
+
+
+def test_slicer_bits_read_each_decision_in_time_order():
+    rng = np.random.default_rng(11)
+    bits = rng.integers(0, 2, 40)
+    t, ckr, ckf, qr, qf = _slicers(bits)
+    got, cross = rdlane.slicer_bits(t, ckr, ckf, qr, qf, 0.7, 50e-12, t[-1] - 2 * UI)
+    assert np.all(np.diff(cross) > 0)
+    # every decision read whole, in order (the strobes run on past the bits)
+    n = min(got.size, bits.size)
+    assert n >= 38 and got[:n].tolist() == bits[:n].tolist()
+    # a slicer slower than 1.5 UI would be read before it decides: the known answer catches it
+    t, ckr, ckf, qr, qf = _slicers(bits, ctq=100e-12)
+    late, _ = rdlane.slicer_bits(t, ckr, ckf, qr, qf, 0.7, 50e-12, t[-1] - 2 * UI)
+    assert late[:40].tolist() != bits.tolist()
+
+
+def test_slicer_bits_swapped_strobes_give_other_bits():
+    rng = np.random.default_rng(12)
+    bits = rng.integers(0, 2, 40)
+    t, ckr, ckf, qr, qf = _slicers(bits)
+    swapped, _ = rdlane.slicer_bits(t, ckf, ckr, qr, qf, 0.7, 50e-12, t[-1] - 2 * UI)
+    assert swapped[:40].tolist() != bits.tolist()
+
+
+def test_slicer_bits_refuse_a_read_past_the_end_and_no_strobe():
+    bits = np.array([1, 0] * 10)
+    t, ckr, ckf, qr, qf = _slicers(bits)
+    with pytest.raises(ValueError, match="past"):
+        rdlane.slicer_bits(t, ckr, ckf, qr, qf, 0.7, 50e-12, t[-1])
+    with pytest.raises(ValueError, match="crossing"):
+        rdlane.slicer_bits(t, np.zeros_like(t), ckf, qr, qf, 0.7, 50e-12, t[-1] - 2 * UI)

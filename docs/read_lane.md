@@ -6,30 +6,29 @@ transistor receive side, one run at each code pair it asks for, and the trained 
 scan of the same deck. `make read_lane CORNER=C` makes one corner (`signoff sim signoff/modes.toml
 read_lane --corner C --at wire_ff=0.15`, `benches/rdlane.py`); `make read_lane_rtl CORNER=C
 RDLANE_RUN=DIR` then runs the sequencer RTL on that run's outcomes. CI does not run it, and no row
-judges it: its figures are recorded in `docs/recorded/read_lane.csv` (`scripts/read_lane_table.py`,
-from the runs' own logs) and printed in the datasheet.
+judges it: its figures are recorded in `docs/recorded/read_lane.csv` (`scripts/read_lane_table.py`, from
+the runs' own logs) and printed in the datasheet.
 
 ## The read lane
 
-On a read the DRAM drives DQ and the DQS pair, and this IP's receive side decides. The read lane is
-the lane's deck (`benches/lane.sp`, long channel, the corners' own wire load of 0.15 fF) with the
-transmit side that the lane bench sends with taken out (the 8:1 tree, the DQ driver, the DQS pair's
-clock stages, muxes and drivers, and the wire loads of their nets) and the DRAM's drivers in its place:
-the DQ and each DQS line a source behind 40 ohm that launches as the lane's transmitter does (the
-per-unit launched edges that the lane's neighbours use, `benches/lane_neighbours.toml`: on the lane's
-trained taps for DQ, and with all its units on the cursor for the strobe, as the lane's DQS drivers
-have their taps off), in the lane's bit frame, the pair toggling from the start (1010 at 16 Gb/s) and
-edge-aligned with DQ. What the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref
-DAC, the two trimmed slicers with the lane's fixed-seed mismatch, the 1:8 demux and its loads, the
-DQ's own dqs_path with its mismatch, and the two neighbours of each channel. Before the search the
-run trains as a lane run does (ZQ, the ALU's enables, the slicer trims, the model's block runs and
-choice): the choice's Vref code is the register's Vref on which the delay search starts, and its taps
-are the DQ launch's.
+On a read the DRAM drives DQ and the DQS pair, and this IP's receive side decides. The read lane is the
+lane's deck (`benches/lane.sp`, long channel, the corners' own wire load of 0.15 fF) with the transmit
+side that the lane bench sends with taken out (the 8:1 tree, the DQ driver, the DQS pair's clock stages,
+muxes and drivers, and the wire loads of their nets) and the DRAM's drivers in its place: the DQ and
+each DQS line a source behind 40 ohm that launches as the lane's transmitter does (the per-unit launched
+edges that the lane's neighbours use, `benches/lane_neighbours.toml`: on the lane's trained taps for DQ,
+and with all its units on the cursor for the strobe, as the lane's DQS drivers have their taps off), in
+the lane's bit frame, the pair toggling from the start (1010 at 16 Gb/s) and edge-aligned with DQ. What
+the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref DAC, the two trimmed slicers
+with the lane's fixed-seed mismatch, the 1:8 demux and its loads, the DQ's own dqs_path with its
+mismatch, and the two neighbours of each channel. Before the search the run trains as a lane run does
+(ZQ, the ALU's enables, the slicer trims, the model's block runs and choice): the choice's Vref code is
+the register's Vref on which the delay search starts, and its taps are the DQ launch's.
 
 The deck costs less than the lane's a simulated bit, since the transmit side is a large share of the
 lane's devices: 230 to 290 CPU-seconds a search run of 128 bits with 14 runs sharing the 8 cores (the
-first runs below), against 4.7 to 5.3 CPU-seconds a bit of the long lane in the `.ci/run` of 0db5ba4.
-A corner's run took 500 (ss) and 570 (tt) CPU-minutes in all, its training, 114 search runs and deck
+first runs below), against 4.7 to 5.3 CPU-seconds a bit of the long lane in the `.ci/run` of 0db5ba4. A
+corner's run took 500 (ss) and 570 (tt) CPU-minutes in all, its training, 114 search runs and deck
 writing included.
 
 ## The search, step by step
@@ -41,38 +40,43 @@ Python mirror (`tb/rdtrain.py`: COARSE_CODES, scan_rule, fine_codes, train_rule)
 2. the Vref scan: Vref codes 0 to 63 at the coarse window's centre;
 3. the fine scan: each coarse edge from 2 codes inside to 6 outside, at the trained Vref.
 
-Each pair asked is one read-lane run: 24 preamble bits, 64 compared bits (8 words), and bits after them
-for the read's latency (40 in the runs below, 48 from 38ff1db on). A pair passes when its 64 bits, read
-at the rx_demux outputs and aligned with the DRAM's PRBS7, hold no error. The RTL counts 32 words after
-its hunt, so a pass here bounds a higher error rate than the RTL's 512 bits. On the CI lanes' own eyes
-the cost of 64 bits against 256 is small: over each run of 64 of the 256 compared bits of the long lane
-in the `.ci/run` of 0db5ba4, the span of strobe shifts at which some Vref decides every bit right moves
-by 0 to 1.5 ps at tt and ff and by 0.5 to 3.5 ps at ss at each edge, against the span over all 256
-(`scripts/rd_lane_bits.py 64` on those runs' eye.npz; fewer bits can only widen the span). The runs of a stage go side by side (RDLANE_WORKERS at a time).
+Each pair asked is one read-lane run: 24 preamble bits, 64 compared bits (8 words), and 32 bits after
+them. Its decisions are read at the two slicers' outputs, each 1.5 UI after its strobe's rising crossing
+(a slicer's output holds from its clock-to-q, under a UI, until two UI later plus its clock-to-q;
+`benches/rdlane.py` slicer_bits), with the rx_demux in the deck as their load: reading them at the demux
+would take some 16 bits more a run for its latency (the first runs below read there, with 40 bits after
+the compared ones). The judge run reads both and fails unless they decide every compared bit alike. A
+pair passes when its 64 bits, aligned with the DRAM's PRBS7, hold no error. The RTL counts 32 words
+after its hunt, so a pass here bounds a higher error rate than the RTL's 512 bits. On the CI lanes' own
+eyes the cost of 64 bits against 256 is small: over each run of 64 of the 256 compared bits of the long
+lane in the `.ci/run` of 0db5ba4, the span of strobe shifts at which some Vref decides every bit right
+moves by 0 to 1.5 ps at tt and ff and by 0.5 to 3.5 ps at ss at each edge, against the span over all 256
+(`scripts/rd_lane_bits.py 64` on those runs' eye.npz; fewer bits can only widen the span). The runs of a
+stage go side by side (RDLANE_WORKERS at a time).
 
-The trained pair is the rule's on the outcomes. `make read_lane_rtl` then runs the sequencer RTL
-itself on them (`benches/rdlane_rtl.py`: rtl/seq.sv on Verilator, the logic bench's build, all eight
-lanes on the one table of outcomes): it must write that pair, with no error, and each of its 114 takes
-must be at a pair that was run, seeing that pair's outcome.
+The trained pair is the rule's on the outcomes. `make read_lane_rtl` then runs the sequencer RTL itself
+on them (`benches/rdlane_rtl.py`: rtl/seq.sv on Verilator, the logic bench's build, all eight lanes on
+the one table of outcomes): it must write that pair, with no error, and each of its 114 takes must be at
+a pair that was run, seeing that pair's outcome.
 
-The trained pair is then judged on the same deck: the read lane at that pair over 256 compared bits,
-and its own eye scan (`lanemeas.eye_scan`: both slicers' decision instants moved together in 0.5 ps
-steps over +-40 ps; the eye at each shift the least one minus the greatest zero of pad - vref). The
-figures asked: the trained instant within 2 ps of the widest eye's (`rd_lane_instant_ps`), and the
-eye within 3 mV of the widest (`rd_lane_eye_gap_mv`). Beside them the trained Vref's distance from the
-eye's middle at the trained instants (`rd_lane_level_mv`).
+The trained pair is then judged on the same deck: the read lane at that pair over 256 compared bits, and
+its own eye scan (`lanemeas.eye_scan`: both slicers' decision instants moved together in 0.5 ps steps
+over +-40 ps; the eye at each shift the least one minus the greatest zero of pad - vref). The figures
+asked: the trained instant within 2 ps of the widest eye's (`rd_lane_instant_ps`), and the eye within 3
+mV of the widest (`rd_lane_eye_gap_mv`). Beside them the trained Vref's distance from the eye's middle
+at the trained instants (`rd_lane_level_mv`).
 
 ## The runs
 
 No corner has a figure yet. The first two runs, `make read_lane CORNER=tt` and `make read_lane
 CORNER=ss`, each on a clean clone of 7307685 (RDLANE_WORKERS 8 and 6, side by side on the 8 cores,
-2026-12-22 22:50 to 2026-12-23 01:23 UTC), are void: the DRAM's sources of that commit drifted
-through every run (the per-unit edges' rise and fall do not cancel, by 0.2 to 0.26 mV a unit, and a
-strobe toggles every bit), so the strobe lines' levels rose about 0.1 V over a search run and 0.36 V
-over the ss judge run's 20 ns, whose DQS receiver then stopped toggling, and both judge runs ended without an eye
+2026-12-22 22:50 to 2026-12-23 01:23 UTC), are void: the DRAM's sources of that commit drifted through
+every run (the per-unit edges' rise and fall do not cancel, by 0.2 to 0.26 mV a unit, and a strobe
+toggles every bit), so the strobe lines' levels rose about 0.1 V over a search run and 0.36 V over the
+ss judge run's 20 ns, whose DQS receiver then stopped toggling, and both judge runs ended without an eye
 (`docs/failures.md`, "The read lane"). Their searches had run to the end (tt: coarse windows 12 to 24
 and 46 to 58 at Vref 36, the earlier kept; ss: 8 to 12, 28 to 34 and 48 at Vref 37), but on moving
 levels, so none of their outcomes is kept or used. The sources' rise and fall are now balanced
-(benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are
-still to be made: some 500 to 570 CPU-minutes a corner, about 3.5 hours of the 8 cores for the three
-(`signoff/pending`, read_training_transistor).
+(benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are still
+to be made: the first runs took 500 to 570 CPU-minutes a corner with 128-bit search runs, and the search
+runs are 120 bits now (`signoff/pending`, read_training_transistor).
