@@ -709,7 +709,7 @@ TMAX = 1.25e-12
 LEVELS = ("ser8to1.sp", "tx_drv.sp", "odt.sp", "rx_dq.sp", "dqs_path.sp", "rx_demux.sp")
 
 
-def deck(header, netlist, stim, tstop, run_dir=None, mism=None, top=None, title=None):
+def deck(header, netlist, stim, tstop, run_dir=None, mism=None, top=None, title=None, extra_saves=()):
     """The lane deck's text, with the reduced copies of the levels, and (FinFETs in the deck as
     the schematics give it, FinFETs after merging).
 
@@ -718,7 +718,8 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None, top=None, title=
     None for the cells as drawn. With it the deck includes that text (mismatch.sp) and copies of the
     levels that call those cells (spice/rx_dq.sp, spice/dqs_path.sp) with their calls pointing at the
     copies (lanetrain.level_with_copies), all written into run_dir. top: the top's cards in place of
-    benches/lane.sp's (`top_text`), and title the deck's first line (benches/rdlane.py's read lane)."""
+    benches/lane.sp's (`top_text`), and title the deck's first line (benches/rdlane.py's read lane);
+    extra_saves, nets of the top saved besides SAVED."""
     levels = [ROOT / "spice" / f for f in LEVELS]
     extra = []
     if mism is not None:
@@ -741,9 +742,9 @@ def deck(header, netlist, stim, tstop, run_dir=None, mism=None, top=None, title=
     ics[VREF_NET] = vdd * (80 + codes()["vref_code"]) / 160
     defs = "\n".join(pathlib.Path(p).read_text() for p in [netlist] + [str(q) for q in extra + levels] + [str(chan)])
     top, reduced, before, after = reduce_top(top_text() if top is None else top, defs,
-                                             list(SAVED) + list(ics), static_nets(), stim)
+                                             list(SAVED) + list(extra_saves) + list(ics), static_nets(), stim)
     ic = " ".join(f"v({n})={v:.6g}" for n, v in ics.items())
-    saves = " ".join([f"v({n})" for n in SAVED] + SUPPLY_VECTORS)
+    saves = " ".join([f"v({n})" for n in list(SAVED) + list(extra_saves)] + SUPPLY_VECTORS)
     text = "\n".join(
         [title or f"* bytepodslice lane: PRBS{PRBS} at 16 Gb/s through the {CHANNEL} channel (written by benches/lane.py)"]
         + [f'.include "{p}"' for p in inc]

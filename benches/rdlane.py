@@ -96,8 +96,6 @@ MAX_LATENCY_BITS = 48                  # the largest alignment shift tried (unde
 HOLD_UI = 1.5                          # a slicer's output read this long after its strobe's crossing
 # The slicers' outputs, saved besides the lane's nets (a search run reads its decisions there)
 Q_NETS = ("q_r", "q_f")
-if not set(Q_NETS) <= set(ln.SAVED):
-    ln.SAVED = list(ln.SAVED) + list(Q_NETS)
 SCAN_STEP_PS = 0.5
 SCAN_SPAN_PS = 40.0
 DQ_OHM = 40.0                          # the DRAM's driver: the lane's own drive setting (drive_sel 0)
@@ -187,7 +185,7 @@ class Lane:
             title = (f"* bytepodslice read lane: PRBS7 at 16 Gb/s from the DRAM's drivers over the {CHANNEL} "
                      f"channel, DQS delay code {dly}, Vref code {vref} (written by benches/rdlane.py)")
             text, _, _ = ln.deck(self.header, self.netlist, stim, tstop, folder, self.mism, top=self.top,
-                                 title=title)
+                                 title=title, extra_saves=Q_NETS)
         finally:
             ln.TRAINED[key] = dict(self.base)
         (folder / "lane.sp").write_text(text)
@@ -218,7 +216,7 @@ class Lane:
         return cpu
 
     def waves(self, folder, tstop):
-        names = ["v(%s)" % n for n in ln.SAVED] + ln.SUPPLY_VECTORS
+        names = ["v(%s)" % n for n in list(ln.SAVED) + list(Q_NETS)] + ln.SUPPLY_VECTORS
         w = lm.read_wrdata(pathlib.Path(folder) / "lane.dat", names)
         if w["time"][-1] < 0.999 * tstop:
             raise RuntimeError(f"rdlane: the run in {folder} ended early at {w['time'][-1]:.4e} s")
