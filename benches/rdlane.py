@@ -15,7 +15,7 @@ drivers have their taps off), the pair toggling from the start (1010 at 16 Gb/s 
 its complement on the other, edge-aligned with the DQ's bits, as the lane's strobe is). The receive
 side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref DAC, the two trimmed slicers,
 the 1:8 demux and its loads, the DQ's own dqs_path with the lane's fixed-seed mismatch, the
-neighbours as the lane has them. The deck costs about half the lane's a simulated bit.
+neighbours as the lane has them. The deck costs less than the lane's a simulated bit (docs/read_lane.md).
 
 One run (at $SIGNOFF_CORNER and its load):
   1. the lane's training before its deck (lane.py train_and_choose): ZQ, the ALU's enables, the
@@ -33,7 +33,7 @@ One run (at $SIGNOFF_CORNER and its load):
   3. the rule's pair (tb/rdtrain.py train_rule on the outcomes) is the trained pair; the outcomes
      go to rtl_in.json, on which `rdlane.py --rtl RUN_DIR` (make read_lane_rtl) runs the sequencer
      RTL's read training (benches/rdlane_rtl.py, rtl/seq.sv on Verilator) after the run: it fails
-     unless the RTL writes that pair and asks no pair that was not run;
+     unless the RTL writes that pair, each of its takes at a pair that was run and seeing its outcome;
   4. the read lane at the trained pair over JUDGE_BITS compared bits and its own eye scan
      (lanemeas.eye_scan: both slicers' decision instants moved together, SCAN_STEP_PS steps over
      +-SCAN_SPAN_PS): the widest eye and its shift from the trained instants.
@@ -47,7 +47,7 @@ It prints (figures, `name = value`):
     rd_lane_vref_first, rd_lane_vref_last  the windows found (coarse, fine edges, Vref)
     rd_lane_codes_run                      read-lane runs of the search (distinct code pairs)
     rd_lane_short_runs                     of them, runs that compared fewer than CODE_BITS bits (their
-                                           last bits not out of the demux at the run's end: fails)
+                                           last decisions past the run's end: fails)
     rd_lane_errors, rd_lane_bits           errors over the trained pair's JUDGE_BITS compared bits
     rd_lane_align_shift_bits               the judge run's alignment shift (its read latency in bits)
     rd_lane_errors_demux                   the same run's errors read at the rx_demux outputs (the run
@@ -55,10 +55,10 @@ It prints (figures, `name = value`):
     rd_lane_eye_mv                         the eye at the trained instants (lanemeas.eye_scan at 0)
     rd_lane_best_eye_mv, rd_lane_best_shift_ps   the widest eye of the scan and its shift
     rd_lane_instant_ps                     |rd_lane_best_shift_ps|: the trained instant's distance
-                                           from the widest eye's (the issue's 2 ps)
+                                           from the widest eye's (within 2 ps asked)
     rd_lane_eye_gap_mv                     rd_lane_best_eye_mv - rd_lane_eye_mv (within 3 mV asked)
     rd_lane_level_mv                       the trained Vref's distance from the eye's middle at the
-                                           trained instants (the least one minus the greatest zero,
+                                           trained instants (the least one plus the greatest zero,
                                            halved, of pad - vref: 0 when centred)
     rd_lane_eye_strobes_mv                 the judge run's eye as the lane bench measures it (lane.py
                                            measure, the same instants)
