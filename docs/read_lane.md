@@ -6,8 +6,9 @@ transistor receive side, one run at each code pair it asks for, and the trained 
 scan of the same deck. `make read_lane CORNER=C` makes one corner (`signoff sim signoff/modes.toml
 read_lane --corner C --at wire_ff=0.15`, `benches/rdlane.py`); `make read_lane_rtl CORNER=C
 RDLANE_RUN=DIR` then runs the sequencer RTL on that run's outcomes. CI does not run it, and no row
-judges it: its figures are recorded in `docs/recorded/read_lane.csv` (`scripts/read_lane_table.py`, from
-the runs' own logs) and printed in the datasheet.
+judges it: its figures are to be recorded in `docs/recorded/read_lane.csv`
+(`scripts/read_lane_table.py`, from the runs' own logs), which the datasheet prints; no run has given
+one yet ("The runs", below).
 
 ## The read lane
 
@@ -16,14 +17,15 @@ lane's deck (`benches/lane.sp`, long channel, the corners' own wire load of 0.15
 side that the lane bench sends with taken out (the 8:1 tree, the DQ driver, the DQS pair's clock stages,
 muxes and drivers, and the wire loads of their nets) and the DRAM's drivers in its place: the DQ and
 each DQS line a source behind 40 ohm that launches as the lane's transmitter does (the per-unit launched
-edges that the lane's neighbours use, `benches/lane_neighbours.toml`: on the lane's trained taps for DQ,
-and with all its units on the cursor for the strobe, as the lane's DQS drivers have their taps off), in
-the lane's bit frame, the pair toggling from the start (1010 at 16 Gb/s) and edge-aligned with DQ. What
-the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref DAC, the two trimmed slicers
-with the lane's fixed-seed mismatch, the 1:8 demux and its loads, the DQ's own dqs_path with its
-mismatch, and the two neighbours of each channel. Before the search the run trains as a lane run does
-(ZQ, the ALU's enables, the slicer trims, the model's block runs and choice): the choice's Vref code is
-the register's Vref on which the delay search starts, and its taps are the DQ launch's.
+edges that the lane's neighbours use, `benches/lane_neighbours.toml`, each path's rise and fall scaled
+to equal final steps so that the levels hold, `benches/lane.py` balanced_shapes: on the lane's trained
+taps for DQ, and with all its units on the cursor for the strobe, as the lane's DQS drivers have their
+taps off), in the lane's bit frame, the pair toggling from the start (1010 at 16 Gb/s) and edge-aligned
+with DQ. What the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref DAC, the two
+trimmed slicers with the lane's fixed-seed mismatch, the 1:8 demux and its loads, the DQ's own dqs_path
+with its mismatch, and the two neighbours of each channel. Before the search the run trains as a lane
+run does (ZQ, the ALU's enables, the slicer trims, the model's block runs and choice): the choice's Vref
+code is the register's Vref on which the delay search starts, and its taps are the DQ launch's.
 
 The deck costs less than the lane's a simulated bit, since the transmit side is a large share of the
 lane's devices: 230 to 290 CPU-seconds a search run of 128 bits with 14 runs sharing the 8 cores (the
