@@ -807,16 +807,20 @@ def decision_instants(t, ck_r, ck_f, vdd, aperture):
     return np.sort(cross) + aperture
 
 
-def decided_errors(w, sent, vdd):
-    """(shift, errors, bits) of the lane's decisions against the compared bits of `sent`
-    (PREAMBLE_BITS on, COMPARED_BITS of them), from the waveforms `w` (lanemeas.read_wrdata): b0..b7
-    at each ck2_rx read edge after the preamble's first half, in the RX's time order, aligned with the
-    compared bits at the shift that matches best (lanemeas.align, up to MAX_LATENCY_BITS)."""
+def demux_stream(w, vdd):
+    """The lane's decisions as the rx_demux gives them, from the waveforms `w` (lanemeas.read_wrdata):
+    b0..b7 at each ck2_rx read edge after the preamble's first half, in the RX's time order."""
     t = w["time"]
-    compared = sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS]
     received, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2,
                                    RX_READ_EDGE, RX_ORDER, PREAMBLE_BITS * UI / 2, t[-1] - 2e-12)
-    return lm.align(compared, received, MAX_LATENCY_BITS)
+    return received
+
+
+def decided_errors(w, sent, vdd):
+    """(shift, errors, bits) of the lane's decisions (`demux_stream`) against the compared bits of
+    `sent` (PREAMBLE_BITS on, COMPARED_BITS of them), aligned at the shift that matches best
+    (lanemeas.align, up to MAX_LATENCY_BITS)."""
+    return lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], demux_stream(w, vdd), MAX_LATENCY_BITS)
 
 
 def measure(run_dir, sent, tstop, aperture):

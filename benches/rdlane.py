@@ -170,16 +170,15 @@ class Lane:
         self.mism, _ = lanetrain.copies(pathlib.Path(self.netlist).read_text())
         self.top = read_top()
 
-    def write(self, folder, dly, vref, compared):
-        """The deck of one run at (dly, vref) with `compared` compared bits, in its own folder.
-        Returns (the DQ's bits, tstop)."""
+    def write(self, folder, dly, vref, compared, tail=CODE_TAIL_BITS):
+        """The deck of one run at (dly, vref) with `compared` compared bits and `tail` bits after
+        them, in its own folder. Returns (the DQ's bits, tstop)."""
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         key = (self.corner, CHANNEL)
         ln.TRAINED[key] = dict(self.base, dly=int(dly), vref_code=int(vref))
         try:
-            ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
-            nbits = PREAMBLE_BITS + compared + (TAIL_BITS if compared == JUDGE_BITS else CODE_TAIL_BITS)
+            nbits = PREAMBLE_BITS + compared + tail
             nbits += (-nbits) % 8
             sent, tstop, stim = read_stimulus(nbits)
             title = (f"* bytepodslice read lane: PRBS7 at 16 Gb/s from the DRAM's drivers over the {CHANNEL} "
@@ -223,6 +222,12 @@ class Lane:
         return w
 
 
+def use_counts(compared):
+    """lane.py's counts for its measurements (decided_errors, measure) set to the read lane's:
+    PREAMBLE_BITS, `compared` compared bits, shifts up to MAX_LATENCY_BITS."""
+    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
+
+
 def slicer_bits(t, ck_r, ck_f, q_r, q_f, vdd, t_first, t_last):
     """The two slicers' decisions in time order: at each rising crossing c of ck_r (ck_f) at vdd/2
     within t_first .. t_last, q_r (q_f) read HOLD_UI after it, as a 1 above vdd/2. A slicer's output
@@ -245,14 +250,20 @@ def slicer_bits(t, ck_r, ck_f, q_r, q_f, vdd, t_first, t_last):
     return bs[k], cs[k]
 
 
-def slicer_errors(w, sent, compared, vdd):
-    """(shift, errors, bits) of the slicers' decisions (`slicer_bits`, from the preamble's first half to
-    the record's end less HOLD_UI) against sent's compared bits (PREAMBLE_BITS on, `compared` of them),
-    aligned as lanemeas.align does (shifts up to MAX_LATENCY_BITS)."""
+def slicer_stream(w, vdd):
+    """The slicers' decisions (`slicer_bits`) from the preamble's first half to the record's end less
+    HOLD_UI, from the waveforms `w`."""
     t = w["time"]
     bits, _ = slicer_bits(t, w["v(ck_r)"], w["v(ck_f)"], w["v(q_r)"], w["v(q_f)"], vdd,
                           PREAMBLE_BITS * ln.UI / 2, t[-1] - HOLD_UI * ln.UI - 1e-12)
-    return lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + compared], bits, MAX_LATENCY_BITS)
+    return bits
+
+
+def slicer_errors(w, sent, compared, vdd):
+    """(shift, errors, bits) of the slicers' decisions (`slicer_stream`) against sent's compared bits
+    (PREAMBLE_BITS on, `compared` of them), aligned as lanemeas.align does (shifts up to
+    MAX_LATENCY_BITS)."""
+    return lm.align(sent[PREAMBLE_BITS:PREAMBLE_BITS + compared], slicer_stream(w, vdd), MAX_LATENCY_BITS)
 
 
 def code_outcome(w, sent, compared, vdd):
@@ -268,14 +279,10 @@ def read_agreement(w, sent, compared, vdd):
     """The judge run's decisions read both ways, at the slicers' outputs (`slicer_errors`) and at the
     rx_demux outputs (lane.py decided_errors): (errors at the slicers, errors at the demux, compared
     bits on which the two disagree, bits compared)."""
-    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, compared, MAX_LATENCY_BITS
-    t = w["time"]
-    sb, _ = slicer_bits(t, w["v(ck_r)"], w["v(ck_f)"], w["v(q_r)"], w["v(q_f)"], vdd,
-                        PREAMBLE_BITS * ln.UI / 2, t[-1] - HOLD_UI * ln.UI - 1e-12)
+    use_counts(compared)
     cmp_ = sent[PREAMBLE_BITS:PREAMBLE_BITS + compared]
+    sb, db = slicer_stream(w, vdd), ln.demux_stream(w, vdd)
     s1, e1, n1 = lm.align(cmp_, sb, MAX_LATENCY_BITS)
-    db, _ = lm.received_bits(t, w["v(ck2_rx)"], [w[f"v(b{k})"] for k in range(8)], vdd / 2, ln.RX_READ_EDGE,
-                             ln.RX_ORDER, PREAMBLE_BITS * ln.UI / 2, t[-1] - 2e-12)
     s2, e2, n2 = lm.align(cmp_, db, MAX_LATENCY_BITS)
     n = min(n1, n2)
     diff = int(np.sum(sb[s1:s1 + n] != db[s2:s2 + n]))
@@ -322,22 +329,65 @@ def stage_codes(stage, vref_in=None, coarse=None, vref=None):
     raise ValueError(f"stage_codes: no stage {stage!r}")
 
 
+def windows(outcomes, vref_in):
+    """The search's scans as far as the outcomes {(dly, vref): pass} go (tb/rdtrain.py scan_rule on each
+    stage's passes, in stage_codes' order): {"coarse": passes, "c": window or None, "vref": passes,
+    "v": window or None}, a stage's entries absent while one of its pairs has no outcome."""
+    import rdtrain as R
+    out = {}
+    pairs = stage_codes("coarse", vref_in)
+    if any(p not in outcomes for p in pairs):
+        return out
+    out["coarse"] = [outcomes[p] for p in pairs]
+    out["c"] = R.scan_rule(out["coarse"], codes=R.COARSE_CODES)
+    if out["c"] is None:
+        return out
+    pairs = stage_codes("vref", coarse=out["c"])
+    if any(p not in outcomes for p in pairs):
+        return out
+    out["vref"] = [outcomes[p] for p in pairs]
+    out["v"] = R.scan_rule(out["vref"])
+    return out
+
+
+def next_stage(outcomes, vref_in):
+    """(stage, pairs) of the search's next stage on the outcomes so far (`windows`), or (None, None)
+    once every stage has run. Raises SearchEnd when a scan finds no window (the RTL's errors 12 and
+    13)."""
+    w = windows(outcomes, vref_in)
+    if "coarse" not in w:
+        return "coarse", stage_codes("coarse", vref_in)
+    if w["c"] is None:
+        raise SearchEnd("no coarse delay window (the RTL's error 12)")
+    if "vref" not in w:
+        return "vref", stage_codes("vref", coarse=w["c"])
+    if w["v"] is None:
+        raise SearchEnd("no Vref window (the RTL's error 13)")
+    fine = stage_codes("fine", coarse=w["c"], vref=w["v"])
+    if any(p not in outcomes for p in fine):
+        return "fine", fine
+    return None, None
+
+
+class SearchEnd(Exception):
+    """A scan of the search found no window."""
+
+
 def mirror(outcomes, vref_in):
     """tb/rdtrain.py train_rule on the outcomes {(dly, vref): pass} of the three stages, from
-    vref_in. Raises KeyError naming a pair the stages ask that has no outcome."""
+    vref_in (`windows`). Raises KeyError naming a pair the stages ask that has no outcome."""
     import rdtrain as R
-    coarse = [outcomes[p] for p in stage_codes("coarse", vref_in)]
-    c = R.scan_rule(coarse, codes=R.COARSE_CODES)
-    if c is None:
+    w = windows(outcomes, vref_in)
+    if "coarse" not in w:
+        raise KeyError(next(p for p in stage_codes("coarse", vref_in) if p not in outcomes))
+    if w["c"] is None:
         return None
-    vr = [outcomes[p] for p in stage_codes("vref", coarse=c)]
-    v = R.scan_rule(vr)
-    if v is None:
-        return R.train_rule(coarse, vr, [])
-    fine = []
-    for x, ok in R.fine_codes(c[0], c[1]):
-        fine.append(outcomes[(x, v[2])] if ok else False)
-    return R.train_rule(coarse, vr, fine)
+    if "vref" not in w:
+        raise KeyError(next(p for p in stage_codes("vref", coarse=w["c"]) if p not in outcomes))
+    if w["v"] is None:
+        return R.train_rule(w["coarse"], w["vref"], [])
+    fine = [outcomes[(x, w["v"][2])] if ok else False for x, ok in R.fine_codes(w["c"][0], w["c"][1])]
+    return R.train_rule(w["coarse"], w["vref"], fine)
 
 
 def main():
@@ -370,16 +420,14 @@ def main():
             say(f"rdlane: {name} dly {d:2d} vref {v:2d}: {'pass' if ok else 'fail'} ({errors} errors "
                 f"in {bits} bits, shift {shift}, {cpu:.0f} CPU-s)")
 
-    import rdtrain as R
-    run_stage("coarse", stage_codes("coarse", vref_in))
-    c = R.scan_rule([outcomes[p] for p in stage_codes("coarse", vref_in)], codes=R.COARSE_CODES)
-    if c is None:
-        sys.exit("rdlane: no coarse delay window (the RTL's error 12)")
-    run_stage("vref", stage_codes("vref", coarse=c))
-    v = R.scan_rule([outcomes[p] for p in stage_codes("vref", coarse=c)])
-    if v is None:
-        sys.exit("rdlane: no Vref window (the RTL's error 13)")
-    run_stage("fine", stage_codes("fine", coarse=c, vref=v))
+    while True:
+        try:
+            name, pairs = next_stage(outcomes, vref_in)
+        except SearchEnd as e:
+            sys.exit(f"rdlane: {e}")
+        if name is None:
+            break
+        run_stage(name, pairs)
     rule = mirror(outcomes, vref_in)
     short = [r for r in runs if r["bits"] < CODE_BITS]
     if short:
@@ -395,7 +443,7 @@ def main():
 
     # 4. the judge run at the trained pair
     folder = run_dir / "judge"
-    sent, tstop = lane.write(folder, dly, vref, JUDGE_BITS)
+    sent, tstop = lane.write(folder, dly, vref, JUDGE_BITS, TAIL_BITS)
     cpu_judge = lane.run(folder)
     w = lane.waves(folder, tstop)
     ok, errors, bits, shift = code_outcome(w, sent, JUDGE_BITS, lane.vdd)
@@ -403,7 +451,7 @@ def main():
     if disagree or n_both != JUDGE_BITS:
         sys.exit(f"rdlane: the judge run's decisions read at the slicers and at the demux disagree on "
                  f"{disagree} of {n_both} bits ({e_s} and {e_d} errors)")
-    ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS = PREAMBLE_BITS, JUDGE_BITS, MAX_LATENCY_BITS
+    use_counts(JUDGE_BITS)
     figs = ln.measure(folder, sent, tstop, lane.aperture)
     e = np.load(folder / "eye.npz")
     try:

@@ -283,3 +283,24 @@ def test_slicer_bits_refuse_a_read_past_the_end_and_no_strobe():
         rdlane.slicer_bits(t, ckr, ckf, qr, qf, 0.7, 50e-12, t[-1])
     with pytest.raises(ValueError, match="crossing"):
         rdlane.slicer_bits(t, np.zeros_like(t), ckf, qr, qf, 0.7, 50e-12, t[-1] - 2 * UI)
+
+
+def test_next_stage_walks_the_search_and_stops_without_a_window():
+    full = _outcomes(21, 39, 24, 48)
+    got, stages = {}, []
+    while True:
+        name, pairs = rdlane.next_stage(got, 36)
+        if name is None:
+            break
+        stages.append((name, len(pairs)))
+        got.update({p: full[p] for p in pairs})
+    assert [s for s, _ in stages] == ["coarse", "vref", "fine"] and stages[0][1] == 32 and stages[1][1] == 64
+    assert rdlane.mirror(got, 36)["dly"] == rdlane.mirror(full, 36)["dly"] == 30
+    none = {(d, v): False for d in range(64) for v in range(64)}
+    with pytest.raises(rdlane.SearchEnd, match="12"):
+        rdlane.next_stage(none, 36)
+    # the coarse scan passes at Vref 36 (window 22..38, centre 30); at delay 30 no Vref code passes
+    novref = {(d, v): (21 <= d <= 39 and v == 36 and d % 2 == 0) for d in range(64) for v in range(64)}
+    novref[(30, 36)] = False
+    with pytest.raises(rdlane.SearchEnd, match="13"):
+        rdlane.next_stage(novref, 36)
