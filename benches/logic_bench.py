@@ -81,6 +81,7 @@ command bench must, works in $SIGNOFF_DIR and exits non-zero when a build or a s
 or a figure is missing. Every build takes the sources of rtl/ (the ALU is rtl/alu.sv).
 """
 import json
+import math
 import os
 import pathlib
 import shutil
@@ -197,6 +198,51 @@ def tally(ran, records):
     return failed_checks, crashed, figures, len(checks)
 
 
+#: the figures printed as the worst (the largest) over the cases that record them
+WORST_FIGURES = ("tx_latency_words", "rx_latency_words", "rx_latency_ps", "rx_latency_first_ps", "rd_dly_err_ps",
+                 "rd_vref_err_mv", "rd_dly_vs_model_ps", "rd_vref_vs_model_mv", "train_rd_us", "rd_train_clocks")
+
+
+def summary(ran, failed_checks, crashed, broken, figures):
+    """The bench's printed figures from tally's results: ran, the cases that ran ((build, case,
+    passed)); failed_checks and crashed, tally's; broken, the builds or runs that gave no results; and
+    figures, the cases' recorded figures (name -> list of values, one a case). Returns ([(name,
+    value)] in print order, [names of the figures that no case recorded]):
+      failures          failed checks + crashed cases + broken builds or runs
+      cases             the cases that ran
+      rd_cases          of them, the read training's (rd_* and byte_read_training)
+      WORST_FIGURES     each the largest value over the cases (the worst)
+      rd_centre_miss    the sum over the cases (each records its own lanes' misses)
+      deskew_budget_ui  the smallest over the deskew cases (each records 0 when it failed): a budget
+                        only where every deskew case centred its lanes
+    A figure that no case recorded is not printed and is named in the second list; a recorded value
+    that is not a finite number raises ValueError (max and min over a nan depend on the cases' order)."""
+    for fig, vals in figures.items():
+        for v in vals:
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ValueError(f"logic_bench: figure {fig} recorded as {v!r}, not a finite number")
+    out = [("failures", len(failed_checks) + len(crashed) + len(broken)), ("cases", len(ran)),
+           ("rd_cases", sum(1 for _, case, _ in ran if case.startswith("rd_") or case == "byte_read_training"))]
+    missing = []
+    for fig in WORST_FIGURES:
+        vals = figures.get(fig)
+        if vals:
+            out.append((fig, max(vals)))
+        else:
+            missing.append(fig)
+    vals = figures.get("rd_centre_miss")
+    if vals:
+        out.append(("rd_centre_miss", sum(vals)))
+    else:
+        missing.append("rd_centre_miss")
+    vals = figures.get("deskew_budget_ui")
+    if vals:
+        out.append(("deskew_budget_ui", min(vals)))
+    else:
+        missing.append("deskew_budget_ui")
+    return out, missing
+
+
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
@@ -253,31 +299,14 @@ def main():
     print(f"logic bench: {nchecks} checks in {len(ran)} cases; " +
           ", ".join(f"{case} {'passed' if ok else 'FAILED'}" for _, case, ok in ran))
 
-    failures = len(failed_checks) + len(crashed) + len(broken)
-    print(f"failures = {failures}")
-    print(f"cases = {len(ran)}")
-    missing = False
-    print(f"rd_cases = {sum(1 for _, case, _ in ran if case.startswith('rd_') or case == 'byte_read_training')}")
-    for fig in ("tx_latency_words", "rx_latency_words", "rx_latency_ps", "rx_latency_first_ps", "rd_dly_err_ps",
-                "rd_vref_err_mv", "rd_dly_vs_model_ps", "rd_vref_vs_model_mv", "train_rd_us", "rd_train_clocks"):
-        vals = figures.get(fig)
-        if not vals:
-            print(f"logic bench: no {fig} was measured")
-            missing = True
-        else:
-            print(f"{fig} = {max(vals)}")
-    if figures.get("rd_centre_miss"):
-        print(f"rd_centre_miss = {sum(figures['rd_centre_miss'])}")
-    else:
-        print("logic bench: no rd_centre_miss was recorded")
-        missing = True
-    # the deskew: a budget only where every deskew case passed (each records 0 when it failed)
-    vals = figures.get("deskew_budget_ui")
-    if not vals:
-        print("logic bench: no deskew_budget_ui was measured")
-        missing = True
-    else:
-        print(f"deskew_budget_ui = {min(vals)}")
+    try:
+        out, missing = summary(ran, failed_checks, crashed, broken, figures)
+    except ValueError as e:
+        sys.exit(str(e))
+    for name, value in out:
+        print(f"{name} = {value}")
+    for name in missing:
+        print(f"logic bench: no {name} was measured")
     if broken or missing:
         sys.exit(1)
 

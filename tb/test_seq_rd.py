@@ -223,24 +223,42 @@ def check_trained(c, r, tab, skews_ps, vref_in=32, fail_codes=None, record=True)
             f"{r['cycles']} (expected {OLD_CYCLES + RD_CLOCKS})")
     best = R.plant_best(tab)
     worst = [0.0, 0.0, 0.0, 0.0]
-    miss = 0
+    oks = []
     for l in range(LANES):
         tab_l = tab if not fail_codes or l not in fail_codes else _masked(tab, fail_codes[l])
-        okd, okv = check_lane(c, r, l, dly[l], vref[l], tab_l, skews_ps[l])
-        miss += (okd is False) + (okv is False)
+        oks.append(check_lane(c, r, l, dly[l], vref[l], tab_l, skews_ps[l]))
         d = R.distances(tab, skews_ps[l], dly[l], vref[l], best)
         worst = [max(a, b) for a, b in zip(worst, d)]
     c.check("no lane failed", r["rd_fail"] == 0, f"{r['rd_fail']:#04x}")
     if not record:
         return dly, vref
-    c.figure("rd_dly_err_ps", round(worst[0], 2))
-    c.figure("rd_vref_err_mv", round(worst[1], 2))
-    c.figure("rd_dly_vs_model_ps", round(worst[2], 2))
-    c.figure("rd_vref_vs_model_mv", round(worst[3], 2))
-    c.figure("rd_centre_miss", miss)
-    c.figure("rd_train_clocks", r["rd_cycles"])
-    c.figure("train_rd_us", round(r["cycles"] / 1000.0, 3))
+    for name, value in trained_figures(r, worst, oks).items():
+        c.figure(name, value)
     return dly, vref
+
+
+def centre_misses(oks):
+    """rd_centre_miss of one case: oks is each lane's (delay, Vref) from check_lane, each True (within
+    one code of the window's centre at the pass threshold), False (further: a miss) or None (no window;
+    check_plant fails the case then). Both codes of every lane count."""
+    return sum((okd is False) + (okv is False) for okd, okv in oks)
+
+
+def trained_figures(r, worst, oks):
+    """The figures of one trained case (run_rd's result r): the worst distances over its lanes (worst:
+    rd_dly_err_ps, rd_vref_err_mv, rd_dly_vs_model_ps, rd_vref_vs_model_mv), its centre misses
+    (centre_misses of oks), the read training's clocks (its two phases) and the whole training's time
+    from the start edge (us at CLK_PS)."""
+    return {"rd_dly_err_ps": round(worst[0], 2), "rd_vref_err_mv": round(worst[1], 2),
+            "rd_dly_vs_model_ps": round(worst[2], 2), "rd_vref_vs_model_mv": round(worst[3], 2),
+            "rd_centre_miss": centre_misses(oks), "rd_train_clocks": r["rd_cycles"],
+            "train_rd_us": round(r["cycles"] * CLK_PS / 1e6, 3)}
+
+
+def deskew_budget(skews_ui, failed):
+    """deskew_budget_ui of a deskew case: its largest lane skew (UI) where the case passed, 0 where it
+    failed."""
+    return 0.0 if failed else max(abs(s) for s in skews_ui)
 
 
 def _masked(tab, codes):
@@ -257,7 +275,7 @@ async def corner_case(dut, name, corner, skews_ui):
     r = await run_rd(dut, tab, corner, skews)
     check_trained(c, r, tab, skews)
     if any(skews_ui):
-        c.figure("deskew_budget_ui", max(abs(s) for s in skews_ui) if not c.failed else 0.0)
+        c.figure("deskew_budget_ui", deskew_budget(skews_ui, bool(c.failed)))
     c.end()
 
 

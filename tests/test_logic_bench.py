@@ -350,3 +350,74 @@ def test_reset_ports_and_bench():
         rt.ports("module byte_top (\n  input logic clk2,\n  inout wire x\n);")
     with pytest.raises(ValueError):
         rt.ports("module other (input logic a);")
+
+
+# ---------------------------------------------------------------- the bench's figures from its cases
+
+def _summary(figures, ran=None, failed=(), crashed=(), broken=()):
+    ran = [("seq_rd", "rd_tt", True), ("seq_rd", "rd_deskew_ss", True), ("byte_top", "byte_read_training", True),
+           ("prbs", "prbs_prbs7", True)] if ran is None else ran
+    out, missing = lb.summary(ran, list(failed), list(crashed), list(broken), figures)
+    return dict(out), missing, [n for n, _ in out]
+
+
+def _all_figures(**over):
+    """Every figure the summary needs, one value each, with `over`'s lists in their place."""
+    figs = {f: [1] for f in lb.WORST_FIGURES}
+    figs.update({"rd_centre_miss": [0], "deskew_budget_ui": [0.25]})
+    figs.update(over)
+    return figs
+
+
+@pytest.mark.parametrize("fig", lb.WORST_FIGURES)
+def test_summary_takes_the_worst_case_in_either_order(fig):
+    """Each read-training and latency figure is the largest over the cases that record it (the
+    worst), whichever case comes first: 1.5 and 4.25 give 4.25 in both orders, not the best 1.5."""
+    for vals in ([1.5, 4.25, 2.0], [4.25, 1.5, 2.0], [2.0, 1.5, 4.25]):
+        out, missing, _ = _summary(_all_figures(**{fig: vals}))
+        assert out[fig] == 4.25 and missing == []
+
+
+def test_summary_sums_the_centre_misses_over_the_cases():
+    """rd_centre_miss is the sum of every case's misses: 2, 0 and 1 give 3 in any order (the last case's
+    alone would read 1 or 2, the largest 2)."""
+    for vals in ([2, 0, 1], [1, 0, 2], [0, 2, 1]):
+        out, _, _ = _summary(_all_figures(rd_centre_miss=vals))
+        assert out["rd_centre_miss"] == 3
+    out, _, _ = _summary(_all_figures(rd_centre_miss=[0, 0, 0]))
+    assert out["rd_centre_miss"] == 0
+
+
+def test_summary_deskew_budget_is_the_least_over_the_deskew_cases():
+    """deskew_budget_ui: the smallest any deskew case recorded, so one failed case (which records 0)
+    makes it 0 in either order; of 0.25 and 0.2, 0.2 in either order."""
+    for vals in ([0.25, 0.0, 0.25], [0.0, 0.25, 0.25], [0.25, 0.25, 0.0]):
+        out, _, _ = _summary(_all_figures(deskew_budget_ui=vals))
+        assert out["deskew_budget_ui"] == 0.0
+    for vals in ([0.25, 0.2], [0.2, 0.25]):
+        out, _, _ = _summary(_all_figures(deskew_budget_ui=vals))
+        assert out["deskew_budget_ui"] == 0.2
+
+
+def test_summary_counts_failures_cases_and_read_training_cases():
+    ran = [("seq_rd", "rd_tt", True), ("seq_rd", "rd_no_window", False), ("byte_top", "byte_read_training", True),
+           ("byte_top", "byte_training", True), ("seq", "seq_tt", True)]
+    out, _, names = _summary(_all_figures(), ran=ran, failed=[{"case": "rd_no_window"}] * 2, crashed=["x"],
+                             broken=["a", "b", "c"])
+    assert (out["failures"], out["cases"], out["rd_cases"]) == (6, 5, 3)
+    assert names[:3] == ["failures", "cases", "rd_cases"]
+
+
+@pytest.mark.parametrize("drop", list(lb.WORST_FIGURES) + ["rd_centre_miss", "deskew_budget_ui"])
+def test_summary_names_a_figure_that_no_case_recorded(drop):
+    """A figure no case recorded (absent or an empty list) is not printed and is named as missing
+    (main then exits non-zero)."""
+    for figs in ({k: v for k, v in _all_figures().items() if k != drop}, _all_figures(**{drop: []})):
+        out, missing, _ = _summary(figs)
+        assert drop not in out and missing == [drop]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "3", True])
+def test_summary_refuses_a_value_that_is_not_a_number(bad):
+    with pytest.raises(ValueError, match="rd_dly_err_ps"):
+        _summary(_all_figures(rd_dly_err_ps=[1.0, bad]))
