@@ -63,9 +63,17 @@ def part(figs, key):
     return None
 
 
+def is_spec(name):
+    """Whether a run (its folder below the root) is the spec check's: its name starts with 'spec/'.
+    A fault's run is signoff's faults/FAULT/run/spec/BENCH/CORNER: it holds 'spec/' but does not
+    start with it."""
+    return name.startswith("spec/")
+
+
 def table(rows, title=""):
     """The Markdown table of `runs`' rows: one line a run, then the spec check's and the faults'
-    sums (a run whose name starts with 'spec/' is the spec check's; every other run a fault's)."""
+    sums (`is_spec`: a run whose name starts with 'spec/' is the spec check's; every other run a
+    fault's)."""
     fmt = lambda s: "" if s is None else f"{s / 60:.1f}"  # noqa: E731
     out = ([f"{title}", ""] if title else []) + [
         "| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |",
@@ -74,14 +82,14 @@ def table(rows, title=""):
     for name, f in rows:
         out.append(f"| {name} | {fmt(f['wall_s_run'])} | {fmt(f['cpu_s_run'])} | "
                    f"{fmt(part(f, 'deck'))} | {fmt(part(f, 'blocks'))} | {fmt(part(f, 'train'))} |")
-        s = sums["spec" if name.startswith("spec/") else "faults"]
+        s = sums["spec" if is_spec(name) else "faults"]
         s[0] += f["wall_s_run"]
         s[1] += f["cpu_s_run"]
     for k, (w, c) in sums.items():
         label = "spec check's" if k == "spec" else "faults'"
         out.append(f"| sum of the {label} runs | {w / 60:.1f} | "
                    f"{c / 60:.1f} | | | |")
-    spec = [(name, f) for name, f in rows if name.startswith("spec/")]
+    spec = [(name, f) for name, f in rows if is_spec(name)]
     if spec:
         name, f = max(spec, key=lambda r: r[1]["wall_s_run"])
         out.append(f"| the spec check's longest run: {name} | {fmt(f['wall_s_run'])} | "

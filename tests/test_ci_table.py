@@ -62,3 +62,21 @@ def test_a_run_without_a_whole_cost_fails(tmp_path, text, why):
 def test_no_logs_fails(tmp_path):
     with pytest.raises(ValueError, match="no command.log"):
         ci_table.runs(tmp_path)
+
+
+def test_the_sums_keep_the_faults_runs_apart_in_signoffs_layout(tmp_path):
+    """Fault runs as signoff lays them out (faults/FAULT/run/spec/BENCH/CORNER, a path that holds
+    'spec/'): the spec check's sums are its own runs' alone (3000 + 1200 s wall, 6000 + 2400 s CPU:
+    70.0 / 140.0 min), the faults' theirs (240 + 120 + 9000 s wall, 300 + 180 + 9000 s CPU: 156.0 /
+    158.0 min), and the spec check's longest run is not a fault's even when the fault's is longer."""
+    _log(tmp_path / "spec/lane/tt", "wall_s_run = 3000\ncpu_s_run = 6000\n")
+    _log(tmp_path / "spec/model/ss", "wall_s_run = 1200\ncpu_s_run = 2400\n")
+    _log(tmp_path / "faults/logic_zq_one_pass/run/spec/logic/tt", "wall_s_run = 240\ncpu_s_run = 300\n")
+    _log(tmp_path / "faults/vref_dac_supplies/run/spec/model/tt", "wall_s_run = 120\ncpu_s_run = 180\n")
+    _log(tmp_path / "faults/slow/run/spec/lane/ss", "wall_s_run = 9000\ncpu_s_run = 9000\n")
+    t = ci_table.table(ci_table.runs(tmp_path))
+    assert "| sum of the spec check's runs | 70.0 | 140.0 | | | |" in t
+    assert "| sum of the faults' runs | 156.0 | 158.0 | | | |" in t
+    assert "| the spec check's longest run: spec/lane/tt | 50.0 | 100.0 | | | |" in t
+    assert [ci_table.is_spec(n) for n in ("spec/lane/tt", "faults/x/run/spec/lane/tt", "faults/spec/x")] == \
+        [True, False, False]
