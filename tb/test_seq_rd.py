@@ -255,10 +255,10 @@ def trained_figures(r, worst, oks):
             "train_rd_us": round(r["cycles"] * CLK_PS / 1e6, 3)}
 
 
-def deskew_budget(skews_ui, failed):
-    """deskew_budget_ui of a deskew case: its largest lane skew (UI) where the case passed, 0 where it
-    failed."""
-    return 0.0 if failed else max(abs(s) for s in skews_ui)
+def deskew_budget(c, skews_ui):
+    """deskew_budget_ui of the deskew case c (a record.Case, its checks made): its largest lane skew
+    (UI) where no check of it failed, 0 where one did."""
+    return 0.0 if c.failed else max(abs(s) for s in skews_ui)
 
 
 def _masked(tab, codes):
@@ -275,7 +275,7 @@ async def corner_case(dut, name, corner, skews_ui):
     r = await run_rd(dut, tab, corner, skews)
     check_trained(c, r, tab, skews)
     if any(skews_ui):
-        c.figure("deskew_budget_ui", deskew_budget(skews_ui, bool(c.failed)))
+        c.figure("deskew_budget_ui", deskew_budget(c, skews_ui))
     c.end()
 
 

@@ -42,8 +42,42 @@ def test_trained_figures_known_answers():
     assert S.trained_figures({"cycles": 20000, "rd_cycles": 9000}, [0] * 4, [])["train_rd_us"] == 20.0
 
 
-def test_deskew_budget_only_of_a_passing_case():
-    assert S.deskew_budget(S.DESKEW_UI, failed=False) == pytest.approx(0.25)
-    assert S.deskew_budget([0.1, -0.3, 0.2], failed=False) == pytest.approx(0.3)   # the largest magnitude
-    assert S.deskew_budget(S.DESKEW_UI, failed=True) == 0.0
-    assert S.deskew_budget([0.1, -0.3, 0.2], failed=True) == 0.0
+def _case(tmp_path, monkeypatch, oks):
+    """A record.Case writing to a file of tmp_path, with checks of outcomes `oks` made."""
+    from record import Case
+    monkeypatch.setenv("LOGIC_RECORD", str(tmp_path / "record.jsonl"))
+    c = Case("rd_deskew_tt")
+    for k, ok in enumerate(oks):
+        c.check(f"check {k}", ok, "")
+    return c
+
+
+def test_deskew_budget_only_of_a_passing_case(tmp_path, monkeypatch):
+    assert S.deskew_budget(_case(tmp_path, monkeypatch, [True, True]), S.DESKEW_UI) == pytest.approx(0.25)
+    assert S.deskew_budget(_case(tmp_path, monkeypatch, [True]), [0.1, -0.3, 0.2]) == pytest.approx(0.3)
+    assert S.deskew_budget(_case(tmp_path, monkeypatch, [True, False]), S.DESKEW_UI) == 0.0
+    assert S.deskew_budget(_case(tmp_path, monkeypatch, [False, True]), [0.1, -0.3, 0.2]) == 0.0
+
+
+def test_a_failed_deskew_case_makes_the_bench_budget_zero(tmp_path, monkeypatch):
+    """Through the record and the logic bench (tally, summary): two deskew cases that pass at 0.25 UI and
+    one that fails give deskew_budget_ui = 0, and all three passing 0.25."""
+    import json
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic_bench as lb
+    for fails, want in ((False, 0.25), (True, 0.0)):
+        rec = tmp_path / f"{fails}.jsonl"
+        monkeypatch.setenv("LOGIC_RECORD", str(rec))
+        from record import Case
+        ran = []
+        for name, ok in (("rd_deskew_tt", True), ("rd_deskew_ss", not fails), ("rd_deskew_ff", True)):
+            c = Case(name)
+            c.check("the lanes centred", ok, "")
+            c.figure("deskew_budget_ui", S.deskew_budget(c, S.DESKEW_UI))
+            ran.append(("seq_rd", name, ok))
+        records = [json.loads(x) for x in rec.read_text().splitlines()]
+        failed, crashed, figures, _ = lb.tally(ran, records)
+        figures.update({f: [1] for f in lb.WORST_FIGURES}, rd_centre_miss=[0])
+        out, missing = lb.summary(ran, failed, crashed, [], figures)
+        assert dict(out)["deskew_budget_ui"] == pytest.approx(want) and missing == []
+        assert dict(out)["failures"] == (1 if fails else 0)
