@@ -3,7 +3,8 @@ scan's reach (RD_FOUT codes outside each coarse edge, not RD_FIN), a read-lane s
 fewer bits than asked (benches/rdlane.py code_outcome: a fail), and the search on an eye whose
 passing pairs are not a rectangle of delay and Vref codes (a tilted diamond), where each stage's
 answer depends on the code the stage before it chose (benches/rdlane.py next_stage and mirror, the
-rule of tb/rdtrain.py train_rule), worked out by hand in the tests' text."""
+rule of tb/rdtrain.py train_rule, and the sequencer RTL itself through benches/rdlane_rtl.py on
+Verilator), worked out by hand in the tests' text."""
 import pathlib
 import sys
 
@@ -130,3 +131,23 @@ def test_search_on_the_tilted_eye_from_another_register_vref():
     assert r["coarse"] == (20, 40, 30, False)
     assert r["vref"] == (29, 43, 36, False)
     assert (r["dly"], r["first"], r["last"], r["wid"]) == (30, 20, 40, 20)
+
+
+def test_the_rtl_on_the_tilted_eye(tmp_path):
+    """The sequencer RTL's read training (benches/rdlane_rtl.py, Verilator) on the tilted table from the
+    register's Vref 42: it writes the pair worked out above, delay 31 (fine edges 23..39, width 16) and
+    Vref 38 (window 32..45, width 13), no window open, no pair asked that the table lacks, and its
+    coarse, Vref and fine steps at the codes the mirror asks."""
+    import json
+    import rdlane_rtl
+    src = tmp_path / "in.json"
+    src.write_text(json.dumps({"corner": "tt", "vref_in": 42,
+                               "outcomes": [[d, v, ok] for (d, v), ok in sorted(TILTED.items())]}))
+    out = rdlane_rtl.run(src, tmp_path / "out.json", tmp_path / "work")
+    assert out["finished"] and out["done"] == 1 and out["error"] == 0 and out["rd_fail"] == 0
+    assert out["unknown"] == [] and out["writes"] == 1
+    assert (out["dly"], out["rd_wid"], out["rd_open"]) == (31, 16, False)
+    assert (out["vref"], out["rv_wid"], out["rv_open"]) == (38, 13, False)
+    assert [s[:2] for s in out["steps"]["coarse"]] == [[d, 42] for d in R.COARSE_CODES]
+    assert [s[:2] for s in out["steps"]["vref"]] == [[33, v] for v in range(64)]
+    assert [s[:2] for s in out["steps"]["fine"]] == [[x, 38] for x, _ in R.fine_codes(28, 38)]
