@@ -145,15 +145,15 @@ module alu #(
     endcase
   endfunction
 
-  function automatic logic [4:0] wb(input logic [2:0] n);
+  function automatic logic [2:0] wb(input logic [2:0] n);   // B_N <= 7: three bits
     case (n)
-      3'd0:    wb = 5'd0;
-      3'd1:    wb = 5'd1;
-      3'd2:    wb = 5'd2;
-      3'd3:    wb = 5'd3;
-      3'd4:    wb = 5'd4;
-      3'd5:    wb = 5'd5;
-      default: wb = 5'd7;
+      3'd0:    wb = 3'd0;
+      3'd1:    wb = 3'd1;
+      3'd2:    wb = 3'd2;
+      3'd3:    wb = 3'd3;
+      3'd4:    wb = 3'd4;
+      3'd5:    wb = 3'd5;
+      default: wb = 3'd7;
     endcase
   endfunction
 
@@ -177,35 +177,19 @@ module alu #(
     hybrid = v;
   endfunction
 
-  // Lattice of values 8 k + s with s a subset of mask: the greatest at or below t and the least above
-  // it, t in 1/1024 quarter units (floor(t) = 8 b + r).
-  /* verilator lint_off UNUSEDSIGNAL */  // the fraction of t
-  function automatic logic [7:0] lat_lo(input logic [16:0] t, input logic [2:0] mask);
-    logic [6:0] ti;
-    logic [2:0] s_best;
-    ti = t[16:10];
-    s_best = 3'd0;
+  // Lattice of values 8 k + s with s a subset of mask, against a target t with floor(t / 1024) = 8 b + r:
+  // the greatest at or below t is 8 b + s_lo, s_lo the greatest subset s <= r (0 is one), and the least
+  // above it 8 b + s_hi, s_hi the least subset s > r, or 8 (the next eight's 0) where there is none.
+  function automatic logic [2:0] sub_lo(input logic [2:0] r, input logic [2:0] mask);
+    sub_lo = 3'd0;
     for (int s = 0; s < 8; s++)
-      if (((3'(s) & ~mask) == 3'd0) && (3'(s) <= ti[2:0])) s_best = 3'(s);
-    lat_lo = {1'b0, ti[6:3], s_best};
+      if (((3'(s) & ~mask) == 3'd0) && (3'(s) <= r)) sub_lo = 3'(s);
   endfunction
 
-  function automatic logic [7:0] lat_hi(input logic [16:0] t, input logic [2:0] mask);
-    logic [6:0] ti;
-    logic [3:0] s_best;
-    ti = t[16:10];
-    s_best = 4'd8;
+  function automatic logic [3:0] sub_hi(input logic [2:0] r, input logic [2:0] mask);
+    sub_hi = 4'd8;
     for (int s = 7; s >= 0; s--)
-      if (((3'(s) & ~mask) == 3'd0) && (3'(s) > ti[2:0])) s_best = 4'(s);
-    lat_hi = {1'b0, ti[6:3], 3'b000} + {4'b0, s_best};
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  // Error of a lattice value v against the target t, in 1/16 quarter units, floored: (1024 v - t) >> 6.
-  function automatic logic signed [12:0] err16(input logic [7:0] v, input logic [17:0] t);
-    logic signed [19:0] diff;
-    diff = $signed({2'b0, v, 10'b0}) - $signed({2'b0, t});
-    err16 = 13'(diff >>> 6);
+      if (((3'(s) & ~mask) == 3'd0) && (3'(s) > r)) sub_hi = 4'(s);
   endfunction
 
   localparam int unsigned CCW = (MC > 1) ? $clog2(MC) : 1;
@@ -221,14 +205,22 @@ module alu #(
   logic [6:0]  i_pu, i_pd;
   logic        i_ds, i_os;
   logic [2:0]  i_pre, i_post;
-  // run registers (S_PRE)
+  // run registers: the pull-up side's and the ODT's (S_PRE), the pull-down side's (m = 0, ph 0)
   logic [6:0]  r_cp, r_cd, r_codt;
   logic [2:0]  r_npost;
   logic [3:0]  r_g_pu, r_g_pd;
-  logic [17:0] r_tp_pu, r_tq_pu, r_tp_pd, r_tq_pd;
-  // side registers: the least pair of each side for the m under test
+  // The targets as the side evaluator reads them: {floor(t / 1024), ceil((t mod 1024) / 64)}, t the
+  // target in 1/1024 quarter units; the post target f_post C < 32 quarter units (255 x 127 < 2^15), the
+  // main target < 128 (1024 x 127 < 2^17).
+  logic [9:0]  r_tp_pu, r_tp_pd;
+  logic [11:0] r_tq_pu, r_tq_pd;
+  // side registers: the least pair of each side for the m under test; s_cost_pu holds the pull-up
+  // side's cost from ph 0 and its weighted cost cost_pu Cd from ph 1. A cost is at most
+  // 21 x 128 + 7 x 128 = 3584 (|eP|, |eM| <= 128 sixteenths, A_N <= 21, B_N <= 7; 4 |eP + eM| <= 1024):
+  // 12 bits, and a weighted cost at most 3584 x 127 < 2^19.
   logic        s_bad_pu, s_bad_pd;
-  logic [12:0] s_cost_pu, s_cost_pd;
+  logic [18:0] s_cost_pu;
+  logic [11:0] s_cost_pd;
   logic [7:0]  s_p_pu, s_m_pu, s_p_pd, s_m_pd;
   // best so far over m
   logic [19:0] b_key;
@@ -237,7 +229,9 @@ module alu #(
 
   assign tick = (stage != S_IDLE) && (32'(cc) + 1 >= MC);
 
-  // S_PRE: settings, codes, pre groups and the per-side targets (1/1024 quarter units; main clamped at zero).
+  // One side's run values from its code, for one side at a time (the pull-up side, with the ODT code,
+  // in S_PRE; the pull-down side in the first S_SIDE step, m = 0 and ph 0, which reads only the pull-up
+  // side's run registers): one two-thirds scaler and one f_post C multiplier in place of one a side.
   // Pre groups (step 1): the count nearest the setting in dB, g0 + 1 where 1024 (C - 16 g0) (C - 16 g0 - 16)
   // > T2 C^2, is a step function of C for each setting N: the number of the thresholds below at or under C.
   // The thresholds are the least codes at which that count steps up (from the formula over every code 0..127;
@@ -255,72 +249,121 @@ module alu #(
     endcase
   endfunction
 
-  // The cap: 8 g + f_post C <= C / 2 - 2, g = 0 where that is negative.
-  function automatic logic [3:0] pre_groups(input logic [6:0] c, input logic [2:0] npre, input logic [2:0] npst);
-    logic [3:0]         g, cap;
-    logic signed [19:0] room;
-    g    = pre_near(c, npre);
-    room = $signed({4'b0, c, 9'b0}) - $signed(20'({12'b0, f10(npst)} * {13'b0, c})) - 20'sd2048;
-    cap  = (room < 0) ? 4'd0 : 4'(room >>> 13);
-    pre_groups = (g < cap) ? g : cap;
+  // the ceiling of a target's fraction in 1/64: 0..16
+  function automatic logic [4:0] cfrac(input logic [9:0] f);
+    cfrac = {1'b0, f[9:6]} + 5'(f[5:0] != 6'd0);
   endfunction
 
+  // The one multiplier, 12 x 7 bits: f_post C of the side being made in S_PRE and in the first S_SIDE
+  // step (where it is idle otherwise), cost_pu Cd in ph 1 and cost_pd Cp in ph 2.
+  logic        x_pd;            // the pull-down side's values are being made
   logic [2:0]  n_post, n_pre;
-  logic [6:0]  n_cp, n_cd, n_codt;
-  logic [3:0]  n_g_pu, n_g_pd;
-  logic [17:0] n_tp_pu, n_tq_pu, n_tp_pd, n_tq_pd;
+  logic [6:0]  n_c, n_codt;
+  logic [3:0]  n_g;
+  logic [9:0]  n_tp;
+  logic [11:0] n_tq;
+  logic [18:0] mul;
   always_comb begin
-    logic [16:0] main_pu, main_pd;
-    n_post  = (i_post == 3'd7) ? 3'd6 : i_post;
-    n_pre   = (i_pre == 3'd7) ? 3'd6 : i_pre;
-    n_cp    = i_ds ? two_thirds(i_pu) : i_pu;
-    n_cd    = i_ds ? two_thirds(i_pd) : i_pd;
-    n_codt  = i_os ? i_pu : two_thirds(i_pu);
-    n_g_pu  = pre_groups(n_cp, n_pre, n_post);
-    n_g_pd  = pre_groups(n_cd, n_pre, n_post);
-    n_tp_pu = {10'b0, f10(n_post)} * {11'b0, n_cp};
-    n_tp_pd = {10'b0, f10(n_post)} * {11'b0, n_cd};
-    main_pu = 17'({n_cp, 10'b0}) - 17'(n_tp_pu) - 17'({n_g_pu, 13'b0});
-    main_pd = 17'({n_cd, 10'b0}) - 17'(n_tp_pd) - 17'({n_g_pd, 13'b0});
-    n_tq_pu = ({1'b0, n_cp, 10'b0} < 18'(n_tp_pu) + 18'({n_g_pu, 13'b0})) ? 18'd0 : {1'b0, main_pu};
-    n_tq_pd = ({1'b0, n_cd, 10'b0} < 18'(n_tp_pd) + 18'({n_g_pd, 13'b0})) ? 18'd0 : {1'b0, main_pd};
+    logic [11:0] ma;
+    logic [6:0]  mb;
+    if (stage == S_SIDE && ph == 2'd1) begin
+      ma = s_cost_pu[11:0];
+      mb = r_cd;
+    end else if (stage == S_SIDE && ph == 2'd2) begin
+      ma = s_cost_pd;
+      mb = r_cp;
+    end else begin
+      ma = {4'b0, f10(n_post)};
+      mb = n_c;
+    end
+    mul = {7'b0, ma} * {12'b0, mb};
+  end
+
+  always_comb begin
+    logic [6:0] x, x23;
+    x_pd   = (stage == S_SIDE);
+    n_post = (i_post == 3'd7) ? 3'd6 : i_post;
+    n_pre  = (i_pre == 3'd7) ? 3'd6 : i_pre;
+    x      = x_pd ? i_pd : i_pu;
+    x23    = two_thirds(x);
+    n_c    = i_ds ? x23 : x;
+    n_codt = i_os ? i_pu : x23;         // taken in S_PRE only, where x is the pull-up code
+  end
+
+  always_comb begin
+    logic [3:0]         g, cap;
+    logic signed [17:0] room;
+    logic [17:0]        used;
+    logic [14:0]        tp;
+    logic [16:0]        tq;
+    tp     = mul[14:0];                 // f_post C (the multiplier's inputs outside ph 1 and 2)
+    // the cap: 8 g + f_post C <= C / 2 - 2, g = 0 where that is negative
+    room   = $signed({2'b0, n_c, 9'b0}) - $signed({3'b0, tp}) - 18'sd2048;
+    cap    = (room < 0) ? 4'd0 : 4'(room >>> 13);
+    g      = pre_near(n_c, n_pre);
+    n_g    = (g < cap) ? g : cap;
+    // the main target q = C - p - 8 g, clamped at 0
+    used   = {3'b0, tp} + {1'b0, n_g, 13'b0};
+    tq     = ({1'b0, n_c, 10'b0} < used) ? 17'd0 : 17'({1'b0, n_c, 10'b0} - used);
+    n_tp   = {tp[14:10], cfrac(tp[9:0])};
+    n_tq   = {tq[16:10], cfrac(tq[9:0])};
   end
 
   // S_SIDE, ph 0 and 1: one side's least pair for m, by the key {misfit, cost}, the lower pair index
   // winning a tie (pair index 2 a + b: P below / above, M below / above).
+  // The errors need no wide subtraction: with t = 1024 (8 b + r) + f (f < 1024) and v = 8 b + s, the
+  // error floor((1024 v - t) / 64) is 16 (s - r) - ceil(f / 64), and both lattice values of a target
+  // share its ceil(f / 64): the weighted errors are 16 (s - r) A - ceil(f / 64) A, two 4 x 5-bit
+  // products and one 5 x 5-bit product a target in place of a 9 x 5-bit one a lattice value.
   function automatic logic [12:0] absv(input logic signed [12:0] v);
     absv = (v < 0) ? 13'(-v) : 13'(v);
   endfunction
 
   logic        e_bad;
-  logic [12:0] e_cost;
+  logic [11:0] e_cost;
   logic [7:0]  e_p, e_m;
   always_comb begin
-    logic [17:0]        tp, tq;
+    logic [6:0]         tp, tq;             // floor(t / 1024) of the targets
     logic [3:0]         g;
+    logic [4:0]         ka;
+    logic [2:0]         kb3;
+    logic [4:0]         cp_, cq_;
+    logic [3:0]         sp[2], sm[2];
+    logic signed [4:0]  up[2], um[2];           // s - r: -7..8
     logic [7:0]         pv[2], mv[2];
     logic signed [8:0]  ep[2], em[2];
-    logic signed [12:0] ae[2], be[2], dv, z;
+    logic signed [12:0] ae[2], be[2], dv, z, fa, fb;
     logic [12:0]        cd_, cz_;
     logic [8:0]         taps;
     logic               bad;
-    logic [13:0]        kx, kb;
-    tp = ph[0] ? r_tp_pd : r_tp_pu;
-    tq = ph[0] ? r_tq_pd : r_tq_pu;
-    g  = ph[0] ? r_g_pd : r_g_pu;
-    pv[0] = lat_lo(tp[16:0], m);
-    pv[1] = lat_hi(tp[16:0], m);
-    mv[0] = lat_lo(tq[16:0], ~m);
-    mv[1] = lat_hi(tq[16:0], ~m);
+    logic [13:0]        kx[4], k01, k23;
+    logic [1:0]         w01, w23, w;
+    logic signed [8:0]  pa, pb;
+    tp  = ph[0] ? {2'b0, r_tp_pd[9:5]} : {2'b0, r_tp_pu[9:5]};
+    tq  = ph[0] ? r_tq_pd[11:5] : r_tq_pu[11:5];
+    g   = ph[0] ? r_g_pd : r_g_pu;
+    ka  = wa(r_npost);
+    kb3 = wb(r_npost);
+    sp[0] = {1'b0, sub_lo(tp[2:0], m)};
+    sp[1] = sub_hi(tp[2:0], m);
+    sm[0] = {1'b0, sub_lo(tq[2:0], ~m)};
+    sm[1] = sub_hi(tq[2:0], ~m);
+    cp_ = ph[0] ? r_tp_pd[4:0] : r_tp_pu[4:0];
+    cq_ = ph[0] ? r_tq_pd[4:0] : r_tq_pu[4:0];
+    fa  = $signed({3'b0, 10'(cp_ * ka)});                   // ceil(f_P / 64) A: 0..336
+    fb  = $signed({5'b0, 8'(cq_ * kb3)});                   // ceil(f_M / 64) B: 0..112
     for (int i = 0; i < 2; i++) begin
-      ep[i] = 9'(err16(pv[i], tp));     // within +-8 quarter units: 9 bits in 1/16
-      em[i] = 9'(err16(mv[i], tq));
-      ae[i] = ep[i] * $signed({1'b0, wa(r_npost)});
-      be[i] = em[i] * $signed({1'b0, wb(r_npost)});
+      pv[i] = {1'b0, tp[6:3], 3'b000} + {4'b0, sp[i]};
+      mv[i] = {1'b0, tq[6:3], 3'b000} + {4'b0, sm[i]};
+      up[i] = $signed({1'b0, sp[i]}) - $signed({2'b0, tp[2:0]});
+      um[i] = $signed({1'b0, sm[i]}) - $signed({2'b0, tq[2:0]});
+      ep[i] = $signed({up[i], 4'b0000}) - $signed({4'b0, cp_});
+      em[i] = $signed({um[i], 4'b0000}) - $signed({4'b0, cq_});
+      pa    = $signed({{4{up[i][4]}}, up[i]}) * $signed({4'b0, ka});      // -147..168
+      pb    = $signed({{4{um[i][4]}}, um[i]}) * $signed({6'b0, kb3});    // -49..56
+      ae[i] = $signed({pa, 4'b0000}) - fa;
+      be[i] = $signed({pb, 4'b0000}) - fb;
     end
-    kb    = '1;
-    e_p   = pv[0];
-    e_m   = mv[0];
     for (int x = 0; x < 4; x++) begin
       dv   = ae[x >> 1] - be[x & 1];
       z    = (13'(ep[x >> 1]) + 13'(em[x & 1])) <<< 2;
@@ -329,30 +372,34 @@ module alu #(
       taps = {1'b0, pv[x >> 1]} + {2'b0, g, 3'b000};
       bad  = (5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
            || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0));
-      kx   = {bad, ((cd_ > cz_) ? cd_ : cz_)};
-      if (x == 0 || kx < kb) begin
-        kb  = kx;
-        e_p = pv[x >> 1];
-        e_m = mv[x & 1];
-      end
+      kx[x] = {bad, ((cd_ > cz_) ? cd_ : cz_)};
     end
-    e_bad  = kb[13];
-    e_cost = kb[12:0];
+    // the least key, the lower index on a tie: pairs (0, 1) and (2, 3), then the two winners
+    w01 = (kx[1] < kx[0]) ? 2'd1 : 2'd0;
+    w23 = (kx[3] < kx[2]) ? 2'd3 : 2'd2;
+    k01 = kx[w01];
+    k23 = kx[w23];
+    w   = (k23 < k01) ? w23 : w01;
+    e_p    = pv[w[1]];
+    e_m    = mv[w[0]];
+    e_bad  = kx[w][13];
+    e_cost = kx[w][11:0];             // at most 3584 (above)
   end
 
-  // S_SIDE, ph 2: the joint key {the sides' pairs do not fit together, max(cost_pu Cd, cost_pd Cp)}.
+  // S_SIDE, ph 1 and 2: one multiplier weights the sides' costs, cost_pu Cd in ph 1 (into s_cost_pu)
+  // and cost_pd Cp in ph 2; ph 2's joint key is {the sides' pairs do not fit together,
+  // max(cost_pu Cd, cost_pd Cp)}.
   logic [19:0] j_key;
   always_comb begin
-    logic [18:0] wu, wd;
     logic [4:0]  kmax, gmax, jmax;
-    wu   = {6'b0, s_cost_pu} * {12'b0, r_cd};
-    wd   = {6'b0, s_cost_pd} * {12'b0, r_cp};
+    logic [18:0] wu, wd;
+    wu   = s_cost_pu;
+    wd   = mul;
     kmax = (s_p_pu > s_p_pd) ? 5'(s_p_pu >> 3) : 5'(s_p_pd >> 3);
     jmax = (s_m_pu > s_m_pd) ? 5'(s_m_pu >> 3) : 5'(s_m_pd >> 3);
     gmax = (r_g_pu > r_g_pd) ? 5'(r_g_pu) : 5'(r_g_pd);
     j_key = {(s_bad_pu | s_bad_pd | (kmax + gmax + jmax > 5'd15)), ((wu > wd) ? wu : wd)};
   end
-
   // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits.
   logic [17:0] l_pu, l_pd, l_pre, l_post;
   always_comb begin
@@ -457,22 +504,25 @@ module alu #(
     end else if (tick) begin
       case (stage)
         S_PRE: begin
-          r_cp    <= n_cp;
-          r_cd    <= n_cd;
+          r_cp    <= n_c;
           r_codt  <= n_codt;
           r_npost <= n_post;
-          r_g_pu  <= n_g_pu;
-          r_g_pd  <= n_g_pd;
-          r_tp_pu <= n_tp_pu;
-          r_tq_pu <= n_tq_pu;
-          r_tp_pd <= n_tp_pd;
-          r_tq_pd <= n_tq_pd;
+          r_g_pu  <= n_g;
+          r_tp_pu <= n_tp;
+          r_tq_pu <= n_tq;
         end
         S_SIDE: begin
           if (ph == 2'd0) begin
-            {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, e_cost, e_p, e_m};
+            {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, 7'b0, e_cost, e_p, e_m};
+            if (m == 3'd0) begin
+              r_cd    <= n_c;
+              r_g_pd  <= n_g;
+              r_tp_pd <= n_tp;
+              r_tq_pd <= n_tq;
+            end
           end else if (ph == 2'd1) begin
             {s_bad_pd, s_cost_pd, s_p_pd, s_m_pd} <= {e_bad, e_cost, e_p, e_m};
+            s_cost_pu <= mul;
           end else if (m == 3'd0 || j_key < b_key) begin
             b_key  <= j_key;
             b_m    <= m;
