@@ -266,10 +266,10 @@ module alu #(
   always_comb begin
     logic [11:0] ma;
     logic [6:0]  mb;
-    if (stage == S_SIDE && ph == 2'd1) begin
+    if (ph[0]) begin                    // ph 1 (ph is 0 from the start clock to the first ph 1)
       ma = s_cost_pu[11:0];
       mb = r_cd;
-    end else if (stage == S_SIDE && ph == 2'd2) begin
+    end else if (ph[1]) begin           // ph 2
       ma = s_cost_pd;
       mb = r_cp;
     end else begin
@@ -390,15 +390,20 @@ module alu #(
   // and cost_pd Cp in ph 2; ph 2's joint key is {the sides' pairs do not fit together,
   // max(cost_pu Cd, cost_pd Cp)}.
   logic [19:0] j_key;
+  logic        j_less;      // j_key < b_key
   always_comb begin
     logic [4:0]  kmax, gmax, jmax;
     logic [18:0] wu, wd;
+    logic        mis;
     wu   = s_cost_pu;
     wd   = mul;
     kmax = (s_p_pu > s_p_pd) ? 5'(s_p_pu >> 3) : 5'(s_p_pd >> 3);
     jmax = (s_m_pu > s_m_pd) ? 5'(s_m_pu >> 3) : 5'(s_m_pd >> 3);
     gmax = (r_g_pu > r_g_pd) ? 5'(r_g_pu) : 5'(r_g_pd);
-    j_key = {(s_bad_pu | s_bad_pd | (kmax + gmax + jmax > 5'd15)), ((wu > wd) ? wu : wd)};
+    mis   = s_bad_pu | s_bad_pd | (kmax + gmax + jmax > 5'd15);
+    j_key = {mis, ((wu > wd) ? wu : wd)};
+    // max(wu, wd) < b below both compared with the best's cost at once, not after the max
+    j_less = (mis == b_key[19]) ? ((wu < b_key[18:0]) && (wd < b_key[18:0])) : b_key[19];
   end
   // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits.
   logic [17:0] l_pu, l_pd, l_pre, l_post;
@@ -465,13 +470,11 @@ module alu #(
       if (start) begin
         stage  <= S_PRE;
         cc     <= '0;
+        m      <= 3'd0;
+        ph     <= 2'd0;
       end else if (tick) begin
         case (stage)
-          S_PRE: begin
-            m       <= 3'd0;
-            ph      <= 2'd0;
-            stage   <= S_SIDE;
-          end
+          S_PRE:   stage <= S_SIDE;
           S_SIDE: begin
             if (ph == 2'd0) begin
               ph <= 2'd1;
@@ -523,7 +526,7 @@ module alu #(
           end else if (ph == 2'd1) begin
             {s_bad_pd, s_cost_pd, s_p_pd, s_m_pd} <= {e_bad, e_cost, e_p, e_m};
             s_cost_pu <= mul;
-          end else if (m == 3'd0 || j_key < b_key) begin
+          end else if (m == 3'd0 || j_less) begin
             b_key  <= j_key;
             b_m    <= m;
             b_p_pu <= s_p_pu;
