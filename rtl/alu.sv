@@ -311,68 +311,87 @@ module alu #(
 
   // S_SIDE, ph 0 and 1: one side's least pair for m, by the key {misfit, cost}, the lower pair index
   // winning a tie (pair index 2 a + b: P below / above, M below / above).
-  // The errors need no wide subtraction: with t = 1024 (8 b + r) + f (f < 1024) and v = 8 b + s, the
-  // error floor((1024 v - t) / 64) is 16 (s - r) - ceil(f / 64), and both lattice values of a target
-  // share its ceil(f / 64): the weighted errors are 16 (s - r) A - ceil(f / 64) A, two 4 x 5-bit
-  // products and one 5 x 5-bit product a target in place of a 9 x 5-bit one a lattice value.
-  function automatic logic [12:0] absv(input logic signed [12:0] v);
-    absv = (v < 0) ? 13'(-v) : 13'(v);
+  // In magnitudes, all unsigned: with t = 1024 (8 b + r) + f (f < 1024) and the lattice values
+  // 8 b + s_lo <= t / 1024 < 8 b + s_hi, the floored errors floor((1024 v - t) / 64) are
+  // eP_lo = -E0 and eP_hi = E1 with E0 = 16 (r - s_lo) + ceil(f / 64), E1 = 16 (s_hi - r) - ceil(f / 64)
+  // (0..128 each, no wide subtraction), the same for M (F0, F1); the weighted errors A E (A0, A1) and
+  // B F (B0, B1) share the product of ceil(f / 64). Each pair's sign is then known but for one term:
+  //   pair 0 (lo, lo): |A eP - B eM| = |B0 - A0|, 4 |eP + eM| = 4 (E0 + F0)
+  //   pair 1 (lo, hi): A0 + B1,                   4 |F1 - E0|
+  //   pair 2 (hi, lo): A1 + B0,                   4 |E1 - F0|
+  //   pair 3 (hi, hi): |A1 - B1|,                 4 (E1 + F1)
+  // (four absolute values in place of eight; every cost <= 21 x 128 + 7 x 128 = 3584: twelve bits).
+  function automatic logic [11:0] absd(input logic [11:0] x, input logic [11:0] y);
+    absd = (x > y) ? x - y : y - x;
+  endfunction
+
+  function automatic logic [7:0] absd8(input logic [7:0] x, input logic [7:0] y);
+    absd8 = (x > y) ? x - y : y - x;
+  endfunction
+
+  function automatic logic [11:0] max12(input logic [11:0] x, input logic [11:0] y);
+    max12 = (x > y) ? x : y;
   endfunction
 
   logic        e_bad;
   logic [11:0] e_cost;
   logic [7:0]  e_p, e_m;
   always_comb begin
-    logic [6:0]         tp, tq;             // floor(t / 1024) of the targets
-    logic [3:0]         g;
-    logic [4:0]         ka;
-    logic [2:0]         kb3;
-    logic [4:0]         cp_, cq_;
-    logic [3:0]         sp[2], sm[2];
-    logic signed [4:0]  up[2], um[2];           // s - r: -7..8
-    logic [7:0]         pv[2], mv[2];
-    logic signed [8:0]  ep[2], em[2];
-    logic signed [12:0] ae[2], be[2], dv, z, fa, fb;
-    logic [12:0]        cd_, cz_;
-    logic [8:0]         taps;
-    logic               bad;
-    logic [13:0]        kx[4], k01, k23;
-    logic [1:0]         w01, w23, w;
-    logic signed [8:0]  pa, pb;
+    logic [6:0]  tp, tq;             // floor(t / 1024) of the targets
+    logic [3:0]  g;
+    logic [4:0]  ka;
+    logic [2:0]  kb3;
+    logic [4:0]  cp_, cq_;
+    logic [2:0]  slp, slm;           // s_lo
+    logic [3:0]  shp, shm;           // s_hi
+    logic [2:0]  dlp, dlm;           // r - s_lo: 0..7
+    logic [3:0]  dhp, dhm;           // s_hi - r: 1..8
+    logic [7:0]  pv[2], mv[2];
+    logic [7:0]  e0, e1, f0, f1;     // E0, E1, F0, F1: 0..128
+    logic [11:0] a0, a1, b0, b1;     // A0, A1 <= 2688; B0, B1 <= 896
+    logic [9:0]  fa;                 // ceil(f_P / 64) A: 0..336
+    logic [6:0]  fb;                 // ceil(f_M / 64) B: 0..112
+    logic [11:0] cst[4];
+    logic [8:0]  taps;
+    logic [12:0] kx[4], k01, k23;
+    logic [1:0]  w01, w23, w;
     tp  = ph[0] ? {2'b0, r_tp_pd[9:5]} : {2'b0, r_tp_pu[9:5]};
     tq  = ph[0] ? r_tq_pd[11:5] : r_tq_pu[11:5];
     g   = ph[0] ? r_g_pd : r_g_pu;
-    ka  = wa(r_npost);
-    kb3 = wb(r_npost);
-    sp[0] = {1'b0, sub_lo(tp[2:0], m)};
-    sp[1] = sub_hi(tp[2:0], m);
-    sm[0] = {1'b0, sub_lo(tq[2:0], ~m)};
-    sm[1] = sub_hi(tq[2:0], ~m);
     cp_ = ph[0] ? r_tp_pd[4:0] : r_tp_pu[4:0];
     cq_ = ph[0] ? r_tq_pd[4:0] : r_tq_pu[4:0];
-    fa  = $signed({3'b0, 10'(cp_ * ka)});                   // ceil(f_P / 64) A: 0..336
-    fb  = $signed({5'b0, 8'(cq_ * kb3)});                   // ceil(f_M / 64) B: 0..112
-    for (int i = 0; i < 2; i++) begin
-      pv[i] = {1'b0, tp[6:3], 3'b000} + {4'b0, sp[i]};
-      mv[i] = {1'b0, tq[6:3], 3'b000} + {4'b0, sm[i]};
-      up[i] = $signed({1'b0, sp[i]}) - $signed({2'b0, tp[2:0]});
-      um[i] = $signed({1'b0, sm[i]}) - $signed({2'b0, tq[2:0]});
-      ep[i] = $signed({up[i], 4'b0000}) - $signed({4'b0, cp_});
-      em[i] = $signed({um[i], 4'b0000}) - $signed({4'b0, cq_});
-      pa    = $signed({{4{up[i][4]}}, up[i]}) * $signed({4'b0, ka});      // -147..168
-      pb    = $signed({{4{um[i][4]}}, um[i]}) * $signed({6'b0, kb3});    // -49..56
-      ae[i] = $signed({pa, 4'b0000}) - fa;
-      be[i] = $signed({pb, 4'b0000}) - fb;
-    end
+    ka  = wa(r_npost);
+    kb3 = wb(r_npost);
+    slp = sub_lo(tp[2:0], m);
+    shp = sub_hi(tp[2:0], m);
+    slm = sub_lo(tq[2:0], ~m);
+    shm = sub_hi(tq[2:0], ~m);
+    pv[0] = {1'b0, tp[6:3], slp};
+    pv[1] = {1'b0, tp[6:3], 3'b000} + {4'b0, shp};
+    mv[0] = {1'b0, tq[6:3], slm};
+    mv[1] = {1'b0, tq[6:3], 3'b000} + {4'b0, shm};
+    dlp = tp[2:0] - slp;
+    dhp = shp - {1'b0, tp[2:0]};
+    dlm = tq[2:0] - slm;
+    dhm = shm - {1'b0, tq[2:0]};
+    e0  = {1'b0, dlp, 4'b0000} + {3'b0, cp_};
+    e1  = {dhp, 4'b0000} - {3'b0, cp_};
+    f0  = {1'b0, dlm, 4'b0000} + {3'b0, cq_};
+    f1  = {dhm, 4'b0000} - {3'b0, cq_};
+    fa  = 10'(cp_ * ka);
+    fb  = 7'(cq_ * kb3);
+    a0  = {8'(dlp * ka), 4'b0000} + {2'b0, fa};
+    a1  = {8'(dhp * ka), 4'b0000} - {2'b0, fa};
+    b0  = {1'b0, 7'(dlm * kb3), 4'b0000} + {5'b0, fb};
+    b1  = {1'b0, 7'(dhm * kb3), 4'b0000} - {5'b0, fb};
+    cst[0] = max12(absd(b0, a0), {1'b0, 9'({1'b0, e0} + {1'b0, f0}), 2'b00});
+    cst[1] = max12(a0 + b1, {2'b0, absd8(f1, e0), 2'b00});
+    cst[2] = max12(a1 + b0, {2'b0, absd8(e1, f0), 2'b00});
+    cst[3] = max12(absd(a1, b1), {1'b0, 9'({1'b0, e1} + {1'b0, f1}), 2'b00});
     for (int x = 0; x < 4; x++) begin
-      dv   = ae[x >> 1] - be[x & 1];
-      z    = (13'(ep[x >> 1]) + 13'(em[x & 1])) <<< 2;
-      cd_  = absv(dv);
-      cz_  = absv(z);
       taps = {1'b0, pv[x >> 1]} + {2'b0, g, 3'b000};
-      bad  = (5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
-           || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0));
-      kx[x] = {bad, ((cd_ > cz_) ? cd_ : cz_)};
+      kx[x] = {(5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
+               || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0)), cst[x]};
     end
     // the least key, the lower index on a tie: pairs (0, 1) and (2, 3), then the two winners
     w01 = (kx[1] < kx[0]) ? 2'd1 : 2'd0;
@@ -382,8 +401,8 @@ module alu #(
     w   = (k23 < k01) ? w23 : w01;
     e_p    = pv[w[1]];
     e_m    = mv[w[0]];
-    e_bad  = kx[w][13];
-    e_cost = kx[w][11:0];             // at most 3584 (above)
+    e_bad  = kx[w][12];
+    e_cost = kx[w][11:0];
   end
 
   // S_SIDE, ph 1 and 2: one multiplier weights the sides' costs, cost_pu Cd in ph 1 (into s_cost_pu)
@@ -405,10 +424,18 @@ module alu #(
     // max(wu, wd) < b below both compared with the best's cost at once, not after the max
     j_less = (mis == b_key[19]) ? ((wu < b_key[18:0]) && (wd < b_key[18:0])) : b_key[19];
   end
-  // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits.
+  // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits. Groups 3..17 as
+  // thermometer codes (bit i of th(n) is i < n): the post groups th(kmax), the pre groups th(kmax + gmax)
+  // past them, and a side's legs th(k) among the post groups, th(kmax + g) past th(kmax), and
+  // th(kmax + gmax + j) past th(kmax + gmax) (at most 4 + 7 + 16 = 27 groups: five bits).
+  function automatic logic [14:0] th(input logic [4:0] n);
+    for (int i = 0; i < 15; i++) th[i] = (5'(i) < n);
+  endfunction
+
   logic [17:0] l_pu, l_pd, l_pre, l_post;
   always_comb begin
-    logic [4:0] kmax, gmax, k_pu, k_pd, g_pu, g_pd, j_pu, j_pd, idx;
+    logic [4:0]  kmax, gmax, k_pu, k_pd, g_pu, g_pd, j_pu, j_pd;
+    logic [14:0] t_post, t_tap;
     k_pu = 5'(b_p_pu >> 3);
     j_pu = 5'(b_m_pu >> 3);
     k_pd = 5'(b_p_pd >> 3);
@@ -417,33 +444,22 @@ module alu #(
     g_pd = 5'(r_g_pd);
     kmax = (k_pu > k_pd) ? k_pu : k_pd;
     gmax = (g_pu > g_pd) ? g_pu : g_pd;
-    idx    = '0;
-    l_pu   = '0;
-    l_pd   = '0;
-    l_pre  = '0;
-    l_post = '0;
+    t_post = th(kmax);
+    t_tap  = th(kmax + gmax);
     if (!b_key[19]) begin
       l_pu[2:0]   = b_p_pu[2:0] | b_m_pu[2:0];
       l_pd[2:0]   = b_p_pd[2:0] | b_m_pd[2:0];
       l_post[2:0] = b_m & (l_pu[2:0] | l_pd[2:0]);
-      for (int i = 0; i < 15; i++) begin
-        idx = 5'(i);
-        if (idx < kmax) begin
-          l_post[3+i] = 1'b1;
-          l_pu[3+i]   = (idx < k_pu);
-          l_pd[3+i]   = (idx < k_pd);
-        end else if (idx < kmax + gmax) begin
-          l_pre[3+i] = 1'b1;
-          l_pu[3+i]  = (idx - kmax < g_pu);
-          l_pd[3+i]  = (idx - kmax < g_pd);
-        end else begin
-          l_pu[3+i] = (idx - kmax - gmax < j_pu);
-          l_pd[3+i] = (idx - kmax - gmax < j_pd);
-        end
-      end
+      l_pre[2:0]  = 3'b000;
+      l_post[17:3] = t_post;
+      l_pre[17:3]  = t_tap & ~t_post;
+      l_pu[17:3]   = th(k_pu) | (th(kmax + g_pu) & ~t_post) | (th(kmax + gmax + j_pu) & ~t_tap);
+      l_pd[17:3]   = th(k_pd) | (th(kmax + g_pd) & ~t_post) | (th(kmax + gmax + j_pd) & ~t_tap);
     end else begin
-      l_pu = hybrid(r_cp);
-      l_pd = hybrid(r_cd);
+      l_pu   = hybrid(r_cp);
+      l_pd   = hybrid(r_cd);
+      l_pre  = '0;
+      l_post = '0;
     end
   end
 
