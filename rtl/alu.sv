@@ -357,8 +357,9 @@ module alu #(
     logic [6:0]  fb;                 // ceil(f_M / 64) B: 0..112
     logic [11:0] cst[4];
     logic [8:0]  taps;
-    logic [12:0] kx[4], k01, k23;
-    logic [1:0]  w01, w23, w;
+    logic [12:0] kx[4];
+    logic        lt10, lt20, lt30, lt21, lt31, lt32;
+    logic [1:0]  w;
     tp  = ph[0] ? {2'b0, r_tp_pd[9:5]} : {2'b0, r_tp_pu[9:5]};
     tq  = ph[0] ? r_tq_pd[11:5] : r_tq_pu[11:5];
     g   = ph[0] ? r_g_pd : r_g_pu;
@@ -397,12 +398,19 @@ module alu #(
       kx[x] = {(5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
                || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0)), cst[x]};
     end
-    // the least key, the lower index on a tie: pairs (0, 1) and (2, 3), then the two winners
-    w01 = (kx[1] < kx[0]) ? 2'd1 : 2'd0;
-    w23 = (kx[3] < kx[2]) ? 2'd3 : 2'd2;
-    k01 = kx[w01];
-    k23 = kx[w23];
-    w   = (k23 < k01) ? w23 : w01;
+    // the least key, the lower index on a tie, from the six comparisons side by side (no comparison
+    // waits for another's choice): pair i wins where it is below every earlier pair and not above any
+    // later one
+    lt10 = kx[1] < kx[0];
+    lt20 = kx[2] < kx[0];
+    lt30 = kx[3] < kx[0];
+    lt21 = kx[2] < kx[1];
+    lt31 = kx[3] < kx[1];
+    lt32 = kx[3] < kx[2];
+    if (!lt10 && !lt20 && !lt30)      w = 2'd0;
+    else if (lt10 && !lt21 && !lt31)  w = 2'd1;
+    else if (lt20 && lt21 && !lt32)   w = 2'd2;
+    else                              w = 2'd3;
     e_p    = pv[w[1]];
     e_m    = mv[w[0]];
     e_bad  = kx[w][12];
