@@ -76,27 +76,44 @@
 // setting pair in the scratch loop above).
 //
 // Sequence of a run, one step every N clocks (tick = the last clock of a step):
-//   S_PRE      from the input registers: Cp, Cd, the ODT code, g and the targets p, q of each side
-//              into the run registers;
+//   S_PRE      from the input registers: the pull-up side's Cp, g and targets p, q, the ODT code and
+//              the post setting into the run registers;
 //   S_SIDE     for m = 0..7, three steps each: the pull-up side's least pair for m into the side
-//              registers (ph 0), the pull-down side's (ph 1), then the joint key against the best so far
-//              (ph 2; the first m is taken as it is);
+//              registers (ph 0; at m = 0 the pull-down side's Cd, g, p and q into the run registers
+//              as well), the pull-down side's least pair and the pull-up side's weighted cost
+//              cost_pu Cd (ph 1), then the joint key against the best so far (ph 2; the first m is
+//              taken as it is);
 //   S_LAY      the layout of the best m (or the plain code) into the output registers; done follows.
 // A run is 1 + 26 N clocks from start to done. Every register here but the step's clock counter cc and
-// done loads only on a tick (the input registers on start), and a step lasts N clocks, so every path
-// from one of them to another has N clocks: set_multicycle_path -setup N / -hold N - 1 from the alu's
+// done loads only on a tick (the input registers, m and ph on start), and a step lasts N clocks, so every
+// path from one of them to another has N clocks: set_multicycle_path -setup N / -hold N - 1 from the alu's
 // registers i_*, r_*, s_*, b_*, stage, m, ph, pu_en, pd_en, sel_pre, sel_post, odt_en to the same set
 // (rtl/seq.sv's header gives the instance names). The paths from cc (the tick) and into the input
-// registers from the ports are one clock. N = 5 (parameter MC; rtl/seq.sv's header says why): in an OpenSTA run on seq (NCH = 9,
-// LANES = 8) of a clean clone of commit 0a23d2c after yosys (synth -flatten, dfflibmap and abc -D 1000
-// on the ASAP7 RVT SS NLDM libraries), the longest multicycle path, ph to the pull-down side's
-// registers through the side evaluator, is 48 gates and 3.26 ns unbuffered (slack +4.69 ns against 8
-// clocks of 1 ns, the N of that run; about +1.7 ns against 5). After OpenROAD's repair_design and repair_timing on that netlist, unplaced (wire RC
-// of the platform's setRC.tcl), the worst one-clock path into a u_alu register has +106 ps of slack
-// and the worst into the sequencer's mission registers or a_load +254 ps; seq's worst, -28 ps, is in
-// its search logic (d0 to tf_good), outside the ALU step.
-// Size: one side evaluator for both sides in place of 2 x 8 of them and the 8 joint keys in parallel;
-// the cell counts are in rtl/seq.sv's header.
+// registers from the ports are one clock. N = 5 (parameter MC; rtl/seq.sv's header says why).
+//
+// Structure, for size at the same steps: each unit serves every step that needs it, and no path is
+// made deeper for it.
+//   - One pre datapath (a two-thirds scaler, the pre-group count and cap, the main target), used for
+//     the pull-up side in S_PRE and for the pull-down side in the first S_SIDE step, which reads only
+//     the pull-up side's run registers.
+//   - One 12 x 7-bit multiplier: f_post C for the pre datapath (S_PRE and m = 0's ph 0, where it is
+//     otherwise idle), cost_pu Cd in ph 1 (into s_cost_pu) and cost_pd Cp in ph 2; its operands are
+//     chosen by ph alone (ph is 0 from the start clock on). A cost is at most 3584 (below): 12 bits.
+//   - One side evaluator for both sides (as before), in unsigned magnitudes: the lattice values'
+//     errors from the targets' floors and fractions (no wide subtraction), one product of the
+//     fraction a target shared by its two lattice values, and each pair's sign known for all but one
+//     term (four absolute values in place of eight); the least of the four keys from six comparisons
+//     side by side, so that no comparison waits for another's choice.
+//   - The joint key compared with the best's as max(a, b) < c = (a < c) and (b < c), the two
+//     comparisons beside the max; the layout as thermometer codes.
+// Depth (OpenSTA, SS RVT NLDM libraries, ideal 1 GHz clock, 5 % derate, the alu alone after yosys
+// read_slang, synth -flatten, dfflibmap and abc -D 1000 on the ASAP7 RVT SS libraries, unbuffered, the
+// multicycle above): the longest multicycle path is the pull-up side's pre datapath into r_tq_pu,
+// 3.17 ns, where the same run on this file before these changes (commit 9de4558) read 3.38 ns, ph to the
+// side registers through the side evaluator (48 gates); the side evaluator's own longest path is now
+// shorter than that. The one-clock paths (from cc, the tick, into every register's load enable) are the
+// same as before (the flow's buffering mends their fan-out). Run and cell counts: docs/design.md, "ZQ
+// calibration, the ALU and the driver after ZQ".
 module alu #(
     parameter int unsigned MC = 5     // clocks a step (the multicycle factor N)
 ) (

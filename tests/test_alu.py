@@ -268,6 +268,59 @@ def test_taps_on_enabled_groups_and_apart():
                 assert r["pu_en"][k] or r["pd_en"][k]
 
 
+def test_restart_drops_the_run_in_progress():
+    """A start during a run drops it wherever it is (every clock of a run at MC = 2, and a sample at MC =
+    5): the second run's outputs are the rule's for its own inputs, in 1 + 26 MC clocks. The first
+    and second cases differ in every input so that a stale register of the first run shows."""
+    pairs = [(case(127, 120, 1, 6, 6, odt=1), case(40, 44, 0, 0, 3, odt=0)),
+             (case(33, 97, 0, 2, 5, odt=0), case(101, 64, 1, 6, 0, odt=1)),
+             (case(0, 127, 1, 7, 7, odt=1), case(80, 83, 0, 4, 4, odt=0))]
+    for mc, ks in ((2, range(alu_run.run_clocks(2) + 3)), (5, (0, 1, 4, 5, 6, 9, 10, 64, 129, 130, 131, 132))):
+        runs = [(a, k, b) for a, b in pairs for k in ks]
+        got = alu_run.alu_restart_many(runs, mc=mc)
+        assert [model(b) for _, _, b in runs] == got
+        # the first run's own outputs differ from the second's, so a result of the first would fail
+        assert all(model(a) != model(b) for a, b in pairs)
+    with pytest.raises(ValueError):
+        alu_run.alu_restart_many([(case(1, 1), -1, case(1, 1))])
+
+
+def test_side_evaluator_magnitudes():
+    """The identities rtl/alu.sv's side evaluator rests on, over every target floor 0..127 with every
+    fraction 0..1023 and every mask: the floored errors of the lattice values (1024 v - t) >> 6 are
+    -(16 (r - s_lo) + ceil(f / 64)) and 16 (s_hi - r) - ceil(f / 64), each within 0..128 in magnitude;
+    and every candidate's cost of every side pick within 3584 (twelve bits), its weighted cost below
+    2^19."""
+    for ti in range(128):
+        r = ti & 7
+        for f in range(1024):
+            t = 1024 * ti + f
+            cf = (f + 63) // 64
+            for mask in range(8):
+                lo, hi = lattice(t, mask)
+                s_lo, s_hi = lo - 8 * (ti >> 3), hi - 8 * (ti >> 3)
+                e0 = 16 * (r - s_lo) + cf
+                e1 = 16 * (s_hi - r) - cf
+                assert (1024 * lo - t) >> 6 == -e0 and (1024 * hi - t) >> 6 == e1, (t, mask)
+                assert 0 <= e0 <= 128 and 0 <= e1 <= 128, (t, mask)
+    worst = 0
+    for c in range(128):
+        for npost in range(7):
+            p = F10[npost] * c
+            for g in range(8):
+                q = max(0, 1024 * c - p - 8192 * g)
+                for m in range(8):
+                    for pv in lattice(p, m):
+                        for mv in lattice(q, 7 & ~m):
+                            ep, em = (1024 * pv - p) >> 6, (1024 * mv - q) >> 6
+                            worst = max(worst, abs(WA[npost] * ep - WB[npost] * em), 4 * abs(ep + em))
+    assert worst <= 3584 and worst * 127 < 1 << 19, worst
+    # a pick by hand: C = 80, 6 dB post, g = 0, m = 0: p = 255 x 80 = 20400 (19.92 quarter units), q = 61520
+    # (60.08); P in {16, 24}, M in {60, 61}; eP = -63 / 65, eM = -2 / 14 sixteenths; costs
+    # max(|21 eP - 7 eM|, 4 |eP + eM|) = 1309, 1421, 1379, 1267: the last, (24, 61), fits (3 + 0 + 7 groups)
+    assert alu_model.side_pick(80, 6, 0, 0) == (0, 1267, 24, 61)
+
+
 def test_odt_and_sixty_ohm_scaling():
     r = alu_run.alu(80, 80, drive_sel=1, odt_sel=0)
     assert r["pu_en"] == hybrid(53) and r["odt_en"] == hybrid(53)
