@@ -339,15 +339,15 @@ module alu #(
   //   pair 3 (hi, hi): |A1 - B1|,                 4 (E1 + F1)
   // (four absolute values in place of eight; every cost <= 21 x 128 + 7 x 128 = 3584: twelve bits).
   function automatic logic [11:0] absd(input logic [11:0] x, input logic [11:0] y);
-    logic [12:0] d;
-    d    = {1'b0, x} - {1'b0, y};
-    absd = d[12] ? 12'(-d) : d[11:0];
+    logic [12:0] dif;
+    dif  = {1'b0, x} - {1'b0, y};
+    absd = dif[12] ? 12'(-dif) : dif[11:0];
   endfunction
 
   function automatic logic [7:0] absd8(input logic [7:0] x, input logic [7:0] y);
-    logic [8:0] d;
-    d     = {1'b0, x} - {1'b0, y};
-    absd8 = d[8] ? 8'(-d) : d[7:0];
+    logic [8:0] dif;
+    dif   = {1'b0, x} - {1'b0, y};
+    absd8 = dif[8] ? 8'(-dif) : dif[7:0];
   endfunction
 
   function automatic logic [11:0] max12(input logic [11:0] x, input logic [11:0] y);
