@@ -111,9 +111,10 @@
 // multicycle above): the longest multicycle path is the pull-up side's pre datapath into r_tq_pu,
 // 3.17 ns, where the same run on this file before these changes (commit 9de4558) read 3.38 ns, ph to the
 // side registers through the side evaluator (48 gates); the side evaluator's own longest path is now
-// shorter than that. The one-clock paths (from cc, the tick, into every register's load enable) are the
-// same as before (the flow's buffering mends their fan-out). Run and cell counts: docs/design.md, "ZQ
-// calibration, the ALU and the driver after ZQ".
+// shorter than that. The longest one-clock path, from cc (the tick) into a load enable, is 7 gates as
+// before, its delay that of the tick's unbuffered fan-out, which the flow's buffering mends. The runs
+// (clean clones of commits 802cf07 and 9de4558) and the cell counts: docs/design.md, "ZQ calibration,
+// the ALU and the driver after ZQ".
 module alu #(
     parameter int unsigned MC = 5     // clocks a step (the multicycle factor N)
 ) (

@@ -204,7 +204,9 @@ crossing, which cancels the comparator's offset. Codes nearest 240 ohm, pull-up 
 105 / 102, 61 / 62 at tt, ss, ff (`signoff sim signoff/bytepodslice.toml zq --corner tt,ss,ff` on a
 clean clone of d003f87; not in CI). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
 enabled units within 8.5 % of each code, for code pairs from 40 to 127 within 5 codes of each other
-(`tests/test_alu.py`).
+(`tests/test_alu.py`), in 1 + 26 ALU_MC clocks a run with one shared pre datapath, multiplier and side
+evaluator: 3,557 cells alone (yosys, ASAP7 RVT SS; a clean clone of 802cf07; 4,763 at 9de4558;
+`docs/design.md`, "ZQ calibration, the ALU and the driver after ZQ").
 
 ### Receiver (spice/rx_dq.sp)
 

@@ -190,7 +190,23 @@ set-reset latch. The ALU (`rtl/alu.sv`, run by
 `logic/alu_run.py`) fills the post-tap steps with the binary groups so that every setting 0..6 dB is
 within 0.43 dB on both sides and the enabled units within 8.5 % of each code, over every code pair from
 40 to 127 with the other side within 5 codes (`tests/test_alu.py`, the RTL against a Python statement
-of its rule). The driver bench (`benches/driver_bench.py`) measures the replica and the byte's ZQ comparator offset
+of its rule). Its structure (`rtl/alu.sv`'s header): a run is still 26 steps of ALU_MC clocks, 1 + 26 ALU_MC
+clocks from start to done, so the sequencer and its multicycle constraint are as they were; inside, one
+pre datapath serves both sides (the pull-up side in the first step, the pull-down side in the second),
+one 12 x 7-bit multiplier gives the post targets and both sides' weighted costs, and the one side
+evaluator works in unsigned magnitudes with each candidate pair's known signs. Size and depth, each
+from a clean clone of commit 802cf07 against one of 9de4558 with the same commands: yosys 0.69
+(read_slang, synth -flatten, dfflibmap and abc -D 1000 on the ASAP7 RVT SS NLDM libraries SEQ, SIMPLE,
+INVBUF, AO and OA; stat) gives the alu alone 3,557 cells, 298 of them flip-flops, against 4,763 (309),
+and byte_top 26,772 cells (5,042 flip-flops) against 27,864 (5,053); OpenSTA (`openroad -no_init`, the
+SS libraries, an ideal 1 GHz clock, 5 % derate, the alu's 5-clock multicycle, no buffering) on the alu
+alone reads the longest multicycle path 3.17 ns, 40 gates (the pull-up side's pre datapath into
+r_tq_pu), against 3.38 ns, 48 gates (ph through the side evaluator into the side registers); the
+longest one-clock path is 7 gates from the step counter in both, its delay that of the tick's
+unbuffered fan-out. `signoff sim signoff/bytepodslice.toml logic --corner tt` on both clones printed the
+same figures (failures 0, 52 cases, train_rd_us 23.401, rd_train_clocks 10,758; the rows
+read_training_instant, 5.3 ps, and read_training_level, 5.71 mV, missed in both), in 144.9 CPU-seconds at
+802cf07 and 149.6 at 9de4558. The driver bench (`benches/driver_bench.py`) measures the replica and the byte's ZQ comparator offset
 on transistors, runs the logic's ZQ search on them (`logic/run.py` train), takes the ALU's enables and
 measures tx_drv.
 

@@ -868,3 +868,14 @@ on the RTL of the commit named (its files as committed).
   the same shapes unbalanced; their PRBS7 has fewer edges than the strobe and they are aggressors
   only, so their levels drift more slowly, and what that does to the CI lanes' crosstalk was not
   measured; balancing them changes every CI lane's deck, which was not done in this stop.
+
+## The ALU made smaller (rtl/alu.sv)
+- Symptom: Verilator's lint stopped on circular combinational logic through `n_c`. Cause: one
+  always_comb block both chose the shared multiplier's operand (the side's code) and used its product
+  (the post target). Fix: the code's choice and scaling in a block of their own, ahead of the multiplier.
+- Symptom: with m and ph cleared only at the end of S_PRE (as before the multiplier was shared), a start
+  during a run gave the next run a wrong length (tests/test_alu.py test_restart_drops_the_run_in_progress
+  on that version). Cause: the shared multiplier's operands are chosen by ph, and S_PRE read the dropped
+  run's ph. Fix: m and ph cleared on the start clock.
+- Symptom: `make logic` failed on VARHIDDEN in rtl/alu.sv. Cause: a local `d` in a function hid
+  byte_top's port `d` in Verilator's view of the whole byte. Fix: the local named `dif`.
