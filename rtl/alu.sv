@@ -76,27 +76,45 @@
 // setting pair in the scratch loop above).
 //
 // Sequence of a run, one step every N clocks (tick = the last clock of a step):
-//   S_PRE      from the input registers: Cp, Cd, the ODT code, g and the targets p, q of each side
-//              into the run registers;
+//   S_PRE      from the input registers: the pull-up side's Cp, g and targets p, q, the ODT code and
+//              the post setting into the run registers;
 //   S_SIDE     for m = 0..7, three steps each: the pull-up side's least pair for m into the side
-//              registers (ph 0), the pull-down side's (ph 1), then the joint key against the best so far
-//              (ph 2; the first m is taken as it is);
+//              registers (ph 0; at m = 0 the pull-down side's Cd, g, p and q into the run registers
+//              as well), the pull-down side's least pair and the pull-up side's weighted cost
+//              cost_pu Cd (ph 1), then the joint key against the best so far (ph 2; the first m is
+//              taken as it is);
 //   S_LAY      the layout of the best m (or the plain code) into the output registers; done follows.
 // A run is 1 + 26 N clocks from start to done. Every register here but the step's clock counter cc and
-// done loads only on a tick (the input registers on start), and a step lasts N clocks, so every path
-// from one of them to another has N clocks: set_multicycle_path -setup N / -hold N - 1 from the alu's
+// done loads only on a tick (the input registers, m and ph on start), and a step lasts N clocks, so every
+// path from one of them to another has N clocks: set_multicycle_path -setup N / -hold N - 1 from the alu's
 // registers i_*, r_*, s_*, b_*, stage, m, ph, pu_en, pd_en, sel_pre, sel_post, odt_en to the same set
 // (rtl/seq.sv's header gives the instance names). The paths from cc (the tick) and into the input
-// registers from the ports are one clock. N = 5 (parameter MC; rtl/seq.sv's header says why): in an OpenSTA run on seq (NCH = 9,
-// LANES = 8) of a clean clone of commit 0a23d2c after yosys (synth -flatten, dfflibmap and abc -D 1000
-// on the ASAP7 RVT SS NLDM libraries), the longest multicycle path, ph to the pull-down side's
-// registers through the side evaluator, is 48 gates and 3.26 ns unbuffered (slack +4.69 ns against 8
-// clocks of 1 ns, the N of that run; about +1.7 ns against 5). After OpenROAD's repair_design and repair_timing on that netlist, unplaced (wire RC
-// of the platform's setRC.tcl), the worst one-clock path into a u_alu register has +106 ps of slack
-// and the worst into the sequencer's mission registers or a_load +254 ps; seq's worst, -28 ps, is in
-// its search logic (d0 to tf_good), outside the ALU step.
-// Size: one side evaluator for both sides in place of 2 x 8 of them and the 8 joint keys in parallel;
-// the cell counts are in rtl/seq.sv's header.
+// registers from the ports are one clock. N = 5 (parameter MC; rtl/seq.sv's header says why).
+//
+// Structure, for size at the same steps: each unit serves every step that needs it, and no path is
+// made deeper for it.
+//   - One pre datapath (a two-thirds scaler, the pre-group count and cap, the main target), used for
+//     the pull-up side in S_PRE and for the pull-down side in the first S_SIDE step, which reads only
+//     the pull-up side's run registers.
+//   - One 12 x 7-bit multiplier: f_post C for the pre datapath (S_PRE and m = 0's ph 0, where it is
+//     otherwise idle), cost_pu Cd in ph 1 (into s_cost_pu) and cost_pd Cp in ph 2; its operands are
+//     chosen by ph alone (ph is 0 from the start clock on). A cost is at most 3584 (below): 12 bits.
+//   - One side evaluator for both sides (as before), in unsigned magnitudes: the lattice values'
+//     errors from the targets' floors and fractions (no wide subtraction), one product of the
+//     fraction a target shared by its two lattice values, and each pair's sign known for all but one
+//     term (four absolute values in place of eight); the least of the four keys from six comparisons
+//     side by side, so that no comparison waits for another's choice.
+//   - The joint key compared with the best's as max(a, b) < c = (a < c) and (b < c), the two
+//     comparisons beside the max; the layout as thermometer codes.
+// Depth (OpenSTA, SS RVT NLDM libraries, ideal 1 GHz clock, 5 % derate, the alu alone after yosys
+// read_slang, synth -flatten, dfflibmap and abc -D 1000 on the ASAP7 RVT SS libraries, unbuffered, the
+// multicycle above): the longest multicycle path is the pull-up side's pre datapath into r_tq_pu,
+// 3.17 ns, where the same run on this file before these changes (commit 9de4558) read 3.38 ns, ph to the
+// side registers through the side evaluator (48 gates); the side evaluator's own longest path is now
+// shorter than that. The longest one-clock path, from cc (the tick) into a load enable, is 7 gates as
+// before, its delay that of the tick's unbuffered fan-out, which the flow's buffering mends. The runs
+// (clean clones of commits 802cf07 and 9de4558) and the cell counts: docs/design.md, "ZQ calibration,
+// the ALU and the driver after ZQ".
 module alu #(
     parameter int unsigned MC = 5     // clocks a step (the multicycle factor N)
 ) (
@@ -145,15 +163,15 @@ module alu #(
     endcase
   endfunction
 
-  function automatic logic [4:0] wb(input logic [2:0] n);
+  function automatic logic [2:0] wb(input logic [2:0] n);   // B_N <= 7: three bits
     case (n)
-      3'd0:    wb = 5'd0;
-      3'd1:    wb = 5'd1;
-      3'd2:    wb = 5'd2;
-      3'd3:    wb = 5'd3;
-      3'd4:    wb = 5'd4;
-      3'd5:    wb = 5'd5;
-      default: wb = 5'd7;
+      3'd0:    wb = 3'd0;
+      3'd1:    wb = 3'd1;
+      3'd2:    wb = 3'd2;
+      3'd3:    wb = 3'd3;
+      3'd4:    wb = 3'd4;
+      3'd5:    wb = 3'd5;
+      default: wb = 3'd7;
     endcase
   endfunction
 
@@ -177,35 +195,19 @@ module alu #(
     hybrid = v;
   endfunction
 
-  // Lattice of values 8 k + s with s a subset of mask: the greatest at or below t and the least above
-  // it, t in 1/1024 quarter units (floor(t) = 8 b + r).
-  /* verilator lint_off UNUSEDSIGNAL */  // the fraction of t
-  function automatic logic [7:0] lat_lo(input logic [16:0] t, input logic [2:0] mask);
-    logic [6:0] ti;
-    logic [2:0] s_best;
-    ti = t[16:10];
-    s_best = 3'd0;
+  // Lattice of values 8 k + s with s a subset of mask, against a target t with floor(t / 1024) = 8 b + r:
+  // the greatest at or below t is 8 b + s_lo, s_lo the greatest subset s <= r (0 is one), and the least
+  // above it 8 b + s_hi, s_hi the least subset s > r, or 8 (the next eight's 0) where there is none.
+  function automatic logic [2:0] sub_lo(input logic [2:0] r, input logic [2:0] mask);
+    sub_lo = 3'd0;
     for (int s = 0; s < 8; s++)
-      if (((3'(s) & ~mask) == 3'd0) && (3'(s) <= ti[2:0])) s_best = 3'(s);
-    lat_lo = {1'b0, ti[6:3], s_best};
+      if (((3'(s) & ~mask) == 3'd0) && (3'(s) <= r)) sub_lo = 3'(s);
   endfunction
 
-  function automatic logic [7:0] lat_hi(input logic [16:0] t, input logic [2:0] mask);
-    logic [6:0] ti;
-    logic [3:0] s_best;
-    ti = t[16:10];
-    s_best = 4'd8;
+  function automatic logic [3:0] sub_hi(input logic [2:0] r, input logic [2:0] mask);
+    sub_hi = 4'd8;
     for (int s = 7; s >= 0; s--)
-      if (((3'(s) & ~mask) == 3'd0) && (3'(s) > ti[2:0])) s_best = 4'(s);
-    lat_hi = {1'b0, ti[6:3], 3'b000} + {4'b0, s_best};
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  // Error of a lattice value v against the target t, in 1/16 quarter units, floored: (1024 v - t) >> 6.
-  function automatic logic signed [12:0] err16(input logic [7:0] v, input logic [17:0] t);
-    logic signed [19:0] diff;
-    diff = $signed({2'b0, v, 10'b0}) - $signed({2'b0, t});
-    err16 = 13'(diff >>> 6);
+      if (((3'(s) & ~mask) == 3'd0) && (3'(s) > r)) sub_hi = 4'(s);
   endfunction
 
   localparam int unsigned CCW = (MC > 1) ? $clog2(MC) : 1;
@@ -221,14 +223,22 @@ module alu #(
   logic [6:0]  i_pu, i_pd;
   logic        i_ds, i_os;
   logic [2:0]  i_pre, i_post;
-  // run registers (S_PRE)
+  // run registers: the pull-up side's and the ODT's (S_PRE), the pull-down side's (m = 0, ph 0)
   logic [6:0]  r_cp, r_cd, r_codt;
   logic [2:0]  r_npost;
   logic [3:0]  r_g_pu, r_g_pd;
-  logic [17:0] r_tp_pu, r_tq_pu, r_tp_pd, r_tq_pd;
-  // side registers: the least pair of each side for the m under test
+  // The targets as the side evaluator reads them: {floor(t / 1024), ceil((t mod 1024) / 64)}, t the
+  // target in 1/1024 quarter units; the post target f_post C < 32 quarter units (255 x 127 < 2^15), the
+  // main target < 128 (1024 x 127 < 2^17).
+  logic [9:0]  r_tp_pu, r_tp_pd;
+  logic [11:0] r_tq_pu, r_tq_pd;
+  // side registers: the least pair of each side for the m under test; s_cost_pu holds the pull-up
+  // side's cost from ph 0 and its weighted cost cost_pu Cd from ph 1. A cost is at most
+  // 21 x 128 + 7 x 128 = 3584 (|eP|, |eM| <= 128 sixteenths, A_N <= 21, B_N <= 7; 4 |eP + eM| <= 1024):
+  // 12 bits, and a weighted cost at most 3584 x 127 < 2^19.
   logic        s_bad_pu, s_bad_pd;
-  logic [12:0] s_cost_pu, s_cost_pd;
+  logic [18:0] s_cost_pu;
+  logic [11:0] s_cost_pd;
   logic [7:0]  s_p_pu, s_m_pu, s_p_pd, s_m_pd;
   // best so far over m
   logic [19:0] b_key;
@@ -237,7 +247,9 @@ module alu #(
 
   assign tick = (stage != S_IDLE) && (32'(cc) + 1 >= MC);
 
-  // S_PRE: settings, codes, pre groups and the per-side targets (1/1024 quarter units; main clamped at zero).
+  // One side's run values from its code, for one side at a time (the pull-up side, with the ODT code,
+  // in S_PRE; the pull-down side in the first S_SIDE step, m = 0 and ph 0, which reads only the pull-up
+  // side's run registers): one two-thirds scaler and one f_post C multiplier in place of one a side.
   // Pre groups (step 1): the count nearest the setting in dB, g0 + 1 where 1024 (C - 16 g0) (C - 16 g0 - 16)
   // > T2 C^2, is a step function of C for each setting N: the number of the thresholds below at or under C.
   // The thresholds are the least codes at which that count steps up (from the formula over every code 0..127;
@@ -255,108 +267,205 @@ module alu #(
     endcase
   endfunction
 
-  // The cap: 8 g + f_post C <= C / 2 - 2, g = 0 where that is negative.
-  function automatic logic [3:0] pre_groups(input logic [6:0] c, input logic [2:0] npre, input logic [2:0] npst);
-    logic [3:0]         g, cap;
-    logic signed [19:0] room;
-    g    = pre_near(c, npre);
-    room = $signed({4'b0, c, 9'b0}) - $signed(20'({12'b0, f10(npst)} * {13'b0, c})) - 20'sd2048;
-    cap  = (room < 0) ? 4'd0 : 4'(room >>> 13);
-    pre_groups = (g < cap) ? g : cap;
+  // the ceiling of a target's fraction in 1/64: 0..16
+  function automatic logic [4:0] cfrac(input logic [9:0] f);
+    cfrac = {1'b0, f[9:6]} + 5'(f[5:0] != 6'd0);
   endfunction
 
+  // The one multiplier, 12 x 7 bits: f_post C of the side being made in S_PRE and in the first S_SIDE
+  // step (where it is idle otherwise), cost_pu Cd in ph 1 and cost_pd Cp in ph 2.
+  logic        x_pd;            // the pull-down side's values are being made
   logic [2:0]  n_post, n_pre;
-  logic [6:0]  n_cp, n_cd, n_codt;
-  logic [3:0]  n_g_pu, n_g_pd;
-  logic [17:0] n_tp_pu, n_tq_pu, n_tp_pd, n_tq_pd;
+  logic [6:0]  n_c, n_codt;
+  logic [3:0]  n_g;
+  logic [9:0]  n_tp;
+  logic [11:0] n_tq;
+  logic [18:0] mul;
   always_comb begin
-    logic [16:0] main_pu, main_pd;
-    n_post  = (i_post == 3'd7) ? 3'd6 : i_post;
-    n_pre   = (i_pre == 3'd7) ? 3'd6 : i_pre;
-    n_cp    = i_ds ? two_thirds(i_pu) : i_pu;
-    n_cd    = i_ds ? two_thirds(i_pd) : i_pd;
-    n_codt  = i_os ? i_pu : two_thirds(i_pu);
-    n_g_pu  = pre_groups(n_cp, n_pre, n_post);
-    n_g_pd  = pre_groups(n_cd, n_pre, n_post);
-    n_tp_pu = {10'b0, f10(n_post)} * {11'b0, n_cp};
-    n_tp_pd = {10'b0, f10(n_post)} * {11'b0, n_cd};
-    main_pu = 17'({n_cp, 10'b0}) - 17'(n_tp_pu) - 17'({n_g_pu, 13'b0});
-    main_pd = 17'({n_cd, 10'b0}) - 17'(n_tp_pd) - 17'({n_g_pd, 13'b0});
-    n_tq_pu = ({1'b0, n_cp, 10'b0} < 18'(n_tp_pu) + 18'({n_g_pu, 13'b0})) ? 18'd0 : {1'b0, main_pu};
-    n_tq_pd = ({1'b0, n_cd, 10'b0} < 18'(n_tp_pd) + 18'({n_g_pd, 13'b0})) ? 18'd0 : {1'b0, main_pd};
+    logic [11:0] ma;
+    logic [6:0]  mb;
+    if (ph[0]) begin                    // ph 1 (ph is 0 from the start clock to the first ph 1)
+      ma = s_cost_pu[11:0];
+      mb = r_cd;
+    end else if (ph[1]) begin           // ph 2
+      ma = s_cost_pd;
+      mb = r_cp;
+    end else begin
+      ma = {4'b0, f10(n_post)};
+      mb = n_c;
+    end
+    mul = {7'b0, ma} * {12'b0, mb};
+  end
+
+  always_comb begin
+    logic [6:0] x, x23;
+    x_pd   = (stage == S_SIDE);
+    n_post = (i_post == 3'd7) ? 3'd6 : i_post;
+    n_pre  = (i_pre == 3'd7) ? 3'd6 : i_pre;
+    x      = x_pd ? i_pd : i_pu;
+    x23    = two_thirds(x);
+    n_c    = i_ds ? x23 : x;
+    n_codt = i_os ? i_pu : x23;         // taken in S_PRE only, where x is the pull-up code
+  end
+
+  always_comb begin
+    logic [3:0]         g, cap;
+    logic signed [17:0] room;
+    logic [17:0]        used;
+    logic [14:0]        tp;
+    logic [16:0]        tq;
+    tp     = mul[14:0];                 // f_post C (the multiplier's inputs outside ph 1 and 2)
+    // the cap: 8 g + f_post C <= C / 2 - 2, g = 0 where that is negative
+    room   = $signed({2'b0, n_c, 9'b0}) - $signed({3'b0, tp}) - 18'sd2048;
+    cap    = (room < 0) ? 4'd0 : 4'(room >>> 13);
+    g      = pre_near(n_c, n_pre);
+    n_g    = (g < cap) ? g : cap;
+    // the main target q = C - p - 8 g, clamped at 0
+    used   = {3'b0, tp} + {1'b0, n_g, 13'b0};
+    tq     = ({1'b0, n_c, 10'b0} < used) ? 17'd0 : 17'({1'b0, n_c, 10'b0} - used);
+    n_tp   = {tp[14:10], cfrac(tp[9:0])};
+    n_tq   = {tq[16:10], cfrac(tq[9:0])};
   end
 
   // S_SIDE, ph 0 and 1: one side's least pair for m, by the key {misfit, cost}, the lower pair index
   // winning a tie (pair index 2 a + b: P below / above, M below / above).
-  function automatic logic [12:0] absv(input logic signed [12:0] v);
-    absv = (v < 0) ? 13'(-v) : 13'(v);
+  // In magnitudes, all unsigned: with t = 1024 (8 b + r) + f (f < 1024) and the lattice values
+  // 8 b + s_lo <= t / 1024 < 8 b + s_hi, the floored errors floor((1024 v - t) / 64) are
+  // eP_lo = -E0 and eP_hi = E1 with E0 = 16 (r - s_lo) + ceil(f / 64), E1 = 16 (s_hi - r) - ceil(f / 64)
+  // (0..128 each, no wide subtraction), the same for M (F0, F1); the weighted errors A E (A0, A1) and
+  // B F (B0, B1) share the product of ceil(f / 64). Each pair's sign is then known but for one term:
+  //   pair 0 (lo, lo): |A eP - B eM| = |B0 - A0|, 4 |eP + eM| = 4 (E0 + F0)
+  //   pair 1 (lo, hi): A0 + B1,                   4 |F1 - E0|
+  //   pair 2 (hi, lo): A1 + B0,                   4 |E1 - F0|
+  //   pair 3 (hi, hi): |A1 - B1|,                 4 (E1 + F1)
+  // (four absolute values in place of eight; every cost <= 21 x 128 + 7 x 128 = 3584: twelve bits).
+  function automatic logic [11:0] absd(input logic [11:0] x, input logic [11:0] y);
+    logic [12:0] dif;
+    dif  = {1'b0, x} - {1'b0, y};
+    absd = dif[12] ? 12'(-dif) : dif[11:0];
+  endfunction
+
+  function automatic logic [7:0] absd8(input logic [7:0] x, input logic [7:0] y);
+    logic [8:0] dif;
+    dif   = {1'b0, x} - {1'b0, y};
+    absd8 = dif[8] ? 8'(-dif) : dif[7:0];
+  endfunction
+
+  function automatic logic [11:0] max12(input logic [11:0] x, input logic [11:0] y);
+    max12 = (x > y) ? x : y;
   endfunction
 
   logic        e_bad;
-  logic [12:0] e_cost;
+  logic [11:0] e_cost;
   logic [7:0]  e_p, e_m;
   always_comb begin
-    logic [17:0]        tp, tq;
-    logic [3:0]         g;
-    logic [7:0]         pv[2], mv[2];
-    logic signed [8:0]  ep[2], em[2];
-    logic signed [12:0] ae[2], be[2], dv, z;
-    logic [12:0]        cd_, cz_;
-    logic [8:0]         taps;
-    logic               bad;
-    logic [13:0]        kx, kb;
-    tp = ph[0] ? r_tp_pd : r_tp_pu;
-    tq = ph[0] ? r_tq_pd : r_tq_pu;
-    g  = ph[0] ? r_g_pd : r_g_pu;
-    pv[0] = lat_lo(tp[16:0], m);
-    pv[1] = lat_hi(tp[16:0], m);
-    mv[0] = lat_lo(tq[16:0], ~m);
-    mv[1] = lat_hi(tq[16:0], ~m);
-    for (int i = 0; i < 2; i++) begin
-      ep[i] = 9'(err16(pv[i], tp));     // within +-8 quarter units: 9 bits in 1/16
-      em[i] = 9'(err16(mv[i], tq));
-      ae[i] = ep[i] * $signed({1'b0, wa(r_npost)});
-      be[i] = em[i] * $signed({1'b0, wb(r_npost)});
-    end
-    kb    = '1;
-    e_p   = pv[0];
-    e_m   = mv[0];
+    logic [6:0]  tp, tq;             // floor(t / 1024) of the targets
+    logic [3:0]  g;
+    logic [4:0]  ka;
+    logic [2:0]  kb3;
+    logic [4:0]  cp_, cq_;
+    logic [2:0]  slp, slm;           // s_lo
+    logic [3:0]  shp, shm;           // s_hi
+    logic [2:0]  dlp, dlm;           // r - s_lo: 0..7
+    logic [3:0]  dhp, dhm;           // s_hi - r: 1..8
+    logic [7:0]  pv[2], mv[2];
+    logic [7:0]  e0, e1, f0, f1;     // E0, E1, F0, F1: 0..128
+    logic [11:0] a0, a1, b0, b1;     // A0, A1 <= 2688; B0, B1 <= 896
+    logic [9:0]  fa;                 // ceil(f_P / 64) A: 0..336
+    logic [6:0]  fb;                 // ceil(f_M / 64) B: 0..112
+    logic [11:0] cst[4];
+    logic [8:0]  taps;
+    logic [12:0] kx[4];
+    logic        lt10, lt20, lt30, lt21, lt31, lt32;
+    logic [1:0]  w;
+    tp  = ph[0] ? {2'b0, r_tp_pd[9:5]} : {2'b0, r_tp_pu[9:5]};
+    tq  = ph[0] ? r_tq_pd[11:5] : r_tq_pu[11:5];
+    g   = ph[0] ? r_g_pd : r_g_pu;
+    cp_ = ph[0] ? r_tp_pd[4:0] : r_tp_pu[4:0];
+    cq_ = ph[0] ? r_tq_pd[4:0] : r_tq_pu[4:0];
+    ka  = wa(r_npost);
+    kb3 = wb(r_npost);
+    slp = sub_lo(tp[2:0], m);
+    shp = sub_hi(tp[2:0], m);
+    slm = sub_lo(tq[2:0], ~m);
+    shm = sub_hi(tq[2:0], ~m);
+    pv[0] = {1'b0, tp[6:3], slp};
+    pv[1] = {1'b0, tp[6:3], 3'b000} + {4'b0, shp};
+    mv[0] = {1'b0, tq[6:3], slm};
+    mv[1] = {1'b0, tq[6:3], 3'b000} + {4'b0, shm};
+    dlp = tp[2:0] - slp;
+    dhp = shp - {1'b0, tp[2:0]};
+    dlm = tq[2:0] - slm;
+    dhm = shm - {1'b0, tq[2:0]};
+    e0  = {1'b0, dlp, 4'b0000} + {3'b0, cp_};
+    e1  = {dhp, 4'b0000} - {3'b0, cp_};
+    f0  = {1'b0, dlm, 4'b0000} + {3'b0, cq_};
+    f1  = {dhm, 4'b0000} - {3'b0, cq_};
+    fa  = 10'(cp_ * ka);
+    fb  = 7'(cq_ * kb3);
+    a0  = {8'(dlp * ka), 4'b0000} + {2'b0, fa};
+    a1  = {8'(dhp * ka), 4'b0000} - {2'b0, fa};
+    b0  = {1'b0, 7'(dlm * kb3), 4'b0000} + {5'b0, fb};
+    b1  = {1'b0, 7'(dhm * kb3), 4'b0000} - {5'b0, fb};
+    cst[0] = max12(absd(b0, a0), {1'b0, 9'({1'b0, e0} + {1'b0, f0}), 2'b00});
+    cst[1] = max12(a0 + b1, {2'b0, absd8(f1, e0), 2'b00});
+    cst[2] = max12(a1 + b0, {2'b0, absd8(e1, f0), 2'b00});
+    cst[3] = max12(absd(a1, b1), {1'b0, 9'({1'b0, e1} + {1'b0, f1}), 2'b00});
     for (int x = 0; x < 4; x++) begin
-      dv   = ae[x >> 1] - be[x & 1];
-      z    = (13'(ep[x >> 1]) + 13'(em[x & 1])) <<< 2;
-      cd_  = absv(dv);
-      cz_  = absv(z);
       taps = {1'b0, pv[x >> 1]} + {2'b0, g, 3'b000};
-      bad  = (5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
-           || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0));
-      kx   = {bad, ((cd_ > cz_) ? cd_ : cz_)};
-      if (x == 0 || kx < kb) begin
-        kb  = kx;
-        e_p = pv[x >> 1];
-        e_m = mv[x & 1];
-      end
+      kx[x] = {(5'(pv[x >> 1] >> 3) + 5'(g) + 5'(mv[x & 1] >> 3) > 5'd15)
+               || ((taps >= {1'b0, mv[x & 1]}) && (taps != 9'd0)), cst[x]};
     end
-    e_bad  = kb[13];
-    e_cost = kb[12:0];
+    // the least key, the lower index on a tie, from the six comparisons side by side (no comparison
+    // waits for another's choice): pair i wins where it is below every earlier pair and not above any
+    // later one
+    lt10 = kx[1] < kx[0];
+    lt20 = kx[2] < kx[0];
+    lt30 = kx[3] < kx[0];
+    lt21 = kx[2] < kx[1];
+    lt31 = kx[3] < kx[1];
+    lt32 = kx[3] < kx[2];
+    if (!lt10 && !lt20 && !lt30)      w = 2'd0;
+    else if (lt10 && !lt21 && !lt31)  w = 2'd1;
+    else if (lt20 && lt21 && !lt32)   w = 2'd2;
+    else                              w = 2'd3;
+    e_p    = pv[w[1]];
+    e_m    = mv[w[0]];
+    e_bad  = kx[w][12];
+    e_cost = kx[w][11:0];
   end
 
-  // S_SIDE, ph 2: the joint key {the sides' pairs do not fit together, max(cost_pu Cd, cost_pd Cp)}.
+  // S_SIDE, ph 1 and 2: one multiplier weights the sides' costs, cost_pu Cd in ph 1 (into s_cost_pu)
+  // and cost_pd Cp in ph 2; ph 2's joint key is {the sides' pairs do not fit together,
+  // max(cost_pu Cd, cost_pd Cp)}.
   logic [19:0] j_key;
+  logic        j_less;      // j_key < b_key
   always_comb begin
-    logic [18:0] wu, wd;
     logic [4:0]  kmax, gmax, jmax;
-    wu   = {6'b0, s_cost_pu} * {12'b0, r_cd};
-    wd   = {6'b0, s_cost_pd} * {12'b0, r_cp};
+    logic [18:0] wu, wd;
+    logic        mis;
+    wu   = s_cost_pu;
+    wd   = mul;
     kmax = (s_p_pu > s_p_pd) ? 5'(s_p_pu >> 3) : 5'(s_p_pd >> 3);
     jmax = (s_m_pu > s_m_pd) ? 5'(s_m_pu >> 3) : 5'(s_m_pd >> 3);
     gmax = (r_g_pu > r_g_pd) ? 5'(r_g_pu) : 5'(r_g_pd);
-    j_key = {(s_bad_pu | s_bad_pd | (kmax + gmax + jmax > 5'd15)), ((wu > wd) ? wu : wd)};
+    mis   = s_bad_pu | s_bad_pd | (kmax + gmax + jmax > 5'd15);
+    j_key = {mis, ((wu > wd) ? wu : wd)};
+    // max(wu, wd) < b below both compared with the best's cost at once, not after the max
+    j_less = (mis == b_key[19]) ? ((wu < b_key[18:0]) && (wd < b_key[18:0])) : b_key[19];
   end
+  // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits. Groups 3..17 as
+  // thermometer codes (bit i of th(n) is i < n): the post groups th(kmax), the pre groups th(kmax + gmax)
+  // past them, and a side's legs th(k) among the post groups, th(kmax + g) past th(kmax), and
+  // th(kmax + gmax + j) past th(kmax + gmax) (at most 4 + 7 + 16 = 27 groups: five bits).
+  function automatic logic [14:0] th(input logic [4:0] n);
+    for (int i = 0; i < 15; i++) th[i] = (5'(i) < n);
+  endfunction
 
-  // S_LAY: the layout (step 5) of the best m, or the plain code where no m fits.
   logic [17:0] l_pu, l_pd, l_pre, l_post;
   always_comb begin
-    logic [4:0] kmax, gmax, k_pu, k_pd, g_pu, g_pd, j_pu, j_pd, idx;
+    logic [4:0]  kmax, gmax, k_pu, k_pd, g_pu, g_pd, j_pu, j_pd;
+    logic [14:0] t_post, t_tap;
     k_pu = 5'(b_p_pu >> 3);
     j_pu = 5'(b_m_pu >> 3);
     k_pd = 5'(b_p_pd >> 3);
@@ -365,33 +474,22 @@ module alu #(
     g_pd = 5'(r_g_pd);
     kmax = (k_pu > k_pd) ? k_pu : k_pd;
     gmax = (g_pu > g_pd) ? g_pu : g_pd;
-    idx    = '0;
-    l_pu   = '0;
-    l_pd   = '0;
-    l_pre  = '0;
-    l_post = '0;
+    t_post = th(kmax);
+    t_tap  = th(kmax + gmax);
     if (!b_key[19]) begin
       l_pu[2:0]   = b_p_pu[2:0] | b_m_pu[2:0];
       l_pd[2:0]   = b_p_pd[2:0] | b_m_pd[2:0];
       l_post[2:0] = b_m & (l_pu[2:0] | l_pd[2:0]);
-      for (int i = 0; i < 15; i++) begin
-        idx = 5'(i);
-        if (idx < kmax) begin
-          l_post[3+i] = 1'b1;
-          l_pu[3+i]   = (idx < k_pu);
-          l_pd[3+i]   = (idx < k_pd);
-        end else if (idx < kmax + gmax) begin
-          l_pre[3+i] = 1'b1;
-          l_pu[3+i]  = (idx - kmax < g_pu);
-          l_pd[3+i]  = (idx - kmax < g_pd);
-        end else begin
-          l_pu[3+i] = (idx - kmax - gmax < j_pu);
-          l_pd[3+i] = (idx - kmax - gmax < j_pd);
-        end
-      end
+      l_pre[2:0]  = 3'b000;
+      l_post[17:3] = t_post;
+      l_pre[17:3]  = t_tap & ~t_post;
+      l_pu[17:3]   = th(k_pu) | (th(kmax + g_pu) & ~t_post) | (th(kmax + gmax + j_pu) & ~t_tap);
+      l_pd[17:3]   = th(k_pd) | (th(kmax + g_pd) & ~t_post) | (th(kmax + gmax + j_pd) & ~t_tap);
     end else begin
-      l_pu = hybrid(r_cp);
-      l_pd = hybrid(r_cd);
+      l_pu   = hybrid(r_cp);
+      l_pd   = hybrid(r_cd);
+      l_pre  = '0;
+      l_post = '0;
     end
   end
 
@@ -418,13 +516,11 @@ module alu #(
       if (start) begin
         stage  <= S_PRE;
         cc     <= '0;
+        m      <= 3'd0;
+        ph     <= 2'd0;
       end else if (tick) begin
         case (stage)
-          S_PRE: begin
-            m       <= 3'd0;
-            ph      <= 2'd0;
-            stage   <= S_SIDE;
-          end
+          S_PRE:   stage <= S_SIDE;
           S_SIDE: begin
             if (ph == 2'd0) begin
               ph <= 2'd1;
@@ -457,23 +553,26 @@ module alu #(
     end else if (tick) begin
       case (stage)
         S_PRE: begin
-          r_cp    <= n_cp;
-          r_cd    <= n_cd;
+          r_cp    <= n_c;
           r_codt  <= n_codt;
           r_npost <= n_post;
-          r_g_pu  <= n_g_pu;
-          r_g_pd  <= n_g_pd;
-          r_tp_pu <= n_tp_pu;
-          r_tq_pu <= n_tq_pu;
-          r_tp_pd <= n_tp_pd;
-          r_tq_pd <= n_tq_pd;
+          r_g_pu  <= n_g;
+          r_tp_pu <= n_tp;
+          r_tq_pu <= n_tq;
         end
         S_SIDE: begin
           if (ph == 2'd0) begin
-            {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, e_cost, e_p, e_m};
+            {s_bad_pu, s_cost_pu, s_p_pu, s_m_pu} <= {e_bad, 7'b0, e_cost, e_p, e_m};
+            if (m == 3'd0) begin
+              r_cd    <= n_c;
+              r_g_pd  <= n_g;
+              r_tp_pd <= n_tp;
+              r_tq_pd <= n_tq;
+            end
           end else if (ph == 2'd1) begin
             {s_bad_pd, s_cost_pd, s_p_pd, s_m_pd} <= {e_bad, e_cost, e_p, e_m};
-          end else if (m == 3'd0 || j_key < b_key) begin
+            s_cost_pu <= mul;
+          end else if (m == 3'd0 || j_less) begin
             b_key  <= j_key;
             b_m    <= m;
             b_p_pu <= s_p_pu;
