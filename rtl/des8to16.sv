@@ -10,8 +10,12 @@
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
 // and the registered comparisons hit_q load only on the edges with ph = 1, so ck1_rx's registers read
 // them half a word clock after they change (and the simulation's order of a derived clock's edges
-// cannot matter). The held shift reaches the ck2_rx side as one-hot selects (sel, loaded on every ck2_rx
-// edge from `shift`), so the choices below are AND-OR gates with no arithmetic on the shift.
+// cannot matter). The held shift reaches the ck2_rx side as one-hot selects: `sel` and `pre` (below) load
+// only on the edges with ph = 0, where ck1_rx rises, both from the one-hot decode of `shift` as it stands
+// there (shift itself changes just after such an edge, on ck1_rx's rise), so the path from shift to sel
+// and pre has two ck2_rx periods (a multicycle path of 2, setup at the capture end, its hold on the
+// launch's own edge: flow/byte_top.sdc), and the rx_word taken on the next edge (ph = 1) reads sel and
+// pre of one and the same shift. The choices below are AND-OR gates with no arithmetic on the shift.
 //
 // The stream: on each ck2_rx edge the last four b words form 32 bits in time order, t = {w0, w1, w2, w3}
 // (t[0] the oldest); b itself is only registered (w0), so that every path into rx_word and the
@@ -20,7 +24,7 @@
 // edge with ph = 1 rx_word takes the word at the held shift. Bit j takes w0[j-k-8] (j >= k + 8), or
 // else the bit that lies in w1, w2 or w3 by then, `pre`[j], chosen on the edge before (ph = 0) from
 // {w0, w1, w2}, which become w1, w2 and w3 (x, at index 16 - k + j). So rx_word takes an 8:1 AND-OR of
-// w0 ORed with pre, and pre a 16:1 AND-OR of registers.
+// w0 ORed with pre, and pre a 16:1 AND-OR of registers and of shift's decode.
 //
 // Latency: the b word that completes a word is w0 (k <= 7), taken on the second edge after its launch
 // (1000 ps), or w1 (k >= 8), one edge later (1500 ps); from the word's first b word, 1500 to 2500 ps.
@@ -72,7 +76,7 @@ module des8to16 #(
 
   // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
   logic [7:0]  w0, w1, w2, w3;
-  logic [15:0] sel, pre, pre_next, word_next, hit, hit_e, hit_q;
+  logic [15:0] sel, sel_next, pre, pre_next, word_next, hit, hit_e, hit_q;
   logic [23:0] x;
   logic [31:0] win;
   logic [3:0]  hit_k, enc_k;
@@ -91,15 +95,17 @@ module des8to16 #(
 
   // Word bit j at shift k is t[16-k+j] at the ph = 1 edge: w0[j-k-8] there (j >= k + 8), else the
   // bit of {w1, w2, w3} that was {w0, w1, w2}[16-k+j] (x) on the edge before (ph = 0), taken then into
-  // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot selects
-  // with x, the ph = 1 edge an 8:1 one with w0 ORed with pre: every term has a data bit of its own (no
-  // OR of selects alone that synthesis could share between bits as a chain), no arithmetic on k.
+  // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot decode of
+  // shift (sel_next, the value sel takes on that edge) with x, the ph = 1 edge an 8:1 one of sel with w0
+  // ORed with pre: every term has a data bit of its own (no OR of selects alone that synthesis could
+  // share between bits as a chain), no arithmetic on k.
+  assign sel_next = 16'd1 << shift;
   always_comb begin
     for (int j = 0; j < 16; j++) begin
       logic [15:0] tw, tp;   // the terms of bit j, one a shift
       for (int k = 0; k < 16; k++) begin
         tw[k] = (j >= k + 8) ? (sel[k] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
-        tp[k] = (j < k + 8) ? (sel[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
+        tp[k] = (j < k + 8) ? (sel_next[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
       end
       word_next[j] = pre[j] | (|tw);
       pre_next[j]  = |tp;
@@ -124,9 +130,11 @@ module des8to16 #(
     w1  <= w0;
     w2  <= w1;
     w3  <= w2;
-    sel <= 16'd1 << shift;
     hit_e <= hit;
-    if (!ph_pre) pre <= pre_next;
+    if (!ph_pre) begin
+      sel <= sel_next;
+      pre <= pre_next;
+    end
     if (ph_hit) hit_q <= hit_e;
   end
 
