@@ -27,7 +27,10 @@ the build folder) that reads one operation a line from stdin:
     R          reset (rst_n low for two clocks, then high; bus idle)
     W a d      write d at address a: we high over one rising edge, then low
     E a d      the same write, printing the outputs ("O" line) before the edge and after it
-    Q a        prints "Q rdata" after one clock edge with addr = a (rdata is registered)
+    Q a        prints "Q rdata" after two clock edges, addr = a at the first and 255 (unmapped, reads 0)
+               at the second: a read's address is registered (addr_q), then its word (rdata), so
+               rdata after the second edge is a's, and a read of one edge, or one that took addr
+               at the second edge, would read 0 or another word
     O          prints "O vref dly pre post drive odt", the six outputs as packed integers
 The status inputs are tied to 0. All operations of a call run in one process. It is rebuilt when
 rtl/regs.sv or this file or logic/verilated.py changes (a digest of the three; logic/verilated.py
@@ -105,8 +108,11 @@ int main(int argc, char** argv) {
             top->we = 0; top->wdata = 0; top->eval();
         } else if (op == 'Q' && n == 2) {
             top->we = 0; top->addr = a; top->eval();
-            tick(top);  // rdata is registered: the edge takes the register at addr
+            tick(top);  // the first edge registers addr
+            top->addr = 255; top->eval();
+            tick(top);  // the second takes the register at the registered addr into rdata
             std::printf("Q %u\n", (unsigned)top->rdata);
+            top->addr = 0; top->eval();
         } else if (op == 'O' && n == 1) {
             outputs(top);
         } else {

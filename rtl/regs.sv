@@ -1,7 +1,11 @@
-// regs: the byte's register block. A write takes effect on the clock edge with `we` high; rdata is
-// registered: each clock edge takes the register at `addr` into it, so a read sets `addr` before an edge
-// and samples rdata after it (the bus's read waits a clock). Unmapped addresses read 0 and ignore writes.
-// rdata's register gives the port a whole clock from addr to the edge and from the edge to the reader.
+// regs: the byte's register block. A write takes effect on the clock edge with `we` high. A read takes
+// two clock edges: each edge registers `addr` (addr_q), and each edge takes the register at addr_q into
+// rdata, so a read sets `addr` before an edge and samples rdata after the edge that follows it (the
+// bus's read waits two clocks; addr is needed at the first edge only, so a read can start at every
+// clock, the reads pipelined). Unmapped addresses read 0 and ignore writes. Both registers are
+// there for timing: the port's input budget is half a clock, and the read's decode and 32-bit AND-OR of
+// every mapped register then starts at addr_q, with a whole clock to rdata, which gives the port a whole
+// clock to the reader (the bus has no read strobe, so the read path is a true one-cycle path).
 // Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
 //
 // Channel modes: one design serves a long and a short channel, so the per-channel settings are held in
@@ -233,34 +237,39 @@ module regs #(
   end
 
   logic [31:0] rd;
+  logic [7:0]  addr_q;   // the read's address, registered (the header)
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) addr_q <= 8'd0;
+    else addr_q <= addr;
+  end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rdata <= 32'd0;
     else rdata <= rd;
   end
 
   // The read: every mapped register's word ANDed with its address's decode, all ORed (the addresses are
-  // distinct, so at most one term is nonzero): a flat AND-OR from addr, not a chain of choices.
+  // distinct, so at most one term is nonzero): a flat AND-OR from addr_q, not a chain of choices.
   function automatic logic [31:0] at(input logic [7:0] a, input logic [7:0] here, input logic [31:0] w);
     return (a == here) ? w : 32'd0;
   endfunction
   always_comb begin
-    rd = at(addr, A_CTRL, {24'd0, rd_train, align, tx_train, tx_prbs, prbs_mode, 2'd0})
-       | at(addr, A_STATUS, {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy})
-       | at(addr, A_ZQ, {17'd0, pd_code, 1'b0, pu_code})
-       | at(addr, A_LINK, {16'd0, 8'(aligned), 8'(lock)})
-       | at(addr, A_MODE, {31'd0, chan_mode})
-       | at(addr, A_SEED, {1'b0, prbs_seed})
-       | at(addr, A_SHIFT, 32'(shifts))
-       | at(addr, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)})
-       | at(addr, A_RDSTAT, {8'd0, 8'(rv_open), 8'(rd_fail), 8'(rd_open)});
+    rd = at(addr_q, A_CTRL, {24'd0, rd_train, align, tx_train, tx_prbs, prbs_mode, 2'd0})
+       | at(addr_q, A_STATUS, {17'd0, lane, 1'b0, phase, error, 2'd0, done, busy})
+       | at(addr_q, A_ZQ, {17'd0, pd_code, 1'b0, pu_code})
+       | at(addr_q, A_LINK, {16'd0, 8'(aligned), 8'(lock)})
+       | at(addr_q, A_MODE, {31'd0, chan_mode})
+       | at(addr_q, A_SEED, {1'b0, prbs_seed})
+       | at(addr_q, A_SHIFT, 32'(shifts))
+       | at(addr_q, A_RXSTAT, {15'd0, rx_slip, 8'(lock_tmo), 8'(align_tmo)})
+       | at(addr_q, A_RDSTAT, {8'd0, 8'(rv_open), 8'(rd_fail), 8'(rd_open)});
     for (int l = 0; l < int'(LANES); l++) begin
-      rd = rd | at(addr, A_TRIM + 8'(l), {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]})
-              | at(addr, A_ERR + 8'(l), {16'd0, errors[16*l+:16]})
-              | at(addr, A_RDWID + 8'(l), {18'd0, rv_wid[6*l+:6], 2'd0, rd_wid[6*l+:6]});
+      rd = rd | at(addr_q, A_TRIM + 8'(l), {18'd0, trim_f[6*l+:6], 2'd0, trim_r[6*l+:6]})
+              | at(addr_q, A_ERR + 8'(l), {16'd0, errors[16*l+:16]})
+              | at(addr_q, A_RDWID + 8'(l), {18'd0, rv_wid[6*l+:6], 2'd0, rd_wid[6*l+:6]});
     end
     for (int c = 0; c < int'(NCH); c++) begin
-      rd = rd | at(addr, A_CHAN_LONG + 8'(c), word_of(bank_long[EW*c+:EW]))
-              | at(addr, A_CHAN_SHORT + 8'(c), word_of(bank_short[EW*c+:EW]));
+      rd = rd | at(addr_q, A_CHAN_LONG + 8'(c), word_of(bank_long[EW*c+:EW]))
+              | at(addr_q, A_CHAN_SHORT + 8'(c), word_of(bank_short[EW*c+:EW]));
     end
   end
 endmodule

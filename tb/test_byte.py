@@ -103,9 +103,14 @@ async def write(dut, addr, data):
 
 
 async def read(dut, addr):
+    """A bus read (rtl/regs.sv): addr set before a rising edge of clk1, which registers it; rdata is
+    the register's word after the next rising edge (addr moved to an unmapped address in between, so a
+    read that takes addr at its second edge reads 0)."""
     await FallingEdge(dut.clk1)
     dut.we.value = 0
     dut.addr.value = addr
+    await FallingEdge(dut.clk1)
+    dut.addr.value = 0xFF
     await FallingEdge(dut.clk1)
     return int(dut.rdata.value)
 
