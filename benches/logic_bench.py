@@ -44,9 +44,10 @@ It prints, as "name = number":
     failures            checks that failed, plus cases that ended without recording a failed check
                         (a crash) and cases that did not run at all
     cases               cases that ran
-    tx_latency_words    word clocks from a word at ser16to8's input to its first half on d (rounded up):
-                        from the clk2 edge that launches the word (a rising edge of clk1) to the clk2 edge
-                        at which d takes its low half
+    tx_latency_words    word clocks from a word at ser16to8's input, and from byte_top's tx_word port, to
+                        its first half on d (rounded up; the worse of the two, tb/test_ser.py and
+                        tb/test_byte.py): from the clk2 edge that launches the word (a rising edge of clk1)
+                        to the clk2 edge at which d takes its low half
     rx_latency_words    word clocks (rounded up) that the logic adds from the b word that completes a word
                         at des8to16's input to rx_word, timed as TX is: from the rising edge of ck2_rx that
                         launches the b word holding the word's last bit to the ck2_rx edge at which rx_word

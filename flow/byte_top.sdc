@@ -119,7 +119,8 @@ set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
-# register or the tx_word port) is captured one word clock later: setup at two clk2 periods at the
+# register: the generator's words, tx_q of the tx_word port, the controls; rtl/byte_top.sv) is
+# captured one word clock later: setup at two clk2 periods at the
 # capture end, hold on the launch's own edge. Every one of the 64 + 64 flip-flops must be found.
 set bytepod_ser_in [concat [bytepod_flops {g_lane[*].u_ser.d[*}] [bytepod_flops {g_lane[*].u_ser.high[*}]]
 if {[llength $bytepod_ser_in] != 128} {

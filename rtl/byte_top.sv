@@ -8,7 +8,7 @@
 //   regs ── per-channel settings (vref_code, dly_code, taps, drive, ODT) and control, status read-back
 //   seq (NCH = 9, LANES = 8, one alu for the channels in turn) ── ZQ searches, ALU step, trims of the 16 slicers
 //   prbs: one generator (clk1) for the eight lanes (lane l its sequence l bits late), a checker a lane (ck1_rx)
-//   lane l (0..7):  TX  tx_word[l] | the generator's lane l | training word ── ser16to8 ── d[l] (to the 8:1 tree)
+//   lane l (0..7):  TX  tx_word[l] (registered, tx_q) | the generator's lane l | training word ── ser16to8 ── d[l] (to the 8:1 tree)
 //                   RX  b[l] (from the 1:8 demultiplexer, on ck2_rx) ── des8to16 ── rx_word[l] (on ck1_rx)
 //                       ── lane l's checker
 //   u_rx_stat (snap_cdc): the RX word domain's status (lock, errors, alignment, shifts, time-outs) into clk1
@@ -32,7 +32,8 @@
 // Timing for the flow: clk2 and ck2_rx are primary clocks (2 GHz each, no fixed phase between them);
 // clk1 is a generated clock, clk2 divided by 2, on the output pin of the one buffer cell inside
 // u_clk1_buf; ck1_rx likewise, ck2_rx divided by 2, on the buffer cell inside u_ck1_rx_buf. The TX words
-// (the word clock's registers and the tx_word port) into g_lane[*].u_ser's d and high: two clk2 periods
+// (the word clock's registers: the generator's, tx_q of the tx_word port, the controls) into
+// g_lane[*].u_ser's d and high: two clk2 periods
 // (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1 rises), the hold on the
 // launch's own edge. g_lane[*].u_des's rx_word and hit_q (ck2_rx, loaded only on the edges with
 // rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
@@ -51,7 +52,7 @@
 // synchroniser, on the same edge in every copy) resets the divider (u_rst2_div, u_rst_rx_div) and each
 // lane's ser16to8 (g_lane[l].u_rst2) or rx_word (g_lane[l].u_rst_rx). clk1 stands still while the clk2
 // domain is in reset, and ck1_rx while the ck2_rx domain is; u_rst1 and u_rst_w release on their second
-// edge after that. Only control state is reset: the data-path registers (the PRBS state and words,
+// edge after that. Only control state is reset: the data-path registers (the PRBS state and words, tx_q,
 // ser16to8's held half, des8to16's window, pre, comparisons and candidate shift, the checkers' state,
 // input and error bits, u_rx_stat's hold) take no reset and are loaded or flushed before use.
 //
@@ -264,9 +265,21 @@ module byte_top (
       .lock(lock_rx), .errors(errors_rx), .lock_timeout(lock_tmo_rx)
   );
 
+  // ---- the TX words: the tx_word port registered on clk1 (tx_q, a lane's 16 bits in its g_lane) ahead
+  // of the choice of the lane's word, so that the two-clk2-period path into ser16to8 starts at a clk1
+  // register, not at the port's half-clock budget. tx_q takes no reset (data); tx_live, reset, is 0
+  // until the first clk1 edge after u_rst1's release, by when tx_q has loaded, and until then the port's
+  // words read 0 (ser16to8 takes its first word on the clk2 edge where clk1 first rises, before tx_q's
+  // first load). The port's words reach d one word clock later than through ser16to8 alone.
+  logic tx_live;
+  always_ff @(posedge clk1 or negedge rst1_n) begin
+    if (!rst1_n) tx_live <= 1'b0;
+    else tx_live <= 1'b1;
+  end
+
   // ---- the eight DQ lanes, each with its own last stage of the clk2 and the ck2_rx resets
   for (genvar l = 0; l < 8; l++) begin : g_lane
-    logic [15:0] tx_sel;
+    logic [15:0] tx_sel, tx_q;
     logic        rst2_lane_n, rst_rx_lane_n;
     (* keep *) logic ph_d, rph_d;   // the lane's copies of the dividers' state (kept apart in synthesis)
     rst_stage u_rst2 (.clk(clk2), .rst_n(rst_n), .rel_n(rel2_n), .rst_out_n(rst2_lane_n));
@@ -279,7 +292,8 @@ module byte_top (
       if (!rst_rx_lane_n) rph_d <= 1'b0;
       else rph_d <= ~rph_d;
     end
-    assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
+    always_ff @(posedge clk1) tx_q <= tx_word[16*l+:16];
+    assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : (tx_live ? tx_q : 16'd0));
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
         .ck2_rx(ck2_rx), .rst2_n(rst_rx_lane_n), .ph(rph_d), .ck1_rx(ck1_rx), .rst1_n(rst_w_n),

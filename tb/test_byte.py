@@ -155,7 +155,53 @@ async def byte_reset_registers(dut):
     # Unknown bits: none of the outputs is X or Z after reset and writes.
     for name in ("rdata", "d", "rx_word", "pu_en", "pd_en", "odt_en", "trim_r", "trim_f", "zq_code"):
         c.check(f"{name} resolvable", getattr(dut, name).value.is_resolvable, "")
+    await tx_port_latency(dut, c)
     c.end()
+
+
+async def tx_port_latency(dut, c):
+    """The TX words from the tx_word port (CTRL's tx_prbs and tx_train 0, as after reset) to d: a new
+    word a lane after each rising edge of clk1, as the controller's clk1 register would launch it; each
+    lane's d must carry its own words, low half then high half, every word at one latency, recorded as
+    tx_latency_words (from the clk2 edge at which clk1 rises and launches the word to the clk2 edge at
+    which d takes its low half, rounded up to word clocks; rtl/byte_top.sv registers the port, tx_q, one
+    word clock ahead of ser16to8)."""
+    rng = random.Random(21)
+    nwords = 24
+    words = [[rng.randrange(1 << 16) for _ in range(LANES)] for _ in range(nwords)]
+    launch, d_at = [], []
+    n, k, clk1_was = 0, 0, int(dut.clk1.value)
+    for _ in range(2 * nwords + 16):
+        await RisingEdge(dut.clk2)
+        n += 1
+        await FallingEdge(dut.clk2)
+        d_at.append((n, int(dut.d.value)))
+        clk1_now = int(dut.clk1.value)
+        if clk1_now and not clk1_was and k < nwords:
+            dut.tx_word.value = sum(w << 16 * l for l, w in enumerate(words[k]))
+            launch.append(n)
+            k += 1
+        clk1_was = clk1_now
+    lats, ok = set(), True
+    for l in range(LANES):
+        stream = [(e, (dv >> 8 * l) & 0xFF) for e, dv in d_at]
+        pos = 0
+        for i in range(nwords):
+            lo, hi = words[i][l] & 0xFF, words[i][l] >> 8
+            j = next((p for p in range(pos, len(stream) - 1) if stream[p][1] == lo and stream[p + 1][1] == hi), None)
+            if j is None or (i > 0 and j != pos):
+                ok = False
+                break
+            lats.add(stream[j][0] - launch[i])
+            pos = j + 2
+    c.check("TX port: every lane's words on its d in order, low half then high half", ok and len(launch) == nwords,
+            f"{len(launch)} words launched")
+    c.check("TX port: one latency for every word of every lane", len(lats) == 1, sorted(lats))
+    if ok and len(lats) == 1:
+        edges = lats.pop()
+        c.check("TX port: latency two word clocks (tx_q, then ser16to8)", edges == 4, f"{edges} clk2 edges")
+        c.figure("tx_latency_words", math.ceil(edges * CLK2_PS / WORD_PS))
+    dut.tx_word.value = 0
 
 
 @cocotb.test()

@@ -303,8 +303,9 @@ noisy comparators, each watchdog, PRBS, serializer, deserializer, registers, and
 through eight lanes, ck2_rx at eight static phases over the word with a bounded drift of +-250 ps (a
 read strobe returned from the DRAM is mesochronous with the controller's clock), the watchdogs of the
 word alignment, the PRBS lock and a strobe that stops, and the read training's 15 cases: 52 cases, no failed check (CI 0db5ba4). The reset
-test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 1 word clock
-(from the load to the first half out). RX adds 2 word clocks (`rx_latency_words`: from the
+test (Icarus) finds none of byte_top's 1,258 output bits unknown after reset. TX adds 2 word clocks from
+the tx_word port (its register tx_q on clk1, then ser16to8's load to the first half out; 1 from
+ser16to8's input). RX adds 2 word clocks (`rx_latency_words`: from the
 ck2_rx edge that launches the b word completing a word at des8to16's input to the edge at which
 rx_word takes it, 1500 ps, rounded up to word clocks), and 2500 ps from the b word that holds the
 word's first bit (`rx_latency_first_ps`); des8to16 takes b into a register only and chooses the word
