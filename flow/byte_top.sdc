@@ -142,6 +142,27 @@ if {[llength $bytepod_des_shift] != 32 || [llength $bytepod_des_sel] != 256} {
 }
 set_multicycle_path -setup -end 2 -from $bytepod_des_shift -to $bytepod_des_sel
 set_multicycle_path -hold  -end 1 -from $bytepod_des_shift -to $bytepod_des_sel
+# The PRBS checkers' mode (rtl/prbs.sv, Restart): each checker's copy of the mode, c_mode (the two
+# flip-flops of its keep_reg g_chk[l].u_mode), changes only on a restart's edge, and the restart clears
+# the hunt and the count on that edge and the next, when the state takes the received word with no mask:
+# every register that c_mode reaches through the hunt's networks takes a value that does not depend on
+# c_mode one clock after it changed, or one that no register reads then (err_q), so these paths have two
+# RX word clocks: setup at the capture end's second edge, hold on the launch's own edge. The restart's
+# own register (c_restart_q) is not among the ends and keeps its one clock.
+set bytepod_chk_mode [bytepod_flops {u_prbs.g_chk[*].u_mode/*}]
+set bytepod_chk_ends {}
+foreach reg {c_state err_q run count lock_q cnt_q add_q} {
+  set found [concat [bytepod_flops "u_prbs.g_chk\[*\].$reg\[*"] [bytepod_flops "u_prbs.g_chk\[*\].$reg\$*"]]
+  if {[llength $found] == 0} {
+    error "byte_top.sdc: no register u_prbs.g_chk\[*\].$reg for the checkers' two-cycle mode path"
+  }
+  lappend bytepod_chk_ends {*}$found
+}
+if {[llength $bytepod_chk_mode] != 16} {
+  error "byte_top.sdc: [llength $bytepod_chk_mode] mode registers of the PRBS checkers found (16 expected)"
+}
+set_multicycle_path -setup -end 2 -from $bytepod_chk_mode -to $bytepod_chk_ends
+set_multicycle_path -hold  -end 1 -from $bytepod_chk_mode -to $bytepod_chk_ends
 # ---- end of the receive and transmit words' own exceptions
 
 set_timing_derate -early 0.95

@@ -46,12 +46,23 @@
 // is an XOR of received bits; after lock it is the generator's network on the checker's state: two fixed
 // networks a mode, chosen by lock and by c_mode.
 //
+// Restart. A restart (chk_load, or chk_mode differing from c_mode, which takes it on that edge) clears
+// the hunt and the count on its edge and on the next (c_restart_q): the new c_mode is first used by a
+// register that is not forced on the second edge after it changed. On that next edge the state takes the
+// received word shifted in above nothing of the mode ({c_state[14:0], the word's bits last first}: the
+// hunt's shift with no mask, the last N bits received for every mode), and the nonzero test of the state
+// masks it to the mode's N bits. So no register takes a value that depends on c_mode one clock after
+// c_mode changes (err_q does, and is read by no register that is not forced then: nerr_q's sum reaches
+// the count only two clocks after a locked word), and the paths from c_mode have two word clocks (a
+// multicycle path of 2, flow/byte_top.sdc). The hunt after a restart decides on the words received
+// after its edge only; a lock comes LOCK_WORDS + 1 words after the restart at the earliest.
+//
 // Timing. The checker registers its input first (in_q), so the prediction and comparison have a whole
 // word clock. A word's error bits are registered (err_q) and counted a word later (nerr_q), then added a
 // word after that: the count, the popcount and the saturating add each have a whole word clock. So
 // `errors` follows the received words by three word clocks; the hunt and `lock` by one.
 // Registers with no reset (data, loaded or flushed before use): g_state, out_w, tail, c_state, in_q,
-// err_q, nerr_q. With reset (control): g_fresh, g_mode, c_mode, run, lock_q (lock), count (errors),
+// err_q, nerr_q. With reset (control): g_fresh, g_mode, c_mode, c_restart_q, run, lock_q (lock), count (errors),
 // cnt_q, add_q, and the watchdog's armed, age and tmo (lock_timeout).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `load`, to start a pattern
@@ -179,11 +190,16 @@ module prbs #(
     // the lane's own copy of the mode (rtl/keep_reg.sv: kept apart in synthesis, it steers the 47
     // choices of its lane alone)
     logic [1:0] c_mode;
-    logic       c_restart;
+    logic       c_restart, c_restart_q, c_clear, c_live;
     keep_reg #(.W(2)) u_mode (.clk(ck_chk), .rst_n(rst_chk_n), .d(chk_mode), .q(c_mode));
     assign c_restart = chk_load || chk_mode != c_mode;
+    assign c_clear   = c_restart || c_restart_q;   // the restart's edge and the next (the header)
+    always_ff @(posedge ck_chk or negedge rst_chk_n) begin
+      if (!rst_chk_n) c_restart_q <= 1'b1;
+      else c_restart_q <= c_restart;
+    end
     logic [30:0]   c_state, c_next;
-    logic [15:0]   c_err, in_q, err_q;
+    logic [15:0]   c_err, in_q, in_rev, err_q;
     logic          cnt_q, add_q;
     logic [4:0]    nerr_q, nerr;
     logic [RW-1:0] run;
@@ -228,6 +244,9 @@ module prbs #(
       endcase
       c_next = pick[46:16];
       c_err  = pick[15:0] ^ in_q;
+      for (int k = 0; k < 16; k++) in_rev[15-k] = in_q[k];   // the hunt's order: in_q[0] shifted in first
+      // the state's nonzero test at its mode's N bits (the restart's second edge leaves bits above N)
+      c_live = (|c_state[6:0]) || (c_mode != 2'd0 && (|c_state[14:7])) || (c_mode[1] && (|c_state[30:15]));
       nerr   = 5'd0;
       for (int k = 0; k < 16; k++) nerr = nerr + {4'd0, err_q[k]};
       // the saturating add count + nerr_q as a carry select: the low byte's add (nerr_q <= 16) beside
@@ -241,7 +260,9 @@ module prbs #(
 
     always_ff @(posedge ck_chk) begin
       in_q    <= in[16*l+:16];
-      c_state <= c_next;
+      // on the restart's second edge the received word shifted in with no mask (the header)
+      if (c_restart_q) c_state <= {c_state[14:0], in_rev};
+      else c_state <= c_next;
       err_q   <= c_err;
       nerr_q  <= nerr;
     end
@@ -253,7 +274,7 @@ module prbs #(
         count  <= 16'd0;
         cnt_q  <= 1'b0;
         add_q  <= 1'b0;
-      end else if (c_restart) begin
+      end else if (c_clear) begin
         run    <= '0;
         lock_q <= 1'b0;
         count  <= 16'd0;
@@ -266,7 +287,7 @@ module prbs #(
         if (add_q) count <= count_n;
         // the hunt, until lock
         if (!lock_q) begin
-          if (c_err == 16'd0 && c_state != 31'd0) begin
+          if (c_err == 16'd0 && c_live) begin
             if (32'(run) + 1 >= LOCK_WORDS) lock_q <= 1'b1;
             run <= run + 1'b1;
           end else begin

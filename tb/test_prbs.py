@@ -101,11 +101,31 @@ async def one_mode(dut, mode, seed, planted):
     if mode == 0:
         lm = [int(x) for x in lanemeas.prbs7(len(bits), seed)]
         c.check("PRBS7 equals the lane bench's prbs7", bits == lm, f"first word {words[0]:#06x}")
-    c.check("checker locks", lock_at is not None and lock_at <= LOCK_WORDS + 6, f"lock at word {lock_at}")
+    # The restart (the load) clears the hunt on its edge and the next, then LOCK_WORDS clean words: the
+    # lock shows at word LOCK_WORDS + 3 of this loop (+ 4 for PRBS31, whose first prediction after the
+    # load still reads state bits from before it); one word sooner would be a hunt that took a word
+    # from before the restart (rtl/prbs.sv, Restart).
+    want = LOCK_WORDS + (4 if mode == 2 else 3)
+    c.check("checker locks", lock_at == want, f"lock at word {lock_at} (expected {want})")
     nplanted = sum(len(b) for _, b in planted)
     c.check("planted bits counted once each", int(dut.errors.value) == nplanted,
             f"{int(dut.errors.value)} counted, {nplanted} planted")
     c.check("lock held after errors", int(dut.lock.value) == 1, "")
+    # A restart of the checker alone (chk_load over one edge) while clean words loop back: its lock
+    # falls on the load's edge E0 (chk_load set at falling edge 0) and comes back after the words
+    # received after that edge only (E0 and E1 cleared, then LOCK_WORDS decisions, E2 .. E9): it shows
+    # at falling edge LOCK_WORDS + 2. A hunt that took the word received before the restart (cleared on
+    # E0 alone) would show it one word sooner.
+    relock = None
+    for i in range(LOCK_WORDS + 8):
+        await FallingEdge(dut.clk)
+        din.value = int(dut.out.value)
+        dut.chk_load.value = 1 if i == 0 else 0
+        if i > 0 and relock is None and int(dut.lock.value):
+            relock = i
+    c.check("a restart while locked: lock again after LOCK_WORDS + 2 words", relock == LOCK_WORDS + 2,
+            f"lock at falling edge {relock} after the load")
+    c.check("a restart clears the count", int(dut.errors.value) == 0, int(dut.errors.value))
     c.end()
 
 
@@ -161,11 +181,15 @@ async def prbs_mode_change(dut):
     await FallingEdge(dut.clk)
     dut.mode.value = 0
     dut.chk_mode.value = 0
-    words7 = []
-    for _ in range(40):
+    din = getattr(dut, "in")
+    words7, lock_at = [], None
+    for i in range(40):
         await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
         words7.append(int(dut.out.value))
+        din.value = words7[-1]       # the generator's words looped back into the checker
+        if lock_at is None and int(dut.lock.value):
+            lock_at = i
     bits31 = [b for w in words31[1:] for b in word_bits(w)]
     c.check("PRBS31 before the change", bits31 == reference(2, seed, len(bits31)), "")
     # the change's edge reloads (out 0 on it); the words after it are PRBS7 from the seed
@@ -173,6 +197,11 @@ async def prbs_mode_change(dut):
     c.check("the word on the change's edge is the reload's 0", words7[0] == 0, f"{words7[0]:#06x}")
     c.check("PRBS7 from the seed after the change, not zeros", bits7 == reference(0, seed, len(bits7)) and
             any(bits7), f"first words {[hex(w) for w in words7[:4]]}")
+    # the checker, restarted by its change of mode (c_mode takes it on the edge after the write, with the
+    # generator's reload), hunts the PRBS7 words and locks with no error counted
+    c.check("the checker locks on PRBS7 after the change of mode", lock_at is not None and
+            lock_at <= LOCK_WORDS + 4, f"lock at word {lock_at}")
+    c.check("no error counted after the change of mode", int(dut.errors.value) == 0, int(dut.errors.value))
     c.end()
 
 
