@@ -105,15 +105,15 @@ foreach reg $bytepod_alu_mc_regs {
 set_multicycle_path -setup 5 -from $bytepod_alu_mc -to $bytepod_alu_mc
 set_multicycle_path -hold 4 -from $bytepod_alu_mc -to $bytepod_alu_mc
 
-# The received words into the RX word clock (rtl/des8to16.sv's header): rx_word and the comparisons
-# hit_q load only on the ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge
-# (its registers and the rx_word port) reads them half a word clock later (the setup check the clocks
-# give). The next load comes half a word clock after that rising edge, never on it, so the hold check is
-# against that next load (one ck2_rx period later than the clocks alone give). Every one of the 128 + 128
-# flip-flops must be found.
-set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod_flops {g_lane[*].u_des.hit_q[*}]]
-if {[llength $bytepod_rx_word] != 256} {
-  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
+# The received words into the RX word clock (rtl/des8to16.sv's header): rx_word loads only on the
+# ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge (its registers: the
+# checkers' input, the search's comparison match_q; and the rx_word port) reads it half a word clock
+# later (the setup check the clocks give). The next load comes half a word clock after that rising edge,
+# never on it, so the hold check is against that next load (one ck2_rx period later than the clocks
+# alone give). Every one of the 128 flip-flops must be found.
+set bytepod_rx_word [bytepod_flops {g_lane[*].u_des.rx_word[*}]
+if {[llength $bytepod_rx_word] != 128} {
+  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word registers of des8to16 found (128 expected)"
 }
 set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx]
 

@@ -35,10 +35,12 @@
 // (the word clock's registers: the generator's, tx_q of the tx_word port, the controls) into
 // g_lane[*].u_ser's d and high: two clk2 periods
 // (rtl/ser16to8.sv: loaded only on the clk2 edges with ph_d = 0, where clk1 rises), the hold on the
-// launch's own edge. g_lane[*].u_des's rx_word and hit_q (ck2_rx, loaded only on the edges with
+// launch's own edge. g_lane[*].u_des's rx_word (ck2_rx, loaded only on the edges with
 // rph_d = 1, where ck1_rx falls) into ck1_rx registers and to the rx_word port: the setup the clocks give
 // (half a word clock), the hold against the next load, one ck2_rx period later than the clocks alone
-// give. Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1
+// give. des8to16's shift (ck1_rx) into its sel and pre (ck2_rx, loaded only where ck1_rx rises), and each
+// PRBS checker's mode into its hunt (rtl/prbs.sv, Restart): two periods of the capturing clock.
+// Between {ck2_rx, ck1_rx} and {clk2, clk1}: the synchronisers' first stages (u_rx_stat's req_s1
 // and ack_s1, align_s[0], mode_s1, load_s[0]) and u_rx_stat's hold into dout: a maximum delay of one
 // clk2 period, no hold check. rst_n reaches only the reset synchronisers' and the reset stages'
 // asynchronous pins; the synchronised resets are timed in their own domains.

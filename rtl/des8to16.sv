@@ -8,8 +8,7 @@
 // byte_top, rtl/byte_top.sv); `ph` is the divider's data copy: ph = 1 at the ck2_rx edges where ck1_rx
 // falls, ph = 0 where it rises. The shift window and rx_word are on ck2_rx; the alignment search is on
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
-// and the registered comparisons hit_q load only on the edges with ph = 1, so ck1_rx's registers read
-// them half a word clock after they change (and the simulation's order of a derived clock's edges
+// loads only on the edges with ph = 1, so ck1_rx's registers read it half a word clock after it changes (and the simulation's order of a derived clock's edges
 // cannot matter). The held shift reaches the ck2_rx side as one-hot selects: `sel` and `pre` (below) load
 // only on the edges with ph = 0, where ck1_rx rises, both from the one-hot decode of `shift` as it stands
 // there (shift itself changes just after such an edge, on ck1_rx's rise), so the path from shift to sel
@@ -18,8 +17,9 @@
 // pre of one and the same shift. The choices below are AND-OR gates with no arithmetic on the shift.
 //
 // The stream: on each ck2_rx edge the last four b words form 32 bits in time order, t = {w0, w1, w2, w3}
-// (t[0] the oldest); b itself is only registered (w0), so that every path into rx_word and the
-// comparisons starts at a register of this clock (b's port budget takes 40 % of the 500 ps). The word at
+// (t[0] the oldest; w3 is a name only: the bits it would hold are taken from w2 into pre an edge
+// earlier); b itself is only registered (w0), so that every path into rx_word starts at a register of
+// this clock (b's port budget takes 40 % of the 500 ps). The word at
 // shift k (0..15) is t[16-k +: 16]: shift 0 is w0 and w1, shift 15 ends 15 bits earlier. On each ck2_rx
 // edge with ph = 1 rx_word takes the word at the held shift. Bit j takes w0[j-k-8] (j >= k + 8), or
 // else the bit that lies in w1, w2 or w3 by then, `pre`[j], chosen on the edge before (ph = 0) from
@@ -29,27 +29,31 @@
 // Latency: the b word that completes a word is w0 (k <= 7), taken on the second edge after its launch
 // (1000 ps), or w1 (k >= 8), one edge later (1500 ps); from the word's first b word, 1500 to 2500 ps.
 //
-// Alignment: on a rising edge of `align` (in the ck1_rx domain) the search starts: on each ck1_rx edge
-// while `align` is high, the word at every shift is compared with the training word TRAIN, sent back to
-// back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three, and all sixteen of its
-// rotations differ, so one shift matches). The comparisons read registers only: at a ph = 1 edge the
-// window t holds, at position 16 - k, the word that shift k takes then. The sixteen comparisons with
-// TRAIN are registered on every edge (hit_e, of the window one edge older: at position 24 - k, or
-// 8 - k for k <= 7, since TRAIN repeats every 16 bits) and taken into hit_q on the ph = 1 edge (the
-// enable's fanout is not on the comparisons' path); ck1_rx's next rising edge, half a word clock later,
-// registers the lowest shift that matched and whether any did (hit_k, any_hit: a priority encoder
-// alone in that half clock), which the search reads a whole word clock later. The shift that matches on
-// ALIGN_HITS ck1_rx edges in a row is taken (`aligned` = 1) and held while `align` stays high and after it
-// falls; a new rising edge of `align` starts a new search. The shift covers both the bit offset within the
-// 2 GHz words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency
-// is the same on every link once aligned: the logic bench reads it at every shift (rx_latency_words).
+// Alignment: on a rising edge of `align` (in the ck1_rx domain) the search starts, one shift at a time
+// with one comparator: rx_word, the word at the shift under test, is compared with the training word
+// TRAIN, sent back to back by the far end (16'hE4B1, bit 0 first: eight ones, runs of at most three,
+// and all sixteen of its rotations differ, so one shift matches), and the comparison is registered on
+// ck1_rx (match_q, half a word clock after rx_word loads); the search reads it a word clock later. While
+// `align` is high, each ck1_rx edge decides: a match adds one to `hits`, and ALIGN_HITS matches in a row
+// take the shift (`aligned` = 1, held while `align` stays high and after it falls); a miss moves `shift`
+// to the next one (modulo 16) and skips the next two decisions, since a new shift reaches sel and pre
+// on the next ck1_rx edge, rx_word half a word clock after that and match_q on the edge after (its
+// first word wholly of the new shift: no decision reads a word of two shifts). So a shift that does not
+// match costs 3 ck1_rx clocks, and a search that starts with the training words on the link aligns
+// within 15 x 3 + ALIGN_HITS = 49 decisions (the test starts at the shift the last search left). A new
+// rising edge of `align` starts a new search. The shift covers both the bit offset within the 2 GHz
+// words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency is the
+// same on every link once aligned: the logic bench reads it at every shift (rx_latency_words).
 // `align_timeout` goes high (sticky until the next search) when a search has run ALIGN_TIMEOUT ck1_rx
-// clocks without a match (the far end sends no training word, or the strobe's data are wrong); the
-// search goes on.
+// clocks without being aligned (the far end sends no training word, or the strobe's data are wrong;
+// 64 is above the 49 decisions and the edge that starts it); the search goes on, shift after shift.
+// Cost against sixteen comparators beside the window (the design before): a comparator, 17 flip-flops
+// and a counter for about 40 flip-flops a lane (the comparisons' two registers, the encoded match, the
+// candidate, w3), at up to 52 ck1_rx clocks from align to aligned in place of about 8.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
-// The window (w0..w3), sel, pre, hit_e, hit_q, hit_k, any_hit and the candidate shift (read only once `hits` is
-// nonzero, which sets it) take no reset.
+// The window (w0..w2), sel, pre and match_q take no reset (sel and pre load on every edge in reset,
+// where the ph copies are 0; match_q is read only while hunting, a clock after the search starts).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
 // phase in the ck2_rx domain), the two resets, `align` (starts the search, from the training sequence),
@@ -74,24 +78,19 @@ module des8to16 #(
   localparam int unsigned HW = $clog2(ALIGN_HITS + 1);
   localparam int unsigned TW = $clog2(ALIGN_TIMEOUT + 1);
 
-  // ---- ck2_rx: the window, the shift as one-hot selects, pre, rx_word and the comparisons
-  logic [7:0]  w0, w1, w2, w3;
-  logic [15:0] sel, sel_next, pre, pre_next, word_next, hit, hit_e, hit_q;
+  // ---- ck2_rx: the window, the shift as one-hot selects, pre and rx_word
+  logic [7:0]  w0, w1, w2;
+  logic [15:0] sel, sel_next, pre, pre_next, word_next;
   logic [23:0] x;
-  logic [31:0] win;
-  logic [3:0]  hit_k, enc_k;
-  logic        any_hit, enc_any;
-  assign x   = {w0, w1, w2};
-  assign win = {w0, w1, w2, w3};
+  assign x = {w0, w1, w2};
 
-  // Three copies of ph, one for each group of 16 loads (pre, rx_word, hit_q), so that no one driver
-  // steers 48 enables through a chain of buffers: each copy takes ~ph on every edge, the value ph takes
-  // on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph on
-  // every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
-  logic ph_pre, ph_word, ph_hit;
+  // Two copies of ph, one for each group of loads (sel and pre, 32; rx_word, 16), so that no one driver
+  // steers every enable through a chain of buffers: each copy takes ~ph on every edge, the value ph
+  // takes on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph
+  // on every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
+  logic ph_pre, ph_word;
   keep_reg #(.W(1)) u_ph_pre  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_pre));
   keep_reg #(.W(1)) u_ph_word (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_word));
-  keep_reg #(.W(1)) u_ph_hit  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_hit));
 
   // Word bit j at shift k is t[16-k+j] at the ph = 1 edge: w0[j-k-8] there (j >= k + 8), else the
   // bit of {w1, w2, w3} that was {w0, w1, w2}[16-k+j] (x) on the edge before (ph = 0), taken then into
@@ -110,32 +109,16 @@ module des8to16 #(
       word_next[j] = pre[j] | (|tw);
       pre_next[j]  = |tp;
     end
-    // the comparisons on every edge, of the window as it stands one edge before a ph = 1 edge: there
-    // the word that shift k takes at that ph = 1 edge lies at 24 - k (k >= 8), or 16 bits earlier at
-    // 8 - k (k <= 7; TRAIN repeats every 16 bits)
-    for (int k = 0; k < 16; k++) hit[k] = (win[((k < 8) ? 8 - k : 24 - k) +: 16] == TRAIN);
-    // the shift whose registered comparison matched (the lowest, if a line held several)
-    enc_k   = 4'd0;
-    enc_any = 1'b0;
-    for (int k = 15; k >= 0; k--) begin
-      if (hit_q[k]) begin
-        enc_k   = 4'(k);
-        enc_any = 1'b1;
-      end
-    end
   end
 
   always_ff @(posedge ck2_rx) begin
-    w0  <= b;
-    w1  <= w0;
-    w2  <= w1;
-    w3  <= w2;
-    hit_e <= hit;
+    w0 <= b;
+    w1 <= w0;
+    w2 <= w1;
     if (!ph_pre) begin
       sel <= sel_next;
       pre <= pre_next;
     end
-    if (ph_hit) hit_q <= hit_e;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin
@@ -143,21 +126,14 @@ module des8to16 #(
     else if (ph_word) rx_word <= word_next;
   end
 
-  // ---- ck1_rx: the match encoded (hit_k, any_hit), and the search on it
-  always_ff @(posedge ck1_rx) begin
-    hit_k   <= enc_k;
-    any_hit <= enc_any;
-  end
+  // ---- ck1_rx: the one comparison (rx_word against TRAIN, registered), and the search on it
+  logic match_q;
+  always_ff @(posedge ck1_rx) match_q <= (rx_word == TRAIN);
 
-  logic          align_d, hunting, same;
-  logic [3:0]    cand;
+  logic          align_d, hunting;
+  logic [1:0]    hold_n;   // decisions still to skip after a change of shift
   logic [HW-1:0] hits;
   logic [TW-1:0] age;
-  assign same = any_hit && hit_k == cand && hits != '0;
-
-  always_ff @(posedge ck1_rx) begin
-    if (hunting && align && any_hit && !same) cand <= hit_k;
-  end
 
   always_ff @(posedge ck1_rx or negedge rst1_n) begin
     if (!rst1_n) begin
@@ -165,6 +141,7 @@ module des8to16 #(
       shift         <= 4'd0;
       align_d       <= 1'b0;
       hunting       <= 1'b0;
+      hold_n        <= 2'd0;
       hits          <= '0;
       age           <= '0;
       align_timeout <= 1'b0;
@@ -173,28 +150,25 @@ module des8to16 #(
       if (align && !align_d) begin
         hunting       <= 1'b1;
         aligned       <= 1'b0;
+        hold_n        <= 2'd0;
         hits          <= '0;
         age           <= '0;
         align_timeout <= 1'b0;
       end else if (hunting && align) begin
         if (32'(age) + 1 >= ALIGN_TIMEOUT) align_timeout <= 1'b1;
         else age <= age + 1'b1;
-        if (same) begin
+        if (hold_n != 2'd0) begin
+          hold_n <= hold_n - 2'd1;
+        end else if (match_q) begin
           if (32'(hits) + 1 >= ALIGN_HITS) begin
-            shift   <= hit_k;
             aligned <= 1'b1;
             hunting <= 1'b0;
           end
           hits <= hits + 1'b1;
-        end else if (any_hit) begin
-          hits <= HW'(1);
-          if (ALIGN_HITS <= 1) begin
-            shift   <= hit_k;
-            aligned <= 1'b1;
-            hunting <= 1'b0;
-          end
         end else begin
-          hits <= '0;
+          shift  <= shift + 4'd1;
+          hits   <= '0;
+          hold_n <= 2'd2;
         end
       end
     end

@@ -35,6 +35,10 @@ MAX_CYCLES = (2 + 1 + 2 * LANES) * (TIMEOUT + 8) + 256
 #: One sweep of the shared alu over the channels (rtl/seq.sv): NCH runs of 1 + 26 ALU_MC clocks and two
 #: clocks between runs, ALU_MC = 5. A setting written reaches its enables within two sweeps.
 ALU_SWEEP = NCH * (1 + 26 * 5 + 2)
+#: Word clocks to wait for the word alignment after align is written: the search tests one shift at a
+#: time (rtl/des8to16.sv: at most 52 RX word clocks from align's rise in ck1_rx), align's two flip-flops
+#: into ck1_rx, the status crossing's age (at most about 9 clocks) and a margin.
+ALIGN_WAIT = 72
 
 
 class RxClock:
@@ -289,7 +293,7 @@ async def byte_prbs_loopback(dut):
     await write(dut, 0x00, 1 << 5)
     await ClockCycles(dut.clk1, 16)
     await write(dut, 0x00, 1 << 5 | 1 << 6)
-    await ClockCycles(dut.clk1, 24)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     link = await read(dut, 0x03)
     c.check("every lane aligned", (link >> 8) & 0xFF == 0xFF, f"link {link:#x}")
     # PRBS7 from the generators, checkers restarted.
@@ -402,7 +406,7 @@ async def byte_prbs_seeds(dut):
 
 # ---- the RX path at static phases and with a bounded drift of ck2_rx against clk2
 
-NTRAIN = 100
+NTRAIN = 120
 RX_OFFS = [0, 3, 7, 8, 11, 13, 5, 15]
 
 
@@ -458,7 +462,7 @@ async def rx_case(dut, name, phase_ps, drift_ps, ndata, seed):
     cocotb.start_soon(monitor())
     await ClockCycles(dut.clk1, 20)
     await write(dut, 0x00, 1 << 6)
-    await ClockCycles(dut.clk1, 40)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     link = await read(dut, 0x03)
     c.check("every lane aligned on the training words", (link >> 8) & 0xFF == 0xFF, f"link {link:#x}")
     while state["run"]:
@@ -557,7 +561,7 @@ async def byte_watchdogs(dut):
     await write(dut, 0x00, 1 << 5)                  # the training word out, align low
     await ClockCycles(dut.clk1, 16)
     await write(dut, 0x00, 1 << 5 | 1 << 6)         # a new search
-    await ClockCycles(dut.clk1, 30)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     await write(dut, 0x00, 1 << 4 | 1 << 6 | 1 << 1)   # PRBS7 from the generator, a new load
     await ClockCycles(dut.clk1, 40)
     link = await read(dut, 0x03)

@@ -45,8 +45,10 @@ async def divider(dut):
 
 async def send(dut, bits, clk, nwords_from, ndata, off, align_at=4):
     """Drive `bits` on b, 8 a ck2_rx edge; align goes high before the b word of index align_at. Returns
-    (launch edge of each b word, [(edge that set rx_word, rx_word)])."""
+    (launch edge of each b word, [(edge that set rx_word, rx_word)], RX word clocks from align's rise to
+    aligned, or None)."""
     launch, rx = [], []
+    aligned_at, cleared = None, False
     nb = len(bits) // 8
     for j in range(nb + 8):
         await FallingEdge(dut.ck2_rx)
@@ -58,15 +60,21 @@ async def send(dut, bits, clk, nwords_from, ndata, off, align_at=4):
         dut.b.value = sum(bit << i for i, bit in enumerate(chunk))
         launch.append(n - 1)
         clk["n"] += 1
+        if j > align_at and not int(dut.aligned.value):
+            cleared = True          # the search's start cleared the last search's aligned
+        if cleared and aligned_at is None and int(dut.aligned.value):
+            aligned_at = (j - align_at) / 2
         if j == align_at:
             dut.align.value = 1
-    return launch, rx
+    return launch, rx, aligned_at
 
 
 async def run_offset(dut, off, rng, clk, searches=2):
     """Training words then data at word offset `off`, the search `searches` times; for each search
     (aligned, latency from the completing b word in edges, from the first b word in edges, shift)."""
-    ntrain, ndata = 12, 24
+    # the search tests one shift at a time, 3 RX word clocks a shift that does not match (rtl/des8to16.sv):
+    # the training words outlast its worst case
+    ntrain, ndata = 64, 24
     results = []
     for _ in range(searches):
         data = [rng.randrange(1 << 16) for _ in range(ndata)]
@@ -75,12 +83,12 @@ async def run_offset(dut, off, rng, clk, searches=2):
         # word offset against the b words and the word clock).
         bits = [rng.randrange(2) for _ in range(off)] + serial_of(words) + [0] * (64 - off)
         dut.align.value = 0
-        launch, rx = await send(dut, bits, clk, ntrain, ndata, off)
+        launch, rx, took = await send(dut, bits, clk, ntrain, ndata, off)
         aligned = int(dut.aligned.value)
         vals = [v for _, v in rx]
         idx = next((i for i in range(len(vals)) if vals[i:i + ndata] == data), None)
         if idx is None:
-            results.append((aligned, None, None, None))
+            results.append((aligned, None, None, None, took))
             continue
         lat, first = set(), set()
         for k in range(ndata):
@@ -89,7 +97,7 @@ async def run_offset(dut, off, rng, clk, searches=2):
             first.add(rx[idx + k][0] - launch[start // 8])
         same = len(lat) == 1 and len(first) == 1
         results.append((aligned, lat.pop() if same else None, first.pop() if same else None,
-                        int(dut.shift.value)))
+                        int(dut.shift.value), took))
     return results
 
 
@@ -113,10 +121,14 @@ async def des8to16_align_latency(dut):
     await start(dut)
     lats, firsts = [], []
     shifts = set()
+    took_all = []
     clk = {"n": 0}
-    for off in range(16):
+    # the offsets in an order that makes some searches start one shift after the one they must find
+    # (15 shifts to try: the search's longest)
+    for off in list(range(0, 16, 2)) + list(range(15, 0, -2)):
         res = await run_offset(dut, off, rng, clk)
-        ok = all(a == 1 and lat is not None for a, lat, _, _ in res)
+        ok = all(a == 1 and lat is not None for a, lat, _, _, _ in res)
+        took_all += [t for *_, t in res]
         c.check(f"offset {off}: aligned, every word received in order", ok, res)
         if ok:
             c.check(f"offset {off}: the same latency after a second search", res[0][1:3] == res[1][1:3], res)
@@ -125,6 +137,14 @@ async def des8to16_align_latency(dut):
             shifts.add(res[0][3])
         c.check(f"offset {off}: no alignment time-out", int(dut.align_timeout.value) == 0, "")
     c.check("one shift a word offset (16 shifts)", len(shifts) == 16, sorted(shifts))
+    # a search aligns within 15 x 3 + ALIGN_HITS decisions after the edge that starts it, and the
+    # synchronous start: at most 52 RX word clocks; the longest of these searches tries every shift
+    c.check("every search aligned within 52 RX word clocks of align", all(t is not None and t <= 52 for t in took_all),
+            took_all)
+    c.check("the longest search tried all 16 shifts (at least 48 RX word clocks)",
+            took_all and max(t or 0 for t in took_all) >= 48, took_all)
+    if took_all and all(t is not None for t in took_all):
+        c.figure("des_align_words", max(took_all))
     c.check("a latency at every offset", len(lats) == 16, lats)
     c.check("from the completing b word: two or three edges (1000 or 1500 ps)", set(lats) <= {2, 3}, lats)
     c.check("from the first b word: three to five edges", all(3 <= x <= 5 for x in firsts), firsts)
