@@ -80,11 +80,12 @@ module des8to16 #(
 
   // ---- ck2_rx: the window, the shift as one-hot selects, pre and rx_word
   logic [7:0]  w0, w1, w2;
-  logic [15:0] sel, sel_next, pre, pre_next, word_next;
+  logic [7:0]  sel;        // the selects of shifts 0..7: only they take a bit of w0 (j >= k + 8)
+  logic [15:0] sel_next, pre, pre_next, word_next;
   logic [23:0] x;
   assign x = {w0, w1, w2};
 
-  // Two copies of ph, one for each group of loads (sel and pre, 32; rx_word, 16), so that no one driver
+  // Two copies of ph, one for each group of loads (sel and pre, 24; rx_word, 16), so that no one driver
   // steers every enable through a chain of buffers: each copy takes ~ph on every edge, the value ph
   // takes on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph
   // on every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
@@ -103,7 +104,7 @@ module des8to16 #(
     for (int j = 0; j < 16; j++) begin
       logic [15:0] tw, tp;   // the terms of bit j, one a shift
       for (int k = 0; k < 16; k++) begin
-        tw[k] = (j >= k + 8) ? (sel[k] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
+        tw[k] = (j >= k + 8) ? (sel[k % 8] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
         tp[k] = (j < k + 8) ? (sel_next[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
       end
       word_next[j] = pre[j] | (|tw);
@@ -116,7 +117,7 @@ module des8to16 #(
     w1 <= w0;
     w2 <= w1;
     if (!ph_pre) begin
-      sel <= sel_next;
+      sel <= sel_next[7:0];
       pre <= pre_next;
     end
   end
