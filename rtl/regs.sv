@@ -237,11 +237,11 @@ module regs #(
   end
 
   logic [31:0] rd;
-  logic [7:0]  addr_q;   // the read's address, registered (the header)
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) addr_q <= 8'd0;
-    else addr_q <= addr;
-  end
+  // the read's address, registered (the header). No reset: rdata is held in reset until the second
+  // clock edge after the release of rst_n (rtl/rst_sync.sv), and addr_q loads on every edge, so it is
+  // known before rdata first reads it; a flip-flop with no reset drives the read's decode harder.
+  logic [7:0]  addr_q;
+  always_ff @(posedge clk) addr_q <= addr;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rdata <= 32'd0;
     else rdata <= rd;
