@@ -132,13 +132,13 @@ set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
 # ---- The receive and transmit words' own exceptions (rtl/des8to16.sv, rtl/ser16to8.sv, rtl/prbs.sv,
 # rtl/byte_top.sv's TX word register); each register named here must be found.
 # The word alignment into des8to16's selects (rtl/des8to16.sv's header): `shift` (ck1_rx) changes just
-# after the ck2_rx edges where ck1_rx rises, and `sel` and `pre` load only on those edges (ph = 0), from
-# shift's decode, so the path has two ck2_rx periods: setup at the capture end's second edge, hold on
-# the launch's own edge. 32 + 64 + 128 flip-flops (sel holds the selects of shifts 0..7 only).
+# after the ck2_rx edges where ck1_rx rises, and `sel` loads only on those edges (ph = 0), from shift's
+# decode, so the path has two ck2_rx periods: setup at the capture end's second edge, hold on the
+# launch's own edge. 32 + 128 flip-flops.
 set bytepod_des_shift [bytepod_flops {g_lane[*].u_des.shift[*}]
-set bytepod_des_sel [concat [bytepod_flops {g_lane[*].u_des.sel[*}] [bytepod_flops {g_lane[*].u_des.pre[*}]]
-if {[llength $bytepod_des_shift] != 32 || [llength $bytepod_des_sel] != 192} {
-  error "byte_top.sdc: [llength $bytepod_des_shift] shift and [llength $bytepod_des_sel] sel and pre registers of des8to16 found (32 and 192 expected)"
+set bytepod_des_sel [bytepod_flops {g_lane[*].u_des.sel[*}]
+if {[llength $bytepod_des_shift] != 32 || [llength $bytepod_des_sel] != 128} {
+  error "byte_top.sdc: [llength $bytepod_des_shift] shift and [llength $bytepod_des_sel] sel registers of des8to16 found (32 and 128 expected)"
 }
 set_multicycle_path -setup -end 2 -from $bytepod_des_shift -to $bytepod_des_sel
 set_multicycle_path -hold  -end 1 -from $bytepod_des_shift -to $bytepod_des_sel

@@ -9,12 +9,14 @@
 // falls, ph = 0 where it rises. The shift window and rx_word are on ck2_rx; the alignment search is on
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
 // loads only on the edges with ph = 1, so ck1_rx's registers read it half a word clock after it changes (and the simulation's order of a derived clock's edges
-// cannot matter). The held shift reaches the ck2_rx side as one-hot selects: `sel` and `pre` (below) load
-// only on the edges with ph = 0, where ck1_rx rises, both from the one-hot decode of `shift` as it stands
-// there (shift itself changes just after such an edge, on ck1_rx's rise), so the path from shift to sel
-// and pre has two ck2_rx periods (a multicycle path of 2, setup at the capture end, its hold on the
-// launch's own edge: flow/byte_top.sdc), and the rx_word taken on the next edge (ph = 1) reads sel and
-// pre of one and the same shift. The choices below are AND-OR gates with no arithmetic on the shift.
+// cannot matter). The held shift reaches the ck2_rx side as one-hot selects, `sel`, loaded only on the
+// edges with ph = 0, where ck1_rx rises, from the decode of `shift` as it stands there (shift itself
+// changes just after such an edge, on ck1_rx's rise), so the path from shift to sel has two ck2_rx
+// periods (a multicycle path of 2, setup at the capture end, its hold on the launch's own edge:
+// flow/byte_top.sdc). `pre` loads on the same edges from the sel before them, so the one word that
+// rx_word takes on the edge after a change of sel (ph = 1) mixes two shifts: the search below never
+// decides on it, and shift changes only in a search. The choices below are AND-OR gates of registers
+// with no arithmetic on the shift.
 //
 // The stream: on each ck2_rx edge the last four b words form 32 bits in time order, t = {w0, w1, w2, w3}
 // (t[0] the oldest; w3 is a name only: the bits it would hold are taken from w2 into pre an edge
@@ -36,24 +38,25 @@
 // ck1_rx (match_q, half a word clock after rx_word loads); the search reads it a word clock later. While
 // `align` is high, each ck1_rx edge decides: a match adds one to `hits`, and ALIGN_HITS matches in a row
 // take the shift (`aligned` = 1, held while `align` stays high and after it falls); a miss moves `shift`
-// to the next one (modulo 16) and skips the next two decisions, since a new shift reaches sel and pre
-// on the next ck1_rx edge, rx_word half a word clock after that and match_q on the edge after (its
-// first word wholly of the new shift: no decision reads a word of two shifts). So a shift that does not
-// match costs 3 ck1_rx clocks, and a search that starts with the training words on the link aligns
-// within 15 x 3 + ALIGN_HITS = 49 decisions (the test starts at the shift the last search left). A new
+// to the next one (modulo 16) and skips the next three decisions, since a new shift reaches sel on the
+// next ck1_rx edge, pre on the one after, rx_word (the first word wholly of the new shift) half a word
+// clock after that, and match_q on the next edge: no decision reads a word of two shifts. So a shift that
+// does not match costs 4 ck1_rx clocks, and a search that starts with the training words on the link
+// aligns within 15 x 4 + ALIGN_HITS = 64 decisions (the test starts at the shift the last search left). A new
 // rising edge of `align` starts a new search. The shift covers both the bit offset within the 2 GHz
 // words (0..7) and the half-word phase (which of two b words starts a word: +8), so the latency is the
 // same on every link once aligned: the logic bench reads it at every shift (rx_latency_words).
 // `align_timeout` goes high (sticky until the next search) when a search has run ALIGN_TIMEOUT ck1_rx
 // clocks without being aligned (the far end sends no training word, or the strobe's data are wrong;
-// 64 is above the 49 decisions and the edge that starts it); the search goes on, shift after shift.
-// Cost against sixteen comparators beside the window (the design before): a comparator, 17 flip-flops
-// and a counter for about 40 flip-flops a lane (the comparisons' two registers, the encoded match, the
-// candidate, w3), at up to 52 ck1_rx clocks from align to aligned in place of about 8.
+// 96 is above the 64 decisions and the edge that starts it, and below two sweeps of the 16 shifts); the
+// search goes on, shift after shift. Cost against sixteen comparators beside the window (the design
+// before): a comparator and a counter for about 40 flip-flops a lane (the comparisons' two registers, the
+// encoded match, the candidate, w3), at up to 67 ck1_rx clocks from align to aligned in place of about 8.
 //
 // Resets: rst2_n (ck2_rx domain) resets rx_word, a port; rst1_n (ck1_rx domain) the search's control.
 // The window (w0..w2), sel, pre and match_q take no reset (sel and pre load on every edge in reset,
-// where the ph copies are 0; match_q is read only while hunting, a clock after the search starts).
+// where the ph copies are 0, pre from sel's first value an edge later; match_q is read only while
+// hunting, a clock after the search starts).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: `ph` (the RX word clock's
 // phase in the ck2_rx domain), the two resets, `align` (starts the search, from the training sequence),
@@ -61,7 +64,7 @@
 module des8to16 #(
     parameter logic [15:0] TRAIN         = 16'hE4B1,
     parameter int unsigned ALIGN_HITS    = 4,
-    parameter int unsigned ALIGN_TIMEOUT = 64
+    parameter int unsigned ALIGN_TIMEOUT = 96
 ) (
     input  logic        ck2_rx,
     input  logic        rst2_n,
@@ -80,12 +83,11 @@ module des8to16 #(
 
   // ---- ck2_rx: the window, the shift as one-hot selects, pre and rx_word
   logic [7:0]  w0, w1, w2;
-  logic [7:0]  sel;        // the selects of shifts 0..7: only they take a bit of w0 (j >= k + 8)
-  logic [15:0] sel_next, pre, pre_next, word_next;
+  logic [15:0] sel, pre, pre_next, word_next;
   logic [23:0] x;
   assign x = {w0, w1, w2};
 
-  // Two copies of ph, one for each group of loads (sel and pre, 24; rx_word, 16), so that no one driver
+  // Two copies of ph, one for each group of loads (sel and pre, 32; rx_word, 16), so that no one driver
   // steers every enable through a chain of buffers: each copy takes ~ph on every edge, the value ph
   // takes on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph
   // on every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
@@ -95,17 +97,16 @@ module des8to16 #(
 
   // Word bit j at shift k is t[16-k+j] at the ph = 1 edge: w0[j-k-8] there (j >= k + 8), else the
   // bit of {w1, w2, w3} that was {w0, w1, w2}[16-k+j] (x) on the edge before (ph = 0), taken then into
-  // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot decode of
-  // shift (sel_next, the value sel takes on that edge) with x, the ph = 1 edge an 8:1 one of sel with w0
-  // ORed with pre: every term has a data bit of its own (no OR of selects alone that synthesis could
-  // share between bits as a chain), no arithmetic on k.
-  assign sel_next = 16'd1 << shift;
+  // pre[j] (0 where w0 gives the bit). So the ph = 0 edge takes a 16:1 AND-OR of the one-hot selects
+  // with x, the ph = 1 edge an 8:1 one of sel with w0 ORed with pre: every term has a data bit of its own
+  // (no OR of selects alone that synthesis could share between bits as a chain), no arithmetic on k,
+  // and every path into pre and rx_word starts at a register of this clock.
   always_comb begin
     for (int j = 0; j < 16; j++) begin
       logic [15:0] tw, tp;   // the terms of bit j, one a shift
       for (int k = 0; k < 16; k++) begin
-        tw[k] = (j >= k + 8) ? (sel[k % 8] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
-        tp[k] = (j < k + 8) ? (sel_next[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
+        tw[k] = (j >= k + 8) ? (sel[k] & w0[(j >= k + 8) ? j - k - 8 : 0]) : 1'b0;
+        tp[k] = (j < k + 8) ? (sel[k] & x[(j < k + 8) ? 16 - k + j : 0]) : 1'b0;
       end
       word_next[j] = pre[j] | (|tw);
       pre_next[j]  = |tp;
@@ -117,7 +118,7 @@ module des8to16 #(
     w1 <= w0;
     w2 <= w1;
     if (!ph_pre) begin
-      sel <= sel_next[7:0];
+      sel <= 16'd1 << shift;
       pre <= pre_next;
     end
   end
@@ -169,7 +170,7 @@ module des8to16 #(
         end else begin
           shift  <= shift + 4'd1;
           hits   <= '0;
-          hold_n <= 2'd2;
+          hold_n <= 2'd3;
         end
       end
     end

@@ -36,9 +36,9 @@ MAX_CYCLES = (2 + 1 + 2 * LANES) * (TIMEOUT + 8) + 256
 #: clocks between runs, ALU_MC = 5. A setting written reaches its enables within two sweeps.
 ALU_SWEEP = NCH * (1 + 26 * 5 + 2)
 #: Word clocks to wait for the word alignment after align is written: the search tests one shift at a
-#: time (rtl/des8to16.sv: at most 52 RX word clocks from align's rise in ck1_rx), align's two flip-flops
+#: time (rtl/des8to16.sv: at most 67 RX word clocks from align's rise in ck1_rx), align's two flip-flops
 #: into ck1_rx, the status crossing's age (at most about 9 clocks) and a margin.
-ALIGN_WAIT = 72
+ALIGN_WAIT = 88
 
 
 class RxClock:
@@ -534,8 +534,8 @@ async def byte_rx_drift(dut):
 @cocotb.test()
 async def byte_watchdogs(dut):
     """The alignment and the PRBS lock time-outs in the build as shipped: with the user's words at 0 (no
-    training word, no pattern) looped back, a search raises every lane's align_tmo within 64 + a few RX
-    word clocks, and a PRBS load every lane's lock_tmo; the training word and the pattern then clear them
+    training word, no pattern) looped back, a search raises every lane's align_tmo within 96 (rtl/des8to16.sv's
+    ALIGN_TIMEOUT) + a few RX word clocks, and a PRBS load every lane's lock_tmo; the training word and the pattern then clear them
     at a new search and a new load, and RXSTAT reads 0 again."""
     c = Case("byte_watchdogs")
     await reset(dut)
@@ -548,7 +548,7 @@ async def byte_watchdogs(dut):
     await ClockCycles(dut.clk1, 40)
     st = await read(dut, 0x2A)
     c.check("no alignment time-out 40 word clocks into the search", st & 0xFF == 0, f"{st:#x}")
-    await ClockCycles(dut.clk1, 40)
+    await ClockCycles(dut.clk1, 70)
     st = await read(dut, 0x2A)
     c.check("every lane's alignment timed out", st & 0xFF == 0xFF, f"{st:#x}")
     await write(dut, 0x00, 1 << 6 | 1 << 1)         # a PRBS load with the user's zeros sent

@@ -4,7 +4,7 @@ the received words against those sent, and the latency, which must be the same a
 second search (deterministic); the figures (des_latency_ps, des8to16's share of the RX latency from the b
 word that completes a word, and des_latency_first_ps, from its first b word) are the worst offset's.
 Then the alignment's watchdog: a search on words with no training word raises align_timeout after
-ALIGN_TIMEOUT (64) RX word clocks and not before; a search that finds its word leaves it low.
+ALIGN_TIMEOUT (96) RX word clocks and not before; a search that finds its word leaves it low.
 
 Timing model: ck2_rx rising edges n (n x 500 ps); inputs set at the falling edge before the edge that
 samples them. The RX word clock ck1_rx toggles on every rising edge of ck2_rx (in the same time step, as
@@ -24,7 +24,7 @@ from record import Case
 CLK2_PS = 500
 WORD_PS = 1000
 TRAIN = 0xE4B1
-ALIGN_TIMEOUT = 64
+ALIGN_TIMEOUT = 96
 
 
 def serial_of(words):
@@ -72,9 +72,9 @@ async def send(dut, bits, clk, nwords_from, ndata, off, align_at=4):
 async def run_offset(dut, off, rng, clk, searches=2):
     """Training words then data at word offset `off`, the search `searches` times; for each search
     (aligned, latency from the completing b word in edges, from the first b word in edges, shift)."""
-    # the search tests one shift at a time, 3 RX word clocks a shift that does not match (rtl/des8to16.sv):
+    # the search tests one shift at a time, 4 RX word clocks a shift that does not match (rtl/des8to16.sv):
     # the training words outlast its worst case
-    ntrain, ndata = 64, 24
+    ntrain, ndata = 80, 24
     results = []
     for _ in range(searches):
         data = [rng.randrange(1 << 16) for _ in range(ndata)]
@@ -137,12 +137,12 @@ async def des8to16_align_latency(dut):
             shifts.add(res[0][3])
         c.check(f"offset {off}: no alignment time-out", int(dut.align_timeout.value) == 0, "")
     c.check("one shift a word offset (16 shifts)", len(shifts) == 16, sorted(shifts))
-    # a search aligns within 15 x 3 + ALIGN_HITS decisions after the edge that starts it, and the
-    # synchronous start: at most 52 RX word clocks; the longest of these searches tries every shift
-    c.check("every search aligned within 52 RX word clocks of align", all(t is not None and t <= 52 for t in took_all),
+    # a search aligns within 15 x 4 + ALIGN_HITS decisions after the edge that starts it, and the
+    # synchronous start: at most 67 RX word clocks; the longest of these searches tries every shift
+    c.check("every search aligned within 67 RX word clocks of align", all(t is not None and t <= 67 for t in took_all),
             took_all)
-    c.check("the longest search tried all 16 shifts (at least 48 RX word clocks)",
-            took_all and max(t or 0 for t in took_all) >= 48, took_all)
+    c.check("the longest search tried all 16 shifts (at least 64 RX word clocks)",
+            took_all and max(t or 0 for t in took_all) >= 64, took_all)
     if took_all and all(t is not None for t in took_all):
         c.figure("des_align_words", max(took_all))
     c.check("a latency at every offset", len(lats) == 16, lats)
@@ -158,7 +158,7 @@ async def des8to16_align_latency(dut):
 @cocotb.test()
 async def des8to16_align_timeout(dut):
     """A search on random words (no training word at any shift, a fixed seed) raises align_timeout
-    after ALIGN_TIMEOUT RX word clocks (about 128 ck2_rx edges) and not at ALIGN_TIMEOUT - 4; a new search
+    after ALIGN_TIMEOUT RX word clocks (about 192 ck2_rx edges) and not at ALIGN_TIMEOUT - 4; a new search
     clears it."""
     c = Case("des8to16_align_timeout")
     rng = random.Random(12)

@@ -294,7 +294,7 @@ training of the model bench at tt in CI b77d8f1, run again with its trace on tha
 | `regs` | register block on an 8-bit address bus (the map below): two channel-mode banks, CHAN_LONG and CHAN_SHORT, each with every channel's (DQ 0..7, DQS 8) Vref code, DQS delay code, taps, drive and ODT select; MODE picks the bank that drives the outputs |
 | `prbs` | PRBS7, PRBS15 and PRBS31: three fixed 16-step networks and one choice at the state; one generator shared by the lanes (lane l sends its sequence l bits late), a change of mode reloads the seed; a checker a lane, on the RX word clock; lock after 8 error-free words, one bit in error counted once |
 | `seq`, `alu` | the training from reset: ZQ pull-up and pull-down searches (each twice, swapped), the ALU step over the 9 channels (one shared `alu`: ZQ codes and taps to slice enables), both slicers' trims of each lane; a settle wait and a majority of samples a decision, a watchdog on each phase, error codes, last good codes kept on a failure |
-| `ser16to8`, `des8to16` | a 1 GHz word to two 2 GHz d words; 2 GHz b words to a 1 GHz word, aligned on the training word 16'hE4B1 |
+| `ser16to8`, `des8to16` | a 1 GHz word to two 2 GHz d words; 2 GHz b words to a 1 GHz word, aligned on the training word 16'hE4B1 (one shift tried at a time against one comparator: at most 67 RX word clocks from align to aligned) |
 | `byte_top` | 8 DQ lanes and DQS: words to ser16to8 (loaded on the word clock's edge, a two-cycle path); b on ck2_rx into des8to16, rx_word and the checkers on the RX word clock `ck1_rx` (ck2_rx divided by two, an output port beside rx_word: the controller's read FIFO takes the words from there); lock, errors and slip into clk1 through a request / acknowledge handshake (`snap_cdc`); the clock dividers (`clk_buf`), reset synchronisers (`rst_sync`) and a reset stage a region (`rst_stage`); reset on control state only |
 
 The logic bench (`benches/logic_bench.py`, cocotb on Verilator) runs the sequencer at each corner's
