@@ -129,8 +129,8 @@ if {[llength $bytepod_ser_in] != 128} {
 set_multicycle_path -setup -end 2 -from [get_clocks clk1] -to $bytepod_ser_in
 set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
 
-# ---- The receive and transmit words' own exceptions (rtl/des8to16.sv, rtl/ser16to8.sv, rtl/prbs.sv,
-# rtl/byte_top.sv's TX word register); each register named here must be found.
+# ---- The receive path's own two-cycle exceptions (des8to16's selects, the PRBS checkers' mode); each
+# register named here must be found, in the number stated.
 # The word alignment into des8to16's selects (rtl/des8to16.sv's header): `shift` (ck1_rx) changes just
 # after the ck2_rx edges where ck1_rx rises, and `sel` loads only on those edges (ph = 0), from shift's
 # decode, so the path has two ck2_rx periods: setup at the capture end's second edge, hold on the
@@ -158,12 +158,12 @@ foreach reg {c_state err_q run count lock_q cnt_q add_q} {
   }
   lappend bytepod_chk_ends {*}$found
 }
-if {[llength $bytepod_chk_mode] != 16} {
-  error "byte_top.sdc: [llength $bytepod_chk_mode] mode registers of the PRBS checkers found (16 expected)"
+if {[llength $bytepod_chk_mode] != 16 || [llength $bytepod_chk_ends] != 560} {
+  error "byte_top.sdc: [llength $bytepod_chk_mode] mode and [llength $bytepod_chk_ends] hunt and count registers of the PRBS checkers found (16 and 560 expected: c_state 31, err_q 16, run 4, count 16, lock_q, cnt_q and add_q a lane)"
 }
 set_multicycle_path -setup -end 2 -from $bytepod_chk_mode -to $bytepod_chk_ends
 set_multicycle_path -hold  -end 1 -from $bytepod_chk_mode -to $bytepod_chk_ends
-# ---- end of the receive and transmit words' own exceptions
+# ---- end of the receive path's own two-cycle exceptions
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
