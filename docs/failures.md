@@ -880,22 +880,23 @@ each group of registers: on 9de4558 and on the commit named.
   exception was true, since the word after a change of shift was used. Fix: sel loads only on the edges
   where ck1_rx rises (a two-cycle path from shift, its exception in flow/byte_top.sdc), pre from sel, and
   the alignment search, which alone changes shift, skips the one word of two shifts (rtl/des8to16.sv).
-  A first form that took pre from shift's decode (no mixed word) left the window's path into pre at
-  +27.8 ps on the floorplan (18d410f; +71.4 ps on 9de4558): with sel registered again, +78.7 ps (de99128).
-- Symptom: addr to rdata -276 ps (the flow's attempt 6; floorplan -191.8 ps on 9de4558). Cause: the read's
+  A first form that took pre from shift's decode (no mixed word) left the paths into sel and pre at
+  +38.6 ps on the floorplan (18d410f; +71.4 ps on 9de4558); with sel registered again, +78.7 ps
+  (eb038bf).
+- Symptom: addr to rdata -276 ps (the flow's attempt 6, on 026c2ba; floorplan -191.8 ps on 9de4558). Cause: the read's
   decode and 32-bit AND-OR behind the port's budget of half the word clock. Fix: addr registered
-  (addr_q), a read takes two clocks; floorplan +163.1 ps (de99128). With addr_q reset (a DFFASRHQNx1
+  (addr_q), a read takes two clocks; floorplan +163.1 ps (eb038bf). With addr_q reset (a DFFASRHQNx1
   driving the decode) it read -16.3 ps (18d410f): addr_q takes no reset.
 - Symptom: tx_word into ser16to8 -239 ps under its true two-cycle exception (floorplan -232.5 ps into d
   and high on 9de4558). Cause: the port's half-clock budget and clk1's later leaves against clk2's
   capture. Fix: the port registered on clk1 (tx_q) ahead of the lane's choice; the port's TX latency is
   2 word clocks (tb/test_byte.py). tx_q unreset made 64 bits of d unknown after reset (`signoff sim
-  signoff/bytepodslice.toml reset --corner tt` on a scratch edit of cca50da: unknown_outputs = 64): the
-  port's words read 0 until tx_live, reset, rises on clk1's first edge after the release. Floorplan
-  +133.6 ps (de99128).
+  signoff/bytepodslice.toml reset --corner tt` on a clean clone of cca50da with tx_live's gate taken
+  out: unknown_outputs = 64): the port's words read 0 until tx_live, reset, rises on clk1's first edge
+  after the release. Floorplan +132.6 ps (eb038bf).
 - Symptom: a PRBS checker's mode into its hunt missed by 17 ps (floorplan -75.3 ps into run on
   9de4558). Cause: c_mode changes on the restart's edge, and the next edge's run and c_state used it in
   one clock. Fix: the restart clears the hunt for two clocks and the state takes the received word
   unmasked on the second (rtl/prbs.sv, Restart), so the mode's paths have two word clocks (their
   exception in flow/byte_top.sdc); a restarted checker locks one word later. Floorplan +107.9 ps
-  (de99128).
+  (eb038bf).
