@@ -105,21 +105,22 @@ foreach reg $bytepod_alu_mc_regs {
 set_multicycle_path -setup 5 -from $bytepod_alu_mc -to $bytepod_alu_mc
 set_multicycle_path -hold 4 -from $bytepod_alu_mc -to $bytepod_alu_mc
 
-# The received words into the RX word clock (rtl/des8to16.sv's header): rx_word and the comparisons
-# hit_q load only on the ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge
-# (its registers and the rx_word port) reads them half a word clock later (the setup check the clocks
-# give). The next load comes half a word clock after that rising edge, never on it, so the hold check is
-# against that next load (one ck2_rx period later than the clocks alone give). Every one of the 128 + 128
-# flip-flops must be found.
-set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod_flops {g_lane[*].u_des.hit_q[*}]]
-if {[llength $bytepod_rx_word] != 256} {
-  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
+# The received words into the RX word clock (rtl/des8to16.sv's header): rx_word loads only on the
+# ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge (its registers: the
+# checkers' input, the search's comparison match_q; and the rx_word port) reads it half a word clock
+# later (the setup check the clocks give). The next load comes half a word clock after that rising edge,
+# never on it, so the hold check is against that next load (one ck2_rx period later than the clocks
+# alone give). Every one of the 128 flip-flops must be found.
+set bytepod_rx_word [bytepod_flops {g_lane[*].u_des.rx_word[*}]
+if {[llength $bytepod_rx_word] != 128} {
+  error "byte_top.sdc: [llength $bytepod_rx_word] rx_word registers of des8to16 found (128 expected)"
 }
 set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx]
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
-# register or the tx_word port) is captured one word clock later: setup at two clk2 periods at the
+# register: the generator's words, tx_q of the tx_word port, the controls; rtl/byte_top.sv) is
+# captured one word clock later: setup at two clk2 periods at the
 # capture end, hold on the launch's own edge. Every one of the 64 + 64 flip-flops must be found.
 set bytepod_ser_in [concat [bytepod_flops {g_lane[*].u_ser.d[*}] [bytepod_flops {g_lane[*].u_ser.high[*}]]
 if {[llength $bytepod_ser_in] != 128} {
@@ -127,6 +128,42 @@ if {[llength $bytepod_ser_in] != 128} {
 }
 set_multicycle_path -setup -end 2 -from [get_clocks clk1] -to $bytepod_ser_in
 set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
+
+# ---- The receive path's own two-cycle exceptions (des8to16's selects, the PRBS checkers' mode); each
+# register named here must be found, in the number stated.
+# The word alignment into des8to16's selects (rtl/des8to16.sv's header): `shift` (ck1_rx) changes just
+# after the ck2_rx edges where ck1_rx rises, and `sel` loads only on those edges (ph = 0), from shift's
+# decode, so the path has two ck2_rx periods: setup at the capture end's second edge, hold on the
+# launch's own edge. 32 + 128 flip-flops.
+set bytepod_des_shift [bytepod_flops {g_lane[*].u_des.shift[*}]
+set bytepod_des_sel [bytepod_flops {g_lane[*].u_des.sel[*}]
+if {[llength $bytepod_des_shift] != 32 || [llength $bytepod_des_sel] != 128} {
+  error "byte_top.sdc: [llength $bytepod_des_shift] shift and [llength $bytepod_des_sel] sel registers of des8to16 found (32 and 128 expected)"
+}
+set_multicycle_path -setup -end 2 -from $bytepod_des_shift -to $bytepod_des_sel
+set_multicycle_path -hold  -end 1 -from $bytepod_des_shift -to $bytepod_des_sel
+# The PRBS checkers' mode (rtl/prbs.sv, Restart): each checker's copy of the mode, c_mode (the two
+# flip-flops of its keep_reg g_chk[l].u_mode), changes only on a restart's edge, and the restart clears
+# the hunt and the count on that edge and the next, when the state takes the received word with no mask:
+# every register that c_mode reaches through the hunt's networks takes a value that does not depend on
+# c_mode one clock after it changed, or one that no register reads then (err_q), so these paths have two
+# RX word clocks: setup at the capture end's second edge, hold on the launch's own edge. The restart's
+# own register (c_restart_q) is not among the ends and keeps its one clock.
+set bytepod_chk_mode [bytepod_flops {u_prbs.g_chk[*].u_mode/*}]
+set bytepod_chk_ends {}
+foreach reg {c_state err_q run count lock_q cnt_q add_q} {
+  set found [concat [bytepod_flops "u_prbs.g_chk\[*\].$reg\[*"] [bytepod_flops "u_prbs.g_chk\[*\].$reg\$*"]]
+  if {[llength $found] == 0} {
+    error "byte_top.sdc: no register u_prbs.g_chk\[*\].$reg for the checkers' two-cycle mode path"
+  }
+  lappend bytepod_chk_ends {*}$found
+}
+if {[llength $bytepod_chk_mode] != 16 || [llength $bytepod_chk_ends] != 560} {
+  error "byte_top.sdc: [llength $bytepod_chk_mode] mode and [llength $bytepod_chk_ends] hunt and count registers of the PRBS checkers found (16 and 560 expected: c_state 31, err_q 16, run 4, count 16, lock_q, cnt_q and add_q a lane)"
+}
+set_multicycle_path -setup -end 2 -from $bytepod_chk_mode -to $bytepod_chk_ends
+set_multicycle_path -hold  -end 1 -from $bytepod_chk_mode -to $bytepod_chk_ends
+# ---- end of the receive path's own two-cycle exceptions
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -35,6 +35,10 @@ MAX_CYCLES = (2 + 1 + 2 * LANES) * (TIMEOUT + 8) + 256
 #: One sweep of the shared alu over the channels (rtl/seq.sv): NCH runs of 1 + 26 ALU_MC clocks and two
 #: clocks between runs, ALU_MC = 5. A setting written reaches its enables within two sweeps.
 ALU_SWEEP = NCH * (1 + 26 * 5 + 2)
+#: Word clocks to wait for the word alignment after align is written: the search tests one shift at a
+#: time (rtl/des8to16.sv: at most 67 RX word clocks from align's rise in ck1_rx), align's two flip-flops
+#: into ck1_rx, the status crossing's age (at most about 9 clocks) and a margin.
+ALIGN_WAIT = 88
 
 
 class RxClock:
@@ -103,9 +107,14 @@ async def write(dut, addr, data):
 
 
 async def read(dut, addr):
+    """A bus read (rtl/regs.sv): addr set before a rising edge of clk1, which registers it; rdata is
+    the register's word after the next rising edge (addr moved to an unmapped address in between, so a
+    read that takes addr at its second edge reads 0)."""
     await FallingEdge(dut.clk1)
     dut.we.value = 0
     dut.addr.value = addr
+    await FallingEdge(dut.clk1)
+    dut.addr.value = 0xFF
     await FallingEdge(dut.clk1)
     return int(dut.rdata.value)
 
@@ -150,7 +159,53 @@ async def byte_reset_registers(dut):
     # Unknown bits: none of the outputs is X or Z after reset and writes.
     for name in ("rdata", "d", "rx_word", "pu_en", "pd_en", "odt_en", "trim_r", "trim_f", "zq_code"):
         c.check(f"{name} resolvable", getattr(dut, name).value.is_resolvable, "")
+    await tx_port_latency(dut, c)
     c.end()
+
+
+async def tx_port_latency(dut, c):
+    """The TX words from the tx_word port (CTRL's tx_prbs and tx_train 0, as after reset) to d: a new
+    word a lane after each rising edge of clk1, as the controller's clk1 register would launch it; each
+    lane's d must carry its own words, low half then high half, every word at one latency, recorded as
+    tx_latency_words (from the clk2 edge at which clk1 rises and launches the word to the clk2 edge at
+    which d takes its low half, rounded up to word clocks; rtl/byte_top.sv registers the port, tx_q, one
+    word clock ahead of ser16to8)."""
+    rng = random.Random(21)
+    nwords = 24
+    words = [[rng.randrange(1 << 16) for _ in range(LANES)] for _ in range(nwords)]
+    launch, d_at = [], []
+    n, k, clk1_was = 0, 0, int(dut.clk1.value)
+    for _ in range(2 * nwords + 16):
+        await RisingEdge(dut.clk2)
+        n += 1
+        await FallingEdge(dut.clk2)
+        d_at.append((n, int(dut.d.value)))
+        clk1_now = int(dut.clk1.value)
+        if clk1_now and not clk1_was and k < nwords:
+            dut.tx_word.value = sum(w << 16 * l for l, w in enumerate(words[k]))
+            launch.append(n)
+            k += 1
+        clk1_was = clk1_now
+    lats, ok = set(), True
+    for l in range(LANES):
+        stream = [(e, (dv >> 8 * l) & 0xFF) for e, dv in d_at]
+        pos = 0
+        for i in range(nwords):
+            lo, hi = words[i][l] & 0xFF, words[i][l] >> 8
+            j = next((p for p in range(pos, len(stream) - 1) if stream[p][1] == lo and stream[p + 1][1] == hi), None)
+            if j is None or (i > 0 and j != pos):
+                ok = False
+                break
+            lats.add(stream[j][0] - launch[i])
+            pos = j + 2
+    c.check("TX port: every lane's words on its d in order, low half then high half", ok and len(launch) == nwords,
+            f"{len(launch)} words launched")
+    c.check("TX port: one latency for every word of every lane", len(lats) == 1, sorted(lats))
+    if ok and len(lats) == 1:
+        edges = lats.pop()
+        c.check("TX port: latency two word clocks (tx_q, then ser16to8)", edges == 4, f"{edges} clk2 edges")
+        c.figure("tx_latency_words", math.ceil(edges * CLK2_PS / WORD_PS))
+    dut.tx_word.value = 0
 
 
 @cocotb.test()
@@ -238,7 +293,7 @@ async def byte_prbs_loopback(dut):
     await write(dut, 0x00, 1 << 5)
     await ClockCycles(dut.clk1, 16)
     await write(dut, 0x00, 1 << 5 | 1 << 6)
-    await ClockCycles(dut.clk1, 24)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     link = await read(dut, 0x03)
     c.check("every lane aligned", (link >> 8) & 0xFF == 0xFF, f"link {link:#x}")
     # PRBS7 from the generators, checkers restarted.
@@ -351,7 +406,7 @@ async def byte_prbs_seeds(dut):
 
 # ---- the RX path at static phases and with a bounded drift of ck2_rx against clk2
 
-NTRAIN = 100
+NTRAIN = 120
 RX_OFFS = [0, 3, 7, 8, 11, 13, 5, 15]
 
 
@@ -407,7 +462,7 @@ async def rx_case(dut, name, phase_ps, drift_ps, ndata, seed):
     cocotb.start_soon(monitor())
     await ClockCycles(dut.clk1, 20)
     await write(dut, 0x00, 1 << 6)
-    await ClockCycles(dut.clk1, 40)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     link = await read(dut, 0x03)
     c.check("every lane aligned on the training words", (link >> 8) & 0xFF == 0xFF, f"link {link:#x}")
     while state["run"]:
@@ -479,8 +534,8 @@ async def byte_rx_drift(dut):
 @cocotb.test()
 async def byte_watchdogs(dut):
     """The alignment and the PRBS lock time-outs in the build as shipped: with the user's words at 0 (no
-    training word, no pattern) looped back, a search raises every lane's align_tmo within 64 + a few RX
-    word clocks, and a PRBS load every lane's lock_tmo; the training word and the pattern then clear them
+    training word, no pattern) looped back, a search raises every lane's align_tmo within 96 (rtl/des8to16.sv's
+    ALIGN_TIMEOUT) + a few RX word clocks, and a PRBS load every lane's lock_tmo; the training word and the pattern then clear them
     at a new search and a new load, and RXSTAT reads 0 again."""
     c = Case("byte_watchdogs")
     await reset(dut)
@@ -493,7 +548,7 @@ async def byte_watchdogs(dut):
     await ClockCycles(dut.clk1, 40)
     st = await read(dut, 0x2A)
     c.check("no alignment time-out 40 word clocks into the search", st & 0xFF == 0, f"{st:#x}")
-    await ClockCycles(dut.clk1, 40)
+    await ClockCycles(dut.clk1, 70)
     st = await read(dut, 0x2A)
     c.check("every lane's alignment timed out", st & 0xFF == 0xFF, f"{st:#x}")
     await write(dut, 0x00, 1 << 6 | 1 << 1)         # a PRBS load with the user's zeros sent
@@ -506,7 +561,7 @@ async def byte_watchdogs(dut):
     await write(dut, 0x00, 1 << 5)                  # the training word out, align low
     await ClockCycles(dut.clk1, 16)
     await write(dut, 0x00, 1 << 5 | 1 << 6)         # a new search
-    await ClockCycles(dut.clk1, 30)
+    await ClockCycles(dut.clk1, ALIGN_WAIT)
     await write(dut, 0x00, 1 << 4 | 1 << 6 | 1 << 1)   # PRBS7 from the generator, a new load
     await ClockCycles(dut.clk1, 40)
     link = await read(dut, 0x03)
