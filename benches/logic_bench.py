@@ -19,7 +19,10 @@ Each build is one top level with the cases of one test module (tb/):
                                          on a lane (error 12), a window at the end of the range (rd_open),
                                          two DQ at different skews, no Vref window (error 13), rd_en = 0 (the
                                          old sequence in its old clocks), each search's settle counter held
-                                         (error 14 on its watchdog)
+                                         (error 14 on its watchdog); the status crossing frozen (error 15,
+                                         no trained pair); the training at ss run again at its trained
+                                         Vref; two runs one failing coarse step apart (not joined); a fine
+                                         edge at the range's end with the coarse window kept (rd_open)
     seq_timeout  tb/test_seq_timeout.py  the watchdog shorter than a search (seq built with TIMEOUT_CYCLES =
                                          600): a search that runs as it should still ends on error 5
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
@@ -105,7 +108,8 @@ BUILDS = [
       "seq_stuck_trim_f"]),
     ("seq_rd", "seq", "test_seq_rd", {"LANES": 8, "NCH": 9},
      ["rd_tt", "rd_ss", "rd_ff", "rd_deskew_tt", "rd_deskew_ss", "rd_deskew_ff", "rd_two_dq", "rd_no_window",
-      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref", "rd_stuck_fine"]),
+      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref", "rd_stuck_fine",
+      "rd_stale_status", "rd_retrain_ss", "rd_no_bridge", "rd_open_fallback"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change",
                                              "prbs_count_saturates"]),

@@ -73,15 +73,20 @@
 // and vref_code outputs are the seq's codes under test (rd_dly, rd_vref) in place of the registers'
 // (each lane's twelve bits steered by its own copy of rd_on, as rtl/regs.sv steers the banks); DQS's
 // channel 8 always shows its registers. At its end the seq writes the trained codes into the bank that
-// MODE selects (rtl/regs.sv's write port) on the clock before rd_on falls, so the outputs go from the
-// codes under test to the registers' new values with no clock of the old ones. The checkers' lock
+// MODE selects (rtl/regs.sv's write port) a clock before rd_on falls and holds them on rd_dly and rd_vref
+// (until the next training's start), so the outputs go from the codes under test to the registers' new
+// values with no clock of the old ones, and when rd_on falls both inputs of the lanes' multiplexers
+// below hold the same codes and neither moves on that edge. The seq reads u_rx_stat's `stalled` as
+// rd_stale: a status that stopped (its last word would pass every code) ends the training on an error
+// (rtl/seq.sv, error 15) instead of a trained pair. The checkers' lock
 // watchdog is armed by each of the training's restarts too: after a read training RXSTAT's lock_tmo
 // shows the last step's (a lane whose Vref code 63 fails to lock sets it) until the next PRBS load.
 //
 // Watchdogs: each lane's alignment search (align_timeout, rtl/des8to16.sv) and PRBS lock after a load
 // (lock_timeout, rtl/prbs.sv) have a time-out, read in RXSTAT; a strobe that stops or never runs (ck2_rx
 // still, or the RX domain held in reset) stalls u_rx_stat's handshake: after RX_STALL clk1 clocks with no
-// answer rx_slip goes high (sticky; cleared by reset or a rising edge of align), read in RXSTAT too.
+// answer rx_slip goes high (sticky; cleared by reset or a rising edge of align), read in RXSTAT too, and
+// the seq's read training stops on it (rd_stale, above).
 //
 // Ports added to the Logic table of "bytepodslice: blocks and ports", and why: ck2_rx (the clock that
 // b comes on), ck1_rx (the RX word clock that rx_word is read on) and rx_slip (sticky, on clk1: the RX
@@ -193,6 +198,7 @@ module byte_top (
   logic [7:0]   rd_on;
   logic [47:0]  rd_dly, rd_vref, rd_wid, rv_wid;
   logic [7:0]   rd_open, rv_open, rd_fail;
+  logic         stalled;   // u_rx_stat's watchdog: the RX status is stale (rx_slip, the seq's rd_stale)
 
   regs #(.NCH(9), .LANES(8)) u_regs (
       .clk(clk1), .rst_n(rst1_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
@@ -215,7 +221,7 @@ module byte_top (
       .pu_en(pu_en), .pd_en(pd_en), .sel_pre(sel_pre), .sel_post(sel_post), .odt_en(odt_en),
       .q_r(qr_s2), .q_f(qf_s2), .trim_cal(trim_cal), .trim_r(trim_r), .trim_f(trim_f),
       .busy(busy), .done(done), .error(error), .phase(phase), .lane(lane),
-      .rd_en(rd_train), .rd_lock(lock), .rd_errs(errors), .vref_in(reg_vref[47:0]),
+      .rd_en(rd_train), .rd_lock(lock), .rd_errs(errors), .rd_stale(stalled), .vref_in(reg_vref[47:0]),
       .rd_on(rd_on), .rd_restart(rd_restart), .rd_we(rd_we), .rd_dly(rd_dly), .rd_vref(rd_vref),
       .rd_open(rd_open), .rv_open(rv_open), .rd_fail(rd_fail), .rd_wid(rd_wid), .rv_wid(rv_wid)
   );
@@ -289,7 +295,7 @@ module byte_top (
   end
 
   // ---- the RX word domain's status into clk1, whole words at a time; its stall is rx_slip
-  logic stalled, align_c;
+  logic align_c;
   snap_cdc #(.W(192), .STALL(RX_STALL)) u_rx_stat (
       .ck_s(ck1_rx), .rst_s_n(rst_w_n),
       .din({lock_tmo_rx, align_tmo_rx, shifts_rx, errors_rx, aligned_rx, lock_rx}),

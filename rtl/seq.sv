@@ -87,7 +87,7 @@
 // lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
 // search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
 // inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
-// (tests/test_logic_run.py); the byte's eight lanes 12643, and 23,401 with the read training (below).
+// (tests/test_logic_run.py); the byte's eight lanes 12643, and 23,465 with the read training (below).
 //
 // Read training: three scans, every lane's codes under test set at once (byte_top steers the DQ lanes'
 // dly_code and vref_code outputs to rd_dly and rd_vref while rd_on):
@@ -137,21 +137,28 @@
 //     from code 63 to the trained one, up to 63 codes: a tenth of a step needs ln(630) = 6.4 time
 //     constants, 156 ns at 24.2 ns; 160 + 16 = 176 ns leaves 0.05 of a code.
 // The coarse and the Vref scans are linear scans; each lane keeps its pass run in progress (in_run,
-// cur_first, cur_last, pend) and the run kept (b_first, b_last, has). A lone failing code (or coarse
-// step) between two passing ones is bridged, a glitch filter: a failure in a run with none pending is
+// cur_first, cur_last, pend) and the run kept (b_first, b_last, has). In the Vref scan a lone failing
+// code between two passing ones is bridged, a glitch filter: a failure in a run with none pending is
 // pending and the run goes on; a pass clears it; a second failure in a row closes the run, its last
 // code the last that passed; at the scan's last code a run that goes on closes. A code at 4e-5 a bit (a
 // decade and a half inside the pass threshold) fails by chance about once in 36 steps (2.8 %:
 // docs/failures.md, "The read training"), which split the run without the filter; two such failures in
-// a row come about once in 1300. The filter cannot join two windows: the closed span
-// between two windows of the delay line is 8 codes at least at Vref 32 (ss; 11 at tt, 14 at ff;
-// scripts/rd_centring.py, closed_min), so no lone coarse step fails between two passes there, and the
-// Vref scan's window is one span of levels. A closed run replaces the run kept when none is kept or
-// when its width (last - first, in codes) exceeds the kept one's by more than RD_TIE = 2 codes: of two
-// runs within two codes of each other the earlier is kept. The delay line spans more than a UI (the
-// model's timing runs: about 80 ps over the 64 codes at ff, 130 at tt, 210 at ss, 1.3 to 3.4 UIs of
-// 62.5 ps), so its windows repeat about a UI apart, and two such windows give the slicers the same
-// phase: the earlier is the earliest code of equivalent delay, the least insertion delay. The coarse
+// a row come about once in 1300. The Vref scan's window is one span of levels, so the filter cannot
+// join two of them. The coarse scan bridges nothing: a failure closes its run. Its two windows of the
+// delay line may lie one coarse step apart: at the register's Vref after one training (the trained
+// level, where a retraining's coarse scan runs) the narrowest closed span between two windows on the
+// plant is 4 codes at ss, two coarse steps, and with their pass chances drawn a bridge joined two
+// windows in 1 of 1,800 coarse runs (docs/failures.md, "The read training"). A chance failure inside a
+// window splits its coarse run instead; near an edge (where the chances are) the fine scan of that edge
+// mends it (it runs from RD_FIN codes inside the kept run to RD_FOUT outside, bridging a lone failure),
+// and deeper inside the kept half is a window of its own (the rule's answer on the outcomes; the
+// tests/test_rdtrain.py and tb/test_seq_rd.py rd_no_bridge cases). A closed run replaces the run kept
+// when none is kept or when its width (last - first, in codes) exceeds the kept one's by more than
+// RD_TIE = 2 codes: of two runs within two codes of each other the earlier is kept. The delay line
+// spans more than a UI (the model's timing runs: about 80 ps over the 64 codes at ff, 130 at tt, 210 at
+// ss, 1.3 to 3.4 UIs of 62.5 ps), so its windows repeat about a UI apart, and two such windows give the
+// slicers the same phase: the earlier is the earliest code of equivalent delay, the least insertion
+// delay. The coarse
 // widths are even and each coarse edge lies up to a code inside the window's own, so two windows of one
 // width read up to one step (2 codes) apart: the tie absorbs that, and in the Vref scan a code of
 // chance at each edge. A run that touches the scan's first or last code (0; 62 in the coarse scan, 63
@@ -175,22 +182,47 @@
 // closed edge moves outwards while the open one cannot follow, so the fine window's centre would move
 // away from the eye's (on the ff table at +0.11 to +0.25 UI of skew, where the window reaches code 0,
 // by a code: 0.25 to 1.24 ps further; scripts/rd_centring.py, attempt2_fine_open). The trained delay is the centre of the window so found,
-// rd_wid its width and rd_open whether it touches code 0 or 63; rv_wid and rv_open the Vref window's.
-// At a scan's end (S_REND) a lane with no passing code fails the training: error 12 (P_RD) or 13 (the
-// Vref scan), `lane` the lowest such lane, rd_fail a bit a lane; no code is written (the fine scan
-// starts from a window on every lane and always ends on one). Otherwise P_RD's centres go to every
-// lane's rd_dly for the Vref scan, the Vref scan's to rd_vref for the fine scan, and at the fine scan's
-// end one clock (S_RWE) puts every lane's trained pair on rd_dly and rd_vref with rd_we high (rd_on
-// still high, so the lanes' outputs do not go back to the old codes for a clock): rtl/regs.sv writes
-// them into the bank that MODE selects, and rd_on falls on the next clock with the bank already
-// holding them.
-// Time: a delay step is RD_SETTLE + RD_WORDS + 1 = 65 clocks (S_RHUNT, S_RWIN, S_RSTEP); P_RD 32 steps
-// and S_REND, 2081 clocks; the Vref scan's steps RD_VSETTLE + 65 = 113 clocks, the first RD_VJUMP + 65
-// = 225, and S_REND: 7345; the fine scan RD_VJUMP, 18 steps of 65 and S_REND, 1331; S_RWE 1: the read
-// training is 10,758 clocks (11,507 with every delay code scanned at the register's Vref and no fine
-// scan), and the whole training from the start edge 23,401 clocks, 23.40 us at the 1 GHz clock (the
-// logic bench's train_rd_us), 1.60 us under the specification's stretch row of 25 us (12,643 of them
-// the phases before).
+// rd_wid its width and rd_open whether it touches code 0 or 63 (or a fine edge did and the lane kept
+// its coarse window); rv_wid and rv_open the Vref window's.
+// At a scan's end (S_RDRAIN, once the update unit has taken the last step's outcomes) a lane with no
+// passing code fails the training: error 12 (P_RD) or 13 (the Vref scan), `lane` the lowest such lane,
+// rd_fail a bit a lane; no code is written (the fine scan starts from a window on every lane and always
+// ends on one). Otherwise the unit's end pass (S_RENDW) puts P_RD's centres on each lane's rd_dly for
+// the Vref scan, the Vref scan's on rd_vref for the fine scan (and the fine scan's first code on rd_dly),
+// and after the fine scan the trained delay on rd_dly; then S_RWE and S_RWH: rd_we is high for one
+// clock (S_RWH's) with every lane's trained pair held on rd_dly and rd_vref, rtl/regs.sv writes it into
+// the bank that MODE selects at that clock's end, which is where the phase goes idle (done), and rd_on
+// falls a clock later: for that clock the lanes' outputs show the bank's new values and the held pair,
+// the same codes, and when rd_on falls neither of byte_top's multiplexer inputs moves (rd_dly and
+// rd_vref hold the trained pair until the next training's start). So the switch from the codes under
+// test to the bank's is made with both sides equal and still, with no extra clock of latency and no
+// 96 more flip-flops with a reset on byte_top's code outputs, which registering them would cost.
+// Time: a delay step is RD_SETTLE + RD_WORDS + 1 = 65 clocks (S_RHUNT, S_RWIN, S_RSTEP); a scan's end
+// RD_END = 2 (LANES + 3) = 22 clocks (the unit's last update pass and its end pass, LANES + 3 clocks
+// each with S_RDRAIN's and S_RENDW's clock); P_RD 32 steps and its end, 2102 clocks; the Vref scan's
+// steps RD_VSETTLE + 65 = 113 clocks, the first RD_VJUMP + 65 = 225, and its end: 7366; the fine scan
+// RD_VJUMP, 18 steps of 65 and its end, 1352; S_RWE and S_RWH 2: the read training is 10,822 clocks,
+// and the whole training from the start edge 23,465 clocks, 23.47 us at the 1 GHz clock (the logic
+// bench's train_rd_us), 1.53 us under the specification's stretch row of 25 us (12,643 of them the
+// phases before).
+//
+// The update unit. The scans' bookkeeping is one unit for the eight lanes, not one a lane: S_RSTEP
+// starts an update pass (u_start), and the unit takes lane 0, 1, .. LANES - 1 one a clock during the
+// next step's settle wait (RD_SETTLE or RD_VSETTLE clocks, which the checkers' hunt needs anyway), in
+// three register stages: A copies the lane's registers (in_run, pend, has, rpass, cur_first, cur_last,
+// b_first, b_last, c_first, c_last) through one multiplexer, P does the arithmetic (the run's first and
+// last code and width, the kept run's width, the fine scan's codes, the end pass's centre, width and
+// open flag), and B compares the widths and writes the lane's new values. A pass is LANES + 2 clocks,
+// well inside the 65 clocks to the next step's outcome. At a scan's end the last update pass and then
+// an end pass run (S_RDRAIN, S_RENDW). The codes under test change for every lane at once, on the edge
+// E that restarts the checkers (S_RSTEP's: the coarse scan's next delay and the Vref scan's next level
+// are the registered probe plus one, the fine scan's next codes were computed by the unit a step ahead
+// into cur_first, which the fine scan does not use otherwise), so RD_SETTLE's argument above holds as
+// it was; rd_on follows the phase a clock late, so P_RD's first step alone shows its code (0 on every
+// lane, set at the start) from E + 1, within 5 clocks of E at the checker. No path from the state or
+// the phase to rd_dly or rd_vref goes through the scans' arithmetic: every code comes from a register
+// through a multiplexer (the flow's worst path was phase to rd_dly through a decode, half adders and
+// a multiplexer, 1.73 ns at slow, before the unit).
 //
 // Error codes (error[3:0], held until the next start; 0 = none):
 //   1  ZQ pull-up: zq_hi is still 0 at code 127 (the reference is below the replica's range)
@@ -205,8 +237,13 @@
 //   10 trim, rising slicer time-out 11 trim, falling slicer time-out (lane `lane`)
 //   12 read training, delay search: no passing coarse code on lane `lane` (rd_fail: every such lane)
 //   13 read training, Vref search: no passing Vref code at its coarse centre on lane `lane`
-//   14 read-training time-out (any of its scans)
-//   15 the state register held a value outside its states
+//   14 read-training time-out (any of its scans), or the state register held a value outside its
+//      states (the sequencer's own timing or state broken either way)
+//   15 read training: the RX status crossing stalled (rd_stale: byte_top's u_rx_stat `stalled`, no
+//      new status word for RX_STALL clocks) at any clock of the read training; seen at the next step's
+//      end (S_RSTEP) or a scan's end (S_RDRAIN): the status shown is a word from before the stall, whose
+//      lock and unchanged count would pass every code, so no pair is written. A stall shorter than
+//      RX_STALL that ends by itself is not seen (the words resume before `stalled` rises)
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
 // timing is broken (the default allows 16 decisions where a phase takes at most 9; each pass of a ZQ
@@ -236,15 +273,19 @@
 // known from reset (the reset test, benches/reset_test.py). The read training's outputs take the reset
 // too: rd_on (a copy a lane, rtl/keep_reg.sv), rd_restart and rd_we (which steer byte_top's codes, restart the checkers and write the
 // registers from reset on), rd_dly and rd_vref, and the status the registers read from reset (rd_open,
-// rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start. Its
-// data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded at the
-// first take before the second reads them), rpass (at the second take, before S_RSTEP reads it),
-// in_run, pend and has (cleared at each scan's entry; in_run and pend set again at each fine edge's),
-// cur_first, cur_last, b_first and b_last (loaded when a run opens, passes or is kept, read only then
-// or when in_run or `has` says one is; b_first and b_last loaded with the coarse window at the fine
-// scan's entry), cen_dly, c_first and c_last (loaded at P_RD's end before P_RV reads them), cen_vref
-// (at the Vref scan's end, before the fine scan shows it) and fine (cleared at each scan's entry, read
-// only in P_RV): 1 + 1 + 8 x (1 + 10 + 1 + 1 + 1 + 1 + 24 + 18 + 6) = 506 flip-flops. cnt1 keeps a
+// rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start, with
+// the stale flag `stale` and the update unit's u_go and its stages' a_ok and p_ok (each pass's valid
+// bits). Its data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded
+// at the first take before the second reads them), rpass (at the second take, before the unit reads
+// it), in_run, pend and has (cleared at the start and by P_RD's end pass; in_run and pend set again by
+// the Vref scan's end pass and at the fine scan's last edge), cur_first, cur_last, b_first and b_last
+// (loaded when a run opens, passes or is kept, read only then or when in_run or `has` says one is;
+// b_first and b_last loaded with the coarse window by the Vref scan's end pass, cur_first with each
+// next fine code), c_first and c_last (loaded by P_RD's end pass before the fine scan reads them) and
+// fine (cleared at each scan's entry, read only in P_RV): 1 + 1 + 8 x (1 + 10 + 1 + 1 + 1 + 1 + 12 +
+// 12 + 12) = 410 flip-flops; and the unit's pass context and stages (u_endp, u_crs, u_fin, u_lastk,
+// u_k, u_j, u_ln, a_ln and a_*, p_ln and p_*: 4 + 6 + 7 + 3 + 3 + 40 + 3 + 6 + 72 = 144 flip-flops),
+// each loaded at a pass's start or on the clock before the next stage reads it. cnt1 keeps a
 // count's low 10 bits: a count restarts at each step and grows by at most 16 a word, by at most 16 x 36 = 576
 // between the takes, so a count that moved differs in its low 10 bits. The search's data (step, cnt, ones, the
 // counts kept, the watchdog wd, lo, hi, the width wid, probe, d0, zsw, lo_a, pu_tie: 72 flip-flops) and u_alu's data
@@ -267,9 +308,10 @@
 //                    2 ZQ pull-down, 3 ALU step, 4 trim rising, 5 trim falling, 6 the read training's
 //                    coarse delay scan, 7 its Vref scan and fine delay scan);
 //   lane             the slicer pair being trimmed (or the one that failed), for the status register;
-//   rd_en, rd_lock, rd_errs, vref_in, rd_on, rd_restart, rd_we, rd_dly, rd_vref, rd_open, rv_open,
-//   rd_fail, rd_wid, rv_wid  the read training: rd_en its enable (byte_top: CTRL rd_train); rd_lock and
-//                    rd_errs each lane's checker status through the RX status crossing; vref_in the
+//   rd_en, rd_lock, rd_errs, rd_stale, vref_in, rd_on, rd_restart, rd_we, rd_dly, rd_vref, rd_open,
+//   rv_open, rd_fail, rd_wid, rv_wid  the read training: rd_en its enable (byte_top: CTRL rd_train);
+//                    rd_lock and rd_errs each lane's checker status through the RX status crossing,
+//                    rd_stale that crossing's stall (its `stalled`: the status is old); vref_in the
 //                    registers' Vref codes (the delay search's level); rd_on, rd_dly, rd_vref the codes
 //                    under test, which byte_top puts on the lanes' dly_code and vref_code while rd_on;
 //                    rd_restart the checkers' restart; rd_we the trained pair's write into rtl/regs.sv;
@@ -377,6 +419,7 @@ module seq #(
     input  logic                 rd_en,
     input  logic [LANES-1:0]     rd_lock,
     input  logic [16*LANES-1:0]  rd_errs,
+    input  logic                 rd_stale,
     input  logic [6*LANES-1:0]   vref_in,
     output logic [LANES-1:0]     rd_on,
     output logic                 rd_restart,
@@ -394,7 +437,8 @@ module seq #(
 
   // Engine states.
   typedef enum logic [3:0] {S_IDLE, S_SETTLE, S_VOTE, S_DECIDE, S_ALU, S_STEP,
-                            S_RVSET, S_RHUNT, S_RWIN, S_RSTEP, S_REND, S_RWE} state_t;
+                            S_RVSET, S_RHUNT, S_RWIN, S_RSTEP, S_RDRAIN, S_RENDW, S_RWE,
+                            S_RWH} state_t;
   // Steps of one search.
   typedef enum logic [1:0] {K_END0, K_END1, K_MID} step_t;
 
@@ -428,8 +472,9 @@ module seq #(
   logic               rd_go;
   logic [LANES-1:0]   lock1, rpass, in_run, pend, has;
   logic [10*LANES-1:0] cnt1;
-  logic [6*LANES-1:0] cur_first, cur_last, b_first, b_last, cen_dly, c_first, c_last, cen_vref;
+  logic [6*LANES-1:0] cur_first, cur_last, b_first, b_last, c_first, c_last;
   logic               fine;     // P_RV's fine delay scan (after its Vref scan) in progress
+  logic               stale;    // the status crossing stalled (rd_stale) during the read training
 
   logic            zq_phase, trim_phase, sample, dec;
   logic [6:0]      top;
@@ -620,12 +665,9 @@ module seq #(
   logic [3:0]      error_n;
   logic [6*LANES-1:0] tr_good_n, tf_good_n;
   logic [2:0]      ln_n;
-  logic               rd_go_n, restart_n;
-  logic [LANES-1:0]   lock1_n, rpass_n, in_run_n, pend_n, has_n, rd_open_n, rv_open_n, rd_fail_n;
+  logic               rd_go_n, restart_n, fine_n;
+  logic [LANES-1:0]   lock1_n, rpass_n;
   logic [10*LANES-1:0] cnt1_n;
-  logic [6*LANES-1:0] cur_first_n, cur_last_n, b_first_n, b_last_n, cen_dly_n, rd_wid_n, rv_wid_n;
-  logic [6*LANES-1:0] c_first_n, c_last_n, cen_vref_n;
-  logic               fine_n;
 
   // The three actions of the search, as macros of the next-state logic below (a task called from
   // always_comb would write its variables from another process): begin a search at index 0 of phase
@@ -653,7 +695,8 @@ module seq #(
     cnt_n   = '0; \
     ones_n  = '0; \
   end
-  // begin read-training phase P (P_RD or P_RV) at code 0: no lane in a run, no run kept; P_RD restarts
+  // begin read-training phase P (P_RD or P_RV) at code 0 (no lane in a run and no run kept: the start
+  // and P_RD's end pass clear them, below); P_RD restarts
   // the checkers at once (the delay line settles within the checkers' crossing), P_RV first waits for
   // the Vref DAC's node (S_RVSET)
 `define SEQ_RD_BEGIN(P) begin \
@@ -662,9 +705,6 @@ module seq #(
     cnt_n    = '0; \
     wd_n     = '0; \
     ln_n     = 3'd0; \
-    in_run_n = '0; \
-    pend_n   = '0; \
-    has_n    = '0; \
     fine_n   = 1'b0; \
     if ((P) == P_RD) begin \
       state_n   = S_RHUNT; \
@@ -690,25 +730,39 @@ module seq #(
   assign dist_hi   = (two_hi >= VV) ? (two_hi - VV) : (VV - two_hi);
   assign pick_code = (dist_lo < dist_hi) ? trim_code(lo) : trim_code(hi);
 
-  // Read training, per lane, from registers only (module text). The scans' update at code kc (P_RD's
-  // coarse scan: kc = 2 probe; P_RV's Vref scan: kc = probe) from the lane's pass there (rpass): a pass
-  // opens a run at kc or goes on with it (its last code kc); a failure in a run with none pending is
-  // pending (the run goes on: a lone failure is bridged when a pass follows it); a second failure in a
-  // row closes the run (its last code the last pass); at the scan's last code a run that goes on
-  // closes. A closed run of width last - first replaces the kept one when none is kept or when it is
-  // wider by more than RD_TIE codes. The end's figures from the kept run (or, after the fine scan, its
-  // edges): its centre (first + last) / 2 rounded down, its width, open when it touches the scan's
-  // first or last code (0; 62 for the coarse scan, 63 otherwise).
+  // Read training: one update unit for the eight lanes (module text, "The update unit"). The scans'
+  // update at code u_k (P_RD's coarse scan: 2 probe; P_RV's Vref scan: probe) from the lane's pass there
+  // (rpass): a pass opens a run at u_k or goes on with it (its last code u_k); in the Vref scan a failure
+  // in a run with none pending is pending (the run goes on: a lone failure is bridged when a pass
+  // follows it) and a second failure in a row closes the run; in the coarse scan a failure closes it
+  // (no bridge: two windows of the delay line may lie one coarse step apart); either way its last code
+  // is the last pass, and at the scan's last code a run that goes on closes. A closed run of width
+  // last - first replaces the kept one when none is kept or when it is wider by more than RD_TIE codes.
+  // The end pass from the kept run (or, after the fine scan, its edges): its centre (first + last) / 2
+  // rounded down, its width, open when it touches the scan's first or last code (0; 62 for the coarse
+  // scan, 63 otherwise).
+  //
+  // The unit is started by the engine (u_start: the clock after S_RSTEP, an update pass at the step's
+  // outcome; u_end: the clock after S_RDRAIN has seen the last update done, the end pass) and takes one
+  // lane a clock: stage A (u_ln) copies lane u_ln's registers through one multiplexer into a_*, stage B
+  // (a_ln, the next clock) computes the lane's new values from a_* and the pass's context (u_*, held
+  // through the pass) and writes them into that lane's registers. A pass is LANES + 1 clocks; the next
+  // step's outcome comes RD_SETTLE + RD_WORDS + 1 clocks later, so a pass never meets the next.
   localparam logic [6:0] TIE7 = 7'(RD_TIE);
   localparam int unsigned FN = RD_FIN + RD_FOUT + 1;  // the fine scan's codes an edge
+  localparam int unsigned LW = (LANES > 1) ? $clog2(LANES) : 1;
   logic [5:0]         kc;
   logic               lastk;
-  logic [6*LANES-1:0] up_first, up_last, centre, kept_w, fcode;
-  logic [LANES-1:0]   up_cont, up_close, up_better, kept_open, nowin, fok, fin_open;
-  logic [6*LANES-1:0] fin_centre, fin_w;
+  logic [LANES-1:0]   nowin;
   logic [2:0]         fail_ln;
   assign kc    = (phase == P_RD) ? {probe[4:0], 1'b0} : probe[5:0];
   assign lastk = (phase == P_RD) ? (probe == 7'd31) : (probe == 7'd63);
+  always_comb begin
+    for (int l = 0; l < int'(LANES); l++) nowin[l] = !has[l];
+    fail_ln = 3'd0;
+    for (int l = int'(LANES) - 1; l >= 0; l--)
+      if (nowin[l]) fail_ln = 3'(l);
+  end
 
   // The fine scan's code of a lane at its step j (0 .. 2 FN - 1): the first edge's from RD_FIN codes
   // inside the coarse window's first code to RD_FOUT outside (j < FN), then the last edge's; ok when
@@ -723,48 +777,214 @@ module seq #(
     return {1'b1, 6'(x)};
   endfunction
 
+  // the pass's context (loaded at its start), the lane counter, stage A's copy of the lane
+  logic               u_go, u_endp, u_crs, u_fin, u_lastk, a_ok;
+  logic [5:0]         u_k;
+  logic [6:0]         u_j;
+  logic [LW-1:0]      u_ln, a_ln;
+  logic               a_run, a_pend, a_has, a_pass;
+  logic [5:0]         a_cf, a_cl, a_bf, a_bl, a_kf, a_kl;
+  logic               u_start, u_end, u_idle, p_ok;
+  assign u_start = (state == S_RSTEP) && (phase == P_RD || phase == P_RV);
+  assign u_end   = (state == S_RDRAIN) && u_idle && !stale && !rd_stale && !(|nowin);
+  assign u_idle  = !u_go && !a_ok && !p_ok;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      u_go <= 1'b0;
+      a_ok <= 1'b0;
+    end else begin
+      a_ok <= u_go;
+      if (u_start || u_end) u_go <= 1'b1;
+      else if (32'(u_ln) + 1 >= LANES) u_go <= 1'b0;
+    end
+  end
+  always_ff @(posedge clk) begin
+    if (u_start || u_end) begin
+      u_endp  <= u_end;
+      u_crs   <= (phase == P_RD);
+      u_fin   <= fine;
+      u_lastk <= lastk;
+      u_k     <= kc;
+      u_j     <= probe;
+      u_ln    <= '0;
+    end else if (u_go) begin
+      u_ln <= u_ln + 1'b1;
+    end
+    a_ln <= u_ln;
+    for (int l = 0; l < int'(LANES); l++)
+      if (u_ln == LW'(l)) begin
+        a_run  <= in_run[l];
+        a_pend <= pend[l];
+        a_has  <= has[l];
+        a_pass <= rpass[l];
+        a_cf   <= cur_first[6*l+:6];
+        a_cl   <= cur_last[6*l+:6];
+        a_bf   <= b_first[6*l+:6];
+        a_bl   <= b_last[6*l+:6];
+        a_kf   <= c_first[6*l+:6];
+        a_kl   <= c_last[6*l+:6];
+      end
+  end
+
+  // stage P (the clock after A): the lane's arithmetic, from a_* and the pass's context, registered in
+  // p_*: the update's run (its first and last code, its width and the kept run's), the fine scan's
+  // codes, and the end pass's centre, width and open flag
+  logic       p_run, p_pend, p_has, p_pass, p_fok, p_open;
+  logic [LW-1:0] p_ln;
+  logic [5:0] p_f, p_la, p_w, p_bw, p_fca, p_fcb, p_cen, p_wid, p_kf, p_kl, p_bf, p_bl;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) p_ok <= 1'b0;
+    else p_ok <= a_ok;
+  end
+  always_ff @(posedge clk) begin
+    logic [5:0] f, la, ff, fl;
+    logic       fo1;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0] fc_a, fc_b, sum;  // fc_b's range bit is not used; sum's bit 0 is dropped by the halving
+    /* verilator lint_on UNUSEDSIGNAL */
+    // the update's run
+    f      = a_run ? a_cf : u_k;
+    la     = a_pass ? u_k : a_cl;
+    // the fine scan's codes: this outcome's (fc_a, its range bit fok) and the code two steps on (fc_b,
+    // the next step's code, rd_dly's at the next S_RSTEP); in the Vref scan's end pass the fine scan's
+    // first two codes (fc_a to rd_dly now, fc_b for the first S_RSTEP)
+    fc_a   = fine_code(a_kf, a_kl, u_endp ? 7'd0 : u_j);
+    fc_b   = fine_code(a_kf, a_kl, u_endp ? 7'd1 : (u_j + 7'd2));
+    // the trained window after the fine scan (module text): its edges, or the coarse window's where the
+    // fine edges touch one end of the range alone (its last code 63 when it ended at 62 and the fine
+    // scan reached 63)
+    fo1    = (a_bf == 6'd0) != (a_bl == 6'd63);
+    ff     = (u_fin && fo1) ? a_kf : a_bf;
+    fl     = !(u_fin && fo1) ? a_bl : ((a_kl == 6'd62 && a_bl == 6'd63) ? 6'd63 : a_kl);
+    sum    = {1'b0, ff} + {1'b0, fl};
+    p_ln   <= a_ln;
+    p_run  <= a_run;
+    p_pend <= a_pend;
+    p_has  <= a_has;
+    p_pass <= a_pass;
+    p_f    <= f;
+    p_la   <= la;
+    p_w    <= la - f;
+    p_bw   <= a_bl - a_bf;
+    p_fca  <= fc_a[5:0];
+    p_fok  <= fc_a[6];
+    p_fcb  <= fc_b[5:0];
+    p_cen  <= sum[6:1];
+    p_wid  <= fl - ff;
+    // open: the kept run at the scan's first or last code; after the fine scan also where a fine edge
+    // touched the range's end and the lane fell back to its coarse window
+    p_open <= (ff == 6'd0) || (fl == (u_crs ? 6'd62 : 6'd63)) || (u_fin && ((a_bf == 6'd0) || (a_bl == 6'd63)));
+    p_kf   <= a_kf;
+    p_kl   <= a_kl;
+    p_bf   <= a_bf;
+    p_bl   <= a_bl;
+  end
+
+  // stage B (the clock after P): the lane's new values (the `w_` values and their write enables), from
+  // p_* alone: the run's continuation and close, the kept run's comparison, the fine edge's step
+  logic       w_run, w_pend, w_has, w_cur, w_bf_en, w_bl_en, w_nxt, w_ck;
+  logic [5:0] w_bf, w_bl;
+  always_comb begin
+    logic cont, close, better;
+    cont   = p_pass || (!u_crs && p_run && !p_pend);
+    close  = (p_run && !p_pass && (u_crs || p_pend)) || (u_lastk && cont);
+    better = !p_has || ({1'b0, p_w} > {1'b0, p_bw} + TIE7);
+
+    w_run = p_run; w_pend = p_pend; w_has = p_has;
+    w_cur = 1'b0;
+    w_bf_en = 1'b0; w_bl_en = 1'b0; w_bf = p_f; w_bl = p_la;
+    w_nxt = 1'b0;
+    w_ck = 1'b0;
+    if (!u_endp && !u_fin) begin
+      w_run  = cont;
+      w_pend = !u_crs && p_run && !p_pass && !p_pend;
+      w_cur  = p_pass;
+      if (close && better) begin
+        w_bf_en = 1'b1;
+        w_bl_en = 1'b1;
+        w_has   = 1'b1;
+      end
+    end else if (!u_endp) begin
+      // the fine scan: the edge follows each passing code in range while the run from the inside
+      // lives; a lone failure is bridged, the second in a row ends the edge's scan
+      w_bf = p_fca;
+      w_bl = p_fca;
+      if (p_run) begin
+        if (p_pass && p_fok) begin
+          if (32'(u_j) < FN) w_bf_en = 1'b1;
+          else w_bl_en = 1'b1;
+          w_pend = 1'b0;
+        end else if (p_pend) begin
+          w_run = 1'b0;
+        end else begin
+          w_pend = 1'b1;
+        end
+      end
+      if (32'(u_j) + 1 == FN) begin   // the last edge's scan starts afresh
+        w_run  = 1'b1;
+        w_pend = 1'b0;
+      end
+      w_nxt = 1'b1;
+    end else if (u_crs) begin
+      // P_RD's end: the coarse window kept for the fine scan, its centre on rd_dly for the Vref scan,
+      // no run for the Vref scan
+      w_ck   = 1'b1;
+      w_run  = 1'b0;
+      w_pend = 1'b0;
+      w_has  = 1'b0;
+    end else if (!u_fin) begin
+      // the Vref scan's end: its centre on rd_vref for the fine scan, the fine scan's edges from the
+      // coarse ones, its first code on rd_dly and the next in cur_first
+      w_bf    = p_kf;
+      w_bl    = p_kl;
+      w_bf_en = 1'b1;
+      w_bl_en = 1'b1;
+      w_run   = 1'b1;
+      w_pend  = 1'b0;
+      w_nxt   = 1'b1;
+    end
+    // the fine scan's end: the trained delay, its width and open flag (p_cen, p_wid, p_open) alone
+  end
+
+  // each lane's coarse centre, as the Vref scan took it from rd_dly: no logic reads it (synthesis drops
+  // it); the benches read it beside c_first and c_last (tb/test_byte.py)
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6*LANES-1:0] cen_dly /* verilator public_flat_rd */;
   always_comb begin
     for (int l = 0; l < int'(LANES); l++) begin
-      logic [5:0] f, la, w, bw;
-      logic [6:0] fc7;
-      logic       fo1;
-      logic [5:0] ff, fl;
-      /* verilator lint_off UNUSEDSIGNAL */
-      logic [6:0] csum, fsum;  // bit 0 is dropped by the halving
-      /* verilator lint_on UNUSEDSIGNAL */
-      f  = in_run[l] ? cur_first[6*l+:6] : kc;
-      la = rpass[l] ? kc : cur_last[6*l+:6];
-      w  = la - f;
-      bw = b_last[6*l+:6] - b_first[6*l+:6];
-      up_first[6*l+:6] = f;
-      up_last[6*l+:6]  = la;
-      up_cont[l]       = rpass[l] || (in_run[l] && !pend[l]);
-      up_close[l]      = (in_run[l] && !rpass[l] && pend[l]) || (lastk && up_cont[l]);
-      up_better[l]     = !has[l] || ({1'b0, w} > {1'b0, bw} + TIE7);
-      csum             = {1'b0, b_first[6*l+:6]} + {1'b0, b_last[6*l+:6]};
-      centre[6*l+:6]   = csum[6:1];
-      kept_w[6*l+:6]   = bw;
-      kept_open[l]     = (b_first[6*l+:6] == 6'd0) ||
-                         (b_last[6*l+:6] == ((phase == P_RD) ? 6'd62 : 6'd63));
-      nowin[l]         = !has[l];
-      fc7              = fine_code(c_first[6*l+:6], c_last[6*l+:6], probe);
-      fcode[6*l+:6]    = fc7[5:0];
-      fok[l]           = fc7[6];
-      // the trained window after the fine scan (module text): its edges, or the coarse window's where
-      // the fine edges touch one end of the range alone (its last code 63 when it ended at 62 and the
-      // fine scan reached 63)
-      fo1              = (b_first[6*l+:6] == 6'd0) != (b_last[6*l+:6] == 6'd63);
-      ff               = fo1 ? c_first[6*l+:6] : b_first[6*l+:6];
-      fl               = !fo1 ? b_last[6*l+:6] :
-                         ((c_last[6*l+:6] == 6'd62 && b_last[6*l+:6] == 6'd63) ? 6'd63 : c_last[6*l+:6]);
-      fsum             = {1'b0, ff} + {1'b0, fl};
-      fin_centre[6*l+:6] = fsum[6:1];
-      fin_w[6*l+:6]    = fl - ff;
-      fin_open[l]      = (ff == 6'd0) || (fl == 6'd63);
+      logic [6:0] cs;  // bit 0 is dropped by the halving
+      cs = {1'b0, c_first[6*l+:6]} + {1'b0, c_last[6*l+:6]};
+      cen_dly[6*l+:6] = cs[6:1];
     end
-    fail_ln = 3'd0;
-    for (int l = int'(LANES) - 1; l >= 0; l--)
-      if (nowin[l]) fail_ln = 3'(l);
+  end
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // stage B's writes into lane p_ln's registers (no reset: module text, "Reset")
+  always_ff @(posedge clk) begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      if (p_ok && p_ln == LW'(l)) begin
+        in_run[l] <= w_run;
+        pend[l]   <= w_pend;
+        has[l]    <= w_has;
+        if (w_cur) begin
+          cur_first[6*l+:6] <= p_f;
+          cur_last[6*l+:6]  <= u_k;
+        end
+        if (w_nxt) cur_first[6*l+:6] <= p_fcb;
+        if (w_bf_en) b_first[6*l+:6] <= w_bf;
+        if (w_bl_en) b_last[6*l+:6] <= w_bl;
+        if (w_ck) begin
+          c_first[6*l+:6] <= p_bf;
+          c_last[6*l+:6]  <= p_bl;
+        end
+      end
+    end
+    // the start: no lane in a run, no run kept (P_RD's first outcome)
+    if (phase == P_IDLE && start && !start_d) begin
+      in_run <= '0;
+      pend   <= '0;
+      has    <= '0;
+    end
   end
 
   always_comb begin
@@ -796,23 +1016,7 @@ module seq #(
     lock1_n     = lock1;
     cnt1_n      = cnt1;
     rpass_n     = rpass;
-    in_run_n    = in_run;
-    pend_n      = pend;
-    cur_last_n  = cur_last;
-    c_first_n   = c_first;
-    c_last_n    = c_last;
-    cen_vref_n  = cen_vref;
     fine_n      = fine;
-    has_n       = has;
-    cur_first_n = cur_first;
-    b_first_n   = b_first;
-    b_last_n    = b_last;
-    cen_dly_n   = cen_dly;
-    rd_open_n   = rd_open;
-    rv_open_n   = rv_open;
-    rd_fail_n   = rd_fail;
-    rd_wid_n    = rd_wid;
-    rv_wid_n    = rv_wid;
     if (phase != P_IDLE) wd_n = wd + 1'b1;
 
     if (phase == P_IDLE) begin
@@ -822,11 +1026,6 @@ module seq #(
         ln_n    = 3'd0;
         zsw_n   = 1'b0;
         rd_go_n   = rd_en;
-        rd_open_n = '0;
-        rv_open_n = '0;
-        rd_fail_n = '0;
-        rd_wid_n  = '0;
-        rv_wid_n  = '0;
         `SEQ_BEGIN_PHASE(P_PU)
       end
     end else if (32'(wd) >= TIMEOUT_CYCLES) begin
@@ -973,45 +1172,15 @@ module seq #(
           end
         end
 
-        // every lane's run bookkeeping at kc, or in the fine scan its edge's; the next code (the
-        // watchdog restarts), or the scan's end
+        // the step's end: the update unit takes every lane's outcome at this step (u_go, below, one lane
+        // a clock during the next step's settle); the next code (the watchdog restarts), or the scan's
+        // end (S_RDRAIN); a status crossing that stalled during the read training ends it (error 15)
         S_RSTEP: begin
           wd_n = '0;
-          for (int l = 0; l < int'(LANES); l++) begin
-            if (!fine) begin
-              in_run_n[l] = up_cont[l];
-              pend_n[l]   = in_run[l] && !rpass[l] && !pend[l];
-              if (rpass[l]) begin
-                cur_first_n[6*l+:6] = up_first[6*l+:6];
-                cur_last_n[6*l+:6]  = kc;
-              end
-              if (up_close[l] && up_better[l]) begin
-                b_first_n[6*l+:6] = up_first[6*l+:6];
-                b_last_n[6*l+:6]  = up_last[6*l+:6];
-                has_n[l]          = 1'b1;
-              end
-            end else begin
-              // the edge follows each passing code in range while the run from the inside lives; a
-              // lone failure is bridged, the second in a row ends the edge's scan
-              if (in_run[l]) begin
-                if (rpass[l] && fok[l]) begin
-                  if (32'(probe) < FN) b_first_n[6*l+:6] = fcode[6*l+:6];
-                  else b_last_n[6*l+:6] = fcode[6*l+:6];
-                  pend_n[l] = 1'b0;
-                end else if (pend[l]) begin
-                  in_run_n[l] = 1'b0;
-                end else begin
-                  pend_n[l] = 1'b1;
-                end
-              end
-              if (32'(probe) + 1 == FN) begin   // the last edge's scan starts afresh
-                in_run_n[l] = 1'b1;
-                pend_n[l]   = 1'b0;
-              end
-            end
-          end
-          if (fine ? (32'(probe) + 1 == 2 * FN) : lastk) begin
-            state_n = S_REND;
+          if (stale || rd_stale) begin
+            `SEQ_FAIL(4'd15)
+          end else if (fine ? (32'(probe) + 1 == 2 * FN) : lastk) begin
+            state_n = S_RDRAIN;
           end else begin
             probe_n = probe + 7'd1;
             cnt_n   = '0;
@@ -1024,52 +1193,54 @@ module seq #(
           end
         end
 
-        // the scan's end: a lane with no run fails the training (error 12 delay, 13 Vref, `lane` the
-        // first such lane, every code as it was); otherwise the centres, widths and open flags
-        S_REND: begin
-          if (|nowin) begin
-            rd_fail_n = nowin;
-            ln_n      = fail_ln;
-            `SEQ_FAIL((phase == P_RD) ? 4'd12 : 4'd13)
-          end else if (phase == P_RD) begin
-            // the coarse windows: kept for the fine scan, their centres for the Vref scan
-            c_first_n = b_first;
-            c_last_n  = b_last;
-            cen_dly_n = centre;
-            rd_wid_n  = kept_w;
-            rd_open_n = kept_open;
-            `SEQ_RD_BEGIN(P_RV)
-          end else if (!fine) begin
-            // the Vref windows: their centres held for the fine scan, which begins with the Vref
-            // DAC's jump (RD_VJUMP, S_RVSET at probe 0), each lane's edges at its coarse ones
-            rv_wid_n   = kept_w;
-            rv_open_n  = kept_open;
-            cen_vref_n = centre;
-            fine_n     = 1'b1;
-            b_first_n  = c_first;
-            b_last_n   = c_last;
-            in_run_n   = '1;
-            pend_n     = '0;
-            probe_n    = 7'd0;
-            cnt_n      = '0;
-            wd_n       = '0;
-            state_n    = S_RVSET;
-          end else begin
-            rd_wid_n  = fin_w;
-            rd_open_n = fin_open;
-            state_n   = S_RWE;   // the output registers take the trained pairs and the write strobe
+        // the scan's last outcomes through the unit: then a lane with no run fails the training (error 12
+        // delay, 13 Vref, `lane` the first such lane, rd_fail every such lane, every code as it was);
+        // otherwise the unit's end pass (the centres, widths and open flags, S_RENDW)
+        S_RDRAIN: begin
+          if (u_idle) begin
+            if (stale || rd_stale) begin
+              `SEQ_FAIL(4'd15)
+            end else if (|nowin) begin
+              ln_n = fail_ln;
+              `SEQ_FAIL((phase == P_RD) ? 4'd12 : 4'd13)
+            end else begin
+              state_n = S_RENDW;
+            end
           end
         end
 
-        // the write's clock: rd_we with every lane's trained (delay, Vref) on rd_dly and rd_vref
-        S_RWE: begin
+        // the end pass done: the next scan (P_RD: the Vref scan at each lane's coarse centre; the Vref
+        // scan: the fine scan, from the Vref DAC's jump, RD_VJUMP in S_RVSET at probe 0), or after the
+        // fine scan the write (S_RWE)
+        S_RENDW: begin
+          if (u_idle) begin
+            if (phase == P_RD) begin
+              `SEQ_RD_BEGIN(P_RV)
+            end else if (!fine) begin
+              fine_n  = 1'b1;
+              probe_n = 7'd0;
+              cnt_n   = '0;
+              wd_n    = '0;
+              state_n = S_RVSET;
+            end else begin
+              state_n = S_RWE;
+            end
+          end
+        end
+
+        // the write: rd_we follows this state by a clock (S_RWH), with every lane's trained pair held on
+        // rd_dly and rd_vref since the end pass; rd_on follows the phase by a clock, so it falls one
+        // clock after rtl/regs.sv's bank has taken the pair (the module text)
+        S_RWE: state_n = S_RWH;
+
+        S_RWH: begin
           phase_n = P_IDLE;
           state_n = S_IDLE;
           probe_n = 7'd0;
           done_n  = 1'b1;
         end
 
-        default: `SEQ_FAIL(4'd15)
+        default: `SEQ_FAIL(4'd14)
       endcase
     end
   end
@@ -1100,30 +1271,26 @@ module seq #(
     end
   end
 
-  // the read training's outputs (module text): the codes under test (P_RD: the delay k on every lane,
-  // the register's Vref; P_RV: each lane's centred delay and the Vref k; the write's clock: the trained
-  // pair), 0 outside; rd_on while P_RD or P_RV (through the write's clock), a copy a lane (keep_reg:
-  // each steers its own lane's twelve code bits in byte_top, as rtl/regs.sv's copies of MODE do, so
-  // that no one flip-flop drives the 96 selects through a chain of buffers); the restart and write
-  // pulses
-  logic [6*LANES-1:0] rd_dly_n, rd_vref_n;
-  logic               rd_phase_n;
-  assign rd_phase_n = (phase_n == P_RD) || (phase_n == P_RV);
-  always_comb begin
-    for (int l = 0; l < int'(LANES); l++) begin
-      /* verilator lint_off UNUSEDSIGNAL */
-      logic [6:0] fc7n;  // its range bit is the bookkeeping's (fok), not the output's
-      /* verilator lint_on UNUSEDSIGNAL */
-      fc7n = fine_code(c_first_n[6*l+:6], c_last_n[6*l+:6], probe_n);
-      rd_dly_n[6*l+:6]  = (phase_n == P_RD) ? {probe_n[4:0], 1'b0} :
-                          ((phase_n == P_RV) ? ((state_n == S_RWE) ? fin_centre[6*l+:6] :
-                                                (fine_n ? fc7n[5:0] : cen_dly_n[6*l+:6])) : 6'd0);
-      rd_vref_n[6*l+:6] = (phase_n == P_RD) ? vref_in[6*l+:6] :
-                          ((phase_n == P_RV) ? (fine_n ? cen_vref_n[6*l+:6] : probe_n[5:0]) : 6'd0);
-    end
-  end
+  // the read training's outputs (module text), each loaded from registers only (the state, the probe and
+  // the unit's stage B; no next-state logic): the codes under test, one code for every lane at once at
+  // each step's S_RSTEP (P_RD: the next delay 2 (probe + 1) on every lane, the register's Vref; the Vref
+  // scan: the next Vref probe + 1 on every lane, each lane's centred delay held; the fine scan: each
+  // lane's next code from cur_first, its trained Vref held) and at a scan's entry (the start: delay 0,
+  // the register's Vref; the Vref scan's: Vref 0), and lane by lane from the unit's end passes (P_RD's
+  // centre, the Vref scan's centre and the fine scan's first code, the trained delay); held after the
+  // training (the trained pair, so that the lanes' outputs do not move when rd_on falls: module text);
+  // rd_on while P_RD or P_RV, a clock after the phase (a copy a lane: keep_reg, each steering its own
+  // lane's twelve code bits in byte_top, as rtl/regs.sv's copies of MODE do, so that no one flip-flop
+  // drives the 96 selects through a chain of buffers); the restart and write pulses
+  logic rd_phase, rd_begin, ld_crs, ld_vr, ld_fin, ld_vr0;
+  assign rd_phase = (phase == P_RD) || (phase == P_RV);
+  assign rd_begin = (phase == P_IDLE) && start && !start_d;
+  assign ld_crs   = (state == S_RSTEP) && (phase == P_RD) && !lastk;
+  assign ld_vr    = (state == S_RSTEP) && (phase == P_RV) && !fine && !lastk;
+  assign ld_fin   = (state == S_RSTEP) && (phase == P_RV) && fine;
+  assign ld_vr0   = (state == S_RENDW) && (phase == P_RD);
   for (genvar l = 0; l < int'(LANES); l++) begin : g_rd_on
-    keep_reg #(.W(1)) u_on (.clk(clk), .rst_n(rst_n), .d(rd_phase_n), .q(rd_on[l]));
+    keep_reg #(.W(1)) u_on (.clk(clk), .rst_n(rst_n), .d(rd_phase), .q(rd_on[l]));
   end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -1136,19 +1303,45 @@ module seq #(
       rd_fail    <= '0;
       rd_wid     <= '0;
       rv_wid     <= '0;
+      stale      <= 1'b0;
     end else begin
       rd_restart <= restart_n;
-      rd_we      <= (state_n == S_RWE);
-      rd_dly     <= rd_dly_n;
-      rd_vref    <= rd_vref_n;
-      rd_open    <= rd_open_n;
-      rv_open    <= rv_open_n;
-      rd_fail    <= rd_fail_n;
-      rd_wid     <= rd_wid_n;
-      rv_wid     <= rv_wid_n;
+      rd_we      <= (state == S_RWE);
+      if (rd_begin) stale <= 1'b0;
+      else if (rd_phase && rd_stale) stale <= 1'b1;
+      for (int l = 0; l < int'(LANES); l++) begin
+        if (rd_begin || ld_crs) rd_dly[6*l+:6] <= rd_begin ? 6'd0 : {probe[4:0] + 5'd1, 1'b0};
+        if (ld_fin) rd_dly[6*l+:6] <= cur_first[6*l+:6];
+        if (rd_begin || phase == P_RD) rd_vref[6*l+:6] <= vref_in[6*l+:6];
+        if (ld_vr0 || ld_vr) rd_vref[6*l+:6] <= ld_vr0 ? 6'd0 : (probe[5:0] + 6'd1);
+        if (p_ok && p_ln == LW'(l) && u_endp) begin
+          if (u_crs) begin
+            rd_dly[6*l+:6]  <= p_cen;
+            rd_wid[6*l+:6]  <= p_wid;
+            rd_open[l]      <= p_open;
+          end else if (!u_fin) begin
+            rd_dly[6*l+:6]  <= p_fca;
+            rd_vref[6*l+:6] <= p_cen;
+            rv_wid[6*l+:6]  <= p_wid;
+            rv_open[l]      <= p_open;
+          end else begin
+            rd_dly[6*l+:6]  <= p_cen;
+            rd_wid[6*l+:6]  <= p_wid;
+            rd_open[l]      <= p_open;
+          end
+        end
+      end
+      if (rd_begin) begin
+        rd_open <= '0;
+        rv_open <= '0;
+        rd_fail <= '0;
+        rd_wid  <= '0;
+        rv_wid  <= '0;
+      end else if (state == S_RDRAIN && u_idle && !stale && !rd_stale) begin
+        rd_fail <= nowin;
+      end
     end
   end
-
   // control state: reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -1196,18 +1389,7 @@ module seq #(
     lock1     <= lock1_n;
     cnt1      <= cnt1_n;
     rpass     <= rpass_n;
-    in_run    <= in_run_n;
-    pend      <= pend_n;
-    cur_last  <= cur_last_n;
-    c_first   <= c_first_n;
-    c_last    <= c_last_n;
-    cen_vref  <= cen_vref_n;
     fine      <= fine_n;
-    has       <= has_n;
-    cur_first <= cur_first_n;
-    b_first   <= b_first_n;
-    b_last    <= b_last_n;
-    cen_dly   <= cen_dly_n;
   end
 `undef SEQ_BEGIN_PHASE
 `undef SEQ_FAIL

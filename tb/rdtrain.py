@@ -221,16 +221,20 @@ def pass_prob(pr, pf, words=None):
     return clean ** words
 
 
-def scan_rule(passes, tie=None, codes=None, bridge=True):
+def scan_rule(passes, tie=None, codes=None, bridge=None):
     """rtl/seq.sv's rule on one lane's passes at `codes` (default 0..63; the delay search's coarse scan:
     COARSE_CODES), in code order: a run of passing codes, with a lone failing code between two passing
-    ones bridged (bridge=True; bridge=False is the rule without the glitch filter), closes at its second
-    failing code in a row or at the scan's last code, its last code the last that passed; the widest
+    ones bridged (bridge=True; bridge=False is the rule without the glitch filter; by default, as
+    rtl/seq.sv has it, no bridge in the coarse scan, whose two windows may lie one coarse step apart,
+    and a bridge otherwise), closes at its second failing code in a row (its first where no bridge) or
+    at the scan's last code, its last code the last that passed; the widest
     (last - first, in codes) kept, of two whose widths differ by at most RD_TIE the earlier. Returns
     (first, last, centre, open) or None when no code passes. open: the run touches the scan's first or
     last code."""
     tie = RD_TIE if tie is None else tie
     codes = list(range(CODES)) if codes is None else list(codes)
+    if bridge is None:
+        bridge = codes != COARSE_CODES
     if len(passes) != len(codes) or not codes:
         raise ValueError(f"scan_rule: needs {len(codes)} decisions, has {len(passes)}")
     best, first, last, pend = None, None, None, False
@@ -284,11 +288,13 @@ def train_rule(coarse, vref, fine, keep_open=True):
     scan (at the coarse centre); fine, the 2 FINE_N of the fine delay scan (fine_codes, at the trained
     Vref). Returns None without a coarse window, {"coarse": scan_rule's, "vref": None} without a Vref
     window, else also "dly" (the centre of the fine edges), "first", "last", "wid" (last - first) and
-    "open" (first 0 or last 63). Where the fine edges touch one end of the range alone (first 0 or last
-    63, not both), the lane keeps its coarse window, its last code 63 where the coarse one ended at 62
-    and the fine scan reached 63 (keep_open=False: the fine edges whatever they touch, the rule without
-    that step, for the analysis)."""
-    c = scan_rule(coarse, codes=COARSE_CODES)
+    "open" (first 0 or last 63, or a fine edge at 0 or 63). Where the fine edges touch one end of the
+    range alone (first 0 or last 63, not both), the lane keeps its coarse window, its last code 63 where
+    the coarse one ended at 62 and the fine scan reached 63, and stays open (keep_open=False: the fine
+    edges whatever they touch, the rule without that step, for the analysis). The coarse scan bridges
+    no failure (scan_rule bridge=False: two windows of the delay line may lie one coarse step apart);
+    the Vref and the fine scans bridge a lone one."""
+    c = scan_rule(coarse, codes=COARSE_CODES, bridge=False)
     if c is None:
         return None
     v = scan_rule(vref)
@@ -300,9 +306,11 @@ def train_rule(coarse, vref, fine, keep_open=True):
     fc = fine_codes(c[0], c[1])
     f = fine_edge(c[0], [(x, ok, p) for (x, ok), p in zip(fc[:FINE_N], fine[:FINE_N])])
     la = fine_edge(c[1], [(x, ok, p) for (x, ok), p in zip(fc[FINE_N:], fine[FINE_N:])])
+    touch = f == 0 or la == CODES - 1
     if keep_open and (f == 0) != (la == CODES - 1):
         f, la = c[0], (CODES - 1 if c[1] == COARSE_CODES[-1] and la == CODES - 1 else c[1])
-    out.update({"dly": (f + la) // 2, "first": f, "last": la, "wid": la - f, "open": f == 0 or la == CODES - 1})
+    out.update({"dly": (f + la) // 2, "first": f, "last": la, "wid": la - f,
+                "open": touch or f == 0 or la == CODES - 1})
     return out
 
 
@@ -425,10 +433,11 @@ def distances(tab, skew_ps, dly, vcode, best=None):
 
 class LanePlant:
     """The bits of the eight lanes (module text): per lane a skew (ps), and optionally `dead_from`, a
-    seq phase from which the lane's bits all err (BER 0.5: its eye closed), and `fail_codes`, delay
-    codes at which its bits all err (a plant with no eye there)."""
+    seq phase from which the lane's bits all err (BER 0.5: its eye closed), `fail_codes`, delay
+    codes at which its bits all err (a plant with no eye there), and `fail_in`, {lane: (phase, codes)}:
+    delay codes at which its bits all err while the seq's phase is `phase` alone."""
 
-    def __init__(self, tab, skews_ps, corner, seed=1, dead=None, fail_codes=None):
+    def __init__(self, tab, skews_ps, corner, seed=1, dead=None, fail_codes=None, fail_in=None):
         self.tab = tab
         self.skews = list(skews_ps)
         self.n = len(self.skews)
@@ -436,6 +445,7 @@ class LanePlant:
         self.rng = np.random.default_rng(seed)
         self.dead = dict(dead or {})          # lane -> phase from which it is dead
         self.fail_codes = {l: set(c) for l, c in (fail_codes or {}).items()}
+        self.fail_in = {l: (ph, set(c)) for l, (ph, c) in (fail_in or {}).items()}
         self.vnode = None                     # each lane's DAC node, in codes
         self.dly_now = [0] * self.n
         self.dly_eff = [0] * self.n           # the codes in force: those set a word before
@@ -456,6 +466,8 @@ class LanePlant:
         if lane in self.dead and phase >= self.dead[lane]:
             return 0.5, 0.5
         if dly in self.fail_codes.get(lane, ()):
+            return 0.5, 0.5
+        if lane in self.fail_in and phase == self.fail_in[lane][0] and dly in self.fail_in[lane][1]:
             return 0.5, 0.5
         key = (lane, dly, round(self.vnode[lane], 3))
         if key not in self._cache:
@@ -644,3 +656,42 @@ def draw_training(tab, skew_ps, vcode, attempt, draw):
     fine = [ok and draw(pp(x, v[2])) for x, ok in fine_codes(c[0], c[1])]
     r = train_rule(coarse, vref, fine)
     return r["dly"], v[2]
+
+
+def threshold_windows(passes):
+    """The runs of True in a list of 64 passes, as (first, last) pairs in code order."""
+    wins, k = [], 0
+    while k < len(passes):
+        if passes[k]:
+            j = k
+            while j + 1 < len(passes) and passes[j + 1]:
+                j += 1
+            wins.append((k, j))
+            k = j + 1
+        else:
+            k += 1
+    return wins
+
+
+def coarse_joins(tab, skews_ps, seeds, bridge):
+    """The coarse scan at the trained Vref (a retraining's level: expect_training's at the register's
+    Vref 32), each coarse code's outcome drawn with its pass chance (seeds 1..seeds at each skew, numpy
+    generator [seed, 7, skew index]): (runs drawn, runs whose kept window spans two of the plant's
+    windows at the pass threshold, the narrowest closed span between two such windows in codes), with
+    scan_rule's bridge as given."""
+    runs, joined, closed = 0, 0, CODES
+    for si, sk in enumerate(skews_ps):
+        e = expect_training(tab, sk, 32)
+        if e is None:
+            raise ValueError(f"coarse_joins: no window at skew {sk} ps")
+        pp = [pass_prob(*tab.bit_ber(k, e["vcode"], sk)) for k in range(CODES)]
+        wins = threshold_windows([p >= PASS_PROB for p in pp])
+        pairs = list(zip(wins, wins[1:]))
+        for a, b in pairs:
+            closed = min(closed, b[0] - a[1] - 1)
+        for seed in range(1, seeds + 1):
+            rng = np.random.default_rng([seed, 7, si])
+            c = scan_rule([bool(rng.random() < pp[k]) for k in COARSE_CODES], codes=COARSE_CODES, bridge=bridge)
+            runs += 1
+            joined += bool(c and any(c[0] <= a[1] and c[1] >= b[0] for a, b in pairs))
+    return runs, joined, closed

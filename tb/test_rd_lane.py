@@ -6,7 +6,11 @@ benches/rdlane_rtl.py.
 Input, the JSON file that $RD_LANE_IN names (tb/rdtrain.py read_outcomes): {"corner": "tt", "vref_in":
 36, "outcomes": [[dly, vref, pass], ...]}. The whole training runs (tb/test_seq_rd.py run_rd) with the
 eight lanes on the one table at skew 0, each with the register's Vref vref_in; the corner sets the Vref
-DAC node's lag (tb/rdtrain.py TAU_NS). With a table of outcomes the eight lanes see the same passes.
+DAC node's lag (tb/rdtrain.py TAU_NS). Lane 0 sees the table as it is; lane l = 1..7 sees it with its
+fine scan's delay codes d = l - 1 modulo 7 failing (VARY), so that the lanes' fine edges, trained delays
+and widths differ while every pair a lane asks is one that lane 0 asks too (the coarse and the Vref
+scans see the table as lane 0 does, so each lane's coarse window, Vref and fine codes are lane 0's):
+the sequencer's one update unit must keep each lane's outcomes to its own lane.
 
 Output, the JSON file that $RD_LANE_OUT names: "finished", "done", "error", "rd_fail" (every lane's
 bits), "cycles" (from the start edge), "rd_cycles" (the read training's two phases), "writes" (write
@@ -19,7 +23,9 @@ off the steps may be asked); "rule": tb/rdtrain.py's rule on lane 0's passes ("c
 window {first, last, centre, open} or null, "vref": the Vref window {first, last, centre, wid, open} or
 null, and from the fine scan "dly", "first", "last", "wid", "open": null where a scan did not run or
 found no window), and "match": whether the write equals the rule (codes, widths, open flags; null
-without a write or a whole rule).
+without a write or a whole rule); "lanes": the same fields (dly, vref, rd_wid, rv_wid, rd_open,
+rv_open, steps, rule, match) for each of the eight lanes, lane 0's first, and "match_all": whether every
+lane's write equals its rule (null where a lane's is null).
 
 Missing or garbled input fails the case with the reason, and writes no output.
 """
@@ -65,6 +71,10 @@ def rule_of(oc, ov, of):
     return out
 
 
+#: the codes that fail in lane l's fine scan (module text), l = 1..7: d = l - 1 modulo 7
+VARY = {l: (S.FINE, [d for d in range(R.CODES) if d % 7 == l - 1]) for l in range(1, S.LANES)}
+
+
 def report(r, tab, lane=0):
     """The output dict (module text) of run_rd's result r on the OutcomeTable tab, for `lane`."""
     write = r["writes"][-1] if r["writes"] else None
@@ -98,8 +108,12 @@ async def rd_lane(dut):
     """The whole training on the table of outcomes of $RD_LANE_IN; the result in $RD_LANE_OUT."""
     corner, vref_in, tab = R.read_outcomes(env_path("RD_LANE_IN"))
     out_path = env_path("RD_LANE_OUT")
-    r = await S.run_rd(dut, tab, corner, [0.0] * S.LANES, vref_in=vref_in)
+    r = await S.run_rd(dut, tab, corner, [0.0] * S.LANES, vref_in=vref_in, fail_in=VARY)
     out = report(r, tab)
+    keys = ("dly", "vref", "rd_wid", "rv_wid", "rd_open", "rv_open", "steps", "rule", "match")
+    out["lanes"] = [{k: v for k, v in report(r, tab, l).items() if k in keys} for l in range(S.LANES)]
+    ms = [x["match"] for x in out["lanes"]]
+    out["match_all"] = None if None in ms else all(ms)
     out_path.write_text(json.dumps(out, indent=1) + "\n")
     dut._log.info(f"rd_lane: finished {out['finished']}, error {out['error']}, write {out['dly']}, {out['vref']}, "
                   f"rule {out['rule']['dly']}, {out['rule']['vref']}, {len(out['unknown'])} unknown pairs")

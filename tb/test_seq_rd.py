@@ -37,11 +37,13 @@ TIMEOUT = int(os.environ.get("LOGIC_TIMEOUT_CYCLES", "2352"))
 #: seq, ZQ, the ALU step over 9 channels and 16 trims), clocks from the start edge
 OLD_CYCLES = 12643
 #: the read training's clocks by rtl/seq.sv's counts: P_RD's coarse scan, 32 steps of RD_SETTLE +
-#: RD_WORDS + 1 and S_REND; P_RV's Vref scan, RD_VJUMP before code 0, RD_VSETTLE before each of the 63
-#: others, 64 steps and S_REND; its fine scan, RD_VJUMP, 2 FINE_N steps and S_REND; S_RWE (10,758)
+#: RD_WORDS + 1 and its end (RD_END: the update unit's last pass and its end pass, LANES + 3 clocks
+#: each); P_RV's Vref scan, RD_VJUMP before code 0, RD_VSETTLE before each of the 63 others, 64 steps
+#: and its end; its fine scan, RD_VJUMP, 2 FINE_N steps and its end; S_RWE and S_RWH (10,822)
 RD_STEP = R.RD_SETTLE + R.RD_WORDS + 1
-RD_CLOCKS = (32 * RD_STEP + 1) + (R.RD_VJUMP + 63 * R.RD_VSETTLE + 64 * RD_STEP + 1) + \
-    (R.RD_VJUMP + 2 * R.FINE_N * RD_STEP + 1) + 1
+RD_END = 2 * (LANES + 3)
+RD_CLOCKS = (32 * RD_STEP + RD_END) + (R.RD_VJUMP + 63 * R.RD_VSETTLE + 64 * RD_STEP + RD_END) + \
+    (R.RD_VJUMP + 2 * R.FINE_N * RD_STEP + RD_END) + 2
 #: a run's limit: the old phases' watchdogs (19 runs), each read-training step's (128) and a margin
 MAX_CYCLES = (19 + 2 * 64) * (TIMEOUT + 8) + 512
 P_RD, P_RV = 6, 7
@@ -51,6 +53,10 @@ FINE = 8
 STEPS = {P_RD: 32, P_RV: 64, FINE: 2 * R.FINE_N}
 #: rtl/seq.sv's state_t: S_RHUNT and S_RWIN (the takes' states)
 S_RHUNT, S_RWIN = 7, 8
+#: rtl/byte_top.sv's RX_STALL: u_rx_stat's clocks with no answer before its `stalled` (the seq's rd_stale)
+STALL = 64
+#: the error of a status crossing that stalled during the read training (rtl/seq.sv)
+E_STALE = 15
 #: the lanes' skews of the deskew cases, in UI: -0.25 to +0.25 in seven equal steps
 DESKEW_UI = [-0.25 + k * 0.5 / 7 for k in range(LANES)]
 
@@ -69,16 +75,18 @@ def lanes_of(v):
 
 
 async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, dead=None, fail_codes=None,
-                 seed=1):
+                 seed=1, fail_in=None, freeze_at=None):
     """Reset, start, and run the whole training with the read-training plant (module text); returns the
     status, the write strobes seen (each: the rd_dly and rd_vref codes at it), the clocks from the start
     edge, those of the read training, the first clock of each phase, the pass each lane's take saw at
     each step of the three scans (observed) and the codes on rd_dly and rd_vref at that take
     (codes_seen: {scan: {step: (dly a lane, vref a lane)}}). With `stall` a phase, the
-    settle counter `cnt` is written to 0 after every clock edge of that phase."""
+    settle counter `cnt` is written to 0 after every clock edge of that phase. With `freeze_at` a clock
+    (from the start edge), the status crossing stops there (the RX word clock stopped): rd_lock and
+    rd_errs keep their last words, and rd_stale rises STALL clocks later, as u_rx_stat's `stalled`."""
     Clock(dut.clk, CLK_PS, unit="ps").start()
     for k in ("drive_sel", "odt_sel", "tap_pre", "tap_post", "start", "zq_hi", "q_r", "q_f", "rd_lock",
-              "rd_errs"):
+              "rd_errs", "rd_stale"):
         getattr(dut, k).value = 0
     vin = [vref_in] * LANES if isinstance(vref_in, int) else list(vref_in)
     dut.vref_in.value = mv(vin)
@@ -91,9 +99,9 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
                                       "trim_r", "trim_f")}
     sp = SeqPlant(dut.clk, h, [case_plant("tt")] * LANES)
     cocotb.start_soon(sp.run())
-    lp = R.LanePlant(tab, skews_ps, corner, seed=seed, dead=dead, fail_codes=fail_codes)
+    lp = R.LanePlant(tab, skews_ps, corner, seed=seed, dead=dead, fail_codes=fail_codes, fail_in=fail_in)
     st = R.StatusModel(LANES)
-    state = {"run": True}
+    state = {"run": True, "cycles": 0}
     # the outcome at each code as the seq's takes see it: {phase: {code: [pass a lane]}}, and the codes
     # on rd_dly and rd_vref at that take: {phase: {code: ([dly a lane], [vref a lane])}}
     take1, observed = {}, {P_RD: {}, P_RV: {}, FINE: {}}
@@ -103,11 +111,15 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
         while state["run"]:
             await FallingEdge(dut.clk)
             ph = int(dut.phase.value)
-            errs = lp.word_errors(lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value), ph)
+            if freeze_at is not None and state["cycles"] >= freeze_at:
+                dut.rd_stale.value = int(state["cycles"] >= freeze_at + STALL)
+                continue
+            # the plant sees the scan (FINE in the fine scan: LanePlant's phases are ordered, FINE after P_RV)
+            key = FINE if ph == P_RV and int(dut.fine.value) else ph
+            errs = lp.word_errors(lanes_of(dut.rd_dly.value), lanes_of(dut.rd_vref.value), key)
             st.step(int(dut.rd_restart.value), errs)
             # the values driven now are what the next rising edge takes (S_RHUNT's and S_RWIN's last clocks)
             s_, n_, k_ = int(dut.state.value), int(dut.cnt.value), int(dut.probe.value)
-            key = FINE if ph == P_RV and int(dut.fine.value) else ph
             if ph in (P_RD, P_RV) and s_ == S_RHUNT and n_ == R.RD_SETTLE - 1:
                 take1[(key, k_)] = (list(st.lock), list(st.errs))
             if ph in (P_RD, P_RV) and s_ == S_RWIN and n_ == R.RD_WORDS - 1 and (key, k_) in take1:
@@ -126,6 +138,7 @@ async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, de
     while cycles < MAX_CYCLES:
         await RisingEdge(dut.clk)
         cycles += 1
+        state["cycles"] = cycles
         ph = int(dut.phase.value)
         entered.setdefault(ph, cycles)
         if ph == P_RV and int(dut.fine.value):
@@ -420,3 +433,96 @@ async def rd_stuck_fine(dut):
     """The fine delay scan's settle counter held at 0 (from its first clock, after the Vref scan): error
     14 on its watchdog, no write."""
     await stuck_case(dut, "rd_stuck_fine", FINE)
+
+
+@cocotb.test()
+async def rd_stale_status(dut):
+    """The status crossing stops at clock 12,700 (in the coarse scan): rd_lock and rd_errs keep their
+    last words, which would pass every code (locked, the count unchanged), and rd_stale rises STALL
+    clocks later. The training ends on error 15 at the next step's end, with no write strobe, rd_on low
+    and no trained pair; no read-training phase goes on after it."""
+    tab = table("tt")
+    c = Case("rd_stale_status")
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, freeze_at=12700)
+    c.check("finished", r["finished"], f"{r['cycles']} clocks")
+    c.check("error 15 (the status crossing stalled)", r["error"] == E_STALE, r["error"])
+    c.check("done low", r["done"] == 0, r["done"])
+    c.check("no write strobe: no trained pair", not r["writes"], r["writes"])
+    c.check("rd_on low", r["rd_on"] == 0, r["rd_on"])
+    c.check("no Vref search", P_RV not in r["entered"], sorted(r["entered"]))
+    # the step's end after the stall shows: within one step (RD_STEP) of rd_stale's rise
+    c.check("ended within a step of rd_stale", r["cycles"] <= 12700 + STALL + RD_STEP + 2,
+            f"{r['cycles']} clocks (rd_stale from {12700 + STALL})")
+    c.end()
+
+
+@cocotb.test()
+async def rd_retrain_ss(dut):
+    """The read training at ss run again at the Vref it trained (the register's Vref after one training),
+    the lanes at the deskew cases' skews: each run's codes exactly the rule on its takes' outcomes
+    (the coarse scan bridging no failure) and within one code of a centre the plant allows; two seeds."""
+    tab = table("ss")
+    skews = [s * tab.ui for s in DESKEW_UI]
+    c = Case("rd_retrain_ss")
+    r1 = await run_rd(dut, tab, "ss", skews, seed=3)
+    got = check_trained(c, r1, tab, skews, record=False)
+    if got:
+        r2 = await run_rd(dut, tab, "ss", skews, vref_in=got[1], seed=4)
+        got2 = check_trained(c, r2, tab, skews, vref_in=got[1], record=False)
+        if got2:
+            best = R.plant_best(tab)
+            worst = max(R.distances(tab, skews[l], got2[0][l], got2[1][l], best)[0] for l in range(LANES))
+            c.check("the retrained instants within 2 codes' steps of the widest eye's",
+                    worst <= 2 * max(abs(x) for x in tab.step) + 1.0, f"worst {worst:.2f} ps")
+    c.end()
+
+
+@cocotb.test()
+async def rd_no_bridge(dut):
+    """Lane 1's delay codes c and c + 1 without an eye (c the even centre of its coarse window at tt): its
+    coarse scan sees two runs one failing coarse step apart, which the bridge of the Vref and fine
+    scans would join. The coarse scan keeps one of them (the rule exactly), and the trained code lies
+    clear of the failing codes, within one code of a centre that the plant allows."""
+    tab = table("tt")
+    e = R.expect_training(tab, 0.0, 32)
+    cc = e["coarse"][2] & ~1
+    fc = {1: [cc, cc + 1]}
+    c = Case("rd_no_bridge")
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, fail_codes=fc)
+    got = check_trained(c, r, tab, [0.0] * LANES, fail_codes=fc, record=False)
+    oc = lane_outcomes(r, P_RD, 1)
+    if oc is not None:
+        joined = R.scan_rule(oc, codes=R.COARSE_CODES, bridge=True)
+        kept = R.scan_rule(oc, codes=R.COARSE_CODES)
+        c.check("the bridge would join the two runs", joined is not None and joined[0] < cc < joined[1],
+                f"{joined} (failing {cc}, {cc + 1})")
+        c.check("the coarse scan keeps one run", kept is not None and not kept[0] < cc < kept[1], kept)
+    if got:
+        c.check("lane 1's trained code clear of the failing codes", got[0][1] not in (cc, cc + 1), got[0][1])
+    c.end()
+
+
+@cocotb.test()
+async def rd_open_fallback(dut):
+    """Lane 6 at the skew that puts its widest-eye instant at delay code 0 (its window 0..8 at Vref 32,
+    tt), no eye from code 12 on, and codes 0 and 1 failing in the coarse scan alone: its coarse window
+    is 2..8 (not open), the fine scan's first edge reaches code 0 and its last does not reach 63, so the
+    lane keeps its coarse window; rd_open stays set for it (a fine edge touched the range's end) and
+    the rule holds exactly."""
+    tab = table("tt")
+    u_best, _ = R.plant_best(tab)
+    s6 = (u_best - tab.inst[0][0] + tab.ui / 2) % tab.ui - tab.ui / 2
+    skews = [0.0] * LANES
+    skews[6] = s6
+    fc = {6: range(12, 64)}
+    c = Case("rd_open_fallback")
+    r = await run_rd(dut, tab, "tt", skews, fail_codes=fc, fail_in={6: (P_RD, [0, 1])})
+    got = check_trained(c, r, tab, skews, fail_codes=fc, record=False)
+    oc = lane_outcomes(r, P_RD, 6)
+    if oc is not None:
+        k = R.scan_rule(oc, codes=R.COARSE_CODES)
+        c.check("lane 6's coarse window not open", k is not None and not k[3], k)
+    c.check("rd_open set for lane 6", r["rd_open"] >> 6 & 1, f"{r['rd_open']:#04x}")
+    if got:
+        c.check("lane 6's code in its window", got[0][6] <= 8, got[0][6])
+    c.end()

@@ -161,6 +161,11 @@ def check_against_rule(out, table):
     return ex
 
 
+def fine_fails(lane, ln):
+    """The (dly, vref) pairs of lane `lane`'s fine steps that tb/test_rd_lane.py VARY fails."""
+    return {(d, v) for d, v, _ in ln["steps"]["fine"] if d % 7 == lane - 1}
+
+
 def test_rtl_on_a_synthetic_table(tmp_path):
     # passes for delay codes 20..40 at Vref codes 20..50: the coarse scan at Vref 36 finds 20..40 (its
     # centre 30), the Vref scan at delay 30 finds 20..50 (centre 35), the fine scan at Vref 35 finds the
@@ -171,12 +176,19 @@ def test_rtl_on_a_synthetic_table(tmp_path):
     assert out["writes"] == 1 and out["unknown"] == []
     assert (out["dly"], out["vref"], out["rd_wid"], out["rv_wid"]) == (30, 35, 20, 30)
     assert out["rd_open"] is False and out["rv_open"] is False
-    assert out["rd_cycles"] == 10758 and out["cycles"] == 23401
+    assert out["rd_cycles"] == 10822 and out["cycles"] == 23465
     assert [s[1] for s in out["steps"]["coarse"]] == [36] * 32
     assert [s[:2] for s in out["steps"]["vref"]] == [[30, v] for v in range(64)]
     assert [s[:2] for s in out["steps"]["fine"]] == [[x, 35] for x, _ in R.fine_codes(20, 40)]
     ex = check_against_rule(out, table)
     assert out["rule"]["dly"] == ex["dly"] == 30 and out["rule"]["vref"]["centre"] == 35
+    # every lane against the rule on its own steps (lane l's fine codes d = l - 1 modulo 7 failing, the
+    # table's passes elsewhere); the lanes' trained delays and widths differ
+    assert len(out["lanes"]) == 8 and out["match_all"] is True
+    assert out["lanes"][0]["dly"] == out["dly"] and out["lanes"][0]["steps"] == out["steps"]
+    for l, ln in enumerate(out["lanes"]):
+        check_against_rule(ln, {k: ok and not (l and k in fine_fails(l, ln)) for k, ok in table.items()})
+    assert len({(ln["dly"], ln["rd_wid"]) for ln in out["lanes"]}) >= 3
 
 
 def test_rtl_names_a_missing_pair(tmp_path):

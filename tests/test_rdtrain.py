@@ -277,7 +277,16 @@ def test_scan_rule_on_the_coarse_codes():
     p = [10 <= k <= 30 for k in c]
     assert R.scan_rule(p, codes=c) == (10, 30, 20, False)
     p[c.index(20)] = False
-    assert R.scan_rule(p, codes=c)[:2] == (10, 30)
+    # no bridge on the coarse codes (rtl/seq.sv): a lone failure splits the run, the earlier of the
+    # two equal halves kept; with the bridge asked for, one run
+    assert R.scan_rule(p, codes=c)[:2] == (10, 18)
+    assert R.scan_rule(p, codes=c, bridge=True)[:2] == (10, 30)
+    p[c.index(14)] = False
+    assert R.scan_rule(p, codes=c)[:2] == (22, 30)
+    # two windows one failing coarse step apart are not joined
+    q = [(4 <= k <= 16) or (20 <= k <= 36) for k in c]
+    assert R.scan_rule(q, codes=c)[:2] == (20, 36)
+    assert R.scan_rule(q[::-1], codes=c)[:2] == (26, 42)
     # open at the coarse scan's top code, 62
     assert R.scan_rule([k >= 40 for k in c], codes=c) == (40, 62, 51, True)
     with pytest.raises(ValueError):
@@ -395,12 +404,34 @@ def test_draw_training_follows_the_draws():
     d1 = R.expect_delay(t, 0.0, 32)
     assert R.draw_training(t, 0.0, 32, 1, at_thr) == (d1[2], R.expect_vref(t, 0.0, d1[2])[2])
     # one failure drawn inside the window: attempt 1's run splits at code 7 (draw 7) into 6..6 and
-    # 8..13, and the next window, 21..29, wider by more than the tie, is kept; attempt 2's coarse code 8
-    # (draw 4) is bridged
+    # 8..13, and the next window, 21..29, wider by more than the tie, is kept; attempt 2's coarse scan
+    # bridges no failure either (rtl/seq.sv): its coarse code 8 failing (draw 4) splits 6..12 into 6..6
+    # and 10..12, and the next window (a UI later: the same phase of the eye) is trained
     r1 = R.draw_training(t, 0.0, 32, 1, fail_at(7))
     assert R.expect_delay(t, 0.0, 32) == (6, 13, 9, False) and r1[0] == (21 + 29) // 2
-    assert R.draw_training(t, 0.0, 32, 2, fail_at(4)) == (e["dly"], e["vcode"])
+    r2 = R.draw_training(t, 0.0, 32, 2, fail_at(4))
+    assert r2 != (e["dly"], e["vcode"]) and 21 <= r2[0] <= 29
+    # a failure drawn at the window's last coarse code (draw 6, code 12) only shortens the coarse run
+    # to 6..10: the fine scan of its last edge mends it
+    assert R.draw_training(t, 0.0, 32, 2, fail_at(6)) == (e["dly"], e["vcode"])
     assert R.draw_training(t, 0.0, 32, 2, lambda p: False) is None
     assert R.draw_training(t, 0.0, 32, 1, lambda p: False) is None
     with pytest.raises(ValueError):
         R.draw_training(t, 0.0, 32, 3, at_thr)
+
+
+def test_coarse_scan_at_the_trained_level_joins_no_windows():
+    """At ss, at the trained Vref (where a retraining's coarse scan runs), two windows lie 4 codes (two
+    coarse steps) apart on the plant; with the pass chances drawn (200 seeds at each of the 9 skews)
+    the coarse rule without a bridge joins none, and the bridge's rule would (a known answer worked by
+    hand below, since a join is rare in the draws)."""
+    tab = R.corner_table("ss")
+    skews = [s * tab.ui for s in [0.0] + [-0.25 + k * 0.5 / 7 for k in range(8)]]
+    runs, joined, closed = R.coarse_joins(tab, skews, 200, bridge=False)
+    assert (runs, joined, closed) == (1800, 0, 4)
+    # two windows one failing coarse step apart (the closed span's other even code passing by chance)
+    c = R.COARSE_CODES
+    p = [(10 <= k <= 20) or (24 <= k <= 34) for k in c]
+    assert R.scan_rule(p, codes=c, bridge=True)[:2] == (10, 34)
+    assert R.scan_rule(p, codes=c)[:2] == (10, 20)
+    assert R.threshold_windows([True, False, True, True]) == [(0, 0), (2, 3)]
