@@ -42,6 +42,8 @@ Each build is one top level with the cases of one test module (tb/):
                                          checkers (PRBS7 looped from d to b, bits flipped at the tt plant's
                                          rate, lanes at different skews): the trained codes in CHAN_LONG
                                          against the plant's windows, RDSTAT and RDWID
+    byte_upset   tb/test_byte_upset.py   the lanes' copies of the dividers' state equal to the dividers, and an
+                                         upset copy back in step at its clock's next edge
 
 It prints, as "name = number":
     failures            checks that failed, plus cases that ended without recording a failed check
@@ -119,6 +121,7 @@ BUILDS = [
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
                                            "byte_prbs_seeds", "byte_rx_phases", "byte_rx_drift",
                                            "byte_watchdogs", "byte_strobe_stopped", "byte_read_training"]),
+    ("byte_upset", "byte_top", "test_byte_upset", {}, ["byte_divider_copies"]),
 ]
 
 

@@ -17,11 +17,14 @@
 // Clocks. clk1 is clk2 halved: the divider register ph toggles on clk2 and drives clk1 through the kept
 // buffer u_clk1_buf only (the generated clock's source is that buffer's output, not the register's).
 // The data loads that need the word clock's phase in the clk2 domain (ser16to8) take ph_d, a register a
-// lane that toggles with ph, released by the lane's reset stage on the edge that releases ph (so each
-// copy drives 16 loads of its own lane, not 128 through a chain of buffers). ck2_rx is the RX demultiplexers' 2 GHz clock,
+// lane loaded with ~ph on each clk2 edge, as ph is (so it equals ph, and an upset of one copy is gone at
+// the next edge instead of flipping its lane's phase until reset), released by the lane's reset stage on
+// the edge that releases ph (so each copy drives 16 loads of its own lane, not 128 through a chain of
+// buffers). ck2_rx is the RX demultiplexers' 2 GHz clock,
 // derived from DQS: the same frequency as clk2 (mesochronous: a phase that drifts, bounded, with the
 // channel, the corner and the temperature, and no frequency offset). The RX side has a word clock of its
-// own, ck1_rx, ck2_rx halved in the same way (rph, the kept buffer u_ck1_rx_buf, a data copy rph_d a lane),
+// own, ck1_rx, ck2_rx halved in the same way (rph, the kept buffer u_ck1_rx_buf, a data copy rph_d a lane,
+// loaded with ~rph as ph_d is with ~ph),
 // given out as a port beside rx_word: the controller's read FIFO takes the words on it, as a memory PHY's
 // read data is handed over. b is taken on ck2_rx, rx_word is launched on the ck2_rx edges where ck1_rx
 // falls (rtl/des8to16.sv) and read on ck1_rx's rising edges, half a word clock later; the PRBS checkers
@@ -279,11 +282,11 @@ module byte_top (
     rst_stage u_rst_rx (.clk(ck2_rx), .rst_n(rst_n), .rel_n(rel_rx_n), .rst_out_n(rst_rx_lane_n));
     always_ff @(posedge clk2 or negedge rst2_lane_n) begin
       if (!rst2_lane_n) ph_d <= 1'b0;
-      else ph_d <= ~ph_d;
+      else ph_d <= ~ph;
     end
     always_ff @(posedge ck2_rx or negedge rst_rx_lane_n) begin
       if (!rst_rx_lane_n) rph_d <= 1'b0;
-      else rph_d <= ~rph_d;
+      else rph_d <= ~rph;
     end
     assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
