@@ -358,12 +358,16 @@
 // the ports (pu_good, pd_good, channel a_ch's settings through a mux) into u_alu.i_*, from u_alu.i_*
 // (taken) to a_load, and from u_alu's output registers to the mission registers (loaded on a_load).
 // Cell counts (yosys 0.69: read_slang rtl/*.sv --top byte_top; synth -top byte_top -flatten; dfflibmap
-// and abc with -liberty each of the ASAP7 RVT SS NLDM libraries SEQ, SIMPLE, AO, OA and INVBUF of the
-// flow's platforms/asap7/lib/NLDM; stat with the same; a clean clone of commit 0a23d2c): byte_top 19454
-// cells (2821 of them flip-flops, 2358 um2); seq alone (NCH = 9, LANES = 8) 8818 (1221); alu alone
-// 4802 (309). Those counts are from before the read training, which adds 733 flip-flops to seq (227
-// with a reset: rd_on (8), rd_restart, rd_we, rd_dly, rd_vref, the status and a fourth bit of the state
-// register; the 506 without, listed under "Reset" above) and its logic; synthesis was not run again.
+// with the ASAP7 RVT SS NLDM library SEQ, abc -D 1000 with SIMPLE, INVBUF, AO, OA and SEQ of the flow's
+// platforms/asap7/lib/NLDM; stat with the same; on a clean clone of commit 5c3f9e1): byte_top 25,625
+// cells (5,091 of them flip-flops: 2,481 DFFASRHQNx1 with a reset, 2,610 DFFHQx4; 3,480 um2); seq alone
+// with byte_top's parameters (read_slang -G NCH=9 -G LANES=8 --top seq, the same flow) 12,941 (2,126
+// flip-flops: 1,202 and 924; 1,599 um2). The same runs on a clean clone of 9de4558, the read training
+// with its update a lane in one clock: byte_top 27,864 (5,053 flip-flops), seq 15,112 (2,072): the one
+// update unit saves 2,171 cells in seq and 2,239 in byte_top, for 54 more flip-flops (the unit's
+// stages, less cen_dly and cen_vref). The read training's flip-flops: 227 with a reset (rd_on (8),
+// rd_restart, rd_we, rd_dly, rd_vref, the status) and the stale flag and the unit's three valid bits;
+// the 410 and 144 without, listed under "Reset" above.
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
     parameter int unsigned TRIM_SETTLE_CYCLES = 32,  // a trim decision's settle wait (module text)

@@ -435,15 +435,21 @@ async def rd_stuck_fine(dut):
     await stuck_case(dut, "rd_stuck_fine", FINE)
 
 
+#: the clock (from the start edge) at which rd_stale_status's status crossing stops: in the coarse
+#: scan's step 15 (code 30, inside every lane's window at tt and zero skew), between its two takes,
+#: where every lane shows locked with its count still
+FREEZE_AT = OLD_CYCLES + 15 * RD_STEP + R.RD_SETTLE + 10
+
+
 @cocotb.test()
 async def rd_stale_status(dut):
-    """The status crossing stops at clock 12,700 (in the coarse scan): rd_lock and rd_errs keep their
-    last words, which would pass every code (locked, the count unchanged), and rd_stale rises STALL
+    """The status crossing stops at FREEZE_AT (in the coarse scan, every lane locked): rd_lock and rd_errs
+    keep their last words, which pass every code (locked, the count unchanged), and rd_stale rises STALL
     clocks later. The training ends on error 15 at the next step's end, with no write strobe, rd_on low
     and no trained pair; no read-training phase goes on after it."""
     tab = table("tt")
     c = Case("rd_stale_status")
-    r = await run_rd(dut, tab, "tt", [0.0] * LANES, freeze_at=12700)
+    r = await run_rd(dut, tab, "tt", [0.0] * LANES, freeze_at=FREEZE_AT)
     c.check("finished", r["finished"], f"{r['cycles']} clocks")
     c.check("error 15 (the status crossing stalled)", r["error"] == E_STALE, r["error"])
     c.check("done low", r["done"] == 0, r["done"])
@@ -451,8 +457,8 @@ async def rd_stale_status(dut):
     c.check("rd_on low", r["rd_on"] == 0, r["rd_on"])
     c.check("no Vref search", P_RV not in r["entered"], sorted(r["entered"]))
     # the step's end after the stall shows: within one step (RD_STEP) of rd_stale's rise
-    c.check("ended within a step of rd_stale", r["cycles"] <= 12700 + STALL + RD_STEP + 2,
-            f"{r['cycles']} clocks (rd_stale from {12700 + STALL})")
+    c.check("ended within a step of rd_stale", r["cycles"] <= FREEZE_AT + STALL + RD_STEP + 2,
+            f"{r['cycles']} clocks (rd_stale from {FREEZE_AT + STALL})")
     c.end()
 
 

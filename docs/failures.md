@@ -816,6 +816,54 @@ on the RTL of the commit named (its files as committed).
   on a clean clone of 9ed8698, attempt2_fine_open: 1.82, 3.86 and 5.91 ps without it against 1.57,
   2.66 and 4.67 ps with it); rd_deskew_ff 4.67 ps in the logic bench on clean clones of 9a4acbd and
   9ed8698.
+- Symptom: the flow's worst setup path (main 9de4558, slow corner, 1 GHz with 5 % derate) ran from the
+  phase register to rd_dly, -771 ps, through 1.73 ns of logic; a quick estimate of seq alone (yosys to
+  the ASAP7 SS RVT libraries with abc buffering to a fanout of 12, OpenSTA with ideal clocks at 1000 ps
+  and 5 % derate; a script outside the repository) read that family -1,246 ps through 24 cells.
+  Cause: every lane's scan update (a decode of the state, the run's subtractions and the kept run's
+  comparison, the centre's adder and the fine scan's code) sat in one clock behind the next-state
+  logic, and rd_dly and rd_vref were loaded from the next state through the fine scan's adders. Fix:
+  one update unit for the eight lanes, three register stages, during the next step's settle wait, and
+  every code under test loaded from registers only (rtl/seq.sv, "The update unit"): the same estimate
+  on 342749b's RTL reads the read training's worst endpoint +88.5 ps (9 cells, the phase to the first
+  take's count register) and the worst into rd_dly and rd_vref +162 ps; seq with NCH = 9 and LANES = 8
+  went from 16,708 to 14,476 cells in that estimate's synthesis. Left open there: the trims' output
+  registers trim_r and trim_f, -66 ps, from the phase through the next state (the path noted under the
+  flow above).
+- Symptom: a status crossing that stops (the RX word clock stopped, or its domain held in reset)
+  passes every code: u_rx_stat keeps its last word, so both takes read the same lock and count
+  (tb/test_seq_rd.py rd_stale_status, the status frozen in the coarse scan's step 15 with every lane
+  locked, run on 9de4558's seq with that case's rd_stale left undriven: done, no error, delays 38 and
+  39 with widths 47 to 49, where rd_tt's live status trains them near 30, and Vref 31 with a Vref
+  window of every code, width 63). Cause: the seq read
+  only lock and count, never whether they were new; `stalled` reached only rx_slip. Fix: rd_stale
+  (u_rx_stat's `stalled`) into the seq, sticky through the read training and checked at each step's
+  and each scan's end: error 15, no pair written (tb/test_seq_rd.py rd_stale_status). A stall shorter
+  than RX_STALL that ends by itself is still not seen.
+- Symptom: the coarse scan's bridge can join two windows of the delay line. At the register's Vref
+  after one training (the trained level, where a retraining's coarse scan runs) the narrowest closed
+  span between two windows on the ss table is 4 codes, two coarse steps; with each coarse code drawn
+  with its pass chance, 9 of 18,000 coarse runs at ss joined two windows with the bridge and none
+  without (tb/rdtrain.py coarse_joins at ss, the nine skews of scripts/rd_centring.py, seeds 1..2000,
+  on 342749b). Cause: the argument for the bridge took the closed span at Vref 32 (8 codes at ss), not
+  at the trained level. Fix: no bridge in the coarse scan (a failure closes the run); a chance failure
+  near a window's edge is mended by that edge's fine scan, and the Vref and fine scans keep their
+  bridge (tests/test_rdtrain.py test_coarse_scan_at_the_trained_level_joins_no_windows,
+  tb/test_seq_rd.py rd_no_bridge and rd_retrain_ss).
+- Symptom: rd_open read 0 for a lane whose fine edge reached code 0 while its coarse window (2..8) did
+  not, and which then kept its coarse window (the fallback above). Cause: the open flag was taken from
+  the window kept, so the fallback dropped the fine edge's touch. Fix: after the fine scan the flag is
+  also set where a fine edge touched 0 or 63 (rtl/seq.sv, tb/rdtrain.py train_rule; tb/test_seq_rd.py
+  rd_open_fallback).
+- Symptom: byte_top's dly_code and vref_code left through a multiplexer (rd_on ? rd_* : reg_*) whose
+  select and both inputs changed on one edge at the training's end (the bank took the pair as rd_on
+  fell and rd_dly went to 0), so the analog codes could glitch there. Fix: the seq holds the trained
+  pair on rd_dly and rd_vref after the write and drops rd_on a clock after the bank holds it: when the
+  select changes, both inputs carry the same codes and neither moves (no extra clock on register
+  writes and no 96 more reset flip-flops, which registering the outputs would have cost).
+- Symptom: benches/rdlane_rtl.py gave all eight lanes one table and checked lane 0, so a lane mixed up
+  with another would not show. Fix: lanes 1..7 see their own fine-scan failures (tb/test_rd_lane.py
+  VARY) and every lane's write is checked against the rule on its own passes (tests/test_rdlane_rtl.py).
 
 ## DQS path: the delay code's carry into bit 5 with the byte's mismatch (spice/dqs_path.sp)
 
@@ -868,3 +916,11 @@ on the RTL of the commit named (its files as committed).
   the same shapes unbalanced; their PRBS7 has fewer edges than the strobe and they are aggressors
   only, so their levels drift more slowly, and what that does to the CI lanes' crosstalk was not
   measured; balancing them changes every CI lane's deck, which was not done in this stop.
+
+## The lanes' divider copies (rtl/byte_top.sv g_lane[l].ph_d, rph_d)
+
+- Symptom: each lane's copy of the word clock's phase toggled on its own (ph_d <= ~ph_d), so one upset
+  of a copy would flip its lane's word phase until the next reset. Fix: each copy loads ~ph (~rph), as
+  the divider itself does, so it equals the divider at every edge and an upset is gone at the next one
+  (tb/test_byte_upset.py byte_divider_copies; with the old copies it reads lane 3's ph_d and lane 5's
+  rph_d apart from their dividers for every edge after the upset).
