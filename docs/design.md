@@ -254,51 +254,61 @@ the register's Vref, each lane keeping its widest pass run (within RD_TIE = 2 co
 Vref code at that window's centre; then each coarse edge again at every code from 2 inside to 6 outside
 at the trained Vref, which gives the window's edges at full resolution at the eye's level and the
 trained delay as their centre (a window whose fine edges reach one end of the range alone keeps its
-coarse one). A lone failing code between two passing ones is bridged in every scan. At the end the
-trained pair of every lane goes into the selected bank in one clock; no code is written on a lane
-without a window (errors 12, 13) or a time-out (14). The sequencer's text argues each number, and
-`docs/attempts/read_training.md` says where the distances come from and how this rule compares with
-the one before it (every delay code at the register's Vref, no fine scan, no glitch filter). It adds
-10,758 clocks to the byte's training: 23,401 clocks from the start edge, 23.40 us at 1 GHz, 1.60 us
-under the stretch row's 25 us. That row's figure, the model bench's train_us, is still the training
-without it (`logic/run.py` ties rd_en to 0: the lane benches take the model's DQS and Vref codes,
-`model/choose.py`); the logic bench prints the training with it as train_rd_us. The logic bench's
-`seq_rd` cases run the whole training on `tb/rdtrain.py`'s plant (each bit of a lane in error at the
-BER of the model's eye, `tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus
-the lane's skew and at its Vref code, the Vref DAC's node a first-order lag; the checkers and the
-crossing modelled), at each corner with the lanes at zero skew and at skews over +-0.25 UI;
+coarse one, and stays flagged open). In the Vref and the fine scans a lone failing code between two
+passing ones is bridged; the coarse scan bridges nothing, since at the trained level (where a
+retraining's coarse scan runs) two windows of the delay line lie as little as two coarse steps apart at
+ss (`docs/failures.md`, "The read training"). One update unit does the eight lanes' bookkeeping, lane
+after lane in three register stages during the next step's settle wait, and every code under test
+comes from a register, so no path from the state to the codes goes through the scans' adders. At the
+end the trained pair of every lane goes into the selected bank in one clock and stays on the seq's
+outputs, and the lanes go back to the bank's codes a clock later, both sides then equal; no code is
+written on a lane without a window (errors 12, 13), on a time-out (14) or when the RX status crossing
+stalled during the training (15: its last word, kept, would pass every code). The sequencer's text
+argues each number, and `docs/attempts/read_training.md` says where the distances come from and how
+this rule compares with the ones before it. It adds 10,822 clocks to the byte's training: 23,465
+clocks from the start edge, 23.47 us at 1 GHz, 1.53 us under the stretch row's 25 us. That row's
+figure, the model bench's train_us, is still the training without it (`logic/run.py` ties rd_en to 0:
+the lane benches take the model's DQS and Vref codes, `model/choose.py`); the logic bench prints the
+training with it as train_rd_us. The logic bench's `seq_rd` cases run the whole training on
+`tb/rdtrain.py`'s plant (each bit of a lane in error at the BER of the model's eye,
+`tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus the lane's skew and at its
+Vref code, the Vref DAC's node a first-order lag; the checkers and the crossing modelled), at each
+corner with the lanes at zero skew and at skews over +-0.25 UI, at ss again at the Vref it trained, with
+the status frozen, with two runs one failing coarse step apart and with a fine edge at the range's end;
 `byte_read_training` runs it through byte_top's registers and real checkers. Each lane's result is
 checked exactly against the rule (`tb/rdtrain.py` train_rule) on the outcomes its takes saw in the
 three scans, and each code within one code of a window centre the plant's pass chances allow (a code
 at a window's edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one draw). The
 figures rd_dly_err_ps and rd_vref_err_mv (against the plant's widest-eye instant and level) and
-rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own choice) are the logic bench's. On
-clean clones of 9a4acbd and of 9ed8698 (the same figures), `signoff sim signoff/bytepodslice.toml logic
---corner tt`: failures 0 in 52 cases, 15 of them the read training's; rd_dly_err_ps 5.3 (rd_ss; 1.12,
-5.3 and 2.36 ps at zero skew at tt, ss and ff: at ss the two slicers' instants lie 4.2 ps apart in the
-earliest window, so the plant's own best code there is 2.2 ps off, and a lane's code one code of 3 ps
-further), rd_vref_err_mv 5.71, rd_dly_vs_model_ps 5.09, rd_vref_vs_model_mv 8.54, train_rd_us 23.401,
-rd_train_clocks 10,758, deskew_budget_ui 0.25 (the lanes at -0.25 to +0.25 UI in seven steps, each
-centred on its own at every corner), rd_centre_miss 0; the reset bench on a clean clone of 9ed8698:
-unknown_outputs 0 of 1258 output bits. The rule before (clean clones of ab61777 and a05aa44) read
-rd_dly_err_ps 5.8, rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15. The transistor target
-(within 2 ps of the widest eye's instant and 3 mV of its level) is not met on this plant by either
-rule: `docs/attempts/read_training.md`.
+rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own choice) are the logic bench's. On a
+clean clone of 70b502e, `signoff sim signoff/bytepodslice.toml logic --corner tt`: failures 0 in 57
+cases, 19 of them the read training's; rd_dly_err_ps 5.3, rd_vref_err_mv 5.05, rd_dly_vs_model_ps
+5.09, rd_vref_vs_model_mv 9.26, train_rd_us 23.465, rd_train_clocks 10,822, deskew_budget_ui 0.25 (the
+lanes at -0.25 to +0.25 UI in seven steps, each centred on its own at every corner), rd_centre_miss 0;
+the reset bench on the same clone: unknown_outputs 0 of 1258 output bits. The rule before, with a
+bridge in the coarse scan and an update a lane (clean clones of 9a4acbd and 9ed8698; 9de4558 reads the
+same), read rd_dly_err_ps 5.3 (rd_ss; 1.12, 5.3 and 2.36 ps at zero skew at tt, ss and ff: at ss the
+two slicers' instants lie 4.2 ps apart in the earliest window, so the plant's own best code there is
+2.2 ps off, and a lane's code one code of 3 ps further), rd_vref_err_mv 5.71, rd_vref_vs_model_mv 8.54,
+train_rd_us 23.401 in 52 cases; the one before that (ab61777 and a05aa44) rd_dly_err_ps 5.8,
+rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15. The transistor target (within 2 ps of the
+widest eye's instant and 3 mV of its level) is not met on this plant by any of them:
+`docs/attempts/read_training.md`.
 
 The same RTL runs on a table of plain pass/fail outcomes, one for each (delay code, Vref code) pair, as
 a receiver simulated at each pair would give them: `benches/rdlane_rtl.py IN.json OUT.json WORKDIR`
 builds seq as the logic bench's `seq_rd` build does and runs `tb/test_rd_lane.py` on it. The eight lanes
 read one `tb/rdtrain.py` OutcomeTable at skew 0 (a passing pair's bits all right, a failing pair's
-all at BER 0.5, the Vref DAC's node read at its nearest code). It writes the training's status, lane
-0's trained codes, widths and open flags, its codes and pass at each of the 32 + 64 + 18 takes, the
-pairs asked that the table lacks (answered as fails), and the rule (`tb/rdtrain.py` train_rule) on
-those passes beside the write. `tests/test_rdlane_rtl.py` runs it in every pytest run on a table that
-passes delay codes 20..40 at Vref codes 20..50, where the rule gives delay 30
-(width 20) and Vref 35 (width 30). It also runs the same table with the coarse scan's pair (20, 36)
-left out, which is then named as unknown. On a clean clone of 449899a both pass, and the CLI on the
-first table wrote delay 30 and Vref 35, the rule's answer, with no unknown pair, in 23,401 clocks.
-The logic bench's figures on that clone (`signoff sim signoff/bytepodslice.toml logic --corner tt`)
-are those above.
+all at BER 0.5, the Vref DAC's node read at its nearest code); lane 0 sees it as it is, and lanes 1..7
+each fail a seventh of the fine scan's delay codes of their own, so that their fine edges and trained
+delays differ while every pair they ask is one lane 0 asks. It writes the training's status, lane 0's
+trained codes, widths and open flags, its codes and pass at each of the 32 + 64 + 18 takes, the pairs
+asked that the table lacks (answered as fails), the rule (`tb/rdtrain.py` train_rule) on those passes
+beside the write, and the same for every lane. `tests/test_rdlane_rtl.py` runs it in every pytest run
+on a table that passes delay codes 20..40 at Vref codes 20..50, where the rule gives delay 30 (width
+20) and Vref 35 (width 30) on lane 0, in 23,465 clocks, and checks every lane's write against the rule
+on its own passes. It also runs the same table with the coarse scan's pair (20, 36) left out, which is
+then named as unknown.
 
 The logic `[[fault]]` (`tests/faults/logic_zq_one_pass.patch`) makes the pull-up search keep its first
 pass's code and drop the swapped pass from the mean, so the comparator's offset is no longer

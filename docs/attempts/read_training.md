@@ -24,6 +24,9 @@ The runs named below:
   (each code's outcome a seeded draw with its pass chance) at each corner and at nine lane skews, zero
   and the logic bench's -0.25 to +0.25 UI.
 - **R**: `signoff sim signoff/bytepodslice.toml reset --corner tt` on a clean clone of 9ed8698.
+- **L3**: `signoff sim signoff/bytepodslice.toml logic --corner tt` on a clean clone of 70b502e; **R3**
+  the reset bench on the same clone; **A3**: run A's command on the same clone (and on a clean clone of
+  9de4558, which reads run A's figures).
 
 ## Attempt 1: every delay code at the register's Vref, then the Vref at its centre
 
@@ -149,3 +152,29 @@ end at ff; the 3 mV needs the nearest Vref code, which a code's chance at the wi
 Not tried: keeping the window whose slicers' gap is least (the widest at full resolution, no tie to the
 earlier) at the cost of insertion delay; a centre finer than a code from the edge codes' pass counts;
 for a window cut by the range's end, its centre from its closed edge and the width of a closed window.
+
+## Attempt 3: attempt 2 without the coarse scan's bridge, one update unit for the lanes
+
+Attempt 2's rule with two changes, neither aimed at the rows' figures: the coarse scan bridges no
+failure (at the trained level, where a retraining's coarse scan runs, two windows of the delay line
+lie as little as 4 codes apart at ss, and with the pass chances drawn the bridge joined two windows in
+9 of 18,000 coarse runs; `docs/failures.md`, "The read training"), and the lanes' bookkeeping runs
+through one unit, lane after lane during the next step's settle wait (`rtl/seq.sv`, "The update unit";
+timing and size, not the rule). With it: rd_open kept for a lane that falls back to its coarse window,
+error 15 for a status crossing that stalled, the trained pair held after the write.
+
+Time: each scan's end is 22 clocks (the unit's last pass and its end pass) where it was 1, and the write
+2 clocks where it was 1: 10,822 clocks, the training from reset 23,465 clocks, 23.47 us, 1.53 us under
+the 25 us limit.
+
+L3: failures 0 in 57 cases (19 the read training's: the stalled status, a retraining at the trained
+Vref at ss, two runs a failing coarse step apart, a fine edge at the range's end with the coarse window
+kept); train_rd_us 23.465; rd_train_clocks 10,822; rd_dly_err_ps 5.3 (rd_ss; 1.12 / 5.3 / 1.82 at zero
+skew at tt / ss / ff; rd_deskew_tt 2.29, rd_deskew_ss 4.43, rd_deskew_ff 4.67, rd_two_dq 1.71);
+rd_vref_err_mv 5.05 (rd_ff and rd_deskew_ff); rd_dly_vs_model_ps 5.09, rd_vref_vs_model_mv 9.26;
+rd_centre_miss 0; deskew_budget_ui 0.25. R3: unknown_outputs 0 of 1258 output bits. A3, part 2: the
+same as run A's attempt 2 at every corner but ff's share over 2 ps, 0.248 against 0.250 (the drawn
+trainings almost never lean on the coarse bridge).
+
+Kept: rd_dly_err_ps as attempt 2's, rd_vref_err_mv 5.05 against 5.71; rd_vref_vs_model_mv 9.26 against
+8.54 (against the model's own level, not the plant's) is its one figure worse. Neither row is met.
