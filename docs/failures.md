@@ -825,11 +825,14 @@ on the RTL of the commit named (its files as committed).
   logic, and rd_dly and rd_vref were loaded from the next state through the fine scan's adders. Fix:
   one update unit for the eight lanes, three register stages, during the next step's settle wait, and
   every code under test loaded from registers only (rtl/seq.sv, "The update unit"): the same estimate
-  on 342749b's RTL reads the read training's worst endpoint +88.5 ps (9 cells, the phase to the first
-  take's count register) and the worst into rd_dly and rd_vref +162 ps; seq with NCH = 9 and LANES = 8
-  went from 16,708 to 14,476 cells in that estimate's synthesis. Left open there: the trims' output
-  registers trim_r and trim_f, -66 ps, from the phase through the next state (the path noted under the
-  flow above).
+  on a clean clone of 70b502e reads the read training's worst endpoint +86.1 ps (11 cells, the phase to
+  the first take's lock register) and the worst into rd_dly and rd_vref +151.3 ps (9 cells); seq with
+  NCH = 9 and LANES = 8 went from 16,708 to 14,480 cells in that estimate's synthesis. Left open
+  there: the trims' output registers trim_r and trim_f, -116.4 ps (20 cells, from the phase through the
+  next state; -920.6 ps on 9de4558 in the same estimate, behind the read training's paths), the path
+  noted under the flow above; paths into the ALU step's registers (u_alu.s_p_pu and the like, -1,632
+  ps with the ALU's multicycle paths stated as the SDC states them) are the worst of seq in that
+  estimate, and not the read training's.
 - Symptom: a status crossing that stops (the RX word clock stopped, or its domain held in reset)
   passes every code: u_rx_stat keeps its last word, so both takes read the same lock and count
   (tb/test_seq_rd.py rd_stale_status, the status frozen in the coarse scan's step 15 with every lane
