@@ -272,12 +272,14 @@
 // clocks later, so they are not loaded before use: at 0 every leg is off, and byte_top's outputs are
 // known from reset (the reset test, benches/reset_test.py). The read training's outputs take the reset
 // too: rd_on (a copy a lane, rtl/keep_reg.sv), rd_restart and rd_we (which steer byte_top's codes, restart the checkers and write the
-// registers from reset on), rd_dly and rd_vref, and the status the registers read from reset (rd_open,
-// rv_open, rd_fail, rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start, with
-// the stale flag `stale` and the update unit's u_go and its stages' a_ok and p_ok (each pass's valid
-// bits). Its data take none: rd_go (loaded at the start, read at the trims' end), lock1, cnt1 (loaded
-// at the first take before the second reads them), rpass (at the second take, before the unit reads
-// it), in_run, pend and has (cleared at the start and by P_RD's end pass; in_run and pend set again by
+// registers from reset on), and the status the registers read from reset (rd_open, rv_open, rd_fail,
+// rd_wid, rv_wid: 8 + 8 + 8 + 48 + 48 flip-flops), all cleared at each start, with the stale flag
+// `stale` and the update unit's u_go and its stages' a_ok and p_ok (each pass's valid bits). Its data
+// take none: the codes under test rd_dly and rd_vref (96 flip-flops, loaded at each start with 0 and
+// the register's Vref, before rd_on rises; byte_top shows them only while rd_on, and rtl/regs.sv takes
+// them only with rd_we, both 0 from reset), rd_go (loaded at the start, read at the trims' end), lock1,
+// cnt1 (loaded at the first take before the second reads them), rpass (at the second take, before the
+// unit reads it), in_run, pend and has (cleared at the start and by P_RD's end pass; in_run and pend set again by
 // the Vref scan's end pass and at the fine scan's last edge), cur_first, cur_last, b_first and b_last
 // (loaded when a run opens, passes or is kept, read only then or when in_run or `has` says one is;
 // b_first and b_last loaded with the coarse window by the Vref scan's end pass, cur_first with each
@@ -365,9 +367,10 @@
 // flip-flops: 1,202 and 924; 1,599 um2). The same runs on a clean clone of 9de4558, the read training
 // with its update a lane in one clock: byte_top 27,864 (5,053 flip-flops), seq 15,112 (2,072): the one
 // update unit saves 2,171 cells in seq and 2,239 in byte_top, for 54 more flip-flops (the unit's
-// stages, less cen_dly and cen_vref). The read training's flip-flops: 227 with a reset (rd_on (8),
-// rd_restart, rd_we, rd_dly, rd_vref, the status) and the stale flag and the unit's three valid bits;
-// the 410 and 144 without, listed under "Reset" above.
+// stages, less cen_dly and cen_vref). The read training's flip-flops: 131 with a reset (rd_on (8),
+// rd_restart, rd_we, the status and a fourth bit of the state register) and the stale flag and the
+// unit's three valid bits; rd_dly and rd_vref (96) and the 410 and 144 without, listed under "Reset"
+// above.
 module seq #(
     parameter int unsigned SETTLE_CYCLES  = 128,  // a ZQ decision's settle wait (module text)
     parameter int unsigned TRIM_SETTLE_CYCLES = 32,  // a trim decision's settle wait (module text)
@@ -1296,12 +1299,26 @@ module seq #(
   for (genvar l = 0; l < int'(LANES); l++) begin : g_rd_on
     keep_reg #(.W(1)) u_on (.clk(clk), .rst_n(rst_n), .d(rd_phase), .q(rd_on[l]));
   end
+  // the codes under test: no reset (module text, "Reset": loaded at each start, before rd_on rises)
+  always_ff @(posedge clk) begin
+    for (int l = 0; l < int'(LANES); l++) begin
+      if (rd_begin || ld_crs) rd_dly[6*l+:6] <= rd_begin ? 6'd0 : {probe[4:0] + 5'd1, 1'b0};
+      if (ld_fin) rd_dly[6*l+:6] <= cur_first[6*l+:6];
+      if (rd_begin || phase == P_RD) rd_vref[6*l+:6] <= vref_in[6*l+:6];
+      if (ld_vr0 || ld_vr) rd_vref[6*l+:6] <= ld_vr0 ? 6'd0 : (probe[5:0] + 6'd1);
+      if (p_ok && p_ln == LW'(l) && u_endp) begin
+        if (u_crs) rd_dly[6*l+:6] <= p_cen;
+        else if (!u_fin) begin
+          rd_dly[6*l+:6]  <= p_fca;
+          rd_vref[6*l+:6] <= p_cen;
+        end else rd_dly[6*l+:6] <= p_cen;
+      end
+    end
+  end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rd_restart <= 1'b0;
       rd_we      <= 1'b0;
-      rd_dly     <= '0;
-      rd_vref    <= '0;
       rd_open    <= '0;
       rv_open    <= '0;
       rd_fail    <= '0;
@@ -1314,22 +1331,14 @@ module seq #(
       if (rd_begin) stale <= 1'b0;
       else if (rd_phase && rd_stale) stale <= 1'b1;
       for (int l = 0; l < int'(LANES); l++) begin
-        if (rd_begin || ld_crs) rd_dly[6*l+:6] <= rd_begin ? 6'd0 : {probe[4:0] + 5'd1, 1'b0};
-        if (ld_fin) rd_dly[6*l+:6] <= cur_first[6*l+:6];
-        if (rd_begin || phase == P_RD) rd_vref[6*l+:6] <= vref_in[6*l+:6];
-        if (ld_vr0 || ld_vr) rd_vref[6*l+:6] <= ld_vr0 ? 6'd0 : (probe[5:0] + 6'd1);
         if (p_ok && p_ln == LW'(l) && u_endp) begin
           if (u_crs) begin
-            rd_dly[6*l+:6]  <= p_cen;
             rd_wid[6*l+:6]  <= p_wid;
             rd_open[l]      <= p_open;
           end else if (!u_fin) begin
-            rd_dly[6*l+:6]  <= p_fca;
-            rd_vref[6*l+:6] <= p_cen;
             rv_wid[6*l+:6]  <= p_wid;
             rv_open[l]      <= p_open;
           end else begin
-            rd_dly[6*l+:6]  <= p_cen;
             rd_wid[6*l+:6]  <= p_wid;
             rd_open[l]      <= p_open;
           end
