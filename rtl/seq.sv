@@ -361,13 +361,16 @@
 // (taken) to a_load, and from u_alu's output registers to the mission registers (loaded on a_load).
 // Cell counts (yosys 0.69: read_slang rtl/*.sv --top byte_top; synth -top byte_top -flatten; dfflibmap
 // with the ASAP7 RVT SS NLDM library SEQ, abc -D 1000 with SIMPLE, INVBUF, AO, OA and SEQ of the flow's
-// platforms/asap7/lib/NLDM; stat with the same; on a clean clone of commit 5c3f9e1): byte_top 25,625
-// cells (5,091 of them flip-flops: 2,481 DFFASRHQNx1 with a reset, 2,610 DFFHQx4; 3,480 um2); seq alone
-// with byte_top's parameters (read_slang -G NCH=9 -G LANES=8 --top seq, the same flow) 12,941 (2,126
-// flip-flops: 1,202 and 924; 1,599 um2). The same runs on a clean clone of 9de4558, the read training
+// platforms/asap7/lib/NLDM; stat with the same; on a clean clone of commit c36a3df): byte_top 25,507
+// cells (5,091 of them flip-flops: 2,385 DFFASRHQNx1 with a reset, 2,706 DFFHQx4; 3,468 um2); seq alone
+// with byte_top's parameters (read_slang -G NCH=9 -G LANES=8 --top seq, the same flow) 12,850 (2,126
+// flip-flops: 1,106 and 1,020; 1,590 um2). The same runs on a clean clone of 9de4558, the read training
 // with its update a lane in one clock: byte_top 27,864 (5,053 flip-flops), seq 15,112 (2,072): the one
-// update unit saves 2,171 cells in seq and 2,239 in byte_top, for 54 more flip-flops (the unit's
-// stages, less cen_dly and cen_vref). The read training's flip-flops: 131 with a reset (rd_on (8),
+// update unit and the codes under test without a reset save 2,262 cells in seq and 2,357 in byte_top,
+// for 54 more flip-flops (the unit's stages, less cen_dly and cen_vref). With LANES = 1 (NCH = 9, the
+// same flow) seq is 9,713 cells on 70b502e (12,941 with LANES = 8 there, rd_dly and rd_vref still
+// reset) and 9,340 on 9de4558: a lane of the read training and the trims costs about 461 cells on
+// 70b502e, 825 before, and the one unit about 370. The read training's flip-flops: 131 with a reset (rd_on (8),
 // rd_restart, rd_we, the status and a fourth bit of the state register) and the stale flag and the
 // unit's three valid bits; rd_dly and rd_vref (96) and the 410 and 144 without, listed under "Reset"
 // above.
