@@ -242,8 +242,8 @@
 //   15 read training: the RX status crossing stalled (rd_stale: byte_top's u_rx_stat `stalled`, no
 //      new status word for RX_STALL clocks) at any clock of the read training; seen at the next step's
 //      end (S_RSTEP) or a scan's end (S_RDRAIN): the status shown is a word from before the stall, whose
-//      lock and unchanged count would pass every code, so no pair is written. A stall shorter than
-//      RX_STALL that ends by itself is not seen (the words resume before `stalled` rises)
+//      lock and unchanged count would pass every code, so no pair is written. Not seen: a stall shorter
+//      than RX_STALL that ends by itself, and one that begins under RX_STALL clocks before S_RDRAIN
 // A time-out is a watchdog of TIMEOUT_CYCLES clocks on each phase, restarted at each phase's entry;
 // the phases end in a bounded number of decisions, so it fires only when the sequencer or its inputs'
 // timing is broken (the default allows 16 decisions where a phase takes at most 9; each pass of a ZQ
