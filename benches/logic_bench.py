@@ -19,7 +19,10 @@ Each build is one top level with the cases of one test module (tb/):
                                          on a lane (error 12), a window at the end of the range (rd_open),
                                          two DQ at different skews, no Vref window (error 13), rd_en = 0 (the
                                          old sequence in its old clocks), each search's settle counter held
-                                         (error 14 on its watchdog)
+                                         (error 14 on its watchdog); the status crossing frozen (error 15,
+                                         no trained pair); the training at ss run again at its trained
+                                         Vref; two runs one failing coarse step apart (not joined); a fine
+                                         edge at the range's end with the coarse window kept (rd_open)
     seq_timeout  tb/test_seq_timeout.py  the watchdog shorter than a search (seq built with TIMEOUT_CYCLES =
                                          600): a search that runs as it should still ends on error 5
     prbs         tb/test_prbs.py         PRBS7, 15, 31: pattern, lock, planted errors counted; a change of mode
@@ -39,6 +42,8 @@ Each build is one top level with the cases of one test module (tb/):
                                          checkers (PRBS7 looped from d to b, bits flipped at the tt plant's
                                          rate, lanes at different skews): the trained codes in CHAN_LONG
                                          against the plant's windows, RDSTAT and RDWID
+    byte_upset   tb/test_byte_upset.py   the lanes' copies of the dividers' state equal to the dividers, and an
+                                         upset copy back in step at its clock's next edge
 
 It prints, as "name = number":
     failures            checks that failed, plus cases that ended without recording a failed check
@@ -107,7 +112,8 @@ BUILDS = [
       "seq_stuck_trim_f"]),
     ("seq_rd", "seq", "test_seq_rd", {"LANES": 8, "NCH": 9},
      ["rd_tt", "rd_ss", "rd_ff", "rd_deskew_tt", "rd_deskew_ss", "rd_deskew_ff", "rd_two_dq", "rd_no_window",
-      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref", "rd_stuck_fine"]),
+      "rd_open_window", "rd_vref_missing", "rd_disabled", "rd_stuck_delay", "rd_stuck_vref", "rd_stuck_fine",
+      "rd_stale_status", "rd_retrain_ss", "rd_no_bridge", "rd_open_fallback"]),
     ("seq_timeout", "seq", "test_seq_timeout", {"TIMEOUT_CYCLES": TIMEOUT_SHORT}, ["seq_timeout"]),
     ("prbs", "prbs", "test_prbs", {}, ["prbs_prbs7", "prbs_prbs15", "prbs_prbs31", "prbs_mode_change",
                                              "prbs_count_saturates"]),
@@ -117,6 +123,7 @@ BUILDS = [
     ("byte_top", "byte_top", "test_byte", {}, ["byte_reset_registers", "byte_training", "byte_prbs_loopback",
                                            "byte_prbs_seeds", "byte_rx_phases", "byte_rx_drift",
                                            "byte_watchdogs", "byte_strobe_stopped", "byte_read_training"]),
+    ("byte_upset", "byte_top", "test_byte_upset", {}, ["byte_divider_copies"]),
 ]
 
 
