@@ -26,14 +26,16 @@
 #           placement estimate that repair saw.
 #
 # Port budgets (shares of the period of the clock that times the port)
-#   register bus in (addr, wdata, we), user words in (tx_word), status out (rdata) on clk1: 50 %, the
-#           controller's flops and the wire across the PHY's edge take the other half.
-#   rx_word on ck1_rx: 40 % of the half word clock it has (it is launched on the ck2_rx edges where
-#           ck1_rx falls and read on ck1_rx's next rising edge): the controller's read FIFO's setup and
-#           the wire (ck1_rx's half period is one ck2_rx period); the RX status rx_slip on clk1: 50 %.
+#   register bus in (addr, wdata, we), user words in (tx_word), status out (rdata, rx_slip) on clk1 as
+#           it leaves the block (the clock clk1_port on the clk1 port: the controller's flops run on that
+#           clock): 50 %, the controller's flops and the wire across the PHY's edge take the other half.
+#   rx_word on ck1_rx as it leaves the block (ck1_rx_port on the ck1_rx port, the clock the controller's
+#           read FIFO takes the words on): 40 % of the half word clock it has (it is launched on the
+#           ck2_rx edges where ck1_rx falls and read on ck1_rx's next rising edge): the read FIFO's setup
+#           and the wire (ck1_rx's half period is one ck2_rx period).
 #   d to the 8:1 trees on clk2: 40 % (the tree's first latch's setup and the wire to the block's edge);
 #   b from the 1:8 demultiplexers on ck2_rx: 40 % (their clock to output and the wire).
-#   Analog settings out (the slice enables, codes and trims) on clk1: 50 %: they change only in
+#   Analog settings out (the slice enables, codes, trims and the ZQ level's settings) on clk1: 50 %: they change only in
 #           training and the analog blocks they drive settle over many words, yet stay timed.
 #   The comparator inputs (zq_hi, q_r, q_f) pass two flops before use and rst_n is released through
 #   synchronisers: no clock times them, a maximum delay bounds them (below).
@@ -54,11 +56,20 @@ create_clock -name ck2_rx -period $bytepod_rx_period [get_ports ck2_rx]
 create_generated_clock -name ck1_rx -source [get_ports ck2_rx] -divide_by 2 \
     [get_pins u_ck1_rx_buf/*/Y]
 
+# ---- The word clocks as they leave the block. clk1 and ck1_rx are ports too: the controller's register
+# bus and user words run on clk1 as it arrives at the clk1 port, and its read FIFO takes rx_word on ck1_rx
+# as it arrives at the ck1_rx port. Each is a generated clock on its port (divide by 1 from the kept
+# buffer's output pin), so that those ports' budgets count from the clock the far side has, with the wire
+# from the buffer to the port in it, and not from the internal registers' mean clock arrival. They
+# reach no register of the block. flow/sta_corner.tcl counts six clocks.
+create_generated_clock -name clk1_port -source [get_pins u_clk1_buf/*/Y] -divide_by 1 [get_ports clk1]
+create_generated_clock -name ck1_rx_port -source [get_pins u_ck1_rx_buf/*/Y] -divide_by 1 [get_ports ck1_rx]
+
 set bytepod_skew [expr {$bytepod_tree_built ? 10 : 40}]
-set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks {clk2 clk1}]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {clk2 clk1}]
-set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks {ck2_rx ck1_rx}]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {ck2_rx ck1_rx}]
+set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks {clk2 clk1 clk1_port}]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {clk2 clk1 clk1_port}]
+set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks {ck2_rx ck1_rx ck1_rx_port}]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {ck2_rx ck1_rx ck1_rx_port}]
 if {$bytepod_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -75,17 +86,43 @@ proc bytepod_flops {pattern} {
   return $flops
 }
 
-# The crossings between the RX clocks {ck2_rx, ck1_rx} and the byte's clocks {clk2, clk1}, both ways
-# (rtl/byte_top.sv's header): into the synchronisers' first stages (u_rx_stat's req_s1 and ack_s1,
-# align_s[0], mode_s1, load_s[0]) and u_rx_stat's held word into its dout, which the handshake keeps
-# still for two clocks at least. Each within one clk2 period less the clocks' uncertainty
-# (-ignore_clock_latency drops the clocks' own terms, so the jitter and skew budget is taken off the
-# bound here), no hold check across.
+# ---- The crossings between the RX clocks {ck2_rx, ck1_rx} and the byte's clocks {clk2, clk1}, both
+# ways (rtl/byte_top.sv's header), scoped to the synchronisers' own cells, so that any other path between
+# the two families is timed as the clocks give (the same 500 ps period, no phase between them) and a new
+# crossing that no synchroniser takes shows up as a failing path, never as an accepted one:
+#   into clk1 from ck1_rx: u_rx_stat's ack_s1 (the handshake's first stage) and its dout (the held word,
+#           which the handshake keeps still for two clocks at least);
+#   into ck1_rx from clk1: u_rx_stat's req_s1, align_s[0], mode_s1 (two bits) and load_s[0] (the first
+#           stages of the control synchronisers).
+# The reset synchronisers (u_rst2, u_rst1, u_rst_rx, u_rst_w) and the reset stages take their D from a
+# constant or from their own domain and only rst_n (bounded below with the asynchronous inputs) on their
+# asynchronous pins: no clock crosses into them.
+# Each crossing within one clk2 period less the clocks' uncertainty (-ignore_clock_latency drops the
+# clocks' own terms, so the jitter and skew budget is taken off the bound here), no hold check. Every
+# listed synchroniser must be found, each with its width (a renamed one would leave its crossing timed
+# as one clock of unrelated clocks, and the figure would stop meaning the design).
+proc bytepod_sync {pattern count} {
+  set found [bytepod_flops $pattern]
+  if {[llength $found] != $count} {
+    error "byte_top.sdc: [llength $found] synchroniser flip-flops '$pattern' found ($count expected)"
+  }
+  return $found
+}
+# u_rx_stat's held word and its dout: as many dout flip-flops as hold flip-flops, at least one (synthesis
+# drops a bit that is constant on both sides, and the word's width follows the status it carries).
+set bytepod_rx_dout [bytepod_flops {u_rx_stat.dout[*}]
+set bytepod_rx_hold [bytepod_flops {u_rx_stat.hold[*}]
+if {[llength $bytepod_rx_dout] == 0 || [llength $bytepod_rx_dout] != [llength $bytepod_rx_hold]} {
+  error "byte_top.sdc: [llength $bytepod_rx_dout] dout and [llength $bytepod_rx_hold] hold flip-flops of u_rx_stat found (equal, and at least one, expected)"
+}
+set bytepod_sync_into_byte [concat [bytepod_sync {u_rx_stat.ack_s1*} 1] $bytepod_rx_dout]
+set bytepod_sync_into_rx [concat [bytepod_sync {u_rx_stat.req_s1*} 1] [bytepod_sync {align_s[0]*} 1] \
+    [bytepod_sync {mode_s1[*} 2] [bytepod_sync {load_s[0]*} 1]]
 set bytepod_cross_max [expr {$bytepod_clk2_period - (25 + $bytepod_skew)}]
-set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {ck2_rx ck1_rx}] -to [get_clocks {clk2 clk1}]
-set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {clk2 clk1}] -to [get_clocks {ck2_rx ck1_rx}]
-set_false_path -hold -from [get_clocks {ck2_rx ck1_rx}] -to [get_clocks {clk2 clk1}]
-set_false_path -hold -from [get_clocks {clk2 clk1}] -to [get_clocks {ck2_rx ck1_rx}]
+set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {ck2_rx ck1_rx}] -to $bytepod_sync_into_byte
+set_max_delay $bytepod_cross_max -ignore_clock_latency -from [get_clocks {clk2 clk1}] -to $bytepod_sync_into_rx
+set_false_path -hold -from [get_clocks {ck2_rx ck1_rx}] -to $bytepod_sync_into_byte
+set_false_path -hold -from [get_clocks {clk2 clk1}] -to $bytepod_sync_into_rx
 
 # The shared ALU's multicycle path (rtl/seq.sv's header): every register of u_seq.u_alu but its step
 # counter cc and done loads only on a step's last clock or the start clock, and a step lasts 5 clk1
@@ -107,7 +144,7 @@ set_multicycle_path -hold 4 -from $bytepod_alu_mc -to $bytepod_alu_mc
 
 # The received words into the RX word clock (rtl/des8to16.sv's header): rx_word and the comparisons
 # hit_q load only on the ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge
-# (its registers and the rx_word port) reads them half a word clock later (the setup check the clocks
+# (its registers, and the rx_word port on ck1_rx_port) reads them half a word clock later (the setup check the clocks
 # give). The next load comes half a word clock after that rising edge, never on it, so the hold check is
 # against that next load (one ck2_rx period later than the clocks alone give). Every one of the 128 + 128
 # flip-flops must be found.
@@ -115,18 +152,18 @@ set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod
 if {[llength $bytepod_rx_word] != 256} {
   error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
 }
-set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx]
+set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks {ck1_rx ck1_rx_port}]
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
 # register or the tx_word port) is captured one word clock later: setup at two clk2 periods at the
-# capture end, hold on the launch's own edge. Every one of the 64 + 64 flip-flops must be found.
+# capture end, hold on the launch's own edge (the port's words on clk1_port, the clock at the clk1 port). Every one of the 64 + 64 flip-flops must be found.
 set bytepod_ser_in [concat [bytepod_flops {g_lane[*].u_ser.d[*}] [bytepod_flops {g_lane[*].u_ser.high[*}]]
 if {[llength $bytepod_ser_in] != 128} {
   error "byte_top.sdc: [llength $bytepod_ser_in] d and high registers of ser16to8 found (128 expected)"
 }
-set_multicycle_path -setup -end 2 -from [get_clocks clk1] -to $bytepod_ser_in
-set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
+set_multicycle_path -setup -end 2 -from [get_clocks {clk1 clk1_port}] -to $bytepod_ser_in
+set_multicycle_path -hold  -end 1 -from [get_clocks {clk1 clk1_port}] -to $bytepod_ser_in
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -138,7 +175,8 @@ set bytepod_rx_in    [get_ports {b[*]}]
 set bytepod_clk2_out [get_ports {d[*]}]
 set bytepod_rx1_out  [get_ports {rx_word[*]}]
 set bytepod_clk1_in  [get_ports {addr[*] wdata[*] we tx_word[*]}]
-set bytepod_clk1_out [get_ports {rdata[*] rx_slip zq_sel zq_swap zq_code[*] pu_code[*] trim_cal \
+set bytepod_bus_out  [get_ports {rdata[*] rx_slip}]
+set bytepod_clk1_out [get_ports {zq_sel zq_swap zq_code[*] pu_code[*] trim_cal \
     trim_r[*] trim_f[*] pu_en[*] pd_en[*] sel_pre[*] sel_post[*] odt_en[*] vref_code[*] dly_code[*]}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $bytepod_async_in $bytepod_rx_in $bytepod_clk1_in]
@@ -151,23 +189,28 @@ set_load 2 [all_outputs]
 set_max_delay $bytepod_clk2_period -ignore_clock_latency -from $bytepod_async_in
 set_false_path -hold -from $bytepod_async_in
 
-# Port budgets count from the mean clock arrival at the registers of the port's clock
-# (/opt/signoff/sdc.tcl: '-clock CLOCK' before the tree, a reference pin at the register nearest the
-# mean once it is built), so that a port's budget follows the tree. The maximum is the budget above;
-# the minimum is 0 at every port: the far side may change its inputs right at the mean clock edge and
-# may sample the outputs right at it, which the hold checks then cover.
+# Port budgets. The register bus, the user words and the RX status (addr, wdata, we, tx_word in; rdata,
+# rx_slip out) count from clk1_port and rx_word from ck1_rx_port, the clocks on the clk1 and ck1_rx
+# ports that the controller runs on. The others count from the mean clock arrival at the registers of
+# the port's clock (/opt/signoff/sdc.tcl: '-clock CLOCK' before the tree, a reference pin at the register
+# nearest the mean once it is built), so that the budget follows the tree: d and b (the 8:1 trees and the
+# 1:8 demultiplexers run on clk2 and ck2_rx, which come into the block, not out of it) and the analog
+# settings (their analog blocks take no clock from the controller). The maximum is the budget above; the
+# minimum is 0 at every port: the far side may change its inputs right at its clock edge and may sample
+# the outputs right at it, which the hold checks then cover.
 source /opt/signoff/sdc.tcl
 set bytepod_at_clk1   [at_mean_arrival clk1]
 set bytepod_at_clk2   [at_mean_arrival clk2]
 set bytepod_at_ck2_rx [at_mean_arrival ck2_rx]
-set bytepod_at_ck1_rx [at_mean_arrival ck1_rx]
-set_input_delay  {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
-set_input_delay  {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_in
+set_input_delay  -clock clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
+set_input_delay  -clock clk1_port -min 0 $bytepod_clk1_in
+set_output_delay -clock clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_bus_out
+set_output_delay -clock clk1_port -min 0 $bytepod_bus_out
+set_output_delay -clock ck1_rx_port -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
+set_output_delay -clock ck1_rx_port -min 0 $bytepod_rx1_out
 set_output_delay {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_out
 set_output_delay {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_out
 set_input_delay  {*}$bytepod_at_ck2_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx_in
 set_input_delay  {*}$bytepod_at_ck2_rx -min 0 $bytepod_rx_in
-set_output_delay {*}$bytepod_at_ck1_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
-set_output_delay {*}$bytepod_at_ck1_rx -min 0 $bytepod_rx1_out
 set_output_delay {*}$bytepod_at_clk2 -max [expr {0.4 * $bytepod_clk2_period}] $bytepod_clk2_out
 set_output_delay {*}$bytepod_at_clk2 -min 0 $bytepod_clk2_out
