@@ -3,7 +3,7 @@
 #                 (into build/; signoff compares the committed channels/ with build/channels/)
 #   make lane     set up on a fresh machine, then the typical lane (progress lines, figures at the end)
 #   make check    the logic's lint and builds, then the project's tests beside `signoff run` whole
-#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; not in CI: signoff/pending)
+#   make flow     the logic through the kit's stock OpenROAD flow (flow/flow.tcl into build/flow; in CI as the flow bench)
 #   make lane_modes  the lane in the modes beyond CI's (PRBS15, PRBS31, 40 ohm ODT on the short
 #                 channel, the pre-cursor tap; signoff/modes.toml; not in CI), one target a mode
 #                 (make lane_prbs15 CORNER=tt,ss,ff); figures in docs/modes.md
@@ -189,10 +189,10 @@ check: logic venv all
 clean:
 	rm -rf build
 
-# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl; not a bench of the configuration,
-# whose CI it would take past 120 minutes: signoff/pending). This target runs it as signoff runs a
-# command bench: its folder in SIGNOFF_DIR, and SIGNOFF_NETLIST a file it reads (the logic takes no
-# transistor netlist).
+# ---- The logic through the kit's stock OpenROAD flow (flow/flow.tcl, the flow bench of the configuration).
+# This target runs it as signoff runs a command bench: its folder in SIGNOFF_DIR, and SIGNOFF_NETLIST a
+# file it reads (the logic takes no transistor netlist); its threads as flow/flow.tcl's flow_cores gives
+# them (BYTEPOD_FLOW_CORES to set them).
 FLOWDIR    := build/flow
 flow:
 	@mkdir -p $(FLOWDIR)
