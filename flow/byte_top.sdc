@@ -61,15 +61,27 @@ create_generated_clock -name ck1_rx -source [get_ports ck2_rx] -divide_by 2 \
 # as it arrives at the ck1_rx port. Each is a generated clock on its port (divide by 1 from the kept
 # buffer's output pin), so that those ports' budgets count from the clock the far side has, with the wire
 # from the buffer to the port in it, and not from the internal registers' mean clock arrival. They
-# reach no register of the block. flow/sta_corner.tcl counts six clocks.
-create_generated_clock -name clk1_port -source [get_pins u_clk1_buf/*/Y] -divide_by 1 [get_ports clk1]
-create_generated_clock -name ck1_rx_port -source [get_pins u_ck1_rx_buf/*/Y] -divide_by 1 [get_ports ck1_rx]
+# reach no register of the block. They are defined once the tree is built (flow/post_cts.tcl, the
+# flow's timing; flow/sta_corner.tcl counts six clocks): before it every clock is ideal, so the clock at
+# a port is the word clock itself, and the tree builder refuses a second clock on the net whose tree it
+# builds (CTS-0114, "overlaps a previous clock").
+if {$bytepod_tree_built} {
+  create_generated_clock -name clk1_port -source [get_pins u_clk1_buf/*/Y] -divide_by 1 [get_ports clk1]
+  create_generated_clock -name ck1_rx_port -source [get_pins u_ck1_rx_buf/*/Y] -divide_by 1 [get_ports ck1_rx]
+  set bytepod_clk1_port  clk1_port
+  set bytepod_ck1_rx_port ck1_rx_port
+} else {
+  set bytepod_clk1_port  clk1
+  set bytepod_ck1_rx_port ck1_rx
+}
+set bytepod_byte_clocks [lsort -unique [list clk2 clk1 $bytepod_clk1_port]]
+set bytepod_rx_clocks   [lsort -unique [list ck2_rx ck1_rx $bytepod_ck1_rx_port]]
 
 set bytepod_skew [expr {$bytepod_tree_built ? 10 : 40}]
-set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks {clk2 clk1 clk1_port}]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {clk2 clk1 clk1_port}]
-set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks {ck2_rx ck1_rx ck1_rx_port}]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {ck2_rx ck1_rx ck1_rx_port}]
+set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks $bytepod_byte_clocks]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks $bytepod_byte_clocks]
+set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks $bytepod_rx_clocks]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks $bytepod_rx_clocks]
 if {$bytepod_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -152,7 +164,7 @@ set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod
 if {[llength $bytepod_rx_word] != 256} {
   error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
 }
-set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks {ck1_rx ck1_rx_port}]
+set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks [lsort -unique [list ck1_rx $bytepod_ck1_rx_port]]]
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
@@ -162,8 +174,8 @@ set bytepod_ser_in [concat [bytepod_flops {g_lane[*].u_ser.d[*}] [bytepod_flops 
 if {[llength $bytepod_ser_in] != 128} {
   error "byte_top.sdc: [llength $bytepod_ser_in] d and high registers of ser16to8 found (128 expected)"
 }
-set_multicycle_path -setup -end 2 -from [get_clocks {clk1 clk1_port}] -to $bytepod_ser_in
-set_multicycle_path -hold  -end 1 -from [get_clocks {clk1 clk1_port}] -to $bytepod_ser_in
+set_multicycle_path -setup -end 2 -from [get_clocks [lsort -unique [list clk1 $bytepod_clk1_port]]] -to $bytepod_ser_in
+set_multicycle_path -hold  -end 1 -from [get_clocks [lsort -unique [list clk1 $bytepod_clk1_port]]] -to $bytepod_ser_in
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -202,12 +214,12 @@ source /opt/signoff/sdc.tcl
 set bytepod_at_clk1   [at_mean_arrival clk1]
 set bytepod_at_clk2   [at_mean_arrival clk2]
 set bytepod_at_ck2_rx [at_mean_arrival ck2_rx]
-set_input_delay  -clock clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
-set_input_delay  -clock clk1_port -min 0 $bytepod_clk1_in
-set_output_delay -clock clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_bus_out
-set_output_delay -clock clk1_port -min 0 $bytepod_bus_out
-set_output_delay -clock ck1_rx_port -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
-set_output_delay -clock ck1_rx_port -min 0 $bytepod_rx1_out
+set_input_delay  -clock $bytepod_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
+set_input_delay  -clock $bytepod_clk1_port -min 0 $bytepod_clk1_in
+set_output_delay -clock $bytepod_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_bus_out
+set_output_delay -clock $bytepod_clk1_port -min 0 $bytepod_bus_out
+set_output_delay -clock $bytepod_ck1_rx_port -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
+set_output_delay -clock $bytepod_ck1_rx_port -min 0 $bytepod_rx1_out
 set_output_delay {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_out
 set_output_delay {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_out
 set_input_delay  {*}$bytepod_at_ck2_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx_in
