@@ -750,6 +750,15 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   20 % past their limits after placement (`SLEW_MARGIN`, `CAP_MARGIN` in flow/config.mk); attempt 6
   (clean clone of 026c2ba) reads 0 violations at both corners.
 
+- Symptom: the flow stopped in the tree's step with `[ERROR CTS-0114] Clock clk1_port overlaps a
+  previous clock` (`signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 3dc99bd,
+  3.8 seconds into the step). Cause: the SDC defined a generated clock on the clk1 port (for the port
+  budgets of the register bus against the clock the controller has); the port hangs on the net whose
+  tree the builder builds, and the builder refuses a second clock on that net. Fix: the port clocks
+  clk1_port and ck1_rx_port are defined only once the tree is built (flow/byte_top.sdc, with
+  ::clock_tree_built: the repair after the tree and the flow's timing); before it every clock is ideal,
+  so the port budgets count from clk1 and ck1_rx themselves, the same times.
+
 ## The byte's logic: the setup paths left by the placed block (rtl/)
 Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX
 word clock, no timing repair), OpenSTA at the slow corner with placement parasitics, ideal clocks; each
