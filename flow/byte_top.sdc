@@ -27,9 +27,8 @@
 #
 # Port budgets (shares of the period of the clock that times the port)
 #   register bus in (addr, wdata, we), user words in (tx_word), status out (rdata, rx_slip) on clk1 as
-#           it leaves the block (the clock clk1_port on the clk1 port: the controller's flops run on that
-#           clock): 50 %, the controller's flops and the wire across the PHY's edge take the other half.
-#   rx_word on ck1_rx as it leaves the block (ck1_rx_port on the ck1_rx port, the clock the controller's
+#           it leaves the block (clk1 at the clk1 port: the controller's flops run on that clock): 50 %, the controller's flops and the wire across the PHY's edge take the other half.
+#   rx_word on ck1_rx as it leaves the block (ck1_rx at the ck1_rx port, the clock the controller's
 #           read FIFO takes the words on): 40 % of the half word clock it has (it is launched on the
 #           ck2_rx edges where ck1_rx falls and read on ck1_rx's next rising edge): the read FIFO's setup
 #           and the wire (ck1_rx's half period is one ck2_rx period).
@@ -58,30 +57,29 @@ create_generated_clock -name ck1_rx -source [get_ports ck2_rx] -divide_by 2 \
 
 # ---- The word clocks as they leave the block. clk1 and ck1_rx are ports too: the controller's register
 # bus and user words run on clk1 as it arrives at the clk1 port, and its read FIFO takes rx_word on ck1_rx
-# as it arrives at the ck1_rx port. Each is a generated clock on its port (divide by 1 from the kept
-# buffer's output pin), so that those ports' budgets count from the clock the far side has, with the wire
-# from the buffer to the port in it, and not from the internal registers' mean clock arrival. They
-# reach no register of the block. They are defined once the tree is built (flow/post_cts.tcl, the
-# flow's timing; flow/sta_corner.tcl counts six clocks): before it every clock is ideal, so the clock at
-# a port is the word clock itself, and the tree builder refuses a second clock on the net whose tree it
-# builds (CTS-0114, "overlaps a previous clock").
+# as it arrives at the ck1_rx port. Once the tree is built, those ports' budgets count from the clock's
+# arrival at its own port (-reference_pin on the clk1 or ck1_rx port, the wire from the kept buffer to
+# the port in it), not from the internal registers' mean clock arrival; before it every clock is ideal
+# and the budgets count from the clock itself, the same times. Not as generated clocks on the ports
+# (clk1_port, ck1_rx_port): the tree builder refuses a second clock on the net whose tree it builds
+# (CTS-0114), and in the repair's session after the tree, which holds both corners, such a clock's
+# latency mixed the corners: wdata[4] into u_regs.bank_long[164] read -435.6 ps of hold at slow there
+# (the fast corner's port latency, 193.9 ps, against the slow tree) and -194.3 ps with the slow corner
+# alone, so the repair, with 193.5 ps of setup slack in its view, inserted nothing on it. A reference pin
+# reads -194.3 ps in both sessions (4_cts.odb of the run on f21278e). docs/failures.md.
 if {$bytepod_tree_built} {
-  create_generated_clock -name clk1_port -source [get_pins u_clk1_buf/*/Y] -divide_by 1 [get_ports clk1]
-  create_generated_clock -name ck1_rx_port -source [get_pins u_ck1_rx_buf/*/Y] -divide_by 1 [get_ports ck1_rx]
-  set bytepod_clk1_port  clk1_port
-  set bytepod_ck1_rx_port ck1_rx_port
+  set bytepod_at_clk1_port   [list -clock clk1 -reference_pin [get_ports clk1]]
+  set bytepod_at_ck1_rx_port [list -clock ck1_rx -reference_pin [get_ports ck1_rx]]
 } else {
-  set bytepod_clk1_port  clk1
-  set bytepod_ck1_rx_port ck1_rx
+  set bytepod_at_clk1_port   [list -clock clk1]
+  set bytepod_at_ck1_rx_port [list -clock ck1_rx]
 }
-set bytepod_byte_clocks [lsort -unique [list clk2 clk1 $bytepod_clk1_port]]
-set bytepod_rx_clocks   [lsort -unique [list ck2_rx ck1_rx $bytepod_ck1_rx_port]]
 
 set bytepod_skew [expr {$bytepod_tree_built ? 10 : 40}]
-set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks $bytepod_byte_clocks]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks $bytepod_byte_clocks]
-set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks $bytepod_rx_clocks]
-set_clock_uncertainty -hold  $bytepod_skew               [get_clocks $bytepod_rx_clocks]
+set_clock_uncertainty -setup [expr {10 + $bytepod_skew}] [get_clocks {clk2 clk1}]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {clk2 clk1}]
+set_clock_uncertainty -setup [expr {25 + $bytepod_skew}] [get_clocks {ck2_rx ck1_rx}]
+set_clock_uncertainty -hold  $bytepod_skew               [get_clocks {ck2_rx ck1_rx}]
 if {$bytepod_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -156,7 +154,7 @@ set_multicycle_path -hold 4 -from $bytepod_alu_mc -to $bytepod_alu_mc
 
 # The received words into the RX word clock (rtl/des8to16.sv's header): rx_word and the comparisons
 # hit_q load only on the ck2_rx edges with rph_d = 1, where ck1_rx falls, and ck1_rx's next rising edge
-# (its registers, and the rx_word port on ck1_rx_port) reads them half a word clock later (the setup check the clocks
+# (its registers, and the rx_word port against ck1_rx at its port) reads them half a word clock later (the setup check the clocks
 # give). The next load comes half a word clock after that rising edge, never on it, so the hold check is
 # against that next load (one ck2_rx period later than the clocks alone give). Every one of the 128 + 128
 # flip-flops must be found.
@@ -164,18 +162,18 @@ set bytepod_rx_word [concat [bytepod_flops {g_lane[*].u_des.rx_word[*}] [bytepod
 if {[llength $bytepod_rx_word] != 256} {
   error "byte_top.sdc: [llength $bytepod_rx_word] rx_word and hit_q registers of des8to16 found (256 expected)"
 }
-set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks [lsort -unique [list ck1_rx $bytepod_ck1_rx_port]]]
+set_multicycle_path -hold -start 1 -from $bytepod_rx_word -to [get_clocks ck1_rx]
 
 # The TX words into the serialisers (rtl/ser16to8.sv's header): d and high load from tx_word only on
 # the clk2 edges where ph_d is 0, which are the edges where clk1 rises, so a word launched on clk1 (a
 # register or the tx_word port) is captured one word clock later: setup at two clk2 periods at the
-# capture end, hold on the launch's own edge (the port's words on clk1_port, the clock at the clk1 port). Every one of the 64 + 64 flip-flops must be found.
+# capture end, hold on the launch's own edge (the port's words against clk1 at the clk1 port). Every one of the 64 + 64 flip-flops must be found.
 set bytepod_ser_in [concat [bytepod_flops {g_lane[*].u_ser.d[*}] [bytepod_flops {g_lane[*].u_ser.high[*}]]
 if {[llength $bytepod_ser_in] != 128} {
   error "byte_top.sdc: [llength $bytepod_ser_in] d and high registers of ser16to8 found (128 expected)"
 }
-set_multicycle_path -setup -end 2 -from [get_clocks [lsort -unique [list clk1 $bytepod_clk1_port]]] -to $bytepod_ser_in
-set_multicycle_path -hold  -end 1 -from [get_clocks [lsort -unique [list clk1 $bytepod_clk1_port]]] -to $bytepod_ser_in
+set_multicycle_path -setup -end 2 -from [get_clocks clk1] -to $bytepod_ser_in
+set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -202,8 +200,8 @@ set_max_delay $bytepod_clk2_period -ignore_clock_latency -from $bytepod_async_in
 set_false_path -hold -from $bytepod_async_in
 
 # Port budgets. The register bus, the user words and the RX status (addr, wdata, we, tx_word in; rdata,
-# rx_slip out) count from clk1_port and rx_word from ck1_rx_port, the clocks on the clk1 and ck1_rx
-# ports that the controller runs on. The others count from the mean clock arrival at the registers of
+# rx_slip out) count from clk1 and rx_word from ck1_rx as each arrives at its own port, the clocks that
+# the controller runs on. The others count from the mean clock arrival at the registers of
 # the port's clock (/opt/signoff/sdc.tcl: '-clock CLOCK' before the tree, a reference pin at the register
 # nearest the mean once it is built), so that the budget follows the tree: d and b (the 8:1 trees and the
 # 1:8 demultiplexers run on clk2 and ck2_rx, which come into the block, not out of it) and the analog
@@ -214,12 +212,12 @@ source /opt/signoff/sdc.tcl
 set bytepod_at_clk1   [at_mean_arrival clk1]
 set bytepod_at_clk2   [at_mean_arrival clk2]
 set bytepod_at_ck2_rx [at_mean_arrival ck2_rx]
-set_input_delay  -clock $bytepod_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
-set_input_delay  -clock $bytepod_clk1_port -min 0 $bytepod_clk1_in
-set_output_delay -clock $bytepod_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_bus_out
-set_output_delay -clock $bytepod_clk1_port -min 0 $bytepod_bus_out
-set_output_delay -clock $bytepod_ck1_rx_port -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
-set_output_delay -clock $bytepod_ck1_rx_port -min 0 $bytepod_rx1_out
+set_input_delay  {*}$bytepod_at_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_in
+set_input_delay  {*}$bytepod_at_clk1_port -min 0 $bytepod_clk1_in
+set_output_delay {*}$bytepod_at_clk1_port -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_bus_out
+set_output_delay {*}$bytepod_at_clk1_port -min 0 $bytepod_bus_out
+set_output_delay {*}$bytepod_at_ck1_rx_port -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx1_out
+set_output_delay {*}$bytepod_at_ck1_rx_port -min 0 $bytepod_rx1_out
 set_output_delay {*}$bytepod_at_clk1 -max [expr {0.5 * $bytepod_clk1_period}] $bytepod_clk1_out
 set_output_delay {*}$bytepod_at_clk1 -min 0 $bytepod_clk1_out
 set_input_delay  {*}$bytepod_at_ck2_rx -max [expr {0.4 * $bytepod_rx_period}] $bytepod_rx_in

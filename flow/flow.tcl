@@ -117,13 +117,12 @@ proc flow_cores {nproc setting} {
   return [expr {max(1, min(4, $nproc / 2))}]
 }
 
-# The clocks every timing run must find: clk2, clk1, ck2_rx, ck1_rx and the two on the word clocks'
-# ports, clk1_port and ck1_rx_port (flow/byte_top.sdc).
-set ::flow_clocks 6
+# The clocks every timing run must find: clk2, clk1, ck2_rx and ck1_rx (flow/byte_top.sdc).
+set ::flow_clocks 4
 
 # One corner's timing run (flow/sta_corner.tcl's output) as a dict of its figures, for its stage: cts
 # (the gate: slack, endpoints, clocks and cells) or routed (those, the antenna nets and the electrical
-# counts). A missing, doubled or garbled line fails; so do a clock count other than six and fewer than
+# counts). A missing, doubled or garbled line fails; so do a clock count other than four and fewer than
 # 100 timed endpoints (a block that lost its clocks or its constraints).
 proc corner_timing {text stage what} {
   set names {setup_slack_ps hold_slack_ps setup_endpoints clocks cells}
@@ -137,7 +136,7 @@ proc corner_timing {text stage what} {
     dict set sta $name [figure_of $text $name $what]
   }
   if {[dict get $sta clocks] != $::flow_clocks} {
-    fail "$what: [dict get $sta clocks] clocks defined ($::flow_clocks expected: clk2, clk1, ck2_rx, ck1_rx, clk1_port, ck1_rx_port)"
+    fail "$what: [dict get $sta clocks] clocks defined ($::flow_clocks expected: clk2, clk1, ck2_rx, ck1_rx)"
   }
   if {[dict get $sta setup_endpoints] < 100} {
     fail "$what: only [dict get $sta setup_endpoints] timed endpoints"

@@ -9,7 +9,7 @@
 # "name = number" (ps and counts):
 #   setup_slack_ps, hold_slack_ps   worst slack over every timed endpoint
 #   setup_endpoints                 endpoints with a setup check (a block that lost its clocks has few)
-#   clocks                          clocks defined (six: flow/byte_top.sdc)
+#   clocks                          clocks defined (four: flow/byte_top.sdc)
 #   cells                           instances other than fill, tap and end caps
 # and at the routed stage only (the tree's block has no wires to check):
 #   antenna_nets                    nets that break the kit's antenna rules (check_antennas)

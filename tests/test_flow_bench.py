@@ -145,7 +145,7 @@ def case_timing(name, stage="cts"):
 
 def test_cts_timing_read_from_its_run():
     t = case_timing("sta_cts_neg_hold.log")
-    assert t == {"setup_slack_ps": -771.1, "hold_slack_ps": -38.9, "setup_endpoints": 5100, "clocks": 6,
+    assert t == {"setup_slack_ps": -771.1, "hold_slack_ps": -38.9, "setup_endpoints": 5100, "clocks": 4,
                  "cells": 34000}
 
 
@@ -158,9 +158,9 @@ def test_routed_timing_reads_the_electrical_counts():
 
 
 @pytest.mark.parametrize("name, why", [("sta_cts_garbled.log", "lines 'hold_slack_ps = ...'"),
-                                       ("sta_cts_four_clocks.log", "clocks defined"),
+                                       ("sta_cts_six_clocks.log", "clocks defined"),
                                        ("sta_slow.log", "clocks defined")])
-def test_a_garbled_run_or_one_short_of_clocks_fails(name, why):
+def test_a_garbled_run_or_other_count_of_clocks_fails(name, why):
     rc, out, err = tcl(f"corner_timing {read_case(name)} cts x")
     assert rc != 0 and why in err, err
 
@@ -171,7 +171,7 @@ def test_a_missing_run_or_stage_fails():
     rc, out, err = tcl(f"corner_timing {read_case('sta_cts_pos_hold.log')} place x")
     assert rc != 0 and "no stage" in err
     rc, out, err = tcl('corner_timing "setup_slack_ps = 1\nhold_slack_ps = 1\nsetup_endpoints = 12\n'
-                       'clocks = 6\ncells = 5" cts x')
+                       'clocks = 4\ncells = 5" cts x')
     assert rc != 0 and "endpoints" in err
 
 
@@ -198,10 +198,10 @@ def test_gate_stops_on_a_negative_hold_at_either_corner():
 def test_gate_passes_a_positive_or_zero_hold():
     stop, lines = gate("sta_cts_pos_hold.log", "sta_cts_pos_hold.log")
     assert stop == 0 and float(lines["cts_hold_slack_fast_ns"]) == pytest.approx(0.0076)
-    zero = "{setup_slack_ps -5 hold_slack_ps 0 setup_endpoints 500 clocks 6 cells 1}"
+    zero = "{setup_slack_ps -5 hold_slack_ps 0 setup_endpoints 500 clocks 4 cells 1}"
     assert tcl_ok(f"puts [dict get [gate_of [dict create slow {zero} fast {zero}]] stop]").strip() == "0"
     # a setup miss is the rows' business, not the gate's
-    late = "{setup_slack_ps -900 hold_slack_ps 1 setup_endpoints 500 clocks 6 cells 1}"
+    late = "{setup_slack_ps -900 hold_slack_ps 1 setup_endpoints 500 clocks 4 cells 1}"
     assert tcl_ok(f"puts [dict get [gate_of [dict create slow {late} fast {late}]] stop]").strip() == "0"
 
 

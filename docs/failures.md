@@ -754,10 +754,19 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   previous clock` (`signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 3dc99bd,
   3.8 seconds into the step). Cause: the SDC defined a generated clock on the clk1 port (for the port
   budgets of the register bus against the clock the controller has); the port hangs on the net whose
-  tree the builder builds, and the builder refuses a second clock on that net. Fix: the port clocks
-  clk1_port and ck1_rx_port are defined only once the tree is built (flow/byte_top.sdc, with
-  ::clock_tree_built: the repair after the tree and the flow's timing); before it every clock is ideal,
-  so the port budgets count from clk1 and ck1_rx themselves, the same times.
+  tree the builder builds, and the builder refuses a second clock on that net. Fix: first the port
+  clocks defined only once the tree was built (6faf654), then none (below).
+- Symptom: with the port clocks defined after the tree (clean clone of f21278e), the flow stopped at
+  its hold gate after the tree: hold -0.1943 ns at slow and -0.1192 ns at fast, wdata[4] into
+  u_regs.bank_long[164], as with the hold repair left out; the repair had inserted 273 buffers and none
+  on the register bus ("Unable to repair all hold checks within margin", its worst -434.6 ps at that
+  endpoint, unchanged over its iterations). Cause: in the repair's session, which holds both corners,
+  the generated clock on the port took its latency from the other corner (193.9 ps at the slow corner's
+  hold check against 380.9 ps with the slow corner alone), so the repair saw -435.6 ps of hold beside
+  193.5 ps of setup slack and could insert no delay. Fix: no clock on the ports; the register bus's and
+  rx_word's budgets count from clk1 and ck1_rx with `-reference_pin` on their own ports once the tree is
+  built (flow/byte_top.sdc), which read -194.3 ps of hold and 432.0 ps of setup at slow on that run's
+  4_cts.odb in a session of both corners as in one of the slow corner alone.
 
 ## The byte's logic: the setup paths left by the placed block (rtl/)
 Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX
