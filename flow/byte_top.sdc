@@ -178,14 +178,14 @@ set_multicycle_path -hold  -end 1 -from [get_clocks clk1] -to $bytepod_ser_in
 
 # ---- The receive path's own two-cycle exceptions (des8to16's selects, the PRBS checkers' mode); each
 # register named here must be found, in the number stated.
-# The word alignment into des8to16's selects (rtl/des8to16.sv's header): `shift` (ck1_rx) changes just
-# after the ck2_rx edges where ck1_rx rises, and `sel` loads only on those edges (ph = 0), from shift's
-# decode, so the path has two ck2_rx periods: setup at the capture end's second edge, hold on the
-# launch's own edge. 32 + 128 flip-flops.
-set bytepod_des_shift [bytepod_flops {g_lane[*].u_des.shift[*}]
+# The word alignment into des8to16's selects (rtl/des8to16.sv's header): `shift_oh` (ck1_rx, the held
+# shift one-hot) changes just after the ck2_rx edges where ck1_rx rises, and `sel` loads only on those
+# edges (ph = 0), from shift_oh with no logic between, so the path has two ck2_rx periods: setup at the
+# capture end's second edge, hold on the launch's own edge. 128 + 128 flip-flops.
+set bytepod_des_shift [bytepod_flops {g_lane[*].u_des.shift_oh[*}]
 set bytepod_des_sel [bytepod_flops {g_lane[*].u_des.sel[*}]
-if {[llength $bytepod_des_shift] != 32 || [llength $bytepod_des_sel] != 128} {
-  error "byte_top.sdc: [llength $bytepod_des_shift] shift and [llength $bytepod_des_sel] sel registers of des8to16 found (32 and 128 expected)"
+if {[llength $bytepod_des_shift] != 128 || [llength $bytepod_des_sel] != 128} {
+  error "byte_top.sdc: [llength $bytepod_des_shift] shift_oh and [llength $bytepod_des_sel] sel registers of des8to16 found (128 and 128 expected)"
 }
 set_multicycle_path -setup -end 2 -from $bytepod_des_shift -to $bytepod_des_sel
 set_multicycle_path -hold  -end 1 -from $bytepod_des_shift -to $bytepod_des_sel

@@ -17,16 +17,17 @@ write_banks resets the block, writes
 every channel of both banks (`long` and `short` are each one dict of settings for all NCH channels or
 a list of NCH dicts, channel c at index c), then MODE (`mode` "long" or "short"), and gives every
 channel's outputs and the read-back of every bank register and of MODE. switch_mode writes both banks
-and MODE = `first`, then samples the outputs with the MODE write of `then` on the bus just before its
-clock edge (`before`) and just after it (`after`): every channel must move from one bank to the other
-on that edge.
+and MODE = `first`, then samples the outputs around the MODE write of `then`: just before the clock
+edge on which it reaches MODE (the second edge of the write, rtl/regs.sv's header: `before`) and just
+after it (`after`): every channel must move from one bank to the other on that edge.
 
 The build is a Verilator model of module regs with NCH=9 (DQ 0..7 and DQS, as byte_top has it) and
 LANES=1 (the lane-indexed status registers at lane 0 only) and a small C++ main (written here into
 the build folder) that reads one operation a line from stdin:
     R          reset (rst_n low for two clocks, then high; bus idle)
-    W a d      write d at address a: we high over one rising edge, then low
-    E a d      the same write, printing the outputs ("O" line) before the edge and after it
+    W a d      write d at address a: we high over one rising edge (which registers the write), then
+               low over a second (on which the write reaches the register)
+    E a d      the same write, printing the outputs ("O" line) before its second edge and after it
     Q a        prints "Q rdata" after two clock edges, addr = a at the first and 255 (unmapped, reads 0)
                at the second: a read's address is registered (addr_q), then its word (rdata), so
                rdata after the second edge is a's, and a read of one edge, or one that took addr
@@ -101,11 +102,12 @@ int main(int argc, char** argv) {
             top->rst_n = 1; top->eval();
         } else if ((op == 'W' || op == 'E') && n == 3) {
             top->we = 1; top->addr = a; top->wdata = d; top->eval();
+            tick(top);  // the first edge registers the write (we_q, addr_q, wdata_q)
+            top->we = 0; top->wdata = 0; top->eval();
             if (op == 'E') outputs(top);
-            top->clk = 1; top->eval();
+            top->clk = 1; top->eval();  // the second writes the register
             if (op == 'E') outputs(top);
             top->clk = 0; top->eval();
-            top->we = 0; top->wdata = 0; top->eval();
         } else if (op == 'Q' && n == 2) {
             top->we = 0; top->addr = a; top->eval();
             tick(top);  // the first edge registers addr

@@ -278,15 +278,10 @@ module byte_top (
 
   // ---- the TX words: the tx_word port registered on clk1 (tx_q, a lane's 16 bits in its g_lane) ahead
   // of the choice of the lane's word, so that the two-clk2-period path into ser16to8 starts at a clk1
-  // register, not at the port's half-clock budget. tx_q takes no reset (data); tx_live, reset, is 0
-  // until the first clk1 edge after u_rst1's release, by when tx_q has loaded, and until then the port's
-  // words read 0 (ser16to8 takes its first word on the clk2 edge where clk1 first rises, before tx_q's
-  // first load). The port's words reach d one word clock later than through ser16to8 alone.
-  logic tx_live;
-  always_ff @(posedge clk1 or negedge rst1_n) begin
-    if (!rst1_n) tx_live <= 1'b0;
-    else tx_live <= 1'b1;
-  end
+  // register, not at the port's half-clock budget. tx_q takes no reset (data); a lane's tx_live_l, reset,
+  // is 0 until the first clk1 edge after u_rst1's release, by when tx_q has loaded, and until then the
+  // port's words read 0 (ser16to8 takes its first word on the clk2 edge where clk1 first rises, before
+  // tx_q's first load). The port's words reach d one word clock later than through ser16to8 alone.
 
   // ---- the eight DQ lanes, each with its own last stage of the clk2 and the ck2_rx resets
   for (genvar l = 0; l < 8; l++) begin : g_lane
@@ -304,7 +299,14 @@ module byte_top (
       else rph_d <= ~rph;
     end
     always_ff @(posedge clk1) tx_q <= tx_word[16*l+:16];
-    assign tx_sel = tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : (tx_live ? tx_q : 16'd0));
+    // the word's choice steered by the lane's own copies of its three selects (tx_train and tx_prbs one
+    // clk1 edge after the registers', tx_live_l 1 from the first clk1 edge after u_rst1's release), so that no one flip-flop steers all 128 bits through a tree of buffers on the
+    // two-clk2-period path into ser16to8 (tx_train's tree missed it by 64 ps at the slow corner after the
+    // clock tree in the flow's run on 8faf405). A keep_reg each: synthesis would merge the copies.
+    logic tx_train_l, tx_prbs_l, tx_live_l;
+    keep_reg #(.W(3)) u_tx_mode (.clk(clk1), .rst_n(rst1_n), .d({tx_train, tx_prbs, 1'b1}),
+        .q({tx_train_l, tx_prbs_l, tx_live_l}));
+    assign tx_sel = tx_train_l ? TRAIN : (tx_prbs_l ? gen_word[16*l+:16] : (tx_live_l ? tx_q : 16'd0));
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
         .ck2_rx(ck2_rx), .rst2_n(rst_rx_lane_n), .ph(rph_d), .ck1_rx(ck1_rx), .rst1_n(rst_w_n),

@@ -10,10 +10,14 @@
 // ck1_rx. No ck2_rx register that a ck1_rx register reads changes on an edge where ck1_rx rises: rx_word
 // loads only on the edges with ph = 1, so ck1_rx's registers read it half a word clock after it changes (and the simulation's order of a derived clock's edges
 // cannot matter). The held shift reaches the ck2_rx side as one-hot selects, `sel`, loaded only on the
-// edges with ph = 0, where ck1_rx rises, from the decode of `shift` as it stands there (shift itself
-// changes just after such an edge, on ck1_rx's rise), so the path from shift to sel has two ck2_rx
-// periods (a multicycle path of 2, setup at the capture end, its hold on the launch's own edge:
-// flow/byte_top.sdc). `pre` loads on the same edges from the sel before them, so the one word that
+// edges with ph = 0, where ck1_rx rises, from `shift_oh`, the shift held one-hot on ck1_rx beside the
+// binary `shift` (the status), changed with it (shift_oh itself changes just after such an edge, on
+// ck1_rx's rise), so the path from shift_oh to sel has two ck2_rx periods (a multicycle path of 2, setup
+// at the capture end, its hold on the launch's own edge: flow/byte_top.sdc). It is a register to a
+// register with no logic between: ck1_rx is divided from ck2_rx inside the block and its leaves lag
+// ck2_rx's by its divider and its own tree (about 650 ps at the slow corner after the tree in the run on
+// 8faf405, of the 1,000 ps the two periods give), and sel's decode of the binary shift in that path missed
+// setup by 49 ps there (16 flip-flops a lane more). `pre` loads on the same edges from the sel before them, so the one word that
 // rx_word takes on the edge after a change of sel (ph = 1) mixes two shifts: the search below never
 // decides on it, and shift changes only in a search. The choices below are AND-OR gates of registers
 // with no arithmetic on the shift.
@@ -84,6 +88,7 @@ module des8to16 #(
   // ---- ck2_rx: the window, the shift as one-hot selects, pre and rx_word
   logic [7:0]  w0, w1, w2;
   logic [15:0] sel, pre, pre_next, word_next;
+  logic [15:0] shift_oh;   // the held shift, one-hot (ck1_rx, the search below): bit k for shift k
   logic [23:0] x;
   assign x = {w0, w1, w2};
 
@@ -118,7 +123,7 @@ module des8to16 #(
     w1 <= w0;
     w2 <= w1;
     if (!ph_pre) begin
-      sel <= 16'd1 << shift;
+      sel <= shift_oh;
       pre <= pre_next;
     end
   end
@@ -141,6 +146,7 @@ module des8to16 #(
     if (!rst1_n) begin
       aligned       <= 1'b0;
       shift         <= 4'd0;
+      shift_oh      <= 16'd1;
       align_d       <= 1'b0;
       hunting       <= 1'b0;
       hold_n        <= 2'd0;
@@ -168,8 +174,9 @@ module des8to16 #(
           end
           hits <= hits + 1'b1;
         end else begin
-          shift  <= shift + 4'd1;
-          hits   <= '0;
+          shift    <= shift + 4'd1;
+          shift_oh <= {shift_oh[14:0], shift_oh[15]};   // shift + 1 modulo 16, as shift
+          hits     <= '0;
           hold_n <= 2'd3;
         end
       end

@@ -58,8 +58,12 @@
 // after its edge only; a lock comes LOCK_WORDS + 1 words after the restart at the earliest.
 //
 // Timing. The checker registers its input first (in_q), so the prediction and comparison have a whole
-// word clock. A word's error bits are registered (err_q) and counted a word later (nerr_q), then added a
-// word after that: the count, the popcount and the saturating add each have a whole word clock. So
+// word clock. A word's error bits are registered as the counts of their eight pairs (err_q, two bits a
+// pair: the first level of the popcount beside the comparison) and counted a word later (nerr_q, the
+// eight pairs' sum), then added a word after that: the count, the popcount and the saturating add each
+// have a whole word clock (the whole popcount of sixteen bits in nerr_q's clock missed setup by 13 ps at
+// the slow corner after the clock tree in the flow's run on 8faf405, a chain of 14 full and half adders,
+// ck1_rx's leaves lagging by its divider). So
 // `errors` follows the received words by three word clocks; the hunt and `lock` by one.
 // Registers with no reset (data, loaded or flushed before use): g_state, out_w, tail, c_state, in_q,
 // err_q, nerr_q. With reset (control): g_fresh, g_mode, c_mode, c_restart_q, run, lock_q (lock), count (errors),
@@ -248,7 +252,7 @@ module prbs #(
       // the state's nonzero test at its mode's N bits (the restart's second edge leaves bits above N)
       c_live = (|c_state[6:0]) || (c_mode != 2'd0 && (|c_state[14:7])) || (c_mode[1] && (|c_state[30:15]));
       nerr   = 5'd0;
-      for (int k = 0; k < 16; k++) nerr = nerr + {4'd0, err_q[k]};
+      for (int k = 0; k < 8; k++) nerr = nerr + {3'd0, err_q[2*k+:2]};
       // the saturating add count + nerr_q as a carry select: the low byte's add (nerr_q <= 16) beside
       // the high byte's increment, its carry choosing between them (not one 16-bit carry chain)
       sum_lo = {1'b0, count[7:0]} + {4'd0, nerr_q};
@@ -263,7 +267,7 @@ module prbs #(
       // on the restart's second edge the received word shifted in with no mask (the header)
       if (c_restart_q) c_state <= {c_state[14:0], in_rev};
       else c_state <= c_next;
-      err_q   <= c_err;
+      for (int k = 0; k < 8; k++) err_q[2*k+:2] <= {1'b0, c_err[2*k]} + {1'b0, c_err[2*k+1]};
       nerr_q  <= nerr;
     end
 

@@ -1,11 +1,16 @@
-// regs: the byte's register block. A write takes effect on the clock edge with `we` high. A read takes
-// two clock edges: each edge registers `addr` (addr_q), and each edge takes the register at addr_q into
-// rdata, so a read sets `addr` before an edge and samples rdata after the edge that follows it (the
-// bus's read waits two clocks; addr is needed at the first edge only, so a read can start at every
-// clock, the reads pipelined). Unmapped addresses read 0 and ignore writes. Both registers are
-// there for timing: the port's input budget is half a clock, and the read's decode and 32-bit AND-OR of
-// every mapped register then starts at addr_q, with a whole clock to rdata, which gives the port a whole
-// clock to the reader (the bus has no read strobe, so the read path is a true one-cycle path).
+// regs: the byte's register block. Every input of the bus is registered at the boundary: each clock
+// edge takes `addr` into addr_q, `we` into we_q and `wdata` into wdata_q. A write takes two clock edges:
+// the edge with `we` high registers it, and the edge after it writes the register at addr_q (a write can
+// start at every clock, the writes pipelined). A read takes two clock edges: the edge that registers
+// `addr`, then the edge that takes the register at addr_q into rdata, so a read sets `addr` before an
+// edge and samples rdata after the edge that follows it (addr is needed at the first edge only, so a
+// read can start at every clock, the reads pipelined); a read that starts on the edge after a write's
+// `we` edge reads the written word. Unmapped addresses read 0 and ignore writes. The registers are
+// there for timing: each port drives one flip-flop and nothing else, so the port's input budget (the
+// host's launch against clk1 at its port, flow/byte_top.sdc) and the hold repair's buffers on it spend
+// no logic's time; the write's decode into every register and the read's decode and 32-bit AND-OR of
+// every mapped register start at these registers, with a whole clock each, and rdata gives the port a
+// whole clock to the reader (the bus has no read strobe, so the read path is a true one-cycle path).
 // Channel c is DQ c for c = 0..7 and DQS for c = 8; lane l is DQ l (0..7).
 //
 // Channel modes: one design serves a long and a short channel, so the per-channel settings are held in
@@ -162,6 +167,22 @@ module regs #(
   logic              chan_mode;
   logic [NCH-1:0]    mode_c;     // channel c's copy of MODE (below)
 
+  // the bus's inputs, registered at the boundary (the header). we_q is reset (no write is taken in reset
+  // or on the first edge after it); addr_q and wdata_q take none: they load on every edge, so they are
+  // known before any we_q or rdata reads them (rdata is held in reset until the second clock edge after
+  // the release of rst_n, rtl/rst_sync.sv), and a flip-flop with no reset drives the decodes harder.
+  logic        we_q;
+  logic [7:0]  addr_q;
+  logic [31:0] wdata_q;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) we_q <= 1'b0;
+    else we_q <= we;
+  end
+  always_ff @(posedge clk) begin
+    addr_q  <= addr;
+    wdata_q <= wdata;
+  end
+
   // the fields of a CHAN write word as a bank entry, and an entry as the word it reads back
   /* verilator lint_off UNUSEDSIGNAL */
   function automatic logic [EW-1:0] entry_of(input logic [31:0] w);  // the word's gaps are unused
@@ -186,20 +207,20 @@ module regs #(
       bank_long  <= {NCH{ENTRY_RESET}};
       bank_short <= {NCH{ENTRY_RESET}};
     end else begin
-      start     <= we && addr == A_CTRL && wdata[0];
-      prbs_load <= we && addr == A_CTRL && wdata[1];
-      if (we && addr == A_CTRL) begin
-        prbs_mode <= wdata[3:2];
-        tx_prbs   <= wdata[4];
-        tx_train  <= wdata[5];
-        align     <= wdata[6];
-        rd_train  <= wdata[7];
+      start     <= we_q && addr_q == A_CTRL && wdata_q[0];
+      prbs_load <= we_q && addr_q == A_CTRL && wdata_q[1];
+      if (we_q && addr_q == A_CTRL) begin
+        prbs_mode <= wdata_q[3:2];
+        tx_prbs   <= wdata_q[4];
+        tx_train  <= wdata_q[5];
+        align     <= wdata_q[6];
+        rd_train  <= wdata_q[7];
       end
-      if (we && addr == A_SEED) prbs_seed <= wdata[30:0];
-      if (we && addr == A_MODE) chan_mode <= wdata[0];
+      if (we_q && addr_q == A_SEED) prbs_seed <= wdata_q[30:0];
+      if (we_q && addr_q == A_MODE) chan_mode <= wdata_q[0];
       for (int c = 0; c < int'(NCH); c++) begin
-        if (we && addr == A_CHAN_LONG + 8'(c))  bank_long[EW*c+:EW]  <= entry_of(wdata);
-        if (we && addr == A_CHAN_SHORT + 8'(c)) bank_short[EW*c+:EW] <= entry_of(wdata);
+        if (we_q && addr_q == A_CHAN_LONG + 8'(c))  bank_long[EW*c+:EW]  <= entry_of(wdata_q);
+        if (we_q && addr_q == A_CHAN_SHORT + 8'(c)) bank_short[EW*c+:EW] <= entry_of(wdata_q);
       end
       // the read training's write (after the bus's: its two fields take precedence on the same clock)
       for (int l = 0; l < int'(LANES); l++) begin
@@ -220,9 +241,9 @@ module regs #(
   // input), loaded on the same edge as chan_mode from the same write, so that no one flip-flop drives
   // all 180 selects through a chain of buffers
   logic           wr_mode;
-  assign wr_mode = we && addr == A_MODE;
+  assign wr_mode = we_q && addr_q == A_MODE;
   for (genvar c = 0; c < int'(NCH); c++) begin : g_mode
-    keep_reg #(.W(1)) u_mode (.clk(clk), .rst_n(rst_n), .d(wr_mode ? wdata[0] : mode_c[c]), .q(mode_c[c]));
+    keep_reg #(.W(1)) u_mode (.clk(clk), .rst_n(rst_n), .d(wr_mode ? wdata_q[0] : mode_c[c]), .q(mode_c[c]));
     assign active[EW*c+:EW] = mode_c[c] ? bank_short[EW*c+:EW] : bank_long[EW*c+:EW];
   end
   always_comb begin
@@ -237,11 +258,6 @@ module regs #(
   end
 
   logic [31:0] rd;
-  // the read's address, registered (the header). No reset: rdata is held in reset until the second
-  // clock edge after the release of rst_n (rtl/rst_sync.sv), and addr_q loads on every edge, so it is
-  // known before rdata first reads it; a flip-flop with no reset drives the read's decode harder.
-  logic [7:0]  addr_q;
-  always_ff @(posedge clk) addr_q <= addr;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rdata <= 32'd0;
     else rdata <= rd;
