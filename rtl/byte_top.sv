@@ -8,7 +8,7 @@
 //   regs ── per-channel settings (vref_code, dly_code, taps, drive, ODT) and control, status read-back
 //   seq (NCH = 9, LANES = 8, one alu for the channels in turn) ── ZQ searches, ALU step, trims of the 16 slicers
 //   prbs: one generator (clk1) for the eight lanes (lane l its sequence l bits late), a checker a lane (ck1_rx)
-//   lane l (0..7):  TX  tx_word[l] (registered, tx_q) | the generator's lane l | training word ── ser16to8 ── d[l] (to the 8:1 tree)
+//   lane l (0..7):  TX  tx_word[l] | the generator's lane l | training word, chosen into tx_q (clk1) ── ser16to8 ── d[l] (to the 8:1 tree)
 //                   RX  b[l] (from the 1:8 demultiplexer, on ck2_rx) ── des8to16 ── rx_word[l] (on ck1_rx)
 //                       ── lane l's checker
 //   u_rx_stat (snap_cdc): the RX word domain's status (lock, errors, alignment, shifts, time-outs) into clk1
@@ -276,9 +276,9 @@ module byte_top (
       .lock(lock_rx), .errors(errors_rx), .lock_timeout(lock_tmo_rx)
   );
 
-  // ---- the TX words: the tx_word port registered on clk1 (tx_q, a lane's 16 bits in its g_lane) ahead
-  // of the choice of the lane's word, so that the two-clk2-period path into ser16to8 starts at a clk1
-  // register, not at the port's half-clock budget. tx_q takes no reset (data); a lane's tx_live_l, reset,
+  // ---- the TX words: the lane's word (the tx_word port's, the generator's or the training word) chosen
+  // into a clk1 register (tx_q, a lane's 16 bits in its g_lane), so that the two-clk2-period path into
+  // ser16to8 starts at a clk1 register, not at the port's half-clock budget. tx_q takes no reset (data); a lane's tx_live_l, reset,
   // is 0 until the first clk1 edge after u_rst1's release, by when tx_q has loaded, and until then the
   // port's words read 0 (ser16to8 takes its first word on the clk2 edge where clk1 first rises, before
   // tx_q's first load). The port's words reach d one word clock later than through ser16to8 alone.
@@ -298,15 +298,18 @@ module byte_top (
       if (!rst_rx_lane_n) rph_d <= 1'b0;
       else rph_d <= ~rph;
     end
-    always_ff @(posedge clk1) tx_q <= tx_word[16*l+:16];
-    // the word's choice steered by the lane's own copies of its three selects (tx_train and tx_prbs one
-    // clk1 edge after the registers', tx_live_l 1 from the first clk1 edge after u_rst1's release), so that no one flip-flop steers all 128 bits through a tree of buffers on the
-    // two-clk2-period path into ser16to8 (tx_train's tree missed it by 64 ps at the slow corner after the
-    // clock tree in the flow's run on 8faf405). A keep_reg each: synthesis would merge the copies.
-    logic tx_train_l, tx_prbs_l, tx_live_l;
-    keep_reg #(.W(3)) u_tx_mode (.clk(clk1), .rst_n(rst1_n), .d({tx_train, tx_prbs, 1'b1}),
-        .q({tx_train_l, tx_prbs_l, tx_live_l}));
-    assign tx_sel = tx_train_l ? TRAIN : (tx_prbs_l ? gen_word[16*l+:16] : (tx_live_l ? tx_q : 16'd0));
+    // the lane's word chosen on clk1 into tx_q (a whole word clock for the choice and its selects'
+    // trees), so that the two-clk2-period path into ser16to8 is tx_q's and one AND gate's: clk1 is divided
+    // from clk2 inside the block and its leaves lag clk2's by its divider and its own tree, and the choice
+    // in that path missed setup by 64 ps at the slow corner after the clock tree in the flow's run on
+    // 8faf405 (with tx_train's tree) and by 34 ps on 757e087 (with a copy of the selects a lane). The
+    // generator's and the training words reach d one word clock later than before; the port's latency is
+    // unchanged (tx_q was its register). tx_live_l is the lane's own copy of "live" (a keep_reg, 16
+    // loads; synthesis would merge the copies).
+    logic tx_live_l;
+    keep_reg #(.W(1)) u_tx_live (.clk(clk1), .rst_n(rst1_n), .d(1'b1), .q(tx_live_l));
+    always_ff @(posedge clk1) tx_q <= tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
+    assign tx_sel = tx_live_l ? tx_q : 16'd0;
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
         .ck2_rx(ck2_rx), .rst2_n(rst_rx_lane_n), .ph(rph_d), .ck1_rx(ck1_rx), .rst1_n(rst_w_n),

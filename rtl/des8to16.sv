@@ -92,11 +92,14 @@ module des8to16 #(
   logic [23:0] x;
   assign x = {w0, w1, w2};
 
-  // Two copies of ph, one for each group of loads (sel and pre, 32; rx_word, 16), so that no one driver
-  // steers every enable through a chain of buffers: each copy takes ~ph on every edge, the value ph
-  // takes on that edge (ph toggles on every edge and is 0 in reset, as each copy is), so each equals ph
-  // on every edge. A keep_reg each (rtl/keep_reg.sv): synthesis would merge copies with one input.
-  logic ph_pre, ph_word;
+  // Three copies of ph, one for each group of loads (sel, 16; pre, 16; rx_word, 16), so that no one
+  // driver steers every enable through a chain of buffers (one copy for sel and pre missed setup by
+  // 25 ps at the slow corner after the clock tree in the flow's run on 757e087, a 500 ps path): each copy
+  // takes ~ph on every edge, the value ph takes on that edge (ph toggles on every edge and is 0 in reset,
+  // as each copy is), so each equals ph on every edge. A keep_reg each (rtl/keep_reg.sv): synthesis
+  // would merge copies with one input.
+  logic ph_sel, ph_pre, ph_word;
+  keep_reg #(.W(1)) u_ph_sel  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_sel));
   keep_reg #(.W(1)) u_ph_pre  (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_pre));
   keep_reg #(.W(1)) u_ph_word (.clk(ck2_rx), .rst_n(rst2_n), .d(~ph), .q(ph_word));
 
@@ -122,10 +125,8 @@ module des8to16 #(
     w0 <= b;
     w1 <= w0;
     w2 <= w1;
-    if (!ph_pre) begin
-      sel <= shift_oh;
-      pre <= pre_next;
-    end
+    if (!ph_sel) sel <= shift_oh;
+    if (!ph_pre) pre <= pre_next;
   end
 
   always_ff @(posedge ck2_rx or negedge rst2_n) begin

@@ -1159,13 +1159,17 @@ module seq #(
           end
         end
 
-        // RD_SETTLE clocks from the restart: the first take of every lane's lock and count
+        // RD_SETTLE clocks from the restart: the first take of every lane's lock and count, the one of
+        // the state's last clock (lock1 and cnt1 load on every clock of S_RHUNT, so that their enable is
+        // the state's decode alone, not the count's end: that enable's tree to their 88 flip-flops after
+        // the count's compare missed setup by 46 ps at the slow corner after the clock tree in the flow's
+        // run on 757e087; S_RWIN reads them only after the last load)
         S_RHUNT: begin
-          cnt_n = cnt + 1'b1;
+          cnt_n   = cnt + 1'b1;
+          lock1_n = rd_lock;
+          for (int l = 0; l < int'(LANES); l++) cnt1_n[10*l+:10] = rd_errs[16*l+:10];
           if (32'(cnt) + 1 >= RD_SETTLE) begin
             cnt_n   = '0;
-            lock1_n = rd_lock;
-            for (int l = 0; l < int'(LANES); l++) cnt1_n[10*l+:10] = rd_errs[16*l+:10];
             state_n = S_RWIN;
           end
         end
