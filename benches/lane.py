@@ -126,7 +126,7 @@ and a tie-low cell of its own (the register outputs' stand-in), each bit over it
 the two neighbours of each channel PRBS7 of other seeds behind 40 ohm, terminated at the far end by
 60 ohm to a bench VDDQ, each launched as the victim is (the byte's other DQ bits: the victim's
 launched pad edges on the lane's tap, at the victim's cursor timing plus the skews that the run's
-model chose, `neighbour_source`). DQS is a differential pair, each line a copy of the TX driver fed by a
+model chose, `neighbour_source`, each path's rise and fall balanced so that its levels hold). DQS is a differential pair, each line a copy of the TX driver fed by a
 ser_mux2 that passes ck8 (a 1010 pattern at 16 Gb/s), over its own channel (the run's), with ODT on both lines.
 """
 import pathlib
@@ -479,7 +479,9 @@ def stimulus(nbits, order=None):
 def neighbour_lines(nbits, order, tstop, vdd):
     """The three neighbours' sources (`stimulus`): n1 and n2 beside the DQ, n3 beside the DQS pair,
     each PRBS of its own seed behind 40 ohm, launched as the victim is (`neighbour_source`) at the
-    skews of the run's corner, its far end terminated to vtt."""
+    skews of the run's corner, its far end terminated to vtt. Each from the balanced shapes
+    (`balanced_shapes`): with the table's own the three sources' levels climbed 169 to 290 mV over a
+    lane deck's 18 ns (docs/failures.md, "The lanes' neighbours")."""
     corner = env("SIGNOFF_CORNER")
     skews = neighbour_skews(corner)
     lines = []
@@ -487,7 +489,7 @@ def neighbour_lines(nbits, order, tstop, vdd):
         agg = neighbour_bits(k, nbits + 16, order)
         # n3 rides the DQS channel as its n2 does the DQ channel: n2's shapes and skew
         t, v = neighbour_source(agg, corner, "n1" if net == "n1" else "n2",
-                                skews[0 if net == "n1" else 1], tstop, vdd)
+                                skews[0 if net == "n1" else 1], tstop, vdd, balanced=True)
         lines.append(lm.bsource_pwl(net, f"{net}_src", "0", t, v))
         lines.append(f"R{net}s {net}_src {net}_near 40")
         lines.append(f"R{net}t {net}_far vtt {neighbour_far_ohm():g}")

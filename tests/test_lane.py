@@ -296,3 +296,82 @@ def test_byte_own_and_shared_are_the_dqs_blocks():
     odt = (ROOT / "spice" / "odt.sp").read_text()
     body = odt[odt.index(".subckt odt "):odt.index(".ends")].splitlines()[1:]
     assert body and not any("vdd" in ln.split()[1:] for ln in body if ln and ln[0] != "*")
+
+
+# ---- the neighbours' sources hold their levels
+
+PERIOD = 127                       # PRBS7's period: bit m and bit m + k PERIOD have the same history
+
+
+def _levels(t, v, t0, first, n):
+    """The source's settled level late in each of n bits from bit `first` (0.9 UI into each)."""
+    return np.interp(t0 + (first + np.arange(n) + 0.9) * lane.UI, t, v)
+
+
+def _drift(t, v, t0, periods):
+    """The largest change of the settled level between a bit of the second PRBS7 period and the same
+    bit `periods` periods later (the same pattern before it, so any change is drift)."""
+    a = _levels(t, v, t0, PERIOD, PERIOD)
+    b = _levels(t, v, t0, (1 + periods) * PERIOD, PERIOD)
+    return float(np.max(np.abs(b - a))), float(np.ptp(a))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("which", ["n1", "n2"])
+def test_a_long_prbs7_neighbour_holds_its_levels_only_when_balanced(corner, which):
+    """A PRBS7 neighbour on the lane's fixed long-channel taps over six periods (762 bits, 48 ns,
+    2.6 times a lane deck): with the balanced shapes every bit's settled level five periods on is
+    within 1 mV of the same bit's in the second period; the table's own shapes drift by more than
+    20 mV over the same bits (what raised the CI decks' neighbours by 169 to 290 mV)."""
+    tab = lane.neighbour_table(corner)
+    n = 6 * PERIOD + 8
+    bits = lane.neighbour_bits(0, n, 7)
+    tstop = tab["t0"] + n * lane.UI
+    t, v = lane.neighbour_source(bits, corner, which, 0.0, tstop, 0.7, balanced=True)
+    d, swing = _drift(t, v, tab["t0"], 4)
+    assert d < 1e-3 and swing > 0.2
+    t, v = lane.neighbour_source(bits, corner, which, 0.0, tstop, 0.7, balanced=False)
+    d0, _ = _drift(t, v, tab["t0"], 4)
+    assert d0 > 0.02
+
+
+def _pwl_of(text, name):
+    """(t, v) of the B source `name` in lanemeas.bsource_pwl's text."""
+    lines = text.splitlines()
+    k = next(i for i, ln_ in enumerate(lines) if ln_.startswith(f"B{name} "))
+    body = [lines[k].split("time*1e12,", 1)[1]]
+    for ln_ in lines[k + 1:]:
+        if not ln_.startswith("+"):
+            break
+        body.append(ln_[1:])
+    nums = [float(x) for x in "".join(body).replace(")", "").split(",") if x.strip()]
+    return np.array(nums[0::2]) * 1e-12, np.array(nums[1::2])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_lanes_neighbour_lines_hold_their_levels(corner, monkeypatch):
+    """The three sources the lane's deck gets (`neighbour_lines`, n1 and n2 beside the DQ, n3 beside
+    the DQS pair), over six PRBS7 periods at each corner's table skews: every bit's settled level
+    within 1 mV of the same bit's four periods earlier. Fails on sources from the unbalanced
+    shapes."""
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(lane, "CHOSEN_SKEWS", {})
+    monkeypatch.setattr(lane, "CHANNEL", "long")
+    tab = lane.neighbour_table(corner)
+    n = 6 * PERIOD + 16            # the last period's bits end before tstop
+    tstop = (n + 1) * lane.UI
+
+    def drifts():
+        text = "\n".join(lane.neighbour_lines(n, 7, tstop, 0.7))
+        out = {}
+        for net, skew in (("n1", tab["skews"][0]), ("n2", tab["skews"][1]), ("n3", tab["skews"][1])):
+            t, v = _pwl_of(text, net)
+            out[net] = _drift(t, v, tab["t0"] + skew, 4)
+        return out
+
+    for net, (d, swing) in drifts().items():
+        assert d < 1e-3 and swing > 0.2, (net, d, swing)
+    real = lane.neighbour_source
+    monkeypatch.setattr(lane, "neighbour_source", lambda *a, **k: real(*a, **dict(k, balanced=False)))
+    for net, (d, _) in drifts().items():
+        assert d > 0.02, (net, d)
