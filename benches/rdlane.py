@@ -2,20 +2,33 @@
 """The read lane, and the read training's search replayed on it at one corner (not in CI).
 
     .venv/bin/python benches/rdlane.py            (through `signoff sim`: make read_lane)
+    .venv/bin/python benches/rdlane.py --judge    (through `signoff sim`: signoff/modes.toml read_lane_judge)
 
 On a read the DRAM drives DQ and the DQS pair over the channel, and this IP's receive side decides.
 The read lane is the lane's deck (benches/lane.sp through benches/lane.py, the long channel) with the
 transmit side that the lane bench sends with left out (READ_DROPPED: the 8:1 tree, the DQ driver, the
 DQS pair's clock stages, muxes and drivers, and the wire loads of their nets) and the DRAM's drivers
-in its place: the DQ and each DQS line a source behind 40 ohm that launches as the lane's transmitter
-does (lane.py neighbour_source, balanced: the transmitter's per-unit launched edges in the lane's bit frame,
-each path's rise and fall scaled to equal final steps so that the levels hold over any pattern,
-the DQ's on the lane's trained taps, the strobe's with all its units on the cursor, as the lane's DQS
-drivers have their taps off), the pair toggling from the start (1010 at 16 Gb/s on the true line and
-its complement on the other, edge-aligned with the DQ's bits, as the lane's strobe is). The receive
-side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref DAC, the two trimmed slicers,
+in its place, a DRAM's (DRAM_SIDE below): the DQ and each DQS line a source behind 40 ohm with the
+edges of the lane's transmitter (lane.py neighbour_source, balanced: the transmitter's per-unit launched
+edges in the lane's bit frame, each path's rise and fall scaled to equal final steps so that the levels
+hold over any pattern), every unit on the cursor for DQ and strobe alike: a flat driver, since a DRAM's
+driver of this class has no FFE (the lane's trained post tap on the DQ gave the read lane a wider eye
+than a DRAM gives: 121.3 mV against 78.4 mV flat at ss); the pair static for STROBE_STATIC_BITS
+(true line low, complement high) and then toggling, a read preamble of the rest of PREAMBLE_BITS
+before the first compared bit (1010 at 16 Gb/s on the true line, rising first, and its complement on
+the other). The receive side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref DAC, the two trimmed slicers,
 the 1:8 demux and its loads, the DQ's own dqs_path with the lane's fixed-seed mismatch, the
-neighbours as the lane has them. The deck costs less than the lane's a simulated bit (docs/read_lane.md).
+neighbours as the lane has them.
+
+DRAM_SIDE, the DRAM's launch as the sources give it (tests/test_rdlane.py checks each at every
+corner): DQ and DQS edge-aligned, both launched on the same bit boundaries of the lane's frame, so
+that the receiver's DQS delay code alone puts the strobe in the eye: the mean of the strobe's zero
+crossings (true line minus complement) lies 0.02 / -0.45 / 0.02 ps from the mean of the DQ's
+mid-level crossings at tt / ss / ff (within SKEW_TOL_PS); the strobe's duty 49.6 / 49.3 / 49.8 %
+(its true line high 62.02 / 61.65 / 62.19 ps of each 125 ps period: the transmitter's per-unit
+rise and fall differ by that much at the crossing; within DUTY_TOL_PCT of 50 %); DQ and both strobe
+lines one 40 ohm drive (the lane's own drive setting); the DQ's first PREAMBLE_BITS PRBS7 as the
+lane's, not compared. The deck costs less than the lane's a simulated bit (docs/read_lane.md).
 
 One run (at $SIGNOFF_CORNER and its load):
   1. the lane's training before its deck (lane.py train_and_choose): ZQ, the ALU's enables, the
@@ -39,6 +52,10 @@ One run (at $SIGNOFF_CORNER and its load):
      +-SCAN_SPAN_PS): the widest eye and its shift from the trained instants.
 
   rdlane.py --rtl RUN_DIR   step 3 on a finished run's folder (`rtl_check`)
+  rdlane.py --judge         steps 1 and 4 alone: the read lane at the codes the CI lane trains (the
+                            model's choice of step 1, delay and Vref codes) and its eye scan, no
+                            search; it prints the judge's figures below (rd_lane_dly_code and
+                            rd_lane_vref_code the pair it ran) and writes judge.json
 
 It prints (figures, `name = value`):
 
@@ -99,6 +116,15 @@ Q_NETS = ("q_r", "q_f")
 SCAN_STEP_PS = 0.5
 SCAN_SPAN_PS = 40.0
 DQ_OHM = 40.0                          # the DRAM's driver: the lane's own drive setting (drive_sel 0)
+# The strobe's read preamble: static (true line low, complement high) for STROBE_STATIC_BITS from
+# the run's start, then toggling, PREAMBLE_BITS - STROBE_STATIC_BITS = 8 bits (four strobe periods)
+# before the first compared bit. The static part is longer than the channel's and ODT's settling
+# (some 10 bits); the toggling part gives dqs_path's divider and rails their first edges before
+# the compared bits (after a static preamble the first strobe can be lost: signoff/pending,
+# dqs_first_strobe; a decision lost there falls before the compared bits and the alignment takes it).
+STROBE_STATIC_BITS = 16
+DUTY_TOL_PCT = 1.0                     # the DRAM strobe's duty from 50 %, at most (module text)
+SKEW_TOL_PS = 1.0                      # its crossings' mean from the DQ's, at most (module text)
 
 # The lane's transmit side (benches/lane.sp): left out of the read lane, each card exactly once.
 READ_DROPPED = ("xser", "xtx", "xpkd", "xpkdb", "xxkd", "xckd", "xckdb", "xxcd", "xmdt", "xmdc",
@@ -122,28 +148,35 @@ def read_top(text=None):
     return "\n".join(out) + "\n"
 
 
-def strobe_bits(nbits):
-    """The strobe's true line: 1010... (1 in even bits), nbits long."""
-    return (np.arange(nbits) % 2 == 0).astype(np.uint8)
+def strobe_bits(nbits, static_bits=0):
+    """The strobe's true line, nbits long: 0 for its first static_bits (an even count: the read
+    preamble's static part), then 1010... (1 in even bits, so it rises first)."""
+    if static_bits < 0 or static_bits % 2:
+        raise ValueError(f"strobe_bits: static_bits {static_bits!r} is not an even count")
+    b = (np.arange(nbits) % 2 == 0).astype(np.uint8)
+    b[:static_bits] = 0
+    return b
 
 
 def read_stimulus(nbits):
-    """The read lane's sources: the DRAM's DQ and DQS drivers (module text), the neighbours and the
-    code nets as the lane has them (lane.py neighbour_lines, code_lines). Returns (the DQ's bits,
-    tstop, text)."""
+    """The read lane's sources: the DRAM's DQ and DQS drivers (module text, DRAM_SIDE: flat, every
+    unit on the cursor; the strobe static for STROBE_STATIC_BITS, then toggling), the neighbours
+    and the code nets as the lane has them (lane.py neighbour_lines, code_lines). Returns (the DQ's
+    bits, tstop, text)."""
     vdd = float(ln.env("SIGNOFF_VDD"))
     corner = ln.env("SIGNOFF_CORNER")
     longer = ln.dq_bits(nbits + 16)
     bits = longer[:nbits]
     tstop = (nbits + 1) * ln.UI
     total, _ = ln.code_units_of(ln.codes(corner))
-    lines = ["* ---- bench stimulus (written by benches/rdlane.py): the DRAM's drivers"]
-    t, v = ln.neighbour_source(longer, corner, "n1", 0.0, tstop, vdd, balanced=True)
+    flat = (total, 0, 0)
+    lines = ["* ---- bench stimulus (written by benches/rdlane.py): the DRAM's drivers, flat (no taps)"]
+    t, v = ln.neighbour_source(longer, corner, "n1", 0.0, tstop, vdd, units=flat, balanced=True)
     lines.append(lm.bsource_pwl("dq", "dq_src", "0", t, v))
     lines.append(f"Rdqs_src dq_src pad_tx {DQ_OHM:g}")
-    sb = strobe_bits(nbits + 16)
+    sb = strobe_bits(nbits + 16, STROBE_STATIC_BITS)
     for line, b in (("dqs_t", sb), ("dqs_c", 1 - sb)):
-        t, v = ln.neighbour_source(b, corner, "n1", 0.0, tstop, vdd, units=(total, 0, 0), balanced=True)
+        t, v = ln.neighbour_source(b, corner, "n1", 0.0, tstop, vdd, units=flat, balanced=True)
         lines.append(lm.bsource_pwl(line, f"{line}_src", "0", t, v))
         lines.append(f"R{line}_src {line}_src {line}_tx {DQ_OHM:g}")
     lines += ln.neighbour_lines(nbits, None, tstop, vdd)
@@ -442,7 +475,34 @@ def main():
     say(f"rdlane: the rule on the outcomes gives DQS delay code {dly}, Vref code {vref}")
 
     # 4. the judge run at the trained pair
-    folder = run_dir / "judge"
+    jfig, scan = judge(lane, run_dir / "judge", dly, vref)
+    cpu_judge = jfig.pop("cpu_s_judge")
+    out = {"rd_lane_dly_code": dly, "rd_lane_vref_code": vref,
+           "rd_lane_coarse_first": rule["coarse"][0], "rd_lane_coarse_last": rule["coarse"][1],
+           "rd_lane_dly_first": rule["first"], "rd_lane_dly_last": rule["last"],
+           "rd_lane_vref_first": rule["vref"][0], "rd_lane_vref_last": rule["vref"][1],
+           "rd_lane_codes_run": len(outcomes), "rd_lane_short_runs": len(short),
+           **jfig,
+           "model_dly_code": int(lane.choice["dly"]), "model_vref_code": int(lane.choice["vref_code"]),
+           "cpu_s_search": cpu_search, "cpu_s_judge": cpu_judge,
+           "cpu_s_train": lane.cpu_train}
+    (run_dir / "replay.json").write_text(json.dumps(
+        {"corner": lane.corner, "vref_in": vref_in, "runs": runs, "rule": rule,
+         "figures": out, "scan": scan}, indent=1, default=str))
+    print_figures(out)
+
+
+def print_figures(out):
+    for k, val in out.items():
+        print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
+
+
+def judge(lane, folder, dly, vref):
+    """Step 4 (module text): the read lane at (dly, vref) over JUDGE_BITS compared bits in `folder`,
+    read at the slicers and at the demux (exits unless they decide every compared bit alike), and
+    its eye scan (`judge_figures`; exits when it fails). Returns ({rd_lane_errors, rd_lane_bits,
+    rd_lane_errors_demux, rd_lane_align_shift_bits, the judge_figures, rd_lane_eye_strobes_mv,
+    cpu_s_judge}, the scan)."""
     sent, tstop = lane.write(folder, dly, vref, JUDGE_BITS, TAIL_BITS)
     cpu_judge = lane.run(folder)
     w = lane.waves(folder, tstop)
@@ -453,28 +513,38 @@ def main():
                  f"{disagree} of {n_both} bits ({e_s} and {e_d} errors)")
     use_counts(JUDGE_BITS)
     figs = ln.measure(folder, sent, tstop, lane.aperture)
-    e = np.load(folder / "eye.npz")
+    e = np.load(pathlib.Path(folder) / "eye.npz")
     try:
         jf = judge_figures(e["t"], e["vin"], e["strobes"], e["bits"])
     except ValueError as err:
         sys.exit(f"rdlane: the judge run's eye scan failed: {err}")
-    out = {"rd_lane_dly_code": dly, "rd_lane_vref_code": vref,
-           "rd_lane_coarse_first": rule["coarse"][0], "rd_lane_coarse_last": rule["coarse"][1],
-           "rd_lane_dly_first": rule["first"], "rd_lane_dly_last": rule["last"],
-           "rd_lane_vref_first": rule["vref"][0], "rd_lane_vref_last": rule["vref"][1],
-           "rd_lane_codes_run": len(outcomes), "rd_lane_short_runs": len(short),
-           "rd_lane_errors": errors, "rd_lane_bits": bits, "rd_lane_errors_demux": e_d,
+    out = {"rd_lane_errors": errors, "rd_lane_bits": bits, "rd_lane_errors_demux": e_d,
            "rd_lane_align_shift_bits": shift,
            **{k: v for k, v in jf.items() if k != "scan"},
-           "rd_lane_eye_strobes_mv": figs["eye_mv"],
+           "rd_lane_eye_strobes_mv": figs["eye_mv"], "cpu_s_judge": cpu_judge}
+    return out, jf["scan"]
+
+
+def judge_main():
+    """rdlane.py --judge (module text): step 1, then the judge run at the codes the CI lane trains
+    (the model's choice through the register: the lane's delay and Vref codes), no search."""
+    import runcost
+    runcost.at_exit(__file__)
+    say = lambda m: print(m, flush=True)  # noqa: E731
+    run_dir = pathlib.Path(ln.env("SIGNOFF_DIR"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lane = Lane(run_dir, say)
+    dly, vref = int(lane.base["dly"]), int(lane.base["vref_code"])
+    say(f"rdlane: corner {lane.corner}; the judge alone at the CI lane's trained codes: DQS delay code "
+        f"{dly}, Vref code {vref}; the DRAM's drivers flat, the strobe static {STROBE_STATIC_BITS} bits "
+        f"then toggling")
+    jfig, scan = judge(lane, run_dir / "judge", dly, vref)
+    out = {"rd_lane_dly_code": dly, "rd_lane_vref_code": vref, **jfig,
            "model_dly_code": int(lane.choice["dly"]), "model_vref_code": int(lane.choice["vref_code"]),
-           "cpu_s_search": cpu_search, "cpu_s_judge": cpu_judge,
            "cpu_s_train": lane.cpu_train}
-    (run_dir / "replay.json").write_text(json.dumps(
-        {"corner": lane.corner, "vref_in": vref_in, "runs": runs, "rule": rule,
-         "figures": out, "scan": jf["scan"]}, indent=1, default=str))
-    for k, val in out.items():
-        print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
+    (run_dir / "judge.json").write_text(json.dumps(
+        {"corner": lane.corner, "figures": out, "scan": scan}, indent=1, default=str))
+    print_figures(out)
 
 
 def take_misses(steps, outcomes):
@@ -537,6 +607,8 @@ if __name__ == "__main__":
     sys.modules["rdlane"] = sys.modules["__main__"]
     if len(sys.argv) == 3 and sys.argv[1] == "--rtl":
         rtl_check(sys.argv[2])
+    elif len(sys.argv) == 2 and sys.argv[1] == "--judge":
+        judge_main()
     elif len(sys.argv) == 1:
         main()
     else:

@@ -304,3 +304,121 @@ def test_next_stage_walks_the_search_and_stops_without_a_window():
     novref[(30, 36)] = False
     with pytest.raises(rdlane.SearchEnd, match="13"):
         rdlane.next_stage(novref, 36)
+
+
+# ---- the DRAM side: a flat DQ driver, and a strobe static, then toggling
+
+def _pwl_of(text, name):
+    """(t, v) of the B source `name` in lanemeas.bsource_pwl's text."""
+    lines = text.splitlines()
+    k = next(i for i, s in enumerate(lines) if s.startswith(f"B{name} "))
+    body = [lines[k].split("time*1e12,", 1)[1]]
+    for s in lines[k + 1:]:
+        if not s.startswith("+"):
+            break
+        body.append(s[1:])
+    nums = [float(x) for x in "".join(body).replace(")", "").split(",") if x.strip()]
+    return np.array(nums[0::2]) * 1e-12, np.array(nums[1::2])
+
+
+VDD = {"tt": 0.7, "ss": 0.665, "ff": 0.735}
+
+
+def _read_sources(corner, monkeypatch, nbits=200):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD[corner]))
+    monkeypatch.setattr(lane, "CHOSEN_SKEWS", {})
+    monkeypatch.setattr(lane, "CHANNEL", "long")
+    bits, tstop, text = rdlane.read_stimulus(nbits)
+    return bits, tstop, {n: _pwl_of(text, n) for n in ("dq", "dqs_t", "dqs_c")}
+
+
+def test_strobe_bits_static_then_toggling():
+    assert rdlane.strobe_bits(8, 4).tolist() == [0, 0, 0, 0, 1, 0, 1, 0]
+    for bad in (3, -2):
+        with pytest.raises(ValueError):
+            rdlane.strobe_bits(8, bad)
+
+
+def _runs_of_ones(bits, n):
+    """The first bit of each run of exactly n ones or more in bits (from bit 8)."""
+    b = np.asarray(bits)
+    return [m for m in range(8, len(b) - n) if b[m - 1] == 0 and all(b[m:m + n] == 1)]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_dram_dq_driver_is_flat(corner, monkeypatch):
+    """The DRAM's DQ (read_stimulus): in a run of ones its settled level at the run's second bit is its
+    level at the fourth within 1 mV and not below the first bit's (no post tap), and its swing is the
+    transmitter's whole drive; the same source on the lane's trained taps (the lane's post tap) falls
+    by more than 20 mV from the run's first bit to its second."""
+    bits, tstop, src = _read_sources(corner, monkeypatch)
+    t0 = lane.neighbour_table(corner)["t0"]
+    t, v = src["dq"]
+    runs = _runs_of_ones(bits, 4)
+    assert runs
+    at = lambda tt, vv, m: np.interp(t0 + (m + 0.9) * UI, tt, vv)  # noqa: E731
+    for m in runs:
+        assert abs(at(t, v, m + 3) - at(t, v, m + 1)) < 1e-3
+        assert at(t, v, m + 1) > at(t, v, m) - 1e-3          # no de-emphasis after the run's first bit
+    # a long run of ones and one of zeros: the drive's whole swing
+    hi = max(at(t, v, m + 3) for m in runs)
+    lo = min(at(t, v, m + 3) for m in _runs_of_ones(1 - np.asarray(bits), 4))
+    assert hi - lo > 0.4
+    tapped = lane.neighbour_source(lane.dq_bits(len(bits) + 16), corner, "n1", 0.0, tstop, VDD[corner],
+                                   balanced=True)
+    assert all(at(*tapped, m) - at(*tapped, m + 1) > 0.02 for m in runs)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_dram_strobe_is_static_then_toggles_edge_aligned_at_half_duty(corner, monkeypatch):
+    """The DRAM's strobe pair (read_stimulus): true line minus complement below -0.3 V and still within
+    1 mV from 0.2 ns to its static part's end (STROBE_STATIC_BITS); then its first crossing a rise, in
+    bit STROBE_STATIC_BITS, every crossing after it alternating, the true line high within
+    DUTY_TOL_PCT of half of each 125 ps period, and the crossings' mean within SKEW_TOL_PS of the
+    DQ's mid-level crossings' (both launched on the frame's bit boundaries)."""
+    bits, tstop, src = _read_sources(corner, monkeypatch)
+    t0 = lane.neighbour_table(corner)["t0"]
+    tg = np.arange(0.0, tstop, 0.05e-12)
+    d = np.interp(tg, *src["dqs_t"]) - np.interp(tg, *src["dqs_c"])
+    static = d[(tg > 0.2e-9) & (tg < t0 + rdlane.STROBE_STATIC_BITS * UI)]
+    assert static.max() < -0.3 and np.ptp(static) < 1e-3
+    import lanemeas as lm
+    cr, cf = lm.crossings(tg, d, 0.0, "rise"), lm.crossings(tg, d, 0.0, "fall")
+    assert int((cr[0] - t0) // UI) == rdlane.STROBE_STATIC_BITS and cf[0] > cr[0]
+    n = min(len(cr), len(cf))
+    high = cf[:n] - cr[:n]
+    assert np.all(np.abs(high / (2 * UI) - 0.5) < rdlane.DUTY_TOL_PCT / 100)
+    assert np.all(np.diff(cr) == pytest.approx(2 * UI, abs=0.1e-12))
+    dq = np.interp(tg, *src["dq"])
+    mid = 0.5 * (dq.max() + dq.min())
+    q = np.concatenate([lm.crossings(tg, dq, mid, "rise"), lm.crossings(tg, dq, mid, "fall")])
+    off = lambda x: np.mean((x - t0) % UI)  # noqa: E731  (from the bit boundary: all under a UI)
+    assert abs(off(np.concatenate([cr, cf])) - off(q)) < rdlane.SKEW_TOL_PS * 1e-12
+
+
+def test_judge_main_runs_the_judge_alone_at_the_lanes_trained_codes(tmp_path, monkeypatch, capsys):
+    """rdlane.py --judge: the judge at the trained codes' delay and Vref (not the model's, where the
+    register's differ), its figures printed and written to judge.json."""
+    import json
+    import runcost
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(runcost, "at_exit", lambda f: None)
+
+    class Stand:
+        def __init__(self, run_dir, say):
+            self.corner, self.cpu_train = "ss", 12.0
+            self.base = {"dly": 41, "vref_code": 33}
+            self.choice = {"dly": 40, "vref_code": 34}
+    seen = []
+    monkeypatch.setattr(rdlane, "Lane", Stand)
+    monkeypatch.setattr(rdlane, "judge", lambda lane_, folder, d, v: (
+        seen.append((folder, d, v)) or ({"rd_lane_errors": 0, "rd_lane_eye_mv": 78.4, "cpu_s_judge": 5.0},
+                                        [[0.0, 78.4]])))
+    rdlane.judge_main()
+    assert seen == [(tmp_path / "judge", 41, 33)]
+    out = capsys.readouterr().out
+    assert "rd_lane_dly_code = 41" in out and "rd_lane_vref_code = 33" in out
+    assert "rd_lane_eye_mv = 78.4" in out and "model_dly_code = 40" in out
+    rec = json.loads((tmp_path / "judge.json").read_text())
+    assert rec["figures"]["cpu_s_judge"] == 5.0 and rec["scan"] == [[0.0, 78.4]]
