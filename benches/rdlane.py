@@ -23,8 +23,8 @@ neighbours as the lane has them.
 DRAM_SIDE, the DRAM's launch as the sources give it (tests/test_rdlane.py checks each at every
 corner): DQ and DQS edge-aligned, both launched on the same bit boundaries of the lane's frame, so
 that the receiver's DQS delay code alone puts the strobe in the eye: the mean of the strobe's zero
-crossings (true line minus complement) lies 0.02 / -0.45 / 0.02 ps from the mean of the DQ's
-mid-level crossings at tt / ss / ff (within SKEW_TOL_PS); the strobe's duty 49.6 / 49.3 / 49.8 %
+crossings (true line minus complement) lies 0.02 / 0.45 / 0.02 ps after the mean of the DQ's
+mid-level crossings at tt / ss / ff, each the mean of its rises' and its falls' (within SKEW_TOL_PS); the strobe's duty 49.6 / 49.3 / 49.8 %
 (its true line high 62.02 / 61.65 / 62.19 ps of each 125 ps period: the transmitter's per-unit
 rise and fall differ by that much at the crossing; within DUTY_TOL_PCT of 50 %); DQ and both strobe
 lines one 40 ohm drive (the lane's own drive setting); the DQ's first PREAMBLE_BITS PRBS7 as the

@@ -868,3 +868,29 @@ on the RTL of the commit named (its files as committed).
   the same shapes unbalanced; their PRBS7 has fewer edges than the strobe and they are aggressors
   only, so their levels drift more slowly, and what that does to the CI lanes' crosstalk was not
   measured; balancing them changes every CI lane's deck, which was not done in this stop.
+
+## The lanes' neighbours and the read lane's DRAM side (benches/lane.py, benches/rdlane.py)
+
+- Symptom: in the CI lanes' decks of 9de4558 the neighbours' sources (n1 and n2 beside the DQ, n3
+  beside the DQS pair) climbed through each run: their levels rose 290 / 269 / 169 mV over the decks'
+  18 ns at tt / ss / ff, to 1.03 V on a 0.7 V supply (measured on those decks' B sources; not rerun
+  here). Cause: the
+  one named open in "The read lane" above: the lane bench's neighbour sources took the table's
+  per-unit edges unbalanced, each rise and fall leaving 0.2 to 0.26 mV a unit behind. On the fixed
+  long-channel codes a PRBS7 neighbour's settled levels move 521 / 391 / 404 mV (tt / ss / ff) from
+  its second period to its sixth. Fix: every lane's neighbours from the balanced shapes
+  (`neighbour_lines`, bf81e8b); the same bits then move under 1 uV, and in the decks of the runs
+  below (lane at tt and ss, lane_short at ss) each of n1, n2 and n3 holds every bit's level 254 bits
+  (two PRBS7 periods, 15.9 ns) on within 1 uV (their B sources read back); `tests/test_lane.py` holds
+  both shapes' sources and the deck's three sources within 1 mV at every corner and finds the
+  unbalanced ones more than 20 mV off. The CI lanes' figures with it: "The lanes with the balanced
+  neighbours", below.
+- Symptom: the read lane read a wider eye than a DRAM's read gives. Cause: its DQ source launched on
+  this transmitter's trained taps (5 dB post at ss), and a DRAM driver of this class has no FFE:
+  rebuilt from the CI ss deck (code 32, 64 bits) the eye read 121.3 mV with the taps and 78.4 mV flat
+  at the same instants. Its strobe toggled from the run's start, where a DRAM's read holds the pair
+  static and then toggles a preamble. Fix (df9e20f): the DRAM's DQ flat (every unit on the cursor, its
+  40 ohm and edges kept) and the pair static for 16 bits, then toggling 8 bits before the first
+  compared bit; the DRAM side's duty and skew are stated in `benches/rdlane.py` and
+  `docs/read_lane.md` and tested in `tests/test_rdlane.py`. The read lane's eye with it:
+  `docs/read_lane.md`, "The judge alone".

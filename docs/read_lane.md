@@ -7,25 +7,51 @@ scan of the same deck. `make read_lane CORNER=C` makes one corner (`signoff sim 
 read_lane --corner C --at wire_ff=0.15`, `benches/rdlane.py`); `make read_lane_rtl CORNER=C
 RDLANE_RUN=DIR` then runs the sequencer RTL on that run's outcomes. CI does not run it, and no row
 judges it: its figures are to be recorded in `docs/recorded/read_lane.csv`
-(`scripts/read_lane_table.py`, from the runs' own logs), which the datasheet prints; no run has given
-one yet ("The runs", below).
+(`scripts/read_lane_table.py`, from the runs' own logs), which the datasheet prints; no search has
+given one yet ("The runs", below). `signoff sim signoff/modes.toml read_lane_judge --corner C --at
+wire_ff=0.15` (`benches/rdlane.py --judge`) makes the judge run alone, at the codes the CI lane trains,
+without the search ("The judge alone", below).
 
 ## The read lane
 
 On a read the DRAM drives DQ and the DQS pair, and this IP's receive side decides. The read lane is the
 lane's deck (`benches/lane.sp`, long channel, the corners' own wire load of 0.15 fF) with the transmit
 side that the lane bench sends with taken out (the 8:1 tree, the DQ driver, the DQS pair's clock stages,
-muxes and drivers, and the wire loads of their nets) and the DRAM's drivers in its place: the DQ and
-each DQS line a source behind 40 ohm that launches as the lane's transmitter does (the per-unit launched
+muxes and drivers, and the wire loads of their nets) and a DRAM's drivers in its place: the DQ and
+each DQS line a source behind 40 ohm with the edges of the lane's transmitter (the per-unit launched
 edges that the lane's neighbours use, `benches/lane_neighbours.toml`, each path's rise and fall scaled
-to equal final steps so that the levels hold, `benches/lane.py` balanced_shapes: on the lane's trained
-taps for DQ, and with all its units on the cursor for the strobe, as the lane's DQS drivers have their
-taps off), in the lane's bit frame, the pair toggling from the start (1010 at 16 Gb/s) and edge-aligned
-with DQ. What the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref DAC, the two
+to equal final steps so that the levels hold, `benches/lane.py` balanced_shapes), in the lane's bit
+frame, with every unit on the cursor for DQ and strobe alike (the DRAM side, below). What the IP has on a read is as drawn: ODT on DQ and on both DQS lines, the Vref DAC, the two
 trimmed slicers with the lane's fixed-seed mismatch, the 1:8 demux and its loads, the DQ's own dqs_path
 with its mismatch, and the two neighbours of each channel. Before the search the run trains as a lane
 run does (ZQ, the ALU's enables, the slicer trims, the model's block runs and choice): the choice's Vref
-code is the register's Vref on which the delay search starts, and its taps are the DQ launch's.
+code is the register's Vref on which the delay search starts (its taps are the lane's transmitter's,
+which the read lane leaves out).
+
+The DRAM side, as `benches/rdlane.py` states it and `tests/test_rdlane.py` checks at each corner:
+
+- a flat DQ driver, no FFE: a DRAM driver of this class has none. Until df9e20f the DQ launched on the
+  lane's trained taps (5 dB post at ss), which opened the read lane's eye wider than a DRAM gives:
+  rebuilt from the CI ss deck (code 32, 64 bits) the eye read 121.3 mV with the taps and 78.4 mV
+  with a flat driver at the same instants (the widest 81.3 mV, 5.5 ps later);
+- the strobe pair static for its first 16 bits (1 ns: the true line low, the complement high), then
+  toggling, 1010 at 16 Gb/s rising first, a read preamble of 8 bits (four strobe periods) before the
+  first compared bit (the lane's 24-bit preamble); the DQ's first 24 bits are PRBS7 as the lane's, not
+  compared. Until df9e20f the pair toggled from the start. After a static preamble dqs_rx can lose the
+  first strobe (`signoff/pending`, dqs_first_strobe); a decision lost there falls before the compared
+  bits, and the alignment takes it;
+- DQ and DQS edge-aligned, launched on the same bit boundaries, so that the receiver's DQS delay code
+  alone centres the strobe: the mean of the strobe's zero crossings (true line minus complement) lies
+  0.02 / 0.45 / 0.02 ps after the mean of the DQ's mid-level crossings at tt / ss / ff, each the
+  mean of its rises' and its falls' (`benches/rdlane.py` read_stimulus's waveforms of 200 bits,
+  read with a scratch script on a clean clone of df9e20f; `tests/test_rdlane.py` bounds it at 1 ps);
+- the strobe's duty 49.6 / 49.3 / 49.8 % at tt / ss / ff (the same read; bounded at 50 +- 1 %): its
+  true line high 62.02 / 61.65 / 62.19 ps of each 125 ps period, the transmitter's own rise and fall
+  differing by that much at the crossing;
+- one 40 ohm drive on the three lines (the lane's own drive setting). The sources are the open-circuit
+  waves that, behind 40 ohm, give the transmitter's pad edges on the channel (model/xtalk.py
+  source_of): they swing 0.70 / 0.52 / 0.95 V at tt / ss / ff with the transmitter's own pad swing,
+  not the supply.
 
 The deck costs less than the lane's a simulated bit, since the transmit side is a large share of the
 lane's devices: 230 to 290 CPU-seconds a search run of 128 bits with 14 runs sharing the 8 cores (the
