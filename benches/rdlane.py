@@ -512,17 +512,36 @@ def judge(lane, folder, dly, vref):
         sys.exit(f"rdlane: the judge run's decisions read at the slicers and at the demux disagree on "
                  f"{disagree} of {n_both} bits ({e_s} and {e_d} errors)")
     use_counts(JUDGE_BITS)
-    figs = ln.measure(folder, sent, tstop, lane.aperture)
-    e = np.load(pathlib.Path(folder) / "eye.npz")
     try:
-        jf = judge_figures(e["t"], e["vin"], e["strobes"], e["bits"])
+        e = strobe_eye_of(w, sent, lane.vdd, lane.aperture)
+    except ValueError as err:
+        sys.exit(f"rdlane: the judge run has no eye at the strobes: {err}")
+    np.savez_compressed(pathlib.Path(folder) / "eye.npz", t=w["time"], vin=e["vin"], strobes=e["strobes"],
+                        bits=e["bits"], vref=w[f"v({ln.VREF_NET})"], ui=ln.UI)
+    try:
+        jf = judge_figures(w["time"], e["vin"], e["strobes"], e["bits"])
     except ValueError as err:
         sys.exit(f"rdlane: the judge run's eye scan failed: {err}")
     out = {"rd_lane_errors": errors, "rd_lane_bits": bits, "rd_lane_errors_demux": e_d,
            "rd_lane_align_shift_bits": shift,
            **{k: v for k, v in jf.items() if k != "scan"},
-           "rd_lane_eye_strobes_mv": figs["eye_mv"], "cpu_s_judge": cpu_judge}
+           "rd_lane_eye_strobes_mv": 1e3 * e["eye"], "rd_lane_strobes_compared": len(e["strobes"]),
+           "cpu_s_judge": cpu_judge}
     return out, jf["scan"]
+
+
+def strobe_eye_of(w, sent, vdd, aperture):
+    """The judge run's eye as the lane bench measures it (lane.py measure's eye, without its energy:
+    the read lane has no transmit side, so its transmit blocks' supplies carry nothing): pad - vref at
+    the slicers' decision instants (lane.py decision_instants: the strobes' crossings plus the
+    aperture delay) after the preamble, over lane.py's counts (`use_counts`), lanemeas.strobe_eye.
+    Returns strobe_eye's dict with 'vin'. Raises ValueError as they do."""
+    t = w["time"]
+    vin = w["v(pad_rx)"] - w[f"v({ln.VREF_NET})"]
+    strobes = ln.decision_instants(t, w["v(ck_r)"], w["v(ck_f)"], vdd, aperture)
+    strobes = strobes[(strobes > ln.PREAMBLE_BITS * ln.UI) & (strobes < t[-1] - ln.UI)]
+    eye = lm.strobe_eye(t, vin, strobes, sent, ln.PREAMBLE_BITS, ln.COMPARED_BITS, ln.MAX_LATENCY_BITS, ln.UI)
+    return dict(eye, vin=vin)
 
 
 def judge_main():

@@ -422,3 +422,42 @@ def test_judge_main_runs_the_judge_alone_at_the_lanes_trained_codes(tmp_path, mo
     assert "rd_lane_eye_mv = 78.4" in out and "model_dly_code = 40" in out
     rec = json.loads((tmp_path / "judge.json").read_text())
     assert rec["figures"]["cpu_s_judge"] == 5.0 and rec["scan"] == [[0.0, 78.4]]
+
+
+def test_strobe_eye_of_known_answer_latency_and_sign(monkeypatch):
+    """The judge's eye without the energy (strobe_eye_of): bit j of the sent PRBS7 at the slicer input
+    3 bits late, ones at 60 to 80 mV and zeros at -40 to -50 mV, both strobes at 50 % duty: the eye is
+    60 - (-40) = 100 mV at the latency's shift; pad and Vref swapped gives no eye; a strobe missing
+    fails."""
+    for g in ("PREAMBLE_BITS", "COMPARED_BITS", "MAX_LATENCY_BITS"):
+        monkeypatch.setattr(lane, g, getattr(lane, g))       # restored after the test
+    compared, lat, ap = 64, 3, 5e-12
+    rdlane.use_counts(compared)
+    n = rdlane.PREAMBLE_BITS + compared + 16
+    sent = lane.dq_bits(n)
+    t0 = 200e-12
+    t = np.arange(0.0, t0 + (n + lat + 2) * UI, 0.25e-12)
+    ph = (t - t0) / UI
+    ck_r = np.where((ph % 2.0) < 1.0, 0.7, 0.0) * (t >= t0)
+    ck_f = np.where((ph % 2.0) >= 1.0, 0.7, 0.0) * (t >= t0 + UI)
+    j = np.floor(ph + 0.5).astype(int) - lat             # the bit at the slicer around strobe j + lat
+    ok = (j >= 0) & (j < n)
+    b = np.where(ok, sent[np.clip(j, 0, n - 1)], 0)
+    ones = 0.06 + 0.01 * (np.clip(j, 0, None) % 3)
+    zeros = -0.04 - 0.005 * (np.clip(j, 0, None) % 3)
+    vin = np.where(b == 1, ones, zeros)
+    w = {"time": t, "v(ck_r)": ck_r, "v(ck_f)": ck_f, "v(pad_rx)": vin + 0.3, f"v({lane.VREF_NET})": 0.3 + 0 * t}
+    e = rdlane.strobe_eye_of(w, sent, 0.7, ap)
+    # the first strobe kept (after the preamble's time) is strobe k0, carrying bit k0 - lat; the shift
+    # counts from it to the first compared bit
+    k0 = int(np.ceil((rdlane.PREAMBLE_BITS * UI - t0 - ap) / UI))
+    assert e["eye"] == pytest.approx(0.10, abs=1e-9) and e["shift"] == rdlane.PREAMBLE_BITS - (k0 - lat)
+    assert len(e["strobes"]) == compared
+    flipped = dict(w, **{"v(pad_rx)": 0.3 - vin})
+    try:                                                 # aligned as well as it goes: no eye, or none found
+        assert rdlane.strobe_eye_of(flipped, sent, 0.7, ap)["eye"] < 0
+    except ValueError:
+        pass
+    holed = dict(w, **{"v(ck_f)": np.where((t > t0 + 40 * UI) & (t < t0 + 42 * UI), 0.0, ck_f)})
+    with pytest.raises(ValueError):
+        rdlane.strobe_eye_of(holed, sent, 0.7, ap)
