@@ -894,3 +894,37 @@ on the RTL of the commit named (its files as committed).
   compared bit; the DRAM side's duty and skew are stated in `benches/rdlane.py` and
   `docs/read_lane.md` and tested in `tests/test_rdlane.py`. The read lane's eye with it:
   `docs/read_lane.md`, "The judge alone".
+- Symptom: the first judge runs alone (`signoff sim signoff/modes.toml read_lane_judge --corner tt`
+  and `--corner ss --at wire_ff=0.15` on clean clones of df9e20f) ran their decks to the end and then
+  exited: "energy: block ser: net supply energy over the window is 0.0 J". Cause: the judge read its
+  eye through lane.py measure, which also takes the lane's energy by block, and the read lane has no
+  transmit side, so its transmit blocks' supplies carry nothing. The search's judge step read it
+  alike, so no judge run of the search could have ended either. Fix (0773b2f): the judge reads its
+  eye as measure does without the energy (`benches/rdlane.py` strobe_eye_of, a known-answer test in
+  `tests/test_rdlane.py`).
+- Symptom, open: the judge alone at ss with the DRAM side above (0773b2f) errs once in 256 bits at
+  the CI lane's codes (delay 32, Vref 37): its eye 51.1 mV, the widest 65.6 mV 10.5 ps later, the Vref
+  13.3 mV above the eye's middle, the weakest one the first compared bit. Cause: those codes were
+  trained on the lane's tapped eye, not the read's; and after the strobe's static preamble and four
+  toggling periods the first decision instants lie up to 13.2 ps off the later bits' grid at ss (3.5 to
+  5.2 ps from bit 64 on). Not fixed: the read's own training on the transistor receiver (the search)
+  and the preamble's length are later work (`docs/read_lane.md`, "The judge alone").
+
+### The lanes with the balanced neighbours
+
+Each on a clean clone of bf81e8b, one run folder each, the three side by side with at most four
+ngspice processes at a time, against the CI lanes of the `.ci/run` of 0db5ba4 (README, the rows'
+table; docs/modes.md for the figures the rows do not print):
+
+| run | errors / bits | eye (mV) | energy (pJ/bit) | model eye (mV), error | CPU-min | CI 0db5ba4 |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/bytepodslice.toml lane --corner tt --at wire_ff=0.15` | 0 / 256 | 123.31 | 0.8469 | 117.20, 4.96 % | 19.7 | 0 / 256, 123.28, 0.8455, 117.19, 4.94 % |
+| `signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15` | 0 / 256 | 110.30 | 0.7578 | 105.32, 4.51 % | 19.5 | 0 / 256, 110.23, 0.7566, 105.35, 4.4 % |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner ss` | 0 / 256 | 266.16 | 0.7407 | 268.25, 0.78 % | 15.2 | 0 / 256, 265.79, 0.7404, 267.58 |
+
+Every row these runs serve is met (prbs_typical, prbs_corners, prbs_short and their bit counts,
+eye_height 110.30 mV at ss against 80, eye_height_stretch against 100, energy, model_agreement).
+The balanced sources move the eyes by 0.03 to 0.37 mV: the neighbours couple to the victim through
+their edges, and the drift of their levels, slow beside an edge, couples little. CPU-min: the runs'
+own cpu_s_run (training, the model's block runs and the deck). Not run: the lanes at ff, at tt and
+ff on the short channel, and every lane with the doubled wire loads (rows *_wire2x).

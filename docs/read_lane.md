@@ -94,9 +94,52 @@ asked: the trained instant within 2 ps of the widest eye's (`rd_lane_instant_ps`
 mV of the widest (`rd_lane_eye_gap_mv`). Beside them the trained Vref's distance from the eye's middle
 at the trained instants (`rd_lane_level_mv`).
 
+## The judge alone
+
+`benches/rdlane.py --judge` (`signoff sim signoff/modes.toml read_lane_judge --corner C --at
+wire_ff=0.15`) trains as a lane run does (ZQ, the ALU's enables, the slicer trims, the model's block
+runs and choice through the register) and then runs the judge alone at the codes the CI lane trains
+there: the delay and Vref codes of that choice, on the read lane with the DRAM side above, 24 preamble
+bits, 256 compared and 48 after them. Its figures are the judge's (the module text of
+`benches/rdlane.py`): errors at the slicers and at the demux, the eye at the decision instants, the
+widest eye of the scan (+-40 ps in 0.5 ps steps) and its shift, and the Vref's distance from the
+eye's middle. It writes judge.json beside its log.
+
+Each on a clean clone of 0773b2f, one run folder each, side by side with at most four ngspice
+processes at a time (2026-12-23, 06:48 to 07:05 UTC):
+
+| corner | codes (delay, Vref) | errors / bits (slicers, demux) | eye (mV) | widest eye (mV), its shift | eye gap (mV) | Vref from the eye's middle (mV) | CPU-min |
+|---|---|---|---|---|---|---|---|
+| tt | 54, 36 | 0 / 256, 0 | 78.01 | 78.34 at +2.0 ps | 0.32 | +0.46 | 13.9 |
+| ss | 32, 37 | 1 / 256, 1 | 51.08 | 65.59 at +10.5 ps | 14.51 | -13.33 | 13.4 |
+| ff | 24, 34 | 0 / 256, 0 | 79.23 | 80.69 at +3.5 ps | 1.46 | -3.67 | 15.1 |
+
+(`signoff sim signoff/modes.toml read_lane_judge --corner C --at wire_ff=0.15`; the figures are its
+rd_lane_dly_code, rd_lane_vref_code, rd_lane_errors, rd_lane_bits, rd_lane_errors_demux,
+rd_lane_eye_mv, rd_lane_best_eye_mv, rd_lane_best_shift_ps, rd_lane_eye_gap_mv, rd_lane_level_mv;
+CPU-min its cpu_s_run, the training's 1.7 to 1.8 and the deck's 6.1 to 7.6 of them.)
+
+With a DRAM's flat driver the read's eye at the CI lane's codes is 78.0 / 51.1 / 79.2 mV at tt / ss /
+ff, against the lane's own 123.3 mV at tt and 110.3 mV at ss on this transmitter's 5 dB post tap
+(`docs/failures.md`, "The lanes with the balanced neighbours"). At ss the read errs once in 256 bits
+and its Vref sits 13.3 mV above the eye's middle: those codes were trained on the lane's tapped eye,
+and the read's own training (the search above) was not run. Read off the ss judge run's eye.npz
+with a scratch script: its eye over the compared bits' four quarters of 64 is 53.2, 82.1, 77.8 and
+69.8 mV (tt 86.5 to 89.3, ff 84.7 to 88.2), and its weakest one is the first compared bit, 12.2 mV
+above the Vref at its instant. Its first decision instants after the preamble lie off the later bits'
+grid, the two slicers' alternating: -13.2, +8.1, -7.6, +9.4 ps over the first four compared bits at
+ss, against -3.5 to +5.2 ps over bits 64 to 255 (tt: +6.7, -5.5 then -3.1 to +4.1; ff: +6.1, -5.1 then
+-2.9 to +3.1). So the strobe pair, static for 1 ns and then toggling for 4 periods, is still settling
+when the data's first bits arrive at ss. The receiver's answer to this eye (the read's own codes, the
+preamble's length) is later work; no receiver block was changed for these runs.
+
+The 78.4 mV read at ss before these runs (a flat driver rebuilt from the CI ss deck at code 32, 64
+bits, the pair toggling from the start) is not this table's figure: 256 bits, the strobe's static
+preamble and the DRAM's own strobe differ.
+
 ## The runs
 
-No corner has a figure yet. The first two runs, `make read_lane CORNER=tt` and `make read_lane
+No search has a figure yet. The first two runs, `make read_lane CORNER=tt` and `make read_lane
 CORNER=ss`, each on a clean clone of 7307685 (RDLANE_WORKERS 8 and 6, side by side on the 8 cores,
 2026-12-22 22:50 to 2026-12-23 01:23 UTC), are void: the DRAM's sources of that commit drifted through
 every run (the per-unit edges' rise and fall do not cancel, by 0.2 to 0.26 mV a unit, and a strobe
@@ -105,6 +148,8 @@ ss judge run's 20 ns, whose DQS receiver then stopped toggling, and both judge r
 (`docs/failures.md`, "The read lane"). Their searches had run to the end (tt: coarse windows 12 to 24
 and 46 to 58 at Vref 36, the earlier kept; ss: 8 to 12, 28 to 34 and 48 at Vref 37), but on moving
 levels, so none of their outcomes is kept or used. The sources' rise and fall are now balanced
-(benches/lane.py balanced_shapes). Runs at tt, ss and ff on a commit with the balanced sources are still
-to be made: the first runs took 500 to 570 CPU-minutes a corner with 128-bit search runs, and the search
-runs are 120 bits now (`signoff/pending`, read_training_transistor).
+(benches/lane.py balanced_shapes), the DRAM's DQ driver is flat and its strobe has a static preamble
+(df9e20f), and the judge reads its eye without the energy that had stopped every judge run (0773b2f).
+The search at tt, ss and ff on such a commit is still to be made: the first runs took 500 to 570
+CPU-minutes a corner with 128-bit search runs, and the search runs are 120 bits now (`signoff/pending`,
+read_training_transistor).
