@@ -16,16 +16,16 @@ driver of this class has no FFE (the lane's trained post tap on the DQ gave the 
 than a DRAM gives: 121.3 mV against 78.4 mV flat at ss); the pair static for STROBE_STATIC_BITS
 (true line low, complement high) and then toggling, a read preamble of the rest of PREAMBLE_BITS
 before the first compared bit (1010 at 16 Gb/s on the true line, rising first, and its complement on
-the other). The receive side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref DAC, the two trimmed slicers,
-the 1:8 demux and its loads, the DQ's own dqs_path with the lane's fixed-seed mismatch, the
+the other). The receive side is the lane's as drawn: ODT on the DQ and both DQS lines, the Vref
+DAC, the two trimmed slicers, the 1:8 demux and its loads, the DQ's own dqs_path with the lane's fixed-seed mismatch, the
 neighbours as the lane has them.
 
 DRAM_SIDE, the DRAM's launch as the sources give it (tests/test_rdlane.py checks each at every
 corner): DQ and DQS edge-aligned, both launched on the same bit boundaries of the lane's frame, so
 that the receiver's DQS delay code alone puts the strobe in the eye: the mean of the strobe's zero
 crossings (true line minus complement) lies 0.02 / 0.45 / 0.02 ps after the mean of the DQ's
-mid-level crossings at tt / ss / ff, each the mean of its rises' and its falls' (within SKEW_TOL_PS); the strobe's duty 49.6 / 49.3 / 49.8 %
-(its true line high 62.02 / 61.65 / 62.19 ps of each 125 ps period: the transmitter's per-unit
+mid-level crossings at tt / ss / ff, each the mean of its rises' and its falls' (within
+SKEW_TOL_PS); the strobe's duty 49.6 / 49.3 / 49.8 % (its true line high 62.02 / 61.65 / 62.19 ps of each 125 ps period: the transmitter's per-unit
 rise and fall differ by that much at the crossing; within DUTY_TOL_PCT of 50 %); DQ and both strobe
 lines one 40 ohm drive (the lane's own drive setting); the DQ's first PREAMBLE_BITS PRBS7 as the
 lane's, not compared. The deck costs less than the lane's a simulated bit (docs/read_lane.md).
@@ -78,7 +78,9 @@ It prints (figures, `name = value`):
                                            trained instants (the least one plus the greatest zero,
                                            halved, of pad - vref: 0 when centred)
     rd_lane_eye_strobes_mv                 the judge run's eye as the lane bench measures it (lane.py
-                                           measure, the same instants)
+                                           measure's eye without its energy, `strobe_eye_of`, the same
+                                           instants)
+    rd_lane_strobes_compared               the decision instants that eye reads (one a compared bit)
     model_dly_code, model_vref_code        the model's choice at this corner (for comparison)
     cpu_s_search, cpu_s_judge, cpu_s_train the CPU seconds of the search's runs, of the judge run and
                                            of the training; wall_s_run and cpu_s_run (benches/runcost.py)
