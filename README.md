@@ -131,9 +131,12 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   trained instant lies 5.3 ps from the plant's widest-eye instant at ss (against 2 ps) and its Vref
   5.71 mV from the widest-eye level (against one code, 4.4 mV); two attempts.
 - **read_training_transistor**: the read training's search replayed on the transistor receive side
-  (`make read_lane`, [the read lane](docs/read_lane.md)) is built, with no figure yet: its first runs
-  at tt and ss are void (the DRAM sources' levels drifted; fixed since), and the three corners' runs
-  (about 3.5 hours of the 8 cores) were not made again.
+  (`make read_lane`, [the read lane](docs/read_lane.md)) is built, with no figure of its search yet:
+  its first runs at tt and ss are void (the DRAM sources' levels drifted; fixed since), and the three
+  corners' runs (about 3.5 hours of the 8 cores) were not made again. The judge alone at the CI lane's
+  codes, with a DRAM's flat driver and a static-then-toggling strobe preamble (`signoff sim
+  signoff/modes.toml read_lane_judge`, clean clones of 0773b2f): 0 / 1 / 0 errors in 256 bits, eyes
+  78.0 / 51.1 / 79.2 mV at tt / ss / ff.
 
 Each row's attempts are recorded under its name in [the attempts](docs/attempts/) (titled "ROW: ..."),
 and the design failures, each with its cause and fix, in [Design failures met on the way](docs/failures.md).
@@ -410,7 +413,8 @@ worst corner, ss on the long channel ([Read retraining](docs/retraining.md), `ma
 code pair it asks (the read lane: the lane's receive side driven by DRAM-side sources; `make
 read_lane CORNER=C`, then `make read_lane_rtl`, which runs the sequencer RTL on the run's outcomes;
 [the read lane](docs/read_lane.md)) has no figure yet: its first runs at tt and ss are void, and the
-three corners' runs are still to be made (`signoff/pending`, read_training_transistor).
+three corners' runs are still to be made (`signoff/pending`, read_training_transistor); the judge
+alone runs with `signoff sim signoff/modes.toml read_lane_judge --corner C --at wire_ff=0.15`.
 
 The lane in the modes a user asks for next, as make targets beyond CI (`make lane_modes`,
 `signoff/modes.toml`; [the lane's modes](docs/modes.md), `docs/recorded/modes.csv`): PRBS15 and PRBS31
