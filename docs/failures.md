@@ -921,10 +921,15 @@ table; docs/modes.md for the figures the rows do not print):
 | `signoff sim signoff/bytepodslice.toml lane --corner tt --at wire_ff=0.15` | 0 / 256 | 123.31 | 0.8469 | 117.20, 4.96 % | 19.7 | 0 / 256, 123.28, 0.8455, 117.19, 4.94 % |
 | `signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15` | 0 / 256 | 110.30 | 0.7578 | 105.32, 4.51 % | 19.5 | 0 / 256, 110.23, 0.7566, 105.35, 4.4 % |
 | `signoff sim signoff/bytepodslice.toml lane_short --corner ss` | 0 / 256 | 266.16 | 0.7407 | 268.25, 0.78 % | 15.2 | 0 / 256, 265.79, 0.7404, 267.58 |
+| `signoff sim signoff/bytepodslice.toml lane --corner ff --at wire_ff=0.15` | 0 / 256 | 126.02 | 0.9156 | 127.43, 1.12 % | 22.8 | 0 / 256, 126.12, 0.9147, 127.28, 0.9 % |
+| `signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.3` | 0 / 255 | 102.11 | 0.7999 | 98.34, 3.69 % | 19.4 | 0 / 255, 102.16, 0.7986 |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner tt --at wire_ff=0.15` | 0 / 256 | 284.38 | 0.8069 | 283.02, 0.48 % | 17.3 | 0 / 256, 284.04, 0.8065, 282.86 |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner ff --at wire_ff=0.15` | 0 / 256 | 290.32 | 0.9028 | 287.01, 1.14 % | 18.4 | 0 / 256, 290.27, 0.9025, 286.99 |
 
-Every row these runs serve is met (prbs_typical, prbs_corners, prbs_short and their bit counts,
-eye_height 110.30 mV at ss against 80, eye_height_stretch against 100, energy, model_agreement).
-The balanced sources move the eyes by 0.03 to 0.37 mV: the neighbours couple to the victim through
-their edges, and the drift of their levels, slow beside an edge, couples little. CPU-min: the runs'
-own cpu_s_run (training, the model's block runs and the deck). Not run: the lanes at ff, at tt and
-ff on the short channel, and every lane with the doubled wire loads (rows *_wire2x).
+Every row these runs serve is met (prbs_typical, prbs_corners, prbs_short, prbs_wire2x and their
+bit counts, eye_height 110.30 mV at ss against 80, eye_height_wire2x 102.11 mV against 80,
+eye_height_stretch against 100, energy, model_agreement). The balanced sources move the eyes by -0.10
+to +0.37 mV: the neighbours couple to the victim through their edges, and the drift of their levels,
+slow beside an edge, couples little. CPU-min: the runs' own cpu_s_run (training, the model's block
+runs and the deck). Not run with the balanced sources: the lanes with the doubled wire loads at tt
+and ff (rows prbs_wire2x, energy_wire2x) and the short lane's rows at 0.30 fF.
