@@ -912,8 +912,8 @@ on the RTL of the commit named (its files as committed).
 
 ### The lanes with the balanced neighbours
 
-Each on a clean clone of bf81e8b, one run folder each, the three side by side with at most four
-ngspice processes at a time, against the CI lanes of the `.ci/run` of 0db5ba4 (README, the rows'
+Each on a clean clone of bf81e8b, one run folder each, the first three side by side and the last
+four after them, with at most four ngspice processes at a time (2026-12-23, 06:10 to 07:34 UTC), against the CI lanes of the `.ci/run` of 0db5ba4 (README, the rows'
 table; docs/modes.md for the figures the rows do not print):
 
 | run | errors / bits | eye (mV) | energy (pJ/bit) | model eye (mV), error | CPU-min | CI 0db5ba4 |
@@ -931,5 +931,5 @@ bit counts, eye_height 110.30 mV at ss against 80, eye_height_wire2x 102.11 mV a
 eye_height_stretch against 100, energy, model_agreement). The balanced sources move the eyes by -0.10
 to +0.37 mV: the neighbours couple to the victim through their edges, and the drift of their levels,
 slow beside an edge, couples little. CPU-min: the runs' own cpu_s_run (training, the model's block
-runs and the deck). Not run with the balanced sources: the lanes with the doubled wire loads at tt
-and ff (rows prbs_wire2x, energy_wire2x) and the short lane's rows at 0.30 fF.
+runs and the deck). Not run with the balanced sources: the long lane with the doubled wire loads at
+tt and ff (rows prbs_wire2x, energy_wire2x).
