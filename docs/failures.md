@@ -988,3 +988,68 @@ each group of registers: on 9de4558 and on the commit named.
   the divider itself does, so it equals the divider at every edge and an upset is gone at the next one
   (tb/test_byte_upset.py byte_divider_copies; with the old copies it reads lane 3's ph_d and lane 5's
   rph_d apart from their dividers for every edge after the upset).
+
+## The lanes' neighbours and the read lane's DRAM side (benches/lane.py, benches/rdlane.py)
+
+- Symptom: in the CI lanes' decks of 9de4558 the neighbours' sources (n1 and n2 beside the DQ, n3
+  beside the DQS pair) climbed through each run: their levels rose 290 / 269 / 169 mV over the decks'
+  18 ns at tt / ss / ff, to 1.03 V on a 0.7 V supply (measured on those decks' B sources; not rerun
+  here). Cause: the
+  one named open in "The read lane" above: the lane bench's neighbour sources took the table's
+  per-unit edges unbalanced, each rise and fall leaving 0.2 to 0.26 mV a unit behind. On the fixed
+  long-channel codes a PRBS7 neighbour's settled levels move 521 / 391 / 404 mV (tt / ss / ff) from
+  its second period to its sixth. Fix: every lane's neighbours from the balanced shapes
+  (`neighbour_lines`, bf81e8b); the same bits then move under 1 uV, and in the decks of the runs
+  below (lane at tt and ss, lane_short at ss) each of n1, n2 and n3 holds every bit's level 254 bits
+  (two PRBS7 periods, 15.9 ns) on within 1 uV (their B sources read back); `tests/test_lane.py` holds
+  both shapes' sources and the deck's three sources within 1 mV at every corner and finds the
+  unbalanced ones more than 20 mV off. The CI lanes' figures with it: "The lanes with the balanced
+  neighbours", below.
+- Symptom: the read lane read a wider eye than a DRAM's read gives. Cause: its DQ source launched on
+  this transmitter's trained taps (5 dB post at ss), and a DRAM driver of this class has no FFE:
+  rebuilt from the CI ss deck (code 32, 64 bits) the eye read 121.3 mV with the taps and 78.4 mV flat
+  at the same instants. Its strobe toggled from the run's start, where a DRAM's read holds the pair
+  static and then toggles a preamble. Fix (df9e20f): the DRAM's DQ flat (every unit on the cursor, its
+  40 ohm and edges kept) and the pair static for 16 bits, then toggling 8 bits before the first
+  compared bit; the DRAM side's duty and skew are stated in `benches/rdlane.py` and
+  `docs/read_lane.md` and tested in `tests/test_rdlane.py`. The read lane's eye with it:
+  `docs/read_lane.md`, "The judge alone".
+- Symptom: the first judge runs alone (`signoff sim signoff/modes.toml read_lane_judge --corner tt`
+  and `--corner ss --at wire_ff=0.15` on clean clones of df9e20f) ran their decks to the end and then
+  exited: "energy: block ser: net supply energy over the window is 0.0 J". Cause: the judge read its
+  eye through lane.py measure, which also takes the lane's energy by block, and the read lane has no
+  transmit side, so its transmit blocks' supplies carry nothing. The search's judge step read it
+  alike, so no judge run of the search could have ended either. Fix (0773b2f): the judge reads its
+  eye as measure does without the energy (`benches/rdlane.py` strobe_eye_of, a known-answer test in
+  `tests/test_rdlane.py`).
+- Symptom, open: the judge alone at ss with the DRAM side above (0773b2f) errs once in 256 bits at
+  the CI lane's codes (delay 32, Vref 37): its eye 51.1 mV, the widest 65.6 mV 10.5 ps later, the Vref
+  13.3 mV above the eye's middle, the weakest one the first compared bit. Cause: those codes were
+  trained on the lane's tapped eye, not the read's; and after the strobe's static preamble and four
+  toggling periods the first decision instants lie up to 13.2 ps off the later bits' grid at ss (3.5 to
+  5.2 ps from bit 64 on). Not fixed: the read's own training on the transistor receiver (the search)
+  and the preamble's length are later work (`docs/read_lane.md`, "The judge alone").
+
+### The lanes with the balanced neighbours
+
+Each on a clean clone of bf81e8b, one run folder each, the first three side by side and the last
+four after them, with at most four ngspice processes at a time (2026-12-23, 06:10 to 07:34 UTC), against the CI lanes of the `.ci/run` of 0db5ba4 (README, the rows'
+table; docs/modes.md for the figures the rows do not print):
+
+| run | errors / bits | eye (mV) | energy (pJ/bit) | model eye (mV), error | CPU-min | CI 0db5ba4 |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/bytepodslice.toml lane --corner tt --at wire_ff=0.15` | 0 / 256 | 123.31 | 0.8469 | 117.20, 4.96 % | 19.7 | 0 / 256, 123.28, 0.8455, 117.19, 4.94 % |
+| `signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15` | 0 / 256 | 110.30 | 0.7578 | 105.32, 4.51 % | 19.5 | 0 / 256, 110.23, 0.7566, 105.35, 4.4 % |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner ss` | 0 / 256 | 266.16 | 0.7407 | 268.25, 0.78 % | 15.2 | 0 / 256, 265.79, 0.7404, 267.58 |
+| `signoff sim signoff/bytepodslice.toml lane --corner ff --at wire_ff=0.15` | 0 / 256 | 126.02 | 0.9156 | 127.43, 1.12 % | 22.8 | 0 / 256, 126.12, 0.9147, 127.28, 0.9 % |
+| `signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.3` | 0 / 255 | 102.11 | 0.7999 | 98.34, 3.69 % | 19.4 | 0 / 255, 102.16, 0.7986 |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner tt --at wire_ff=0.15` | 0 / 256 | 284.38 | 0.8069 | 283.02, 0.48 % | 17.3 | 0 / 256, 284.04, 0.8065, 282.86 |
+| `signoff sim signoff/bytepodslice.toml lane_short --corner ff --at wire_ff=0.15` | 0 / 256 | 290.32 | 0.9028 | 287.01, 1.14 % | 18.4 | 0 / 256, 290.27, 0.9025, 286.99 |
+
+Every row these runs serve is met (prbs_typical, prbs_corners, prbs_short, prbs_wire2x and their
+bit counts, eye_height 110.30 mV at ss against 80, eye_height_wire2x 102.11 mV against 80,
+eye_height_stretch against 100, energy, model_agreement). The balanced sources move the eyes by -0.10
+to +0.37 mV: the neighbours couple to the victim through their edges, and the drift of their levels,
+slow beside an edge, couples little. CPU-min: the runs' own cpu_s_run (training, the model's block
+runs and the deck). Not run with the balanced sources: the long lane with the doubled wire loads at
+tt and ff (rows prbs_wire2x, energy_wire2x).
