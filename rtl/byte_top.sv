@@ -57,8 +57,8 @@
 // synchroniser, on the same edge in every copy) resets the divider (u_rst2_div, u_rst_rx_div) and each
 // lane's ser16to8 (g_lane[l].u_rst2) or rx_word (g_lane[l].u_rst_rx). clk1 stands still while the clk2
 // domain is in reset, and ck1_rx while the ck2_rx domain is; u_rst1 and u_rst_w release on their second
-// edge after that. Only control state is reset: the data-path registers (the PRBS state and words, tx_q,
-// ser16to8's held half, des8to16's window, pre, comparisons and candidate shift, the checkers' state,
+// edge after that. Only control state is reset, and tx_q (below): the data-path registers (the PRBS
+// state and words, ser16to8's held half, des8to16's window, pre, comparisons and candidate shift, the checkers' state,
 // input and error bits, u_rx_stat's hold) take no reset and are loaded or flushed before use.
 //
 // The ZQ level takes zq_sel, zq_swap (its comparator's inputs exchanged, the second pass of each search), zq_code (the code under test on its replica) and pu_code (the trained
@@ -278,10 +278,10 @@ module byte_top (
 
   // ---- the TX words: the lane's word (the tx_word port's, the generator's or the training word) chosen
   // into a clk1 register (tx_q, a lane's 16 bits in its g_lane), so that the two-clk2-period path into
-  // ser16to8 starts at a clk1 register, not at the port's half-clock budget. tx_q takes no reset (data); a lane's tx_live_l, reset,
-  // is 0 until the first clk1 edge after u_rst1's release, by when tx_q has loaded, and until then the
-  // port's words read 0 (ser16to8 takes its first word on the clk2 edge where clk1 first rises, before
-  // tx_q's first load). The port's words reach d one word clock later than through ser16to8 alone.
+  // ser16to8 starts at a clk1 register, not at the port's half-clock budget. tx_q is reset (0, by u_rst1
+  // with the word clock's control state): ser16to8 takes its first word on the clk2 edge where clk1 first
+  // rises, before tx_q's first load, and reads 0 there, not an unknown word. The port's words reach d
+  // one word clock later than through ser16to8 alone.
 
   // ---- the eight DQ lanes, each with its own last stage of the clk2 and the ck2_rx resets
   for (genvar l = 0; l < 8; l++) begin : g_lane
@@ -299,17 +299,18 @@ module byte_top (
       else rph_d <= ~rph;
     end
     // the lane's word chosen on clk1 into tx_q (a whole word clock for the choice and its selects'
-    // trees), so that the two-clk2-period path into ser16to8 is tx_q's and one AND gate's: clk1 is divided
-    // from clk2 inside the block and its leaves lag clk2's by its divider and its own tree, and the choice
-    // in that path missed setup by 64 ps at the slow corner after the clock tree in the flow's run on
-    // 8faf405 (with tx_train's tree) and by 34 ps on 757e087 (with a copy of the selects a lane). The
-    // generator's and the training words reach d one word clock later than before; the port's latency is
-    // unchanged (tx_q was its register). tx_live_l is the lane's own copy of "live" (a keep_reg, 16
-    // loads; synthesis would merge the copies).
-    logic tx_live_l;
-    keep_reg #(.W(1)) u_tx_live (.clk(clk1), .rst_n(rst1_n), .d(1'b1), .q(tx_live_l));
-    always_ff @(posedge clk1) tx_q <= tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
-    assign tx_sel = tx_live_l ? tx_q : 16'd0;
+    // trees), so that the two-clk2-period path into ser16to8 is tx_q's alone: clk1 is divided from clk2
+    // inside the block and its leaves lag clk2's by its divider and its own tree, and logic in that path
+    // missed setup at the slow corner after the clock tree in the flow's runs: the choice with tx_train's
+    // tree by 64 ps on 8faf405, with a copy of the selects a lane by 34 ps on 757e087, an AND with a
+    // lane's copy of a "live" flag (in place of tx_q's reset) by 14 ps on 290689a. The generator's and
+    // the training words reach d one word clock later than before; the port's latency is unchanged
+    // (tx_q was its register).
+    always_ff @(posedge clk1 or negedge rst1_n) begin
+      if (!rst1_n) tx_q <= 16'd0;
+      else tx_q <= tx_train ? TRAIN : (tx_prbs ? gen_word[16*l+:16] : tx_word[16*l+:16]);
+    end
+    assign tx_sel = tx_q;
     ser16to8 u_ser (.clk2(clk2), .rst_n(rst2_lane_n), .ph(ph_d), .tx_word(tx_sel), .d(d[8*l+:8]));
     des8to16 #(.TRAIN(TRAIN)) u_des (
         .ck2_rx(ck2_rx), .rst2_n(rst_rx_lane_n), .ph(rph_d), .ck1_rx(ck1_rx), .rst1_n(rst_w_n),

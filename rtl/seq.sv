@@ -575,18 +575,23 @@ module seq #(
   logic            r_drive, r_odt;
   logic [2:0]      r_pre, r_post;
 
+  // the channel a_ch's settings: an AND-OR of the channels' settings with a_ch's decode (one term at
+  // most is nonzero, so it equals a chain of choices, and 0 for a code past NCH as the chain gives), not
+  // a chain of NCH multiplexers: the chain into a_same and a_load missed setup by 31 ps at the slow
+  // corner after the clock tree in the flow's run on 290689a
   always_comb begin
     r_drive = 1'b0;
     r_odt   = 1'b0;
     r_pre   = 3'd0;
     r_post  = 3'd0;
-    for (int c = 0; c < int'(NCH); c++)
-      if (a_ch == CHW'(c)) begin
-        r_drive = drive_sel[c];
-        r_odt   = odt_sel[c];
-        r_pre   = tap_pre[3*c+:3];
-        r_post  = tap_post[3*c+:3];
-      end
+    for (int c = 0; c < int'(NCH); c++) begin
+      logic hit;
+      hit     = (a_ch == CHW'(c));
+      r_drive = r_drive | (hit & drive_sel[c]);
+      r_odt   = r_odt | (hit & odt_sel[c]);
+      r_pre   = r_pre | ({3{hit}} & tap_pre[3*c+:3]);
+      r_post  = r_post | ({3{hit}} & tap_post[3*c+:3]);
+    end
   end
   assign a_live  = {pu_good, pd_good, r_drive, r_odt, r_pre, r_post};
   assign a_same  = (a_live == a_taken);
@@ -821,19 +826,44 @@ module seq #(
       u_ln <= u_ln + 1'b1;
     end
     a_ln <= u_ln;
-    for (int l = 0; l < int'(LANES); l++)
-      if (u_ln == LW'(l)) begin
-        a_run  <= in_run[l];
-        a_pend <= pend[l];
-        a_has  <= has[l];
-        a_pass <= rpass[l];
-        a_cf   <= cur_first[6*l+:6];
-        a_cl   <= cur_last[6*l+:6];
-        a_bf   <= b_first[6*l+:6];
-        a_bl   <= b_last[6*l+:6];
-        a_kf   <= c_first[6*l+:6];
-        a_kl   <= c_last[6*l+:6];
-      end
+    if (u_any) begin
+      a_run  <= s_run;
+      a_pend <= s_pend;
+      a_has  <= s_has;
+      a_pass <= s_pass;
+      a_cf   <= s_cf;
+      a_cl   <= s_cl;
+      a_bf   <= s_bf;
+      a_bl   <= s_bl;
+      a_kf   <= s_kf;
+      a_kl   <= s_kl;
+    end
+  end
+  // lane u_ln's state for stage A: an AND-OR of the lanes' state with u_ln's decode (one term at most is
+  // nonzero, so it equals a chain of choices; u_any keeps stage A's copy where u_ln names no lane), not a
+  // chain of LANES multiplexers: the chain into a_pass and a_kf missed setup by 37 ps at the slow corner
+  // after the clock tree in the flow's run on 290689a
+  logic       u_any, s_run, s_pend, s_has, s_pass;
+  logic [5:0] s_cf, s_cl, s_bf, s_bl, s_kf, s_kl;
+  always_comb begin
+    u_any = 1'b0;
+    {s_run, s_pend, s_has, s_pass} = 4'd0;
+    {s_cf, s_cl, s_bf, s_bl, s_kf, s_kl} = '0;
+    for (int l = 0; l < int'(LANES); l++) begin
+      logic hit;
+      hit    = (u_ln == LW'(l));
+      u_any  = u_any | hit;
+      s_run  = s_run | (hit & in_run[l]);
+      s_pend = s_pend | (hit & pend[l]);
+      s_has  = s_has | (hit & has[l]);
+      s_pass = s_pass | (hit & rpass[l]);
+      s_cf   = s_cf | ({6{hit}} & cur_first[6*l+:6]);
+      s_cl   = s_cl | ({6{hit}} & cur_last[6*l+:6]);
+      s_bf   = s_bf | ({6{hit}} & b_first[6*l+:6]);
+      s_bl   = s_bl | ({6{hit}} & b_last[6*l+:6]);
+      s_kf   = s_kf | ({6{hit}} & c_first[6*l+:6]);
+      s_kl   = s_kl | ({6{hit}} & c_last[6*l+:6]);
+    end
   end
 
   // stage P (the clock after A): the lane's arithmetic, from a_* and the pass's context, registered in
