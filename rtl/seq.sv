@@ -799,6 +799,8 @@ module seq #(
   logic [LW-1:0]      u_ln, a_ln;
   logic               a_run, a_pend, a_has, a_pass;
   logic [5:0]         a_cf, a_cl, a_bf, a_bl, a_kf, a_kl;
+  logic               u_any, s_run, s_pend, s_has, s_pass;   // lane u_ln's state (below)
+  logic [5:0]         s_cf, s_cl, s_bf, s_bl, s_kf, s_kl;
   logic               u_start, u_end, u_idle, p_ok;
   assign u_start = (state == S_RSTEP) && (phase == P_RD || phase == P_RV);
   assign u_end   = (state == S_RDRAIN) && u_idle && !stale && !rd_stale && !(|nowin);
@@ -843,8 +845,6 @@ module seq #(
   // nonzero, so it equals a chain of choices; u_any keeps stage A's copy where u_ln names no lane), not a
   // chain of LANES multiplexers: the chain into a_pass and a_kf missed setup by 37 ps at the slow corner
   // after the clock tree in the flow's run on 290689a
-  logic       u_any, s_run, s_pend, s_has, s_pass;
-  logic [5:0] s_cf, s_cl, s_bf, s_bl, s_kf, s_kl;
   always_comb begin
     u_any = 1'b0;
     {s_run, s_pend, s_has, s_pass} = 4'd0;
