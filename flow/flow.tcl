@@ -117,6 +117,12 @@ proc flow_cores {nproc setting} {
   return [expr {max(1, min(4, $nproc / 2))}]
 }
 
+# The cores this process may run on: nproc without OMP_NUM_THREADS and OMP_THREAD_LIMIT, which signoff
+# sets to 1 for its benches' own runs (nproc reads them: the run on 50eb6a3 took 1 thread so).
+proc machine_cores {} {
+  return [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+}
+
 # The clocks every timing run must find: clk2, clk1, ck2_rx and ck1_rx (flow/byte_top.sdc).
 set ::flow_clocks 4
 
@@ -251,12 +257,12 @@ proc main {} {
   set flow_home [need_env FLOW_HOME]
   set work [file join [file normalize [need_env SIGNOFF_DIR]] orfs]
   set rtl [file normalize [expr {[info exists ::env(BYTEPOD_RTL)] ? $::env(BYTEPOD_RTL) : "$root/rtl"}]]
-  foreach tool {make openroad yosys nproc /usr/bin/time} {
+  foreach tool {make openroad yosys nproc env /usr/bin/time} {
     if {[auto_execok $tool] eq ""} {
       fail "$tool is not on this machine"
     }
   }
-  set cores [flow_cores [exec nproc] [expr {[info exists ::env(BYTEPOD_FLOW_CORES)] ? $::env(BYTEPOD_FLOW_CORES) : ""}]]
+  set cores [flow_cores [machine_cores] [expr {[info exists ::env(BYTEPOD_FLOW_CORES)] ? $::env(BYTEPOD_FLOW_CORES) : ""}]]
 
   file delete -force $work
   file mkdir $work

@@ -261,3 +261,14 @@ def test_sta_corner_refuses_a_missing_or_unknown_stage(tmp_path, stage):
                         str(ROOT / "flow" / "sta_corner.tcl")], capture_output=True, text=True, cwd=tmp_path,
                        timeout=120, env=env)
     assert p.returncode != 0 and "setup_slack_ps" not in p.stdout
+
+
+def test_machine_cores_ignore_the_benches_thread_setting():
+    """signoff sets OMP_NUM_THREADS=1 for its benches; the flow's count is the cores it may run on."""
+    import os
+    tclsh = shutil.which("tclsh")
+    env = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}
+    p = subprocess.run([tclsh], input=f"set argv0 test\nsource {FLOW}\nputs [machine_cores]\n", text=True,
+                       capture_output=True, timeout=60, env=env)
+    assert p.returncode == 0, p.stderr
+    assert int(p.stdout.strip()) == len(os.sched_getaffinity(0))
