@@ -1053,3 +1053,44 @@ to +0.37 mV: the neighbours couple to the victim through their edges, and the dr
 slow beside an edge, couples little. CPU-min: the runs' own cpu_s_run (training, the model's block
 runs and the deck). Not run with the balanced sources: the long lane with the doubled wire loads at
 tt and ff (rows prbs_wire2x, energy_wire2x).
+
+## The byte's logic: the setup paths after the clock tree on the merged logic (rtl/)
+Each read off the gate's timing after the tree and its repair (`flow/sta_corner.tcl` at the cts
+stage, the slow corner, 5 % derate, the placement's wire estimate): the flow's run on a clean clone
+of 8faf405 (`signoff sim signoff/bytepodslice.toml flow --corner tt`, stopped in detailed routing
+once its gate had been read), then the flow to the tree alone (its make target `cts` and the gate's
+two timing runs, 2 threads, a scratch script not kept) on clean clones of 757e087, 290689a and
+85a098f. The worst setup slack: -318.6, -45.7, -37.2 and -41.9 ps.
+- Symptom: the register bus's `addr[4]` into `u_regs.bank_short[25]` missed by 318.6 ps (8faf405).
+  Cause: the bus's inputs, now timed against clk1 at its port, went straight into the write's decode;
+  the hold repair put eleven buffers (about 340 ps) on the port to meet the inputs' hold against clk1's
+  leaves, inside that setup path. Fix: every bus input registered at the boundary (regs: we_q, addr_q,
+  wdata_q; a write lands on the edge after its `we` edge, README's bus timing), so each port drives one
+  flip-flop.
+- Symptom: des8to16's `shift` into `sel` missed by 49.5 ps with its two-cycle exception (8faf405).
+  Cause: ck1_rx is divided from ck2_rx inside the block, and its leaves lag ck2_rx's by about 650 ps
+  (the divider's clock to output and ck1_rx's own tree) of the 1,000 ps the exception gives; the
+  decode of the binary shift into one-hot selects sat in what was left. Fix: the shift held one-hot on
+  ck1_rx as well (`shift_oh`), sel loaded from it with no logic between.
+- Symptom: `u_regs.tx_train` into ser16to8's `high` missed by 63.9 ps (8faf405), then a lane's copy of
+  the selects by 33.7 ps (757e087) and a lane's "live" flag through one AND by 14.1 ps (290689a).
+  Cause: the same lag of clk1's leaves behind clk2's, against the two-clk2-period path, with the word's
+  choice (and its selects' tree) inside it. Fix: the choice made on clk1 into tx_q (reset, so the
+  first word ser16to8 takes after reset is 0), and ser16to8 fed by tx_q alone.
+- Symptom: a PRBS checker's `err_q` into `nerr_q` missed by 13.2 ps (8faf405). Cause: the popcount of
+  sixteen error bits, a chain of 14 full and half adders in one ck1_rx period. Fix: the error bits
+  registered as the counts of their eight pairs, the sum of the eight in nerr_q's clock.
+- Symptom: seq's `cnt` into `cnt1` and `lock1` missed by 45.7 ps (757e087). Cause: their enable, the
+  settle count's end, went through a chain of eight slew buffers to their 88 flip-flops. Fix: they load
+  on every clock of S_RHUNT (the value of its last clock is the one kept, as before).
+- Symptom: des8to16's `ph_pre` into `sel` missed by 24.9 ps (757e087), a 500 ps path. Cause: one copy
+  of ph steered both sel's and pre's 32 enables. Fix: a third copy, for sel alone.
+- Symptom: seq's `u_ln` into stage A (`a_pass`, `a_kf`) missed by 37.2 ps and the mode's copy into
+  `a_load` by 30.8 ps (290689a). Cause: each lane's (or channel's) value chosen by a chain of
+  `if (index == l)` multiplexers, eight and nine long. Fix: an AND-OR of the index's decode (one term at
+  most is nonzero, so the value is the same).
+- Open: seq's phase into the trims' outputs `trim_r` and `trim_f` misses by 41.9 ps (85a098f): those
+  registers load from the next-state logic (the state's next phase, lane and probe), so the trim code
+  and the state change on one edge. A register after them would delay the trim code by one clock
+  against the settle it is sampled after (TRIM_SETTLE_CYCLES), and lengthening the settle by one clock
+  moves the training's clock counts that the benches hold; not done.
