@@ -57,11 +57,13 @@ export DONT_BUFFER_PORTS   = 1
 export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/port_buffers.tcl
 
 # Timing repair after the tree: the stock step repairs one corner, so it is skipped and flow/post_cts.tcl
-# repairs with the SDC read again (propagated clocks) at both corners. Hold is repaired 10 ps past zero
-# so that extraction after routing (against the placement estimate the repair saw) keeps it positive.
+# repairs with the SDC read again (propagated clocks) at both corners. Hold is repaired 20 ps past zero
+# so that extraction after routing (against the placement estimate the repair saw) keeps it positive:
+# at 10 ps the run on a clean clone of 53c21ae read +6.9 ps at fast after the tree and -0.7 ps routed
+# (the tx_word port into tx_q, whose hold against clk1's leaves the repair's buffers on the port meet).
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export HOLD_SLACK_MARGIN      = 10
+export HOLD_SLACK_MARGIN      = 20
 export BYTEPOD_SETUP_PASSES   = 60
 export SETUP_SLACK_MARGIN     = 0
 
