@@ -425,20 +425,32 @@ without one), and the lane agrees.
 
 ### The logic through the kit's stock OpenROAD flow (flow/, `make flow`)
 
-`flow/flow.tcl` runs the stock flow (asap7, 2 threads) on rtl/ with `flow/config.mk` and
-`flow/byte_top.sdc` (ps and fF; the four clocks clk2, clk1, ck2_rx and ck1_rx, the bounded crossings,
-the shared ALU's multicycle path, the two-cycle TX path, port budgets from the tree's mean clock
-arrival, a 5 % derate), counts the router's DRC markers, the antenna nets and the routed block's slew,
-capacitance and fanout violations at both corners into `violations`, and times the routed block with
-its parasitics at slow and at fast, each alone; a failed flow or an unread report gives no figure. The
-detailed router takes the access points of global routing (no second pin access); every port that
-switches is buffered, the static settings' outputs (slice enables and codes, changed only at
-training) are not. The floorplan is a core at 40 % with a density of 0.50, and slew and capacitance are
-repaired 20 % past their limits after placement, since nothing repairs them after routing. Figures in
-the table above (attempt 6: 28,199 cells, `signoff sim` of a scratch copy of the configuration with
-the flow's entry restored, on a clean clone of 026c2ba); a picture of that run's routed block (its
-GDS through `flow/layout_png.py`) is `docs/img/flow_routed.png`. `make lvs` of the stock flow fails as
-installed on this kit: it is not run, and no LVS of the routed logic is claimed.
+`flow/flow.tcl` is the configuration's flow bench (`[[bench]] flow`, `no_corners`): it runs the stock
+flow (asap7) on rtl/ with `flow/config.mk` and `flow/byte_top.sdc` on half the machine's cores, 1 to 4
+(`flow_cores`; BYTEPOD_FLOW_CORES sets them), counts the router's DRC markers, the antenna nets and
+the routed block's slew, capacitance and fanout violations at both corners into `violations`, and times
+the routed block with its parasitics at slow and at fast, each alone; a failed flow or an unread report
+gives no figure. The SDC (ps and fF): the four clocks clk2, clk1, ck2_rx and ck1_rx; the crossings
+between the RX clocks and the byte's bounded and freed of hold only into the synchronisers' own first
+stages and u_rx_stat's dout (any other path between the two families is timed as the clocks give); the
+shared ALU's multicycle path and the two-cycle TX path; the register bus, the user words and the RX
+status against clk1 as it arrives at the clk1 port and rx_word against ck1_rx at the ck1_rx port
+(`-reference_pin`, once the tree is built), the other ports from the tree's mean clock arrival; a 5 %
+derate. The flow runs in two makes with a gate between them: after the tree and its repair
+(`flow/post_cts.tcl`: setup on the worst endpoint, then hold 10 ps past zero, allowed to spend setup
+slack), the bench times the tree's block at slow and at fast, each alone; where hold is below zero
+there (no later step repairs hold), it stops, prints the slack it has and a line saying so, and no
+violations figure. The detailed router takes the access points of global routing (no second pin
+access); every port that switches is buffered, the static settings' outputs (slice enables and codes,
+changed only at training) are not. The floorplan is a core at 40 % with a density of 0.50, and slew
+and capacitance are repaired 20 % past their limits after placement, since nothing repairs them after
+routing. Measured (attempt 7 of the flow's attempts, `signoff sim signoff/bytepodslice.toml flow
+--corner tt` on a clean clone of e9f61ac, the RTL of 9de4558, 4 threads of this machine's 8): 34,988
+cells; 0 violations; setup -0.7675 ns at slow (+0.0877 at fast); hold +0.0341 ns at slow and +0.0021 at
+fast; the bench 22.2 minutes and 63.9 CPU-minutes, of which detailed routing 48.3 CPU-minutes in 13.6
+minutes (against 102.7 and 71.7 CPU-minutes at 8 threads in the review's `make flow` on 9de4558). A picture of attempt 6's routed block (its GDS through `flow/layout_png.py`) is
+`docs/img/flow_routed.png`. `make lvs` of the stock flow fails as installed on this kit: it is not run,
+and no LVS of the routed logic is claimed.
 
 ## Datasheet
 

@@ -4,10 +4,11 @@
 flow/byte_top.sdc, flow/post_cts.tcl), then counts the detailed router's DRC markers and the antenna
 nets and times the routed block with its extracted parasitics at the slow and the fast corner, one
 corner's Liberty loaded at a time (`flow/sta_corner.tcl`), with the routed block's slew, capacitance
-and fanout violations at both corners counted into violations. It is written as a command bench
-(`signoff sim signoff/bytepodslice.toml flow --corner tt` with its entry in the configuration), on 2
-threads, but its entry stays commented out in the configuration: its run costs more CPU than CI's time
-holds beside the other bench runs (attempts 3, 4 and 6 below).
+and fanout violations at both corners counted into violations. Since attempt 7 it is the
+configuration's flow bench (`signoff sim signoff/bytepodslice.toml flow --corner tt`), with a gate after
+the tree's repair that stops the flow where hold is below zero at either corner, and the layout fault
+listed; before it the entry stood commented out, its run costing more CPU than CI's time held beside
+the other bench runs (attempts 3, 4 and 6 below).
 
 | attempt | run | logic | violations | setup slack (slow / fast) | hold slack (slow / fast) | time |
 |---|---|---|---|---|---|---|
@@ -17,6 +18,7 @@ holds beside the other bench runs (attempts 3, 4 and 6 below).
 | 4 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 0523114 (a scratch copy of the configuration in the clone with the flow's commented entry restored and `minutes = 240`) | the logic of 81c27ef: des8to16's paths into rx_word and the comparisons from ck2_rx registers, the vote count's decision in two clocks; the flow on 2 threads with the detailed router's pin access left out (`-no_pin_access`), no port buffers on the static settings' outputs (916 removed), a core at 30 % (a 111 um die) with a site of padding on each side of a cell | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 27,314 cells) | -0.3615 / +0.0780 ns | +0.0113 / -0.0030 ns | 80.5 minutes of wall time, 147.4 CPU-minutes (make's user and system time) on 2 threads, a machine under a load of 3 to 7 on 8 cores; the bench about 83 minutes with its two timing runs |
 | 5 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 06276a0 (the scratch copy of the configuration as in attempt 4), nothing else on the machine | the logic of 504d6e7 (the registered ZQ and trim outputs, the carry-select counts, des8to16's word chosen on the ph = 0 edge, a copy of MODE a channel); attempt 3's floorplan back (a core at 40 %, density 0.50, no padding) with attempt 4's detailed routing without its own pin access and no buffers on the static outputs | 12 (0 DRC markers, 0 antenna nets; 12 max-slew violations at slow, none at fast; 27,932 cells) | -0.3436 / +0.0919 ns | +0.0348 / +0.0070 ns | 35.6 minutes of wall time, 66.5 CPU-minutes on 2 threads (the bench 36.4 minutes); a machine about twice as fast as attempts 3 and 4's (the `.ci/run` of 504d6e7 on it: the same bench runs as on attempt 4's machine in 0.53 times the CPU) |
 | 6 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 026c2ba (the same scratch copy), nothing else on the machine | attempt 5's logic and floorplan, with slew and capacitance repaired 20 % past their limits after placement (`SLEW_MARGIN`, `CAP_MARGIN`) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,199 cells) | -0.3174 / +0.0951 ns | +0.0003 / +0.0059 ns | 38.0 minutes of wall time, 70.8 CPU-minutes on 2 threads (the bench 38.9 minutes, 72.3 CPU-minutes with its timing runs), attempt 5's machine |
+| 7 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of e9f61ac (the flow a bench of the configuration), beside other helpers' runs | the RTL of 9de4558; the gate after the tree, the crossings' exceptions scoped to the synchronisers, the register bus and rx_word against the word clocks at their own ports, the hold repair allowed to spend setup slack, 4 threads (half the machine's cores) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 34,988 cells) | -0.7675 / +0.0877 ns | +0.0341 / +0.0021 ns | 22.2 minutes of wall time, 63.9 CPU-minutes (the bench); detailed routing 48.3 CPU-minutes in 13.6 minutes |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
@@ -150,3 +152,56 @@ after the spec check, 39 minutes more on 2 threads: about 100 minutes in all, pa
 CI, on a machine that runs the other benches in half the CPU of attempt 4's. On a machine of attempt
 4's speed the same would take about twice as long, past CI's hard 120.
 
+Attempt 7: the flow a bench of the configuration, with its gate after the tree, its threads from the
+machine and the SDC's port budgets against the word clocks at their own ports; every run of it on the
+RTL of 9de4558, each `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of the
+commit named, 4 threads (half of this machine's 8 cores), beside other helpers' bench runs (a load of 8
+to 12 on 8 cores):
+- f21278e, generated clocks on the clk1 and ck1_rx ports (clk1_port, ck1_rx_port; defined once the tree
+  is built, since the tree builder refused them before it, CTS-0114): stopped at the gate, hold -0.1943
+  ns at slow and -0.1192 ns at fast (wdata[4] into u_regs.bank_long[164]); in the repair's session with
+  both corners, the port clock took the other corner's latency (-434.6 ps there, 193.5 ps of setup
+  slack beside it), so the repair put no delay on the register bus. 6.6 minutes of wall time for the
+  flow to the tree, 9.2 CPU-minutes.
+- e30f0a8, the same budgets by `-reference_pin` on the ports (the same -194.3 ps with one corner or
+  two): stopped at the gate, hold -0.0084 ns at slow and -0.0252 ns at fast (addr[5] into
+  u_regs.bank_long[40]); the repair's 669 buffers ended 18.6 ps short there in its own view, since addr
+  also starts the register read into rdata, whose setup it would not lengthen. 4.2 minutes, 4.1
+  CPU-minutes.
+- 50eb6a3, the hold repair allowed to spend setup slack (`-allow_setup_violations`): through the gate
+  (hold +0.0391 / +0.0040 ns at slow / fast, setup -0.7639 / +0.0847 ns, on the tree's block, 34,988
+  cells; 650 hold buffers; the setup repair found 928 endpoints failing). This run took 1 thread, not 4:
+  signoff sets OMP_NUM_THREADS=1 for a bench's command and nproc reads it (flow_cores then gave 1; fixed
+  in e9f61ac, `machine_cores`). Its steps (the logs' times, wall, at 1 thread): synthesis 1.0 minute,
+  floorplan 0.2, placement 0.8, the tree and its repair 2.5 (the setup repair's passes 112 seconds, the
+  hold repair 12), the make to the tree 4.7 minutes and 4.6 CPU-minutes; global routing 5.5 (its pin
+  access 306 seconds); detailed routing's first pass about 16.5 minutes (7,278 markers left) and its
+  second about 21 (671 left; both read from the log while it ran); it was ended in its third pass (493
+  markers at 60 %, 4.2 minutes in) by a SIGTERM from outside the run ("make: *** ... Terminated",
+  07:42), so it has no routed figure. Its peak memory in detailed routing was 9.98 GB at 1 thread.
+- e9f61ac (the threads from the machine's cores: 4 of 8), run to its end: the gate's figures as on
+  50eb6a3 (the same 650 hold buffers), then 0 violations (0 DRC markers, 0 antenna nets, 0 slew,
+  capacitance and fanout violations at slow and at fast), setup -0.7675 / +0.0877 ns, hold +0.0341 /
+  +0.0021 ns, 34,988 cells. The bench 22.2 minutes of wall time and 63.9 CPU-minutes (`/usr/bin/time`
+  of `signoff sim`), the flow's two makes 21.3 minutes and 62.4 CPU-minutes. Its steps (the logs'
+  times, wall / CPU-minutes of user and system time): synthesis 0.8 / 0.9; floorplan 0.2 / 0.2;
+  placement 0.8 / 1.4; the tree and its repair 2.5 / 3.6 (setup repair 110 seconds, hold repair 13);
+  global routing 2.0 / 6.4 (its pin access 107 seconds); detailed routing 13.6 / 48.3 (passes 18.7,
+  19.7, 6.5, 2.4 and 0.1 CPU-minutes, leaving 7,278, 671, 361, 20 and 0 markers; peak memory 11.4 GB
+  in the router's own count, 11.7 GB resident); fill, GDS and reports 1.0 / 1.3.
+  Its setup misses at slow, worst first (`sta_routed_slow.log`): the sequencer's phase
+  (`u_seq.phase[1]`) into `u_seq.rd_dly`, -0.7675 ns; des8to16's held shift into `sel`, -0.269 ns;
+  `u_regs.tx_prbs` into ser16to8's `d` and `high`, -0.061 ns. The worst hold at fast is the register
+  bus at its port budget (addr[1] into `u_regs.rdata[26]`, wdata into the banks, +0.0021 ns).
+
+The threads (detailed routing on this logic, alone but for other helpers' runs): 8 threads took 71.7
+CPU-minutes in 11.6 minutes (the review's `make flow` on 9de4558), 4 threads 48.3 CPU-minutes in 13.6
+minutes (e9f61ac above): two minutes more of wall time for 23 CPU-minutes less, and 40 CPU-minutes
+less for the whole flow (62.4 against 102.7). At 1 thread (50eb6a3) the first two passes took about
+16.5 and 21 minutes of wall time under a load of about 9, against 18.7 and 19.7 CPU-minutes at 4
+threads: about the same CPU, four times the wall time. So the flow takes half the machine's cores, 1
+to 4 (`flow_cores`): 4 on this 8-core machine, 1 on a 2-core one. In CI the flow runs beside about 25
+other bench runs that keep every core busy, so its wall time there is longer than alone (not run in
+CI here).
+
+The layout fault's run with the gate: ON_FAULT
