@@ -204,4 +204,10 @@ to 4 (`flow_cores`): 4 on this 8-core machine, 1 on a 2-core one. In CI the flow
 other bench runs that keep every core busy, so its wall time there is longer than alone (not run in
 CI here).
 
-The layout fault's run with the gate: ON_FAULT
+The layout fault's run with the gate (tests/faults/flow_hold_repair_left_out.patch applied to a clean
+clone of e9f61ac, `signoff sim signoff/bytepodslice.toml flow --corner tt`, 4 threads): the flow
+stopped at the gate after the tree, printing hold_slack_ns = -0.1943 (wdata[4] into
+u_regs.bank_long[164] at slow; -0.1192 ns at fast), setup -0.7639 ns, 34,338 cells, and the line
+"flow: stopped at the hold gate after the clock tree ..."; no violations figure. 3.7 minutes of wall
+time and 6.5 CPU-minutes, against 100.2 minutes and 171.3 CPU-minutes for the whole flow it took before
+the gate (attempt 3's machine). The run on 6faf654 (the port clocks) read the same hold.
