@@ -768,6 +768,18 @@ committed binary trim stands (its uneven 15 to 16 step is the open item).
   built (flow/byte_top.sdc), which read -194.3 ps of hold and 432.0 ps of setup at slow on that run's
   4_cts.odb in a session of both corners as in one of the slow corner alone.
 
+- Symptom: with the register bus's budgets by reference pin (clean clone of e30f0a8), the flow stopped at
+  its gate: hold -0.0084 ns at slow and -0.0252 ns at fast, addr[5] into u_regs.bank_long[40]; the hold
+  repair ended 18.6 ps short there in its own view after 669 buffers. Cause: addr also starts the
+  register read into rdata, and the repair would not lengthen a path whose setup it would break. Fix:
+  the hold repair after the tree may spend setup slack (`-allow_setup_violations`, flow/post_cts.tcl);
+  on e9f61ac hold reads +0.0341 / +0.0021 ns after routing. A register on addr at the block's boundary
+  would take the read's depth off the port's path (rtl/, not done here).
+- Symptom: the flow bench's run under signoff took 1 thread on an 8-core machine (NUM_CORES=1 in every
+  step; clean clone of 50eb6a3). Cause: signoff sets OMP_NUM_THREADS=1 for a bench's command, and
+  nproc returns that. Fix: flow/flow.tcl reads the cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT
+  unset (`machine_cores`, with its test); the run on e9f61ac took 4.
+
 ## The byte's logic: the setup paths left by the placed block (rtl/)
 Scratch runs of the stock flow to detailed placement (flow/config.mk with the byte's SDC for the RX
 word clock, no timing repair), OpenSTA at the slow corner with placement parasitics, ideal clocks; each
