@@ -101,6 +101,10 @@ T_MAX = "2p"
 T_EDGE_TOL = 3e-12 # every transient's own clock edges against the ones its input and its stop were placed by
 VREF_CODE = 32
 NOISE_MV = 2.0     # rms noise at the slicer input on each decision of the logic's search (the specification's)
+T_CK_EDGE = 10e-12 # the clock source's 0-100 % edges
+DUTY = 0.5         # the clock source's high time over its period at its 50 % crossings (--duty)
+DUTY_RANGE = (0.35, 0.65)
+HIGH_TOL_PS = 17.5 # the high time at the slicers may differ this much from the source's
 
 
 def env(name):
@@ -145,19 +149,33 @@ def bisect_window(lo, hi, lo0, hi0, tol=1e-9):
     return 0.5 * (lo + hi)
 
 
-def fixture_lines(header, netlist, copies):
+def clock_pulse(duty):
+    """The clock source's line for `duty` (the high time over the period T_PER at its 50 %
+    crossings, edges T_CK_EDGE, first rising edge at 20 ps): at 0.5 the pulse's flat top is 52.5 ps.
+    Raises ValueError for a duty that is not a number inside DUTY_RANGE."""
+    try:
+        d = float(duty)
+    except (TypeError, ValueError):
+        raise ValueError(f"duty {duty!r} is not a number")
+    if not DUTY_RANGE[0] <= d <= DUTY_RANGE[1]:
+        raise ValueError(f"duty {d} outside {DUTY_RANGE[0]} to {DUTY_RANGE[1]}")
+    top_ps = (d * T_PER - T_CK_EDGE) * 1e12
+    return f"vck cksrc 0 pulse(0 {{vdd}} 20p 10p 10p {top_ps:.4g}p 125p)"
+
+
+def fixture_lines(header, netlist, copies, duty=None):
     """The deck lines every slicer deck shares (this bench's passes, benches/aperture.py): the corner's
     header and netlist, the mismatched copies, vcm (the Vref DAC's level at VREF_CODE) with vdd and
     vcm as control-block constants (vdd_c, vcm_c), vdd, and the clock: one pulse source (10 ps
     edges, 125 ps period, first rising edge at 20 ps) through 100 ohm to net cks, which feeds every
     slicer's own dly_cell; each net carries its wire load. Each slicer has its own tie cells
-    (`slicer_lines`)."""
+    (`slicer_lines`). The clock's duty is `duty` (DUTY when None; `clock_pulse`)."""
     return [f'.include "{header}"', f'.include "{netlist}"', copies,
             f".param vcm={{vdd*{80 + VREF_CODE}/160}}",
             ".csparam vdd_c={vdd}", ".csparam vcm_c={vcm}",
             "vdd vdd 0 {vdd}",
             "* clock: one pulse source through 100 ohm to every slicer's own dly_cell",
-            "vck cksrc 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)", "rck cksrc cks 100",
+            clock_pulse(DUTY if duty is None else duty), "rck cksrc cks 100",
             "cwcks cks 0 {wire_ff*cap_scale*1f}"]
 
 
@@ -225,7 +243,9 @@ def deck(tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
               "let tkf = -1", "meas tran tkf when v(ck0)=$&Pvh fall=1 td=$&ta",
               "let hi_ps = (tkf - ta)*1e12",
               f"let per = (tl - ta)/{ne - 1}*1e12",
-              "if (ta < 0) | (tl < 0) | (tkf < 0) | (abs(per - 125) > 2) | (hi_ps < 45) | (hi_ps > 80)",
+              'echo "CLOCK_HIGH $&hi_ps"',
+              f"if (ta < 0) | (tl < 0) | (tkf < 0) | (abs(per - 125) > 2) | "
+              f"(abs(hi_ps - {DUTY * T_PER * 1e12:.4f}) > {HIGH_TOL_PS})",
               '  echo "ERROR: clock at the slicers: first edge $&ta s, period $&per ps, high $&hi_ps ps"',
               "  let Pnerr[0] = Pnerr[0] + 1",
               "end"]
@@ -316,6 +336,12 @@ def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies,
             thr.append(bisect_window(res[k][0], res[k][1], lo0[k], hi0[k]))
         except ValueError as e:
             fail(f"{tag} pass, {name} at code {code}: {e}")
+    m = re.search(r"^CLOCK_HIGH (\S+)$", out, re.M)
+    if m:
+        print(f"note: the {tag} pass's clock at the slicers is high {float(m.group(1)):.2f} ps of 125 "
+              f"(source duty {DUTY:.3f})")
+    elif edges is None:
+        fail(f"the {tag} pass printed no clock high time; see {logp}")
     return thr, got
 
 
@@ -371,7 +397,19 @@ def worst_offset(after):
     return float(np.max(np.abs(a)))
 
 
-def main():
+def main(argv=None):
+    import argparse
+    global DUTY
+    ap_ = argparse.ArgumentParser(description="the slicer bench (run by signoff)")
+    ap_.add_argument("--duty", default=str(DUTY),
+                     help="the clock's high time over its period (default 0.5; the lane's strobes read 0.52 to 0.585)")
+    args = ap_.parse_args(argv)
+    try:
+        clock_pulse(args.duty)
+    except ValueError as e:
+        fail(f"--duty: {e}")
+    DUTY = float(args.duty)
+    print(f"clock duty: {DUTY:.3f} (low time {(1 - DUTY) * T_PER * 1e12:.1f} ps)")
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")

@@ -121,9 +121,10 @@ def test_deck_measures_its_clock_or_takes_the_given_edges(monkeypatch, edge):
 EDGES = (3.85437e-11, 1.6346e-10, 2.88434e-10)
 
 
-def fake_log(results, errors=0, clock="", end=True, unsettled=0):
+def fake_log(results, errors=0, clock="", end=True, unsettled=0, high="6.251000e+01"):
     clock = " ".join(f"{t:.6E}" for t in EDGES[:sb.DECIDE_EDGE]) if clock == "" else clock
-    lines = ["Circuit: * slicer bench", f"CLOCK {clock}" if clock else "", f"errors: {errors}",
+    lines = ["Circuit: * slicer bench", f"CLOCK_HIGH {high}" if high else "",
+             f"CLOCK {clock}" if clock else "", f"errors: {errors}",
              f"unsettled: {unsettled}" if unsettled is not None else ""]
     lines += [f"RESULT {k} {a} {b}" for k, (a, b) in enumerate(results)]
     return "\n".join(lines + (["bench_complete"] if end else [])) + "\n"
@@ -155,6 +156,7 @@ def test_run_pass_notes_unsettled_readings(tmp_path, monkeypatch, capsys):
                                  fake_log([]),                                 # a slicer's result missing
                                  fake_log([(59.5, 60.0)]),                     # at its window's end
                                  fake_log([(2.5, 3.0)], unsettled=None),      # no count of unsettled q
+                                 fake_log([(2.5, 3.0)], high=None),            # no clock high time
                                  fake_log([(2.5, 3.0)]) + "ERROR: no q reading of slicer 0\n"])
 def test_run_pass_fails_on_a_bad_log(tmp_path, monkeypatch, log):
     monkeypatch.setattr(sb.ngbatch, "run", lambda d, deck, log_name: (0, log))
@@ -295,7 +297,7 @@ def run_main(tmp_path, monkeypatch, capsys, residual, residual3=None):
                 out.append(0.5 * (lo + hi) + residual.get(int(name[1:]), 0.0))
         return out, EDGES[:sb.DECIDE_EDGE]
     monkeypatch.setattr(sb, "run_pass_edges", run_pass_edges)
-    sb.main()
+    sb.main([])
     return printed.figures(capsys.readouterr().out)
 
 
@@ -331,3 +333,35 @@ def test_main_reports_the_remeasured_offset_where_the_second_search_moved_a_trim
     assert f["first_search_offset_mv"] == pytest.approx(7.0, abs=1e-9)
     assert f["model_err_max_mv"] == pytest.approx(abs(r3), abs=1e-9)
     assert f["runs"] == len(sb.SEEDS)
+
+
+@pytest.mark.parametrize("duty, top", [(0.5, "52.5p"), (0.585, "63.12p"), (0.52, "55p"), (0.45, "46.25p")])
+def test_clock_pulse_sets_the_high_time_at_the_50_percent_crossings(duty, top):
+    # 10 ps edges: the 50 % high time is the flat top plus one edge, duty x 125 ps
+    line = sb.clock_pulse(duty)
+    assert line == f"vck cksrc 0 pulse(0 {{vdd}} 20p 10p 10p {top} 125p)"
+    assert float(top[:-1]) + 10 == pytest.approx(duty * 125, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", ["x", None, "", 0.2, 0.9, float("nan")])
+def test_clock_pulse_refuses_a_garbled_or_far_duty(bad):
+    with pytest.raises(ValueError):
+        sb.clock_pulse(bad)
+
+
+def test_deck_carries_the_duty_and_checks_the_high_time_against_it(monkeypatch):
+    insts = [("a", "sa_slicer", 0)]
+    at_half = sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*").splitlines()
+    assert sb.clock_pulse(0.5) in at_half
+    assert any("(abs(hi_ps - 62.5000) > 17.5)" in l for l in at_half)
+    monkeypatch.setattr(sb, "DUTY", 0.585)
+    lane = sb.deck("t", insts, [-10], [10], 3, "h.sp", "n.sp", "*").splitlines()
+    assert sb.clock_pulse(0.585) in lane and sb.clock_pulse(0.5) not in lane
+    assert any("(abs(hi_ps - 73.1250) > 17.5)" in l for l in lane)
+
+
+def test_main_refuses_a_bad_duty(monkeypatch):
+    with pytest.raises(SystemExit):
+        sb.main(["--duty", "0.9"])
+    with pytest.raises(SystemExit):
+        sb.main(["--duty", "half"])
