@@ -14,7 +14,7 @@ the deck in front of it and runs it:
 - spice/rx_demux.sp, the strobes' load.
 
 It prints every `name = value` line of the run (FIGURES for each code of CODES, then SUMMARY) and the
-seed and the count of draws. `--codes LIST` (commas) runs other codes in place of CODES, in rising
+seed and the count of draws (`--seed N` draws them from seed N in place of the byte's). `--codes LIST` (commas) runs other codes in place of CODES, in rising
 order, each with the same FIGURES; the word `trained` in LIST stands for the codes that the CI lanes
 trained at this corner and wire load (benches/dqs_trained_codes.toml, `trained_codes`). SUMMARY is
 printed when the codes include 0 and 63, and left out of the deck otherwise. Without `--codes` the
@@ -157,12 +157,22 @@ def body_for(body, codes=CODES):
     return body
 
 
-def deck_text(header, netlist, run_dir, codes=CODES):
-    """Writes the mismatched copies and the level's copy into run_dir and returns the deck's text (for
-    `codes`) and the draws ({tag: [(device, volts)]})."""
+def parse_seed(text):
+    """The seed of a `--seed` argument: a whole number from 0 to 2**32 - 1; raises ValueError otherwise."""
+    if not re.fullmatch(r"[0-9]+", str(text).strip()):
+        raise ValueError(f"seed {text!r} is not a whole number")
+    s = int(text)
+    if s >= 2 ** 32:
+        raise ValueError(f"seed {s} is not below 2**32")
+    return s
+
+
+def deck_text(header, netlist, run_dir, codes=CODES, seed=mismatch.BYTE_SEED):
+    """Writes the mismatched copies (drawn from `seed`, the byte's seed unless told) and the level's
+    copy into run_dir and returns the deck's text (for `codes`) and the draws ({tag: [(device, volts)]})."""
     level = ROOT / "spice" / mismatch.DQS_PATH_LEVEL
     entries = mismatch.dqs_path_entries(level.read_text())
-    mism, draws = mismatch.copies(pathlib.Path(netlist).read_text(), entries, mismatch.BYTE_SEED)
+    mism, draws = mismatch.copies(pathlib.Path(netlist).read_text(), entries, seed)
     (run_dir / "mismatch.sp").write_text(
         "* the DQS path's cells with their fixed-seed mismatch (written by benches/dqs_path_tb.py)\n" + mism)
     (run_dir / "dqs_path.sp").write_text(
@@ -182,7 +192,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the dqs_path bench (run by signoff)")
     ap.add_argument("--codes", help="codes to run, with commas, in place of 0,32,63; `trained` for the "
                     "CI lanes' codes at this corner and wire load")
+    ap.add_argument("--seed", help="the mismatch's seed in place of the byte's (benches/mismatch.py "
+                    "BYTE_SEED): the same path with other draws, for a spread over seeds")
     args = ap.parse_args(argv)
+    seed = mismatch.BYTE_SEED
+    if args.seed is not None:
+        try:
+            seed = parse_seed(args.seed)
+        except ValueError as e:
+            fail(f"--seed: {e}")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     run_dir = pathlib.Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -194,7 +212,7 @@ def main(argv=None):
             fail(f"--codes {args.codes}: {e}")
     print(f"codes: {' '.join(str(c) for c in codes)}")
     try:
-        text, draws = deck_text(header, netlist, run_dir, codes)
+        text, draws = deck_text(header, netlist, run_dir, codes, seed)
     except ValueError as e:
         fail(str(e))
     (run_dir / "dqs_path.deck.sp").write_text(text)
@@ -206,7 +224,7 @@ def main(argv=None):
     except ValueError as e:
         fail(f"{e} (dqs_path.log)")
     ndev = sum(len(d) for d in draws.values())
-    print(f"mismatch: seed {mismatch.BYTE_SEED}, {len(draws)} instances, {ndev} devices at 12 mV sigma")
+    print(f"mismatch: seed {seed}{'' if seed == mismatch.BYTE_SEED else ' (not the byte seed)'}, {len(draws)} instances, {ndev} devices at 12 mV sigma")
     for name in expected(codes):
         print(f"{name} = {figs[name]:.6g}")
     print(f"cpu_s = {cpu:.1f}")

@@ -115,3 +115,30 @@ def test_a_bad_trained_table_fails(tmp_path):
         tb.trained_codes("ss", 0.15, p)                 # outside 0 to 63
     with pytest.raises(ValueError):
         tb.trained_codes("ff", 0.15, p)                 # no code for the corner
+
+
+@pytest.mark.parametrize("text, seed", [("7", 7), ("0", 0), (" 12 ", 12), ("4294967295", 2 ** 32 - 1)])
+def test_a_seed_is_a_whole_number(text, seed):
+    assert tb.parse_seed(text) == seed
+
+
+@pytest.mark.parametrize("bad", ["", "x", "-1", "1.5", "4294967296"])
+def test_a_bad_seed_fails(bad):
+    with pytest.raises(ValueError):
+        tb.parse_seed(bad)
+
+
+def test_another_seed_draws_other_offsets_on_the_same_devices(tmp_path):
+    cells = ["dqs_rx", "dqs_div", "dqs_lat", "dly_cell", "dqs_xc", "strobe_xor"]
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells))
+    hdr = tmp_path / "header.sp"
+    hdr.write_text("* header\n")
+    byte = tb.deck_text(str(hdr), str(net), tmp_path)[1]
+    again = tb.deck_text(str(hdr), str(net), tmp_path, seed=tb.mismatch.BYTE_SEED)[1]
+    other = tb.deck_text(str(hdr), str(net), tmp_path, seed=tb.mismatch.BYTE_SEED + 1)[1]
+    assert again == byte
+    assert list(other) == list(byte)
+    for tag in byte:
+        assert [d for d, _ in other[tag]] == [d for d, _ in byte[tag]]
+        assert all(a != b for (_, a), (_, b) in zip(other[tag], byte[tag]))
