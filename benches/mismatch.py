@@ -146,7 +146,18 @@ _LAT_EXTRA = {
     "NMrqp": "load inverter on q, PMOS", "NMrqn": "load inverter on q, NMOS",
     "NMrqbp": "load inverter on qb, PMOS", "NMrqbn": "load inverter on qb, NMOS",
 }
-MATCHED["dqs_div"] = _roles(_DIV_SLAVE, "the same device of dqs_lat and of this cell's other output side")
+_DIV_DELAY = {
+    "NMd1mp": "master delay inverter m -> md, PMOS", "NMd1mn": "master delay inverter m -> md, NMOS",
+    "NMd2mp": "master delay inverter md -> me, PMOS", "NMd2mn": "master delay inverter md -> me, NMOS",
+    "NMd1mbp": "master delay inverter mb -> mbd, PMOS", "NMd1mbn": "master delay inverter mb -> mbd, NMOS",
+    "NMd2mbp": "master delay inverter mbd -> mbe, PMOS", "NMd2mbn": "master delay inverter mbd -> mbe, NMOS",
+}
+MATCHED["dqs_div"] = {
+    **_roles(_DIV_SLAVE, "the same device of dqs_lat and of this cell's other output side"),
+    # the master's delay (dqs_div's text: the slave's hold) has no counterpart in dqs_lat, whose
+    # input stage reads its pins; each inverter is matched to the other side's
+    **_roles(_DIV_DELAY, "the same device of this cell's other output side"),
+}
 MATCHED["dqs_lat"] = {
     **_roles({d: w.replace("master inverter", "input inverter") for d, w in _DIV_SLAVE.items()},
              "the same device of dqs_div and of this cell's other output side"),
