@@ -31,9 +31,10 @@ the same load, as dqs_lat's input inverters, so the match of the two phases stan
 delay of the master's setup before the next rising edge, which is half a strobe period (about 60 ps) at
 every corner against some 15 ps of the master's own delay.
 No reset: the two states are the same cycle shifted by one strobe; dqs_path needs no given state.
-Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; the first
-delay inverters (md, mbd) nfin=2, so that m and mb carry the load they carried with the master inverters on
-them (dqs_lat's replica inverters copy it), the second (me, mbe) nfin=1, the slower, each driving one nfin=2 inverter; keeper
+Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; the delay
+inverters nfin=2: the first (md, mbd) so that m and mb carry the load they carried with the master inverters on
+them (dqs_lat's replica inverters copy it), the second (me, mbe) because at nfin=1 the pair took 25 ps of the
+master's setup at ss with doubled wire loads for 7 ps of hold at ff (docs/failures.md); keeper
 gates and the slave's keeper inverters nfin=1 (weak, and off while their gates write); output inverters nfin=4: each output drives
 the first dly_cell of a delay rail (two nfin=4 gates, 8 fins), a master gate of its own and one input
 inverter of dqs_lat (nfin=2) plus wire. dqs_lat, which makes the other half-rate phase, copies this
@@ -251,12 +252,12 @@ C {lab_pin.sym} 180 1300 0 0 {name=l157 lab=m}
 C {lab_pin.sym} 220 1300 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 220 1270 0 0 {name=l159 lab=md}
 C {lab_pin.sym} 220 1330 0 0 {name=l160 lab=vss}
-C {asap7/pfet.sym} 400 1300 0 0 {name=Md2mp model=pmos_rvt l=20n nfin=1 m=1}
+C {asap7/pfet.sym} 400 1300 0 0 {name=Md2mp model=pmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 380 1300 0 0 {name=l161 lab=md}
 C {lab_pin.sym} 420 1300 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 420 1270 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 420 1330 0 0 {name=l164 lab=me}
-C {asap7/nfet.sym} 600 1300 0 0 {name=Md2mn model=nmos_rvt l=20n nfin=1 m=1}
+C {asap7/nfet.sym} 600 1300 0 0 {name=Md2mn model=nmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 580 1300 0 0 {name=l165 lab=md}
 C {lab_pin.sym} 620 1300 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 620 1270 0 0 {name=l167 lab=me}
@@ -271,12 +272,12 @@ C {lab_pin.sym} 980 1300 0 0 {name=l173 lab=mb}
 C {lab_pin.sym} 1020 1300 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 1020 1270 0 0 {name=l175 lab=mbd}
 C {lab_pin.sym} 1020 1330 0 0 {name=l176 lab=vss}
-C {asap7/pfet.sym} 1200 1300 0 0 {name=Md2mbp model=pmos_rvt l=20n nfin=1 m=1}
+C {asap7/pfet.sym} 1200 1300 0 0 {name=Md2mbp model=pmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 1180 1300 0 0 {name=l177 lab=mbd}
 C {lab_pin.sym} 1220 1300 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 1220 1270 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1220 1330 0 0 {name=l180 lab=mbe}
-C {asap7/nfet.sym} 1400 1300 0 0 {name=Md2mbn model=nmos_rvt l=20n nfin=1 m=1}
+C {asap7/nfet.sym} 1400 1300 0 0 {name=Md2mbn model=nmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 1380 1300 0 0 {name=l181 lab=mbd}
 C {lab_pin.sym} 1420 1300 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 1420 1270 0 0 {name=l183 lab=mbe}
