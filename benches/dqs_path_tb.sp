@@ -113,7 +113,7 @@ xdmx qr qf ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
 .ic v(xdut.r0)=0 v(xdut.f0)={vdd}
 .ic v(xdut.xda.cki)={vdd} v(xdut.xda.ckd)=0 v(xdut.xda.m)={vdd} v(xdut.xda.mb)=0 v(xdut.xda.mk)=0 v(xdut.xda.mbk)={vdd}
 .ic v(xdut.xda.s)={vdd} v(xdut.xda.sb)=0 v(xdut.xda.sk)=0 v(xdut.xda.sbk)={vdd}
-.ic v(xdut.xda.md)=0 v(xdut.xda.mbd)={vdd}
+.ic v(xdut.xda.md)=0 v(xdut.xda.me)={vdd} v(xdut.xda.mbd)={vdd} v(xdut.xda.mbe)=0
 .ic v(xdut.xlb.cki)=0 v(xdut.xlb.ckd)={vdd} v(xdut.xlb.s)={vdd} v(xdut.xlb.sb)=0 v(xdut.xlb.sk)=0 v(xdut.xlb.sbk)={vdd}
 .ic v(xdut.xlb.mk)={vdd} v(xdut.xlb.mbk)=0 v(xdut.xlb.m)=0 v(xdut.xlb.mb)={vdd} v(xdut.xlb.mr)={vdd} v(xdut.xlb.mbr)=0
 .ic v(xdut.xlb.qr)={vdd} v(xdut.xlb.qbr)=0

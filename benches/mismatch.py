@@ -147,8 +147,10 @@ _LAT_EXTRA = {
     "NMrqbp": "load inverter on qb, PMOS", "NMrqbn": "load inverter on qb, NMOS",
 }
 _DIV_DELAY = {
-    "NMdmp": "master delay inverter m -> md, PMOS", "NMdmn": "master delay inverter m -> md, NMOS",
-    "NMdmbp": "master delay inverter mb -> mbd, PMOS", "NMdmbn": "master delay inverter mb -> mbd, NMOS",
+    "NMd1mp": "master delay inverter m -> md, PMOS", "NMd1mn": "master delay inverter m -> md, NMOS",
+    "NMd2mp": "master delay inverter md -> me, PMOS", "NMd2mn": "master delay inverter md -> me, NMOS",
+    "NMd1mbp": "master delay inverter mb -> mbd, PMOS", "NMd1mbn": "master delay inverter mb -> mbd, NMOS",
+    "NMd2mbp": "master delay inverter mbd -> mbe, PMOS", "NMd2mbn": "master delay inverter mbd -> mbe, NMOS",
 }
 MATCHED["dqs_div"] = {
     **_roles(_DIV_SLAVE, "the same device of dqs_lat and of this cell's other output side"),

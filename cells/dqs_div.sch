@@ -9,9 +9,8 @@ T {dqs_div: divide-by-two of the rising-strobe clock, a static master-slave flip
 of ck with its true and complement outputs fed back, whose two outputs change together.
 Topology: ck -> cki -> ckd (local clock pair). Master: two transmission gates open while ck is low,
 qb -> m and q -> mb; two inverters m -> mk and mb -> mbk, whose outputs close a cross-coupled keeper
-through two weak transmission gates open while ck is high (mk -> mb, mbk -> m) and feed the slave. The
-master inverters read the master through one delay inverter each, crossed: m -> md -> mbk and mb -> mbd -> mk
-(md = not m = mb and mbd = m, so mk = not m and mbk = not mb as without them). Slave:
+through two weak transmission gates open while ck is high (mk -> mb, mbk -> m) and feed the slave; each
+master inverter reads its node through two delay inverters (m -> md -> me -> mk, mb -> mbd -> mbe -> mbk). Slave:
 two transmission gates open while ck is high, mk -> s and mbk -> sb (mk = mb, mbk = m), and a clocked
 cross-coupled keeper (s -> sk -> sb and sb -> sbk -> s, each an inverter and a transmission gate open
 while ck is low). The slave reads the master through driven nodes: read straight from m and mb, held
@@ -25,17 +24,17 @@ directions of a phase alternate by about 7 ps (docs/failures.md, "RX demux and D
 meets one master transmission gate, so the two carry the same load.
 Why the delay inverters (the slave's hold): at the falling edge of ck the master's NMOS gates open on cki,
 one inverter before the slave's NMOS gates close on ckd, so the master's new level races through the slave
-before it closes. With the master inverters on m and mb directly that race left a hold of 1.8 to 2.5 ps at
-ff over eight mismatch seeds (2.2 ps with the byte's draws; docs/failures.md). One inverter in each master
-path adds its delay to the race, not to the slave's path: the slave still reads nfin=2 inverters that
-carry a keeper gate and the same load, as dqs_lat's input inverters, so the match of the two phases
-stands. It costs as much of the master's setup before the next rising edge; crossed, one inverter a side
-keeps the polarity (two in series, the first try, cost 19 ps of setup at ss with doubled wire loads for
-6 ps of hold at ff, since every delay here is three times as long there as at ff).
+before it closes. With m driving the master inverters directly that race left a hold of 2.2 ps at ff
+(the dqs_path bench with the byte's draws; 5.1 ps at ss, 3.4 ps at tt). The two inverters add their delay
+to the race, not to the slave's path: the slave still reads nfin=2 inverters that carry a keeper gate and
+the same load, as dqs_lat's input inverters, so the match of the two phases stands. They cost the same
+delay of the master's setup before the next rising edge, which is half a strobe period (about 60 ps) at
+every corner against some 15 ps of the master's own delay.
 No reset: the two states are the same cycle shifted by one strobe; dqs_path needs no given state.
 Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; the delay
-inverters nfin=2, so that m and mb carry the load they carried with the master inverters on them (dqs_lat's
-replica inverters copy it); keeper
+inverters nfin=2: the first (md, mbd) so that m and mb carry the load they carried with the master inverters on
+them (dqs_lat's replica inverters copy it), the second (me, mbe) because at nfin=1 the pair took 25 ps of the
+master's setup at ss with doubled wire loads for 7 ps of hold at ff (docs/failures.md); keeper
 gates and the slave's keeper inverters nfin=1 (weak, and off while their gates write); output inverters nfin=4: each output drives
 the first dly_cell of a delay rail (two nfin=4 gates, 8 fins), a master gate of its own and one input
 inverter of dqs_lat (nfin=2) plus wire. dqs_lat, which makes the other half-rate phase, copies this
@@ -88,12 +87,12 @@ C {lab_pin.sym} 1420 300 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 1420 270 0 0 {name=l31 lab=q}
 C {lab_pin.sym} 1420 330 0 0 {name=l32 lab=mb}
 C {asap7/pfet.sym} 1600 300 0 0 {name=Mkm1p model=pmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 1580 300 0 0 {name=l33 lab=mbd}
+C {lab_pin.sym} 1580 300 0 0 {name=l33 lab=me}
 C {lab_pin.sym} 1620 300 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1620 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1620 330 0 0 {name=l36 lab=mk}
 C {asap7/nfet.sym} 1800 300 0 0 {name=Mkm1n model=nmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 1780 300 0 0 {name=l37 lab=mbd}
+C {lab_pin.sym} 1780 300 0 0 {name=l37 lab=me}
 C {lab_pin.sym} 1820 300 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1820 270 0 0 {name=l39 lab=mk}
 C {lab_pin.sym} 1820 330 0 0 {name=l40 lab=vss}
@@ -108,12 +107,12 @@ C {lab_pin.sym} 220 500 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 220 470 0 0 {name=l47 lab=mk}
 C {lab_pin.sym} 220 530 0 0 {name=l48 lab=mb}
 C {asap7/pfet.sym} 400 500 0 0 {name=Mkm2p model=pmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 380 500 0 0 {name=l49 lab=md}
+C {lab_pin.sym} 380 500 0 0 {name=l49 lab=mbe}
 C {lab_pin.sym} 420 500 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 420 470 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 420 530 0 0 {name=l52 lab=mbk}
 C {asap7/nfet.sym} 600 500 0 0 {name=Mkm2n model=nmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 580 500 0 0 {name=l53 lab=md}
+C {lab_pin.sym} 580 500 0 0 {name=l53 lab=mbe}
 C {lab_pin.sym} 620 500 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 620 470 0 0 {name=l55 lab=mbk}
 C {lab_pin.sym} 620 530 0 0 {name=l56 lab=vss}
@@ -243,29 +242,55 @@ C {lab_pin.sym} 400 1130 0 0 {name=l150 lab=vss}
 C {asap7/cap.sym} 600 1100 0 0 {name=Cqb value="\{wire_ff*cap_scale*1f\}"}
 C {lab_pin.sym} 600 1070 0 0 {name=l151 lab=qb}
 C {lab_pin.sym} 600 1130 0 0 {name=l152 lab=vss}
-C {asap7/pfet.sym} 0 1300 0 0 {name=Mdmp model=pmos_rvt l=20n nfin=2 m=1}
+C {asap7/pfet.sym} 0 1300 0 0 {name=Md1mp model=pmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} -20 1300 0 0 {name=l153 lab=m}
 C {lab_pin.sym} 20 1300 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 20 1270 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 20 1330 0 0 {name=l156 lab=md}
-C {asap7/nfet.sym} 200 1300 0 0 {name=Mdmn model=nmos_rvt l=20n nfin=2 m=1}
+C {asap7/nfet.sym} 200 1300 0 0 {name=Md1mn model=nmos_rvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 180 1300 0 0 {name=l157 lab=m}
 C {lab_pin.sym} 220 1300 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 220 1270 0 0 {name=l159 lab=md}
 C {lab_pin.sym} 220 1330 0 0 {name=l160 lab=vss}
-C {asap7/pfet.sym} 400 1300 0 0 {name=Mdmbp model=pmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 380 1300 0 0 {name=l161 lab=mb}
+C {asap7/pfet.sym} 400 1300 0 0 {name=Md2mp model=pmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 380 1300 0 0 {name=l161 lab=md}
 C {lab_pin.sym} 420 1300 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 420 1270 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 420 1330 0 0 {name=l164 lab=mbd}
-C {asap7/nfet.sym} 600 1300 0 0 {name=Mdmbn model=nmos_rvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 580 1300 0 0 {name=l165 lab=mb}
+C {lab_pin.sym} 420 1330 0 0 {name=l164 lab=me}
+C {asap7/nfet.sym} 600 1300 0 0 {name=Md2mn model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 580 1300 0 0 {name=l165 lab=md}
 C {lab_pin.sym} 620 1300 0 0 {name=l166 lab=vss}
-C {lab_pin.sym} 620 1270 0 0 {name=l167 lab=mbd}
+C {lab_pin.sym} 620 1270 0 0 {name=l167 lab=me}
 C {lab_pin.sym} 620 1330 0 0 {name=l168 lab=vss}
-C {asap7/cap.sym} 800 1300 0 0 {name=Cmd value="\{wire_ff*cap_scale*1f\}"}
-C {lab_pin.sym} 800 1270 0 0 {name=l169 lab=md}
-C {lab_pin.sym} 800 1330 0 0 {name=l170 lab=vss}
-C {asap7/cap.sym} 1000 1300 0 0 {name=Cmbd value="\{wire_ff*cap_scale*1f\}"}
-C {lab_pin.sym} 1000 1270 0 0 {name=l171 lab=mbd}
-C {lab_pin.sym} 1000 1330 0 0 {name=l172 lab=vss}
+C {asap7/pfet.sym} 800 1300 0 0 {name=Md1mbp model=pmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 780 1300 0 0 {name=l169 lab=mb}
+C {lab_pin.sym} 820 1300 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 820 1270 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 820 1330 0 0 {name=l172 lab=mbd}
+C {asap7/nfet.sym} 1000 1300 0 0 {name=Md1mbn model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 980 1300 0 0 {name=l173 lab=mb}
+C {lab_pin.sym} 1020 1300 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 1020 1270 0 0 {name=l175 lab=mbd}
+C {lab_pin.sym} 1020 1330 0 0 {name=l176 lab=vss}
+C {asap7/pfet.sym} 1200 1300 0 0 {name=Md2mbp model=pmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 1180 1300 0 0 {name=l177 lab=mbd}
+C {lab_pin.sym} 1220 1300 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 1220 1270 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 1220 1330 0 0 {name=l180 lab=mbe}
+C {asap7/nfet.sym} 1400 1300 0 0 {name=Md2mbn model=nmos_rvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 1380 1300 0 0 {name=l181 lab=mbd}
+C {lab_pin.sym} 1420 1300 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 1420 1270 0 0 {name=l183 lab=mbe}
+C {lab_pin.sym} 1420 1330 0 0 {name=l184 lab=vss}
+C {asap7/cap.sym} 0 1500 0 0 {name=Cmd value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 0 1470 0 0 {name=l185 lab=md}
+C {lab_pin.sym} 0 1530 0 0 {name=l186 lab=vss}
+C {asap7/cap.sym} 200 1500 0 0 {name=Cme value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 200 1470 0 0 {name=l187 lab=me}
+C {lab_pin.sym} 200 1530 0 0 {name=l188 lab=vss}
+C {asap7/cap.sym} 400 1500 0 0 {name=Cmbd value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 400 1470 0 0 {name=l189 lab=mbd}
+C {lab_pin.sym} 400 1530 0 0 {name=l190 lab=vss}
+C {asap7/cap.sym} 600 1500 0 0 {name=Cmbe value="\{wire_ff*cap_scale*1f\}"}
+C {lab_pin.sym} 600 1470 0 0 {name=l191 lab=mbe}
+C {lab_pin.sym} 600 1530 0 0 {name=l192 lab=vss}

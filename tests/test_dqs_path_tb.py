@@ -52,7 +52,7 @@ def test_the_deck_calls_the_mismatched_copies(tmp_path):
     hdr = tmp_path / "header.sp"
     hdr.write_text("* header\n")
     text, draws = tb.deck_text(str(hdr), str(net), tmp_path)
-    assert len(draws) == 68 and sum(len(d) for d in draws.values()) == 610
+    assert len(draws) == 68 and sum(len(d) for d in draws.values()) == 614
     level = (tmp_path / "dqs_path.sp").read_text()
     assert "xlb a0 ab0 f0 b0 bb0 vdd vss dqs_lat_xlb" in level.splitlines()
     assert "xa0 a0 a1 dly3 vdd vss dly_cell_xa0 w=8 c=8 k=2" in level.splitlines()

@@ -151,7 +151,8 @@ def test_dqs_lat_carries_dqs_div_names_for_its_counterparts():
     # lists' reasons state), and the latch's extra devices are the replica and load inverters; the
     # divider's own are the master's delay inverters (its slave's hold), which the latch has no use for
     div, lat = set(mismatch.MATCHED["dqs_div"]), set(mismatch.MATCHED["dqs_lat"])
-    assert sorted(div - lat) == sorted(f"NMd{side}{pol}" for side in ("m", "mb") for pol in ("p", "n"))
+    assert sorted(div - lat) == sorted(f"NMd{k}{side}{pol}" for k in (1, 2) for side in ("m", "mb")
+                                       for pol in ("p", "n"))
     div -= div - lat
     assert div < lat
     assert sorted(lat - div) == sorted(["NMrm1p", "NMrm1n", "NMrm2p", "NMrm2n",
