@@ -111,6 +111,7 @@ xdmx qr qf ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
 .ic v(xdut.xrx.ma)={0.62*vdd} v(xdut.xrx.ta)=0 v(xdut.xrx.oa)=0 v(xdut.xrx.nb)={0.64*vdd} v(xdut.xrx.mb)={0.35*vdd}
 .ic v(xdut.xrx.tb)={0.25*vdd} v(xdut.xrx.ob)={vdd} v(xdut.xrx.ia)={vdd} v(xdut.xrx.ib)=0
 .ic v(xdut.r0)=0 v(xdut.f0)={vdd}
+.ic v(xdut.dqi_t)={0.6*vdd} v(xdut.dqi_c)={0.8*vdd}
 .ic v(xdut.xda.cki)={vdd} v(xdut.xda.ckd)=0 v(xdut.xda.m)={vdd} v(xdut.xda.mb)=0 v(xdut.xda.mk)=0 v(xdut.xda.mbk)={vdd}
 .ic v(xdut.xda.s)={vdd} v(xdut.xda.sb)=0 v(xdut.xda.sk)=0 v(xdut.xda.sbk)={vdd}
 .ic v(xdut.xda.md)=0 v(xdut.xda.me)={vdd} v(xdut.xda.mbd)={vdd} v(xdut.xda.mbe)=0

@@ -100,7 +100,20 @@
 * with doubled wire loads dqs_rx loses it at every code without mismatch (docs/failures.md;
 * docs/attempts/dqs_first_strobe.md).
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
-xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx
+* passive CTLE in front of dqs_rx: on each line 3 kohm in parallel with 20 fF in series (zero at
+* 1 / (2 pi 3k 20f) = 2.7 GHz), 3 kohm between the lines after them (differential DC gain 3 / (3 + 6)
+* = 1/3, rising toward 1 above the zero): the static preamble's level is divided by three while the
+* first edge passes through the capacitors, so the first pulse after the preamble is nearly as wide
+* at dqs_rx as the later ones. The kit's resistors and capacitors with their spread; the wire load on
+* each new net.
+rqt dqs_t dqi_t {3k*res_scale}
+cqt dqs_t dqi_t {20f*cap_scale}
+rqc dqs_c dqi_c {3k*res_scale}
+cqc dqs_c dqi_c {20f*cap_scale}
+rqb dqi_t dqi_c {3k*res_scale}
+cwqt dqi_t vss {wire_ff*cap_scale*1f}
+cwqc dqi_c vss {wire_ff*cap_scale*1f}
+xrx dqi_t dqi_c r0 f0 vdd vss dqs_rx
 * the two half-rate phases
 xda r0 a0 ab0 vdd vss dqs_div
 xlb a0 ab0 f0 b0 bb0 vdd vss dqs_lat
