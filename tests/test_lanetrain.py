@@ -266,7 +266,7 @@ def test_copies_hold_every_mismatched_instance_and_the_dqs_path_calls_its_copies
     assert draws["q"] != draws["r"] and dict(draws["xa0"]) != dict(draws["xab0"])
     out = lanetrain.level_with_copies("dqs_path.sp", dp)
     assert [ln for ln in out.splitlines() if ln.startswith("xrx ")] == \
-        ["xrx dqs_t dqs_c r0 f0 vdd vss dqs_rx_q"]
+        ["xrx dqi_t dqi_c r0 f0 vdd vss dqs_rx_q"]
     # a rail cell's call keeps its parameters after the copy's name
     assert [ln for ln in out.splitlines() if ln.startswith("xab4 ")] == \
         ["xab4 ab4 ab5 dly2 vdd vss dly_cell_xab4 w=4 c=4 k=1"]
