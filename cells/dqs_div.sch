@@ -25,11 +25,13 @@ meets one master transmission gate, so the two carry the same load.
 Why the delay inverters (the slave's hold): at the falling edge of ck the master's NMOS gates open on cki,
 one inverter before the slave's NMOS gates close on ckd, so the master's new level races through the slave
 before it closes. With m driving the master inverters directly that race left a hold of 2.2 ps at ff
-(the dqs_path bench with the byte's draws; 5.1 ps at ss, 3.4 ps at tt). The two inverters add their delay
-to the race, not to the slave's path: the slave still reads nfin=2 inverters that carry a keeper gate and
-the same load, as dqs_lat's input inverters, so the match of the two phases stands. They cost the same
-delay of the master's setup before the next rising edge, which is half a strobe period (about 60 ps) at
-every corner against some 15 ps of the master's own delay.
+(the dqs_path bench with the byte's draws; 1.8 to 2.5 ps over eight mismatch seeds; 5.1 ps at ss, 3.4 ps
+at tt). The two inverters add their delay to the race, not to the slave's path: the slave still reads
+nfin=2 inverters that carry a keeper gate and the same load, as dqs_lat's input inverters, so the match
+of the two phases stands (r0 to a within 0.1 ps of before). They take as much from the master's setup
+before the next rising edge: hold 8.4 ps at ff and 27.2 ps at ss with doubled wire loads, setup 46.5 and
+19.4 ps there (2.2 / 8.1 and 52.8 / 38.6 before; every delay here is three times as long at ss 0.30 fF
+as at ff, so a hold bought at ff costs three times as much setup there; docs/failures.md).
 No reset: the two states are the same cycle shifted by one strobe; dqs_path needs no given state.
 Sizing: clock inverters, data transmission gates and the master's inverters mk, mbk nfin=2; the delay
 inverters nfin=2: the first (md, mbd) so that m and mb carry the load they carried with the master inverters on

@@ -2,7 +2,8 @@
 * (each half-rate phase true and complement, held together by cross-coupled pairs) and two XOR gates
 * that give back the two full-rate strobes ck_r and ck_f.
 * Ports: dqs_t dqs_c dly0..dly5 ck_r ck_f vdd vss ("bytepodslice: blocks and ports", SPICE above them).
-* Leaf instances only: one dqs_rx, one dqs_div, one dqs_lat, 4 x 10 dly_cell, 22 dqs_xc, 2 strobe_xor.
+* Leaf instances only: one dqs_rx, one dqs_div, one dqs_lat, 4 x 10 dly_cell, 22 dqs_xc, 2 strobe_xor,
+* and the kit's resistors and capacitors of the CTLE in front of dqs_rx.
 *
 * Why half rate: a full-rate strobe (62.5 ps levels) through the loaded rails was lost at ss. Each
 * loaded rail node is an RC stage of 20 to 26 ps with a ~45 ps transition at ss; a level narrower than
@@ -68,20 +69,26 @@
 * 10 um each, at 0.2 fF/um as the cursor routes of spice/tx_drv.sp, scaled with wire_ff; strobe_xor's
 * own wire load stands for the first 0.75 um of it, and cck_r / cck_f carry the rest.
 * Simulated (pre-layout, with the byte's fixed-seed mismatch on every leaf, 12 mV sigma on every
-* FinFET, the lane's draws; `signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W`
-* for each corner and load on clean clones of d661de1), pad crossing to ck_r rising at code 0 / 32 / 63,
-* the range 0 -> 63, ck_r's high time, strobes of the burst of 8 on ck_r after the static preamble,
-* energy a strobe period at code 0 / 63:
-*   tt        169.6 / 229.0 / 297.0 ps, 127.4 ps, 65.6 to 68.1 ps, 8 of 8, 37.6 / 64.1 fJ
-*   tt 0.30   201.0 / 270.5 / 351.0 ps, 150.0 ps, 65.5 to 68.5 ps, 8 of 8, 44.7 / 76.2 fJ
-*   ss        239.2 / 335.9 / 447.7 ps, 208.5 ps, 65.8 to 69.9 ps, 8 of 8 (code 63: ck_f 7, the first lost)
-*   ss 0.30   293.4 / 407.8 / 541.8 ps, 248.4 ps, 65.0 to 70.6 ps, 8 of 8 (code 63: 7, the first lost)
-*   ff        123.8 / 160.9 / 202.9 ps, 79.1 ps (>= 1 UI), 65.5 to 67.0 ps, 8 of 8, 45.7 / 73.8 fJ
-*   ff 0.30   140.9 / 183.5 / 232.2 ps, 91.4 ps (>= 1 UI), 65.5 to 67.2 ps, 8 of 8, 52.0 / 84.0 fJ
+* FinFET, the lane's draws; `signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W -j 1`
+* for each corner and load on clean clones of 2bce625 with the CTLE of 1181205 applied, the tree of
+* 1181205), pad crossing to ck_r rising at code 0 / 32 / 63, the range 0 -> 63, ck_r's high time,
+* strobes of the burst of 8 on ck_r after the static preamble, energy a strobe period at code 0 / 63:
+*   tt        161.2 / 220.7 / 288.6 ps, 127.4 ps, 66.2 to 68.7 ps, 8 of 8, 38.1 / 64.7 fJ
+*   tt 0.30   193.3 / 262.8 / 343.2 ps, 150.0 ps, 66.3 to 69.3 ps, 8 of 8, 45.4 / 76.9 fJ
+*   ss        232.4 / 329.1 / 440.9 ps, 208.5 ps, 66.3 to 70.4 ps, 8 of 8, 32.7 / 56.4 fJ
+*   ss 0.30   287.4 / 401.7 / 535.7 ps, 248.4 ps, 65.7 to 71.3 ps, 8 of 8, 40.2 / 58.3 fJ
+*   ff        114.6 / 151.7 / 193.7 ps, 79.1 ps (>= 1 UI), 66.6 to 68.1 ps, 8 of 8, 46.4 / 74.6 fJ
+*   ff 0.30   132.3 / 174.9 / 223.6 ps, 91.4 ps (>= 1 UI), 66.7 to 68.4 ps, 8 of 8, 52.9 / 84.9 fJ
+* ck_f 8 of 8 too at every corner, load and code. Without the CTLE (2bce625) the insertion was 6.0 to
+* 9.2 ps longer and at ss the first strobe was lost at code 63 (ck_f; both strobes at ss 0.30): the
+* CTLE's attempt (docs/attempts/dqs_first_strobe.md, attempt 4).
 * ck_f's lead (delay_r - delay_f: how much earlier ck_f rises against its own pad crossing than ck_r
-* against its own) at code 0 / 32 / 63, with the byte's draws: tt -0.3 / -2.4 / -1.2 ps, tt 0.30 -0.1 /
-* -2.6 / -0.9, ss 0.7 / -2.8 / -0.8, ss 0.30 1.8 / -3.1 / 0.3, ff -0.9 / -2.1 / -1.4, ff 0.30 -0.8 / -2.2
-* / -1.3. Without mismatch (scratch copies of the tt and ss 0.30 runs with every draw zero) -0.1 ps at tt and
+* against its own) at code 0 / 32 / 63, with the byte's draws: tt -1.0 / -3.0 / -1.8 ps, tt 0.30 -0.9 /
+* -3.4 / -1.7, ss 0.2 / -3.3 / -1.4, ss 0.30 1.1 / -3.9 / -0.5, ff -2.0 / -3.2 / -2.5, ff 0.30 -2.1 / -3.4
+* / -2.5; at the codes the CI lanes trained (benches/dqs_trained_codes.toml, the dqs_drift bench on a
+* clean clone of 1181205) -3.3 to +3.5 ps, +3.5 at ss 0.30 code 29 ("Read retraining", section 4).
+* Without mismatch (scratch copies of the tt and ss 0.30 runs of d661de1, before the CTLE and the
+* divider's delay inverters, with every draw zero) -0.1 ps at tt and
 * -0.3 / -0.3 / -0.2 ps at ss 0.30, the two phases' clock-to-q 25.3 / 25.5 ps (tt) and 44.1 / 44.4 ps
 * (ss 0.30), and every strobe period 124.7 to 125.1 ps. Before the match (dqs_lat as dqs_div's slave
 * alone, f4bd5a6) the lead was 3.3 to 7.3 ps. A delay code is 1.26 ps at ff, 2.0 at tt, 3.9 at ss
@@ -92,13 +99,16 @@
 * 124.5 / 125.2 at code 0); ck_f's (b against bb) 129.0 / 120.6 ps at ss 0.30 at code 63. They grow
 * with the code, as the rails' delay does, and are set by the seed: a code trained on the model, one
 * per rail pair or one for all, cannot see them.
-* Both phases' slaves (setup and hold of the slave's data mk against its clock's 50 % crossings): phase a
-* (dqs_div) setup 38.6 ps and hold 8.0 ps at ss 0.30, 52.8 / 2.2 ps at ff (the divider's own race: its
-* master opens one inverter before its slave closes; the smallest hold of the six runs); phase b
-* (dqs_lat) setup 34.2 / 51.8 ps and hold 21.0 / 8.7 ps (ss 0.30 / ff). The first strobe after the
-* static preamble is as narrow as the pad's first pulse (16 to 39 ps at ck_r where it passes); at ss
-* with doubled wire loads dqs_rx loses it at every code without mismatch (docs/failures.md;
-* docs/attempts/dqs_first_strobe.md).
+* Both phases' slaves (setup and hold of the slave's data mk against its clock's 50 % crossings, the
+* runs above): phase a (dqs_div) setup 16.7 ps and hold 27.2 ps at ss 0.30, 44.9 / 8.4 ps at ff; phase b
+* (dqs_lat) setup 35.0 / 53.3 ps and hold 20.4 / 8.2 ps (ss 0.30 / ff). dqs_div's hold was 2.2 ps at ff
+* (its master opened one inverter before its slave closed) until its delay inverters (dqs_div's text;
+* docs/failures.md, "DQS path: the divider's hold"): over eight mismatch seeds without the CTLE 7.8 to
+* 8.8 ps at ff, 11.4 to 13.1 at tt, 17.1 to 19.7 at ss. The CTLE takes 2.7 ps of phase a's setup at
+* ss 0.30 (19.4 without it: r0's low time is shorter). The first strobe after the static preamble
+* passes at every corner, load and code with the CTLE, 55.7 to 70.5 ps wide at ck_r, and comes 9.7 to
+* 20.3 ps earlier against its pad crossing than the steady strobes (the capacitors hold the
+* preamble's level; docs/attempts/dqs_first_strobe.md, attempt 4).
 .subckt dqs_path dqs_t dqs_c dly0 dly1 dly2 dly3 dly4 dly5 ck_r ck_f vdd vss
 * passive CTLE in front of dqs_rx: on each line 3 kohm in parallel with 20 fF in series (zero at
 * 1 / (2 pi 3k 20f) = 2.7 GHz), 3 kohm between the lines after them (differential DC gain 3 / (3 + 6)

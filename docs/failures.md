@@ -868,3 +868,33 @@ on the RTL of the commit named (its files as committed).
   the same shapes unbalanced; their PRBS7 has fewer edges than the strobe and they are aggressors
   only, so their levels drift more slowly, and what that does to the CI lanes' crosstalk was not
   measured; balancing them changes every CI lane's deck, which was not done in this stop.
+
+## DQS path: the divider's hold (cells/dqs_div.sch)
+
+- Symptom: dqs_div's slave hold (its data mk against the slave's closing, the dqs_path bench's
+  hold_a) was 2.2 ps at ff with the byte's draws, the smallest setup or hold of the path's two
+  slaves; over eight mismatch seeds (1 to 8, 7 the byte's) 1.77 to 2.51 ps at ff, 2.80 to 3.90 ps at
+  tt and 4.22 to 5.94 ps at ss. Cause: at the falling edge of the clock the master's NMOS gates open
+  on cki one inverter before the slave's NMOS gates close on ckd, and the master's new level reached
+  the slave through one transmission gate and one inverter. Fix: two delay inverters (nfin=2) between
+  each master node and its master inverter (m -> md -> me -> mk, mb -> mbd -> mbe -> mbk), which add
+  their delay to that race and not to the slave's path, so the two phases stay matched. Tried on the
+  way: the second inverters at nfin=1 gave 9.4 ps of hold at ff and left 13.7 ps of setup at ss with
+  doubled wire loads (38.6 before), every delay here being about three times as long there; one
+  inverter a side, crossed (m -> md -> mbk, mb -> mbd -> mk, the polarity kept with half the delay:
+  5.1 ps of hold at ff, 27.2 ps of setup at ss 0.30 fF), passed the dqs_path bench, whose .ic starts
+  the cell in a complementary state, but it splits the master's keeper into two loops (m with mbk,
+  mb with mk), so nothing makes m and mb complementary, and the long lane at ff, which starts every
+  node at 0 V, stopped in its model's timing run: ck_r and ck_f rose every 250 ps, not 125
+  (`strobe_phase_table: fewer than two delay codes kept their strobes`; `signoff sim
+  signoff/bytepodslice.toml lane --corner ff --at wire_ff=0.15` on a clean clone of d7fec80). With two
+  in series the keeper is one loop through m and mb, as before.
+  After the fix (clean clone of 2bce625, the tree of c1364e5; the byte's draws from `signoff sim
+  signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W -j 1`, the other seeds from
+  `benches/dqs_path_tb.py --codes 0 --seed S` with that run's header and netlist), hold_a over the
+  eight seeds: 7.77 to 8.82 ps at ff (1.77 to 2.51 before), 11.43 to 13.08 ps at tt (2.80 to 3.90),
+  17.07 to 19.69 ps at ss (4.22 to 5.94), and 27.2 ps at ss with doubled wire loads with the byte's
+  draws (8.1 before); its setup_a 44.1 to 54.7 ps at ff (50.4 to 61.2 before), 37.7 to 48.2 at tt
+  (46.9 to 57.7), 27.6 to 38.4 at ss (41.4 to 52.2) and 19.4 ps at ss 0.30 fF with the byte's draws
+  (38.6). The two phases' clock-to-q still agree as before (cq_a 18.76 / 25.47 / 35.75 / 44.17 ps at
+  ff / tt / ss / ss 0.30 fF against 18.74 / 25.46 / 35.79 / 44.26 before); phase b's slave is unchanged.

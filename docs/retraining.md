@@ -220,3 +220,64 @@ window", attempt 2).
 - The DRAM's own strobe-to-data drift and the board's: outside this IP and not modelled.
 - The rule holds each DQ's own window; the byte's DQs drift together (one supply) but each by its own
   code's slope, so all of them are retrained at once.
+
+## 4. The two strobes' phases at the trained codes
+
+ck_f's lead is delay_r - delay_f: how much earlier ck_f rises against its own pad crossing than ck_r
+against its own (positive: ck_f early). spice/dqs_path.sp quoted it at codes 0, 32 and 63 (-3.1 to
++1.8 ps), which do not bound the codes the lanes train; here it is at the trained codes of
+benches/dqs_trained_codes.toml (the dqs_drift bench, `--codes trained`), with the byte's draws, and
+the high times of ck_r and ck_f after those edges (of 125 ps). Runs: `signoff sim
+signoff/bytepodslice.toml dqs_drift --corner C --at wire_ff=W -j 1`, each on a clean clone of the
+commit named: 9de4558 (before the divider's hold fix), 2bce625 (after it; the tree of c1364e5) and
+1181205 (with the CTLE in front of dqs_rx as well, docs/attempts/dqs_first_strobe.md attempt 4; the
+product).
+
+| corner, load | code | lead 9de4558 (ps) | lead 2bce625 (ps) | lead 1181205 (ps) | ck_r / ck_f high, 1181205 (ps) | ck_r even / odd period, 1181205 (ps) |
+|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 54 | -2.27 | -2.30 | -2.89 | 68.5 / 65.1 | 121.9 / 128.0 |
+| tt, 0.15 fF | 57 | -1.27 | -1.30 | -1.90 | 67.5 / 66.7 | 121.4 / 128.6 |
+| ss, 0.15 fF | 32 | -2.80 | -2.90 | -3.33 | 70.4 / 67.0 | 120.9 / 129.2 |
+| ss, 0.15 fF | 35 | -1.86 | -1.96 | -2.39 | 69.5 / 67.0 | 121.4 / 128.7 |
+| ff, 0.15 fF | 24 | -0.40 | -0.39 | -1.48 | 66.1 / 63.9 | 124.1 / 125.8 |
+| ff, 0.15 fF | 29 | -0.43 | -0.43 | -1.52 | 66.2 / 63.6 | 124.3 / 125.6 |
+| ss, 0.30 fF | 29 | +4.30 | +4.19 | +3.49 | 63.8 / 72.3 | 122.9 / 127.2 |
+
+So at the trained codes ck_f's lead lies between -3.3 and +3.5 ps in the product (-2.8 to +4.3 before
+the two changes). Codes 0, 32 and 63 give -3.9 to +1.1 ps in the product (the dqs_path runs of
+docs/attempts/dqs_first_strobe.md, attempt 4, at the three corners and both loads); the trained codes
+fall outside that only at ss with doubled wire loads, where ck_f leads by 3.5 ps at code 29 (4.3 before; the lane's own strobes read 5.8 ps there at the
+review of 9de4558, a figure of the lane run, not of this bench). The divider's delay inverters move
+it by at most 0.11 ps; the CTLE moves it by -0.4 to -1.1 ps (the receiver's two outputs no longer
+cross the same input slope). One code for all four rails keeps the lead; it is the mismatch of the
+byte's draws (without mismatch -0.3 to +0.3 ps, spice/dqs_path.sp), and the even and odd ck_r periods
+(121 / 128 ps at tt and ss) show the a and ab rails' part of it. With the CTLE the long lane at ss
+trained code 52, not 32 (`signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15
+-j 1` on a clean clone of 1181205: "DQS delay code 52"), one UI further along the rails (the 6.7 ps
+shorter insertion put the two alignments' scores in another order). The table of trained codes (benches/dqs_trained_codes.toml) is the CI
+run's of fb8e436 and was not made again with the CTLE.
+
+## 5. The slicer at the lane's duty
+
+The strobes' duty at the slicers in the lane is 52 to 58.5 %, so the StrongARM's precharge (the
+clock's low time) is 52 to 60 ps, where the slicer bench's clock gave 62.5 ps. The bench
+(benches/slicer_bench.py) now takes `--duty`: the clock source's high time over its period at its
+50 % crossings (0.5 as before); its first pass prints the high time at the slicers' clock pins (after
+each slicer's own dly_cell) and checks it against the duty. The bench `slicer_duty` of
+signoff/bytepodslice.toml runs it at 0.585, the lane's highest duty; no row reads it. Runs: `signoff
+sim signoff/bytepodslice.toml slicer --corner C --at wire_ff=W -j 1` and `slicer_duty` the same, on
+a clean clone of 25cb2f5 (the slicer and its bench are the same at every later commit here):
+
+| corner, load | clock high at the slicers, 0.5 / 0.585 (ps of 125) | offset after trim, 0.5 / 0.585 (mV) | untrimmed sigma, 0.5 / 0.585 (mV) | worst at the first search's trims, 0.5 / 0.585 (mV) |
+|---|---|---|---|---|
+| tt, 0.15 fF | 63.70 / 74.32 | 3.86 / 4.10 | 20.45 / 20.38 | 13.54 / 12.11 |
+| ss, 0.15 fF | 63.83 / 74.46 | 2.11 / 2.15 | 20.89 / 20.71 | 10.37 / 11.51 |
+| ff, 0.15 fF | 63.81 / 74.43 | 4.18 / 4.35 | 20.90 / 20.75 | 9.50 / 10.12 |
+| ss, 0.30 fF | 64.10 / 74.76 | 2.81 / 2.27 | 20.76 / 20.60 | 10.21 / 9.90 |
+
+At the slicers the clock is high 74.3 to 74.8 ps at 0.585 (59.5 to 59.8 %, a precharge of 50.2 to
+50.7 ps, a little shorter than the lane's shortest), and the offset after trim stays at most 4.35 mV
+against the 15 mV of rows offset_trimmed and offset_wire2x, within 0.54 mV of today's at each corner
+(either sign): 50 ps of precharge still resets the StrongARM for its next decision. tt and ff with
+doubled wire loads were not run at 0.585. The offsets after trim at 0.5 equal those of the CI run
+of 0db5ba4 at all four (README). Cost: 193 to 229 CPU-s a run.

@@ -34,3 +34,46 @@ So the pass at codes 0 and 32 with doubled loads comes with the byte's draws (wh
 offsets lets the pulse through was not looked into), not with the cells as drawn: without mismatch the
 first strobe is still lost at every code, as in attempt 1. Best figure as before: 7 of 8 at every code
 without mismatch.
+
+## Attempt 4: a passive CTLE in front of dqs_rx
+
+What changed (spice/dqs_path.sp, commit 1181205): on each line 3 kohm in parallel with 20 fF in
+series between the pad and dqs_rx, and 3 kohm between the two lines after them: a differential DC
+gain of 3 / (3 + 6) = 1/3 rising toward 1 above the zero at 1 / (2 pi x 3 kohm x 20 fF) = 2.7 GHz. The
+static preamble's level is divided by three while the first edge passes through the capacitors, so
+the first pulse after the preamble reaches dqs_rx nearly as wide as the later ones. The resistors and
+capacitors are the kit's ideal ones with their spread (res_scale, cap_scale), and each new net
+carries the wire load; the bench starts the two new nets at their static levels (0.6 and 0.8 of vdd)
+as it starts the receiver's.
+
+Runs: `signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W -j 1` with the byte's
+mismatch, on a clean clone of 2bce625 with the change of 1181205 applied (the same tree as 1181205),
+and for the rows without it on a clean clone of 2bce625 (the divider of "DQS path: the divider's hold"
+in docs/failures.md; its tree equals c1364e5's). Strobes of 8 on ck_r / ck_f after the static
+preamble, the first ck_r pulse's high time, and the insertion (pad crossing 6 to the ck_r edge that
+carries it, delay_r) at codes 0 / 32 / 63:
+
+| corner, load | strobes without | strobes with the CTLE | first ck_r pulse without / with (ps) | insertion without (ps) | insertion with (ps) |
+|---|---|---|---|---|---|
+| tt, 0.15 fF | 8/8, 8/8, 8/8 | 8/8, 8/8, 8/8 | 38.0 / 37.7 / 34.7; 64.3 / 64.2 / 61.3 | 169.6 / 229.0 / 296.9 | 161.2 / 220.7 / 288.6 |
+| ss, 0.15 fF | 8/8, 8/8, 8/7 | 8/8, 8/8, 8/8 | 29.6 / 29.0 / 16.5; 70.5 / 70.1 / 65.0 | 239.1 / 335.8 / 447.6 | 232.4 / 329.1 / 440.9 |
+| ff, 0.15 fF | 8/8, 8/8, 8/8 | 8/8, 8/8, 8/8 | 38.7 / 38.6 / 37.1; 57.8 / 57.6 / 56.2 | 123.8 / 160.9 / 202.9 | 114.6 / 151.7 / 193.7 |
+| tt, 0.30 fF | not run | 8/8, 8/8, 8/8 | -; 64.3 / 64.0 / 60.6 | - | 193.3 / 262.8 / 343.2 |
+| ss, 0.30 fF | 8/8, 8/8, 7/7 | 8/8, 8/8, 8/8 | 32.3 / 30.7 / (the second strobe's); 69.4 / 68.6 / 62.1 | 293.4 / 407.7 / 541.7 | 287.4 / 401.7 / 535.7 |
+| ff, 0.30 fF | not run | 8/8, 8/8, 8/8 | -; 57.7 / 57.4 / 55.7 | - | 132.3 / 174.9 / 223.6 |
+
+So with the CTLE every strobe passes at every corner, load and code of the bench, the first one
+55.7 to 70.5 ps wide at ck_r (16.5 to 38.7 ps without it). The insertion is 6.0 to 9.2 ps shorter,
+not longer: the capacitors pass the edges at full height while the DC path divides the level, so the
+crossing at dqs_rx is steeper. Three things it moves that the bench shows:
+- the first strobe comes early: pad crossing 1 to the first ck_r edge (first_r) is 9.7 to 20.3 ps
+  shorter than the steady insertion with the CTLE (tt 16.7 / 14.3 / 13.2, ss 20.3 / 16.2 / 14.2, ff
+  11.7 / 10.2 / 9.7, ss 0.30 fF 19.4 / 14.1 / 12.2 ps at codes 0 / 32 / 63), where without it the
+  first edge comes 0.3 to 20.1 ps later than the steady ones (the narrow first pulse's late rise):
+  after the static preamble the capacitors hold the preamble's level and the first crossing at
+  dqs_rx comes before the pad's own; the first bit of a burst is sampled that much earlier;
+- the divider's setup (setup_a) falls from 29.4 to 28.6 ps at ss and from 19.4 to 16.7 ps at ss with
+  doubled wire loads (r0's low time is shorter);
+- ck_f's lead at code 32 grows from -2.9 / -3.2 to -3.3 / -3.9 ps (ss, ss 0.30 fF).
+The swing at dqs_rx's input and the CTLE's static current (0.42 V across 9 kohm, 47 uA from the line
+drivers while the lines are static) were not measured.
