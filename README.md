@@ -102,7 +102,10 @@ latch copies the divider's slave path device for device (its slave driven by nfi
 as the divider's master, a dummy master on the clock pair), so that both phases leave their stage with
 the same drive: without mismatch ck_f's lead on ck_r is -0.3 to +0.3 ps at every corner, inside one
 delay code (the `dqs_path` bench on scratch copies of its clean-clone runs of d661de1 with every draw
-zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps.
+zero), where the divider fed the latch with nfin = 4 and ck_f led by 3 to 7 ps. A passive CTLE in
+front of dqs_rx (3 kohm in parallel with 20 fF in series on each line, 3 kohm between the lines) lets
+the first strobe after a static preamble through at every corner, load and code (that strobe's edge
+comes 10 to 20 ps early; [the first strobe's attempts](docs/attempts/dqs_first_strobe.md), attempt 4).
 
 ## Open items
 
@@ -122,9 +125,6 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   1929b23, on the same machine) against the 30 minutes CI aims at (CI's hard limit is 120); the
   benches before the read training took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
   time in [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
-- **dqs_first_strobe**: after a static preamble dqs_rx loses the first strobe at ss with every wire
-  load doubled (7 of 8 pass without mismatch; with the byte's mismatch at code 63 only; three
-  attempts); the lanes' strobes toggle from the start and lose none.
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
 - **read_training_instant, read_training_level** (the project's own rows): the read training's

@@ -243,7 +243,8 @@ product).
 | ff, 0.15 fF | 29 | -0.43 | -0.43 | -1.52 | 66.2 / 63.6 | 124.3 / 125.6 |
 | ss, 0.30 fF | 29 | +4.30 | +4.19 | +3.49 | 63.8 / 72.3 | 122.9 / 127.2 |
 
-So at the trained codes ck_f's lead lies between -3.3 and +3.5 ps in the product (-2.8 to +4.3 before
+So at the trained codes ck_f's lead lies between -3.3 and +3.5 ps in the product (-3.7 at the
+code 52 that the ss lane trains with the CTLE, below) (-2.8 to +4.3 before
 the two changes). Codes 0, 32 and 63 give -3.9 to +1.1 ps in the product (the dqs_path runs of
 docs/attempts/dqs_first_strobe.md, attempt 4, at the three corners and both loads); the trained codes
 fall outside that only at ss with doubled wire loads, where ck_f leads by 3.5 ps at code 29 (4.3 before; the lane's own strobes read 5.8 ps there at the
@@ -251,10 +252,22 @@ review of 9de4558, a figure of the lane run, not of this bench). The divider's d
 it by at most 0.11 ps; the CTLE moves it by -0.4 to -1.1 ps (the receiver's two outputs no longer
 cross the same input slope). One code for all four rails keeps the lead; it is the mismatch of the
 byte's draws (without mismatch -0.3 to +0.3 ps, spice/dqs_path.sp), and the even and odd ck_r periods
-(121 / 128 ps at tt and ss) show the a and ab rails' part of it. With the CTLE the long lane at ss
+(121 / 128 ps at tt and ss) show the a and ab rails' part of it. **The byte's draws are a mild
+case.** The same path with the draws of other seeds (`benches/dqs_path_tb.py --codes 0 --seed S`, S
+= 1 to 6 and 8, with the header and netlist of the dqs_path runs above; code 0): ck_f's lead is -5.9
+to +7.4 ps at tt, -7.4 to +10.2 ps at ss and -4.9 to +6.6 ps at ff on 2bce625 (the same within 0.2 ps
+on 7302b2b, before the divider's change), and -13.2 to +15.3 ps at ss with doubled wire loads on
+1181205 (codes 0, 32 and 63 run; at code 0), where the byte's seed gives -0.4, 0.6, -0.9 and 1.1 ps.
+A DQ whose path draws such an offset samples its falling-edge bits up to a quarter of a UI away from
+the centre that one code for both strobes can give: a second code for the b rails, trained on the
+lane's own decisions (not on the model, whose block runs carry no mismatch), is what would take it
+out; not done here. With the CTLE the long lane at ss
 trained code 52, not 32 (`signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15
 -j 1` on a clean clone of 1181205: "DQS delay code 52"), one UI further along the rails (the 6.7 ps
-shorter insertion put the two alignments' scores in another order). The table of trained codes (benches/dqs_trained_codes.toml) is the CI
+shorter insertion put the two alignments' scores in another order); at code 52 ck_f's lead is -3.68
+ps, ck_r / ck_f high 70.5 / 67.6 ps and the ck_r periods 119.8 / 130.2 ps (benches/dqs_path_tb.py
+--codes 52 with the header and netlist of the 1181205 dqs_drift run at ss), and the long lane at ff
+trained 29, not 24 (the same lane run at ff). The table of trained codes (benches/dqs_trained_codes.toml) is the CI
 run's of fb8e436 and was not made again with the CTLE.
 
 ## 5. The slicer at the lane's duty

@@ -77,3 +77,21 @@ crossing at dqs_rx is steeper. Three things it moves that the bench shows:
 - ck_f's lead at code 32 grows from -2.9 / -3.2 to -3.3 / -3.9 ps (ss, ss 0.30 fF).
 The swing at dqs_rx's input and the CTLE's static current (0.42 V across 9 kohm, 47 uA from the line
 drivers while the lines are static) were not measured.
+
+Over other draws: the same bench at ss with doubled wire loads with the draws of seeds 1 to 6 and 8
+(`benches/dqs_path_tb.py --codes 0,32,63 --seed S` with the header and netlist of the `signoff sim
+signoff/bytepodslice.toml dqs_drift --corner ss --at wire_ff=0.3 -j 1` run on a clean clone of
+1181205): 8 of 8 on both strobes at all three codes for every seed. Without mismatch (every draw
+zero), where attempts 1 to 3 lost the first strobe: not run with the CTLE.
+
+The lanes with it (clean clone of 1181205, `signoff sim signoff/bytepodslice.toml lane --corner C
+--at wire_ff=0.15 -j 1`): ss 0 errors of 256 bits, eye 111.22 mV (80 needed; 110.2 mV in the README's
+table, CI 0db5ba4), model 104.16 mV (6.3 %), 0.7612 pJ/bit, DQS code 52, strobe gaps 0.912 to 1.094
+UI, 1,177.5 CPU-s; ff 0 errors of 256, eye 126.15 mV, model 126.75 mV (0.5 %), 0.9161 pJ/bit, DQS code 29,
+1,315.8 CPU-s (without the CTLE, on 2bce625: 0 of 256, 126.12 mV, code 24). The lanes' strobes toggle
+from the start, so they test the CTLE's steady strobes, not the first one.
+
+Result: every strobe passes at every corner, load and code of the bench and the long lane at ss
+passes, so the CTLE is in the product (spice/dqs_path.sp, commit 1181205), and the row is closed.
+Not run with it: the short-channel lanes, the long lane at tt and the lanes with doubled wire loads
+but for STATUS_SS30; the first strobe's early edge (above) is left as it is.
