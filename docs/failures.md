@@ -898,3 +898,7 @@ on the RTL of the commit named (its files as committed).
   (46.9 to 57.7), 27.6 to 38.4 at ss (41.4 to 52.2) and 19.4 ps at ss 0.30 fF with the byte's draws
   (38.6). The two phases' clock-to-q still agree as before (cq_a 18.76 / 25.47 / 35.75 / 44.17 ps at
   ff / tt / ss / ss 0.30 fF against 18.74 / 25.46 / 35.79 / 44.26 before); phase b's slave is unchanged.
+  With the CTLE in front of dqs_rx as well (clean clone of 1181205), at ss with doubled wire loads
+  over the seeds 1 to 8: hold 25.0 to 28.7 ps, setup 13.9 to 28.8 ps (16.7 with the byte's draws):
+  the setup is now the smaller margin of the two there, and it moves with r0's low time, which the
+  receiver's mismatch sets.

@@ -10,6 +10,7 @@ bench counts the strobes ck_r gives (lost_r: strobes lost after the preamble).
 | 1 | `signoff sim signoff/bytepodslice.toml dqs_path --corner tt,ss,ff --at wire_ff=0.15,0.3` on a clean clone of f4bd5a6 | the half-rate strobe path as built (spice/dqs_path.sp) | 7 / 7 / 7 | dqs_rx: its rising-strobe output r0 peaks at 0.24 V on the first pulse (waveforms of a scratch copy of that run at code 0) |
 | 2 | a scratch copy of attempt 1's run at code 0 | dqs_rx's two tails at nfin=8 (twice the current) | 7 at code 0 | the receiver passes a 23 ps pulse; the divider (dqs_div) misses it |
 | 3 | a scratch copy of attempt 1's run at code 0 | dqs_rx without its cross-coupled pair between ia and ib | 7 at code 0 | the rising-strobe output passes the pulse (32 ps), the falling-strobe output does not, so the latch's phase does not change and the XOR gives no strobe |
+| 4 | `signoff sim signoff/bytepodslice.toml dqs_path --corner C --at wire_ff=W -j 1` at tt, ss, ff, 0.15 and 0.3, on a clean clone of 2bce625 with the change of 1181205 applied (below) | a passive CTLE in front of dqs_rx | 8 / 8 / 8 (both strobes; with the byte's draws, seven other seeds' and none) | none lost (kept: in the product) |
 
 At the nominal load at ss the first strobe passes at codes 0 and 32 (as a 19 to 20 ps ck_r pulse, the
 pad's first pulse's own width) and is lost at code 63; tt and ff keep all 8 at both loads (attempt 1's
@@ -82,7 +83,9 @@ Over other draws: the same bench at ss with doubled wire loads with the draws of
 (`benches/dqs_path_tb.py --codes 0,32,63 --seed S` with the header and netlist of the `signoff sim
 signoff/bytepodslice.toml dqs_drift --corner ss --at wire_ff=0.3 -j 1` run on a clean clone of
 1181205): 8 of 8 on both strobes at all three codes for every seed. Without mismatch (every draw
-zero), where attempts 1 to 3 lost the first strobe: not run with the CTLE.
+zero; a scratch run of the same script with benches/mismatch.py's draw made 0 V, the same header and
+netlist), where attempts 1 to 3 lost the first strobe at every code: 8 of 8 on both strobes at codes
+0, 32 and 63, the first ck_r pulse 69.9 / 70.2 / 69.5 ps wide, ck_f's lead -0.6 ps at each code.
 
 The lanes with it (clean clone of 1181205, `signoff sim signoff/bytepodslice.toml lane --corner C
 --at wire_ff=0.15 -j 1`): ss 0 errors of 256 bits, eye 111.22 mV (80 needed; 110.2 mV in the README's
