@@ -23,7 +23,8 @@
 * ser_latch ckb; ck_f: the xl0 ck), rx_demux's own cells (div2 xd4 and latch xl0) standing in for it.
 * dqs_path has its own supply vdut.
 * Start: uic from the preamble's static levels: .ic on the pads, the code nets, the receiver's nets
-* (at tt's operating point as fractions of vdd) and every rail, inner and switched net of the chains
+* (at tt's operating point as fractions of vdd), the CTLE's two outputs (their static levels, 0.6 and 0.8 of
+* vdd) and every rail, inner and switched net of the chains
 * (ck_r rail low, ck_f rail high), so no wave of settling runs down the chain and no settling edge is
 * counted; what is left settles locally within tens of ps, and every edge is counted from 100 ps. (An
 * operating point is not used: it does not converge at ff with the slicer and demux loads.)

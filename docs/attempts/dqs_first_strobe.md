@@ -65,14 +65,15 @@ carries it, delay_r) at codes 0 / 32 / 63:
 
 So with the CTLE every strobe passes at every corner, load and code of the bench, the first one
 55.7 to 70.5 ps wide at ck_r (16.5 to 38.7 ps without it). The insertion is 6.0 to 9.2 ps shorter,
-not longer: the capacitors pass the edges at full height while the DC path divides the level, so the
-crossing at dqs_rx is steeper. Three things it moves that the bench shows:
+not longer (likely because the capacitors pass the edges at full height while the DC path divides
+the level, so the crossing at dqs_rx is steeper; dqs_rx's input was not probed). Three things it moves that the bench shows:
 - the first strobe comes early: pad crossing 1 to the first ck_r edge (first_r) is 9.7 to 20.3 ps
   shorter than the steady insertion with the CTLE (tt 16.7 / 14.3 / 13.2, ss 20.3 / 16.2 / 14.2, ff
   11.7 / 10.2 / 9.7, ss 0.30 fF 19.4 / 14.1 / 12.2 ps at codes 0 / 32 / 63), where without it the
   first edge comes 0.3 to 20.1 ps later than the steady ones (the narrow first pulse's late rise):
-  after the static preamble the capacitors hold the preamble's level and the first crossing at
-  dqs_rx comes before the pad's own; the first bit of a burst is sampled that much earlier;
+  read from the strobes only (dqs_rx's input was not probed), the high-pass lifts the first edge out
+  of the preamble's level before the line itself has settled into its swing; the first bit of a
+  burst is sampled that much earlier;
 - the divider's setup (setup_a) falls from 29.4 to 28.6 ps at ss and from 19.4 to 16.7 ps at ss with
   doubled wire loads (r0's low time is shorter);
 - ck_f's lead at code 32 grows from -2.9 / -3.2 to -3.3 / -3.9 ps (ss, ss 0.30 fF).
