@@ -267,7 +267,8 @@ trained code 52, not 32 (`signoff sim signoff/bytepodslice.toml lane --corner ss
 shorter insertion put the two alignments' scores in another order); at code 52 ck_f's lead is -3.68
 ps, ck_r / ck_f high 70.5 / 67.6 ps and the ck_r periods 119.8 / 130.2 ps (benches/dqs_path_tb.py
 --codes 52 with the header and netlist of the 1181205 dqs_drift run at ss), and the long lane at ff
-trained 29, not 24 (`lane --corner ff --at wire_ff=0.15 -j 1` on the same clone; 24 on 2bce625). The table of trained codes (benches/dqs_trained_codes.toml) is the CI
+trained 29, not 24 (`lane --corner ff --at wire_ff=0.15 -j 1` on the same clone; 24 on 2bce625), and at ss
+with doubled wire loads 30, not 29 (`lane --corner ss --at wire_ff=0.30 -j 1`, the same clone). The table of trained codes (benches/dqs_trained_codes.toml) is the CI
 run's of fb8e436 and was not made again with the CTLE.
 
 ## 5. The slicer at the lane's duty
