@@ -243,14 +243,12 @@ product).
 | ff, 0.15 fF | 29 | -0.43 | -0.43 | -1.52 | 66.2 / 63.6 | 124.3 / 125.6 |
 | ss, 0.30 fF | 29 | +4.30 | +4.19 | +3.49 | 63.8 / 72.3 | 122.9 / 127.2 |
 
-So at the trained codes ck_f's lead lies between -3.3 and +3.5 ps in the product (-3.7 at the
-code 52 that the ss lane trains with the CTLE, below) (-2.8 to +4.3 before
-the two changes). Codes 0, 32 and 63 give -3.9 to +1.1 ps in the product (the dqs_path runs of
+So at the trained codes ck_f's lead lies between -3.3 and +3.5 ps in the product, -3.7 ps at the
+code 52 that the ss lane trains with the CTLE (below), and -2.8 to +4.3 ps before the two changes. Codes 0, 32 and 63 give -3.9 to +1.1 ps in the product (the dqs_path runs of
 docs/attempts/dqs_first_strobe.md, attempt 4, at the three corners and both loads); the trained codes
 fall outside that only at ss with doubled wire loads, where ck_f leads by 3.5 ps at code 29 (4.3 before; the lane's own strobes read 5.8 ps there at the
 review of 9de4558, a figure of the lane run, not of this bench). The divider's delay inverters move
-it by at most 0.11 ps; the CTLE moves it by -0.4 to -1.1 ps (the receiver's two outputs no longer
-cross the same input slope). One code for all four rails keeps the lead; it is the mismatch of the
+it by at most 0.11 ps; the CTLE moves it by -0.4 to -1.1 ps (why was not looked into). One code for all four rails keeps the lead; it is the mismatch of the
 byte's draws (without mismatch -0.3 to +0.3 ps, spice/dqs_path.sp), and the even and odd ck_r periods
 (121 / 128 ps at tt and ss) show the a and ab rails' part of it. **The byte's draws are a mild
 case.** The same path with the draws of other seeds (`benches/dqs_path_tb.py --codes 0 --seed S`, S
@@ -261,7 +259,9 @@ on 7302b2b, before the divider's change), and -13.2 to +15.3 ps at ss with doubl
 A DQ whose path draws such an offset samples its falling-edge bits up to a quarter of a UI away from
 the centre that one code for both strobes can give: a second code for the b rails, trained on the
 lane's own decisions (not on the model, whose block runs carry no mismatch), is what would take it
-out; not done here. With the CTLE the long lane at ss
+out; not done here.
+
+With the CTLE the long lane at ss
 trained code 52, not 32 (`signoff sim signoff/bytepodslice.toml lane --corner ss --at wire_ff=0.15
 -j 1` on a clean clone of 1181205: "DQS delay code 52"), one UI further along the rails (the 6.7 ps
 shorter insertion put the two alignments' scores in another order); at code 52 ck_f's lead is -3.68
