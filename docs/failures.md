@@ -874,7 +874,9 @@ on the RTL of the commit named (its files as committed).
 - Symptom: dqs_div's slave hold (its data mk against the slave's closing, the dqs_path bench's
   hold_a) was 2.2 ps at ff with the byte's draws, the smallest setup or hold of the path's two
   slaves; over eight mismatch seeds (1 to 8, 7 the byte's) 1.77 to 2.51 ps at ff, 2.80 to 3.90 ps at
-  tt and 4.22 to 5.94 ps at ss. Cause: at the falling edge of the clock the master's NMOS gates open
+  tt and 4.22 to 5.94 ps at ss (`benches/dqs_path_tb.py --codes 0 --seed S` on a clean clone of
+  7302b2b with the header and netlist of `signoff sim signoff/bytepodslice.toml dqs_drift --corner C
+  -j 1` on a clean clone of 9de4558, whose cells are the same). Cause: at the falling edge of the clock the master's NMOS gates open
   on cki one inverter before the slave's NMOS gates close on ckd, and the master's new level reached
   the slave through one transmission gate and one inverter. Fix: two delay inverters (nfin=2) between
   each master node and its master inverter (m -> md -> me -> mk, mb -> mbd -> mbe -> mbk), which add
