@@ -94,10 +94,12 @@ table, CI 0db5ba4), model 104.16 mV (6.3 %), 0.7612 pJ/bit, DQS code 52, strobe 
 UI, 1,177.5 CPU-s; ff 0 errors of 256, eye 126.15 mV, model 126.75 mV (0.5 %), 0.9161 pJ/bit, DQS code 29,
 1,315.8 CPU-s (without the CTLE, on 2bce625: 0 of 256, 126.12 mV, code 24); ss with doubled wire loads
 (`--at wire_ff=0.30`) 0 errors of 256, eye 104.39 mV (102.2 mV in the README's table), model 102.54 mV
-(1.8 %), 0.7990 pJ/bit, DQS code 30, strobe gaps 0.843 to 1.114 UI, 1,051.5 CPU-s. The lanes' strobes toggle
+(1.8 %), 0.7990 pJ/bit, DQS code 30, strobe gaps 0.843 to 1.114 UI, 1,051.5 CPU-s; and the short
+channel at ss (`lane_short --corner ss --at wire_ff=0.15 -j 1`) 0 errors of 256, eye 274.79 mV, model
+275.57 mV (0.3 %), DQS code 54, strobe gaps 0.915 to 1.065 UI, 916.5 CPU-s. The lanes' strobes toggle
 from the start, so they test the CTLE's steady strobes, not the first one.
 
 Result: every strobe passes at every corner, load and code of the bench and the long lane at ss
 passes, so the CTLE is in the product (spice/dqs_path.sp, commit 1181205), and the row is closed.
-Not run with it: the short-channel lanes, the long lane at tt and the lanes with doubled wire loads
-at tt and ff; the first strobe's early edge (above) is left as it is.
+Not run with it: the short-channel lanes at tt and ff, the long lane at tt and the long lanes with
+doubled wire loads at tt and ff; the first strobe's early edge (above) is left as it is.
