@@ -23,7 +23,8 @@
 * ser_latch ckb; ck_f: the xl0 ck), rx_demux's own cells (div2 xd4 and latch xl0) standing in for it.
 * dqs_path has its own supply vdut.
 * Start: uic from the preamble's static levels: .ic on the pads, the code nets, the receiver's nets
-* (at tt's operating point as fractions of vdd) and every rail, inner and switched net of the chains
+* (at tt's operating point as fractions of vdd), the CTLE's two outputs (their static levels, 0.6 and 0.8 of
+* vdd) and every rail, inner and switched net of the chains
 * (ck_r rail low, ck_f rail high), so no wave of settling runs down the chain and no settling edge is
 * counted; what is left settles locally within tens of ps, and every edge is counted from 100 ps. (An
 * operating point is not used: it does not converge at ff with the slicer and demux loads.)
@@ -111,8 +112,10 @@ xdmx qr qf ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd 0 rx_demux
 .ic v(xdut.xrx.ma)={0.62*vdd} v(xdut.xrx.ta)=0 v(xdut.xrx.oa)=0 v(xdut.xrx.nb)={0.64*vdd} v(xdut.xrx.mb)={0.35*vdd}
 .ic v(xdut.xrx.tb)={0.25*vdd} v(xdut.xrx.ob)={vdd} v(xdut.xrx.ia)={vdd} v(xdut.xrx.ib)=0
 .ic v(xdut.r0)=0 v(xdut.f0)={vdd}
+.ic v(xdut.dqi_t)={0.6*vdd} v(xdut.dqi_c)={0.8*vdd}
 .ic v(xdut.xda.cki)={vdd} v(xdut.xda.ckd)=0 v(xdut.xda.m)={vdd} v(xdut.xda.mb)=0 v(xdut.xda.mk)=0 v(xdut.xda.mbk)={vdd}
 .ic v(xdut.xda.s)={vdd} v(xdut.xda.sb)=0 v(xdut.xda.sk)=0 v(xdut.xda.sbk)={vdd}
+.ic v(xdut.xda.md)=0 v(xdut.xda.me)={vdd} v(xdut.xda.mbd)={vdd} v(xdut.xda.mbe)=0
 .ic v(xdut.xlb.cki)=0 v(xdut.xlb.ckd)={vdd} v(xdut.xlb.s)={vdd} v(xdut.xlb.sb)=0 v(xdut.xlb.sk)=0 v(xdut.xlb.sbk)={vdd}
 .ic v(xdut.xlb.mk)={vdd} v(xdut.xlb.mbk)=0 v(xdut.xlb.m)=0 v(xdut.xlb.mb)={vdd} v(xdut.xlb.mr)={vdd} v(xdut.xlb.mbr)=0
 .ic v(xdut.xlb.qr)={vdd} v(xdut.xlb.qbr)=0
