@@ -112,14 +112,11 @@ comes 10 to 20 ps early; [the first strobe's attempts](docs/attempts/dqs_first_s
 `signoff/pending` lists what is not met or not built; `.ci/run` prints it, and `signoff run` ends
 SIGNOFF OPEN, not PASS, while a listed row fails. In short:
 
-- **flow_violations, flow_setup_slack, flow_hold_slack**: the flow (`make flow`) is written as a
-  command bench but is not one of the configuration: with its layout fault's rerun it would take CI to
-  about 100 minutes on the machine of CI 504d6e7 (38.0 minutes and 70.8 CPU-minutes a run), twice
-  that on one of half the speed. Routed, it meets violations and hold and misses setup by 0.3174 ns
-  (the table above; six attempts in [the flow's attempts](docs/attempts/flow.md)).
-- **fault_layout**: not listed while the flow is no bench; its slip (the hold repair after the tree
-  left out, `tests/faults/flow_hold_repair_left_out.patch`) failed flow_hold_slack in its own run
-  (-0.0389 ns at fast, a clean clone of 2e28e52 with the patch applied).
+- **flow_setup_slack**: the flow is a bench of the configuration (`[[bench]] flow`) with its layout
+  fault; violations (0) and hold (+0.0135 ns at fast) are met, setup misses by 0.0417 ns at slow
+  (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
+  seq's next-state logic into the trims' output registers; nine attempts in
+  [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
 - **ci_time**: 67.1 minutes (CI 0db5ba4, nothing else on the machine; 468.4 CPU-minutes of bench
   runs, ending on the long lane at ff; 59.7 minutes and 413.5 CPU-minutes for the same benches in CI
   1929b23, on the same machine) against the 30 minutes CI aims at (CI's hard limit is 120); the
@@ -166,7 +163,7 @@ make check     # the test command .ci/run calls: the logic's lint and builds, th
                # (`make test`, pytest) beside `signoff run -j 32 signoff/bytepodslice.toml`
 make lane      # a fresh machine's set-up (venv, cell netlists, channels), then the typical long
                # lane: training, block runs, the model's choice, its deck; a progress line a minute
-make flow      # the logic through the kit's stock OpenROAD flow into build/flow (not in CI yet)
+make flow      # the logic through the kit's stock OpenROAD flow into build/flow (CI runs it as the bench flow)
 signoff sim signoff/bytepodslice.toml BENCH --corner tt --at wire_ff=0.15   # one bench, one corner
 ```
 
@@ -453,18 +450,21 @@ shared ALU's multicycle path and the two-cycle TX path; the register bus, the us
 status against clk1 as it arrives at the clk1 port and rx_word against ck1_rx at the ck1_rx port
 (`-reference_pin`, once the tree is built), the other ports from the tree's mean clock arrival; a 5 %
 derate. The flow runs in two makes with a gate between them: after the tree and its repair
-(`flow/post_cts.tcl`: setup on the worst endpoint, then hold 10 ps past zero, allowed to spend setup
+(`flow/post_cts.tcl`: setup on the worst endpoint, then hold 20 ps past zero, allowed to spend setup
 slack), the bench times the tree's block at slow and at fast, each alone; where hold is below zero
 there (no later step repairs hold), it stops, prints the slack it has and a line saying so, and no
 violations figure. The detailed router takes the access points of global routing (no second pin
 access); every port that switches is buffered, the static settings' outputs (slice enables and codes,
 changed only at training) are not. The floorplan is a core at 40 % with a density of 0.50, and slew
 and capacitance are repaired 20 % past their limits after placement, since nothing repairs them after
-routing. Measured (attempt 7 of the flow's attempts, `signoff sim signoff/bytepodslice.toml flow
---corner tt` on a clean clone of e9f61ac, the RTL of 9de4558, 4 threads of this machine's 8): 34,988
-cells; 0 violations; setup -0.7675 ns at slow (+0.0877 at fast); hold +0.0341 ns at slow and +0.0021 at
-fast; the bench 22.2 minutes and 63.9 CPU-minutes, of which detailed routing 48.3 CPU-minutes in 13.6
-minutes (against 102.7 and 71.7 CPU-minutes at 8 threads in the review's `make flow` on 9de4558). A picture of attempt 6's routed block (its GDS through `flow/layout_png.py`) is
+routing. Measured (attempt 9 of the flow's attempts, `signoff sim signoff/bytepodslice.toml flow
+--corner tt` on a clean clone of 8856ac0, 4 threads of this machine's 8, beside other runs): the
+logic 32,522 cells after the flow (23,182 by yosys alone, flattened, ASAP7 SS RVT, on e3a835a's RTL:
+5,009 flip-flops; 27,864 on 9de4558's); 0 violations; setup -0.0417 ns at slow (+0.1531 at fast);
+hold +0.0528 ns at slow and +0.0135 at fast; the flow 15.7 minutes and 49.9 CPU-minutes, of which the
+makes to the tree and the gate 2.7 minutes and 4.4 CPU-minutes (attempt 7, the RTL of 9de4558: 34,988
+cells, setup -0.7675 ns, 22.2 minutes and 63.9 CPU-minutes; the review's `make flow` on 9de4558 at 8
+threads: 102.7 CPU-minutes). A picture of attempt 6's routed block (its GDS through `flow/layout_png.py`) is
 `docs/img/flow_routed.png`. `make lvs` of the stock flow fails as installed on this kit: it is not run,
 and no LVS of the routed logic is claimed.
 

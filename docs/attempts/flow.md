@@ -19,6 +19,8 @@ the other bench runs (attempts 3, 4 and 6 below).
 | 5 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 06276a0 (the scratch copy of the configuration as in attempt 4), nothing else on the machine | the logic of 504d6e7 (the registered ZQ and trim outputs, the carry-select counts, des8to16's word chosen on the ph = 0 edge, a copy of MODE a channel); attempt 3's floorplan back (a core at 40 %, density 0.50, no padding) with attempt 4's detailed routing without its own pin access and no buffers on the static outputs | 12 (0 DRC markers, 0 antenna nets; 12 max-slew violations at slow, none at fast; 27,932 cells) | -0.3436 / +0.0919 ns | +0.0348 / +0.0070 ns | 35.6 minutes of wall time, 66.5 CPU-minutes on 2 threads (the bench 36.4 minutes); a machine about twice as fast as attempts 3 and 4's (the `.ci/run` of 504d6e7 on it: the same bench runs as on attempt 4's machine in 0.53 times the CPU) |
 | 6 | `signoff sim signoff/flowscratch.toml flow --corner tt` on a clean clone of 026c2ba (the same scratch copy), nothing else on the machine | attempt 5's logic and floorplan, with slew and capacitance repaired 20 % past their limits after placement (`SLEW_MARGIN`, `CAP_MARGIN`) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 28,199 cells) | -0.3174 / +0.0951 ns | +0.0003 / +0.0059 ns | 38.0 minutes of wall time, 70.8 CPU-minutes on 2 threads (the bench 38.9 minutes, 72.3 CPU-minutes with its timing runs), attempt 5's machine |
 | 7 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of e9f61ac (the flow a bench of the configuration), beside other helpers' runs | the RTL of 9de4558; the gate after the tree, the crossings' exceptions scoped to the synchronisers, the register bus and rx_word against the word clocks at their own ports, the hold repair allowed to spend setup slack, 4 threads (half the machine's cores) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 34,988 cells) | -0.7675 / +0.0877 ns | +0.0341 / +0.0021 ns | 22.2 minutes of wall time, 63.9 CPU-minutes (the bench); detailed routing 48.3 CPU-minutes in 13.6 minutes |
+| 8 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 53c21ae, beside other runs (a load of 6 to 9 on 8 cores) | the merged logic: the read training's update in one unit pipelined over the settle wait (rtl/seq.sv), the ALU with a shared datapath and multiplier, des8to16 searching one shift at a time with its selects loaded from a one-hot shift on ck1_rx, the register bus's inputs and read registered at the boundary, the TX word chosen on clk1 into a reset tx_q, the PRBS checkers' restart over two clocks and their error bits registered as pair counts, the AND-OR selections in seq (docs/failures.md, "the setup paths after the clock tree on the merged logic"); attempt 7's flow, 4 threads | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 32,202 cells) | -0.0359 / +0.1545 ns | +0.0303 / -0.0007 ns (the tx_word port into tx_q) | 18.6 minutes of wall time and 55.3 CPU-minutes (the flow's makes), the bench 19.6 minutes |
+| 9 | `signoff sim signoff/bytepodslice.toml flow --corner tt` on a clean clone of 8856ac0, beside other runs | attempt 8's logic; hold repaired 20 ps past zero after the tree (`HOLD_SLACK_MARGIN`, 10 before) | 0 (0 DRC markers, 0 antenna nets, 0 slew, capacitance and fanout violations at slow and at fast; 32,522 cells) | -0.0417 / +0.1531 ns | +0.0528 / +0.0135 ns | 15.7 minutes of wall time and 49.9 CPU-minutes (the flow's makes: to the tree 2.7 minutes and 4.4 CPU-minutes, the rest 12.9 minutes and 45.4 CPU-minutes), the bench 16.4 minutes |
 
 The detailed router left 5,761 markers after its first pass, then 517, 251, 2 and 0. The setup misses
 of attempt 1, worst first (`sta_slow.log` and `sta_fast.log` of the run):
@@ -211,3 +213,17 @@ u_regs.bank_long[164] at slow; -0.1192 ns at fast), setup -0.7639 ns, 34,338 cel
 "flow: stopped at the hold gate after the clock tree ..."; no violations figure. 3.7 minutes of wall
 time and 6.5 CPU-minutes, against 100.2 minutes and 171.3 CPU-minutes for the whole flow it took before
 the gate (attempt 3's machine). The run on 6faf654 (the port clocks) read the same hold.
+
+Attempts 8 and 9, the worst setup paths at slow after routing (`sta_routed_slow.log` of each run):
+the regs' copy of MODE for channel 5 (`u_regs.g_mode[5].u_mode`) through the bank multiplexer and the
+read training's code multiplexer in byte_top to the `vref_code` port, against its output budget of
+half the word clock (-35.9 ps in attempt 8, -41.7 ps in 9), and seq's phase into the trims' output
+registers `trim_r` and `trim_f` (-30.6 and -38.1 ps), which load from the next-state logic. The gate's
+timing after the tree read -41.9 ps (the trims) in both. Hold at fast in attempt 8 was -0.7 ps at the
+`tx_word` port into `tx_q` (+6.9 ps after the tree, with the repair's 10 ps margin); with a 20 ps margin
+it read +16.2 ps after the tree and +13.5 ps routed. What the next attempt is to change, neither tried:
+a register after byte_top's code outputs (vref_code and dly_code: 108 flip-flops with their reset, one
+clock more from a write or a code under test to its analog block, inside the settle the read training
+already waits), and the trims' output registers loaded from the state's registers (one clock of the
+trim's 32-clock settle, or the settle one clock longer, which moves every training clock count that
+the benches hold).
