@@ -39,9 +39,9 @@ def run_clocks(mc):
 #: argument: highest value
 ARGS = {"pu_code": 127, "pd_code": 127, "drive_sel": 1, "odt_sel": 1, "tap_pre": 7, "tap_post": 7}
 
-HARNESS = r"""
-// Written by logic/alu_run.py: reads "pu pd drive_sel odt_sel tap_pre tap_post" lines; for each, one clock
-// with start = 1 and the inputs, then clocks until done (at most MAX_CLOCKS), and prints the outputs.
+# The harnesses' common part: the model's clock, its inputs from six numbers, and a run from its start
+# clock to done, printing the outputs and the clocks from the start to done (3 where done never comes).
+_PRELUDE = r"""
 #include <cstdio>
 #include "Valu.h"
 #include "verilated.h"
@@ -50,23 +50,40 @@ static void clock(Valu* top) {
     top->clk = 0; top->eval();
     top->clk = 1; top->eval();
 }
-int main(int argc, char** argv) {
+static void give(Valu* top, const unsigned* v) {
+    top->pu_code = v[0]; top->pd_code = v[1]; top->drive_sel = v[2]; top->odt_sel = v[3];
+    top->tap_pre = v[4]; top->tap_post = v[5];
+}
+static int start_to_done(Valu* top) {
+    top->start = 1;
+    clock(top);
+    top->start = 0;
+    int n = 0;
+    while (!top->done && n < MAX_CLOCKS) { clock(top); n++; }
+    if (!top->done) { std::fprintf(stderr, "alu: no done within %d clocks\n", MAX_CLOCKS); return 3; }
+    std::printf("%u %u %u %u %u %d\n", (unsigned)top->pu_en, (unsigned)top->pd_en,
+                (unsigned)top->sel_pre, (unsigned)top->sel_post, (unsigned)top->odt_en, n + 1);
+    return 0;
+}
+static Valu* reset_model(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
     Valu* top = new Valu;
     top->clk = 0; top->rst_n = 0; top->start = 0; top->eval();
     top->rst_n = 1; top->eval();
-    unsigned pu, pd, ds, os, tr, tp;
-    while (std::scanf("%u %u %u %u %u %u", &pu, &pd, &ds, &os, &tr, &tp) == 6) {
-        top->pu_code = pu; top->pd_code = pd; top->drive_sel = ds; top->odt_sel = os;
-        top->tap_pre = tr; top->tap_post = tp;
-        top->start = 1;
-        clock(top);
-        top->start = 0;
-        int n = 0;
-        while (!top->done && n < MAX_CLOCKS) { clock(top); n++; }
-        if (!top->done) { std::fprintf(stderr, "alu: no done within %d clocks\n", MAX_CLOCKS); return 3; }
-        std::printf("%u %u %u %u %u %d\n", (unsigned)top->pu_en, (unsigned)top->pd_en,
-                    (unsigned)top->sel_pre, (unsigned)top->sel_post, (unsigned)top->odt_en, n + 1);
+    return top;
+}
+"""
+
+HARNESS = r"""
+// Written by logic/alu_run.py: reads "pu pd drive_sel odt_sel tap_pre tap_post" lines; for each, one clock
+// with start = 1 and the inputs, then clocks until done (at most MAX_CLOCKS), and prints the outputs.
+""" + _PRELUDE + r"""
+int main(int argc, char** argv) {
+    Valu* top = reset_model(argc, argv);
+    unsigned a[6];
+    while (std::scanf("%u %u %u %u %u %u", &a[0], &a[1], &a[2], &a[3], &a[4], &a[5]) == 6) {
+        give(top, a);
+        if (start_to_done(top)) return 3;
     }
     top->final();
     delete top;
@@ -80,23 +97,9 @@ RESTART_HARNESS = r"""
 // each, one clock with start = 1 and the first case's inputs, k clocks, one clock with start = 1 and the
 // second case's inputs (dropping the first run wherever it is), then clocks until done (at most
 // MAX_CLOCKS), and prints the outputs and the clocks from the second start to done as alu_main does.
-#include <cstdio>
-#include "Valu.h"
-#include "verilated.h"
-static const int MAX_CLOCKS = 4096;
-static void clock(Valu* top) {
-    top->clk = 0; top->eval();
-    top->clk = 1; top->eval();
-}
-static void give(Valu* top, const unsigned* v) {
-    top->pu_code = v[0]; top->pd_code = v[1]; top->drive_sel = v[2]; top->odt_sel = v[3];
-    top->tap_pre = v[4]; top->tap_post = v[5];
-}
+""" + _PRELUDE + r"""
 int main(int argc, char** argv) {
-    Verilated::commandArgs(argc, argv);
-    Valu* top = new Valu;
-    top->clk = 0; top->rst_n = 0; top->start = 0; top->eval();
-    top->rst_n = 1; top->eval();
+    Valu* top = reset_model(argc, argv);
     unsigned a[6], b[6], k;
     while (std::scanf("%u %u %u %u %u %u %u %u %u %u %u %u %u", &a[0], &a[1], &a[2], &a[3], &a[4], &a[5],
                       &k, &b[0], &b[1], &b[2], &b[3], &b[4], &b[5]) == 13) {
@@ -106,14 +109,7 @@ int main(int argc, char** argv) {
         top->start = 0;
         give(top, b);                       // the inputs change while the first run is in progress
         for (unsigned i = 0; i < k; i++) clock(top);
-        top->start = 1;
-        clock(top);
-        top->start = 0;
-        int n = 0;
-        while (!top->done && n < MAX_CLOCKS) { clock(top); n++; }
-        if (!top->done) { std::fprintf(stderr, "alu: no done within %d clocks\n", MAX_CLOCKS); return 3; }
-        std::printf("%u %u %u %u %u %d\n", (unsigned)top->pu_en, (unsigned)top->pd_en,
-                    (unsigned)top->sel_pre, (unsigned)top->sel_post, (unsigned)top->odt_en, n + 1);
+        if (start_to_done(top)) return 3;
     }
     top->final();
     delete top;

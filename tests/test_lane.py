@@ -6,6 +6,7 @@ import pytest
 import tomllib
 
 import lane
+import printed
 
 
 def units(bits):
@@ -335,17 +336,6 @@ def test_a_long_prbs7_neighbour_holds_its_levels_only_when_balanced(corner, whic
     assert d0 > 0.02
 
 
-def _pwl_of(text, name):
-    """(t, v) of the B source `name` in lanemeas.bsource_pwl's text."""
-    lines = text.splitlines()
-    k = next(i for i, ln_ in enumerate(lines) if ln_.startswith(f"B{name} "))
-    body = [lines[k].split("time*1e12,", 1)[1]]
-    for ln_ in lines[k + 1:]:
-        if not ln_.startswith("+"):
-            break
-        body.append(ln_[1:])
-    nums = [float(x) for x in "".join(body).replace(")", "").split(",") if x.strip()]
-    return np.array(nums[0::2]) * 1e-12, np.array(nums[1::2])
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -365,7 +355,7 @@ def test_the_lanes_neighbour_lines_hold_their_levels(corner, monkeypatch):
         text = "\n".join(lane.neighbour_lines(n, 7, tstop, 0.7))
         out = {}
         for net, skew in (("n1", tab["skews"][0]), ("n2", tab["skews"][1]), ("n3", tab["skews"][1])):
-            t, v = _pwl_of(text, net)
+            t, v = printed.pwl_of(text, net)
             out[net] = _drift(t, v, tab["t0"] + skew, 4)
         return out
 

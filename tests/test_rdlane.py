@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import lane
+import printed
 import rdlane
 
 UI = lane.UI
@@ -308,17 +309,6 @@ def test_next_stage_walks_the_search_and_stops_without_a_window():
 
 # ---- the DRAM side: a flat DQ driver, and a strobe static, then toggling
 
-def _pwl_of(text, name):
-    """(t, v) of the B source `name` in lanemeas.bsource_pwl's text."""
-    lines = text.splitlines()
-    k = next(i for i, s in enumerate(lines) if s.startswith(f"B{name} "))
-    body = [lines[k].split("time*1e12,", 1)[1]]
-    for s in lines[k + 1:]:
-        if not s.startswith("+"):
-            break
-        body.append(s[1:])
-    nums = [float(x) for x in "".join(body).replace(")", "").split(",") if x.strip()]
-    return np.array(nums[0::2]) * 1e-12, np.array(nums[1::2])
 
 
 VDD = {"tt": 0.7, "ss": 0.665, "ff": 0.735}
@@ -330,7 +320,7 @@ def _read_sources(corner, monkeypatch, nbits=200):
     monkeypatch.setattr(lane, "CHOSEN_SKEWS", {})
     monkeypatch.setattr(lane, "CHANNEL", "long")
     bits, tstop, text = rdlane.read_stimulus(nbits)
-    return bits, tstop, {n: _pwl_of(text, n) for n in ("dq", "dqs_t", "dqs_c")}
+    return bits, tstop, {n: printed.pwl_of(text, n) for n in ("dq", "dqs_t", "dqs_c")}
 
 
 def test_strobe_bits_static_then_toggling():
