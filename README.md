@@ -35,53 +35,54 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-0db5ba4" is the `.ci/run` of commit 0db5ba4 on a clean clone with an empty HOME and nothing else on the
-machine (SIGNOFF OPEN, 67.1 minutes; every row met but the flow's, which have no bench; its three
-faults caught); every figure of it equals CI 504d6e7's and CI b77d8f1's, but logic_cases (52 with the
-read training's cases, 37 before). The flow rows are not in CI (the flow is not a bench of the configuration):
-their figures are its attempts' own runs. "0.30 fF": every wire load doubled.
+88a79d6" is the `.ci/run` of commit 88a79d6 on a clean clone with an empty HOME and nothing else on the
+machine (SIGNOFF OPEN, 40.4 minutes; every row met but flow_setup_slack and the project's own
+read_training_instant and read_training_level; its four faults caught), the flow a bench of it. Its
+lanes run the DQS path with the passive CTLE in front of dqs_rx and the balanced neighbour sources,
+so their eyes and model errors differ from CI 0db5ba4's (the long lane at ss 111.3 mV against 110.2,
+its model 6.4 % against 4.4 %). "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
 stretch row gates nothing.
 
 | row | figure | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 0db5ba4 |
-| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 0db5ba4 |
-| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 0db5ba4 |
-| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 0db5ba4 |
-| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 0db5ba4 |
-| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 0db5ba4 |
-| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 110.2 mV | - | met | CI 0db5ba4 |
-| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.846 pJ/bit | - | - | met | CI 0db5ba4 |
-| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 4.9 % | 4.4 % | 0.9 % | met | CI 0db5ba4 |
-| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 0db5ba4 |
-| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 0db5ba4 |
-| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 0db5ba4 |
-| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 0db5ba4 |
-| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 0db5ba4 |
-| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 0db5ba4 |
-| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 0db5ba4 |
-| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 0db5ba4 |
-| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 0db5ba4 |
-| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 0db5ba4 |
-| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 0db5ba4 |
-| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.756 UI | 0.812 UI | met | CI 0db5ba4 |
-| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 (255 bits) | 0 | met | CI 0db5ba4 |
-| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 102.2 mV | - | met | CI 0db5ba4 |
-| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.871 pJ/bit | - | - | met | CI 0db5ba4 |
-| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 0db5ba4 |
-| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 0db5ba4 |
-| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 0db5ba4 |
-| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 52 | - | - | met | CI 0db5ba4 |
-| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 1 | - | - | met | CI 0db5ba4 |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 0db5ba4 |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 0db5ba4 |
-| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | **pending** (not in CI) | attempt 6, `signoff sim ... flow`, clean clone of 026c2ba (also 0 in attempts 3 and 4) |
-| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.3174 ns at slow, +0.0951 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba |
-| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0003 ns at slow, +0.0059 ns at fast | - | - | **pending** (not in CI) | attempt 6, clean clone of 026c2ba (met in attempt 3 too) |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 0db5ba4 |
-| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 110.2 mV | - | met | CI 0db5ba4 |
+| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 88a79d6 |
+| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 88a79d6 |
+| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
+| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 88a79d6 |
+| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
+| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 88a79d6 |
+| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 111.3 mV | - | met | CI 88a79d6 |
+| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.847 pJ/bit | - | - | met | CI 88a79d6 |
+| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 7.6 % | 6.4 % | 0.4 % | met | CI 88a79d6 |
+| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 88a79d6 |
+| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 88a79d6 |
+| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 88a79d6 |
+| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 88a79d6 |
+| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 88a79d6 |
+| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 88a79d6 |
+| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 88a79d6 |
+| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 88a79d6 |
+| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 88a79d6 |
+| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 88a79d6 |
+| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 88a79d6 |
+| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.755 UI | 0.812 UI | met | CI 88a79d6 |
+| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
+| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 104.4 mV | - | met | CI 88a79d6 |
+| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.873 pJ/bit | - | - | met | CI 88a79d6 |
+| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 88a79d6 |
+| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 88a79d6 |
+| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 88a79d6 |
+| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 57 | - | - | met | CI 88a79d6 |
+| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 2 | - | - | met | CI 88a79d6 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 88a79d6 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 88a79d6 |
+| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | met | CI 88a79d6 |
+| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.0417 ns at slow, +0.1531 ns at fast | - | - | **pending** | CI 88a79d6 (attempt 9) |
+| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0528 ns at slow, +0.0135 ns at fast | - | - | met | CI 88a79d6 |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 88a79d6 |
+| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 111.3 mV | - | met | CI 88a79d6 |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
 pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as victim and first
@@ -117,11 +118,10 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
   seq's next-state logic into the trims' output registers; nine attempts in
   [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
-- **ci_time**: 67.1 minutes (CI 0db5ba4, nothing else on the machine; 468.4 CPU-minutes of bench
-  runs, ending on the long lane at ff; 59.7 minutes and 413.5 CPU-minutes for the same benches in CI
-  1929b23, on the same machine) against the 30 minutes CI aims at (CI's hard limit is 120); the
-  benches before the read training took 111.7 minutes on a slower machine beside a flow run (CI b77d8f1); every run's
-  time in [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
+- **ci_time**: 40.4 minutes (CI 88a79d6, nothing else on the machine, with the flow and its layout
+  fault: the spec check 37.2 minutes, the faults 2.9) against the 30 minutes CI aims at (CI's hard limit
+  is 120); 67.1 minutes in CI 0db5ba4 without the flow; every run's time in
+  [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
 - **read_training_instant, read_training_level** (the project's own rows): the read training's

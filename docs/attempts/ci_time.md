@@ -585,3 +585,19 @@ next. Each bench run's wall and CPU minutes, as `.ci/run` printed them (`scripts
 | sum of the spec check's runs | 922.2 | 468.4 | | | |
 | sum of the faults' runs | 18.4 | 24.6 | | | |
 | the spec check's longest run: spec/lane/ff | 62.6 | 42.6 | | | |
+
+Attempt 22, the `.ci/run` of 88a79d6 on a clean clone (8 cores, an empty HOME, CI=true), nothing else
+on the machine, 08:23 to 09:04 UTC on 2026-12-23: the flow a bench of the configuration for the first
+time (4 threads, half the machine's cores) with its layout fault, the logic about 4,700 cells smaller
+than attempt 21's (yosys, flattened: 23,182 against 27,864), the lanes with the DQS path's passive
+CTLE and the balanced neighbour sources. It ended in 40.4 minutes, SIGNOFF OPEN (the spec check
+2,229 s, 37 of 40 items passed, the open ones flow_setup_slack, read_training_instant and
+read_training_level; the faults 175 s, 4 of 4 caught, the layout fault stopped at the flow's gate
+after the tree in 2.6 minutes and 3.9 CPU-minutes); 1,515 tests passed in 15.8 minutes beside the spec
+check; the whole `.ci/run` 302.4 CPU-minutes of user time (`time` of the run). The flow took 35.9
+minutes of wall time and 51.7 CPU-minutes beside the other runs (15.7 and 49.9 in attempt 9 of the
+flow's attempts, beside fewer). The table of each bench run's time was not made: `scripts/ci_table.py`
+stopped on the flow's runs, whose logs had no wall_s_run and cpu_s_run (the bench was `tclsh
+flow/flow.tcl` itself, not under `benches/runcost.py` as the other command benches' cost is printed);
+the flow's command runs under `benches/runcost.py` since.
+
