@@ -45,12 +45,18 @@ def test_a_garbled_log_fails(garble):
         tb.parse_log(text)
 
 
-def test_the_deck_calls_the_mismatched_copies(tmp_path):
+def _path_leaves(tmp_path):
+    """A stand-in header and the DQS path's leaf netlists (build/xschem) in tmp_path: (header, netlist)."""
     cells = ["dqs_rx", "dqs_div", "dqs_lat", "dly_cell", "dqs_xc", "strobe_xor"]
     net = tmp_path / "cells.spice"
     net.write_text("\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells))
     hdr = tmp_path / "header.sp"
     hdr.write_text("* header\n")
+    return hdr, net
+
+
+def test_the_deck_calls_the_mismatched_copies(tmp_path):
+    hdr, net = _path_leaves(tmp_path)
     text, draws = tb.deck_text(str(hdr), str(net), tmp_path)
     assert len(draws) == 68 and sum(len(d) for d in draws.values()) == 614
     level = (tmp_path / "dqs_path.sp").read_text()
@@ -129,11 +135,7 @@ def test_a_bad_seed_fails(bad):
 
 
 def test_another_seed_draws_other_offsets_on_the_same_devices(tmp_path):
-    cells = ["dqs_rx", "dqs_div", "dqs_lat", "dly_cell", "dqs_xc", "strobe_xor"]
-    net = tmp_path / "cells.spice"
-    net.write_text("\n".join((ROOT / "build" / "xschem" / f"{c}.spice").read_text() for c in cells))
-    hdr = tmp_path / "header.sp"
-    hdr.write_text("* header\n")
+    hdr, net = _path_leaves(tmp_path)
     byte = tb.deck_text(str(hdr), str(net), tmp_path)[1]
     again = tb.deck_text(str(hdr), str(net), tmp_path, seed=tb.mismatch.BYTE_SEED)[1]
     other = tb.deck_text(str(hdr), str(net), tmp_path, seed=tb.mismatch.BYTE_SEED + 1)[1]
