@@ -118,9 +118,10 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
   seq's next-state logic into the trims' output registers; nine attempts in
   [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
-- **ci_time**: 40.4 minutes (CI 88a79d6, nothing else on the machine, with the flow and its layout
-  fault: the spec check 37.2 minutes, the faults 2.9) against the 30 minutes CI aims at (CI's hard limit
-  is 120); 67.1 minutes in CI 0db5ba4 without the flow; every run's time in
+- **ci_time**: 60.0 minutes (CI 1922bb1, nothing else on the machine, with the flow and its layout
+  fault: the spec check 55.9 minutes, the faults 3.7; 412.2 CPU-minutes of bench runs) and 40.4 minutes
+  for the same work an hour before (CI 88a79d6, 0.69 times the CPU time) against the 30 minutes CI aims
+  at (CI's hard limit is 120); 67.1 minutes in CI 0db5ba4 without the flow; every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.

@@ -601,3 +601,54 @@ stopped on the flow's runs, whose logs had no wall_s_run and cpu_s_run (the benc
 flow/flow.tcl` itself, not under `benches/runcost.py` as the other command benches' cost is printed);
 the flow's command runs under `benches/runcost.py` since.
 
+Attempt 23, the `.ci/run` of 1922bb1 on a clean clone (8 cores, an empty HOME, CI=true), nothing else
+on the machine, 09:07 to 10:07 UTC on 2026-12-23: attempt 22's benches and logic, the flow's command
+under `benches/runcost.py`. It ended in 60.0 minutes, SIGNOFF OPEN (the spec check 3,354 s, 37 of 40
+items passed, the same three open; the faults 224 s, 4 of 4 caught); 1,515 tests passed in 17.0
+minutes beside the spec check; the whole `.ci/run` 437.2 CPU-minutes of user time against attempt 22's
+302.4 for the same work, so this machine's speed moved by that much between two runs an hour apart
+(every figure of the rows equals attempt 22's). The spec check ended on the long lanes at ff, 55.7 and
+55.9 minutes; the flow took 52.8 minutes and 82.0 CPU-minutes (its whole bench: the two makes and the
+four timing runs, threads spinning beside some 25 other runs; 49.9 CPU-minutes of makes in attempt 9
+of the flow's attempts, beside fewer runs). Each bench run's wall and CPU minutes, as `.ci/run` printed
+them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/flow_hold_repair_left_out/run/spec/flow/tt | 3.7 | 5.0 |  |  |  |
+| faults/logic_zq_one_pass/run/spec/logic/tt | 2.8 | 3.4 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.0 | 3.8 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.0 | 3.7 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 2.7 | 3.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.4 | 2.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.7 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.7 | 0.7 |  |  |  |
+| spec/driver/ff | 11.8 | 3.3 |  |  |  |
+| spec/driver/ss | 12.2 | 3.4 |  |  |  |
+| spec/driver/tt | 10.1 | 3.0 |  |  |  |
+| spec/flow/tt | 52.8 | 82.0 |  |  |  |
+| spec/lane/ff | 55.7 | 35.0 | 26.7 | 6.3 | 1.7 |
+| spec/lane/ff_wire_ff_0.3 | 55.9 | 34.6 | 26.4 | 6.2 | 1.7 |
+| spec/lane/ss | 50.8 | 29.5 | 21.7 | 5.8 | 1.8 |
+| spec/lane/ss_wire_ff_0.3 | 47.4 | 26.1 | 18.5 | 5.6 | 1.7 |
+| spec/lane/tt | 53.0 | 31.5 | 23.6 | 5.9 | 1.7 |
+| spec/lane/tt_wire_ff_0.3 | 52.5 | 31.1 | 23.3 | 5.9 | 1.7 |
+| spec/lane_short/ff | 48.0 | 25.6 | 19.9 | 3.8 | 1.7 |
+| spec/lane_short/ss | 41.3 | 20.9 | 15.4 | 3.5 | 1.8 |
+| spec/lane_short/tt | 44.5 | 23.0 | 17.4 | 3.7 | 1.7 |
+| spec/logic/tt | 12.2 | 3.4 |  |  |  |
+| spec/model/ff | 20.4 | 10.0 |  | 7.4 |  |
+| spec/model/ss | 20.0 | 9.5 |  | 6.9 |  |
+| spec/model/tt | 19.8 | 9.7 |  | 7.2 |  |
+| spec/reset/tt | 0.2 | 0.0 |  |  |  |
+| spec/slicer/ff | 19.2 | 4.4 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 19.3 | 4.5 |  |  |  |
+| spec/slicer/ss | 18.9 | 4.3 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 18.9 | 4.3 |  |  |  |
+| spec/slicer/tt | 19.1 | 4.4 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 19.3 | 4.4 |  |  |  |
+| spec/tx/ss | 11.3 | 2.1 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 11.0 | 2.1 |  |  |  |
+| sum of the spec check's runs | 745.6 | 412.2 | | | |
+| sum of the faults' runs | 18.9 | 23.1 | | | |
+| the spec check's longest run: spec/lane/ff_wire_ff_0.3 | 55.9 | 34.6 | | | |
