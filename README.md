@@ -37,7 +37,8 @@ its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at 
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
 88a79d6" is the `.ci/run` of commit 88a79d6 on a clean clone with an empty HOME and nothing else on the
 machine (SIGNOFF OPEN, 40.4 minutes; every row met but flow_setup_slack and the project's own
-read_training_instant and read_training_level; its four faults caught), the flow a bench of it. Its
+read_training_instant and read_training_level; its four faults caught), the flow a bench of it; every
+figure of it equals CI 1922bb1's (60.0 minutes, the same benches on a slower hour of the machine). Its
 lanes run the DQS path with the passive CTLE in front of dqs_rx and the balanced neighbour sources,
 so their eyes and model errors differ from CI 0db5ba4's (the long lane at ss 111.3 mV against 110.2,
 its model 6.4 % against 4.4 %). "0.30 fF": every wire load doubled.
