@@ -74,6 +74,13 @@ def lanes_of(v):
     return [(int(v) >> (6 * l)) & 63 for l in range(LANES)]
 
 
+def skew_onto(tab, code):
+    """The lane skew (within half a UI either way) that puts the rising slicer's instant at delay `code`
+    on the plant's widest-eye instant."""
+    u_best, _ = R.plant_best(tab)
+    return (u_best - tab.inst[code][0] + tab.ui / 2) % tab.ui - tab.ui / 2
+
+
 async def run_rd(dut, tab, corner, skews_ps, vref_in=32, rd_en=1, stall=None, dead=None, fail_codes=None,
                  seed=1, fail_in=None, freeze_at=None):
     """Reset, start, and run the whole training with the read-training plant (module text); returns the
@@ -368,8 +375,7 @@ async def rd_open_window(dut):
     end of the range at 63, kept, centred and flagged in rd_open; the other lanes as at zero skew."""
     tab = table("tt")
     c = Case("rd_open_window")
-    u_best, _ = R.plant_best(tab)
-    s6 = (u_best - tab.inst[63][0] + tab.ui / 2) % tab.ui - tab.ui / 2
+    s6 = skew_onto(tab, 63)
     skews = [0.0] * LANES
     skews[6] = s6
     fc = {6: range(0, 50)}
@@ -534,8 +540,7 @@ async def rd_open_fallback(dut):
     lane keeps its coarse window; rd_open stays set for it (a fine edge touched the range's end) and
     the rule holds exactly."""
     tab = table("tt")
-    u_best, _ = R.plant_best(tab)
-    s6 = (u_best - tab.inst[0][0] + tab.ui / 2) % tab.ui - tab.ui / 2
+    s6 = skew_onto(tab, 0)
     skews = [0.0] * LANES
     skews[6] = s6
     fc = {6: range(12, 64)}
