@@ -186,13 +186,58 @@ def node_margin_mv(r_up, r_dn, vddq):
 PHASE_NS = 12.0
 
 
+#: the ZQ level as the decks include it
+LEVEL_SP = HERE.parent / "spice" / "zq.sp"
+#: the level's pins that are no logic line: its supplies, the pad (the board's 240 ohm), its comparator's
+#: clock (the sequencer's clock) and its decision
+NON_CODE_PINS = ("zq_pad", "ck", "zq_hi", "vdd", "vddq", "vss")
+
+
+def subckt_pins(text, name):
+    """The pins of `.subckt name` in SPICE text, in order (continuation lines joined). Raises ValueError
+    when there is no such subcircuit or it is defined twice."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [ln.split()[2:] for ln in lines if ln.split()[:2] == [".subckt", name]]
+    if len(found) != 1:
+        raise ValueError(f"subckt_pins: {len(found)} definitions of .subckt {name}")
+    return [p for p in found[0] if "=" not in p]
+
+
+def level_pins():
+    """The pins of the zq level (spice/zq.sp), in order."""
+    return subckt_pins(LEVEL_SP.read_text(), "zq")
+
+
+def input_pins():
+    """The level's logic inputs: every pin but NON_CODE_PINS, in order."""
+    return [p for p in level_pins() if p not in NON_CODE_PINS]
+
+
 def level_lines():
-    """The zq level on its code, select and swap lines, zq_hi into a kit INVx1 (the synchronizer's
-    input), with the wire load on zq_hi and on the inverter's output."""
-    return ["xzq zq_pad " + " ".join(zqmeas.code_lines("pu_code")) + " " + " ".join(zqmeas.code_lines("pd_code"))
-            + " zq_sel zq_swap ck zq_hi vdd vddq 0 zq",
+    """The zq level, each pin on the net of its own name (vss on 0), zq_hi into a kit INVx1 (the
+    synchronizer's input), with the wire load on zq_hi and on the inverter's output."""
+    return ["xzq " + " ".join("0" if p == "vss" else p for p in level_pins()) + " zq",
             "xld 0 vdd zq_hi qn INVx1_ASAP7_75t_R", "cwq zq_hi 0 {wire_ff*cap_scale*1f}",
             "cwqn qn 0 {wire_ff*cap_scale*1f}"]
+
+
+def bench_pins(sel, swap, pu, pd):
+    """The level's input lines for this bench's own drive: zq_sel, zq_swap, the pull-up code on
+    pu_code0..6 and the pull-down code on pd_code0..6 (spice/zq.sp's pins). Raises ValueError on a
+    value out of range."""
+    for name, v, top in (("zq_sel", sel, 1), ("zq_swap", swap, 1), ("pu", pu, TOP), ("pd", pd, TOP)):
+        if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
+            raise ValueError(f"bench_pins: {name} = {v!r} out of 0..{top}")
+    pins = {"zq_sel": sel, "zq_swap": swap}
+    for b in range(7):
+        pins[f"pu_code{b}"] = (pu >> b) & 1
+        pins[f"pd_code{b}"] = (pd >> b) & 1
+    return pins
 
 
 def level_deck(header, netlist, phases):
@@ -213,10 +258,8 @@ def level_deck(header, netlist, phases):
             pts.append(f"{t:.3f}n {{{'vdd' if levels[k] else '0'}}}")
         return "pwl(" + " ".join(pts) + ")"
 
-    nets = {"zq_sel": [p[0] for p in phases], "zq_swap": [p[1] for p in phases]}
-    for b in range(7):
-        nets[f"pu_code{b}"] = [(p[2] >> b) & 1 for p in phases]
-        nets[f"pd_code{b}"] = [(p[3] >> b) & 1 for p in phases]
+    each = [bench_pins(*p) for p in phases]
+    nets = {n: [e[n] for e in each] for n in input_pins()}
     for n, levels in nets.items():
         out += [f"vs_{n} s_{n} 0 {pwl(levels)}", f"xb_{n} 0 vdd s_{n} {n} BUFx4_ASAP7_75t_R",
                 f"cw_{n} {n} 0 {{wire_ff*cap_scale*1f}}"]
@@ -368,39 +411,45 @@ def mismatched_level(run_dir, netlist):
 
 
 def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, step_ps=DEC_STEPS_PS[0], start="op"):
-    """One decision of the search: the zq level of level_path (its comparator the mismatched copy
+    """One decision of this bench's search: pins_deck on bench_pins(sel, swap, pu, pd)."""
+    return pins_deck(header, netlist, level_path, copy_text, bench_pins(sel, swap, pu, pd), step_ps, start,
+                     f"zq_sel {sel}, zq_swap {swap}, pu {pu}, pd {pd}")
+
+
+def pins_deck(header, netlist, level_path, copy_text, pins, step_ps=DEC_STEPS_PS[0], start="op", label=""):
+    """One decision of the level: the zq level of level_path (its comparator the mismatched copy
     whose text is copy_text) with the external 240 ohm and 2 pF on zq_pad, the clock at 1 GHz
-    through 100 ohm and zq_hi into a kit INVx1_ASAP7_75t_R as level_deck has them; the code lines,
-    zq_sel and zq_swap static, each driven by a ctl_inv from a DC level (the replica table's drive:
-    a kit BUFx4 on each of the 16 lines would be 160 of the deck's FinFETs), the wire load on each
-    net made here. The transient starts from the operating point at these codes (the nodes settled,
-    as seq.sv's settle wait of 128 clocks leaves them) with at most step_ps a time step, the
-    clock's first rising edge at DEC_T0_NS; after DEC_SKIP clocks, zq_hi is read 0.8 ns after each
-    of DEC_READS rising edges, and v(xzq.cin) - v(xzq.cref) 10 ps before each. Each
-    read prints "ZQDEC k zq_hi cin cref" (k = 0 .. DEC_READS - 1, its own measure names), the last
-    line "ZQ_DEC_DONE"."""
-    for name, v, top in (("zq_sel", sel, 1), ("zq_swap", swap, 1), ("pu", pu, TOP), ("pd", pd, TOP)):
-        if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
-            raise ValueError(f"decision_deck: {name} = {v!r} out of 0..{top}")
+    through 100 ohm and zq_hi into a kit INVx1_ASAP7_75t_R as level_deck has them; `pins` gives the
+    level of every logic input (input_pins: each 0 or 1), each line static, driven by a ctl_inv from
+    a DC level (the replica table's drive: a kit BUFx4 on each line would be 10 of the deck's FinFETs
+    a line), the wire load on each net made here. The transient starts from the operating point at
+    these levels (the nodes settled, as seq.sv's settle wait of 128 clocks leaves them) with at most
+    step_ps a time step, the clock's first rising edge at DEC_T0_NS; after DEC_SKIP clocks, zq_hi is
+    read 0.8 ns after each of DEC_READS rising edges, and v(xzq.cin) - v(xzq.cref) 10 ps before each.
+    Each read prints "ZQDEC k zq_hi cin cref" (k = 0 .. DEC_READS - 1, its own measure names), the
+    last line "ZQ_DEC_DONE". Raises ValueError when `pins` does not give every logic input of the
+    level once, as 0 or 1."""
+    want = input_pins()
+    if sorted(pins) != sorted(want):
+        raise ValueError(f"pins_deck: the pins given ({sorted(pins)}) are not the level's inputs ({sorted(want)})")
+    bad = [p for p, v in pins.items() if isinstance(v, bool) or v not in (0, 1)]
+    if bad:
+        raise ValueError(f"pins_deck: pins not at 0 or 1: {bad}")
     if start not in ("op", "ramp"):
-        raise ValueError(f"decision_deck: start must be 'op' or 'ramp', got {start!r}")
+        raise ValueError(f"pins_deck: start must be 'op' or 'ramp', got {start!r}")
     t0 = DEC_T0_NS + (DEC_RAMP_SETTLE_NS if start == "ramp" else 0.0)
     tstop = t0 + DEC_SKIP + DEC_READS - 1 + 0.9
     sup = "pwl(0 0 50p {vdd})" if start == "ramp" else "{vdd}"
-    out = [f"* zq level: one decision, zq_sel {sel}, zq_swap {swap}, pu {pu}, pd {pd} (written by benches/zq_bench.py)",
+    out = [f"* zq level: one decision, {label or 'pins'} (written by benches/zq_bench.py)",
            f'.include "{header}"', f'.include "{netlist}"', copy_text, f'.include "{level_path}"',
            ".option method=gear maxord=2", ".option abstol=1e-11 klu",
            f"vdd vdd 0 {sup}", f"vddq vddq 0 {sup}",
            f"vck ckin 0 pulse(0 {{vdd}} {t0:g}n 20p 20p 480p 1n)", "rck ckin ck 100",
            "cck ck 0 {wire_ff*cap_scale*1f}",
            "rzq zq_pad 0 240", "czq zq_pad 0 2p"]
-    nets = {"zq_sel": sel, "zq_swap": swap}
-    for b in range(7):
-        nets[f"pu_code{b}"] = (pu >> b) & 1
-        nets[f"pd_code{b}"] = (pd >> b) & 1
-    for n, lev in nets.items():
+    for n in want:
         # ctl_inv inverts: its input at 0 puts the line at vdd
-        out += [f"vs_{n} s_{n} 0 {{{'0' if lev else 'vdd'}}}", f"xb_{n} s_{n} {n} vdd 0 ctl_inv mo=1",
+        out += [f"vs_{n} s_{n} 0 {{{'0' if pins[n] else 'vdd'}}}", f"xb_{n} s_{n} {n} vdd 0 ctl_inv mo=1",
                 f"cw_{n} {n} 0 {{wire_ff*cap_scale*1f}}"]
     out += level_lines() + [
             ".control", f"tran 1p {tstop:.1f}n 0 {step_ps:g}p" + (" uic" if start == "ramp" else ""),
@@ -472,7 +521,8 @@ def run_faults(out, start="op"):
 
 class LevelDecider:
     """decide(sel, swap, pu, pd) on the level's transistors: one ngspice run of decision_deck each,
-    in run_dir/chop, named by its order; keeps the CPU seconds of every run and a log line each."""
+    in run_dir/chop, named by its order; keeps the CPU seconds of every run and a log line each.
+    decide_pins(pins, label) is the same on the level's input pins as given (pins_deck)."""
 
     def __init__(self, run_dir, header, netlist, level_path, copy_text, vdd):
         self.dir = pathlib.Path(run_dir) / "chop"
@@ -486,13 +536,18 @@ class LevelDecider:
         self.lines = []
 
     def __call__(self, sel, swap, pu, pd):
-        tag = f"d{self.n:02d}_s{sel}w{swap}_pu{pu}_pd{pd}"
+        return self.decide_pins(bench_pins(sel, swap, pu, pd), f"s{sel}w{swap}_pu{pu}_pd{pd}")
+
+    def decide_pins(self, pins, label):
+        """zq_hi (0 or 1) of the level with its inputs at `pins` (pins_deck), its run named
+        d<order>_<label>. Raises SearchError when the decision cannot be read."""
+        tag = f"d{self.n:02d}_{label}"
         self.n += 1
         i = 0
         while True:
             start, step = ATTEMPTS[i]
             name = tag if i == 0 else f"{tag}_{start}{step:g}ps"
-            (self.dir / f"{name}.sp").write_text(decision_deck(*self.args, sel, swap, pu, pd, step, start))
+            (self.dir / f"{name}.sp").write_text(pins_deck(*self.args, pins, step, start, label))
             rc, out, cpu = ngbatch.run_timed(self.dir, f"{name}.sp", f"{name}.log")
             self.cpu_s += cpu
             bad = run_faults(out, start)

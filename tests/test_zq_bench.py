@@ -417,3 +417,33 @@ def test_a_run_must_write_the_files_that_the_caller_names(tmp_path, monkeypatch)
     with pytest.raises(SystemExit, match="wrote no other.dat"):
         zq_bench.run_ngspice(tmp_path, "driver", text, "driver_run_complete", outputs=("other.dat",))
     assert not (tmp_path / "other.dat").exists()
+
+
+# ---- the level's pins from its subcircuit, and the decision deck on them
+
+def test_subckt_pins_joins_continuation_lines_and_fails_on_no_or_two_definitions():
+    text = ".subckt a x y\n+ z w=1\n.ends a\n.subckt b p\n.ends b\n"
+    assert zq_bench.subckt_pins(text, "a") == ["x", "y", "z"]
+    assert zq_bench.subckt_pins(text, "b") == ["p"]
+    for bad in (text.replace(".subckt a", ".subckt c"), text + ".subckt a q\n.ends a\n"):
+        with pytest.raises(ValueError, match="definitions"):
+            zq_bench.subckt_pins(bad, "a")
+
+
+def test_level_lines_put_every_pin_on_its_own_net():
+    (inst,) = [ln for ln in zq_bench.level_lines() if ln.startswith("xzq ")]
+    pins = zq_bench.level_pins()
+    assert inst.split()[1:-1] == ["0" if p == "vss" else p for p in pins] and inst.split()[-1] == "zq"
+    assert set(zq_bench.input_pins()) == set(pins) - set(zq_bench.NON_CODE_PINS)
+
+
+def test_pins_deck_wants_every_logic_input_once_at_a_logic_level(tmp_path):
+    net = cmp_netlist(tmp_path)
+    path, copy, _ = zq_bench.mismatched_level(tmp_path, net)
+    pins = {p: 0 for p in zq_bench.input_pins()}
+    deck = zq_bench.pins_deck("h.sp", "n.sp", path, copy, pins, label="all low")
+    assert deck.startswith("* zq level: one decision, all low")
+    assert all(f"vs_{p} s_{p} 0 {{vdd}}" in deck for p in pins)       # a line at 0: its driver's input at vdd
+    for bad in ({**pins, "extra": 0}, {k: v for k, v in list(pins.items())[1:]}, {**pins, "zq_sel": 2}):
+        with pytest.raises(ValueError):
+            zq_bench.pins_deck("h.sp", "n.sp", path, copy, bad)
