@@ -8,7 +8,9 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
 2. The level's decisions on transistors: the whole zq level (replica, reference, zq_mux, zq_swap, zq_cmp) with the
    external 240 ohm (not spread by res_scale) and 2 pF of pad and package on zq_pad, clocked at 1 GHz through 100 ohm,
    zq_hi into a kit INVx1_ASAP7_75t_R (the synchronizer's input; a kit flop there stalled the ff run), at most 2 ps
-   a time step (at 4 ps the ff run stalled at a clock edge on ck); eight 12 ns phases (zq_sel, zq_swap, pu, pd):
+   a time step (at 4 ps the ff run stalled at a clock edge on ck); eight 12 ns phases (zq_sel, zq_swap, pu, pd),
+   each on the level's pins as the sequencer gives them (bench_pins: the code under test on zq_code, the
+   pull-up code on the copy's pu_code):
    four straight (zq_swap = 0): zq_sel = 0 with the pull-up code at the table's crossing code lo and lo + 1
    (pd code 0), then zq_sel = 1 with the pull-up code at the nearest code to 240 ohm and the pull-down code at its
    crossing lo and lo + 1 against that pull-up copy; then the same four swapped (zq_swap = 1: the comparator compares
@@ -227,16 +229,18 @@ def level_lines():
 
 
 def bench_pins(sel, swap, pu, pd):
-    """The level's input lines for this bench's own drive: zq_sel, zq_swap, the pull-up code on
-    pu_code0..6 and the pull-down code on pd_code0..6 (spice/zq.sp's pins). Raises ValueError on a
-    value out of range."""
+    """The level's input lines for this bench's own drive, as the sequencer gives them (spice/zq.sp's
+    pins): zq_sel, zq_swap, the code under test on zq_code0..6 (the pull-up code pu with zq_sel = 0, the
+    pull-down code pd with zq_sel = 1) and the pull-up code pu on the copy's pu_code0..6. Raises
+    ValueError on a value out of range."""
     for name, v, top in (("zq_sel", sel, 1), ("zq_swap", swap, 1), ("pu", pu, TOP), ("pd", pd, TOP)):
         if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
             raise ValueError(f"bench_pins: {name} = {v!r} out of 0..{top}")
+    under_test = pd if sel else pu
     pins = {"zq_sel": sel, "zq_swap": swap}
     for b in range(7):
+        pins[f"zq_code{b}"] = (under_test >> b) & 1
         pins[f"pu_code{b}"] = (pu >> b) & 1
-        pins[f"pd_code{b}"] = (pd >> b) & 1
     return pins
 
 

@@ -2,11 +2,12 @@
 
 replica_deck(header, netlist, codes, vdd)  the deck text of the replica measurement: spice/zq.sp's zq_rep with zq_pad
     and nd held at VDDQ/2 by their own sources (the instrument: the specification sets the impedance there), the 14
-    code lines driven by ctl_inv inverters (the logic's register outputs' stand-ins) from DC levels (0 or vdd volts;
-    kit buffers there made each operating point start from gmin stepping on a singular matrix), and
-    for each code c of `codes` two operating points: pass A pu = c, pd = 0 (pad current: the pull-up replica; node
-    current: its copy on nd), pass B pu = 0, pd = c (node current: the pull-down replica). Each point prints one line
-    "ZQROW pass c vddq i(vpad) i(vnd)"; the last line is "ZQ_TABLE_DONE".
+    code lines (zq_code0..6, pu_code0..6) driven by ctl_inv inverters (the logic's register outputs' stand-ins) from
+    DC levels (0 or vdd volts; kit buffers there made each operating point start from gmin stepping on a singular
+    matrix), and for each code c of `codes` two operating points: pass A zq_code = c, pu_code = 0 (pad current: the
+    pull-up replica; node current: the pull-down replica on nd), pass B zq_code = 0, pu_code = c (node current: the
+    pull-up copy on nd). Each point prints one line "ZQROW pass c vddq i(vpad) i(vnd)"; the last line is
+    "ZQ_TABLE_DONE".
 parse_rows(text, codes)  {"vddq": V, "pu": {c: A}, "pu_copy": {...}, "pd": {...}}: the leg currents, positive, from
     those lines (pull-up: into the pad or node source; pull-down: out of the node source). Raises on a missing or
     doubled row, a missing end line, a current of the wrong sign or a value that is not finite.
@@ -42,18 +43,18 @@ def replica_deck(header, netlist, codes, vdd):
            f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice" / "zq.sp"}"',
            ".option abstol=1e-11 klu",
            "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}"]
-    for side in ("pu", "pd"):
+    for side in ("zq", "pu"):
         for b in range(BITS):
             out += [f"v{side}{b} s{side}{b} 0 {vdd:.6g}",
                     f"xb{side}{b} s{side}{b} {side}_code{b} vdd 0 ctl_inv mo=1",
                     f"cw{side}{b} {side}_code{b} 0 {{wire_ff*cap_scale*1f}}"]
     out += ["vpad zq_pad 0 {vdd/2}", "vnd nd 0 {vdd/2}",
-            "xrep zq_pad nd " + " ".join(code_lines("pu_code")) + " " + " ".join(code_lines("pd_code"))
+            "xrep zq_pad nd " + " ".join(code_lines("zq_code")) + " " + " ".join(code_lines("pu_code"))
             + " vdd vddq 0 zq_rep",
             ".control"]
     for c in codes:
-        for pas, (pu, pd) in (("A", (c, 0)), ("B", (0, c))):
-            for side, val in (("pu", pu), ("pd", pd)):
+        for pas, (zq, pu) in (("A", (c, 0)), ("B", (0, c))):
+            for side, val in (("zq", zq), ("pu", pu)):
                 for b in range(BITS):
                     lev = "0" if (val >> b) & 1 else f"{vdd:.6g}"
                     out.append(f"alter v{side}{b} = {lev}")
@@ -96,9 +97,9 @@ def parse_rows(text, codes):
         if not 0.5 < vq < 1.0 or abs(vq_b - vq) > 1e-9:
             raise ValueError(f"replica table: code {c}: VDDQ read {vq}, {vq_b}")
         cur["vddq"] = vq
-        if c > 0 and (ip <= 0 or inn <= 0 or inn_b >= 0):
+        if c > 0 and (ip <= 0 or inn >= 0 or inn_b <= 0):
             raise ValueError(f"replica table: code {c}: a current of the wrong sign ({ip}, {inn}, {inn_b})")
-        cur["pu"][c], cur["pu_copy"][c], cur["pd"][c] = ip, inn, -inn_b
+        cur["pu"][c], cur["pd"][c], cur["pu_copy"][c] = ip, -inn, inn_b
     if len(rows) != 2 * len(codes):
         raise ValueError(f"replica table: {len(rows)} rows for {len(codes)} codes")
     return cur

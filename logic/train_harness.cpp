@@ -18,7 +18,9 @@
 //   lanes N                                             (optional: the seq's LANES the file was written
 //                                                        for; a file for another build is refused)
 //
-// The plant, evaluated from the seq's outputs before each rising clock edge:
+// The plant, evaluated from the seq's outputs before each rising clock edge, the ZQ level read through its
+// pins as spice/zq.sp has them (zq_code on the pad replica's pull-up and the node's pull-down, pu_code on
+// the node copy's pull-up):
 //   zq_sel = 0: v = pad = VDDQ * ref / (R_pu[zq_code] + ref)
 //   zq_sel = 1: v = node = VDDQ * R_pd[zq_code] / (R_pu[pu_code] + R_pd[zq_code])
 //   the comparator, q = inp > inn + offset: zq_swap = 0, inp = v and inn = VDDQ/2: zq_hi = v > VDDQ/2 + offset;

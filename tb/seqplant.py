@@ -1,6 +1,10 @@
 """A plant for the sequencer in cocotb: answers zq_hi and the slicer decisions from plant tables
 (tb/plant.py) on each falling clock edge, with the ZQ node settling as a first-order lag.
 
+The ZQ level is read through its pins as spice/zq.sp has them, each on the seq's (or byte_top's) port
+of its name: zq_code drives the pad replica's pull-up and the node's pull-down, pu_code the node copy's
+pull-up, zq_sel picks the pad (0) or the node (1).
+
 The comparator's input moves towards its new level with a time constant of TAU_CYCLES clocks after each
 code change (the ZQ pad's RC: the seq's settle wait must cover it), and zq_hi compares the settled
 part with VDDQ/2 + the comparator offset (tb/plant.py comparator: with zq_swap high its inputs are

@@ -32,7 +32,7 @@ def replica_rows(i_unit, i_pd_unit, skew=1.0):
     out = []
     for c in zqmeas.ONE_BIT + [0, 85, 106, 127]:
         ip = c * i_unit * (skew if c == 85 else 1.0)
-        for pas, a, b in (("A", ip, ip), ("B", 1e-12, -c * i_pd_unit)):
+        for pas, a, b in (("A", ip, -c * i_pd_unit), ("B", 1e-12, ip)):     # A: pad pull-up, node pull-down; B: copy
             out.append(f"ZQROW {pas} {c} 0.7 {a:.9e} {b:.9e}")
     return "\n".join(out + ["ZQ_TABLE_DONE"])
 

@@ -22,7 +22,7 @@ def rows(skew=None, drop=None, garble=None, vq=VQ):
     out = []
     for c in zq_bench.TABLE_CODES:
         ip = c * I_PU * (skew if skew and c == 106 else 1.0)
-        for pas, a, b in (("A", ip, 0.98 * ip), ("B", 1e-12, -c * I_PD)):
+        for pas, a, b in (("A", ip, -c * I_PD), ("B", 1e-12, 0.98 * ip)):      # A: pad pull-up, node pull-down; B: copy
             if drop == (pas, c):
                 continue
             line = f"ZQROW {pas} {c} {vq} {a:.9e} {b:.9e}"
@@ -290,7 +290,11 @@ def test_mismatched_level_and_decision_deck(tmp_path):
     # ctl_inv inverts: a line at 1 has its driver's input at 0
     assert src["vs_zq_sel"] == src["vs_zq_swap"] == "{0}"
     assert [src[f"vs_pu_code{b}"] for b in range(7)] == ["{vdd}"] * 4 + ["{0}", "{vdd}", "{0}"]      # 80
-    assert [src[f"vs_pd_code{b}"] for b in range(7)] == ["{0}", "{vdd}", "{0}"] + ["{vdd}"] * 4      # 5
+    assert [src[f"vs_zq_code{b}"] for b in range(7)] == ["{0}", "{vdd}", "{0}"] + ["{vdd}"] * 4      # 5
+    # the pull-up search: its code under test on zq_code as on pu_code
+    up = zq_bench.decision_deck("h.sp", "n.sp", path, copy, 0, 0, 80, 5)
+    src = {ln.split()[0]: ln.split()[3] for ln in up.splitlines() if ln.startswith("vs_")}
+    assert [src[f"vs_zq_code{b}"] for b in range(7)] == [src[f"vs_pu_code{b}"] for b in range(7)]
     assert "xb_pu_code0 s_pu_code0 pu_code0 vdd 0 ctl_inv mo=1" in deck
     assert " uic" not in deck and "tran 1p 4.2n 0 5p" in deck
     assert "tran 1p 4.2n 0 2p" in zq_bench.decision_deck("h.sp", "n.sp", path, copy, 1, 1, 80, 5, step_ps=2)

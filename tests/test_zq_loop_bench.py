@@ -83,6 +83,13 @@ def test_wire_fails_on_a_wrong_direction_or_a_missing_decision(ports, match):
         zl.wire(pins, ports)
 
 
+def test_the_shipped_level_is_wired_to_byte_top():
+    """The level's pins as spice/zq.sp has them against byte_top's ports: every logic pin connected."""
+    wiring, unconnected = zl.wire(zq_bench.level_pins(), zl.rtl_ports(zl.BYTE_TOP.read_text()))
+    assert unconnected == []
+    assert set(wiring) == set(zq_bench.input_pins()) | {"ck", "zq_hi"}
+
+
 def test_code_errors_take_the_copy_at_the_code_found():
     """pu: 240 ohm between codes 80 (241) and 81 (238.5), 80 nearest; pd against the copy at the pull-up
     found: the copy equals pu, pd = 242 x 60 / c, so at pu 80 (241 ohm) code 60 is nearest, at pu 82

@@ -12,13 +12,16 @@ CODES = zqmeas.ONE_BIT + [0, 85, 127]
 VQ = 0.7
 
 
-def rows_text(i_unit=1e-5, i_pd_unit=1.2e-5, skew=None, drop=None, end=True):
-    """ZQROW lines of a replica whose bit b carries 2^b units of current (pull-down: i_pd_unit a unit)."""
+def rows_text(i_unit=1e-5, i_pd_unit=1.2e-5, i_copy_unit=1.05e-5, skew=None, drop=None, end=True):
+    """ZQROW lines of a replica whose bit b carries 2^b units of current (the pad's pull-up i_unit a unit,
+    the pull-down i_pd_unit, the copy i_copy_unit): pass A the pad's pull-up and the node's pull-down (out of
+    the node source, negative), pass B the copy on the node."""
     out = []
     for c in CODES:
         ip = c * i_unit * (skew if skew and c == 85 else 1.0)
         ipd = c * i_pd_unit
-        for pas, a, b in (("A", ip, ip), ("B", 1e-12, -ipd)):
+        icp = c * i_copy_unit
+        for pas, a, b in (("A", ip, -ipd), ("B", 1e-12, icp)):
             if drop == (pas, c):
                 continue
             out.append(f"ZQROW {pas} {c} {VQ} {a:.9e} {b:.9e}")
@@ -33,7 +36,7 @@ def test_table_known_answer():
     assert tab["pu"][0] == 1e9
     assert tab["pu"][80] == pytest.approx(0.35 / (80 * 1e-5), rel=1e-9)
     assert tab["pd"][80] == pytest.approx(0.35 / (80 * 1.2e-5), rel=1e-9)
-    assert tab["pu_copy"][3] == pytest.approx(0.35 / 3e-5, rel=1e-9)
+    assert tab["pu_copy"][3] == pytest.approx(0.35 / (3 * 1.05e-5), rel=1e-9)
     assert zqmeas.sum_check(cur, tab) == pytest.approx(0.0, abs=1e-9)
 
 
@@ -57,6 +60,8 @@ def test_parse_fails_on_doubled_garbled_or_wrong_sign():
         zqmeas.parse_rows(text.replace("ZQROW A 16", "ZQROW A 16 x"), CODES)
     with pytest.raises(ValueError):
         zqmeas.parse_rows(rows_text(i_pd_unit=-1e-5), CODES)
+    with pytest.raises(ValueError, match="wrong sign"):
+        zqmeas.parse_rows(rows_text(i_copy_unit=-1e-5), CODES)
     with pytest.raises(ValueError):
         zqmeas.parse_rows(text.replace(f"ZQROW A 4 {VQ}", "ZQROW A 4 nan"), CODES)
 
@@ -95,7 +100,8 @@ def test_plant_tables():
 def test_replica_deck_codes():
     text = zqmeas.replica_deck("h.spice", "n.spice", [1, 2, 85], 0.7)
     assert text.count("\nop\n") == 6
-    assert "alter vpu0 = 0" in text and "alter vpd6 = 0.7" in text
+    assert "alter vzq0 = 0" in text and "alter vpu6 = 0.7" in text and "alter vpd" not in text
+    assert "xrep zq_pad nd zq_code0" in text and "pu_code6 vdd vddq 0 zq_rep" in text
     for bad in ([], [128], [1, 1]):
         with pytest.raises(ValueError):
             zqmeas.replica_deck("h", "n", bad, 0.7)
