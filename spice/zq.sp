@@ -46,8 +46,9 @@
 * replica is stronger than 240 ohm; on nd, the pull-down replica is weaker than the pull-up copy. Swapped, zq_hi is the
 * inverse (plus the comparator's offset with the opposite sign), which the sequencer inverts back.
 * Figures: benches/zq_bench.py (replica resistance against code, the crossing codes, the level's decisions through the
-* mux and comparator), benches/zq_cmp_tb.sp (the comparator). Measured (signoff sim signoff/bytepodslice.toml zq
-* --corner tt, ss, ff at commit 83b9e6c): the pull-up replica meets 240 ohm nearest at code 80 / 105 / 61 and the
+* mux and comparator), benches/zq_cmp_tb.sp (the comparator), benches/zq_loop.py (byte_top's sequencer closed around
+* this level through its pins). Measured (signoff sim signoff/bytepodslice.toml zq --corner tt,ss,ff on a clean clone
+* of d976d2f): the pull-up replica meets 240 ohm nearest at code 80 / 105 / 61 and the
 * pull-down against it at 80 / 102 / 62 (tt / ss / ff); code 127 reads 198.17 ohm at ss and code 40 365.99 ohm at ff,
 * so the range holds at both ends; at the codes on either side of each crossing the level's decisions through zq_mux
 * and zq_cmp are right wherever the table puts the node 0.5 mV or more from VDDQ/2.

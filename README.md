@@ -203,9 +203,15 @@ tx_drv on the ALU's enables at every tap setting (the driver rows above).
 A binary replica of the driver's code at six times its resistance against the external 240 ohm (the
 pull-down against a copy of the pull-up), `zq_mux`, `zq_swap` and a StrongARM `zq_cmp`. Each search runs
 twice, the second with the comparator's inputs exchanged, and keeps the code nearest the passes'
-crossing, which cancels the comparator's offset. Codes nearest 240 ohm, pull-up / pull-down: 80 / 80,
-105 / 102, 61 / 62 at tt, ss, ff (`signoff sim signoff/bytepodslice.toml zq --corner tt,ss,ff` on a
-clean clone of d003f87; not in CI). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
+crossing, which cancels the comparator's offset. The level's code pins take byte_top's ports of their
+names: `zq_code0..6`, the code under test (the pad replica's pull-up, the node's pull-down), and
+`pu_code0..6`, the pull-up copy's code (the pull-up just found, while the pull-down search runs). Codes
+nearest 240 ohm, pull-up / pull-down: 80 / 80, 105 / 102, 61 / 62 at tt, ss, ff (`signoff sim
+signoff/bytepodslice.toml zq --corner tt,ss,ff` on a clean clone of d976d2f; not in CI). The `zq_loop`
+bench (in CI) runs byte_top's sequencer closed around the level's transistors through those pins, one
+run of the whole level with the byte's mismatched comparator a decision: 80 / 80, 105 / 102, 61 / 63,
+error 0 and no unconnected pin at every corner (rows zq_loop_pins, zq_loop_error, zq_loop_codes;
+`signoff sim signoff/bytepodslice.toml zq_loop --corner tt,ss,ff` on a clean clone of d976d2f). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
 enabled units within 8.5 % of each code, for code pairs from 40 to 127 within 5 codes of each other
 (`tests/test_alu.py`), in 1 + 26 ALU_MC clocks a run with one shared pre datapath, multiplier and side
 evaluator: 3,557 cells alone (yosys, ASAP7 RVT SS; a clean clone of 802cf07; 4,763 at 9de4558;

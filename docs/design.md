@@ -178,7 +178,12 @@ ZQ (`spice/zq.sp`): a binary replica of the driver's code, one `zq_leg` group a 
 driver's group of the same size at six times its resistance (resistors 6 x, FinFETs a sixth of the
 fins, rounded), so that the code whose pull-up replica meets the external 240 ohm gives the driver 40
 ohm; the pull-down replica is matched on an internal node against a copy of the pull-up replica at
-that code. `zq_mux` makes the VDDQ/2 reference (a resistor divider) and selects the pad or the
+that code. The level's code pins are byte_top's ports of their names: `zq_code0..6`, the code under
+test, drive the pad replica's pull-up and the node's pull-down, and `pu_code0..6`, the last good
+pull-up code (the pull-up just found while the pull-down search runs), the copy's pull-up on gate lines
+of its own; these pins replace the zq row's pu_code0..6 and pd_code0..6 of "bytepodslice: blocks and
+ports", whose one set of pull-up lines for the pad and the copy could not take the code under test and
+the copy's code at once. `zq_mux` makes the VDDQ/2 reference (a resistor divider) and selects the pad or the
 internal node on a `zq_sel` port, a port added to the zq row of "bytepodslice: blocks and ports" (section "SPICE above them") because the sequencer reads the
 comparator at code 0 of each search (a select decoded from the codes would read the wrong node
 there); `zq_swap` (four transmission gates) passes the compared node and the reference to the
@@ -208,7 +213,14 @@ same figures (failures 0, 52 cases, train_rd_us 23.401, rd_train_clocks 10,758; 
 read_training_instant, 5.3 ps, and read_training_level, 5.71 mV, missed in both), in 144.9 CPU-seconds at
 802cf07 and 149.6 at 9de4558. The driver bench (`benches/driver_bench.py`) measures the replica and the byte's ZQ comparator offset
 on transistors, runs the logic's ZQ search on them (`logic/run.py` train), takes the ALU's enables and
-measures tx_drv.
+measures tx_drv. The zq_loop bench (`benches/zq_loop.py`, the cocotb case `tb/test_zq_loop.py`) joins the
+sequencer's ports to the level's pins as the byte wires them: byte_top under Verilator from reset and a
+start through its registers, each pin of the zq subcircuit on the byte_top port of its name (a pin
+`nameI` on bit I of the bus `name`; the supplies, the pad with the board's 240 ohm and the comparator's
+clock are the bench's), and every set of the level's input levels that holds four clocks decided by one
+transistor run of the whole level (replica, reference, select, swap and the byte's comparator with its
+fixed-seed mismatch); its rows hold the pins all connected, the training out of its ZQ phases without
+error, and the ZQ register's codes within one code of the level's own replica table at the corner.
 
 ## The logic's trainer, bench and latencies
 

@@ -431,6 +431,21 @@ One note each: symptom; cause; fix. Newest last within each block.
   still whole groups, not filled finer: its de-emphasis is within 4.0 dB of its setting where the cap
   does not bind (tests/test_alu.py's bound; 3.9 dB at pull-up 46, pull-down 51, 6 dB pre, 3 dB post).
 
+- Symptom: byte_top's ZQ searches closed around the zq level through its pins (the zq_loop bench,
+  `signoff sim signoff/bytepodslice.toml zq_loop --corner tt,ss,ff` on a clean clone of 6ce16c3) found
+  the level's pd_code0..6 with no byte_top port of their name and ended on error 2 / 1 / 2 at tt / ss /
+  ff after one decision: the level's pull-up pins sat at byte_top's last good pull-up code (80 from
+  reset) whatever code the search tried, so both ends of the range read one level, and the ZQ register
+  kept 80 / 80. Cause: the level's pad replica and its node copy shared one set of pull-up gate lines
+  (pins pu_code0..6) and its pull-down had pins of its own (pd_code0..6), while the sequencer gives the
+  code under test on zq_code and the copy's code on pu_code: two interfaces for one connection. The zq
+  and driver benches drove the level's pins from their own sources phase by phase, and the logic bench's
+  and the trainer's plants read zq_code and pu_code by their meaning, so no run joined the sequencer's
+  ports to the level's pins. Fix: the level takes the code under test on zq_code0..6 (the pad replica's
+  pull-up and the node's pull-down) and the copy's code on pu_code0..6 (the copy's pull-up on gate lines
+  of its own), each pin on the byte_top port of its name; the zq_loop bench and its rows (zq_loop_pins,
+  zq_loop_error, zq_loop_codes) join them at every corner.
+
 ## Slicer trim linearity and the slicer mismatch bench
 Three linear trims were tried on scratch decks (the sa_slicer's core as committed with a new trim, an
 ideal-source clock through two inverters, inputs from ideal sources, thresholds by a bisection or a slow
