@@ -38,7 +38,8 @@ and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:s
 88a79d6" is the `.ci/run` of commit 88a79d6 on a clean clone with an empty HOME and nothing else on the
 machine (SIGNOFF OPEN, 40.4 minutes; every row met but flow_setup_slack and the project's own
 read_training_instant and read_training_level; its four faults caught), the flow a bench of it; every
-figure of it equals CI 1922bb1's (60.0 minutes, the same benches on a slower hour of the machine). Its
+figure of it equals CI 1922bb1's (60.0 minutes, the same benches on a slower hour of the machine) and
+CI e50ecd1's (79.7 minutes, with the zq_loop bench and its rows, on a slower hour again). Its
 lanes run the DQS path with the passive CTLE in front of dqs_rx and the balanced neighbour sources,
 so their eyes and model errors differ from CI 0db5ba4's (the long lane at ss 111.3 mV against 110.2,
 its model 6.4 % against 4.4 %). "0.30 fF": every wire load doubled.
@@ -119,9 +120,11 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
   seq's next-state logic into the trims' output registers; nine attempts in
   [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
-- **ci_time**: 60.0 minutes (CI 1922bb1, nothing else on the machine, with the flow and its layout
-  fault: the spec check 55.9 minutes, the faults 3.7; 412.2 CPU-minutes of bench runs) and 40.4 minutes
-  for the same work an hour before (CI 88a79d6, 0.69 times the CPU time) against the 30 minutes CI aims
+- **ci_time**: 79.7 minutes (CI e50ecd1, nothing else on the machine, with the flow, its layout fault
+  and the zq_loop bench: the spec check 73.7 minutes, the faults 5.2; 560.1 CPU-minutes of bench runs,
+  the benches of CI 1922bb1 taking 1.15 to 1.8 times their CPU minutes there), 60.0 minutes (CI 1922bb1:
+  the spec check 55.9 minutes, the faults 3.7; 412.2 CPU-minutes of bench runs) and 40.4 minutes for
+  the same work an hour before that (CI 88a79d6, 0.69 times the CPU time) against the 30 minutes CI aims
   at (CI's hard limit is 120); 67.1 minutes in CI 0db5ba4 without the flow; every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
@@ -211,7 +214,8 @@ signoff/bytepodslice.toml zq --corner tt,ss,ff` on a clean clone of d976d2f; not
 bench (in CI) runs byte_top's sequencer closed around the level's transistors through those pins, one
 run of the whole level with the byte's mismatched comparator a decision: 80 / 80, 105 / 102, 61 / 63,
 error 0 and no unconnected pin at every corner (rows zq_loop_pins, zq_loop_error, zq_loop_codes;
-`signoff sim signoff/bytepodslice.toml zq_loop --corner tt,ss,ff` on a clean clone of d976d2f). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
+`signoff sim signoff/bytepodslice.toml zq_loop --corner tt,ss,ff` on a clean clone of d976d2f, and CI
+e50ecd1). The ALU keeps every tap setting 0..6 dB within 0.43 dB and the
 enabled units within 8.5 % of each code, for code pairs from 40 to 127 within 5 codes of each other
 (`tests/test_alu.py`), in 1 + 26 ALU_MC clocks a run with one shared pre datapath, multiplier and side
 evaluator: 3,557 cells alone (yosys, ASAP7 RVT SS; a clean clone of 802cf07; 4,763 at 9de4558;

@@ -652,3 +652,61 @@ them (`scripts/ci_table.py`):
 | sum of the spec check's runs | 745.6 | 412.2 | | | |
 | sum of the faults' runs | 18.9 | 23.1 | | | |
 | the spec check's longest run: spec/lane/ff_wire_ff_0.3 | 55.9 | 34.6 | | | |
+
+Attempt 24, the `.ci/run` of e50ecd1 on a clean clone (8 cores, an empty HOME, CI=true, no ../shared beside
+it, so `signoff lock` had nothing to compare), nothing else on the machine, 22:43 to 00:03 UTC on
+2026-12-23/24: attempt 23's benches with the zq_loop bench added (byte_top's ZQ searches closed around the
+zq level's transistors, three runs of 2.1 to 2.5 CPU-minutes). It ended in 79.7 minutes (4,784 s by the
+shell), SIGNOFF OPEN (the spec check 4,421 s, 40 of 43 items passed, the open ones flow_setup_slack,
+read_training_instant and read_training_level; the faults 313 s, 4 of 4 caught); 1,535 tests passed in
+32.4 minutes beside the spec check. Every figure of the specification's rows equals attempt 23's. The
+same runs took more CPU than in attempt 23: 560.1 CPU-minutes of the spec check's runs against 412.2,
+of which the zq_loop runs 6.8; each bench that both ran took 1.15 to 1.8 times its CPU minutes there (the
+driver at tt 4.9 against 3.0, a slicer run 7.6 to 7.9 against 4.3 to 4.5, the long lane at ff 40.3
+against 35.0, the flow 99.6 against 82.0), and the tests 32.4 minutes against 17.0, so the machine ran
+slower this hour than in attempt 23, as attempt 23 ran slower than attempt 22; the cause was not
+measured. The spec check ended on the long lane at ff (73.7 minutes). Each bench run's wall and CPU
+minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/flow_hold_repair_left_out/run/spec/flow/tt | 5.1 | 7.4 |  |  |  |
+| faults/logic_zq_one_pass/run/spec/logic/tt | 4.3 | 5.4 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.6 | 4.7 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.7 | 4.7 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 3.1 | 4.3 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.8 | 2.9 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.6 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.6 | 0.7 |  |  |  |
+| spec/driver/ff | 21.3 | 5.6 |  |  |  |
+| spec/driver/ss | 20.9 | 5.5 |  |  |  |
+| spec/driver/tt | 17.8 | 4.9 |  |  |  |
+| spec/flow/tt | 72.1 | 99.6 |  |  |  |
+| spec/lane/ff | 73.7 | 40.3 | 25.2 | 11.2 | 3.4 |
+| spec/lane/ff_wire_ff_0.3 | 73.3 | 39.8 | 25.2 | 10.6 | 3.5 |
+| spec/lane/ss | 70.5 | 36.8 | 22.6 | 10.0 | 3.5 |
+| spec/lane/ss_wire_ff_0.3 | 67.6 | 34.5 | 20.7 | 9.8 | 3.5 |
+| spec/lane/tt | 70.9 | 37.8 | 23.5 | 10.3 | 3.4 |
+| spec/lane/tt_wire_ff_0.3 | 71.3 | 37.4 | 22.9 | 10.5 | 3.5 |
+| spec/lane_short/ff | 69.1 | 33.6 | 23.4 | 6.4 | 3.4 |
+| spec/lane_short/ss | 63.4 | 30.0 | 20.3 | 5.9 | 3.5 |
+| spec/lane_short/tt | 67.4 | 31.9 | 22.0 | 6.1 | 3.4 |
+| spec/logic/tt | 25.5 | 6.8 |  |  |  |
+| spec/model/ff | 37.9 | 18.1 |  | 13.0 |  |
+| spec/model/ss | 38.4 | 18.0 |  | 12.9 |  |
+| spec/model/tt | 38.3 | 18.6 |  | 13.4 |  |
+| spec/reset/tt | 0.4 | 0.1 |  |  |  |
+| spec/slicer/ff | 34.8 | 7.8 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 34.8 | 7.8 |  |  |  |
+| spec/slicer/ss | 34.3 | 7.6 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 34.6 | 7.7 |  |  |  |
+| spec/slicer/tt | 34.9 | 7.9 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 35.0 | 7.8 |  |  |  |
+| spec/tx/ss | 21.1 | 3.7 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 20.3 | 3.6 |  |  |  |
+| spec/zq_loop/ff | 12.6 | 2.5 |  |  |  |
+| spec/zq_loop/ss | 10.7 | 2.1 |  |  |  |
+| spec/zq_loop/tt | 11.1 | 2.2 |  |  |  |
+| sum of the spec check's runs | 1184.1 | 560.1 | | | |
+| sum of the faults' runs | 24.0 | 30.6 | | | |
+| the spec check's longest run: spec/lane/ff | 73.7 | 40.3 | | | |
