@@ -52,11 +52,11 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    within one code of each other. An offset that the chopping does not cancel moves the mean by the offset's
    whole size in codes (about five at tt), and a decision inverted in the wrong pass ends its pass at code 0's end
    check. Measured (signoff sim signoff/bytepodslice.toml zq --corner tt,ss,ff on a clean clone of d976d2f; tt
-   and ss needed no second attempt, ff four decisions a second, at 2 ps, after a stall at 5 ps): pull-up straight / swapped / mean 75 / 84 / 80, 98 / 111 /
-   105, 58 / 64 / 61; pull-down 84 / 75 / 80, 108 / 96 / 102, 65 / 59 / 63 (tt / ss / ff); each mean on its
-   table code but the ff pull-down, 63 after the pull-up's tie 58 + 64, one code from its table code 62 (the
-   copy's nearest, which the pull-up's half code does not enter); 66.8, 65.8 and 86.6 CPU seconds of decision
-   runs.
+   and ss needed no second attempt, ff ran four decisions again at 2 ps after a stall at 5 ps): pull-up
+   straight / swapped / mean 75 / 84 / 80, 98 / 111 / 105, 58 / 64 / 61; pull-down 84 / 75 / 80, 108 / 96 /
+   102, 65 / 59 / 63 (tt / ss / ff); each mean on its table code but the ff pull-down, 63 after the pull-up's
+   tie 58 + 64, one code from its table code 62 (the copy's nearest, which the pull-up's half code does not
+   enter); 66.8, 65.8 and 86.6 CPU seconds of decision runs.
 Prints (ohm unless named): pu_ohm_cNN and pd_ohm_cNN at codes 40, 60, 80, 100, 120, 127; pu_copy_err_pct (worst
 |copy / pad replica - 1| over the codes 16..127); pu_code (the code nearest 240 ohm), pu_rep_ohm (its resistance),
 pd_code and pd_rep_ohm (the pull-down code nearest the pull-up replica at pu_code); the codes' margins
