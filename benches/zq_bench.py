@@ -32,7 +32,7 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice 
    (pull-up: 0 then 1; pull-down: 1 then 0, else the pass fails as seq.sv does with its error codes 1 to 4), then
    seven halvings from probe 63, the result lo of the last adjacent pair, a crossing at code 0 a failure; more
    than 16 decisions in a pass (seq.sv's watchdog) ends the bench. Every decision is its own ngspice run of the
-   level (decision_deck: the codes, zq_sel and zq_swap static, each line driven by a ctl_inv; the transient from the
+   level (pins_deck on bench_pins: the codes, zq_sel and zq_swap static, each line driven by a ctl_inv; the transient from the
    operating point at that code, at most 5 ps a time step; a run that ngspice stops on a time step too small is
    run again at 2 ps, and one whose operating point does not converge, or that stops at 2 ps too, from zero with
    the supplies ramped and 5 ns to settle (uic, 2 ps), the last attempt's fault ending the bench; zq_hi read
@@ -413,12 +413,6 @@ def mismatched_level(run_dir, netlist):
     return path, text, draws[ZQ_CMP_TAG]
 
 
-def decision_deck(header, netlist, level_path, copy_text, sel, swap, pu, pd, step_ps=DEC_STEPS_PS[0], start="op"):
-    """One decision of this bench's search: pins_deck on bench_pins(sel, swap, pu, pd)."""
-    return pins_deck(header, netlist, level_path, copy_text, bench_pins(sel, swap, pu, pd), step_ps, start,
-                     f"zq_sel {sel}, zq_swap {swap}, pu {pu}, pd {pd}")
-
-
 def pins_deck(header, netlist, level_path, copy_text, pins, step_ps=DEC_STEPS_PS[0], start="op", label=""):
     """One decision of the level: the zq level of level_path (its comparator the mismatched copy
     whose text is copy_text) with the external 240 ohm and 2 pF on zq_pad, the clock at 1 GHz
@@ -523,7 +517,7 @@ def run_faults(out, start="op"):
 
 
 class LevelDecider:
-    """decide(sel, swap, pu, pd) on the level's transistors: one ngspice run of decision_deck each,
+    """decide(sel, swap, pu, pd) on the level's transistors: one ngspice run of pins_deck on bench_pins each,
     in run_dir/chop, named by its order; keeps the CPU seconds of every run and a log line each.
     decide_pins(pins, label) is the same on the level's input pins as given (pins_deck)."""
 

@@ -42,7 +42,6 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import zq_bench  # noqa: E402
-import zqmeas  # noqa: E402
 
 BYTE_TOP = ROOT / "rtl" / "byte_top.sv"
 #: the comparator's clock pin and the byte_top port that clocks it (the sequencer's clock)
@@ -134,14 +133,6 @@ def wiring_lines(wiring, unconnected):
     return out
 
 
-def code_errors(tab, pu, pd):
-    """(pu table code, pd table code, pu - pu table, pd - pd table): the code nearest 240 ohm and the
-    pull-down code nearest the pull-up copy at the pull-up code found (the copy its search ran against)."""
-    _, pu_t = zqmeas.crossing(tab["pu"], zq_bench.REF)
-    _, pd_t = zqmeas.crossing(tab["pd"], tab["pu_copy"][pu])
-    return pu_t, pd_t, pu - pu_t, pd - pd_t
-
-
 def run_case(work, cfg):
     """The cocotb case tb/test_zq_loop.py on a Verilator build of byte_top in work/sim, its config in
     work/zq_loop_config.json; returns the result it wrote. Exits when the build or the run fails."""
@@ -208,7 +199,9 @@ def main():
     print(f"pu_code = {res['pu_code']}")
     print(f"pd_code = {res['pd_code']}")
     try:
-        pu_t, pd_t, e_pu, e_pd = code_errors(tab, res["pu_code"], res["pd_code"])
+        # the table's codes as the zq bench reads its chopped means against them (the row judges the distance)
+        pu_t, pd_t, e_pu, e_pd, _ = zq_bench.chop_errors(
+            tab, {"pu": (None, None, res["pu_code"]), "pd": (None, None, res["pd_code"])})
     except ValueError as e:
         fail(str(e))
     print(f"pu_table_code = {pu_t}")

@@ -271,7 +271,7 @@ def cmp_netlist(tmp_path):
     return net
 
 
-def test_mismatched_level_and_decision_deck(tmp_path):
+def test_mismatched_level_and_the_decision_deck(tmp_path):
     import mismatch
     net = cmp_netlist(tmp_path)
     path, copy, draws = zq_bench.mismatched_level(tmp_path, net)
@@ -281,7 +281,7 @@ def test_mismatched_level_and_decision_deck(tmp_path):
     assert body.count("zq_cmp") == body.count(f"zq_cmp_{zq_bench.ZQ_CMP_TAG}") == 1
     want, want_draws = mismatch.apply(net.read_text(), "zq_cmp", zq_bench.ZQ_CMP_TAG, mismatch.BYTE_SEED)
     assert copy.strip() == want.strip() and draws == want_draws
-    deck = zq_bench.decision_deck("h.sp", "n.sp", path, copy, 1, 1, 80, 5)
+    deck = zq_bench.pins_deck("h.sp", "n.sp", path, copy, zq_bench.bench_pins(1, 1, 80, 5))
     assert want.strip() in deck and f'.include "{path}"' in deck
     (inst,) = [ln for ln in deck.splitlines() if ln.startswith("xzq ")]
     ports = inst.split()[1:]
@@ -292,17 +292,17 @@ def test_mismatched_level_and_decision_deck(tmp_path):
     assert [src[f"vs_pu_code{b}"] for b in range(7)] == ["{vdd}"] * 4 + ["{0}", "{vdd}", "{0}"]      # 80
     assert [src[f"vs_zq_code{b}"] for b in range(7)] == ["{0}", "{vdd}", "{0}"] + ["{vdd}"] * 4      # 5
     # the pull-up search: its code under test on zq_code as on pu_code
-    up = zq_bench.decision_deck("h.sp", "n.sp", path, copy, 0, 0, 80, 5)
+    up = zq_bench.pins_deck("h.sp", "n.sp", path, copy, zq_bench.bench_pins(0, 0, 80, 5))
     src = {ln.split()[0]: ln.split()[3] for ln in up.splitlines() if ln.startswith("vs_")}
     assert [src[f"vs_zq_code{b}"] for b in range(7)] == [src[f"vs_pu_code{b}"] for b in range(7)]
     assert "xb_pu_code0 s_pu_code0 pu_code0 vdd 0 ctl_inv mo=1" in deck
     assert " uic" not in deck and "tran 1p 4.2n 0 5p" in deck
-    assert "tran 1p 4.2n 0 2p" in zq_bench.decision_deck("h.sp", "n.sp", path, copy, 1, 1, 80, 5, step_ps=2)
+    assert "tran 1p 4.2n 0 2p" in zq_bench.pins_deck("h.sp", "n.sp", path, copy, zq_bench.bench_pins(1, 1, 80, 5), step_ps=2)
     assert deck.count('echo "ZQDEC') == zq_bench.DEC_READS
     assert len({ln.split()[2] for ln in deck.splitlines() if ln.startswith("meas ")}) == 3 * zq_bench.DEC_READS
     for bad in ((2, 0, 80, 0), (0, 0, 128, 0), (0, 0, 80, -1), (0, True, 80, 0)):
         with pytest.raises(ValueError):
-            zq_bench.decision_deck("h.sp", "n.sp", path, copy, *bad)
+            zq_bench.bench_pins(*bad)
 
 
 def test_level_decider_reads_a_run_and_fails_on_a_bad_one(tmp_path, monkeypatch):

@@ -90,18 +90,6 @@ def test_the_shipped_level_is_wired_to_byte_top():
     assert set(wiring) == set(zq_bench.input_pins()) | {"ck", "zq_hi"}
 
 
-def test_code_errors_take_the_copy_at_the_code_found():
-    """pu: 240 ohm between codes 80 (241) and 81 (238.5), 80 nearest; pd against the copy at the pull-up
-    found: the copy equals pu, pd = 242 x 60 / c, so at pu 80 (241 ohm) code 60 is nearest, at pu 82
-    (235.1 ohm) code 62."""
-    pu = [1e9] + [241.0 * 80 / c for c in range(1, 128)]
-    pd = [1e9] + [242.0 * 60 / c for c in range(1, 128)]
-    tab = {"pu": pu, "pu_copy": list(pu), "pd": pd}
-    assert zl.code_errors(tab, 80, 60) == (80, 60, 0, 0)
-    assert zl.code_errors(tab, 82, 61) == (80, 62, 2, -1)
-    assert zl.code_errors(tab, 78, 60) == (80, 59, -2, 1)
-
-
 def test_levels_take_each_pin_from_its_port_bit_and_hold_the_unconnected_low():
     wiring = {"zq_code0": ("zq_code", 0), "zq_code2": ("zq_code", 2), "zq_sel": ("zq_sel", None)}
     inputs = ["zq_code0", "zq_code2", "zq_sel", "pd_code0"]
