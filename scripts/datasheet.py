@@ -63,6 +63,8 @@ BENCH_SOURCE = {
                "runs, trimmed by the sequencer's search"),
     "zq_loop": ("schematic", "the ZQ level as transistors in ngspice, one run of the whole level a "
                 "decision, closed around byte_top's sequencer RTL (Verilator, cocotb) through the level's pins"),
+    "trim_loop": ("schematic", "each DQ lane's receiver as transistors in ngspice, one run of the lane a "
+                  "decision, closed around byte_top's sequencer RTL (Verilator, cocotb) through the receiver's pins"),
     "ck_buf": LEAF, "ser_mux2": LEAF, "ser8to1": LEAF, "ser_latch": LEAF, "div2": LEAF,
     "dly_cell": LEAF, "dqs_rx": LEAF, "dqs_path": LEAF, "rx_demux": LEAF, "tx_drv": LEAF,
     "deemph": LEAF, "zq_cmp": LEAF, "zq": LEAF, "drv_slice": LEAF, "odt_leg": LEAF, "predrv": LEAF,

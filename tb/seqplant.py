@@ -32,9 +32,11 @@ class SeqPlant:
 
     ``lanes`` plants give the slicer tables of lanes 0..n-1 (the first one's ZQ tables are used);
     ``get`` maps a port name to the handle (seq's own names by default). ``sync`` is the number of
-    flip-flops the decisions pass on their way (byte_top's synchronizers: none in the plant itself)."""
+    flip-flops the decisions pass on their way (byte_top's synchronizers: none in the plant itself).
+    With ``slicers`` False the plant answers zq_hi alone and leaves q_r and q_f to another plant."""
 
-    def __init__(self, clk, handles, plants, tau=TAU_CYCLES, noise_mv=0.0, seed=1):
+    def __init__(self, clk, handles, plants, tau=TAU_CYCLES, noise_mv=0.0, seed=1, slicers=True):
+        self.slicers = slicers
         self.noise = noise_mv * 1e-3
         self.rng = random.Random(seed)
         self.clk = clk
@@ -59,13 +61,15 @@ class SeqPlant:
 
     async def run(self):
         n = len(self.plants)
-        tr_w = self.h["trim_r"]
-        tf_w = self.h["trim_f"]
+        tr_w = self.h["trim_r"] if self.slicers else None
+        tf_w = self.h["trim_f"] if self.slicers else None
         while self.running:
             await FallingEdge(self.clk)
             self.v += (self.target() - self.v) * self.alpha
             v = self.v + self.rng.gauss(0.0, 1.0) * self.noise
             self.h["zq_hi"].value = int(P.comparator(self.zq, v, int(self.h["zq_swap"].value)))
+            if not self.slicers:
+                continue
             tr = int(tr_w.value)
             tf = int(tf_w.value)
             qr = qf = 0
