@@ -1,9 +1,13 @@
 """The sa_slicer's aperture delay: the instant at which it decides, relative to its clock's crossing.
 
-Definition. An input step (inp - inn from -A to +A, or from +A to -A) is moved across the clock's
-rising edge. The aperture delay is the instant of the step's 50 % crossing at the slicer's inp pin
-(v(inp) through the middle of its two levels, vcm) at which the slicer's decision flips, relative to
-the clock's 50 % rising crossing (vdd/2) at the slicer's clock pin. Positive: the slicer decides
+Definition. An input step (the pad less inn from -A to +A, or from +A to -A) is moved across the
+clock's rising edge. The aperture delay is the instant of the step's 50 % crossing at the receiver's
+pad (v(pad) through the middle of its two levels, vcm) at which the slicer's decision flips, relative to
+the clock's 50 % rising crossing (vdd/2) at the slicer's clock pin. The pad, not the slicer's inp pin:
+rx_dq's calibration switch (cells/rx_cal.sch) passes the pad to inp with a few ps of delay, and inp
+behind it carries the slicers' own kickback at their clock edges (cells/rx_cal.sch gives it), so inp
+holds no clean crossing of the step; the delay read at the pad holds the switch's, and it is the
+instant at which the pad's level (where the lane reads its eye) is decided. Positive: the slicer decides
 after its clock's crossing. It is measured for a rising step (aperture_rise_s) and a falling one
 (aperture_fall_s); their mean (aperture_s) is the decision instant: the slicer's own offset moves the
 two in opposite directions (it shifts the level at which a decision flips, and the two steps pass
@@ -34,7 +38,7 @@ step of vdd behind RS_OHM with a DRIVER_EDGE_S linear edge into RT_OHM: the far 
 pad, by FFT of the channel's S21, the check that the model bench makes against the transistors'
 pulse), at the corner's supply (the channel is not scaled by corner; vdd scales the swing and so the
 slope). The slicer's input source ramps linearly from -A to +A in that time: through the 40 ohm
-and 200 fF pad (an 8 ps RC, shorter than the ramp) its slope at the pin is the channel's at vcm.
+and 200 fF pad (an 8 ps RC, shorter than the ramp) its slope at the pad is the channel's at vcm.
 
 The clock (`clock_sources`, `clock_lines`): each slicer's clock is ck_r as dqs_path and rx_demux
 have it: four phase sources (a, ab, b, bb; 10 ps edges through 100 ohm, a toggling every 125 ps
@@ -42,13 +46,14 @@ from T_A_S, b 62.5 ps later), four rails of the last three cells of dqs_path's r
 c=8 k=2, w=2 c=1.4, w=1 c=0.5 at code 0) with a dqs_xc after each cell, strobe_xor (ck_r = a XOR
 b) and its twin for ck_f held by a dqs_xc, each strobe with the rest of its 10 um route, ck_r
 loaded by rx_demux's div2, strobe_inv and latch clock pin besides the slicer, ck_f by the falling
-slicer (inputs held apart) and rx_demux's strobe_inv and two latch clock pins. Edge 3, the edge
+slicer (on the same inputs, as rx_dq has it) and rx_demux's strobe_inv and two latch clock pins. Edge 3, the edge
 under test, is an a rising edge with b low, as edge 1 is.
 
 Circuit at the data side, as the slicer bench has it (benches/slicer_bench.py slicer_lines and
 slicer_ics, called here without their clock path): two sa_slicers without mismatch at trim code 0,
-one for each step direction, each with inp from its source through 40 ohm with the 200 fF pad, inn
-from the Vref DAC's Thevenin stand-in, q loaded by the two rx_demux latch inputs, trims tied by kit
+one for each step direction, each with its pad from its source through 40 ohm with the 200 fF pad,
+inp behind the receiver's calibration switch (rx_cal, cal = 0), inn from the Vref DAC's Thevenin
+stand-in, q loaded by the two rx_demux latch inputs, trims tied by kit
 tie cells of its own (started at their rails) and the wire load on every net.
 Each input source holds its old level and steps to the new one on that ramp.
 
@@ -268,8 +273,8 @@ def clock_lines(k):
     and its twin ck_f = b XOR (not a) on ckf{k}, the two held together by a dqs_xc, each with the
     rest of its 10 um route (the level's cck_r); ck{k} loaded as the lane loads ck_r besides its
     slicer (rx_demux: the div2 xd4, the strobe_inv xir and the ckb pin of the latch xl0, its d on
-    lo{k}), ckf{k} as the lane loads ck_f (the falling slicer, its inputs held apart on hi{k} /
-    lo{k} and its trims on lo{k}; rx_demux: the strobe_inv xif, the ckb pin of xm0 and the ck pin
+    lo{k}), ckf{k} as the lane loads ck_f (the falling slicer, on the same inputs inp{k} and inn{k} as
+    rx_dq has it, its trims on lo{k}; rx_demux: the strobe_inv xif, the ckb pin of xm0 and the ck pin
     of xs0). The cells carry their own output wire loads (spice/dqs_path.sp); the other nets made
     here carry theirs."""
     L = [f"* slicer {k}'s strobe: the end of dqs_path and ck_r's and ck_f's loads"]
@@ -288,7 +293,7 @@ def clock_lines(k):
           f"xd4_{k} ck{k} c4_{k} c4b_{k} vdd 0 div2",
           f"xir{k} ck{k} ckrb{k} vdd 0 strobe_inv",
           f"xl0_{k} lo{k} ckrb{k} ck{k} r0_{k} vdd 0 ser_latch",
-          f"xsf{k} hi{k} lo{k} ckf{k} lo{k} lo{k} lo{k} lo{k} lo{k} lo{k} qf{k} qbf{k} vdd 0 sa_slicer",
+          f"xsf{k} inp{k} inn{k} ckf{k} lo{k} lo{k} lo{k} lo{k} lo{k} lo{k} qf{k} qbf{k} vdd 0 sa_slicer",
           f"xif{k} ckf{k} ckfb{k} vdd 0 strobe_inv",
           f"xm0_{k} lo{k} ckfb{k} ckf{k} fm{k} vdd 0 ser_latch",
           f"xs0_{k} fm{k} ckf{k} ckfb{k} f0_{k} vdd 0 ser_latch"]
@@ -341,7 +346,8 @@ def deck(header, netlist, vdd, t_edge=None):
         L += slicer_fixture(
             k, f"pwl(0 {{vcm+{v0:.6g}}} {{ts{k}}} {{vcm+{v0:.6g}}} {{ts{k}+{t_edge:.6g}}} {{vcm+{v1:.6g}}})")
         L += clock_lines(k)
-        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}"] + slicer_bench.slicer_ics(k) + clock_ics(k)
+        ic += [f"v(inn{k})={{vcm}}", f"v(inp{k})={{vcm+{v0:.6g}}}", f"v(pad{k})={{vcm+{v0:.6g}}}"] + \
+            slicer_bench.slicer_ics(k) + clock_ics(k)
     n = len(EDGES)
     tr = f"tran 1p {{stop}} 0 {MAX_STEP_S:.6g} uic"
     L += [".ic " + " ".join(ic), ".option abstol=1e-11 klu",
@@ -391,7 +397,7 @@ def deck(header, netlist, vdd, t_edge=None):
         L += [f"if Pn[{k}] < {N_IT}",
               "let tk = -1", "let tin = -1", "let qv = -10", "let qbv = -10",
               f"meas tran tk when v(ck{k})=$&Pvh rise=3",
-              f"meas tran tin when v(inp{k})=$&Pvm {cross}=1",
+              f"meas tran tin when v(pad{k})=$&Pvm {cross}=1",
               f"let trd = Pt3[{k}] + {T_READ_S:.6g}",
               f"meas tran qv find v(q{k}) at=$&trd", f"meas tran qbv find v(qb{k}) at=$&trd",
               f"let d = (Plo[{k}]+Phi[{k}])/2 + Pu[{k}]*{NUDGE_PS:.6g}",

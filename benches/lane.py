@@ -429,6 +429,7 @@ def code_bits(c):
         for i in range(5):
             nets[f"trim_{side}{i}"] = (abs(t) >> i) & 1
         nets[f"trim_{side}5"] = int(t < 0)
+    nets["trim_cal"] = 0        # mission: the slicers on the pad (the calibration is the training's)
     nets["dqs_tap_off"] = 0
     return nets
 
@@ -838,7 +839,10 @@ def measure(run_dir, sent, tstop, aperture):
     match = (nbits - errors) / nbits     # the share of matching bits at that shift
     # Eye at the slicer input: (pad - vref) at each decision instant (ck_r and ck_f rising at the
     # slicers, plus the aperture delay), every compared bit at a decision of its own
-    # (lanemeas.strobe_eye refuses dropped strobes); the same at the crossings as a reference.
+    # (lanemeas.strobe_eye refuses dropped strobes); the same at the crossings as a reference. The
+    # pad is the receiver's input: rx_dq's calibration switch passes it to the slicers' inp, which
+    # carries their own kickback at the clock edges, and the aperture delay is read at the pad
+    # (benches/aperture.py), so the switch's delay is in the decision instant.
     vin = w["v(pad_rx)"] - w[f"v({VREF_NET})"]
     try:
         strobes = decision_instants(t, w["v(ck_r)"], w["v(ck_f)"], vdd, aperture)

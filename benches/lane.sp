@@ -39,7 +39,7 @@ xch pad_tx pad_rx n1_near n1_far n2_near n2_far 0 chan_long
 * ---- RX: ODT, Vref DAC, the two slicers, and the 1:8 demux. Its outputs load the des8to16 flops:
 * each flop's D pin and clock pin stands as one kit INVx1 input (the flop's first gate), as in the
 * rx_demux bench; the extracted flop itself would cost 24 devices and 786 parasitics each.
-xrx pad_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 ck_r ck_f q_r q_f vdd_rx vddq_rx 0 rx_dq
+xrx pad_rx odt_en0 odt_en1 odt_en2 odt_en3 odt_en4 odt_en5 odt_en6 odt_en7 odt_en8 odt_en9 odt_en10 odt_en11 odt_en12 odt_en13 odt_en14 odt_en15 odt_en16 odt_en17 vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 trim_f5 trim_cal ck_r ck_f q_r q_f vdd_rx vddq_rx 0 rx_dq
 xdmx q_r q_f ck_r ck_f b0 b1 b2 b3 b4 b5 b6 b7 ck2_rx vdd_rx 0 rx_demux
 xfl0 0 vbench b0 ff_d0 INVx1_ASAP7_75t_R
 xfl1 0 vbench b1 ff_d1 INVx1_ASAP7_75t_R

@@ -6,7 +6,7 @@ rx_dq bench: ODT impedance at the 60 ohm code, both slicers on a 16 Gb/s pattern
 *   the pad swings between vddq and about 0.28 V, as a 40 ohm POD driver gives at DC. Bits are 62.5 ps long;
 *   ck_r (rising) samples the even bits, ck_f (its complement) the odd ones; the pattern starts 20 ps late so
 *   the strobe (source edge + BUFx4 delay) sits inside its bit at tt (11 ps before mid-bit) and ss (4 ps after).
-*   Clocks: pulse sources behind kit BUFx4 cells. Codes, ODT enables and trims: kit TIEHI/TIELO cells.
+*   Clocks: pulse sources behind kit BUFx4 cells. Codes, ODT enables, trims and trim_cal (0: mission): kit TIEHI/TIELO cells.
 *   vref code 32 (0.49 V at 0.7 V). q_r and q_f are each loaded by two INVx2 inputs (the rx demux latches).
 * xz: a second rx_dq with its pad held at vdd/2 by an ideal source (the impedance measurement), clocks low:
 *   ODT impedance = (vddq - vdd/2) / I, at the same 60 ohm code (ZQ code 53: bits 0, 2 and 3..8 on).
@@ -28,13 +28,13 @@ cwf ck_f 0 {wire_ff*cap_scale*1f}
 vd src 0 pwl(0 {vdd} 78.5p {vdd} 86.5p 0 141.0p 0 149.0p {vdd} 203.5p {vdd} 211.5p {vdd} 266.0p {vdd} 274.0p 0 328.5p 0 336.5p 0 391.0p 0 399.0p {vdd} 453.5p {vdd} 461.5p 0 516.0p 0 524.0p {vdd} 578.5p {vdd} 586.5p {vdd} 641.0p {vdd} 649.0p {vdd} 703.5p {vdd} 711.5p 0 766.0p 0 774.0p 0 828.5p 0 836.5p 0 891.0p 0 899.0p {vdd} 953.5p {vdd} 961.5p 0)
 rs src pad 40
 cpad pad 0 200f
-xa pad hi lo hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo ck_r ck_f q_r q_f vdd vddq 0 rx_dq
+xa pad hi lo hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo ck_r ck_f q_r q_f vdd vddq 0 rx_dq
 xl1 0 vdd q_r l1 INVx2_ASAP7_75t_R
 xl2 0 vdd q_r l2 INVx2_ASAP7_75t_R
 xl3 0 vdd q_f l3 INVx2_ASAP7_75t_R
 xl4 0 vdd q_f l4 INVx2_ASAP7_75t_R
 vz padz 0 {vdd/2}
-xz padz hi lo hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo qz_r qz_f vdd vddq 0 rx_dq
+xz padz hi lo hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo qz_r qz_f vdd vddq 0 rx_dq
 .ic v(xa.vref)={vdd*112/160} v(xz.vref)={vdd*112/160} v(pad)={vdd}
 .control
 tran 0.5p 1150p uic

@@ -32,8 +32,9 @@ transmission-gate tree settles far slower than a decision lasts; the trim's sett
 both settled in the product), the first strobe edge RAMP_SETTLE_PS after the start, at most DEC_STEP_PS a
 time step (the slicer bench's); after DEC_SKIP clocks of each strobe, q_r and q_f are read DEC_READ_PS
 after each of DEC_READS source edges of their own clock, and each decision is the majority of its reads
-(rtl/seq.sv takes the majority of its votes). A read between READ_LO and READ_HI of vdd (no logic level),
-a missing read, an ngspice fault or a run that stops early ends the bench.
+(rtl/seq.sv takes the majority of its votes). A read between READ_LO and READ_HI of vdd (a level inside
+the latch's metastable window) is taken by vdd / 2, as a synchroniser takes it either way, and counted
+(unsettled_reads); a missing read, an ngspice fault or a run that stops early ends the bench.
 
 The run (the cocotb case tb/test_trim_loop.py on a Verilator build of byte_top): byte_top from reset
 (clk2 at 2 GHz, the RX strobe still), a bus write of CTRL = 0x01 (start, the read training off, so the
@@ -47,7 +48,7 @@ decided before in a row, that set's decision is one run of the lane, and the lan
 it until the next. The simulation stands still while ngspice runs.
 Prints: the wiring (a line a port), unconnected_lines, error (STATUS error at the end: 0 none; rtl/seq.sv's
 codes, 8 and 9 a trim whose decision is the same at both ends of its range), done, the trims of each lane
-(trim_rL and trim_fL, signed), decisions, decision_cpu_s, clocks and a line a decision.
+(trim_rL and trim_fL, signed), decisions, decision_cpu_s, unsettled_reads, clocks and a line a decision.
 Exits non-zero when a source is missing or unparsed, the build or the case does not run, a decision cannot
 be read, the case writes no result, or the training does not end within MAX_CLOCKS.
 """
@@ -255,7 +256,7 @@ def lane_deck(header, netlist, copy_text, level_path, pins, vdd, label=""):
     half = T_CK_PS / 2
     out = [f"* rx_dq: one trim decision, {label or 'pins'} (written by benches/trim_loop.py)",
            f'.include "{header}"', f'.include "{netlist}"', copy_text, f'.include "{ODT_SP}"',
-           f'.include "{level_path}"', ".option klu",
+           f'.include "{level_path}"', ".option abstol=1e-11 klu",
            f"vdd vdd 0 {sup}", f"vddq vddq 0 {sup}",
            f"vckr ckr0 0 pulse(0 {{vdd}} {t0:g}p 10p 10p {half - 10:g}p {T_CK_PS:g}p)",
            f"vckf ckf0 0 pulse({{vdd}} 0 {t0:g}p 10p 10p {half - 10:g}p {T_CK_PS:g}p)",
@@ -282,9 +283,10 @@ def lane_deck(header, netlist, copy_text, level_path, pins, vdd, label=""):
 
 
 def parse_decision(text, vdd):
-    """({'q_r': 0/1, 'q_f': 0/1}, reads {side: [volts]}) of one decision run, each the majority of its
-    DEC_READS reads. Raises zq_bench.SearchError on a missing end line, a read missing, doubled, unparsed
-    or not finite, or a read that is no logic level (between READ_LO and READ_HI of vdd)."""
+    """({'q_r': 0/1, 'q_f': 0/1}, reads {side: [volts]}, unsettled) of one decision run, each decision
+    the majority of its DEC_READS reads taken by vdd / 2, unsettled the count of reads between READ_LO
+    and READ_HI of vdd. Raises zq_bench.SearchError on a missing end line or a read missing, doubled,
+    unparsed or not finite."""
     if "TRIM_DEC_DONE" not in text:
         raise zq_bench.SearchError("decision: the run did not reach its end line (no TRIM_DEC_DONE)")
     reads = {"r": {}, "f": {}}
@@ -303,17 +305,15 @@ def parse_decision(text, vdd):
         if k in reads[f[1]]:
             raise zq_bench.SearchError(f"decision: read {f[1]} {k} printed twice")
         reads[f[1]][k] = v
-    out = {}
+    out, unsettled = {}, 0
     for side, q in (("r", "q_r"), ("f", "q_f")):
         if sorted(reads[side]) != list(range(DEC_READS)):
             raise zq_bench.SearchError(f"decision: reads of {q} {sorted(reads[side])} where {DEC_READS} were due")
         vals = [reads[side][k] for k in range(DEC_READS)]
-        for k, v in enumerate(vals):
-            if READ_LO * vdd < v < READ_HI * vdd:
-                raise zq_bench.SearchError(f"decision: {q} reads {v:.4f} V at read {k}, not a logic level")
+        unsettled += sum(READ_LO * vdd < v < READ_HI * vdd for v in vals)
         out[q] = int(sum(v > vdd / 2 for v in vals) > DEC_READS // 2)
         reads[side] = vals
-    return out, reads
+    return out, reads, unsettled
 
 
 class LaneDecider:
@@ -331,6 +331,7 @@ class LaneDecider:
             self.lanes[lane] = (copy_text, lane_level(self.dir, lane), draws)
         self.n = 0
         self.cpu_s = 0.0
+        self.unsettled = 0
         self.lines = []
 
     def decide(self, lane, pins, label):
@@ -347,9 +348,10 @@ class LaneDecider:
         if bad:
             raise zq_bench.SearchError(f"decision: {bad} in {name}")
         try:
-            q, reads = parse_decision(out, self.vdd)
+            q, reads, unsettled = parse_decision(out, self.vdd)
         except zq_bench.SearchError as e:
             raise zq_bench.SearchError(f"{e} ({name})")
+        self.unsettled += unsettled
         self.lines.append(f"trim_loop: {name}: q_r {q['q_r']} ({' '.join(f'{v:.3f}' for v in reads['r'])} V), "
                           f"q_f {q['q_f']} ({' '.join(f'{v:.3f}' for v in reads['f'])} V), {cpu:.1f} CPU s")
         return q
@@ -415,7 +417,7 @@ def main():
         print(line)
     if res.get("fault"):
         fail(f"the case stopped: {res['fault']}")
-    for key in ("error", "phase", "busy", "done", "clocks", "decisions", "trims"):
+    for key in ("error", "phase", "busy", "done", "clocks", "decisions", "trims", "unsettled"):
         if key not in res:
             fail(f"the case's result has no {key}")
     if res["busy"]:
@@ -429,6 +431,7 @@ def main():
         print(f"trim_f{lane} = {trim_value(tf)}")
     print(f"decisions = {res['decisions']}")
     print(f"decision_cpu_s = {res['cpu_s']:.1f}")
+    print(f"unsettled_reads = {res['unsettled']}")
     print(f"clocks = {res['clocks']}")
 
 

@@ -68,7 +68,7 @@ BENCH_SOURCE = {
     "ck_buf": LEAF, "ser_mux2": LEAF, "ser8to1": LEAF, "ser_latch": LEAF, "div2": LEAF,
     "dly_cell": LEAF, "dqs_rx": LEAF, "dqs_path": LEAF, "rx_demux": LEAF, "tx_drv": LEAF,
     "deemph": LEAF, "zq_cmp": LEAF, "zq": LEAF, "drv_slice": LEAF, "odt_leg": LEAF, "predrv": LEAF,
-    "sa_slicer": LEAF, "vref_dac": LEAF, "rx_dq": LEAF,
+    "sa_slicer": LEAF, "vref_dac": LEAF, "rx_dq": LEAF, "rx_cal": LEAF,
     "logic": ("RTL", "the SystemVerilog under Verilator with cocotb, closed around plant tables of "
               "every corner; no transistor is simulated"),
     "reset": ("RTL", "the SystemVerilog in Icarus after reset; no transistor is simulated"),

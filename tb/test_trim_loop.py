@@ -5,7 +5,7 @@ bench's wiring gives them; the ZQ searches answer from the corner's recorded rep
 $TRIM_LOOP_CONFIG names the bench's JSON config: the wiring {lane: {pin: [port, bit or null]}}, the
 unconnected pins (held at 0), the decision runs' folder, deck files, supply, process and res_scale, HOLD,
 the clock limit and the result file this case writes: {"error", "phase", "busy", "done", "trims",
-"clocks", "decisions", "cpu_s", "lines", "fault"}.
+"clocks", "decisions", "cpu_s", "unsettled", "lines", "fault"}.
 """
 import json
 import os
@@ -114,7 +114,7 @@ async def trim_loop_case(dut):
         trims.append([t & 63, (t >> 8) & 63])
     res.update({"error": (status >> 4) & 15, "phase": (status >> 8) & 7, "busy": status & 1,
                 "done": (status >> 1) & 1, "trims": trims, "clocks": clocks, "decisions": decider.n,
-                "cpu_s": decider.cpu_s, "lines": decider.lines,
+                "cpu_s": decider.cpu_s, "unsettled": decider.unsettled, "lines": decider.lines,
                 "fault": lanes.fault})
     pathlib.Path(cfg["result"]).write_text(json.dumps(res, indent=1))
     assert lanes.fault is None, lanes.fault

@@ -308,15 +308,15 @@ def test_deck_steps_each_slicer_its_own_way_at_the_given_ramp():
             assert ln in lines
     assert not any(ln.startswith(("vck ", "rck ", "xck")) for ln in lines)
     ic = next(ln for ln in lines if ln.startswith(".ic "))
-    for part in ("v(inn0)={vcm} v(inp0)={vcm+-0.04} v(hi0)={vdd} v(lo0)=0",
-                 "v(inn1)={vcm} v(inp1)={vcm+0.04} v(hi1)={vdd} v(lo1)=0",
+    for part in ("v(inn0)={vcm} v(inp0)={vcm+-0.04} v(pad0)={vcm+-0.04} v(hi0)={vdd} v(lo0)=0",
+                 "v(inn1)={vcm} v(inp1)={vcm+0.04} v(pad1)={vcm+0.04} v(hi1)={vdd} v(lo1)=0",
                  "v(a0_o)=0", "v(ab0_o)={vdd}", "v(ck1)=0", "v(ckf1)={vdd}"):
         assert part in ic
     assert "  let tsv = Pt3[0] + d*1e-12 - 1.5e-11" in lines
     assert f"while Pit[0] < {ap.N_IT + ap.N_RETRY}" in lines
     assert sum(ln.startswith("if Pn[") for ln in lines) == 4       # each slicer stops at N_IT decisions
-    assert "meas tran tin when v(inp0)=$&Pvm rise=1" in lines
-    assert "meas tran tin when v(inp1)=$&Pvm fall=1" in lines
+    assert "meas tran tin when v(pad0)=$&Pvm rise=1" in lines
+    assert "meas tran tin when v(pad1)=$&Pvm fall=1" in lines
     assert "let Plo[1] = -40.000000" in lines and "let Phi[1] = 60.000000" in lines
     assert lines.count('echo "aperture_complete"') == 1
     with pytest.raises(ValueError):
@@ -342,6 +342,9 @@ def test_deck_clocks_each_slicer_through_its_own_strobe_path():
         on_ckf = [ln.split()[0] for ln in lines if f" ckf{k} " in f" {ln} " and not ln.startswith("*")]
         assert sorted(on_ckf) == sorted([f"xor_f{k}", f"xxs{k}", f"cckf{k}", f"xsf{k}", f"xif{k}",
                                          f"xm0_{k}", f"xs0_{k}"])
+        # the falling slicer on the receiver's input behind the calibration switch, as rx_dq has it
+        assert any(ln.startswith(f"xsf{k} inp{k} inn{k} ckf{k} ") for ln in lines)
+        assert f"xcal{k} pad{k} inn{k} lo{k} inp{k} vdd 0 rx_cal" in lines
         for ph in ap.PHASES:
             cells = [ln for ln in lines if ln.startswith(f"x{ph}{k}_") and ln.endswith(tuple(ap.RAIL_CELLS))]
             assert len(cells) == len(ap.RAIL_CELLS) and cells[0].split()[1] == f"p{ph}"

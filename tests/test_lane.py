@@ -142,10 +142,10 @@ def test_reduce_top_of_the_lane_keeps_the_probes_and_halves_the_finfets():
     top = (ROOT / "benches" / "lane.sp").read_text()
     probes = list(lane.SAVED) + list(lane.DIV_IC) + [lane.VREF_NET]
     text, defs, before, after = lane.reduce_top(top, lane_definitions(), probes, lane.static_nets("tt"))
-    # as drawn: 4386 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each); 2698 after
+    # as drawn: 4392 FinFETs in the lane's top (the 16 INVx1 flop loads as 2 each); 2712 after
     # merging (the DQS driver copies' buffered cursors, the receiver's trim devices and the DQS
     # path's four delay rails, whose cells are in series, merge least)
-    assert before == 4386
+    assert before == 4392
     assert after < before / 1.6
     # the calls of the driver, the ODT copies, the receiver and the DQS path point at copies
     calls = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("x")}

@@ -75,7 +75,14 @@ def test_deck_has_one_slicer_input_clock_and_load_each():
         assert f"xlb{k} q{k} lo{k} hi{k} lb{k} vdd 0 ser_latch" in lines
         assert sum(l.startswith(f"xck{k} cks ck{k} ") for l in lines) == 1
         assert sum(l.startswith(f"xla{k} q{k} ") or l.startswith(f"xlb{k} q{k} ") for l in lines) == 2
-        assert f"ri{k} si{k} inp{k} 40" in lines
+        assert f"ri{k} si{k} pad{k} 40" in lines
+        # the receiver's calibration switch in mission (cal on lo), and rx_dq's other slicer on the same
+        # inputs, clocked by the complement through its own dly_cell
+        assert f"xcal{k} pad{k} inn{k} lo{k} inp{k} vdd 0 rx_cal" in lines
+        assert f"xs{k} inp{k} inn{k} ck{k} " in xs[0] + " "
+        assert f"xp{k} inp{k} inn{k} ckp{k} " + " ".join([f"lo{k}"] * 6) + f" qp{k} qbp{k} vdd 0 sa_slicer" in lines
+        assert f"xckp{k} cksb ckp{k} lo{k} vdd 0 dly_cell w=4 c=4" in lines
+        assert f"v(pad{k})=" in d and not any(l.startswith(f"cw_inp{k} ") for l in lines)
         # the level of each iteration is set on the slicer's own source, from its own bracket
         assert f"let v = vcm_c + (Plo[{k}]+Phi[{k}])/2*1e-3" in lines
         assert sum(l.startswith(f"alter @vi{k}[pwl] = [ 0 $&vs $&ts1 $&vs $&ts2 $&v ]") for l in lines) == 1
@@ -249,18 +256,100 @@ def test_search_refuses_an_odd_seed_count_or_a_missing_table(tmp_path):
         sb.search(fake_train([]), {1: slicer_table(0, 1)}, "a", tmp_path, seeds=[1, 2])
 
 
+# ---- the calibration path's readers
+
+def cal_log(reads, edges=(3.0e-10, 4.25e-10, 5.5e-10), errors=0, end=True):
+    """A calibration deck's log: reads[k] = the q of slicer k at CAL_EDGES."""
+    lines = [f"CALEDGE {e} {t:.6e}" for e, t in zip(sb.CAL_EDGES, edges)]
+    for k, r in enumerate(reads):
+        lines += [f"CALQ {k} {e} {v}" for e, v in zip(sb.CAL_EDGES, r)]
+    lines += [f"errors: {errors}"] + (["cal_complete"] if end else [])
+    return "\n".join(lines)
+
+
+def test_parse_cal_takes_each_slicers_majority_and_counts_unsettled_reads():
+    qs, u = sb.parse_cal(cal_log([[0.7, 0.69, 0.0], [0.0, 0.01, 0.7], [0.0, 0.36, 0.0]]), 3, 0.7)
+    assert qs == [1, 0, 0] and u == 1
+
+
+@pytest.mark.parametrize("text, match", [
+    (cal_log([[0.7] * 3], end=False), "end line"),
+    (cal_log([[0.7] * 3], errors=1), "failed measures"),
+    (cal_log([[0.7] * 3], edges=(3e-10, 2e-10, 5e-10)), "in order"),
+    (cal_log([[0.7] * 3]).replace("CALQ 0 4 0.7", "CALQ 0 4 x"), "does not parse"),
+    (cal_log([[0.7] * 3]).replace("CALQ 0 4 0.7\n", ""), "no calibration read"),
+    (cal_log([[0.7] * 3]) + "\nCALQ 0 3 0.7", "twice"),
+])
+def test_parse_cal_fails_on_a_missing_or_garbled_log(text, match):
+    with pytest.raises(ValueError, match=match):
+        sb.parse_cal(text, 1, 0.7)
+
+
+def test_cal_deck_holds_each_slicer_in_calibration_with_its_partner():
+    insts = [("s1_t0", "sa_slicer_s1", 0), ("s2_t-5", "sa_slicer_s2", -5)]
+    lines = sb.cal_deck("c", insts, "h.sp", "n.sp", "* copies").splitlines()
+    for k, (_, sub, code) in enumerate(insts):
+        assert f"xcal{k} pad{k} inn{k} hi{k} inp{k} vdd 0 rx_cal" in lines     # cal = 1
+        assert f"vi{k} si{k} 0 {{vdd}}" in lines                                # the idle pad at vdd
+        assert any(ln.startswith(f"xs{k} inp{k} inn{k} ck{k} ") and ln.endswith(sub) for ln in lines)
+        assert any(ln.startswith(f"xp{k} inp{k} inn{k} ckp{k} ") for ln in lines)
+        for e in sb.CAL_EDGES:
+            assert f'echo "CALQ {k} {e} $&qv"' in lines
+    ic = next(ln for ln in lines if ln.startswith(".ic "))
+    assert "v(inp1)={vcm}" in ic and "v(pad1)={vdd}" in ic and "v(inn0)={vcm}" in ic
+    assert sum(ln.startswith("meas tran tk") for ln in lines) == len(sb.CAL_EDGES)
+
+
+def test_slicer_lines_refuses_a_cal_level_that_is_not_0_or_1():
+    with pytest.raises(ValueError):
+        sb.slicer_lines(0, "sa_slicer", 0, "{vcm}", cal=2)
+
+
+def test_sign_table_takes_the_decisions_sign_and_the_models_magnitude():
+    model = [0.5 * t for t in range(-31, 32)]
+    tab = sb.sign_table(model, {-2: 0, 0: 1, 3: 1})
+    assert tab[-2 + 31] == 1.0 and tab[0 + 31] == -0.05 and tab[3 + 31] == -1.5
+    assert tab[5 + 31] == 2.5 and len(tab) == 63
+
+
+def test_visited_reads_each_phases_codes_from_the_trace():
+    trace = [{"phase": 3, "trim_r": 0, "trim_f": 0}, {"phase": 4, "trim_r": -31, "trim_f": 0},
+             {"phase": 4, "trim_r": 31, "trim_f": 0}, {"phase": 4, "trim_r": 0, "trim_f": 0},
+             {"phase": 5, "trim_r": 0, "trim_f": 31}, {"phase": 5, "trim_r": 0, "trim_f": -7}]
+    assert sb.visited(trace, "r") == [-31, 0, 31] and sb.visited(trace, "f") == [-7, 31]
+
+
 # ---- main on stand-ins: its figures from known thresholds
 
 RAW = {s: 2.0 * (-1) ** s * (5 + s) for s in sb.SEEDS}     # even mV: trim -raw / 2 zeroes the table
 
 
-def run_main(tmp_path, monkeypatch, capsys, residual, residual3=None):
-    """main with the passes, the mismatch copies and the trainer replaced: the transfer is 2 mV a
-    code with no systematic offset, seed s's raw offset RAW[s], and every after-trim pass measures
-    its prediction (its window's middle) plus residual[s]; the trainer takes the least |offset| and
-    keeps its first trims in the second search. With residual3 given, the second search also takes
-    the least |offset| of its own table (so a seed whose first remeasure moved its gain moves its
-    trim), and the remeasure pass (pass3) measures its prediction plus residual3[s] instead."""
+def seq_search(table):
+    """A stand-in of the sequencer's trim bisection on a table without noise: (trim, visited); the
+    first trim past the crossing from -31, or (0, visited) when both ends decide alike."""
+    dec = lambda t: table[t + 31] < 0     # noqa: E731
+    a, b = -31, 31
+    seen = [a, b]
+    if dec(a) == dec(b):
+        return 0, seen
+    d0 = dec(a)
+    while b - a > 1:
+        m = (a + b) // 2
+        seen.append(m)
+        if dec(m) == d0:
+            a = m
+        else:
+            b = m
+    return b, seen
+
+
+def run_main(tmp_path, monkeypatch, capsys, residual, cal_shift=None):
+    """main with the passes, the calibration decisions, the mismatch copies and the trainer replaced: the
+    transfer is 2 mV a code with no systematic offset, seed s's raw offset RAW[s]; the trainer bisects
+    its tables (seq_search); a calibration decision at trim t is the sign of RAW[s] + 2 t + cal_shift[s]
+    (the calibration path's offset against the model's); every after-trim pass measures its prediction
+    (its window's middle) plus residual[s]."""
+    cal_shift = cal_shift or {}
     (tmp_path / "n.sp").write_text("* netlist\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.sp"))
@@ -270,16 +359,23 @@ def run_main(tmp_path, monkeypatch, capsys, residual, residual3=None):
     import aperture
     monkeypatch.setattr(aperture, "measure", lambda run_dir, header, netlist, vdd: {
         "aperture_s": 5e-12, "aperture_rise_s": 4e-12, "aperture_fall_s": 6e-12, "cpu_s": 1.0})
-    first = {}
 
-    def train(plant, workdir):
-        tag, sr, sf = pathlib.Path(workdir).name.split("_")[1:]
-        least = [int(np.argmin(np.abs(plant["slicer"][k]))) - 31 for k in ("r_offset_mv", "f_offset_mv")]
-        if tag == "a":
-            first[(sr, sf)] = least
-        t = least if residual3 is not None else first[(sr, sf)]
-        return {"done": True, "error": 0, "trim_r": t[0], "trim_f": t[1]}
+    def train(plant, workdir, trace=False):
+        assert trace and plant["slicer"]["noise_mv"] == 0.0
+        (tr, vr), (tf, vf) = (seq_search(plant["slicer"][k]) for k in ("r_offset_mv", "f_offset_mv"))
+        rows = [{"phase": 4, "trim_r": t, "trim_f": 0} for t in vr] + \
+               [{"phase": 5, "trim_r": tr, "trim_f": t} for t in vf]
+        return {"done": True, "error": 0, "trim_r": tr, "trim_f": tf, "trace": rows}
     monkeypatch.setattr(sb, "get_train", lambda: train)
+
+    def cal_decide(run_dir, tag, insts, header, netlist, copies, vdd, workers=sb.CAL_WORKERS):
+        out = []
+        for name, sub, code in insts:
+            s = int(sub.rsplit("_s", 1)[1])
+            assert name == f"s{s}_t{code}"
+            out.append(int(RAW[s] + 2.0 * code + cal_shift.get(s, 0.0) < 0))
+        return out, 0
+    monkeypatch.setattr(sb, "cal_decide", cal_decide)
 
     def run_pass_edges(run_dir, tag, insts, lo0, hi0, n_it, header, netlist, copies, edges=None):
         # the first pass measures the clock, the later ones are handed its edges
@@ -290,26 +386,26 @@ def run_main(tmp_path, monkeypatch, capsys, residual, residual3=None):
                 out.append(2.0 * code)
             elif tag == "pass1":
                 out.append(RAW[int(name[1:])])
-            elif tag == "pass3" and residual3 is not None:
-                out.append(0.5 * (lo + hi) + residual3.get(int(name[1:]), 0.0))
             else:
                 assert tag == "pass2", tag
                 out.append(0.5 * (lo + hi) + residual.get(int(name[1:]), 0.0))
         return out, EDGES[:sb.DECIDE_EDGE]
     monkeypatch.setattr(sb, "run_pass_edges", run_pass_edges)
     sb.main([])
-    return printed.figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    return printed.figures(out), out
 
 
 @pytest.mark.parametrize("residual, worst", [({5: -7.0, 12: 5.0}, 7.0), ({5: 7.0, 12: -5.0}, 7.0),
                                              ({3: -4.0, 8: 6.5}, 6.5)])
 def test_main_reports_the_worst_magnitude_after_trim(tmp_path, monkeypatch, capsys, residual, worst):
-    f = run_main(tmp_path, monkeypatch, capsys, residual)
+    f, _ = run_main(tmp_path, monkeypatch, capsys, residual)
     assert f["offset_mv"] == pytest.approx(worst, abs=1e-9)
-    assert f["first_search_offset_mv"] == pytest.approx(worst, abs=1e-9)
-    # the second table runs through the measured point at the first trim, which the search kept
-    assert f["model_err_max_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert f["runs"] == len(sb.SEEDS) and f["remeasured_runs"] == 0
+    assert f["model_err_max_mv"] == pytest.approx(worst, abs=1e-9)
+    assert f["runs"] == len(sb.SEEDS)
+    # the model's signs are the calibration's: one round decides, the second visits nothing new
+    assert f["cal_rounds"] == 2 and f["cal_model_disagree"] == 0 and f["cal_unsettled_reads"] == 0
+    assert f["cal_decisions"] > 6 * len(sb.SEEDS)
     assert (f["aperture_ps"], f["aperture_rise_ps"], f["aperture_fall_ps"]) == pytest.approx((5, 4, 6))
     raw = np.array([RAW[s] for s in sb.SEEDS])
     assert f["raw_sigma_mv"] == pytest.approx(np.std(raw, ddof=1), rel=1e-5)
@@ -318,21 +414,20 @@ def test_main_reports_the_worst_magnitude_after_trim(tmp_path, monkeypatch, caps
     assert f["trim_polarity"] == 1 and f["nominal_offset_mv"] == 0.0
 
 
-@pytest.mark.parametrize("r3, worst", [(2.0, 1.5), (-9.0, 9.5)])
-def test_main_reports_the_remeasured_offset_where_the_second_search_moved_a_trim(
-        tmp_path, monkeypatch, capsys, r3, worst):
-    """The remeasure path, by hand: seed 5 (raw -20 mV) takes trim 10 in the first search, where it
-    measures -7 mV (residual -7) against the table's 0: its own gain is (-7 + 20) / 20 = 0.65, its
-    second table -20 + 1.3 t, whose least |offset| is -0.5 mV at trim 15, so the second search moves
-    it (every other seed measured its table's 0 and stays). The remeasure at trim 15 reads -0.5 + r3:
-    1.5 mV (r3 = 2, below the first search's 7) or -9.5 mV (r3 = -9, above it), and that is the
-    row's offset_mv in either order; first_search_offset_mv stays the first search's 7 mV."""
-    f = run_main(tmp_path, monkeypatch, capsys, {5: -7.0}, residual3={5: r3})
-    assert f["remeasured_runs"] == 1
-    assert f["offset_mv"] == pytest.approx(worst, abs=1e-9)
-    assert f["first_search_offset_mv"] == pytest.approx(7.0, abs=1e-9)
-    assert f["model_err_max_mv"] == pytest.approx(abs(r3), abs=1e-9)
-    assert f["runs"] == len(sb.SEEDS)
+@pytest.mark.parametrize("shift", [5.0, -5.0])
+def test_main_trims_on_the_calibration_decisions_where_they_differ_from_the_model(tmp_path, monkeypatch,
+                                                                                  capsys, shift):
+    """Seed 5 (raw -20 mV): the model crosses zero at trim 10 (the first trim past it from -31: 10, where
+    the model is 0); its calibration decisions are those of -20 + 5 + 2 t (crossing at 7.5: first trim
+    past it 8) or of -20 - 5 + 2 t (12.5: 13). The search must end on the calibration's trim, not the
+    model's, in more than one round, the model's prediction at that trim being -4 or +6 mV."""
+    f, out = run_main(tmp_path, monkeypatch, capsys, {}, cal_shift={5: shift})
+    row = next(ln.split() for ln in out.splitlines() if ln.split()[:1] == ["5"])
+    trim = int(row[2])
+    assert trim == (8 if shift > 0 else 13)
+    assert float(row[3]) == pytest.approx(-20.0 + 2.0 * trim)
+    assert f["cal_rounds"] >= 2 and f["cal_model_disagree"] >= 1
+    assert f["offset_mv"] == pytest.approx(abs(-20.0 + 2.0 * trim), abs=1e-9)
 
 
 @pytest.mark.parametrize("duty, top", [(0.5, "52.5p"), (0.585, "63.12p"), (0.52, "55p"), (0.45, "46.25p")])

@@ -51,6 +51,14 @@ def test_wire_fails_on_a_wrong_direction_a_narrow_port_or_a_missing_decision(por
         tl.wire(pins, ports, lanes=2)
 
 
+def test_the_shipped_receiver_is_wired_to_byte_top():
+    wiring, unconnected = tl.wire(tl.level_pins(), zq_loop.rtl_ports(tl.BYTE_TOP.read_text()))
+    assert unconnected == []
+    assert wiring[7]["trim_f5"] == ("trim_f", 47) and wiring[3]["vref_code0"] == ("vref_code", 18)
+    assert wiring[5]["odt_en17"] == ("odt_en", 5 * 18 + 17) and wiring[7]["q_f"] == ("q_f", 7)
+    assert wiring[6]["trim_cal"] == ("trim_cal", None)
+
+
 def test_lane_levels_take_each_bit_and_hold_the_unconnected_low():
     wiring, _ = tl.wire(PINS + [f"trim_f{b}" for b in range(2)], PORTS, lanes=2)
     ports = {"odt_en": 0b101_000, "trim_r": 0b1000, "trim_f": 0b0001, "trim_cal": 1}
@@ -121,11 +129,16 @@ def _log(r, f, end=True):
 
 
 def test_parse_decision_takes_the_majority_of_each_slicer():
-    q, reads = tl.parse_decision(_log([0.7, 0.0, 0.69], [0.01, 0.0, 0.7]), 0.7)
-    assert q == {"q_r": 1, "q_f": 0}
+    q, reads, u = tl.parse_decision(_log([0.7, 0.0, 0.69], [0.01, 0.0, 0.7]), 0.7)
+    assert q == {"q_r": 1, "q_f": 0} and u == 0
     assert reads["r"] == [0.7, 0.0, 0.69]
-    q, _ = tl.parse_decision(_log([0.0, 0.0, 0.7], [0.7, 0.7, 0.0]), 0.7)
+    q, _, _ = tl.parse_decision(_log([0.0, 0.0, 0.7], [0.7, 0.7, 0.0]), 0.7)
     assert q == {"q_r": 0, "q_f": 1}
+
+
+def test_parse_decision_takes_a_metastable_read_by_half_vdd_and_counts_it():
+    q, _, u = tl.parse_decision(_log([0.7, 0.36, 0.0], [0.0, 0.3, 0.0]), 0.7)
+    assert q == {"q_r": 1, "q_f": 0} and u == 2
 
 
 @pytest.mark.parametrize("text, match", [
@@ -133,7 +146,6 @@ def test_parse_decision_takes_the_majority_of_each_slicer():
     (_log([0.7] * 2, [0.0] * 3), "reads of q_r"),
     (_log([0.7] * 3, [0.0] * 3) + "\nTRREAD f 1 0.0", "twice"),
     (_log([0.7] * 3, [0.0] * 3).replace("TRREAD f 2 0.0", "TRREAD f 2 "), "does not parse"),
-    (_log([0.7, 0.35, 0.7], [0.0] * 3), "not a logic level"),
     (_log([0.7] * 3, [0.0, 0.0, float("nan")]), "not a voltage"),
 ])
 def test_parse_decision_fails_on_a_missing_or_garbled_read(text, match):

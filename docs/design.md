@@ -59,7 +59,10 @@ the figures of earlier runs that they once carried are in "bytepodslice: figures
 
 Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
 
-The eye is the least slicer input (pad - Vref) at the decision instant of a one minus the greatest at
+The eye is the least slicer input (pad - Vref: the pad is the receiver's input, which rx_dq's calibration
+switch passes to the slicers' inp a few ps later, inp carrying the slicers' own kickback at their clock
+edges; the aperture delay is read from the pad's crossing, so the switch's delay is in the decision
+instant) at the decision instant of a one minus the greatest at
 the decision instant of a zero, over the 256 compared bits, each at a decision of its own (the lane
 fails its run when a strobe is dropped or added: `lanemeas.strobe_eye`); a decision instant is a
 rising crossing of ck_r or ck_f through VDD/2 at the slicer's clock pin plus the aperture delay the
@@ -390,17 +393,40 @@ folder).
 copies of the sa_slicer, each with a threshold offset drawn from 12 mV sigma on every matched device
 (`benches/mismatch.py`, which lists them with their reasons: the input pair, both latch pairs, both
 precharge pairs and the trim units of the two sides; a device line with m parallel copies draws
-sigma / sqrt(m)), seeded by the seed number, the copy's tag and the device name. Each slicer is
-clocked from a pulse source through 100 ohm and a dly_cell of the strobe chain of its own, has its inp
-behind 40 ohm with the 200 fF pad and its inn behind the Vref DAC's 8.4 kohm and 2 pF, and drives two
-demux latch inputs. Its offset (inp - inn at which q turns to 1, after a decision 0) is found by a
-bisection on the input level, all slicers of a pass side by side in one ngspice run (alterparam,
-alter, tran; the decision under test at the second clock edge). The bench measures the transfer of a slicer without
-mismatch at 13 codes and every seed's raw offset, hands each pair of seeds' tables (raw offset plus
-that transfer) to the logic's trim search (`logic/run.py` `train`, the sequencer RTL), measures each
-seed at the trim found, scales the transfer through the seed's two measured points, lets the logic
-search that table again and measures the seeds whose trim moved. The offset after trim is that last
-measurement on transistors.
+sigma / sqrt(m)), seeded by the seed number, the copy's tag and the device name. Each slicer sits as
+in rx_dq: its pad behind 40 ohm with the 200 fF pad, its inn behind the Vref DAC's 8.4 kohm and 2 pF,
+the receiver's offset-calibration switch (`cells/rx_cal.sch`) between them and its inp, rx_dq's other
+slicer (no mismatch, trim 0, on the complementary clock) on the same inputs; it is clocked from a pulse
+source through 100 ohm and a dly_cell of the strobe chain of its own, and drives two demux latch
+inputs. Its offset (the pad's level less inn at which q turns to 1, after a decision 0, in mission:
+the switch passes the pad) is found by a bisection on the input level, all slicers of a pass side by
+side in one ngspice run (alterparam, alter, tran; the decision under test at the second clock edge).
+The bench measures the transfer of a slicer without mismatch at 13 codes and every seed's raw offset;
+the model of a seed is its raw offset plus that transfer. The trim is the sequencer's search
+(`logic/run.py` `train`, the sequencer RTL, no noise) on each pair of seeds, made through the
+calibration path: every trim the search visits is decided on transistors with the switch in
+calibration (the slicer's inp held at its inn's level, as rx_dq holds it while trim_cal is 1), each
+decision the majority of three clock edges, the searches' new trims side by side in decks of 40
+slicers; the search runs again on tables that carry those decisions' signs (the model elsewhere)
+until a round visits no trim it has not decided on transistors, so its last run read transistor
+decisions alone. The offset after trim is each seed's mission offset at that trim, measured on
+transistors.
+
+**The offset trim as the byte wires it** (`benches/trim_loop.py`, the cocotb case
+`tb/test_trim_loop.py`, rows trim_loop_lines and trim_loop_error): byte_top under Verilator from reset
+and a start through its registers, closed around every DQ lane's receiver on transistors. Each logic
+pin of rx_dq takes its lane's share of the byte_top port of its name (a pin `nameI` of a family of W
+pins bit W l + I of the bus `name`; a one-bit pin bit l of a port of eight bits, or the whole of a
+one-bit port, as trim_cal, which the lanes share); the pad, the strobe pair and the supplies are the
+bench's. Each lane's receiver is rx_dq as drawn with its slicers the lane's fixed-seed mismatched
+copies (lane 0 the lane bench's draws), the pad as an idle far end leaves it (200 fF of pad and ESD and
+the receiver's ODT alone), the strobe pair toggling at 8 GHz through kit buffers, and every set of a
+lane's pin levels that holds four clocks is decided by one ngspice run of that lane (q_r and q_f, each
+the majority of three clock edges). The ZQ searches answer from the corner's recorded replica tables
+(`tb/plant.py`): an idle pad sits at VDDQ whatever the ODT's code, and the zq_loop bench closes ZQ on
+transistors. Its rows hold every trim line between a byte_top port and a pin of its name, and the
+training at its end with no error: a slicer that decides alike at both ends of its trim (errors 8 and
+9) fails it.
 
 ## Trained codes
 
@@ -418,8 +444,9 @@ ZQ codes and trims as the lane does before its block runs:
   enables at the 40 ohm setting and the ODT's at 60 ohm, from the ZQ codes and the channel's taps.
 - Trims: the lane's two slicers carry fixed-seed mismatch, 12 mV sigma on every matched device of the
   sa_slicer (`benches/mismatch.py`, seed 7, tags r and f); the slicer bench's offset search measures the
-  trim's transfer without mismatch and each slicer's raw offset, and the sequencer's trim search finds
-  each trim on that table.
+  trim's transfer without mismatch and each slicer's raw offset (in mission, through the receiver's
+  calibration switch), and the sequencer's trim search finds each trim on that table, a model of the
+  slicers (the slicer and trim_loop benches make the trim itself on the calibration path).
 - Taps, Vref and DQS delay: the run's own block runs (`model/blocks.py`: its channel's data run and the
   timing run with its DQS pair on that channel, on the codes above with the provisional 4 dB post tap
   of `benches/lane_codes.toml`, which the data run needs to read the post path), and the model's choice

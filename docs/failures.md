@@ -66,6 +66,23 @@ One note each: symptom; cause; fix. Newest last within each block.
   three quarters of their gates from inp and one quarter from inn.
 - Symptom: in the slicer bench the first decision after a trim code change was wrong. Cause: a newly enabled
   unit needs one evaluation to settle. Fix: each test has a settling decision with the code already set.
+- Symptom: the sequencer's slicer offset trim could not run in the product. The trim_loop bench (byte_top's
+  sequencer closed around every DQ lane's rx_dq on transistors through its pins, the pad idle under the ODT)
+  found byte_top's trim_cal on no pin of rx_dq and ended on error 8 at tt, ss and ff, every trim left at 0: lane
+  0's rising slicer decided 1 at both ends of its trim (`signoff sim signoff/bytepodslice.toml trim_loop
+  --corner tt,ss,ff -j 3` on a clean clone of e6f90dc). Cause: rx_dq had no offset-calibration path: both
+  slicers always took inp = pad and inn = vref, and during the training the idle pad sits at VDDQ (Vref at its
+  register code: pad - vref is +210 mV at tt, beyond the trim's range), while the sequencer's trim assumes its
+  trim_cal puts both slicer inputs at one level. No bench trimmed a slicer through rx_dq's inputs: the slicer
+  bench drove both inputs from its own sources at one level, and the lane's training and the logic bench's
+  plant answer the trim from offset tables. Fix: a calibration switch (`cells/rx_cal.sch`) between the pad and
+  the slicers' inp: a series transmission gate (on at trim_cal = 0) and a shunt one from inp to vref (on at
+  trim_cal = 1), lvt nfin=8 alike, so both slicers' inputs sit at the Vref level while the sequencer trims;
+  trim_cal is a pin of rx_dq, the lane ties it low, and the slicer bench makes the sequencer's search on
+  decisions of its slicers with the switch in calibration, then measures each offset in mission. The switch
+  costs the slicers' inp a few ps of delay and puts their kickback on inp behind it (cells/rx_cal.sch); the
+  lane keeps reading its eye at the pad, and the aperture delay is read from the pad's crossing, so the
+  switch's delay is in the decision instant.
 
 ## Serializer tree and the lane deck
 - Symptom: the ser8to1 bench stopped at its operating point (gmin and source stepping failed), and so did the
