@@ -28,8 +28,9 @@ Each lane's receiver, one ngspice run a decision (lane_deck):
 The transient starts from zero with the supplies ramped over 50 ps (uic: the operating point of the
 receiver's extracted kit cells does not converge, as benches/rx_dq_tb.sp and the lane have it), the Vref
 node and the pad given their levels as initial conditions (the DAC's node behind its ladder and
-transmission-gate tree settles far slower than a decision lasts; the trim's settle wait, 32 clocks, leaves
-both settled in the product), the first strobe edge RAMP_SETTLE_PS after the start, at most DEC_STEP_PS a
+transmission-gate tree settles far slower than a decision lasts; in the product its code is the
+register's from reset on, microseconds before the trims, and the idle pad has sat under the ODT as long),
+the first strobe edge RAMP_SETTLE_PS after the start, at most DEC_STEP_PS a
 time step (the slicer bench's); after DEC_SKIP clocks of each strobe, q_r and q_f are read DEC_READ_PS
 after each of DEC_READS source edges of their own clock, and each decision is the majority of its reads
 (rtl/seq.sv takes the majority of its votes). A read between READ_LO and READ_HI of vdd (a level inside

@@ -23,8 +23,19 @@ calibration's inp - vref in the uV (figures below). Why nfin=8: the smallest lvt
 within a few ps at ss and whose kickback has died out before the other slicer decides 62.5 ps later; a larger gate
 lowers the kickback and the delay but adds leakage into vref and pad load in proportion. The inverter is lvt nfin=2
 as ctl_inv: calb drives 16 gate fins, and a mode change is static (a training's trims).
-Figures: benches/rx_cal_tb.sp (bench rx_cal; its text gives the definitions), and the slicer bench for the
-thresholds through this cell (benches/slicer_bench.py).
+Measured (signoff sim signoff/bytepodslice.toml rx_cal --corner tt,ss,ff on a clean clone of 8f84f11; benches/rx_cal_tb.sp
+gives the definitions; the cell with two sa_slicer on inp and vref, the pad behind 40 ohm with 200 fF and a 60 ohm ODT
+stand-in, cal and the trims from kit tie cells), ss / tt / ff:
+- pad to inp at the pad's mid level: 4.51 / 4.09 / 3.34 ps rising, 4.86 / 3.34 / 2.56 ps falling; inp's 20-80 %
+  time 16.0 / 13.9 / 13.0 ps against the pad's 10.5 ps.
+- kickback, inp - vref 9 ps after a slicer's clock crosses vdd/2, the pad at the Vref level: -21.1 / -10.0 / +3.7 mV
+  in mission, -21.1 / -9.9 / +3.8 mV in calibration (the pad idle at vddq): the trim sees mission's kickback.
+- calibration: inp - vref 60.8 / 0.97 / 0.03 uV (the off series gate's leakage through the shunt gate).
+- leakage into vref: +349 / +6.7 / +0.14 uV in mission with the pad high (the off shunt gate), +335 / +6.7 / +0.60 uV
+  in calibration, through the DAC's 8.4 kohm stand-in.
+- pad load: 1.09 / 1.18 / 1.31 fF at most over the pad's swing (against the lane's 200 fF pad).
+The slicer bench measures the thresholds through this cell, in mission and on the calibration path
+(benches/slicer_bench.py).
 Not measured: the cell's own mismatch (the slicer bench's draws are on the slicers), layout.} -400 -1040 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=pad}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vref}

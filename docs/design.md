@@ -57,7 +57,7 @@ the figures of earlier runs that they once carried are in "bytepodslice: figures
 
 ## The lane's measures
 
-Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
+Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, its crossing read at the receiver's pad ahead of the calibration switch, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
 
 The eye is the least slicer input (pad - Vref: the pad is the receiver's input, which rx_dq's calibration
 switch passes to the slicers' inp a few ps later, inp carrying the slicers' own kickback at their clock
