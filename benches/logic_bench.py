@@ -176,6 +176,40 @@ def run_test(run, module, top, bdir, xml, extra):
              extra_env=extra, log_file=bdir / "sim.log")
 
 
+def byte_top_case(work, cfg, case, config_env):
+    """The cocotb case tb/CASE.py (the closed-loop benches' byte_top cases) on a Verilator build of
+    byte_top in work/sim: its config `cfg` written into work/NAME_config.json (NAME the case less its
+    test_ prefix) and named by $CONFIG_ENV, and the result file the case writes (cfg["result"]) read
+    back; the result's log lines ("lines") are printed. Raises RuntimeError, naming the log, when the
+    build or the run fails, the case writes no result, or the result names a fault ("fault": the case
+    stopped)."""
+    work = pathlib.Path(work)
+    cfg_path = work / f"{case.removeprefix('test_')}_config.json"
+    cfg_path.write_text(json.dumps(cfg, indent=1))
+    result = pathlib.Path(cfg["result"])
+    result.unlink(missing_ok=True)
+    bdir = work / "sim"
+    shutil.rmtree(bdir, ignore_errors=True)
+    run = cocotb_runner().get_runner("verilator")
+    try:
+        build(run, sources(), "byte_top", {}, bdir)
+    except Exception as exc:  # noqa: BLE001  (any build failure voids the bench)
+        raise RuntimeError(f"the Verilator build of byte_top failed ({exc}); see {bdir / 'build.log'}")
+    try:
+        run_test(run, case, "byte_top", bdir, bdir / "results.xml",
+                 {config_env: str(cfg_path), "LOGIC_RECORD": str(work / "record.jsonl")})
+    except Exception as exc:  # noqa: BLE001
+        raise RuntimeError(f"the case did not run ({exc}); see {bdir / 'sim.log'}")
+    if not result.is_file():
+        raise RuntimeError(f"the case wrote no result; see {bdir / 'sim.log'}")
+    res = json.loads(result.read_text())
+    for line in res.get("lines", []):
+        print(line)
+    if res.get("fault"):
+        raise RuntimeError(f"the case stopped: {res['fault']}")
+    return res
+
+
 def results_of(xml_path):
     """(test name, passed) for every test case in a cocotb results file."""
     out = []

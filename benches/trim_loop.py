@@ -53,10 +53,8 @@ codes, 8 and 9 a trim whose decision is the same at both ends of its range), don
 Exits non-zero when a source is missing or unparsed, the build or the case does not run, a decision cannot
 be read, the case writes no result, or the training does not end within MAX_CLOCKS.
 """
-import json
 import pathlib
 import re
-import shutil
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -363,40 +361,10 @@ def trim_value(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def run_case(work, cfg):
-    """The cocotb case tb/test_trim_loop.py on a Verilator build of byte_top in work/sim, its config in
-    work/trim_loop_config.json; returns the result it wrote. Exits when the build or the run fails."""
-    import logic_bench
-    cfg_path = work / "trim_loop_config.json"
-    cfg_path.write_text(json.dumps(cfg, indent=1))
-    result = pathlib.Path(cfg["result"])
-    result.unlink(missing_ok=True)
-    bdir = work / "sim"
-    shutil.rmtree(bdir, ignore_errors=True)
-    cr = logic_bench.cocotb_runner()
-    run = cr.get_runner("verilator")
-    try:
-        logic_bench.build(run, logic_bench.sources(), "byte_top", {}, bdir)
-    except Exception as exc:  # noqa: BLE001  (any build failure voids the bench)
-        fail(f"the Verilator build of byte_top failed ({exc}); see {bdir / 'build.log'}")
-    xml = bdir / "results.xml"
-    try:
-        logic_bench.run_test(run, "test_trim_loop", "byte_top", bdir, xml,
-                             {"TRIM_LOOP_CONFIG": str(cfg_path), "LOGIC_RECORD": str(work / "record.jsonl")})
-    except Exception as exc:  # noqa: BLE001
-        fail(f"the case did not run ({exc}); see {bdir / 'sim.log'}")
-    if not result.is_file():
-        fail(f"the case wrote no result; see {bdir / 'sim.log'}")
-    return json.loads(result.read_text())
-
-
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    header, netlist = zq_bench.env("SIGNOFF_HEADER"), zq_bench.env("SIGNOFF_NETLIST")
-    work = pathlib.Path(zq_bench.env("SIGNOFF_DIR"))
-    work.mkdir(parents=True, exist_ok=True)
-    vdd = float(zq_bench.env("SIGNOFF_VDD"))
+    header, netlist, work, vdd = zq_bench.command_env("trim_loop")
     process = zq_bench.env("SIGNOFF_PROCESS")
     res_scale = float(zq_bench.env("SIGNOFF_RES_SCALE"))
     try:
@@ -413,11 +381,11 @@ def main():
            "run_dir": str(work), "header": header, "netlist": netlist, "vdd": vdd, "process": process,
            "res_scale": res_scale, "hold": HOLD_CLOCKS, "max_clocks": MAX_CLOCKS, "lanes": LANES,
            "result": str(work / "trim_loop_result.json")}
-    res = run_case(work, cfg)
-    for line in res.get("lines", []):
-        print(line)
-    if res.get("fault"):
-        fail(f"the case stopped: {res['fault']}")
+    import logic_bench
+    try:
+        res = logic_bench.byte_top_case(work, cfg, "test_trim_loop", "TRIM_LOOP_CONFIG")
+    except RuntimeError as e:
+        fail(str(e))
     for key in ("error", "phase", "busy", "done", "clocks", "decisions", "trims", "unsettled"):
         if key not in res:
             fail(f"the case's result has no {key}")

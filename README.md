@@ -35,56 +35,55 @@ are the project's own models; no compliance with a standard is claimed.
 Every `[[spec]]` row of `signoff/bytepodslice.limits.toml` (a byte-equal copy of the locked limits):
 its figure (`BENCH.NAME`), its limit, its figure at each corner the row runs at ('-': not run there)
 and whether it is met or pending (listed in `signoff/pending` as `bytepodslice:spec:ROW`). "CI
-88a79d6" is the `.ci/run` of commit 88a79d6 on a clean clone with an empty HOME and nothing else on the
-machine (SIGNOFF OPEN, 40.4 minutes; every row met but flow_setup_slack and the project's own
-read_training_instant and read_training_level; its four faults caught), the flow a bench of it; every
-figure of it equals CI 1922bb1's (60.0 minutes, the same benches on a slower hour of the machine) and
-CI e50ecd1's (79.7 minutes, with the zq_loop bench and its rows, on a slower hour again). Its
-lanes run the DQS path with the passive CTLE in front of dqs_rx and the balanced neighbour sources,
-so their eyes and model errors differ from CI 0db5ba4's (the long lane at ss 111.3 mV against 110.2,
-its model 6.4 % against 4.4 %). "0.30 fF": every wire load doubled.
+2df9bc3" is the `.ci/run` of commit 2df9bc3 on a clean clone with an empty HOME, beside it about 6
+CPU-minutes of other runs (a patched model run, two zq_loop runs; SIGNOFF OPEN, 91.4 minutes; every row met but flow_setup_slack and the project's own
+read_training_instant and read_training_level; its four faults caught), the flow a bench of it. It is the
+first CI with the receiver's offset-calibration switch: the slicer rows' trim is made on decisions through
+it and the aperture is read at the pad, so the slicer rows, the lanes' eyes and the model's errors differ
+from CI 88a79d6's (the long lane at ss 108.8 mV against 111.3; the worst offset after trim 10.79 mV
+against 4.18); the rows of the driver, tx, logic, reset and the flow are as there. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
 stretch row gates nothing.
 
 | row | figure | limit | tt | ss | ff | met or pending | run |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 88a79d6 |
-| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 88a79d6 |
-| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
-| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 88a79d6 |
-| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
-| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 88a79d6 |
-| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 111.3 mV | - | met | CI 88a79d6 |
-| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.847 pJ/bit | - | - | met | CI 88a79d6 |
-| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 7.6 % | 6.4 % | 0.4 % | met | CI 88a79d6 |
-| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 88a79d6 |
-| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 88a79d6 |
-| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 88a79d6 |
-| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 88a79d6 |
-| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 88a79d6 |
-| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 88a79d6 |
-| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 88a79d6 |
-| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 3.86 mV | 2.11 mV | 4.18 mV | met | CI 88a79d6 |
-| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 88a79d6 |
-| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.4 mV | 20.9 mV | 20.9 mV | met | CI 88a79d6 |
-| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.577 UI | 0.512 UI | 0.612 UI | met | CI 88a79d6 |
-| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.755 UI | 0.812 UI | met | CI 88a79d6 |
-| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 88a79d6 |
-| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 104.4 mV | - | met | CI 88a79d6 |
-| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.873 pJ/bit | - | - | met | CI 88a79d6 |
-| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 88a79d6 |
-| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 4.62 mV | 2.81 mV | 3.47 mV | met | CI 88a79d6 |
-| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 88a79d6 |
-| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 57 | - | - | met | CI 88a79d6 |
-| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 2 | - | - | met | CI 88a79d6 |
-| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 88a79d6 |
-| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 88a79d6 |
-| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | met | CI 88a79d6 |
-| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.0417 ns at slow, +0.1531 ns at fast | - | - | **pending** | CI 88a79d6 (attempt 9) |
-| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0528 ns at slow, +0.0135 ns at fast | - | - | met | CI 88a79d6 |
-| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 88a79d6 |
-| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 111.3 mV | - | met | CI 88a79d6 |
+| prbs_typical | `lane.errors` | long-channel PRBS7 errors at most 0 bits | 0 | - | - | met | CI 2df9bc3 |
+| prbs_typical_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | - | - | met | CI 2df9bc3 |
+| prbs_corners | `lane.errors` | long-channel PRBS7 errors on trained codes at most 0 bits | 0 | 0 | 0 | met | CI 2df9bc3 |
+| prbs_bits | `lane.bits` | long-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 2df9bc3 |
+| prbs_short | `lane_short.errors` | short-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 2df9bc3 |
+| prbs_short_bits | `lane_short.bits` | short-channel bits compared at least 254 | 256 | 256 | 256 | met | CI 2df9bc3 |
+| eye_height | `lane.eye_mv` | slicer-input eye height at the decision instants at least 80 mV | - | 108.8 mV | - | met | CI 2df9bc3 |
+| energy | `lane.energy_pj_bit` | TX plus RX energy at most 1.5 pJ/bit | 0.848 pJ/bit | - | - | met | CI 2df9bc3 |
+| model_agreement | `lane.model_error_pct` | model against transistor eye height at most 20 % | 7.6 % | 4.1 % | 0.2 % | met | CI 2df9bc3 |
+| tx_latency | `tx.latency_ps` | last mux clock edge to pad at most 90 ps | - | 74.69 ps | - | met | CI 2df9bc3 |
+| pu_40 | `driver.pu40_ohm` | pull-up at the 40 ohm setting 36 to 44 ohm | 39.00 ohm | 39.23 ohm | 38.20 ohm | met | CI 2df9bc3 |
+| pd_40 | `driver.pd40_ohm` | pull-down at the 40 ohm setting 36 to 44 ohm | 38.98 ohm | 39.50 ohm | 38.93 ohm | met | CI 2df9bc3 |
+| pu_60 | `driver.pu60_ohm` | pull-up at the 60 ohm setting 54 to 66 ohm | 58.14 ohm | 58.30 ohm | 56.86 ohm | met | CI 2df9bc3 |
+| pd_60 | `driver.pd60_ohm` | pull-down at the 60 ohm setting 54 to 66 ohm | 58.11 ohm | 57.31 ohm | 63.88 ohm | met | CI 2df9bc3 |
+| deemph_accuracy | `driver.deemph_err_db` | worst de-emphasis error over 0 to 6 dB at most 1.0 dB | 0.11 dB | 0.19 dB | 0.23 dB | met | CI 2df9bc3 |
+| deemph_range | `driver.deemph_top_db` | de-emphasis at the 6 dB setting 5.0 to 7.0 dB | 6.02 dB | 5.81 dB | 5.95 dB | met | CI 2df9bc3 |
+| offset_trimmed | `slicer.offset_mv` | worst slicer offset after trim at most 15 mV | 8.11 mV | 8.83 mV | 10.79 mV | met | CI 2df9bc3 |
+| offset_runs | `slicer.runs` | mismatch runs at least 20 runs | 20 | 20 | 20 | met | CI 2df9bc3 |
+| mismatch_acts | `slicer.raw_sigma_mv` | untrimmed offset sigma at least 5 mV | 20.2 mV | 20.6 mV | 20.7 mV | met | CI 2df9bc3 |
+| eye_width_long | `model.eye_width_long_ui` | long-channel eye width at 1e-12 at least 0.35 UI | 0.576 UI | 0.512 UI | 0.612 UI | met | CI 2df9bc3 |
+| eye_width_short | `model.eye_width_short_ui` | short-channel eye width at 1e-12 at least 0.35 UI | 0.790 UI | 0.755 UI | 0.812 UI | met | CI 2df9bc3 |
+| prbs_wire2x | `lane.errors` | 0.30 fF: long-channel PRBS7 errors at most 0 bits | 0 | 0 | 0 | met | CI 2df9bc3 |
+| eye_height_wire2x | `lane.eye_mv` | 0.30 fF: slicer-input eye height at the decision instants at least 80 mV | - | 107.0 mV | - | met | CI 2df9bc3 |
+| energy_wire2x | `lane.energy_pj_bit` | 0.30 fF: TX plus RX energy at most 1.5 pJ/bit | 0.873 pJ/bit | - | - | met | CI 2df9bc3 |
+| tx_latency_wire2x | `tx.latency_ps` | 0.30 fF: last mux clock edge to pad at most 90 ps | - | 86.34 ps | - | met | CI 2df9bc3 |
+| offset_wire2x | `slicer.offset_mv` | 0.30 fF: worst slicer offset after trim at most 15 mV | 6.33 mV | 9.14 mV | 7.11 mV | met | CI 2df9bc3 |
+| logic_bench | `logic.failures` | failed checks of the logic bench at most 0 checks | 0 | - | - | met | CI 2df9bc3 |
+| logic_cases | `logic.cases` | logic bench cases at least 4 cases | 57 | - | - | met | CI 2df9bc3 |
+| logic_tx_latency | `logic.tx_latency_words` | TX word to the 16:8 stage at most 2 word clocks | 2 | - | - | met | CI 2df9bc3 |
+| logic_rx_latency | `logic.rx_latency_words` | deserializer input to RX word at most 2 word clocks | 2 | - | - | met | CI 2df9bc3 |
+| reset_known | `reset.unknown_outputs` | outputs unknown after reset at most 0 outputs | 0 (of 1258 output bits) | - | - | met | CI 2df9bc3 |
+| flow_violations | `flow.violations` | routing violations at most 0 markers | 0 | - | - | met | CI 2df9bc3 |
+| flow_setup_slack | `flow.setup_slack_ns` | worst setup slack at least 0 ns | -0.0417 ns at slow, +0.1531 ns at fast | - | - | **pending** | CI 2df9bc3 (attempt 9) |
+| flow_hold_slack | `flow.hold_slack_ns` | worst hold slack at least 0 ns | +0.0528 ns at slow, +0.0135 ns at fast | - | - | met | CI 2df9bc3 |
+| training_time (stretch) | `model.train_us` | training from reset at most 25 us | 12.6 us | 12.6 us | 12.6 us | met | CI 2df9bc3 |
+| eye_height_stretch (stretch) | `lane.eye_mv` | long-channel eye height at ss at least 100 mV | - | 108.8 mV | - | met | CI 2df9bc3 |
 
 DQS is a differential pair: each line is a copy of the TX driver fed by a ser_mux2 on ck8 (a 1010
 pattern at 16 Gb/s with the data's last-stage delay), riding one long channel as victim and first
@@ -120,12 +119,12 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
   seq's next-state logic into the trims' output registers; nine attempts in
   [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
-- **ci_time**: 79.7 minutes (CI e50ecd1, nothing else on the machine, with the flow, its layout fault
-  and the zq_loop bench: the spec check 73.7 minutes, the faults 5.2; 560.1 CPU-minutes of bench runs,
-  the benches of CI 1922bb1 taking 1.15 to 1.8 times their CPU minutes there), 60.0 minutes (CI 1922bb1:
-  the spec check 55.9 minutes, the faults 3.7; 412.2 CPU-minutes of bench runs) and 40.4 minutes for
-  the same work an hour before that (CI 88a79d6, 0.69 times the CPU time) against the 30 minutes CI aims
-  at (CI's hard limit is 120); 67.1 minutes in CI 0db5ba4 without the flow; every run's time in
+- **ci_time**: 91.4 minutes (CI 2df9bc3, with the receiver's calibration switch: the slicer bench's runs
+  19 to 21 CPU-minutes each against 8 before, the trim_loop bench at tt 20 CPU-minutes; the spec check
+  85.5 minutes, ending on the long lane at ff, 650.1 CPU-minutes of its bench runs; the faults 5.0), on a
+  slow hour of the machine (the tests 32.8 minutes beside it, 17.0 on a normal one), over the 90 minutes
+  CI must end in and against the 30 it aims at (CI's hard limit is 120); 79.7 minutes in CI e50ecd1 and
+  60.0 in CI 1922bb1 before the switch; every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
@@ -223,19 +222,33 @@ evaluator: 3,557 cells alone (yosys, ASAP7 RVT SS; a clean clone of 802cf07; 4,7
 
 ### Receiver (spice/rx_dq.sp)
 
-ZQ-coded ODT to VDDQ (60 or 40 ohm), a resistor-ladder Vref DAC (6-bit code) and two StrongARM slicers
-with offset-trim DACs (5 bits and a sign) on ck_r and ck_f. The `slicer` bench draws 20 fixed-seed
-copies (12 mV sigma on every matched device, `benches/mismatch.py`), measures each raw offset, trims it
-by the sequencer RTL's search and measures it again: at most 4.18 mV after trim (4.62 mV with doubled
-wire loads), raw sigma 20.1 to 20.9 mV (CI 504d6e7). The search keeps the code of its last
-pair whose count of ones among the decision's 15 votes is nearer half the votes (the residual nearer
-zero), or the first code past the crossing when both counts are 0 and 15; the trainer gives every
-decision 2 mV rms of seeded input noise, the specification's noise at the slicer input, in the slicer
-bench and in the lanes' training alike. The slicer's decision instant (the aperture delay) is read with
-the lane's probe: a 40 mV step at the long channel's slope (31.8 / 33.5 / 30.3 ps from -40 to +40 mV
-at tt / ss / ff), the slicer clocked through a copy of the DQS path's end loaded as ck_r and ck_f are,
-whose edge matches the lane's strobe (27.3 ps against 27.1 to 27.3 ps in the model's timing run at ss
-with doubled loads; `benches/aperture.py`, scratch runs of a clean clone of d00dd6b).
+ZQ-coded ODT to VDDQ (60 or 40 ohm), a resistor-ladder Vref DAC (6-bit code), an offset-calibration switch
+(`cells/rx_cal.sch`) and two StrongARM slicers with offset-trim DACs (5 bits and a sign) on ck_r and ck_f.
+The switch passes the pad to the slicers' inp through a series transmission gate and, while the
+sequencer's trim_cal is 1, holds inp at vref through a shunt gate of the same size, so that both slicers'
+inputs sit at the Vref level and each trim decision is the sign of the slicer's own offset. It delays inp
+by 4.5 / 4.9 ps (rising / falling, ss) and adds 1.1 fF to the pad; the slicers' kickback lands on inp
+behind it, -21.1 mV at ss 9 ps after a clock edge in mission and -21.1 mV in calibration, so the trim
+cancels it (bench `rx_cal`, `signoff sim signoff/bytepodslice.toml rx_cal --corner tt,ss,ff` on a clean
+clone of 8f84f11). The `slicer` bench draws 20 fixed-seed copies (12 mV sigma on every matched device,
+`benches/mismatch.py`), each with the switch and the other slicer on its inputs, measures each raw offset,
+lets the sequencer RTL's search trim it on decisions of the slicer with the switch in calibration, and
+measures its offset again in mission: at most 8.11 / 8.83 / 10.79 mV after trim at tt / ss / ff (6.33 /
+9.14 / 7.11 mV with doubled wire loads), raw sigma 20.2 to 20.7 mV (CI 2df9bc3). Its search has no noise
+on its decisions, so it keeps the first code past their crossing; the residual is that step plus the
+difference between the offset on the calibration path (repeated decisions at one level) and in mission
+(after a decision 0), up to 10 mV between the model's offset at the trim and the one measured. The
+lanes' training trims on the model (each slicer's raw offset plus the measured transfer, with 2 mV rms of
+seeded input noise on every decision, so the search keeps the nearer code of its last pair). The
+`trim_loop` bench closes byte_top's sequencer around all eight lanes' receivers through their pins, the
+pad idle under the ODT and Vref at its register code: every trim line on a pin of its name and the
+training at its end without error, its trims within the range at every lane (CI 2df9bc3, at tt). The
+slicer's decision instant (the aperture delay) is read with the lane's probe, the step's crossing at the
+pad (inp behind the switch carries the kickback): a 40 mV step at the long channel's slope (31.8 / 33.5 /
+30.3 ps from -40 to +40 mV at tt / ss / ff), the slicer clocked through a copy of the DQS path's end
+loaded as ck_r and ck_f are, whose edge matches the lane's strobe (27.3 ps against 27.1 to 27.3 ps in the
+model's timing run at ss with doubled loads; `benches/aperture.py`, scratch runs of a clean clone of
+d00dd6b).
 
 ### DQS path and demultiplexer (spice/dqs_path.sp, spice/rx_demux.sp)
 

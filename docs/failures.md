@@ -82,7 +82,18 @@ One note each: symptom; cause; fix. Newest last within each block.
   decisions of its slicers with the switch in calibration, then measures each offset in mission. The switch
   costs the slicers' inp a few ps of delay and puts their kickback on inp behind it (cells/rx_cal.sch); the
   lane keeps reading its eye at the pad, and the aperture delay is read from the pad's crossing, so the
-  switch's delay is in the decision instant.
+  switch's delay is in the decision instant. After the fix (CI 2df9bc3): trim_loop at tt with every line
+  connected and error 0; the slicer bench's offset after trim 8.11 / 8.83 / 10.79 mV at tt / ss / ff (6.33 /
+  9.14 / 7.11 mV with doubled wire loads), against 3.86 / 2.11 / 4.18 mV (4.62 / 2.81 / 3.47) when both
+  inputs came from the bench's own sources and the search rode 2 mV of input noise; the long lane at ss
+  108.8 mV (111.3 before), 107.0 mV with doubled loads (104.4), 0 errors at every corner.
+- Symptom: the `.ci/run` of 07c7b67 (the calibration switch in rx_dq) ended SIGNOFF FAIL on its faults
+  check: the vref_dac_supplies fault's patch did not apply (`1 out of 1 hunk FAILED`). Cause: the patch's
+  hunk carried rx_dq's former port line and slicer calls as its context, and no test applied the faults'
+  patches before sign-off did. Fix: the patch made again on rx_dq as it is (the same slip: the DAC's
+  supply pins swapped; on a patched clean clone of 2df9bc3 `signoff sim signoff/bytepodslice.toml model --corner tt` printed
+  eye_width_short_ui = 0, the row's miss), and `tests/test_fault_patches.py` applies every [[fault]]'s
+  patch to the tree with `patch --dry-run`.
 
 ## Serializer tree and the lane deck
 - Symptom: the ser8to1 bench stopped at its operating point (gmin and source stepping failed), and so did the

@@ -710,3 +710,115 @@ minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
 | sum of the spec check's runs | 1184.1 | 560.1 | | | |
 | sum of the faults' runs | 24.0 | 30.6 | | | |
 | the spec check's longest run: spec/lane/ff | 73.7 | 40.3 | | | |
+
+Attempt 25, the `.ci/run` of 07c7b67 on a clean clone (8 cores, an empty HOME, CI=true, no ../shared beside
+it), nothing else on the machine, 04:51 to 06:29 UTC on 2026-12-24: attempt 24's benches with the receiver's
+calibration switch in rx_dq, the slicer bench's runs with that switch and the other slicer on each slicer's
+inputs and its trim made on decisions through the switch (20.7 to 22.6 CPU-minutes a run against 7.6 to 7.9
+in attempt 24), and the trim_loop bench at tt (byte_top's trims closed around all eight lanes' receivers, one
+chain of 160 decision runs, 22.1 CPU-minutes, 71.2 minutes of wall time beside the rest). It ended in 97.8
+minutes (5,865 s by the shell's clock), SIGNOFF FAIL on its faults check alone: the vref_dac_supplies fault's patch
+no longer applied to spice/rx_dq.sp (made again in 2df9bc3, with a test that applies every fault's patch);
+its other three faults were caught, and its spec check ended open on flow_setup_slack,
+read_training_instant and read_training_level alone. 702.8 CPU-minutes of the spec check's runs against
+560.1; the tests took 31.8 minutes beside it (32.4 in attempt 24, 17.0 in attempt 23), the machine at
+attempt 24's slower pace again. Over 8 cores 702.8 CPU-minutes is 88 minutes: the check is bound by its
+CPU, and the long lanes, which start their decks last, ended it (91.3 minutes). Each bench run's wall and
+CPU minutes, as `.ci/run` printed them (`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/flow_hold_repair_left_out/run/spec/flow/tt | 5.8 | 9.5 |  |  |  |
+| faults/logic_zq_one_pass/run/spec/logic/tt | 5.1 | 6.7 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 4.0 | 5.7 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.9 | 5.6 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 3.5 | 5.3 |  |  |  |
+| spec/driver/ff | 17.9 | 5.3 |  |  |  |
+| spec/driver/ss | 17.3 | 5.1 |  |  |  |
+| spec/driver/tt | 14.8 | 4.7 |  |  |  |
+| spec/flow/tt | 90.0 | 111.4 |  |  |  |
+| spec/lane/ff | 91.1 | 43.3 | 26.7 | 11.6 | 4.5 |
+| spec/lane/ff_wire_ff_0.3 | 91.3 | 42.8 | 26.3 | 11.4 | 4.5 |
+| spec/lane/ss | 89.2 | 39.7 | 24.4 | 10.1 | 4.5 |
+| spec/lane/ss_wire_ff_0.3 | 85.6 | 36.5 | 21.8 | 9.8 | 4.3 |
+| spec/lane/tt | 89.5 | 40.9 | 25.3 | 10.5 | 4.6 |
+| spec/lane/tt_wire_ff_0.3 | 88.6 | 39.8 | 24.6 | 10.2 | 4.4 |
+| spec/lane_short/ff | 87.4 | 36.7 | 25.3 | 6.5 | 4.5 |
+| spec/lane_short/ss | 84.1 | 33.7 | 23.0 | 5.9 | 4.4 |
+| spec/lane_short/tt | 86.1 | 35.6 | 24.5 | 6.3 | 4.5 |
+| spec/logic/tt | 24.3 | 6.9 |  |  |  |
+| spec/model/ff | 48.6 | 19.7 |  | 13.4 |  |
+| spec/model/ss | 46.9 | 18.9 |  | 12.7 |  |
+| spec/model/tt | 46.7 | 18.6 |  | 12.5 |  |
+| spec/reset/tt | 0.3 | 0.0 |  |  |  |
+| spec/slicer/ff | 61.8 | 22.6 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 61.5 | 22.3 |  |  |  |
+| spec/slicer/ss | 59.9 | 20.7 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 59.0 | 19.9 |  |  |  |
+| spec/slicer/tt | 60.0 | 21.4 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 60.0 | 21.0 |  |  |  |
+| spec/trim_loop/tt | 71.2 | 22.1 |  |  |  |
+| spec/tx/ss | 17.3 | 3.5 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 16.6 | 3.3 |  |  |  |
+| spec/zq_loop/ff | 11.0 | 2.3 |  |  |  |
+| spec/zq_loop/ss | 9.4 | 1.9 |  |  |  |
+| spec/zq_loop/tt | 10.2 | 2.0 |  |  |  |
+| sum of the spec check's runs | 1597.7 | 702.8 | | | |
+| sum of the faults' runs | 22.4 | 32.9 | | | |
+| the spec check's longest run: spec/lane/ff_wire_ff_0.3 | 91.3 | 42.8 | | | |
+
+Attempt 26, the `.ci/run` of 2df9bc3 on a clean clone (8 cores, an empty HOME, CI=true, no ../shared beside
+it), 06:33 to 08:04 UTC on 2026-12-24, beside it about 6 CPU-minutes of other runs (a patched clone's model
+bench at tt, two zq_loop runs at tt, a few tests): attempt 25's benches with the vref_dac_supplies fault's
+patch made again. It ended in 91.4 minutes (5,485 s by the shell's clock), SIGNOFF OPEN (the spec check
+5,133 s, 42 of 45 items passed, the open ones flow_setup_slack, read_training_instant and
+read_training_level; the faults 302 s, 4 of 4 caught); 1,576 tests passed in 32.8 minutes beside the spec
+check. Every figure of the spec check equals attempt 25's. 650.1 CPU-minutes of the spec check's runs
+(702.8 in attempt 25, the same work: the machine's pace moves from run to run), of which the six slicer
+runs 120.3 and the trim_loop run 19.9; the spec check ended on the long lane at ff (85.5 minutes), over the
+90 minutes CI must end in. Each bench run's wall and CPU minutes, as `.ci/run` printed them
+(`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/flow_hold_repair_left_out/run/spec/flow/tt | 5.0 | 7.0 |  |  |  |
+| faults/logic_zq_one_pass/run/spec/logic/tt | 4.3 | 5.3 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.5 | 4.5 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.6 | 4.5 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 2.9 | 4.0 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.8 | 3.0 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.6 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.5 | 0.6 |  |  |  |
+| spec/driver/ff | 19.5 | 5.7 |  |  |  |
+| spec/driver/ss | 19.7 | 5.7 |  |  |  |
+| spec/driver/tt | 16.3 | 5.1 |  |  |  |
+| spec/flow/tt | 84.4 | 97.5 |  |  |  |
+| spec/lane/ff | 85.5 | 39.5 | 23.4 | 10.5 | 5.1 |
+| spec/lane/ff_wire_ff_0.3 | 84.6 | 38.3 | 22.5 | 10.2 | 5.1 |
+| spec/lane/ss | 82.2 | 35.7 | 20.2 | 9.8 | 5.0 |
+| spec/lane/ss_wire_ff_0.3 | 80.6 | 33.9 | 19.7 | 8.8 | 4.8 |
+| spec/lane/tt | 83.7 | 37.8 | 22.0 | 10.2 | 5.0 |
+| spec/lane/tt_wire_ff_0.3 | 82.9 | 36.1 | 21.0 | 9.6 | 5.0 |
+| spec/lane_short/ff | 81.9 | 33.1 | 21.3 | 6.4 | 5.1 |
+| spec/lane_short/ss | 77.6 | 30.3 | 19.2 | 5.7 | 5.0 |
+| spec/lane_short/tt | 80.9 | 32.3 | 20.8 | 6.1 | 5.1 |
+| spec/logic/tt | 26.5 | 7.3 |  |  |  |
+| spec/model/ff | 48.7 | 19.4 |  | 12.5 |  |
+| spec/model/ss | 48.1 | 18.7 |  | 12.0 |  |
+| spec/model/tt | 47.4 | 18.5 |  | 11.7 |  |
+| spec/reset/tt | 0.4 | 0.1 |  |  |  |
+| spec/slicer/ff | 59.8 | 21.1 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 59.5 | 20.4 |  |  |  |
+| spec/slicer/ss | 58.5 | 19.5 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 58.0 | 19.0 |  |  |  |
+| spec/slicer/tt | 58.6 | 20.3 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 59.1 | 20.0 |  |  |  |
+| spec/trim_loop/tt | 67.6 | 19.9 |  |  |  |
+| spec/tx/ss | 19.0 | 3.8 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 18.7 | 3.7 |  |  |  |
+| spec/zq_loop/ff | 12.8 | 2.7 |  |  |  |
+| spec/zq_loop/ss | 10.8 | 2.2 |  |  |  |
+| spec/zq_loop/tt | 11.8 | 2.4 |  |  |  |
+| sum of the spec check's runs | 1545.3 | 650.1 | | | |
+| sum of the faults' runs | 23.1 | 29.4 | | | |
+| the spec check's longest run: spec/lane/ff | 85.5 | 39.5 | | | |
