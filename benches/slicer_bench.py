@@ -474,16 +474,19 @@ def parse_cal(text, n, vdd):
 
 def cal_decide(run_dir, tag, insts, header, netlist, copies, vdd, workers=CAL_WORKERS):
     """The calibration decisions of insts [(name, subckt, code)]: decks of CAL_CHUNK slicers each,
-    side by side; returns (decisions in the order of insts, unsettled reads). Exits on a failed run."""
+    side by side, each in a folder of its own (run_dir/TAG_J); returns (decisions in the order of insts,
+    unsettled reads). Exits on a failed run."""
     chunks = [insts[i:i + CAL_CHUNK] for i in range(0, len(insts), CAL_CHUNK)]
 
     def one(j, part):
         def go():
             name = f"{tag}_{j}"
-            (run_dir / f"{name}.sp").write_text(cal_deck(name, part, header, netlist, copies))
-            rc, out = ngbatch.run(run_dir, f"{name}.sp", f"{name}.log")
+            d = pathlib.Path(run_dir) / name
+            d.mkdir(parents=True, exist_ok=True)
+            (d / f"{name}.sp").write_text(cal_deck(name, part, header, netlist, copies))
+            rc, out = ngbatch.run(d, f"{name}.sp", f"{name}.log")
             if rc != 0:
-                raise RuntimeError(f"ngspice failed in the calibration run {name} (exit {rc}); see {run_dir / (name + '.log')}")
+                raise RuntimeError(f"ngspice failed in the calibration run {name} (exit {rc}); see {d / (name + '.log')}")
             for bad in ("Error:", "ERROR", "imestep too small", "singular matrix"):
                 if bad in out:
                     raise RuntimeError(f"ngspice reported '{bad}' in the calibration run {name}")
