@@ -17,6 +17,16 @@ def env(name, who):
     return v
 
 
+def command_env(who):
+    """What a closed-loop command bench (zq_loop, trim_loop) reads from signoff: ($SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST, $SIGNOFF_DIR made if missing, $SIGNOFF_VDD as a number); exits naming `who`
+    when one is not set."""
+    header, netlist = env("SIGNOFF_HEADER", who), env("SIGNOFF_NETLIST", who)
+    work = pathlib.Path(env("SIGNOFF_DIR", who))
+    work.mkdir(parents=True, exist_ok=True)
+    return header, netlist, work, float(env("SIGNOFF_VDD", who))
+
+
 def spiceinit(run_dir):
     """.spiceinit in run_dir: one thread, the kit's BSIM-CMG OSDI model under $PDK_ROOT (exits with a
     message naming PDK_ROOT when it is not set: no kit path is assumed)."""

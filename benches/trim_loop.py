@@ -364,9 +364,9 @@ def trim_value(code):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    header, netlist, work, vdd = zq_bench.command_env("trim_loop")
-    process = zq_bench.env("SIGNOFF_PROCESS")
-    res_scale = float(zq_bench.env("SIGNOFF_RES_SCALE"))
+    header, netlist, work, vdd = ngbatch.command_env("trim_loop")
+    process = ngbatch.env("SIGNOFF_PROCESS", "trim_loop")
+    res_scale = float(ngbatch.env("SIGNOFF_RES_SCALE", "trim_loop"))
     try:
         pins = level_pins()
         ports = zq_loop.rtl_ports(BYTE_TOP.read_text())

@@ -85,16 +85,6 @@ def env(name):
     return ngbatch.env(name, "zq")
 
 
-def command_env(who):
-    """What a closed-loop command bench (zq_loop, trim_loop) reads from signoff: ($SIGNOFF_HEADER,
-    $SIGNOFF_NETLIST, $SIGNOFF_DIR made if missing, $SIGNOFF_VDD as a number); exits naming `who`
-    when one is not set."""
-    header, netlist = ngbatch.env("SIGNOFF_HEADER", who), ngbatch.env("SIGNOFF_NETLIST", who)
-    work = pathlib.Path(ngbatch.env("SIGNOFF_DIR", who))
-    work.mkdir(parents=True, exist_ok=True)
-    return header, netlist, work, float(ngbatch.env("SIGNOFF_VDD", who))
-
-
 def run_ngspice(run_dir, tag, text, marker, op_table=False, outputs=()):
     """ngspice in batch, one thread; exits on a failure. In the operating-point table (op_table) a 'singular matrix'
     warning is the start of ngspice's gmin or source stepping at a gate-only code line, after which the point

@@ -38,6 +38,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import ngbatch  # noqa: E402
 import zq_bench  # noqa: E402
 
 BYTE_TOP = ROOT / "rtl" / "byte_top.sv"
@@ -133,7 +134,7 @@ def wiring_lines(wiring, unconnected):
 def main():
     import runcost
     runcost.at_exit(__file__)    # wall_s_run and cpu_s_run, the run's own cost, when it ends
-    header, netlist, work, vdd = zq_bench.command_env("zq_loop")
+    header, netlist, work, vdd = ngbatch.command_env("zq_loop")
     try:
         pins = zq_bench.level_pins()
         ports = rtl_ports(BYTE_TOP.read_text())
