@@ -79,15 +79,19 @@
 // decision 85 ps later already takes that code's threshold (the bench's transfer and steps are read
 // that way), so the trim's switched fingers settle within 85 ps: 32 ns is 376 times that. The slower
 // part is the input after a code change: the fingers' gates hang on inp and inn, so a code change
-// moves their charge, and inn is the Vref DAC's node (8.4 kohm at code 32 with its 2 pF decap: 16.8 ns
-// at tt, up to 24.2 ns with both spread by 20 %). The bench's Vref node moves by 0.25 mV peak to peak
-// over twelve decisions through codes +31, -31 and 0 (vref_kick_mv at tt, its header's run), a tenth of
-// the mean trim step (about 2.7 mV); 32 ns is 1.3 of the slowest time constant, which leaves at most
-// 0.07 mV of it (a fortieth of a step) at the first vote, 0.04 mV at tt. The whole training with one
-// lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one clock to decide; 9 a ZQ
-// search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock more after each decision
-// inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127 clocks, 6.1 us
-// (tests/test_logic_run.py); the byte's eight lanes 12643, and 23,465 with the read training (below).
+// moves their charge, and inn is the Vref DAC's node. On that bench inn is a Thevenin stand-in for the
+// DAC (its ladder's resistance with the 2 pF decap), and its node moves by 0.25 mV peak to peak over
+// twelve decisions through codes +31, -31 and 0 (vref_kick_mv at tt, its header's run), a tenth of the
+// mean trim step (about 2.7 mV). The DAC as drawn reaches its decap through the transmission-gate tree
+// of its code and settles far more slowly than that stand-in: 32 ns does not settle its node after a
+// trim's kick, and the kick's size and decay on the DAC as drawn are not measured (the trim_loop bench,
+// benches/trim_loop.py, decides each trim on rx_dq with its own DAC, but each decision in a run of its
+// own from the node's level, so no kick carries from one decision to the next).
+// The whole training with one lane is 36 ZQ decisions of 144 clocks (SETTLE_CYCLES, VOTES and one
+// clock to decide; 9 a ZQ search's pass, four passes), 16 trim decisions of 48 (8 a trim), one clock
+// more after each decision inside the interval (S_STEP: 7 a ZQ pass, 6 a trim) and the ALU step: 6127
+// clocks, 6.1 us (tests/test_logic_run.py); the byte's eight lanes 12643, and 23,465 with the read
+// training (below).
 //
 // Read training: three scans, every lane's codes under test set at once (byte_top steers the DQ lanes'
 // dly_code and vref_code outputs to rd_dly and rd_vref while rd_on):
@@ -103,7 +107,7 @@
 // ck1_rx), waits RD_SETTLE clocks, takes each lane's lock and error count as the status crossing shows
 // them (rd_lock, rd_errs: u_rx_stat's lock and errors on clk1), waits RD_WORDS clocks (one word a
 // clock), and takes them again: the lane passes at its code when it was locked at both takes and its
-// count did not move. A settle of the Vref DAC's node comes before the restart where the Vref moves:
+// count did not move. A wait for the Vref DAC's node comes before the restart where the Vref moves:
 // RD_VJUMP clocks before the Vref scan's code 0 (the jump from the register's code) and before the fine
 // scan's first step (the jump from code 63 to the trained code), RD_VSETTLE before each later Vref code.
 //   RD_SETTLE = 32, from the clock edge E that loads the new code and rd_restart (both from one next
@@ -128,14 +132,15 @@
 //     chance of 40 clean words at least one half), and its centre, not its edges, is what the
 //     training keeps: the specification's BER target (1e-12) is met at the centre of a window whose edges
 //     lie at 1e-3, where the eye's bathtub falls by decades a ps.
-//   RD_VSETTLE = 48: the Vref DAC's node is 8.4 kohm with its 2 pF decap (16.8 ns at tt, up to 24.2 ns
-//     with both spread by 20 %; see the trim's settle below); a one-code step must settle to a tenth of a
-//     step (2.3 time constants, 55.7 ns at 24.2 ns) before the first decision that the takes compare,
-//     which comes at least 16 clocks after the restart (above): 48 + 16 = 64 ns, 2.6 time constants
-//     (7 % of a step left at 24.2 ns, 2 % at tt).
-//   RD_VJUMP = 160: before code 0 the node jumps from the register's code, and before the fine scan
-//     from code 63 to the trained one, up to 63 codes: a tenth of a step needs ln(630) = 6.4 time
-//     constants, 156 ns at 24.2 ns; 160 + 16 = 176 ns leaves 0.05 of a code.
+//   RD_VSETTLE = 48, RD_VJUMP = 160: the waits before a Vref code's restart, after a one-code step and
+//     after a jump of up to 63 codes (before code 0, from the register's code; before the fine scan,
+//     from code 63 to the trained one); the first decision that the takes compare comes at least 16
+//     clocks after the restart (above), so 64 and 176 ns after the code change. They do not settle the
+//     Vref DAC's node: it reaches its 2 pF decap through the transmission-gate tree of its code and
+//     settles far more slowly than its ladder's resistance with that decap would, so on transistors the
+//     Vref scan and the fine scan take their codes before the node has settled. The read training's
+//     plant (tb/rdtrain.py) lets the node follow as that faster lag, and the lanes run on the model's
+//     Vref codes, not the read training's.
 // The coarse and the Vref scans are linear scans; each lane keeps its pass run in progress (in_run,
 // cur_first, cur_last, pend) and the run kept (b_first, b_last, has). In the Vref scan a lone failing
 // code between two passing ones is bridged, a glitch filter: a failure in a run with none pending is
@@ -386,8 +391,8 @@ module seq #(
     parameter int unsigned LANES          = 1,    // slicer pairs trimmed, one after the other (1..8)
     parameter int unsigned RD_SETTLE      = 32,   // read training: restart to the first take (module text)
     parameter int unsigned RD_WORDS       = 32,   // read training: words between the two takes
-    parameter int unsigned RD_VSETTLE     = 48,   // Vref search: a code step's settle before the restart
-    parameter int unsigned RD_VJUMP       = 160,  // Vref search: the settle before the first code (a jump)
+    parameter int unsigned RD_VSETTLE     = 48,   // Vref search: the wait after a code step (module text)
+    parameter int unsigned RD_VJUMP       = 160,  // Vref search: the wait before the first code (a jump)
     parameter int unsigned RD_TIE         = 2,    // widths within RD_TIE codes: the earlier run is kept
     parameter int unsigned RD_FIN         = 2,    // fine delay scan: codes inside each coarse edge
     parameter int unsigned RD_FOUT        = 6     // fine delay scan: codes outside each coarse edge
@@ -1178,8 +1183,8 @@ module seq #(
           if (a_fresh) `SEQ_BEGIN_PHASE(P_TR)
         end
 
-        // read training (module text): the Vref DAC's settle (RD_VJUMP before code 0, RD_VSETTLE
-        // before each step), then the checkers' restart
+        // read training (module text): the wait for the Vref DAC's node (RD_VJUMP before code 0,
+        // RD_VSETTLE before each step), then the checkers' restart
         S_RVSET: begin
           cnt_n = cnt + 1'b1;
           if (32'(cnt) + 1 >= ((probe == 7'd0) ? RD_VJUMP : RD_VSETTLE)) begin

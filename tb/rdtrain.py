@@ -12,8 +12,11 @@ codes). A code whose instant the table gives as nan (a strobe lost) errs with BE
 with a fixed seed (numpy's default generator), from the first word after the codes change: the delay
 line's new code holds from the next word on (its insertion settles within a few hundred ps of a code
 change, under one word), and the Vref DAC's node follows its code as a first-order lag of the corner's
-time constant (rtl/seq.sv's header: 8.4 kohm with 2 pF, 16.8 ns at tt; both spread by 20 %: 24.2 ns at
-ss, 10.75 ns at ff), sampled once a word.
+time constant (TAU_NS: the ladder's 8.4 kohm at code 32 with the 2 pF decap, 16.8 ns at tt; both spread
+by 20 %: 24.2 ns at ss, 10.75 ns at ff), sampled once a word. That lag is faster than the DAC as drawn,
+which reaches its decap through the transmission-gate tree of its code and settles far more slowly
+(rtl/seq.sv, RD_VSETTLE): the plant's Vref scan takes its codes nearer their levels than the receiver's
+transistors would.
 
 The status the seq reads (StatusModel, for a seq-level case: the seq alone, its rd_lock and rd_errs fed
 as rtl/byte_top.sv's u_rx_stat would deliver them from the checkers): a word reaches its lane's checker
@@ -71,7 +74,7 @@ COARSE_CODES = list(range(0, CODES, 2))
 FINE_N = RD_FIN + RD_FOUT + 1
 #: the status path's timing (module text)
 DES_WORDS, RESTART_LAT, COUNT_LAT, SNAP_AGE, SNAP_EVERY = 3, 4, 3, 3, 5
-#: the Vref DAC node's time constant at each corner, ns (module text)
+#: the plant's Vref node time constant at each corner, ns: the ladder's RC (module text)
 TAU_NS = {"tt": 16.8, "ss": 24.2, "ff": 10.75}
 PASS_PROB = 0.5
 
