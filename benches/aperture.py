@@ -105,6 +105,12 @@ and d00dd6b): the mean aperture, the clock's 20-80 % time at the slicer, and the
     ff 0.15           2.52 ps  (7.1 ps)       2.69 ps   (8.0 ps)      30.3 ps
     ff 0.30           3.06 ps  (7.8 ps)       3.45 ps  (10.3 ps)      30.3 ps
 
+Those runs read the step's crossing at the slicer's inp, before the receiver had its calibration
+switch. Read at the pad as now, with the switch's pad-to-inp delay inside it, the slicer bench printed
+-0.24 / -0.63 / -0.61 ps at tt / ss / ff with wire_ff 0.15 and +0.84 / -0.54 / -0.05 ps with 0.30, the
+clock's 20-80 % times 11.8 / 18.9 / 8.0 and 16.3 / 27.3 / 10.3 ps (its aperture_ps and its runs' logs
+in the .ci/run of 2df9bc3 on a clean clone).
+
 Each change alone, at wire_ff 0.30 (the same clean clones, the ramp set in a scratch driver): the
 channel's ramp on the former clock gave 4.60 / 5.09 / 3.07 ps at tt / ss / ff, the new clock on
 the former 10 ps ramp 5.25 / 5.65 / 3.31 ps. So at ss the ramp moves the figure (-0.48 ps) and the

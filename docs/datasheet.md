@@ -96,7 +96,7 @@ The byte's logic, `rtl/byte_top.sv` (8 DQ lanes and DQS; channel c of a bus of w
 | FFE taps | pre- and post-cursor de-emphasis 0 to 6 dB, 1 dB steps, a share of the calibrated slices | `tap_pre` (CHAN_LONG[c] 0x10+c [18:16], RW, reset 0): long channel: pre-cursor de-emphasis, dB (0..6; 7 is taken as 6 by the alu); `tap_post` (CHAN_LONG[c] 0x10+c [22:20], RW, reset 0): long channel: post-cursor de-emphasis, dB (0..6; 7 is taken as 6) |
 | receiver | Vref DAC code, DQS delay code | `vref_code` (CHAN_LONG[c] 0x10+c [5:0], RW, reset 32): long channel: channel c's Vref DAC code (mid code: VDDQ (80 + 32) / 160 = 0.7 VDDQ); `dly_code` (CHAN_LONG[c] 0x10+c [13:8], RW, reset 0): long channel: channel c's DQS delay code |
 | PRBS | PRBS7, PRBS15 or PRBS31 generators and checkers, a lane each | `prbs_mode` (CTRL 0x00 [3:2], RW, reset 0): 0 PRBS7, 1 PRBS15, 2 (and 3) PRBS31; `tx_prbs` (CTRL 0x00 [4], RW, reset 0): 1: the TX words come from the PRBS generators; `prbs_seed` (SEED 0x28 [30:0], RW, reset 0x7F): seed of the shared PRBS generator (lane l sends its sequence l bits late) |
-| training | from reset: ZQ pull-up then pull-down search against the 240 ohm reference (each twice, the comparator's inputs swapped), the ALU step to slice enables, then each slicer's offset trim, then the read training: each DQ's DQS delay code and then its Vref code scanned against its own PRBS checker and centred in its pass window, every DQ on its own code (per-bit deskew), written into the selected bank (rtl/seq.sv); the word alignment on the training word | `start` (CTRL 0x00 [0], W, reset 0): write 1: starts the training (a one-clock pulse; reads 0); `rd_train` (CTRL 0x00 [7], RW, reset 1): 1: a training started includes the read training (rtl/seq.sv); a CTRL write sets it from bit 7; `busy` (STATUS 0x01 [0], R, reset 0): training running; `done` (STATUS 0x01 [1], R, reset 0): the last training ended without error; `error` (STATUS 0x01 [7:4], R, reset 0): error code of the last training (rtl/seq.sv lists them); `rd_open` (RDSTAT 0x2C [7:0], R, reset 0): read training: the lane's delay window touches code 0 or 63 (its true edge lies outside), a bit a lane; `rd_wid` (RDWID[l] 0x38+l [5:0], R, reset 0): read training: lane l's delay window, last - first passing code; `tx_train` (CTRL 0x00 [5], RW, reset 0): 1: the TX words are the training word (for the far end's alignment); `align` (CTRL 0x00 [6], RW, reset 0): 1: the deserializers search the training word (a new search at each rise) |
+| training | from reset: ZQ pull-up then pull-down search against the 240 ohm reference (each twice, the comparator's inputs swapped), the ALU step to slice enables, then each slicer's offset trim, then the read training: each DQ's DQS delay code and then its Vref code scanned against its own PRBS checker, every DQ on its own code (per-bit deskew), and the centre of each window that passed written into the selected bank (rtl/seq.sv; closed on the logic bench's plant only: the waits before each Vref code do not settle the Vref DAC's node as drawn, so on transistors the Vref scan would read its codes unsettled; the lanes' figures are on the model's DQS and Vref codes, not the read training's); the word alignment on the training word | `start` (CTRL 0x00 [0], W, reset 0): write 1: starts the training (a one-clock pulse; reads 0); `rd_train` (CTRL 0x00 [7], RW, reset 1): 1: a training started includes the read training (rtl/seq.sv); a CTRL write sets it from bit 7; `busy` (STATUS 0x01 [0], R, reset 0): training running; `done` (STATUS 0x01 [1], R, reset 0): the last training ended without error; `error` (STATUS 0x01 [7:4], R, reset 0): error code of the last training (rtl/seq.sv lists them); `rd_open` (RDSTAT 0x2C [7:0], R, reset 0): read training: the lane's delay window touches code 0 or 63 (its true edge lies outside), a bit a lane; `rd_wid` (RDWID[l] 0x38+l [5:0], R, reset 0): read training: lane l's delay window, last - first passing code; `tx_train` (CTRL 0x00 [5], RW, reset 0): 1: the TX words are the training word (for the far end's alignment); `align` (CTRL 0x00 [6], RW, reset 0): 1: the deserializers search the training word (a new search at each rise) |
 
 ## Register map
 

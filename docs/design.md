@@ -57,7 +57,7 @@ the figures of earlier runs that they once carried are in "bytepodslice: figures
 
 ## The lane's measures
 
-Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, its crossing read at the receiver's pad ahead of the calibration switch, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture is measured with the slicer bench's clock stage (one dly_cell of the strobe chain, a 16.6 ps 20-80 % edge at the slicer at ss with doubled wire loads), not the lane's whole delay chain, whose edge at the slicer is slower.
+Which instant each eye figure is at. The lane's eye (rows eye_height, eye_height_wire2x and the stretch row), the model's eye at the lane's pattern (row model_agreement) and the DQS delay code that the model chooses are all at the slicers' decision instants: each strobe's 50 % crossing (ck_r or ck_f rising through VDD/2 at the slicer's clock pin) plus the slicer's aperture delay, the instant after that crossing at which an input step moved across the clock edge flips the StrongARM's decision (`benches/aperture.py`: a 40 mV step, rising and falling, its crossing read at the receiver's pad ahead of the calibration switch, bisected to 0.2 ps; the mean of the two). Each training measures it at its own corner and load beside its other runs (`benches/lanetrain.py`), and the slicer bench prints it (`aperture_ps`). The lane also prints its eye at the crossings themselves (`eye_crossing_mv`, a reference). The model's statistical eye width and height (rows eye_width_long, eye_width_short) are the eye's own opening, not at a strobe. The aperture bench clocks the slicer through a copy of the DQS path's end (the last three dly_cell of each of its four rails with their dqs_xc, strobe_xor and its twin, and each strobe's route and loads as ck_r and ck_f have them), so that its clock rises at the slicer as the lane's strobe does: 27.3 ps from 20 to 80 % at ss with doubled wire loads (the slicer bench in the .ci/run of 2df9bc3 on a clean clone), against 27.1 to 27.3 ps for ck_r at each delay code in the model bench's timing run there (`signoff sim signoff/bytepodslice.toml model --corner ss --at wire_ff=0.30` on a clean clone of d00dd6b).
 
 The eye is the least slicer input (pad - Vref: the pad is the receiver's input, which rx_dq's calibration
 switch passes to the slicers' inp a few ps later, inp carrying the slicers' own kickback at their clock
@@ -289,42 +289,46 @@ coarse one, and stays flagged open). In the Vref and the fine scans a lone faili
 passing ones is bridged; the coarse scan bridges nothing, since at the trained level (where a
 retraining's coarse scan runs) two windows of the delay line lie as little as two coarse steps apart at
 ss (`docs/failures.md`, "The read training"). One update unit does the eight lanes' bookkeeping, lane
-after lane in three register stages during the next step's settle wait, and every code under test
-comes from a register, so no path from the state to the codes goes through the scans' adders. At the
-end the trained pair of every lane goes into the selected bank in one clock and stays on the seq's
-outputs, and the lanes go back to the bank's codes a clock later, both sides then equal; no code is
-written on a lane without a window (errors 12, 13), on a time-out (14) or when the RX status crossing
-stalled during the training (15: its last word, kept, would pass every code). The sequencer's text
-argues each number, and `docs/attempts/read_training.md` says where the distances come from and how
-this rule compares with the ones before it. It adds 10,822 clocks to the byte's training: 23,465
-clocks from the start edge, 23.47 us at 1 GHz, 1.53 us under the stretch row's 25 us. That row's
-figure, the model bench's train_us, is still the training without it (`logic/run.py` ties rd_en to 0:
-the lane benches take the model's DQS and Vref codes, `model/choose.py`); the logic bench prints the
-training with it as train_rd_us. The logic bench's `seq_rd` cases run the whole training on
-`tb/rdtrain.py`'s plant (each bit of a lane in error at the BER of the model's eye,
+after lane in three register stages during the next step's settle wait, and every code under test comes
+from a register, so no path from the state to the codes goes through the scans' adders. At the end the
+trained pair of every lane goes into the selected bank in one clock and stays on the seq's outputs, and
+the lanes go back to the bank's codes a clock later, both sides then equal; no code is written on a lane
+without a window (errors 12, 13), on a time-out (14) or when the RX status crossing stalled during the
+training (15: its last word, kept, would pass every code). The sequencer's text argues each number but
+the Vref waits (below), and `docs/attempts/read_training.md` says where the distances come from and how
+this rule compares with the ones before it. It adds 10,822 clocks to the byte's training: 23,465 clocks
+from the start edge, 23.47 us at 1 GHz, 1.53 us under the stretch row's 25 us. That row's figure, the
+model bench's train_us, is still the training without it (`logic/run.py` ties rd_en to 0: the lane
+benches take the model's DQS and Vref codes, `model/choose.py`); the logic bench prints the training
+with it as train_rd_us. The logic bench's `seq_rd` cases run the whole training on `tb/rdtrain.py`'s
+plant (each bit of a lane in error at the BER of the model's eye,
 `tests/cases/logic_plant/rd_tables.txt`, at its code's decision instant plus the lane's skew and at its
-Vref code, the Vref DAC's node a first-order lag; the checkers and the crossing modelled), at each
-corner with the lanes at zero skew and at skews over +-0.25 UI, at ss again at the Vref it trained, with
-the status frozen, with two runs one failing coarse step apart and with a fine edge at the range's end;
-`byte_read_training` runs it through byte_top's registers and real checkers. Each lane's result is
-checked exactly against the rule (`tb/rdtrain.py` train_rule) on the outcomes its takes saw in the
-three scans, and each code within one code of a window centre the plant's pass chances allow (a code
-at a window's edge, whose pass chance lies between 2.5 and 97.5 %, may go either way in one draw). The
-figures rd_dly_err_ps and rd_vref_err_mv (against the plant's widest-eye instant and level) and
-rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the model's own choice) are the logic bench's. On a
-clean clone of 70b502e, `signoff sim signoff/bytepodslice.toml logic --corner tt`: failures 0 in 57
-cases, 19 of them the read training's; rd_dly_err_ps 5.3, rd_vref_err_mv 5.05, rd_dly_vs_model_ps
-5.09, rd_vref_vs_model_mv 9.26, train_rd_us 23.465, rd_train_clocks 10,822, deskew_budget_ui 0.25 (the
-lanes at -0.25 to +0.25 UI in seven steps, each centred on its own at every corner), rd_centre_miss 0;
-the reset bench on the same clone: unknown_outputs 0 of 1258 output bits. The rule before, with a
-bridge in the coarse scan and an update a lane (clean clones of 9a4acbd and 9ed8698; 9de4558 reads the
-same), read rd_dly_err_ps 5.3 (rd_ss; 1.12, 5.3 and 2.36 ps at zero skew at tt, ss and ff: at ss the
-two slicers' instants lie 4.2 ps apart in the earliest window, so the plant's own best code there is
-2.2 ps off, and a lane's code one code of 3 ps further), rd_vref_err_mv 5.71, rd_vref_vs_model_mv 8.54,
-train_rd_us 23.401 in 52 cases; the one before that (ab61777 and a05aa44) rd_dly_err_ps 5.8,
-rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15. The transistor target (within 2 ps of the
-widest eye's instant and 3 mV of its level) is not met on this plant by any of them:
-`docs/attempts/read_training.md`.
+Vref code, the Vref DAC's node a first-order lag of its ladder's resistance with the 2 pF decap; the
+checkers and the crossing modelled), at each corner with the lanes at zero skew and at skews over +-0.25
+UI, at ss again at the Vref it trained, with the status frozen, with two runs one failing coarse step
+apart and with a fine edge at the range's end; `byte_read_training` runs it through byte_top's registers
+and real checkers. That lag is faster than the DAC as drawn, which reaches its decap through the
+transmission-gate tree of its code and settles far more slowly: the scans' Vref waits (RD_VSETTLE after
+a code step, RD_VJUMP after a jump) do not settle its node, so on transistors the Vref and fine scans
+would take their codes before it has settled, which the plant's figures do not show; the lanes run on
+the model's Vref codes. Each lane's result is checked exactly against the rule (`tb/rdtrain.py`
+train_rule) on the outcomes its takes saw in the three scans, and each code within one code of a window
+centre the plant's pass chances allow (a code at a window's edge, whose pass chance lies between 2.5 and
+97.5 %, may go either way in one draw). The figures rd_dly_err_ps and rd_vref_err_mv (against the
+plant's widest-eye instant and level) and rd_dly_vs_model_ps and rd_vref_vs_model_mv (against the
+model's own choice) are the logic bench's. On a clean clone of 70b502e, `signoff sim
+signoff/bytepodslice.toml logic --corner tt`: failures 0 in 57 cases, 19 of them the read training's;
+rd_dly_err_ps 5.3, rd_vref_err_mv 5.05, rd_dly_vs_model_ps 5.09, rd_vref_vs_model_mv 9.26, train_rd_us
+23.465, rd_train_clocks 10,822, deskew_budget_ui 0.25 (the lanes at -0.25 to +0.25 UI in seven steps,
+each centred on its own at every corner), rd_centre_miss 0; the reset bench on the same clone:
+unknown_outputs 0 of 1258 output bits. The rule before, with a bridge in the coarse scan and an update a
+lane (clean clones of 9a4acbd and 9ed8698; 9de4558 reads the same), read rd_dly_err_ps 5.3 (rd_ss; 1.12,
+5.3 and 2.36 ps at zero skew at tt, ss and ff: at ss the two slicers' instants lie 4.2 ps apart in the
+earliest window, so the plant's own best code there is 2.2 ps off, and a lane's code one code of 3 ps
+further), rd_vref_err_mv 5.71, rd_vref_vs_model_mv 8.54, train_rd_us 23.401 in 52 cases; the one before
+that (ab61777 and a05aa44) rd_dly_err_ps 5.8, rd_vref_err_mv 8.75, rd_centre_miss 4, train_rd_us 24.15.
+The transistor target (within 2 ps of the widest eye's instant and 3 mV of its level) is not met on this
+plant by any of them: `docs/attempts/read_training.md`.
 
 The same RTL runs on a table of plain pass/fail outcomes, one for each (delay code, Vref code) pair, as
 a receiver simulated at each pair would give them: `benches/rdlane_rtl.py IN.json OUT.json WORKDIR`

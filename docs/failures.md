@@ -94,6 +94,16 @@ One note each: symptom; cause; fix. Newest last within each block.
   supply pins swapped; on a patched clean clone of 2df9bc3 `signoff sim signoff/bytepodslice.toml model --corner tt` printed
   eye_width_short_ui = 0, the row's miss), and `tests/test_fault_patches.py` applies every [[fault]]'s
   patch to the tree with `patch --dry-run`.
+- Symptom: the README's Receiver section gave the slicer's decision instant (the aperture delay) one
+  figure, 27.3 ps, which reads as the delay from the strobe's crossing to the decision; a strobe placed
+  by it would sit a third of a UI late. Cause: the figure was the aperture bench's clock edge, its 20-80 %
+  time at the slicer (matched to the lane's strobe), and the aperture's own figure was left out; in
+  `docs/design.md` the last sentence on the aperture still named the former fixture's clock (one
+  dly_cell, a 16.6 ps edge), which the bench no longer has. Fix: the README gives the aperture from the
+  slicer bench in CI 2df9bc3 (-0.24 / -0.63 / -0.61 ps at tt / ss / ff, read at the pad, the calibration
+  switch's delay inside it; 4.04 ps at tt at the slicer's own input before the switch) and names 27.3 ps
+  as the clock edge's 20-80 % time; design.md says that the bench clocks the slicer through a copy of the
+  DQS path's end.
 
 ## Serializer tree and the lane deck
 - Symptom: the ser8to1 bench stopped at its operating point (gmin and source stepping failed), and so did the
@@ -940,6 +950,20 @@ on the RTL of the commit named (its files as committed).
 - Symptom: benches/rdlane_rtl.py gave all eight lanes one table and checked lane 0, so a lane mixed up
   with another would not show. Fix: lanes 1..7 see their own fine-scan failures (tb/test_rd_lane.py
   VARY) and every lane's write is checked against the rule on its own passes (tests/test_rdlane_rtl.py).
+- Symptom: the sequencer's text argued the Vref waits of the read training (RD_VSETTLE = 48 after a code
+  step, RD_VJUMP = 160 after a jump) and the trim's 32-clock wait from a time constant of the Vref DAC's
+  node of 16.8 ns at tt (24.2 ns with the resistance and the decap both spread by 20 %), and the read
+  training's plant (tb/rdtrain.py) and `docs/design.md` let the node follow its code as that lag; the
+  DAC as drawn settles far more slowly, so those waits do not settle its node and, on transistors, the
+  Vref and fine scans would take their codes before it has. Cause: the time constant was the ladder's
+  resistance at code 32 (8.4 kohm) with the 2 pF decap alone; the decap charges through the six series
+  nfin=1 transmission gates of the code's path in the tree as well, which that figure left out (the
+  cell's text gave the gates' size from leakage alone). Fix, in the documents only: the figure and the
+  settle arguments built on it withdrawn from rtl/seq.sv, the waits said to be waits that do not settle
+  the node; the plant's lag named as the ladder's RC, faster than the DAC as drawn; the datasheet's
+  training row says the windows' centres are on the logic bench's plant, and that the lanes run on the
+  model's Vref codes. Not done: the waits are as they were and the DAC is as drawn; no bench measures
+  the DAC's settling, and the read training's Vref scan has not been run on transistors.
 
 ## DQS path: the delay code's carry into bit 5 with the byte's mismatch (spice/dqs_path.sp)
 
