@@ -41,7 +41,8 @@ read_training_instant and read_training_level; its four faults caught), the flow
 first CI with the receiver's offset-calibration switch: the slicer rows' trim is made on decisions through
 it and the aperture is read at the pad, so the slicer rows, the lanes' eyes and the model's errors differ
 from CI 88a79d6's (the long lane at ss 108.8 mV against 111.3; the worst offset after trim 10.79 mV
-against 4.18); the rows of the driver, tx, logic, reset and the flow are as there. "0.30 fF": every wire load doubled.
+against 4.18); the rows of the driver, tx, logic, reset and the flow are as there. CI 879106a (nothing
+beside it; SIGNOFF OPEN, 96.5 minutes, its four faults caught) read every figure of CI 2df9bc3 again. "0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
 stretch row gates nothing.
@@ -119,12 +120,12 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   (attempt 9 on 8856ac0: the regs' MODE copy through the bank multiplexer to the `vref_code` port, then
   seq's next-state logic into the trims' output registers; nine attempts in
   [the flow's attempts](docs/attempts/flow.md), from -0.7675 ns on the logic of 9de4558).
-- **ci_time**: 91.4 minutes (CI 2df9bc3, with the receiver's calibration switch: the slicer bench's runs
-  19 to 21 CPU-minutes each against 8 before, the trim_loop bench at tt 20 CPU-minutes; the spec check
-  85.5 minutes, ending on the long lane at ff, 650.1 CPU-minutes of its bench runs; the faults 5.0), on a
-  slow hour of the machine (the tests 32.8 minutes beside it, 17.0 on a normal one), over the 90 minutes
-  CI must end in and against the 30 it aims at (CI's hard limit is 120); 79.7 minutes in CI e50ecd1 and
-  60.0 in CI 1922bb1 before the switch; every run's time in
+- **ci_time**: 96.5 minutes (CI 879106a; the same benches took 91.4 in CI 2df9bc3, the first with the
+  receiver's calibration switch: the slicer bench's runs 20 to 22 CPU-minutes each against 8 before, the
+  trim_loop bench at tt 21 CPU-minutes; the spec check 90.2 minutes, ending on the long lane at ff, 691.8
+  CPU-minutes of its bench runs; the faults 5.6), on a slow hour of the machine (the tests 33.2 minutes
+  beside it, 17.0 on a normal one), over the 90 minutes CI must end in and against the 30 it aims at
+  (CI's hard limit is 120); 79.7 minutes in CI e50ecd1 and 60.0 in CI 1922bb1 before the switch; every run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.

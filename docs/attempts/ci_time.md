@@ -822,3 +822,61 @@ runs 120.3 and the trim_loop run 19.9; the spec check ended on the long lane at 
 | sum of the spec check's runs | 1545.3 | 650.1 | | | |
 | sum of the faults' runs | 23.1 | 29.4 | | | |
 | the spec check's longest run: spec/lane/ff | 85.5 | 39.5 | | | |
+
+Attempt 27, the `.ci/run` of 879106a on a clean clone (8 cores, an empty HOME, CI=true, no ../shared beside
+it), 10:51 to 12:28 UTC on 2026-12-24, nothing else on the machine: attempt 26's benches (the commits after
+it: comments in rtl/seq.sv, tb/rdtrain.py, cells/vref_dac.sch and benches/aperture.py, docs, the two
+closed-loop benches' case runner and environment reading shared, each calibration deck of the slicer bench
+in a folder of its own, `patch` installed). It ended in
+96.5 minutes (5,792 s by the shell's clock), SIGNOFF OPEN (the spec check 5,414 s, 42 of 45 items passed,
+the open ones flow_setup_slack, read_training_instant and read_training_level; the faults 336 s, 4 of 4
+caught); 1,576 tests passed in 33.2 minutes beside the spec check. Every figure of the spec check equals
+attempt 26's (its values.csv byte for byte). 691.8 CPU-minutes of the spec check's runs (650.1 in attempt
+26, the same work: the machine's pace moves from run to run; the flow 106.2 against 97.5), of which the six
+slicer runs 126.1 and the trim_loop run 21.2; the spec check ended on the long lane at ff (90.2 minutes),
+over the 90 minutes CI must end in. Each bench run's wall and CPU minutes, as `.ci/run` printed them
+(`scripts/ci_table.py`):
+
+| run | wall min | CPU min | deck CPU min | block runs CPU min | training CPU min |
+|---|---|---|---|---|---|
+| faults/flow_hold_repair_left_out/run/spec/flow/tt | 5.5 | 8.1 |  |  |  |
+| faults/logic_zq_one_pass/run/spec/logic/tt | 4.4 | 5.5 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ff | 3.6 | 4.5 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/ss | 3.6 | 4.6 |  |  |  |
+| faults/post_tap_from_main/run/spec/driver/tt | 3.1 | 4.2 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ff | 2.8 | 3.2 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/ss | 0.7 | 0.5 |  |  |  |
+| faults/vref_dac_supplies/run/spec/model/tt | 0.7 | 0.7 |  |  |  |
+| spec/driver/ff | 19.5 | 5.8 |  |  |  |
+| spec/driver/ss | 19.7 | 6.0 |  |  |  |
+| spec/driver/tt | 16.9 | 5.5 |  |  |  |
+| spec/flow/tt | 89.1 | 106.2 |  |  |  |
+| spec/lane/ff | 90.2 | 41.9 | 25.0 | 11.1 | 5.3 |
+| spec/lane/ff_wire_ff_0.3 | 89.4 | 40.9 | 24.5 | 10.8 | 5.1 |
+| spec/lane/ss | 86.9 | 38.1 | 22.0 | 10.4 | 5.1 |
+| spec/lane/ss_wire_ff_0.3 | 83.3 | 35.0 | 19.7 | 9.7 | 5.0 |
+| spec/lane/tt | 88.3 | 39.9 | 23.3 | 10.9 | 5.2 |
+| spec/lane/tt_wire_ff_0.3 | 87.3 | 39.0 | 22.7 | 10.6 | 5.2 |
+| spec/lane_short/ff | 86.3 | 36.0 | 23.5 | 6.9 | 5.3 |
+| spec/lane_short/ss | 82.7 | 32.8 | 21.0 | 6.3 | 5.1 |
+| spec/lane_short/tt | 84.4 | 34.5 | 22.2 | 6.6 | 5.2 |
+| spec/logic/tt | 25.9 | 7.4 |  |  |  |
+| spec/model/ff | 51.5 | 21.0 |  | 14.1 |  |
+| spec/model/ss | 50.4 | 19.7 |  | 12.5 |  |
+| spec/model/tt | 49.1 | 19.7 |  | 12.7 |  |
+| spec/reset/tt | 0.4 | 0.1 |  |  |  |
+| spec/slicer/ff | 61.6 | 21.8 |  |  |  |
+| spec/slicer/ff_wire_ff_0.3 | 61.6 | 21.7 |  |  |  |
+| spec/slicer/ss | 60.1 | 20.5 |  |  |  |
+| spec/slicer/ss_wire_ff_0.3 | 60.9 | 20.3 |  |  |  |
+| spec/slicer/tt | 61.4 | 21.1 |  |  |  |
+| spec/slicer/tt_wire_ff_0.3 | 60.8 | 20.7 |  |  |  |
+| spec/trim_loop/tt | 70.6 | 21.2 |  |  |  |
+| spec/tx/ss | 19.4 | 3.9 |  |  |  |
+| spec/tx/ss_wire_ff_0.3 | 19.0 | 3.9 |  |  |  |
+| spec/zq_loop/ff | 12.1 | 2.5 |  |  |  |
+| spec/zq_loop/ss | 11.1 | 2.2 |  |  |  |
+| spec/zq_loop/tt | 11.5 | 2.4 |  |  |  |
+| sum of the spec check's runs | 1611.3 | 691.8 | | | |
+| sum of the faults' runs | 24.4 | 31.4 | | | |
+| the spec check's longest run: spec/lane/ff | 90.2 | 41.9 | | | |
