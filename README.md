@@ -42,7 +42,8 @@ first CI with the receiver's offset-calibration switch: the slicer rows' trim is
 it and the aperture is read at the pad, so the slicer rows, the lanes' eyes and the model's errors differ
 from CI 88a79d6's (the long lane at ss 108.8 mV against 111.3; the worst offset after trim 10.79 mV
 against 4.18); the rows of the driver, tx, logic, reset and the flow are as there. CI 879106a (nothing
-beside it; SIGNOFF OPEN, 96.5 minutes, its four faults caught) read every figure of CI 2df9bc3 again. "0.30 fF": every wire load doubled.
+beside it; SIGNOFF OPEN, 96.5 minutes, its four faults caught) read every figure of CI 2df9bc3 again.
+"0.30 fF": every wire load doubled.
 Transistor rows are schematic simulations; eye_width_* and training_time are the model's; the logic
 rows are RTL and run once; the flow rows run once and time the slow and fast corners themselves; a
 stretch row gates nothing.
@@ -125,7 +126,8 @@ SIGNOFF OPEN, not PASS, while a listed row fails. In short:
   trim_loop bench at tt 21 CPU-minutes; the spec check 90.2 minutes, ending on the long lane at ff, 691.8
   CPU-minutes of its bench runs; the faults 5.6), on a slow hour of the machine (the tests 33.2 minutes
   beside it, 17.0 on a normal one), over the 90 minutes CI must end in and against the 30 it aims at
-  (CI's hard limit is 120); 79.7 minutes in CI e50ecd1 and 60.0 in CI 1922bb1 before the switch; every run's time in
+  (CI's hard limit is 120); 79.7 minutes in CI e50ecd1 and 60.0 in CI 1922bb1 before the switch; every
+  run's time in
   [ci_time: `.ci/run` within 30 minutes on 8 cores](docs/attempts/ci_time.md).
 - **slicer_trim_steps**: the binary trim's 15 to 16 step is 2.93 times its mean step at tt (`signoff
   sim signoff/bytepodslice.toml sa_slicer --corner tt` at 4eb5f1b); four even trims tried, none kept.
@@ -249,9 +251,9 @@ slicer decides at its strobe's 50 % crossing at its clock pin plus its aperture 
 aperture_ps, CI 2df9bc3). It is read from the step's crossing at the pad (inp behind the switch carries
 the kickback), so the switch's pad-to-inp delay is inside it; read at the slicer's own input before the
 switch was drawn, it was 4.04 ps at tt (a clean clone of e6f90dc) and 4.649 ps at ss (the datasheet's
-recorded `dqs_drift.aperture_ps`, e35395d). The probe is the lane's: a 40 mV step
-at the long channel's slope (31.8 / 33.5 / 30.3 ps from -40 to +40 mV at tt / ss / ff; scratch runs of
-`benches/aperture.py` on a clean clone of d00dd6b), the slicer clocked through a copy of the DQS path's
+recorded `dqs_drift.aperture_ps`, e35395d). The probe is the lane's: a 40 mV step at the long channel's
+slope (31.8 / 33.5 / 30.3 ps from -40 to +40 mV at tt / ss / ff; scratch runs of `benches/aperture.py` on
+a clean clone of d00dd6b), the slicer clocked through a copy of the DQS path's
 end loaded as ck_r and ck_f are, whose clock edge rises from 20 to 80 % in 27.3 ps at the slicer at ss
 with doubled loads (CI 2df9bc3's aperture run), as the lane's strobe does (27.1 to 27.3 ps in the model
 bench's timing run there, a clean clone of d00dd6b).
